@@ -1,0 +1,1 @@
+"""icdqlink: the project's own measurement code, calibration scripts and model (Python)."""
