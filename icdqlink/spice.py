@@ -38,10 +38,13 @@ def run(deck, folder, name, timeout_s=None):
     path.write_text(deck)
     log = folder / f"{name}.log"
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log.open("w"),
-                              stderr=subprocess.STDOUT, timeout=timeout_s, env=os.environ.copy())
+        with log.open("w") as stream:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
+                                  stderr=subprocess.STDOUT, timeout=timeout_s, env=os.environ.copy())
     except subprocess.TimeoutExpired:
         raise SpiceError(f"{name}: ngspice did not finish")
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH")
     text = log.read_text(errors="replace")
     bad = log_errors(text)
     if done.returncode != 0 or bad:

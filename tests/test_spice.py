@@ -1,0 +1,76 @@
+"""icdqlink/spice.py: reading wrdata files, finding errors in logs, and running ngspice."""
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from icdqlink.spice import SpiceError, log_errors, read_wrdata, run
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_read_good_wrdata():
+    data = read_wrdata(CASES / "wrdata_good.txt", ["v(out)", "i(vdd)"])
+    assert np.allclose(data["time"], [0, 1e-12, 2e-12, 3e-12])
+    assert np.allclose(data["v(out)"], [0, 0.1, 0.2, 0.3])
+    assert np.allclose(data["i(vdd)"], [-1e-3, -2e-3, -3e-3, -4e-3])
+
+
+@pytest.mark.parametrize("name", ["wrdata_garbled.txt", "wrdata_short_row.txt", "wrdata_nan.txt",
+                                  "wrdata_backwards.txt", "no_such_file.txt"])
+def test_bad_or_missing_wrdata_refused(name):
+    with pytest.raises(SpiceError):
+        read_wrdata(CASES / name, ["v(out)"])
+
+
+def test_missing_column_refused():
+    with pytest.raises(SpiceError):
+        read_wrdata(CASES / "wrdata_good.txt", ["v(out)", "v(nowhere)"])
+
+
+def test_log_errors():
+    assert log_errors((CASES / "ngspice_clean.log").read_text()) == []
+    found = log_errors((CASES / "ngspice_error.log").read_text())
+    assert any("unknown subckt" in line for line in found)
+
+
+DIVIDER = """divider: 0.7 V over 1 k and 3 k
+v1 in 0 pulse(0 0.7 10p 10p 10p 1n 2n)
+r1 in mid 1k
+r2 mid 0 3k
+.tran 1p 200p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata divider.txt v(mid) i(v1)
+.endc
+.end
+"""
+
+
+@pytest.fixture
+def folder(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH: the run() tests cannot run")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    return tmp_path
+
+
+def test_run_divider(folder):
+    run(DIVIDER, folder, "divider")
+    data = read_wrdata(folder / "divider.txt", ["v(mid)", "i(v1)"])
+    late = data["time"] > 50e-12
+    assert np.allclose(data["v(mid)"][late], 0.7 * 3 / 4, atol=1e-6)        # 0.525 V
+    assert np.allclose(data["i(v1)"][late], -0.7 / 4e3, rtol=1e-6)         # delivers 175 uA
+
+
+def test_run_deck_with_error_raises(folder):
+    with pytest.raises(SpiceError):
+        run(DIVIDER.replace("r2 mid 0 3k", "x2 mid 0 nosuchcell"), folder, "bad")
+
+
+def test_run_deck_with_undefined_parameter_raises(folder):
+    with pytest.raises(SpiceError):
+        run(DIVIDER.replace("r2 mid 0 3k", "r2 mid 0 {rnone}"), folder, "badparam")

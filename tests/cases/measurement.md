@@ -1,0 +1,15 @@
+# Test inputs of the measurement code (icdqlink package)
+
+Each file here was typed for the tests of the `icdqlink` package (none is generated and none
+comes from elsewhere).
+
+- `prbs7_first_bits.txt`: the first 14 bits of PRBS7 (x^7 + x^6 + 1) for two seeds, worked by
+  hand from the recurrence a(n) = a(n-6) xor a(n-7), with the seed's bit k holding a(n-1-k).
+- `wrdata_good.txt`: a short file in the layout that ngspice's `wrdata` writes with
+  `set wr_singlescale` and `set wr_vecnames` (a header line, then one row per time point).
+- `wrdata_garbled.txt`: the same with a word that is not a number on one row.
+- `wrdata_short_row.txt`: the same with one row missing a column.
+- `wrdata_nan.txt`: the same with a NaN value.
+- `wrdata_backwards.txt`: the same with time going backwards on one row.
+- `ngspice_clean.log`: a short ngspice batch log of a run that finished.
+- `ngspice_error.log`: a short ngspice batch log of a run stopped by an unknown subcircuit.
