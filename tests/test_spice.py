@@ -30,8 +30,8 @@ def test_missing_column_refused():
 
 
 def test_log_errors():
-    assert log_errors((CASES / "ngspice_clean.log").read_text()) == []
-    found = log_errors((CASES / "ngspice_error.log").read_text())
+    assert log_errors((CASES / "ngspice_clean_log.txt").read_text()) == []
+    found = log_errors((CASES / "ngspice_error_log.txt").read_text())
     assert any("unknown subckt" in line for line in found)
 
 

@@ -1,0 +1,202 @@
+"""Tests of icdqlink.serial and of the txser bench's measurement (benches/txser.py), on signals
+with known answers built here (no simulation)."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from icdqlink import serial  # noqa: E402
+from icdqlink.spice import SpiceError  # noqa: E402
+import txser  # noqa: E402
+
+UI = 62.5e-12
+
+
+def nrz(bits, t0, ui, edge=8e-12, vdd=0.7, shifts=None, step=0.25e-12):
+    """A waveform holding bits[k] in [t0 + k ui, t0 + (k+1) ui), linear edges of `edge` centred on
+    each boundary (each boundary moved by shifts[k] where given)."""
+    t = np.arange(t0 - 2 * ui, t0 + (len(bits) + 2) * ui, step)
+    v = np.full(t.shape, bits[0] * vdd, float)
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            at = t0 + k * ui + (shifts[k] if shifts is not None else 0.0)
+            ramp = np.clip((t - at) / edge + 0.5, 0, 1)
+            v = np.where(t >= at - edge / 2, bits[k - 1] * vdd + (bits[k] - bits[k - 1]) * vdd * ramp, v)
+    return t, v
+
+
+def test_prbs7_recurrence_and_period():
+    bits = serial.prbs7(300)
+    assert list(bits[:7]) == [1] * 7                       # the start state, stage 7 first
+    assert all(bits[n + 7] == bits[n] ^ bits[n + 1] for n in range(290))   # x^7 + x^6 + 1
+    assert np.array_equal(bits[:127], bits[127:254])
+    assert bits[:127].sum() == 64
+    assert not np.array_equal(serial.prbs7(20, 0x35), bits[:20])
+
+
+def test_prbs7_rejects_zero_state():
+    with pytest.raises(SpiceError):
+        serial.prbs7(10, 0)
+
+
+def test_crossings_times_and_sense():
+    t = np.linspace(0, 4e-9, 4001)
+    v = 0.35 + 0.3 * np.sin(2 * np.pi * 1e9 * (t - 0.1e-9))  # up at 0.1 ns, down at 0.6 ns, ...
+    tc, up = serial.crossings(t, v, 0.35)
+    assert np.allclose(tc[:3], [0.1e-9, 0.6e-9, 1.1e-9], atol=2e-13)
+    assert list(up[:3]) == [True, False, True]
+
+
+def test_crossings_rejects_garbled_input():
+    with pytest.raises(SpiceError):
+        serial.crossings([0, 1, 2], [0, 1], 0.5)
+
+
+def test_edge_phase_known():
+    edges = 10e-12 + UI * np.arange(40) + 0.5e-12 * np.sin(np.arange(40))
+    assert serial.edge_phase(edges, UI) == pytest.approx(10e-12, abs=0.2e-12)
+    # near the wrap of the grid: edges at -1 ps and +1 ps are centred on 0, not on UI/2
+    around = np.array([-1e-12, 1e-12, UI - 1e-12, UI + 1e-12])
+    phase = serial.edge_phase(around, UI)
+    assert min(phase, UI - phase) < 0.1e-12
+
+
+def test_edge_phase_no_edge_fails():
+    with pytest.raises(SpiceError):
+        serial.edge_phase([], UI)
+
+
+def test_edge_spread_known_in_both_orders():
+    grid = 5e-12 + UI * np.arange(6)
+    dev = np.array([0, 2e-12, -1e-12, 0.5e-12, 0, 0])
+    assert serial.edge_spread(grid + dev, UI, 5e-12) == pytest.approx(3e-12, abs=1e-15)
+    assert serial.edge_spread((grid + dev)[::-1], UI, 5e-12) == pytest.approx(3e-12, abs=1e-15)
+    # spread across the grid's wrap (phase 0): -1.5 ps and +1 ps give 2.5 ps, not UI - 2.5 ps
+    assert serial.edge_spread(np.array([UI - 1.5e-12, 2 * UI + 1e-12]), UI, 0.0) == pytest.approx(2.5e-12, abs=1e-15)
+
+
+def test_sampling_alignment_and_errors():
+    sent = serial.prbs7(200)
+    lag = -17                                     # read[k] = sent[k + 17]
+    bits = sent[17:17 + 100].copy()
+    t, v = nrz(bits, 1e-9, UI)
+    read = serial.sample_bits(t, v, 0.35, 1e-9 + UI / 2, UI, 100)
+    assert np.array_equal(read, bits)
+    assert serial.align(read, sent, range(-20, -10)) == (lag, 0)
+    flipped = bits.copy()
+    flipped[[5, 60]] ^= 1
+    t, v = nrz(flipped, 1e-9, UI)
+    read = serial.sample_bits(t, v, 0.35, 1e-9 + UI / 2, UI, 100)
+    assert serial.count_errors(read, sent, lag) == 2
+    assert serial.count_errors(read, sent, lag + 1) > 20   # one UI off is many errors
+
+
+def test_alignment_bounds_fail():
+    with pytest.raises(SpiceError):
+        serial.count_errors([1, 0, 1], [1, 0, 1, 1], 1)   # needs sent[-1]
+    with pytest.raises(SpiceError):
+        serial.align([1, 0], [1, 0, 1], [])
+    t, v = nrz([0, 1, 0], 0.0, UI)
+    with pytest.raises(SpiceError):
+        serial.sample_bits(t, v, 0.35, 0.0, UI, 10)
+
+
+def test_mean_power_known_and_sign():
+    t = np.linspace(0, 1e-9, 101)
+    i = np.full(t.shape, -1e-3)                              # 1 mA drawn from 0.7 V
+    assert serial.mean_power(t, i, 0.7, 0.1e-9, 0.9e-9) == pytest.approx(0.7e-3, rel=1e-6)
+    pulse = np.where(t < 0.5e-9, -2e-3, 0.0)                 # 2 mA for half the window
+    assert serial.mean_power(t, pulse, 0.7, 0.0, 1e-9) == pytest.approx(0.7e-3, rel=2e-2)
+    with pytest.raises(SpiceError):
+        serial.mean_power(t, -i, 0.7, 0.1e-9, 0.9e-9)       # a source that gives no power
+    with pytest.raises(SpiceError):
+        serial.mean_power(t, i, 0.7, 0.5e-9, 2e-9)
+
+
+def test_transition_times_known():
+    t = np.arange(0, 400e-12, 0.1e-12)
+    up = np.clip((t - 100e-12) / 10e-12, 0, 1) * 0.7          # 0 to 0.7 V in 10 ps
+    down = 0.7 - np.clip((t - 250e-12) / 20e-12, 0, 1) * 0.7  # back in 20 ps
+    v = np.where(t < 200e-12, up, down)
+    times = serial.transition_times(t, v, 0.14, 0.56)
+    assert times == pytest.approx([6e-12, 12e-12], abs=0.05e-12)
+    with pytest.raises(SpiceError):
+        serial.transition_times(t, v, 0.56, 0.14)
+    with pytest.raises(SpiceError):
+        serial.transition_times(t, np.zeros_like(t), 0.14, 0.56)
+
+
+def bench_wave(words, delay=28e-12, q1_shift=1, swap_rail=False, jitter=None):
+    """Outputs as the tx_rail contract gives them: bit j of a rail in the UI starting at
+    T0 + 875 ps + j UI + delay; q1 one UI later (q1_shift UIs)."""
+    sent = {r: serial.prbs7(8 * (words + 4), s) for r, s in txser.STATES.items()}
+    first_ui = txser.T0 + 14 * UI + delay
+    wave = {}
+    for rail in ("h", "l"):
+        src = sent["l" if (swap_rail and rail == "h") else rail]
+        n = 8 * words
+        moved = jitter if rail == "h" else None              # edges moved on rail h only
+        t, v = nrz(src[:n], first_ui, UI, shifts=moved)
+        t1, v1 = nrz(src[:n], first_ui + q1_shift * UI, UI, shifts=moved)
+        grid = np.arange(0, txser.T0 + (words + 3) * txser.WORD, 0.5e-12)
+        wave[f"q{rail}"] = np.interp(grid, t, v, left=v[0], right=v[-1])
+        wave[f"q{rail}1"] = np.interp(grid, t1, v1, left=v1[0], right=v1[-1])
+        wave["time"] = grid
+    return wave, sent
+
+
+def test_bench_measure_clean_contract():
+    wave, sent = bench_wave(10)
+    figures, lag = txser.measure(wave, sent, 10, 0.7)
+    assert figures["errors"] == 0
+    assert figures["bits"] > 200
+    assert figures["latency"] == pytest.approx(875e-12 + 28e-12, abs=0.5e-12)
+    assert figures["jitter"] < 0.5e-12
+
+
+def test_bench_measure_catches_q1_not_delayed_and_swapped_rails():
+    wave, sent = bench_wave(10, q1_shift=0)
+    assert txser.measure(wave, sent, 10, 0.7)[0]["errors"] > 40
+    wave, sent = bench_wave(10, q1_shift=2)
+    assert txser.measure(wave, sent, 10, 0.7)[0]["errors"] > 40
+    wave, sent = bench_wave(10, swap_rail=True)
+    assert txser.measure(wave, sent, 10, 0.7)[0]["errors"] > 40
+
+
+def test_bench_measure_jitter_known():
+    shifts = np.zeros(80 + 8)
+    shifts[20], shifts[41] = 3e-12, -2e-12
+    wave, sent = bench_wave(10, jitter=shifts)
+    figures, _ = txser.measure(wave, sent, 10, 0.7)
+    # a moved boundary is an edge only where the bits change there
+    bits = sent["h"]
+    moved = [k for k in (20, 41) if bits[k] != bits[k - 1]]
+    expect = (3e-12 if 20 in moved else 0) + (2e-12 if 41 in moved else 0)
+    assert moved, "pattern has no edge at the moved boundaries: pick others"
+    assert figures["jitter"] == pytest.approx(expect, abs=0.3e-12)
+
+
+def test_bench_measure_fails_on_missing_or_flat_wave():
+    wave, sent = bench_wave(10)
+    flat = dict(wave, qh=np.zeros_like(wave["qh"]))
+    with pytest.raises(SpiceError):
+        txser.measure(flat, sent, 10, 0.7)
+    short = {k: v[: v.size // 2] for k, v in wave.items()}
+    with pytest.raises(SpiceError):
+        txser.measure(short, sent, 10, 0.7)
+    missing = {k: v for k, v in wave.items() if k != "ql1"}
+    with pytest.raises(KeyError):
+        txser.measure(missing, sent, 10, 0.7)
+
+
+def test_bench_script_without_signoff_fails(monkeypatch, capsys):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(key, raising=False)
+    with pytest.raises(SystemExit) as stop:
+        txser.main([])
+    assert "SIGNOFF_HEADER" in str(stop.value.code)
+    assert "txser_" not in capsys.readouterr().out

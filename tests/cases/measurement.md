@@ -11,5 +11,5 @@ comes from elsewhere).
 - `wrdata_short_row.txt`: the same with one row missing a column.
 - `wrdata_nan.txt`: the same with a NaN value.
 - `wrdata_backwards.txt`: the same with time going backwards on one row.
-- `ngspice_clean.log`: a short ngspice batch log of a run that finished.
-- `ngspice_error.log`: a short ngspice batch log of a run stopped by an unknown subcircuit.
+- `ngspice_clean_log.txt`: a short ngspice batch log of a run that finished.
+- `ngspice_error_log.txt`: a short ngspice batch log of a run stopped by an unknown subcircuit.
