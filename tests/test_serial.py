@@ -130,6 +130,16 @@ def test_transition_times_known():
         serial.transition_times(t, np.zeros_like(t), 0.14, 0.56)
 
 
+def test_edge_margins_known_in_both_orders():
+    clock = np.array([100e-12, 200e-12, 300e-12])
+    data = np.array([70e-12, 130e-12, 190e-12, 320e-12])
+    # edge 100: setup 30, hold 30; edge 200: setup 10, hold 120; edge 300: setup 110, hold 20
+    assert serial.edge_margins(data, clock) == pytest.approx((10e-12, 20e-12), abs=1e-15)
+    assert serial.edge_margins(data[::-1], clock[::-1]) == pytest.approx((10e-12, 20e-12), abs=1e-15)
+    with pytest.raises(SpiceError):
+        serial.edge_margins([500e-12], clock)
+
+
 def bench_wave(words, delay=28e-12, q1_shift=1, swap_rail=False, jitter=None):
     """Outputs as the tx_rail contract gives them: bit j of a rail in the UI starting at
     T0 + 875 ps + j UI + delay; q1 one UI later (q1_shift UIs)."""
@@ -193,6 +203,40 @@ def test_bench_measure_fails_on_missing_or_flat_wave():
         txser.measure(missing, sent, 10, 0.7)
 
 
+def margin_wave(words, a0_delay, a1_delay, s_delay):
+    """ck8 rising at T0 + k 125 ps; a0 toggling a0_delay after each falling edge, a1 a1_delay after
+    each rising edge; s0 and s1 toggling s_delay after each rising edge."""
+    t = np.arange(0, txser.T0 + (words + 3) * txser.WORD, 0.25e-12)
+    period = 2 * UI
+    phase = (t - txser.T0) % period
+    ck8 = np.where(phase < UI, 0.7, 0.0)
+
+    def toggling(offset):
+        k = np.floor((t - txser.T0 - offset) / period)
+        return np.where(k % 2 == 0, 0.7, 0.0)
+
+    wave = {"time": t, "ck8": ck8, "a0": toggling(UI + a0_delay), "a1": toggling(a1_delay),
+            "s0": toggling(s_delay), "s1": toggling(s_delay)}
+    return wave
+
+
+def test_bench_margins_known_in_both_orders():
+    latch, sample = txser.margins(margin_wave(10, 25e-12, 15e-12, 20e-12), 10, 0.7)
+    assert latch == pytest.approx(15e-12, abs=0.5e-12)
+    assert sample == pytest.approx(42.5e-12, abs=0.5e-12)
+    latch, _ = txser.margins(margin_wave(10, 12e-12, 30e-12, 20e-12), 10, 0.7)
+    assert latch == pytest.approx(12e-12, abs=0.5e-12)
+    _, sample = txser.margins(margin_wave(10, 25e-12, 15e-12, 50e-12), 10, 0.7)
+    assert sample == pytest.approx(12.5e-12, abs=0.5e-12)     # s changes 12.5 ps before ck8 falls
+
+
+def test_bench_margins_fail_on_flat_clock():
+    wave = margin_wave(10, 25e-12, 15e-12, 20e-12)
+    wave["ck8"] = np.zeros_like(wave["ck8"])
+    with pytest.raises(SpiceError):
+        txser.margins(wave, 10, 0.7)
+
+
 def test_bench_script_without_signoff_fails(monkeypatch, capsys):
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         monkeypatch.delenv(key, raising=False)
@@ -200,3 +244,15 @@ def test_bench_script_without_signoff_fails(monkeypatch, capsys):
         txser.main([])
     assert "SIGNOFF_HEADER" in str(stop.value.code)
     assert "txser_" not in capsys.readouterr().out
+
+
+def test_design_run_without_netlists_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(txser, "ROOT", tmp_path)
+    with pytest.raises(SpiceError):
+        txser.design_inputs("tt", tmp_path / "run")
+
+
+def test_design_run_unknown_corner_fails(capsys):
+    with pytest.raises(SystemExit) as stop:
+        txser.main(["--design", "sf"])
+    assert stop.value.code and "txser_" not in capsys.readouterr().out

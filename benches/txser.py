@@ -1,0 +1,224 @@
+#!/usr/bin/env python3
+"""txser: the transmit serializer of one slice (both rails) on transistors, with its clock buffers.
+
+Fills benches/txser.sp, runs it once with ngspice, and reads the four 16 Gb/s outputs (qh, qh1,
+ql, ql1). Each rail carries PRBS7 (x^7 + x^6 + 1) through its word bits d0..d7 at 2 Gb/s (d0 of a
+word is the pattern's earlier bit). Each output is sampled at its UI centres, found from the mean
+phase of its own edges; q is aligned to the pattern once (the lag with fewest errors among a
+bounded set), and q1 is compared with the same alignment one UI later. Prints, as `name = number`:
+  txser_bits         bits compared, all four outputs together
+  txser_errors       of those, bits that differ from the pattern
+  txser_jitter_ps    worst peak-to-peak spread of an output's edges about its UI grid
+  txser_edge_ps      slowest 20-80 % transition of any output
+  txser_latency_ps   from the ck2 rising edge at which a word is applied to the start of the UI
+                     of its d0 on q (rail h), as read
+  txser_power_uw     mean power from the IP's vdd (six clkbufs and two rails) over the words compared
+  txser_clock_edge_ps  slowest 20-80 % edge of the buffered ck2 and ck8 (clkbuf into its load)
+  txser_latch_margin_ps   rail h: the smallest time between an edge of retime2's outputs (a0, a1)
+                     and an edge of ck8 at which a mux2_hr latch fed by it closes (main and
+                     swapped copy; 50 % crossings, before the latch's own set-up or hold)
+  txser_sample_margin_ps  rail h: the same for ser8to2's outputs (s0, s1) and the falling edges
+                     of ck8 at which retime2 samples them
+A failed simulation, measure or waveform exits non-zero with a one-line reason and prints no figure.
+
+Under the sign-off (command bench) the deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST and runs in
+$SIGNOFF_DIR. For design runs: `python3 benches/txser.py --design CORNER [--words N]` uses the
+project's design header and build/netlist/*.spice, in build/work/tx/.
+"""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from icdqlink import serial, spice  # noqa: E402
+
+CELLS = ["clkbuf", "tspc_mux2", "retime2", "mux2_hr"]
+UI = 62.5e-12
+WORD = 8 * UI
+T0 = 100e-12          # first rising edge of every clock
+EDGE = 10e-12         # 0-100 % edge of every bench source
+WARM = 3              # words before the compared ones (latency 875 ps plus the pipeline fill)
+STATES = {"h": 0x7F, "l": 0x35}
+
+
+def clocks():
+    lines = []
+    for name, period in (("ck2", 8 * UI), ("ck4", 4 * UI), ("ck8", 2 * UI)):
+        # period: ck2 500 ps, ck4 250 ps, ck8 125 ps; rising crossing at T0 + k period
+        width = period / 2 - EDGE
+        start = T0 - EDGE / 2
+        lines.append(f"vs_{name} {name}_v 0 pulse(0 {{vdd}} {start:.4e} {EDGE:.1e} {EDGE:.1e} {width:.4e} {period:.4e})")
+        lines.append(f"rs_{name} {name}_v {name}_s 50")
+        lines.append(f"vs_{name}b {name}b_v 0 pulse({{vdd}} 0 {start:.4e} {EDGE:.1e} {EDGE:.1e} {width:.4e} {period:.4e})")
+        lines.append(f"rs_{name}b {name}b_v {name}b_s 50")
+    return "\n".join(lines)
+
+
+def word_sources(rail, bits, words):
+    """PWL sources for d7..d0 of one rail: word w holds bits[8w .. 8w+7] (d0 = bits[8w]) from the
+    ck2 rising edge T0 + w*WORD, with 10 ps edges."""
+    lines = []
+    for k in range(8):
+        pts, level = [(0.0, bits[k])], bits[k]
+        for w in range(1, words):
+            new = bits[8 * w + k]
+            if new != level:
+                edge = T0 + w * WORD
+                pts += [(edge - EDGE / 2, level), (edge + EDGE / 2, new)]
+                level = new
+        body = " ".join(f"{t:.5e} {'{vdd}' if b else '0'}" for t, b in pts)
+        lines.append(f"vd{rail}{k} d{rail}{k}_v 0 pwl({body})")
+        lines.append(f"rd{rail}{k} d{rail}{k}_v d{rail}{k} 200")
+    return "\n".join(lines)
+
+
+def loads():
+    lines = []
+    for q in ("qh", "qh1", "ql", "ql1"):
+        lines += [f"cw_{q} {q} 0 {{cwire*cscale}}",
+                  f"N{q}_lp {q}_ld {q} vdd_ld vdd_ld pmos_lvt nfin=4 l=21n",
+                  f"N{q}_ln {q}_ld {q} 0 0 nmos_lvt nfin=4 l=21n",
+                  f"cw_{q}_ld {q}_ld 0 {{cwire*cscale}}"]
+    return "\n".join(lines)
+
+
+def design_inputs(corner, folder):
+    """Header and netlist for a design run outside the sign-off."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
+    parts = []
+    for cell in CELLS:
+        path = ROOT / "build" / "netlist" / f"{cell}.spice"
+        if not path.is_file():
+            raise spice.SpiceError(f"{path}: no netlist (make {path.relative_to(ROOT)})")
+        text = path.read_text().replace("**.subckt", ".subckt").replace("**.ends", ".ends")
+        parts.append(text.replace("\n.end\n", "\n"))
+    (folder / "txser_cells.spice").write_text("\n".join(parts))
+    return spice.design_header(corner), f".include {folder / 'txser_cells.spice'}"
+
+
+def measure(wave, sent, words, vdd):
+    """The bench's figures from the waveforms (dict of arrays) and the patterns sent."""
+    start = T0 + WARM * WORD
+    stop = T0 + words * WORD
+    t = wave["time"]
+    if t[-1] < stop + 2 * WORD:
+        raise spice.SpiceError("waveform ends before the compared words")
+    win = (t >= start) & (t <= stop + 2 * WORD)
+    figures = {"bits": 0, "errors": 0, "jitter": 0.0, "edge": 0.0}
+    lag_h = None
+    for rail in ("h", "l"):
+        ref = None
+        for name, extra in ((f"q{rail}", 0), (f"q{rail}1", 1)):
+            v = wave[name]
+            if v[win].max() < 0.9 * vdd or v[win].min() > 0.1 * vdd:
+                raise spice.SpiceError(f"{name}: no full swing in the compared window")
+            tc, _ = serial.crossings(t[win], v[win], vdd / 2)
+            if tc.size < 16:
+                raise spice.SpiceError(f"{name}: too few edges ({tc.size})")
+            phase = serial.edge_phase(tc, UI)
+            figures["jitter"] = max(figures["jitter"], serial.edge_spread(tc, UI, phase))
+            figures["edge"] = max(figures["edge"], serial.transition_times(t[win], v[win], 0.2 * vdd, 0.8 * vdd).max())
+            first = start + ((phase + UI / 2 - start) % UI)
+            count = int((stop - first) // UI)
+            read = serial.sample_bits(t, v, vdd / 2, first, UI, count)
+            # read[k] is the bit in the UI centred at first + k UI; sent index j leaves in the UI
+            # starting T0 + 875 ps + j UI (+ the output delay): the contract's lag, bounded search
+            nominal = int(round((first - T0 - 14 * UI) / UI))
+            if ref is None:
+                lag, errors = serial.align(read, sent[rail], range(-nominal - 2, -nominal + 4))
+                ref = lag
+                if rail == "h":
+                    lag_h = lag
+                    j0 = -lag                     # read[0] is sent[j0]: word j0 // 8, bit d(j0 % 8)
+                    d0_start = first - UI / 2 - (j0 % 8) * UI
+                    figures["latency"] = d0_start - (T0 + (j0 // 8) * WORD)
+            else:
+                errors = serial.count_errors(read, sent[rail], ref + extra)
+            figures["bits"] += count
+            figures["errors"] += errors
+    return figures, lag_h
+
+
+def margins(wave, words, vdd):
+    """Timing room (seconds) of rail h's 8 GHz sampling: (latch margin, sample margin)."""
+    start, stop = T0 + WARM * WORD, T0 + words * WORD
+    t = wave["time"]
+    win = (t >= start) & (t <= stop)
+    edges = {}
+    for name in ("ck8", "a0", "a1", "s0", "s1"):
+        tc, up = serial.crossings(t[win], wave[name][win], vdd / 2)
+        if tc.size < 4:
+            raise spice.SpiceError(f"{name}: too few edges ({tc.size})")
+        edges[name] = (tc, up)
+    rise = edges["ck8"][0][edges["ck8"][1]]
+    fall = edges["ck8"][0][~edges["ck8"][1]]
+    if abs(rise.size - fall.size) > 1 or rise.size < words - WARM:
+        raise spice.SpiceError("ck8: garbled clock in the compared window")
+    # mux2_hr: a latch on d0 closes at the rising edge, on d1 at the falling edge; the main copy
+    # has (d0, d1) = (a0, a1), the swapped one (a1, a0): each of a0, a1 meets both edges
+    latch = min(min(serial.edge_margins(edges[a][0], clk)) for a in ("a0", "a1") for clk in (rise, fall))
+    sample = min(min(serial.edge_margins(edges[s][0], fall)) for s in ("s0", "s1"))
+    return latch, sample
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--design", metavar="CORNER", help="design run outside the sign-off")
+    parser.add_argument("--words", type=int, default=24, help="words a rail (default 24)")
+    args = parser.parse_args(argv)
+    try:
+        if args.design:
+            corner = args.design
+            if corner not in ("tt", "ss", "ff"):
+                raise spice.SpiceError(f"unknown corner {corner} (tt, ss or ff)")
+            folder = ROOT / "build" / "work" / "tx" / f"txser_{corner}"
+            header, netlist = design_inputs(corner, folder)
+            vdd = {"tt": 0.7, "ss": 0.665, "ff": 0.735}[corner]
+        else:
+            for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+                if not os.environ.get(key):
+                    raise spice.SpiceError(f"{key} is not set (run under signoff, or use --design)")
+            folder = Path(os.environ["SIGNOFF_DIR"])
+            header = f".include {os.environ['SIGNOFF_HEADER']}"
+            netlist = f".include {os.environ['SIGNOFF_NETLIST']}"
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        if args.words < WARM + 4:
+            raise spice.SpiceError(f"--words must be at least {WARM + 4}")
+        words = args.words
+        sent = {r: serial.prbs7(8 * (words + 4), s) for r, s in STATES.items()}
+        deck = (ROOT / "benches" / "txser.sp").read_text().format(
+            header=header, netlist=netlist, spice=ROOT / "spice", clocks=clocks(),
+            words="\n".join(word_sources(r, sent[r], words + 4) for r in ("h", "l")),
+            word_wires="\n".join(f"cw_d{r}{k} d{r}{k} 0 {{cwire*cscale}}" for r in "hl" for k in range(8)),
+            loads=loads(), tstop=f"{T0 + (words + 3) * WORD:.4e}")
+        spice.run(deck, folder, "txser")
+        names = ["qh", "qh1", "ql", "ql1", "ck2", "ck8", "xh.a0", "xh.a1", "xh.s0", "xh.s1"]
+        data = spice.read_wrdata(folder / "txser.dat", [f"v({n})" for n in names] + ["i(vip)"])
+        wave = {n.replace("xh.", ""): data[f"v({n})"] for n in names}
+        wave["time"], wave["ivip"] = data["time"], data["i(vip)"]
+        figures, lag = measure(wave, sent, words, vdd)
+        latch, sample = margins(wave, words, vdd)
+        win = wave["time"] >= T0 + WARM * WORD
+        clock_edge = max(serial.transition_times(wave["time"][win], wave[c][win], 0.2 * vdd, 0.8 * vdd).max()
+                         for c in ("ck2", "ck8"))
+        power = serial.mean_power(wave["time"], wave["ivip"], vdd, T0 + WARM * WORD, T0 + words * WORD)
+    except (spice.SpiceError, ValueError, KeyError) as err:
+        sys.exit(f"txser: {err}")
+    print(f"txser_bits = {figures['bits']}")
+    print(f"txser_errors = {figures['errors']}")
+    print(f"txser_jitter_ps = {figures['jitter'] * 1e12:.2f}")
+    print(f"txser_edge_ps = {figures['edge'] * 1e12:.2f}")
+    print(f"txser_latency_ps = {figures['latency'] * 1e12:.1f}")
+    print(f"txser_power_uw = {power * 1e6:.1f}")
+    print(f"txser_clock_edge_ps = {clock_edge * 1e12:.2f}")
+    print(f"txser_latch_margin_ps = {latch * 1e12:.1f}")
+    print(f"txser_sample_margin_ps = {sample * 1e12:.1f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,141 @@
+"""Measurements of a serial NRZ rail: the pattern sent, its edges, the bits read at UI centres,
+their errors against the pattern, the edges' spread, and the mean power drawn from a supply.
+
+Used by the transmit serializer's bench (benches/txser.py). Every function raises
+SpiceError (from icdqlink.spice) on an input that is missing, too short or garbled, so that
+a bench built on it fails instead of printing a figure.
+"""
+import numpy as np
+
+from icdqlink.spice import SpiceError
+
+
+def prbs7(n, state=0x7F):
+    """n bits of PRBS7 (x^7 + x^6 + 1, Fibonacci form): the output bit is stage 7, and the new
+    stage 1 is stage 7 xor stage 6. state: the seven stages, nonzero."""
+    state &= 0x7F
+    if n < 0 or state == 0:
+        raise SpiceError("prbs7: needs n >= 0 and a nonzero state")
+    bits = []
+    for _ in range(n):
+        b7, b6 = (state >> 6) & 1, (state >> 5) & 1
+        bits.append(b7)
+        state = ((state << 1) & 0x7F) | (b7 ^ b6)
+    return np.array(bits, dtype=int)
+
+
+def crossings(t, v, level):
+    """Times where v crosses level (linear interpolation between samples), with their sense:
+    returns (times, rising) where rising[k] is True for a crossing upward."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.shape != v.shape or t.size < 2:
+        raise SpiceError("crossings: time and value differ in length or are too short")
+    above = v > level
+    k = np.nonzero(above[1:] != above[:-1])[0]
+    frac = (level - v[k]) / (v[k + 1] - v[k])
+    return t[k] + frac * (t[k + 1] - t[k]), above[k + 1]
+
+
+def edge_phase(times, ui):
+    """Phase of a set of edges on a grid of period ui, in [0, ui): the circular mean of each edge
+    time modulo ui. Raises when there is no edge."""
+    times = np.asarray(times, float)
+    if times.size == 0:
+        raise SpiceError("edge_phase: no edge")
+    angle = np.angle(np.mean(np.exp(2j * np.pi * times / ui)))
+    return (angle / (2 * np.pi) * ui) % ui
+
+
+def edge_spread(times, ui, phase):
+    """Peak-to-peak spread of the edges about the grid phase + k ui (same unit as ui)."""
+    times = np.asarray(times, float)
+    if times.size < 2:
+        raise SpiceError("edge_spread: fewer than two edges")
+    dev = (times - phase + ui / 2) % ui - ui / 2
+    return float(dev.max() - dev.min())
+
+
+def sample_bits(t, v, level, first, ui, count):
+    """Bits read at first, first + ui, ... (count of them): 1 where v > level. Raises when a
+    sampling instant lies outside the waveform."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    at = first + ui * np.arange(count)
+    if count < 1 or at[0] < t[0] or at[-1] > t[-1]:
+        raise SpiceError("sample_bits: sampling instants outside the waveform")
+    return (np.interp(at, t, v) > level).astype(int)
+
+
+def align(read, sent, lags):
+    """The lag (read[k] compared with sent[k - lag]) among lags with the fewest mismatches, and
+    that count. Each lag compares the same read bits; a lag that would need sent bits before the
+    start or after the end raises."""
+    read, sent = np.asarray(read, int), np.asarray(sent, int)
+    best = None
+    for lag in lags:
+        errors = count_errors(read, sent, lag)
+        if best is None or errors < best[1]:
+            best = (lag, errors)
+    if best is None:
+        raise SpiceError("align: no lag to try")
+    return best
+
+
+def count_errors(read, sent, lag):
+    """Mismatches of read[k] against sent[k - lag] over every read bit."""
+    read, sent = np.asarray(read, int), np.asarray(sent, int)
+    k = np.arange(read.size)
+    if read.size == 0 or k[0] - lag < 0 or k[-1] - lag >= sent.size:
+        raise SpiceError(f"count_errors: lag {lag} needs sent bits outside the pattern")
+    return int(np.count_nonzero(read != sent[k - lag]))
+
+
+def mean_power(t, i, volts, start, stop):
+    """Mean power drawn from a supply source of the given voltage between start and stop, from
+    ngspice's branch current i (positive into the source's + node, so a load draws negative i).
+    Raises on a window outside the waveform or on a source that gives no power."""
+    t, i = np.asarray(t, float), np.asarray(i, float)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise SpiceError("mean_power: window outside the waveform")
+    grid = np.linspace(start, stop, 20001)
+    drawn = -volts * np.interp(grid, t, i)
+    power = float(np.trapezoid(drawn, grid) / (stop - start))
+    if not power > 0:
+        raise SpiceError(f"mean_power: the supply gives no power ({power:g} W)")
+    return power
+
+
+def transition_times(t, v, lo, hi):
+    """Duration of each full transition between the levels lo and hi (for example 20 % and 80 %
+    of the swing): rising from its last lo crossing to the next hi crossing, falling from its last
+    hi crossing to the next lo crossing. Raises when there is none."""
+    if not lo < hi:
+        raise SpiceError("transition_times: needs lo < hi")
+    mid = 0.5 * (lo + hi)
+    tm, rising = crossings(t, v, mid)
+    tl, _ = crossings(t, v, lo)
+    th, _ = crossings(t, v, hi)
+    out = []
+    for when, up in zip(tm, rising):
+        start, end = (tl, th) if up else (th, tl)
+        before, after = start[start <= when], end[end >= when]
+        if before.size and after.size:
+            out.append(after[0] - before[-1])
+    if not out:
+        raise SpiceError("transition_times: no full transition")
+    return np.array(out)
+
+
+def edge_margins(data_edges, clock_edges):
+    """Timing room of a sampling element: for each clock edge c that has a data edge on both
+    sides, set-up = c - the last data edge before c, hold = the first data edge at or after c - c.
+    Returns the smallest set-up and the smallest hold. Raises when no clock edge qualifies."""
+    data = np.sort(np.asarray(data_edges, float))
+    setup, hold = [], []
+    for c in np.asarray(clock_edges, float):
+        before, after = data[data < c], data[data >= c]
+        if before.size and after.size:
+            setup.append(c - before[-1])
+            hold.append(after[0] - c)
+    if not setup:
+        raise SpiceError("edge_margins: no clock edge with data edges on both sides")
+    return float(min(setup)), float(min(hold))

@@ -1,0 +1,38 @@
+* tx_rail: one transmit rail from the 2 Gb/s word to the 16 Gb/s rail q and its copy q1 one unit
+* interval later (the driver's FFE input), on clocks already buffered by clkbuf.
+*
+* Topology: ser8to2 (8:4 on ck2, 4:2 on ck4) -> s0 s1 (8 Gb/s, changing together) -> retime2 on
+* ck8 -> a0 (changes after the falling edge of ck8), a1 (after the rising edge) -> two mux2_hr on
+* ck8: the main one with (d0, d1) = (a0, a1) gives q, the other with its inputs swapped,
+* (d0, d1) = (a1, a0), gives q1 = q one unit interval (62.5 ps) later. The retiming offset of
+* half an 8 GHz period between a0 and a1 is needed for the swapped copy: it samples each bit half
+* a period after the main mux does, so each bit must stay still across both instants.
+*
+* Timing contract (bench clocks at the clkbuf inputs, UI = 62.5 ps):
+*   - ck2 (2 GHz), ck4 (4 GHz) and ck8 (8 GHz) rise together (at t = 0 and every 500 ps all three
+*     rise); ck2_b, ck4_b, ck8_b are their inverses; all pass through equal clkbuf cells.
+*   - The word d7..d0 is sampled at the falling edge of ck2 (t = 250 ps, mod 500 ps): the bench
+*     changes d7..d0 at the rising edge of ck2 (t = 0 mod 500 ps), which leaves about 250 ps of
+*     set-up and of hold.
+*   - d0 leaves first, d7 last. The word sampled at t = 250 ps occupies the rail's UIs that start
+*     at t = 875, 937.5, ..., 1312.5 ps (d0 .. d7), each edge of q later than these instants by the
+*     clkbuf and mux2_hr delays: latency from the sampling edge to the first bit, 625 ps plus that
+*     delay; from the word's change at a ck2 rising edge, 875 ps plus that delay, read as 900 ps
+*     at the typical corner by the txser bench (schematic netlists). q1 is q one UI later.
+*   - Margins (txser bench, 50 % crossings, typical corner): s0 s1 change about 48 ps from the
+*     falling edge of ck8 that samples them, so ck8 may move about that much, less the flip-flop's
+*     set-up or hold, against ck4; the swapped mux2_hr's latches close about 20 ps before their
+*     new input arrives (retime2's delay; 16 ps at the fast corner).
+* Loads: q and q1 each drive the driver's input inverter (4 + 4 fins) and a wire.
+* Sizes: those of the cells. Wire load: one {cwire*cscale} on each of s0 s1 a0 a1 (nets joining
+* the sub-blocks here); clocks, word bits, q and q1 are loaded in the level above.
+.subckt tx_rail d7 d6 d5 d4 d3 d2 d1 d0 ck2 ck2_b ck4 ck4_b ck8 ck8_b q q1 vdd vss
+xser d7 d6 d5 d4 d3 d2 d1 d0 ck2 ck2_b ck4 ck4_b s1 s0 vdd vss ser8to2
+xrt s0 s1 ck8 ck8_b a0 a1 vdd vss retime2
+xm0 a0 a1 ck8 ck8_b q vdd vss mux2_hr
+xm1 a1 a0 ck8 ck8_b q1 vdd vss mux2_hr
+cs0 s0 vss {cwire*cscale}
+cs1 s1 vss {cwire*cscale}
+ca0 a0 vss {cwire*cscale}
+ca1 a1 vss {cwire*cscale}
+.ends tx_rail
