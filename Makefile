@@ -8,10 +8,22 @@ XSCHEM  ?= xschem
 CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist lane test signoff channel plots clean
+SIGNOFF ?= signoff
+CONFIG  := signoff/icdqlink.toml
+RUNS    := build/signoff/icdqlink.sim
+
+.PHONY: all setup netlist lane test signoff channel plots clean
 all: netlist
 
-netlist: $(NETLIST)
+# Everything the two README commands need on a fresh machine: the Python packages the project
+# imports, and xschem's per-user folder.
+setup: build/.setup
+build/.setup: requirements.txt
+	@mkdir -p build $(HOME)/.xschem
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+netlist: setup $(NETLIST)
 
 # xschem comments out the top cell's .subckt line; signoff restores it. Each netlist is made
 # alone (a few xschem runs at once at most), with undo kept in memory.
@@ -20,8 +32,20 @@ build/netlist/%.spice: cells/%.sch cells/%.sym $(wildcard cells/finfet/*.sym) xs
 	$(XSCHEM) -n -s -q -x --tcl 'set undo_type memory' --rcfile xschemrc -o build/netlist $< > build/netlist/$*.xschem.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/netlist/$*.xschem.log)"; rm -f $@; exit 1; }
 
-test:
+# The lane at the typical corner, through the sign-off's simulation, and its eye plot.
+lane: netlist
+	$(SIGNOFF) sim $(CONFIG) lane --corner tt
+	$(PYTHON) benches/plot_eye.py $(RUNS).lane/spec/lane/tt/eye.npz docs/plots/eye_tt.png
+
+channel: netlist
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+	$(PYTHON) benches/plot_channel.py
+
+test: netlist
 	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	$(SIGNOFF) run $(CONFIG)
 
 clean:
 	rm -rf build

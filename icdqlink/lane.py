@@ -1,0 +1,147 @@
+"""The lane's own pieces of measurement: its stimulus, the decoding of the 2 GHz words, and the
+first methods that choose the reference and strobe-delay codes from simulations of the run.
+
+Time base. The bench clocks start at t = 0; symbol n of the transmitted stream is the n-th
+symbol that the serializer puts on the pad. UI = 62.5 ps (16 GBd); a 2 GHz word carries eight
+symbols, which is twelve payload bits (three bits in two symbols).
+"""
+import numpy as np
+
+from . import pam3
+from .spice import SpiceError
+
+UI = 62.5e-12
+WORD = 8 * UI          # one 2 GHz word: eight symbols
+BIT_RATE = 24e9        # payload bits per second on the pin
+
+
+# ---------------------------------------------------------------- stimulus
+
+def pwl(times, values, edge):
+    """A PWL source's value list: each value held from its time until the next, with ramps of
+    `edge` seconds centred on each change."""
+    points = [(0.0, values[0])]
+    for t, previous, value in zip(times[1:], values[:-1], values[1:]):
+        if value != previous:
+            points += [(t - edge / 2, previous), (t + edge / 2, value)]
+    return " ".join(f"{t:.4e} {v:.4g}" for t, v in points)
+
+
+def word_streams(symbols, order):
+    """Split a symbol stream into the serializer's eight word inputs of each rail.
+
+    order[k] is the position in time, within the word, of the symbol that input d<k> carries.
+    Returns (h, l): arrays of shape (words, 8), column k for input d<k>."""
+    symbols = np.asarray(symbols)
+    if len(symbols) % 8:
+        raise ValueError("the symbol stream must be whole 2 GHz words")
+    h, l = pam3.to_rails(symbols)
+    words = len(symbols) // 8
+    h, l = h.reshape(words, 8), l.reshape(words, 8)
+    return h[:, order], l[:, order]
+
+
+# ---------------------------------------------------------------- decoding the receiver's words
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level, going up (or down), by linear interpolation."""
+    t, v = np.asarray(t), np.asarray(v)
+    above = v > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
+def sample(t, v, when):
+    """v at the given times (linear interpolation); raises where a time lies outside the record."""
+    when = np.asarray(when)
+    if len(when) and (when.min() < t[0] or when.max() > t[-1]):
+        raise SpiceError("a sampling time lies outside the simulated record")
+    return np.interp(when, t, v)
+
+
+def rx_symbols(words_bits, low_order, high_order):
+    """Symbols from the receiver's 2 GHz words, in time order.
+
+    words_bits: array (words, 16) of 0/1, column j = q<j>. low_order[k] and high_order[k]: the
+    q index of the low-threshold and the high-threshold decision of the word's k-th symbol
+    (k = 0 earliest). The low-threshold slicers give rail h, the high ones rail l."""
+    words_bits = np.asarray(words_bits)
+    if words_bits.ndim != 2 or words_bits.shape[1] != 16:
+        raise ValueError("each word has 16 bits")
+    if sorted(list(low_order) + list(high_order)) != list(range(16)):
+        raise ValueError("the two orders must name each of the 16 bits once")
+    h = words_bits[:, list(low_order)].reshape(-1)
+    l = words_bits[:, list(high_order)].reshape(-1)
+    return pam3.from_rails(h, l)
+
+
+def align_symbols(sent, received, max_latency, start, count):
+    """The latency L (in symbols) at which received[n + L] best matches sent[n] for n in
+    [start, start + count); returns (L, symbol mismatches at L)."""
+    sent, received = np.asarray(sent), np.asarray(received)
+    best = None
+    for latency in range(-max_latency, max_latency + 1):
+        lo, hi = start + latency, start + count + latency
+        if lo < 0 or hi > len(received):
+            continue
+        miss = int(np.count_nonzero(received[lo:hi] != sent[start:start + count]))
+        if best is None or miss < best[1]:
+            best = (latency, miss)
+    if best is None:
+        raise SpiceError("the received record is too short to align")
+    return best
+
+
+# ---------------------------------------------------------------- first methods for the codes
+
+def find_symbol_timing(t, v, symbols, t_guess_lo, t_guess_hi, step=1e-12, start=0, count=None):
+    """The time t0 at which symbol n of `symbols` is centred at t0 + n UI on the waveform,
+    from the correlation of the samples with the symbols over [t_guess_lo, t_guess_hi]."""
+    symbols = np.asarray(symbols, dtype=float)
+    count = len(symbols) - start if count is None else count
+    n = np.arange(start, start + count)
+    s = symbols[n] - symbols[n].mean()
+    best = None
+    for t0 in np.arange(t_guess_lo, t_guess_hi, step):
+        when = t0 + n * UI
+        if when[0] < t[0] or when[-1] > t[-1]:
+            continue
+        x = np.interp(when, t, v)
+        score = float(np.dot(x - x.mean(), s))
+        if best is None or score > best[1]:
+            best = (t0, score)
+    if best is None:
+        raise SpiceError("the waveform does not cover the symbols to be timed")
+    return best[0]
+
+
+def reference_codes(level_means, dac_volts):
+    """Reference DAC codes for the two thresholds: each threshold midway between the mean
+    levels it separates, and the code whose simulated DAC output is nearest it.
+    level_means: (m0, m1, m2); dac_volts: the DAC's output at codes 0..63."""
+    m0, m1, m2 = level_means
+    if not m0 < m1 < m2:
+        raise SpiceError(f"the received levels are not in order: {m0:.4f} {m1:.4f} {m2:.4f}")
+    dac = np.asarray(dac_volts)
+    code = lambda v: int(np.argmin(np.abs(dac - v)))
+    return code((m0 + m1) / 2), code((m1 + m2) / 2)
+
+
+def delay_code(code_now, sample_time, centre_time, codes, delays):
+    """The strobe-delay code that moves the slicers' sampling instant from sample_time (seen
+    at code code_now) to the eye centre, modulo one UI (both clock edges sample, so a shift
+    of one UI only swaps the even and odd slicers). codes/delays: the delay line's simulated
+    delay at those codes (seconds), increasing with the code."""
+    codes, delays = np.asarray(codes, dtype=float), np.asarray(delays)
+    if np.any(np.diff(delays) <= 0):
+        raise SpiceError("the strobe delay does not grow with its code")
+    now = np.interp(code_now, codes, delays)
+    shift = (centre_time - sample_time) % UI      # in [0, UI)
+    options = [now + shift + k * UI for k in (-2, -1, 0, 1)]
+    options = [d for d in options if delays[0] <= d <= delays[-1]]
+    if not options:
+        raise SpiceError("the delay line's range cannot reach the eye centre")
+    mid = (delays[0] + delays[-1]) / 2
+    target = min(options, key=lambda d: abs(d - mid))
+    return int(round(np.interp(target, delays, codes)))

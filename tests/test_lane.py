@@ -1,0 +1,112 @@
+"""Tests of the lane's own measurement pieces (icdqlink.lane): known answers, both orders where a
+best or worst is picked, and inputs that must fail."""
+import numpy as np
+import pytest
+
+from icdqlink import lane, pam3
+from icdqlink.lane import UI
+from icdqlink.spice import SpiceError
+
+
+def test_pwl_ramps_centred_on_each_change():
+    text = lane.pwl([0.0, 1e-9, 2e-9], [0.0, 0.7, 0.7], 10e-12)
+    values = [float(x) for x in text.split()]
+    times, levels = values[0::2], values[1::2]
+    assert times == pytest.approx([0.0, 0.995e-9, 1.005e-9])
+    assert levels == pytest.approx([0.0, 0.0, 0.7])     # no point where the value holds
+
+
+def test_word_streams_put_each_symbol_on_its_input():
+    symbols = np.array([0, 1, 2, 2, 1, 0, 0, 2] * 2)
+    h, l = lane.word_streams(symbols, list(range(8)))
+    assert h.shape == (2, 8)
+    assert list(h[0]) == [0, 1, 1, 1, 1, 0, 0, 1]
+    assert list(l[0]) == [0, 0, 1, 1, 0, 0, 0, 1]
+    reverse = list(range(7, -1, -1))                    # input d<k> carries symbol 7 - k
+    h2, _ = lane.word_streams(symbols, reverse)
+    assert list(h2[0]) == [1, 0, 0, 1, 1, 1, 1, 0]
+    with pytest.raises(ValueError):
+        lane.word_streams(symbols[:7], list(range(8)))
+
+
+def test_crossings_rising_and_falling_of_a_known_ramp():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 1.0, 1.0, 0.0, 0.0])
+    assert lane.crossings(t, v, 0.25, rising=True) == pytest.approx([0.25])
+    assert lane.crossings(t, v, 0.25, rising=False) == pytest.approx([2.75])
+
+
+def test_sample_refuses_times_outside_the_record():
+    t = np.linspace(0, 1e-9, 11)
+    assert lane.sample(t, t * 2, [0.5e-9]) == pytest.approx([1e-9])
+    with pytest.raises(SpiceError):
+        lane.sample(t, t, [1.5e-9])
+
+
+def _words_for(symbols, low, high):
+    """The 16-bit words a receiver with these orders gives for the symbol stream."""
+    h, l = pam3.to_rails(np.asarray(symbols))
+    words = np.zeros((len(symbols) // 8, 16), dtype=int)
+    for w in range(len(words)):
+        for k in range(8):
+            words[w, low[k]] = h[8 * w + k]
+            words[w, high[k]] = l[8 * w + k]
+    return words
+
+
+def test_rx_symbols_reads_the_receivers_order():
+    low, high = [7, 3, 6, 2, 5, 1, 4, 0], [15, 11, 14, 10, 13, 9, 12, 8]
+    symbols = [0, 1, 2, 0, 2, 1, 1, 0, 2, 2, 0, 1, 0, 0, 1, 2]
+    got = lane.rx_symbols(_words_for(symbols, low, high), low, high)
+    assert list(got) == symbols
+    reversed_time = lane.rx_symbols(_words_for(symbols, low, high), low[::-1], high[::-1])
+    assert list(reversed_time) != symbols               # a swapped order in time is seen
+    with pytest.raises(ValueError):
+        lane.rx_symbols(np.zeros((2, 15), dtype=int), low, high)
+    with pytest.raises(ValueError):
+        lane.rx_symbols(np.zeros((2, 16), dtype=int), low, low)
+
+
+def test_align_symbols_finds_a_known_latency_either_sign():
+    rng = np.random.default_rng(1)
+    sent = rng.integers(0, 3, 200)
+    received = np.concatenate([rng.integers(0, 3, 7), sent])          # 7 symbols late
+    assert lane.align_symbols(sent, received, 20, start=20, count=100) == (7, 0)
+    early = sent[5:]                                                  # 5 symbols early
+    assert lane.align_symbols(sent, early, 20, start=20, count=100) == (-5, 0)
+    received = received.copy()
+    received[7 + 30] = (received[7 + 30] + 1) % 3                      # one symbol wrong
+    assert lane.align_symbols(sent, received, 20, start=20, count=100) == (7, 1)
+    with pytest.raises(SpiceError):
+        lane.align_symbols(sent, sent[:10], 2, start=20, count=100)
+
+
+def test_find_symbol_timing_on_a_known_delay():
+    rng = np.random.default_rng(2)
+    symbols = rng.integers(0, 3, 60)
+    t0_true = 0.4e-9                                    # symbol n centred at t0 + n UI
+    t = np.arange(0, 5e-9, 0.5e-12)
+    index = np.floor((t - (t0_true - UI / 2)) / UI).astype(int)
+    v = np.where((index >= 0) & (index < 60), symbols[np.clip(index, 0, 59)], 0) * 0.1
+    t0 = lane.find_symbol_timing(t, v, symbols, 0.2e-9, 0.6e-9, start=10, count=40)
+    assert abs(t0 - t0_true) < UI / 2
+
+
+def test_reference_codes_midway_and_refuse_disordered_levels():
+    dac = np.arange(64) * 0.5 / 128                     # 3.9 mV a step
+    low, high = lane.reference_codes((0.010, 0.110, 0.210), dac)
+    assert (low, high) == (15, 41)                       # 60 mV -> 15.36, 160 mV -> 40.96
+    with pytest.raises(SpiceError):
+        lane.reference_codes((0.110, 0.010, 0.210), dac)
+
+
+def test_delay_code_moves_the_sample_onto_the_centre():
+    codes = [0, 32, 63]
+    delays = [100e-12, 140e-12, 180e-12]                # 1.25 ps a code
+    # sampling 10 ps before the centre at code 32: 8 codes later
+    assert lane.delay_code(32, 500e-12, 510e-12, codes, delays) == 40
+    # 10 ps after the centre: 10 ps earlier, i.e. 52.5 ps later modulo the UI; the nearer to
+    # the middle of the range is -10 ps (code 24)
+    assert lane.delay_code(32, 510e-12, 500e-12, codes, delays) == 24
+    with pytest.raises(SpiceError):
+        lane.delay_code(32, 500e-12, 510e-12, codes, [100e-12, 90e-12, 180e-12])
