@@ -1,0 +1,189 @@
+#!/usr/bin/env python3
+"""Driver bench (a command bench of the sign-off): ZQ calibration, levels, output resistance.
+
+At the corner that the sign-off's header sets:
+ 1. calibrates the four codes on the transistor replica (icdqlink.zq.calibrate, 20 decisions);
+ 2. with those codes, FFE off (ffe = 0), three copies of the driver hold the low, middle and
+    high levels, each pad loaded with 50 ohm to ground, the 200 fF of pad and ESD and its wire;
+    an operating point gives the settled levels V0 < V1 < V2, and an .ac run with 1 A into each
+    pad gives the driver's small-signal output resistance at 1 MHz at each level's own
+    operating point; at 1 GHz, Im(Y)/w of the driver at the middle level (net of the pull-ups'
+    inductive source-follower part, so it may be negative) and of a fourth copy with every
+    code at 0 (the receiving slice's driver, held off), which is its capacitance on the pad;
+ 3. a transient of 64 random PAM-3 symbols at 16 GBd (seeded; h, l and the previous-symbol
+    rails h1, l1 from pulse sources with 12 ps edges behind 100 ohm) gives the mean power from
+    vdd and vddq after the first 8 symbols.
+Prints zout_high_ohm, zout_mid_ohm, zout_low_ohm, rlm_pct, the codes (zq_code_a ...), the
+levels (level0_mv ...), driver_cap_off_ff, driver_cap_mid_ff and the power (driver_power_mw, driver_power_vdd_mw,
+driver_power_vddq_mw). All figures are from the schematic (no layout), in ngspice.
+Exits non-zero with a one-line reason, printing no figure, when anything fails.
+"""
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from icdqlink import drvmeas, zq  # noqa: E402
+from icdqlink.spice import SpiceError, read_wrdata, run  # noqa: E402
+
+UI = 62.5e-12
+EDGE = 12e-12
+R_SRC = 100
+R_LOAD = 50.0
+C_PAD = 200e-15
+SEED = 7
+SYMBOLS = 64
+WARM = 8
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SpiceError(f"{name} is not set (run this bench through the sign-off)")
+    return value
+
+
+def pad_load(pad):
+    """50 ohm to ground, the 200 fF of pad and ESD (spice/pad_esd.sp), and the pad net's wire
+    load (the pad joins blocks at the slice; here the bench stands for it)."""
+    return [f"Rload_{pad} {pad} 0 {R_LOAD:g}", f"Xesd_{pad} {pad} 0 pad_esd", f"Cw_{pad} {pad} 0 {{cwire*cscale}}"]
+
+
+def includes(header, netlist):
+    lines = [f".include {header}", f".include {netlist}", f".include {ROOT}/spice/leg_drv.sp",
+             f".include {ROOT}/spice/driver.sp", f".include {ROOT}/spice/pad_esd.sp"]
+    return lines
+
+
+def code_sources(codes):
+    lines = []
+    for leg in "abcd":
+        for bit in reversed(range(5)):
+            level = "{vdd}" if codes[f"zq_{leg}"] >> bit & 1 else "0"
+            lines += [f"v_zq_{leg}{bit} s_zq_{leg}{bit} 0 {level}", f"r_zq_{leg}{bit} s_zq_{leg}{bit} zq_{leg}{bit} 1k"]
+    for bit in range(3):
+        lines += [f"v_ffe{bit} s_ffe{bit} 0 0", f"r_ffe{bit} s_ffe{bit} ffe{bit} 1k"]
+    return lines
+
+
+CODE_PORTS = " ".join(f"zq_{leg}{b}" for leg in "abcd" for b in reversed(range(5))) + " ffe2 ffe1 ffe0"
+
+
+def static_deck(header, netlist, codes):
+    lines = ["* driver bench: levels and output resistance (written by benches/driver.py)", *includes(header, netlist),
+             "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}", *code_sources(codes)]
+    for level, (h, l) in enumerate(((0, 0), (1, 0), (1, 1))):
+        for name, bit in (("h", h), ("l", l), ("h1", 0), ("l1", 0)):
+            lines += [f"v_{name}{level} s_{name}{level} 0 {'{vdd}' if bit else '0'}", f"r_{name}{level} s_{name}{level} {name}{level} {R_SRC}"]
+        lines.append(f"X{level} h{level} l{level} h1{level} l1{level} {CODE_PORTS} pad{level} vdd vddq 0 driver")
+        lines += pad_load(f"pad{level}")
+        lines.append(f"Iac{level} 0 pad{level} dc 0 ac 1")
+    # a fourth copy with every code at 0: the receiving slice's driver, held off
+    lines += ["v_off s_off 0 0", "r_off s_off off 1k"]
+    for name in ("h", "l", "h1", "l1"):
+        lines += [f"r_{name}3 off {name}3 {R_SRC}"]
+    lines.append("X3 h3 l3 h13 l13 " + " ".join("off" for _ in CODE_PORTS.split()) + " pad3 vdd vddq 0 driver")
+    lines += pad_load("pad3")
+    lines.append("Iac3 0 pad3 dc 0 ac 1")
+    lines += [".control", "op"]
+    lines += [f'echo "MEAS v{k} $&v(pad{k})"' for k in range(3)]
+    for j, freq in enumerate(("1e6", "1e9")):
+        lines.append(f"ac lin 1 {freq} {freq}")
+        for k in range(4):
+            lines += [f"let re{k}_{j} = real(v(pad{k}))", f"let im{k}_{j} = imag(v(pad{k}))",
+                      f'echo "MEAS re{k}_{j} $&re{k}_{j}"', f'echo "MEAS im{k}_{j} $&im{k}_{j}"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pattern(seed=SEED, n=SYMBOLS):
+    """Random PAM-3 symbols (0, 1, 2) as the thermometer rails h, l, seeded."""
+    sym = np.random.default_rng(seed).integers(0, 3, n)
+    return sym, (sym >= 1).astype(int), (sym >= 2).astype(int)
+
+
+def pwl(bits, delay=0.0):
+    """A PWL source of 0/vdd bits at 16 GBd with EDGE rise and fall, shifted by `delay`."""
+    pts = [(0.0, bits[0])]
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            t = k * UI + delay
+            pts += [(t, bits[k - 1]), (t + EDGE, bits[k])]
+    return "pwl(" + " ".join(f"{t:.4e} {'{vdd}' if b else '0'}" for t, b in pts) + ")"
+
+
+def power_deck(header, netlist, codes, out_file):
+    sym, h, l = pattern()
+    h1 = np.concatenate(([0], h[:-1]))
+    l1 = np.concatenate(([0], l[:-1]))
+    lines = ["* driver bench: power on random PAM-3 at 16 GBd (written by benches/driver.py)", *includes(header, netlist),
+             "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}", *code_sources(codes)]
+    for name, bits in (("h", h), ("l", l), ("h1", h1), ("l1", l1)):
+        lines += [f"v_{name} s_{name} 0 {pwl(bits)}", f"r_{name} s_{name} {name} {R_SRC}"]
+    lines.append(f"X1 h l h1 l1 {CODE_PORTS} pad vdd vddq 0 driver")
+    lines += pad_load("pad")
+    lines += [f".tran 1p {SYMBOLS * UI:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata {out_file} i(vvdd) i(vvddq) v(pad)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measures(log):
+    found = dict(re.findall(r"^MEAS (\w+) (\S+)\s*$", log, re.M))
+    out = {}
+    for k, v in found.items():
+        try:
+            out[k] = float(v)
+        except ValueError:
+            raise SpiceError(f"measure {k} is not a number: {v}")
+    return out
+
+
+def main():
+    header, netlist, work = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), Path(env("SIGNOFF_DIR"))
+    vdd = float(env("SIGNOFF_VDD"))
+    vddq = float(env("SIGNOFF_VDDQ"))
+    codes = zq.calibrate(header, [netlist, ROOT / "spice/leg_drv.sp", ROOT / "spice/zq_cal.sp"], work / "zq", vdd=vdd,
+                         log=lambda s: print(s, file=sys.stderr))
+    if codes["saturated"]:
+        print(f"driver: ZQ search ended at an end of the code range for {codes['saturated']}", file=sys.stderr)
+    log = run(static_deck(header, netlist, codes), work, "driver_static")
+    m = measures(log)
+    need = [f"v{k}" for k in range(3)] + [f"{p}{k}_{j}" for p in ("re", "im") for k in range(4) for j in (0, 1)]
+    missing = [k for k in need if k not in m]
+    if missing:
+        raise SpiceError(f"driver_static: measures missing: {missing}")
+    v0, v1, v2 = m["v0"], m["v1"], m["v2"]
+    rlm = drvmeas.rlm_pct(v0, v1, v2)
+    zout = [drvmeas.output_resistance(complex(m[f"re{k}_0"], m[f"im{k}_0"]), 1.0, R_LOAD, C_PAD, 1e6) for k in range(3)]
+    cap_mid = drvmeas.output_capacitance(complex(m["re1_1"], m["im1_1"]), 1.0, R_LOAD, C_PAD, 1e9)
+    cap_off = drvmeas.output_capacitance(complex(m["re3_1"], m["im3_1"]), 1.0, R_LOAD, C_PAD, 1e9)
+    wave_file = work / "driver_power.txt"
+    if wave_file.exists():
+        wave_file.unlink()
+    run(power_deck(header, netlist, codes, wave_file.name), work, "driver_power")
+    w = read_wrdata(wave_file, ["i(vvdd)", "i(vvddq)", "v(pad)"])
+    t0, t1 = WARM * UI, SYMBOLS * UI
+    p_vdd = drvmeas.mean_power(w["time"], -w["i(vvdd)"], vdd, t0, t1)
+    p_vddq = drvmeas.mean_power(w["time"], -w["i(vvddq)"], vddq, t0, t1)
+    figures = {"zout_high_ohm": zout[2], "zout_mid_ohm": zout[1], "zout_low_ohm": zout[0], "rlm_pct": rlm,
+               "zq_code_a": codes["zq_a"], "zq_code_b": codes["zq_b"], "zq_code_c": codes["zq_c"], "zq_code_d": codes["zq_d"],
+               "level0_mv": 1e3 * v0, "level1_mv": 1e3 * v1, "level2_mv": 1e3 * v2, "driver_cap_off_ff": 1e15 * cap_off, "driver_cap_mid_ff": 1e15 * cap_mid,
+               "driver_power_mw": 1e3 * (p_vdd + p_vddq), "driver_power_vdd_mw": 1e3 * p_vdd, "driver_power_vddq_mw": 1e3 * p_vddq}
+    for k, v in figures.items():
+        if not np.isfinite(v):
+            raise SpiceError(f"{k} is not finite")
+    for k, v in figures.items():
+        print(f"{k} = {v:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SpiceError, ValueError, OSError) as error:
+        print(f"driver bench failed: {error}".splitlines()[0], file=sys.stderr)
+        sys.exit(1)

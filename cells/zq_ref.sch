@@ -1,0 +1,162 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {zq_ref: the on-die references of the ZQ calibration and their selector.
+Topology: a resistor string from vddq to vss, 28 kohm in five resistors, with four taps
+(fractions of VDDQ; each a ratio of on-die resistors, so the same at every corner):
+  tD = 0.14136 (R1 3958 ohm to vss)       step D, VDDQ/7 less 1.05 %
+  tA = 0.22984 (R2 2477 ohm, tD -> tA)    step A, 0.2273 VDDQ plus 1.1 %
+  tC = 0.24563 (R3 442 ohm, tA -> tC)     step C, VDDQ/4 less 1.75 %
+  tB = 0.46237 (R4 6069 ohm, tC -> tB)    step B, 0.4608 VDDQ plus 0.34 %
+  (R5 15054 ohm, tB -> vddq)
+The base values (VDDQ/4, 0.2273, VDDQ/7, 0.4608) are where each step's replica balances
+at the calibration targets worked out in the zq_cal level (a small-signal 50 ohm at each level
+with equal level steps). The small shifts move each search's result from the last code that is
+too weak to the nearest code: half an LSB of the replica node's step at tt (with 3-fin LSBs
+about C 3.5 %, A 2.2 %, D 2 %, B 0.7 % of the tap per LSB at tt; an LSB is smaller at ss
+and larger at ff, so the result is within about half an LSB of the nearest code there).
+A transmission-gate tree selects vref: vref_sel0 picks tA (1) or tC (0) onto node a and tB (1)
+or tD (0) onto node b (M5-M12); vref_sel1 picks b (1) or a (0) onto vref (M13-M16); the
+inverters M1-M4 make the complements. Code 00 = tC, 01 = tA, 10 = tD, 11 = tB.
+Sizes: 28 kohm draws 18 uA from vddq (9 uW) and leaves each tap at 2.6 to 7 kohm; the
+comparator input is a gate, so no current flows through the gates and the taps are exact.
+C1-C4 (1 pF each) hold the taps and C5 (1 pF) holds vref itself
+against the comparator's kickback: the transmission gates (nfin 2/2 lvt, several kohm) isolate
+vref from the tap capacitors, and with 50 fF on vref the tail's rise at each decision kicked
+vref up by about 4 mV (more with doubled wire load), an offset of 3 % at the middle point that
+moved codes (failure note driver-zq-kickback). With 1 pF on vref the kick is near 0.2 mV.
+The taps and vref settle with time constants of 3 to 8 ns: 25 ns once at start-up, and after
+each change of vref_sel, when C5 shares its charge with the new tap (the ZQ sequencer waits
+at least 50 ns after a change of vref_sel before it clocks the comparator).
+Wire load: a, b and the inverter outputs carry cwire; the taps carry their hold capacitors.} -200 -700 0 0 0.3 0.3 {}
+C {ipin.sym} -400 -300 0 0 {name=p1 lab=vref_sel1}
+C {ipin.sym} -400 -260 0 0 {name=p2 lab=vref_sel0}
+C {opin.sym} -400 -220 0 0 {name=p3 lab=vref}
+C {iopin.sym} -400 -180 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -400 -140 0 0 {name=p5 lab=vddq}
+C {iopin.sym} -400 -100 0 0 {name=p6 lab=vss}
+C {finfet/pfet.sym} 0 0 0 0 {name=M1 model=pmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=s0b}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vref_sel0}
+C {lab_pin.sym} 0 30 0 0 {name=l3 lab=vdd}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
+C {finfet/nfet.sym} 100 0 0 0 {name=M2 model=nmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 100 -30 0 0 {name=l5 lab=s0b}
+C {lab_pin.sym} 80 0 0 0 {name=l6 lab=vref_sel0}
+C {lab_pin.sym} 100 30 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 120 0 0 0 {name=l8 lab=vss}
+C {finfet/pfet.sym} 200 0 0 0 {name=M3 model=pmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 200 -30 0 0 {name=l9 lab=s1b}
+C {lab_pin.sym} 180 0 0 0 {name=l10 lab=vref_sel1}
+C {lab_pin.sym} 200 30 0 0 {name=l11 lab=vdd}
+C {lab_pin.sym} 220 0 0 0 {name=l12 lab=vdd}
+C {finfet/nfet.sym} 300 0 0 0 {name=M4 model=nmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 300 -30 0 0 {name=l13 lab=s1b}
+C {lab_pin.sym} 280 0 0 0 {name=l14 lab=vref_sel1}
+C {lab_pin.sym} 300 30 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 320 0 0 0 {name=l16 lab=vss}
+C {finfet/nfet.sym} 400 0 0 0 {name=M5 model=nmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 400 -30 0 0 {name=l17 lab=tA}
+C {lab_pin.sym} 380 0 0 0 {name=l18 lab=vref_sel0}
+C {lab_pin.sym} 400 30 0 0 {name=l19 lab=a}
+C {lab_pin.sym} 420 0 0 0 {name=l20 lab=vss}
+C {finfet/pfet.sym} 500 0 0 0 {name=M6 model=pmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 500 -30 0 0 {name=l21 lab=tA}
+C {lab_pin.sym} 480 0 0 0 {name=l22 lab=s0b}
+C {lab_pin.sym} 500 30 0 0 {name=l23 lab=a}
+C {lab_pin.sym} 520 0 0 0 {name=l24 lab=vdd}
+C {finfet/nfet.sym} 600 0 0 0 {name=M7 model=nmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 600 -30 0 0 {name=l25 lab=tC}
+C {lab_pin.sym} 580 0 0 0 {name=l26 lab=s0b}
+C {lab_pin.sym} 600 30 0 0 {name=l27 lab=a}
+C {lab_pin.sym} 620 0 0 0 {name=l28 lab=vss}
+C {finfet/pfet.sym} 700 0 0 0 {name=M8 model=pmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 700 -30 0 0 {name=l29 lab=tC}
+C {lab_pin.sym} 680 0 0 0 {name=l30 lab=vref_sel0}
+C {lab_pin.sym} 700 30 0 0 {name=l31 lab=a}
+C {lab_pin.sym} 720 0 0 0 {name=l32 lab=vdd}
+C {finfet/nfet.sym} 800 0 0 0 {name=M9 model=nmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 800 -30 0 0 {name=l33 lab=tB}
+C {lab_pin.sym} 780 0 0 0 {name=l34 lab=vref_sel0}
+C {lab_pin.sym} 800 30 0 0 {name=l35 lab=b}
+C {lab_pin.sym} 820 0 0 0 {name=l36 lab=vss}
+C {finfet/pfet.sym} 900 0 0 0 {name=M10 model=pmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 900 -30 0 0 {name=l37 lab=tB}
+C {lab_pin.sym} 880 0 0 0 {name=l38 lab=s0b}
+C {lab_pin.sym} 900 30 0 0 {name=l39 lab=b}
+C {lab_pin.sym} 920 0 0 0 {name=l40 lab=vdd}
+C {finfet/nfet.sym} 0 150 0 0 {name=M11 model=nmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 0 120 0 0 {name=l41 lab=tD}
+C {lab_pin.sym} -20 150 0 0 {name=l42 lab=s0b}
+C {lab_pin.sym} 0 180 0 0 {name=l43 lab=b}
+C {lab_pin.sym} 20 150 0 0 {name=l44 lab=vss}
+C {finfet/pfet.sym} 100 150 0 0 {name=M12 model=pmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 100 120 0 0 {name=l45 lab=tD}
+C {lab_pin.sym} 80 150 0 0 {name=l46 lab=vref_sel0}
+C {lab_pin.sym} 100 180 0 0 {name=l47 lab=b}
+C {lab_pin.sym} 120 150 0 0 {name=l48 lab=vdd}
+C {finfet/nfet.sym} 200 150 0 0 {name=M13 model=nmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 200 120 0 0 {name=l49 lab=b}
+C {lab_pin.sym} 180 150 0 0 {name=l50 lab=vref_sel1}
+C {lab_pin.sym} 200 180 0 0 {name=l51 lab=vref}
+C {lab_pin.sym} 220 150 0 0 {name=l52 lab=vss}
+C {finfet/pfet.sym} 300 150 0 0 {name=M14 model=pmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 300 120 0 0 {name=l53 lab=b}
+C {lab_pin.sym} 280 150 0 0 {name=l54 lab=s1b}
+C {lab_pin.sym} 300 180 0 0 {name=l55 lab=vref}
+C {lab_pin.sym} 320 150 0 0 {name=l56 lab=vdd}
+C {finfet/nfet.sym} 400 150 0 0 {name=M15 model=nmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 400 120 0 0 {name=l57 lab=a}
+C {lab_pin.sym} 380 150 0 0 {name=l58 lab=s1b}
+C {lab_pin.sym} 400 180 0 0 {name=l59 lab=vref}
+C {lab_pin.sym} 420 150 0 0 {name=l60 lab=vss}
+C {finfet/pfet.sym} 500 150 0 0 {name=M16 model=pmos_lvt nfin=2 l=21n}
+C {lab_pin.sym} 500 120 0 0 {name=l61 lab=a}
+C {lab_pin.sym} 480 150 0 0 {name=l62 lab=vref_sel1}
+C {lab_pin.sym} 500 180 0 0 {name=l63 lab=vref}
+C {lab_pin.sym} 520 150 0 0 {name=l64 lab=vdd}
+C {res.sym} 0 400 0 0 {name=R1 value="\{3958*rscale\}" m=1}
+C {lab_pin.sym} 0 370 0 0 {name=l65 lab=tD}
+C {lab_pin.sym} 0 430 0 0 {name=l66 lab=vss}
+C {res.sym} 100 400 0 0 {name=R2 value="\{2477*rscale\}" m=1}
+C {lab_pin.sym} 100 370 0 0 {name=l67 lab=tA}
+C {lab_pin.sym} 100 430 0 0 {name=l68 lab=tD}
+C {res.sym} 200 400 0 0 {name=R3 value="\{442*rscale\}" m=1}
+C {lab_pin.sym} 200 370 0 0 {name=l69 lab=tC}
+C {lab_pin.sym} 200 430 0 0 {name=l70 lab=tA}
+C {res.sym} 300 400 0 0 {name=R4 value="\{6069*rscale\}" m=1}
+C {lab_pin.sym} 300 370 0 0 {name=l71 lab=tB}
+C {lab_pin.sym} 300 430 0 0 {name=l72 lab=tC}
+C {res.sym} 400 400 0 0 {name=R5 value="\{15054*rscale\}" m=1}
+C {lab_pin.sym} 400 370 0 0 {name=l73 lab=vddq}
+C {lab_pin.sym} 400 430 0 0 {name=l74 lab=tB}
+C {capa.sym} 0 550 0 0 {name=C1 value="\{1e-12*cscale\}"}
+C {lab_pin.sym} 0 520 0 0 {name=l75 lab=tD}
+C {lab_pin.sym} 0 580 0 0 {name=l76 lab=vss}
+C {capa.sym} 100 550 0 0 {name=C2 value="\{1e-12*cscale\}"}
+C {lab_pin.sym} 100 520 0 0 {name=l77 lab=tA}
+C {lab_pin.sym} 100 580 0 0 {name=l78 lab=vss}
+C {capa.sym} 200 550 0 0 {name=C3 value="\{1e-12*cscale\}"}
+C {lab_pin.sym} 200 520 0 0 {name=l79 lab=tC}
+C {lab_pin.sym} 200 580 0 0 {name=l80 lab=vss}
+C {capa.sym} 300 550 0 0 {name=C4 value="\{1e-12*cscale\}"}
+C {lab_pin.sym} 300 520 0 0 {name=l81 lab=tB}
+C {lab_pin.sym} 300 580 0 0 {name=l82 lab=vss}
+C {capa.sym} 400 550 0 0 {name=C5 value="\{1e-12*cscale\}"}
+C {lab_pin.sym} 400 520 0 0 {name=l83 lab=vref}
+C {lab_pin.sym} 400 580 0 0 {name=l84 lab=vss}
+C {capa.sym} 500 550 0 0 {name=C6 value="\{cwire*cscale\}"}
+C {lab_pin.sym} 500 520 0 0 {name=l85 lab=a}
+C {lab_pin.sym} 500 580 0 0 {name=l86 lab=vss}
+C {capa.sym} 600 550 0 0 {name=C7 value="\{cwire*cscale\}"}
+C {lab_pin.sym} 600 520 0 0 {name=l87 lab=b}
+C {lab_pin.sym} 600 580 0 0 {name=l88 lab=vss}
+C {capa.sym} 700 550 0 0 {name=C8 value="\{cwire*cscale\}"}
+C {lab_pin.sym} 700 520 0 0 {name=l89 lab=s0b}
+C {lab_pin.sym} 700 580 0 0 {name=l90 lab=vss}
+C {capa.sym} 800 550 0 0 {name=C9 value="\{cwire*cscale\}"}
+C {lab_pin.sym} 800 520 0 0 {name=l91 lab=s1b}
+C {lab_pin.sym} 800 580 0 0 {name=l92 lab=vss}

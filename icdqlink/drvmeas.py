@@ -1,0 +1,61 @@
+"""Measurements of the driver bench: level mismatch ratio, output resistance, pad capacitance
+and mean power. Each takes plain numbers or arrays and raises ValueError on an input that is
+missing, not finite or out of order (a check that can't run fails)."""
+import math
+
+import numpy as np
+
+
+def _finite(*values):
+    for v in values:
+        if v is None or not np.all(np.isfinite(np.asarray(v, dtype=complex))):
+            raise ValueError(f"not a finite value: {v!r}")
+
+
+def rlm_pct(v0, v1, v2):
+    """Level separation mismatch ratio of settled PAM-3 levels V0 < V1 < V2:
+    100 x min(V1 - V0, V2 - V1) / ((V2 - V0) / 2)."""
+    _finite(v0, v1, v2)
+    if not v0 < v1 < v2:
+        raise ValueError(f"levels out of order: {v0}, {v1}, {v2}")
+    return 100.0 * min(v1 - v0, v2 - v1) / ((v2 - v0) / 2.0)
+
+
+def output_admittance(v_pad, i_in, r_load, c_load, freq):
+    """The driver's own admittance at the pad from an .ac run: a current i_in (complex) is driven
+    into the pad, which is loaded by r_load to ground in parallel with c_load; v_pad (complex)
+    is the pad's response. Y_driver = i_in / v_pad - (1 / r_load + j w c_load)."""
+    _finite(v_pad, i_in, r_load, c_load, freq)
+    if v_pad == 0 or r_load <= 0 or c_load < 0 or freq <= 0:
+        raise ValueError("pad response, load or frequency out of range")
+    w = 2 * math.pi * freq
+    return complex(i_in) / complex(v_pad) - (1.0 / r_load + 1j * w * c_load)
+
+
+def output_resistance(v_pad, i_in, r_load, c_load, freq):
+    """Small-signal output resistance 1 / Re(Y_driver) (see output_admittance)."""
+    y = output_admittance(v_pad, i_in, r_load, c_load, freq)
+    if y.real <= 0:
+        raise ValueError(f"driver conductance is not positive: {y.real}")
+    return 1.0 / y.real
+
+
+def output_capacitance(v_pad, i_in, r_load, c_load, freq):
+    """The driver's own capacitance at the pad, Im(Y_driver) / w (see output_admittance)."""
+    y = output_admittance(v_pad, i_in, r_load, c_load, freq)
+    return y.imag / (2 * math.pi * freq)
+
+
+def mean_power(time, current, volts, t0, t1):
+    """Mean power drawn from a supply of `volts` over [t0, t1], from the current that the
+    supply delivers (positive out of its + terminal), by the trapezoidal rule."""
+    t = np.asarray(time, dtype=float)
+    i = np.asarray(current, dtype=float)
+    _finite(t, i, volts, t0, t1)
+    if t.shape != i.shape or t.size < 2 or not t1 > t0 or t0 < t[0] or t1 > t[-1]:
+        raise ValueError("window outside the waveform, or time and current of unequal length")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("time goes backwards")
+    grid = np.concatenate(([t0], t[(t > t0) & (t < t1)], [t1]))
+    ig = np.interp(grid, t, i)
+    return volts * float(np.sum((ig[1:] + ig[:-1]) * np.diff(grid)) / 2.0) / (t1 - t0)
