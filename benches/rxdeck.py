@@ -1,0 +1,103 @@
+"""What the receive half's benches share: the deck's header, the cells' netlist and the run folder.
+
+Under the sign-off (SIGNOFF_HEADER set) a deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST and
+runs in $SIGNOFF_DIR; the corner's values come from SIGNOFF_VDD, SIGNOFF_VDDQ, SIGNOFF_CSCALE.
+For a design run (python3 benches/NAME.py --corner tt) the header is icdqlink.spice's
+design_header, the cells are build/netlist/*.spice with their .subckt lines restored, and the
+run folder is build/work/rx/NAME (with its own .spiceinit: one thread, the BSIM-CMG OSDI).
+The SPICE levels above the leaves (spice/*.sp) are included from the project by path.
+A missing netlist or header is an error, never an empty include.
+"""
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from icdqlink import spice  # noqa: E402
+
+CELLS = ["termination", "refdac6", "strongarm", "tspc_dff", "rx_ckbuf"]
+CORNERS = {"tt": (0.7, 0.5, 1.0), "ss": (0.665, 0.475, 1.2), "ff": (0.735, 0.525, 0.8)}
+
+
+class Context:
+    def __init__(self, bench):
+        self.signoff = "SIGNOFF_HEADER" in os.environ
+        if self.signoff:
+            for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDDQ",
+                        "SIGNOFF_CORNER"):
+                if not os.environ.get(key):
+                    raise spice.SpiceError(f"{key} is not set")
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.vddq = float(os.environ["SIGNOFF_VDDQ"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+            self.header = f".include {os.environ['SIGNOFF_HEADER']}\n"
+        else:
+            parser = argparse.ArgumentParser(description=f"{bench} bench, design run")
+            parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+            args, _ = parser.parse_known_args()
+            self.corner = args.corner
+            self.vdd, self.vddq, _ = CORNERS[self.corner]
+            self.folder = ROOT / "build" / "work" / "rx" / f"{bench}_{self.corner}"
+            self.folder.mkdir(parents=True, exist_ok=True)
+            (self.folder / ".spiceinit").write_text(
+                "set num_threads=1\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
+            parts = []
+            for cell in CELLS:
+                path = ROOT / "build" / "netlist" / f"{cell}.spice"
+                if not path.is_file():
+                    raise spice.SpiceError(f"{path}: netlist missing (make netlist)")
+                text = path.read_text()
+                text = re.sub(r"^\*\*\.subckt", ".subckt", text, flags=re.M)
+                text = re.sub(r"^\*\*\.ends", ".ends", text, flags=re.M)
+                parts.append(re.sub(r"^\.end\s*$", "", text, flags=re.M))
+            self.netlist_text = "\n".join(parts)
+            self.header = spice.design_header(self.corner)
+        for cell in CELLS:
+            if not re.search(rf"^\.subckt\s+{cell}\s", self.netlist_text, re.M | re.I):
+                raise spice.SpiceError(f"the netlist has no .subckt {cell}")
+
+    def cells(self, seed=None, sigma=None):
+        """The cells' netlist; with a seed, every FinFET line carries its own delvtrand, drawn from
+        a normal distribution of sigma `sigma` volts with numpy's generator seeded by `seed`,
+        in the order the lines appear (each subcircuit is written once per seed, so each
+        instance of a cell shares its draws: the benches that need per-instance draws copy
+        the cell under a new name with cells_for())."""
+        if seed is None:
+            return self.netlist_text
+        return self.cells_for({}, seed, sigma)
+
+    def cells_for(self, copies, seed, sigma):
+        """The netlist with `copies` = {new name: cell}: each copy is its own subcircuit, and with
+        a seed every FinFET line of every subcircuit gets its own delvtrand draw."""
+        text = self.netlist_text
+        for new, cell in copies.items():
+            m = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.M | re.S | re.I)
+            if not m:
+                raise spice.SpiceError(f"no .subckt {cell} to copy")
+            body = re.sub(rf"^\.subckt\s+{cell}\b", f".subckt {new}", m.group(0), flags=re.I | re.M)
+            text += "\n" + body + "\n"
+        if seed is None:
+            return text
+        import numpy as np
+        rng = np.random.default_rng(seed)
+        out = []
+        for line in text.splitlines():
+            if re.match(r"^N\S+\s", line) and re.search(r"\b[np]mos_\w+", line):
+                line = f"{line} delvtrand={rng.normal(0.0, sigma):.6f}"
+            out.append(line)
+        return "\n".join(out)
+
+    def run(self, deck, name):
+        return spice.run(deck, self.folder, name)
+
+
+def fail(message):
+    """A bench that can't measure prints no figure and exits non-zero with one line."""
+    print(f"error: {message}", file=sys.stderr)
+    sys.exit(1)

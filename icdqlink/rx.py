@@ -1,0 +1,222 @@
+"""Measurements of the receive half: the reference DAC's figures, slicer decisions read from a
+waveform, the bisection of a slicer's trip point, and the choice of a DAC trim code.
+
+Definitions are the specification's (section "How each row is measured", rows refdac and
+slicer). Every function raises ValueError on an input that is missing, short, not finite or
+otherwise garbled: a figure that can't be measured is never returned as a number.
+"""
+import math
+
+import numpy as np
+
+from icdqlink import worst
+
+
+def _finite(values, what):
+    a = np.asarray(values, dtype=float)
+    if a.ndim != 1 or not np.all(np.isfinite(a)):
+        raise ValueError(f"{what}: not a finite one-dimensional sequence")
+    return a
+
+
+def dac_figures(levels_v, vddq):
+    """From the settled outputs V(0)..V(63) of a 6-bit DAC (volts, in code order) and the
+    VDDQ of the run: step_min_mv and step_max_mv, the least and greatest V(k+1) - V(k);
+    span_pct = 100 (V(63) - V(0)) / (VDDQ/2); bottom_mv = V(0)."""
+    v = _finite(levels_v, "DAC levels")
+    if len(v) != 64:
+        raise ValueError(f"DAC levels: {len(v)} codes, a 6-bit DAC has 64")
+    if not (isinstance(vddq, (int, float)) and math.isfinite(vddq) and vddq > 0):
+        raise ValueError(f"vddq {vddq!r} is not a positive number")
+    step_min, _ = worst.smallest_step(list(v))
+    step_max, _ = worst.largest_step(list(v))
+    return {"step_min_mv": 1e3 * step_min, "step_max_mv": 1e3 * step_max,
+            "span_pct": 100.0 * (v[63] - v[0]) / (vddq / 2), "bottom_mv": 1e3 * v[0]}
+
+
+def code_bits(code, width=6):
+    """The bits of a code, most significant first: code_bits(5) = [0, 0, 0, 1, 0, 1]."""
+    if not isinstance(code, (int, np.integer)) or not 0 <= code < 2 ** width:
+        raise ValueError(f"code {code!r} is not a {width}-bit code")
+    return [(int(code) >> k) & 1 for k in range(width - 1, -1, -1)]
+
+
+def decisions(time, q, sample_times, vdd):
+    """The slicer's decisions: q read at each sample time, 1 above 0.8 vdd, 0 below 0.2 vdd.
+    A sample between (an unresolved or garbled output), a sample time outside the waveform,
+    or a waveform that is not increasing in time raises ValueError."""
+    t = _finite(time, "time")
+    y = _finite(q, "q")
+    if len(t) != len(y) or len(t) < 2 or np.any(np.diff(t) <= 0):
+        raise ValueError("waveform: time and q differ in length or time does not increase")
+    out = []
+    for ts in sample_times:
+        if not t[0] <= ts <= t[-1]:
+            raise ValueError(f"sample time {ts:g} s is outside the waveform")
+        v = float(np.interp(ts, t, y))
+        if v > 0.8 * vdd:
+            out.append(1)
+        elif v < 0.2 * vdd:
+            out.append(0)
+        else:
+            raise ValueError(f"q = {v:.3f} V at {ts:g} s is neither 0 nor 1")
+    return out
+
+
+def agreed(bits):
+    """The one decision that every sampled cycle gave; cycles that disagree raise ValueError."""
+    bits = list(bits)
+    if not bits:
+        raise ValueError("no decisions")
+    if any(b not in (0, 1) for b in bits) or len(set(bits)) != 1:
+        raise ValueError(f"decisions disagree from cycle to cycle: {bits}")
+    return bits[0]
+
+
+def bisect_trips(decide, lows, highs, tol):
+    """Trip points of several slicers at once, by bisection of each one's input.
+
+    decide(inputs) returns one decision per slicer (1: the slicer saw its input above its
+    threshold). lows and highs bracket each trip point: each slicer must decide 0 at its low
+    end and 1 at its high end, else ValueError. Halves each bracket until it is at most tol
+    wide, and returns the brackets' midpoints (so each is within tol/2 of the decision edge)."""
+    lo = _finite(lows, "low ends").copy()
+    hi = _finite(highs, "high ends").copy()
+    if len(lo) != len(hi) or not len(lo) or np.any(hi <= lo) or not tol > 0:
+        raise ValueError("brackets: unequal counts, an empty set, a high end not above its low end, or tol <= 0")
+    at_lo, at_hi = decide(list(lo)), decide(list(hi))
+    if list(at_lo) != [0] * len(lo) or list(at_hi) != [1] * len(hi):
+        raise ValueError(f"a trip point is outside its bracket: decisions {list(at_lo)} at the low ends, "
+                         f"{list(at_hi)} at the high ends")
+    steps = int(math.ceil(math.log2(float(np.max(hi - lo)) / tol))) if np.max(hi - lo) > tol else 0
+    for _ in range(steps):
+        mid = (lo + hi) / 2
+        got = decide(list(mid))
+        if len(got) != len(mid) or any(b not in (0, 1) for b in got):
+            raise ValueError(f"decide returned {got!r} for {len(mid)} slicers")
+        for k, b in enumerate(got):
+            if b:
+                hi[k] = mid[k]
+            else:
+                lo[k] = mid[k]
+    return list((lo + hi) / 2)
+
+
+def trim_code(trip_v, code, dac_levels_v, target_v):
+    """The code whose predicted trip point is nearest the target, from one trip point measured at
+    `code`: the slicer's offset trip_v - V(code) is taken as fixed, so the trip at code k is
+    V(k) + offset. dac_levels_v holds the DAC's 64 settled levels. Returns (code, predicted trip)."""
+    v = _finite(dac_levels_v, "DAC levels")
+    if len(v) != 64 or not 0 <= code < 64 or not all(math.isfinite(x) for x in (trip_v, target_v)):
+        raise ValueError("trim_code: 64 levels, a code in 0..63 and finite voltages are needed")
+    predicted = v + (trip_v - v[code])
+    k = int(np.argmin(np.abs(predicted - target_v)))
+    return k, float(predicted[k])
+
+
+def residual_offset_mv(trips_v, targets_v):
+    """|trip point after trim - target| of the worst slicer, in mV: (value, slicer index)."""
+    trips = _finite(trips_v, "trip points")
+    targets = _finite(targets_v, "targets")
+    if len(trips) != len(targets) or not len(trips):
+        raise ValueError("trip points and targets differ in count or are empty")
+    value, k = worst.highest(list(1e3 * np.abs(trips - targets)))
+    return value, k
+
+
+# The order in time of dq_rx's sixteen outputs within one word: symbol k (k = 0 earliest) is
+# (high, low) = (q[HIGH[k]], q[LOW[k]]); level = high + low, read only where it is a
+# thermometer code ((1, 0) is not one). See the comment block of spice/dq_rx.sp.
+LOW = (7, 3, 6, 2, 5, 1, 4, 0)
+HIGH = (15, 11, 14, 10, 13, 9, 12, 8)
+
+
+def word_symbols(q):
+    """The eight PAM-3 levels (0, 1, 2) of one dq_rx word, earliest first, from its outputs
+    q = {index: bit} or a sequence where q[i] is output q_i. A bit that is not 0 or 1, a
+    missing output, or a (high, low) = (1, 0) pair (no level: a slicer fault) raises ValueError."""
+    bits = {}
+    for i in range(16):
+        try:
+            b = q[i]
+        except (KeyError, IndexError):
+            raise ValueError(f"output q{i} missing")
+        if b not in (0, 1):
+            raise ValueError(f"q{i} = {b!r} is not a bit")
+        bits[i] = b
+    out = []
+    for lo, hi in zip(LOW, HIGH):
+        if bits[hi] and not bits[lo]:
+            raise ValueError(f"q{hi} = 1 with q{lo} = 0: the high slicer says high, the low one low")
+        out.append(bits[hi] + bits[lo])
+    return out
+
+
+def align_errors(sent, received, max_lag):
+    """The received symbols compared with those sent, at the latency that fits best: received
+    symbol i is taken as sent symbol lag + i, for each lag in 0..max_lag at which every
+    received symbol has its sent one (so each lag compares them all). Returns
+    (errors, compared, lag) at the lag with fewest errors (the smallest such lag on a tie).
+    Fewer than 8 received symbols, or no lag at which they all fit, raises ValueError."""
+    sent, received = list(sent), list(received)
+    if len(received) < 8:
+        raise ValueError(f"{len(received)} symbols received: fewer than 8 to compare")
+    best = None
+    for lag in range(max_lag + 1):
+        n = len(received)
+        if lag + n > len(sent):
+            break
+        errors = sum(1 for i in range(n) if received[i] != sent[lag + i])
+        if best is None or errors < best[0]:
+            best = (errors, n, lag)
+    if best is None:
+        raise ValueError("the received symbols fit the sent ones at no latency")
+    return best
+
+
+def trim_search(trip_at, start_codes, targets_v, max_rounds=6):
+    """Trim each slicer's DAC code so that its trip point is nearest its target.
+
+    trip_at(codes) returns the trip point (V at the pad) of every slicer with its DAC at the code
+    given. From the start codes, each slicer steps its code one LSB at a time towards its
+    target until two adjacent codes bracket it (the DAC is monotonic, so the nearest code is
+    one of the two), then keeps the nearer one; a target beyond the DAC's end code keeps that
+    end code (its residual is then as large as it is). Every code used is measured. Returns
+    (codes, trips) at the chosen codes. A slicer not bracketed after max_rounds, or a trip that
+    does not rise with its code, raises ValueError."""
+    targets = list(_finite(targets_v, "targets"))
+    codes = [int(c) for c in start_codes]
+    if len(codes) != len(targets) or not codes:
+        raise ValueError("start codes and targets differ in count or are empty")
+    measured = [dict() for _ in codes]
+    trips = trip_at(list(codes))
+    for j, c in enumerate(codes):
+        measured[j][c] = trips[j]
+    done = [False] * len(codes)
+    for _ in range(max_rounds):
+        nxt = list(codes)
+        for j, c in enumerate(codes):
+            if done[j]:
+                continue
+            step = 1 if measured[j][c] < targets[j] else -1
+            if c + step in measured[j]:
+                ks = sorted(measured[j])
+                if any(measured[j][a] >= measured[j][b] for a, b in zip(ks, ks[1:])):
+                    raise ValueError(f"slicer {j}: its trip point does not rise with its code ({measured[j]})")
+                done[j] = True
+                continue
+            if not 0 <= c + step <= 63:
+                done[j] = True       # the target lies beyond the DAC's end: its end code is the nearest
+                continue
+            nxt[j] = c + step
+        if all(done):
+            break
+        got = trip_at(nxt)
+        for j, c in enumerate(nxt):
+            if not done[j]:
+                measured[j][c] = got[j]
+        codes = nxt
+    if not all(done):
+        raise ValueError(f"slicers {[j for j, d in enumerate(done) if not d]} not bracketed in {max_rounds} rounds")
+    best = [min(m, key=lambda k: (abs(m[k] - t), k)) for m, t in zip(measured, targets)]
+    return best, [measured[j][k] for j, k in enumerate(best)]

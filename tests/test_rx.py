@@ -1,0 +1,241 @@
+"""Tests of icdqlink.rx: known answers, worst picks in both orders, and inputs that must fail."""
+import numpy as np
+import pytest
+
+from icdqlink import rx
+
+STEP = 0.5 / 128
+
+
+def ideal_levels(step=STEP):
+    return [k * step for k in range(64)]
+
+
+# ---------------------------------------------------------------- dac_figures
+def test_dac_figures_ideal_ladder():
+    f = rx.dac_figures(ideal_levels(), 0.5)
+    assert f["step_min_mv"] == pytest.approx(3.90625, abs=1e-9)
+    assert f["step_max_mv"] == pytest.approx(3.90625, abs=1e-9)
+    assert f["span_pct"] == pytest.approx(100 * 63 / 64, abs=1e-9)
+    assert f["bottom_mv"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_dac_figures_catches_factor_two_and_offset():
+    f = rx.dac_figures([2 * v + 0.003 for v in ideal_levels()], 0.5)
+    assert f["step_min_mv"] == pytest.approx(7.8125)
+    assert f["span_pct"] == pytest.approx(2 * 100 * 63 / 64)
+    assert f["bottom_mv"] == pytest.approx(3.0)
+
+
+def test_dac_figures_worst_step_in_both_orders():
+    v = ideal_levels()
+    small_early = list(v)
+    for k in range(10, 64):
+        small_early[k] -= 0.002          # step 9 -> 10 is 1.906 mV
+    small_late = list(v)
+    for k in range(50, 64):
+        small_late[k] -= 0.002           # step 49 -> 50
+    for levels in (small_early, small_late):
+        f = rx.dac_figures(levels, 0.5)
+        assert f["step_min_mv"] == pytest.approx(1.90625)
+        assert f["step_max_mv"] == pytest.approx(3.90625)
+    big = list(v)
+    big[20:] = [x + 0.003 for x in big[20:]]
+    assert rx.dac_figures(big, 0.5)["step_max_mv"] == pytest.approx(6.90625)
+
+
+def test_dac_figures_falling_dac_gives_negative_step():
+    f = rx.dac_figures(ideal_levels()[::-1], 0.5)
+    assert f["step_min_mv"] < 0 and f["span_pct"] < 0
+
+
+@pytest.mark.parametrize("levels", [ideal_levels()[:63], ideal_levels() + [0.3], [],
+                                    ideal_levels()[:40] + [float("nan")] + ideal_levels()[41:]])
+def test_dac_figures_rejects_wrong_or_garbled_levels(levels):
+    with pytest.raises(ValueError):
+        rx.dac_figures(levels, 0.5)
+
+
+def test_dac_figures_rejects_bad_vddq():
+    for vddq in (0, -0.5, float("nan"), "0.5"):
+        with pytest.raises(ValueError):
+            rx.dac_figures(ideal_levels(), vddq)
+
+
+# ---------------------------------------------------------------- code bits
+def test_code_bits_msb_first():
+    assert rx.code_bits(5) == [0, 0, 0, 1, 0, 1]
+    assert rx.code_bits(32) == [1, 0, 0, 0, 0, 0]
+    assert rx.code_bits(63) == [1] * 6
+    for bad in (-1, 64, 2.0, "3"):
+        with pytest.raises(ValueError):
+            rx.code_bits(bad)
+
+
+# ---------------------------------------------------------------- decisions
+def test_decisions_reads_levels_and_edges():
+    t = np.linspace(0, 1e-9, 1001)
+    q = np.where(t < 0.5e-9, 0.0, 0.7)
+    assert rx.decisions(t, q, [0.2e-9, 0.8e-9], 0.7) == [0, 1]
+    assert rx.decisions(t, q[::-1], [0.2e-9, 0.8e-9], 0.7) == [1, 0]
+
+
+def test_decisions_rejects_unresolved_outside_or_garbled():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        rx.decisions(t, np.full(11, 0.35), [0.5e-9], 0.7)       # between levels
+    with pytest.raises(ValueError):
+        rx.decisions(t, np.zeros(11), [1.5e-9], 0.7)            # outside the waveform
+    with pytest.raises(ValueError):
+        rx.decisions(t, np.zeros(10), [0.5e-9], 0.7)            # lengths differ
+    with pytest.raises(ValueError):
+        rx.decisions(t[::-1], np.zeros(11), [0.5e-9], 0.7)      # time backwards
+    q = np.zeros(11)
+    q[3] = np.nan
+    with pytest.raises(ValueError):
+        rx.decisions(t, q, [0.5e-9], 0.7)
+
+
+def test_agreed():
+    assert rx.agreed([1, 1, 1]) == 1
+    assert rx.agreed([0]) == 0
+    for bad in ([], [0, 1], [2]):
+        with pytest.raises(ValueError):
+            rx.agreed(bad)
+
+
+# ---------------------------------------------------------------- bisection
+def slicers(trips):
+    return lambda inputs: [int(v > t) for v, t in zip(inputs, trips)]
+
+
+def test_bisect_finds_known_trips_to_tolerance():
+    trips = [0.0625 + 0.0113, 0.1875 - 0.0207]
+    got = rx.bisect_trips(slicers(trips), [0.0, 0.1], [0.128, 0.256], 0.5e-3)
+    for g, t in zip(got, trips):
+        assert abs(g - t) <= 0.25e-3
+
+
+def test_bisect_sign_of_offset_is_kept():
+    up = rx.bisect_trips(slicers([0.070]), [0.0], [0.125], 0.5e-3)[0]
+    down = rx.bisect_trips(slicers([0.055]), [0.0], [0.125], 0.5e-3)[0]
+    assert up == pytest.approx(0.070, abs=0.25e-3) and down == pytest.approx(0.055, abs=0.25e-3)
+
+
+def test_bisect_rejects_trip_outside_bracket_or_swapped_polarity():
+    with pytest.raises(ValueError):
+        rx.bisect_trips(slicers([0.2]), [0.0], [0.1], 0.5e-3)
+    inverted = lambda inputs: [int(v < 0.05) for v in inputs]      # a slicer with swapped outputs
+    with pytest.raises(ValueError):
+        rx.bisect_trips(inverted, [0.0], [0.1], 0.5e-3)
+    with pytest.raises(ValueError):
+        rx.bisect_trips(slicers([0.05]), [0.1], [0.0], 0.5e-3)
+    with pytest.raises(ValueError):
+        rx.bisect_trips(lambda v: [2], [0.0], [0.1], 0.5e-3)
+
+
+# ---------------------------------------------------------------- trim
+def test_trim_code_nearest():
+    levels = ideal_levels()
+    # trip measured 7 mV above the level of code 16: offset +7 mV, target 62.5 mV
+    code, predicted = rx.trim_code(levels[16] + 0.007, 16, levels, 0.0625)
+    assert code == 14 and predicted == pytest.approx(levels[14] + 0.007)
+    code, _ = rx.trim_code(levels[16] - 0.007, 16, levels, 0.0625)
+    assert code == 18
+    with pytest.raises(ValueError):
+        rx.trim_code(0.06, 64, levels, 0.0625)
+
+
+def test_trim_search_brackets_and_keeps_nearest():
+    offsets = [0.0071, -0.0113]
+    targets = [0.0625, 0.1875]
+
+    def trip_at(codes):
+        return [k * STEP + o for k, o in zip(codes, offsets)]
+
+    codes, trips = rx.trim_search(trip_at, [10, 60], targets, max_rounds=20)
+    for k, t, o, target in zip(codes, trips, offsets, targets):
+        best = min(range(64), key=lambda c: abs(c * STEP + o - target))
+        assert k == best and abs(t - target) <= STEP / 2
+
+
+def test_trim_search_keeps_end_code_when_target_out_of_range():
+    # offset +300 mV: even code 0 trips at 300 mV, above the 62.5 mV target
+    codes, trips = rx.trim_search(lambda c: [k * STEP + 0.3 for k in c], [2], [0.0625])
+    assert codes == [0] and trips[0] == pytest.approx(0.3)
+    codes, trips = rx.trim_search(lambda c: [k * STEP - 0.3 for k in c], [61], [0.0625])
+    assert codes == [63] and trips[0] == pytest.approx(63 * STEP - 0.3)
+
+
+def test_trim_search_fails_when_not_monotonic():
+    with pytest.raises(ValueError):
+        rx.trim_search(lambda c: [{16: 0.07, 15: 0.075, 14: 0.05}[k] for k in c], [16], [0.0625])
+    with pytest.raises(ValueError):
+        rx.trim_search(lambda c: [k * STEP for k in c], [0], [0.2], max_rounds=3)
+
+
+def test_residual_offset_worst_in_both_orders():
+    assert rx.residual_offset_mv([0.0625 + 0.004, 0.1875 - 0.001], [0.0625, 0.1875]) == \
+        (pytest.approx(4.0), 0)
+    assert rx.residual_offset_mv([0.0625 + 0.001, 0.1875 - 0.004], [0.0625, 0.1875]) == \
+        (pytest.approx(4.0), 1)
+    with pytest.raises(ValueError):
+        rx.residual_offset_mv([0.06], [0.06, 0.18])
+    with pytest.raises(ValueError):
+        rx.residual_offset_mv([float("nan")], [0.06])
+
+
+# ---------------------------------------------------------------- word order
+def word(levels):
+    q = [0] * 16
+    for k, level in enumerate(levels):
+        q[rx.LOW[k]] = int(level >= 1)
+        q[rx.HIGH[k]] = int(level >= 2)
+    return q
+
+
+def test_word_symbols_order_and_levels():
+    levels = [0, 1, 2, 2, 1, 0, 1, 2]
+    assert rx.word_symbols(word(levels)) == levels
+    assert rx.word_symbols(word(levels[::-1])) == levels[::-1]
+    # known layout: symbol 0 is (q15, q7), symbol 7 is (q8, q0)
+    q = [0] * 16
+    q[7] = 1
+    assert rx.word_symbols(q) == [1, 0, 0, 0, 0, 0, 0, 0]
+    q = [0] * 16
+    q[0] = q[8] = 1
+    assert rx.word_symbols(q) == [0, 0, 0, 0, 0, 0, 0, 2]
+
+
+def test_word_symbols_rejects_bad_words():
+    q = [0] * 16
+    q[15] = 1                      # high without low
+    with pytest.raises(ValueError):
+        rx.word_symbols(q)
+    with pytest.raises(ValueError):
+        rx.word_symbols([0] * 15)
+    with pytest.raises(ValueError):
+        rx.word_symbols([0] * 15 + [0.5])
+
+
+def test_align_errors_finds_latency_and_counts():
+    rng = np.random.default_rng(3)
+    sent = list(rng.integers(0, 3, 64))
+    received = sent[5:45]
+    assert rx.align_errors(sent, received, 20) == (0, 40, 5)
+    bad = list(received)
+    bad[7] = (bad[7] + 1) % 3
+    bad[30] = (bad[30] + 2) % 3
+    assert rx.align_errors(sent, bad, 20) == (2, 40, 5)
+    with pytest.raises(ValueError):
+        rx.align_errors(sent, received[:4], 20)
+    with pytest.raises(ValueError):
+        rx.align_errors(sent[:30], received, 20)      # longer than what was sent
+
+
+def test_align_errors_compares_every_symbol_at_every_lag():
+    # a tail that happens to match at a large lag must not win over a full comparison
+    sent = [0] * 40 + [1, 2, 1, 2, 1, 2, 1, 2]
+    received = [1, 2, 1, 2, 1, 2, 1, 2, 0, 0, 0, 0]
+    errors, compared, lag = rx.align_errors(sent, received, 40)
+    assert compared == 12 and errors == 8 and lag == 0
