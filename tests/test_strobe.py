@@ -1,0 +1,182 @@
+"""Short tests of the strobe bench's measurements (icdqlink.strobe and benches/strobe.py):
+known answers tight enough to catch a factor of 2, a swapped edge or sign; a worst picked
+from unequal values in both orders; missing or garbled inputs, which must fail."""
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from icdqlink.strobe import (MeasureError, crossings, duty_error, high_times, step_figures,  # noqa: E402
+                             unwrap, window_delay)
+
+P = 125e-12
+
+
+def square(t, delay, high, period=P, vdd=0.7, edge=10e-12):
+    """A trapezoid clock: rising crossing (at vdd/2) at delay + k*period, high for `high`."""
+    phase = (t - delay) % period
+    v = np.zeros_like(t)
+    rise = phase < edge / 2
+    v[rise] = 0.5 + phase[rise] / edge
+    v[(phase >= edge / 2) & (phase < high - edge / 2)] = 1.0
+    fall = (phase >= high - edge / 2) & (phase < high + edge / 2)
+    v[fall] = 0.5 - (phase[fall] - high) / edge
+    late = phase >= period - edge / 2
+    v[late] = 0.5 - (period - phase[late]) / edge
+    return np.clip(v, 0, 1) * vdd
+
+
+def test_crossings_known_times_and_direction():
+    t = np.linspace(0, 1e-9, 4001)
+    v = square(t, 30e-12, 50e-12)
+    r = crossings(t, v, 0.35, True)
+    f = crossings(t, v, 0.35, False)
+    assert np.allclose(r[:3], [30e-12, 155e-12, 280e-12], atol=0.05e-12)
+    assert np.allclose(f[:3], [80e-12, 205e-12, 330e-12], atol=0.05e-12)
+
+
+def test_crossings_garbled_input_fails():
+    t = np.linspace(0, 1e-9, 11)
+    v = np.zeros(11)
+    v[3] = np.nan
+    with pytest.raises(MeasureError):
+        crossings(t, v, 0.35)
+    with pytest.raises(MeasureError):
+        crossings(t, v[:5], 0.35)
+    with pytest.raises(MeasureError):
+        crossings(t[::-1], np.zeros(11), 0.35)
+
+
+def test_window_delay_known_answer():
+    src = np.arange(20) * P + 5e-12
+    clk = src + 37e-12
+    assert window_delay(src, clk, 0.5e-9, 1.5e-9, P) == pytest.approx(37e-12, abs=1e-15)
+    # a delay of more than a period is given modulo the period
+    clk = src + P + 20e-12
+    assert window_delay(src, clk, 0.5e-9, 1.5e-9, P) == pytest.approx(20e-12, abs=1e-15)
+
+
+def test_window_delay_at_the_wrap_point():
+    src = np.arange(20) * P
+    clk = src + np.where(np.arange(20) % 2, P - 0.2e-12, 0.2e-12) + P
+    d = window_delay(src, clk, 0.5e-9, 2.0e-9, P)
+    assert abs(d) < 0.5e-12 or abs(d - P) < 0.5e-12
+
+
+def test_window_delay_without_edges_fails():
+    src = np.arange(20) * P
+    with pytest.raises(MeasureError):
+        window_delay(src, np.array([]), 0, 1e-9, P)
+    with pytest.raises(MeasureError):
+        window_delay(src, src + 10e-12, 3e-9, 4e-9, P)
+    # edges that disagree within a window (an unsettled line or a lost edge)
+    clk = src + np.where(np.arange(20) < 10, 10e-12, 50e-12)
+    with pytest.raises(MeasureError):
+        window_delay(src, clk, 0.5e-9, 2.0e-9, P)
+
+
+def test_unwrap_across_the_period():
+    d = np.array([120, 122, 124, 1, 3]) * 1e-12
+    assert np.allclose(unwrap(d, P), np.array([120, 122, 124, 126, 128]) * 1e-12)
+    d = np.array([3, 1, 124]) * 1e-12
+    assert np.allclose(unwrap(d, P), np.array([3, 1, -1]) * 1e-12)
+    with pytest.raises(MeasureError):
+        unwrap([1e-12], P)
+    with pytest.raises(MeasureError):
+        unwrap([1e-12, np.nan], P)
+
+
+def test_step_figures_known_answer_both_orders():
+    assert step_figures([0, 2, 3, 6]) == pytest.approx((6, 1, 3))
+    assert step_figures([0, 3, 4, 6]) == pytest.approx((6, 1, 3))
+    # a delay that falls: the least step is negative, so monotonicity fails the row
+    span, smin, smax = step_figures([0, 2, 1.5, 4])
+    assert smin == pytest.approx(-0.5) and smax == pytest.approx(2.5) and span == pytest.approx(4)
+    with pytest.raises(MeasureError):
+        step_figures([1.0])
+
+
+def test_high_time_and_duty_error():
+    t = np.linspace(0, 2e-9, 8001)
+    v = square(t, 20e-12, 60e-12)
+    h = high_times(t, v, 0.35, 0.5e-9, 1.5e-9)
+    assert np.allclose(h, 60e-12, atol=0.05e-12)
+    assert duty_error(h, P / 2) == pytest.approx(2.5e-12, abs=0.05e-12)
+    # worst of unequal values, in both orders, and of either sign
+    assert duty_error([61e-12, 66e-12], P / 2) == pytest.approx(3.5e-12)
+    assert duty_error([66e-12, 61e-12], P / 2) == pytest.approx(3.5e-12)
+    assert duty_error([58e-12, 63e-12], P / 2) == pytest.approx(4.5e-12)
+    with pytest.raises(MeasureError):
+        duty_error([], P / 2)
+    with pytest.raises(MeasureError):
+        high_times(t, np.zeros_like(t), 0.35, 0.5e-9, 1.5e-9)
+
+
+def bench():
+    spec = importlib.util.spec_from_file_location("strobe_bench", ROOT / "benches" / "strobe.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def synthetic(mod, delays_ps, high_ps=62.5):
+    """Waveforms of the bench's vectors for codes held one window each, with known delays."""
+    window = mod.WINDOW_PERIODS * P
+    stop = mod.WARMUP + len(delays_ps) * window
+    t = np.arange(0, stop + 1e-13, 0.25e-12)
+    src = square(t, 5e-12, P / 2)
+    ck8 = np.zeros_like(t)
+    for k, d in enumerate(delays_ps):
+        m = t >= mod.WARMUP + k * window if k else np.ones_like(t, bool)
+        ck8[m] = square(t[m], 5e-12 + d * 1e-12, high_ps * 1e-12)
+    return {"time": t, "v(sck)": src, "v(sckb)": 0.7 - src, "v(ck8)": ck8, "v(ck8_b)": 0.7 - ck8,
+            "i(vdd)": np.full_like(t, -1e-3), "i(vddq)": np.full_like(t, -2e-3)}
+
+
+def test_bench_measure_known_answer():
+    mod = bench()
+    delays, fig = mod.measure(synthetic(mod, [10, 12, 15, 16]), [0, 1, 2, 3], 0.7, 0.5)
+    assert fig["delay_range_ps"] == pytest.approx(6, abs=0.05)
+    assert fig["delay_step_min_ps"] == pytest.approx(1, abs=0.05)
+    assert fig["delay_step_max_ps"] == pytest.approx(3, abs=0.05)
+    assert fig["duty_error_ps"] == pytest.approx(0, abs=0.1)
+    assert fig["strobe_power_mw"] == pytest.approx(0.7 + 1.0, abs=1e-6)
+    # delays crossing the 125 ps period are unwrapped
+    delays, fig = mod.measure(synthetic(mod, [120, 123, 1, 3]), [0, 1, 2, 3], 0.7, 0.5)
+    assert fig["delay_range_ps"] == pytest.approx(8, abs=0.05)
+    assert fig["delay_step_max_ps"] == pytest.approx(3, abs=0.05)
+    _, fig = mod.measure(synthetic(mod, [10, 12, 14], high_ps=59.5), [0, 1, 2], 0.7, 0.5)
+    assert fig["duty_error_ps"] == pytest.approx(3.0, abs=0.1)
+
+
+def test_bench_measure_missing_edges_fails():
+    mod = bench()
+    data = synthetic(mod, [10, 12, 15])
+    data["v(ck8)"] = np.zeros_like(data["time"])
+    with pytest.raises(MeasureError):
+        mod.measure(data, [0, 1, 2], 0.7, 0.5)
+
+
+def test_bench_without_environment_fails():
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "strobe.py")], env=env,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "=" not in done.stdout
+
+
+def test_bench_with_a_broken_netlist_fails(tmp_path):
+    (tmp_path / "header.sp").write_text("* no models\n")
+    (tmp_path / "netlist.sp").write_text("* nothing\n")
+    env = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.sp"), SIGNOFF_NETLIST=str(tmp_path / "netlist.sp"),
+               SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="0.7", SIGNOFF_VDDQ="0.5")
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "strobe.py"), "--codes", "0,1"], env=env,
+                          capture_output=True, text=True, timeout=300)
+    assert done.returncode != 0
+    assert "=" not in done.stdout
