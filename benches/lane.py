@@ -156,11 +156,13 @@ class Run:
 def measure_eye(data, symbols, first, count):
     """The eye at slice B's pad over symbols [first, first + count)."""
     t, v = data["time"], data["v(pad_b)"]
-    guess_lo = T_CLOCK + TX_LATENCY + first * UI + 0.2e-9
+    # symbol 0 would be centred at the far pad after the transmitter's latency, the channel's
+    # 452 ps and about half a UI; search 0.2 to 1.0 ns after the latency
+    guess_lo = T_CLOCK + TX_LATENCY + 0.2e-9
     t0 = lane.find_symbol_timing(t, v, symbols, guess_lo, guess_lo + 0.8e-9, start=first, count=count)
     start_guess = t0 + first * UI - UI / 2
-    start, pam = eye.align_start(t, v, UI, start_guess, symbols[first:first + count])
-    return start, pam
+    start = eye.align_start(t, v, UI, start_guess, symbols[first:first + count])
+    return start, eye.measure(t, v, UI, start, symbols[first:first + count])
 
 
 def main():

@@ -13,6 +13,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from PIL import Image  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -38,7 +39,10 @@ def main(source, target):
                  f"worst eye {pam.eye_height_mv:.1f} mV x {pam.eye_width_ps:.1f} ps (benches/lane.py)", fontsize=9)
     ax.grid(alpha=0.3)
     fig.tight_layout()
-    fig.savefig(target)
+    fig.canvas.draw()
+    # a 32-colour palette keeps the committed plot small
+    image = Image.fromarray(np.asarray(fig.canvas.buffer_rgba())[:, :, :3])
+    image.quantize(colors=32).save(target, optimize=True)
 
 
 if __name__ == "__main__":

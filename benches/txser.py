@@ -34,7 +34,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from icdqlink import serial, spice  # noqa: E402
+from icdqlink import energy, serial, spice  # noqa: E402
 
 CELLS = ["clkbuf", "tspc_mux2", "retime2", "mux2_hr"]
 UI = 62.5e-12
@@ -166,6 +166,15 @@ def margins(wave, words, vdd):
     return latch, sample
 
 
+def supply_power(wave, words, vdd):
+    """Mean power (W) from the IP's vdd source (ngspice's i(vip)) over the compared words, by
+    energy.mean_power; raises when the source gives no power."""
+    power = float(energy.mean_power(wave["time"], vdd, wave["ivip"], T0 + WARM * WORD, T0 + words * WORD))
+    if not power > 0:
+        raise spice.SpiceError(f"vip: the supply gives no power ({power:g} W)")
+    return power
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--design", metavar="CORNER", help="design run outside the sign-off")
@@ -206,7 +215,7 @@ def main(argv):
         win = wave["time"] >= T0 + WARM * WORD
         clock_edge = max(serial.transition_times(wave["time"][win], wave[c][win], 0.2 * vdd, 0.8 * vdd).max()
                          for c in ("ck2", "ck8"))
-        power = serial.mean_power(wave["time"], wave["ivip"], vdd, T0 + WARM * WORD, T0 + words * WORD)
+        power = supply_power(wave, words, vdd)
     except (spice.SpiceError, ValueError, KeyError) as err:
         sys.exit(f"txser: {err}")
     print(f"txser_bits = {figures['bits']}")

@@ -1,5 +1,6 @@
 """Measurements of a serial NRZ rail: the pattern sent, its edges, the bits read at UI centres,
-their errors against the pattern, the edges' spread, and the mean power drawn from a supply.
+their errors against the pattern and the edges' spread. (The supply's mean power is
+icdqlink.energy.mean_power; the PRBS7 recurrence is icdqlink.prbs.prbs7.)
 
 Used by the transmit serializer's bench (benches/txser.py). Every function raises
 SpiceError (from icdqlink.spice) on an input that is missing, too short or garbled, so that
@@ -7,26 +8,25 @@ a bench built on it fails instead of printing a figure.
 """
 import numpy as np
 
+from icdqlink.prbs import prbs7 as _prbs7
 from icdqlink.spice import SpiceError
 
 
 def prbs7(n, state=0x7F):
     """n bits of PRBS7 (x^7 + x^6 + 1, Fibonacci form): the output bit is stage 7, and the new
     stage 1 is stage 7 xor stage 6. state: the seven stages, nonzero."""
+    # differs from prbs.prbs7: the seven start stages come out first, the convention txser's stimulus uses
     state &= 0x7F
     if n < 0 or state == 0:
         raise SpiceError("prbs7: needs n >= 0 and a nonzero state")
-    bits = []
-    for _ in range(n):
-        b7, b6 = (state >> 6) & 1, (state >> 5) & 1
-        bits.append(b7)
-        state = ((state << 1) & 0x7F) | (b7 ^ b6)
-    return np.array(bits, dtype=int)
+    head = [(state >> (6 - k)) & 1 for k in range(7)]
+    return np.concatenate((head, _prbs7(max(n - 7, 0), state)))[:n].astype(int)
 
 
 def crossings(t, v, level):
     """Times where v crosses level (linear interpolation between samples), with their sense:
     returns (times, rising) where rising[k] is True for a crossing upward."""
+    # differs from lane.crossings: gives both senses in time order, and refuses garbled input
     t, v = np.asarray(t, float), np.asarray(v, float)
     if t.shape != v.shape or t.size < 2:
         raise SpiceError("crossings: time and value differ in length or are too short")
@@ -87,21 +87,6 @@ def count_errors(read, sent, lag):
     if read.size == 0 or k[0] - lag < 0 or k[-1] - lag >= sent.size:
         raise SpiceError(f"count_errors: lag {lag} needs sent bits outside the pattern")
     return int(np.count_nonzero(read != sent[k - lag]))
-
-
-def mean_power(t, i, volts, start, stop):
-    """Mean power drawn from a supply source of the given voltage between start and stop, from
-    ngspice's branch current i (positive into the source's + node, so a load draws negative i).
-    Raises on a window outside the waveform or on a source that gives no power."""
-    t, i = np.asarray(t, float), np.asarray(i, float)
-    if not (t[0] <= start < stop <= t[-1]):
-        raise SpiceError("mean_power: window outside the waveform")
-    grid = np.linspace(start, stop, 20001)
-    drawn = -volts * np.interp(grid, t, i)
-    power = float(np.trapezoid(drawn, grid) / (stop - start))
-    if not power > 0:
-        raise SpiceError(f"mean_power: the supply gives no power ({power:g} W)")
-    return power
 
 
 def transition_times(t, v, lo, hi):

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from icdqlink import serial  # noqa: E402
+from icdqlink import prbs, serial  # noqa: E402
 from icdqlink.spice import SpiceError  # noqa: E402
 import txser  # noqa: E402
 
@@ -38,9 +38,20 @@ def test_prbs7_recurrence_and_period():
     assert not np.array_equal(serial.prbs7(20, 0x35), bits[:20])
 
 
-def test_prbs7_rejects_zero_state():
+def test_prbs7_known_start_and_shared_recurrence():
+    # the start stages first, then the shared generator's bits (its docstring: 0000001 0000011)
+    assert "".join(map(str, serial.prbs7(21))) == "1111111" + "0000001" + "0000011"
+    assert list(serial.prbs7(7, 0x35)) == [0, 1, 1, 0, 1, 0, 1]
+    for state in (0x7F, 0x35, 0x01, 0x40):
+        assert np.array_equal(serial.prbs7(60, state)[7:], prbs.prbs7(53, state))
+    assert serial.prbs7(3).tolist() == [1, 1, 1] and serial.prbs7(0).size == 0
+
+
+def test_prbs7_rejects_zero_state_and_negative_length():
     with pytest.raises(SpiceError):
         serial.prbs7(10, 0)
+    with pytest.raises(SpiceError):
+        serial.prbs7(-1)
 
 
 def test_crossings_times_and_sense():
@@ -79,6 +90,11 @@ def test_edge_spread_known_in_both_orders():
     assert serial.edge_spread(np.array([UI - 1.5e-12, 2 * UI + 1e-12]), UI, 0.0) == pytest.approx(2.5e-12, abs=1e-15)
 
 
+def test_edge_spread_one_edge_fails():
+    with pytest.raises(SpiceError):
+        serial.edge_spread([5e-12], UI, 5e-12)
+
+
 def test_sampling_alignment_and_errors():
     sent = serial.prbs7(200)
     lag = -17                                     # read[k] = sent[k + 17]
@@ -87,6 +103,7 @@ def test_sampling_alignment_and_errors():
     read = serial.sample_bits(t, v, 0.35, 1e-9 + UI / 2, UI, 100)
     assert np.array_equal(read, bits)
     assert serial.align(read, sent, range(-20, -10)) == (lag, 0)
+    assert serial.align(read, sent, range(-10, -21, -1)) == (lag, 0)   # lags tried in the other order
     flipped = bits.copy()
     flipped[[5, 60]] ^= 1
     t, v = nrz(flipped, 1e-9, UI)
@@ -103,18 +120,6 @@ def test_alignment_bounds_fail():
     t, v = nrz([0, 1, 0], 0.0, UI)
     with pytest.raises(SpiceError):
         serial.sample_bits(t, v, 0.35, 0.0, UI, 10)
-
-
-def test_mean_power_known_and_sign():
-    t = np.linspace(0, 1e-9, 101)
-    i = np.full(t.shape, -1e-3)                              # 1 mA drawn from 0.7 V
-    assert serial.mean_power(t, i, 0.7, 0.1e-9, 0.9e-9) == pytest.approx(0.7e-3, rel=1e-6)
-    pulse = np.where(t < 0.5e-9, -2e-3, 0.0)                 # 2 mA for half the window
-    assert serial.mean_power(t, pulse, 0.7, 0.0, 1e-9) == pytest.approx(0.7e-3, rel=2e-2)
-    with pytest.raises(SpiceError):
-        serial.mean_power(t, -i, 0.7, 0.1e-9, 0.9e-9)       # a source that gives no power
-    with pytest.raises(SpiceError):
-        serial.mean_power(t, i, 0.7, 0.5e-9, 2e-9)
 
 
 def test_transition_times_known():
@@ -140,18 +145,20 @@ def test_edge_margins_known_in_both_orders():
         serial.edge_margins([500e-12], clock)
 
 
-def bench_wave(words, delay=28e-12, q1_shift=1, swap_rail=False, jitter=None):
+def bench_wave(words, delay=28e-12, q1_shift=1, swap_rail=False, jitter=None, jitter_rail="h", edges=None):
     """Outputs as the tx_rail contract gives them: bit j of a rail in the UI starting at
-    T0 + 875 ps + j UI + delay; q1 one UI later (q1_shift UIs)."""
+    T0 + 875 ps + j UI + delay; q1 one UI later (q1_shift UIs). edges: 0-100 % edge of each
+    rail's outputs (8 ps where not given)."""
     sent = {r: serial.prbs7(8 * (words + 4), s) for r, s in txser.STATES.items()}
     first_ui = txser.T0 + 14 * UI + delay
     wave = {}
     for rail in ("h", "l"):
         src = sent["l" if (swap_rail and rail == "h") else rail]
         n = 8 * words
-        moved = jitter if rail == "h" else None              # edges moved on rail h only
-        t, v = nrz(src[:n], first_ui, UI, shifts=moved)
-        t1, v1 = nrz(src[:n], first_ui + q1_shift * UI, UI, shifts=moved)
+        moved = jitter if rail == jitter_rail else None      # edges moved on one rail only
+        edge = (edges or {}).get(rail, 8e-12)
+        t, v = nrz(src[:n], first_ui, UI, edge=edge, shifts=moved)
+        t1, v1 = nrz(src[:n], first_ui + q1_shift * UI, UI, edge=edge, shifts=moved)
         grid = np.arange(0, txser.T0 + (words + 3) * txser.WORD, 0.5e-12)
         wave[f"q{rail}"] = np.interp(grid, t, v, left=v[0], right=v[-1])
         wave[f"q{rail}1"] = np.interp(grid, t1, v1, left=v1[0], right=v1[-1])
@@ -166,6 +173,14 @@ def test_bench_measure_clean_contract():
     assert figures["bits"] > 200
     assert figures["latency"] == pytest.approx(875e-12 + 28e-12, abs=0.5e-12)
     assert figures["jitter"] < 0.5e-12
+    assert figures["edge"] == pytest.approx(0.6 * 8e-12, abs=0.1e-12)   # 20-80 % of a linear 8 ps edge
+
+
+def test_bench_measure_slowest_edge_in_both_orders():
+    for edges in ({"h": 12e-12, "l": 8e-12}, {"h": 8e-12, "l": 12e-12}):
+        figures, _ = txser.measure(*bench_wave(10, edges=edges), 10, 0.7)
+        assert figures["edge"] == pytest.approx(0.6 * 12e-12, abs=0.1e-12)
+        assert figures["errors"] == 0
 
 
 def test_bench_measure_catches_q1_not_delayed_and_swapped_rails():
@@ -177,15 +192,16 @@ def test_bench_measure_catches_q1_not_delayed_and_swapped_rails():
     assert txser.measure(wave, sent, 10, 0.7)[0]["errors"] > 40
 
 
-def test_bench_measure_jitter_known():
+@pytest.mark.parametrize("rail, late, early", [("h", 20, 41), ("l", 19, 30)])
+def test_bench_measure_jitter_known_on_either_rail(rail, late, early):
     shifts = np.zeros(80 + 8)
-    shifts[20], shifts[41] = 3e-12, -2e-12
-    wave, sent = bench_wave(10, jitter=shifts)
+    shifts[late], shifts[early] = 3e-12, -2e-12
+    wave, sent = bench_wave(10, jitter=shifts, jitter_rail=rail)
     figures, _ = txser.measure(wave, sent, 10, 0.7)
     # a moved boundary is an edge only where the bits change there
-    bits = sent["h"]
-    moved = [k for k in (20, 41) if bits[k] != bits[k - 1]]
-    expect = (3e-12 if 20 in moved else 0) + (2e-12 if 41 in moved else 0)
+    bits = sent[rail]
+    moved = [k for k in (late, early) if bits[k] != bits[k - 1]]
+    expect = (3e-12 if late in moved else 0) + (2e-12 if early in moved else 0)
     assert moved, "pattern has no edge at the moved boundaries: pick others"
     assert figures["jitter"] == pytest.approx(expect, abs=0.3e-12)
 
@@ -235,6 +251,39 @@ def test_bench_margins_fail_on_flat_clock():
     wave["ck8"] = np.zeros_like(wave["ck8"])
     with pytest.raises(SpiceError):
         txser.margins(wave, 10, 0.7)
+
+
+def power_wave(words, current):
+    t = np.linspace(0, txser.T0 + (words + 3) * txser.WORD, 20001)
+    return {"time": t, "ivip": current(t)}
+
+
+def test_bench_supply_power_known_and_sign():
+    start, stop = txser.T0 + txser.WARM * txser.WORD, txser.T0 + 7 * txser.WORD
+    wave = power_wave(7, lambda t: np.full(t.shape, -1e-3))       # 1 mA drawn from 0.7 V
+    assert txser.supply_power(wave, 7, 0.7) == pytest.approx(0.7e-3, rel=1e-9)
+    half = (start + stop) / 2                                     # 2 mA for the first half only
+    wave = power_wave(7, lambda t: np.where(t < half, -2e-3, 0.0))
+    assert txser.supply_power(wave, 7, 0.7) == pytest.approx(0.7e-3, rel=2e-3)
+    wave = power_wave(7, lambda t: np.where(t < half, 0.0, -2e-3))
+    assert txser.supply_power(wave, 7, 0.7) == pytest.approx(0.7e-3, rel=2e-3)
+    outside = power_wave(7, lambda t: np.where((t < start) | (t > stop), -3e-3, -1e-3))   # 3 mA outside: not counted
+    assert txser.supply_power(outside, 7, 0.7) == pytest.approx(0.7e-3, rel=2e-3)
+
+
+def test_bench_supply_power_fails_on_no_power_or_garbled_wave():
+    with pytest.raises(SpiceError):
+        txser.supply_power(power_wave(7, lambda t: np.full(t.shape, 1e-3)), 7, 0.7)   # takes power in
+    with pytest.raises(SpiceError):
+        txser.supply_power(power_wave(7, np.zeros_like), 7, 0.7)
+    with pytest.raises(ValueError):
+        txser.supply_power(power_wave(7, lambda t: np.full(t.shape, -1e-3)), 20, 0.7)  # window past the end
+    garbled = power_wave(7, lambda t: np.full(t.shape, -1e-3))
+    garbled["ivip"][5000] = np.nan
+    with pytest.raises(ValueError):
+        txser.supply_power(garbled, 7, 0.7)
+    with pytest.raises(KeyError):
+        txser.supply_power({"time": garbled["time"]}, 7, 0.7)
 
 
 def test_bench_script_without_signoff_fails(monkeypatch, capsys):

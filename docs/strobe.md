@@ -17,7 +17,6 @@ loads of {cwire*cscale} on every net, no layout) in the runs named with it, made
 | cells/clkdiv2.sch | leaf | ck q q_b vdd vss |
 | spice/delay_line.sp | SPICE | in out code5 code4 code3 code2 code1 code0 vdd vss |
 | spice/dqs_rx.sp | SPICE | pad_p pad_n code5 code4 code3 code2 code1 code0 ck8 ck8_b ck4 ck2 vdd vss |
-| benches/strobe_lines.sp | bench part | tx_p tx_n rx_p rx_n vss |
 | benches/strobe.py | sign-off command bench `strobe` | |
 
 Symbols are written by tools/mksym.py (they say so). The schematics were written as text in
@@ -28,9 +27,10 @@ measurements are in icdqlink/strobe.py, tested by tests/test_strobe.py.
 - strobe_tx: four-inverter buffer chains from the bench's ck, ck_b (2, 6, 16, 32 fins, weak
   keepers between the chains), N-over-N legs from vddq on each pad (pull-up nmos_slvt 96 fins,
   pull-down nmos_lvt 48 fins, 20 ohm each), into the receiver's 50 ohm to ground.
-- The strobe's lines: until the channel's strobe_pair exists, the bench uses its own
-  stand-in, benches/strobe_lines.sp (two 50 ohm lines of 40 lumped sections with skin and
-  dielectric branches, 6.0 dB down at 8 GHz by an ngspice .ac run), with 200 fF at each pad.
+- The strobe's lines: the channel's strobe pair (spice/strobe_pair.sp), with pad_esd's
+  200 fF at each of the four pads. (The first runs of this block used a stand-in of 40 lumped
+  sections, 6.0 dB down at 8 GHz, before the strobe pair existed; it has been removed, and
+  the figures below are from the strobe pair.)
 - strobe_rx: 50 ohm to vss on each pad; each pad AC-coupled (30 fF) into an inverter held at its
   threshold by 10 kohm; a second pair of inverters with weak cross-coupled keepers; output
   inverters (out follows in_p). The pads' common mode (40 to 80 mV) never reaches a gate.
@@ -57,12 +57,33 @@ measurements are in icdqlink/strobe.py, tested by tests/test_strobe.py.
   v(X.xrx.cn)={vdd}`; without it ngspice finds no operating point.
 
 ## The bench
-`signoff sim build/dev/strobe.toml strobe --corner CORNER` (a private configuration listing
-the six leaves; the bench .includes spice/delay_line.sp, spice/dqs_rx.sp and
-benches/strobe_lines.sp itself). One transient: 1.5 ns of warm-up for the receiver's AC
+`signoff sim signoff/icdqlink.toml strobe --corner CORNER` (the bench .includes
+spice/delay_line.sp, spice/dqs_rx.sp, and the channel's spice/strobe_pair.sp and
+spice/pad_esd.sp itself). One transient: 1.5 ns of warm-up for the receiver's AC
 coupling, then codes 0 to 63 in turn, each held six periods, the last two measured. Delay is
 taken from the source's differential crossing to ck8's rising crossing at vdd/2, modulo the
 period and unwrapped by continuity from code to code; duty error is the worst |high time -
 62.5 ps| of ck8 and ck8_b over every measured period; power is the mean from vdd and vddq over
 the code sweep (strobe_tx with its buffers, strobe_rx, the line, ck8buf, both dividers and the
 receive half's load capacitors).
+
+## Figures (schematic)
+From `signoff sim build/dev/dev.toml strobe --corner C`, run through a private copy of
+signoff/icdqlink.toml holding the same strobe bench (same command and cells) before it was
+added there; 64 codes in one transient each, on the channel's strobe pair (spice/strobe_pair.sp) with the
+200 fF pads (spice/pad_esd.sp).
+
+| figure | tt | ss | ff | specification |
+|---|---|---|---|---|
+| delay_range_ps | 109.2 | 169.9 | 74.3 | at least 70 |
+| delay_step_min_ps | 1.48 | 1.03 | 0.91 | at least 1 |
+| delay_step_max_ps | 2.05 | 3.66 | 1.28 | at most 3 |
+| duty_error_ps | 2.78 | 5.54 | 1.89 | at most 3 (stretch) |
+| strobe_power_mw (vdd and vddq) | 1.86 | 1.43 | 2.44 | (none) |
+
+Not met: the greatest step at ss (3.66 ps) and the least step at ff (0.91 ps). The step
+changes by a factor of about 2.3 from ff to ss (the range does: 74 to 170 ps), and within one
+corner the steps differ by a factor of about 1.4, so the ratio of the greatest step at ss to the
+least at ff is about 4, where the rows allow 3. A fix needs steps more even within a corner
+(the binary weights of delay_cell and delay_cell4 matched more closely); it is not made in this
+release, and signoff/pending lists the two rows.
