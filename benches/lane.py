@@ -61,6 +61,12 @@ TX_LATENCY = 0.875e-9 + 30e-12  # word change to its first symbol on the pad (tx
 NEIGHBOUR_SEEDS = (0x35, 0x5A)
 STROBE_CODES = [0, 8, 16, 24, 32, 40, 48, 56, 63]
 START_DELAY_CODE = 32
+# Largest time step of the lane's transients: 2 ps at tt and ss, for cost (against 1 ps, the pad
+# waveform moved by about 1 mV rms in a trial at tt: docs/failures/lane-cost.md); at ff, whose
+# edges are the fastest, ngspice's time step collapsed at 2 ps in the training run and 1 ps
+# runs through (docs/failures/lane-ff-timestep.md).
+MAX_STEP = {"ff": 1e-12}
+MAX_STEP_DEFAULT = 2e-12
 SUPPLIES = (("vdda", "vdd"), ("vddqa", "vddq"), ("vddb", "vdd"), ("vddqb", "vddq"),
             ("vddst", "vdd"), ("vddqst", "vddq"), ("vddsr", "vdd"))
 Q_NAMES = [f"v(qb{j})" for j in range(16)]
@@ -85,8 +91,8 @@ def bits_of(code, width):
 class Run:
     """One lane deck: its folder, the corner's values and the codes."""
 
-    def __init__(self, folder, vdd, vddq):
-        self.folder, self.vdd, self.vddq = folder, vdd, vddq
+    def __init__(self, folder, vdd, vddq, max_step=MAX_STEP_DEFAULT):
+        self.folder, self.vdd, self.vddq, self.max_step = folder, vdd, vddq, max_step
 
     def sources(self, words):
         """The payload: PRBS7 (seed 0x7F) coded three bits to two symbols; the neighbours'
@@ -116,7 +122,7 @@ class Run:
         (self.folder / "codes.spice").write_text(
             "* this run's codes and times, written by benches/lane.py\n"
             f".param tedge={EDGE:.4e} t8={T_CLOCK:.4e} t4={T_CLOCK:.4e} t2={T_CLOCK:.4e} tst={T_CLOCK:.4e}\n"
-            f".param tstop={t_stop:.6e} tsave={t_save:.6e}\n")
+            f".param tstop={t_stop:.6e} tsave={t_save:.6e} tmax={self.max_step:.3e}\n")
         nets = {"lo": 0, "hi": 1}
         for leg, name in (("zq_a", "za"), ("zq_b", "zb"), ("zq_c", "zc"), ("zq_d", "zd")):
             for k, b in enumerate(bits_of(zq_codes[leg], 5)):
@@ -195,7 +201,7 @@ def main():
     sdata = spice.read_wrdata(folder / "strobe.dat", ["v(sck)", "v(sckb)", "v(ck8)", "v(ck8_b)", "i(vdd)", "i(vddq)"])
     delays, _ = strobe.measure(sdata, STROBE_CODES, vdd, vddq)
 
-    run = Run(folder, vdd, vddq)
+    run = Run(folder, vdd, vddq, MAX_STEP.get(env("SIGNOFF_CORNER"), MAX_STEP_DEFAULT))
     ffe = 0
 
     # 4. training run

@@ -117,7 +117,7 @@ cw4 rck2 0 {cwire*cscale}
 + v(qb15) v(qb14) v(qb13) v(qb12) v(qb11) v(qb10) v(qb9) v(qb8)
 + v(qb7) v(qb6) v(qb5) v(qb4) v(qb3) v(qb2) v(qb1) v(qb0)
 + i(vdda) i(vddqa) i(vddb) i(vddqb) i(vddst) i(vddqst) i(vddsr)
-.tran 1p {tstop} {tsave} 2p uic
+.tran 1p {tstop} {tsave} {tmax} uic
 .control
 set num_threads=1
 set wr_singlescale

@@ -31,7 +31,7 @@ second slice's own terminated receiver, which stands in for the DRAM's.
         ├─ 4 x strongarm (low/high threshold x even/odd) ─> tspc_deser4 (1:4) ─> q15..q0 @ 2 GHz
         │      ^ refdac6 each (resistor ladder, 0..VDDQ/2)
  strobe: bench 8 GHz ─> strobe_tx ─pads─> strobe_pair ─pads─> dqs_rx: strobe_rx ─> delay_line
-        (64 codes, ~1.1 ps a step) ─> ck8buf ─> ck8, ck8_b to the slicers; clkdiv2 x2 ─> ck4, ck2
+        (64 codes, 1.5 to 2.1 ps a step at tt) ─> ck8buf ─> ck8, ck8_b to the slicers; clkdiv2 x2 ─> ck4, ck2
 ```
 
 Each leaf is an xschem schematic in `cells/`; the levels above are SPICE subcircuits in

@@ -12,7 +12,7 @@ those that do.
 **Fix.** Of each slice's idle half only what touches its pad is in the deck, as the
 specification's lane asks (slice A's termination, off, and its four slicers' inputs, held in
 reset; slice B's fourteen driver legs, off), so no idle serializer or deserializer is
-simulated. The largest time step is 2 ps (`.tran 1p ... 2p`): against 1 ps, the pad waveform
+simulated. The largest time step is 2 ps at tt and ss (1 ps at ff, docs/failures/lane-ff-timestep.md): against 1 ps, the pad waveform
 moved by about 1 mV rms and the clock edges by about 2 ps in a trial at tt, and the cost fell to
 about 56 s a nanosecond. `.save` keeps only the vectors that the bench reads, and KLU solves the
 matrix. The bench prints the lane's cost per payload bit as sim_cpu_s_per_bit.

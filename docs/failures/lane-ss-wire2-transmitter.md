@@ -1,0 +1,18 @@
+# lane: at ss with doubled wire load the transmitter sends wrong symbols (open)
+
+**What did not work.** `signoff sim signoff/icdqlink.toml lane --corner ss` runs the slow
+corner twice, with the specification's wire load (cwire = 0.15 fF) and doubled (0.3 fF). The
+first decoded all 264 payload bits without error. The second counted 100 bit errors in 264,
+and its eye came out negative.
+
+**Cause, as far as it was traced.** The transmitter, not the channel or the receiver: in the
+doubled-load run's training transient, the sending pad (slice A's, before the channel) sampled
+at its symbol centres gives 15 wrong symbols of 48 against the PRBS7 symbols sent, and its low
+level sits at 110 mV where the run at the specification's load gives 18 mV (and 0 wrong
+symbols). The reference and delay codes that the training then chose were meaningless (low
+reference code 39, high 49), which is why the eye is negative. Which stage of the serializer
+(8:4:2 TSPC, retiming, half-rate 2:1) loses its timing at ss with 0.3 fF a net has not been
+found yet: the serializer's own bench (benches/txser.py) was run at 0.15 fF only.
+
+**Fix.** None yet. The rows at doubled wire load belong to a later release; signoff/pending
+lists prbs_errors_wire2 and the slow corner's eye rows at doubled load with this reason.
