@@ -17,7 +17,7 @@ Sizes: PMOS inputs because the inputs sit at 70 to 250 mV (VDDQ/7, VDDQ/4, VDDQ/
 0.45 to 0.63 V of source-gate drive under a tail near vdd. The input pair is nfin 8 (lvt) for
 a low offset (the offset enters the calibration as a shift of the reference: 1 mV is about a
 third of an LSB at the middle point); the tail is nfin 6; the latch devices nfin 2; resets nfin 2.
-Speed is not an issue: the calibration clock runs at 1 GHz or slower.
+Speed matters little: the calibration clock runs at 1 GHz or slower.
 Wire load: ckb, tail, x1, x2, o1, o2, q, qb carry cwire (the ports are loaded above).} -200 -700 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -260 0 0 {name=p2 lab=inn}
