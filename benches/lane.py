@@ -38,7 +38,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from icdqlink import energy, errors, eye, lane, pam3, prbs, spice, zq  # noqa: E402
+from icdqlink import energy, errors, lane, pam3, prbs, rx, spice, zq  # noqa: E402
 from icdqlink.lane import UI, WORD, BIT_RATE  # noqa: E402
 
 # The serializer's contract (spice/tx_rail.sp): bench clocks ck2, ck4, ck8 rise together; the
@@ -85,7 +85,7 @@ def env(name):
 
 
 def bits_of(code, width):
-    return [(code >> k) & 1 for k in range(width)]      # LSB first
+    return rx.code_bits(code, width)[::-1]              # LSB first; refuses an out-of-range code
 
 
 class Run:
@@ -162,13 +162,10 @@ class Run:
 def measure_eye(data, symbols, first, count):
     """The eye at slice B's pad over symbols [first, first + count)."""
     t, v = data["time"], data["v(pad_b)"]
-    # symbol 0 would be centred at the far pad after the transmitter's latency, the channel's
-    # 452 ps and about half a UI; search 0.2 to 1.0 ns after the latency
+    # symbol 0 is centred at the far pad after the transmitter's latency, the channel's 452 ps
+    # and about half a UI: searched 0.2 to 1.0 ns after the latency
     guess_lo = T_CLOCK + TX_LATENCY + 0.2e-9
-    t0 = lane.find_symbol_timing(t, v, symbols, guess_lo, guess_lo + 0.8e-9, start=first, count=count)
-    start_guess = t0 + first * UI - UI / 2
-    start = eye.align_start(t, v, UI, start_guess, symbols[first:first + count])
-    return start, eye.measure(t, v, UI, start, symbols[first:first + count])
+    return lane.symbol_eye(t, v, symbols, first, count, guess_lo, guess_lo + 0.8e-9)
 
 
 def main():

@@ -29,12 +29,8 @@ def deck(ctx):
              f"vin vin_s 0 {ctx.vddq / 8}", "rin vin_s inp {25}", "cinp inp 0 {cwire*cscale}",
              f"vck ck_s 0 {ctx.vdd}", "rck ck_s ckb 1k"]
     for k in range(64):
-        bits = rx.code_bits(k)
-        pins = []
-        for i, b in enumerate(bits):
-            net = f"c{k}_{5 - i}"
-            lines.append(f"rc{k}_{5 - i} {net} {'vdd' if b else '0'} 1k")
-            pins.append(net)
+        code_lines, pins = rxdeck.code_inputs(f"c{k}", k)
+        lines += code_lines
         lines.append(f"xd{k} {' '.join(pins)} o{k} vdd vddq 0 refdac6")
         lines.append(f"cw{k} o{k} 0 {{cwire*cscale}}")
         lines.append(f"xs{k} inp o{k} ckb q{k} qb{k} vdd 0 strongarm")

@@ -44,11 +44,8 @@ def deck(ctx, ck8_high, term_on, slicers=True):
     if slicers:
         lines.append("xck ck8 ck8_b ck2 cke_b cko_b ckd ckr ck2i vdd 0 rx_ckbuf")
         for j, code in enumerate(CODES):
-            pins = []
-            for i, b in enumerate(rx.code_bits(code)):
-                net = f"c{j}_{5 - i}"
-                lines.append(f"r{net} {net} {'vdd' if b else '0'} 1k")
-                pins.append(net)
+            code_lines, pins = rxdeck.code_inputs(f"c{j}", code)
+            lines += code_lines
             lines.append(f"xd{j} {' '.join(pins)} vr{j} vdd vddq 0 refdac6")
             lines.append(f"xs{j} pad vr{j} {'cko_b' if j % 2 else 'cke_b'} d{j} d{j}_b vdd 0 strongarm")
             for net in (f"vr{j}", f"d{j}", f"d{j}_b"):

@@ -49,10 +49,9 @@ def deck(ctx, symbols, ck2_delay, tstop):
         lines.append(f"cw_{net} {net} 0 {{cwire*cscale}}")
     refs = []
     for j, code in enumerate(CODES):
-        for i, b in enumerate(rx.code_bits(code)):
-            net = f"ref{j}_{5 - i}"
-            lines.append(f"r{net} {net} {'vdd' if b else '0'} 1k")
-            refs.append(net)
+        code_lines, nets = rxdeck.code_inputs(f"ref{j}", code)
+        lines += code_lines
+        refs += nets
     terms = [f"term{k}" for k in range(5, -1, -1)]
     lines += [f"r{t} {t} vdd 1k" for t in terms]
     # symbol k occupies [T0 + 10p - UI/2 + k UI, ...): the even phase samples near T0 + 10p

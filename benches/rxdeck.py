@@ -17,7 +17,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from icdqlink import spice  # noqa: E402
+from icdqlink import rx, spice  # noqa: E402
 
 CELLS = ["termination", "refdac6", "strongarm", "tspc_dff", "rx_ckbuf"]
 CORNERS = {"tt": (0.7, 0.5, 1.0), "ss": (0.665, 0.475, 1.2), "ff": (0.735, 0.525, 0.8)}
@@ -95,6 +95,17 @@ class Context:
 
     def run(self, deck, name):
         return spice.run(deck, self.folder, name)
+
+
+def code_inputs(prefix, code):
+    """A 6-bit code as static inputs: each bit a 1 kohm resistor to vdd or vss, as the logic's
+    output would hold it. Returns (lines, nets), the nets {prefix}_5 .. {prefix}_0, MSB first."""
+    lines, nets = [], []
+    for i, b in enumerate(rx.code_bits(code)):
+        net = f"{prefix}_{5 - i}"
+        lines.append(f"r{net} {net} {'vdd' if b else '0'} 1k")
+        nets.append(net)
+    return lines, nets
 
 
 def fail(message):

@@ -69,11 +69,8 @@ class Bench:
         vdd = self.ctx.vdd
         lines = [self.ctx.header, self.cells, f"vdd vdd 0 {vdd}", f"vddq vddq 0 {self.ctx.vddq}"]
         for j, code in enumerate(codes):
-            pins = []
-            for i, b in enumerate(rx.code_bits(code)):
-                net = f"c{j}_{5 - i}"
-                lines.append(f"r{net} {net} {'vdd' if b else '0'} 1k")
-                pins.append(net)
+            code_lines, pins = rxdeck.code_inputs(f"c{j}", code)
+            lines += code_lines
             lines.append(f"xd{j} {' '.join(pins)} vr{j} vdd vddq 0 dac_{j}")
             lines.append(f"cwvr{j} vr{j} 0 {{cwire*cscale}}")
         return lines

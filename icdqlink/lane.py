@@ -7,7 +7,7 @@ symbols, which is twelve payload bits (three bits in two symbols).
 """
 import numpy as np
 
-from . import pam3
+from . import eye, pam3
 from .spice import SpiceError
 
 UI = 62.5e-12
@@ -113,7 +113,26 @@ def find_symbol_timing(t, v, symbols, t_guess_lo, t_guess_hi, step=1e-12, start=
             best = (t0, score)
     if best is None:
         raise SpiceError("the waveform does not cover the symbols to be timed")
+    if best[0] - t_guess_lo < 2 * step or t_guess_hi - best[0] < 2 * step:
+        # the best correlation at either end of the window: the true timing lies outside it
+        raise SpiceError("the symbols' timing lies outside the window searched")
     return best[0]
+
+
+def symbol_eye(t, v, symbols, first, count, t_guess_lo, t_guess_hi):
+    """The PAM-3 eye of v(t) over symbols [first, first + count).
+
+    t_guess_lo, t_guess_hi: the window in which symbol 0 of the stream is centred. The stream's
+    timing comes from find_symbol_timing; the start of symbol `first`'s UI is then set within
+    half a UI by eye.align_start (the fold that gives the widest worst eye). Returns (start,
+    eye.PamEye). A window that misses the timing is refused where the best correlation falls
+    at its end; one that misses it by whole UIs can still settle on a side peak, so the caller's
+    window must hold the true timing."""
+    symbols = np.asarray(symbols)
+    t0 = find_symbol_timing(t, v, symbols, t_guess_lo, t_guess_hi, start=first, count=count)
+    checked = symbols[first:first + count]
+    start = eye.align_start(t, v, UI, t0 + first * UI - UI / 2, checked)
+    return start, eye.measure(t, v, UI, start, checked)
 
 
 def reference_codes(level_means, dac_volts):

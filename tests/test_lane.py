@@ -110,3 +110,43 @@ def test_delay_code_moves_the_sample_onto_the_centre():
     assert lane.delay_code(32, 510e-12, 500e-12, codes, delays) == 24
     with pytest.raises(SpiceError):
         lane.delay_code(32, 500e-12, 510e-12, codes, [100e-12, 90e-12, 180e-12])
+
+
+def _pam3_wave(symbols, t0, edge=20e-12, step=0.5e-12, levels=(0.0, 0.1, 0.2)):
+    """symbol n held for one UI centred at t0 + n UI, with linear ramps of `edge` between symbols."""
+    volts = np.asarray(levels)[np.asarray(symbols)]
+    changes = t0 - UI / 2 + np.arange(1, len(symbols)) * UI
+    knots_t = [0.0]
+    knots_v = [volts[0]]
+    for tc, a, b in zip(changes, volts[:-1], volts[1:]):
+        knots_t += [tc - edge / 2, tc + edge / 2]
+        knots_v += [a, b]
+    t = np.arange(0, t0 + len(symbols) * UI, step)
+    return t, np.interp(t, knots_t, knots_v)
+
+
+def test_symbol_eye_finds_a_known_start_and_opening():
+    symbols = pam3.encode(np.random.default_rng(5).integers(0, 2, 150))   # 100 symbols
+    t0_true = 1.234e-9
+    t, v = _pam3_wave(symbols, t0_true)
+    first, count = 48, 40
+    start, pam = lane.symbol_eye(t, v, symbols, first, count, 1.0e-9, 1.6e-9)
+    # the start of symbol `first`'s UI, to within a few ps (a doubled offset would be 3 ns off)
+    assert abs(start - (t0_true + first * UI - UI / 2)) < 5e-12
+    # both eyes open 100 mV at their centres; flat tops of 42.5 ps
+    assert pam.eye_height_mv == pytest.approx(100, abs=2)
+    assert 40 < pam.eye_width_ps < 62.5
+
+
+def test_symbol_eye_refuses_a_window_that_misses_the_timing():
+    symbols = pam3.encode(np.random.default_rng(5).integers(0, 2, 150))
+    t, v = _pam3_wave(symbols, 1.234e-9)
+    with pytest.raises(SpiceError):
+        lane.symbol_eye(t, v, symbols, 48, 40, 1.0e-9 + 48 * UI, 1.6e-9 + 48 * UI)   # 3 ns late
+
+
+def test_symbol_eye_refuses_a_garbled_record():
+    symbols = pam3.encode(np.random.default_rng(5).integers(0, 2, 150))
+    t, v = _pam3_wave(symbols, 1.234e-9)
+    with pytest.raises((SpiceError, ValueError)):
+        lane.symbol_eye(t[:200], v[:200], symbols, 48, 40, 1.0e-9, 1.6e-9)
