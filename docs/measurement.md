@@ -14,6 +14,7 @@ from data that could not be measured.
 | `errors.py` | `align_and_count(sent, received, max_latency, warmup, bits)`: latency aligned once, then errors | lane: bit_errors, bits_checked |
 | `energy.py` | `mean_power(t, v, i, t0, t1)`, `energy_pj_per_bit(P, 24e9)` | lane: energy_pj_per_bit |
 | `worst.py` | `lowest`, `highest` (worst at the min or at the max, with its key or seed), `largest_step`, `smallest_step`, `worst_eye` | every worst-of figure |
+| `lane.py` | the lane's stimulus (`pwl`, `word_streams`), decoding of the 2 GHz words (`sample`, `rx_symbols`, `align_symbols`), `find_symbol_timing` and `symbol_eye` (the eye over the checked symbols), and the first methods for the codes (`reference_codes`, `delay_code`) | lane: every figure |
 
 ## Conventions
 - PAM-3 code: the middle-middle pair (1, 1) is never sent; the other eight pairs carry a 3-bit
