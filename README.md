@@ -44,8 +44,9 @@ dqs_rx, dq_slice); the channel and pads are bench parts in `spice/` too. Convent
 Every figure below comes from the schematic (xschem leaves netlisted by `make`, the SPICE
 levels above them, ngspice 45 with the kit's BSIM-CMG cards; nothing is drawn, so nothing
 comes from a layout, and the model is not built yet). They are the figures of `signoff run
-signoff/icdqlink.toml` as `.ci/run` ran it on a clean clone on 2026-12-19: the channel, lane,
-refdac and strobe benches at the three corners, and the lane again with doubled wire load. A
+signoff/icdqlink.toml` as `.ci/run` ran it on a clean clone on 2026-12-19 (the last of two such
+runs; every judged figure was the same in both): the channel, lane, refdac and strobe benches
+at the three corners, and the lane again with doubled wire load. A
 run of the lane checks 264 payload bits (PRBS7, 176 PAM-3 symbols) after a warm-up of 48
 symbols: it shows those bits decoded without error, and proves no bit error rate. The lane
 runs with the FFE legs off.
@@ -58,7 +59,7 @@ runs with the FFE legs off.
 | lane: energy per payload bit, both slices and the strobe path (energy) | 0.150 pJ | 0.126 pJ | 0.184 pJ | at most 0.8 pJ at tt |
 | lane: ZQ codes A B C D found by the calibration script | 13 12 12 11 | 20 20 20 19 | 9 7 8 8 | |
 | lane: reference codes (low, high) and strobe delay code chosen | 17, 36; 27 | 19, 40; 41 | 15, 31; 21 | |
-| lane: ngspice CPU seconds per payload bit simulated (sim_cpu_s_per_bit; with six lanes and other benches sharing 8 cores) | 2.62 | 2.28 | 3.43 (1 ps step) | (the project's benchmark) |
+| lane: ngspice CPU seconds per payload bit simulated (sim_cpu_s_per_bit; with six lanes and other benches sharing 8 cores) | 2.77 | 2.56 | 4.51 (1 ps step) | (the project's benchmark) |
 | lane, doubled wire load: bit errors / bits checked (the *_wire2 rows) | 0 / 264 | 100 / 264 | 0 / 264 | 0 errors (unmet at ss) |
 | channel: loss at 8 GHz (channel_loss) | 6.00 dB | | | 5.5 to 6.5 dB |
 | channel: pulse response against the IFFT of S21 (channel_pulse) | 0.14 % | | | at most 5 % |
@@ -96,8 +97,8 @@ once, with the specification's wire load and with it doubled.
 
 `bash .ci/run` is what CI runs: set-up, netlists, the tests, then `signoff run
 signoff/icdqlink.toml` whole, and it prints `signoff/pending`. On a clean clone on 8 cores it
-took about 57 minutes on 2026-12-19 (the sign-off's benches 3,334 s, of which the lane at ff,
-with its 1 ps time step, is the longest run at about 49 minutes): over the 30 minutes that CI
+took about an hour on 2026-12-19 (the sign-off's benches 3,584 s, of which the lane at ff,
+with its 1 ps time step, is the longest run at about 50 minutes): over the 30 minutes that CI
 aims at.
 
 ## Sign-off
