@@ -49,3 +49,14 @@ signoff: netlist
 
 clean:
 	rm -rf build
+
+# The logic: synthesis check (Yosys, built-in read_slang; fails on an error or a latch) and its
+# cell count, and the logic bench in Icarus (the sign-off's logic bench).
+.PHONY: synth logic
+synth:
+	@mkdir -p build
+	yosys -q -l build/synth.log rtl/synth.ys > /dev/null
+	@grep -E '^ +[0-9]+ +cells$$' build/synth.log | tail -1
+
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt

@@ -1,0 +1,143 @@
+"""Running the logic (rtl/) on an analog view in Icarus, and reading the codes it found.
+
+run(view_path, folder, mode) compiles the lane's top for the logic (tb/train_tb.sv with
+tb/lane_env.sv and the sources that rtl/sources.f lists, in that order) with iverilog -g2012
+once per folder, runs it with vvp on the view in mode `zq` (the four ZQ searches) or `train`
+(ZQ, strobe-delay training, reference search, idle entry and exit), and parses the codes file
+it writes (the training hand-off's codes format):
+
+    zq_a N  zq_b N  zq_c N  zq_d N  (0..31)   zq_fail 0|1
+    train mode also: ref S N (S 0..3, N 0..63)  delay N (0..63)  idle_exit_words N (>= 0)
+
+Returns {"zq_a": n, "zq_b": n, "zq_c": n, "zq_d": n, "zq_fail": 0|1} and, in mode train, also
+"ref": [r0, r1, r2, r3], "delay": n, "idle_exit_words": n. Raises SpiceError when a tool is
+missing, the compile or the run fails (a non-zero exit, an ERROR or FATAL line in its output,
+a run past its bound) or writes no codes file; ValueError when the codes file misses a record,
+repeats one, holds an unknown one, or a garbled or out-of-range value.
+"""
+import re
+import subprocess
+from pathlib import Path
+
+from icdqlink.spice import SpiceError
+
+ROOT = Path(__file__).resolve().parent.parent
+MODES = ("zq", "train")
+TB_FILES = ("tb/lane_env.sv", "tb/train_tb.sv")
+IMAGE = "train_tb.vvp"
+# a bound on the run by wall time, far above its length (about 20 s): the run's own bound is
+# by count of word clocks (the bench stops itself past it)
+RUN_TIMEOUT_S = 900
+
+_BAD_LINE = re.compile(r"^\s*(ERROR|FATAL)\b|\berror:|syntax error", re.I | re.M)
+
+
+def sources(root=ROOT):
+    """The logic's sources in compile order (rtl/sources.f), then the lane's top."""
+    listing = Path(root) / "rtl" / "sources.f"
+    if not listing.is_file():
+        raise SpiceError(f"{listing}: missing")
+    names = [line.strip() for line in listing.read_text().splitlines()
+             if line.strip() and not line.strip().startswith("#")]
+    paths = [Path(root) / name for name in [*names, *TB_FILES]]
+    for p in paths:
+        if not p.is_file():
+            raise SpiceError(f"{p}: missing")
+    return paths
+
+
+def _tool(args, cwd, what, timeout):
+    try:
+        done = subprocess.run(args, cwd=cwd, capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise SpiceError(f"{args[0]} is not on PATH")
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{what}: did not finish within {timeout} s")
+    text = done.stdout + done.stderr
+    bad = [line.strip() for line in text.splitlines() if _BAD_LINE.search(line)]
+    if done.returncode != 0 or bad:
+        raise SpiceError(f"{what} failed (exit {done.returncode}): {bad[0] if bad else text.strip()[-300:]}")
+    return text
+
+
+def compile_tb(folder, root=ROOT):
+    """Compile the lane's top into folder/train_tb.vvp unless it is there already."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / IMAGE
+    if not image.is_file():
+        log = _tool(["iverilog", "-g2012", "-o", str(image.resolve()), *[str(p) for p in sources(root)]],
+                    root, "iverilog", 300)
+        (folder / "train_tb.compile.log").write_text(log)
+        if not image.is_file():
+            raise SpiceError("iverilog wrote no image")
+    return image
+
+
+def run(view_path, folder, mode):
+    """The logic on one analog view: see the module's description."""
+    if mode not in MODES:
+        raise ValueError(f"mode must be one of {MODES}, not {mode!r}")
+    view = Path(view_path).resolve()
+    if not view.is_file():
+        raise SpiceError(f"{view}: analog view missing")
+    folder = Path(folder).resolve()
+    image = compile_tb(folder)
+    codes = folder / f"codes_{mode}.txt"
+    if codes.exists():
+        codes.unlink()
+    args = ["vvp", "-n", str(image), f"+view={view}", f"+mode={mode}", f"+codes={codes}",
+            f"+trace={folder / f'trace_{mode}.txt'}"]
+    log = _tool(args, folder, f"vvp ({mode} on {view.name})", RUN_TIMEOUT_S)
+    (folder / f"train_tb_{mode}.log").write_text(log)
+    if not codes.is_file():
+        raise SpiceError(f"the {mode} run wrote no codes file")
+    return parse_codes(codes.read_text(), mode)
+
+
+_INT = re.compile(r"^[0-9]+$")
+
+
+def parse_codes(text, mode):
+    """The codes of one run from the text of its codes file (see the module's description)."""
+    if mode not in MODES:
+        raise ValueError(f"mode must be one of {MODES}, not {mode!r}")
+    ranges = {"zq_a": 31, "zq_b": 31, "zq_c": 31, "zq_d": 31, "zq_fail": 1}
+    if mode == "train":
+        ranges.update({"delay": 63, "idle_exit_words": None})
+    found = {}
+    refs = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        key = words[0]
+        if key == "ref" and mode == "train":
+            if len(words) != 3 or not _INT.match(words[1]) or not _INT.match(words[2]):
+                raise ValueError(f"codes line {number}: 'ref S N' expected, got {line.strip()!r}")
+            s, n = int(words[1]), int(words[2])
+            if s > 3 or n > 63:
+                raise ValueError(f"codes line {number}: slicer 0..3 and code 0..63 expected, got {line.strip()!r}")
+            if s in refs:
+                raise ValueError(f"codes line {number}: ref {s} repeated")
+            refs[s] = n
+            continue
+        if key not in ranges:
+            raise ValueError(f"codes line {number}: unknown record {key!r}")
+        if len(words) != 2 or not _INT.match(words[1]):
+            raise ValueError(f"codes line {number}: '{key} N' expected, got {line.strip()!r}")
+        n = int(words[1])
+        top = ranges[key]
+        if top is not None and n > top:
+            raise ValueError(f"codes line {number}: {key} {n} out of range 0..{top}")
+        if key in found:
+            raise ValueError(f"codes line {number}: {key} repeated")
+        found[key] = n
+    missing = [k for k in ranges if k not in found]
+    if mode == "train":
+        missing += [f"ref {s}" for s in range(4) if s not in refs]
+    if missing:
+        raise ValueError(f"codes file: missing {', '.join(missing)}")
+    if mode == "train":
+        found["ref"] = [refs[s] for s in range(4)]
+    return found

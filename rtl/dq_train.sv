@@ -1,0 +1,263 @@
+// dq_train: strobe-delay training and the per-slicer reference search of the byte.
+//
+// Each measurement sets a code, waits SETTLE word clocks (the code reaches the analog block
+// and the words sampled before it leave the receive pipeline), then watches MEAS words: a
+// slicer fails the code when any of its decisions differs from the level the locked PRBS7
+// checker expects, or when its DQ is not locked.
+//  1. Lock: the checkers hunt at the present codes; if not every DQ locks within LOCK_W words,
+//     the delay code is moved around its start by 4, 8, ... (start, -4, +4, -8, +8, ... modulo
+//     64; 16 tries) until all eight lock, else fail.
+//  2. Strobe delay: delay codes 0..63 in turn, the four slicers of every DQ at their present
+//     references; a code passes when no slicer of the byte fails it (both even and odd phase).
+//     The delay is set to the centre of the longest run of passing codes, start + len/2 (the
+//     upper of two middle codes); no passing code: fail.
+//  3. References: every one of the 32 slicers' codes steps 0..63 together, each slicer judged
+//     alone; each slicer's code is set to the middle of its first run of passing codes,
+//     (first + last + 1)/2; a slicer with no passing code keeps its code and sets fail.
+//  4. Check: SETTLE + 2 MEAS words at the trained codes with no slicer failing, else fail.
+// Codes are written through the code registers (delay_we, ref_we_all during the sweep,
+// ref_we_each with ref_wd at the end), so each one read back is the one in force.
+module dq_train #(
+  parameter int SETTLE = 6,
+  parameter int MEAS = 8,
+  parameter int LOCK_W = 20
+) (
+  input  logic         clk,
+  input  logic         rst,
+  input  logic         start,
+  input  logic [7:0]   locked,
+  input  logic [31:0]  slicer_err,   // DQ k slicer s at bit 4k + s
+  input  logic [5:0]   delay_cur,
+  input  logic [191:0] ref_cur,      // DQ k slicer s at bits 24k + 6s +: 6
+  output logic         busy,
+  output logic         done,
+  output logic         fail,
+  output logic         align_req,
+  output logic         delay_we,
+  output logic [5:0]   delay_wd,
+  output logic         ref_we_all,
+  output logic [5:0]   ref_wd_all,
+  output logic         ref_we_each,
+  output logic [191:0] ref_wd,
+  // one pulse at the end of each measurement, for the bench's trace
+  output logic         meas_end,
+  output logic         meas_kind,    // 0 delay, 1 reference
+  output logic [5:0]   meas_code,
+  output logic [31:0]  meas_err
+);
+  typedef enum logic [2:0] {T_IDLE, T_LSET, T_LWAIT, T_DSET, T_DMEAS, T_RSET, T_RMEAS, T_VER} tst_t;
+  tst_t st;
+  logic [7:0]  cnt;
+  logic [3:0]  tries;
+  logic [5:0]  d0;            // delay at the start
+  logic [5:0]  code;
+  logic [31:0] acc;
+  logic [5:0]  run_start, best_start;
+  logic [6:0]  run_len, best_len;
+  logic [31:0][5:0] lo, hi;
+  logic [31:0] seen, closed;
+  logic [31:0] lk;            // each slicer's DQ locked
+  logic [5:0]  try_code;
+  logic [5:0]  delta;
+
+  always @* begin
+    for (int i = 0; i < 32; i++) lk[i] = locked[i / 4];
+    delta = 6'({tries[3:1] + {2'b00, tries[0]}, 2'b00});  // 0, 4, 4, 8, 8, ...
+    try_code = tries[0] ? d0 - delta : d0 + delta;
+    for (int i = 0; i < 32; i++) ref_wd[6*i +: 6] = 6'((7'(lo[i]) + 7'(hi[i]) + 7'd1) >> 1);
+  end
+
+  always_ff @(posedge clk) begin
+    if (rst) begin
+      st <= T_IDLE;
+      cnt <= '0;
+      tries <= '0;
+      d0 <= '0;
+      code <= '0;
+      acc <= '0;
+      run_start <= '0;
+      best_start <= '0;
+      run_len <= '0;
+      best_len <= '0;
+      lo <= '0;
+      hi <= '0;
+      seen <= '0;
+      closed <= '0;
+      busy <= 1'b0;
+      done <= 1'b0;
+      fail <= 1'b0;
+      align_req <= 1'b0;
+      delay_we <= 1'b0;
+      delay_wd <= '0;
+      ref_we_all <= 1'b0;
+      ref_wd_all <= '0;
+      ref_we_each <= 1'b0;
+      meas_end <= 1'b0;
+      meas_kind <= 1'b0;
+      meas_code <= '0;
+      meas_err <= '0;
+    end else begin
+      align_req <= 1'b0;
+      delay_we <= 1'b0;
+      ref_we_all <= 1'b0;
+      ref_we_each <= 1'b0;
+      meas_end <= 1'b0;
+      cnt <= cnt + 8'd1;
+      case (st)
+        T_IDLE: if (start) begin
+          busy <= 1'b1;
+          done <= 1'b0;
+          fail <= 1'b0;
+          d0 <= delay_cur;
+          tries <= '0;
+          cnt <= '0;
+          st <= T_LSET;
+        end
+        T_LSET: begin                       // set the trial delay, then restart the hunt
+          if (cnt == 8'd0) begin
+            delay_we <= 1'b1;
+            delay_wd <= try_code;
+          end
+          if (cnt == 8'(SETTLE)) begin
+            align_req <= 1'b1;
+            cnt <= '0;
+            st <= T_LWAIT;
+          end
+        end
+        T_LWAIT: begin
+          if (cnt > 8'd2 && (&locked)) begin
+            code <= '0;
+            cnt <= '0;
+            run_len <= '0;
+            best_len <= '0;
+            run_start <= '0;
+            best_start <= '0;
+            st <= T_DSET;
+          end else if (cnt == 8'(LOCK_W)) begin
+            cnt <= '0;
+            if (tries == 4'd15) begin
+              fail <= 1'b1;
+              busy <= 1'b0;
+              done <= 1'b1;
+              st <= T_IDLE;
+            end else begin
+              tries <= tries + 4'd1;
+              st <= T_LSET;
+            end
+          end
+        end
+        T_DSET: begin
+          if (cnt == 8'd0) begin
+            delay_we <= 1'b1;
+            delay_wd <= code;
+          end
+          acc <= '0;
+          if (cnt == 8'(SETTLE)) begin
+            cnt <= '0;
+            st <= T_DMEAS;
+          end
+        end
+        T_DMEAS: begin
+          acc <= acc | slicer_err | ~lk;
+          if (cnt == 8'(MEAS)) begin
+            logic ok;
+            ok = ((acc | slicer_err | ~lk) == '0);
+            meas_end <= 1'b1;
+            meas_kind <= 1'b0;
+            meas_code <= code;
+            meas_err <= acc | slicer_err | ~lk;
+            if (ok) begin
+              if (run_len == '0) run_start <= code;
+              run_len <= run_len + 7'd1;
+              if (run_len + 7'd1 > best_len) begin
+                best_len <= run_len + 7'd1;
+                best_start <= (run_len == '0) ? code : run_start;
+              end
+            end else begin
+              run_len <= '0;
+            end
+            cnt <= '0;
+            if (code == 6'd63) begin
+              st <= T_RSET;
+              code <= '0;
+            end else begin
+              code <= code + 6'd1;
+              st <= T_DSET;
+            end
+          end
+        end
+        T_RSET: begin
+          if (cnt == 8'd0 && code == 6'd0) begin    // end of the delay sweep: its centre
+            if (best_len == '0) begin
+              fail <= 1'b1;
+              busy <= 1'b0;
+              done <= 1'b1;
+              st <= T_IDLE;
+            end else begin
+              delay_we <= 1'b1;
+              delay_wd <= best_start + 6'(best_len >> 1);
+            end
+            for (int i = 0; i < 32; i++) begin
+              lo[i] <= ref_cur[6*i +: 6];
+              hi[i] <= ref_cur[6*i +: 6];
+            end
+            seen <= '0;
+            closed <= '0;
+          end
+          if (cnt == 8'd1) begin
+            ref_we_all <= 1'b1;
+            ref_wd_all <= code;
+          end
+          acc <= '0;
+          if (cnt == 8'(SETTLE + 1)) begin
+            cnt <= '0;
+            st <= T_RMEAS;
+          end
+        end
+        T_RMEAS: begin
+          acc <= acc | slicer_err | ~lk;
+          if (cnt == 8'(MEAS)) begin
+            logic [31:0] e;
+            e = acc | slicer_err | ~lk;
+            meas_end <= 1'b1;
+            meas_kind <= 1'b1;
+            meas_code <= code;
+            meas_err <= e;
+            for (int i = 0; i < 32; i++) begin
+              if (!e[i]) begin
+                if (!seen[i]) lo[i] <= code;
+                if (!closed[i]) hi[i] <= code;
+                seen[i] <= 1'b1;
+              end else if (seen[i]) begin
+                closed[i] <= 1'b1;
+              end
+            end
+            cnt <= '0;
+            if (code == 6'd63) begin
+              st <= T_VER;
+            end else begin
+              code <= code + 6'd1;
+              cnt <= 8'd1;              // skip the delay-centre step at the next codes
+              st <= T_RSET;
+            end
+          end
+        end
+        T_VER: begin
+          if (cnt == 8'd0) begin
+            ref_we_each <= 1'b1;
+            if (seen != '1) fail <= 1'b1;
+          end
+          if (cnt <= 8'(SETTLE)) acc <= '0;
+          else acc <= acc | slicer_err | ~lk;
+          if (cnt == 8'(SETTLE + 2 * MEAS)) begin
+            if ((acc | slicer_err | ~lk) != '0) fail <= 1'b1;
+            busy <= 1'b0;
+            done <= 1'b1;
+            st <= T_IDLE;
+          end
+        end
+        default: st <= T_IDLE;
+      endcase
+    end
+  end
+endmodule

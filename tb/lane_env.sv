@@ -1,0 +1,468 @@
+// lane_env: the logic of one byte (dq_byte) with behavioural models of the analog blocks around
+// it, read from an analog view (the training hand-off's view format: one record a line; a
+// record missing, repeated, unknown or garbled stops the run with an ERROR line).
+//
+// Models (from the view):
+//  - ZQ replica: the legs that the sequencer's enables turn on (3 C with cal_en, 9 more with
+//    pd_c2, 3 D with pd_d, 1 A with pu_a, 2 more with pu_a2, 1 B with pu_b), each with the
+//    view's resistance at its code at the step's operating point (zq_r), the off-die reference
+//    (zq_ref_ohm; 0 or force_open: open) from zq to vddq; v(zq) = vddq Gup / (Gup + Gdn). The
+//    comparator decides at each rising edge of zq_ck: out = v(zq) + zq_offset > zq_vref of the
+//    step that vref_sel selects, held until the next rising edge.
+//  - Channel: per DQ, the symbols that the serializer sends (h + l of each rail pair) arrive
+//    lat[k] symbols later; lat[k] = 37 + 3k + 2 divphase[k], where divphase (0..3) stands for
+//    the ck8 cycle in which the receive dividers started (drawn from the seed at reset and at
+//    each idle exit when new_phases is called).
+//  - Slicers: symbol k of a 2 GHz word (k = 0 earliest) is decided by the odd-phase slicers
+//    (1 low, 3 high) for an even k and the even-phase ones (0, 2) for an odd k; each takes vin
+//    from the view's eye record at the present delay code for the level sent, its least or its
+//    greatest value by one pseudo-random bit a symbol (xorshift32 from the seed), and decides
+//    1 when vin + slicer_offset > dac(its reference code). The bits go to q15..q0 in the
+//    receive half's order (low bits q7 q3 q6 q2 q5 q1 q4 q0, high bits q15 q11 q14 q10 q13 q9
+//    q12 q8, for symbols 0..7).
+// Clocks: clk2 2 GHz, clk 1 GHz, rising edges together; time unit 1 ps. Inputs to the logic
+// change only just after rising edges of clk (non-blocking), as the logic's reset requires.
+`timescale 1ps/1ps
+module lane_env;
+  // ---------------------------------------------------------------- clocks and the logic
+  logic clk = 1'b0, clk2 = 1'b0, rst = 1'b1;
+  initial forever begin
+    #250;
+    clk2 = ~clk2;
+    if (clk2) clk = ~clk;
+  end
+  longint words = 0;
+  longint max_words = 100000;       // the run's bound, by count of word clocks
+  always @(posedge clk) begin
+    words <= words + 1;
+    if (words > max_words) begin
+      $display("ERROR: timeout: %0d word clocks without the end of the run", words);
+      $fatal(1);
+    end
+  end
+
+  logic [5:0]   reg_addr = '0;
+  logic [15:0]  reg_wdata = '0;
+  logic         reg_we = 1'b0;
+  wire  [15:0]  reg_rdata;
+  wire  [63:0]  tx_h, tx_l;
+  logic [127:0] rx_q = '0;
+  wire  [191:0] ref_code;
+  wire  [5:0]   delay_code;
+  wire  [4:0]   zq_a, zq_b, zq_c, zq_d;
+  wire  [1:0]   zq_vref_sel;
+  wire          zq_cal_en, zq_pu_a, zq_pu_a2, zq_pu_b, zq_pd_c2, zq_pd_d, zq_ck;
+  logic         zq_out = 1'b0;
+  wire  [9:0]   status;
+
+  dq_byte dut (
+    .clk, .clk2, .rst, .reg_addr, .reg_wdata, .reg_we, .reg_rdata, .tx_h, .tx_l, .rx_q,
+    .ref_code, .delay_code, .zq_a, .zq_b, .zq_c, .zq_d, .zq_vref_sel, .zq_cal_en, .zq_pu_a,
+    .zq_pu_a2, .zq_pu_b, .zq_pd_c2, .zq_pd_d, .zq_ck, .zq_out, .status);
+
+  // every output bit of the logic, for the reset test
+  wire [380:0] all_outputs = {reg_rdata, tx_h, tx_l, ref_code, delay_code, zq_a, zq_b, zq_c, zq_d,
+                              zq_vref_sel, zq_cal_en, zq_pu_a, zq_pu_a2, zq_pu_b, zq_pd_c2, zq_pd_d,
+                              zq_ck, status};
+
+  function automatic int unknown_outputs();
+    int n = 0;
+    for (int i = 0; i < $bits(all_outputs); i++)
+      if (all_outputs[i] === 1'bx || all_outputs[i] === 1'bz) n++;
+    return n;
+  endfunction
+
+  // ---------------------------------------------------------------- the analog view
+  string view_corner;
+  real   vddq, zq_ref_ohm, zq_offset;
+  real   zq_vref [0:3];                 // by step: 0 C, 1 A, 2 D, 3 B (= vref_sel)
+  real   zq_r [0:3][0:3][0:31];         // step, leg (0 a, 1 b, 2 c, 3 d), code
+  bit    zq_r_seen [0:3][0:3][0:31];
+  real   dac [0:63];
+  real   sl_off [0:3];
+  real   eye [0:63][0:3][0:5];          // code, slicer, v0min v0max v1min v1max v2min v2max
+  int    ffe, settle_words;
+  bit    view_train;                    // the view holds the train-mode records
+
+  function automatic int step_index(string s);
+    if (s == "C") return 0;
+    if (s == "A") return 1;
+    if (s == "D") return 2;
+    if (s == "B") return 3;
+    return -1;
+  endfunction
+
+  function automatic int leg_index(string s);
+    if (s == "a") return 0;
+    if (s == "b") return 1;
+    if (s == "c") return 2;
+    if (s == "d") return 3;
+    return -1;
+  endfunction
+
+  // which legs each step's records hold: C: c; A: a c; D: c d; B: a b c
+  function automatic bit leg_in_step(int st, int lg);
+    case (st)
+      0: return lg == 2;
+      1: return lg == 0 || lg == 2;
+      2: return lg == 2 || lg == 3;
+      3: return lg <= 2;
+      default: return 0;
+    endcase
+  endfunction
+
+  task automatic view_fail(string path, int line_no, string why);
+    $display("ERROR: analog view %s line %0d: %s", path, line_no, why);
+    $fatal(1);
+  endtask
+
+  // Read a view; need_train: the train-mode records are required too.
+  task automatic load_view(string path, bit need_train);
+    int fd, n, line_no, code, s, st, lg;
+    string line, key, a1, a2, extra;
+    real x, v[0:5];
+    int n_corner, n_vddq, n_ref, n_off, n_ffe, n_settle;
+    bit vref_seen [0:3];
+    bit dac_seen [0:63];
+    bit off_seen [0:3];
+    bit eye_seen [0:63][0:3];
+    n_corner = 0; n_vddq = 0; n_ref = 0; n_off = 0; n_ffe = 0; n_settle = 0;
+    for (int i = 0; i < 4; i++) begin vref_seen[i] = 0; off_seen[i] = 0; end
+    for (int i = 0; i < 64; i++) begin dac_seen[i] = 0; for (int j = 0; j < 4; j++) eye_seen[i][j] = 0; end
+    for (int i = 0; i < 4; i++) for (int j = 0; j < 4; j++) for (int c = 0; c < 32; c++) zq_r_seen[i][j][c] = 0;
+    fd = $fopen(path, "r");
+    if (fd == 0) view_fail(path, 0, "cannot open the file");
+    line_no = 0;
+    while (!$feof(fd)) begin
+      line = "";
+      n = $fgets(line, fd);
+      if (n <= 0) break;
+      line_no++;
+      n = $sscanf(line, "%s", key);
+      if (n < 1) continue;                      // a blank line
+      if (key.substr(0, 0) == "#") continue;    // a comment
+      if (key == "corner") begin
+        n = $sscanf(line, "%s %s %s", key, a1, extra);
+        if (n != 2) view_fail(path, line_no, "corner: one name expected");
+        if (n_corner++) view_fail(path, line_no, "corner repeated");
+        view_corner = a1;
+      end else if (key == "vddq") begin
+        n = $sscanf(line, "%s %f %s", key, x, extra);
+        if (n != 2 || x <= 0.0 || x > 2.0) view_fail(path, line_no, "vddq: one voltage in (0, 2] expected");
+        if (n_vddq++) view_fail(path, line_no, "vddq repeated");
+        vddq = x;
+      end else if (key == "zq_ref_ohm") begin
+        n = $sscanf(line, "%s %f %s", key, x, extra);
+        if (n != 2 || x < 0.0) view_fail(path, line_no, "zq_ref_ohm: one resistance >= 0 expected");
+        if (n_ref++) view_fail(path, line_no, "zq_ref_ohm repeated");
+        zq_ref_ohm = x;
+      end else if (key == "zq_vref") begin
+        n = $sscanf(line, "%s %s %f %s", key, a1, x, extra);
+        st = step_index(a1);
+        if (n != 3 || st < 0) view_fail(path, line_no, "zq_vref: a step (C A D B) and a voltage expected");
+        if (vref_seen[st]) view_fail(path, line_no, "zq_vref repeated");
+        vref_seen[st] = 1;
+        zq_vref[st] = x;
+      end else if (key == "zq_offset") begin
+        n = $sscanf(line, "%s %f %s", key, x, extra);
+        if (n != 2) view_fail(path, line_no, "zq_offset: one voltage expected");
+        if (n_off++) view_fail(path, line_no, "zq_offset repeated");
+        zq_offset = x;
+      end else if (key == "zq_r") begin
+        n = $sscanf(line, "%s %s %s %d %f %s", key, a1, a2, code, x, extra);
+        st = step_index(a1);
+        lg = leg_index(a2);
+        if (n != 5 || st < 0 || lg < 0 || code < 0 || code > 31 || x <= 0.0)
+          view_fail(path, line_no, "zq_r: step, leg, code 0..31 and a resistance > 0 expected");
+        if (!leg_in_step(st, lg)) view_fail(path, line_no, "zq_r: that leg is not on in that step");
+        if (zq_r_seen[st][lg][code]) view_fail(path, line_no, "zq_r repeated");
+        zq_r_seen[st][lg][code] = 1;
+        zq_r[st][lg][code] = x;
+      end else if (key == "dac") begin
+        n = $sscanf(line, "%s %d %f %s", key, code, x, extra);
+        if (n != 3 || code < 0 || code > 63) view_fail(path, line_no, "dac: code 0..63 and a voltage expected");
+        if (dac_seen[code]) view_fail(path, line_no, "dac repeated");
+        dac_seen[code] = 1;
+        dac[code] = x;
+      end else if (key == "slicer_offset") begin
+        n = $sscanf(line, "%s %d %f %s", key, s, x, extra);
+        if (n != 3 || s < 0 || s > 3) view_fail(path, line_no, "slicer_offset: slicer 0..3 and a voltage expected");
+        if (off_seen[s]) view_fail(path, line_no, "slicer_offset repeated");
+        off_seen[s] = 1;
+        sl_off[s] = x;
+      end else if (key == "eye") begin
+        n = $sscanf(line, "%s %d %d %f %f %f %f %f %f %s", key, code, s, v[0], v[1], v[2], v[3], v[4], v[5], extra);
+        if (n != 9 || code < 0 || code > 63 || s < 0 || s > 3)
+          view_fail(path, line_no, "eye: code 0..63, slicer 0..3 and six voltages expected");
+        if (v[0] > v[1] || v[2] > v[3] || v[4] > v[5]) view_fail(path, line_no, "eye: a level's least value above its greatest");
+        if (eye_seen[code][s]) view_fail(path, line_no, "eye repeated");
+        eye_seen[code][s] = 1;
+        for (int i = 0; i < 6; i++) eye[code][s][i] = v[i];
+      end else if (key == "ffe") begin
+        n = $sscanf(line, "%s %d %s", key, code, extra);
+        if (n != 2 || code < 0 || code > 7) view_fail(path, line_no, "ffe: one code 0..7 expected");
+        if (n_ffe++) view_fail(path, line_no, "ffe repeated");
+        ffe = code;
+      end else if (key == "settle_word_clocks") begin
+        n = $sscanf(line, "%s %d %s", key, code, extra);
+        if (n != 2 || code < 0) view_fail(path, line_no, "settle_word_clocks: one count >= 0 expected");
+        if (n_settle++) view_fail(path, line_no, "settle_word_clocks repeated");
+        settle_words = code;
+      end else begin
+        view_fail(path, line_no, {"unknown record ", key});
+      end
+    end
+    $fclose(fd);
+    // missing records
+    if (!n_corner) view_fail(path, 0, "corner missing");
+    if (!n_vddq) view_fail(path, 0, "vddq missing");
+    if (!n_ref) view_fail(path, 0, "zq_ref_ohm missing");
+    if (!n_off) view_fail(path, 0, "zq_offset missing");
+    for (int i = 0; i < 4; i++) if (!vref_seen[i]) view_fail(path, 0, "a zq_vref step missing");
+    for (int i = 0; i < 4; i++) for (int j = 0; j < 4; j++) for (int c = 0; c < 32; c++)
+      if (leg_in_step(i, j) && !zq_r_seen[i][j][c]) view_fail(path, 0, "a zq_r record missing");
+    view_train = 1;
+    if (!n_ffe || !n_settle) view_train = 0;
+    for (int i = 0; i < 4; i++) if (!off_seen[i]) view_train = 0;
+    for (int i = 0; i < 64; i++) begin
+      if (!dac_seen[i]) view_train = 0;
+      for (int j = 0; j < 4; j++) if (!eye_seen[i][j]) view_train = 0;
+    end
+    if (need_train && !view_train) view_fail(path, 0, "a train-mode record (dac, slicer_offset, eye, ffe, settle_word_clocks) missing");
+    $display("view %s: corner %s, vddq %0.4f V, zq_ref %0.1f ohm", path, view_corner, vddq, zq_ref_ohm);
+  endtask
+
+  // ---------------------------------------------------------------- ZQ replica and comparator
+  bit force_open = 0;       // the bench's case: reference open whatever the view says
+  int zq_model_errors = 0;  // comparator clocked with enables or a reference select of no step
+
+  // v(zq) for step `st` with codes ca..cd; st < 0: from the present enables
+  function automatic real replica_v(int st, int ca, int cb, int cc, int cd, int na, int nb, int nc, int nd);
+    real gup, gdn;
+    gup = (force_open || zq_ref_ohm == 0.0) ? 0.0 : 1.0 / zq_ref_ohm;
+    if (na) gup += na / zq_r[st][0][ca];
+    if (nb) gup += nb / zq_r[st][1][cb];
+    gdn = 0.0;
+    if (nc) gdn += nc / zq_r[st][2][cc];
+    if (nd) gdn += nd / zq_r[st][3][cd];
+    if (gup + gdn == 0.0) return 0.0;
+    return vddq * gup / (gup + gdn);
+  endfunction
+
+  // the legs on in each step: (na, nb, nc, nd)
+  function automatic int legs_on(int st, int lg);
+    case (st)
+      0: return lg == 2 ? 3 : 0;                        // C: 3 C
+      1: return lg == 0 ? 3 : (lg == 2 ? 12 : 0);       // A: 3 A, 12 C
+      2: return (lg == 2 || lg == 3) ? 3 : 0;           // D: 3 C, 3 D
+      default: return lg == 2 ? 3 : (lg <= 1 ? 1 : 0);  // B: 1 A, 1 B, 3 C
+    endcase
+  endfunction
+
+  function automatic int present_step();
+    logic [5:0] e;
+    e = {zq_cal_en, zq_pd_c2, zq_pu_a, zq_pu_a2, zq_pu_b, zq_pd_d};
+    case (e)
+      6'b100000: return 0;
+      6'b111100: return 1;
+      6'b100001: return 2;
+      6'b101010: return 3;
+      default: return -1;
+    endcase
+  endfunction
+
+  always @(posedge zq_ck) begin : comparator
+    int st;
+    real v;
+    st = present_step();
+    if (st < 0 || zq_vref_sel !== 2'(st)) begin
+      zq_model_errors++;
+      zq_out <= 1'b0;
+    end else begin
+      v = replica_v(st, zq_a, zq_b, zq_c, zq_d, (zq_pu_a ? 1 : 0) + (zq_pu_a2 ? 2 : 0), zq_pu_b ? 1 : 0,
+                    (zq_cal_en ? 3 : 0) + (zq_pd_c2 ? 9 : 0), zq_pd_d ? 3 : 0);
+      zq_out <= (v + zq_offset > zq_vref[st]);
+    end
+  end
+
+  // the ideal codes: each step's code whose v(zq) lies nearest its vref, earlier legs at theirs
+  task automatic ideal_codes(output int ia, output int ib, output int ic, output int id);
+    int c [0:3];   // a b c d
+    int leg, bestk;
+    real best, d;
+    for (int i = 0; i < 4; i++) c[i] = 16;
+    for (int st = 0; st < 4; st++) begin
+      leg = (st == 0) ? 2 : (st == 1) ? 0 : (st == 2) ? 3 : 1;   // the leg of steps C A D B
+      best = 1e9;
+      bestk = 0;
+      for (int k = 0; k < 32; k++) begin
+        c[leg] = k;
+        d = replica_v(st, c[0], c[1], c[2], c[3], legs_on(st, 0), legs_on(st, 1), legs_on(st, 2), legs_on(st, 3)) - zq_vref[st];
+        if (d < 0) d = -d;
+        if (d < best) begin best = d; bestk = k; end
+      end
+      c[leg] = bestk;
+    end
+    ia = c[0]; ib = c[1]; ic = c[2]; id = c[3];
+  endtask
+
+  // ---------------------------------------------------------------- channel and slicers
+  localparam int HIST = 256;
+  int sym_hist [0:7][0:HIST-1];
+  int sent [0:7];                    // symbols sent so far, per DQ
+  int divphase [0:7];
+  int tx_invalid = 0;                // rail pair (0, 1) or unknown rails after reset
+  bit after_reset = 0;
+  int unsigned rnd = 32'h1234_5678;
+
+  function automatic int unsigned next_rnd();
+    rnd ^= rnd << 13;
+    rnd ^= rnd >> 17;
+    rnd ^= rnd << 5;
+    return rnd;
+  endfunction
+
+  task automatic new_phases();
+    for (int k = 0; k < 8; k++) divphase[k] = next_rnd() % 4;
+  endtask
+
+  function automatic int lat(int k);
+    return 37 + 3 * k + 2 * divphase[k];
+  endfunction
+
+  function automatic int low_q(int i);     // q15..q0 order of the receive half
+    case (i) 0: return 7; 1: return 3; 2: return 6; 3: return 2; 4: return 5; 5: return 1; 6: return 4; default: return 0; endcase
+  endfunction
+  function automatic int high_q(int i);
+    return low_q(i) + 8;
+  endfunction
+
+  initial for (int k = 0; k < 8; k++) begin
+    sent[k] = 0;
+    divphase[k] = 0;
+    for (int i = 0; i < HIST; i++) sym_hist[k][i] = 0;
+  end
+
+  always @(posedge clk2) begin : channel
+    int lv, first, sl_lo, sl_hi, rb, dcode;
+    real vlo, vhi;
+    logic [15:0] qw;
+    logic h, l;
+    dcode = delay_code;
+    for (int k = 0; k < 8; k++) begin
+      // the serializer takes the rails now (values from before this edge)
+      for (int i = 0; i < 8; i++) begin
+        h = tx_h[8*k + i];
+        l = tx_l[8*k + i];
+        if (h === 1'bx || l === 1'bx || h === 1'bz || l === 1'bz) begin
+          lv = 0;
+          if (after_reset) tx_invalid++;
+        end else begin
+          if (!h && l) tx_invalid++;
+          lv = (h ? 1 : 0) + (l ? 1 : 0);
+        end
+        sym_hist[k][sent[k] % HIST] = lv;
+        sent[k]++;
+      end
+      // the receiver's 2 GHz word: the eight symbols that arrive now
+      qw = '0;
+      first = sent[k] - lat(k) - 8;
+      if (view_train && first >= 0 && dcode >= 0 && dcode < 64) begin
+        for (int i = 0; i < 8; i++) begin
+          lv = sym_hist[k][(first + i) % HIST];
+          sl_lo = (i % 2 == 0) ? 1 : 0;
+          sl_hi = sl_lo + 2;
+          rb = next_rnd() & 1;
+          vlo = eye[dcode][sl_lo][2 * lv + rb];
+          vhi = eye[dcode][sl_hi][2 * lv + rb];
+          qw[low_q(i)] = (vlo + sl_off[sl_lo] > dac[ref_code[24*k + 6*sl_lo +: 6]]);
+          qw[high_q(i)] = (vhi + sl_off[sl_hi] > dac[ref_code[24*k + 6*sl_hi +: 6]]);
+        end
+      end
+      rx_q[16*k +: 16] <= qw;
+    end
+  end
+
+  // ---------------------------------------------------------------- trace of the training
+  int trace_fd = 0;
+  string trace_tag = "";
+  always @(posedge clk) if (trace_fd != 0 && dut.meas_end === 1'b1)
+    $fdisplay(trace_fd, "%s %s %0d %08h", trace_tag, dut.meas_kind ? "ref" : "delay", dut.meas_code, dut.meas_err);
+
+  // ---------------------------------------------------------------- register access
+  task automatic reg_write(input logic [5:0] a, input logic [15:0] d);
+    @(posedge clk);
+    reg_addr <= a;
+    reg_wdata <= d;
+    reg_we <= 1'b1;
+    @(posedge clk);
+    reg_we <= 1'b0;
+  endtask
+
+  task automatic reg_read(input logic [5:0] a, output logic [15:0] d);
+    @(posedge clk);
+    reg_addr <= a;
+    @(posedge clk);
+    #1 d = reg_rdata;
+  endtask
+
+  task automatic wait_words(int n);
+    repeat (n) @(posedge clk);
+  endtask
+
+  // Reset for `n` word clocks; returns the output bits that are X or Z at the end of reset or
+  // four word clocks after its release.
+  task automatic do_reset(int n, output int unknown);
+    logic [380:0] bad;
+    @(posedge clk);
+    rst <= 1'b1;
+    reg_we <= 1'b0;
+    wait_words(n);
+    #1 bad = '0;
+    for (int i = 0; i < $bits(all_outputs); i++) if (all_outputs[i] === 1'bx || all_outputs[i] === 1'bz) bad[i] = 1'b1;
+    @(posedge clk);
+    rst <= 1'b0;
+    after_reset = 1;
+    wait_words(4);
+    #1;
+    for (int i = 0; i < $bits(all_outputs); i++) if (all_outputs[i] === 1'bx || all_outputs[i] === 1'bz) bad[i] = 1'b1;
+    unknown = 0;
+    for (int i = 0; i < $bits(all_outputs); i++) if (bad[i]) unknown++;
+  endtask
+
+  // Wait until status bit `b` is 1, at most `limit` word clocks; took: word clocks waited.
+  task automatic wait_status(int b, int limit, output int took, output bit ok);
+    took = 0;
+    ok = 0;
+    while (took < limit) begin
+      @(posedge clk);
+      took++;
+      #1 if (status[b] === 1'b1) begin ok = 1; break; end
+    end
+  endtask
+
+  // ZQ: start the sequencer and wait for done. took: word clocks from the command to done.
+  task automatic run_zq(output int took, output bit ok);
+    reg_write(6'h00, 16'h0001);
+    wait_status(1, 4 * 256 + 64, took, ok);
+  endtask
+
+  task automatic run_train(output int took, output bit ok);
+    reg_write(6'h00, 16'h0002);
+    wait_status(5, 8000, took, ok);
+  endtask
+
+  // idle entry, `hold` word clocks idle, new divider phases, idle exit; exit_words from the
+  // logic's counter (EXITW), ok when the exit completed within `limit` word clocks
+  task automatic idle_cycle(int hold, int limit, output int exit_words, output bit ok);
+    logic [15:0] d;
+    int took;
+    reg_write(6'h00, 16'h0004);
+    wait_words(hold);
+    new_phases();
+    reg_write(6'h00, 16'h0008);
+    wait_status(9, limit, took, ok);
+    reg_read(6'h07, d);
+    exit_words = d;
+  endtask
+endmodule

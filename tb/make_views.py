@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""Write the logic bench's three hand-written analog views, tests/cases/analog_view_{tt,ss,ff}.txt.
+
+These views are not from the model: they are physically plausible figures typed here, so that
+the logic's bench can close its loops before the model writes views of its own. The format is
+the analog view of the training hand-off (docs/training.md). Figures, per corner:
+  - replica legs: about 300 ohm at mid-code, falling with code: the conductance of a leg is
+    1/600 S plus its five binary segments of 1/9600 S an LSB (each segment off its nominal by
+    up to 1.5 %), scaled by the corner (ss 1.15 x the resistance, ff 0.87 x) and by the
+    operating point of the step (a pull-up leg at the middle level 6 % above, 3 % at the high
+    level; a pull-down leg near 0 V 1 % below, at VDDQ/2 1 % above);
+  - references: the four fractions of VDDQ of the four-point calibration (0.24563, 0.22984,
+    0.14136, 0.46237); a comparator offset below a millivolt;
+  - reference DAC: 0.6 mV at code 0 to VDDQ/2 less 1 mV at code 63, 64 steps, a 0.5 mV bow;
+  - slicers: offsets of 1 to 3 mV; eyes 31 to 60 mV high at their best delay code and 12 to 14
+    codes (about 25 ps at 2 ps a code) wide, the odd phase one or two codes later, the high
+    slicers half a code later than the low ones; each level's spread grows with the square of
+    the distance from the centre and is capped where the eye is closed by a whole level step;
+    the outer levels spread outwards by a quarter of what they spread into the eyes.
+Run: python3 tb/make_views.py (writes the three files; they are committed with this script).
+"""
+import math
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+CORNERS = {
+    #      vddq   R scale  zq offset  slicer offsets (V)                 level means (V)          eye heights   centres (even, odd)  width  settle ffe
+    "tt": (0.500, 1.00, 0.8e-3, (2.1e-3, -1.4e-3, -2.6e-3, 1.2e-3), (0.012, 0.108, 0.200), (0.052, 0.044), (31.0, 33.0), 13.0, 6, 2),
+    "ss": (0.475, 1.15, -0.9e-3, (-2.8e-3, 1.9e-3, 3.1e-3, -0.9e-3), (0.010, 0.101, 0.190), (0.036, 0.031), (27.0, 29.0), 12.0, 8, 3),
+    "ff": (0.525, 0.87, 0.5e-3, (1.3e-3, 2.4e-3, -1.7e-3, -2.2e-3), (0.014, 0.115, 0.213), (0.060, 0.052), (35.0, 36.0), 14.0, 5, 2),
+}
+VREF = {"C": 0.24563, "A": 0.22984, "D": 0.14136, "B": 0.46237}
+# the step's operating point against a leg's resistance at the middle point
+POINT = {("C", "c"): 1.00, ("A", "a"): 1.06, ("A", "c"): 1.00, ("D", "c"): 0.99, ("D", "d"): 0.99,
+         ("B", "a"): 1.03, ("B", "b"): 1.03, ("B", "c"): 1.01}
+SEGMENT_ERROR = (0.010, -0.015, 0.005, -0.008, 0.012)     # LSB first
+
+
+def leg_ohm(code, scale, point):
+    g = 1 / 600 + sum((code >> k & 1) * (1 << k) / 9600 * (1 + SEGMENT_ERROR[k]) for k in range(5))
+    return scale * point / g
+
+
+def dac_volts(code, vddq):
+    return 0.6e-3 + (vddq / 2 - 1.6e-3) * code / 63 + 0.5e-3 * math.sin(math.pi * code / 32)
+
+
+def eye_record(code, slicer, means, heights, centres, width):
+    centre = centres[slicer % 2] + (0.5 if slicer >= 2 else 0.0)
+    x = (code - centre) / (width / 2)
+    m0, m1, m2 = means
+    steps = (m1 - m0, m2 - m1)
+    opening = [max(h * (1 - x * x), -s) for h, s in zip(heights, steps)]
+    a_low = (steps[0] - opening[0]) / 2          # half-spread of level 0 and the lower half of level 1
+    a_high = (steps[1] - opening[1]) / 2         # the upper half of level 1 and level 2
+    # the outer levels spread away from the eyes by a quarter of what they spread into them
+    return (m0 - a_low / 4, m0 + a_low, m1 - a_low, m1 + a_high, m2 - a_high, m2 + a_high / 4)
+
+
+def view(corner):
+    vddq, scale, zq_off, offsets, means, heights, centres, width, settle, ffe = CORNERS[corner]
+    lines = [f"# Hand-written analog view for the logic bench, corner {corner}: physically plausible figures",
+             "# typed in tb/make_views.py (which wrote this file), not from the model.",
+             f"corner {corner}", f"vddq {vddq:.4f}", "zq_ref_ohm 300", f"zq_offset {zq_off:.6g}"]
+    lines += [f"zq_vref {step} {VREF[step] * vddq:.6f}" for step in "CADB"]
+    for (step, leg), point in POINT.items():
+        lines += [f"zq_r {step} {leg} {code} {leg_ohm(code, scale, point):.3f}" for code in range(32)]
+    lines += [f"dac {code} {dac_volts(code, vddq):.6f}" for code in range(64)]
+    lines += [f"slicer_offset {s} {offsets[s]:.6g}" for s in range(4)]
+    for code in range(64):
+        for s in range(4):
+            v = eye_record(code, s, means, heights, centres, width)
+            lines.append(f"eye {code} {s} " + " ".join(f"{x:.5f}" for x in v))
+    lines += [f"ffe {ffe}", f"settle_word_clocks {settle}"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    for corner in CORNERS:
+        path = ROOT / "tests" / "cases" / f"analog_view_{corner}.txt"
+        path.write_text(view(corner))
+        print(f"wrote {path.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()

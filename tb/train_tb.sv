@@ -1,0 +1,78 @@
+// train_tb: the lane's top for the logic, in two modes, on one analog view.
+//   +view=PATH   the analog view (the training hand-off's format)
+//   +mode=zq     the four ZQ searches only (the view's zq records suffice)
+//   +mode=train  ZQ, then strobe-delay training and the reference search, then idle entry and
+//                exit on new divider phases, the word clocks from the exit command to the first
+//                word without error on every DQ counted by the logic (EXITW)
+//   +codes=PATH  the codes file to write (the training hand-off's codes format); the codes of
+//                DQ 0, the lane's DQ
+//   +trace=PATH  (optional) each training measurement: tag, kind, code, the 32 slicers' fail flags
+//   +seed=N      (optional) the models' pseudo-random seed
+// A failure (a view refused, ZQ or training not done within its bound, training failed, idle
+// exit not done) prints a line starting with ERROR and ends the run with $fatal, writing no codes.
+`timescale 1ps/1ps
+module train_tb;
+  lane_env env();
+
+  string view_path, mode, codes_path, trace_path;
+  int fd, unknown, took, seed, exit_words;
+  bit ok;
+  logic [15:0] ca, db, dl, ra, rb, st;
+
+  initial begin
+    if (!$value$plusargs("view=%s", view_path)) begin $display("ERROR: +view=PATH missing"); $fatal(1); end
+    if (!$value$plusargs("mode=%s", mode)) begin $display("ERROR: +mode=zq|train missing"); $fatal(1); end
+    if (mode != "zq" && mode != "train") begin $display("ERROR: +mode must be zq or train, not %s", mode); $fatal(1); end
+    if (!$value$plusargs("codes=%s", codes_path)) begin $display("ERROR: +codes=PATH missing"); $fatal(1); end
+    if ($value$plusargs("seed=%d", seed)) env.rnd = seed == 0 ? 1 : seed;
+    if ($value$plusargs("trace=%s", trace_path)) begin
+      env.trace_fd = $fopen(trace_path, "w");
+      env.trace_tag = mode;
+    end
+    env.max_words = 20000;
+    env.load_view(view_path, mode == "train");
+    env.new_phases();
+    env.do_reset(8, unknown);
+
+    env.run_zq(took, ok);
+    if (!ok) begin $display("ERROR: ZQ sequence not done within its bound"); $fatal(1); end
+    env.reg_read(6'h02, st);
+    env.reg_read(6'h03, ca);
+    env.reg_read(6'h04, db);
+    $display("zq: %0d word clocks, fail %0d, time-out %0d", took, st[2], st[3]);
+
+    if (mode == "train") begin
+      env.run_train(took, ok);
+      if (!ok) begin $display("ERROR: training not done within its bound"); $fatal(1); end
+      env.reg_read(6'h02, st);
+      if (st[6]) begin $display("ERROR: training failed (no error-free window or no lock)"); $fatal(1); end
+      $display("training: %0d word clocks", took);
+      env.idle_cycle(20, 1000, exit_words, ok);
+      if (!ok) begin $display("ERROR: idle exit not done within 1000 word clocks"); $fatal(1); end
+      env.reg_read(6'h05, dl);
+      env.reg_read(6'h10, ra);
+      env.reg_read(6'h11, rb);
+      env.reg_read(6'h02, st);
+    end
+
+    fd = $fopen(codes_path, "w");
+    if (fd == 0) begin $display("ERROR: cannot write %s", codes_path); $fatal(1); end
+    $fdisplay(fd, "zq_a %0d", ca[12:8]);
+    $fdisplay(fd, "zq_b %0d", db[12:8]);
+    $fdisplay(fd, "zq_c %0d", ca[4:0]);
+    $fdisplay(fd, "zq_d %0d", db[4:0]);
+    $fdisplay(fd, "zq_fail %0d", st[2]);
+    if (mode == "train") begin
+      $fdisplay(fd, "ref 0 %0d", ra[5:0]);
+      $fdisplay(fd, "ref 1 %0d", ra[13:8]);
+      $fdisplay(fd, "ref 2 %0d", rb[5:0]);
+      $fdisplay(fd, "ref 3 %0d", rb[13:8]);
+      $fdisplay(fd, "delay %0d", dl[5:0]);
+      $fdisplay(fd, "idle_exit_words %0d", exit_words);
+    end
+    $fclose(fd);
+    if (env.trace_fd) $fclose(env.trace_fd);
+    $display("codes written to %s", codes_path);
+    $finish;
+  end
+endmodule

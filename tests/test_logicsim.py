@@ -1,0 +1,136 @@
+"""Tests of icdqlink.logicsim: the codes-file parser (good, missing, garbled, repeated, unknown,
+out of range), and runs of the logic in Icarus on the logic bench's tt view (a ZQ run against
+an exact search worked out here on the view, an open reference, refused views)."""
+import shutil
+from pathlib import Path
+
+import pytest
+
+from icdqlink import logicsim
+from icdqlink.spice import SpiceError
+
+CASES = Path(__file__).resolve().parent / "cases"
+ZQ_TEXT = "zq_a 13\nzq_b 6\nzq_c 16\nzq_d 17\nzq_fail 0\n"
+TRAIN_TEXT = ZQ_TEXT + "ref 0 16\nref 1 15\nref 2 38\nref 3 39\ndelay 32\nidle_exit_words 14\n"
+
+
+def test_parse_zq_good():
+    assert logicsim.parse_codes(ZQ_TEXT, "zq") == {"zq_a": 13, "zq_b": 6, "zq_c": 16, "zq_d": 17, "zq_fail": 0}
+
+
+def test_parse_train_good_in_any_order():
+    lines = TRAIN_TEXT.splitlines()
+    codes = logicsim.parse_codes("\n".join(reversed(lines)) + "\n\n", "train")
+    assert codes["ref"] == [16, 15, 38, 39]
+    assert (codes["delay"], codes["idle_exit_words"], codes["zq_d"]) == (32, 14, 17)
+
+
+@pytest.mark.parametrize("drop", ["zq_a", "zq_fail", "ref 2", "delay", "idle_exit_words"])
+def test_parse_missing_record(drop):
+    text = "\n".join(l for l in TRAIN_TEXT.splitlines() if not l.startswith(drop + " "))
+    with pytest.raises(ValueError, match="missing"):
+        logicsim.parse_codes(text, "train")
+
+
+def test_parse_zq_mode_refuses_train_records():
+    with pytest.raises(ValueError, match="unknown"):
+        logicsim.parse_codes(TRAIN_TEXT, "zq")
+
+
+@pytest.mark.parametrize("line", ["zq_a 13\n", "ref 1 20\n", "delay 5\n"])
+def test_parse_repeated_record(line):
+    with pytest.raises(ValueError, match="repeated"):
+        logicsim.parse_codes(TRAIN_TEXT + line, "train")
+
+
+@pytest.mark.parametrize("bad, good", [("zq_a x3", "zq_a 13"), ("zq_b 6.0", "zq_b 6"), ("zq_c -1", "zq_c 16"),
+                                       ("ref 0 16 1", "ref 0 16"), ("delay", "delay 32"), ("zq_d 32", "zq_d 17"),
+                                       ("ref 4 16", "ref 0 16"), ("ref 1 64", "ref 1 15"), ("zq_fail 2", "zq_fail 0"),
+                                       ("delay 64", "delay 32")])
+def test_parse_garbled_or_out_of_range(bad, good):
+    with pytest.raises(ValueError):
+        logicsim.parse_codes(TRAIN_TEXT.replace(good, bad), "train")
+
+
+def test_parse_unknown_record_and_mode():
+    with pytest.raises(ValueError, match="unknown"):
+        logicsim.parse_codes(TRAIN_TEXT + "ffe 2\n", "train")
+    with pytest.raises(ValueError):
+        logicsim.parse_codes(ZQ_TEXT, "all")
+
+
+def _view_records(path):
+    recs = {}
+    for line in Path(path).read_text().splitlines():
+        w = line.split()
+        if w and not w[0].startswith("#"):
+            recs.setdefault(w[0], []).append(w[1:])
+    return recs
+
+
+def _sar_zq(path):
+    """The codes of an exact search on the view, worked out here: successive approximation, MSB
+    first, on the replica table of the training hand-off, the comparator high when
+    v(zq) + offset > vref; C and D keep a bit when high, A and B when low."""
+    recs = _view_records(path)
+    vddq = float(recs["vddq"][0][0])
+    rref = float(recs["zq_ref_ohm"][0][0])
+    offset = float(recs["zq_offset"][0][0])
+    vref = {s: float(v) for s, v in recs["zq_vref"]}
+    r = {(s, l, int(c)): float(o) for s, l, c, o in recs["zq_r"]}
+    legs = {"C": {"c": 3}, "A": {"a": 3, "c": 12}, "D": {"c": 3, "d": 3}, "B": {"a": 1, "b": 1, "c": 3}}
+    codes = {}
+    for step, leg, keep_high in (("C", "c", True), ("A", "a", False), ("D", "d", True), ("B", "b", False)):
+        def high(k):
+            c = dict(codes, **{leg: k})
+            gup = 1 / rref + sum(n / r[(step, l, c[l])] for l, n in legs[step].items() if l in "ab")
+            gdn = sum(n / r[(step, l, c[l])] for l, n in legs[step].items() if l in "cd")
+            return vddq * gup / (gup + gdn) + offset > vref[step]
+        code = 0
+        for bit in (16, 8, 4, 2, 1):
+            if high(code | bit) == keep_high:
+                code |= bit
+        codes[leg] = code
+    return codes
+
+
+@pytest.fixture(scope="module")
+def run_folder(tmp_path_factory):
+    if not shutil.which("iverilog") or not shutil.which("vvp"):
+        pytest.fail("iverilog or vvp is not on PATH: the logic cannot be run")
+    return tmp_path_factory.mktemp("logicsim")
+
+
+def test_zq_run_finds_the_codes_of_the_view(run_folder):
+    view = CASES / "analog_view_tt.txt"
+    codes = logicsim.run(view, run_folder, "zq")
+    expected = _sar_zq(view)
+    assert codes["zq_fail"] == 0
+    assert {leg: codes[f"zq_{leg}"] for leg in "abcd"} == expected
+    # the codes differ between legs: a swapped leg or step would show here
+    assert len(set(expected.values())) >= 3
+
+
+def test_zq_run_with_the_reference_open_fails(run_folder, tmp_path):
+    text = (CASES / "analog_view_tt.txt").read_text().replace("zq_ref_ohm 300", "zq_ref_ohm 0")
+    view = tmp_path / "open.txt"
+    view.write_text(text)
+    codes = logicsim.run(view, run_folder, "zq")
+    assert codes["zq_fail"] == 1 and codes["zq_c"] == 0
+
+
+@pytest.mark.parametrize("edit", [("zq_offset 0.0008\n", ""), ("zq_offset 0.0008\n", "zq_offset 0.0008\nzq_offset 0.0008\n"),
+                                  ("zq_offset 0.0008\n", "zq_offset 0.0008\nzq_gain 2\n"),
+                                  ("zq_offset 0.0008\n", "zq_offset 0.8m\n")])
+def test_a_view_refused_by_the_bench_raises(run_folder, tmp_path, edit):
+    text = (CASES / "analog_view_tt.txt").read_text()
+    assert edit[0] in text
+    view = tmp_path / "bad.txt"
+    view.write_text(text.replace(edit[0], edit[1]))
+    with pytest.raises(SpiceError):
+        logicsim.run(view, run_folder, "zq")
+
+
+def test_a_missing_view_raises(run_folder, tmp_path):
+    with pytest.raises(SpiceError):
+        logicsim.run(tmp_path / "none.txt", run_folder, "zq")
