@@ -32,21 +32,23 @@ RUN_TIMEOUT_S = 900
 _BAD_LINE = re.compile(r"^\s*(ERROR|FATAL)\b|\berror:|syntax error", re.I | re.M)
 
 
-def sources(root=ROOT):
-    """The logic's sources in compile order (rtl/sources.f), then the lane's top."""
+def sources(root=ROOT, tb_files=TB_FILES):
+    """The logic's sources in compile order (rtl/sources.f), then the bench's files."""
     listing = Path(root) / "rtl" / "sources.f"
     if not listing.is_file():
         raise SpiceError(f"{listing}: missing")
     names = [line.strip() for line in listing.read_text().splitlines()
              if line.strip() and not line.strip().startswith("#")]
-    paths = [Path(root) / name for name in [*names, *TB_FILES]]
+    paths = [Path(root) / name for name in [*names, *tb_files]]
     for p in paths:
         if not p.is_file():
             raise SpiceError(f"{p}: missing")
     return paths
 
 
-def _tool(args, cwd, what, timeout):
+def run_tool(args, cwd, what, timeout):
+    """Run a tool; raise SpiceError when it is missing, times out, exits non-zero or prints an
+    ERROR, FATAL or error: line. Returns its output."""
     try:
         done = subprocess.run(args, cwd=cwd, capture_output=True, text=True, timeout=timeout)
     except FileNotFoundError:
@@ -60,15 +62,15 @@ def _tool(args, cwd, what, timeout):
     return text
 
 
-def compile_tb(folder, root=ROOT):
-    """Compile the lane's top into folder/train_tb.vvp unless it is there already."""
+def compile_tb(folder, root=ROOT, tb_files=TB_FILES, image_name=IMAGE):
+    """Compile the bench (by default the lane's top) into folder/image_name unless it is there."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    image = folder / IMAGE
+    image = folder / image_name
     if not image.is_file():
-        log = _tool(["iverilog", "-g2012", "-o", str(image.resolve()), *[str(p) for p in sources(root)]],
-                    root, "iverilog", 300)
-        (folder / "train_tb.compile.log").write_text(log)
+        log = run_tool(["iverilog", "-g2012", "-o", str(image.resolve()), *[str(p) for p in sources(root, tb_files)]],
+                       root, "iverilog", 300)
+        (folder / f"{Path(image_name).stem}.compile.log").write_text(log)
         if not image.is_file():
             raise SpiceError("iverilog wrote no image")
     return image
@@ -88,7 +90,7 @@ def run(view_path, folder, mode):
         codes.unlink()
     args = ["vvp", "-n", str(image), f"+view={view}", f"+mode={mode}", f"+codes={codes}",
             f"+trace={folder / f'trace_{mode}.txt'}"]
-    log = _tool(args, folder, f"vvp ({mode} on {view.name})", RUN_TIMEOUT_S)
+    log = run_tool(args, folder, f"vvp ({mode} on {view.name})", RUN_TIMEOUT_S)
     (folder / f"train_tb_{mode}.log").write_text(log)
     if not codes.is_file():
         raise SpiceError(f"the {mode} run wrote no codes file")

@@ -285,21 +285,37 @@ module lane_env;
     end
   end
 
-  // the ideal codes: each step's code whose v(zq) lies nearest its vref, earlier legs at theirs
-  task automatic ideal_codes(output int ia, output int ib, output int ic, output int id);
+  // The ideal codes, earlier legs at their ideal codes. nearest = 0: the code at which an exact
+  // search ends (successive approximation with a comparator of no offset: the largest code at
+  // which the leg is still too weak against vref; the references sit half an LSB past balance
+  // so that this is the code nearest balance). nearest = 1: the code whose v(zq) lies nearest
+  // vref itself (the training hand-off's wording).
+  task automatic ideal_codes(input bit nearest, output int ia, output int ib, output int ic, output int id);
     int c [0:3];   // a b c d
-    int leg, bestk;
-    real best, d;
+    int leg, bestk, trial;
+    real best, d, v;
+    bit high;
     for (int i = 0; i < 4; i++) c[i] = 16;
     for (int st = 0; st < 4; st++) begin
       leg = (st == 0) ? 2 : (st == 1) ? 0 : (st == 2) ? 3 : 1;   // the leg of steps C A D B
-      best = 1e9;
-      bestk = 0;
-      for (int k = 0; k < 32; k++) begin
-        c[leg] = k;
-        d = replica_v(st, c[0], c[1], c[2], c[3], legs_on(st, 0), legs_on(st, 1), legs_on(st, 2), legs_on(st, 3)) - zq_vref[st];
-        if (d < 0) d = -d;
-        if (d < best) begin best = d; bestk = k; end
+      if (nearest) begin
+        best = 1e9;
+        bestk = 0;
+        for (int k = 0; k < 32; k++) begin
+          c[leg] = k;
+          d = replica_v(st, c[0], c[1], c[2], c[3], legs_on(st, 0), legs_on(st, 1), legs_on(st, 2), legs_on(st, 3)) - zq_vref[st];
+          if (d < 0) d = -d;
+          if (d < best) begin best = d; bestk = k; end
+        end
+      end else begin
+        bestk = 0;
+        for (int b = 4; b >= 0; b--) begin
+          trial = bestk | (1 << b);
+          c[leg] = trial;
+          v = replica_v(st, c[0], c[1], c[2], c[3], legs_on(st, 0), legs_on(st, 1), legs_on(st, 2), legs_on(st, 3));
+          high = v > zq_vref[st];
+          if ((st == 0 || st == 2) ? high : !high) bestk = trial;   // C, D: high is too weak
+        end
       end
       c[leg] = bestk;
     end

@@ -1,0 +1,304 @@
+// logic_tb: the logic's self-checking bench. It closes the logic's loops around the behavioural
+// analog blocks of lane_env, on three analog views (+view0= +view1= +view2=: slow, typical and
+// fast), and prints the logic rows of the specification as `name = number`, with a few more
+// figures for the record. +trace=PATH writes every training measurement (view's corner, kind,
+// code, the 32 slicers' fail flags in hex). Any failure to run (a view refused, a sequence not
+// done within its bound, the run's bound of word clocks) prints ERROR and ends with $fatal.
+//
+// What each row compares (what the logic found, against the bench's own reckoning on the view):
+//  - reset_unknown_outputs: output bits X or Z at the end of a reset or 4 word clocks after it,
+//    the first reset from power-up (every flip-flop unknown) and the reset before each view.
+//  - register_errors: every read-write register written with 0x5555 and then 0xAAAA (within
+//    its writable bits), all written before any is read back, so an address decoded twice
+//    shows; mismatches counted.
+//  - zq_code_error_lsb: worst |found - ideal| of the four codes over the views, 31 if the
+//    sequence fails on a good view. The ideal code of a step is where an exact search ends (a
+//    comparator of no offset, the earlier legs at their ideal codes): the largest code at
+//    which the leg is still too weak against vref, which the references, half an LSB past
+//    balance, make the code nearest balance. Also printed: zq_nearest_vref_error_lsb, the
+//    same against the codes whose v(zq) lies nearest vref itself (the training hand-off's
+//    wording), which differ from the exact search's by construction (the half LSB, passed on
+//    from step to step).
+//  - zq_open_flagged: 1 when, on every view with the reference forced open, the sequence ended
+//    with its failure flag within its own time-out (4 steps x 255 word clocks).
+//  - strobe_training_error_steps: |trained delay - centre| of the longest run of delay codes at
+//    which every slicer, at the references in force during the delay training, decides both
+//    extremes of every level right (the behavioural eye of the view).
+//  - ref_search_error_lsb: |trained code - centre| for each of the 32 slicers, the centre being
+//    the mid-voltage of the slicer's eye at the trained delay ((v0max + v1min)/2 for the low
+//    slicers, (v1max + v2min)/2 for the high ones, plus its offset) as a fractional DAC code
+//    (linear between the view's DAC codes).
+//  - prbs_false_errors: the eight error counters after 64 words (12,288 bits a view) of a clean
+//    loop at the trained codes.
+//  - prbs_missed_errors: 16 single bit errors injected a view (two a DQ, at different payload
+//    bits, three words apart); the sum over DQs of injected minus counted where positive.
+//    Also printed: prbs_extra_errors, counted beyond those injected.
+//  - idle_code_changes: the 37 trained codes in force (4 ZQ, the delay, 32 references) before
+//    idle entry against those after idle exit, on new divider phases; a code that differs
+//    counts one (and 37 if the exit does not complete within 1000 word clocks).
+`timescale 1ps/1ps
+module logic_tb;
+  lane_env env();
+
+  string views [0:2];
+  string trace_path, view_a, view_b, view_c;
+  int    seed;
+
+  int  reset_unknown = 0, register_errors = 0, zq_open_flagged = 1, prbs_missed = 0, prbs_false = 0;
+  int  prbs_extra = 0, prbs_bits = 0, prbs_injected = 0, idle_changes = 0, exit_words_max = 0;
+  int  zq_error = 0, zq_near_error = 0, after_exit_errors = 0, zq_words_max = 0, train_words_max = 0;
+  real strobe_error = 0.0, ref_error = 0.0;
+
+  function automatic int absi(int x);
+    return x < 0 ? -x : x;
+  endfunction
+
+  function automatic real absr(real x);
+    return x < 0.0 ? -x : x;
+  endfunction
+
+  // ---------------------------------------------------------------- registers
+  task automatic register_test(output int errors);
+    logic [5:0]  addr [0:19];
+    logic [15:0] mask [0:19];
+    logic [15:0] pats [0:1];
+    logic [15:0] d;
+    pats[0] = 16'h5555;
+    pats[1] = 16'hAAAA;
+    addr[0] = 6'h01; mask[0] = 16'h0003;
+    addr[1] = 6'h03; mask[1] = 16'h1F1F;
+    addr[2] = 6'h04; mask[2] = 16'h1F1F;
+    addr[3] = 6'h05; mask[3] = 16'h003F;
+    for (int i = 0; i < 16; i++) begin addr[4 + i] = 6'h10 + 6'(i); mask[4 + i] = 16'h3F3F; end
+    errors = 0;
+    for (int p = 0; p < 2; p++) begin
+      for (int i = 0; i < 20; i++) env.reg_write(addr[i], pats[p] & mask[i]);
+      for (int i = 0; i < 20; i++) begin
+        env.reg_read(addr[i], d);
+        if (d !== (pats[p] & mask[i])) begin
+          errors++;
+          $display("register %02h: wrote %04h, read %04h", addr[i], pats[p] & mask[i], d);
+        end
+      end
+    end
+    env.reg_write(6'h01, 16'h0003);
+  endtask
+
+  // ---------------------------------------------------------------- the behavioural eyes
+  // slicer s decides level lv right at delay code d for both extremes, with its reference code
+  function automatic bit decides_right(int d, int s, int lv, int code);
+    real th;
+    bit want;
+    th = env.dac[code] - env.sl_off[s];      // decides 1 when vin > th
+    want = (s < 2) ? (lv >= 1) : (lv == 2);
+    if (want) return env.eye[d][s][2 * lv] > th;
+    return env.eye[d][s][2 * lv + 1] <= th;
+  endfunction
+
+  function automatic real strobe_centre(logic [191:0] refs);
+    int run, best, best_start, start;
+    bit open;
+    run = 0; best = 0; best_start = 0; start = 0;
+    for (int d = 0; d < 64; d++) begin
+      open = 1;
+      for (int k = 0; k < 8; k++) for (int s = 0; s < 4; s++) for (int lv = 0; lv < 3; lv++)
+        if (!decides_right(d, s, lv, refs[24*k + 6*s +: 6])) open = 0;
+      if (open) begin
+        if (run == 0) start = d;
+        run++;
+        if (run > best) begin best = run; best_start = start; end
+      end else run = 0;
+    end
+    if (best == 0) return -100.0;
+    return best_start + (best - 1) / 2.0;
+  endfunction
+
+  function automatic real ref_centre(int d, int s);
+    real v;
+    v = (s < 2) ? (env.eye[d][s][1] + env.eye[d][s][2]) / 2.0 : (env.eye[d][s][3] + env.eye[d][s][4]) / 2.0;
+    v = v + env.sl_off[s];
+    if (v <= env.dac[0]) return 0.0;
+    for (int c = 0; c < 63; c++)
+      if (v < env.dac[c + 1]) return c + (v - env.dac[c]) / (env.dac[c + 1] - env.dac[c]);
+    return 63.0;
+  endfunction
+
+  // ---------------------------------------------------------------- one view
+  task automatic one_view(int v);
+    int u, took, ia, ib, ic, id, na, nb, nc, nd, e, words;
+    bit ok;
+    logic [15:0] st, ca, db, cnt;
+    logic [191:0] refs0, refs1;
+    logic [5:0] dly;
+    real c, err;
+    int inj [0:7];
+    logic [255:0] codes_before, codes_after;
+
+    env.load_view(views[v], 1);
+    env.trace_tag = env.view_corner;
+    env.new_phases();
+    env.do_reset(8, u);
+    reset_unknown += u;
+
+    // ZQ on the view
+    env.force_open = 0;
+    env.run_zq(took, ok);
+    env.reg_read(6'h02, st);
+    env.reg_read(6'h03, ca);
+    env.reg_read(6'h04, db);
+    env.ideal_codes(0, ia, ib, ic, id);
+    if (!ok || st[2]) begin
+      e = 31;
+      $display("%s: ZQ failed on a good view (done %0d, fail %0d)", env.view_corner, ok, st[2]);
+    end else begin
+      e = absi(ca[12:8] - ia);
+      if (absi(db[12:8] - ib) > e) e = absi(db[12:8] - ib);
+      if (absi(ca[4:0] - ic) > e) e = absi(ca[4:0] - ic);
+      if (absi(db[4:0] - id) > e) e = absi(db[4:0] - id);
+    end
+    if (e > zq_error) zq_error = e;
+    if (took > zq_words_max) zq_words_max = took;
+    $display("%s: ZQ found a %0d b %0d c %0d d %0d, ideal a %0d b %0d c %0d d %0d, %0d word clocks",
+             env.view_corner, ca[12:8], db[12:8], ca[4:0], db[4:0], ia, ib, ic, id, took);
+    // the same against the codes nearest vref itself (the training hand-off's wording)
+    env.ideal_codes(1, na, nb, nc, nd);
+    if (ok && !st[2]) begin
+      e = absi(ca[12:8] - na);
+      if (absi(db[12:8] - nb) > e) e = absi(db[12:8] - nb);
+      if (absi(ca[4:0] - nc) > e) e = absi(ca[4:0] - nc);
+      if (absi(db[4:0] - nd) > e) e = absi(db[4:0] - nd);
+      if (e > zq_near_error) zq_near_error = e;
+    end
+    $display("%s: codes nearest vref: a %0d b %0d c %0d d %0d", env.view_corner, na, nb, nc, nd);
+
+    // ZQ with the reference open
+    env.force_open = 1;
+    env.run_zq(took, ok);
+    env.reg_read(6'h02, st);
+    env.force_open = 0;
+    if (!(ok && st[2] && took <= 4 * 255 + 8)) zq_open_flagged = 0;
+    $display("%s: ZQ with the reference open: done %0d, fail %0d, time-out %0d, %0d word clocks",
+             env.view_corner, ok, st[2], st[3], took);
+    env.run_zq(took, ok);                       // leave the good codes in force
+
+    // strobe-delay training and reference search
+    refs0 = env.ref_code;
+    env.run_train(took, ok);
+    env.reg_read(6'h02, st);
+    refs1 = env.ref_code;
+    dly = env.delay_code;
+    if (took > train_words_max) train_words_max = took;
+    if (!ok || st[6]) begin
+      $display("%s: training failed (done %0d, fail %0d)", env.view_corner, ok, st[6]);
+      strobe_error = 99.0;
+      ref_error = 99.0;
+    end else begin
+      c = strobe_centre(refs0);
+      err = absr(dly - c);
+      if (err > strobe_error) strobe_error = err;
+      $display("%s: training %0d word clocks; delay %0d, behavioural centre %0.1f", env.view_corner, took, dly, c);
+      for (int k = 0; k < 8; k++) for (int s = 0; s < 4; s++) begin
+        c = ref_centre(dly, s);
+        err = absr(refs1[24*k + 6*s +: 6] - c);
+        if (err > ref_error) ref_error = err;
+        if (k == 0) $display("%s: slicer %0d reference %0d, centre %0.2f", env.view_corner, s, refs1[6*s +: 6], c);
+      end
+    end
+
+    // clean loop
+    env.reg_write(6'h00, 16'h0010);
+    env.reg_read(6'h08, st);
+    if (st[7:0] !== 8'hFF) begin $display("ERROR: %s: not every DQ locked after training", env.view_corner); $fatal(1); end
+    env.wait_words(64);
+    env.reg_read(6'h08, st);
+    if (st[7:0] !== 8'hFF) begin $display("ERROR: %s: lock lost in the clean loop", env.view_corner); $fatal(1); end
+    for (int k = 0; k < 8; k++) begin env.reg_read(6'h20 + 6'(k), cnt); prbs_false += cnt; end
+    prbs_bits += 8 * 24 * 64;
+
+    // injected errors
+    env.reg_write(6'h00, 16'h0010);
+    for (int k = 0; k < 8; k++) inj[k] = 0;
+    for (int i = 0; i < 16; i++) begin
+      env.reg_write(6'h06, {3'd0, 5'((7 * i + 3) % 24), 8'(1 << (i % 8))});
+      inj[i % 8]++;
+      env.wait_words(3);
+    end
+    env.wait_words(12);
+    for (int k = 0; k < 8; k++) begin
+      env.reg_read(6'h20 + 6'(k), cnt);
+      if (inj[k] > cnt) prbs_missed += inj[k] - cnt;
+      if (cnt > inj[k]) prbs_extra += cnt - inj[k];
+      prbs_injected += inj[k];
+    end
+
+    // idle entry and exit on new divider phases
+    codes_before = {env.zq_a, env.zq_b, env.zq_c, env.zq_d, env.delay_code, env.ref_code};
+    env.idle_cycle(20, 1000, words, ok);
+    codes_after = {env.zq_a, env.zq_b, env.zq_c, env.zq_d, env.delay_code, env.ref_code};
+    if (!ok) begin
+      idle_changes += 37;
+      $display("%s: idle exit not done within 1000 word clocks", env.view_corner);
+    end else begin
+      for (int i = 0; i < 4; i++) if (codes_before[198 + 5*i +: 5] !== codes_after[198 + 5*i +: 5]) idle_changes++;
+      if (codes_before[192 +: 6] !== codes_after[192 +: 6]) idle_changes++;
+      for (int i = 0; i < 32; i++) if (codes_before[6*i +: 6] !== codes_after[6*i +: 6]) idle_changes++;
+      if (words > exit_words_max) exit_words_max = words;
+      $display("%s: idle exit: %0d word clocks to the first error-free word", env.view_corner, words);
+    end
+    env.reg_write(6'h00, 16'h0010);
+    env.wait_words(32);
+    for (int k = 0; k < 8; k++) begin env.reg_read(6'h20 + 6'(k), cnt); after_exit_errors += cnt; end
+  endtask
+
+  initial begin
+    if (!$value$plusargs("view0=%s", view_a) || !$value$plusargs("view1=%s", view_b) ||
+        !$value$plusargs("view2=%s", view_c)) begin
+      $display("ERROR: +view0= +view1= +view2= (three views: slow, typical, fast) needed");
+      $fatal(1);
+    end
+    views[0] = view_a;
+    views[1] = view_b;
+    views[2] = view_c;
+    if ($value$plusargs("seed=%d", seed)) env.rnd = seed == 0 ? 1 : seed;
+    if ($value$plusargs("trace=%s", trace_path)) env.trace_fd = $fopen(trace_path, "w");
+    env.max_words = 60000;
+
+    // reset from power-up, then the registers
+    begin
+      int u;
+      env.do_reset(8, u);
+      reset_unknown += u;
+    end
+    register_test(register_errors);
+
+    for (int v = 0; v < 3; v++) one_view(v);
+    if (env.zq_model_errors) begin
+      $display("ERROR: the comparator was clocked %0d times with enables or a reference select of no step", env.zq_model_errors);
+      $fatal(1);
+    end
+    if (env.tx_invalid) begin
+      $display("ERROR: the transmitter sent %0d rail pairs (h, l) = (0, 1) or unknown rails after reset", env.tx_invalid);
+      $fatal(1);
+    end
+    if (env.trace_fd) $fclose(env.trace_fd);
+
+    $display("zq_open_flagged = %0d", zq_open_flagged);
+    $display("zq_code_error_lsb = %0d", zq_error);
+    $display("ref_search_error_lsb = %0.3f", ref_error);
+    $display("strobe_training_error_steps = %0.3f", strobe_error);
+    $display("prbs_missed_errors = %0d", prbs_missed);
+    $display("prbs_false_errors = %0d", prbs_false);
+    $display("register_errors = %0d", register_errors);
+    $display("idle_code_changes = %0d", idle_changes);
+    $display("reset_unknown_outputs = %0d", reset_unknown);
+    $display("zq_nearest_vref_error_lsb = %0d", zq_near_error);
+    $display("prbs_bits_checked = %0d", prbs_bits);
+    $display("prbs_injected_errors = %0d", prbs_injected);
+    $display("prbs_extra_errors = %0d", prbs_extra);
+    $display("errors_after_idle_exit = %0d", after_exit_errors);
+    $display("idle_exit_words_logic = %0d", exit_words_max);
+    $display("zq_word_clocks = %0d", zq_words_max);
+    $display("training_word_clocks = %0d", train_words_max);
+    $finish;
+  end
+endmodule
