@@ -1,0 +1,135 @@
+"""Tests of the logic bench (benches/logic.py) and of the logic's training against an eye
+worked out here from the analog view: the bench's row parser (good, missing, repeated, garbled),
+and train-mode runs of the logic in Icarus (icdqlink.logicsim) whose trained delay and
+references must sit within one step of the centres computed here, on the tt view and on the
+same view with large slicer offsets of both signs (a swapped offset sign or a factor of 2 in the
+models would move a reference by 2 to 5 codes)."""
+import importlib.util
+import shutil
+from pathlib import Path
+
+import pytest
+
+from icdqlink import logicsim
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+GOOD = "\n".join(f"{name} = {k}" for k, name in enumerate(bench.ROWS)) + "\nextra_figure = 2.5\n"
+
+
+def test_figures_good():
+    found = bench.figures("some log line\n" + GOOD + "$finish called\n")
+    assert [found[r] for r in bench.ROWS] == [str(k) for k in range(len(bench.ROWS))]
+    assert found["extra_figure"] == "2.5"
+
+
+@pytest.mark.parametrize("row", ["zq_open_flagged", "reset_unknown_outputs", "idle_code_changes"])
+def test_figures_missing_row(row):
+    text = "\n".join(l for l in GOOD.splitlines() if not l.startswith(row + " "))
+    with pytest.raises(ValueError, match="missing"):
+        bench.figures(text)
+
+
+def test_figures_repeated_row():
+    with pytest.raises(ValueError, match="twice"):
+        bench.figures(GOOD + "register_errors = 0\n")
+
+
+@pytest.mark.parametrize("garbled", ["register_errors = x", "register_errors = ", "register_errors = 1e", "register_errors 0"])
+def test_figures_garbled_row(garbled):
+    text = GOOD.replace("register_errors = 6", garbled)
+    assert garbled in text
+    with pytest.raises(ValueError, match="missing"):
+        bench.figures(text)
+
+
+# ---------------------------------------------------------------- training against the view's eye
+RESET_REFS = (14, 14, 40, 40)     # the logic's reset references, in force during delay training
+
+
+def _view(path):
+    recs = {}
+    for line in Path(path).read_text().splitlines():
+        w = line.split()
+        if w and not w[0].startswith("#"):
+            recs.setdefault(w[0], []).append(w[1:])
+    dac = {int(c): float(v) for c, v in recs["dac"]}
+    off = {int(s): float(v) for s, v in recs["slicer_offset"]}
+    eye = {(int(w[0]), int(w[1])): [float(x) for x in w[2:]] for w in recs["eye"]}
+    return [dac[c] for c in range(64)], [off[s] for s in range(4)], eye
+
+
+def _right(eye, dac, off, d, s, code):
+    """Slicer s at delay code d decides both extremes of every level right (1 when vin + off > dac)."""
+    th = dac[code] - off[s]
+    v = eye[(d, s)]
+    for lv in range(3):
+        want = lv >= 1 if s < 2 else lv == 2
+        if want and not v[2 * lv] > th:
+            return False
+        if not want and not v[2 * lv + 1] <= th:
+            return False
+    return True
+
+
+def strobe_centre(path, refs=RESET_REFS):
+    dac, off, eye = _view(path)
+    ok = [all(_right(eye, dac, off, d, s, refs[s]) for s in range(4)) for d in range(64)]
+    best, start = (0, 0), None
+    for d in range(65):
+        if d < 64 and ok[d]:
+            start = d if start is None else start
+        elif start is not None:
+            best = max(best, (d - start, -start))
+            start = None
+    length, first = best[0], -best[1]
+    assert length > 0, "the view has no open delay code at the reset references"
+    return first + (length - 1) / 2
+
+
+def ref_centre(path, d, s):
+    dac, off, eye = _view(path)
+    v = eye[(d, s)]
+    mid = ((v[1] + v[2]) if s < 2 else (v[3] + v[4])) / 2 + off[s]
+    for c in range(63):
+        if dac[c] <= mid < dac[c + 1]:
+            return c + (mid - dac[c]) / (dac[c + 1] - dac[c])
+    raise AssertionError("eye centre outside the DAC's range")
+
+
+@pytest.fixture(scope="module")
+def run_folder(tmp_path_factory):
+    if not shutil.which("iverilog") or not shutil.which("vvp"):
+        pytest.fail("iverilog or vvp is not on PATH: the logic cannot be run")
+    return tmp_path_factory.mktemp("logic_train")
+
+
+def _check_training(view, folder):
+    codes = logicsim.run(view, folder, "train")
+    assert abs(codes["delay"] - strobe_centre(view)) <= 1, codes
+    for s in range(4):
+        assert abs(codes["ref"][s] - ref_centre(view, codes["delay"], s)) <= 1, (s, codes)
+    assert 0 < codes["idle_exit_words"] < 64
+    return codes
+
+
+def test_training_on_the_tt_view(run_folder):
+    _check_training(CASES / "analog_view_tt.txt", run_folder)
+
+
+def test_training_follows_large_slicer_offsets_of_both_signs(run_folder, tmp_path):
+    base = (CASES / "analog_view_tt.txt").read_text()
+    text = base
+    for s, new in enumerate(("0.010", "-0.010", "0.008", "-0.008")):
+        line = next(l for l in base.splitlines() if l.startswith(f"slicer_offset {s} "))
+        text = text.replace(line, f"slicer_offset {s} {new}")
+    view = tmp_path / "offsets.txt"
+    view.write_text(text)
+    plain = logicsim.run(CASES / "analog_view_tt.txt", run_folder, "train")
+    codes = _check_training(view, run_folder)
+    # +10 mV of offset raises a low reference by about 2.5 codes, -10 mV lowers one
+    assert codes["ref"][0] - plain["ref"][0] >= 2 and plain["ref"][1] - codes["ref"][1] >= 2, (plain, codes)
