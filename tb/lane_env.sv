@@ -234,12 +234,14 @@ module lane_env;
 
   // ---------------------------------------------------------------- ZQ replica and comparator
   bit force_open = 0;       // the bench's case: reference open whatever the view says
+  real force_ref = 0.0;     // the bench's case: a reference of this many ohms (0: the view's)
+  bit cmp_toggle = 0;       // the bench's case: a comparator whose decision alternates
   int zq_model_errors = 0;  // comparator clocked with enables or a reference select of no step
 
   // v(zq) for step `st` with codes ca..cd; st < 0: from the present enables
   function automatic real replica_v(int st, int ca, int cb, int cc, int cd, int na, int nb, int nc, int nd);
     real gup, gdn;
-    gup = (force_open || zq_ref_ohm == 0.0) ? 0.0 : 1.0 / zq_ref_ohm;
+    gup = (force_open || zq_ref_ohm == 0.0) ? 0.0 : 1.0 / (force_ref > 0.0 ? force_ref : zq_ref_ohm);
     if (na) gup += na / zq_r[st][0][ca];
     if (nb) gup += nb / zq_r[st][1][cb];
     gdn = 0.0;
@@ -281,7 +283,7 @@ module lane_env;
     end else begin
       v = replica_v(st, zq_a, zq_b, zq_c, zq_d, (zq_pu_a ? 1 : 0) + (zq_pu_a2 ? 2 : 0), zq_pu_b ? 1 : 0,
                     (zq_cal_en ? 3 : 0) + (zq_pd_c2 ? 9 : 0), zq_pd_d ? 3 : 0);
-      zq_out <= (v + zq_offset > zq_vref[st]);
+      zq_out <= cmp_toggle ? !zq_out : (v + zq_offset > zq_vref[st]);
     end
   end
 

@@ -21,6 +21,10 @@
 //    from step to step).
 //  - zq_open_flagged: 1 when, on every view with the reference forced open, the sequence ended
 //    with its failure flag within its own time-out (4 steps x 255 word clocks).
+//    Also printed (first view only): zq_timeout_flagged, 1 when a comparator whose decisions
+//    alternate ends the first step by its time-out with fail and time-out set; and
+//    zq_range_flagged, 1 when a 30 ohm reference (out of the codes' range) ends step C at
+//    code 31 with fail set and no time-out.
 //  - strobe_training_error_steps: |trained delay - centre| of the longest run of delay codes at
 //    which every slicer, at the references in force during the delay training, decides both
 //    extremes of every level right (the behavioural eye of the view).
@@ -46,6 +50,7 @@ module logic_tb;
 
   int  reset_unknown = 0, register_errors = 0, zq_open_flagged = 1, prbs_missed = 0, prbs_false = 0;
   int  prbs_extra = 0, prbs_bits = 0, prbs_injected = 0, idle_changes = 0, exit_words_max = 0;
+  int  zq_timeout_flagged = 0, zq_range_flagged = 0;
   int  zq_error = 0, zq_near_error = 0, after_exit_errors = 0, zq_words_max = 0, train_words_max = 0;
   real strobe_error = 0.0, ref_error = 0.0;
 
@@ -179,6 +184,26 @@ module logic_tb;
     if (!(ok && st[2] && took <= 4 * 255 + 8)) zq_open_flagged = 0;
     $display("%s: ZQ with the reference open: done %0d, fail %0d, time-out %0d, %0d word clocks",
              env.view_corner, ok, st[2], st[3], took);
+    if (v == 0) begin
+      // a comparator whose decisions alternate: every pair of reads disagrees, so the step
+      // must end by its time-out
+      env.cmp_toggle = 1;
+      env.run_zq(took, ok);
+      env.reg_read(6'h02, st);
+      env.cmp_toggle = 0;
+      zq_timeout_flagged = ok && st[2] && st[3] && took <= 255 + 8;
+      $display("%s: ZQ with an alternating comparator: done %0d, fail %0d, time-out %0d, %0d word clocks",
+               env.view_corner, ok, st[2], st[3], took);
+      // a 30 ohm reference: step C cannot balance within the code range and ends at 31
+      env.force_ref = 30.0;
+      env.run_zq(took, ok);
+      env.reg_read(6'h02, st);
+      env.reg_read(6'h03, ca);
+      env.force_ref = 0.0;
+      zq_range_flagged = ok && st[2] && !st[3] && ca[4:0] == 5'd31;
+      $display("%s: ZQ with a 30 ohm reference: done %0d, fail %0d, time-out %0d, code c %0d",
+               env.view_corner, ok, st[2], st[3], ca[4:0]);
+    end
     env.run_zq(took, ok);                       // leave the good codes in force
 
     // strobe-delay training and reference search
@@ -292,6 +317,8 @@ module logic_tb;
     $display("idle_code_changes = %0d", idle_changes);
     $display("reset_unknown_outputs = %0d", reset_unknown);
     $display("zq_nearest_vref_error_lsb = %0d", zq_near_error);
+    $display("zq_timeout_flagged = %0d", zq_timeout_flagged);
+    $display("zq_range_flagged = %0d", zq_range_flagged);
     $display("prbs_bits_checked = %0d", prbs_bits);
     $display("prbs_injected_errors = %0d", prbs_injected);
     $display("prbs_extra_errors = %0d", prbs_extra);
