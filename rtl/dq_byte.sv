@@ -73,8 +73,8 @@ module dq_byte (
   logic [3:0]  zq_we;
   logic [4:0]  zq_wd;
   logic        tr_busy, tr_done, tr_fail, tr_align;
-  logic        tr_delay_we, tr_ref_we_all, tr_ref_we_each;
-  logic [5:0]  tr_delay_wd, tr_ref_wd_all;
+  logic        tr_delay_we, tr_ref_we_all, tr_ref_we_each, tr_ref_we_pair;
+  logic [5:0]  tr_delay_wd, tr_ref_wd_all, tr_ref_wd_lo, tr_ref_wd_hi;
   logic [191:0] tr_ref_wd;
   logic [7:0]  locked, word_ok;
   logic [31:0] slicer_err;
@@ -130,6 +130,7 @@ module dq_byte (
       if (host_code_we && reg_addr == 6'h05) delay_code <= reg_wdata[5:0];
       if (tr_ref_we_all) for (int i = 0; i < 32; i++) ref_code[6*i +: 6] <= tr_ref_wd_all;
       if (tr_ref_we_each) ref_code <= tr_ref_wd;
+      if (tr_ref_we_pair) for (int k = 0; k < 8; k++) ref_code[24*k +: 24] <= {tr_ref_wd_hi, tr_ref_wd_hi, tr_ref_wd_lo, tr_ref_wd_lo};
       for (int k = 0; k < 8; k++) begin
         if (host_code_we && reg_addr == 6'(16 + 2 * k)) begin
           ref_code[24*k +: 6] <= reg_wdata[5:0];
@@ -213,6 +214,7 @@ module dq_byte (
     .busy(tr_busy), .done(tr_done), .fail(tr_fail), .align_req(tr_align),
     .delay_we(tr_delay_we), .delay_wd(tr_delay_wd), .ref_we_all(tr_ref_we_all), .ref_wd_all(tr_ref_wd_all),
     .ref_we_each(tr_ref_we_each), .ref_wd(tr_ref_wd),
+    .ref_we_pair(tr_ref_we_pair), .ref_wd_lo(tr_ref_wd_lo), .ref_wd_hi(tr_ref_wd_hi),
     .meas_end, .meas_kind, .meas_code, .meas_err);
 
   // each DQ's PRBS7 seed, DQ 0 in the low bits: 7F 35 5A 11 66 2B 4C 07

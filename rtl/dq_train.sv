@@ -6,7 +6,10 @@
 // checker expects, or when its DQ is not locked.
 //  1. Lock: the checkers hunt at the present codes; if not every DQ locks within LOCK_W words,
 //     the delay code is moved around its start by 4, 8, ... (start, -4, +4, -8, +8, ... modulo
-//     64; 16 tries) until all eight lock, else fail.
+//     64; 16 tries). If none locks all eight, the 16 delays are tried again with every low
+//     slicer at 7/8 of DQ 0 slicer 0's start code and every high slicer at 7/8 of DQ 0
+//     slicer 2's (the levels lower than expected, as with FFE), then at 3/4, then at 9/8
+//     (64 tries in all), else fail. The delay training runs at the references of the lock.
 //  2. Strobe delay: delay codes 0..63 in turn, the four slicers of every DQ at their present
 //     references; a code passes when no slicer of the byte fails it (both even and odd phase).
 //     The delay is set to the centre of the longest run of passing codes, start + len/2 (the
@@ -39,6 +42,9 @@ module dq_train #(
   output logic [5:0]   ref_wd_all,
   output logic         ref_we_each,
   output logic [191:0] ref_wd,
+  output logic         ref_we_pair,  // every low slicer to ref_wd_lo, every high one to ref_wd_hi
+  output logic [5:0]   ref_wd_lo,
+  output logic [5:0]   ref_wd_hi,
   // one pulse at the end of each measurement, for the bench's trace
   output logic         meas_end,
   output logic         meas_kind,    // 0 delay, 1 reference
@@ -48,7 +54,9 @@ module dq_train #(
   typedef enum logic [2:0] {T_IDLE, T_LSET, T_LWAIT, T_DSET, T_DMEAS, T_RSET, T_RMEAS, T_VER} tst_t;
   tst_t st;
   logic [7:0]  cnt;
-  logic [3:0]  tries;
+  logic [5:0]  tries;        // [3:0] the delay try, [5:4] the reference scale
+  logic [5:0]  l0, h0;        // DQ 0's slicer 0 and 2 codes at the start
+  logic [5:0]  l_try, h_try;
   logic [5:0]  d0;            // delay at the start
   logic [5:0]  code;
   logic [31:0] acc;
@@ -63,6 +71,15 @@ module dq_train #(
   always @* begin
     for (int i = 0; i < 32; i++) lk[i] = locked[i / 4];
     delta = 6'({tries[3:1] + {2'b00, tries[0]}, 2'b00});  // 0, 4, 4, 8, 8, ...
+    case (tries[5:4])
+      2'd1: begin l_try = l0 - (l0 >> 3); h_try = h0 - (h0 >> 3); end     // 7/8
+      2'd2: begin l_try = l0 - (l0 >> 2); h_try = h0 - (h0 >> 2); end     // 3/4
+      2'd3: begin                                                         // 9/8, at most 63
+        l_try = (7'(l0) + 7'(l0 >> 3) > 7'd63) ? 6'd63 : l0 + (l0 >> 3);
+        h_try = (7'(h0) + 7'(h0 >> 3) > 7'd63) ? 6'd63 : h0 + (h0 >> 3);
+      end
+      default: begin l_try = l0; h_try = h0; end
+    endcase
     try_code = tries[0] ? d0 - delta : d0 + delta;
     for (int i = 0; i < 32; i++) ref_wd[6*i +: 6] = 6'((7'(lo[i]) + 7'(hi[i]) + 7'd1) >> 1);
   end
@@ -92,6 +109,11 @@ module dq_train #(
       ref_we_all <= 1'b0;
       ref_wd_all <= '0;
       ref_we_each <= 1'b0;
+      ref_we_pair <= 1'b0;
+      ref_wd_lo <= '0;
+      ref_wd_hi <= '0;
+      l0 <= '0;
+      h0 <= '0;
       meas_end <= 1'b0;
       meas_kind <= 1'b0;
       meas_code <= '0;
@@ -101,6 +123,7 @@ module dq_train #(
       delay_we <= 1'b0;
       ref_we_all <= 1'b0;
       ref_we_each <= 1'b0;
+      ref_we_pair <= 1'b0;
       meas_end <= 1'b0;
       cnt <= cnt + 8'd1;
       case (st)
@@ -109,6 +132,8 @@ module dq_train #(
           done <= 1'b0;
           fail <= 1'b0;
           d0 <= delay_cur;
+          l0 <= ref_cur[5:0];
+          h0 <= ref_cur[17:12];
           tries <= '0;
           cnt <= '0;
           st <= T_LSET;
@@ -117,6 +142,11 @@ module dq_train #(
           if (cnt == 8'd0) begin
             delay_we <= 1'b1;
             delay_wd <= try_code;
+            if (tries[3:0] == 4'd0 && tries[5:4] != 2'd0) begin
+              ref_we_pair <= 1'b1;
+              ref_wd_lo <= l_try;
+              ref_wd_hi <= h_try;
+            end
           end
           if (cnt == 8'(SETTLE)) begin
             align_req <= 1'b1;
@@ -135,13 +165,13 @@ module dq_train #(
             st <= T_DSET;
           end else if (cnt == 8'(LOCK_W)) begin
             cnt <= '0;
-            if (tries == 4'd15) begin
+            if (tries == 6'd63) begin
               fail <= 1'b1;
               busy <= 1'b0;
               done <= 1'b1;
               st <= T_IDLE;
             end else begin
-              tries <= tries + 4'd1;
+              tries <= tries + 6'd1;
               st <= T_LSET;
             end
           end

@@ -404,6 +404,10 @@ module lane_env;
   // ---------------------------------------------------------------- trace of the training
   int trace_fd = 0;
   string trace_tag = "";
+  // the references in force during the delay sweep (at its first measurement)
+  logic [191:0] refs_delay_sweep = '0;
+  always @(posedge clk) if (dut.meas_end === 1'b1 && dut.meas_kind === 1'b0 && dut.meas_code == 0)
+    refs_delay_sweep <= ref_code;
   always @(posedge clk) if (trace_fd != 0 && dut.meas_end === 1'b1)
     $fdisplay(trace_fd, "%s %s %0d %08h", trace_tag, dut.meas_kind ? "ref" : "delay", dut.meas_code, dut.meas_err);
 

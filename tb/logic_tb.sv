@@ -26,8 +26,8 @@
 //    zq_range_flagged, 1 when a 30 ohm reference (out of the codes' range) ends step C at
 //    code 31 with fail set and no time-out.
 //  - strobe_training_error_steps: |trained delay - centre| of the longest run of delay codes at
-//    which every slicer, at the references in force during the delay training, decides both
-//    extremes of every level right (the behavioural eye of the view).
+//    which every slicer, at the references in force during the delay sweep (recorded at its
+//    first measurement), decides both extremes of every level right (the behavioural eye).
 //  - ref_search_error_lsb: |trained code - centre| for each of the 32 slicers, the centre being
 //    the mid-voltage of the slicer's eye at the trained delay ((v0max + v1min)/2 for the low
 //    slicers, (v1max + v2min)/2 for the high ones, plus its offset) as a fractional DAC code
@@ -133,7 +133,7 @@ module logic_tb;
     int u, took, ia, ib, ic, id, na, nb, nc, nd, e, words;
     bit ok;
     logic [15:0] st, ca, db, cnt;
-    logic [191:0] refs0, refs1;
+    logic [191:0] refs1;
     logic [5:0] dly;
     real c, err;
     int inj [0:7];
@@ -207,7 +207,6 @@ module logic_tb;
     env.run_zq(took, ok);                       // leave the good codes in force
 
     // strobe-delay training and reference search
-    refs0 = env.ref_code;
     env.run_train(took, ok);
     env.reg_read(6'h02, st);
     refs1 = env.ref_code;
@@ -218,7 +217,7 @@ module logic_tb;
       strobe_error = 99.0;
       ref_error = 99.0;
     end else begin
-      c = strobe_centre(refs0);
+      c = strobe_centre(env.refs_delay_sweep);
       err = absr(dly - c);
       if (err > strobe_error) strobe_error = err;
       $display("%s: training %0d word clocks; delay %0d, behavioural centre %0.1f", env.view_corner, took, dly, c);

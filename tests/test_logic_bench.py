@@ -133,3 +133,22 @@ def test_training_follows_large_slicer_offsets_of_both_signs(run_folder, tmp_pat
     codes = _check_training(view, run_folder)
     # +10 mV of offset raises a low reference by about 2.5 codes, -10 mV lowers one
     assert codes["ref"][0] - plain["ref"][0] >= 2 and plain["ref"][1] - codes["ref"][1] >= 2, (plain, codes)
+
+
+def test_training_finds_an_eye_with_levels_lower_than_the_reset_references(run_folder, tmp_path):
+    # every eye voltage 20 % lower: the upper eye's centre near code 31, the reset high reference
+    # (40) outside it, so the lock has to move the references as well as the delay
+    lines = []
+    for line in (CASES / "analog_view_tt.txt").read_text().splitlines():
+        w = line.split()
+        if w and w[0] == "eye":
+            line = " ".join(w[:3] + [f"{float(x) * 0.8:.5f}" for x in w[3:]])
+        lines.append(line)
+    view = tmp_path / "low.txt"
+    view.write_text("\n".join(lines) + "\n")
+    dac, off, eye = _view(view)
+    assert not any(all(_right(eye, dac, off, d, s, RESET_REFS[s]) for s in range(4)) for d in range(64))
+    codes = logicsim.run(view, run_folder, "train")
+    for s in range(4):
+        assert abs(codes["ref"][s] - ref_centre(view, codes["delay"], s)) <= 1, (s, codes)
+        assert _right(eye, dac, off, codes["delay"], s, codes["ref"][s]), (s, codes)

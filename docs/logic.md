@@ -70,7 +70,10 @@ code register, which drives the replica and the driver.
 
 Training (dq_train). Each measurement sets a code, waits 6 word clocks, watches 9 words.
 1. Lock: all eight checkers hunt at the present codes; if not all lock within 20 words, the
-   delay code moves around its start by 4, 8, ... (16 tries).
+   delay code moves around its start by 4, 8, ... (16 tries); if none locks, the 16 delays are
+   tried again with every low slicer at 7/8 of DQ 0 slicer 0's start code and every high one at
+   7/8 of DQ 0 slicer 2's (levels lower than expected, as with FFE), then 3/4, then 9/8
+   (64 tries in all), else fail. The delay sweep runs at the references of the lock.
 2. Delay: codes 0..63 at the present references; a code passes when no slicer of the byte fails
    (even and odd phase); the delay goes to the centre of the longest passing run,
    start + length/2.
@@ -84,10 +87,15 @@ checkers; nothing writes a code while idle, so every trained code is held. Exit 
 transmitters on the held codes, restarts every hunt, and counts word clocks until all eight DQs
 are locked and a word without error has arrived on each (register EXITW).
 
-Size. `make synth` (Yosys 0.69, read_slang, `synth -top dq_byte`): 15,519 generic cells,
-about 2,800 of them flip-flops; by block (a run with --keep-hierarchy) about 1,050 a receive
-path, 300 a transmit path, 2,450 the training, 255 the ZQ sequencer, 1,600 the registers and
-idle logic. The ASAP7 OpenROAD flow has not been run on it here.
+Size. `make synth` (Yosys 0.69, read_slang, `synth -top dq_byte`): 15,794 generic cells,
+about 2,800 of them flip-flops; by block (a run with --keep-hierarchy, before the lock's
+reference scaling was added) about 1,050 a receive path, 300 a transmit path, 2,450 the
+training, 255 the ZQ sequencer, 1,600 the registers and idle logic. The ASAP7 OpenROAD flow has
+not been run on it here. A rough pre-flow estimate outside the project (ABC mapping to the kit's
+SS RVT libraries, OpenSTA with ideal clocks, no wires, no buffering): about 16,700 cells,
+742 um2; the 2 GHz paths take 245 ps of 500; the worst 1 GHz path was an unbuffered write
+enable of the 192 reference bits (fan-out 165 on one inverter), which the flow's repair
+buffers; the logic after it is about 300 ps.
 
 ## Registers (6-bit address, 16-bit data; read data one word clock after the address)
 
@@ -117,6 +125,7 @@ force, so a host may preset its start.
 | ZQ, four steps of five decisions of 24 | 480 |
 | ZQ with the reference open: fail at the end of step C | 120 |
 | training: lock, 64 delay codes of 16, 64 reference codes of 15, check | 2086 |
+| training on the tt view with every eye voltage 20 % lower (the lock moves the references) | 2985 |
 | idle exit to the first word without error on all eight DQs (logic only) | 14 |
 
 The 14 word clocks of the idle exit include the bench's channel latency (37 to 64 symbols,
@@ -189,13 +198,15 @@ sees); the measurement lengths are the logic's. Seeds 7 and 99 (vvp with +seed=7
 printed the same nine rows. The delay and reference figures are the rounding of a centre that
 falls between codes (0.5 and 0.53 of a step), inside their 1-step limits by about half a step.
 
-`make synth`: 15,519 cells (Yosys generic cells; no latch; `check` clean).
+`make synth`: 15,794 cells (Yosys generic cells; no latch; `check` clean).
 
 `python3 -m pytest tests/test_logicsim.py tests/test_logic_bench.py`: the codes-file and row
 parsers (good, missing, repeated, garbled, out of range), a ZQ run on the tt view against an
 exact search worked out in Python on the view (equal codes), the open reference (fail, code c
 0), refused views, and train runs whose delay and references sit within one step of the eye
-centres worked out in Python, also with slicer offsets of +-8 and +-10 mV.
+centres worked out in Python, also with slicer offsets of +-8 and +-10 mV, and on the tt view
+with every eye voltage 20 % lower (no delay open at the reset references): the trained codes
+decide every level right and sit within one code of the centres.
 
 The logic fault, tests/faults/logic_zq_b_polarity.patch (step B with the polarity of C and
 D), applied to a copy of the project: the logic bench printed zq_code_error_lsb = 31 (the B
