@@ -17,7 +17,8 @@
 //  3. References: every one of the 32 slicers' codes steps 0..63 together, each slicer judged
 //     alone; each slicer's code is set to the middle of its first run of passing codes,
 //     (first + last + 1)/2; a slicer with no passing code keeps its code and sets fail.
-//  4. Check: SETTLE + 2 MEAS words at the trained codes with no slicer failing, else fail.
+//  4. Delay again: step 2 at the trained references, which set the final delay code.
+//  5. Check: SETTLE + 2 MEAS words at the trained codes with no slicer failing, else fail.
 // Codes are written through the code registers (delay_we, ref_we_all during the sweep,
 // ref_we_each with ref_wd at the end), so each one read back is the one in force.
 module dq_train #(
@@ -64,6 +65,7 @@ module dq_train #(
   logic [6:0]  run_len, best_len;
   logic [31:0][5:0] lo, hi;
   logic [31:0] seen, closed;
+  logic        pass2;         // the second delay sweep, at the trained references
   logic [31:0] lk;            // each slicer's DQ locked
   logic [5:0]  try_code;
   logic [5:0]  delta;
@@ -100,6 +102,7 @@ module dq_train #(
       hi <= '0;
       seen <= '0;
       closed <= '0;
+      pass2 <= 1'b0;
       busy <= 1'b0;
       done <= 1'b0;
       fail <= 1'b0;
@@ -134,6 +137,7 @@ module dq_train #(
           d0 <= delay_cur;
           l0 <= ref_cur[5:0];
           h0 <= ref_cur[17:12];
+          pass2 <= 1'b0;
           tries <= '0;
           cnt <= '0;
           st <= T_LSET;
@@ -208,7 +212,8 @@ module dq_train #(
             end
             cnt <= '0;
             if (code == 6'd63) begin
-              st <= T_RSET;
+              if (pass2) st <= T_VER;
+              else st <= T_RSET;
               code <= '0;
             end else begin
               code <= code + 6'd1;
@@ -264,7 +269,15 @@ module dq_train #(
             end
             cnt <= '0;
             if (code == 6'd63) begin
-              st <= T_VER;
+              // the trained references, then the delay swept again at them
+              ref_we_each <= 1'b1;
+              pass2 <= 1'b1;
+              code <= '0;
+              run_len <= '0;
+              best_len <= '0;
+              run_start <= '0;
+              best_start <= '0;
+              st <= T_DSET;
             end else begin
               code <= code + 6'd1;
               cnt <= 8'd1;              // skip the delay-centre step at the next codes
@@ -274,8 +287,16 @@ module dq_train #(
         end
         T_VER: begin
           if (cnt == 8'd0) begin
-            ref_we_each <= 1'b1;
             if (seen != '1) fail <= 1'b1;
+            if (best_len == '0) begin
+              fail <= 1'b1;
+              busy <= 1'b0;
+              done <= 1'b1;
+              st <= T_IDLE;
+            end else begin
+              delay_we <= 1'b1;
+              delay_wd <= best_start + 6'(best_len >> 1);
+            end
           end
           if (cnt <= 8'(SETTLE)) acc <= '0;
           else acc <= acc | slicer_err | ~lk;

@@ -26,8 +26,9 @@
 //    zq_range_flagged, 1 when a 30 ohm reference (out of the codes' range) ends step C at
 //    code 31 with fail set and no time-out.
 //  - strobe_training_error_steps: |trained delay - centre| of the longest run of delay codes at
-//    which every slicer, at the references in force during the delay sweep (recorded at its
-//    first measurement), decides both extremes of every level right (the behavioural eye).
+//    which every slicer, at the references in force during the last delay sweep (recorded at
+//    its first measurement: the trained references), decides both extremes of every level
+//    right (the behavioural eye).
 //  - ref_search_error_lsb: |trained code - centre| for each of the 32 slicers, the centre being
 //    the mid-voltage of the slicer's eye at the trained delay ((v0max + v1min)/2 for the low
 //    slicers, (v1max + v2min)/2 for the high ones, plus its offset) as a fractional DAC code

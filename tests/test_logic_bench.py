@@ -1,7 +1,8 @@
 """Tests of the logic bench (benches/logic.py) and of the logic's training against an eye
 worked out here from the analog view: the bench's row parser (good, missing, repeated, garbled),
 and train-mode runs of the logic in Icarus (icdqlink.logicsim) whose trained delay and
-references must sit within one step of the centres computed here, on the tt view and on the
+references must sit within one step of the centres computed here (the delay's at the trained
+references, at which the logic sweeps the delay last), on the tt view and on the
 same view with large slicer offsets of both signs (a swapped offset sign or a factor of 2 in the
 models would move a reference by 2 to 5 codes)."""
 import importlib.util
@@ -48,7 +49,7 @@ def test_figures_garbled_row(garbled):
 
 
 # ---------------------------------------------------------------- training against the view's eye
-RESET_REFS = (14, 14, 40, 40)     # the logic's reset references, in force during delay training
+RESET_REFS = (14, 14, 40, 40)     # the logic's reset references
 
 
 def _view(path):
@@ -76,7 +77,7 @@ def _right(eye, dac, off, d, s, code):
     return True
 
 
-def strobe_centre(path, refs=RESET_REFS):
+def strobe_centre(path, refs):
     dac, off, eye = _view(path)
     ok = [all(_right(eye, dac, off, d, s, refs[s]) for s in range(4)) for d in range(64)]
     best, start = (0, 0), None
@@ -87,7 +88,7 @@ def strobe_centre(path, refs=RESET_REFS):
             best = max(best, (d - start, -start))
             start = None
     length, first = best[0], -best[1]
-    assert length > 0, "the view has no open delay code at the reset references"
+    assert length > 0, "the view has no open delay code at these references"
     return first + (length - 1) / 2
 
 
@@ -110,7 +111,9 @@ def run_folder(tmp_path_factory):
 
 def _check_training(view, folder):
     codes = logicsim.run(view, folder, "train")
-    assert abs(codes["delay"] - strobe_centre(view)) <= 1, codes
+    # the last delay sweep runs at the trained references (DQ 0's here; the logic's window is
+    # that of all eight DQs, whose references may differ by a code)
+    assert abs(codes["delay"] - strobe_centre(view, codes["ref"])) <= 1, codes
     for s in range(4):
         assert abs(codes["ref"][s] - ref_centre(view, codes["delay"], s)) <= 1, (s, codes)
     assert 0 < codes["idle_exit_words"] < 64

@@ -80,16 +80,17 @@ Training (dq_train). Each measurement sets a code, waits 6 word clocks, watches 
 3. References: all 32 slicers' codes step 0..63 together, each slicer judged alone; each goes
    to the middle of its first passing run, (first + last + 1)/2; a slicer with none keeps its
    code and sets fail.
-4. Check: 6 + 16 words at the trained codes, no slicer failing.
+4. Delay again: step 2 at the trained references, which sets the final delay.
+5. Check: 6 + 16 words at the trained codes, no slicer failing.
 
 Idle (dq_byte). Entry (only when nothing runs) stops the transmitters (low level) and the
 checkers; nothing writes a code while idle, so every trained code is held. Exit restarts the
 transmitters on the held codes, restarts every hunt, and counts word clocks until all eight DQs
 are locked and a word without error has arrived on each (register EXITW).
 
-Size. `make synth` (Yosys 0.69, read_slang, `synth -top dq_byte`): 15,794 generic cells,
+Size. `make synth` (Yosys 0.69, read_slang, `synth -top dq_byte`): 15,841 generic cells,
 about 2,800 of them flip-flops; by block (a run with --keep-hierarchy, before the lock's
-reference scaling was added) about 1,050 a receive path, 300 a transmit path, 2,450 the
+reference scaling and the second delay sweep were added) about 1,050 a receive path, 300 a transmit path, 2,450 the
 training, 255 the ZQ sequencer, 1,600 the registers and idle logic. The ASAP7 OpenROAD flow has
 not been run on it here. A rough pre-flow estimate outside the project (ABC mapping to the kit's
 SS RVT libraries, OpenSTA with ideal clocks, no wires, no buffering): about 16,700 cells,
@@ -124,8 +125,8 @@ force, so a host may preset its start.
 |---|---|
 | ZQ, four steps of five decisions of 24 | 480 |
 | ZQ with the reference open: fail at the end of step C | 120 |
-| training: lock, 64 delay codes of 16, 64 reference codes of 15, check | 2086 |
-| training on the tt view with every eye voltage 20 % lower (the lock moves the references) | 2985 |
+| training: lock, 64 delay codes of 16, 64 reference codes of 15, 64 delay codes again, check | 3110 |
+| training on the tt view with every eye voltage 20 % lower (the lock moves the references) | 4009 |
 | idle exit to the first word without error on all eight DQs (logic only) | 14 |
 
 The 14 word clocks of the idle exit include the bench's channel latency (37 to 64 symbols,
@@ -163,8 +164,8 @@ What each row compares is in the head of tb/logic_tb.sv. Two definitions are the
   each reference sits half an LSB past balance so that the search ends at the code nearest
   balance, not nearest the reference, and a code one off in step C moves the later steps' codes.
 - Strobe eye centre: the centre of the longest run of delay codes at which every slicer, at the
-  references in force during the delay training (the reset codes 14 and 40), decides both
-  extremes of every level right. Reference centre: the mid-voltage between the slicer's two
+  references in force during the last delay sweep (the trained ones), decides both extremes of
+  every level right. Reference centre: the mid-voltage between the slicer's two
   levels at the trained delay, plus its offset, as a fractional DAC code.
 
 ## What was run, and what it printed
@@ -190,7 +191,7 @@ prbs_extra_errors = 0
 errors_after_idle_exit = 0
 idle_exit_words_logic = 14
 zq_word_clocks = 480
-training_word_clocks = 2086
+training_word_clocks = 3110
 ```
 
 The bench's own setting is the models' pseudo-random seed (which extreme of each level a slicer
@@ -198,7 +199,7 @@ sees); the measurement lengths are the logic's. Seeds 7 and 99 (vvp with +seed=7
 printed the same nine rows. The delay and reference figures are the rounding of a centre that
 falls between codes (0.5 and 0.53 of a step), inside their 1-step limits by about half a step.
 
-`make synth`: 15,794 cells (Yosys generic cells; no latch; `check` clean).
+`make synth`: 15,841 cells (Yosys generic cells; no latch; `check` clean).
 
 `python3 -m pytest tests/test_logicsim.py tests/test_logic_bench.py`: the codes-file and row
 parsers (good, missing, repeated, garbled, out of range), a ZQ run on the tt view against an
