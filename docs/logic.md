@@ -201,7 +201,9 @@ falls between codes (0.5 and 0.53 of a step), inside their 1-step limits by abou
 
 `make synth`: 15,841 cells (Yosys generic cells; no latch; `check` clean).
 
-`python3 -m pytest tests/test_logicsim.py tests/test_logic_bench.py`: the codes-file and row
+`python3 -m pytest tests/test_logicsim.py tests/test_logic_bench.py tests/test_logic_reset.py`
+(41 + 2 tests, passed): the reset test counting 0 unknown outputs on the logic and exactly 64 on
+a copy whose serializer rail dh has no reset; the codes-file and row
 parsers (good, missing, repeated, garbled, out of range), a ZQ run on the tt view against an
 exact search worked out in Python on the view (equal codes), the open reference (fail, code c
 0), refused views, and train runs whose delay and references sit within one step of the eye
@@ -211,7 +213,8 @@ decide every level right and sit within one code of the centres.
 
 The logic fault, tests/faults/logic_zq_b_polarity.patch (step B with the polarity of C and
 D), applied to a copy of the project: the logic bench printed zq_code_error_lsb = 31 (the B
-search climbed to code 31 and set fail on every view), failing the row zq_search.
+search climbed to code 31 and set fail on every view); `signoff sim signoff/icdqlink.toml logic
+--corner tt` on that copy: "row zq_search, missed: 31 LSB (at most 1)", every other row met.
 
 Not done here: the ASAP7 OpenROAD flow (its own script and rows), the model's views (the three
 views are hand-written), and the lane on the codes that the logic finds.
