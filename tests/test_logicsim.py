@@ -134,3 +134,24 @@ def test_a_view_refused_by_the_bench_raises(run_folder, tmp_path, edit):
 def test_a_missing_view_raises(run_folder, tmp_path):
     with pytest.raises(SpiceError):
         logicsim.run(tmp_path / "none.txt", run_folder, "zq")
+
+
+@pytest.mark.parametrize("edit", [("eye 40 3 ", None), ("dac 17 ", None), ("settle_word_clocks ", None),
+                                  ("eye 40 3 ", "eye 40 3 0.2 0.1 0.1 0.2 0.2 0.3"),
+                                  ("dac 17 ", "dac 17 0.07 0.08")])
+def test_a_train_view_with_a_bad_train_record_raises(run_folder, tmp_path, edit):
+    """A train-mode record dropped (or garbled) must stop a train run; the zq run needs none."""
+    start, new = edit
+    lines = (CASES / "analog_view_tt.txt").read_text().splitlines()
+    hits = [k for k, l in enumerate(lines) if l.startswith(start)]
+    assert len(hits) == 1
+    if new is None:
+        del lines[hits[0]]
+    else:
+        lines[hits[0]] = new
+    view = tmp_path / "bad_train.txt"
+    view.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SpiceError):
+        logicsim.run(view, run_folder, "train")
+    if new is None:
+        assert logicsim.run(view, run_folder, "zq")["zq_fail"] == 0
