@@ -92,11 +92,7 @@ Size. `make synth` (Yosys 0.69, read_slang, `synth -top dq_byte`): 15,841 generi
 about 2,800 of them flip-flops; by block (a run with --keep-hierarchy, before the lock's
 reference scaling and the second delay sweep were added) about 1,050 a receive path, 300 a transmit path, 2,450 the
 training, 255 the ZQ sequencer, 1,600 the registers and idle logic. The ASAP7 OpenROAD flow has
-not been run on it here. A rough pre-flow estimate outside the project (ABC mapping to the kit's
-SS RVT libraries, OpenSTA with ideal clocks, no wires, no buffering): about 16,700 cells,
-742 um2; the 2 GHz paths take 245 ps of 500; the worst 1 GHz path was an unbuffered write
-enable of the 192 reference bits (fan-out 165 on one inverter), which the flow's repair
-buffers; the logic after it is about 300 ps.
+not been run on it here.
 
 ## Registers (6-bit address, 16-bit data; read data one word clock after the address)
 
@@ -126,7 +122,7 @@ force, so a host may preset its start.
 | ZQ, four steps of five decisions of 24 | 480 |
 | ZQ with the reference open: fail at the end of step C | 120 |
 | training: lock, 64 delay codes of 16, 64 reference codes of 15, 64 delay codes again, check | 3110 |
-| training on the tt view with every eye voltage 20 % lower (the lock moves the references) | 4009 |
+| training on the tt view with every eye voltage 20 % lower (the lock moves the references; train_tb in mode train, as tests/test_logic_bench.py runs it) | 4009 |
 | idle exit to the first word without error on all eight DQs (logic only) | 14 |
 
 The 14 word clocks of the idle exit include the bench's channel latency (37 to 64 symbols,
