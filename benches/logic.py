@@ -58,7 +58,7 @@ def figures(text):
 def main(folder):
     for view in VIEWS:
         if not view.is_file():
-            raise SpiceError(f"{view.relative_to(ROOT)}: missing")
+            raise SpiceError(f"analog view {view.name}: missing")
     image = logicsim.compile_tb(folder, tb_files=TB_FILES, image_name="logic_tb.vvp")
     args = ["vvp", "-n", str(image)] + [f"+view{k}={v}" for k, v in enumerate(VIEWS)] + \
            [f"+trace={Path(folder).resolve() / 'logic_trace.txt'}"]

@@ -1,7 +1,8 @@
 // logic_tb: the logic's self-checking bench. It closes the logic's loops around the behavioural
 // analog blocks of lane_env, on three analog views (+view0= +view1= +view2=: slow, typical and
 // fast), and prints the logic rows of the specification as `name = number`, with a few more
-// figures for the record. +trace=PATH writes every training measurement (view's corner, kind,
+// figures for the record (+max_words=N lowers the run's bound of 60,000 word clocks).
+// +trace=PATH writes every training measurement (view's corner, kind,
 // code, the 32 slicers' fail flags in hex). Any failure to run (a view refused, a sequence not
 // done within its bound, the run's bound of word clocks) prints ERROR and ends with $fatal.
 //
@@ -287,6 +288,7 @@ module logic_tb;
     if ($value$plusargs("seed=%d", seed)) env.rnd = seed == 0 ? 1 : seed;
     if ($value$plusargs("trace=%s", trace_path)) env.trace_fd = $fopen(trace_path, "w");
     env.max_words = 60000;
+    if ($value$plusargs("max_words=%d", seed)) env.max_words = seed;   // a smaller bound, for the bench's own test
 
     // reset from power-up, then the registers
     begin

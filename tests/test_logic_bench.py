@@ -1,5 +1,6 @@
 """Tests of the logic bench (benches/logic.py) and of the logic's training against an eye
 worked out here from the analog view: the bench's row parser (good, missing, repeated, garbled),
+its failures (past its bound of word clocks, a view missing),
 and train-mode runs of the logic in Icarus (icdqlink.logicsim) whose trained delay and
 references must sit within one step of the centres computed here (the delay's at the trained
 references, at which the logic sweeps the delay last), on the tt view and on the
@@ -155,3 +156,18 @@ def test_training_finds_an_eye_with_levels_lower_than_the_reset_references(run_f
     for s in range(4):
         assert abs(codes["ref"][s] - ref_centre(view, codes["delay"], s)) <= 1, (s, codes)
         assert _right(eye, dac, off, codes["delay"], s, codes["ref"][s]), (s, codes)
+
+
+def test_the_bench_fails_past_its_bound_of_word_clocks(run_folder):
+    from icdqlink.spice import SpiceError
+    image = logicsim.compile_tb(run_folder, tb_files=bench.TB_FILES, image_name="logic_tb.vvp")
+    args = ["vvp", "-n", str(image)] + [f"+view{k}={v}" for k, v in enumerate(bench.VIEWS)] + ["+max_words=300"]
+    with pytest.raises(SpiceError, match="timeout"):
+        logicsim.run_tool(args, run_folder, "vvp (logic_tb)", 300)
+
+
+def test_the_bench_fails_on_a_missing_view(tmp_path, monkeypatch):
+    from icdqlink.spice import SpiceError
+    monkeypatch.setattr(bench, "VIEWS", [tmp_path / "none.txt"] + bench.VIEWS[1:])
+    with pytest.raises(SpiceError, match="missing"):
+        bench.main(tmp_path)
