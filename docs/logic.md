@@ -198,7 +198,7 @@ falls between codes (0.5 and 0.53 of a step), inside their 1-step limits by abou
 `make synth`: 15,841 cells (Yosys generic cells; no latch; `check` clean).
 
 `python3 -m pytest tests/test_logicsim.py tests/test_logic_bench.py tests/test_logic_reset.py`
-(48 tests, passed): the reset test counting 0 unknown outputs on the logic and exactly 64 on
+(50 tests, passed): the reset test counting 0 unknown outputs on the logic and exactly 64 on
 a copy whose serializer rail dh has no reset; the codes-file and row
 parsers (good, missing, repeated, garbled, out of range), a ZQ run on the tt view against an
 exact search worked out in Python on the view (equal codes), the open reference (fail, code c
@@ -206,7 +206,8 @@ exact search worked out in Python on the view (equal codes), the open reference 
 refused in mode train only), and train runs whose delay and references sit within one step of the eye
 centres worked out in Python, also with slicer offsets of +-8 and +-10 mV, and on the tt view
 with every eye voltage 20 % lower (no delay open at the reset references): the trained codes
-decide every level right and sit within one code of the centres.
+decide every level right and sit within one code of the centres; the bench's failures past its
+bound of word clocks and on a missing view.
 
 The logic fault, tests/faults/logic_zq_b_polarity.patch (step B with the polarity of C and
 D), applied to a copy of the project: the logic bench printed zq_code_error_lsb = 31 (the B
