@@ -60,7 +60,10 @@ under search and at the found code of the others, and v(zq) = vddq R_dn / (R_up 
 
 Each search is successive approximation, MSB first, ending at the largest code at which the leg
 is still too weak (icdqlink/zq.py does the same on the transistor replica). The ideal code of a
-step is the one whose v(zq) lies nearest its vref, with the earlier legs at their ideal codes.
+step is the code nearest balance: each vref sits half an LSB past its balance point (the zq_cal
+level), so it is the largest code at which the leg is still too weak against vref with a
+comparator of no offset, the earlier legs at their ideal codes; the logic bench computes it from
+the view's tables, apart from the logic.
 An open reference (R_ref infinite) or a search ending at code 0 or 31 raises the failure flag.
 
 ## The logic's codes (written by the bench in tb/, read by icdqlink/logicsim.py)
