@@ -74,3 +74,34 @@ def test_run_deck_with_error_raises(folder):
 def test_run_deck_with_undefined_parameter_raises(folder):
     with pytest.raises(SpiceError):
         run(DIVIDER.replace("r2 mid 0 3k", "r2 mid 0 {rnone}"), folder, "badparam")
+
+
+# ---------------------------------------------------------------- a failed measure
+
+# The deck whose standard output is tests/cases/ngspice_meas_failed_log.txt: a find at a time
+# after the end of the run fails.
+MEAS_FAILED = """divider: a find measure at a time after the end of the run
+v1 in 0 pulse(0 0.7 10p 10p 10p 1n 2n)
+r1 in mid 1k
+r2 mid 0 3k
+.tran 1p 200p
+.control
+run
+meas tran vat find v(mid) at=5n
+.endc
+.end
+"""
+
+
+def test_log_with_a_failed_measure_is_refused():
+    # ngspice's own "Error: measure ..." line went to standard error: the line that ends
+    # "failed!" is the only sign left in this log, and it must be found
+    text = (CASES / "ngspice_meas_failed_log.txt").read_text()
+    assert not any(line.lower().startswith("error") for line in text.splitlines())
+    found = log_errors(text)
+    assert found == ["meas tran vat find v(mid) at=5n failed!"]
+
+
+def test_run_with_a_failed_measure_raises(folder):
+    with pytest.raises(SpiceError, match="vat"):
+        run(MEAS_FAILED, folder, "measfailed")
