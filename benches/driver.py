@@ -28,7 +28,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from icdqlink import drvmeas, zq  # noqa: E402
+from icdqlink import drvmeas, energy, zq  # noqa: E402
 from icdqlink.spice import SpiceError, read_wrdata, run  # noqa: E402
 
 UI = 62.5e-12
@@ -168,8 +168,8 @@ def main():
     run(power_deck(header, netlist, codes, wave_file.name), work, "driver_power")
     w = read_wrdata(wave_file, ["i(vvdd)", "i(vvddq)", "v(pad)"])
     t0, t1 = WARM * UI, SYMBOLS * UI
-    p_vdd = drvmeas.mean_power(w["time"], -w["i(vvdd)"], vdd, t0, t1)
-    p_vddq = drvmeas.mean_power(w["time"], -w["i(vvddq)"], vddq, t0, t1)
+    p_vdd = energy.mean_power(w["time"], vdd, w["i(vvdd)"], t0, t1)
+    p_vddq = energy.mean_power(w["time"], vddq, w["i(vvddq)"], t0, t1)
     figures = {"zout_high_ohm": zout[2], "zout_mid_ohm": zout[1], "zout_low_ohm": zout[0], "rlm_pct": rlm,
                "zq_code_a": codes["zq_a"], "zq_code_b": codes["zq_b"], "zq_code_c": codes["zq_c"], "zq_code_d": codes["zq_d"],
                "level0_mv": 1e3 * v0, "level1_mv": 1e3 * v1, "level2_mv": 1e3 * v2, "driver_cap_off_ff": 1e15 * cap_off, "driver_cap_mid_ff": 1e15 * cap_mid,

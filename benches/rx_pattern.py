@@ -26,7 +26,8 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent))
 
 import rxdeck  # noqa: E402
-from icdqlink import rx, spice  # noqa: E402
+from icdqlink import energy, rx, spice  # noqa: E402
+from icdqlink.errors import align  # noqa: E402
 
 UI = 62.5e-12
 T0 = 100e-12          # first rising edge of ck8
@@ -69,10 +70,8 @@ def deck(ctx, symbols, ck2_delay, tstop):
     for j, code in enumerate(CODES):
         lines.append(f".ic v(xrx.vr{j})={code * vq / 128:.5f}")
     lines += [f".tran 0.5p {tstop:.4e} 0 0.5p uic", ".control", "set wr_singlescale", "set wr_vecnames",
-              "run", f"meas tran ivdd avg i(vdd) from={T0 + 1e-9:.4e} to={tstop:.4e}",
-              f"meas tran ivddq avg i(vddq) from={T0 + 1e-9:.4e} to={tstop:.4e}",
-              "print ivdd ivddq",
-              "wrdata rx_pattern.txt " + " ".join(f"v({q})" for q in qs) + " v(pad)", ".endc", ".end"]
+              "run", "wrdata rx_pattern.txt " + " ".join(f"v({q})" for q in qs) + " v(pad) i(vdd) i(vddq)",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -85,8 +84,8 @@ def main():
         ctx = rxdeck.Context("rx_pattern")
         symbols = list(np.random.default_rng(7).integers(0, 3, NSYM))
         tstop = T0 + (NSYM + 10) * UI
-        log = ctx.run(deck(ctx, symbols, args.ck2_delay * 1e-12, tstop), "rx_pattern")
-        data = spice.read_wrdata(ctx.folder / "rx_pattern.txt", [f"v(q{k})" for k in range(16)])
+        ctx.run(deck(ctx, symbols, args.ck2_delay * 1e-12, tstop), "rx_pattern")
+        data = spice.read_wrdata(ctx.folder / "rx_pattern.txt", [f"v(q{k})" for k in range(16)] + ["i(vdd)", "i(vddq)"])
         received = []
         t_edge = T0 - 5e-12 + args.ck2_delay * 1e-12
         while t_edge + 150e-12 < tstop:
@@ -95,19 +94,24 @@ def main():
                 bits = [rx.decisions(data["time"], data[f"v(q{k})"], [ts], ctx.vdd)[0] for k in range(16)]
                 received += rx.word_symbols(bits)
             t_edge += 500e-12
+        if len(received) < 64:
+            raise spice.SpiceError(f"{len(received)} symbols received: fewer than the 64 compared")
         received = received[:64]          # eight words: latencies up to NSYM - 64 fit
-        errors, compared, lag = rx.align_errors(symbols, received, NSYM - 64)
-        import re
-        found = dict(re.findall(r"^(ivddq?)\s*=\s*(\S+)", log, re.M))
-        if set(found) != {"ivdd", "ivddq"}:
-            raise spice.SpiceError("supply currents missing from the log")
+        # received[i] against symbols[lag + i], every received symbol at every lag
+        lag, errors = align(received, symbols, range(NSYM - 64 + 1))
+        compared = len(received)
+        t0, t1 = T0 + 1e-9, data["time"][-1]
+        if abs(t1 - tstop) > 1e-12:
+            raise spice.SpiceError(f"the transient ended at {t1:.4e} s, not at {tstop:.4e} s")
+        p_vdd = energy.mean_power(data["time"], ctx.vdd, data["i(vdd)"], t0, t1)
+        p_vddq = energy.mean_power(data["time"], ctx.vddq, data["i(vddq)"], t0, t1)
     except (spice.SpiceError, ValueError, OSError) as e:
         rxdeck.fail(str(e))
     print(f"symbols_checked = {compared}")
     print(f"symbol_errors = {errors}")
     print(f"latency_symbols = {lag}")
-    print(f"power_vdd_uw = {-1e6 * float(found['ivdd']) * ctx.vdd:.1f}")
-    print(f"power_vddq_uw = {-1e6 * float(found['ivddq']) * ctx.vddq:.1f}")
+    print(f"power_vdd_uw = {1e6 * p_vdd:.1f}")
+    print(f"power_vddq_uw = {1e6 * p_vddq:.1f}")
 
 
 if __name__ == "__main__":

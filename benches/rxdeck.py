@@ -4,7 +4,8 @@ Under the sign-off (SIGNOFF_HEADER set) a deck includes $SIGNOFF_HEADER and $SIG
 runs in $SIGNOFF_DIR; the corner's values come from SIGNOFF_VDD, SIGNOFF_VDDQ, SIGNOFF_CSCALE.
 For a design run (python3 benches/NAME.py --corner tt) the header is icdqlink.spice's
 design_header, the cells are build/netlist/*.spice with their .subckt lines restored, and the
-run folder is build/work/rx/NAME (with its own .spiceinit: one thread, the BSIM-CMG OSDI).
+run folder is build/work/rx/NAME (with its own .spiceinit: one thread, the BSIM-CMG OSDI from
+$PDK_ROOT); the corner's values come from icdqlink.spice's corner table.
 The SPICE levels above the leaves (spice/*.sp) are included from the project by path.
 A missing netlist or header is an error, never an empty include.
 """
@@ -20,7 +21,6 @@ sys.path.insert(0, str(ROOT))
 from icdqlink import rx, spice  # noqa: E402
 
 CELLS = ["termination", "refdac6", "strongarm", "tspc_dff", "rx_ckbuf"]
-CORNERS = {"tt": (0.7, 0.5, 1.0), "ss": (0.665, 0.475, 1.2), "ff": (0.735, 0.525, 0.8)}
 
 
 class Context:
@@ -39,14 +39,13 @@ class Context:
             self.header = f".include {os.environ['SIGNOFF_HEADER']}\n"
         else:
             parser = argparse.ArgumentParser(description=f"{bench} bench, design run")
-            parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+            parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()))
             args, _ = parser.parse_known_args()
             self.corner = args.corner
-            self.vdd, self.vddq, _ = CORNERS[self.corner]
+            table = spice.corner(self.corner)
+            self.vdd, self.vddq = table["vdd"], table["vddq"]
             self.folder = ROOT / "build" / "work" / "rx" / f"{bench}_{self.corner}"
-            self.folder.mkdir(parents=True, exist_ok=True)
-            (self.folder / ".spiceinit").write_text(
-                "set num_threads=1\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
+            spice.design_spiceinit(self.folder)
             parts = []
             for cell in CELLS:
                 path = ROOT / "build" / "netlist" / f"{cell}.spice"

@@ -17,25 +17,25 @@ and 10 mV; prints decision_time_ps (the worst) and one line per case on stderr.
 import sys
 from pathlib import Path
 
-import numpy as np
-
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent))
 
 import rxdeck  # noqa: E402
 from icdqlink import spice  # noqa: E402
+from icdqlink.waveform import crossings  # noqa: E402
 
 T0 = 50e-12
 
 
 def crossing(t, y, level, after, rising):
-    """First crossing of `level` after time `after`, in the given direction (linear interpolation)."""
-    for i in range(np.searchsorted(t, after), len(t) - 1):
-        a, b = y[i] - level, y[i + 1] - level
-        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
-            return t[i] + (t[i + 1] - t[i]) * a / (a - b)
-    raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {level:.3f} V after {after:g} s")
+    """First crossing of `level` after time `after`, in the given direction (icdqlink.waveform's
+    crossings, linear interpolation)."""
+    times = crossings(t, y, level, rising=rising)
+    times = times[times > after]
+    if times.size == 0:
+        raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {level:.3f} V after {after:g} s")
+    return times[0]
 
 
 def main():

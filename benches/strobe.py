@@ -25,12 +25,13 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from icdqlink.spice import SpiceError, read_wrdata, run  # noqa: E402
-from icdqlink.strobe import MeasureError, crossings, duty_error, high_times, step_figures, unwrap, window_delay  # noqa: E402
+from icdqlink.energy import mean_power  # noqa: E402
+from icdqlink.strobe import MeasureError, duty_error, high_times, step_figures, unwrap, window_delay  # noqa: E402
+from icdqlink.waveform import crossings  # noqa: E402
 
 PERIOD = 125e-12        # the 8 GHz strobe
 WARMUP = 1.5e-9         # five time constants of the receiver's AC coupling (see strobe_rx)
@@ -104,8 +105,7 @@ def measure(data, codes, vdd, vddq):
     delays = unwrap(delays, PERIOD)
     span, smin, smax = step_figures(delays)
     duty = duty_error(highs, PERIOD / 2)
-    m = t >= WARMUP
-    power = -(np.trapezoid(data["i(vdd)"][m], t[m]) * vdd + np.trapezoid(data["i(vddq)"][m], t[m]) * vddq) / (t[m][-1] - t[m][0])
+    power = mean_power(t, vdd, data["i(vdd)"], WARMUP, t[-1]) + mean_power(t, vddq, data["i(vddq)"], WARMUP, t[-1])
     if not power > 0:
         raise MeasureError(f"power drawn is {power:.3g} W")
     return delays, {"delay_range_ps": span * 1e12, "delay_step_min_ps": smin * 1e12,
@@ -131,7 +131,7 @@ def main():
         run(deck(header, netlist, codes, vdd), folder, "strobe")
         data = read_wrdata(folder / "strobe.dat", ["v(sck)", "v(sckb)", "v(ck8)", "v(ck8_b)", "i(vdd)", "i(vddq)"])
         delays, figures = measure(data, codes, vdd, vddq)
-    except (SpiceError, MeasureError) as e:
+    except (SpiceError, MeasureError, ValueError) as e:
         sys.exit(f"strobe: {e}" if not str(e).startswith("strobe") else str(e))
     (folder / "strobe_delays.txt").write_text("# code delay_ps (unwrapped, modulo the 125 ps period at the first code)\n"
                                              + "".join(f"{c} {d * 1e12:.3f}\n" for c, d in zip(codes, delays)))

@@ -35,6 +35,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from icdqlink import energy, serial, spice  # noqa: E402
+from icdqlink.errors import align  # noqa: E402
+from icdqlink.waveform import crossings  # noqa: E402
 
 CELLS = ["clkbuf", "tspc_mux2", "retime2", "mux2_hr"]
 UI = 62.5e-12
@@ -88,8 +90,7 @@ def loads():
 
 def design_inputs(corner, folder):
     """Header and netlist for a design run outside the sign-off."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
+    spice.design_spiceinit(folder)
     parts = []
     for cell in CELLS:
         path = ROOT / "build" / "netlist" / f"{cell}.spice"
@@ -117,7 +118,7 @@ def measure(wave, sent, words, vdd):
             v = wave[name]
             if v[win].max() < 0.9 * vdd or v[win].min() > 0.1 * vdd:
                 raise spice.SpiceError(f"{name}: no full swing in the compared window")
-            tc, _ = serial.crossings(t[win], v[win], vdd / 2)
+            tc = crossings(t[win], v[win], vdd / 2)
             if tc.size < 16:
                 raise spice.SpiceError(f"{name}: too few edges ({tc.size})")
             phase = serial.edge_phase(tc, UI)
@@ -129,8 +130,10 @@ def measure(wave, sent, words, vdd):
             # read[k] is the bit in the UI centred at first + k UI; sent index j leaves in the UI
             # starting T0 + 875 ps + j UI (+ the output delay): the contract's lag, bounded search
             nominal = int(round((first - T0 - 14 * UI) / UI))
+            # read[k] against sent[k - lag]: the one alignment with the two streams exchanged
             if ref is None:
-                lag, errors = serial.align(read, sent[rail], range(-nominal - 2, -nominal + 4))
+                shift, errors = align(read, sent[rail], [-lag for lag in range(-nominal - 2, -nominal + 4)])
+                lag = -shift
                 ref = lag
                 if rail == "h":
                     lag_h = lag
@@ -138,7 +141,7 @@ def measure(wave, sent, words, vdd):
                     d0_start = first - UI / 2 - (j0 % 8) * UI
                     figures["latency"] = d0_start - (T0 + (j0 // 8) * WORD)
             else:
-                errors = serial.count_errors(read, sent[rail], ref + extra)
+                _, errors = align(read, sent[rail], [-(ref + extra)])
             figures["bits"] += count
             figures["errors"] += errors
     return figures, lag_h
@@ -151,18 +154,18 @@ def margins(wave, words, vdd):
     win = (t >= start) & (t <= stop)
     edges = {}
     for name in ("ck8", "a0", "a1", "s0", "s1"):
-        tc, up = serial.crossings(t[win], wave[name][win], vdd / 2)
+        tc = crossings(t[win], wave[name][win], vdd / 2)
         if tc.size < 4:
             raise spice.SpiceError(f"{name}: too few edges ({tc.size})")
-        edges[name] = (tc, up)
-    rise = edges["ck8"][0][edges["ck8"][1]]
-    fall = edges["ck8"][0][~edges["ck8"][1]]
+        edges[name] = tc
+    rise = crossings(t[win], wave["ck8"][win], vdd / 2, rising=True)
+    fall = crossings(t[win], wave["ck8"][win], vdd / 2, rising=False)
     if abs(rise.size - fall.size) > 1 or rise.size < words - WARM:
         raise spice.SpiceError("ck8: garbled clock in the compared window")
     # mux2_hr: a latch on d0 closes at the rising edge, on d1 at the falling edge; the main copy
     # has (d0, d1) = (a0, a1), the swapped one (a1, a0): each of a0, a1 meets both edges
-    latch = min(min(serial.edge_margins(edges[a][0], clk)) for a in ("a0", "a1") for clk in (rise, fall))
-    sample = min(min(serial.edge_margins(edges[s][0], fall)) for s in ("s0", "s1"))
+    latch = min(min(serial.edge_margins(edges[a], clk)) for a in ("a0", "a1") for clk in (rise, fall))
+    sample = min(min(serial.edge_margins(edges[s], fall)) for s in ("s0", "s1"))
     return latch, sample
 
 
@@ -177,17 +180,15 @@ def supply_power(wave, words, vdd):
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--design", metavar="CORNER", help="design run outside the sign-off")
+    parser.add_argument("--design", "--corner", dest="design", metavar="CORNER", help="design run outside the sign-off")
     parser.add_argument("--words", type=int, default=24, help="words a rail (default 24)")
     args = parser.parse_args(argv)
     try:
         if args.design:
             corner = args.design
-            if corner not in ("tt", "ss", "ff"):
-                raise spice.SpiceError(f"unknown corner {corner} (tt, ss or ff)")
+            vdd = spice.corner(corner)["vdd"]
             folder = ROOT / "build" / "work" / "tx" / f"txser_{corner}"
             header, netlist = design_inputs(corner, folder)
-            vdd = {"tt": 0.7, "ss": 0.665, "ff": 0.735}[corner]
         else:
             for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
                 if not os.environ.get(key):

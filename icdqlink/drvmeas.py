@@ -1,5 +1,5 @@
-"""Measurements of the driver bench: level mismatch ratio, output resistance, pad capacitance
-and mean power. Each takes plain numbers or arrays and raises ValueError on an input that is
+"""Measurements of the driver bench: level mismatch ratio, output resistance and pad capacitance
+(the supplies' mean power is icdqlink.energy.mean_power). Each takes plain numbers or arrays and raises ValueError on an input that is
 missing, not finite or out of order (a check that can't run fails)."""
 import math
 
@@ -44,18 +44,3 @@ def output_capacitance(v_pad, i_in, r_load, c_load, freq):
     """The driver's own capacitance at the pad, Im(Y_driver) / w (see output_admittance)."""
     y = output_admittance(v_pad, i_in, r_load, c_load, freq)
     return y.imag / (2 * math.pi * freq)
-
-
-def mean_power(time, current, volts, t0, t1):
-    """Mean power drawn from a supply of `volts` over [t0, t1], from the current that the
-    supply delivers (positive out of its + terminal), by the trapezoidal rule."""
-    t = np.asarray(time, dtype=float)
-    i = np.asarray(current, dtype=float)
-    _finite(t, i, volts, t0, t1)
-    if t.shape != i.shape or t.size < 2 or not t1 > t0 or t0 < t[0] or t1 > t[-1]:
-        raise ValueError("window outside the waveform, or time and current of unequal length")
-    if np.any(np.diff(t) < 0):
-        raise ValueError("time goes backwards")
-    grid = np.concatenate(([t0], t[(t > t0) & (t < t1)], [t1]))
-    ig = np.interp(grid, t, i)
-    return volts * float(np.sum((ig[1:] + ig[:-1]) * np.diff(grid)) / 2.0) / (t1 - t0)

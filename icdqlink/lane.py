@@ -45,11 +45,8 @@ def word_streams(symbols, order):
 
 def crossings(t, v, level, rising=True):
     """Times at which v crosses level, going up (or down), by linear interpolation."""
-    t, v = np.asarray(t), np.asarray(v)
-    above = v > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1] == rising]
-    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+    from .waveform import crossings as one_finder
+    return one_finder(t, v, level, rising=bool(rising))
 
 
 def sample(t, v, when):
@@ -79,18 +76,8 @@ def rx_symbols(words_bits, low_order, high_order):
 def align_symbols(sent, received, max_latency, start, count):
     """The latency L (in symbols) at which received[n + L] best matches sent[n] for n in
     [start, start + count); returns (L, symbol mismatches at L)."""
-    sent, received = np.asarray(sent), np.asarray(received)
-    best = None
-    for latency in range(-max_latency, max_latency + 1):
-        lo, hi = start + latency, start + count + latency
-        if lo < 0 or hi > len(received):
-            continue
-        miss = int(np.count_nonzero(received[lo:hi] != sent[start:start + count]))
-        if best is None or miss < best[1]:
-            best = (latency, miss)
-    if best is None:
-        raise SpiceError("the received record is too short to align")
-    return best
+    from .errors import align
+    return align(sent, received, range(-max_latency, max_latency + 1), start, count)
 
 
 # ---------------------------------------------------------------- first methods for the codes

@@ -152,28 +152,6 @@ def word_symbols(q):
     return out
 
 
-def align_errors(sent, received, max_lag):
-    """The received symbols compared with those sent, at the latency that fits best: received
-    symbol i is taken as sent symbol lag + i, for each lag in 0..max_lag at which every
-    received symbol has its sent one (so each lag compares them all). Returns
-    (errors, compared, lag) at the lag with fewest errors (the smallest such lag on a tie).
-    Fewer than 8 received symbols, or no lag at which they all fit, raises ValueError."""
-    sent, received = list(sent), list(received)
-    if len(received) < 8:
-        raise ValueError(f"{len(received)} symbols received: fewer than 8 to compare")
-    best = None
-    for lag in range(max_lag + 1):
-        n = len(received)
-        if lag + n > len(sent):
-            break
-        errors = sum(1 for i in range(n) if received[i] != sent[lag + i])
-        if best is None or errors < best[0]:
-            best = (errors, n, lag)
-    if best is None:
-        raise ValueError("the received symbols fit the sent ones at no latency")
-    return best
-
-
 def trim_search(trip_at, start_codes, targets_v, max_rounds=6):
     """Trim each slicer's DAC code so that its trip point is nearest its target.
 

@@ -1,6 +1,7 @@
-"""Measurements of a serial NRZ rail: the pattern sent, its edges, the bits read at UI centres,
-their errors against the pattern and the edges' spread. (The supply's mean power is
-icdqlink.energy.mean_power; the PRBS7 recurrence is icdqlink.prbs.prbs7.)
+"""Measurements of a serial NRZ rail: the pattern sent, the phase and spread of its edges, the
+bits read at UI centres, and its transitions. (The edges' times are icdqlink.waveform.crossings,
+the bits' alignment with the pattern and their errors icdqlink.errors.align, the supply's mean
+power icdqlink.energy.mean_power; the PRBS7 recurrence is icdqlink.prbs.prbs7.)
 
 Used by the transmit serializer's bench (benches/txser.py). Every function raises
 SpiceError (from icdqlink.spice) on an input that is missing, too short or garbled, so that
@@ -10,6 +11,7 @@ import numpy as np
 
 from icdqlink.prbs import prbs7 as _prbs7
 from icdqlink.spice import SpiceError
+from icdqlink.waveform import crossings
 
 
 def prbs7(n, state=0x7F):
@@ -21,19 +23,6 @@ def prbs7(n, state=0x7F):
         raise SpiceError("prbs7: needs n >= 0 and a nonzero state")
     head = [(state >> (6 - k)) & 1 for k in range(7)]
     return np.concatenate((head, _prbs7(max(n - 7, 0), state)))[:n].astype(int)
-
-
-def crossings(t, v, level):
-    """Times where v crosses level (linear interpolation between samples), with their sense:
-    returns (times, rising) where rising[k] is True for a crossing upward."""
-    # differs from lane.crossings: gives both senses in time order, and refuses garbled input
-    t, v = np.asarray(t, float), np.asarray(v, float)
-    if t.shape != v.shape or t.size < 2:
-        raise SpiceError("crossings: time and value differ in length or are too short")
-    above = v > level
-    k = np.nonzero(above[1:] != above[:-1])[0]
-    frac = (level - v[k]) / (v[k + 1] - v[k])
-    return t[k] + frac * (t[k + 1] - t[k]), above[k + 1]
 
 
 def edge_phase(times, ui):
@@ -65,30 +54,6 @@ def sample_bits(t, v, level, first, ui, count):
     return (np.interp(at, t, v) > level).astype(int)
 
 
-def align(read, sent, lags):
-    """The lag (read[k] compared with sent[k - lag]) among lags with the fewest mismatches, and
-    that count. Each lag compares the same read bits; a lag that would need sent bits before the
-    start or after the end raises."""
-    read, sent = np.asarray(read, int), np.asarray(sent, int)
-    best = None
-    for lag in lags:
-        errors = count_errors(read, sent, lag)
-        if best is None or errors < best[1]:
-            best = (lag, errors)
-    if best is None:
-        raise SpiceError("align: no lag to try")
-    return best
-
-
-def count_errors(read, sent, lag):
-    """Mismatches of read[k] against sent[k - lag] over every read bit."""
-    read, sent = np.asarray(read, int), np.asarray(sent, int)
-    k = np.arange(read.size)
-    if read.size == 0 or k[0] - lag < 0 or k[-1] - lag >= sent.size:
-        raise SpiceError(f"count_errors: lag {lag} needs sent bits outside the pattern")
-    return int(np.count_nonzero(read != sent[k - lag]))
-
-
 def transition_times(t, v, lo, hi):
     """Duration of each full transition between the levels lo and hi (for example 20 % and 80 %
     of the swing): rising from its last lo crossing to the next hi crossing, falling from its last
@@ -96,11 +61,11 @@ def transition_times(t, v, lo, hi):
     if not lo < hi:
         raise SpiceError("transition_times: needs lo < hi")
     mid = 0.5 * (lo + hi)
-    tm, rising = crossings(t, v, mid)
-    tl, _ = crossings(t, v, lo)
-    th, _ = crossings(t, v, hi)
+    edges = sorted([(when, True) for when in crossings(t, v, mid, rising=True)] +
+                   [(when, False) for when in crossings(t, v, mid, rising=False)])
+    tl, th = crossings(t, v, lo), crossings(t, v, hi)
     out = []
-    for when, up in zip(tm, rising):
+    for when, up in edges:
         start, end = (tl, th) if up else (th, tl)
         before, after = start[start <= when], end[end >= when]
         if before.size and after.size:

@@ -92,13 +92,65 @@ def read_wrdata(path, names):
     return out
 
 
-def design_header(corner="tt"):
-    """Model and parameter lines for a design run outside the sign-off, equal in content to what
-    the sign-off's header sets at that corner (the sign-off's own header is used by every bench)."""
-    table = {"tt": ("TT", 0.7, 0.5, 25, 1.0), "ss": ("SS", 0.665, 0.475, 105, 1.2), "ff": ("FF", 0.735, 0.525, 0, 0.8)}
-    if corner not in table:
-        raise SpiceError(f"unknown corner {corner}")
-    models, vdd, vddq, temp, scale = table[corner]
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return (f".include {root}/asap7/models/ngspice/7nm_{models}.pm\n.temp {temp}\n.param vdd={vdd}\n"
-            f".param vddq={vddq} rscale={scale} cscale={scale} cwire=1.5e-16 vt_sigma=0.015\n")
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "icdqlink.limits.toml"
+
+
+def corners(limits=LIMITS):
+    """The project's one corner table: {name: {"process", "vdd", "temp", and each parameter}}, read
+    from the [[corner]] entries of the locked limits (the specification's conditions), which the
+    sign-off's header also follows. Raises SpiceError on a missing or garbled file."""
+    import tomllib
+    try:
+        with open(limits, "rb") as stream:
+            table = tomllib.load(stream)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SpiceError(f"{limits}: corners unreadable: {error}")
+    out = {}
+    for entry in table.get("corner", []):
+        try:
+            row = {"process": str(entry["process"]), "vdd": float(entry["vdd"]), "temp": float(entry["temp"])}
+            row.update({k: float(v) for k, v in entry["params"].items()})
+            out[str(entry["name"])] = row
+        except (KeyError, TypeError, ValueError, AttributeError) as error:
+            raise SpiceError(f"{limits}: a corner without name, process, vdd, temp or params: {error}")
+    if not out:
+        raise SpiceError(f"{limits}: no corner")
+    return out
+
+
+def corner(name, limits=LIMITS):
+    """One corner of the table (see corners); an unknown name raises SpiceError."""
+    table = corners(limits)
+    if name not in table:
+        raise SpiceError(f"unknown corner {name} (the corners are {', '.join(table)})")
+    return table[name]
+
+
+def pdk_file(*parts):
+    """A file of the kit, under $PDK_ROOT: raises SpiceError when PDK_ROOT is not set (there is
+    no default) or the file is not there."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set: the kit's models and OSDI library are found under it")
+    path = Path(root, *parts)
+    if not path.is_file():
+        raise SpiceError(f"{path}: not in the kit under $PDK_ROOT")
+    return path
+
+
+def design_spiceinit(folder):
+    """Write folder/.spiceinit for a design run outside the sign-off: one thread, and the kit's
+    BSIM-CMG OSDI library ($PDK_ROOT/asap7/models/osdi/bsimcmg.osdi)."""
+    osdi = pdk_file("asap7", "models", "osdi", "bsimcmg.osdi")
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+
+
+def design_header(name="tt", limits=LIMITS):
+    """Model and parameter lines for a design run outside the sign-off at a corner of the table
+    (see corners): the kit's model card of the corner's process, .temp, vdd and every corner
+    parameter, as the sign-off's header sets them."""
+    c = corner(name, limits)
+    models = pdk_file("asap7", "models", "ngspice", f"7nm_{c['process'].upper()}.pm")
+    params = " ".join(f"{k}={v:g}" for k, v in c.items() if k not in ("process", "vdd", "temp"))
+    return f".include {models}\n.temp {c['temp']:g}\n.param vdd={c['vdd']:g}\n.param {params}\n"

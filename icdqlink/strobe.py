@@ -7,32 +7,17 @@ the edges measured, of (slicer-clock rising crossing) - (the source's rising cro
 it). That is a latency modulo the 125 ps strobe period; from one code to the next it moves by a
 step of a few ps, so the delays of successive codes are unwrapped by continuity (each step is
 taken in (-period/2, +period/2]), and the range, the least and the greatest step follow from
-the unwrapped delays. Every function raises MeasureError rather than return a figure it could
-not measure.
+the unwrapped delays. The crossings are icdqlink.waveform.crossings (which raises SpiceError on
+a garbled waveform); every function here raises MeasureError rather than return a figure it
+could not measure.
 """
 import numpy as np
+
+from icdqlink.waveform import crossings
 
 
 class MeasureError(RuntimeError):
     """A waveform that is missing, too short, garbled or without the edges a figure needs."""
-
-
-def crossings(t, v, level, rising=True):
-    """Times where v crosses level upward (rising=True) or downward, linearly interpolated."""
-    t = np.asarray(t, float)
-    v = np.asarray(v, float)
-    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
-        raise MeasureError("time and signal must be equal 1-D arrays of two samples or more")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasureError("a sample that is not finite")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("time does not increase")
-    if rising:
-        hit = (v[:-1] < level) & (v[1:] >= level)
-    else:
-        hit = (v[:-1] > level) & (v[1:] <= level)
-    i = np.nonzero(hit)[0]
-    return t[i] + (level - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i])
 
 
 def window_delay(src_rise, clk_rise, start, stop, period):

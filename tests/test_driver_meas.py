@@ -52,24 +52,3 @@ def test_output_capacitance_known_answer():
     y = 1 / 25.0 + 2j * math.pi * f * (200e-15 + c_drv)
     c = drvmeas.output_capacitance(1 / y, 1.0, 50.0, 200e-15, f)
     assert c == pytest.approx(c_drv, rel=1e-6)
-
-
-def test_mean_power_known_answer():
-    t = np.linspace(0, 1e-9, 1001)
-    i = np.where(t < 0.5e-9, 1e-3, 3e-3)  # 2 mA mean
-    assert drvmeas.mean_power(t, i, 0.5, 0.0, 1e-9) == pytest.approx(1e-3, rel=1e-2)
-    # the window picks the right half, not the left one
-    assert drvmeas.mean_power(t, i, 0.5, 0.6e-9, 1e-9) == pytest.approx(1.5e-3, rel=1e-6)
-    assert drvmeas.mean_power(t, i, 0.5, 0.0, 0.4e-9) == pytest.approx(0.5e-3, rel=1e-6)
-
-
-def test_mean_power_refuses_bad_windows_and_data():
-    t = np.linspace(0, 1e-9, 11)
-    with pytest.raises(ValueError):
-        drvmeas.mean_power(t, np.ones(11), 0.5, 0.0, 2e-9)
-    with pytest.raises(ValueError):
-        drvmeas.mean_power(t, np.ones(10), 0.5, 0.0, 1e-9)
-    bad = np.ones(11)
-    bad[3] = np.nan
-    with pytest.raises(ValueError):
-        drvmeas.mean_power(t, bad, 0.5, 0.0, 1e-9)

@@ -216,26 +216,3 @@ def test_word_symbols_rejects_bad_words():
         rx.word_symbols([0] * 15)
     with pytest.raises(ValueError):
         rx.word_symbols([0] * 15 + [0.5])
-
-
-def test_align_errors_finds_latency_and_counts():
-    rng = np.random.default_rng(3)
-    sent = list(rng.integers(0, 3, 64))
-    received = sent[5:45]
-    assert rx.align_errors(sent, received, 20) == (0, 40, 5)
-    bad = list(received)
-    bad[7] = (bad[7] + 1) % 3
-    bad[30] = (bad[30] + 2) % 3
-    assert rx.align_errors(sent, bad, 20) == (2, 40, 5)
-    with pytest.raises(ValueError):
-        rx.align_errors(sent, received[:4], 20)
-    with pytest.raises(ValueError):
-        rx.align_errors(sent[:30], received, 20)      # longer than what was sent
-
-
-def test_align_errors_compares_every_symbol_at_every_lag():
-    # a tail that happens to match at a large lag must not win over a full comparison
-    sent = [0] * 40 + [1, 2, 1, 2, 1, 2, 1, 2]
-    received = [1, 2, 1, 2, 1, 2, 1, 2, 0, 0, 0, 0]
-    errors, compared, lag = rx.align_errors(sent, received, 40)
-    assert compared == 12 and errors == 8 and lag == 0

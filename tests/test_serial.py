@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from icdqlink import prbs, serial  # noqa: E402
+from icdqlink.errors import align  # noqa: E402
 from icdqlink.spice import SpiceError  # noqa: E402
 import txser  # noqa: E402
 
@@ -54,19 +55,6 @@ def test_prbs7_rejects_zero_state_and_negative_length():
         serial.prbs7(-1)
 
 
-def test_crossings_times_and_sense():
-    t = np.linspace(0, 4e-9, 4001)
-    v = 0.35 + 0.3 * np.sin(2 * np.pi * 1e9 * (t - 0.1e-9))  # up at 0.1 ns, down at 0.6 ns, ...
-    tc, up = serial.crossings(t, v, 0.35)
-    assert np.allclose(tc[:3], [0.1e-9, 0.6e-9, 1.1e-9], atol=2e-13)
-    assert list(up[:3]) == [True, False, True]
-
-
-def test_crossings_rejects_garbled_input():
-    with pytest.raises(SpiceError):
-        serial.crossings([0, 1, 2], [0, 1], 0.5)
-
-
 def test_edge_phase_known():
     edges = 10e-12 + UI * np.arange(40) + 0.5e-12 * np.sin(np.arange(40))
     assert serial.edge_phase(edges, UI) == pytest.approx(10e-12, abs=0.2e-12)
@@ -95,28 +83,23 @@ def test_edge_spread_one_edge_fails():
         serial.edge_spread([5e-12], UI, 5e-12)
 
 
-def test_sampling_alignment_and_errors():
+def test_sampling_then_the_one_alignment():
+    # txser reads bits at UI centres and aligns them with icdqlink.errors.align, streams exchanged
     sent = serial.prbs7(200)
-    lag = -17                                     # read[k] = sent[k + 17]
-    bits = sent[17:17 + 100].copy()
+    bits = sent[17:17 + 100].copy()               # read[k] = sent[k + 17]
     t, v = nrz(bits, 1e-9, UI)
     read = serial.sample_bits(t, v, 0.35, 1e-9 + UI / 2, UI, 100)
     assert np.array_equal(read, bits)
-    assert serial.align(read, sent, range(-20, -10)) == (lag, 0)
-    assert serial.align(read, sent, range(-10, -21, -1)) == (lag, 0)   # lags tried in the other order
+    assert align(read, sent, range(10, 21)) == (17, 0)
     flipped = bits.copy()
     flipped[[5, 60]] ^= 1
     t, v = nrz(flipped, 1e-9, UI)
     read = serial.sample_bits(t, v, 0.35, 1e-9 + UI / 2, UI, 100)
-    assert serial.count_errors(read, sent, lag) == 2
-    assert serial.count_errors(read, sent, lag + 1) > 20   # one UI off is many errors
+    assert align(read, sent, [17]) == (17, 2)
+    assert align(read, sent, [18])[1] > 20      # one UI off is many errors
 
 
-def test_alignment_bounds_fail():
-    with pytest.raises(SpiceError):
-        serial.count_errors([1, 0, 1], [1, 0, 1, 1], 1)   # needs sent[-1]
-    with pytest.raises(SpiceError):
-        serial.align([1, 0], [1, 0, 1], [])
+def test_sampling_bounds_fail():
     t, v = nrz([0, 1, 0], 0.0, UI)
     with pytest.raises(SpiceError):
         serial.sample_bits(t, v, 0.35, 0.0, UI, 10)

@@ -76,6 +76,66 @@ def test_run_deck_with_undefined_parameter_raises(folder):
         run(DIVIDER.replace("r2 mid 0 3k", "r2 mid 0 {rnone}"), folder, "badparam")
 
 
+# ---------------------------------------------------------------- the corner table and the kit's files
+
+from icdqlink import spice  # noqa: E402
+
+
+def test_corner_table_holds_the_specifications_conditions():
+    table = spice.corners()
+    assert list(table) == ["tt", "ss", "ff"]
+    assert (table["tt"]["vdd"], table["tt"]["vddq"], table["tt"]["temp"], table["tt"]["rscale"]) == (0.7, 0.5, 25, 1.0)
+    assert (table["ss"]["vdd"], table["ss"]["vddq"], table["ss"]["temp"], table["ss"]["cscale"]) == (0.665, 0.475, 105, 1.2)
+    assert (table["ff"]["vdd"], table["ff"]["vddq"], table["ff"]["temp"], table["ff"]["cscale"]) == (0.735, 0.525, 0, 0.8)
+    assert table["ss"]["process"] == "ss" and table["tt"]["cwire"] == 1.5e-16
+
+
+def test_unknown_corner_and_garbled_table_fail(tmp_path):
+    with pytest.raises(SpiceError):
+        spice.corner("xx")
+    bad = tmp_path / "limits.toml"
+    bad.write_text('[[corner]]\nname = "tt"\nvdd = 0.7\n')          # no process, temp, params
+    with pytest.raises(SpiceError):
+        spice.corners(bad)
+    bad.write_text("[[corner]\n")
+    with pytest.raises(SpiceError):
+        spice.corners(bad)
+    with pytest.raises(SpiceError):
+        spice.corners(tmp_path / "none.toml")
+
+
+def fake_kit(root):
+    for name in ("7nm_TT.pm", "7nm_SS.pm", "7nm_FF.pm"):
+        (root / "asap7" / "models" / "ngspice").mkdir(parents=True, exist_ok=True)
+        (root / "asap7" / "models" / "ngspice" / name).write_text("* models\n")
+    (root / "asap7" / "models" / "osdi").mkdir(parents=True, exist_ok=True)
+    (root / "asap7" / "models" / "osdi" / "bsimcmg.osdi").write_text("")
+
+
+def test_design_header_and_spiceinit_from_pdk_root(tmp_path, monkeypatch):
+    fake_kit(tmp_path / "kit")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    header = spice.design_header("ss")
+    assert f".include {tmp_path / 'kit' / 'asap7' / 'models' / 'ngspice' / '7nm_SS.pm'}\n" in header
+    assert ".temp 105\n" in header and ".param vdd=0.665\n" in header
+    assert "vddq=0.475" in header and "rscale=1.2" in header and "cwire=1.5e-16" in header
+    spice.design_spiceinit(tmp_path / "run")
+    init = (tmp_path / "run" / ".spiceinit").read_text()
+    assert "set num_threads=1" in init
+    assert f"osdi {tmp_path / 'kit' / 'asap7' / 'models' / 'osdi' / 'bsimcmg.osdi'}" in init
+
+
+def test_missing_pdk_root_or_kit_file_fails_with_a_reason(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SpiceError, match="PDK_ROOT is not set"):
+        spice.design_header("tt")
+    with pytest.raises(SpiceError, match="PDK_ROOT is not set"):
+        spice.design_spiceinit(tmp_path / "run")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(SpiceError, match="not in the kit"):
+        spice.design_header("tt")
+
+
 # ---------------------------------------------------------------- a failed measure
 
 # The deck whose standard output is tests/cases/ngspice_meas_failed_log.txt: a find at a time

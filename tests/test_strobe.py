@@ -12,8 +12,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from icdqlink.strobe import (MeasureError, crossings, duty_error, high_times, step_figures,  # noqa: E402
-                             unwrap, window_delay)
+from icdqlink.strobe import MeasureError, duty_error, high_times, step_figures, unwrap, window_delay  # noqa: E402
 
 P = 125e-12
 
@@ -30,27 +29,6 @@ def square(t, delay, high, period=P, vdd=0.7, edge=10e-12):
     late = phase >= period - edge / 2
     v[late] = 0.5 - (period - phase[late]) / edge
     return np.clip(v, 0, 1) * vdd
-
-
-def test_crossings_known_times_and_direction():
-    t = np.linspace(0, 1e-9, 4001)
-    v = square(t, 30e-12, 50e-12)
-    r = crossings(t, v, 0.35, True)
-    f = crossings(t, v, 0.35, False)
-    assert np.allclose(r[:3], [30e-12, 155e-12, 280e-12], atol=0.05e-12)
-    assert np.allclose(f[:3], [80e-12, 205e-12, 330e-12], atol=0.05e-12)
-
-
-def test_crossings_garbled_input_fails():
-    t = np.linspace(0, 1e-9, 11)
-    v = np.zeros(11)
-    v[3] = np.nan
-    with pytest.raises(MeasureError):
-        crossings(t, v, 0.35)
-    with pytest.raises(MeasureError):
-        crossings(t, v[:5], 0.35)
-    with pytest.raises(MeasureError):
-        crossings(t[::-1], np.zeros(11), 0.35)
 
 
 def test_window_delay_known_answer():
