@@ -15,9 +15,10 @@ has two rails; the six bench clocks enter through one clkbuf each, shared by bot
 | ser8to2 | SPICE | d7 d6 d5 d4 d3 d2 d1 d0 ck2 ck2_b ck4 ck4_b q1 q0 vdd vss |
 | tx_rail | SPICE | d7 d6 d5 d4 d3 d2 d1 d0 ck2 ck2_b ck4 ck4_b ck8 ck8_b q q1 vdd vss |
 
-The leaves' schematics and symbols are written by `python3 tools/txcells.py` (the device
-tables, with the reasons for each size, are in that script and copied into each schematic's
-text); `make netlist` turns them into build/netlist/NAME.spice.
+Each leaf's schematic is its one source, edited as a schematic: its text element gives its
+topology, its devices (the building blocks: inverter, C2MOS clocked inverter, positive- and
+negative-edge TSPC flip-flop) and the reasons for each size; the symbols are written by
+tools/mksym.py (they say so). `make netlist` turns the schematics into build/netlist/NAME.spice.
 
 ## How it works
 
