@@ -3,6 +3,8 @@
 #   make lane      the whole lane at the typical corner (signoff sim), and its eye plot
 #   make test      the tests of the project's own measurement code (pytest)
 #   make signoff   signoff run, whole
+#   make design BENCH=NAME CORNER=C [ARGS=...]   a design run of benches/NAME.py outside the
+#                  sign-off (header from the locked corners, folder under build/work)
 PYTHON  ?= python3
 XSCHEM  ?= xschem
 CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
@@ -12,7 +14,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/icdqlink.toml
 RUNS    := build/signoff/icdqlink.sim
 
-.PHONY: all setup netlist lane test signoff channel plots clean
+.PHONY: all setup netlist lane test signoff channel plots clean design
 all: netlist
 
 # Everything the two README commands need on a fresh machine: the Python packages the project
@@ -46,6 +48,15 @@ test: netlist
 
 signoff: netlist
 	$(SIGNOFF) run $(CONFIG)
+
+# A design run of one bench at one corner, outside the sign-off (refdac, slicer, slicer_timing,
+# rx_padcap, rx_pattern, txser), e.g. make design BENCH=rx_pattern CORNER=tt ARGS="--ck2-delay 60"
+BENCH  ?=
+CORNER ?= tt
+ARGS   ?=
+design: netlist
+	@test -n "$(BENCH)" || { echo "make design: set BENCH to a script of benches/ (make design BENCH=refdac CORNER=tt)"; exit 1; }
+	$(PYTHON) benches/$(BENCH).py --corner $(CORNER) $(ARGS)
 
 clean:
 	rm -rf build

@@ -10,7 +10,7 @@ from the operating point (.op), which is the DAC's state a few ns after a code c
 Prints step_min_mv, step_max_mv, span_pct, bottom_mv (icdqlink.rx.dac_figures).
 
     python3 benches/refdac.py [--corner tt|ss|ff]     design run (build/work/rx/refdac_CORNER)
-    signoff sim build/dev/rx.toml refdac --corner tt  under the sign-off
+    signoff sim signoff/icdqlink.toml refdac --corner tt   under the sign-off
 """
 import re
 import sys

@@ -24,7 +24,7 @@ measures codes one LSB apart until two bracket the target and keeps the nearer. 
 residual_offset_mv, |trip - target| of the worst slicer.
 
     python3 benches/slicer.py [--corner tt|ss|ff] [--seeds N]   design run
-    signoff sim build/dev/rx.toml slicer --corner tt             under the sign-off
+    (a command bench of the sign-off once it is listed in signoff/icdqlink.toml; it is not yet)
 
 Under the sign-off, and with --seeds N (or SLICER_SEEDS=N) in a design run, seeds 1..N (32 under
 the sign-off) of the mismatch run: every FinFET of the deck gets its own delvtrand, drawn with
