@@ -44,7 +44,7 @@ tools/mksym.py (they say so). `make netlist` turns the schematics into build/net
   (250 ps of set-up and of hold to spare).
 - d0 leaves first, d7 last. From the ck2 rising edge at which a word is applied to the start of
   the UI of its d0 on q: 875 ps plus the clkbuf and mux2_hr delays, 900 ps as read at the
-  typical corner (896 ps fast, 908 ps slow). q1 is q one UI (62.5 ps) later.
+  typical corner (896 ps fast, 908 ps slow: txser_latency_ps of the runs below). q1 is q one UI (62.5 ps) later.
 - Loads: each output q, q1 drives the driver's input inverter (nmos_lvt nfin 4 and pmos_lvt
   nfin 4) and a wire. Each clkbuf input presents one inverter of 4n/6p fins.
 
@@ -61,8 +61,9 @@ docstring; its measurement code is icdqlink/serial.py, tested by tests/test_seri
 
 ## Results (schematic netlists, estimated wire loads, no layout)
 
-Run: `signoff sim build/dev/tx.toml txser --corner CORNER` (a private configuration listing
-the four leaves and this bench), 24 words a rail, 2026-12-18, each corner once:
+Run: `make design BENCH=txser CORNER=C` (a design run, `python3 benches/txser.py --corner C`, with
+the design header of the locked corners and build/netlist/*.spice), 24 words a rail, 2026-12-19,
+each corner once:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -77,13 +78,13 @@ the four leaves and this bench), 24 words a rail, 2026-12-18, each corner once:
 | txser_sample_margin_ps | 48.5 | 42.5 | 51.7 |
 
 The power is 0.19 mW for both rails with their clock buffers at the typical corner, against
-a plan of 3 mW. The edge spread left is mostly intersymbol: at the slow corner an edge one UI
-after another comes about 3 ps earlier than one after a longer run (design run, 10 words).
-Earlier versions and what they gave (design runs, `python3 benches/txser.py --design CORNER
---words 10`, 220 bits, no errors in any): both retime2 flip-flops on ck_b and 3-fin PMOS
-select branches, 6.4 ps of edge spread at tt (ck8_b lagging ck8 under its heavier load);
-one inverter at each retime2 output, latch margin 8.2 ps at ff; an 8n/12p clkbuf, 5.4 ps of
-edge spread at ss.
+a plan of 3 mW. The edge spread left looked mostly intersymbol in a design run of 10 words (an
+edge one UI after another earlier than one after a longer run); the bench does not print that
+split, so it is not repeated here as a figure. Earlier versions (both retime2 flip-flops on
+ck_b with 3-fin PMOS select branches; one inverter at each retime2 output; an 8n/12p clkbuf)
+were left for more edge spread or too little latch margin; their runs were of cells the project
+no longer holds, so their figures are not repeatable from it and are left out (the reasons
+stand in each cell's text).
 
 All are transistor-level transient runs of the schematic netlists (xschem, one {cwire*cscale}
 on every net), not model figures and not layout. Margins are between 50 % crossings of data and

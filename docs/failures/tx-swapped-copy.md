@@ -21,3 +21,6 @@ half a period the same cell, inputs swapped, gives q one UI later. The swapped c
 close the retiming delay (16 to 21 ps in the txser runs) before their new input arrives: that delay is its hold
 margin, printed by the bench as txser_latch_margin_ps. tx_rail holds the change; the shared
 interface (one ser8to2, two mux2_hr a rail) gains this one leaf.
+
+Runs: the retiming delay quoted is the bench's txser_latch_margin_ps, 20.8, 20.7 and 15.9 ps at
+tt, ss and ff from `make design BENCH=txser CORNER=C` on 2026-12-19 (docs/tx_serializer.md).
