@@ -1,20 +1,37 @@
 # Measurement code
 
-The project's own measurements are the Python package `icdqlink` (numpy only); each module's
-docstring gives its equations. Benches call them on waveforms that ngspice writes with
-`wrdata` (read by `icdqlink.spice.read_wrdata`). Every function raises on a missing, garbled or
-too short input (ValueError; `SpiceError` for files and runs), so a figure is never printed
-from data that could not be measured.
+The project's own measurements are the Python package `icdqlink` (numpy; the corner table
+reads the locked limits with Python's tomllib); each module's docstring gives its equations.
+Benches call them on waveforms that ngspice writes with `wrdata` (read by
+`icdqlink.spice.read_wrdata`). Every function raises on a missing, garbled or too short input
+(ValueError; `SpiceError` for files, runs and waveforms), so a figure is never printed from
+data that could not be measured.
+
+Each measurement has one helper, which every bench and module calls:
+
+| measurement | the one helper | callers |
+|---|---|---|
+| a level crossing (time, sense) | `waveform.crossings(t, v, level, rising)` | lane.crossings, serial, strobe, benches txser, strobe, slicer_timing |
+| a supply's mean power | `energy.mean_power(t, v, i, t0, t1)`, with ngspice's sign (i < 0 for a source that delivers) | benches lane, driver, strobe, txser, rx_pattern |
+| latency alignment of a received stream | `errors.align(sent, received, latencies, first, count)` | errors.align_and_count, lane.align_symbols, benches txser, rx_pattern |
+| the corners (supplies, temperature, passive spread) | `spice.corners()`, read from the locked limits' `[[corner]]` entries; `spice.design_header(corner)` for runs outside the sign-off | benches rxdeck (refdac, slicer, slicer_timing, rx_padcap, rx_pattern), txser, plot_channel |
 
 | module | what it gives | row of the specification (Part 2) |
 |---|---|---|
 | `prbs.py` | `prbs7(n, seed)`: PRBS7, x^7 + x^6 + 1, Fibonacci LFSR; the seed is the register before the first output bit (bit k = a(n-1-k)) and is not itself output | lane: bits_checked, bit_errors |
 | `pam3.py` | `encode`/`decode` (3 bits to 2 symbols), `to_rails`/`from_rails` (h, l) | lane: "coded as the logic codes them" |
-| `eye.py` | `measure(t, v, ui, t_start, symbols)`: both PAM-3 eyes, the worst, best phases, mean levels; `align_start` for a rough arrival time | lane: eye_height_mv, eye_width_ps |
-| `errors.py` | `align_and_count(sent, received, max_latency, warmup, bits)`: latency aligned once, then errors | lane: bit_errors, bits_checked |
-| `energy.py` | `mean_power(t, v, i, t0, t1)`, `energy_pj_per_bit(P, 24e9)` | lane: energy_pj_per_bit |
+| `eye.py` | `measure(t, v, ui, t_start, symbols)`: both PAM-3 eyes, the worst, best phases, mean levels; `align_start` for a rough arrival time (a phase within one UI, not a latency) | lane: eye_height_mv, eye_width_ps |
+| `errors.py` | `align` (above); `align_and_count(sent, received, max_latency, warmup, bits)`: latency aligned once, then errors | lane: bit_errors, bits_checked |
+| `energy.py` | `mean_power` (above), `energy_pj_per_bit(P, 24e9)` | lane: energy_pj_per_bit |
+| `waveform.py` | `crossings` (above) | every edge time |
 | `worst.py` | `lowest`, `highest` (worst at the min or at the max, with its key or seed), `largest_step`, `smallest_step`, `worst_eye` | every worst-of figure |
 | `lane.py` | the lane's stimulus (`pwl`, `word_streams`), decoding of the 2 GHz words (`sample`, `rx_symbols`, `align_symbols`), `find_symbol_timing` and `symbol_eye` (the eye over the checked symbols), and the first methods for the codes (`reference_codes`, `delay_code`) | lane: every figure |
+| `drvmeas.py` | `rlm_pct`, `output_resistance`, `output_capacitance` | driver: zout_*_ohm, rlm_pct |
+| `zq.py` | the four-point ZQ calibration on the transistor replica (`calibrate`, `sar`, `read_decision`) | driver, lane: the codes |
+| `rx.py` | the reference DAC's figures, slicer decisions and trim, the receiver's word order | refdac, slicer |
+| `strobe.py` | the delay of each code, its unwrapping and steps, the duty error | strobe |
+| `serial.py` | the serializer's PRBS7 stimulus, edge phase and spread, sampling, transitions, margins | the txser design bench |
+| `spice.py` | running ngspice (every log checked), reading `wrdata`, the corner table, the kit's files under `$PDK_ROOT` | every bench |
 
 ## Conventions
 - PAM-3 code: the middle-middle pair (1, 1) is never sent; the other eight pairs carry a 3-bit
@@ -28,13 +45,22 @@ from data that could not be measured.
   at its own threshold, with interpolated ends. The worst eye is the one of smaller height.
 - Power: ngspice's `i(vsource)` is negative when the source delivers power;
   `mean_power` returns the power delivered, positive for a supply feeding the circuit.
+- Crossings: a sample counts as above a level only when it is greater; a crossing is
+  interpolated linearly between the two samples on either side.
+- Alignment: `align` compares the same sent symbols at every latency tried, leaves out a
+  latency at which they do not fit in the received record, and keeps the first latency given on
+  a tie; a comparison of every received symbol is the same call with the streams exchanged.
+- Design runs outside the sign-off need `PDK_ROOT` (there is no default): the model cards and
+  the BSIM-CMG OSDI library are taken from under it, and a missing one fails with its reason.
 
 ## What was run
-`python3 -m pytest -q tests/test_prbs.py tests/test_pam3.py tests/test_eye.py
-tests/test_errors.py tests/test_energy.py tests/test_worst.py tests/test_spice.py` on
-2026-12-18: 96 passed. The known answers are worked by hand: the PRBS7 bits from the
-recurrence, and the eye from a synthetic PAM-3 waveform (levels 0/100/210 and 0/110/210 mV,
-10 mV post-cursor, 40 ps raised-cosine edges) whose height (80 mV) and width (46.14 ps) follow
-from the raised cosine's inverse; these are test signals, not figures of the design. The
-`run()` tests run ngspice on a resistor divider. None of this code has yet been run on a
-simulation of the IP's own circuits.
+`make test` (`python3 -m pytest -q tests`) on 2026-12-19 runs every test of the package and of
+the benches' measurement code; the count it prints is the count. The known answers are worked
+by hand: the PRBS7 bits from the recurrence, the eye from a synthetic PAM-3 waveform (levels
+0/100/210 and 0/110/210 mV, 10 mV post-cursor, 40 ps raised-cosine edges) whose height
+(80 mV) and width (46.14 ps) follow from the raised cosine's inverse, the ZQ search on a
+synthetic replica whose codes are known; these are test signals, not figures of the design.
+The `run()` tests run ngspice on a resistor divider and on decks that must fail (an unknown
+subcircuit, an undefined parameter, a failed measure). On the IP's own circuits this code runs
+inside the benches: the figures in the block notes (docs/driver.md, docs/receive.md,
+docs/strobe.md, docs/tx_serializer.md, docs/channel.md) name the runs that made them.

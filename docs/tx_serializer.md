@@ -44,7 +44,8 @@ tools/mksym.py (they say so). `make netlist` turns the schematics into build/net
   (250 ps of set-up and of hold to spare).
 - d0 leaves first, d7 last. From the ck2 rising edge at which a word is applied to the start of
   the UI of its d0 on q: 875 ps plus the clkbuf and mux2_hr delays, 900 ps as read at the
-  typical corner (896 ps fast, 908 ps slow: txser_latency_ps of the runs below). q1 is q one UI (62.5 ps) later.
+  typical corner (896 ps fast, 908 ps slow: txser_latency_ps of the runs below). q1 is q one
+  UI (62.5 ps) later.
 - Loads: each output q, q1 drives the driver's input inverter (nmos_lvt nfin 4 and pmos_lvt
   nfin 4) and a wire. Each clkbuf input presents one inverter of 4n/6p fins.
 

@@ -8,3 +8,8 @@ error read 0.155%, with the 5 ps samples interpolated linearly onto the transien
 Fix: the spectrum is zero padded eight times (above 100 GHz the product is taken as zero), a
 0.625 ps step; the tests of a delay, an attenuator and a first-order low-pass pass, and the
 bench reads about 0.14%.
+
+Runs: the figures before the fix came from the earlier inverse FFT, which the project no longer
+holds: they are not repeatable from it. After the fix, `make test` runs the delay, attenuator
+and low-pass tests, and `signoff sim signoff/icdqlink.toml channel --corner tt` printed
+pulse_error_pct = 0.135 on 2026-12-19.

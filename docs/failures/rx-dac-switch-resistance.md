@@ -11,3 +11,8 @@ ladder's ratio is 2R + 1.4k to R, not 2 to 1, so the binary weights fall short, 
 **Fix:** the leg resistors are 78.6 kohm, so that resistor and switch make 80 kohm (2R) in
 either state. After the fix, the same bench at tt: step_min_mv 3.90, step_max_mv 3.97,
 span_pct 98.47, bottom_mv 0.00.
+
+Runs: the figures under "Seen" are from the first refdac6, which the project no longer holds:
+not repeatable from it. The figures after the fix are the sign-off's bench:
+`signoff sim signoff/icdqlink.toml refdac --corner tt` printed them again on 2026-12-19
+(step_min_mv 3.9029, step_max_mv 3.9653, span_pct 98.469, bottom_mv 0).

@@ -17,3 +17,7 @@ a state-dependent offset of more than 10 mV at ff.
 latch; the slicer's outputs now see only the inverters, whose load follows their own input and
 not the latch. After the fix, benches/slicer_timing.py follows a 1 mV input in both directions
 at tt, ss and ff (decision times in docs/receive.md).
+
+Runs: the figures under "Seen" are from the NOR-latch strongarm, which the project no longer
+holds: not repeatable from it. After the fix, `make design BENCH=slicer_timing CORNER=C`
+(C = tt, ss, ff) decided every input in both directions on 2026-12-19.

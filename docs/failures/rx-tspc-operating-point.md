@@ -18,3 +18,8 @@ and set each DAC output, the one slow node (50 fF behind 20 kohm), to its settle
 `.ic` (the slicer bench takes that level from an operating point of the DACs with the slicers
 in reset, which converges). The circuit is unchanged. A deck that holds dq_rx (the lane) needs
 the same start, or 5 ns for the DACs to settle from 0 V.
+
+Runs: the decks described under "Seen" and the leakage figure were design runs outside the
+project, which does not hold them: not repeatable from it. The receive benches that start from
+rest as described (`make design BENCH=rx_pattern CORNER=tt`, `make design BENCH=slicer
+CORNER=tt`) are.

@@ -8,3 +8,7 @@ that one was loaded too; code5's eight stages in a row weighed more than the sum
 Fix: spice/delay_line.sp alternates code5's stages with the others, so that at every carry
 neither side has two loaded stages in a row (and, later, each stage restores its own output:
 see strobe-neighbour-load).
+
+Runs: the figures here are from design runs of the delay line as it was before the fix, which
+the project no longer holds: they are not repeatable from it. The delay line as it stands is
+measured by `signoff sim signoff/icdqlink.toml strobe --corner C` (docs/strobe.md).

@@ -9,3 +9,7 @@ unit delayed one edge more than the other; the ratio moves with the corner (hot,
 loses more), so no P/N sizing balanced it everywhere.
 Fix: each stage loads both of its nodes (delay_cell, delay_cell4): every edge crosses one
 node pulled down and one pulled up, and a load delays rising and falling edges alike.
+
+Runs: the figures here are from design runs of the delay line as it was before the fix, which
+the project no longer holds: they are not repeatable from it. The delay line as it stands is
+measured by `signoff sim signoff/icdqlink.toml strobe --corner C` (docs/strobe.md).

@@ -11,3 +11,7 @@ Fix: stage inverters of 4 fins (pmos_slvt 4 / nmos_lvt 4), 1-fin gates and 0.3 f
 or 4-fin gates and 1.11 fF (delay_cell4); a unit is now about 2 ps and no stage adds more than
 about 8 ps. The bench also holds each code for six periods, so that no measured edge entered
 the line before the code changed.
+
+Runs: the figures here are from design runs of the delay line as it was before the fix, which
+the project no longer holds: they are not repeatable from it. The delay line as it stands is
+measured by `signoff sim signoff/icdqlink.toml strobe --corner C` (docs/strobe.md).

@@ -10,3 +10,7 @@ lower bit weighed more.
 Fix: a third, unloaded inverter in each stage (delay_cell, delay_cell4) restores the output
 edge whatever the load, so stages no longer interact; each stage now inverts and the line of
 18 stages does not.
+
+Runs: the figures here are from design runs of the delay line as it was before the fix, which
+the project no longer holds: they are not repeatable from it. The delay line as it stands is
+measured by `signoff sim signoff/icdqlink.toml strobe --corner C` (docs/strobe.md).
