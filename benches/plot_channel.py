@@ -31,10 +31,10 @@ def main():
     folder = ROOT / "build" / "work" / "channel" / "plot"
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header_tt.spice"
-    header.write_text(design_header("tt"))
     netlist = folder / "cells.spice"
     netlist.write_text("* the channel bench uses no cells\n")
     try:
+        header.write_text(design_header("tt"))
         data, _ = bench.simulate(folder, header, netlist)
         result = bench.figures(data)
     except (SpiceError, OSError) as failure:

@@ -33,7 +33,7 @@ measurements are in icdqlink/strobe.py, tested by tests/test_strobe.py.
   the figures below are from the strobe pair.)
 - strobe_rx: 50 ohm to vss on each pad; each pad AC-coupled (30 fF) into an inverter held at its
   threshold by 10 kohm; a second pair of inverters with weak cross-coupled keepers; output
-  inverters (out follows in_p). The pads' common mode (40 to 80 mV) never reaches a gate.
+  inverters (out follows in_p). The pads' common mode never reaches a gate.
 - delay_line: 18 inverting stages, binary by stage count (code0: one delay_cell, code1: two;
   code2 to code5: 1, 2, 4, 8 delay_cell4), code5's stages alternating with the others. A stage
   is three inverters; its two inner nodes each carry a transmission gate to a capacitor (delay_cell

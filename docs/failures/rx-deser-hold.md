@@ -14,3 +14,7 @@ than a TSPC flip-flop's hold time with its clock-to-q spread.
 moves the shift registers to about 110 ps after ck8's rising edge and leaves the word
 flip-flops' window open from about 20 to 80 ps after it. The even slicers gain the same time
 to decide. Result after the fix: docs/receive.md (the rx_pattern runs).
+
+Runs: the figures under "Seen" are from the single-inverter shift clock, which the project no
+longer holds: not repeatable from it. After the fix, `make design BENCH=rx_pattern CORNER=tt
+ARGS="--ck2-delay 60"` (and 20, 40) decoded 64 symbols with no error on 2026-12-19.
