@@ -24,8 +24,8 @@ The comment blocks of the SPICE files give each value and its reason. No LTRA, T
 element is used.
 
 ## Figures (schematic: the bench model of the channel)
-Run: `signoff sim build/dev/channel.toml channel --corner tt` (a private configuration listing the
-bench `channel` with no cells), 2026-12-18, ngspice 45:
+Run: `signoff sim signoff/icdqlink.toml channel --corner tt` (also what `make channel` runs before
+its plot), 2026-12-19, ngspice 45:
 
 | figure | value | the specification's window |
 |---|---|---|
@@ -33,8 +33,8 @@ bench `channel` with no cells), 2026-12-18, ngspice 45:
 | pulse_error_pct | 0.135 % | at most 5 |
 | fext_8ghz_db | -27.246 dB | -35 to -20 |
 
-The same command at `--corner ss` and `--corner ff` printed the same three values: the
-channel has no corner parameter, and only the header's temperature and models change.
+The same command at `--corner ss` and `--corner ff` printed the same three values on 2026-12-19:
+the channel has no corner parameter, and only the header's temperature and models change.
 
 How they are measured (icdqlink/channel.py): S21, S11 and each neighbour's far-end coupling from
 one `.ac lin 10000 10e6 100e9` run of three copies of the channel, each driven at one port by
@@ -45,26 +45,23 @@ the transient is the ladder's response to the same pulse from a 50 ohm source at
 the lane's. The error is the RMS difference over the span where the reference exceeds 1% of its
 peak, widened by 2 UI either side, as a share of the peak.
 
-Further AC runs of the same ladder in the design folder (not part of the bench): lossless, the
-ladder loses 0.5 dB at 8 GHz (the 45 ohm packages and the 40 ohm via); conductor loss alone
-gives 4.0 dB and dielectric loss alone 2.8 dB (these three with the trace's rs at 0.30 ohm
-before its last trim to 0.303). The strobe pair, from an AC deck in the design folder (not a
-bench): 5.98 dB single-ended and 6.03 dB differential at 8 GHz.
+AC runs of the ladder with parts of its loss taken out (lossless, conductor loss alone,
+dielectric loss alone) and of the strobe pair by itself were design runs in a folder outside the
+project: their decks are not held, so they are not repeatable from it, and their figures are
+left out here.
 
 ## Pulse cursors for the model
 `icdqlink.channel.cursors(t, y, ui, pre, post)` samples a pulse response at its peak and at each
-UI before and after. From the bench's transient at tt (one-UI pulse, 0.5 V incident; values as
-a share of the incident amplitude), peak at 610 ps:
-pre-cursors -2: 0.000, -1: 0.069; main 0.733; post-cursors 1: 0.056, 2: 0.014, 3: 0.019,
-4: 0.015, 5: 0.008, 6: 0.007, 7: 0.006, 8: 0.005 (benches/plot_channel.py's run of the
-bench decks). The bench's transient also records both neighbours' far ends while the victim is
-driven (peak 0.017 of the incident amplitude); they are not yet reduced to cursors.
+UI before and after (tested in tests/test_channel.py). No bench of the project prints the
+channel's cursors yet: an earlier list of them came from a run that the project cannot repeat,
+and is left out here. The bench's transient also records both neighbours' far ends while the
+victim is driven; they are not yet reduced to cursors either.
 
 ## Cost in the lane
-8 nodes per line and section: 1104 nodes for the DQ channel, 736 for the strobe pair. Measured
-alone at a 1 ps step: 25 ns of both take 50 CPU seconds with ngspice's default sparse solver
-(a 5 ns run took 11.6 s, and 9.6 s with `.option klu`); the bench's 4 ns transient takes
-3 to 4 CPU seconds and its AC run about 20.
+8 nodes per line and section: 1104 nodes for the DQ channel, 736 for the strobe pair (8 x 46
+sections x 3 lines, and x 2 lines). The channel bench prints its own CPU time to its log: in the run above,
+12.4 s for the AC run and 2.3 s for the 4 ns transient. Earlier timings of the channel alone
+over 25 ns were design runs that the project does not hold, and are left out.
 
 ## Not run
 The neighbours' far-end coupling in transient, a differential bench of the strobe pair, and the
