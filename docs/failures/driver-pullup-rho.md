@@ -21,3 +21,8 @@ references move to 0.2348 VDDQ (step A) and 0.4608 VDDQ (step B); the ratios cha
 corners, so the same references serve all three. Next tt run (same 4-fin legs): zout 49.4 /
 49.3 / 50.0 ohm, rlm 97.6 %. The cost is swing: the high level is about 210 to 220 mV instead of
 250 mV.
+
+Runs: the figures here are from driver bench runs of the earlier designs (4 fins an LSB, the
+earlier references) and from DC sweeps of one leg, which the project does not hold: they are
+not repeatable from it. The driver as it stands is measured by `signoff sim
+signoff/icdqlink.toml driver --corner C` (docs/driver.md).

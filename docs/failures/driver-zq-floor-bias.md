@@ -11,3 +11,8 @@ the same way, and the later steps use the calibrated C legs as their reference.
 **Fix.** Each step's reference in zq_ref is moved by half an LSB of the replica node's step
 (at tt), so that the last code on the weak side of the moved reference is the code nearest the
 real target. The spread of the LSB over corners leaves up to about half an LSB either way.
+
+Runs: the figures under "Seen" are from the calibration before the references were moved, which
+the project no longer holds: not repeatable from it. The calibration as it stands runs in
+`signoff sim signoff/icdqlink.toml driver --corner C` (docs/driver.md); at ff it still ends a
+code low in step B (docs/failures/driver-zout-high-ff.md).

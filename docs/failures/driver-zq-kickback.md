@@ -21,3 +21,7 @@ clock edge, before the latch resolved: the 1 pF tap capacitors sit on the far si
 transmission gates and did not hold it.
 
 **Fix.** 1 pF on vref itself (C5 in zq_ref), which brings the kick near 0.2 mV.
+
+Runs: the figures here are from the comparator and reference before each fix, which the project
+no longer holds: not repeatable from it. The calibration as it stands runs in `signoff sim
+signoff/icdqlink.toml driver --corner C`, with and without doubled wire load (docs/driver.md).
