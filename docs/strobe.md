@@ -4,7 +4,7 @@ The 8 GHz strobe from the bench's clock to the receive half's slicer and deseria
 on ASAP7 at the specification's corners. Every figure on this page comes from the schematic
 (xschem netlists of the leaves, hand-written SPICE above them, ngspice 45 with BSIM-CMG, wire
 loads of {cwire*cscale} on every net, no layout) in the runs named with it, made on
-2026-12-18. Nothing here comes from a layout or from the model.
+2026-12-19. Nothing here comes from a layout or from the model.
 
 ## Files
 | file | kind | ports (in order) |
@@ -19,8 +19,8 @@ loads of {cwire*cscale} on every net, no layout) in the runs named with it, made
 | spice/dqs_rx.sp | SPICE | pad_p pad_n code5 code4 code3 code2 code1 code0 ck8 ck8_b ck4 ck2 vdd vss |
 | benches/strobe.py | sign-off command bench `strobe` | |
 
-Symbols are written by tools/mksym.py (they say so). The schematics were written as text in
-this session; each one's text block gives its topology and the reasons for its sizes. The
+Symbols are written by tools/mksym.py (they say so). Each schematic is its one source, edited as a
+schematic; its text block gives its topology and the reasons for its sizes. The
 measurements are in icdqlink/strobe.py, tested by tests/test_strobe.py.
 
 ## Design in short
@@ -68,10 +68,9 @@ the code sweep (strobe_tx with its buffers, strobe_rx, the line, ck8buf, both di
 receive half's load capacitors).
 
 ## Figures (schematic)
-From `signoff sim build/dev/dev.toml strobe --corner C`, run through a private copy of
-signoff/icdqlink.toml holding the same strobe bench (same command and cells) before it was
-added there; 64 codes in one transient each, on the channel's strobe pair (spice/strobe_pair.sp) with the
-200 fF pads (spice/pad_esd.sp).
+From `signoff sim signoff/icdqlink.toml strobe --corner C` (2026-12-19, one corner a run;
+9.4 minutes at tt); 64 codes in one transient each, on the channel's strobe pair
+(spice/strobe_pair.sp) with the 200 fF pads (spice/pad_esd.sp).
 
 | figure | tt | ss | ff | specification |
 |---|---|---|---|---|
