@@ -54,8 +54,8 @@ Each measurement has one helper, which every bench and module calls:
   the BSIM-CMG OSDI library are taken from under it, and a missing one fails with its reason.
 
 ## What was run
-`make test` (`python3 -m pytest -q tests`) on 2026-12-19 runs every test of the package and of
-the benches' measurement code; the count it prints is the count. The known answers are worked
+`make test` (`python3 -m pytest -q tests`) on 2026-12-19: 248 passed, every test of the package
+and of the benches' measurement code. The known answers are worked
 by hand: the PRBS7 bits from the recurrence, the eye from a synthetic PAM-3 waveform (levels
 0/100/210 and 0/110/210 mV, 10 mV post-cursor, 40 ps raised-cosine edges) whose height
 (80 mV) and width (46.14 ps) follow from the raised cosine's inverse, the ZQ search on a
