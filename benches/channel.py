@@ -5,8 +5,8 @@ Runs benches/channel_ac.sp and benches/channel_tran.sp through the sign-off's he
 ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) in $SIGNOFF_DIR and prints, on stdout only:
     loss_8ghz_db     -20 log10 |S21| at 8 GHz, die pad to die pad, 50 ohm ports, 200 fF excluded
     pulse_error_pct  RMS difference of the ladder's transient response to a one-UI pulse
-                     (62.5 ps, 12 ps edges) and that pulse through the inverse FFT of its S21,
-                     as a share of the peak
+                     (62.5 ps, 12 ps edges) and that pulse through the inverse FFT of its S21
+                     (the model's own transform, model.channel), as a share of the peak
     fext_8ghz_db     20 log10 (|S_a1| + |S_a2|) at 8 GHz, each neighbour's far-end coupling
 A failed simulation, a missing or garbled waveform or a failed measure ends the bench with a
 one-line reason on stderr, exit status 1, and no figure.
@@ -23,6 +23,7 @@ sys.path.insert(0, str(ROOT))
 
 from icdqlink import channel as ch  # noqa: E402
 from icdqlink.spice import SpiceError, read_wrdata, run  # noqa: E402
+from model import channel as model_channel  # noqa: E402
 
 # The transient deck's pulse: 1 V open circuit behind 50 ohm, so 0.5 V incident.
 PULSE = dict(amplitude=0.5, width=62.5e-12, edge=12e-12, start=100e-12)
@@ -64,13 +65,21 @@ def simulate(folder, header, netlist):
     return data, seconds
 
 
+def reference_pulse(f, s21):
+    """The pulse through S21 by the model's own code (model.channel): scikit-rf's step response
+    of S21, superposed over the pulse's samples."""
+    t, s = model_channel.step_response(f, s21)
+    x = model_channel.sampled(0.0, t[1] - t[0], lambda u: ch.pulse_wave(u, **PULSE), 1e-9)
+    return model_channel.response(t, s, 0.0, x)
+
+
 def figures(data):
     """The three figures, from the simulated data."""
     # The deck's source must be the pulse the reference uses (open circuit = twice the incident).
     expected = 2 * ch.pulse_wave(data["t"], **PULSE)
     if np.max(np.abs(data["v_src"] - expected)) > 0.01:
         raise SpiceError("the transient's source is not the reference pulse")
-    t_ref, y_ref = ch.response_by_ifft(data["f"], data["s21"], lambda f: ch.pulse_spectrum(f, **PULSE))
+    t_ref, y_ref = reference_pulse(data["f"], data["s21"])
     return {
         "loss_8ghz_db": ch.loss_db(data["f"], data["s21"], 8e9),
         "pulse_error_pct": ch.pulse_error_pct(data["t"], data["v_rx"], t_ref, y_ref),

@@ -1,5 +1,6 @@
-"""Measurements of the channel (the specification's Part 2, "How each row is measured", channel),
-and the pulse cursors that the model takes from it.
+"""Measurements of the channel (the specification's Part 2, "How each row is measured", channel).
+The pulse through the inverse FFT of S21, which pulse_error_pct compares with the transient, is
+the model's own transform (model.channel), so that the bench checks the code the model uses.
 
 Port convention: every port of the channel is a 50 ohm port. A source of open-circuit voltage Vs
 behind 50 ohm sends an incident wave Vs / 2, so a port's voltage V gives
@@ -82,45 +83,6 @@ def pulse_spectrum(f, amplitude, width, edge, start):
     f = np.asarray(f, dtype=float)
     tc = start + (width + edge) / 2.0
     return amplitude * width * np.sinc(f * width) * np.sinc(f * edge) * np.exp(-2j * np.pi * f * tc)
-
-
-def uniform_grid_step(f):
-    """The step df of a grid f = df, 2 df, ..., N df (what .ac lin N df N*df writes)."""
-    f = np.asarray(f, dtype=float)
-    _finite("uniform_grid_step", f)
-    if f.size < 16:
-        raise SpiceError("uniform_grid_step: fewer than 16 frequencies")
-    df = f[0]
-    if df <= 0 or np.max(np.abs(f - df * np.arange(1, f.size + 1))) > 1e-6 * f[-1]:
-        raise SpiceError("uniform_grid_step: the frequencies are not df, 2 df, ..., N df")
-    return df
-
-
-def with_dc(f, s):
-    """Prepend f = 0 to a uniform grid that starts at df: S(0) is extrapolated linearly from the
-    first two points, real part only (the channel's DC transfer is real)."""
-    df = uniform_grid_step(f)
-    s = np.asarray(s, dtype=complex)
-    _finite("with_dc", s)
-    if s.shape != np.shape(f):
-        raise SpiceError(f"with_dc: {np.size(f)} frequencies against {s.size} values")
-    s0 = 2.0 * s[0].real - s[1].real
-    return np.concatenate([[0.0], np.asarray(f, dtype=float)]), np.concatenate([[s0], s]), df
-
-
-def response_by_ifft(f, s21, spectrum, oversample=8):
-    """The time response y(t) = integral of S21(f) X(f) e^{j 2 pi f t} df over all f, from S21 on a
-    uniform grid f = df ... N df (DC added by with_dc) and the input's spectrum X at the same
-    points (a callable of f); above N df the product is taken as zero. With n = 2 N m samples
-    (m = oversample, the zero padding that gives a fine time step) at dt = 1 / (n df):
-        y(k dt) = irfft(S21 X)[k] / dt.
-    Returns (t, y) over one period 1 / df."""
-    f0, s0, df = with_dc(f, s21)
-    x = np.asarray(spectrum(f0), dtype=complex)
-    n = 2 * (f0.size - 1) * int(oversample)
-    dt = 1.0 / (n * df)
-    y = np.fft.irfft(s0 * x, n=n) / dt
-    return np.arange(n) * dt, y
 
 
 def pulse_error_pct(t_tran, y_tran, t_ref, y_ref, ui=62.5e-12, floor=0.01, guard_ui=2.0):

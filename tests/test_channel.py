@@ -1,6 +1,7 @@
 """Tests of the channel's measurements (icdqlink/channel.py) and of the channel bench's
-refusals. Known answers: an ideal attenuator, a pure delay, a first-order low-pass against its
-analytic pulse response, port voltages of a matched, open and shorted port."""
+refusals. Known answers: an ideal attenuator, port voltages of a matched, open and shorted port,
+a delayed pulse through the bench's reference transform. The transform itself (the model's,
+model/channel.py) is tested in tests/test_model_channel.py."""
 import os
 import subprocess
 import sys
@@ -18,22 +19,6 @@ UI = 62.5e-12
 PULSE = dict(amplitude=0.5, width=62.5e-12, edge=12e-12, start=100e-12)
 DF = 10e6
 F = DF * np.arange(1, 10001)          # 10 MHz ... 100 GHz, as the bench's .ac writes it
-
-
-def pulse_through(s21):
-    return ch.response_by_ifft(F, s21, lambda f: ch.pulse_spectrum(f, **PULSE))
-
-
-def first_order_pulse(t, fc, amplitude, width, edge, start):
-    """Analytic response of 1 / (1 + j f / fc) to the trapezoid: the sum of four ramps, each
-    giving g(t) = t - tau (1 - exp(-t / tau)) for t > 0, tau = 1 / (2 pi fc)."""
-    tau = 1.0 / (2 * np.pi * fc)
-
-    def g(x):
-        return np.where(x > 0, x - tau * (1 - np.exp(-np.maximum(x, 0) / tau)), 0.0)
-
-    t1 = start
-    return amplitude / edge * (g(t - t1) - g(t - t1 - edge) - g(t - t1 - width) + g(t - t1 - width - edge))
 
 
 # ---------------------------------------------------------------- ports and loss
@@ -119,48 +104,6 @@ def test_pulse_spectrum_is_the_transform_of_the_wave():
     for f in (1e9, 8e9, 20e9, 50e9):
         numeric = np.sum(p * np.exp(-2j * np.pi * f * t)) * dt
         assert abs(ch.pulse_spectrum(f, **PULSE) - numeric) < 1e-3 * abs(ch.pulse_spectrum(1e6, **PULSE))
-
-
-def test_with_dc_extrapolates_linearly():
-    f0, s0, df = ch.with_dc(F, 1.0 - F / 200e9 + 0j)
-    assert df == pytest.approx(DF)
-    assert f0[0] == 0 and s0[0] == pytest.approx(1.0, abs=1e-9)
-    with pytest.raises(SpiceError):
-        ch.with_dc(F ** 1.01, np.ones(F.size, complex))          # not uniform
-    with pytest.raises(SpiceError):
-        ch.with_dc(F + 1e6, np.ones(F.size, complex))            # does not start at df
-
-
-def test_attenuator_passes_the_pulse_scaled():
-    # a flat S21 cut off at 100 GHz rounds the pulse's corners (about 1 ps) and rings by 1.4%
-    t, y = pulse_through(np.full(F.size, 0.5 + 0j))
-    p = 0.5 * ch.pulse_wave(t, **PULSE)
-    assert y.max() == pytest.approx(0.25, rel=0.02)
-    assert ch.pulse_error_pct(t, p, t, y) < 1.0
-    assert ch.pulse_error_pct(t, p, *pulse_through(np.full(F.size, 0.25 + 0j))) > 20
-
-
-def test_delay_moves_the_pulse_later():
-    tau = 300e-12
-    t, y = pulse_through(np.exp(-2j * np.pi * F * tau))
-    t_half = t[np.argmax(y >= 0.25)]
-    assert t_half == pytest.approx(106e-12 + tau, abs=0.5e-12)
-
-
-def test_first_order_low_pass_matches_its_analytic_response():
-    fc = 5e9
-    t, y = pulse_through(1 / (1 + 1j * F / fc))
-    window = t < 1.5e-9
-    exact = first_order_pulse(t[window], fc, **PULSE)
-    assert ch.pulse_error_pct(t[window], exact, t, y) < 0.2
-    # half the bandwidth, or the pole on the wrong side, is far off
-    t2, y2 = pulse_through(1 / (1 + 1j * F / (fc / 2)))
-    assert ch.pulse_error_pct(t[window], exact, t2, y2) > 5
-    # a pole on the wrong side answers before the pulse (wrapped to the end of the period),
-    # outside the compared span: that fails
-    t3, y3 = pulse_through(1 / (1 - 1j * F / fc))
-    with pytest.raises(SpiceError):
-        ch.pulse_error_pct(t[window], exact, t3, y3)
 
 
 # ---------------------------------------------------------------- pulse error
@@ -258,7 +201,7 @@ def test_bench_rejects_a_source_unlike_the_reference_pulse():
     import channel as bench
     t = np.arange(0, 4e-9, 1e-12)
     s21 = np.exp(-2j * np.pi * F * 450e-12) * 0.5
-    t_ref, y_ref = ch.response_by_ifft(F, s21, lambda f: ch.pulse_spectrum(f, **bench.PULSE))
+    t_ref, y_ref = bench.reference_pulse(F, s21)
     good = dict(f=F, s21=s21, s11=np.zeros(F.size, complex), s_a1=np.full(F.size, 0.01 + 0j),
                 s_a2=np.full(F.size, 0.02 + 0j), t=t, v_rx=np.interp(t, t_ref, y_ref),
                 v_src=2 * ch.pulse_wave(t, **bench.PULSE))
