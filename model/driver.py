@@ -1,0 +1,228 @@
+"""Block simulations of the driver at the calibrated codes: its levels and FFE tap at every FFE
+code, its output resistance, its edges (rising and falling apart) and its latency from the 8 GHz
+clock, and how long an edge takes to settle (the driver's part of the idle exit).
+
+Levels (one .op and .ac): the driver's legs (spice/driver.sp: groups A, B pull up, C, D pull
+down, three legs each, and the two FFE legs) are driver_leg cells with their segment gates held
+where the predrivers hold them in DC (a CMOS stage that carries no DC current sits at its rail:
+a segment is on, gate at vdd, when its rail and its code bit are both 1). One copy for each
+main level a and previous symbol p (the FFE legs: pull-down on with h1, pull-up on with not l1)
+at each FFE code 0..7, each pad into 50 ohm: V_load(a, p, f). A 1 A .ac current into each pad
+gives the driver's small-signal output resistance Z (icdqlink.drvmeas), and the open-circuit
+level is V(a, p, f) = V_load (50 + Z) / 50 (the driver as a Thevenin source at its operating
+point).
+
+Edges and latency (two transients):
+ - clkbuf on ck8 and ck8_b from bench sources (50 ohm, the lane's 15 ps edges) into a mux2_hr
+   with d0 = 1 and d1 = 0, loaded by the driver's input buffer: its output is the selected bit,
+   so it follows the clock; clock-to-q of both edges, and the output's edge time.
+ - the whole driver (spice/driver.sp, with its predrivers and input buffers) at the calibrated
+   codes, FFE off, its rails h and l from sources with the mux's edge, the pad into 50 ohm (the
+   200 fF belongs to the channel's model); the symbols 0 1 2 0 2 1 0, each held two UI, give
+   each of the six transitions: its delay from the input's 50 % to the pad's, its shape
+   normalised to 0 before and 1 after, and the time until the pad stays within SETTLE_V of its
+   new level. Rising and falling shapes are each the mean of their three transitions.
+"""
+import numpy as np
+
+from icdqlink import drvmeas
+from icdqlink.spice import SpiceError
+from model import decks
+
+UI = 62.5e-12
+R_LOAD = 50.0
+FFE_CODES = range(8)
+EDGE = 15e-12                  # bench clock edges, as the lane's
+HOLD_UI = 2
+SEQUENCE = (0, 1, 2, 0, 2, 1, 0)
+T_START = 100e-12
+SETTLE_V = 2e-3                # a pad level is settled within 2 mV (half a reference DAC step)
+SHAPE_BEFORE, SHAPE_AFTER = 40e-12, 100e-12
+DT = 0.25e-12
+RAILS = {0: (0, 0), 1: (1, 0), 2: (1, 1)}      # level -> (h, l), the thermometer rails
+
+
+def _on(group, a, p):
+    """Whether a group's legs are on for main level a and previous symbol p."""
+    h, l = RAILS[a]
+    h1, l1 = RAILS[p]
+    return {"A": h, "B": l, "C": 1 - l, "D": 1 - h, "FD": h1, "FU": 1 - l1}[group]
+
+
+def level_deck(ctx, codes):
+    lines = ["* driver levels, FFE taps and output resistance (model/driver.py)", *ctx.includes(),
+             "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}", decks.static("hi", 1), decks.static("lo", 0)]
+    copies = []
+    for f in FFE_CODES:
+        pairs = [(a, p) for a in range(3) for p in range(3)] if f else [(a, 1) for a in range(3)]
+        for a, p in pairs:
+            tag = f"{a}{p}{f}"
+            pad = f"pad{tag}"
+            for group, n in (("A", 3), ("B", 3), ("C", 3), ("D", 3), ("FU", 1), ("FD", 1)):
+                if group in ("FU", "FD"):
+                    bits = [0, 0] + decks.code_bits(f, 3)
+                else:
+                    bits = decks.code_bits(codes[f"zq_{group.lower()}"], 5)
+                on = _on(group, a, p)
+                gates = " ".join("hi" if (b and on) else "lo" for b in bits)
+                for k in range(n):
+                    if group in ("A", "B", "FU"):
+                        lines.append(f"x{group}{k}_{tag} vddq {pad} {gates} 0 driver_leg")
+                    else:
+                        lines.append(f"x{group}{k}_{tag} {pad} 0 {gates} 0 driver_leg")
+            lines += [f"rl{tag} {pad} 0 {R_LOAD:g}", f"cw{tag} {pad} 0 {{cwire*cscale}}", f"iac{tag} 0 {pad} dc 0 ac 1"]
+            copies.append(tag)
+    lines += [".control", "op"] + [f'echo "MEAS v{t} $&v(pad{t})"' for t in copies]
+    lines += ["ac lin 1 1e6 1e6"]
+    for t in copies:
+        lines += [f"let re{t} = real(v(pad{t}))", f"let im{t} = imag(v(pad{t}))",
+                  f'echo "MEAS re{t} $&re{t}"', f'echo "MEAS im{t} $&im{t}"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", copies
+
+
+def levels(ctx, codes):
+    """{"v": {f: 3x3 open-circuit levels v[a, p]}, "load": {f: 3x3 loaded levels}, "z": {f: 3x3
+    ohms}}, and the FFE tap at each code (the loaded middle level after a high against after a
+    middle, volts)."""
+    deck, copies = level_deck(ctx, codes)
+    m = decks.need(decks.measures(ctx.run(deck, "driver_levels")),
+                   [f"{k}{t}" for t in copies for k in ("v", "re", "im")], "driver_levels")
+    out = {"v": {}, "load": {}, "z": {}, "tap": {}}
+    for f in FFE_CODES:
+        v, load, z = np.zeros((3, 3)), np.zeros((3, 3)), np.zeros((3, 3))
+        for a in range(3):
+            for p in range(3):
+                t = f"{a}{p}{f}" if f else f"{a}1{f}"
+                try:
+                    z[a, p] = drvmeas.output_resistance(complex(m[f"re{t}"], m[f"im{t}"]), 1.0, R_LOAD, 0.0, 1e6)
+                except ValueError as e:
+                    raise SpiceError(f"driver level {t}: {e}")
+                load[a, p] = m[f"v{t}"]
+                v[a, p] = load[a, p] * (R_LOAD + z[a, p]) / R_LOAD
+        if not (load[0, 1] < load[1, 1] < load[2, 1]):
+            raise SpiceError(f"driver levels out of order at FFE code {f}: {load[:, 1]}")
+        out["v"][f], out["load"][f], out["z"][f] = v, load, z
+        out["tap"][f] = load[1, 1] - load[1, 2]
+    return out
+
+
+def ckq_deck(ctx):
+    lines = ["* clock to mux2_hr output, loaded by the driver's input buffer (model/driver.py)", *ctx.includes(),
+             "vvdd vdd 0 {vdd}",
+             f"vck8 s8 0 pulse(0 {{vdd}} {T_START:.3e} {EDGE:.3e} {EDGE:.3e} {62.5e-12 - EDGE:.4e} 125p)",
+             f"vck8b s8b 0 pulse({{vdd}} 0 {T_START:.3e} {EDGE:.3e} {EDGE:.3e} {62.5e-12 - EDGE:.4e} 125p)",
+             "rck8 s8 ck8 50", "rck8b s8b ck8_b 50", "xb8 ck8 c8 vdd 0 clkbuf", "xb8b ck8_b c8b vdd 0 clkbuf",
+             "cw1 c8 0 {cwire*cscale}", "cw2 c8b 0 {cwire*cscale}", decks.static("one", 1), decks.static("zero", 0),
+             "xm one zero c8 c8b q vdd 0 mux2_hr", "cwq q 0 {cwire*cscale}", "xin q t c vdd 0 drv_inbuf",
+             "cwt t 0 {cwire*cscale}", "cwc c 0 {cwire*cscale}",
+             f".tran 0.25p {T_START + 500e-12:.4e}", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+             "wrdata driver_ckq.waves.txt v(s8) v(s8b) v(q)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def crossings(t, y, level, rising):
+    """Times at which y crosses level in the given direction (linear interpolation)."""
+    a, b = y[:-1] - level, y[1:] - level
+    idx = np.nonzero((a < 0) & (b >= 0) if rising else (a > 0) & (b <= 0))[0]
+    return t[idx] + (t[idx + 1] - t[idx]) * a[idx] / (a[idx] - b[idx])
+
+
+def clock_to_q(ctx):
+    """(mean clock-to-q of the mux's rising and falling output, its 20-80 % edge time)."""
+    ctx.run(ckq_deck(ctx), "driver_ckq")
+    w = ctx.waves("driver_ckq", ["v(s8)", "v(s8b)", "v(q)"])
+    t, diff, q = w["time"], w["v(s8)"] - w["v(s8b)"], w["v(q)"]
+    delays = []
+    late = T_START + 200e-12            # after the first cycles
+    for rising in (True, False):
+        src = crossings(t, diff, 0.0, rising)
+        out = crossings(t, q, ctx.vdd / 2, rising)
+        src = src[src > late]
+        if not len(src):
+            raise SpiceError("driver_ckq: no clock edge after the start")
+        after = out[out > src[0]]
+        if not len(after):
+            raise SpiceError("driver_ckq: the mux output never follows the clock")
+        delays.append(after[0] - src[0])
+    r20 = crossings(t, q, 0.2 * ctx.vdd, True)
+    r80 = crossings(t, q, 0.8 * ctx.vdd, True)
+    r20, r80 = r20[r20 > late], r80[r80 > late]
+    if not len(r20) or not len(r80[r80 > r20[0]]):
+        raise SpiceError("driver_ckq: no full output edge")
+    rise = r80[r80 > r20[0]][0] - r20[0]
+    return float(np.mean(delays)), float(rise / 0.6)
+
+
+def edge_deck(ctx, codes, edge):
+    times = T_START + HOLD_UI * UI * np.arange(len(SEQUENCE))
+    lines = ["* driver edges and delays at the calibrated codes, FFE off (model/driver.py)",
+             *ctx.includes("leg_drv", "driver"), "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}"]
+    for rail, index in (("h", 0), ("l", 1)):
+        pts = [f"0 {RAILS[SEQUENCE[0]][index] * ctx.vdd:.4f}"]
+        for k in range(1, len(SEQUENCE)):
+            before, after = RAILS[SEQUENCE[k - 1]][index], RAILS[SEQUENCE[k]][index]
+            if before != after:
+                pts += [f"{times[k] - edge / 2:.5e} {before * ctx.vdd:.4f}", f"{times[k] + edge / 2:.5e} {after * ctx.vdd:.4f}"]
+        lines.append(f"v{rail} {rail} 0 pwl({' '.join(pts)})")
+    lines += [decks.static("h1", 0), decks.static("l1", 0)]
+    bits = []
+    for leg in "abcd":
+        for b, bit in zip(range(4, -1, -1), decks.code_bits(codes[f"zq_{leg}"], 5)):
+            lines.append(decks.static(f"zq_{leg}{b}", bit))
+            bits.append(f"zq_{leg}{b}")
+    lines += [decks.static(f"ffe{b}", 0) for b in range(3)]
+    lines += ["xdrv h l h1 l1 " + " ".join(bits) + " ffe2 ffe1 ffe0 pad vdd vddq 0 driver",
+              f"rl pad 0 {R_LOAD:g}", "cwp pad 0 {cwire*cscale}", "cwh h 0 {cwire*cscale}", "cwl l 0 {cwire*cscale}",
+              f".tran 0.25p {times[-1] + HOLD_UI * UI:.5e} 0 0.5p", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+              "wrdata driver_edges.waves.txt v(pad)", ".endc", ".end"]
+    return "\n".join(lines) + "\n", times
+
+
+def measure_edges(t, pad, times, hold=HOLD_UI * UI):
+    """From the pad's waveform over SEQUENCE (each level from times[k] for `hold`): for each
+    transition, (kind, delay, shape on the common grid, settling time). kind is 'r' or 'f'."""
+    grid = np.arange(-SHAPE_BEFORE, SHAPE_AFTER + DT / 2, DT)
+    out = []
+    settled = [float(np.mean(pad[(t > tk + hold - 20e-12) & (t < tk + hold - 2e-12)])) for tk in times]
+    for k in range(1, len(SEQUENCE)):
+        v0, v1 = settled[k - 1], settled[k]
+        if abs(v1 - v0) < 10 * SETTLE_V:
+            raise SpiceError(f"driver edge {SEQUENCE[k - 1]}->{SEQUENCE[k]}: the pad moved only {v1 - v0:.4f} V")
+        window = (t >= times[k]) & (t < times[k] + hold)
+        tw, yw = t[window], (pad[window] - v0) / (v1 - v0)
+        half = crossings(tw, yw, 0.5, True)
+        if not len(half):
+            raise SpiceError(f"driver edge {SEQUENCE[k - 1]}->{SEQUENCE[k]}: no 50 % crossing")
+        t50 = half[0]
+        shape = np.interp(t50 + grid, t, (pad - v0) / (v1 - v0))
+        outside = np.nonzero(np.abs(pad[window] - v1) > SETTLE_V)[0]
+        settle = (tw[outside[-1]] - times[k]) if len(outside) else 0.0
+        if len(outside) and outside[-1] == len(tw) - 1:
+            raise SpiceError(f"driver edge {SEQUENCE[k - 1]}->{SEQUENCE[k]}: not settled within {hold * 1e12:.0f} ps")
+        out.append(("r" if v1 > v0 else "f", t50 - times[k], shape, settle))
+    return grid, out
+
+
+def edges(ctx, codes):
+    """{"grid": shape times, "rise"/"fall": mean normalised shapes with the 50 % at each kind's
+    mean delay less the overall mean, "delay": mean input-to-pad delay, "ckq": mux clock-to-q,
+    "settle": the slowest edge's settling (s), "delays": per transition}."""
+    ckq, edge = clock_to_q(ctx)
+    deck, times = edge_deck(ctx, codes, edge)
+    ctx.run(deck, "driver_edges")
+    w = ctx.waves("driver_edges", ["v(pad)"])
+    grid, found = measure_edges(w["time"], w["v(pad)"], times)
+    delay = float(np.mean([d for _, d, _, _ in found]))
+    res = {"grid": grid, "delay": delay, "ckq": ckq, "input_edge": edge,
+           "settle": max(s for *_, s in found), "delays": [(k, d) for k, d, _, _ in found]}
+    for kind, name in (("r", "rise"), ("f", "fall")):
+        mine = [(d, s) for k, d, s, _ in found if k == kind]
+        if len(mine) != 3:
+            raise SpiceError(f"driver edges: {len(mine)} {name} transitions, expected 3")
+        shift = np.mean([d for d, _ in mine]) - delay
+        shape = np.mean([s for _, s in mine], axis=0)
+        # the kind's own delay against the mean moves its shape on the grid
+        res[name] = np.interp(grid - shift, grid, shape, left=0.0, right=1.0)
+        res[name + "_delay"] = float(np.mean([d for d, _ in mine]))
+    return res

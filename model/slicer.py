@@ -1,0 +1,229 @@
+"""Block simulations of the slicers: offset, sampling aperture and input-referred noise.
+
+Clocks: rx_ckbuf (the receive half's own clock buffer) from an 8 GHz pair behind 50 ohm with
+10 ps edges; as in dq_rx, cke_b clocks the even slicers (0, 2) and cko_b the odd ones (1, 3),
+two slicers on each output of each rx_ckbuf. The slicers' outputs carry their wire only: the
+decision is read at q, behind the SR latch, whose load does not reach the comparator (the
+flip-flop that follows in dq_rx is left out to keep the run short).
+
+Offset (one transient, the model's view record slicer_offset): for each slicer s, copies with
+inn on its own refdac6 at the code nearest its threshold (VDDQ/8 for 0 and 1, 3 VDDQ/8 for 2 and
+3; the DAC's settled level from model.refdac) and inp at that level plus an overdrive, from a
+source behind 25 ohm (the terminated pad's Thevenin resistance); the run starts from rest with
+each DAC output at its settled level (the flip-flops have no operating point) and the second
+decision is read from q. The offset is where the decisions change: it decides 1 when
+vin + offset > vref.
+
+Aperture (M. Jeeradit et al., "Characterizing sampling aperture of clocked comparators", 2008
+Symposium on VLSI Circuits, section II: the comparator as a linear time-varying system whose
+output at the start of regeneration is the input weighted by its impulse sensitivity function
+w(t)): copies of slicer 0 whose input steps by +delta at tau_j from -delta / 2 to +delta / 2,
+and two references at a constant +-delta / 2. While the latch is still linear, at t_obs (where
+the references' spread first reaches half its peak),
+    d_j = ap - an = g delta (F(tau_j) - 1/2) + d_0,  F(tau) = integral of w after tau / integral of w,
+so F(tau_j) = (d_j - d_-) / (d_+ - d_-). The sampling instant is where F = 1/2 and the aperture
+the 20 to 80 % span of 1 - F, both against the 50 % fall of the slicer's ck_b.
+
+Noise (.noise, without KLU): the pad's voltage noise with slicer 0 on it, weighted by the
+sampler's window of width T (the aperture taken as an integrate window,
+|H(f)|^2 = sinc^2(f T)); see noise() for what it leaves out.
+"""
+import numpy as np
+
+from icdqlink.spice import SpiceError
+from model import decks
+
+PERIOD = 125e-12
+T0 = 50e-12                              # first rising edge of the bench ck8 (even slicers evaluate)
+OVERDRIVES_MV = (-2.0, -0.5, 0.5, 2.0)
+PHASE = (0, 1, 0, 1)                     # slicer 0 low even, 1 low odd, 2 high even, 3 high odd
+TAUS = np.arange(-6e-12, 22e-12, 3e-12)    # step times against the bench clock's edge (10)
+DELTA = 1e-3
+T_READ = 60e-12
+
+
+def thresholds(vddq):
+    return [vddq / 8, vddq / 8, 3 * vddq / 8, 3 * vddq / 8]
+
+
+def _clocks(ctx, n_buffers):
+    vdd = ctx.vdd
+    lines = [f"vck8 s8 0 pulse(0 {vdd} {T0 - 5e-12:.4e} 10p 10p 52.5p 125p)",
+             f"vck8b s8b 0 pulse({vdd} 0 {T0 - 5e-12:.4e} 10p 10p 52.5p 125p)", decks.static("ck2", 0)]
+    for b in range(n_buffers):
+        lines += [f"rck8_{b} s8 ck8_{b} 50", f"rck8b_{b} s8b ck8b_{b} 50",
+                  f"xck{b} ck8_{b} ck8b_{b} ck2 cke{b} cko{b} ckd{b} ckr{b} ck2i{b} vdd 0 rx_ckbuf"]
+        for net in ("ck8_", "ck8b_", "cke", "cko", "ckd", "ckr", "ck2i"):
+            lines.append(f"cw_{net}{b} {net}{b} 0 {{cwire*cscale}}")
+    return lines
+
+
+def deck(ctx, dac, codes):
+    """The offset and aperture copies in one transient."""
+    lines = ["* slicer offset and aperture (model/slicer.py)", *ctx.includes(), "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}"]
+    slots = []                                    # (tag, phase): two on each clock output of a buffer
+    tags = []
+    for s in range(4):
+        for j, od in enumerate(OVERDRIVES_MV):
+            tag = f"o{s}_{j}"
+            pins = []
+            for b, bit in zip(range(5, -1, -1), decks.code_bits(codes[s], 6)):
+                lines.append(decks.static(f"c{tag}_{b}", bit))
+                pins.append(f"c{tag}_{b}")
+            lines += [f"xd{tag} {' '.join(pins)} r{tag} vdd vddq 0 refdac6", f"cwr{tag} r{tag} 0 {{cwire*cscale}}",
+                      f"vi{tag} si{tag} 0 {dac[codes[s]] + od * 1e-3:.7f}", f"ri{tag} si{tag} i{tag} 25"]
+            lines.append(f".ic v(r{tag})={dac[codes[s]]:.7f}")
+            slots.append((tag, PHASE[s], f"r{tag}"))
+            tags.append(tag)
+    thr = thresholds(ctx.vddq)[0]
+    edge = T0 + PERIOD                     # the second evaluating edge of the even phase
+    for tag, v in (("ap", thr + DELTA / 2), ("am", thr - DELTA / 2)):
+        lines += [f"vi{tag} si{tag} 0 {v:.7f}", f"ri{tag} si{tag} i{tag} 25"]
+        slots.append((tag, 0, "vthr"))
+    for j, tau in enumerate(TAUS):
+        tag = f"a{j}"
+        t1 = edge + tau
+        lines += [f"vi{tag} si{tag} 0 pwl(0 {thr - DELTA / 2:.7f} {t1 - 0.5e-12:.5e} {thr - DELTA / 2:.7f} "
+                  f"{t1 + 0.5e-12:.5e} {thr + DELTA / 2:.7f})", f"ri{tag} si{tag} i{tag} 25"]
+        slots.append((tag, 0, "vthr"))
+    lines += [f"vthr sthr 0 {thr:.7f}", "rthr sthr vthr 25", "cwthr vthr 0 {cwire*cscale}"]
+    # two slicers on each clock output: even slots on cke, odd on cko of the same buffer
+    even = [x for x in slots if x[1] == 0]
+    odd = [x for x in slots if x[1] == 1]
+    if len(even) % 2 or len(odd) % 2:
+        raise SpiceError("slicer deck: every clock output must carry two slicers")
+    n_buf = max((len(even) + 1) // 2, (len(odd) + 1) // 2)
+    lines += _clocks(ctx, n_buf)
+    for group, clock in ((even, "cke"), (odd, "cko")):
+        for k, (tag, phase, ref) in enumerate(group):
+            b = k // 2
+            lines += [f"cwi{tag} i{tag} 0 {{cwire*cscale}}",
+                      f"xs{tag} i{tag} {ref} {clock}{b} q{tag} qb{tag} vdd 0 strongarm",
+                      f"cwq{tag} q{tag} 0 {{cwire*cscale}}", f"cwqb{tag} qb{tag} 0 {{cwire*cscale}}"]
+    stop = T0 + PERIOD + PERIOD / 2 + T_READ + 10e-12
+    probes = [f"v(q{t})" for t in tags] + ["v(cke0)", "v(cko0)"]
+    probes += [f"v(xs{t}.ap) v(xs{t}.an)" for t in [f"a{j}" for j in range(len(TAUS))] + ["ap", "am"]]
+    # from rest (the TSPC flip-flops have no operating point), the DAC outputs at their settled
+    # levels, as the slicer bench starts; the first decision is not used
+    lines += [f".tran 0.25p {stop:.4e} 0 0.5p uic", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+              "wrdata slicer.waves.txt " + " ".join(probes), ".endc", ".end"]
+    return "\n".join(lines) + "\n", tags
+
+
+def offset_from_decisions(overdrive_mv, bits):
+    """Input offset (volts) from the decisions (0/1) at increasing overdrives vin - vref: they
+    must go 0 then 1; the offset is minus the midpoint of the last 0 and the first 1. Raises
+    SpiceError when they do not change within the overdrives, or change back."""
+    bits = list(bits)
+    if bits != sorted(bits):
+        raise SpiceError(f"slicer: decisions {bits} are not 0 then 1")
+    if bits[0] == 1 or bits[-1] == 0:
+        raise SpiceError("slicer: the offset lies outside the overdrives tried")
+    k = bits.index(1)
+    return -0.5e-3 * (overdrive_mv[k - 1] + overdrive_mv[k])
+
+
+def fall_time(t, y, level, after):
+    a, b = y[:-1] - level, y[1:] - level
+    idx = np.nonzero((a > 0) & (b <= 0) & (t[:-1] >= after))[0]
+    if not len(idx):
+        raise SpiceError("slicer: the clock does not fall")
+    i = idx[0]
+    return t[i] + (t[i + 1] - t[i]) * a[i] / (a[i] - b[i])
+
+
+def aperture_from(taus, d, d_plus, d_minus):
+    """(sampling instant, 20-80 % aperture) from the linear outputs d at the step times taus:
+    F = (d - d_minus) / (d_plus - d_minus) must fall from about 1 to about 0 as tau grows."""
+    taus, d = np.asarray(taus, float), np.asarray(d, float)
+    if not d_plus - d_minus > 0:
+        raise SpiceError("slicer aperture: the reference outputs are not apart")
+    frac = (d - d_minus) / (d_plus - d_minus)
+    if not (frac[0] > 0.85 and frac[-1] < 0.15):
+        raise SpiceError(f"slicer aperture: the sensitivity window is not inside the steps tried ({frac[0]:.2f} .. {frac[-1]:.2f})")
+    cdf = np.maximum.accumulate(1.0 - frac)         # the weight before tau, made monotonic
+    at = lambda q: float(np.interp(q, cdf, taus))
+    return at(0.5), at(0.8) - at(0.2)
+
+
+def measure(ctx, dac, codes):
+    deck_text, tags = deck(ctx, dac, codes)
+    ctx.run(deck_text, "slicer")
+    names = [f"v(q{t})" for t in tags] + ["v(cke0)", "v(cko0)"]
+    ap_tags = [f"a{j}" for j in range(len(TAUS))] + ["ap", "am"]
+    names += [f"v(xs{t}.{n})" for t in ap_tags for n in ("ap", "an")]
+    w = ctx.waves("slicer", names)
+    t = w["time"]
+    offsets = []
+    for s in range(4):
+        edge = T0 + PERIOD + (PERIOD / 2 if PHASE[s] else 0.0)
+        bits = []
+        for j in range(len(OVERDRIVES_MV)):
+            q = float(np.interp(edge + T_READ, t, w[f"v(qo{s}_{j})"]))
+            if q > 0.8 * ctx.vdd:
+                bits.append(1)
+            elif q < 0.2 * ctx.vdd:
+                bits.append(0)
+            else:
+                raise SpiceError(f"slicer {s}: output {q:.3f} V at overdrive {OVERDRIVES_MV[j]} mV is undecided")
+        offsets.append(offset_from_decisions(OVERDRIVES_MV, bits))
+    # aperture: the time at which the reference pair's difference reaches 0.1 vdd
+    t_ck = fall_time(t, w["v(cke0)"], ctx.vdd / 2, T0 + PERIOD - 30e-12)
+    diff = lambda tag: w[f"v(xs{tag}.ap)"] - w[f"v(xs{tag}.an)"]
+    spread = diff("ap") - diff("am")
+    # The observation: the first instant after the clock's fall at which the spread of the two
+    # references reaches half its greatest value (still linear: the outputs regenerate together
+    # from there and the spread later shrinks as both saturate). The reset's release kicks both
+    # outputs for a few ps, so only the spread in its own sign counts.
+    window = (t > t_ck) & (t < t_ck + 60e-12)
+    peak = np.max(np.where(window, spread, -np.inf))
+    if not peak > 0:
+        raise SpiceError("slicer aperture: the reference copies never separate")
+    after = np.nonzero(window & (spread >= 0.5 * peak))[0]
+    t_obs = t[after[0]]
+    at = lambda tag: float(np.interp(t_obs, t, diff(tag)))
+    d = [at(f"a{j}") for j in range(len(TAUS))]
+    instant, width = aperture_from(TAUS + (T0 + PERIOD) - t_ck, d, at("ap"), at("am"))
+    return {"offset": offsets, "instant": instant, "aperture": width}
+
+
+def noise_deck(ctx, thr):
+    """The terminated pad with slicer 0 on it: the pad at the threshold from a source behind
+    25 ohm (the line and the termination), its 200 fF, its wire and the slicer integrating
+    (ck_b low) with inn at the same threshold; the output is the pad's voltage."""
+    lines = ["* noise at the slicer input (model/slicer.py); no KLU", *ctx.includes("pad_esd"),
+             "vvdd vdd 0 {vdd}", f"vcm scm 0 dc {thr:.7f} ac 1", "rcm scm pad 25", "xpad pad 0 pad_esd",
+             "cwcm pad 0 {cwire*cscale}", f"vref sref 0 dc {thr:.7f}", "rref sref inn 25", "cwinn inn 0 {cwire*cscale}",
+             "vck ckb 0 0", "xs pad inn ckb q qb vdd 0 strongarm", "cwq q 0 {cwire*cscale}", "cwqb qb 0 {cwire*cscale}",
+             ".control", "noise v(pad) vcm dec 40 1e6 4e12", "setplot noise1", "set wr_singlescale",
+             "set wr_vecnames", "wrdata slicer_noise.waves.txt onoise_spectrum", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def noise(ctx, aperture):
+    """Noise sigma (V) at the slicer's input over the sampler's window:
+        sigma^2 = integral of S_pad(f) sinc^2(f T) df
+    with S_pad the pad's voltage noise density from .noise (the 25 ohm of line and termination
+    and the slicer's input devices, shaped by the pad's 200 fF) and T the aperture.
+    Not in it: the slicer's own integrating and regenerating devices, whose noise a .noise at a
+    DC operating point does not represent (at the latch's balance point the input's gain to the
+    integrating nodes is 0.025 at low frequency, which refers their noise up to some 200 nV per
+    root hertz; a clocked, periodic noise analysis would be needed), and the reference DAC's."""
+    thr = thresholds(ctx.vddq)[0]
+    ctx.run(noise_deck(ctx, thr), "slicer_noise")
+    w = ctx.waves("slicer_noise", ["onoise_spectrum"])
+    return float(np.sqrt(window_integral(w["time"], w["onoise_spectrum"] ** 2, aperture)))
+
+
+def window_integral(f, s, width):
+    """integral of s(f) sinc^2(f width) df (trapezoidal on the grid), with the band below the
+    first frequency taken at the first value; the grid must reach past 4 / width."""
+    f, s = np.asarray(f, float), np.asarray(s, float)
+    if f.size < 8 or np.any(np.diff(f) <= 0) or not np.all(np.isfinite(s)) or np.any(s < 0):
+        raise SpiceError("slicer noise: garbled spectrum")
+    if not width > 0:
+        raise SpiceError("slicer noise: the aperture is not positive")
+    if f[-1] < 4.0 / width:
+        raise SpiceError("slicer noise: the spectrum stops before the window's band ends")
+    g = s * np.sinc(f * width) ** 2
+    return float(np.sum((g[1:] + g[:-1]) * np.diff(f)) / 2 + g[0] * f[0])

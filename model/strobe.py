@@ -1,0 +1,284 @@
+"""Block simulation of the strobe path: the slicers' sampling phase at every delay code, the duty
+(the odd slicers sample at the other edge), and the settling after idle exit.
+
+One transient, from idle: the operating point with the strobe stopped (the bench source held,
+ck low, ck_b high), then the strobe restarts. The path is the lane's: bench source (50 ohm, the
+lane's 15 ps edges) -> strobe_tx -> pads (pad_esd) -> strobe_pair -> pads -> dqs_rx (strobe_rx,
+delay_line, ck8buf, dividers) -> rx_ckbuf, the receive half's clock buffer, with its four
+slicers (two on cke_b, the even phase, two on cko_b, the odd), slicers 0 and 1 on their own
+reference DACs (the DACs' settling), 2 and 3 with inn on a static reference; the dividers'
+and the deserialisers' clock inputs are lumped capacitors (5 fF on ck4, ck2, ckd, ckr, ck2i).
+The delay code is 0 until T_SWITCH and 63 after it.
+
+Figures:
+ - Sampling phase: each slicer samples at its clock's 50 % fall plus the slicer's own sampling
+   instant (model.slicer); the phase is taken modulo the unit interval against the bench
+   source's crossings (both edges of the 8 GHz source, like the transmitter's clock, mark
+   symbol boundaries), over the last periods of the code-0 window.
+ - Delay at every code: the delay line's 18 stages are nearly independent (each restores its
+   edge with a third inverter, see delay_line), so each stage's delay is measured between its
+   input and output nodes at both codes (sel 0 at code 0, sel 1 at code 63) and
+       D(code) = D(0) + sum over stages i of [d_i(sel_i(code)) - d_i(0)]                  (1)
+   with sel_i(code) the code bit that stage i carries.
+ - Duty: the odd slicers' clock fall minus the even slicers' minus half a period.
+ - Settling after idle exit: the receiver's phase of each edge (the AC-coupled strobe_rx is the
+   part of the path with memory; the line and buffers are static CMOS), period by period from
+   the restart, settled from the first period after which it stays within half a delay step of
+   its final value (extrapolated along a geometric decay where the run ends first, see
+   settling()), and no sooner than the receiver's input coupling, a pole from its .ac
+   (rx_coupling()), takes the first period's error to within that tolerance; the reference
+   DACs at their slicers' evaluating instants, fitted with the DAC's own output pole (from its
+   .ac, model.refdac), settled within half an LSB (pole_settling()). The DAC's settled value at
+   the evaluating instant against its DC level (the kickback's ripple there) is an offset of the
+   threshold, which the view's slicer offsets carry.
+"""
+import numpy as np
+
+from icdqlink.spice import SpiceError
+from model import decks
+
+PERIOD = 125e-12
+UI = 62.5e-12
+T_RESTART = 100e-12
+EDGE = 15e-12
+T_SWITCH = 2.1e-9
+T_END = T_SWITCH + 0.5e-9
+MEASURE_PERIODS = 2
+CODE_EDGE = 20e-12
+# stage i of delay_line (spice/delay_line.sp), from its input: the code bit it carries
+STAGE_BITS = (4, 5, 3, 5, 4, 5, 2, 5, 4, 5, 3, 5, 4, 5, 1, 5, 0, 1)
+NODES = ["xdqs.rx"] + [f"xdqs.xdl.n{k}" for k in range(1, 18)] + ["xdqs.dl"]
+
+
+def deck(ctx, dac_codes):
+    vdd = ctx.vdd
+    half = PERIOD / 2 - EDGE
+    lines = ["* strobe path from idle: phase, delay per stage, duty, settling (model/strobe.py)",
+             *ctx.includes("delay_line", "dqs_rx", "strobe_pair", "pad_esd"), "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}",
+             f"vsck sck 0 pulse(0 {{vdd}} {T_RESTART:.4e} {EDGE:.3e} {EDGE:.3e} {half:.4e} {PERIOD:.4e})",
+             f"vsckb sckb 0 pulse({{vdd}} 0 {T_RESTART:.4e} {EDGE:.3e} {EDGE:.3e} {half:.4e} {PERIOD:.4e})",
+             "rsck sck ck 50", "rsckb sckb ck_b 50",
+             "xtx ck ck_b ptp ptn vdd vddq 0 strobe_tx", "xe1 ptp 0 pad_esd", "xe2 ptn 0 pad_esd",
+             "xl ptp ptn prp prn 0 strobe_pair", "xe3 prp 0 pad_esd", "xe4 prn 0 pad_esd",
+             "xdqs prp prn code5 code4 code3 code2 code1 code0 ck8 ck8_b ck4 ck2 vdd 0 dqs_rx",
+             "cld4 ck4 0 {5f*cscale}", "cld2 ck2 0 {5f*cscale}",
+             "xck ck8 ck8_b ck2 cke_b cko_b ckd ckr ck2i vdd 0 rx_ckbuf",
+             "cldd ckd 0 {5f*cscale}", "cldr ckr 0 {5f*cscale}", "cldi ck2i 0 {5f*cscale}"]
+    for net in ("ck", "ck_b", "ptp", "ptn", "prp", "prn", "ck2", "cke_b", "cko_b", "ckd", "ckr", "ck2i") + \
+            tuple(f"code{b}" for b in range(6)):
+        lines.append(f"cw_{net} {net} 0 {{cwire*cscale}}")
+    for b in range(6):
+        lines += [f"vcode{b} scode{b} 0 pwl(0 0 {T_SWITCH:.5e} 0 {T_SWITCH + CODE_EDGE:.5e} {{vdd}})",
+                  f"rcode{b} scode{b} code{b} 1k"]
+    # the four slicers: 0 (cke_b) and 1 (cko_b) on their own DACs; 2 (cke_b) and 3 (cko_b) on a
+    # static reference; every input at the pad's middle level behind 25 ohm
+    lines += [f"vpad spad 0 {ctx.vddq / 4:.6g}", "rpad spad pad 25", "cwpad pad 0 {cwire*cscale}",
+              f"vref sref 0 {3 * ctx.vddq / 8:.6g}", "rref sref vr23 1k", "cwvr23 vr23 0 {cwire*cscale}"]
+    for s, code in enumerate(dac_codes[:2]):
+        pins = []
+        for b, bit in zip(range(5, -1, -1), decks.code_bits(code, 6)):
+            lines.append(decks.static(f"d{s}_{b}", bit))
+            pins.append(f"d{s}_{b}")
+        lines += [f"xdac{s} {' '.join(pins)} vr{s} vdd vddq 0 refdac6", f"cwvr{s} vr{s} 0 {{cwire*cscale}}"]
+    for s, (ref, clock) in enumerate((("vr0", "cke_b"), ("vr1", "cko_b"), ("vr23", "cke_b"), ("vr23", "cko_b"))):
+        lines += [f"xs{s} pad {ref} {clock} q{s} qb{s} vdd 0 strongarm",
+                  f"cwq{s} q{s} 0 {{cwire*cscale}}", f"cwqb{s} qb{s} 0 {{cwire*cscale}}"]
+    probes = ["v(sck)", "v(sckb)", "v(cke_b)", "v(cko_b)", "v(vr0)", "v(vr1)"] + [f"v({n})" for n in NODES]
+    lines += [".ic v(xdqs.xd4.s3)=0 v(xdqs.xd2.s3)=0 v(xdqs.xrx.cp)=0 v(xdqs.xrx.cn)={vdd}",
+              f".tran 0.5p {T_END:.5e} 0 1p", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+              "wrdata strobe.waves.txt " + " ".join(probes), ".endc", ".end"]
+    return "\n".join(lines) + "\n", probes
+
+
+def crossings(t, y, level):
+    """(time, rising) of every crossing of level, linearly interpolated."""
+    a, b = y[:-1] - level, y[1:] - level
+    idx = np.nonzero(((a < 0) & (b >= 0)) | ((a > 0) & (b <= 0)))[0]
+    times = t[idx] + (t[idx + 1] - t[idx]) * a[idx] / (a[idx] - b[idx])
+    return times, b[idx] >= 0
+
+
+def phase(t_edges, t_src, ui=UI):
+    """Each edge's time modulo the unit interval against the source's crossings (the latest one
+    before it), in [0, ui)."""
+    out = []
+    for e in t_edges:
+        before = t_src[t_src <= e]
+        if not len(before):
+            raise SpiceError("strobe: an edge before any source edge")
+        out.append((e - before[-1]) % ui)
+    return np.array(out)
+
+
+def circular_mean(x, period):
+    """Mean of values known modulo period, in [0, period)."""
+    ang = 2 * np.pi * np.asarray(x) / period
+    return float((np.angle(np.mean(np.exp(1j * ang))) / (2 * np.pi) * period) % period)
+
+
+def stage_delays(t, waves, start, stop, vdd):
+    """Each stage's delay (mean over the edges entering the line in [start, stop)): for each
+    crossing at a stage's input, the next crossing at its output."""
+    ins, _ = crossings(t, waves[f"v({NODES[0]})"], vdd / 2)
+    ins = ins[(ins >= start) & (ins < stop)]
+    if len(ins) < 2:
+        raise SpiceError(f"strobe: fewer than two edges enter the delay line in {start:.3g}..{stop:.3g} s")
+    out = []
+    for a, b in zip(NODES[:-1], NODES[1:]):
+        tb, _ = crossings(t, waves[f"v({b})"], vdd / 2)
+        d = []
+        nxt = []
+        for e in ins:
+            later = tb[tb > e]
+            if not len(later) or later[0] - e > 40e-12:
+                raise SpiceError(f"strobe: an edge is lost between {a} and {b}")
+            d.append(later[0] - e)
+            nxt.append(later[0])
+        out.append(float(np.mean(d)))
+        ins = np.array(nxt)
+    return np.array(out)
+
+
+def settling(times, values, tol):
+    """Settling time of a per-period series (times from the restart) and its final value. The
+    final value: where the last three values still move one way by shrinking steps d1, d2, it
+    is extrapolated from their geometric decay (Aitken's delta-squared, ratio r = d2 / d1,
+    v_inf = v_last + d2 r / (1 - r)); where they move by less than tol / 4 or not one way, it is
+    the mean of the last three. The settling time is the first time after which every value
+    lies within tol of the final value; where the last value is still outside, it is carried on
+    along the decay (|v_n - v_inf| = |v_last - v_inf| r^n). A series that moves one way by
+    growing steps fails. Returns (settle time, final value)."""
+    t, v = np.asarray(times, float), np.asarray(values, float)
+    if len(v) < 4 or not np.all(np.isfinite(v)):
+        raise SpiceError("strobe settling: fewer than four periods, or a value not finite")
+    d1, d2 = v[-2] - v[-3], v[-1] - v[-2]
+    r = None
+    if max(abs(d1), abs(d2)) < tol / 4 or d1 * d2 <= 0:
+        final = float(np.mean(v[-3:]))
+    else:
+        r = d2 / d1
+        if r >= 1:
+            raise SpiceError(f"strobe settling: the last periods do not decay (steps {d1:.3g}, {d2:.3g})")
+        final = float(v[-1] + d2 * r / (1 - r))
+    outside = np.nonzero(np.abs(v - final) > tol)[0]
+    if not len(outside):
+        return float(t[0]), final
+    if outside[-1] < len(v) - 1:
+        return float(t[outside[-1] + 1]), final
+    if r is None:
+        raise SpiceError("strobe settling: still outside the tolerance at the end, and not decaying")
+    n = int(np.ceil(np.log(tol / abs(v[-1] - final)) / np.log(r)))
+    return float(t[-1] + n * (t[-1] - t[-2])), final
+
+
+def decay_fit(t, v, tau):
+    """v(t) = v_inf + B exp(-(t - t[0]) / tau) fitted by least squares with tau known: (v_inf, B)."""
+    e = np.exp(-(np.asarray(t) - t[0]) / tau)
+    a = np.stack([np.ones_like(e), e], axis=1)
+    (v_inf, b), *_ = np.linalg.lstsq(a, np.asarray(v, float), rcond=None)
+    return float(v_inf), float(b)
+
+
+def pole_settling(t, v, tau, tol):
+    """Settling of a series that decays with a known time constant tau (a single pole from the
+    block's .ac): the final value from decay_fit, and the time t[0] + tau ln(|v[0] - v_inf| / tol)
+    at which the decay falls within tol (t[0] where it starts inside). Returns (time, v_inf)."""
+    if not tau > 0 or len(v) < 3:
+        raise SpiceError("pole settling: needs a positive time constant and three values")
+    v_inf, _ = decay_fit(t, v, tau)
+    rest = abs(v[0] - v_inf)
+    return (float(t[0] + tau * np.log(rest / tol)) if rest > tol else float(t[0])), v_inf
+
+
+def rx_deck(ctx):
+    """The strobe receiver's input coupling at its idle operating point: each pad from a 50 ohm
+    source (ac 1 on the p side), the coupled node's response."""
+    lines = ["* strobe receiver's input coupling (model/strobe.py)", *ctx.includes(), "vvdd vdd 0 {vdd}",
+             "vp sp 0 dc 0 ac 1", "rp sp inp 50", "vn sn 0 dc 0", "rn sn inn 50",
+             "cwp inp 0 {cwire*cscale}", "cwn inn 0 {cwire*cscale}",
+             "xrx inp inn o ob vdd 0 strobe_rx", "cwo o 0 {cwire*cscale}", "cwob ob 0 {cwire*cscale}",
+             ".ic v(xrx.cp)=0 v(xrx.cn)={vdd}",
+             ".control", "ac dec 20 1e5 1e11", "let hm = mag(v(xrx.ap) / v(inp))", "set wr_singlescale",
+             "set wr_vecnames", "wrdata strobe_rx.waves.txt hm", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def rx_coupling(ctx):
+    """The time constant of the receiver's input coupling: 1 / (2 pi f_c), f_c the frequency at
+    which the pad-to-coupled-node transfer is 1 / sqrt(2) of its greatest value (a high-pass
+    of one pole: the coupling capacitor against the self-biased inverter's input resistance)."""
+    ctx.run(rx_deck(ctx), "strobe_rx")
+    w = ctx.waves("strobe_rx", ["hm"])
+    f, h = w["time"], w["hm"]
+    top = float(np.max(h))
+    below = np.nonzero(h >= top / np.sqrt(2))[0]
+    if not top > 0 or not len(below) or below[0] == 0:
+        raise SpiceError("strobe_rx: no high-pass corner in the sweep")
+    k = below[0]
+    fc = float(np.exp(np.interp(np.log(top / np.sqrt(2)), np.log(h[[k - 1, k]]), np.log(f[[k - 1, k]]))))
+    return 1.0 / (2 * np.pi * fc)
+
+
+def measure(ctx, waves, slicer_instant, dac_lsb, dac_tau, rx_tau):
+    t = waves["time"]
+    vdd = ctx.vdd
+    src, _ = crossings(t, waves["v(sck)"] - waves["v(sckb)"], 0.0)
+    src = src[src > T_RESTART]
+    late0 = (T_SWITCH - MEASURE_PERIODS * PERIOD, T_SWITCH)
+    res = {}
+    for name in ("cke_b", "cko_b"):
+        falls, rising = crossings(t, waves[f"v({name})"], vdd / 2)
+        falls = falls[~rising]
+        pick = falls[(falls >= late0[0]) & (falls < late0[1])]
+        if len(pick) < MEASURE_PERIODS - 1:
+            raise SpiceError(f"strobe: {name} does not fall in the code-0 window")
+        res[name] = pick
+    even = circular_mean(phase(res["cke_b"] + slicer_instant, src), UI)
+    odd = circular_mean(phase(res["cko_b"] + slicer_instant, src), UI)
+    duty = float(np.mean(res["cko_b"][:len(res["cke_b"])] - res["cke_b"][:len(res["cko_b"])])) % PERIOD - PERIOD / 2
+    # edges that cross the whole line under one code: entering 400 to 275 ps before the switch
+    # (code 0), or 30 to 155 ps after it (code 63, the run going on 345 ps beyond)
+    d0 = stage_delays(t, waves, T_SWITCH - 400e-12, T_SWITCH - 275e-12, vdd)
+    d1 = stage_delays(t, waves, T_SWITCH + 30e-12, T_SWITCH + 155e-12, vdd)
+    codes = np.arange(64)
+    delay = np.array([sum(d1[i] - d0[i] for i, bit in enumerate(STAGE_BITS) if (c >> bit) & 1) for c in codes])
+    steps = np.diff(delay)
+    # settling after the restart: the receiver's output phase of each edge, and the DACs
+    rx_t, rx_rising = crossings(t, waves[f"v({NODES[0]})"], vdd / 2)
+    keep = rx_t > T_RESTART
+    rx_t, rx_rising = rx_t[keep], rx_rising[keep]
+    tol_t = 0.5 * float(np.mean(steps))
+    settle = {}
+    for kind, sel in (("rise", rx_rising), ("fall", ~rx_rising)):
+        e = rx_t[sel & (rx_t < T_SWITCH)]      # the code's switch moves the line's input load
+        ph = phase(e, src, PERIOD)
+        ph = np.unwrap(ph * 2 * np.pi / PERIOD) * PERIOD / (2 * np.pi)
+        run_settle, final = settling(e - T_RESTART, ph, tol_t)
+        # the coupling's own pole carries the first period's error on (a slow tail that the
+        # run's length alone would not show)
+        pole_settle = e[1] - T_RESTART + (rx_tau * np.log(abs(ph[1] - final) / tol_t) if abs(ph[1] - final) > tol_t else 0.0)
+        settle[f"strobe_{kind}"] = max(run_settle, pole_settle)
+    # the DACs: each one's value at its slicer's evaluating instants, fitted with its own pole
+    shifts = []
+    for s, clock in ((0, "cke_b"), (1, "cko_b")):
+        falls, rising = crossings(t, waves[f"v({clock})"], vdd / 2)
+        at = falls[~rising]
+        at = at[at < T_SWITCH] + slicer_instant
+        if len(at) < 4:
+            raise SpiceError(f"strobe: slicer {s}'s clock falls fewer than four times before the code switch")
+        v_eval = np.interp(at, t, waves[f"v(vr{s})"])
+        v_idle = float(waves[f"v(vr{s})"][0])
+        when, v_inf = pole_settling(at, v_eval, dac_tau, 0.5 * dac_lsb)
+        settle[f"dac{s}"] = when - T_RESTART
+        shifts.append(v_inf - v_idle)
+    return {"even_phase": even, "odd_phase": odd, "duty": duty, "delay": delay, "steps": steps,
+            "stage0": d0, "stage1": d1, "settle": settle, "tol_t": tol_t, "dac_shift": shifts}
+
+
+def simulate(ctx, dac_codes, slicer_instant, dac_lsb, dac_tau):
+    rx_tau = rx_coupling(ctx)
+    text, probes = deck(ctx, dac_codes)
+    ctx.run(text, "strobe")
+    out = measure(ctx, ctx.waves("strobe", probes), slicer_instant, dac_lsb, dac_tau, rx_tau)
+    out["rx_tau"] = rx_tau
+    return out
