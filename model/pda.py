@@ -139,14 +139,15 @@ class Eye:
     width: float          # seconds, at that threshold, with the margin asked
 
 
-def eyes(times, lo, hi, margin=0.0):
-    """Both eyes from the extremes at each instant (times uniform): (lower, upper)."""
+def eyes(times, lo, hi, margin=0.0, shift=0.0):
+    """Both eyes from the extremes at each instant (times uniform): (lower, upper). The width is
+    taken at each eye's threshold (its midpoint at the best instant) moved by `shift` volts."""
     times = np.asarray(times, float)
     found = []
     for name, below, above in (("lower", 0, 1), ("upper", 1, 2)):
         opening = lo[:, above] - hi[:, below]
         n = int(np.argmax(opening))
-        thr = 0.5 * (lo[n, above] + hi[n, below])
+        thr = 0.5 * (lo[n, above] + hi[n, below]) + shift
         inside = (lo[:, above] - margin > thr) & (hi[:, below] + margin < thr)
         if not inside[n]:
             found.append(Eye(name, opening[n], times[n], thr, 0.0))

@@ -83,7 +83,8 @@ def deck(ctx, dac_codes):
     for s, (ref, clock) in enumerate((("vr0", "cke_b"), ("vr1", "cko_b"), ("vr23", "cke_b"), ("vr23", "cko_b"))):
         lines += [f"xs{s} pad {ref} {clock} q{s} qb{s} vdd 0 strongarm",
                   f"cwq{s} q{s} 0 {{cwire*cscale}}", f"cwqb{s} qb{s} 0 {{cwire*cscale}}"]
-    probes = ["v(sck)", "v(sckb)", "v(cke_b)", "v(cko_b)", "v(vr0)", "v(vr1)"] + [f"v({n})" for n in NODES]
+    probes = ["v(sck)", "v(sckb)", "v(cke_b)", "v(cko_b)", "v(vr0)", "v(vr1)", "v(prp)", "v(prn)"] + \
+        [f"v({n})" for n in NODES]
     lines += [".ic v(xdqs.xd4.s3)=0 v(xdqs.xd2.s3)=0 v(xdqs.xrx.cp)=0 v(xdqs.xrx.cn)={vdd}",
               f".tran 0.5p {T_END:.5e} 0 1p", ".control", "run", "set wr_singlescale", "set wr_vecnames",
               "wrdata strobe.waves.txt " + " ".join(probes), ".endc", ".end"]
@@ -271,7 +272,15 @@ def measure(ctx, waves, slicer_instant, dac_lsb, dac_tau, rx_tau):
         when, v_inf = pole_settling(at, v_eval, dac_tau, 0.5 * dac_lsb)
         settle[f"dac{s}"] = when - T_RESTART
         shifts.append(v_inf - v_idle)
-    return {"even_phase": even, "odd_phase": odd, "duty": duty, "delay": delay, "steps": steps,
+    # the received strobe's differential slope at its crossings (code-0 window): the random
+    # jitter that the receiver's input noise makes is that noise over this slope
+    diff = waves["v(prp)"] - waves["v(prn)"]
+    xs, _ = crossings(t, diff, 0.0)
+    xs = xs[(xs > late0[0]) & (xs < late0[1])]
+    if not len(xs):
+        raise SpiceError("strobe: the received strobe does not cross in the code-0 window")
+    slope = float(np.mean([abs(np.interp(x + 1e-12, t, diff) - np.interp(x - 1e-12, t, diff)) / 2e-12 for x in xs]))
+    return {"even_phase": even, "odd_phase": odd, "duty": duty, "delay": delay, "steps": steps, "slope": slope,
             "stage0": d0, "stage1": d1, "settle": settle, "tol_t": tol_t, "dac_shift": shifts}
 
 

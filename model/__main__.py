@@ -1,0 +1,44 @@
+"""The model bench (`python3 -m model`, a command bench of the sign-off): model.stage.run in
+$SIGNOFF_DIR at the sign-off's corner ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_CORNER,
+$SIGNOFF_VDD, $SIGNOFF_VDDQ). Prints `name = number` lines: timing_margin_ui, noise_mv_rms,
+rj_ps_rms, idle_exit_word_clocks, then the model's eye, the codes and the blocks' figures. Any
+failure ends it with a one-line reason on stderr, exit status 1, and no figure.
+"""
+import os
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+
+def main():
+    try:
+        env = {k: os.environ[f"SIGNOFF_{k}"] for k in ("DIR", "HEADER", "NETLIST", "CORNER", "VDD", "VDDQ")}
+    except KeyError as missing:
+        print(f"model: {missing.args[0]} is not set (run through the sign-off)", file=sys.stderr)
+        return 1
+    try:
+        from model import stage
+        res = stage.run(env["DIR"], env["HEADER"], env["NETLIST"], env["CORNER"], float(env["VDD"]), float(env["VDDQ"]))
+    except Exception as failure:  # any failure: one line, no figure
+        text = str(failure).strip().splitlines()
+        print(f"model: {text[0] if text else type(failure).__name__}", file=sys.stderr)
+        return 1
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    lines = [("timing_margin_ui", res.timing_margin_ui), ("noise_mv_rms", res.noise_mv_rms),
+             ("rj_ps_rms", res.rj_ps_rms), ("idle_exit_word_clocks", res.idle_exit_word_clocks),
+             ("eye_height_mv", res.eye_height_mv), ("eye_width_ps", res.eye_width_ps),
+             ("eye_upper", 1 if res.eye == "upper" else 0)]
+    lines += list(res.figures.items())
+    lines.append(("bench_cpu_s", own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime))
+    for name, value in lines:
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {float(value):.6g}")
+    sys.stderr.write(res.budget_md)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,69 @@
+"""Block simulations of what each pad carries besides the 200 fF of pad and ESD, for the
+channel's terminations (one .op and .ac):
+
+ - the sending pad (the lane's slice A): the driver's legs at the middle level (driver_leg
+   cells, gates held as the predrivers hold them in DC, at the calibrated codes, FFE off), the
+   idle receive half's termination (off) and its four slicers' inputs (held in reset), the wire;
+ - the receiving pad (slice B): the termination (every segment on), the four slicers' inputs,
+   the idle driver's legs (every segment off: seven pull-up and seven pull-down, as benches/lane.sp
+   puts them), the wire.
+
+A 1 A .ac current into each pad gives its admittance Y; the driver's output resistance and the
+termination's resistance are 1 / Re(Y) at 1 MHz, and each pad's own capacitance Im(Y) / w at
+1 GHz (the receive side's slicers and idle legs, the send side's driver and idle receive half;
+on the send side the pull-up legs' source-follower admittance, partly inductive, is in it).
+"""
+import numpy as np
+
+from icdqlink.spice import SpiceError
+from model import decks
+
+
+def deck(ctx, codes):
+    lines = ["* the loads on both pads (model/pads.py)", *ctx.includes(), "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}",
+             decks.static("hi", 1), decks.static("lo", 0), decks.static("ckb", 1),
+             f"vref sref 0 {ctx.vddq / 4:.6g}", "rref sref vref 1k"]
+    # sending pad: A and C legs on (the middle level), B and D off, FFE legs off
+    for group, top, bot in (("a", "vddq", "ptx"), ("b", "vddq", "ptx"), ("c", "ptx", "0"), ("d", "ptx", "0")):
+        on = group in ("a", "c")
+        gates = " ".join("hi" if (b and on) else "lo" for b in decks.code_bits(codes[f"zq_{group}"], 5))
+        for k in range(3):
+            lines.append(f"x{group}{k} {top} {bot} {gates} 0 driver_leg")
+    lines += ["xfu vddq ptx lo lo lo lo lo 0 driver_leg", "xfd ptx 0 lo lo lo lo lo 0 driver_leg",
+              "xttx ptx lo lo lo lo lo lo 0 termination"]
+    for s in range(4):
+        lines.append(f"xstx{s} ptx vref ckb qt{s} qtb{s} vdd 0 strongarm")
+    # receiving pad
+    lines.append("xtrx prx hi hi hi hi hi hi 0 termination")
+    for s in range(4):
+        lines.append(f"xsrx{s} prx vref ckb qr{s} qrb{s} vdd 0 strongarm")
+    for k in range(7):
+        lines += [f"xbu{k} vddq prx lo lo lo lo lo 0 driver_leg", f"xbd{k} prx 0 lo lo lo lo lo 0 driver_leg"]
+    lines += ["cwt ptx 0 {cwire*cscale}", "cwr prx 0 {cwire*cscale}", "itx 0 ptx dc 0 ac 1", "irx 0 prx dc 0 ac 1",
+              ".control", "op"]
+    for j, f in enumerate(("1e6", "1e9")):
+        lines.append(f"ac lin 1 {f} {f}")
+        for p in ("ptx", "prx"):
+            lines += [f"let re{p}{j} = real(1 / v({p}))", f"let im{p}{j} = imag(1 / v({p}))",
+                      f'echo "MEAS re{p}{j} $&re{p}{j}"', f'echo "MEAS im{p}{j} $&im{p}{j}"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def loads(ctx, codes):
+    """{"r_drv": ohm, "c_tx": F, "r_term": ohm, "c_rx": F} (capacitances besides the 200 fF)."""
+    keys = [f"{k}{p}{j}" for k in ("re", "im") for p in ("ptx", "prx") for j in (0, 1)]
+    m = decks.need(decks.measures(ctx.run(deck(ctx, codes), "pads")), keys, "pads")
+    out = {}
+    for p, r_name, c_name in (("ptx", "r_drv", "c_tx"), ("prx", "r_term", "c_rx")):
+        g = m[f"re{p}0"]
+        if not g > 0:
+            raise SpiceError(f"pads: conductance at {p} is {g}")
+        out[r_name] = 1.0 / g
+        out[c_name] = m[f"im{p}1"] / (2 * np.pi * 1e9)
+        # the driver's pull-up legs are source followers whose gates sit behind the predrivers'
+        # resistance: their admittance is partly inductive, so the sending pad's own part may
+        # be negative; the pad as a whole (with its 200 fF) must stay capacitive
+        if not -200e-15 < out[c_name] < 1e-12:
+            raise SpiceError(f"pads: capacitance at {p} is {out[c_name]} F")
+    return out

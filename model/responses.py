@@ -1,0 +1,53 @@
+"""The lane's responses at the slicer input, assembled from the block simulations: the victim's
+unit rising and falling edges launched by the driver, and each neighbour's unit pulse.
+
+Terminations of the channel's ports (model.channel, equation (1)):
+  tx    the driver, a Thevenin source of output resistance R_drv, in parallel with the pad's
+        capacitance C_tx + 200 fF: Z_tx = 1 / (1 / R_drv + j w C); the Thevenin voltage behind
+        Z_tx is Vs Z_tx / R_drv (the same source seen through the shunt capacitance);
+  rx    the termination R_term in parallel with C_rx + 200 fF;
+  a1tx, a2tx  the neighbours' 50 ohm bench sources (their far ends are closed inside the
+        channel's own run).
+The victim's transfer is H_v = V_rx / Vs and each neighbour's H_x = V_rx / Vs_x. Their step
+responses (scikit-rf) superposed over the driver's normalised edges (model.driver: rising and
+falling apart, each at its own delay) give e_r and e_f; a neighbour's unit pulse is one UI wide
+with the bench sources' 15 ps linear edges. Every response then passes the slicer's aperture
+(model.pda.aperture_filter).
+"""
+import numpy as np
+
+from model import channel, pda
+
+C_PAD = 200e-15
+UI = 62.5e-12
+NEIGHBOUR_EDGE = 15e-12
+
+
+def terminations(f, loads):
+    w = 2 * np.pi * np.asarray(f)
+    z_tx = 1.0 / (1.0 / loads["r_drv"] + 1j * w * (C_PAD + loads["c_tx"]))
+    z_rx = 1.0 / (1.0 / loads["r_term"] + 1j * w * (C_PAD + loads["c_rx"]))
+    return [z_tx, z_rx, 50.0, 50.0], z_tx / loads["r_drv"]
+
+
+def build(ntwk, loads, edges, aperture, span=(-1e-9, 6e-9)):
+    """(t, e_r, e_f, [x1, x2]) on one uniform grid from span[0] to span[1]."""
+    f = ntwk.f
+    z, thevenin = terminations(f, loads)
+    h_v = channel.transfer(ntwk, z, source=0, port=1) * thevenin
+    t, s = channel.step_response(f, h_v)
+    dt = t[1] - t[0]
+    grid = np.arange(span[0], span[1], dt)
+    out = []
+    for name in ("rise", "fall"):
+        te, y = channel.edge_response(t, s, edges["grid"], edges[name])
+        out.append(pda.aperture_filter(grid, np.interp(grid, te, y), aperture))
+    xs = []
+    for port in (2, 3):
+        h_x = channel.transfer(ntwk, z, source=port, port=1)
+        tx, sx = channel.step_response(f, h_x)
+        pulse = lambda u: np.clip(u / NEIGHBOUR_EDGE, 0, 1) - np.clip((u - UI) / NEIGHBOUR_EDGE, 0, 1)
+        x = channel.sampled(-NEIGHBOUR_EDGE / 2, dt, lambda u: pulse(u + NEIGHBOUR_EDGE / 2), UI + 2 * NEIGHBOUR_EDGE)
+        tp, yp = channel.response(tx, sx, -NEIGHBOUR_EDGE / 2, x)
+        xs.append(pda.aperture_filter(grid, np.interp(grid, tp, yp), aperture))
+    return grid, out[0], out[1], xs

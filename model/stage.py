@@ -1,0 +1,165 @@
+"""The model's stage of a run (the training hand-off, "The sequence in one run", steps 1 to 5):
+
+ 1. block simulations of the ZQ replica (model.zq) -> the zq view (model.view);
+ 2. the logic in mode zq (icdqlink.logicsim) -> the ZQ codes;
+ 3. block simulations at those codes: the channel (model.channel_ac), the pads (model.pads),
+    the driver's levels, FFE taps and edges (model.driver), the reference DAC (model.refdac),
+    the slicers (model.slicer) and the strobe path (model.strobe);
+ 4. peak-distortion analysis (model.pda) at every FFE code; the FFE code that opens the worst
+    eye most; at that code, each slicer's levels at its sampling instant at every delay code ->
+    the train view;
+ 5. the logic in mode train -> references, delay code, idle exit count; the model's eye,
+    margins and budget (model.budget) at the trained codes.
+
+run(folder, header, netlist, corner, vdd, vddq) -> Result. Every figure comes from simulations
+of this run at this corner; nothing is kept from another run.
+"""
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from icdqlink import logicsim
+from icdqlink.spice import SpiceError
+from model import budget, channel_ac, decks, driver, pads, pda, refdac, responses, slicer, strobe, view, zq
+
+UI = 62.5e-12
+WORD = 1e-9
+ZQ_REF_OHM = 300.0
+
+
+@dataclass
+class Result:
+    codes: dict                    # zq_a..zq_d, ref [4], delay, ffe: what the lane runs on
+    eye_height_mv: float           # the worst eye at its own best instant (peak distortion)
+    eye_width_ps: float
+    eye: str                       # "lower" or "upper"
+    timing_margin_ui: float
+    noise_mv_rms: float
+    rj_ps_rms: float
+    idle_exit_word_clocks: int
+    budget: list
+    budget_md: str
+    figures: dict = field(default_factory=dict)
+
+
+def _zq_view(ctx, folder, zqr):
+    data = {"corner": ctx.corner, "vddq": ctx.vddq, "zq_ref_ohm": ZQ_REF_OHM, **zqr}
+    return view.write(Path(folder) / "view_zq.txt", data, "zq")
+
+
+def sampling_times(st, launch, centre, codes=range(64)):
+    """Each slicer's sampling instant at each delay code, relative to the launch of the symbol it
+    samples (its Thevenin source's 50 % crossing), taken within half a UI of the symbol's
+    centre: [code][slicer] (slicers 0, 2 even, 1, 3 odd)."""
+    out = np.zeros((len(codes), 4))
+    for i, c in enumerate(codes):
+        for s in range(4):
+            ph = (st["odd_phase"] if s % 2 else st["even_phase"]) + st["delay"][c] - launch
+            out[i, s] = centre + ((ph - centre + UI / 2) % UI) - UI / 2
+    return out
+
+
+def run(folder, header, netlist, corner, vdd, vddq):
+    folder = Path(folder).resolve()
+    ctx = decks.Context(folder / "blocks", header, netlist, corner, float(vdd), float(vddq))
+    figures = {}
+
+    # 1, 2: ZQ
+    zqr = zq.simulate(ctx)
+    zq_codes = logicsim.run(_zq_view(ctx, folder, zqr), folder / "logic", "zq")
+    if zq_codes["zq_fail"]:
+        raise SpiceError(f"the logic's ZQ calibration failed on the model at {corner}")
+    codes = {k: zq_codes[k] for k in ("zq_a", "zq_b", "zq_c", "zq_d")}
+
+    # 3: block simulations at those codes
+    ntwk = channel_ac.network(ctx)
+    loads = pads.loads(ctx, codes)
+    levels = driver.levels(ctx, codes)
+    edges = driver.edges(ctx, codes)
+    dac = refdac.levels(ctx)
+    lsb = float(np.mean(np.diff(dac)))
+    nominal = [int(np.argmin(np.abs(dac - v))) for v in slicer.thresholds(vddq)]
+    dac_r, dac_tau = refdac.output_pole(ctx, nominal[0])
+    sl = slicer.measure(ctx, dac, nominal)
+    sigma_n = slicer.noise(ctx, sl["aperture"])
+    st = strobe.simulate(ctx, nominal[:2], sl["instant"], lsb, dac_tau)
+    sigma_rj = math.sqrt(2.0) * sigma_n / st["slope"]
+
+    # 4: PDA at every FFE code
+    t, er, ef, xs = responses.build(ntwk, loads, edges, sl["aperture"] / 0.6)
+    x_lo = x_hi = 0.0
+    for k, x in enumerate(xs):
+        lo, hi, phi = pda.crosstalk_extremes(t, x, UI, vddq / 2)
+        x_lo, x_hi = x_lo + lo, x_hi + hi
+        figures[f"xtalk{k + 1}_mv"] = 1e3 * (hi - lo)
+    by_ffe = {}
+    for f in driver.FFE_CODES:
+        r = pda.Responses(t, er, ef, levels["v"][f], UI, (x_lo, x_hi))
+        centre = pda.symbol_centre(r)
+        times = centre + np.arange(-UI, UI, 1e-12)
+        lo, hi = pda.extremes(r, times)
+        low, up = pda.eyes(times, lo, hi)
+        by_ffe[f] = (pda.worst(low, up), r, centre)
+        figures[f"eye_ffe{f}_mv"] = 1e3 * by_ffe[f][0].height
+    ffe = max(driver.FFE_CODES, key=lambda f: (by_ffe[f][0].height, -f))
+    worst, r, centre = by_ffe[ffe]
+    launch = edges["ckq"] + edges["delay"]
+    ts = sampling_times(st, launch, centre)
+    lo, hi = pda.extremes(r, ts.ravel())
+    lo, hi = lo.reshape(64, 4, 3), hi.reshape(64, 4, 3)
+    eye_rec = {(c, s): tuple(v for level in range(3) for v in (lo[c, s, level], hi[c, s, level]))
+               for c in range(64) for s in range(4)}
+    offsets = [sl["offset"][s] - st["dac_shift"][s % 2] for s in range(4)]
+    settle = max(st["settle"].values()) if st["settle"] else 0.0
+    settle = max(settle, edges["settle"])
+    settle_words = int(math.ceil(settle / WORD))
+    data = {"corner": corner, "vddq": vddq, "zq_ref_ohm": ZQ_REF_OHM, **zqr, "dac": list(dac), "slicer_offset": offsets,
+            "eye": eye_rec, "ffe": ffe, "settle_word_clocks": settle_words}
+    train_view = view.write(folder / "view_train.txt", data, "train")
+
+    # 5: the logic's training, then the model at the trained codes
+    trained = logicsim.run(train_view, folder / "logic", "train")
+    for k in ("zq_a", "zq_b", "zq_c", "zq_d"):
+        if trained[k] != codes[k]:
+            raise SpiceError(f"the train run found ZQ code {k} = {trained[k]}, the zq run {codes[k]}")
+    refs, delay = list(trained["ref"]), int(trained["delay"])
+    codes.update(ref=refs, delay=delay, ffe=ffe)
+    idle = int(trained["idle_exit_words"]) + settle_words
+
+    # the trained slicers: the residual of each threshold against its eye's centre there
+    residuals = []
+    for s in range(4):
+        below, above = (0, 1) if s < 2 else (1, 2)
+        thr = dac[refs[s]] - offsets[s]
+        centre_v = 0.5 * (lo[delay, s, above] + hi[delay, s, below])
+        residuals.append(thr - centre_v)
+        figures[f"margin_slicer{s}_mv"] = 1e3 * min(lo[delay, s, above] - thr, thr - hi[delay, s, below])
+    mine = [0, 1] if worst.name == "lower" else [2, 3]
+    residual = max((residuals[s] for s in mine), key=abs)
+    times = centre + np.arange(-UI, UI, 0.25e-12)
+    rows, left_v, left_h = budget.table(r, times, worst.name, residual, sigma_n, sigma_rj, st["duty"],
+                                        float(np.max(st["steps"])))
+    md = budget.markdown(rows, f"Budget of the {worst.name} eye at {corner} (FFE code {ffe}, model)")
+    (folder / "budget.md").write_text(md)
+
+    figures.update({
+        "eye_height_ber_mv": 1e3 * left_v, "ffe_code": ffe, "zq_code_a": codes["zq_a"], "zq_code_b": codes["zq_b"],
+        "zq_code_c": codes["zq_c"], "zq_code_d": codes["zq_d"], "ref_code_0": refs[0], "ref_code_1": refs[1],
+        "ref_code_2": refs[2], "ref_code_3": refs[3], "strobe_delay_code": delay,
+        "idle_exit_logic_words": trained["idle_exit_words"], "settle_word_clocks": settle_words,
+        "settle_strobe_ps": 1e12 * max(st["settle"]["strobe_rise"], st["settle"]["strobe_fall"]),
+        "settle_dac_ps": 1e12 * max(st["settle"]["dac0"], st["settle"]["dac1"]), "settle_driver_ps": 1e12 * edges["settle"],
+        "slicer_aperture_ps": 1e12 * sl["aperture"], "slicer_instant_ps": 1e12 * sl["instant"],
+        "duty_error_ps": 1e12 * st["duty"], "delay_range_ps": 1e12 * (st["delay"][-1] - st["delay"][0]),
+        "delay_step_max_ps": 1e12 * float(np.max(st["steps"])), "delay_step_min_ps": 1e12 * float(np.min(st["steps"])),
+        "driver_zout_ohm": loads["r_drv"], "term_ohm": loads["r_term"], "pad_cap_tx_ff": 1e15 * loads["c_tx"],
+        "pad_cap_rx_ff": 1e15 * loads["c_rx"], "level0_mv": 1e3 * levels["load"][0][0, 1],
+        "level1_mv": 1e3 * levels["load"][0][1, 1], "level2_mv": 1e3 * levels["load"][0][2, 1],
+        "ffe_tap_mv": 1e3 * levels["tap"][ffe], "zq_offset_mv": 1e3 * zqr["zq_offset"],
+        "model_cpu_s": sum(ctx.cpu.values()),
+    })
+    return Result(codes=codes, eye_height_mv=1e3 * worst.height, eye_width_ps=1e12 * worst.width, eye=worst.name,
+                  timing_margin_ui=left_h / UI, noise_mv_rms=1e3 * sigma_n, rj_ps_rms=1e12 * sigma_rj,
+                  idle_exit_word_clocks=idle, budget=rows, budget_md=md, figures=figures)

@@ -1,0 +1,138 @@
+"""Tests of the model's block measurements on signals with known answers: decisions into an
+offset (ZQ comparator and slicers), the slicer's aperture from a known sensitivity window, the
+windowed noise integral, settling along a known decay, the driver's edge shapes, the sampling
+instants per delay code, and garbled inputs, which must fail."""
+import numpy as np
+import pytest
+
+from icdqlink.spice import SpiceError
+from model import decks, driver, slicer, stage, strobe, zq
+
+
+@pytest.mark.parametrize("first_high, expect_mv", [(2, -0.5), (0, 1.5)])
+def test_zq_offset_from_decisions(first_high, expect_mv):
+    od = (-4.0, -2.0, -1.0, 0.0, 1.0, 2.0, 4.0)
+    outs = [0.7 if x >= od[first_high + 2] else 0.0 for x in od]
+    # the first high at overdrive od[k]: the offset is minus the midpoint of the last low and it
+    k = first_high + 2
+    assert zq.offset_from_decisions(od, outs, 0.7) == pytest.approx(-0.5e-3 * (od[k - 1] + od[k]))
+    assert zq.offset_from_decisions(od, outs, 0.7) == pytest.approx(expect_mv * 1e-3)
+
+
+def test_zq_offset_refuses_unordered_or_unresolved_decisions():
+    od = (-2.0, -1.0, 0.0, 1.0, 2.0)
+    with pytest.raises(SpiceError):
+        zq.offset_from_decisions(od, [0, 0.7, 0, 0.7, 0.7], 0.7)
+    with pytest.raises(SpiceError):
+        zq.offset_from_decisions(od, [0.7] * 5, 0.7)
+    with pytest.raises(SpiceError):
+        zq.offset_from_decisions(od, [0.0] * 5, 0.7)
+
+
+def test_slicer_offset_from_decisions_in_both_directions():
+    od = (-2.0, -0.5, 0.5, 2.0)
+    assert slicer.offset_from_decisions(od, [0, 0, 1, 1]) == pytest.approx(0.0)
+    assert slicer.offset_from_decisions(od, [0, 1, 1, 1]) == pytest.approx(1.25e-3)      # decides 1 early
+    assert slicer.offset_from_decisions(od, [0, 0, 0, 1]) == pytest.approx(-1.25e-3)
+    with pytest.raises(SpiceError):
+        slicer.offset_from_decisions(od, [1, 0, 1, 1])
+
+
+def test_aperture_of_a_uniform_window():
+    # a uniform sensitivity window from 2 to 12 ps: F(tau) = weight after tau
+    taus = np.arange(-6e-12, 22e-12, 1e-12)
+    frac = np.clip((12e-12 - taus) / 10e-12, 0, 1)
+    d_minus, d_plus = -0.2, 0.3
+    d = d_minus + frac * (d_plus - d_minus)
+    instant, width = slicer.aperture_from(taus, d, d_plus, d_minus)
+    assert instant == pytest.approx(7e-12, abs=0.05e-12)
+    assert width == pytest.approx(6e-12, abs=0.05e-12)          # 20 to 80 % of 10 ps
+    with pytest.raises(SpiceError):                               # the references swapped
+        slicer.aperture_from(taus, d, d_minus, d_plus)
+    with pytest.raises(SpiceError):                               # the window outside the steps
+        slicer.aperture_from(taus[:8], d[:8], d_plus, d_minus)
+
+
+def test_window_integral_of_white_noise():
+    # white noise S through an integrate window of width T: sigma^2 = S / (2 T)
+    f = np.linspace(1e6, 4e12, 400001)
+    s, width = 1e-18, 5e-12
+    assert slicer.window_integral(f, np.full(f.size, s), width) == pytest.approx(s / (2 * width), rel=0.01)
+    assert slicer.window_integral(f, np.full(f.size, s), 2 * width) == pytest.approx(s / (4 * width), rel=0.01)
+    with pytest.raises(SpiceError):
+        slicer.window_integral(f[:100], np.full(100, s), width)            # stops too early
+    bad = np.full(f.size, s)
+    bad[5] = np.nan
+    with pytest.raises(SpiceError):
+        slicer.window_integral(f, bad, width)
+
+
+def test_settling_of_a_known_geometric_decay():
+    n = np.arange(12)
+    t = 125e-12 * n
+    v = 10.0 + 5.0 * 0.5 ** n              # settles to 10 within 0.1 after n >= 6 (5 / 64 = 0.078)
+    when, final = strobe.settling(t, v, 0.1)
+    assert final == pytest.approx(10.0, abs=0.01)      # the mean of the last three, settled
+    assert when == pytest.approx(t[6])
+    # cut short at n = 4: the decay is carried on, the same answer
+    when, final = strobe.settling(t[:5], v[:5], 0.1)
+    assert final == pytest.approx(10.0, abs=1e-6) and when == pytest.approx(t[6])
+    # the same decay falling instead of rising
+    when, final = strobe.settling(t, 10.0 - 5.0 * 0.5 ** n, 0.1)
+    assert when == pytest.approx(t[6]) and final == pytest.approx(10.0, abs=0.01)
+    with pytest.raises(SpiceError):        # growing steps
+        strobe.settling(t[:5], 2.0 ** n[:5], 0.1)
+
+
+@pytest.mark.parametrize("tau", [1e-9, 1e-6])
+def test_pole_settling_with_a_known_time_constant(tau):
+    t = np.arange(10) * 125e-12
+    v = 0.0625 + 4e-3 * np.exp(-t / tau)
+    when, v_inf = strobe.pole_settling(t, v, tau, 1e-3)
+    assert v_inf == pytest.approx(0.0625, abs=1e-7)
+    assert when == pytest.approx(tau * np.log(4.0), rel=1e-3)          # 1.39 ns or 1.39 us
+
+
+def test_driver_edge_shapes_and_delays():
+    ui = driver.UI
+    hold = driver.HOLD_UI * ui
+    times = driver.T_START + hold * np.arange(len(driver.SEQUENCE))
+    t = np.arange(0, times[-1] + hold, 0.25e-12)
+    levels = {0: 0.0, 1: 0.11, 2: 0.22}
+    pad = np.full(t.size, levels[driver.SEQUENCE[0]])
+    for k in range(1, len(driver.SEQUENCE)):
+        a, b = levels[driver.SEQUENCE[k - 1]], levels[driver.SEQUENCE[k]]
+        delay = 25e-12 if b > a else 30e-12           # rising edges arrive 5 ps sooner
+        ramp = np.clip((t - times[k] - delay) / 10e-12 + 0.5, 0, 1)
+        pad = np.where(t >= times[k], a + (b - a) * ramp, pad)
+    grid, found = driver.measure_edges(t, pad, times)
+    kinds = [k for k, *_ in found]
+    assert kinds == ["r", "r", "f", "r", "f", "f"]
+    for kind, delay, shape, settle in found:
+        assert delay == pytest.approx(25e-12 if kind == "r" else 30e-12, abs=0.1e-12)
+        assert np.interp(0.0, grid, shape) == pytest.approx(0.5, abs=0.01)
+        assert settle < delay + 10e-12
+    with pytest.raises(SpiceError):                 # a pad that never moves
+        driver.measure_edges(t, np.zeros_like(t), times)
+
+
+def test_sampling_times_follow_the_delay_code_and_wrap_within_half_a_ui():
+    ui = stage.UI
+    st = {"even_phase": 10e-12, "odd_phase": 12e-12, "delay": 2e-12 * np.arange(64)}
+    ts = stage.sampling_times(st, launch=5e-12, centre=500e-12)
+    assert np.all(np.abs(ts - 500e-12) <= ui / 2 + 1e-15)
+    # modulo the UI the instant moves with the code, the odd phase 2 ps after the even
+    assert ((ts[1, 0] - ts[0, 0]) % ui) == pytest.approx(2e-12)
+    assert ((ts[0, 1] - ts[0, 0]) % ui) == pytest.approx(2e-12)
+    assert (ts[0, 0] % ui) == pytest.approx((10e-12 - 5e-12) % ui)
+
+
+def test_measures_refuse_garbled_or_missing_values():
+    assert decks.measures("MEAS a 1.5\nMEAS b -2e-3\n") == {"a": 1.5, "b": -2e-3}
+    with pytest.raises(SpiceError):
+        decks.measures("MEAS a nan-ish\n")
+    with pytest.raises(SpiceError):
+        decks.need({"a": 1.0}, ["a", "b"], "deck")
+    with pytest.raises(SpiceError):
+        decks.code_bits(64, 6)
+    assert decks.code_bits(5, 6) == [0, 0, 0, 1, 0, 1]

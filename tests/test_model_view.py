@@ -1,0 +1,106 @@
+"""Tests of the analog view's writer and reader (model/view.py) against the records of the
+training hand-off (docs/training.md, "The analog view"): every record the document lists, the
+fields it gives them, and refusals of a missing, repeated or unknown record."""
+import re
+from pathlib import Path
+
+import pytest
+
+from icdqlink.spice import SpiceError
+from model import view
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def zq_data():
+    return {"corner": "tt", "vddq": 0.5, "zq_ref_ohm": 300.0,
+            "zq_vref": {"C": 0.1228, "A": 0.1149, "D": 0.0707, "B": 0.2312}, "zq_offset": 1.5e-3,
+            "zq_r": {(s, leg, c): 2000.0 / (1 + c) for s in view.STEPS for leg in view.LEGS_OF_STEP[s] for c in range(32)}}
+
+
+def train_data():
+    d = zq_data()
+    d.update(dac=[k * 0.5 / 128 for k in range(64)], slicer_offset=[1e-3, -1e-3, 2e-3, 0.0],
+             eye={(c, s): (0.0, 0.01, 0.1, 0.12, 0.2, 0.21) for c in range(64) for s in range(4)},
+             ffe=3, settle_word_clocks=2)
+    return d
+
+
+def documented_records():
+    """The records and their fields as the hand-off document's table lists them."""
+    text = (ROOT / "docs" / "training.md").read_text()
+    table = text[text.index("| record | fields | meaning |"):text.index("The `zq`-mode view needs")]
+    return {m.group(1): m.group(2).split() for m in re.finditer(r"^\| `(\w+)` \| ([^|]*) \|", table, re.M)}
+
+
+def test_the_writer_writes_every_documented_record_with_its_fields(tmp_path):
+    docs = documented_records()
+    assert set(docs) == set(view.TRAIN_KEYS)
+    path = view.write(tmp_path / "v.txt", train_data(), "train")
+    lines = [l.split() for l in path.read_text().splitlines() if l and not l.startswith("#")]
+    for key, fields in docs.items():
+        mine = [l for l in lines if l[0] == key]
+        assert mine, key
+        assert all(len(l) - 1 == len(fields) for l in mine), (key, fields, mine[0])
+    counts = {k: sum(1 for l in lines if l[0] == k) for k in docs}
+    assert counts["zq_r"] == 32 * 8 and counts["eye"] == 64 * 4 and counts["dac"] == 64
+    assert counts["zq_vref"] == 4 and counts["slicer_offset"] == 4
+
+
+def test_the_zq_view_holds_only_its_records(tmp_path):
+    path = view.write(tmp_path / "z.txt", zq_data(), "zq")
+    keys = {l.split()[0] for l in path.read_text().splitlines() if l and not l.startswith("#")}
+    assert keys == set(view.ZQ_KEYS)
+    back = view.read(path, "zq")
+    assert back["zq_r"][("B", "b", 7)] == pytest.approx(250.0)
+    assert back["zq_vref"]["D"] == pytest.approx(0.0707)
+    with pytest.raises(SpiceError):
+        view.read(path, "train")                      # the train records are missing
+
+
+def test_round_trip_of_a_train_view(tmp_path):
+    d = train_data()
+    back = view.read(view.write(tmp_path / "t.txt", d, "train"), "train")
+    assert back["dac"][63] == pytest.approx(63 * 0.5 / 128)
+    assert back["eye"][(10, 3)] == pytest.approx(d["eye"][(10, 3)])
+    assert back["ffe"] == 3 and back["settle_word_clocks"] == 2
+
+
+@pytest.mark.parametrize("change", ["missing", "repeated", "unknown", "garbled", "short"])
+def test_the_reader_refuses_a_broken_view(tmp_path, change):
+    path = view.write(tmp_path / "t.txt", train_data(), "train")
+    lines = path.read_text().splitlines()
+    if change == "missing":
+        lines = [l for l in lines if not l.startswith("eye 5 2 ")]
+    elif change == "repeated":
+        lines.append(next(l for l in lines if l.startswith("dac 7 ")))
+    elif change == "unknown":
+        lines.append("gain 3")
+    elif change == "garbled":
+        lines = [l.replace("slicer_offset 1 ", "slicer_offset 1 x") if l.startswith("slicer_offset 1 ") else l for l in lines]
+    else:
+        lines = [("eye 0 0 0.0 0.01 0.1" if l.startswith("eye 0 0 ") else l) for l in lines]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SpiceError):
+        view.read(path, "train")
+
+
+def test_the_writer_refuses_incomplete_or_bad_data(tmp_path):
+    d = train_data()
+    del d["eye"][(4, 1)]
+    with pytest.raises((SpiceError, KeyError)):
+        view.write(tmp_path / "a.txt", d, "train")
+    d = train_data()
+    d["ffe"] = 9
+    with pytest.raises(SpiceError):
+        view.write(tmp_path / "b.txt", d, "train")
+    d = zq_data()
+    d["zq_offset"] = float("nan")
+    with pytest.raises(SpiceError):
+        view.write(tmp_path / "c.txt", d, "zq")
+    d = zq_data()
+    del d["zq_vref"]
+    with pytest.raises(SpiceError):
+        view.write(tmp_path / "d.txt", d, "zq")
+    with pytest.raises(SpiceError):
+        view.read(tmp_path / "none.txt", "zq")
