@@ -1,7 +1,9 @@
 """The model bench (`python3 -m model`, a command bench of the sign-off): model.stage.run in
 $SIGNOFF_DIR at the sign-off's corner ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_CORNER,
 $SIGNOFF_VDD, $SIGNOFF_VDDQ). Prints `name = number` lines: timing_margin_ui, noise_mv_rms,
-rj_ps_rms, idle_exit_word_clocks, then the model's eye, the codes and the blocks' figures. Any
+rj_ps_rms, idle_exit_word_clocks, then the model's eye on the lane's pattern (eye_height_mv,
+eye_width_ps, eye_upper: 1 for the upper eye), its peak-distortion eye (pda_*), the codes and
+the blocks' figures; the budget table goes to stderr (and budget.md in the run folder). Any
 failure ends it with a one-line reason on stderr, exit status 1, and no figure.
 """
 import os
@@ -31,7 +33,9 @@ def main():
     lines = [("timing_margin_ui", res.timing_margin_ui), ("noise_mv_rms", res.noise_mv_rms),
              ("rj_ps_rms", res.rj_ps_rms), ("idle_exit_word_clocks", res.idle_exit_word_clocks),
              ("eye_height_mv", res.eye_height_mv), ("eye_width_ps", res.eye_width_ps),
-             ("eye_upper", 1 if res.eye == "upper" else 0)]
+             ("eye_upper", 1 if res.eye == "upper" else 0),
+             ("pda_eye_height_mv", res.pda_eye_height_mv), ("pda_eye_width_ps", res.pda_eye_width_ps),
+             ("pda_eye_upper", 1 if res.pda_eye == "upper" else 0)]
     lines += list(res.figures.items())
     lines.append(("bench_cpu_s", own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime))
     for name, value in lines:

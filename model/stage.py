@@ -22,19 +22,27 @@ import numpy as np
 
 from icdqlink import logicsim
 from icdqlink.spice import SpiceError
-from model import budget, channel_ac, decks, driver, pads, pda, refdac, responses, slicer, strobe, view, zq
+from model import budget, channel_ac, decks, driver, pads, pattern, pda, refdac, responses, slicer, strobe, view, zq
 
 UI = 62.5e-12
 WORD = 1e-9
 ZQ_REF_OHM = 300.0
+# The lane's neighbour sources (benches/lane.sp) launch their symbols 905 ps after a rise of the
+# bench clocks, with 15 ps ramps (50 % 7.5 ps later); the driver's symbols start 875 ps after it
+# plus the clock buffer, the mux and the driver (the transmit rail's contract): the neighbours
+# lead the victim by launch - 37.5 ps.
+NEIGHBOUR_AFTER_WORD = 905e-12 + 7.5e-12 - 875e-12
 
 
 @dataclass
 class Result:
     codes: dict                    # zq_a..zq_d, ref [4], delay, ffe: what the lane runs on
-    eye_height_mv: float           # the worst eye at its own best instant (peak distortion)
-    eye_width_ps: float
+    eye_height_mv: float           # the worst eye on the lane's own pattern (model.pattern), the
+    eye_width_ps: float            # figure to hold against the lane's transistor eye
     eye: str                       # "lower" or "upper"
+    pda_eye_height_mv: float       # the worst eye over every pattern (peak distortion)
+    pda_eye_width_ps: float
+    pda_eye: str
     timing_margin_ui: float
     noise_mv_rms: float
     rj_ps_rms: float
@@ -160,6 +168,10 @@ def run(folder, header, netlist, corner, vdd, vddq):
         "ffe_tap_mv": 1e3 * levels["tap"][ffe], "zq_offset_mv": 1e3 * zqr["zq_offset"],
         "model_cpu_s": sum(ctx.cpu.values()),
     })
-    return Result(codes=codes, eye_height_mv=1e3 * worst.height, eye_width_ps=1e12 * worst.width, eye=worst.name,
+    phi = NEIGHBOUR_AFTER_WORD - launch
+    p_h, p_w, p_name = pattern.eye(t, er, ef, levels["v"][ffe], xs, vddq, phi, centre=centre)
+    figures["neighbour_phase_ps"] = 1e12 * phi
+    return Result(codes=codes, eye_height_mv=1e3 * p_h, eye_width_ps=1e12 * p_w, eye=p_name,
+                  pda_eye_height_mv=1e3 * worst.height, pda_eye_width_ps=1e12 * worst.width, pda_eye=worst.name,
                   timing_margin_ui=left_h / UI, noise_mv_rms=1e3 * sigma_n, rj_ps_rms=1e12 * sigma_rj,
                   idle_exit_word_clocks=idle, budget=rows, budget_md=md, figures=figures)
