@@ -232,7 +232,8 @@ def measure(ctx, waves, slicer_instant, dac_lsb, dac_tau, rx_tau):
         falls = falls[~rising]
         pick = falls[(falls >= late0[0]) & (falls < late0[1])]
         if len(pick) < MEASURE_PERIODS - 1:
-            raise SpiceError(f"strobe: {name} does not fall in the code-0 window")
+            raise SpiceError(f"strobe: {name} does not fall in the code-0 window: the strobe path has not "
+                             f"restarted {1e9 * (T_SWITCH - T_RESTART):.1f} ns after idle exit")
         res[name] = pick
     even = circular_mean(phase(res["cke_b"] + slicer_instant, src), UI)
     odd = circular_mean(phase(res["cko_b"] + slicer_instant, src), UI)
