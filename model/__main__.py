@@ -27,6 +27,9 @@ def main():
     except Exception as failure:  # any failure: one line, no figure
         text = str(failure).strip().splitlines()
         print(f"model: {text[0] if text else type(failure).__name__}", file=sys.stderr)
+        kept = Path(env["DIR"]) / "model_pretrain.md"
+        if kept.is_file():
+            print(f"model: the figures it had before the training are in {kept}", file=sys.stderr)
         return 1
     own = resource.getrusage(resource.RUSAGE_SELF)
     kids = resource.getrusage(resource.RUSAGE_CHILDREN)

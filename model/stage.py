@@ -69,6 +69,35 @@ def sampling_times(st, launch, centre, codes=range(64)):
     return out
 
 
+def pretrain(folder, corner, codes, ffe, by_ffe, t, er, ef, levels, xs, vddq, phi, sigma_n, sigma_rj, st, sl,
+             edges, settle_words):
+    """The figures that the model has before the logic's training, in model_pretrain.md in the run
+    folder (kept whether or not the training then succeeds): the ZQ codes, the eyes at every FFE
+    code, the eye on the lane's pattern at FFE 0 and at the chosen code, the settling, and the
+    budget at both codes with the trim's row left at zero (the trim comes from the training)."""
+    lines = [f"# The model before training, corner {corner} (written by model/stage.py)", "",
+             f"ZQ codes from the logic on the model: A {codes['zq_a']} B {codes['zq_b']} C {codes['zq_c']} D {codes['zq_d']}",
+             f"FFE code chosen: {ffe}", "", "| FFE code | worst eye (peak distortion) | height mV | width ps |", "|---|---|---|---|"]
+    for f, (eye, _, _) in by_ffe.items():
+        lines.append(f"| {f} | {eye.name} | {1e3 * eye.height:.2f} | {1e12 * eye.width:.2f} |")
+    lines += ["", "| FFE code | eye on the lane's pattern | height mV | width ps |", "|---|---|---|---|"]
+    for f in sorted({0, ffe}):
+        h, w, name = pattern.eye(t, er, ef, levels["v"][f], xs, vddq, phi, centre=by_ffe[f][2])
+        lines.append(f"| {f} | {name} | {1e3 * h:.2f} | {1e12 * w:.2f} |")
+    lines += ["", f"noise {1e3 * sigma_n:.3f} mV rms, random jitter {1e12 * sigma_rj:.3f} ps rms, aperture "
+              f"{1e12 * sl['aperture']:.2f} ps, duty {1e12 * st['duty']:.2f} ps, delay step {1e12 * np.min(st['steps']):.2f} to "
+              f"{1e12 * np.max(st['steps']):.2f} ps, range {1e12 * (st['delay'][-1] - st['delay'][0]):.1f} ps",
+              "settling after idle exit (ps): " + ", ".join(f"{k} {1e12 * v:.0f}" for k, v in st["settle"].items()) +
+              f", driver {1e12 * edges['settle']:.0f}; {settle_words} word clocks", ""]
+    for f in sorted({0, ffe}):
+        eye, r, centre = by_ffe[f]
+        times = centre + np.arange(-UI, UI, 0.25e-12)
+        rows, _, _ = budget.table(r, times, eye.name, 0.0, sigma_n, sigma_rj, st["duty"], float(np.max(st["steps"])))
+        lines.append(budget.markdown(rows, f"Budget of the {eye.name} eye at {corner}, FFE code {f}, before the trim "
+                                           "(its row at zero), model"))
+    (Path(folder) / "model_pretrain.md").write_text("\n".join(lines) + "\n")
+
+
 def run(folder, header, netlist, corner, vdd, vddq):
     folder = Path(folder).resolve()
     ctx = decks.Context(folder / "blocks", header, netlist, corner, float(vdd), float(vddq))
@@ -126,6 +155,9 @@ def run(folder, header, netlist, corner, vdd, vddq):
     data = {"corner": corner, "vddq": vddq, "zq_ref_ohm": ZQ_REF_OHM, **zqr, "dac": list(dac), "slicer_offset": offsets,
             "eye": eye_rec, "ffe": ffe, "settle_word_clocks": settle_words}
     train_view = view.write(folder / "view_train.txt", data, "train")
+    launch_phi = NEIGHBOUR_AFTER_WORD - launch
+    pretrain(folder, corner, codes, ffe, by_ffe, t, er, ef, levels, xs, vddq, launch_phi, sigma_n, sigma_rj, st, sl,
+             edges, settle_words)
 
     # 5: the logic's training, then the model at the trained codes
     trained = logicsim.run(train_view, folder / "logic", "train")
@@ -168,7 +200,7 @@ def run(folder, header, netlist, corner, vdd, vddq):
         "ffe_tap_mv": 1e3 * levels["tap"][ffe], "zq_offset_mv": 1e3 * zqr["zq_offset"],
         "model_cpu_s": sum(ctx.cpu.values()),
     })
-    phi = NEIGHBOUR_AFTER_WORD - launch
+    phi = launch_phi
     p_h, p_w, p_name = pattern.eye(t, er, ef, levels["v"][ffe], xs, vddq, phi, centre=centre)
     figures["neighbour_phase_ps"] = 1e12 * phi
     return Result(codes=codes, eye_height_mv=1e3 * p_h, eye_width_ps=1e12 * p_w, eye=p_name,
