@@ -174,7 +174,7 @@ def edge_deck(ctx, codes, edge):
     lines += [decks.static(f"ffe{b}", 0) for b in range(3)]
     lines += ["xdrv h l h1 l1 " + " ".join(bits) + " ffe2 ffe1 ffe0 pad vdd vddq 0 driver",
               f"rl pad 0 {R_LOAD:g}", "cwp pad 0 {cwire*cscale}", "cwh h 0 {cwire*cscale}", "cwl l 0 {cwire*cscale}",
-              f".tran 0.25p {times[-1] + HOLD_UI * UI:.5e} 0 0.5p", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+              f".tran 0.5p {times[-1] + HOLD_UI * UI:.5e} 0 1p", ".control", "run", "set wr_singlescale", "set wr_vecnames",
               "wrdata driver_edges.waves.txt v(pad)", ".endc", ".end"]
     return "\n".join(lines) + "\n", times
 

@@ -42,7 +42,7 @@ UI = 62.5e-12
 T_RESTART = 100e-12
 EDGE = 15e-12
 T_SWITCH = 2.1e-9
-T_END = T_SWITCH + 0.5e-9
+T_END = T_SWITCH + 0.65e-9
 MEASURE_PERIODS = 2
 CODE_EDGE = 20e-12
 # stage i of delay_line (spice/delay_line.sp), from its input: the code bit it carries
@@ -239,7 +239,8 @@ def measure(ctx, waves, slicer_instant, dac_lsb, dac_tau, rx_tau):
     odd = circular_mean(phase(res["cko_b"] + slicer_instant, src), UI)
     duty = float(np.mean(res["cko_b"][:len(res["cke_b"])] - res["cke_b"][:len(res["cko_b"])])) % PERIOD - PERIOD / 2
     # edges that cross the whole line under one code: entering 400 to 275 ps before the switch
-    # (code 0), or 30 to 155 ps after it (code 63, the run going on 345 ps beyond)
+    # (code 0), or 30 to 155 ps after it (code 63, the run going on 495 ps beyond: the line at
+    # code 63 takes about 380 ps at ss)
     d0 = stage_delays(t, waves, T_SWITCH - 400e-12, T_SWITCH - 275e-12, vdd)
     d1 = stage_delays(t, waves, T_SWITCH + 30e-12, T_SWITCH + 155e-12, vdd)
     codes = np.arange(64)
