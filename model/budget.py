@@ -19,7 +19,7 @@ the order below):
   quantisation   the largest delay step: the trained instant lies within half a step of the
                  one aimed at, each side (horizontal)
 (B. K. Casper et al., "An accurate and efficient analysis method for multi-Gb/s chip-to-chip
-signaling schemes", 2002 Symposium on VLSI Circuits, section 4: voltage and timing margins with
+signaling schemes", 2002 Symposium on VLSI Circuits, the section on its voltage and timing margins:
 the deterministic terms from peak distortion and the random ones at the BER's Q.)
 """
 from dataclasses import dataclass

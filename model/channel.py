@@ -1,6 +1,6 @@
 """The channel as a scikit-rf Network, its terminations, and the time responses through it.
 
-Waves (D. M. Pozar, "Microwave Engineering", section 4.3, "The scattering matrix"): at each port
+Waves (D. M. Pozar, "Microwave Engineering", 4th edition, section 4.3, "The Scattering Matrix"): at each port
 k of an N-port referenced to Z0 = 50 ohm, the voltage is V_k = a_k + b_k (incident plus
 reflected voltage wave) and b = S a. A port closed by an impedance Z_k, in series with an
 open-circuit source Vs_k, gives
@@ -11,7 +11,7 @@ The voltage transfer from the source at port j to port k is H_kj = V_k / Vs_j wi
 (1 - Gamma_j) / 2.
 
 Time responses (B. K. Casper, M. Haycock, R. Mooney, "An accurate and efficient analysis method
-for multi-Gb/s chip-to-chip signaling schemes", 2002 Symposium on VLSI Circuits, section 2: the
+for multi-Gb/s chip-to-chip signaling schemes", 2002 Symposium on VLSI Circuits, the section on the method: the
 channel is linear and time-invariant, so every waveform it carries is a superposition of its
 responses to the input's edges): scikit-rf extrapolates H to DC and gives the unit-step response
 s(t) by its inverse FFT (Network.extrapolate_to_dc, Network.step_response, no window, so that

@@ -6,7 +6,7 @@ peak distortion gives the worst case over every pattern, which a run of a few hu
 does not meet.
 
 Waveform (B. K. Casper et al., "An accurate and efficient analysis method for multi-Gb/s
-chip-to-chip signaling schemes", 2002 Symposium on VLSI Circuits, section 2: superposition of
+chip-to-chip signaling schemes", 2002 Symposium on VLSI Circuits, the section on the method: superposition of
 edge responses):
     y(t) = G V_0 + sum_k (V_k - V_(k-1)) e_(d_k)(t - k T) + sum over neighbours of
            sum_k s_k A x(t - k T - phi)

@@ -2,10 +2,11 @@
 level at a sampling instant, over every symbol pattern, and the two eyes they leave.
 
 Source (B. K. Casper, M. Haycock, R. Mooney, "An accurate and efficient analysis method for
-multi-Gb/s chip-to-chip signaling schemes", 2002 Symposium on VLSI Circuits, sections 2 and 3):
+multi-Gb/s chip-to-chip signaling schemes", 2002 Symposium on VLSI Circuits, the sections on the method and on
+edge asymmetry):
 the received voltage is a superposition of the channel's responses to the transmitter's edges,
 and the worst case is found from the responses rather than by simulating patterns; rising and
-falling edges are kept apart because their shapes differ (section 3, edge asymmetry). Here:
+falling edges are kept apart because their shapes differ. Here:
 
     y(t) = G V_(k0-1) + sum_(k=k0..k1) (V_k - V_(k-1)) e_(d_k)(t - k T)                   (1)
 
@@ -15,10 +16,10 @@ to a unit rising and falling edge launched at t = 0, d_k the direction of V_k - 
 DC gain (e_r and e_f at late times). Each term depends on three successive symbols, so the
 extremes of (1) over every pattern are found exactly by dynamic programming over the trellis
 of states (a_(k-1), a_k) (A. J. Viterbi, "Error bounds for convolutional codes and an
-asymptotically optimum decoding algorithm", IEEE Trans. Information Theory, 1967, section II: the
+asymptotically optimum decoding algorithm", IEEE Trans. Information Theory, 1967, the section on the decoding algorithm: the
 best path through a trellis of a finite-state source), with the sampled symbol a_0 fixed.
 
-Crosstalk (Casper et al., section 2): a neighbour's PAM-3 symbols s_k in {0, 1, 2} add
+Crosstalk (Casper et al., the section on the method): a neighbour's PAM-3 symbols s_k in {0, 1, 2} add
 sum_k s_k A x(t + phi - k T), whose least and greatest values are the sums of min(0, 2 A x_k) and
 max(0, 2 A x_k); its worst alignment phi is the one that spreads them most, and each neighbour
 takes its own.

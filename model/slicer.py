@@ -15,7 +15,7 @@ decision is read from q. The offset is where the decisions change: it decides 1 
 vin + offset > vref.
 
 Aperture (M. Jeeradit et al., "Characterizing sampling aperture of clocked comparators", 2008
-Symposium on VLSI Circuits, section II: the comparator as a linear time-varying system whose
+Symposium on VLSI Circuits, the section on the impulse sensitivity function: the comparator as a linear time-varying system whose
 output at the start of regeneration is the input weighted by its impulse sensitivity function
 w(t)): copies of slicer 0 whose input steps by +delta at tau_j from -delta / 2 to +delta / 2,
 and two references at a constant +-delta / 2. While the latch is still linear, at t_obs (where

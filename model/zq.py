@@ -16,8 +16,10 @@ runs only; 256 legs in one .op).
 The references come from an .op of the zq_ref cell at each select (what the comparator sees).
 The comparator's input offset: copies of zq_cmp, each with inn on its own zq_ref at a step's
 select and inp a few millivolts away, from a source behind the replica's Thevenin resistance,
-make one decision in one short transient (clock from rest with the comparator in reset); the
-offset is where the decisions change sign, interpolated between the last copy that says low
+make two decisions in one short transient (clock from rest with the comparator in reset; the
+first decision clears whatever state the operating point left in the latch, the second is
+read; at ff a first decision was found to keep the operating point's state); the offset is
+where the decisions change sign, interpolated between the last copy that says low
 and the first that says high: it decides high when v(zq) + offset > vref. The worst step's
 offset (largest magnitude) is the view's.
 """
@@ -33,8 +35,8 @@ PULL_UP = ("a", "b")
 # legs on): C 300 || 100, A 300 || 100 || 25, D 300 || 50, B 300 || 100 || 100 (ohms)
 R_PIN = {"C": 75.0, "A": 18.75, "D": 42.9, "B": 42.9}
 OFFSETS_MV = (-4.0, -2.0, -1.0, 0.0, 1.0, 2.0, 4.0)
-T_EDGE = 50e-12
-T_READ = 350e-12
+T_EDGE = 50e-12            # first rising edge of the comparator's clock; the second 200 ps later
+T_READ = 450e-12           # the second decision is read (the first only clears the op's state)
 
 
 def vref_deck(ctx):
@@ -103,7 +105,7 @@ def leg_resistances(ctx, vref):
 def offset_deck(ctx, vref):
     lines = ["* ZQ comparator offset: one decision per copy (model/zq.py)", *ctx.includes(),
              "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}",
-             f"vck sck 0 pulse(0 {{vdd}} {T_EDGE:.3e} 10p 10p 1n 2n)", "rck sck ck 100", "cwck ck 0 {cwire*cscale}"]
+             f"vck sck 0 pulse(0 {{vdd}} {T_EDGE:.3e} 10p 10p 90p 200p)", "rck sck ck 100", "cwck ck 0 {cwire*cscale}"]
     names = []
     for step, (s1, s0) in SELECT.items():
         for j, mv in enumerate(OFFSETS_MV):
