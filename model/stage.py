@@ -70,7 +70,7 @@ def sampling_times(st, launch, centre, codes=range(64)):
 
 
 def pretrain(folder, corner, codes, ffe, by_ffe, t, er, ef, levels, xs, vddq, phi, sigma_n, sigma_rj, st, sl,
-             edges, settle_words):
+             edges, settle_words, cpu):
     """The figures that the model has before the logic's training, in model_pretrain.md in the run
     folder (kept whether or not the training then succeeds): the ZQ codes, the eyes at every FFE
     code, the eye on the lane's pattern at FFE 0 and at the chosen code, the settling, and the
@@ -88,7 +88,9 @@ def pretrain(folder, corner, codes, ffe, by_ffe, t, er, ef, levels, xs, vddq, ph
               f"{1e12 * sl['aperture']:.2f} ps, duty {1e12 * st['duty']:.2f} ps, delay step {1e12 * np.min(st['steps']):.2f} to "
               f"{1e12 * np.max(st['steps']):.2f} ps, range {1e12 * (st['delay'][-1] - st['delay'][0]):.1f} ps",
               "settling after idle exit (ps): " + ", ".join(f"{k} {1e12 * v:.0f}" for k, v in st["settle"].items()) +
-              f", driver {1e12 * edges['settle']:.0f}; {settle_words} word clocks", ""]
+              f", driver {1e12 * edges['settle']:.0f}; {settle_words} word clocks",
+              "ngspice CPU seconds of the block simulations: " + ", ".join(f"{k} {v:.1f}" for k, v in cpu.items()) +
+              f"; in all {sum(cpu.values()):.1f}", ""]
     for f in sorted({0, ffe}):
         eye, r, centre = by_ffe[f]
         times = centre + np.arange(-UI, UI, 0.25e-12)
@@ -157,7 +159,7 @@ def run(folder, header, netlist, corner, vdd, vddq):
     train_view = view.write(folder / "view_train.txt", data, "train")
     launch_phi = NEIGHBOUR_AFTER_WORD - launch
     pretrain(folder, corner, codes, ffe, by_ffe, t, er, ef, levels, xs, vddq, launch_phi, sigma_n, sigma_rj, st, sl,
-             edges, settle_words)
+             edges, settle_words, ctx.cpu)
 
     # 5: the logic's training, then the model at the trained codes
     trained = logicsim.run(train_view, folder / "logic", "train")
