@@ -45,6 +45,7 @@ T_SWITCH = 2.1e-9
 T_END = T_SWITCH + 0.65e-9
 MEASURE_PERIODS = 2
 CODE_EDGE = 20e-12
+MAX_STEP = 1e-12              # the transient's largest step (halved, the settling moved < 0.1 ns: docs/model.md)
 # stage i of delay_line (spice/delay_line.sp), from its input: the code bit it carries
 STAGE_BITS = (4, 5, 3, 5, 4, 5, 2, 5, 4, 5, 3, 5, 4, 5, 1, 5, 0, 1)
 NODES = ["xdqs.rx"] + [f"xdqs.xdl.n{k}" for k in range(1, 18)] + ["xdqs.dl"]
@@ -86,7 +87,7 @@ def deck(ctx, dac_codes):
     probes = ["v(sck)", "v(sckb)", "v(cke_b)", "v(cko_b)", "v(vr0)", "v(vr1)", "v(prp)", "v(prn)"] + \
         [f"v({n})" for n in NODES]
     lines += [".ic v(xdqs.xd4.s3)=0 v(xdqs.xd2.s3)=0 v(xdqs.xrx.cp)=0 v(xdqs.xrx.cn)={vdd}",
-              f".tran 0.5p {T_END:.5e} 0 1p", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+              f".tran {MAX_STEP / 2:.3g} {T_END:.5e} 0 {MAX_STEP:.3g}", ".control", "run", "set wr_singlescale", "set wr_vecnames",
               "wrdata strobe.waves.txt " + " ".join(probes), ".endc", ".end"]
     return "\n".join(lines) + "\n", probes
 
