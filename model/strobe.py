@@ -45,7 +45,7 @@ T_SWITCH = 2.1e-9
 T_END = T_SWITCH + 0.65e-9
 MEASURE_PERIODS = 2
 CODE_EDGE = 20e-12
-MAX_STEP = 1e-12              # the transient's largest step (halved, the settling moved < 0.1 ns: docs/model.md)
+MAX_STEP = 1e-12              # the transient's largest step (halved: the settling moved by 0.2 ps, docs/model.md)
 # stage i of delay_line (spice/delay_line.sp), from its input: the code bit it carries
 STAGE_BITS = (4, 5, 3, 5, 4, 5, 2, 5, 4, 5, 3, 5, 4, 5, 1, 5, 0, 1)
 NODES = ["xdqs.rx"] + [f"xdqs.xdl.n{k}" for k in range(1, 18)] + ["xdqs.dl"]

@@ -191,6 +191,15 @@ neither the worst pattern nor the worst alignment of the neighbours, the model's
 is where the model sees the most of it recovered; 40 mV is above what the model finds even on
 the lane's pattern.
 
+### Time step
+
+The judged figure, idle_exit_word_clocks, rests on the strobe run's settling. With the strobe
+run's largest step halved (1 ps to 0.5 ps, tt, a design run of model/strobe.py on the same
+netlists), the strobe's settling moved from 1530.9 to 1530.7 ps, the DACs' from 870 to 877 ps
+and 812 to 809 ps, the duty from 1.819 to 1.824 ps, the delay range from 108.7 to 109.4 ps, and
+settle_word_clocks stayed 2; the even slicers' sampling phase moved by 1.3 ps (about one delay
+step), which moves the delay code that training picks by about one code.
+
 ### CPU
 
 The model bench's ngspice runs at tt took about 130 CPU seconds in a design run (ZQ 20, channel
