@@ -69,6 +69,12 @@ def sampling_times(st, launch, centre, codes=range(64)):
     return out
 
 
+def _cpu_so_far():
+    import resource
+    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
+
+
 def pretrain(folder, corner, codes, ffe, by_ffe, t, er, ef, levels, xs, vddq, phi, sigma_n, sigma_rj, st, sl,
              edges, settle_words, cpu):
     """The figures that the model has before the logic's training, in model_pretrain.md in the run
@@ -90,7 +96,8 @@ def pretrain(folder, corner, codes, ffe, by_ffe, t, er, ef, levels, xs, vddq, ph
               "settling after idle exit (ps): " + ", ".join(f"{k} {1e12 * v:.0f}" for k, v in st["settle"].items()) +
               f", driver {1e12 * edges['settle']:.0f}; {settle_words} word clocks",
               "ngspice CPU seconds of the block simulations: " + ", ".join(f"{k} {v:.1f}" for k, v in cpu.items()) +
-              f"; in all {sum(cpu.values()):.1f}", ""]
+              f"; in all {sum(cpu.values()):.1f}; this process and every run it started (the logic's zq run "
+              f"included) so far: {_cpu_so_far():.1f}", ""]
     for f in sorted({0, ffe}):
         eye, r, centre = by_ffe[f]
         times = centre + np.arange(-UI, UI, 0.25e-12)
