@@ -130,3 +130,22 @@ def test_aperture_filter_averages_a_step_into_a_ramp():
     f = pda.aperture_filter(t, y, 10e-12)
     assert np.interp(100e-12, t, f) == pytest.approx(0.5, abs=0.03)
     assert np.interp(96e-12, t, f) < 0.15 and np.interp(104e-12, t, f) > 0.85
+
+
+def test_pattern_eye_of_a_clean_channel_and_of_a_post_cursor():
+    from model import pattern
+    t = np.arange(-1e-9, 6e-9, 0.25e-12)
+    ramp = lambda d: np.clip((t - d) / 10e-12 + 0.5, 0, 1)
+    e = 0.5 * ramp(D)                                   # a gain of 0.5, 10 ps edges
+    xs = [np.zeros_like(t), np.zeros_like(t)]
+    v = np.array([[0.0] * 3, [0.2] * 3, [0.4] * 3])
+    h, w, _ = pattern.eye(t, e, e, v, xs, 0.5, 0.0, centre=D + UI / 2)
+    assert h == pytest.approx(0.1, abs=1e-3)            # 0.5 x the 0.2 V step
+    # the 0 <-> 2 edges cross a threshold at a quarter (or three quarters) of their 10 ps swing,
+    # 2.5 ps off their 50 % point, each side: UI - 5 ps
+    assert w == pytest.approx(UI - 5e-12, abs=0.5e-12)
+    # a 20 % post-cursor, by hand: each eye 0.8 x 0.2 x 0.5 - 0.2 x 0.4 x 0.5 = 0.04 V at most
+    # (the lane's pattern need not meet the worst case, so at most that, and above 0)
+    e2 = 0.4 * ramp(D) + 0.1 * ramp(D + UI)
+    h2, _, _ = pattern.eye(t, e2, e2, v, xs, 0.5, 0.0, centre=D + UI / 2)
+    assert 0.0 < h2 <= 0.04 + 1e-3
