@@ -202,10 +202,13 @@ step), which moves the delay code that training picks by about one code.
 
 ### CPU
 
-The model bench's ngspice runs at tt took about 130 CPU seconds in a design run (ZQ 20, channel
-5, pads 2, driver levels 9, clock-to-q 3, driver edges 22 at a 0.5 ps step, reference DAC 6,
-slicers 30, strobe 40), and the logic's two Icarus runs come on top: over the 2 CPU-minutes
-aimed at. The per-deck seconds of each sign-off run are in its `model_pretrain.md`.
+Of the sign-off runs above (`signoff sim ... model --corner X --out ...`, two at a time on the
+machine): up to the train view, the ngspice runs took 137.8 CPU seconds at tt, 124.6 at ss and
+167.9 at ff (at ff the reference DAC's operating point alone took 26 s), and the whole process
+with the logic's zq run 141.6, 128.5 and 172.0; the logic's train run, which then failed, took
+about 10 s more. The largest runs are the strobe path (39 to 58 s), the slicers (25 to 28 s) and
+the ZQ comparator's offset (20 s). This is over the 2 CPU-minutes a corner aimed at, before the
+training's own run (about 20 s where it succeeds) is counted.
 
 ## The circuit fault that moves a model row
 
