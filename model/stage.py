@@ -207,6 +207,7 @@ def run(folder, header, netlist, corner, vdd, vddq):
         "pad_cap_rx_ff": 1e15 * loads["c_rx"], "level0_mv": 1e3 * levels["load"][0][0, 1],
         "level1_mv": 1e3 * levels["load"][0][1, 1], "level2_mv": 1e3 * levels["load"][0][2, 1],
         "ffe_tap_mv": 1e3 * levels["tap"][ffe], "zq_offset_mv": 1e3 * zqr["zq_offset"],
+        **{f"zq_offset_{k}_mv": 1e3 * v for k, v in zqr["zq_offset_steps"].items()},
         "model_cpu_s": sum(ctx.cpu.values()),
     })
     phi = launch_phi

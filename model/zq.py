@@ -124,15 +124,11 @@ def offset_deck(ctx, vref):
 
 
 def comparator_offset(ctx, vref):
+    """The comparator's offset at each step's reference: {step: volts}."""
     deck, names = offset_deck(ctx, vref)
     m = decks.need(decks.measures(ctx.run(deck, "zq_offset")), [f"o{n}" for n in names], "zq_offset")
-    worst = 0.0
-    for step in STEPS:
-        outs = [m[f"o{step}{j}"] for j in range(len(OFFSETS_MV))]
-        offset = offset_from_decisions(OFFSETS_MV, outs, ctx.vdd)
-        if abs(offset) > abs(worst):
-            worst = offset
-    return worst
+    return {step: offset_from_decisions(OFFSETS_MV, [m[f"o{step}{j}"] for j in range(len(OFFSETS_MV))], ctx.vdd)
+            for step in STEPS}
 
 
 def offset_from_decisions(overdrive_mv, outputs, vdd):
@@ -157,6 +153,10 @@ def offset_from_decisions(overdrive_mv, outputs, vdd):
 
 
 def simulate(ctx):
-    """Records of the zq view: zq_vref {step: V}, zq_r {(step, leg, code): ohm}, zq_offset V."""
+    """Records of the zq view: zq_vref {step: V}, zq_r {(step, leg, code): ohm}, zq_offset V (the
+    view holds one offset for every step: the mean of the four steps' offsets, which differ with
+    the pin's source resistance and the reference's level), and the offsets per step apart."""
     vref = references(ctx)
-    return {"zq_vref": vref, "zq_r": leg_resistances(ctx, vref), "zq_offset": comparator_offset(ctx, vref)}
+    per_step = comparator_offset(ctx, vref)
+    return {"zq_vref": vref, "zq_r": leg_resistances(ctx, vref), "zq_offset": float(np.mean(list(per_step.values()))),
+            "zq_offset_steps": per_step}
