@@ -229,4 +229,13 @@ Without the patch the strobe settles in 1.5 ns.
 - The driver's levels come from its legs with their gates at the rails (DC), its Thevenin
   resistance from its small-signal output resistance at the middle level; the FFE legs' change
   of that resistance is not in the channel's termination.
-- CPU: over the 2 CPU-minutes aimed at (above).
+- CPU: over the 2 CPU-minutes aimed at (above). Tried and left: replacing the reference DAC on
+  each slicer-offset copy by a source behind the DAC's measured output resistance and
+  capacitance (18 s instead of 25 to 28 s at tt) moved the high-threshold slicers' offsets from
+  0 to -1.25 mV (one overdrive step), so the DAC itself stays in that run.
+- Where the model puts the eye in time, against the lane's first method in release 0.1 (its own
+  training on the transistors, FFE off): the model's windows (all four slicers passing) are at
+  delay codes 20 to 26 at tt, 13 to 15 at ss and 7 to 20 at ff (FFE 7, 7, 4), the first method
+  chose 27, 41 (the same phase as 17) and 21. The model's centre is 3 to 8 codes (7 to 9 ps)
+  earlier; part of it is the FFE's shift of the eye, and it is not yet explained further. The
+  lane on the model's codes will show whether it costs margin.
