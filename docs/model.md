@@ -141,11 +141,11 @@ bench yet. The figures below are those the model had before the training, from t
 
 | figure (model, before training) | tt | ss | ff |
 |---|---|---|---|
-| ZQ codes A B C D found by the logic on the model | 13 12 12 12 | 20 19 20 19 | 9 7 8 8 |
+| ZQ codes A B C D found by the logic on the model | 13 12 12 11 | 20 19 20 19 | 9 7 8 8 |
 | FFE code chosen (the worst peak-distortion eye highest) | 7 | 7 | 4 |
-| worst eye, peak distortion, at that code (mV x ps) | 13.0 x 18.5 upper | 7.9 x 12.0 upper | 13.5 x 19.6 upper |
-| worst eye, peak distortion, FFE 0 | 2.9 x 7.8 upper | closed (-4.8 mV) | 6.0 x 11.5 upper |
-| eye on the lane's pattern, FFE 0 (mV x ps) | 33.6 x 26.7 upper | 26.9 x 25.0 upper | 34.8 x 27.9 upper |
+| worst eye, peak distortion, at that code (mV x ps) | 13.0 x 18.6 upper | 7.9 x 12.0 upper | 13.5 x 19.6 upper |
+| worst eye, peak distortion, FFE 0 | 2.8 x 7.7 upper | closed (-4.8 mV) | 6.0 x 11.5 upper |
+| eye on the lane's pattern, FFE 0 (mV x ps) | 33.5 x 26.7 upper | 26.9 x 25.0 upper | 34.8 x 27.9 upper |
 | eye on the lane's pattern, chosen FFE | 37.5 x 32.9 upper | 33.9 x 31.8 upper | 37.0 x 32.8 upper |
 | release 0.1 transistor lane, FFE off (its own codes) | 32.0 x 25.2 upper | 21.2 x 21.4 upper | 29.3 x 26.4 |
 | noise at the slicer input (estimate, see above), mV rms | 0.131 | 0.146 | 0.129 |
@@ -156,10 +156,10 @@ bench yet. The figures below are those the model had before the training, from t
 | settling after idle exit: strobe, DACs, driver (ps) | 1531, 870, 36 | 1550, 1007, 58 | 1518, 995, 30 |
 | settle_word_clocks | 2 | 2 | 2 |
 
-The release 0.1 lane ran with the transistor calibration's codes (tt 13 12 12 11) and FFE off,
-over 264 payload bits; the model's pattern eye at FFE 0 is within 5 % of it at tt, 27 % above it
-at ss and 19 % above it at ff (the codes are not quite the same: the model's come from the logic
-on the model).
+The release 0.1 lane ran with the transistor calibration's codes (tt 13 12 12 11, ss 20 20 20
+19, ff 9 7 8 8) and FFE off, over 264 payload bits; the model's pattern eye at FFE 0 is 5 % above
+it at tt, 27 % above it at ss and 19 % above it at ff (at tt and ff the logic found the same ZQ
+codes on the model as the calibration script on the transistors; at ss B is one lower).
 
 ### Budget at each corner (model, before the trim: its row at zero)
 
@@ -202,13 +202,15 @@ step), which moves the delay code that training picks by about one code.
 
 ### CPU
 
-Of the sign-off runs above (`signoff sim ... model --corner X --out ...`, two at a time on the
-machine): up to the train view, the ngspice runs took 137.8 CPU seconds at tt, 124.6 at ss and
-167.9 at ff (at ff the reference DAC's operating point alone took 26 s), and the whole process
-with the logic's zq run 141.6, 128.5 and 172.0; the logic's train run, which then failed, took
-about 10 s more. The largest runs are the strobe path (39 to 58 s), the slicers (25 to 28 s) and
-the ZQ comparator's offset (20 s). This is over the 2 CPU-minutes a corner aimed at, before the
-training's own run (about 20 s where it succeeds) is counted.
+Of the last sign-off runs (`signoff sim ... model --corner X --out ...`, two at a time on the
+machine): up to the train view, the ngspice runs took 106.7 CPU seconds at tt, 118.9 at ss and
+130.1 at ff, and the whole process with the logic's zq run 110.7, 122.5 and 133.6; the logic's
+train run, which then failed, took about 10 s more. The largest runs are the strobe path (34 to
+47 s), the slicers (18 to 23 s) and the ZQ comparator's offset (16 to 19 s); at ff the reference
+DAC's operating point took 18 s (5 to 8 s at tt and ss). An earlier set of the same runs, with
+more runs sharing the machine, took 125 to 168 s of ngspice. Where the training succeeds its own
+run (about 20 s on the logic's views) comes on top: about 2.2 to 2.6 CPU-minutes a corner,
+over the 2 aimed at.
 
 ## The circuit fault that moves a model row
 
