@@ -134,7 +134,7 @@ or no lock)` on the model's train view. The model's peak-distortion eyes are 13.
 FFE 7), 7.9 mV (ss, FFE 7) and 13.5 mV (ff, FFE 4) high: the lower eye passes at reference codes
 of about 17 to 19 and the upper at about 33 to 35 (tt, at delay codes 20 to 26), and the
 training's lock tries only its reset references (14, 40) and those scaled by 7/8, 3/4 and 9/8
-together, none of which lands in both (the model's tt view is tests/cases/model_view_train_tt.txt).
+together, none of which lands in both (the model's views are tests/cases/model_view_train_tt.txt, _ss.txt and _ff.txt).
 So no trained codes, idle_exit_word_clocks, timing_margin_ui or trimmed budget come out of the
 bench yet. The figures below are those the model had before the training, from the same runs
 (`model_pretrain.md` in each run folder).
