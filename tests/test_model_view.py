@@ -104,3 +104,12 @@ def test_the_writer_refuses_incomplete_or_bad_data(tmp_path):
         view.write(tmp_path / "d.txt", d, "zq")
     with pytest.raises(SpiceError):
         view.read(tmp_path / "none.txt", "zq")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_the_models_own_views_in_the_cases_read_back(corner):
+    d = view.read(ROOT / "tests" / "cases" / f"model_view_train_{corner}.txt", "train")
+    assert 0 <= d["ffe"] <= 7 and d["settle_word_clocks"] >= 0
+    assert all(d["dac"][k] < d["dac"][k + 1] for k in range(63))
+    for (code, s), v in d["eye"].items():
+        assert v[0] <= v[1] and v[2] <= v[3] and v[4] <= v[5]

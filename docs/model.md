@@ -131,8 +131,9 @@ noise and jitter above).
 this branch with the logic's branch merged, 2026-12-19. **The model bench fails at every
 corner, at step 5**: the logic's training ends in `ERROR: training failed (no error-free window
 or no lock)` on the model's train view. The model's peak-distortion eyes are 13.0 mV (tt,
-FFE 7), 7.9 mV (ss, FFE 7) and 13.5 mV (ff, FFE 4) high: the lower eye passes at reference codes
-of about 17 to 19 and the upper at about 33 to 35 (tt, at delay codes 20 to 26), and the
+FFE 7), 7.9 mV (ss, FFE 7) and 13.5 mV (ff, FFE 4) high: every slicer passes with the low
+references at codes 17 to 19 and the high ones at 33 to 35 at tt (delay codes 20 to 26), 19 to 20
+and 37 to 38 at ss (delay 13 to 15), 14 to 16 and 29 to 30 at ff (delay 7 to 20), and the
 training's lock tries only its reset references (14, 40) and those scaled by 7/8, 3/4 and 9/8
 together, none of which lands in both (the model's views are tests/cases/model_view_train_tt.txt, _ss.txt and _ff.txt).
 So no trained codes, idle_exit_word_clocks, timing_margin_ui or trimmed budget come out of the
