@@ -216,12 +216,16 @@ over the 2 aimed at.
 ## The circuit fault that moves a model row
 
 tests/faults/circuit_model_strobe_rx_bias.patch (build = "make netlist"): the strobe receiver's
-self-bias resistors R3 and R4 written as 10Meg instead of 10k. On a scratch copy with the patch,
-the strobe block simulation alone (tt) shows the receiver's input coupling corner falling from
-about 2.3 GHz to about 10 MHz, and after the restart the received strobe does not toggle within
-the run (the receiver stays stuck for longer than the 2.6 ns simulated): the model bench fails
-there ("the strobe path has not restarted"), before the training, so idle_exit is not met.
-Without the patch the strobe settles in 1.5 ns.
+self-bias resistors R3 and R4 written as 10Meg instead of 10k. Shown on a scratch copy of the
+project with the patch applied (`make netlist`, then `signoff sim signoff/icdqlink.toml model
+--corner tt`): the model's .ac of the receiver's input coupling puts its corner near 15 MHz
+instead of 2.3 GHz, and after the restart the received strobe does not toggle within the run
+(it stays stuck for longer than the 2.6 ns simulated), so the bench ends with "strobe: cke_b does
+not fall in the code-0 window: the strobe path has not restarted 2.0 ns after idle exit", before
+the training, and idle_exit gets no figure. Without the patch the strobe settles in 1.5 ns. (A
+first try wrote 10M, which SPICE reads as 10 milliohm: that barely moved the corner.) As long as
+the bench also fails without the patch (at the training, above), the fault cannot be told apart
+from the nominal run by the row alone.
 
 ## Not done, or not met
 
