@@ -57,6 +57,22 @@ def _zq_view(ctx, folder, zqr):
     return view.write(Path(folder) / "view_zq.txt", data, "zq")
 
 
+def trim_residual(dac, offsets, refs, lo, hi, eye):
+    """The trained thresholds against the eyes at the trained delay. lo[s, level], hi[s, level]:
+    each slicer's extremes there. A slicer's threshold is dac[ref] - offset (it decides 1 when
+    vin + offset > dac); its residual is the threshold less its eye's centre, its margin the
+    nearer level's distance. Returns (the residual of largest magnitude among the two slicers of
+    `eye`, [margin of each slicer])."""
+    residuals, margins = [], []
+    for s in range(4):
+        below, above = (0, 1) if s < 2 else (1, 2)
+        thr = dac[refs[s]] - offsets[s]
+        residuals.append(thr - 0.5 * (lo[s, above] + hi[s, below]))
+        margins.append(min(lo[s, above] - thr, thr - hi[s, below]))
+    mine = (0, 1) if eye == "lower" else (2, 3)
+    return max((residuals[s] for s in mine), key=abs), margins
+
+
 def sampling_times(st, launch, centre, codes=range(64)):
     """Each slicer's sampling instant at each delay code, relative to the launch of the symbol it
     samples (its Thevenin source's 50 % crossing), taken within half a UI of the symbol's
@@ -178,15 +194,8 @@ def run(folder, header, netlist, corner, vdd, vddq):
     idle = int(trained["idle_exit_words"]) + settle_words
 
     # the trained slicers: the residual of each threshold against its eye's centre there
-    residuals = []
-    for s in range(4):
-        below, above = (0, 1) if s < 2 else (1, 2)
-        thr = dac[refs[s]] - offsets[s]
-        centre_v = 0.5 * (lo[delay, s, above] + hi[delay, s, below])
-        residuals.append(thr - centre_v)
-        figures[f"margin_slicer{s}_mv"] = 1e3 * min(lo[delay, s, above] - thr, thr - hi[delay, s, below])
-    mine = [0, 1] if worst.name == "lower" else [2, 3]
-    residual = max((residuals[s] for s in mine), key=abs)
+    residual, margins = trim_residual(dac, offsets, refs, lo[delay], hi[delay], worst.name)
+    figures.update({f"margin_slicer{s}_mv": 1e3 * m for s, m in enumerate(margins)})
     times = centre + np.arange(-UI, UI, 0.25e-12)
     rows, left_v, left_h = budget.table(r, times, worst.name, residual, sigma_n, sigma_rj, st["duty"],
                                         float(np.max(st["steps"])))

@@ -136,3 +136,18 @@ def test_measures_refuse_garbled_or_missing_values():
     with pytest.raises(SpiceError):
         decks.code_bits(64, 6)
     assert decks.code_bits(5, 6) == [0, 0, 0, 1, 0, 1]
+
+
+@pytest.mark.parametrize("eye, expect_mv", [("lower", 3.0), ("upper", 4.0)])
+def test_trim_residual_picks_the_worst_slicer_of_the_eye(eye, expect_mv):
+    dac = np.arange(64) * 4e-3                     # 4 mV a code
+    # extremes per slicer and level at the trained delay: the lower eye from 60 to 80 mV (centre
+    # 70), the upper from 120 to 140 mV (centre 130)
+    lo = np.tile([0.0, 0.080, 0.140], (4, 1))
+    hi = np.tile([0.060, 0.120, 0.200], (4, 1))
+    refs = [18, 18, 33, 33]                        # 72, 72, 132, 132 mV
+    offsets = [0.0, -1e-3, -2e-3, 5e-3]            # thresholds 72, 73, 134, 127 mV
+    # residuals +2, +3 (the lower eye's worse is its second slicer), +4, -3 (the upper's, its first)
+    res, margins = stage.trim_residual(dac, offsets, refs, lo, hi, eye)
+    assert res == pytest.approx(expect_mv * 1e-3)
+    assert margins == pytest.approx([8e-3, 7e-3, 6e-3, 7e-3])
