@@ -2,8 +2,9 @@
 """The logic bench: the logic's self-checking bench (tb/logic_tb.sv) in Icarus.
 
 Compiles rtl/ (in the order of rtl/sources.f) with tb/lane_env.sv and tb/logic_tb.sv
-(iverilog -g2012) and runs it (vvp) on the three hand-written analog views of
-tests/cases (slow, typical, fast), in $SIGNOFF_DIR, or in a temporary folder when it is not
+(iverilog -g2012) and runs it (vvp) on six analog views of tests/cases: the three
+hand-written ones (slow, typical, fast) and the model's three train views (the model's
+peak-distortion eyes at slow, typical and fast, copied from its runs), in $SIGNOFF_DIR, or in a temporary folder when it is not
 set. The bench closes the logic's loops around behavioural analog blocks read from each view,
 checks the logic against its own reckoning on the view, runs the reset test, and prints the
 logic rows; this script prints every `name = number` line it gives (the rows and a few figures
@@ -29,7 +30,9 @@ from icdqlink.spice import SpiceError  # noqa: E402
 ROWS = ("zq_open_flagged", "zq_code_error_lsb", "ref_search_error_lsb", "strobe_training_error_steps",
         "prbs_missed_errors", "prbs_false_errors", "register_errors", "idle_code_changes",
         "reset_unknown_outputs")
-VIEWS = [ROOT / "tests" / "cases" / f"analog_view_{c}.txt" for c in ("ss", "tt", "ff")]
+# the hand-written views, then the model's train views (peak-distortion eyes), slow, typical, fast
+VIEWS = [ROOT / "tests" / "cases" / f"analog_view_{c}.txt" for c in ("ss", "tt", "ff")] + \
+        [ROOT / "tests" / "cases" / f"model_view_train_{c}.txt" for c in ("ss", "tt", "ff")]
 TB_FILES = ("tb/lane_env.sv", "tb/logic_tb.sv")
 TIMEOUT_S = 1800          # a backstop only: the bench bounds itself by count of word clocks
 _ROW = re.compile(r"^([a-z_0-9]+) = (-?[0-9]+(?:\.[0-9]+)?)$")

@@ -73,11 +73,12 @@ module dq_byte (
   logic [3:0]  zq_we;
   logic [4:0]  zq_wd;
   logic        tr_busy, tr_done, tr_fail, tr_align;
-  logic        tr_delay_we, tr_ref_we_all, tr_ref_we_each, tr_ref_we_pair;
-  logic [5:0]  tr_delay_wd, tr_ref_wd_all, tr_ref_wd_lo, tr_ref_wd_hi;
+  logic        tr_delay_we, tr_ref_we_all, tr_ref_we_each;
+  logic [5:0]  tr_delay_wd, tr_ref_wd_all;
   logic [191:0] tr_ref_wd;
   logic [7:0]  locked, word_ok;
   logic [31:0] slicer_err;
+  logic [127:0] ones;               // DQ k slicer s's 1 decisions this word at [16k + 4s +: 4]
   logic [15:0] err_count [8];
 
   logic busy_any;
@@ -130,7 +131,6 @@ module dq_byte (
       if (host_code_we && reg_addr == 6'h05) delay_code <= reg_wdata[5:0];
       if (tr_ref_we_all) for (int i = 0; i < 32; i++) ref_code[6*i +: 6] <= tr_ref_wd_all;
       if (tr_ref_we_each) ref_code <= tr_ref_wd;
-      if (tr_ref_we_pair) for (int k = 0; k < 8; k++) ref_code[24*k +: 24] <= {tr_ref_wd_hi, tr_ref_wd_hi, tr_ref_wd_lo, tr_ref_wd_lo};
       for (int k = 0; k < 8; k++) begin
         if (host_code_we && reg_addr == 6'(16 + 2 * k)) begin
           ref_code[24*k +: 6] <= reg_wdata[5:0];
@@ -206,15 +206,15 @@ module dq_byte (
     .vref_sel(zq_vref_sel), .cal_en(zq_cal_en), .pu_a(zq_pu_a), .pu_a2(zq_pu_a2), .pu_b(zq_pu_b),
     .pd_c2(zq_pd_c2), .pd_d(zq_pd_d), .cmp_ck(zq_ck), .we(zq_we), .wd(zq_wd));
 
-  logic        meas_end, meas_kind;
+  logic        meas_end;
+  logic [1:0]  meas_kind;
   logic [5:0]  meas_code;
   logic [31:0] meas_err;
   dq_train u_train (
-    .clk, .rst, .start(cmd_train), .locked, .slicer_err, .delay_cur(delay_code), .ref_cur(ref_code),
+    .clk, .rst, .start(cmd_train), .locked, .slicer_err, .ones, .delay_cur(delay_code), .ref_cur(ref_code),
     .busy(tr_busy), .done(tr_done), .fail(tr_fail), .align_req(tr_align),
     .delay_we(tr_delay_we), .delay_wd(tr_delay_wd), .ref_we_all(tr_ref_we_all), .ref_wd_all(tr_ref_wd_all),
     .ref_we_each(tr_ref_we_each), .ref_wd(tr_ref_wd),
-    .ref_we_pair(tr_ref_we_pair), .ref_wd_lo(tr_ref_wd_lo), .ref_wd_hi(tr_ref_wd_hi),
     .meas_end, .meas_kind, .meas_code, .meas_err);
 
   // each DQ's PRBS7 seed, DQ 0 in the low bits: 7F 35 5A 11 66 2B 4C 07
@@ -227,6 +227,6 @@ module dq_byte (
       .clk, .clk2, .rst, .q(rx_q[16*k +: 16]), .align_req(tr_align || cmd_align || cmd_exit),
       .off(idle), .count_en(chk_en_cfg && !tr_busy), .err_clear(cmd_clear),
       .locked(locked[k]), .word_ok(word_ok[k]), .slicer_err(slicer_err[4*k +: 4]),
-      .err_count(err_count[k]));
+      .err_count(err_count[k]), .ones(ones[16*k +: 16]));
   end
 endmodule

@@ -23,6 +23,8 @@
 // each slicer's decisions are compared with the levels the checker expects (slicer_err: one
 // flag a slicer for this word), which the training uses even where the code is wrong.
 // `align_req` restarts the hunt; `off` (idle) stops the checker until the next align_req.
+// Ones: each slicer's count of 1 decisions in the word clock's 16 symbols (8 a slicer),
+// unaligned and with no checker: the training's reference scan by ones-density needs no lock.
 module dq_rx import dqlink_pkg::*; (
   input  logic        clk,
   input  logic        clk2,
@@ -35,7 +37,8 @@ module dq_rx import dqlink_pkg::*; (
   output logic        locked,
   output logic        word_ok,
   output logic [3:0]  slicer_err,
-  output logic [15:0] err_count
+  output logic [15:0] err_count,
+  output logic [15:0] ones          // this word's 1 decisions, slicer s at [4s +: 4] (0..8 each)
 );
   // ---- 2 GHz capture
   logic [15:0] q_r, q_rr;
@@ -86,6 +89,26 @@ module dq_rx import dqlink_pkg::*; (
       al_lo <= 16'(win_lo >> off_sym);
       al_hi <= 16'(win_hi >> off_sym);
       al_par <= off_sym[0];
+    end
+  end
+
+  // ---- ones a slicer in the 16 symbols of cur (bit j is symbol j: even j from the odd-phase
+  // slicers 1 and 3, odd j from the even-phase ones 0 and 2)
+  function automatic logic [3:0] ones8(input logic [7:0] b);
+    logic [3:0] n;
+    n = '0;
+    for (int i = 0; i < 8; i++) n = n + {3'd0, b[i]};
+    return n;
+  endfunction
+
+  always_ff @(posedge clk) begin
+    if (rst) begin
+      ones <= '0;
+    end else begin
+      ones <= {ones8({cur_hi[14], cur_hi[12], cur_hi[10], cur_hi[8], cur_hi[6], cur_hi[4], cur_hi[2], cur_hi[0]}),
+               ones8({cur_hi[15], cur_hi[13], cur_hi[11], cur_hi[9], cur_hi[7], cur_hi[5], cur_hi[3], cur_hi[1]}),
+               ones8({cur_lo[14], cur_lo[12], cur_lo[10], cur_lo[8], cur_lo[6], cur_lo[4], cur_lo[2], cur_lo[0]}),
+               ones8({cur_lo[15], cur_lo[13], cur_lo[11], cur_lo[9], cur_lo[7], cur_lo[5], cur_lo[3], cur_lo[1]})};
     end
   end
 

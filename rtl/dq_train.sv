@@ -1,36 +1,49 @@
 // dq_train: strobe-delay training and the per-slicer reference search of the byte.
 //
-// Each measurement sets a code, waits SETTLE word clocks (the code reaches the analog block
-// and the words sampled before it leave the receive pipeline), then watches MEAS words: a
-// slicer fails the code when any of its decisions differs from the level the locked PRBS7
+// Each checker measurement sets a code, waits SETTLE word clocks (the code reaches the analog
+// block and the words sampled before it leave the receive pipeline), then watches MEAS words:
+// a slicer fails the code when any of its decisions differs from the level the locked PRBS7
 // checker expects, or when its DQ is not locked.
-//  1. Lock: the checkers hunt at the present codes; if not every DQ locks within LOCK_W words,
-//     the delay code is moved around its start by 4, 8, ... (start, -4, +4, -8, +8, ... modulo
-//     64; 16 tries). If none locks all eight, the 16 delays are tried again with every low
-//     slicer at 7/8 of DQ 0 slicer 0's start code and every high slicer at 7/8 of DQ 0
-//     slicer 2's (the levels lower than expected, as with FFE), then at 3/4, then at 9/8
-//     (64 tries in all), else fail. The delay training runs at the references of the lock.
-//  2. Strobe delay: delay codes 0..63 in turn, the four slicers of every DQ at their present
+//  1. Lock at the present codes: the checkers hunt; if every DQ locks within LOCK_W words,
+//     go to step 3 (a host that preset good codes, or a training repeated, skips the scan).
+//  2. Scan by ones-density, no lock needed: with the 3b2s code on PRBS7 the levels 0, 1, 2
+//     come with shares 6/16, 4/16, 6/16 at either symbol of a pair (47, 32, 48 of the 127
+//     pairs of a period), so a low slicer whose reference sits inside its eye decides 1 on
+//     exactly the symbols >= 1 and a high one on the symbols = 2: over DWORDS = 16 words
+//     (128 symbols a slicer, one period and one more) exactly 80 or 81 ones (low) and 48 or
+//     49 (high). A reference outside its eye moves the count by the part of a level that
+//     falls on the wrong side. At delay codes d0, d0 + 3, d0 + 6, ... (modulo 64, 22 of them:
+//     every run of 3 delay codes holds one), every one of the 32 slicers' codes steps through
+//     0, 2, ..., 62 together (every run of 2 reference codes holds one), each slicer judged
+//     alone: it passes a code when its count lies within TOL of its band (79..82 and 47..50).
+//     At the first delay code at which every slicer has a passing code, each slicer goes to
+//     the middle of its first run of passing codes and the checkers hunt (as in step 1); a
+//     lock goes on to step 3, no lock to the next delay code; none of the 22: fail.
+//  3. Strobe delay: delay codes 0..63 in turn, the four slicers of every DQ at their present
 //     references; a code passes when no slicer of the byte fails it (both even and odd phase).
 //     The delay is set to the centre of the longest run of passing codes, start + len/2 (the
 //     upper of two middle codes); no passing code: fail.
-//  3. References: every one of the 32 slicers' codes steps 0..63 together, each slicer judged
-//     alone; each slicer's code is set to the middle of its first run of passing codes,
-//     (first + last + 1)/2; a slicer with no passing code keeps its code and sets fail.
-//  4. Delay again: step 2 at the trained references, which set the final delay code.
-//  5. Check: SETTLE + 2 MEAS words at the trained codes with no slicer failing, else fail.
-// Codes are written through the code registers (delay_we, ref_we_all during the sweep,
-// ref_we_each with ref_wd at the end), so each one read back is the one in force.
+//  4. References: every one of the 32 slicers' codes steps 0..63 together, each slicer judged
+//     alone by the checker; each slicer's code is set to the middle of its first run of
+//     passing codes, (first + last + 1)/2; a slicer with no passing code keeps its code and
+//     sets fail.
+//  5. Steps 3 and 4 again: the delay swept at the trained references, then the references
+//     swept at the trained delay (which set the final codes).
+//  6. Check: SETTLE + 2 MEAS words at the trained codes with no slicer failing, else fail.
+// Codes are written through the code registers (delay_we, ref_we_all during the sweeps,
+// ref_we_each with ref_wd at the end of one), so each one read back is the one in force.
 module dq_train #(
   parameter int SETTLE = 6,
   parameter int MEAS = 8,
-  parameter int LOCK_W = 20
+  parameter int LOCK_W = 20,
+  parameter int TOL = 1
 ) (
   input  logic         clk,
   input  logic         rst,
   input  logic         start,
   input  logic [7:0]   locked,
   input  logic [31:0]  slicer_err,   // DQ k slicer s at bit 4k + s
+  input  logic [127:0] ones,         // DQ k slicer s's 1 decisions this word at 16k + 4s +: 4
   input  logic [5:0]   delay_cur,
   input  logic [191:0] ref_cur,      // DQ k slicer s at bits 24k + 6s +: 6
   output logic         busy,
@@ -43,46 +56,53 @@ module dq_train #(
   output logic [5:0]   ref_wd_all,
   output logic         ref_we_each,
   output logic [191:0] ref_wd,
-  output logic         ref_we_pair,  // every low slicer to ref_wd_lo, every high one to ref_wd_hi
-  output logic [5:0]   ref_wd_lo,
-  output logic [5:0]   ref_wd_hi,
   // one pulse at the end of each measurement, for the bench's trace
   output logic         meas_end,
-  output logic         meas_kind,    // 0 delay, 1 reference
+  output logic [1:0]   meas_kind,    // 0 delay, 1 reference, 2 density scan (a code failed: not in band)
   output logic [5:0]   meas_code,
   output logic [31:0]  meas_err
 );
-  typedef enum logic [2:0] {T_IDLE, T_LSET, T_LWAIT, T_DSET, T_DMEAS, T_RSET, T_RMEAS, T_VER} tst_t;
+  localparam int DWORDS = 16;                      // words a density measurement
+  localparam int LOW_ONES = 80, HIGH_ONES = 48;    // 10/16 and 6/16 of 128, the lower of the two counts
+  localparam int NSCAN = 23;                       // delay codes of the scan: d0, d0 -+ 3, ..., d0 -+ 33
+
+  typedef enum logic [3:0] {T_IDLE, T_LSET, T_LWAIT, T_SSET, T_SMEAS, T_DSET, T_DMEAS, T_RSET, T_RMEAS, T_VER} tst_t;
   tst_t st;
   logic [7:0]  cnt;
-  logic [5:0]  tries;        // [3:0] the delay try, [5:4] the reference scale
-  logic [5:0]  l0, h0;        // DQ 0's slicer 0 and 2 codes at the start
-  logic [5:0]  l_try, h_try;
+  logic [4:0]  tries;         // the scan's delay code index, 0..NSCAN-1
+  logic [4:0]  m;             // its distance from d0 in steps of 3
+  logic [5:0]  m3;
+  logic        scanned;       // the lock follows a scan
   logic [5:0]  d0;            // delay at the start
+  logic [5:0]  scan_delay;
   logic [5:0]  code;
   logic [31:0] acc;
   logic [5:0]  run_start, best_start;
   logic [6:0]  run_len, best_len;
   logic [31:0][5:0] lo, hi;
   logic [31:0] seen, closed;
-  logic        pass2;         // the second delay sweep, at the trained references
+  logic        second;        // the second delay and reference sweeps
   logic [31:0] lk;            // each slicer's DQ locked
-  logic [5:0]  try_code;
-  logic [5:0]  delta;
+  logic [31:0][7:0] n1;       // ones counted so far in the density measurement
+  logic [31:0][7:0] n1_now;   // with this word's
+  logic [31:0] in_band, below; // below: the count under the band (the code above the eye)
+  logic [31:0] below_seen;    // below at this or an earlier code of the present delay
 
   always @* begin
     for (int i = 0; i < 32; i++) lk[i] = locked[i / 4];
-    delta = 6'({tries[3:1] + {2'b00, tries[0]}, 2'b00});  // 0, 4, 4, 8, 8, ...
-    case (tries[5:4])
-      2'd1: begin l_try = l0 - (l0 >> 3); h_try = h0 - (h0 >> 3); end     // 7/8
-      2'd2: begin l_try = l0 - (l0 >> 2); h_try = h0 - (h0 >> 2); end     // 3/4
-      2'd3: begin                                                         // 9/8, at most 63
-        l_try = (7'(l0) + 7'(l0 >> 3) > 7'd63) ? 6'd63 : l0 + (l0 >> 3);
-        h_try = (7'(h0) + 7'(h0 >> 3) > 7'd63) ? 6'd63 : h0 + (h0 >> 3);
+    m = (tries + 5'd1) >> 1;                                     // 0, 1, 1, 2, 2, ...
+    m3 = 6'({m, 1'b0} + {1'b0, m});
+    scan_delay = tries[0] ? d0 - m3 : d0 + m3;                    // d0, d0 - 3, d0 + 3, ... modulo 64
+    for (int i = 0; i < 32; i++) begin
+      n1_now[i] = (cnt == 8'd0 ? 8'd0 : n1[i]) + {4'd0, ones[4*i +: 4]};
+      if (i % 4 < 2) begin
+        in_band[i] = (n1_now[i] >= 8'(LOW_ONES - TOL)) && (n1_now[i] <= 8'(LOW_ONES + 1 + TOL));
+        below[i] = n1_now[i] < 8'(LOW_ONES - TOL);
+      end else begin
+        in_band[i] = (n1_now[i] >= 8'(HIGH_ONES - TOL)) && (n1_now[i] <= 8'(HIGH_ONES + 1 + TOL));
+        below[i] = n1_now[i] < 8'(HIGH_ONES - TOL);
       end
-      default: begin l_try = l0; h_try = h0; end
-    endcase
-    try_code = tries[0] ? d0 - delta : d0 + delta;
+    end
     for (int i = 0; i < 32; i++) ref_wd[6*i +: 6] = 6'((7'(lo[i]) + 7'(hi[i]) + 7'd1) >> 1);
   end
 
@@ -91,6 +111,7 @@ module dq_train #(
       st <= T_IDLE;
       cnt <= '0;
       tries <= '0;
+      scanned <= 1'b0;
       d0 <= '0;
       code <= '0;
       acc <= '0;
@@ -102,7 +123,9 @@ module dq_train #(
       hi <= '0;
       seen <= '0;
       closed <= '0;
-      pass2 <= 1'b0;
+      below_seen <= '0;
+      n1 <= '0;
+      second <= 1'b0;
       busy <= 1'b0;
       done <= 1'b0;
       fail <= 1'b0;
@@ -112,13 +135,8 @@ module dq_train #(
       ref_we_all <= 1'b0;
       ref_wd_all <= '0;
       ref_we_each <= 1'b0;
-      ref_we_pair <= 1'b0;
-      ref_wd_lo <= '0;
-      ref_wd_hi <= '0;
-      l0 <= '0;
-      h0 <= '0;
       meas_end <= 1'b0;
-      meas_kind <= 1'b0;
+      meas_kind <= '0;
       meas_code <= '0;
       meas_err <= '0;
     end else begin
@@ -126,7 +144,6 @@ module dq_train #(
       delay_we <= 1'b0;
       ref_we_all <= 1'b0;
       ref_we_each <= 1'b0;
-      ref_we_pair <= 1'b0;
       meas_end <= 1'b0;
       cnt <= cnt + 8'd1;
       case (st)
@@ -135,23 +152,14 @@ module dq_train #(
           done <= 1'b0;
           fail <= 1'b0;
           d0 <= delay_cur;
-          l0 <= ref_cur[5:0];
-          h0 <= ref_cur[17:12];
-          pass2 <= 1'b0;
+          second <= 1'b0;
+          scanned <= 1'b0;
           tries <= '0;
           cnt <= '0;
           st <= T_LSET;
         end
-        T_LSET: begin                       // set the trial delay, then restart the hunt
-          if (cnt == 8'd0) begin
-            delay_we <= 1'b1;
-            delay_wd <= try_code;
-            if (tries[3:0] == 4'd0 && tries[5:4] != 2'd0) begin
-              ref_we_pair <= 1'b1;
-              ref_wd_lo <= l_try;
-              ref_wd_hi <= h_try;
-            end
-          end
+        T_LSET: begin                       // after a scan: its references; then restart the hunt
+          if (cnt == 8'd0 && scanned) ref_we_each <= 1'b1;
           if (cnt == 8'(SETTLE)) begin
             align_req <= 1'b1;
             cnt <= '0;
@@ -169,17 +177,77 @@ module dq_train #(
             st <= T_DSET;
           end else if (cnt == 8'(LOCK_W)) begin
             cnt <= '0;
-            if (tries == 6'd63) begin
+            code <= '0;
+            if (scanned && tries == 5'(NSCAN - 1)) begin
               fail <= 1'b1;
               busy <= 1'b0;
               done <= 1'b1;
               st <= T_IDLE;
             end else begin
-              tries <= tries + 6'd1;
-              st <= T_LSET;
+              if (scanned) tries <= tries + 5'd1;
+              scanned <= 1'b1;
+              st <= T_SSET;
             end
           end
         end
+        // ---- the scan by ones-density: delay scan_delay, every reference at `code`
+        T_SSET: begin
+          if (cnt == 8'd0) begin
+            ref_we_all <= 1'b1;
+            ref_wd_all <= code;
+            if (code == 6'd0) begin
+              delay_we <= 1'b1;
+              delay_wd <= scan_delay;
+              seen <= '0;
+              closed <= '0;
+              below_seen <= '0;
+            end
+          end
+          if (cnt == 8'(SETTLE)) begin
+            cnt <= '0;
+            st <= T_SMEAS;
+          end
+        end
+        T_SMEAS: begin
+          n1 <= n1_now;
+          if (cnt == 8'(DWORDS - 1)) begin
+            meas_end <= 1'b1;
+            meas_kind <= 2'd2;
+            meas_code <= code;
+            meas_err <= ~in_band;
+            for (int i = 0; i < 32; i++) begin
+              if (in_band[i]) begin
+                if (!seen[i]) lo[i] <= code;
+                if (!closed[i]) hi[i] <= code;
+                seen[i] <= 1'b1;
+              end else if (seen[i]) begin
+                closed[i] <= 1'b1;
+              end
+            end
+            below_seen <= below_seen | below;
+            cnt <= '0;
+            // the count falls as the code rises: a slicer whose count has gone under its band
+            // has passed its eye, and the delay code's scan ends when every slicer has
+            if (code == 6'd62 || (below_seen | below) == '1) begin
+              code <= '0;
+              if ((seen | in_band) == '1) begin
+                st <= T_LSET;               // the references below are written now
+              end else if (tries == 5'(NSCAN - 1)) begin
+                fail <= 1'b1;
+                busy <= 1'b0;
+                done <= 1'b1;
+                st <= T_IDLE;
+              end else begin
+                tries <= tries + 5'd1;
+                st <= T_SSET;
+              end
+            end else begin
+              code <= code + 6'd2;
+              st <= T_SSET;
+            end
+          end
+        end
+        // ---- checker sweeps
         T_DSET: begin
           if (cnt == 8'd0) begin
             delay_we <= 1'b1;
@@ -197,7 +265,7 @@ module dq_train #(
             logic ok;
             ok = ((acc | slicer_err | ~lk) == '0);
             meas_end <= 1'b1;
-            meas_kind <= 1'b0;
+            meas_kind <= 2'd0;
             meas_code <= code;
             meas_err <= acc | slicer_err | ~lk;
             if (ok) begin
@@ -212,9 +280,8 @@ module dq_train #(
             end
             cnt <= '0;
             if (code == 6'd63) begin
-              if (pass2) st <= T_VER;
-              else st <= T_RSET;
               code <= '0;
+              st <= T_RSET;
             end else begin
               code <= code + 6'd1;
               st <= T_DSET;
@@ -255,7 +322,7 @@ module dq_train #(
             logic [31:0] e;
             e = acc | slicer_err | ~lk;
             meas_end <= 1'b1;
-            meas_kind <= 1'b1;
+            meas_kind <= 2'd1;
             meas_code <= code;
             meas_err <= e;
             for (int i = 0; i < 32; i++) begin
@@ -269,15 +336,16 @@ module dq_train #(
             end
             cnt <= '0;
             if (code == 6'd63) begin
-              // the trained references, then the delay swept again at them
+              // the trained references; after the first sweep the delay is swept again
               ref_we_each <= 1'b1;
-              pass2 <= 1'b1;
+              second <= 1'b1;
               code <= '0;
               run_len <= '0;
               best_len <= '0;
               run_start <= '0;
               best_start <= '0;
-              st <= T_DSET;
+              if (second) st <= T_VER;
+              else st <= T_DSET;
             end else begin
               code <= code + 6'd1;
               cnt <= 8'd1;              // skip the delay-centre step at the next codes
@@ -286,18 +354,7 @@ module dq_train #(
           end
         end
         T_VER: begin
-          if (cnt == 8'd0) begin
-            if (seen != '1) fail <= 1'b1;
-            if (best_len == '0) begin
-              fail <= 1'b1;
-              busy <= 1'b0;
-              done <= 1'b1;
-              st <= T_IDLE;
-            end else begin
-              delay_we <= 1'b1;
-              delay_wd <= best_start + 6'(best_len >> 1);
-            end
-          end
+          if (cnt == 8'd0 && seen != '1) fail <= 1'b1;
           if (cnt <= 8'(SETTLE)) acc <= '0;
           else acc <= acc | slicer_err | ~lk;
           if (cnt == 8'(SETTLE + 2 * MEAS)) begin

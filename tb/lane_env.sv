@@ -406,10 +406,14 @@ module lane_env;
   string trace_tag = "";
   // the references in force during the delay sweep (at its first measurement)
   logic [191:0] refs_delay_sweep = '0;
-  always @(posedge clk) if (dut.meas_end === 1'b1 && dut.meas_kind === 1'b0 && dut.meas_code == 0)
+  always @(posedge clk) if (dut.meas_end === 1'b1 && dut.meas_kind === 2'd0 && dut.meas_code == 0)
     refs_delay_sweep <= ref_code;
+  // tag, kind (delay, ref: the checker's sweeps; scan: the density scan), code, the 32
+  // slicers' fail flags, the delay code in force
   always @(posedge clk) if (trace_fd != 0 && dut.meas_end === 1'b1)
-    $fdisplay(trace_fd, "%s %s %0d %08h", trace_tag, dut.meas_kind ? "ref" : "delay", dut.meas_code, dut.meas_err);
+    $fdisplay(trace_fd, "%s %s %0d %08h %0d", trace_tag,
+              dut.meas_kind == 2'd0 ? "delay" : (dut.meas_kind == 2'd1 ? "ref" : "scan"),
+              dut.meas_code, dut.meas_err, delay_code);
 
   // ---------------------------------------------------------------- register access
   task automatic reg_write(input logic [5:0] a, input logic [15:0] d);
@@ -471,7 +475,7 @@ module lane_env;
 
   task automatic run_train(output int took, output bit ok);
     reg_write(6'h00, 16'h0002);
-    wait_status(5, 8000, took, ok);
+    wait_status(5, 40000, took, ok);
   endtask
 
   // idle entry, `hold` word clocks idle, new divider phases, idle exit; exit_words from the

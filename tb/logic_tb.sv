@@ -1,9 +1,10 @@
 // logic_tb: the logic's self-checking bench. It closes the logic's loops around the behavioural
-// analog blocks of lane_env, on three analog views (+view0= +view1= +view2=: slow, typical and
-// fast), and prints the logic rows of the specification as `name = number`, with a few more
-// figures for the record (+max_words=N lowers the run's bound of 60,000 word clocks).
-// +trace=PATH writes every training measurement (view's corner, kind,
-// code, the 32 slicers' fail flags in hex). Any failure to run (a view refused, a sequence not
+// analog blocks of lane_env, on three to eight analog views (+view0= +view1= ... in turn; the
+// logic bench gives six: the hand-written slow, typical and fast views, then the model's train
+// views at slow, typical and fast), and prints the logic rows of the specification as
+// `name = number`, with a few more figures for the record (+max_words=N lowers the run's bound
+// of 200,000 word clocks). +trace=PATH writes every training measurement (view's corner, kind,
+// code, the 32 slicers' fail flags in hex, the delay code). Any failure to run (a view refused, a sequence not
 // done within its bound, the run's bound of word clocks) prints ERROR and ends with $fatal.
 //
 // What each row compares (what the logic found, against the bench's own reckoning on the view):
@@ -46,8 +47,9 @@
 module logic_tb;
   lane_env env();
 
-  string views [0:2];
-  string trace_path, view_a, view_b, view_c;
+  string views [0:7];
+  int    nviews;
+  string trace_path, view_a;
   int    seed;
 
   int  reset_unknown = 0, register_errors = 0, zq_open_flagged = 1, prbs_missed = 0, prbs_false = 0;
@@ -142,7 +144,7 @@ module logic_tb;
     logic [255:0] codes_before, codes_after;
 
     env.load_view(views[v], 1);
-    env.trace_tag = env.view_corner;
+    env.trace_tag = $sformatf("%0d:%s", v, env.view_corner);
     env.new_phases();
     env.do_reset(8, u);
     reset_unknown += u;
@@ -277,17 +279,19 @@ module logic_tb;
   endtask
 
   initial begin
-    if (!$value$plusargs("view0=%s", view_a) || !$value$plusargs("view1=%s", view_b) ||
-        !$value$plusargs("view2=%s", view_c)) begin
-      $display("ERROR: +view0= +view1= +view2= (three views: slow, typical, fast) needed");
+    nviews = 0;
+    for (int v = 0; v < 8; v++) begin
+      if (!$value$plusargs($sformatf("view%0d=%%s", v), view_a)) break;
+      views[v] = view_a;
+      nviews++;
+    end
+    if (nviews < 3) begin
+      $display("ERROR: +view0= +view1= +view2= ... (at least three views in turn) needed, %0d given", nviews);
       $fatal(1);
     end
-    views[0] = view_a;
-    views[1] = view_b;
-    views[2] = view_c;
     if ($value$plusargs("seed=%d", seed)) env.rnd = seed == 0 ? 1 : seed;
     if ($value$plusargs("trace=%s", trace_path)) env.trace_fd = $fopen(trace_path, "w");
-    env.max_words = 60000;
+    env.max_words = 200000;
     if ($value$plusargs("max_words=%d", seed)) env.max_words = seed;   // a smaller bound, for the bench's own test
 
     // reset from power-up, then the registers
@@ -298,7 +302,8 @@ module logic_tb;
     end
     register_test(register_errors);
 
-    for (int v = 0; v < 3; v++) one_view(v);
+    for (int v = 0; v < nviews; v++) one_view(v);
+    $display("views = %0d", nviews);
     if (env.zq_model_errors) begin
       $display("ERROR: the comparator was clocked %0d times with enables or a reference select of no step", env.zq_model_errors);
       $fatal(1);

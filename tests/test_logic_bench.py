@@ -5,7 +5,9 @@ and train-mode runs of the logic in Icarus (icdqlink.logicsim) whose trained del
 references must sit within one step of the centres computed here (the delay's at the trained
 references, at which the logic sweeps the delay last), on the tt view and on the
 same view with large slicer offsets of both signs (a swapped offset sign or a factor of 2 in the
-models would move a reference by 2 to 5 codes)."""
+models would move a reference by 2 to 5 codes), and on the model's three train views (narrow
+eyes, low and high references independent, none open at the reset references: the training's
+scan by ones-density, whose band of counts is checked here against the project's coder)."""
 import importlib.util
 import shutil
 from pathlib import Path
@@ -155,6 +157,48 @@ def test_training_finds_an_eye_with_levels_lower_than_the_reset_references(run_f
     codes = logicsim.run(view, run_folder, "train")
     for s in range(4):
         assert abs(codes["ref"][s] - ref_centre(view, codes["delay"], s)) <= 1, (s, codes)
+        assert _right(eye, dac, off, codes["delay"], s, codes["ref"][s]), (s, codes)
+
+
+# the windows of the model's train views (every slicer passing), from the model's notes:
+# low references, high references, delay codes
+MODEL_WINDOWS = {"tt": ((17, 19), (33, 35), (20, 26)), "ss": ((19, 20), (37, 38), (13, 15)),
+                 "ff": ((14, 16), (29, 30), (7, 20))}
+
+
+def test_density_band_of_prbs7_through_the_code():
+    # the training's scan by ones-density: over 128 symbols of one slicer (every other symbol),
+    # a low slicer inside its eye counts the symbols >= 1 and a high one the symbols = 2;
+    # PRBS7 through the project's coder gives exactly 80 or 81 and 48 or 49, whatever the start
+    import re
+    import numpy as np
+    from icdqlink import pam3
+    from icdqlink.prbs import prbs7
+    sym = pam3.encode(prbs7(127 * 3 * 4, seed=0x35))
+    for parity in (0, 1):
+        x = sym[parity::2]
+        low = {int((x[k:k + 128] >= 1).sum()) for k in range(len(x) - 128)}
+        high = {int((x[k:k + 128] == 2).sum()) for k in range(len(x) - 128)}
+        assert low == {80, 81} and high == {48, 49}, (parity, low, high)
+    rtl = (ROOT / "rtl" / "dq_train.sv").read_text()
+    m = re.search(r"LOW_ONES = (\d+), HIGH_ONES = (\d+)", rtl)
+    assert m and (int(m.group(1)), int(m.group(2))) == (80, 48)
+    assert re.search(r"DWORDS = 16;", rtl)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_training_on_the_models_view(run_folder, corner):
+    # the model's peak-distortion eyes: windows of 2 to 3 reference codes and 3 to 14 delay
+    # codes, the low and high references independent, none open at the reset references
+    view = CASES / f"model_view_train_{corner}.txt"
+    dac, off, eye = _view(view)
+    assert not any(all(_right(eye, dac, off, d, s, RESET_REFS[s]) for s in range(4)) for d in range(64))
+    codes = _check_training(view, run_folder)
+    (lo0, lo1), (hi0, hi1), (d0, d1) = MODEL_WINDOWS[corner]
+    assert d0 <= codes["delay"] <= d1, codes
+    for s in range(4):
+        first, last = (lo0, lo1) if s < 2 else (hi0, hi1)
+        assert first <= codes["ref"][s] <= last, (s, codes)
         assert _right(eye, dac, off, codes["delay"], s, codes["ref"][s]), (s, codes)
 
 

@@ -68,20 +68,33 @@ each low phase; the two reads must agree, else the pair is repeated. Each step h
 reference pulls zq to ground and step C ends at 0). The trial code is written into the leg's
 code register, which drives the replica and the driver.
 
-Training (dq_train). Each measurement sets a code, waits 6 word clocks, watches 9 words.
-1. Lock: all eight checkers hunt at the present codes; if not all lock within 20 words, the
-   delay code moves around its start by 4, 8, ... (16 tries); if none locks, the 16 delays are
-   tried again with every low slicer at 7/8 of DQ 0 slicer 0's start code and every high one at
-   7/8 of DQ 0 slicer 2's (levels lower than expected, as with FFE), then 3/4, then 9/8
-   (64 tries in all), else fail. The delay sweep runs at the references of the lock.
-2. Delay: codes 0..63 at the present references; a code passes when no slicer of the byte fails
+Training (dq_train). A checker measurement sets a code, waits 6 word clocks, watches 9 words;
+a density measurement sets a code, waits 6 word clocks, counts 16 words.
+1. Lock at the present codes: all eight checkers hunt; if all lock within 20 words, go to
+   step 3 (a host that preset good codes, or a training repeated, skips the scan).
+2. Scan by ones-density (no lock needed). Each receive path counts each slicer's 1 decisions
+   (unaligned, no checker). With the 3b2s code on PRBS7 the levels 0, 1, 2 come with shares
+   6/16, 4/16, 6/16 at either symbol of a pair (47, 32 and 48 of the 127 pairs of a period), so
+   over 16 words (128 symbols a slicer: a period and one more) a low slicer whose reference sits
+   inside its eye counts exactly 80 or 81 ones (the symbols >= 1) and a high one 48 or 49 (the
+   symbols = 2), whatever the start; outside its eye the count moves by the part of a level that
+   falls on the wrong side. At delay codes d0, d0 - 3, d0 + 3, ..., d0 -+ 33 (modulo 64, 23
+   codes: every run of three delay codes holds one) all 32 slicers' codes step 0, 2, ..., 62
+   together (every run of two reference codes holds one), each slicer judged alone: it passes a
+   code when its count lies within 1 of its band (79 to 82, 47 to 50). The count falls as the
+   code rises, so a delay code's scan ends when every slicer's count has gone under its band.
+   At the first delay code at which every slicer has a passing code, each slicer goes to the
+   middle of its first passing run and the checkers hunt as in step 1: a lock goes on to step
+   3, no lock to the next delay code; after the 23rd, fail.
+3. Delay: codes 0..63 at the present references; a code passes when no slicer of the byte fails
    (even and odd phase); the delay goes to the centre of the longest passing run,
    start + length/2.
-3. References: all 32 slicers' codes step 0..63 together, each slicer judged alone; each goes
-   to the middle of its first passing run, (first + last + 1)/2; a slicer with none keeps its
-   code and sets fail.
-4. Delay again: step 2 at the trained references, which sets the final delay.
-5. Check: 6 + 16 words at the trained codes, no slicer failing.
+4. References: all 32 slicers' codes step 0..63 together, each slicer judged alone by the
+   checker; each goes to the middle of its first passing run, (first + last + 1)/2; a slicer
+   with none keeps its code and sets fail.
+5. Steps 3 and 4 again: the delay at the trained references, then the references at the
+   trained delay, which set the final codes.
+6. Check: 6 + 16 words at the trained codes, no slicer failing.
 
 Idle (dq_byte). Entry (only when nothing runs) stops the transmitters (low level) and the
 checkers; nothing writes a code while idle, so every trained code is held. Exit restarts the
