@@ -25,8 +25,8 @@ ROOT = Path(__file__).resolve().parent.parent
 MODES = ("zq", "train")
 TB_FILES = ("tb/lane_env.sv", "tb/train_tb.sv")
 IMAGE = "train_tb.vvp"
-# a bound on the run by wall time, far above its length (about 20 s): the run's own bound is
-# by count of word clocks (the bench stops itself past it)
+# a bound on the run by wall time, far above its length (40 to 50 s on the model's views): the
+# run's own bound is by count of word clocks (the bench stops itself past it)
 RUN_TIMEOUT_S = 900
 
 _BAD_LINE = re.compile(r"^\s*(ERROR|FATAL)\b|\berror:|syntax error", re.I | re.M)

@@ -12,13 +12,15 @@
 //     exactly the symbols >= 1 and a high one on the symbols = 2: over DWORDS = 16 words
 //     (128 symbols a slicer, one period and one more) exactly 80 or 81 ones (low) and 48 or
 //     49 (high). A reference outside its eye moves the count by the part of a level that
-//     falls on the wrong side. At delay codes d0, d0 + 3, d0 + 6, ... (modulo 64, 22 of them:
-//     every run of 3 delay codes holds one), every one of the 32 slicers' codes steps through
-//     0, 2, ..., 62 together (every run of 2 reference codes holds one), each slicer judged
-//     alone: it passes a code when its count lies within TOL of its band (79..82 and 47..50).
-//     At the first delay code at which every slicer has a passing code, each slicer goes to
-//     the middle of its first run of passing codes and the checkers hunt (as in step 1); a
-//     lock goes on to step 3, no lock to the next delay code; none of the 22: fail.
+//     falls on the wrong side. At delay codes d0, d0 - 3, d0 + 3, d0 - 6, ..., d0 + 33
+//     (modulo 64, 23 of them: every run of 3 delay codes holds one), every one of the 32
+//     slicers' codes steps through 0, 2, ..., 62 together (every run of 2 reference codes
+//     holds one), each slicer judged alone: it passes a code when its count lies within TOL
+//     of its band (79..82 and 47..50). The count falls as the code rises, so the scan of a
+//     delay code ends once every slicer's count has gone under its band. At the first delay
+//     code at which every slicer has a passing code, each slicer goes to the middle of its
+//     first run of passing codes and the checkers hunt (as in step 1); a lock goes on to
+//     step 3, no lock to the next delay code; none of the 23: fail.
 //  3. Strobe delay: delay codes 0..63 in turn, the four slicers of every DQ at their present
 //     references; a code passes when no slicer of the byte fails it (both even and odd phase).
 //     The delay is set to the centre of the longest run of passing codes, start + len/2 (the

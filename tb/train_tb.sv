@@ -29,7 +29,7 @@ module train_tb;
       env.trace_fd = $fopen(trace_path, "w");
       env.trace_tag = mode;
     end
-    env.max_words = 20000;
+    env.max_words = 40000;
     env.load_view(view_path, mode == "train");
     env.new_phases();
     env.do_reset(8, unknown);
