@@ -5,8 +5,9 @@ serializer clock: eight DQ word paths (PRBS7 generator, 3b2s coder, 16:8; 8:16, 
 decoder, PRBS7 checker), the ZQ sequencer, the strobe-delay training and per-slicer reference
 search, the idle state and the registers. Plain flip-flops with a synchronous reset, no latch
 (the synthesis check refuses one), no initial block or delay in rtl/. The figures below come
-from RTL simulation in Icarus around behavioural analog blocks, on hand-written analog views
-(not from the model, and not from transistors).
+from RTL simulation in Icarus around behavioural analog blocks, on three hand-written analog
+views and on the model's three train views (its peak-distortion eyes, written by the model's
+runs; not from transistors).
 
 ## Files
 
@@ -21,9 +22,10 @@ from RTL simulation in Icarus around behavioural analog blocks, on hand-written 
 | rtl/sources.f | the compile order (read by the synthesis check, logicsim and the bench) |
 | rtl/synth.ys | the synthesis check (make synth) |
 | tb/lane_env.sv | the logic with behavioural replica, channel and slicers read from an analog view; register and sequence tasks |
-| tb/logic_tb.sv | the self-checking bench: reset test, registers, ZQ, training, PRBS, idle, on three views |
+| tb/logic_tb.sv | the self-checking bench: reset test, registers, ZQ, training, PRBS, idle, on six views |
 | tb/train_tb.sv | the lane's top: modes `zq` and `train` on one view, writes the codes file |
 | tb/make_views.py | writes the three hand-written views tests/cases/analog_view_{tt,ss,ff}.txt |
+| tests/cases/model_view_train_{ss,tt,ff}.txt | the model's train views, written by the model's runs (their heads say which) |
 | icdqlink/logicsim.py | run(view_path, folder, mode) -> codes, for the model and the lane |
 | benches/logic.py | the logic bench (command bench `logic` of the sign-off) |
 
@@ -46,6 +48,8 @@ Two 2 GHz words make the 16 symbols of a word clock; with the previous 16 they f
 32, from which the word is taken at an offset of 0..15 symbols. Decoding: (high, low) = (0, 0)
 level 0, (0, 1) level 1, (1, 1) level 2; (1, 0) is a bubble (no valid level) and the pair
 (1, 1) is unused: both count as errors, beside the bit errors.
+Each word clock the receive path also counts each slicer's 1 decisions among the 16
+symbols (8 a slicer, unaligned), for the training's scan by ones-density.
 
 Word alignment and checker. Hunt: skip one word after each change of offset, seed the checker
 from the last seven bits of a word (never seven zeros), then two whole words with no bit error
@@ -101,11 +105,13 @@ checkers; nothing writes a code while idle, so every trained code is held. Exit 
 transmitters on the held codes, restarts every hunt, and counts word clocks until all eight DQs
 are locked and a word without error has arrived on each (register EXITW).
 
-Size. `make synth` (Yosys 0.69, read_slang, `synth -top dq_byte`): 15,841 generic cells,
-about 2,800 of them flip-flops; by block (a run with --keep-hierarchy, before the lock's
-reference scaling and the second delay sweep were added) about 1,050 a receive path, 300 a transmit path, 2,450 the
-training, 255 the ZQ sequencer, 1,600 the registers and idle logic. The ASAP7 OpenROAD flow has
-not been run on it here.
+Size. `make synth` (Yosys 0.69, read_slang, `synth -top dq_byte`): 19,033 generic cells,
+3,246 of them flip-flops (15,841 and about 2,800 before the scan by ones-density: its 32
+8-bit counters, the ones counts of the receive paths and the comparisons with the bands). By
+block, from an older run with --keep-hierarchy (before the density scan, the lock's reference
+scaling since removed and the second sweeps): about 1,050 a receive path, 300 a transmit path,
+2,450 the training, 255 the ZQ sequencer, 1,600 the registers and idle logic. The ASAP7
+OpenROAD flow has not been run on it here.
 
 ## Registers (6-bit address, 16-bit data; read data one word clock after the address)
 
@@ -128,15 +134,24 @@ Every trained code is readable and can be overridden by a write while neither th
 nor the training runs (a write while one runs is ignored); training starts from the codes in
 force, so a host may preset its start.
 
-## The sequence and its time, in word clocks (the logic bench's runs on the three views)
+## The sequence and its time, in word clocks (the logic bench's runs on the six views)
 
 | part | word clocks |
 |---|---|
 | ZQ, four steps of five decisions of 24 | 480 |
 | ZQ with the reference open: fail at the end of step C | 120 |
-| training: lock, 64 delay codes of 16, 64 reference codes of 15, 64 delay codes again, check | 3110 |
-| training on the tt view with every eye voltage 20 % lower (the lock moves the references; train_tb in mode train, as tests/test_logic_bench.py runs it) | 4009 |
+| training on the hand-written views (they lock at the reset codes): lock, 64 delay codes of 16, 64 reference codes of 15, both again, check | 4135 |
+| training on the model's tt view: lock tried, scan at delay codes 32, 29, 35, 26 (73 reference codes of 23), lock, the four sweeps, check | 5822 |
+| training on the model's ss view: scan at 32, 29, 35, 26, 38 | 6374 |
+| training on the model's ff view: scan at 32, 29, 35, 26, 38, 23, 41, 20, 44, 17 | 7728 |
 | idle exit to the first word without error on all eight DQs (logic only) | 14 |
+
+A scan at one delay code takes up to 32 reference codes of 23 word clocks (736) and ends
+when every slicer's count has gone under its band (17 to 21 codes on these views); the longest
+the training can take is the lock try, 23 such scans each with a lock try (about 17,600), and
+the sweeps (about 4,100). The lane's top (tb/train_tb.sv, `icdqlink.logicsim.run(view,
+folder, "train")`, a different pseudo-random stream) took 5842, 6417 and 7846 word clocks on
+the model's tt, ss and ff views.
 
 The 14 word clocks of the idle exit include the bench's channel latency (37 to 64 symbols,
 2.3 to 4 word clocks); the specification's idle exit row adds the analog settling from the
@@ -146,10 +161,11 @@ model (the view's settle_word_clocks, which the logic does not use).
 
 `python3 benches/logic.py` (the sign-off's bench `logic`; `make logic` runs
 `signoff sim signoff/icdqlink.toml logic --corner tt`) compiles rtl/ with tb/lane_env.sv and
-tb/logic_tb.sv in Icarus (iverilog -g2012), runs it on the three views, prints the rows and
-keeps the training trace (logic_trace.txt: corner, kind, code, the 32 slicers' fail flags) in
-its folder. The bench bounds itself at 60,000 word clocks and ends with ERROR on any failure to
-run; the script then exits non-zero with the reason.
+tb/logic_tb.sv in Icarus (iverilog -g2012), runs it on the six views (the three hand-written
+ones, then the model's three), prints the rows and keeps the training trace (logic_trace.txt:
+view and corner, kind (delay, ref, scan), code, the 32 slicers' fail flags, the delay code) in
+its folder. The bench bounds itself at 200,000 word clocks and ends with ERROR on any failure
+to run; the script then exits non-zero with the reason. It takes about 5 minutes on one core.
 
 Behavioural blocks (tb/lane_env.sv), from the analog view: the replica (v(zq) = vddq Gup /
 (Gup + Gdn) over the legs on, each at its code and step from the view, the reference from zq to
@@ -160,10 +176,15 @@ the delay code in force for the level sent, its least or greatest by a seeded ps
 a symbol; decides 1 when vin + offset > dac(code)). The reader refuses a missing, repeated,
 unknown or garbled record.
 
-The three views (tests/cases/analog_view_{ss,tt,ff}.txt) are hand-written, written by
+The three hand-written views (tests/cases/analog_view_{ss,tt,ff}.txt) are written by
 tb/make_views.py from typed figures: legs about 300 ohm at mid-code falling with code, the
 four-point references, a DAC of 0.6 mV to VDDQ/2 in 64 steps, eyes 31 to 60 mV high and 12 to
-14 codes (about 25 ps) wide. They stand until the model writes views of its own.
+14 codes (about 25 ps) wide. The model's train views (tests/cases/model_view_train_{ss,tt,ff}.txt,
+copied from its runs `signoff sim signoff/icdqlink.toml model --corner ss|tt|ff`) hold its
+peak-distortion eyes: 7.9 to 13.5 mV high, every slicer passing only with the low references
+at 17 to 19 and the high ones at 33 to 35 at tt (delay 20 to 26), 19 to 20 and 37 to 38 at ss
+(delay 13 to 15), 14 to 16 and 29 to 30 at ff (delay 7 to 20); none is open at the reset
+references.
 
 What each row compares is in the head of tb/logic_tb.sv. Two definitions are the bench's own:
 - ZQ ideal code: where an exact search ends (a comparator of no offset, the earlier legs at
@@ -179,12 +200,13 @@ What each row compares is in the head of tb/logic_tb.sv. Two definitions are the
 
 ## What was run, and what it printed
 
-`signoff sim signoff/icdqlink.toml logic --corner tt` (RTL in Icarus; every row met):
+`signoff sim signoff/icdqlink.toml logic --corner tt` (RTL in Icarus, on the six views; every
+row met):
 
 ```
 zq_open_flagged = 1
 zq_code_error_lsb = 1
-ref_search_error_lsb = 0.529
+ref_search_error_lsb = 0.676
 strobe_training_error_steps = 0.500
 prbs_missed_errors = 0
 prbs_false_errors = 0
@@ -194,32 +216,41 @@ reset_unknown_outputs = 0
 zq_nearest_vref_error_lsb = 2
 zq_timeout_flagged = 1
 zq_range_flagged = 1
-prbs_bits_checked = 36864
-prbs_injected_errors = 48
+prbs_bits_checked = 73728
+prbs_injected_errors = 96
 prbs_extra_errors = 0
 errors_after_idle_exit = 0
 idle_exit_words_logic = 14
 zq_word_clocks = 480
-training_word_clocks = 3110
+training_word_clocks = 7728
+views = 6
 ```
 
-The bench's own setting is the models' pseudo-random seed (which extreme of each level a slicer
-sees); the measurement lengths are the logic's. Seeds 7 and 99 (vvp with +seed=7, +seed=99)
-printed the same nine rows. The delay and reference figures are the rounding of a centre that
-falls between codes (0.5 and 0.53 of a step), inside their 1-step limits by about half a step.
+On the model's views the bench's log (logic_tb.log) gives, for DQ 0: tt references 18 18 34
+34 (centres 18.04 17.98 33.74 33.68), delay 23 (centre 23.0); ss 19 20 38 38 (19.09 19.32
+37.91 37.57), delay 14 (13.5); ff 15 15 30 30 (15.04 15.05 29.59 29.53), delay 14 (13.5); ZQ
+within one code of the exact search on each. The bench's own setting is the models'
+pseudo-random seed (which extreme of each level a slicer sees, and the divider phases); the
+measurement lengths are the logic's. Seeds 7 and 99 (vvp with +seed=7, +seed=99, on the same
+six views) printed the same nine rows, with the training taking 4135 word clocks on every
+hand-written view and 5822 to 5845 (tt), 6397 to 6443 (ss) and 7754 (ff) on the model's. The
+delay and reference figures are the rounding of a centre that falls between codes, inside
+their 1-step limits by 0.5 and 0.32 of a step.
 
-`make synth`: 15,841 cells (Yosys generic cells; no latch; `check` clean).
+`make synth`: 19,033 cells (Yosys generic cells; no latch; `check` clean).
 
 `python3 -m pytest tests/test_logicsim.py tests/test_logic_bench.py tests/test_logic_reset.py`
-(50 tests, passed): the reset test counting 0 unknown outputs on the logic and exactly 64 on
+(54 tests, passed): the reset test counting 0 unknown outputs on the logic and exactly 64 on
 a copy whose serializer rail dh has no reset; the codes-file and row
 parsers (good, missing, repeated, garbled, out of range), a ZQ run on the tt view against an
 exact search worked out in Python on the view (equal codes), the open reference (fail, code c
 0), refused views (a record missing, repeated, unknown or garbled; a train-mode record missing
 refused in mode train only), and train runs whose delay and references sit within one step of the eye
-centres worked out in Python, also with slicer offsets of +-8 and +-10 mV, and on the tt view
-with every eye voltage 20 % lower (no delay open at the reset references): the trained codes
-decide every level right and sit within one code of the centres; the bench's failures past its
+centres worked out in Python, also with slicer offsets of +-8 and +-10 mV, on the tt view
+with every eye voltage 20 % lower (no delay open at the reset references), and on the model's
+three train views (codes inside the windows above, every level decided right); the band of the
+density scan (80 or 81 and 48 or 49 ones in any 128 symbols of one phase of PRBS7 through the
+project's coder, the constants of rtl/dq_train.sv); the bench's failures past its
 bound of word clocks and on a missing view.
 
 The logic fault, tests/faults/logic_zq_b_polarity.patch (step B with the polarity of C and
@@ -227,5 +258,8 @@ D), applied to a copy of the project: the logic bench printed zq_code_error_lsb 
 search climbed to code 31 and set fail on every view); `signoff sim signoff/icdqlink.toml logic
 --corner tt` on that copy: "row zq_search, missed: 31 LSB (at most 1)", every other row met.
 
-Not done here: the ASAP7 OpenROAD flow (its own script and rows), the model's views (the three
-views are hand-written), and the lane on the codes that the logic finds.
+Not done here: the ASAP7 OpenROAD flow (its own script and rows), and the lane on the codes
+that the logic finds. The density scan's band was set on the behavioural slicers, which see one
+of two extremes of each level; on eyes whose edges are spread (transistors, noise) a code at
+the edge of an eye may pass the scan with one or two wrong decisions in 128, which the
+checker's sweeps after the lock then judge.
