@@ -141,15 +141,15 @@ force, so a host may preset its start.
 | ZQ, four steps of five decisions of 24 | 480 |
 | ZQ with the reference open: fail at the end of step C | 120 |
 | training on the hand-written views (they lock at the reset codes): lock, 64 delay codes of 16, 64 reference codes of 15, both again, check | 4135 |
-| training on the model's tt view: lock tried, scan at delay codes 32, 29, 35, 26 (73 reference codes of 23), lock, the four sweeps, check | 5822 |
+| training on the model's tt view: lock tried, scan at delay codes 32, 29, 35, 26, lock, the four sweeps, check | 5822 |
 | training on the model's ss view: scan at 32, 29, 35, 26, 38 | 6374 |
 | training on the model's ff view: scan at 32, 29, 35, 26, 38, 23, 41, 20, 44, 17 | 7728 |
 | idle exit to the first word without error on all eight DQs (logic only) | 14 |
 
 A scan at one delay code takes up to 32 reference codes of 23 word clocks (736) and ends
-when every slicer's count has gone under its band (17 to 21 codes on these views); the longest
-the training can take is the lock try, 23 such scans each with a lock try (about 17,600), and
-the sweeps (about 4,100). The lane's top (tb/train_tb.sv, `icdqlink.logicsim.run(view,
+when every slicer's count has gone under its band (13 to 21 codes on these views). At most the
+training takes the first lock try, 23 such scans each followed by a lock try (about 17,600)
+and the sweeps (about 4,100): about 21,700 word clocks. The lane's top (tb/train_tb.sv, `icdqlink.logicsim.run(view,
 folder, "train")`, a different pseudo-random stream) took 5842, 6417 and 7846 word clocks on
 the model's tt, ss and ff views.
 
@@ -254,9 +254,11 @@ project's coder, the constants of rtl/dq_train.sv); the bench's failures past it
 bound of word clocks and on a missing view.
 
 The logic fault, tests/faults/logic_zq_b_polarity.patch (step B with the polarity of C and
-D), applied to a copy of the project: the logic bench printed zq_code_error_lsb = 31 (the B
-search climbed to code 31 and set fail on every view); `signoff sim signoff/icdqlink.toml logic
---corner tt` on that copy: "row zq_search, missed: 31 LSB (at most 1)", every other row met.
+D), applies to this version (patch -p1 --dry-run) and, applied to a copy of the project
+(git archive of this branch), `signoff sim signoff/icdqlink.toml logic --corner tt` on that
+copy printed zq_code_error_lsb = 31 (the B search ended at code 31, at 0 on the model's ss
+view, and set fail on all six views): "row zq_search, missed: 31 LSB (at most 1)", every other
+row met.
 
 Not done here: the ASAP7 OpenROAD flow (its own script and rows), and the lane on the codes
 that the logic finds. The density scan's band was set on the behavioural slicers, which see one
