@@ -3,7 +3,27 @@
 the receive half is a gate (the strongarm's inn device), which draws no DC current, so it
 leaves the settled level as it is and is not in this deck (it is in the slicer's runs, where
 the DAC meets the slicer's kickback). The levels must rise with the code.
+
+The operating point starts Newton from each node's intended DC value (.nodeset, not .ic: the
+solution is the circuit's own): the output at VDDQ code / 128, each switch node s_k at VDDQ or
+0 and each gate node cb_k at 0 or VDD with its code bit. From zero, the 64 copies took dynamic
+gmin stepping (29.7 s at ff, on a loaded machine); from these values 1.2 s, with every level
+the same to the ten digits printed.
+
+Settling after idle exit (settling()): the output is one pole, R_out in parallel with its
+capacitance (output_pole()), so a departure V from the settled level decays as V e^(-t / tau)
+and lies within tol after
+    t = tau ln(V / tol)                                                                  (1)
+(the step response of a single-time-constant circuit: A. S. Sedra, K. C. Smith,
+"Microelectronic Circuits", the appendix on single-time-constant circuits). The model takes V
+as the DAC's full scale, V(63) - V(0): the idle state holds the code, but what disturbs the
+output at the exit (the slicers' kickback starting again, a supply's step) is not all in the
+model's strobe run, and the output cannot depart by more than its range, so (1) with the full
+scale bounds the DAC's settling whatever the disturbance. It is pessimistic against the
+kickback's own shift in the strobe run (model.strobe), which settles in less than one tau.
 """
+import math
+
 import numpy as np
 
 from icdqlink.spice import SpiceError
@@ -21,8 +41,28 @@ def deck(ctx):
             lines.append(decks.static(f"c{k}_{b}", bit))
             pins.append(f"c{k}_{b}")
         lines += [f"xd{k} {' '.join(pins)} o{k} vdd vddq 0 refdac6", f"cw{k} o{k} 0 {{cwire*cscale}}"]
+        lines += nodeset(f"xd{k}", f"o{k}", k, ctx.vdd, ctx.vddq)
     lines += [".control", "op"] + [f'echo "MEAS o{k} $&v(o{k})"' for k in range(CODES)] + [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def nodeset(inst, out, code, vdd, vddq):
+    """.nodeset lines for one refdac6 instance at a code: its intended DC values (Newton's start
+    only)."""
+    bits = [(code >> b) & 1 for b in range(6)]
+    values = [f"v({out})={vddq * code / 128:.6g}"]
+    values += [f"v({inst}.s{b})={vddq * bit:.6g}" for b, bit in enumerate(bits)]
+    values += [f"v({inst}.cb{b})={vdd * (1 - bit):.6g}" for b, bit in enumerate(bits)]
+    return [".nodeset " + " ".join(values)]
+
+
+def settling(tau, full_scale, tol):
+    """Equation (1): the time for a single pole of time constant tau to bring a departure of
+    full_scale within tol (0 where full_scale is within tol already)."""
+    if not (tau > 0 and full_scale > 0 and tol > 0) or not all(map(math.isfinite, (tau, full_scale, tol))):
+        raise SpiceError(f"refdac settling: needs a positive time constant, full scale and tolerance "
+                         f"(got {tau}, {full_scale}, {tol})")
+    return tau * math.log(full_scale / tol) if full_scale > tol else 0.0
 
 
 def levels(ctx):
@@ -44,14 +84,15 @@ def output_deck(ctx, code):
         pins.append(f"c_{b}")
     lines += [f"xd {' '.join(pins)} o vdd vddq 0 refdac6", "cwo o 0 {cwire*cscale}",
               "xs inp o ckb q qb vdd 0 strongarm", "iac 0 o dc 0 ac 1",
-              ".control", "ac dec 20 1e3 1e12", "let zm = mag(v(o))", "set wr_singlescale", "set wr_vecnames",
+              ".control", "ac dec 20 1 1e12", "let zm = mag(v(o))", "set wr_singlescale", "set wr_vecnames",
               "wrdata refdac_z.waves.txt zm", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def output_pole(ctx, code):
     """(R_out, tau) of the DAC's output at a code, with its slicer (in reset) on it: R_out = |Z|
-    at the lowest frequency, tau = 1 / (2 pi f3) with f3 where |Z| falls to R_out / sqrt(2) (a
+    at the lowest frequency (1 Hz: a pole a million times slower than the design's is still
+    inside the sweep), tau = 1 / (2 pi f3) with f3 where |Z| falls to R_out / sqrt(2) (a
     single pole: the output as R_out in parallel with its capacitance)."""
     ctx.run(output_deck(ctx, code), "refdac_z")
     w = ctx.waves("refdac_z", ["zm"])

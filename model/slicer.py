@@ -37,7 +37,10 @@ PERIOD = 125e-12
 T0 = 50e-12                              # first rising edge of the bench ck8 (even slicers evaluate)
 OVERDRIVES_MV = (-2.0, -0.5, 0.5, 2.0)
 PHASE = (0, 1, 0, 1)                     # slicer 0 low even, 1 low odd, 2 high even, 3 high odd
-TAUS = np.arange(-6e-12, 22e-12, 3e-12)    # step times against the bench clock's edge (10)
+# step times against the bench clock's edge (6). The window's 20 to 80 % lies between 0 and 12 ps
+# of these at tt, ss and ff; four more copies at -6, -3, 18 and 21 ps found it flat (within 0.3 % and
+# 1.6 %) and left the instant and the aperture the same to 0.1 fs: they were dropped
+TAUS = np.arange(0.0, 16e-12, 3e-12)
 DELTA = 1e-3
 T_READ = 60e-12
 
@@ -105,7 +108,9 @@ def deck(ctx, dac, codes):
     probes += [f"v(xs{t}.ap) v(xs{t}.an)" for t in [f"a{j}" for j in range(len(TAUS))] + ["ap", "am"]]
     # from rest (the TSPC flip-flops have no operating point), the DAC outputs at their settled
     # levels, as the slicer bench starts; the first decision is not used
-    lines += [f".tran 0.25p {stop:.4e} 0 0.5p uic", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+    # breakpoints closer than the largest step merged (minbreak): at tt the offsets stayed, the
+    # sampling instant moved by 0.006 ps and the aperture by 0.03 ps (1 %)
+    lines += [".options minbreak=0.5p", f".tran 0.25p {stop:.4e} 0 0.5p uic", ".control", "run", "set wr_singlescale", "set wr_vecnames",
               "wrdata slicer.waves.txt " + " ".join(probes), ".endc", ".end"]
     return "\n".join(lines) + "\n", tags
 

@@ -92,7 +92,7 @@ def _cpu_so_far():
 
 
 def pretrain(folder, corner, codes, ffe, by_ffe, t, er, ef, levels, xs, vddq, phi, sigma_n, sigma_rj, st, sl,
-             edges, settle_words, cpu):
+             edges, settle_words, cpu, dac_tau, dac_bound):
     """The figures that the model has before the logic's training, in model_pretrain.md in the run
     folder (kept whether or not the training then succeeds): the ZQ codes, the eyes at every FFE
     code, the eye on the lane's pattern at FFE 0 and at the chosen code, the settling, and the
@@ -110,7 +110,8 @@ def pretrain(folder, corner, codes, ffe, by_ffe, t, er, ef, levels, xs, vddq, ph
               f"{1e12 * sl['aperture']:.2f} ps, duty {1e12 * st['duty']:.2f} ps, delay step {1e12 * np.min(st['steps']):.2f} to "
               f"{1e12 * np.max(st['steps']):.2f} ps, range {1e12 * (st['delay'][-1] - st['delay'][0]):.1f} ps",
               "settling after idle exit (ps): " + ", ".join(f"{k} {1e12 * v:.0f}" for k, v in st["settle"].items()) +
-              f", driver {1e12 * edges['settle']:.0f}; {settle_words} word clocks",
+              f" (the strobe run), driver {1e12 * edges['settle']:.0f}, the DACs' bound from their pole "
+              f"{1e12 * dac_bound:.0f} (tau {1e12 * dac_tau:.0f}); {settle_words} word clocks",
               "ngspice CPU seconds of the block simulations: " + ", ".join(f"{k} {v:.1f}" for k, v in cpu.items()) +
               f"; in all {sum(cpu.values()):.1f}; this process and every run it started (the logic's zq run "
               f"included) so far: {_cpu_so_far():.1f}", ""]
@@ -174,15 +175,17 @@ def run(folder, header, netlist, corner, vdd, vddq):
     eye_rec = {(c, s): tuple(v for level in range(3) for v in (lo[c, s, level], hi[c, s, level]))
                for c in range(64) for s in range(4)}
     offsets = [sl["offset"][s] - st["dac_shift"][s % 2] for s in range(4)]
+    # the DACs: the bound of their output pole over their full scale (model.refdac, equation (1))
+    dac_bound = refdac.settling(dac_tau, float(dac[-1] - dac[0]), 0.5 * lsb)
     settle = max(st["settle"].values()) if st["settle"] else 0.0
-    settle = max(settle, edges["settle"])
+    settle = max(settle, edges["settle"], dac_bound)
     settle_words = int(math.ceil(settle / WORD))
     data = {"corner": corner, "vddq": vddq, "zq_ref_ohm": ZQ_REF_OHM, **zqr, "dac": list(dac), "slicer_offset": offsets,
             "eye": eye_rec, "ffe": ffe, "settle_word_clocks": settle_words}
     train_view = view.write(folder / "view_train.txt", data, "train")
     launch_phi = NEIGHBOUR_AFTER_WORD - launch
     pretrain(folder, corner, codes, ffe, by_ffe, t, er, ef, levels, xs, vddq, launch_phi, sigma_n, sigma_rj, st, sl,
-             edges, settle_words, ctx.cpu)
+             edges, settle_words, ctx.cpu, dac_tau, dac_bound)
 
     # 5: the logic's training, then the model at the trained codes
     trained = logicsim.run(train_view, folder / "logic", "train")
@@ -208,7 +211,8 @@ def run(folder, header, netlist, corner, vdd, vddq):
         "ref_code_2": refs[2], "ref_code_3": refs[3], "strobe_delay_code": delay,
         "idle_exit_logic_words": trained["idle_exit_words"], "settle_word_clocks": settle_words,
         "settle_strobe_ps": 1e12 * max(st["settle"]["strobe_rise"], st["settle"]["strobe_fall"]),
-        "settle_dac_ps": 1e12 * max(st["settle"]["dac0"], st["settle"]["dac1"]), "settle_driver_ps": 1e12 * edges["settle"],
+        "settle_dac_ps": 1e12 * dac_bound, "settle_dac_run_ps": 1e12 * max(st["settle"]["dac0"], st["settle"]["dac1"]),
+        "dac_tau_ps": 1e12 * dac_tau, "settle_driver_ps": 1e12 * edges["settle"],
         "slicer_aperture_ps": 1e12 * sl["aperture"], "slicer_instant_ps": 1e12 * sl["instant"],
         "duty_error_ps": 1e12 * st["duty"], "delay_range_ps": 1e12 * (st["delay"][-1] - st["delay"][0]),
         "delay_step_max_ps": 1e12 * float(np.max(st["steps"])), "delay_step_min_ps": 1e12 * float(np.min(st["steps"])),

@@ -28,7 +28,11 @@ Figures:
    settling()), and no sooner than the receiver's input coupling, a pole from its .ac
    (rx_coupling()), takes the first period's error to within that tolerance; the reference
    DACs at their slicers' evaluating instants, fitted with the DAC's own output pole (from its
-   .ac, model.refdac), settled within half an LSB (pole_settling()). The DAC's settled value at
+   .ac, model.refdac), settled within half an LSB (pole_settling(); where the pole is slower
+   than the run's span of evaluations, the run shows no settling and the DAC's bound, model.refdac, stands for
+   it). Where the phase still moves without a decay at the run's end, the strobe's settling is
+   taken from its coupling pole and the largest error a phase can have (half a period):
+   t = t_last + tau ln((period / 2) / tol). The DAC's settled value at
    the evaluating instant against its DC level (the kickback's ripple there) is an offset of the
    threshold, which the view's slicer offsets carry.
 """
@@ -86,7 +90,13 @@ def deck(ctx, dac_codes):
                   f"cwq{s} q{s} 0 {{cwire*cscale}}", f"cwqb{s} qb{s} 0 {{cwire*cscale}}"]
     probes = ["v(sck)", "v(sckb)", "v(cke_b)", "v(cko_b)", "v(vr0)", "v(vr1)", "v(prp)", "v(prn)"] + \
         [f"v({n})" for n in NODES]
+    # the idle operating point: source stepping (gmin stepping failed on this circuit and cost
+    # 7.5 s before true gmin stepping found the same point: every node within 57 uV at tt);
+    # breakpoints closer than the largest step are merged (minbreak): against the run without,
+    # at tt, the delay at every code within 0.12 ps, the settling within 1 ps, the duty within
+    # 0.005 ps, 8 % fewer time points and some 18 % less CPU (docs/model.md)
     lines += [".ic v(xdqs.xd4.s3)=0 v(xdqs.xd2.s3)=0 v(xdqs.xrx.cp)=0 v(xdqs.xrx.cn)={vdd}",
+              f".options gminsteps=0 minbreak={MAX_STEP:.3g}",
               f".tran {MAX_STEP / 2:.3g} {T_END:.5e} 0 {MAX_STEP:.3g}", ".control", "run", "set wr_singlescale", "set wr_vecnames",
               "wrdata strobe.waves.txt " + " ".join(probes), ".endc", ".end"]
     return "\n".join(lines) + "\n", probes
@@ -257,7 +267,16 @@ def measure(ctx, waves, slicer_instant, dac_lsb, dac_tau, rx_tau):
         e = rx_t[sel & (rx_t < T_SWITCH)]      # the code's switch moves the line's input load
         ph = phase(e, src, PERIOD)
         ph = np.unwrap(ph * 2 * np.pi / PERIOD) * PERIOD / (2 * np.pi)
-        run_settle, final = settling(e - T_RESTART, ph, tol_t)
+        try:
+            run_settle, final = settling(e - T_RESTART, ph, tol_t)
+        except SpiceError:
+            # the phase still moves without a decay at the run's end (a slow restart): no final
+            # value from the run; the coupling's pole is taken from the largest error a phase
+            # can have, half a period, at the first edge
+            run_settle, final = None, None
+        if final is None:
+            settle[f"strobe_{kind}"] = e[-1] - T_RESTART + rx_tau * np.log((PERIOD / 2) / tol_t)
+            continue
         # the coupling's own pole carries the first period's error on (a slow tail that the
         # run's length alone would not show)
         pole_settle = e[1] - T_RESTART + (rx_tau * np.log(abs(ph[1] - final) / tol_t) if abs(ph[1] - final) > tol_t else 0.0)
@@ -272,7 +291,13 @@ def measure(ctx, waves, slicer_instant, dac_lsb, dac_tau, rx_tau):
             raise SpiceError(f"strobe: slicer {s}'s clock falls fewer than four times before the code switch")
         v_eval = np.interp(at, t, waves[f"v(vr{s})"])
         v_idle = float(waves[f"v(vr{s})"][0])
-        when, v_inf = pole_settling(at, v_eval, dac_tau, 0.5 * dac_lsb)
+        if dac_tau < at[-1] - at[0]:
+            when, v_inf = pole_settling(at, v_eval, dac_tau, 0.5 * dac_lsb)
+        else:
+            # the pole is slower than the run: the fit cannot tell the settled level from the
+            # decay, so the run shows no settling (the DAC's bound from its pole, model.refdac,
+            # covers it) and the shift is the one that the run reaches
+            when, v_inf = at[-1], float(v_eval[-1])
         settle[f"dac{s}"] = when - T_RESTART
         shifts.append(v_inf - v_idle)
     # the received strobe's differential slope at its crossings (code-0 window): the random

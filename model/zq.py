@@ -36,7 +36,9 @@ PULL_UP = ("a", "b")
 R_PIN = {"C": 75.0, "A": 18.75, "D": 42.9, "B": 42.9}
 OFFSETS_MV = (-4.0, -2.0, -1.0, 0.0, 1.0, 2.0, 4.0)
 T_EDGE = 50e-12            # first rising edge of the comparator's clock; the second 200 ps later
-T_READ = 450e-12           # the second decision is read (the first only clears the op's state)
+T_READ = 370e-12           # the second decision is read (the first only clears the op's state),
+                           # after its clock's fall at 350 to 360 ps: every copy's output is at its
+                           # rail within 45 uV there at tt, ss and ff, and says what it says at 450 ps
 
 
 def vref_deck(ctx):
@@ -116,7 +118,8 @@ def offset_deck(ctx, vref):
                       f"cwi{tag} in{tag} 0 {{cwire*cscale}}",
                       f"xc{tag} in{tag} vr{tag} ck o{tag} vdd 0 zq_cmp", f"cwo{tag} o{tag} 0 {{cwire*cscale}}"]
             names.append(tag)
-    lines += [f".tran 1p {T_READ + 20e-12:.3e}", ".control", "run"]
+    # source stepping for the operating point (the same point as gmin stepping's within 50 uV)
+    lines += [".options gminsteps=0", f".tran 1p {T_READ + 20e-12:.3e}", ".control", "run"]
     for n in names:
         lines += [f"meas tran o{n} find v(o{n}) at={T_READ:.4e}", f'echo "MEAS o{n} $&o{n}"']
     lines += [".endc", ".end"]

@@ -151,3 +151,25 @@ def test_trim_residual_picks_the_worst_slicer_of_the_eye(eye, expect_mv):
     res, margins = stage.trim_residual(dac, offsets, refs, lo, hi, eye)
     assert res == pytest.approx(expect_mv * 1e-3)
     assert margins == pytest.approx([8e-3, 7e-3, 6e-3, 7e-3])
+
+
+def test_refdac_settling_of_a_single_pole_over_its_full_scale():
+    from model import refdac
+    # 1 ns, a 0.25 V full scale to within 1.953 mV (half of 3.906 mV): ln(128) tau = 4.852 ns
+    assert refdac.settling(1e-9, 0.25, 0.25 / 128) == pytest.approx(4.852e-9, rel=1e-3)
+    assert refdac.settling(2e-9, 0.25, 0.25 / 128) == pytest.approx(9.704e-9, rel=1e-3)
+    assert refdac.settling(1e-6, 0.25, 0.25 / 128) > 64e-9      # the decoupling slip's thousandfold pole
+    assert refdac.settling(1e-9, 1e-3, 2e-3) == 0.0               # a departure within the tolerance
+    for bad in ((0.0, 0.25, 1e-3), (-1e-9, 0.25, 1e-3), (1e-9, float("nan"), 1e-3), (1e-9, 0.25, 0.0),
+                (float("inf"), 0.25, 1e-3)):
+        with pytest.raises(SpiceError):
+            refdac.settling(*bad)
+
+
+def test_refdac_nodeset_holds_each_node_at_its_code():
+    from model import refdac
+    line, = refdac.nodeset("xd5", "o5", 5, 0.7, 0.5)     # 5 = 000101
+    assert line.startswith(".nodeset ")
+    assert "v(o5)=0.0195312" in line
+    assert "v(xd5.s0)=0.5" in line and "v(xd5.s1)=0 " in line and "v(xd5.s2)=0.5" in line
+    assert "v(xd5.cb0)=0 " in line and "v(xd5.cb1)=0.7" in line and "v(xd5.s5)=0 " in line
