@@ -68,20 +68,33 @@ each low phase; the two reads must agree, else the pair is repeated. Each step h
 reference pulls zq to ground and step C ends at 0). The trial code is written into the leg's
 code register, which drives the replica and the driver.
 
-Training (dq_train). Each measurement sets a code, waits 6 word clocks, watches 9 words.
-1. Lock: all eight checkers hunt at the present codes; if not all lock within 20 words, the
-   delay code moves around its start by 4, 8, ... (16 tries); if none locks, the 16 delays are
-   tried again with every low slicer at 7/8 of DQ 0 slicer 0's start code and every high one at
-   7/8 of DQ 0 slicer 2's (levels lower than expected, as with FFE), then 3/4, then 9/8
-   (64 tries in all), else fail. The delay sweep runs at the references of the lock.
-2. Delay: codes 0..63 at the present references; a code passes when no slicer of the byte fails
+Training (dq_train). A checker measurement sets a code, waits 6 word clocks, watches 9 words;
+a density measurement sets a code, waits 6 word clocks, counts 16 words.
+1. Lock at the present codes: all eight checkers hunt; if all lock within 20 words, go to
+   step 3 (a host that preset good codes, or a training repeated, skips the scan).
+2. Scan by ones-density (no lock needed). Each receive path counts each slicer's 1 decisions
+   (unaligned, no checker). With the 3b2s code on PRBS7 the levels 0, 1, 2 come with shares
+   6/16, 4/16, 6/16 at either symbol of a pair (47, 32 and 48 of the 127 pairs of a period), so
+   over 16 words (128 symbols a slicer: a period and one more) a low slicer whose reference sits
+   inside its eye counts exactly 80 or 81 ones (the symbols >= 1) and a high one 48 or 49 (the
+   symbols = 2), whatever the start; outside its eye the count moves by the part of a level that
+   falls on the wrong side. At delay codes d0, d0 - 3, d0 + 3, ..., d0 -+ 33 (modulo 64, 23
+   codes: every run of three delay codes holds one) all 32 slicers' codes step 0, 2, ..., 62
+   together (every run of two reference codes holds one), each slicer judged alone: it passes a
+   code when its count lies within 1 of its band (79 to 82, 47 to 50). The count falls as the
+   code rises, so a delay code's scan ends when every slicer's count has gone under its band.
+   At the first delay code at which every slicer has a passing code, each slicer goes to the
+   middle of its first passing run and the checkers hunt as in step 1: a lock goes on to step
+   3, no lock to the next delay code; after the 23rd, fail.
+3. Delay: codes 0..63 at the present references; a code passes when no slicer of the byte fails
    (even and odd phase); the delay goes to the centre of the longest passing run,
    start + length/2.
-3. References: all 32 slicers' codes step 0..63 together, each slicer judged alone; each goes
-   to the middle of its first passing run, (first + last + 1)/2; a slicer with none keeps its
-   code and sets fail.
-4. Delay again: step 2 at the trained references, which sets the final delay.
-5. Check: 6 + 16 words at the trained codes, no slicer failing.
+4. References: all 32 slicers' codes step 0..63 together, each slicer judged alone by the
+   checker; each goes to the middle of its first passing run, (first + last + 1)/2; a slicer
+   with none keeps its code and sets fail.
+5. Steps 3 and 4 again: the delay at the trained references, then the references at the
+   trained delay, which set the final codes.
+6. Check: 6 + 16 words at the trained codes, no slicer failing.
 
 Idle (dq_byte). Entry (only when nothing runs) stops the transmitters (low level) and the
 checkers; nothing writes a code while idle, so every trained code is held. Exit restarts the
@@ -92,11 +105,7 @@ Size. `make synth` (Yosys 0.69, read_slang, `synth -top dq_byte`): 15,841 generi
 about 2,800 of them flip-flops; by block (a run with --keep-hierarchy, before the lock's
 reference scaling and the second delay sweep were added) about 1,050 a receive path, 300 a transmit path, 2,450 the
 training, 255 the ZQ sequencer, 1,600 the registers and idle logic. The ASAP7 OpenROAD flow has
-not been run on it here. A rough pre-flow estimate outside the project (ABC mapping to the kit's
-SS RVT libraries, OpenSTA with ideal clocks, no wires, no buffering): about 16,700 cells,
-742 um2; the 2 GHz paths take 245 ps of 500; the worst 1 GHz path was an unbuffered write
-enable of the 192 reference bits (fan-out 165 on one inverter), which the flow's repair
-buffers; the logic after it is about 300 ps.
+not been run on it here.
 
 ## Registers (6-bit address, 16-bit data; read data one word clock after the address)
 
@@ -126,7 +135,7 @@ force, so a host may preset its start.
 | ZQ, four steps of five decisions of 24 | 480 |
 | ZQ with the reference open: fail at the end of step C | 120 |
 | training: lock, 64 delay codes of 16, 64 reference codes of 15, 64 delay codes again, check | 3110 |
-| training on the tt view with every eye voltage 20 % lower (the lock moves the references) | 4009 |
+| training on the tt view with every eye voltage 20 % lower (the lock moves the references; train_tb in mode train, as tests/test_logic_bench.py runs it) | 4009 |
 | idle exit to the first word without error on all eight DQs (logic only) | 14 |
 
 The 14 word clocks of the idle exit include the bench's channel latency (37 to 64 symbols,
@@ -201,17 +210,22 @@ falls between codes (0.5 and 0.53 of a step), inside their 1-step limits by abou
 
 `make synth`: 15,841 cells (Yosys generic cells; no latch; `check` clean).
 
-`python3 -m pytest tests/test_logicsim.py tests/test_logic_bench.py`: the codes-file and row
+`python3 -m pytest tests/test_logicsim.py tests/test_logic_bench.py tests/test_logic_reset.py`
+(50 tests, passed): the reset test counting 0 unknown outputs on the logic and exactly 64 on
+a copy whose serializer rail dh has no reset; the codes-file and row
 parsers (good, missing, repeated, garbled, out of range), a ZQ run on the tt view against an
 exact search worked out in Python on the view (equal codes), the open reference (fail, code c
-0), refused views, and train runs whose delay and references sit within one step of the eye
+0), refused views (a record missing, repeated, unknown or garbled; a train-mode record missing
+refused in mode train only), and train runs whose delay and references sit within one step of the eye
 centres worked out in Python, also with slicer offsets of +-8 and +-10 mV, and on the tt view
 with every eye voltage 20 % lower (no delay open at the reset references): the trained codes
-decide every level right and sit within one code of the centres.
+decide every level right and sit within one code of the centres; the bench's failures past its
+bound of word clocks and on a missing view.
 
 The logic fault, tests/faults/logic_zq_b_polarity.patch (step B with the polarity of C and
 D), applied to a copy of the project: the logic bench printed zq_code_error_lsb = 31 (the B
-search climbed to code 31 and set fail on every view), failing the row zq_search.
+search climbed to code 31 and set fail on every view); `signoff sim signoff/icdqlink.toml logic
+--corner tt` on that copy: "row zq_search, missed: 31 LSB (at most 1)", every other row met.
 
 Not done here: the ASAP7 OpenROAD flow (its own script and rows), the model's views (the three
 views are hand-written), and the lane on the codes that the logic finds.
