@@ -4,20 +4,16 @@ the victim's two ends and both neighbours' near ends, as a scikit-rf Network.
 Four .ac copies of the channel in one deck, each driven at one port from 1 V behind 50 ohm,
 every other port closed by 50 ohm (the neighbours' far ends stay closed by 50 ohm, as the lane
 closes them): port 0 the victim's tx, 1 its rx, 2 neighbour a1's tx, 3 neighbour a2's tx.
-S_kj = 2 V_kj - delta_kj (model.channel). The grid df, 2 df, ..., N df (df = 50 MHz to 80 GHz)
-holds a period of 20 ns in time, far beyond the pulse responses' reflections. Against the
-25 MHz grid (40 ns) on the same channel run at tt, every other point: the one-UI pulse
-responses of the victim and both neighbours moved by 2.2 uV at most (the victim's main cursor
-is 0.36 V per volt of source), the victim's step response by 0.5 mV per volt over -1 to 6 ns
-(its low-frequency extrapolation); half the points halve the run's CPU (docs/model.md).
+S_kj = 2 V_kj - delta_kj (model.channel). The grid df, 2 df, ..., N df (df = 25 MHz to 80 GHz)
+holds a period of 40 ns in time, far beyond the pulse responses' reflections.
 """
 import numpy as np
 
 from icdqlink.spice import SpiceError
 from model import channel
 
-DF = 50e6
-POINTS = 1600
+DF = 25e6
+POINTS = 3200
 PORTS = ("tx", "rx", "a1tx", "a2tx")
 CLOSED = ("a1rx", "a2rx")
 

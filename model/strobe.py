@@ -29,10 +29,10 @@ Figures:
    (rx_coupling()), takes the first period's error to within that tolerance; the reference
    DACs at their slicers' evaluating instants, fitted with the DAC's own output pole (from its
    .ac, model.refdac), settled within half an LSB (pole_settling(); where the pole is slower
-   than the run's span of evaluations, the run shows no settling and the DAC's bound, model.refdac, stands for
-   it). Where the phase still moves without a decay at the run's end, the strobe's settling is
-   taken from its coupling pole and the largest error a phase can have (half a period):
-   t = t_last + tau ln((period / 2) / tol). The DAC's settled value at
+   than twice the run's span of evaluations, the run shows no settling and the DAC's bound,
+   model.refdac, stands for it). Where the phase still moves without a decay at the run's end,
+   the strobe's settling is taken from its coupling pole and the largest error a phase can have
+   (half a period): t = t_last + tau ln((period / 2) / tol). The DAC's settled value at
    the evaluating instant against its DC level (the kickback's ripple there) is an offset of the
    threshold, which the view's slicer offsets carry.
 """
@@ -291,10 +291,10 @@ def measure(ctx, waves, slicer_instant, dac_lsb, dac_tau, rx_tau):
             raise SpiceError(f"strobe: slicer {s}'s clock falls fewer than four times before the code switch")
         v_eval = np.interp(at, t, waves[f"v(vr{s})"])
         v_idle = float(waves[f"v(vr{s})"][0])
-        if dac_tau < at[-1] - at[0]:
+        if dac_tau < 2 * (at[-1] - at[0]):
             when, v_inf = pole_settling(at, v_eval, dac_tau, 0.5 * dac_lsb)
         else:
-            # the pole is slower than the run: the fit cannot tell the settled level from the
+            # the pole is slower than twice the run: the fit cannot tell the settled level from the
             # decay, so the run shows no settling (the DAC's bound from its pole, model.refdac,
             # covers it) and the shift is the one that the run reaches
             when, v_inf = at[-1], float(v_eval[-1])

@@ -34,7 +34,10 @@ PULL_UP = ("a", "b")
 # the replica's Thevenin resistance at the pin in each step near balance (300 ohm against the
 # legs on): C 300 || 100, A 300 || 100 || 25, D 300 || 50, B 300 || 100 || 100 (ohms)
 R_PIN = {"C": 75.0, "A": 18.75, "D": 42.9, "B": 42.9}
-OFFSETS_MV = (-4.0, -2.0, -1.0, 0.0, 1.0, 2.0, 4.0)
+# overdrives v(zq) - vref of the copies: the decisions changed between -4 and 0 mV at every step at
+# tt, ss and ff (offsets +0.5 to +3 mV); a copy at +4 mV, always high, was dropped (the offsets
+# stay the same; the least that can be told is now -1.5 mV instead of -3 mV)
+OFFSETS_MV = (-4.0, -2.0, -1.0, 0.0, 1.0, 2.0)
 T_EDGE = 50e-12            # first rising edge of the comparator's clock; the second 200 ps later
 T_READ = 370e-12           # the second decision is read (the first only clears the op's state),
                            # after its clock's fall at 350 to 360 ps: every copy's output is at its
