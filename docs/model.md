@@ -13,7 +13,7 @@ transistor run of the whole lane.
 1. ZQ replica (model/zq.py): each replica leg's large-signal resistance V/I at its step's
    balance point (zq at that step's reference) at every code 0..31 (one .op of 256 driver_leg
    cells, gates held where the predrivers hold them in DC), the four references (.op of zq_ref),
-   the comparator's offset (copies at -4..+4 mV of overdrive, the second decision of one
+   the comparator's offset (copies at -4..+2 mV of overdrive, the second decision of one
    transient). The zq view (model/view.py).
 2. The logic in mode `zq` (icdqlink/logicsim.py, from the logic's branch): the codes A B C D.
 3. At those codes: the channel's S-parameters (model/channel_ac.py, four .ac copies, 25 MHz to
@@ -102,17 +102,28 @@ independent: each restores its edge). At tt this gives a range of 108.7 ps and s
 1.95 ps; the strobe bench, stepping all 64 codes, gave 109.2 ps and 1.48 to 2.05 ps in release
 0.1. The duty is the odd slicers' clock fall less the even ones' less half a period.
 
-**Settling after idle exit** (model/strobe.py, model/driver.py): the receiver's output phase of
-each edge, period by period after the restart, settled from the first period after which it
-stays within half a delay step of its final value (the final value extrapolated along a
-geometric decay, Aitken's delta-squared, where the run ends first), and no sooner than the
-receiver's input coupling (a pole from its .ac) takes the first period's error there; each
-reference DAC at its slicer's evaluating instants, fitted with the DAC's own output pole (from
-its .ac), settled within half an LSB (the kickback's ripple at that instant also moves the
-threshold against the DAC's DC level, which the view's slicer offsets carry); the driver's
-slowest edge, settled within 2 mV. They settle together after the idle-exit command, so the
-longest of them, rounded up to word clocks, is settle_word_clocks (the view's record) and is
-added to the logic's count.
+**Settling after idle exit** (model/strobe.py, model/refdac.py, model/driver.py): the
+receiver's output phase of each edge, period by period after the restart, settled from the
+first period after which it stays within half a delay step of its final value (the final value
+extrapolated along a geometric decay, Aitken's delta-squared, where the run ends first), and no
+sooner than the receiver's input coupling (a pole from its .ac) takes the first period's error
+there; where the phase still moves without a decay at the run's end, the coupling's pole from
+the largest error a phase can have (half a period), t = t_last + tau ln((period / 2) / tol).
+Each reference DAC by the bound of its output pole (model/refdac.py): a single pole of time
+constant tau (R_out against its capacitance, from the DAC's .ac with its slicer on it) brings a
+departure V within tol after t = tau ln(V / tol) (the step response of a single-time-constant
+circuit: A. S. Sedra, K. C. Smith, "Microelectronic Circuits", the appendix on
+single-time-constant circuits), taken with V the DAC's full scale V(63) - V(0) and tol half an
+LSB, so t = tau ln(126) = 4.84 tau whatever disturbs the output at the exit (the idle state
+holds the code; the output cannot depart by more than its range). The strobe run also gives the
+DACs' settling from the kickback that starts with the strobe, fitted with the same pole
+(settle_dac_run_ps, a figure that is no longer the one added; where the pole is slower than the
+run, the run shows no settling and the bound stands alone); the kickback's ripple at the
+evaluating instant moves the threshold against the DAC's DC level, which the view's slicer
+offsets carry. The driver's slowest edge, settled within 2 mV. They settle together after the
+idle-exit command, so the longest of them, rounded up to word clocks, is settle_word_clocks
+(the view's record) and is added to the logic's count. The bound is pessimistic: at tt the
+kickback's shift settles within 0.9 ns of the restart, the bound says 4.8 ns.
 
 **Budget** (model/budget.py; Casper et al., the section on its voltage and timing margins): the
 worst eye is built up one effect at a time, each a peak-distortion analysis of the one before
@@ -127,122 +138,180 @@ noise and jitter above).
 
 ## What was run, and its figures
 
-`signoff sim signoff/icdqlink.toml model --corner tt` (and `--corner ss`, `--corner ff`), on
-this branch with the logic's branch merged, 2026-12-19. **The model bench fails at every
-corner, at step 5**: the logic's training ends in `ERROR: training failed (no error-free window
-or no lock)` on the model's train view. The model's peak-distortion eyes are 13.0 mV (tt,
-FFE 7), 7.9 mV (ss, FFE 7) and 13.5 mV (ff, FFE 4) high: every slicer passes with the low
-references at codes 17 to 19 and the high ones at 33 to 35 at tt (delay codes 20 to 26), 19 to 20
-and 37 to 38 at ss (delay 13 to 15), 14 to 16 and 29 to 30 at ff (delay 7 to 20), and the
-training's lock tries only its reset references (14, 40) and those scaled by 7/8, 3/4 and 9/8
-together, none of which lands in both (the model's views are tests/cases/model_view_train_tt.txt, _ss.txt and _ff.txt).
-So no trained codes, idle_exit_word_clocks, timing_margin_ui or trimmed budget come out of the
-bench yet. The figures below are those the model had before the training, from the same runs
-(`model_pretrain.md` in each run folder).
+`signoff sim signoff/icdqlink.toml model --corner tt --out DIR` (and `--corner ss`, `--corner
+ff`), on this branch with the logic's branch merged (its reference scan by ones-density before
+the lock, docs/failures/logic-lock-narrow-eyes.md), 2026-12-19, two runs at a time. The bench
+ends at every corner. Every figure is from the model: block simulations of the schematic in
+ngspice, the logic's RTL in Icarus on the model's views, then the model's arithmetic; none is
+from a layout or from a transistor run of the whole lane. The rates are estimates, with the
+noise and jitter printed beside them.
 
-| figure (model, before training) | tt | ss | ff |
+| figure (model) | tt | ss | ff |
 |---|---|---|---|
-| ZQ codes A B C D found by the logic on the model | 13 12 12 11 | 20 19 20 19 | 9 7 8 8 |
-| FFE code chosen (the worst peak-distortion eye highest) | 7 | 7 | 4 |
-| worst eye, peak distortion, at that code (mV x ps) | 13.0 x 18.6 upper | 7.9 x 12.0 upper | 13.5 x 19.6 upper |
-| worst eye, peak distortion, FFE 0 | 2.8 x 7.7 upper | closed (-4.8 mV) | 6.0 x 11.5 upper |
-| eye on the lane's pattern, FFE 0 (mV x ps) | 33.5 x 26.7 upper | 26.9 x 25.0 upper | 34.8 x 27.9 upper |
-| eye on the lane's pattern, chosen FFE | 37.5 x 32.9 upper | 33.9 x 31.8 upper | 37.0 x 32.8 upper |
-| release 0.1 transistor lane, FFE off (its own codes) | 32.0 x 25.2 upper | 21.2 x 21.4 upper | 29.3 x 26.4 |
-| noise at the slicer input (estimate, see above), mV rms | 0.131 | 0.146 | 0.129 |
-| random jitter (estimate, see above), ps rms | 0.047 | 0.064 | 0.039 |
-| slicer aperture 20-80 %, ps | 2.83 | 3.25 | 1.96 |
-| duty (odd against even), ps | 1.82 | 4.91 | 0.92 |
-| delay range; least and greatest step, ps | 108.7; 1.20, 1.95 | 169.6; 1.86, 2.95 | 74.0; 0.59, 1.36 |
-| settling after idle exit: strobe, DACs, driver (ps) | 1531, 870, 36 | 1550, 1007, 58 | 1518, 995, 30 |
-| settle_word_clocks | 2 | 2 | 2 |
+| ZQ codes A B C D (the logic on the model) | 13 12 12 11 | 20 19 20 19 | 9 7 8 8 |
+| FFE code chosen | 7 | 7 | 4 |
+| trained references (slicers 0 1 2 3) | 18 18 34 34 | 19 20 38 38 | 15 15 30 30 |
+| trained strobe delay code | 23 | 14 | 14 |
+| worst eye, peak distortion, at the chosen FFE (mV x ps) | 13.04 x 18.59 upper | 7.87 x 12.04 upper | 13.51 x 19.55 upper |
+| worst eye, peak distortion, FFE 0 (mV) | 2.84 | -4.80 | 5.96 |
+| eye on the lane's pattern, chosen FFE (mV x ps) | 37.46 x 32.94 upper | 33.88 x 31.84 upper | 36.95 x 32.75 upper |
+| each trained slicer's margin to its nearer level (mV) | 6.78, 6.48, 5.40, 5.00 | 4.32, 1.79, 3.43, 1.72 | 7.03, 6.98, 5.07, 4.85 |
+| **timing_margin_ui** (estimate, with the noise and jitter below) | 0.1931 | -0.0345 | 0.2034 |
+| vertical opening left at BER 1e-12 (mV) | 8.81 | 2.58 | 7.89 |
+| **noise_mv_rms** (estimate) | 0.131 | 0.146 | 0.129 |
+| **rj_ps_rms** (estimate) | 0.047 | 0.064 | 0.039 |
+| the logic's idle-exit count (word clocks) | 14 | 14 | 14 |
+| settling: strobe, DACs (bound; kickback in the strobe run), driver (ps) | 1531, 4870 (875), 36 | 1550, 7019 (1007), 58 | 1518, 3122 (1007), 30 |
+| the DAC's output pole, tau (ps) | 1007 | 1451 | 646 |
+| settle_word_clocks | 5 | 8 | 4 |
+| **idle_exit_word_clocks** | 19 | 22 | 18 |
+| slicer aperture 20-80 %, ps | 2.86 | 3.27 | 1.98 |
+| duty (odd against even), ps | 1.82 | 4.92 | 0.95 |
+| delay range; least and greatest step, ps | 108.7; 1.16, 1.89 | 169.6; 1.83, 2.92 | 73.9; 0.67, 1.33 |
 
-The release 0.1 lane ran with the transistor calibration's codes (tt 13 12 12 11, ss 20 20 20
-19, ff 9 7 8 8) and FFE off, over 264 payload bits; the model's pattern eye at FFE 0 is 5 % above
-it at tt, 27 % above it at ss and 19 % above it at ff (at tt and ff the logic found the same ZQ
-codes on the model as the calibration script on the transistors; at ss B is one lower).
+The sign-off's rows: timing_margin met at tt (0.193 UI) and ff (0.203 UI), missed at ss
+(-0.035 UI against 0.1 UI, a stretch row); idle_exit met at every corner (19, 22, 18 word
+clocks against 64); model_noise and model_jitter are printed with no limit.
 
-### Budget at each corner (model, before the trim: its row at zero)
+### Budget at each corner (model, at the trained codes)
 
 The upper eye is the worse at every corner. Millivolts of vertical and picoseconds of horizontal
-opening lost to each effect, at the chosen FFE code:
+opening lost to each effect, at the chosen FFE code (`budget.md` in each run folder):
 
 | closure | tt, FFE 7 | ss, FFE 7 | ff, FFE 4 |
 |---|---|---|---|
-| ideal (opening) | 83.4 mV, 62.4 ps | 92.5 mV, 62.4 ps | 78.4 mV, 62.4 ps |
-| levels and FFE tap | 13.1, 0.0 | 10.1, 0.0 | 10.2, 0.0 |
+| ideal (opening) | 83.2 mV, 62.4 ps | 92.5 mV, 62.4 ps | 78.4 mV, 62.4 ps |
+| levels and FFE tap | 12.9, 0.0 | 10.1, 0.0 | 10.2, 0.0 |
 | ISI | 35.3, 31.6 | 52.7, 36.8 | 33.5, 31.4 |
-| reflection | 2.4, 1.0 | 2.2, 1.0 | 2.0, 0.8 |
-| crosstalk (both neighbours, worst alignment) | 19.5, 11.2 | 19.7, 12.5 | 19.1, 10.5 |
-| slicer offset after trim | not trained | not trained | not trained |
-| noise at Q = 7.03 | 1.8, 2.0 | 2.1, 1.9 | 1.8, 1.2 |
-| random jitter | 0, 0.7 | 0, 0.9 | 0, 0.6 |
-| duty | 0, 1.8 | 0, 4.9 | 0, 0.9 |
-| delay-step quantisation | 0, 2.0 | 0, 3.0 | 0, 1.4 |
-| left at BER 1e-12 | 11.2 mV, 12.2 ps | 5.8 mV, 1.5 ps | 11.7 mV, 15.6 ps |
+| reflection | 2.5, 1.0 | 2.2, 1.0 | 2.0, 0.8 |
+| crosstalk | 19.5, 11.1 | 19.7, 12.5 | 19.1, 10.5 |
+| slicer offset after trim | 2.4, 0.9 | 3.2, 3.1 | 3.8, 2.7 |
+| noise at Q = 7.03 | 1.8, 1.3 | 2.0, 2.5 | 1.8, 1.4 |
+| random jitter | 0.0, 0.7 | 0.0, 0.9 | 0.0, 0.6 |
+| duty (odd against even) | 0.0, 1.8 | 0.0, 4.9 | 0.0, 0.9 |
+| delay-step quantisation | 0.0, 1.9 | 0.0, 2.9 | 0.0, 1.3 |
+| left (at BER 1e-12) | 8.8 mV, 12.1 ps | 2.6 mV, -2.2 ps | 7.9 mV, 12.7 ps |
 
-Where the ss eye goes: of 107 mV that equal levels through ideal edges would open at ss with FFE
-off, the ISI of the lossy channel with its 200 fF pads takes 89 mV (the pulse's main cursor is
-0.35 of its DC gain, and the cursors around it add 0.12 of it) and crosstalk 20 mV, so peak
-distortion leaves it closed; the FFE tap at code 7 costs 10 mV of level and gives back 36 mV of
-ISI, and 5.8 mV x 1.5 ps are left at BER 1e-12. On the lane's own 176 symbols, which meet
-neither the worst pattern nor the worst alignment of the neighbours, the model's eye at ss is
-26.9 mV x 25.0 ps with FFE off and 33.9 mV x 31.8 ps with FFE 7: the release 0.1 transistor eye
-(21.2 mV x 21.4 ps, FFE off) against the specification's 40 mV x 25 ps is mostly ISI, and FFE 7
-is where the model sees the most of it recovered; 40 mV is above what the model finds even on
-the lane's pattern.
+Where the ss eye goes: of some 107 mV that equal levels through ideal edges would open at ss
+with FFE off, the ISI of the lossy channel with its 200 fF pads takes 89 mV (the pulse's main
+cursor is 0.35 of its DC gain, and the cursors around it add 0.12 of it) and crosstalk 20 mV, so
+peak distortion leaves it closed (FFE 0: -4.8 mV); the FFE tap at code 7 costs 10 mV of level
+and gives back 36 mV of ISI. After the trained references (whose thresholds sit up to 3.25 mV
+from the eye's centre at the trained delay: the DAC's step is 3.7 mV, and the references are
+trained on the checker's decisions, not on the centre), the noise, the random jitter, the duty
+(4.9 ps) and the delay step (2.9 ps), the horizontal opening left at BER 1e-12 is negative. On
+the lane's own 176 symbols, which meet neither the worst pattern nor the worst alignment of the
+neighbours, the model's eye at ss is 33.9 mV x 31.8 ps with FFE 7 (26.9 mV x 25.0 ps with FFE off, from the runs before the training, model_pretrain.md); the release 0.1 transistor eye (21.2 mV x 21.4 ps,
+FFE off) against the specification's 40 mV x 25 ps is mostly ISI, and FFE 7 is where the model
+sees the most of it recovered.
 
-### Time step
+### Simulation settings
 
-The judged figure, idle_exit_word_clocks, rests on the strobe run's settling. With the strobe
-run's largest step halved (1 ps to 0.5 ps, tt, a design run of model/strobe.py on the same
-netlists), the strobe's settling moved from 1530.9 to 1530.7 ps, the DACs' from 870 to 877 ps
-and 812 to 809 ps, the duty from 1.819 to 1.824 ps, the delay range from 108.7 to 109.4 ps, and
-settle_word_clocks stayed 2; the even slicers' sampling phase moved by 1.3 ps (about one delay
-step), which moves the delay code that training picks by about one code.
+The judged figures rest on these, each checked against a finer setting:
+
+- idle_exit_word_clocks: the logic's count (14 word clocks at every corner, an RTL simulation)
+  and settle_word_clocks, now set by the DACs' bound, tau ln(126): tau from the DAC's .ac at
+  20 points a decade; at 80 points a decade tau moved from 1007.06 to 1006.93 ps at tt and from
+  1451.41 to 1449.99 ps at ss, far less than the 3 % (tt) and 5 % (ss) that would move the
+  rounded-up count (4.87 ns -> 5, 7.02 ns -> 8).
+- The strobe run (phase, delays, duty, the strobe's settling): with its largest step halved
+  (1 ps to 0.5 ps, tt, a design run of model/strobe.py on the same netlists, before the changes
+  below), the strobe's settling moved from 1530.9 to 1530.7 ps, the duty from 1.819 to 1.824 ps,
+  the delay range from 108.7 to 109.4 ps, and the even slicers' sampling phase by 1.3 ps (about
+  one delay step), which moves the delay code that training picks by about one code.
+- timing_margin_ui: peak distortion on a 1 ps grid of sampling times, the budget's on 0.25 ps.
+
+The settings changed for CPU, and what each moved (each against the same deck without it, or
+the same block outputs, at the corner named):
+
+| change | saved (ngspice CPU, the run it is in) | moved |
+|---|---|---|
+| reference DAC .op started from each node's intended value (.nodeset) instead of from zero | 29.7 s to 1.2 s at ff (dynamic gmin stepping before) | nothing: all 64 levels the same to ten digits (ff) |
+| strobe run's idle operating point by source stepping (`.options gminsteps=0`) | 9.9 s to 2.4 s of its operating point (tt) | every node within 57 uV; the transient the same to the digits written (tt) |
+| the same for the ZQ comparator's and the driver's clock-to-q runs | 0.5 s each | every node within 50 and 12 uV |
+| strobe run: breakpoints closer than the 1 ps step merged (`minbreak`) | 8 % fewer time points, some 18 % less CPU of that run | delay at every code within 0.12 ps, least and greatest step by 0.05 ps, duty 0.005 ps, settling within 1 ps (tt); least step 0.59 to 0.67 ps, greatest 1.36 to 1.33 ps, duty 0.92 to 0.95 ps at ff |
+| slicer run: the same (`minbreak` 0.5 ps) | about 15 % of that run | offsets the same, sampling instant 0.006 ps, aperture 2.829 to 2.856 ps (tt) |
+| slicer aperture copies: 6 step times (0 to 15 ps) instead of 10 (-6 to 21 ps) | 4 slicers and 2 clock buffers of 28 and 10 | nothing: instant and aperture the same to 0.1 fs at tt, ss and ff (the dropped ones flat at F = 1 and 0) |
+| ZQ comparator: the second decision read at 370 ps (after its clock's fall) instead of 450 ps | 17 % of that transient | nothing: every copy railed within 45 uV and equal at 360, 370, 390 and 450 ps at tt, ss and ff |
+| ZQ comparator: the copy at +4 mV dropped (6 overdrives instead of 7) | a seventh of that run | nothing at tt, ss, ff (the decisions change between -4 and 0 mV); the least offset it can tell is -1.5 mV instead of -3 mV |
+
+Tried and left: the channel's .ac at 50 MHz steps (1600 points instead of 3200, 3 to 5 s less):
+on the same block outputs at ff (a replay of the model's arithmetic), the peak-distortion eye
+fell from 13.51 to 13.38 mV and 19.55 to 19.47 ps, the pattern eye by 0.06 mV, timing_margin_ui
+moved by 0.0001 UI and the trained codes stayed; a 1 % change of the eye for 3 % of the CPU, so
+the grid stays at 25 MHz. The strobe run's code switch moved from 2.1 to 1.8 ns (11 % of that
+run): the receiver's phase in the code-0 window was still drifting by 1.0 ps (0.5 ps at 1.9 ns),
+so it stays at 2.1 ns.
 
 ### CPU
 
-Of the last sign-off runs (`signoff sim ... model --corner X --out ...`, two at a time on the
-machine): up to the train view, the ngspice runs took 106.7 CPU seconds at tt, 118.9 at ss and
-130.1 at ff, and the whole process with the logic's zq run 110.7, 122.5 and 133.6; the logic's
-train run, which then failed, took about 10 s more. The largest runs are the strobe path (34 to
-47 s), the slicers (18 to 23 s) and the ZQ comparator's offset (16 to 19 s); at ff the reference
-DAC's operating point took 18 s (5 to 8 s at tt and ss). An earlier set of the same runs, with
-more runs sharing the machine, took 125 to 168 s of ngspice. Where the training succeeds its own
-run (about 20 s on the logic's views) comes on top: about 2.2 to 2.6 CPU-minutes a corner,
-over the 2 aimed at.
+Before and after, run side by side on the machine at the same time (the same corner, the same
+netlists; the figures are the CPU seconds that the model's own record gives, model_pretrain.md
+and bench_cpu_s, and the machine was loaded, some 7 of its 8 threads busy, which makes every
+figure here larger than on a quiet machine: the same code before the changes took 107 to 130 s
+of ngspice in earlier runs and 140 to 190 s in these):
+
+CPUTABLE
+
+The logic's training now takes most of the rest: its run on the model's view (icdqlink.logicsim
+in mode train, the reference scan before the lock, 5,800 to 7,800 word clocks simulated) took
+38 s of CPU at tt run alone, against about 10 s for the run that failed before the scan. So the
+bench stays over the 2 CPU-minutes aimed at: CPU_AFTER s a corner in these runs.
 
 ## The circuit fault that moves a model row
 
-tests/faults/circuit_model_strobe_rx_bias.patch (build = "make netlist"): the strobe receiver's
-self-bias resistors R3 and R4 written as 10Meg instead of 10k. Shown on a scratch copy of the
-project with the patch applied (`make netlist`, then `signoff sim signoff/icdqlink.toml model
---corner tt`): the model's .ac of the receiver's input coupling puts its corner near 15 MHz
-instead of 2.3 GHz, and after the restart the received strobe does not toggle within the run
-(it stays stuck for longer than the 2.6 ns simulated), so the bench ends with "strobe: cke_b does
-not fall in the code-0 window: the strobe path has not restarted 2.0 ns after idle exit", before
-the training, and idle_exit gets no figure. Without the patch the strobe settles in 1.5 ns. (A
-first try wrote 10M, which SPICE reads as 10 milliohm: that barely moved the corner.) As long as
-the bench also fails without the patch (at the training, above), the fault cannot be told apart
-from the nominal run by the row alone.
+tests/faults/circuit_model_refdac_decap.patch (build = "make netlist", fails = "spec:idle_exit"):
+the reference DAC's output decoupling capacitor CD in cells/refdac6.sch written as 50p instead
+of 50f, a slip of the unit. The DAC's settled levels do not change; its output pole's time
+constant goes from 1.0 ns to 1.0 us. Shown on a scratch copy of the project with the patch
+applied (`patch -p1 < tests/faults/circuit_model_refdac_decap.patch`, `make netlist`, then
+`signoff sim signoff/icdqlink.toml model --corner tt`), against the same command on the project:
+
+| figure (model, tt) | without the patch | with it |
+|---|---|---|
+| the DAC's output pole, tau | 1.007 ns | 1.000 us |
+| the DACs' settling, the bound of their pole over full scale | 4.87 ns | 4836 ns |
+| the DACs' settling in the strobe run (kickback) | 0.88 ns | none within the run (1.97 ns) |
+| strobe, driver settling | 1.53 ns, 0.04 ns | 1.53 ns, 0.04 ns |
+| settle_word_clocks | 5 | 4837 |
+| the logic's idle-exit count, the training's references and delay | 14; 18 18 34 34, 23 | 14; 18 18 34 34, 23 |
+| **idle_exit_word_clocks** (printed by the bench) | 19 | 4851 |
+| timing_margin_ui | 0.193 | 0.169 |
+
+With the patch the sign-off printed "row idle_exit, missed on the schematic: 4851 word clocks (at
+most 64) at tt", the bench ending with every figure (shown at tt only; the fault entry reruns
+the row at every corner). timing_margin_ui moved as well: the view's slicer offsets differ (the
+DAC's kickback moves its output less on the larger capacitor), so the trained thresholds sit
+differently against the eye's centre.
+
+The first circuit fault (the strobe receiver's bias resistors, 10Meg for 10k) stopped the bench
+at the strobe run instead of giving a figure, which the sign-off counts as no catch; it was
+replaced (docs/failures/model-fault-stops-bench.md). A strobe path that does not toggle at all
+within the model's run still stops the bench: its delays, which the train view needs, cannot be
+measured then.
 
 ## Not done, or not met
 
-- The model bench does not end at any corner: the logic's training fails on the model's views
-  (above). The rows model (timing_margin, model_noise, model_jitter) and idle_exit stay pending.
+- timing_margin (a stretch row) is missed at ss: -0.035 UI against 0.1 UI (the budget above: the
+  peak-distortion eye at ss is 7.9 mV x 12.0 ps before the trim, the duty, the delay step, the
+  trained thresholds' distance from the eye's centre and the noise take the rest).
+- The DACs' settling is a bound (full scale through one pole), not a transient of what happens
+  at the exit; it is 3 to 7 ns of the 18 to 22 word clocks.
+- A strobe path that does not toggle at all within the model's strobe run still stops the bench
+  (no delays for the train view); a slower restart than the run's is not measured.
 - Noise and jitter leave out the slicer's and the strobe path's own devices (above).
 - The peak-distortion patterns do not use the 3b2s code's exclusion of the pair (1, 1).
 - The driver's levels come from its legs with their gates at the rails (DC), its Thevenin
   resistance from its small-signal output resistance at the middle level; the FFE legs' change
   of that resistance is not in the channel's termination.
-- CPU: over the 2 CPU-minutes aimed at (above). Tried and left: replacing the reference DAC on
-  each slicer-offset copy by a source behind the DAC's measured output resistance and
-  capacitance (18 s instead of 25 to 28 s at tt) moved the high-threshold slicers' offsets from
-  0 to -1.25 mV (one overdrive step), so the DAC itself stays in that run.
+- CPU: over the 2 CPU-minutes aimed at (above), mostly the logic's train run now. Tried and
+  left: replacing the reference DAC on each slicer-offset copy by a source behind the DAC's
+  measured output resistance and capacitance (18 s instead of 25 to 28 s at tt) moved the
+  high-threshold slicers' offsets from 0 to -1.25 mV (one overdrive step), so the DAC itself
+  stays in that run; the .ac grid and the strobe run's code switch (above).
 - Where the model puts the eye in time, against the lane's first method in release 0.1 (its own
-  training on the transistors, FFE off): the model's windows (all four slicers passing) are at
-  delay codes 20 to 26 at tt, 13 to 15 at ss and 7 to 20 at ff (FFE 7, 7, 4), the first method
-  chose 27, 41 (the same phase as 17) and 21. The model's centre is 3 to 8 codes (7 to 9 ps)
-  earlier; part of it is the FFE's shift of the eye, and it is not yet explained further. The
-  lane on the model's codes will show whether it costs margin.
+  training on the transistors, FFE off): the logic trained on the model's views to delay codes
+  23 at tt, 14 at ss and 14 at ff (FFE 7, 7, 4; in the views kept in tests/cases, all four slicers
+  pass at delay codes 20 to 26, 13 to 15 and 7 to 20), the first method chose 27, 41 (the same phase as 17) and 21. The
+  model's centre is 3 to 7 codes earlier; part of it is the FFE's shift of the eye, and it is not
+  yet explained further. The lane on the logic's codes will show whether it costs margin.

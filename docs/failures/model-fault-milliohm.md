@@ -6,5 +6,7 @@ the strobe settled as fast as without the fault.
 
 Cause: SPICE reads M as milli; mega is MEG.
 
-Fix: the fault writes 10Meg (tests/faults/circuit_model_strobe_rx_bias.patch); its corner is
-then near 15 MHz and the strobe does not restart within the model's run.
+Fix: the fault wrote 10Meg; its corner was then near 15 MHz and the strobe did not restart within
+the model's run, which stopped the bench (docs/failures/model-fault-stops-bench.md: that fault
+was replaced by one on the reference DAC's decoupling capacitor, written 50p for
+50f).

@@ -10,5 +10,7 @@ the reset references (14, 40) and those scaled together by 7/8, 3/4 and 9/8; the
 ones would need different scales (tt: 18/14 and 34/40), so no try lands in both windows.
 
 Fix: not in the model (its views are what peak distortion gives, tests/cases/model_view_train_*.txt);
-the lock's search of the references belongs to the logic. Until then the model bench gives no
-trained codes; its figures before the training are kept in model_pretrain.md in its run folder.
+the lock's search of the references belongs to the logic, which now scans the references by
+ones-density before the lock (docs/failures/logic-lock-narrow-eyes.md). With the logic's branch
+merged, the model bench ends at tt, ss and ff (references 18 18 34 34, delay 23 at tt; 19 20 38
+38, delay 14 at ss; 15 15 30 30, delay 14 at ff; docs/model.md).
