@@ -173,6 +173,11 @@ The sign-off's rows: timing_margin met at tt (0.193 UI) and ff (0.203 UI), misse
 (-0.035 UI against 0.1 UI, a stretch row); idle_exit met at every corner (19, 22, 18 word
 clocks against 64); model_noise and model_jitter are printed with no limit.
 
+With FFE off the model's eye on the lane's pattern is 33.5 x 26.7 (tt), 26.9 x 25.0 (ss) and
+34.8 x 27.9 (ff) mV x ps (model_pretrain.md); the release 0.1 transistor lane, FFE off, on the
+transistor calibration's codes (tt 13 12 12 11, ss 20 20 20 19, ff 9 7 8 8, over 264 payload
+bits), gave 32.0 x 25.2, 21.2 x 21.4 and 29.3 x 26.4: the model is 5 %, 27 % and 19 % above it.
+
 ### Budget at each corner (model, at the trained codes)
 
 The upper eye is the worse at every corner. Millivolts of vertical and picoseconds of horizontal
@@ -219,7 +224,10 @@ The judged figures rest on these, each checked against a finer setting:
   below), the strobe's settling moved from 1530.9 to 1530.7 ps, the duty from 1.819 to 1.824 ps,
   the delay range from 108.7 to 109.4 ps, and the even slicers' sampling phase by 1.3 ps (about
   one delay step), which moves the delay code that training picks by about one code.
-- timing_margin_ui: peak distortion on a 1 ps grid of sampling times, the budget's on 0.25 ps.
+- timing_margin_ui: peak distortion on a 1 ps grid of sampling times, the budget's on 0.25 ps;
+  with both halved (the model's arithmetic replayed on the tt run's block outputs) it moved from
+  0.19310 to 0.19365 UI and the peak-distortion eye's width from 18.585 to 18.617 ps, the trained
+  codes the same; its own margin against 0.1 UI at tt is 0.093 UI.
 
 The settings changed for CPU, and what each moved (each against the same deck without it, or
 the same block outputs, at the corner named):
@@ -230,7 +238,7 @@ the same block outputs, at the corner named):
 | strobe run's idle operating point by source stepping (`.options gminsteps=0`) | 9.9 s to 2.4 s of its operating point (tt) | every node within 57 uV; the transient the same to the digits written (tt) |
 | the same for the ZQ comparator's and the driver's clock-to-q runs | 0.5 s each | every node within 50 and 12 uV |
 | strobe run: breakpoints closer than the 1 ps step merged (`minbreak`) | 8 % fewer time points, some 18 % less CPU of that run | delay at every code within 0.12 ps, least and greatest step by 0.05 ps, duty 0.005 ps, settling within 1 ps (tt); least step 0.59 to 0.67 ps, greatest 1.36 to 1.33 ps, duty 0.92 to 0.95 ps at ff |
-| slicer run: the same (`minbreak` 0.5 ps) | about 15 % of that run | offsets the same, sampling instant 0.006 ps, aperture 2.829 to 2.856 ps (tt) |
+| slicer run: the same (`minbreak` 0.5 ps) | some 15 % of that run (one comparison, at different times on a loaded machine) | offsets the same, sampling instant 0.006 ps, aperture 2.829 to 2.856 ps (tt) |
 | slicer aperture copies: 6 step times (0 to 15 ps) instead of 10 (-6 to 21 ps) | 4 slicers and 2 clock buffers of 28 and 10 | nothing: instant and aperture the same to 0.1 fs at tt, ss and ff (the dropped ones flat at F = 1 and 0) |
 | ZQ comparator: the second decision read at 370 ps (after its clock's fall) instead of 450 ps | 17 % of that transient | nothing: every copy railed within 45 uV and equal at 360, 370, 390 and 450 ps at tt, ss and ff |
 | ZQ comparator: the copy at +4 mV dropped (6 overdrives instead of 7) | a seventh of that run | nothing at tt, ss, ff (the decisions change between -4 and 0 mV); the least offset it can tell is -1.5 mV instead of -3 mV |
@@ -249,14 +257,26 @@ Before and after, run side by side on the machine at the same time (the same cor
 netlists; the figures are the CPU seconds that the model's own record gives, model_pretrain.md
 and bench_cpu_s, and the machine was loaded, some 7 of its 8 threads busy, which makes every
 figure here larger than on a quiet machine: the same code before the changes took 107 to 130 s
-of ngspice in earlier runs and 140 to 190 s in these):
+of ngspice in earlier runs and 139 to 190 s in these):
 
-CPUTABLE
+| corner | before: ngspice; to the train view | after: ngspice; to the train view | after: the whole bench, with the training |
+|---|---|---|---|
+| tt | 152.0; 155.8 | 124.9; 129.5 | 171.3 |
+| ss | 144.0; 147.8 | 121.5; 126.0 | 171.4 |
+| ff | 139.0; 142.4 | 92.1; 95.6 | 151.9 |
+
+(`signoff sim signoff/icdqlink.toml model --corner X --out DIR`, the code before these changes
+from a copy of the branch as it was, the code after from this branch, both at once. The code
+before ended at the training, which failed; its whole bench is not comparable.) Per run at tt,
+before and after: the reference DAC's .op 5.8 and 1.2 s (at ff 20.1 and 0.9 s), the strobe run
+60.4 and 50.2 s (ff 51.6 and 33.3 s), the ZQ comparator's offset 21.2 and 15.2 s, the slicers
+28.6 and 22.4 s; the runs that did not change (driver_edges 14.0 and 16.1 s, channel_ac 7.7 and
+5.7 s) show how much the machine's load alone moves a figure, some 15 %.
 
 The logic's training now takes most of the rest: its run on the model's view (icdqlink.logicsim
 in mode train, the reference scan before the lock, 5,800 to 7,800 word clocks simulated) took
 38 s of CPU at tt run alone, against about 10 s for the run that failed before the scan. So the
-bench stays over the 2 CPU-minutes aimed at: CPU_AFTER s a corner in these runs.
+bench stays over the 2 CPU-minutes aimed at: 152 to 171 s a corner in these runs.
 
 ## The circuit fault that moves a model row
 
