@@ -144,7 +144,9 @@ the lock, docs/failures/logic-lock-narrow-eyes.md), 2026-12-19, two runs at a ti
 ends at every corner. Every figure is from the model: block simulations of the schematic in
 ngspice, the logic's RTL in Icarus on the model's views, then the model's arithmetic; none is
 from a layout or from a transistor run of the whole lane. The rates are estimates, with the
-noise and jitter printed beside them.
+noise and jitter printed beside them. The same three runs made again after the logic's later
+commits were merged (the scan's delay order, the lane's top bounded at 40,000 word clocks) gave
+every figure the same, and the fault's run below the same too.
 
 | figure (model) | tt | ss | ff |
 |---|---|---|---|
@@ -276,7 +278,9 @@ before and after: the reference DAC's .op 5.8 and 1.2 s (at ff 20.1 and 0.9 s), 
 The logic's training now takes most of the rest: its run on the model's view (icdqlink.logicsim
 in mode train, the reference scan before the lock, 5,800 to 7,800 word clocks simulated) took
 38 s of CPU at tt run alone, against about 10 s for the run that failed before the scan. So the
-bench stays over the 2 CPU-minutes aimed at: 152 to 171 s a corner in these runs.
+bench stays over the 2 CPU-minutes aimed at: 152 to 171 s a corner in these runs, and 140, 151
+and 165 s (tt, ss, ff; 94, 98 and 112 s of it ngspice) in the last three, with the logic's later
+commits.
 
 ## The circuit fault that moves a model row
 
