@@ -1,6 +1,7 @@
 # icdqlink: one Makefile drives netlists, benches, plots and tests.
 #   make netlist   every leaf schematic (cells/*.sch) to build/netlist/NAME.spice, through xschem
 #   make lane      the whole lane at the typical corner (signoff sim), and its eye plot
+#   make txeye     the transmitter's eye at the far pad without the whole lane (CORNER=tt, ss or ff)
 #   make test      the tests of the project's own measurement code (pytest)
 #   make signoff   signoff run, whole
 PYTHON  ?= python3
@@ -12,7 +13,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/icdqlink.toml
 RUNS    := build/signoff/icdqlink.sim
 
-.PHONY: all setup netlist lane test signoff channel plots clean
+.PHONY: all setup netlist lane txeye test signoff channel plots clean
 all: netlist
 
 # Everything the two README commands need on a fresh machine: the Python packages the project
@@ -36,6 +37,11 @@ build/netlist/%.spice: cells/%.sch cells/%.sym $(wildcard cells/finfet/*.sym) xs
 lane: netlist
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt
 	$(PYTHON) benches/plot_eye.py $(RUNS).lane/spec/lane/tt/eye.npz docs/plots/eye_tt.png
+
+# The transmitter's design bench at one corner (benches/txeye.py), through the sign-off's simulation.
+CORNER ?= tt
+txeye: netlist
+	$(SIGNOFF) sim $(CONFIG) txeye --corner $(CORNER)
 
 channel: netlist
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
