@@ -11,10 +11,17 @@ vdd (0.7 V): the N-over-N point, where a pull-up gate reaches vdd while its drai
 d is the data (16 GBd, UI 62.5 ps); en is a static ZQ code bit, so it sits at the bottom of
 the stack and d switches only the top device, next to the output.
 Sizes: the heaviest load is a 16-unit segment, 48 fins of nmos_slvt at about 0.07 fF a fin,
-3.5 fF with its wire. M5/M6 (pmos 4, nmos 3 fins, lvt) drive it with edges near 10 ps at tt
-(20-80 %), a sixth of the UI, so the leg's edge is set by the pad (25 ohm and 200 fF, 5 ps)
-and not by the gate. The NAND (pmos 2 each, nmos 3 each for the two-high stack) sees only the
-inverter's 7 fins. One size serves all five bits: the small segments then switch a little
+3.5 fF with its wire. M5/M6 (pmos 6, nmos 3 fins, lvt) drive it. The gate's rise is the one
+that matters most: a pull-up leg's source is the pad, so the pad follows its gate up to the
+end of the gate's edge, while a pull-down leg is fully on early in its gate's rise. With pmos
+4 (the first design) the pad rose in 20 ps (10-90 %) and fell in 14 ps at ss, and the slow
+rise cost the upper eye at the far pad. pmos 6 turns the legs on earlier and off a little
+later (the NAND output carries 2 fins more): at ss, into 50 ohm and 200 fF, the pad's rising
+50 % crossings come 4 ps ahead of its falling ones, against 2 ps with pmos 4, which makes up
+for the rise's slower tail and balanced the two eyes at the far pad at ss (transmitter eye
+bench; docs/attempts, attempt 2). pmos 8 (4.9 ps) cost the lower eye more than it gave the
+upper. The NAND (pmos
+2 each, nmos 3 each for the two-high stack) sees the inverter's 9 fins. One size serves all five bits: the small segments then switch a little
 earlier, which is well inside the gate edge. d presents 5 fins to its buffer.
 Wire load: the internal nets nb and x carry cwire (g and the ports are loaded above).} 0 -400 0 0 0.3 0.3 {}
 C {ipin.sym} -200 -100 0 0 {name=p1 lab=d}
@@ -42,7 +49,7 @@ C {lab_pin.sym} 100 70 0 0 {name=l13 lab=x}
 C {lab_pin.sym} 80 100 0 0 {name=l14 lab=en}
 C {lab_pin.sym} 100 130 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 120 100 0 0 {name=l16 lab=vss}
-C {finfet/pfet.sym} 200 0 0 0 {name=M5 model=pmos_lvt nfin=4 l=21n}
+C {finfet/pfet.sym} 200 0 0 0 {name=M5 model=pmos_lvt nfin=6 l=21n}
 C {lab_pin.sym} 200 -30 0 0 {name=l17 lab=g}
 C {lab_pin.sym} 180 0 0 0 {name=l18 lab=nb}
 C {lab_pin.sym} 200 30 0 0 {name=l19 lab=vdd}
