@@ -11,6 +11,9 @@ a layout. The figures are nominal (no mismatch run yet).
 | predriver | leaf | d en g vdd vss |
 | driver_leg | leaf | top bot g4 g3 g2 g1 g0 vss |
 | drv_inbuf | leaf | d t c vdd vss |
+| driver_leg3 | leaf | top bot g4 g3 g2 g1 g0 vss |
+| predriver_s | leaf | d en g vdd vss |
+| ffe_sel | leaf | a b s y vdd vss |
 | zq_cmp | leaf | inp inn ck out vdd vss |
 | zq_ref | leaf | vref_sel1 vref_sel0 vref vdd vddq vss |
 | leg_drv | SPICE (spice/leg_drv.sp) | top bot d c4 c3 c2 c1 c0 vdd vss |
@@ -79,7 +82,7 @@ capacitance and can be negative.
 - The mismatch run (32 seeds, delvtrand per FinFET, recalibrated each seed): not written; the
   figures above are nominal only.
 - The rows with doubled wire load (cwire = 0.3 fF): run nominally with the rows above only.
-- The FFE legs' strength and the eye through the channel: not measured (the lane's bench).
+- The FFE at tt and ff over the mismatch run: not run (nominal txeye runs only, section FFE).
 - The skew between the true and complement outputs of drv_inbuf was not measured by itself; the
   pad waveform of the power run at tt settles to within 0.1 mV of each level at mid-UI.
 - Return loss and the pad's total capacitance are the pad bench's.

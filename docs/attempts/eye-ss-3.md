@@ -5,8 +5,9 @@ Row: the specification's worst PAM-3 eye at the slicer input at the slow corner,
 
 ## Why
 After attempt 2 (FFE code 1, predriver output pmos 6 fins) the eye at ss was 37.6 mV x
-29.7 ps, both eyes within 0.1 mV. A driver-only run at ss (50 ohm and 200 fF on the pad,
-codes 20 20 20 19) showed where the pad's edges lose time: each leg turns off late. At a
+29.7 ps, both eyes within 0.1 mV. Driver-only runs at ss (50 ohm and 200 fF on the pad,
+codes 20 20 20 19; gate timings at FFE code 0, pad edges at FFE code 1) showed where the
+pad's edges lose time: each leg turns off late. At a
 rising edge the full D legs' gates fell through a third of vdd 13 ps after the full A legs'
 gates rose through it, and the D third-legs 6 ps later still (predriver_s's 1-fin NAND pmos
 raising its output), so the pull-downs fight the pull-ups through the edge. A predriver's
