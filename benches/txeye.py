@@ -58,7 +58,7 @@ CHANNEL_DELAY = 0.45e-9       # the channel's delay, 452 ps (spice/channel.sp), 
 # come to about 530 ps, 30 ps past a whole number of UIs, less the receive clock buffer's delay,
 # so that the slicers evaluate (both edges) near the centre of each far-pad symbol.
 RX_CLOCK_DELAY = 20e-12
-FFE_CODE = 0                   # the design's FFE code for the lane (0 = FFE legs off)
+FFE_CODE = 1                   # the design's FFE code (one FFE slice a rail type on the tap, a = 1/9; docs/driver.md)
 MAX_STEP = {"ff": 1e-12}
 MAX_STEP_DEFAULT = 2e-12
 

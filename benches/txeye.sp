@@ -7,7 +7,9 @@ icdqlink txeye: one slice's transmit half through pads and channel into the far 
 * also carries slice A's idle receive half (termination off, four slicers' inputs in reset)
 * and its 200 fF; the channel with both neighbours from 50 ohm bench sources, 50 ohm far ends;
 * pad_b carries the receiving slice's dq_rx (termination on), its idle driver legs (seven
-* pull-up and seven pull-down driver_legs, every segment off: the twelve legs and two FFE legs),
+* pull-up and seven pull-down driver_legs, every segment off, as the lane's deck has them: the
+* first driver's twelve legs and two FFE legs; the present driver's four full legs and six
+* third-legs a side are six full legs' worth, so this is about 2 fF more than its real load),
 * its 200 fF and wire. The far slicers' clocks come from bench sources behind 50 ohm with real
 * edges at trx, a fixed phase (benches/txeye.py: RX_CLOCK_DELAY), and enter through dq_rx's
 * own clock buffer.

@@ -78,6 +78,66 @@ driver); at a driven level the pull-ups act as source followers behind their pre
 their part of the admittance is inductive, so Im(Y)/w there (driver_cap_mid_ff) is not a
 capacitance and can be negative.
 
+## FFE
+A 2-tap FFE (post-cursor de-emphasis) that keeps every level's impedance and the middle level
+in place. The driver is six 300 ohm slices, each a pull-up leg and a pull-down leg on
+complementary rails (A with D on h, B with C on l), so each slice always pulls one way. In
+each group one full leg is three third-legs (driver_leg3: 450 ohm and a third of the fins, so
+the group's ZQ code sets it to three times the full leg's resistance at every operating point;
+each segment driven by a predriver_s), and each third-leg's data comes through an ffe_sel.
+FFE code bit k turns FFE slice k (an A and a D third-leg, a B and a C third-leg) from the
+current symbol's rails to the complement of the previous symbol's (A on with not h1, D with
+h1, B with not l1, C with l1). With n bits set, the pull-up share is
+u = (1 - a) x[n]/2 + a (2 - x[n-1])/2 with x = h + l and a = n/9: the tap weight is set by
+the share of calibrated slices given to it, as the SST transmitter reference does its
+pre-emphasis with driver slices (section II.A) and its impedance control by the number of
+slices (section II.B); the 2-tap form is the tri-mode transmitter reference's (section III.C).
+The impedance is six slices' at every code and pattern, and a middle after a middle stays at
+VDDQ/4. The FFE of the first design (two legs added on the taps) moved the levels and the
+impedance (docs/failures/eye-ffe-additive-legs.md). The design's code is 1 (a = 1/9).
+Topology and sizes: spice/driver.sp and the three leaves' text.
+
+The transmitter eye bench, benches/txeye.py (`make txeye CORNER=C`, which is `signoff sim
+signoff/icdqlink.toml txeye --corner C`; FFE code 1 unless `--ffe N` is given), runs slice A's
+dq_tx through the channel, both neighbours driven as in the lane, into the far pad's real load
+(slice B's dq_rx with the termination on and its slicers clocked by bench clocks at a fixed
+phase, its idle driver legs, the 200 fF), and measures both eyes at the far pad with
+icdqlink.eye over the lane's 176 checked symbols (264 payload bits). With release 0.1's
+driver and FFE off it gave the lane's eye within 0.1 mV and 0.2 ps at ss and tt (below). It
+leaves out the strobe path, so its slicers' kickback lands at a fixed place in the UI rather
+than where training puts it. Time step 2 ps (1 ps at ff), as the lane; halving it was not run
+on this bench.
+
+| design | corner | FFE code | worst eye (txeye, schematic) | lower / upper eye height |
+|---|---|---|---|---|
+| release 0.1 driver | ss | 0 | 21.2 mV x 21.5 ps | 32.5 / 21.2 mV |
+| release 0.1 driver | tt | 0 | 32.0 mV x 25.4 ps | 37.7 / 32.0 mV |
+| FFE slices, predriver pmos 4 | ss | 1 | 36.7 mV x 28.9 ps | 38.1 / 36.7 mV |
+| FFE slices, predriver pmos 4 | ss | 3 | 35.3 mV x 32.5 ps | 35.5 / 35.3 mV |
+| this design | ss | 1 | 37.6 mV x 29.7 ps | 37.6 / 37.7 mV |
+| this design | tt | 1 | 39.3 mV x 34.9 ps | 40.0 / 39.3 mV |
+FF_ROW
+The runs used private copies of the sign-off configuration that add `--save --ffe N` to the
+bench's command (and, for the trials, point the netlists at edited copies); each trial, the
+reasons and the analysis of where the eye goes: docs/attempts/eye-ss-1.md to eye-ss-3.md.
+At ss the width meets the specification's 25 ps and the height misses 40 mV by 2.4 mV; the
+pre-cursor (7.6 mV against a main cursor of 68.4 mV at ss), which a tap on the previous symbol
+cannot reach, is the largest ISI left.
+
+Driver bench with this design (FFE off, as the specification measures it; `signoff sim
+build/dev/dev.toml driver --corner C`, a private configuration with the driver bench and the
+new cells): the levels and output resistances are those of the first design within 0.1 ohm,
+because three third-legs at a code carry a full leg's current.
+
+| corner | zout_high | zout_mid | zout_low | rlm | codes a b c d | levels (mV) | power (vdd + vddq) | driver_cap_off |
+|---|---|---|---|---|---|---|---|---|
+| tt | 50.4 ohm | 49.7 ohm | 49.0 ohm | 98.5 % | 13 12 12 11 | 0.0 / 110.0 / 216.8 | 1.58 mW (0.18 + 1.40) | 14.2 fF |
+| ss | 48.6 ohm | 48.6 ohm | 48.8 ohm | 99.3 % | 20 20 20 19 | 0.1 / 105.7 / 210.0 | 1.46 mW (0.17 + 1.30) | 13.7 fF |
+DRV_FF
+With doubled wire load (cwire 0.3 fF, the same runs) the zout and rlm figures did not move;
+driver_cap_off rose by 1.6 to 2 fF. The power is 5 to 6 % above the first design's (the
+stronger predriver pmos and the FFE slices' pre-drivers).
+
 ## Not run yet
 - The mismatch run (32 seeds, delvtrand per FinFET, recalibrated each seed): not written; the
   figures above are nominal only.
