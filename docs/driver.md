@@ -133,9 +133,12 @@ because three third-legs at a code carry a full leg's current.
 |---|---|---|---|---|---|---|---|---|
 | tt | 50.4 ohm | 49.7 ohm | 49.0 ohm | 98.5 % | 13 12 12 11 | 0.0 / 110.0 / 216.8 | 1.58 mW (0.18 + 1.40) | 14.2 fF |
 | ss | 48.6 ohm | 48.6 ohm | 48.8 ohm | 99.3 % | 20 20 20 19 | 0.1 / 105.7 / 210.0 | 1.46 mW (0.17 + 1.30) | 13.7 fF |
-DRV_FF
+| ff | 56.2 ohm | 51.8 ohm | 50.0 ohm | 95.8 % | 9 7 8 7 | 0.0 / 113.7 / 218.3 | 1.68 mW (0.20 + 1.48) | 14.7 fF |
 With doubled wire load (cwire 0.3 fF, the same runs) the zout and rlm figures did not move;
-driver_cap_off rose by 1.6 to 2 fF. The power is 5 to 6 % above the first design's (the
+driver_cap_off rose by 1.3 to 2 fF. At ff the D code came out 7 (the first design's table: 8,
+zout_low 48.1 ohm; its doubled-load run gave 50.0 ohm): the replica is unchanged, so this is
+the same marginal decision of step D at ff; zout_high at ff, 56.2 ohm, is over the
+specification's 55 ohm as before. The power is 5 to 6 % above the first design's (the
 stronger predriver pmos and the FFE slices' pre-drivers).
 
 ## Not run yet
