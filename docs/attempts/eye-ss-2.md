@@ -44,5 +44,14 @@ finer than the driver can give) predicts no gain on the worst eye beyond 0.6 mV:
 its best weight, and what is left is the pre-cursor (which a tap on the previous symbol
 cannot reach), the long post-cursor tail and the non-linear rest.
 
+## The whole lane at ss with this design
+The lane bench (benches/lane.py) sets the FFE code to 0; with that one line set to the
+design's code 1, in a copy run from a private folder through a private copy of the sign-off
+configuration that lists the new cells (`signoff sim build/dev/dev_lane.toml lane_ffe1
+--corner ss`): 0 bit errors in 264 payload bits checked (PRBS7, 176 symbols), worst eye
+37.5 mV x 29.4 ps (the lower eye; upper 37.8 mV), 0.132 pJ a payload bit, ZQ codes 20 20 20
+19, reference codes 20 and 39, strobe delay code 43; 2.69 CPU seconds a bit simulated. The
+transmitter eye bench's figure above (37.6 mV x 29.7 ps) is within 0.2 mV and 0.3 ps of it.
+
 ## Kept
 Yes: 6 fins (8 fins gave less).
