@@ -8,7 +8,7 @@ ohm (pull-down) against 550 ohm (pull-up) at tt, which pulls the pad towards 0.4
 than VDDQ/2 (so a middle after a middle no longer sits at VDDQ/4); each leg that is on adds
 its conductance to the driver's six calibrated slices, so the output impedance falls below
 50 ohm by a pattern-dependent amount; and the tap's weight was not set by anything the ZQ
-calibration holds. A review estimated that it would buy about a quarter of an eye step.
+calibration holds.
 
 **Cause.** The tap was added to the driver instead of being taken from it: in a
 voltage-mode driver the tap weight is the share of the output conductance that follows the
