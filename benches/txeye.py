@@ -24,8 +24,9 @@ eye. Every figure is from the schematic (no layout) in ngspice. Exits non-zero w
 one-line reason, printing no figure, when any simulation or measurement fails.
 
 Options: --ffe N (0..7) sets the FFE code (default: FFE_CODE, the design's code for the
-lane); --step S the largest time step in seconds (default: 2 ps, 1 ps at ff, as the lane);
---save writes the waveforms to txeye.npz in the run folder.
+lane); --step S the largest time step in seconds (default: 2 ps, 1 ps at ff, as the lane).
+The pads' waveforms and the symbols go to txeye.npz in the run folder, for
+tools/eye_isi.py (where the eye goes: the symbol-response fit).
 """
 import argparse
 import os
@@ -129,7 +130,6 @@ def main():
     parser = argparse.ArgumentParser(description="the transmitter's eye at the far pad")
     parser.add_argument("--ffe", type=int, default=FFE_CODE)
     parser.add_argument("--step", type=float, default=None)
-    parser.add_argument("--save", action="store_true")
     args = parser.parse_args()
     if not 0 <= args.ffe <= 7:
         raise ValueError(f"--ffe {args.ffe}: the FFE code is 0..7")
@@ -171,9 +171,8 @@ def main():
     first, count = WARM_WORDS * 8, PAY_WORDS * 8
     start, far = measure(t, data["v(pad_b)"], symbols, first, count)
     _, near = measure(t, data["v(pad_a)"], symbols, first, count, near=True)
-    if args.save:
-        np.savez(folder / "txeye.npz", t=t, pad_a=data["v(pad_a)"], pad_b=data["v(pad_b)"], start=start, ui=UI,
-                 symbols=symbols, first=first, count=count, corner=corner)
+    np.savez(folder / "txeye.npz", t=t, pad_a=data["v(pad_a)"], pad_b=data["v(pad_b)"], start=start, ui=UI,
+             symbols=symbols, first=first, count=count, corner=corner)
     figures = {
         "eye_height_mv": far.eye_height_mv, "eye_width_ps": far.eye_width_ps,
         "eye_lower_height_mv": far.lower.height_mv, "eye_lower_width_ps": far.lower.width_ps,

@@ -33,8 +33,9 @@
 * rail type gives n/18 of the total, and with x = h + l (0, 1, 2; u = x/2 without FFE):
 *   u = (1 - a) x[n]/2 + a (2 - x[n-1])/2,  a = n/9 (0, 0.111, 0.222, 0.333),
 * the 2-tap FFE y = (1 - a) x[n] - a x[n-1] of the tri-mode transmitter reference (section
-* III.C) shifted by a constant a, so that a middle after a middle stays at VDDQ/4 exactly,
-* the steady high and low move in by a VDDQ/2 and each transition keeps the full step.
+* III.C) shifted by a constant a, so that a middle after a middle stays at VDDQ/4 exactly, a
+* high after a low reaches the full VDDQ/2 (a low after a high 0 V), and a steady high or low
+* sits a VDDQ/2 inside it.
 * (The rail pair of the unused pair (h, l) = (0, 1) is never sent.)
 * Input buffers: each of h, l, h1, l1 enters one drv_inbuf, whose first inverter (nfin 4/4,
 * lvt) is the whole load the serializer sees; it makes the true and complement rails with equal

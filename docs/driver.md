@@ -116,10 +116,14 @@ on this bench.
 | FFE slices, predriver pmos 4 | ss | 3 | 35.3 mV x 32.5 ps | 35.5 / 35.3 mV |
 | this design | ss | 1 | 37.6 mV x 29.7 ps | 37.6 / 37.7 mV |
 | this design | tt | 1 | 39.3 mV x 34.9 ps | 40.0 / 39.3 mV |
-FF_ROW
-The runs used private copies of the sign-off configuration that add `--save --ffe N` to the
-bench's command (and, for the trials, point the netlists at edited copies); each trial, the
-reasons and the analysis of where the eye goes: docs/attempts/eye-ss-1.md to eye-ss-3.md.
+| release 0.1 driver (the lane) | ff | 0 | 29.3 mV x 26.4 ps | |
+| this design | ff | 1 | 34.9 mV x 33.9 ps | 38.7 / 34.9 mV |
+The runs used private copies of the sign-off configuration that add `--ffe N` (and an option
+that the bench has since made its default: the waveforms saved to txeye.npz) to the bench's
+command (and, for the trials, point the netlists at edited copies); each trial, the
+reasons and the analysis of where the eye goes (`python3 tools/eye_isi.py RUN/txeye.npz`,
+the symbol-response fit of icdqlink.isi on a run's saved waveform): docs/attempts/eye-ss-1.md
+to eye-ss-3.md.
 The whole lane at ss with this design and FFE code 1 (benches/lane.py sets the code to 0;
 a copy with that line at 1, run through a private configuration with the new cells,
 `signoff sim build/dev/dev_lane.toml lane_ffe1 --corner ss`): 0 errors in 264 payload bits,

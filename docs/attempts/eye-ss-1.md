@@ -23,8 +23,9 @@ core, with the ZQ calibration).
 
 ## Where the eye went (ss, release 0.1's driver, FFE off)
 A least-squares fit of the far-pad waveform, at each of 64 phases of the UI, to a constant
-plus the symbol values (0, 1, 2) at cursors -2 .. +11 (a private analysis script on the saved
-waveform, not part of the project) gives, at the upper eye's best phase, per symbol step:
+plus the symbol values (0, 1, 2) at cursors -2 .. +11 (`python3 tools/eye_isi.py
+RUN/txeye.npz`, icdqlink.isi, on the waveform that the bench saves in its run folder RUN)
+gives, at the upper eye's best phase, per symbol step:
 main cursor 79.0 mV; pre-cursor 9.2 mV; post-cursors 9.1, 4.2, 2.7, 1.8, 1.0, 1.1 mV, ... .
 The rest of the waveform (neighbours' crosstalk and everything non-linear) is 3.0 mV rms.
 The eye of the fitted linear part alone is 31.1 / 26.5 mV (lower / upper) against 32.4 /
@@ -37,9 +38,11 @@ pull-down is fully on early in its gate's edge).
 So the eye is mostly linear ISI: the first post-cursor alone is as large as the pre-cursor,
 and 79 mV of main cursor carries about 32 mV of ISI in all (sum of the cursors' magnitudes).
 Re-weighting the fitted response with an ideal constant-impedance de-emphasis of weight a,
-x' = (1 - a) x[n] + a (2 - x[n-1]), predicts at ss (worst eye, the non-linear rest kept):
+x' = (1 - a) x[n] + a (2 - x[n-1]) (icdqlink.isi.predict with bh = bl = a/2; a first
+version of that script, with the same fit, gave these figures), predicts at ss (worst eye, the
+non-linear rest kept):
 a = 0.05: 28.9 mV; 0.111: 38.3 mV (lower 41.3); 0.15: 39.7 mV; 0.222: 33.6 mV; 0.333: 16.2 mV.
-A pre-cursor tap in its place (x[n+1]) predicted less (36.4 mV at 0.111).
+A pre-cursor tap in its place (x[n+1], the same first script) predicted less (36.4 mV at 0.111).
 
 ## What was changed
 The FFE of release 0.1 (two extra legs on the previous symbol, additive, uncalibrated; see

@@ -37,7 +37,7 @@ tt with 6 fins, FFE code 1: see the table in docs/driver.md (FFE section).
 
 ## Result
 The two eyes are balanced at ss (37.6 / 37.7 mV): +0.9 mV on the worst eye, still 2.4 mV
-short of 40 mV; the width holds (29.7 ps). The fit of this run: main cursor 68.4 mV,
+short of 40 mV; the width holds (29.7 ps). The fit of this run (tools/eye_isi.py): main cursor 68.4 mV,
 pre-cursor 7.6 mV, post-cursors -0.1, 3.4, 2.1, 1.4 mV, ...; linear part alone 40.1 / 40.2 mV.
 Re-weighting that fit with a further de-emphasis on either rail (steps of 1/36 of the driver,
 finer than the driver can give) predicts no gain on the worst eye beyond 0.6 mV: the tap is at

@@ -36,7 +36,7 @@ netlists at a copy of build/netlist with the four device lines above changed.
 | attempt 2 (kept) | 37.6 mV x 29.7 ps (lower) | 37.6 mV x 29.7 ps | 37.7 mV x 29.5 ps |
 | attempt 3 | 36.4 mV x 27.9 ps (upper) | 38.4 mV x 29.8 ps | 36.4 mV x 27.9 ps |
 
-The fit of the far-pad waveform (as in attempt 1) shows why: the linear response hardly moved
+The fit of the far-pad waveform (tools/eye_isi.py, as in attempt 1) shows why: the linear response hardly moved
 (main cursor 68.8 mV against 68.4, pre-cursor 7.4 against 7.6, post-cursors 0.1, 3.5, 2.1 mV):
 the channel, not the driver's edge, sets the far-pad pulse, so sharper edges at the near pad
 buy nothing there. The non-linear rest grew (3.26 mV rms against 2.96; a high after a low
