@@ -33,7 +33,11 @@ Commands: `signoff sim build/dev/dev_net3.toml tx1 --corner ss` (6 fins) and
 build/netlist with only predriver.spice's M5 changed; the 6-fin schematic was then committed
 and netlisted by `make netlist`.
 
-tt with 6 fins, FFE code 1: see the table in docs/driver.md (FFE section).
+The same design at the other corners, FFE code 1 (`signoff sim build/dev/dev.toml tx1
+--corner tt` and `--corner ff`, the netlists as committed): tt 39.3 mV x 34.9 ps (upper
+eye; lower 40.0 mV; ZQ codes 13 12 12 11), ff 34.9 mV x 33.9 ps (upper; lower 38.7 mV; ZQ
+codes 9 7 8 7), against release 0.1's lane with the FFE off, tt 32.0 mV x 25.2 ps and ff
+29.3 mV x 26.4 ps. Attempts 1 and 3 were run at ss only.
 
 ## Result
 The two eyes are balanced at ss (37.6 / 37.7 mV): +0.9 mV on the worst eye, still 2.4 mV
