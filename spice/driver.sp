@@ -43,10 +43,12 @@
 * lC (= not l) feeds C; h1c (= not h1) and h1t (= h1) the taps of the A and D third-legs,
 * l1c (= not l1) and l1t (= l1) those of the B and C third-legs.
 * Sizes and reasons. The full legs are sized in driver_leg (code range at every corner), their
-* predrivers in predriver. A third-leg's five predriver_s inputs (3 fins each) and its
-* ffe_sel put about as much load on hA, hD, lB, lC as the full leg they replace (three
-* third-legs, 45 fins behind pass gates, against one full leg's 25 fins direct), so the main
-* rails keep their edges; the FFE slices switch about 1.5 ps behind the full legs (ffe_sel).
+* predrivers in predriver. Each group's three third-legs put 45 predriver_s fins behind pass
+* gates (ffe_sel) on hA, hD, lB, lC where one full leg put 25 fins directly: in a driver-only
+* run at ss the rails cross a third of vdd about 5 ps later than in the first design and the
+* full legs' gates about 8 ps later, a delay common to every leg of the rail; the third-legs'
+* gates rise within 2 ps of the full legs' and fall up to 6 ps after them (predriver_s's
+* 1-fin NAND pmos), which the transmitter eye bench runs include.
 * Why thirds: the FFE's tap weight is set by the share of the driver given to the tap, and a
 * third of a leg (1 fin for the 3-fin LSB) is the finest scaled copy; a whole slice a rail type
 * would give a = 1/3, too strong for this channel: at the slow corner the far-pad eye from the
