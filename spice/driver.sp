@@ -46,7 +46,7 @@
 * predrivers in predriver. Each group's three third-legs put 45 predriver_s fins behind pass
 * gates (ffe_sel) on hA, hD, lB, lC where one full leg put 25 fins directly: in a driver-only
 * run at ss the rails cross a third of vdd about 5 ps later than in the first design and the
-* full legs' gates about 8 ps later, a delay common to every leg of the rail; the third-legs'
+* full legs' gates 7 to 8 ps later, a delay common to every leg of the rail; the third-legs'
 * gates rise within 2 ps of the full legs' and fall up to 6 ps after them (predriver_s's
 * 1-fin NAND pmos), which the transmitter eye bench runs include.
 * Why thirds: the FFE's tap weight is set by the share of the driver given to the tap, and a
