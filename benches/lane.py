@@ -2,34 +2,42 @@
 """The lane bench: the whole lane in transistors at the sign-off's corner.
 
 Run by the sign-off as a command bench (in $SIGNOFF_DIR, with $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST), it derives every code from simulations of this run and shares nothing with
-other benches:
-  1. ZQ: the four 5-bit binary searches on the transistor replica and comparator (icdqlink.zq).
-  2. The reference DAC's output at every code, each loaded by its slicer (one .op).
-  3. The strobe path's delay at a few delay codes (transmitter, pads, pair, receiver), one
-     transient stepping through the codes.
-  4. A training run of the lane deck (benches/lane.sp): a short PRBS7 after the warm-up, at the
-     middle delay code and references at VDDQ/8 and 3 VDDQ/8. From the slicer-input waveform:
-     the mean received levels and the eye centre. The references go midway between the levels
-     (the DAC code whose simulated output is nearest); the delay code moves the even slicers'
-     sampling instant (the fall of their clock, probed inside dq_rx) onto the centre of the
-     worst eye's open window, modulo one UI. This is the project's first method, which stands
-     until the logic's own training is in the lane.
-  5. The lane run: warm-up, the checked payload, a tail. The receiving slice's 2 GHz
-     deserializer outputs are sampled midway between rises of its 2 GHz clock, decoded to
-     symbols and bits, and compared with the PRBS7 bits sent after the latency is aligned once.
-     The eye at the slicer input (the pad) over the checked symbols. The power of every supply
-     of both slices and of the whole strobe path over the checked window, over 24 Gb/s.
+$SIGNOFF_NETLIST), it derives every code in this run and shares nothing with other benches:
+  1. The codes, from one function (CODES): zq_a..zq_d, the reference code of each slicer 0..3,
+     the strobe-delay code and the FFE code. `model_codes` takes them from the model stage
+     (block simulations, the model, the logic on the model: the project's training hand-off);
+     `transistor_codes` is the project's first method, which stands until the model stage is
+     in the project: ZQ on the transistor replica (icdqlink.zq), the reference DAC at every code
+     (one .op), the strobe path's delay at a few codes, and two short training transients of the
+     lane deck (FFE codes 0 and 7, in parallel), from which the FFE code, the references and the
+     delay code follow (icdqlink.lane.choose_ffe, reference_codes, delay_code).
+  2. The lane run: the checked payload as K segments, one ngspice process each, in parallel. Each
+     segment's deck sends the PRBS7 stream from WARM_WORDS words before its first checked word,
+     so every checked bit has its true history, and TAIL_WORDS after its last. The reference DAC
+     outputs and the strobe receiver's coupled inputs start at their settled values (.ic).
+  3. The figures (icdqlink.lanefig): the receiving slice's 2 GHz deserializer outputs sampled
+     midway between rises of its 2 GHz clock, decoded with every unresolved output, bubble and
+     unused pair counted; the latency aligned once (on the first segment) and used for all; the
+     eye at the slicer input (slice B's pad) on the pad waveform stitched from the segments'
+     checked windows; the energy of every supply of both slices and of the whole strobe path over
+     the checked windows, over 24 Gb/s.
 Prints `name = number` lines only, and exits non-zero with a one-line reason, printing no
 figure, when any simulation, measure or waveform fails.
 
-Design run outside the sign-off: set SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD
-and SIGNOFF_VDDQ by hand (make lane uses the sign-off instead).
+Modes: plain, the lane (bench `lane`); `--model`, the model stage alone and its rows (bench
+`model`; it fails while the model stage is not in the project).
+Design runs outside the sign-off: set SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD,
+SIGNOFF_VDDQ and SIGNOFF_CORNER by hand; `--max-step S` sets the largest time step and
+`--codes FILE` takes the codes from the codes.txt of an earlier run (for the time-step check in
+docs/lane-timestep.md). The sign-off runs neither option.
 """
+import argparse
 import os
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -38,38 +46,34 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from icdqlink import energy, errors, lane, pam3, prbs, rx, spice, zq  # noqa: E402
-from icdqlink.lane import UI, WORD, BIT_RATE  # noqa: E402
+from icdqlink import eye, lane, lanefig, pam3, prbs, rx, spice, zq  # noqa: E402
+from icdqlink.lane import UI, WORD  # noqa: E402
 
 # The serializer's contract (spice/tx_rail.sp): bench clocks ck2, ck4, ck8 rise together; the
 # word d7..d0 changes at the rising edge of ck2 and is sampled at its falling edge; d0 leaves
-# first. The receiver's (spice/dq_rx.sp): symbol k of a 2 GHz word (k = 0 earliest) is the
-# low-threshold bit LOW_Q[k] and the high-threshold bit HIGH_Q[k] of q15..q0, which change one
-# clock-to-q after the rising edge of ck2.
+# first. The receiver's tables are in icdqlink.lanefig (LOW_Q, HIGH_Q).
 TX_ORDER = list(range(8))
-LOW_Q = [7, 3, 6, 2, 5, 1, 4, 0]
-HIGH_Q = [15, 11, 14, 10, 13, 9, 12, 8]
 EDGE = 15e-12                 # bench clock and data edges
 T_CLOCK = 100e-12             # the bench clocks start once the supplies are up (50 ps ramp)
-WARM_WORDS = 6                # words sent before the first checked one (the strobe receiver's
-                              # coupling and the pipelines settle)
-PAY_WORDS = 22                # checked words: 22 x 12 = 264 payload bits, 176 symbols
-TRAIN_WORDS = 6               # words of the training run's eye
-TRAIN_TAIL_WORDS = 3          # the training run's tail: its last symbols reach the far pad
+WARM_WORDS = 4                # words of the stream sent before a segment's first checked word
+SEGMENTS = 3                  # segments of the checked payload, simulated in parallel
+SEGMENT_WORDS = 8             # checked words a segment: 3 x 8 x 12 = 288 payload bits
 TAIL_WORDS = 5                # words after the last checked one, to carry it through the pipelines
+TRAIN_WORDS = 6               # words of a training run's eye (first method)
+TRAIN_TAIL_WORDS = 3          # a training run's tail: its last symbols reach the far pad
+TRAIN_FFE = (0, 7)            # the FFE codes of the two training runs (first method)
 TX_LATENCY = 0.875e-9 + 30e-12  # word change to its first symbol on the pad (tx_rail's contract)
 NEIGHBOUR_SEEDS = (0x35, 0x5A)
 STROBE_CODES = [0, 8, 16, 24, 32, 40, 48, 56, 63]
 START_DELAY_CODE = 32
-# Largest time step of the lane's transients: 2 ps at tt and ss, for cost (against 1 ps, the pad
-# waveform moved by about 1 mV rms in a trial at tt: docs/failures/lane-cost.md); at ff, whose
-# edges are the fastest, ngspice's time step collapsed at 2 ps in the training run and 1 ps
-# runs through (docs/failures/lane-ff-timestep.md).
-MAX_STEP = {"ff": 1e-12}
-MAX_STEP_DEFAULT = 2e-12
-SUPPLIES = (("vdda", "vdd"), ("vddqa", "vddq"), ("vddb", "vdd"), ("vddqb", "vddq"),
-            ("vddst", "vdd"), ("vddqst", "vddq"), ("vddsr", "vdd"))
-Q_NAMES = [f"v(qb{j})" for j in range(16)]
+# One largest time step at every corner, with minbreak equal to it (docs/lane-timestep.md: the
+# eye against a step half as long; docs/failures/lane-ff-timestep.md: the ff collapse and its
+# cause, the unloaded deserializer outputs).
+MAX_STEP = 2e-12
+PARALLEL = 3                  # ngspice processes at once (one thread each)
+WAVES = ["v(pad_a)", "v(pad_b)", "v(rck8)", "v(rck2)", "v(xb.cke_b)"] + list(lanefig.Q_NAMES) + \
+        [f"v(xb.vr{s})" for s in range(4)] + ["v(xsr.xrx.ap)", "v(xsr.xrx.an)"] + \
+        [f"i({src})" for src, _ in lanefig.SUPPLIES]
 
 
 def fail(reason):
@@ -88,79 +92,150 @@ def bits_of(code, width):
     return rx.code_bits(code, width)[::-1]              # LSB first; refuses an out-of-range code
 
 
-class Run:
-    """One lane deck: its folder, the corner's values and the codes."""
+@dataclass
+class Codes:
+    """The codes that the lane runs on, and where they came from."""
+    zq: dict                 # zq_a .. zq_d
+    refs: list               # slicers 0..3: 0 low even, 1 low odd, 2 high even, 3 high odd
+    delay: int
+    ffe: int
+    source: str              # "model" or "first method"
+    dac: list = field(default_factory=list)     # the reference DAC's settled output at 0..63 (V)
+    model_eye_mv: float = None
 
-    def __init__(self, folder, vdd, vddq, max_step=MAX_STEP_DEFAULT):
-        self.folder, self.vdd, self.vddq, self.max_step = folder, vdd, vddq, max_step
+    def text(self):
+        return "".join(f"{k} {v}\n" for k, v in (*self.zq.items(), *(("ref%d" % s, r) for s, r in enumerate(self.refs)),
+                                                 ("delay", self.delay), ("ffe", self.ffe))) + \
+            "".join(f"dac {k} {v:.6e}\n" for k, v in enumerate(self.dac))
 
-    def sources(self, words):
-        """The payload: PRBS7 (seed 0x7F) coded three bits to two symbols; the neighbours'
-        PAM-3 PRBS7 of other seeds. Returns (bits, symbols, stimulus text)."""
+    @staticmethod
+    def read(path):
+        values, dac = {}, {}
+        for line in Path(path).read_text().splitlines():
+            words = line.split()
+            if not words:
+                continue
+            if words[0] == "dac":
+                dac[int(words[1])] = float(words[2])
+            else:
+                values[words[0]] = int(words[1])
+        need = ["zq_a", "zq_b", "zq_c", "zq_d", "ref0", "ref1", "ref2", "ref3", "delay", "ffe"]
+        missing = [k for k in need if k not in values] + ([] if sorted(dac) == list(range(64)) else ["dac"])
+        if missing:
+            raise spice.SpiceError(f"{path}: no {', '.join(missing)}")
+        return Codes({k: values[k] for k in need[:4]}, [values[f"ref{s}"] for s in range(4)], values["delay"],
+                     values["ffe"], f"read from {Path(path).name}", [dac[k] for k in range(64)])
+
+
+class Context:
+    """The run: its folder, the corner's values, the include files every deck shares."""
+
+    def __init__(self, max_step=MAX_STEP):
+        self.folder = Path(env("SIGNOFF_DIR"))
+        self.header, self.netlist = Path(env("SIGNOFF_HEADER")), Path(env("SIGNOFF_NETLIST"))
+        self.vdd, self.vddq = float(env("SIGNOFF_VDD")), float(env("SIGNOFF_VDDQ"))
+        self.corner = env("SIGNOFF_CORNER")
+        self.max_step = max_step
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise spice.SpiceError(f"{path}: missing")
+        levels = sorted((ROOT / "spice").glob("*.sp"))
+        self.shared = {"header.spice": self.header.read_text(), "cells.spice": self.netlist.read_text(),
+                       "levels.spice": "".join(f".include {p}\n" for p in levels)}
+
+
+class Stream:
+    """The global payload: PRBS7 (seed 0x7F) coded three bits to two symbols, and the
+    neighbours' PAM-3 PRBS7 of other seeds, for `words` 2 GHz words."""
+
+    def __init__(self, words):
         n_sym = 8 * words
-        bits = prbs.prbs7(n_sym * 3 // 2, seed=0x7F)
-        symbols = pam3.encode(bits)
-        h, l = lane.word_streams(symbols, TX_ORDER)
-        change = T_CLOCK + np.arange(words) * WORD          # each word from a rise of ck2
-        lines = ["* the bench's data sources, written by benches/lane.py"]
-        for rail, name in ((h, "da"), (l, "la")):
-            for k in range(8):
-                values = [self.vdd * b for b in rail[:, k]]
-                lines.append(f"v{name}{k} {name}{k}_s 0 pwl({lane.pwl(change, values, EDGE)})")
-                lines.append(f"r{name}{k} {name}{k}_s {name}{k} 200")
-        launch = T_CLOCK + TX_LATENCY + np.arange(n_sym) * UI
-        for seed, node in zip(NEIGHBOUR_SEEDS, ("n1_s", "n2_s")):
-            other = pam3.encode(prbs.prbs7(n_sym * 3 // 2, seed=seed))
-            volts = [s * self.vddq / 2 for s in other]      # 0, VDDQ/2, VDDQ open circuit: 0 to VDDQ/2 into 50 ohm
-            lines.append(f"v{node} {node} 0 pwl({lane.pwl(launch, volts, EDGE)})")
-        return bits, symbols, "\n".join(lines) + "\n"
+        self.bits = prbs.prbs7(n_sym * 3 // 2, seed=0x7F)
+        self.symbols = pam3.encode(self.bits)
+        self.neighbours = [pam3.encode(prbs.prbs7(n_sym * 3 // 2, seed=s)) for s in NEIGHBOUR_SEEDS]
 
-    def codes(self, zq_codes, ffe, refs, delay, words, t_save):
-        """codes.spice (the run's parameters) and codebits.spice (a source behind 1 kohm for each
-        code bit)."""
-        t_stop = T_CLOCK + words * WORD
-        (self.folder / "codes.spice").write_text(
-            "* this run's codes and times, written by benches/lane.py\n"
-            f".param tedge={EDGE:.4e} t8={T_CLOCK:.4e} t4={T_CLOCK:.4e} t2={T_CLOCK:.4e} tst={T_CLOCK:.4e}\n"
-            f".param tstop={t_stop:.6e} tsave={t_save:.6e} tmax={self.max_step:.3e}\n")
-        nets = {"lo": 0, "hi": 1}
-        for leg, name in (("zq_a", "za"), ("zq_b", "zb"), ("zq_c", "zc"), ("zq_d", "zd")):
-            for k, b in enumerate(bits_of(zq_codes[leg], 5)):
-                nets[f"{name}{k}"] = b
-        for k, b in enumerate(bits_of(ffe, 3)):
-            nets[f"fe{k}"] = b
-        for s, code in enumerate(refs):
-            for k, b in enumerate(bits_of(code, 6)):
-                nets[f"r{s}{k}"] = b
-        for k in range(6):
-            nets[f"t{k}"] = 1                             # slice B's termination: every segment on
-        for k, b in enumerate(bits_of(delay, 6)):
-            nets[f"sd{k}"] = b
-        lines = ["* static code inputs, written by benches/lane.py"]
-        for net, b in nets.items():
-            lines += [f"vc_{net} {net}_s 0 {self.vdd * b}", f"rc_{net} {net}_s {net} 1k"]
-        (self.folder / "codebits.spice").write_text("\n".join(lines) + "\n")
-        return t_stop
+    def part(self, offset_words, words):
+        """(bits, symbols, neighbours) of words [offset_words, offset_words + words)."""
+        a, b = 8 * offset_words, 8 * (offset_words + words)
+        if b > len(self.symbols):
+            raise ValueError("the stream is shorter than the words asked")
+        return self.bits[a * 3 // 2:b * 3 // 2], self.symbols[a:b], [n[a:b] for n in self.neighbours]
 
-    def simulate(self, name, stimulus):
-        (self.folder / "stimulus.spice").write_text(stimulus)
-        deck = (ROOT / "benches" / "lane.sp").read_text()
-        out = self.folder / "lane_waves.txt"
+
+def write_deck(ctx, folder, codes, symbols, neighbours, words, t_save):
+    """Every file that benches/lane.sp includes, in `folder`; returns the deck's text."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, text in ctx.shared.items():
+        (folder / name).write_text(text)
+    vdd, vddq = ctx.vdd, ctx.vddq
+    # the data sources: the transmitting slice's word inputs, the neighbours behind 50 ohm
+    h, l = lane.word_streams(symbols, TX_ORDER)
+    change = T_CLOCK + np.arange(words) * WORD          # each word from a rise of ck2
+    lines = ["* the bench's data sources, written by benches/lane.py"]
+    for rail, name in ((h, "da"), (l, "la")):
+        for k in range(8):
+            values = [vdd * b for b in rail[:, k]]
+            lines.append(f"v{name}{k} {name}{k}_s 0 pwl({lane.pwl(change, values, EDGE)})")
+            lines.append(f"r{name}{k} {name}{k}_s {name}{k} 200")
+    launch = T_CLOCK + TX_LATENCY + np.arange(8 * words) * UI
+    for other, node in zip(neighbours, ("n1_s", "n2_s")):
+        volts = [s * vddq / 2 for s in other]       # 0, VDDQ/2, VDDQ open circuit: 0 to VDDQ/2 into 50 ohm
+        lines.append(f"v{node} {node} 0 pwl({lane.pwl(launch, volts, EDGE)})")
+    (folder / "stimulus.spice").write_text("\n".join(lines) + "\n")
+    t_stop = T_CLOCK + words * WORD
+    (folder / "codes.spice").write_text(
+        "* this run's codes, times and step, written by benches/lane.py\n"
+        f".param tedge={EDGE:.4e} t8={T_CLOCK:.4e} t4={T_CLOCK:.4e} t2={T_CLOCK:.4e} tst={T_CLOCK:.4e}\n"
+        f".param tstop={t_stop:.6e} tsave={t_save:.6e} tmax={ctx.max_step:.3e}\n"
+        f".options minbreak={ctx.max_step:.3e}\n")
+    nets = {"lo": 0, "hi": 1}
+    for leg, name in (("zq_a", "za"), ("zq_b", "zb"), ("zq_c", "zc"), ("zq_d", "zd")):
+        for k, b in enumerate(bits_of(codes.zq[leg], 5)):
+            nets[f"{name}{k}"] = b
+    for k, b in enumerate(bits_of(codes.ffe, 3)):
+        nets[f"fe{k}"] = b
+    for s, code in enumerate(codes.refs):
+        for k, b in enumerate(bits_of(code, 6)):
+            nets[f"r{s}{k}"] = b
+    for k in range(6):
+        nets[f"t{k}"] = 1                             # slice B's termination: every segment on
+    for k, b in enumerate(bits_of(codes.delay, 6)):
+        nets[f"sd{k}"] = b
+    lines = ["* static code inputs, written by benches/lane.py"]
+    for net, b in nets.items():
+        lines += [f"vc_{net} {net}_s 0 {vdd * b}", f"rc_{net} {net}_s {net} 1k"]
+    (folder / "codebits.spice").write_text("\n".join(lines) + "\n")
+    # slow nodes start settled: each reference DAC's output (time constant 1 to 1.4 ns) at its
+    # code's settled value, loaded by its slicer; the strobe receiver's AC-coupled inputs at
+    # vdd/2, near the self-biased inverters' threshold (10 kohm x 30 fF = 0.3 ns settles the rest
+    # within the warm-up)
+    ic = [f"v(xb.vr{s})={codes.dac[code]:.6e}" for s, code in enumerate(codes.refs)]
+    ic += [f"v(xsr.xrx.ap)={vdd / 2:.4e}", f"v(xsr.xrx.an)={vdd / 2:.4e}"]
+    (folder / "start.spice").write_text("* start values of the slow nodes, written by benches/lane.py\n"
+                                        f".ic {' '.join(ic)}\n")
+    return (ROOT / "benches" / "lane.sp").read_text()
+
+
+def simulate(jobs):
+    """Run the decks [(folder, deck)] PARALLEL at a time; returns (records, ngspice CPU s)."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    def one(job):
+        folder, deck = job
+        out = folder / "lane_waves.txt"
         if out.exists():
             out.unlink()
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        spice.run(deck, self.folder, name)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-        names = ["v(pad_a)", "v(pad_b)", "v(rck8)", "v(rck2)", "v(xb.cke_b)"] + Q_NAMES + \
-                [f"i({src})" for src, _ in SUPPLIES]
-        data = spice.read_wrdata(out, names)
-        out.rename(self.folder / f"{name}_waves.txt")
-        return data, cpu
+        spice.run(deck, folder, "lane")
+        return spice.read_wrdata(out, WAVES)
+
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        records = list(pool.map(one, jobs))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return records, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
 def measure_eye(data, symbols, first, count):
-    """The eye at slice B's pad over symbols [first, first + count)."""
+    """The eye at slice B's pad over symbols [first, first + count) of a record."""
     t, v = data["time"], data["v(pad_b)"]
     # symbol 0 is centred at the far pad after the transmitter's latency, the channel's 452 ps
     # and about half a UI: searched 0.2 to 1.0 ns after the latency
@@ -168,95 +243,184 @@ def measure_eye(data, symbols, first, count):
     return lane.symbol_eye(t, v, symbols, first, count, guess_lo, guess_lo + 0.8e-9)
 
 
-def main():
-    folder = Path(env("SIGNOFF_DIR"))
-    header, netlist = Path(env("SIGNOFF_HEADER")), Path(env("SIGNOFF_NETLIST"))
-    vdd, vddq = float(env("SIGNOFF_VDD")), float(env("SIGNOFF_VDDQ"))
-    for name, path in (("header.spice", header), ("cells.spice", netlist)):
-        if not path.is_file():
-            raise spice.SpiceError(f"{path}: missing")
-        (folder / name).write_text(path.read_text())
-    levels = sorted((ROOT / "spice").glob("*.sp"))
-    (folder / "levels.spice").write_text("".join(f".include {p}\n" for p in levels))
-    started = time.time()
+# ---------------------------------------------------------------- the codes
 
-    # 1. ZQ calibration on the replica
-    codes = zq.calibrate(header, [netlist, ROOT / "spice" / "leg_drv.sp", ROOT / "spice" / "zq_cal.sp"],
-                         folder / "zq")
-    if codes.get("saturated"):
-        raise spice.SpiceError(f"ZQ search ended at the end of its range for legs {codes['saturated']}")
-
-    # 2. the reference DAC at every code, loaded by its slicer
+def transistor_codes(ctx):
+    """The project's first method on the transistors of this run (see the module's text)."""
+    folder = ctx.folder
     import refdac
     import rxdeck
-    ctx = rxdeck.Context("lane")
-    dac = np.array(refdac.levels(ctx.run(refdac.deck(ctx), "lane_refdac")))
-
-    # 3. the strobe path's delay at a few codes
     import strobe
-    spice.run(strobe.deck(str(header), str(netlist), STROBE_CODES, vdd), folder, "lane_strobe")
-    sdata = spice.read_wrdata(folder / "strobe.dat", ["v(sck)", "v(sckb)", "v(ck8)", "v(ck8_b)", "i(vdd)", "i(vddq)"])
-    delays, _ = strobe.measure(sdata, STROBE_CODES, vdd, vddq)
 
-    run = Run(folder, vdd, vddq, MAX_STEP.get(env("SIGNOFF_CORNER"), MAX_STEP_DEFAULT))
-    ffe = 0
+    def zq_codes():
+        return zq.calibrate(ctx.header, [ctx.netlist, ROOT / "spice" / "leg_drv.sp", ROOT / "spice" / "zq_cal.sp"],
+                            folder / "zq")
 
-    # 4. training run
+    def dac_levels():
+        rctx = rxdeck.Context("lane")
+        return np.array(refdac.levels(rctx.run(refdac.deck(rctx), "lane_refdac")))
+
+    def strobe_delays():
+        spice.run(strobe.deck(str(ctx.header), str(ctx.netlist), STROBE_CODES, ctx.vdd), folder, "lane_strobe")
+        sdata = spice.read_wrdata(folder / "strobe.dat", ["v(sck)", "v(sckb)", "v(ck8)", "v(ck8_b)", "i(vdd)", "i(vddq)"])
+        return strobe.measure(sdata, STROBE_CODES, ctx.vdd, ctx.vddq)[0]
+
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        jobs = [pool.submit(f) for f in (zq_codes, dac_levels, strobe_delays)]
+        zq_found, dac, delays = [j.result() for j in jobs]
+    if zq_found.get("saturated"):
+        raise spice.SpiceError(f"ZQ search ended at the end of its range for legs {zq_found['saturated']}")
+    zqc = {k: zq_found[k] for k in ("zq_a", "zq_b", "zq_c", "zq_d")}
+
+    # two training transients, FFE codes 0 and 7, references at VDDQ/8 and 3 VDDQ/8, middle delay
     words = WARM_WORDS + TRAIN_WORDS + TRAIN_TAIL_WORDS
-    refs0 = [int(np.argmin(np.abs(dac - v))) for v in (vddq / 8, vddq / 8, 3 * vddq / 8, 3 * vddq / 8)]
-    bits, symbols, stim = run.sources(words)
-    run.codes(codes, ffe, refs0, START_DELAY_CODE, words, t_save=(WARM_WORDS - 2) * WORD)
-    data, _ = run.simulate("lane_train", stim)
-    first = WARM_WORDS * 8
-    start, pam = measure_eye(data, symbols, first, TRAIN_WORDS * 8)
-    m = np.array(pam.levels_mv) / 1e3
-    low, high = lane.reference_codes(m, dac)
-    worst = pam.worst
-    span = (worst.open_to_ps - worst.open_from_ps) % (UI * 1e12)
-    centre = start + ((worst.open_from_ps + span / 2) % (UI * 1e12)) * 1e-12
-    falls = lane.crossings(data["time"], data["v(xb.cke_b)"], vdd / 2, rising=False)
-    falls = falls[falls > start]
-    if not len(falls):
-        raise spice.SpiceError("the even slicers' clock never falls in the training run")
-    dcode = lane.delay_code(START_DELAY_CODE, falls[0], centre, STROBE_CODES, delays)
-    refs = [low, low, high, high]
+    _, symbols, neighbours = Stream(words).part(0, words)
+    refs0 = [int(np.argmin(np.abs(dac - v))) for v in (ctx.vddq / 8, ctx.vddq / 8, 3 * ctx.vddq / 8, 3 * ctx.vddq / 8)]
+    jobs = []
+    for ffe in TRAIN_FFE:
+        trial = Codes(zqc, refs0, START_DELAY_CODE, ffe, "first method", list(dac))
+        sub = folder / f"train_ffe{ffe}"
+        jobs.append((sub, write_deck(ctx, sub, trial, symbols, neighbours, words, (WARM_WORDS - 2) * WORD)))
+    records, _ = simulate(jobs)
+    first, count = WARM_WORDS * 8, TRAIN_WORDS * 8
+    fits = []
+    for data in records:
+        start, pam = measure_eye(data, symbols, first, count)
+        taps = lane.fit_taps(data["time"], data["v(pad_b)"], symbols, first, count,
+                             start + pam.best_phase_ps * 1e-12)
+        worst = pam.worst
+        span = (worst.open_to_ps - worst.open_from_ps) % (UI * 1e12)
+        centre = start + ((worst.open_from_ps + span / 2) % (UI * 1e12)) * 1e-12
+        falls = lane.crossings(data["time"], data["v(xb.cke_b)"], ctx.vdd / 2, rising=False)
+        falls = falls[falls > start]
+        if not len(falls):
+            raise spice.SpiceError("the even slicers' clock never falls in a training run")
+        fits.append((taps, np.array(pam.levels_mv) / 1e3, centre, falls[0]))
+    ffe, _ = lane.choose_ffe(TRAIN_FFE, [f[0] for f in fits])
+    w = (ffe - TRAIN_FFE[0]) / (TRAIN_FFE[1] - TRAIN_FFE[0])
+    means = (1 - w) * fits[0][1] + w * fits[1][1]
+    centre = (1 - w) * fits[0][2] + w * fits[1][2]
+    low, high = lane.reference_codes(means, dac)
+    dcode = lane.delay_code(START_DELAY_CODE, fits[0][3], centre, STROBE_CODES, delays)
+    return Codes(zqc, [low, low, high, high], dcode, ffe, "first method", list(dac))
 
-    # 5. the lane run
-    words = WARM_WORDS + PAY_WORDS + TAIL_WORDS
-    bits, symbols, stim = run.sources(words)
-    run.codes(codes, ffe, refs, dcode, words, t_save=(WARM_WORDS - 2) * WORD)
-    data, cpu = run.simulate("lane", stim)
-    t = data["time"]
-    rises = lane.crossings(t, data["v(rck2)"], vdd / 2, rising=True)
-    rises = rises[rises + WORD / 2 < t[-1]]
-    if len(rises) < PAY_WORDS:
-        raise spice.SpiceError(f"only {len(rises)} words of the 2 GHz clock were recorded")
-    when = rises + WORD / 2
-    words_bits = np.stack([lane.sample(t, data[q], when) > vdd / 2 for q in Q_NAMES], axis=1).astype(int)
-    received = lane.rx_symbols(words_bits, LOW_Q, HIGH_Q)
-    first, count = WARM_WORDS * 8, PAY_WORDS * 8
-    latency, _ = lane.align_symbols(symbols, received, max_latency=len(received), start=first, count=count)
-    got = received[first + latency:first + latency + count]
-    sent_bits = bits[first * 3 // 2:(first + count) * 3 // 2]
-    bit_errors, checked, _ = errors.align_and_count(sent_bits, pam3.decode(got), max_latency=0)
 
-    start, pam = measure_eye(data, symbols, first, count)
-    t0, t1 = start, start + count * UI
-    power = sum(energy.mean_power(t, np.full_like(t, vdd if rail == "vdd" else vddq), data[f"i({src})"], t0, t1)
-                for src, rail in SUPPLIES)
-    np.savez(folder / "eye.npz", t=t, v=data["v(pad_b)"], start=start, ui=UI,
-             symbols=symbols[first:first + count], corner=os.environ.get("SIGNOFF_CORNER", "?"))
+def model_codes(ctx):
+    """The codes that the logic finds on the model at this corner (the model stage)."""
+    try:
+        from model import stage
+    except ImportError:
+        raise spice.SpiceError("the model stage (model/stage.py) is not in the project yet")
+    result = stage.run(ctx.folder / "model", ctx.header, ctx.netlist, ctx.corner, ctx.vdd, ctx.vddq)
+    c = result.codes
+    return Codes({k: int(c[k]) for k in ("zq_a", "zq_b", "zq_c", "zq_d")}, [int(c["ref"][s]) for s in range(4)],
+                 int(c["delay"]), int(c["ffe"]), "model", [float(v) for v in result.dac],
+                 float(result.eye_height_mv))
 
+
+CODES = transistor_codes      # the one switch: model_codes once the model stage is in the project
+
+
+# ---------------------------------------------------------------- the lane
+
+def run_lane(ctx, codes, tag="lane"):
+    """The checked payload in segments; returns (figures, stitched pad record)."""
+    segments = lanefig.plan_segments(SEGMENTS, SEGMENT_WORDS, WARM_WORDS, TAIL_WORDS)
+    stream = Stream(SEGMENTS * SEGMENT_WORDS + WARM_WORDS + TAIL_WORDS)
+    parts, jobs = [], []
+    for seg in segments:
+        bits, symbols, neighbours = stream.part(seg.offset_words, seg.words)
+        sub = ctx.folder / f"{tag}_seg{seg.index}"
+        jobs.append((sub, write_deck(ctx, sub, codes, symbols, neighbours, seg.words, (WARM_WORDS - 2) * WORD)))
+        parts.append((bits, symbols))
+    records, cpu = simulate(jobs)
+    first, count = WARM_WORDS * 8, SEGMENT_WORDS * 8
+
+    decoded = []
+    for data in records:
+        words_bits, unresolved = lanefig.sample_words(data["time"], [data[q] for q in lanefig.Q_NAMES],
+                                                      data["v(rck2)"], ctx.vdd)
+        decoded.append(lanefig.decode_words(words_bits, unresolved))
+    # the latency, aligned once on the first segment, holds for every segment: each starts from
+    # the same rest state and its checked words sit at the same local time
+    latency, _ = lane.align_symbols(parts[0][1], decoded[0][0], max_latency=len(decoded[0][0]),
+                                    start=first, count=count)
+    bit_errors = symbol_errors = checked = 0
+    for (bits, symbols), (received, bad) in zip(parts, decoded):
+        c = lanefig.count_errors(symbols, bits, received, bad, first, count, latency)
+        bit_errors, symbol_errors, checked = bit_errors + c.bit_errors, symbol_errors + c.symbol_errors, \
+            checked + c.bits_checked
+
+    # the eye: timing from the first segment; every segment's checked window starts at the same
+    # local time; the windows, shifted to the global time, join end to end
+    start0, _ = measure_eye(records[0], parts[0][1], first, count)
+    pieces = []
+    for seg, data in zip(segments, records):
+        lo = start0 - (UI if seg.index == 0 else 0.0)
+        hi = start0 + count * UI + (UI if seg.index == SEGMENTS - 1 else 0.0)
+        pieces.append((data["time"], data["v(pad_b)"], lo, hi, seg.offset_words * WORD))
+    t_all, v_all = lanefig.stitch(pieces)
+    g0 = segments[0].first_global_symbol
+    all_checked = stream.symbols[g0:g0 + SEGMENTS * count]
+    start = eye.align_start(t_all, v_all, UI, start0, all_checked)
+    pam = eye.measure(t_all, v_all, UI, start, all_checked)
+
+    # energy over each segment's checked window; the reference DACs at the first checked symbol
+    joules = seconds = bits_e = 0.0
+    settle = 0.0
+    for data in records:
+        t0, t1, nbits = lanefig.checked_window(start, count)     # the same local window in each
+        joules += lanefig.supply_energy(data, ctx.vdd, ctx.vddq, t0, t1)
+        seconds += t1 - t0
+        bits_e += nbits
+        for s, code in enumerate(codes.refs):
+            v = float(np.interp(start, data["time"], data[f"v(xb.vr{s})"]))
+            settle = max(settle, abs(v - codes.dac[code]))
     figures = {
-        "bit_errors": bit_errors, "bits_checked": checked,
+        "bit_errors": bit_errors, "symbol_errors": symbol_errors, "bits_checked": checked,
         "eye_height_mv": pam.eye_height_mv, "eye_width_ps": pam.eye_width_ps,
-        "energy_pj_per_bit": energy.energy_pj_per_bit(power, BIT_RATE),
-        "sim_cpu_s_per_bit": cpu / (words * 12),
-        "zq_code_a": codes["zq_a"], "zq_code_b": codes["zq_b"], "zq_code_c": codes["zq_c"], "zq_code_d": codes["zq_d"],
-        "ref_code_low": low, "ref_code_high": high, "strobe_delay_code": dcode,
         "eye_lower_height_mv": pam.lower.height_mv, "eye_upper_height_mv": pam.upper.height_mv,
-        "lane_wall_s": time.time() - started,
+        "eye_lower_width_ps": pam.lower.width_ps, "eye_upper_width_ps": pam.upper.width_ps,
+        "energy_pj_per_bit": lanefig.energy_pj_per_bit(joules, seconds, bits_e),
+        "bits_simulated": sum(seg.words for seg in segments) * 12,
+        "sim_cpu_s_per_bit": cpu / (sum(seg.words for seg in segments) * 12),
+        "lane_sim_cpu_s": cpu, "ref_settle_mv": 1e3 * settle, "latency_symbols": latency,
     }
+    return figures, (t_all, v_all, start, all_checked)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="the lane bench (or, with --model, the model bench)")
+    parser.add_argument("--model", action="store_true", help="the model stage alone and its rows")
+    parser.add_argument("--max-step", type=float, help="design runs: the largest time step (s)")
+    parser.add_argument("--codes", help="design runs: take the codes from an earlier run's codes.txt")
+    args = parser.parse_args()
+    started = time.time()
+    if args.model:
+        ctx = Context()
+        try:
+            from model import stage
+        except ImportError:
+            raise spice.SpiceError("the model stage (model/stage.py) is not in the project yet")
+        result = stage.run(ctx.folder / "model", ctx.header, ctx.netlist, ctx.corner, ctx.vdd, ctx.vddq)
+        for name, value in result.figures.items():
+            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+        return
+    ctx = Context(args.max_step or MAX_STEP)
+    codes = Codes.read(args.codes) if args.codes else CODES(ctx)
+    (ctx.folder / "codes.txt").write_text(codes.text())
+    codes_s = time.time() - started
+    figures, (t, v, start, checked) = run_lane(ctx, codes)
+    np.savez(ctx.folder / "eye.npz", t=t, v=v, start=start, ui=UI, symbols=checked, corner=ctx.corner)
+    figures.update({
+        "zq_code_a": codes.zq["zq_a"], "zq_code_b": codes.zq["zq_b"], "zq_code_c": codes.zq["zq_c"],
+        "zq_code_d": codes.zq["zq_d"], "ref_code_0": codes.refs[0], "ref_code_1": codes.refs[1],
+        "ref_code_2": codes.refs[2], "ref_code_3": codes.refs[3], "strobe_delay_code": codes.delay,
+        "ffe_code": codes.ffe, "max_step_ps": ctx.max_step * 1e12,
+        "codes_wall_s": codes_s, "lane_wall_s": time.time() - started,
+    })
+    if codes.model_eye_mv is not None:
+        figures["model_error_pct"] = 100 * abs(codes.model_eye_mv - figures["eye_height_mv"]) / figures["eye_height_mv"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -1,7 +1,8 @@
 icdqlink lane: one slice's transmitter through pads and channel into a second slice's receiver
 * A plain ngspice deck. benches/lane.py runs it in the sign-off's run folder, where it writes
-* the files included below: the sign-off's header and cells, the SPICE levels, the codes that
-* this run's own calibration found (codes.spice) and the bench's data sources (stimulus.spice).
+* the files included below: the sign-off's header and cells, the SPICE levels, this run's codes,
+* times and step (codes.spice, codebits.spice), the bench's data sources (stimulus.spice) and the
+* start values of the slow nodes (start.spice: .ic lines).
 *
 * Slice A (the controller's) transmits; slice B (the DRAM's stand-in) receives. Of each
 * slice's idle half, what touches its pad is present, so that each pad sees its real load:
@@ -16,6 +17,7 @@ icdqlink lane: one slice's transmitter through pads and channel into a second sl
 .include levels.spice
 .include codes.spice
 .include stimulus.spice
+.include start.spice
 
 * ---- supplies (ideal sources are the bench's; the IP sees them through its own nets)
 * The supplies ramp from 0 in 50 ps and the transient starts from all nodes at 0 V (uic): the
@@ -89,6 +91,27 @@ xbd6 pad_b 0 lo lo lo lo lo 0 driver_leg
 xbd7 pad_b 0 lo lo lo lo lo 0 driver_leg
 cwpb pad_b 0 {cwire*cscale}
 xpb pad_b 0 pad_esd
+* slice B's deserializer outputs go to the logic: each is loaded as the logic's input would load
+* it, a flip-flop's D pin (0.56 fF: DFFHQNx1 of the kit's RVT standard cells at TT, the largest
+* of its rise and fall values) and its wire. Unloaded, a changing q overshot vdd at ff and the
+* solver's step collapsed (docs/failures/lane-ff-timestep.md).
+.param cdpin=0.56f
+cq15 qb15 0 {(cwire+cdpin)*cscale}
+cq14 qb14 0 {(cwire+cdpin)*cscale}
+cq13 qb13 0 {(cwire+cdpin)*cscale}
+cq12 qb12 0 {(cwire+cdpin)*cscale}
+cq11 qb11 0 {(cwire+cdpin)*cscale}
+cq10 qb10 0 {(cwire+cdpin)*cscale}
+cq9  qb9  0 {(cwire+cdpin)*cscale}
+cq8  qb8  0 {(cwire+cdpin)*cscale}
+cq7  qb7  0 {(cwire+cdpin)*cscale}
+cq6  qb6  0 {(cwire+cdpin)*cscale}
+cq5  qb5  0 {(cwire+cdpin)*cscale}
+cq4  qb4  0 {(cwire+cdpin)*cscale}
+cq3  qb3  0 {(cwire+cdpin)*cscale}
+cq2  qb2  0 {(cwire+cdpin)*cscale}
+cq1  qb1  0 {(cwire+cdpin)*cscale}
+cq0  qb0  0 {(cwire+cdpin)*cscale}
 
 * ---- the channel, with the two neighbours (50 ohm bench sources, 50 ohm far ends)
 xch pad_a pad_b n1_tx n1_rx n2_tx n2_rx 0 channel
@@ -112,10 +135,13 @@ cw2 rck8_b 0 {cwire*cscale}
 cw3 rck4 0 {cwire*cscale}
 cw4 rck2 0 {cwire*cscale}
 
+* klu: the sparse solver. minbreak (codes.spice) keeps ngspice from restarting at a tenth of
+* the step at each of the clocks' and sources' corners (about 64 a ns).
 .options klu
 .save v(pad_a) v(pad_b) v(rck8) v(rck8_b) v(rck2) v(xb.cke_b)
 + v(qb15) v(qb14) v(qb13) v(qb12) v(qb11) v(qb10) v(qb9) v(qb8)
 + v(qb7) v(qb6) v(qb5) v(qb4) v(qb3) v(qb2) v(qb1) v(qb0)
++ v(xb.vr0) v(xb.vr1) v(xb.vr2) v(xb.vr3) v(xsr.xrx.ap) v(xsr.xrx.an)
 + i(vdda) i(vddqa) i(vddb) i(vddqb) i(vddst) i(vddqst) i(vddsr)
 .tran 1p {tstop} {tsave} {tmax} uic
 .control
@@ -126,6 +152,7 @@ run
 wrdata lane_waves.txt v(pad_a) v(pad_b) v(rck8) v(rck8_b) v(rck2) v(xb.cke_b)
 + v(qb15) v(qb14) v(qb13) v(qb12) v(qb11) v(qb10) v(qb9) v(qb8)
 + v(qb7) v(qb6) v(qb5) v(qb4) v(qb3) v(qb2) v(qb1) v(qb0)
++ v(xb.vr0) v(xb.vr1) v(xb.vr2) v(xb.vr3) v(xsr.xrx.ap) v(xsr.xrx.an)
 + i(vdda) i(vddqa) i(vddb) i(vddqb) i(vddst) i(vddqst) i(vddsr)
 .endc
 .end

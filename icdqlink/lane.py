@@ -164,3 +164,46 @@ def delay_code(code_now, sample_time, centre_time, codes, delays):
     mid = (delays[0] + delays[-1]) / 2
     target = min(options, key=lambda d: abs(d - mid))
     return int(round(np.interp(target, delays, codes)))
+
+
+def fit_taps(t, v, symbols, first, count, t_sample, pre=1, post=4):
+    """The pulse response at the sampling instant, by least squares: with x_n = v(t_sample +
+    (n - first) UI) for n in [first, first + count),
+        x_n = c + sum over j = -pre .. post of h_j s_(n-j)
+    Returns the array (h_-pre .. h_post); the symbols before `first` give the history."""
+    symbols = np.asarray(symbols, dtype=float)
+    if first < post or first + count + pre > len(symbols) or count < 3 * (pre + post + 2):
+        raise SpiceError("too few symbols around the checked ones to fit the pulse response")
+    n = np.arange(first, first + count)
+    x = sample(t, v, t_sample + (n - first) * UI)
+    columns = [np.ones(count)] + [symbols[n - j] for j in range(-pre, post + 1)]
+    a = np.stack(columns, axis=1)
+    solution, _, rank, _ = np.linalg.lstsq(a, x, rcond=None)
+    if rank < a.shape[1]:
+        raise SpiceError("the symbols do not determine the pulse response")
+    return solution[1:]
+
+
+def pam3_eye_estimate(taps, pre=1):
+    """The vertical opening of each PAM-3 eye (symbols 0, 1, 2) that the pulse response taps
+    (h_-pre .. h_post) leave in the worst case: h_0 - 2 sum over j != 0 of |h_j|."""
+    taps = np.asarray(taps, dtype=float)
+    others = np.delete(taps, pre)
+    return float(taps[pre] - 2 * np.abs(others).sum())
+
+
+def choose_ffe(trial_codes, trial_taps, codes=range(8), pre=1):
+    """The FFE code whose estimated worst-case eye is largest, with the taps taken linear in the
+    code between the two trial codes (the FFE legs' segments are binary weighted, so their
+    conductance is linear in the code). Returns (code, estimated opening in V); on a tie the
+    lower code."""
+    (c0, c1), (h0, h1) = trial_codes, [np.asarray(h, dtype=float) for h in trial_taps]
+    if c0 == c1 or h0.shape != h1.shape:
+        raise SpiceError("two trials at different FFE codes, with taps alike, are needed")
+    best = None
+    for code in codes:
+        w = (code - c0) / (c1 - c0)
+        opening = pam3_eye_estimate((1 - w) * h0 + w * h1, pre)
+        if best is None or opening > best[1] + 1e-12:
+            best = (int(code), opening)
+    return best

@@ -150,3 +150,49 @@ def test_symbol_eye_refuses_a_garbled_record():
     t, v = _pam3_wave(symbols, 1.234e-9)
     with pytest.raises((SpiceError, ValueError)):
         lane.symbol_eye(t[:200], v[:200], symbols, 48, 40, 1.0e-9, 1.6e-9)
+
+
+def _isi_wave(symbols, taps, pre, t0, step=1e-12):
+    """A waveform whose samples at t0 + n UI are sum_j taps[pre + j] s_(n-j), held flat over
+    each UI (so any sampling instant within +-UI/4 of the centre sees the same value)."""
+    symbols = np.asarray(symbols, dtype=float)
+    n = len(symbols)
+    x = np.zeros(n)
+    for j in range(-pre, len(taps) - pre):
+        shifted = np.zeros(n)
+        if j >= 0:
+            shifted[j:] = symbols[:n - j]
+        else:
+            shifted[:n + j] = symbols[-j:]
+        x += taps[pre + j] * shifted
+    t = np.arange(0, t0 + n * UI, step)
+    index = np.clip(np.floor((t - (t0 - UI / 2)) / UI).astype(int), 0, n - 1)
+    return t, x[index]
+
+
+def test_fit_taps_recovers_a_known_pulse_response():
+    symbols = pam3.encode(np.random.default_rng(7).integers(0, 2, 180))     # 120 symbols
+    taps = np.array([0.004, 0.080, 0.021, -0.006, 0.003, 0.0])              # h_-1 .. h_4
+    t, v = _isi_wave(symbols, taps, 1, 1e-9)
+    got = lane.fit_taps(t, v, symbols, 40, 60, 1e-9 + 40 * UI)
+    assert got == pytest.approx(taps, abs=1e-6)
+    with pytest.raises(SpiceError):
+        lane.fit_taps(t, v, symbols, 2, 60, 1e-9 + 2 * UI)                  # no history before it
+
+
+def test_pam3_eye_estimate_is_the_main_cursor_less_twice_the_rest():
+    assert lane.pam3_eye_estimate([0.01, 0.1, -0.02, 0.005]) == pytest.approx(0.1 - 2 * 0.035)
+    assert lane.pam3_eye_estimate([0.1, 0.01], pre=0) == pytest.approx(0.08)
+
+
+def test_choose_ffe_takes_the_code_that_opens_the_eye_most():
+    # the post-cursor h1 falls from 21 mV at code 0 to -14 mV at code 7 (5 mV a code), the main
+    # cursor from 80 to 66 mV: h1 = 0 at code 4.2; the estimate is best at code 4
+    at0 = [0.0, 0.080, 0.021, 0.0]
+    at7 = [0.0, 0.066, -0.014, 0.0]
+    code, opening = lane.choose_ffe((0, 7), [at0, at7])
+    assert code == 4
+    assert opening == pytest.approx(0.072 - 2 * 0.001, abs=1e-9)
+    assert lane.choose_ffe((7, 0), [at7, at0]) == (code, pytest.approx(opening))   # either order
+    with pytest.raises(SpiceError):
+        lane.choose_ffe((3, 3), [at0, at7])

@@ -1,0 +1,200 @@
+"""The lane's figures from its waveforms: the 2 GHz words, their decoding with every unreadable
+output counted, the checked window, the supplies, the energy per bit, and the checked payload
+split into segments that are simulated apart.
+
+Words. The receiving slice's deserializer outputs q15..q0 change together one clock-to-q after
+each rising edge of its 2 GHz clock; each word is sampled midway between two rises (a rise plus
+half a word). An output is read as 1 above RAIL_HIGH x vdd and as 0 below RAIL_LOW x vdd; in
+between it is unresolved.
+
+Decoding (the receiver's tables, spice/dq_rx.sp). Symbol k of a word (k = 0 earliest) is the
+low-threshold bit q[LOW_Q[k]] and the high-threshold bit q[HIGH_Q[k]]: (low, high) = (0, 0)
+level 0, (1, 0) level 1, (1, 1) level 2. The pair (0, 1), a bubble (the high threshold crossed
+and the low not), is unreadable. So is a symbol with an unresolved bit.
+
+Errors. The sent PRBS7 bits go three to two symbols (icdqlink.pam3); after the latency is
+aligned once, each checked pair of received symbols is compared with the pair sent:
+    symbol_errors = checked symbols that are unreadable or differ from the symbol sent
+    bit_errors    = over the checked pairs: 3 for a pair with an unreadable symbol or that is
+                    the unused pair (1, 1); else the bits of its decoding that differ from those sent
+    bits_checked  = 3/2 x checked symbols
+Segments. The payload is simulated as K segments; each segment's deck starts at rest and sends
+the global PRBS7 stream from `warm` words before its first checked word, so every checked bit
+has its true history; the segments' checked words join without gap or overlap. Figures add up
+over the segments: errors and bits are summed, the eye is measured on the pad waveform stitched
+from each segment's checked window, and the energy is the sum of each segment's supply energy
+over its checked window, over their summed duration, divided by the payload bit rate.
+
+Energy: P = sum over SUPPLIES of the mean power each delivers over the window (icdqlink.energy),
+E = P / BIT_RATE (24 Gb/s: three bits in two symbols at 16 GBd).
+"""
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import energy, pam3
+from .lane import UI, WORD, BIT_RATE, crossings, sample
+from .spice import SpiceError
+
+SYMBOL_RATE = 1 / UI
+RAIL_LOW, RAIL_HIGH = 0.2, 0.8
+
+# The receiver's output tables (spice/dq_rx.sp, "Outputs"): q indices of the k-th symbol of a word.
+LOW_Q = (7, 3, 6, 2, 5, 1, 4, 0)
+HIGH_Q = (15, 11, 14, 10, 13, 9, 12, 8)
+Q_NAMES = tuple(f"v(qb{j})" for j in range(16))      # column j is q<j> of the receiving slice
+
+# Every supply source of the lane deck (benches/lane.sp) and the rail whose voltage it gives.
+SUPPLIES = (("vdda", "vdd"), ("vddqa", "vddq"), ("vddb", "vdd"), ("vddqb", "vddq"),
+            ("vddst", "vdd"), ("vddqst", "vddq"), ("vddsr", "vdd"))
+# The deck's other voltage sources: the bench clocks (each behind 50 ohm into the IP's buffers).
+BENCH_CLOCKS = ("vck8", "vck8b", "vck4", "vck4b", "vck2", "vck2b", "vstk", "vstkb")
+
+
+# ---------------------------------------------------------------- words and decoding
+
+def sample_words(t, q, clock, vdd):
+    """The 2 GHz words: q is a sequence of 16 arrays on t (q<0> first), clock the 2 GHz clock.
+
+    Returns (bits, unresolved): arrays (words, 16) of 0/1 and of bool, one row for each rise of
+    the clock whose sampling instant (rise + WORD/2) lies inside the record."""
+    t = np.asarray(t, dtype=float)
+    if len(q) != 16:
+        raise ValueError(f"a word has 16 outputs, {len(q)} given")
+    if not (np.isfinite(vdd) and vdd > 0):
+        raise ValueError("vdd must be a positive number")
+    rises = crossings(t, clock, vdd / 2, rising=True)
+    when = rises + WORD / 2
+    when = when[when <= t[-1]]
+    if len(when) == 0:
+        raise SpiceError("the 2 GHz clock never rises in the record")
+    values = np.stack([sample(t, np.asarray(qj, dtype=float), when) for qj in q], axis=1)
+    bits = (values > vdd / 2).astype(int)
+    unresolved = (values > RAIL_LOW * vdd) & (values < RAIL_HIGH * vdd)
+    return bits, unresolved
+
+
+def decode_words(bits, unresolved, low_q=LOW_Q, high_q=HIGH_Q):
+    """Symbols in time order from the words, and for each symbol whether it is unreadable (an
+    unresolved bit, or a bubble: low bit 0 with high bit 1). Returns (symbols, bad)."""
+    bits, unresolved = np.asarray(bits), np.asarray(unresolved, dtype=bool)
+    if bits.ndim != 2 or bits.shape[1] != 16 or unresolved.shape != bits.shape:
+        raise ValueError("words must be arrays (words, 16), bits and unresolved alike")
+    if not np.all(np.isin(bits, [0, 1])):
+        raise ValueError("word bits must be 0 or 1")
+    if sorted(list(low_q) + list(high_q)) != list(range(16)):
+        raise ValueError("the two tables must name each of the 16 outputs once")
+    low = bits[:, list(low_q)].reshape(-1)
+    high = bits[:, list(high_q)].reshape(-1)
+    stuck = (unresolved[:, list(low_q)] | unresolved[:, list(high_q)]).reshape(-1)
+    bubble = (low == 0) & (high == 1)
+    symbols = low + high                                  # (0,0) 0, (1,0) 1, (1,1) 2
+    return symbols.astype(int), stuck | bubble
+
+
+@dataclass(frozen=True)
+class Check:
+    bit_errors: int
+    symbol_errors: int
+    bits_checked: int
+
+
+def count_errors(sent_symbols, sent_bits, received, bad, first, count, latency):
+    """Errors over sent symbols [first, first + count) against received[n + latency].
+
+    first and count must be even (whole pairs of the code); sent_bits are the bits coded into
+    sent_symbols (three per pair, from bit 0)."""
+    sent_symbols, sent_bits = np.asarray(sent_symbols), np.asarray(sent_bits)
+    received, bad = np.asarray(received), np.asarray(bad, dtype=bool)
+    if first % 2 or count % 2 or count <= 0 or first < 0:
+        raise ValueError("the checked symbols must be whole pairs")
+    if len(sent_bits) * 2 != len(sent_symbols) * 3 or not np.array_equal(pam3.encode(sent_bits), sent_symbols):
+        raise ValueError("the sent bits do not code the sent symbols")
+    lo, hi = first + latency, first + latency + count
+    if first + count > len(sent_symbols) or lo < 0 or hi > len(received) or len(bad) != len(received):
+        raise SpiceError("the record does not hold every checked symbol")
+    got, got_bad = received[lo:hi], bad[lo:hi]
+    want = sent_symbols[first:first + count]
+    symbol_errors = int(np.count_nonzero(got_bad | (got != want)))
+    bit_errors = 0
+    want_bits = sent_bits[first * 3 // 2:(first + count) * 3 // 2].reshape(-1, 3)
+    for k in range(count // 2):
+        pair = (int(got[2 * k]), int(got[2 * k + 1]))
+        if got_bad[2 * k] or got_bad[2 * k + 1] or pair == pam3.UNUSED_PAIR:
+            bit_errors += 3
+        else:
+            bit_errors += int(np.count_nonzero(np.array(pam3.decode(list(pair))) != want_bits[k]))
+    return Check(bit_errors, symbol_errors, count * 3 // 2)
+
+
+# ---------------------------------------------------------------- the checked window and energy
+
+def checked_window(start, count):
+    """(t0, t1, bits): the checked symbols' time at the pad, from the first one's UI start, and
+    the payload bits they carry."""
+    if count <= 0 or count % 2:
+        raise ValueError("the checked symbols must be whole pairs")
+    return start, start + count * UI, count * 3 // 2
+
+
+def supply_energy(data, vdd, vddq, t0, t1, supplies=SUPPLIES):
+    """Energy in J that the supplies deliver over [t0, t1]: data holds 'time' and i(SOURCE)."""
+    rails = {"vdd": vdd, "vddq": vddq}
+    total = 0.0
+    for source, rail in supplies:
+        key = f"i({source})"
+        if key not in data:
+            raise SpiceError(f"the record has no current of supply {source}")
+        total += energy.mean_power(data["time"], rails[rail], data[key], t0, t1) * (t1 - t0)
+    return total
+
+
+def energy_pj_per_bit(total_energy_j, total_time_s, bits):
+    """Energy per payload bit in pJ: the mean power over the checked time, over BIT_RATE.
+    bits (the payload bits in that time) must match the bit rate, or the window is wrong."""
+    if not total_time_s > 0:
+        raise ValueError("the checked time must be positive")
+    if abs(bits - total_time_s * BIT_RATE) > 1e-6 * bits:
+        raise ValueError(f"{bits} bits in {total_time_s * 1e9:.4g} ns is not {BIT_RATE / 1e9:g} Gb/s")
+    return energy.energy_pj_per_bit(total_energy_j / total_time_s, BIT_RATE)
+
+
+# ---------------------------------------------------------------- segments
+
+@dataclass(frozen=True)
+class Segment:
+    index: int
+    offset_words: int      # the global word that this segment's deck sends first
+    first_word: int        # its first checked word, local (= warm)
+    checked_words: int
+    words: int             # words its deck sends in all
+
+    @property
+    def first_global_symbol(self):
+        return 8 * (self.offset_words + self.first_word)
+
+
+def plan_segments(k, checked_words, warm, tail):
+    """K segments of checked_words each, each with `warm` words of the stream before it and
+    `tail` after. Segment i sends global words [i P, i P + warm + P + tail)."""
+    if min(k, checked_words) < 1 or min(warm, tail) < 0:
+        raise ValueError("segments need at least one checked word each")
+    return [Segment(i, i * checked_words, warm, checked_words, warm + checked_words + tail) for i in range(k)]
+
+
+def stitch(pieces):
+    """One waveform from (t, v, t_from, t_to, shift) pieces: the samples of each in
+    [t_from, t_to) moved by shift; the pieces must follow each other in time."""
+    ts, vs, last = [], [], -np.inf
+    for t, v, t_from, t_to, shift in pieces:
+        t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+        keep = (t >= t_from) & (t < t_to)
+        if not np.any(keep):
+            raise SpiceError("a segment's record does not cover its window")
+        tk = t[keep] + shift
+        if tk[0] <= last:
+            raise SpiceError("the segments' windows overlap")
+        ts.append(tk)
+        vs.append(v[keep])
+        last = tk[-1]
+    return np.concatenate(ts), np.concatenate(vs)
