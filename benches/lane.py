@@ -55,9 +55,9 @@ from icdqlink.lane import UI, WORD  # noqa: E402
 TX_ORDER = list(range(8))
 EDGE = 15e-12                 # bench clock and data edges
 T_CLOCK = 100e-12             # the bench clocks start once the supplies are up (50 ps ramp)
-WARM_WORDS = 4                # words of the stream sent before a segment's first checked word
-SEGMENTS = 3                  # segments of the checked payload, simulated in parallel
-SEGMENT_WORDS = 8             # checked words a segment: 3 x 8 x 12 = 288 payload bits
+WARM_WORDS = 3                # words of the stream sent before a segment's first checked word
+SEGMENTS = 2                  # segments of the checked payload, simulated in parallel
+SEGMENT_WORDS = 11            # checked words a segment: 2 x 11 x 12 = 264 payload bits
 TAIL_WORDS = 5                # words after the last checked one, to carry it through the pipelines
 TRAIN_WORDS = 6               # words of a training run's eye (first method)
 TRAIN_TAIL_WORDS = 3          # a training run's tail: its last symbols reach the far pad
@@ -365,17 +365,18 @@ def run_lane(ctx, codes, tag="lane"):
     start = eye.align_start(t_all, v_all, UI, start0, all_checked)
     pam = eye.measure(t_all, v_all, UI, start, all_checked)
 
-    # energy over each segment's checked window; the reference DACs at the first checked symbol
+    # energy over each segment's checked window; the slow nodes at the first checked symbol
+    # against their mean over the checked window (a start that has not settled shows here)
     joules = seconds = bits_e = 0.0
-    settle = 0.0
+    settle = {"ref": 0.0, "strobe": 0.0}
     for data in records:
         t0, t1, nbits = lanefig.checked_window(start, count)     # the same local window in each
         joules += lanefig.supply_energy(data, ctx.vdd, ctx.vddq, t0, t1)
         seconds += t1 - t0
         bits_e += nbits
-        for s, code in enumerate(codes.refs):
-            v = float(np.interp(start, data["time"], data[f"v(xb.vr{s})"]))
-            settle = max(settle, abs(v - codes.dac[code]))
+        for kind, names in (("ref", [f"v(xb.vr{s})" for s in range(4)]), ("strobe", ["v(xsr.xrx.ap)", "v(xsr.xrx.an)"])):
+            for name in names:
+                settle[kind] = max(settle[kind], lanefig.settling(data["time"], data[name], t0, t1))
     figures = {
         "bit_errors": bit_errors, "symbol_errors": symbol_errors, "bits_checked": checked,
         "eye_height_mv": pam.eye_height_mv, "eye_width_ps": pam.eye_width_ps,
@@ -384,7 +385,8 @@ def run_lane(ctx, codes, tag="lane"):
         "energy_pj_per_bit": lanefig.energy_pj_per_bit(joules, seconds, bits_e),
         "bits_simulated": sum(seg.words for seg in segments) * 12,
         "sim_cpu_s_per_bit": cpu / (sum(seg.words for seg in segments) * 12),
-        "lane_sim_cpu_s": cpu, "ref_settle_mv": 1e3 * settle, "latency_symbols": latency,
+        "lane_sim_cpu_s": cpu, "ref_settle_mv": 1e3 * settle["ref"], "strobe_rx_settle_mv": 1e3 * settle["strobe"],
+        "latency_symbols": latency,
     }
     return figures, (t_all, v_all, start, all_checked)
 

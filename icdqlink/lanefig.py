@@ -198,3 +198,16 @@ def stitch(pieces):
         vs.append(v[keep])
         last = tk[-1]
     return np.concatenate(ts), np.concatenate(vs)
+
+
+def settling(t, v, t0, t1):
+    """|v(t0) - mean of v over [t0, t1]| (V): how far a slow node still is from where it sits over
+    the checked window when the first checked symbol arrives."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise SpiceError("the record does not cover the checked window")
+    inside = (t >= t0) & (t <= t1)
+    tw = np.concatenate(([t0], t[inside], [t1]))
+    vw = np.interp(tw, t, v)
+    mean = np.sum((vw[1:] + vw[:-1]) / 2 * np.diff(tw)) / (t1 - t0)
+    return abs(float(np.interp(t0, t, v)) - mean)
