@@ -200,14 +200,19 @@ def stitch(pieces):
     return np.concatenate(ts), np.concatenate(vs)
 
 
-def settling(t, v, t0, t1):
-    """|v(t0) - mean of v over [t0, t1]| (V): how far a slow node still is from where it sits over
-    the checked window when the first checked symbol arrives."""
+def settling(t, v, t0, t1, period=WORD / 4):
+    """|mean of v over [t0, t0 + period] - mean of v over [t0, t1]| (V): how far a slow node
+    still is, when the first checked symbol arrives, from where it sits over the checked window.
+    The means take out what the node carries at the period (the 8 GHz clock's 125 ps): a
+    slicer's kickback on its reference, the coupled strobe on the strobe receiver's input."""
     t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
-    if not (t[0] <= t0 < t1 <= t[-1]):
+    if not (t[0] <= t0 < t0 + period < t1 <= t[-1]):
         raise SpiceError("the record does not cover the checked window")
-    inside = (t >= t0) & (t <= t1)
-    tw = np.concatenate(([t0], t[inside], [t1]))
-    vw = np.interp(tw, t, v)
-    mean = np.sum((vw[1:] + vw[:-1]) / 2 * np.diff(tw)) / (t1 - t0)
-    return abs(float(np.interp(t0, t, v)) - mean)
+
+    def mean(a, b):
+        inside = (t > a) & (t < b)
+        tw = np.concatenate(([a], t[inside], [b]))
+        vw = np.interp(tw, t, v)
+        return np.sum((vw[1:] + vw[:-1]) / 2 * np.diff(tw)) / (b - a)
+
+    return abs(mean(t0, t0 + period) - mean(t0, t1))

@@ -287,10 +287,10 @@ def test_stitch_joins_pieces_and_refuses_overlap():
 
 def test_settling_sees_a_node_still_moving():
     t = np.linspace(0, 10e-9, 10001)
-    settled = 0.1 + 0.002 * np.sin(2 * np.pi * t / 0.5e-9)          # settled, with a ripple
-    assert lanefig.settling(t, settled, 4e-9, 8e-9) < 0.3e-3
+    settled = 0.1 + 0.03 * np.sin(2 * np.pi * t / 125e-12)           # settled, with 30 mV at 8 GHz
+    assert lanefig.settling(t, settled, 4e-9, 8e-9) < 0.1e-3
     moving = 0.1 * (1 - np.exp(-t / 1.4e-9))                         # from 0, tau 1.4 ns
     drift = lanefig.settling(t, moving, 3e-9, 8e-9)
-    assert 5e-3 < drift < 20e-3                                      # about 8.5 mV at 3 ns
+    assert 5e-3 < drift < 20e-3                                      # about 8 mV at 3 ns
     with pytest.raises(SpiceError):
         lanefig.settling(t, moving, 8e-9, 12e-9)
