@@ -4,10 +4,11 @@
 Run by the sign-off as a command bench (in $SIGNOFF_DIR, with $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST), it derives every code in this run and shares nothing with other benches:
   1. The codes, from one function (CODES): zq_a..zq_d, the reference code of each slicer 0..3,
-     the strobe-delay code and the FFE code. `model_codes` takes them from the model stage
-     (block simulations, the model, the logic on the model: the project's training hand-off);
-     `transistor_codes` is the project's first method, which stands until the model stage is
-     in the project: ZQ on the transistor replica (icdqlink.zq), the reference DAC at every code
+     the strobe-delay code and the FFE code. `model_codes` (the lane's) takes them from the model
+     stage (model.stage: block simulations, the model, the logic on the model: the training
+     hand-off), with the model's eye on the lane's pattern for model_error_pct;
+     `transistor_codes` is the project's first method, kept for design runs and comparison:
+     ZQ on the transistor replica (icdqlink.zq), the reference DAC at every code
      (one .op), the strobe path's delay at a few codes, and two short training transients of the
      lane deck (FFE codes 0 and 7, in parallel), from which the FFE code, the references and the
      delay code follow (icdqlink.lane.choose_ffe, reference_codes, delay_code).
@@ -24,8 +25,9 @@ $SIGNOFF_NETLIST), it derives every code in this run and shares nothing with oth
 Prints `name = number` lines only, and exits non-zero with a one-line reason, printing no
 figure, when any simulation, measure or waveform fails.
 
-Modes: plain, the lane (bench `lane`); `--model`, the model stage alone and its rows (bench
-`model`; it fails while the model stage is not in the project).
+Modes: plain, the lane (bench `lane`), which also prints model_error_pct = 100 x |model eye
+height - transistor eye height| / transistor eye height; `--model`, the model stage alone and
+its rows (bench `model`, as model/__main__.py prints them).
 Design runs outside the sign-off: set SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD,
 SIGNOFF_VDDQ and SIGNOFF_CORNER by hand; `--max-step S` sets the largest time step and
 `--codes FILE` takes the codes from the codes.txt of an earlier run (for the time-step check in
@@ -305,20 +307,29 @@ def transistor_codes(ctx):
     return Codes(zqc, [low, low, high, high], dcode, ffe, "first method", list(dac))
 
 
-def model_codes(ctx):
-    """The codes that the logic finds on the model at this corner (the model stage)."""
+def run_model(ctx):
+    """The model stage in this run (block simulations, the logic on the model): a model.stage.Result."""
     try:
         from model import stage
     except ImportError:
-        raise spice.SpiceError("the model stage (model/stage.py) is not in the project yet")
-    result = stage.run(ctx.folder / "model", ctx.header, ctx.netlist, ctx.corner, ctx.vdd, ctx.vddq)
+        raise spice.SpiceError("the model stage (model/stage.py) is not in the project")
+    return stage.run(ctx.folder / "model", ctx.header, ctx.netlist, ctx.corner, ctx.vdd, ctx.vddq)
+
+
+def model_codes(ctx):
+    """The codes that the logic finds on the model at this corner (the training hand-off), and
+    the model's eye on the lane's own pattern at those codes. The reference DAC's settled
+    outputs (for the lane's start values) are those the model measured, read back from its
+    train view."""
+    from model import view
+    result = run_model(ctx)
     c = result.codes
-    return Codes({k: int(c[k]) for k in ("zq_a", "zq_b", "zq_c", "zq_d")}, [int(c["ref"][s]) for s in range(4)],
-                 int(c["delay"]), int(c["ffe"]), "model", [float(v) for v in result.dac],
-                 float(result.eye_height_mv))
+    dac = view.read(ctx.folder / "model" / "view_train.txt", "train")["dac"]
+    return Codes({k: int(c[k]) for k in ("zq_a", "zq_b", "zq_c", "zq_d")}, [int(r) for r in c["ref"]],
+                 int(c["delay"]), int(c["ffe"]), "model", [float(v) for v in dac], float(result.eye_height_mv))
 
 
-CODES = transistor_codes      # the one switch: model_codes once the model stage is in the project
+CODES = model_codes           # the one switch (transistor_codes: the project's first method)
 
 
 # ---------------------------------------------------------------- the lane
@@ -399,15 +410,9 @@ def main():
     args = parser.parse_args()
     started = time.time()
     if args.model:
-        ctx = Context()
-        try:
-            from model import stage
-        except ImportError:
-            raise spice.SpiceError("the model stage (model/stage.py) is not in the project yet")
-        result = stage.run(ctx.folder / "model", ctx.header, ctx.netlist, ctx.corner, ctx.vdd, ctx.vddq)
-        for name, value in result.figures.items():
-            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-        return
+        # the model bench: the model stage's figures, as model/__main__.py prints them
+        from model.__main__ import main as model_bench
+        sys.exit(model_bench())
     ctx = Context(args.max_step or MAX_STEP)
     codes = Codes.read(args.codes) if args.codes else CODES(ctx)
     (ctx.folder / "codes.txt").write_text(codes.text())

@@ -196,3 +196,20 @@ def test_choose_ffe_takes_the_code_that_opens_the_eye_most():
     assert lane.choose_ffe((7, 0), [at7, at0]) == (code, pytest.approx(opening))   # either order
     with pytest.raises(SpiceError):
         lane.choose_ffe((3, 3), [at0, at7])
+
+
+def test_bench_codes_file_round_trip_and_refuses_a_missing_record(tmp_path):
+    import sys
+    from pathlib import Path
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import lane as bench
+    codes = bench.Codes({"zq_a": 13, "zq_b": 12, "zq_c": 12, "zq_d": 11}, [19, 20, 36, 37], 26, 6, "model",
+                        [k * 0.5 / 128 for k in range(64)])
+    path = tmp_path / "codes.txt"
+    path.write_text(codes.text())
+    back = bench.Codes.read(path)
+    assert (back.zq, back.refs, back.delay, back.ffe) == (codes.zq, codes.refs, codes.delay, codes.ffe)
+    assert back.dac == pytest.approx(codes.dac, rel=1e-6)
+    path.write_text("".join(line + "\n" for line in codes.text().splitlines() if not line.startswith("delay")))
+    with pytest.raises(SpiceError):
+        bench.Codes.read(path)
