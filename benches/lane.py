@@ -4,11 +4,11 @@
 Run by the sign-off as a command bench (in $SIGNOFF_DIR, with $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST), it derives every code in this run and shares nothing with other benches:
   1. The codes, from one function (CODES): zq_a..zq_d, the reference code of each slicer 0..3,
-     the strobe-delay code and the FFE code. `model_codes` (the lane's) takes them from the model
-     stage (model.stage: block simulations, the model, the logic on the model: the training
+     the strobe-delay code and the FFE code. `model_codes` takes them from the model stage
+     (model.stage: block simulations, the model, the logic on the model: the training
      hand-off), with the model's eye on the lane's pattern for model_error_pct;
-     `transistor_codes` is the project's first method, kept for design runs and comparison:
-     ZQ on the transistor replica (icdqlink.zq), the reference DAC at every code
+     `transistor_codes`, the project's first method, stands until the model stage is in the
+     project and trains at every corner: ZQ on the transistor replica (icdqlink.zq), the reference DAC at every code
      (one .op), the strobe path's delay at a few codes, and two short training transients of the
      lane deck (FFE codes 0 and 7, in parallel), from which the FFE code, the references and the
      delay code follow (icdqlink.lane.choose_ffe, reference_codes, delay_code).
@@ -25,9 +25,10 @@ $SIGNOFF_NETLIST), it derives every code in this run and shares nothing with oth
 Prints `name = number` lines only, and exits non-zero with a one-line reason, printing no
 figure, when any simulation, measure or waveform fails.
 
-Modes: plain, the lane (bench `lane`), which also prints model_error_pct = 100 x |model eye
-height - transistor eye height| / transistor eye height; `--model`, the model stage alone and
-its rows (bench `model`, as model/__main__.py prints them).
+Modes: plain, the lane (bench `lane`), which with the model's codes also prints
+model_error_pct = 100 x |model eye height - transistor eye height| / transistor eye height;
+`--model`, the model stage alone and its rows (bench `model`, as model/__main__.py prints
+them; it fails while the model stage is not in the project).
 Design runs outside the sign-off: set SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD,
 SIGNOFF_VDDQ and SIGNOFF_CORNER by hand; `--max-step S` sets the largest time step and
 `--codes FILE` takes the codes from the codes.txt of an earlier run (for the time-step check in
@@ -329,7 +330,7 @@ def model_codes(ctx):
                  int(c["delay"]), int(c["ffe"]), "model", [float(v) for v in dac], float(result.eye_height_mv))
 
 
-CODES = model_codes           # the one switch (transistor_codes: the project's first method)
+CODES = transistor_codes      # the one switch: model_codes once the model stage trains at every corner
 
 
 # ---------------------------------------------------------------- the lane
@@ -411,7 +412,10 @@ def main():
     started = time.time()
     if args.model:
         # the model bench: the model stage's figures, as model/__main__.py prints them
-        from model.__main__ import main as model_bench
+        try:
+            from model.__main__ import main as model_bench
+        except ImportError:
+            raise spice.SpiceError("the model stage (model/) is not in the project")
         sys.exit(model_bench())
     ctx = Context(args.max_step or MAX_STEP)
     codes = Codes.read(args.codes) if args.codes else CODES(ctx)
