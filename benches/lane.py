@@ -69,11 +69,14 @@ TX_LATENCY = 0.875e-9 + 30e-12  # word change to its first symbol on the pad (tx
 NEIGHBOUR_SEEDS = (0x35, 0x5A)
 STROBE_CODES = [0, 8, 16, 24, 32, 40, 48, 56, 63]
 START_DELAY_CODE = 32
-# One largest time step at every corner, with minbreak equal to it (docs/lane-timestep.md: the
-# eye against a step half as long; docs/failures/lane-ff-timestep.md: the ff collapse and its
-# cause, the unloaded deserializer outputs).
-MAX_STEP = 2e-12
-PARALLEL = 3                  # ngspice processes at once (one thread each)
+# One largest time step at every corner, with minbreak equal to it. 2 ps ran through at every
+# corner but moved the ff eye by 1.4 mV against 1 ps; the judged step is checked against a step
+# half as long in docs/lane-timestep.md. The ff collapse and its cause (the unloaded
+# deserializer outputs): docs/failures/lane-ff-timestep.md.
+MAX_STEP = 1.25e-12
+# ngspice processes at once (one thread each): the two segments, the two training runs; the
+# three block runs of the first method share two. LANE_PARALLEL changes it for design runs.
+PARALLEL = int(os.environ.get("LANE_PARALLEL", "2"))
 WAVES = ["v(pad_a)", "v(pad_b)", "v(rck8)", "v(rck2)", "v(xb.cke_b)"] + list(lanefig.Q_NAMES) + \
         [f"v(xb.vr{s})" for s in range(4)] + ["v(xsr.xrx.ap)", "v(xsr.xrx.an)"] + \
         [f"i({src})" for src, _ in lanefig.SUPPLIES]
