@@ -1,18 +1,33 @@
-# lane: the first lane deck was too slow for CI
+# lane: the lane deck is too slow for CI
 
-**What did not work.** With a 1 ps largest time step, the lane deck (about 2,100 FinFETs)
-cost about 100 s of ngspice per nanosecond simulated at the typical corner: about 40 minutes
-for the training run and the checked run together, too long for three corners and two wire
-loads in a CI that aims at 30 minutes.
+**What did not work.** With a 1 ps largest time step, the first lane deck (about 2,100
+FinFETs) cost about 100 s of ngspice per nanosecond simulated at the typical corner: about 40
+minutes for the training run and the checked run together, too long for three corners and two
+wire loads in a CI that aims at 30 minutes. Later, with a 2 ps step, one lane still took about
+50 minutes of wall time at ff (ZQ, a training transient and one 33-word transient at 1 ps).
 
-**Cause.** The step limit: 1 ps is about twice as fine as the edges (about 10 ps) need, and
-ngspice solves every device at every step. Devices that never touch either pad cost as much as
-those that do.
+**Cause.** The step limit and the length of one serial transient: ngspice solves every device
+at every step, and the whole payload ran in one process after the training transient.
 
-**Fix.** Of each slice's idle half only what touches its pad is in the deck, as the
-specification's lane asks (slice A's termination, off, and its four slicers' inputs, held in
-reset; slice B's fourteen driver legs, off), so no idle serializer or deserializer is
-simulated. The largest time step is 2 ps at tt and ss (1 ps at ff, docs/failures/lane-ff-timestep.md): against 1 ps, the pad waveform
-moved by about 1 mV rms and the clock edges by about 2 ps in a trial at tt, and the cost fell to
-about 56 s a nanosecond. `.save` keeps only the vectors that the bench reads, and KLU solves the
-matrix. The bench prints the lane's cost per payload bit as sim_cpu_s_per_bit.
+**Fix, in steps.**
+- Of each slice's idle half only what touches its pad is in the deck, as the specification's
+  lane asks (slice A's termination, off, and its four slicers' inputs, held in reset; slice B's
+  fourteen driver legs, off), so no idle serializer or deserializer is simulated. `.save` keeps
+  only the vectors that the bench reads, and KLU solves the matrix.
+- `.options minbreak` equal to the step limit, and one step limit at every corner (the ff
+  collapse that had forced 1 ps there came from unloaded deserializer outputs:
+  docs/failures/lane-ff-timestep.md).
+- The checked payload runs as two segments in parallel, one ngspice process each, each sending
+  the PRBS7 stream from three words before its first checked word (so every checked bit has its
+  true history) and five words after its last; the reference DAC outputs and the strobe
+  receiver's coupled inputs start at their settled values (.ic), so three words of warm-up
+  suffice (the bench prints how far they still are from their mean over the checked window at
+  the first checked symbol: ref_settle_mv, strobe_rx_settle_mv).
+- The bench prints the lane's cost: sim_cpu_s_per_bit (ngspice CPU of the segments over the
+  bits they simulate) and bits_simulated.
+
+**Where it stands.** At 2 ps the segments cost 2.05 s of ngspice CPU per bit simulated at tt and
+ff (456 bits simulated for 264 checked); the step that the eye holds at is smaller
+(docs/lane-timestep.md) and costs more. The first method's codes (ZQ, the DAC, the strobe
+delays and two training transients) take about 7 minutes of wall time at tt and 10 at ff; the
+model's codes replace them once the model stage trains at every corner.

@@ -1,0 +1,41 @@
+# The lane's time step
+
+The lane (benches/lane.py, benches/lane.sp; schematic, transistor level in ngspice) runs with
+one largest time step at every corner, `tmax`, and `.options minbreak` equal to it (so that
+ngspice does not restart in backward Euler at a tenth of the step at each of the sources' and
+clocks' corners, about 64 a nanosecond). The judged figures hold against their own simulation
+settings when a step half as long moves the eye by less than 1 mV in height and 0.5 ps in width.
+
+## How the comparison is run
+
+A lane run through the sign-off derives its codes and writes them to codes.txt in its run
+folder. The same lane, at the same codes and the same header and cells, is then run again outside
+the sign-off with another step (a design run of benches/lane.py; the sign-off never passes these
+options):
+
+    signoff sim signoff/icdqlink.toml lane --corner ff --at cwire=1.5e-16 -j 1 --out build/signoff/lane_ff
+    R=build/signoff/lane_ff/spec/lane/ff_cwire_1.5e-16
+    env SIGNOFF_DIR=$PWD/build/step/ff_STEP SIGNOFF_HEADER=$PWD/$R/header.spice \
+        SIGNOFF_NETLIST=$PWD/$R/cells.spice SIGNOFF_VDD=0.735 SIGNOFF_VDDQ=0.525 SIGNOFF_CORNER=ff \
+        SPICE_USERINIT_DIR=$PWD/build/signoff/lane_ff/spice \
+        python3 benches/lane.py --max-step STEP --codes $R/codes.txt
+
+(SPICE_USERINIT_DIR points ngspice at the sign-off's start-up file: one thread, the BSIM-CMG
+OSDI model. LANE_PARALLEL=1 runs the two segments one after the other.) Every run checks the
+same 264 payload bits in two segments; the eye is measured on the pad waveform stitched from
+both segments' checked windows (icdqlink.lanefig).
+
+## Results
+
+ff, cwire = 0.15 fF, codes of the sign-off run at 2 ps (zq 9 7 8 8, references 17 17 32 32,
+delay 15, FFE 7):
+
+| largest step | bit errors | eye height (mV) | eye width (ps) | lower / upper height (mV) | ngspice CPU per bit simulated |
+|---|---|---|---|---|---|
+| 2 ps (sign-off run) | 0 / 264 | 33.27 | 37.28 | 33.27 / 38.38 | 2.05 s |
+| 1 ps | 0 / 264 | 34.69 | 36.92 | 34.69 / 39.83 | 3.77 s |
+
+2 ps against 1 ps moved the height by 1.42 mV, more than 1 mV: 2 ps is not a step the eye
+holds at. (The pad waveforms differ by 1.15 mV rms and 3.6 mV at most; most of it is a delay:
+the 2 ps waveform lags the 1 ps one by about 0.7 ps, and shifted by that, 0.58 mV rms remain.)
+The lane's step is therefore 1.25 ps, checked against 0.625 ps below.
