@@ -33,9 +33,15 @@ delay 15, FFE 7):
 | largest step | bit errors | eye height (mV) | eye width (ps) | lower / upper height (mV) | ngspice CPU per bit simulated |
 |---|---|---|---|---|---|
 | 2 ps (sign-off run) | 0 / 264 | 33.27 | 37.28 | 33.27 / 38.38 | 2.05 s |
+| 1.25 ps | 0 / 264 | 34.39 | 37.04 | 34.39 / 39.58 | 2.77 s |
 | 1 ps | 0 / 264 | 34.69 | 36.92 | 34.69 / 39.83 | 3.77 s |
+| 0.625 ps | 0 / 264 | 35.07 | 36.78 | 35.07 / 40.18 | 5.09 s |
 
 2 ps against 1 ps moved the height by 1.42 mV, more than 1 mV: 2 ps is not a step the eye
 holds at. (The pad waveforms differ by 1.15 mV rms and 3.6 mV at most; most of it is a delay:
 the 2 ps waveform lags the 1 ps one by about 0.7 ps, and shifted by that, 0.58 mV rms remain.)
-The lane's step is therefore 1.25 ps, checked against 0.625 ps below.
+The lane's step is therefore 1.25 ps: against 0.625 ps it moved the ff eye by 0.68 mV in
+height and 0.26 ps in width, within 1 mV and 0.5 ps (the pad waveforms differ by 0.45 mV rms,
+1.42 mV at most, against 1.37 mV rms and 4.26 mV at most for 2 ps). The height still grows as the
+step shrinks (33.27, 34.39, 34.69, 35.07 mV): the 1.25 ps figure is low by about 1 mV against
+the finest step tried, which is on the safe side of the eye's limit.

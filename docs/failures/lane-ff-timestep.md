@@ -28,7 +28,7 @@ block with its next stage.
 (0.56 fF, DFFHQNx1 of the kit's RVT standard cells at TT) and its wire, {(cwire + 0.56f) x
 cscale} (benches/lane.sp). `.options minbreak` equal to the step limit keeps ngspice from
 restarting in backward Euler at a tenth of the step at each source and clock corner. With both,
-the lane runs with one largest step, 2 ps, at every corner: the ff training transients and
-both ff segments ran through (`signoff sim signoff/icdqlink.toml lane --corner ff --at
-cwire=1.5e-16`, figures in docs/lane-timestep.md). That the 2 ps step holds the eye against a
-1 ps step is recorded in docs/lane-timestep.md.
+the ff lane ran through at 2 ps, training transients and both segments (`signoff sim
+signoff/icdqlink.toml lane --corner ff --at cwire=1.5e-16`: 0 errors in 264 bits). The step
+the eye holds at is smaller than that, though: the lane runs at 1.25 ps at every corner, and
+docs/lane-timestep.md records the eye at 2, 1.25, 1 and 0.625 ps.
