@@ -294,3 +294,11 @@ def test_settling_sees_a_node_still_moving():
     assert 5e-3 < drift < 20e-3                                      # about 8 mV at 3 ns
     with pytest.raises(SpiceError):
         lanefig.settling(t, moving, 8e-9, 12e-9)
+
+
+def test_every_deserializer_output_of_the_deck_is_loaded():
+    text = (ROOT / "benches" / "lane.sp").read_text().lower()
+    caps = {line.split()[1] for line in text.splitlines()
+            if line.strip() and line.split()[0].startswith("c") and len(line.split()) >= 4 and line.split()[2] == "0"}
+    assert {f"qb{j}" for j in range(16)} <= caps
+    assert ".include start.spice" in text                    # the slow nodes' start values
