@@ -36,7 +36,8 @@ def main(source, target):
     ax.set_xlabel("time in the UI (ps)")
     ax.set_ylabel("slicer input, receiving pad (mV)")
     ax.set_title(f"lane eye, corner {corner}: {len(symbols)} symbols, schematic (ngspice)\n"
-                 f"worst eye {pam.eye_height_mv:.1f} mV x {pam.eye_width_ps:.1f} ps (benches/lane.py)", fontsize=9)
+                 f"worst eye {pam.eye_height_mv:.1f} mV x {pam.eye_width_ps:.1f} ps "
+                 f"(signoff sim signoff/icdqlink.toml lane --corner {corner})", fontsize=9)
     ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.canvas.draw()
