@@ -7,8 +7,8 @@ $SIGNOFF_NETLIST), it derives every code in this run and shares nothing with oth
      the strobe-delay code and the FFE code. `model_codes` takes them from the model stage
      (model.stage: block simulations, the model, the logic on the model: the training
      hand-off), with the model's eye on the lane's pattern for model_error_pct;
-     `transistor_codes`, the project's first method, stands until the model stage is in the
-     project and trains at every corner: ZQ on the transistor replica (icdqlink.zq), the reference DAC at every code
+     `transistor_codes`, the project's first method before the model, is kept for design runs
+     and comparison: ZQ on the transistor replica (icdqlink.zq), the reference DAC at every code
      (one .op), the strobe path's delay at a few codes, and two short training transients of the
      lane deck (FFE codes 0 and 7, in parallel), from which the FFE code, the references and the
      delay code follow (icdqlink.lane.choose_ffe, reference_codes, delay_code).
@@ -25,7 +25,7 @@ $SIGNOFF_NETLIST), it derives every code in this run and shares nothing with oth
 Prints `name = number` lines only, and exits non-zero with a one-line reason, printing no
 figure, when any simulation, measure or waveform fails.
 
-Modes: plain, the lane (bench `lane`), which with the model's codes also prints
+Modes: plain, the lane (bench `lane`), which on the model's codes also prints
 model_error_pct = 100 x |model eye height - transistor eye height| / transistor eye height;
 `--model`, the model stage alone and its rows (bench `model`, as model/__main__.py prints
 them; it fails while the model stage is not in the project).
@@ -333,7 +333,7 @@ def model_codes(ctx):
                  int(c["delay"]), int(c["ffe"]), "model", [float(v) for v in dac], float(result.eye_height_mv))
 
 
-CODES = transistor_codes      # the one switch: model_codes once the model stage trains at every corner
+CODES = model_codes           # the one switch (transistor_codes: the project's first method)
 
 
 # ---------------------------------------------------------------- the lane
