@@ -26,8 +26,9 @@ at every step, and the whole payload ran in one process after the training trans
 - The bench prints the lane's cost: sim_cpu_s_per_bit (ngspice CPU of the segments over the
   bits they simulate) and bits_simulated.
 
-**Where it stands.** At 2 ps the segments cost 2.05 s of ngspice CPU per bit simulated at tt and
-ff (456 bits simulated for 264 checked); the step that the eye holds at is smaller
-(docs/lane-timestep.md) and costs more. The first method's codes (ZQ, the DAC, the strobe
-delays and two training transients) take about 7 minutes of wall time at tt and 10 at ff; the
-model's codes replace them once the model stage trains at every corner.
+**Where it stands.** At the 1.25 ps step that the eye holds at (docs/lane-timestep.md), the
+two segments cost 2.8 to 3.2 s of ngspice CPU per bit simulated (456 bits simulated for 264
+checked; 1,263 s at ff, 1,358 s at tt, on a machine shared with other runs). On the model's
+codes the lane at tt took 893 s of wall time, 160 s of it for the model stage
+(`signoff sim signoff/icdqlink.toml lane --corner tt --at cwire=1.5e-16`). That is above the
+20 CPU-minutes a lane that the CI's budget allows at ff: the cost per bit is what is left to cut.
