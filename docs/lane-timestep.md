@@ -45,3 +45,20 @@ height and 0.26 ps in width, within 1 mV and 0.5 ps (the pad waveforms differ by
 1.42 mV at most, against 1.37 mV rms and 4.26 mV at most for 2 ps). The height still grows as the
 step shrinks (33.27, 34.39, 34.69, 35.07 mV): the 1.25 ps figure is low by about 1 mV against
 the finest step tried, which is on the safe side of the eye's limit.
+
+tt, cwire = 0.15 fF, codes of the sign-off run at 1.25 ps (`signoff sim signoff/icdqlink.toml
+lane --corner tt --at cwire=1.5e-16 -j 1 --out build/signoff/lane_tt`, the project's first
+method: zq 13 12 12 11, references 19 19 37 37, delay 28, FFE 6), and the design run above at
+0.625 ps on those codes (SIGNOFF_VDD=0.7 SIGNOFF_VDDQ=0.5 SIGNOFF_CORNER=tt):
+
+| largest step | bit errors | eye height (mV) | eye width (ps) | lower / upper height (mV) | ngspice CPU per bit simulated |
+|---|---|---|---|---|---|
+| 1.25 ps (sign-off run) | 0 / 264 | 40.79 | 32.69 | 40.79 / 41.53 | 3.19 s |
+| 0.625 ps | 0 / 264 | 41.02 | 32.56 | 41.02 / 41.82 | 5.36 s |
+
+At tt, 1.25 ps against 0.625 ps moved the height by 0.23 mV and the width by 0.13 ps.
+
+**Verdict.** The lane's step, 1.25 ps with minbreak 1.25 ps at every corner, holds the eye
+within 1 mV and 0.5 ps against a step half as long at tt (0.23 mV, 0.13 ps) and ff (0.68 mV,
+0.26 ps). ss was not checked this way. The CPU figures were taken on a machine shared with
+other runs, so they compare only roughly.
