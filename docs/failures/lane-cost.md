@@ -29,6 +29,13 @@ at every step, and the whole payload ran in one process after the training trans
 **Where it stands.** At the 1.25 ps step that the eye holds at (docs/lane-timestep.md), the
 two segments cost 2.8 to 3.2 s of ngspice CPU per bit simulated (456 bits simulated for 264
 checked; 1,263 s at ff, 1,358 s at tt, on a machine shared with other runs). On the model's
-codes the lane at tt took 893 s of wall time, 160 s of it for the model stage
-(`signoff sim signoff/icdqlink.toml lane --corner tt --at cwire=1.5e-16`). That is above the
+codes (`signoff sim signoff/icdqlink.toml lane --corner C --at cwire=1.5e-16 -j 1`), one corner
+at a time:
+
+| corner | wall (s) | of it, the model stage (s) | ngspice CPU of the segments (s) | CPU per bit simulated (s) |
+|---|---|---|---|---|
+| tt | 893 | 160 | 1,358 | 2.98 |
+| ss | 765 | 141 | 1,244 | 2.73 |
+| ff | 847 | 160 | 1,352 | 2.96 |
+ That is above the
 20 CPU-minutes a lane that the CI's budget allows at ff: the cost per bit is what is left to cut.
