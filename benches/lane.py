@@ -3,15 +3,11 @@
 
 Run by the sign-off as a command bench (in $SIGNOFF_DIR, with $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST), it derives every code in this run and shares nothing with other benches:
-  1. The codes, from one function (CODES): zq_a..zq_d, the reference code of each slicer 0..3,
-     the strobe-delay code and the FFE code. `model_codes` takes them from the model stage
-     (model.stage: block simulations, the model, the logic on the model: the training
-     hand-off), with the model's eye on the lane's pattern for model_error_pct;
-     `transistor_codes`, the project's first method before the model, is kept for design runs
-     and comparison: ZQ on the transistor replica (icdqlink.zq), the reference DAC at every code
-     (one .op), the strobe path's delay at a few codes, and two short training transients of the
-     lane deck (FFE codes 0 and 7, in parallel), from which the FFE code, the references and the
-     delay code follow (icdqlink.lane.choose_ffe, reference_codes, delay_code).
+  1. The codes (CODES = model_codes): zq_a..zq_d, the reference code of each slicer 0..3, the
+     strobe-delay code and the FFE code, that the logic finds on the model at this corner
+     (model.stage: block simulations, the model, the logic on the model's analog views: the
+     training hand-off, docs/training.md), with the model's eye on the lane's own pattern at
+     those codes for model_error_pct.
   2. The lane run: the checked payload as K segments, one ngspice process each, in parallel. Each
      segment's deck sends the PRBS7 stream from WARM_WORDS words before its first checked word,
      so every checked bit has its true history, and TAIL_WORDS after its last. The reference DAC
@@ -28,7 +24,7 @@ figure, when any simulation, measure or waveform fails.
 Modes: plain, the lane (bench `lane`), which on the model's codes also prints
 model_error_pct = 100 x |model eye height - transistor eye height| / transistor eye height;
 `--model`, the model stage alone and its rows (bench `model`, as model/__main__.py prints
-them; it fails while the model stage is not in the project).
+them).
 Design runs outside the sign-off: set SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD,
 SIGNOFF_VDDQ and SIGNOFF_CORNER by hand; `--max-step S` sets the largest time step and
 `--codes FILE` takes the codes from the codes.txt of an earlier run (for the time-step check in
@@ -59,23 +55,21 @@ TX_ORDER = list(range(8))
 EDGE = 15e-12                 # bench clock and data edges
 T_CLOCK = 100e-12             # the bench clocks start once the supplies are up (50 ps ramp)
 WARM_WORDS = 3                # words of the stream sent before a segment's first checked word
-SEGMENTS = 2                  # segments of the checked payload, simulated in parallel
-SEGMENT_WORDS = 11            # checked words a segment: 2 x 11 x 12 = 264 payload bits
+# The checked payload in one segment: each further segment costs its own warm-up and tail (8 of
+# 30 words), and the sign-off's six lanes at once keep the cores busy, so CPU, not the core
+# count, sets the run's length (two segments cost 456 bits simulated against 360 for one).
+SEGMENTS = 1                  # segments of the checked payload, simulated in parallel
+SEGMENT_WORDS = 22            # checked words a segment: 1 x 22 x 12 = 264 payload bits
 TAIL_WORDS = 5                # words after the last checked one, to carry it through the pipelines
-TRAIN_WORDS = 6               # words of a training run's eye (first method)
-TRAIN_TAIL_WORDS = 3          # a training run's tail: its last symbols reach the far pad
-TRAIN_FFE = (0, 7)            # the FFE codes of the two training runs (first method)
 TX_LATENCY = 0.875e-9 + 30e-12  # word change to its first symbol on the pad (tx_rail's contract)
 NEIGHBOUR_SEEDS = (0x35, 0x5A)
-STROBE_CODES = [0, 8, 16, 24, 32, 40, 48, 56, 63]
-START_DELAY_CODE = 32
 # One largest time step at every corner, with minbreak equal to it. 2 ps ran through at every
 # corner but moved the ff eye by 1.4 mV against 1 ps; the judged step is checked against a step
 # half as long in docs/lane-timestep.md. The ff collapse and its cause (the unloaded
 # deserializer outputs): docs/failures/lane-ff-timestep.md.
 MAX_STEP = 1.25e-12
-# ngspice processes at once (one thread each): the two segments, the two training runs; the
-# three block runs of the first method share two. LANE_PARALLEL changes it for design runs.
+# ngspice processes at once (one thread each) where the payload runs as several segments.
+# LANE_PARALLEL changes it for design runs.
 PARALLEL = int(os.environ.get("LANE_PARALLEL", "2"))
 WAVES = ["v(pad_a)", "v(pad_b)", "v(rck8)", "v(rck2)", "v(xb.cke_b)"] + list(lanefig.Q_NAMES) + \
         [f"v(xb.vr{s})" for s in range(4)] + ["v(xsr.xrx.ap)", "v(xsr.xrx.an)"] + \
@@ -105,7 +99,7 @@ class Codes:
     refs: list               # slicers 0..3: 0 low even, 1 low odd, 2 high even, 3 high odd
     delay: int
     ffe: int
-    source: str              # "model" or "first method"
+    source: str              # where the codes came from: "model", or a file of an earlier run (--codes)
     dac: list = field(default_factory=list)     # the reference DAC's settled output at 0..63 (V)
     model_eye_mv: float = None
 
@@ -251,66 +245,6 @@ def measure_eye(data, symbols, first, count):
 
 # ---------------------------------------------------------------- the codes
 
-def transistor_codes(ctx):
-    """The project's first method on the transistors of this run (see the module's text)."""
-    folder = ctx.folder
-    import refdac
-    import rxdeck
-    import strobe
-
-    def zq_codes():
-        return zq.calibrate(ctx.header, [ctx.netlist, ROOT / "spice" / "leg_drv.sp", ROOT / "spice" / "zq_cal.sp"],
-                            folder / "zq")
-
-    def dac_levels():
-        rctx = rxdeck.Context("lane")
-        return np.array(refdac.levels(rctx.run(refdac.deck(rctx), "lane_refdac")))
-
-    def strobe_delays():
-        spice.run(strobe.deck(str(ctx.header), str(ctx.netlist), STROBE_CODES, ctx.vdd), folder, "lane_strobe")
-        sdata = spice.read_wrdata(folder / "strobe.dat", ["v(sck)", "v(sckb)", "v(ck8)", "v(ck8_b)", "i(vdd)", "i(vddq)"])
-        return strobe.measure(sdata, STROBE_CODES, ctx.vdd, ctx.vddq)[0]
-
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        jobs = [pool.submit(f) for f in (zq_codes, dac_levels, strobe_delays)]
-        zq_found, dac, delays = [j.result() for j in jobs]
-    if zq_found.get("saturated"):
-        raise spice.SpiceError(f"ZQ search ended at the end of its range for legs {zq_found['saturated']}")
-    zqc = {k: zq_found[k] for k in ("zq_a", "zq_b", "zq_c", "zq_d")}
-
-    # two training transients, FFE codes 0 and 7, references at VDDQ/8 and 3 VDDQ/8, middle delay
-    words = WARM_WORDS + TRAIN_WORDS + TRAIN_TAIL_WORDS
-    _, symbols, neighbours = Stream(words).part(0, words)
-    refs0 = [int(np.argmin(np.abs(dac - v))) for v in (ctx.vddq / 8, ctx.vddq / 8, 3 * ctx.vddq / 8, 3 * ctx.vddq / 8)]
-    jobs = []
-    for ffe in TRAIN_FFE:
-        trial = Codes(zqc, refs0, START_DELAY_CODE, ffe, "first method", list(dac))
-        sub = folder / f"train_ffe{ffe}"
-        jobs.append((sub, write_deck(ctx, sub, trial, symbols, neighbours, words, (WARM_WORDS - 2) * WORD)))
-    records, _ = simulate(jobs)
-    first, count = WARM_WORDS * 8, TRAIN_WORDS * 8
-    fits = []
-    for data in records:
-        start, pam = measure_eye(data, symbols, first, count)
-        taps = lane.fit_taps(data["time"], data["v(pad_b)"], symbols, first, count,
-                             start + pam.best_phase_ps * 1e-12)
-        worst = pam.worst
-        span = (worst.open_to_ps - worst.open_from_ps) % (UI * 1e12)
-        centre = start + ((worst.open_from_ps + span / 2) % (UI * 1e12)) * 1e-12
-        falls = lane.crossings(data["time"], data["v(xb.cke_b)"], ctx.vdd / 2, rising=False)
-        falls = falls[falls > start]
-        if not len(falls):
-            raise spice.SpiceError("the even slicers' clock never falls in a training run")
-        fits.append((taps, np.array(pam.levels_mv) / 1e3, centre, falls[0]))
-    ffe, _ = lane.choose_ffe(TRAIN_FFE, [f[0] for f in fits])
-    w = (ffe - TRAIN_FFE[0]) / (TRAIN_FFE[1] - TRAIN_FFE[0])
-    means = (1 - w) * fits[0][1] + w * fits[1][1]
-    centre = (1 - w) * fits[0][2] + w * fits[1][2]
-    low, high = lane.reference_codes(means, dac)
-    dcode = lane.delay_code(START_DELAY_CODE, fits[0][3], centre, STROBE_CODES, delays)
-    return Codes(zqc, [low, low, high, high], dcode, ffe, "first method", list(dac))
-
-
 def run_model(ctx):
     """The model stage in this run (block simulations, the logic on the model): a model.stage.Result."""
     try:
@@ -333,7 +267,7 @@ def model_codes(ctx):
                  int(c["delay"]), int(c["ffe"]), "model", [float(v) for v in dac], float(result.eye_height_mv))
 
 
-CODES = model_codes           # the one switch (transistor_codes: the project's first method)
+CODES = model_codes
 
 
 # ---------------------------------------------------------------- the lane
