@@ -3,14 +3,18 @@ code, its output resistance, its edges (rising and falling apart) and its latenc
 clock, and how long an edge takes to settle (the driver's part of the idle exit).
 
 Levels (one .op and .ac): the driver's legs (spice/driver.sp: groups A, B pull up, C, D pull
-down, three legs each, and the two FFE legs) are driver_leg cells with their segment gates held
-where the predrivers hold them in DC (a CMOS stage that carries no DC current sits at its rail:
-a segment is on, gate at vdd, when its rail and its code bit are both 1). One copy for each
-main level a and previous symbol p (the FFE legs: pull-down on with h1, pull-up on with not l1)
-at each FFE code 0..7, each pad into 50 ohm: V_load(a, p, f). A 1 A .ac current into each pad
-gives the driver's small-signal output resistance Z (icdqlink.drvmeas), and the open-circuit
-level is V(a, p, f) = V_load (50 + Z) / 50 (the driver as a Thevenin source at its operating
-point).
+down, each two full legs, driver_leg, and three third-legs, driver_leg3, one in each FFE slice
+k = 0, 1, 2) with their segment gates held where the predrivers hold them in DC (a CMOS stage
+that carries no DC current sits at its rail: a segment is on, gate at vdd, when its data and
+its code bit are both 1). A full leg's data is its group's rail of the current symbol (A h,
+B l, C not l, D not h); FFE code bit k (the code's bit of weight 2^k) sets slice k's data:
+at 0 the slice's third-legs follow the current symbol like the full legs, at 1 the complement
+of the previous symbol's rail (A not h1, D h1, B not l1, C l1). So the tap weight is the number
+of bits set over nine, whatever the bits' order. One copy for each main level a and previous
+symbol p at each FFE code 0..7, each pad into 50 ohm: V_load(a, p, f). A 1 A .ac current into
+each pad gives the driver's small-signal output resistance Z (icdqlink.drvmeas), and the
+open-circuit level is V(a, p, f) = V_load (50 + Z) / 50 (the driver as a Thevenin source at its
+operating point).
 
 Edges and latency (two transients):
  - clkbuf on ck8 and ck8_b from bench sources (50 ohm, the lane's 15 ps edges) into a mux2_hr
@@ -42,11 +46,27 @@ DT = 0.25e-12
 RAILS = {0: (0, 0), 1: (1, 0), 2: (1, 1)}      # level -> (h, l), the thermometer rails
 
 
-def _on(group, a, p):
-    """Whether a group's legs are on for main level a and previous symbol p."""
+def _on(group, a, p, tap=False):
+    """Whether a group's leg is on for main level a and previous symbol p: a full leg, or a
+    third-leg that follows the current symbol, by its group's rail; a third-leg on the tap
+    (its FFE bit set) by the complement of the previous symbol's rail."""
     h, l = RAILS[a]
     h1, l1 = RAILS[p]
-    return {"A": h, "B": l, "C": 1 - l, "D": 1 - h, "FD": h1, "FU": 1 - l1}[group]
+    if tap:
+        return {"A": 1 - h1, "B": 1 - l1, "C": l1, "D": h1}[group]
+    return {"A": h, "B": l, "C": 1 - l, "D": 1 - h}[group]
+
+
+def tap_slices(f):
+    """The FFE slices on the tap at FFE code f (bit k of the code is slice k)."""
+    if not 0 <= f < 8:
+        raise SpiceError(f"driver: FFE code {f} is outside 0..7")
+    return [k for k in range(3) if (f >> k) & 1]
+
+
+def tap_weight(f):
+    """The FFE's tap weight a at code f: the tap's share of the driver, bits set / 9."""
+    return len(tap_slices(f)) / 9.0
 
 
 def level_deck(ctx, codes):
@@ -58,18 +78,17 @@ def level_deck(ctx, codes):
         for a, p in pairs:
             tag = f"{a}{p}{f}"
             pad = f"pad{tag}"
-            for group, n in (("A", 3), ("B", 3), ("C", 3), ("D", 3), ("FU", 1), ("FD", 1)):
-                if group in ("FU", "FD"):
-                    bits = [0, 0] + decks.code_bits(f, 3)
-                else:
-                    bits = decks.code_bits(codes[f"zq_{group.lower()}"], 5)
-                on = _on(group, a, p)
-                gates = " ".join("hi" if (b and on) else "lo" for b in bits)
-                for k in range(n):
-                    if group in ("A", "B", "FU"):
-                        lines.append(f"x{group}{k}_{tag} vddq {pad} {gates} 0 driver_leg")
+            taps = tap_slices(f)
+            for group in ("A", "B", "C", "D"):
+                bits = decks.code_bits(codes[f"zq_{group.lower()}"], 5)
+                legs = [("driver_leg", f"{k}", _on(group, a, p)) for k in range(2)]
+                legs += [("driver_leg3", f"t{k}", _on(group, a, p, tap=k in taps)) for k in range(3)]
+                for cell, name, on in legs:
+                    gates = " ".join("hi" if (b and on) else "lo" for b in bits)
+                    if group in ("A", "B"):
+                        lines.append(f"x{group}{name}_{tag} vddq {pad} {gates} 0 {cell}")
                     else:
-                        lines.append(f"x{group}{k}_{tag} {pad} 0 {gates} 0 driver_leg")
+                        lines.append(f"x{group}{name}_{tag} {pad} 0 {gates} 0 {cell}")
             lines += [f"rl{tag} {pad} 0 {R_LOAD:g}", f"cw{tag} {pad} 0 {{cwire*cscale}}", f"iac{tag} 0 {pad} dc 0 ac 1"]
             copies.append(tag)
     lines += [".control", "op"] + [f'echo "MEAS v{t} $&v(pad{t})"' for t in copies]

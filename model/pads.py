@@ -1,8 +1,10 @@
 """Block simulations of what each pad carries besides the 200 fF of pad and ESD, for the
 channel's terminations (one .op and .ac):
 
- - the sending pad (the lane's slice A): the driver's legs at the middle level (driver_leg
-   cells, gates held as the predrivers hold them in DC, at the calibrated codes, FFE off), the
+ - the sending pad (the lane's slice A): the driver's legs at the middle level (each group's
+   two full legs, driver_leg, and three FFE third-legs, driver_leg3, gates held as the
+   predrivers hold them in DC, at the calibrated codes, FFE off: the third-legs follow the
+   current symbol), the
    idle receive half's termination (off) and its four slicers' inputs (held in reset), the wire;
  - the receiving pad (slice B): the termination (every segment on), the four slicers' inputs,
    the idle driver's legs (every segment off: seven pull-up and seven pull-down, as benches/lane.sp
@@ -23,14 +25,16 @@ def deck(ctx, codes):
     lines = ["* the loads on both pads (model/pads.py)", *ctx.includes(), "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}",
              decks.static("hi", 1), decks.static("lo", 0), decks.static("ckb", 1),
              f"vref sref 0 {ctx.vddq / 4:.6g}", "rref sref vref 1k"]
-    # sending pad: A and C legs on (the middle level), B and D off, FFE legs off
+    # sending pad: A and C legs on (the middle level), B and D off, FFE off (the third-legs as
+    # the full legs)
     for group, top, bot in (("a", "vddq", "ptx"), ("b", "vddq", "ptx"), ("c", "ptx", "0"), ("d", "ptx", "0")):
         on = group in ("a", "c")
         gates = " ".join("hi" if (b and on) else "lo" for b in decks.code_bits(codes[f"zq_{group}"], 5))
-        for k in range(3):
+        for k in range(2):
             lines.append(f"x{group}{k} {top} {bot} {gates} 0 driver_leg")
-    lines += ["xfu vddq ptx lo lo lo lo lo 0 driver_leg", "xfd ptx 0 lo lo lo lo lo 0 driver_leg",
-              "xttx ptx lo lo lo lo lo lo 0 termination"]
+        for k in range(3):
+            lines.append(f"x{group}t{k} {top} {bot} {gates} 0 driver_leg3")
+    lines += ["xttx ptx lo lo lo lo lo lo 0 termination"]
     for s in range(4):
         lines.append(f"xstx{s} ptx vref ckb qt{s} qtb{s} vdd 0 strongarm")
     # receiving pad

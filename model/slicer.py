@@ -42,7 +42,12 @@ PHASE = (0, 1, 0, 1)                     # slicer 0 low even, 1 low odd, 2 high 
 # 1.6 %) and left the instant and the aperture the same to 0.1 fs: they were dropped
 TAUS = np.arange(0.0, 16e-12, 3e-12)
 DELTA = 1e-3
-T_READ = 60e-12
+# the decision is read at q this long after the evaluating edge, before the same phase's next
+# edge (125 ps): the SR latch holds it through the reset. At ss with the wire load doubled a
+# slicer at 0.5 mV of overdrive had q at 0.02 to 0.24 V 60 ps after its edge, still rising from
+# the first decision's low, and at 0.59 to 0.66 V by 80 ps; a read at 60 ps could take a decision
+# still on its way for the one before
+T_READ = 100e-12
 
 
 def thresholds(vddq):
@@ -115,15 +120,39 @@ def deck(ctx, dac, codes):
     return "\n".join(lines) + "\n", tags
 
 
+def decision(q, vdd):
+    """The decision read at q: 1 above 0.8 vdd, 0 below 0.2 vdd, None (undecided) between."""
+    if not np.isfinite(q):
+        raise SpiceError(f"slicer: output {q} is not a number")
+    if q > 0.8 * vdd:
+        return 1
+    if q < 0.2 * vdd:
+        return 0
+    return None
+
+
 def offset_from_decisions(overdrive_mv, bits):
-    """Input offset (volts) from the decisions (0/1) at increasing overdrives vin - vref: they
-    must go 0 then 1; the offset is minus the midpoint of the last 0 and the first 1. Raises
-    SpiceError when they do not change within the overdrives, or change back."""
+    """Input offset (volts) from the decisions (0, 1 or None for undecided) at increasing
+    overdrives vin - vref: they must go 0 then 1, starting with a 0 and ending with a 1; the
+    offset is minus the midpoint of the last 0 and the first 1. An undecided output lies between
+    them: the latch did not resolve within the read, so its input was at the balance point
+    vin + offset = vref to within the regeneration's resolution, and the offset is minus that
+    overdrive (minus the mean of them where more than one in a row is undecided). Raises
+    SpiceError when the decisions do not change within the overdrives, change back, or an
+    undecided output is not between a 0 and a 1."""
     bits = list(bits)
+    if len(bits) != len(overdrive_mv) or any(b not in (0, 1, None) for b in bits):
+        raise SpiceError(f"slicer: decisions {bits} do not match the overdrives {list(overdrive_mv)}")
+    if bits[0] != 0 or bits[-1] != 1:
+        raise SpiceError(f"slicer: the offset lies outside the overdrives tried (decisions {bits})")
+    open_ = [k for k, b in enumerate(bits) if b is None]
+    if open_:
+        k0, k1 = open_[0], open_[-1]
+        if open_ != list(range(k0, k1 + 1)) or any(b != 0 for b in bits[:k0]) or any(b != 1 for b in bits[k1 + 1:]):
+            raise SpiceError(f"slicer: decisions {bits} are not 0, undecided, then 1")
+        return -1e-3 * float(np.mean([overdrive_mv[k] for k in open_]))
     if bits != sorted(bits):
         raise SpiceError(f"slicer: decisions {bits} are not 0 then 1")
-    if bits[0] == 1 or bits[-1] == 0:
-        raise SpiceError("slicer: the offset lies outside the overdrives tried")
     k = bits.index(1)
     return -0.5e-3 * (overdrive_mv[k - 1] + overdrive_mv[k])
 
@@ -165,12 +194,7 @@ def measure(ctx, dac, codes):
         bits = []
         for j in range(len(OVERDRIVES_MV)):
             q = float(np.interp(edge + T_READ, t, w[f"v(qo{s}_{j})"]))
-            if q > 0.8 * ctx.vdd:
-                bits.append(1)
-            elif q < 0.2 * ctx.vdd:
-                bits.append(0)
-            else:
-                raise SpiceError(f"slicer {s}: output {q:.3f} V at overdrive {OVERDRIVES_MV[j]} mV is undecided")
+            bits.append(decision(q, ctx.vdd))
         offsets.append(offset_from_decisions(OVERDRIVES_MV, bits))
     # aperture: the time at which the reference pair's difference reaches 0.1 vdd
     t_ck = fall_time(t, w["v(cke0)"], ctx.vdd / 2, T0 + PERIOD - 30e-12)

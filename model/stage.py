@@ -95,17 +95,17 @@ def pretrain(folder, corner, codes, ffe, by_ffe, t, er, ef, levels, xs, vddq, ph
              edges, settle_words, cpu, dac_tau, dac_bound):
     """The figures that the model has before the logic's training, in model_pretrain.md in the run
     folder (kept whether or not the training then succeeds): the ZQ codes, the eyes at every FFE
-    code, the eye on the lane's pattern at FFE 0 and at the chosen code, the settling, and the
+    code, the eye on the lane's pattern at every FFE code, the settling, and the
     budget at both codes with the trim's row left at zero (the trim comes from the training)."""
     lines = [f"# The model before training, corner {corner} (written by model/stage.py)", "",
              f"ZQ codes from the logic on the model: A {codes['zq_a']} B {codes['zq_b']} C {codes['zq_c']} D {codes['zq_d']}",
              f"FFE code chosen: {ffe}", "", "| FFE code | worst eye (peak distortion) | height mV | width ps |", "|---|---|---|---|"]
     for f, (eye, _, _) in by_ffe.items():
         lines.append(f"| {f} | {eye.name} | {1e3 * eye.height:.2f} | {1e12 * eye.width:.2f} |")
-    lines += ["", "| FFE code | eye on the lane's pattern | height mV | width ps |", "|---|---|---|---|"]
-    for f in sorted({0, ffe}):
+    lines += ["", "| FFE code | tap weight | eye on the lane's pattern | height mV | width ps |", "|---|---|---|---|---|"]
+    for f in by_ffe:
         h, w, name = pattern.eye(t, er, ef, levels["v"][f], xs, vddq, phi, centre=by_ffe[f][2])
-        lines.append(f"| {f} | {name} | {1e3 * h:.2f} | {1e12 * w:.2f} |")
+        lines.append(f"| {f} | {driver.tap_weight(f):.3f} | {name} | {1e3 * h:.2f} | {1e12 * w:.2f} |")
     lines += ["", f"noise {1e3 * sigma_n:.3f} mV rms, random jitter {1e12 * sigma_rj:.3f} ps rms, aperture "
               f"{1e12 * sl['aperture']:.2f} ps, duty {1e12 * st['duty']:.2f} ps, delay step {1e12 * np.min(st['steps']):.2f} to "
               f"{1e12 * np.max(st['steps']):.2f} ps, range {1e12 * (st['delay'][-1] - st['delay'][0]):.1f} ps",

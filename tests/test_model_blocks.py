@@ -38,6 +38,28 @@ def test_slicer_offset_from_decisions_in_both_directions():
         slicer.offset_from_decisions(od, [1, 0, 1, 1])
 
 
+def test_slicer_decision_reads_undecided_between_the_thresholds():
+    vdd = 0.63
+    assert slicer.decision(0.60, vdd) == 1
+    assert slicer.decision(0.02, vdd) == 0
+    assert slicer.decision(0.238, vdd) is None          # a latch still regenerating at the read
+    with pytest.raises(SpiceError):
+        slicer.decision(float("nan"), vdd)
+
+
+def test_slicer_offset_with_an_undecided_output_at_the_balance_point():
+    od = (-2.0, -0.5, 0.5, 2.0)
+    # undecided at +0.5 mV: the input was balanced there, vin + offset = vref, offset -0.5 mV
+    assert slicer.offset_from_decisions(od, [0, 0, None, 1]) == pytest.approx(-0.5e-3)
+    # the other sign, and not the midpoint of its neighbours (0 and -1.25 mV)
+    assert slicer.offset_from_decisions(od, [0, None, 1, 1]) == pytest.approx(0.5e-3)
+    assert slicer.offset_from_decisions(od, [0, None, None, 1]) == pytest.approx(0.0)
+    for bad in ([0, None, 0, 1], [0, 1, None, 1], [None, 0, 1, 1], [0, 0, 1, None], [0, None, 1, 0],
+                [0, 0, None], [0, 0, 2, 1]):
+        with pytest.raises(SpiceError):
+            slicer.offset_from_decisions(od, bad)
+
+
 def test_aperture_of_a_uniform_window():
     # a uniform sensitivity window from 2 to 12 ps: F(tau) = weight after tau
     taus = np.arange(-6e-12, 22e-12, 1e-12)
@@ -173,3 +195,52 @@ def test_refdac_nodeset_holds_each_node_at_its_code():
     assert "v(o5)=0.0195312" in line
     assert "v(xd5.s0)=0.5" in line and "v(xd5.s1)=0 " in line and "v(xd5.s2)=0.5" in line
     assert "v(xd5.cb0)=0 " in line and "v(xd5.cb1)=0.7" in line and "v(xd5.s5)=0 " in line
+
+
+class _Deckless:
+    def includes(self, *levels):
+        return []
+
+
+def _pull_up_share(deck, tag):
+    """The share of the driver pulling up in one copy of the level deck: a full leg is three
+    thirds; a leg is on when any of its gates is at hi."""
+    up = down = 0
+    for line in deck.splitlines():
+        parts = line.split()
+        if not parts or not parts[0].endswith(f"_{tag}") or parts[-1] not in ("driver_leg", "driver_leg3"):
+            continue
+        weight = 3 if parts[-1] == "driver_leg" else 1
+        if "hi" in parts[3:8]:
+            if parts[1] == "vddq":
+                up += weight
+            else:
+                down += weight
+    return up, down
+
+
+@pytest.mark.parametrize("f", range(8))
+def test_driver_level_deck_ffe_bits_are_slices(f):
+    """The new driver's FFE: code bit k turns slice k to the tap, weight a = bits set / 9, and
+    every copy keeps 18 thirds on (constant impedance): u = (1 - a) x/2 + a (2 - x1)/2."""
+    codes = {k: 31 for k in ("zq_a", "zq_b", "zq_c", "zq_d")}
+    deck, copies = driver.level_deck(_Deckless(), codes)
+    a = bin(f).count("1") / 9
+    assert driver.tap_weight(f) == pytest.approx(a)
+    assert driver.tap_slices(f) == [k for k in range(3) if f & (1 << k)]
+    pairs = [(x, p) for x in range(3) for p in range(3)] if f else [(x, 1) for x in range(3)]
+    for x, p in pairs:
+        up, down = _pull_up_share(deck, f"{x}{p}{f}")
+        assert up + down == 18
+        assert up / 18 == pytest.approx((1 - a) * x / 2 + a * (2 - p) / 2)
+
+
+def test_driver_tap_slice_moves_with_its_bit():
+    codes = {k: 31 for k in ("zq_a", "zq_b", "zq_c", "zq_d")}
+    deck, _ = driver.level_deck(_Deckless(), codes)
+    on = lambda name: "hi" in next(l for l in deck.splitlines() if l.startswith(name + " ")).split()[3:8]
+    # high after a high at code 4: slice 2 on the tap (its A third-leg off), slices 0 and 1 not
+    assert not on("xAt2_224") and on("xAt0_224") and on("xAt1_224")
+    assert not on("xAt0_221") and on("xAt2_221")     # code 1: slice 0 on the tap
+    with pytest.raises(SpiceError):
+        driver.tap_slices(8)
