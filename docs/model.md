@@ -139,80 +139,136 @@ noise and jitter above).
 ## What was run, and its figures
 
 `signoff sim signoff/icdqlink.toml model --corner tt --out DIR` (and `--corner ss`, `--corner
-ff`), on this branch with the logic's branch merged (its reference scan by ones-density before
-the lock, docs/failures/logic-lock-narrow-eyes.md), 2026-12-19, two runs at a time. The bench
+ff`, each with its own `--out` folder, two at a time), on this branch with every branch merged
+(the driver's FFE as three constant-impedance slices, docs/driver.md, section FFE), 2026-12-19,
+after the two fixes below (the driver's decks on the new FFE, the slicers' read). The bench
 ends at every corner. Every figure is from the model: block simulations of the schematic in
 ngspice, the logic's RTL in Icarus on the model's views, then the model's arithmetic; none is
 from a layout or from a transistor run of the whole lane. The rates are estimates, with the
-noise and jitter printed beside them. The same three runs made again after the logic's later
-commits were merged (the scan's delay order, the lane's top bounded at 40,000 word clocks) gave
-every figure the same, and the fault's run below the same too.
+noise and jitter printed beside them.
 
 | figure (model) | tt | ss | ff |
 |---|---|---|---|
 | ZQ codes A B C D (the logic on the model) | 13 12 12 11 | 20 19 20 19 | 9 7 8 8 |
-| FFE code chosen | 7 | 7 | 4 |
-| trained references (slicers 0 1 2 3) | 18 18 34 34 | 19 20 38 38 | 15 15 30 30 |
-| trained strobe delay code | 23 | 14 | 14 |
-| worst eye, peak distortion, at the chosen FFE (mV x ps) | 13.04 x 18.59 upper | 7.87 x 12.04 upper | 13.51 x 19.55 upper |
-| worst eye, peak distortion, FFE 0 (mV) | 2.84 | -4.80 | 5.96 |
-| eye on the lane's pattern, chosen FFE (mV x ps) | 37.46 x 32.94 upper | 33.88 x 31.84 upper | 36.95 x 32.75 upper |
-| each trained slicer's margin to its nearer level (mV) | 6.78, 6.48, 5.40, 5.00 | 4.32, 1.79, 3.43, 1.72 | 7.03, 6.98, 5.07, 4.85 |
-| **timing_margin_ui** (estimate, with the noise and jitter below) | 0.1931 | -0.0345 | 0.2034 |
-| vertical opening left at BER 1e-12 (mV) | 8.81 | 2.58 | 7.89 |
+| FFE code chosen (tap weight) | 1 (1/9) | 3 (2/9) | 1 (1/9) |
+| trained references (slicers 0 1 2 3) | 18 18 35 35 | 23 22 37 37 | 16 15 31 31 |
+| trained strobe delay code | 27 | 60 | 18 |
+| worst eye, peak distortion, at the chosen FFE (mV x ps) | 17.18 x 17.31 upper | 15.40 x 11.78 upper | 17.40 x 18.23 lower |
+| eye on the lane's pattern, chosen FFE (mV x ps) | 41.49 x 33.61 upper | 32.68 x 32.97 upper | 41.23 x 32.69 upper |
+| each trained slicer's margin to its nearer level (mV) | 7.64, 5.85, 7.03, 5.67 | 5.57, 3.51, 5.79, 3.93 | 5.16, 8.54, 5.12, 4.49 |
+| **timing_margin_ui** (estimate, with the noise and jitter below) | 0.1483 | 0.0402 | 0.1941 |
+| vertical opening left at BER 1e-12 (mV) | 12.59 | 10.58 | 8.54 |
 | **noise_mv_rms** (estimate) | 0.131 | 0.146 | 0.129 |
 | **rj_ps_rms** (estimate) | 0.047 | 0.064 | 0.039 |
 | the logic's idle-exit count (word clocks) | 14 | 14 | 14 |
-| settling: strobe, DACs (bound; kickback in the strobe run), driver (ps) | 1531, 4870 (875), 36 | 1550, 7019 (1007), 58 | 1518, 3122 (1007), 30 |
-| the DAC's output pole, tau (ps) | 1007 | 1451 | 646 |
+| settling: strobe, DACs (bound; kickback in the strobe run), driver (ps) | 1531, 4870 (875), 45 | 1550, 7019 (1007), 69 | 1518, 3122 (1007), 36 |
 | settle_word_clocks | 5 | 8 | 4 |
 | **idle_exit_word_clocks** | 19 | 22 | 18 |
 | slicer aperture 20-80 %, ps | 2.86 | 3.27 | 1.98 |
 | duty (odd against even), ps | 1.82 | 4.92 | 0.95 |
 | delay range; least and greatest step, ps | 108.7; 1.16, 1.89 | 169.6; 1.83, 2.92 | 73.9; 0.67, 1.33 |
+| driver output resistance (ohm); FFE tap at the chosen code (mV, into 50 ohm) | 52.1; 11.8 | 50.5; 22.9 | 54.8; 11.1 |
+| CPU: ngspice; the whole bench (s, `model_cpu_s`, `bench_cpu_s`) | 135.5; 182.4 | 123.9; 216.3 | 148.1; 209.0 |
 
-The sign-off's rows: timing_margin met at tt (0.193 UI) and ff (0.203 UI), missed at ss
-(-0.035 UI against 0.1 UI, a stretch row); idle_exit met at every corner (19, 22, 18 word
-clocks against 64); model_noise and model_jitter are printed with no limit.
+The sign-off's rows: timing_margin met at tt (0.148 UI) and ff (0.194 UI), missed at ss
+(0.040 UI against 0.1 UI, a stretch row); idle_exit met at every corner (19, 22, 18 word
+clocks against 64); model_noise and model_jitter are printed with no limit. The CPU is on a
+loaded machine (other benches running beside these two); the slicer run, now 40 ps longer (the
+read below), took 25.2, 22.3 and 28.0 s at tt, ss and ff against 22.4 s at tt before, the
+driver's level run 16.5 to 21.3 s (20 legs a copy now against 14 before).
 
-With FFE off the model's eye on the lane's pattern is 33.5 x 26.7 (tt), 26.9 x 25.0 (ss) and
-34.8 x 27.9 (ff) mV x ps (model_pretrain.md); the release 0.1 transistor lane, FFE off, on the
-transistor calibration's codes (tt 13 12 12 11, ss 20 20 20 19, ff 9 7 8 8, over 264 payload
-bits), gave 32.0 x 25.2, 21.2 x 21.4 and 29.3 x 26.4: the model is 5 %, 27 % and 19 % above it.
+### The eye at every FFE code (model_pretrain.md of the same runs)
 
-### Budget at each corner (model, at the trained codes)
+The FFE code's bits are the driver's slices, so codes 1, 2 and 4 (a = 1/9) and 3, 5 and 6
+(a = 2/9) differ only in which slice is on the tap; the model gives them the same figures to
+the digits written, and the rule (the highest worst eye by peak distortion, the lowest code on a
+tie) picks the lowest code of a weight. Worst eye by peak distortion, height x width (mV x ps),
+and the eye on the lane's own pattern (176 symbols of its PRBS, the neighbours on theirs), the
+upper eye unless marked:
 
-The upper eye is the worse at every corner. Millivolts of vertical and picoseconds of horizontal
-opening lost to each effect, at the chosen FFE code (`budget.md` in each run folder):
+| FFE code (a) | tt, PDA | tt, pattern | ss, PDA | ss, pattern | ff, PDA | ff, pattern |
+|---|---|---|---|---|---|---|
+| 0 (0) | 1.89 x 6.17 lower | 34.68 x 27.41 | -5.49 x 0 | 26.01 x 25.58 | 4.98 x 10.42 lower | 35.07 x 28.36 |
+| 1, 2, 4 (1/9) | **17.18 x 17.31** | 41.49 x 33.61 | 13.37 x 14.89 | 40.55 x 33.83 | **17.40 x 18.23 lower** | 41.23 x 32.69 |
+| 3, 5, 6 (2/9) | 15.21 x 11.02 | 36.47 x 26.46 | **15.40 x 11.78** | 32.68 x 32.97 | 14.17 x 11.06 | 36.71 x 24.11 |
+| 7 (1/3) | 0.32 x 0.53 | 21.76 x 12.32 | 0.99 x 0.88 | 14.29 x 9.49 | -1.58 x 0 | 20.79 x 12.68 |
 
-| closure | tt, FFE 7 | ss, FFE 7 | ff, FFE 4 |
+(bold: the code chosen.) **At ss the model's choice by peak distortion, code 3 (a = 2/9), is
+one that the lane's own pattern finds clearly worse: 32.68 mV on the pattern against 40.55 mV at
+code 1 (a = 1/9), 7.9 mV less, for 2.0 mV more of peak-distortion height (15.40 against 13.37
+mV) and 3.1 ps less of its width (11.78 against 14.89 ps).** The transmitter's eye bench
+(docs/driver.md, section FFE, the schematic) found the same order on the lane's pattern at ss:
+code 1 37.6 mV, code 3 35.3 mV. The peak-distortion worst eye is the one pattern that stacks
+every cursor against the eye; at a = 2/9 the tap takes 48 mV of level (the budget's "levels and
+FFE tap" row at ss) and gives back more of that worst-case ISI than a = 1/9 does, while the
+lane's 176 PRBS symbols never meet that pattern and see mostly the level lost. The rule was
+left as it is: it judges by the worst case as the model is meant to, and no fault of the
+model's was found in it once its driver decks were put on the new slices (below). At tt and ff
+both measures agree on code 1, and code 7 (a = 1/3) closes the worst eye at every corner, as the
+driver's design predicted.
+
+### Budget at each corner (model, at the trained codes; `budget.md` in each run folder)
+
+Millivolts of vertical and picoseconds of horizontal opening lost to each effect, at the
+chosen FFE code, the worse eye (upper at tt and ss, lower at ff):
+
+| closure | tt, FFE 1, upper | ss, FFE 3, upper | ff, FFE 1, lower |
 |---|---|---|---|
-| ideal (opening) | 83.2 mV, 62.4 ps | 92.5 mV, 62.4 ps | 78.4 mV, 62.4 ps |
-| levels and FFE tap | 12.9, 0.0 | 10.1, 0.0 | 10.2, 0.0 |
-| ISI | 35.3, 31.6 | 52.7, 36.8 | 33.5, 31.4 |
-| reflection | 2.5, 1.0 | 2.2, 1.0 | 2.0, 0.8 |
-| crosstalk | 19.5, 11.1 | 19.7, 12.5 | 19.1, 10.5 |
-| slicer offset after trim | 2.4, 0.9 | 3.2, 3.1 | 3.8, 2.7 |
-| noise at Q = 7.03 | 1.8, 1.3 | 2.0, 2.5 | 1.8, 1.4 |
-| random jitter | 0.0, 0.7 | 0.0, 0.9 | 0.0, 0.6 |
-| duty (odd against even) | 0.0, 1.8 | 0.0, 4.9 | 0.0, 0.9 |
-| delay-step quantisation | 0.0, 1.9 | 0.0, 2.9 | 0.0, 1.3 |
-| left (at BER 1e-12) | 8.8 mV, 12.1 ps | 2.6 mV, -2.2 ps | 7.9 mV, 12.7 ps |
+| ideal (opening) | 90.18 mV, 62.37 ps | 83.47, 62.37 | 82.75, 62.37 |
+| levels and FFE tap | 22.90, 0.03 | 47.99, 0.07 | 19.11, 0.03 |
+| ISI | 27.86, 33.01 | -1.97, 33.34 | 25.43, 32.75 |
+| reflection | 2.31, 1.01 | 1.83, 1.59 | 1.72, 0.70 |
+| crosstalk | 19.49, 11.09 | 19.64, 15.44 | 19.08, 10.80 |
+| slicer offset after trim | 3.21, 2.23 | 3.34, -0.93 | 7.07, 1.49 |
+| noise at Q = 7.03 | 1.84, 1.37 | 2.05, 1.61 | 1.81, 1.63 |
+| random jitter | 0.00, 0.65 | 0.00, 0.90 | 0.00, 0.55 |
+| duty (odd against even) | 0.00, 1.82 | 0.00, 4.92 | 0.00, 0.95 |
+| delay-step quantisation | 0.00, 1.89 | 0.00, 2.92 | 0.00, 1.33 |
+| left (at BER 1e-12) | 12.59 mV, 9.27 ps | 10.58, 2.51 | 8.54, 12.13 |
 
-Where the ss eye goes: of some 107 mV that equal levels through ideal edges would open at ss
-with FFE off, the ISI of the lossy channel with its 200 fF pads takes 89 mV (the pulse's main
-cursor is 0.35 of its DC gain, and the cursors around it add 0.12 of it) and crosstalk 20 mV, so
-peak distortion leaves it closed (FFE 0: -4.8 mV); the FFE tap at code 7 costs 10 mV of level
-and gives back 36 mV of ISI. After the trained references (whose thresholds sit up to 3.25 mV
-from the eye's centre at the trained delay: the DAC's step is 3.7 mV, and the references are
-trained on the checker's decisions, not on the centre), the noise, the random jitter, the duty
-(4.9 ps) and the delay step (2.9 ps), the horizontal opening left at BER 1e-12 is negative. On
-the lane's own 176 symbols, which meet neither the worst pattern nor the worst alignment of the
-neighbours, the model's eye at ss is 33.9 mV x 31.8 ps with FFE 7 (26.9 mV x 25.0 ps with FFE off, from the runs before the training, model_pretrain.md); the release 0.1 transistor eye (21.2 mV x 21.4 ps,
-FFE off) against the specification's 40 mV x 25 ps is mostly ISI, and FFE 7 is where the model
-sees the most of it recovered.
+The rows are built one effect at a time (the order matters where effects overlap): at ss with
+a = 2/9 the tap's level loss comes first and leaves the ISI row slightly negative, the ISI being
+then more than paid for by the tap.
+
+### Two fixes in this version
+
+- The driver's decks (model/driver.py, model/pads.py) built the first FFE design (three full
+  legs a group plus two FFE legs added on the taps, the code as those legs' segment code); they
+  now build each group as the driver does, two full legs and three third-legs, a third-leg on
+  the tap when its slice's bit is set (docs/failures/model-ffe-slices.md). The figures of the
+  earlier runs on this page's history (FFE codes 7, 7 and 4 chosen; timing_margin 0.193, -0.035
+  and 0.203 UI) were of the first design and are superseded by the table above.
+- At ss with every wire load doubled (`signoff sim signoff/icdqlink.toml model --corner ss --at
+  cwire=3e-16`) the model stopped at "slicer 2: output 0.238 V at overdrive 0.5 mV is
+  undecided": the offset run read q 60 ps after the edge, before a slow latch had resolved. It
+  now reads at 100 ps, and an output still undecided there is taken as the latch balanced at
+  that overdrive (docs/failures/model-slicer-read-early.md). At the nominal wire every decision
+  was the same at both reads (q at 60 ps already above 0.8 vdd or below 0.2 vdd at tt, ss and
+  ff in these runs; the closest, at ss, 0.57 V against 0.53 V), so the offsets are those a read
+  at 60 ps gives.
+
+### At ss with the wire load doubled
+
+`signoff sim signoff/icdqlink.toml model --corner ss --at cwire=3e-16 --out DIR`: the block
+simulations now end (every slicer decided at the read, none undecided), and the bench stops at
+the logic's training: "vvp (train on view_train.txt) failed (exit 1): ERROR: training failed (no
+error-free window or no lock)". So the sign-off's model rows at that point are not measured,
+and neither is the lane, which runs this stage first. What the model has before the training
+(model_pretrain.md): ZQ 20 19 20 19; FFE code 3 chosen; peak-distortion worst eye 13.59 mV x
+10.26 ps at a = 2/9 (8.44 x 12.02 at 1/9, -11.01 at 0, -1.77 at 1/3); on the lane's pattern
+33.48 x 30.89 (a = 2/9), 38.41 x 31.95 (1/9), 22.01 x 23.55 (0), 11.76 x 8.92 (1/3); aperture 4.44
+ps, duty 6.29 ps, delay step 1.08 to 3.57 ps over 189.1 ps; noise 0.141 mV, random jitter 0.062
+ps; settling 8 word clocks. The duty and the coarsest delay step (6.3 and 3.6 ps) are most of
+the 10.3 ps that peak distortion leaves, and the training found no error-free window.
+A scratch copy of the project with the choice forced to code 1 (not committed; the same
+command) stopped at the same training error, so it is not the choice of code. This is a figure
+of the design at that load (the model's views are what peak distortion gives), not a fault
+found in the measurement; it stays unmet.
 
 ### Simulation settings
+
+(The comparisons in this section were made on the first FFE design and not repeated on this
+version, except the slicers' read, above.)
 
 The judged figures rest on these, each checked against a finer setting:
 
@@ -255,6 +311,10 @@ so it stays at 2.1 ns.
 
 ### CPU
 
+On this version: 182.4, 216.3 and 209.0 s for the whole bench at tt, ss and ff (135.5, 123.9
+and 148.1 s of it ngspice), run two at a time on a loaded machine (the table above); the
+comparison below was made on the first FFE design.
+
 Before and after, run side by side on the machine at the same time (the same corner, the same
 netlists; the figures are the CPU seconds that the model's own record gives, model_pretrain.md
 and bench_cpu_s, and the machine was loaded, some 7 of its 8 threads busy, which makes every
@@ -283,6 +343,9 @@ and 165 s (tt, ss, ff; 94, 98 and 112 s of it ngspice) in the last three, with t
 commits.
 
 ## The circuit fault that moves a model row
+
+(Shown on the first FFE design, before the driver's decks were put on the FFE slices; not run
+again on this version.)
 
 tests/faults/circuit_model_refdac_decap.patch (build = "make netlist", fails = "spec:idle_exit"):
 the reference DAC's output decoupling capacitor CD in cells/refdac6.sch written as 50p instead
@@ -316,9 +379,13 @@ measured then.
 
 ## Not done, or not met
 
-- timing_margin (a stretch row) is missed at ss: -0.035 UI against 0.1 UI (the budget above: the
-  peak-distortion eye at ss is 7.9 mV x 12.0 ps before the trim, the duty, the delay step, the
-  trained thresholds' distance from the eye's centre and the noise take the rest).
+- timing_margin (a stretch row) is missed at ss: 0.040 UI against 0.1 UI (the budget above: the
+  duty, 4.9 ps, and the delay step, 2.9 ps, take most of the 11.8 ps that peak distortion leaves).
+- At ss with the wire load doubled the bench stops at the logic's training (no error-free
+  window on the model's view; above): timing_margin, idle_exit, model_noise and model_jitter are
+  not measured there, and the lane, which runs this stage first, does not run there.
+- At ss the FFE code chosen by peak distortion (3, a = 2/9) gives a clearly smaller eye on the
+  lane's own pattern than code 1 (32.68 against 40.55 mV; above). The rule is unchanged.
 - The DACs' settling is a bound (full scale through one pole), not a transient of what happens
   at the exit; it is 3 to 7 ns of the 18 to 22 word clocks.
 - A strobe path that does not toggle at all within the model's strobe run still stops the bench
@@ -326,16 +393,15 @@ measured then.
 - Noise and jitter leave out the slicer's and the strobe path's own devices (above).
 - The peak-distortion patterns do not use the 3b2s code's exclusion of the pair (1, 1).
 - The driver's levels come from its legs with their gates at the rails (DC), its Thevenin
-  resistance from its small-signal output resistance at the middle level; the FFE legs' change
-  of that resistance is not in the channel's termination.
+  resistance from its small-signal output resistance at the middle level, FFE off (the FFE
+  slices keep the impedance by design; the resistance at each code and pair is measured,
+  driver_levels in the run folder, but the channel's termination takes the middle level's).
 - CPU: over the 2 CPU-minutes aimed at (above), mostly the logic's train run now. Tried and
   left: replacing the reference DAC on each slicer-offset copy by a source behind the DAC's
   measured output resistance and capacitance (18 s instead of 25 to 28 s at tt) moved the
   high-threshold slicers' offsets from 0 to -1.25 mV (one overdrive step), so the DAC itself
   stays in that run; the .ac grid and the strobe run's code switch (above).
-- Where the model puts the eye in time, against the lane's first method in release 0.1 (its own
-  training on the transistors, FFE off): the logic trained on the model's views to delay codes
-  23 at tt, 14 at ss and 14 at ff (FFE 7, 7, 4; in the views kept in tests/cases, all four slicers
-  pass at delay codes 20 to 26, 13 to 15 and 7 to 20), the first method chose 27, 41 (the same phase as 17) and 21. The
-  model's centre is 3 to 7 codes earlier; part of it is the FFE's shift of the eye, and it is not
-  yet explained further. The lane on the logic's codes will show whether it costs margin.
+- Where the model puts the eye in time: on the first FFE design the logic trained on the
+  model's views to delay codes 23, 14 and 14 (tt, ss, ff), on this driver to 27, 60 and 18
+  (above); the lane's first method in release 0.1 (its own training on the transistors, FFE
+  off) chose 27, 41 (the same phase as 17) and 21. Not compared further here.
