@@ -106,7 +106,7 @@ def test_the_writer_refuses_incomplete_or_bad_data(tmp_path):
         view.read(tmp_path / "none.txt", "zq")
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff", "ss_cwire2"])
 def test_the_models_own_views_in_the_cases_read_back(corner):
     d = view.read(ROOT / "tests" / "cases" / f"model_view_train_{corner}.txt", "train")
     assert 0 <= d["ffe"] <= 7 and d["settle_word_clocks"] >= 0

@@ -259,11 +259,19 @@ and neither is the lane, which runs this stage first. What the model has before 
 33.48 x 30.89 (a = 2/9), 38.41 x 31.95 (1/9), 22.01 x 23.55 (0), 11.76 x 8.92 (1/3); aperture 4.44
 ps, duty 6.29 ps, delay step 1.08 to 3.57 ps over 189.1 ps; noise 0.141 mV, random jitter 0.062
 ps; settling 8 word clocks. The duty and the coarsest delay step (6.3 and 3.6 ps) are most of
-the 10.3 ps that peak distortion leaves, and the training found no error-free window.
-A scratch copy of the project with the choice forced to code 1 (not committed; the same
-command) stopped at the same training error, so it is not the choice of code. This is a figure
-of the design at that load (the model's views are what peak distortion gives), not a fault
-found in the measurement; it stays unmet.
+the 10.3 ps that peak distortion leaves, and the training found no error-free window. The view
+it trained on (view_train.txt of that run, read by a short script that is not part of the
+project) is narrow but not empty: at delay codes 16, 37 and 58 every slicer has at least one
+reference code whose level, its offset included, lies inside its eye (at 16: slicer 0 codes 23
+to 24, slicer 1 22 to 23, slicer 2 36 to 37, slicer 3 37 to 38), and the least opening of the
+four eyes at the best delay code is 6.08 mV (code 16), against a DAC step of 3.71 mV (10.01 mV
+at code 13 at the nominal wire, where the training succeeds). Why the training does not find
+those codes was not looked into (the logic's search). A scratch copy of the project with the
+choice forced to code 1 (not committed; the same command) stopped at the same training error
+(its view: all four eyes open at delay codes 19, 20, 39 to 41, 61 and 62, least opening 5.28
+mV), so it is not the choice of FFE code. It stays unmet.
+The view is kept as tests/cases/model_view_train_ss_cwire2.txt (a test input: the model's read-back
+test reads it; no test runs the training on it).
 
 ### Simulation settings
 
