@@ -198,6 +198,8 @@ def test_refdac_nodeset_holds_each_node_at_its_code():
 
 
 class _Deckless:
+    vddq = 0.5
+
     def includes(self, *levels):
         return []
 
@@ -244,3 +246,21 @@ def test_driver_tap_slice_moves_with_its_bit():
     assert not on("xAt0_221") and on("xAt2_221")     # code 1: slice 0 on the tap
     with pytest.raises(SpiceError):
         driver.tap_slices(8)
+
+
+def test_pads_sending_driver_is_the_new_driver_at_the_middle_level():
+    """The sending pad carries each group's two full legs and three third-legs, A and C on
+    (9 thirds each), B and D off, and no added FFE legs."""
+    from model import pads
+    codes = {k: 31 for k in ("zq_a", "zq_b", "zq_c", "zq_d")}
+    deck = pads.deck(_Deckless(), codes)
+    on = {g: 0 for g in "abcd"}
+    cells = {"driver_leg": 0, "driver_leg3": 0}
+    for line in deck.splitlines():
+        parts = line.split()
+        if parts and parts[-1] in cells and "ptx" in parts[1:3]:
+            cells[parts[-1]] += 1
+            if "hi" in parts[3:8]:
+                on[parts[0][1]] += 3 if parts[-1] == "driver_leg" else 1
+    assert cells == {"driver_leg": 8, "driver_leg3": 12}
+    assert on == {"a": 9, "b": 0, "c": 9, "d": 0}
