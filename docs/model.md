@@ -18,7 +18,9 @@ transistor run of the whole lane.
 2. The logic in mode `zq` (icdqlink/logicsim.py, from the logic's branch): the codes A B C D.
 3. At those codes: the channel's S-parameters (model/channel_ac.py, four .ac copies, 25 MHz to
    80 GHz), what each pad carries (model/pads.py), the driver's levels at every FFE code and
-   every (level, previous level) pair, its output resistance, its edges and latency
+   every (level, previous level) pair (its legs as spice/driver.sp has them: each group two
+   full legs and three third-legs, FFE code bit k turning slice k to the tap, tap weight = bits
+   set / 9), its output resistance, its edges and latency
    (model/driver.py), the reference DAC at every code and its output pole (model/refdac.py), the
    slicers' offsets, sampling instant, aperture and noise (model/slicer.py), the strobe path from
    idle (model/strobe.py).
