@@ -124,6 +124,19 @@ def pretrain(folder, corner, codes, ffe, by_ffe, t, er, ef, levels, xs, vddq, ph
     (Path(folder) / "model_pretrain.md").write_text("\n".join(lines) + "\n")
 
 
+def choose_ffe(worst_eyes):
+    """The FFE code whose worst eye (peak distortion) opens most: {code: eye with .height (V) and
+    .width (s)} -> the code of the largest height x width (a closed eye counts as zero), then the
+    greater height, then the smaller code. An empty table raises ValueError."""
+    if not worst_eyes:
+        raise ValueError("no FFE code to choose from")
+    def key(code):
+        e = worst_eyes[code]
+        area = max(e.height, 0.0) * max(e.width, 0.0)
+        return (area, e.height, -code)
+    return max(worst_eyes, key=key)
+
+
 def run(folder, header, netlist, corner, vdd, vddq):
     folder = Path(folder).resolve()
     ctx = decks.Context(folder / "blocks", header, netlist, corner, float(vdd), float(vddq))
@@ -166,7 +179,10 @@ def run(folder, header, netlist, corner, vdd, vddq):
         low, up = pda.eyes(times, lo, hi)
         by_ffe[f] = (pda.worst(low, up), r, centre)
         figures[f"eye_ffe{f}_mv"] = 1e3 * by_ffe[f][0].height
-    ffe = max(driver.FFE_CODES, key=lambda f: (by_ffe[f][0].height, -f))
+    # the FFE code that opens the worst eye most: the largest opening of the worse eye as an
+    # area, height times width (the slicer needs both its voltage and its timing margin), then
+    # the greater height, then the smaller code
+    ffe = choose_ffe({f: by_ffe[f][0] for f in driver.FFE_CODES})
     worst, r, centre = by_ffe[ffe]
     launch = edges["ckq"] + edges["delay"]
     ts = sampling_times(st, launch, centre)

@@ -149,3 +149,36 @@ def test_pattern_eye_of_a_clean_channel_and_of_a_post_cursor():
     e2 = 0.4 * ramp(D) + 0.1 * ramp(D + UI)
     h2, _, _ = pattern.eye(t, e2, e2, v, xs, 0.5, 0.0, centre=D + UI / 2)
     assert 0.0 < h2 <= 0.04 + 1e-3
+
+
+# ---------------------------------------------------------------- the FFE code the model chooses
+
+from types import SimpleNamespace as _Eye
+
+from model.stage import choose_ffe
+
+
+def test_ffe_choice_takes_the_largest_opening_area_in_either_order():
+    # code 3 is taller but narrower: 15.4 mV x 11.8 ps (182) against 13.4 mV x 14.9 ps (199)
+    tall = _Eye(height=15.4e-3, width=11.8e-12)
+    wide = _Eye(height=13.4e-3, width=14.9e-12)
+    assert choose_ffe({1: wide, 3: tall}) == 1
+    assert choose_ffe({3: tall, 1: wide}) == 1
+    assert choose_ffe({1: tall, 3: wide}) == 3
+
+
+def test_ffe_choice_counts_a_closed_eye_as_no_opening_and_breaks_ties():
+    closed = _Eye(height=-5e-3, width=0.0)
+    thin = _Eye(height=1e-3, width=1e-12)
+    assert choose_ffe({0: closed, 7: thin}) == 7
+    assert choose_ffe({7: thin, 0: closed}) == 7
+    same = _Eye(height=2.0, width=3.0)                   # exact areas (units do not matter here)
+    assert choose_ffe({4: same, 2: same}) == 2           # equal openings: the smaller code
+    taller = _Eye(height=3.0, width=2.0)                 # equal area, greater height wins
+    assert choose_ffe({5: same, 6: taller}) == 6
+    assert choose_ffe({6: taller, 5: same}) == 6
+
+
+def test_ffe_choice_refuses_an_empty_table():
+    with pytest.raises(ValueError):
+        choose_ffe({})

@@ -25,7 +25,8 @@ transistor run of the whole lane.
    slicers' offsets, sampling instant, aperture and noise (model/slicer.py), the strobe path from
    idle (model/strobe.py).
 4. The lane's responses (model/responses.py) and peak-distortion analysis (model/pda.py) at
-   every FFE code; the code whose worst eye is highest; at it, each slicer's extreme levels at its
+   every FFE code; the code whose worst eye opens most (the largest height x width of the worse
+   eye, then the greater height: model/stage.py choose_ffe); at it, each slicer's extreme levels at its
    sampling instant at every delay code: the train view. The figures the model has at this point
    go to `model_pretrain.md` in the run folder, whatever happens next.
 5. The logic in mode `train`: references, delay code, its idle-exit count. Then the model at the
@@ -394,8 +395,12 @@ measured then.
 - At ss with the wire load doubled the bench stops at the logic's training (no error-free
   window on the model's view; above): timing_margin, idle_exit, model_noise and model_jitter are
   not measured there, and the lane, which runs this stage first, does not run there.
-- At ss the FFE code chosen by peak distortion (3, a = 2/9) gives a clearly smaller eye on the
-  lane's own pattern than code 1 (32.68 against 40.55 mV; above). The rule is unchanged.
+- The FFE choice. Judged by the worst eye's height alone, peak distortion chose code 3
+  (a = 2/9) at ss, which gives a clearly smaller eye on the lane's own pattern than code 1
+  (32.68 against 40.55 mV; the table above is from that rule). The rule now takes the worst
+  eye's opening as an area, height times width, since the slicer needs both margins: at ss code
+  1 opens 13.37 mV x 14.89 ps (199 mV ps) against code 3's 15.40 mV x 11.78 ps (181), so it
+  chooses code 1 there, as it already did at tt and ff (docs/failures/model-ffe-height-only.md).
 - The DACs' settling is a bound (full scale through one pole), not a transient of what happens
   at the exit; it is 3 to 7 ns of the 18 to 22 word clocks.
 - A strobe path that does not toggle at all within the model's strobe run still stops the bench
