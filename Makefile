@@ -1,6 +1,6 @@
 # icdqlink: one Makefile drives netlists, benches, plots and tests.
 #   make netlist   every leaf schematic (cells/*.sch) to build/netlist/NAME.spice, through xschem
-#   make lane      the whole lane at the typical corner (signoff sim), and its eye plot
+#   make lane      the whole lane at one corner (LANE_CORNER=tt, ss or ff; signoff sim), and its eye plot
 #   make txeye     the transmitter's eye at the far pad without the whole lane (CORNER=tt, ss or ff)
 #   make test      the tests of the project's own measurement code (pytest)
 #   make signoff   signoff run, whole
@@ -35,10 +35,13 @@ build/netlist/%.spice: cells/%.sch cells/%.sym $(wildcard cells/finfet/*.sym) xs
 	$(XSCHEM) -n -s -q -x --tcl 'set undo_type memory' --rcfile xschemrc -o build/netlist $< > build/netlist/$*.xschem.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/netlist/$*.xschem.log)"; rm -f $@; exit 1; }
 
-# The lane at the typical corner, through the sign-off's simulation, and its eye plot.
+# The lane at one corner (CORNER=tt, ss or ff; tt unless given) at the specification's wire load,
+# through the sign-off's simulation: the model, the logic on the model, the transistor lane on
+# the codes it found; then the eye plot of that run.
+LANE_CORNER ?= tt
 lane: netlist
-	$(SIGNOFF) sim $(CONFIG) lane --corner tt
-	$(PYTHON) benches/plot_eye.py $(RUNS).lane/spec/lane/tt/eye.npz docs/plots/eye_tt.png
+	$(SIGNOFF) sim $(CONFIG) lane --corner $(LANE_CORNER) --at cwire=1.5e-16
+	$(PYTHON) benches/plot_eye.py $(RUNS).lane/spec/lane/$(LANE_CORNER)_cwire_1.5e-16/eye.npz docs/plots/eye_$(LANE_CORNER).png
 
 # The transmitter's design bench at one corner (benches/txeye.py), through the sign-off's simulation.
 CORNER ?= tt
