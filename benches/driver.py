@@ -2,24 +2,33 @@
 """Driver bench (a command bench of the sign-off): ZQ calibration, levels, output resistance.
 
 At the corner that the sign-off's header sets:
- 1. calibrates the four codes on the transistor replica (icdqlink.zq.calibrate, 20 decisions);
+ 1. takes the four ZQ codes that the logic finds on the model at this corner, as the lane and
+    the model do (the training hand-off, "The sequence in one run", steps 1 and 2, through the
+    model stage's own functions): the model's block simulations of the ZQ replica (model.zq:
+    each replica leg's resistance at its step's operating point at codes 0..31, the
+    comparator's offset), the zq analog view (model.view), and the logic in mode zq in Icarus
+    (icdqlink.logicsim); a failure flag, a code at an end of its range (0 or 31) or a garbled
+    or missing codes record stops the bench with its reason (icdqlink.drvmeas.zq_codes);
  2. with those codes, FFE off (ffe = 0), three copies of the driver hold the low, middle and
     high levels, each pad loaded with 50 ohm to ground, the 200 fF of pad and ESD and its wire;
-    an operating point gives the settled levels V0 < V1 < V2, and an .ac run with 1 A into each
-    pad gives the driver's small-signal output resistance at 1 MHz at each level's own
+    an operating point gives the settled levels V0 < V1 < V2, and one .ac run (1 MHz and 1 GHz,
+    one operating point for both) with 1 A into each pad gives the driver's small-signal output resistance at 1 MHz at each level's own
     operating point; at 1 GHz, Im(Y)/w of the driver at the middle level (net of the pull-ups'
     inductive source-follower part, so it may be negative) and of a fourth copy with every
     code at 0 (the receiving slice's driver, held off), which is its capacitance on the pad;
  3. a transient of 64 random PAM-3 symbols at 16 GBd (seeded; h, l and the previous-symbol
     rails h1, l1 from pulse sources with 12 ps edges behind 100 ohm) gives the mean power from
-    vdd and vddq after the first 8 symbols.
+    vdd and vddq after the first 8 symbols (time step 2 ps).
 Prints zout_high_ohm, zout_mid_ohm, zout_low_ohm, rlm_pct, the codes (zq_code_a ...), the
 levels (level0_mv ...), driver_cap_off_ff, driver_cap_mid_ff and the power (driver_power_mw, driver_power_vdd_mw,
 driver_power_vddq_mw). All figures are from the schematic (no layout), in ngspice.
-Exits non-zero with a one-line reason, printing no figure, when anything fails.
+Exits non-zero with a one-line reason, printing no figure, when anything fails. The CPU seconds
+of each part (ZQ on the model, the logic, the operating points and .ac, the power transient)
+go to stderr.
 """
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -28,8 +37,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from icdqlink import drvmeas, energy, zq  # noqa: E402
+from icdqlink import drvmeas, energy  # noqa: E402
 from icdqlink.spice import SpiceError, read_wrdata, run  # noqa: E402
+from model import decks, stage  # noqa: E402
 
 UI = 62.5e-12
 EDGE = 12e-12
@@ -39,6 +49,9 @@ C_PAD = 200e-15
 SEED = 7
 SYMBOLS = 64
 WARM = 8
+AC_FREQS = (1e6, 1e9)      # the output resistance at low frequency, the pad capacitance at 1 GHz
+AC_INDEX = (0, 3)          # their points in `ac dec 1 1e6 1e9`
+T_STEP = 2e-12             # the power transient's step (1 ps moved the power by 0.03 % at tt, 0.06 % at ff)
 
 
 def env(name):
@@ -92,13 +105,24 @@ def static_deck(header, netlist, codes):
     lines.append("Iac3 0 pad3 dc 0 ac 1")
     lines += [".control", "op"]
     lines += [f'echo "MEAS v{k} $&v(pad{k})"' for k in range(3)]
-    for j, freq in enumerate(("1e6", "1e9")):
-        lines.append(f"ac lin 1 {freq} {freq}")
+    # one .ac (one more operating point) for both frequencies: 1 MHz and 1 GHz are its points 0
+    # and 3 (a decade a point); each point's frequency is read back and checked
+    lines.append(f"ac dec 1 {AC_FREQS[0]:g} {AC_FREQS[1]:g}")
+    for j, index in enumerate(AC_INDEX):
+        lines += [f"let f_{j} = real(frequency[{index}])", f'echo "MEAS f_{j} $&f_{j}"']
         for k in range(4):
-            lines += [f"let re{k}_{j} = real(v(pad{k}))", f"let im{k}_{j} = imag(v(pad{k}))",
+            lines += [f"let re{k}_{j} = real(v(pad{k})[{index}])", f"let im{k}_{j} = imag(v(pad{k})[{index}])",
                       f'echo "MEAS re{k}_{j} $&re{k}_{j}"', f'echo "MEAS im{k}_{j} $&im{k}_{j}"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def check_ac_points(m):
+    """The .ac points that the static deck reads (measures f_0, f_1) must sit at AC_FREQS."""
+    for j, freq in enumerate(AC_FREQS):
+        f = m.get(f"f_{j}")
+        if f is None or not abs(f - freq) <= 1e-6 * freq:
+            raise SpiceError(f"driver_static: .ac point {AC_INDEX[j]} is at {f} Hz, not {freq:g}")
 
 
 def pattern(seed=SEED, n=SYMBOLS):
@@ -127,7 +151,7 @@ def power_deck(header, netlist, codes, out_file):
         lines += [f"v_{name} s_{name} 0 {pwl(bits)}", f"r_{name} s_{name} {name} {R_SRC}"]
     lines.append(f"X1 h l h1 l1 {CODE_PORTS} pad vdd vddq 0 driver")
     lines += pad_load("pad")
-    lines += [f".tran 1p {SYMBOLS * UI:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+    lines += [f".tran {T_STEP:.4e} {SYMBOLS * UI:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {out_file} i(vvdd) i(vvddq) v(pad)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -143,29 +167,57 @@ def measures(log):
     return out
 
 
+def children_cpu():
+    """CPU seconds (user + system) of every finished child process so far."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+def model_codes(work, header, netlist, corner, vdd, vddq):
+    """The ZQ codes that the logic finds on the model at this corner (the model stage's steps 1
+    and 2, in work/zq), checked by icdqlink.drvmeas.zq_codes; and the CPU seconds of the model's
+    ngspice runs by name."""
+    ctx = decks.Context(Path(work) / "zq", header, netlist, corner, vdd, vddq)
+    zqr = stage.zq_block(ctx)
+    found = stage.zq_logic(ctx, ctx.folder, zqr)
+    return drvmeas.zq_codes(found), dict(ctx.cpu)
+
+
 def main():
     header, netlist, work = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), Path(env("SIGNOFF_DIR"))
+    corner = env("SIGNOFF_CORNER")
     vdd = float(env("SIGNOFF_VDD"))
     vddq = float(env("SIGNOFF_VDDQ"))
-    codes = zq.calibrate(header, [netlist, ROOT / "spice/leg_drv.sp", ROOT / "spice/zq_cal.sp"], work / "zq", vdd=vdd,
-                         log=lambda s: print(s, file=sys.stderr))
-    if codes["saturated"]:
-        print(f"driver: ZQ search ended at an end of the code range for {codes['saturated']}", file=sys.stderr)
+    cpu = {}
+    start = children_cpu()
+    codes, zq_cpu = model_codes(work, header, netlist, corner, vdd, vddq)
+    cpu["zq_model"] = sum(zq_cpu.values())
+    cpu["zq_logic"] = children_cpu() - start - cpu["zq_model"]
+    print(f"driver: ZQ codes from the logic on the model at {corner}: " + " ".join(f"{k} {v}" for k, v in codes.items()),
+          file=sys.stderr)
+    mark = children_cpu()
     log = run(static_deck(header, netlist, codes), work, "driver_static")
+    cpu["static"] = children_cpu() - mark
     m = measures(log)
     need = [f"v{k}" for k in range(3)] + [f"{p}{k}_{j}" for p in ("re", "im") for k in range(4) for j in (0, 1)]
+    need += [f"f_{j}" for j in (0, 1)]
     missing = [k for k in need if k not in m]
     if missing:
         raise SpiceError(f"driver_static: measures missing: {missing}")
+    check_ac_points(m)
     v0, v1, v2 = m["v0"], m["v1"], m["v2"]
     rlm = drvmeas.rlm_pct(v0, v1, v2)
-    zout = [drvmeas.output_resistance(complex(m[f"re{k}_0"], m[f"im{k}_0"]), 1.0, R_LOAD, C_PAD, 1e6) for k in range(3)]
-    cap_mid = drvmeas.output_capacitance(complex(m["re1_1"], m["im1_1"]), 1.0, R_LOAD, C_PAD, 1e9)
-    cap_off = drvmeas.output_capacitance(complex(m["re3_1"], m["im3_1"]), 1.0, R_LOAD, C_PAD, 1e9)
+    zout = [drvmeas.output_resistance(complex(m[f"re{k}_0"], m[f"im{k}_0"]), 1.0, R_LOAD, C_PAD, AC_FREQS[0]) for k in range(3)]
+    cap_mid = drvmeas.output_capacitance(complex(m["re1_1"], m["im1_1"]), 1.0, R_LOAD, C_PAD, AC_FREQS[1])
+    cap_off = drvmeas.output_capacitance(complex(m["re3_1"], m["im3_1"]), 1.0, R_LOAD, C_PAD, AC_FREQS[1])
     wave_file = work / "driver_power.txt"
     if wave_file.exists():
         wave_file.unlink()
+    mark = children_cpu()
     run(power_deck(header, netlist, codes, wave_file.name), work, "driver_power")
+    cpu["power"] = children_cpu() - mark
+    print("driver: CPU seconds: " + ", ".join(f"{k} {v:.1f}" for k, v in cpu.items()) +
+          f" ({', '.join(f'{k} {v:.1f}' for k, v in zq_cpu.items())}); in all {sum(cpu.values()):.1f}", file=sys.stderr)
     w = read_wrdata(wave_file, ["i(vvdd)", "i(vvddq)", "v(pad)"])
     t0, t1 = WARM * UI, SYMBOLS * UI
     p_vdd = energy.mean_power(w["time"], vdd, w["i(vvdd)"], t0, t1)

@@ -57,6 +57,20 @@ def _zq_view(ctx, folder, zqr):
     return view.write(Path(folder) / "view_zq.txt", data, "zq")
 
 
+def zq_block(ctx):
+    """Step 1: the block simulations of the ZQ replica at the context's corner (model.zq.simulate):
+    {zq_vref, zq_r, zq_offset, zq_offset_steps}."""
+    return zq.simulate(ctx)
+
+
+def zq_logic(ctx, folder, zqr):
+    """Step 2: the zq view of step 1's records (folder/view_zq.txt), and the logic in mode zq on
+    it (in folder/logic): the codes record as icdqlink.logicsim.run returns it, zq_fail included
+    (the caller decides what a failure flag means)."""
+    folder = Path(folder)
+    return logicsim.run(_zq_view(ctx, folder, zqr), folder / "logic", "zq")
+
+
 def trim_residual(dac, offsets, refs, lo, hi, eye):
     """The trained thresholds against the eyes at the trained delay. lo[s, level], hi[s, level]:
     each slicer's extremes there. A slicer's threshold is dac[ref] - offset (it decides 1 when
@@ -130,8 +144,8 @@ def run(folder, header, netlist, corner, vdd, vddq):
     figures = {}
 
     # 1, 2: ZQ
-    zqr = zq.simulate(ctx)
-    zq_codes = logicsim.run(_zq_view(ctx, folder, zqr), folder / "logic", "zq")
+    zqr = zq_block(ctx)
+    zq_codes = zq_logic(ctx, folder, zqr)
     if zq_codes["zq_fail"]:
         raise SpiceError(f"the logic's ZQ calibration failed on the model at {corner}")
     codes = {k: zq_codes[k] for k in ("zq_a", "zq_b", "zq_c", "zq_d")}

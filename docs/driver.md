@@ -3,7 +3,9 @@
 The N-over-N PAM-3 driver of one DQ slice, its replica calibration and the driver bench.
 Every figure here is from the schematic (xschem leaves and the hand-written SPICE levels
 above them) in ngspice 45 with the ASAP7 BSIM-CMG cards; nothing is drawn, so nothing comes from
-a layout, and nothing from the model. The figures are nominal (no mismatch run yet).
+a layout. The driver bench's ZQ codes come from the logic run on the model at the corner (section
+Runs); the figures measured at those codes are the schematic's. The figures are nominal (no
+mismatch run yet).
 
 ## Blocks and ports
 | block | kind | ports (in order) |
@@ -38,20 +40,63 @@ each is moved half an LSB so that the search ends at the nearest code.
 
 ## Runs
 The driver bench, `python3 benches/driver.py`, is a command bench of the sign-off (bench
-`driver` in signoff/icdqlink.toml). Each run calibrates (20 comparator decisions, one transient
-each) and then measures; FFE off. Every row below is from
-`signoff sim signoff/icdqlink.toml driver --corner C` (2026-12-19, one corner a run), which runs
-the bench at the specification's wire load and again with it doubled (cwire = 0.3 fF, the
-`*_wire2` rows); nominal, no mismatch.
+`driver` in signoff/icdqlink.toml). It runs on the codes that the logic finds on the model at
+its corner, as the lane and the model do (the specification, Part 2, Conditions): the model
+stage's steps 1 and 2 (the training hand-off, section "The sequence in one run"), through the
+stage's own functions (model/stage.py zq_block and zq_logic): the model's block simulations of
+the ZQ replica (model/zq.py: the four references in one .op, each replica leg's resistance at
+its step's operating point at codes 0..31 in one .op of 256 legs, the comparator's offset in one
+transient), the zq analog view (model/view.py), and the logic in mode zq in Icarus
+(icdqlink/logicsim.py). A raised failure flag, a code at an end of its range (0 or 31) or a
+missing or garbled codes record stops the bench with its reason and no figure
+(icdqlink/drvmeas.py zq_codes; tests/test_driver_codes.py). It then measures with those codes,
+FFE off: one .op for the levels, one .ac at 1 MHz and 1 GHz (points 0 and 3 of `ac dec 1`, their
+frequencies read back and checked), and the power transient at a 2 ps step.
+
+The transistor calibration script (icdqlink/zq.py, 20 comparator decisions on the zq_cal
+replica, one transient each) is no longer used by the sign-off: after this change nothing in
+signoff/icdqlink.toml runs it (benches/lane.py imports it but calls nothing of it). The design
+bench benches/txeye.py (benches/design.toml, `make txeye`) still calibrates with it. Its tests
+(tests/test_zq.py) check the search logic that the model and the logic mirror.
+
+Every row below is from `signoff sim -j 1 signoff/icdqlink.toml driver --corner C` (2026-12-19,
+one corner a run), which runs the bench at the specification's wire load and again with it
+doubled (cwire = 0.3 fF, the `*_wire2` rows); nominal, no mismatch; the design with the FFE slices.
 
 | corner | zout_high | zout_mid | zout_low | rlm | codes a b c d | levels (mV) | power (vdd + vddq) | driver_cap_off |
 |---|---|---|---|---|---|---|---|---|
-| tt | 50.4 ohm | 49.7 ohm | 49.0 ohm | 98.5 % | 13 12 12 11 | 0.0 / 110.0 / 216.8 | 1.50 mW (0.14 + 1.36) | 15.9 fF |
-| tt, cwire 0.3 fF | 50.4 ohm | 49.7 ohm | 49.0 ohm | 98.5 % | 13 12 12 11 | 0.0 / 110.0 / 216.8 | 1.52 mW (0.16 + 1.36) | 17.1 fF |
-| ss | 48.6 ohm | 48.6 ohm | 48.7 ohm | 99.4 % | 20 20 20 19 | 0.1 / 105.7 / 210.0 | 1.38 mW (0.13 + 1.25) | 15.1 fF |
-| ss, cwire 0.3 fF | 48.6 ohm | 48.6 ohm | 48.7 ohm | 99.4 % | 20 20 20 19 | 0.1 / 105.7 / 210.0 | 1.41 mW (0.15 + 1.25) | 16.5 fF |
-| ff | 56.2 ohm | 51.8 ohm | 48.1 ohm | 95.8 % | 9 7 8 8 | 0.0 / 113.7 / 218.3 | 1.60 mW (0.14 + 1.46) | 16.6 fF |
-| ff, cwire 0.3 fF | 56.2 ohm | 51.8 ohm | 50.0 ohm | 95.8 % | 9 7 8 7 | 0.0 / 113.7 / 218.3 | 1.62 mW (0.17 + 1.46) | 17.5 fF |
+| tt | 50.43 ohm | 49.67 ohm | 49.03 ohm | 98.53 % | 13 12 12 11 | 0.0 / 110.0 / 216.8 | 1.576 mW (0.181 + 1.395) | 14.23 fF |
+| tt, cwire 0.3 fF | 50.43 ohm | 49.67 ohm | 49.03 ohm | 98.53 % | 13 12 12 11 | 0.0 / 110.0 / 216.8 | 1.617 mW (0.215 + 1.402) | 15.88 fF |
+| ff | 56.15 ohm | 51.77 ohm | 48.08 ohm | 95.82 % | 9 7 8 8 | 0.0 / 113.7 / 218.3 | 1.662 mW (0.178 + 1.484) | 14.71 fF |
+| ff, cwire 0.3 fF | 56.15 ohm | 51.77 ohm | 50.01 ohm | 95.82 % | 9 7 8 7 | 0.0 / 113.7 / 218.3 | 1.711 mW (0.224 + 1.487) | 16.03 fF |
+
+ss was not run with the model's codes (its table below is from the transistor script). With the
+transistor script (the bench as it was before this change, at the project's commit 18387ca, the
+same command) tt gave the same codes and every figure above but the power (1.5754 and 1.6161 mW
+at the 1 ps step); ff gave codes 9 7 8 7 at both wire loads, so at the specification's wire load
+zout_low was 50.01 ohm there against 48.08 ohm on the model's code D 8 (the marginal decision of
+step D at ff, below), every other figure the same to its printed digits apart from level0
+(0.0090 against 0.0088 mV) and the power (1.6785 mW at 1 ps with D 7). The D code at ff
+differs between the wire loads on the model too.
+
+CPU seconds of the bench (both wire loads, one corner; `/usr/bin/time` around the command above;
+the parts from the bench's own report on stderr, and for the old bench from its files' times):
+
+| bench | tt | ff | ZQ (tt / ff) | operating points and .ac | power transient |
+|---|---|---|---|---|---|
+| transistor script, two .ac runs, 1 ps step | 543 s | 914 s | 209 / 559 s | 127 / 143 s | 208 / 214 s |
+| model's codes, two .ac runs, 1 ps step | 374 s | 382 s | 32 / 30 s | 133 / 156 s | 207 / 195 s |
+| model's codes, one .ac run, 2 ps step (this bench) | 238 s | 237 s | 31 / 30 s | 87 / 87 s | 119 / 119 s |
+
+ZQ on the model is about 14 s a run (the comparator-offset transient 11 to 16 s, the 256 legs'
+.op 0.3 s, the references 0.1 s) plus 1.5 to 2 s for the logic in Icarus (compile and run); the
+transistor script's 20 transients cost 100 to 400 s (ff the slowest). Each .op of the static
+deck and of the transient's start needs dynamic gmin stepping and costs about 20 s; the old deck
+made three (the .op and one for each .ac), the new one two, and the levels and .ac figures are
+the same to every printed digit (checked on the deck of the tt run with doubled wire load).
+Going from the power transient's old step of 1 ps to 2 ps moved the power by +0.03 % at tt and
++0.05 % at ff (each run above against the same codes at 1 ps; the vdd part by up to 0.5 %), so
+halving the new step moves it by well under its 1 % allowance; no other figure comes from it.
 
 The specification's rows: each zout 45 to 55 ohm, rlm at least 95 % (stretch 97 %), judged
 here nominally only (the mismatch run is not written). At ff, zout_high is 56.2 ohm, over the
@@ -127,9 +172,10 @@ At ss the width meets the specification's 25 ps and the height misses 40 mV by 2
 pre-cursor (7.6 mV against a main cursor of 68.4 mV at ss), which a tap on the previous symbol
 cannot reach, is the largest ISI left.
 
-Driver bench with this design (FFE off, as the specification measures it; `signoff sim
-build/dev/dev.toml driver --corner C`, a private configuration with the driver bench and the
-new cells): the levels and output resistances are those of the first design within 0.1 ohm,
+Driver bench with this design, on the transistor script's codes (FFE off, as the specification
+measures it; `signoff sim build/dev/dev.toml driver --corner C`, a private configuration with
+the driver bench and the new cells, before the bench took the model's codes; the tt and ff rows
+are superseded by the section Runs): the levels and output resistances are those of the first design within 0.1 ohm,
 because three third-legs at a code carry a full leg's current.
 
 | corner | zout_high | zout_mid | zout_low | rlm | codes a b c d | levels (mV) | power (vdd + vddq) | driver_cap_off |
@@ -148,6 +194,7 @@ stronger predriver pmos and the FFE slices' pre-drivers).
 - The mismatch run (32 seeds, delvtrand per FinFET, recalibrated each seed): not written; the
   figures above are nominal only.
 - The rows with doubled wire load (cwire = 0.3 fF): run nominally with the rows above only.
+- ss on the model's codes: not run (the ss row is the transistor script's).
 - The FFE at tt and ff over the mismatch run: not run (nominal txeye runs only, section FFE).
 - The skew between the true and complement outputs of drv_inbuf was not measured by itself; the
   pad waveform of the power run at tt settles to within 0.1 mV of each level at mid-UI.
