@@ -67,10 +67,14 @@ doubled (cwire = 0.3 fF, the `*_wire2` rows); nominal, no mismatch; the design w
 |---|---|---|---|---|---|---|---|---|
 | tt | 50.43 ohm | 49.67 ohm | 49.03 ohm | 98.53 % | 13 12 12 11 | 0.0 / 110.0 / 216.8 | 1.576 mW (0.181 + 1.395) | 14.23 fF |
 | tt, cwire 0.3 fF | 50.43 ohm | 49.67 ohm | 49.03 ohm | 98.53 % | 13 12 12 11 | 0.0 / 110.0 / 216.8 | 1.617 mW (0.215 + 1.402) | 15.88 fF |
+| ss | 49.23 ohm | 48.56 ohm | 48.81 ohm | 98.51 % | 20 19 20 19 | 0.1 / 105.7 / 208.3 | 1.466 mW (0.176 + 1.291) | 13.69 fF |
+| ss, cwire 0.3 fF | 49.23 ohm | 48.56 ohm | 48.81 ohm | 98.51 % | 20 19 20 19 | 0.1 / 105.7 / 208.3 | 1.516 mW (0.213 + 1.304) | 15.66 fF |
 | ff | 56.15 ohm | 51.77 ohm | 48.08 ohm | 95.82 % | 9 7 8 8 | 0.0 / 113.7 / 218.3 | 1.662 mW (0.178 + 1.484) | 14.71 fF |
 | ff, cwire 0.3 fF | 56.15 ohm | 51.77 ohm | 50.01 ohm | 95.82 % | 9 7 8 7 | 0.0 / 113.7 / 218.3 | 1.711 mW (0.224 + 1.487) | 16.03 fF |
 
-ss was not run with the model's codes (its table below is from the transistor script). With the
+At ss the model's B code is 19 where the transistor script found 20 (the table further down,
+a private configuration: zout_high 48.6 ohm, rlm 99.3 %); the old bench was not rerun at ss
+here, and ss's CPU was not measured before the change (236 s after it). With the
 transistor script (the bench as it was before this change, at the project's commit 18387ca, the
 same command) tt gave the same codes and every figure above but the power (1.5754 and 1.6161 mW
 at the 1 ps step); ff gave codes 9 7 8 7 at both wire loads, so at the specification's wire load
@@ -194,7 +198,6 @@ stronger predriver pmos and the FFE slices' pre-drivers).
 - The mismatch run (32 seeds, delvtrand per FinFET, recalibrated each seed): not written; the
   figures above are nominal only.
 - The rows with doubled wire load (cwire = 0.3 fF): run nominally with the rows above only.
-- ss on the model's codes: not run (the ss row is the transistor script's).
 - The FFE at tt and ff over the mismatch run: not run (nominal txeye runs only, section FFE).
 - The skew between the true and complement outputs of drv_inbuf was not measured by itself; the
   pad waveform of the power run at tt settles to within 0.1 mV of each level at mid-UI.
