@@ -178,7 +178,7 @@ cannot reach, is the largest ISI left.
 
 Driver bench with this design, on the transistor script's codes (FFE off, as the specification
 measures it; `signoff sim build/dev/dev.toml driver --corner C`, a private configuration with
-the driver bench and the new cells, before the bench took the model's codes; the tt and ff rows
+the driver bench and the new cells, before the bench took the model's codes; its rows
 are superseded by the section Runs): the levels and output resistances are those of the first design within 0.1 ohm,
 because three third-legs at a code carry a full leg's current.
 
