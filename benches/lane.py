@@ -45,7 +45,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from icdqlink import eye, lane, lanefig, pam3, prbs, rx, spice, zq  # noqa: E402
+from icdqlink import eye, lane, lanefig, pam3, prbs, rx, spice  # noqa: E402
 from icdqlink.lane import UI, WORD  # noqa: E402
 
 # The serializer's contract (spice/tx_rail.sp): bench clocks ck2, ck4, ck8 rise together; the
