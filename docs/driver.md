@@ -168,9 +168,10 @@ command (and, for the trials, point the netlists at edited copies); each trial, 
 reasons and the analysis of where the eye goes (`python3 tools/eye_isi.py RUN/txeye.npz`,
 the symbol-response fit of icdqlink.isi on a run's saved waveform): docs/attempts/eye-ss-1.md
 to eye-ss-3.md.
-The whole lane at ss with this design and FFE code 1 (benches/lane.py sets the code to 0;
-a copy with that line at 1, run through a private configuration with the new cells,
-`signoff sim build/dev/dev_lane.toml lane_ffe1 --corner ss`): 0 errors in 264 payload bits,
+The whole lane at ss with this design and FFE code 1, before the lane took its codes from the
+model (a copy of benches/lane.py with its FFE code set to 1 and the first method's codes, run
+through a private configuration with the new cells, `signoff sim build/dev/dev_lane.toml
+lane_ffe1 --corner ss`; not repeatable from the project): 0 errors in 264 payload bits,
 worst eye 37.5 mV x 29.4 ps (lower; upper 37.8 mV), 0.132 pJ a bit.
 At ss the width meets the specification's 25 ps and the height misses 40 mV by 2.4 mV; the
 pre-cursor (7.6 mV against a main cursor of 68.4 mV at ss), which a tap on the previous symbol

@@ -49,8 +49,9 @@ its best weight, and what is left is the pre-cursor (which a tap on the previous
 cannot reach), the long post-cursor tail and the non-linear rest.
 
 ## The whole lane at ss with this design
-The lane bench (benches/lane.py) sets the FFE code to 0; with that one line set to the
-design's code 1, in a copy run from a private folder through a private copy of the sign-off
+At the time of this attempt the lane bench (benches/lane.py) set the FFE code to 0 and took its
+other codes from the project's first method on the transistors; with that one line set to the
+design's code 1 (not repeatable from the project as it is now), in a copy run from a private folder through a private copy of the sign-off
 configuration that lists the new cells (`signoff sim build/dev/dev_lane.toml lane_ffe1
 --corner ss`): 0 bit errors in 264 payload bits checked (PRBS7, 176 symbols), worst eye
 37.5 mV x 29.4 ps (the lower eye; upper 37.8 mV), 0.132 pJ a payload bit, ZQ codes 20 20 20
