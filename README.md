@@ -4,113 +4,171 @@ icdqlink is a DQ slice for the DRAM interface of an accelerator's memory control
 GDDR style: single-ended PAM-3 at 16 GBd, which is 24 Gb/s a pin at three bits in two
 symbols, on the ASAP7 predictive FinFET models, with a 0.7 V core and a 0.5 V VDDQ. Its
 transmitter is an N-over-N driver of six pull-up and six pull-down legs (each an NMOS in
-series with a resistor of about 300 ohm) plus 2-tap FFE legs, whose impedance is held at each
-of the three levels by a four-point ZQ calibration against one off-die 300 ohm reference. The
-receiver (segmented 50 ohm termination, a 6-bit reference DAC per slicer, four half-rate
-PMOS-input StrongARM slicers, TSPC 1:4 deserializers) and the forwarded 8 GHz strobe path
-(differential driver, receiver, switched-load delay line, dividers) stay plain.
+series with a resistor of about 300 ohm), whose impedance is held at each of the three levels
+by a four-point ZQ calibration against one off-die 300 ohm reference, and whose 2-tap FFE is
+made of the driver's own slices, so that every level keeps its calibrated impedance at every
+FFE code. The receiver (segmented 50 ohm termination, a 6-bit reference DAC per slicer, four
+half-rate PMOS-input StrongARM slicers, TSPC 1:4 deserializers) and the forwarded 8 GHz strobe
+path (differential driver, receiver, switched-load delay line, dividers) stay plain.
 
-This is release 0.1: the whole lane in transistors at the typical corner. One slice's
-transmitter sends PRBS7 through its pad, the project's channel model and the far pad into a
-second slice's own terminated receiver, which stands in for the DRAM's.
+This is release 0.2: the logic and the model, and the lane at every corner trained by the
+logic on the model. The logic (SystemVerilog, one byte of eight DQ slices on a 1 GHz word
+clock) holds the word paths, the PRBS7 generator and checker, the ZQ sequencer, the strobe-delay
+training, the per-slicer reference search, the registers and the idle state. The model
+(Python, numpy and scikit-rf) takes every parameter from block simulations made in the same
+run at the corner, does peak-distortion analysis with a voltage and timing budget, chooses the
+FFE code, and writes the analog views on which the logic, simulated in Icarus, finds the ZQ,
+reference and strobe-delay codes. The lane then runs one slice's transmitter through its pad,
+the project's channel model and the far pad into a second slice's own terminated receiver, all
+in transistors, on those codes, with no training transient (docs/training.md).
 
 ## Block diagram
 
 ```
- bench word (2 GHz)                                                    16 GBd PAM-3
- dh7..0, dl7..0 ─> tx_rail x2 ──────────────────────────> driver ──pad──┐
-   (per rail: ser8to2: 8:4 TSPC @2 GHz, 4:2 @4 GHz;         ^ ZQ codes   │ pad_esd 200 fF
-    retime2; mux2_hr 2:1 @8 GHz, and a swapped copy        │             │
-    one UI later for the FFE legs)                     zq_cal ── 300 ohm │ channel: controller
- bench clocks ─> clkbuf (the IP's own buffers)          (replica legs,   │ package, board trace
-                                                         zq_cmp)         │ with a 40 ohm via,
-                                                                         │ DRAM package; two
-                                                                         │ coupled neighbours
- receiving slice:                                                        v
-   pad ─┬─ termination (6 x 300 ohm segments)                        pad_esd 200 fF
+ bench word (2 GHz)                                                      16 GBd PAM-3
+ dh7..0, dl7..0 ─> tx_rail x2 ─────────────────────────────> driver ──pad──┐
+   (per rail: ser8to2: 8:4 TSPC @2 GHz, 4:2 @4 GHz;            ^ ZQ codes  │ pad_esd 200 fF
+    retime2; mux2_hr 2:1 @8 GHz, and a swapped copy            │ FFE code  │
+    one UI later for the FFE slices)                       zq_cal ── 300 ohm│ channel: controller
+ bench clocks ─> clkbuf (the IP's own buffers)             (replica legs,   │ package, board trace
+                                                            zq_cmp)         │ with a 40 ohm via,
+ driver: per group (A, B pull-up; C, D pull-down) two full legs and three    │ DRAM package; two
+ third-legs (driver_leg3), each third-leg on the present symbol or, by its   │ coupled neighbours
+ FFE code bit (ffe_sel), on the complement of the previous one               v
+ receiving slice:                                                        pad_esd 200 fF
+   pad ─┬─ termination (6 x 300 ohm segments)
         ├─ 4 x strongarm (low/high threshold x even/odd) ─> tspc_deser4 (1:4) ─> q15..q0 @ 2 GHz
         │      ^ refdac6 each (resistor ladder, 0..VDDQ/2)
  strobe: bench 8 GHz ─> strobe_tx ─pads─> strobe_pair ─pads─> dqs_rx: strobe_rx ─> delay_line
-        (64 codes, 1.5 to 2.1 ps a step at tt) ─> ck8buf ─> ck8, ck8_b to the slicers; clkdiv2 x2 ─> ck4, ck2
+        (64 codes) ─> ck8buf ─> ck8, ck8_b to the slicers; clkdiv2 x2 ─> ck4, ck2
+
+ training (every run, every corner):
+   block simulations ──> model/ (PDA, budget, FFE choice) ──> analog view ──> rtl/ in Icarus
+   (tb/: behavioural replica, slicers, strobe from the view) ──> ZQ, reference, delay codes ──> lane
 ```
 
-Each leaf is an xschem schematic in `cells/`; the levels above are SPICE subcircuits in
-`spice/` (tx_rail, ser8to2, driver, leg_drv, zq_cal, dq_tx, dq_rx, tspc_deser4, delay_line,
-dqs_rx, dq_slice); the channel and pads are bench parts in `spice/` too. Conventions:
-`docs/conventions.md`.
+Each leaf is an xschem schematic in `cells/`, its topology and the reasons for its sizes in its
+text; the levels above are SPICE subcircuits in `spice/` (tx_rail, ser8to2, driver, leg_drv,
+zq_cal, dq_tx, dq_rx, tspc_deser4, delay_line, dqs_rx, dq_slice); the channel and pads are bench
+parts in `spice/` too. Conventions: `docs/conventions.md`.
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaves netlisted by `make`, the SPICE
-levels above them, ngspice 45 with the kit's BSIM-CMG cards; nothing is drawn, so nothing
-comes from a layout, and the model is not built yet). They are the figures of `signoff run
-signoff/icdqlink.toml` as `.ci/run` ran it on a clean clone on 2026-12-19 (the last of two such
-runs; every judged figure was the same in both): the channel, lane, refdac and strobe benches
-at the three corners, and the lane again with doubled wire load. A
-run of the lane checks 264 payload bits (PRBS7, 176 PAM-3 symbols) after a warm-up of 48
-symbols: it shows those bits decoded without error, and proves no bit error rate. The lane
-runs with the FFE legs off.
+Every figure below is from the CI run of `bash .ci/run` on a clean clone of this release's main
+with nothing but the locked limits beside it and an empty HOME (2026-12-19, 8 cores), that is
+`signoff run signoff/icdqlink.toml` whole: it ended SIGNOFF OPEN, 32 of the 54 rows judged
+passed, both faults caught, and every row that failed stands in `signoff/pending`. Transistor
+figures come from the schematic (xschem leaves netlisted by `make`, the SPICE levels above
+them, ngspice 45 with the kit's BSIM-CMG cards); nothing is drawn, so nothing comes from a
+layout. Model figures come from the model (block simulations of the schematic at the corner,
+then peak-distortion analysis); logic figures from the RTL in Icarus. A run of the lane checks
+264 payload bits (PRBS7, 176 PAM-3 symbols) after a warm-up of 24 symbols: it shows those bits
+decoded without error and proves no bit error rate.
 
-| figure (row) | tt | ss | ff | specification |
-|---|---|---|---|---|
-| lane: bit errors / bits checked (prbs_errors_typical, prbs_bits_typical, prbs_errors, prbs_bits) | 0 / 264 | 0 / 264 | 0 / 264 | 0 errors in at least 254 bits |
-| lane: worst eye height at the slicer input (eye_height at ss) | 32.0 mV | 21.2 mV | 29.3 mV | at least 40 mV at ss (unmet) |
-| lane: worst eye width (eye_width at ss) | 25.2 ps | 21.4 ps | 26.4 ps | at least 25 ps at ss (unmet) |
-| lane: energy per payload bit, both slices and the strobe path (energy) | 0.150 pJ | 0.126 pJ | 0.184 pJ | at most 0.8 pJ at tt |
-| lane: ZQ codes A B C D found by the calibration script | 13 12 12 11 | 20 20 20 19 | 9 7 8 8 | |
-| lane: reference codes (low, high) and strobe delay code chosen | 17, 36; 27 | 19, 40; 41 | 15, 31; 21 | |
-| lane: ngspice CPU seconds per payload bit simulated (sim_cpu_s_per_bit; with six lanes and other benches sharing 8 cores) | 2.77 | 2.56 | 4.51 (1 ps step) | (the project's benchmark) |
-| lane, doubled wire load: bit errors / bits checked (the *_wire2 rows) | 0 / 264 | 100 / 264 | 0 / 264 | 0 errors (unmet at ss) |
-| channel: loss at 8 GHz (channel_loss) | 6.00 dB | | | 5.5 to 6.5 dB |
-| channel: pulse response against the IFFT of S21 (channel_pulse) | 0.14 % | | | at most 5 % |
-| channel: far-end crosstalk of both neighbours at 8 GHz (channel_crosstalk) | -27.2 dB | | | -35 to -20 dB |
-| reference DAC: least / greatest step (refdac_step_min, refdac_step_max) | 3.90 / 3.97 mV | 3.46 / 3.73 mV | 4.09 / 4.28 mV | at least 2 / at most 6 mV |
-| reference DAC: span, bottom (refdac_span, refdac_bottom) | 98.5 %, 0.0 mV | 98.3 %, 0.0 mV | 98.5 %, 0.0 mV | 95 to 101 %, at most 4 mV |
-| strobe: delay range (strobe_range) | 109.2 ps | 169.9 ps | 74.3 ps | at least 70 ps |
-| strobe: least / greatest step (strobe_step_min, strobe_step_max) | 1.48 / 2.05 ps | 1.03 / 3.66 ps | 0.91 / 1.28 ps | at least 1 / at most 3 ps (unmet at ss and ff) |
-| strobe: duty error (strobe_duty, stretch) | 2.78 ps | 5.54 ps | 1.89 ps | at most 3 ps |
+| figure (row) | source | tt | ss | ff | specification |
+|---|---|---|---|---|---|
+| lane: bit errors / bits checked (prbs_errors_typical, prbs_bits_typical, prbs_errors, prbs_bits) | schematic | 0 / 264 | 0 / 264 | 0 / 264 | 0 errors in at least 254 bits |
+| lane: symbol errors (unresolved outputs, bubbles, unused pairs included) | schematic | 0 | 0 | 0 | |
+| lane: worst eye height at the slicer input (eye_height at ss; eye_height_every_corner, stretch) | schematic | 40.1 mV | **36.9 mV** | 35.8 mV | at least 40 mV at ss (**unmet**); every corner (stretch, unmet at ss and ff) |
+| lane: worst eye width (eye_width at ss) | schematic | 35.0 ps | 29.2 ps | 34.3 ps | at least 25 ps at ss |
+| lane: energy per payload bit, both slices and the strobe path (energy) | schematic | 0.156 pJ | 0.129 pJ | 0.189 pJ | at most 0.8 pJ at tt |
+| lane: model eye against the transistor eye (model_agreement) | model and schematic | 3.4 % | 9.9 % | 15.3 % | at most 20 % |
+| codes the logic found on the model: ZQ A B C D; references of slicers 0..3; strobe delay; FFE (the model's choice) | logic on the model | 13 12 12 11; 18 18 35 35; 27; 1 | 20 19 20 19; 21 20 38 39; 17; 1 | 9 7 8 8; 16 15 31 31; 18; 1 | |
+| lane: ngspice CPU seconds per bit simulated (360 bits a run; six lanes and other benches on 8 cores) | | 3.09 | 2.96 | 3.16 | (the project's benchmark) |
+| model: timing margin at BER 1e-12 (timing_margin, stretch), with the noise and jitter below | model (estimate) | 0.148 UI | 0.015 UI | 0.194 UI | at least 0.1 UI (stretch, unmet at ss) |
+| model: input-referred noise, random jitter (model_noise, model_jitter; stretch) | model (estimate) | 0.131 mV, 0.047 ps | 0.146 mV, 0.064 ps | 0.129 mV, 0.039 ps | stated |
+| model: word clocks from idle exit to error-free traffic (idle_exit): the logic's 14 plus the settling | model and logic | 19 | 22 | 18 | at most 64 |
+| driver: output impedance high / middle / low (zout_high, zout_mid, zout_low), nominal | schematic | 50.4 / 49.7 / 49.0 ohm | 49.2 / 48.6 / 48.8 ohm | **56.2** / 51.8 / 48.1 ohm | 45 to 55 ohm (**zout_high unmet at ff**) |
+| driver: level mismatch ratio (rlm; rlm_stretch), nominal | schematic | 98.5 % | 98.5 % | 95.8 % | at least 95 % (97 % stretch, unmet at ff) |
+| reference DAC: least / greatest step; span; bottom | schematic | 3.90 / 3.97 mV; 98.5 %; 0.0 mV | 3.46 / 3.73 mV; 98.3 %; 0.0 mV | 4.09 / 4.28 mV; 98.5 %; 0.0 mV | 2 to 6 mV; 95 to 101 %; at most 4 mV |
+| strobe: delay range; least / greatest step; duty error (stretch) | schematic | 109.2 ps; 1.48 / 2.05 ps; 2.78 ps | 169.9 ps; 1.03 / **3.66** ps; 5.54 ps | 74.3 ps; **0.91** / 1.28 ps; 1.89 ps | at least 70 ps; 1 to 3 ps (**unmet at ss and ff**); at most 3 ps (stretch, unmet at ss) |
+| channel: loss at 8 GHz; pulse against the IFFT of S21; far-end crosstalk at 8 GHz | channel model | 6.00 dB; 0.11 %; -27.2 dB | | | 5.5 to 6.5 dB; at most 5 %; -35 to -20 dB |
+| logic bench (zq_open, reset_x, zq_search, ref_search, strobe_training, prbs_missed, prbs_false, registers, idle_hold) | logic | 1; 0; 1 LSB; 0.68 LSB; 0.5 steps; 0 of 96; 0 in 73,728 bits; 0; 0 | | | 1; 0; 1; 1; 1; 0; 0; 0; 0 |
 
-The channel is off-die and the same at every corner, so its rows stand at tt only. The typical
-eye (docs/plots/eye_tt.png) is from `signoff sim signoff/icdqlink.toml lane --corner tt`, what
-`make lane` runs, whose figures are those of the tt column; the channel's loss is
-docs/plots/channel_loss.png (benches/plot_channel.py).
+With every wire load doubled (cwire = 0.3 fF; the `*_wire2` rows of release 0.3, run now
+because the sign-off runs every row): the lane at tt 0 / 264 errors, 39.3 mV x 33.9 ps, 0.166
+pJ a bit; at ff 0 / 264, 35.0 mV x 34.8 ps; at ss it does not run (**unmet**): its model stage
+stops at the logic's training, which finds no window on the model's peak-distortion view there
+(signoff/pending gives the reason). The driver with doubled wire load: the same impedances and
+ratios, but zout_low at ff 50.0 ohm (D code 7). The channel is off-die and the same at every
+corner, so its rows stand at tt only. The logic bench has no corner.
 
-![typical eye](docs/plots/eye_tt.png)
+### Where the eye goes at ss: the model's budget
+
+The upper eye at ss, FFE code 1 (tap weight 1/9), from the model's budget at the trained codes
+(the lane's own run at ss, `model/budget.md` in its run folder): each row is the opening that
+one more effect closes, under peak distortion (the worst pattern), so its remainder is far
+below the transistor eye over the lane's PRBS7 pattern (36.9 mV); the model's eye on the
+lane's own pattern at those codes is 40.6 mV.
+
+| closure | vertical (mV) | horizontal (ps) |
+|---|---|---|
+| ideal opening (DC gain times the level step; one UI) | 95.3 | 62.4 |
+| levels and FFE tap | 24.5 | 0.0 |
+| ISI | 35.3 | 34.5 |
+| reflection (the 40 ohm via and the package ends) | 2.4 | 1.2 |
+| crosstalk of both neighbours at their worst alignment | 19.6 | 11.8 |
+| slicer offset after the logic's trim | 4.4 | 3.4 |
+| noise at Q(1e-12) = 7.03 | 2.1 | 1.8 |
+| random jitter | 0.0 | 0.9 |
+| duty of the strobe (odd against even slicers) | 0.0 | 4.9 |
+| delay-step quantisation | 0.0 | 2.9 |
+| left at BER 1e-12 | 7.0 | 0.9 |
+
+The ISI left after the FFE is mostly the pre-cursor, which a tap on the previous symbol cannot
+reach (docs/attempts/eye-ss-1.md to eye-ss-3.md: three recorded attempts at the ss eye, from
+21.2 mV in release 0.1 to 36.9 mV here); the duty and the delay step, both of the strobe path,
+take most of the timing.
+
+![eye at tt](docs/plots/eye_tt.png)
+![eye at ss](docs/plots/eye_ss.png)
+![eye at ff](docs/plots/eye_ff.png)
 ![channel loss](docs/plots/channel_loss.png)
 
-Not met or not built yet, each with its reason: `signoff/pending`. In short: the eye at ss (the
-lane runs with its FFE legs off so far), the strobe line's step evenness at ss and ff, the lane
-at ss with doubled wire load (docs/failures/lane-ss-wire2-transmitter.md), the driver's and the
-slicer's mismatch runs, the pad bench, the model, the logic and its flow, and the four faults.
-Block notes with their own runs: docs/channel.md, docs/tx_serializer.md, docs/driver.md,
-docs/receive.md, docs/strobe.md; design failures met on the way: docs/failures/.
+The eye plots are from the three lane runs of that CI run (`python3 benches/plot_eye.py
+RUN/eye.npz docs/plots/eye_C.png` on each run folder's eye.npz; `make lane LANE_CORNER=C`
+repeats one); the channel's loss is from benches/plot_channel.py (`make channel`).
+
+Not met or not built yet, each with its reason: `signoff/pending`. In short: the eye height at
+ss (36.9 mV against 40), the driver's high level at ff (56.2 ohm against 55,
+docs/failures/driver-zout-high-ff.md), the strobe line's step evenness at ss and ff, the lane
+at ss with doubled wire load, the driver's and the slicer's mismatch runs, the pad bench, the
+logic's OpenROAD flow, the second circuit fault and the layout fault, the datasheet. Block
+notes with their own runs: docs/channel.md, docs/tx_serializer.md, docs/driver.md,
+docs/receive.md, docs/strobe.md, docs/model.md, docs/logic.md, docs/training.md,
+docs/lane-timestep.md; design failures met on the way: docs/failures/.
 
 ## Two commands
 
-On a fresh machine (the tools below on PATH), these two commands do all the set-up:
+On a fresh machine (the tools below on PATH, Python 3.11 or later, `PDK_ROOT` set to the
+folder that holds the asap7 kit: there is no default), these two commands do all the set-up:
 
-    make lane    # netlists the leaves, runs the lane at the typical corner, writes docs/plots/eye_tt.png
-    make test    # the tests of the project's own measurement code (pytest)
+    make lane    # netlists the leaves, runs the lane at tt (LANE_CORNER=ss or ff for another), writes docs/plots/eye_tt.png
+    make test    # the tests of the project's own code (pytest; about 5 minutes, the logic's Icarus runs)
 
-`make lane` takes about half an hour: the sign-off's simulation runs the lane at tt twice at
-once, with the specification's wire load and with it doubled.
+`make lane` takes about 25 minutes at one corner: the model stage (block simulations, the
+logic in Icarus) about 3 minutes, then the transistor lane, 360 bits simulated at about 3 CPU
+seconds a bit. Other targets: `make logic` (the logic bench), `make synth` (the logic's
+synthesis check with Yosys), `make txeye CORNER=ss` (the transmitter's eye bench, a design
+bench outside the sign-off), `make design BENCH=NAME CORNER=C` (a design bench at one corner).
 
 `bash .ci/run` is what CI runs: set-up, netlists, the tests, then `signoff run
-signoff/icdqlink.toml` whole, and it prints `signoff/pending`. On a clean clone on 8 cores it
-took about an hour on 2026-12-19 (the sign-off's benches 3,584 s, of which the lane at ff,
-with its 1 ps time step, is the longest run at about 50 minutes): over the 30 minutes that CI
-aims at.
+signoff/icdqlink.toml` whole; it prints `signoff/pending` and the CPU time it used. On the clean
+clone above it took 39.7 minutes of wall time on 8 cores, over the 30 minutes that CI aims at,
+and 178 CPU-minutes (user + sys), under the 200 allowed; the six lanes (tt, ss, ff, each also
+with doubled wire load) are 20 to 23 minutes each, and the sign-off's benches 1,841 s.
 
 ## Sign-off
 
 The project needs the machine's sign-off command `signoff` (with ngspice 45 and its OSDI
-BSIM-CMG, xschem, and the ASAP7 kit under `$PDK_ROOT`). `signoff run signoff/icdqlink.toml`
-runs every bench at the corners of the specification and holds each figure to its row; its
-last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-row that failed stands in `signoff/pending`, the list of what is not met or not built yet,
-each with its reason. The project writes no check of its own for what `signoff` checks. The
-CI run above ended SIGNOFF OPEN: 15 of the 54 rows judged passed, and every row that failed
-stands in `signoff/pending`.
+BSIM-CMG, xschem, Icarus Verilog, Yosys, and the ASAP7 kit under `$PDK_ROOT`). `signoff run
+signoff/icdqlink.toml` runs every bench at the corners of the specification and holds each
+figure to its row; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that every row that failed stands in `signoff/pending`, the list of what is not met
+or not built yet, each with its reason. The project writes no check of its own for what
+`signoff` checks. Its faults: a logic slip (ZQ step B searching with the polarity of C and D)
+caught by the logic bench, and a circuit slip in a block the model reads (the reference DAC's
+decoupling capacitor 50p for 50f) caught by the model bench's idle_exit_word_clocks.
 
 ## What is where
 
@@ -118,8 +176,11 @@ stands in `signoff/pending`.
 |---|---|
 | `cells/` | leaf schematics (xschem) and symbols; `cells/finfet/` the project's FinFET symbols |
 | `spice/` | the SPICE levels above the leaves, and the bench parts (channel, strobe pair, pads) |
-| `benches/` | the benches (plain ngspice decks and the Python that runs and measures them) |
-| `icdqlink/` | the project's measurement code, calibration script and lane pieces (Python) |
-| `tests/` | pytest tests of that code; `tests/cases/` the inputs the project wrote |
+| `rtl/` | the logic: one byte of eight DQ slices (SystemVerilog), `rtl/sources.f` its files |
+| `tb/` | the logic's self-checking bench and the lane's top for the logic (Icarus) |
+| `model/` | the model: block simulations, peak-distortion analysis, budget, analog views (Python, numpy, scikit-rf) |
+| `benches/` | the benches (plain ngspice decks and the Python that runs and measures them); `benches/design.toml` the design benches outside the sign-off |
+| `icdqlink/` | the project's measurement code and its glue to ngspice and Icarus (Python) |
+| `tests/` | pytest tests; `tests/cases/` the inputs the project wrote; `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits' copy, the pending list |
-| `docs/` | conventions, block notes, design failures (`docs/failures/`), plots |
+| `docs/` | conventions, block notes, the training hand-off, design failures (`docs/failures/`), the ss eye's attempts (`docs/attempts/`), plots |

@@ -39,3 +39,13 @@ at a time:
 | ff | 847 | 160 | 1,352 | 2.96 |
  That is above the
 20 CPU-minutes a lane that the CI's budget allows at ff: the cost per bit is what is left to cut.
+
+**Then: one segment.** With two segments the whole CI run was estimated over its 200 CPU-minutes
+(six lanes at about 25 CPU-minutes each, with the model stage), and the six lanes at once kept
+every core busy, so a second segment bought no wall time. The checked payload now runs as one
+segment of 22 words after 3 of warm-up and before 5 of tail (360 bits simulated for 264
+checked). In the CI run of release 0.2 (`bash .ci/run` on a clean clone, 8 cores, all benches at
+once) each lane took 1,017 to 1,138 s of ngspice CPU (2.83 to 3.16 s a bit simulated) and 20 to
+23 minutes of wall time, the model stage about 3 of them; the whole run took 178 CPU-minutes and
+39.7 minutes of wall time, over the 30 minutes that CI aims at: the lanes, each one ngspice
+process, set the wall time. What is left to cut is still the cost per bit.
