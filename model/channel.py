@@ -22,18 +22,10 @@ nothing but the grid's own band limit shapes the edges). The response to an inpu
 import numpy as np
 import skrf
 
+from icdqlink.channel import _finite  # the project's one check of a finite, non-empty input
 from icdqlink.spice import SpiceError
 
 Z0 = 50.0
-
-
-def _finite(name, *arrays):
-    for a in arrays:
-        a = np.asarray(a)
-        if a.size == 0:
-            raise SpiceError(f"{name}: empty input")
-        if not np.all(np.isfinite(a)):
-            raise SpiceError(f"{name}: an input value that is not finite")
 
 
 def uniform_grid_step(f):
