@@ -72,7 +72,7 @@ decoded without error and proves no bit error rate.
 | lane: worst eye height at the slicer input (eye_height at ss; eye_height_every_corner, stretch) | schematic | 40.1 mV | **36.9 mV** | 35.8 mV | at least 40 mV at ss (**unmet**); every corner (stretch, unmet at ss and ff) |
 | lane: worst eye width (eye_width at ss) | schematic | 35.0 ps | 29.2 ps | 34.3 ps | at least 25 ps at ss |
 | lane: energy per payload bit, both slices and the strobe path (energy) | schematic | 0.156 pJ | 0.129 pJ | 0.189 pJ | at most 0.8 pJ at tt |
-| lane: model eye against the transistor eye (model_agreement) | model and schematic | 3.4 % | 9.9 % | 15.3 % | at most 20 % |
+| lane: the model's eye height (its responses superposed over the lane's own PRBS7 symbols, same codes; peak distortion is the worst case, far lower) against the transistor eye (model_agreement) | model and schematic | 3.4 % | 9.9 % | 15.3 % | at most 20 % |
 | codes the logic found on the model: ZQ A B C D; references of slicers 0..3; strobe delay; FFE (the model's choice) | logic on the model | 13 12 12 11; 18 18 35 35; 27; 1 | 20 19 20 19; 21 20 38 39; 17; 1 | 9 7 8 8; 16 15 31 31; 18; 1 | |
 | lane: ngspice CPU seconds per bit simulated (360 bits a run; six lanes and other benches on 8 cores) | | 3.09 | 2.96 | 3.16 | (the project's benchmark) |
 | model: timing margin at BER 1e-12 (timing_margin, stretch), with the noise and jitter below | model (estimate) | 0.148 UI | 0.015 UI | 0.194 UI | at least 0.1 UI (stretch, unmet at ss) |
