@@ -156,7 +156,9 @@ bench outside the sign-off), `make design BENCH=NAME CORNER=C` (a design bench a
 signoff/icdqlink.toml` whole; it prints `signoff/pending` and the CPU time it used. On the clean
 clone above it took 39.7 minutes of wall time on 8 cores, over the 30 minutes that CI aims at,
 and 178 CPU-minutes (user + sys), under the 200 allowed; the six lanes (tt, ss, ff, each also
-with doubled wire load) are 20 to 23 minutes each, and the sign-off's benches 1,841 s.
+with doubled wire load) are 20 to 23 minutes each, and the sign-off's benches 1,841 s. A second run on a clean clone of
+the next commits (the CI's CPU print fixed, docs) ended the same way in 35.8 minutes and 157
+CPU-minutes, as the script itself printed.
 
 ## Sign-off
 
