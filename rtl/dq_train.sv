@@ -12,15 +12,21 @@
 //     exactly the symbols >= 1 and a high one on the symbols = 2: over DWORDS = 16 words
 //     (128 symbols a slicer, one period and one more) exactly 80 or 81 ones (low) and 48 or
 //     49 (high). A reference outside its eye moves the count by the part of a level that
-//     falls on the wrong side. At delay codes d0, d0 - 3, d0 + 3, d0 - 6, ..., d0 + 33
-//     (modulo 64, 23 of them: every run of 3 delay codes holds one), every one of the 32
-//     slicers' codes steps through 0, 2, ..., 62 together (every run of 2 reference codes
-//     holds one), each slicer judged alone: it passes a code when its count lies within TOL
-//     of its band (79..82 and 47..50). The count falls as the code rises, so the scan of a
-//     delay code ends once every slicer's count has gone under its band. At the first delay
-//     code at which every slicer has a passing code, each slicer goes to the middle of its
-//     first run of passing codes and the checkers hunt (as in step 1); a lock goes on to
-//     step 3, no lock to the next delay code; none of the 23: fail.
+//     falls on the wrong side. At each delay code of the scan every one of the 32 slicers'
+//     codes steps up together, each slicer judged alone: it passes a code when its count lies
+//     within TOL of its band (79..82 and 47..50). The count falls as the code rises, so the
+//     scan of a delay code ends once every slicer's count has gone under its band. At the
+//     first delay code at which every slicer has a passing code, each slicer goes to the
+//     middle of its first run of passing codes and the checkers hunt (as in step 1); a lock
+//     goes on to step 3, no lock to the next delay code of the scan.
+//     Coarse pass: delay codes d0, d0 - 3, d0 + 3, d0 - 6, ..., d0 + 33 (modulo 64, 23 of
+//     them: every run of 3 delay codes holds one), references 0, 2, ..., 62 (every run of 2
+//     holds one). It finds any window at least 3 delay codes and 2 reference codes wide.
+//     Fine pass, only when the coarse pass found none (a window narrower than that, in delay
+//     or in reference): every delay code nearest d0 first, d0, d0 - 1, d0 + 1, ..., d0 + 31,
+//     d0 - 32 (64 of them), at every reference 0, 1, ..., 63, so that it tries every pair of
+//     delay and reference codes; the coarse pass's delay codes are tried again, at the odd
+//     references. None of the 64: fail.
 //  3. Strobe delay: delay codes 0..63 in turn, the four slicers of every DQ at their present
 //     references; a code passes when no slicer of the byte fails it (both even and odd phase).
 //     The delay is set to the centre of the longest run of passing codes, start + len/2 (the
@@ -66,14 +72,19 @@ module dq_train #(
 );
   localparam int DWORDS = 16;                      // words a density measurement
   localparam int LOW_ONES = 80, HIGH_ONES = 48;    // 10/16 and 6/16 of 128, the lower of the two counts
-  localparam int NSCAN = 23;                       // delay codes of the scan: d0, d0 -+ 3, ..., d0 -+ 33
+  localparam int NSCAN = 23;                       // delay codes of the coarse pass: d0, d0 -+ 3, ..., d0 -+ 33
+  localparam int NFINE = 64;                       // of the fine pass: d0, d0 -+ 1, ..., d0 + 31, d0 - 32
 
   typedef enum logic [3:0] {T_IDLE, T_LSET, T_LWAIT, T_SSET, T_SMEAS, T_DSET, T_DMEAS, T_RSET, T_RMEAS, T_VER} tst_t;
   tst_t st;
   logic [7:0]  cnt;
-  logic [4:0]  tries;         // the scan's delay code index, 0..NSCAN-1
-  logic [4:0]  m;             // its distance from d0 in steps of 3
-  logic [5:0]  m3;
+  logic [5:0]  tries;         // the scan's delay code index, 0..NSCAN-1 (coarse), 0..NFINE-1 (fine)
+  logic        fine;          // the fine pass
+  logic        last_try;      // tries is the last delay code of the fine pass
+  logic [5:0]  tries_nx;      // the next delay code of the scan: the coarse pass's, then the fine pass's
+  logic        fine_nx;
+  logic [5:0]  m;             // the distance from d0 in steps (of 3 in the coarse pass, of 1 in the fine)
+  logic [5:0]  delta;
   logic        scanned;       // the lock follows a scan
   logic [5:0]  d0;            // delay at the start
   logic [5:0]  scan_delay;
@@ -91,21 +102,23 @@ module dq_train #(
   logic [31:0] below_seen;    // below at this or an earlier code of the present delay
 
   always @* begin
-    for (int i = 0; i < 32; i++) lk[i] = locked[i / 4];
-    m = (tries + 5'd1) >> 1;                                     // 0, 1, 1, 2, 2, ...
-    m3 = 6'({m, 1'b0} + {1'b0, m});
-    scan_delay = tries[0] ? d0 - m3 : d0 + m3;                    // d0, d0 - 3, d0 + 3, ... modulo 64
-    for (int i = 0; i < 32; i++) begin
-      n1_now[i] = (cnt == 8'd0 ? 8'd0 : n1[i]) + {4'd0, ones[4*i +: 4]};
-      if (i % 4 < 2) begin
-        in_band[i] = (n1_now[i] >= 8'(LOW_ONES - TOL)) && (n1_now[i] <= 8'(LOW_ONES + 1 + TOL));
-        below[i] = n1_now[i] < 8'(LOW_ONES - TOL);
-      end else begin
-        in_band[i] = (n1_now[i] >= 8'(HIGH_ONES - TOL)) && (n1_now[i] <= 8'(HIGH_ONES + 1 + TOL));
-        below[i] = n1_now[i] < 8'(HIGH_ONES - TOL);
-      end
-    end
-    for (int i = 0; i < 32; i++) ref_wd[6*i +: 6] = 6'((7'(lo[i]) + 7'(hi[i]) + 7'd1) >> 1);
+    m = 6'((7'(tries) + 7'd1) >> 1);                              // 0, 1, 1, 2, 2, ..., 32
+    delta = fine ? m : 6'({m, 1'b0} + m);                         // coarse: 3 m
+    scan_delay = tries[0] ? d0 - delta : d0 + delta;              // d0, d0 - delta, d0 + delta, ... modulo 64
+    last_try = fine && tries == 6'(NFINE - 1);
+    fine_nx = fine || tries == 6'(NSCAN - 1);
+    tries_nx = (!fine && tries == 6'(NSCAN - 1)) ? 6'd0 : tries + 6'd1;
+  end
+
+  // per slicer, as continuous assignments (in simulation each is worked out only when its own
+  // inputs change)
+  for (genvar i = 0; i < 32; i++) begin : g_slicer
+    localparam int BAND = (i % 4 < 2) ? LOW_ONES : HIGH_ONES;   // slicers 0, 1 low, 2, 3 high
+    assign lk[i] = locked[i / 4];
+    assign n1_now[i] = (cnt == 8'd0 ? 8'd0 : n1[i]) + {4'd0, ones[4*i +: 4]};
+    assign in_band[i] = (n1_now[i] >= 8'(BAND - TOL)) && (n1_now[i] <= 8'(BAND + 1 + TOL));
+    assign below[i] = n1_now[i] < 8'(BAND - TOL);
+    assign ref_wd[6*i +: 6] = 6'((7'(lo[i]) + 7'(hi[i]) + 7'd1) >> 1);
   end
 
   always_ff @(posedge clk) begin
@@ -113,6 +126,7 @@ module dq_train #(
       st <= T_IDLE;
       cnt <= '0;
       tries <= '0;
+      fine <= 1'b0;
       scanned <= 1'b0;
       d0 <= '0;
       code <= '0;
@@ -157,6 +171,7 @@ module dq_train #(
           second <= 1'b0;
           scanned <= 1'b0;
           tries <= '0;
+          fine <= 1'b0;
           cnt <= '0;
           st <= T_LSET;
         end
@@ -180,13 +195,13 @@ module dq_train #(
           end else if (cnt == 8'(LOCK_W)) begin
             cnt <= '0;
             code <= '0;
-            if (scanned && tries == 5'(NSCAN - 1)) begin
+            if (scanned && last_try) begin
               fail <= 1'b1;
               busy <= 1'b0;
               done <= 1'b1;
               st <= T_IDLE;
             end else begin
-              if (scanned) tries <= tries + 5'd1;
+              if (scanned) begin tries <= tries_nx; fine <= fine_nx; end
               scanned <= 1'b1;
               st <= T_SSET;
             end
@@ -230,21 +245,22 @@ module dq_train #(
             cnt <= '0;
             // the count falls as the code rises: a slicer whose count has gone under its band
             // has passed its eye, and the delay code's scan ends when every slicer has
-            if (code == 6'd62 || (below_seen | below) == '1) begin
+            if (code == (fine ? 6'd63 : 6'd62) || (below_seen | below) == '1) begin
               code <= '0;
               if ((seen | in_band) == '1) begin
                 st <= T_LSET;               // the references below are written now
-              end else if (tries == 5'(NSCAN - 1)) begin
+              end else if (last_try) begin
                 fail <= 1'b1;
                 busy <= 1'b0;
                 done <= 1'b1;
                 st <= T_IDLE;
               end else begin
-                tries <= tries + 5'd1;
+                tries <= tries_nx;
+                fine <= fine_nx;
                 st <= T_SSET;
               end
             end else begin
-              code <= code + 6'd2;
+              code <= code + (fine ? 6'd1 : 6'd2);
               st <= T_SSET;
             end
           end

@@ -475,7 +475,7 @@ module lane_env;
 
   task automatic run_train(output int took, output bit ok);
     reg_write(6'h00, 16'h0002);
-    wait_status(5, 40000, took, ok);
+    wait_status(5, 150000, took, ok);
   endtask
 
   // idle entry, `hold` word clocks idle, new divider phases, idle exit; exit_words from the

@@ -3,7 +3,7 @@
 // logic bench gives six: the hand-written slow, typical and fast views, then the model's train
 // views at slow, typical and fast), and prints the logic rows of the specification as
 // `name = number`, with a few more figures for the record (+max_words=N lowers the run's bound
-// of 200,000 word clocks). +trace=PATH writes every training measurement (view's corner, kind,
+// of 400,000 word clocks). +trace=PATH writes every training measurement (view's corner, kind,
 // code, the 32 slicers' fail flags in hex, the delay code). Any failure to run (a view refused, a sequence not
 // done within its bound, the run's bound of word clocks) prints ERROR and ends with $fatal.
 //
@@ -291,7 +291,7 @@ module logic_tb;
     end
     if ($value$plusargs("seed=%d", seed)) env.rnd = seed == 0 ? 1 : seed;
     if ($value$plusargs("trace=%s", trace_path)) env.trace_fd = $fopen(trace_path, "w");
-    env.max_words = 200000;
+    env.max_words = 400000;
     if ($value$plusargs("max_words=%d", seed)) env.max_words = seed;   // a smaller bound, for the bench's own test
 
     // reset from power-up, then the registers

@@ -29,7 +29,7 @@ module train_tb;
       env.trace_fd = $fopen(trace_path, "w");
       env.trace_tag = mode;
     end
-    env.max_words = 40000;
+    env.max_words = 160000;
     env.load_view(view_path, mode == "train");
     env.new_phases();
     env.do_reset(8, unknown);
@@ -45,7 +45,12 @@ module train_tb;
       env.run_train(took, ok);
       if (!ok) begin $display("ERROR: training not done within its bound"); $fatal(1); end
       env.reg_read(6'h02, st);
-      if (st[6]) begin $display("ERROR: training failed (no error-free window or no lock)"); $fatal(1); end
+      if (st[6]) begin
+        $display("training: %0d word clocks, failed", took);
+        if (env.trace_fd) $fclose(env.trace_fd);   // the trace up to the failure, for the record
+        $display("ERROR: training failed (no error-free window or no lock)");
+        $fatal(1);
+      end
       $display("training: %0d word clocks", took);
       env.idle_cycle(20, 1000, exit_words, ok);
       if (!ok) begin $display("ERROR: idle exit not done within 1000 word clocks"); $fatal(1); end
