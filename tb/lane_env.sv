@@ -83,6 +83,7 @@ module lane_env;
   real   eye [0:63][0:3][0:5];          // code, slicer, v0min v0max v1min v1max v2min v2max
   int    ffe, settle_words;
   bit    view_train;                    // the view holds the train-mode records
+  int    view_count = 0;                // views loaded so far (a new view clears the slicers' decision tables)
 
   function automatic int step_index(string s);
     if (s == "C") return 0;
@@ -229,6 +230,7 @@ module lane_env;
       for (int j = 0; j < 4; j++) if (!eye_seen[i][j]) view_train = 0;
     end
     if (need_train && !view_train) view_fail(path, 0, "a train-mode record (dac, slicer_offset, eye, ffe, settle_word_clocks) missing");
+    view_count++;
     $display("view %s: corner %s, vddq %0.4f V, zq_ref %0.1f ohm", path, view_corner, vddq, zq_ref_ohm);
   endtask
 
@@ -325,10 +327,17 @@ module lane_env;
   endtask
 
   // ---------------------------------------------------------------- channel and slicers
-  localparam int HIST = 256;
-  int sym_hist [0:7][0:HIST-1];
-  int sent [0:7];                    // symbols sent so far, per DQ
+  // The symbols sent are kept per DQ as 2 GHz words of eight in two bit planes, two = h & l and
+  // one = h ^ l, so that a symbol's level h + l is 2 * two + one (an unknown rail counts as
+  // level 0). HWORDS words hold far more than the longest latency (64 symbols and the eight of
+  // a word). The channel works on whole words with vector operations: Icarus pays for every
+  // load and store of a variable, so a loop over symbols would cost most of the run.
+  localparam int HWORDS = 32;
+  logic [7:0] hist_two [0:7][0:HWORDS-1];  // bit i: symbol i of the word is level 2
+  logic [7:0] hist_one [0:7][0:HWORDS-1];  // bit i: symbol i of the word is level 1
+  int sent_words = 0;                // 2 GHz words sent so far (eight symbols each, every DQ)
   int divphase [0:7];
+  int latency [0:7];                 // lat(k), set with the phases
   int tx_invalid = 0;                // rail pair (0, 1) or unknown rails after reset
   bit after_reset = 0;
   int unsigned rnd = 32'h1234_5678;
@@ -340,65 +349,98 @@ module lane_env;
     return rnd;
   endfunction
 
-  task automatic new_phases();
-    for (int k = 0; k < 8; k++) divphase[k] = next_rnd() % 4;
-  endtask
-
   function automatic int lat(int k);
     return 37 + 3 * k + 2 * divphase[k];
   endfunction
 
-  function automatic int low_q(int i);     // q15..q0 order of the receive half
-    case (i) 0: return 7; 1: return 3; 2: return 6; 3: return 2; 4: return 5; 5: return 1; 6: return 4; default: return 0; endcase
-  endfunction
-  function automatic int high_q(int i);
-    return low_q(i) + 8;
-  endfunction
+  task automatic new_phases();
+    for (int k = 0; k < 8; k++) divphase[k] = next_rnd() % 4;
+    for (int k = 0; k < 8; k++) latency[k] = lat(k);
+  endtask
 
   initial for (int k = 0; k < 8; k++) begin
-    sent[k] = 0;
     divphase[k] = 0;
-    for (int i = 0; i < HIST; i++) sym_hist[k][i] = 0;
+    latency[k] = lat(k);
+    for (int i = 0; i < HWORDS; i++) begin hist_two[k][i] = '0; hist_one[k][i] = '0; end
   end
 
+  // Each slicer's decisions at the codes in force, as masks over the eight symbols of a word:
+  // bit i of dlo[k][j] (dhi[k][j]) is the decision of DQ k's low (high) slicer that takes
+  // symbol i (even i: the odd-phase slicers 1 and 3; odd i: 0 and 2) on the eye record's value
+  // j at the present delay code (j = 2 lv + e: level lv, its least value e = 0 or greatest
+  // e = 1): 1 when vin + offset > dac(its code). The masks are worked out again whenever a code
+  // or the view changes, so the decisions are those of the comparison made symbol by symbol.
+  logic [7:0]   dlo [0:7][0:5];
+  logic [7:0]   dhi [0:7][0:5];
+  logic [197:0] dec_codes = 'x;      // the delay and reference codes the masks were made at
+  int           dec_view = -1;
+
   always @(posedge clk2) begin : channel
-    int lv, first, sl_lo, sl_hi, rb, dcode;
-    real vlo, vhi;
-    logic [15:0] qw;
-    logic h, l;
+    int k, s, j, i, first, w0, dcode;
+    logic [7:0] h8, l8, bad, two, one, zero, r8, lo, hi;
+    logic [15:0] win_two, win_one;
+    logic [127:0] q_all;
+    logic d [0:3];
     dcode = delay_code;
-    for (int k = 0; k < 8; k++) begin
-      // the serializer takes the rails now (values from before this edge)
-      for (int i = 0; i < 8; i++) begin
-        h = tx_h[8*k + i];
-        l = tx_l[8*k + i];
-        if (h === 1'bx || l === 1'bx || h === 1'bz || l === 1'bz) begin
-          lv = 0;
-          if (after_reset) tx_invalid++;
-        end else begin
-          if (!h && l) tx_invalid++;
-          lv = (h ? 1 : 0) + (l ? 1 : 0);
-        end
-        sym_hist[k][sent[k] % HIST] = lv;
-        sent[k]++;
+    if (view_train && (dec_view != view_count || {delay_code, ref_code} !== dec_codes)) begin
+      for (k = 0; k < 8; k++) for (j = 0; j < 6; j++) begin
+        for (s = 0; s < 4; s++) d[s] = (eye[dcode][s][j] + sl_off[s] > dac[ref_code[24*k + 6*s +: 6]]);
+        dlo[k][j] = ({8{d[1]}} & 8'h55) | ({8{d[0]}} & 8'hAA);
+        dhi[k][j] = ({8{d[3]}} & 8'h55) | ({8{d[2]}} & 8'hAA);
       end
-      // the receiver's 2 GHz word: the eight symbols that arrive now
-      qw = '0;
-      first = sent[k] - lat(k) - 8;
-      if (view_train && first >= 0 && dcode >= 0 && dcode < 64) begin
-        for (int i = 0; i < 8; i++) begin
-          lv = sym_hist[k][(first + i) % HIST];
-          sl_lo = (i % 2 == 0) ? 1 : 0;
-          sl_hi = sl_lo + 2;
-          rb = next_rnd() & 1;
-          vlo = eye[dcode][sl_lo][2 * lv + rb];
-          vhi = eye[dcode][sl_hi][2 * lv + rb];
-          qw[low_q(i)] = (vlo + sl_off[sl_lo] > dac[ref_code[24*k + 6*sl_lo +: 6]]);
-          qw[high_q(i)] = (vhi + sl_off[sl_hi] > dac[ref_code[24*k + 6*sl_hi +: 6]]);
-        end
-      end
-      rx_q[16*k +: 16] <= qw;
+      dec_codes = {delay_code, ref_code};
+      dec_view = view_count;
     end
+    for (k = 0; k < 8; k++) begin
+      // the serializer takes the rails now (values from before this edge)
+      h8 = tx_h[8*k +: 8];
+      l8 = tx_l[8*k +: 8];
+      if ((^{h8, l8}) === 1'bx) begin          // an unknown or floating rail: level 0
+        for (i = 0; i < 8; i++) begin
+          if ((h8[i] ^ l8[i]) === 1'bx) begin
+            h8[i] = 1'b0;
+            l8[i] = 1'b0;
+            if (after_reset) tx_invalid++;
+          end
+        end
+      end
+      bad = ~h8 & l8;
+      if (bad != 8'd0) tx_invalid += $countones(bad);
+      hist_two[k][sent_words % HWORDS] = h8 & l8;
+      hist_one[k][sent_words % HWORDS] = h8 ^ l8;
+    end
+    sent_words++;
+    for (k = 0; k < 8; k++) begin
+      // the receiver's 2 GHz word: the eight symbols that arrive now, first .. first + 7
+      first = 8 * sent_words - latency[k] - 8;
+      if (view_train && first >= 0 && dcode >= 0 && dcode < 64) begin
+        w0 = first >> 3;
+        win_two = {hist_two[k][(w0 + 1) % HWORDS], hist_two[k][w0 % HWORDS]} >> (first & 7);
+        win_one = {hist_one[k][(w0 + 1) % HWORDS], hist_one[k][w0 % HWORDS]} >> (first & 7);
+        two = win_two[7:0];
+        one = win_one[7:0];
+        zero = ~(two | one);
+        // which extreme of its level each symbol takes: one pseudo-random bit a symbol, symbol 0
+        // first (next_rnd(), written out)
+        for (i = 0; i < 8; i++) begin
+          rnd ^= rnd << 13;
+          rnd ^= rnd >> 17;
+          rnd ^= rnd << 5;
+          r8[i] = rnd[0];
+        end
+        lo = (r8 & ((two & dlo[k][5]) | (one & dlo[k][3]) | (zero & dlo[k][1])))
+           | (~r8 & ((two & dlo[k][4]) | (one & dlo[k][2]) | (zero & dlo[k][0])));
+        hi = (r8 & ((two & dhi[k][5]) | (one & dhi[k][3]) | (zero & dhi[k][1])))
+           | (~r8 & ((two & dhi[k][4]) | (one & dhi[k][2]) | (zero & dhi[k][0])));
+        // q15..q0 in the receive half's order: low bits q7 q3 q6 q2 q5 q1 q4 q0 and high bits
+        // q15 q11 q14 q10 q13 q9 q12 q8 for symbols 0..7
+        q_all[16*k +: 16] = {hi[0], hi[2], hi[4], hi[6], hi[1], hi[3], hi[5], hi[7],
+                             lo[0], lo[2], lo[4], lo[6], lo[1], lo[3], lo[5], lo[7]};
+      end else begin
+        q_all[16*k +: 16] = '0;
+      end
+    end
+    rx_q <= q_all;                   // one update of the receive words a 2 GHz cycle
   end
 
   // ---------------------------------------------------------------- trace of the training
