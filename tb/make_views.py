@@ -17,7 +17,13 @@ the analog view of the training hand-off (docs/training.md). Figures, per corner
     slicers half a code later than the low ones; each level's spread grows with the square of
     the distance from the centre and is capped where the eye is closed by a whole level step;
     the outer levels spread outwards by a quarter of what they spread into the eyes.
-Run: python3 tb/make_views.py (writes the three files; they are committed with this script).
+
+It also writes tests/cases/model_view_train_ss_cwire2_noeye.txt, a view with no window at all:
+the model's train view at ss with the wire load doubled (tests/cases/model_view_train_ss_cwire2.txt)
+with one change, every eye voltage set to 0 V (no signal at the receiver, as with an open DQ
+line); every other record is the model's. No delay code and no reference code opens an eye on
+it, so the training must end with its failure flag after trying every delay code.
+Run: python3 tb/make_views.py (writes the four files; they are committed with this script).
 """
 import math
 from pathlib import Path
@@ -76,11 +82,34 @@ def view(corner):
     return "\n".join(lines) + "\n"
 
 
+NOEYE_FROM = ROOT / "tests" / "cases" / "model_view_train_ss_cwire2.txt"
+NOEYE = ROOT / "tests" / "cases" / "model_view_train_ss_cwire2_noeye.txt"
+
+
+def noeye_view(text):
+    """The view `text` with every eye record's six voltages set to 0 V, under a head that says so."""
+    lines = ["# A view with no window at all, written by tb/make_views.py from",
+             "# tests/cases/model_view_train_ss_cwire2.txt (the model's train view at ss with the wire load",
+             "# doubled) with one change: every eye voltage set to 0 V (no signal at the receiver, as",
+             "# with an open DQ line). Every other record is the model's. Its head follows.",
+             "#"]
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == "eye":
+            if len(words) != 9:
+                raise ValueError(f"eye record with {len(words)} fields: {line!r}")
+            line = " ".join(words[:3] + ["0"] * 6)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def main():
     for corner in CORNERS:
         path = ROOT / "tests" / "cases" / f"analog_view_{corner}.txt"
         path.write_text(view(corner))
         print(f"wrote {path.relative_to(ROOT)}")
+    NOEYE.write_text(noeye_view(NOEYE_FROM.read_text()))
+    print(f"wrote {NOEYE.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":

@@ -7,7 +7,12 @@ references, at which the logic sweeps the delay last), on the tt view and on the
 same view with large slicer offsets of both signs (a swapped offset sign or a factor of 2 in the
 models would move a reference by 2 to 5 codes), and on the model's three train views (narrow
 eyes, low and high references independent, none open at the reset references: the training's
-scan by ones-density, whose band of counts is checked here against the project's coder)."""
+scan by ones-density, whose band of counts is checked here against the project's coder); and
+the scan's two passes: on the model's view at ss with the wire load doubled, whose every-slicer
+window is one delay code wide at codes the coarse pass does not try, the training must end
+without its failure flag at a delay code of that window, the fine pass trying the delay codes
+nearest d0 first at every reference; on the same view with every eye voltage 0 V (no window at
+all) it must end with the failure flag after the 23 coarse and the 64 fine delay codes."""
 import importlib.util
 import shutil
 from pathlib import Path
@@ -215,3 +220,96 @@ def test_the_bench_fails_on_a_missing_view(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "VIEWS", [tmp_path / "none.txt"] + bench.VIEWS[1:])
     with pytest.raises(SpiceError, match="missing"):
         bench.main(tmp_path)
+
+
+# ---------------------------------------------------------------- the scan's coarse and fine passes
+D0 = 32      # the reset delay code: the training starts from the delay in force
+
+
+def coarse_codes(d0=D0):
+    """The coarse pass's delay codes in order: d0, d0 - 3, d0 + 3, ..., d0 - 33, d0 + 33 (modulo 64)."""
+    return [(d0 + (-1 if t % 2 else 1) * 3 * ((t + 1) // 2)) % 64 for t in range(23)]
+
+
+def fine_codes(d0=D0):
+    """The fine pass's: d0, d0 - 1, d0 + 1, ..., d0 + 31, d0 - 32 (modulo 64)."""
+    return [(d0 + (-1 if t % 2 else 1) * ((t + 1) // 2)) % 64 for t in range(64)]
+
+
+def windows(path):
+    """The delay codes at which every slicer has a reference code that decides both extremes of
+    every level right (the behavioural eye)."""
+    dac, off, eye = _view(path)
+    return [d for d in range(64)
+            if all(any(_right(eye, dac, off, d, s, c) for c in range(64)) for s in range(4))]
+
+
+def scans(folder):
+    """The scan's measurements in the trace of a train run: [(delay code, [reference codes])], one
+    entry a delay code's scan (each starts at reference code 0), in order."""
+    runs = []
+    for line in (Path(folder) / "trace_train.txt").read_text().splitlines():
+        w = line.split()
+        if len(w) == 5 and w[1] == "scan":
+            code, delay = int(w[2]), int(w[4])
+            if code == 0:
+                runs.append((delay, []))
+            assert runs and runs[-1][0] == delay, line
+            runs[-1][1].append(code)
+    return runs
+
+
+def test_the_scan_orders_cover_the_delay_codes():
+    assert len(set(coarse_codes())) == 23 and sorted(fine_codes()) == list(range(64))
+    # every run of three delay codes (modulo 64) holds a coarse one
+    assert all({d, (d + 1) % 64, (d + 2) % 64} & set(coarse_codes()) for d in range(64))
+
+
+def test_training_finds_the_one_code_window_of_the_ss_wire2_view(run_folder):
+    view = CASES / "model_view_train_ss_cwire2.txt"
+    dac, off, eye = _view(view)
+    found = windows(view)
+    # three windows, one delay code wide each, none of them a coarse code
+    assert found == [16, 37, 58]
+    assert not set(found) & set(coarse_codes())
+    codes = logicsim.run(view, run_folder, "train")      # raises on the training's failure flag
+    assert codes["delay"] in found, codes
+    for s in range(4):
+        assert _right(eye, dac, off, codes["delay"], s, codes["ref"][s]), (s, codes)
+    runs = scans(run_folder)
+    delays = [d for d, _ in runs]
+    assert delays[:23] == coarse_codes(), delays
+    fine = delays[23:]
+    assert fine and fine == fine_codes()[:len(fine)] and fine[-1] in found, delays
+    # the coarse pass at the even references, the fine one at every reference
+    assert all(refs == list(range(0, 2 * len(refs), 2)) for _, refs in runs[:23])
+    assert all(refs == list(range(len(refs))) for _, refs in runs[23:])
+
+
+def test_training_fails_on_a_view_with_no_window(run_folder):
+    from icdqlink.spice import SpiceError
+    view = CASES / "model_view_train_ss_cwire2_noeye.txt"
+    assert windows(view) == []
+    with pytest.raises(SpiceError, match="training failed"):
+        logicsim.run(view, run_folder, "train")
+    assert [d for d, _ in scans(run_folder)] == coarse_codes() + fine_codes()
+
+
+def test_the_no_window_view_is_its_generators():
+    # tests/cases/model_view_train_ss_cwire2_noeye.txt: written by tb/make_views.py from the ss
+    # wire2 view, every eye voltage 0 V, every other record the same
+    spec_v = importlib.util.spec_from_file_location("make_views", ROOT / "tb" / "make_views.py")
+    make_views = importlib.util.module_from_spec(spec_v)
+    spec_v.loader.exec_module(make_views)
+    source = (CASES / "model_view_train_ss_cwire2.txt").read_text()
+    text = (CASES / "model_view_train_ss_cwire2_noeye.txt").read_text()
+    assert text == make_views.noeye_view(source)
+
+    def records(t):
+        return [l for l in t.splitlines() if l.split() and not l.startswith("#")]
+    a, b = records(source), records(text)
+    assert len(a) == len(b) and sum(x.startswith("eye ") for x in b) == 256
+    assert [x for x in a if not x.startswith("eye ")] == [x for x in b if not x.startswith("eye ")]
+    assert all(x.split()[3:] == ["0"] * 6 for x in b if x.startswith("eye "))
+    with pytest.raises(ValueError):
+        make_views.noeye_view("eye 1 2 0.1 0.2\n")
