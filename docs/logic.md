@@ -7,7 +7,8 @@ search, the idle state and the registers. Plain flip-flops with a synchronous re
 (the synthesis check refuses one), no initial block or delay in rtl/. The figures below come
 from RTL simulation in Icarus around behavioural analog blocks, on three hand-written analog
 views and on the model's three train views (its peak-distortion eyes, written by the model's
-runs; not from transistors).
+runs; not from transistors), and in the tests on the model's view at ss with doubled wire load
+and on a view with no window.
 
 ## Files
 
@@ -24,8 +25,9 @@ runs; not from transistors).
 | tb/lane_env.sv | the logic with behavioural replica, channel and slicers read from an analog view; register and sequence tasks |
 | tb/logic_tb.sv | the self-checking bench: reset test, registers, ZQ, training, PRBS, idle, on six views |
 | tb/train_tb.sv | the lane's top: modes `zq` and `train` on one view, writes the codes file |
-| tb/make_views.py | writes the three hand-written views tests/cases/analog_view_{tt,ss,ff}.txt |
+| tb/make_views.py | writes the three hand-written views tests/cases/analog_view_{tt,ss,ff}.txt, and the no-window view tests/cases/model_view_train_ss_cwire2_noeye.txt from the ss doubled-load view |
 | tests/cases/model_view_train_{ss,tt,ff}.txt | the model's train views, written by the model's runs (their heads say which) |
+| tests/cases/model_view_train_ss_cwire2.txt | the model's train view at ss with doubled wire load (windows one delay code wide; the tests train on it) |
 | icdqlink/logicsim.py | run(view_path, folder, mode) -> codes, for the model and the lane |
 | benches/logic.py | the logic bench (command bench `logic` of the sign-off) |
 
@@ -82,14 +84,28 @@ a density measurement sets a code, waits 6 word clocks, counts 16 words.
    over 16 words (128 symbols a slicer: a period and one more) a low slicer whose reference sits
    inside its eye counts exactly 80 or 81 ones (the symbols >= 1) and a high one 48 or 49 (the
    symbols = 2), whatever the start; outside its eye the count moves by the part of a level that
-   falls on the wrong side. At delay codes d0, d0 - 3, d0 + 3, ..., d0 -+ 33 (modulo 64, 23
-   codes: every run of three delay codes holds one) all 32 slicers' codes step 0, 2, ..., 62
-   together (every run of two reference codes holds one), each slicer judged alone: it passes a
-   code when its count lies within 1 of its band (79 to 82, 47 to 50). The count falls as the
-   code rises, so a delay code's scan ends when every slicer's count has gone under its band.
-   At the first delay code at which every slicer has a passing code, each slicer goes to the
-   middle of its first passing run and the checkers hunt as in step 1: a lock goes on to step
-   3, no lock to the next delay code; after the 23rd, fail.
+   falls on the wrong side. At each delay code of the scan all 32 slicers' codes step up
+   together, each slicer judged alone: it passes a code when its count lies within 1 of its band
+   (79 to 82, 47 to 50). The count falls as the code rises, so a delay code's scan ends when
+   every slicer's count has gone under its band. At the first delay code at which every slicer
+   has a passing code, each slicer goes to the middle of its first passing run and the checkers
+   hunt as in step 1: a lock goes on to step 3, no lock to the next delay code of the scan.
+   - Coarse pass: delay codes d0, d0 - 3, d0 + 3, ..., d0 -+ 33 (modulo 64, 23 codes: every run
+     of three delay codes holds one), references 0, 2, ..., 62 (every run of two holds one). It
+     finds any window at least three delay codes and two reference codes wide, and on such
+     eyes it is all the scan does.
+   - Fine pass, only when the coarse pass found no window: every delay code, nearest d0 first
+     (d0, d0 - 1, d0 + 1, ..., d0 + 31, d0 - 32: 64 codes), at every reference 0, 1, ..., 63,
+     so that every pair of delay and reference codes is tried; the coarse pass's delay codes
+     come again, at the odd references as well. After the 64th, fail.
+   Why every reference in the fine pass: an eye one delay code wide is narrow in voltage too.
+   On the model's view at ss with doubled wire load (below) every slicer has a reference
+   inside its eye only at delay codes 16, 37 and 58; at 37 and 58 slicer 1 passes at reference
+   22 only and slicer 3 at 37 only, which the even references of the coarse pass miss. Why
+   nearest d0 first, as the coarse pass: d0 is the delay in force (the reset code, the middle
+   of the range, or the last trained one), and the window is most likely near it. Why not
+   skip the coarse codes: the index arithmetic stays that of the coarse pass with a step of
+   one, and those codes are untried at the odd references.
 3. Delay: codes 0..63 at the present references; a code passes when no slicer of the byte fails
    (even and odd phase); the delay goes to the centre of the longest passing run,
    start + length/2.
@@ -105,9 +121,12 @@ checkers; nothing writes a code while idle, so every trained code is held. Exit 
 transmitters on the held codes, restarts every hunt, and counts word clocks until all eight DQs
 are locked and a word without error has arrived on each (register EXITW).
 
-Size. `make synth` (Yosys 0.69, read_slang, `synth -top dq_byte`): 19,033 generic cells,
-3,246 of them flip-flops (15,841 and about 2,800 before the scan by ones-density: its 32
-8-bit counters, the ones counts of the receive paths and the comparisons with the bands). By
+Size. `make synth` (Yosys 0.69, read_slang, `synth -top dq_byte`): 18,970 generic cells,
+3,248 of them flip-flops (19,033 and 3,246 before the fine pass of the scan, which adds the
+pass flag and a sixth bit of the delay index; the per-slicer count comparisons, now written as
+continuous assignments, came out 63 cells smaller in this run; 15,841 and about 2,800 before
+the scan by ones-density: its 32 8-bit counters, the ones counts of the receive paths and the
+comparisons with the bands). By
 block, from an older run with --keep-hierarchy (before the density scan, the lock's reference
 scaling since removed and the second sweeps): about 1,050 a receive path, 300 a transmit path,
 2,450 the training, 255 the ZQ sequencer, 1,600 the registers and idle logic. The ASAP7
@@ -146,12 +165,34 @@ force, so a host may preset its start.
 | training on the model's ff view: scan at 32, 29, 35, 26, 38, 23, 41, 20, 44, 17 | 7728 |
 | idle exit to the first word without error on all eight DQs (logic only) | 14 |
 
-A scan at one delay code takes up to 32 reference codes of 23 word clocks (736) and ends
-when every slicer's count has gone under its band (13 to 21 codes on these views). At most the
-training takes the first lock try, 23 such scans each followed by a lock try (about 17,600)
-and the sweeps (about 4,100): about 21,700 word clocks. The lane's top (tb/train_tb.sv, `icdqlink.logicsim.run(view,
-folder, "train")`, a different pseudo-random stream) took 5842, 6417 and 7846 word clocks on
-the model's tt, ss and ff views.
+A coarse pass's scan at one delay code takes up to 32 reference codes of 23 word clocks (736), a
+fine pass's up to 64 (1,472); each ends when every slicer's count has gone under its band (13
+to 21 codes in the coarse pass on these views). On all six views the coarse pass finds the
+window, so the fine pass is never entered and the figures above are those of the scan before
+it had one (the bench's trace and log are the same, line for line). At most the training takes
+the first lock try, 23 coarse scans and 64 fine ones each followed by a lock try (about
+113,600) and the sweeps (about 4,100): about 117,700 word clocks, 118 us at the 1 GHz word
+clock; the benches wait up to 150,000 for it.
+
+The lane's top (tb/train_tb.sv, a different pseudo-random stream; vvp on it as
+`icdqlink.logicsim.run(view, folder, "train")` runs it for the model stage and the logic's
+tests, its log's `training:` line) took, in word clocks of training:
+
+| view | coarse pass | fine pass | training | before the fine pass |
+|---|---|---|---|---|
+| model's tt | found at 26 (4th code) | not entered | 5,842 | 5,842 |
+| model's ss | found at 38 (5th) | not entered | 6,417 | 6,417 |
+| model's ff | found at 17 (10th) | not entered | 7,846 | 7,846 |
+| model's ss, wire load doubled | none of the 23 (18 to 21 references each) | 32, 31, 33, 30, 34, 29, 35, 28, 36, 27, 37 (35 to 40 references each), lock at 37 | 24,429 | failed (after 23 scans) |
+| the same, every eye voltage 0 V | none | none of the 64 (2 references each) | 4,030, failed | failed |
+
+On the doubled-load view the lock at 37 is followed by the delay sweep at the scan's
+references, which passes at 16, 37 and 58 alone (three runs of one code; the first is kept),
+so the delay goes to 16 and the references to 24 23 37 38 (DQ 0), inside every slicer's eye
+there (slicer 0 23 to 24, slicer 1 22 to 23, slicer 2 36 to 37, slicer 3 37 to 38); the
+check then passes on all 32 slicers. The codes and the training's word clocks on the tt, ss
+and ff views are the same as before the fine pass (tt's trace compared line for line with the
+run before it, ss and ff by their codes and word clocks).
 
 The 14 word clocks of the idle exit include the bench's channel latency (37 to 64 symbols,
 2.3 to 4 word clocks); the specification's idle exit row adds the analog settling from the
@@ -164,8 +205,11 @@ model (the view's settle_word_clocks, which the logic does not use).
 tb/logic_tb.sv in Icarus (iverilog -g2012), runs it on the six views (the three hand-written
 ones, then the model's three), prints the rows and keeps the training trace (logic_trace.txt:
 view and corner, kind (delay, ref, scan), code, the 32 slicers' fail flags, the delay code) in
-its folder. The bench bounds itself at 200,000 word clocks and ends with ERROR on any failure
-to run; the script then exits non-zero with the reason. It takes about 5 minutes on one core.
+its folder. The bench bounds itself at 400,000 word clocks (room for one view's longest
+training, about 117,700, beside the other views') and ends with ERROR on any failure to run; the
+script then exits non-zero with the reason. It takes about 5 minutes on one core: 289.7 CPU
+seconds on this version, 380.7 before the cheaper channel below (one `signoff sim` run each, on
+a shared machine).
 
 Behavioural blocks (tb/lane_env.sv), from the analog view: the replica (v(zq) = vddq Gup /
 (Gup + Gdn) over the legs on, each at its code and step from the view, the reference from zq to
@@ -175,6 +219,23 @@ the phase drawn anew at reset and at each idle exit), the slicers (vin from the 
 the delay code in force for the level sent, its least or greatest by a seeded pseudo-random bit
 a symbol; decides 1 when vin + offset > dac(code)). The reader refuses a missing, repeated,
 unknown or garbled record.
+
+Cost in Icarus. Icarus pays for every load and store of a variable, so the channel works on
+whole 2 GHz words: the symbols sent are kept as two bit planes a word (level 2, level 1), and
+each slicer's decision on each level's least and greatest value at the codes in force is a
+mask over the eight symbols of a word, worked out again whenever a code or the view changes;
+the pseudo-random bits are drawn as before, one a symbol in the same order, so every decision
+is the one that the comparison made symbol by symbol gave (the lane's top on the tt view wrote
+the same trace and codes, line for line, and the logic bench the same trace and log). In the
+training the per-slicer density counts of rtl/dq_train.sv are continuous assignments, each
+worked out only when its own inputs change (the same logic). Together they take the cost of a
+word clock of training on the tt view from 36.0 to 25.1 million instructions (callgrind's count,
+which does not depend on the machine's load: a run of 300 word clocks from the start of training
+less one of 100); the train-mode run of the
+lane's top on the tt view (ZQ, training, idle exit: 6,396 word clocks) took 63, 80 and 81 CPU
+seconds before and 48, 51 and 50 after (three runs of each, a before and an after at once, on a
+shared machine). Most of what is left is the logic itself: the receive paths' decoders and
+checkers, the transmit paths' generators, the training's counts.
 
 The three hand-written views (tests/cases/analog_view_{ss,tt,ff}.txt) are written by
 tb/make_views.py from typed figures: legs about 300 ohm at mid-code falling with code, the
@@ -201,7 +262,8 @@ What each row compares is in the head of tb/logic_tb.sv. Two definitions are the
 ## What was run, and what it printed
 
 `signoff sim signoff/icdqlink.toml logic --corner tt` (RTL in Icarus, on the six views; every
-row met):
+row met; the same figures, trace and log before and after the scan's fine pass and the cheaper
+channel):
 
 ```
 zq_open_flagged = 1
@@ -232,15 +294,17 @@ On the model's views the bench's log (logic_tb.log) gives, for DQ 0: tt referenc
 within one code of the exact search on each. The bench's own setting is the models'
 pseudo-random seed (which extreme of each level a slicer sees, and the divider phases); the
 measurement lengths are the logic's. Seeds 7 and 99 (vvp with +seed=7, +seed=99, on the same
-six views) printed the same nine rows, with the training taking 4135 word clocks on every
-hand-written view and 5822 to 5845 (tt), 6397 to 6443 (ss) and 7754 (ff) on the model's. The
+six views; run again on this version, the same figures) printed the same nine rows, with the
+training taking 4135 word clocks on every hand-written view and 5822 to 5845 (tt), 6397 to 6443 (ss) and 7754 (ff) on the model's. The
 delay and reference figures are the rounding of a centre that falls between codes, inside
 their 1-step limits by 0.5 and 0.32 of a step.
 
-`make synth`: 19,033 cells (Yosys generic cells; no latch; `check` clean).
+`make synth`: 18,970 cells (Yosys generic cells; no latch; `check` clean; 19,033 before the
+fine pass).
 
 `python3 -m pytest tests/test_logicsim.py tests/test_logic_bench.py tests/test_logic_reset.py`
-(54 tests, passed): the reset test counting 0 unknown outputs on the logic and exactly 64 on
+(58 tests, passed; 576 CPU seconds, of which the doubled-load training takes about 130 to 170
+and the no-window one about 20): the reset test counting 0 unknown outputs on the logic and exactly 64 on
 a copy whose serializer rail dh has no reset; the codes-file and row
 parsers (good, missing, repeated, garbled, out of range), a ZQ run on the tt view against an
 exact search worked out in Python on the view (equal codes), the open reference (fail, code c
@@ -251,17 +315,29 @@ with every eye voltage 20 % lower (no delay open at the reset references), and o
 three train views (codes inside the windows above, every level decided right); the band of the
 density scan (80 or 81 and 48 or 49 ones in any 128 symbols of one phase of PRBS7 through the
 project's coder, the constants of rtl/dq_train.sv); the bench's failures past its
-bound of word clocks and on a missing view.
+bound of word clocks and on a missing view; the scan's two passes: on the model's view at ss
+with doubled wire load (its every-slicer windows worked out in Python: delay codes 16, 37 and
+58, one code each, none a coarse code) the training ends without its failure flag at a delay
+of that window with every DQ 0 reference inside its eye, the trace holding the 23 coarse delay
+codes in order at the even references, then the fine ones nearest d0 first at every
+reference; on tests/cases/model_view_train_ss_cwire2_noeye.txt (the same view with every eye
+voltage 0 V, written by tb/make_views.py, which the test checks) it ends with the failure flag
+after exactly the 23 coarse and the 64 fine delay codes. The same two runs of the lane's top
+on the version before the fine pass: the first ended with the failure flag, the second's trace
+held the 23 coarse delay codes only, so both tests fail there.
 
 The logic fault, tests/faults/logic_zq_b_polarity.patch (step B with the polarity of C and
 D), applies to this version (patch -p1 --dry-run) and, applied to a copy of the project
-(git archive of this branch), `signoff sim signoff/icdqlink.toml logic --corner tt` on that
+(this version's tracked files), `signoff sim signoff/icdqlink.toml logic --corner tt` on that
 copy printed zq_code_error_lsb = 31 (the B search ended at code 31, at 0 on the model's ss
 view, and set fail on all six views): "row zq_search, missed: 31 LSB (at most 1)", every other
 row met.
 
 Not done here: the ASAP7 OpenROAD flow (its own script and rows), and the lane on the codes
-that the logic finds. The density scan's band was set on the behavioural slicers, which see one
-of two extremes of each level; on eyes whose edges are spread (transistors, noise) a code at
-the edge of an eye may pass the scan with one or two wrong decisions in 128, which the
-checker's sweeps after the lock then judge.
+that the logic finds. The model and lane benches at ss with doubled wire load
+(`signoff sim signoff/icdqlink.toml model --corner ss --at cwire=3e-16`, and `lane`) were not
+run on this version: their train view is the one the tests train on, but what the lane's
+transistor run then gives there is not known here. The density scan's band was set on the
+behavioural slicers, which see one of two extremes of each level; on eyes whose edges are
+spread (transistors, noise) a code at the edge of an eye may pass the scan with one or two
+wrong decisions in 128, which the checker's sweeps after the lock then judge.

@@ -274,7 +274,12 @@ choice forced to code 1 (not committed; the same command) stopped at the same tr
 (its view: all four eyes open at delay codes 19, 20, 39 to 41, 61 and 62, least opening 5.28
 mV), so it is not the choice of FFE code. It stays unmet.
 The view is kept as tests/cases/model_view_train_ss_cwire2.txt (a test input: the model's read-back
-test reads it; no test runs the training on it).
+test reads it, and the logic's tests train on it). Why the training missed those codes was
+found later in the logic: its scan tried every third delay code (d0, d0 -+ 3, ...), and none of
+16, 37 and 58 is one of them. The scan now has a fine pass, every delay code at every reference,
+when the coarse one finds nothing; on this view the training then ends at delay 16 with
+references 24 23 37 38 (the logic's description, section "The sequence and its time"). The
+model and lane benches at this load were not run again after that change.
 
 ### Simulation settings
 

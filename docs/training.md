@@ -24,6 +24,39 @@ result is shared between benches and nothing is cached: each run derives its own
    gives its eye, margins and budget at the trained codes, and idle_exit_word_clocks.
 6. (lane only) The corner's whole transistor deck on those codes, and model_error_pct.
 
+## The training's search and its time (step 5)
+
+The training (rtl/dq_train.sv; the logic's description, section "Architecture", Training, has
+every step) first tries a lock at the codes in force; when that fails it scans by
+ones-density, which needs no lock: at each delay code of the scan every slicer's reference
+steps up, each slicer judged alone by its count of 1 decisions over 16 words, until at one
+delay code every slicer has a reference inside its eye. The scan has two passes:
+- coarse: delay codes d0, d0 - 3, d0 + 3, ..., d0 + 33 (23 codes; every run of three holds
+  one) at references 0, 2, ..., 62; it finds any window three delay codes and two reference
+  codes wide;
+- fine, only when the coarse pass found none: every delay code, nearest d0 first (d0, d0 - 1,
+  d0 + 1, ..., d0 - 32), at every reference 0..63, so that every pair of codes is tried; after
+  the 64th, the failure flag.
+Then the checker's sweeps (delay, references, both again) and the check, as before.
+
+Word clocks of the training on the model's views, from the lane's top in mode train
+(`icdqlink.logicsim.run(view, folder, "train")`, which the model stage and the logic's tests
+call: vvp on tb/train_tb.sv, its log's `training:` line; RTL in Icarus on the model's
+peak-distortion views, not transistors):
+
+| view (tests/cases/) | scan | word clocks | before the fine pass |
+|---|---|---|---|
+| model_view_train_tt.txt | coarse, found at delay 26 | 5,842 | 5,842 |
+| model_view_train_ss.txt | coarse, found at 38 | 6,417 | 6,417 |
+| model_view_train_ff.txt | coarse, found at 17 | 7,846 | 7,846 |
+| model_view_train_ss_cwire2.txt (ss, wire load doubled) | coarse: none; fine: found at 37 (11th code) | 24,429 (delay 16, references 24 23 37 38) | failed |
+| model_view_train_ss_cwire2_noeye.txt (the same, every eye voltage 0 V) | none of 23 + 64 | 4,030, failed | failed |
+
+On the doubled-load view every slicer has a reference inside its eye only at delay codes 16,
+37 and 58, one code each, none of them a coarse code; at 37 and 58 two slicers pass at one
+reference each, one of them odd, so the fine pass steps every reference. The longest the
+training can take is about 117,700 word clocks (every scan at every reference; 118 us).
+
 ## The analog view (written by model/, read by the bench in tb/)
 
 A text file, one record a line, `KEY` then fields separated by blanks, numbers in SI units
