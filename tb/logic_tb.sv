@@ -1,15 +1,24 @@
 // logic_tb: the logic's self-checking bench. It closes the logic's loops around the behavioural
-// analog blocks of lane_env, on three to eight analog views (+view0= +view1= ... in turn; the
-// logic bench gives six: the hand-written slow, typical and fast views, then the model's train
-// views at slow, typical and fast), and prints the logic rows of the specification as
-// `name = number`, with a few more figures for the record (+max_words=N lowers the run's bound
-// of 400,000 word clocks). +trace=PATH writes every training measurement (view's corner, kind,
-// code, the 32 slicers' fail flags in hex, the delay code). Any failure to run (a view refused, a sequence not
-// done within its bound, the run's bound of word clocks) prints ERROR and ends with $fatal.
+// analog blocks of lane_env, on the analog views given as +view0= ... +view7= (any of them, in
+// the order of their numbers; the logic bench gives six, the hand-written slow, typical and fast
+// views as 0 to 2 and the model's train views at slow, typical and fast as 3 to 5, shared out
+// over three runs of this image), and prints the logic rows of the specification over the views
+// it ran as `name = number`, with a few more figures for the record (+max_words=N lowers the
+// run's bound of 400,000 word clocks). Each view starts its own pseudo-random stream (which
+// extreme of each level a slicer sees, the divider phases) from the seed and its number, so a
+// view's run does not depend on which views ran before it in the same run. Unless
+// +no_power_up is given, the run starts with the reset from power-up and the register test
+// (register_errors is printed only then); the figures of view 0's own ZQ tests
+// (zq_timeout_flagged, zq_range_flagged) are printed only when view 0 is among the views.
+// +trace=PATH writes every training measurement (view's number and corner, kind, code, the 32
+// slicers' fail flags in hex, the delay code). Any failure to run (no view given, a view
+// refused, a sequence not done within its bound, the run's bound of word clocks) prints ERROR
+// and ends with $fatal.
 //
 // What each row compares (what the logic found, against the bench's own reckoning on the view):
 //  - reset_unknown_outputs: output bits X or Z at the end of a reset or 4 word clocks after it,
-//    the first reset from power-up (every flip-flop unknown) and the reset before each view.
+//    summed over the reset from power-up (every flip-flop unknown) and the reset before each
+//    view (in a run with +no_power_up the first view's reset is the one from power-up).
 //  - register_errors: every read-write register written with 0x5555 and then 0xAAAA (within
 //    its writable bits), all written before any is read back, so an address decoded twice
 //    shows; mismatches counted.
@@ -23,7 +32,7 @@
 //    from step to step).
 //  - zq_open_flagged: 1 when, on every view with the reference forced open, the sequence ended
 //    with its failure flag within its own time-out (4 steps x 255 word clocks).
-//    Also printed (first view only): zq_timeout_flagged, 1 when a comparator whose decisions
+//    Also printed (view 0 only): zq_timeout_flagged, 1 when a comparator whose decisions
 //    alternate ends the first step by its time-out with fail and time-out set; and
 //    zq_range_flagged, 1 when a 30 ohm reference (out of the codes' range) ends step C at
 //    code 31 with fail set and no time-out.
@@ -48,9 +57,12 @@ module logic_tb;
   lane_env env();
 
   string views [0:7];
+  bit    have [0:7];
   int    nviews;
   string trace_path, view_a;
   int    seed;
+  int unsigned base_seed = 32'h1234_5678;
+  bit    power_up;
 
   int  reset_unknown = 0, register_errors = 0, zq_open_flagged = 1, prbs_missed = 0, prbs_false = 0;
   int  prbs_extra = 0, prbs_bits = 0, prbs_injected = 0, idle_changes = 0, exit_words_max = 0;
@@ -143,6 +155,14 @@ module logic_tb;
     int inj [0:7];
     logic [255:0] codes_before, codes_after;
 
+    // The view's own pseudo-random stream (the seed itself for view 0), started 1 ps after a
+    // rising edge of the word clock once the channel has sent 16 of its 2 GHz words (more than
+    // any DQ's latency): from then on, the view loaded, the channel draws 64 bits every 2 GHz
+    // cycle, so the stream reaches each event of the view at the same point whichever views
+    // ran before it in this run.
+    do @(posedge env.clk); while (env.sent_words < 16);
+    #1 env.rnd = base_seed ^ (32'h9E37_79B9 * v);
+    if (env.rnd == 0) env.rnd = 1;
     env.load_view(views[v], 1);
     env.trace_tag = $sformatf("%0d:%s", v, env.view_corner);
     env.new_phases();
@@ -281,28 +301,28 @@ module logic_tb;
   initial begin
     nviews = 0;
     for (int v = 0; v < 8; v++) begin
-      if (!$value$plusargs($sformatf("view%0d=%%s", v), view_a)) break;
-      views[v] = view_a;
-      nviews++;
+      have[v] = $value$plusargs($sformatf("view%0d=%%s", v), view_a);
+      if (have[v]) begin views[v] = view_a; nviews++; end
     end
-    if (nviews < 3) begin
-      $display("ERROR: +view0= +view1= +view2= ... (at least three views in turn) needed, %0d given", nviews);
+    if (nviews < 1) begin
+      $display("ERROR: no view given (+view0= ... +view7=)");
       $fatal(1);
     end
-    if ($value$plusargs("seed=%d", seed)) env.rnd = seed == 0 ? 1 : seed;
+    if ($value$plusargs("seed=%d", seed)) base_seed = seed == 0 ? 1 : seed;
     if ($value$plusargs("trace=%s", trace_path)) env.trace_fd = $fopen(trace_path, "w");
     env.max_words = 400000;
     if ($value$plusargs("max_words=%d", seed)) env.max_words = seed;   // a smaller bound, for the bench's own test
+    power_up = !$test$plusargs("no_power_up");
 
     // reset from power-up, then the registers
-    begin
+    if (power_up) begin
       int u;
       env.do_reset(8, u);
       reset_unknown += u;
+      register_test(register_errors);
     end
-    register_test(register_errors);
 
-    for (int v = 0; v < nviews; v++) one_view(v);
+    for (int v = 0; v < 8; v++) if (have[v]) one_view(v);
     $display("views = %0d", nviews);
     if (env.zq_model_errors) begin
       $display("ERROR: the comparator was clocked %0d times with enables or a reference select of no step", env.zq_model_errors);
@@ -320,12 +340,12 @@ module logic_tb;
     $display("strobe_training_error_steps = %0.3f", strobe_error);
     $display("prbs_missed_errors = %0d", prbs_missed);
     $display("prbs_false_errors = %0d", prbs_false);
-    $display("register_errors = %0d", register_errors);
+    if (power_up) $display("register_errors = %0d", register_errors);
     $display("idle_code_changes = %0d", idle_changes);
     $display("reset_unknown_outputs = %0d", reset_unknown);
     $display("zq_nearest_vref_error_lsb = %0d", zq_near_error);
-    $display("zq_timeout_flagged = %0d", zq_timeout_flagged);
-    $display("zq_range_flagged = %0d", zq_range_flagged);
+    if (have[0]) $display("zq_timeout_flagged = %0d", zq_timeout_flagged);
+    if (have[0]) $display("zq_range_flagged = %0d", zq_range_flagged);
     $display("prbs_bits_checked = %0d", prbs_bits);
     $display("prbs_injected_errors = %0d", prbs_injected);
     $display("prbs_extra_errors = %0d", prbs_extra);

@@ -1,6 +1,11 @@
 """Tests of the logic bench (benches/logic.py) and of the logic's training against an eye
 worked out here from the analog view: the bench's row parser (good, missing, repeated, garbled),
-its failures (past its bound of word clocks, a view missing),
+the combination of its three processes' figures as the bench forms them over the views (the
+worst, the sum, the flag on every view, the figures of one process only; unequal values in both
+orders; a figure missing, repeated, unknown or garbled), its processes run at once (at most
+three; one that exits non-zero, times out or prints an ERROR or FATAL line fails the bench with
+its reason), the bench's assembly (the views of each process, the traces in view order), its
+failures (past its bound of word clocks, a view missing),
 and train-mode runs of the logic in Icarus (icdqlink.logicsim) whose trained delay and
 references must sit within one step of the centres computed here (the delay's at the trained
 references, at which the logic sweeps the delay last), on the tt view and on the
@@ -12,14 +17,23 @@ the scan's two passes: on the model's view at ss with the wire load doubled, who
 window is one delay code wide at codes the coarse pass does not try, the training must end
 without its failure flag at a delay code of that window, the fine pass trying the delay codes
 nearest d0 first at every reference; on the same view with every eye voltage 0 V (no window at
-all) it must end with the failure flag after the 23 coarse and the 64 fine delay codes."""
+all) it must end with the failure flag after the 23 coarse and the 64 fine delay codes.
+
+The train-mode runs are started together by one module fixture (train_runs), at most three at
+once, each in its own folder on one compiled image; each test reads its own run's codes (or the
+error it raised) and trace."""
 import importlib.util
+import os
 import shutil
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from icdqlink import logicsim
+from icdqlink.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -27,20 +41,30 @@ spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / 
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
-GOOD = "\n".join(f"{name} = {k}" for k, name in enumerate(bench.ROWS)) + "\nextra_figure = 2.5\n"
+GOOD = "\n".join(f"{name} = {k}" for k, (name, _) in enumerate(bench.COMBINE)) + "\n"
+
+
+def one(text, name="p0"):
+    return bench.combine([(name, bench.figures(text))])
 
 
 def test_figures_good():
     found = bench.figures("some log line\n" + GOOD + "$finish called\n")
-    assert [found[r] for r in bench.ROWS] == [str(k) for k in range(len(bench.ROWS))]
-    assert found["extra_figure"] == "2.5"
+    assert list(found) == [name for name, _ in bench.COMBINE]
+    assert found["register_errors"] == "7" and found["views"] == "0"
+    text = GOOD.replace("zq_open_flagged = 1", "zq_open_flagged = 1").replace("zq_timeout_flagged = 11", "zq_timeout_flagged = 0") \
+               .replace("zq_range_flagged = 12", "zq_range_flagged = 1").replace("ref_search_error_lsb = 3", "ref_search_error_lsb = 3.5")
+    out = one(text)
+    assert list(out) == [name for name, _ in bench.COMBINE]
+    assert out["views"] == "0" and out["zq_timeout_flagged"] == "0" and out["zq_range_flagged"] == "1"
+    assert [out[r] for r in bench.ROWS] == ["1", "2", "3.5"] + [str(k) for k in range(4, len(bench.ROWS) + 1)]
 
 
 @pytest.mark.parametrize("row", ["zq_open_flagged", "reset_unknown_outputs", "idle_code_changes"])
 def test_figures_missing_row(row):
     text = "\n".join(l for l in GOOD.splitlines() if not l.startswith(row + " "))
     with pytest.raises(ValueError, match="missing"):
-        bench.figures(text)
+        one(text)
 
 
 def test_figures_repeated_row():
@@ -50,10 +74,209 @@ def test_figures_repeated_row():
 
 @pytest.mark.parametrize("garbled", ["register_errors = x", "register_errors = ", "register_errors = 1e", "register_errors 0"])
 def test_figures_garbled_row(garbled):
-    text = GOOD.replace("register_errors = 6", garbled)
+    text = GOOD.replace("register_errors = 7", garbled)
     assert garbled in text
-    with pytest.raises(ValueError, match="missing"):
-        bench.figures(text)
+    assert "register_errors" not in bench.figures(text)
+    with pytest.raises(ValueError, match="register_errors must come from one process, came from no process"):
+        one(text)
+
+
+# ---------------------------------------------------------------- the processes' figures combined
+PER_VIEW = [name for name, rule in bench.COMBINE if rule != "once"]
+ONCE = [name for name, rule in bench.COMBINE if rule == "once"]
+
+
+def part(values, once=False):
+    """A process's figures: every per-view figure 0 (flags 1), the once figures when asked, then values."""
+    found = {name: ("1" if name in bench.FLAGS else "0") for name in PER_VIEW}
+    if once:
+        found.update({name: ("1" if name in bench.FLAGS else "0") for name in ONCE})
+    found.update(values)
+    return found
+
+
+def both_orders(name, a, b):
+    """combine of two processes, the first with the once figures, with name = a, b and then b, a."""
+    first = bench.combine([("p0", part({name: a}, True)), ("p1", part({name: b}))])
+    second = bench.combine([("p0", part({name: b}, True)), ("p1", part({name: a}))])
+    return first[name], second[name]
+
+
+def test_the_rules_are_the_benchs_own():
+    # how tb/logic_tb.sv forms each figure over the views: a max (if err > worst), a sum (+=),
+    # the flag cleared by any view, and view 0's or the power-up's own
+    assert dict(bench.COMBINE) == {
+        "zq_open_flagged": "all", "zq_code_error_lsb": "max", "ref_search_error_lsb": "max",
+        "strobe_training_error_steps": "max", "prbs_missed_errors": "sum", "prbs_false_errors": "sum",
+        "register_errors": "once", "idle_code_changes": "sum", "reset_unknown_outputs": "sum",
+        "zq_nearest_vref_error_lsb": "max", "zq_timeout_flagged": "once", "zq_range_flagged": "once",
+        "prbs_bits_checked": "sum", "prbs_injected_errors": "sum", "prbs_extra_errors": "sum",
+        "errors_after_idle_exit": "sum", "idle_exit_words_logic": "max", "zq_word_clocks": "max",
+        "training_word_clocks": "max", "views": "sum"}
+    assert bench.COMBINE[0] == ("views", "sum")
+    tb = (ROOT / "tb" / "logic_tb.sv").read_text()
+    order = [tb.index(f'"{name} = ') for name, _ in bench.COMBINE]
+    assert order == sorted(order), "COMBINE is not in the order the bench prints"
+    assert set(bench.ROWS) <= set(dict(bench.COMBINE))
+
+
+@pytest.mark.parametrize("name, low, high", [("zq_code_error_lsb", "1", "3"), ("training_word_clocks", "7728", "24429"),
+                                             ("ref_search_error_lsb", "0.676", "0.912"),
+                                             ("strobe_training_error_steps", "9.500", "10.000"),
+                                             ("idle_exit_words_logic", "14", "2")])
+def test_a_worst_is_the_largest_in_both_orders(name, low, high):
+    a, b = sorted((low, high), key=float)
+    assert both_orders(name, a, b) == (b, b)
+
+
+@pytest.mark.parametrize("name", ["prbs_missed_errors", "prbs_false_errors", "idle_code_changes",
+                                  "reset_unknown_outputs", "prbs_bits_checked", "views"])
+def test_a_count_is_the_sum_in_both_orders(name):
+    assert both_orders(name, "2", "5") == ("7", "7")
+    three = bench.combine([("p0", part({name: "3"}, True)), ("p1", part({name: "0"})), ("p2", part({name: "64"}))])
+    assert three[name] == "67"
+
+
+def test_the_open_reference_flag_needs_every_view():
+    assert both_orders("zq_open_flagged", "1", "0") == ("0", "0")
+    assert both_orders("zq_open_flagged", "1", "1") == ("1", "1")
+    assert both_orders("zq_open_flagged", "0", "0") == ("0", "0")
+
+
+@pytest.mark.parametrize("name", ONCE)
+def test_a_figure_of_one_process_is_taken_from_it(name):
+    value = "1" if name in bench.FLAGS else "4"
+    for k in range(3):
+        parts = [(f"p{j}", part({name: value}, True) if j == k else part({})) for j in range(3)]
+        assert bench.combine(parts)[name] == value
+    with pytest.raises(ValueError, match=f"{name} must come from one process, came from p0, p1"):
+        bench.combine([("p0", part({}, True)), ("p1", part({name: value}))])
+    with pytest.raises(ValueError, match="came from no process"):
+        bench.combine([("p0", {k: v for k, v in part({}, True).items() if k != name}), ("p1", part({}))])
+
+
+@pytest.mark.parametrize("name", PER_VIEW)
+def test_a_figure_missing_from_one_process_fails(name):
+    p2 = part({})
+    del p2[name]
+    with pytest.raises(ValueError, match=f"{name} missing from p2"):
+        bench.combine([("p0", part({}, True)), ("p1", part({})), ("p2", p2)])
+
+
+def test_an_unknown_or_garbled_figure_fails():
+    with pytest.raises(ValueError, match="p1: figure zq_new_figure is not one"):
+        bench.combine([("p0", part({}, True)), ("p1", part({"zq_new_figure": "0"}))])
+    with pytest.raises(ValueError, match="not a flag"):
+        bench.combine([("p0", part({}, True)), ("p1", part({"zq_open_flagged": "2"}))])
+    with pytest.raises(ValueError, match="not a flag"):
+        bench.combine([("p0", part({"zq_range_flagged": "0.5"}, True)), ("p1", part({}))])
+    with pytest.raises(ValueError, match="p1: prbs_false_errors = 1.5 is not a count"):
+        bench.combine([("p0", part({}, True)), ("p1", part({"prbs_false_errors": "1.5"}))])
+
+
+# ---------------------------------------------------------------- the processes run at once
+def py(code):
+    return [sys.executable, "-c", code]
+
+
+def test_the_processes_give_their_outputs_in_order(tmp_path):
+    jobs = [(f"p{k}", py(f"import time; time.sleep({0.6 - 0.2 * k}); print('views = {k}')"), tmp_path) for k in range(3)]
+    texts = bench.run_processes(jobs, timeout=60)
+    assert [t.strip() for t in texts] == ["views = 0", "views = 1", "views = 2"]
+
+
+def test_at_most_three_processes_run_at_once(tmp_path):
+    code = ("import sys, time; a = time.time(); time.sleep(1.0); "
+            "open(sys.argv[1], 'w').write(f'{a} {time.time()}')")
+    jobs = [(f"p{k}", py(code) + [str(tmp_path / f"t{k}")], tmp_path) for k in range(5)]
+    bench.run_processes(jobs, timeout=60)
+    spans = [tuple(map(float, (tmp_path / f"t{k}").read_text().split())) for k in range(5)]
+    overlap = max(sum(1 for a, b in spans if a <= t < b) for t, _ in spans)
+    assert overlap == 3, spans
+
+
+@pytest.mark.parametrize("code, reason", [
+    ("import sys; print('zq_open_flagged = 1'); sys.exit(3)", "exit 3"),
+    ("print('ERROR: timeout: 301 word clocks without the end of the run')", "ERROR: timeout"),
+    ("print('FATAL: view refused')", "FATAL: view refused"),
+    ("import time; time.sleep(30)", "did not finish within 2 s"),
+])
+def test_a_process_that_fails_fails_the_bench_with_its_reason(tmp_path, code, reason):
+    good = py("print('views = 2')")
+    for bad in range(3):
+        jobs = [(f"p{k} (views {k})", py(code) if k == bad else good, tmp_path) for k in range(3)]
+        with pytest.raises(SpiceError) as error:
+            bench.run_processes(jobs, timeout=2)
+        assert str(error.value).startswith(f"p{bad} (views {bad}): ") and reason in str(error.value), error.value
+
+
+def test_the_first_failed_process_is_named_and_the_others_counted(tmp_path):
+    jobs = [("p0", py("print('views = 2')"), tmp_path), ("p1", py("import sys; sys.exit(2)"), tmp_path),
+            ("p2", py("print('ERROR: x')"), tmp_path)]
+    with pytest.raises(SpiceError, match=r"^p1: .*exit 2.* \(and 1 more\)$"):
+        bench.run_processes(jobs, timeout=60)
+
+
+def test_a_missing_tool_fails(tmp_path):
+    jobs = [("p0", ["nokit_vvp_missing"], tmp_path)]
+    with pytest.raises(SpiceError, match="p0: nokit_vvp_missing is not on PATH"):
+        bench.run_processes(jobs, timeout=60)
+
+
+# ---------------------------------------------------------------- the bench's assembly
+def fake_run(texts):
+    """A stand-in for run_processes: writes each process's trace (two lines a view, in its own
+    order) and returns texts[k] for process k."""
+    def run(jobs, timeout=bench.TIMEOUT_S):
+        out = []
+        for k, (label, args, cwd) in enumerate(jobs):
+            views = [int(a[5:a.index("=")]) for a in args if a.startswith("+view")]
+            assert ("+no_power_up" in args) == (k != 0), args
+            (Path(cwd) / "logic_trace.txt").write_text("".join(f"{v}:x scan {i} 0 32\n" for v in views for i in (0, 1)))
+            out.append(texts[k])
+        return out
+    return run
+
+
+def proc_text(k, views, **values):
+    found = part(values, k == 0)
+    found["views"] = str(views)
+    return "".join(f"{n} = {v}\n" for n, v in found.items())
+
+
+def test_the_bench_combines_its_processes(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(logicsim, "compile_tb", lambda folder, **kw: Path(folder) / "logic_tb.vvp")
+    texts = [proc_text(0, 2, zq_code_error_lsb="1", prbs_bits_checked="24576"),
+             proc_text(1, 2, zq_code_error_lsb="3", prbs_bits_checked="24576", zq_open_flagged="0"),
+             proc_text(2, 2, zq_code_error_lsb="2", prbs_bits_checked="24576")]
+    monkeypatch.setattr(bench, "run_processes", fake_run(texts))
+    bench.main(tmp_path)
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert list(out) == [name for name, _ in bench.COMBINE]
+    assert out["zq_code_error_lsb"] == "3" and out["prbs_bits_checked"] == "73728"
+    assert out["zq_open_flagged"] == "0" and out["views"] == "6"
+    assert sorted(v for g in bench.GROUPS for v in g) == list(range(6)) and len(bench.GROUPS) <= bench.PROCESSES
+    trace = (tmp_path / "logic_trace.txt").read_text().splitlines()
+    assert [l.split(":")[0] for l in trace] == [str(v) for v in range(6) for _ in (0, 1)]
+    assert [l.split()[2] for l in trace] == ["0", "1"] * 6
+    for k in range(3):
+        assert (tmp_path / f"p{k}" / "logic_tb.log").read_text() == texts[k]
+
+
+def test_the_bench_fails_on_a_process_that_ran_fewer_views(tmp_path, monkeypatch):
+    monkeypatch.setattr(logicsim, "compile_tb", lambda folder, **kw: Path(folder) / "logic_tb.vvp")
+    texts = [proc_text(0, 2), proc_text(1, 1), proc_text(2, 2)]
+    monkeypatch.setattr(bench, "run_processes", fake_run(texts))
+    with pytest.raises(ValueError, match=r"p1 \(views 1, 3\): views = 1, 2 given"):
+        bench.main(tmp_path)
+
+
+def test_the_bench_fails_on_a_process_missing_a_row(tmp_path, monkeypatch):
+    monkeypatch.setattr(logicsim, "compile_tb", lambda folder, **kw: Path(folder) / "logic_tb.vvp")
+    texts = [proc_text(0, 2), proc_text(1, 2), proc_text(2, 2).replace("prbs_false_errors = 0\n", "")]
+    monkeypatch.setattr(bench, "run_processes", fake_run(texts))
+    with pytest.raises(ValueError, match=r"prbs_false_errors missing from p2 \(views 2, 5\)"):
+        bench.main(tmp_path)
 
 
 # ---------------------------------------------------------------- training against the view's eye
@@ -117,8 +340,71 @@ def run_folder(tmp_path_factory):
     return tmp_path_factory.mktemp("logic_train")
 
 
-def _check_training(view, folder):
-    codes = logicsim.run(view, folder, "train")
+def offsets_view(folder):
+    """The tt view with slicer offsets of +10, -10, +8 and -8 mV."""
+    base = (CASES / "analog_view_tt.txt").read_text()
+    text = base
+    for s, new in enumerate(("0.010", "-0.010", "0.008", "-0.008")):
+        line = next(l for l in base.splitlines() if l.startswith(f"slicer_offset {s} "))
+        text = text.replace(line, f"slicer_offset {s} {new}")
+    view = folder / "offsets.txt"
+    view.write_text(text)
+    return view
+
+
+def low_view(folder):
+    """The tt view with every eye voltage 20 % lower."""
+    lines = []
+    for line in (CASES / "analog_view_tt.txt").read_text().splitlines():
+        w = line.split()
+        if w and w[0] == "eye":
+            line = " ".join(w[:3] + [f"{float(x) * 0.8:.5f}" for x in w[3:]])
+        lines.append(line)
+    view = folder / "low.txt"
+    view.write_text("\n".join(lines) + "\n")
+    return view
+
+
+class TrainRun:
+    """One train-mode run of the lane's top: its view, its folder, and its codes or its error."""
+
+    def __init__(self, view, folder, codes, error):
+        self.view, self.folder, self._codes, self._error = view, folder, codes, error
+
+    def codes(self):
+        if self._error is not None:
+            raise self._error
+        return self._codes
+
+
+# the fixture's runs, the longest first (the doubled-load view's training is about 24,000 word
+# clocks, the others' 4,000 to 8,000)
+TRAIN_VIEWS = ("ss_cwire2", "model_ff", "model_ss", "model_tt", "offsets", "low", "tt", "noeye")
+
+
+@pytest.fixture(scope="module")
+def train_runs(run_folder):
+    """Every train-mode run of these tests, started together (at most three at once), each in its
+    own folder holding a link to one compiled image of the lane's top."""
+    image = logicsim.compile_tb(run_folder)
+    views = {"tt": CASES / "analog_view_tt.txt", "offsets": offsets_view(run_folder), "low": low_view(run_folder),
+             "ss_cwire2": CASES / "model_view_train_ss_cwire2.txt",
+             "noeye": CASES / "model_view_train_ss_cwire2_noeye.txt"}
+    views.update({f"model_{c}": CASES / f"model_view_train_{c}.txt" for c in ("tt", "ss", "ff")})
+
+    def run(name):
+        folder = run_folder / name
+        folder.mkdir()
+        os.link(image, folder / logicsim.IMAGE)
+        try:
+            return TrainRun(views[name], folder, logicsim.run(views[name], folder, "train"), None)
+        except Exception as error:        # kept for the test that reads this run
+            return TrainRun(views[name], folder, None, error)
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        return dict(zip(TRAIN_VIEWS, pool.map(run, TRAIN_VIEWS)))
+
+
+def _check_training(view, codes):
     # the last delay sweep runs at the trained references (DQ 0's here; the logic's window is
     # that of all eight DQs, whose references may differ by a code)
     assert abs(codes["delay"] - strobe_centre(view, codes["ref"])) <= 1, codes
@@ -128,38 +414,27 @@ def _check_training(view, folder):
     return codes
 
 
-def test_training_on_the_tt_view(run_folder):
-    _check_training(CASES / "analog_view_tt.txt", run_folder)
+def test_training_on_the_tt_view(train_runs):
+    _check_training(CASES / "analog_view_tt.txt", train_runs["tt"].codes())
 
 
-def test_training_follows_large_slicer_offsets_of_both_signs(run_folder, tmp_path):
-    base = (CASES / "analog_view_tt.txt").read_text()
-    text = base
-    for s, new in enumerate(("0.010", "-0.010", "0.008", "-0.008")):
-        line = next(l for l in base.splitlines() if l.startswith(f"slicer_offset {s} "))
-        text = text.replace(line, f"slicer_offset {s} {new}")
-    view = tmp_path / "offsets.txt"
-    view.write_text(text)
-    plain = logicsim.run(CASES / "analog_view_tt.txt", run_folder, "train")
-    codes = _check_training(view, run_folder)
+def test_training_follows_large_slicer_offsets_of_both_signs(train_runs):
+    run = train_runs["offsets"]
+    assert [l for l in run.view.read_text().splitlines() if l.startswith("slicer_offset ")] == \
+        [f"slicer_offset {s} {v}" for s, v in enumerate(("0.010", "-0.010", "0.008", "-0.008"))]
+    plain = train_runs["tt"].codes()       # the tt view's run (the same image and seed)
+    codes = _check_training(run.view, run.codes())
     # +10 mV of offset raises a low reference by about 2.5 codes, -10 mV lowers one
     assert codes["ref"][0] - plain["ref"][0] >= 2 and plain["ref"][1] - codes["ref"][1] >= 2, (plain, codes)
 
 
-def test_training_finds_an_eye_with_levels_lower_than_the_reset_references(run_folder, tmp_path):
+def test_training_finds_an_eye_with_levels_lower_than_the_reset_references(train_runs):
     # every eye voltage 20 % lower: the upper eye's centre near code 31, the reset high reference
     # (40) outside it, so the lock has to move the references as well as the delay
-    lines = []
-    for line in (CASES / "analog_view_tt.txt").read_text().splitlines():
-        w = line.split()
-        if w and w[0] == "eye":
-            line = " ".join(w[:3] + [f"{float(x) * 0.8:.5f}" for x in w[3:]])
-        lines.append(line)
-    view = tmp_path / "low.txt"
-    view.write_text("\n".join(lines) + "\n")
+    view = train_runs["low"].view
     dac, off, eye = _view(view)
     assert not any(all(_right(eye, dac, off, d, s, RESET_REFS[s]) for s in range(4)) for d in range(64))
-    codes = logicsim.run(view, run_folder, "train")
+    codes = train_runs["low"].codes()
     for s in range(4):
         assert abs(codes["ref"][s] - ref_centre(view, codes["delay"], s)) <= 1, (s, codes)
         assert _right(eye, dac, off, codes["delay"], s, codes["ref"][s]), (s, codes)
@@ -192,13 +467,13 @@ def test_density_band_of_prbs7_through_the_code():
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-def test_training_on_the_models_view(run_folder, corner):
+def test_training_on_the_models_view(train_runs, corner):
     # the model's peak-distortion eyes: windows of 2 to 3 reference codes and 3 to 14 delay
     # codes, the low and high references independent, none open at the reset references
     view = CASES / f"model_view_train_{corner}.txt"
     dac, off, eye = _view(view)
     assert not any(all(_right(eye, dac, off, d, s, RESET_REFS[s]) for s in range(4)) for d in range(64))
-    codes = _check_training(view, run_folder)
+    codes = _check_training(view, train_runs[f"model_{corner}"].codes())
     (lo0, lo1), (hi0, hi1), (d0, d1) = MODEL_WINDOWS[corner]
     assert d0 <= codes["delay"] <= d1, codes
     for s in range(4):
@@ -207,16 +482,14 @@ def test_training_on_the_models_view(run_folder, corner):
         assert _right(eye, dac, off, codes["delay"], s, codes["ref"][s]), (s, codes)
 
 
-def test_the_bench_fails_past_its_bound_of_word_clocks(run_folder):
-    from icdqlink.spice import SpiceError
-    image = logicsim.compile_tb(run_folder, tb_files=bench.TB_FILES, image_name="logic_tb.vvp")
-    args = ["vvp", "-n", str(image)] + [f"+view{k}={v}" for k, v in enumerate(bench.VIEWS)] + ["+max_words=300"]
-    with pytest.raises(SpiceError, match="timeout"):
-        logicsim.run_tool(args, run_folder, "vvp (logic_tb)", 300)
+def test_the_bench_fails_past_its_bound_of_word_clocks(run_folder, tmp_path):
+    # the bench itself, its three processes each bounded at 300 word clocks
+    with pytest.raises(SpiceError, match="timeout") as error:
+        bench.main(tmp_path, extra_args=["+max_words=300"])
+    assert str(error.value).startswith("p0 (views 0, 4): ") and str(error.value).endswith("(and 2 more)"), error.value
 
 
 def test_the_bench_fails_on_a_missing_view(tmp_path, monkeypatch):
-    from icdqlink.spice import SpiceError
     monkeypatch.setattr(bench, "VIEWS", [tmp_path / "none.txt"] + bench.VIEWS[1:])
     with pytest.raises(SpiceError, match="missing"):
         bench.main(tmp_path)
@@ -265,18 +538,19 @@ def test_the_scan_orders_cover_the_delay_codes():
     assert all({d, (d + 1) % 64, (d + 2) % 64} & set(coarse_codes()) for d in range(64))
 
 
-def test_training_finds_the_one_code_window_of_the_ss_wire2_view(run_folder):
+def test_training_finds_the_one_code_window_of_the_ss_wire2_view(train_runs):
     view = CASES / "model_view_train_ss_cwire2.txt"
+    assert train_runs["ss_cwire2"].view == view
     dac, off, eye = _view(view)
     found = windows(view)
     # three windows, one delay code wide each, none of them a coarse code
     assert found == [16, 37, 58]
     assert not set(found) & set(coarse_codes())
-    codes = logicsim.run(view, run_folder, "train")      # raises on the training's failure flag
+    codes = train_runs["ss_cwire2"].codes()      # raises the run's error (on the training's failure flag)
     assert codes["delay"] in found, codes
     for s in range(4):
         assert _right(eye, dac, off, codes["delay"], s, codes["ref"][s]), (s, codes)
-    runs = scans(run_folder)
+    runs = scans(train_runs["ss_cwire2"].folder)
     delays = [d for d, _ in runs]
     assert delays[:23] == coarse_codes(), delays
     fine = delays[23:]
@@ -286,13 +560,13 @@ def test_training_finds_the_one_code_window_of_the_ss_wire2_view(run_folder):
     assert all(refs == list(range(len(refs))) for _, refs in runs[23:])
 
 
-def test_training_fails_on_a_view_with_no_window(run_folder):
-    from icdqlink.spice import SpiceError
+def test_training_fails_on_a_view_with_no_window(train_runs):
     view = CASES / "model_view_train_ss_cwire2_noeye.txt"
+    assert train_runs["noeye"].view == view
     assert windows(view) == []
     with pytest.raises(SpiceError, match="training failed"):
-        logicsim.run(view, run_folder, "train")
-    assert [d for d, _ in scans(run_folder)] == coarse_codes() + fine_codes()
+        train_runs["noeye"].codes()
+    assert [d for d, _ in scans(train_runs["noeye"].folder)] == coarse_codes() + fine_codes()
 
 
 def test_the_no_window_view_is_its_generators():

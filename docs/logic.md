@@ -23,13 +23,13 @@ and on a view with no window.
 | rtl/sources.f | the compile order (read by the synthesis check, logicsim and the bench) |
 | rtl/synth.ys | the synthesis check (make synth) |
 | tb/lane_env.sv | the logic with behavioural replica, channel and slicers read from an analog view; register and sequence tasks |
-| tb/logic_tb.sv | the self-checking bench: reset test, registers, ZQ, training, PRBS, idle, on six views |
+| tb/logic_tb.sv | the self-checking bench: reset test, registers, ZQ, training, PRBS, idle, on the views it is given (the bench's six, over three processes) |
 | tb/train_tb.sv | the lane's top: modes `zq` and `train` on one view, writes the codes file |
 | tb/make_views.py | writes the three hand-written views tests/cases/analog_view_{tt,ss,ff}.txt, and the no-window view tests/cases/model_view_train_ss_cwire2_noeye.txt from the ss doubled-load view |
 | tests/cases/model_view_train_{ss,tt,ff}.txt | the model's train views, written by the model's runs (their heads say which) |
 | tests/cases/model_view_train_ss_cwire2.txt | the model's train view at ss with doubled wire load (windows one delay code wide; the tests train on it) |
 | icdqlink/logicsim.py | run(view_path, folder, mode) -> codes, for the model and the lane |
-| benches/logic.py | the logic bench (command bench `logic` of the sign-off) |
+| benches/logic.py | the logic bench (command bench `logic` of the sign-off): three vvp processes at once on one image, their figures combined as the bench forms them over the views |
 
 ## Architecture
 
@@ -153,23 +153,26 @@ Every trained code is readable and can be overridden by a write while neither th
 nor the training runs (a write while one runs is ignored); training starts from the codes in
 force, so a host may preset its start.
 
-## The sequence and its time, in word clocks (the logic bench's runs on the six views)
+## The sequence and its time, in word clocks (the logic bench's runs on the six views, `signoff sim signoff/icdqlink.toml logic --corner tt`)
 
 | part | word clocks |
 |---|---|
 | ZQ, four steps of five decisions of 24 | 480 |
 | ZQ with the reference open: fail at the end of step C | 120 |
 | training on the hand-written views (they lock at the reset codes): lock, 64 delay codes of 16, 64 reference codes of 15, both again, check | 4135 |
-| training on the model's tt view: lock tried, scan at delay codes 32, 29, 35, 26, lock, the four sweeps, check | 5822 |
-| training on the model's ss view: scan at 32, 29, 35, 26, 38 | 6374 |
-| training on the model's ff view: scan at 32, 29, 35, 26, 38, 23, 41, 20, 44, 17 | 7728 |
+| training on the model's tt view: lock tried, scan at delay codes 32, 29, 35, 26, lock, the four sweeps, check | 5845 |
+| training on the model's ss view: scan at 32, 29, 35, 26, 38 | 6397 |
+| training on the model's ff view: scan at 32, 29, 35, 26, 38, 23, 41, 20, 44, 17 | 7800 |
 | idle exit to the first word without error on all eight DQs (logic only) | 14 |
 
 A coarse pass's scan at one delay code takes up to 32 reference codes of 23 word clocks (736), a
 fine pass's up to 64 (1,472); each ends when every slicer's count has gone under its band (13
 to 21 codes in the coarse pass on these views). On all six views the coarse pass finds the
-window, so the fine pass is never entered and the figures above are those of the scan before
-it had one (the bench's trace and log are the same, line for line). At most the training takes
+window, so the fine pass is never entered (the bench's trace and log before and after the fine
+pass were the same, line for line, on the bench as it was then: one process, one pseudo-random
+stream through the six views). The model's three views trained in 5822, 6374 and 7728 word
+clocks on that bench; with each view's own pseudo-random stream (below) they take 23, 23 and 72
+more, with the same codes. At most the training takes
 the first lock try, 23 coarse scans and 64 fine ones each followed by a lock try (about
 113,600) and the sweeps (about 4,100): about 117,700 word clocks, 118 us at the 1 GHz word
 clock; the benches wait up to 150,000 for it.
@@ -202,14 +205,61 @@ model (the view's settle_word_clocks, which the logic does not use).
 
 `python3 benches/logic.py` (the sign-off's bench `logic`; `make logic` runs
 `signoff sim signoff/icdqlink.toml logic --corner tt`) compiles rtl/ with tb/lane_env.sv and
-tb/logic_tb.sv in Icarus (iverilog -g2012), runs it on the six views (the three hand-written
-ones, then the model's three), prints the rows and keeps the training trace (logic_trace.txt:
-view and corner, kind (delay, ref, scan), code, the 32 slicers' fail flags, the delay code) in
-its folder. The bench bounds itself at 400,000 word clocks (room for one view's longest
-training, about 117,700, beside the other views') and ends with ERROR on any failure to run; the
-script then exits non-zero with the reason. It takes about 5 minutes on one core: 289.7 CPU
-seconds on this version, 380.7 before the cheaper channel below (one `signoff sim` run each, on
-a shared machine).
+tb/logic_tb.sv in Icarus (iverilog -g2012) once, and runs that image on the six views (0 to 2
+the hand-written ss, tt, ff; 3 to 5 the model's ss, tt, ff) as three vvp processes at once,
+each in its own subfolder of the run folder (p0, p1, p2) with its own log (logic_tb.log) and
+training trace (logic_trace.txt: view number and corner, kind (delay, ref, scan), code, the 32
+slicers' fail flags, the delay code):
+
+| process | views | also | wall time (the run below: the image written to the trace closed) |
+|---|---|---|---|
+| p0 | 0 (hand-written ss), 4 (model's tt) | the reset from power-up and the register test; view 0's ZQ tests with an alternating comparator and a 30 ohm reference | 128.6 s |
+| p1 | 1 (hand-written tt), 3 (model's ss) | | 131.4 s |
+| p2 | 2 (hand-written ff), 5 (model's ff) | | 141.5 s |
+
+Each process prints the figures over its own views; the script combines them as tb/logic_tb.sv
+forms them over the views: the worst (zq_code_error_lsb, ref_search_error_lsb,
+strobe_training_error_steps, zq_nearest_vref_error_lsb, idle_exit_words_logic, zq_word_clocks,
+training_word_clocks: the largest, printed as the process printed it), a count (prbs_missed_errors,
+prbs_false_errors, idle_code_changes, reset_unknown_outputs, prbs_bits_checked,
+prbs_injected_errors, prbs_extra_errors, errors_after_idle_exit, views: the sum), the flag
+zq_open_flagged (1 only when every process printed 1, that is every view flagged), and the
+figures of one run only (register_errors, zq_timeout_flagged, zq_range_flagged: exactly one
+process must print each). It prints them in the bench's order and writes the three traces
+together, in view order, to logic_trace.txt in the run folder. The reset test runs once: the
+reset from power-up and the register test in p0, and the reset before each view in its process
+(in p1 and p2 the first view's reset is the one from power-up), summed.
+
+Each view starts its own pseudo-random stream (which extreme of each level a slicer sees, the
+divider phases) from the seed and its number (the seed itself for view 0), 1 ps after a word
+clock once the channel has sent 16 of its 2 GHz words, after which the channel draws 64 bits
+every 2 GHz cycle; so a view's run does not depend on which views ran before it in the same
+process. The image run as one process on all six views (vvp with +view0= ... +view5=) wrote the
+same trace, byte for byte, the same log lines for each view and the same figures as the three
+processes of the bench run below. Against the bench before (one process, one stream through
+the six views) every row is the same, and every log line but the training's word clocks on the
+model's three views (above).
+
+Each process is bounded at 400,000 word clocks (room for one view's longest training, about
+117,700, beside its other view's) and ends with ERROR on any failure to run; a process that
+exits non-zero, passes the script's backstop of 1800 s, prints an ERROR or FATAL line, gives a
+number of views other than its own, misses a figure, prints one twice or garbled, or one the
+bench does not combine fails the whole bench: the script exits non-zero with the first failed
+process's name and reason (and how many more failed), printing no figure.
+
+Cost, `/usr/bin/time -v signoff sim signoff/icdqlink.toml logic --corner tt` on a shared machine
+(load average 4.5 to 8 on 8 cores while they ran):
+
+| bench | wall | CPU (user + system) |
+|---|---|---|
+| one process on the six views (the version before) | 6:04.6 | 358.6 + 0.6 s |
+| three processes at once (this version) | 2:23.5 | 353.2 + 0.4 s |
+| the same with the logic fault planted (below) | 2:06.4 | 346.7 + 0.5 s |
+
+The CPU is the same work; the wall time is that of the longest process (p2), 0.39 of the one
+process's here. The one process took 289.7 CPU seconds in an earlier run on a quieter machine
+(380.7 before the cheaper channel below); how long the three take on a quiet machine was not
+measured here: at the same ratio, p2's 141.5 s would be about 114 s.
 
 Behavioural blocks (tb/lane_env.sv), from the analog view: the replica (v(zq) = vddq Gup /
 (Gup + Gdn) over the legs on, each at its code and step from the view, the reference from zq to
@@ -226,7 +276,7 @@ each slicer's decision on each level's least and greatest value at the codes in 
 mask over the eight symbols of a word, worked out again whenever a code or the view changes;
 the pseudo-random bits are drawn as before, one a symbol in the same order, so every decision
 is the one that the comparison made symbol by symbol gave (the lane's top on the tt view wrote
-the same trace and codes, line for line, and the logic bench the same trace and log). In the
+the same trace and codes, line for line, and the logic bench, then one process, the same trace and log). In the
 training the per-slicer density counts of rtl/dq_train.sv are continuous assignments, each
 worked out only when its own inputs change (the same logic). Together they take the cost of a
 word clock of training on the tt view from 36.0 to 25.1 million instructions (callgrind's count,
@@ -261,11 +311,12 @@ What each row compares is in the head of tb/logic_tb.sv. Two definitions are the
 
 ## What was run, and what it printed
 
-`signoff sim signoff/icdqlink.toml logic --corner tt` (RTL in Icarus, on the six views; every
-row met; the same figures, trace and log before and after the scan's fine pass and the cheaper
-channel):
+`signoff sim signoff/icdqlink.toml logic --corner tt` (RTL in Icarus, on the six views in three
+processes; every row met; the same nine rows as the one-process bench before it, and as before
+the scan's fine pass and the cheaper channel; training_word_clocks was 7728 there):
 
 ```
+views = 6
 zq_open_flagged = 1
 zq_code_error_lsb = 1
 ref_search_error_lsb = 0.676
@@ -284,27 +335,26 @@ prbs_extra_errors = 0
 errors_after_idle_exit = 0
 idle_exit_words_logic = 14
 zq_word_clocks = 480
-training_word_clocks = 7728
-views = 6
+training_word_clocks = 7800
 ```
 
-On the model's views the bench's log (logic_tb.log) gives, for DQ 0: tt references 18 18 34
+On the model's views the bench's logs (p0, p1, p2/logic_tb.log) give, for DQ 0 (the same before and after the three processes): tt references 18 18 34
 34 (centres 18.04 17.98 33.74 33.68), delay 23 (centre 23.0); ss 19 20 38 38 (19.09 19.32
 37.91 37.57), delay 14 (13.5); ff 15 15 30 30 (15.04 15.05 29.59 29.53), delay 14 (13.5); ZQ
 within one code of the exact search on each. The bench's own setting is the models'
 pseudo-random seed (which extreme of each level a slicer sees, and the divider phases); the
 measurement lengths are the logic's. Seeds 7 and 99 (vvp with +seed=7, +seed=99, on the same
-six views; run again on this version, the same figures) printed the same nine rows, with the
-training taking 4135 word clocks on every hand-written view and 5822 to 5845 (tt), 6397 to 6443 (ss) and 7754 (ff) on the model's. The
+six views, on the one-process bench before each view had its own stream; not run again on this
+version) printed the same nine rows, with the training taking 4135 word clocks on every
+hand-written view and 5822 to 5845 (tt), 6397 to 6443 (ss) and 7754 (ff) on the model's. The
 delay and reference figures are the rounding of a centre that falls between codes, inside
 their 1-step limits by 0.5 and 0.32 of a step.
 
 `make synth`: 18,970 cells (Yosys generic cells; no latch; `check` clean; 19,033 before the
 fine pass).
 
-`python3 -m pytest tests/test_logicsim.py tests/test_logic_bench.py tests/test_logic_reset.py`
-(58 tests, passed; 576 CPU seconds, of which the doubled-load training takes about 130 to 170
-and the no-window one about 20): the reset test counting 0 unknown outputs on the logic and exactly 64 on
+The logic's tests, tests/test_logicsim.py, tests/test_logic_bench.py and tests/test_logic_reset.py
+(103 tests; run within `make test`, below): the reset test counting 0 unknown outputs on the logic and exactly 64 on
 a copy whose serializer rail dh has no reset; the codes-file and row
 parsers (good, missing, repeated, garbled, out of range), a ZQ run on the tt view against an
 exact search worked out in Python on the view (equal codes), the open reference (fail, code c
@@ -314,8 +364,19 @@ centres worked out in Python, also with slicer offsets of +-8 and +-10 mV, on th
 with every eye voltage 20 % lower (no delay open at the reset references), and on the model's
 three train views (codes inside the windows above, every level decided right); the band of the
 density scan (80 or 81 and 48 or 49 ones in any 128 symbols of one phase of PRBS7 through the
-project's coder, the constants of rtl/dq_train.sv); the bench's failures past its
-bound of word clocks and on a missing view; the scan's two passes: on the model's view at ss
+project's coder, the constants of rtl/dq_train.sv); the combination of the bench's processes
+(each rule of the table above against tb/logic_tb.sv's order of printing; the worst, the sum
+and the flag on unequal values in both orders, the worst also on 9.500 against 10.000; a figure
+of one process taken from whichever prints it, and refused when two or none do; a figure
+missing from one process, one not the bench's, a flag other than 0 or 1 and a count that is not
+an integer, each refused); the processes (outputs in order; never more than three at once,
+five one-second jobs timed; a process that exits non-zero, times out, prints an ERROR or FATAL
+line, in each of the three places, fails with its name and reason; the first failed named and
+the others counted; a missing tool); the bench's assembly with stand-in processes (each
+process's views and +no_power_up, the figures combined, the traces in view order, each log
+kept; a process with fewer views or missing a row fails it); the bench's failures past its
+bound of word clocks (the bench itself, its three processes each failing with the bound's
+ERROR line) and on a missing view; the scan's two passes: on the model's view at ss
 with doubled wire load (its every-slicer windows worked out in Python: delay codes 16, 37 and
 58, one code each, none a coarse code) the training ends without its failure flag at a delay
 of that window with every DQ 0 reference inside its eye, the trace holding the 23 coarse delay
@@ -326,12 +387,25 @@ after exactly the 23 coarse and the 64 fine delay codes. The same two runs of th
 on the version before the fine pass: the first ended with the failure flag, the second's trace
 held the 23 coarse delay codes only, so both tests fail there.
 
+The train-mode runs of tests/test_logic_bench.py (the tt view, its copies with slicer offsets and
+with lower eyes, the model's three views, the doubled-load view and its no-window copy) are
+started together by one module fixture, at most three at once, the longest first, each in its
+own folder holding a link to one compiled image of the lane's top; each test reads its own
+run's codes (or the error it raised) and trace, with every assertion as before. The offsets
+test compares with the tt view's run, which it used to run a second time (the same image, view
+and seed). `/usr/bin/time -v make test` on the shared machine (load average 4 to 8 on 8 cores):
+
+| version | tests | wall | CPU (user + system) |
+|---|---|---|---|
+| before (one train run after another) | 446 passed | 10:42.6 | 625.8 + 3.4 s |
+| this version | 491 passed | 4:00.5 | 545.0 + 3.8 s |
+
 The logic fault, tests/faults/logic_zq_b_polarity.patch (step B with the polarity of C and
-D), applies to this version (patch -p1 --dry-run) and, applied to a copy of the project
-(this version's tracked files), `signoff sim signoff/icdqlink.toml logic --corner tt` on that
-copy printed zq_code_error_lsb = 31 (the B search ended at code 31, at 0 on the model's ss
-view, and set fail on all six views): "row zq_search, missed: 31 LSB (at most 1)", every other
-row met.
+D), applied with patch -p1 to a copy of the project outside it (this version's tracked files),
+and `signoff sim signoff/icdqlink.toml logic --corner tt` on that copy (three processes)
+printed zq_code_error_lsb = 31 (the B search ended at code 31, at 0 on the model's ss view, and
+set fail on all six views, in each of the three processes): "row zq_search, missed: 31 LSB (at
+most 1)", every other row met, exit 1.
 
 Not done here: the ASAP7 OpenROAD flow (its own script and rows), and the lane on the codes
 that the logic finds. The model and lane benches at ss with doubled wire load
