@@ -11,9 +11,9 @@ At the corner that the sign-off's header sets:
     or missing codes record stops the bench with its reason (icdqlink.drvmeas.zq_codes);
  2. with those codes, FFE off (ffe = 0), three copies of the driver hold the low, middle and
     high levels, each pad loaded with 50 ohm to ground, the 200 fF of pad and ESD and its wire;
-    an operating point gives the settled levels V0 < V1 < V2, and one .ac run (1 MHz and 1 GHz,
-    one operating point for both) with 1 A into each pad gives the driver's small-signal output resistance at 1 MHz at each level's own
-    operating point; at 1 GHz, Im(Y)/w of the driver at the middle level (net of the pull-ups'
+    one .ac run (1 MHz and 1 GHz) with 1 A into each pad gives, at its one operating point, the
+    settled levels V0 < V1 < V2 and the driver's small-signal output resistance at 1 MHz at each
+    level's own operating point; at 1 GHz, Im(Y)/w of the driver at the middle level (net of the pull-ups'
     inductive source-follower part, so it may be negative) and of a fourth copy with every
     code at 0 (the receiving slice's driver, held off), which is its capacitance on the pad;
  3. a transient of 64 random PAM-3 symbols at 16 GBd (seeded; h, l and the previous-symbol
@@ -23,8 +23,11 @@ Prints zout_high_ohm, zout_mid_ohm, zout_low_ohm, rlm_pct, the codes (zq_code_a 
 levels (level0_mv ...), driver_cap_off_ff, driver_cap_mid_ff and the power (driver_power_mw, driver_power_vdd_mw,
 driver_power_vddq_mw). All figures are from the schematic (no layout), in ngspice.
 Exits non-zero with a one-line reason, printing no figure, when anything fails. The CPU seconds
-of each part (ZQ on the model, the logic, the operating points and .ac, the power transient)
-go to stderr.
+of each part (ZQ on the model, the logic, the .ac, the power transient) go to stderr.
+The runs go side by side (model.schedule, at most model.stage.WORKERS ngspice runs at once, each
+in its own folder under $SIGNOFF_DIR): the ZQ comparator's and the legs' runs after the
+references, the logic after them, then the static deck and the power transient together; each
+runs the deck it would run alone, so the figures are those of one run after the other.
 """
 import os
 import re
@@ -38,8 +41,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from icdqlink import drvmeas, energy  # noqa: E402
-from icdqlink.spice import SpiceError, read_wrdata, run  # noqa: E402
-from model import decks, stage  # noqa: E402
+from icdqlink.spice import SpiceError, read_wrdata  # noqa: E402
+from model import decks, schedule, stage  # noqa: E402
 
 UI = 62.5e-12
 EDGE = 12e-12
@@ -103,16 +106,18 @@ def static_deck(header, netlist, codes):
     lines.append("X3 h3 l3 h13 l13 " + " ".join("off" for _ in CODE_PORTS.split()) + " pad3 vdd vddq 0 driver")
     lines += pad_load("pad3")
     lines.append("Iac3 0 pad3 dc 0 ac 1")
-    lines += [".control", "op"]
-    lines += [f'echo "MEAS v{k} $&v(pad{k})"' for k in range(3)]
-    # one .ac (one more operating point) for both frequencies: 1 MHz and 1 GHz are its points 0
-    # and 3 (a decade a point); each point's frequency is read back and checked
-    lines.append(f"ac dec 1 {AC_FREQS[0]:g} {AC_FREQS[1]:g}")
+    # one .ac for both frequencies: 1 MHz and 1 GHz are its points 0 and 3 (a decade a point);
+    # each point's frequency is read back and checked. The levels are the .ac's own operating
+    # point, kept as the plot op1 (keepopinfo) instead of an .op before it that the .ac would
+    # solve again; KLU for the four drivers (the same 21 values to the digits printed as the
+    # sparse solver's .op and .ac at tt, ss and ff, in a sixth of the CPU)
+    lines += [".options klu", ".control", "set keepopinfo", f"ac dec 1 {AC_FREQS[0]:g} {AC_FREQS[1]:g}"]
     for j, index in enumerate(AC_INDEX):
         lines += [f"let f_{j} = real(frequency[{index}])", f'echo "MEAS f_{j} $&f_{j}"']
         for k in range(4):
             lines += [f"let re{k}_{j} = real(v(pad{k})[{index}])", f"let im{k}_{j} = imag(v(pad{k})[{index}])",
                       f'echo "MEAS re{k}_{j} $&re{k}_{j}"', f'echo "MEAS im{k}_{j} $&im{k}_{j}"']
+    lines += ["setplot op1"] + [f'echo "MEAS v{k} $&v(pad{k})"' for k in range(3)]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -173,14 +178,38 @@ def children_cpu():
     return r.ru_utime + r.ru_stime
 
 
+def zq_jobs(work):
+    """The ZQ codes that the logic finds on the model at this corner, as jobs (the model stage's
+    steps 1 and 2, model.stage.zq_jobs; the zq view and the logic's run in work/zq), the codes
+    checked by icdqlink.drvmeas.zq_codes."""
+    return stage.zq_jobs(Path(work) / "zq", check=drvmeas.zq_codes)
+
+
 def model_codes(work, header, netlist, corner, vdd, vddq):
-    """The ZQ codes that the logic finds on the model at this corner (the model stage's steps 1
-    and 2, in work/zq), checked by icdqlink.drvmeas.zq_codes; and the CPU seconds of the model's
-    ngspice runs by name."""
-    ctx = decks.Context(Path(work) / "zq", header, netlist, corner, vdd, vddq)
-    zqr = stage.zq_block(ctx)
-    found = stage.zq_logic(ctx, ctx.folder, zqr)
-    return drvmeas.zq_codes(found), dict(ctx.cpu)
+    """The ZQ codes alone (zq_jobs(), each ngspice run in its own folder under work), and the
+    CPU seconds of the model's ngspice runs by name."""
+    ctx = decks.Context(Path(work), header, netlist, corner, vdd, vddq)
+    done = schedule.run(zq_jobs(work), ctx, stage.WORKERS)
+    return done["codes"][1], dict(ctx.cpu)
+
+
+def bench_jobs(work, header, netlist, vdd, vddq):
+    """Every run of the bench as jobs (model.schedule): the ZQ codes, then at them the static
+    deck (levels, output resistance and capacitance) and the power transient, which need
+    nothing of each other. Each runs in its own folder under work: the static deck's job gives
+    its measures, the power's its waveform record."""
+    def static(ctx, done):
+        return measures(ctx.run(static_deck(header, netlist, done["codes"][1]), "driver_static"))
+
+    def power(ctx, done):
+        wave_file = ctx.folder / "driver_power.txt"
+        if wave_file.exists():
+            wave_file.unlink()
+        ctx.run(power_deck(header, netlist, done["codes"][1], wave_file.name), "driver_power")
+        return read_wrdata(wave_file, ["i(vvdd)", "i(vvddq)", "v(pad)"])
+
+    return zq_jobs(work) + [schedule.Job("driver_power", power, ("codes",)),
+                            schedule.Job("driver_static", static, ("codes",))]
 
 
 def main():
@@ -188,17 +217,18 @@ def main():
     corner = env("SIGNOFF_CORNER")
     vdd = float(env("SIGNOFF_VDD"))
     vddq = float(env("SIGNOFF_VDDQ"))
-    cpu = {}
     start = children_cpu()
-    codes, zq_cpu = model_codes(work, header, netlist, corner, vdd, vddq)
-    cpu["zq_model"] = sum(zq_cpu.values())
-    cpu["zq_logic"] = children_cpu() - start - cpu["zq_model"]
+    ctx = decks.Context(work, header, netlist, corner, vdd, vddq)
+    done = schedule.run(bench_jobs(work, header, netlist, vdd, vddq), ctx, stage.WORKERS)
+    codes, m, w = done["codes"][1], done["driver_static"], done["driver_power"]
+    zq_cpu = {k: v for k, v in ctx.cpu.items() if k.startswith("zq_")}
+    cpu = {"zq_model": sum(zq_cpu.values()),
+           "zq_logic": children_cpu() - start - sum(ctx.cpu.values()),   # the logic's compile and run
+           "static": ctx.cpu["driver_static"], "power": ctx.cpu["driver_power"]}
     print(f"driver: ZQ codes from the logic on the model at {corner}: " + " ".join(f"{k} {v}" for k, v in codes.items()),
           file=sys.stderr)
-    mark = children_cpu()
-    log = run(static_deck(header, netlist, codes), work, "driver_static")
-    cpu["static"] = children_cpu() - mark
-    m = measures(log)
+    print("driver: CPU seconds: " + ", ".join(f"{k} {v:.1f}" for k, v in cpu.items()) +
+          f" ({', '.join(f'{k} {v:.1f}' for k, v in zq_cpu.items())}); in all {sum(cpu.values()):.1f}", file=sys.stderr)
     need = [f"v{k}" for k in range(3)] + [f"{p}{k}_{j}" for p in ("re", "im") for k in range(4) for j in (0, 1)]
     need += [f"f_{j}" for j in (0, 1)]
     missing = [k for k in need if k not in m]
@@ -210,15 +240,6 @@ def main():
     zout = [drvmeas.output_resistance(complex(m[f"re{k}_0"], m[f"im{k}_0"]), 1.0, R_LOAD, C_PAD, AC_FREQS[0]) for k in range(3)]
     cap_mid = drvmeas.output_capacitance(complex(m["re1_1"], m["im1_1"]), 1.0, R_LOAD, C_PAD, AC_FREQS[1])
     cap_off = drvmeas.output_capacitance(complex(m["re3_1"], m["im3_1"]), 1.0, R_LOAD, C_PAD, AC_FREQS[1])
-    wave_file = work / "driver_power.txt"
-    if wave_file.exists():
-        wave_file.unlink()
-    mark = children_cpu()
-    run(power_deck(header, netlist, codes, wave_file.name), work, "driver_power")
-    cpu["power"] = children_cpu() - mark
-    print("driver: CPU seconds: " + ", ".join(f"{k} {v:.1f}" for k, v in cpu.items()) +
-          f" ({', '.join(f'{k} {v:.1f}' for k, v in zq_cpu.items())}); in all {sum(cpu.values()):.1f}", file=sys.stderr)
-    w = read_wrdata(wave_file, ["i(vvdd)", "i(vvddq)", "v(pad)"])
     t0, t1 = WARM * UI, SYMBOLS * UI
     p_vdd = energy.mean_power(w["time"], vdd, w["i(vvdd)"], t0, t1)
     p_vddq = energy.mean_power(w["time"], vddq, w["i(vvddq)"], t0, t1)

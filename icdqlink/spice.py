@@ -7,7 +7,10 @@ can still exit 0, so the log is read every time.
 """
 import os
 import re
+import signal
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -32,6 +35,15 @@ def run(deck, folder, name, timeout_s=None):
     """Write `deck` to folder/name.sp, run ngspice on it, and return the log text.
 
     Raises SpiceError when ngspice exits non-zero, times out, or logs an error."""
+    return run_counted(deck, folder, name, timeout_s)[0]
+
+
+def run_counted(deck, folder, name, timeout_s=None, started=None):
+    """run(), returning (log text, CPU seconds of that ngspice process): user + system time from
+    its own exit record (os.wait4), which stays its own when other processes run and end beside
+    it. `started`, if given, is called with the process once it runs (so that a caller running
+    several at once can end it); a process ended that way exits non-zero and raises SpiceError
+    like any other failure."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
@@ -39,17 +51,54 @@ def run(deck, folder, name, timeout_s=None):
     log = folder / f"{name}.log"
     try:
         with log.open("w") as stream:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
-                                  stderr=subprocess.STDOUT, timeout=timeout_s, env=os.environ.copy())
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"{name}: ngspice did not finish")
+            proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
+                                    stderr=subprocess.STDOUT, env=os.environ.copy())
+            if started is not None:
+                started(proc)
+            status, usage = _wait(proc, timeout_s)
     except FileNotFoundError:
         raise SpiceError("ngspice is not on PATH")
+    if status is None:
+        raise SpiceError(f"{name}: ngspice did not finish")
     text = log.read_text(errors="replace")
     bad = log_errors(text)
-    if done.returncode != 0 or bad:
-        raise SpiceError(f"{name}: ngspice failed (exit {done.returncode}): {bad[0] if bad else 'see ' + str(log)}")
-    return text
+    if status != 0 or bad:
+        raise SpiceError(f"{name}: ngspice failed (exit {status}): {bad[0] if bad else 'see ' + str(log)}")
+    return text, usage.ru_utime + usage.ru_stime
+
+
+# A process is reaped (os.wait4) and ended (end()) only under this lock, so that end() never
+# signals a process that has been reaped (whose number may belong to another by then).
+_REAP = threading.Lock()
+
+
+def _wait(proc, timeout_s):
+    """Wait for proc's exit: (exit code, its resource usage), or (None, None) after timeout_s
+    seconds, when the process is killed. The exit is waited for without reaping (WNOWAIT), then
+    reaped under the lock."""
+    deadline = None if timeout_s is None else time.monotonic() + timeout_s
+    flags = os.WEXITED | os.WNOWAIT
+    while os.waitid(os.P_PID, proc.pid, flags | (0 if deadline is None else os.WNOHANG)) is None:
+        if time.monotonic() > deadline:
+            end(proc, signal.SIGKILL)
+            os.waitid(os.P_PID, proc.pid, flags)
+            with _REAP:
+                os.wait4(proc.pid, 0)
+                proc.returncode = -signal.SIGKILL
+            return None, None
+        time.sleep(0.05)
+    with _REAP:
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    return proc.returncode, usage
+
+
+def end(proc, sig=signal.SIGTERM):
+    """End a process that run_counted started (its `started` hook gives it), unless it has ended
+    and been reaped already."""
+    with _REAP:
+        if proc.returncode is None:
+            os.kill(proc.pid, sig)
 
 
 def read_wrdata(path, names):

@@ -7,9 +7,9 @@ own folder; no result is kept between runs. A run whose log shows an error fails
 (icdqlink.spice.run reads every log).
 """
 import re
-import resource
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import Callable, Optional
 
 from icdqlink import spice
 from icdqlink.spice import SpiceError
@@ -26,6 +26,7 @@ class Context:
     vdd: float
     vddq: float
     cpu: dict = field(default_factory=dict)
+    started: Optional[Callable] = None     # called with each ngspice process once it runs
 
     def __post_init__(self):
         self.folder = Path(self.folder).resolve()
@@ -48,15 +49,20 @@ class Context:
             lines.append(f".include {path}")
         return lines
 
+    def sub(self, name, started=None):
+        """The same corner and cells in a folder of its own (folder/name), with its own CPU
+        record: for a run beside others (model.schedule)."""
+        return Context(self.folder / name, self.header, self.netlist, self.corner, self.vdd, self.vddq,
+                       started=started)
+
     def run(self, deck, name):
         """Run one deck (written to NAME.sp in the folder); returns its log. Stale outputs of an
-        earlier run of the same name are removed first."""
+        earlier run of the same name are removed first. The CPU seconds of that ngspice process
+        (its own, whatever runs beside it) go to cpu[name]."""
         for stale in self.folder.glob(f"{name}.*.txt"):
             stale.unlink()
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        log = spice.run(deck, self.folder, name)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[name] = self.cpu.get(name, 0.0) + (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        log, seconds = spice.run_counted(deck, self.folder, name, started=self.started)
+        self.cpu[name] = self.cpu.get(name, 0.0) + seconds
         return log
 
     def waves(self, name, columns):

@@ -2,9 +2,9 @@
 code, its output resistance, its edges (rising and falling apart) and its latency from the 8 GHz
 clock, and how long an edge takes to settle (the driver's part of the idle exit).
 
-Levels (one .op and .ac): the driver's legs (spice/driver.sp: groups A, B pull up, C, D pull
-down, each two full legs, driver_leg, and three third-legs, driver_leg3, one in each FFE slice
-k = 0, 1, 2) with their segment gates held where the predrivers hold them in DC (a CMOS stage
+Levels (one .ac and its operating point): the driver's legs (spice/driver.sp: groups A, B pull
+up, C, D pull down, each two full legs, driver_leg, and three third-legs, driver_leg3, one in
+each FFE slice k = 0, 1, 2) with their segment gates held where the predrivers hold them in DC (a CMOS stage
 that carries no DC current sits at its rail: a segment is on, gate at vdd, when its data and
 its code bit are both 1). A full leg's data is its group's rail of the current symbol (A h,
 B l, C not l, D not h); FFE code bit k (the code's bit of weight 2^k) sets slice k's data:
@@ -91,11 +91,15 @@ def level_deck(ctx, codes):
                         lines.append(f"x{group}{name}_{tag} {pad} 0 {gates} 0 {cell}")
             lines += [f"rl{tag} {pad} 0 {R_LOAD:g}", f"cw{tag} {pad} 0 {{cwire*cscale}}", f"iac{tag} 0 {pad} dc 0 ac 1"]
             copies.append(tag)
-    lines += [".control", "op"] + [f'echo "MEAS v{t} $&v(pad{t})"' for t in copies]
-    lines += ["ac lin 1 1e6 1e6"]
+    # one operating point for both the levels and the .ac: the .ac's own, kept (keepopinfo) as
+    # the plot op1, instead of an .op before it that the .ac would solve again; KLU for its
+    # 6,600 devices (the same 198 values to the digits printed as the sparse solver's .op and
+    # .ac at tt, ss and ff, 27.8 s to 3.0 s at tt: docs/model.md)
+    lines += [".options klu", ".control", "set keepopinfo", "ac lin 1 1e6 1e6"]
     for t in copies:
         lines += [f"let re{t} = real(v(pad{t}))", f"let im{t} = imag(v(pad{t}))",
                   f'echo "MEAS re{t} $&re{t}"', f'echo "MEAS im{t} $&im{t}"']
+    lines += ["setplot op1"] + [f'echo "MEAS v{t} $&v(pad{t})"' for t in copies]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", copies
 
@@ -225,11 +229,12 @@ def measure_edges(t, pad, times, hold=HOLD_UI * UI):
     return grid, out
 
 
-def edges(ctx, codes):
+def edges(ctx, codes, ckq=None):
     """{"grid": shape times, "rise"/"fall": mean normalised shapes with the 50 % at each kind's
     mean delay less the overall mean, "delay": mean input-to-pad delay, "ckq": mux clock-to-q,
-    "settle": the slowest edge's settling (s), "delays": per transition}."""
-    ckq, edge = clock_to_q(ctx)
+    "settle": the slowest edge's settling (s), "delays": per transition}. ckq: clock_to_q(ctx)'s
+    result where it has been run already (it needs no code), else it is run first."""
+    ckq, edge = clock_to_q(ctx) if ckq is None else ckq
     deck, times = edge_deck(ctx, codes, edge)
     ctx.run(deck, "driver_edges")
     w = ctx.waves("driver_edges", ["v(pad)"])

@@ -1,5 +1,5 @@
 """Block simulations of what each pad carries besides the 200 fF of pad and ESD, for the
-channel's terminations (one .op and .ac):
+channel's terminations (one .ac at two frequencies):
 
  - the sending pad (the lane's slice A): the driver's legs at the middle level (each group's
    two full legs, driver_leg, and three FFE third-legs, driver_leg3, gates held as the
@@ -19,6 +19,9 @@ import numpy as np
 
 from icdqlink.spice import SpiceError
 from model import decks
+
+FREQS = (1e6, 1e9)      # the resistances at the first, the capacitances at the second
+FREQ_INDEX = (0, 3)     # their points in `ac dec 1 1e6 1e9`
 
 
 def deck(ctx, codes):
@@ -43,12 +46,14 @@ def deck(ctx, codes):
         lines.append(f"xsrx{s} prx vref ckb qr{s} qrb{s} vdd 0 strongarm")
     for k in range(7):
         lines += [f"xbu{k} vddq prx lo lo lo lo lo 0 driver_leg", f"xbd{k} prx 0 lo lo lo lo lo 0 driver_leg"]
+    # one .ac for both frequencies, points 0 and 3 of `dec 1` (one operating point; an .op and an
+    # .ac at each frequency solved it three times, to the same values)
     lines += ["cwt ptx 0 {cwire*cscale}", "cwr prx 0 {cwire*cscale}", "itx 0 ptx dc 0 ac 1", "irx 0 prx dc 0 ac 1",
-              ".control", "op"]
-    for j, f in enumerate(("1e6", "1e9")):
-        lines.append(f"ac lin 1 {f} {f}")
+              ".control", f"ac dec 1 {FREQS[0]:g} {FREQS[1]:g}"]
+    for j, index in enumerate(FREQ_INDEX):
+        lines += [f"let f{j} = real(frequency[{index}])", f'echo "MEAS f{j} $&f{j}"']
         for p in ("ptx", "prx"):
-            lines += [f"let re{p}{j} = real(1 / v({p}))", f"let im{p}{j} = imag(1 / v({p}))",
+            lines += [f"let re{p}{j} = real(1 / v({p})[{index}])", f"let im{p}{j} = imag(1 / v({p})[{index}])",
                       f'echo "MEAS re{p}{j} $&re{p}{j}"', f'echo "MEAS im{p}{j} $&im{p}{j}"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -56,8 +61,11 @@ def deck(ctx, codes):
 
 def loads(ctx, codes):
     """{"r_drv": ohm, "c_tx": F, "r_term": ohm, "c_rx": F} (capacitances besides the 200 fF)."""
-    keys = [f"{k}{p}{j}" for k in ("re", "im") for p in ("ptx", "prx") for j in (0, 1)]
+    keys = [f"{k}{p}{j}" for k in ("re", "im") for p in ("ptx", "prx") for j in (0, 1)] + ["f0", "f1"]
     m = decks.need(decks.measures(ctx.run(deck(ctx, codes), "pads")), keys, "pads")
+    for j, f in enumerate(FREQS):
+        if not abs(m[f"f{j}"] - f) <= 1e-6 * f:
+            raise SpiceError(f"pads: .ac point {j} is at {m[f'f{j}']} Hz, not {f:g}")
     out = {}
     for p, r_name, c_name in (("ptx", "r_drv", "c_tx"), ("prx", "r_term", "c_rx")):
         g = m[f"re{p}0"]

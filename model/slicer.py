@@ -238,10 +238,21 @@ def noise(ctx, aperture):
     DC operating point does not represent (at the latch's balance point the input's gain to the
     integrating nodes is 0.025 at low frequency, which refers their noise up to some 200 nV per
     root hertz; a clocked, periodic noise analysis would be needed), and the reference DAC's."""
+    return noise_sigma(noise_spectrum(ctx), aperture)
+
+
+def noise_spectrum(ctx):
+    """The .noise run of noise(): (frequencies, the pad's noise density in V / sqrt(Hz))."""
     thr = thresholds(ctx.vddq)[0]
     ctx.run(noise_deck(ctx, thr), "slicer_noise")
     w = ctx.waves("slicer_noise", ["onoise_spectrum"])
-    return float(np.sqrt(window_integral(w["time"], w["onoise_spectrum"] ** 2, aperture)))
+    return w["time"], w["onoise_spectrum"]
+
+
+def noise_sigma(spectrum, aperture):
+    """sigma (V) of noise() from the spectrum that noise_spectrum() gives and the aperture."""
+    f, density = spectrum
+    return float(np.sqrt(window_integral(f, density ** 2, aperture)))
 
 
 def window_integral(f, s, width):

@@ -13,8 +13,18 @@
 
 run(folder, header, netlist, corner, vdd, vddq) -> Result. Every figure comes from simulations
 of this run at this corner; nothing is kept from another run.
+
+Steps 1 to 3 run side by side (model.schedule, block_jobs()): at most WORKERS ngspice runs at
+once, each in its own folder under the run's blocks folder, each started once the results that
+its deck holds are there (the driver's runs and the pads wait for the codes, the slicers, the
+DAC's output pole and the strobe run for the DAC's levels; the rest need nothing). They run the
+decks that one run after the other would run, on the same inputs, so every figure is the same.
+The logic's training (step 5) runs while the figures before it are written.
 """
 import math
+import os
+import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -22,11 +32,14 @@ import numpy as np
 
 from icdqlink import logicsim
 from icdqlink.spice import SpiceError
-from model import budget, channel_ac, decks, driver, pads, pattern, pda, refdac, responses, slicer, strobe, view, zq
+from model import budget, channel_ac, decks, driver, pads, pattern, pda, refdac, responses, schedule, slicer, strobe, view, zq
 
 UI = 62.5e-12
 WORD = 1e-9
 ZQ_REF_OHM = 300.0
+# ngspice runs at once in the block simulations (one thread each); MODEL_PARALLEL changes it for
+# design runs (1: one run after the other)
+WORKERS = int(os.environ.get("MODEL_PARALLEL", "3"))
 # The lane's neighbour sources (benches/lane.sp) launch their symbols 905 ps after a rise of the
 # bench clocks, with 15 ps ramps (50 % 7.5 ps later); the driver's symbols start 875 ps after it
 # plus the clock buffer, the mux and the driver (the transmit rail's contract): the neighbours
@@ -57,17 +70,12 @@ def _zq_view(ctx, folder, zqr):
     return view.write(Path(folder) / "view_zq.txt", data, "zq")
 
 
-def zq_block(ctx):
-    """Step 1: the block simulations of the ZQ replica at the context's corner (model.zq.simulate):
-    {zq_vref, zq_r, zq_offset, zq_offset_steps}."""
-    return zq.simulate(ctx)
-
-
 def zq_logic(ctx, folder, zqr):
     """Step 2: the zq view of step 1's records (folder/view_zq.txt), and the logic in mode zq on
     it (in folder/logic): the codes record as icdqlink.logicsim.run returns it, zq_fail included
     (the caller decides what a failure flag means)."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     return logicsim.run(_zq_view(ctx, folder, zqr), folder / "logic", "zq")
 
 
@@ -106,7 +114,7 @@ def _cpu_so_far():
 
 
 def pretrain(folder, corner, codes, ffe, by_ffe, t, er, ef, levels, xs, vddq, phi, sigma_n, sigma_rj, st, sl,
-             edges, settle_words, cpu, dac_tau, dac_bound):
+             edges, settle_words, cpu, dac_tau, dac_bound, blocks_wall=None):
     """The figures that the model has before the logic's training, in model_pretrain.md in the run
     folder (kept whether or not the training then succeeds): the ZQ codes, the eyes at every FFE
     code, the eye on the lane's pattern at every FFE code, the settling, and the
@@ -128,7 +136,9 @@ def pretrain(folder, corner, codes, ffe, by_ffe, t, er, ef, levels, xs, vddq, ph
               f"{1e12 * dac_bound:.0f} (tau {1e12 * dac_tau:.0f}); {settle_words} word clocks",
               "ngspice CPU seconds of the block simulations: " + ", ".join(f"{k} {v:.1f}" for k, v in cpu.items()) +
               f"; in all {sum(cpu.values()):.1f}; this process and every run it started (the logic's zq run "
-              f"included) so far: {_cpu_so_far():.1f}", ""]
+              f"included) so far: {_cpu_so_far():.1f}" +
+              (f"; wall seconds to the end of the block simulations: {blocks_wall:.1f}" if blocks_wall is not None else ""),
+              ""]
     for f in sorted({0, ffe}):
         eye, r, centre = by_ffe[f]
         times = centre + np.arange(-UI, UI, 0.25e-12)
@@ -151,30 +161,102 @@ def choose_ffe(worst_eyes):
     return max(worst_eyes, key=key)
 
 
-def run(folder, header, netlist, corner, vdd, vddq):
+def zq_jobs(folder, check=None):
+    """Steps 1 and 2 as jobs (model.schedule): the references first, then the comparator's offset
+    and the legs at them, then the logic in mode zq on the zq view (in folder). The job "codes"
+    gives (the zq view's records, the codes {zq_a .. zq_d}): check(the logic's codes record)
+    where given (it raises on a record it refuses), else the record's codes, failing where the
+    logic's ZQ calibration raised its failure flag."""
+    def codes(ctx, done):
+        zqr = zq.records(done["zq_vref"], done["zq_offset"], done["zq_legs"])
+        found = zq_logic(ctx, folder, zqr)
+        if check is not None:
+            return zqr, check(found)
+        if found["zq_fail"]:
+            raise SpiceError(f"the logic's ZQ calibration failed on the model at {ctx.corner}")
+        return zqr, {k: found[k] for k in ("zq_a", "zq_b", "zq_c", "zq_d")}
+    return [
+        schedule.Job("zq_vref", lambda c, d: zq.references(c)),
+        schedule.Job("zq_offset", lambda c, d: zq.comparator_offset(c, d["zq_vref"]), ("zq_vref",)),
+        schedule.Job("zq_legs", lambda c, d: zq.leg_resistances(c, d["zq_vref"]), ("zq_vref",)),
+        schedule.Job("codes", codes, ("zq_vref", "zq_offset", "zq_legs"), spice=False),
+    ]
+
+
+def _nominal(dac, vddq):
+    """The DAC code nearest each slicer's threshold."""
+    return [int(np.argmin(np.abs(dac - v))) for v in slicer.thresholds(vddq)]
+
+
+def _zq_codes(done):
+    return dict(done["codes"][1])
+
+
+def block_jobs(folder, vddq):
+    """Steps 1 to 3 as jobs, in the order in which the ready ones start (the longest chains
+    first: the ZQ runs, which the codes and so the driver's runs wait for; the strobe run, the
+    longest alone; then the driver's runs at the codes; the rest fill in). What each needs: the
+    driver's levels and edges and the pads need the codes; the driver's edge run needs its
+    clock-to-q run; the DAC's output pole, the slicers and the strobe run need the DAC's levels
+    (the codes nearest the thresholds); the channel, the slicers' noise, the strobe receiver's
+    coupling, the DAC and the mux's clock-to-q need nothing. The slicers' sampling instant and
+    aperture, the DAC's LSB and pole and the receiver's coupling enter the noise's and the
+    strobe run's figures only afterwards (their decks do not hold them: blocks())."""
+    return zq_jobs(folder) + [
+        schedule.Job("refdac", lambda c, d: refdac.levels(c)),
+        schedule.Job("strobe", lambda c, d: strobe.waves(c, _nominal(d["refdac"], vddq)[:2]), ("refdac",)),
+        schedule.Job("driver_edges", lambda c, d: driver.edges(c, _zq_codes(d), d["driver_ckq"]), ("codes", "driver_ckq")),
+        schedule.Job("driver_levels", lambda c, d: driver.levels(c, _zq_codes(d)), ("codes",)),
+        schedule.Job("pads", lambda c, d: pads.loads(c, _zq_codes(d)), ("codes",)),
+        schedule.Job("driver_ckq", lambda c, d: driver.clock_to_q(c)),
+        schedule.Job("slicer", lambda c, d: slicer.measure(c, d["refdac"], _nominal(d["refdac"], vddq)), ("refdac",)),
+        schedule.Job("channel_ac", lambda c, d: channel_ac.network(c)),
+        schedule.Job("refdac_z", lambda c, d: refdac.output_pole(c, _nominal(d["refdac"], vddq)[0]), ("refdac",)),
+        schedule.Job("slicer_noise", lambda c, d: slicer.noise_spectrum(c)),
+        schedule.Job("strobe_rx", lambda c, d: strobe.rx_coupling(c)),
+    ]
+
+
+# The order of the runs in the CPU record (model_pretrain.md): the sequence's.
+CPU_ORDER = ("zq_vref", "zq_offset", "zq_legs", "channel_ac", "pads", "driver_levels", "driver_ckq", "driver_edges",
+             "refdac", "refdac_z", "slicer", "slicer_noise", "strobe_rx", "strobe")
+
+
+def blocks(ctx, folder, workers=None):
+    """Steps 1 to 3: every block simulation at the corner and the logic's zq run, at most
+    `workers` ngspice runs at once (WORKERS unless given), each in its own folder under
+    ctx.folder; the CPU record of each run goes to ctx.cpu, in the sequence's order. Returns
+    {"zq": the zq view's records, "codes": A B C D, "channel": its Network, "loads": the pads,
+    "levels", "edges": the driver's, "dac": the DAC's levels, "dac_tau": its output pole,
+    "slicer": offsets, instant and aperture, "sigma_n": the noise, "strobe": the strobe run's
+    figures}."""
+    done = schedule.run(block_jobs(folder, ctx.vddq), ctx, WORKERS if workers is None else workers)
+    order = {name: k for k, name in enumerate(CPU_ORDER)}
+    ordered = dict(sorted(ctx.cpu.items(), key=lambda kv: order.get(kv[0], len(order))))
+    ctx.cpu.clear()
+    ctx.cpu.update(ordered)
+    dac = done["refdac"]
+    sl = done["slicer"]
+    _, dac_tau = done["refdac_z"]
+    return {"zq": done["codes"][0], "codes": _zq_codes(done), "channel": done["channel_ac"], "loads": done["pads"],
+            "levels": done["driver_levels"], "edges": done["driver_edges"], "dac": dac, "dac_tau": dac_tau,
+            "slicer": sl, "sigma_n": slicer.noise_sigma(done["slicer_noise"], sl["aperture"]),
+            "strobe": strobe.figures(ctx, done["strobe"], sl["instant"], float(np.mean(np.diff(dac))), dac_tau,
+                                     done["strobe_rx"])}
+
+
+def run(folder, header, netlist, corner, vdd, vddq, workers=None):
     folder = Path(folder).resolve()
     ctx = decks.Context(folder / "blocks", header, netlist, corner, float(vdd), float(vddq))
     figures = {}
+    started = time.monotonic()
 
-    # 1, 2: ZQ
-    zqr = zq_block(ctx)
-    zq_codes = zq_logic(ctx, folder, zqr)
-    if zq_codes["zq_fail"]:
-        raise SpiceError(f"the logic's ZQ calibration failed on the model at {corner}")
-    codes = {k: zq_codes[k] for k in ("zq_a", "zq_b", "zq_c", "zq_d")}
-
-    # 3: block simulations at those codes
-    ntwk = channel_ac.network(ctx)
-    loads = pads.loads(ctx, codes)
-    levels = driver.levels(ctx, codes)
-    edges = driver.edges(ctx, codes)
-    dac = refdac.levels(ctx)
+    # 1 to 3: ZQ, the codes, and the block simulations at them (model.schedule: side by side)
+    b = blocks(ctx, folder, workers)
+    blocks_wall = time.monotonic() - started
+    zqr, codes, ntwk, loads, levels, edges = b["zq"], b["codes"], b["channel"], b["loads"], b["levels"], b["edges"]
+    dac, dac_tau, sl, sigma_n, st = b["dac"], b["dac_tau"], b["slicer"], b["sigma_n"], b["strobe"]
     lsb = float(np.mean(np.diff(dac)))
-    nominal = [int(np.argmin(np.abs(dac - v))) for v in slicer.thresholds(vddq)]
-    dac_r, dac_tau = refdac.output_pole(ctx, nominal[0])
-    sl = slicer.measure(ctx, dac, nominal)
-    sigma_n = slicer.noise(ctx, sl["aperture"])
-    st = strobe.simulate(ctx, nominal[:2], sl["instant"], lsb, dac_tau)
     sigma_rj = math.sqrt(2.0) * sigma_n / st["slope"]
 
     # 4: PDA at every FFE code
@@ -214,11 +296,15 @@ def run(folder, header, netlist, corner, vdd, vddq):
             "eye": eye_rec, "ffe": ffe, "settle_word_clocks": settle_words}
     train_view = view.write(folder / "view_train.txt", data, "train")
     launch_phi = NEIGHBOUR_AFTER_WORD - launch
-    pretrain(folder, corner, codes, ffe, by_ffe, t, er, ef, levels, xs, vddq, launch_phi, sigma_n, sigma_rj, st, sl,
-             edges, settle_words, ctx.cpu, dac_tau, dac_bound)
 
-    # 5: the logic's training, then the model at the trained codes
-    trained = logicsim.run(train_view, folder / "logic", "train")
+    # 5: the logic's training on the train view, started now; the figures before the training
+    # (model_pretrain.md) are written while it runs (they do not depend on it), and are written
+    # whether or not it then succeeds
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        training = pool.submit(logicsim.run, train_view, folder / "logic", "train")
+        pretrain(folder, corner, codes, ffe, by_ffe, t, er, ef, levels, xs, vddq, launch_phi, sigma_n, sigma_rj, st, sl,
+                 edges, settle_words, ctx.cpu, dac_tau, dac_bound, blocks_wall)
+        trained = training.result()
     for k in ("zq_a", "zq_b", "zq_c", "zq_d"):
         if trained[k] != codes[k]:
             raise SpiceError(f"the train run found ZQ code {k} = {trained[k]}, the zq run {codes[k]}")
@@ -251,7 +337,7 @@ def run(folder, header, netlist, corner, vdd, vddq):
         "level1_mv": 1e3 * levels["load"][0][1, 1], "level2_mv": 1e3 * levels["load"][0][2, 1],
         "ffe_tap_mv": 1e3 * levels["tap"][ffe], "zq_offset_mv": 1e3 * zqr["zq_offset"],
         **{f"zq_offset_{k}_mv": 1e3 * v for k, v in zqr["zq_offset_steps"].items()},
-        "model_cpu_s": sum(ctx.cpu.values()),
+        "model_cpu_s": sum(ctx.cpu.values()), "model_blocks_wall_s": blocks_wall,
     })
     phi = launch_phi
     p_h, p_w, p_name = pattern.eye(t, er, ef, levels["v"][ffe], xs, vddq, phi, centre=centre)

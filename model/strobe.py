@@ -312,10 +312,18 @@ def measure(ctx, waves, slicer_instant, dac_lsb, dac_tau, rx_tau):
             "stage0": d0, "stage1": d1, "settle": settle, "tol_t": tol_t, "dac_shift": shifts}
 
 
-def simulate(ctx, dac_codes, slicer_instant, dac_lsb, dac_tau):
-    rx_tau = rx_coupling(ctx)
+def waves(ctx, dac_codes):
+    """The strobe run (deck(): it needs only the DACs' codes): its waveforms, for figures() with
+    the slicer's instant, the DAC's LSB and pole and rx_coupling()'s pole (model.stage runs the
+    three beside each other)."""
     text, probes = deck(ctx, dac_codes)
     ctx.run(text, "strobe")
-    out = measure(ctx, ctx.waves("strobe", probes), slicer_instant, dac_lsb, dac_tau, rx_tau)
+    return ctx.waves("strobe", probes)
+
+
+def figures(ctx, run_waves, slicer_instant, dac_lsb, dac_tau, rx_tau):
+    """measure() on the strobe run's waveforms, with the receiver's coupling pole rx_tau
+    (rx_coupling()) in the result."""
+    out = measure(ctx, run_waves, slicer_instant, dac_lsb, dac_tau, rx_tau)
     out["rx_tau"] = rx_tau
     return out

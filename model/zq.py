@@ -158,11 +158,11 @@ def offset_from_decisions(overdrive_mv, outputs, vdd):
     return -0.5e-3 * (last_low + first_high)
 
 
-def simulate(ctx):
-    """Records of the zq view: zq_vref {step: V}, zq_r {(step, leg, code): ohm}, zq_offset V (the
-    view holds one offset for every step: the mean of the four steps' offsets, which differ with
-    the pin's source resistance and the reference's level), and the offsets per step apart."""
-    vref = references(ctx)
-    per_step = comparator_offset(ctx, vref)
-    return {"zq_vref": vref, "zq_r": leg_resistances(ctx, vref), "zq_offset": float(np.mean(list(per_step.values()))),
+def records(vref, per_step, legs):
+    """The zq view's records from the three runs (references(), then comparator_offset() and
+    leg_resistances() at those references, model.stage.zq_jobs): zq_vref {step: V}, zq_r {(step, leg, code): ohm},
+    zq_offset V (the view holds one offset for every step: the mean of the four steps' offsets,
+    which differ with the pin's source resistance and the reference's level), and the offsets
+    per step apart."""
+    return {"zq_vref": vref, "zq_r": legs, "zq_offset": float(np.mean(list(per_step.values()))),
             "zq_offset_steps": per_step}

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from icdqlink import drvmeas, logicsim
-from model import stage
+from model import zq
 from model.view import CODES, LEGS_OF_STEP, STEPS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -73,7 +73,10 @@ def bench_with_codes_file(monkeypatch, tmp_path, text):
     logic's run writes `text` as its codes file. Returns (the call's result or the exception,
     the view file it wrote)."""
     bench = load_bench()
-    monkeypatch.setattr(stage, "zq_block", lambda ctx: fake_zq_records())
+    records = fake_zq_records()
+    monkeypatch.setattr(zq, "references", lambda ctx: records["zq_vref"])
+    monkeypatch.setattr(zq, "comparator_offset", lambda ctx, vref: records["zq_offset_steps"])
+    monkeypatch.setattr(zq, "leg_resistances", lambda ctx, vref: records["zq_r"])
     def fake_compile(folder):
         Path(folder).mkdir(parents=True, exist_ok=True)
         return Path(folder) / "image.vvp"
@@ -127,13 +130,18 @@ def test_bench_stops_on_a_missing_garbled_or_failed_record(monkeypatch, tmp_path
     assert str(result)
 
 
-def test_static_deck_reads_both_frequencies_from_one_ac_run():
+def test_static_deck_reads_both_frequencies_and_the_levels_from_one_ac_run():
     bench = load_bench()
     deck = bench.static_deck("header.sp", "cells.sp", {"zq_a": 13, "zq_b": 12, "zq_c": 12, "zq_d": 11})
-    analyses = [line for line in deck.splitlines() if line.split()[:1] in (["ac"], ["op"], [".ac"], [".op"])]
-    assert analyses == ["op", "ac dec 1 1e+06 1e+09"]
+    lines = deck.splitlines()
+    analyses = [line for line in lines if line.split()[:1] in (["ac"], ["op"], [".ac"], [".op"])]
+    assert analyses == ["ac dec 1 1e+06 1e+09"]
     assert "let f_0 = real(frequency[0])" in deck and "let f_1 = real(frequency[3])" in deck
     assert "let re3_1 = real(v(pad3)[3])" in deck and "let im0_0 = imag(v(pad0)[0])" in deck
+    # the levels from the .ac's own operating point, kept and read after the .ac's figures
+    keep, ac, op1 = lines.index("set keepopinfo"), lines.index(analyses[0]), lines.index("setplot op1")
+    level = lines.index('echo "MEAS v0 $&v(pad0)"')
+    assert keep < ac < op1 < level and lines.index('echo "MEAS im3_1 $&im3_1"') < op1
 
 
 def test_ac_points_off_their_frequency_or_missing_stop():
