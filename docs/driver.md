@@ -43,15 +43,22 @@ The driver bench, `python3 benches/driver.py`, is a command bench of the sign-of
 `driver` in signoff/icdqlink.toml). It runs on the codes that the logic finds on the model at
 its corner, as the lane and the model do (the specification, Part 2, Conditions): the model
 stage's steps 1 and 2 (the training hand-off, section "The sequence in one run"), through the
-stage's own functions (model/stage.py zq_block and zq_logic): the model's block simulations of
+stage's own jobs (model/stage.py zq_jobs and zq_logic): the model's block simulations of
 the ZQ replica (model/zq.py: the four references in one .op, each replica leg's resistance at
 its step's operating point at codes 0..31 in one .op of 256 legs, the comparator's offset in one
 transient), the zq analog view (model/view.py), and the logic in mode zq in Icarus
 (icdqlink/logicsim.py). A raised failure flag, a code at an end of its range (0 or 31) or a
 missing or garbled codes record stops the bench with its reason and no figure
 (icdqlink/drvmeas.py zq_codes; tests/test_driver_codes.py). It then measures with those codes,
-FFE off: one .op for the levels, one .ac at 1 MHz and 1 GHz (points 0 and 3 of `ac dec 1`, their
-frequencies read back and checked), and the power transient at a 2 ps step.
+FFE off: one .ac at 1 MHz and 1 GHz (points 0 and 3 of `ac dec 1`, their frequencies read back
+and checked) whose own operating point, kept (`set keepopinfo`), gives the levels, solved with
+KLU; and the power transient at a 2 ps step. The runs go side by side (model/schedule.py, at most
+three ngspice runs, each in its own folder under the run folder): the comparator's offset and
+the legs after the references, the logic after them, then the static deck and the power
+transient together. The ZQ runs and the power transient are the decks that the bench ran one
+after the other; the static deck's 21 values are the same to every digit printed as those of the
+.op and .ac before this version (its decks at tt, ss and ff, each at both wire loads, run alone),
+so every figure is the same (CPU, below).
 
 The transistor calibration script (icdqlink/zq.py, 20 comparator decisions on the zq_cal
 replica, one transient each) is no longer used by the sign-off: after this change nothing in
@@ -101,6 +108,25 @@ the same to every printed digit (checked on the deck of the tt run with doubled 
 Going from the power transient's old step of 1 ps to 2 ps moved the power by +0.03 % at tt and
 +0.05 % at ff (each run above against the same codes at 1 ps; the vdd part by up to 0.5 %), so
 halving the new step moves it by well under its 1 % allowance; no other figure comes from it.
+
+The runs side by side and the static deck from the .ac's own operating point with KLU (this
+version): `signoff sim -j 1 signoff/icdqlink.toml driver --corner tt --out DIR` (both wire loads,
+one after the other) under `/usr/bin/time -v`, the code before this version (a copy of the branch
+as it was) and then this version, 2026-12-19, on a loaded machine (load average 5 to 7 of the 8
+threads, alternating with the model bench's comparison, docs/model.md):
+
+| bench, tt, both wire loads | wall | CPU, user + sys | ZQ and the logic | the static deck | power transient |
+|---|---|---|---|---|---|
+| before this version | 304.6 s (157 and 145 s a run) | 303.1 s | 40.9 s | 94.7 s | 163.3 s |
+| this version | 202.7 s (95 and 106 s a run) | 214.3 s | 37.9 s | 10.6 s | 161.9 s |
+
+Every figure printed is the same at both wire loads, and the same as the sign-off's run of the
+code before this version earlier that day. The static deck's .op had cost an operating point
+solved twice, each by dynamic gmin stepping on the sparse solver. The power transient (76 to 86
+s a run here) now sets the bench's wall time: it waits for the codes (some 18 s) and runs alone
+after them. Tried and left: KLU in the power transient, 86.6 s to 76.6 s for the tt deck alone,
+the power the same to its six printed digits at tt but the waveform not the same in its last
+digits; not done, and not checked at the other corners.
 
 The specification's rows: each zout 45 to 55 ohm, rlm at least 95 % (stretch 97 %), judged
 here nominally only (the mismatch run is not written). At ff, zout_high is 56.2 ohm, over the

@@ -33,6 +33,37 @@ transistor run of the whole lane.
    trained codes: the eyes, the budget (model/budget.py, also `budget.md` in the run folder),
    timing_margin_ui, idle_exit_word_clocks = the logic's count + the settling, rounded up.
 
+Steps 1 to 3 run side by side (model/schedule.py; model/stage.py block_jobs): at most three
+ngspice runs at once, one thread each, each in its own folder (`blocks/NAME/` in the run
+folder), each started as soon as what its deck holds is there. What waits for what:
+
+| run | its deck needs | used only in the analysis afterwards |
+|---|---|---|
+| zq_vref (the references) | nothing | |
+| zq_offset, zq_legs | the references | |
+| the logic in mode zq (Icarus, not counted among the three) | all three ZQ runs | |
+| driver_levels, pads | the codes | |
+| driver_edges | the codes, driver_ckq's input edge | |
+| refdac (the levels) | nothing | |
+| refdac_z, slicer, strobe | the DAC codes nearest the thresholds (refdac) | the strobe run's figures: the slicers' sampling instant, the DAC's LSB and pole, the receiver's coupling pole (strobe_rx) |
+| slicer_noise | nothing | its sigma: the slicers' aperture |
+| channel_ac, driver_ckq, strobe_rx | nothing | |
+
+So the strobe run, the longest, starts after the DAC's 1.4 s, and only the driver's runs and the
+pads wait for the logic's ZQ codes. The ready runs start in the order: the ZQ runs, the DAC,
+the strobe run, the driver's runs at the codes, the mux's clock-to-q, the slicers, the channel,
+the short ones. Each run writes the deck that one run after the other writes, on the same
+inputs, so every figure and both views are the same (shown below, "CPU"); a failing run stops the
+schedule (nothing starts after it, the runs beside it are ended) and its reason is the stage's
+(tests/test_model_schedule.py: a garbled deck beside a long run, cells that are missing, with
+ngspice). Shown once on the bench itself (`python3 -m model` with the tt run's header and its
+cells less the strongarm subcircuit, 2026-12-19): it ended with exit status 1 after 2.3 s,
+"model: strobe: ngspice failed (exit 1): Error: unknown subckt: xs0 pad vr0 cke_b q0 qb0 vdd 0
+strongarm", the comparator's and the mux's runs beside it ended before their analyses finished.
+`MODEL_PARALLEL=1` (an environment variable, for design runs) runs them one after the other.
+The logic's training (step 5) starts as soon as the train view is written, while
+`model_pretrain.md` is written.
+
 The model bench is `python3 -m model` (model/__main__.py), the sign-off's bench `model`:
 `signoff sim signoff/icdqlink.toml model --corner tt` (or ss, ff).
 
@@ -311,6 +342,8 @@ the same block outputs, at the corner named):
 | slicer aperture copies: 6 step times (0 to 15 ps) instead of 10 (-6 to 21 ps) | 4 slicers and 2 clock buffers of 28 and 10 | nothing: instant and aperture the same to 0.1 fs at tt, ss and ff (the dropped ones flat at F = 1 and 0) |
 | ZQ comparator: the second decision read at 370 ps (after its clock's fall) instead of 450 ps | 17 % of that transient | nothing: every copy railed within 45 uV and equal at 360, 370, 390 and 450 ps at tt, ss and ff |
 | ZQ comparator: the copy at +4 mV dropped (6 overdrives instead of 7) | a seventh of that run | nothing at tt, ss, ff (the decisions change between -4 and 0 mV); the least offset it can tell is -1.5 mV instead of -3 mV |
+| driver levels: the levels read from the .ac's own operating point (`set keepopinfo`, the plot op1) instead of an .op before it, which the .ac solved again; KLU for the 66 copies' 6,600 devices | 27.8 s to 13.9 s (the operating point kept), then to 3.0 s (KLU), a design run of the tt deck alone; 21 to 24 s to 2.8 to 4.3 s at tt, ss and ff at both wire loads (design runs, three at a time) | nothing: all 198 values the deck prints the same, at tt, ss and ff, each at the nominal and the doubled wire load |
+| pads: one .ac at 1 MHz and 1 GHz (points 0 and 3 of `ac dec 1`, their frequencies read back and checked) without the .op before it, whose values nothing read | 3.3 s to 0.9 s at tt (three operating points, each by dynamic gmin stepping, to one); 1.0 to 2.4 s to 0.3 to 0.8 s at ss and ff and with the wire load doubled | nothing: the same 8 values at tt, ss and ff, at both wire loads |
 
 Tried and left: the channel's .ac at 50 MHz steps (1600 points instead of 3200, 3 to 5 s less):
 on the same block outputs at ff (a replay of the model's arithmetic), the peak-distortion eye
@@ -320,9 +353,69 @@ the grid stays at 25 MHz. The strobe run's code switch moved from 2.1 to 1.8 ns 
 run): the receiver's phase in the code-0 window was still drifting by 1.0 ps (0.5 ps at 1.9 ns),
 so it stays at 2.1 ns.
 
+Tried and left in this version (design runs of the tt decks alone, `ngspice -b` with the sign-off's
+start-up file; figures from the model's own code on their outputs):
+- KLU in the transients and the channel's .ac: the strobe run 52.6 s against 52.4 s, the slicers
+  29.8 against 30.1 s, the driver's edges 25.2 against 25.7 s, the ZQ comparator 13.8 s against
+  12.3 s, the channel 12.2 against 11.9 s (against the sparse solver's runs in the sign-off's tt
+  run before this version; the machine loaded both times): no saving, so the matrix solution is
+  not what those runs spend their time on; and the waveforms differ in their last digits (the
+  driver's pad by up to 8 nV). Only the large operating points gain (above).
+- The driver edge run's operating point by source stepping (`gminsteps=0`, as the strobe run's):
+  4.0 s to 1.2 s of that operating point at tt (3.8 to 1.9 s at ss and ff); the pad within 3 uV,
+  every delay and settling time the same to 0.1 fs at tt, ss and ff, but the model's figures
+  moved in their sixth digit (the peak-distortion eye 17.1773 to 17.1774 mV, timing_margin_ui
+  0.148274 to 0.148275, the slicers' margins by 0.01 uV, at tt, codes the same): 2 % of the
+  stage's ngspice CPU for figures no longer the same, so the edge run keeps gmin stepping.
+- The driver levels' copies at FFE codes 2 and 4 (the same circuit as code 1 with another slice
+  on the tap) and 5 and 6 (as 3): kept, since the whole run costs 3 s with KLU.
+- The strobe run ending earlier at the faster corners: at tt the last code-63 edge that the
+  delays use leaves the line at 2.47 ns, 0.28 ns before the run's end (the strobe run of the
+  version before, stage by stage), so at most some 10 % of that run at tt, nothing at ss, whose
+  slower line sets the length, for a length that depends on the corner; not done.
+
 ### CPU
 
-On this version: 182.4, 216.3 and 209.0 s for the whole bench at tt, ss and ff (135.5, 123.9
+**Side by side (this version).** The block simulations run side by side (model/schedule.py, the
+sequence above), the driver's level deck and the pads' deck as in the settings table. `make
+netlist`, then `signoff sim signoff/icdqlink.toml model --corner tt --out DIR` under
+`/usr/bin/time -v`, four runs one after the other on the same machine (2026-12-19), alternating
+the code before this version (a copy of the branch as it was, on the same netlists) and this
+version, with other work running beside them (load average 4 to 7 of the 8 threads):
+
+| run, tt | wall (s) | CPU, user + sys (s) | bench_cpu_s | ngspice, model_cpu_s | the block simulations' wall, model_blocks_wall_s |
+|---|---|---|---|---|---|
+| before, first | 289.7 | 285.4 | 282.9 | 198.3 | (one after the other) |
+| this version, first | 158.6 | 257.9 | 255.7 | 169.0 | 80.8 |
+| before, second | 288.4 | 285.6 | 283.0 | 199.9 | (one after the other) |
+| this version, second | 145.3 | 255.1 | 252.6 | 166.4 | 68.5 |
+
+Every figure that the bench prints, its CPU and wall figures apart, is the same in all four runs
+to the last digit printed, and the zq and train views (view_zq.txt, view_train.txt), budget.md
+and the logic's codes files are the same byte for byte. Before the two deck changes, a run with
+the runs side by side alone was compared in the same way and more: every deck in blocks/ the same
+text but for its folder's path, every waveform file the same byte for byte. Per run (the second
+pair, from model_pretrain.md): driver_levels 29.0 s to 3.6 s, pads 2.5 to 0.7 s; the runs that
+did not change moved with the machine's load (the strobe run 72.1 and 66.3 s, driver_edges 30.7
+and 29.3 s, the slicers 30.4 and 30.8 s). Each run's CPU is now its own process's, from its exit
+record, whatever runs beside it (icdqlink.spice.run_counted).
+
+Where the wall time goes now (the second run of this version, from its files' times): the ZQ
+runs and the logic's zq run give the codes at 18 s; the block simulations end at 68 s, set by the
+strobe run (started at 1 s, after the DAC's levels; 66 s of CPU under this load, 52 s in the
+sign-off's tt run before this version); the peak-distortion analysis writes the train view at
+72 s; the logic's training (Icarus on the model's view, not changed here) runs from 72 to 141 s,
+model_pretrain.md written beside it by 81 s; the budget is written at 144 s. The strobe run and the
+logic's training are each about half of the stage's wall time now. In the sign-off the stage runs
+twelve times (the model bench at three corners, in each of the six lane runs, and in the circuit
+fault's three reruns): some 30 s less ngspice CPU and 130 to 145 s less wall a run, on this
+machine's load; its three runs at once are three of the machine's threads while they last.
+The whole bench was run with this version at tt only; at ss and ff the stage's decks are those
+of the version before (the runs side by side write the same decks) but for the driver's level
+deck and the pads' deck, whose values were compared at every corner (the settings table), and
+the bench itself was not rerun there.
+
+**Before this version.** On the version before: 182.4, 216.3 and 209.0 s for the whole bench at tt, ss and ff (135.5, 123.9
 and 148.1 s of it ngspice), run two at a time on a loaded machine (the table above); the
 comparison below was made on the first FFE design.
 
@@ -411,7 +504,10 @@ measured then.
   resistance from its small-signal output resistance at the middle level, FFE off (the FFE
   slices keep the impedance by design; the resistance at each code and pair is measured,
   driver_levels in the run folder, but the channel's termination takes the middle level's).
-- CPU: over the 2 CPU-minutes aimed at (above), mostly the logic's train run now. Tried and
+- CPU: over the 2 CPU-minutes aimed at (above): 253 to 256 s for the whole bench at tt in this
+  version's runs on a loaded machine, 166 to 169 s of it ngspice, most of the rest the logic's
+  train run; the strobe run (52 to 72 s) and the slicers (30 s) were not made cheaper (settings
+  above). Tried and
   left: replacing the reference DAC on each slicer-offset copy by a source behind the DAC's
   measured output resistance and capacitance (18 s instead of 25 to 28 s at tt) moved the
   high-threshold slicers' offsets from 0 to -1.25 mV (one overdrive step), so the DAC itself
