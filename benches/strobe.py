@@ -7,18 +7,23 @@ Bench source -> strobe_tx -> pads (pad_esd, 200 fF each) -> the strobe's two lin
 
 The bench source is a complementary pair of 0..vdd pulses at 8 GHz with 10 ps edges, each behind
 100 ohm, into strobe_tx's own input buffers. The delay code comes from six DC-level PWL sources
-(20 ps edges) behind 1 kohm. One transient steps the code through 0, 1, ..., 63: after a warm-up
-that lets the receiver's AC coupling settle, each code is held for WINDOW_PERIODS strobe periods
-and only the edges of the last MEASURED_PERIODS periods of its window are measured. Figures (stdout, `name = number`):
+(20 ps edges) behind 1 kohm. One transient steps the code through 0, 1, ..., 63 (schedule()):
+code 0 is held from the start through a warm-up that lets the receiver's AC coupling settle; each
+later code is held for the settling time of its change (SETTLE_PERIODS, by the highest code bit
+that changes) and then MEASURED_PERIODS strobe periods, and only the edges of those last periods
+are measured. Figures (stdout, `name = number`):
   delay_range_ps     greatest minus least delay over the 64 codes
   delay_step_min_ps  least step between successive codes
   delay_step_max_ps  greatest step between successive codes
   duty_error_ps      worst |high time - 62.5 ps| of ck8 and ck8_b over every measured period
-  strobe_power_mw    mean power from vdd and vddq of the strobe path over the code sweep
-A failed simulation or measurement exits non-zero with a one-line reason and prints no figure.
+  strobe_power_mw    mean power from vdd and vddq of the strobe path over the code sweep (from the
+                     end of the warm-up to the end of the run)
+A failed simulation or measurement exits non-zero with a one-line reason and prints no figure;
+so does a code-0 delay that still moves at the end of the warm-up (warmup_drift()).
 
 Outside the sign-off (design runs) set SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR by hand;
-`--codes 0,31,32` measures fewer codes (the sign-off always runs all 64).
+`--codes 0,31,32` measures fewer codes and `--max-step S` sets the largest time step (for the
+time-step check; the sign-off always runs all 64 codes at MAX_STEP).
 """
 import argparse
 import os
@@ -34,16 +39,54 @@ from icdqlink.strobe import MeasureError, duty_error, high_times, step_figures, 
 from icdqlink.waveform import crossings  # noqa: E402
 
 PERIOD = 125e-12        # the 8 GHz strobe
-WARMUP = 1.5e-9         # five time constants of the receiver's AC coupling (see strobe_rx)
-WINDOW_PERIODS = 6      # periods a code is held; the last two are measured, so that an edge
-                        # measured entered the line after the code changed (insertion < 500 ps)
-MEASURED_PERIODS = 2
+MEASURED_PERIODS = 2    # periods measured at the end of each code's hold
+# Code 0 is held for WARMUP_PERIODS, then its measured periods. The receiver's AC coupling rings
+# as it settles after the strobe starts: at ss (the slowest) code 0's delay was still 1.4 ps off
+# at 2.0 ns, 0.09 ps at 2.5 ns and within 0.02 ps from 3.5 ns (docs/strobe.md, The bench).
+WARMUP_PERIODS = 28     # 3.5 ns
+WARMUP_TOL = 0.1e-12    # code 0's delay over the two periods before its measured ones must agree
+                        # with the measured one within this, or the run fails (warmup_drift())
+# Settling after a code change, in periods, by the highest code bit that changes (from k to k + 1
+# the bits 0..j change): the edges of a code are measured only when they passed the line's
+# changed stages under the new code and the slicer clock's buffer and dividers (ck8buf, clkdiv2)
+# have recovered from the jump of its phase. At ss, against holds of 8 periods, the delay over
+# two periods came within 0.02 ps when they began at least 197 ps after the change for j = 0,
+# 320 ps for j = 1 and 531 ps for j = 2 to 5 (tt and ff settle sooner); the settling here is that
+# plus a margin of 53, 55 and 94 ps (docs/strobe.md, The bench).
+SETTLE_PERIODS = (2, 3, 5, 5, 5, 5)
 CODE_EDGE = 20e-12
+MAX_STEP = 1e-12        # the transient's largest step, with minbreak equal to it
+TOLERANCES = "reltol=5e-3 vntol=1e-5 abstol=1e-10"
 
 
-def deck(header, netlist, codes, vdd):
-    window = WINDOW_PERIODS * PERIOD
-    stop = WARMUP + len(codes) * window
+def settle_periods(before, after):
+    """Periods of settling after the code changes from `before` to `after`: that of the highest
+    bit that changes."""
+    changed = before ^ after
+    if not 0 <= before <= 63 or not 0 <= after <= 63 or changed == 0:
+        raise ValueError(f"strobe: no code change from {before} to {after} within 0..63")
+    return SETTLE_PERIODS[changed.bit_length() - 1]
+
+
+def schedule(codes):
+    """[(change, measure, end)] for each code in turn (s): the code holds from `change` to `end`,
+    and its edges in [measure, end) are measured. Code 0 holds from 0 through the warm-up."""
+    if len(codes) < 1:
+        raise ValueError("strobe: no codes")
+    out = []
+    for k, code in enumerate(codes):
+        if k == 0:
+            change, settle = 0.0, WARMUP_PERIODS
+        else:
+            change, settle = out[-1][2], settle_periods(codes[k - 1], code)
+        measure = change + settle * PERIOD
+        out.append((change, measure, measure + MEASURED_PERIODS * PERIOD))
+    return out
+
+
+def deck(header, netlist, codes, vdd, max_step=MAX_STEP):
+    times = schedule(codes)
+    stop = times[-1][2]
     lines = [f"* strobe bench, codes {codes[0]}..{codes[-1]} ({len(codes)} codes); written by benches/strobe.py",
              f".include {header}", f".include {netlist}",
              f".include {ROOT}/spice/delay_line.sp", f".include {ROOT}/spice/dqs_rx.sp",
@@ -67,9 +110,8 @@ def deck(header, netlist, codes, vdd):
     for bit in range(6):
         pts = []
         level = None
-        for k, code in enumerate(codes):
+        for code, (t0, _, _) in zip(codes, times):
             v = vdd if (code >> bit) & 1 else 0.0
-            t0 = WARMUP + k * window if k else 0.0
             if level is None:
                 pts.append(f"0 {v}")
             elif v != level:
@@ -79,33 +121,51 @@ def deck(header, netlist, codes, vdd):
         lines.append(f"Vcode{bit} scode{bit} 0 pwl({' '.join(pts)})")
         lines.append(f"Rcode{bit} scode{bit} code{bit} 1k")
     # start: the dividers' dynamic output nodes and the receiver's keeper pair begin in one of
-    # their states (an arbitrary power-up state; the lane aligns its latency once)
+    # their states (an arbitrary power-up state; the lane aligns its latency once). Breakpoints
+    # closer than the largest step are merged (minbreak), so that ngspice does not restart at a
+    # tenth of the step at every corner of the sources. Newton stops at TOLERANCES: against
+    # ngspice's defaults (reltol 1e-3, vntol 1 uV, abstol 1 pA) they cost 10 to 15 % fewer
+    # iterations and moved every figure by 0.007 ps or less, every code's delay by 0.04 ps or
+    # less (docs/strobe.md, The bench).
     lines += [".ic v(xdqs.xd4.s3)=0 v(xdqs.xd2.s3)=0 v(xdqs.xrx.cp)=0 v(xdqs.xrx.cn)={vdd}",
-              f".tran 1p {stop:.6e} 0 1p",
-              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f".options minbreak={max_step:.3e} {TOLERANCES}",
+              f".tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
               "wrdata strobe.dat v(sck) v(sckb) v(ck8) v(ck8_b) i(vdd) i(vddq)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def warmup_drift(src, clk, measure, period):
+    """Code 0's delay over its measured periods less its delay over the same number of periods
+    just before them (s), taken in (-period/2, period/2]: the drift left at the end of the warm-up."""
+    span = MEASURED_PERIODS * period
+    before = window_delay(src, clk, measure - span, measure, period)
+    after = window_delay(src, clk, measure, measure + span, period)
+    d = after - before
+    return d - period * round(d / period)
+
+
 def measure(data, codes, vdd, vddq):
     t = data["time"]
-    window = WINDOW_PERIODS * PERIOD
+    times = schedule(codes)
+    if t[-1] < times[-1][2] - PERIOD:
+        raise MeasureError("the transient stopped early")
     src = crossings(t, data["v(sck)"] - data["v(sckb)"], 0.0, True)
     clk = crossings(t, data["v(ck8)"], vdd / 2, True)
+    drift = warmup_drift(src, clk, times[0][1], PERIOD)
+    if abs(drift) > WARMUP_TOL:
+        raise MeasureError(f"code {codes[0]}'s delay still moves by {drift * 1e12:.3g} ps at the end of the warm-up")
     delays, highs = [], []
-    for k, _ in enumerate(codes):
-        start = WARMUP + (k + 1) * window - MEASURED_PERIODS * PERIOD
-        stop = WARMUP + (k + 1) * window
+    for _, start, stop in times:
         delays.append(window_delay(src, clk, start, stop, PERIOD))
         for name in ("v(ck8)", "v(ck8_b)"):
             highs.extend(high_times(t, data[name], vdd / 2, start, stop))
-    if t[-1] < WARMUP + len(codes) * window - PERIOD:
-        raise MeasureError("the transient stopped early")
     delays = unwrap(delays, PERIOD)
     span, smin, smax = step_figures(delays)
     duty = duty_error(highs, PERIOD / 2)
-    power = mean_power(t, vdd, data["i(vdd)"], WARMUP, t[-1]) + mean_power(t, vddq, data["i(vddq)"], WARMUP, t[-1])
+    sweep = times[0][0] + WARMUP_PERIODS * PERIOD
+    power = mean_power(t, vdd, data["i(vdd)"], sweep, t[-1]) + mean_power(t, vddq, data["i(vddq)"], sweep, t[-1])
     if not power > 0:
         raise MeasureError(f"power drawn is {power:.3g} W")
     return delays, {"delay_range_ps": span * 1e12, "delay_step_min_ps": smin * 1e12,
@@ -116,6 +176,7 @@ def measure(data, codes, vdd, vddq):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--codes", help="comma-separated codes in increasing order (design runs only)")
+    ap.add_argument("--max-step", type=float, default=MAX_STEP, help="largest time step in s (design runs only)")
     args = ap.parse_args()
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -124,11 +185,16 @@ def main():
         vddq = float(os.environ["SIGNOFF_VDDQ"])
     except (KeyError, ValueError) as e:
         sys.exit(f"strobe: the sign-off's environment is incomplete ({e})")
-    codes = list(range(64)) if not args.codes else [int(c) for c in args.codes.split(",")]
+    try:
+        codes = list(range(64)) if not args.codes else [int(c) for c in args.codes.split(",")]
+    except ValueError:
+        sys.exit("strobe: codes must be integers")
     if len(codes) < 2 or codes != sorted(set(codes)) or codes[0] < 0 or codes[-1] > 63:
         sys.exit("strobe: codes must be two or more distinct increasing values in 0..63")
+    if not 0 < args.max_step <= 2e-12:
+        sys.exit("strobe: the largest step must be in (0, 2] ps")
     try:
-        run(deck(header, netlist, codes, vdd), folder, "strobe")
+        run(deck(header, netlist, codes, vdd, args.max_step), folder, "strobe")
         data = read_wrdata(folder / "strobe.dat", ["v(sck)", "v(sckb)", "v(ck8)", "v(ck8_b)", "i(vdd)", "i(vddq)"])
         delays, figures = measure(data, codes, vdd, vddq)
     except (SpiceError, MeasureError, ValueError) as e:

@@ -13,6 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from icdqlink.strobe import MeasureError, duty_error, high_times, step_figures, unwrap, window_delay  # noqa: E402
+from icdqlink.waveform import crossings  # noqa: E402
 
 P = 125e-12
 
@@ -103,18 +104,57 @@ def bench():
     return mod
 
 
-def synthetic(mod, delays_ps, high_ps=62.5):
-    """Waveforms of the bench's vectors for codes held one window each, with known delays."""
-    window = mod.WINDOW_PERIODS * P
-    stop = mod.WARMUP + len(delays_ps) * window
-    t = np.arange(0, stop + 1e-13, 0.25e-12)
+def synthetic(mod, delays_ps, high_ps=62.5, codes=None, warmup_drift_ps=0.0):
+    """Waveforms of the bench's vectors for the codes held as the bench's schedule holds them,
+    with known delays; code 0's delay may move linearly over the warm-up by warmup_drift_ps per
+    measured span (MEASURED_PERIODS periods)."""
+    codes = list(range(len(delays_ps))) if codes is None else codes
+    times = mod.schedule(codes)
+    t = np.arange(0, times[-1][2] + 1e-13, 0.25e-12)
     src = square(t, 5e-12, P / 2)
     ck8 = np.zeros_like(t)
-    for k, d in enumerate(delays_ps):
-        m = t >= mod.WARMUP + k * window if k else np.ones_like(t, bool)
-        ck8[m] = square(t[m], 5e-12 + d * 1e-12, high_ps * 1e-12)
+    for (change, measure, _), d in zip(times, delays_ps):
+        m = t >= change
+        delay = d * 1e-12 + np.where(change == 0, warmup_drift_ps * 1e-12 * (t[m] - measure)
+                                     / (mod.MEASURED_PERIODS * P), 0.0)
+        # a clock delayed by a slowly moving amount: shift the phase sample by sample
+        ck8[m] = square(t[m] - delay, 5e-12, high_ps * 1e-12)
     return {"time": t, "v(sck)": src, "v(sckb)": 0.7 - src, "v(ck8)": ck8, "v(ck8_b)": 0.7 - ck8,
             "i(vdd)": np.full_like(t, -1e-3), "i(vddq)": np.full_like(t, -2e-3)}
+
+
+def test_schedule_known_answer():
+    mod = bench()
+    assert mod.SETTLE_PERIODS[0] < mod.SETTLE_PERIODS[1] < mod.SETTLE_PERIODS[2]
+    w, m = mod.WARMUP_PERIODS, mod.MEASURED_PERIODS
+    s0, s1, s2 = mod.SETTLE_PERIODS[:3]
+    times = np.array(mod.schedule([0, 1, 2, 3, 4])) / P
+    # code 0 through the warm-up; 0 -> 1 and 2 -> 3 change bit 0, 1 -> 2 bits 0 and 1, 3 -> 4 bits 0 to 2
+    ends = np.cumsum([w + m, s0 + m, s1 + m, s0 + m, s2 + m])
+    assert np.allclose(times[:, 2], ends)
+    assert np.allclose(times[:, 1], ends - m)
+    assert np.allclose(times[1:, 0], ends[:-1]) and times[0, 0] == 0
+    # a change of several bits settles as its highest bit does, in either direction
+    assert mod.settle_periods(31, 32) == mod.SETTLE_PERIODS[5]
+    assert mod.settle_periods(32, 31) == mod.SETTLE_PERIODS[5]
+    assert mod.settle_periods(6, 7) == mod.SETTLE_PERIODS[0]
+    with pytest.raises(ValueError):
+        mod.settle_periods(5, 5)
+    with pytest.raises(ValueError):
+        mod.settle_periods(63, 64)
+    with pytest.raises(ValueError):
+        mod.schedule([])
+
+
+def test_deck_follows_the_schedule():
+    mod = bench()
+    text = mod.deck("h.sp", "n.sp", [0, 1, 2], 0.7)
+    times = mod.schedule([0, 1, 2])
+    # code0 rises at the change to code 1 and falls at the change to code 2; code1 rises there
+    assert f"pwl(0 0.0 {times[1][0]:.6e} 0.0 {times[1][0] + mod.CODE_EDGE:.6e} 0.7 {times[2][0]:.6e} 0.7" in text
+    assert f"Vcode1 scode1 0 pwl(0 0.0 {times[2][0]:.6e} 0.0 {times[2][0] + mod.CODE_EDGE:.6e} 0.7)" in text
+    assert f".tran 1.000e-12 {times[2][2]:.6e} 0 1.000e-12" in text and ".options minbreak=1.000e-12 reltol=" in text
+    assert ".tran 5.000e-13" in mod.deck("h.sp", "n.sp", [0, 1, 2], 0.7, max_step=0.5e-12)
 
 
 def test_bench_measure_known_answer():
@@ -139,6 +179,29 @@ def test_bench_measure_missing_edges_fails():
     data["v(ck8)"] = np.zeros_like(data["time"])
     with pytest.raises(MeasureError):
         mod.measure(data, [0, 1, 2], 0.7, 0.5)
+
+
+def test_bench_warmup_drift_known_answer_and_failure():
+    mod = bench()
+    data = synthetic(mod, [10, 12, 15], warmup_drift_ps=0.04)
+    _, fig = mod.measure(data, [0, 1, 2], 0.7, 0.5)
+    assert fig["delay_step_min_ps"] == pytest.approx(2, abs=0.1)
+    times = mod.schedule([0, 1, 2])
+    src = crossings(data["time"], data["v(sck)"] - data["v(sckb)"], 0.0, True)
+    clk = crossings(data["time"], data["v(ck8)"], 0.35, True)
+    assert mod.warmup_drift(src, clk, times[0][1], P) == pytest.approx(0.04e-12, abs=0.01e-12)
+    # a receiver still settling, in either direction, fails the run
+    for drift in (0.5, -0.5):
+        with pytest.raises(MeasureError):
+            mod.measure(synthetic(mod, [10, 12, 15], warmup_drift_ps=drift), [0, 1, 2], 0.7, 0.5)
+
+
+def test_bench_measure_short_run_fails():
+    mod = bench()
+    data = synthetic(mod, [10, 12, 15])
+    cut = data["time"] < mod.schedule([0, 1, 2])[2][0]
+    with pytest.raises(MeasureError):
+        mod.measure({k: v[cut] for k, v in data.items()}, [0, 1, 2], 0.7, 0.5)
 
 
 def test_bench_without_environment_fails():
