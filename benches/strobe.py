@@ -22,8 +22,10 @@ A failed simulation or measurement exits non-zero with a one-line reason and pri
 so does a code-0 delay that still moves at the end of the warm-up (warmup_drift()).
 
 Outside the sign-off (design runs) set SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR by hand;
-`--codes 0,31,32` measures fewer codes and `--max-step S` sets the largest time step (for the
-time-step check; the sign-off always runs all 64 codes at MAX_STEP).
+`--codes 0,31,32` measures fewer codes, `--max-step S` sets the largest time step (the time-step
+check), `--warmup-periods N` the warm-up, `--settle-periods N` one settling after every change
+(the check of SETTLE_PERIODS against longer holds) and `--default-tolerances` leaves Newton at
+ngspice's own tolerances (the check of TOLERANCES); the sign-off runs none of them.
 """
 import argparse
 import os
@@ -68,24 +70,29 @@ def settle_periods(before, after):
     return SETTLE_PERIODS[changed.bit_length() - 1]
 
 
-def schedule(codes):
+def schedule(codes, warmup=WARMUP_PERIODS, settle=None):
     """[(change, measure, end)] for each code in turn (s): the code holds from `change` to `end`,
-    and its edges in [measure, end) are measured. Code 0 holds from 0 through the warm-up."""
+    and its edges in [measure, end) are measured. The first code holds from 0 through `warmup`
+    periods; each later one settles settle_periods() periods, or `settle` periods after every
+    change where given (design runs: the check of SETTLE_PERIODS against longer holds)."""
     if len(codes) < 1:
         raise ValueError("strobe: no codes")
+    if warmup < 1 or (settle is not None and settle < 1):
+        raise ValueError("strobe: the warm-up and the settling are one period or more")
     out = []
     for k, code in enumerate(codes):
         if k == 0:
-            change, settle = 0.0, WARMUP_PERIODS
+            change, wait = 0.0, warmup
         else:
-            change, settle = out[-1][2], settle_periods(codes[k - 1], code)
-        measure = change + settle * PERIOD
+            change = out[-1][2]
+            wait = settle_periods(codes[k - 1], code) if settle is None else settle
+        measure = change + wait * PERIOD
         out.append((change, measure, measure + MEASURED_PERIODS * PERIOD))
     return out
 
 
-def deck(header, netlist, codes, vdd, max_step=MAX_STEP):
-    times = schedule(codes)
+def deck(header, netlist, codes, vdd, max_step=MAX_STEP, times=None, tolerances=TOLERANCES):
+    times = schedule(codes) if times is None else times
     stop = times[-1][2]
     lines = [f"* strobe bench, codes {codes[0]}..{codes[-1]} ({len(codes)} codes); written by benches/strobe.py",
              f".include {header}", f".include {netlist}",
@@ -128,7 +135,7 @@ def deck(header, netlist, codes, vdd, max_step=MAX_STEP):
     # iterations and moved every figure by 0.007 ps or less, every code's delay by 0.04 ps or
     # less (docs/strobe.md, The bench).
     lines += [".ic v(xdqs.xd4.s3)=0 v(xdqs.xd2.s3)=0 v(xdqs.xrx.cp)=0 v(xdqs.xrx.cn)={vdd}",
-              f".options minbreak={max_step:.3e} {TOLERANCES}",
+              f".options minbreak={max_step:.3e}{' ' + tolerances if tolerances else ''}",
               f".tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
               "wrdata strobe.dat v(sck) v(sckb) v(ck8) v(ck8_b) i(vdd) i(vddq)",
@@ -146,9 +153,9 @@ def warmup_drift(src, clk, measure, period):
     return d - period * round(d / period)
 
 
-def measure(data, codes, vdd, vddq):
+def measure(data, codes, vdd, vddq, times=None):
     t = data["time"]
-    times = schedule(codes)
+    times = schedule(codes) if times is None else times
     if t[-1] < times[-1][2] - PERIOD:
         raise MeasureError("the transient stopped early")
     src = crossings(t, data["v(sck)"] - data["v(sckb)"], 0.0, True)
@@ -164,7 +171,7 @@ def measure(data, codes, vdd, vddq):
     delays = unwrap(delays, PERIOD)
     span, smin, smax = step_figures(delays)
     duty = duty_error(highs, PERIOD / 2)
-    sweep = times[0][0] + WARMUP_PERIODS * PERIOD
+    sweep = times[0][1]
     power = mean_power(t, vdd, data["i(vdd)"], sweep, t[-1]) + mean_power(t, vddq, data["i(vddq)"], sweep, t[-1])
     if not power > 0:
         raise MeasureError(f"power drawn is {power:.3g} W")
@@ -177,6 +184,9 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--codes", help="comma-separated codes in increasing order (design runs only)")
     ap.add_argument("--max-step", type=float, default=MAX_STEP, help="largest time step in s (design runs only)")
+    ap.add_argument("--warmup-periods", type=int, default=WARMUP_PERIODS, help="periods of warm-up (design runs only)")
+    ap.add_argument("--settle-periods", type=int, help="periods of settling after every change (design runs only)")
+    ap.add_argument("--default-tolerances", action="store_true", help="ngspice's own Newton tolerances (design runs only)")
     args = ap.parse_args()
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -194,9 +204,11 @@ def main():
     if not 0 < args.max_step <= 2e-12:
         sys.exit("strobe: the largest step must be in (0, 2] ps")
     try:
-        run(deck(header, netlist, codes, vdd, args.max_step), folder, "strobe")
+        times = schedule(codes, args.warmup_periods, args.settle_periods)
+        run(deck(header, netlist, codes, vdd, args.max_step, times, "" if args.default_tolerances else TOLERANCES),
+            folder, "strobe")
         data = read_wrdata(folder / "strobe.dat", ["v(sck)", "v(sckb)", "v(ck8)", "v(ck8_b)", "i(vdd)", "i(vddq)"])
-        delays, figures = measure(data, codes, vdd, vddq)
+        delays, figures = measure(data, codes, vdd, vddq, times)
     except (SpiceError, MeasureError, ValueError) as e:
         sys.exit(f"strobe: {e}" if not str(e).startswith("strobe") else str(e))
     (folder / "strobe_delays.txt").write_text("# code delay_ps (unwrapped, modulo the 125 ps period at the first code)\n"

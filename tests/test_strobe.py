@@ -144,6 +144,13 @@ def test_schedule_known_answer():
         mod.settle_periods(63, 64)
     with pytest.raises(ValueError):
         mod.schedule([])
+    # design runs: another warm-up, one settling after every change
+    times = np.array(mod.schedule([0, 1, 2, 32], warmup=4, settle=3)) / P
+    assert np.allclose(times[:, 2], np.cumsum([4 + m, 3 + m, 3 + m, 3 + m]))
+    with pytest.raises(ValueError):
+        mod.schedule([0, 1], settle=0)
+    with pytest.raises(ValueError):
+        mod.schedule([0, 1], warmup=0)
 
 
 def test_deck_follows_the_schedule():
@@ -155,6 +162,8 @@ def test_deck_follows_the_schedule():
     assert f"Vcode1 scode1 0 pwl(0 0.0 {times[2][0]:.6e} 0.0 {times[2][0] + mod.CODE_EDGE:.6e} 0.7)" in text
     assert f".tran 1.000e-12 {times[2][2]:.6e} 0 1.000e-12" in text and ".options minbreak=1.000e-12 reltol=" in text
     assert ".tran 5.000e-13" in mod.deck("h.sp", "n.sp", [0, 1, 2], 0.7, max_step=0.5e-12)
+    plain = mod.deck("h.sp", "n.sp", [0, 1, 2], 0.7, tolerances="")
+    assert ".options minbreak=1.000e-12\n" in plain and "reltol" not in plain
 
 
 def test_bench_measure_known_answer():
