@@ -23,9 +23,10 @@ so does a code-0 delay that still moves at the end of the warm-up (warmup_drift(
 
 Outside the sign-off (design runs) set SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR by hand;
 `--codes 0,31,32` measures fewer codes, `--max-step S` sets the largest time step (the time-step
-check), `--warmup-periods N` the warm-up, `--settle-periods N` one settling after every change
-(the check of SETTLE_PERIODS against longer holds) and `--default-tolerances` leaves Newton at
-ngspice's own tolerances (the check of TOLERANCES); the sign-off runs none of them.
+check), `--warmup-periods N` the warm-up, `--settle-periods S0,...,S5` (or one value for all) the
+settling by the highest bit that changes (the check of SETTLE_PERIODS against longer and shorter
+holds) and `--default-tolerances` leaves Newton at ngspice's own tolerances (the check of
+TOLERANCES); the sign-off runs none of them.
 """
 import argparse
 import os
@@ -61,31 +62,32 @@ MAX_STEP = 1e-12        # the transient's largest step, with minbreak equal to i
 TOLERANCES = "reltol=5e-3 vntol=1e-5 abstol=1e-10"
 
 
-def settle_periods(before, after):
+def settle_periods(before, after, table=SETTLE_PERIODS):
     """Periods of settling after the code changes from `before` to `after`: that of the highest
-    bit that changes."""
+    bit that changes, from a table of six (bits 0 to 5)."""
     changed = before ^ after
     if not 0 <= before <= 63 or not 0 <= after <= 63 or changed == 0:
         raise ValueError(f"strobe: no code change from {before} to {after} within 0..63")
-    return SETTLE_PERIODS[changed.bit_length() - 1]
+    return table[changed.bit_length() - 1]
 
 
-def schedule(codes, warmup=WARMUP_PERIODS, settle=None):
+def schedule(codes, warmup=WARMUP_PERIODS, settle=SETTLE_PERIODS):
     """[(change, measure, end)] for each code in turn (s): the code holds from `change` to `end`,
     and its edges in [measure, end) are measured. The first code holds from 0 through `warmup`
-    periods; each later one settles settle_periods() periods, or `settle` periods after every
-    change where given (design runs: the check of SETTLE_PERIODS against longer holds)."""
+    periods; each later one settles settle_periods() periods, from `settle` (six values, by the
+    highest bit that changes; design runs check SETTLE_PERIODS against other tables)."""
     if len(codes) < 1:
         raise ValueError("strobe: no codes")
-    if warmup < 1 or (settle is not None and settle < 1):
-        raise ValueError("strobe: the warm-up and the settling are one period or more")
+    settle = tuple(float(x) for x in settle)
+    if warmup < 1 or len(settle) != 6 or not all(x >= 1 for x in settle):
+        raise ValueError("strobe: the warm-up and six settling times of one period or more are needed")
     out = []
     for k, code in enumerate(codes):
         if k == 0:
             change, wait = 0.0, warmup
         else:
             change = out[-1][2]
-            wait = settle_periods(codes[k - 1], code) if settle is None else settle
+            wait = settle_periods(codes[k - 1], code, settle)
         measure = change + wait * PERIOD
         out.append((change, measure, measure + MEASURED_PERIODS * PERIOD))
     return out
@@ -177,7 +179,7 @@ def measure(data, codes, vdd, vddq, times=None):
         raise MeasureError(f"power drawn is {power:.3g} W")
     return delays, {"delay_range_ps": span * 1e12, "delay_step_min_ps": smin * 1e12,
                     "delay_step_max_ps": smax * 1e12, "duty_error_ps": duty * 1e12,
-                    "strobe_power_mw": power * 1e3}
+                    "strobe_power_mw": power * 1e3}, drift
 
 
 def main():
@@ -185,7 +187,8 @@ def main():
     ap.add_argument("--codes", help="comma-separated codes in increasing order (design runs only)")
     ap.add_argument("--max-step", type=float, default=MAX_STEP, help="largest time step in s (design runs only)")
     ap.add_argument("--warmup-periods", type=int, default=WARMUP_PERIODS, help="periods of warm-up (design runs only)")
-    ap.add_argument("--settle-periods", type=int, help="periods of settling after every change (design runs only)")
+    ap.add_argument("--settle-periods", help="periods of settling by the highest bit changed, six comma-separated "
+                    "values or one for all (design runs only)")
     ap.add_argument("--default-tolerances", action="store_true", help="ngspice's own Newton tolerances (design runs only)")
     args = ap.parse_args()
     try:
@@ -204,14 +207,17 @@ def main():
     if not 0 < args.max_step <= 2e-12:
         sys.exit("strobe: the largest step must be in (0, 2] ps")
     try:
-        times = schedule(codes, args.warmup_periods, args.settle_periods)
+        settle = SETTLE_PERIODS if not args.settle_periods else [float(x) for x in args.settle_periods.split(",")]
+        settle = settle * 6 if len(settle) == 1 else settle
+        times = schedule(codes, args.warmup_periods, settle)
         run(deck(header, netlist, codes, vdd, args.max_step, times, "" if args.default_tolerances else TOLERANCES),
             folder, "strobe")
         data = read_wrdata(folder / "strobe.dat", ["v(sck)", "v(sckb)", "v(ck8)", "v(ck8_b)", "i(vdd)", "i(vddq)"])
-        delays, figures = measure(data, codes, vdd, vddq, times)
+        delays, figures, drift = measure(data, codes, vdd, vddq, times)
     except (SpiceError, MeasureError, ValueError) as e:
         sys.exit(f"strobe: {e}" if not str(e).startswith("strobe") else str(e))
     (folder / "strobe_delays.txt").write_text("# code delay_ps (unwrapped, modulo the 125 ps period at the first code)\n"
+                                             f"# warm-up drift of code {codes[0]}: {drift * 1e12:.4f} ps\n"
                                              + "".join(f"{c} {d * 1e12:.3f}\n" for c, d in zip(codes, delays)))
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

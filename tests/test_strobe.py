@@ -145,10 +145,12 @@ def test_schedule_known_answer():
     with pytest.raises(ValueError):
         mod.schedule([])
     # design runs: another warm-up, one settling after every change
-    times = np.array(mod.schedule([0, 1, 2, 32], warmup=4, settle=3)) / P
-    assert np.allclose(times[:, 2], np.cumsum([4 + m, 3 + m, 3 + m, 3 + m]))
+    times = np.array(mod.schedule([0, 1, 2, 32], warmup=4, settle=[1.5, 2, 3, 4, 5, 6])) / P
+    assert np.allclose(times[:, 2], np.cumsum([4 + m, 1.5 + m, 2 + m, 6 + m]))
     with pytest.raises(ValueError):
-        mod.schedule([0, 1], settle=0)
+        mod.schedule([0, 1], settle=[0.5] * 6)
+    with pytest.raises(ValueError):
+        mod.schedule([0, 1], settle=[2] * 5)
     with pytest.raises(ValueError):
         mod.schedule([0, 1], warmup=0)
 
@@ -168,17 +170,17 @@ def test_deck_follows_the_schedule():
 
 def test_bench_measure_known_answer():
     mod = bench()
-    delays, fig = mod.measure(synthetic(mod, [10, 12, 15, 16]), [0, 1, 2, 3], 0.7, 0.5)
+    delays, fig, _ = mod.measure(synthetic(mod, [10, 12, 15, 16]), [0, 1, 2, 3], 0.7, 0.5)
     assert fig["delay_range_ps"] == pytest.approx(6, abs=0.05)
     assert fig["delay_step_min_ps"] == pytest.approx(1, abs=0.05)
     assert fig["delay_step_max_ps"] == pytest.approx(3, abs=0.05)
     assert fig["duty_error_ps"] == pytest.approx(0, abs=0.1)
     assert fig["strobe_power_mw"] == pytest.approx(0.7 + 1.0, abs=1e-6)
     # delays crossing the 125 ps period are unwrapped
-    delays, fig = mod.measure(synthetic(mod, [120, 123, 1, 3]), [0, 1, 2, 3], 0.7, 0.5)
+    delays, fig, _ = mod.measure(synthetic(mod, [120, 123, 1, 3]), [0, 1, 2, 3], 0.7, 0.5)
     assert fig["delay_range_ps"] == pytest.approx(8, abs=0.05)
     assert fig["delay_step_max_ps"] == pytest.approx(3, abs=0.05)
-    _, fig = mod.measure(synthetic(mod, [10, 12, 14], high_ps=59.5), [0, 1, 2], 0.7, 0.5)
+    _, fig, _ = mod.measure(synthetic(mod, [10, 12, 14], high_ps=59.5), [0, 1, 2], 0.7, 0.5)
     assert fig["duty_error_ps"] == pytest.approx(3.0, abs=0.1)
 
 
@@ -193,8 +195,9 @@ def test_bench_measure_missing_edges_fails():
 def test_bench_warmup_drift_known_answer_and_failure():
     mod = bench()
     data = synthetic(mod, [10, 12, 15], warmup_drift_ps=0.04)
-    _, fig = mod.measure(data, [0, 1, 2], 0.7, 0.5)
+    _, fig, drift = mod.measure(data, [0, 1, 2], 0.7, 0.5)
     assert fig["delay_step_min_ps"] == pytest.approx(2, abs=0.1)
+    assert drift == pytest.approx(0.04e-12, abs=0.01e-12)
     times = mod.schedule([0, 1, 2])
     src = crossings(data["time"], data["v(sck)"] - data["v(sckb)"], 0.0, True)
     clk = crossings(data["time"], data["v(ck8)"], 0.35, True)
@@ -230,3 +233,15 @@ def test_bench_with_a_broken_netlist_fails(tmp_path):
                           capture_output=True, text=True, timeout=300)
     assert done.returncode != 0
     assert "=" not in done.stdout
+
+
+def test_bench_with_garbled_design_options_fails(tmp_path):
+    env = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.sp"), SIGNOFF_NETLIST=str(tmp_path / "netlist.sp"),
+               SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="0.7", SIGNOFF_VDDQ="0.5")
+    for opts in (["--settle-periods", "2,3"], ["--settle-periods", "2,x,5,5,5,5"], ["--settle-periods", "0.5"],
+                 ["--warmup-periods", "0"], ["--max-step", "0"], ["--codes", "0,a"]):
+        done = subprocess.run([sys.executable, str(ROOT / "benches" / "strobe.py"), *opts], env=env,
+                              capture_output=True, text=True, timeout=60)
+        assert done.returncode != 0, opts
+        assert "=" not in done.stdout
+        assert not (tmp_path / "strobe.sp").exists(), opts
