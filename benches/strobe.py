@@ -44,18 +44,19 @@ from icdqlink.waveform import crossings  # noqa: E402
 PERIOD = 125e-12        # the 8 GHz strobe
 MEASURED_PERIODS = 2    # periods measured at the end of each code's hold
 # Code 0 is held for WARMUP_PERIODS, then its measured periods. The receiver's AC coupling rings
-# as it settles after the strobe starts: at ss (the slowest) code 0's delay was still 1.4 ps off
-# at 2.0 ns, 0.09 ps at 2.5 ns and within 0.02 ps from 3.5 ns (docs/strobe.md, The bench).
+# as it settles after the strobe starts: at ss (the slowest) code 0's delay moved by -1.45 ps
+# over its measured periods after 16 periods of warm-up, 0.20 ps after 20, -0.089 ps after 24,
+# 0.015 ps after 28 and 0.001 ps after 36 (docs/failures/strobe-bench-warmup.md).
 WARMUP_PERIODS = 28     # 3.5 ns
-WARMUP_TOL = 0.1e-12    # code 0's delay over the two periods before its measured ones must agree
+WARMUP_TOL = 0.05e-12   # code 0's delay over the two periods before its measured ones must agree
                         # with the measured one within this, or the run fails (warmup_drift())
 # Settling after a code change, in periods, by the highest code bit that changes (from k to k + 1
 # the bits 0..j change): the edges of a code are measured only when they passed the line's
 # changed stages under the new code and the slicer clock's buffer and dividers (ck8buf, clkdiv2)
-# have recovered from the jump of its phase. At ss, against holds of 8 periods, the delay over
-# two periods came within 0.02 ps when they began at least 197 ps after the change for j = 0,
-# 320 ps for j = 1 and 531 ps for j = 2 to 5 (tt and ff settle sooner); the settling here is that
-# plus a margin of 53, 55 and 94 ps (docs/strobe.md, The bench).
+# have recovered from the jump of its phase. Against holds of 8 periods every code's delay came
+# within 0.012 ps at ss (0.002 ps at tt, 0.003 ps at ff); settling half a period to a period
+# shorter (1.5, 2.5, 4) left codes up to 0.04 ps off (0.15 ps at code 40) at ss (docs/strobe.md,
+# The bench).
 SETTLE_PERIODS = (2, 3, 5, 5, 5, 5)
 CODE_EDGE = 20e-12
 MAX_STEP = 1e-12        # the transient's largest step, with minbreak equal to it

@@ -194,16 +194,16 @@ def test_bench_measure_missing_edges_fails():
 
 def test_bench_warmup_drift_known_answer_and_failure():
     mod = bench()
-    data = synthetic(mod, [10, 12, 15], warmup_drift_ps=0.04)
+    data = synthetic(mod, [10, 12, 15], warmup_drift_ps=0.03)
     _, fig, drift = mod.measure(data, [0, 1, 2], 0.7, 0.5)
     assert fig["delay_step_min_ps"] == pytest.approx(2, abs=0.1)
-    assert drift == pytest.approx(0.04e-12, abs=0.01e-12)
+    assert drift == pytest.approx(0.03e-12, abs=0.005e-12)
     times = mod.schedule([0, 1, 2])
     src = crossings(data["time"], data["v(sck)"] - data["v(sckb)"], 0.0, True)
     clk = crossings(data["time"], data["v(ck8)"], 0.35, True)
-    assert mod.warmup_drift(src, clk, times[0][1], P) == pytest.approx(0.04e-12, abs=0.01e-12)
-    # a receiver still settling, in either direction, fails the run
-    for drift in (0.5, -0.5):
+    assert mod.warmup_drift(src, clk, times[0][1], P) == pytest.approx(0.03e-12, abs=0.005e-12)
+    # a receiver still settling, in either direction, fails the run (twice the tolerance, and more)
+    for drift in (2 * mod.WARMUP_TOL * 1e12, -2 * mod.WARMUP_TOL * 1e12, 0.5, -0.5):
         with pytest.raises(MeasureError):
             mod.measure(synthetic(mod, [10, 12, 15], warmup_drift_ps=drift), [0, 1, 2], 0.7, 0.5)
 

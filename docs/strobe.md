@@ -59,30 +59,125 @@ measurements are in icdqlink/strobe.py, tested by tests/test_strobe.py.
 ## The bench
 `signoff sim signoff/icdqlink.toml strobe --corner CORNER` (the bench .includes
 spice/delay_line.sp, spice/dqs_rx.sp, and the channel's spice/strobe_pair.sp and
-spice/pad_esd.sp itself). One transient: 1.5 ns of warm-up for the receiver's AC
-coupling, then codes 0 to 63 in turn, each held six periods, the last two measured. Delay is
-taken from the source's differential crossing to ck8's rising crossing at vdd/2, modulo the
-period and unwrapped by continuity from code to code; duty error is the worst |high time -
-62.5 ps| of ck8 and ck8_b over every measured period; power is the mean from vdd and vddq over
-the code sweep (strobe_tx with its buffers, strobe_rx, the line, ck8buf, both dividers and the
-receive half's load capacitors).
+spice/pad_esd.sp itself). One transient steps the code through 0, 1, ..., 63
+(benches/strobe.py, `schedule()`):
+- code 0 is held from the start through 28 periods (3.5 ns) of warm-up for the receiver's AC
+  coupling, then its two measured periods; the run fails when code 0's delay over those periods
+  differs by more than 0.05 ps from its delay over the two periods before them (the drift is
+  written in strobe_delays.txt);
+- every later code is held for the settling of its change, by the highest code bit that
+  changes (from k to k + 1 the bits 0 to j change): 2 periods for j = 0, 3 for j = 1, 5 for
+  j = 2 to 5; then its two measured periods. Only the edges of the measured periods count.
+
+So the 64 codes take 343 periods (42.9 ns) where the bench before this change took 396
+(49.5 ns: 1.5 ns of warm-up, then six periods a code, the last two measured). Delay is taken
+from the source's differential crossing to ck8's rising crossing at vdd/2, modulo the period
+and unwrapped by continuity from code to code; duty error is the worst |high time - 62.5 ps| of
+ck8 and ck8_b over every measured period; power is the mean from vdd and vddq from the end of
+the warm-up to the end of the run (strobe_tx with its buffers, strobe_rx, the line, ck8buf,
+both dividers and the receive half's load capacitors). ngspice: largest step 1 ps, `minbreak`
+1 ps, `reltol=5e-3 vntol=1e-5 abstol=1e-10`; `rusage all` writes the iterations and time
+points into strobe.log.
+
+### What a code's hold needs
+After a code change the slicer clock's delay settles in two parts: the edges must pass the
+line's changed stages under the new code (code0's stage is the 17th of 18, code1's the 15th and
+18th, code2's the 7th; code3, code4 and code5 each have one of the first three), and ck8buf with
+the two dividers on ck8 recovers from the jump of ck8's phase over the next two periods or so.
+(The second part was seen in a design run of the bench before this change with every stage's
+output written out, which the bench does not do: at ss the stages of the line took their new
+delays at once, while the step from dl to ck8 moved by up to 0.18 ps over the first edges after
+a change.) The settling, 2, 3 and 5 periods, is the same at every corner and was chosen at ss,
+the slowest, against a design run whose every code is held 8 periods
+(`--warmup-periods 34 --settle-periods 6`, code 0 also measured at 4.25 ns):
+- the sign-off run's delays agree with it within 0.012 ps at every code (code 0; the others
+  within 0.010 ps), its steps within 0.009 ps;
+- a run with each settling a half to a whole period shorter (`--settle-periods
+  1.5,2.5,4,4,4,4`) left codes reached by a change of bit 0, 1 and 2 up to 0.042, 0.038 and
+  0.043 ps off, code 40 (bit 3) 0.153 ps, and single steps up to 0.19 ps off.
+
+At tt and ff the sign-off runs agree with the same long holds within 0.002 and 0.003 ps at every
+code (steps within 0.004 ps).
+
+### The checks of these settings
+| check | run | figures moved (tt; ss; ff) |
+|---|---|---|
+| holds against 8 periods a code | design runs `--warmup-periods 34 --settle-periods 6` against the sign-off runs | tt: range 0.001 ps, steps 0.001 ps, duty 0.001 ps, power 0.000 mW, every code within 0.002 ps; ss: range 0.012, steps 0.001, duty 0.001, power 0.001 mW, codes within 0.012; ff: range 0.001, steps 0.002, duty 0.045 (Figures, below), power 0.001 mW, codes within 0.003 |
+| Newton tolerances against ngspice's defaults | `signoff sim` of the bench without its tolerances, whose deck `--default-tolerances` writes byte for byte, against the sign-off runs | range 0.035, 0.003, 0.022 ps; least step 0.004, 0.002, 0.0014 ps; greatest 0.004, 0.002, 0.000 ps; duty 0.005, 0.007, 0.002 ps; power 0.000, 0.000, 0.001 mW; every code within 0.033, 0.004, 0.040 ps; 15, 11 and 10 % fewer iterations with the tolerances (139,588 against 164,772 at tt) |
+| time step halved (0.5 ps, minbreak 0.5 ps) | design run `--max-step 0.5e-12` at tt | range +0.6 ps (109.7), least step +0.018 (1.497), greatest -0.011 (2.034), duty -0.027 (2.774), power 0.00 (1.858 mW): each far inside its margin to the specification (39, 0.48, 0.96 and 0.20 ps) |
+
+The time step stays 1 ps, the step of the bench's earlier figures: a step of 1.25 ps (minbreak
+1.25 ps; design runs `--codes 0,1,2,3,4,31,32,62,63` at tt, `--max-step 1.25e-12` against the
+default) took 13 % fewer iterations and moved the delay from code 0 to 63 by -0.52 ps, each
+delay by 0.47 to 0.99 ps and the steps between successive codes by up to 0.05 ps.
+
+Tried and left: starting the receiver's coupled inputs with `.ic` at vdd/2, as the lane does:
+no change (the operating point already puts them at the inverters' threshold; what settles is
+the coupling capacitors' charge, docs/failures/strobe-bench-warmup.md). In runs of the bench
+before this change with an option added (codes 0 to 4, 31, 32, 62, 63 at tt): Gear integration
+moved the least step by 0.17 ps; `.options bypass=1` changed no iteration. `.options klu` (the
+lane's solver) added to the bench's deck on the nine codes above took the same iterations and
+factored the matrix in 9.1 s against 10.9 s (of 138 s, at another time on the machine).
+
+### Cost
+Before and after, run side by side on the machine at the same time at tt (the bench before
+this change from an export of the branch it started from, the bench after from this branch, the
+time-step check and other runs beside them, a load of 3.3 to 4 on the 8 threads):
+
+| bench | ngspice time points | CPU (s, `/usr/bin/time`, user + system) | wall |
+|---|---|---|---|
+| before (1.5 ns warm-up, six periods a code, no minbreak, default tolerances) | 54,237 | 875.6 | 14 min 39 s |
+| after | 42,883 (139,588 iterations) | 630.4 | 10 min 35 s |
+
+28 % less CPU, 1.39 times less. An earlier run of the bench before, with other runs on the
+machine, took 700.8 s: the CPU of one run moves by a fifth or more with the machine's load, so
+only the pair run side by side compares. The sign-off runs of the figures below, three at once with other
+runs beside them: tt 598 s, ss 566 s, ff 641 s of CPU (user), 10.0, 9.5 and 10.7 minutes wall.
+Of the CPU 82 % is ngspice's matrix load (the evaluation of some 300 BSIM-CMG FinFETs at every
+iteration; `rusage all` in strobe.log, tt), so the cost follows the iterations: 3.25 a time point
+at tt, a time point every 1 ps over 42.9 ns.
+
+The bench costs 28 % less than before, not a third as much: at equal figures a code's hold cannot
+be much shorter (above), the warm-up at ss had to be longer (the bench before measured code 0
+too early there), a larger step moves the steps by more than the least step's distance from its
+limit at ff, and no solver option tried (KLU, bypass, Gear) saved more than a few per cent at
+equal figures.
 
 ## Figures (schematic)
-From `signoff sim signoff/icdqlink.toml strobe --corner C` (2026-12-19, one corner a run;
-9.4 minutes at tt); 64 codes in one transient each, on the channel's strobe pair
-(spice/strobe_pair.sp) with the 200 fF pads (spice/pad_esd.sp).
+From `signoff sim signoff/icdqlink.toml strobe --corner C` (2026-12-19, the three corners at
+once, with other runs on the machine: 10.0, 9.5 and 10.7 minutes at tt, ss and ff); 64 codes in
+one transient each, on the channel's strobe pair (spice/strobe_pair.sp) with the 200 fF pads
+(spice/pad_esd.sp). The bench that ran them is the one described above but for three later
+changes that leave its deck and figures as they were (checked: the deck it writes now is the
+same byte for byte): the design-run options, the warm-up drift written with the delays, and
+the warm-up check's tolerance (0.05 ps, was 0.1 ps; the three runs drift by -0.0015, +0.015 and
+-0.0018 ps). Before: the bench before this change, in
+the sign-off run of the same cells.
 
-| figure | tt | ss | ff | specification |
-|---|---|---|---|---|
-| delay_range_ps | 109.2 | 169.9 | 74.3 | at least 70 |
-| delay_step_min_ps | 1.48 | 1.03 | 0.91 | at least 1 |
-| delay_step_max_ps | 2.05 | 3.66 | 1.28 | at most 3 |
-| duty_error_ps | 2.78 | 5.54 | 1.89 | at most 3 (stretch) |
-| strobe_power_mw (vdd and vddq) | 1.86 | 1.43 | 2.44 | (none) |
+| figure | tt | ss | ff | before (tt; ss; ff) | specification |
+|---|---|---|---|---|---|
+| delay_range_ps | 109.1 | 168.8 | 74.24 | 109.2; 169.9; 74.26 | at least 70 |
+| delay_step_min_ps | 1.479 | 1.006 | 0.9163 | 1.478; 1.026; 0.9063 | at least 1 |
+| delay_step_max_ps | 2.045 | 3.375 | 1.264 | 2.052; 3.663; 1.279 | at most 3 |
+| duty_error_ps | 2.801 | 5.519 | 1.983 | 2.778; 5.537; 1.893 | at most 3 (stretch) |
+| strobe_power_mw (vdd and vddq) | 1.858 | 1.429 | 2.441 | 1.857; 1.429; 2.441 | (none) |
 
-Not met: the greatest step at ss (3.66 ps) and the least step at ff (0.91 ps). The step
-changes by a factor of about 2.3 from ff to ss (the range does: 74 to 170 ps), and within one
+Against the bench before, every figure moved by less than 0.1 ps (steps, duty: at most 0.090 ps,
+the duty at ff), 0.05 ps (range) and 0.1 % (power) but two at ss, which the bench before had wrong: it measured code 0 while the
+receiver was still settling (docs/failures/strobe-bench-warmup.md), 1.17 ps short of its
+settled delay, so its step
+from code 0 to 1 (3.66 ps, its greatest step) and its range (169.9 ps) were both about 1.1 ps
+too large. The greatest step at ss is now 3.38 ps, from code 35 to 36, and the step from 0 to 1
+is 2.55 ps, like the other steps of code0's one unit cell. The duty error moved most at ff
+(+0.09 ps): ck8's high time alternates by about 0.2 ps with the phase of the first divider,
+and with six periods a code (an even number) the measured periods kept one phase of that
+divider from code to code, where
+holds of 2 + 2, 3 + 2 and 5 + 2 periods measure both phases across the sweep (the long holds of
+8 periods, a multiple of 4, gave 1.938 ps at ff).
+
+Not met: the greatest step at ss (3.38 ps) and the least step at ff (0.92 ps). The step
+changes by a factor of about 2.3 from ff to ss (the range does: 74 to 169 ps), and within one
 corner the steps differ by a factor of about 1.4, so the ratio of the greatest step at ss to the
-least at ff is about 4, where the rows allow 3. A fix needs steps more even within a corner
+least at ff is about 3.7, where the rows allow 3. A fix needs steps more even within a corner
 (the binary weights of delay_cell and delay_cell4 matched more closely); it is not made in this
 release, and signoff/pending lists the two rows.
