@@ -134,9 +134,9 @@ def deck(header, netlist, codes, vdd, max_step=MAX_STEP, times=None, tolerances=
     # their states (an arbitrary power-up state; the lane aligns its latency once). Breakpoints
     # closer than the largest step are merged (minbreak), so that ngspice does not restart at a
     # tenth of the step at every corner of the sources. Newton stops at TOLERANCES: against
-    # ngspice's defaults (reltol 1e-3, vntol 1 uV, abstol 1 pA) they cost 10 to 15 % fewer
-    # iterations and moved every figure by 0.007 ps or less, every code's delay by 0.04 ps or
-    # less (docs/strobe.md, The bench).
+    # ngspice's defaults (reltol 1e-3, vntol 1 uV, abstol 1 pA) they save 10 to 15 % of the
+    # iterations and moved the steps and the duty by 0.007 ps or less, the range by 0.035 ps or
+    # less and every code's delay by 0.04 ps or less (docs/strobe.md, The bench).
     lines += [".ic v(xdqs.xd4.s3)=0 v(xdqs.xd2.s3)=0 v(xdqs.xrx.cp)=0 v(xdqs.xrx.cn)={vdd}",
               f".options minbreak={max_step:.3e}{' ' + tolerances if tolerances else ''}",
               f".tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e}",
