@@ -151,7 +151,8 @@ one transient each, on the channel's strobe pair (spice/strobe_pair.sp) with the
 changes that leave its deck and figures as they were (checked: the deck it writes now is the
 same byte for byte): the design-run options, the warm-up drift written with the delays, and
 the warm-up check's tolerance (0.05 ps, was 0.1 ps; the three runs drift by -0.0015, +0.015 and
--0.0018 ps). Before: the bench before this change, in
+-0.0018 ps). A rerun at ss of the bench as it stands gave the same five figures (drift
++0.0152 ps, 600 s of CPU on a machine with a load of 20 to 30). Before: the bench before this change, in
 the sign-off run of the same cells.
 
 | figure | tt | ss | ff | before (tt; ss; ff) | specification |
