@@ -18,9 +18,20 @@ benches' wall time. The tests ran before the sign-off, one process, while the si
 waited; the logic bench was one process of about 6 minutes, and in the fault phase, which
 starts once every bench has ended, it was the long pole beside three model runs.
 
-**Fix.** The sign-off runs with twice as many jobs as cores (.ci/run), so that every lane starts
-within the first minutes; the tests run beside the sign-off (CI waits for both); the strobe
-bench holds each code only as long as its change needs (docs/strobe.md); the model stage and
-the driver bench run their independent block simulations side by side, at most three at once
-(docs/model.md); the logic bench runs its six views as three processes (docs/logic.md). The
-figures of the CI run after the fix are in the README.
+**First fix, and why it was taken back.** The sign-off run with twice as many jobs as cores,
+the tests beside it, the strobe bench 28 % cheaper (docs/strobe.md), the model stage and the
+driver bench running their independent block simulations side by side, at most three at once
+(docs/model.md), and the logic bench's six views as three processes (docs/logic.md). On a clean
+clone of main at 38baeb3 (8 cores; for its first 25 minutes one design run of another bench
+beside it) every lane started within 4.2 minutes, but some forty processes were runnable at
+once in the first minutes: the lanes' model stages took about ten minutes instead of three, the
+lanes 36 to 41 minutes of wall time each (ngspice 1,229 to 1,517 CPU-seconds, against about
+1,100 in the earlier runs), and the run took 43.8 minutes and 266.1 CPU-minutes, over the 200
+allowed (the sign-off's benches 2,471 s, its faults 148 s, the tests beside them 15.7 minutes,
+SIGNOFF OPEN, 33 of 54 rows). The fault phase, 7.0 minutes before, took 2.5.
+
+**Where it stands.** The sign-off is back at one job a core, with the other changes kept; that
+configuration has not been run whole on this version. What would cut the run further: the six
+lanes are about 70 % of its CPU (about 1,100 to 1,500 CPU-seconds each, 2,448 BSIM-CMG devices
+at about four Newton iterations a time point, a time point every 1.25 ps over 15.1 ns), so the
+cost a bit is what is left to cut.
