@@ -54,10 +54,12 @@ parts in `spice/` too. Conventions: `docs/conventions.md`.
 
 ## Results
 
-Every figure below is from the CI run of `bash .ci/run` on a clean clone of this release's main
+Every figure below is from the CI run of `bash .ci/run` on a clean clone of main at 38baeb3
 with nothing but the locked limits beside it and an empty HOME (2026-12-19, 8 cores), that is
-`signoff run signoff/icdqlink.toml` whole: it ended SIGNOFF OPEN, 32 of the 54 rows judged
-passed, both faults caught, and every row that failed stands in `signoff/pending`. Transistor
+`signoff run signoff/icdqlink.toml` whole: it ended SIGNOFF OPEN, 33 of the 54 rows judged
+passed, both faults caught, and every row that failed stands in `signoff/pending`. (That run
+had the sign-off at twice as many jobs as cores; .ci/run has since gone back to one a core,
+which changes no figure's deck, only the run's length: see below.) Transistor
 figures come from the schematic (xschem leaves netlisted by `make`, the SPICE levels above
 them, ngspice 45 with the kit's BSIM-CMG cards); nothing is drawn, so nothing comes from a
 layout. Model figures come from the model (block simulations of the schematic at the corner,
@@ -74,22 +76,24 @@ decoded without error and proves no bit error rate.
 | lane: energy per payload bit, both slices and the strobe path (energy) | schematic | 0.156 pJ | 0.129 pJ | 0.189 pJ | at most 0.8 pJ at tt |
 | lane: the model's eye height (its responses superposed over the lane's own PRBS7 symbols, same codes; peak distortion is the worst case, far lower) against the transistor eye (model_agreement) | model and schematic | 3.4 % | 9.9 % | 15.3 % | at most 20 % |
 | codes the logic found on the model: ZQ A B C D; references of slicers 0..3; strobe delay; FFE (the model's choice) | logic on the model | 13 12 12 11; 18 18 35 35; 27; 1 | 20 19 20 19; 21 20 38 39; 17; 1 | 9 7 8 8; 16 15 31 31; 18; 1 | |
-| lane: ngspice CPU seconds per bit simulated (360 bits a run; six lanes and other benches on 8 cores) | | 3.09 | 2.96 | 3.16 | (the project's benchmark) |
+| lane: ngspice CPU seconds per bit simulated (360 bits a run; six lanes and other benches on 8 cores, about forty processes runnable at first) | | 3.93 | 3.89 | 4.21 | (the project's benchmark) |
 | model: timing margin at BER 1e-12 (timing_margin, stretch), with the noise and jitter below | model (estimate) | 0.148 UI | 0.015 UI | 0.194 UI | at least 0.1 UI (stretch, unmet at ss) |
 | model: input-referred noise, random jitter (model_noise, model_jitter; stretch) | model (estimate) | 0.131 mV, 0.047 ps | 0.146 mV, 0.064 ps | 0.129 mV, 0.039 ps | stated |
 | model: word clocks from idle exit to error-free traffic (idle_exit): the logic's 14 plus the settling | model and logic | 19 | 22 | 18 | at most 64 |
 | driver: output impedance high / middle / low (zout_high, zout_mid, zout_low), nominal | schematic | 50.4 / 49.7 / 49.0 ohm | 49.2 / 48.6 / 48.8 ohm | **56.2** / 51.8 / 48.1 ohm | 45 to 55 ohm (**zout_high unmet at ff**) |
 | driver: level mismatch ratio (rlm; rlm_stretch), nominal | schematic | 98.5 % | 98.5 % | 95.8 % | at least 95 % (97 % stretch, unmet at ff) |
 | reference DAC: least / greatest step; span; bottom | schematic | 3.90 / 3.97 mV; 98.5 %; 0.0 mV | 3.46 / 3.73 mV; 98.3 %; 0.0 mV | 4.09 / 4.28 mV; 98.5 %; 0.0 mV | 2 to 6 mV; 95 to 101 %; at most 4 mV |
-| strobe: delay range; least / greatest step; duty error (stretch) | schematic | 109.2 ps; 1.48 / 2.05 ps; 2.78 ps | 169.9 ps; 1.03 / **3.66** ps; 5.54 ps | 74.3 ps; **0.91** / 1.28 ps; 1.89 ps | at least 70 ps; 1 to 3 ps (**unmet at ss and ff**); at most 3 ps (stretch, unmet at ss) |
+| strobe: delay range; least / greatest step; duty error (stretch) | schematic | 109.1 ps; 1.48 / 2.05 ps; 2.80 ps | 168.8 ps; 1.01 / **3.38** ps; 5.52 ps | 74.2 ps; **0.92** / 1.26 ps; 1.98 ps | at least 70 ps; 1 to 3 ps (**unmet at ss and ff**); at most 3 ps (stretch, unmet at ss) |
 | channel: loss at 8 GHz; pulse against the IFFT of S21; far-end crosstalk at 8 GHz | channel model | 6.00 dB; 0.11 %; -27.2 dB | | | 5.5 to 6.5 dB; at most 5 %; -35 to -20 dB |
 | logic bench (zq_open, reset_x, zq_search, ref_search, strobe_training, prbs_missed, prbs_false, registers, idle_hold) | logic | 1; 0; 1 LSB; 0.68 LSB; 0.5 steps; 0 of 96; 0 in 73,728 bits; 0; 0 | | | 1; 0; 1; 1; 1; 0; 0; 0; 0 |
 
 With every wire load doubled (cwire = 0.3 fF; the `*_wire2` rows of release 0.3, run now
 because the sign-off runs every row): the lane at tt 0 / 264 errors, 39.3 mV x 33.9 ps, 0.166
-pJ a bit; at ff 0 / 264, 35.0 mV x 34.8 ps; at ss it does not run (**unmet**): its model stage
-stops at the logic's training, which finds no window on the model's peak-distortion view there
-(signoff/pending gives the reason). The driver with doubled wire load: the same impedances and
+pJ a bit; at ff 0 / 264, 35.0 mV x 34.8 ps; at ss (**unmet**) the logic now trains there (its
+scan tries every delay code and every reference when its coarse pass finds none,
+docs/training.md: delay 16, references 24 23 37 38, FFE 3), and the lane counts 108 bit errors
+(89 symbol errors) in 264 with the eye closed: the transmitter sends wrong symbols there
+(docs/failures/lane-ss-wire2-transmitter.md). The driver with doubled wire load: the same impedances and
 ratios, but zout_low at ff 50.0 ohm (D code 7). The channel is off-die and the same at every
 corner, so its rows stand at tt only. The logic bench has no corner.
 
@@ -132,7 +136,7 @@ repeats one); the channel's loss is from benches/plot_channel.py (`make channel`
 Not met or not built yet, each with its reason: `signoff/pending`. In short: the eye height at
 ss (36.9 mV against 40), the driver's high level at ff (56.2 ohm against 55,
 docs/failures/driver-zout-high-ff.md), the strobe line's step evenness at ss and ff, the lane
-at ss with doubled wire load, the driver's and the slicer's mismatch runs, the pad bench, the
+at ss with doubled wire load (108 errors in 264), the slicer bench outside the sign-off, the driver's and the slicer's mismatch runs, the pad bench, the
 logic's OpenROAD flow, the second circuit fault and the layout fault, the datasheet. Block
 notes with their own runs: docs/channel.md, docs/tx_serializer.md, docs/driver.md,
 docs/receive.md, docs/strobe.md, docs/model.md, docs/logic.md, docs/training.md,
@@ -144,21 +148,29 @@ On a fresh machine (the tools below on PATH, Python 3.11 or later, `PDK_ROOT` se
 folder that holds the asap7 kit: there is no default), these two commands do all the set-up:
 
     make lane    # netlists the leaves, runs the lane at tt (LANE_CORNER=ss or ff for another), writes docs/plots/eye_tt.png
-    make test    # the tests of the project's own code (pytest; about 5 minutes, the logic's Icarus runs)
+    make test    # the tests of the project's own code (pytest; about 4 minutes alone, mostly the logic's Icarus runs)
 
-`make lane` takes about 25 minutes at one corner: the model stage (block simulations, the
-logic in Icarus) about 3 minutes, then the transistor lane, 360 bits simulated at about 3 CPU
+`make lane` takes about 25 minutes at one corner: the model stage (block simulations, at most
+three at once, and the logic in Icarus) about 2.5 minutes, then the transistor lane, 360 bits simulated at about 3 CPU
 seconds a bit. Other targets: `make logic` (the logic bench), `make synth` (the logic's
 synthesis check with Yosys), `make txeye CORNER=ss` (the transmitter's eye bench, a design
 bench outside the sign-off), `make design BENCH=NAME CORNER=C` (a design bench at one corner).
 
-`bash .ci/run` is what CI runs: set-up, netlists, the tests, then `signoff run
-signoff/icdqlink.toml` whole; it prints `signoff/pending` and the CPU time it used. On the clean
-clone above it took 39.7 minutes of wall time on 8 cores, over the 30 minutes that CI aims at,
-and 178 CPU-minutes (user + sys), under the 200 allowed; the six lanes (tt, ss, ff, each also
-with doubled wire load) are 20 to 23 minutes each, and the sign-off's benches 1,841 s. A second run on a clean clone of
-the next commits (the CI's CPU print fixed, docs) ended the same way in 35.8 minutes and 157
-CPU-minutes, as the script itself printed.
+`bash .ci/run` is what CI runs: set-up, netlists, then the tests beside `signoff run
+signoff/icdqlink.toml` whole (CI waits for both); it prints `signoff/pending` and the CPU time it
+used. **It misses the 30 minutes that CI aims at.** Measured on clean clones on 8 cores:
+
+| run (main at) | sign-off jobs | wall | CPU (user + sys) | note |
+|---|---|---|---|---|
+| b578e5e | one a core, tests first | 39.7 min | 178 CPU-min | release 0.2's first |
+| 102fff9 | one a core, tests first | 35.8 min | 157 CPU-min | |
+| 89f5a26 | one a core, tests first | 60.9 min | 245.5 CPU-min | other work on the machine beside it; the doubled-load lanes started 5 to 18 minutes late, behind the strobe and logic benches in the sign-off's queue |
+| 38baeb3 | twice the cores, tests beside | 43.8 min | 266.1 CPU-min (**over the 200 allowed**) | every lane started within 4.2 minutes, but some forty processes ran at once at first and the lanes took 36 to 41 minutes |
+
+The last two are in docs/failures/ci-lanes-queued-late.md. .ci/run now runs one job a core with
+the tests beside the sign-off, the strobe bench 28 % cheaper, the model stage's block
+simulations side by side and the logic bench as three processes; that configuration has not
+been run whole. The six lanes are about 70 % of the run's CPU, 1,100 to 1,500 CPU-seconds each.
 
 ## Sign-off
 

@@ -14,5 +14,10 @@ reference code 39, high 49), which is why the eye is negative. Which stage of th
 (8:4:2 TSPC, retiming, half-rate 2:1) loses its timing at ss with 0.3 fF a net has not been
 found yet: the serializer's own bench (benches/txser.py) was run at 0.15 fF only.
 
-**Fix.** None yet. The rows at doubled wire load belong to a later release; signoff/pending
+**Release 0.2.** The lane now runs there on the codes that the logic finds on the model (the
+training's fine pass, docs/training.md): `signoff sim signoff/icdqlink.toml lane --corner ss --at
+cwire=3e-16` and the CI run at 38baeb3 both counted 108 bit errors (89 symbol errors) in 264,
+eye closed (-116.9 mV), at ZQ 20 19 20 19, references 24 23 37 38, delay 16, FFE 3.
+
+**Fix.** None in the product yet. The rows at doubled wire load belong to a later release; signoff/pending
 lists prbs_errors_wire2 and the slow corner's eye rows at doubled load with this reason.
