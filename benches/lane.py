@@ -54,13 +54,20 @@ from icdqlink.lane import UI, WORD  # noqa: E402
 TX_ORDER = list(range(8))
 EDGE = 15e-12                 # bench clock and data edges
 T_CLOCK = 100e-12             # the bench clocks start once the supplies are up (50 ps ramp)
-WARM_WORDS = 3                # words of the stream sent before a segment's first checked word
-# The checked payload in one segment: each further segment costs its own warm-up and tail (8 of
-# 30 words), and the sign-off's six lanes at once keep the cores busy, so CPU, not the core
-# count, sets the run's length (two segments cost 456 bits simulated against 360 for one).
-SEGMENTS = 1                  # segments of the checked payload, simulated in parallel
-SEGMENT_WORDS = 22            # checked words a segment: 1 x 22 x 12 = 264 payload bits
-TAIL_WORDS = 5                # words after the last checked one, to carry it through the pipelines
+WARM_WORDS = 2                # words of the stream sent before a segment's first checked word
+# The checked payload as two segments side by side: each costs its own warm-up and tail (7 of
+# 18 words), 432 bits simulated against 348 for one segment of 22 checked words, for about 0.58x
+# the wall time; the sign-off's lanes are its longest jobs, and with one segment each the last
+# of them to start set the CI's length (docs/failures/lane-cost.md). Two words of warm-up give
+# the first checked symbol 16 symbols (1 ns) of true history on the pad, past the channel's
+# round trip (0.9 ns): the reference DACs and the strobe receiver's inputs start settled (.ic),
+# and the bench prints how far they still are (ref_settle_mv, strobe_rx_settle_mv).
+SEGMENTS = 2                  # segments of the checked payload, simulated in parallel
+SEGMENT_WORDS = 11            # checked words a segment: 2 x 11 x 12 = 264 payload bits
+# Words after the last checked one, to carry it through the transmitter (0.9 ns), the channel
+# (0.45 ns) and the deserializer: in a one-segment run at tt the last checked word was the last
+# word sampled, 0.45 ns before the end (0.24 ns with doubled wire load), so four would lose it.
+TAIL_WORDS = 5
 TX_LATENCY = 0.875e-9 + 30e-12  # word change to its first symbol on the pad (tx_rail's contract)
 NEIGHBOUR_SEEDS = (0x35, 0x5A)
 # One largest time step at every corner, with minbreak equal to it. 2 ps ran through at every

@@ -49,3 +49,36 @@ once) each lane took 1,017 to 1,138 s of ngspice CPU (2.83 to 3.16 s a bit simul
 23 minutes of wall time, the model stage about 3 of them; the whole run took 178 CPU-minutes and
 39.7 minutes of wall time, over the 30 minutes that CI aims at: the lanes, each one ngspice
 process, set the wall time. What is left to cut is still the cost per bit.
+
+**Then: two segments again, two words of warm-up.** The sign-off takes its jobs in the
+specification's row order, one a core, so the lanes with doubled wire load start only when
+earlier jobs free a slot (docs/failures/ci-lanes-queued-late.md), and a lane of one segment
+(about 17 minutes alone, 20 to 25 under the sign-off's load) that starts late sets the CI's
+length. The tail cannot shrink: in a one-segment run at tt (`signoff sim signoff/icdqlink.toml
+lane --corner tt`) the last checked word was the last word sampled, 0.45 ns before the end (0.24
+ns with doubled wire load). The warm-up can: two words give the first checked symbol 16 symbols
+(1 ns) of true history on the pad, past the channel's 0.9 ns round trip, with the slow nodes
+started settled. So the checked payload runs again as two segments of 11 words side by side,
+each after 2 words of warm-up and before 5 of tail: 432 bits simulated against 360.
+
+Runs of `signoff sim signoff/icdqlink.toml lane --corner C` (each runs both wire loads; the
+model's codes were the same in both versions at every corner). One segment: tt alone on a quiet
+machine (two lanes at once). Two segments: tt with four other ngspice runs beside it, ss and ff
+together with about twelve ngspice runs on the 8 cores. The two versions check different
+stretches of the same PRBS7 stream (the warm-up moved by one word), so the eyes differ by the
+pattern too:
+
+| corner, wire load | segments | bit errors / checked | eye height (mV) | eye width (ps) | energy (pJ/bit) | ngspice CPU (s) | lane wall (s) |
+|---|---|---|---|---|---|---|---|
+| tt, 0.15 fF | 1 | 0 / 264 | 40.11 | 35.01 | 0.1562 | 968 | 1,026 |
+| tt, 0.15 fF | 2 | 0 / 264 | 40.09 | 34.01 | 0.1565 | 1,068 | 596 |
+| tt, 0.3 fF | 1 | 0 / 264 | 39.34 | 33.94 | 0.1662 | 948 | 1,010 |
+| tt, 0.3 fF | 2 | 0 / 264 | 39.34 | 33.42 | 0.1664 | 1,040 | 583 |
+| ss, 0.15 fF | 2 | 0 / 264 | 36.91 | 29.64 | 0.1288 | 1,160 | 954 |
+| ss, 0.3 fF | 2 | 107 / 264 | closed | 0 | 0.1448 | 1,113 | 987 |
+| ff, 0.15 fF | 2 | 0 / 264 | 35.74 | 33.72 | 0.1889 | 1,247 | 1,006 |
+| ff, 0.3 fF | 2 | 0 / 264 | 34.99 | 33.82 | 0.2008 | 1,208 | 980 |
+
+At tt two segments cost 10 % more ngspice CPU than one for 0.58x the lane's wall time; the ss
+and ff runs' CPU and wall are those of a loaded machine. The CI's run with two segments is in the
+README.
