@@ -7,49 +7,72 @@ Bench source -> strobe_tx -> pads (pad_esd, 200 fF each) -> the strobe's two lin
 
 The bench source is a complementary pair of 0..vdd pulses at 8 GHz with 10 ps edges, each behind
 100 ohm, into strobe_tx's own input buffers. The delay code comes from six DC-level PWL sources
-(20 ps edges) behind 1 kohm. One transient steps the code through 0, 1, ..., 63 (schedule()):
-code 0 is held from the start through a warm-up that lets the receiver's AC coupling settle; each
-later code is held for the settling time of its change (SETTLE_PERIODS, by the highest code bit
-that changes) and then MEASURED_PERIODS strobe periods, and only the edges of those last periods
-are measured. Figures (stdout, `name = number`):
+(20 ps edges) behind 1 kohm. The codes 0, 1, ..., 63 are swept in RUNS transients (split(): runs
+of successive codes, balanced by simulated time), run as ngspice processes side by side, each in
+its own folder (run0, run1, ... in $SIGNOFF_DIR). Each run steps its codes as one transient
+(schedule()): its first code is held from the start through a warm-up that lets the receiver's
+AC coupling settle; each later code is held for the settling time of its change (SETTLE_PERIODS,
+by the highest code bit that changes from the code before it in that run) and then
+MEASURED_PERIODS strobe periods, and only the edges of those last periods are measured. Every
+run starts from the same rest state and each delay is taken against the bench source's own
+edges, so the delays of all runs, in code order, form one sweep (merge()). Figures (stdout,
+`name = number`):
   delay_range_ps     greatest minus least delay over the 64 codes
-  delay_step_min_ps  least step between successive codes
+  delay_step_min_ps  least step between successive codes (the step from the last code of one
+                     run to the first of the next included)
   delay_step_max_ps  greatest step between successive codes
-  duty_error_ps      worst |high time - 62.5 ps| of ck8 and ck8_b over every measured period
-  strobe_power_mw    mean power from vdd and vddq of the strobe path over the code sweep (from the
-                     end of the warm-up to the end of the run)
-A failed simulation or measurement exits non-zero with a one-line reason and prints no figure;
-so does a code-0 delay that still moves at the end of the warm-up (warmup_drift()).
+  duty_error_ps      worst |high time - 62.5 ps| of ck8 and ck8_b over every measured period of
+                     every run
+  strobe_power_mw    mean power from vdd and vddq of the strobe path over the code sweep: the
+                     time-weighted mean over every run's sweep part (from the end of its warm-up
+                     to the end of that run), so over every code's measured periods and every
+                     settling hold but those that the later runs' warm-ups replace
+A failed simulation or measurement in any run exits non-zero with a one-line reason and prints
+no figure; so does a first code of a run whose delay still moves at the end of the warm-up
+(warmup_drift()). strobe_delays.txt (every code's delay) and strobe_runs.txt (each run's codes,
+simulated time, ngspice CPU and wall time) are written in $SIGNOFF_DIR.
 
 Outside the sign-off (design runs) set SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR by hand;
 `--codes 0,31,32` measures fewer codes, `--max-step S` sets the largest time step (the time-step
 check), `--warmup-periods N` the warm-up, `--settle-periods S0,...,S5` (or one value for all) the
 settling by the highest bit that changes (the check of SETTLE_PERIODS against longer and shorter
-holds) and `--default-tolerances` leaves Newton at ngspice's own tolerances (the check of
-TOLERANCES); the sign-off runs none of them.
+holds), `--default-tolerances` leaves Newton at ngspice's own tolerances (the check of
+TOLERANCES) and `--runs N` sweeps the codes in N runs (`--runs 1 --warmup-periods 28` writes,
+byte for byte, the one deck of the bench before its sweep was split); the sign-off runs none of
+them. STROBE_PARALLEL sets the ngspice processes at once (default: one a run).
 """
 import argparse
 import os
 import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from icdqlink.spice import SpiceError, read_wrdata, run  # noqa: E402
+from icdqlink.spice import SpiceError, end, read_wrdata, run_counted  # noqa: E402
 from icdqlink.energy import mean_power  # noqa: E402
 from icdqlink.strobe import MeasureError, duty_error, high_times, step_figures, unwrap, window_delay  # noqa: E402
 from icdqlink.waveform import crossings  # noqa: E402
 
 PERIOD = 125e-12        # the 8 GHz strobe
 MEASURED_PERIODS = 2    # periods measured at the end of each code's hold
-# Code 0 is held for WARMUP_PERIODS, then its measured periods. The receiver's AC coupling rings
-# as it settles after the strobe starts: at ss (the slowest) code 0's delay moved by -1.45 ps
-# over its measured periods after 16 periods of warm-up, 0.20 ps after 20, -0.089 ps after 24,
-# 0.015 ps after 28 and 0.001 ps after 36 (docs/failures/strobe-bench-warmup.md).
-WARMUP_PERIODS = 28     # 3.5 ns
-WARMUP_TOL = 0.05e-12   # code 0's delay over the two periods before its measured ones must agree
-                        # with the measured one within this, or the run fails (warmup_drift())
+# A run's first code is held for WARMUP_PERIODS, then its measured periods. The receiver's AC
+# coupling rings as it settles after the strobe starts: at ss (the slowest) code 0's delay moved
+# by -1.45 ps over its measured periods after 16 periods of warm-up, 0.20 ps after 20, -0.089 ps
+# after 24, 0.015 ps after 28 and 0.001 ps after 36 (docs/failures/strobe-bench-warmup.md). A
+# first code of longer delay settles later: code 42 at ss, held 44 periods in a design run, was
+# 0.030 ps short of its settled delay over periods 28 and 29, 0.011 ps over 30 and 31, 0.006 ps
+# over 32 and 33 and 0.002 ps over 36 and 37, and after 28 periods the check below failed it
+# (0.053 ps; docs/failures/strobe-split-warmup.md).
+WARMUP_PERIODS = 32     # 4.0 ns
+WARMUP_TOL = 0.05e-12   # the first code's delay over the two periods before its measured ones must
+                        # agree with the measured one within this, or the run fails (warmup_drift())
 # Settling after a code change, in periods, by the highest code bit that changes (from k to k + 1
 # the bits 0..j change): the edges of a code are measured only when they passed the line's
 # changed stages under the new code and the slicer clock's buffer and dividers (ck8buf, clkdiv2)
@@ -61,6 +84,14 @@ SETTLE_PERIODS = (2, 3, 5, 5, 5, 5)
 CODE_EDGE = 20e-12
 MAX_STEP = 1e-12        # the transient's largest step, with minbreak equal to it
 TOLERANCES = "reltol=5e-3 vntol=1e-5 abstol=1e-10"
+# The sweep in RUNS transients side by side (split()). Each further run adds a warm-up in place
+# of a settling hold: the 64 codes took 343 periods in one transient (28 of warm-up); in 2, 3 or
+# 4 balanced runs they take 374, 403 or 428 periods in all (1.09, 1.17 or 1.25 times, and the
+# work follows: three runs took 1.17 times the iterations at every corner), whose longest takes
+# 187, 138 or 107 periods (0.55, 0.40 or 0.31 of the one transient's wall time on free cores;
+# docs/strobe.md, Cost).
+RUNS = 3
+WAVES = ["v(sck)", "v(sckb)", "v(ck8)", "v(ck8_b)", "i(vdd)", "i(vddq)"]
 
 
 def settle_periods(before, after, table=SETTLE_PERIODS):
@@ -91,6 +122,59 @@ def schedule(codes, warmup=WARMUP_PERIODS, settle=SETTLE_PERIODS):
             wait = settle_periods(codes[k - 1], code, settle)
         measure = change + wait * PERIOD
         out.append((change, measure, measure + MEASURED_PERIODS * PERIOD))
+    return out
+
+
+def run_periods(codes, warmup=WARMUP_PERIODS, settle=SETTLE_PERIODS):
+    """Periods that each code of `codes` takes in one run's schedule(): the first its warm-up
+    and measured periods, each later one its settling and measured periods."""
+    times = schedule(codes, warmup, settle)
+    return [(stop - change) / PERIOD for change, _, stop in times]
+
+
+def split(codes, runs, warmup=WARMUP_PERIODS, settle=SETTLE_PERIODS):
+    """`codes` (in sweep order) cut into `runs` runs of successive codes, each run one transient
+    of schedule(), whose first code is held through the warm-up: the cut whose longest run is
+    shortest in simulated time, among those the one with the least simulated time in all (the
+    first codes of the later runs replace the longest settling holds with warm-ups), and among
+    those the one with the earliest cuts. Returns a list of lists whose concatenation is `codes`.
+    At most one run a code."""
+    codes = list(codes)
+    if len(codes) < 1:
+        raise ValueError("strobe: no codes")
+    if not isinstance(runs, int) or runs < 1:
+        raise ValueError(f"strobe: the runs must be a whole number of one or more, not {runs!r}")
+    runs = min(runs, len(codes))
+    hold = run_periods(codes, warmup, settle)   # hold[0]: warm-up and measured periods
+    first = hold[0]
+    prefix = np.concatenate([[0.0], np.cumsum(hold[1:])])      # prefix[j]: holds of codes 1..j
+
+    def length(i, j):   # periods of a run of codes[i..j-1]
+        return first + prefix[j - 1] - prefix[i]
+
+    n = len(codes)
+    eps = 1e-9
+    # the shortest longest run: worst[r][i] for codes[i:] in r runs
+    inf = float("inf")
+    worst = [[inf] * (n + 1) for _ in range(runs + 1)]
+    worst[0][n] = 0.0
+    for r in range(1, runs + 1):
+        for i in range(n - r, -1, -1):
+            worst[r][i] = min(max(length(i, j), worst[r - 1][j]) for j in range(i + 1, n - r + 2))
+    cap = worst[runs][0] + eps
+    # the least simulated time in all, with no run longer than cap: total[r][i] for codes[i:]
+    total = [[inf] * (n + 1) for _ in range(runs + 1)]
+    total[0][n] = 0.0
+    for r in range(1, runs + 1):
+        for i in range(n - r, -1, -1):
+            total[r][i] = min((length(i, j) + total[r - 1][j] for j in range(i + 1, n - r + 2)
+                               if length(i, j) <= cap), default=inf)
+    out, i = [], 0
+    for r in range(runs, 0, -1):
+        j = next(j for j in range(i + 1, n - r + 2)
+                 if length(i, j) <= cap and length(i, j) + total[r - 1][j] <= total[r][i] + eps)
+        out.append(codes[i:j])
+        i = j
     return out
 
 
@@ -156,11 +240,27 @@ def warmup_drift(src, clk, measure, period):
     return d - period * round(d / period)
 
 
-def measure(data, codes, vdd, vddq, times=None):
+@dataclass
+class Run:
+    """What one run measured: its codes, each code's delay as window_delay() gives it (modulo the
+    period, not unwrapped), the high times of ck8 and ck8_b over its measured periods, the
+    energy drawn from vdd and vddq over its sweep part and that part's length, and the drift of
+    its first code at the end of the warm-up."""
+    codes: list
+    delays: list
+    highs: np.ndarray
+    energy: float
+    seconds: float
+    drift: float
+
+
+def measure_run(data, codes, vdd, vddq, times=None):
+    """One run's record measured (a Run). Raises MeasureError on a transient that stopped early,
+    a first code still moving at the end of the warm-up or a measurement that fails."""
     t = data["time"]
     times = schedule(codes) if times is None else times
     if t[-1] < times[-1][2] - PERIOD:
-        raise MeasureError("the transient stopped early")
+        raise MeasureError(f"the transient of codes {codes[0]}..{codes[-1]} stopped early")
     src = crossings(t, data["v(sck)"] - data["v(sckb)"], 0.0, True)
     clk = crossings(t, data["v(ck8)"], vdd / 2, True)
     drift = warmup_drift(src, clk, times[0][1], PERIOD)
@@ -171,16 +271,103 @@ def measure(data, codes, vdd, vddq, times=None):
         delays.append(window_delay(src, clk, start, stop, PERIOD))
         for name in ("v(ck8)", "v(ck8_b)"):
             highs.extend(high_times(t, data[name], vdd / 2, start, stop))
-    delays = unwrap(delays, PERIOD)
-    span, smin, smax = step_figures(delays)
-    duty = duty_error(highs, PERIOD / 2)
     sweep = times[0][1]
     power = mean_power(t, vdd, data["i(vdd)"], sweep, t[-1]) + mean_power(t, vddq, data["i(vddq)"], sweep, t[-1])
     if not power > 0:
-        raise MeasureError(f"power drawn is {power:.3g} W")
+        raise MeasureError(f"power drawn over codes {codes[0]}..{codes[-1]} is {power:.3g} W")
+    return Run(list(codes), delays, np.array(highs), power * (t[-1] - sweep), t[-1] - sweep, drift)
+
+
+def merge(codes, runs):
+    """The runs' measurements (Run, in sweep order; None for a run without a record) as one
+    sweep of `codes`: (unwrapped delays of every code, figures). The runs' codes must join, in
+    order, into `codes`. Each delay is taken against the bench source's edges from the same rest
+    state, so the raw delays of all runs are unwrapped as one sequence (each step, the one from
+    the last code of a run to the first of the next too, in (-period/2, period/2]); the duty
+    error is the worst over every run; the power is the mean over all the runs' sweep parts,
+    each weighted by its length."""
+    if not runs or any(r is None for r in runs):
+        raise MeasureError("a run of the sweep has no record")
+    joined = [c for r in runs for c in r.codes]
+    if joined != list(codes) or any(len(r.delays) != len(r.codes) for r in runs):
+        raise MeasureError(f"the runs' codes {joined} are not the sweep's {list(codes)}")
+    delays = unwrap([d for r in runs for d in r.delays], PERIOD)
+    span, smin, smax = step_figures(delays)
+    duty = max(duty_error(r.highs, PERIOD / 2) for r in runs)
+    seconds = sum(r.seconds for r in runs)
+    if not seconds > 0:
+        raise MeasureError("the runs have no sweep time")
+    power = sum(r.energy for r in runs) / seconds
     return delays, {"delay_range_ps": span * 1e12, "delay_step_min_ps": smin * 1e12,
                     "delay_step_max_ps": smax * 1e12, "duty_error_ps": duty * 1e12,
-                    "strobe_power_mw": power * 1e3}, drift
+                    "strobe_power_mw": power * 1e3}
+
+
+def measure(data, codes, vdd, vddq, times=None):
+    """The sweep of `codes` in one run: (unwrapped delays, figures, the first code's drift)."""
+    r = measure_run(data, codes, vdd, vddq, times)
+    delays, figures = merge(codes, [r])
+    return delays, figures, r.drift
+
+
+def parallel():
+    """ngspice processes at once: STROBE_PARALLEL (design runs), else one a run."""
+    value = os.environ.get("STROBE_PARALLEL", "")
+    if not value:
+        return RUNS
+    try:
+        n = int(value)
+    except ValueError:
+        n = 0
+    if n < 1:
+        raise ValueError(f"strobe: STROBE_PARALLEL must be a whole number of one or more, not {value!r}")
+    return n
+
+
+def simulate(jobs, workers):
+    """Run the jobs [(folder, deck, codes, times)] `workers` at a time, each in its folder; returns
+    [(record, ngspice CPU s, wall s)] in the jobs' order. When one fails the others are ended and
+    its error is raised."""
+    lock = threading.Lock()
+    procs, failure = [], []
+
+    def started(proc):
+        with lock:
+            procs.append(proc)
+            if failure:
+                end(proc)
+
+    def one(job):
+        folder, text, codes, times = job
+        with lock:
+            if failure:
+                raise SpiceError("strobe: not run, another run failed")
+        begun = time.monotonic()
+        try:
+            out = folder / "strobe.dat"
+            if out.exists():
+                out.unlink()
+            _, cpu = run_counted(text, folder, "strobe", started=started)
+            return read_wrdata(out, WAVES), cpu, time.monotonic() - begun
+        except BaseException as error:
+            with lock:
+                if not failure:
+                    failure.append(error)
+                    for proc in procs:
+                        end(proc)
+            raise
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(one, job) for job in jobs]
+        results = []
+        for future in futures:
+            try:
+                results.append(future.result())
+            except BaseException:
+                results.append(None)
+    if failure:
+        raise failure[0]
+    return results
 
 
 def main():
@@ -191,6 +378,7 @@ def main():
     ap.add_argument("--settle-periods", help="periods of settling by the highest bit changed, six comma-separated "
                     "values or one for all (design runs only)")
     ap.add_argument("--default-tolerances", action="store_true", help="ngspice's own Newton tolerances (design runs only)")
+    ap.add_argument("--runs", type=int, default=RUNS, help="transients the sweep is split into (design runs only)")
     args = ap.parse_args()
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -208,18 +396,33 @@ def main():
     if not 0 < args.max_step <= 2e-12:
         sys.exit("strobe: the largest step must be in (0, 2] ps")
     try:
+        workers = parallel()
         settle = SETTLE_PERIODS if not args.settle_periods else [float(x) for x in args.settle_periods.split(",")]
         settle = settle * 6 if len(settle) == 1 else settle
-        times = schedule(codes, args.warmup_periods, settle)
-        run(deck(header, netlist, codes, vdd, args.max_step, times, "" if args.default_tolerances else TOLERANCES),
-            folder, "strobe")
-        data = read_wrdata(folder / "strobe.dat", ["v(sck)", "v(sckb)", "v(ck8)", "v(ck8_b)", "i(vdd)", "i(vddq)"])
-        delays, figures, drift = measure(data, codes, vdd, vddq, times)
+        schedule(codes, args.warmup_periods, settle)      # refuses bad settings before any run
+        parts = split(codes, args.runs, args.warmup_periods, settle)
+        jobs = []
+        for k, part in enumerate(parts):
+            times = schedule(part, args.warmup_periods, settle)
+            text = deck(header, netlist, part, vdd, args.max_step, times, "" if args.default_tolerances else TOLERANCES)
+            jobs.append((folder / f"run{k}", text, part, times))
+        begun = time.monotonic()
+        results = simulate(jobs, workers)
+        wall = time.monotonic() - begun
+        runs = [measure_run(data, part, vdd, vddq, times) for (_, _, part, times), (data, _, _) in zip(jobs, results)]
+        delays, figures = merge(codes, runs)
     except (SpiceError, MeasureError, ValueError) as e:
         sys.exit(f"strobe: {e}" if not str(e).startswith("strobe") else str(e))
-    (folder / "strobe_delays.txt").write_text("# code delay_ps (unwrapped, modulo the 125 ps period at the first code)\n"
-                                             f"# warm-up drift of code {codes[0]}: {drift * 1e12:.4f} ps\n"
-                                             + "".join(f"{c} {d * 1e12:.3f}\n" for c, d in zip(codes, delays)))
+    (folder / "strobe_delays.txt").write_text(
+        "# code delay_ps (unwrapped, modulo the 125 ps period at the first code)\n"
+        + "".join(f"# run {k} (run{k}/): warm-up drift of code {r.codes[0]}: {r.drift * 1e12:.4f} ps\n"
+                  for k, r in enumerate(runs))
+        + "".join(f"{c} {d * 1e12:.3f}\n" for c, d in zip(codes, delays)))
+    (folder / "strobe_runs.txt").write_text(
+        f"# runs: {len(runs)}; ngspice processes at once: {workers}; wall time of all: {wall:.1f} s\n"
+        "# run first_code last_code simulated_ns sweep_ns ngspice_cpu_s wall_s\n"
+        + "".join(f"{k} {r.codes[0]} {r.codes[-1]} {t[-1][2] * 1e9:.4f} {r.seconds * 1e9:.4f} {cpu:.1f} {w:.1f}\n"
+                  for k, (r, (_, _, _, t), (_, cpu, w)) in enumerate(zip(runs, jobs, results))))
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

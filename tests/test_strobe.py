@@ -5,6 +5,7 @@ import importlib.util
 import os
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -104,10 +105,10 @@ def bench():
     return mod
 
 
-def synthetic(mod, delays_ps, high_ps=62.5, codes=None, warmup_drift_ps=0.0):
-    """Waveforms of the bench's vectors for the codes held as the bench's schedule holds them,
-    with known delays; code 0's delay may move linearly over the warm-up by warmup_drift_ps per
-    measured span (MEASURED_PERIODS periods)."""
+def synthetic(mod, delays_ps, high_ps=62.5, codes=None, warmup_drift_ps=0.0, ma=(1.0, 2.0)):
+    """Waveforms of the bench's vectors for the codes held as the bench's schedule holds them in
+    one run, with known delays; the first code's delay may move linearly over the warm-up by
+    warmup_drift_ps per measured span (MEASURED_PERIODS periods); vdd and vddq draw ma mA."""
     codes = list(range(len(delays_ps))) if codes is None else codes
     times = mod.schedule(codes)
     t = np.arange(0, times[-1][2] + 1e-13, 0.25e-12)
@@ -120,7 +121,7 @@ def synthetic(mod, delays_ps, high_ps=62.5, codes=None, warmup_drift_ps=0.0):
         # a clock delayed by a slowly moving amount: shift the phase sample by sample
         ck8[m] = square(t[m] - delay, 5e-12, high_ps * 1e-12)
     return {"time": t, "v(sck)": src, "v(sckb)": 0.7 - src, "v(ck8)": ck8, "v(ck8_b)": 0.7 - ck8,
-            "i(vdd)": np.full_like(t, -1e-3), "i(vddq)": np.full_like(t, -2e-3)}
+            "i(vdd)": np.full_like(t, -ma[0] * 1e-3), "i(vddq)": np.full_like(t, -ma[1] * 1e-3)}
 
 
 def test_schedule_known_answer():
@@ -244,4 +245,184 @@ def test_bench_with_garbled_design_options_fails(tmp_path):
                               capture_output=True, text=True, timeout=60)
         assert done.returncode != 0, opts
         assert "=" not in done.stdout
-        assert not (tmp_path / "strobe.sp").exists(), opts
+        assert not list(tmp_path.rglob("strobe.sp")), opts
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "strobe.py"), "--codes", "0,1"],
+                          env=dict(env, STROBE_PARALLEL="0"), capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0 and "=" not in done.stdout and not list(tmp_path.rglob("strobe.sp"))
+
+
+# ---------------------------------------------------------------- the sweep in several runs
+
+def test_split_known_answer():
+    mod = bench()
+    codes = list(range(64))
+    one = mod.run_periods(codes)
+    w = mod.WARMUP_PERIODS
+    assert sum(one) == pytest.approx(w + 315)      # 2 measured periods and 63 holds of 2 + (2, 3 or 5)
+    # two, three and four runs, balanced by simulated time (the longest run shortest)
+    assert [(r[0], r[-1]) for r in mod.split(codes, 2)] == [(0, 31), (32, 63)]
+    assert [(r[0], r[-1]) for r in mod.split(codes, 3)] == [(0, 19), (20, 41), (42, 63)]
+    assert [(r[0], r[-1]) for r in mod.split(codes, 4)] == [(0, 15), (16, 31), (32, 47), (48, 63)]
+    assert mod.split(codes, 1) == [codes]
+    for n in (1, 2, 3, 4, 5):
+        parts = mod.split(codes, n)
+        # the same codes in the same order, every run's later codes held as in one run
+        assert [c for part in parts for c in part] == codes and len(parts) == n
+        for part in parts:
+            held = mod.run_periods(part)
+            assert held[0] == pytest.approx(mod.WARMUP_PERIODS + mod.MEASURED_PERIODS)
+            assert np.allclose(held[1:], one[part[0] + 1:part[-1] + 1])
+    assert [sum(mod.run_periods(p)) for p in mod.split(codes, 3)] == pytest.approx([w + 95, w + 106, w + 106])
+    # one code a run at most; none, or a garbled count, fails
+    assert mod.split([0, 1, 2], 5) == [[0], [1], [2]]
+    for bad in (0, -1, 1.5):
+        with pytest.raises(ValueError):
+            mod.split(codes, bad)
+    with pytest.raises(ValueError):
+        mod.split([], 2)
+
+
+def test_split_against_every_cut():
+    """The split's longest run, and its total, against every cut of a design run's codes."""
+    import itertools
+    mod = bench()
+    codes = [0, 1, 2, 3, 5, 6, 7, 8, 15, 16, 17, 31, 32, 33]
+    settle = [1.5, 2, 3, 4, 5, 6]
+    for n in (2, 3, 4):
+        best = None
+        for cut in itertools.combinations(range(1, len(codes)), n - 1):
+            edges = (0,) + cut + (len(codes),)
+            lengths = [sum(mod.run_periods(codes[a:b], 10, settle)) for a, b in zip(edges, edges[1:])]
+            key = (round(max(lengths), 6), round(sum(lengths), 6))
+            best = key if best is None or key < best else best
+        parts = mod.split(codes, n, 10, settle)
+        lengths = [sum(mod.run_periods(p, 10, settle)) for p in parts]
+        assert (round(max(lengths), 6), round(sum(lengths), 6)) == best
+        assert [c for p in parts for c in p] == codes
+
+
+def runs_of(mod, parts, delays_ps, high_ps=(62.5,), ma=((1.0, 2.0),)):
+    """mod.measure_run() of synthetic records, a run for each part of the codes."""
+    out, k = [], 0
+    for i, part in enumerate(parts):
+        data = synthetic(mod, delays_ps[k:k + len(part)], high_ps=high_ps[i % len(high_ps)], codes=part,
+                         ma=ma[i % len(ma)])
+        out.append(mod.measure_run(data, part, 0.7, 0.5))
+        k += len(part)
+    return out
+
+
+def test_merge_of_two_runs_equals_one_run():
+    mod = bench()
+    codes = list(range(6))
+    # delays that cross the 125 ps period between the runs' codes 2 and 3
+    delays_ps = [118, 120, 122.5, 124, 1.5, 3]
+    one_delays, one, _ = mod.measure(synthetic(mod, delays_ps, codes=codes), codes, 0.7, 0.5)
+    for parts in ([[0, 1, 2], [3, 4, 5]], [[0, 1, 2, 3], [4, 5]], [[0], [1, 2, 3, 4, 5]]):
+        delays, fig = mod.merge(codes, runs_of(mod, parts, delays_ps))
+        assert np.allclose(delays, one_delays, atol=0.01e-12), parts
+        for name in one:
+            assert fig[name] == pytest.approx(one[name], abs=0.01), (parts, name)
+    assert one["delay_range_ps"] == pytest.approx(10, abs=0.05)
+    assert one["delay_step_min_ps"] == pytest.approx(1.5, abs=0.05)
+    assert one["delay_step_max_ps"] == pytest.approx(2.5, abs=0.05)
+    # the step from a run's last code to the next run's first counts: a delay that falls there
+    _, fig = mod.merge(codes, runs_of(mod, [[0, 1, 2], [3, 4, 5]], [10, 12, 14, 13, 15, 17]))
+    assert fig["delay_step_min_ps"] == pytest.approx(-1, abs=0.05)
+    assert fig["delay_range_ps"] == pytest.approx(7, abs=0.05)
+
+
+def test_merge_duty_is_the_worst_of_every_run_both_orders():
+    mod = bench()
+    codes = list(range(6))
+    parts = [[0, 1, 2], [3, 4, 5]]
+    for highs, worst in (((62.5, 59.5), 3.0), ((59.5, 62.5), 3.0), ((61.5, 64.5), 2.0), ((64.5, 61.5), 2.0)):
+        _, fig = mod.merge(codes, runs_of(mod, parts, [10, 12, 14, 16, 18, 20], high_ps=highs))
+        assert fig["duty_error_ps"] == pytest.approx(worst, abs=0.1), highs
+
+
+def test_merge_power_weights_by_time():
+    mod = bench()
+    # the power of each run over its sweep part, weighted by the part's length
+    a = mod.Run([0, 1], [1e-11, 1.2e-11], np.array([62.5e-12]), 1e-3 * 10e-9, 10e-9, 0.0)
+    b = mod.Run([2, 3], [1.4e-11, 1.6e-11], np.array([62.5e-12]), 4e-3 * 30e-9, 30e-9, 0.0)
+    _, fig = mod.merge([0, 1, 2, 3], [a, b])
+    assert fig["strobe_power_mw"] == pytest.approx(3.25, abs=1e-9)     # not the plain mean, 2.5
+    b2 = mod.Run([2, 3], b.delays, b.highs, 1e-3 * 30e-9, 30e-9, 0.0)
+    a2 = mod.Run([0, 1], a.delays, a.highs, 4e-3 * 10e-9, 10e-9, 0.0)
+    _, fig = mod.merge([0, 1, 2, 3], [a2, b2])
+    assert fig["strobe_power_mw"] == pytest.approx(1.75, abs=1e-9)
+    # from the records: each run's sweep part, from the end of its warm-up to its end
+    codes = list(range(6))
+    parts = [[0, 1, 2], [3, 4, 5]]
+    runs = runs_of(mod, parts, [10, 12, 14, 16, 18, 20], ma=((1.0, 2.0), (3.0, 0.0)))
+    lengths = []
+    for part in parts:
+        times = mod.schedule(part)
+        lengths.append(times[-1][2] - times[0][1])
+    assert [r.seconds for r in runs] == pytest.approx(lengths, rel=1e-3)
+    expect = (1.7 * lengths[0] + 2.1 * lengths[1]) / sum(lengths)
+    _, fig = mod.merge(codes, runs)
+    assert fig["strobe_power_mw"] == pytest.approx(expect, rel=1e-4)
+
+
+def test_merge_missing_or_garbled_runs_fail():
+    mod = bench()
+    codes = list(range(6))
+    runs = runs_of(mod, [[0, 1, 2], [3, 4, 5]], [10, 12, 14, 16, 18, 20])
+    for bad in ([runs[0], None], [None, runs[1]], [runs[0]], [runs[1], runs[0]], [runs[0], runs[0]], []):
+        with pytest.raises(MeasureError):
+            mod.merge(codes, bad)
+    # a run with a delay missing
+    cut = mod.Run(runs[1].codes, runs[1].delays[:-1], runs[1].highs, runs[1].energy, runs[1].seconds, 0.0)
+    with pytest.raises(MeasureError):
+        mod.merge(codes, [runs[0], cut])
+
+
+def test_every_run_checks_its_own_warmup():
+    mod = bench()
+    # a later run whose first code still moves at the end of its warm-up fails
+    for drift in (2 * mod.WARMUP_TOL * 1e12, -2 * mod.WARMUP_TOL * 1e12):
+        with pytest.raises(MeasureError):
+            mod.measure_run(synthetic(mod, [16, 18, 20], codes=[3, 4, 5], warmup_drift_ps=drift), [3, 4, 5], 0.7, 0.5)
+    r = mod.measure_run(synthetic(mod, [16, 18, 20], codes=[3, 4, 5], warmup_drift_ps=0.03), [3, 4, 5], 0.7, 0.5)
+    assert r.drift == pytest.approx(0.03e-12, abs=0.005e-12)
+
+
+def test_parallel_setting():
+    mod = bench()
+    old = os.environ.pop("STROBE_PARALLEL", None)
+    try:
+        assert mod.parallel() == mod.RUNS
+        for good, n in (("1", 1), ("4", 4)):
+            os.environ["STROBE_PARALLEL"] = good
+            assert mod.parallel() == n
+        for bad in ("0", "-2", "x", "1.5"):
+            os.environ["STROBE_PARALLEL"] = bad
+            with pytest.raises(ValueError):
+                mod.parallel()
+    finally:
+        os.environ.pop("STROBE_PARALLEL", None)
+        if old is not None:
+            os.environ["STROBE_PARALLEL"] = old
+
+
+def test_a_failed_run_ends_the_others_and_fails(tmp_path):
+    """A stand-in for ngspice on PATH: the run whose first code is 3 fails at once, the others
+    would run for a minute; the bench must end them, exit non-zero soon and print no figure."""
+    stub = tmp_path / "bin" / "ngspice"
+    stub.parent.mkdir()
+    stub.write_text("#!/bin/sh\n"
+                    "if grep -q 'codes 3\\.\\.' \"$2\"; then echo 'Error: a stand-in failure'; exit 1; fi\n"
+                    "exec sleep 60\n")
+    stub.chmod(0o755)
+    env = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "h.sp"), SIGNOFF_NETLIST=str(tmp_path / "n.sp"),
+               SIGNOFF_DIR=str(tmp_path / "out"), SIGNOFF_VDD="0.7", SIGNOFF_VDDQ="0.5",
+               PATH=f"{stub.parent}:{os.environ['PATH']}", STROBE_PARALLEL="3")
+    begun = time.monotonic()
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "strobe.py"), "--codes", "0,1,2,3,4,5,6,7,8",
+                           "--runs", "3"], env=env, capture_output=True, text=True, timeout=50)
+    assert done.returncode != 0 and "=" not in done.stdout
+    assert "stand-in failure" in done.stderr
+    assert time.monotonic() - begun < 30
+    assert sorted(p.name for p in (tmp_path / "out").iterdir() if p.is_dir()) == ["run0", "run1", "run2"]
