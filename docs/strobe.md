@@ -59,25 +59,38 @@ measurements are in icdqlink/strobe.py, tested by tests/test_strobe.py.
 ## The bench
 `signoff sim signoff/icdqlink.toml strobe --corner CORNER` (the bench .includes
 spice/delay_line.sp, spice/dqs_rx.sp, and the channel's spice/strobe_pair.sp and
-spice/pad_esd.sp itself). One transient steps the code through 0, 1, ..., 63
-(benches/strobe.py, `schedule()`):
-- code 0 is held from the start through 28 periods (3.5 ns) of warm-up for the receiver's AC
-  coupling, then its two measured periods; the run fails when code 0's delay over those periods
-  differs by more than 0.05 ps from its delay over the two periods before them (the drift is
-  written in strobe_delays.txt);
-- every later code is held for the settling of its change, by the highest code bit that
-  changes (from k to k + 1 the bits 0 to j change): 2 periods for j = 0, 3 for j = 1, 5 for
-  j = 2 to 5; then its two measured periods. Only the edges of the measured periods count.
+spice/pad_esd.sp itself). The codes 0 to 63 are swept in three transients, run as three ngspice
+processes at once (benches/strobe.py: `RUNS = 3`, `split()`; for design runs STROBE_PARALLEL
+sets the processes at once and `--runs N` the number of runs), each in its own folder (run0,
+run1 and run2 in the bench's folder): codes 0 to 19, 20 to 41 and 42 to 63, the cut whose
+longest run is shortest in simulated time (127, 138 and 138 periods). Each run steps its codes
+in one transient (`schedule()`):
+- its first code is held from the start through 32 periods (4.0 ns) of warm-up for the
+  receiver's AC coupling, then its two measured periods; the run fails when that code's delay
+  over those periods differs by more than 0.05 ps from its delay over the two periods before
+  them (each run's drift is written in strobe_delays.txt);
+- every later code is held for the settling of its change from the code before it in that run,
+  by the highest code bit that changes (from k to k + 1 the bits 0 to j change): 2 periods for
+  j = 0, 3 for j = 1, 5 for j = 2 to 5; then its two measured periods. Only the edges of the
+  measured periods count.
 
-So the 64 codes take 343 periods (42.9 ns) where the bench before this change took 396
-(49.5 ns: 1.5 ns of warm-up, then six periods a code, the last two measured). Delay is taken
-from the source's differential crossing to ck8's rising crossing at vdd/2, modulo the period
-and unwrapped by continuity from code to code; duty error is the worst |high time - 62.5 ps| of
-ck8 and ck8_b over every measured period; power is the mean from vdd and vddq from the end of
-the warm-up to the end of the run (strobe_tx with its buffers, strobe_rx, the line, ck8buf,
-both dividers and the receive half's load capacitors). ngspice: largest step 1 ps, `minbreak`
-1 ps, `reltol=5e-3 vntol=1e-5 abstol=1e-10`; `rusage all` writes the iterations and time
-points into strobe.log.
+So the 64 codes take 403 periods (50.4 ns) in all, the longest run 138 periods (17.25 ns),
+where the bench in one transient took 343 periods (42.9 ns; 28 periods of warm-up, 347 with
+32) and the bench before that 396 (49.5 ns: 1.5 ns of warm-up, then six periods a code, the
+last two measured). Every run starts from the same rest state (the same `.ic`, the same bench
+source from time 0), and delay is taken from the source's differential crossing to ck8's rising
+crossing at vdd/2, modulo the period: the delays of the three runs, in code order, are
+unwrapped by continuity as one sweep (`merge()`), the steps from code 19 to 20 and from 41 to
+42 included. Duty error is the worst |high time - 62.5 ps| of ck8 and ck8_b over every measured
+period of every run. Power is the mean from vdd and vddq over the runs' sweep parts (each from
+the end of its warm-up to the end of its run), weighted by their lengths (strobe_tx with its
+buffers, strobe_rx, the line, ck8buf, both dividers and the receive half's load capacitors):
+as in one transient, the mean over every code's measured periods and settling holds, but for
+the holds of codes 20 and 42, whose places the warm-ups take. A run that fails (ngspice, its
+log, a measurement, its warm-up check) fails the bench, ends the runs still going and prints no
+figure. ngspice: largest step 1 ps, `minbreak` 1 ps, `reltol=5e-3 vntol=1e-5 abstol=1e-10`;
+`rusage all` writes the iterations and time points into each run's strobe.log; strobe_runs.txt
+gives each run's codes, simulated time, ngspice CPU and wall time.
 
 ### What a code's hold needs
 After a code change the slicer clock's delay settles in two parts: the edges must pass the
@@ -100,6 +113,10 @@ At tt and ff the sign-off runs agree with the same long holds within 0.002 and 0
 code (steps within 0.004 ps).
 
 ### The checks of these settings
+These checks were made on the bench in one transient (28 periods of warm-up), before its sweep
+was split into runs; the split holds every code but the runs' first codes as that bench did
+(Three runs against one transient, below).
+
 | check | run | figures moved (tt; ss; ff) |
 |---|---|---|
 | holds against 8 periods a code | design runs `--warmup-periods 34 --settle-periods 6` against the sign-off runs | tt: range 0.001 ps, steps 0.001 ps, duty 0.001 ps, power 0.000 mW, every code within 0.002 ps; ss: range 0.012, steps 0.001, duty 0.001, power 0.001 mW, codes within 0.012; ff: range 0.001, steps 0.002, duty 0.045 (Figures, below), power 0.001 mW, codes within 0.003 |
@@ -119,10 +136,81 @@ moved the least step by 0.17 ps; `.options bypass=1` changed no iteration. `.opt
 lane's solver) added to the bench's deck on the nine codes above took the same iterations and
 factored the matrix in 9.1 s against 10.9 s (of 138 s, at another time on the machine).
 
+### Three runs against one transient
+The first codes of the later runs (20 and 42) are held through a warm-up where one transient
+reached them from the code below: a different history. Each run's warm-up was set against it.
+With 28 periods (the warm-up of the bench in one transient) the sweep in three runs agreed with
+one transient within 0.002 ps at every code at tt and within 0.001 ps at ff, but at ss the
+warm-up check failed run 2 (code 42's delay still moved by 0.053 ps). In a design run at ss
+holding code 42 for 44 periods (`--codes 42,43 --warmup-periods 44 --runs 1`, on the sign-off
+run's header and netlist) code 42's delay over two periods was, against its delay over periods
+44 and 45, 0.030 ps short over periods 28 and 29, 0.011 ps over 30 and 31, 0.006 ps over 32 and
+33 and 0.002 ps over 36 and 37 (code 0's drift after 28 periods at ss is 0.015 ps,
+docs/failures/strobe-bench-warmup.md): a first code of longer delay settles later. Every run now
+has 32 periods of warm-up (`WARMUP_PERIODS`; docs/failures/strobe-split-warmup.md).
+
+The bench in one transient (from an export of the commit this change started from, 28 periods
+of warm-up) against the bench in three runs (this page's bench), `signoff sim
+signoff/icdqlink.toml strobe --corner C --out build/signoff/NAME` in each tree, 2026-12-19, from
+the schematic:
+
+| figure | tt: one / three runs | ss: one / three runs | ff: one / three runs |
+|---|---|---|---|
+| delay_range_ps | 109.1 / 109.1 | 168.8 / 168.8 | 74.24 / 74.24 |
+| delay_step_min_ps | 1.479 / 1.479 | 1.006 / 1.004 | 0.9163 / 0.9162 |
+| delay_step_max_ps | 2.045 / 2.045 | 3.375 / 3.375 | 1.264 / 1.264 |
+| duty_error_ps | 2.801 / 2.800 | 5.519 / 5.520 | 1.983 / 1.975 |
+| strobe_power_mw | 1.858 / 1.858 | 1.429 / 1.430 | 2.441 / 2.442 |
+| greatest \|delay difference\| over the 64 codes (strobe_delays.txt) | 0.001 ps (code 20) | 0.011 ps (code 43; code 0 0.010) | 0.001 ps (code 47) |
+| greatest \|step difference\| | 0.001 ps | 0.013 ps (42 to 43) | 0.002 ps |
+| warm-up drift of codes 0, 20, 42 | -0.0004, -0.0003, -0.0007 ps | -0.0045, -0.0047, +0.0055 ps | -0.0001, -0.0006, -0.0000 ps |
+
+Every code's delay agrees within 0.011 ps and every step within 0.013 ps at the three corners,
+the steps across the runs' joins (19 to 20, 41 to 42) within 0.002 ps. At ss code 0 moved by
+0.010 ps, by the longer warm-up (the one transient's code 0 drifted by 0.015 ps), and code 43,
+the code after code 42's warm-up, by 0.011 ps. The least step at ss (31 to 32) is
+1.004 ps against 1.006 ps. The duty error at ff moved by -0.008 ps, while the worst duty error of
+single codes 42 to 63 moved by up to 0.21 ps (code 52; at tt and ss at most 0.003 and 0.020 ps
+for any code): by the schedules, run 2's measured periods start 3 periods (modulo 4) later than
+the same codes' in one transient, against the dividers started at time 0, so they sample ck8's
+high time at other phases of ck4 and ck2, with which it alternates by about 0.2 ps at ff
+(Figures, below).
+
 ### Cost
-Before and after, run side by side on the machine at the same time at tt (the bench before
-this change from an export of the branch it started from, the bench after from this branch, the
-time-step check and other runs beside them, a load of 3.3 to 4 on the 8 threads):
+The sweep in three runs against one transient: the runs of the table above (each `signoff sim`
+under `/usr/bin/time`, on the machine shared with other runs, loads of 2.4 to 11 on the 8
+threads). These runs were held to two ngspice processes at once, so the three runs went one
+after another (STROBE_PARALLEL=1) beside another bench, and at tt once more two at once
+(STROBE_PARALLEL=2); the bench with its three runs at once, as the sign-off runs it, was not run
+here.
+
+| bench, corner | ngspice iterations (time points), by run | CPU (s, user + system), by run (ngspice, strobe_runs.txt) | wall |
+|---|---|---|---|
+| one transient, tt | 139,588 (42,883) | 288.0 | 4 min 49 s |
+| three runs, tt, one at a time | 163,090 (50,399): 52,247; 56,052; 54,791 | 321.5: 95.0; 120.9; 103.2 | 5 min 21 s |
+| three runs, tt, two at once | the same (the same delays, byte for byte) | 267.9: 82.7; 95.6; 87.4 | 2 min 51 s |
+| one transient, ss | 129,063 (42,883) | 265.4 | 4 min 26 s |
+| three runs, ss, one at a time | 151,090 (50,399): 47,721; 51,802; 51,567 | 269.2: 90.2; 94.1; 82.4 | 4 min 28 s |
+| one transient, ff | 153,060 (42,883) | 312.4 | 5 min 13 s |
+| three runs, ff, one at a time | 178,522 (50,399): 57,837; 61,202; 59,483 | 290.2: 96.8; 97.9; 93.2 | 4 min 49 s |
+
+The work is 1.17 times that of one transient at every corner (iterations 1.168, 1.171 and
+1.166 times; time points 1.175 times, as the simulated time: 403 periods against 343), while the
+CPU measured moved by -7 to +12 % against the one transient's with the machine's load, which
+moves the CPU of one run by a fifth or more (below), so the iterations, not these CPU times,
+compare the benches. The longest run has 0.400
+to 0.402 of the one transient's iterations at the three corners: with three cores free for it
+the bench's wall time is about 0.4 of one transient's, estimated, not measured (about 2
+minutes at tt against the 289 s of one transient here; the longest run took 96 s in the run
+two at once, at a load of about 3). Two at once took 171 s at tt, 0.59 of the one transient's
+289 s. Three runs (`RUNS`), from the split's simulated times and these iterations: two runs
+would leave 0.55 of the wall time at 1.09 times the work, three 0.40 at 1.17 times, four 0.31
+at 1.25 times; three cut the strobe's hold on its sign-off slot to about 0.4 (estimated) for a
+sixth more CPU, and the sign-off's other jobs share the 8 cores with its three processes.
+
+Earlier, the bench in one transient against the bench before it, run side by side on the
+machine at the same time at tt (the bench before from an export of the branch it started
+from, the time-step check and other runs beside them, a load of 3.3 to 4 on the 8 threads):
 
 | bench | ngspice time points | CPU (s, `/usr/bin/time`, user + system) | wall |
 |---|---|---|---|
@@ -144,6 +232,11 @@ limit at ff, and no solver option tried (KLU, bypass, Gear) saved more than a fe
 equal figures.
 
 ## Figures (schematic)
+The figures of the bench as it stands (three runs, 32 periods of warm-up) are those of Three
+runs against one transient, above; they differ from those of the bench in one transient that
+this section gives by at most 0.002 ps in the steps, 0.01 ps in the range, 0.008 ps in the duty
+error (ff) and 0.001 mW.
+
 From `signoff sim signoff/icdqlink.toml strobe --corner C` (2026-12-19, the three corners at
 once, with other runs on the machine: 10.0, 9.5 and 10.7 minutes at tt, ss and ff); 64 codes in
 one transient each, on the channel's strobe pair (spice/strobe_pair.sp) with the 200 fF pads

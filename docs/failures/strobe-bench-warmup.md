@@ -37,3 +37,6 @@ These runs had the check at 0.1 ps, as it was then; at its present 0.05 ps the r
 periods fails too. The bench before had 12 periods of warm-up and measured code 0 at periods
 16 and 17, as the run of 16 periods does. The sign-off runs after the fix drift by -0.0015,
 +0.015 and -0.0018 ps at tt, ss and ff.
+
+Later, with the sweep split into runs that each start with a warm-up, the warm-up went to 32
+periods (strobe-split-warmup.md).
