@@ -14,16 +14,20 @@ bounded set), and q1 is compared with the same alignment one UI later. Prints, a
                      of its d0 on q (rail h), as read
   txser_power_uw     mean power from the IP's vdd (six clkbufs and two rails) over the words compared
   txser_clock_edge_ps  slowest 20-80 % edge of the buffered ck2 and ck8 (clkbuf into its load)
-  txser_latch_margin_ps   rail h: the smallest time between an edge of retime2's outputs (a0, a1)
-                     and an edge of ck8 at which a mux2_hr latch fed by it closes (main and
-                     swapped copy; 50 % crossings, before the latch's own set-up or hold)
-  txser_sample_margin_ps  rail h: the same for ser8to2's outputs (s0, s1) and the falling edges
-                     of ck8 at which retime2 samples them
+  txser_HANDOFF_setup_ps, txser_HANDOFF_hold_ps   for each hand-off of HANDOFFS (word, tree,
+                     sample, retime, main, swap), both rails: the smallest time from a data edge
+                     to the clock edge at which the element fed by it samples or closes (set-up),
+                     and from that clock edge to the next data edge (hold); 50 % crossings of the
+                     data net and of the buffered clock named in HANDOFFS, before the element's
+                     own set-up or hold time
+  txser_sim_cpu_s    CPU seconds of the ngspice run
 A failed simulation, measure or waveform exits non-zero with a one-line reason and prints no figure.
 
 Under the sign-off (command bench) the deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST and runs in
 $SIGNOFF_DIR. For design runs: `python3 benches/txser.py --design CORNER [--words N]` uses the
-project's design header and build/netlist/*.spice, in build/work/tx/.
+project's design header and build/netlist/*.spice, in build/work/tx/; `--cwire C` sets the wire
+load of the design run (farads, default the corner's 1.5e-16), `--max-step S` the largest time
+step (seconds, default 1e-12). The settings of the run go to stderr.
 """
 import argparse
 import os
@@ -45,6 +49,40 @@ T0 = 100e-12          # first rising edge of every clock
 EDGE = 10e-12         # 0-100 % edge of every bench source
 WARM = 3              # words before the compared ones (latency 875 ps plus the pipeline fill)
 STATES = {"h": 0x7F, "l": 0x35}
+MAX_STEP = 1e-12      # largest time step (and print step) of the transient
+RAILS = ("h", "l")
+
+# The hand-offs of one rail (tx_rail's nets, {r} the rail): name -> [(data net, buffered clock,
+# edge at which the element fed by the net samples or closes)]. Every data net of a hand-off is
+# judged against its own clock edge; the figure is the worst over the nets and both rails.
+HANDOFFS = {
+    # the word bits into ser8to2's 8:4 stage (tspc_mux2 on ck2 samples at the falling edge)
+    "word": [(f"d{{r}}{k}", "ck2", "fall") for k in range(8)],
+    # the 8:4 stage's outputs into the 4:2 stage (tspc_mux2 on ck4 samples at the falling edge)
+    "tree": [(f"x{{r}}.xser.u{c}", "ck4", "fall") for c in "abcd"],
+    # ser8to2's outputs s0, s1 into retime2 (both sampled at the falling edge of ck8)
+    "sample": [("x{r}.s0", "ck8", "fall"), ("x{r}.s1", "ck8", "fall")],
+    # inside retime2: f1's output t1 into the C2MOS latch l1 (open while ck8 is high, closes at
+    # the falling edge, from which t1 changes)
+    "retime": [("x{r}.xrt.t1", "ck8", "fall")],
+    # retime2 into the main mux2_hr, (d0, d1) = (a0, a1): d0's latch closes at the rising edge,
+    # d1's at the falling edge
+    "main": [("x{r}.a0", "ck8", "rise"), ("x{r}.a1", "ck8", "fall")],
+    # retime2 into the one-UI-later mux2_hr, (d0, d1) = (a1, a0)
+    "swap": [("x{r}.a1", "ck8", "rise"), ("x{r}.a0", "ck8", "fall")],
+}
+CLOCKS = {"ck2": 8 * UI, "ck4": 4 * UI, "ck8": 2 * UI}     # period of each bench clock
+
+
+def probes():
+    """The nets that the bench writes out: the four outputs, the clocks, every hand-off's nets."""
+    nets = ["qh", "qh1", "ql", "ql1"] + list(CLOCKS)
+    for taps in HANDOFFS.values():
+        for net, _, _ in taps:
+            for rail in RAILS:
+                if net.format(r=rail) not in nets:
+                    nets.append(net.format(r=rail))
+    return nets
 
 
 def clocks():
@@ -88,8 +126,9 @@ def loads():
     return "\n".join(lines)
 
 
-def design_inputs(corner, folder):
-    """Header and netlist for a design run outside the sign-off."""
+def design_inputs(corner, folder, params=None):
+    """Header and netlist for a design run outside the sign-off (params: corner parameters
+    replaced for the run, as spice.design_header takes them)."""
     spice.design_spiceinit(folder)
     parts = []
     for cell in CELLS:
@@ -99,7 +138,7 @@ def design_inputs(corner, folder):
         text = path.read_text().replace("**.subckt", ".subckt").replace("**.ends", ".ends")
         parts.append(text.replace("\n.end\n", "\n"))
     (folder / "txser_cells.spice").write_text("\n".join(parts))
-    return spice.design_header(corner), f".include {folder / 'txser_cells.spice'}"
+    return spice.design_header(corner, params=params), f".include {folder / 'txser_cells.spice'}"
 
 
 def measure(wave, sent, words, vdd):
@@ -147,26 +186,54 @@ def measure(wave, sent, words, vdd):
     return figures, lag_h
 
 
-def margins(wave, words, vdd):
-    """Timing room (seconds) of rail h's 8 GHz sampling: (latch margin, sample margin)."""
+def clock_edges(wave, clock, words, vdd):
+    """Rising and falling 50 % crossings of a buffered clock in the compared window; raises when
+    the clock is missing, or its count of edges is not the one its period gives."""
+    start, stop = T0 + WARM * WORD, T0 + words * WORD
+    if clock not in wave:
+        raise spice.SpiceError(f"{clock}: not in the waveforms")
+    t, v = wave["time"], wave[clock]
+    win = (t >= start) & (t <= stop)
+    rise = crossings(t[win], v[win], vdd / 2, rising=True)
+    fall = crossings(t[win], v[win], vdd / 2, rising=False)
+    expect = (stop - start) / CLOCKS[clock]
+    for edges in (rise, fall):
+        if abs(edges.size - expect) > 1:
+            raise spice.SpiceError(f"{clock}: {edges.size} edges of a kind in the compared window, "
+                                   f"its period gives {expect:.0f}")
+    return {"rise": rise, "fall": fall}
+
+
+def handoff_margins(wave, words, vdd, handoffs=None):
+    """Set-up and hold (seconds) of every hand-off: {name: (set-up, hold)}, each the smallest over
+    the hand-off's data nets, both rails and the clock edges of the compared window (a data net
+    judged at its own clock edge, by serial.edge_margins on 50 % crossings). Raises when a net or
+    clock is missing, a data net has no edge, or a clock is garbled."""
+    handoffs = HANDOFFS if handoffs is None else handoffs
     start, stop = T0 + WARM * WORD, T0 + words * WORD
     t = wave["time"]
     win = (t >= start) & (t <= stop)
-    edges = {}
-    for name in ("ck8", "a0", "a1", "s0", "s1"):
-        tc = crossings(t[win], wave[name][win], vdd / 2)
-        if tc.size < 4:
-            raise spice.SpiceError(f"{name}: too few edges ({tc.size})")
-        edges[name] = tc
-    rise = crossings(t[win], wave["ck8"][win], vdd / 2, rising=True)
-    fall = crossings(t[win], wave["ck8"][win], vdd / 2, rising=False)
-    if abs(rise.size - fall.size) > 1 or rise.size < words - WARM:
-        raise spice.SpiceError("ck8: garbled clock in the compared window")
-    # mux2_hr: a latch on d0 closes at the rising edge, on d1 at the falling edge; the main copy
-    # has (d0, d1) = (a0, a1), the swapped one (a1, a0): each of a0, a1 meets both edges
-    latch = min(min(serial.edge_margins(edges[a], clk)) for a in ("a0", "a1") for clk in (rise, fall))
-    sample = min(min(serial.edge_margins(edges[s], fall)) for s in ("s0", "s1"))
-    return latch, sample
+    clocks, out = {}, {}
+    for name, taps in handoffs.items():
+        if not taps:
+            raise spice.SpiceError(f"hand-off {name}: no data net")
+        setup = hold = np.inf
+        for net, clock, edge in taps:
+            if edge not in ("rise", "fall"):
+                raise spice.SpiceError(f"hand-off {name}: edge {edge!r} is neither rise nor fall")
+            if clock not in clocks:
+                clocks[clock] = clock_edges(wave, clock, words, vdd)
+            for rail in RAILS:
+                node = net.format(r=rail)
+                if node not in wave:
+                    raise spice.SpiceError(f"{node}: not in the waveforms")
+                data = crossings(t[win], wave[node][win], vdd / 2)
+                if data.size < 2:
+                    raise spice.SpiceError(f"{node}: fewer than two edges in the compared window")
+                s_, h_ = serial.edge_margins(data, clocks[clock][edge])
+                setup, hold = min(setup, s_), min(hold, h_)
+        out[name] = (setup, hold)
+    return out
 
 
 def supply_power(wave, words, vdd):
@@ -182,37 +249,50 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--design", "--corner", dest="design", metavar="CORNER", help="design run outside the sign-off")
     parser.add_argument("--words", type=int, default=24, help="words a rail (default 24)")
+    parser.add_argument("--cwire", type=float, help="design runs: the wire load (F; default the corner's, 1.5e-16)")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP, help="the largest time step (s; default 1e-12)")
     args = parser.parse_args(argv)
     try:
+        if not (np.isfinite(args.max_step) and 0 < args.max_step <= 2e-12):
+            raise spice.SpiceError("--max-step must lie in (0, 2e-12] s")
+        if args.cwire is not None and not (np.isfinite(args.cwire) and 0 <= args.cwire <= 1e-14):
+            raise spice.SpiceError("--cwire must lie in [0, 1e-14] F")
         if args.design:
             corner = args.design
             vdd = spice.corner(corner)["vdd"]
-            folder = ROOT / "build" / "work" / "tx" / f"txser_{corner}"
-            header, netlist = design_inputs(corner, folder)
+            cwire = spice.corner(corner)["cwire"] if args.cwire is None else args.cwire
+            folder = ROOT / "build" / "work" / "tx" / f"txser_{corner}_cwire_{cwire:g}_step_{args.max_step:g}"
+            header, netlist = design_inputs(corner, folder, {"cwire": cwire})
         else:
             for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
                 if not os.environ.get(key):
                     raise spice.SpiceError(f"{key} is not set (run under signoff, or use --design)")
+            if args.cwire is not None:
+                raise spice.SpiceError("--cwire is for design runs: under the sign-off the row's corner sets cwire")
+            corner, cwire = os.environ.get("SIGNOFF_CORNER", "?"), os.environ.get("SIGNOFF_CWIRE", "?")
             folder = Path(os.environ["SIGNOFF_DIR"])
             header = f".include {os.environ['SIGNOFF_HEADER']}"
             netlist = f".include {os.environ['SIGNOFF_NETLIST']}"
             vdd = float(os.environ["SIGNOFF_VDD"])
         if args.words < WARM + 4:
             raise spice.SpiceError(f"--words must be at least {WARM + 4}")
+        print(f"txser: corner {corner}, cwire {cwire} F, max step {args.max_step:g} s, {args.words} words a rail",
+              file=sys.stderr)
         words = args.words
         sent = {r: serial.prbs7(8 * (words + 4), s) for r, s in STATES.items()}
         deck = (ROOT / "benches" / "txser.sp").read_text().format(
             header=header, netlist=netlist, spice=ROOT / "spice", clocks=clocks(),
             words="\n".join(word_sources(r, sent[r], words + 4) for r in ("h", "l")),
             word_wires="\n".join(f"cw_d{r}{k} d{r}{k} 0 {{cwire*cscale}}" for r in "hl" for k in range(8)),
-            loads=loads(), tstop=f"{T0 + (words + 3) * WORD:.4e}")
-        spice.run(deck, folder, "txser")
-        names = ["qh", "qh1", "ql", "ql1", "ck2", "ck8", "xh.a0", "xh.a1", "xh.s0", "xh.s1"]
+            loads=loads(), tstop=f"{T0 + (words + 3) * WORD:.4e}", step=f"{args.max_step:.4e}",
+            probes=" ".join(f"v({n})" for n in probes()))
+        _, cpu = spice.run_counted(deck, folder, "txser")
+        names = probes()
         data = spice.read_wrdata(folder / "txser.dat", [f"v({n})" for n in names] + ["i(vip)"])
-        wave = {n.replace("xh.", ""): data[f"v({n})"] for n in names}
+        wave = {n: data[f"v({n})"] for n in names}
         wave["time"], wave["ivip"] = data["time"], data["i(vip)"]
         figures, lag = measure(wave, sent, words, vdd)
-        latch, sample = margins(wave, words, vdd)
+        margins = handoff_margins(wave, words, vdd)
         win = wave["time"] >= T0 + WARM * WORD
         clock_edge = max(serial.transition_times(wave["time"][win], wave[c][win], 0.2 * vdd, 0.8 * vdd).max()
                          for c in ("ck2", "ck8"))
@@ -226,8 +306,10 @@ def main(argv):
     print(f"txser_latency_ps = {figures['latency'] * 1e12:.1f}")
     print(f"txser_power_uw = {power * 1e6:.1f}")
     print(f"txser_clock_edge_ps = {clock_edge * 1e12:.2f}")
-    print(f"txser_latch_margin_ps = {latch * 1e12:.1f}")
-    print(f"txser_sample_margin_ps = {sample * 1e12:.1f}")
+    for name, (setup, hold) in margins.items():
+        print(f"txser_{name}_setup_ps = {setup * 1e12:.1f}")
+        print(f"txser_{name}_hold_ps = {hold * 1e12:.1f}")
+    print(f"txser_sim_cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 * txser: bench of the transmit serializer, both rails of one slice (H and L), with its clock buffers.
-* A template: benches/txser.py fills the fields in braces (header, netlist, sources, stop time)
+* A template: benches/txser.py fills the fields in braces (header, netlist, sources, stop time,
+* time step and the nets written out)
 * and runs it. What it holds:
 *   - six bench clocks ck2 ck2_b ck4 ck4_b ck8 ck8_b: full-swing PULSE sources with 10 ps edges,
 *     each through 50 ohm into its own clkbuf; all three rise together every 500 ps (the
@@ -46,11 +47,11 @@ xl dl7 dl6 dl5 dl4 dl3 dl2 dl1 dl0 ck2 ck2_b ck4 ck4_b ck8 ck8_b ql ql1 vdd 0 tx
 * dynamic nodes (latch and TSPC storage) have no DC path and the operating point does not solve:
 * the run starts from rest (uic: every node at 0 V, supplies on at t = 0) and the first words,
 * not compared, let every stage settle
-.tran 1p {tstop} 0 1p uic
+.tran {step} {tstop} 0 {step} uic
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata txser.dat v(qh) v(qh1) v(ql) v(ql1) v(ck2) v(ck8) v(xh.a0) v(xh.a1) v(xh.s0) v(xh.s1) i(vip)
+wrdata txser.dat {probes} i(vip)
 .endc
 .end

@@ -195,11 +195,23 @@ def design_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
 
 
-def design_header(name="tt", limits=LIMITS):
+def design_header(name="tt", limits=LIMITS, params=None):
     """Model and parameter lines for a design run outside the sign-off at a corner of the table
     (see corners): the kit's model card of the corner's process, .temp, vdd and every corner
-    parameter, as the sign-off's header sets them."""
-    c = corner(name, limits)
+    parameter, as the sign-off's header sets them. params: {name: value} replacing corner
+    parameters for the run (as a row's `at` does under the sign-off, for example cwire); a name
+    that is not a corner parameter, or a value that is not a finite number, raises SpiceError."""
+    c = dict(corner(name, limits))
+    for key, value in (params or {}).items():
+        if key in ("process", "vdd", "temp") or key not in c:
+            raise SpiceError(f"design_header: {key} is not a parameter of corner {name}")
+        try:
+            value = float(value)
+        except (TypeError, ValueError):
+            raise SpiceError(f"design_header: {key}={value!r} is not a number")
+        if not np.isfinite(value):
+            raise SpiceError(f"design_header: {key}={value!r} is not finite")
+        c[key] = value
     models = pdk_file("asap7", "models", "ngspice", f"7nm_{c['process'].upper()}.pm")
     params = " ".join(f"{k}={v:g}" for k, v in c.items() if k not in ("process", "vdd", "temp"))
     return f".include {models}\n.temp {c['temp']:g}\n.param vdd={c['vdd']:g}\n.param {params}\n"

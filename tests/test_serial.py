@@ -202,38 +202,111 @@ def test_bench_measure_fails_on_missing_or_flat_wave():
         txser.measure(missing, sent, 10, 0.7)
 
 
-def margin_wave(words, a0_delay, a1_delay, s_delay):
-    """ck8 rising at T0 + k 125 ps; a0 toggling a0_delay after each falling edge, a1 a1_delay after
-    each rising edge; s0 and s1 toggling s_delay after each rising edge."""
+def handoff_wave(words, delay=20e-12, launch=None):
+    """Clocks ck2, ck4, ck8 (0.7 V) rising at T0 + k period; every data net of txser.HANDOFFS, both
+    rails, toggling once a period of its clock, `delay` after the edge opposite to the one at which
+    its first hand-off samples it; launch: {node: (edge, delay)} launching a node after another
+    edge ("rise" or "fall") or delay. Returns (wave, {node: (clock, phase of its edges)})."""
     t = np.arange(0, txser.T0 + (words + 3) * txser.WORD, 0.25e-12)
-    period = 2 * UI
-    phase = (t - txser.T0) % period
-    ck8 = np.where(phase < UI, 0.7, 0.0)
-
-    def toggling(offset):
-        k = np.floor((t - txser.T0 - offset) / period)
-        return np.where(k % 2 == 0, 0.7, 0.0)
-
-    wave = {"time": t, "ck8": ck8, "a0": toggling(UI + a0_delay), "a1": toggling(a1_delay),
-            "s0": toggling(s_delay), "s1": toggling(s_delay)}
-    return wave
-
-
-def test_bench_margins_known_in_both_orders():
-    latch, sample = txser.margins(margin_wave(10, 25e-12, 15e-12, 20e-12), 10, 0.7)
-    assert latch == pytest.approx(15e-12, abs=0.5e-12)
-    assert sample == pytest.approx(42.5e-12, abs=0.5e-12)
-    latch, _ = txser.margins(margin_wave(10, 12e-12, 30e-12, 20e-12), 10, 0.7)
-    assert latch == pytest.approx(12e-12, abs=0.5e-12)
-    _, sample = txser.margins(margin_wave(10, 25e-12, 15e-12, 50e-12), 10, 0.7)
-    assert sample == pytest.approx(12.5e-12, abs=0.5e-12)     # s changes 12.5 ps before ck8 falls
+    wave, phase = {"time": t}, {}
+    for clock, period in txser.CLOCKS.items():
+        wave[clock] = np.where((t - txser.T0) % period < period / 2, 0.7, 0.0)
+    for taps in txser.HANDOFFS.values():
+        for net, clock, edge in taps:
+            period = txser.CLOCKS[clock]
+            for rail in txser.RAILS:
+                node = net.format(r=rail)
+                if node in wave:
+                    continue
+                kind, d = (launch or {}).get(node, ("rise" if edge == "fall" else "fall", delay))
+                at = (0.0 if kind == "rise" else period / 2) + d
+                k = np.floor((t - txser.T0 - at) / period)
+                wave[node] = np.where(k % 2 == 0, 0.7, 0.0)
+                phase[node] = (clock, at % period)
+    return wave, phase
 
 
-def test_bench_margins_fail_on_flat_clock():
-    wave = margin_wave(10, 25e-12, 15e-12, 20e-12)
-    wave["ck8"] = np.zeros_like(wave["ck8"])
+def expected_margins(phase):
+    """What handoff_margins must give for handoff_wave's edges, worked from their phases: a node
+    toggling at phase p of its clock's period P, sampled at phase e (0 rising, P/2 falling), has
+    hold (p - e) mod P and set-up P less that."""
+    out = {}
+    for name, taps in txser.HANDOFFS.items():
+        setups, holds = [], []
+        for net, clock, edge in taps:
+            period = txser.CLOCKS[clock]
+            for rail in txser.RAILS:
+                _, p = phase[net.format(r=rail)]
+                hold = (p - (0.0 if edge == "rise" else period / 2)) % period
+                setups.append(period - hold)
+                holds.append(hold)
+        out[name] = (min(setups), min(holds))
+    return out
+
+
+def test_bench_probes_hold_every_handoff_net():
+    nets = txser.probes()
+    assert len(nets) == len(set(nets))
+    for taps in txser.HANDOFFS.values():
+        for net, clock, edge in taps:
+            assert clock in nets and edge in ("rise", "fall")
+            assert all(net.format(r=r) in nets for r in txser.RAILS)
+    assert {"qh", "qh1", "ql", "ql1"} <= set(nets)
+
+
+def test_bench_handoff_margins_known():
+    wave, phase = handoff_wave(10)
+    got = txser.handoff_margins(wave, 10, 0.7)
+    assert set(got) == set(txser.HANDOFFS)
+    # launched 20 ps after the opposite edge: set-up half a period less 20 ps, hold half a period more
+    assert got["word"] == pytest.approx((230e-12, 270e-12), abs=0.3e-12)
+    assert got["tree"] == pytest.approx((105e-12, 145e-12), abs=0.3e-12)
+    assert got["sample"] == pytest.approx((42.5e-12, 82.5e-12), abs=0.3e-12)
+    assert got["main"] == pytest.approx((42.5e-12, 82.5e-12), abs=0.3e-12)
+    for name, want in expected_margins(phase).items():
+        assert got[name] == pytest.approx(want, abs=0.3e-12), name
+    # twice the delay moves every set-up by the delay's change, not by a factor
+    got40 = txser.handoff_margins(handoff_wave(10, delay=40e-12)[0], 10, 0.7)
+    assert got40["sample"] == pytest.approx((22.5e-12, 102.5e-12), abs=0.3e-12)
+
+
+@pytest.mark.parametrize("node", ["xh.a0", "xl.a1"])
+def test_bench_handoff_margins_worst_net_in_either_rail(node):
+    # one late net (35 ps after its launch edge instead of 20) sets main's set-up, on either rail
+    edge = "fall" if node.endswith("a0") else "rise"
+    wave, _ = handoff_wave(10, launch={node: (edge, 35e-12)})
+    got = txser.handoff_margins(wave, 10, 0.7)
+    assert got["main"][0] == pytest.approx(27.5e-12, abs=0.3e-12)
+    assert got["sample"] == pytest.approx((42.5e-12, 82.5e-12), abs=0.3e-12)
+
+
+def test_bench_handoff_margins_catch_a_swapped_edge():
+    # a0 launched 20 ps after the rising edge, at which main's d0 latch closes: 20 ps of hold,
+    # not 82.5 ps, and 105 ps of set-up
+    wave, _ = handoff_wave(10, launch={"xh.a0": ("rise", 20e-12)})
+    setup, hold = txser.handoff_margins(wave, 10, 0.7)["main"]
+    assert hold == pytest.approx(20e-12, abs=0.3e-12)
+    assert setup == pytest.approx(42.5e-12, abs=0.3e-12)       # a1, still right, keeps the set-up
+    # s1 launched after the falling edge that samples it, as if ck8 were inverted
+    wave, _ = handoff_wave(10, launch={"xl.s1": ("fall", 15e-12)})
+    assert txser.handoff_margins(wave, 10, 0.7)["sample"][1] == pytest.approx(15e-12, abs=0.3e-12)
+
+
+def test_bench_handoff_margins_fail_on_missing_or_garbled_input():
+    wave, _ = handoff_wave(10)
+    for node in ("xl.a1", "ck8", "dh3"):
+        with pytest.raises(SpiceError):
+            txser.handoff_margins({k: v for k, v in wave.items() if k != node}, 10, 0.7)
+    with pytest.raises(SpiceError):                           # a data net without edges
+        txser.handoff_margins(dict(wave, **{"xh.s0": np.zeros_like(wave["xh.s0"])}), 10, 0.7)
+    with pytest.raises(SpiceError):                           # a flat clock
+        txser.handoff_margins(dict(wave, ck4=np.zeros_like(wave["ck4"])), 10, 0.7)
+    t = wave["time"]                                          # ck8 at half its rate
+    slow = np.where((t - txser.T0) % 250e-12 < 125e-12, 0.7, 0.0)
     with pytest.raises(SpiceError):
-        txser.margins(wave, 10, 0.7)
+        txser.handoff_margins(dict(wave, ck8=slow), 10, 0.7)
+    with pytest.raises(SpiceError):                           # an edge that is neither rise nor fall
+        txser.handoff_margins(wave, 10, 0.7, {"main": [("x{r}.a0", "ck8", "up")]})
 
 
 def power_wave(words, current):
@@ -288,3 +361,20 @@ def test_design_run_unknown_corner_fails(capsys):
     with pytest.raises(SystemExit) as stop:
         txser.main(["--design", "sf"])
     assert stop.value.code and "txser_" not in capsys.readouterr().out
+
+
+def test_design_run_settings_out_of_range_fail(capsys):
+    for argv in (["--design", "tt", "--max-step", "5e-12"], ["--design", "tt", "--max-step", "0"],
+                 ["--design", "tt", "--cwire", "-1e-16"], ["--design", "tt", "--cwire", "nan"]):
+        with pytest.raises(SystemExit) as stop:
+            txser.main(argv)
+        assert stop.value.code and "txser_" not in capsys.readouterr().out
+
+
+def test_bench_cwire_under_signoff_fails(monkeypatch, tmp_path, capsys):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.setenv(key, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    with pytest.raises(SystemExit) as stop:
+        txser.main(["--cwire", "3e-16"])
+    assert "--cwire" in str(stop.value.code) and "txser_" not in capsys.readouterr().out

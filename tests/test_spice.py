@@ -125,6 +125,18 @@ def test_design_header_and_spiceinit_from_pdk_root(tmp_path, monkeypatch):
     assert f"osdi {tmp_path / 'kit' / 'asap7' / 'models' / 'osdi' / 'bsimcmg.osdi'}" in init
 
 
+def test_design_header_parameter_override(tmp_path, monkeypatch):
+    fake_kit(tmp_path / "kit")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    header = spice.design_header("ss", params={"cwire": 3e-16})
+    assert "cwire=3e-16" in header and "cwire=1.5e-16" not in header
+    assert "rscale=1.2" in header and ".param vdd=0.665\n" in header     # the rest as the corner's
+    assert "cwire=1.5e-16" in spice.design_header("ss")                  # the table itself unchanged
+    for bad in ({"cwire_x": 1e-16}, {"vdd": 0.6}, {"cwire": "wide"}, {"cwire": float("nan")}):
+        with pytest.raises(SpiceError):
+            spice.design_header("ss", params=bad)
+
+
 def test_missing_pdk_root_or_kit_file_fails_with_a_reason(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(SpiceError, match="PDK_ROOT is not set"):
