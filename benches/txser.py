@@ -62,14 +62,14 @@ HANDOFFS = {
     "tree": [(f"x{{r}}.xser.u{c}", "ck4", "fall") for c in "abcd"],
     # ser8to2's outputs s0, s1 into retime2 (both sampled at the falling edge of ck8)
     "sample": [("x{r}.s0", "ck8", "fall"), ("x{r}.s1", "ck8", "fall")],
-    # inside retime2: f1's output t1 into the C2MOS latch l1 (open while ck8 is high, closes at
-    # the falling edge, from which t1 changes)
-    "retime": [("x{r}.xrt.t1", "ck8", "fall")],
+    # inside retime2: t1 (f1's output) into f2 and a0 into f3, both sampled at the rising edge of
+    # ck8; a1 into f4, sampled at the falling edge
+    "retime": [("x{r}.xrt.t1", "ck8", "rise"), ("x{r}.a0", "ck8", "rise"), ("x{r}.a1", "ck8", "fall")],
     # retime2 into the main mux2_hr, (d0, d1) = (a0, a1): d0's latch closes at the rising edge,
     # d1's at the falling edge
     "main": [("x{r}.a0", "ck8", "rise"), ("x{r}.a1", "ck8", "fall")],
-    # retime2 into the one-UI-later mux2_hr, (d0, d1) = (a1, a0)
-    "swap": [("x{r}.a1", "ck8", "rise"), ("x{r}.a0", "ck8", "fall")],
+    # retime2's later pair into the one-UI-later mux2_hr, (d0, d1) = (b1, b0)
+    "swap": [("x{r}.b1", "ck8", "rise"), ("x{r}.b0", "ck8", "fall")],
 }
 CLOCKS = {"ck2": 8 * UI, "ck4": 4 * UI, "ck8": 2 * UI}     # period of each bench clock
 

@@ -11,9 +11,9 @@ is high (holds d1 from the falling edge) -> x1 -> clocked inverter on while ck i
 m -> inverter -> n -> inverter -> q. q shows d0 (taken at the rising edge) during the high phase
 of ck and d1 (taken at the falling edge) during the low phase: each latch is closed while its
 branch is selected, so every edge of q follows a clock edge. Fed by retime2 (d0 changing after the
-falling edge, d1 after the rising edge) each latch closes half a period after its input changed;
-with the inputs swapped each latch closes just before its input changes (by retime2's delay),
-holding the bit launched a full period before, and q comes one unit interval (62.5 ps) later.
+falling edge, d1 after the rising edge) each latch closes half a period after its input changed.
+The rail's second mux2_hr, which gives q one unit interval (62.5 ps) later, is fed the same way by
+retime2's second pair (the same bits taken again half a period later, inputs swapped).
 Sizes: latches 3 fins; select branches 3 fins NMOS, 4 fins PMOS (8 GHz, 62.5 ps phases; the two-PMOS
 stack is the slower, and q's rising and falling edges then leave at the same delay);
 the two-stage output (3n/4p then 6n/8p) drives the driver's input inverter (4 + 4 fins) and
