@@ -24,3 +24,10 @@ interface (one ser8to2, two mux2_hr a rail) gains this one leaf.
 
 Runs: the retiming delay quoted is the bench's txser_latch_margin_ps, 20.8, 20.7 and 15.9 ps at
 tt, ss and ff from `make design BENCH=txser CORNER=C` on 2026-12-19 (docs/tx_serializer.md).
+
+**Later change.** Feeding the copy the same two streams swapped made its hold retime2's own
+delay and the main mux's set-up half a period less that delay; at the slow corner with doubled
+wire load the set-up fell to 4.7 ps and the serializer sent wrong bits. retime2 now gives the
+copy a pair of its own, the same bits taken again half a period later, so that every latch of
+both muxes closes half a period from its input's changes (docs/failures/lane-ss-wire2-transmitter.md,
+with the runs). The UI offset between the two streams of a pair, the point of this note, stands.
