@@ -20,7 +20,7 @@
 *   - d0 leaves first, d7 last. The word sampled at t = 250 ps occupies the rail's UIs that start
 *     at t = 875, 937.5, ..., 1312.5 ps (d0 .. d7), each edge of q later than these instants by the
 *     clkbuf and mux2_hr delays: latency from the sampling edge to the first bit, 625 ps plus that
-*     delay; from the word's change at a ck2 rising edge, 875 ps plus that delay, read as 900 ps
+*     delay; from the word's change at a ck2 rising edge, 875 ps plus that delay, read as 901 ps
 *     at the typical corner by the txser bench (schematic netlists). q1 is q one UI later.
 *   - Margins: the txser bench prints the set-up and hold of every hand-off (word, tree, sample,
 *     retime, main, swap; 50 % crossings, before each element's own set-up or hold);
