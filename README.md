@@ -54,46 +54,50 @@ parts in `spice/` too. Conventions: `docs/conventions.md`.
 
 ## Results
 
-Every figure below is from the CI run of `bash .ci/run` on a clean clone of main at 38baeb3
+Every figure below is from the CI run of `bash .ci/run` on a clean clone of main at a2ca32e
 with nothing but the locked limits beside it and an empty HOME (2026-12-19, 8 cores), that is
-`signoff run signoff/icdqlink.toml` whole: it ended SIGNOFF OPEN, 33 of the 54 rows judged
-passed, both faults caught, and every row that failed stands in `signoff/pending`. (That run
-had the sign-off at twice as many jobs as cores; .ci/run has since gone back to one a core,
-which changes no figure's deck, only the run's length: see below.) Transistor
+`signoff run signoff/icdqlink.toml` whole: it ended SIGNOFF OPEN, 34 of the 54 rows judged
+passed, both faults caught, and every row that failed stands in `signoff/pending`. Transistor
 figures come from the schematic (xschem leaves netlisted by `make`, the SPICE levels above
 them, ngspice 45 with the kit's BSIM-CMG cards); nothing is drawn, so nothing comes from a
 layout. Model figures come from the model (block simulations of the schematic at the corner,
 then peak-distortion analysis); logic figures from the RTL in Icarus. A run of the lane checks
-264 payload bits (PRBS7, 176 PAM-3 symbols) after a warm-up of 24 symbols: it shows those bits
-decoded without error and proves no bit error rate.
+264 payload bits (PRBS7, 176 PAM-3 symbols) as two segments of 132 bits side by side, each
+after a warm-up of 16 symbols of the stream before it: it shows those bits decoded without
+error and proves no bit error rate.
 
 | figure (row) | source | tt | ss | ff | specification |
 |---|---|---|---|---|---|
 | lane: bit errors / bits checked (prbs_errors_typical, prbs_bits_typical, prbs_errors, prbs_bits) | schematic | 0 / 264 | 0 / 264 | 0 / 264 | 0 errors in at least 254 bits |
 | lane: symbol errors (unresolved outputs, bubbles, unused pairs included) | schematic | 0 | 0 | 0 | |
-| lane: worst eye height at the slicer input (eye_height at ss; eye_height_every_corner, stretch) | schematic | 40.1 mV | **36.9 mV** | 35.8 mV | at least 40 mV at ss (**unmet**); every corner (stretch, unmet at ss and ff) |
-| lane: worst eye width (eye_width at ss) | schematic | 35.0 ps | 29.2 ps | 34.3 ps | at least 25 ps at ss |
-| lane: energy per payload bit, both slices and the strobe path (energy) | schematic | 0.156 pJ | 0.129 pJ | 0.189 pJ | at most 0.8 pJ at tt |
-| lane: the model's eye height (its responses superposed over the lane's own PRBS7 symbols, same codes; peak distortion is the worst case, far lower) against the transistor eye (model_agreement) | model and schematic | 3.4 % | 9.9 % | 15.3 % | at most 20 % |
+| lane: worst eye height at the slicer input (eye_height at ss; eye_height_every_corner, stretch) | schematic | 40.1 mV | **37.3 mV** | 35.6 mV | at least 40 mV at ss (**unmet**); every corner (stretch, unmet at ss and ff) |
+| lane: worst eye width (eye_width at ss) | schematic | 32.8 ps | 29.4 ps | 32.5 ps | at least 25 ps at ss |
+| lane: energy per payload bit, both slices and the strobe path (energy) | schematic | 0.158 pJ | 0.130 pJ | 0.190 pJ | at most 0.8 pJ at tt |
+| lane: the model's eye height (its responses superposed over the lane's own PRBS7 symbols, same codes; peak distortion is the worst case, far lower) against the transistor eye (model_agreement) | model and schematic | 3.5 % | 8.7 % | 15.7 % | at most 20 % |
 | codes the logic found on the model: ZQ A B C D; references of slicers 0..3; strobe delay; FFE (the model's choice) | logic on the model | 13 12 12 11; 18 18 35 35; 27; 1 | 20 19 20 19; 21 20 38 39; 17; 1 | 9 7 8 8; 16 15 31 31; 18; 1 | |
-| lane: ngspice CPU seconds per bit simulated (360 bits a run; six lanes and other benches on 8 cores, about forty processes runnable at first) | | 3.93 | 3.89 | 4.21 | (the project's benchmark) |
+| lane: ngspice CPU seconds per bit simulated (432 bits a run in two segments; six lanes and the other benches on 8 cores, with a design run of two ngspice processes beside the CI) | | 2.75 | 2.64 | 2.83 | (the project's benchmark) |
 | model: timing margin at BER 1e-12 (timing_margin, stretch), with the noise and jitter below | model (estimate) | 0.148 UI | 0.015 UI | 0.194 UI | at least 0.1 UI (stretch, unmet at ss) |
 | model: input-referred noise, random jitter (model_noise, model_jitter; stretch) | model (estimate) | 0.131 mV, 0.047 ps | 0.146 mV, 0.064 ps | 0.129 mV, 0.039 ps | stated |
 | model: word clocks from idle exit to error-free traffic (idle_exit): the logic's 14 plus the settling | model and logic | 19 | 22 | 18 | at most 64 |
 | driver: output impedance high / middle / low (zout_high, zout_mid, zout_low), nominal | schematic | 50.4 / 49.7 / 49.0 ohm | 49.2 / 48.6 / 48.8 ohm | **56.2** / 51.8 / 48.1 ohm | 45 to 55 ohm (**zout_high unmet at ff**) |
 | driver: level mismatch ratio (rlm; rlm_stretch), nominal | schematic | 98.5 % | 98.5 % | 95.8 % | at least 95 % (97 % stretch, unmet at ff) |
 | reference DAC: least / greatest step; span; bottom | schematic | 3.90 / 3.97 mV; 98.5 %; 0.0 mV | 3.46 / 3.73 mV; 98.3 %; 0.0 mV | 4.09 / 4.28 mV; 98.5 %; 0.0 mV | 2 to 6 mV; 95 to 101 %; at most 4 mV |
-| strobe: delay range; least / greatest step; duty error (stretch) | schematic | 109.1 ps; 1.48 / 2.05 ps; 2.80 ps | 168.8 ps; 1.01 / **3.38** ps; 5.52 ps | 74.2 ps; **0.92** / 1.26 ps; 1.98 ps | at least 70 ps; 1 to 3 ps (**unmet at ss and ff**); at most 3 ps (stretch, unmet at ss) |
+| strobe: delay range; least / greatest step; duty error (stretch) | schematic | 109.1 ps; 1.48 / 2.05 ps; 2.80 ps | 168.8 ps; 1.00 / **3.38** ps; 5.52 ps | 74.2 ps; **0.92** / 1.26 ps; 1.98 ps | at least 70 ps; 1 to 3 ps (**unmet at ss and ff**); at most 3 ps (stretch, unmet at ss) |
 | channel: loss at 8 GHz; pulse against the IFFT of S21; far-end crosstalk at 8 GHz | channel model | 6.00 dB; 0.11 %; -27.2 dB | | | 5.5 to 6.5 dB; at most 5 %; -35 to -20 dB |
 | logic bench (zq_open, reset_x, zq_search, ref_search, strobe_training, prbs_missed, prbs_false, registers, idle_hold) | logic | 1; 0; 1 LSB; 0.68 LSB; 0.5 steps; 0 of 96; 0 in 73,728 bits; 0; 0 | | | 1; 0; 1; 1; 1; 0; 0; 0; 0 |
 
 With every wire load doubled (cwire = 0.3 fF; the `*_wire2` rows of release 0.3, run now
-because the sign-off runs every row): the lane at tt 0 / 264 errors, 39.3 mV x 33.9 ps, 0.166
-pJ a bit; at ff 0 / 264, 35.0 mV x 34.8 ps; at ss (**unmet**) the logic now trains there (its
-scan tries every delay code and every reference when its coarse pass finds none,
-docs/training.md: delay 16, references 24 23 37 38, FFE 3), and the lane counts 108 bit errors
-(89 symbol errors) in 264 with the eye closed: the transmitter sends wrong symbols there
-(docs/failures/lane-ss-wire2-transmitter.md). The driver with doubled wire load: the same impedances and
+because the sign-off runs every row): the lane at tt 0 / 264 errors, 39.3 mV x 32.3 ps, 0.168
+pJ a bit; at ff 0 / 264, 34.9 mV x 32.6 ps; at ss (**unmet**) 90 bit errors (70 symbol errors)
+in 264, with the eye at the receiving pad open, 34.2 mV x 27.7 ps (eye_width_wire2 met), on the
+codes the logic trains there (its scan tries every delay code and every reference when its
+coarse pass finds none, docs/training.md: delay 16, references 24 23 37 38, FFE 3). The
+transmitter sent wrong symbols there until the serializer's retiming was redesigned (five
+flip-flops in retime2, so that the one-UI-later half-rate mux has its own pair of streams: at
+least 28.7 ps of set-up and hold at every hand-off, every corner and both wire loads,
+docs/tx_serializer.md, docs/failures/lane-ss-wire2-transmitter.md); the errors left are every
+one a decision read high, a receive-side timing fault not yet traced
+(docs/failures/lane-ss-wire2-receiver.md). The driver with doubled wire load: the same impedances and
 ratios, but zout_low at ff 50.0 ohm (D code 7). The channel is off-die and the same at every
 corner, so its rows stand at tt only. The logic bench has no corner.
 
@@ -102,7 +106,7 @@ corner, so its rows stand at tt only. The logic bench has no corner.
 The upper eye at ss, FFE code 1 (tap weight 1/9), from the model's budget at the trained codes
 (the lane's own run at ss, `model/budget.md` in its run folder): each row is the opening that
 one more effect closes, under peak distortion (the worst pattern), so its remainder is far
-below the transistor eye over the lane's PRBS7 pattern (36.9 mV); the model's eye on the
+below the transistor eye over the lane's PRBS7 pattern (37.3 mV); the model's eye on the
 lane's own pattern at those codes is 40.6 mV.
 
 | closure | vertical (mV) | horizontal (ps) |
@@ -121,7 +125,7 @@ lane's own pattern at those codes is 40.6 mV.
 
 The ISI left after the FFE is mostly the pre-cursor, which a tap on the previous symbol cannot
 reach (docs/attempts/eye-ss-1.md to eye-ss-3.md: three recorded attempts at the ss eye, from
-21.2 mV in release 0.1 to 36.9 mV here); the duty and the delay step, both of the strobe path,
+21.2 mV in release 0.1 to 36.9 mV after them, 37.3 mV with the redesigned serializer); the duty and the delay step, both of the strobe path,
 take most of the timing.
 
 ![eye at tt](docs/plots/eye_tt.png)
@@ -134,9 +138,9 @@ RUN/eye.npz docs/plots/eye_C.png` on each run folder's eye.npz; `make lane LANE_
 repeats one); the channel's loss is from benches/plot_channel.py (`make channel`).
 
 Not met or not built yet, each with its reason: `signoff/pending`. In short: the eye height at
-ss (36.9 mV against 40), the driver's high level at ff (56.2 ohm against 55,
+ss (37.3 mV against 40), the driver's high level at ff (56.2 ohm against 55,
 docs/failures/driver-zout-high-ff.md), the strobe line's step evenness at ss and ff, the lane
-at ss with doubled wire load (108 errors in 264), the slicer bench outside the sign-off, the driver's and the slicer's mismatch runs, the pad bench, the
+at ss with doubled wire load (90 errors in 264, eye 34.2 mV), the slicer bench outside the sign-off, the driver's and the slicer's mismatch runs, the pad bench, the
 logic's OpenROAD flow, the second circuit fault and the layout fault, the datasheet. Block
 notes with their own runs: docs/channel.md, docs/tx_serializer.md, docs/driver.md,
 docs/receive.md, docs/strobe.md, docs/model.md, docs/logic.md, docs/training.md,
@@ -150,15 +154,19 @@ folder that holds the asap7 kit: there is no default), these two commands do all
     make lane    # netlists the leaves, runs the lane at tt (LANE_CORNER=ss or ff for another), writes docs/plots/eye_tt.png
     make test    # the tests of the project's own code (pytest; about 4 minutes alone, mostly the logic's Icarus runs)
 
-`make lane` takes about 25 minutes at one corner: the model stage (block simulations, at most
-three at once, and the logic in Icarus) about 2.5 minutes, then the transistor lane, 360 bits simulated at about 3 CPU
-seconds a bit. Other targets: `make logic` (the logic bench), `make synth` (the logic's
+`make lane` takes about 10 minutes at one corner on a quiet machine: the model stage (block
+simulations, at most three at once, and the logic in Icarus) about a minute, then the transistor
+lane, 432 bits simulated in two segments side by side at about 2.5 CPU seconds a bit (the
+tt run of both wire loads at once, `signoff sim signoff/icdqlink.toml lane --corner tt`, took 10.0
+minutes, docs/failures/lane-cost.md). Other targets: `make logic` (the logic bench), `make synth` (the logic's
 synthesis check with Yosys), `make txeye CORNER=ss` (the transmitter's eye bench, a design
 bench outside the sign-off), `make design BENCH=NAME CORNER=C` (a design bench at one corner).
 
 `bash .ci/run` is what CI runs: set-up, netlists, then the tests beside `signoff run
 signoff/icdqlink.toml` whole (CI waits for both); it prints `signoff/pending` and the CPU time it
-used. **It misses the 30 minutes that CI aims at.** Measured on clean clones on 8 cores:
+used. Measured on clean clones on 8 cores (the last three rows are this configuration: the
+lane's payload in two segments side by side, the strobe bench's sweep in three runs side by side,
+the tests beside the sign-off, one sign-off job a core):
 
 | run (main at) | sign-off jobs | wall | CPU (user + sys) | note |
 |---|---|---|---|---|
@@ -166,11 +174,14 @@ used. **It misses the 30 minutes that CI aims at.** Measured on clean clones on 
 | 102fff9 | one a core, tests first | 35.8 min | 157 CPU-min | |
 | 89f5a26 | one a core, tests first | 60.9 min | 245.5 CPU-min | other work on the machine beside it; the doubled-load lanes started 5 to 18 minutes late, behind the strobe and logic benches in the sign-off's queue |
 | 38baeb3 | twice the cores, tests beside | 43.8 min | 266.1 CPU-min (**over the 200 allowed**) | every lane started within 4.2 minutes, but some forty processes ran at once at first and the lanes took 36 to 41 minutes |
+| db12a39 | one a core, tests beside | 41.4 min | not on record | the landing run of that version (lanes of one segment) |
+| 003e30f | one a core, tests beside | **22.0 min** | 154.9 CPU-min | quiet machine; the sign-off's benches 20.6 min, its faults 81 s, the tests 3.6 min beside them; the last lane (ff, doubled load) started at 8.1 min and ended at 20.7 |
+| a2ca32e | one a core, tests beside | 29.5 min | 183.0 CPU-min | the redesigned serializer (64 more devices in the lane); a design run of two ngspice processes beside it for most of the run: every process of the CI took longer, the lanes 17 to 24 minutes |
 
-The last two are in docs/failures/ci-lanes-queued-late.md. .ci/run now runs one job a core with
-the tests beside the sign-off, the strobe bench 28 % cheaper, the model stage's block
-simulations side by side and the logic bench as three processes; that configuration has not
-been run whole. The six lanes are about 70 % of the run's CPU, 1,100 to 1,500 CPU-seconds each.
+The runs are in docs/failures/ci-lanes-queued-late.md. The six lanes are about 70 % of the run's
+CPU, 935 to 1,221 ngspice CPU-seconds each; what one of them costs grows with what else runs on
+the machine (about 20 % more between the last two runs), so the run stays within its 30
+minutes only on a machine that runs nothing else beside it.
 
 ## Sign-off
 

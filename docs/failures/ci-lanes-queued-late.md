@@ -1,4 +1,4 @@
-# CI: the lanes with doubled wire load started up to 18 minutes late
+# CI: the lanes with doubled wire load started up to 18 minutes late (fixed)
 
 **What did not work.** A clean-clone run of `bash .ci/run` (main at 89f5a26, 8 cores, with one
 other process of a design run beside it for part of the time) took 60.9 minutes of wall time
@@ -35,3 +35,21 @@ configuration has not been run whole on this version. What would cut the run fur
 lanes are about 70 % of its CPU (about 1,100 to 1,500 CPU-seconds each, 2,448 BSIM-CMG devices
 at about four Newton iterations a time point, a time point every 1.25 ps over 15.1 ns), so the
 cost a bit is what is left to cut.
+
+**Fix.** The lane runs its checked payload as two segments side by side again, with two words
+of warm-up each instead of three (docs/failures/lane-cost.md), so a lane that starts late ends
+sooner: about 10 minutes alone at tt against 17. The strobe bench sweeps its 64 codes in three
+runs side by side (docs/strobe.md), so it frees its slot in the sign-off's queue sooner, and the
+lanes behind it start earlier. The sign-off stays at one job a core, the tests beside it.
+
+| run (clean clone of main at) | wall | CPU | the sign-off's benches | its faults | the last lane's start and end |
+|---|---|---|---|---|---|
+| 003e30f (quiet machine) | 22.0 min | 154.9 CPU-min | 20.6 min (1,236 s) | 81 s | 8.1 and 20.7 min |
+| a2ca32e (the redesigned serializer; a design run of two ngspice processes beside it) | 29.5 min | 183.0 CPU-min | 27.4 min (1,641 s) | 121 s | 10.2 and 27.5 min |
+
+In the first, from its folder times: the lanes at tt, ss and ff ran from the start to 17.1 to
+17.5 minutes, the strobe benches from 2.7 to 8.1 to 8.6, the logic bench from 2.8 to 4.8, and
+the three lanes with doubled wire load started at 4.0, 4.8 and 8.1 minutes and ended at 18.3,
+19.4 and 20.7. The second shows how much the run depends on what else the machine does: two
+more processes beside it, and every job of the run took longer (the lanes 17 to 24 minutes,
+935 to 1,006 ngspice CPU-seconds each in the first run against 1,054 to 1,221 in the second).
