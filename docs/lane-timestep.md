@@ -58,7 +58,24 @@ method: zq 13 12 12 11, references 19 19 37 37, delay 28, FFE 6), and the design
 
 At tt, 1.25 ps against 0.625 ps moved the height by 0.23 mV and the width by 0.13 ps.
 
+ss, cwire = 0.15 fF, the lane as it runs now (two segments of 11 checked words, each after 2
+words of warm-up; the redesigned serializer): the CI run of main at a2ca32e at 1.25 ps (`bash
+.ci/run` on a clean clone; its lane run folder spec/lane/ss, codes zq 20 19 20 19, references 21
+20 38 39, delay 17, FFE 1), and the design run above at 0.625 ps on that folder's header, cells
+and codes (SIGNOFF_VDD=0.665 SIGNOFF_VDDQ=0.475 SIGNOFF_CORNER=ss, `--max-step 6.25e-13 --codes
+codes.txt`):
+
+| largest step | bit errors | eye height (mV) | eye width (ps) | lower / upper height (mV) | energy (pJ/bit) | ngspice CPU per bit simulated |
+|---|---|---|---|---|---|---|
+| 1.25 ps (CI run) | 0 / 264 | 37.32 | 29.39 | 38.17 / 37.32 | 0.12970 | 2.64 s |
+| 0.625 ps | 0 / 264 | 37.47 | 29.59 | 38.51 / 37.47 | 0.12968 | 4.30 s |
+
+At ss, 1.25 ps against 0.625 ps moved the height by 0.16 mV and the width by 0.20 ps (the width
+passes its 25 ps by 4.4 ps; the height misses its 40 mV either way).
+
 **Verdict.** The lane's step, 1.25 ps with minbreak 1.25 ps at every corner, holds the eye
-within 1 mV and 0.5 ps against a step half as long at tt (0.23 mV, 0.13 ps) and ff (0.68 mV,
-0.26 ps). ss was not checked this way. The CPU figures were taken on a machine shared with
+within 1 mV and 0.5 ps against a step half as long at tt (0.23 mV, 0.13 ps), ss (0.16 mV, 0.20
+ps) and ff (0.68 mV, 0.26 ps); at each corner the finer step gives the larger eye, so the judged
+figure errs on the safe side of its limit. The tt and ff checks were run on earlier versions of
+the lane (other codes, three words of warm-up). The CPU figures were taken on a machine shared with
 other runs, so they compare only roughly.
