@@ -42,7 +42,7 @@ def deck(ctx, ck8_high, term_on, slicers=True):
         terms.append(f"term{k}")
     lines.append(f"xterm pad {' '.join(terms)} 0 termination")
     if slicers:
-        lines.append("xck ck8 ck8_b ck2 cke_b cko_b ckd ckr ck2i vdd 0 rx_ckbuf")
+        lines.append("xck ck8 ck8_b ck2 cke_b cko_b ckd ckr ckt ck2i vdd 0 rx_ckbuf")
         for j, code in enumerate(CODES):
             code_lines, pins = rxdeck.code_inputs(f"c{j}", code)
             lines += code_lines
@@ -50,7 +50,7 @@ def deck(ctx, ck8_high, term_on, slicers=True):
             lines.append(f"xs{j} pad vr{j} {'cko_b' if j % 2 else 'cke_b'} d{j} d{j}_b vdd 0 strongarm")
             for net in (f"vr{j}", f"d{j}", f"d{j}_b"):
                 lines.append(f"cw_{net} {net} 0 {{cwire*cscale}}")
-        for net in ("cke_b", "cko_b", "ckd", "ckr", "ck2i"):
+        for net in ("cke_b", "cko_b", "ckd", "ckr", "ckt", "ck2i"):
             lines.append(f"cw_{net} {net} 0 {{cwire*cscale}}")
     lines += [".control", f"ac lin 1 {F} {F}", "print imag(i(vpad))", "print real(i(vpad))", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -4,12 +4,15 @@ Under the sign-off (SIGNOFF_HEADER set) a deck includes $SIGNOFF_HEADER and $SIG
 runs in $SIGNOFF_DIR; the corner's values come from SIGNOFF_VDD, SIGNOFF_VDDQ, SIGNOFF_CSCALE.
 For a design run (python3 benches/NAME.py --corner tt) the header is icdqlink.spice's
 design_header, the cells are build/netlist/*.spice with their .subckt lines restored, and the
-run folder is build/work/rx/NAME (with its own .spiceinit: one thread, the BSIM-CMG OSDI from
-$PDK_ROOT); the corner's values come from icdqlink.spice's corner table.
+run folder is build/work/rx/NAME_CORNER (with its own .spiceinit: one thread, the BSIM-CMG OSDI
+from $PDK_ROOT); the corner's values come from icdqlink.spice's corner table. `--cwire C` (design
+runs only) sets the wire load to C farads in place of the corner's (the folder is then
+build/work/rx/NAME_CORNER_cwire_C); under the sign-off the row's corner sets it.
 The SPICE levels above the leaves (spice/*.sp) are included from the project by path.
 A missing netlist or header is an error, never an empty include.
 """
 import argparse
+import math
 import os
 import re
 import sys
@@ -34,17 +37,25 @@ class Context:
             self.corner = os.environ["SIGNOFF_CORNER"]
             self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.vddq = float(os.environ["SIGNOFF_VDDQ"])
+            if any(a == "--cwire" or a.startswith("--cwire=") for a in sys.argv[1:]):
+                raise spice.SpiceError("--cwire is for design runs: under the sign-off the row's corner sets cwire")
+            self.cwire = float(os.environ.get("SIGNOFF_CWIRE", "nan"))
             self.folder = Path(os.environ["SIGNOFF_DIR"])
             self.netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
             self.header = f".include {os.environ['SIGNOFF_HEADER']}\n"
         else:
             parser = argparse.ArgumentParser(description=f"{bench} bench, design run")
             parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()))
+            parser.add_argument("--cwire", type=float, help="the wire load (F; default the corner's)")
             args, _ = parser.parse_known_args()
             self.corner = args.corner
             table = spice.corner(self.corner)
             self.vdd, self.vddq = table["vdd"], table["vddq"]
-            self.folder = ROOT / "build" / "work" / "rx" / f"{bench}_{self.corner}"
+            if args.cwire is not None and not (math.isfinite(args.cwire) and 0 <= args.cwire <= 1e-14):
+                raise spice.SpiceError("--cwire must lie in [0, 1e-14] F")
+            self.cwire = table["cwire"] if args.cwire is None else args.cwire
+            tag = "" if args.cwire is None else f"_cwire_{args.cwire:g}"
+            self.folder = ROOT / "build" / "work" / "rx" / f"{bench}_{self.corner}{tag}"
             spice.design_spiceinit(self.folder)
             parts = []
             for cell in CELLS:
@@ -56,7 +67,7 @@ class Context:
                 text = re.sub(r"^\*\*\.ends", ".ends", text, flags=re.M)
                 parts.append(re.sub(r"^\.end\s*$", "", text, flags=re.M))
             self.netlist_text = "\n".join(parts)
-            self.header = spice.design_header(self.corner)
+            self.header = spice.design_header(self.corner, params={"cwire": self.cwire})
         for cell in CELLS:
             if not re.search(rf"^\.subckt\s+{cell}\s", self.netlist_text, re.M | re.I):
                 raise spice.SpiceError(f"the netlist has no .subckt {cell}")

@@ -95,8 +95,8 @@ class Bench:
         lines += [f"vck8 s8 0 pulse(0 {vdd} {T0 - 5e-12} 10p 10p 52.5p 125p)", "rck8 s8 ck8 50",
                   f"vck8b s8b 0 pulse({vdd} 0 {T0 - 5e-12} 10p 10p 52.5p 125p)", "rck8b s8b ck8_b 50",
                   f"vck2 s2 0 pulse(0 {vdd} {T0 + 35e-12} 10p 10p 240p 500p)", "rck2 s2 ck2 50",
-                  "xck ck8 ck8_b ck2 cke_b cko_b ckd ckr ck2i vdd 0 rx_ckbuf"]
-        for net in ("ck8", "ck8_b", "ck2", "cke_b", "cko_b", "ckd", "ckr", "ck2i"):
+                  "xck ck8 ck8_b ck2 cke_b cko_b ckd ckr ckt ck2i vdd 0 rx_ckbuf"]
+        for net in ("ck8", "ck8_b", "ck2", "cke_b", "cko_b", "ckd", "ckr", "ckt", "ck2i"):
             lines.append(f"cw_{net} {net} 0 {{cwire*cscale}}")
         for j, v in enumerate(inputs):
             clock = "cko_b" if PHASE[j] else "cke_b"

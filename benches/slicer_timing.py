@@ -53,11 +53,11 @@ def main():
                          f"vck8 s8 0 pulse(0 {vdd} {T0 - 5e-12} 10p 10p 52.5p 125p)", "rck8 s8 ck8 50",
                          f"vck8b s8b 0 pulse({vdd} 0 {T0 - 5e-12} 10p 10p 52.5p 125p)", "rck8b s8b ck8_b 50",
                          "vck2 s2 0 0", "rck2 s2 ck2 50",
-                         "xck ck8 ck8_b ck2 cke_b cko_b ckd ckr ck2i vdd 0 rx_ckbuf",
+                         "xck ck8 ck8_b ck2 cke_b cko_b ckd ckr ckt ck2i vdd 0 rx_ckbuf",
                          f"vref inn 0 {vth}", f"vin si 0 pwl({pwl})", "rin si inp 25",
                          "xse inp inn cke_b qe qeb vdd 0 strongarm", "xso inp inn cko_b qo qob vdd 0 strongarm",
                          "xfe qe ckd fe vdd 0 tspc_dff", "xfo qo ckr fo vdd 0 tspc_dff"]
-                for net in ("ck8", "ck8_b", "ck2", "cke_b", "cko_b", "ckd", "ckr", "ck2i", "inp",
+                for net in ("ck8", "ck8_b", "ck2", "cke_b", "cko_b", "ckd", "ckr", "ckt", "ck2i", "inp",
                             "qe", "qeb", "qo", "qob", "fe", "fo"):
                     lines.append(f"cw_{net} {net} 0 {{cwire*cscale}}")
                 lines += [f".tran 0.5p {tstop:.4e} 0 0.5p uic", ".control", "set wr_singlescale",

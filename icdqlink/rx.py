@@ -198,3 +198,29 @@ def trim_search(trip_at, start_codes, targets_v, max_rounds=6):
         raise ValueError(f"slicers {[j for j, d in enumerate(done) if not d]} not bracketed in {max_rounds} rounds")
     best = [min(m, key=lambda k: (abs(m[k] - t), k)) for m, t in zip(measured, targets)]
     return best, [measured[j][k] for j, k in enumerate(best)]
+
+
+def handoff_margins(time, data, clock, vdd, t_from):
+    """Timing room of one hand-off inside the receive half: a data net (a slicer's latch output,
+    a retimed bit, a shift stage) sampled by a flip-flop at the rising edges of its clock net.
+
+    Edges are vdd/2 crossings (icdqlink.waveform.crossings, linear interpolation), data in both
+    directions and clock rising, each taken from t_from on. For each clock edge c with a data
+    edge on both sides, set-up = c - the last data edge before c and hold = the first data edge
+    at or after c - c (icdqlink.serial.edge_margins). Returns (set-up, hold) in seconds, the
+    least over the clock edges: margins between the nets' mid-swing crossings, before the
+    flip-flop's own set-up and hold. A garbled waveform, a vdd that is not a positive number, or
+    no clock edge with data edges on both sides raises ValueError."""
+    from icdqlink.serial import edge_margins
+    from icdqlink.spice import SpiceError
+    from icdqlink.waveform import crossings
+    if not (isinstance(vdd, (int, float)) and math.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"vdd {vdd!r} is not a positive number")
+    if not math.isfinite(t_from):
+        raise ValueError("t_from is not finite")
+    try:
+        d = crossings(time, data, vdd / 2)
+        c = crossings(time, clock, vdd / 2, rising=True)
+        return edge_margins(d[d >= t_from], c[c >= t_from])
+    except SpiceError as e:
+        raise ValueError(str(e))

@@ -60,8 +60,8 @@ def _clocks(ctx, n_buffers):
              f"vck8b s8b 0 pulse({vdd} 0 {T0 - 5e-12:.4e} 10p 10p 52.5p 125p)", decks.static("ck2", 0)]
     for b in range(n_buffers):
         lines += [f"rck8_{b} s8 ck8_{b} 50", f"rck8b_{b} s8b ck8b_{b} 50",
-                  f"xck{b} ck8_{b} ck8b_{b} ck2 cke{b} cko{b} ckd{b} ckr{b} ck2i{b} vdd 0 rx_ckbuf"]
-        for net in ("ck8_", "ck8b_", "cke", "cko", "ckd", "ckr", "ck2i"):
+                  f"xck{b} ck8_{b} ck8b_{b} ck2 cke{b} cko{b} ckd{b} ckr{b} ckt{b} ck2i{b} vdd 0 rx_ckbuf"]
+        for net in ("ck8_", "ck8b_", "cke", "cko", "ckd", "ckr", "ckt", "ck2i"):
             lines.append(f"cw_{net}{b} {net}{b} 0 {{cwire*cscale}}")
     return lines
 

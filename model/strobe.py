@@ -7,7 +7,8 @@ lane's 15 ps edges) -> strobe_tx -> pads (pad_esd) -> strobe_pair -> pads -> dqs
 delay_line, ck8buf, dividers) -> rx_ckbuf, the receive half's clock buffer, with its four
 slicers (two on cke_b, the even phase, two on cko_b, the odd), slicers 0 and 1 on their own
 reference DACs (the DACs' settling), 2 and 3 with inn on a static reference; the dividers'
-and the deserialisers' clock inputs are lumped capacitors (5 fF on ck4, ck2, ckd, ckr, ck2i).
+and the deserialisers' clock inputs are lumped capacitors (5 fF on ck4, ck2, ckd, ckr, ck2i; ckt,
+which clocks one flip-flop, carries its wire only).
 The delay code is 0 until T_SWITCH and 63 after it.
 
 Figures:
@@ -67,9 +68,9 @@ def deck(ctx, dac_codes):
              "xl ptp ptn prp prn 0 strobe_pair", "xe3 prp 0 pad_esd", "xe4 prn 0 pad_esd",
              "xdqs prp prn code5 code4 code3 code2 code1 code0 ck8 ck8_b ck4 ck2 vdd 0 dqs_rx",
              "cld4 ck4 0 {5f*cscale}", "cld2 ck2 0 {5f*cscale}",
-             "xck ck8 ck8_b ck2 cke_b cko_b ckd ckr ck2i vdd 0 rx_ckbuf",
+             "xck ck8 ck8_b ck2 cke_b cko_b ckd ckr ckt ck2i vdd 0 rx_ckbuf",
              "cldd ckd 0 {5f*cscale}", "cldr ckr 0 {5f*cscale}", "cldi ck2i 0 {5f*cscale}"]
-    for net in ("ck", "ck_b", "ptp", "ptn", "prp", "prn", "ck2", "cke_b", "cko_b", "ckd", "ckr", "ck2i") + \
+    for net in ("ck", "ck_b", "ptp", "ptn", "prp", "prn", "ck2", "cke_b", "cko_b", "ckd", "ckr", "ckt", "ck2i") + \
             tuple(f"code{b}" for b in range(6)):
         lines.append(f"cw_{net} {net} 0 {{cwire*cscale}}")
     for b in range(6):

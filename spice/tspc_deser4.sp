@@ -7,16 +7,16 @@
 * 125 ps apart, oldest first).
 *
 * Clocks and timing: in dq_rx, the ck8 port is the shift clock (rx_ckbuf's ckd, three inverters
-* from the 8 GHz clock), which rises a little after the falling edge of the 8 GHz clock, half a
-* cycle after an even slicer evaluates. The shift register's outputs change one clock-to-q
-* (about 20 to 35 ps) after that edge, about 110 ps after the 8 GHz clock's rising edge at tt,
-* and stay still for the rest of the cycle; ck2, made by the strobe path's dividers from the
-* 8 GHz clock (10 to 30 ps after the rising edge of ck4, itself 10 to 30 ps after ck8's rising
-* edge) and buffered in dq_rx, rises about 30 to 75 ps after the 8 GHz rising edge, between two
-* moves of the shift register, over the whole range of the dividers' delays (the benches' ck2 at
-* 20 and 60 ps: docs/receive.md). The port ck4 is not used:
-* a shift register needs no 4 GHz stage; it is kept so that the port list stays that of the
-* shared interface, and carries no load.
+* from the 8 GHz clock), which rises a little after the falling edge of the 8 GHz clock, about
+* 80 ps after an even slicer evaluates. The shift register's outputs change one clock-to-q
+* (about 20 to 35 ps) after that edge, about 85 to 125 ps after the 8 GHz clock's rising edge,
+* and stay still for the rest of the cycle. The ck2 port is dq_rx's ck2i: the strobe path's
+* 2 GHz clock retimed by a flip-flop at a rising edge of the 8 GHz clock and buffered, so it
+* rises a fixed time (a flip-flop and two inverters, about 25 to 50 ps) after that edge, midway
+* between two moves of the shift register, whatever the dividers' delay (set-up and hold of
+* 52 to 60 ps at every corner and wire load: docs/receive.md, "Hand-off margins"). The port ck4
+* is not used: a shift register needs no 4 GHz stage; it is kept so that the port list stays
+* that of the shared interface, and carries no load.
 *
 * Sizes: the flip-flops are the tspc_dff leaf (2-fin devices); each shift stage drives one
 * flip-flop's d and the next stage's d (about 0.4 fF plus wire).

@@ -216,3 +216,92 @@ def test_word_symbols_rejects_bad_words():
         rx.word_symbols([0] * 15)
     with pytest.raises(ValueError):
         rx.word_symbols([0] * 15 + [0.5])
+
+
+# ---------------------------------------------------------------- handoff_margins
+PS = 1e-12
+T_GRID = np.arange(0.0, 1000.0, 0.05) * PS
+
+
+def _ramp_wave(edges_ps, vdd=0.7, edge_ps=20.0, start_high=False):
+    """A 0/vdd wave that toggles at each edge time (ps, the mid-swing crossing), each edge a linear
+    ramp of edge_ps."""
+    v = np.full(T_GRID.shape, vdd if start_high else 0.0)
+    level = vdd if start_high else 0.0
+    for e in edges_ps:
+        target = 0.0 if level else vdd
+        frac = np.clip((T_GRID / PS - (e - edge_ps / 2)) / edge_ps, 0.0, 1.0)
+        v = np.where(T_GRID / PS >= e - edge_ps / 2, level + (target - level) * frac, v)
+        level = target
+    return v
+
+
+def _clock(vdd=0.7):
+    # rises at 50 + 100 k ps, falls at 100 k ps (10 ps edges)
+    rises = [50.0 + 100 * k for k in range(10)]
+    falls = [100.0 + 100 * k for k in range(9)]
+    return _ramp_wave(sorted(rises + falls), vdd, edge_ps=10.0)
+
+
+def test_handoff_margins_known_answer():
+    data = _ramp_wave([230.0, 480.0])
+    setup, hold = rx.handoff_margins(T_GRID, data, _clock(), 0.7, 0.0)
+    # clock edges 250, 350, 450 have data edges on both sides: set-up 20 (at 250), hold 30 (at 450)
+    assert setup == pytest.approx(20 * PS, abs=0.05 * PS)
+    assert hold == pytest.approx(30 * PS, abs=0.05 * PS)
+
+
+def test_handoff_margins_rising_clock_edges_only():
+    # read on the falling edges (100 k ps) the same data would give set-up 70 and hold 80
+    data = _ramp_wave([230.0, 480.0])
+    inverted = 0.7 - _clock()
+    setup, hold = rx.handoff_margins(T_GRID, data, inverted, 0.7, 0.0)
+    assert setup == pytest.approx(70 * PS, abs=0.05 * PS)
+    assert hold == pytest.approx(80 * PS, abs=0.05 * PS)
+
+
+def test_handoff_margins_mid_swing_of_slow_edges():
+    # 40 ps data edges: the margin is taken at vdd/2, not at the start or end of the ramp
+    data = _ramp_wave([230.0, 480.0], edge_ps=40.0)
+    setup, hold = rx.handoff_margins(T_GRID, data, _clock(), 0.7, 0.0)
+    assert setup == pytest.approx(20 * PS, abs=0.05 * PS)
+    assert hold == pytest.approx(30 * PS, abs=0.05 * PS)
+
+
+def test_handoff_margins_worst_early_or_late():
+    early = _ramp_wave([245.0, 480.0, 720.0])      # tightest set-up at the first edge (5 ps)
+    late = _ramp_wave([230.0, 480.0, 745.0, 900.0])  # tightest set-up at a late edge (5 ps)
+    for data in (early, late):
+        setup, _ = rx.handoff_margins(T_GRID, data, _clock(), 0.7, 0.0)
+        assert setup == pytest.approx(5 * PS, abs=0.05 * PS)
+    # hold: tightest early (at 250 -> 252) or late (at 650 -> 652)
+    for edges in ([200.0, 252.0, 480.0, 690.0], [210.0, 480.0, 652.0]):
+        _, hold = rx.handoff_margins(T_GRID, _ramp_wave(edges), _clock(), 0.7, 0.0)
+        assert hold == pytest.approx(2 * PS, abs=0.05 * PS)
+
+
+def test_handoff_margins_from_t_from_on():
+    data = _ramp_wave([245.0, 480.0, 720.0])
+    setup, _ = rx.handoff_margins(T_GRID, data, _clock(), 0.7, 300 * PS)
+    # edges before 300 ps are left out: the clock at 350 has no data edge before it in the window,
+    # so the first judged edge is 550 (set-up 70, from 480)
+    assert setup == pytest.approx(70 * PS, abs=0.05 * PS)
+
+
+def test_handoff_margins_bad_inputs_fail():
+    data = _ramp_wave([230.0, 480.0])
+    clock = _clock()
+    with pytest.raises(ValueError):
+        rx.handoff_margins(T_GRID, data, clock, 0.0, 0.0)            # vdd not positive
+    with pytest.raises(ValueError):
+        rx.handoff_margins(T_GRID, data[:-5], clock, 0.7, 0.0)       # unequal lengths
+    bad = data.copy()
+    bad[100] = np.nan
+    with pytest.raises(ValueError):
+        rx.handoff_margins(T_GRID, bad, clock, 0.7, 0.0)             # not finite
+    with pytest.raises(ValueError):
+        rx.handoff_margins(T_GRID, np.zeros_like(data), clock, 0.7, 0.0)   # no data edge
+    with pytest.raises(ValueError):
+        rx.handoff_margins(T_GRID, data, np.zeros_like(clock), 0.7, 0.0)   # no clock edge
+    with pytest.raises(ValueError):
+        rx.handoff_margins(T_GRID, data, clock, 0.7, float("nan"))
