@@ -13,7 +13,7 @@ with it, made on 2026-12-19. Nothing here comes from a layout or from the model.
 | cells/refdac6.sch | leaf | code5 code4 code3 code2 code1 code0 out vdd vddq vss |
 | cells/strongarm.sch | leaf | inp inn ck_b q q_b vdd vss |
 | cells/tspc_dff.sch | leaf | d ck q vdd vss |
-| cells/rx_ckbuf.sch | leaf | ck8 ck8_b ck2 cke_b cko_b ckd ckr ck2i vdd vss |
+| cells/rx_ckbuf.sch | leaf | ck8 ck8_b ck2 cke_b cko_b ckd ckr ckt ck2i vdd vss |
 | spice/tspc_deser4.sp | SPICE | d ck8 ck4 ck2 q3 q2 q1 q0 vdd vss |
 | spice/dq_rx.sp | SPICE | pad ck8 ck8_b ck4 ck2 ref0_5..ref0_0 ref1_5..ref1_0 ref2_5..ref2_0 ref3_5..ref3_0 term5..term0 q15..q0 vdd vddq vss |
 
@@ -24,9 +24,10 @@ dq_rx.sp gives the order in time of every output bit.
 
 Benches: `benches/refdac.py` (a sign-off command bench, rows refdac_*), `benches/slicer.py`
 (written as a command bench for the row slicer_offset, not yet among the sign-off's benches),
-`benches/slicer_timing.py`, `benches/rx_pattern.py` (the whole dq_rx with a PAM-3 pattern) and
-`benches/rx_padcap.py` (capacitance at the pad) as design checks; shared set-up in
-`benches/rxdeck.py`; the measurements in `icdqlink/rx.py`, tested by `tests/test_rx.py`.
+`benches/slicer_timing.py`, `benches/rx_pattern.py` (the whole dq_rx with a PAM-3 pattern, and
+the set-up and hold of every hand-off inside it) and `benches/rx_padcap.py` (capacitance at the
+pad) as design checks; shared set-up in `benches/rxdeck.py` (design runs take `--corner` and
+`--cwire`); the measurements in `icdqlink/rx.py`, tested by `tests/test_rx.py`.
 
 ## Design in short
 - Termination: six equal segments of 250 ohm `{R*rscale}` and a 110-fin nmos_lvt switch to vss
@@ -38,9 +39,14 @@ Benches: `benches/refdac.py` (a sign-off command bench, rows refdac_*), `benches
   and NMOS, NMOS resets; two inverters buffer its outputs into a NAND SR latch, which holds the
   decision for the whole cycle (cells/strongarm.sch).
 - Clocks: even slicers evaluate at ck8's rising edge, odd at its falling edge. The even
-  decisions go to their 1:4 shift register (clock ckd, three inverters from ck8, rising after
-  ck8 falls); the odd ones are first retimed by a tspc_dff at ck8's rising edge. A 1:4 is a
-  four-stage shift register plus four word flip-flops on ck2 (ck4 is not used).
+  decisions go to their 1:4 shift register (clock ckd, three inverters from ck8, rising about
+  80 ps after they evaluate); the odd ones are first retimed by a tspc_dff on ckr (three
+  inverters from ck8_b, the same phase half a cycle later: again about 80 ps after they
+  evaluate), whose output the 1:4 takes half a cycle later on ckd. A 1:4 is a four-stage shift
+  register plus four word flip-flops on ck2i (ck4 is not used). The strobe path's ck2 is first
+  retimed by a tspc_dff on ckt (one inverter from ck8_b: ck8's rising edge), so that ck2i, that
+  flip-flop's output through two inverters, keeps one phase against the shift clock whatever
+  the dividers' delay (docs/failures/lane-ss-wire2-receiver.md).
 - A deck with TSPC flip-flops has no DC operating point on this kit (see
   docs/failures/rx-tspc-operating-point.md): the benches start from rest (`uic`) and set the DAC
   outputs with `.ic`.
@@ -66,33 +72,80 @@ rx_padcap holds the clocks static in both states and takes the larger.
 
 Whole dq_rx with a PAM-3 pattern (`make design BENCH=rx_pattern CORNER=C ARGS="--ck2-delay D"`,
 96 random symbols of seed 7, 8 GHz clocks, ck2 at the delay D after ck8's rising edge, codes
-16/16/48/48 untrimmed; eight whole words compared at every latency):
+16/16/48/48 untrimmed; eight whole words compared at every latency, each word read midway
+between two rises of the word clock ck2i), with the cells as they stand (ckr through three
+inverters, ck2 retimed):
 
 | corner | ck2 delay | symbols checked | symbol errors | latency (symbols) | vdd power | vddq power |
 |---|---|---|---|---|---|---|
-| tt | 20 ps | 64 | 0 | 15 | 190.6 uW | 11.7 uW |
-| tt | 40 ps | 64 | 0 | 15 | 190.6 uW | 11.7 uW |
-| tt | 60 ps | 64 | 0 | 7 | 190.3 uW | 11.7 uW |
-| ss | 40 ps | 64 | 0 | 15 | 171.6 uW | 8.8 uW |
-| ff | 40 ps | 64 | 0 | 15 | 225.6 uW | 16.2 uW |
+| tt | 20 ps | 64 | 0 | 9 | 199.6 uW | 11.7 uW |
+| tt | 40 ps | 64 | 0 | 9 | 199.7 uW | 11.7 uW |
+| tt | 60 ps | 64 | 0 | 9 | 199.7 uW | 11.7 uW |
+| ss | 40 ps | 64 | 0 | 9 | 179.9 uW | 8.8 uW |
+| ff | 40 ps | 64 | 0 | 9 | 236.0 uW | 16.2 uW |
 
-At 60 ps the latency is 8 symbols (one 2 GHz word) less than at 20 and 40 ps: the bench
-reads each word at a fixed time after its ck2 source's edge. Power of the receive half at tt
-at 16 GBd: 190.6 uW from vdd and 11.7 uW from vddq, 0.20 mW in all (the mean from 1 ns after
-the start to the end of the run, icdqlink.energy.mean_power). The power is drawn from vdd and
-vddq by dq_rx (clock buffers, slicers, flip-flops, DAC ladders) at 16 GBd; the termination's
-dissipation comes from the line (the transmitter's vddq) and the clock sources' drive into
-rx_ckbuf's inputs is the strobe path's, so neither is in it. Runs of earlier versions (the
-NOR-latch slicer, the single-inverter shift clock of docs/failures/rx-deser-hold.md) were of
-cells that the project no longer holds; their figures are not repeatable from it and are left
-out.
+The latency is the bench's (each word read at a fixed phase of ck2i); it no longer depends on
+the ck2 delay while ck2 rises within one ck8 cycle (before the change it was 15 symbols at 20
+and 40 ps and 7 at 60 ps). The same runs print the hand-off margins (next section; at tt with
+ck2 at 20 ps the retiming of ck2 has 14.5 ps of hold, the one figure under a quarter UI: the
+lanes' ck2 comes 35 ps or more after ck8). Power of the receive half at tt at 16 GBd: 199.7 uW
+from vdd and 11.7 uW from vddq, 0.21 mW in all (the mean from 1 ns after the start to the end of the run,
+icdqlink.energy.mean_power), about 9 uW (5 %) more than before the retiming change at the same
+ck2 delay (the ckr chain, ckt and the flip-flop that retimes ck2; 190.6 against 199.7 uW at tt
+with ck2 at 46 ps, below). The power is drawn from vdd and vddq by dq_rx (clock buffers,
+slicers, flip-flops, DAC ladders) at 16 GBd; the termination's dissipation comes from the line
+(the transmitter's vddq) and the clock sources' drive into rx_ckbuf's inputs is the strobe
+path's, so neither is in it. Runs of earlier versions (the NOR-latch slicer, the
+single-inverter shift clock of docs/failures/rx-deser-hold.md) were of cells that the project
+no longer holds; their figures are not repeatable from it and are left out.
+
+## Hand-off margins
+The same bench prints the set-up and hold of every hand-off inside dq_rx (icdqlink.rx.
+handoff_margins: vdd/2 crossings of data and clock over every sampling edge after the first
+1 ns, the least of each, before the flip-flop's own set-up and hold: at ss with 0.3 fF a
+tspc_dff lost a falling input with 15 ps of set-up, docs/failures/lane-ss-wire2-receiver.md). Runs:
+`python3 benches/rx_pattern.py --corner C --cwire W --ck2-delay D` (64 symbols checked, max
+step 0.5 ps, 2026-12-19), each at the ck2 delay that the lane has at that point (rck2 against
+rck8 in the waveforms of the lane runs in docs/failures/lane-ss-wire2-receiver.md: 45.9, 59.2,
+64.6, 87.3, 35.5 and 43.2 ps, rounded). "Before"
+is the same bench on the cells and SPICE levels at commit a2ca32e (one-inverter ckr, ck2 into
+the buffer directly); "after" the cells as they stand. Figures in ps, set-up / hold; the target is
+a quarter UI, 15.6 ps.
+
+| hand-off | tt 0.15 fF | tt 0.3 fF | ss 0.15 fF | ss 0.3 fF | ff 0.15 fF | ff 0.3 fF |
+|---|---|---|---|---|---|---|
+| ck2 delay (ps) | 46 | 59 | 65 | 87 | 36 | 43 |
+| before: symbol errors (of 64) | 0 | 0 | 0 | 25 | 0 | 0 |
+| before: odd slicer -> retiming flip-flop (ckr) | 34.9 / 82.1 | 29.2 / 86.0 | 23.4 / 89.6 | 12.9 / 96.4 | 40.9 / 77.9 | 37.7 / 80.1 |
+| before: shift stages -> word flip-flops (ck2i) | 90.3 / 26.4 | 97.6 / 16.0 | 101.1 / 11.7 | 4.4 / 9.7 | 84.9 / 33.9 | 88.5 / 28.4 |
+| before: least of all | 26.4 | 16.0 | 11.7 | 4.4 | 33.9 | 28.4 |
+| after: symbol errors (of 64) | 0 | 0 | 0 | 0 | 0 | 0 |
+| even slicer -> 1:4 first stage (ckd) | 46.5 / 70.1 | 41.8 / 73.1 | 39.0 / 73.8 | 30.2 / 79.1 | 50.5 / 67.9 | 47.9 / 69.6 |
+| odd slicer -> retiming flip-flop (ckr) | 43.7 / 73.2 | 40.6 / 74.6 | 35.8 / 77.1 | 29.5 / 79.7 | 47.7 / 71.0 | 46.0 / 71.8 |
+| retimed bit -> 1:4 first stage (ckd) | 48.2 / 68.4 | 41.2 / 72.5 | 41.3 / 71.8 | 30.6 / 78.7 | 52.3 / 66.3 | 48.1 / 68.8 |
+| shift stages -> word flip-flops (ck2i) | 58.2 / 58.6 | 56.3 / 57.3 | 55.5 / 57.3 | 52.4 / 54.9 | 59.6 / 59.3 | 58.4 / 58.6 |
+| ck2 -> its retiming flip-flop (ckt) | 84.2 / 40.5 | 72.0 / 52.6 | 66.4 / 58.1 | 45.9 / 78.7 | 93.3 / 31.3 | 86.9 / 37.8 |
+| after: least of all | 40.5 | 40.6 | 35.8 | 29.5 | 31.3 | 37.8 |
+
+Before the change the even slicers' hand-off and the shift register were as after (the same
+cells); the retimed bit into its 1:4 had 34.0 to 59.4 ps. The least margin after the change is
+29.5 ps (ss, 0.3 fF, the odd slicers' set-up), above a quarter UI at every point. The ck2
+hand-off depends on the divider delay alone (1 ps of set-up traded for 1 ps of hold): with ck2
+at 100 ps at ss with 0.3 fF it has 32.9 / 91.7 ps, with ck2 at 20 ps at ff 109.3 / 15.3 ps and
+at tt 110.2 / 14.5 ps (every other hand-off as in the table; no error in any of these runs).
+Halving the time step at the worst point (`--corner ss --cwire 3e-16 --ck2-delay 87
+--max-step 2.5e-13`) left every margin within 0.1 ps (least 29.5 ps, no error) and the power
+the same.
+Not run: mismatch seeds, supply noise, jitter on the clocks (the bench's clocks are ideal
+sources with 10 ps edges behind 50 ohm; in the lane they come through the strobe path).
 
 Timing for the other blocks: ck8 and ck8_b complementary and full swing, each loaded by about
-1.2 fF of gates; ck2 rising 20 to 60 ps after ck8's rising edge (both ends decoded with no
-error in the runs above), loaded by about 0.2 fF; ck4 not used. q15..q0 change once a 2 GHz
-cycle, after ck2's rising edge, and hold for the rest of it; each output is a 3+2-fin
-inverter. (The gate loads are the cells' estimates; the delay from ck2 to q is not printed by
-any bench, so no figure is given for it.)
+1.2 fF of gates (the load on ck8_b is the same 8 fins of the retiming clocks as before the
+change); ck2 rising 35 to 100 ps after ck8's rising edge (both ends with no error and every
+hand-off above a quarter UI; the lanes' ck2 comes 35.5 to 87.3 ps after ck8), loaded by one 2+2-fin inverter (about 0.2 fF); ck4 not used. q15..q0 change
+once a 2 GHz cycle, one word flip-flop's clock-to-q after ck2i rises (ck2i rises 25 to 50 ps
+after the first rising edge of ck8 that follows ck2's, ff to ss with 0.3 fF), and hold for the
+rest of it; each output is a 3+2-fin inverter. (The gate loads are the cells' estimates.)
 
 ## Not run, or not met
 - The slicer row's mismatch run (32 seeds, each FinFET its own delvtrand) is the sign-off's
@@ -101,7 +154,12 @@ any bench, so no figure is given for it.)
   lists it).
 - Not measured by any bench: the kickback of the slicers into the pad and into their DACs, the
   DAC's settling after a code change (its time constant of 1 ns is the design's figure), the
-  slicers' noise and aperture, and the receive half at doubled wire load.
+  slicers' noise and aperture. At doubled wire load only benches/rx_pattern.py has been run
+  (above); the slicer, slicer_timing and rx_padcap figures are at the corners' own wire load.
+- The slicer, slicer_timing and rx_padcap figures in the first table were made with rx_ckbuf
+  as it was before the retiming change (one-inverter ckr, no ckt), not re-run since: the change
+  leaves the slicers' clocks (cke_b, cko_b), their loads and the pad as they were, and moves only
+  the clock of the odd flip-flops that those benches hang on the slicers' outputs.
 - The pad's return loss and pad_cap_ff rows belong to the pad bench (transmitting and
   receiving slice together), which this block did not write.
 - The termination is 61 ohm at ss and 40 ohm at ff with all six segments on; its trim is by
