@@ -61,14 +61,20 @@ DAC, and design runs outside the sign-off, `make design BENCH=NAME CORNER=C` (wh
 |---|---|---|---|---|
 | refdac step_min_mv / step_max_mv | 3.90 / 3.97 | 3.46 / 3.73 | 4.09 / 4.28 | refdac (signoff sim) |
 | refdac span_pct / bottom_mv | 98.47 / 0.00 | 98.29 / 0.00 | 98.54 / 0.00 | refdac (signoff sim) |
-| slicer residual_offset_mv, nominal (no mismatch) | 0.47 | 0.47 | 1.09 | slicer |
-| slicer trip points at the codes its trim kept, 16, 16, 48, 48 at each corner (mV, in the bench's log) | 62.34 62.03 187.66 187.66 | 59.22 59.53 177.66 177.97 | 64.84 64.53 197.03 196.72 | slicer |
-| decision time, ck_b falling to q, 1 mV overdrive, worst (ps) | 37.1 | 51.4 | 30.6 | slicer_timing |
+| slicer residual_offset_mv, nominal (no mismatch) | 0.16 | 0.47 | 1.09 | slicer |
+| slicer trip points at the codes its trim kept, 16, 16, 48, 48 at each corner (mV, in the bench's log) | 62.34 62.34 187.66 187.66 | 59.22 59.53 177.66 177.97 | 64.84 64.53 197.03 196.72 | slicer |
+| decision time, ck_b falling to q, 1 mV overdrive, worst (ps) | 37.0 | 51.3 | 30.4 | slicer_timing |
 | termination all on, 1 / Re(Y) at 1 GHz (ohm) | 49.9 | 61.4 | 39.9 | rx_padcap |
 | pad capacitance, termination off / on (fF) | 9.7 / 2.0 | 9.3 / 1.9 | 10.3 / 2.4 | rx_padcap |
 | of which the four slicers (fF) | 1.40 | 1.20 | 1.68 | rx_padcap |
 
-rx_padcap holds the clocks static in both states and takes the larger.
+rx_padcap holds the clocks static in both states and takes the larger. The slicer, slicer_timing
+and rx_padcap lines were re-run after the retiming change (ckr through three inverters, ckt),
+on 2026-12-19: rx_padcap gave the same figures; slicer_timing 0.1 to 0.2 ps less (37.1, 51.4
+and 30.6 ps before); the slicer bench the same trip points at ss and ff and, at tt, slicer 1's
+0.31 mV higher (62.03 mV before, 0.47 mV residual), within the bisection's 0.5 mV bracket
+(the bench's tolerance), so that difference is the bench's resolution, not a change of the
+slicer.
 
 Whole dq_rx with a PAM-3 pattern (`make design BENCH=rx_pattern CORNER=C ARGS="--ck2-delay D"`,
 96 random symbols of seed 7, 8 GHz clocks, ck2 at the delay D after ck8's rising edge, codes
@@ -156,10 +162,6 @@ rest of it; each output is a 3+2-fin inverter. (The gate loads are the cells' es
   DAC's settling after a code change (its time constant of 1 ns is the design's figure), the
   slicers' noise and aperture. At doubled wire load only benches/rx_pattern.py has been run
   (above); the slicer, slicer_timing and rx_padcap figures are at the corners' own wire load.
-- The slicer, slicer_timing and rx_padcap figures in the first table were made with rx_ckbuf
-  as it was before the retiming change (one-inverter ckr, no ckt), not re-run since: the change
-  leaves the slicers' clocks (cke_b, cko_b), their loads and the pad as they were, and moves only
-  the clock of the odd flip-flops that those benches hang on the slicers' outputs.
 - The pad's return loss and pad_cap_ff rows belong to the pad bench (transmitting and
   receiving slice together), which this block did not write.
 - The termination is 61 ohm at ss and 40 ohm at ff with all six segments on; its trim is by
