@@ -7,7 +7,8 @@
 * Sizes are the leaves' own (see each schematic); this level adds only the wire loads.
 * Loads it is designed for: the receive half puts about 10 fF on each of ck8 and ck8_b and
 * about 5 fF on each of ck4 and ck2 (ck8 also drives the first divider). The dividers' outputs
-* change 10 to 30 ps after the rising edge of their input (ck4 after ck8, ck2 after ck4).
+* change after the rising edge of their input (ck4 after ck8, ck2 after ck4): in the lanes ck2
+* rises 35.5 ps (ff) to 87.3 ps (ss, 0.3 fF of wire) after ck8 (docs/failures/lane-ss-wire2-receiver.md).
 * Start: the dividers have no reset and strobe_rx's keeper pair starts at its threshold; a deck
 * that instantiates dqs_rx as X starts them with
 *   .ic v(X.xd4.s3)=0 v(X.xd2.s3)=0 v(X.xrx.cp)=0 v(X.xrx.cn)={vdd}
