@@ -425,4 +425,8 @@ def test_a_failed_run_ends_the_others_and_fails(tmp_path):
     assert done.returncode != 0 and "=" not in done.stdout
     assert "stand-in failure" in done.stderr
     assert time.monotonic() - begun < 30
-    assert sorted(p.name for p in (tmp_path / "out").iterdir() if p.is_dir()) == ["run0", "run1", "run2"]
+    # each run that started did so in its own folder; the failing run (codes 3..) is the second.
+    # A run that had not started when the failure came is not started at all, so whether run2's
+    # folder exists depends on the machine's load (on a loaded CI machine it did not).
+    names = {p.name for p in (tmp_path / "out").iterdir() if p.is_dir()}
+    assert "run1" in names and names <= {"run0", "run1", "run2"}
