@@ -54,10 +54,13 @@ parts in `spice/` too. Conventions: `docs/conventions.md`.
 
 ## Results
 
-Every figure below is from the CI run of `bash .ci/run` on a clean clone of main at a2ca32e
+Every figure below is from the CI run of `bash .ci/run` on a clean clone of main at f83cd15
 with nothing but the locked limits beside it and an empty HOME (2026-12-19, 8 cores), that is
-`signoff run signoff/icdqlink.toml` whole: it ended SIGNOFF OPEN, 34 of the 54 rows judged
-passed, both faults caught, and every row that failed stands in `signoff/pending`. Transistor
+`signoff run signoff/icdqlink.toml` whole: it ended SIGNOFF OPEN, 35 of the 54 rows judged
+passed, both faults caught, and every row that failed stands in `signoff/pending`. (Its tests
+beside it had one failure, a test of the strobe bench that assumed all three of its runs start
+before one fails; the test was corrected, and the run of the CI table below on the corrected
+commit is the green one.) Transistor
 figures come from the schematic (xschem leaves netlisted by `make`, the SPICE levels above
 them, ngspice 45 with the kit's BSIM-CMG cards); nothing is drawn, so nothing comes from a
 layout. Model figures come from the model (block simulations of the schematic at the corner,
@@ -72,11 +75,11 @@ error and proves no bit error rate.
 | lane: symbol errors (unresolved outputs, bubbles, unused pairs included) | schematic | 0 | 0 | 0 | |
 | lane: worst eye height at the slicer input (eye_height at ss; eye_height_every_corner, stretch) | schematic | 40.1 mV | **37.3 mV** | 35.6 mV | at least 40 mV at ss (**unmet**); every corner (stretch, unmet at ss and ff) |
 | lane: worst eye width (eye_width at ss) | schematic | 32.8 ps | 29.4 ps | 32.5 ps | at least 25 ps at ss |
-| lane: energy per payload bit, both slices and the strobe path (energy) | schematic | 0.158 pJ | 0.130 pJ | 0.190 pJ | at most 0.8 pJ at tt |
+| lane: energy per payload bit, both slices and the strobe path (energy) | schematic | 0.158 pJ | 0.130 pJ | 0.191 pJ | at most 0.8 pJ at tt |
 | lane: the model's eye height (its responses superposed over the lane's own PRBS7 symbols, same codes; peak distortion is the worst case, far lower) against the transistor eye (model_agreement) | model and schematic | 3.5 % | 8.7 % | 15.7 % | at most 20 % |
 | codes the logic found on the model: ZQ A B C D; references of slicers 0..3; strobe delay; FFE (the model's choice) | logic on the model | 13 12 12 11; 18 18 35 35; 27; 1 | 20 19 20 19; 21 20 38 39; 17; 1 | 9 7 8 8; 16 15 31 31; 18; 1 | |
-| lane: ngspice CPU seconds per bit simulated (432 bits a run in two segments; six lanes and the other benches on 8 cores, with a design run of two ngspice processes beside the CI) | | 2.75 | 2.64 | 2.83 | (the project's benchmark) |
-| model: timing margin at BER 1e-12 (timing_margin, stretch), with the noise and jitter below | model (estimate) | 0.148 UI | 0.015 UI | 0.194 UI | at least 0.1 UI (stretch, unmet at ss) |
+| lane: ngspice CPU seconds per bit simulated (432 bits a run in two segments; six lanes and the other benches on 8 cores) | | 2.24 | 2.18 | 2.34 | (the project's benchmark) |
+| model: timing margin at BER 1e-12 (timing_margin, stretch), with the noise and jitter below | model (estimate) | 0.146 UI | 0.080 UI | 0.193 UI | at least 0.1 UI (stretch, unmet at ss) |
 | model: input-referred noise, random jitter (model_noise, model_jitter; stretch) | model (estimate) | 0.131 mV, 0.047 ps | 0.146 mV, 0.064 ps | 0.129 mV, 0.039 ps | stated |
 | model: word clocks from idle exit to error-free traffic (idle_exit): the logic's 14 plus the settling | model and logic | 19 | 22 | 18 | at most 64 |
 | driver: output impedance high / middle / low (zout_high, zout_mid, zout_low), nominal | schematic | 50.4 / 49.7 / 49.0 ohm | 49.2 / 48.6 / 48.8 ohm | **56.2** / 51.8 / 48.1 ohm | 45 to 55 ohm (**zout_high unmet at ff**) |
@@ -87,19 +90,22 @@ error and proves no bit error rate.
 | logic bench (zq_open, reset_x, zq_search, ref_search, strobe_training, prbs_missed, prbs_false, registers, idle_hold) | logic | 1; 0; 1 LSB; 0.68 LSB; 0.5 steps; 0 of 96; 0 in 73,728 bits; 0; 0 | | | 1; 0; 1; 1; 1; 0; 0; 0; 0 |
 
 With every wire load doubled (cwire = 0.3 fF; the `*_wire2` rows of release 0.3, run now
-because the sign-off runs every row): the lane at tt 0 / 264 errors, 39.3 mV x 32.3 ps, 0.168
-pJ a bit; at ff 0 / 264, 34.9 mV x 32.6 ps; at ss (**unmet**) 90 bit errors (70 symbol errors)
-in 264, with the eye at the receiving pad open, 34.2 mV x 27.7 ps (eye_width_wire2 met), on the
-codes the logic trains there (its scan tries every delay code and every reference when its
-coarse pass finds none, docs/training.md: delay 16, references 24 23 37 38, FFE 3). The
-transmitter sent wrong symbols there until the serializer's retiming was redesigned (five
-flip-flops in retime2, so that the one-UI-later half-rate mux has its own pair of streams: at
-least 28.7 ps of set-up and hold at every hand-off, every corner and both wire loads,
-docs/tx_serializer.md, docs/failures/lane-ss-wire2-transmitter.md); the errors left are every
-one a decision read high, a receive-side timing fault not yet traced
-(docs/failures/lane-ss-wire2-receiver.md). The driver with doubled wire load: the same impedances and
-ratios, but zout_low at ff 50.0 ohm (D code 7). The channel is off-die and the same at every
-corner, so its rows stand at tt only. The logic bench has no corner.
+because the sign-off runs every row): the lane carries its payload without error at every corner:
+at tt 0 / 264 errors, 39.3 mV x 32.3 ps, 0.168 pJ a bit; at ff 0 / 264, 34.9 mV x 32.6 ps; at ss
+0 / 264, 34.2 mV x 27.7 ps (**eye_height_wire2 unmet**: 40 mV at ss), on the codes the logic
+trains there (its scan tries every delay code and every reference when its coarse pass finds
+none, docs/training.md: delay 16, references 24 23 37 38, FFE 3). Two timing faults had made it
+fail there. The transmitter sent wrong symbols until the serializer's retiming was redesigned
+(five flip-flops in retime2, so that the one-UI-later half-rate mux has its own pair of streams:
+at least 28.7 ps of set-up and hold at every hand-off, every corner and both wire loads,
+docs/tx_serializer.md, docs/failures/lane-ss-wire2-transmitter.md). Then the receiver read ones
+that were not sent: its odd slicers' retiming clock came 62 ps after they evaluate, and the
+strobe path's ck2 reached the word flip-flops as the shift registers moved; the retiming clock is
+now half a cycle after evaluation like the even slicers', and ck2 is retimed at ck8 before the
+word flip-flops (at least 29.5 ps at every receive hand-off, every corner and both wire loads,
+docs/receive.md, docs/failures/lane-ss-wire2-receiver.md). The driver with doubled wire load:
+the same impedances and ratios, but zout_low at ff 50.0 ohm (D code 7). The channel is off-die
+and the same at every corner, so its rows stand at tt only. The logic bench has no corner.
 
 ### Where the eye goes at ss: the model's budget
 
@@ -116,12 +122,15 @@ lane's own pattern at those codes is 40.6 mV.
 | ISI | 35.3 | 34.5 |
 | reflection (the 40 ohm via and the package ends) | 2.4 | 1.2 |
 | crosstalk of both neighbours at their worst alignment | 19.6 | 11.8 |
-| slicer offset after the logic's trim | 4.4 | 3.4 |
+| slicer offset after the logic's trim | 3.2 | -0.9 |
 | noise at Q(1e-12) = 7.03 | 2.1 | 1.8 |
 | random jitter | 0.0 | 0.9 |
-| duty of the strobe (odd against even slicers) | 0.0 | 4.9 |
+| duty of the strobe (odd against even slicers) | 0.0 | 5.1 |
 | delay-step quantisation | 0.0 | 2.9 |
-| left at BER 1e-12 | 7.0 | 0.9 |
+| left at BER 1e-12 | 8.2 | 5.0 |
+
+(The slicer offset's horizontal entry is negative: after the trim the thresholds sit where this
+eye is a little wider than at its centre.)
 
 The ISI left after the FFE is mostly the pre-cursor, which a tap on the previous symbol cannot
 reach (docs/attempts/eye-ss-1.md to eye-ss-3.md: three recorded attempts at the ss eye, from
@@ -140,7 +149,7 @@ repeats one); the channel's loss is from benches/plot_channel.py (`make channel`
 Not met or not built yet, each with its reason: `signoff/pending`. In short: the eye height at
 ss (37.3 mV against 40), the driver's high level at ff (56.2 ohm against 55,
 docs/failures/driver-zout-high-ff.md), the strobe line's step evenness at ss and ff, the lane
-at ss with doubled wire load (90 errors in 264, eye 34.2 mV), the slicer bench outside the sign-off, the driver's and the slicer's mismatch runs, the pad bench, the
+at ss with doubled wire load (no error, but its eye 34.2 mV against 40), the slicer bench outside the sign-off, the driver's and the slicer's mismatch runs, the pad bench, the
 logic's OpenROAD flow, the second circuit fault and the layout fault, the datasheet. Block
 notes with their own runs: docs/channel.md, docs/tx_serializer.md, docs/driver.md,
 docs/receive.md, docs/strobe.md, docs/model.md, docs/logic.md, docs/training.md,
@@ -164,7 +173,7 @@ bench outside the sign-off), `make design BENCH=NAME CORNER=C` (a design bench a
 
 `bash .ci/run` is what CI runs: set-up, netlists, then the tests beside `signoff run
 signoff/icdqlink.toml` whole (CI waits for both); it prints `signoff/pending` and the CPU time it
-used. Measured on clean clones on 8 cores (the last three rows are this configuration: the
+used. Measured on clean clones on 8 cores (the last four rows are this configuration: the
 lane's payload in two segments side by side, the strobe bench's sweep in three runs side by side,
 the tests beside the sign-off, one sign-off job a core):
 
@@ -177,6 +186,7 @@ the tests beside the sign-off, one sign-off job a core):
 | db12a39 | one a core, tests beside | 41.4 min | not on record | the landing run of that version (lanes of one segment) |
 | 003e30f | one a core, tests beside | **22.0 min** | 154.9 CPU-min | quiet machine; the sign-off's benches 20.6 min, its faults 81 s, the tests 3.6 min beside them; the last lane (ff, doubled load) started at 8.1 min and ended at 20.7 |
 | a2ca32e | one a core, tests beside | 29.5 min | 183.0 CPU-min | the redesigned serializer (64 more devices in the lane); a design run of two ngspice processes beside it for most of the run: every process of the CI took longer, the lanes 17 to 24 minutes |
+| f83cd15 | one a core, tests beside | 21.2 min | 153.5 CPU-min | the receiver's retiming change too; quiet machine; the sign-off's benches 20.0 min, its faults 66 s; exit 1: one test of the strobe bench failed (it assumed that all three runs start before one fails; corrected since) |
 
 The runs are in docs/failures/ci-lanes-queued-late.md. The six lanes are about 70 % of the run's
 CPU, 935 to 1,221 ngspice CPU-seconds each; what one of them costs grows with what else runs on
