@@ -59,8 +59,8 @@ with nothing but the locked limits beside it and an empty HOME (2026-12-19, 8 co
 `signoff run signoff/icdqlink.toml` whole: it ended SIGNOFF OPEN, 35 of the 54 rows judged
 passed, both faults caught, and every row that failed stands in `signoff/pending`. (Its tests
 beside it had one failure, a test of the strobe bench that assumed all three of its runs start
-before one fails; the test was corrected, and the run of the CI table below on the corrected
-commit is the green one.) Transistor
+before one fails; the test was corrected, and the CI run on the corrected commit, 454b63d,
+passed with every judged figure the same.) Transistor
 figures come from the schematic (xschem leaves netlisted by `make`, the SPICE levels above
 them, ngspice 45 with the kit's BSIM-CMG cards); nothing is drawn, so nothing comes from a
 layout. Model figures come from the model (block simulations of the schematic at the corner,
@@ -173,7 +173,7 @@ bench outside the sign-off), `make design BENCH=NAME CORNER=C` (a design bench a
 
 `bash .ci/run` is what CI runs: set-up, netlists, then the tests beside `signoff run
 signoff/icdqlink.toml` whole (CI waits for both); it prints `signoff/pending` and the CPU time it
-used. Measured on clean clones on 8 cores (the last four rows are this configuration: the
+used. Measured on clean clones on 8 cores (the last five rows are this configuration: the
 lane's payload in two segments side by side, the strobe bench's sweep in three runs side by side,
 the tests beside the sign-off, one sign-off job a core):
 
@@ -187,6 +187,7 @@ the tests beside the sign-off, one sign-off job a core):
 | 003e30f | one a core, tests beside | **22.0 min** | 154.9 CPU-min | quiet machine; the sign-off's benches 20.6 min, its faults 81 s, the tests 3.6 min beside them; the last lane (ff, doubled load) started at 8.1 min and ended at 20.7 |
 | a2ca32e | one a core, tests beside | 29.5 min | 183.0 CPU-min | the redesigned serializer (64 more devices in the lane); a design run of two ngspice processes beside it for most of the run: every process of the CI took longer, the lanes 17 to 24 minutes |
 | f83cd15 | one a core, tests beside | 21.2 min | 153.5 CPU-min | the receiver's retiming change too; quiet machine; the sign-off's benches 20.0 min, its faults 66 s; exit 1: one test of the strobe bench failed (it assumed that all three runs start before one fails; corrected since) |
+| 454b63d | one a core, tests beside | **20.0 min** | 144.6 CPU-min | that test corrected; quiet machine; exit 0, SIGNOFF OPEN 35 of 54, faults 2 of 2 (61 s), 532 tests passed beside it; every judged figure the same as at f83cd15 |
 
 The runs are in docs/failures/ci-lanes-queued-late.md. The six lanes are about 70 % of the run's
 CPU, 935 to 1,221 ngspice CPU-seconds each; what one of them costs grows with what else runs on
