@@ -191,8 +191,9 @@ the tests beside the sign-off, one sign-off job a core):
 
 The runs are in docs/failures/ci-lanes-queued-late.md. The six lanes are about 70 % of the run's
 CPU, 935 to 1,221 ngspice CPU-seconds each; what one of them costs grows with what else runs on
-the machine (about 20 % more between the last two runs), so the run stays within its 30
-minutes only on a machine that runs nothing else beside it.
+the machine (about 20 % more with two design processes beside the CI at a2ca32e), so its margin
+to the 30 minutes shrinks on a machine that runs other work beside it (29.5 minutes there,
+against 20 to 22 quiet).
 
 ## Sign-off
 
