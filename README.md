@@ -173,7 +173,7 @@ bench outside the sign-off), `make design BENCH=NAME CORNER=C` (a design bench a
 
 `bash .ci/run` is what CI runs: set-up, netlists, then the tests beside `signoff run
 signoff/icdqlink.toml` whole (CI waits for both); it prints `signoff/pending` and the CPU time it
-used. Measured on clean clones on 8 cores (the last five rows are this configuration: the
+used. Measured on clean clones on 8 cores (the last six rows are this configuration: the
 lane's payload in two segments side by side, the strobe bench's sweep in three runs side by side,
 the tests beside the sign-off, one sign-off job a core):
 
@@ -188,6 +188,7 @@ the tests beside the sign-off, one sign-off job a core):
 | a2ca32e | one a core, tests beside | 29.5 min | 183.0 CPU-min | the redesigned serializer (64 more devices in the lane); a design run of two ngspice processes beside it for most of the run: every process of the CI took longer, the lanes 17 to 24 minutes |
 | f83cd15 | one a core, tests beside | 21.2 min | 153.5 CPU-min | the receiver's retiming change too; quiet machine; the sign-off's benches 20.0 min, its faults 66 s; exit 1: one test of the strobe bench failed (it assumed that all three runs start before one fails; corrected since) |
 | 454b63d | one a core, tests beside | **20.0 min** | 144.6 CPU-min | that test corrected; quiet machine; exit 0, SIGNOFF OPEN 35 of 54, faults 2 of 2 (61 s), 532 tests passed beside it; every judged figure the same as at f83cd15 |
+| 333147c | one a core, tests beside | **17.9 min** | 131.9 CPU-min | README only after 454b63d; `time HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone with nothing beside it (so the lock check N/A); exit 0, SIGNOFF OPEN 35 of 54, faults 2 of 2 (62 s), 532 tests passed; every judged figure the same |
 
 The runs are in docs/failures/ci-lanes-queued-late.md. The six lanes are about 70 % of the run's
 CPU, 935 to 1,221 ngspice CPU-seconds each; what one of them costs grows with what else runs on
