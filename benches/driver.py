@@ -30,7 +30,6 @@ references, the logic after them, then the static deck and the power transient t
 runs the deck it would run alone, so the figures are those of one run after the other.
 """
 import os
-import re
 import resource
 import sys
 from pathlib import Path
@@ -161,17 +160,6 @@ def power_deck(header, netlist, codes, out_file):
     return "\n".join(lines) + "\n"
 
 
-def measures(log):
-    found = dict(re.findall(r"^MEAS (\w+) (\S+)\s*$", log, re.M))
-    out = {}
-    for k, v in found.items():
-        try:
-            out[k] = float(v)
-        except ValueError:
-            raise SpiceError(f"measure {k} is not a number: {v}")
-    return out
-
-
 def children_cpu():
     """CPU seconds (user + system) of every finished child process so far."""
     r = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -199,7 +187,7 @@ def bench_jobs(work, header, netlist, vdd, vddq):
     nothing of each other. Each runs in its own folder under work: the static deck's job gives
     its measures, the power's its waveform record."""
     def static(ctx, done):
-        return measures(ctx.run(static_deck(header, netlist, done["codes"][1]), "driver_static"))
+        return decks.measures(ctx.run(static_deck(header, netlist, done["codes"][1]), "driver_static"))
 
     def power(ctx, done):
         wave_file = ctx.folder / "driver_power.txt"

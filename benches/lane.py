@@ -12,9 +12,11 @@ $SIGNOFF_NETLIST), it derives every code in this run and shares nothing with oth
      segment's deck sends the PRBS7 stream from WARM_WORDS words before its first checked word,
      so every checked bit has its true history, and TAIL_WORDS after its last. The reference DAC
      outputs and the strobe receiver's coupled inputs start at their settled values (.ic).
-  3. The figures (icdqlink.lanefig): the receiving slice's 2 GHz deserializer outputs sampled
-     midway between rises of its 2 GHz clock, decoded with every unresolved output, bubble and
-     unused pair counted; the latency aligned once (on the first segment) and used for all; the
+  3. The figures (lane_figures, with icdqlink.lanefig; no ngspice, so tests/test_lane_bench.py
+     runs it on synthetic records): the receiving slice's 2 GHz deserializer outputs sampled
+     midway between rises of its word clock ck2i (the clock its word flip-flops load on),
+     decoded with the receiver's one table (lanefig.LOW_Q, HIGH_Q), every unresolved output,
+     bubble and unused pair counted; the latency aligned once (on the first segment) and used for all; the
      eye at the slicer input (slice B's pad) on the pad waveform stitched from the segments'
      checked windows; the energy of every supply of both slices and of the whole strobe path over
      the checked windows, over 24 Gb/s.
@@ -78,7 +80,10 @@ MAX_STEP = 1.25e-12
 # ngspice processes at once (one thread each) where the payload runs as several segments.
 # LANE_PARALLEL changes it for design runs.
 PARALLEL = int(os.environ.get("LANE_PARALLEL", "2"))
-WAVES = ["v(pad_a)", "v(pad_b)", "v(rck8)", "v(rck2)", "v(xb.cke_b)"] + list(lanefig.Q_NAMES) + \
+# The receiving slice's word clock: dq_rx's ck2i (the strobe path's ck2 retimed at ck8), on whose
+# rising edge its word flip-flops load the sixteen outputs; the words are sampled on it.
+CLOCK_WAVE = "v(xb.ck2i)"
+WAVES = ["v(pad_a)", "v(pad_b)", "v(rck8)", "v(rck2)", CLOCK_WAVE, "v(xb.cke_b)"] + list(lanefig.Q_NAMES) + \
         [f"v(xb.vr{s})" for s in range(4)] + ["v(xsr.xrx.ap)", "v(xsr.xrx.an)"] + \
         [f"i({src})" for src, _ in lanefig.SUPPLIES]
 
@@ -279,23 +284,43 @@ CODES = model_codes
 
 # ---------------------------------------------------------------- the lane
 
+def plan():
+    """The segments of the checked payload and the global stream that they share."""
+    segments = lanefig.plan_segments(SEGMENTS, SEGMENT_WORDS, WARM_WORDS, TAIL_WORDS)
+    return segments, Stream(SEGMENTS * SEGMENT_WORDS + WARM_WORDS + TAIL_WORDS)
+
+
 def run_lane(ctx, codes, tag="lane"):
     """The checked payload in segments; returns (figures, stitched pad record)."""
-    segments = lanefig.plan_segments(SEGMENTS, SEGMENT_WORDS, WARM_WORDS, TAIL_WORDS)
-    stream = Stream(SEGMENTS * SEGMENT_WORDS + WARM_WORDS + TAIL_WORDS)
-    parts, jobs = [], []
+    segments, stream = plan()
+    jobs = []
     for seg in segments:
-        bits, symbols, neighbours = stream.part(seg.offset_words, seg.words)
+        _, symbols, neighbours = stream.part(seg.offset_words, seg.words)
         sub = ctx.folder / f"{tag}_seg{seg.index}"
         jobs.append((sub, write_deck(ctx, sub, codes, symbols, neighbours, seg.words, (WARM_WORDS - 2) * WORD)))
-        parts.append((bits, symbols))
     records, cpu = simulate(jobs)
+    figures, eye_record = lane_figures(records, segments, stream, ctx.vdd, ctx.vddq)
+    simulated = sum(seg.words for seg in segments) * 12
+    figures.update({"bits_simulated": simulated, "sim_cpu_s_per_bit": cpu / simulated, "lane_sim_cpu_s": cpu})
+    return figures, eye_record
+
+
+def lane_figures(records, segments, stream, vdd, vddq):
+    """The lane's figures from its segments' records (one dict of WAVES each, in segment order),
+    without ngspice: the words sampled on the receiving slice's word clock (CLOCK_WAVE) and
+    decoded with the receiver's table, the latency aligned once, the errors over every segment,
+    the eye on the stitched pad waveform, the energy of every supply (lanefig.SUPPLIES at vdd
+    and vddq) over each segment's checked window, the slow nodes' settling. Returns (figures,
+    (t, v, start, checked symbols) of the stitched pad record)."""
+    if len(records) != len(segments):
+        raise spice.SpiceError(f"{len(records)} records for {len(segments)} segments")
+    parts = [stream.part(seg.offset_words, seg.words)[:2] for seg in segments]
     first, count = WARM_WORDS * 8, SEGMENT_WORDS * 8
 
     decoded = []
     for data in records:
         words_bits, unresolved = lanefig.sample_words(data["time"], [data[q] for q in lanefig.Q_NAMES],
-                                                      data["v(rck2)"], ctx.vdd)
+                                                      data[CLOCK_WAVE], vdd)
         decoded.append(lanefig.decode_words(words_bits, unresolved))
     # the latency, aligned once on the first segment, holds for every segment: each starts from
     # the same rest state and its checked words sit at the same local time
@@ -327,7 +352,7 @@ def run_lane(ctx, codes, tag="lane"):
     settle = {"ref": 0.0, "strobe": 0.0}
     for data in records:
         t0, t1, nbits = lanefig.checked_window(start, count)     # the same local window in each
-        joules += lanefig.supply_energy(data, ctx.vdd, ctx.vddq, t0, t1)
+        joules += lanefig.supply_energy(data, vdd, vddq, t0, t1)
         seconds += t1 - t0
         bits_e += nbits
         for kind, names in (("ref", [f"v(xb.vr{s})" for s in range(4)]), ("strobe", ["v(xsr.xrx.ap)", "v(xsr.xrx.an)"])):
@@ -339,9 +364,7 @@ def run_lane(ctx, codes, tag="lane"):
         "eye_lower_height_mv": pam.lower.height_mv, "eye_upper_height_mv": pam.upper.height_mv,
         "eye_lower_width_ps": pam.lower.width_ps, "eye_upper_width_ps": pam.upper.width_ps,
         "energy_pj_per_bit": lanefig.energy_pj_per_bit(joules, seconds, bits_e),
-        "bits_simulated": sum(seg.words for seg in segments) * 12,
-        "sim_cpu_s_per_bit": cpu / (sum(seg.words for seg in segments) * 12),
-        "lane_sim_cpu_s": cpu, "ref_settle_mv": 1e3 * settle["ref"], "strobe_rx_settle_mv": 1e3 * settle["strobe"],
+        "ref_settle_mv": 1e3 * settle["ref"], "strobe_rx_settle_mv": 1e3 * settle["strobe"],
         "latency_symbols": latency,
     }
     return figures, (t_all, v_all, start, all_checked)

@@ -1,5 +1,6 @@
-"""The lane's own pieces of measurement: its stimulus, the decoding of the 2 GHz words, and the
-first methods that choose the reference and strobe-delay codes from simulations of the run.
+"""The lane's own pieces of measurement: its stimulus, sampling and latency alignment of the
+2 GHz words (their decoding is icdqlink.lanefig's), and the first methods that choose the
+reference and strobe-delay codes from simulations of the run.
 
 Time base. The bench clocks start at t = 0; symbol n of the transmitted stream is the n-th
 symbol that the serializer puts on the pad. UI = 62.5 ps (16 GBd); a 2 GHz word carries eight
@@ -41,7 +42,7 @@ def word_streams(symbols, order):
     return h[:, order], l[:, order]
 
 
-# ---------------------------------------------------------------- decoding the receiver's words
+# ---------------------------------------------------------------- sampling and aligning the receiver's words
 
 def crossings(t, v, level, rising=True):
     """Times at which v crosses level, going up (or down), by linear interpolation."""
@@ -55,22 +56,6 @@ def sample(t, v, when):
     if len(when) and (when.min() < t[0] or when.max() > t[-1]):
         raise SpiceError("a sampling time lies outside the simulated record")
     return np.interp(when, t, v)
-
-
-def rx_symbols(words_bits, low_order, high_order):
-    """Symbols from the receiver's 2 GHz words, in time order.
-
-    words_bits: array (words, 16) of 0/1, column j = q<j>. low_order[k] and high_order[k]: the
-    q index of the low-threshold and the high-threshold decision of the word's k-th symbol
-    (k = 0 earliest). The low-threshold slicers give rail h, the high ones rail l."""
-    words_bits = np.asarray(words_bits)
-    if words_bits.ndim != 2 or words_bits.shape[1] != 16:
-        raise ValueError("each word has 16 bits")
-    if sorted(list(low_order) + list(high_order)) != list(range(16)):
-        raise ValueError("the two orders must name each of the 16 bits once")
-    h = words_bits[:, list(low_order)].reshape(-1)
-    l = words_bits[:, list(high_order)].reshape(-1)
-    return pam3.from_rails(h, l)
 
 
 def align_symbols(sent, received, max_latency, start, count):

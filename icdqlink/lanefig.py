@@ -3,11 +3,13 @@ output counted, the checked window, the supplies, the energy per bit, and the ch
 split into segments that are simulated apart.
 
 Words. The receiving slice's deserializer outputs q15..q0 change together one clock-to-q after
-each rising edge of its 2 GHz clock; each word is sampled midway between two rises (a rise plus
-half a word). An output is read as 1 above RAIL_HIGH x vdd and as 0 below RAIL_LOW x vdd; in
-between it is unresolved.
+each rising edge of its word clock ck2i (dq_rx's ck2i: the strobe path's 2 GHz ck2 retimed at
+ck8, the clock on which its word flip-flops load); each word is sampled midway between two rises
+of ck2i (a rise plus half a word). An output is read as 1 above RAIL_HIGH x vdd and as 0 below
+RAIL_LOW x vdd; in between it is unresolved.
 
-Decoding (the receiver's tables, spice/dq_rx.sp). Symbol k of a word (k = 0 earliest) is the
+Decoding (the receiver's tables, spice/dq_rx.sp; the project's one copy of them, which
+icdqlink.rx and the benches read). Symbol k of a word (k = 0 earliest) is the
 low-threshold bit q[LOW_Q[k]] and the high-threshold bit q[HIGH_Q[k]]: (low, high) = (0, 0)
 level 0, (1, 0) level 1, (1, 1) level 2. The pair (0, 1), a bubble (the high threshold crossed
 and the low not), is unreadable. So is a symbol with an unresolved bit.
@@ -54,7 +56,8 @@ BENCH_CLOCKS = ("vck8", "vck8b", "vck4", "vck4b", "vck2", "vck2b", "vstk", "vstk
 # ---------------------------------------------------------------- words and decoding
 
 def sample_words(t, q, clock, vdd):
-    """The 2 GHz words: q is a sequence of 16 arrays on t (q<0> first), clock the 2 GHz clock.
+    """The 2 GHz words: q is a sequence of 16 arrays on t (q<0> first), clock the receiving
+    slice's word clock ck2i (on whose rising edges the outputs load).
 
     Returns (bits, unresolved): arrays (words, 16) of 0/1 and of bool, one row for each rise of
     the clock whose sampling instant (rise + WORD/2) lies inside the record."""

@@ -10,6 +10,7 @@ import math
 import numpy as np
 
 from icdqlink import worst
+from icdqlink.lanefig import HIGH_Q, LOW_Q
 
 
 def _finite(values, what):
@@ -124,17 +125,12 @@ def residual_offset_mv(trips_v, targets_v):
     return value, k
 
 
-# The order in time of dq_rx's sixteen outputs within one word: symbol k (k = 0 earliest) is
-# (high, low) = (q[HIGH[k]], q[LOW[k]]); level = high + low, read only where it is a
-# thermometer code ((1, 0) is not one). See the comment block of spice/dq_rx.sp.
-LOW = (7, 3, 6, 2, 5, 1, 4, 0)
-HIGH = (15, 11, 14, 10, 13, 9, 12, 8)
-
-
 def word_symbols(q):
     """The eight PAM-3 levels (0, 1, 2) of one dq_rx word, earliest first, from its outputs
-    q = {index: bit} or a sequence where q[i] is output q_i. A bit that is not 0 or 1, a
-    missing output, or a (high, low) = (1, 0) pair (no level: a slicer fault) raises ValueError."""
+    q = {index: bit} or a sequence where q[i] is output q_i, read with the receiver's one table
+    (icdqlink.lanefig's LOW_Q and HIGH_Q: symbol k is (high, low) = (q[HIGH_Q[k]], q[LOW_Q[k]]),
+    level = high + low). A bit that is not 0 or 1, a missing output, or a (high, low) = (1, 0)
+    pair (no level: a slicer fault) raises ValueError."""
     bits = {}
     for i in range(16):
         try:
@@ -145,7 +141,7 @@ def word_symbols(q):
             raise ValueError(f"q{i} = {b!r} is not a bit")
         bits[i] = b
     out = []
-    for lo, hi in zip(LOW, HIGH):
+    for lo, hi in zip(LOW_Q, HIGH_Q):
         if bits[hi] and not bits[lo]:
             raise ValueError(f"q{hi} = 1 with q{lo} = 0: the high slicer says high, the low one low")
         out.append(bits[hi] + bits[lo])

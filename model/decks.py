@@ -83,16 +83,18 @@ def code_bits(code, width):
 
 
 def measures(log):
-    """`MEAS name value` lines that a deck's control block echoes; a value that is not a number
-    fails."""
+    """`MEAS name value` lines that a deck's control block echoes (the project's one reader of
+    them: the model's block simulations and the driver bench); a value that is not a number, or
+    not finite, fails."""
     out = {}
     for key, value in re.findall(r"^MEAS (\S+) (\S+)\s*$", log, re.M):
         try:
-            out[key] = float(value)
+            number = float(value)
         except ValueError:
             raise SpiceError(f"measure {key} is not a number: {value}")
-        if key in out and not abs(out[key]) < 1e30:
-            raise SpiceError(f"measure {key} is not finite")
+        if not abs(number) < 1e30:
+            raise SpiceError(f"measure {key} is not finite: {value}")
+        out[key] = number
     return out
 
 

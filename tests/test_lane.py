@@ -43,30 +43,6 @@ def test_sample_refuses_times_outside_the_record():
         lane.sample(t, t, [1.5e-9])
 
 
-def _words_for(symbols, low, high):
-    """The 16-bit words a receiver with these orders gives for the symbol stream."""
-    h, l = pam3.to_rails(np.asarray(symbols))
-    words = np.zeros((len(symbols) // 8, 16), dtype=int)
-    for w in range(len(words)):
-        for k in range(8):
-            words[w, low[k]] = h[8 * w + k]
-            words[w, high[k]] = l[8 * w + k]
-    return words
-
-
-def test_rx_symbols_reads_the_receivers_order():
-    low, high = [7, 3, 6, 2, 5, 1, 4, 0], [15, 11, 14, 10, 13, 9, 12, 8]
-    symbols = [0, 1, 2, 0, 2, 1, 1, 0, 2, 2, 0, 1, 0, 0, 1, 2]
-    got = lane.rx_symbols(_words_for(symbols, low, high), low, high)
-    assert list(got) == symbols
-    reversed_time = lane.rx_symbols(_words_for(symbols, low, high), low[::-1], high[::-1])
-    assert list(reversed_time) != symbols               # a swapped order in time is seen
-    with pytest.raises(ValueError):
-        lane.rx_symbols(np.zeros((2, 15), dtype=int), low, high)
-    with pytest.raises(ValueError):
-        lane.rx_symbols(np.zeros((2, 16), dtype=int), low, low)
-
-
 def test_align_symbols_finds_a_known_latency_either_sign():
     rng = np.random.default_rng(1)
     sent = rng.integers(0, 3, 200)

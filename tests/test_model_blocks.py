@@ -153,6 +153,10 @@ def test_measures_refuse_garbled_or_missing_values():
     assert decks.measures("MEAS a 1.5\nMEAS b -2e-3\n") == {"a": 1.5, "b": -2e-3}
     with pytest.raises(SpiceError):
         decks.measures("MEAS a nan-ish\n")
+    for garbled in ("MEAS a nan\n", "MEAS a inf\n", "MEAS a -1e31\n"):
+        with pytest.raises(SpiceError):
+            decks.measures(garbled)
+
     with pytest.raises(SpiceError):
         decks.need({"a": 1.0}, ["a", "b"], "deck")
     with pytest.raises(SpiceError):

@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from icdqlink import rx
+from icdqlink import lanefig, rx
 
 STEP = 0.5 / 128
 
@@ -189,8 +189,8 @@ def test_residual_offset_worst_in_both_orders():
 def word(levels):
     q = [0] * 16
     for k, level in enumerate(levels):
-        q[rx.LOW[k]] = int(level >= 1)
-        q[rx.HIGH[k]] = int(level >= 2)
+        q[lanefig.LOW_Q[k]] = int(level >= 1)
+        q[lanefig.HIGH_Q[k]] = int(level >= 2)
     return q
 
 
