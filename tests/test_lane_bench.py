@@ -1,0 +1,241 @@
+"""Tests of the lane bench's own figure assembly (benches/lane.py, lane_figures) on short
+synthetic records, one for each of the bench's own segments: the words sampled on the clock and
+decoded with the table that the bench passes, the errors summed over the segments, the eye, and
+the energy with the supplies, rails and window that the bench passes to icdqlink.lanefig. Each
+record is built from the answer it must give, so that a slip at the bench's call is seen: a
+strobe supply dropped from the energy, the window halved, the rails exchanged, the words sampled
+on the strobe path's ck2 instead of the receiver's ck2i, the receiver's tables exchanged."""
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from icdqlink import lanefig, pam3
+from icdqlink.lane import UI, WORD
+from icdqlink.spice import SpiceError
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import lane as bench  # noqa: E402
+
+VDD, VDDQ = 0.7, 0.5
+STEP = 1e-12
+# symbol 0 of every segment centred on slice B's pad here (the bench looks for it 0.2 to 1.0 ns
+# after the transmitter's latency: 1.205 to 2.005 ns)
+T_SYMBOL0 = 1.6e-9
+LEVELS = (0.0, 0.080, 0.200)          # pad levels: lower eye 80 mV, upper eye 120 mV
+EDGE = 10e-12
+LATENCY = 12                          # received symbol n + 12 answers sent symbol n
+T_CK2I = 0.3e-9                       # the receiver's word clock ck2i rises here and every WORD
+Q_DELAY, Q_EDGE = 30e-12, 15e-12      # the outputs change 30 ps after each rise of ck2i
+# the strobe path's ck2 rises so that ck2 + WORD/2 falls in the middle of the outputs' change:
+# sampled on it, every output that changes is unresolved
+T_CK2 = T_CK2I + Q_DELAY + Q_EDGE / 2 - WORD / 2
+# each supply's current, mA at t = 1 ns and growing as t (so that a window of another length
+# or place has another mean); the three of the strobe path draw more than half of the power,
+# and the vdd sources far more than the vddq ones (so that exchanged rails are seen)
+CURRENT_MA = {"vdda": 1.0, "vddqa": 0.5, "vddb": 2.0, "vddqb": 0.25, "vddst": 3.0, "vddqst": 0.25, "vddsr": 2.5}
+
+
+def deck_supply_rails():
+    """The rail of each supply source of benches/lane.sp, read from the deck itself."""
+    out = {}
+    for line in (ROOT / "benches" / "lane.sp").read_text().splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0].lower().startswith("v") and words[2] == "0":
+            rail = re.search(r"\{(vddq?)\}", " ".join(words[3:]))
+            if rail and not words[3].lower().startswith("pulse"):
+                out[words[0].lower()] = rail.group(1)
+    return out
+
+
+def ramp(t, knots):
+    """A waveform through (time, value) knots, held flat before the first and after the last."""
+    kt, kv = zip(*knots)
+    return np.interp(t, kt, kv)
+
+
+def pam3_wave(t, symbols):
+    """Symbol n centred at T_SYMBOL0 + n UI, linear edges of EDGE between symbols."""
+    volts = np.asarray(LEVELS)[np.asarray(symbols)]
+    knots = [(0.0, volts[0])]
+    for n in range(1, len(symbols)):
+        tc = T_SYMBOL0 + (n - 0.5) * UI
+        knots += [(tc - EDGE / 2, volts[n - 1]), (tc + EDGE / 2, volts[n])]
+    return ramp(t, knots)
+
+
+def clock(t, t_first):
+    return np.where((t >= t_first) & ((t - t_first) % WORD < WORD / 2), VDD, 0.0)
+
+
+def outputs(t, received):
+    """q0..q15 for a received symbol stream: word w (symbols 8w .. 8w + 7, read with the
+    receiver's table as typed in from spice/dq_rx.sp) loads one Q_DELAY after the w-th rise of
+    ck2i."""
+    low = (7, 3, 6, 2, 5, 1, 4, 0)
+    high = (15, 11, 14, 10, 13, 9, 12, 8)
+    words = len(received) // 8
+    q = []
+    for j in range(16):
+        knots = [(0.0, 0.0)]
+        for w in range(words):
+            k = low.index(j) if j in low else high.index(j)
+            s = received[8 * w + k]
+            bit = int(s >= 1) if j in low else int(s == 2)
+            tc = T_CK2I + w * WORD + Q_DELAY
+            knots += [(tc, knots[-1][1]), (tc + Q_EDGE, VDD * bit)]
+        q.append(ramp(t, knots))
+    return q
+
+
+def records(flip=None):
+    """One synthetic record for each of the bench's segments, with every wave that it reads.
+    flip = (segment, sent symbol index): that checked symbol arrives one level off."""
+    segments, stream = bench.plan()
+    out = []
+    for seg in segments:
+        _, symbols, _ = stream.part(seg.offset_words, seg.words)
+        t = np.arange(0.0, bench.T_CLOCK + seg.words * WORD, STEP)
+        received = np.concatenate([np.zeros(LATENCY, dtype=int), symbols])
+        if flip and flip[0] == seg.index:
+            n = flip[1] + LATENCY
+            received[n] = 1 if received[n] != 1 else 0
+        data = {"time": t, "v(pad_b)": pam3_wave(t, symbols), "v(pad_a)": np.zeros_like(t),
+                bench.CLOCK_WAVE: clock(t, T_CK2I), "v(rck2)": clock(t, T_CK2), "v(rck8)": np.zeros_like(t),
+                "v(xb.cke_b)": np.zeros_like(t), "v(xsr.xrx.ap)": np.full_like(t, VDD / 2),
+                "v(xsr.xrx.an)": np.full_like(t, VDD / 2)}
+        for s in range(4):
+            data[f"v(xb.vr{s})"] = np.full_like(t, 0.06 + 0.04 * s)
+        for name, q in zip(lanefig.Q_NAMES, outputs(t, received)):
+            data[name] = q
+        for name, ma in CURRENT_MA.items():
+            data[f"i({name})"] = -1e-3 * ma * t / 1e-9       # ngspice's sign: a source that delivers
+        out.append(data)
+    return segments, stream, out
+
+
+def expected_energy_pj():
+    """Every supply of the deck at its own rail, its mean current over each segment's checked
+    window (the checked symbols' UIs at the pad), over 24 Gb/s."""
+    rails = {"vdd": VDD, "vddq": VDDQ}
+    supplies = deck_supply_rails()
+    assert set(supplies) == set(CURRENT_MA)
+    first, count = 8 * bench.WARM_WORDS, 8 * bench.SEGMENT_WORDS
+    t0 = T_SYMBOL0 + (first - 0.5) * UI
+    t1 = t0 + count * UI
+    mean_t = (t0 + t1) / 2 / 1e-9                            # the current's mean factor over the window
+    power = sum(rails[supplies[name]] * 1e-3 * ma * mean_t for name, ma in CURRENT_MA.items())
+    return 1e12 * power / 24e9
+
+
+def test_the_bench_reads_the_waves_its_deck_writes():
+    text = (ROOT / "benches" / "lane.sp").read_text()
+    wrdata = re.search(r"^wrdata lane_waves.txt(.*?)^\.endc", text, re.M | re.S).group(1)
+    written = set(re.findall(r"[vi]\([\w.]+\)", wrdata))
+    assert set(bench.WAVES) <= written
+    assert bench.CLOCK_WAVE == "v(xb.ck2i)"
+    assert re.search(r"^xb pad_b .* dq_rx$", text.replace("\n+", " "), re.M)       # xb is the receiving slice
+    rx = (ROOT / "spice" / "dq_rx.sp").read_text()
+    assert re.search(r"^xds0 d0 ckd ck4 ck2i ", rx, re.M)                            # its word flip-flops load on ck2i
+
+
+def test_a_clean_record_decodes_every_checked_bit():
+    segments, stream, recs = records()
+    figures, _ = bench.lane_figures(recs, segments, stream, VDD, VDDQ)
+    assert figures["bits_checked"] == bench.SEGMENTS * bench.SEGMENT_WORDS * 12 == 264
+    assert (figures["bit_errors"], figures["symbol_errors"]) == (0, 0)
+    assert figures["latency_symbols"] == LATENCY
+
+
+def test_one_symbol_a_level_off_in_the_second_segment_is_one_bit_and_one_symbol():
+    segments, stream, _ = records()
+    _, symbols, _ = stream.part(segments[1].offset_words, segments[1].words)
+    first = 8 * bench.WARM_WORDS
+    # a checked symbol whose pair partner is not 1, so that the slip is one bit of the code
+    n = next(k for k in range(first + 10, first + 80) if symbols[k ^ 1] != 1 and symbols[k] != 1)
+    _, _, recs = records(flip=(1, n))
+    figures, _ = bench.lane_figures(recs, segments, stream, VDD, VDDQ)
+    assert (figures["bit_errors"], figures["symbol_errors"]) == (1, 1)
+
+
+def test_words_sampled_on_the_strobe_paths_ck2_would_not_decode():
+    # the record is built so that only ck2i's phase reads the outputs settled: a bench that
+    # sampled on v(rck2) would count errors here
+    segments, stream, recs = records()
+    for data in recs:
+        data[bench.CLOCK_WAVE] = data["v(rck2)"]
+    figures, _ = bench.lane_figures(recs, segments, stream, VDD, VDDQ)
+    assert figures["symbol_errors"] > 50
+
+
+def test_exchanged_receiver_tables_would_not_decode(monkeypatch):
+    segments, stream, recs = records()
+    monkeypatch.setattr(lanefig, "LOW_Q", lanefig.HIGH_Q)
+    monkeypatch.setattr(lanefig, "HIGH_Q", (7, 3, 6, 2, 5, 1, 4, 0))
+    original = lanefig.decode_words
+    monkeypatch.setattr(lanefig, "decode_words", lambda b, u: original(b, u, lanefig.LOW_Q, lanefig.HIGH_Q))
+    figures, _ = bench.lane_figures(recs, segments, stream, VDD, VDDQ)
+    assert figures["symbol_errors"] > 20
+
+
+def test_the_energy_counts_every_supply_at_its_rail_over_the_checked_window():
+    segments, stream, recs = records()
+    figures, _ = bench.lane_figures(recs, segments, stream, VDD, VDDQ)
+    expect = expected_energy_pj()
+    assert figures["energy_pj_per_bit"] == pytest.approx(expect, rel=2e-3)
+    # what the slips would give, each far outside that tolerance
+    rails = {"vdd": VDD, "vddq": VDDQ}
+    supplies = deck_supply_rails()
+    strobe = sum(rails[supplies[n]] * CURRENT_MA[n] for n in ("vddst", "vddqst", "vddsr"))
+    every = sum(rails[supplies[n]] * CURRENT_MA[n] for n in CURRENT_MA)
+    assert strobe / every > 0.3                              # dropping the strobe's supplies: 30 % less
+    first, count = 8 * bench.WARM_WORDS, 8 * bench.SEGMENT_WORDS
+    t0 = T_SYMBOL0 + (first - 0.5) * UI
+    half = (t0 + count * UI / 4) / (t0 + count * UI / 2)
+    assert half < 0.8                                        # the window halved: 20 % less or more
+
+
+def test_the_energy_sees_a_supply_dropped_the_window_halved_or_the_rails_exchanged(monkeypatch):
+    segments, stream, recs = records()
+    expect = expected_energy_pj()
+    # the rails exchanged at the bench's call
+    figures, _ = bench.lane_figures(recs, segments, stream, VDDQ, VDD)
+    assert figures["energy_pj_per_bit"] < 0.9 * expect
+    # the strobe's supplies dropped from the list the bench passes
+    monkeypatch.setattr(lanefig, "SUPPLIES", tuple(s for s in lanefig.SUPPLIES if s[0] not in ("vddst", "vddqst", "vddsr")))
+    original = lanefig.supply_energy
+    monkeypatch.setattr(lanefig, "supply_energy", lambda d, a, b, t0, t1: original(d, a, b, t0, t1, lanefig.SUPPLIES))
+    figures, _ = bench.lane_figures(recs, segments, stream, VDD, VDDQ)
+    assert figures["energy_pj_per_bit"] < 0.75 * expect
+    monkeypatch.undo()
+    # the window halved
+    original_window = lanefig.checked_window
+    monkeypatch.setattr(lanefig, "checked_window", lambda start, count: original_window(start, count // 2))
+    figures, _ = bench.lane_figures(recs, segments, stream, VDD, VDDQ)
+    assert figures["energy_pj_per_bit"] < 0.85 * expect
+
+
+def test_the_eye_is_the_smaller_of_the_two_at_the_pad():
+    segments, stream, recs = records()
+    figures, (t, v, start, checked) = bench.lane_figures(recs, segments, stream, VDD, VDDQ)
+    assert figures["eye_lower_height_mv"] == pytest.approx(80, abs=1)
+    assert figures["eye_upper_height_mv"] == pytest.approx(120, abs=1)
+    assert figures["eye_height_mv"] == pytest.approx(80, abs=1)
+    assert 45 < figures["eye_width_ps"] < 62.5
+    assert len(checked) == bench.SEGMENTS * 8 * bench.SEGMENT_WORDS
+    # the first checked symbol's UI starts half a UI before its centre
+    assert start == pytest.approx(T_SYMBOL0 + (8 * bench.WARM_WORDS - 0.5) * UI, abs=3e-12)
+    assert figures["ref_settle_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_a_record_short_of_a_supply_or_a_segment_fails():
+    segments, stream, recs = records()
+    del recs[1]["i(vddsr)"]
+    with pytest.raises(SpiceError):
+        bench.lane_figures(recs, segments, stream, VDD, VDDQ)
+    segments, stream, recs = records()
+    with pytest.raises(SpiceError):
+        bench.lane_figures(recs[:1], segments, stream, VDD, VDDQ)
