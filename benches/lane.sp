@@ -68,27 +68,33 @@ cwpa pad_a 0 {cwire*cscale}
 xpa pad_a 0 pad_esd
 
 * ---- slice B: receives. Its receive half whole (dq_rx, termination on); of its idle transmit
-* half, what touches the pad: the driver's twelve legs and two FFE legs, every segment off.
-xb pad_b rck8 rck8_b rck4 rck2
-+ r05 r04 r03 r02 r01 r00 r15 r14 r13 r12 r11 r10
-+ r25 r24 r23 r22 r21 r20 r35 r34 r33 r32 r31 r30
-+ t5 t4 t3 t2 t1 t0
-+ qb15 qb14 qb13 qb12 qb11 qb10 qb9 qb8 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0
-+ vdd_b vddq_b 0 dq_rx
-xbu1 vddq_b pad_b lo lo lo lo lo 0 driver_leg
-xbu2 vddq_b pad_b lo lo lo lo lo 0 driver_leg
-xbu3 vddq_b pad_b lo lo lo lo lo 0 driver_leg
-xbu4 vddq_b pad_b lo lo lo lo lo 0 driver_leg
-xbu5 vddq_b pad_b lo lo lo lo lo 0 driver_leg
-xbu6 vddq_b pad_b lo lo lo lo lo 0 driver_leg
-xbu7 vddq_b pad_b lo lo lo lo lo 0 driver_leg
-xbd1 pad_b 0 lo lo lo lo lo 0 driver_leg
-xbd2 pad_b 0 lo lo lo lo lo 0 driver_leg
-xbd3 pad_b 0 lo lo lo lo lo 0 driver_leg
-xbd4 pad_b 0 lo lo lo lo lo 0 driver_leg
-xbd5 pad_b 0 lo lo lo lo lo 0 driver_leg
-xbd6 pad_b 0 lo lo lo lo lo 0 driver_leg
-xbd7 pad_b 0 lo lo lo lo lo 0 driver_leg
+* half, what touches the pad: the driver's legs as spice/driver.sp has them, every segment off.
+* Each group (A, B pull-up; C, D pull-down) has two full legs (driver_leg) and three third-legs
+* (driver_leg3), six full legs' worth on each side (release 0.1's driver had seven full legs a
+* side, and this deck kept seven through release 0.2). Every gate is tied to vss, where the
+* predriver of a segment whose code bit is 0 holds it through its on 3-fin output NMOS (whose
+* resistance is left out here). The pad sees the pull-up legs' sources and, behind the leg
+* resistors, the pull-down legs' drains, as in the driver.
+xbu1 vddq_b pad_b 0 0 0 0 0 0 driver_leg
+xbu2 vddq_b pad_b 0 0 0 0 0 0 driver_leg
+xbu3 vddq_b pad_b 0 0 0 0 0 0 driver_leg
+xbu4 vddq_b pad_b 0 0 0 0 0 0 driver_leg
+xbu5 vddq_b pad_b 0 0 0 0 0 0 driver_leg3
+xbu6 vddq_b pad_b 0 0 0 0 0 0 driver_leg3
+xbu7 vddq_b pad_b 0 0 0 0 0 0 driver_leg3
+xbu8 vddq_b pad_b 0 0 0 0 0 0 driver_leg3
+xbu9 vddq_b pad_b 0 0 0 0 0 0 driver_leg3
+xbu10 vddq_b pad_b 0 0 0 0 0 0 driver_leg3
+xbd1 pad_b 0 0 0 0 0 0 0 driver_leg
+xbd2 pad_b 0 0 0 0 0 0 0 driver_leg
+xbd3 pad_b 0 0 0 0 0 0 0 driver_leg
+xbd4 pad_b 0 0 0 0 0 0 0 driver_leg
+xbd5 pad_b 0 0 0 0 0 0 0 driver_leg3
+xbd6 pad_b 0 0 0 0 0 0 0 driver_leg3
+xbd7 pad_b 0 0 0 0 0 0 0 driver_leg3
+xbd8 pad_b 0 0 0 0 0 0 0 driver_leg3
+xbd9 pad_b 0 0 0 0 0 0 0 driver_leg3
+xbd10 pad_b 0 0 0 0 0 0 0 driver_leg3
 cwpb pad_b 0 {cwire*cscale}
 xpb pad_b 0 pad_esd
 * slice B's deserializer outputs go to the logic: each is loaded as the logic's input would load

@@ -7,10 +7,14 @@ channel's terminations (one .ac at two frequencies):
    current symbol), the
    idle receive half's termination (off) and its four slicers' inputs (held in reset), the wire;
  - the receiving pad (slice B): the termination (every segment on), the four slicers' inputs,
-   the idle driver's legs (every segment off: seven pull-up and seven pull-down, as benches/lane.sp
+   the idle driver's legs (every segment off, each gate at vss: two full legs and three
+   third-legs a group, six full legs' worth a side, as in the driver and as benches/lane.sp
    puts them), the wire.
 
-A 1 A .ac current into each pad gives its admittance Y; the driver's output resistance and the
+The two pads share no net but ground and the ideal supplies (each has its own static inputs,
+reference and slicer clock), so each is measured alone: with a shared static net behind its
+1 kohm, the current into one pad reached the other through the devices' capacitances, and each
+pad's admittance held part of the other's. A 1 A .ac current into each pad gives its admittance Y; the driver's output resistance and the
 termination's resistance are 1 / Re(Y) at 1 MHz, and each pad's own capacitance Im(Y) / w at
 1 GHz (the receive side's slicers and idle legs, the send side's driver and idle receive half;
 on the send side the pull-up legs' source-follower admittance, partly inductive, is in it).
@@ -25,27 +29,33 @@ FREQ_INDEX = (0, 3)     # their points in `ac dec 1 1e6 1e9`
 
 
 def deck(ctx, codes):
-    lines = ["* the loads on both pads (model/pads.py)", *ctx.includes(), "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}",
-             decks.static("hi", 1), decks.static("lo", 0), decks.static("ckb", 1),
-             f"vref sref 0 {ctx.vddq / 4:.6g}", "rref sref vref 1k"]
+    lines = ["* the loads on both pads, each with nets of its own (model/pads.py)", *ctx.includes(),
+             "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}"]
+    for p in ("tx", "rx"):
+        lines += [decks.static(f"hi_{p}", 1), decks.static(f"lo_{p}", 0), decks.static(f"ckb_{p}", 1),
+                  f"vref_{p} sref_{p} 0 {ctx.vddq / 4:.6g}", f"rref_{p} sref_{p} vref_{p} 1k"]
     # sending pad: A and C legs on (the middle level), B and D off, FFE off (the third-legs as
     # the full legs)
     for group, top, bot in (("a", "vddq", "ptx"), ("b", "vddq", "ptx"), ("c", "ptx", "0"), ("d", "ptx", "0")):
         on = group in ("a", "c")
-        gates = " ".join("hi" if (b and on) else "lo" for b in decks.code_bits(codes[f"zq_{group}"], 5))
+        gates = " ".join("hi_tx" if (b and on) else "lo_tx" for b in decks.code_bits(codes[f"zq_{group}"], 5))
         for k in range(2):
             lines.append(f"x{group}{k} {top} {bot} {gates} 0 driver_leg")
         for k in range(3):
             lines.append(f"x{group}t{k} {top} {bot} {gates} 0 driver_leg3")
-    lines += ["xttx ptx lo lo lo lo lo lo 0 termination"]
+    lines += ["xttx ptx lo_tx lo_tx lo_tx lo_tx lo_tx lo_tx 0 termination"]
     for s in range(4):
-        lines.append(f"xstx{s} ptx vref ckb qt{s} qtb{s} vdd 0 strongarm")
+        lines.append(f"xstx{s} ptx vref_tx ckb_tx qt{s} qtb{s} vdd 0 strongarm")
     # receiving pad
-    lines.append("xtrx prx hi hi hi hi hi hi 0 termination")
+    lines.append("xtrx prx hi_rx hi_rx hi_rx hi_rx hi_rx hi_rx 0 termination")
     for s in range(4):
-        lines.append(f"xsrx{s} prx vref ckb qr{s} qrb{s} vdd 0 strongarm")
-    for k in range(7):
-        lines += [f"xbu{k} vddq prx lo lo lo lo lo 0 driver_leg", f"xbd{k} prx 0 lo lo lo lo lo 0 driver_leg"]
+        lines.append(f"xsrx{s} prx vref_rx ckb_rx qr{s} qrb{s} vdd 0 strongarm")
+    # the idle driver: per group two full legs and three third-legs, every gate at vss
+    for group, top, bot in (("a", "vddq", "prx"), ("b", "vddq", "prx"), ("c", "prx", "0"), ("d", "prx", "0")):
+        for k in range(2):
+            lines.append(f"xi{group}{k} {top} {bot} 0 0 0 0 0 0 driver_leg")
+        for k in range(3):
+            lines.append(f"xi{group}t{k} {top} {bot} 0 0 0 0 0 0 driver_leg3")
     # one .ac for both frequencies, points 0 and 3 of `dec 1` (one operating point; an .op and an
     # .ac at each frequency solved it three times, to the same values)
     lines += ["cwt ptx 0 {cwire*cscale}", "cwr prx 0 {cwire*cscale}", "itx 0 ptx dc 0 ac 1", "irx 0 prx dc 0 ac 1",

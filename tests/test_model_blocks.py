@@ -264,7 +264,37 @@ def test_pads_sending_driver_is_the_new_driver_at_the_middle_level():
         parts = line.split()
         if parts and parts[-1] in cells and "ptx" in parts[1:3]:
             cells[parts[-1]] += 1
-            if "hi" in parts[3:8]:
+            if "hi_tx" in parts[3:8]:
                 on[parts[0][1]] += 3 if parts[-1] == "driver_leg" else 1
     assert cells == {"driver_leg": 8, "driver_leg3": 12}
     assert on == {"a": 9, "b": 0, "c": 9, "d": 0}
+
+
+def test_pads_receiving_pad_carries_the_idle_driver_and_each_pad_stands_alone():
+    """The receiving pad carries the driver's legs as the driver has them (two full legs and
+    three third-legs a group, six full legs' worth a side), every gate at vss; and the two pads
+    share no net but ground and the ideal supplies, so that each pad's admittance is its own."""
+    from model import pads
+    codes = {k: 31 for k in ("zq_a", "zq_b", "zq_c", "zq_d")}
+    deck = pads.deck(_Deckless(), codes)
+    cells = {("up", "driver_leg"): 0, ("up", "driver_leg3"): 0, ("down", "driver_leg"): 0, ("down", "driver_leg3"): 0}
+    parent = {}
+
+    def root(n):
+        while parent.setdefault(n, n) != n:
+            n = parent[n]
+        return n
+
+    for line in deck.splitlines():
+        parts = line.split()
+        if not parts or parts[0][0] in "*.+" or parts[0].startswith(("let", "echo", "ac")):
+            continue
+        nets = parts[1:-1] if parts[0][0] == "x" else parts[1:3]
+        if parts[-1] in ("driver_leg", "driver_leg3") and "prx" in parts[1:3]:
+            cells[("up" if parts[2] == "prx" else "down", parts[-1])] += 1
+            assert parts[3:8] == ["0"] * 5, line
+        inner = [n for n in nets if n not in ("0", "vdd", "vddq")]
+        for a, b in zip(inner, inner[1:]):
+            parent[root(a)] = root(b)
+    assert cells == {("up", "driver_leg"): 4, ("up", "driver_leg3"): 6, ("down", "driver_leg"): 4, ("down", "driver_leg3"): 6}
+    assert root("ptx") != root("prx")
