@@ -33,7 +33,12 @@ Figures:
    than twice the run's span of evaluations, the run shows no settling and the DAC's bound,
    model.refdac, stands for it). Where the phase still moves without a decay at the run's end,
    the strobe's settling is taken from its coupling pole and the largest error a phase can have
-   (half a period): t = t_last + tau ln((period / 2) / tol). The DAC's settled value at
+   (half a period): t = t_last + tau ln((period / 2) / tol). Where the path has not restarted
+   at all by the code-0 window and the pole's decay is longer than the run, the same estimate
+   from the run's end, with tol half the specification's 2 ps step (the run gives no step), is
+   raised as NoRestart: the model bench prints it as idle_exit_word_clocks, a figure beyond the
+   run, and no other row (the path's phases, duty and delays cannot be measured); where the pole
+   is shorter, nothing explains the stop and the bench stops. The DAC's settled value at
    the evaluating instant against its DC level (the kickback's ripple there) is an offset of the
    threshold, which the view's slicer offsets carry.
 """
@@ -54,6 +59,30 @@ MAX_STEP = 1e-12              # the transient's largest step (halved: the settli
 # stage i of delay_line (spice/delay_line.sp), from its input: the code bit it carries
 STAGE_BITS = (4, 5, 3, 5, 4, 5, 2, 5, 4, 5, 3, 5, 4, 5, 1, 5, 0, 1)
 NODES = ["xdqs.rx"] + [f"xdqs.xdl.n{k}" for k in range(1, 18)] + ["xdqs.dl"]
+# the specification's delay step ("about 2 ps"): half of it is the phase tolerance of a restart
+# estimated where the run gives no delay step (NoRestart)
+NOMINAL_STEP = 2e-12
+
+
+class NoRestart(SpiceError):
+    """The strobe path has not restarted within the run (no slicer clock edge in the code-0
+    window), where the receiver's input coupling pole says that it takes longer than the run:
+    `settle` is the restart estimated from that pole, from the restart (s), a figure beyond the
+    run; `rx_tau` the pole."""
+
+    def __init__(self, message, settle, rx_tau):
+        super().__init__(message)
+        self.settle, self.rx_tau = settle, rx_tau
+
+
+def restart_estimate(rx_tau, run_span=T_SWITCH - T_RESTART, tol=NOMINAL_STEP / 2):
+    """The restart of a strobe path that the run shows still stopped, from the receiver's input
+    coupling pole rx_tau: the run's span, then the largest error a phase can have (half a
+    period) decaying along the pole to within tol, t = run_span + rx_tau ln((PERIOD / 2) / tol)
+    (the estimate that measure() uses where the phase still moves at the run's end)."""
+    if not (rx_tau > 0 and run_span > 0 and tol > 0):
+        raise SpiceError("strobe restart estimate: needs a positive pole, span and tolerance")
+    return run_span + rx_tau * np.log((PERIOD / 2) / tol)
 
 
 def deck(ctx, dac_codes):
@@ -244,8 +273,15 @@ def measure(ctx, waves, slicer_instant, dac_lsb, dac_tau, rx_tau):
         falls = falls[~rising]
         pick = falls[(falls >= late0[0]) & (falls < late0[1])]
         if len(pick) < MEASURE_PERIODS - 1:
-            raise SpiceError(f"strobe: {name} does not fall in the code-0 window: the strobe path has not "
-                             f"restarted {1e9 * (T_SWITCH - T_RESTART):.1f} ns after idle exit")
+            # not restarted: a figure where the receiver's coupling pole says that the restart
+            # takes longer than the run (NoRestart); otherwise the pole does not explain it: a stop
+            message = (f"strobe: {name} does not fall in the code-0 window: the strobe path has not "
+                       f"restarted {1e9 * (T_SWITCH - T_RESTART):.1f} ns after idle exit")
+            settle = restart_estimate(rx_tau)
+            if rx_tau * np.log((PERIOD / 2) / (NOMINAL_STEP / 2)) > T_SWITCH - T_RESTART:
+                raise NoRestart(message + f" (input coupling pole {1e9 * rx_tau:.3g} ns: restart estimated at "
+                                          f"{1e9 * settle:.4g} ns)", settle, rx_tau)
+            raise SpiceError(message + f", which its input coupling pole ({1e12 * rx_tau:.0f} ps) does not explain")
         res[name] = pick
     even = circular_mean(phase(res["cke_b"] + slicer_instant, src), UI)
     odd = circular_mean(phase(res["cko_b"] + slicer_instant, src), UI)

@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -35,3 +37,39 @@ def test_fails_on_a_garbled_supply(tmp_path):
                SIGNOFF_VDDQ="0.5")
     done = bench(env)
     assert done.returncode != 0 and done.stdout == ""
+
+
+def test_a_strobe_that_does_not_restart_prints_a_failing_idle_exit_figure(tmp_path, monkeypatch, capsys):
+    """The strobe path stopped past its run (model.strobe.NoRestart): the bench prints
+    idle_exit_word_clocks from the restart that it carries, in whole word clocks (1 ns), and exits 0."""
+    from model import __main__ as bench
+    from model import stage, strobe
+
+    def stopped(*args, **kwargs):
+        raise strobe.NoRestart("strobe: cke_b does not fall in the code-0 window", 1.2424e-6, 300e-9)
+
+    monkeypatch.setattr(stage, "run", stopped)
+    for k, v in dict(DIR=str(tmp_path), HEADER="h", NETLIST="n", CORNER="tt", VDD="0.7", VDDQ="0.5").items():
+        monkeypatch.setenv(f"SIGNOFF_{k}", v)
+    assert bench.main() == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert out["idle_exit_word_clocks"] == "1243" and int(out["idle_exit_word_clocks"]) > 64
+    assert out["strobe_restarted"] == "0"
+    assert float(out["settle_strobe_ps"]) == pytest.approx(1.2424e6)
+    assert "timing_margin_ui" not in out
+
+
+def test_any_other_failure_of_the_stage_prints_no_figure(tmp_path, monkeypatch, capsys):
+    from model import __main__ as bench
+    from model import stage
+    from icdqlink.spice import SpiceError
+
+    def broken(*args, **kwargs):
+        raise SpiceError("strobe: cke_b does not fall, which its input coupling pole does not explain")
+
+    monkeypatch.setattr(stage, "run", broken)
+    for k, v in dict(DIR=str(tmp_path), HEADER="h", NETLIST="n", CORNER="tt", VDD="0.7", VDDQ="0.5").items():
+        monkeypatch.setenv(f"SIGNOFF_{k}", v)
+    assert bench.main() == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "does not explain" in captured.err

@@ -298,3 +298,34 @@ def test_pads_receiving_pad_carries_the_idle_driver_and_each_pad_stands_alone():
             parent[root(a)] = root(b)
     assert cells == {("up", "driver_leg"): 4, ("up", "driver_leg3"): 6, ("down", "driver_leg"): 4, ("down", "driver_leg3"): 6}
     assert root("ptx") != root("prx")
+
+
+def _stopped_strobe_waves():
+    """A strobe run whose bench source runs from T_RESTART but whose slicer clocks never move."""
+    t = np.arange(0.0, strobe.T_END, 1e-12)
+    src = np.where((t > strobe.T_RESTART) & ((t - strobe.T_RESTART) % strobe.PERIOD < strobe.PERIOD / 2), 0.7, 0.0)
+    return {"time": t, "v(sck)": src, "v(sckb)": 0.7 - src, "v(cke_b)": np.full_like(t, 0.7),
+            "v(cko_b)": np.full_like(t, 0.7)}
+
+
+def test_a_strobe_that_does_not_restart_gives_its_restart_from_the_coupling_pole():
+    ctx = type("Ctx", (), {"vdd": 0.7})()
+    tau = 300e-9                                       # a slow input coupling: far longer than the run
+    with pytest.raises(strobe.NoRestart) as stopped:
+        strobe.measure(ctx, _stopped_strobe_waves(), 10e-12, 4e-3, 1e-9, tau)
+    # the run's 2.0 ns, then half a period (62.5 ps) decaying to half of 2 ps: 2 ns + tau ln(62.5)
+    expect = (strobe.T_SWITCH - strobe.T_RESTART) + tau * np.log(62.5 / 1.0)
+    assert stopped.value.settle == pytest.approx(expect, rel=1e-9)
+    assert stopped.value.settle == pytest.approx(1.2424e-6, rel=1e-3)
+    assert stopped.value.rx_tau == tau
+    assert strobe.restart_estimate(2 * tau) > 1.9 * stopped.value.settle      # twice the pole, about twice the time
+
+
+def test_a_strobe_that_does_not_restart_with_a_fast_coupling_pole_stops_the_bench():
+    ctx = type("Ctx", (), {"vdd": 0.7})()
+    with pytest.raises(SpiceError) as stopped:
+        strobe.measure(ctx, _stopped_strobe_waves(), 10e-12, 4e-3, 1e-9, 0.3e-9)
+    assert not isinstance(stopped.value, strobe.NoRestart)
+    assert "does not explain" in str(stopped.value)
+    with pytest.raises(SpiceError):
+        strobe.restart_estimate(0.0)
