@@ -5,7 +5,8 @@ bit k holding a(n-1-k) (bit 0 the newest, bit 6 the oldest); the seed is that re
 the first output bit, so the seed itself is not output. Each step outputs the new bit
 a(n) = bit 6 xor bit 5 and shifts it in at bit 0. A non-zero seed gives the maximal length:
 period 2^7 - 1 = 127, with 64 ones and 63 zeros in each period. Seed 0x7F starts
-0000001 0000011 (worked by hand from the recurrence).
+0000001 0000011 (derived step by step from the recurrence in tests/cases/prbs7_first_bits.txt,
+which the tests hold this function to).
 """
 import numpy as np
 

@@ -1,7 +1,7 @@
 """Tests of the model's channel code (model/channel.py): scikit-rf's step response superposed over
 an input, against known answers (an attenuator, a pure delay, a first-order RC low-pass with its
-closed-form pulse response), the terminated transfer of equation (1) against circuits solved by
-hand, and garbled inputs, which must fail."""
+closed-form pulse response), the terminated transfer of equation (1) against circuits solved in
+closed form, and garbled inputs, which must fail."""
 import numpy as np
 import pytest
 

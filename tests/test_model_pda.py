@@ -1,4 +1,5 @@
-"""Tests of the peak-distortion analysis (model/pda.py) on synthetic responses worked by hand, and
+"""Tests of the peak-distortion analysis (model/pda.py) on synthetic responses whose expected
+figures are derived from the responses' steps (the derivations in the comments), and
 of its worst-of picks with unequal values in both orders."""
 import numpy as np
 import pytest
@@ -36,7 +37,7 @@ def test_a_clean_channel_leaves_the_levels_apart():
     assert low.width == pytest.approx(UI, abs=0.05 * UI)
 
 
-def test_one_post_cursor_closes_both_eyes_by_hand():
+def test_one_post_cursor_closes_both_eyes_as_derived():
     # pulse cursors 0.8 (main) and 0.2 (first post-cursor): each eye is
     # (V2 - V1) 0.8 - (V2 - V0) 0.2 = 0.8 D - 0.4 D = 0.4 D
     e = steps((0.8, D), (0.2, D + UI))
@@ -48,7 +49,7 @@ def test_one_post_cursor_closes_both_eyes_by_hand():
 
 
 def test_unequal_edges_close_the_upper_eye_more():
-    # rising edges carry a 0.2 tail one UI late, falling ones none. Worked by hand at mid-symbol:
+    # rising edges carry a 0.2 tail one UI late, falling ones none. Derived at mid-symbol:
     # level 0: from 2 or 1 the fall is complete: 0; level 1: from 0 (rising) 0.8 D, from 2 D;
     # level 2: from 0 1.6 D, from 1 1.8 D. Lower eye 0.8 D - 0 = 0.8 D, upper 1.6 D - D = 0.6 D.
     er = steps((0.8, D), (0.2, D + UI))
@@ -72,7 +73,7 @@ def test_unequal_edges_close_the_upper_eye_more():
 
 def test_ffe_tap_cancels_the_post_cursor():
     # v[a, p] = D (a - 0.25 p): a tap of a quarter of the step on the previous symbol against a
-    # 0.2 / 0.8 post-cursor. By hand: y = 0.8 V(a0, a-1) + 0.2 V(a-1, a-2)
+    # 0.2 / 0.8 post-cursor. Derived: y = 0.8 V(a0, a-1) + 0.2 V(a-1, a-2)
     # = D (0.8 a0 - 0.2 a-1 + 0.2 a-1 - 0.05 a-2) = D (0.8 a0 - 0.05 a-2): the first post-cursor
     # is cancelled and the tap's own echo two symbols back closes each eye by 2 x 0.05 D:
     # 0.8 D - 0.1 D = 0.7 D (against 0.4 D without the tap)
@@ -144,7 +145,7 @@ def test_pattern_eye_of_a_clean_channel_and_of_a_post_cursor():
     # the 0 <-> 2 edges cross a threshold at a quarter (or three quarters) of their 10 ps swing,
     # 2.5 ps off their 50 % point, each side: UI - 5 ps
     assert w == pytest.approx(UI - 5e-12, abs=0.5e-12)
-    # a 20 % post-cursor, by hand: each eye 0.8 x 0.2 x 0.5 - 0.2 x 0.4 x 0.5 = 0.04 V at most
+    # a 20 % post-cursor, derived from the steps: each eye 0.8 x 0.2 x 0.5 - 0.2 x 0.4 x 0.5 = 0.04 V at most
     # (the lane's pattern need not meet the worst case, so at most that, and above 0)
     e2 = 0.4 * ramp(D) + 0.1 * ramp(D + UI)
     h2, _, _ = pattern.eye(t, e2, e2, v, xs, 0.5, 0.0, centre=D + UI / 2)

@@ -1,4 +1,4 @@
-"""PRBS7: hand-worked first bits, period, balance and maximal length, and bad seeds."""
+"""PRBS7: first bits derived from the recurrence, period, balance and maximal length, and bad seeds."""
 from pathlib import Path
 
 import numpy as np
@@ -9,15 +9,15 @@ from icdqlink.prbs import prbs7
 CASES = Path(__file__).parent / "cases"
 
 
-def hand_worked():
+def derived_bits():
     rows = [line.split() for line in (CASES / "prbs7_first_bits.txt").read_text().splitlines()
             if line.strip() and not line.startswith("#")]
     return {int(seed, 16): [int(c) for c in bits] for seed, bits in rows}
 
 
 @pytest.mark.parametrize("seed", [0x7F, 0x01])
-def test_first_bits_worked_by_hand(seed):
-    expected = hand_worked()[seed]
+def test_first_bits_derived_from_the_recurrence(seed):
+    expected = derived_bits()[seed]
     assert len(expected) == 14
     assert prbs7(14, seed).tolist() == expected
 

@@ -4,8 +4,9 @@ Each file here was written for the tests of the `icdqlink` package, and none com
 elsewhere: every one was typed but ngspice_meas_failed_log.txt, which is ngspice 45's standard
 output of the deck MEAS_FAILED in tests/test_spice.py (`ngspice -b DECK 2>/dev/null`).
 
-- `prbs7_first_bits.txt`: the first 14 bits of PRBS7 (x^7 + x^6 + 1) for two seeds, worked by
-  hand from the recurrence a(n) = a(n-6) xor a(n-7), with the seed's bit k holding a(n-1-k).
+- `prbs7_first_bits.txt`: the first 14 bits of PRBS7 (x^7 + x^6 + 1) for two seeds, derived
+  step by step from the recurrence a(n) = a(n-6) xor a(n-7), with the seed's bit k holding
+  a(n-1-k); the derivation is written out in the file's comments.
 - `wrdata_good.txt`: a short file in the layout that ngspice's `wrdata` writes with
   `set wr_singlescale` and `set wr_vecnames` (a header line, then one row per time point).
 - `wrdata_garbled.txt`: the same with a word that is not a number on one row.
