@@ -5,10 +5,11 @@ rj_ps_rms, idle_exit_word_clocks, then the model's eye on the lane's pattern (ey
 eye_width_ps, eye_upper: 1 for the upper eye), its peak-distortion eye (pda_*), the codes and
 the blocks' figures; the budget table goes to stderr (and budget.md in the run folder). Any
 failure ends it with a one-line reason on stderr, exit status 1, and no figure, but one: a strobe
-path that has not restarted within its run where its receiver's coupling pole is longer than the
-run (model.strobe.NoRestart) prints idle_exit_word_clocks from that pole (a figure beyond the
-run, in whole word clocks), strobe_restarted = 0, settle_strobe_ps and strobe_rx_tau_ps, and
-exits 0; the other rows, which need the running path, are not printed.
+path that has not restarted within its run (model.strobe.NoRestart) prints idle_exit_word_clocks
+from the receiver's settling in the long restart run (a figure beyond the strobe run, in whole
+word clocks; 67 where that run, 66 word clocks long, has not settled), strobe_restarted = 0,
+strobe_restart_settled and settle_strobe_ps, and exits 0; the other rows, which need the
+running path, are not printed.
 """
 import math
 import os
@@ -30,14 +31,16 @@ def main():
         from model import stage, strobe
         res = stage.run(env["DIR"], env["HEADER"], env["NETLIST"], env["CORNER"], float(env["VDD"]), float(env["VDDQ"]))
     except strobe.NoRestart as stopped:
-        # the strobe path has not restarted within its run: idle exit takes at least the restart
-        # that its receiver's coupling pole gives (the logic's own sequence, not run, would add
-        # to it), a figure beyond the run; nothing after the strobe run can be measured
+        # the strobe path has not restarted within its run: idle exit takes at least the
+        # receiver's settling in the long restart run (the logic's own sequence, not run, would
+        # add to it), a figure beyond the strobe run; nothing after the strobe run is measured
         print(f"model: {str(stopped).splitlines()[0]}", file=sys.stderr)
+        if stopped.settle is None:
+            return 1
         print(f"idle_exit_word_clocks = {int(math.ceil(stopped.settle / stage.WORD))}")
         print("strobe_restarted = 0")
+        print(f"strobe_restart_settled = {1 if stopped.settled else 0}")
         print(f"settle_strobe_ps = {1e12 * stopped.settle:.6g}")
-        print(f"strobe_rx_tau_ps = {1e12 * stopped.rx_tau:.6g}")
         return 0
     except Exception as failure:  # any failure: one line, no figure
         text = str(failure).strip().splitlines()

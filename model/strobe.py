@@ -33,12 +33,17 @@ Figures:
    than twice the run's span of evaluations, the run shows no settling and the DAC's bound,
    model.refdac, stands for it). Where the phase still moves without a decay at the run's end,
    the strobe's settling is taken from its coupling pole and the largest error a phase can have
-   (half a period): t = t_last + tau ln((period / 2) / tol). Where the path has not restarted
-   at all by the code-0 window and the pole's decay is longer than the run, the same estimate
-   from the run's end, with tol half the specification's 2 ps step (the run gives no step), is
-   raised as NoRestart: the model bench prints it as idle_exit_word_clocks, a figure beyond the
-   run, and no other row (the path's phases, duty and delays cannot be measured); where the pole
-   is shorter, nothing explains the stop and the bench stops. The DAC's settled value at
+   (half a period): t = t_last + tau ln((period / 2) / tol).
+ - A path that has not restarted by the code-0 window (no slicer clock edge there): its phases,
+   duty and delays cannot be measured. A second, long run (restart_deck: the bench source,
+   strobe_tx, the pair and strobe_rx with the delay line's first stage, from idle for 66 word
+   clocks) gives the receiver's settling (restart_settling: each edge kind's phase within half
+   the specification's 2 ps step of its final value; not settled where it is still outside at
+   the run's end), raised as NoRestart: the model bench prints it as idle_exit_word_clocks, a
+   figure beyond the strobe run (66 ns and a period where the long run has not settled), and no
+   other row. (The small-signal coupling pole at the idle point understates a slow restart: with
+   the receiver's bias resistors at 10 Mohm it is 9.5 ns at tt, while the long run settled 72 ns
+   after the restart; docs/model.md.) The DAC's settled value at
    the evaluating instant against its DC level (the kickback's ripple there) is an offset of the
    threshold, which the view's slicer offsets carry.
 """
@@ -59,30 +64,76 @@ MAX_STEP = 1e-12              # the transient's largest step (halved: the settli
 # stage i of delay_line (spice/delay_line.sp), from its input: the code bit it carries
 STAGE_BITS = (4, 5, 3, 5, 4, 5, 2, 5, 4, 5, 3, 5, 4, 5, 1, 5, 0, 1)
 NODES = ["xdqs.rx"] + [f"xdqs.xdl.n{k}" for k in range(1, 18)] + ["xdqs.dl"]
-# the specification's delay step ("about 2 ps"): half of it is the phase tolerance of a restart
-# estimated where the run gives no delay step (NoRestart)
+# the specification's delay step ("about 2 ps"): half of it is the phase tolerance of the long
+# restart run (restart_deck), which gives no delay step of its own
 NOMINAL_STEP = 2e-12
+# the long restart run: 66 word clocks (1 ns) from the restart, past the specification's 64
+RESTART_SPAN = 66e-9
 
 
 class NoRestart(SpiceError):
-    """The strobe path has not restarted within the run (no slicer clock edge in the code-0
-    window), where the receiver's input coupling pole says that it takes longer than the run:
-    `settle` is the restart estimated from that pole, from the restart (s), a figure beyond the
-    run; `rx_tau` the pole."""
+    """The strobe path has not restarted within the strobe run (no slicer clock edge in the
+    code-0 window). `settle` is the receiver's settling from the restart in the long restart run
+    (restart_settling), or that run's span (RESTART_SPAN) plus a period where it has not
+    settled by its end (s); `settled` says which."""
 
-    def __init__(self, message, settle, rx_tau):
+    def __init__(self, message, settle=None, settled=False):
         super().__init__(message)
-        self.settle, self.rx_tau = settle, rx_tau
+        self.settle, self.settled = settle, settled
 
 
-def restart_estimate(rx_tau, run_span=T_SWITCH - T_RESTART, tol=NOMINAL_STEP / 2):
-    """The restart of a strobe path that the run shows still stopped, from the receiver's input
-    coupling pole rx_tau: the run's span, then the largest error a phase can have (half a
-    period) decaying along the pole to within tol, t = run_span + rx_tau ln((PERIOD / 2) / tol)
-    (the estimate that measure() uses where the phase still moves at the run's end)."""
-    if not (rx_tau > 0 and run_span > 0 and tol > 0):
-        raise SpiceError("strobe restart estimate: needs a positive pole, span and tolerance")
-    return run_span + rx_tau * np.log((PERIOD / 2) / tol)
+def restart_deck(ctx):
+    """The strobe path's part with memory from idle, for RESTART_SPAN after the restart: the
+    strobe run's bench source, strobe_tx, pads, strobe_pair and pads into strobe_rx, whose
+    output rx drives the delay line's first stage (a delay_cell4, its load off) as in dqs_rx."""
+    vdd = ctx.vdd
+    half = PERIOD / 2 - EDGE
+    lines = ["* the strobe receiver's restart from idle, long run (model/strobe.py)",
+             *ctx.includes("strobe_pair", "pad_esd"), "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}",
+             f"vsck sck 0 pulse(0 {{vdd}} {T_RESTART:.4e} {EDGE:.3e} {EDGE:.3e} {half:.4e} {PERIOD:.4e})",
+             f"vsckb sckb 0 pulse({{vdd}} 0 {T_RESTART:.4e} {EDGE:.3e} {EDGE:.3e} {half:.4e} {PERIOD:.4e})",
+             "rsck sck ck 50", "rsckb sckb ck_b 50",
+             "xtx ck ck_b ptp ptn vdd vddq 0 strobe_tx", "xe1 ptp 0 pad_esd", "xe2 ptn 0 pad_esd",
+             "xl ptp ptn prp prn 0 strobe_pair", "xe3 prp 0 pad_esd", "xe4 prn 0 pad_esd",
+             "xrx prp prn rx rx_b vdd 0 strobe_rx", "xd1 rx n1 0 vdd 0 delay_cell4"]
+    for net in ("ck", "ck_b", "ptp", "ptn", "prp", "prn", "rx", "rx_b", "n1"):
+        lines.append(f"cw_{net} {net} 0 {{cwire*cscale}}")
+    lines += [".ic v(xrx.cp)=0 v(xrx.cn)={vdd}", f".options gminsteps=0 minbreak={MAX_STEP:.3g}",
+              f".tran {MAX_STEP / 2:.3g} {T_RESTART + RESTART_SPAN:.5e} 0 {MAX_STEP:.3g}", ".control", "run",
+              "set wr_singlescale", "set wr_vecnames", "wrdata strobe_restart.waves.txt v(sck) v(sckb) v(rx)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def restart_settling(t, sck, sckb, rx, vdd, tol=NOMINAL_STEP / 2, span=RESTART_SPAN):
+    """From the long restart run: (settle, settled). Each edge of the receiver's output, rising
+    and falling apart, has its phase against the bench source's crossings, period by period;
+    each kind is settled from the first period after which it stays within tol of its final
+    value (settling()); settle is the later of the two, from the restart. A kind with fewer than
+    four edges, or one still outside tol at the run's end, is not settled: (span + PERIOD,
+    False)."""
+    src, _ = crossings(t, np.asarray(sck) - np.asarray(sckb), 0.0)
+    src = src[src > T_RESTART]
+    if len(src) < 4:
+        raise SpiceError("strobe restart: the bench source does not run")
+    edges, rising = crossings(t, np.asarray(rx), vdd / 2)
+    keep = edges > src[0]
+    edges, rising = edges[keep], rising[keep]
+    worst = 0.0
+    for sel in (rising, ~rising):
+        e = edges[sel]
+        if len(e) < 4:
+            return span + PERIOD, False
+        ph = phase(e, src, PERIOD)
+        ph = np.unwrap(ph * 2 * np.pi / PERIOD) * PERIOD / (2 * np.pi)
+        try:
+            when, final = settling(e - T_RESTART, ph, tol)
+        except SpiceError:
+            return span + PERIOD, False
+        if abs(ph[-1] - final) > tol or when > e[-1] - T_RESTART:
+            return span + PERIOD, False
+        worst = max(worst, when)
+    return worst, True
 
 
 def deck(ctx, dac_codes):
@@ -273,15 +324,9 @@ def measure(ctx, waves, slicer_instant, dac_lsb, dac_tau, rx_tau):
         falls = falls[~rising]
         pick = falls[(falls >= late0[0]) & (falls < late0[1])]
         if len(pick) < MEASURE_PERIODS - 1:
-            # not restarted: a figure where the receiver's coupling pole says that the restart
-            # takes longer than the run (NoRestart); otherwise the pole does not explain it: a stop
-            message = (f"strobe: {name} does not fall in the code-0 window: the strobe path has not "
-                       f"restarted {1e9 * (T_SWITCH - T_RESTART):.1f} ns after idle exit")
-            settle = restart_estimate(rx_tau)
-            if rx_tau * np.log((PERIOD / 2) / (NOMINAL_STEP / 2)) > T_SWITCH - T_RESTART:
-                raise NoRestart(message + f" (input coupling pole {1e9 * rx_tau:.3g} ns: restart estimated at "
-                                          f"{1e9 * settle:.4g} ns)", settle, rx_tau)
-            raise SpiceError(message + f", which its input coupling pole ({1e12 * rx_tau:.0f} ps) does not explain")
+            # not restarted: figures() measures the restart in the long run (NoRestart)
+            raise NoRestart(f"strobe: {name} does not fall in the code-0 window: the strobe path has not "
+                            f"restarted {1e9 * (T_SWITCH - T_RESTART):.1f} ns after idle exit")
         res[name] = pick
     even = circular_mean(phase(res["cke_b"] + slicer_instant, src), UI)
     odd = circular_mean(phase(res["cko_b"] + slicer_instant, src), UI)
@@ -361,6 +406,15 @@ def waves(ctx, dac_codes):
 def figures(ctx, run_waves, slicer_instant, dac_lsb, dac_tau, rx_tau):
     """measure() on the strobe run's waveforms, with the receiver's coupling pole rx_tau
     (rx_coupling()) in the result."""
-    out = measure(ctx, run_waves, slicer_instant, dac_lsb, dac_tau, rx_tau)
+    try:
+        out = measure(ctx, run_waves, slicer_instant, dac_lsb, dac_tau, rx_tau)
+    except NoRestart as stopped:
+        # the path has not restarted within the strobe run: its restart from the long run
+        ctx.run(restart_deck(ctx), "strobe_restart")
+        w = ctx.waves("strobe_restart", ["v(sck)", "v(sckb)", "v(rx)"])
+        settle, settled = restart_settling(w["time"], w["v(sck)"], w["v(sckb)"], w["v(rx)"], ctx.vdd)
+        raise NoRestart(f"{stopped}; in the long restart run the receiver "
+                        + (f"settled {1e9 * settle:.3f} ns after the restart" if settled else
+                           f"had not settled {1e9 * RESTART_SPAN:.0f} ns after the restart"), settle, settled)
     out["rx_tau"] = rx_tau
     return out

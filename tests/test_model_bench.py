@@ -39,23 +39,25 @@ def test_fails_on_a_garbled_supply(tmp_path):
     assert done.returncode != 0 and done.stdout == ""
 
 
-def test_a_strobe_that_does_not_restart_prints_a_failing_idle_exit_figure(tmp_path, monkeypatch, capsys):
-    """The strobe path stopped past its run (model.strobe.NoRestart): the bench prints
-    idle_exit_word_clocks from the restart that it carries, in whole word clocks (1 ns), and exits 0."""
+@pytest.mark.parametrize("settle, settled, words", [(72.4e-9, True, 73), (66.125e-9, False, 67)])
+def test_a_strobe_that_does_not_restart_prints_a_failing_idle_exit_figure(tmp_path, monkeypatch, capsys,
+                                                                         settle, settled, words):
+    """The strobe path stopped past its run (model.strobe.NoRestart with the long run's settling):
+    the bench prints idle_exit_word_clocks from it, in whole word clocks (1 ns), and exits 0."""
     from model import __main__ as bench
     from model import stage, strobe
 
     def stopped(*args, **kwargs):
-        raise strobe.NoRestart("strobe: cke_b does not fall in the code-0 window", 1.2424e-6, 300e-9)
+        raise strobe.NoRestart("strobe: cke_b does not fall in the code-0 window", settle, settled)
 
     monkeypatch.setattr(stage, "run", stopped)
     for k, v in dict(DIR=str(tmp_path), HEADER="h", NETLIST="n", CORNER="tt", VDD="0.7", VDDQ="0.5").items():
         monkeypatch.setenv(f"SIGNOFF_{k}", v)
     assert bench.main() == 0
     out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert out["idle_exit_word_clocks"] == "1243" and int(out["idle_exit_word_clocks"]) > 64
-    assert out["strobe_restarted"] == "0"
-    assert float(out["settle_strobe_ps"]) == pytest.approx(1.2424e6)
+    assert int(out["idle_exit_word_clocks"]) == words > 64
+    assert out["strobe_restarted"] == "0" and out["strobe_restart_settled"] == str(int(settled))
+    assert float(out["settle_strobe_ps"]) == pytest.approx(1e12 * settle)
     assert "timing_margin_ui" not in out
 
 

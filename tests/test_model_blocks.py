@@ -308,24 +308,51 @@ def _stopped_strobe_waves():
             "v(cko_b)": np.full_like(t, 0.7)}
 
 
-def test_a_strobe_that_does_not_restart_gives_its_restart_from_the_coupling_pole():
+def test_a_strobe_that_does_not_restart_in_the_strobe_run_raises_no_restart():
     ctx = type("Ctx", (), {"vdd": 0.7})()
-    tau = 300e-9                                       # a slow input coupling: far longer than the run
     with pytest.raises(strobe.NoRestart) as stopped:
-        strobe.measure(ctx, _stopped_strobe_waves(), 10e-12, 4e-3, 1e-9, tau)
-    # the run's 2.0 ns, then half a period (62.5 ps) decaying to half of 2 ps: 2 ns + tau ln(62.5)
-    expect = (strobe.T_SWITCH - strobe.T_RESTART) + tau * np.log(62.5 / 1.0)
-    assert stopped.value.settle == pytest.approx(expect, rel=1e-9)
-    assert stopped.value.settle == pytest.approx(1.2424e-6, rel=1e-3)
-    assert stopped.value.rx_tau == tau
-    assert strobe.restart_estimate(2 * tau) > 1.9 * stopped.value.settle      # twice the pole, about twice the time
-
-
-def test_a_strobe_that_does_not_restart_with_a_fast_coupling_pole_stops_the_bench():
-    ctx = type("Ctx", (), {"vdd": 0.7})()
-    with pytest.raises(SpiceError) as stopped:
         strobe.measure(ctx, _stopped_strobe_waves(), 10e-12, 4e-3, 1e-9, 0.3e-9)
-    assert not isinstance(stopped.value, strobe.NoRestart)
-    assert "does not explain" in str(stopped.value)
-    with pytest.raises(SpiceError):
-        strobe.restart_estimate(0.0)
+    assert stopped.value.settle is None and "has not restarted" in str(stopped.value)
+
+
+def _restart_record(n_periods, settles=True, stop=False):
+    """A long restart record: the bench source from T_RESTART, and a receiver output whose edges
+    follow the source's crossings by 30 ps + 20 ps exp(-n / 20) at period n (the rise) and 1 ps
+    later (the fall); stop=True: the output never moves."""
+    period, vdd = strobe.PERIOD, 0.7
+    t = np.arange(0.0, strobe.T_RESTART + n_periods * period, 0.5e-12)
+    src_t, src_v = [0.0], [0.0]
+    for k in range(2 * n_periods):                   # the source's crossings at T_RESTART + k period / 2
+        edge = strobe.T_RESTART + k * period / 2
+        src_t += [edge - 2e-12, edge + 2e-12]
+        src_v += [src_v[-1], vdd - src_v[-1]]
+    src = np.interp(t, src_t, src_v)
+    knots_t, knots_v, level = [0.0], [0.0], 0.0
+    for n in range(n_periods - 1):
+        lag = 30e-12 + (20e-12 * np.exp(-n / 20) if settles else 20e-12 * (n % 2))
+        for k, extra in ((0, 0.0), (1, 1e-12)):
+            edge = strobe.T_RESTART + n * period + k * period / 2 + lag + extra
+            knots_t += [edge - 2e-12, edge + 2e-12]
+            knots_v += [level, vdd - level]
+            level = vdd - level
+    rx = np.zeros_like(t) if stop else np.interp(t, knots_t, knots_v)
+    return t, src, vdd - src, rx
+
+
+def test_restart_settling_of_a_known_decay():
+    t, sck, sckb, rx = _restart_record(200)
+    settle, settled = strobe.restart_settling(t, sck, sckb, rx, 0.7, span=200 * strobe.PERIOD)
+    # 20 ps exp(-n / 20) <= 1 ps from n = 60: the 60th period's edge (the fall 1 ps and half a
+    # period later), 7.5 ns after the restart
+    assert settled
+    assert settle == pytest.approx(60 * strobe.PERIOD + strobe.PERIOD / 2 + 31e-12, abs=2e-12)
+
+
+def test_restart_settling_of_a_receiver_stopped_or_still_moving_is_beyond_the_run():
+    span = 200 * strobe.PERIOD
+    for record in (_restart_record(200, stop=True), _restart_record(200, settles=False)):
+        t, sck, sckb, rx = record
+        assert strobe.restart_settling(t, sck, sckb, rx, 0.7, span=span) == (span + strobe.PERIOD, False)
+    # the specification's 64 word clocks lie inside the long run
+    assert strobe.RESTART_SPAN > 64e-9
+
