@@ -38,12 +38,12 @@ Figures:
    duty and delays cannot be measured. A second, long run (restart_deck: the bench source,
    strobe_tx, the pair and strobe_rx with the delay line's first stage, from idle for 66 word
    clocks) gives the receiver's settling (restart_settling: each edge kind's phase within half
-   the specification's 2 ps step of its final value; not settled where it is still outside at
-   the run's end), raised as NoRestart: the model bench prints it as idle_exit_word_clocks, a
-   figure beyond the strobe run (66 ns and a period where the long run has not settled), and no
+   the specification's 2 ps step of its final value, judged on its means over the last three
+   sixths of the run, a decay still going at the end carried on past it), raised as NoRestart:
+   the model bench prints it as idle_exit_word_clocks, a figure beyond the strobe run, and no
    other row. (The small-signal coupling pole at the idle point understates a slow restart: with
-   the receiver's bias resistors at 10 Mohm it is 9.5 ns at tt, while the long run settled 72 ns
-   after the restart; docs/model.md.) The DAC's settled value at
+   the receiver's bias resistors at 10 Mohm it is 9.5 ns at tt, while its edges' phase still
+   moved 80 ns after the restart; docs/model.md.) The DAC's settled value at
    the evaluating instant against its DC level (the kickback's ripple there) is an offset of the
    threshold, which the view's slicer offsets carry.
 """
@@ -106,12 +106,20 @@ def restart_deck(ctx):
 
 
 def restart_settling(t, sck, sckb, rx, vdd, tol=NOMINAL_STEP / 2, span=RESTART_SPAN):
-    """From the long restart run: (settle, settled). Each edge of the receiver's output, rising
-    and falling apart, has its phase against the bench source's crossings, period by period;
-    each kind is settled from the first period after which it stays within tol of its final
-    value (settling()); settle is the later of the two, from the restart. A kind with fewer than
-    four edges, or one still outside tol at the run's end, is not settled: (span + PERIOD,
-    False)."""
+    """From the long restart run: (settle, settled), settle in s from the restart. Each edge of
+    the receiver's output, rising and falling apart, has its phase against the bench source's
+    crossings, period by period, and its means m1, m2, m3 over the last three sixths of the span
+    (a slow drift that moves an edge far less than tol a period shows there, where the last few
+    edges alone would not show it):
+     - steps d1 = m2 - m1, d2 = m3 - m2 both under tol / 4: still; the final value is m3 and the
+       kind is settled from the first edge after which every edge stays within tol of it;
+     - steps one way and shrinking: a geometric decay of ratio r = d2 / d1 a window (time constant
+       tau = -window / ln r), final value m3 + d2 r / (1 - r); where m3 lies within tol of it,
+       settled as above, else the decay is carried on past the run, t3 + tau ln(|m3 - final| /
+       tol) from the last window's centre t3, and not settled;
+     - otherwise, or with fewer than four edges in a window: not settled, span + PERIOD.
+    settle is the later of the two kinds; settled only where both are. Never less than span +
+    PERIOD when not settled."""
     src, _ = crossings(t, np.asarray(sck) - np.asarray(sckb), 0.0)
     src = src[src > T_RESTART]
     if len(src) < 4:
@@ -119,21 +127,40 @@ def restart_settling(t, sck, sckb, rx, vdd, tol=NOMINAL_STEP / 2, span=RESTART_S
     edges, rising = crossings(t, np.asarray(rx), vdd / 2)
     keep = edges > src[0]
     edges, rising = edges[keep], rising[keep]
-    worst = 0.0
+    window = span / 6
+    worst, all_settled = 0.0, True
     for sel in (rising, ~rising):
         e = edges[sel]
         if len(e) < 4:
             return span + PERIOD, False
         ph = phase(e, src, PERIOD)
         ph = np.unwrap(ph * 2 * np.pi / PERIOD) * PERIOD / (2 * np.pi)
-        try:
-            when, final = settling(e - T_RESTART, ph, tol)
-        except SpiceError:
+        te = e - T_RESTART
+        means = []
+        for w in range(3):
+            inside = (te >= span - (3 - w) * window) & (te < span - (2 - w) * window)
+            if np.count_nonzero(inside) < 4:
+                return span + PERIOD, False
+            means.append(float(np.mean(ph[inside])))
+        d1, d2 = means[1] - means[0], means[2] - means[1]
+        if max(abs(d1), abs(d2)) < tol / 4:
+            final = means[2]
+        elif d1 * d2 > 0 and abs(d2) < abs(d1):
+            r = d2 / d1
+            final = means[2] + d2 * r / (1 - r)
+            if abs(means[2] - final) > tol:
+                tau = -window / np.log(r)
+                beyond = span - window / 2 + tau * np.log(abs(means[2] - final) / tol)
+                worst, all_settled = max(worst, beyond, span + PERIOD), False
+                continue
+        else:
             return span + PERIOD, False
-        if abs(ph[-1] - final) > tol or when > e[-1] - T_RESTART:
-            return span + PERIOD, False
-        worst = max(worst, when)
-    return worst, True
+        outside = np.nonzero(np.abs(ph - final) > tol)[0]
+        if len(outside) and outside[-1] == len(ph) - 1:
+            worst, all_settled = max(worst, span + PERIOD), False
+            continue
+        worst = max(worst, float(te[outside[-1] + 1]) if len(outside) else float(te[0]))
+    return worst, all_settled
 
 
 def deck(ctx, dac_codes):

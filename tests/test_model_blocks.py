@@ -318,18 +318,20 @@ def test_a_strobe_that_does_not_restart_in_the_strobe_run_raises_no_restart():
 def _restart_record(n_periods, settles=True, stop=False):
     """A long restart record: the bench source from T_RESTART, and a receiver output whose edges
     follow the source's crossings by 30 ps + 20 ps exp(-n / 20) at period n (the rise) and 1 ps
-    later (the fall); stop=True: the output never moves."""
+    later (the fall); settles=None: exp(-n / 200), a slow decay; settles=False: 30 and 50 ps in
+    turn; stop=True: the output never moves."""
     period, vdd = strobe.PERIOD, 0.7
-    t = np.arange(0.0, strobe.T_RESTART + n_periods * period, 0.5e-12)
+    t = np.arange(0.0, strobe.T_RESTART + (n_periods + 0.5) * period, 0.5e-12)
     src_t, src_v = [0.0], [0.0]
-    for k in range(2 * n_periods):                   # the source's crossings at T_RESTART + k period / 2
+    for k in range(2 * n_periods + 1):               # the source's crossings at T_RESTART + k period / 2
         edge = strobe.T_RESTART + k * period / 2
         src_t += [edge - 2e-12, edge + 2e-12]
         src_v += [src_v[-1], vdd - src_v[-1]]
     src = np.interp(t, src_t, src_v)
     knots_t, knots_v, level = [0.0], [0.0], 0.0
-    for n in range(n_periods - 1):
-        lag = 30e-12 + (20e-12 * np.exp(-n / 20) if settles else 20e-12 * (n % 2))
+    for n in range(n_periods):
+        lag = 30e-12 + (20e-12 * np.exp(-n / 200) if settles is None else
+                        20e-12 * np.exp(-n / 20) if settles else 20e-12 * (n % 2))
         for k, extra in ((0, 0.0), (1, 1e-12)):
             edge = strobe.T_RESTART + n * period + k * period / 2 + lag + extra
             knots_t += [edge - 2e-12, edge + 2e-12]
@@ -355,4 +357,18 @@ def test_restart_settling_of_a_receiver_stopped_or_still_moving_is_beyond_the_ru
         assert strobe.restart_settling(t, sck, sckb, rx, 0.7, span=span) == (span + strobe.PERIOD, False)
     # the specification's 64 word clocks lie inside the long run
     assert strobe.RESTART_SPAN > 64e-9
+
+
+def test_restart_settling_of_a_slow_decay_is_carried_on_past_the_run():
+    # 30 ps + 20 ps exp(-n / 200): within 1 ps from n = 200 ln 20 = 599 periods (74.9 ns), far
+    # past a run of 300 periods (37.5 ns), whose last windows show the decay
+    period = strobe.PERIOD
+    t, sck, sckb, rx = _restart_record(300, settles=None)
+    settle, settled = strobe.restart_settling(t, sck, sckb, rx, 0.7, span=300 * period)
+    assert not settled
+    assert settle == pytest.approx(599 * period, rel=0.03)
+    # the same record cut at 150 periods: its own decay carried on gives about the same time
+    t, sck, sckb, rx = _restart_record(150, settles=None)
+    settle2, _ = strobe.restart_settling(t, sck, sckb, rx, 0.7, span=150 * period)
+    assert settle2 == pytest.approx(599 * period, rel=0.05)
 
