@@ -75,6 +75,12 @@ xpa pad_a 0 pad_esd
 * predriver of a segment whose code bit is 0 holds it through its on 3-fin output NMOS (whose
 * resistance is left out here). The pad sees the pull-up legs' sources and, behind the leg
 * resistors, the pull-down legs' drains, as in the driver.
+xb pad_b rck8 rck8_b rck4 rck2
++ r05 r04 r03 r02 r01 r00 r15 r14 r13 r12 r11 r10
++ r25 r24 r23 r22 r21 r20 r35 r34 r33 r32 r31 r30
++ t5 t4 t3 t2 t1 t0
++ qb15 qb14 qb13 qb12 qb11 qb10 qb9 qb8 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0
++ vdd_b vddq_b 0 dq_rx
 xbu1 vddq_b pad_b 0 0 0 0 0 0 driver_leg
 xbu2 vddq_b pad_b 0 0 0 0 0 0 driver_leg
 xbu3 vddq_b pad_b 0 0 0 0 0 0 driver_leg
