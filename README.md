@@ -205,8 +205,10 @@ figure to its row; its last line is the verdict, and only SIGNOFF PASS is signed
 OPEN means that every row that failed stands in `signoff/pending`, the list of what is not met
 or not built yet, each with its reason. The project writes no check of its own for what
 `signoff` checks. Its faults: a logic slip (ZQ step B searching with the polarity of C and D)
-caught by the logic bench, and a circuit slip in a block the model reads (the reference DAC's
-decoupling capacitor 50p for 50f) caught by the model bench's idle_exit_word_clocks.
+caught by the logic bench, and two circuit slips in blocks the model reads (the reference DAC's
+decoupling capacitor 50p for 50f; the strobe receiver's self-bias resistors 10Meg for 10k, which
+keep the strobe from restarting within the model's strobe run) caught by the model bench's
+idle_exit_word_clocks.
 
 ## What is where
 

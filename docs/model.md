@@ -480,11 +480,18 @@ the row at every corner). timing_margin_ui moved as well: the view's slicer offs
 DAC's kickback moves its output less on the larger capacitor), so the trained thresholds sit
 differently against the eye's centre.
 
-The first circuit fault (the strobe receiver's bias resistors, 10Meg for 10k) stopped the bench
-at the strobe run instead of giving a figure, which the sign-off counts as no catch; it was
-replaced (docs/failures/model-fault-stops-bench.md). A strobe path that does not toggle at all
-within the model's run still stops the bench: its delays, which the train view needs, cannot be
-measured then.
+The first circuit fault (the strobe receiver's bias resistors, 10Meg for 10k,
+tests/faults/circuit_model_strobe_rx_bias.patch) stopped the bench at the strobe run instead of
+giving a figure, which the sign-off counts as no catch; it was replaced by the DAC's, and is now
+back as a second [[fault]] on idle_exit (docs/failures/model-fault-stops-bench.md). A strobe
+path that does not toggle within the strobe run is run a second time, long (the bench source,
+strobe_tx, the pair and strobe_rx with the delay line's first stage, 66 word clocks from idle,
+model/strobe.py), and the bench prints the receiver's settling there as idle_exit_word_clocks,
+with no other row (its delays, phases and duty, which the train view needs, cannot be measured
+then, so the lane still stops). On a copy with that patch, `signoff sim signoff/icdqlink.toml
+model --corner tt` (2026-12-20): "row idle_exit, missed on the schematic: 104 word clocks (at
+most 64) at tt" (not settled within the 66 ns, the phase's decay carried on to 103.5 ns); the
+same command on the project: every figure, idle_exit 19. Only tt was run.
 
 ## Not done, or not met
 
