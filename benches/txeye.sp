@@ -6,11 +6,10 @@ icdqlink txeye: one slice's transmit half through pads and channel into the far 
 * As the lane (benches/lane.sp) without the strobe path: slice A's dq_tx drives pad_a, which
 * also carries slice A's idle receive half (termination off, four slicers' inputs in reset)
 * and its 200 fF; the channel with both neighbours from 50 ohm bench sources, 50 ohm far ends;
-* pad_b carries the receiving slice's dq_rx (termination on), its idle driver legs (seven
-* pull-up and seven pull-down driver_legs, every segment off, as the lane's deck has them: the
-* first driver's twelve legs and two FFE legs; the present driver's four full legs and six
-* third-legs a side are six full legs' worth, so this is about 2 fF more than its real load),
-* its 200 fF and wire. The far slicers' clocks come from bench sources behind 50 ohm with real
+* pad_b carries the receiving slice's dq_rx (termination on), its idle driver legs (the
+* driver's four full legs and six third-legs a side, six full legs' worth, every gate at vss, as
+* the lane's deck has them; the runs of this bench in docs/driver.md were made with seven full
+* legs a side, the first driver's, about 2 fF more than the real load), its 200 fF and wire. The far slicers' clocks come from bench sources behind 50 ohm with real
 * edges at trx, a fixed phase (benches/txeye.py: RX_CLOCK_DELAY), and enter through dq_rx's
 * own clock buffer.
 .include header.spice
@@ -70,20 +69,26 @@ xb pad_b rck8 rck8_b rck4 rck2
 + t5 t4 t3 t2 t1 t0
 + qb15 qb14 qb13 qb12 qb11 qb10 qb9 qb8 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0
 + vdd_b vddq_b 0 dq_rx
-xbu1 vddq_b pad_b lo lo lo lo lo 0 driver_leg
-xbu2 vddq_b pad_b lo lo lo lo lo 0 driver_leg
-xbu3 vddq_b pad_b lo lo lo lo lo 0 driver_leg
-xbu4 vddq_b pad_b lo lo lo lo lo 0 driver_leg
-xbu5 vddq_b pad_b lo lo lo lo lo 0 driver_leg
-xbu6 vddq_b pad_b lo lo lo lo lo 0 driver_leg
-xbu7 vddq_b pad_b lo lo lo lo lo 0 driver_leg
-xbd1 pad_b 0 lo lo lo lo lo 0 driver_leg
-xbd2 pad_b 0 lo lo lo lo lo 0 driver_leg
-xbd3 pad_b 0 lo lo lo lo lo 0 driver_leg
-xbd4 pad_b 0 lo lo lo lo lo 0 driver_leg
-xbd5 pad_b 0 lo lo lo lo lo 0 driver_leg
-xbd6 pad_b 0 lo lo lo lo lo 0 driver_leg
-xbd7 pad_b 0 lo lo lo lo lo 0 driver_leg
+xbu1 vddq_b pad_b 0 0 0 0 0 0 driver_leg
+xbu2 vddq_b pad_b 0 0 0 0 0 0 driver_leg
+xbu3 vddq_b pad_b 0 0 0 0 0 0 driver_leg
+xbu4 vddq_b pad_b 0 0 0 0 0 0 driver_leg
+xbu5 vddq_b pad_b 0 0 0 0 0 0 driver_leg3
+xbu6 vddq_b pad_b 0 0 0 0 0 0 driver_leg3
+xbu7 vddq_b pad_b 0 0 0 0 0 0 driver_leg3
+xbu8 vddq_b pad_b 0 0 0 0 0 0 driver_leg3
+xbu9 vddq_b pad_b 0 0 0 0 0 0 driver_leg3
+xbu10 vddq_b pad_b 0 0 0 0 0 0 driver_leg3
+xbd1 pad_b 0 0 0 0 0 0 0 driver_leg
+xbd2 pad_b 0 0 0 0 0 0 0 driver_leg
+xbd3 pad_b 0 0 0 0 0 0 0 driver_leg
+xbd4 pad_b 0 0 0 0 0 0 0 driver_leg
+xbd5 pad_b 0 0 0 0 0 0 0 driver_leg3
+xbd6 pad_b 0 0 0 0 0 0 0 driver_leg3
+xbd7 pad_b 0 0 0 0 0 0 0 driver_leg3
+xbd8 pad_b 0 0 0 0 0 0 0 driver_leg3
+xbd9 pad_b 0 0 0 0 0 0 0 driver_leg3
+xbd10 pad_b 0 0 0 0 0 0 0 driver_leg3
 cwpb pad_b 0 {cwire*cscale}
 xpb pad_b 0 pad_esd
 * the 1:4 outputs' load (the next stage's input, as a wire)
