@@ -132,10 +132,15 @@ lane's own pattern at those codes is 40.6 mV.
 (The slicer offset's horizontal entry is negative: after the trim the thresholds sit where this
 eye is a little wider than at its centre.)
 
-The ISI left after the FFE is mostly the pre-cursor, which a tap on the previous symbol cannot
-reach (docs/attempts/eye-ss-1.md to eye-ss-3.md: three recorded attempts at the ss eye, from
-21.2 mV in release 0.1 to 36.9 mV after them, 37.3 mV with the redesigned serializer); the duty and the delay step, both of the strobe path,
-take most of the timing.
+The ISI left after the FFE is mostly the post-cursor tail beyond its one tap: a linear fit of
+the lane's pad waveform at ss at the upper eye's best phase (`signoff sim
+signoff/icdqlink.toml lane --corner ss --at cwire=1.5e-16` on 2026-12-20, with the receiving
+pad's idle driver legs as the driver has them: 37.3 mV x 29.7 ps, 0 errors in 264 bits) gives a
+main cursor of 68.0 mV a level step, a pre-cursor of 7.6 mV, a first post-cursor of 0.2 mV (the
+FFE takes it) and 9.1 mV in cursors 2 to 11 (docs/attempts/eye-ss-1.md to eye-ss-3.md: three
+recorded attempts at the ss eye, from 21.2 mV in release 0.1 to 36.9 mV after them, 37.3 mV
+with the redesigned serializer); the duty and the delay step, both of the strobe path, take
+most of the timing.
 
 ![eye at tt](docs/plots/eye_tt.png)
 ![eye at ss](docs/plots/eye_ss.png)
