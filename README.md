@@ -132,8 +132,9 @@ lane's own pattern at those codes is 40.6 mV.
 (The slicer offset's horizontal entry is negative: after the trim the thresholds sit where this
 eye is a little wider than at its centre.)
 
-The ISI left after the FFE is mostly the post-cursor tail beyond its one tap: a linear fit of
-the lane's pad waveform at ss at the upper eye's best phase (`signoff sim
+The ISI left after the FFE is mostly the post-cursor tail beyond its one tap: a linear fit
+(icdqlink.lane.fit_taps, one pre-cursor and eleven post-cursors, on the run's eye.npz and the
+lane's stream) of the lane's pad waveform at ss at the upper eye's best phase (`signoff sim
 signoff/icdqlink.toml lane --corner ss --at cwire=1.5e-16` on 2026-12-20, with the receiving
 pad's idle driver legs as the driver has them: 37.3 mV x 29.7 ps, 0 errors in 264 bits) gives a
 main cursor of 68.0 mV a level step, a pre-cursor of 7.6 mV, a first post-cursor of 0.2 mV (the
