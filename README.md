@@ -77,7 +77,7 @@ error and proves no bit error rate.
 | lane: worst eye width (eye_width at ss) | schematic | 32.8 ps | 29.4 ps | 32.5 ps | at least 25 ps at ss |
 | lane: energy per payload bit, both slices and the strobe path (energy) | schematic | 0.158 pJ | 0.130 pJ | 0.191 pJ | at most 0.8 pJ at tt |
 | lane: the model's eye height (its responses superposed over the lane's own PRBS7 symbols, same codes; peak distortion is the worst case, far lower) against the transistor eye (model_agreement) | model and schematic | 3.5 % | 8.7 % | 15.7 % | at most 20 % |
-| codes the logic found on the model: ZQ A B C D; references of slicers 0..3; strobe delay; FFE (the model's choice) | logic on the model | 13 12 12 11; 18 18 35 35; 27; 1 | 20 19 20 19; 21 20 38 39; 17; 1 | 9 7 8 8; 16 15 31 31; 18; 1 | |
+| codes the logic found on the model: ZQ A B C D; references of slicers 0..3; strobe delay; FFE (the model's choice) | logic on the model | 13 12 12 11; 18 18 35 35; 27; 1 | 20 19 20 19; 21 20 38 38; 17; 1 | 9 7 8 8; 16 15 31 31; 18; 1 | |
 | lane: ngspice CPU seconds per bit simulated (432 bits a run in two segments; six lanes and the other benches on 8 cores) | | 2.24 | 2.18 | 2.34 | (the project's benchmark) |
 | model: timing margin at BER 1e-12 (timing_margin, stretch), with the noise and jitter below | model (estimate) | 0.146 UI | 0.080 UI | 0.193 UI | at least 0.1 UI (stretch, unmet at ss) |
 | model: input-referred noise, random jitter (model_noise, model_jitter; stretch) | model (estimate) | 0.131 mV, 0.047 ps | 0.146 mV, 0.064 ps | 0.129 mV, 0.039 ps | stated |
@@ -88,6 +88,10 @@ error and proves no bit error rate.
 | strobe: delay range; least / greatest step; duty error (stretch) | schematic | 109.1 ps; 1.48 / 2.05 ps; 2.80 ps | 168.8 ps; 1.00 / **3.38** ps; 5.52 ps | 74.2 ps; **0.92** / 1.26 ps; 1.98 ps | at least 70 ps; 1 to 3 ps (**unmet at ss and ff**); at most 3 ps (stretch, unmet at ss) |
 | channel: loss at 8 GHz; pulse against the IFFT of S21; far-end crosstalk at 8 GHz | channel model | 6.00 dB; 0.11 %; -27.2 dB | | | 5.5 to 6.5 dB; at most 5 %; -35 to -20 dB |
 | logic bench (zq_open, reset_x, zq_search, ref_search, strobe_training, prbs_missed, prbs_false, registers, idle_hold) | logic | 1; 0; 1 LSB; 0.68 LSB; 0.5 steps; 0 of 96; 0 in 73,728 bits; 0; 0 | | | 1; 0; 1; 1; 1; 0; 0; 0; 0 |
+
+(The ss references, 21 20 38 38, were read again from `signoff sim signoff/icdqlink.toml model
+--corner ss` on a copy of main at f2b4f8b, which holds the same model, benches and cells as
+f83cd15, on 2026-12-20; this table had 38 39.)
 
 With every wire load doubled (cwire = 0.3 fF; the `*_wire2` rows of release 0.3, run now
 because the sign-off runs every row): the lane carries its payload without error at every corner:
