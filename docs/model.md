@@ -283,34 +283,28 @@ then more than paid for by the tap.
 
 ### At ss with the wire load doubled
 
-`signoff sim signoff/icdqlink.toml model --corner ss --at cwire=3e-16 --out DIR`: the block
-simulations now end (every slicer decided at the read, none undecided), and the bench stops at
-the logic's training: "vvp (train on view_train.txt) failed (exit 1): ERROR: training failed (no
-error-free window or no lock)". So the sign-off's model rows at that point are not measured,
-and neither is the lane, which runs this stage first. What the model has before the training
-(model_pretrain.md): ZQ 20 19 20 19; FFE code 3 chosen; peak-distortion worst eye 13.59 mV x
-10.26 ps at a = 2/9 (8.44 x 12.02 at 1/9, -11.01 at 0, -1.77 at 1/3); on the lane's pattern
-33.48 x 30.89 (a = 2/9), 38.41 x 31.95 (1/9), 22.01 x 23.55 (0), 11.76 x 8.92 (1/3); aperture 4.44
-ps, duty 6.29 ps, delay step 1.08 to 3.57 ps over 189.1 ps; noise 0.141 mV, random jitter 0.062
-ps; settling 8 word clocks. The duty and the coarsest delay step (6.3 and 3.6 ps) are most of
-the 10.3 ps that peak distortion leaves, and the training found no error-free window. The view
-it trained on (view_train.txt of that run, read by a short script that is not part of the
-project) is narrow but not empty: at delay codes 16, 37 and 58 every slicer has at least one
-reference code whose level, its offset included, lies inside its eye (at 16: slicer 0 codes 23
-to 24, slicer 1 22 to 23, slicer 2 36 to 37, slicer 3 37 to 38), and the least opening of the
-four eyes at the best delay code is 6.08 mV (code 16), against a DAC step of 3.71 mV (10.01 mV
-at code 13 at the nominal wire, where the training succeeds). Why the training does not find
-those codes was not looked into (the logic's search). A scratch copy of the project with the
-choice forced to code 1 (not committed; the same command) stopped at the same training error
-(its view: all four eyes open at delay codes 19, 20, 39 to 41, 61 and 62, least opening 5.28
-mV), so it is not the choice of FFE code. It stays unmet.
-The view is kept as tests/cases/model_view_train_ss_cwire2.txt (a test input: the model's read-back
-test reads it, and the logic's tests train on it). Why the training missed those codes was
-found later in the logic: its scan tried every third delay code (d0, d0 -+ 3, ...), and none of
-16, 37 and 58 is one of them. The scan now has a fine pass, every delay code at every reference,
-when the coarse one finds nothing; on this view the training then ends at delay 16 with
-references 24 23 37 38 (the logic's description, section "The sequence and its time"). The
-model and lane benches at this load were not run again after that change.
+`signoff sim signoff/icdqlink.toml model --corner ss --at cwire=3e-16 --out DIR` (2026-12-20,
+with each pad's loads measured alone and the receiving pad's idle driver legs as the driver has
+them, model/pads.py): the bench ends with every figure. ZQ 20 19 20 19; FFE code 3 (a = 2/9)
+chosen; references 23 23 37 38 and delay code 16 trained; peak-distortion worst eye 13.31 mV x
+10.07 ps (upper; 7.96 mV at a = 1/9, -11.54 at 0, -2.02 at 1/3); on the lane's pattern 33.52 mV x
+30.82 ps; the trained slicers' margins to their nearer levels 2.05, 1.13, 1.44 and 0.53 mV;
+aperture 4.44 ps, duty 6.42 ps, delay step 1.08 to 3.57 ps over 189.1 ps; noise 0.141 mV, random
+jitter 0.062 ps; settling 8 word clocks, **idle_exit 22** word clocks (met); **timing_margin
+-0.085 UI** (a stretch row, missed). The duty and the coarsest delay step (6.4 and 3.6 ps) take
+most of the 10.1 ps that peak distortion leaves.
+
+Earlier runs of this page stopped at the logic's training ("vvp (train on view_train.txt)
+failed (exit 1): ERROR: training failed (no error-free window or no lock)"), although the view
+it trained on, kept as tests/cases/model_view_train_ss_cwire2.txt (the model's read-back test
+reads it, and the logic's tests train on it), has every slicer's eye open at delay codes 16, 37
+and 58. The cause was in the logic: its scan tried every third delay code (d0, d0 -+ 3, ...),
+and none of 16, 37 and 58 is one of them. The scan now has a fine pass, every delay code at
+every reference, when the coarse one finds nothing (the logic's description, section "The
+sequence and its time"). The CI runs at f83cd15 and 454b63d ran the model and the lane at this
+load after that change: delay 16, references 24 23 37 38, FFE 3, and the lane 0 errors in 264
+bits, 34.2 mV x 27.7 ps (README, Results); the run above, on the pads as they are measured now,
+trains slicer 0 one code lower (23).
 
 ### Simulation settings
 
@@ -497,9 +491,7 @@ same command on the project: every figure, idle_exit 19. Only tt was run.
 
 - timing_margin (a stretch row) is missed at ss: 0.040 UI against 0.1 UI (the budget above: the
   duty, 4.9 ps, and the delay step, 2.9 ps, take most of the 11.8 ps that peak distortion leaves).
-- At ss with the wire load doubled the bench stops at the logic's training (no error-free
-  window on the model's view; above): timing_margin, idle_exit, model_noise and model_jitter are
-  not measured there, and the lane, which runs this stage first, does not run there.
+- At ss with the wire load doubled timing_margin is missed too: -0.085 UI (above).
 - The FFE choice. Judged by the worst eye's height alone, peak distortion chose code 3
   (a = 2/9) at ss, which gives a clearly smaller eye on the lane's own pattern than code 1
   (32.68 against 40.55 mV; the table above is from that rule). The rule now takes the worst
