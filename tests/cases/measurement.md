@@ -3,7 +3,7 @@
 Each file listed here was written for the tests of the `icdqlink` package, and none comes from
 elsewhere: every one was typed but ngspice_meas_failed_log.txt, which is ngspice 45's standard
 output of the deck MEAS_FAILED in tests/test_spice.py (`ngspice -b DECK 2>/dev/null`), and the
-first two rows of the two channel_ac files, from a run of the project's channel bench.
+first two rows of the two channel_ac files (below).
 
 - `prbs7_first_bits.txt`: the first 14 bits of PRBS7 (x^7 + x^6 + 1) for two seeds, derived
   step by step from the recurrence a(n) = a(n-6) xor a(n-7), with the seed's bit k holding
@@ -13,8 +13,8 @@ first two rows of the two channel_ac files, from a run of the project's channel 
   far-end coupling, real and imaginary), for tests/test_channel.py, which must refuse them. Their
   first two rows (10 and 20 MHz) carry values within 1 % of the channel bench's own first two
   points (its run at tt on 2026-12-20 gives S21 = 0.94727 - 0.03034j and S11 = 0.05220 -
-  0.00105j at 10 MHz): they were taken from a run of the channel as it was when the files were
-  written, which is not on record; the third row was typed in round numbers. The garbled file
+  0.00105j at 10 MHz), most likely copied from a run of the channel as it was when the files
+  were added with it; no record says which run. The third row was typed in round numbers. The garbled file
   has a `#` in place of a digit of one value on its second row; the short-row file has its
   second row cut after S11's real part.
 - `wrdata_good.txt`: a short file in the layout that ngspice's `wrdata` writes with
