@@ -173,10 +173,11 @@ noise and jitter above).
 ## What was run, and its figures
 
 `signoff sim signoff/icdqlink.toml model --corner tt --out DIR` (and `--corner ss`, `--corner
-ff`, each with its own `--out` folder, two at a time), on this branch with every branch merged
-(the driver's FFE as three constant-impedance slices, docs/driver.md, section FFE), 2026-12-19,
-after the two fixes below (the driver's decks on the new FFE, the slicers' read). The bench
-ends at every corner. Every figure is from the model: block simulations of the schematic in
+ff`, each with its own `--out` folder, one after the other, MODEL_PARALLEL=1), on 2026-12-20, with
+the model's pad loads measured with each pad alone (model/pads.py: the two pads' decks shared
+their static inputs before, so each pad's admittance held part of the other's) and the receiving
+pad's idle driver legs as the driver has them (six full legs' worth a side, not seven). The
+bench ends at every corner. Every figure is from the model: block simulations of the schematic in
 ngspice, the logic's RTL in Icarus on the model's views, then the model's arithmetic; none is
 from a layout or from a transistor run of the whole lane. The rates are estimates, with the
 noise and jitter printed beside them.
@@ -184,14 +185,14 @@ noise and jitter printed beside them.
 | figure (model) | tt | ss | ff |
 |---|---|---|---|
 | ZQ codes A B C D (the logic on the model) | 13 12 12 11 | 20 19 20 19 | 9 7 8 8 |
-| FFE code chosen (tap weight) | 1 (1/9) | 3 (2/9) | 1 (1/9) |
-| trained references (slicers 0 1 2 3) | 18 18 35 35 | 23 22 37 37 | 16 15 31 31 |
-| trained strobe delay code | 27 | 60 | 18 |
-| worst eye, peak distortion, at the chosen FFE (mV x ps) | 17.18 x 17.31 upper | 15.40 x 11.78 upper | 17.40 x 18.23 lower |
-| eye on the lane's pattern, chosen FFE (mV x ps) | 41.49 x 33.61 upper | 32.68 x 32.97 upper | 41.23 x 32.69 upper |
-| each trained slicer's margin to its nearer level (mV) | 7.64, 5.85, 7.03, 5.67 | 5.57, 3.51, 5.79, 3.93 | 5.16, 8.54, 5.12, 4.49 |
-| **timing_margin_ui** (estimate, with the noise and jitter below) | 0.1483 | 0.0402 | 0.1941 |
-| vertical opening left at BER 1e-12 (mV) | 12.59 | 10.58 | 8.54 |
+| FFE code chosen (tap weight) | 1 (1/9) | 1 (1/9) | 1 (1/9) |
+| trained references (slicers 0 1 2 3) | 18 18 35 35 | 20 20 39 39 | 16 15 31 31 |
+| trained strobe delay code | 27 | 17 | 18 |
+| worst eye, peak distortion, at the chosen FFE (mV x ps) | 16.85 x 17.10 upper | 12.90 x 14.62 upper | 17.15 x 18.06 lower |
+| eye on the lane's pattern, chosen FFE (mV x ps) | 41.33 x 33.56 upper | 40.32 x 33.77 upper | 41.11 x 32.63 upper |
+| each trained slicer's margin to its nearer level (mV) | 7.61, 5.83, 7.01, 5.59 | 4.52, 5.09, 3.12, 3.72 | 5.12, 8.33, 5.10, 4.44 |
+| **timing_margin_ui** (estimate, with the noise and jitter below) | 0.1422 | 0.0104 | 0.1908 |
+| vertical opening left at BER 1e-12 (mV) | 12.24 | 6.83 | 8.51 |
 | **noise_mv_rms** (estimate) | 0.131 | 0.146 | 0.129 |
 | **rj_ps_rms** (estimate) | 0.047 | 0.064 | 0.039 |
 | the logic's idle-exit count (word clocks) | 14 | 14 | 14 |
@@ -199,70 +200,67 @@ noise and jitter printed beside them.
 | settle_word_clocks | 5 | 8 | 4 |
 | **idle_exit_word_clocks** | 19 | 22 | 18 |
 | slicer aperture 20-80 %, ps | 2.86 | 3.27 | 1.98 |
-| duty (odd against even), ps | 1.82 | 4.92 | 0.95 |
+| duty (odd against even), ps | 1.94 | 5.10 | 1.05 |
 | delay range; least and greatest step, ps | 108.7; 1.16, 1.89 | 169.6; 1.83, 2.92 | 73.9; 0.67, 1.33 |
-| driver output resistance (ohm); FFE tap at the chosen code (mV, into 50 ohm) | 52.1; 11.8 | 50.5; 22.9 | 54.8; 11.1 |
-| CPU: ngspice; the whole bench (s, `model_cpu_s`, `bench_cpu_s`) | 135.5; 182.4 | 123.9; 216.3 | 148.1; 209.0 |
+| driver output resistance (ohm); FFE tap at the chosen code (mV, into 50 ohm) | 52.1; 11.8 | 50.5; 11.4 | 54.8; 11.1 |
+| pad capacitance besides the 200 fF, sending; receiving (fF) | -8.1; 15.4 | -9.4; 14.9 | -4.4; 15.9 |
+| CPU: ngspice; the whole bench (s, `model_cpu_s`, `bench_cpu_s`) | 122.0; 167.8 | 149.6; 206.9 | 138.6; 193.4 |
 
-The sign-off's rows: timing_margin met at tt (0.148 UI) and ff (0.194 UI), missed at ss
-(0.040 UI against 0.1 UI, a stretch row); idle_exit met at every corner (19, 22, 18 word
-clocks against 64); model_noise and model_jitter are printed with no limit. The CPU is on a
-loaded machine (other benches running beside these two); the slicer run, now 40 ps longer (the
-read below), took 25.2, 22.3 and 28.0 s at tt, ss and ff against 22.4 s at tt before, the
-driver's level run 16.5 to 21.3 s (20 legs a copy now against 14 before).
+The sign-off's rows: timing_margin met at tt (0.142 UI) and ff (0.191 UI), missed at ss
+(0.010 UI against 0.1 UI, a stretch row); idle_exit met at every corner (19, 22, 18 word
+clocks against 64); model_noise and model_jitter are printed with no limit. Against the same
+bench on main at f2b4f8b at ss (`signoff sim ... model --corner ss` on a copy, 2026-12-20:
+0.080 UI, references 21 20 38 38, pads -18.3 and 12.5 fF), the pads moved the ISI by 0.3 mV, and
+the references trained one code apart (20 20 39 39) moved the slicer offset's horizontal row from
+-0.87 to 3.25 ps, which is most of the margin's fall. The CPU is of one bench at a time with
+other helpers' runs on the machine.
 
 ### The eye at every FFE code (model_pretrain.md of the same runs)
 
 The FFE code's bits are the driver's slices, so codes 1, 2 and 4 (a = 1/9) and 3, 5 and 6
 (a = 2/9) differ only in which slice is on the tap; the model gives them the same figures to
-the digits written, and the rule (the highest worst eye by peak distortion, the lowest code on a
-tie) picks the lowest code of a weight. Worst eye by peak distortion, height x width (mV x ps),
+the digits written, and the rule (below; the lowest code on a tie) picks the lowest code of a
+weight. Worst eye by peak distortion, height x width (mV x ps),
 and the eye on the lane's own pattern (176 symbols of its PRBS, the neighbours on theirs), the
 upper eye unless marked:
 
 | FFE code (a) | tt, PDA | tt, pattern | ss, PDA | ss, pattern | ff, PDA | ff, pattern |
 |---|---|---|---|---|---|---|
-| 0 (0) | 1.89 x 6.17 lower | 34.68 x 27.41 | -5.49 x 0 | 26.01 x 25.58 | 4.98 x 10.42 lower | 35.07 x 28.36 |
-| 1, 2, 4 (1/9) | **17.18 x 17.31** | 41.49 x 33.61 | 13.37 x 14.89 | 40.55 x 33.83 | **17.40 x 18.23 lower** | 41.23 x 32.69 |
-| 3, 5, 6 (2/9) | 15.21 x 11.02 | 36.47 x 26.46 | **15.40 x 11.78** | 32.68 x 32.97 | 14.17 x 11.06 | 36.71 x 24.11 |
-| 7 (1/3) | 0.32 x 0.53 | 21.76 x 12.32 | 0.99 x 0.88 | 14.29 x 9.49 | -1.58 x 0 | 20.79 x 12.68 |
+| 0 (0) | 1.51 x 5.52 lower | 34.54 x 27.37 | -6.01 x 0.00 | 25.73 x 25.47 | 4.70 x 10.11 lower | 34.94 x 28.34 |
+| 1, 2, 4 (1/9) | **16.85 x 17.10** | 41.33 x 33.56 | **12.90 x 14.62** | 40.32 x 33.77 | **17.15 x 18.06 lower** | 41.11 x 32.63 |
+| 3, 5, 6 (2/9) | 15.01 x 10.84 | 36.38 x 26.48 | 15.12 x 11.80 | 32.61 x 33.01 | 14.12 x 10.97 | 36.64 x 24.10 |
+| 7 (1/3) | 0.21 x 0.35 | 21.64 x 12.28 | 0.90 x 0.77 | 14.21 x 9.47 | -1.61 x 0.00 | 20.73 x 12.68 |
 
-(bold: the code chosen.) **At ss the model's choice by peak distortion, code 3 (a = 2/9), is
-one that the lane's own pattern finds clearly worse: 32.68 mV on the pattern against 40.55 mV at
-code 1 (a = 1/9), 7.9 mV less, for 2.0 mV more of peak-distortion height (15.40 against 13.37
-mV) and 3.1 ps less of its width (11.78 against 14.89 ps).** The transmitter's eye bench
-(docs/driver.md, section FFE, the schematic) found the same order on the lane's pattern at ss:
-code 1 37.6 mV, code 3 35.3 mV. The peak-distortion worst eye is the one pattern that stacks
-every cursor against the eye; at a = 2/9 the tap takes 48 mV of level (the budget's "levels and
-FFE tap" row at ss) and gives back more of that worst-case ISI than a = 1/9 does, while the
-lane's 176 PRBS symbols never meet that pattern and see mostly the level lost. The rule was
-left as it is: it judges by the worst case as the model is meant to, and no fault of the
-model's was found in it once its driver decks were put on the new slices (below). At tt and ff
-both measures agree on code 1, and code 7 (a = 1/3) closes the worst eye at every corner, as the
+(bold: the code chosen.) The rule (the largest height x width of the worst eye by peak
+distortion, then the greater height, then the lower code) chooses a = 1/9 at every corner. At
+ss, a = 2/9 has the greater height (15.12 against 12.90 mV) but the smaller width (11.80
+against 14.62 ps); the lane's own pattern finds a = 1/9 clearly better there too (40.32 against
+32.61 mV), as the transmitter's eye bench did (docs/driver.md, section FFE, the schematic: code
+1 37.6 mV, code 3 35.3 mV). Code 7 (a = 1/3) closes the worst eye at every corner, as the
 driver's design predicted.
 
 ### Budget at each corner (model, at the trained codes; `budget.md` in each run folder)
 
 Millivolts of vertical and picoseconds of horizontal opening lost to each effect, at the
-chosen FFE code, the worse eye (upper at tt and ss, lower at ff):
+chosen FFE code, the worse eye (upper at tt and ss, lower at ff), from the runs above:
 
-| closure | tt, FFE 1, upper | ss, FFE 3, upper | ff, FFE 1, lower |
+| closure | tt, FFE 1, upper | ss, FFE 1, upper | ff, FFE 1, lower |
 |---|---|---|---|
-| ideal (opening) | 90.18 mV, 62.37 ps | 83.47, 62.37 | 82.75, 62.37 |
-| levels and FFE tap | 22.90, 0.03 | 47.99, 0.07 | 19.11, 0.03 |
-| ISI | 27.86, 33.01 | -1.97, 33.34 | 25.43, 32.75 |
-| reflection | 2.31, 1.01 | 1.83, 1.59 | 1.72, 0.70 |
-| crosstalk | 19.49, 11.09 | 19.64, 15.44 | 19.08, 10.80 |
-| slicer offset after trim | 3.21, 2.23 | 3.34, -0.93 | 7.07, 1.49 |
-| noise at Q = 7.03 | 1.84, 1.37 | 2.05, 1.61 | 1.81, 1.63 |
+| ideal (opening) | 90.20 mV, 62.37 ps | 95.35, 62.37 | 82.75, 62.37 |
+| levels and FFE tap | 22.90, 0.03 | 24.48, 0.03 | 19.11, 0.03 |
+| ISI | 28.00, 33.04 | 35.60, 34.58 | 25.55, 32.79 |
+| reflection | 2.41, 1.06 | 2.54, 1.19 | 1.78, 0.73 |
+| crosstalk | 19.59, 11.22 | 19.72, 11.96 | 19.17, 10.91 |
+| slicer offset after trim | 3.22, 2.27 | 4.14, 3.25 | 6.83, 1.43 |
+| noise at Q = 7.03 | 1.84, 1.39 | 2.05, 1.80 | 1.81, 1.63 |
 | random jitter | 0.00, 0.65 | 0.00, 0.90 | 0.00, 0.55 |
-| duty (odd against even) | 0.00, 1.82 | 0.00, 4.92 | 0.00, 0.95 |
+| duty (odd against even) | 0.00, 1.94 | 0.00, 5.10 | 0.00, 1.05 |
 | delay-step quantisation | 0.00, 1.89 | 0.00, 2.92 | 0.00, 1.33 |
-| left (at BER 1e-12) | 12.59 mV, 9.27 ps | 10.58, 2.51 | 8.54, 12.13 |
+| left (at BER 1e-12) | 12.24 mV, 8.89 ps | 6.83, 0.65 | 8.51, 11.92 |
 
-The rows are built one effect at a time (the order matters where effects overlap): at ss with
-a = 2/9 the tap's level loss comes first and leaves the ISI row slightly negative, the ISI being
-then more than paid for by the tap.
+The rows are built one effect at a time (the order matters where effects overlap). At ss the
+duty (5.10 ps), the delay step (2.92 ps) and the trained thresholds' offset from the eye's
+centre (3.25 ps) leave 0.65 ps of the 34.6 ps that the ISI leaves open.
 
 ### Two fixes in this version
 
@@ -489,8 +487,9 @@ same command on the project: every figure, idle_exit 19. Only tt was run.
 
 ## Not done, or not met
 
-- timing_margin (a stretch row) is missed at ss: 0.040 UI against 0.1 UI (the budget above: the
-  duty, 4.9 ps, and the delay step, 2.9 ps, take most of the 11.8 ps that peak distortion leaves).
+- timing_margin (a stretch row) is missed at ss: 0.010 UI against 0.1 UI (the budget above: the
+  duty, 5.1 ps, the delay step, 2.9 ps, and the trained thresholds, 3.3 ps, take most of what
+  peak distortion leaves).
 - At ss with the wire load doubled timing_margin is missed too: -0.085 UI (above).
 - The FFE choice. Judged by the worst eye's height alone, peak distortion chose code 3
   (a = 2/9) at ss, which gives a clearly smaller eye on the lane's own pattern than code 1
