@@ -97,3 +97,11 @@ def markdown(rows, title):
     for r in rows:
         lines.append(f"| {r.name} | {1e3 * r.vertical:.2f} | {1e12 * r.horizontal:.2f} |")
     return "\n".join(lines) + "\n"
+
+
+def narrower(tables):
+    """The eye whose horizontal opening left at BER 1e-12 is the smaller: tables {eye: (rows,
+    left_v, left_h)}; on a tie the lower eye. An empty table raises ValueError."""
+    if not tables:
+        raise ValueError("no eye to choose from")
+    return min(sorted(tables), key=lambda name: tables[name][2])

@@ -32,7 +32,7 @@ import numpy as np
 
 from icdqlink import logicsim
 from icdqlink.spice import SpiceError
-from model import budget, channel_ac, decks, driver, pads, pattern, pda, refdac, responses, schedule, slicer, strobe, view, zq
+from model import budget, channel_ac, decks, driver, noise, pads, pattern, pda, refdac, responses, schedule, slicer, strobe, view, zq
 
 UI = 62.5e-12
 WORD = 1e-9
@@ -107,13 +107,21 @@ def sampling_times(st, launch, centre, codes=range(64)):
     return out
 
 
+def eye_noise(slicer_noise, sigma_pad):
+    """The noise at each eye's slicers: their own devices' at that eye's threshold (model.noise,
+    [lower, upper]) and the pad's, independent, so added in quadrature: {eye: sigma}."""
+    if len(slicer_noise) != 2:
+        raise SpiceError(f"the slicers' noise at {len(slicer_noise)} thresholds, not 2")
+    return {eye: math.hypot(r["sigma"], sigma_pad) for eye, r in zip(("lower", "upper"), slicer_noise)}
+
+
 def _cpu_so_far():
     import resource
     own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
 
 
-def pretrain(folder, corner, codes, ffe, by_ffe, t, er, ef, levels, xs, vddq, phi, sigma_n, sigma_rj, st, sl,
+def pretrain(folder, corner, codes, ffe, by_ffe, t, er, ef, levels, xs, vddq, phi, sigma_eye, sigma_rj, st, sl,
              edges, settle_words, cpu, dac_tau, dac_bound, blocks_wall=None):
     """The figures that the model has before the logic's training, in model_pretrain.md in the run
     folder (kept whether or not the training then succeeds): the ZQ codes, the eyes at every FFE
@@ -128,7 +136,7 @@ def pretrain(folder, corner, codes, ffe, by_ffe, t, er, ef, levels, xs, vddq, ph
     for f in by_ffe:
         h, w, name = pattern.eye(t, er, ef, levels["v"][f], xs, vddq, phi, centre=by_ffe[f][2])
         lines.append(f"| {f} | {driver.tap_weight(f):.3f} | {name} | {1e3 * h:.2f} | {1e12 * w:.2f} |")
-    lines += ["", f"noise {1e3 * sigma_n:.3f} mV rms, random jitter {1e12 * sigma_rj:.3f} ps rms, aperture "
+    lines += ["", f"noise {1e3 * sigma_eye['lower']:.3f} (lower eye) and {1e3 * sigma_eye['upper']:.3f} (upper) mV rms, random jitter {1e12 * sigma_rj:.3f} ps rms, aperture "
               f"{1e12 * sl['aperture']:.2f} ps, duty {1e12 * st['duty']:.2f} ps, delay step {1e12 * np.min(st['steps']):.2f} to "
               f"{1e12 * np.max(st['steps']):.2f} ps, range {1e12 * (st['delay'][-1] - st['delay'][0]):.1f} ps",
               "settling after idle exit (ps): " + ", ".join(f"{k} {1e12 * v:.0f}" for k, v in st["settle"].items()) +
@@ -142,7 +150,7 @@ def pretrain(folder, corner, codes, ffe, by_ffe, t, er, ef, levels, xs, vddq, ph
     for f in sorted({0, ffe}):
         eye, r, centre = by_ffe[f]
         times = centre + np.arange(-UI, UI, 0.25e-12)
-        rows, _, _ = budget.table(r, times, eye.name, 0.0, sigma_n, sigma_rj, st["duty"], float(np.max(st["steps"])))
+        rows, _, _ = budget.table(r, times, eye.name, 0.0, sigma_eye[eye.name], sigma_rj, st["duty"], float(np.max(st["steps"])))
         lines.append(budget.markdown(rows, f"Budget of the {eye.name} eye at {corner}, FFE code {f}, before the trim "
                                            "(its row at zero), model"))
     (Path(folder) / "model_pretrain.md").write_text("\n".join(lines) + "\n")
@@ -213,13 +221,14 @@ def block_jobs(folder, vddq):
         schedule.Job("channel_ac", lambda c, d: channel_ac.network(c)),
         schedule.Job("refdac_z", lambda c, d: refdac.output_pole(c, _nominal(d["refdac"], vddq)[0]), ("refdac",)),
         schedule.Job("slicer_noise", lambda c, d: slicer.noise_spectrum(c)),
+        schedule.Job("slicer_devnoise", lambda c, d: noise.slicer_noises(c, slicer.thresholds(vddq)[1:3])),
         schedule.Job("strobe_rx", lambda c, d: strobe.rx_coupling(c)),
     ]
 
 
 # The order of the runs in the CPU record (model_pretrain.md): the sequence's.
 CPU_ORDER = ("zq_vref", "zq_offset", "zq_legs", "channel_ac", "pads", "driver_levels", "driver_ckq", "driver_edges",
-             "refdac", "refdac_z", "slicer", "slicer_noise", "strobe_rx", "strobe")
+             "refdac", "refdac_z", "slicer", "slicer_noise", "slicer_devnoise", "strobe_rx", "strobe")
 
 
 def blocks(ctx, folder, workers=None):
@@ -228,7 +237,8 @@ def blocks(ctx, folder, workers=None):
     ctx.folder; the CPU record of each run goes to ctx.cpu, in the sequence's order. Returns
     {"zq": the zq view's records, "codes": A B C D, "channel": its Network, "loads": the pads,
     "levels", "edges": the driver's, "dac": the DAC's levels, "dac_tau": its output pole,
-    "slicer": offsets, instant and aperture, "sigma_n": the noise, "strobe": the strobe run's
+    "slicer": offsets, instant and aperture, "sigma_pad": the pad's noise, "slicer_noise": the
+    slicers' own noise at each threshold (model.noise), "strobe": the strobe run's
     figures}."""
     done = schedule.run(block_jobs(folder, ctx.vddq), ctx, WORKERS if workers is None else workers)
     order = {name: k for k, name in enumerate(CPU_ORDER)}
@@ -240,7 +250,8 @@ def blocks(ctx, folder, workers=None):
     _, dac_tau = done["refdac_z"]
     return {"zq": done["codes"][0], "codes": _zq_codes(done), "channel": done["channel_ac"], "loads": done["pads"],
             "levels": done["driver_levels"], "edges": done["driver_edges"], "dac": dac, "dac_tau": dac_tau,
-            "slicer": sl, "sigma_n": slicer.noise_sigma(done["slicer_noise"], sl["aperture"]),
+            "slicer": sl, "sigma_pad": slicer.noise_sigma(done["slicer_noise"], sl["aperture"]),
+            "slicer_noise": done["slicer_devnoise"],
             "strobe": strobe.figures(ctx, done["strobe"], sl["instant"], float(np.mean(np.diff(dac))), dac_tau,
                                      done["strobe_rx"])}
 
@@ -255,9 +266,13 @@ def run(folder, header, netlist, corner, vdd, vddq, workers=None):
     b = blocks(ctx, folder, workers)
     blocks_wall = time.monotonic() - started
     zqr, codes, ntwk, loads, levels, edges = b["zq"], b["codes"], b["channel"], b["loads"], b["levels"], b["edges"]
-    dac, dac_tau, sl, sigma_n, st = b["dac"], b["dac_tau"], b["slicer"], b["sigma_n"], b["strobe"]
+    dac, dac_tau, sl, st = b["dac"], b["dac_tau"], b["slicer"], b["strobe"]
     lsb = float(np.mean(np.diff(dac)))
-    sigma_rj = math.sqrt(2.0) * sigma_n / st["slope"]
+    # the noise at each eye's slicers: their own devices at that threshold (model.noise) and
+    # the pad's, which are independent (added in quadrature)
+    sigma_pad = b["sigma_pad"]
+    sigma_eye = eye_noise(b["slicer_noise"], sigma_pad)
+    sigma_rj = math.sqrt(2.0) * sigma_pad / st["slope"]
 
     # 4: PDA at every FFE code
     t, er, ef, xs = responses.build(ntwk, loads, edges, sl["aperture"] / 0.6)
@@ -302,7 +317,7 @@ def run(folder, header, netlist, corner, vdd, vddq, workers=None):
     # whether or not it then succeeds
     with ThreadPoolExecutor(max_workers=1) as pool:
         training = pool.submit(logicsim.run, train_view, folder / "logic", "train")
-        pretrain(folder, corner, codes, ffe, by_ffe, t, er, ef, levels, xs, vddq, launch_phi, sigma_n, sigma_rj, st, sl,
+        pretrain(folder, corner, codes, ffe, by_ffe, t, er, ef, levels, xs, vddq, launch_phi, sigma_eye, sigma_rj, st, sl,
                  edges, settle_words, ctx.cpu, dac_tau, dac_bound, blocks_wall)
         trained = training.result()
     for k in ("zq_a", "zq_b", "zq_c", "zq_d"):
@@ -312,14 +327,24 @@ def run(folder, header, netlist, corner, vdd, vddq, workers=None):
     codes.update(ref=refs, delay=delay, ffe=ffe)
     idle = int(trained["idle_exit_words"]) + settle_words
 
-    # the trained slicers: the residual of each threshold against its eye's centre there
-    residual, margins = trim_residual(dac, offsets, refs, lo[delay], hi[delay], worst.name)
-    figures.update({f"margin_slicer{s}_mv": 1e3 * m for s, m in enumerate(margins)})
+    # the trained slicers: the residual of each threshold against its eye's centre there; the
+    # budget of each eye with the noise of its own slicers, and the eye left narrower at BER 1e-12
     times = centre + np.arange(-UI, UI, 0.25e-12)
-    rows, left_v, left_h = budget.table(r, times, worst.name, residual, sigma_n, sigma_rj, st["duty"],
-                                        float(np.max(st["steps"])))
-    md = budget.markdown(rows, f"Budget of the {worst.name} eye at {corner} (FFE code {ffe}, model)")
+    tables = {}
+    for name in ("lower", "upper"):
+        residual, margins = trim_residual(dac, offsets, refs, lo[delay], hi[delay], name)
+        tables[name] = budget.table(r, times, name, residual, sigma_eye[name], sigma_rj, st["duty"],
+                                    float(np.max(st["steps"])))
+    figures.update({f"margin_slicer{s}_mv": 1e3 * m for s, m in enumerate(margins)})
+    which = budget.narrower(tables)
+    rows, left_v, left_h = tables[which]
+    sigma_n = sigma_eye[which]
+    md = "\n".join(budget.markdown(tables[n][0], f"Budget of the {n} eye at {corner} (FFE code {ffe}, model)"
+                                   + (", the narrower at BER 1e-12" if n == which else "")) for n in ("lower", "upper"))
     (folder / "budget.md").write_text(md)
+    figures.update({"budget_eye_upper": 1 if which == "upper" else 0, "noise_lower_mv_rms": 1e3 * sigma_eye["lower"],
+                    "noise_upper_mv_rms": 1e3 * sigma_eye["upper"], "noise_pad_mv_rms": 1e3 * sigma_pad,
+                    **{f"noise_slicer_{n}_mv_rms": 1e3 * x["sigma"] for n, x in zip(("lower", "upper"), b["slicer_noise"])}})
 
     figures.update({
         "eye_height_ber_mv": 1e3 * left_v, "ffe_code": ffe, "zq_code_a": codes["zq_a"], "zq_code_b": codes["zq_b"],

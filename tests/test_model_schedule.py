@@ -129,7 +129,7 @@ def test_the_stage_jobs_need_only_what_their_decks_hold():
     assert set(jobs["driver_edges"].needs) == {"codes", "driver_ckq"}
     for name in ("strobe", "slicer", "refdac_z"):
         assert jobs[name].needs == ("refdac",)
-    for name in ("zq_vref", "refdac", "driver_ckq", "channel_ac", "slicer_noise", "strobe_rx"):
+    for name in ("zq_vref", "refdac", "driver_ckq", "channel_ac", "slicer_noise", "slicer_devnoise", "strobe_rx"):
         assert jobs[name].needs == ()
     # every run of the sequence is a job, and its CPU record keeps the sequence's order
     assert set(stage.CPU_ORDER) == set(jobs) - {"codes"}

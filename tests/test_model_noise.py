@@ -1,0 +1,224 @@
+"""Tests of the model's noise from the circuit's devices (model/noise.py) on inputs with known
+answers: the subcircuit's devices read from a netlist, the values of its resistors, equation (1)
+on a known ISF and density, the decisions' probit fit (a known sigma recovered from seeded
+synthetic decisions, apart from twice it, the sign, garbled counts), the trip point between two
+levels, the slicer's gain and ISF from synthetic waveforms, the mirror nodes, the densities read
+from a log, and the eye's noise as the stage assembles it."""
+import math
+
+import numpy as np
+import pytest
+
+from icdqlink.spice import SpiceError
+from model import noise, stage
+
+NETLIST = """* a test netlist
+.subckt other a b
+R1 a b 1k
+.ends
+.subckt strongarm inp inn ck_b q q_b vdd vss
+NMT tail ck_b vdd vdd pmos_lvt nfin=12 l=21n
+NM1 x1 inp tail vdd pmos_lvt nfin=8 l=21n
+R3 ap bn {10k*rscale} m=1
+C1 x1 vss {cwire*cscale} m=1
+.ends
+"""
+
+
+def test_subckt_reads_ports_devices_and_resistors():
+    ports, devices, resistors = noise.subckt(NETLIST, "strongarm")
+    assert ports == ["inp", "inn", "ck_b", "q", "q_b", "vdd", "vss"]
+    assert [d["name"] for d in devices] == ["NMT", "NM1"]
+    assert devices[1] == {"name": "NM1", "d": "x1", "g": "inp", "s": "tail", "b": "vdd", "model": "pmos_lvt", "nfin": 8.0}
+    assert resistors == [{"name": "R3", "a": "ap", "b": "bn", "value": "{10k*rscale}"}]
+
+
+def test_subckt_refuses_a_missing_cell_or_a_garbled_device():
+    with pytest.raises(SpiceError):
+        noise.subckt(NETLIST, "nocell")
+    with pytest.raises(SpiceError):
+        noise.subckt(NETLIST.replace("nfin=8 l=21n", "l=21n"), "strongarm")
+
+
+def test_values_with_suffixes_and_parameters():
+    params = {"rscale": 1.2, "cscale": 0.8}
+    assert noise.value("{10k*rscale}", params) == pytest.approx(12e3)
+    assert noise.value("{30f*cscale}", params) == pytest.approx(24e-15)
+    assert noise.value("50", params) == pytest.approx(50.0)
+    assert noise.value("1meg", params) == pytest.approx(1e6)
+    with pytest.raises(SpiceError):
+        noise.value("{10k*nokit}", params)
+
+
+def test_header_params_and_temperature():
+    params, temp = noise.header_params(".temp 105\n.param vdd=0.665\n.param rscale=1.2\n")
+    assert temp == 105.0 and params == {"vdd": 0.665, "rscale": 1.2}
+    with pytest.raises(SpiceError):
+        noise.header_params(".param vdd=0.7\n")
+
+
+def test_variance_of_a_known_isf_and_density():
+    # one device, h = 1e15 V/C for 10 ps, S = 4e-24 A^2/Hz: var = h^2 S / 2 x 10 ps = 2e-5 V^2
+    h = np.full((1, 10), 1e15)
+    s = np.full((1, 10), 4e-24)
+    assert noise.variance(h, s, 1e-12) == pytest.approx(2e-5)
+    # per-instant widths, and two devices adding
+    assert noise.variance(np.vstack([h, h]), np.vstack([s, s]), np.full(10, 1e-12)) == pytest.approx(4e-5)
+    # twice the density, twice the variance; twice the ISF, four times
+    assert noise.variance(h, 2 * s, 1e-12) == pytest.approx(4e-5)
+    assert noise.variance(2 * h, s, 1e-12) == pytest.approx(8e-5)
+
+
+def test_variance_refuses_garbled_input():
+    h, s = np.ones((1, 4)), np.ones((1, 4))
+    with pytest.raises(SpiceError):
+        noise.variance(h, np.ones((1, 3)), 1e-12)
+    with pytest.raises(SpiceError):
+        noise.variance(h, -s, 1e-12)
+    with pytest.raises(SpiceError):
+        noise.variance(h * np.nan, s, 1e-12)
+    with pytest.raises(SpiceError):
+        noise.variance(h, s, 0.0)
+
+
+def decisions(sigma, mu, levels, n, seed):
+    rng = np.random.default_rng(seed)
+    p = np.array([0.5 * (1 + math.erf((x - mu) / (sigma * math.sqrt(2)))) for x in levels])
+    return rng.binomial(n, p)
+
+
+@pytest.mark.parametrize("sigma", [1e-3, 2e-3])
+def test_probit_recovers_a_known_sigma(sigma):
+    levels = np.arange(-6e-3, 6.1e-3, 1e-3)
+    ones = decisions(sigma, 0.7e-3, levels, 200, seed=12)
+    fit, mu = noise.probit_sigma(levels, ones, np.full(len(levels), 200))
+    assert fit == pytest.approx(sigma, rel=0.12)          # 2,600 decisions: a few % of sigma
+    assert mu == pytest.approx(0.7e-3, abs=0.2e-3)
+
+
+def test_probit_tells_a_sigma_from_twice_it():
+    levels = np.arange(-6e-3, 6.1e-3, 1e-3)
+    n = np.full(len(levels), 200)
+    a, _ = noise.probit_sigma(levels, decisions(1e-3, 0.0, levels, 200, seed=3), n)
+    b, _ = noise.probit_sigma(levels, decisions(2e-3, 0.0, levels, 200, seed=3), n)
+    assert 1.7 < b / a < 2.3
+
+
+def test_probit_refuses_the_wrong_sign_and_garbled_counts():
+    levels = np.arange(-6e-3, 6.1e-3, 1e-3)
+    n = np.full(len(levels), 200)
+    ones = decisions(1e-3, 0.0, levels, 200, seed=5)
+    with pytest.raises(SpiceError):
+        noise.probit_sigma(levels, ones[::-1], n)                  # ones falling as the input rises
+    with pytest.raises(SpiceError):
+        noise.probit_sigma(levels[::-1], ones, n)                  # levels not increasing
+    with pytest.raises(SpiceError):
+        noise.probit_sigma(levels, ones[:-1], n)                   # counts that do not match
+    with pytest.raises(SpiceError):
+        noise.probit_sigma(levels, n + 1, n)                       # more ones than decisions
+    with pytest.raises(SpiceError):
+        noise.probit_sigma(levels, (levels > 0) * n, n)            # no level between all-0 and all-1
+
+
+def test_trip_point_between_two_levels_in_both_directions():
+    levels = np.array([-8e-3, 0.0, 8e-3, 16e-3])
+    # linear outputs 10 V/V about a trip at +3 mV; the late decisions follow their sign
+    lin = 10 * (levels - 3e-3)
+    assert noise.trip_point(levels, np.sign(lin), lin) == pytest.approx(3e-3)
+    lin = 10 * (levels + 5e-3)
+    assert noise.trip_point(levels, np.sign(lin), lin) == pytest.approx(-5e-3)
+    with pytest.raises(SpiceError):
+        noise.trip_point(levels, -np.sign(lin), -lin)              # 1 then 0
+    with pytest.raises(SpiceError):
+        noise.trip_point(levels, np.ones(4), lin)                  # no change over the comb
+
+
+T_CK = noise.SL_EDGE + noise.SL_EVAL * 125e-12 + 5e-12
+
+
+def synthetic_slicer(gain, isf_x1, isf_an, up=None, down=None):
+    """Waveforms of the injection run: the clock falls at T_CK (the measured evaluation's), every
+    output grows as exp((t - T_CK) / 2 ps) from its own departure, so the references' and each
+    injected copy's outputs at any instant are their departures times the common growth."""
+    t = np.arange(0.0, T_CK + 100e-12, 0.05e-12)
+    grow = np.exp(np.clip(t - T_CK, 0, None) / 2e-12) * 1e-6
+    w = {"time": t, "v(cke)": np.where(t < T_CK, 0.7, 0.0)}
+    up = gain * noise.SL_DELTA / 2 if up is None else up
+    down = gain * noise.SL_DELTA / 2 if down is None else down
+    dep = {"bal": 0.0, "p": up, "m": -down}
+    tags = []
+    for node, isf in (("x1", isf_x1), ("an", isf_an)):
+        for j, h in enumerate(isf):
+            dep[f"{node}{j}"] = h * noise.SL_Q
+            tags.append(f"{node}{j}")
+    for tag, d in dep.items():
+        w[f"v(xs{tag}.ap)"] = 0.3 + 0.5 * d * grow * 1e6
+        w[f"v(xs{tag}.an)"] = 0.3 - 0.5 * d * grow * 1e6
+    return t, w, tags
+
+
+def test_slicer_gain_and_isf_from_known_departures():
+    isf_x1, isf_an = [-1e15, -3e15, -2e15], [-5e15, -4e15, -1e15]
+    t, w, tags = synthetic_slicer(50.0, isf_x1, isf_an)
+    gain, isf, t_ck, t_obs = noise.slicer_figures(t, w, tags, [0, 1, 2], 0.7)
+    assert t_ck == pytest.approx(T_CK, abs=0.1e-12) and t_obs > t_ck
+    # every output is observed at t_obs, after the same growth
+    growth = math.exp((t_obs - T_CK) / 2e-12)
+    assert gain == pytest.approx(50.0 * growth, rel=0.01)
+    assert isf["x1"] == pytest.approx(np.array(isf_x1) * growth, rel=0.01)
+    assert isf["an"] == pytest.approx(np.array(isf_an) * growth, rel=0.01)
+
+
+def test_slicer_refuses_references_that_are_not_linear():
+    t, w, tags = synthetic_slicer(50.0, [1e15], [1e15], up=0.05 * noise.SL_DELTA, down=0.05 * noise.SL_DELTA / 0.3)
+    with pytest.raises(SpiceError):
+        noise.slicer_figures(t, w, tags, [0], 0.7)
+
+
+def test_mirror_nodes_weigh_the_opposite_and_supplies_nothing():
+    isf = {"x1": np.array([1.0, 2.0]), "an": np.array([3.0, 4.0])}
+    assert noise.node_isf("x2", isf) == pytest.approx([-1.0, -2.0])
+    assert noise.node_isf("AP", isf) == pytest.approx([-3.0, -4.0])
+    assert noise.node_isf("vdd", isf) == pytest.approx([0.0, 0.0])
+    assert noise.node_isf("tail", isf) == pytest.approx([0.0, 0.0])
+
+
+class LogContext:
+    def __init__(self, log):
+        self.log = log
+
+    def includes(self, *levels):
+        return [".include header", ".include cells"]
+
+    def run(self, deck, name):
+        self.deck = deck
+        return self.log
+
+
+POINTS = [[("nmos_lvt", 4, 0.3, 0.5, 0.0, 0.0), ("nmos_lvt", 4, 0.2, 0.5, 0.0, 0.0)],
+          [("pmos_lvt", 2, 0.4, 0.1, 0.7, 0.7), ("pmos_lvt", 2, 0.5, 0.1, 0.7, 0.7)]]
+
+
+def test_device_noise_reads_each_density_and_alters_each_bias():
+    log = "SID 0 0 1e-24\nSID 1 0 2e-24\nSID 0 1 3e-24\nSID 1 1 4e-24\n"
+    ctx = LogContext(log)
+    s = noise.device_noise(ctx, POINTS)
+    assert s == pytest.approx(np.array([[1e-24, 3e-24], [2e-24, 4e-24]]))
+    assert "alter vd0 dc = 0.200000" in ctx.deck and "alter vg1 dc = 0.100000" in ctx.deck
+    assert ctx.deck.count("noise v(d") == 4
+
+
+@pytest.mark.parametrize("log", ["SID 0 0 1e-24\nSID 1 0 2e-24\nSID 0 1 3e-24\n",
+                                 "SID 0 0 1e-24\nSID 1 0 2e-24\nSID 0 1 3e-24\nSID 1 1 x\n",
+                                 "SID 0 0 1e-24\nSID 1 0 2e-24\nSID 0 1 3e-24\nSID 1 1 -4e-24\n"])
+def test_device_noise_refuses_a_missing_or_garbled_density(log):
+    with pytest.raises(SpiceError):
+        noise.device_noise(LogContext(log), POINTS)
+
+
+def test_the_eyes_noise_adds_the_pad_in_quadrature_at_its_own_threshold():
+    eyes = stage.eye_noise([{"sigma": 3e-3}, {"sigma": 4e-3}], 0.15e-3)
+    assert eyes["lower"] == pytest.approx(math.hypot(3e-3, 0.15e-3))
+    assert eyes["upper"] == pytest.approx(math.hypot(4e-3, 0.15e-3))
+    with pytest.raises(SpiceError):
+        stage.eye_noise([{"sigma": 3e-3}], 0.15e-3)
