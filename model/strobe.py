@@ -46,9 +46,17 @@ PERIOD = 125e-12
 UI = 62.5e-12
 T_RESTART = 100e-12
 EDGE = 15e-12
-T_SWITCH = 2.1e-9
+# The code-0 window runs until the path has settled: at ss (docs/model.md) the odd slicers' clock
+# against the even ones' was 8.3 ps at 1.27 ns and 1.9 to 5.6 ps from 1.77 to 2.02 ns; held at
+# code 0 for 5 ns it settled by about 2.5 ns to 2.80 and 3.02 ps, period by period (the first
+# divider's load alternates between two periods) and the phases to within 0.25 ps. The duty and
+# the phases are read from the last two periods before the switch (one of each of the divider's
+# two), and held settled when their means over the two periods before them differ by no more
+# than SETTLED (judged()).
+T_SWITCH = 2.9e-9
 T_END = T_SWITCH + 0.65e-9
 MEASURE_PERIODS = 2
+SETTLED = 0.5e-12
 CODE_EDGE = 20e-12
 MAX_STEP = 1e-12              # the transient's largest step (halved: the settling moved by 0.2 ps, docs/model.md)
 # stage i of delay_line (spice/delay_line.sp), from its input: the code bit it carries
@@ -232,24 +240,57 @@ def rx_coupling(ctx):
     return 1.0 / (2 * np.pi * fc)
 
 
+def per_period(even_falls, odd_falls, src, slicer_instant, start, stop):
+    """For each even slicers' clock fall in [start, stop) and the odd ones' next fall: (even
+    phase, odd phase, duty) of that period, the phases modulo the UI against the source's
+    crossings, the duty the odd fall less the even less half a period. None where no period
+    lies in the window."""
+    rows = []
+    for e in even_falls[(even_falls >= start) & (even_falls < stop)]:
+        o = odd_falls[odd_falls > e]
+        if not len(o) or o[0] - e > PERIOD or o[0] >= stop:
+            continue
+        rows.append((phase([e + slicer_instant], src)[0], phase([o[0] + slicer_instant], src)[0],
+                     (o[0] - e) % PERIOD - PERIOD / 2))
+    return np.array(rows) if rows else None
+
+
+def judged(per, n=MEASURE_PERIODS, tol=SETTLED):
+    """The settled (even phase, odd phase, duty) from the per-period rows of per_period(): their
+    means over the last n periods, held settled when the means over the n periods before differ
+    from them by no more than tol each (phases compared modulo the UI); returns (the three means,
+    the largest difference). Fewer than 2 n periods, or a larger difference, fails: the path has
+    not settled in the window."""
+    per = np.asarray(per, float)
+    if per.ndim != 2 or per.shape[1] != 3 or len(per) < 2 * n or not np.all(np.isfinite(per)):
+        raise SpiceError(f"strobe: fewer than {2 * n} periods in the window, or a garbled one")
+    last, before = per[-n:], per[-2 * n:-n]      # the window may hold one period more: the last ones count
+    now = [circular_mean(last[:, 0], UI), circular_mean(last[:, 1], UI), float(np.mean(last[:, 2]))]
+    then = [circular_mean(before[:, 0], UI), circular_mean(before[:, 1], UI), float(np.mean(before[:, 2]))]
+    wrap = lambda d: (d + UI / 2) % UI - UI / 2
+    drift = max(abs(wrap(now[0] - then[0])), abs(wrap(now[1] - then[1])), abs(now[2] - then[2]))
+    if drift > tol:
+        raise SpiceError(f"strobe: the duty and phases still move by {1e12 * drift:.2f} ps from one pair of periods to "
+                         f"the next at the end of the code-0 window ({1e9 * T_SWITCH:.1f} ns): not settled")
+    return tuple(now), drift
+
+
 def measure(ctx, waves, slicer_instant, dac_lsb, dac_tau, rx_tau):
     t = waves["time"]
     vdd = ctx.vdd
     src, _ = crossings(t, waves["v(sck)"] - waves["v(sckb)"], 0.0)
     src = src[src > T_RESTART]
     late0 = (T_SWITCH - MEASURE_PERIODS * PERIOD, T_SWITCH)
-    res = {}
+    falls = {}
     for name in ("cke_b", "cko_b"):
-        falls, rising = crossings(t, waves[f"v({name})"], vdd / 2)
-        falls = falls[~rising]
-        pick = falls[(falls >= late0[0]) & (falls < late0[1])]
-        if len(pick) < MEASURE_PERIODS - 1:
-            raise SpiceError(f"strobe: {name} does not fall in the code-0 window: the strobe path has not "
-                             f"restarted {1e9 * (T_SWITCH - T_RESTART):.1f} ns after idle exit")
-        res[name] = pick
-    even = circular_mean(phase(res["cke_b"] + slicer_instant, src), UI)
-    odd = circular_mean(phase(res["cko_b"] + slicer_instant, src), UI)
-    duty = float(np.mean(res["cko_b"][:len(res["cke_b"])] - res["cke_b"][:len(res["cko_b"])])) % PERIOD - PERIOD / 2
+        f, rising = crossings(t, waves[f"v({name})"], vdd / 2)
+        falls[name] = f[~rising]
+    per = per_period(falls["cke_b"], falls["cko_b"], src, slicer_instant, T_SWITCH - (2 * MEASURE_PERIODS + 1) * PERIOD,
+                     T_SWITCH)
+    if per is None:
+        raise SpiceError(f"strobe: the slicers' clocks do not fall in the code-0 window: the strobe path has not "
+                         f"restarted {1e9 * (T_SWITCH - T_RESTART):.1f} ns after idle exit")
+    (even, odd, duty), drift = judged(per, MEASURE_PERIODS)
     # edges that cross the whole line under one code: entering 400 to 275 ps before the switch
     # (code 0), or 30 to 155 ps after it (code 63, the run going on 495 ps beyond: the line at
     # code 63 takes about 380 ps at ss)
@@ -309,7 +350,7 @@ def measure(ctx, waves, slicer_instant, dac_lsb, dac_tau, rx_tau):
     if not len(xs):
         raise SpiceError("strobe: the received strobe does not cross in the code-0 window")
     slope = float(np.mean([abs(np.interp(x + 1e-12, t, diff) - np.interp(x - 1e-12, t, diff)) / 2e-12 for x in xs]))
-    return {"even_phase": even, "odd_phase": odd, "duty": duty, "delay": delay, "steps": steps, "slope": slope,
+    return {"even_phase": even, "odd_phase": odd, "duty": duty, "drift": drift, "delay": delay, "steps": steps, "slope": slope,
             "stage0": d0, "stage1": d1, "settle": settle, "tol_t": tol_t, "dac_shift": shifts}
 
 
