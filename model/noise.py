@@ -139,30 +139,28 @@ def pulse(name, plus, minus, centre, width, amp, ramp=0.1e-12):
 
 def device_deck(ctx, points):
     """A .noise of each device alone at its bias at each instant: points[k][j] = (model, nfin, vd,
-    vg, vs, vb) of device k at instant j (every device the same number of instants). One copy of
-    each device, its drain held through a noiseless 1 ohm, whose voltage noise is the drain
-    current's (the device's output resistance is far above 1 ohm); its four sources altered to
-    each instant's bias in turn. The density is echoed as `SID k j value`."""
-    n_j = len(points[0])
-    if any(len(p) != n_j for p in points) or not n_j:
-        raise SpiceError("noise: every device needs the same instants")
+    vg, vs, vb) of device k at instant j (each device its own number of instants). One device of
+    each model and fin count, its drain held through a noiseless 1 ohm, whose voltage noise is
+    the drain current's (the device's output resistance is far above 1 ohm); its four sources
+    altered to each point's bias in turn. The density is echoed as `SID k j value`."""
+    if any(not len(p) for p in points):
+        raise SpiceError("noise: a device without an instant")
+    kinds = sorted({(model, float(nfin)) for row in points for model, nfin, *_ in row})
+    index = {kind: m for m, kind in enumerate(kinds)}
     lines = ["* the devices' noise at their instantaneous bias (model/noise.py); no KLU", *ctx.includes()]
-    for k, row in enumerate(points):
-        model, nfin, vd, vg, vs, vb = row[0]
-        lines += [f"vd{k} sd{k} 0 dc {vd:.6f}", f"rd{k} sd{k} d{k} 1 noisy=0", f"vg{k} g{k} 0 dc {vg:.6f} ac 1",
-                  f"vs{k} s{k} 0 dc {vs:.6f}", f"vb{k} b{k} 0 dc {vb:.6f}",
-                  f"n{k} d{k} g{k} s{k} b{k} {model} nfin={nfin:g} l=21n"]
+    for m, (model, nfin) in enumerate(kinds):
+        lines += [f"vd{m} sd{m} 0 dc 0", f"rd{m} sd{m} d{m} 1 noisy=0", f"vg{m} g{m} 0 dc 0 ac 1",
+                  f"vs{m} s{m} 0 dc 0", f"vb{m} b{m} 0 dc 0", f"n{m} d{m} g{m} s{m} b{m} {model} nfin={nfin:g} l=21n"]
     lines += [".control"]
     plot = 0
-    for j in range(n_j):
-        for k, row in enumerate(points):
-            _, _, vd, vg, vs, vb = row[j]
-            lines += [f"alter vd{k} dc = {vd:.6f}", f"alter vg{k} dc = {vg:.6f}", f"alter vs{k} dc = {vs:.6f}",
-                      f"alter vb{k} dc = {vb:.6f}"]
-        for k in range(len(points)):
+    for k, row in enumerate(points):
+        for j, (model, nfin, vd, vg, vs, vb) in enumerate(row):
+            m = index[model, float(nfin)]
             # each noise analysis makes two plots: its spectrum (odd) and its totals
             plot += 1
-            lines += [f"noise v(d{k}) vg{k} lin 2 {NOISE_HZ / 2:.4e} {NOISE_HZ:.4e}", f"setplot noise{2 * plot - 1}",
+            lines += [f"alter vd{m} dc = {vd:.6f}", f"alter vg{m} dc = {vg:.6f}", f"alter vs{m} dc = {vs:.6f}",
+                      f"alter vb{m} dc = {vb:.6f}",
+                      f"noise v(d{m}) vg{m} lin 2 {NOISE_HZ / 2:.4e} {NOISE_HZ:.4e}", f"setplot noise{2 * plot - 1}",
                       "let sid = onoise_spectrum[1]^2", f"echo \"SID {k} {j} $&sid\""]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -170,7 +168,8 @@ def device_deck(ctx, points):
 
 def device_noise(ctx, points, name="devnoise"):
     """The drain noise density (A^2/Hz, one-sided) of each device alone at its bias at each
-    instant (points as device_deck() takes them): [k, j]."""
+    instant (points as device_deck() takes them): [k, j] (a list of arrays where the devices have
+    different numbers of instants)."""
     if not points:
         return np.zeros((0, 0))
     log = ctx.run(device_deck(ctx, points), name)
@@ -180,14 +179,14 @@ def device_noise(ctx, points, name="devnoise"):
             found[int(k), int(j)] = float(v)
         except ValueError:
             raise SpiceError(f"noise: device {k}'s density is not a number: {v}")
-    n_k, n_j = len(points), len(points[0])
-    missing = [(k, j) for k in range(n_k) for j in range(n_j) if (k, j) not in found]
+    missing = [(k, j) for k, row in enumerate(points) for j in range(len(row)) if (k, j) not in found]
     if missing:
         raise SpiceError(f"noise: no density for devices and instants {missing[:5]}")
-    s = np.array([[found[k, j] for j in range(n_j)] for k in range(n_k)])
-    if not np.all(np.isfinite(s)) or np.any(s < 0):
+    rows = [np.array([found[k, j] for j in range(len(row))]) for k, row in enumerate(points)]
+    if any(not np.all(np.isfinite(r)) or np.any(r < 0) for r in rows):
         raise SpiceError("noise: a density that is negative or not finite")
-    return s
+    # every device with the same instants: one array [k, j]; otherwise a list of arrays
+    return np.array(rows) if len({len(r) for r in rows}) == 1 else rows
 
 
 def variance(h, s, dt):
@@ -502,3 +501,426 @@ def slicer_noises(ctx, thresholds):
         for name, seconds in sub.cpu.items():
             ctx.cpu[f"{name}_{k}"] = seconds
     return out
+
+
+# ---------------------------------------------------------------- the strobe path
+
+# The path from the strobe's pads to the slicers' clocks: strobe_rx, the delay line's 18 stages
+# (delay_cell4 and delay_cell, each at its select bit), ck8buf and rx_ckbuf. Each kind of stage
+# is a device under test (DUT) driven at its input by the waveform that the model's strobe run
+# gives there (a copy of it: the stage's own input edge), loaded by the stage after it, and its
+# ISF is the shift of the next stage's output crossing per coulomb injected at each of the DUT's
+# nodes that cross, at instants about that node's own crossing, for the input's rising and its
+# falling edge. A time shift passes unchanged through the stages after it, so the path's jitter
+# is the sum of the stages' variances (equation (1) each), stage by stage at the delay code.
+JT_Q = 10e-18                  # each pulse's charge (C): some 5 mV on a node of 2 fF
+JT_STEP = 0.75e-12             # the transient's largest step (and the pulses' lattice)
+JT_GRID = (-4.5e-12, -3e-12, -1.5e-12, 0.0, 1.5e-12)                # about a CMOS node's crossing, 2 steps apart
+RX_GRID = tuple(-9e-12 + 1.5e-12 * k for k in range(7))            # the receiver's slower first stage
+LINE_STAGE = {"delay_cell4": 1, "delay_cell": 16}                   # the stages whose input waveform drives each DUT
+LINE_LOAD = {"delay_cell4": ("delay_cell4", 3), "delay_cell": ("delay_cell", 1)}  # the stage after it: cell, bit
+
+
+def _windows(t, v, vdd, start, stop, before=20e-12):
+    """(t_a, t_b): a copy's window on a waveform from the strobe run: from `before` ahead of its
+    first crossing after start to 60 ps after its second one, which must come before stop."""
+    xs, _ = _crossings(t, v, vdd / 2)
+    xs = xs[xs >= start]
+    if len(xs) < 2 or xs[1] + 60e-12 > stop:
+        raise SpiceError("strobe jitter: fewer than two crossings in the window of the strobe run")
+    return xs[0] - before, xs[1] + 60e-12
+
+
+def _crossings(t, y, level):
+    a, b = y[:-1] - level, y[1:] - level
+    idx = np.nonzero(((a < 0) & (b >= 0)) | ((a > 0) & (b <= 0)))[0]
+    times = t[idx] + (t[idx + 1] - t[idx]) * a[idx] / (a[idx] - b[idx])
+    return times, b[idx] >= 0
+
+
+def _pwl(t, v, t_a, t_b, start_value=None):
+    """A PWL copy of v over [t_a, t_b], shifted to start at 2 ps (its value at 0 start_value, or
+    its first), every strobe-run point kept."""
+    # resampled every JT_STEP from 2 ps (the run's breakpoints then fall on the steps that the
+    # largest step makes anyway, whatever the copy)
+    tt = 2e-12 + JT_STEP * np.arange(int((t_b - t_a) / JT_STEP) + 1)
+    vv = np.interp(tt - 2e-12 + t_a, t, v)
+    first = vv[0] if start_value is None else start_value
+    pts = [f"0 {first:.6f}", f"1e-12 {first:.6f}"] + [f"{a:.5e} {b:.6f}" for a, b in zip(tt, vv)]
+    return "pwl(" + " ".join(pts) + ")", t_b - t_a + 2e-12
+
+
+def _load(tag):
+    """A DUT's load: the next stage's first two inverters as delay_cell and delay_cell4 have them
+    (pmos_slvt and nmos_lvt of 4 fins, with the cell's wire), the crossing observed at the
+    second (lo): the next stage's select devices and its third inverter are left out (they load
+    its inner nodes, not this stage's output)."""
+    return [f"nlp1{tag} la{tag} o{tag} vdd vdd pmos_slvt nfin=4 l=21n", f"nln1{tag} la{tag} o{tag} 0 0 nmos_lvt nfin=4 l=21n",
+            f"nlp2{tag} lo{tag} la{tag} vdd vdd pmos_slvt nfin=4 l=21n", f"nln2{tag} lo{tag} la{tag} 0 0 nmos_lvt nfin=4 l=21n",
+            f"cwla{tag} la{tag} 0 {{cwire*cscale}}", f"cwlo{tag} lo{tag} 0 {{cwire*cscale}}"]
+
+
+def _duts(waves, vdd, c_slicer, switch, end, period=125e-12):
+    """The DUTs: {name: dict(lines(tag) -> deck lines, inputs, inject [(instance, subckt, node)],
+    observe [net], grid, length)}; each copy's nets end with its tag."""
+    t = waves["time"]
+    duts = {}
+    nodes = ["xdqs.rx"] + [f"xdqs.xdl.n{k}" for k in range(1, 18)] + ["xdqs.dl"]
+    for cell, stage in LINE_STAGE.items():
+        load_cell, load_bit = LINE_LOAD[cell]
+        for sel in (0, 1):
+            src = waves[f"v({nodes[stage]})"]
+            lo, hi = (switch - 2.6 * period, switch) if sel == 0 else (end - 2.6 * period, end)
+            t_a, t_b = _windows(t, src, vdd, lo, hi)
+            pwl, length = _pwl(t, src, t_a, t_b)
+
+            def lines(tag, pwl=pwl, cell=cell, sel=sel, load_cell=load_cell):
+                return [f"vi{tag} i{tag} 0 {pwl}", f"xd{tag} i{tag} o{tag} s{tag} vdd 0 {cell}",
+                        f"r_s{tag} s{tag} {'vdd' if sel else '0'} 1k", f"cwo{tag} o{tag} 0 {{cwire*cscale}}",
+                        *_load(tag)]
+            duts[f"{cell}_{sel}"] = {"lines": lines, "inject": [("xd", cell)], "ports": {"xd": ["i", "o", "s"]},
+                                     "observe": ["lo"], "grid": JT_GRID, "length": length, "input": "i",
+                                     "stiff": {"i", "s"}}
+    # the receiver on the pads' waveforms, loaded by the line's first stage at code 0
+    p, n = waves["v(prp)"], waves["v(prn)"]
+    # a half period more at the start: the receiver's keeper pair takes its state from that edge
+    t_a, t_b = _windows(t, waves[f"v({nodes[0]})"], vdd, switch - 2.2 * period, switch, before=80e-12)
+    pwl_p, length = _pwl(t, p, t_a, t_b, float(np.mean(p[(t > t_a) & (t < t_a + period)])))
+    pwl_n, _ = _pwl(t, n, t_a, t_b, float(np.mean(n[(t > t_a) & (t < t_a + period)])))
+
+    def rx_lines(tag):
+        return [f"vip{tag} ip{tag} 0 {pwl_p}", f"vin{tag} in{tag} 0 {pwl_n}",
+                f"xd{tag} ip{tag} in{tag} o{tag} ob{tag} vdd 0 strobe_rx", f"cwo{tag} o{tag} 0 {{cwire*cscale}}",
+                f"cwob{tag} ob{tag} 0 {{cwire*cscale}}", f".ic v(xd{tag}.cp)=0 v(xd{tag}.cn)={{vdd}}",
+                *_load(tag)]
+    duts["strobe_rx"] = {"lines": rx_lines, "inject": [("xd", "strobe_rx")], "ports": {"xd": ["ip", "in", "o", "ob"]},
+                         "observe": ["lo"], "grid": RX_GRID, "length": length, "input": "o", "skip": {"ob"},
+                         "stiff": {"ip", "in"}}
+    # the slicers' clock buffers on the line's output, each clock loaded by two slicers' clock input
+    src = waves[f"v({nodes[-1]})"]
+    t_a, t_b = _windows(t, src, vdd, switch - 2.6 * period, switch)
+    pwl, length = _pwl(t, src, t_a, t_b)
+
+    def buf_lines(tag):
+        return [f"vi{tag} i{tag} 0 {pwl}", f"xd{tag} i{tag} k{tag} kb{tag} vdd 0 ck8buf",
+                f"cwk{tag} k{tag} 0 {{cwire*cscale}}", f"cwkb{tag} kb{tag} 0 {{cwire*cscale}}",
+                f"xc{tag} k{tag} kb{tag} 0 ke{tag} ko{tag} kd{tag} kr{tag} kt{tag} ki{tag} vdd 0 rx_ckbuf",
+                f"cle{tag} ke{tag} 0 {2 * c_slicer:.4e}", f"clo{tag} ko{tag} 0 {2 * c_slicer:.4e}",
+                f"cwke{tag} ke{tag} 0 {{cwire*cscale}}", f"cwko{tag} ko{tag} 0 {{cwire*cscale}}"] + \
+            [f"cld{n}{tag} {n}{tag} 0 {{5f*cscale}}" for n in ("kd", "kr", "ki")]
+    duts["clock"] = {"lines": buf_lines, "inject": [("xd", "ck8buf"), ("xc", "rx_ckbuf")],
+                     "ports": {"xd": ["i", "k", "kb"], "xc": ["k", "kb", "0", "ke", "ko", "kd", "kr", "kt", "ki"]},
+                     "observe": ["ke", "ko"], "grid": JT_GRID, "length": length, "input": "i", "stiff": {"i"},
+                     "only": {"xc": {"cke_b", "cko_b"}}}
+    return duts
+
+
+def slicer_clock_cap(ctx):
+    """The slicer's clock input capacitance (F): Im(Y) / omega at 1 GHz at its ck_b pin, the mean
+    of the reset (ck_b high) and evaluating (ck_b low) states, its inputs at the pad's middle
+    level. It stands for the slicers on each clock output in the clock buffers' DUT."""
+    lines = ["* the slicer's clock input capacitance (model/noise.py)", *ctx.includes(), "vvdd vdd 0 {vdd}",
+             f"vi i 0 {ctx.vddq / 4:.5f}", "vck ck 0 dc {vdd} ac 1", "xs i i ck q qb vdd 0 strongarm",
+             ".control", "ac lin 1 1e9 1e9", "let c1 = -imag(i(vck)) / (2 * pi * 1e9)", "echo \"CIN 1 $&c1\"",
+             "alter vck dc = 0", "ac lin 1 1e9 1e9", "let c0 = -imag(i(vck)) / (2 * pi * 1e9)", "echo \"CIN 0 $&c0\"",
+             ".endc", ".end"]
+    log = ctx.run("\n".join(lines) + "\n", "slicer_cin")
+    found = dict(re.findall(r"^CIN ([01]) (\S+)\s*$", log, re.M))
+    try:
+        c = [float(found[k]) for k in ("0", "1")]
+    except (KeyError, ValueError):
+        raise SpiceError("strobe jitter: the slicer's clock input capacitance is missing or garbled")
+    if not all(0 < x < 1e-13 for x in c):
+        raise SpiceError(f"strobe jitter: the slicer's clock input capacitance {c} is out of range")
+    return float(np.mean(c))
+
+
+def _inject_nodes(dut, cells):
+    """The sites at which charge is injected: ("net", net) for a port's net, (instance, node) for
+    an inner node; the drain and source nodes of the DUT's FinFETs, less the supplies, the nets
+    driven stiffly by the copy's sources, the nets it skips, and (where given) only those listed."""
+    out = []
+    for inst, cell in dut["inject"]:
+        ports, devices, _ = cells[cell]
+        low = [p.lower() for p in ports]
+        only = dut.get("only", {}).get(inst)
+        for dev in devices:
+            for side in ("d", "s"):
+                node = dev[side].lower()
+                if node in ("vdd", "vss", "0", "gnd") or (only is not None and node not in only):
+                    continue
+                if node in low:
+                    net = dut["ports"][inst][low.index(node)]
+                    if net in dut["stiff"] or net in dut.get("skip", ()) or net == "0":
+                        continue
+                    site = ("net", net)
+                else:
+                    site = (inst, node)
+                if site not in out:
+                    out.append(site)
+    return out
+
+
+def _net(dut, inst, cell_ports, node, tag):
+    """The copy's name of a DUT instance's node: its port's net, or the instance's inner node."""
+    low = [p.lower() for p in cell_ports]
+    node = node.lower()
+    if node in ("vdd",):
+        return "vdd"
+    if node in ("vss", "0", "gnd"):
+        return "0"
+    if node in low:
+        net = dut["ports"][inst][low.index(node)]
+        return net if net == "0" else f"{net}{tag}"
+    return f"{inst}{tag}.{node}"
+
+
+def _site(site, tag):
+    kind, node = site
+    return f"{node}{tag}" if kind == "net" else f"{kind}{tag}.{node}"
+
+
+def on_lattice(at):
+    """The centre of the pulse lattice_pulse() gives for an instant: the instant moved to the
+    nearest lattice point of JT_STEP."""
+    return round(at / JT_STEP) * JT_STEP
+
+
+def lattice_pulse(name, plus, minus, at, charge):
+    """A current pulse of the given charge whose corners lie on the lattice of JT_STEP: a
+    triangle of one step each way about on_lattice(at) (its charge is its height x 1 step)."""
+    c = on_lattice(at)
+    amp = charge / JT_STEP
+    pts = [(c - JT_STEP, 0.0), (c, amp), (c + JT_STEP, 0.0)]
+    return f"i{name} {plus} {minus} pwl(0 0 " + " ".join(f"{a:.5e} {b:.4e}" for a, b in pts) + ")"
+
+
+def jitter_deck(ctx, duts, cells, plan, name):
+    """Every DUT's reference copy (tag NAMEr) and, for each entry of plan [(dut, site, k, [instants])],
+    a copy with JT_Q injected at that site at each instant (pulses of width 1.5 ps)."""
+    lines = [f"* strobe path jitter: charge-injection ISF (model/noise.py, {name})", *ctx.includes(),
+             "vvdd vdd 0 {vdd}"]
+    probes = []
+    for dname, dut in duts.items():
+        tag = f"{dname}r"
+        lines += dut["lines"](tag)
+        probes += [f"v({o}{tag})" for o in dut["observe"]] + [f"v({dut['input']}{tag})"]
+        for inst, cell in dut["inject"]:
+            ports, devices, _ = cells[cell]
+            seen = set()
+            for dev in devices:
+                for side in ("d", "g", "s", "b"):
+                    net = _net(dut, inst, ports, dev[side], tag)
+                    if net not in ("vdd", "0") and net not in seen:
+                        seen.add(net)
+                        probes.append(f"v({net})")
+    for m, (dname, site, k, instants) in enumerate(plan):
+        dut = duts[dname]
+        tag = f"{dname}i{m}"
+        lines += dut["lines"](tag)
+        probes += [f"v({o}{tag})" for o in dut["observe"]]
+        for j, at in enumerate(instants):
+            lines.append(lattice_pulse(f"j{tag}_{j}", "0", _site(site, tag), at, JT_Q))
+    stop = max(d["length"] for d in duts.values()) + 5e-12
+    lines += [f".options minbreak={JT_STEP / 4:.3g}", f".tran {JT_STEP / 2:.3g} {stop:.4e} 0 {JT_STEP:.3g}",
+              ".control", "run", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {name}.waves.txt " + " ".join(dict.fromkeys(probes)), ".endc", ".end"]
+    return "\n".join(lines) + "\n", list(dict.fromkeys(probes))
+
+
+def _events(t, y, vdd):
+    return _crossings(t, y, vdd / 2)
+
+
+def _group_isf(ctx, duts, cells, name):
+    """The reference run and the injection run of a group of DUTs (one deck each): (the reference
+    run's waveforms, {(dut, site, event key): (ISF at each grid instant, the instants)}), an
+    event key being its time in fs."""
+    vdd = ctx.vdd
+    deck0, probes0 = jitter_deck(ctx, duts, cells, [], f"{name}_ref")
+    ctx.run(deck0, f"{name}_ref")
+    w0 = ctx.waves(f"{name}_ref", probes0)
+    t0 = w0["time"]
+    plan, assign = [], []
+    for dname, dut in duts.items():
+        tag = f"{dname}r"
+        events = []
+        for o in dut["observe"]:
+            x, rising = _events(t0, w0[f"v({o}{tag})"], vdd)
+            for e, r in zip(x, rising):
+                if o in ("ke", "ko") and r:
+                    continue                      # the slicers evaluate at their clock's fall
+                events.append((o, e))
+        if not events:
+            raise SpiceError(f"strobe jitter: {dname}'s output does not switch")
+        for site in _inject_nodes(dut, cells):
+            x, _ = _events(t0, w0[f"v({_site(site, tag)})"], vdd)
+            # each event's own crossing of this node: the latest one before it (within 60 ps)
+            mine = []
+            for o, e in events:
+                before = x[(x < e) & (x > e - 60e-12)]
+                if len(before):
+                    mine.append((o, e, float(before[-1])))
+            if mine:
+                for k, tau in enumerate(dut["grid"]):
+                    plan.append((dname, site, k, [c + tau for _, _, c in mine]))
+                    assign.append(mine)
+    deck1, probes1 = jitter_deck(ctx, duts, cells, plan, f"{name}_isf")
+    ctx.run(deck1, f"{name}_isf")
+    w = ctx.waves(f"{name}_isf", probes1)
+    t = w["time"]
+    ref = {(dname, o): _events(t, w[f"v({o}{dname}r)"], vdd) for dname, dut in duts.items() for o in dut["observe"]}
+    isf = {}
+    for m, ((dname, site, k, _), mine) in enumerate(zip(plan, assign)):
+        for o, e, c in mine:
+            rx, rr = ref[dname, o]
+            x, r = _events(t, w[f"v({o}{dname}i{m})"], vdd)
+            if len(x) != len(rx) or np.any(r != rr):
+                raise SpiceError(f"strobe jitter: an injection in {dname} at {site} changed its output's edges")
+            i = int(np.argmin(np.abs(rx - e)))
+            n = len(duts[dname]["grid"])
+            h, inst = isf.setdefault((dname, site, round(e * 1e15)), (np.zeros(n), np.zeros(n)))
+            h[k] = (x[i] - rx[i]) / JT_Q
+            inst[k] = on_lattice(c + duts[dname]["grid"][k])
+    return w0, isf
+
+
+def strobe_jitter(ctx, strobe_waves, switch, end):
+    """The variance of each DUT's output edges from its own devices: {dut: [(observed net, event
+    time, input rising, variance s^2)]}, each event one crossing of an observed net (for the clock
+    buffers, the falls of the even (ke) and odd (ko) slicers' clocks), and "_ends": for each DUT
+    the largest ISF left at either end of a site's instants, against the DUT's largest. The
+    receiver runs in decks of its own (its copies start a half period earlier)."""
+    vdd = ctx.vdd
+    text = ctx.netlist.read_text()
+    cells = {c: subckt(text, c) for c in ("delay_cell4", "delay_cell", "strobe_rx", "ck8buf", "rx_ckbuf")}
+    duts = _duts(strobe_waves, vdd, slicer_clock_cap(ctx), switch, end)
+    groups = {"jitter_rx": {"strobe_rx": duts["strobe_rx"]},
+              "jitter_line": {k: v for k, v in duts.items() if k != "strobe_rx"}}
+    ref, isf = {}, {}
+    for name, group in groups.items():
+        w0, found = _group_isf(ctx, group, cells, name)
+        isf.update(found)
+        for dname in group:
+            ref[dname] = w0
+    ends = {}
+    for (dname, site, ek), (h, _) in isf.items():
+        top = max(abs(v) for (d, _, _), (hh, _) in isf.items() if d == dname for v in hh) or 1.0
+        ends[dname] = max(ends.get(dname, 0.0), abs(h[0]) / top, abs(h[-1]) / top)
+    # the devices' densities at their bias at each instant, and each event's variance
+    rows, meta = [], []
+    for dname, dut in duts.items():
+        tag = f"{dname}r"
+        w0 = ref[dname]
+        t0 = w0["time"]
+        sites = {s for (d, s, _) in isf if d == dname}
+        event_keys = sorted({ek for (d, _, ek) in isf if d == dname})
+        for inst_name, cell in dut["inject"]:
+            ports, devices, _ = cells[cell]
+            for dev in devices:
+                ends_dev = [next((st for st in sites if _site(st, tag) == _net(dut, inst_name, ports, dev[side], tag)), None)
+                            for side in ("d", "s")]
+                if ends_dev == [None, None]:
+                    continue
+                for ek in event_keys:
+                    grid_site = next((st for st in ends_dev if st is not None and (dname, st, ek) in isf), None)
+                    if grid_site is None:
+                        continue
+                    times = isf[dname, grid_site, ek][1]
+                    hh = np.zeros(len(times))
+                    for sign, st in zip((1.0, -1.0), ends_dev):
+                        if st is not None and (dname, st, ek) in isf:
+                            h_s, t_s = isf[dname, st, ek]
+                            hh += sign * np.interp(times, t_s, h_s, left=0.0, right=0.0)
+
+                    def volts(side):
+                        net = _net(dut, inst_name, ports, dev[side], tag)
+                        if net in ("vdd", "0"):
+                            return np.full(len(times), vdd if net == "vdd" else 0.0)
+                        return np.interp(times, t0, w0[f"v({net})"])
+                    v = [volts(x) for x in ("d", "g", "s", "b")]
+                    rows.append([(dev["model"], dev["nfin"], *(x[j] for x in v)) for j in range(len(times))])
+                    meta.append((dname, ek, hh))
+    dens = device_noise(ctx, rows, "jitter_devnoise")
+    out = {}
+    for (dname, ek, hh), s in zip(meta, dens):
+        out.setdefault(dname, {}).setdefault(ek, 0.0)
+        out[dname][ek] += variance(np.asarray(hh)[None, :], np.asarray(s)[None, :], 1.5e-12)
+    result = {}
+    for dname, dut in duts.items():
+        w0 = ref[dname]
+        t0 = w0["time"]
+        xi, ri = _events(t0, w0[f"v({dut['input']}{dname}r)"], vdd)
+        evs = []
+        for o in dut["observe"]:
+            x, r = _events(t0, w0[f"v({o}{dname}r)"], vdd)
+            for e in x:
+                ek = round(e * 1e15)
+                if ek not in out.get(dname, {}):
+                    continue
+                before = ri[xi < e]
+                if not len(before):
+                    raise SpiceError(f"strobe jitter: {dname}'s output edge has no input edge before it")
+                evs.append((o, float(e), bool(before[-1]), out[dname][ek]))
+        result[dname] = evs
+    result["_ends"] = ends
+    return result
+
+
+def path_jitter(events, stage_bits, code, extra_var=0.0):
+    """The strobe path's random jitter (s rms) at a delay code, for the even and the odd slicers'
+    clock: their clock buffers' event (the fall of ke, of ko), the direction of the line's output
+    before it (the line does not invert: the receiver's output and every even stage's input go
+    the same way), the receiver's event of that direction, each stage i of the line its own
+    DUT's event (delay_cell for code bits 0 and 1, delay_cell4 for the rest, at the stage's
+    select bit) of the direction its input has (opposite at odd i), and extra_var (the pads' and
+    the coupling's) added. Returns (even, odd)."""
+    def var(dut, rising=None, observe=None):
+        found = [v for o, _, r, v in events[dut] if (rising is None or r == rising) and (observe is None or o == observe)]
+        if not found:
+            raise SpiceError(f"strobe jitter: no {'rising' if rising else 'falling'} edge measured in {dut}")
+        return float(np.mean(found))
+
+    out = []
+    for clock in ("ke", "ko"):
+        ev = [(o, r) for o, _, r, _ in events["clock"] if o == clock]
+        if not ev:
+            raise SpiceError(f"strobe jitter: the clock buffers' {clock} does not fall")
+        up = ev[0][1]                                   # the line's output (and input) direction
+        total = var("clock", observe=clock) + var("strobe_rx", rising=up) + extra_var
+        for i, bit in enumerate(stage_bits):
+            cell = "delay_cell" if bit in (0, 1) else "delay_cell4"
+            total += var(f"{cell}_{(int(code) >> bit) & 1}", rising=(up if i % 2 == 0 else not up))
+        out.append(float(np.sqrt(total)))
+    return tuple(out)
+
+
+def coupling_cap(netlist_text, params):
+    """The strobe receiver's input coupling capacitance (F): its capacitor from in_p (C1)."""
+    inside = False
+    for raw in netlist_text.splitlines():
+        line = raw.strip()
+        low = line.lower()
+        if low.startswith(".subckt strobe_rx"):
+            inside = True
+        elif inside and low.startswith(".ends"):
+            break
+        elif inside and low.startswith("c"):
+            words = line.split()
+            if len(words) >= 4 and words[1].lower() == "in_p":
+                return value(words[3], params)
+    raise SpiceError("strobe jitter: the receiver's coupling capacitor from in_p is not in the netlist")
+
+
+def strobe_extra_variance(ctx, sigma_pad, slope):
+    """The strobe path's jitter that the ISF runs leave out (s^2), each over the received strobe's
+    differential slope at its crossing: the pads' noise (each of the two pads as the DQ pad's,
+    the same 50 ohm line, 50 ohm termination and 200 fF: sqrt(2) sigma_pad) and the receiver's
+    coupled inputs (each the kT/C of its coupling capacitor, the full noise of that node: a bound
+    on its own resistor's and the self-bias loop's share)."""
+    if not slope > 0:
+        raise SpiceError("strobe jitter: the received strobe's slope is not positive")
+    params, temp = header_params(ctx.header.read_text())
+    c = coupling_cap(ctx.netlist.read_text(), params)
+    kt = K_B * (temp + 273.15)
+    return (2 * sigma_pad ** 2 + 2 * kt / c) / slope ** 2

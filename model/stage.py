@@ -223,12 +223,14 @@ def block_jobs(folder, vddq):
         schedule.Job("slicer_noise", lambda c, d: slicer.noise_spectrum(c)),
         schedule.Job("slicer_devnoise", lambda c, d: noise.slicer_noises(c, slicer.thresholds(vddq)[1:3])),
         schedule.Job("strobe_rx", lambda c, d: strobe.rx_coupling(c)),
+        schedule.Job("strobe_jitter", lambda c, d: noise.strobe_jitter(c, d["strobe"], strobe.T_SWITCH, strobe.T_END),
+                     ("strobe",)),
     ]
 
 
 # The order of the runs in the CPU record (model_pretrain.md): the sequence's.
 CPU_ORDER = ("zq_vref", "zq_offset", "zq_legs", "channel_ac", "pads", "driver_levels", "driver_ckq", "driver_edges",
-             "refdac", "refdac_z", "slicer", "slicer_noise", "slicer_devnoise", "strobe_rx", "strobe")
+             "refdac", "refdac_z", "slicer", "slicer_noise", "slicer_devnoise", "strobe_rx", "strobe", "strobe_jitter")
 
 
 def blocks(ctx, folder, workers=None):
@@ -251,7 +253,7 @@ def blocks(ctx, folder, workers=None):
     return {"zq": done["codes"][0], "codes": _zq_codes(done), "channel": done["channel_ac"], "loads": done["pads"],
             "levels": done["driver_levels"], "edges": done["driver_edges"], "dac": dac, "dac_tau": dac_tau,
             "slicer": sl, "sigma_pad": slicer.noise_sigma(done["slicer_noise"], sl["aperture"]),
-            "slicer_noise": done["slicer_devnoise"],
+            "slicer_noise": done["slicer_devnoise"], "jitter": done["strobe_jitter"],
             "strobe": strobe.figures(ctx, done["strobe"], sl["instant"], float(np.mean(np.diff(dac))), dac_tau,
                                      done["strobe_rx"])}
 
@@ -272,7 +274,13 @@ def run(folder, header, netlist, corner, vdd, vddq, workers=None):
     # the pad's, which are independent (added in quadrature)
     sigma_pad = b["sigma_pad"]
     sigma_eye = eye_noise(b["slicer_noise"], sigma_pad)
-    sigma_rj = math.sqrt(2.0) * sigma_pad / st["slope"]
+    # the strobe path's own jitter (model.noise) at each delay code, with the pads' and the
+    # coupling's; before the training the worst code's, after it the trained code's
+    jitter = dict(b["jitter"])
+    ends = jitter.pop("_ends")
+    extra = noise.strobe_extra_variance(ctx, sigma_pad, st["slope"])
+    rj_at = lambda code: max(noise.path_jitter(jitter, strobe.STAGE_BITS, code, extra))
+    sigma_rj = max(rj_at(c) for c in range(64))
 
     # 4: PDA at every FFE code
     t, er, ef, xs = responses.build(ntwk, loads, edges, sl["aperture"] / 0.6)
@@ -330,6 +338,11 @@ def run(folder, header, netlist, corner, vdd, vddq, workers=None):
     # the trained slicers: the residual of each threshold against its eye's centre there; the
     # budget of each eye with the noise of its own slicers, and the eye left narrower at BER 1e-12
     times = centre + np.arange(-UI, UI, 0.25e-12)
+    rj_even, rj_odd = noise.path_jitter(jitter, strobe.STAGE_BITS, delay, extra)
+    sigma_rj = max(rj_even, rj_odd)
+    figures.update({"rj_even_ps_rms": 1e12 * rj_even, "rj_odd_ps_rms": 1e12 * rj_odd,
+                    "rj_pads_coupling_ps_rms": 1e12 * math.sqrt(extra), "rj_worst_code_ps_rms": 1e12 * max(rj_at(c) for c in range(64)),
+                    **{f"rj_{k}_isf_ends": v for k, v in ends.items()}})
     tables = {}
     for name in ("lower", "upper"):
         residual, margins = trim_residual(dac, offsets, refs, lo[delay], hi[delay], name)

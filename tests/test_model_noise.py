@@ -222,3 +222,72 @@ def test_the_eyes_noise_adds_the_pad_in_quadrature_at_its_own_threshold():
     assert eyes["upper"] == pytest.approx(math.hypot(4e-3, 0.15e-3))
     with pytest.raises(SpiceError):
         stage.eye_noise([{"sigma": 3e-3}], 0.15e-3)
+
+
+def jitter_events(cell4=(1.0, 2.0, 3.0, 4.0), cell=(0.5, 0.6, 0.7, 0.8), rx=(5.0, 6.0), clock=(7.0, 8.0), up=True):
+    """Events as strobe_jitter gives them, variances in units of 1e-26 s^2: (sel 0 rising, sel 0
+    falling, sel 1 rising, sel 1 falling) for the cells, (rising, falling) for the receiver, and
+    (ke, ko) for the clock buffers, ke after a line output going `up`."""
+    u = 1e-26
+    ev = {"delay_cell4_0": [("lo", 1e-11, True, cell4[0] * u), ("lo", 7e-11, False, cell4[1] * u)],
+          "delay_cell4_1": [("lo", 1e-11, True, cell4[2] * u), ("lo", 7e-11, False, cell4[3] * u)],
+          "delay_cell_0": [("lo", 1e-11, True, cell[0] * u), ("lo", 7e-11, False, cell[1] * u)],
+          "delay_cell_1": [("lo", 1e-11, True, cell[2] * u), ("lo", 7e-11, False, cell[3] * u)],
+          "strobe_rx": [("lo", 1e-11, True, rx[0] * u), ("lo", 7e-11, False, rx[1] * u)],
+          "clock": [("ke", 2e-11, up, clock[0] * u), ("ko", 8e-11, not up, clock[1] * u)]}
+    return ev
+
+
+BITS = (4, 5, 3, 5, 4, 5, 2, 5, 4, 5, 3, 5, 4, 5, 1, 5, 0, 1)
+
+
+def expected(code, up, cell4=(1.0, 2.0, 3.0, 4.0), cell=(0.5, 0.6, 0.7, 0.8), rx=(5.0, 6.0), clock=7.0):
+    total = clock + (rx[0] if up else rx[1])
+    for i, bit in enumerate(BITS):
+        sel = (code >> bit) & 1
+        rising = up if i % 2 == 0 else not up
+        table = cell if bit in (0, 1) else cell4
+        total += table[2 * sel + (0 if rising else 1)]
+    return math.sqrt(total * 1e-26)
+
+
+@pytest.mark.parametrize("code", [0, 17, 63, 0b101010])
+def test_path_jitter_sums_every_stage_at_its_select_bit_and_direction(code):
+    even, odd = noise.path_jitter(jitter_events(), BITS, code)
+    assert even == pytest.approx(expected(code, True))
+    ev = jitter_events()
+    # the odd slicers' clock: the other direction through every stage, and its own buffer's event
+    total_odd = expected(code, False, clock=8.0)
+    assert odd == pytest.approx(total_odd)
+    # the line's direction taken from the clock buffers' event, either way
+    even_down, _ = noise.path_jitter(jitter_events(up=False), BITS, code)
+    assert even_down == pytest.approx(expected(code, False))
+    assert noise.path_jitter(ev, BITS, code, extra_var=9e-26)[0] == pytest.approx(
+        math.sqrt(expected(code, True) ** 2 + 9e-26))
+
+
+def test_path_jitter_refuses_a_missing_edge():
+    ev = jitter_events()
+    ev["delay_cell4_1"] = ev["delay_cell4_1"][:1]           # its falling edge not measured
+    with pytest.raises(SpiceError):
+        noise.path_jitter(ev, BITS, 63)
+    ev = jitter_events()
+    ev["clock"] = ev["clock"][1:]
+    with pytest.raises(SpiceError):
+        noise.path_jitter(ev, BITS, 0)
+
+
+def test_lattice_pulses_carry_their_charge_on_the_lattice():
+    line = noise.lattice_pulse("x", "0", "n", 10.3e-12, 10e-18)
+    values = [float(v) for v in line.split("pwl(")[1].rstrip(")").split()]
+    t, i = np.array(values[0::2]), np.array(values[1::2])
+    assert float(np.sum((i[1:] + i[:-1]) * np.diff(t)) / 2) == pytest.approx(10e-18, rel=1e-6)
+    assert np.allclose(np.round(t[1:] / noise.JT_STEP) * noise.JT_STEP, t[1:], atol=1e-18)
+    assert abs(noise.on_lattice(10.3e-12) - 10.3e-12) <= noise.JT_STEP / 2 + 1e-18
+
+
+def test_coupling_capacitor_read_from_the_receiver():
+    text = ".subckt strobe_rx in_p in_n out out_b vdd vss\nR1 in_p vss {50*rscale}\nC1 in_p ap {30f*cscale} m=1\n.ends\n"
+    assert noise.coupling_cap(text, {"cscale": 1.2, "rscale": 1.0}) == pytest.approx(36e-15)
+    with pytest.raises(SpiceError):
+        noise.coupling_cap(text.replace("in_p ap", "in_x ap"), {"cscale": 1.2})

@@ -127,6 +127,7 @@ def test_the_stage_jobs_need_only_what_their_decks_hold():
     for name in ("driver_levels", "pads"):
         assert jobs[name].needs == ("codes",)
     assert set(jobs["driver_edges"].needs) == {"codes", "driver_ckq"}
+    assert jobs["strobe_jitter"].needs == ("strobe",)
     for name in ("strobe", "slicer", "refdac_z"):
         assert jobs[name].needs == ("refdac",)
     for name in ("zq_vref", "refdac", "driver_ckq", "channel_ac", "slicer_noise", "slicer_devnoise", "strobe_rx"):
