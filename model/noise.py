@@ -515,9 +515,18 @@ def slicer_noises(ctx, thresholds):
 # is the sum of the stages' variances (equation (1) each), stage by stage at the delay code.
 JT_Q = 10e-18                  # each pulse's charge (C): some 5 mV on a node of 2 fF
 JT_STEP = 0.75e-12             # the transient's largest step (and the pulses' lattice)
-JT_GRID = (-4.5e-12, -3e-12, -1.5e-12, 0.0, 1.5e-12)                # about a CMOS node's crossing, 2 steps apart
-RX_GRID = tuple(-9e-12 + 1.5e-12 * k for k in range(7))            # the receiver's slower first stage
-LINE_STAGE = {"delay_cell4": 1, "delay_cell": 16}                   # the stages whose input waveform drives each DUT
+# the instants about each node's crossing, 3 ps (4 steps) apart: a design run at ss with 1.5 ps
+# from -9 to +9 ps (the receiver -15 to +9) left at either end 12 % of a DUT's largest ISF at
+# select 0, 62 % at select 1, 77 % in the clock buffers and all of it in the receiver (whose
+# coupled, self-biased nodes remember an edge's charge): a longer span costs in proportion, and
+# the figure is short by what lies beyond it (docs/model.md)
+JT_GRID = tuple(-9e-12 + 3e-12 * k for k in range(7))
+RX_GRID = tuple(-15e-12 + 3e-12 * k for k in range(9))
+# the stage whose input waveform drives the line's DUT (delay_cell4, 15 of the 18 stages); the
+# three unit stages (delay_cell, code bits 0 and 1) are taken as delay_cell4 stages, a little
+# pessimistic: in that design run delay_cell gave 79 and 77 fs at select 0 (delay_cell4 80, 78)
+# and 104 and 103 fs at select 1 (delay_cell4 159, 167)
+LINE_STAGE = {"delay_cell4": 1}
 LINE_LOAD = {"delay_cell4": ("delay_cell4", 3), "delay_cell": ("delay_cell", 1)}  # the stage after it: cell, bit
 
 
@@ -845,7 +854,8 @@ def strobe_jitter(ctx, strobe_waves, switch, end):
     out = {}
     for (dname, ek, hh), s in zip(meta, dens):
         out.setdefault(dname, {}).setdefault(ek, 0.0)
-        out[dname][ek] += variance(np.asarray(hh)[None, :], np.asarray(s)[None, :], 1.5e-12)
+        grid = duts[dname]["grid"]
+        out[dname][ek] += variance(np.asarray(hh)[None, :], np.asarray(s)[None, :], grid[1] - grid[0])
     result = {}
     for dname, dut in duts.items():
         w0 = ref[dname]
@@ -872,8 +882,8 @@ def path_jitter(events, stage_bits, code, extra_var=0.0):
     clock: their clock buffers' event (the fall of ke, of ko), the direction of the line's output
     before it (the line does not invert: the receiver's output and every even stage's input go
     the same way), the receiver's event of that direction, each stage i of the line its own
-    DUT's event (delay_cell for code bits 0 and 1, delay_cell4 for the rest, at the stage's
-    select bit) of the direction its input has (opposite at odd i), and extra_var (the pads' and
+    DUT's event (delay_cell for code bits 0 and 1 where it was measured, delay_cell4 otherwise, at
+    the stage's select bit) of the direction its input has (opposite at odd i), and extra_var (the pads' and
     the coupling's) added. Returns (even, odd)."""
     def var(dut, rising=None, observe=None):
         found = [v for o, _, r, v in events[dut] if (rising is None or r == rising) and (observe is None or o == observe)]
@@ -889,8 +899,9 @@ def path_jitter(events, stage_bits, code, extra_var=0.0):
         up = ev[0][1]                                   # the line's output (and input) direction
         total = var("clock", observe=clock) + var("strobe_rx", rising=up) + extra_var
         for i, bit in enumerate(stage_bits):
-            cell = "delay_cell" if bit in (0, 1) else "delay_cell4"
-            total += var(f"{cell}_{(int(code) >> bit) & 1}", rising=(up if i % 2 == 0 else not up))
+            sel = (int(code) >> bit) & 1
+            cell = "delay_cell" if bit in (0, 1) and f"delay_cell_{sel}" in events else "delay_cell4"
+            total += var(f"{cell}_{sel}", rising=(up if i % 2 == 0 else not up))
         out.append(float(np.sqrt(total)))
     return tuple(out)
 

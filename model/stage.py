@@ -342,7 +342,9 @@ def run(folder, header, netlist, corner, vdd, vddq, workers=None):
     sigma_rj = max(rj_even, rj_odd)
     figures.update({"rj_even_ps_rms": 1e12 * rj_even, "rj_odd_ps_rms": 1e12 * rj_odd,
                     "rj_pads_coupling_ps_rms": 1e12 * math.sqrt(extra), "rj_worst_code_ps_rms": 1e12 * max(rj_at(c) for c in range(64)),
-                    **{f"rj_{k}_isf_ends": v for k, v in ends.items()}})
+                    **{f"rj_{k}_isf_ends": v for k, v in ends.items()},
+                    **{f"rj_stage_{k}_fs": 1e15 * math.sqrt(max(ev[3] for ev in evs)) for k, evs in jitter.items()},
+                    "strobe_settle_drift_ps": 1e12 * st["drift"]})
     tables = {}
     for name in ("lower", "upper"):
         residual, margins = trim_residual(dac, offsets, refs, lo[delay], hi[delay], name)

@@ -291,3 +291,10 @@ def test_coupling_capacitor_read_from_the_receiver():
     assert noise.coupling_cap(text, {"cscale": 1.2, "rscale": 1.0}) == pytest.approx(36e-15)
     with pytest.raises(SpiceError):
         noise.coupling_cap(text.replace("in_p ap", "in_x ap"), {"cscale": 1.2})
+
+
+def test_path_jitter_takes_the_unit_stages_as_delay_cell4_where_they_were_not_measured():
+    ev = jitter_events()
+    del ev["delay_cell_0"], ev["delay_cell_1"]
+    even, _ = noise.path_jitter(ev, BITS, 17)
+    assert even == pytest.approx(expected(17, True, cell=(1.0, 2.0, 3.0, 4.0)))
