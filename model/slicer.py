@@ -26,7 +26,8 @@ the 20 to 80 % span of 1 - F, both against the 50 % fall of the slicer's ck_b.
 
 Noise (.noise, without KLU): the pad's voltage noise with slicer 0 on it, weighted by the
 sampler's window of width T (the aperture taken as an integrate window,
-|H(f)|^2 = sinc^2(f T)); see noise() for what it leaves out.
+|H(f)|^2 = sinc^2(f T)): the pad's part. The slicer's own devices' noise is model.noise's
+(a charge-injection ISF of the clocked slicer); the model adds the two in quadrature.
 """
 import numpy as np
 
@@ -230,14 +231,12 @@ def noise_deck(ctx, thr):
 
 
 def noise(ctx, aperture):
-    """Noise sigma (V) at the slicer's input over the sampler's window:
+    """The pad's noise sigma (V) at the slicer's input over the sampler's window:
         sigma^2 = integral of S_pad(f) sinc^2(f T) df
-    with S_pad the pad's voltage noise density from .noise (the 25 ohm of line and termination
-    and the slicer's input devices, shaped by the pad's 200 fF) and T the aperture.
-    Not in it: the slicer's own integrating and regenerating devices, whose noise a .noise at a
-    DC operating point does not represent (at the latch's balance point the input's gain to the
-    integrating nodes is 0.025 at low frequency, which refers their noise up to some 200 nV per
-    root hertz; a clocked, periodic noise analysis would be needed), and the reference DAC's."""
+    with S_pad the pad's voltage noise density from .noise (the 25 ohm of line and termination,
+    shaped by the pad's 200 fF) and T the aperture. Not in it: the slicer's own integrating and
+    regenerating devices, whose noise a .noise at a DC operating point does not represent
+    (model.noise measures it on the clocked slicer), and the reference DAC's."""
     return noise_sigma(noise_spectrum(ctx), aperture)
 
 

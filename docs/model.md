@@ -46,7 +46,9 @@ folder), each started as soon as what its deck holds is there. What waits for wh
 | driver_edges | the codes, driver_ckq's input edge | |
 | refdac (the levels) | nothing | |
 | refdac_z, slicer, strobe | the DAC codes nearest the thresholds (refdac) | the strobe run's figures: the slicers' sampling instant, the DAC's LSB and pole, the receiver's coupling pole (strobe_rx) |
-| slicer_noise | nothing | its sigma: the slicers' aperture |
+| slicer_noise (the pad's .noise) | nothing | its sigma: the slicers' aperture |
+| slicer_devnoise (the slicers' own noise at both thresholds, model/noise.py) | nothing | |
+| strobe_jitter (the strobe path's own jitter, model/noise.py) | the strobe run's waveforms (each stage's input) | the delay code (after the training) |
 | channel_ac, driver_ckq, strobe_rx | nothing | |
 
 So the strobe run, the longest, starts after the DAC's 1.4 s, and only the driver's runs and the
@@ -116,15 +118,34 @@ window w(t); copies whose input steps by +delta at tau_j give F(tau_j), the weig
 from (d_j - d_-) / (d_+ - d_-). The sampling instant is where F = 1/2, the aperture the 20 to 80 %
 span; the model averages every response over a uniform window of width aperture / 0.6.
 
-**Noise** (model/slicer.py): sigma^2 = integral of S(f) sinc^2(f T) df, S the pad's voltage
-noise density from .noise (the 25 ohm of line and termination, the pad's 200 fF, the slicer's
-input devices; no KLU), T the sampler's window. Not in it: the slicer's own integrating and
-regenerating devices (a .noise at the latch's DC balance point refers their noise through a
-gain of 0.025 and gives some 200 nV per root hertz, which does not describe the clocked
-integration; a periodic noise analysis would be needed) and the reference DAC's resistors.
-**Random jitter**: the same noise on each of the strobe's two pads over the received strobe's
-differential slope at its crossing, sqrt(2) sigma / slope (the strobe path's own devices are
-not in it). Both are estimates and are printed as noise_mv_rms and rj_ps_rms.
+**Noise** (model/noise.py, the section below has the method in full and its checks): the
+slicer's input-referred noise from its own devices, by a linear periodically time-varying
+analysis (J. Kim, B. S. Leibowitz, J. Ren, C. J. Madden, "Simulation and analysis of random
+decision errors in clocked comparators", IEEE Transactions on Circuits and Systems I, 2009, the
+sections on the linear time-varying model and on noise): each device's channel noise is a
+current between its drain and source with the density that the kit's BSIM-CMG model gives that
+device at its instantaneous bias (a .noise of the device alone at the four terminal voltages
+of a noiseless copy, at each instant), weighted by the impulse sensitivity function (ISF) of
+the node it enters, measured by injecting a small charge there at each instant in copies of
+the slicer and reading the change of the differential output at an instant where it is still
+linear, over the gain for a DC input:
+sigma^2 = sum over devices k, instants j of (h_d - h_s)^2 S_k / 2 dt / gain^2. It is taken at
+both thresholds (the input pair's bias, and so the noise, differs) and added in quadrature to
+the pad's: sigma_pad^2 = integral of S_pad(f) sinc^2(f T) df, S_pad the pad's voltage noise
+density from .noise (the 25 ohm of line and termination and the pad's 200 fF; no KLU), T the
+aperture. The budget of each eye takes its own slicers' noise. Not in it: the reference DAC's
+resistors, the slicers' flicker noise (the densities are read at 20 GHz) and the output
+buffers and SR latch behind an and ap (they decide after those nodes have resolved).
+**Random jitter** (model/noise.py): the strobe path's own devices by the same analysis, each
+kind of stage a device under test driven by a copy of its own input waveform from the strobe
+run and loaded by the next stage's first two inverters; the ISF is the shift of the crossing
+two inverters downstream per coulomb injected at each node that crosses, at instants about that
+node's crossing, for both edges; a time shift passes on unchanged, so the path's variance is
+the sum of its stages' (the receiver, the 18 line stages at their select bits and the
+directions their inputs have, the clock buffers), at the trained delay code, with the pads'
+noise (sqrt(2) sigma_pad over the received strobe's differential slope) and the kT/C of the
+receiver's two coupling capacitors over that slope. Both are estimates and are printed as
+noise_mv_rms (the eye whose margin is printed) and rj_ps_rms.
 
 **Strobe path** (model/strobe.py): one transient from idle (the operating point with the strobe
 stopped), the bench source restarting at 100 ps, through strobe_tx, the pads, strobe_pair, dqs_rx
@@ -134,7 +155,12 @@ the delay at every code is D(code) = D(0) + sum_i [d_i(sel_i) - d_i(0)] over the
 each stage's delay measured between its own nodes at codes 0 and 63 (the stages are nearly
 independent: each restores its edge). At tt this gives a range of 108.7 ps and steps of 1.20 to
 1.95 ps; the strobe bench, stepping all 64 codes, gave 109.2 ps and 1.48 to 2.05 ps in release
-0.1. The duty is the odd slicers' clock fall less the even ones' less half a period.
+0.1. The duty is the odd slicers' clock fall less the even ones' less half a period. The duty
+and the phases are read once the path has settled after the restart: the code-0 window runs to
+2.9 ns, and they are the means over its last two periods (the first divider's load makes
+successive periods alternate), held settled when the means over the two periods before them
+differ by no more than 0.5 ps in each of the three; otherwise the stage fails (model/strobe.py
+judged()).
 
 **Settling after idle exit** (model/strobe.py, model/refdac.py, model/driver.py): the
 receiver's output phase of each edge, period by period after the restart, settled from the
@@ -167,8 +193,11 @@ responses up to halfway to the first round trip), reflection (the whole response
 the slicer's offset after the logic's trim (the trained threshold against the eye's centre at
 the trained delay), noise at Q(1e-12) = 7.03 each side, random jitter 2 Q sigma_rj, duty, and
 the largest delay step (the trained instant within half a step each side). What is left is the
-eye at BER 1e-12: timing_margin_ui is its horizontal part in UI (a model estimate with the
-noise and jitter above).
+eye at BER 1e-12. Both eyes are budgeted, each with the noise of its own slicers, and
+timing_margin_ui is the horizontal part in UI of the eye left narrower (a model estimate with
+the noise and jitter above); budget.md holds both tables. tests/test_model_budget.py holds the
+table to a known pulse (every row by the arithmetic of equation (1) of model/pda.py, the
+horizontal rows one for one, a row's order and count).
 
 ## What was run, and its figures
 
