@@ -762,6 +762,7 @@ def _group_isf(ctx, duts, cells, name):
                 events.append((o, e))
         if not events:
             raise SpiceError(f"strobe jitter: {dname}'s output does not switch")
+        per_site = []
         for site in _inject_nodes(dut, cells):
             x, _ = _events(t0, w0[f"v({_site(site, tag)})"], vdd)
             # each event's own crossing of this node: the latest one before it (within 60 ps)
@@ -770,6 +771,12 @@ def _group_isf(ctx, duts, cells, name):
                 before = x[(x < e) & (x > e - 60e-12)]
                 if len(before):
                     mine.append((o, e, float(before[-1])))
+            per_site.append((site, mine))
+        # an event for which any site's first instant would come before the copy's start (the
+        # copy settling into its first state) is left out at every site
+        early = {e for _, mine in per_site for _, e, c in mine if c + dut["grid"][0] - 2 * JT_STEP < 2e-12}
+        for site, mine in per_site:
+            mine = [m for m in mine if m[1] not in early]
             if mine:
                 for k, tau in enumerate(dut["grid"]):
                     plan.append((dname, site, k, [c + tau for _, _, c in mine]))
