@@ -275,9 +275,8 @@ SL_Q = 2e-18                   # each pulse's charge (C): about the charge that 
 # on an, which the release samples) every 3 ps, through the integration every 1.5 ps, after it
 # every 3 ps up to the observation; each pulse spans its instant's share of the time
 BIAS_NODES = ("tail", "x1", "x2", "an", "ap")     # the balance copy's nodes recorded for the devices' bias
-SL_STEP = 0.5e-12             # the transient's largest step (the aperture run's)
 SL_GRID = ((-15e-12, -9e-12, 3e-12), (-9e-12, 13.5e-12, 2.5e-12), (13.5e-12, 31.5e-12, 3e-12))
-SL_STEP = 0.5e-12             # the transient's largest step (the aperture run's)
+SL_STEP = 0.5e-12              # the transient's largest step (halved: sigma moved by 0.3 % at tt, docs/model.md)
 
 
 SL_FIRST = -20e-3              # the input against the threshold through the evaluation before the measured one (a clear 0)
@@ -527,7 +526,6 @@ RX_GRID = tuple(-15e-12 + 3e-12 * k for k in range(9))
 # pessimistic: in that design run delay_cell gave 79 and 77 fs at select 0 (delay_cell4 80, 78)
 # and 104 and 103 fs at select 1 (delay_cell4 159, 167)
 LINE_STAGE = {"delay_cell4": 1}
-LINE_LOAD = {"delay_cell4": ("delay_cell4", 3), "delay_cell": ("delay_cell", 1)}  # the stage after it: cell, bit
 
 
 def _windows(t, v, vdd, start, stop, before=20e-12):
@@ -576,14 +574,13 @@ def _duts(waves, vdd, c_slicer, switch, end, period=125e-12):
     duts = {}
     nodes = ["xdqs.rx"] + [f"xdqs.xdl.n{k}" for k in range(1, 18)] + ["xdqs.dl"]
     for cell, stage in LINE_STAGE.items():
-        load_cell, load_bit = LINE_LOAD[cell]
         for sel in (0, 1):
             src = waves[f"v({nodes[stage]})"]
             lo, hi = (switch - 2.6 * period, switch) if sel == 0 else (end - 2.6 * period, end)
             t_a, t_b = _windows(t, src, vdd, lo, hi)
             pwl, length = _pwl(t, src, t_a, t_b)
 
-            def lines(tag, pwl=pwl, cell=cell, sel=sel, load_cell=load_cell):
+            def lines(tag, pwl=pwl, cell=cell, sel=sel):
                 return [f"vi{tag} i{tag} 0 {pwl}", f"xd{tag} i{tag} o{tag} s{tag} vdd 0 {cell}",
                         f"r_s{tag} s{tag} {'vdd' if sel else '0'} 1k", f"cwo{tag} o{tag} 0 {{cwire*cscale}}",
                         *_load(tag)]

@@ -22,8 +22,9 @@ transistor run of the whole lane.
    full legs and three third-legs, FFE code bit k turning slice k to the tap, tap weight = bits
    set / 9), its output resistance, its edges and latency
    (model/driver.py), the reference DAC at every code and its output pole (model/refdac.py), the
-   slicers' offsets, sampling instant, aperture and noise (model/slicer.py), the strobe path from
-   idle (model/strobe.py).
+   slicers' offsets, sampling instant, aperture and the pad's noise (model/slicer.py), the
+   slicers' own noise and the strobe path's jitter (model/noise.py), the strobe path from idle
+   (model/strobe.py).
 4. The lane's responses (model/responses.py) and peak-distortion analysis (model/pda.py) at
    every FFE code; the code whose worst eye opens most (the largest height x width of the worse
    eye, then the greater height: model/stage.py choose_ffe); at it, each slicer's extreme levels at its
@@ -208,7 +209,9 @@ after the two fixes below (the driver's decks on the new FFE, the slicers' read)
 ends at every corner. Every figure is from the model: block simulations of the schematic in
 ngspice, the logic's RTL in Icarus on the model's views, then the model's arithmetic; none is
 from a layout or from a transistor run of the whole lane. The rates are estimates, with the
-noise and jitter printed beside them.
+noise and jitter printed beside them. (That version's noise and jitter were the pad's alone and
+its duty the unsettled one: the figures with the circuit's own are in "Noise, jitter and the
+strobe's duty from the circuit", below.)
 
 | figure (model) | tt | ss | ff |
 |---|---|---|---|
@@ -480,6 +483,143 @@ bench stays over the 2 CPU-minutes aimed at: 152 to 171 s a corner in these runs
 and 165 s (tt, ss, ff; 94, 98 and 112 s of it ngspice) in the last three, with the logic's later
 commits.
 
+## Noise, jitter and the strobe's duty from the circuit
+
+### The slicer's noise from its own devices (model/noise.py, slicer_noise)
+
+Method (a linear periodically time-varying analysis; Kim et al., above): the slicer is linear
+for small disturbances about its large-signal trajectory up to the start of its regeneration's
+saturation, so its differential output d = ap - an at an observation instant t_obs is
+d = d_0 + gain x v_in + sum over nodes n of the integral of h_n(tau) i_n(tau) dtau, h_n the ISF
+of node n (volts at t_obs per coulomb delivered to n at tau). Two runs of one deck each, at each
+threshold (VDDQ/8 and 3 VDDQ/8), through the sign-off's header and cells:
+
+1. A timing run (7 copies): the slicer clocked by rx_ckbuf from a bench pair behind 50 ohm, its
+   inputs behind 25 ohm, the first evaluation a clear 0 (so that every copy's output latch holds
+   the same state: at the operating point the NAND pair sits at its metastable point and each
+   copy fell its own way, docs/failures/model-noise-latch-state.md), the second at inp =
+   threshold + c, c from -24 to +24 mV by 8 mV: the trip point, between the two levels whose
+   decisions differ, linearly in their outputs while both are still small.
+2. The injection run (some 35 copies): a copy at the trip point, two references at +-0.5 mV
+   about it, and a copy for each of the nodes x1 and an and each instant of the grid (every 3 ps
+   from 15 to 9 ps before the clock's 50 % fall, every 2.5 ps to 13.5 ps after it, every 3 ps to
+   31.5 ps) with 2 aC injected there as a current pulse over that instant's share of the time.
+   t_obs is the first instant at which a reference's |d| reaches 5 % of vdd; the references
+   must be linear there (each one's departure from the trip copy within 25 % of the other's, or
+   the run fails); gain = (d_+ - d_-) / 1 mV; h_n = (d_n - d_0) / Q. x2 and ap weigh the opposite
+   of x1 and an (the cell is mirror-symmetric and the copies sit at balance), the tail nothing.
+3. Each device with its drain or source on these nodes (the input pair, both latch pairs, the
+   tail and the four resets) is given its density at each instant: a .noise of that device alone
+   (one device of each model and fin count, its four sources altered to each instant's bias in
+   turn, the drain through a noiseless 1 ohm) at the trip copy's terminal voltages at that
+   instant, read at 20 GHz (thermal; the flicker noise is left out).
+4. sigma^2 = sum over devices k and instants j of (h_d - h_s)^2 S_k / 2 w_j / gain^2 (white
+   noise of one-sided density S has the autocorrelation (S / 2) delta).
+
+Checks made on it, design runs of these decks at tt (`ngspice -b` on the sign-off's tt header
+and cells, 2026-12-20), the low threshold unless said:
+
+| check | sigma (mV rms) |
+|---|---|
+| this grid and step (0.5 ps), the second evaluation | 7.38 (high threshold 4.05) |
+| the integration's instants every 2 ps instead of 2.5 ps | 7.35 |
+| the first evaluation from the operating point (latch state set by .ic) instead of the second | 7.47 (high 4.06) |
+| against it, the largest step halved (0.25 ps), first evaluation | 7.40 against 7.42 |
+| a first run injecting at all five nodes (tail, x1, x2, an, ap) | the mirrors within 2 % (x1 -255 against x2 +260, an -300 against ap +305, in 1e15 V/C at their peaks); the tail 0.04 mV of 3.7 |
+
+Where it comes from (tt, low threshold, the parts of sigma^2, each device's share as rms): the
+resets on an and ap (NMR1, NMR2) 3.6 mV each, the PMOS latch pair 2.5 mV each, the input pair
+2.4 mV each, the NMOS latch pair 1.1 mV each, the resets on x1 and x2 0.8 mV each. The resets'
+share is their channel noise on an and ap sampled when the reset releases (kT/C of those
+nodes, about 1.6 mV each), referred to the input through a gain of only about 0.5 from the
+input to an and ap before the latch regenerates. At the high threshold the input pair has less
+overdrive, integrates longer and refers every part through more gain: 4.05 mV.
+
+The decisions' own statistics (noise.probit_sigma: a maximum-likelihood fit of P(1) = Phi((x -
+mu) / sigma) to counts of ones at swept inputs) are product code with its tests (a known sigma
+recovered from seeded synthetic decisions, apart from twice it, the wrong sign and garbled
+counts refused), but a transient with noise sources at the devices was not run as a check of
+the figure above: a first trial of 16 slicer copies over 10 periods with seeded trrandom
+sources at 7 devices each took 190 s of CPU for 160 decisions (41 s without the sources), about
+20 CPU-minutes for the 1,000 decisions that a 5 % sigma needs. Not done.
+
+### The strobe path's random jitter (model/noise.py, strobe_jitter)
+
+Each kind of stage is a device under test: delay_cell4 at select 0 and at select 1 (driven by a
+copy of the input waveform of the line's second stage at code 0 and at code 63 in the strobe
+run), strobe_rx (driven by copies of the received pads' waveforms, starting from its mean so that
+its coupled inputs start self-biased, a half period before the edges used), and ck8buf with
+rx_ckbuf (driven by the line's output; each slicer clock loaded by twice the slicer's clock
+input capacitance, from an .ac of one slicer at its two clock states, about 0.8 fF at tt). Each is loaded by the next
+stage's first two inverters, and the crossing after them is observed. The injected charge (10
+aC, on a lattice of 0.75 ps so that every copy's breakpoints fall on the same steps: the first
+version, with the instants where they fell, took 680 s of CPU at ss for the same figures within
+2 %) goes to every node that crosses (the drain and source nodes of the stage's FinFETs less the
+supplies and the driven inputs), at instants 3 ps apart from 9 ps before to 9 ps after that
+node's crossing (the receiver from 15 before), for the input's rising and falling edge. Every
+device on those nodes is given its own density as for the slicer. The three unit stages of the
+line (delay_cell, code bits 0 and 1) are taken as delay_cell4 stages. The path's variance at a
+delay code is the sum over the receiver, the 18 stages (each at its select bit, its input's
+direction alternating along the line) and the clock buffers' event (the fall of the even or
+the odd slicers' clock), with the pads' noise and the coupling capacitors' kT/C over the
+received differential slope; rj_ps_rms is the worse of the even and odd slicers' at the trained
+code (rj_worst_code_ps_rms the worst over every code, which the budget before the training
+takes).
+
+Per stage, at ss, design runs on the waveforms of a strobe run held at code 0 for 5 ns
+(the strobe run's deck with the code switch at 5 ns, run with `ngspice -b` on the sign-off's
+ss header and cells; 2026-12-20), sigma of each stage's output edge:
+
+| DUT, edge | instants 1.5 ps apart, -4.5 to +1.5 ps | 1.5 ps apart, -9 to +9 ps (receiver -15 to +9) |
+|---|---|---|
+| delay_cell4, select 0, rising / falling | 76.8 / 73.9 fs | 80.3 / 77.5 fs |
+| delay_cell4, select 1 | 139.9 / 142.1 fs | 159.0 / 166.5 fs |
+| delay_cell, select 0 | 75.8 / 73.6 fs | 78.7 / 76.9 fs |
+| delay_cell, select 1 | 99.5 / 98.0 fs | 104.2 / 103.3 fs |
+| strobe_rx | 305 / 288 fs | 542 / 497 fs |
+| ck8buf and rx_ckbuf, even / odd clock | 82 / 117 fs | 102 / 141 fs |
+| the ISF left at the window's ends, of the DUT's largest | up to 100 % | 12 % (select 0), 62 % (select 1), 77 % (clock buffers), 100 % (receiver) |
+| CPU (ngspice, the injection runs) | 79 s | 543 s |
+
+So the figure is short of the path's whole ISF: the wider window still grew the receiver's
+figure by 75 % and left its ISF at full height at the window's start (its coupled, self-biased
+inputs remember an edge's charge for longer than a period: a slow noise that a stationary
+analysis of the receiver, or a longer window, would show), and a window as wide as that costs
+some 600 s of CPU a corner. The model runs the window of 3 ps steps from -9 to +9 ps (the
+receiver -15 to +9), whose figures at ss are in the table below: a lower bound on the
+receiver's share. The jitter decks' time step was not halved as a check (those decks at 0.375 ps
+would cost some twice as much): not done.
+
+### The strobe's duty and phases after it has settled (model/strobe.py)
+
+The strobe run held at code 0 to 5 ns at ss (the deck above): the odd slicers' clock fall less
+the even ones' less half a period, and the phases, period by period (the even fall's time in
+ns):
+
+| even fall (ns) | 1.27 | 1.52 | 1.77 | 1.90 | 2.02 | 2.27 | 2.52 | 2.77 | 3.02 | 4.90 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| duty (ps) | 8.30 | 4.51 | 1.94 | 5.62 | 4.58 | 3.33 | 3.02 | 2.73 | 2.92 | 3.02 |
+| even phase (ps) | 37.47 | 39.71 | 41.12 | 37.41 | 37.94 | 38.63 | 38.82 | 38.97 | 38.79 | 38.63 |
+| odd phase (ps) | 45.77 | 44.22 | 43.06 | 43.03 | 42.52 | 41.96 | 41.84 | 41.70 | 41.71 | 41.66 |
+
+Settled, successive periods alternate (2.80 and 3.02 ps of duty, 38.63 and 38.86 ps of even
+phase: the first divider loads ck8 every other period); their mean is 2.91 ps. The version
+before read the two periods before 2.1 ns, 5.10 ps of duty (its budget's row at ss), the even
+phase 0.9 ps early and the odd 1.1 ps late against the settled ones
+(docs/failures/model-strobe-duty-unsettled.md). The code-0 window now runs to 2.9 ns (some 30 %
+more of that run), and the stage fails where the last two periods' means differ from the two
+before by more than 0.5 ps (strobe_settle_drift_ps is printed).
+
+### The model bench before and after
+
+`signoff sim signoff/icdqlink.toml model --corner C --out DIR` (C = tt, ss, ff), before: a copy
+of this branch at its start (build/before, `MODEL_PARALLEL=1`), after: this branch
+(`MODEL_PARALLEL=2`), 2026-12-20, on a machine shared with other runs. Every figure is from the
+model (block simulations of the schematic, the logic's RTL on the model's views, the model's
+arithmetic); the margins are estimates with the noise and jitter printed beside them.
+
+FIGURES_TABLE
+
 ## The circuit fault that moves a model row
 
 (Shown on the first FFE design, before the driver's decks were put on the FFE slices; not run
@@ -532,7 +672,11 @@ measured then.
   at the exit; it is 3 to 7 ns of the 18 to 22 word clocks.
 - A strobe path that does not toggle at all within the model's strobe run still stops the bench
   (no delays for the train view); a slower restart than the run's is not measured.
-- Noise and jitter leave out the slicer's and the strobe path's own devices (above).
+- Noise and jitter: the slicer's own noise closes both eyes at BER 1e-12 at every corner, so
+  timing_margin (a stretch row) is negative everywhere (docs/failures/slicer-noise-closes-ber-eye.md);
+  the strobe path's jitter is short of its whole ISF (the receiver's most: "Noise, jitter and the
+  strobe's duty from the circuit"); a transient with seeded noise sources was not run as a check
+  of either; the reference DAC's noise and the devices' flicker noise are left out.
 - The peak-distortion patterns do not use the 3b2s code's exclusion of the pair (1, 1).
 - The driver's levels come from its legs with their gates at the rails (DC), its Thevenin
   resistance from its small-signal output resistance at the middle level, FFE off (the FFE
