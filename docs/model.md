@@ -618,7 +618,53 @@ of this branch at its start (build/before, `MODEL_PARALLEL=1`), after: this bran
 model (block simulations of the schematic, the logic's RTL on the model's views, the model's
 arithmetic); the margins are estimates with the noise and jitter printed beside them.
 
-FIGURES_TABLE
+| figure (model) | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| **timing_margin_ui** (estimate) | 0.1463 | -0.1669 | 0.0802 | -0.2672 | 0.1926 | -0.1165 |
+| **noise_mv_rms** (estimate; after: the narrower eye's) | 0.131 | 7.377 | 0.146 | 8.694 | 0.129 | 7.174 |
+| **rj_ps_rms** (estimate; after: at the trained code) | 0.047 | 0.493 | 0.064 | 0.772 | 0.039 | 0.348 |
+| **idle_exit_word_clocks** | 19 | 19 | 22 | 22 | 18 | 18 |
+| vertical opening left at BER 1e-12 (mV) | 12.58 | -89.41 | 8.19 | -113.03 | 8.54 | -90.36 |
+| duty_error_ps (the budget's duty row) | 1.94 | 1.60 | 5.10 | 2.92 | 1.05 | 1.06 |
+| trained strobe delay code | 27 | 27 | 17 | 17 | 18 | 18 |
+| ngspice CPU of the block simulations, model_cpu_s | 144 | 294 | 158 | 260 | 150 | 244 |
+| the whole bench's CPU, bench_cpu_s | 205 | 350 | 218 | 319 | 204 | 304 |
+| trained references (slicers 0 1 2 3) | 18 18 35 35 | 18 18 35 35 | 21 20 38 38 | 21 20 39 39 | 16 15 31 31 | 16 15 31 31 |
+
+| after only | tt | ss | ff |
+|---|---|---|---|
+| noise at the lower eye's slicers, the upper's (mV rms) | 7.38, 4.05 | 8.69, 5.18 | 7.17, 3.93 |
+| of it the slicers' own devices, lower, upper (mV rms) | 7.38, 4.05 | 8.69, 5.18 | 7.17, 3.93 |
+| of it the pad's (mV rms) | 0.131 | 0.146 | 0.129 |
+| random jitter, even and odd slicers' clocks, at the trained code (ps rms) | 0.493, 0.449 | 0.772, 0.748 | 0.335, 0.348 |
+| random jitter at the worst delay code (ps rms) | 0.541 | 0.941 | 0.381 |
+| of it the pads' and the coupling's (ps rms) | 0.14 | 0.179 | 0.127 |
+| per stage (fs rms, the larger edge): delay_cell4 select 0, select 1 | 50.6, 90.1 | 81.8, 170 | 35.6, 57.8 |
+| per stage (fs rms): strobe_rx, the clock buffers | 352, 84.7 | 582, 143 | 259, 60.7 |
+| ISF left at the ends (of the largest): delay_cell4 0, 1, receiver, clock | 0.0572, 0.7, 0.912, 0.535 | 0.124, 0.658, 1, 0.721 | 0.0202, 0.6, 1, 0.392 |
+| the strobe's drift over the last four periods (ps) | 0.0501 | 0.253 | 0.0271 |
+
+Runs: build/before_C and build/after_C (this worktree's run folders, not committed), the
+after runs from 02:30 to 02:42 UTC with the machine at a load of 8 to 9 threads. The CPU figures
+move with that load (the strobe run took 54 s at tt before and 65 to 73 s after, of which its
+longer code-0 window is some 30 %); of the after runs' ngspice CPU, the slicers' own noise took
+40, 32 and 27 s (tt, ss, ff: two thresholds, a timing and an injection run each), the strobe
+path's jitter 92, 80 and 61 s (its two injection runs most), so the stage costs some 100 to 150
+s more ngspice CPU than before, over the 30 s aimed at for the noise alone.
+
+What the figures say (model estimates):
+- The slicer's own noise, 7.2 to 8.7 mV rms at the low threshold and 3.9 to 5.2 mV at the high
+  one, is some 50 times the pad's; at Q = 7.03 it takes 100 to 120 mV of the lower eye and 55 to
+  73 mV of the upper, so both eyes are closed at BER 1e-12 and timing_margin_ui is negative at
+  every corner: what is left is the horizontal rows alone (random jitter, duty, delay step) below
+  a width of zero. docs/failures/slicer-noise-closes-ber-eye.md (open).
+- The strobe path's jitter, 0.35 to 0.77 ps rms at the trained codes (0.38 to 0.94 ps at the
+  worst code), is 7 to 12 times the pad-based figure before; the receiver gives most of it (0.26
+  to 0.58 ps), each line stage 36 to 82 fs at select 0 and 58 to 170 fs at select 1. It is short
+  of the whole ISF (above), most for the receiver.
+- The duty row at ss is now the settled path's, 2.92 ps against 5.10; at tt 1.60 against 1.94,
+  at ff unchanged. With the settled phases, the logic trained the ss upper references one code
+  higher (39 39 against 38 38); the delay codes and the idle-exit counts did not change.
 
 ## The circuit fault that moves a model row
 
