@@ -703,8 +703,10 @@ measured then.
 
 ## Not done, or not met
 
-- timing_margin (a stretch row) is missed at ss: 0.040 UI against 0.1 UI (the budget above: the
-  duty, 4.9 ps, and the delay step, 2.9 ps, take most of the 11.8 ps that peak distortion leaves).
+- timing_margin (a stretch row) is missed at every corner: -0.167, -0.267 and -0.117 UI at tt,
+  ss and ff against 0.1 UI, the slicer's own noise closing both eyes at BER 1e-12 ("Noise,
+  jitter and the strobe's duty from the circuit"); with the pad's noise alone it was 0.146,
+  0.080 and 0.193 UI (0.040 UI at ss in the version of the table above).
 - At ss with the wire load doubled the bench stops at the logic's training (no error-free
   window on the model's view; above): timing_margin, idle_exit, model_noise and model_jitter are
   not measured there, and the lane, which runs this stage first, does not run there.
