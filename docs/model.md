@@ -527,13 +527,16 @@ and cells, 2026-12-20), the low threshold unless said:
 | against it, the largest step halved (0.25 ps), first evaluation | 7.40 against 7.42 |
 | a first run injecting at all five nodes (tail, x1, x2, an, ap) | the mirrors within 2 % (x1 -255 against x2 +260, an -300 against ap +305, in 1e15 V/C at their peaks); the tail 0.04 mV of 3.7 |
 
-Where it comes from (tt, low threshold, the parts of sigma^2, each device's share as rms): the
+Where it comes from (tt, low threshold, a design run of the first evaluation with the
+integration's instants every 1.5 ps; the parts of sigma^2, each device's share as rms): the
 resets on an and ap (NMR1, NMR2) 3.6 mV each, the PMOS latch pair 2.5 mV each, the input pair
 2.4 mV each, the NMOS latch pair 1.1 mV each, the resets on x1 and x2 0.8 mV each. The resets'
-share is their channel noise on an and ap sampled when the reset releases (kT/C of those
-nodes, about 1.6 mV each), referred to the input through a gain of only about 0.5 from the
-input to an and ap before the latch regenerates. At the high threshold the input pair has less
-overdrive, integrates longer and refers every part through more gain: 4.05 mV.
+share is their channel noise on an and ap sampled when the reset releases (the nodes' kT/C),
+referred to the input through the little gain that the input has to an and ap before the latch
+regenerates (a charge on an moves the output at t_obs about twice as much as the same charge's
+worth of input would: an estimate from the ISF's peak and the gain, not a measured node
+capacitance). At the high threshold the input pair has less overdrive, integrates longer and
+refers every part through more gain: 4.05 mV.
 
 The decisions' own statistics (noise.probit_sigma: a maximum-likelihood fit of P(1) = Phi((x -
 mu) / sigma) to counts of ones at swept inputs) are product code with its tests (a known sigma
