@@ -533,9 +533,7 @@ resets on an and ap (NMR1, NMR2) 3.6 mV each, the PMOS latch pair 2.5 mV each, t
 2.4 mV each, the NMOS latch pair 1.1 mV each, the resets on x1 and x2 0.8 mV each. The resets'
 share is their channel noise on an and ap sampled when the reset releases (the nodes' kT/C),
 referred to the input through the little gain that the input has to an and ap before the latch
-regenerates (a charge on an moves the output at t_obs about twice as much as the same charge's
-worth of input would: an estimate from the ISF's peak and the gain, not a measured node
-capacitance). At the high threshold the input pair has less overdrive, integrates longer and
+regenerates (a reading of the ISF, not a separate measurement). At the high threshold the input pair has less overdrive, integrates longer and
 refers every part through more gain: 4.05 mV.
 
 The decisions' own statistics (noise.probit_sigma: a maximum-likelihood fit of P(1) = Phi((x -

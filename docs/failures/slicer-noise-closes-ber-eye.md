@@ -8,10 +8,10 @@ after). The lane's transistor runs (0 errors in 264 bits) do not show it: ngspic
 silent in a transient.
 
 Cause (the analysis's parts at tt, low threshold): the resets' channel noise on an and ap,
-sampled when they release (about 1.6 mV on each node, their kT/C), referred to the input through
-a gain of only about 0.5 from the input to those nodes before the latch regenerates: 3.6 mV for
-each reset; the PMOS latch pair 2.5 mV and the input pair 2.4 mV each. The input pair's
-integration gives little gain before the cross-coupled pair takes over at this speed.
+sampled when they release (the nodes' kT/C), referred to the input through the little gain that
+the input has to those nodes before the latch regenerates: 3.6 mV for each reset; the PMOS latch
+pair 2.5 mV and the input pair 2.4 mV each (a reading of the analysis's parts, not a separate
+measurement).
 
 Not fixed here (the slicer is another part's): more gain ahead of the latch (a double-tail
 stage, or a longer integration), or more capacitance on an and ap, would lower the referred
