@@ -665,7 +665,11 @@ What the figures say (model estimates):
   of the whole ISF (above), most for the receiver.
 - The duty row at ss is now the settled path's, 2.92 ps against 5.10; at tt 1.60 against 1.94,
   at ff unchanged. With the settled phases, the logic trained the ss upper references one code
-  higher (39 39 against 38 38); the delay codes and the idle-exit counts did not change.
+  higher (39 39 against 38 38); the delay codes and the idle-exit counts did not change. The
+  lane at ss on those codes (`signoff sim signoff/icdqlink.toml lane --corner ss --out DIR`,
+  transistors, 2026-12-20, 02:42 to 03:06 UTC): 0 errors in 264 checked bits, the eye 37.32 mV x
+  29.39 ps (as before the change), model_error_pct 8.67; its run with the wire load doubled was
+  ended by hand-off of this part's CPU share (it ran beside the first) and gave no figure.
 
 ## The circuit fault that moves a model row
 
