@@ -668,8 +668,9 @@ What the figures say (model estimates):
   higher (39 39 against 38 38); the delay codes and the idle-exit counts did not change. The
   lane at ss on those codes (`signoff sim signoff/icdqlink.toml lane --corner ss --out DIR`,
   transistors, 2026-12-20, 02:42 to 03:06 UTC): 0 errors in 264 checked bits, the eye 37.32 mV x
-  29.39 ps (as before the change), model_error_pct 8.67; its run with the wire load doubled was
-  ended by hand-off of this part's CPU share (it ran beside the first) and gave no figure.
+  29.39 ps (as before the change), model_error_pct 8.67; the sign-off started its run with
+  the wire load doubled beside it; that run was ended (it took this work past its share of the
+  machine) and gave no figure.
 
 ## The circuit fault that moves a model row
 
