@@ -614,8 +614,9 @@ before by more than 0.5 ps (strobe_settle_drift_ps is printed).
 ### The model bench before and after
 
 `signoff sim signoff/icdqlink.toml model --corner C --out DIR` (C = tt, ss, ff), before: a copy
-of this branch at its start (build/before, `MODEL_PARALLEL=1`), after: this branch
-(`MODEL_PARALLEL=2`), 2026-12-20, on a machine shared with other runs. Every figure is from the
+of this branch at its start (build/before, `MODEL_PARALLEL=1`), after: this branch at commit
+0fd5e87 (ff) and b58957c (ss, tt; it changed comments only), `MODEL_PARALLEL=2`, 2026-12-20, on a
+machine shared with other runs. Every figure is from the
 model (block simulations of the schematic, the logic's RTL on the model's views, the model's
 arithmetic); the margins are estimates with the noise and jitter printed beside them.
 
