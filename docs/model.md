@@ -525,7 +525,7 @@ and cells, 2026-12-20), the low threshold unless said:
 | the integration's instants every 2 ps instead of 2.5 ps | 7.35 |
 | the first evaluation from the operating point (latch state set by .ic) instead of the second | 7.47 (high 4.06) |
 | against it, the largest step halved (0.25 ps), first evaluation | 7.40 against 7.42 |
-| a first run injecting at all five nodes (tail, x1, x2, an, ap) | the mirrors within 2 % (x1 -255 against x2 +260, an -300 against ap +305, in 1e15 V/C at their peaks); the tail 0.04 mV of 3.7 |
+| a first run injecting at all five nodes (tail, x1, x2, an, ap), before the latch's state was set (its gain and sigma not usable, docs/failures/model-noise-latch-state.md) | the mirrors within 2 % (x1 -255 against x2 +260, an -300 against ap +305, in 1e15 V/C at their peaks); the tail 0.04 mV of 3.7 |
 
 Where it comes from (tt, low threshold, a design run of the first evaluation with the
 integration's instants every 1.5 ps; the parts of sigma^2, each device's share as rms): the
@@ -533,8 +533,9 @@ resets on an and ap (NMR1, NMR2) 3.6 mV each, the PMOS latch pair 2.5 mV each, t
 2.4 mV each, the NMOS latch pair 1.1 mV each, the resets on x1 and x2 0.8 mV each. The resets'
 share is their channel noise on an and ap sampled when the reset releases (the nodes' kT/C),
 referred to the input through the little gain that the input has to an and ap before the latch
-regenerates (a reading of the ISF, not a separate measurement). At the high threshold the input pair has less overdrive, integrates longer and
-refers every part through more gain: 4.05 mV.
+regenerates (a reading of the ISF, not a separate measurement). At the high threshold the
+input pair has less overdrive, integrates longer and refers every part through more gain:
+4.05 mV.
 
 The decisions' own statistics (noise.probit_sigma: a maximum-likelihood fit of P(1) = Phi((x -
 mu) / sigma) to counts of ones at swept inputs) are product code with its tests (a known sigma
@@ -551,8 +552,10 @@ copy of the input waveform of the line's second stage at code 0 and at code 63 i
 run), strobe_rx (driven by copies of the received pads' waveforms, starting from its mean so that
 its coupled inputs start self-biased, a half period before the edges used), and ck8buf with
 rx_ckbuf (driven by the line's output; each slicer clock loaded by twice the slicer's clock
-input capacitance, from an .ac of one slicer at its two clock states, about 0.8 fF at tt). Each is loaded by the next
-stage's first two inverters, and the crossing after them is observed. The injected charge (10
+input capacitance, the mean of an .ac of one slicer at its two clock states; 0.78 fF at tt with
+the clock high, in a design run). The line's stages and the receiver are loaded by the next
+stage's first two inverters, and the crossing after them is observed; the clock buffers by
+rx_ckbuf, observed at its two clock outputs. The injected charge (10
 aC, on a lattice of 0.75 ps so that every copy's breakpoints fall on the same steps: the first
 version, with the instants where they fell, took 680 s of CPU at ss for the same figures within
 2 %) goes to every node that crosses (the drain and source nodes of the stage's FinFETs less the
