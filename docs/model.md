@@ -22,8 +22,9 @@ transistor run of the whole lane.
    full legs and three third-legs, FFE code bit k turning slice k to the tap, tap weight = bits
    set / 9), its output resistance, its edges and latency
    (model/driver.py), the reference DAC at every code and its output pole (model/refdac.py), the
-   slicers' offsets, sampling instant, aperture and noise (model/slicer.py), the strobe path from
-   idle (model/strobe.py).
+   slicers' offsets, sampling instant, aperture and the pad's noise (model/slicer.py), the
+   slicers' own noise and the strobe path's jitter (model/noise.py), the strobe path from idle
+   (model/strobe.py).
 4. The lane's responses (model/responses.py) and peak-distortion analysis (model/pda.py) at
    every FFE code; the code whose worst eye opens most (the largest height x width of the worse
    eye, then the greater height: model/stage.py choose_ffe); at it, each slicer's extreme levels at its
@@ -46,7 +47,9 @@ folder), each started as soon as what its deck holds is there. What waits for wh
 | driver_edges | the codes, driver_ckq's input edge | |
 | refdac (the levels) | nothing | |
 | refdac_z, slicer, strobe | the DAC codes nearest the thresholds (refdac) | the strobe run's figures: the slicers' sampling instant, the DAC's LSB and pole, the receiver's coupling pole (strobe_rx) |
-| slicer_noise | nothing | its sigma: the slicers' aperture |
+| slicer_noise (the pad's .noise) | nothing | its sigma: the slicers' aperture |
+| slicer_devnoise (the slicers' own noise at both thresholds, model/noise.py) | nothing | |
+| strobe_jitter (the strobe path's own jitter, model/noise.py) | the strobe run's waveforms (each stage's input) | the delay code (after the training) |
 | channel_ac, driver_ckq, strobe_rx | nothing | |
 
 So the strobe run, the longest, starts after the DAC's 1.4 s, and only the driver's runs and the
@@ -116,15 +119,34 @@ window w(t); copies whose input steps by +delta at tau_j give F(tau_j), the weig
 from (d_j - d_-) / (d_+ - d_-). The sampling instant is where F = 1/2, the aperture the 20 to 80 %
 span; the model averages every response over a uniform window of width aperture / 0.6.
 
-**Noise** (model/slicer.py): sigma^2 = integral of S(f) sinc^2(f T) df, S the pad's voltage
-noise density from .noise (the 25 ohm of line and termination, the pad's 200 fF, the slicer's
-input devices; no KLU), T the sampler's window. Not in it: the slicer's own integrating and
-regenerating devices (a .noise at the latch's DC balance point refers their noise through a
-gain of 0.025 and gives some 200 nV per root hertz, which does not describe the clocked
-integration; a periodic noise analysis would be needed) and the reference DAC's resistors.
-**Random jitter**: the same noise on each of the strobe's two pads over the received strobe's
-differential slope at its crossing, sqrt(2) sigma / slope (the strobe path's own devices are
-not in it). Both are estimates and are printed as noise_mv_rms and rj_ps_rms.
+**Noise** (model/noise.py, the section below has the method in full and its checks): the
+slicer's input-referred noise from its own devices, by a linear periodically time-varying
+analysis (J. Kim, B. S. Leibowitz, J. Ren, C. J. Madden, "Simulation and analysis of random
+decision errors in clocked comparators", IEEE Transactions on Circuits and Systems I, 2009, the
+sections on the linear time-varying model and on noise): each device's channel noise is a
+current between its drain and source with the density that the kit's BSIM-CMG model gives that
+device at its instantaneous bias (a .noise of the device alone at the four terminal voltages
+of a noiseless copy, at each instant), weighted by the impulse sensitivity function (ISF) of
+the node it enters, measured by injecting a small charge there at each instant in copies of
+the slicer and reading the change of the differential output at an instant where it is still
+linear, over the gain for a DC input:
+sigma^2 = sum over devices k, instants j of (h_d - h_s)^2 S_k / 2 dt / gain^2. It is taken at
+both thresholds (the input pair's bias, and so the noise, differs) and added in quadrature to
+the pad's: sigma_pad^2 = integral of S_pad(f) sinc^2(f T) df, S_pad the pad's voltage noise
+density from .noise (the 25 ohm of line and termination and the pad's 200 fF; no KLU), T the
+aperture. The budget of each eye takes its own slicers' noise. Not in it: the reference DAC's
+resistors, the slicers' flicker noise (the densities are read at 20 GHz) and the output
+buffers and SR latch behind an and ap (they decide after those nodes have resolved).
+**Random jitter** (model/noise.py): the strobe path's own devices by the same analysis, each
+kind of stage a device under test driven by a copy of its own input waveform from the strobe
+run and loaded by the next stage's first two inverters; the ISF is the shift of the crossing
+two inverters downstream per coulomb injected at each node that crosses, at instants about that
+node's crossing, for both edges; a time shift passes on unchanged, so the path's variance is
+the sum of its stages' (the receiver, the 18 line stages at their select bits and the
+directions their inputs have, the clock buffers), at the trained delay code, with the pads'
+noise (sqrt(2) sigma_pad over the received strobe's differential slope) and the kT/C of the
+receiver's two coupling capacitors over that slope. Both are estimates and are printed as
+noise_mv_rms (the eye whose margin is printed) and rj_ps_rms.
 
 **Strobe path** (model/strobe.py): one transient from idle (the operating point with the strobe
 stopped), the bench source restarting at 100 ps, through strobe_tx, the pads, strobe_pair, dqs_rx
@@ -134,7 +156,12 @@ the delay at every code is D(code) = D(0) + sum_i [d_i(sel_i) - d_i(0)] over the
 each stage's delay measured between its own nodes at codes 0 and 63 (the stages are nearly
 independent: each restores its edge). At tt this gives a range of 108.7 ps and steps of 1.20 to
 1.95 ps; the strobe bench, stepping all 64 codes, gave 109.2 ps and 1.48 to 2.05 ps in release
-0.1. The duty is the odd slicers' clock fall less the even ones' less half a period.
+0.1. The duty is the odd slicers' clock fall less the even ones' less half a period. The duty
+and the phases are read once the path has settled after the restart: the code-0 window runs to
+2.9 ns, and they are the means over its last two periods (the first divider's load makes
+successive periods alternate), held settled when the means over the two periods before them
+differ by no more than 0.5 ps in each of the three; otherwise the stage fails (model/strobe.py
+judged()).
 
 **Settling after idle exit** (model/strobe.py, model/refdac.py, model/driver.py): the
 receiver's output phase of each edge, period by period after the restart, settled from the
@@ -167,8 +194,11 @@ responses up to halfway to the first round trip), reflection (the whole response
 the slicer's offset after the logic's trim (the trained threshold against the eye's centre at
 the trained delay), noise at Q(1e-12) = 7.03 each side, random jitter 2 Q sigma_rj, duty, and
 the largest delay step (the trained instant within half a step each side). What is left is the
-eye at BER 1e-12: timing_margin_ui is its horizontal part in UI (a model estimate with the
-noise and jitter above).
+eye at BER 1e-12. Both eyes are budgeted, each with the noise of its own slicers, and
+timing_margin_ui is the horizontal part in UI of the eye left narrower (a model estimate with
+the noise and jitter above); budget.md holds both tables. tests/test_model_budget.py holds the
+table to a known pulse (every row by the arithmetic of equation (1) of model/pda.py, the
+horizontal rows one for one, a row's order and count).
 
 ## What was run, and its figures
 
@@ -180,7 +210,9 @@ pad's idle driver legs as the driver has them (six full legs' worth a side, not 
 bench ends at every corner. Every figure is from the model: block simulations of the schematic in
 ngspice, the logic's RTL in Icarus on the model's views, then the model's arithmetic; none is
 from a layout or from a transistor run of the whole lane. The rates are estimates, with the
-noise and jitter printed beside them.
+noise and jitter printed beside them. (That version's noise and jitter were the pad's alone and
+its duty the unsettled one: the figures with the circuit's own are in "Noise, jitter and the
+strobe's duty from the circuit", below.)
 
 | figure (model) | tt | ss | ff |
 |---|---|---|---|
@@ -443,6 +475,199 @@ bench stays over the 2 CPU-minutes aimed at: 152 to 171 s a corner in these runs
 and 165 s (tt, ss, ff; 94, 98 and 112 s of it ngspice) in the last three, with the logic's later
 commits.
 
+## Noise, jitter and the strobe's duty from the circuit
+
+### The slicer's noise from its own devices (model/noise.py, slicer_noise)
+
+Method (a linear periodically time-varying analysis; Kim et al., above): the slicer is linear
+for small disturbances about its large-signal trajectory up to the start of its regeneration's
+saturation, so its differential output d = ap - an at an observation instant t_obs is
+d = d_0 + gain x v_in + sum over nodes n of the integral of h_n(tau) i_n(tau) dtau, h_n the ISF
+of node n (volts at t_obs per coulomb delivered to n at tau). Two runs of one deck each, at each
+threshold (VDDQ/8 and 3 VDDQ/8), through the sign-off's header and cells:
+
+1. A timing run (7 copies): the slicer clocked by rx_ckbuf from a bench pair behind 50 ohm, its
+   inputs behind 25 ohm, the first evaluation a clear 0 (so that every copy's output latch holds
+   the same state: at the operating point the NAND pair sits at its metastable point and each
+   copy fell its own way, docs/failures/model-noise-latch-state.md), the second at inp =
+   threshold + c, c from -24 to +24 mV by 8 mV: the trip point, between the two levels whose
+   decisions differ, linearly in their outputs while both are still small.
+2. The injection run (some 35 copies): a copy at the trip point, two references at +-0.5 mV
+   about it, and a copy for each of the nodes x1 and an and each instant of the grid (every 3 ps
+   from 15 to 9 ps before the clock's 50 % fall, every 2.5 ps to 13.5 ps after it, every 3 ps to
+   31.5 ps) with 2 aC injected there as a current pulse over that instant's share of the time.
+   t_obs is the first instant at which a reference's |d| reaches 5 % of vdd; the references
+   must be linear there (each one's departure from the trip copy within 25 % of the other's, or
+   the run fails); gain = (d_+ - d_-) / 1 mV; h_n = (d_n - d_0) / Q. x2 and ap weigh the opposite
+   of x1 and an (the cell is mirror-symmetric and the copies sit at balance), the tail nothing.
+3. Each device with its drain or source on these nodes (the input pair, both latch pairs, the
+   tail and the four resets) is given its density at each instant: a .noise of that device alone
+   (one device of each model and fin count, its four sources altered to each instant's bias in
+   turn, the drain through a noiseless 1 ohm) at the trip copy's terminal voltages at that
+   instant, read at 20 GHz (thermal; the flicker noise is left out).
+4. sigma^2 = sum over devices k and instants j of (h_d - h_s)^2 S_k / 2 w_j / gain^2 (white
+   noise of one-sided density S has the autocorrelation (S / 2) delta).
+
+Checks made on it, design runs of these decks at tt (`ngspice -b` on the sign-off's tt header
+and cells, 2026-12-20), the low threshold unless said:
+
+| check | sigma (mV rms) |
+|---|---|
+| this grid and step (0.5 ps), the second evaluation | 7.38 (high threshold 4.05) |
+| the integration's instants every 2 ps instead of 2.5 ps | 7.35 |
+| the first evaluation from the operating point (latch state set by .ic) instead of the second | 7.47 (high 4.06) |
+| against it, the largest step halved (0.25 ps), first evaluation | 7.40 against 7.42 |
+| a first run injecting at all five nodes (tail, x1, x2, an, ap), before the latch's state was set (its gain and sigma not usable, docs/failures/model-noise-latch-state.md) | the mirrors within 2 % (x1 -255 against x2 +260, an -300 against ap +305, in 1e15 V/C at their peaks); the tail 0.04 mV of 3.7 |
+
+Where it comes from (tt, low threshold, a design run of the first evaluation with the
+integration's instants every 1.5 ps; the parts of sigma^2, each device's share as rms): the
+resets on an and ap (NMR1, NMR2) 3.6 mV each, the PMOS latch pair 2.5 mV each, the input pair
+2.4 mV each, the NMOS latch pair 1.1 mV each, the resets on x1 and x2 0.8 mV each. The resets'
+share is their channel noise on an and ap sampled when the reset releases (the nodes' kT/C),
+referred to the input through the little gain that the input has to an and ap before the latch
+regenerates (a reading of the ISF, not a separate measurement). At the high threshold the
+input pair has less overdrive, integrates longer and refers every part through more gain:
+4.05 mV.
+
+The decisions' own statistics (noise.probit_sigma: a maximum-likelihood fit of P(1) = Phi((x -
+mu) / sigma) to counts of ones at swept inputs) are product code with its tests (a known sigma
+recovered from seeded synthetic decisions, apart from twice it, the wrong sign and garbled
+counts refused), but a transient with noise sources at the devices was not run as a check of
+the figure above: a first trial of 16 slicer copies over 10 periods with seeded trrandom
+sources at 7 devices each took 190 s of CPU for 160 decisions (41 s without the sources), about
+20 CPU-minutes for the 1,000 decisions that a 5 % sigma needs. Not done.
+
+### The strobe path's random jitter (model/noise.py, strobe_jitter)
+
+Each kind of stage is a device under test: delay_cell4 at select 0 and at select 1 (driven by a
+copy of the input waveform of the line's second stage at code 0 and at code 63 in the strobe
+run), strobe_rx (driven by copies of the received pads' waveforms, starting from its mean so that
+its coupled inputs start self-biased, a half period before the edges used), and ck8buf with
+rx_ckbuf (driven by the line's output; each slicer clock loaded by twice the slicer's clock
+input capacitance, the mean of an .ac of one slicer at its two clock states; 0.78 fF at tt with
+the clock high, in a design run). The line's stages and the receiver are loaded by the next
+stage's first two inverters, and the crossing after them is observed; the clock buffers by
+rx_ckbuf, observed at its two clock outputs. The injected charge (10
+aC, on a lattice of 0.75 ps so that every copy's breakpoints fall on the same steps: the first
+version, with the instants where they fell, took 680 s of CPU at ss for the same figures within
+2 %) goes to every node that crosses (the drain and source nodes of the stage's FinFETs less the
+supplies and the driven inputs), at instants 3 ps apart from 9 ps before to 9 ps after that
+node's crossing (the receiver from 15 before), for the input's rising and falling edge. Every
+device on those nodes is given its own density as for the slicer. The three unit stages of the
+line (delay_cell, code bits 0 and 1) are taken as delay_cell4 stages. The path's variance at a
+delay code is the sum over the receiver, the 18 stages (each at its select bit, its input's
+direction alternating along the line) and the clock buffers' event (the fall of the even or
+the odd slicers' clock), with the pads' noise and the coupling capacitors' kT/C over the
+received differential slope; rj_ps_rms is the worse of the even and odd slicers' at the trained
+code (rj_worst_code_ps_rms the worst over every code, which the budget before the training
+takes).
+
+Per stage, at ss, design runs on the waveforms of a strobe run held at code 0 for 5 ns
+(the strobe run's deck with the code switch at 5 ns, run with `ngspice -b` on the sign-off's
+ss header and cells; 2026-12-20), sigma of each stage's output edge:
+
+| DUT, edge | instants 1.5 ps apart, -4.5 to +1.5 ps | 1.5 ps apart, -9 to +9 ps (receiver -15 to +9) |
+|---|---|---|
+| delay_cell4, select 0, rising / falling | 76.8 / 73.9 fs | 80.3 / 77.5 fs |
+| delay_cell4, select 1 | 139.9 / 142.1 fs | 159.0 / 166.5 fs |
+| delay_cell, select 0 | 75.8 / 73.6 fs | 78.7 / 76.9 fs |
+| delay_cell, select 1 | 99.5 / 98.0 fs | 104.2 / 103.3 fs |
+| strobe_rx | 305 / 288 fs | 542 / 497 fs |
+| ck8buf and rx_ckbuf, even / odd clock | 82 / 117 fs | 102 / 141 fs |
+| the ISF left at the window's ends, of the DUT's largest | up to 100 % | 12 % (select 0), 62 % (select 1), 77 % (clock buffers), 100 % (receiver) |
+| CPU (ngspice, the injection runs) | 79 s | 543 s |
+
+So the figure is short of the path's whole ISF: the wider window still grew the receiver's
+figure by 75 % and left its ISF at full height at the window's start (its coupled, self-biased
+inputs remember an edge's charge for longer than a period: a slow noise that a stationary
+analysis of the receiver, or a longer window, would show), and a window as wide as that costs
+some 600 s of CPU a corner. The model runs the window of 3 ps steps from -9 to +9 ps (the
+receiver -15 to +9), whose figures at ss are in the table below: a lower bound on the
+receiver's share. The jitter decks' time step was not halved as a check (those decks at 0.375 ps
+would cost some twice as much): not done.
+
+### The strobe's duty and phases after it has settled (model/strobe.py)
+
+The strobe run held at code 0 to 5 ns at ss (the deck above): the odd slicers' clock fall less
+the even ones' less half a period, and the phases, period by period (the even fall's time in
+ns):
+
+| even fall (ns) | 1.27 | 1.52 | 1.77 | 1.90 | 2.02 | 2.27 | 2.52 | 2.77 | 3.02 | 4.90 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| duty (ps) | 8.30 | 4.51 | 1.94 | 5.62 | 4.58 | 3.33 | 3.02 | 2.73 | 2.92 | 3.02 |
+| even phase (ps) | 37.47 | 39.71 | 41.12 | 37.41 | 37.94 | 38.63 | 38.82 | 38.97 | 38.79 | 38.63 |
+| odd phase (ps) | 45.77 | 44.22 | 43.06 | 43.03 | 42.52 | 41.96 | 41.84 | 41.70 | 41.71 | 41.66 |
+
+Settled, successive periods alternate (2.80 and 3.02 ps of duty, 38.63 and 38.86 ps of even
+phase: the first divider loads ck8 every other period); their mean is 2.91 ps. The version
+before read the two periods before 2.1 ns, 5.10 ps of duty (its budget's row at ss), the even
+phase 0.9 ps early and the odd 1.1 ps late against the settled ones
+(docs/failures/model-strobe-duty-unsettled.md). The code-0 window now runs to 2.9 ns (some 30 %
+more of that run), and the stage fails where the last two periods' means differ from the two
+before by more than 0.5 ps (strobe_settle_drift_ps is printed).
+
+### The model bench before and after
+
+`signoff sim signoff/icdqlink.toml model --corner C --out DIR` (C = tt, ss, ff), before: a copy
+of this branch at its start (build/before, `MODEL_PARALLEL=1`), after: this branch at commit
+0fd5e87 (ff) and b58957c (ss, tt; it changed comments only), `MODEL_PARALLEL=2`, 2026-12-20, on a
+machine shared with other runs. Every figure is from the
+model (block simulations of the schematic, the logic's RTL on the model's views, the model's
+arithmetic); the margins are estimates with the noise and jitter printed beside them.
+
+| figure (model) | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| **timing_margin_ui** (estimate) | 0.1463 | -0.1669 | 0.0802 | -0.2672 | 0.1926 | -0.1165 |
+| **noise_mv_rms** (estimate; after: the narrower eye's) | 0.131 | 7.377 | 0.146 | 8.694 | 0.129 | 7.174 |
+| **rj_ps_rms** (estimate; after: at the trained code) | 0.047 | 0.493 | 0.064 | 0.772 | 0.039 | 0.348 |
+| **idle_exit_word_clocks** | 19 | 19 | 22 | 22 | 18 | 18 |
+| vertical opening left at BER 1e-12 (mV) | 12.58 | -89.41 | 8.19 | -113.03 | 8.54 | -90.36 |
+| duty_error_ps (the budget's duty row) | 1.94 | 1.60 | 5.10 | 2.92 | 1.05 | 1.06 |
+| trained strobe delay code | 27 | 27 | 17 | 17 | 18 | 18 |
+| ngspice CPU of the block simulations, model_cpu_s | 144 | 294 | 158 | 260 | 150 | 244 |
+| the whole bench's CPU, bench_cpu_s | 205 | 350 | 218 | 319 | 204 | 304 |
+| trained references (slicers 0 1 2 3) | 18 18 35 35 | 18 18 35 35 | 21 20 38 38 | 21 20 39 39 | 16 15 31 31 | 16 15 31 31 |
+
+| after only | tt | ss | ff |
+|---|---|---|---|
+| noise at the lower eye's slicers, the upper's (mV rms) | 7.38, 4.05 | 8.69, 5.18 | 7.17, 3.93 |
+| of it the slicers' own devices, lower, upper (mV rms) | 7.38, 4.05 | 8.69, 5.18 | 7.17, 3.93 |
+| of it the pad's (mV rms) | 0.131 | 0.146 | 0.129 |
+| random jitter, even and odd slicers' clocks, at the trained code (ps rms) | 0.493, 0.449 | 0.772, 0.748 | 0.335, 0.348 |
+| random jitter at the worst delay code (ps rms) | 0.541 | 0.941 | 0.381 |
+| of it the pads' and the coupling's (ps rms) | 0.14 | 0.179 | 0.127 |
+| per stage (fs rms, the larger edge): delay_cell4 select 0, select 1 | 50.6, 90.1 | 81.8, 170 | 35.6, 57.8 |
+| per stage (fs rms): strobe_rx, the clock buffers | 352, 84.7 | 582, 143 | 259, 60.7 |
+| ISF left at the ends (of the largest): delay_cell4 0, 1, receiver, clock | 0.0572, 0.7, 0.912, 0.535 | 0.124, 0.658, 1, 0.721 | 0.0202, 0.6, 1, 0.392 |
+| the strobe's drift over the last four periods (ps) | 0.0501 | 0.253 | 0.0271 |
+
+Runs: build/before_C and build/after_C (this worktree's run folders, not committed), the
+after runs from 02:30 to 02:42 UTC with the machine at a load of 8 to 9 threads. The CPU figures
+move with that load (the strobe run took 54 s at tt before and 65 to 73 s after, of which its
+longer code-0 window is some 30 %); of the after runs' ngspice CPU, the slicers' own noise took
+40, 32 and 27 s (tt, ss, ff: two thresholds, a timing and an injection run each), the strobe
+path's jitter 92, 80 and 61 s (its two injection runs most), so the stage costs some 100 to 150
+s more ngspice CPU than before, over the 30 s aimed at for the noise alone.
+
+What the figures say (model estimates):
+- The slicer's own noise, 7.2 to 8.7 mV rms at the low threshold and 3.9 to 5.2 mV at the high
+  one, is some 50 times the pad's; at Q = 7.03 it takes 100 to 120 mV of the lower eye and 55 to
+  73 mV of the upper, so both eyes are closed at BER 1e-12 and timing_margin_ui is negative at
+  every corner: what is left is the horizontal rows alone (random jitter, duty, delay step) below
+  a width of zero. docs/failures/slicer-noise-closes-ber-eye.md (open).
+- The strobe path's jitter, 0.35 to 0.77 ps rms at the trained codes (0.38 to 0.94 ps at the
+  worst code), is 7 to 12 times the pad-based figure before; the receiver gives most of it (0.26
+  to 0.58 ps), each line stage 36 to 82 fs at select 0 and 58 to 170 fs at select 1. It is short
+  of the whole ISF (above), most for the receiver.
+- The duty row at ss is now the settled path's, 2.92 ps against 5.10; at tt 1.60 against 1.94,
+  at ff unchanged. With the settled phases, the logic trained the ss upper references one code
+  higher (39 39 against 38 38); the delay codes and the idle-exit counts did not change. The
+  lane at ss on those codes (`signoff sim signoff/icdqlink.toml lane --corner ss --out DIR`,
+  transistors, 2026-12-20, 02:42 to 03:06 UTC): 0 errors in 264 checked bits, the eye 37.32 mV x
+  29.39 ps (as before the change), model_error_pct 8.67; the sign-off started its run with
+  the wire load doubled beside it; that run was ended (it took this work past its share of the
+  machine) and gave no figure.
+
 ## The circuit fault that moves a model row
 
 (Shown on the first FFE design, before the driver's decks were put on the FFE slices; not run
@@ -487,10 +712,13 @@ same command on the project: every figure, idle_exit 19. Only tt was run.
 
 ## Not done, or not met
 
-- timing_margin (a stretch row) is missed at ss: 0.010 UI against 0.1 UI (the budget above: the
-  duty, 5.1 ps, the delay step, 2.9 ps, and the trained thresholds, 3.3 ps, take most of what
-  peak distortion leaves).
-- At ss with the wire load doubled timing_margin is missed too: -0.085 UI (above).
+- timing_margin (a stretch row) is missed at every corner: -0.167, -0.267 and -0.117 UI at tt,
+  ss and ff against 0.1 UI, the slicer's own noise closing both eyes at BER 1e-12 ("Noise,
+  jitter and the strobe's duty from the circuit"); with the pad's noise alone it was 0.146,
+  0.080 and 0.193 UI (0.040 UI at ss in the version of the table above).
+- At ss with the wire load doubled the bench stops at the logic's training (no error-free
+  window on the model's view; above): timing_margin, idle_exit, model_noise and model_jitter are
+  not measured there, and the lane, which runs this stage first, does not run there.
 - The FFE choice. Judged by the worst eye's height alone, peak distortion chose code 3
   (a = 2/9) at ss, which gives a clearly smaller eye on the lane's own pattern than code 1
   (32.68 against 40.55 mV; the table above is from that rule). The rule now takes the worst
@@ -501,7 +729,11 @@ same command on the project: every figure, idle_exit 19. Only tt was run.
   at the exit; it is 3 to 7 ns of the 18 to 22 word clocks.
 - A strobe path that does not toggle at all within the model's strobe run still stops the bench
   (no delays for the train view); a slower restart than the run's is not measured.
-- Noise and jitter leave out the slicer's and the strobe path's own devices (above).
+- Noise and jitter: the slicer's own noise closes both eyes at BER 1e-12 at every corner, so
+  timing_margin (a stretch row) is negative everywhere (docs/failures/slicer-noise-closes-ber-eye.md);
+  the strobe path's jitter is short of its whole ISF (the receiver's most: "Noise, jitter and the
+  strobe's duty from the circuit"); a transient with seeded noise sources was not run as a check
+  of either; the reference DAC's noise and the devices' flicker noise are left out.
 - The peak-distortion patterns do not use the 3b2s code's exclusion of the pair (1, 1).
 - The driver's levels come from its legs with their gates at the rails (DC), its Thevenin
   resistance from its small-signal output resistance at the middle level, FFE off (the FFE
