@@ -15,8 +15,8 @@ $SIGNOFF_NETLIST), it derives every code in this run and shares nothing with oth
   3. The figures (icdqlink.lanefig): the receiving slice's 2 GHz deserializer outputs sampled
      midway between rises of its 2 GHz clock, decoded with every unresolved output, bubble and
      unused pair counted; the latency aligned once (on the first segment) and used for all; the
-     eye at the slicer input (slice B's pad) on the pad waveform stitched from the segments'
-     checked windows; the energy of every supply of both slices and of the whole strobe path over
+     eye at the slicer input (slice B's receive equaliser output, lanefig.EYE_NODE) on the
+     waveform stitched from the segments' checked windows; the energy of every supply of both slices and of the whole strobe path over
      the checked windows, over 24 Gb/s.
 Prints `name = number` lines only, and exits non-zero with a one-line reason, printing no
 figure, when any simulation, measure or waveform fails.
@@ -78,7 +78,7 @@ MAX_STEP = 1.25e-12
 # ngspice processes at once (one thread each) where the payload runs as several segments.
 # LANE_PARALLEL changes it for design runs.
 PARALLEL = int(os.environ.get("LANE_PARALLEL", "2"))
-WAVES = ["v(pad_a)", "v(pad_b)", "v(rck8)", "v(rck2)", "v(xb.cke_b)"] + list(lanefig.Q_NAMES) + \
+WAVES = ["v(pad_a)", "v(pad_b)", lanefig.EYE_NODE, "v(rck8)", "v(rck2)", "v(xb.cke_b)"] + list(lanefig.Q_NAMES) + \
         [f"v(xb.vr{s})" for s in range(4)] + ["v(xsr.xrx.ap)", "v(xsr.xrx.an)"] + \
         [f"i({src})" for src, _ in lanefig.SUPPLIES]
 
@@ -242,10 +242,11 @@ def simulate(jobs):
 
 
 def measure_eye(data, symbols, first, count):
-    """The eye at slice B's pad over symbols [first, first + count) of a record."""
-    t, v = data["time"], data["v(pad_b)"]
-    # symbol 0 is centred at the far pad after the transmitter's latency, the channel's 452 ps
-    # and about half a UI: searched 0.2 to 1.0 ns after the latency
+    """The eye at slice B's slicer input (lanefig.EYE_NODE) over symbols [first, first + count)
+    of a record."""
+    t, v = data["time"], data[lanefig.EYE_NODE]
+    # symbol 0 is centred at the slicer input after the transmitter's latency, the channel's 452 ps,
+    # the equaliser's few ps and about half a UI: searched 0.2 to 1.0 ns after the latency
     guess_lo = T_CLOCK + TX_LATENCY + 0.2e-9
     return lane.symbol_eye(t, v, symbols, first, count, guess_lo, guess_lo + 0.8e-9)
 
@@ -314,7 +315,7 @@ def run_lane(ctx, codes, tag="lane"):
     for seg, data in zip(segments, records):
         lo = start0 - (UI if seg.index == 0 else 0.0)
         hi = start0 + count * UI + (UI if seg.index == SEGMENTS - 1 else 0.0)
-        pieces.append((data["time"], data["v(pad_b)"], lo, hi, seg.offset_words * WORD))
+        pieces.append((data["time"], data[lanefig.EYE_NODE], lo, hi, seg.offset_words * WORD))
     t_all, v_all = lanefig.stitch(pieces)
     g0 = segments[0].first_global_symbol
     all_checked = stream.symbols[g0:g0 + SEGMENTS * count]

@@ -6,7 +6,8 @@ icdqlink lane: one slice's transmitter through pads and channel into a second sl
 *
 * Slice A (the controller's) transmits; slice B (the DRAM's stand-in) receives. Of each
 * slice's idle half, what touches its pad is present, so that each pad sees its real load:
-* slice A's termination (off) and slicers' inputs, slice B's driver legs (off). The two
+* slice A's termination (off) and its receive equaliser with the slicers' inputs behind it,
+* slice B's driver legs (off). The two
 * neighbours carry PAM-3 PRBS of other seeds from 50 ohm bench sources with real edges, in the
 * same direction, terminated in 50 ohm at the far end. The strobe runs from slice A's side
 * (strobe_tx) through its own pair of lines and pads into slice B's strobe receiver (dqs_rx).
@@ -53,17 +54,20 @@ rstkb  stkb_s stk_b 50
 .include codebits.spice
 
 * ---- slice A: transmits. Its transmit half whole (dq_tx); of its idle receive half, what
-* touches the pad: the termination, off, and the four slicers' inputs, held in reset (clock
-* high) with their references at vss. Their outputs go nowhere.
+* touches the pad: the termination, off, and the receive equaliser (rx_ctle, as in dq_rx) with
+* the four slicers' inputs on its output, held in reset (clock high) with their references at
+* vss. Their outputs go nowhere.
 xa da7 da6 da5 da4 da3 da2 da1 da0 la7 la6 la5 la4 la3 la2 la1 la0
 + ck2 ck2_b ck4 ck4_b ck8 ck8_b
 + za4 za3 za2 za1 za0 zb4 zb3 zb2 zb1 zb0 zc4 zc3 zc2 zc1 zc0 zd4 zd3 zd2 zd1 zd0 fe2 fe1 fe0
 + pad_a vdd_a vddq_a 0 dq_tx
 xat pad_a lo lo lo lo lo lo 0 termination
-xas0 pad_a lo hi ia0 ia0b vdd_a 0 strongarm
-xas1 pad_a lo hi ia1 ia1b vdd_a 0 strongarm
-xas2 pad_a lo hi ia2 ia2b vdd_a 0 strongarm
-xas3 pad_a lo hi ia3 ia3b vdd_a 0 strongarm
+xae pad_a sin_a 0 rx_ctle
+cwsa sin_a 0 {cwire*cscale}
+xas0 sin_a lo hi ia0 ia0b vdd_a 0 strongarm
+xas1 sin_a lo hi ia1 ia1b vdd_a 0 strongarm
+xas2 sin_a lo hi ia2 ia2b vdd_a 0 strongarm
+xas3 sin_a lo hi ia3 ia3b vdd_a 0 strongarm
 cwpa pad_a 0 {cwire*cscale}
 xpa pad_a 0 pad_esd
 
@@ -138,7 +142,7 @@ cw4 rck2 0 {cwire*cscale}
 * klu: the sparse solver. minbreak (codes.spice) keeps ngspice from restarting at a tenth of
 * the step at each of the clocks' and sources' corners (about 64 a ns).
 .options klu
-.save v(pad_a) v(pad_b) v(rck8) v(rck8_b) v(rck2) v(xb.cke_b)
+.save v(pad_a) v(pad_b) v(xb.sin) v(rck8) v(rck8_b) v(rck2) v(xb.cke_b)
 + v(qb15) v(qb14) v(qb13) v(qb12) v(qb11) v(qb10) v(qb9) v(qb8)
 + v(qb7) v(qb6) v(qb5) v(qb4) v(qb3) v(qb2) v(qb1) v(qb0)
 + v(xb.vr0) v(xb.vr1) v(xb.vr2) v(xb.vr3) v(xsr.xrx.ap) v(xsr.xrx.an)
@@ -149,7 +153,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata lane_waves.txt v(pad_a) v(pad_b) v(rck8) v(rck8_b) v(rck2) v(xb.cke_b)
+wrdata lane_waves.txt v(pad_a) v(pad_b) v(xb.sin) v(rck8) v(rck8_b) v(rck2) v(xb.cke_b)
 + v(qb15) v(qb14) v(qb13) v(qb12) v(qb11) v(qb10) v(qb9) v(qb8)
 + v(qb7) v(qb6) v(qb5) v(qb4) v(qb3) v(qb2) v(qb1) v(qb0)
 + v(xb.vr0) v(xb.vr1) v(xb.vr2) v(xb.vr3) v(xsr.xrx.ap) v(xsr.xrx.an)

@@ -21,8 +21,8 @@ aligned once, each checked pair of received symbols is compared with the pair se
 Segments. The payload is simulated as K segments; each segment's deck starts at rest and sends
 the global PRBS7 stream from `warm` words before its first checked word, so every checked bit
 has its true history; the segments' checked words join without gap or overlap. Figures add up
-over the segments: errors and bits are summed, the eye is measured on the pad waveform stitched
-from each segment's checked window, and the energy is the sum of each segment's supply energy
+over the segments: errors and bits are summed, the eye is measured on the slicer-input waveform
+(EYE_NODE, the receiving slice's equaliser output) stitched from each segment's checked window, and the energy is the sum of each segment's supply energy
 over its checked window, over their summed duration, divided by the payload bit rate.
 
 Energy: P = sum over SUPPLIES of the mean power each delivers over the window (icdqlink.energy),
@@ -43,6 +43,9 @@ RAIL_LOW, RAIL_HIGH = 0.2, 0.8
 LOW_Q = (7, 3, 6, 2, 5, 1, 4, 0)
 HIGH_Q = (15, 11, 14, 10, 13, 9, 12, 8)
 Q_NAMES = tuple(f"v(qb{j})" for j in range(16))      # column j is q<j> of the receiving slice
+# The eye rows' waveform: the receiving slice's slicer input, the output of its receive
+# equaliser (dq_rx's net sin), as the specification measures them ("at the slicer input").
+EYE_NODE = "v(xb.sin)"
 
 # Every supply source of the lane deck (benches/lane.sp) and the rail whose voltage it gives.
 SUPPLIES = (("vdda", "vdd"), ("vddqa", "vddq"), ("vddb", "vdd"), ("vddqb", "vddq"),

@@ -4,16 +4,18 @@ channel's terminations (one .ac at two frequencies):
  - the sending pad (the lane's slice A): the driver's legs at the middle level (each group's
    two full legs, driver_leg, and three FFE third-legs, driver_leg3, gates held as the
    predrivers hold them in DC, at the calibrated codes, FFE off: the third-legs follow the
-   current symbol), the
-   idle receive half's termination (off) and its four slicers' inputs (held in reset), the wire;
- - the receiving pad (slice B): the termination (every segment on), the four slicers' inputs,
-   the idle driver's legs (every segment off: seven pull-up and seven pull-down, as benches/lane.sp
-   puts them), the wire.
+   current symbol), the idle receive half's termination (off), the wire;
+ - the receiving pad (slice B): the termination (every segment on), the idle driver's legs
+   (every segment off: seven pull-up and seven pull-down, as benches/lane.sp puts them), the wire.
+The receive equaliser on each pad, with the four slicers behind it, is measured on its own over
+the channel's whole grid (model.ctle) and added to both pads' terminations by model.responses;
+its share of each pad's capacitance at 1 GHz is added to these in the model's figures.
 
 A 1 A .ac current into each pad gives its admittance Y; the driver's output resistance and the
 termination's resistance are 1 / Re(Y) at 1 MHz, and each pad's own capacitance Im(Y) / w at
-1 GHz (the receive side's slicers and idle legs, the send side's driver and idle receive half;
-on the send side the pull-up legs' source-follower admittance, partly inductive, is in it).
+1 GHz (the receive side's termination and idle legs, the send side's driver and idle
+termination; on the send side the pull-up legs' source-follower admittance, partly inductive, is
+in it).
 """
 import numpy as np
 
@@ -26,8 +28,7 @@ FREQ_INDEX = (0, 3)     # their points in `ac dec 1 1e6 1e9`
 
 def deck(ctx, codes):
     lines = ["* the loads on both pads (model/pads.py)", *ctx.includes(), "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}",
-             decks.static("hi", 1), decks.static("lo", 0), decks.static("ckb", 1),
-             f"vref sref 0 {ctx.vddq / 4:.6g}", "rref sref vref 1k"]
+             decks.static("hi", 1), decks.static("lo", 0)]
     # sending pad: A and C legs on (the middle level), B and D off, FFE off (the third-legs as
     # the full legs)
     for group, top, bot in (("a", "vddq", "ptx"), ("b", "vddq", "ptx"), ("c", "ptx", "0"), ("d", "ptx", "0")):
@@ -38,12 +39,8 @@ def deck(ctx, codes):
         for k in range(3):
             lines.append(f"x{group}t{k} {top} {bot} {gates} 0 driver_leg3")
     lines += ["xttx ptx lo lo lo lo lo lo 0 termination"]
-    for s in range(4):
-        lines.append(f"xstx{s} ptx vref ckb qt{s} qtb{s} vdd 0 strongarm")
-    # receiving pad
+    # receiving pad (the slicers of both pads sit behind their equalisers: model.ctle)
     lines.append("xtrx prx hi hi hi hi hi hi 0 termination")
-    for s in range(4):
-        lines.append(f"xsrx{s} prx vref ckb qr{s} qrb{s} vdd 0 strongarm")
     for k in range(7):
         lines += [f"xbu{k} vddq prx lo lo lo lo lo 0 driver_leg", f"xbd{k} prx 0 lo lo lo lo lo 0 driver_leg"]
     # one .ac for both frequencies, points 0 and 3 of `dec 1` (one operating point; an .op and an

@@ -1,14 +1,18 @@
 """The lane's responses at the slicer input, assembled from the block simulations: the victim's
-unit rising and falling edges launched by the driver, and each neighbour's unit pulse.
+unit rising and falling edges launched by the driver, and each neighbour's unit pulse, at the
+receiving pad and then through the receive equaliser (model.ctle) to the slicers' input.
 
 Terminations of the channel's ports (model.channel, equation (1)):
   tx    the driver, a Thevenin source of output resistance R_drv, in parallel with the pad's
         capacitance C_tx + 200 fF: Z_tx = 1 / (1 / R_drv + j w C); the Thevenin voltage behind
         Z_tx is Vs Z_tx / R_drv (the same source seen through the shunt capacitance);
   rx    the termination R_term in parallel with C_rx + 200 fF;
+  both ends also carry the receive equaliser's input admittance Y_eq(f) (model.ctle: the
+        equaliser with the slicers behind it; model.pads measures each pad without them);
   a1tx, a2tx  the neighbours' 50 ohm bench sources (their far ends are closed inside the
         channel's own run).
-The victim's transfer is H_v = V_rx / Vs and each neighbour's H_x = V_rx / Vs_x. Their step
+The victim's transfer is H_v = H_eq V_rx / Vs and each neighbour's H_x = H_eq V_rx / Vs_x, with
+H_eq(f) = V_sin / V_pad the equaliser's transfer from the pad to the slicers' input. Their step
 responses (scikit-rf) superposed over the driver's normalised edges (model.driver: rising and
 falling apart, each at its own delay) give e_r and e_f; a neighbour's unit pulse is one UI wide
 with the bench sources' 15 ps linear edges. Every response then passes the slicer's aperture
@@ -16,6 +20,7 @@ with the bench sources' 15 ps linear edges. Every response then passes the slice
 """
 import numpy as np
 
+from icdqlink.spice import SpiceError
 from model import channel, pda
 
 C_PAD = 200e-15
@@ -23,18 +28,32 @@ UI = 62.5e-12
 NEIGHBOUR_EDGE = 15e-12
 
 
-def terminations(f, loads):
+def terminations(f, loads, y_eq=0.0):
+    """The four ports' terminations, and the Thevenin factor of the driver's source; y_eq is the
+    equaliser's input admittance on the grid f (0: none), added at both of the victim's pads."""
     w = 2 * np.pi * np.asarray(f)
-    z_tx = 1.0 / (1.0 / loads["r_drv"] + 1j * w * (C_PAD + loads["c_tx"]))
-    z_rx = 1.0 / (1.0 / loads["r_term"] + 1j * w * (C_PAD + loads["c_rx"]))
+    z_tx = 1.0 / (1.0 / loads["r_drv"] + 1j * w * (C_PAD + loads["c_tx"]) + y_eq)
+    z_rx = 1.0 / (1.0 / loads["r_term"] + 1j * w * (C_PAD + loads["c_rx"]) + y_eq)
     return [z_tx, z_rx, 50.0, 50.0], z_tx / loads["r_drv"]
 
 
-def build(ntwk, loads, edges, aperture, span=(-1e-9, 6e-9)):
-    """(t, e_r, e_f, [x1, x2]) on one uniform grid from span[0] to span[1]."""
+def equaliser(f, eq):
+    """(H_eq, Y_eq) on the grid f from the equaliser's record (model.ctle: "f", "h", "y"); with no
+    record (None), a plain wire: (1, 0). The record must be on the same grid."""
+    if eq is None:
+        return 1.0, 0.0
+    if np.shape(eq["f"]) != np.shape(f) or np.max(np.abs(np.asarray(eq["f"]) - f)) > 1e-6 * f[-1]:
+        raise SpiceError("responses: the equaliser's frequencies are not the channel's")
+    return np.asarray(eq["h"], complex), np.asarray(eq["y"], complex)
+
+
+def build(ntwk, loads, edges, aperture, eq=None, span=(-1e-9, 6e-9)):
+    """(t, e_r, e_f, [x1, x2]) on one uniform grid from span[0] to span[1], at the slicers' input
+    (through the equaliser's record eq, model.ctle; None: at the pad)."""
     f = ntwk.f
-    z, thevenin = terminations(f, loads)
-    h_v = channel.transfer(ntwk, z, source=0, port=1) * thevenin
+    h_eq, y_eq = equaliser(f, eq)
+    z, thevenin = terminations(f, loads, y_eq)
+    h_v = channel.transfer(ntwk, z, source=0, port=1) * thevenin * h_eq
     t, s = channel.step_response(f, h_v)
     dt = t[1] - t[0]
     grid = np.arange(span[0], span[1], dt)
@@ -44,7 +63,7 @@ def build(ntwk, loads, edges, aperture, span=(-1e-9, 6e-9)):
         out.append(pda.aperture_filter(grid, np.interp(grid, te, y), aperture))
     xs = []
     for port in (2, 3):
-        h_x = channel.transfer(ntwk, z, source=port, port=1)
+        h_x = channel.transfer(ntwk, z, source=port, port=1) * h_eq
         tx, sx = channel.step_response(f, h_x)
         pulse = lambda u: np.clip(u / NEIGHBOUR_EDGE, 0, 1) - np.clip((u - UI) / NEIGHBOUR_EDGE, 0, 1)
         x = channel.sampled(-NEIGHBOUR_EDGE / 2, dt, lambda u: pulse(u + NEIGHBOUR_EDGE / 2), UI + 2 * NEIGHBOUR_EDGE)

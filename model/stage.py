@@ -3,6 +3,7 @@
  1. block simulations of the ZQ replica (model.zq) -> the zq view (model.view);
  2. the logic in mode zq (icdqlink.logicsim) -> the ZQ codes;
  3. block simulations at those codes: the channel (model.channel_ac), the pads (model.pads),
+    the receive equaliser (model.ctle),
     the driver's levels, FFE taps and edges (model.driver), the reference DAC (model.refdac),
     the slicers (model.slicer) and the strobe path (model.strobe);
  4. peak-distortion analysis (model.pda) at every FFE code; the FFE code that opens the worst
@@ -32,7 +33,7 @@ import numpy as np
 
 from icdqlink import logicsim
 from icdqlink.spice import SpiceError
-from model import budget, channel_ac, decks, driver, pads, pattern, pda, refdac, responses, schedule, slicer, strobe, view, zq
+from model import budget, channel_ac, ctle, decks, driver, pads, pattern, pda, refdac, responses, schedule, slicer, strobe, view, zq
 
 UI = 62.5e-12
 WORD = 1e-9
@@ -183,9 +184,14 @@ def zq_jobs(folder, check=None):
     ]
 
 
-def _nominal(dac, vddq):
-    """The DAC code nearest each slicer's threshold."""
-    return [int(np.argmin(np.abs(dac - v))) for v in slicer.thresholds(vddq)]
+def _nominal(dac, vddq, gain=1.0):
+    """The DAC code nearest each slicer's threshold at its own input: the threshold at the pad
+    (model.slicer.thresholds) times the receive equaliser's DC gain."""
+    return [int(np.argmin(np.abs(dac - gain * v))) for v in slicer.thresholds(vddq)]
+
+
+def _at_slicer(done, vddq):
+    return _nominal(done["refdac"], vddq, done["ctle"]["gain"])
 
 
 def _zq_codes(done):
@@ -198,27 +204,29 @@ def block_jobs(folder, vddq):
     longest alone; then the driver's runs at the codes; the rest fill in). What each needs: the
     driver's levels and edges and the pads need the codes; the driver's edge run needs its
     clock-to-q run; the DAC's output pole, the slicers and the strobe run need the DAC's levels
-    (the codes nearest the thresholds); the channel, the slicers' noise, the strobe receiver's
-    coupling, the DAC and the mux's clock-to-q need nothing. The slicers' sampling instant and
+    and the equaliser's DC gain (the codes nearest the thresholds at the slicers' input); the
+    channel, the equaliser, the slicers' noise, the strobe receiver's coupling, the DAC and the
+    mux's clock-to-q need nothing. The slicers' sampling instant and
     aperture, the DAC's LSB and pole and the receiver's coupling enter the noise's and the
     strobe run's figures only afterwards (their decks do not hold them: blocks())."""
     return zq_jobs(folder) + [
         schedule.Job("refdac", lambda c, d: refdac.levels(c)),
-        schedule.Job("strobe", lambda c, d: strobe.waves(c, _nominal(d["refdac"], vddq)[:2]), ("refdac",)),
+        schedule.Job("ctle", lambda c, d: ctle.response(c)),
+        schedule.Job("strobe", lambda c, d: strobe.waves(c, _at_slicer(d, vddq)[:2]), ("refdac", "ctle")),
         schedule.Job("driver_edges", lambda c, d: driver.edges(c, _zq_codes(d), d["driver_ckq"]), ("codes", "driver_ckq")),
         schedule.Job("driver_levels", lambda c, d: driver.levels(c, _zq_codes(d)), ("codes",)),
         schedule.Job("pads", lambda c, d: pads.loads(c, _zq_codes(d)), ("codes",)),
         schedule.Job("driver_ckq", lambda c, d: driver.clock_to_q(c)),
-        schedule.Job("slicer", lambda c, d: slicer.measure(c, d["refdac"], _nominal(d["refdac"], vddq)), ("refdac",)),
+        schedule.Job("slicer", lambda c, d: slicer.measure(c, d["refdac"], _at_slicer(d, vddq)), ("refdac", "ctle")),
         schedule.Job("channel_ac", lambda c, d: channel_ac.network(c)),
-        schedule.Job("refdac_z", lambda c, d: refdac.output_pole(c, _nominal(d["refdac"], vddq)[0]), ("refdac",)),
+        schedule.Job("refdac_z", lambda c, d: refdac.output_pole(c, _at_slicer(d, vddq)[0]), ("refdac", "ctle")),
         schedule.Job("slicer_noise", lambda c, d: slicer.noise_spectrum(c)),
         schedule.Job("strobe_rx", lambda c, d: strobe.rx_coupling(c)),
     ]
 
 
 # The order of the runs in the CPU record (model_pretrain.md): the sequence's.
-CPU_ORDER = ("zq_vref", "zq_offset", "zq_legs", "channel_ac", "pads", "driver_levels", "driver_ckq", "driver_edges",
+CPU_ORDER = ("zq_vref", "zq_offset", "zq_legs", "channel_ac", "pads", "ctle", "driver_levels", "driver_ckq", "driver_edges",
              "refdac", "refdac_z", "slicer", "slicer_noise", "strobe_rx", "strobe")
 
 
@@ -227,6 +235,7 @@ def blocks(ctx, folder, workers=None):
     `workers` ngspice runs at once (WORKERS unless given), each in its own folder under
     ctx.folder; the CPU record of each run goes to ctx.cpu, in the sequence's order. Returns
     {"zq": the zq view's records, "codes": A B C D, "channel": its Network, "loads": the pads,
+    "eq": the receive equaliser's record (model.ctle),
     "levels", "edges": the driver's, "dac": the DAC's levels, "dac_tau": its output pole,
     "slicer": offsets, instant and aperture, "sigma_n": the noise, "strobe": the strobe run's
     figures}."""
@@ -239,6 +248,7 @@ def blocks(ctx, folder, workers=None):
     sl = done["slicer"]
     _, dac_tau = done["refdac_z"]
     return {"zq": done["codes"][0], "codes": _zq_codes(done), "channel": done["channel_ac"], "loads": done["pads"],
+            "eq": done["ctle"],
             "levels": done["driver_levels"], "edges": done["driver_edges"], "dac": dac, "dac_tau": dac_tau,
             "slicer": sl, "sigma_n": slicer.noise_sigma(done["slicer_noise"], sl["aperture"]),
             "strobe": strobe.figures(ctx, done["strobe"], sl["instant"], float(np.mean(np.diff(dac))), dac_tau,
@@ -260,7 +270,8 @@ def run(folder, header, netlist, corner, vdd, vddq, workers=None):
     sigma_rj = math.sqrt(2.0) * sigma_n / st["slope"]
 
     # 4: PDA at every FFE code
-    t, er, ef, xs = responses.build(ntwk, loads, edges, sl["aperture"] / 0.6)
+    eq = b["eq"]
+    t, er, ef, xs = responses.build(ntwk, loads, edges, sl["aperture"] / 0.6, eq)
     x_lo = x_hi = 0.0
     for k, x in enumerate(xs):
         lo, hi, phi = pda.crosstalk_extremes(t, x, UI, vddq / 2)
@@ -332,8 +343,11 @@ def run(folder, header, netlist, corner, vdd, vddq, workers=None):
         "slicer_aperture_ps": 1e12 * sl["aperture"], "slicer_instant_ps": 1e12 * sl["instant"],
         "duty_error_ps": 1e12 * st["duty"], "delay_range_ps": 1e12 * (st["delay"][-1] - st["delay"][0]),
         "delay_step_max_ps": 1e12 * float(np.max(st["steps"])), "delay_step_min_ps": 1e12 * float(np.min(st["steps"])),
-        "driver_zout_ohm": loads["r_drv"], "term_ohm": loads["r_term"], "pad_cap_tx_ff": 1e15 * loads["c_tx"],
-        "pad_cap_rx_ff": 1e15 * loads["c_rx"], "level0_mv": 1e3 * levels["load"][0][0, 1],
+        "driver_zout_ohm": loads["r_drv"], "term_ohm": loads["r_term"],
+        "pad_cap_tx_ff": 1e15 * (loads["c_tx"] + ctle.pad_capacitance(eq)),
+        "pad_cap_rx_ff": 1e15 * (loads["c_rx"] + ctle.pad_capacitance(eq)),
+        "ctle_pad_cap_ff": 1e15 * ctle.pad_capacitance(eq), "ctle_dc_gain": eq["gain"],
+        "ctle_gain_8ghz_db": ctle.gain_db(eq, 8e9) - 20 * np.log10(eq["gain"]), "level0_mv": 1e3 * levels["load"][0][0, 1],
         "level1_mv": 1e3 * levels["load"][0][1, 1], "level2_mv": 1e3 * levels["load"][0][2, 1],
         "ffe_tap_mv": 1e3 * levels["tap"][ffe], "zq_offset_mv": 1e3 * zqr["zq_offset"],
         **{f"zq_offset_{k}_mv": 1e3 * v for k, v in zqr["zq_offset_steps"].items()},

@@ -1,8 +1,12 @@
-* dq_rx: the receive half of a DQ slice: termination, four reference DACs, four slicers, the
-* receive clock buffers, three retiming flip-flops and four 1:4 deserializers.
+* dq_rx: the receive half of a DQ slice: termination, the passive receive equaliser, four
+* reference DACs, four slicers, the receive clock buffers, three retiming flip-flops and four 1:4
+* deserializers.
 *
 * Topology:
 * - xterm: the segmented 50 ohm termination from the pad to vss (term5..term0 at vdd: all on).
+* - xctle (rx_ctle): the passive equaliser from the pad to sin, the four slicers' input (resistors
+*   and capacitors only; its DC gain, zero and pole in cells/rx_ctle.sch). Each slicer's trip
+*   point, referred to the pad, is its DAC's level over the equaliser's DC gain.
 * - xdac0..xdac3: one refdac6 for each slicer (codes ref0..ref3, MSB first), outputs vr0..vr3.
 * - xck (rx_ckbuf): cke_b = not ck8 and cko_b = not ck8_b clock the slicers; ckd = not ck8
 *   (three inverters) is the shift clock of the 1:4s; ckr = not ck8_b (three inverters, the
@@ -10,7 +14,7 @@
 *   (one inverter) clocks the flip-flop that retimes ck2; ck2i is that flip-flop's output through
 *   two inverters. ck8 and ck8_b each see about 1.2 fF of gates, ck2 about 0.2 fF, ck4 nothing
 *   (rx_padcap and rx_ckbuf's comment).
-* - Slicers (strongarm, inp on the pad, inn on its DAC): slicer 0 low threshold, even phase;
+* - Slicers (strongarm, inp on sin, inn on its DAC): slicer 0 low threshold, even phase;
 *   1 low, odd; 2 high, even; 3 high, odd. The even phase evaluates at the rising edge of ck8
 *   (its ck_b, cke_b, falls then), the odd phase at the falling edge of ck8 (rising edge of
 *   ck8_b). Each slicer's latch holds its decision for the whole 125 ps cycle.
@@ -51,7 +55,7 @@
 * error but below a quarter UI).
 *
 * Sizes: in the leaves (rx_ckbuf's comment gives the clock loads). Wire load: every net that
-* joins blocks here (vr0..vr3, the six internal clocks, the retimed ck2r, the slicers' outputs
+* joins blocks here (sin, vr0..vr3, the six internal clocks, the retimed ck2r, the slicers' outputs
 * d0..d3 and d0_b..d3_b, the retimed r1, r3) carries {cwire*cscale}; the ports are loaded above.
 .subckt dq_rx pad ck8 ck8_b ck4 ck2
 + ref0_5 ref0_4 ref0_3 ref0_2 ref0_1 ref0_0 ref1_5 ref1_4 ref1_3 ref1_2 ref1_1 ref1_0
@@ -60,22 +64,24 @@
 + q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
 + vdd vddq vss
 xterm pad term5 term4 term3 term2 term1 term0 vss termination
+xctle pad sin vss rx_ctle
 xdac0 ref0_5 ref0_4 ref0_3 ref0_2 ref0_1 ref0_0 vr0 vdd vddq vss refdac6
 xdac1 ref1_5 ref1_4 ref1_3 ref1_2 ref1_1 ref1_0 vr1 vdd vddq vss refdac6
 xdac2 ref2_5 ref2_4 ref2_3 ref2_2 ref2_1 ref2_0 vr2 vdd vddq vss refdac6
 xdac3 ref3_5 ref3_4 ref3_3 ref3_2 ref3_1 ref3_0 vr3 vdd vddq vss refdac6
 xck ck8 ck8_b ck2r cke_b cko_b ckd ckr ckt ck2i vdd vss rx_ckbuf
 xrk ck2 ckt ck2r vdd vss tspc_dff
-xsa0 pad vr0 cke_b d0 d0_b vdd vss strongarm
-xsa1 pad vr1 cko_b d1 d1_b vdd vss strongarm
-xsa2 pad vr2 cke_b d2 d2_b vdd vss strongarm
-xsa3 pad vr3 cko_b d3 d3_b vdd vss strongarm
+xsa0 sin vr0 cke_b d0 d0_b vdd vss strongarm
+xsa1 sin vr1 cko_b d1 d1_b vdd vss strongarm
+xsa2 sin vr2 cke_b d2 d2_b vdd vss strongarm
+xsa3 sin vr3 cko_b d3 d3_b vdd vss strongarm
 xrt1 d1 ckr r1 vdd vss tspc_dff
 xrt3 d3 ckr r3 vdd vss tspc_dff
 xds0 d0 ckd ck4 ck2i q3 q2 q1 q0 vdd vss tspc_deser4
 xds1 r1 ckd ck4 ck2i q7 q6 q5 q4 vdd vss tspc_deser4
 xds2 d2 ckd ck4 ck2i q11 q10 q9 q8 vdd vss tspc_deser4
 xds3 r3 ckd ck4 ck2i q15 q14 q13 q12 vdd vss tspc_deser4
+cwsin sin vss {cwire*cscale}
 cwvr0 vr0 vss {cwire*cscale}
 cwvr1 vr1 vss {cwire*cscale}
 cwvr2 vr2 vss {cwire*cscale}

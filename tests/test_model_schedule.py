@@ -127,9 +127,11 @@ def test_the_stage_jobs_need_only_what_their_decks_hold():
     for name in ("driver_levels", "pads"):
         assert jobs[name].needs == ("codes",)
     assert set(jobs["driver_edges"].needs) == {"codes", "driver_ckq"}
+    # the slicers' codes are the DAC's nearest their thresholds at the slicers' input, through the
+    # receive equaliser's DC gain
     for name in ("strobe", "slicer", "refdac_z"):
-        assert jobs[name].needs == ("refdac",)
-    for name in ("zq_vref", "refdac", "driver_ckq", "channel_ac", "slicer_noise", "strobe_rx"):
+        assert set(jobs[name].needs) == {"refdac", "ctle"}
+    for name in ("zq_vref", "refdac", "driver_ckq", "channel_ac", "ctle", "slicer_noise", "strobe_rx"):
         assert jobs[name].needs == ()
     # every run of the sequence is a job, and its CPU record keeps the sequence's order
     assert set(stage.CPU_ORDER) == set(jobs) - {"codes"}
