@@ -8,7 +8,8 @@ pad sits at 0, VDDQ/4 and VDDQ/2) and carries the 200 fF of pad and ESD (pad_esd
 Symbols: 96 of a fixed-seed random PAM-3 pattern (numpy seed 7), 62.5 ps each, centred on the
 sampling instants. Clocks from bench sources behind 50 ohm with 10 ps edges: ck8 and ck8_b at
 8 GHz, ck4 and ck2 rising --ck2-delay ps (default 40; in the lanes the strobe path gives 35 to 87) after
-ck8's rising edge. DAC codes 16 and 48 (VDDQ/8 and 3 VDDQ/8 nominal, no trim), each bit
+ck8's rising edge. DAC codes nearest VDDQ/8 and 3 VDDQ/8 at the slicers' input (16 and 48 times
+the receive equaliser's DC gain, read from its netlist: rxdeck.ctle_dc_gain; no trim), each bit
 through 1 kohm. The run starts from rest (uic) with the DAC outputs set to their nominal level.
 Words are read midway between two rises of dq_rx's word clock (ck2i, a probe inside it: the
 outputs change one clock-to-q after each rise). Checks the decoded words against the pattern
@@ -49,7 +50,6 @@ from icdqlink.waveform import crossings  # noqa: E402
 UI = 62.5e-12
 T0 = 100e-12          # first rising edge of ck8
 NSYM = 96
-CODES = (16, 16, 48, 48)
 
 
 # The hand-offs: (figure, [(data net, clock net)]) in the deck's names.
@@ -63,6 +63,7 @@ PROBES = sorted({n for _, pairs in HANDOFFS for pair in pairs for n in pair})
 
 def deck(ctx, symbols, ck2_delay, tstop, max_step=0.5e-12):
     vdd, vq = ctx.vdd, ctx.vddq
+    codes = rxdeck.nominal_codes(rxdeck.ctle_dc_gain(ctx.cells()))
     root = rxdeck.ROOT
     lines = ["* rx_pattern: dq_rx with a PAM-3 pattern", ctx.header, ctx.cells(),
              f".include {root}/spice/tspc_deser4.sp", f".include {root}/spice/dq_rx.sp",
@@ -75,7 +76,7 @@ def deck(ctx, symbols, ck2_delay, tstop, max_step=0.5e-12):
     for net in ("ck8", "ck8_b", "ck4", "ck2", "pad"):
         lines.append(f"cw_{net} {net} 0 {{cwire*cscale}}")
     refs = []
-    for j, code in enumerate(CODES):
+    for j, code in enumerate(codes):
         code_lines, nets = rxdeck.code_inputs(f"ref{j}", code)
         lines += code_lines
         refs += nets
@@ -93,7 +94,7 @@ def deck(ctx, symbols, ck2_delay, tstop, max_step=0.5e-12):
     lines.append("xrx pad ck8 ck8_b ck4 ck2 " + " ".join(refs) + " " + " ".join(terms) + " " +
                  " ".join(qs) + " vdd vddq 0 dq_rx")
     lines += [f"cw_{q} {q} 0 {{cwire*cscale}}" for q in qs]
-    for j, code in enumerate(CODES):
+    for j, code in enumerate(codes):
         lines.append(f".ic v(xrx.vr{j})={code * vq / 128:.5f}")
     lines += [f".tran {max_step:.4e} {tstop:.4e} 0 {max_step:.4e} uic", ".control", "set wr_singlescale",
               "set wr_vecnames", "run",

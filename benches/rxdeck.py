@@ -107,6 +107,35 @@ class Context:
         return spice.run(deck, self.folder, name)
 
 
+def ctle_dc_gain(netlist_text):
+    """The receive equaliser's DC gain RP / (RS + RP) from its netlist (cells/rx_ctle.sch: RS from
+    the pad to sin, RP from sin to vss, each written {VALUE*rscale}): what a slicer's threshold at
+    the pad is multiplied by at its input. A missing cell or resistor, or a value that is not
+    a number, raises SpiceError."""
+    m = re.search(r"^\.subckt\s+rx_ctle\s.*?^\.ends", netlist_text, re.M | re.S | re.I)
+    if not m:
+        raise spice.SpiceError("the netlist has no .subckt rx_ctle")
+    values = {}
+    for name, a, b, value in re.findall(r"^(R\w+)\s+(\S+)\s+(\S+)\s+\{([^}]*)\}", m.group(0), re.M | re.I):
+        number = re.fullmatch(r"\s*([0-9.]+(?:e-?\d+)?)([kKmM]?)\s*\*\s*rscale\s*", value)
+        if not number:
+            raise spice.SpiceError(f"rx_ctle: {name} = {{{value}}} is not a number times rscale")
+        scale = {"": 1.0, "k": 1e3, "K": 1e3, "m": 1e-3, "M": 1e-3}[number.group(2)]
+        values[(a.lower(), b.lower())] = float(number.group(1)) * scale
+    rs, rp = values.get(("pad", "sin")), values.get(("sin", "vss"))
+    if rs is None or rp is None:
+        raise spice.SpiceError("rx_ctle: no resistor from pad to sin or from sin to vss")
+    return rp / (rs + rp)
+
+
+def nominal_codes(gain, lsb_codes=(16, 16, 48, 48)):
+    """The DAC codes nearest the thresholds VDDQ/8 and 3 VDDQ/8 at the slicers' input, through the
+    equaliser's DC gain (codes 16 and 48 are those thresholds at the pad, 128 codes to VDDQ)."""
+    if not 0 < gain <= 1:
+        raise spice.SpiceError(f"equaliser DC gain {gain} is not that of a divider")
+    return tuple(int(round(c * gain)) for c in lsb_codes)
+
+
 def code_inputs(prefix, code):
     """A 6-bit code as static inputs: each bit a 1 kohm resistor to vdd or vss, as the logic's
     output would hold it. Returns (lines, nets), the nets {prefix}_5 .. {prefix}_0, MSB first."""

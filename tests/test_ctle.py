@@ -201,3 +201,22 @@ def test_the_slicers_codes_are_their_thresholds_at_their_input():
     assert stage._nominal(dac, 0.5, 0.75) == [12, 12, 36, 36]
     done = {"refdac": dac, "ctle": {"gain": 0.75}}
     assert stage._at_slicer(done, 0.5) == [12, 12, 36, 36]
+
+
+def test_the_design_benches_read_the_equalisers_dc_gain_from_its_netlist():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import rxdeck
+    text = (".subckt rx_ctle pad sin vss\nRS pad sin {1.3k*rscale} m=1\nCS pad sin {100f*cscale} m=1\n"
+            "RP sin vss {7.2k*rscale} m=1\n.ends\n")
+    assert rxdeck.ctle_dc_gain(text) == pytest.approx(7.2 / 8.5, rel=1e-12)
+    assert rxdeck.nominal_codes(7.2 / 8.5) == (14, 14, 41, 41)
+    assert rxdeck.nominal_codes(1.0) == (16, 16, 48, 48)
+    # the resistors swapped give another gain, not the same one
+    swapped = text.replace("RS pad sin {1.3k", "RS pad sin {7.2k").replace("RP sin vss {7.2k", "RP sin vss {1.3k")
+    assert rxdeck.ctle_dc_gain(swapped) == pytest.approx(1.3 / 8.5, rel=1e-12)
+    for bad in (text.replace("rx_ctle", "other"), text.replace("{7.2k*rscale}", "{7.2k}"),
+                text.replace("RP sin vss", "RP sin pad")):
+        with pytest.raises(SpiceError):
+            rxdeck.ctle_dc_gain(bad)
+    with pytest.raises(SpiceError):
+        rxdeck.nominal_codes(1.3)
