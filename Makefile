@@ -2,6 +2,7 @@
 #   make netlist   every leaf schematic (cells/*.sch) to build/netlist/NAME.spice, through xschem
 #   make lane      the whole lane at one corner (LANE_CORNER=tt, ss or ff; signoff sim), and its eye plot
 #   make txeye     the transmitter's eye at the far pad without the whole lane (CORNER=tt, ss or ff)
+#   make lane-long the lane on PRBS15 (432 bits) at LONG_CORNER (ss unless given), outside CI
 #   make test      the tests of the project's own measurement code (pytest)
 #   make signoff   signoff run, whole
 #   make design BENCH=NAME CORNER=C [ARGS=...]   a design run of benches/NAME.py outside the
@@ -15,7 +16,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/icdqlink.toml
 RUNS    := build/signoff/icdqlink.sim
 
-.PHONY: all setup netlist lane txeye test signoff channel plots clean design
+.PHONY: all setup netlist lane lane-long txeye test signoff channel plots clean design
 all: netlist
 
 # Everything the two README commands need on a fresh machine: the Python packages the project
@@ -42,6 +43,13 @@ LANE_CORNER ?= tt
 lane: netlist
 	$(SIGNOFF) sim $(CONFIG) lane --corner $(LANE_CORNER) --at cwire=1.5e-16
 	$(PYTHON) benches/plot_eye.py $(RUNS).lane/spec/lane/$(LANE_CORNER)_cwire_1.5e-16/eye.npz docs/plots/eye_$(LANE_CORNER).png
+
+# The lane on a longer pattern than PRBS7 (PRBS15 from a seed of its own, 432 checked bits), a
+# design bench outside the sign-off and outside CI (benches/design.toml, lane_long), at the
+# specification's wire load; it prints the lane's figures without model_error_pct.
+LONG_CORNER ?= ss
+lane-long: netlist
+	$(SIGNOFF) sim benches/design.toml lane_long --corner $(LONG_CORNER) --at cwire=1.5e-16
 
 # The transmitter's design bench at one corner (benches/txeye.py), through the sign-off's simulation.
 CORNER ?= tt

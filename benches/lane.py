@@ -28,7 +28,11 @@ them).
 Design runs outside the sign-off: set SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD,
 SIGNOFF_VDDQ and SIGNOFF_CORNER by hand; `--max-step S` sets the largest time step and
 `--codes FILE` takes the codes from the codes.txt of an earlier run (for the time-step check in
-docs/lane-timestep.md). The sign-off runs neither option.
+docs/lane-timestep.md). `--pattern prbs15 --seed N --segment-words W` sends another payload
+(PRBS15 from seed N, the neighbours PRBS15 from their own seeds, W checked words a segment): the
+design bench lane_long of benches/design.toml (`make lane-long`), whose runs print no
+model_error_pct (the model's eye is on the PRBS7 pattern). The sign-off runs none of these
+options.
 """
 import argparse
 import os
@@ -153,13 +157,17 @@ class Context:
 
 class Stream:
     """The global payload: PRBS7 (seed 0x7F) coded three bits to two symbols, and the
-    neighbours' PAM-3 PRBS7 of other seeds, for `words` 2 GHz words."""
+    neighbours' PAM-3 PRBS7 of other seeds, for `words` 2 GHz words; for a design run another
+    pattern of icdqlink.prbs.PATTERNS from another seed (the neighbours the same pattern from
+    NEIGHBOUR_SEEDS)."""
 
-    def __init__(self, words):
+    def __init__(self, words, pattern="prbs7", seed=0x7F):
         n_sym = 8 * words
-        self.bits = prbs.prbs7(n_sym * 3 // 2, seed=0x7F)
+        make = prbs.PATTERNS[pattern]
+        self.pattern, self.seed = pattern, seed
+        self.bits = make(n_sym * 3 // 2, seed=seed)
         self.symbols = pam3.encode(self.bits)
-        self.neighbours = [pam3.encode(prbs.prbs7(n_sym * 3 // 2, seed=s)) for s in NEIGHBOUR_SEEDS]
+        self.neighbours = [pam3.encode(make(n_sym * 3 // 2, seed=s)) for s in NEIGHBOUR_SEEDS]
 
     def part(self, offset_words, words):
         """(bits, symbols, neighbours) of words [offset_words, offset_words + words)."""
@@ -280,10 +288,10 @@ CODES = model_codes
 
 # ---------------------------------------------------------------- the lane
 
-def run_lane(ctx, codes, tag="lane"):
-    """The checked payload in segments; returns (figures, stitched pad record)."""
-    segments = lanefig.plan_segments(SEGMENTS, SEGMENT_WORDS, WARM_WORDS, TAIL_WORDS)
-    stream = Stream(SEGMENTS * SEGMENT_WORDS + WARM_WORDS + TAIL_WORDS)
+def run_lane(ctx, codes, tag="lane", pattern="prbs7", seed=0x7F, segment_words=SEGMENT_WORDS):
+    """The checked payload in segments; returns (figures, stitched slicer-input record)."""
+    segments = lanefig.plan_segments(SEGMENTS, segment_words, WARM_WORDS, TAIL_WORDS)
+    stream = Stream(SEGMENTS * segment_words + WARM_WORDS + TAIL_WORDS, pattern, seed)
     parts, jobs = [], []
     for seg in segments:
         bits, symbols, neighbours = stream.part(seg.offset_words, seg.words)
@@ -291,7 +299,7 @@ def run_lane(ctx, codes, tag="lane"):
         jobs.append((sub, write_deck(ctx, sub, codes, symbols, neighbours, seg.words, (WARM_WORDS - 2) * WORD)))
         parts.append((bits, symbols))
     records, cpu = simulate(jobs)
-    first, count = WARM_WORDS * 8, SEGMENT_WORDS * 8
+    first, count = WARM_WORDS * 8, segment_words * 8
 
     decoded = []
     for data in records:
@@ -353,7 +361,15 @@ def main():
     parser.add_argument("--model", action="store_true", help="the model stage alone and its rows")
     parser.add_argument("--max-step", type=float, help="design runs: the largest time step (s)")
     parser.add_argument("--codes", help="design runs: take the codes from an earlier run's codes.txt")
+    parser.add_argument("--pattern", choices=sorted(prbs.PATTERNS), default="prbs7",
+                        help="design runs: the payload's pattern (the neighbours' too)")
+    parser.add_argument("--seed", type=lambda x: int(x, 0), default=0x7F, help="design runs: the payload's seed")
+    parser.add_argument("--segment-words", type=int, default=SEGMENT_WORDS,
+                        help="design runs: checked words in each of the segments")
     args = parser.parse_args()
+    if args.segment_words < 1:
+        raise ValueError("--segment-words must be at least 1")
+    design_pattern = (args.pattern, args.seed, args.segment_words) != ("prbs7", 0x7F, SEGMENT_WORDS)
     started = time.time()
     if args.model:
         # the model bench: the model stage's figures, as model/__main__.py prints them
@@ -366,7 +382,8 @@ def main():
     codes = Codes.read(args.codes) if args.codes else CODES(ctx)
     (ctx.folder / "codes.txt").write_text(codes.text())
     codes_s = time.time() - started
-    figures, (t, v, start, checked) = run_lane(ctx, codes)
+    figures, (t, v, start, checked) = run_lane(ctx, codes, pattern=args.pattern, seed=args.seed,
+                                               segment_words=args.segment_words)
     np.savez(ctx.folder / "eye.npz", t=t, v=v, start=start, ui=UI, symbols=checked, corner=ctx.corner)
     figures.update({
         "zq_code_a": codes.zq["zq_a"], "zq_code_b": codes.zq["zq_b"], "zq_code_c": codes.zq["zq_c"],
@@ -375,7 +392,9 @@ def main():
         "ffe_code": codes.ffe, "max_step_ps": ctx.max_step * 1e12,
         "codes_wall_s": codes_s, "lane_wall_s": time.time() - started,
     })
-    if codes.model_eye_mv is not None:
+    if design_pattern:
+        figures.update({"pattern_prbs": int(args.pattern[4:]), "pattern_seed": args.seed})
+    elif codes.model_eye_mv is not None:
         figures["model_error_pct"] = 100 * abs(codes.model_eye_mv - figures["eye_height_mv"]) / figures["eye_height_mv"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
