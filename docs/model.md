@@ -17,7 +17,8 @@ transistor run of the whole lane.
    transient). The zq view (model/view.py).
 2. The logic in mode `zq` (icdqlink/logicsim.py, from the logic's branch): the codes A B C D.
 3. At those codes: the channel's S-parameters (model/channel_ac.py, four .ac copies, 25 MHz to
-   80 GHz), what each pad carries (model/pads.py), the driver's levels at every FFE code and
+   80 GHz), what each pad carries (model/pads.py), the receive equaliser's transfer and input
+   admittance on the channel's grid and its DC gain (model/ctle.py), the driver's levels at every FFE code and
    every (level, previous level) pair (its legs as spice/driver.sp has them: each group two
    full legs and three third-legs, FFE code bit k turning slice k to the tap, tap weight = bits
    set / 9), its output resistance, its edges and latency
@@ -45,7 +46,8 @@ folder), each started as soon as what its deck holds is there. What waits for wh
 | driver_levels, pads | the codes | |
 | driver_edges | the codes, driver_ckq's input edge | |
 | refdac (the levels) | nothing | |
-| refdac_z, slicer, strobe | the DAC codes nearest the thresholds (refdac) | the strobe run's figures: the slicers' sampling instant, the DAC's LSB and pole, the receiver's coupling pole (strobe_rx) |
+| ctle (the receive equaliser) | nothing | |
+| refdac_z, slicer, strobe | the DAC codes nearest the thresholds at the slicers' input (refdac, and ctle's DC gain) | the strobe run's figures: the slicers' sampling instant, the DAC's LSB and pole, the receiver's coupling pole (strobe_rx) |
 | slicer_noise | nothing | its sigma: the slicers' aperture |
 | channel_ac, driver_ckq, strobe_rx | nothing | |
 
@@ -78,6 +80,21 @@ with the pad's capacitance, the Thevenin voltage seen through it), its rx (the t
 pad's capacitance), both neighbours' near ends (their 50 ohm bench sources; their far ends are
 closed by 50 ohm in the .ac, as the lane closes them). The 200 fF of pad and ESD sit at both of
 the victim's ends; the IP's own pad capacitance comes from model/pads.py.
+
+**Receive equaliser** (model/ctle.py, model/responses.py): the slicers sit behind rx_ctle, so
+every response is taken at their input: H_v = H_eq V_rx / Vs and H_x = H_eq V_rx / Vs_x, with
+H_eq(f) = V_sin / V_pad from an .ac of the cell with the four slicers and sin's wire on its
+output, driven from an ideal source at the pad (at VDDQ/4 in DC), on the channel's own grid
+(25 MHz to 80 GHz). The same run gives the admittance Y_eq(f) that the equaliser and its slicers
+add at the pad, which model/responses.py adds to both of the victim's terminations (the
+receiving slice's and the sending slice's idle receive half, which has its own equaliser);
+model/pads.py measures each pad without them. Its DC gain a (the operating point's v(sin) /
+v(pad)) refers the slicers' thresholds to their input: the DAC codes of the slicer, strobe and
+DAC-pole runs are those nearest a VDDQ/8 and 3 a VDDQ/8. The model's eyes, its budget, the train
+view's levels and so the logic's references are all at the slicers' input, as the lane's eye
+rows are. pad_cap_rx_ff and pad_cap_tx_ff include the equaliser's Im(Y_eq) / w at 1 GHz
+(printed alone as ctle_pad_cap_ff), with ctle_dc_gain and ctle_gain_8ghz_db (|H_eq| at 8 GHz
+over a, in dB).
 
 **Time responses** (B. K. Casper, M. Haycock, R. Mooney, "An accurate and efficient analysis
 method for multi-Gb/s chip-to-chip signaling schemes", 2002 Symposium on VLSI Circuits, the
@@ -169,6 +186,32 @@ the trained delay), noise at Q(1e-12) = 7.03 each side, random jitter 2 Q sigma_
 the largest delay step (the trained instant within half a step each side). What is left is the
 eye at BER 1e-12: timing_margin_ui is its horizontal part in UI (a model estimate with the
 noise and jitter above).
+
+## With the receive equaliser (the model in the lane's run at ss)
+
+The model stage of `signoff sim signoff/icdqlink.toml lane --corner ss --at cwire=1.5e-16`
+(2026-12-20, MODEL_PARALLEL=2, model_pretrain.md and budget.md of that run) with rx_ctle in
+(RS 1.3 kohm, CS 145 fF, RP 7.4 kohm), against the plain receiver at the same corner (`signoff
+sim signoff/icdqlink.toml model --corner ss --at cwire=1.5e-16` on the project at f2b4f8b, the
+same day). Model figures, estimates with the noise and jitter printed beside them (0.146 mV
+rms and 0.064 ps rms in both: the noise run still has the slicer on the pad, without the
+equaliser, and is the pad's alone).
+
+| figure (model, ss) | plain receiver | with the equaliser |
+|---|---|---|
+| FFE code chosen | 1 | 1 |
+| worst eye, peak distortion, FFE 0 / 1 / 3 / 7 (mV) | -5.49 / 13.37 / 15.40 / 0.99 | 18.12 / 27.73 / 18.95 / -2.34 |
+| eye on the lane's pattern, FFE 0 / 1 / 3 (mV) | 26.01 / 40.55 / 32.68 | 39.02 / 43.12 / 31.40 |
+| trained references 0 1 2 3, delay | 21 20 38 38, 17 | 16 16 34 34, 17 |
+| budget: ISI, vertical / horizontal | 35.3 mV / 34.5 ps | 10.49 mV / 28.65 ps |
+| budget: left at BER 1e-12 | 8.2 mV x 5.0 ps | 23.62 mV x 11.39 ps |
+| timing margin at 1e-12 (left / 62.5 ps) | 0.080 UI | 0.182 UI (from budget.md; the model bench was not run) |
+| equaliser: DC gain; 8 GHz over DC; its pad capacitance at 1 GHz | | 0.8506; +1.36 dB; 1.95 fF |
+
+The references moved down with the slicer-input levels (the DC gain times the pad's, 0.851,
+with the shelf's shaping: the lower threshold's code by 5, the upper one's by 4), inside the
+DAC's range (0 to 63) with 16 codes below the lowest. The logic found them on the model's view
+as before; the lane run on them had no error (docs/receive.md).
 
 ## What was run, and its figures
 

@@ -1,7 +1,7 @@
 # The receive half (dq_rx)
 
-Termination, four reference DACs, four PMOS-input StrongARM slicers, their clock buffers and
-four TSPC 1:4 deserializers, on ASAP7 at the specification's corners. Every figure on this page
+Termination, the passive receive equaliser, four reference DACs, four PMOS-input StrongARM
+slicers, their clock buffers and four TSPC 1:4 deserializers, on ASAP7 at the specification's corners. Every figure on this page
 comes from the schematic (xschem netlists of the leaves, hand-written SPICE above them, ngspice
 45 with BSIM-CMG, wire loads of {cwire*cscale} on every net, no layout), from the runs named
 with it, made on 2026-12-19. Nothing here comes from a layout or from the model.
@@ -10,6 +10,7 @@ with it, made on 2026-12-19. Nothing here comes from a layout or from the model.
 | file | kind | ports (in order) |
 |---|---|---|
 | cells/termination.sch | leaf | pad en5 en4 en3 en2 en1 en0 vss |
+| cells/rx_ctle.sch | leaf | pad sin vss |
 | cells/refdac6.sch | leaf | code5 code4 code3 code2 code1 code0 out vdd vddq vss |
 | cells/strongarm.sch | leaf | inp inn ck_b q q_b vdd vss |
 | cells/tspc_dff.sch | leaf | d ck q vdd vss |
@@ -30,6 +31,10 @@ pad) as design checks; shared set-up in `benches/rxdeck.py` (design runs take `-
 `--cwire`); the measurements in `icdqlink/rx.py`, tested by `tests/test_rx.py`.
 
 ## Design in short
+- Receive equaliser (rx_ctle): a series arm of 1.3 kohm in parallel with 145 fF from the pad to
+  the slicers' node sin, 7.4 kohm from sin to vss; resistors and capacitors only, DC gain 0.851 at
+  every corner, a zero at 0.84 GHz at tt (section "The receive equaliser" below). The four
+  slicers' inp are on sin, so each trip point referred to the pad is its DAC level over 0.851.
 - Termination: six equal segments of 250 ohm `{R*rscale}` and a 110-fin nmos_lvt switch to vss
   (about 50 ohm), 300 ohm a segment; trim by segment count (50, 60, 75 ohm ...).
 - refdac6: R-2R ladder (R = 40 kohm) driven by vddq inverters, halved by a shunt R: code k gives
@@ -50,6 +55,58 @@ pad) as design checks; shared set-up in `benches/rxdeck.py` (design runs take `-
 - A deck with TSPC flip-flops has no DC operating point on this kit (see
   docs/failures/rx-tspc-operating-point.md): the benches start from rest (`uic`) and set the DAC
   outputs with `.ic`.
+
+## The receive equaliser (rx_ctle)
+
+Why: at ss the plain receiver's eye was 37.3 mV on the lane's PRBS7 (release 0.2's CI) and the
+transmitter has no lever left to 40 mV (docs/attempts/eye-ss-1.md to eye-ss-3.md: the tail that
+limits it is the channel's, a pre-cursor and a long post-cursor tail). A passive shelf between
+the pad and the slicers takes the slow part of each edge down against its fast part, and costs
+no device, bias or power.
+
+Circuit (cells/rx_ctle.sch, its text gives the equations): RS 1.3 kohm in parallel with CS 145 fF
+from the pad to sin, RP 7.4 kohm from sin to vss, CL about 0.8 fF on sin (the four slicers' gates
+and the wire, from the model's block run: |H| at 80 GHz = CS / (CS + CL)). DC gain a = RP / (RS
++ RP) = 0.851 (-1.40 dB), the same at every corner (both resistors follow rscale); zero
+1 / (2 pi RS CS) = 0.84 GHz at tt, 0.59 at ss, 1.32 at ff; pole 1 / (2 pi (RS || RP) (CS + CL)) =
+0.99 GHz at tt. No settings: a setting would need a switch (a FinFET), and the specification
+makes the equaliser resistors and capacitors only. The port list is pad sin vss.
+
+How the sizes were chosen (model, on the block simulations of the lane's model stage at tt, ss
+and ff: the channel's S-parameters, both pads, the driver's levels and edges, the slicers'
+aperture; the equaliser as the ideal circuit above, its input admittance on both pads, swept
+by a short script outside the project; figures are the model's eyes at each FFE code, peak
+distortion and on the lane's PRBS7 pattern):
+
+| equaliser (tt values) | ss: worst eye, peak distortion, at the best FFE code | ss: eye on the lane's pattern | tt, peak distortion | ff, peak distortion |
+|---|---|---|---|---|
+| none | 13.4 mV x 14.9 ps (FFE 1) | 40.6 mV | 17.2 mV | 17.4 mV |
+| RS 900, CS 206 fF, RP 3 k (a 0.77, zero 0.86 GHz) | 24.6 x 22.2 (FFE 1) | 42.3 | 23.3 (FFE 0) | 22.2 (FFE 0) |
+| RS 1.3 k, a 0.80, zero 0.90 GHz | 27.4 x 23.6 (FFE 1) | 42.6 | 24.9 (FFE 0) | 21.4 (FFE 0) |
+| RS 1.3 k, a 0.85, zero 0.80 GHz | 27.5 x 22.7 (FFE 1) | 43.2 | 27.6 | 22.4 |
+| RS 1.3 k, a 0.85, zero 0.90 GHz | 28.1 x 23.2 (FFE 1) | 43.0 | 26.7 | 22.1 |
+| RS 1.3 k, a 0.85, zero 1.00 GHz | 28.2 x 23.1 (FFE 1) | 42.9 | 26.1 | 22.0 |
+| RS 1.3 k, a 0.90, zero 0.90 GHz | 24.4 x 21.3 (FFE 1) | 43.4 | | |
+| RS 0.6 to 1.8 k, a 0.85, zero 0.90 GHz | 28.0 to 28.2 (FFE 1) | 42.8 to 43.0 | | |
+
+At ss a DC gain of 0.85 was best at every zero tried (0.45 to 1.3 GHz at tt): 0.80 gave 0.0 to
+0.7 mV less at the same zero, 0.90 2.3 to 4.1 mV less, 0.75 2.1 to 5.3 and 0.65 10 to 16 mV
+less (peak distortion); the zero has a flat optimum between 0.8 and 1.0 GHz at tt (ss favours the higher end,
+tt the lower); RS barely matters, so it was taken large enough that CS stays small (the pad's
+load) and small enough that CL (0.8 fF) stays a small share of CS. With the FFE's tap
+(code 1) the equaliser needs only a gentle shelf (1.36 dB from DC to 8 GHz at ss). A DC gain
+near 1 also keeps the lower threshold high in the DAC's range: 0.851 VDDQ/8 at the slicer.
+
+Measured on the cell (the model's block run of rx_ctle with four slicers and the wire on sin,
+`model/ctle.py`, in the lane run at ss below): DC gain 0.8506, |H| 1.36 dB above it at 8 GHz
+(-1.37 dB at 100 MHz, -0.43 at 1 GHz, -0.05 at 8 GHz), and at the pad Im(Y) / w = 1.95 fF at
+1 GHz (the slicers behind CS included). Without the equaliser the four slicers put 1.20 fF on the
+pad at ss (rx_padcap, below), so the pad carries about 0.75 fF more than before; the pad bench
+(not built) must count these 1.95 fF in place of the slicers' 1.20. The equaliser's
+conductance at DC, 1 / 8.7 kohm at tt (10.4 kohm at ss), is in parallel with the termination:
+0.6 % off 50 ohm.
+
+Lane runs on the equaliser: section "The lane with the equaliser" below.
 
 ## Figures (schematic)
 Each line names the run that made it, on 2026-12-19, with the cells as they are (the
