@@ -34,7 +34,7 @@ def main(source, target):
             break
         ax.plot((phase - ui / 2) * 1e12, np.interp(when, t, v) * 1e3, color="tab:blue", lw=0.4, alpha=0.5)
     ax.set_xlabel("time in the UI (ps)")
-    ax.set_ylabel("slicer input, receiving pad (mV)")
+    ax.set_ylabel("slicer input, the receive equaliser's output (mV)")
     ax.set_title(f"lane eye, corner {corner}: {len(symbols)} symbols, schematic (ngspice)\n"
                  f"worst eye {pam.eye_height_mv:.1f} mV x {pam.eye_width_ps:.1f} ps "
                  f"(signoff sim signoff/icdqlink.toml lane --corner {corner})", fontsize=9)
