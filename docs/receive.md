@@ -108,6 +108,33 @@ conductance at DC, 1 / 8.7 kohm at tt (10.4 kohm at ss), is in parallel with the
 
 Lane runs on the equaliser: section "The lane with the equaliser" below.
 
+## The lane with the equaliser
+
+The whole lane in transistors (benches/lane.py: the model stage, the logic on the model, then
+the lane's deck on the codes it found), the eye measured on the receiving slice's sin (the
+slicer input, the equaliser's output: icdqlink.lanefig.EYE_NODE), 2026-12-20, one lane at a time
+(two ngspice processes) with other work on the machine. Each run:
+`signoff sim signoff/icdqlink.toml lane --corner C --at cwire=W` (MODEL_PARALLEL=2 for the
+model's block runs), and `make lane-long` for the longer pattern (`signoff sim
+benches/design.toml lane_long --corner ss --at cwire=1.5e-16`: PRBS15 from seed 0x6ADB, whose
+checked bits hold its fifteen-bit run, the neighbours PRBS15 from seeds 0x35 and 0x5A, two
+segments of 18 checked words).
+
+| corner, wire | pattern, bits checked | bit errors | worst eye (mV x ps) | lower / upper (mV) | codes: references 0..3; delay; FFE | model's eye (error) | energy (pJ/bit) |
+|---|---|---|---|---|---|---|---|
+| ss, 0.15 fF | PRBS7, 264 | 0 | **44.9 x 33.8** (lower) | 44.9 / 46.3 | 16 16 34 34; 17; 1 | 43.1 (3.9 %) | 0.130 |
+| ss, 0.3 fF | PRBS7, 264 | 0 | **35.9** x 32.7 (lower) | 35.9 / 39.0 | 17 17 34 34; 19; 1 | 44.9 (25.1 %) | 0.140 |
+| ss, 0.15 fF | PRBS15 from 0x6ADB, 432 | 0 | 43.3 x 29.8 (upper) | 47.1 / 43.3 | 16 16 34 34; 17; 1 | (not compared: another pattern) | 0.123 |
+
+Before the equaliser (release 0.2's CI at f83cd15 and 454b63d, the eye at the pad): ss 37.3 mV
+x 29.4 ps, ss with doubled load 34.2 mV; and on a PRBS15 pattern (one segment of 432 checked
+bits, from another seed, on the codes of that version; a run on a copy of the project at
+f2b4f8b, not repeated here) 33.2 mV x 28.5 ps. The eye rows at ss:
+eye_height met (44.9 against 40 mV), eye_width met; eye_height_wire2 missed (35.9 mV; its
+attempt and what the waveforms show: docs/attempts/eye-ss-wire2-1.md). On the longer pattern
+the worst eye is 1.6 mV below PRBS7's, and still above 40 mV, with no error in 432 bits; a
+short run proves no error rate.
+
 ## Figures (schematic)
 Each line names the run that made it, on 2026-12-19, with the cells as they are (the
 NAND-latch slicer): `signoff sim signoff/icdqlink.toml refdac --corner C` for the reference
