@@ -546,7 +546,13 @@ measured then.
   at the exit; it is 3 to 7 ns of the 18 to 22 word clocks.
 - A strobe path that does not toggle at all within the model's strobe run still stops the bench
   (no delays for the train view); a slower restart than the run's is not measured.
-- Noise and jitter leave out the slicer's and the strobe path's own devices (above).
+- Noise and jitter leave out the slicer's and the strobe path's own devices (above). The noise
+  run (model/slicer.py noise_deck) still puts its slicer on the pad, without the receive
+  equaliser: the equaliser's resistors' noise at sin, held by sin's capacitance, and its
+  transfer of the pad's noise are not in noise_mv_rms.
+- The receive equaliser's record is one run for both pads: the sending slice's equaliser has its
+  slicers held in reset with their references at vss in the lane, the model's with a static
+  VDDQ/4 (behind the series capacitor the difference is far below the wire's share).
 - The peak-distortion patterns do not use the 3b2s code's exclusion of the pair (1, 1).
 - The driver's levels come from its legs with their gates at the rails (DC), its Thevenin
   resistance from its small-signal output resistance at the middle level, FFE off (the FFE

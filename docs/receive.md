@@ -246,6 +246,18 @@ rest of it; each output is a 3+2-fin inverter. (The gate loads are the cells' es
   DAC's settling after a code change (its time constant of 1 ns is the design's figure), the
   slicers' noise and aperture. At doubled wire load only benches/rx_pattern.py has been run
   (above); the slicer, slicer_timing and rx_padcap figures are at the corners' own wire load.
+- The receive equaliser has no FinFET, so the mismatch run does not touch it; but each slicer's
+  offset, referred to the pad, is its offset at sin over the DC gain (1.175 times), and the
+  DAC's step at the pad is 3.9 mV / 0.851 = 4.6 mV at tt. The lower threshold sits at
+  0.851 VDDQ/8 = 53 mV at sin at tt, so the DAC leaves 53 mV of room below it at the slicer
+  (62.5 mV referred to the pad, as before).
+- benches/rx_padcap.py still builds the slicers on the pad as dq_rx had them before the
+  equaliser (its figures above are of that arrangement); the equaliser's share of the pad's
+  capacitance is the model's block run (1.95 fF at ss, section "The receive equaliser"). It was
+  not changed or rerun.
+- benches/rx_pattern.py now takes its codes through the equaliser's DC gain (12 12 37 37 for
+  a = 0.769, 14 14 41 41 for 0.851); its figures above are of the receive half before the
+  equaliser and were not rerun.
 - The pad's return loss and pad_cap_ff rows belong to the pad bench (transmitting and
   receiving slice together), which this block did not write.
 - The termination is 61 ohm at ss and 40 ohm at ff with all six segments on; its trim is by
