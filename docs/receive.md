@@ -125,6 +125,7 @@ segments of 18 checked words).
 | ss, 0.15 fF | PRBS7, 264 | 0 | **44.9 x 33.8** (lower) | 44.9 / 46.3 | 16 16 34 34; 17; 1 | 43.1 (3.9 %) | 0.130 |
 | ss, 0.3 fF | PRBS7, 264 | 0 | **35.9** x 32.7 (lower) | 35.9 / 39.0 | 17 17 34 34; 19; 1 | 44.9 (25.1 %) | 0.140 |
 | tt, 0.15 fF | PRBS7, 264 | 0 | 41.9 x 34.1 (lower) | 41.9 / 45.1 | 14 14 31 30; 26; 1 | 45.2 (8.0 %) | 0.158 |
+| ff, 0.15 fF | PRBS7, 264 | 0 | 37.4 x 34.8 (upper) | 38.0 / 37.4 | 12 12 26 26; 15; 1 | 43.7 (16.8 %) | 0.191 |
 | ss, 0.15 fF | PRBS15 from 0x6ADB, 432 | 0 | 43.3 x 29.8 (upper) | 47.1 / 43.3 | 16 16 34 34; 17; 1 | (not compared: another pattern) | 0.123 |
 
 Before the equaliser (release 0.2's CI at f83cd15 and 454b63d, the eye at the pad): ss 37.3 mV
