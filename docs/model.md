@@ -208,6 +208,18 @@ equaliser, and is the pad's alone).
 | timing margin at 1e-12 (left / 62.5 ps) | 0.080 UI | 0.182 UI (from budget.md; the model bench was not run) |
 | equaliser: DC gain; 8 GHz over DC; its pad capacitance at 1 GHz | | 0.8506; +1.36 dB; 1.95 fF |
 
+At tt and ff (the model stages of `signoff sim signoff/icdqlink.toml lane --corner tt` and
+`--corner ff`, `--at cwire=1.5e-16`, the same day; the plain receiver's figures from the table
+below, an earlier version of the same corner's model):
+
+| figure (model) | tt, plain | tt, equaliser | ff, plain | ff, equaliser |
+|---|---|---|---|---|
+| FFE code chosen | 1 | 1 | 1 | 1 |
+| worst eye, peak distortion, FFE 0 / 1 / 3 (mV) | 1.89 / 17.18 / 15.21 | 23.06 / 27.24 / 15.93 | 4.98 / 17.40 / 14.17 | 19.74 / 22.27 / 12.11 |
+| eye on the lane's pattern, FFE 0 / 1 / 3 (mV) | 34.68 / 41.49 / 36.47 | 40.46 / 45.20 / 35.60 | 35.07 / 41.23 / 36.71 | 40.98 / 43.68 / 34.06 |
+| budget: left at BER 1e-12 | 12.59 mV x 9.27 ps | 25.10 mV x 17.17 ps | 8.54 mV x 12.13 ps | 18.36 mV x 16.33 ps |
+| trained references 0 1 2 3, delay | 18 18 35 35, 27 | 14 14 31 30, 26 | 16 15 31 31, 18 | 12 12 26 26, 15 |
+
 The references moved down with the slicer-input levels (the DC gain times the pad's, 0.851,
 with the shelf's shaping: the lower threshold's code by 5, the upper one's by 4), inside the
 DAC's range (0 to 63) with 16 codes below the lowest. The logic found them on the model's view
