@@ -221,9 +221,10 @@ below, an earlier version of the same corner's model):
 | trained references 0 1 2 3, delay | 18 18 35 35, 27 | 14 14 31 30, 26 | 16 15 31 31, 18 | 12 12 26 26, 15 |
 
 The references moved down with the slicer-input levels (the DC gain times the pad's, 0.851,
-with the shelf's shaping: the lower threshold's code by 5, the upper one's by 4), inside the
-DAC's range (0 to 63) with 16 codes below the lowest. The logic found them on the model's view
-as before; the lane run on them had no error (docs/receive.md).
+with the shelf's shaping: at ss the lower threshold's codes by 4 to 5, the upper ones' by 4; at
+tt and ff by 4 to 5), inside the DAC's range (0 to 63) at every corner, the lowest code 12 (ff).
+The logic found them on the model's view as before; the lane runs on them had no error
+(docs/receive.md).
 
 ## What was run, and its figures
 
