@@ -127,14 +127,19 @@ segments of 18 checked words).
 | tt, 0.15 fF | PRBS7, 264 | 0 | 41.9 x 34.1 (lower) | 41.9 / 45.1 | 14 14 31 30; 26; 1 | 45.2 (8.0 %) | 0.158 |
 | tt, 0.3 fF | PRBS7, 264 | 0 | 41.8 x 34.5 (lower) | 41.8 / 44.0 | 14 14 30 31; 40; 1 | 43.3 (3.5 %) | 0.168 |
 | ff, 0.15 fF | PRBS7, 264 | 0 | 37.4 x 34.8 (upper) | 38.0 / 37.4 | 12 12 26 26; 15; 1 | 43.7 (16.8 %) | 0.191 |
+| ff, 0.3 fF | PRBS7, 264 | 0 | 37.0 x 35.2 (upper) | 37.8 / 37.0 | 12 13 26 27; 50; 1 | 42.2 (14.3 %) | 0.203 |
 | ss, 0.15 fF | PRBS15 from 0x6ADB, 432 | 0 | 43.3 x 29.8 (upper) | 47.1 / 43.3 | 16 16 34 34; 17; 1 | (not compared: another pattern) | 0.123 |
 
-Before the equaliser (release 0.2's CI at f83cd15 and 454b63d, the eye at the pad): ss 37.3 mV
-x 29.4 ps, ss with doubled load 34.2 mV; and on a PRBS15 pattern (one segment of 432 checked
+Every run decoded its payload without error. Before the equaliser (release 0.2's CI at f83cd15
+and 454b63d, the eye at the pad): tt 40.1 mV x 32.8 ps, ff 35.6 x 32.5, with doubled load tt
+39.3 x 32.3 and ff 34.9 x 32.6; ss 37.3 mV x 29.4 ps, ss with doubled load 34.2 mV; and on a PRBS15 pattern (one segment of 432 checked
 bits, from another seed, on the codes of that version; a run on a copy of the project at
 f2b4f8b, not repeated here) 33.2 mV x 28.5 ps. The eye rows at ss:
 eye_height met (44.9 against 40 mV), eye_width met; eye_height_wire2 missed (35.9 mV; its
-attempt and what the waveforms show: docs/attempts/eye-ss-wire2-1.md). On the longer pattern
+attempt and what the waveforms show: docs/attempts/eye-ss-wire2-1.md). At ff the eye stays below 40 mV (37.4 and 37.0 mV), and at tt just above it:
+the stretch row eye_height_every_corner is missed at ff (the binding row is judged at ss
+only). The model's eye agrees within 20 % at every point but ss with doubled load (25.1 %; the
+row model_agreement is judged at the nominal load). On the longer pattern
 the worst eye is 1.6 mV below PRBS7's, and still above 40 mV, with no error in 432 bits; a
 short run proves no error rate.
 
