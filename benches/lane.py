@@ -17,8 +17,8 @@ $SIGNOFF_NETLIST), it derives every code in this run and shares nothing with oth
      midway between rises of its word clock ck2i (the clock its word flip-flops load on),
      decoded with the receiver's one table (lanefig.LOW_Q, HIGH_Q), every unresolved output,
      bubble and unused pair counted; the latency aligned once (on the first segment) and used for all; the
-     eye at the slicer input (slice B's pad) on the pad waveform stitched from the segments'
-     checked windows; the energy of every supply of both slices and of the whole strobe path over
+     eye at the slicer input (slice B's receive equaliser output, lanefig.EYE_NODE) on the
+     waveform stitched from the segments' checked windows; the energy of every supply of both slices and of the whole strobe path over
      the checked windows, over 24 Gb/s.
 Prints `name = number` lines only, and exits non-zero with a one-line reason, printing no
 figure, when any simulation, measure or waveform fails.
@@ -30,7 +30,11 @@ them).
 Design runs outside the sign-off: set SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD,
 SIGNOFF_VDDQ and SIGNOFF_CORNER by hand; `--max-step S` sets the largest time step and
 `--codes FILE` takes the codes from the codes.txt of an earlier run (for the time-step check in
-docs/lane-timestep.md). The sign-off runs neither option.
+docs/lane-timestep.md). `--pattern prbs15 --seed N --segment-words W` sends another payload
+(PRBS15 from seed N, the neighbours PRBS15 from their own seeds, W checked words a segment): the
+design bench lane_long of benches/design.toml (`make lane-long`), whose runs print no
+model_error_pct (the model's eye is on the PRBS7 pattern). The sign-off runs none of these
+options.
 """
 import argparse
 import os
@@ -83,7 +87,7 @@ PARALLEL = int(os.environ.get("LANE_PARALLEL", "2"))
 # The receiving slice's word clock: dq_rx's ck2i (the strobe path's ck2 retimed at ck8), on whose
 # rising edge its word flip-flops load the sixteen outputs; the words are sampled on it.
 CLOCK_WAVE = "v(xb.ck2i)"
-WAVES = ["v(pad_a)", "v(pad_b)", "v(rck8)", "v(rck2)", CLOCK_WAVE, "v(xb.cke_b)"] + list(lanefig.Q_NAMES) + \
+WAVES = ["v(pad_a)", "v(pad_b)", lanefig.EYE_NODE, "v(rck8)", "v(rck2)", CLOCK_WAVE, "v(xb.cke_b)"] + list(lanefig.Q_NAMES) + \
         [f"v(xb.vr{s})" for s in range(4)] + ["v(xsr.xrx.ap)", "v(xsr.xrx.an)"] + \
         [f"i({src})" for src, _ in lanefig.SUPPLIES]
 
@@ -158,13 +162,17 @@ class Context:
 
 class Stream:
     """The global payload: PRBS7 (seed 0x7F) coded three bits to two symbols, and the
-    neighbours' PAM-3 PRBS7 of other seeds, for `words` 2 GHz words."""
+    neighbours' PAM-3 PRBS7 of other seeds, for `words` 2 GHz words; for a design run another
+    pattern of icdqlink.prbs.PATTERNS from another seed (the neighbours the same pattern from
+    NEIGHBOUR_SEEDS)."""
 
-    def __init__(self, words):
+    def __init__(self, words, pattern="prbs7", seed=0x7F):
         n_sym = 8 * words
-        self.bits = prbs.prbs7(n_sym * 3 // 2, seed=0x7F)
+        make = prbs.PATTERNS[pattern]
+        self.pattern, self.seed = pattern, seed
+        self.bits = make(n_sym * 3 // 2, seed=seed)
         self.symbols = pam3.encode(self.bits)
-        self.neighbours = [pam3.encode(prbs.prbs7(n_sym * 3 // 2, seed=s)) for s in NEIGHBOUR_SEEDS]
+        self.neighbours = [pam3.encode(make(n_sym * 3 // 2, seed=s)) for s in NEIGHBOUR_SEEDS]
 
     def part(self, offset_words, words):
         """(bits, symbols, neighbours) of words [offset_words, offset_words + words)."""
@@ -247,10 +255,11 @@ def simulate(jobs):
 
 
 def measure_eye(data, symbols, first, count):
-    """The eye at slice B's pad over symbols [first, first + count) of a record."""
-    t, v = data["time"], data["v(pad_b)"]
-    # symbol 0 is centred at the far pad after the transmitter's latency, the channel's 452 ps
-    # and about half a UI: searched 0.2 to 1.0 ns after the latency
+    """The eye at slice B's slicer input (lanefig.EYE_NODE) over symbols [first, first + count)
+    of a record."""
+    t, v = data["time"], data[lanefig.EYE_NODE]
+    # symbol 0 is centred at the slicer input after the transmitter's latency, the channel's 452 ps,
+    # the equaliser's few ps and about half a UI: searched 0.2 to 1.0 ns after the latency
     guess_lo = T_CLOCK + TX_LATENCY + 0.2e-9
     return lane.symbol_eye(t, v, symbols, first, count, guess_lo, guess_lo + 0.8e-9)
 
@@ -284,38 +293,38 @@ CODES = model_codes
 
 # ---------------------------------------------------------------- the lane
 
-def plan():
+def plan(pattern="prbs7", seed=0x7F, segment_words=SEGMENT_WORDS):
     """The segments of the checked payload and the global stream that they share."""
-    segments = lanefig.plan_segments(SEGMENTS, SEGMENT_WORDS, WARM_WORDS, TAIL_WORDS)
-    return segments, Stream(SEGMENTS * SEGMENT_WORDS + WARM_WORDS + TAIL_WORDS)
+    segments = lanefig.plan_segments(SEGMENTS, segment_words, WARM_WORDS, TAIL_WORDS)
+    return segments, Stream(SEGMENTS * segment_words + WARM_WORDS + TAIL_WORDS, pattern, seed)
 
 
-def run_lane(ctx, codes, tag="lane"):
-    """The checked payload in segments; returns (figures, stitched pad record)."""
-    segments, stream = plan()
+def run_lane(ctx, codes, tag="lane", pattern="prbs7", seed=0x7F, segment_words=SEGMENT_WORDS):
+    """The checked payload in segments; returns (figures, stitched slicer-input record)."""
+    segments, stream = plan(pattern, seed, segment_words)
     jobs = []
     for seg in segments:
         _, symbols, neighbours = stream.part(seg.offset_words, seg.words)
         sub = ctx.folder / f"{tag}_seg{seg.index}"
         jobs.append((sub, write_deck(ctx, sub, codes, symbols, neighbours, seg.words, (WARM_WORDS - 2) * WORD)))
     records, cpu = simulate(jobs)
-    figures, eye_record = lane_figures(records, segments, stream, ctx.vdd, ctx.vddq)
+    figures, eye_record = lane_figures(records, segments, stream, ctx.vdd, ctx.vddq, segment_words)
     simulated = sum(seg.words for seg in segments) * 12
     figures.update({"bits_simulated": simulated, "sim_cpu_s_per_bit": cpu / simulated, "lane_sim_cpu_s": cpu})
     return figures, eye_record
 
 
-def lane_figures(records, segments, stream, vdd, vddq):
+def lane_figures(records, segments, stream, vdd, vddq, segment_words=SEGMENT_WORDS):
     """The lane's figures from its segments' records (one dict of WAVES each, in segment order),
     without ngspice: the words sampled on the receiving slice's word clock (CLOCK_WAVE) and
     decoded with the receiver's table, the latency aligned once, the errors over every segment,
-    the eye on the stitched pad waveform, the energy of every supply (lanefig.SUPPLIES at vdd
+    the eye on the stitched slicer-input waveform (lanefig.EYE_NODE), the energy of every supply (lanefig.SUPPLIES at vdd
     and vddq) over each segment's checked window, the slow nodes' settling. Returns (figures,
-    (t, v, start, checked symbols) of the stitched pad record)."""
+    (t, v, start, checked symbols) of the stitched slicer-input record)."""
     if len(records) != len(segments):
         raise spice.SpiceError(f"{len(records)} records for {len(segments)} segments")
     parts = [stream.part(seg.offset_words, seg.words)[:2] for seg in segments]
-    first, count = WARM_WORDS * 8, SEGMENT_WORDS * 8
+    first, count = WARM_WORDS * 8, segment_words * 8
 
     decoded = []
     for data in records:
@@ -339,7 +348,7 @@ def lane_figures(records, segments, stream, vdd, vddq):
     for seg, data in zip(segments, records):
         lo = start0 - (UI if seg.index == 0 else 0.0)
         hi = start0 + count * UI + (UI if seg.index == SEGMENTS - 1 else 0.0)
-        pieces.append((data["time"], data["v(pad_b)"], lo, hi, seg.offset_words * WORD))
+        pieces.append((data["time"], data[lanefig.EYE_NODE], lo, hi, seg.offset_words * WORD))
     t_all, v_all = lanefig.stitch(pieces)
     g0 = segments[0].first_global_symbol
     all_checked = stream.symbols[g0:g0 + SEGMENTS * count]
@@ -375,7 +384,15 @@ def main():
     parser.add_argument("--model", action="store_true", help="the model stage alone and its rows")
     parser.add_argument("--max-step", type=float, help="design runs: the largest time step (s)")
     parser.add_argument("--codes", help="design runs: take the codes from an earlier run's codes.txt")
+    parser.add_argument("--pattern", choices=sorted(prbs.PATTERNS), default="prbs7",
+                        help="design runs: the payload's pattern (the neighbours' too)")
+    parser.add_argument("--seed", type=lambda x: int(x, 0), default=0x7F, help="design runs: the payload's seed")
+    parser.add_argument("--segment-words", type=int, default=SEGMENT_WORDS,
+                        help="design runs: checked words in each of the segments")
     args = parser.parse_args()
+    if args.segment_words < 1:
+        raise ValueError("--segment-words must be at least 1")
+    design_pattern = (args.pattern, args.seed, args.segment_words) != ("prbs7", 0x7F, SEGMENT_WORDS)
     started = time.time()
     if args.model:
         # the model bench: the model stage's figures, as model/__main__.py prints them
@@ -388,7 +405,8 @@ def main():
     codes = Codes.read(args.codes) if args.codes else CODES(ctx)
     (ctx.folder / "codes.txt").write_text(codes.text())
     codes_s = time.time() - started
-    figures, (t, v, start, checked) = run_lane(ctx, codes)
+    figures, (t, v, start, checked) = run_lane(ctx, codes, pattern=args.pattern, seed=args.seed,
+                                               segment_words=args.segment_words)
     np.savez(ctx.folder / "eye.npz", t=t, v=v, start=start, ui=UI, symbols=checked, corner=ctx.corner)
     figures.update({
         "zq_code_a": codes.zq["zq_a"], "zq_code_b": codes.zq["zq_b"], "zq_code_c": codes.zq["zq_c"],
@@ -397,7 +415,9 @@ def main():
         "ffe_code": codes.ffe, "max_step_ps": ctx.max_step * 1e12,
         "codes_wall_s": codes_s, "lane_wall_s": time.time() - started,
     })
-    if codes.model_eye_mv is not None:
+    if design_pattern:
+        figures.update({"pattern_prbs": int(args.pattern[4:]), "pattern_seed": args.seed})
+    elif codes.model_eye_mv is not None:
         figures["model_error_pct"] = 100 * abs(codes.model_eye_mv - figures["eye_height_mv"]) / figures["eye_height_mv"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

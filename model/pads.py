@@ -4,20 +4,22 @@ channel's terminations (one .ac at two frequencies):
  - the sending pad (the lane's slice A): the driver's legs at the middle level (each group's
    two full legs, driver_leg, and three FFE third-legs, driver_leg3, gates held as the
    predrivers hold them in DC, at the calibrated codes, FFE off: the third-legs follow the
-   current symbol), the
-   idle receive half's termination (off) and its four slicers' inputs (held in reset), the wire;
- - the receiving pad (slice B): the termination (every segment on), the four slicers' inputs,
-   the idle driver's legs (every segment off, each gate at vss: two full legs and three
-   third-legs a group, six full legs' worth a side, as in the driver and as benches/lane.sp
-   puts them), the wire.
+   current symbol), the idle receive half's termination (off), the wire;
+ - the receiving pad (slice B): the termination (every segment on), the idle driver's legs
+   (every segment off, each gate at vss: two full legs and three third-legs a group, six full
+   legs' worth a side, as in the driver and as benches/lane.sp puts them), the wire.
+The receive equaliser on each pad, with the four slicers behind it, is measured on its own over
+the channel's whole grid (model.ctle) and added to both pads' terminations by model.responses;
+its share of each pad's capacitance at 1 GHz is added to these in the model's figures.
 
 The two pads share no net but ground and the ideal supplies (each has its own static inputs,
 reference and slicer clock), so each is measured alone: with a shared static net behind its
 1 kohm, the current into one pad reached the other through the devices' capacitances, and each
 pad's admittance held part of the other's. A 1 A .ac current into each pad gives its admittance Y; the driver's output resistance and the
 termination's resistance are 1 / Re(Y) at 1 MHz, and each pad's own capacitance Im(Y) / w at
-1 GHz (the receive side's slicers and idle legs, the send side's driver and idle receive half;
-on the send side the pull-up legs' source-follower admittance, partly inductive, is in it).
+1 GHz (the receive side's termination and idle legs, the send side's driver and idle
+termination; on the send side the pull-up legs' source-follower admittance, partly inductive, is
+in it).
 """
 import numpy as np
 
@@ -32,8 +34,7 @@ def deck(ctx, codes):
     lines = ["* the loads on both pads, each with nets of its own (model/pads.py)", *ctx.includes(),
              "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}"]
     for p in ("tx", "rx"):
-        lines += [decks.static(f"hi_{p}", 1), decks.static(f"lo_{p}", 0), decks.static(f"ckb_{p}", 1),
-                  f"vref_{p} sref_{p} 0 {ctx.vddq / 4:.6g}", f"rref_{p} sref_{p} vref_{p} 1k"]
+        lines += [decks.static(f"hi_{p}", 1), decks.static(f"lo_{p}", 0)]
     # sending pad: A and C legs on (the middle level), B and D off, FFE off (the third-legs as
     # the full legs)
     for group, top, bot in (("a", "vddq", "ptx"), ("b", "vddq", "ptx"), ("c", "ptx", "0"), ("d", "ptx", "0")):
@@ -44,12 +45,8 @@ def deck(ctx, codes):
         for k in range(3):
             lines.append(f"x{group}t{k} {top} {bot} {gates} 0 driver_leg3")
     lines += ["xttx ptx lo_tx lo_tx lo_tx lo_tx lo_tx lo_tx 0 termination"]
-    for s in range(4):
-        lines.append(f"xstx{s} ptx vref_tx ckb_tx qt{s} qtb{s} vdd 0 strongarm")
-    # receiving pad
+    # receiving pad (the slicers of both pads sit behind their equalisers: model.ctle)
     lines.append("xtrx prx hi_rx hi_rx hi_rx hi_rx hi_rx hi_rx 0 termination")
-    for s in range(4):
-        lines.append(f"xsrx{s} prx vref_rx ckb_rx qr{s} qrb{s} vdd 0 strongarm")
     # the idle driver: per group two full legs and three third-legs, every gate at vss
     for group, top, bot in (("a", "vddq", "prx"), ("b", "vddq", "prx"), ("c", "prx", "0"), ("d", "prx", "0")):
         for k in range(2):
