@@ -25,7 +25,7 @@ STEP = 1e-12
 # symbol 0 of every segment centred on slice B's pad here (the bench looks for it 0.2 to 1.0 ns
 # after the transmitter's latency: 1.205 to 2.005 ns)
 T_SYMBOL0 = 1.6e-9
-LEVELS = (0.0, 0.080, 0.200)          # pad levels: lower eye 80 mV, upper eye 120 mV
+LEVELS = (0.0, 0.080, 0.200)          # slicer-input levels: lower eye 80 mV, upper eye 120 mV
 EDGE = 10e-12
 LATENCY = 12                          # received symbol n + 12 answers sent symbol n
 T_CK2I = 0.3e-9                       # the receiver's word clock ck2i rises here and every WORD
@@ -103,7 +103,10 @@ def records(flip=None):
         if flip and flip[0] == seg.index:
             n = flip[1] + LATENCY
             received[n] = 1 if received[n] != 1 else 0
-        data = {"time": t, "v(pad_b)": pam3_wave(t, symbols), "v(pad_a)": np.zeros_like(t),
+        # the slicer input (the receive equaliser's output) carries the eye; the pad a wave 1.5
+        # times as large, so that an eye measured on the pad shows
+        data = {"time": t, lanefig.EYE_NODE: pam3_wave(t, symbols), "v(pad_b)": 1.5 * pam3_wave(t, symbols),
+                "v(pad_a)": np.zeros_like(t),
                 bench.CLOCK_WAVE: clock(t, T_CK2I), "v(rck2)": clock(t, T_CK2), "v(rck8)": np.zeros_like(t),
                 "v(xb.cke_b)": np.zeros_like(t), "v(xsr.xrx.ap)": np.full_like(t, VDD / 2),
                 "v(xsr.xrx.an)": np.full_like(t, VDD / 2)}
@@ -218,7 +221,7 @@ def test_the_energy_sees_a_supply_dropped_the_window_halved_or_the_rails_exchang
     assert figures["energy_pj_per_bit"] < 0.85 * expect
 
 
-def test_the_eye_is_the_smaller_of_the_two_at_the_pad():
+def test_the_eye_is_the_smaller_of_the_two_at_the_slicer_input():
     segments, stream, recs = records()
     figures, (t, v, start, checked) = bench.lane_figures(recs, segments, stream, VDD, VDDQ)
     assert figures["eye_lower_height_mv"] == pytest.approx(80, abs=1)
