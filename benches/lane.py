@@ -45,7 +45,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from icdqlink import eye, lane, lanefig, pam3, prbs, rx, spice  # noqa: E402
+from icdqlink import eye, lane, lanefig, margins, pam3, prbs, rx, spice  # noqa: E402
 from icdqlink.lane import UI, WORD  # noqa: E402
 
 # The serializer's contract (spice/tx_rail.sp): bench clocks ck2, ck4, ck8 rise together; the
@@ -78,7 +78,14 @@ MAX_STEP = 1.25e-12
 # ngspice processes at once (one thread each) where the payload runs as several segments.
 # LANE_PARALLEL changes it for design runs.
 PARALLEL = int(os.environ.get("LANE_PARALLEL", "2"))
-WAVES = ["v(pad_a)", "v(pad_b)", "v(rck8)", "v(rck2)", "v(xb.cke_b)"] + list(lanefig.Q_NAMES) + \
+# The waveform on which the eye rows and the slicers' margins are measured: the slicers' input
+# (here the receiving pad, where the slicers sit; named in this one place).
+EYE_WAVE = "v(pad_b)"
+# The slicers' clocks in the receiving slice (the even slicers 0 and 2 evaluate at the fall of
+# cke_b, the odd 1 and 3 at that of cko_b) and their references.
+SLICER_CLOCKS = ("v(xb.cke_b)", "v(xb.cko_b)", "v(xb.cke_b)", "v(xb.cko_b)")
+SLICER_REFS = tuple(f"v(xb.vr{s})" for s in range(4))
+WAVES = list(dict.fromkeys(["v(pad_a)", "v(pad_b)", EYE_WAVE, "v(rck8)", "v(rck2)", "v(xb.cke_b)", "v(xb.cko_b)"])) + list(lanefig.Q_NAMES) + \
         [f"v(xb.vr{s})" for s in range(4)] + ["v(xsr.xrx.ap)", "v(xsr.xrx.an)"] + \
         [f"i({src})" for src, _ in lanefig.SUPPLIES]
 
@@ -108,30 +115,53 @@ class Codes:
     ffe: int
     source: str              # where the codes came from: "model", or a file of an earlier run (--codes)
     dac: list = field(default_factory=list)     # the reference DAC's settled output at 0..63 (V)
-    model_eye_mv: float = None
+    # each slicer's sampling instant after its clock's fall (s) and its own offset (V), from the
+    # model's slicer run at this corner: where the lane's slicers sample and trip (the margins)
+    instants: list = field(default_factory=list)
+    offsets: list = field(default_factory=list)
+    model: object = None                        # the model stage's Result where the model ran here
 
     def text(self):
         return "".join(f"{k} {v}\n" for k, v in (*self.zq.items(), *(("ref%d" % s, r) for s, r in enumerate(self.refs)),
                                                  ("delay", self.delay), ("ffe", self.ffe))) + \
-            "".join(f"dac {k} {v:.6e}\n" for k, v in enumerate(self.dac))
+            "".join(f"dac {k} {v:.6e}\n" for k, v in enumerate(self.dac)) + \
+            "".join(f"instant {s} {v:.6e}\n" for s, v in enumerate(self.instants)) + \
+            "".join(f"offset {s} {v:.6e}\n" for s, v in enumerate(self.offsets))
 
     @staticmethod
     def read(path):
-        values, dac = {}, {}
-        for line in Path(path).read_text().splitlines():
+        values, tables = {}, {"dac": {}, "instant": {}, "offset": {}}
+        for number, line in enumerate(Path(path).read_text().splitlines(), 1):
             words = line.split()
             if not words:
                 continue
-            if words[0] == "dac":
-                dac[int(words[1])] = float(words[2])
-            else:
-                values[words[0]] = int(words[1])
+            try:
+                if words[0] in tables and len(words) == 3:
+                    tables[words[0]][int(words[1])] = float(words[2])
+                elif len(words) == 2:
+                    values[words[0]] = int(words[1])
+                else:
+                    raise ValueError
+            except ValueError:
+                raise spice.SpiceError(f"{path}:{number}: garbled line: {line.strip()}")
         need = ["zq_a", "zq_b", "zq_c", "zq_d", "ref0", "ref1", "ref2", "ref3", "delay", "ffe"]
-        missing = [k for k in need if k not in values] + ([] if sorted(dac) == list(range(64)) else ["dac"])
+        sizes = {"dac": 64, "instant": 4, "offset": 4}
+        missing = [k for k in need if k not in values] + \
+            [k for k, n in sizes.items() if sorted(tables[k]) != list(range(n))]
         if missing:
             raise spice.SpiceError(f"{path}: no {', '.join(missing)}")
+        for k, n in sizes.items():
+            tables[k] = [tables[k][i] for i in range(n)]
         return Codes({k: values[k] for k in need[:4]}, [values[f"ref{s}"] for s in range(4)], values["delay"],
-                     values["ffe"], f"read from {Path(path).name}", [dac[k] for k in range(64)])
+                     values["ffe"], f"read from {Path(path).name}", tables["dac"], tables["instant"], tables["offset"])
+
+    def shifted(self, steps):
+        """The same codes with the strobe delay moved by `steps` codes (design runs, --delay-step)."""
+        delay = self.delay + steps
+        if not 0 <= delay <= 63:
+            raise spice.SpiceError(f"delay code {self.delay} moved by {steps} leaves 0..63")
+        return Codes(dict(self.zq), list(self.refs), delay, self.ffe, f"{self.source}, delay moved by {steps:+d}",
+                     list(self.dac), list(self.instants), list(self.offsets))
 
 
 class Context:
@@ -242,8 +272,8 @@ def simulate(jobs):
 
 
 def measure_eye(data, symbols, first, count):
-    """The eye at slice B's pad over symbols [first, first + count) of a record."""
-    t, v = data["time"], data["v(pad_b)"]
+    """The eye at the slicers' input (EYE_WAVE) over symbols [first, first + count) of a record."""
+    t, v = data["time"], data[EYE_WAVE]
     # symbol 0 is centred at the far pad after the transmitter's latency, the channel's 452 ps
     # and about half a UI: searched 0.2 to 1.0 ns after the latency
     guess_lo = T_CLOCK + TX_LATENCY + 0.2e-9
@@ -271,7 +301,8 @@ def model_codes(ctx):
     c = result.codes
     dac = view.read(ctx.folder / "model" / "view_train.txt", "train")["dac"]
     return Codes({k: int(c[k]) for k in ("zq_a", "zq_b", "zq_c", "zq_d")}, [int(r) for r in c["ref"]],
-                 int(c["delay"]), int(c["ffe"]), "model", [float(v) for v in dac], float(result.eye_height_mv))
+                 int(c["delay"]), int(c["ffe"]), "model", [float(v) for v in dac], list(result.slicer_instant),
+                 list(result.slicer_offset), result)
 
 
 CODES = model_codes
@@ -314,12 +345,14 @@ def run_lane(ctx, codes, tag="lane"):
     for seg, data in zip(segments, records):
         lo = start0 - (UI if seg.index == 0 else 0.0)
         hi = start0 + count * UI + (UI if seg.index == SEGMENTS - 1 else 0.0)
-        pieces.append((data["time"], data["v(pad_b)"], lo, hi, seg.offset_words * WORD))
+        pieces.append((data["time"], data[EYE_WAVE], lo, hi, seg.offset_words * WORD))
     t_all, v_all = lanefig.stitch(pieces)
     g0 = segments[0].first_global_symbol
     all_checked = stream.symbols[g0:g0 + SEGMENTS * count]
     start = eye.align_start(t_all, v_all, UI, start0, all_checked)
     pam = eye.measure(t_all, v_all, UI, start, all_checked)
+    instants, thresholds = slicer_instants(records, segments, codes, start, count)
+    slicers = margins.slicer_margins(t_all, v_all, start, UI, all_checked, instants, thresholds)
 
     # energy over each segment's checked window; the slow nodes at the first checked symbol
     # against their mean over the checked window (a start that has not settled shows here)
@@ -344,7 +377,69 @@ def run_lane(ctx, codes, tag="lane"):
         "lane_sim_cpu_s": cpu, "ref_settle_mv": 1e3 * settle["ref"], "strobe_rx_settle_mv": 1e3 * settle["strobe"],
         "latency_symbols": latency,
     }
-    return figures, (t_all, v_all, start, all_checked)
+    figures.update(margins.figures(slicers))
+    return figures, (t_all, v_all, start, all_checked, g0, instants)
+
+
+def slicer_instants(records, segments, codes, start, count):
+    """Each slicer's sampling instants and threshold over the checked symbols, on the stitched
+    waveform's time axis: its clock's 50 % falls plus its sampling instant (codes.instants) in
+    each segment's own checked window, shifted to the global time; the threshold referred to
+    its input, the mean of its reference at those instants less its own offset (codes.offsets).
+    Returns ([instants of slicers 0..3], [thresholds])."""
+    if len(codes.instants) != 4 or len(codes.offsets) != 4:
+        raise spice.SpiceError("the codes carry no slicer instants and offsets (needed for the margins)")
+    instants, thresholds = [], []
+    for s in range(4):
+        when, refs = [], []
+        for seg, data in zip(segments, records):
+            t = data["time"]
+            vdd = float(np.max(data[SLICER_CLOCKS[s]]))
+            falls = lane.crossings(t, data[SLICER_CLOCKS[s]], vdd / 2, rising=False) + codes.instants[s]
+            mine = falls[(falls >= start) & (falls < start + count * UI)]
+            when.append(mine + seg.offset_words * WORD)
+            refs.append(np.interp(mine, t, data[SLICER_REFS[s]]))
+        when, refs = np.concatenate(when), np.concatenate(refs)
+        if not len(when):
+            raise spice.SpiceError(f"slicer {s}: its clock does not fall in the checked window")
+        instants.append(when)
+        thresholds.append(float(np.mean(refs)) - codes.offsets[s])
+    return instants, thresholds
+
+
+def model_comparison(result, lane_figures, start, g0, lane_instants, checked):
+    """model_error_pct and the model's own margins at the same codes on the same symbols.
+
+    model_error_pct = the worse, over the lower and the upper eye, of 100 |model eye height -
+    transistor eye height| / transistor eye height, both on the lane's checked symbols (the
+    model's waveform over the same symbols of the same streams, model.pattern). Beside it the
+    model's margins of each slicer to its sub-eye's edges, each slicer on the symbols that the
+    lane's same slicer sampled, at the model's sampling time and threshold at the trained codes
+    (printed, not judged)."""
+    from model import pattern
+    wave = result.lane_wave
+    if (wave.first, wave.count) != (g0, len(checked)) or not np.array_equal(wave.checked(), checked):
+        raise spice.SpiceError(f"the model's symbols {wave.first}..{wave.first + wave.count - 1} are not the "
+                               f"lane's checked {g0}..{g0 + len(checked) - 1}")
+    errors = {}
+    for name, model_mv in (("lower", result.eye_lower_mv), ("upper", result.eye_upper_mv)):
+        lane_mv = lane_figures[f"eye_{name}_height_mv"]
+        if not lane_mv > 0:
+            raise spice.SpiceError(f"the lane's {name} eye is closed: no model error to give")
+        errors[name] = 100 * abs(model_mv - lane_mv) / lane_mv
+    out = {"model_error_pct": max(errors.values()), "model_error_lower_pct": errors["lower"],
+           "model_error_upper_pct": errors["upper"], "model_eye_lower_height_mv": result.eye_lower_mv,
+           "model_eye_upper_height_mv": result.eye_upper_mv}
+    # the lane's slicer s sampled checked symbols k_s (its instants' UIs): the model's slicer s
+    # samples the same symbols at its own time after each one's launch
+    instants = []
+    for s in range(4):
+        k, _ = margins.slicer_phases(start, UI, len(checked), lane_instants[s])
+        instants.append((g0 + k) * UI + result.sample_times[s])
+    model_margins = margins.slicer_margins(wave.grid, wave.y, wave.fold_start(), UI, checked, instants,
+                                           result.thresholds)
+    out.update(margins.figures(model_margins, prefix="model_"))
+    return out
 
 
 def main():
@@ -352,6 +447,8 @@ def main():
     parser.add_argument("--model", action="store_true", help="the model stage alone and its rows")
     parser.add_argument("--max-step", type=float, help="design runs: the largest time step (s)")
     parser.add_argument("--codes", help="design runs: take the codes from an earlier run's codes.txt")
+    parser.add_argument("--delay-step", type=int, default=0,
+                        help="design runs: move the strobe delay code of those codes by this many codes")
     args = parser.parse_args()
     started = time.time()
     if args.model:
@@ -362,10 +459,14 @@ def main():
             raise spice.SpiceError("the model stage (model/) is not in the project")
         sys.exit(model_bench())
     ctx = Context(args.max_step or MAX_STEP)
+    if args.delay_step and not args.codes:
+        parser.error("--delay-step moves the codes of --codes")
     codes = Codes.read(args.codes) if args.codes else CODES(ctx)
+    if args.delay_step:
+        codes = codes.shifted(args.delay_step)
     (ctx.folder / "codes.txt").write_text(codes.text())
     codes_s = time.time() - started
-    figures, (t, v, start, checked) = run_lane(ctx, codes)
+    figures, (t, v, start, checked, g0, instants) = run_lane(ctx, codes)
     np.savez(ctx.folder / "eye.npz", t=t, v=v, start=start, ui=UI, symbols=checked, corner=ctx.corner)
     figures.update({
         "zq_code_a": codes.zq["zq_a"], "zq_code_b": codes.zq["zq_b"], "zq_code_c": codes.zq["zq_c"],
@@ -374,8 +475,8 @@ def main():
         "ffe_code": codes.ffe, "max_step_ps": ctx.max_step * 1e12,
         "codes_wall_s": codes_s, "lane_wall_s": time.time() - started,
     })
-    if codes.model_eye_mv is not None:
-        figures["model_error_pct"] = 100 * abs(codes.model_eye_mv - figures["eye_height_mv"]) / figures["eye_height_mv"]
+    if codes.model is not None:
+        figures.update(model_comparison(codes.model, figures, start, g0, instants, checked))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -138,7 +138,7 @@ cw4 rck2 0 {cwire*cscale}
 * klu: the sparse solver. minbreak (codes.spice) keeps ngspice from restarting at a tenth of
 * the step at each of the clocks' and sources' corners (about 64 a ns).
 .options klu
-.save v(pad_a) v(pad_b) v(rck8) v(rck8_b) v(rck2) v(xb.cke_b)
+.save v(pad_a) v(pad_b) v(rck8) v(rck8_b) v(rck2) v(xb.cke_b) v(xb.cko_b)
 + v(qb15) v(qb14) v(qb13) v(qb12) v(qb11) v(qb10) v(qb9) v(qb8)
 + v(qb7) v(qb6) v(qb5) v(qb4) v(qb3) v(qb2) v(qb1) v(qb0)
 + v(xb.vr0) v(xb.vr1) v(xb.vr2) v(xb.vr3) v(xsr.xrx.ap) v(xsr.xrx.an)
@@ -149,7 +149,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata lane_waves.txt v(pad_a) v(pad_b) v(rck8) v(rck8_b) v(rck2) v(xb.cke_b)
+wrdata lane_waves.txt v(pad_a) v(pad_b) v(rck8) v(rck8_b) v(rck2) v(xb.cke_b) v(xb.cko_b)
 + v(qb15) v(qb14) v(qb13) v(qb12) v(qb11) v(qb10) v(qb9) v(qb8)
 + v(qb7) v(qb6) v(qb5) v(qb4) v(qb3) v(qb2) v(qb1) v(qb0)
 + v(xb.vr0) v(xb.vr1) v(xb.vr2) v(xb.vr3) v(xsr.xrx.ap) v(xsr.xrx.an)

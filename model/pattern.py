@@ -16,6 +16,8 @@ neighbours' PAM-3 PRBS7 of seeds 0x35 and 0x5A, each symbol A = VDDQ/2 through i
 launched `phi` after the victim's symbols (the lane's bench sources lead or lag the driver by
 that much).
 """
+from dataclasses import dataclass
+
 import numpy as np
 
 from icdqlink import lane, pam3, prbs
@@ -46,14 +48,54 @@ def waveform(t, er, ef, v, xs, amplitude, victim, neighbours, phi, dt=0.5e-12):
     return grid, y
 
 
-def eye(t, er, ef, v, xs, vddq, phi, warm=48, count=176, centre=None):
-    """The lane's eye measure on the model's waveform over `count` symbols after `warm`:
-    (height V, width s, which eye)."""
-    n = warm + count
+# The lane's checked symbols (benches/lane.py: two segments of 11 words, 88 symbols each, after
+# two words of warm-up): symbols 16 to 191 of the stream. The lane bench refuses to compare
+# with the model where its own checked symbols are not these.
+LANE_FIRST = 16
+LANE_COUNT = 176
+
+
+@dataclass
+class LaneWave:
+    """The model's waveform on the lane's pattern: grid (s) and y (V), symbol k launched at
+    k UI, `centre` the symbol's centre after its launch (model.pda.symbol_centre); the checked
+    symbols are first .. first + count - 1 of `symbols`."""
+    grid: np.ndarray
+    y: np.ndarray
+    symbols: np.ndarray
+    centre: float
+    first: int = LANE_FIRST
+    count: int = LANE_COUNT
+
+    def fold_start(self):
+        """The start of the first checked symbol's UI in the fold: half a UI before its centre."""
+        return self.first * UI + self.centre - UI / 2
+
+    def checked(self):
+        return self.symbols[self.first:self.first + self.count]
+
+
+def lane_wave(t, er, ef, v, xs, vddq, phi, centre, first=LANE_FIRST, count=LANE_COUNT):
+    """The model's waveform over the lane's symbols 0 .. first + count - 1 (a LaneWave)."""
+    n = first + count
     victim = symbols(n, SEEDS[0])
     neigh = [symbols(n, s) for s in SEEDS[1:]]
     grid, y = waveform(t, er, ef, v, xs, vddq / 2, victim, neigh, phi)
+    return LaneWave(grid, y, victim, centre, first, count)
+
+
+def eyes(wave):
+    """Both eyes of a LaneWave with the lane's own eye code (icdqlink.lane.symbol_eye) over its
+    checked symbols: an icdqlink.eye.PamEye."""
+    c = wave.centre
+    _, pam = lane.symbol_eye(wave.grid, wave.y, wave.symbols, wave.first, wave.count, c - 0.45 * UI, c + 0.45 * UI)
+    return pam
+
+
+def eye(t, er, ef, v, xs, vddq, phi, warm=LANE_FIRST, count=LANE_COUNT, centre=None):
+    """The lane's eye measure on the model's waveform over `count` symbols after `warm` (the
+    lane's own checked symbols unless given): (height V, width s, which eye)."""
     c = centre if centre is not None else 0.5e-9
-    _, pam = lane.symbol_eye(grid, y, victim, warm, count, c - 0.45 * UI, c + 0.45 * UI)
+    pam = eyes(lane_wave(t, er, ef, v, xs, vddq, phi, c, warm, count))
     name = "upper" if pam.worst is pam.upper else "lower"
     return pam.eye_height_mv * 1e-3, pam.eye_width_ps * 1e-12, name

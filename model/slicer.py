@@ -66,6 +66,47 @@ def _clocks(ctx, n_buffers):
     return lines
 
 
+def aperture_edge(s):
+    """The evaluating edge of slicer s's phase whose window the aperture copies measure: the
+    second of the even phase (rise of the bench ck8), or the odd phase's half a period later."""
+    return T0 + PERIOD + (PERIOD / 2 if PHASE[s] else 0.0)
+
+
+def aperture_tags(s=None):
+    """The aperture copies' tags of slicer s (all four slicers' where s is None): a step copy at
+    each of TAUS, then the two references."""
+    which = range(4) if s is None else (s,)
+    return [t for k in which for t in [f"a{k}_{j}" for j in range(len(TAUS))] + [f"ap{k}", f"am{k}"]]
+
+
+def aperture_copies(ctx):
+    """The aperture copies of every slicer, each set on its own phase's clock and about its own
+    threshold (VDDQ/8 for the low slicers, 3 VDDQ/8 for the high ones, inn on a static source
+    there behind 25 ohm): the sampling instant depends on the input pair's operating point,
+    which the threshold sets, and on the clock output that drives it. Returns (lines, slots)."""
+    lines, slots = [], []
+    for s in range(4):
+        thr = thresholds(ctx.vddq)[s]
+        ref = f"vthr{s}"
+        edge = aperture_edge(s)
+        for tag, v in ((f"ap{s}", thr + DELTA / 2), (f"am{s}", thr - DELTA / 2)):
+            lines += [f"vi{tag} si{tag} 0 {v:.7f}", f"ri{tag} si{tag} i{tag} 25"]
+            slots.append((tag, PHASE[s], ref))
+        for j, tau in enumerate(TAUS):
+            tag = f"a{s}_{j}"
+            t1 = edge + tau
+            lines += [f"vi{tag} si{tag} 0 pwl(0 {thr - DELTA / 2:.7f} {t1 - 0.5e-12:.5e} {thr - DELTA / 2:.7f} "
+                      f"{t1 + 0.5e-12:.5e} {thr + DELTA / 2:.7f})", f"ri{tag} si{tag} i{tag} 25"]
+            slots.append((tag, PHASE[s], ref))
+        lines += [f"v{ref} s{ref} 0 {thr:.7f}", f"r{ref} s{ref} {ref} 25", f"cw{ref} {ref} 0 {{cwire*cscale}}"]
+    return lines, slots
+
+
+def instants(sl):
+    """Each slicer's sampling instant after its own clock's fall (slicers 0..3), from measure()."""
+    return list(sl["instants"])
+
+
 def deck(ctx, dac, codes):
     """The offset and aperture copies in one transient."""
     lines = ["* slicer offset and aperture (model/slicer.py)", *ctx.includes(), "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}"]
@@ -83,18 +124,9 @@ def deck(ctx, dac, codes):
             lines.append(f".ic v(r{tag})={dac[codes[s]]:.7f}")
             slots.append((tag, PHASE[s], f"r{tag}"))
             tags.append(tag)
-    thr = thresholds(ctx.vddq)[0]
-    edge = T0 + PERIOD                     # the second evaluating edge of the even phase
-    for tag, v in (("ap", thr + DELTA / 2), ("am", thr - DELTA / 2)):
-        lines += [f"vi{tag} si{tag} 0 {v:.7f}", f"ri{tag} si{tag} i{tag} 25"]
-        slots.append((tag, 0, "vthr"))
-    for j, tau in enumerate(TAUS):
-        tag = f"a{j}"
-        t1 = edge + tau
-        lines += [f"vi{tag} si{tag} 0 pwl(0 {thr - DELTA / 2:.7f} {t1 - 0.5e-12:.5e} {thr - DELTA / 2:.7f} "
-                  f"{t1 + 0.5e-12:.5e} {thr + DELTA / 2:.7f})", f"ri{tag} si{tag} i{tag} 25"]
-        slots.append((tag, 0, "vthr"))
-    lines += [f"vthr sthr 0 {thr:.7f}", "rthr sthr vthr 25", "cwthr vthr 0 {cwire*cscale}"]
+    ap_lines, ap_slots = aperture_copies(ctx)
+    lines += ap_lines
+    slots += ap_slots
     # two slicers on each clock output: even slots on cke, odd on cko of the same buffer
     even = [x for x in slots if x[1] == 0]
     odd = [x for x in slots if x[1] == 1]
@@ -110,7 +142,7 @@ def deck(ctx, dac, codes):
                       f"cwq{tag} q{tag} 0 {{cwire*cscale}}", f"cwqb{tag} qb{tag} 0 {{cwire*cscale}}"]
     stop = T0 + PERIOD + PERIOD / 2 + T_READ + 10e-12
     probes = [f"v(q{t})" for t in tags] + ["v(cke0)", "v(cko0)"]
-    probes += [f"v(xs{t}.ap) v(xs{t}.an)" for t in [f"a{j}" for j in range(len(TAUS))] + ["ap", "am"]]
+    probes += [f"v(xs{t}.ap) v(xs{t}.an)" for t in aperture_tags()]
     # from rest (the TSPC flip-flops have no operating point), the DAC outputs at their settled
     # levels, as the slicer bench starts; the first decision is not used
     # breakpoints closer than the largest step merged (minbreak): at tt the offsets stayed, the
@@ -184,8 +216,7 @@ def measure(ctx, dac, codes):
     deck_text, tags = deck(ctx, dac, codes)
     ctx.run(deck_text, "slicer")
     names = [f"v(q{t})" for t in tags] + ["v(cke0)", "v(cko0)"]
-    ap_tags = [f"a{j}" for j in range(len(TAUS))] + ["ap", "am"]
-    names += [f"v(xs{t}.{n})" for t in ap_tags for n in ("ap", "an")]
+    names += [f"v(xs{t}.{n})" for t in aperture_tags() for n in ("ap", "an")]
     w = ctx.waves("slicer", names)
     t = w["time"]
     offsets = []
@@ -196,10 +227,19 @@ def measure(ctx, dac, codes):
             q = float(np.interp(edge + T_READ, t, w[f"v(qo{s}_{j})"]))
             bits.append(decision(q, ctx.vdd))
         offsets.append(offset_from_decisions(OVERDRIVES_MV, bits))
-    # aperture: the time at which the reference pair's difference reaches 0.1 vdd
-    t_ck = fall_time(t, w["v(cke0)"], ctx.vdd / 2, T0 + PERIOD - 30e-12)
+    found = [aperture_of(w, s, ctx.vdd) for s in range(4)]
+    return {"offset": offsets, "instant": found[0][0], "aperture": found[0][1],
+            "instants": [f[0] for f in found], "apertures": [f[1] for f in found]}
+
+
+def aperture_of(w, s, vdd):
+    """(sampling instant after the fall of its clock, 20-80 % aperture) of slicer s from its
+    aperture copies in the run's waveforms w."""
+    t = w["time"]
+    clock = "v(cko0)" if PHASE[s] else "v(cke0)"
+    t_ck = fall_time(t, w[clock], vdd / 2, aperture_edge(s) - 30e-12)
     diff = lambda tag: w[f"v(xs{tag}.ap)"] - w[f"v(xs{tag}.an)"]
-    spread = diff("ap") - diff("am")
+    spread = diff(f"ap{s}") - diff(f"am{s}")
     # The observation: the first instant after the clock's fall at which the spread of the two
     # references reaches half its greatest value (still linear: the outputs regenerate together
     # from there and the spread later shrinks as both saturate). The reset's release kicks both
@@ -211,9 +251,8 @@ def measure(ctx, dac, codes):
     after = np.nonzero(window & (spread >= 0.5 * peak))[0]
     t_obs = t[after[0]]
     at = lambda tag: float(np.interp(t_obs, t, diff(tag)))
-    d = [at(f"a{j}") for j in range(len(TAUS))]
-    instant, width = aperture_from(TAUS + (T0 + PERIOD) - t_ck, d, at("ap"), at("am"))
-    return {"offset": offsets, "instant": instant, "aperture": width}
+    d = [at(f"a{s}_{j}") for j in range(len(TAUS))]
+    return aperture_from(TAUS + aperture_edge(s) - t_ck, d, at(f"ap{s}"), at(f"am{s}"))
 
 
 def noise_deck(ctx, thr):

@@ -63,6 +63,15 @@ class Result:
     budget: list
     budget_md: str
     figures: dict = field(default_factory=dict)
+    # on the lane's own checked symbols (model.pattern): both eyes, the waveform, and what each
+    # trained slicer does there, for the lane's comparison (benches/lane.py)
+    eye_lower_mv: float = None
+    eye_upper_mv: float = None
+    lane_wave: object = None       # model.pattern.LaneWave
+    sample_times: list = None      # slicers 0..3 at the trained delay: after the launch of the symbol sampled (s)
+    thresholds: list = None        # slicers 0..3: dac[ref] - offset, referred to the input (V)
+    slicer_instant: list = None    # slicers 0..3: the sampling instant after the clock's fall (s)
+    slicer_offset: list = None     # slicers 0..3: the slicer's own offset from its block run (V)
 
 
 def _zq_view(ctx, folder, zqr):
@@ -340,9 +349,16 @@ def run(folder, header, netlist, corner, vdd, vddq, workers=None):
         "model_cpu_s": sum(ctx.cpu.values()), "model_blocks_wall_s": blocks_wall,
     })
     phi = launch_phi
-    p_h, p_w, p_name = pattern.eye(t, er, ef, levels["v"][ffe], xs, vddq, phi, centre=centre)
+    wave = pattern.lane_wave(t, er, ef, levels["v"][ffe], xs, vddq, phi, centre)
+    pam = pattern.eyes(wave)
+    p_h, p_w, p_name = 1e-3 * pam.eye_height_mv, 1e-12 * pam.eye_width_ps, "upper" if pam.worst is pam.upper else "lower"
     figures["neighbour_phase_ps"] = 1e12 * phi
+    figures.update({"eye_lower_height_mv": pam.lower.height_mv, "eye_upper_height_mv": pam.upper.height_mv})
     return Result(codes=codes, eye_height_mv=1e3 * p_h, eye_width_ps=1e12 * p_w, eye=p_name,
                   pda_eye_height_mv=1e3 * worst.height, pda_eye_width_ps=1e12 * worst.width, pda_eye=worst.name,
                   timing_margin_ui=left_h / UI, noise_mv_rms=1e3 * sigma_n, rj_ps_rms=1e12 * sigma_rj,
-                  idle_exit_word_clocks=idle, budget=rows, budget_md=md, figures=figures)
+                  idle_exit_word_clocks=idle, budget=rows, budget_md=md, figures=figures,
+                  eye_lower_mv=pam.lower.height_mv, eye_upper_mv=pam.upper.height_mv, lane_wave=wave,
+                  sample_times=[float(x) for x in ts[delay]],
+                  thresholds=[float(dac[refs[s]] - offsets[s]) for s in range(4)],
+                  slicer_instant=[float(x) for x in slicer.instants(sl)], slicer_offset=[float(x) for x in sl["offset"]])
