@@ -130,6 +130,7 @@ class Codes:
 
     @staticmethod
     def read(path):
+        need = ["zq_a", "zq_b", "zq_c", "zq_d", "ref0", "ref1", "ref2", "ref3", "delay", "ffe"]
         values, tables = {}, {"dac": {}, "instant": {}, "offset": {}}
         for number, line in enumerate(Path(path).read_text().splitlines(), 1):
             words = line.split()
@@ -138,13 +139,12 @@ class Codes:
             try:
                 if words[0] in tables and len(words) == 3:
                     tables[words[0]][int(words[1])] = float(words[2])
-                elif len(words) == 2:
+                elif words[0] in need and len(words) == 2:
                     values[words[0]] = int(words[1])
                 else:
                     raise ValueError
             except ValueError:
                 raise spice.SpiceError(f"{path}:{number}: garbled line: {line.strip()}")
-        need = ["zq_a", "zq_b", "zq_c", "zq_d", "ref0", "ref1", "ref2", "ref3", "delay", "ffe"]
         sizes = {"dac": 64, "instant": 4, "offset": 4}
         missing = [k for k in need if k not in values] + \
             [k for k, n in sizes.items() if sorted(tables[k]) != list(range(n))]
@@ -321,12 +321,29 @@ def run_lane(ctx, codes, tag="lane"):
         jobs.append((sub, write_deck(ctx, sub, codes, symbols, neighbours, seg.words, (WARM_WORDS - 2) * WORD)))
         parts.append((bits, symbols))
     records, cpu = simulate(jobs)
+    return assemble(ctx.vdd, ctx.vddq, codes, segments, stream, parts, records, cpu)
+
+
+def records_of(folder, tag="lane"):
+    """The segments' records of an earlier run in `folder` (its lane_seg*/lane_waves.txt), with
+    the plan and stream that made them, for assemble()."""
+    segments = lanefig.plan_segments(SEGMENTS, SEGMENT_WORDS, WARM_WORDS, TAIL_WORDS)
+    stream = Stream(SEGMENTS * SEGMENT_WORDS + WARM_WORDS + TAIL_WORDS)
+    parts = [stream.part(seg.offset_words, seg.words)[:2] for seg in segments]
+    records = [spice.read_wrdata(Path(folder) / f"{tag}_seg{seg.index}" / "lane_waves.txt", WAVES) for seg in segments]
+    return segments, stream, parts, records
+
+
+def assemble(vdd, vddq, codes, segments, stream, parts, records, cpu):
+    """The lane's figures from its segments' records: (figures, (stitched waveform, the first
+    checked symbol's UI start, the checked symbols, the first's global index, each slicer's
+    instants))."""
     first, count = WARM_WORDS * 8, SEGMENT_WORDS * 8
 
     decoded = []
     for data in records:
         words_bits, unresolved = lanefig.sample_words(data["time"], [data[q] for q in lanefig.Q_NAMES],
-                                                      data["v(rck2)"], ctx.vdd)
+                                                      data["v(rck2)"], vdd)
         decoded.append(lanefig.decode_words(words_bits, unresolved))
     # the latency, aligned once on the first segment, holds for every segment: each starts from
     # the same rest state and its checked words sit at the same local time
@@ -360,7 +377,7 @@ def run_lane(ctx, codes, tag="lane"):
     settle = {"ref": 0.0, "strobe": 0.0}
     for data in records:
         t0, t1, nbits = lanefig.checked_window(start, count)     # the same local window in each
-        joules += lanefig.supply_energy(data, ctx.vdd, ctx.vddq, t0, t1)
+        joules += lanefig.supply_energy(data, vdd, vddq, t0, t1)
         seconds += t1 - t0
         bits_e += nbits
         for kind, names in (("ref", [f"v(xb.vr{s})" for s in range(4)]), ("strobe", ["v(xsr.xrx.ap)", "v(xsr.xrx.an)"])):

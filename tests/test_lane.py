@@ -198,18 +198,131 @@ def test_choose_ffe_takes_the_code_that_opens_the_eye_most():
         lane.choose_ffe((3, 3), [at0, at7])
 
 
-def test_bench_codes_file_round_trip_and_refuses_a_missing_record(tmp_path):
+def _bench():
     import sys
     from pathlib import Path
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
     import lane as bench
-    codes = bench.Codes({"zq_a": 13, "zq_b": 12, "zq_c": 12, "zq_d": 11}, [19, 20, 36, 37], 26, 6, "model",
-                        [k * 0.5 / 128 for k in range(64)])
+    return bench
+
+
+def _codes(bench):
+    return bench.Codes({"zq_a": 13, "zq_b": 12, "zq_c": 12, "zq_d": 11}, [19, 20, 36, 37], 26, 6, "model",
+                       [k * 0.5 / 128 for k in range(64)], [3.8e-12, 4.1e-12, 4.6e-12, 4.9e-12],
+                       [0.5e-3, -0.5e-3, 0.0, 1e-3])
+
+
+def test_bench_codes_file_round_trip_and_refuses_a_missing_record(tmp_path):
+    bench = _bench()
+    codes = _codes(bench)
     path = tmp_path / "codes.txt"
     path.write_text(codes.text())
     back = bench.Codes.read(path)
     assert (back.zq, back.refs, back.delay, back.ffe) == (codes.zq, codes.refs, codes.delay, codes.ffe)
     assert back.dac == pytest.approx(codes.dac, rel=1e-6)
-    path.write_text("".join(line + "\n" for line in codes.text().splitlines() if not line.startswith("delay")))
+    assert back.instants == pytest.approx(codes.instants, rel=1e-6)
+    assert back.offsets == pytest.approx(codes.offsets, rel=1e-6, abs=1e-12)
+    for gone in ("delay", "instant 2", "offset 0"):
+        path.write_text("".join(line + "\n" for line in codes.text().splitlines() if not line.startswith(gone)))
+        with pytest.raises(SpiceError):
+            bench.Codes.read(path)
+    path.write_text(codes.text() + "instant 1\n")
     with pytest.raises(SpiceError):
-        bench.Codes.read(path)
+        bench.Codes.read(path)                       # a garbled line
+
+
+def test_bench_delay_step_moves_only_the_delay_code():
+    bench = _bench()
+    codes = _codes(bench)
+    moved = codes.shifted(-2)
+    assert moved.delay == 24 and (moved.refs, moved.zq, moved.ffe) == (codes.refs, codes.zq, codes.ffe)
+    assert moved.instants == codes.instants and moved.offsets == codes.offsets
+    assert codes.shifted(+2).delay == 28
+    with pytest.raises(SpiceError):
+        codes.shifted(40)                             # past code 63
+
+
+def test_bench_checked_symbols_are_the_models():
+    """The model's eye for model_error_pct is on the lane's own checked symbols: the bench's plan
+    and stream give symbols LANE_FIRST .. LANE_FIRST + LANE_COUNT - 1 of the model's pattern."""
+    from model import pattern
+    bench = _bench()
+    segments = lanefig_plan = bench.lanefig.plan_segments(bench.SEGMENTS, bench.SEGMENT_WORDS, bench.WARM_WORDS,
+                                                          bench.TAIL_WORDS)
+    g0 = lanefig_plan[0].first_global_symbol
+    count = bench.SEGMENTS * bench.SEGMENT_WORDS * 8
+    assert (g0, count) == (pattern.LANE_FIRST, pattern.LANE_COUNT)
+    stream = bench.Stream(bench.SEGMENTS * bench.SEGMENT_WORDS + bench.WARM_WORDS + bench.TAIL_WORDS)
+    model = pattern.symbols(pattern.LANE_FIRST + pattern.LANE_COUNT, pattern.SEEDS[0])
+    assert list(stream.symbols[g0:g0 + count]) == list(model[g0:g0 + count])
+    for k, seed in enumerate(pattern.SEEDS[1:]):
+        assert list(stream.neighbours[k][:g0 + count]) == list(pattern.symbols(g0 + count, seed))
+    assert len(segments) == bench.SEGMENTS
+
+
+def _model_result(shift_odd=0.0):
+    """A model Result as model_comparison reads it, on a synthetic waveform: symbols 0..39 of
+    levels 0/1/2, symbol n from n UI + centre - UI/2, each eye closing along straight lines
+    (max_lo = 0.08 g, min_hi = 0.1 - 0.08 g, g = |phase - UI/2| / (UI/2)); checked 4..33."""
+    from types import SimpleNamespace
+    from model import pattern
+    rng = np.random.default_rng(7)
+    symbols = rng.integers(0, 3, 40)
+    symbols[4:10] = [0, 1, 1, 2, 0, 2]           # every level in both parities
+    centre = 0.4e-9
+    phases = np.arange(64) / 64 * UI
+    g = np.abs(phases - UI / 2) / (UI / 2)
+    t, v = [], []
+    for n, level in enumerate(symbols):
+        t.append(n * UI + centre - UI / 2 + phases)
+        v.append(0.1 * level + (1 if (n // 2) % 2 else -1) * 0.08 * g)
+    t, v = np.concatenate(t), np.concatenate(v)
+    wave = pattern.LaneWave(t, v, symbols, centre, first=4, count=30)
+    return SimpleNamespace(lane_wave=wave, eye_lower_mv=45.0, eye_upper_mv=48.0,
+                           sample_times=[centre, centre + shift_odd, centre, centre + shift_odd],
+                           thresholds=[0.05, 0.05, 0.15, 0.15])
+
+
+def test_bench_model_comparison_eye_by_eye_and_the_models_margins():
+    bench = _bench()
+    res = _model_result()
+    checked = res.lane_wave.checked()
+    start = 2e-9                                   # the lane's own time axis
+    even = start + np.arange(0, 30, 2) * UI + UI / 2
+    odd = start + np.arange(1, 30, 2) * UI + UI / 2
+    lane_fig = {"eye_lower_height_mv": 50.0, "eye_upper_height_mv": 40.0}
+    out = bench.model_comparison(res, lane_fig, start, 4, [even, odd, even, odd], checked)
+    # lower 10 %, upper 20 %: the worse is the upper's
+    assert out["model_error_lower_pct"] == pytest.approx(10.0)
+    assert out["model_error_upper_pct"] == pytest.approx(20.0)
+    assert out["model_error_pct"] == pytest.approx(20.0)
+    # the other way round: the worse is the lower's
+    res.eye_lower_mv, res.eye_upper_mv = 60.0, 44.0
+    out2 = bench.model_comparison(res, lane_fig, start, 4, [even, odd, even, odd], checked)
+    assert out2["model_error_pct"] == pytest.approx(20.0) and out2["model_error_upper_pct"] == pytest.approx(10.0)
+    # the model's slicers at the centre of straight-line eyes: 0.625 of half a UI and 50 mV
+    assert out["model_slicer_margin_mv"] == pytest.approx(50.0, abs=0.1)
+    assert out["model_slicer_margin_ps"] == pytest.approx(1e12 * 0.625 * UI / 2, abs=0.3)
+    # the odd slicers 3 ps late in the model: 3 ps less, and early_ps -3 on slicers 1 and 3
+    late = bench.model_comparison(_model_result(3e-12), lane_fig, start, 4, [even, odd, even, odd], checked)
+    assert late["model_slicer_margin_ps"] == pytest.approx(1e12 * 0.625 * UI / 2 - 3, abs=0.3)
+    assert late["model_slicer1_early_ps"] == pytest.approx(-3.0, abs=0.3)
+    assert late["model_slicer0_early_ps"] == pytest.approx(0.0, abs=0.3)
+
+
+def test_bench_model_comparison_refuses_other_symbols_and_a_closed_eye():
+    bench = _bench()
+    res = _model_result()
+    checked = res.lane_wave.checked()
+    start = 2e-9
+    inst = [start + np.arange(p, 30, 2) * UI + UI / 2 for p in (0, 1, 0, 1)]
+    fig = {"eye_lower_height_mv": 50.0, "eye_upper_height_mv": 40.0}
+    with pytest.raises(SpiceError):
+        bench.model_comparison(res, fig, start, 6, inst, checked)          # another first symbol
+    other = checked.copy()
+    other[3] = (other[3] + 1) % 3
+    with pytest.raises(SpiceError):
+        bench.model_comparison(res, fig, start, 4, inst, other)             # other symbols
+    with pytest.raises(SpiceError):
+        bench.model_comparison(res, {"eye_lower_height_mv": 0.0, "eye_upper_height_mv": 40.0}, start, 4, inst,
+                               checked)
