@@ -19,7 +19,9 @@ operating point).
 Edges and latency (two transients):
  - clkbuf on ck8 and ck8_b from bench sources (50 ohm, the lane's 15 ps edges) into a mux2_hr
    with d0 = 1 and d1 = 0, loaded by the driver's input buffer: its output is the selected bit,
-   so it follows the clock; clock-to-q of both edges, and the output's edge time.
+   so it follows the clock; clock-to-q of both edges, and the output's edge time. Each clkbuf
+   carries what it carries in the slice (clock_load_lines: both rails' muxes and retime2s); with
+   this mux alone on it, the clock-to-q came out 1.5 to 2 ps short of the lane's at ss.
  - the whole driver (spice/driver.sp, with its predrivers and input buffers) at the calibrated
    codes, FFE off, its rails h and l from sources with the mux's edge, the pad into 50 ohm (the
    200 fF belongs to the channel's model); the symbols 0 1 2 0 2 1 0, each held two UI, give
@@ -130,6 +132,21 @@ def levels(ctx, codes):
     return out
 
 
+def clock_load_lines():
+    """The other cells on the transmit half's buffered ck8 and ck8_b (spice/dq_tx.sp, tx_rail):
+    the second mux2_hr of this rail and the two of the other rail, each driving a drv_inbuf, and
+    each rail's retime2, with held data inputs."""
+    lines = []
+    for k in range(3):
+        lines += [f"xml{k} zero one c8 c8b ql{k} vdd 0 mux2_hr", f"cwql{k} ql{k} 0 {{cwire*cscale}}",
+                  f"xinl{k} ql{k} tl{k} cl{k} vdd 0 drv_inbuf", f"cwtl{k} tl{k} 0 {{cwire*cscale}}",
+                  f"cwcl{k} cl{k} 0 {{cwire*cscale}}"]
+    for k in range(2):
+        lines += [f"xrt{k} one zero c8 c8b ra{k} rb{k} rc{k} rd{k} vdd 0 retime2"] + \
+            [f"cw{n}{k} {n}{k} 0 {{cwire*cscale}}" for n in ("ra", "rb", "rc", "rd")]
+    return lines
+
+
 def ckq_deck(ctx):
     lines = ["* clock to mux2_hr output, loaded by the driver's input buffer (model/driver.py)", *ctx.includes(),
              "vvdd vdd 0 {vdd}",
@@ -139,6 +156,11 @@ def ckq_deck(ctx):
              "cw1 c8 0 {cwire*cscale}", "cw2 c8b 0 {cwire*cscale}", decks.static("one", 1), decks.static("zero", 0),
              "xm one zero c8 c8b q vdd 0 mux2_hr", "cwq q 0 {cwire*cscale}", "xin q t c vdd 0 drv_inbuf",
              "cwt t 0 {cwire*cscale}", "cwc c 0 {cwire*cscale}",
+             # the rest of the buffered 8 GHz clock's load in dq_tx: in each of the two rails
+             # (tx_rail) a retime2 and two mux2_hr (q and q1, each into the driver's input
+             # buffer); this mux is one of them. Held data: their clock inputs load c8 and c8b as
+             # in the slice, and the clock's edge at the mux is the slice's
+             *clock_load_lines(),
              # source stepping for the operating point (gmin stepping failed here first; the
              # point found is the same within 12 uV at tt)
              ".options gminsteps=0", f".tran 0.25p {T_START + 500e-12:.4e}", ".control", "run", "set wr_singlescale", "set wr_vecnames",
