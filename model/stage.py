@@ -104,14 +104,18 @@ def trim_residual(dac, offsets, refs, lo, hi, eye):
     return max((residuals[s] for s in mine), key=abs), margins
 
 
-def sampling_times(st, launch, centre, codes=range(64)):
+def sampling_times(st, launch, centre, codes=range(64), later=(0.0, 0.0, 0.0, 0.0)):
     """Each slicer's sampling instant at each delay code, relative to the launch of the symbol it
     samples (its Thevenin source's 50 % crossing), taken within half a UI of the symbol's
-    centre: [code][slicer] (slicers 0, 2 even, 1, 3 odd)."""
+    centre: [code][slicer] (slicers 0, 2 even, 1, 3 odd). The strobe run's phases hold slicer
+    0's sampling instant after its clock's fall; later[s] is how much later slicer s samples
+    after its own clock's fall (its own instant less slicer 0's, model.slicer)."""
+    if len(later) != 4:
+        raise ValueError("one instant for each of the four slicers")
     out = np.zeros((len(codes), 4))
     for i, c in enumerate(codes):
         for s in range(4):
-            ph = (st["odd_phase"] if s % 2 else st["even_phase"]) + st["delay"][c] - launch
+            ph = (st["odd_phase"] if s % 2 else st["even_phase"]) + st["delay"][c] - launch + later[s]
             out[i, s] = centre + ((ph - centre + UI / 2) % UI) - UI / 2
     return out
 
@@ -290,7 +294,7 @@ def run(folder, header, netlist, corner, vdd, vddq, workers=None):
     ffe = choose_ffe({f: by_ffe[f][0] for f in driver.FFE_CODES})
     worst, r, centre = by_ffe[ffe]
     launch = edges["ckq"] + edges["delay"]
-    ts = sampling_times(st, launch, centre)
+    ts = sampling_times(st, launch, centre, later=[x - sl["instant"] for x in slicer.instants(sl)])
     lo, hi = pda.extremes(r, ts.ravel())
     lo, hi = lo.reshape(64, 4, 3), hi.reshape(64, 4, 3)
     eye_rec = {(c, s): tuple(v for level in range(3) for v in (lo[c, s, level], hi[c, s, level]))

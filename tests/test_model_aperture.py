@@ -80,3 +80,19 @@ def test_an_instant_outside_the_steps_or_copies_that_never_part_fail():
     with pytest.raises(SpiceError):
         slicer.aperture_of(w, 0, VDD)
     assert slicer.instants({"instants": [1, 2, 3, 4]}) == [1, 2, 3, 4]
+
+
+def test_sampling_times_add_each_slicers_own_instant():
+    from model import stage
+    ui = stage.UI
+    st = {"even_phase": 10e-12, "odd_phase": 12e-12, "delay": 2e-12 * np.arange(64)}
+    base = stage.sampling_times(st, launch=5e-12, centre=500e-12)
+    later = [0.0, 0.0, 0.7e-12, 1.4e-12]           # the high slicers sample later after their falls
+    ts = stage.sampling_times(st, launch=5e-12, centre=500e-12, later=later)
+    for s in range(4):
+        assert ((ts[:, s] - base[:, s] + ui / 2) % ui - ui / 2) == pytest.approx(np.full(64, later[s]), abs=1e-16)
+    # earlier, not later, where the sign is swapped
+    ts2 = stage.sampling_times(st, launch=5e-12, centre=500e-12, later=[-x for x in later])
+    assert ((ts2[0, 3] - base[0, 3] + ui / 2) % ui - ui / 2) == pytest.approx(-1.4e-12, abs=1e-16)
+    with pytest.raises(ValueError):
+        stage.sampling_times(st, launch=5e-12, centre=500e-12, later=[0.0, 0.0])
