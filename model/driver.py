@@ -20,8 +20,11 @@ Edges and latency (two transients):
  - clkbuf on ck8 and ck8_b from bench sources (50 ohm, the lane's 15 ps edges) into a mux2_hr
    with d0 = 1 and d1 = 0, loaded by the driver's input buffer: its output is the selected bit,
    so it follows the clock; clock-to-q of both edges, and the output's edge time. Each clkbuf
-   carries what it carries in the slice (clock_load_lines: both rails' muxes and retime2s); with
-   this mux alone on it, the clock-to-q came out 1.5 to 2 ps short of the lane's at ss.
+   carries what it carries in the slice (clock_load_lines: both rails' muxes and retime2s): with
+   this mux alone on it the clock-to-q was 29.2 ps at ss, with the slice's load 33.1 ps; the
+   mux's output in the transmit half itself (dq_tx into 50 ohm on the lane's clocks and words,
+   ss) crosses 34.4 ps after the bench clock (docs/training.md, "Training centred on the
+   transistor eye").
  - the whole driver (spice/driver.sp, with its predrivers and input buffers) at the calibrated
    codes, FFE off, its rails h and l from sources with the mux's edge, the pad into 50 ohm (the
    200 fF belongs to the channel's model); the symbols 0 1 2 0 2 1 0, each held two UI, give
