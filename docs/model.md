@@ -20,10 +20,11 @@ transistor run of the whole lane.
    80 GHz), what each pad carries (model/pads.py), the driver's levels at every FFE code and
    every (level, previous level) pair (its legs as spice/driver.sp has them: each group two
    full legs and three third-legs, FFE code bit k turning slice k to the tap, tap weight = bits
-   set / 9), its output resistance, its edges and latency
-   (model/driver.py), the reference DAC at every code and its output pole (model/refdac.py), the
-   slicers' offsets, sampling instant, aperture and noise (model/slicer.py), the strobe path from
-   idle (model/strobe.py).
+   set / 9), its output resistance, its edges and latency (model/driver.py; the latency from
+   the 8 GHz clock through a clkbuf carrying the slice's whole clock load, both rails' muxes and
+   retime2s: docs/failures/model-ckq-clock-load.md), the reference DAC at every code and its
+   output pole (model/refdac.py), the slicers' offsets, each slicer's sampling instant and
+   aperture, and the noise (model/slicer.py), the strobe path from idle (model/strobe.py).
 4. The lane's responses (model/responses.py) and peak-distortion analysis (model/pda.py) at
    every FFE code; the code whose worst eye opens most (the largest height x width of the worse
    eye, then the greater height: model/stage.py choose_ffe); at it, each slicer's extreme levels at its
@@ -103,18 +104,33 @@ symbol sequences: the 3b2s code's exclusion of the pair (1, 1) is not used (a wo
 is a little pessimistic).
 
 **The eye on the lane's pattern** (model/pattern.py): the same responses superposed over the
-lane's own symbols (PRBS7 seed 0x7F coded 3b2s, 176 symbols after 48; the neighbours' PRBS7 of
-seeds 0x35 and 0x5A, launched as the lane's bench sources launch them) and measured with the
-lane's own eye code (icdqlink.lane.symbol_eye). This is the figure the lane holds against its
-transistor eye (model_agreement); peak distortion is the worst case, which a run of a few
-hundred symbols does not meet.
+lane's own symbols (PRBS7 seed 0x7F coded 3b2s from symbol 0, the neighbours' PRBS7 of seeds
+0x35 and 0x5A, launched as the lane's bench sources launch them) and measured with the lane's
+own eye code (icdqlink.lane.symbol_eye) over the lane's own checked symbols, 16 to 191
+(LANE_FIRST, LANE_COUNT: the lane's two segments of 88 after two words of warm-up; the lane
+bench refuses a model whose checked symbols are not its own). Both eyes are kept. This is what
+the lane holds against its transistor eye: model_error_pct is the worse of the two eyes'
+differences, 100 |model - lane| / lane for the lower eye and for the upper, each against the
+lane's same eye (benches/lane.py, model_comparison). Beside it the lane bench prints the
+model's own margins of each slicer to its sub-eye's edges at the trained codes (model_slicer_*,
+printed, not judged): on this waveform, each slicer on the symbols that the lane's same slicer
+sampled, at the model's sampling time after each one's launch and its trained threshold
+(icdqlink.margins; docs/training.md, "Training centred on the transistor eye"). Peak
+distortion is the worst case, which a run of a few hundred symbols does not meet.
 
 **Slicer aperture** (model/slicer.py; M. Jeeradit et al., "Characterizing sampling aperture of
 clocked comparators", 2008 Symposium on VLSI Circuits, the section on the impulse sensitivity
 function): while the latch is still linear its differential output is the input weighted by a
 window w(t); copies whose input steps by +delta at tau_j give F(tau_j), the weight after tau_j,
 from (d_j - d_-) / (d_+ - d_-). The sampling instant is where F = 1/2, the aperture the 20 to 80 %
-span; the model averages every response over a uniform window of width aperture / 0.6.
+span; the model averages every response over a uniform window of width aperture / 0.6 (slicer
+0's). Each slicer has its own copies, on its own clock phase and about its own threshold (VDDQ/8
+or 3 VDDQ/8), so each has its own instant after its own clock's fall: at ss 3.85, 3.85, 4.53
+and 4.54 ps (slicers 0 to 3), apertures 3.27, 3.25, 4.14 and 4.14 ps; the high slicers'
+input pair has less overdrive and integrates longer. The strobe run's phases hold slicer 0's
+instant; the sampling times at each delay code (model/stage.py, sampling_times) add each
+slicer's own instant less slicer 0's (before, slicer 0's was every slicer's:
+docs/failures/model-slicer-instant-one-slicer.md).
 
 **Noise** (model/slicer.py): sigma^2 = integral of S(f) sinc^2(f T) df, S the pad's voltage
 noise density from .noise (the 25 ohm of line and termination, the pad's 200 fF, the slicer's
