@@ -104,3 +104,92 @@ An open reference (R_ref infinite) or a search ending at code 0 or 31 raises the
 One record a line: `zq_a N`, `zq_b N`, `zq_c N`, `zq_d N`, `zq_fail 0|1`, and in mode `train`
 also `ref S N` for slicers 0..3, `delay N`, `idle_exit_words N` (word clocks from the idle-exit
 command to the first error-free word, counted in the simulation).
+
+## Training centred on the transistor eye
+
+The lane bench measures where each trained slicer samples against the eye that it alone sees
+(icdqlink/margins.py, tests/test_margins.py): slicer s's sub-eye is the eye folded over the
+checked symbols that it samples (its clock's 50 % falls plus its sampling instant, each in the
+UI of the fold where it lies), of its own eye (lower for slicers 0 and 1, upper for 2 and 3),
+on the slicers' input waveform (benches/lane.py EYE_WAVE, named in one place). Its threshold
+is the mean of its reference at those instants (v(xb.vrS): the DAC with its kickback) less the
+slicer's own offset from the model's slicer run at the corner (codes.txt carries each slicer's
+instant and offset). Printed, not judged:
+- `slicer_margin_ps`: the least, over the four slicers, of the time from the sampling phase to
+  the nearer edge of the sub-eye's open window at the slicer's threshold (negative where it
+  samples outside; -UI/2 where no phase is open at that threshold);
+- `slicer_margin_mv`: the least of the voltage from the threshold to the nearer edge at the
+  sampling phase; `slicer_margin_ps_slicer`, `slicer_margin_mv_slicer`: which slicer;
+- `sliceS_early_ps`: how long before the middle of its open window slicer S samples (negative:
+  after it); `sliceS_high_mv`: how far its threshold sits above the middle of the opening there;
+- beside model_error_pct, the same figures of the model (`model_slicer_*`) at the same codes, on
+  the model's waveform over the same symbols, each slicer on the symbols that the lane's same
+  slicer sampled, at the model's sampling time and trained threshold.
+
+### Why the training sat off the transistor eye at ss, and the fixes
+
+Measured on the sign-off's lane at ss, specification's wire load, on the model's codes before
+the fixes (`signoff sim signoff/icdqlink.toml lane --corner ss --at cwire=1.5e-16 -j 1`, this
+branch at 9655ed3's parent, f2b4f8b, with v(xb.cko_b) saved: ZQ 20 19 20 19, references 21 20
+38 38, delay 17, FFE 1; 0 errors in 264 bits; eye 37.32 mV x 29.39 ps, upper). Its margins were
+computed afterwards from that run's waveforms with icdqlink.margins and each slicer's own
+instant (below); the model's side by replaying the model stage on that run's block waveforms
+(no new simulation). Times are modulo the UI after the bench clock's crossings; the model's
+from its strobe run, its launch (mux clock-to-q plus driver delay) and its responses.
+
+| at ss, delay 17 (before) | slicer 0 | slicer 1 | slicer 2 | slicer 3 |
+|---|---|---|---|---|
+| lane: samples before its sub-eye's middle (ps) | 3.93 | 2.71 | 5.15 | 1.56 |
+| lane: threshold above the sub-eye's middle (mV) | 3.95 | -3.07 | -1.10 | -2.47 |
+| lane: sub-eye's middle (ps after the bench clock, mod UI) | 30.50 | 31.32 | 32.40 | 30.86 |
+| model: its pattern sub-eye's middle, same symbols (ps) | 26.98 | 27.22 | 28.95 | 27.97 |
+| lane: slicer clock's fall (cke_b / cko_b, ps) | 22.89 | 24.93 | 22.89 | 24.93 |
+| model: the same clock's fall (ps) | 20.80 | 25.90 | 20.80 | 25.90 |
+| lane: threshold at its instants, kickback in (mV) | 77.16 | 73.43 | 140.13 | 140.12 |
+| model: trained threshold, dac - offset (mV) | 76.98 | 73.70 | 139.85 | 140.29 |
+
+Three causes, each corrected in the model:
+1. The strobe's phases were read while the path still moved after its restart: the model's duty
+   was 5.10 ps, the lane's (cko_b fall less cke_b fall less half a period) 2.04 ps; the model
+   had the even clock 2.09 ps early and the odd 0.97 ps late. model/strobe.py now reads the
+   duty and phases once the path has settled (merged into this branch; docs/model.md): at ss
+   duty 2.92 ps.
+2. The sampling instant came from slicer 0's aperture copies alone: each slicer's own copies
+   give 3.85, 3.85, 4.53, 4.54 ps after its clock's fall at ss, the high slicers 0.7 ps later
+   (docs/failures/model-slicer-instant-one-slicer.md).
+3. The transmit mux's clock-to-q was measured on a clock buffer that carried that mux alone:
+   29.2 ps at ss, 33.1 ps with the slice's clock load, 34.4 ps in the transmit half itself
+   (dq_tx into 50 ohm on the lane's clocks and words, a run of 2.0 CPU-minutes); the model's
+   data left some 4 ps early (docs/failures/model-ckq-clock-load.md). The model's waveform at
+   the receiving pad, matched against the lane's over the same symbols, was 2.1 ps early
+   (1.6 ps at the sending pad).
+
+Not a cause at ss: the reference DACs' kickback. Each lane threshold at its slicer's instants
+lies within 0.3 mV of the model's trained threshold (the table's last two rows; after the fixes
+within 0.2 mV). The references' distance from their sub-eyes' middles is what the model itself
+predicts on the same symbols to within 1.3 mV (3.14, -1.76, -1.28, -2.52 mV before the fixes):
+it comes from the code step (3.67 mV at ss), the training's rule (the middle of the references
+that pass on the peak-distortion eye at the trained delay, a tie taken upwards: slicer 0 passed
+at codes 19 to 22 and got 21), and the peak-distortion eye's middle against the PRBS7 sub-eye's.
+
+After the fixes (`signoff sim signoff/icdqlink.toml lane --corner ss --at cwire=1.5e-16 -j 1`
+on this branch at the commit that records this section's parent; model stage with two ngspice
+runs at once): ZQ 20 19 20 19, references 20 21 38 39, delay 18, FFE 1; 0 errors in 264 bits;
+eye 37.33 mV x 29.39 ps (upper; lower 38.27 mV); model_error_pct 9.70 % (lower 5.36 %: model
+40.32 against 38.27 mV; upper 9.70 %: 40.95 against 37.33 mV). The model's clock falls are now
+1.14 ps (even) and 0.30 ps (odd) before the lane's, its pattern sub-eyes' middles within 0.12 to
+1.11 ps of the lane's (30.74, 31.40, 32.72, 32.02 against 30.58, 31.28, 32.39, 30.91 ps), its
+thresholds within 0.2 mV.
+
+| at ss, delay 18 (after) | slicer 0 | slicer 1 | slicer 2 | slicer 3 |
+|---|---|---|---|---|
+| lane: samples before its sub-eye's middle (ps) | 1.48 | 0.10 | 2.62 | -0.96 |
+| model: the same on its waveform (ps) | 2.62 | 0.37 | 3.92 | 0.29 |
+| lane: threshold above the sub-eye's middle (mV) | 1.20 | 1.93 | -2.97 | 1.43 |
+| model: the same (mV) | -0.22 | 1.28 | -1.50 | 0.55 |
+| lane: margin to the nearer edge, time (ps) / voltage (mV) | 15.05 / 19.73 | 16.15 / 18.73 | 14.29 / 19.72 | 13.32 / 17.23 |
+
+What is left is the training's own: it centres the peak-distortion eye, whose middle lies up to
+4 ps after the PRBS7 sub-eye's for the even high slicer in the model as in the lane; one delay
+code for all four slicers, whose even and odd clocks are 2.1 ps apart; and a delay step of 1.7
+to 2.9 ps at ss.
