@@ -120,8 +120,8 @@ instant and offset). Printed, not judged:
   samples outside; -UI/2 where no phase is open at that threshold);
 - `slicer_margin_mv`: the least of the voltage from the threshold to the nearer edge at the
   sampling phase; `slicer_margin_ps_slicer`, `slicer_margin_mv_slicer`: which slicer;
-- `sliceS_early_ps`: how long before the middle of its open window slicer S samples (negative:
-  after it); `sliceS_high_mv`: how far its threshold sits above the middle of the opening there;
+- `slicerS_early_ps`: how long before the middle of its open window slicer S samples (negative:
+  after it); `slicerS_high_mv`: how far its threshold sits above the middle of the opening there;
 - beside model_error_pct, the same figures of the model (`model_slicer_*`) at the same codes, on
   the model's waveform over the same symbols, each slicer on the symbols that the lane's same
   slicer sampled, at the model's sampling time and trained threshold.
@@ -129,8 +129,8 @@ instant and offset). Printed, not judged:
 ### Why the training sat off the transistor eye at ss, and the fixes
 
 Measured on the sign-off's lane at ss, specification's wire load, on the model's codes before
-the fixes (`signoff sim signoff/icdqlink.toml lane --corner ss --at cwire=1.5e-16 -j 1`, this
-branch at 9655ed3's parent, f2b4f8b, with v(xb.cko_b) saved: ZQ 20 19 20 19, references 21 20
+the fixes (`signoff sim signoff/icdqlink.toml lane --corner ss --at cwire=1.5e-16 -j 1` on
+f2b4f8b with v(xb.cko_b) added to the lane's saved waveforms: ZQ 20 19 20 19, references 21 20
 38 38, delay 17, FFE 1; 0 errors in 264 bits; eye 37.32 mV x 29.39 ps, upper). Its margins were
 computed afterwards from that run's waveforms with icdqlink.margins and each slicer's own
 instant (below); the model's side by replaying the model stage on that run's block waveforms
@@ -173,8 +173,7 @@ that pass on the peak-distortion eye at the trained delay, a tie taken upwards: 
 at codes 19 to 22 and got 21), and the peak-distortion eye's middle against the PRBS7 sub-eye's.
 
 After the fixes (`signoff sim signoff/icdqlink.toml lane --corner ss --at cwire=1.5e-16 -j 1`
-on this branch at the commit that records this section's parent; model stage with two ngspice
-runs at once): ZQ 20 19 20 19, references 20 21 38 39, delay 18, FFE 1; 0 errors in 264 bits;
+at fb8e81c, the model stage with two ngspice runs at once, MODEL_PARALLEL=2): ZQ 20 19 20 19, references 20 21 38 39, delay 18, FFE 1; 0 errors in 264 bits;
 eye 37.33 mV x 29.39 ps (upper; lower 38.27 mV); model_error_pct 9.70 % (lower 5.36 %: model
 40.32 against 38.27 mV; upper 9.70 %: 40.95 against 37.33 mV). The model's clock falls are now
 1.14 ps (even) and 0.30 ps (odd) before the lane's, its pattern sub-eyes' middles within 0.12 to
