@@ -78,9 +78,8 @@ MAX_STEP = 1.25e-12
 # ngspice processes at once (one thread each) where the payload runs as several segments.
 # LANE_PARALLEL changes it for design runs.
 PARALLEL = int(os.environ.get("LANE_PARALLEL", "2"))
-# The waveform on which the eye rows and the slicers' margins are measured: the slicers' input
-# (here the receiving pad, where the slicers sit; named in this one place).
-EYE_WAVE = "v(pad_b)"
+# The waveform on which the eye rows and the slicers' margins are measured (the slicers' input).
+EYE_WAVE = lanefig.EYE_NODE
 # The slicers' clocks in the receiving slice (the even slicers 0 and 2 evaluate at the fall of
 # cke_b, the odd 1 and 3 at that of cko_b) and their references.
 SLICER_CLOCKS = ("v(xb.cke_b)", "v(xb.cko_b)", "v(xb.cke_b)", "v(xb.cko_b)")

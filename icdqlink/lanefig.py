@@ -43,6 +43,9 @@ RAIL_LOW, RAIL_HIGH = 0.2, 0.8
 LOW_Q = (7, 3, 6, 2, 5, 1, 4, 0)
 HIGH_Q = (15, 11, 14, 10, 13, 9, 12, 8)
 Q_NAMES = tuple(f"v(qb{j})" for j in range(16))      # column j is q<j> of the receiving slice
+# The eye rows' waveform, on which the slicers' margins are measured too: the receiving slice's
+# slicer input (here its pad, where the slicers sit), named in this one place.
+EYE_NODE = "v(pad_b)"
 
 # Every supply source of the lane deck (benches/lane.sp) and the rail whose voltage it gives.
 SUPPLIES = (("vdda", "vdd"), ("vddqa", "vddq"), ("vddb", "vdd"), ("vddqb", "vddq"),
