@@ -17,18 +17,24 @@ $SIGNOFF_NETLIST), it derives every code in this run and shares nothing with oth
      unused pair counted; the latency aligned once (on the first segment) and used for all; the
      eye at the slicer input (slice B's pad) on the pad waveform stitched from the segments'
      checked windows; the energy of every supply of both slices and of the whole strobe path over
-     the checked windows, over 24 Gb/s.
+     the checked windows, over 24 Gb/s; each slicer's margin to its own sub-eye's edges
+     (icdqlink.margins, printed, not judged: slicer_margin_ps, slicer_margin_mv and each slicer's
+     early_ps and high_mv), its instants its clock's falls plus its sampling instant and its
+     threshold its reference there less its offset, both from the model's slicer run.
 Prints `name = number` lines only, and exits non-zero with a one-line reason, printing no
 figure, when any simulation, measure or waveform fails.
 
 Modes: plain, the lane (bench `lane`), which on the model's codes also prints
-model_error_pct = 100 x |model eye height - transistor eye height| / transistor eye height;
+model_error_pct, the worse over the two eyes of 100 x |model eye height - transistor eye height|
+/ transistor eye height on the same checked symbols, and beside it the model's own slicer
+margins at the same codes (model_comparison);
 `--model`, the model stage alone and its rows (bench `model`, as model/__main__.py prints
 them).
 Design runs outside the sign-off: set SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD,
 SIGNOFF_VDDQ and SIGNOFF_CORNER by hand; `--max-step S` sets the largest time step and
 `--codes FILE` takes the codes from the codes.txt of an earlier run (for the time-step check in
-docs/lane-timestep.md). The sign-off runs neither option.
+docs/lane-timestep.md), and `--delay-step K` moves its strobe delay code by K codes (the lane
+about its trained delay, docs/training.md). The sign-off runs none of these options.
 """
 import argparse
 import os
