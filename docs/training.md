@@ -192,3 +192,28 @@ What is left is the training's own: it centres the peak-distortion eye, whose mi
 4 ps after the PRBS7 sub-eye's for the even high slicer in the model as in the lane; one delay
 code for all four slicers, whose even and odd clocks are 2.1 ps apart; and a delay step of 1.7
 to 2.9 ps at ss.
+
+### The lane at ss about the trained delay (schematic, transistor level)
+
+The sign-off's lane above (delay 18) and design runs of the same lane on its codes.txt with
+the delay moved (`benches/lane.py --codes CODES --delay-step K`, K = -2, -1, +1, +2, with that
+run's header and cells and its start-up file, as docs/lane-timestep.md runs them; references
+20 21 38 39, ZQ 20 19 20 19, FFE 1, 1.25 ps step). Each checked 264 payload bits (432
+simulated) with no error. Margins are the least over the four slicers (icdqlink.margins), the
+worst slicer in brackets; early is each slicer's time before its sub-eye's middle.
+
+| delay code | margin, time (ps) | margin, voltage (mV) | early, slicers 0 1 2 3 (ps) | eye (mV x ps) |
+|---|---|---|---|---|
+| 16 (-2) | 9.25 (2) | 15.73 (3) | 6.51, 5.12, 7.67, 4.08 | 37.34 x 29.60 |
+| 17 (-1) | 11.76 (2) | 17.01 (3) | 4.00, 2.66, 5.15, 1.61 | 37.32 x 29.39 |
+| **18 (trained)** | **13.32 (3)** | **17.23 (3)** | 1.48, 0.10, 2.62, -0.96 | 37.33 x 29.39 |
+| 19 (+1) | 10.83 (3) | 16.33 (3) | -1.06, -2.40, 0.07, -3.45 | 37.34 x 29.52 |
+| 20 (+2) | 7.92 (3) | 13.87 (3) | -4.16, -5.37, -3.02, -6.39 | 37.35 x 29.74 |
+
+The trained code, 18, is the centred one: both margins are largest there, and one code either
+side the least slicer loses 1.6 and 2.5 ps. Before the fixes the training set 17 on references
+21 20 38 38: there the least margin was 11.76 ps and 15.79 mV, and the same lane at 19 on those
+references (a design run, `--delay-step 2`) gave 12.37 ps and 14.73 mV. The eye itself, measured
+at each eye's own best time, moves by less than 0.04 mV with the delay (the pad waveform is
+the same; only the slicers' decisions follow the code). The runs took 790 to 950 s of wall time
+and 1,510 to 1,770 ngspice CPU seconds each, two segments side by side.
