@@ -214,6 +214,6 @@ The trained code, 18, is the centred one: both margins are largest there, and on
 side the least slicer loses 1.6 and 2.5 ps. Before the fixes the training set 17 on references
 21 20 38 38: there the least margin was 11.76 ps and 15.79 mV, and the same lane at 19 on those
 references (a design run, `--delay-step 2`) gave 12.37 ps and 14.73 mV. The eye itself, measured
-at each eye's own best time, moves by less than 0.04 mV with the delay (the pad waveform is
-the same; only the slicers' decisions follow the code). The runs took 790 to 950 s of wall time
+at each eye's own best time, moves by less than 0.04 mV with the delay (the delay code moves
+the slicers' clocks, not the pad's waveform). The runs took 790 to 950 s of wall time
 and 1,510 to 1,770 ngspice CPU seconds each, two segments side by side.
