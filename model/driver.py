@@ -164,9 +164,11 @@ def ckq_deck(ctx):
              # buffer); this mux is one of them. Held data: their clock inputs load c8 and c8b as
              # in the slice, and the clock's edge at the mux is the slice's
              *clock_load_lines(),
-             # source stepping for the operating point (gmin stepping failed here first; the
-             # point found is the same within 12 uV at tt)
-             ".options gminsteps=0", f".tran 0.25p {T_START + 500e-12:.4e}", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+             # from rest (uic): with the slice's clock load, the retime2 flip-flops left the
+             # operating point unsolved at tt (source stepping failed, "timestep too small");
+             # the clocks start at T_START and the figures are read 200 ps after it. At ss the
+             # clock-to-q from rest and from the operating point agree within 0.001 ps
+             f".tran 0.25p {T_START + 500e-12:.4e} uic", ".control", "run", "set wr_singlescale", "set wr_vecnames",
              "wrdata driver_ckq.waves.txt v(s8) v(s8b) v(q)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

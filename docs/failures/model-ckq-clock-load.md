@@ -15,3 +15,10 @@ model's eye, set the strobe that much early.
 Fix: the clock-to-q run carries the rest of the slice's clock load (clock_load_lines: three
 more mux2_hr, each into a drv_inbuf, and two retime2, data held). It is a block bench that now
 loads its block with its next stages, as benches must.
+
+Then: with that load the model bench at tt stopped at "driver_ckq: ngspice failed (exit 1):
+Error: Transient op failed, timestep too small" (`signoff sim signoff/icdqlink.toml model
+--corner tt`): source stepping found no operating point with the two retime2 flip-flops on the
+clock (ss and ff found one). The run now starts from rest (`uic`); the clocks start 100 ps in
+and the figures are read 200 ps later. At ss the clock-to-q from rest and from the operating
+point agree within 0.001 ps (33.145 and 33.144 ps); at tt from rest it is 25.91 ps.
