@@ -328,6 +328,38 @@ when the coarse one finds nothing; on this view the training then ends at delay 
 references 24 23 37 38 (the logic's description, section "The sequence and its time"). The
 model and lane benches at this load were not run again after that change.
 
+### The training's timing and the slicers' instants (release 0.3)
+
+`signoff sim signoff/icdqlink.toml model --corner C -j 1 --out DIR` (MODEL_PARALLEL=2: two
+ngspice runs at once), 2026-12-20, at fb8e81c for ss and ff and at the next commit of the
+driver's clock-to-q run from rest for tt (docs/failures/model-ckq-clock-load.md; at ss that
+change moves the clock-to-q by 0.001 ps). These runs carry each slicer's own sampling instant,
+the transmit mux's clock-to-q with the slice's clock load and the strobe's duty and phases read
+after the path has settled, together with the slicers' own noise, which now sets noise_mv_rms
+and timing_margin_ui (the noise is described in its own section). Model figures (block
+simulations of the schematic, the logic's RTL on the model's views, the model's arithmetic):
+
+| figure (model) | tt | ss | ff |
+|---|---|---|---|
+| ZQ codes A B C D | 13 12 12 11 | 20 19 20 19 | 9 7 8 8 |
+| FFE code | 1 | 1 | 1 |
+| trained references (slicers 0 1 2 3) | 18 18 35 35 | 20 21 38 39 | 16 15 30 31 |
+| trained strobe delay code | 28 | 18 | 20 |
+| duty (odd against even), settled, ps | 1.60 | 2.92 | 1.06 |
+| eye on the lane's checked symbols, lower / upper (mV) | 41.24 / 41.73 | 40.32 / 40.95 | 38.95 / 41.81 |
+| worst eye, peak distortion (mV x ps) | 17.18 x 17.31 | 13.37 x 14.89 | 17.40 x 18.23 |
+| timing_margin_ui; noise_mv_rms; rj_ps_rms | -0.066; 7.38; 0.046 | -0.108; 8.69; 0.064 | -0.047; 7.17; 0.039 |
+| idle_exit_word_clocks | 19 | 22 | 17 |
+| ngspice CPU of the block simulations; the whole bench (s) | 188.0; 229.9 | 218.2; 282.1 | 192.3; 242.4 |
+
+At ss the trained delay moved from 17 to 18 and the references from 21 20 38 38 to 20 21 38 39;
+the lane at ss on these codes, at the trained delay and two codes either side, is in
+docs/training.md ("Training centred on the transistor eye"): code 18 has the largest margins.
+model_error_pct at ss on the lane's own checked symbols: 9.70 % (upper eye: model 40.95 mV,
+lane 37.33 mV; lower 5.36 %: 40.32 against 38.27 mV), against 8.67 % before, when the model's
+symbols were 48 to 223 and the worse eyes were compared. The lanes at tt and ff were not run
+on these codes here.
+
 ### Simulation settings
 
 (The comparisons in this section were made on the first FFE design and not repeated on this
