@@ -331,8 +331,8 @@ model and lane benches at this load were not run again after that change.
 ### The training's timing and the slicers' instants (release 0.3)
 
 `signoff sim signoff/icdqlink.toml model --corner C -j 1 --out DIR` (MODEL_PARALLEL=2: two
-ngspice runs at once), 2026-12-20, with the model code of fb8e81c for ss and ff and, for tt, with the
-driver's clock-to-q run from rest for tt (docs/failures/model-ckq-clock-load.md; at ss that
+ngspice runs at once), 2026-12-20, with the model code of fb8e81c for ss and ff and, for tt, with
+the driver's clock-to-q run from rest added (docs/failures/model-ckq-clock-load.md; at ss that
 change moves the clock-to-q by 0.001 ps). These runs carry each slicer's own sampling instant,
 the transmit mux's clock-to-q with the slice's clock load and the strobe's duty and phases read
 after the path has settled, together with the slicers' own noise, which now sets noise_mv_rms
