@@ -18,3 +18,10 @@ less slicer 0's (the strobe run's phases hold slicer 0's). The slicer run grew f
 copies (26.9 s to about 43 s of ngspice CPU at ss). Tests: tests/test_model_aperture.py (each
 slicer's copies on its own phase and threshold; each instant from its own copies and clock on a
 known window; the per-slicer term in both signs).
+
+Then: the lane at ss with the wire load doubled (`signoff sim signoff/icdqlink.toml lane
+--corner ss --at cwire=3e-16`) stopped in its model stage at "slicer aperture: the sensitivity
+window is not inside the steps tried (1.00 .. 0.24)": a high slicer's window, now measured, had
+24 % of its weight after the last step (15 ps after the bench edge). The steps go on to 21 ps
+(eight a slicer, 64 aperture copies in all); where the window lies inside the old steps the
+added ones sit at F = 0 and leave the instant and the aperture as they were.
