@@ -23,5 +23,5 @@ Then: the lane at ss with the wire load doubled (`signoff sim signoff/icdqlink.t
 --corner ss --at cwire=3e-16`) stopped in its model stage at "slicer aperture: the sensitivity
 window is not inside the steps tried (1.00 .. 0.24)": a high slicer's window, now measured, had
 24 % of its weight after the last step (15 ps after the bench edge). The steps go on to 21 ps
-(eight a slicer, 64 aperture copies in all); where the window lies inside the old steps the
+(eight steps and two references a slicer, 40 aperture copies, 56 copies in the run); where the window lies inside the old steps the
 added ones sit at F = 0 and leave the instant and the aperture as they were.
