@@ -19,21 +19,27 @@ $SIGNOFF_NETLIST), it derives every code in this run and shares nothing with oth
      bubble and unused pair counted; the latency aligned once (on the first segment) and used for all; the
      eye at the slicer input (slice B's receive equaliser output, lanefig.EYE_NODE) on the
      waveform stitched from the segments' checked windows; the energy of every supply of both slices and of the whole strobe path over
-     the checked windows, over 24 Gb/s.
+     the checked windows, over 24 Gb/s; each slicer's margin to its own sub-eye's edges
+     (icdqlink.margins, printed, not judged: slicer_margin_ps, slicer_margin_mv and each slicer's
+     early_ps and high_mv), its instants its clock's falls plus its sampling instant and its
+     threshold its reference there less its offset, both from the model's slicer run.
 Prints `name = number` lines only, and exits non-zero with a one-line reason, printing no
 figure, when any simulation, measure or waveform fails.
 
 Modes: plain, the lane (bench `lane`), which on the model's codes also prints
-model_error_pct = 100 x |model eye height - transistor eye height| / transistor eye height;
+model_error_pct, the worse over the two eyes of 100 x |model eye height - transistor eye height|
+/ transistor eye height on the same checked symbols, and beside it the model's own slicer
+margins at the same codes (model_comparison);
 `--model`, the model stage alone and its rows (bench `model`, as model/__main__.py prints
 them).
 Design runs outside the sign-off: set SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD,
 SIGNOFF_VDDQ and SIGNOFF_CORNER by hand; `--max-step S` sets the largest time step and
 `--codes FILE` takes the codes from the codes.txt of an earlier run (for the time-step check in
-docs/lane-timestep.md). `--pattern prbs15 --seed N --segment-words W` sends another payload
-(PRBS15 from seed N, the neighbours PRBS15 from their own seeds, W checked words a segment): the
-design bench lane_long of benches/design.toml (`make lane-long`), whose runs print no
-model_error_pct (the model's eye is on the PRBS7 pattern). The sign-off runs none of these
+docs/lane-timestep.md), and `--delay-step K` moves its strobe delay code by K codes (the lane
+about its trained delay, docs/training.md). `--pattern prbs15 --seed N --segment-words W` sends
+another payload (PRBS15 from seed N, the neighbours PRBS15 from their own seeds, W checked words a
+segment): the design bench lane_long of benches/design.toml (`make lane-long`), whose runs print
+no model_error_pct (the model's eye is on the PRBS7 pattern). The sign-off runs none of these
 options.
 """
 import argparse
@@ -51,7 +57,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from icdqlink import eye, lane, lanefig, pam3, prbs, rx, spice  # noqa: E402
+from icdqlink import eye, lane, lanefig, margins, pam3, prbs, rx, spice  # noqa: E402
 from icdqlink.lane import UI, WORD  # noqa: E402
 
 # The serializer's contract (spice/tx_rail.sp): bench clocks ck2, ck4, ck8 rise together; the
@@ -84,10 +90,17 @@ MAX_STEP = 1.25e-12
 # ngspice processes at once (one thread each) where the payload runs as several segments.
 # LANE_PARALLEL changes it for design runs.
 PARALLEL = int(os.environ.get("LANE_PARALLEL", "2"))
+# The waveform on which the eye rows and the slicers' margins are measured (the slicers' input).
+EYE_WAVE = lanefig.EYE_NODE
+# The slicers' clocks in the receiving slice (the even slicers 0 and 2 evaluate at the fall of
+# cke_b, the odd 1 and 3 at that of cko_b) and their references.
+SLICER_CLOCKS = ("v(xb.cke_b)", "v(xb.cko_b)", "v(xb.cke_b)", "v(xb.cko_b)")
+SLICER_REFS = tuple(f"v(xb.vr{s})" for s in range(4))
 # The receiving slice's word clock: dq_rx's ck2i (the strobe path's ck2 retimed at ck8), on whose
 # rising edge its word flip-flops load the sixteen outputs; the words are sampled on it.
 CLOCK_WAVE = "v(xb.ck2i)"
-WAVES = ["v(pad_a)", "v(pad_b)", lanefig.EYE_NODE, "v(rck8)", "v(rck2)", CLOCK_WAVE, "v(xb.cke_b)"] + list(lanefig.Q_NAMES) + \
+WAVES = list(dict.fromkeys(["v(pad_a)", "v(pad_b)", EYE_WAVE, "v(rck8)", "v(rck2)", CLOCK_WAVE, "v(xb.cke_b)",
+                            "v(xb.cko_b)"])) + list(lanefig.Q_NAMES) + \
         [f"v(xb.vr{s})" for s in range(4)] + ["v(xsr.xrx.ap)", "v(xsr.xrx.an)"] + \
         [f"i({src})" for src, _ in lanefig.SUPPLIES]
 
@@ -117,30 +130,53 @@ class Codes:
     ffe: int
     source: str              # where the codes came from: "model", or a file of an earlier run (--codes)
     dac: list = field(default_factory=list)     # the reference DAC's settled output at 0..63 (V)
-    model_eye_mv: float = None
+    # each slicer's sampling instant after its clock's fall (s) and its own offset (V), from the
+    # model's slicer run at this corner: where the lane's slicers sample and trip (the margins)
+    instants: list = field(default_factory=list)
+    offsets: list = field(default_factory=list)
+    model: object = None                        # the model stage's Result where the model ran here
 
     def text(self):
         return "".join(f"{k} {v}\n" for k, v in (*self.zq.items(), *(("ref%d" % s, r) for s, r in enumerate(self.refs)),
                                                  ("delay", self.delay), ("ffe", self.ffe))) + \
-            "".join(f"dac {k} {v:.6e}\n" for k, v in enumerate(self.dac))
+            "".join(f"dac {k} {v:.6e}\n" for k, v in enumerate(self.dac)) + \
+            "".join(f"instant {s} {v:.6e}\n" for s, v in enumerate(self.instants)) + \
+            "".join(f"offset {s} {v:.6e}\n" for s, v in enumerate(self.offsets))
 
     @staticmethod
     def read(path):
-        values, dac = {}, {}
-        for line in Path(path).read_text().splitlines():
+        need = ["zq_a", "zq_b", "zq_c", "zq_d", "ref0", "ref1", "ref2", "ref3", "delay", "ffe"]
+        values, tables = {}, {"dac": {}, "instant": {}, "offset": {}}
+        for number, line in enumerate(Path(path).read_text().splitlines(), 1):
             words = line.split()
             if not words:
                 continue
-            if words[0] == "dac":
-                dac[int(words[1])] = float(words[2])
-            else:
-                values[words[0]] = int(words[1])
-        need = ["zq_a", "zq_b", "zq_c", "zq_d", "ref0", "ref1", "ref2", "ref3", "delay", "ffe"]
-        missing = [k for k in need if k not in values] + ([] if sorted(dac) == list(range(64)) else ["dac"])
+            try:
+                if words[0] in tables and len(words) == 3:
+                    tables[words[0]][int(words[1])] = float(words[2])
+                elif words[0] in need and len(words) == 2:
+                    values[words[0]] = int(words[1])
+                else:
+                    raise ValueError
+            except ValueError:
+                raise spice.SpiceError(f"{path}:{number}: garbled line: {line.strip()}")
+        sizes = {"dac": 64, "instant": 4, "offset": 4}
+        missing = [k for k in need if k not in values] + \
+            [k for k, n in sizes.items() if sorted(tables[k]) != list(range(n))]
         if missing:
             raise spice.SpiceError(f"{path}: no {', '.join(missing)}")
+        for k, n in sizes.items():
+            tables[k] = [tables[k][i] for i in range(n)]
         return Codes({k: values[k] for k in need[:4]}, [values[f"ref{s}"] for s in range(4)], values["delay"],
-                     values["ffe"], f"read from {Path(path).name}", [dac[k] for k in range(64)])
+                     values["ffe"], f"read from {Path(path).name}", tables["dac"], tables["instant"], tables["offset"])
+
+    def shifted(self, steps):
+        """The same codes with the strobe delay moved by `steps` codes (design runs, --delay-step)."""
+        delay = self.delay + steps
+        if not 0 <= delay <= 63:
+            raise spice.SpiceError(f"delay code {self.delay} moved by {steps} leaves 0..63")
+        return Codes(dict(self.zq), list(self.refs), delay, self.ffe, f"{self.source}, delay moved by {steps:+d}",
+                     list(self.dac), list(self.instants), list(self.offsets))
 
 
 class Context:
@@ -255,9 +291,9 @@ def simulate(jobs):
 
 
 def measure_eye(data, symbols, first, count):
-    """The eye at slice B's slicer input (lanefig.EYE_NODE) over symbols [first, first + count)
-    of a record."""
-    t, v = data["time"], data[lanefig.EYE_NODE]
+    """The eye at slice B's slicer input (EYE_WAVE, lanefig.EYE_NODE) over symbols [first, first +
+    count) of a record."""
+    t, v = data["time"], data[EYE_WAVE]
     # symbol 0 is centred at the slicer input after the transmitter's latency, the channel's 452 ps,
     # the equaliser's few ps and about half a UI: searched 0.2 to 1.0 ns after the latency
     guess_lo = T_CLOCK + TX_LATENCY + 0.2e-9
@@ -285,7 +321,8 @@ def model_codes(ctx):
     c = result.codes
     dac = view.read(ctx.folder / "model" / "view_train.txt", "train")["dac"]
     return Codes({k: int(c[k]) for k in ("zq_a", "zq_b", "zq_c", "zq_d")}, [int(r) for r in c["ref"]],
-                 int(c["delay"]), int(c["ffe"]), "model", [float(v) for v in dac], float(result.eye_height_mv))
+                 int(c["delay"]), int(c["ffe"]), "model", [float(v) for v in dac], list(result.slicer_instant),
+                 list(result.slicer_offset), result)
 
 
 CODES = model_codes
@@ -300,7 +337,8 @@ def plan(pattern="prbs7", seed=0x7F, segment_words=SEGMENT_WORDS):
 
 
 def run_lane(ctx, codes, tag="lane", pattern="prbs7", seed=0x7F, segment_words=SEGMENT_WORDS):
-    """The checked payload in segments; returns (figures, stitched slicer-input record)."""
+    """The checked payload in segments; returns (figures, the stitched slicer-input record as
+    lane_figures gives it)."""
     segments, stream = plan(pattern, seed, segment_words)
     jobs = []
     for seg in segments:
@@ -308,19 +346,22 @@ def run_lane(ctx, codes, tag="lane", pattern="prbs7", seed=0x7F, segment_words=S
         sub = ctx.folder / f"{tag}_seg{seg.index}"
         jobs.append((sub, write_deck(ctx, sub, codes, symbols, neighbours, seg.words, (WARM_WORDS - 2) * WORD)))
     records, cpu = simulate(jobs)
-    figures, eye_record = lane_figures(records, segments, stream, ctx.vdd, ctx.vddq, segment_words)
+    figures, eye_record = lane_figures(records, segments, stream, ctx.vdd, ctx.vddq, codes, segment_words)
     simulated = sum(seg.words for seg in segments) * 12
     figures.update({"bits_simulated": simulated, "sim_cpu_s_per_bit": cpu / simulated, "lane_sim_cpu_s": cpu})
     return figures, eye_record
 
 
-def lane_figures(records, segments, stream, vdd, vddq, segment_words=SEGMENT_WORDS):
+def lane_figures(records, segments, stream, vdd, vddq, codes=None, segment_words=SEGMENT_WORDS):
     """The lane's figures from its segments' records (one dict of WAVES each, in segment order),
     without ngspice: the words sampled on the receiving slice's word clock (CLOCK_WAVE) and
     decoded with the receiver's table, the latency aligned once, the errors over every segment,
-    the eye on the stitched slicer-input waveform (lanefig.EYE_NODE), the energy of every supply (lanefig.SUPPLIES at vdd
-    and vddq) over each segment's checked window, the slow nodes' settling. Returns (figures,
-    (t, v, start, checked symbols) of the stitched slicer-input record)."""
+    the eye on the stitched slicer-input waveform (EYE_WAVE), the energy of every supply
+    (lanefig.SUPPLIES at vdd and vddq) over each segment's checked window, the slow nodes'
+    settling, and, where the codes carry the slicers' instants and offsets (the model's codes
+    do), each slicer's margins to its sub-eye's edges. Returns (figures, (stitched waveform's t
+    and v, the first checked symbol's UI start, the checked symbols, the first's global index,
+    each slicer's instants or None))."""
     if len(records) != len(segments):
         raise spice.SpiceError(f"{len(records)} records for {len(segments)} segments")
     parts = [stream.part(seg.offset_words, seg.words)[:2] for seg in segments]
@@ -348,12 +389,16 @@ def lane_figures(records, segments, stream, vdd, vddq, segment_words=SEGMENT_WOR
     for seg, data in zip(segments, records):
         lo = start0 - (UI if seg.index == 0 else 0.0)
         hi = start0 + count * UI + (UI if seg.index == SEGMENTS - 1 else 0.0)
-        pieces.append((data["time"], data[lanefig.EYE_NODE], lo, hi, seg.offset_words * WORD))
+        pieces.append((data["time"], data[EYE_WAVE], lo, hi, seg.offset_words * WORD))
     t_all, v_all = lanefig.stitch(pieces)
     g0 = segments[0].first_global_symbol
     all_checked = stream.symbols[g0:g0 + SEGMENTS * count]
     start = eye.align_start(t_all, v_all, UI, start0, all_checked)
     pam = eye.measure(t_all, v_all, UI, start, all_checked)
+    instants = slicers = None
+    if codes is not None:
+        instants, thresholds = slicer_instants(records, segments, codes, start, count)
+        slicers = margins.slicer_margins(t_all, v_all, start, UI, all_checked, instants, thresholds)
 
     # energy over each segment's checked window; the slow nodes at the first checked symbol
     # against their mean over the checked window (a start that has not settled shows here)
@@ -376,7 +421,70 @@ def lane_figures(records, segments, stream, vdd, vddq, segment_words=SEGMENT_WOR
         "ref_settle_mv": 1e3 * settle["ref"], "strobe_rx_settle_mv": 1e3 * settle["strobe"],
         "latency_symbols": latency,
     }
-    return figures, (t_all, v_all, start, all_checked)
+    if slicers is not None:
+        figures.update(margins.figures(slicers))
+    return figures, (t_all, v_all, start, all_checked, g0, instants)
+
+
+def slicer_instants(records, segments, codes, start, count):
+    """Each slicer's sampling instants and threshold over the checked symbols, on the stitched
+    waveform's time axis: its clock's 50 % falls plus its sampling instant (codes.instants) in
+    each segment's own checked window, shifted to the global time; the threshold referred to
+    its input, the mean of its reference at those instants less its own offset (codes.offsets).
+    Returns ([instants of slicers 0..3], [thresholds])."""
+    if len(codes.instants) != 4 or len(codes.offsets) != 4:
+        raise spice.SpiceError("the codes carry no slicer instants and offsets (needed for the margins)")
+    instants, thresholds = [], []
+    for s in range(4):
+        when, refs = [], []
+        for seg, data in zip(segments, records):
+            t = data["time"]
+            vdd = float(np.max(data[SLICER_CLOCKS[s]]))
+            falls = lane.crossings(t, data[SLICER_CLOCKS[s]], vdd / 2, rising=False) + codes.instants[s]
+            mine = falls[(falls >= start) & (falls < start + count * UI)]
+            when.append(mine + seg.offset_words * WORD)
+            refs.append(np.interp(mine, t, data[SLICER_REFS[s]]))
+        when, refs = np.concatenate(when), np.concatenate(refs)
+        if not len(when):
+            raise spice.SpiceError(f"slicer {s}: its clock does not fall in the checked window")
+        instants.append(when)
+        thresholds.append(float(np.mean(refs)) - codes.offsets[s])
+    return instants, thresholds
+
+
+def model_comparison(result, lane_figures, start, g0, lane_instants, checked):
+    """model_error_pct and the model's own margins at the same codes on the same symbols.
+
+    model_error_pct = the worse, over the lower and the upper eye, of 100 |model eye height -
+    transistor eye height| / transistor eye height, both on the lane's checked symbols (the
+    model's waveform over the same symbols of the same streams, model.pattern). Beside it the
+    model's margins of each slicer to its sub-eye's edges, each slicer on the symbols that the
+    lane's same slicer sampled, at the model's sampling time and threshold at the trained codes
+    (printed, not judged)."""
+    from model import pattern
+    wave = result.lane_wave
+    if (wave.first, wave.count) != (g0, len(checked)) or not np.array_equal(wave.checked(), checked):
+        raise spice.SpiceError(f"the model's symbols {wave.first}..{wave.first + wave.count - 1} are not the "
+                               f"lane's checked {g0}..{g0 + len(checked) - 1}")
+    errors = {}
+    for name, model_mv in (("lower", result.eye_lower_mv), ("upper", result.eye_upper_mv)):
+        lane_mv = lane_figures[f"eye_{name}_height_mv"]
+        if not lane_mv > 0:
+            raise spice.SpiceError(f"the lane's {name} eye is closed: no model error to give")
+        errors[name] = 100 * abs(model_mv - lane_mv) / lane_mv
+    out = {"model_error_pct": max(errors.values()), "model_error_lower_pct": errors["lower"],
+           "model_error_upper_pct": errors["upper"], "model_eye_lower_height_mv": result.eye_lower_mv,
+           "model_eye_upper_height_mv": result.eye_upper_mv}
+    # the lane's slicer s sampled checked symbols k_s (its instants' UIs): the model's slicer s
+    # samples the same symbols at its own time after each one's launch
+    instants = []
+    for s in range(4):
+        k, _ = margins.slicer_phases(start, UI, len(checked), lane_instants[s])
+        instants.append((g0 + k) * UI + result.sample_times[s])
+    model_margins = margins.slicer_margins(wave.grid, wave.y, wave.fold_start(), UI, checked, instants,
+                                           result.thresholds)
+    out.update(margins.figures(model_margins, prefix="model_"))
+    return out
 
 
 def main():
@@ -384,6 +492,8 @@ def main():
     parser.add_argument("--model", action="store_true", help="the model stage alone and its rows")
     parser.add_argument("--max-step", type=float, help="design runs: the largest time step (s)")
     parser.add_argument("--codes", help="design runs: take the codes from an earlier run's codes.txt")
+    parser.add_argument("--delay-step", type=int, default=0,
+                        help="design runs: move the strobe delay code of those codes by this many codes")
     parser.add_argument("--pattern", choices=sorted(prbs.PATTERNS), default="prbs7",
                         help="design runs: the payload's pattern (the neighbours' too)")
     parser.add_argument("--seed", type=lambda x: int(x, 0), default=0x7F, help="design runs: the payload's seed")
@@ -402,11 +512,15 @@ def main():
             raise spice.SpiceError("the model stage (model/) is not in the project")
         sys.exit(model_bench())
     ctx = Context(args.max_step or MAX_STEP)
+    if args.delay_step and not args.codes:
+        parser.error("--delay-step moves the codes of --codes")
     codes = Codes.read(args.codes) if args.codes else CODES(ctx)
+    if args.delay_step:
+        codes = codes.shifted(args.delay_step)
     (ctx.folder / "codes.txt").write_text(codes.text())
     codes_s = time.time() - started
-    figures, (t, v, start, checked) = run_lane(ctx, codes, pattern=args.pattern, seed=args.seed,
-                                               segment_words=args.segment_words)
+    figures, (t, v, start, checked, g0, instants) = run_lane(ctx, codes, pattern=args.pattern, seed=args.seed,
+                                                             segment_words=args.segment_words)
     np.savez(ctx.folder / "eye.npz", t=t, v=v, start=start, ui=UI, symbols=checked, corner=ctx.corner)
     figures.update({
         "zq_code_a": codes.zq["zq_a"], "zq_code_b": codes.zq["zq_b"], "zq_code_c": codes.zq["zq_c"],
@@ -417,8 +531,8 @@ def main():
     })
     if design_pattern:
         figures.update({"pattern_prbs": int(args.pattern[4:]), "pattern_seed": args.seed})
-    elif codes.model_eye_mv is not None:
-        figures["model_error_pct"] = 100 * abs(codes.model_eye_mv - figures["eye_height_mv"]) / figures["eye_height_mv"]
+    elif codes.model is not None:
+        figures.update(model_comparison(codes.model, figures, start, g0, instants, checked))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 

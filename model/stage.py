@@ -64,6 +64,15 @@ class Result:
     budget: list
     budget_md: str
     figures: dict = field(default_factory=dict)
+    # on the lane's own checked symbols (model.pattern): both eyes, the waveform, and what each
+    # trained slicer does there, for the lane's comparison (benches/lane.py)
+    eye_lower_mv: float = None
+    eye_upper_mv: float = None
+    lane_wave: object = None       # model.pattern.LaneWave
+    sample_times: list = None      # slicers 0..3 at the trained delay: after the launch of the symbol sampled (s)
+    thresholds: list = None        # slicers 0..3: dac[ref] - offset, referred to the input (V)
+    slicer_instant: list = None    # slicers 0..3: the sampling instant after the clock's fall (s)
+    slicer_offset: list = None     # slicers 0..3: the slicer's own offset from its block run (V)
 
 
 def _zq_view(ctx, folder, zqr):
@@ -96,14 +105,18 @@ def trim_residual(dac, offsets, refs, lo, hi, eye):
     return max((residuals[s] for s in mine), key=abs), margins
 
 
-def sampling_times(st, launch, centre, codes=range(64)):
+def sampling_times(st, launch, centre, codes=range(64), later=(0.0, 0.0, 0.0, 0.0)):
     """Each slicer's sampling instant at each delay code, relative to the launch of the symbol it
     samples (its Thevenin source's 50 % crossing), taken within half a UI of the symbol's
-    centre: [code][slicer] (slicers 0, 2 even, 1, 3 odd)."""
+    centre: [code][slicer] (slicers 0, 2 even, 1, 3 odd). The strobe run's phases hold slicer
+    0's sampling instant after its clock's fall; later[s] is how much later slicer s samples
+    after its own clock's fall (its own instant less slicer 0's, model.slicer)."""
+    if len(later) != 4:
+        raise ValueError("one instant for each of the four slicers")
     out = np.zeros((len(codes), 4))
     for i, c in enumerate(codes):
         for s in range(4):
-            ph = (st["odd_phase"] if s % 2 else st["even_phase"]) + st["delay"][c] - launch
+            ph = (st["odd_phase"] if s % 2 else st["even_phase"]) + st["delay"][c] - launch + later[s]
             out[i, s] = centre + ((ph - centre + UI / 2) % UI) - UI / 2
     return out
 
@@ -318,7 +331,7 @@ def run(folder, header, netlist, corner, vdd, vddq, workers=None):
     ffe = choose_ffe({f: by_ffe[f][0] for f in driver.FFE_CODES})
     worst, r, centre = by_ffe[ffe]
     launch = edges["ckq"] + edges["delay"]
-    ts = sampling_times(st, launch, centre)
+    ts = sampling_times(st, launch, centre, later=[x - sl["instant"] for x in slicer.instants(sl)])
     lo, hi = pda.extremes(r, ts.ravel())
     lo, hi = lo.reshape(64, 4, 3), hi.reshape(64, 4, 3)
     eye_rec = {(c, s): tuple(v for level in range(3) for v in (lo[c, s, level], hi[c, s, level]))
@@ -397,9 +410,16 @@ def run(folder, header, netlist, corner, vdd, vddq, workers=None):
         "model_cpu_s": sum(ctx.cpu.values()), "model_blocks_wall_s": blocks_wall,
     })
     phi = launch_phi
-    p_h, p_w, p_name = pattern.eye(t, er, ef, levels["v"][ffe], xs, vddq, phi, centre=centre)
+    wave = pattern.lane_wave(t, er, ef, levels["v"][ffe], xs, vddq, phi, centre)
+    pam = pattern.eyes(wave)
+    p_h, p_w, p_name = 1e-3 * pam.eye_height_mv, 1e-12 * pam.eye_width_ps, "upper" if pam.worst is pam.upper else "lower"
     figures["neighbour_phase_ps"] = 1e12 * phi
+    figures.update({"eye_lower_height_mv": pam.lower.height_mv, "eye_upper_height_mv": pam.upper.height_mv})
     return Result(codes=codes, eye_height_mv=1e3 * p_h, eye_width_ps=1e12 * p_w, eye=p_name,
                   pda_eye_height_mv=1e3 * worst.height, pda_eye_width_ps=1e12 * worst.width, pda_eye=worst.name,
                   timing_margin_ui=left_h / UI, noise_mv_rms=1e3 * sigma_n, rj_ps_rms=1e12 * sigma_rj,
-                  idle_exit_word_clocks=idle, budget=rows, budget_md=md, figures=figures)
+                  idle_exit_word_clocks=idle, budget=rows, budget_md=md, figures=figures,
+                  eye_lower_mv=pam.lower.height_mv, eye_upper_mv=pam.upper.height_mv, lane_wave=wave,
+                  sample_times=[float(x) for x in ts[delay]],
+                  thresholds=[float(dac[refs[s]] - offsets[s]) for s in range(4)],
+                  slicer_instant=[float(x) for x in slicer.instants(sl)], slicer_offset=[float(x) for x in sl["offset"]])

@@ -223,7 +223,7 @@ def test_the_energy_sees_a_supply_dropped_the_window_halved_or_the_rails_exchang
 
 def test_the_eye_is_the_smaller_of_the_two_at_the_slicer_input():
     segments, stream, recs = records()
-    figures, (t, v, start, checked) = bench.lane_figures(recs, segments, stream, VDD, VDDQ)
+    figures, (t, v, start, checked, _, _) = bench.lane_figures(recs, segments, stream, VDD, VDDQ)
     assert figures["eye_lower_height_mv"] == pytest.approx(80, abs=1)
     assert figures["eye_upper_height_mv"] == pytest.approx(120, abs=1)
     assert figures["eye_height_mv"] == pytest.approx(80, abs=1)

@@ -21,11 +21,12 @@ transistor run of the whole lane.
    admittance on the channel's grid and its DC gain (model/ctle.py), the driver's levels at every FFE code and
    every (level, previous level) pair (its legs as spice/driver.sp has them: each group two
    full legs and three third-legs, FFE code bit k turning slice k to the tap, tap weight = bits
-   set / 9), its output resistance, its edges and latency
-   (model/driver.py), the reference DAC at every code and its output pole (model/refdac.py), the
-   slicers' offsets, sampling instant, aperture and the pad's noise (model/slicer.py), the
-   slicers' own noise and the strobe path's jitter (model/noise.py), the strobe path from idle
-   (model/strobe.py).
+   set / 9), its output resistance, its edges and latency (model/driver.py; the latency from
+   the 8 GHz clock through a clkbuf carrying the slice's whole clock load, both rails' muxes and
+   retime2s: docs/failures/model-ckq-clock-load.md), the reference DAC at every code and its
+   output pole (model/refdac.py), the slicers' offsets, each slicer's sampling instant and
+   aperture, and the pad's noise (model/slicer.py), the slicers' own noise and the strobe path's
+   jitter (model/noise.py), the strobe path from idle (model/strobe.py).
 4. The lane's responses (model/responses.py) and peak-distortion analysis (model/pda.py) at
    every FFE code; the code whose worst eye opens most (the largest height x width of the worse
    eye, then the greater height: model/stage.py choose_ffe); at it, each slicer's extreme levels at its
@@ -123,18 +124,33 @@ symbol sequences: the 3b2s code's exclusion of the pair (1, 1) is not used (a wo
 is a little pessimistic).
 
 **The eye on the lane's pattern** (model/pattern.py): the same responses superposed over the
-lane's own symbols (PRBS7 seed 0x7F coded 3b2s, 176 symbols after 48; the neighbours' PRBS7 of
-seeds 0x35 and 0x5A, launched as the lane's bench sources launch them) and measured with the
-lane's own eye code (icdqlink.lane.symbol_eye). This is the figure the lane holds against its
-transistor eye (model_agreement); peak distortion is the worst case, which a run of a few
-hundred symbols does not meet.
+lane's own symbols (PRBS7 seed 0x7F coded 3b2s from symbol 0, the neighbours' PRBS7 of seeds
+0x35 and 0x5A, launched as the lane's bench sources launch them) and measured with the lane's
+own eye code (icdqlink.lane.symbol_eye) over the lane's own checked symbols, 16 to 191
+(LANE_FIRST, LANE_COUNT: the lane's two segments of 88 after two words of warm-up; the lane
+bench refuses a model whose checked symbols are not its own). Both eyes are kept. This is what
+the lane holds against its transistor eye: model_error_pct is the worse of the two eyes'
+differences, 100 |model - lane| / lane for the lower eye and for the upper, each against the
+lane's same eye (benches/lane.py, model_comparison). Beside it the lane bench prints the
+model's own margins of each slicer to its sub-eye's edges at the trained codes (model_slicer_*,
+printed, not judged): on this waveform, each slicer on the symbols that the lane's same slicer
+sampled, at the model's sampling time after each one's launch and its trained threshold
+(icdqlink.margins; docs/training.md, "Training centred on the transistor eye"). Peak
+distortion is the worst case, which a run of a few hundred symbols does not meet.
 
 **Slicer aperture** (model/slicer.py; M. Jeeradit et al., "Characterizing sampling aperture of
 clocked comparators", 2008 Symposium on VLSI Circuits, the section on the impulse sensitivity
 function): while the latch is still linear its differential output is the input weighted by a
 window w(t); copies whose input steps by +delta at tau_j give F(tau_j), the weight after tau_j,
 from (d_j - d_-) / (d_+ - d_-). The sampling instant is where F = 1/2, the aperture the 20 to 80 %
-span; the model averages every response over a uniform window of width aperture / 0.6.
+span; the model averages every response over a uniform window of width aperture / 0.6 (slicer
+0's). Each slicer has its own copies, on its own clock phase and about its own threshold (VDDQ/8
+or 3 VDDQ/8), so each has its own instant after its own clock's fall: at ss 3.85, 3.85, 4.53
+and 4.54 ps (slicers 0 to 3), apertures 3.27, 3.25, 4.14 and 4.14 ps; the high slicers'
+input pair has less overdrive and integrates longer. The strobe run's phases hold slicer 0's
+instant; the sampling times at each delay code (model/stage.py, sampling_times) add each
+slicer's own instant less slicer 0's (before, slicer 0's was every slicer's:
+docs/failures/model-slicer-instant-one-slicer.md).
 
 **Noise** (model/noise.py, the section below has the method in full and its checks): the
 slicer's input-referred noise from its own devices, by a linear periodically time-varying
@@ -391,6 +407,38 @@ sequence and its time"). The CI runs at f83cd15 and 454b63d ran the model and th
 load after that change: delay 16, references 24 23 37 38, FFE 3, and the lane 0 errors in 264
 bits, 34.2 mV x 27.7 ps (README, Results); the run above, on the pads as they are measured now,
 trains slicer 0 one code lower (23).
+
+### The training's timing and the slicers' instants (release 0.3)
+
+`signoff sim signoff/icdqlink.toml model --corner C -j 1 --out DIR` (MODEL_PARALLEL=2: two
+ngspice runs at once), 2026-12-20, with the model code of fb8e81c for ss and ff and, for tt, with
+the driver's clock-to-q run from rest added (docs/failures/model-ckq-clock-load.md; at ss that
+change moves the clock-to-q by 0.001 ps). These runs carry each slicer's own sampling instant,
+the transmit mux's clock-to-q with the slice's clock load and the strobe's duty and phases read
+after the path has settled, together with the slicers' own noise, which now sets noise_mv_rms
+and timing_margin_ui (the noise is described in its own section). Model figures (block
+simulations of the schematic, the logic's RTL on the model's views, the model's arithmetic):
+
+| figure (model) | tt | ss | ff |
+|---|---|---|---|
+| ZQ codes A B C D | 13 12 12 11 | 20 19 20 19 | 9 7 8 8 |
+| FFE code | 1 | 1 | 1 |
+| trained references (slicers 0 1 2 3) | 18 18 35 35 | 20 21 38 39 | 16 15 30 31 |
+| trained strobe delay code | 28 | 18 | 20 |
+| duty (odd against even), settled, ps | 1.60 | 2.92 | 1.06 |
+| eye on the lane's checked symbols, lower / upper (mV) | 41.24 / 41.73 | 40.32 / 40.95 | 38.95 / 41.81 |
+| worst eye, peak distortion (mV x ps) | 17.18 x 17.31 | 13.37 x 14.89 | 17.40 x 18.23 |
+| timing_margin_ui; noise_mv_rms; rj_ps_rms | -0.066; 7.38; 0.046 | -0.108; 8.69; 0.064 | -0.047; 7.17; 0.039 |
+| idle_exit_word_clocks | 19 | 22 | 17 |
+| ngspice CPU of the block simulations; the whole bench (s) | 188.0; 229.9 | 218.2; 282.1 | 192.3; 242.4 |
+
+At ss the trained delay moved from 17 to 18 and the references from 21 20 38 38 to 20 21 38 39;
+the lane at ss on these codes, at the trained delay and two codes either side, is in
+docs/training.md ("Training centred on the transistor eye"): code 18 has the largest margins.
+model_error_pct at ss on the lane's own checked symbols: 9.70 % (upper eye: model 40.95 mV,
+lane 37.33 mV; lower 5.36 %: 40.32 against 38.27 mV), against 8.67 % before, when the model's
+symbols were 48 to 223 and the worse eyes were compared. The lanes at tt and ff were not run
+on these codes here.
 
 ### Simulation settings
 
