@@ -217,3 +217,21 @@ references (a design run, `--delay-step 2`) gave 12.37 ps and 14.73 mV. The eye 
 at each eye's own best time, moves by less than 0.04 mV with the delay (the delay code moves
 the slicers' clocks, not the pad's waveform). The runs took 790 to 950 s of wall time
 and 1,510 to 1,770 ngspice CPU seconds each, two segments side by side.
+
+### The lane at ss with the wire load doubled: not centred
+
+`signoff sim signoff/icdqlink.toml lane --corner ss --at cwire=3e-16 -j 1` at ff97fa0 (the
+aperture steps to 21 ps; before it the model stage stopped there,
+docs/failures/model-slicer-instant-one-slicer.md):
+ZQ 20 19 20 19, references 23 23 37 38, delay 60, FFE 3; the slicers' instants 4.74, 4.74, 6.01
+and 6.01 ps. 0 errors in 264 bits; eye 34.26 mV x 28.01 ps (lower; upper 39.87 mV);
+model_error_pct 2.66 % (lower: model 35.17 against 34.26 mV; upper 2.56 %: 38.85 against 39.87).
+The lane's margins: 6.46 ps and 4.45 mV (slicer 1 for both); the low slicers sample 4.56 and
+6.90 ps after their sub-eyes' middles, the high ones 0.71 ps before and 2.20 ps after, and the low references sit 8.52
+and 7.78 mV above their sub-eyes' middles, the high ones -1.94 and 1.02 mV. The model, on its
+own waveform at the same codes, has the four slicers 5.43, 2.29, 4.43 and 2.24 ps before the
+middles and its thresholds within 2.2 mV of them. So with the doubled load the model's
+sampling times for the low slicers are some 9 to 10 ps off the lane's, and the low references
+about 8 mV: not yet explained (the delay code 60 lies near the top of the line, where the
+model's delay is the sum of its stages' measured steps, and the kickback of the low slicers'
+DACs was not compared at this load). Not run: the lane at this load about the trained delay.
