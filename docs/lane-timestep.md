@@ -79,3 +79,19 @@ ps) and ff (0.68 mV, 0.26 ps); at each corner the finer step gives the larger ey
 figure errs on the safe side of its limit. The tt and ff checks were run on earlier versions of
 the lane (other codes, three words of warm-up). The CPU figures were taken on a machine shared with
 other runs, so they compare only roughly.
+
+## With the receive equaliser: the eye at the slicer input, ss
+
+ss, cwire = 0.15 fF, the eye measured on the receiving slice's sin (the equaliser's output),
+codes of the run `signoff sim signoff/icdqlink.toml lane --corner ss --at cwire=1.5e-16`
+(2026-12-20: zq 20 19 20 19, references 16 16 34 34, delay 17, FFE 1), and the design run above
+at 0.625 ps on those codes (SIGNOFF_VDD=0.665 SIGNOFF_VDDQ=0.475 SIGNOFF_CORNER=ss):
+
+| largest step | bit errors | eye height (mV) | eye width (ps) | lower / upper height (mV) | ngspice CPU per bit simulated |
+|---|---|---|---|---|---|
+| 1.25 ps (sign-off run) | 0 / 264 | 44.88 | 33.76 | 44.88 / 46.29 | 3.59 s |
+| 0.625 ps | 0 / 264 | 45.12 | 34.22 | 45.12 / 46.52 | 5.73 s |
+
+Halving the step moved the height by 0.24 mV and the width by 0.46 ps, within 1 mV and 0.5 ps,
+and far less than the height's 4.9 mV above the specification's 40 mV; the 1.25 ps figure is
+the lower one. (Both runs with other work on the machine, so the CPU figures are high.)
