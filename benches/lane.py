@@ -75,6 +75,7 @@ NEIGHBOUR_SEEDS = (0x35, 0x5A)
 # half as long in docs/lane-timestep.md. The ff collapse and its cause (the unloaded
 # deserializer outputs): docs/failures/lane-ff-timestep.md.
 MAX_STEP = 1.25e-12
+TRIM_MID = 8              # the slicers' own trims at the middle code (strongarm's comment)
 # ngspice processes at once (one thread each) where the payload runs as several segments.
 # LANE_PARALLEL changes it for design runs.
 PARALLEL = int(os.environ.get("LANE_PARALLEL", "2"))
@@ -109,9 +110,13 @@ class Codes:
     source: str              # where the codes came from: "model", or a file of an earlier run (--codes)
     dac: list = field(default_factory=list)     # the reference DAC's settled output at 0..63 (V)
     model_eye_mv: float = None
+    # the slicers' own trims (0..15): the middle code, 8, for the model's codes (the model's view
+    # carries no trim table, its nominal slicer having no offset to trim; see model_codes)
+    trims: list = field(default_factory=lambda: [TRIM_MID] * 4)
 
     def text(self):
         return "".join(f"{k} {v}\n" for k, v in (*self.zq.items(), *(("ref%d" % s, r) for s, r in enumerate(self.refs)),
+                                                 *(("trim%d" % s, t) for s, t in enumerate(self.trims)),
                                                  ("delay", self.delay), ("ffe", self.ffe))) + \
             "".join(f"dac {k} {v:.6e}\n" for k, v in enumerate(self.dac))
 
@@ -126,12 +131,14 @@ class Codes:
                 dac[int(words[1])] = float(words[2])
             else:
                 values[words[0]] = int(words[1])
-        need = ["zq_a", "zq_b", "zq_c", "zq_d", "ref0", "ref1", "ref2", "ref3", "delay", "ffe"]
+        need = ["zq_a", "zq_b", "zq_c", "zq_d", "ref0", "ref1", "ref2", "ref3", "trim0", "trim1", "trim2", "trim3",
+                "delay", "ffe"]
         missing = [k for k in need if k not in values] + ([] if sorted(dac) == list(range(64)) else ["dac"])
         if missing:
             raise spice.SpiceError(f"{path}: no {', '.join(missing)}")
         return Codes({k: values[k] for k in need[:4]}, [values[f"ref{s}"] for s in range(4)], values["delay"],
-                     values["ffe"], f"read from {Path(path).name}", [dac[k] for k in range(64)])
+                     values["ffe"], f"read from {Path(path).name}", [dac[k] for k in range(64)],
+                     trims=[values[f"trim{s}"] for s in range(4)])
 
 
 class Context:
@@ -204,6 +211,9 @@ def write_deck(ctx, folder, codes, symbols, neighbours, words, t_save):
     for s, code in enumerate(codes.refs):
         for k, b in enumerate(bits_of(code, 6)):
             nets[f"r{s}{k}"] = b
+    for s, code in enumerate(codes.trims):
+        for k, b in enumerate(bits_of(code, 4)):
+            nets[f"k{s}{k}"] = b
     for k in range(6):
         nets[f"t{k}"] = 1                             # slice B's termination: every segment on
     for k, b in enumerate(bits_of(codes.delay, 6)):
@@ -265,7 +275,9 @@ def model_codes(ctx):
     """The codes that the logic finds on the model at this corner (the training hand-off), and
     the model's eye on the lane's own pattern at those codes. The reference DAC's settled
     outputs (for the lane's start values) are those the model measured, read back from its
-    train view."""
+    train view. The slicers' trims are the middle code, 8: the model's view carries no trim table
+    (the model's nominal slicer has no offset to trim, and a trim of no effect in the logic's
+    behavioural slicer), so the trim codes that the logic reports on the model carry nothing."""
     from model import view
     result = run_model(ctx)
     c = result.codes
@@ -371,6 +383,7 @@ def main():
         "zq_code_a": codes.zq["zq_a"], "zq_code_b": codes.zq["zq_b"], "zq_code_c": codes.zq["zq_c"],
         "zq_code_d": codes.zq["zq_d"], "ref_code_0": codes.refs[0], "ref_code_1": codes.refs[1],
         "ref_code_2": codes.refs[2], "ref_code_3": codes.refs[3], "strobe_delay_code": codes.delay,
+        **{f"trim_code_{s}": t for s, t in enumerate(codes.trims)},
         "ffe_code": codes.ffe, "max_step_ps": ctx.max_step * 1e12,
         "codes_wall_s": codes_s, "lane_wall_s": time.time() - started,
     })

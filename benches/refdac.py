@@ -33,7 +33,7 @@ def deck(ctx):
         lines += code_lines
         lines.append(f"xd{k} {' '.join(pins)} o{k} vdd vddq 0 refdac6")
         lines.append(f"cw{k} o{k} 0 {{cwire*cscale}}")
-        lines.append(f"xs{k} inp o{k} ckb q{k} qb{k} vdd 0 strongarm")
+        lines.append(f"xs{k} inp o{k} ckb vdd 0 0 0 q{k} qb{k} vdd 0 strongarm")
     lines += [".control", "op"] + [f"print v(o{k})" for k in range(64)] + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -47,7 +47,7 @@ def deck(ctx, ck8_high, term_on, slicers=True):
             code_lines, pins = rxdeck.code_inputs(f"c{j}", code)
             lines += code_lines
             lines.append(f"xd{j} {' '.join(pins)} vr{j} vdd vddq 0 refdac6")
-            lines.append(f"xs{j} pad vr{j} {'cko_b' if j % 2 else 'cke_b'} d{j} d{j}_b vdd 0 strongarm")
+            lines.append(f"xs{j} pad vr{j} {'cko_b' if j % 2 else 'cke_b'} vdd 0 0 0 d{j} d{j}_b vdd 0 strongarm")
             for net in (f"vr{j}", f"d{j}", f"d{j}_b"):
                 lines.append(f"cw_{net} {net} 0 {{cwire*cscale}}")
         for net in ("cke_b", "cko_b", "ckd", "ckr", "ckt", "ck2i"):

@@ -23,7 +23,7 @@ sys.path.insert(0, str(ROOT))
 
 from icdqlink import rx, spice  # noqa: E402
 
-CELLS = ["termination", "refdac6", "strongarm", "tspc_dff", "rx_ckbuf"]
+CELLS = ["termination", "refdac6", "strongarm", "tspc_dff", "rx_ckbuf", "rx_ctle"]
 
 
 class Context:

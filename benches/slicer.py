@@ -1,37 +1,49 @@
 #!/usr/bin/env python3
-"""slicer bench: the four slicers with their reference DACs, trimmed, and their residual offset.
+"""slicer bench: the four slicers of a receive half over the mismatch run, trimmed by the logic's
+search, and their residual offset at the pad.
 
-Deck: the receive clock buffers (rx_ckbuf) driven by an 8 GHz pair from bench sources behind
-50 ohm with 10 ps edges (ck2 at 2 GHz the same way); four strongarm slicers, 0 and 1 on the
-low threshold (VDDQ/8), 2 and 3 on the high one (3 VDDQ/8), 0 and 2 on the even phase (cke_b),
-1 and 3 on the odd (cko_b), each with its own refdac6 on inn and, as in dq_rx, its next stage
-on q (a tspc_dff on the shift clock for the even ones, on the retiming clock for the odd).
-Each slicer's inp is its own input, from a source behind 25 ohm (the Thevenin resistance of the
-50 ohm line into the 50 ohm termination) with the pad's wire load, so that the four trip points
-are bisected at once. The shift clock carries the two flip-flops here, not the sixteen of
-dq_rx (its timing does not bear on the trip point). Every net that joins blocks carries its wire.
-The run starts from rest (uic) with each DAC output set to its settled level from an operating
-point of the same DACs (slicers held in reset); the decision is the slicer's latch output in the
-last of four cycles, read 105 ps after its evaluating edge (each cycle's output must be a clean
-0 or 1).
+One deck holds every slicer of every seed. For each seed (1 to 32 under the sign-off) and each
+of the four slicers (0 low even, 1 low odd, 2 high even, 3 high odd) the deck has its own copy of
+strongarm, of refdac6 (its reference, on inn) and of tspc_dff (its next stage on q, on the shift
+clock ckd for the even slicers and the retiming clock ckr for the odd ones, as in dq_rx), and each
+seed its own copy of rx_ckbuf (the receive clock buffers, from one bench 8 GHz pair behind 50 ohm
+with 10 ps edges; each rx_ckbuf clocks four slicers, two on each phase, as in dq_rx). Every
+FinFET line of every copy carries its own delvtrand, drawn from a normal distribution of sigma
+SIGNOFF_VT_SIGMA (the specification's vt_sigma, 15 mV) by numpy's default_rng(seed), copy by
+copy in a fixed order (SeedCells). Seed 0 is the nominal slicer (no draws).
 
-Trim, as the specification's section "How each row is measured" (row slicer) says: each slicer's
-trip point is bisected (input brackets +-64 mV, then +-10 mV, to 0.5 mV or finer: the result
-is the bracket's midpoint, within 0.25 mV of the decision edge; a bracket that misses the trip
-point widens to +-64 mV, then +-128 mV) at the nominal codes 16 and 48;
-its offset predicts the nearest code (icdqlink.rx.trim_code); icdqlink.rx.trim_search then
-measures codes one LSB apart until two bracket the target and keeps the nearer. Prints
-residual_offset_mv, |trip - target| of the worst slicer.
+Input path: each slicer has its own successive-approximation source: a bench level (the
+voltage of a bench integrator node) behind 25 ohm (the terminated pad's Thevenin resistance) on
+its own pad node with the pad's wire load, and from it its own copy of rx_ctle (the receive
+equaliser) to the slicer's inp, so that the trip point and the targets (VDDQ/8 and 3 VDDQ/8) are
+at the pad. A second copy of rx_ctle on the same pad, with no slicer, gives the pad level that
+the equaliser's output stands for: its output at the sampling instant (SAMPLE after the
+evaluating ck8 edge) over the equaliser's DC gain (an operating point) is the settled pad level
+that would give the slicer the same input. Read that way, a decision taken while the equaliser
+still settles from the last step (its slow time constant, (RS || RP)(CS + CL), about 0.14 ns at
+tt and 0.21 ns at ss) is still a true statement about the trip point, so the source may step
+every cycle. After each evaluation the level ramps (20 ps) down by the step if the slicer
+decided 1 and up if it decided 0 (a behavioural integrator reading q; a q between its rails moves
+it by part of the step). Steps: FIRST_STEP, shrinking by RADIX (1.8) to LAST_STEP (0.25 mV); a
+radix below 2 lets later steps recover from a decision taken on a level that had not settled.
+The trip point is the midpoint of the narrowest bracket of levels decided 0 and 1
+(icdqlink.rx.sar_trip), which must be 0.5 mV wide or less (the specification's 0.5 mV or finer);
+one transient finds every slicer's trip point.
 
-    python3 benches/slicer.py [--corner tt|ss|ff] [--seeds N]   design run
-    (a command bench of the sign-off once it is listed in signoff/icdqlink.toml; it is not yet)
+Trim, for each seed, as the specification's section "How each row is measured" (row slicer)
+says: the first transient measures every slicer at its nominal reference code (the code whose
+ideal DAC level, referred to the pad through the equaliser's DC gain, is nearest the target) and
+the middle trim code, and the nominal slicers at five trim codes (the trim's step); from these,
+the DAC levels and the equaliser's DC gain the logic's own search (rtl/, trim first, then the
+reference) finds every slicer's trim and reference codes; the second transient measures every
+slicer at those codes. residual_offset_mv = |trip - target| of the worst of the four slicers,
+printed once per seed, for any offset (a trip point outside the source's range is reported at
+the range's edge, a figure that fails the row, and said on stderr).
 
-Under the sign-off, and with --seeds N (or SLICER_SEEDS=N) in a design run, seeds 1..N (32 under
-the sign-off) of the mismatch run: every FinFET of the deck gets its own delvtrand, drawn with
-sigma vt_sigma (15 mV) by numpy's generator seeded with the seed number; the trim is redone in
-each seed, and the figure is printed once per seed. A design run without --seeds is the nominal
-run (no mismatch) and prints it once. The nominal run takes about 1.8 minutes at tt (26
-transients); a mismatch seed took about 6 minutes (58 transients: its offsets widened brackets).
+    python3 benches/slicer.py [--corner tt|ss|ff] [--seeds N] [--cwire C]   design run
+
+Under the sign-off the seeds are always 1..32; --seeds N (design runs only) takes seeds 1..N,
+and --seeds 0 the nominal slicer alone (one figure). Without --seeds a design run takes 1..32.
 """
 import argparse
 import os
@@ -39,140 +51,436 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent))
 
 import rxdeck  # noqa: E402
-from icdqlink import rx, spice  # noqa: E402
+from icdqlink import logicsim, rx, spice  # noqa: E402
 
-T0 = 50e-12      # first rising edge of ck8 (its source starts 5 ps before)
-CYCLES = 4
-READ = 105e-12   # read the latch this long after the evaluating edge
-PHASE = (0, 1, 0, 1)          # 0 even (ck8 rising), 1 odd (ck8 falling)
-TOL = 0.5e-3
+SEEDS = 32                     # the specification's mismatch run: seeds 1..32
+PERIOD = 125e-12
+T0 = 50e-12                    # first rising edge of the bench ck8 (its source starts 5 ps before)
+PHASE = (0, 1, 0, 1)           # 0 even (ck8 rising), 1 odd (ck8 falling)
+RADIX = 1.8
+FIRST_STEP = 0.096             # the first step; the steps' sum (0.192 V) is the source's range
+LAST_STEP = 0.15e-3            # the last step of the measurement after trim
+LAST_STEP_FIRST = 1.5e-3       # the last step of the first transient (the search needs no finer)
+SETTLE_CYCLES = 2              # cycles at the start level before the first decision
+SAMPLE = 15e-12                # the equaliser's output is read this long after the evaluating ck8 edge
+READ = 80e-12                  # q is read this long after the evaluating edge
+RAMP = (82e-12, 92e-12)        # the target level's ramp, after the evaluating edge
+SERVO = 4e-12                  # the pad source's servo time constant
+TOL = 1.0e-3                   # the bracket after trim must be this narrow: the trip point to +-0.5 mV
+OUT_STEP = 2.5e-12             # output grid (linearize)
+MAX_STEP = 2e-12
+MINBREAK = 1e-12
+WORKERS = 2                    # ngspice processes at once
+TABLE_SLICERS = (0, 2)         # the nominal trim table's slicers: 0 for the low threshold, 2 for the high
+
+
+def schedule(last=LAST_STEP):
+    """The steps (V): FIRST_STEP down by RADIX to the first at or below `last`, one a cycle."""
+    steps = [FIRST_STEP]
+    while steps[-1] > last:
+        steps.append(steps[-1] / RADIX)
+    return steps
+
+
+def decision_cycles(last=LAST_STEP):
+    """The cycle index (0 = the first evaluating edge) of each step's decision."""
+    return [SETTLE_CYCLES - 1 + k for k in range(len(schedule(last)))]
+
+
+class SeedCells:
+    """The netlist of every seed's copies: {seed: cells text}. Copies of seed s are named
+    NAME_s{s}_{j} (strongarm, refdac6, tspc_dff for slicer j) and rx_ckbuf_s{s}; with a sigma,
+    every FinFET line of the copies gets its own delvtrand, drawn by numpy's default_rng(seed),
+    in the order: rx_ckbuf, then for j = 0..3 strongarm, refdac6, tspc_dff, each copy's lines in
+    netlist order. seed 0 is the nominal deck (no draws)."""
+    ORDER = ("strongarm", "refdac6", "tspc_dff")
+
+    def __init__(self, netlist_text, seeds, sigma):
+        self.seeds, self.sigma = list(seeds), sigma
+        self.bodies = {}
+        for cell in ("rx_ckbuf",) + self.ORDER:
+            m = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", netlist_text, re.M | re.S | re.I)
+            if not m:
+                raise spice.SpiceError(f"no .subckt {cell} to copy")
+            self.bodies[cell] = m.group(0)
+        self.draws = {}
+
+    @staticmethod
+    def name(cell, seed, j=None):
+        return f"{cell}_s{seed}" if j is None else f"{cell}_s{seed}_{j}"
+
+    def copies(self, seed):
+        return [("rx_ckbuf", None)] + [(cell, j) for j in range(4) for cell in self.ORDER]
+
+    def text(self, seed):
+        rng = np.random.default_rng(seed) if seed else None
+        out, draws = [], []
+        for cell, j in self.copies(seed):
+            body = re.sub(rf"^\.subckt\s+{cell}\b", f".subckt {self.name(cell, seed, j)}", self.bodies[cell],
+                          flags=re.I | re.M)
+            for line in body.splitlines():
+                if rng is not None and re.match(r"^N\S+\s", line) and re.search(r"\b[np]mos_\w+", line):
+                    value = rng.normal(0.0, self.sigma)
+                    draws.append(value)
+                    line = f"{line} delvtrand={value:.6f}"
+                out.append(line)
+        self.draws[seed] = draws
+        return "\n".join(out) + "\n"
+
+
+def trim_width(netlist_text):
+    """The number of trim bits of strongarm: its ports trimK..trim0 (0 if it has none)."""
+    m = re.search(r"^\.subckt\s+strongarm\s+(.*)$", netlist_text, re.M | re.I)
+    if not m:
+        raise spice.SpiceError("the netlist has no .subckt strongarm")
+    ports = m.group(1).split()
+    bits = sorted(int(p[4:]) for p in ports if re.fullmatch(r"trim\d+", p))
+    if bits != list(range(len(bits))):
+        raise spice.SpiceError(f"strongarm's trim ports are not trimK..trim0: {ports}")
+    return len(bits)
+
+
+class Unit:
+    """One slicer instance of a transient: seed, slicer j, trim and reference codes, the level it
+    starts at (V at the pad), and its target."""
+
+    def __init__(self, seed, j, trim, ref, start, target, group=0):
+        self.seed, self.j, self.trim, self.ref, self.start, self.target = seed, j, trim, ref, start, target
+        self.group = group          # instances of one seed in one group share a clock buffer
 
 
 class Bench:
-    def __init__(self, ctx, seed):
-        self.ctx, self.seed, self.runs = ctx, seed, 0
-        copies = {}
-        for j in range(4):
-            copies[f"sa_{j}"] = "strongarm"
-            copies[f"dac_{j}"] = "refdac6"
-            copies[f"ff_{j}"] = "tspc_dff"
-        sigma = float(os.environ.get("SIGNOFF_VT_SIGMA", "0.015"))
-        self.cells = ctx.cells_for(copies, seed, sigma) if seed is not None else ctx.cells_for(copies, None, None)
-        self.targets = [ctx.vddq / 8, ctx.vddq / 8, 3 * ctx.vddq / 8, 3 * ctx.vddq / 8]
+    def __init__(self, ctx, seeds, sigma):
+        self.ctx, self.seeds, self.sigma = ctx, list(seeds), sigma
+        self.cells = SeedCells(ctx.netlist_text, self.seeds, sigma)
+        self.seed_text = {s: self.cells.text(s) for s in sorted(set(self.seeds) | {0})}
+        self.trim_bits = trim_width(ctx.netlist_text)
+        self.targets = targets(ctx.vddq)
+        self.cpu = 0.0
 
-    def _common(self, codes):
+    # ---------------------------------------------------------------- decks
+    def _head(self, title):
+        return [f"* slicer bench: {title}", self.ctx.header, self.ctx.netlist_text,
+                f"vdd vdd 0 {self.ctx.vdd}", f"vddq vddq 0 {self.ctx.vddq}", "rhi hi vdd 1k", "rlo lo 0 1k"]
+
+    def _bits(self, code, width):
+        return ["hi" if b else "lo" for b in rx.code_bits(code, width)] if width else []
+
+    def _slicer(self, name, inp, inn, ck, trim, q, qb, cell):
+        return " ".join([name, inp, inn, ck] + self._bits(trim, self.trim_bits) + [q, qb, "vdd", "0", cell])
+
+    def op_deck(self, refs):
+        """Every seed's four DACs at refs[seed][j] (slicers in reset: ck_b high), and one
+        equaliser from a source at the low target, for its DC gain."""
+        lines = self._head("operating point of the DACs")
+        for s in sorted(refs):
+            lines.append(self.seed_text[s])
+            for j in range(4):
+                dac = SeedCells.name("refdac6", s, j)
+                sa = SeedCells.name("strongarm", s, j)
+                lines += [f"xd{s}_{j} {' '.join(self._bits(refs[s][j], 6))} vr{s}_{j} vdd vddq 0 {dac}",
+                          f"cwvr{s}_{j} vr{s}_{j} 0 {{cwire*cscale}}",
+                          self._slicer(f"xs{s}_{j}", f"vr{s}_{j}", f"vr{s}_{j}", "hi", 0, f"q{s}_{j}", f"qb{s}_{j}", sa)]
+        lines += [".control", "op"]
+        lines += [f"print v(vr{s}_{j})" for s in sorted(refs) for j in range(4)]
+        lines += [".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def tran_deck(self, units, name, last):
+        """One transient: every unit's slicer on its own successive-approximation source."""
         vdd = self.ctx.vdd
-        lines = [self.ctx.header, self.cells, f"vdd vdd 0 {vdd}", f"vddq vddq 0 {self.ctx.vddq}"]
-        for j, code in enumerate(codes):
-            code_lines, pins = rxdeck.code_inputs(f"c{j}", code)
-            lines += code_lines
-            lines.append(f"xd{j} {' '.join(pins)} vr{j} vdd vddq 0 dac_{j}")
-            lines.append(f"cwvr{j} vr{j} 0 {{cwire*cscale}}")
-        return lines
+        sched = schedule(last)
+        cycles = decision_cycles(last)
+        tstop = T0 + (cycles[-1] + 1) * PERIOD + PHASE[1] * PERIOD / 2 + 10e-12
+        lines = self._head("trip points on successive-approximation sources")
+        for s in sorted({u.seed for u in units}):
+            lines.append(self.seed_text[s])
+        lines += [f"vck8 s8 0 pulse(0 {vdd} {T0 - 5e-12:.4e} 10p 10p 52.5p 125p)",
+                  f"vck8b s8b 0 pulse({vdd} 0 {T0 - 5e-12:.4e} 10p 10p 52.5p 125p)", "vck2 ck2 0 0"]
+        # the step of each phase as a rate (V/s) during its ramps; the source integrates it
+        for ph in (0, 1):
+            pts = ["0 0"]
+            for step, n in zip(sched, cycles):
+                edge = T0 + n * PERIOD + ph * PERIOD / 2
+                a, b = edge + RAMP[0], edge + RAMP[1]
+                rate = step / (b - a - 2e-12)
+                pts += [f"{a:.5e} 0", f"{a + 2e-12:.5e} {rate:.6e}", f"{b - 2e-12:.5e} {rate:.6e}", f"{b:.5e} 0"]
+            lines.append(f"vstep{ph} stp{ph} 0 pwl({' '.join(pts)})")
+        groups = {}
+        for k, u in enumerate(units):
+            groups.setdefault((u.seed, u.group), []).append((k, u))
+        for g, ((s, tg), members) in enumerate(sorted(groups.items())):
+            ck = SeedCells.name("rx_ckbuf", s)
+            lines += [f"rck8_{g} s8 ck8_{g} 50", f"rck8b_{g} s8b ck8b_{g} 50",
+                      f"xck{g} ck8_{g} ck8b_{g} ck2 cke{g} cko{g} ckd{g} ckr{g} ckt{g} ck2i{g} vdd 0 {ck}"]
+            for net in ("ck8_", "ck8b_", "cke", "cko", "ckd", "ckr", "ckt", "ck2i"):
+                lines.append(f"cw_{net}{g} {net}{g} 0 {{cwire*cscale}}")
+            for k, u in members:
+                ph = PHASE[u.j]
+                clock, shift = (f"cko{g}", f"ckr{g}") if ph else (f"cke{g}", f"ckd{g}")
+                sa = SeedCells.name("strongarm", s, u.j)
+                dac = SeedCells.name("refdac6", s, u.j)
+                ff = SeedCells.name("tspc_dff", s, u.j)
+                lines += [f"xd{k} {' '.join(self._bits(u.ref, 6))} vr{k} vdd vddq 0 {dac}",
+                          f"cwvr{k} vr{k} 0 {{cwire*cscale}}",
+                          f"csar{k} l{k} 0 1",
+                          f"bsar{k} 0 l{k} i=-v(stp{ph})*tanh((v(q{k})-{vdd / 2:.4f})*40)",
+                          f"csrv{k} ps{k} 0 1",
+                          f"bsrv{k} 0 ps{k} i=(v(l{k})-v(e{k})/{self.gain:.6f})/{SERVO:.3e}",
+                          f"rsrc{k} ps{k} pad{k} 25", f"cwpad{k} pad{k} 0 {{cwire*cscale}}",
+                          f"xe{k} pad{k} in{k} 0 rx_ctle", f"cwin{k} in{k} 0 {{cwire*cscale}}",
+                          f"xr{k} pad{k} e{k} 0 rx_ctle", f"cwe{k} e{k} 0 {{cwire*cscale}}",
+                          self._slicer(f"xs{k}", f"in{k}", f"vr{k}", clock, u.trim, f"q{k}", f"qb{k}", sa),
+                          f"cwq{k} q{k} 0 {{cwire*cscale}}", f"cwqb{k} qb{k} 0 {{cwire*cscale}}",
+                          f"xf{k} q{k} {shift} f{k} vdd 0 {ff}", f"cwf{k} f{k} 0 {{cwire*cscale}}",
+                          f".ic v(l{k})={u.start:.7f} v(ps{k})={u.start:.7f} v(pad{k})={u.start:.7f} v(in{k})={u.start * self.gain:.7f} "
+                          f"v(e{k})={u.start * self.gain:.7f} "
+                          f"v(vr{k})={self.dac_at(u):.7f}"]
+        probes = " ".join(f"v(e{k}) v(q{k})" for k in range(len(units)))
+        lines += [f".options minbreak={MINBREAK:.1e}", f".tran {OUT_STEP:.3e} {tstop:.5e} 0 {MAX_STEP:.3e} uic", ".control", "run",
+                  "linearize", "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.sar.txt {probes}", ".endc", ".end"]
+        return "\n".join(lines) + "\n", tstop
 
-    def dac_levels(self, codes):
-        """Settled DAC outputs with the slicers in reset (ck_b held high)."""
-        lines = ["* slicer bench: DAC operating point"] + self._common(codes)
-        lines += [f"vck ckh 0 {self.ctx.vdd}", "rck ckh ckb 1k", f"vin in 0 {self.ctx.vddq / 4}"]
-        for j in range(4):
-            lines.append(f"xs{j} in vr{j} ckb q{j} qb{j} vdd 0 sa_{j}")
-        lines += [".control", "op"] + [f"print v(vr{j})" for j in range(4)] + [".endc", ".end"]
-        log = self.ctx.run("\n".join(lines) + "\n", f"slicer_op_{self.seed or 0}")
-        found = {int(j): float(v) for j, v in re.findall(r"^v\(vr(\d)\)\s*=\s*(\S+)\s*$", log, re.M)}
-        if sorted(found) != [0, 1, 2, 3]:
-            raise spice.SpiceError("DAC levels missing from the operating point's log")
-        return [found[j] for j in range(4)]
+    # ---------------------------------------------------------------- runs
+    def gain_op(self):
+        """The equaliser's DC gain, sin / pad, from an operating point with a slicer on sin."""
+        lines = self._head("the equaliser's DC gain")
+        lines += [f"vg sg 0 {self.targets[0]:.6f}", "rg sg gpad 25", "xg gpad gsin 0 rx_ctle",
+                  self._slicer("xgs", "gsin", "gsin", "hi", 0, "gq", "gqb", "strongarm"),
+                  ".control", "op", "print v(gpad) v(gsin)", ".endc", ".end"]
+        log = self._run("\n".join(lines) + "\n", "slicer_gain")
+        found = dict(re.findall(r"^v\((\w+)\)\s*=\s*(\S+)\s*$", log, re.M))
+        try:
+            self.gain = float(found["gsin"]) / float(found["gpad"])
+        except (KeyError, ValueError, ZeroDivisionError):
+            raise spice.SpiceError("the equaliser's operating point is missing from its log")
+        if not 0.1 < self.gain <= 1.0:
+            raise spice.SpiceError(f"the equaliser's DC gain {self.gain:.4f} is not between 0.1 and 1")
+        return self.gain
 
-    def decide(self, codes, levels, inputs):
-        vdd = self.ctx.vdd
-        tstop = T0 + (CYCLES - 1) * 125e-12 + 62.5e-12 + READ + 10e-12
-        lines = ["* slicer bench: one decision of each slicer"] + self._common(codes)
-        lines += [f"vck8 s8 0 pulse(0 {vdd} {T0 - 5e-12} 10p 10p 52.5p 125p)", "rck8 s8 ck8 50",
-                  f"vck8b s8b 0 pulse({vdd} 0 {T0 - 5e-12} 10p 10p 52.5p 125p)", "rck8b s8b ck8_b 50",
-                  f"vck2 s2 0 pulse(0 {vdd} {T0 + 35e-12} 10p 10p 240p 500p)", "rck2 s2 ck2 50",
-                  "xck ck8 ck8_b ck2 cke_b cko_b ckd ckr ckt ck2i vdd 0 rx_ckbuf"]
-        for net in ("ck8", "ck8_b", "ck2", "cke_b", "cko_b", "ckd", "ckr", "ckt", "ck2i"):
-            lines.append(f"cw_{net} {net} 0 {{cwire*cscale}}")
-        for j, v in enumerate(inputs):
-            clock = "cko_b" if PHASE[j] else "cke_b"
-            lines += [f"vin{j} si{j} 0 {v:.6f}", f"rin{j} si{j} in{j} 25", f"cwin{j} in{j} 0 {{cwire*cscale}}",
-                      f"xs{j} in{j} vr{j} {clock} q{j} qb{j} vdd 0 sa_{j}",
-                      f"cwq{j} q{j} 0 {{cwire*cscale}}", f"cwqb{j} qb{j} 0 {{cwire*cscale}}",
-                      f"xf{j} q{j} {'ckr' if PHASE[j] else 'ckd'} f{j} vdd 0 ff_{j}",
-                      f"cwf{j} f{j} 0 {{cwire*cscale}}",
-                      f".ic v(vr{j})={levels[j]:.7f}"]
-        lines += [f".tran 0.5p {tstop:.4e} 0 1p uic", ".control", "set wr_singlescale", "set wr_vecnames",
-                  "run", "wrdata slicer_tran.txt " + " ".join(f"v(q{j})" for j in range(4)), ".endc", ".end"]
-        self.runs += 1
-        self.ctx.run("\n".join(lines) + "\n", f"slicer_tran_{self.seed or 0}")
-        data = spice.read_wrdata(self.ctx.folder / "slicer_tran.txt", [f"v(q{j})" for j in range(4)])
-        out = []
-        for j in range(4):
-            edge0 = T0 + 62.5e-12 * PHASE[j]
-            times = [edge0 + n * 125e-12 + READ for n in range(CYCLES)]
-            bits = rx.decisions(data["time"], data[f"v(q{j})"], times, vdd)
-            out.append(bits[-1])
+    def nominal_dac(self):
+        """The nominal refdac6's 64 settled levels (no mismatch), each loaded by a slicer in reset."""
+        lines = self._head("the nominal DAC at every code")
+        for c in range(64):
+            lines += [f"xn{c} {' '.join(self._bits(c, 6))} n{c} vdd vddq 0 refdac6",
+                      self._slicer(f"xns{c}", f"n{c}", f"n{c}", "hi", 0, f"nq{c}", f"nqb{c}", "strongarm")]
+        lines += [".control", "op"] + [f"print v(n{c})" for c in range(64)] + [".endc", ".end"]
+        log = self._run("\n".join(lines) + "\n", "slicer_dac")
+        found = {int(c): float(v) for c, v in re.findall(r"^v\(n(\d+)\)\s*=\s*(\S+)\s*$", log, re.M)}
+        if sorted(found) != list(range(64)):
+            raise spice.SpiceError("the nominal DAC's levels are missing from its log")
+        return [found[c] for c in range(64)]
+
+    def _run(self, deck, name):
+        text, cpu = spice.run_counted(deck, self.ctx.folder, name)
+        self.cpu += cpu
+        return text
+
+    def transients(self, units, name, last):
+        """The units' trip points, the units split over WORKERS decks run at once (by seed)."""
+        seeds = sorted({u.seed for u in units})
+        parts = split(seeds, WORKERS)
+        jobs = []
+        for i, part in enumerate(parts):
+            mine = [u for u in units if u.seed in part]
+            jobs.append((self.transient, (mine, f"{name}_{i}", last)))
+        got = parallel(jobs)
+        by_unit = {}
+        for (_, (mine, _)), trips in zip(jobs, got):
+            for u, t in zip(mine, trips):
+                by_unit[id(u)] = t
+        return [by_unit[id(u)] for u in units]
+
+    def search(self, first, refs0, dac_nom, gain, shift, mid):
+        """{(seed, j): (trim, ref)}: the logic's own search (tb/train_tb.sv in mode slicer, the
+        rtl/ of the project in Icarus), on views of eight seeds each (one seed a DQ), at most
+        WORKERS runs at once. Each seed's DAC levels are the nominal DAC's, shifted by the seed's
+        own level at its first code (from the operating point), referred to the pad through the
+        equaliser's DC gain; its trim table is the nominal slicers' (the first transient)."""
+        template = (ROOT / "tests" / "cases" / "analog_view_tt.txt").read_text()
+        groups = [self.seeds[i:i + 8] for i in range(0, len(self.seeds), 8)]
+        jobs = []
+        for g, group in enumerate(groups):
+            rows = []
+            for seed in group:
+                dq = []
+                for j in range(4):
+                    lv = np.array(dac_nom) + (self.levels[seed][j] - dac_nom[refs0[j]])
+                    dq.append({"dac": list(lv / gain), "code": refs0[j], "trip": first[(seed, j)], "trim": shift[j]})
+                rows.append(dq)
+            folder = self.ctx.folder / f"logic_{g}"
+            folder.mkdir(parents=True, exist_ok=True)
+            view = folder / "slicer_view.txt"
+            view.write_text(rx.slicer_view(template, self.ctx.corner, self.ctx.vddq, rows))
+            jobs.append((logicsim.run_slicer, (view, folder, refs0[0], refs0[2])))
+        if groups:
+            logicsim.compile_tb(self.ctx.folder / "logic_0")
+            for g in range(1, len(groups)):
+                image = self.ctx.folder / f"logic_{g}" / logicsim.IMAGE
+                if not image.exists():
+                    image.symlink_to(self.ctx.folder / "logic_0" / logicsim.IMAGE)
+        got = parallel(jobs)
+        out = {}
+        for group, codes in zip(groups, got):
+            for k, seed in enumerate(group):
+                for j in range(4):
+                    out[(seed, j)] = (codes["trim"][(k, j)], codes["ref"][(k, j)])
         return out
 
-    def trips(self, codes, centres, half_width):
-        """Trip points at these codes, bisected in brackets of +-half_width around the centres;
-        where a trip point lies outside, the brackets widen to +-64 mV, then +-128 mV."""
-        levels = self.dac_levels(codes)
-        widths = [w for w in (half_width, 64e-3, 128e-3) if w >= half_width]
-        for k, width in enumerate(widths):
-            lows = [c - width for c in centres]
-            highs = [c + width for c in centres]
-            try:
-                return rx.bisect_trips(lambda v: self.decide(codes, levels, v), lows, highs, TOL), levels
-            except ValueError as e:
-                if "outside its bracket" not in str(e) or k == len(widths) - 1:
-                    raise
+    def operating_point(self, refs):
+        log = self._run(self.op_deck(refs), "slicer_op")
+        found = {m.group(1): float(m.group(2)) for m in re.finditer(r"^v\((\w+)\)\s*=\s*(\S+)\s*$", log, re.M)}
+        try:
+            self.levels = {s: [found[f"vr{s}_{j}"] for j in range(4)] for s in refs}
+        except KeyError as e:
+            raise spice.SpiceError(f"the operating point's log has no {e.args[0]}")
+        self.refs_op = refs
 
-    def trim(self):
-        step = self.ctx.vddq / 128
-        start = [int(round(t / step)) for t in self.targets]
-        first, levels = self.trips(start, [start[j] * step for j in range(4)], 64e-3)
-        predicted = []
-        for j in range(4):
-            offset = first[j] - levels[j]
-            ideal = [k * step for k in range(64)]
-            predicted.append(rx.trim_code(offset + ideal[start[j]], start[j], ideal, self.targets[j])[0])
-        cache = {}
+    def dac_at(self, unit):
+        """The settled DAC level of a unit: from the operating point where it was taken at that
+        code, else the nominal R-2R level shifted by the seed's measured level at its first code."""
+        base = self.refs_op[unit.seed][unit.j]
+        v0 = self.levels[unit.seed][unit.j]
+        return v0 + (unit.ref - base) * self.ctx.vddq / 128
 
-        def trip_at(codes):
-            key = tuple(codes)
-            if key not in cache:
-                centres = [self.targets[j] + (codes[j] - predicted[j]) * step for j in range(4)]
-                cache[key] = self.trips(list(codes), centres, 10e-3)[0]
-            return cache[key]
+    def transient(self, units, name, last):
+        deck, tstop = self.tran_deck(units, name, last)
+        self._run(deck, name)
+        names = [f"v(e{k})" for k in range(len(units))] + [f"v(q{k})" for k in range(len(units))]
+        data = spice.read_wrdata(self.ctx.folder / f"{name}.sar.txt", names)
+        t = data["time"]
+        trips = []
+        cycles = decision_cycles(last)
+        if t[-1] < T0 + cycles[-1] * PERIOD + PERIOD / 2 + READ:
+            raise spice.SpiceError(f"{name}: the run ends before the last decision")
+        for k, u in enumerate(units):
+            edge0 = T0 + PHASE[u.j] * PERIOD / 2
+            # the pad level that, settled, gives the equaliser's output at the sampling instant
+            levels = [float(np.interp(edge0 + n * PERIOD + SAMPLE, t, data[f"v(e{k})"])) / self.gain for n in cycles]
+            qs = [float(np.interp(edge0 + n * PERIOD + READ, t, data[f"v(q{k})"])) for n in cycles]
+            decisions = [rx.decision(q, self.ctx.vdd) for q in qs]
+            trips.append(rx.sar_trip(levels, decisions))
+        return trips
 
-        codes, trips = rx.trim_search(trip_at, predicted, self.targets, max_rounds=12)
-        return codes, trips
+
+def split(items, parts):
+    """items in `parts` runs of nearly equal length, in order."""
+    k, r = divmod(len(items), parts)
+    out, a = [], 0
+    for i in range(parts):
+        b = a + k + (1 if i < r else 0)
+        if b > a:
+            out.append(items[a:b])
+        a = b
+    return out
+
+
+def parallel(jobs):
+    """Run [(function, args)] at most WORKERS at once; their results in order."""
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(f, *a) for f, a in jobs]
+        return [f.result() for f in futures]
+
+
+def run(ctx, seeds, sigma, log=sys.stderr):
+    """The bench on these seeds (0: the nominal deck): returns the figure of each seed, in order."""
+    bench = Bench(ctx, seeds, sigma)
+    gain = bench.gain_op()
+    refs0 = nominal_refs(bench.targets, gain, ctx.vddq)
+    dac_nom = bench.nominal_dac()
+    n_trim = 2 ** bench.trim_bits
+    mid = n_trim // 2
+    # first transient: every slicer at its nominal reference and the middle trim code, and the
+    # nominal slicers (no mismatch) at each code of TRIM_TABLE, for the trim's step
+    table = trim_table_codes(bench.trim_bits)
+    bench.operating_point({s: refs0 for s in sorted(set(seeds) | {0})})
+    units = [Unit(s, j, mid, refs0[j], bench.targets[j], bench.targets[j]) for s in seeds for j in range(4)]
+    # the nominal table: slicers 0 and 2 (the odd-phase slicers 1 and 3 are the same circuits)
+    units += [Unit(0, j, t, refs0[j], bench.targets[j], bench.targets[j], g + 1)
+              for g, t in enumerate(table) for j in TABLE_SLICERS]
+    trips = bench.transients(units, "slicer_sar1", LAST_STEP_FIRST)
+    first, nominal = {}, {}
+    for u, (trip, width, inside) in zip(units, trips):
+        if not inside:
+            print(f"seed {u.seed} slicer {u.j} trim {u.trim}: trip point beyond the source's range "
+                  f"({1e3 * trip:.1f} mV at its edge)", file=log)
+        if u.seed == 0 and u.group > 0:
+            nominal[(u.j, u.trim)] = trip
+        if u.seed in seeds and u.trim == mid and u.group == 0:
+            first[(u.seed, u.j)] = trip
+    shift = {j: [float(np.interp(t, table, [nominal[(TABLE_SLICERS[j // 2], c)] for c in table])) -
+                 nominal[(TABLE_SLICERS[j // 2], mid)] for t in range(n_trim)] for j in range(4)}
+    print("nominal trim table (trip - trip at the middle code, mV): " +
+          "; ".join(f"slicer {j}: " + " ".join(f"{1e3 * shift[j][t]:.1f}" for t in range(n_trim)) for j in range(4)),
+          file=log)
+    # the search: the logic's, on each seed's measured levels
+    codes = bench.search(first, refs0, dac_nom, gain, shift, mid)
+    # second transient: every slicer at its codes
+    bench.operating_point({s: [codes[(s, j)][1] for j in range(4)] for s in seeds})
+    units = [Unit(s, j, codes[(s, j)][0], codes[(s, j)][1], bench.targets[j], bench.targets[j])
+             for s in seeds for j in range(4)]
+    trips = bench.transients(units, "slicer_sar2", LAST_STEP)
+    results = []
+    for s in seeds:
+        mine = [(u, t) for u, t in zip(units, trips) if u.seed == s]
+        value, worst = rx.residual_offset_mv([t for _, (t, _, _) in mine], [u.target for u, _ in mine])
+        for u, (t, width, inside) in mine:
+            if not inside:
+                print(f"seed {s} slicer {u.j}: trip point after trim beyond the source's range: the "
+                      f"residual is at least the figure", file=log)
+            elif width > TOL:
+                raise spice.SpiceError(f"seed {s} slicer {u.j}: the trip point's bracket is {1e3 * width:.2f} mV "
+                                       f"wide, more than {1e3 * TOL:.1f} mV")
+        print(f"seed {s}: trim {[codes[(s, j)][0] for j in range(4)]} ref {[codes[(s, j)][1] for j in range(4)]} "
+              f"untrimmed_mv {[round(1e3 * (first[(s, j)] - bench.targets[j]), 1) for j in range(4)]} "
+              f"after_mv {[round(1e3 * (t - u.target), 2) for u, (t, _, _) in mine]} worst slicer {worst}", file=log)
+        results.append(value)
+    print(f"slicer bench: {len(seeds)} seeds, {bench.cpu / 60:.1f} CPU-minutes of ngspice", file=log)
+    return results
+
+
+def trim_table_codes(bits):
+    """The trim codes at which the nominal slicers are measured: both ends, the middle, and the
+    quarter points."""
+    n = 2 ** bits
+    return list(range(n)) if bits else [0]
+
+
+def targets(vddq):
+    """The four slicers' targets at the pad: VDDQ/8 (0, 1) and 3 VDDQ/8 (2, 3)."""
+    return [vddq / 8, vddq / 8, 3 * vddq / 8, 3 * vddq / 8]
+
+
+def nominal_refs(targets_v, gain, vddq):
+    """The reference code whose ideal DAC level (code x VDDQ/128), referred to the pad through the
+    equaliser's DC gain, is nearest each target."""
+    return [int(min(63, max(0, round(t * gain / (vddq / 128))))) for t in targets_v]
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
-    # the sign-off judges the row over the mismatch run (32 seeds); a design run is nominal unless asked
-    default = "32" if "SIGNOFF_HEADER" in os.environ else "0"
-    parser.add_argument("--seeds", type=int, default=int(os.environ.get("SLICER_SEEDS", default)))
+    parser.add_argument("--seeds", type=int, default=None, help="design runs: seeds 1..N (0: the nominal deck)")
+    parser.add_argument("--cwire", type=float)
     args, _ = parser.parse_known_args()
+    signoff = "SIGNOFF_HEADER" in os.environ
     try:
+        if signoff and args.seeds is not None:
+            raise spice.SpiceError("--seeds is for design runs: the sign-off always runs seeds 1..32")
+        n = SEEDS if signoff or args.seeds is None else args.seeds
+        sigma = float(os.environ["SIGNOFF_VT_SIGMA"]) if signoff else 0.015
         ctx = rxdeck.Context("slicer")
-        seeds = list(range(1, args.seeds + 1)) if args.seeds else [None]
-        results = []
-        for seed in seeds:
-            bench = Bench(ctx, seed)
-            codes, trips = bench.trim()
-            value, worst = rx.residual_offset_mv(trips, bench.targets)
-            print(f"seed {seed or 0}: codes {codes}, trips_mv {[round(1e3 * float(t), 2) for t in trips]}, "
-                  f"worst slicer {worst}, {bench.runs} transients", file=sys.stderr)
-            results.append(value)
+        seeds = list(range(1, n + 1)) if n else [0]
+        results = run(ctx, seeds, sigma)
     except (spice.SpiceError, ValueError, OSError) as e:
         rxdeck.fail(str(e))
     for value in results:

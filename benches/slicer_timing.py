@@ -55,7 +55,7 @@ def main():
                          "vck2 s2 0 0", "rck2 s2 ck2 50",
                          "xck ck8 ck8_b ck2 cke_b cko_b ckd ckr ckt ck2i vdd 0 rx_ckbuf",
                          f"vref inn 0 {vth}", f"vin si 0 pwl({pwl})", "rin si inp 25",
-                         "xse inp inn cke_b qe qeb vdd 0 strongarm", "xso inp inn cko_b qo qob vdd 0 strongarm",
+                         "xse inp inn cke_b vdd 0 0 0 qe qeb vdd 0 strongarm", "xso inp inn cko_b vdd 0 0 0 qo qob vdd 0 strongarm",
                          "xfe qe ckd fe vdd 0 tspc_dff", "xfo qo ckr fo vdd 0 tspc_dff"]
                 for net in ("ck8", "ck8_b", "ck2", "cke_b", "cko_b", "ckd", "ckr", "ckt", "ck2i", "inp",
                             "qe", "qeb", "qo", "qob", "fe", "fo"):

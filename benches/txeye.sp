@@ -56,18 +56,19 @@ xa da7 da6 da5 da4 da3 da2 da1 da0 la7 la6 la5 la4 la3 la2 la1 la0
 + za4 za3 za2 za1 za0 zb4 zb3 zb2 zb1 zb0 zc4 zc3 zc2 zc1 zc0 zd4 zd3 zd2 zd1 zd0 fe2 fe1 fe0
 + pad_a vdd_a vddq_a 0 dq_tx
 xat pad_a lo lo lo lo lo lo 0 termination
-xas0 pad_a lo hi ia0 ia0b vdd_a 0 strongarm
-xas1 pad_a lo hi ia1 ia1b vdd_a 0 strongarm
-xas2 pad_a lo hi ia2 ia2b vdd_a 0 strongarm
-xas3 pad_a lo hi ia3 ia3b vdd_a 0 strongarm
+xas0 pad_a lo hi hi lo lo lo ia0 ia0b vdd_a 0 strongarm
+xas1 pad_a lo hi hi lo lo lo ia1 ia1b vdd_a 0 strongarm
+xas2 pad_a lo hi hi lo lo lo ia2 ia2b vdd_a 0 strongarm
+xas3 pad_a lo hi hi lo lo lo ia3 ia3b vdd_a 0 strongarm
 cwpa pad_a 0 {cwire*cscale}
 xpa pad_a 0 pad_esd
 
-* ---- slice B: its receive half (termination on), its idle driver legs off
+* ---- slice B: its receive half (termination on, the slicers' trims at the middle code), its idle driver legs off
 xb pad_b rck8 rck8_b rck4 rck2
 + r05 r04 r03 r02 r01 r00 r15 r14 r13 r12 r11 r10
 + r25 r24 r23 r22 r21 r20 r35 r34 r33 r32 r31 r30
 + t5 t4 t3 t2 t1 t0
++ hi lo lo lo hi lo lo lo hi lo lo lo hi lo lo lo
 + qb15 qb14 qb13 qb12 qb11 qb10 qb9 qb8 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0
 + vdd_b vddq_b 0 dq_rx
 xbu1 vddq_b pad_b lo lo lo lo lo 0 driver_leg

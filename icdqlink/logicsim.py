@@ -7,10 +7,16 @@ once per folder, runs it with vvp on the view in mode `zq` (the four ZQ searches
 it writes (the training hand-off's codes format):
 
     zq_a N  zq_b N  zq_c N  zq_d N  (0..31)   zq_fail 0|1
-    train mode also: ref S N (S 0..3, N 0..63)  delay N (0..63)  idle_exit_words N (>= 0)
+    train mode also: ref S N (S 0..3, N 0..63)  trim S N (N 0..15)  delay N (0..63)
+                     idle_exit_words N (>= 0)
 
 Returns {"zq_a": n, "zq_b": n, "zq_c": n, "zq_d": n, "zq_fail": 0|1} and, in mode train, also
-"ref": [r0, r1, r2, r3], "delay": n, "idle_exit_words": n. Raises SpiceError when a tool is
+"ref": [r0, r1, r2, r3], "trim": [t0, t1, t2, t3], "delay": n, "idle_exit_words": n.
+
+run_slicer(view_path, folder, ref_low, ref_high) runs the same image in mode slicer (the
+references written by the host, then the training's trim and reference search, no ZQ) and
+parses its codes file, ref K S N and trim K S N for the eight DQs K and delay N: returns
+{"ref": {(k, s): n}, "trim": {(k, s): n}, "delay": n}, with the same refusals. Raises SpiceError when a tool is
 missing, the compile or the run fails (a non-zero exit, an ERROR or FATAL line in its output,
 a run past its bound) or writes no codes file; ValueError when the codes file misses a record,
 repeats one, holds an unknown one, or a garbled or out-of-range value.
@@ -22,7 +28,7 @@ from pathlib import Path
 from icdqlink.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
-MODES = ("zq", "train")
+MODES = ("zq", "train", "slicer")
 TB_FILES = ("tb/lane_env.sv", "tb/train_tb.sv")
 IMAGE = "train_tb.vvp"
 # a bound on the run by wall time, far above its length (40 to 50 s on the model's views): the
@@ -76,7 +82,7 @@ def compile_tb(folder, root=ROOT, tb_files=TB_FILES, image_name=IMAGE):
     return image
 
 
-def run(view_path, folder, mode):
+def run(view_path, folder, mode, extra=()):
     """The logic on one analog view: see the module's description."""
     if mode not in MODES:
         raise ValueError(f"mode must be one of {MODES}, not {mode!r}")
@@ -89,7 +95,7 @@ def run(view_path, folder, mode):
     if codes.exists():
         codes.unlink()
     args = ["vvp", "-n", str(image), f"+view={view}", f"+mode={mode}", f"+codes={codes}",
-            f"+trace={folder / f'trace_{mode}.txt'}"]
+            f"+trace={folder / f'trace_{mode}.txt'}", *extra]
     log = run_tool(args, folder, f"vvp ({mode} on {view.name})", RUN_TIMEOUT_S)
     (folder / f"train_tb_{mode}.log").write_text(log)
     if not codes.is_file():
@@ -100,20 +106,75 @@ def run(view_path, folder, mode):
 _INT = re.compile(r"^[0-9]+$")
 
 
+def run_slicer(view_path, folder, ref_low, ref_high):
+    """The logic's trim and reference search on a slicer bench view: see the module's description."""
+    for code in (ref_low, ref_high):
+        if not isinstance(code, int) or not 0 <= code <= 63:
+            raise ValueError(f"reference code {code!r} is not 0..63")
+    return run(view_path, folder, "slicer", (f"+ref_low={ref_low}", f"+ref_high={ref_high}"))
+
+
+def parse_slicer_codes(text):
+    """The codes of a mode-slicer run: {"ref": {(k, s): n}, "trim": {(k, s): n}, "delay": n}."""
+    found = {"ref": {}, "trim": {}}
+    delay = None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0] in ("ref", "trim"):
+            if len(words) != 4 or not all(_INT.match(w) for w in words[1:]):
+                raise ValueError(f"codes line {number}: '{words[0]} K S N' expected, got {line.strip()!r}")
+            k, s, n = (int(w) for w in words[1:])
+            top = 63 if words[0] == "ref" else 15
+            if k > 7 or s > 3 or n > top:
+                raise ValueError(f"codes line {number}: DQ 0..7, slicer 0..3 and code 0..{top} expected, got {line.strip()!r}")
+            if (k, s) in found[words[0]]:
+                raise ValueError(f"codes line {number}: {words[0]} {k} {s} repeated")
+            found[words[0]][(k, s)] = n
+        elif words[0] == "delay":
+            if len(words) != 2 or not _INT.match(words[1]) or int(words[1]) > 63 or delay is not None:
+                raise ValueError(f"codes line {number}: one 'delay N' (0..63) expected, got {line.strip()!r}")
+            delay = int(words[1])
+        else:
+            raise ValueError(f"codes line {number}: unknown record {words[0]!r}")
+    need = [(k, s) for k in range(8) for s in range(4)]
+    missing = [f"{kind} {k} {s}" for kind in ("ref", "trim") for k, s in need if (k, s) not in found[kind]]
+    if delay is None:
+        missing.append("delay")
+    if missing:
+        raise ValueError(f"codes file: missing {', '.join(missing[:3])}{' ...' if len(missing) > 3 else ''}")
+    found["delay"] = delay
+    return found
+
+
 def parse_codes(text, mode):
     """The codes of one run from the text of its codes file (see the module's description)."""
     if mode not in MODES:
         raise ValueError(f"mode must be one of {MODES}, not {mode!r}")
+    if mode == "slicer":
+        return parse_slicer_codes(text)
     ranges = {"zq_a": 31, "zq_b": 31, "zq_c": 31, "zq_d": 31, "zq_fail": 1}
     if mode == "train":
         ranges.update({"delay": 63, "idle_exit_words": None})
     found = {}
     refs = {}
+    trims = {}
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words:
             continue
         key = words[0]
+        if key == "trim" and mode == "train":
+            if len(words) != 3 or not _INT.match(words[1]) or not _INT.match(words[2]):
+                raise ValueError(f"codes line {number}: 'trim S N' expected, got {line.strip()!r}")
+            s, n = int(words[1]), int(words[2])
+            if s > 3 or n > 15:
+                raise ValueError(f"codes line {number}: slicer 0..3 and trim 0..15 expected, got {line.strip()!r}")
+            if s in trims:
+                raise ValueError(f"codes line {number}: trim {s} repeated")
+            trims[s] = n
+            continue
         if key == "ref" and mode == "train":
             if len(words) != 3 or not _INT.match(words[1]) or not _INT.match(words[2]):
                 raise ValueError(f"codes line {number}: 'ref S N' expected, got {line.strip()!r}")
@@ -138,8 +199,10 @@ def parse_codes(text, mode):
     missing = [k for k in ranges if k not in found]
     if mode == "train":
         missing += [f"ref {s}" for s in range(4) if s not in refs]
+        missing += [f"trim {s}" for s in range(4) if s not in trims]
     if missing:
         raise ValueError(f"codes file: missing {', '.join(missing)}")
     if mode == "train":
         found["ref"] = [refs[s] for s in range(4)]
+        found["trim"] = [trims[s] for s in range(4)]
     return found

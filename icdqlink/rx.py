@@ -6,6 +6,7 @@ slicer). Every function raises ValueError on an input that is missing, short, no
 otherwise garbled: a figure that can't be measured is never returned as a number.
 """
 import math
+import re
 
 import numpy as np
 
@@ -224,3 +225,112 @@ def handoff_margins(time, data, clock, vdd, t_from):
         return edge_margins(d[d >= t_from], c[c >= t_from])
     except SpiceError as e:
         raise ValueError(str(e))
+
+
+
+def decision(q, vdd):
+    """One decision read at a slicer's latch output: 1 above 0.8 vdd, 0 below 0.2 vdd, None (not
+    resolved) between. A q or vdd that is not a finite number raises ValueError."""
+    if not (isinstance(vdd, (int, float)) and math.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"vdd {vdd!r} is not a positive number")
+    if not isinstance(q, (int, float, np.floating)) or not math.isfinite(q):
+        raise ValueError(f"q {q!r} is not a finite number")
+    if q > 0.8 * vdd:
+        return 1
+    if q < 0.2 * vdd:
+        return 0
+    return None
+
+
+def sar_trip(levels_v, decisions):
+    """A slicer's trip point from the decisions of a successive-approximation input.
+
+    levels_v: the input level (V) at each decision; decisions: 1 (the slicer decided that its
+    input lies above its trip point), 0, or None (not resolved: left out). The trip point lies
+    above every level decided 0 and below every level decided 1. With lo the greatest level
+    decided 0 and hi the least decided 1, returns (trip, width, inside): trip = (lo + hi) / 2 and
+    width = |hi - lo| (where lo > hi the decisions disagree near the trip point, by noise or by
+    the slicer's aperture, and width is the span over which they do). Where every resolved
+    decision is the same, the trip point lies beyond the levels tried: inside is False, width is
+    infinite and trip is the level tried nearest it (the least when every decision is 1, the
+    greatest when every one is 0), a bound. An empty, unequal, garbled or not finite input, or no
+    decision resolved, raises ValueError."""
+    lv = _finite(levels_v, "levels")
+    d = list(decisions)
+    if not len(d) or len(lv) != len(d):
+        raise ValueError(f"sar_trip: {len(lv)} levels and {len(d)} decisions")
+    for k, b in enumerate(d):
+        if b not in (0, 1, None) or isinstance(b, bool):
+            raise ValueError(f"sar_trip: decision {k} is {b!r}, not 0, 1 or None")
+    zeros = [float(v) for v, b in zip(lv, d) if b == 0]
+    ones = [float(v) for v, b in zip(lv, d) if b == 1]
+    if not zeros and not ones:
+        raise ValueError("sar_trip: no decision resolved")
+    if not zeros:
+        return min(ones), math.inf, False
+    if not ones:
+        return max(zeros), math.inf, False
+    lo, hi = max(zeros), min(ones)
+    return (lo + hi) / 2, abs(hi - lo), True
+
+
+EYE_HALF_V = 16e-3        # the slicer bench view's eyes: half their height at the pad
+
+
+def slicer_view(template_text, corner, vddq, slicers):
+    """The analog view (the training hand-off's format) on which the logic searches the slicer
+    bench's trims and references: one seed a DQ.
+
+    template_text: a view whose ZQ, ffe and settle_word_clocks records are kept (its corner,
+    vddq, dac, slicer_offset, slicer_trim and eye records are replaced). slicers: for each DQ
+    (one to eight; the DQs beyond them repeat the last), four dicts with "dac" (the DAC's 64
+    levels referred to the pad, V), "trip" (the trip point measured at the pad at code "code"
+    and the middle trim code) and "trim" (16 values: the trip point's rise at each trim code over
+    the middle code, V). The behavioural slicer decides 1 when vin + offset - trim > dac, so the
+    offset is dac[code] - trip. The eyes at every delay code are centred on the targets at the
+    pad, VDDQ/8 and 3 VDDQ/8, EYE_HALF_V either side (levels 0 from 0 V to VDDQ/8 - EYE_HALF_V,
+    1 from VDDQ/8 + EYE_HALF_V to 3 VDDQ/8 - EYE_HALF_V, 2 from 3 VDDQ/8 + EYE_HALF_V to
+    VDDQ/2): an eye of about the lane's height, so that the logic's searches, which centre each
+    slicer in its eye, centre it on its target, and the references' run of passing codes stays
+    clear of the DAC's ends. A missing or garbled input raises ValueError."""
+    if not (isinstance(vddq, (int, float)) and math.isfinite(vddq) and vddq > 0):
+        raise ValueError(f"vddq {vddq!r} is not a positive number")
+    if not isinstance(corner, str) or not re.fullmatch(r"[a-z0-9_]+", corner):
+        raise ValueError(f"corner {corner!r} is not a name")
+    if not 1 <= len(slicers) <= 8:
+        raise ValueError(f"{len(slicers)} DQs of slicers, one to eight expected")
+    keep = []
+    for line in template_text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if words[0] in ("corner", "vddq", "dac", "slicer_offset", "slicer_trim", "eye", "dq_offset", "dq_trim", "dq_dac"):
+            continue
+        keep.append(line.strip())
+    if not any(line.startswith("zq_r ") for line in keep):
+        raise ValueError("the template view has no zq_r records")
+    out = ["# the slicer bench's view: one seed a DQ (icdqlink.rx.slicer_view); levels at the pad",
+           f"corner {corner}", f"vddq {vddq:.6f}"] + keep
+    rows = list(slicers) + [slicers[-1]] * (8 - len(slicers))
+    for k, dq in enumerate(rows):
+        if len(dq) != 4:
+            raise ValueError(f"DQ {k}: {len(dq)} slicers, four expected")
+        for s, sl in enumerate(dq):
+            try:
+                dac = _finite(sl["dac"], f"DQ {k} slicer {s} DAC")
+                trim = _finite(sl["trim"], f"DQ {k} slicer {s} trim")
+                code, trip = int(sl["code"]), float(sl["trip"])
+            except (KeyError, TypeError) as e:
+                raise ValueError(f"DQ {k} slicer {s}: {e}")
+            if len(dac) != 64 or len(trim) != 16 or not 0 <= code <= 63 or not math.isfinite(trip):
+                raise ValueError(f"DQ {k} slicer {s}: 64 DAC levels, 16 trim values, a code 0..63 and a finite trip expected")
+            out.append(f"dq_offset {k} {s} {dac[code] - trip:.7f}")
+            out += [f"dq_trim {k} {s} {c} {v:.7f}" for c, v in enumerate(trim)]
+            out += [f"dq_dac {k} {s} {c} {v:.7f}" for c, v in enumerate(dac)]
+    first = rows[0][0]
+    out += [f"dac {c} {v:.7f}" for c, v in enumerate(first["dac"])]
+    out += [f"slicer_offset {s} 0.0" for s in range(4)]
+    h, lo, hi = EYE_HALF_V, vddq / 8, 3 * vddq / 8
+    eye = " ".join(f"{v:.7f}" for v in (0.0, lo - h, lo + h, hi - h, hi + h, vddq / 2))
+    out += [f"eye {d} {s} {eye}" for d in range(64) for s in range(4)]
+    return "\n".join(out) + "\n"

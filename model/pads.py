@@ -39,11 +39,11 @@ def deck(ctx, codes):
             lines.append(f"x{group}t{k} {top} {bot} {gates} 0 driver_leg3")
     lines += ["xttx ptx lo lo lo lo lo lo 0 termination"]
     for s in range(4):
-        lines.append(f"xstx{s} ptx vref ckb qt{s} qtb{s} vdd 0 strongarm")
+        lines.append(f"xstx{s} ptx vref ckb vdd 0 0 0 qt{s} qtb{s} vdd 0 strongarm")
     # receiving pad
     lines.append("xtrx prx hi hi hi hi hi hi 0 termination")
     for s in range(4):
-        lines.append(f"xsrx{s} prx vref ckb qr{s} qrb{s} vdd 0 strongarm")
+        lines.append(f"xsrx{s} prx vref ckb vdd 0 0 0 qr{s} qrb{s} vdd 0 strongarm")
     for k in range(7):
         lines += [f"xbu{k} vddq prx lo lo lo lo lo 0 driver_leg", f"xbd{k} prx 0 lo lo lo lo lo 0 driver_leg"]
     # one .ac for both frequencies, points 0 and 3 of `dec 1` (one operating point; an .op and an

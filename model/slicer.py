@@ -106,7 +106,7 @@ def deck(ctx, dac, codes):
         for k, (tag, phase, ref) in enumerate(group):
             b = k // 2
             lines += [f"cwi{tag} i{tag} 0 {{cwire*cscale}}",
-                      f"xs{tag} i{tag} {ref} {clock}{b} q{tag} qb{tag} vdd 0 strongarm",
+                      f"xs{tag} i{tag} {ref} {clock}{b} vdd 0 0 0 q{tag} qb{tag} vdd 0 strongarm",
                       f"cwq{tag} q{tag} 0 {{cwire*cscale}}", f"cwqb{tag} qb{tag} 0 {{cwire*cscale}}"]
     stop = T0 + PERIOD + PERIOD / 2 + T_READ + 10e-12
     probes = [f"v(q{t})" for t in tags] + ["v(cke0)", "v(cko0)"]
@@ -223,7 +223,7 @@ def noise_deck(ctx, thr):
     lines = ["* noise at the slicer input (model/slicer.py); no KLU", *ctx.includes("pad_esd"),
              "vvdd vdd 0 {vdd}", f"vcm scm 0 dc {thr:.7f} ac 1", "rcm scm pad 25", "xpad pad 0 pad_esd",
              "cwcm pad 0 {cwire*cscale}", f"vref sref 0 dc {thr:.7f}", "rref sref inn 25", "cwinn inn 0 {cwire*cscale}",
-             "vck ckb 0 0", "xs pad inn ckb q qb vdd 0 strongarm", "cwq q 0 {cwire*cscale}", "cwqb qb 0 {cwire*cscale}",
+             "vck ckb 0 0", "xs pad inn ckb vdd 0 0 0 q qb vdd 0 strongarm", "cwq q 0 {cwire*cscale}", "cwqb qb 0 {cwire*cscale}",
              ".control", "noise v(pad) vcm dec 40 1e6 4e12", "setplot noise1", "set wr_singlescale",
              "set wr_vecnames", "wrdata slicer_noise.waves.txt onoise_spectrum", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -87,7 +87,7 @@ def deck(ctx, dac_codes):
             pins.append(f"d{s}_{b}")
         lines += [f"xdac{s} {' '.join(pins)} vr{s} vdd vddq 0 refdac6", f"cwvr{s} vr{s} 0 {{cwire*cscale}}"]
     for s, (ref, clock) in enumerate((("vr0", "cke_b"), ("vr1", "cko_b"), ("vr23", "cke_b"), ("vr23", "cko_b"))):
-        lines += [f"xs{s} pad {ref} {clock} q{s} qb{s} vdd 0 strongarm",
+        lines += [f"xs{s} pad {ref} {clock} vdd 0 0 0 q{s} qb{s} vdd 0 strongarm",
                   f"cwq{s} q{s} 0 {{cwire*cscale}}", f"cwqb{s} qb{s} 0 {{cwire*cscale}}"]
     probes = ["v(sck)", "v(sckb)", "v(cke_b)", "v(cko_b)", "v(vr0)", "v(vr1)", "v(prp)", "v(prn)"] + \
         [f"v({n})" for n in NODES]

@@ -6,7 +6,7 @@
 // Per DQ k: tx_h/tx_l[8k +: 8] to the serializer's rails h and l (bit 0 leaves first), at
 // 2 GHz; rx_q[16k +: 16], the deserializer's 2 GHz word q15..q0.
 // Codes: ref_code[24k + 6s +: 6] for DQ k slicer s (0 low even, 1 low odd, 2 high even,
-// 3 high odd), delay_code (the strobe delay line of the byte), zq_a..zq_d (the driver legs of
+// 3 high odd), trim_code[16k + 4s +: 4] (the same slicer's own trim), delay_code (the strobe delay line of the byte), zq_a..zq_d (the driver legs of
 // every DQ and the replica).
 //
 // Registers (6-bit address, 16-bit data; writes with reg_we, reads registered: reg_rdata
@@ -27,6 +27,8 @@
 //   0x10+2k REFA RW  DQ k: [5:0] slicer 0, [13:8] slicer 1 (reset 14, 14)
 //   0x11+2k REFB RW  DQ k: [5:0] slicer 2, [13:8] slicer 3 (reset 40, 40)
 //   0x20+k  ERR  R   DQ k's error counter (bit errors and invalid symbols, saturating)
+//   0x28+k  TRIM RW  DQ k: [3:0] slicer 0, [7:4] slicer 1, [11:8] slicer 2, [15:12] slicer 3
+//                    (each slicer's own trim; reset 8, the middle code)
 // A write to a code register while the ZQ sequencer or the training runs is ignored.
 // Commands: ZQ and training start only when neither runs and the byte is not idle; idle
 // entry only when neither runs; idle exit only when idle.
@@ -45,6 +47,7 @@ module dq_byte (
   output logic [63:0]  tx_l,
   input  logic [127:0] rx_q,
   output logic [191:0] ref_code,
+  output logic [127:0] trim_code,
   output logic [5:0]   delay_code,
   output logic [4:0]   zq_a,
   output logic [4:0]   zq_b,
@@ -76,6 +79,9 @@ module dq_byte (
   logic        tr_delay_we, tr_ref_we_all, tr_ref_we_each;
   logic [5:0]  tr_delay_wd, tr_ref_wd_all;
   logic [191:0] tr_ref_wd;
+  logic        tr_trim_we_all, tr_trim_we_each;
+  logic [3:0]  tr_trim_wd_all;
+  logic [127:0] tr_trim_wd;
   logic [7:0]  locked, word_ok;
   logic [31:0] slicer_err;
   logic [127:0] ones;               // DQ k slicer s's 1 decisions this word at [16k + 4s +: 4]
@@ -104,6 +110,7 @@ module dq_byte (
       zq_d <= 5'd16;
       delay_code <= 6'd32;
       for (int k = 0; k < 8; k++) ref_code[24*k +: 24] <= {6'd40, 6'd40, 6'd14, 6'd14};
+      trim_code <= {32{4'd8}};
       inj_mask <= '0;
       inj_bit <= '0;
     end else begin
@@ -131,6 +138,8 @@ module dq_byte (
       if (host_code_we && reg_addr == 6'h05) delay_code <= reg_wdata[5:0];
       if (tr_ref_we_all) for (int i = 0; i < 32; i++) ref_code[6*i +: 6] <= tr_ref_wd_all;
       if (tr_ref_we_each) ref_code <= tr_ref_wd;
+      if (tr_trim_we_all) for (int i = 0; i < 32; i++) trim_code[4*i +: 4] <= tr_trim_wd_all;
+      if (tr_trim_we_each) trim_code <= tr_trim_wd;
       for (int k = 0; k < 8; k++) begin
         if (host_code_we && reg_addr == 6'(16 + 2 * k)) begin
           ref_code[24*k +: 6] <= reg_wdata[5:0];
@@ -140,6 +149,7 @@ module dq_byte (
           ref_code[24*k + 12 +: 6] <= reg_wdata[5:0];
           ref_code[24*k + 18 +: 6] <= reg_wdata[13:8];
         end
+        if (host_code_we && reg_addr == 6'(40 + k)) trim_code[16*k +: 16] <= reg_wdata;
       end
     end
   end
@@ -191,6 +201,7 @@ module dq_byte (
             if (reg_addr == 6'(16 + 2 * k)) reg_rdata <= {2'd0, ref_code[24*k + 6 +: 6], 2'd0, ref_code[24*k +: 6]};
             if (reg_addr == 6'(17 + 2 * k)) reg_rdata <= {2'd0, ref_code[24*k + 18 +: 6], 2'd0, ref_code[24*k + 12 +: 6]};
             if (reg_addr == 6'(32 + k)) reg_rdata <= err_count[k];
+            if (reg_addr == 6'(40 + k)) reg_rdata <= trim_code[16*k +: 16];
           end
         end
       endcase
@@ -215,6 +226,7 @@ module dq_byte (
     .busy(tr_busy), .done(tr_done), .fail(tr_fail), .align_req(tr_align),
     .delay_we(tr_delay_we), .delay_wd(tr_delay_wd), .ref_we_all(tr_ref_we_all), .ref_wd_all(tr_ref_wd_all),
     .ref_we_each(tr_ref_we_each), .ref_wd(tr_ref_wd),
+    .trim_we_all(tr_trim_we_all), .trim_wd_all(tr_trim_wd_all), .trim_we_each(tr_trim_we_each), .trim_wd(tr_trim_wd),
     .meas_end, .meas_kind, .meas_code, .meas_err);
 
   // each DQ's PRBS7 seed, DQ 0 in the low bits: 7F 35 5A 11 66 2B 4C 07

@@ -1,5 +1,16 @@
 // dq_train: strobe-delay training and the per-slicer reference search of the byte.
 //
+//  0. The slicers' own trims, before any reference: every one of the 32 slicers' trim codes
+//     steps 0..15 together at the present delay and references, each slicer judged alone by
+//     the ones-density count of step 2 (no lock needed). The trim raises a slicer's trip point
+//     as its code rises, so the count falls: below its eye the count lies above the band, in
+//     its eye within it, above its eye below it. Each slicer's trim is set to the middle of
+//     the codes from the first whose count is at or under the band's top (lo) to the last whose
+//     count is at or over the band's bottom (hi), (lo + hi + 1)/2: the middle of its eye's run
+//     of codes where there is one, the code where its count crosses the band where the eye is
+//     closed at this delay, 15 where every code leaves the trip point below the eye (a trim
+//     beyond its range: the reference takes the rest) and 0 where every code leaves it above.
+//     The steps below then search the delay and the references at these trims.
 // Each checker measurement sets a code, waits SETTLE word clocks (the code reaches the analog
 // block and the words sampled before it leave the receive pipeline), then watches MEAS words:
 // a slicer fails the code when any of its decisions differs from the level the locked PRBS7
@@ -64,9 +75,13 @@ module dq_train #(
   output logic [5:0]   ref_wd_all,
   output logic         ref_we_each,
   output logic [191:0] ref_wd,
+  output logic         trim_we_all,
+  output logic [3:0]   trim_wd_all,
+  output logic         trim_we_each,
+  output logic [127:0] trim_wd,      // DQ k slicer s at bits 16k + 4s +: 4
   // one pulse at the end of each measurement, for the bench's trace
   output logic         meas_end,
-  output logic [1:0]   meas_kind,    // 0 delay, 1 reference, 2 density scan (a code failed: not in band)
+  output logic [1:0]   meas_kind,    // 0 delay, 1 reference, 2 density scan or trim (a code failed: not in band)
   output logic [5:0]   meas_code,
   output logic [31:0]  meas_err
 );
@@ -75,7 +90,8 @@ module dq_train #(
   localparam int NSCAN = 23;                       // delay codes of the coarse pass: d0, d0 -+ 3, ..., d0 -+ 33
   localparam int NFINE = 64;                       // of the fine pass: d0, d0 -+ 1, ..., d0 + 31, d0 - 32
 
-  typedef enum logic [3:0] {T_IDLE, T_LSET, T_LWAIT, T_SSET, T_SMEAS, T_DSET, T_DMEAS, T_RSET, T_RMEAS, T_VER} tst_t;
+  typedef enum logic [3:0] {T_IDLE, T_KSET, T_KMEAS, T_LSET, T_LWAIT, T_SSET, T_SMEAS, T_DSET, T_DMEAS, T_RSET, T_RMEAS,
+                            T_VER} tst_t;
   tst_t st;
   logic [7:0]  cnt;
   logic [5:0]  tries;         // the scan's delay code index, 0..NSCAN-1 (coarse), 0..NFINE-1 (fine)
@@ -100,6 +116,9 @@ module dq_train #(
   logic [31:0][7:0] n1_now;   // with this word's
   logic [31:0] in_band, below; // below: the count under the band (the code above the eye)
   logic [31:0] below_seen;    // below at this or an earlier code of the present delay
+  logic [31:0][3:0] tlo, thi; // the trim search's first code at or under the band's top, last at or over its bottom
+  logic [31:0] tlo_seen;
+  logic [31:0] over_top, under_bottom;   // this code's count: above the band's top, below its bottom
 
   always @* begin
     m = 6'((7'(tries) + 7'd1) >> 1);                              // 0, 1, 1, 2, 2, ..., 32
@@ -119,6 +138,9 @@ module dq_train #(
     assign in_band[i] = (n1_now[i] >= 8'(BAND - TOL)) && (n1_now[i] <= 8'(BAND + 1 + TOL));
     assign below[i] = n1_now[i] < 8'(BAND - TOL);
     assign ref_wd[6*i +: 6] = 6'((7'(lo[i]) + 7'(hi[i]) + 7'd1) >> 1);
+    assign over_top[i] = n1_now[i] > 8'(BAND + 1 + TOL);
+    assign under_bottom[i] = n1_now[i] < 8'(BAND - TOL);
+    assign trim_wd[4*i +: 4] = 4'((5'(tlo[i]) + 5'(thi[i]) + 5'd1) >> 1);
   end
 
   always_ff @(posedge clk) begin
@@ -140,6 +162,12 @@ module dq_train #(
       seen <= '0;
       closed <= '0;
       below_seen <= '0;
+      tlo <= '0;
+      thi <= '0;
+      tlo_seen <= '0;
+      trim_we_all <= 1'b0;
+      trim_wd_all <= '0;
+      trim_we_each <= 1'b0;
       n1 <= '0;
       second <= 1'b0;
       busy <= 1'b0;
@@ -160,6 +188,8 @@ module dq_train #(
       delay_we <= 1'b0;
       ref_we_all <= 1'b0;
       ref_we_each <= 1'b0;
+      trim_we_all <= 1'b0;
+      trim_we_each <= 1'b0;
       meas_end <= 1'b0;
       cnt <= cnt + 8'd1;
       case (st)
@@ -173,10 +203,52 @@ module dq_train #(
           tries <= '0;
           fine <= 1'b0;
           cnt <= '0;
-          st <= T_LSET;
+          code <= '0;
+          st <= T_KSET;
+        end
+        // ---- the slicers' own trims (step 0): every trim at `code`, the count of ones
+        T_KSET: begin
+          if (cnt == 8'd0) begin
+            trim_we_all <= 1'b1;
+            trim_wd_all <= code[3:0];
+            if (code == 6'd0) begin
+              tlo <= {32{4'd15}};
+              thi <= '0;
+              tlo_seen <= '0;
+            end
+          end
+          if (cnt == 8'(SETTLE)) begin
+            cnt <= '0;
+            st <= T_KMEAS;
+          end
+        end
+        T_KMEAS: begin
+          n1 <= n1_now;
+          if (cnt == 8'(DWORDS - 1)) begin
+            meas_end <= 1'b1;
+            meas_kind <= 2'd2;
+            meas_code <= code;
+            meas_err <= over_top | under_bottom;
+            for (int i = 0; i < 32; i++) begin
+              if (!over_top[i] && !tlo_seen[i]) begin
+                tlo[i] <= code[3:0];
+                tlo_seen[i] <= 1'b1;
+              end
+              if (!under_bottom[i]) thi[i] <= code[3:0];
+            end
+            cnt <= '0;
+            if (code == 6'd15) begin
+              code <= '0;
+              st <= T_LSET;
+            end else begin
+              code <= code + 6'd1;
+              st <= T_KSET;
+            end
+          end
         end
         T_LSET: begin                       // after a scan: its references; then restart the hunt
           if (cnt == 8'd0 && scanned) ref_we_each <= 1'b1;
+          if (cnt == 8'd0 && !scanned) trim_we_each <= 1'b1;   // after the trim search: its trims
           if (cnt == 8'(SETTLE)) begin
             align_req <= 1'b1;
             cnt <= '0;

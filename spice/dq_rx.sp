@@ -4,6 +4,8 @@
 * Topology:
 * - xterm: the segmented 50 ohm termination from the pad to vss (term5..term0 at vdd: all on).
 * - xdac0..xdac3: one refdac6 for each slicer (codes ref0..ref3, MSB first), outputs vr0..vr3.
+* - Each slicer's own trim, trimS_3..trimS_0 for slicer S (MSB first; 8, the middle code, at
+*   nominal): the code that the logic's search sets before the references (strongarm's comment).
 * - xck (rx_ckbuf): cke_b = not ck8 and cko_b = not ck8_b clock the slicers; ckd = not ck8
 *   (three inverters) is the shift clock of the 1:4s; ckr = not ck8_b (three inverters, the
 *   same phase half a cycle later) clocks the odd slicers' retiming flip-flops; ckt = not ck8_b
@@ -57,6 +59,7 @@
 + ref0_5 ref0_4 ref0_3 ref0_2 ref0_1 ref0_0 ref1_5 ref1_4 ref1_3 ref1_2 ref1_1 ref1_0
 + ref2_5 ref2_4 ref2_3 ref2_2 ref2_1 ref2_0 ref3_5 ref3_4 ref3_3 ref3_2 ref3_1 ref3_0
 + term5 term4 term3 term2 term1 term0
++ trim0_3 trim0_2 trim0_1 trim0_0 trim1_3 trim1_2 trim1_1 trim1_0 trim2_3 trim2_2 trim2_1 trim2_0 trim3_3 trim3_2 trim3_1 trim3_0
 + q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
 + vdd vddq vss
 xterm pad term5 term4 term3 term2 term1 term0 vss termination
@@ -66,10 +69,10 @@ xdac2 ref2_5 ref2_4 ref2_3 ref2_2 ref2_1 ref2_0 vr2 vdd vddq vss refdac6
 xdac3 ref3_5 ref3_4 ref3_3 ref3_2 ref3_1 ref3_0 vr3 vdd vddq vss refdac6
 xck ck8 ck8_b ck2r cke_b cko_b ckd ckr ckt ck2i vdd vss rx_ckbuf
 xrk ck2 ckt ck2r vdd vss tspc_dff
-xsa0 pad vr0 cke_b d0 d0_b vdd vss strongarm
-xsa1 pad vr1 cko_b d1 d1_b vdd vss strongarm
-xsa2 pad vr2 cke_b d2 d2_b vdd vss strongarm
-xsa3 pad vr3 cko_b d3 d3_b vdd vss strongarm
+xsa0 pad vr0 cke_b trim0_3 trim0_2 trim0_1 trim0_0 d0 d0_b vdd vss strongarm
+xsa1 pad vr1 cko_b trim1_3 trim1_2 trim1_1 trim1_0 d1 d1_b vdd vss strongarm
+xsa2 pad vr2 cke_b trim2_3 trim2_2 trim2_1 trim2_0 d2 d2_b vdd vss strongarm
+xsa3 pad vr3 cko_b trim3_3 trim3_2 trim3_1 trim3_0 d3 d3_b vdd vss strongarm
 xrt1 d1 ckr r1 vdd vss tspc_dff
 xrt3 d3 ckr r3 vdd vss tspc_dff
 xds0 d0 ckd ck4 ck2i q3 q2 q1 q0 vdd vss tspc_deser4

@@ -17,7 +17,13 @@
 //    (1 low, 3 high) for an even k and the even-phase ones (0, 2) for an odd k; each takes vin
 //    from the view's eye record at the present delay code for the level sent, its least or its
 //    greatest value by one pseudo-random bit a symbol (xorshift32 from the seed), and decides
-//    1 when vin + slicer_offset > dac(its reference code). The bits go to q15..q0 in the
+//    1 when vin + slicer_offset - trim(its trim code) > dac(its reference code): trim(c), the
+//    rise of the slicer's trip point at its own trim code c against the middle code 8, is the
+//    view's slicer_trim record, or 0 where the view has none (the model's views: its slicer has
+//    no offset to trim, and the logic then keeps the middle code). The slicer bench's
+//    views give each DQ k its own slicers (dq_offset K S V, dq_trim K S CODE V, dq_dac K S CODE V:
+//    offset, trim table and DAC levels of DQ k's slicer s), which replace slicer_offset,
+//    slicer_trim and dac for that slicer. The bits go to q15..q0 in the
 //    receive half's order (low bits q7 q3 q6 q2 q5 q1 q4 q0, high bits q15 q11 q14 q10 q13 q9
 //    q12 q8, for symbols 0..7).
 // Clocks: clk2 2 GHz, clk 1 GHz, rising edges together; time unit 1 ps. Inputs to the logic
@@ -48,6 +54,7 @@ module lane_env;
   wire  [63:0]  tx_h, tx_l;
   logic [127:0] rx_q = '0;
   wire  [191:0] ref_code;
+  wire  [127:0] trim_code;
   wire  [5:0]   delay_code;
   wire  [4:0]   zq_a, zq_b, zq_c, zq_d;
   wire  [1:0]   zq_vref_sel;
@@ -57,11 +64,11 @@ module lane_env;
 
   dq_byte dut (
     .clk, .clk2, .rst, .reg_addr, .reg_wdata, .reg_we, .reg_rdata, .tx_h, .tx_l, .rx_q,
-    .ref_code, .delay_code, .zq_a, .zq_b, .zq_c, .zq_d, .zq_vref_sel, .zq_cal_en, .zq_pu_a,
+    .ref_code, .trim_code, .delay_code, .zq_a, .zq_b, .zq_c, .zq_d, .zq_vref_sel, .zq_cal_en, .zq_pu_a,
     .zq_pu_a2, .zq_pu_b, .zq_pd_c2, .zq_pd_d, .zq_ck, .zq_out, .status);
 
   // every output bit of the logic, for the reset test
-  wire [380:0] all_outputs = {reg_rdata, tx_h, tx_l, ref_code, delay_code, zq_a, zq_b, zq_c, zq_d,
+  wire [508:0] all_outputs = {reg_rdata, tx_h, tx_l, ref_code, trim_code, delay_code, zq_a, zq_b, zq_c, zq_d,
                               zq_vref_sel, zq_cal_en, zq_pu_a, zq_pu_a2, zq_pu_b, zq_pd_c2, zq_pd_d,
                               zq_ck, status};
 
@@ -80,6 +87,10 @@ module lane_env;
   bit    zq_r_seen [0:3][0:3][0:31];
   real   dac [0:63];
   real   sl_off [0:3];
+  real   sl_trim [0:3][0:15];           // the trip point's rise at each trim code against code 8
+  real   dq_off [0:7][0:3];             // per DQ (the slicer bench's views); else sl_off, sl_trim, dac
+  real   dq_trim [0:7][0:3][0:15];
+  real   dq_dac [0:7][0:3][0:63];
   real   eye [0:63][0:3][0:5];          // code, slicer, v0min v0max v1min v1max v2min v2max
   int    ffe, settle_words;
   bit    view_train;                    // the view holds the train-mode records
@@ -122,7 +133,11 @@ module lane_env;
     int fd, n, line_no, code, s, st, lg;
     string line, key, a1, a2, extra;
     real x, v[0:5];
-    int n_corner, n_vddq, n_ref, n_off, n_ffe, n_settle;
+    int n_corner, n_vddq, n_ref, n_off, n_ffe, n_settle, k;
+    bit trim_seen [0:3][0:15];
+    bit dqo_seen [0:7][0:3];
+    bit dqt_seen [0:7][0:3][0:15];
+    bit dqd_seen [0:7][0:3][0:63];
     bit vref_seen [0:3];
     bit dac_seen [0:63];
     bit off_seen [0:3];
@@ -131,6 +146,12 @@ module lane_env;
     for (int i = 0; i < 4; i++) begin vref_seen[i] = 0; off_seen[i] = 0; end
     for (int i = 0; i < 64; i++) begin dac_seen[i] = 0; for (int j = 0; j < 4; j++) eye_seen[i][j] = 0; end
     for (int i = 0; i < 4; i++) for (int j = 0; j < 4; j++) for (int c = 0; c < 32; c++) zq_r_seen[i][j][c] = 0;
+    for (int i = 0; i < 4; i++) for (int c = 0; c < 16; c++) trim_seen[i][c] = 0;
+    for (int q = 0; q < 8; q++) for (int i = 0; i < 4; i++) begin
+      dqo_seen[q][i] = 0;
+      for (int c = 0; c < 16; c++) dqt_seen[q][i][c] = 0;
+      for (int c = 0; c < 64; c++) dqd_seen[q][i][c] = 0;
+    end
     fd = $fopen(path, "r");
     if (fd == 0) view_fail(path, 0, "cannot open the file");
     line_no = 0;
@@ -191,6 +212,32 @@ module lane_env;
         if (off_seen[s]) view_fail(path, line_no, "slicer_offset repeated");
         off_seen[s] = 1;
         sl_off[s] = x;
+      end else if (key == "slicer_trim") begin
+        n = $sscanf(line, "%s %d %d %f %s", key, s, code, x, extra);
+        if (n != 4 || s < 0 || s > 3 || code < 0 || code > 15) view_fail(path, line_no, "slicer_trim: slicer 0..3, code 0..15 and a voltage expected");
+        if (trim_seen[s][code]) view_fail(path, line_no, "slicer_trim repeated");
+        trim_seen[s][code] = 1;
+        sl_trim[s][code] = x;
+      end else if (key == "dq_offset") begin
+        n = $sscanf(line, "%s %d %d %f %s", key, k, s, x, extra);
+        if (n != 4 || k < 0 || k > 7 || s < 0 || s > 3) view_fail(path, line_no, "dq_offset: DQ 0..7, slicer 0..3 and a voltage expected");
+        if (dqo_seen[k][s]) view_fail(path, line_no, "dq_offset repeated");
+        dqo_seen[k][s] = 1;
+        dq_off[k][s] = x;
+      end else if (key == "dq_trim") begin
+        n = $sscanf(line, "%s %d %d %d %f %s", key, k, s, code, x, extra);
+        if (n != 5 || k < 0 || k > 7 || s < 0 || s > 3 || code < 0 || code > 15)
+          view_fail(path, line_no, "dq_trim: DQ 0..7, slicer 0..3, code 0..15 and a voltage expected");
+        if (dqt_seen[k][s][code]) view_fail(path, line_no, "dq_trim repeated");
+        dqt_seen[k][s][code] = 1;
+        dq_trim[k][s][code] = x;
+      end else if (key == "dq_dac") begin
+        n = $sscanf(line, "%s %d %d %d %f %s", key, k, s, code, x, extra);
+        if (n != 5 || k < 0 || k > 7 || s < 0 || s > 3 || code < 0 || code > 63)
+          view_fail(path, line_no, "dq_dac: DQ 0..7, slicer 0..3, code 0..63 and a voltage expected");
+        if (dqd_seen[k][s][code]) view_fail(path, line_no, "dq_dac repeated");
+        dqd_seen[k][s][code] = 1;
+        dq_dac[k][s][code] = x;
       end else if (key == "eye") begin
         n = $sscanf(line, "%s %d %d %f %f %f %f %f %f %s", key, code, s, v[0], v[1], v[2], v[3], v[4], v[5], extra);
         if (n != 9 || code < 0 || code > 63 || s < 0 || s > 3)
@@ -230,6 +277,27 @@ module lane_env;
       for (int j = 0; j < 4; j++) if (!eye_seen[i][j]) view_train = 0;
     end
     if (need_train && !view_train) view_fail(path, 0, "a train-mode record (dac, slicer_offset, eye, ffe, settle_word_clocks) missing");
+    // the trim table: the view's, all of it or none; else the default step
+    for (int i = 0; i < 4; i++) begin
+      n = 0;
+      for (int c = 0; c < 16; c++) n += trim_seen[i][c];
+      if (n != 0 && n != 16) view_fail(path, 0, "slicer_trim: a slicer with some of its 16 codes, not all");
+      for (int c = 0; c < 16; c++) if (n == 0) sl_trim[i][c] = 0.0;
+    end
+    // per-DQ slicers: a DQ's slicer has all three records, complete, or none
+    for (int q = 0; q < 8; q++) for (int i = 0; i < 4; i++) begin
+      int nt, nd;
+      nt = 0; nd = 0;
+      for (int c = 0; c < 16; c++) nt += dqt_seen[q][i][c];
+      for (int c = 0; c < 64; c++) nd += dqd_seen[q][i][c];
+      if (dqo_seen[q][i] || nt || nd) begin
+        if (!dqo_seen[q][i] || nt != 16 || nd != 64) view_fail(path, 0, "dq_offset, dq_trim and dq_dac: a DQ's slicer with some, not all");
+      end else begin
+        dq_off[q][i] = sl_off[i];
+        for (int c = 0; c < 16; c++) dq_trim[q][i][c] = sl_trim[i][c];
+        for (int c = 0; c < 64; c++) dq_dac[q][i][c] = dac[c];
+      end
+    end
     view_count++;
     $display("view %s: corner %s, vddq %0.4f V, zq_ref %0.1f ohm", path, view_corner, vddq, zq_ref_ohm);
   endtask
@@ -372,7 +440,7 @@ module lane_env;
   // or the view changes, so the decisions are those of the comparison made symbol by symbol.
   logic [7:0]   dlo [0:7][0:5];
   logic [7:0]   dhi [0:7][0:5];
-  logic [197:0] dec_codes = 'x;      // the delay and reference codes the masks were made at
+  logic [325:0] dec_codes = 'x;      // the delay, reference and trim codes the masks were made at
   int           dec_view = -1;
 
   always @(posedge clk2) begin : channel
@@ -382,13 +450,14 @@ module lane_env;
     logic [127:0] q_all;
     logic d [0:3];
     dcode = delay_code;
-    if (view_train && (dec_view != view_count || {delay_code, ref_code} !== dec_codes)) begin
+    if (view_train && (dec_view != view_count || {delay_code, ref_code, trim_code} !== dec_codes)) begin
       for (k = 0; k < 8; k++) for (j = 0; j < 6; j++) begin
-        for (s = 0; s < 4; s++) d[s] = (eye[dcode][s][j] + sl_off[s] > dac[ref_code[24*k + 6*s +: 6]]);
+        for (s = 0; s < 4; s++)
+          d[s] = (eye[dcode][s][j] + dq_off[k][s] - dq_trim[k][s][trim_code[16*k + 4*s +: 4]] > dq_dac[k][s][ref_code[24*k + 6*s +: 6]]);
         dlo[k][j] = ({8{d[1]}} & 8'h55) | ({8{d[0]}} & 8'hAA);
         dhi[k][j] = ({8{d[3]}} & 8'h55) | ({8{d[2]}} & 8'hAA);
       end
-      dec_codes = {delay_code, ref_code};
+      dec_codes = {delay_code, ref_code, trim_code};
       dec_view = view_count;
     end
     for (k = 0; k < 8; k++) begin
@@ -481,7 +550,7 @@ module lane_env;
   // Reset for `n` word clocks; returns the output bits that are X or Z at the end of reset or
   // four word clocks after its release.
   task automatic do_reset(int n, output int unknown);
-    logic [380:0] bad;
+    logic [508:0] bad;
     @(posedge clk);
     rst <= 1'b1;
     reg_we <= 1'b0;

@@ -42,16 +42,18 @@
 //    right (the behavioural eye).
 //  - ref_search_error_lsb: |trained code - centre| for each of the 32 slicers, the centre being
 //    the mid-voltage of the slicer's eye at the trained delay ((v0max + v1min)/2 for the low
-//    slicers, (v1max + v2min)/2 for the high ones, plus its offset) as a fractional DAC code
-//    (linear between the view's DAC codes).
+//    slicers, (v1max + v2min)/2 for the high ones, plus its offset, less its trim at the trained
+//    trim code) as a fractional DAC code (linear between the view's DAC codes, extrapolated
+//    from the end step beyond them: a trim search that leaves a slicer's eye out of the DAC's
+//    reach shows as that distance).
 //  - prbs_false_errors: the eight error counters after 64 words (12,288 bits a view) of a clean
 //    loop at the trained codes.
 //  - prbs_missed_errors: 16 single bit errors injected a view (two a DQ, at different payload
 //    bits, three words apart); the sum over DQs of injected minus counted where positive.
 //    Also printed: prbs_extra_errors, counted beyond those injected.
-//  - idle_code_changes: the 37 trained codes in force (4 ZQ, the delay, 32 references) before
-//    idle entry against those after idle exit, on new divider phases; a code that differs
-//    counts one (and 37 if the exit does not complete within 1000 word clocks).
+//  - idle_code_changes: the 69 trained codes in force (4 ZQ, the delay, 32 references, 32 slicer
+//    trims) before idle entry against those after idle exit, on new divider phases; a code that
+//    differs counts one (and 69 if the exit does not complete within 1000 word clocks).
 `timescale 1ps/1ps
 module logic_tb;
   lane_env env();
@@ -80,8 +82,8 @@ module logic_tb;
 
   // ---------------------------------------------------------------- registers
   task automatic register_test(output int errors);
-    logic [5:0]  addr [0:19];
-    logic [15:0] mask [0:19];
+    logic [5:0]  addr [0:27];
+    logic [15:0] mask [0:27];
     logic [15:0] pats [0:1];
     logic [15:0] d;
     pats[0] = 16'h5555;
@@ -91,10 +93,11 @@ module logic_tb;
     addr[2] = 6'h04; mask[2] = 16'h1F1F;
     addr[3] = 6'h05; mask[3] = 16'h003F;
     for (int i = 0; i < 16; i++) begin addr[4 + i] = 6'h10 + 6'(i); mask[4 + i] = 16'h3F3F; end
+    for (int i = 0; i < 8; i++) begin addr[20 + i] = 6'h28 + 6'(i); mask[20 + i] = 16'hFFFF; end
     errors = 0;
     for (int p = 0; p < 2; p++) begin
-      for (int i = 0; i < 20; i++) env.reg_write(addr[i], pats[p] & mask[i]);
-      for (int i = 0; i < 20; i++) begin
+      for (int i = 0; i < 28; i++) env.reg_write(addr[i], pats[p] & mask[i]);
+      for (int i = 0; i < 28; i++) begin
         env.reg_read(addr[i], d);
         if (d !== (pats[p] & mask[i])) begin
           errors++;
@@ -103,27 +106,29 @@ module logic_tb;
       end
     end
     env.reg_write(6'h01, 16'h0003);
+    for (int i = 0; i < 8; i++) env.reg_write(6'h28 + 6'(i), 16'h8888);   // the trims back at their reset code
   endtask
 
   // ---------------------------------------------------------------- the behavioural eyes
-  // slicer s decides level lv right at delay code d for both extremes, with its reference code
-  function automatic bit decides_right(int d, int s, int lv, int code);
+  // DQ k's slicer s decides level lv right at delay code d for both extremes, with its reference
+  // code and its trim code
+  function automatic bit decides_right(int d, int k, int s, int lv, int code, int trim);
     real th;
     bit want;
-    th = env.dac[code] - env.sl_off[s];      // decides 1 when vin > th
+    th = env.dq_dac[k][s][code] - env.dq_off[k][s] + env.dq_trim[k][s][trim];   // decides 1 when vin > th
     want = (s < 2) ? (lv >= 1) : (lv == 2);
     if (want) return env.eye[d][s][2 * lv] > th;
     return env.eye[d][s][2 * lv + 1] <= th;
   endfunction
 
-  function automatic real strobe_centre(logic [191:0] refs);
+  function automatic real strobe_centre(logic [191:0] refs, logic [127:0] trims);
     int run, best, best_start, start;
     bit open;
     run = 0; best = 0; best_start = 0; start = 0;
     for (int d = 0; d < 64; d++) begin
       open = 1;
       for (int k = 0; k < 8; k++) for (int s = 0; s < 4; s++) for (int lv = 0; lv < 3; lv++)
-        if (!decides_right(d, s, lv, refs[24*k + 6*s +: 6])) open = 0;
+        if (!decides_right(d, k, s, lv, refs[24*k + 6*s +: 6], trims[16*k + 4*s +: 4])) open = 0;
       if (open) begin
         if (run == 0) start = d;
         run++;
@@ -134,14 +139,17 @@ module logic_tb;
     return best_start + (best - 1) / 2.0;
   endfunction
 
-  function automatic real ref_centre(int d, int s);
+  // the centre of DQ k's slicer s's eye at delay d as a fractional reference code, at its trim;
+  // a centre beyond the DAC's ends is extrapolated from the end step (so that a trim that left it
+  // out of reach shows as a distance)
+  function automatic real ref_centre(int d, int k, int s, int trim);
     real v;
     v = (s < 2) ? (env.eye[d][s][1] + env.eye[d][s][2]) / 2.0 : (env.eye[d][s][3] + env.eye[d][s][4]) / 2.0;
-    v = v + env.sl_off[s];
-    if (v <= env.dac[0]) return 0.0;
+    v = v + env.dq_off[k][s] - env.dq_trim[k][s][trim];
+    if (v <= env.dq_dac[k][s][0]) return (v - env.dq_dac[k][s][0]) / (env.dq_dac[k][s][1] - env.dq_dac[k][s][0]);
     for (int c = 0; c < 63; c++)
-      if (v < env.dac[c + 1]) return c + (v - env.dac[c]) / (env.dac[c + 1] - env.dac[c]);
-    return 63.0;
+      if (v < env.dq_dac[k][s][c + 1]) return c + (v - env.dq_dac[k][s][c]) / (env.dq_dac[k][s][c + 1] - env.dq_dac[k][s][c]);
+    return 63.0 + (v - env.dq_dac[k][s][63]) / (env.dq_dac[k][s][63] - env.dq_dac[k][s][62]);
   endfunction
 
   // ---------------------------------------------------------------- one view
@@ -153,7 +161,7 @@ module logic_tb;
     logic [5:0] dly;
     real c, err;
     int inj [0:7];
-    logic [255:0] codes_before, codes_after;
+    logic [383:0] codes_before, codes_after;
 
     // The view's own pseudo-random stream (the seed itself for view 0), started 1 ps after a
     // rising edge of the word clock once the channel has sent 16 of its 2 GHz words (more than
@@ -241,15 +249,16 @@ module logic_tb;
       strobe_error = 99.0;
       ref_error = 99.0;
     end else begin
-      c = strobe_centre(env.refs_delay_sweep);
+      c = strobe_centre(env.refs_delay_sweep, env.trim_code);
       err = absr(dly - c);
       if (err > strobe_error) strobe_error = err;
       $display("%s: training %0d word clocks; delay %0d, behavioural centre %0.1f", env.view_corner, took, dly, c);
       for (int k = 0; k < 8; k++) for (int s = 0; s < 4; s++) begin
-        c = ref_centre(dly, s);
+        c = ref_centre(dly, k, s, env.trim_code[16*k + 4*s +: 4]);
         err = absr(refs1[24*k + 6*s +: 6] - c);
         if (err > ref_error) ref_error = err;
-        if (k == 0) $display("%s: slicer %0d reference %0d, centre %0.2f", env.view_corner, s, refs1[6*s +: 6], c);
+        if (k == 0) $display("%s: slicer %0d trim %0d reference %0d, centre %0.2f", env.view_corner, s,
+                             env.trim_code[4*s +: 4], refs1[6*s +: 6], c);
       end
     end
 
@@ -280,16 +289,17 @@ module logic_tb;
     end
 
     // idle entry and exit on new divider phases
-    codes_before = {env.zq_a, env.zq_b, env.zq_c, env.zq_d, env.delay_code, env.ref_code};
+    codes_before = {env.trim_code, env.zq_a, env.zq_b, env.zq_c, env.zq_d, env.delay_code, env.ref_code};
     env.idle_cycle(20, 1000, words, ok);
-    codes_after = {env.zq_a, env.zq_b, env.zq_c, env.zq_d, env.delay_code, env.ref_code};
+    codes_after = {env.trim_code, env.zq_a, env.zq_b, env.zq_c, env.zq_d, env.delay_code, env.ref_code};
     if (!ok) begin
-      idle_changes += 37;
+      idle_changes += 69;
       $display("%s: idle exit not done within 1000 word clocks", env.view_corner);
     end else begin
       for (int i = 0; i < 4; i++) if (codes_before[198 + 5*i +: 5] !== codes_after[198 + 5*i +: 5]) idle_changes++;
       if (codes_before[192 +: 6] !== codes_after[192 +: 6]) idle_changes++;
       for (int i = 0; i < 32; i++) if (codes_before[6*i +: 6] !== codes_after[6*i +: 6]) idle_changes++;
+      for (int i = 0; i < 32; i++) if (codes_before[218 + 4*i +: 4] !== codes_after[218 + 4*i +: 4]) idle_changes++;
       if (words > exit_words_max) exit_words_max = words;
       $display("%s: idle exit: %0d word clocks to the first error-free word", env.view_corner, words);
     end

@@ -4,8 +4,11 @@
 //   +mode=train  ZQ, then strobe-delay training and the reference search, then idle entry and
 //                exit on new divider phases, the word clocks from the exit command to the first
 //                word without error on every DQ counted by the logic (EXITW)
+//   +mode=slicer the slicer bench's search: the references written by the host (+ref_low=N
+//                +ref_high=N, every DQ), then the training (the slicers' own trims, then the
+//                delay and the references), no ZQ and no idle; the codes of all eight DQs
 //   +codes=PATH  the codes file to write (the training hand-off's codes format); the codes of
-//                DQ 0, the lane's DQ
+//                DQ 0, the lane's DQ (in mode slicer: ref K S N and trim K S N of every DQ, and delay)
 //   +trace=PATH  (optional) each training measurement: tag, kind, code, the 32 slicers' fail flags
 //   +seed=N      (optional) the models' pseudo-random seed
 // A failure (a view refused, ZQ or training not done within its bound, training failed, idle
@@ -15,14 +18,17 @@ module train_tb;
   lane_env env();
 
   string view_path, mode, codes_path, trace_path;
-  int fd, unknown, took, seed, exit_words;
+  int fd, unknown, took, seed, exit_words, ref_low, ref_high;
   bit ok;
-  logic [15:0] ca, db, dl, ra, rb, st;
+  logic [15:0] ca, db, dl, ra, rb, st, tr;
 
   initial begin
     if (!$value$plusargs("view=%s", view_path)) begin $display("ERROR: +view=PATH missing"); $fatal(1); end
     if (!$value$plusargs("mode=%s", mode)) begin $display("ERROR: +mode=zq|train missing"); $fatal(1); end
-    if (mode != "zq" && mode != "train") begin $display("ERROR: +mode must be zq or train, not %s", mode); $fatal(1); end
+    if (mode != "zq" && mode != "train" && mode != "slicer") begin
+      $display("ERROR: +mode must be zq, train or slicer, not %s", mode);
+      $fatal(1);
+    end
     if (!$value$plusargs("codes=%s", codes_path)) begin $display("ERROR: +codes=PATH missing"); $fatal(1); end
     if ($value$plusargs("seed=%d", seed)) env.rnd = seed == 0 ? 1 : seed;
     if ($value$plusargs("trace=%s", trace_path)) begin
@@ -30,9 +36,44 @@ module train_tb;
       env.trace_tag = mode;
     end
     env.max_words = 160000;
-    env.load_view(view_path, mode == "train");
+    env.load_view(view_path, mode != "zq");
     env.new_phases();
     env.do_reset(8, unknown);
+
+    if (mode == "slicer") begin
+      if (!$value$plusargs("ref_low=%d", ref_low) || !$value$plusargs("ref_high=%d", ref_high) ||
+          ref_low < 0 || ref_low > 63 || ref_high < 0 || ref_high > 63) begin
+        $display("ERROR: mode slicer needs +ref_low=N and +ref_high=N, codes 0..63");
+        $fatal(1);
+      end
+      for (int k = 0; k < 8; k++) begin
+        env.reg_write(6'h10 + 6'(2 * k), {2'd0, 6'(ref_low), 2'd0, 6'(ref_low)});
+        env.reg_write(6'h11 + 6'(2 * k), {2'd0, 6'(ref_high), 2'd0, 6'(ref_high)});
+      end
+      env.run_train(took, ok);
+      if (!ok) begin $display("ERROR: training not done within its bound"); $fatal(1); end
+      env.reg_read(6'h02, st);
+      if (st[6]) begin $display("ERROR: training failed (no error-free window or no lock)"); $fatal(1); end
+      $display("training: %0d word clocks", took);
+      fd = $fopen(codes_path, "w");
+      if (fd == 0) begin $display("ERROR: cannot write %s", codes_path); $fatal(1); end
+      for (int k = 0; k < 8; k++) begin
+        env.reg_read(6'h10 + 6'(2 * k), ra);
+        env.reg_read(6'h11 + 6'(2 * k), rb);
+        env.reg_read(6'h28 + 6'(k), tr);
+        $fdisplay(fd, "ref %0d 0 %0d", k, ra[5:0]);
+        $fdisplay(fd, "ref %0d 1 %0d", k, ra[13:8]);
+        $fdisplay(fd, "ref %0d 2 %0d", k, rb[5:0]);
+        $fdisplay(fd, "ref %0d 3 %0d", k, rb[13:8]);
+        for (int s = 0; s < 4; s++) $fdisplay(fd, "trim %0d %0d %0d", k, s, tr[4*s +: 4]);
+      end
+      env.reg_read(6'h05, dl);
+      $fdisplay(fd, "delay %0d", dl[5:0]);
+      $fclose(fd);
+      if (env.trace_fd) $fclose(env.trace_fd);
+      $display("codes written to %s", codes_path);
+      $finish;
+    end
 
     env.run_zq(took, ok);
     if (!ok) begin $display("ERROR: ZQ sequence not done within its bound"); $fatal(1); end
@@ -72,6 +113,8 @@ module train_tb;
       $fdisplay(fd, "ref 1 %0d", ra[13:8]);
       $fdisplay(fd, "ref 2 %0d", rb[5:0]);
       $fdisplay(fd, "ref 3 %0d", rb[13:8]);
+      env.reg_read(6'h28, tr);
+      for (int s = 0; s < 4; s++) $fdisplay(fd, "trim %0d %0d", s, tr[4*s +: 4]);
       $fdisplay(fd, "delay %0d", dl[5:0]);
       $fdisplay(fd, "idle_exit_words %0d", exit_words);
     end

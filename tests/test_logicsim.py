@@ -11,7 +11,10 @@ from icdqlink.spice import SpiceError
 
 CASES = Path(__file__).resolve().parent / "cases"
 ZQ_TEXT = "zq_a 13\nzq_b 6\nzq_c 16\nzq_d 17\nzq_fail 0\n"
-TRAIN_TEXT = ZQ_TEXT + "ref 0 16\nref 1 15\nref 2 38\nref 3 39\ndelay 32\nidle_exit_words 14\n"
+TRAIN_TEXT = ZQ_TEXT + "ref 0 16\nref 1 15\nref 2 38\nref 3 39\ntrim 0 8\ntrim 1 3\ntrim 2 15\ntrim 3 0\n" \
+    "delay 32\nidle_exit_words 14\n"
+SLICER_TEXT = "".join(f"ref {k} {s} {10 + k + 20 * (s // 2)}\ntrim {k} {s} {(3 * k + s) % 16}\n"
+                      for k in range(8) for s in range(4)) + "delay 31\n"
 
 
 def test_parse_zq_good():
@@ -22,10 +25,11 @@ def test_parse_train_good_in_any_order():
     lines = TRAIN_TEXT.splitlines()
     codes = logicsim.parse_codes("\n".join(reversed(lines)) + "\n\n", "train")
     assert codes["ref"] == [16, 15, 38, 39]
+    assert codes["trim"] == [8, 3, 15, 0]
     assert (codes["delay"], codes["idle_exit_words"], codes["zq_d"]) == (32, 14, 17)
 
 
-@pytest.mark.parametrize("drop", ["zq_a", "zq_fail", "ref 2", "delay", "idle_exit_words"])
+@pytest.mark.parametrize("drop", ["zq_a", "zq_fail", "ref 2", "trim 3", "delay", "idle_exit_words"])
 def test_parse_missing_record(drop):
     text = "\n".join(l for l in TRAIN_TEXT.splitlines() if not l.startswith(drop + " "))
     with pytest.raises(ValueError, match="missing"):
@@ -46,10 +50,31 @@ def test_parse_repeated_record(line):
 @pytest.mark.parametrize("bad, good", [("zq_a x3", "zq_a 13"), ("zq_b 6.0", "zq_b 6"), ("zq_c -1", "zq_c 16"),
                                        ("ref 0 16 1", "ref 0 16"), ("delay", "delay 32"), ("zq_d 32", "zq_d 17"),
                                        ("ref 4 16", "ref 0 16"), ("ref 1 64", "ref 1 15"), ("zq_fail 2", "zq_fail 0"),
-                                       ("delay 64", "delay 32")])
+                                       ("delay 64", "delay 32"), ("trim 0 16", "trim 0 8"), ("trim 4 1", "trim 3 0")])
 def test_parse_garbled_or_out_of_range(bad, good):
     with pytest.raises(ValueError):
         logicsim.parse_codes(TRAIN_TEXT.replace(good, bad), "train")
+
+
+def test_parse_slicer_codes_every_dq():
+    codes = logicsim.parse_codes("\n".join(reversed(SLICER_TEXT.splitlines())), "slicer")
+    assert codes["delay"] == 31
+    assert codes["ref"][(7, 3)] == 37 and codes["ref"][(0, 0)] == 10 and codes["ref"][(5, 1)] == 15
+    assert codes["trim"][(7, 3)] == 8 and codes["trim"][(2, 1)] == 7
+
+
+@pytest.mark.parametrize("edit", [("trim 7 3 8\n", ""), ("ref 0 0 10\n", ""), ("delay 31\n", ""),
+                                  ("trim 7 3 8\n", "trim 7 3 16\n"), ("ref 0 0 10\n", "ref 8 0 10\n"),
+                                  ("ref 0 0 10\n", "ref 0 0 x\n"), ("delay 31\n", "delay 31\ndelay 30\n"),
+                                  ("trim 7 3 8\n", "trim 7 3 8\ntrim 7 3 8\n"), ("delay 31\n", "delay 31\nzq_a 3\n")])
+def test_parse_slicer_codes_refuses_missing_garbled_repeated(edit):
+    with pytest.raises(ValueError):
+        logicsim.parse_codes(SLICER_TEXT.replace(*edit), "slicer")
+
+
+def test_run_slicer_refuses_a_bad_reference_code(tmp_path):
+    with pytest.raises(ValueError):
+        logicsim.run_slicer(tmp_path / "view.txt", tmp_path, 64, 37)
 
 
 def test_parse_unknown_record_and_mode():

@@ -305,3 +305,114 @@ def test_handoff_margins_bad_inputs_fail():
         rx.handoff_margins(T_GRID, data, np.zeros_like(clock), 0.7, 0.0)   # no clock edge
     with pytest.raises(ValueError):
         rx.handoff_margins(T_GRID, data, clock, 0.7, float("nan"))
+
+
+# ---------------------------------------------------------------- decision, sar_trip
+def test_decision_reads_rails_and_leaves_the_middle_open():
+    assert rx.decision(0.69, 0.7) == 1 and rx.decision(0.01, 0.7) == 0 and rx.decision(0.35, 0.7) is None
+    for bad in (float("nan"), "0.7", None):
+        with pytest.raises(ValueError):
+            rx.decision(bad, 0.7)
+    with pytest.raises(ValueError):
+        rx.decision(0.3, 0.0)
+
+
+def sar_record(trip, first=0.096, radix=1.8, last=0.2e-3, start=0.0625):
+    """A successive-approximation record with an ideal slicer of this trip point."""
+    levels, decisions, level, step = [], [], start, first
+    while True:
+        d = 1 if level > trip else 0
+        levels.append(level)
+        decisions.append(d)
+        if step <= last:
+            break
+        level += -step if d else step
+        step /= radix
+    return levels, decisions
+
+
+@pytest.mark.parametrize("trip", [0.0625, 0.0611, 0.0742, -0.05, 0.2])
+def test_sar_trip_known_answers(trip):
+    got, width, inside = rx.sar_trip(*sar_record(trip))
+    assert inside and width <= 0.5e-3
+    assert got == pytest.approx(trip, abs=0.25e-3)
+
+
+def test_sar_trip_catches_a_factor_two_and_a_swapped_sign():
+    lv, d = sar_record(0.070)
+    assert rx.sar_trip([2 * v for v in lv], d)[0] == pytest.approx(0.140, abs=1e-3)
+    # decisions of the opposite polarity (1 below the trip point) give no bracket that holds
+    got, width, _ = rx.sar_trip(lv, [1 - b for b in d])
+    assert width > 0.05 or abs(got - 0.070) > 0.01
+
+
+def test_sar_trip_bracket_and_disagreement():
+    assert rx.sar_trip([0.01, 0.03, 0.02], [0, 1, 0]) == pytest.approx((0.025, 0.01, True))
+    # a level decided 1 below one decided 0: the span of the disagreement, its middle
+    trip, width, inside = rx.sar_trip([0.0200, 0.0203, 0.0210], [1, 0, 1])
+    assert inside and trip == pytest.approx(0.02015) and width == pytest.approx(0.0003)
+    # unresolved decisions are left out
+    assert rx.sar_trip([0.01, 0.5, 0.03], [0, None, 1])[0] == pytest.approx(0.02)
+
+
+def test_sar_trip_beyond_the_range_is_a_bound_both_ways():
+    assert rx.sar_trip([0.1, 0.05, 0.02], [1, 1, 1]) == (0.02, float("inf"), False)
+    assert rx.sar_trip([0.1, 0.15, 0.17], [0, 0, 0]) == (0.17, float("inf"), False)
+
+
+@pytest.mark.parametrize("levels,decisions", [([], []), ([0.1], []), ([0.1, 0.2], [1]), ([0.1, float("nan")], [0, 1]),
+                                              ([0.1, 0.2], [0, 2]), ([0.1, 0.2], [0, True]), ([0.1, 0.2], [None, None])])
+def test_sar_trip_rejects_missing_or_garbled_records(levels, decisions):
+    with pytest.raises(ValueError):
+        rx.sar_trip(levels, decisions)
+
+
+# ---------------------------------------------------------------- slicer_view
+TEMPLATE = "corner tt\nvddq 0.5\nzq_ref_ohm 300\nzq_r C c 0 900\nffe 2\nsettle_word_clocks 6\neye 0 0 0 0 0 0 0 0\ndac 0 0.0\n"
+
+
+def view_slicers(n=1):
+    dac = [c * 0.5 / 128 / 0.77 for c in range(64)]
+    trim = [(c - 8) * 0.004 for c in range(16)]
+    return [[{"dac": dac, "code": 12, "trip": 0.070 + 0.001 * s + 0.01 * k, "trim": trim} for s in range(4)]
+            for k in range(n)]
+
+
+def test_slicer_view_records():
+    text = rx.slicer_view(TEMPLATE, "ss", 0.475, view_slicers(2))
+    lines = text.splitlines()
+    assert "corner ss" in lines and "vddq 0.475000" in lines and "corner tt" not in lines
+    assert "zq_r C c 0 900" in lines and "ffe 2" in lines and "eye 0 0 0 0 0 0 0 0" not in lines
+    dac12 = 12 * 0.5 / 128 / 0.77
+    # offset = dac[code] - trip (decides 1 when vin + offset - trim > dac)
+    assert f"dq_offset 1 3 {dac12 - 0.083:.7f}" in lines
+    assert f"dq_offset 0 0 {dac12 - 0.070:.7f}" in lines
+    # the DQs beyond those given repeat the last
+    assert f"dq_offset 7 3 {dac12 - 0.083:.7f}" in lines
+    assert "dq_trim 0 2 0 -0.0320000" in lines and "dq_trim 0 2 15 0.0280000" in lines
+    assert sum(l.startswith("dq_dac ") for l in lines) == 8 * 4 * 64
+    assert sum(l.startswith("eye ") for l in lines) == 64 * 4
+    # the eyes are centred on the targets VDDQ/8 and 3 VDDQ/8 at the pad
+    e = next(l for l in lines if l.startswith("eye 5 1 ")).split()[3:]
+    v = [float(x) for x in e]
+    assert (v[1] + v[2]) / 2 == pytest.approx(0.475 / 8) and (v[3] + v[4]) / 2 == pytest.approx(3 * 0.475 / 8)
+    assert v[2] - v[1] == pytest.approx(2 * rx.EYE_HALF_V)
+
+
+@pytest.mark.parametrize("change", ["short_dac", "nan_trip", "no_zq", "nine_dqs", "three_slicers", "bad_code"])
+def test_slicer_view_rejects_garbled_inputs(change):
+    sl, template = view_slicers(1), TEMPLATE
+    if change == "short_dac":
+        sl[0][0]["dac"] = sl[0][0]["dac"][:63]
+    elif change == "nan_trip":
+        sl[0][1]["trip"] = float("nan")
+    elif change == "no_zq":
+        template = TEMPLATE.replace("zq_r C c 0 900\n", "")
+    elif change == "nine_dqs":
+        sl = view_slicers(9)
+    elif change == "three_slicers":
+        sl[0] = sl[0][:3]
+    else:
+        sl[0][2]["code"] = 64
+    with pytest.raises(ValueError):
+        rx.slicer_view(template, "tt", 0.5, sl)
