@@ -329,7 +329,10 @@ class Bench:
                     image.symlink_to(self.ctx.folder / "logic_0" / logicsim.IMAGE)
         got = parallel(jobs)
         out = {}
-        for group, codes in zip(groups, got):
+        for g, (group, codes) in enumerate(zip(groups, got)):
+            if codes["fail"]:
+                print(f"slicer bench: the logic's training on view {g} (seeds {group[0]}..{group[-1]}) ended with its "
+                      "failure flag; its codes are measured as they stand", file=sys.stderr)
             for k, seed in enumerate(group):
                 for j in range(4):
                     out[(seed, j)] = (codes["trim"][(k, j)], codes["ref"][(k, j)])

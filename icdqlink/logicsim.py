@@ -15,8 +15,9 @@ Returns {"zq_a": n, "zq_b": n, "zq_c": n, "zq_d": n, "zq_fail": 0|1} and, in mod
 
 run_slicer(view_path, folder, ref_low, ref_high) runs the same image in mode slicer (the
 references written by the host, then the training's trim and reference search, no ZQ) and
-parses its codes file, ref K S N and trim K S N for the eight DQs K and delay N: returns
-{"ref": {(k, s): n}, "trim": {(k, s): n}, "delay": n}, with the same refusals. Raises SpiceError when a tool is
+parses its codes file, ref K S N and trim K S N for the eight DQs K, delay N and fail 0|1 (the
+training's failure flag; its codes stand either way): returns {"ref": {(k, s): n},
+"trim": {(k, s): n}, "delay": n, "fail": 0|1}, with the same refusals. Raises SpiceError when a tool is
 missing, the compile or the run fails (a non-zero exit, an ERROR or FATAL line in its output,
 a run past its bound) or writes no codes file; ValueError when the codes file misses a record,
 repeats one, holds an unknown one, or a garbled or out-of-range value.
@@ -115,9 +116,9 @@ def run_slicer(view_path, folder, ref_low, ref_high):
 
 
 def parse_slicer_codes(text):
-    """The codes of a mode-slicer run: {"ref": {(k, s): n}, "trim": {(k, s): n}, "delay": n}."""
+    """The codes of a mode-slicer run: {"ref": {(k, s): n}, "trim": {(k, s): n}, "delay": n, "fail": f}."""
     found = {"ref": {}, "trim": {}}
-    delay = None
+    delay = fail = None
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words:
@@ -136,15 +137,18 @@ def parse_slicer_codes(text):
             if len(words) != 2 or not _INT.match(words[1]) or int(words[1]) > 63 or delay is not None:
                 raise ValueError(f"codes line {number}: one 'delay N' (0..63) expected, got {line.strip()!r}")
             delay = int(words[1])
+        elif words[0] == "fail":
+            if len(words) != 2 or words[1] not in ("0", "1") or fail is not None:
+                raise ValueError(f"codes line {number}: one 'fail 0|1' expected, got {line.strip()!r}")
+            fail = int(words[1])
         else:
             raise ValueError(f"codes line {number}: unknown record {words[0]!r}")
     need = [(k, s) for k in range(8) for s in range(4)]
     missing = [f"{kind} {k} {s}" for kind in ("ref", "trim") for k, s in need if (k, s) not in found[kind]]
-    if delay is None:
-        missing.append("delay")
+    missing += [name for name, v in (("delay", delay), ("fail", fail)) if v is None]
     if missing:
         raise ValueError(f"codes file: missing {', '.join(missing[:3])}{' ...' if len(missing) > 3 else ''}")
-    found["delay"] = delay
+    found["delay"], found["fail"] = delay, fail
     return found
 
 

@@ -6,7 +6,8 @@
 //                word without error on every DQ counted by the logic (EXITW)
 //   +mode=slicer the slicer bench's search: the references written by the host (+ref_low=N
 //                +ref_high=N, every DQ), then the training (the slicers' own trims, then the
-//                delay and the references), no ZQ and no idle; the codes of all eight DQs
+//                delay and the references), no ZQ and no idle; the codes of all eight DQs, and
+//                fail 0|1 (a training that ended with its failure flag leaves its codes in force)
 //   +codes=PATH  the codes file to write (the training hand-off's codes format); the codes of
 //                DQ 0, the lane's DQ (in mode slicer: ref K S N and trim K S N of every DQ, and delay)
 //   +trace=PATH  (optional) each training measurement: tag, kind, code, the 32 slicers' fail flags
@@ -53,8 +54,9 @@ module train_tb;
       env.run_train(took, ok);
       if (!ok) begin $display("ERROR: training not done within its bound"); $fatal(1); end
       env.reg_read(6'h02, st);
-      if (st[6]) begin $display("ERROR: training failed (no error-free window or no lock)"); $fatal(1); end
-      $display("training: %0d word clocks", took);
+      // a training that ends with its failure flag still leaves its codes in force: the slicer
+      // bench measures the slicers there (the codes file says fail 1)
+      $display("training: %0d word clocks, fail %0d", took, st[6]);
       fd = $fopen(codes_path, "w");
       if (fd == 0) begin $display("ERROR: cannot write %s", codes_path); $fatal(1); end
       for (int k = 0; k < 8; k++) begin
@@ -69,6 +71,7 @@ module train_tb;
       end
       env.reg_read(6'h05, dl);
       $fdisplay(fd, "delay %0d", dl[5:0]);
+      $fdisplay(fd, "fail %0d", st[6]);
       $fclose(fd);
       if (env.trace_fd) $fclose(env.trace_fd);
       $display("codes written to %s", codes_path);

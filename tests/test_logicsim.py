@@ -14,7 +14,7 @@ ZQ_TEXT = "zq_a 13\nzq_b 6\nzq_c 16\nzq_d 17\nzq_fail 0\n"
 TRAIN_TEXT = ZQ_TEXT + "ref 0 16\nref 1 15\nref 2 38\nref 3 39\ntrim 0 8\ntrim 1 3\ntrim 2 15\ntrim 3 0\n" \
     "delay 32\nidle_exit_words 14\n"
 SLICER_TEXT = "".join(f"ref {k} {s} {10 + k + 20 * (s // 2)}\ntrim {k} {s} {(3 * k + s) % 16}\n"
-                      for k in range(8) for s in range(4)) + "delay 31\n"
+                      for k in range(8) for s in range(4)) + "delay 31\nfail 0\n"
 
 
 def test_parse_zq_good():
@@ -58,7 +58,7 @@ def test_parse_garbled_or_out_of_range(bad, good):
 
 def test_parse_slicer_codes_every_dq():
     codes = logicsim.parse_codes("\n".join(reversed(SLICER_TEXT.splitlines())), "slicer")
-    assert codes["delay"] == 31
+    assert codes["delay"] == 31 and codes["fail"] == 0
     assert codes["ref"][(7, 3)] == 37 and codes["ref"][(0, 0)] == 10 and codes["ref"][(5, 1)] == 15
     assert codes["trim"][(7, 3)] == 8 and codes["trim"][(2, 1)] == 7
 
@@ -66,7 +66,8 @@ def test_parse_slicer_codes_every_dq():
 @pytest.mark.parametrize("edit", [("trim 7 3 8\n", ""), ("ref 0 0 10\n", ""), ("delay 31\n", ""),
                                   ("trim 7 3 8\n", "trim 7 3 16\n"), ("ref 0 0 10\n", "ref 8 0 10\n"),
                                   ("ref 0 0 10\n", "ref 0 0 x\n"), ("delay 31\n", "delay 31\ndelay 30\n"),
-                                  ("trim 7 3 8\n", "trim 7 3 8\ntrim 7 3 8\n"), ("delay 31\n", "delay 31\nzq_a 3\n")])
+                                  ("trim 7 3 8\n", "trim 7 3 8\ntrim 7 3 8\n"), ("delay 31\n", "delay 31\nzq_a 3\n"),
+                                  ("fail 0\n", ""), ("fail 0\n", "fail 2\n"), ("fail 0\n", "fail 0\nfail 1\n")])
 def test_parse_slicer_codes_refuses_missing_garbled_repeated(edit):
     with pytest.raises(ValueError):
         logicsim.parse_codes(SLICER_TEXT.replace(*edit), "slicer")
