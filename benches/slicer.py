@@ -178,17 +178,17 @@ class Bench:
         return " ".join([name, inp, inn, ck] + self._bits(trim, self.trim_bits) + [q, qb, "vdd", "0", cell])
 
     def op_deck(self, refs):
-        """Every seed's four DACs at refs[seed][j] (slicers in reset: ck_b high), and one
-        equaliser from a source at the low target, for its DC gain."""
+        """Every seed's four DACs at refs[seed][j]. The slicers are left out: a slicer loads its
+        DAC with a gate only (with and without them the nominal DAC's 64 levels differ by less
+        than 0.1 uV at tt), and 132 slicers with their floating reset nodes made the operating
+        point slow to find."""
         lines = self._head("operating point of the DACs")
         for s in sorted(refs):
             lines.append(self.seed_text[s])
             for j in range(4):
                 dac = SeedCells.name("refdac6", s, j)
-                sa = SeedCells.name("strongarm", s, j)
                 lines += [f"xd{s}_{j} {' '.join(self._bits(refs[s][j], 6))} vr{s}_{j} vdd vddq 0 {dac}",
-                          f"cwvr{s}_{j} vr{s}_{j} 0 {{cwire*cscale}}",
-                          self._slicer(f"xs{s}_{j}", f"vr{s}_{j}", f"vr{s}_{j}", "hi", 0, f"q{s}_{j}", f"qb{s}_{j}", sa)]
+                          f"cwvr{s}_{j} vr{s}_{j} 0 {{cwire*cscale}}"]
         lines += [".control", "op"]
         lines += [f"print v(vr{s}_{j})" for s in sorted(refs) for j in range(4)]
         lines += [".endc", ".end"]
@@ -267,11 +267,10 @@ class Bench:
         return self.gain
 
     def nominal_dac(self):
-        """The nominal refdac6's 64 settled levels (no mismatch), each loaded by a slicer in reset."""
+        """The nominal refdac6's 64 settled levels (no mismatch; no slicer, see op_deck)."""
         lines = self._head("the nominal DAC at every code")
         for c in range(64):
-            lines += [f"xn{c} {' '.join(self._bits(c, 6))} n{c} vdd vddq 0 refdac6",
-                      self._slicer(f"xns{c}", f"n{c}", f"n{c}", "hi", 0, f"nq{c}", f"nqb{c}", "strongarm")]
+            lines.append(f"xn{c} {' '.join(self._bits(c, 6))} n{c} vdd vddq 0 refdac6")
         lines += [".control", "op"] + [f"print v(n{c})" for c in range(64)] + [".endc", ".end"]
         log = self._run("\n".join(lines) + "\n", "slicer_dac")
         found = {int(c): float(v) for c, v in re.findall(r"^v\(n(\d+)\)\s*=\s*(\S+)\s*$", log, re.M)}

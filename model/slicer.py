@@ -12,7 +12,11 @@ inn on its own refdac6 at the code nearest its threshold (VDDQ/8 for 0 and 1, 3 
 source behind 25 ohm (the terminated pad's Thevenin resistance); the run starts from rest with
 each DAC output at its settled level (the flip-flops have no operating point) and the second
 decision is read from q. The offset is where the decisions change: it decides 1 when
-vin + offset > vref.
+vin + offset > vref. A slicer whose decisions do not change within the overdrives (an offset
+beyond +-2 mV, as a mismatch draw gives) is measured again in a transient of its own on a
+successive-approximation input (offset_sar: steps from 96 mV shrinking by 1.8 a cycle to
+0.15 mV, a range of +-216 mV), so that any offset is taken. The slicers' own trims are at the
+middle code, 8, throughout.
 
 Aperture (M. Jeeradit et al., "Characterizing sampling aperture of clocked comparators", 2008
 Symposium on VLSI Circuits, the section on the impulse sensitivity function: the comparator as a linear time-varying system whose
@@ -157,6 +161,80 @@ def offset_from_decisions(overdrive_mv, bits):
     return -0.5e-3 * (overdrive_mv[k - 1] + overdrive_mv[k])
 
 
+SAR_FIRST, SAR_RADIX, SAR_LAST = 0.096, 1.8, 0.15e-3
+SAR_RAMP = (82e-12, 92e-12)               # each step's ramp after the evaluating edge
+SAR_READ = 80e-12                         # q read after the evaluating edge
+
+
+def sar_steps():
+    steps = [SAR_FIRST]
+    while steps[-1] > SAR_LAST:
+        steps.append(steps[-1] / SAR_RADIX)
+    return steps
+
+
+def offset_sar_deck(ctx, dac, codes, slicers):
+    """The slicers given, each on its own DAC at its code and its own successive-approximation
+    input behind 25 ohm: a bench level (an integrator node) that moves after each evaluation, in
+    a 10 ps ramp, down by the step after a 1 and up after a 0 (sar_steps), from the DAC's level."""
+    vdd = ctx.vdd
+    steps = sar_steps()
+    lines = ["* slicer offsets on successive-approximation inputs (model/slicer.py)", *ctx.includes(),
+             "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}"]
+    for ph in (0, 1):
+        pts = ["0 0"]
+        for n, step in enumerate(steps, 1):
+            edge = T0 + n * PERIOD + ph * PERIOD / 2
+            a, b = edge + SAR_RAMP[0], edge + SAR_RAMP[1]
+            rate = step / (b - a - 2e-12)
+            pts += [f"{a:.5e} 0", f"{a + 2e-12:.5e} {rate:.6e}", f"{b - 2e-12:.5e} {rate:.6e}", f"{b:.5e} 0"]
+        lines.append(f"vstep{ph} stp{ph} 0 pwl({' '.join(pts)})")
+    lines += _clocks(ctx, 1)
+    for s in slicers:
+        tag = f"f{s}"
+        clock = "cko0" if PHASE[s] else "cke0"
+        pins = []
+        for b, bit in zip(range(5, -1, -1), decks.code_bits(codes[s], 6)):
+            lines.append(decks.static(f"c{tag}_{b}", bit))
+            pins.append(f"c{tag}_{b}")
+        lines += [f"xd{tag} {' '.join(pins)} r{tag} vdd vddq 0 refdac6", f"cwr{tag} r{tag} 0 {{cwire*cscale}}",
+                  f"csar{tag} l{tag} 0 1", f"bsar{tag} 0 l{tag} i=-v(stp{PHASE[s]})*tanh((v(q{tag})-{vdd / 2:.4f})*40)",
+                  f"ri{tag} l{tag} i{tag} 25", f"cwi{tag} i{tag} 0 {{cwire*cscale}}",
+                  f"xs{tag} i{tag} r{tag} {clock} vdd 0 0 0 q{tag} qb{tag} vdd 0 strongarm",
+                  f"cwq{tag} q{tag} 0 {{cwire*cscale}}", f"cwqb{tag} qb{tag} 0 {{cwire*cscale}}",
+                  f".ic v(r{tag})={dac[codes[s]]:.7f} v(l{tag})={dac[codes[s]]:.7f} v(i{tag})={dac[codes[s]]:.7f}"]
+    stop = T0 + (len(steps) + 1) * PERIOD + PERIOD / 2 + 10e-12
+    probes = " ".join(f"v(lf{s}) v(qf{s})" for s in slicers)
+    lines += [".options minbreak=0.5p", f".tran 0.25p {stop:.4e} 0 1p uic", ".control", "run", "set wr_singlescale",
+              "set wr_vecnames", f"wrdata slicer_sar.waves.txt {probes}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def offset_sar(ctx, dac, codes, slicers):
+    """The offsets (V) of the slicers given, from offset_sar_deck: each slicer's trip point is the
+    midpoint of the narrowest bracket of levels decided 0 and 1 (icdqlink.rx.sar_trip, read at
+    the evaluating edges), and its offset the DAC's level less it (it decides 1 when
+    vin + offset > vref). A trip point beyond the input's range raises SpiceError."""
+    from icdqlink import rx
+    ctx.run(offset_sar_deck(ctx, dac, codes, slicers), "slicer_sar")
+    w = ctx.waves("slicer_sar", [f"v(lf{s})" for s in slicers] + [f"v(qf{s})" for s in slicers])
+    t = w["time"]
+    out = []
+    for s in slicers:
+        edges = [T0 + n * PERIOD + PHASE[s] * PERIOD / 2 for n in range(1, len(sar_steps()) + 1)]
+        levels = [float(np.interp(e, t, w[f"v(lf{s})"])) for e in edges]
+        bits = [decision(float(np.interp(e + SAR_READ, t, w[f"v(qf{s})"])), ctx.vdd) for e in edges]
+        try:
+            trip, width, inside = rx.sar_trip(levels, bits)
+        except ValueError as e:
+            raise SpiceError(f"slicer {s}: {e}")
+        if not inside or width > 1e-3:
+            raise SpiceError(f"slicer {s}: its offset lies beyond the successive-approximation input's range "
+                             f"or its bracket is {1e3 * width:.2f} mV wide")
+        out.append(dac[codes[s]] - trip)
+    return out
+
+
 def fall_time(t, y, level, after):
     a, b = y[:-1] - level, y[1:] - level
     idx = np.nonzero((a > 0) & (b <= 0) & (t[:-1] >= after))[0]
@@ -195,7 +273,12 @@ def measure(ctx, dac, codes):
         for j in range(len(OVERDRIVES_MV)):
             q = float(np.interp(edge + T_READ, t, w[f"v(qo{s}_{j})"]))
             bits.append(decision(q, ctx.vdd))
-        offsets.append(offset_from_decisions(OVERDRIVES_MV, bits))
+        # beyond the overdrives (every decision the same): measured again on its own input
+        offsets.append(None if bits in ([0] * len(bits), [1] * len(bits)) else offset_from_decisions(OVERDRIVES_MV, bits))
+    far = [s for s, o in enumerate(offsets) if o is None]
+    if far:
+        for s, o in zip(far, offset_sar(ctx, dac, codes, far)):
+            offsets[s] = o
     # aperture: the time at which the reference pair's difference reaches 0.1 vdd
     t_ck = fall_time(t, w["v(cke0)"], ctx.vdd / 2, T0 + PERIOD - 30e-12)
     diff = lambda tag: w[f"v(xs{tag}.ap)"] - w[f"v(xs{tag}.an)"]
