@@ -3,9 +3,11 @@
 
 Compiles rtl/ (in the order of rtl/sources.f) with tb/lane_env.sv and tb/logic_tb.sv
 (iverilog -g2012) once, into $SIGNOFF_DIR (or a temporary folder when it is not set), and runs
-that image (vvp) on six analog views of tests/cases: the three hand-written ones (slow, typical,
-fast: views 0 to 2) and the model's three train views (the model's peak-distortion eyes at slow,
-typical and fast, copied from its runs: views 3 to 5). The views are shared out over three vvp
+that image (vvp) on seven analog views of tests/cases: the three hand-written ones (slow, typical,
+fast: views 0 to 2), the model's three train views (the model's peak-distortion eyes at slow,
+typical and fast, copied from its runs: views 3 to 5) and the case of the slicers' own trims
+(view 6, tb/make_views.py: the typical view with offsets beyond the references' reach and a
+trim table, so that the training must set the trims before it can centre the references). The views are shared out over three vvp
 processes that run at once, each in its own subfolder (p0, p1, p2) with its own log
 (logic_tb.log) and training trace (logic_trace.txt); p0 also runs the reset from power-up and
 the register test, once. The bench closes the logic's loops around behavioural analog blocks
@@ -39,11 +41,12 @@ ROWS = ("zq_open_flagged", "zq_code_error_lsb", "ref_search_error_lsb", "strobe_
         "reset_unknown_outputs")
 # the hand-written views, then the model's train views (peak-distortion eyes), slow, typical, fast
 VIEWS = [ROOT / "tests" / "cases" / f"analog_view_{c}.txt" for c in ("ss", "tt", "ff")] + \
-        [ROOT / "tests" / "cases" / f"model_view_train_{c}.txt" for c in ("ss", "tt", "ff")]
+        [ROOT / "tests" / "cases" / f"model_view_train_{c}.txt" for c in ("ss", "tt", "ff")] + \
+        [ROOT / "tests" / "cases" / "analog_view_trim.txt"]
 # the views of each process, by number: each a hand-written view beside one of the model's; p0,
 # which also runs the reset from power-up, the register test and view 0's own ZQ tests, has the
-# model's shortest training (tt)
-GROUPS = ((0, 4), (1, 3), (2, 5))
+# model's shortest training (tt); the trim case goes with the fast views
+GROUPS = ((0, 4), (1, 3), (2, 5, 6))
 PROCESSES = 3             # vvp processes at once
 TB_FILES = ("tb/lane_env.sv", "tb/logic_tb.sv")
 TIMEOUT_S = 1800          # a backstop only: the bench bounds itself by count of word clocks

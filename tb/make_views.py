@@ -23,7 +23,14 @@ the model's train view at ss with the wire load doubled (tests/cases/model_view_
 with one change, every eye voltage set to 0 V (no signal at the receiver, as with an open DQ
 line); every other record is the model's. No delay code and no reference code opens an eye on
 it, so the training must end with its failure flag after trying every delay code.
-Run: python3 tb/make_views.py (writes the four files; they are committed with this script).
+It also writes tests/cases/analog_view_trim.txt, the case of the slicers' own trims: the tt view
+with offsets beyond what the references alone can reach (slicer 1 -70 mV and slicer 2 +60 mV, whose
+eye centres the DAC could only meet below code 0 or at its top code; slicers 0 and 3 +75 and
+-65 mV, within the DAC's reach) and a trim table of every slicer (slicer_trim: the trip point's
+rise at each trim code over the middle code), typed here after the shape of the strongarm's
+nominal table at tt in the slicer bench (monotonic, uneven steps, -48.5 to +21.6 mV). The
+training must move slicer 1's trim down and slicer 2's up before it can centre their references.
+Run: python3 tb/make_views.py (writes the five files; they are committed with this script).
 """
 import math
 from pathlib import Path
@@ -103,6 +110,27 @@ def noeye_view(text):
     return "\n".join(lines) + "\n"
 
 
+TRIM_VIEW = ROOT / "tests" / "cases" / "analog_view_trim.txt"
+TRIM_OFFSETS = (0.075, -0.070, 0.060, -0.065)
+TRIM_TABLE_MV = (-48.5, -46.6, -41.8, -40.1, -28.8, -26.9, -22.7, -21.2, 0.0, 2.0, 5.1, 6.7, 15.3, 17.3, 20.3, 21.6)
+
+
+def trim_view(text):
+    """The tt view `text` with TRIM_OFFSETS and the trim table TRIM_TABLE_MV for every slicer."""
+    lines = ["# The case of the slicers' own trims, written by tb/make_views.py from the hand-written tt view:",
+             "# offsets beyond the references' reach for slicers 1 and 2, and a trim table for every slicer.",
+             "#"]
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == "#":
+            continue
+        if words and words[0] == "slicer_offset":
+            line = f"slicer_offset {words[1]} {TRIM_OFFSETS[int(words[1])]:.4f}"
+        lines.append(line)
+    lines += [f"slicer_trim {s} {c} {v / 1e3:.5f}" for s in range(4) for c, v in enumerate(TRIM_TABLE_MV)]
+    return "\n".join(lines) + "\n"
+
+
 def main():
     for corner in CORNERS:
         path = ROOT / "tests" / "cases" / f"analog_view_{corner}.txt"
@@ -110,6 +138,8 @@ def main():
         print(f"wrote {path.relative_to(ROOT)}")
     NOEYE.write_text(noeye_view(NOEYE_FROM.read_text()))
     print(f"wrote {NOEYE.relative_to(ROOT)}")
+    TRIM_VIEW.write_text(trim_view((ROOT / "tests" / "cases" / "analog_view_tt.txt").read_text()))
+    print(f"wrote {TRIM_VIEW.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":

@@ -379,7 +379,7 @@ class TrainRun:
 
 # the fixture's runs, the longest first (the doubled-load view's training is about 24,000 word
 # clocks, the others' 4,000 to 8,000)
-TRAIN_VIEWS = ("ss_cwire2", "model_ff", "model_ss", "model_tt", "offsets", "low", "tt", "noeye")
+TRAIN_VIEWS = ("ss_cwire2", "model_ff", "model_ss", "model_tt", "offsets", "trim", "low", "tt", "noeye")
 
 
 @pytest.fixture(scope="module")
@@ -389,7 +389,7 @@ def train_runs(run_folder):
     image = logicsim.compile_tb(run_folder)
     views = {"tt": CASES / "analog_view_tt.txt", "offsets": offsets_view(run_folder), "low": low_view(run_folder),
              "ss_cwire2": CASES / "model_view_train_ss_cwire2.txt",
-             "noeye": CASES / "model_view_train_ss_cwire2_noeye.txt"}
+             "noeye": CASES / "model_view_train_ss_cwire2_noeye.txt", "trim": CASES / "analog_view_trim.txt"}
     views.update({f"model_{c}": CASES / f"model_view_train_{c}.txt" for c in ("tt", "ss", "ff")})
 
     def run(name):
@@ -426,6 +426,36 @@ def test_training_follows_large_slicer_offsets_of_both_signs(train_runs):
     codes = _check_training(run.view, run.codes())
     # +10 mV of offset raises a low reference by about 2.5 codes, -10 mV lowers one
     assert codes["ref"][0] - plain["ref"][0] >= 2 and plain["ref"][1] - codes["ref"][1] >= 2, (plain, codes)
+
+
+def _trims(path):
+    table = {}
+    for line in Path(path).read_text().splitlines():
+        w = line.split()
+        if w and w[0] == "slicer_trim":
+            table[(int(w[1]), int(w[2]))] = float(w[3])
+    return table
+
+
+def test_training_sets_the_slicers_own_trims_before_the_references(train_runs):
+    # the trim case: slicer 1 (-70 mV) and slicer 2 (+60 mV) have eye centres that the DAC alone
+    # could meet only below code 0 or at its top; their trims must move them (down for 1, up for
+    # 2), and every reference must then sit within a code of its eye's centre at the trained trim
+    run = train_runs["trim"]
+    codes = run.codes()
+    trim = _trims(run.view)
+    assert codes["trim"][1] <= 4 and codes["trim"][2] >= 12, codes
+    dac, off, eye = _view(run.view)
+    with pytest.raises(AssertionError):
+        ref_centre(run.view, codes["delay"], 1)         # out of the DAC's reach at the middle trim
+    for s in range(4):
+        v = eye[(codes["delay"], s)]
+        mid = ((v[1] + v[2]) if s < 2 else (v[3] + v[4])) / 2 + off[s] - trim[(s, codes["trim"][s])]
+        c = next(c + (mid - dac[c]) / (dac[c + 1] - dac[c]) for c in range(63) if dac[c] <= mid < dac[c + 1])
+        assert abs(codes["ref"][s] - c) <= 1, (s, codes, c)
+    # the trims are the training's: the trace starts with the sixteen trim codes, before any reference
+    kinds = [line.split()[1:3] for line in (run.folder / "trace_train.txt").read_text().splitlines()]
+    assert kinds[:16] == [["scan", str(c)] for c in range(16)]
 
 
 def test_training_finds_an_eye_with_levels_lower_than_the_reset_references(train_runs):

@@ -1,0 +1,190 @@
+"""Tests of the slicer bench's own assembly (benches/slicer.py): the seeds and the sigma it draws
+each FinFET's delvtrand with, the copies of each seed, the targets and nominal references it
+passes on, its successive-approximation schedule, the deck of one transient (each slicer on its
+own source behind 25 ohm, its own equaliser copy and a replica, its own DAC, clock buffer and
+next stage), its refusal of --seeds under the sign-off, and the figure it prints per seed."""
+import importlib.util
+import os
+import re
+import sys
+import types
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+spec = importlib.util.spec_from_file_location("slicer_bench", ROOT / "benches" / "slicer.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+NETLIST = """.subckt strongarm inp inn ck_b trim3 trim2 trim1 trim0 q q_b vdd vss
+NM1 x1 inp tail vdd pmos_lvt nfin=2 l=21n
+NM2 x2 inn tail vdd pmos_lvt nfin=2 l=21n
+CW1 x1 vss 1f
+.ends
+.subckt refdac6 code5 code4 code3 code2 code1 code0 out vdd vddq vss
+NMA a code0 vss vss nmos_lvt nfin=2 l=21n
+RT out vss 80k
+.ends
+.subckt tspc_dff d ck q vdd vss
+NMF q d vss vss nmos_lvt nfin=1 l=21n
+.ends
+.subckt rx_ckbuf ck8 ck8_b ck2 cke_b cko_b ckd ckr ckt ck2i vdd vss
+NMC cke_b ck8 vss vss nmos_lvt nfin=2 l=21n
+NMD cko_b ck8_b vss vss nmos_lvt nfin=2 l=21n
+.ends
+.subckt rx_ctle pad sin vss
+RS pad sin 900
+.ends
+"""
+
+
+def draws(text):
+    return [float(x) for x in re.findall(r"delvtrand=(-?[0-9.]+)", text)]
+
+
+def test_seed_copies_and_draws():
+    cells = bench.SeedCells(NETLIST, [1, 2], 0.015)
+    t1 = cells.text(1)
+    # each seed's own copies: its clock buffer and, for each slicer, strongarm, refdac6, tspc_dff
+    for name in ["rx_ckbuf_s1"] + [f"{c}_s1_{j}" for j in range(4) for c in ("strongarm", "refdac6", "tspc_dff")]:
+        assert re.search(rf"^\.subckt {name}\s", t1, re.M), name
+    # every FinFET line of every copy gets its own draw: 2 + 4 x (2 + 1 + 1)
+    fets = [l for l in t1.splitlines() if l.startswith("NM")]
+    assert len(fets) == 18 and all("delvtrand=" in l for l in fets)
+    assert "delvtrand" not in "".join(l for l in t1.splitlines() if l.startswith(("RT", "CW")))
+    # numpy's default_rng(seed) with the sigma given, in the copies' order
+    assert draws(t1) == pytest.approx(list(np.random.default_rng(1).normal(0.0, 0.015, 18)), abs=1e-6)
+    assert draws(cells.text(1)) == draws(t1)
+    assert draws(cells.text(2)) != draws(t1)
+    # twice the sigma, twice every draw (a factor of 2 in the sigma shows)
+    assert draws(bench.SeedCells(NETLIST, [1], 0.030).text(1)) == pytest.approx([2 * d for d in draws(t1)], abs=2e-6)
+    # seed 0 is the nominal deck: copies, no draws
+    t0 = cells.text(0)
+    assert "strongarm_s0_3" in t0 and "delvtrand" not in t0
+
+
+def test_seed_copies_refuse_a_missing_cell():
+    with pytest.raises(bench.spice.SpiceError):
+        bench.SeedCells(NETLIST.replace("rx_ckbuf", "rx_ckbuf2"), [1], 0.015)
+
+
+def test_trim_width_from_the_ports():
+    assert bench.trim_width(NETLIST) == 4
+    assert bench.trim_width(NETLIST.replace("trim3 trim2 trim1 trim0 ", "")) == 0
+    with pytest.raises(bench.spice.SpiceError):
+        bench.trim_width(NETLIST.replace("trim1 ", ""))
+
+
+def test_targets_and_nominal_references():
+    assert bench.targets(0.5) == pytest.approx([0.0625, 0.0625, 0.1875, 0.1875])
+    assert bench.targets(0.475) == pytest.approx([0.059375, 0.059375, 0.178125, 0.178125])
+    # the code nearest target x gain / (VDDQ/128)
+    assert bench.nominal_refs(bench.targets(0.5), 0.769231, 0.5) == [12, 12, 37, 37]
+    assert bench.nominal_refs(bench.targets(0.5), 1.0, 0.5) == [16, 16, 48, 48]
+
+
+def test_schedule_reaches_the_specification_resolution_over_its_range():
+    for last in (bench.LAST_STEP, bench.LAST_STEP_FIRST):
+        steps = bench.schedule(last)
+        assert steps[0] == bench.FIRST_STEP and steps[-1] <= last < steps[-2]
+        assert all(a / b == pytest.approx(bench.RADIX) for a, b in zip(steps, steps[1:]))
+        cycles = bench.decision_cycles(last)
+        assert cycles == list(range(bench.SETTLE_CYCLES - 1, bench.SETTLE_CYCLES - 1 + len(steps)))
+    assert bench.schedule(bench.LAST_STEP)[-1] <= 0.5e-3 / 2
+    assert sum(bench.schedule()) > 0.2       # the range either side of the target
+    assert bench.TOL <= 1e-3
+
+
+def test_split_and_workers():
+    assert bench.split(list(range(33)), 2) == [list(range(17)), list(range(17, 33))]
+    assert bench.split([1], 2) == [[1]]
+    assert bench.WORKERS <= 2
+
+
+class Ctx:
+    def __init__(self, folder):
+        self.header, self.netlist_text = ".include header.spice\n", NETLIST
+        self.vdd, self.vddq, self.corner, self.folder = 0.7, 0.5, "tt", Path(folder)
+
+
+def test_transient_deck_assembly(tmp_path):
+    b = bench.Bench(Ctx(tmp_path), [3], 0.015)
+    b.gain = 0.77
+    b.levels = {3: [0.047, 0.048, 0.144, 0.145], 0: [0.047, 0.047, 0.144, 0.144]}
+    b.refs_op = {3: [12, 12, 37, 37], 0: [12, 12, 37, 37]}
+    units = [bench.Unit(3, j, 8, 12 if j < 2 else 37, t, t) for j, t in enumerate(bench.targets(0.5))]
+    units.append(bench.Unit(0, 0, 5, 12, 0.0625, 0.0625, 1))
+    deck, tstop = b.tran_deck(units, "x", bench.LAST_STEP)
+    lines = deck.splitlines()
+    # seed 3's copies and the nominal copies, once each
+    assert sum(l.startswith(".subckt strongarm_s3_") for l in lines) == 4
+    assert sum(l.startswith(".subckt strongarm_s0_") for l in lines) == 4
+    # each unit: its own DAC copy at its code, source behind 25 ohm on its pad, its own equaliser
+    # and a replica, its slicer copy on its phase's clock with its trim bits, its next stage
+    for k, u in enumerate(units):
+        j, s = u.j, u.seed
+        assert f"rsrc{k} ps{k} pad{k} 25" in lines
+        assert f"xe{k} pad{k} in{k} 0 rx_ctle" in lines and f"xr{k} pad{k} e{k} 0 rx_ctle" in lines
+        dac = next(l for l in lines if l.startswith(f"xd{k} "))
+        assert dac.endswith(f"refdac6_s{s}_{j}")
+        bits = "".join("1" if w == "hi" else "0" for w in dac.split()[1:7])
+        assert int(bits, 2) == u.ref
+        sl = next(l for l in lines if l.startswith(f"xs{k} ")).split()
+        assert sl[1:3] == [f"in{k}", f"vr{k}"] and sl[-1] == f"strongarm_s{s}_{j}"
+        assert sl[3].startswith("cko" if j % 2 else "cke")
+        assert int("".join("1" if w == "hi" else "0" for w in sl[4:8]), 2) == u.trim
+        ff = next(l for l in lines if l.startswith(f"xf{k} ")).split()
+        assert ff[2].startswith("ckr" if j % 2 else "ckd") and ff[-1] == f"tspc_dff_s{s}_{j}"
+        ic = next(l for l in lines if l.startswith(".ic") and f"v(l{k})=" in l)
+        assert f"v(l{k})={u.start:.7f}" in ic and f"v(vr{k})={b.dac_at(u):.7f}" in ic
+    # a clock buffer of each seed's group, behind 50 ohm from the bench pair
+    assert sum(l.startswith("xck") for l in lines) == 2
+    assert any(l.startswith("rck8_0 s8 ck8_0 50") for l in lines)
+    assert "rx_ckbuf_s0" in deck and "rx_ckbuf_s3" in deck
+    # the steps as rates on each phase's ramps: their integral is the schedule
+    for ph in (0, 1):
+        pwl = next(l for l in lines if l.startswith(f"vstep{ph} "))
+        pts = [float(x) for x in re.search(r"pwl\((.*)\)", pwl).group(1).split()]
+        t, v = np.array(pts[0::2]), np.array(pts[1::2])
+        area = np.sum((v[1:] + v[:-1]) / 2 * np.diff(t))
+        assert area == pytest.approx(sum(bench.schedule(bench.LAST_STEP)), rel=1e-3)
+    assert tstop > bench.T0 + bench.decision_cycles()[-1] * bench.PERIOD + bench.READ
+
+
+def test_dac_level_at_another_code(tmp_path):
+    b = bench.Bench(Ctx(tmp_path), [1], 0.015)
+    b.levels = {1: [0.047, 0.048, 0.144, 0.145]}
+    b.refs_op = {1: [12, 12, 37, 37]}
+    assert b.dac_at(bench.Unit(1, 1, 8, 12, 0, 0)) == pytest.approx(0.048)
+    assert b.dac_at(bench.Unit(1, 2, 8, 39, 0, 0)) == pytest.approx(0.144 + 2 * 0.5 / 128)
+
+
+def test_seeds_flag_is_for_design_runs_only(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/nonexistent")
+    monkeypatch.setattr(sys, "argv", ["slicer.py", "--seeds", "4"])
+    with pytest.raises(SystemExit) as e:
+        bench.main()
+    assert e.value.code != 0
+    assert "--seeds is for design runs" in capsys.readouterr().err
+
+
+def test_sign_off_run_is_always_32_seeds_at_the_sign_off_sigma(monkeypatch, capsys):
+    seen = {}
+
+    def fake_run(ctx, seeds, sigma, log=sys.stderr):
+        seen.update(seeds=seeds, sigma=sigma)
+        return [0.5 + s for s in range(len(seeds))]
+    monkeypatch.setenv("SIGNOFF_HEADER", "/x")
+    monkeypatch.setenv("SIGNOFF_VT_SIGMA", "0.015")
+    monkeypatch.setenv("SLICER_SEEDS", "3")            # an environment variable changes nothing
+    monkeypatch.setattr(sys, "argv", ["slicer.py"])
+    monkeypatch.setattr(bench, "run", fake_run)
+    monkeypatch.setattr(bench.rxdeck, "Context", lambda name: types.SimpleNamespace())
+    bench.main()
+    assert seen == {"seeds": list(range(1, 33)), "sigma": 0.015}
+    out = capsys.readouterr().out.splitlines()
+    assert out[0] == "residual_offset_mv = 0.500" and len(out) == 32
+    assert all(re.fullmatch(r"residual_offset_mv = [0-9.]+", l) for l in out)
