@@ -284,16 +284,20 @@ class Bench:
         return text
 
     def transients(self, units, name, last):
-        """The units' trip points, the units split over WORKERS decks run at once (by seed)."""
-        seeds = sorted({u.seed for u in units})
-        parts = split(seeds, WORKERS)
+        """The units' trip points, the units split over WORKERS decks run at once: each seed's
+        units whole, the largest groups first, each to the deck with the fewest units so far."""
+        groups = {}
+        for u in units:
+            groups.setdefault(u.seed, []).append(u)
+        parts = [[] for _ in range(WORKERS)]
+        for seed in sorted(groups, key=lambda k: (-len(groups[k]), k)):
+            min(parts, key=len).extend(groups[seed])
         jobs = []
-        for i, part in enumerate(parts):
-            mine = [u for u in units if u.seed in part]
+        for i, mine in enumerate(p for p in parts if p):
             jobs.append((self.transient, (mine, f"{name}_{i}", last)))
         got = parallel(jobs)
         by_unit = {}
-        for (_, (mine, _)), trips in zip(jobs, got):
+        for (_, (mine, *_)), trips in zip(jobs, got):
             for u, t in zip(mine, trips):
                 by_unit[id(u)] = t
         return [by_unit[id(u)] for u in units]
@@ -419,8 +423,7 @@ def run(ctx, seeds, sigma, log=sys.stderr):
             nominal[(u.j, u.trim)] = trip
         if u.seed in seeds and u.trim == mid and u.group == 0:
             first[(u.seed, u.j)] = trip
-    shift = {j: [float(np.interp(t, table, [nominal[(TABLE_SLICERS[j // 2], c)] for c in table])) -
-                 nominal[(TABLE_SLICERS[j // 2], mid)] for t in range(n_trim)] for j in range(4)}
+    shift = {j: trim_shift({c: nominal[(TABLE_SLICERS[j // 2], c)] for c in table}, n_trim, mid) for j in range(4)}
     print("nominal trim table (trip - trip at the middle code, mV): " +
           "; ".join(f"slicer {j}: " + " ".join(f"{1e3 * shift[j][t]:.1f}" for t in range(n_trim)) for j in range(4)),
           file=log)
@@ -450,11 +453,26 @@ def run(ctx, seeds, sigma, log=sys.stderr):
     return results
 
 
+def trim_shift(trips, n, mid):
+    """The trim table (trip point at each code less the trip point at `mid`) from the trip points
+    measured at the codes of trim_table_codes: an odd code takes the even code below it plus the
+    lowest bit's step, trips[n - 1] - trips[n - 2]. A missing code raises ValueError."""
+    if n == 1:
+        return [0.0]
+    need = trim_table_codes(int(round(np.log2(n))))
+    if sorted(trips) != need:
+        raise ValueError(f"trim table: codes {sorted(trips)} measured, {need} needed")
+    bit0 = trips[n - 1] - trips[n - 2]
+    full = [trips[c] if c in trips else trips[c - 1] + bit0 for c in range(n)]
+    return [v - full[mid] for v in full]
+
+
 def trim_table_codes(bits):
-    """The trim codes at which the nominal slicers are measured: both ends, the middle, and the
-    quarter points."""
+    """The trim codes at which the nominal slicers are measured: the even codes and the last; an odd
+    code's trip point is the even code's below it plus the lowest bit's step, code 15's less
+    code 14's (trim_shift)."""
     n = 2 ** bits
-    return list(range(n)) if bits else [0]
+    return sorted(set(range(0, n, 2)) | {n - 1}) if bits else [0]
 
 
 def targets(vddq):

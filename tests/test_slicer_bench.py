@@ -188,3 +188,15 @@ def test_sign_off_run_is_always_32_seeds_at_the_sign_off_sigma(monkeypatch, caps
     out = capsys.readouterr().out.splitlines()
     assert out[0] == "residual_offset_mv = 0.500" and len(out) == 32
     assert all(re.fullmatch(r"residual_offset_mv = [0-9.]+", l) for l in out)
+
+
+def test_trim_table_from_the_even_codes():
+    assert bench.trim_table_codes(4) == [0, 2, 4, 6, 8, 10, 12, 14, 15]
+    trips = {c: 0.01 * c + (0.05 if c >= 8 else 0.0) for c in bench.trim_table_codes(4)}
+    shift = bench.trim_shift(trips, 16, 8)
+    # odd codes: the even code below plus the lowest bit's step (15 less 14: 10 mV)
+    assert shift[8] == 0.0 and shift[9] == pytest.approx(0.01) and shift[7] == pytest.approx(0.06 + 0.01 - 0.13)
+    assert shift[0] == pytest.approx(-0.13) and shift[15] == pytest.approx(0.07)
+    del trips[6]
+    with pytest.raises(ValueError):
+        bench.trim_shift(trips, 16, 8)
