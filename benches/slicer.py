@@ -40,10 +40,11 @@ slicer at those codes. residual_offset_mv = |trip - target| of the worst of the 
 printed once per seed, for any offset (a trip point outside the source's range is reported at
 the range's edge, a figure that fails the row, and said on stderr).
 
-    python3 benches/slicer.py [--corner tt|ss|ff] [--seeds N] [--cwire C]   design run
+    python3 benches/slicer.py [--corner tt|ss|ff] [--seeds N] [--cwire C] [--max-step S]   design run
 
-Under the sign-off the seeds are always 1..32; --seeds N (design runs only) takes seeds 1..N,
-and --seeds 0 the nominal slicer alone (one figure). Without --seeds a design run takes 1..32.
+Under the sign-off the seeds are always 1..32 at a largest time step of 2 ps; --seeds N (design
+runs only) takes seeds 1..N, and --seeds 0 the nominal slicer alone (one figure), --max-step S a
+smaller time step (for the time-step check). Without --seeds a design run takes 1..32.
 """
 import argparse
 import os
@@ -74,7 +75,7 @@ SAMPLE = 15e-12                # the equaliser's output is read this long after 
 READ = 80e-12                  # q is read this long after the evaluating edge
 RAMP = (82e-12, 92e-12)        # the target level's ramp, after the evaluating edge
 SERVO = 4e-12                  # the pad source's servo time constant
-TOL = 1.0e-3                   # the bracket after trim must be this narrow: the trip point to +-0.5 mV
+TOL = 0.5e-3                   # a bracket after trim wider than this is said on stderr (its far end is judged)
 OUT_STEP = 2.5e-12             # output grid (linearize)
 MAX_STEP = 2e-12
 MINBREAK = 1e-12
@@ -437,17 +438,21 @@ def run(ctx, seeds, sigma, log=sys.stderr):
     results = []
     for s in seeds:
         mine = [(u, t) for u, t in zip(units, trips) if u.seed == s]
-        value, worst = rx.residual_offset_mv([t for _, (t, _, _) in mine], [u.target for u, _ in mine])
+        # each slicer's residual at its bracket's end farther from the target: a bound from above
+        edges = [rx.far_edge(t, width, u.target) for u, (t, width, _) in mine]
+        value, worst = rx.residual_offset_mv(edges, [u.target for u, _ in mine])
         for u, (t, width, inside) in mine:
             if not inside:
                 print(f"seed {s} slicer {u.j}: trip point after trim beyond the source's range: the "
                       f"residual is at least the figure", file=log)
             elif width > TOL:
-                raise spice.SpiceError(f"seed {s} slicer {u.j}: the trip point's bracket is {1e3 * width:.2f} mV "
-                                       f"wide, more than {1e3 * TOL:.1f} mV")
+                print(f"seed {s} slicer {u.j}: the trip point's bracket is {1e3 * width:.2f} mV wide (its "
+                      f"decisions disagree over that span), more than {1e3 * TOL:.1f} mV: the residual is "
+                      "taken at its far end", file=log)
         print(f"seed {s}: trim {[codes[(s, j)][0] for j in range(4)]} ref {[codes[(s, j)][1] for j in range(4)]} "
               f"untrimmed_mv {[round(1e3 * (first[(s, j)] - bench.targets[j]), 1) for j in range(4)]} "
-              f"after_mv {[round(1e3 * (t - u.target), 2) for u, (t, _, _) in mine]} worst slicer {worst}", file=log)
+              f"after_mv {[round(1e3 * (t - u.target), 2) for u, (t, _, _) in mine]} "
+              f"width_mv {[round(1e3 * w, 2) for _, (_, w, _) in mine]} worst slicer {worst}", file=log)
         results.append(value)
     print(f"slicer bench: {len(seeds)} seeds, {bench.cpu / 60:.1f} CPU-minutes of ngspice", file=log)
     return results
@@ -491,11 +496,17 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--seeds", type=int, default=None, help="design runs: seeds 1..N (0: the nominal deck)")
     parser.add_argument("--cwire", type=float)
+    parser.add_argument("--max-step", type=float, help="design runs: the transients' largest time step (s)")
     args, _ = parser.parse_known_args()
     signoff = "SIGNOFF_HEADER" in os.environ
+    global MAX_STEP, MINBREAK
     try:
-        if signoff and args.seeds is not None:
-            raise spice.SpiceError("--seeds is for design runs: the sign-off always runs seeds 1..32")
+        if signoff and (args.seeds is not None or args.max_step is not None):
+            raise spice.SpiceError("--seeds and --max-step are for design runs: the sign-off always runs seeds 1..32")
+        if args.max_step is not None:
+            if not 0.1e-12 <= args.max_step <= 2e-12:
+                raise spice.SpiceError("--max-step must lie in [0.1, 2] ps")
+            MAX_STEP, MINBREAK = args.max_step, args.max_step / 2
         n = SEEDS if signoff or args.seeds is None else args.seeds
         sigma = float(os.environ["SIGNOFF_VT_SIGMA"]) if signoff else 0.015
         ctx = rxdeck.Context("slicer")

@@ -274,6 +274,22 @@ def sar_trip(levels_v, decisions):
     return (lo + hi) / 2, abs(hi - lo), True
 
 
+
+def far_edge(trip, width, target):
+    """The end of a trip point's bracket (trip -+ width/2) farther from the target: the residual
+    |far_edge - target| bounds |trip point - target| from above whatever the bracket's width. A
+    width that is infinite (a trip point beyond the levels tried, given as the level nearest it)
+    keeps the trip; a negative or not-a-number width, or a trip or target that is not finite,
+    raises ValueError."""
+    if not all(isinstance(x, (int, float, np.floating)) and math.isfinite(x) for x in (trip, target)):
+        raise ValueError("far_edge: trip and target must be finite numbers")
+    if not isinstance(width, (int, float, np.floating)) or math.isnan(width) or width < 0:
+        raise ValueError(f"far_edge: width {width!r} is not a non-negative number")
+    if math.isinf(width):
+        return float(trip)
+    return float(trip + width / 2 if trip >= target else trip - width / 2)
+
+
 EYE_HALF_V = 16e-3        # the slicer bench view's eyes: half their height at the pad
 
 

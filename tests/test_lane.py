@@ -210,6 +210,12 @@ def test_bench_codes_file_round_trip_and_refuses_a_missing_record(tmp_path):
     back = bench.Codes.read(path)
     assert (back.zq, back.refs, back.delay, back.ffe) == (codes.zq, codes.refs, codes.delay, codes.ffe)
     assert back.dac == pytest.approx(codes.dac, rel=1e-6)
-    path.write_text("".join(line + "\n" for line in codes.text().splitlines() if not line.startswith("delay")))
-    with pytest.raises(SpiceError):
-        bench.Codes.read(path)
+    # the slicers' own trims: the middle code unless given, and carried through the file
+    assert codes.trims == [8, 8, 8, 8] and back.trims == [8, 8, 8, 8]
+    codes.trims = [3, 8, 15, 0]
+    path.write_text(codes.text())
+    assert bench.Codes.read(path).trims == [3, 8, 15, 0]
+    for drop in ("delay", "trim2"):
+        path.write_text("".join(line + "\n" for line in codes.text().splitlines() if not line.startswith(drop)))
+        with pytest.raises(SpiceError):
+            bench.Codes.read(path)

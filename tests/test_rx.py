@@ -416,3 +416,13 @@ def test_slicer_view_rejects_garbled_inputs(change):
         sl[0][2]["code"] = 64
     with pytest.raises(ValueError):
         rx.slicer_view(template, "tt", 0.5, sl)
+
+
+def test_far_edge_bounds_the_residual_from_above_on_either_side():
+    assert rx.far_edge(0.0700, 0.002, 0.0625) == pytest.approx(0.0710)
+    assert rx.far_edge(0.0550, 0.002, 0.0625) == pytest.approx(0.0540)
+    assert rx.far_edge(0.0625, 0.0, 0.0625) == pytest.approx(0.0625)
+    assert rx.far_edge(0.02, float("inf"), 0.0625) == 0.02
+    for bad in ((0.07, -0.001, 0.06), (0.07, float("nan"), 0.06), (float("nan"), 0.001, 0.06), (0.07, 0.001, None)):
+        with pytest.raises(ValueError):
+            rx.far_edge(*bad)

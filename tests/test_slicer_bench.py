@@ -95,7 +95,7 @@ def test_schedule_reaches_the_specification_resolution_over_its_range():
         assert cycles == list(range(bench.SETTLE_CYCLES - 1, bench.SETTLE_CYCLES - 1 + len(steps)))
     assert bench.schedule(bench.LAST_STEP)[-1] <= 0.5e-3 / 2
     assert sum(bench.schedule()) > 0.2       # the range either side of the target
-    assert bench.TOL <= 1e-3
+    assert bench.TOL <= 0.5e-3
 
 
 def test_split_and_workers():
@@ -168,7 +168,7 @@ def test_seeds_flag_is_for_design_runs_only(monkeypatch, capsys):
     with pytest.raises(SystemExit) as e:
         bench.main()
     assert e.value.code != 0
-    assert "--seeds is for design runs" in capsys.readouterr().err
+    assert "are for design runs" in capsys.readouterr().err
 
 
 def test_sign_off_run_is_always_32_seeds_at_the_sign_off_sigma(monkeypatch, capsys):

@@ -23,7 +23,7 @@ and on a view with no window.
 | rtl/sources.f | the compile order (read by the synthesis check, logicsim and the bench) |
 | rtl/synth.ys | the synthesis check (make synth) |
 | tb/lane_env.sv | the logic with behavioural replica, channel and slicers read from an analog view; register and sequence tasks |
-| tb/logic_tb.sv | the self-checking bench: reset test, registers, ZQ, training, PRBS, idle, on the views it is given (the bench's six, over three processes) |
+| tb/logic_tb.sv | the self-checking bench: reset test, registers, ZQ, training, PRBS, idle, on the views it is given (the bench's seven, over three processes) |
 | tb/train_tb.sv | the lane's top: modes `zq` and `train` on one view, writes the codes file |
 | tb/make_views.py | writes the three hand-written views tests/cases/analog_view_{tt,ss,ff}.txt, and the no-window view tests/cases/model_view_train_ss_cwire2_noeye.txt from the ss doubled-load view |
 | tests/cases/model_view_train_{ss,tt,ff}.txt | the model's train views, written by the model's runs (their heads say which) |
@@ -76,6 +76,16 @@ code register, which drives the replica and the driver.
 
 Training (dq_train). A checker measurement sets a code, waits 6 word clocks, watches 9 words;
 a density measurement sets a code, waits 6 word clocks, counts 16 words.
+0. The slicers' own trims, before any reference (strongarm's capacitive trim, 4 bits a slicer,
+   register TRIM): every slicer's trim steps 0..15 together at the present delay and
+   references, each slicer judged alone by the ones-density count of step 2. The trim raises a
+   slicer's trip point as its code rises, so its count falls: above its band below the eye,
+   within it in the eye, under it above. Each slicer's trim goes to (lo + hi + 1)/2, lo the first
+   code whose count is not above the band, hi the last whose count is not under it: the middle
+   of its eye's run of codes; where the eye is closed at this delay, the code where the count
+   crosses the band; 15 where every code leaves the trip point below the eye, 0 where every code
+   leaves it above (the references then take the rest). 16 density measurements, 352 word
+   clocks. Steps 1 to 6 then run at these trims.
 1. Lock at the present codes: all eight checkers hunt; if all lock within 20 words, go to
    step 3 (a host that preset good codes, or a training repeated, skips the scan).
 2. Scan by ones-density (no lock needed). Each receive path counts each slicer's 1 decisions
@@ -148,6 +158,7 @@ OpenROAD flow has not been run on it here.
 | 0x10 + 2k | REFA k | RW | DQ k: [5:0] slicer 0 (low, even), [13:8] slicer 1 (low, odd) (reset 14, 14) |
 | 0x11 + 2k | REFB k | RW | DQ k: [5:0] slicer 2 (high, even), [13:8] slicer 3 (high, odd) (reset 40, 40) |
 | 0x20 + k | ERR k | R | DQ k's error counter |
+| 0x28 + k | TRIM k | RW | DQ k: [3:0] slicer 0, [7:4] slicer 1, [11:8] slicer 2, [15:12] slicer 3, each slicer's own trim (reset 8, the middle code) |
 
 Every trained code is readable and can be overridden by a write while neither the ZQ sequencer
 nor the training runs (a write while one runs is ignored); training starts from the codes in
@@ -205,8 +216,11 @@ model (the view's settle_word_clocks, which the logic does not use).
 
 `python3 benches/logic.py` (the sign-off's bench `logic`; `make logic` runs
 `signoff sim signoff/icdqlink.toml logic --corner tt`) compiles rtl/ with tb/lane_env.sv and
-tb/logic_tb.sv in Icarus (iverilog -g2012) once, and runs that image on the six views (0 to 2
-the hand-written ss, tt, ff; 3 to 5 the model's ss, tt, ff) as three vvp processes at once,
+tb/logic_tb.sv in Icarus (iverilog -g2012) once, and runs that image on the seven views (0 to 2
+the hand-written ss, tt, ff; 3 to 5 the model's ss, tt, ff; 6 the trim case,
+tests/cases/analog_view_trim.txt from tb/make_views.py: the hand-written tt view with offsets
+of +75, -70, +60 and -65 mV, two of them beyond what the references alone can reach, and a trim
+table of every slicer) as three vvp processes at once (view 6 in p2),
 each in its own subfolder of the run folder (p0, p1, p2) with its own log (logic_tb.log) and
 training trace (logic_trace.txt: view number and corner, kind (delay, ref, scan), code, the 32
 slicers' fail flags, the delay code):

@@ -74,6 +74,8 @@ refuses a missing record, a repeated one or an unknown key.
 | `dac` | code volts | the reference DAC's settled output at code 0..63, loaded by its slicer |
 | `slicer_offset` | slicer volts | slicer 0..3 (0 low threshold even phase, 1 low odd, 2 high even, 3 high odd): it decides 1 when vin + offset > vref |
 | `eye` | code slicer v0min v0max v1min v1max v2min v2max | at strobe-delay code 0..63, the least and greatest slicer-input voltage of each level (0, 1, 2) at that slicer's sampling instant, over every pattern (peak distortion) |
+| `slicer_trim` | slicer code volts | optional, all 16 codes of a slicer or none: the rise of slicer 0..3's trip point at its own trim code 0..15 over the middle code 8 (it decides 1 when vin + offset - trim > vref); none: 0 at every code (the model's views: its nominal slicer has no offset to trim) |
+| `dq_offset`, `dq_trim`, `dq_dac` | dq slicer volts; dq slicer code volts; dq slicer code volts | optional (the slicer bench's views, one seed a DQ): DQ 0..7's slicer's own offset, trim table (16 codes) and DAC levels (64 codes), all three complete or none; they replace `slicer_offset`, `slicer_trim` and `dac` for that slicer |
 | `ffe` | code | the FFE code the model chose (the logic does not search it) |
 | `settle_word_clocks` | count | the settling of the strobe path, reference DACs and driver after idle exit, in word clocks, rounded up |
 
@@ -102,5 +104,8 @@ An open reference (R_ref infinite) or a search ending at code 0 or 31 raises the
 ## The logic's codes (written by the bench in tb/, read by icdqlink/logicsim.py)
 
 One record a line: `zq_a N`, `zq_b N`, `zq_c N`, `zq_d N`, `zq_fail 0|1`, and in mode `train`
-also `ref S N` for slicers 0..3, `delay N`, `idle_exit_words N` (word clocks from the idle-exit
-command to the first error-free word, counted in the simulation).
+also `ref S N` and `trim S N` for slicers 0..3, `delay N`, `idle_exit_words N` (word clocks from the idle-exit
+command to the first error-free word, counted in the simulation). In mode `slicer` (the slicer
+bench's search: the host writes the references, then the training runs, with no ZQ) the file
+holds `ref K S N` and `trim K S N` for every DQ K 0..7 and slicer S, `delay N` and `fail 0|1`
+(the training's failure flag; the codes it leaves stand either way).
