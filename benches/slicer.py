@@ -36,7 +36,12 @@ ideal DAC level, referred to the pad through the equaliser's DC gain, is nearest
 the middle trim code, and the nominal slicers at five trim codes (the trim's step); from these,
 the DAC levels and the equaliser's DC gain the logic's own search (rtl/, trim first, then the
 reference) finds every slicer's trim and reference codes; the second transient measures every
-slicer at those codes. residual_offset_mv = |trip - target| of the worst of the four slicers,
+slicer at those codes. A seed with a slicer still more than REFINE (4 mV) off its target is
+searched once more, by the logic on the same view with that slicer's trim table scaled to what
+the second transient measured (refine), and its four slicers are measured a third time at the
+new codes (a big draw moves the trim's step away from the nominal slicer's: at ss, seed 26's
+slicer 0, 63 mV off untrimmed, ended 14.2 mV off its target at trim 15 on the nominal table).
+residual_offset_mv = |trip - target| of the worst of the four slicers,
 printed once per seed, for any offset (a trip point outside the source's range is reported at
 the range's edge, a figure that fails the row, and said on stderr).
 
@@ -303,34 +308,40 @@ class Bench:
                 by_unit[id(u)] = t
         return [by_unit[id(u)] for u in units]
 
-    def search(self, first, refs0, dac_nom, gain, shift, mid):
+    def search(self, first, refs0, dac_nom, gain, shift, seeds=None, scale=None, tag="logic"):
         """{(seed, j): (trim, ref)}: the logic's own search (tb/train_tb.sv in mode slicer, the
         rtl/ of the project in Icarus), on views of eight seeds each (one seed a DQ), at most
         WORKERS runs at once. Each seed's DAC levels are the nominal DAC's, shifted by the seed's
-        own level at its first code (from the operating point), referred to the pad through the
-        equaliser's DC gain; its trim table is the nominal slicers' (the first transient)."""
+        own level at its first code (from the first operating point), referred to the pad through
+        the equaliser's DC gain; its trim table is the nominal slicers' (the first transient),
+        times scale[(seed, j)] where given (refine)."""
         template = (ROOT / "tests" / "cases" / "analog_view_tt.txt").read_text()
-        groups = [self.seeds[i:i + 8] for i in range(0, len(self.seeds), 8)]
+        seeds = self.seeds if seeds is None else seeds
+        scale = scale or {}
+        groups = [seeds[i:i + 8] for i in range(0, len(seeds), 8)]
         jobs = []
         for g, group in enumerate(groups):
             rows = []
             for seed in group:
                 dq = []
                 for j in range(4):
-                    lv = np.array(dac_nom) + (self.levels[seed][j] - dac_nom[refs0[j]])
-                    dq.append({"dac": list(lv / gain), "code": refs0[j], "trip": first[(seed, j)], "trim": shift[j]})
+                    lv = np.array(dac_nom) + (self.levels0[seed][j] - dac_nom[refs0[j]])
+                    a = scale.get((seed, j), 1.0)
+                    dq.append({"dac": list(lv / gain), "code": refs0[j], "trip": first[(seed, j)],
+                               "trim": [a * v for v in shift[j]]})
                 rows.append(dq)
-            folder = self.ctx.folder / f"logic_{g}"
+            folder = self.ctx.folder / f"{tag}_{g}"
             folder.mkdir(parents=True, exist_ok=True)
             view = folder / "slicer_view.txt"
             view.write_text(rx.slicer_view(template, self.ctx.corner, self.ctx.vddq, rows))
             jobs.append((logicsim.run_slicer, (view, folder, refs0[0], refs0[2])))
         if groups:
-            logicsim.compile_tb(self.ctx.folder / "logic_0")
-            for g in range(1, len(groups)):
-                image = self.ctx.folder / f"logic_{g}" / logicsim.IMAGE
+            first_image = self.ctx.folder / "logic_0" / logicsim.IMAGE
+            logicsim.compile_tb(first_image.parent)
+            for g in range(len(groups)):
+                image = self.ctx.folder / f"{tag}_{g}" / logicsim.IMAGE
                 if not image.exists():
-                    image.symlink_to(self.ctx.folder / "logic_0" / logicsim.IMAGE)
+                    image.symlink_to(first_image)
         got = parallel(jobs)
         out = {}
         for g, (group, codes) in enumerate(zip(groups, got)):
@@ -429,12 +440,28 @@ def run(ctx, seeds, sigma, log=sys.stderr):
           "; ".join(f"slicer {j}: " + " ".join(f"{1e3 * shift[j][t]:.1f}" for t in range(n_trim)) for j in range(4)),
           file=log)
     # the search: the logic's, on each seed's measured levels
-    codes = bench.search(first, refs0, dac_nom, gain, shift, mid)
+    bench.levels0 = {s: list(v) for s, v in bench.levels.items()}
+    codes = bench.search(first, refs0, dac_nom, gain, shift)
     # second transient: every slicer at its codes
     bench.operating_point({s: [codes[(s, j)][1] for j in range(4)] for s in seeds})
     units = [Unit(s, j, codes[(s, j)][0], codes[(s, j)][1], bench.targets[j], bench.targets[j])
              for s in seeds for j in range(4)]
     trips = bench.transients(units, "slicer_sar2", LAST_STEP)
+    # refine: a seed with a slicer more than REFINE off its target is searched again, its trim
+    # table scaled to what the second transient measured, and measured again at the new codes
+    scale, refined = refine(units, trips, first, bench, gain, shift, mid)
+    if refined:
+        print(f"refined (trim table scale): " + ", ".join(f"seed {s} slicer {j}: {a:.2f}" for (s, j), a in
+                                                          sorted(scale.items())), file=log)
+        codes.update(bench.search(first, refs0, dac_nom, gain, shift, seeds=refined, scale=scale, tag="refine"))
+        bench.operating_point({s: [codes[(s, j)][1] for j in range(4)] for s in refined})
+        again = [Unit(s, j, codes[(s, j)][0], codes[(s, j)][1], bench.targets[j], bench.targets[j])
+                 for s in refined for j in range(4)]
+        got = dict(zip([(u.seed, u.j) for u in again], bench.transients(again, "slicer_sar3", LAST_STEP)))
+        for k, u in enumerate(units):
+            if u.seed in refined:
+                units[k] = next(v for v in again if (v.seed, v.j) == (u.seed, u.j))
+                trips[k] = got[(u.seed, u.j)]
     results = []
     for s in seeds:
         mine = [(u, t) for u, t in zip(units, trips) if u.seed == s]
@@ -456,6 +483,27 @@ def run(ctx, seeds, sigma, log=sys.stderr):
         results.append(value)
     print(f"slicer bench: {len(seeds)} seeds, {bench.cpu / 60:.1f} CPU-minutes of ngspice", file=log)
     return results
+
+
+REFINE = 4e-3                  # a slicer this far from its target after the search is searched again
+
+
+def refine(units, trips, first, bench, gain, shift, mid):
+    """The seeds to search again and each of their slicers' trim-table scale: for a slicer whose
+    trip point after the search lies more than REFINE from its target (and inside the source's
+    range), the scale that makes the nominal table meet the second measurement, (T2 - T1 -
+    (V(c2) - V(c0)) / gain) / shift(t2), with T1 the first transient's trip point (middle trim,
+    reference c0) and V the DAC levels of the operating points at c0 and c2; kept within 0.25 to
+    4. A slicer at the middle trim code (shift 0) keeps its scale. Returns ({(seed, j): scale},
+    sorted seeds)."""
+    scale = {}
+    for u, (t2, width, inside) in zip(units, trips):
+        if not inside or abs(t2 - u.target) <= REFINE or abs(shift[u.j][u.trim]) < 1e-3:
+            continue
+        dv = (bench.levels[u.seed][u.j] - bench.levels0[u.seed][u.j]) / gain
+        a = (t2 - first[(u.seed, u.j)] - dv) / shift[u.j][u.trim]
+        scale[(u.seed, u.j)] = float(min(4.0, max(0.25, a)))
+    return scale, sorted({s for s, _ in scale})
 
 
 def trim_shift(trips, n, mid):

@@ -200,3 +200,26 @@ def test_trim_table_from_the_even_codes():
     del trips[6]
     with pytest.raises(ValueError):
         bench.trim_shift(trips, 16, 8)
+
+
+def test_refine_scales_the_trim_table_to_the_second_measurement():
+    shift = {j: [(c - 8) * 0.003 for c in range(16)] for j in range(4)}
+    b = types.SimpleNamespace(levels0={1: [0.047, 0.047, 0.144, 0.144]}, levels={1: [0.0509, 0.047, 0.144, 0.144]})
+    gain = 0.78
+    units = [bench.Unit(1, 0, 15, 13, 0.0625, 0.0625), bench.Unit(1, 1, 8, 12, 0.0625, 0.0625),
+             bench.Unit(1, 2, 4, 37, 0.1875, 0.1875), bench.Unit(1, 3, 12, 37, 0.1875, 0.1875)]
+    first = {(1, 0): 0.030, (1, 1): 0.060, (1, 2): 0.2000, (1, 3): 0.180}
+    # slicer 0: trim 15 (table +21 mV), DAC +3.9 mV at the pad's gain: predicted 0.030 + 0.021 + 0.005,
+    # measured 0.0710: its trim moved it 1.71 times the table
+    dv = 0.0039 / gain
+    t0 = 0.030 + 1.71 * 0.021 + dv
+    trips = [(t0, 0.0002, True), (0.0700, 0.0002, True), (0.1900, 0.0002, True), (0.2000, 0.0002, False)]
+    scale, seeds = bench.refine(units, trips, first, b, gain, shift, 8)
+    assert seeds == [1]
+    assert scale[(1, 0)] == pytest.approx(1.71, abs=1e-6)
+    # slicer 1 at the middle code (no table to scale), slicer 2 within REFINE, slicer 3 beyond the range
+    assert set(scale) == {(1, 0)}
+    # the scale stays within 0.25 to 4, both ways
+    assert bench.refine(units[:1], [(0.030 + 10 * 0.021 + dv, 0, True)], first, b, gain, shift, 8)[0][(1, 0)] == 4.0
+    assert bench.refine(units[:1], [(0.030 - 0.05 + dv, 0, True)], first, b, gain, shift, 8)[0][(1, 0)] == 0.25
+    assert bench.refine(units[:1], [(0.0640, 0, True)], first, b, gain, shift, 8) == ({}, [])
