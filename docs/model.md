@@ -22,8 +22,10 @@ transistor run of the whole lane.
    full legs and three third-legs, FFE code bit k turning slice k to the tap, tap weight = bits
    set / 9), its output resistance, its edges and latency
    (model/driver.py), the reference DAC at every code and its output pole (model/refdac.py), the
-   slicers' offsets, sampling instant, aperture and noise (model/slicer.py), the strobe path from
-   idle (model/strobe.py).
+   slicers' offsets, sampling instant, aperture and noise (model/slicer.py; an offset beyond the
+   offset copies' +-2 mV of overdrive, as a mismatch draw gives, is measured on a
+   successive-approximation input of its own, +-216 mV to 0.15 mV; the slicers' own trims at the
+   middle code, 8), the strobe path from idle (model/strobe.py).
 4. The lane's responses (model/responses.py) and peak-distortion analysis (model/pda.py) at
    every FFE code; the code whose worst eye opens most (the largest height x width of the worse
    eye, then the greater height: model/stage.py choose_ffe); at it, each slicer's extreme levels at its

@@ -65,20 +65,18 @@ DAC, and design runs outside the sign-off, `make design BENCH=NAME CORNER=C` (wh
 |---|---|---|---|---|
 | refdac step_min_mv / step_max_mv | 3.90 / 3.97 | 3.46 / 3.73 | 4.09 / 4.28 | refdac (signoff sim) |
 | refdac span_pct / bottom_mv | 98.47 / 0.00 | 98.29 / 0.00 | 98.54 / 0.00 | refdac (signoff sim) |
-| slicer residual_offset_mv, nominal (no mismatch) | 0.16 | 0.47 | 1.09 | slicer |
-| slicer trip points at the codes its trim kept, 16, 16, 48, 48 at each corner (mV, in the bench's log) | 62.34 62.34 187.66 187.66 | 59.22 59.53 177.66 177.97 | 64.84 64.53 197.03 196.72 | slicer |
 | decision time, ck_b falling to q, 1 mV overdrive, worst (ps) | 37.0 | 51.3 | 30.4 | slicer_timing |
 | termination all on, 1 / Re(Y) at 1 GHz (ohm) | 49.9 | 61.4 | 39.9 | rx_padcap |
 | pad capacitance, termination off / on (fF) | 9.7 / 2.0 | 9.3 / 1.9 | 10.3 / 2.4 | rx_padcap |
 | of which the four slicers (fF) | 1.40 | 1.20 | 1.68 | rx_padcap |
 
-rx_padcap holds the clocks static in both states and takes the larger. The slicer, slicer_timing
-and rx_padcap lines were re-run after the retiming change (ckr through three inverters, ckt),
-on 2026-12-19: rx_padcap gave the same figures; slicer_timing 0.1 to 0.2 ps less (37.1, 51.4
-and 30.6 ps before); the slicer bench the same trip points at ss and ff and, at tt, slicer 1's
-0.31 mV higher (62.03 mV before, 0.47 mV residual), within the bisection's 0.5 mV bracket
-(the bench's tolerance), so that difference is the bench's resolution, not a change of the
-slicer.
+rx_padcap holds the clocks static in both states and takes the larger. The slicer_timing and
+rx_padcap lines above are of the release-0.2 strongarm (one device each, no trim), re-run after
+the retiming change (ckr through three inverters, ckt), on 2026-12-19; the slicer with parallel
+devices and its trim is in the next section (its decision time there; rx_padcap was not re-run
+for it). The release-0.2 slicer's nominal residuals (0.16, 0.47 and 1.09 mV at tt, ss and ff, by
+bisection at the codes 16, 16, 48, 48) were of a bench and a slicer that the project no longer
+holds.
 
 Whole dq_rx with a PAM-3 pattern (`make design BENCH=rx_pattern CORNER=C ARGS="--ck2-delay D"`,
 96 random symbols of seed 7, 8 GHz clocks, ck2 at the delay D after ck8's rising edge, codes
@@ -108,6 +106,46 @@ slicers, flip-flops, DAC ladders) at 16 GBd; the termination's dissipation comes
 path's, so neither is in it. Runs of earlier versions (the NOR-latch slicer, the
 single-inverter shift clock of docs/failures/rx-deser-hold.md) were of cells that the project
 no longer holds; their figures are not repeatable from it and are left out.
+
+## The slicers over the mismatch run (row slicer_offset)
+`signoff sim signoff/icdqlink.toml slicer --corner C --out build/so/slicer_C` (the sign-off's
+command bench benches/slicer.py, schematic, the specification's wire load, 2026-12-20), 32 seeds
+at each corner, every FinFET of every slicer, DAC, next-stage flip-flop and clock buffer its own
+delvtrand of sigma vt_sigma = 15 mV (numpy's default_rng(seed)). Every slicer is driven at its
+own pad through its own copy of the receive equaliser (rx_ctle as taken from its own branch:
+900 ohm with 206 fF in series, 3 kohm shunt; DC gain 0.77), so trip points and targets (VDDQ/8,
+3 VDDQ/8) are at the pad. The trims and references are the logic's own search (rtl/, in
+Icarus) on each seed's measured trip point, DAC levels and the nominal slicer's trim table.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| residual_offset_mv, worst of 32 seeds (the row: at most 12) | @TT_W@ | 4.37 | @FF_W@ |
+| after trim, all 128 slicers: mean / sd / least / greatest (mV, trip - target) | @TT_A@ | 1.35 / 1.48 / -2.03 / 4.12 | @FF_A@ |
+| untrimmed (middle trim, nominal reference) at the pad: mean / sd / least / greatest (mV) | @TT_U@ | 0.2 / 21.3 / -83.9 / 43.2 | @FF_U@ |
+| trims used (0..15); references low / high | @TT_C@ | 3..15; 9..23 / 35..43 | @FF_C@ |
+| seeds searched again (refine), of 32 | @TT_R@ | 13 (16 slicers) | @FF_R@ |
+| nominal trim table at the pad, code 0 / 15 against 8, low and high threshold (mV) | @TT_T@ | -54.9 / +22.4, -44.9 / +19.7 | @FF_T@ |
+| ngspice CPU of the run (minutes), wall | @TT_CPU@ | 21.8, about 16 min | @FF_CPU@ |
+
+The untrimmed offsets are input-referred at the pad: divided by the equaliser's DC gain (0.77)
+they are the slicer's own, an sd of about 16 mV at ss against 49 mV of the release-0.2 slicer
+alone at tt (one device for each matched transistor). The largest draws need the trim: at ss,
+seed 29's slicer 0 sat 84 mV below its target untrimmed, beyond the reference DAC's room at the
+low threshold (about 60 mV at the pad), and ended 3.0 mV from it at trim 15 and reference 25.
+Seeds with a slicer more than 4 mV off after the first search are searched again on that
+slicer's trim table scaled to the measurement (docs/failures/rx-slicer-bench-refine.md); at ss
+before that step the worst seed was 14.4 mV (seed 26).
+
+Method (benches/slicer.py's comment): one transient holds every slicer of the corner's seeds
+(split over two ngspice processes), each on its own successive-approximation source behind
+25 ohm, servoed so that the equaliser's output settles within a few ps of each step; a second,
+unloaded copy of rx_ctle on the same pad gives the settled pad level that each decision is
+about. 8 decisions (96 mV down to 1.6 mV by a radix of 1.8) before the search, 12 (to 0.15 mV)
+after it; the trip point is the midpoint of the narrowest bracket of levels decided 0 and 1
+(icdqlink.rx.sar_trip), and a bracket wider than 0.5 mV (decisions that disagree over a span,
+up to 1.4 mV at ss) is judged at its end farther from the target. The logic's search is
+tb/train_tb.sv in mode slicer on a view of eight seeds (one a DQ) whose eyes are centred on the
+targets, 16 mV either side (docs/failures/rx-slicer-view-wide-eye.md).
 
 ## Hand-off margins
 The same bench prints the set-up and hold of every hand-off inside dq_rx (icdqlink.rx.
@@ -158,10 +196,10 @@ after the first rising edge of ck8 that follows ck2's, ff to ss with 0.3 fF), an
 rest of it; each output is a 3+2-fin inverter. (The gate loads are the cells' estimates.)
 
 ## Not run, or not met
-- The slicer row's mismatch run (32 seeds, each FinFET its own delvtrand) is the sign-off's
-  default for benches/slicer.py (a nominal run, one seed's work, took 2 min 6 s at tt). It has
-  not been run, and the slicer bench is not yet among the sign-off's benches (signoff/pending
-  lists it).
+- The slicer bench costs about 25 CPU-minutes a corner (ngspice and Icarus) and about 16 minutes
+  of wall time with two processes, far above the 3 CPU-minutes aimed at: each slicer with its
+  DAC, flip-flop and share of a clock buffer is about 80 FinFETs, evaluated some 4,000 times in
+  a 1.8 ns transient. With the fault's rerun at every corner it adds about 150 CPU-minutes to CI.
 - Not measured by any bench: the kickback of the slicers into the pad and into their DACs, the
   DAC's settling after a code change (its time constant of 1 ns is the design's figure), the
   slicers' noise and aperture. At doubled wire load only benches/rx_pattern.py has been run
