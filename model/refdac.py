@@ -83,7 +83,7 @@ def output_deck(ctx, code):
         lines.append(decks.static(f"c_{b}", bit))
         pins.append(f"c_{b}")
     lines += [f"xd {' '.join(pins)} o vdd vddq 0 refdac6", "cwo o 0 {cwire*cscale}",
-              "xs inp o ckb q qb vdd 0 strongarm", "iac 0 o dc 0 ac 1",
+              "xs inp o ckb vdd 0 0 0 q qb vdd 0 strongarm", "iac 0 o dc 0 ac 1",
               ".control", "ac dec 20 1 1e12", "let zm = mag(v(o))", "set wr_singlescale", "set wr_vecnames",
               "wrdata refdac_z.waves.txt zm", ".endc", ".end"]
     return "\n".join(lines) + "\n"
