@@ -136,6 +136,18 @@ Seeds with a slicer more than 4 mV off after the first search are searched again
 slicer's trim table scaled to the measurement (docs/failures/rx-slicer-bench-refine.md); at ss
 before that step the worst seed was 14.4 mV (seed 26).
 
+In the lane the slicers run at trim code 8, the middle code: the lane's codes are the logic's on
+the model (benches/lane.py), and the model's view carries no trim table (its nominal slicer has
+no offset to trim: the logic's behavioural slicer then sees a trim of no effect, and the trim
+codes it reports on the model carry nothing). The lane with these slicers at ss (`MODEL_PARALLEL=2 signoff sim signoff/icdqlink.toml lane
+--corner ss --at cwire=1.5e-16`, schematic, 2026-12-20, without the receive equaliser, which is
+not in this branch's dq_rx): 0 bit errors in 264 checked bits, eye 37.32 mV x 29.51 ps (the same
+height as release 0.2's 37.3 mV), 0.1305 pJ a bit at ss, model agreement 7.9 %, references 20 20
+39 39 and delay 16 from the logic on the model (21 20 38 38 and 17 before), 1,554 CPU-s of lane
+transient. The model's sampling aperture of the new slicer at ss is 5.01 ps (20 to 80 %; model
+stage log), against about 2.8 ps of the release-0.2 slicer at tt (docs/model.md); benches/
+slicer_timing.py was not re-run for it.
+
 Method (benches/slicer.py's comment): one transient holds every slicer of the corner's seeds
 (split over two ngspice processes), each on its own successive-approximation source behind
 25 ohm, servoed so that the equaliser's output settles within a few ps of each step; a second,
