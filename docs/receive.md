@@ -119,13 +119,13 @@ Icarus) on each seed's measured trip point, DAC levels and the nominal slicer's 
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| residual_offset_mv, worst of 32 seeds (the row: at most 12) | @TT_W@ | 4.37 | 5.84 |
-| after trim, all 128 slicers: mean / sd / least / greatest (mV, trip - target) | @TT_A@ | 1.35 / 1.48 / -2.03 / 4.12 | 2.60 / 1.58 / -0.63 / 5.74 |
-| untrimmed (middle trim, nominal reference) at the pad: mean / sd / least / greatest (mV) | @TT_U@ | 0.2 / 21.3 / -83.9 / 43.2 | -1.5 / 21.8 / -88.1 / 43.6 |
-| trims used (0..15); references low / high | @TT_C@ | 3..15; 9..23 / 35..43 | 2..15; 10..23 / 36..43 |
-| seeds searched again (refine), of 32 | @TT_R@ | 13 (16 slicers) | 22 (39 slicers) |
-| nominal trim table at the pad, code 0 / 15 against 8, low and high threshold (mV) | @TT_T@ | -54.9 / +22.4, -44.9 / +19.7 | -41.8 / +19.4, -32.9 / +15.4 |
-| ngspice CPU of the run (minutes), wall | @TT_CPU@ | 21.8, about 16 min | 27.1, about 16 min |
+| residual_offset_mv, worst of 32 seeds (the row: at most 12) | 4.41 | 4.37 | 5.84 |
+| after trim, all 128 slicers: mean / sd / least / greatest (mV, trip - target) | 1.78 / 1.43 / -1.71 / 4.27 | 1.35 / 1.48 / -2.03 / 4.12 | 2.60 / 1.58 / -0.63 / 5.74 |
+| untrimmed (middle trim, nominal reference) at the pad: mean / sd / least / greatest (mV) | -0.2 / 20.8 / -82.8 / 41.9 | 0.2 / 21.3 / -83.9 / 43.2 | -1.5 / 21.8 / -88.1 / 43.6 |
+| trims used (0..15); references low / high | 2..15; 10..23 / 35..42 | 3..15; 9..23 / 35..43 | 2..15; 10..23 / 36..43 |
+| seeds searched again (refine), of 32 | 23 (32 slicers) | 13 (16 slicers) | 22 (39 slicers) |
+| nominal trim table at the pad, code 0 / 15 against 8, low and high threshold (mV) | -47.6 / +22.3, -38.2 / +15.5 | -54.9 / +22.4, -44.9 / +19.7 | -41.8 / +19.4, -32.9 / +15.4 |
+| ngspice CPU of the run (minutes), wall | 24.1, about 16 min | 21.8, about 16 min | 27.1, about 16 min |
 
 The untrimmed offsets are input-referred at the pad: divided by the equaliser's DC gain (0.77)
 they are the slicer's own, an sd of about 16 mV at ss against 49 mV of the release-0.2 slicer
@@ -155,7 +155,9 @@ unloaded copy of rx_ctle on the same pad gives the settled pad level that each d
 about. 8 decisions (96 mV down to 1.6 mV by a radix of 1.8) before the search, 12 (to 0.15 mV)
 after it; the trip point is the midpoint of the narrowest bracket of levels decided 0 and 1
 (icdqlink.rx.sar_trip), and a bracket wider than 0.5 mV (decisions that disagree over a span,
-up to 1.4 mV at ss and 1.6 mV at ff) is judged at its end farther from the target. The logic's search is
+up to 1.4 mV at ss and 1.6 mV at ff) is judged at its end farther from the target. The first
+transient's 1.6 mV resolution is that of the trim table as well (at tt the high slicer's lowest
+bit did not show in it), which the search afterwards corrects by the measurement (refine). The logic's search is
 tb/train_tb.sv in mode slicer on a view of eight seeds (one a DQ) whose eyes are centred on the
 targets, 16 mV either side (docs/failures/rx-slicer-view-wide-eye.md).
 
