@@ -225,6 +225,14 @@ each in its own subfolder of the run folder (p0, p1, p2) with its own log (logic
 training trace (logic_trace.txt: view number and corner, kind (delay, ref, scan), code, the 32
 slicers' fail flags, the delay code):
 
+With the trim step and the seventh view (the logic as it stands, 2026-12-20), benches/logic.py's
+own code run with one vvp process at a time (its PROCESSES set to 1 from outside, the helper's
+limit of processes on the shared machine; the figures do not depend on it): views 7,
+zq_open_flagged 1, zq_code_error_lsb 1, ref_search_error_lsb 0.676, strobe_training_error_steps
+0.500, prbs_missed_errors 0, prbs_false_errors 0, register_errors 0, idle_code_changes 0,
+reset_unknown_outputs 0, training_word_clocks 8,122 (the worst view); `make synth` 21,384 cells.
+The table below is of the run before the trim step.
+
 | process | views | also | wall time (the run below: the image written to the trace closed) |
 |---|---|---|---|
 | p0 | 0 (hand-written ss), 4 (model's tt) | the reset from power-up and the register test; view 0's ZQ tests with an alternating comparator and a 30 ohm reference | 128.6 s |

@@ -213,7 +213,17 @@ rest of it; each output is a 3+2-fin inverter. (The gate loads are the cells' es
 - The slicer bench costs about 25 CPU-minutes a corner (ngspice and Icarus) and about 16 minutes
   of wall time with two processes, far above the 3 CPU-minutes aimed at: each slicer with its
   DAC, flip-flop and share of a clock buffer is about 80 FinFETs, evaluated some 4,000 times in
-  a 1.8 ns transient. With the fault's rerun at every corner it adds about 150 CPU-minutes to CI.
+  a 1.8 ns transient. With the fault's rerun at every corner it adds about 150 CPU-minutes to CI,
+  more with the fault (below).
+- Not run for the trimmed slicer: the time-step check of the slicer bench (its transients at a
+  largest step of 2 ps; `--max-step 1e-12` is the design-run option for it), benches/
+  slicer_timing.py and benches/rx_padcap.py (their figures above are of the release-0.2 slicer);
+  its speed was checked only by the lane at ss (0 errors, above) and the model's aperture.
+- The slicer fault (tests/faults/circuit_slicer_trim_msb.patch: the top trim bit's capacitor and
+  its balancing twin on each other's node) makes the trim table jump by +46 to +64 mV below the
+  middle code; on it the logic's training finds no window (the low slicers cannot reach their
+  eyes), so its scan runs through the fine pass (about 56,000 word clocks in Icarus, some 7
+  minutes a view) before it ends with its failure flag, and the bench measures the codes it left.
 - Not measured by any bench: the kickback of the slicers into the pad and into their DACs, the
   DAC's settling after a code change (its time constant of 1 ns is the design's figure), the
   slicers' noise and aperture. At doubled wire load only benches/rx_pattern.py has been run
