@@ -230,7 +230,7 @@ own code run with one vvp process at a time (its PROCESSES set to 1 from outside
 limit of processes on the shared machine; the figures do not depend on it): views 7,
 zq_open_flagged 1, zq_code_error_lsb 1, ref_search_error_lsb 0.676, strobe_training_error_steps
 0.500, prbs_missed_errors 0, prbs_false_errors 0, register_errors 0, idle_code_changes 0,
-reset_unknown_outputs 0, training_word_clocks 8,122 (the worst view); `make synth` 21,384 cells.
+reset_unknown_outputs 0, training_word_clocks 8,122 (the worst view); `make synth` 20,994 cells.
 The table below is of the run before the trim step.
 
 | process | views | also | wall time (the run below: the image written to the trace closed) |
