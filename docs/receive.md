@@ -225,9 +225,10 @@ rest of it; each output is a 3+2-fin inverter. (The gate loads are the cells' es
   eyes), so its scan runs through the fine pass (about 56,000 word clocks in Icarus, some 7
   minutes a view) before it ends with its failure flag, and the bench measures the codes it left.
   Checked by a design run on a patched copy (`python3 benches/slicer.py --corner tt --seeds 4`,
-  2026-12-20): after the logic's search the worst slicers of seeds 1 to 4 sat 207, 212, 208 and
-  209 mV from their targets (the second transient; two of them beyond the source's range, so
-  the figure is a bound), far above the specification's 12 mV: the sign-off's fault entry
+  2026-12-20): residual_offset_mv = 208.6, 212.3, 207.9 and 209.2 mV for seeds 1 to 4 (after the
+  refine step; some trip points beyond the source's range, so those figures are bounds; 4.7
+  ngspice CPU-minutes and two trainings of about 7 minutes each in Icarus), far above the
+  specification's 12 mV: the sign-off's fault entry
   circuit_slicer_trim_msb (fails = spec:slicer_offset) is caught by this bench.
 - Not measured by any bench: the kickback of the slicers into the pad and into their DACs, the
   DAC's settling after a code change (its time constant of 1 ns is the design's figure), the
