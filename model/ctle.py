@@ -31,7 +31,8 @@ def deck(ctx):
              "vvdd vdd 0 {vdd}", decks.static("ckb", 1), f"vref sref 0 {ctx.vddq / 4:.6g}", "rref sref vref 1k",
              f"vpad pad 0 dc {ctx.vddq / 4:.6g} ac 1", "xeq pad sin 0 rx_ctle", "cwsin sin 0 {cwire*cscale}"]
     for s in range(4):
-        lines.append(f"xs{s} sin vref ckb q{s} qb{s} vdd 0 strongarm")
+        # each slicer's own trim at the middle code, 8 (trim3..trim0 = 1 0 0 0)
+        lines.append(f"xs{s} sin vref ckb vdd 0 0 0 q{s} qb{s} vdd 0 strongarm")
         lines += [f"cwq{s} q{s} 0 {{cwire*cscale}}", f"cwqb{s} qb{s} 0 {{cwire*cscale}}"]
     n, df = channel_ac.POINTS, channel_ac.DF
     lines += [".control", "op", 'echo "MEAS vpad $&v(pad)"', 'echo "MEAS vsin $&v(sin)"',

@@ -257,6 +257,9 @@ def probit_sigma(levels, ones, totals):
 # ---------------------------------------------------------------- the slicer
 
 SLICER = "strongarm"
+# its own trim (trim3..trim0, MSB first) at the middle code, 8, as the model's codes set it
+SL_TRIM = "vdd 0 0 0"
+SL_TRIM_NETS = ["vdd", "0", "0", "0"]
 # the nodes at which charge is injected: one side of the integrating (x1) and regenerating (an)
 # nodes; the input pair, the latch, the tail and the resets all have their drain or source on
 # these or on their mirror images (x2, ap), which weigh the opposite (MIRROR: the cell is
@@ -293,7 +296,7 @@ def _slicer_copy(tag, clock, thr, vin):
     return [f"vip{tag} sip{tag} 0 {src}", f"rip{tag} sip{tag} ip{tag} 25",
             f"vin{tag} sin{tag} 0 {thr:.7f}", f"rin{tag} sin{tag} in{tag} 25",
             f"cwip{tag} ip{tag} 0 {{cwire*cscale}}", f"cwin{tag} in{tag} 0 {{cwire*cscale}}",
-            f"xs{tag} ip{tag} in{tag} {clock} q{tag} qb{tag} vdd 0 {SLICER}",
+            f"xs{tag} ip{tag} in{tag} {clock} {SL_TRIM} q{tag} qb{tag} vdd 0 {SLICER}",
             f"cwq{tag} q{tag} 0 {{cwire*cscale}}", f"cwqb{tag} qb{tag} 0 {{cwire*cscale}}",
             # the output latch as a decision of 0 left it (at the operating point its NAND pair
             # is otherwise at its metastable point, and each copy falls its own way)
@@ -461,9 +464,9 @@ def slicer_noise(ctx, netlist_text, thr):
     instants, widths = instants[keep], widths[keep]
     isf = {n: h[keep] for n, h in isf.items()}
     # the balance copy's terminal voltages at each instant: ports by the copy's nets
-    if len(ports) != 7:
-        raise SpiceError(f"slicer noise: {SLICER} has ports {ports}, not inp inn ck_b q q_b vdd vss")
-    outer = dict(zip([p.lower() for p in ports], ["ipbal", "inbal", "cke", "qbal", "qbbal", "vdd", "0"]))
+    if len(ports) != 11:
+        raise SpiceError(f"slicer noise: {SLICER} has ports {ports}, not inp inn ck_b trim3..trim0 q q_b vdd vss")
+    outer = dict(zip([p.lower() for p in ports], ["ipbal", "inbal", "cke", *SL_TRIM_NETS, "qbal", "qbbal", "vdd", "0"]))
     wave = {n: np.interp(instants, t, w[f"v(xsbal.{n})"]) for n in BIAS_NODES}
     wave["ipbal"], wave["inbal"] = np.interp(instants, t, w["v(ipbal)"]), np.interp(instants, t, w["v(inbal)"])
     wave["cke"] = np.interp(instants, t, w["v(cke)"])
@@ -626,7 +629,7 @@ def slicer_clock_cap(ctx):
     of the reset (ck_b high) and evaluating (ck_b low) states, its inputs at the pad's middle
     level. It stands for the slicers on each clock output in the clock buffers' DUT."""
     lines = ["* the slicer's clock input capacitance (model/noise.py)", *ctx.includes(), "vvdd vdd 0 {vdd}",
-             f"vi i 0 {ctx.vddq / 4:.5f}", "vck ck 0 dc {vdd} ac 1", "xs i i ck q qb vdd 0 strongarm",
+             f"vi i 0 {ctx.vddq / 4:.5f}", "vck ck 0 dc {vdd} ac 1", f"xs i i ck {SL_TRIM} q qb vdd 0 strongarm",
              ".control", "ac lin 1 1e9 1e9", "let c1 = -imag(i(vck)) / (2 * pi * 1e9)", "echo \"CIN 1 $&c1\"",
              "alter vck dc = 0", "ac lin 1 1e9 1e9", "let c0 = -imag(i(vck)) / (2 * pi * 1e9)", "echo \"CIN 0 $&c0\"",
              ".endc", ".end"]

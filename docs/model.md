@@ -24,9 +24,11 @@ transistor run of the whole lane.
    set / 9), its output resistance, its edges and latency (model/driver.py; the latency from
    the 8 GHz clock through a clkbuf carrying the slice's whole clock load, both rails' muxes and
    retime2s: docs/failures/model-ckq-clock-load.md), the reference DAC at every code and its
-   output pole (model/refdac.py), the slicers' offsets, each slicer's sampling instant and
-   aperture, and the pad's noise (model/slicer.py), the slicers' own noise and the strobe path's
-   jitter (model/noise.py), the strobe path from idle (model/strobe.py).
+   output pole (model/refdac.py), the slicers' offsets (an offset beyond the offset copies' +-2 mV
+   of overdrive, as a mismatch draw gives, is measured on a successive-approximation input of its
+   own, +-216 mV to 0.15 mV; the slicers' own trims at the middle code, 8), each slicer's sampling
+   instant and aperture, and the pad's noise (model/slicer.py), the slicers' own noise and the
+   strobe path's jitter (model/noise.py), the strobe path from idle (model/strobe.py).
 4. The lane's responses (model/responses.py) and peak-distortion analysis (model/pda.py) at
    every FFE code; the code whose worst eye opens most (the largest height x width of the worse
    eye, then the greater height: model/stage.py choose_ffe); at it, each slicer's extreme levels at its

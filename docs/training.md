@@ -80,6 +80,13 @@ refuses a missing record, a repeated one or an unknown key.
 The `zq`-mode view needs `corner vddq zq_ref_ohm zq_vref zq_offset zq_r`; the `train`-mode view
 needs every record.
 
+Records that the model does not write, which the bench in tb/ also reads (optional):
+
+| record | fields | meaning |
+|---|---|---|
+| slicer_trim | slicer code volts | all 16 codes of a slicer or none: the rise of slicer 0..3's trip point at its own trim code 0..15 over the middle code 8 (it decides 1 when vin + offset - trim > vref); none: 0 at every code (the model's views: its nominal slicer has no offset to trim) |
+| dq_offset, dq_trim, dq_dac | dq slicer volts; dq slicer code volts; dq slicer code volts | the slicer bench's views (one seed a DQ): DQ 0..7's slicer's own offset, trim table (16 codes) and DAC levels (64 codes), all three complete or none; they replace slicer_offset, slicer_trim and dac for that slicer |
+
 The replica as the bench's behavioural model sees it (spice/zq_cal.sp), with R_ref the
 reference from zq to vddq, r(step, leg) one leg's resistance at the trial code of the leg
 under search and at the found code of the others, and v(zq) = vddq R_dn / (R_up + R_dn):
@@ -102,8 +109,11 @@ An open reference (R_ref infinite) or a search ending at code 0 or 31 raises the
 ## The logic's codes (written by the bench in tb/, read by icdqlink/logicsim.py)
 
 One record a line: `zq_a N`, `zq_b N`, `zq_c N`, `zq_d N`, `zq_fail 0|1`, and in mode `train`
-also `ref S N` for slicers 0..3, `delay N`, `idle_exit_words N` (word clocks from the idle-exit
-command to the first error-free word, counted in the simulation).
+also `ref S N` and `trim S N` for slicers 0..3, `delay N`, `idle_exit_words N` (word clocks from the idle-exit
+command to the first error-free word, counted in the simulation). In mode `slicer` (the slicer
+bench's search: the host writes the references, then the training runs, with no ZQ) the file
+holds `ref K S N` and `trim K S N` for every DQ K 0..7 and slicer S, `delay N` and `fail 0|1`
+(the training's failure flag; the codes it leaves stand either way).
 
 ## Training centred on the transistor eye
 
