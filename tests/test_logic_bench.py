@@ -248,24 +248,24 @@ def test_the_bench_combines_its_processes(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(logicsim, "compile_tb", lambda folder, **kw: Path(folder) / "logic_tb.vvp")
     texts = [proc_text(0, 2, zq_code_error_lsb="1", prbs_bits_checked="24576"),
              proc_text(1, 2, zq_code_error_lsb="3", prbs_bits_checked="24576", zq_open_flagged="0"),
-             proc_text(2, 2, zq_code_error_lsb="2", prbs_bits_checked="24576")]
+             proc_text(2, 3, zq_code_error_lsb="2", prbs_bits_checked="24576")]
     monkeypatch.setattr(bench, "run_processes", fake_run(texts))
     bench.main(tmp_path)
     out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert list(out) == [name for name, _ in bench.COMBINE]
     assert out["zq_code_error_lsb"] == "3" and out["prbs_bits_checked"] == "73728"
-    assert out["zq_open_flagged"] == "0" and out["views"] == "6"
-    assert sorted(v for g in bench.GROUPS for v in g) == list(range(6)) and len(bench.GROUPS) <= bench.PROCESSES
+    assert out["zq_open_flagged"] == "0" and out["views"] == "7"
+    assert sorted(v for g in bench.GROUPS for v in g) == list(range(7)) and len(bench.GROUPS) <= bench.PROCESSES
     trace = (tmp_path / "logic_trace.txt").read_text().splitlines()
-    assert [l.split(":")[0] for l in trace] == [str(v) for v in range(6) for _ in (0, 1)]
-    assert [l.split()[2] for l in trace] == ["0", "1"] * 6
+    assert [l.split(":")[0] for l in trace] == [str(v) for v in range(7) for _ in (0, 1)]
+    assert [l.split()[2] for l in trace] == ["0", "1"] * 7
     for k in range(3):
         assert (tmp_path / f"p{k}" / "logic_tb.log").read_text() == texts[k]
 
 
 def test_the_bench_fails_on_a_process_that_ran_fewer_views(tmp_path, monkeypatch):
     monkeypatch.setattr(logicsim, "compile_tb", lambda folder, **kw: Path(folder) / "logic_tb.vvp")
-    texts = [proc_text(0, 2), proc_text(1, 1), proc_text(2, 2)]
+    texts = [proc_text(0, 2), proc_text(1, 1), proc_text(2, 3)]
     monkeypatch.setattr(bench, "run_processes", fake_run(texts))
     with pytest.raises(ValueError, match=r"p1 \(views 1, 3\): views = 1, 2 given"):
         bench.main(tmp_path)
@@ -273,9 +273,9 @@ def test_the_bench_fails_on_a_process_that_ran_fewer_views(tmp_path, monkeypatch
 
 def test_the_bench_fails_on_a_process_missing_a_row(tmp_path, monkeypatch):
     monkeypatch.setattr(logicsim, "compile_tb", lambda folder, **kw: Path(folder) / "logic_tb.vvp")
-    texts = [proc_text(0, 2), proc_text(1, 2), proc_text(2, 2).replace("prbs_false_errors = 0\n", "")]
+    texts = [proc_text(0, 2), proc_text(1, 2), proc_text(2, 3).replace("prbs_false_errors = 0\n", "")]
     monkeypatch.setattr(bench, "run_processes", fake_run(texts))
-    with pytest.raises(ValueError, match=r"prbs_false_errors missing from p2 \(views 2, 5\)"):
+    with pytest.raises(ValueError, match=r"prbs_false_errors missing from p2 \(views 2, 5, 6\)"):
         bench.main(tmp_path)
 
 
@@ -580,7 +580,10 @@ def test_training_finds_the_one_code_window_of_the_ss_wire2_view(train_runs):
     assert codes["delay"] in found, codes
     for s in range(4):
         assert _right(eye, dac, off, codes["delay"], s, codes["ref"][s]), (s, codes)
-    runs = scans(train_runs["ss_cwire2"].folder)
+    # the slicers' own trim search comes first, at the start delay (its measurements are traced
+    # as the scan's are), then the delay scan
+    trim, *runs = scans(train_runs["ss_cwire2"].folder)
+    assert trim[0] == D0, trim
     delays = [d for d, _ in runs]
     assert delays[:23] == coarse_codes(), delays
     fine = delays[23:]
@@ -596,7 +599,8 @@ def test_training_fails_on_a_view_with_no_window(train_runs):
     assert windows(view) == []
     with pytest.raises(SpiceError, match="training failed"):
         train_runs["noeye"].codes()
-    assert [d for d, _ in scans(train_runs["noeye"].folder)] == coarse_codes() + fine_codes()
+    trim, *runs = scans(train_runs["noeye"].folder)       # the trim search first, at the start delay
+    assert trim[0] == D0 and [d for d, _ in runs] == coarse_codes() + fine_codes()
 
 
 def test_the_no_window_view_is_its_generators():
