@@ -68,20 +68,22 @@ PAM-3 symbols) as two segments of 132 bits side by side, each after a warm-up of
 shows those bits decoded without error and proves no bit error rate.
 
 Where a figure is marked CI it is from the CI run of `bash .ci/run` on a clean clone of main at
-cc540af with the locked limits beside it and an empty HOME (8 cores); the lane and slicer
-figures marked with a branch are from `signoff sim signoff/icdqlink.toml BENCH --corner C` runs
-made while the parts were built (their runs are in docs/receive.md, docs/training.md and
-docs/model.md); the merged main's lane at ss was run once before the slicer's trim was merged
-(integration run, below).
+cc540af with the locked limits beside it and an empty HOME (8 cores); figures marked with a
+branch are from `signoff sim signoff/icdqlink.toml BENCH --corner C` runs made while the parts
+were built (their runs are in docs/receive.md, docs/training.md and docs/model.md).
 
 | figure (row) | source, run | tt | ss | ff | specification |
 |---|---|---|---|---|---|
-| lane: bit errors / bits checked (prbs_errors, prbs_bits) | schematic; equaliser branch runs | 0 / 264 | 0 / 264 | 0 / 264 | 0 errors in at least 254 bits |
-| lane: worst eye at the slicer input (the receive equaliser's output; eye_height, eye_width at ss) | schematic; equaliser branch runs | 41.9 mV x 34.1 ps | **44.9 mV x 33.8 ps** | 37.4 mV x 34.8 ps | at least 40 mV and 25 ps at ss (met); every corner a stretch row (ff 37.4 mV) |
-| lane at ss, merged main before the slicer's trim (integration run) | schematic | | 0 / 264 errors, 45.7 mV x 33.0 ps, model_error_pct 5.7 % | | |
+| lane: bit errors / bits checked (prbs_errors, prbs_bits) | schematic, CI | 0 / 264 | 0 / 264 | 0 / 264 | 0 errors in at least 254 bits |
+| lane: worst eye at the slicer input (the receive equaliser's output; eye_height, eye_width at ss) | schematic, CI | 42.4 mV x 34.4 ps | **45.5 mV x 34.4 ps** | 37.6 mV x 35.0 ps | at least 40 mV and 25 ps at ss (met); every corner a stretch row (ff 37.6 mV) |
+| lane: model against transistor eye height, eye by eye on the lane's checked symbols (model_agreement) | model and schematic, CI | 4.8 % | 5.3 % | 18.3 % | at most 20 % |
+| lane: smallest margin of any slicer to its sub-eye's edges at the trained codes, lane / model (printed, not judged) | schematic / model, CI | 14.1 ps, 17.6 mV / 14.6 ps, 20.9 mV | 14.0 ps, 20.6 mV / 12.6 ps, 21.1 mV | 15.5 ps, 13.7 mV / 16.0 ps, 18.2 mV | |
+| lane: ngspice CPU seconds per bit simulated (432 bits a run; about twice as many ngspice processes as cores in that CI run) | CI | 4.64 | 4.40 | 4.82 | (the project's benchmark) |
 | lane at ss on PRBS15 (seed 0x6ADB, 432 bits checked; `make lane-long`, outside CI) | schematic; equaliser branch | | 0 errors, 43.3 mV x 29.8 ps | | |
-| lane: energy per payload bit (energy) | schematic; equaliser branch | 0.158 pJ | 0.130 pJ | 0.191 pJ | at most 0.8 pJ at tt |
-| slicer: residual offset after trim, worst slicer of the worst of seeds 1..32 (slicer_offset) | schematic; slicer branch (`signoff sim ... slicer`) | 4.41 mV | 4.37 mV | 5.84 mV | at most 12 mV |
+| lane: energy per payload bit (energy) | schematic, CI | 0.159 pJ | 0.131 pJ | 0.191 pJ | at most 0.8 pJ at tt |
+| slicer: residual offset after trim, worst slicer of the worst of seeds 1..32 (slicer_offset) | schematic, CI | 4.16 mV | 4.38 mV | 4.19 mV | at most 12 mV |
+| slicer bench: ngspice CPU-minutes for its 32 seeds | CI | 29.7 | 28.3 | 27.1 | |
+| lane: trims the logic found on the model (middle code at nominal) | logic on the model, CI | 8 8 8 8 | 8 8 8 8 | 8 8 8 8 | |
 | model: timing margin at BER 1e-12 (timing_margin, stretch) | model, CI | -0.166 UI | -0.267 UI | -0.117 UI | at least 0.1 UI (stretch, **unmet**: the slicers' own noise closes both eyes at 1e-12) |
 | model: input-referred noise, the slicers' own devices and the pad (model_noise) | model, CI | 5.26 mV | 6.28 mV | 5.45 mV | stated |
 | model: random jitter of the strobe path's own stages (model_jitter) | model, CI | 0.49 ps | 0.77 ps | 0.35 ps | stated (a lower bound, docs/model.md) |
