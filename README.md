@@ -123,9 +123,10 @@ What this part of the release changed, block by block (each with its notes and r
 ![eye at ff](docs/plots/eye_ff.png)
 ![channel loss](docs/plots/channel_loss.png)
 
-The eye plots are release 0.2's, at the pad, before the equaliser (the CI run at f83cd15;
-`make lane LANE_CORNER=C` writes a new one from a run of the lane at the slicer input); the
-channel's loss is from benches/plot_channel.py (`make channel`).
+The eye plots are at the slicer input (the equaliser's output), from the three nominal lane runs
+of the CI run at cc540af (`python3 benches/plot_eye.py RUN/eye.npz docs/plots/eye_C.png` on each
+run folder's eye.npz; `make lane LANE_CORNER=C` repeats one); the channel's loss is from
+benches/plot_channel.py (`make channel`).
 
 Not met or not built yet, each with its reason: `signoff/pending`. In short: the ss eye with
 doubled wire load, the training's centring there, the driver's high level at ff, the strobe
