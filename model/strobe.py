@@ -398,7 +398,12 @@ def measure(ctx, waves, slicer_instant, dac_lsb, dac_tau, rx_tau):
         # not restarted: figures() measures the restart in the long run (NoRestart)
         raise NoRestart(f"strobe: the slicers' clocks do not fall in the code-0 window: the strobe path has not "
                         f"restarted {1e9 * (T_SWITCH - T_RESTART):.1f} ns after idle exit")
-    (even, odd, duty), drift = judged(per, MEASURE_PERIODS)
+    try:
+        (even, odd, duty), drift = judged(per, MEASURE_PERIODS)
+    except SpiceError as moving:
+        # still moving at the end of the code-0 window: not restarted within the run either, so
+        # figures() measures the restart in the long run (NoRestart) rather than stopping here
+        raise NoRestart(f"{moving} ({1e9 * (T_SWITCH - T_RESTART):.1f} ns after idle exit)")
     # edges that cross the whole line under one code: entering 400 to 275 ps before the switch
     # (code 0), or 30 to 155 ps after it (code 63, the run going on 495 ps beyond: the line at
     # code 63 takes about 380 ps at ss)
