@@ -143,13 +143,14 @@ On a fresh machine (the tools below on PATH, Python 3.11 or later, `PDK_ROOT` se
 folder that holds the asap7 kit: there is no default), these two commands do all the set-up:
 
     make lane    # netlists the leaves, runs the lane at tt (LANE_CORNER=ss or ff for another), writes docs/plots/eye_tt.png
-    make test    # the tests of the project's own code (pytest; about 4 minutes alone, mostly the logic's Icarus runs)
+    make test    # the tests of the project's own code (pytest, 675 tests; 8.7 minutes beside the sign-off in the CI run at cc540af, mostly the logic's Icarus runs)
 
-`make lane` takes about 10 minutes at one corner on a quiet machine: the model stage (block
-simulations, at most three at once, and the logic in Icarus) about a minute, then the transistor
-lane, 432 bits simulated in two segments side by side at about 2.5 CPU seconds a bit (the
-tt run of both wire loads at once, `signoff sim signoff/icdqlink.toml lane --corner tt`, took 10.0
-minutes, docs/failures/lane-cost.md). Other targets: `make logic` (the logic bench), `make synth` (the logic's
+`make lane` took about 10 minutes at one corner on a quiet machine in release 0.2 (the model
+stage about a minute, then the transistor lane, 432 bits simulated in two segments side by side
+at about 2.5 CPU seconds a bit; docs/failures/lane-cost.md); with this release's slicers and
+equaliser the model stage has more block runs (the noise, jitter and per-slicer aperture) and
+the equaliser branch's single lanes took 16 to 18 minutes with the model stage at two ngspice
+runs (docs/training.md). Other targets: `make logic` (the logic bench), `make synth` (the logic's
 synthesis check with Yosys), `make txeye CORNER=ss` (the transmitter's eye bench, a design
 bench outside the sign-off), `make design BENCH=NAME CORNER=C` (a design bench at one corner),
 `make lane-long` (the lane at ss on PRBS15, 432 bits checked, outside CI).
