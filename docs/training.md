@@ -228,7 +228,7 @@ at each eye's own best time, moves by less than 0.04 mV with the delay (the dela
 the slicers' clocks, not the pad's waveform). The runs took 790 to 950 s of wall time
 and 1,510 to 1,770 ngspice CPU seconds each, two segments side by side.
 
-### The lane at ss with the wire load doubled: not centred
+### The lane at ss with the wire load doubled
 
 `signoff sim signoff/icdqlink.toml lane --corner ss --at cwire=3e-16 -j 1` at ff97fa0 (the
 aperture steps to 21 ps; before it the model stage stopped there,
@@ -245,3 +245,12 @@ sampling times for the low slicers are some 9 to 10 ps off the lane's, and the l
 about 8 mV: not yet explained (the delay code 60 lies near the top of the line, where the
 model's delay is the sum of its stages' measured steps, and the kickback of the low slicers'
 DACs was not compared at this load). Not run: the lane at this load about the trained delay.
+
+With the receive equaliser merged (main at cc540af, the CI run on a clean clone, the same
+command inside `signoff run`): references 17 17 34 34, delay 19, FFE 1; 0 errors in 264 bits,
+eye 36.54 mV x 32.96 ps; the lane's margins 13.13 ps and 16.58 mV; the slicers sample 3.64,
+0.91, 0.67 and -1.07 ps before their sub-eyes' middles and their thresholds sit 0.80, 3.00,
+1.44 and -1.02 mV above them (at the specification's load in the same run: 2.05, 0.52, 1.14 and
+-1.89 ps; 2.49, 1.38, -0.88 and -0.05 mV). The training is centred there too on that version; the
+9 to 10 ps difference above was not seen again, and its cause on ff97fa0 (delay 60, FFE 3) was
+not found.
