@@ -94,10 +94,11 @@ were built (their runs are in docs/receive.md, docs/training.md and docs/model.m
 | strobe: delay range; least / greatest step; duty error (stretch) | schematic, CI | 109.1 ps; 1.48 / 2.05 ps; 2.80 ps | 168.8 ps; 1.00 / **3.38** ps; 5.52 ps | 74.2 ps; **0.92** / 1.26 ps; 1.98 ps | at least 70 ps; 1 to 3 ps (**unmet at ss and ff**) |
 | channel: loss at 8 GHz; pulse against the IFFT of S21; far-end crosstalk | channel model, CI | 6.00 dB; 0.11 %; -27.2 dB | | | 5.5 to 6.5 dB; at most 5 %; -35 to -20 dB |
 
-With every wire load doubled (the `*_wire2` rows): the lane decodes without error at every
-corner; at ss its eye is 35.9 mV (equaliser branch) and 37.0 mV x 32.7 ps (integration run),
-**eye_height_wire2 unmet** (40 mV; docs/attempts/eye-ss-wire2-1.md), and the training there does
-not centre the low slicers (signoff/pending, training_centre_wire2).
+With every wire load doubled (the `*_wire2` rows; schematic, CI run at cc540af): the lane decodes
+without error at every corner, 0 / 264 bits each; its eye at tt 42.5 mV x 34.5 ps (0.164 pJ a
+bit), at ff 37.0 mV x 35.2 ps, at ss 36.5 mV x 33.0 ps (**eye_height_wire2 unmet**: 40 mV at
+ss; docs/attempts/eye-ss-wire2-1.md), its slicers within 3.6 ps and 3.0 mV of their sub-eyes'
+middles there (docs/training.md).
 
 What this part of the release changed, block by block (each with its notes and runs):
 - Receive equaliser (cells/rx_ctle.sch; docs/receive.md): 1.3 kohm in parallel with 145 fF in
@@ -129,7 +130,7 @@ run folder's eye.npz; `make lane LANE_CORNER=C` repeats one); the channel's loss
 benches/plot_channel.py (`make channel`).
 
 Not met or not built yet, each with its reason: `signoff/pending`. In short: the ss eye with
-doubled wire load, the training's centring there, the driver's high level at ff, the strobe
+doubled wire load, the driver's high level at ff, the strobe
 line's step evenness at ss and ff, the driver's and the strobe's mismatch runs, the pad bench,
 the logic's OpenROAD flow, the layout fault, the datasheet. The CI's length and CPU are over
 their aims with the slicer bench (below, docs/failures/ci-slicer-bench-cost.md). Block notes with
