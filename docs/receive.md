@@ -320,8 +320,10 @@ rest of it; each output is a 3+2-fin inverter. (The gate loads are the cells' es
   2026-12-20): residual_offset_mv = 208.6, 212.3, 207.9 and 209.2 mV for seeds 1 to 4 (after the
   refine step; some trip points beyond the source's range, so those figures are bounds; 4.7
   ngspice CPU-minutes and two trainings of about 7 minutes each in Icarus), far above the
-  specification's 12 mV: the sign-off's fault entry
-  circuit_slicer_trim_msb (fails = spec:slicer_offset) is caught by this bench.
+  specification's 12 mV: the fault is caught by this bench. It is not among the sign-off's
+  faults yet: in the first CI run with it (main at cc540af) its rerun at ss was still in the
+  logic's trainings after more than 10 minutes each, which would take the CI past its 120
+  minutes; it returns with a shorter slicer bench (signoff/pending, fault_slicer_trim).
 - Not measured by any bench: the kickback of the slicers into the pad and into their DACs, the
   DAC's settling after a code change (its time constant of 1 ns is the design's figure), the
   slicers' noise and aperture. At doubled wire load only benches/rx_pattern.py has been run
