@@ -24,3 +24,10 @@ the refine transient goes), shorter successive-approximation runs after the trim
 is known to within the trim's step), and, in the logic, a slicer-calibration mode that skips the
 delay scan, so that a fault copy's trainings end in seconds. Until then the CI is over its
 30-minute aim and its 200 CPU-minute limit (signoff/pending, slicer_bench_cost).
+
+**Meanwhile.** In that CI run the sign-off's spec check took 61.5 minutes (OPEN, 37 of 54) and its
+faults started after it; the slicer fault's rerun at ss was still in the logic's trainings more
+than ten minutes each (on the fault copy every training runs its whole delay scan before its
+failure flag), so that run would end past 120 minutes. The fault was taken out of the sign-off's
+faults (signoff/pending, fault_slicer_trim); it stays a patch that a design run of the bench
+catches (docs/receive.md).
