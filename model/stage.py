@@ -219,6 +219,17 @@ def _zq_codes(done):
     return dict(done["codes"][1])
 
 
+def _strobe_jitter(c, d):
+    """The strobe path's jitter (model.noise) on the strobe run's waveforms; where that fails (a
+    path that has not restarted within its run has no crossings to weigh) the error is returned,
+    not raised: strobe.figures() then measures the restart in the long run (NoRestart), and run()
+    raises any other path's error when it reads the jitter."""
+    try:
+        return noise.strobe_jitter(c, d["strobe"], strobe.T_SWITCH, strobe.T_END)
+    except SpiceError as error:
+        return error
+
+
 def block_jobs(folder, vddq):
     """Steps 1 to 3 as jobs, in the order in which the ready ones start (the longest chains
     first: the ZQ runs, which the codes and so the driver's runs wait for; the strobe run, the
@@ -247,8 +258,7 @@ def block_jobs(folder, vddq):
                      lambda c, d: noise.slicer_noises(c, [d["ctle"]["gain"] * v for v in slicer.thresholds(vddq)[1:3]]),
                      ("ctle",)),
         schedule.Job("strobe_rx", lambda c, d: strobe.rx_coupling(c)),
-        schedule.Job("strobe_jitter", lambda c, d: noise.strobe_jitter(c, d["strobe"], strobe.T_SWITCH, strobe.T_END),
-                     ("strobe",)),
+        schedule.Job("strobe_jitter", _strobe_jitter, ("strobe",)),
     ]
 
 
@@ -302,6 +312,8 @@ def run(folder, header, netlist, corner, vdd, vddq, workers=None):
     sigma_eye = eye_noise(b["slicer_noise"], sigma_pad)
     # the strobe path's own jitter (model.noise) at each delay code, with the pads' and the
     # coupling's; before the training the worst code's, after it the trained code's
+    if isinstance(b["jitter"], Exception):
+        raise b["jitter"]
     jitter = dict(b["jitter"])
     ends = jitter.pop("_ends")
     extra = noise.strobe_extra_variance(ctx, sigma_pad, st["slope"])
