@@ -174,7 +174,7 @@ the tests beside the sign-off, one sign-off job a core):
 | f83cd15 | one a core, tests beside | 21.2 min | 153.5 CPU-min | the receiver's retiming change too; quiet machine; the sign-off's benches 20.0 min, its faults 66 s; exit 1: one test of the strobe bench failed (it assumed that all three runs start before one fails; corrected since) |
 | 454b63d | one a core, tests beside | **20.0 min** | 144.6 CPU-min | that test corrected; quiet machine; exit 0, SIGNOFF OPEN 35 of 54, faults 2 of 2 (61 s), 532 tests passed beside it; every judged figure the same as at f83cd15 |
 | 333147c | one a core, tests beside | **17.9 min** | 131.9 CPU-min | README only after 454b63d; `time HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone with nothing beside it (so the lock check N/A); exit 0, SIGNOFF OPEN 35 of 54, faults 2 of 2 (62 s), 532 tests passed; every judged figure the same |
-| cc540af | one a core, tests beside | over 80 min | over 200 CPU-min (not yet totalled) | this release's receive half: the slicer bench (three corners, two ngspice each) and four faults, the slicer's trim fault among them (taken out of the sign-off after this run: its rerun at ss was still in the logic's trainings at about 80 minutes); about twice as many ngspice processes as cores for the first hour; the sign-off's spec check took 61.5 min (OPEN, 37 of 54), the tests 8.7 min beside it (675 passed); the faults were still running when this row was written (docs/failures/ci-slicer-bench-cost.md) |
+| cc540af | one a core, tests beside | over 80 min | over 200 CPU-min (not yet totalled) | this release's receive half: the slicer bench (three corners, two ngspice each) and four faults, the slicer's trim fault among them (taken out of the sign-off after this run: its rerun at ss was still in the logic's trainings at about 80 minutes); about twice as many ngspice processes as cores for the first hour; the sign-off's spec check took 61.5 min (OPEN, 37 of 54), the tests 8.7 min beside it (675 passed); the strobe receiver's fault crashed the model stage (fixed after the run: caught at tt, idle_exit 104); the run was stopped in its faults, so it printed no verdict or CPU total (docs/failures/ci-slicer-bench-cost.md) |
 
 The runs are in docs/failures/ci-lanes-queued-late.md. The six lanes are about 70 % of the run's
 CPU, 935 to 1,221 ngspice CPU-seconds each; what one of them costs grows with what else runs on
