@@ -35,6 +35,7 @@ sampler's window of width T (the aperture taken as an integrate window,
 """
 import numpy as np
 
+from icdqlink import rx
 from icdqlink.spice import SpiceError
 from model import decks
 
@@ -159,14 +160,12 @@ def deck(ctx, dac, codes):
 
 
 def decision(q, vdd):
-    """The decision read at q: 1 above 0.8 vdd, 0 below 0.2 vdd, None (undecided) between."""
-    if not np.isfinite(q):
-        raise SpiceError(f"slicer: output {q} is not a number")
-    if q > 0.8 * vdd:
-        return 1
-    if q < 0.2 * vdd:
-        return 0
-    return None
+    """The decision read at q (icdqlink.rx.decision: 1 above 0.8 vdd, 0 below 0.2 vdd, None
+    between), a garbled output raised as the model's SpiceError."""
+    try:
+        return rx.decision(float(q), vdd)
+    except (TypeError, ValueError) as garbled:
+        raise SpiceError(f"slicer: output {q}: {garbled}")
 
 
 def offset_from_decisions(overdrive_mv, bits):
