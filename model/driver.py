@@ -49,6 +49,19 @@ SETTLE_V = 2e-3                # a pad level is settled within 2 mV (half a refe
 SHAPE_BEFORE, SHAPE_AFTER = 40e-12, 100e-12
 DT = 0.25e-12
 RAILS = {0: (0, 0), 1: (1, 0), 2: (1, 1)}      # level -> (h, l), the thermometer rails
+# The clock-to-q run (ckq_deck): its figures are read from the first clock edges 200 ps after
+# the clocks start (CKQ_LATE): the rising differential crossing 57.5 ps later and the falling one
+# 120 ps later, the mux's output some 26 (tt) to 34 ps (ss) after each, so the run ends
+# CKQ_SPAN after the start, 46 ps past the last output edge at ss (it ran 500 ps, 100 ps more).
+# Its largest step, CKQ_STEP: 0.5 ps against 0.25 ps moved the clock-to-q by 0.013 ps and the
+# output's edge by 0.5 % at tt, at 46 % of the CPU (docs/model.md, "CPU of the model stage")
+# The edge run (edge_deck) starts from the operating point of its first symbol, which it holds
+# for EDGES_START before that symbol's own two UI (its level is read in their last 20 ps): 40 ps
+# instead of T_START's 100 ps, the time the run spent on a held level (docs/model.md)
+EDGES_START = 40e-12
+CKQ_LATE = 200e-12
+CKQ_SPAN = 400e-12
+CKQ_STEP = 0.5e-12
 
 
 def _on(group, a, p, tap=False):
@@ -166,9 +179,9 @@ def ckq_deck(ctx):
              *clock_load_lines(),
              # from rest (uic): with the slice's clock load, the retime2 flip-flops left the
              # operating point unsolved at tt (source stepping failed, "timestep too small");
-             # the clocks start at T_START and the figures are read 200 ps after it. At ss the
+             # the clocks start at T_START and the figures are read CKQ_LATE after it. At ss the
              # clock-to-q from rest and from the operating point agree within 0.001 ps
-             f".tran 0.25p {T_START + 500e-12:.4e} uic", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+             f".tran {CKQ_STEP:.3g} {T_START + CKQ_SPAN:.4e} uic", ".control", "run", "set wr_singlescale", "set wr_vecnames",
              "wrdata driver_ckq.waves.txt v(s8) v(s8b) v(q)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -186,7 +199,7 @@ def clock_to_q(ctx):
     w = ctx.waves("driver_ckq", ["v(s8)", "v(s8b)", "v(q)"])
     t, diff, q = w["time"], w["v(s8)"] - w["v(s8b)"], w["v(q)"]
     delays = []
-    late = T_START + 200e-12            # after the first cycles
+    late = T_START + CKQ_LATE           # after the first cycles
     for rising in (True, False):
         src = crossings(t, diff, 0.0, rising)
         out = crossings(t, q, ctx.vdd / 2, rising)
@@ -207,7 +220,7 @@ def clock_to_q(ctx):
 
 
 def edge_deck(ctx, codes, edge):
-    times = T_START + HOLD_UI * UI * np.arange(len(SEQUENCE))
+    times = EDGES_START + HOLD_UI * UI * np.arange(len(SEQUENCE))
     lines = ["* driver edges and delays at the calibrated codes, FFE off (model/driver.py)",
              *ctx.includes("leg_drv", "driver"), "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}"]
     for rail, index in (("h", 0), ("l", 1)):

@@ -275,10 +275,17 @@ SL_UIC = SL_EVAL > 0           # from rest (uic) where an evaluation before the 
 SL_DELTA = 1e-3                # the reference copies' input difference (V), as the aperture's
 SL_Q = 2e-18                   # each pulse's charge (C): about the charge that 1 mV at the input gives
 # the injection instants against the clock's 50 % fall: in the reset before it (the resets' noise
-# on an, which the release samples) every 3 ps, through the integration every 1.5 ps, after it
-# every 3 ps up to the observation; each pulse spans its instant's share of the time
+# on an, which the release samples) every 3 ps, through the integration every 2.5 ps, after it
+# every 3 ps up to the observation; each pulse spans its instant's share of the time.
 BIAS_NODES = ("tail", "x1", "x2", "an", "ap")     # the balance copy's nodes recorded for the devices' bias
-SL_GRID = ((-15e-12, -9e-12, 3e-12), (-9e-12, 13.5e-12, 2.5e-12), (13.5e-12, 31.5e-12, 3e-12))
+# every 3 ps up to the observation. The reset's grid starts at 12 ps before the fall: the instant
+# at 13.5 ps before it (from -15 ps) held none of sigma^2 to four digits at tt (docs/model.md)
+SL_GRID = ((-12e-12, -9e-12, 3e-12), (-9e-12, 13.5e-12, 2.5e-12), (13.5e-12, 31.5e-12, 3e-12))
+# the injection run holds the instants up to SL_MARGIN past the observation that the timing
+# run's references give (at tt, 20.79 ps after the fall against the injection run's 20.70 ps);
+# the last instant must lie past the injection run's own observation (slicer_noise() checks),
+# so every instant that counts is in, as with the whole grid
+SL_MARGIN = 4e-12
 SL_STEP = 0.5e-12              # the transient's largest step (halved: sigma moved by 0.3 % at tt, docs/model.md)
 
 
@@ -381,12 +388,13 @@ def _fall(t, y, level, after):
 
 
 def slicer_timing(ctx, thr):
-    """A first run without injection: the clock's fall, the trip point (the input at which its
-    decision changes, from the comb) and the observation instant at that input."""
+    """A first run without injection: (the clock's fall, the trip point: the input at which its
+    decision changes, from the comb; the observation instant of its references about the
+    threshold, where the injection run's about the trip point will lie)."""
     comb = thr + SL_COMB
     text, _ = slicer_deck(ctx, thr, thr, [], [], SL_EDGE + SL_EVAL * 125e-12 + 70e-12, "slicer_isf0", comb=SL_COMB)
     ctx.run(text, "slicer_isf0")
-    names = ["v(cke)"] + [f"v(xsc{k}.{n})" for k in range(len(comb)) for n in ("ap", "an")]
+    names = ["v(cke)"] + [f"v(xs{k}.{n})" for k in [f"c{j}" for j in range(len(comb))] + ["p", "m"] for n in ("ap", "an")]
     w = ctx.waves("slicer_isf0", names)
     t = w["time"]
     t_ck = _fall(t, w["v(cke)"], ctx.vdd / 2, SL_EDGE + (SL_EVAL - 0.25) * 125e-12)
@@ -396,7 +404,9 @@ def slicer_timing(ctx, thr):
     k = int(np.argmax(ones[1:] != ones[:-1])) if np.any(ones[1:] != ones[:-1]) else 0
     t_lin = linear_instant(t, d[k:k + 2], t_ck, ctx.vdd)
     vin = trip_point(comb, late, [float(np.interp(t_lin, t, x)) for x in d])
-    return t_ck, vin
+    ref = lambda tag: w[f"v(xs{tag}.ap)"] - w[f"v(xs{tag}.an)"]
+    t_obs = linear_instant(t, [ref("p"), ref("m")], t_ck, ctx.vdd)
+    return t_ck, vin, t_obs
 
 
 def slicer_instants(t_ck, t_obs):
@@ -412,6 +422,24 @@ def slicer_instants(t_ck, t_obs):
         raise SpiceError("slicer noise: the observation comes too soon after the clock's fall")
     widths = np.diff(edges)
     return edges[:-1] + widths / 2, widths
+
+
+def injection_instants(t_ck, t_obs_estimate):
+    """The injection run's instants and widths (slicer_instants) up to SL_MARGIN past the
+    observation that the timing run gives, or the grid's end where that comes first, and
+    whether the grid was cut short: (instants, widths, cut)."""
+    end = t_ck + SL_GRID[-1][1]
+    instants, widths = slicer_instants(t_ck, min(t_obs_estimate + SL_MARGIN, end))
+    return instants, widths, bool(instants[-1] + widths[-1] / 2 < end - 1e-15)
+
+
+def covered(instants, t_obs, cut):
+    """Refuses a grid cut short (injection_instants) whose last instant lies before the
+    injection run's own observation: an instant before the observation would be missing, and
+    its noise with it. Every instant before the observation is then in, as on the whole grid."""
+    if cut and instants[-1] < t_obs:
+        raise SpiceError(f"slicer noise: the observation at {1e12 * t_obs:.2f} ps lies past the last instant injected "
+                         f"({1e12 * instants[-1]:.2f} ps): instants that count are missing")
 
 
 def slicer_figures(t, w, tags, instants, vdd):
@@ -449,16 +477,19 @@ def slicer_noise(ctx, netlist_text, thr):
     run, then the injection run (slicer_deck) and the devices' densities at the balance copy's
     bias at every instant (device_noise), combined by equation (1) over the gain for a DC input."""
     ports, devices, _ = subckt(netlist_text, SLICER)
-    t_ck0, vin = slicer_timing(ctx, thr)
-    # the injection instants run to the end of the grid (the observation is found in that run)
-    instants, widths = slicer_instants(t_ck0, t_ck0 + SL_GRID[-1][1])
-    text, tags = slicer_deck(ctx, thr, vin, instants, widths, t_ck0 + SL_GRID[-1][1] + 5e-12, "slicer_isf")
+    t_ck0, vin, t_obs0 = slicer_timing(ctx, thr)
+    # the injection instants run to SL_MARGIN past the timing run's observation (the injection
+    # run's own is found in that run, and checked against the last instant below)
+    instants, widths, cut = injection_instants(t_ck0, t_obs0)
+    last = instants[-1] + widths[-1] / 2
+    text, tags = slicer_deck(ctx, thr, vin, instants, widths, last + 5e-12, "slicer_isf")
     ctx.run(text, "slicer_isf")
     names = ["v(cke)"] + [f"v(xs{t}.{n})" for t in ["bal", "p", "m"] + tags for n in ("ap", "an")]
     names += [f"v(xsbal.{n})" for n in BIAS_NODES] + ["v(ipbal)", "v(inbal)"]
     w = ctx.waves("slicer_isf", names)
     t = w["time"]
     gain, isf, t_ck, t_obs = slicer_figures(t, w, tags, instants, ctx.vdd)
+    covered(instants, t_obs, cut)
     # noise after the observation does not reach it
     keep = instants < t_obs
     instants, widths = instants[keep], widths[keep]
@@ -517,6 +548,11 @@ def slicer_noises(ctx, thresholds):
 # is the sum of the stages' variances (equation (1) each), stage by stage at the delay code.
 JT_Q = 10e-18                  # each pulse's charge (C): some 5 mV on a node of 2 fF
 JT_STEP = 0.75e-12             # the transient's largest step (and the pulses' lattice)
+# the injection runs end this long after the reference copies' last observed crossing (they ran
+# to the copies' whole input, 60 ps past its last crossing: 45 ps beyond the line's and clock
+# buffers' last observed crossing, 59 ps beyond the receiver's, at tt); an injection moves a
+# crossing by femtoseconds, far less than this margin
+JT_TAIL = 15e-12
 # the instants about each node's crossing, 3 ps (4 steps) apart: a design run at ss with 1.5 ps
 # from -9 to +9 ps (the receiver -15 to +9) left at either end 12 % of a DUT's largest ISF at
 # select 0, 62 % at select 1, 77 % in the clock buffers and all of it in the receiver (whose
@@ -704,9 +740,10 @@ def lattice_pulse(name, plus, minus, at, charge):
     return f"i{name} {plus} {minus} pwl(0 0 " + " ".join(f"{a:.5e} {b:.4e}" for a, b in pts) + ")"
 
 
-def jitter_deck(ctx, duts, cells, plan, name):
+def jitter_deck(ctx, duts, cells, plan, name, stop=None):
     """Every DUT's reference copy (tag NAMEr) and, for each entry of plan [(dut, site, k, [instants])],
-    a copy with JT_Q injected at that site at each instant (pulses of width 1.5 ps)."""
+    a copy with JT_Q injected at that site at each instant (pulses of width 1.5 ps), run to
+    `stop` (where not given, 5 ps past the longest copy's input)."""
     lines = [f"* strobe path jitter: charge-injection ISF (model/noise.py, {name})", *ctx.includes(),
              "vvdd vdd 0 {vdd}"]
     probes = []
@@ -730,7 +767,8 @@ def jitter_deck(ctx, duts, cells, plan, name):
         probes += [f"v({o}{tag})" for o in dut["observe"]]
         for j, at in enumerate(instants):
             lines.append(lattice_pulse(f"j{tag}_{j}", "0", _site(site, tag), at, JT_Q))
-    stop = max(d["length"] for d in duts.values()) + 5e-12
+    if stop is None:
+        stop = max(d["length"] for d in duts.values()) + 5e-12
     lines += [f".options minbreak={JT_STEP / 4:.3g}", f".tran {JT_STEP / 2:.3g} {stop:.4e} 0 {JT_STEP:.3g}",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {name}.waves.txt " + " ".join(dict.fromkeys(probes)), ".endc", ".end"]
@@ -781,7 +819,12 @@ def _group_isf(ctx, duts, cells, name):
                 for k, tau in enumerate(dut["grid"]):
                     plan.append((dname, site, k, [c + tau for _, _, c in mine]))
                     assign.append(mine)
-    deck1, probes1 = jitter_deck(ctx, duts, cells, plan, f"{name}_isf")
+    # the injection run ends JT_TAIL after the reference copies' last observed crossing: a
+    # crossing's shift is read at the crossing, and nothing after it reaches it
+    last = max(float(np.max(_events(t0, w0[f"v({o}{dname}r)"], vdd)[0], initial=0.0))
+               for dname, dut in duts.items() for o in dut["observe"])
+    deck1, probes1 = jitter_deck(ctx, duts, cells, plan, f"{name}_isf",
+                                 min(last + JT_TAIL, max(d["length"] for d in duts.values()) + 5e-12))
     ctx.run(deck1, f"{name}_isf")
     w = ctx.waves(f"{name}_isf", probes1)
     t = w["time"]
@@ -808,6 +851,9 @@ def strobe_jitter(ctx, strobe_waves, switch, end):
     the largest ISF left at either end of a site's instants, against the DUT's largest. The
     receiver runs in decks of its own (its copies start a half period earlier)."""
     vdd = ctx.vdd
+    if "time" not in strobe_waves:
+        raise SpiceError("strobe jitter: the strobe path has not restarted (its receiver's output does not toggle): "
+                         "no waveforms of the path")
     text = ctx.netlist.read_text()
     cells = {c: subckt(text, c) for c in ("delay_cell4", "delay_cell", "strobe_rx", "ck8buf", "rx_ckbuf")}
     duts = _duts(strobe_waves, vdd, slicer_clock_cap(ctx), switch, end)

@@ -55,6 +55,7 @@ DELTA = 1e-3
 # the first decision's low, and at 0.59 to 0.66 V by 80 ps; a read at 60 ps could take a decision
 # still on its way for the one before
 T_READ = 100e-12
+STEP = 1e-12                             # the offset and aperture run's largest step (deck())
 
 
 def thresholds(vddq):
@@ -153,8 +154,12 @@ def deck(ctx, dac, codes):
     # from rest (the TSPC flip-flops have no operating point), the DAC outputs at their settled
     # levels, as the slicer bench starts; the first decision is not used
     # breakpoints closer than the largest step merged (minbreak): at tt the offsets stayed, the
-    # sampling instant moved by 0.006 ps and the aperture by 0.03 ps (1 %)
-    lines += [".options minbreak=0.5p", f".tran 0.25p {stop:.4e} 0 0.5p uic", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+    # sampling instant moved by 0.006 ps and the aperture by 0.03 ps (1 %). The largest step,
+    # STEP: 1 ps against 0.5 ps (half of it) left every offset copy's decision the same and
+    # moved each slicer's instant by at most 0.06 ps and its aperture by at most 0.034 ps (1.5 %)
+    # at tt, ss and ff, for half the CPU (docs/model.md, "CPU of the model stage")
+    lines += [f".options minbreak={STEP:.3g}", f".tran {STEP / 2:.3g} {stop:.4e} 0 {STEP:.3g} uic", ".control", "run",
+              "set wr_singlescale", "set wr_vecnames",
               "wrdata slicer.waves.txt " + " ".join(probes), ".endc", ".end"]
     return "\n".join(lines) + "\n", tags
 

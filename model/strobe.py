@@ -1,15 +1,27 @@
 """Block simulation of the strobe path: the slicers' sampling phase at every delay code, the duty
 (the odd slicers sample at the other edge), and the settling after idle exit.
 
-One transient, from idle: the operating point with the strobe stopped (the bench source held,
+Two transients, from idle: the operating point with the strobe stopped (the bench source held,
 ck low, ck_b high), then the strobe restarts. The path is the lane's: bench source (50 ohm, the
 lane's 15 ps edges) -> strobe_tx -> pads (pad_esd) -> strobe_pair -> pads -> dqs_rx (strobe_rx,
 delay_line, ck8buf, dividers) -> rx_ckbuf, the receive half's clock buffer, with its four
 slicers (two on cke_b, the even phase, two on cko_b, the odd), slicers 0 and 1 on their own
-reference DACs (the DACs' settling), 2 and 3 with inn on a static reference; the dividers'
+reference DACs (the DACs' kickback), 2 and 3 with inn on a static reference; the dividers'
 and the deserialisers' clock inputs are lumped capacitors (5 fF on ck4, ck2, ckd, ckr, ck2i; ckt,
 which clocks one flip-flop, carries its wire only).
 The delay code is 0 until T_SWITCH and 63 after it.
+Only the receiver has memory (its AC-coupled, self-biased inputs); the line, the buffers and
+the dividers are static CMOS that take their state from their first edges. So the receiver run
+(restart_deck over the whole span: the source, strobe_tx, the pair and strobe_rx with the
+line's first stage as its load, that stage's select switched with the code) gives the
+receiver's output rx from idle to T_END, and the path after the receiver (deck(): dqs_rx less
+its receiver, rx_ckbuf, the slicers and DACs) runs only over the last PATH_PERIODS before the
+switch and the code-63 window after it, its input rx a copy of the receiver run's. The whole
+path in one transient from idle (the version before) cost about twice as much; against it, at
+tt, the phases moved by 0.02 and 0.08 ps, the duty by 0.06 ps, the delay at any code by at most
+0.25 ps (the code-63 stages' first edges after the switch, whose switched loads' floating
+nodes start from a shorter history), the receiver's settling not at all (docs/model.md, "CPU of
+the model stage", at every corner).
 
 Figures:
  - Sampling phase: each slicer samples at its clock's 50 % fall plus the slicer's own sampling
@@ -33,9 +45,12 @@ Figures:
    than twice the run's span of evaluations, the run shows no settling and the DAC's bound,
    model.refdac, stands for it). Where the phase still moves without a decay at the run's end,
    the strobe's settling is taken from its coupling pole and the largest error a phase can have
-   (half a period): t = t_last + tau ln((period / 2) / tol).
- - A path that has not restarted by the code-0 window (no slicer clock edge there): its phases,
-   duty and delays cannot be measured. A second, long run (restart_deck: the bench source,
+   (half a period): t = t_last + tau ln((period / 2) / tol). The DACs' settling in the path's
+   run is counted from that run's start, where its slicers' clocks start.
+ - A path that has not restarted by the code-0 window (the receiver's output not toggling in
+   the last PATH_PERIODS before the switch, restarted(): the path's run is then not made; or no
+   slicer clock edge, or phases still moving, there): its phases, duty and delays cannot be
+   measured. A second, long run (restart_deck: the bench source,
    strobe_tx, the pair and strobe_rx with the delay line's first stage, from idle for 66 word
    clocks) gives the receiver's settling (restart_settling: each edge kind's phase within half
    the specification's 2 ps step of its final value, judged on its means over the last three
@@ -69,6 +84,18 @@ MEASURE_PERIODS = 2
 SETTLED = 0.5e-12
 CODE_EDGE = 20e-12
 MAX_STEP = 1e-12              # the transient's largest step (halved: the settling moved by 0.2 ps, docs/model.md)
+# The path after the receiver (path_deck) is run only for PATH_PERIODS periods before the code's
+# switch and the code-63 window after it, driven by the receiver run's output: what it reads
+# lies in its last five periods before the switch (the duty and phases, judged()), 400 to 275 ps
+# before it (the code-0 delays) and after it (the code-63 delays); the static stages and the
+# dividers take their state from their first edges, and the reference DACs' kickback is fitted
+# with their own pole over the evaluations of these periods (0.95 ns: the fit needs the pole
+# under twice that span, 1.0 ns at tt, 1.45 ns at ss). Eight periods, 1.0 ns of the 2.8 ns
+# from the restart to the switch, which the whole path ran before (docs/model.md)
+PATH_PERIODS = 8
+# The receiver run (restart_deck over the strobe run's span) must show the receiver's output
+# toggling in those periods, at least two edges a period, or the path has not restarted
+# (NoRestart, without running the path)
 # stage i of delay_line (spice/delay_line.sp), from its input: the code bit it carries
 STAGE_BITS = (4, 5, 3, 5, 4, 5, 2, 5, 4, 5, 3, 5, 4, 5, 1, 5, 0, 1)
 NODES = ["xdqs.rx"] + [f"xdqs.xdl.n{k}" for k in range(1, 18)] + ["xdqs.dl"]
@@ -90,10 +117,15 @@ class NoRestart(SpiceError):
         self.settle, self.settled = settle, settled
 
 
-def restart_deck(ctx):
-    """The strobe path's part with memory from idle, for RESTART_SPAN after the restart: the
-    strobe run's bench source, strobe_tx, pads, strobe_pair and pads into strobe_rx, whose
-    output rx drives the delay line's first stage (a delay_cell4, its load off) as in dqs_rx."""
+def restart_deck(ctx, span=RESTART_SPAN, name="strobe_restart", probes=("v(sck)", "v(sckb)", "v(rx)"), switch=None):
+    """The strobe path's part with memory from idle, for `span` after the restart: the strobe
+    run's bench source, strobe_tx, pads, strobe_pair and pads into strobe_rx, whose output rx
+    drives the delay line's first stage (a delay_cell4, its load off: code 0) as in dqs_rx. The
+    first stage's input is its first inverter's gates, whose load on rx its output's load does
+    not change (its second and third inverters restore the edge); its select, which moves its
+    first inverter's output and so that load a little, is its code bit (STAGE_BITS[0]): 0, or
+    where `switch` is given, 1 from then on as the delay code's switch sets it in the strobe run.
+    Written to NAME.waves.txt: the probes given."""
     vdd = ctx.vdd
     half = PERIOD / 2 - EDGE
     lines = ["* the strobe receiver's restart from idle, long run (model/strobe.py)",
@@ -103,12 +135,17 @@ def restart_deck(ctx):
              "rsck sck ck 50", "rsckb sckb ck_b 50",
              "xtx ck ck_b ptp ptn vdd vddq 0 strobe_tx", "xe1 ptp 0 pad_esd", "xe2 ptn 0 pad_esd",
              "xl ptp ptn prp prn 0 strobe_pair", "xe3 prp 0 pad_esd", "xe4 prn 0 pad_esd",
-             "xrx prp prn rx rx_b vdd 0 strobe_rx", "xd1 rx n1 0 vdd 0 delay_cell4"]
+             "xrx prp prn rx rx_b vdd 0 strobe_rx"]
+    if switch is None:
+        lines.append("xd1 rx n1 0 vdd 0 delay_cell4")
+    else:
+        lines += ["xd1 rx n1 sel vdd 0 delay_cell4", "cw_sel sel 0 {cwire*cscale}", "rsel ssel sel 1k",
+                  f"vsel ssel 0 pwl(0 0 {switch:.5e} 0 {switch + CODE_EDGE:.5e} {{vdd}})"]
     for net in ("ck", "ck_b", "ptp", "ptn", "prp", "prn", "rx", "rx_b", "n1"):
         lines.append(f"cw_{net} {net} 0 {{cwire*cscale}}")
     lines += [".ic v(xrx.cp)=0 v(xrx.cn)={vdd}", f".options gminsteps=0 minbreak={MAX_STEP:.3g}",
-              f".tran {MAX_STEP / 2:.3g} {T_RESTART + RESTART_SPAN:.5e} 0 {MAX_STEP:.3g}", ".control", "run",
-              "set wr_singlescale", "set wr_vecnames", "wrdata strobe_restart.waves.txt v(sck) v(sckb) v(rx)",
+              f".tran {MAX_STEP / 2:.3g} {T_RESTART + span:.5e} 0 {MAX_STEP:.3g}", ".control", "run",
+              "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.waves.txt " + " ".join(probes),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -171,25 +208,80 @@ def restart_settling(t, sck, sckb, rx, vdd, tol=NOMINAL_STEP / 2, span=RESTART_S
     return worst, all_settled
 
 
-def deck(ctx, dac_codes):
+def line_level(path=None):
+    """dqs_rx (spice/dqs_rx.sp) less its receiver, as the subcircuit dqs_rx_line whose first port
+    is the receiver's output rx instead of the two pads: the delay line, ck8buf and both
+    dividers with their wires, the element on the receiver's unused output (rx_b: its wire)
+    left out. Refuses a dqs_rx that does not start with the two pads or has not one strobe_rx."""
+    path = decks.ROOT / "spice" / "dqs_rx.sp" if path is None else path
+    if not path.is_file():
+        raise SpiceError(f"{path}: missing")
+    ports, body, receivers, inside = None, [], [], False
+    for raw in path.read_text().splitlines():
+        line = raw.strip()
+        words = line.split()
+        if not inside:
+            if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == "dqs_rx":
+                ports, inside = words[2:], True
+            continue
+        if words and words[0].lower().startswith(".ends"):
+            break
+        if not words or line.startswith("*"):
+            continue
+        if words[-1].lower() == "strobe_rx":
+            receivers.append(words)
+            continue
+        body.append(words)
+    if ports is None or [p.lower() for p in ports[:2]] != ["pad_p", "pad_n"] or len(receivers) != 1 or len(receivers[0]) != 8:
+        raise SpiceError("strobe: dqs_rx is not pad_p, pad_n, ... with one strobe_rx (pad_p pad_n out out_b vdd vss)")
+    rx, rx_b = receivers[0][3], receivers[0][4]
+    kept = [w for w in body if rx_b.lower() not in [x.lower() for x in w[1:-1]]]
+    return "\n".join([f".subckt dqs_rx_line {rx} {' '.join(ports[2:])}"] + [" ".join(w) for w in kept] + [".ends dqs_rx_line"])
+
+
+def _pwl(t, v, start, stop):
+    """A PWL source's points from a waveform over [start, stop], its time moved by -start."""
+    keep = (t > start) & (t < stop)
+    tt = np.concatenate([[start], t[keep], [stop]])
+    vv = np.interp(tt, t, v)
+    pts = [f"{a - start:.6e} {b:.6f}" for a, b in zip(tt, vv)]
+    return "pwl(" + "\n+ ".join(" ".join(pts[k:k + 8]) for k in range(0, len(pts), 8)) + ")"
+
+
+def path_start(t, rx, vdd):
+    """Where the path's run starts: PATH_PERIODS periods before the code's switch, moved back to
+    the middle between the receiver output's two crossings about it (its operating point then
+    has rx at a rail). Fails where rx does not cross there."""
+    nominal = T_SWITCH - PATH_PERIODS * PERIOD
+    x, _ = crossings(t, np.asarray(rx), vdd / 2)
+    before, after = x[x <= nominal], x[x > nominal]
+    if not len(before) or not len(after) or after[0] - before[-1] > PERIOD:
+        raise SpiceError("strobe: the receiver's output does not toggle where the path's run starts")
+    return 0.5 * (before[-1] + after[0])
+
+
+def deck(ctx, dac_codes, rx_t, rx_v, start):
+    """The strobe path after its receiver, from `start` (the strobe run's time) to T_END, in the
+    deck's own time t - start: the receiver run's output rx (restart_deck) from an ideal source
+    (a copy of the waveform that the receiver gave there, into the first stage's input as in
+    dqs_rx) -> delay_line, ck8buf, dividers (line_level) -> rx_ckbuf, the receive half's clock
+    buffer, with its four slicers (two on cke_b, the even phase, two on cko_b, the odd), slicers
+    0 and 1 on their own reference DACs (their kickback), 2 and 3 with inn on a static reference;
+    the dividers' and the deserialisers' clock inputs are lumped capacitors. The delay code is
+    0 until T_SWITCH and 63 after it."""
     vdd = ctx.vdd
-    half = PERIOD / 2 - EDGE
-    lines = ["* strobe path from idle: phase, delay per stage, duty, settling (model/strobe.py)",
-             *ctx.includes("delay_line", "dqs_rx", "strobe_pair", "pad_esd"), "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}",
-             f"vsck sck 0 pulse(0 {{vdd}} {T_RESTART:.4e} {EDGE:.3e} {EDGE:.3e} {half:.4e} {PERIOD:.4e})",
-             f"vsckb sckb 0 pulse({{vdd}} 0 {T_RESTART:.4e} {EDGE:.3e} {EDGE:.3e} {half:.4e} {PERIOD:.4e})",
-             "rsck sck ck 50", "rsckb sckb ck_b 50",
-             "xtx ck ck_b ptp ptn vdd vddq 0 strobe_tx", "xe1 ptp 0 pad_esd", "xe2 ptn 0 pad_esd",
-             "xl ptp ptn prp prn 0 strobe_pair", "xe3 prp 0 pad_esd", "xe4 prn 0 pad_esd",
-             "xdqs prp prn code5 code4 code3 code2 code1 code0 ck8 ck8_b ck4 ck2 vdd 0 dqs_rx",
+    sw = T_SWITCH - start
+    lines = ["* strobe path after its receiver: phase, delay per stage, duty (model/strobe.py)",
+             *ctx.includes("delay_line"), line_level(), "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}",
+             f"vrx rx 0 {_pwl(np.asarray(rx_t), np.asarray(rx_v), start, T_END)}",
+             "xdqs rx code5 code4 code3 code2 code1 code0 ck8 ck8_b ck4 ck2 vdd 0 dqs_rx_line",
              "cld4 ck4 0 {5f*cscale}", "cld2 ck2 0 {5f*cscale}",
              "xck ck8 ck8_b ck2 cke_b cko_b ckd ckr ckt ck2i vdd 0 rx_ckbuf",
              "cldd ckd 0 {5f*cscale}", "cldr ckr 0 {5f*cscale}", "cldi ck2i 0 {5f*cscale}"]
-    for net in ("ck", "ck_b", "ptp", "ptn", "prp", "prn", "ck2", "cke_b", "cko_b", "ckd", "ckr", "ckt", "ck2i") + \
-            tuple(f"code{b}" for b in range(6)):
+    for net in ("ck2", "cke_b", "cko_b", "ckd", "ckr", "ckt", "ck2i") + tuple(f"code{b}" for b in range(6)):
         lines.append(f"cw_{net} {net} 0 {{cwire*cscale}}")
     for b in range(6):
-        lines += [f"vcode{b} scode{b} 0 pwl(0 0 {T_SWITCH:.5e} 0 {T_SWITCH + CODE_EDGE:.5e} {{vdd}})",
+        lines += [f"vcode{b} scode{b} 0 pwl(0 0 {sw:.5e} 0 {sw + CODE_EDGE:.5e} {{vdd}})",
                   f"rcode{b} scode{b} code{b} 1k"]
     # the four slicers: 0 (cke_b) and 1 (cko_b) on their own DACs; 2 (cke_b) and 3 (cko_b) on a
     # static reference; every input at the pad's middle level behind 25 ohm
@@ -204,18 +296,21 @@ def deck(ctx, dac_codes):
     for s, (ref, clock) in enumerate((("vr0", "cke_b"), ("vr1", "cko_b"), ("vr23", "cke_b"), ("vr23", "cko_b"))):
         lines += [f"xs{s} pad {ref} {clock} vdd 0 0 0 q{s} qb{s} vdd 0 strongarm",
                   f"cwq{s} q{s} 0 {{cwire*cscale}}", f"cwqb{s} qb{s} 0 {{cwire*cscale}}"]
-    probes = ["v(sck)", "v(sckb)", "v(cke_b)", "v(cko_b)", "v(vr0)", "v(vr1)", "v(prp)", "v(prn)"] + \
-        [f"v({n})" for n in NODES]
-    # the idle operating point: source stepping (gmin stepping failed on this circuit and cost
-    # 7.5 s before true gmin stepping found the same point: every node within 57 uV at tt);
-    # breakpoints closer than the largest step are merged (minbreak): against the run without,
-    # at tt, the delay at every code within 0.12 ps, the settling within 1 ps, the duty within
-    # 0.005 ps, 8 % fewer time points and some 18 % less CPU (docs/model.md)
-    lines += [".ic v(xdqs.xd4.s3)=0 v(xdqs.xd2.s3)=0 v(xdqs.xrx.cp)=0 v(xdqs.xrx.cn)={vdd}",
+    probes = ["v(rx)", "v(cke_b)", "v(cko_b)", "v(vr0)", "v(vr1)"] + [f"v({n})" for n in NODES[1:]]
+    # the operating point (rx at a rail: path_start): source stepping, as the whole path's run
+    # before (gmin stepping failed on it and cost 7.5 s before true gmin stepping found the same
+    # point: every node within 57 uV at tt); breakpoints closer than the largest step are merged
+    # (minbreak): against the run without, at tt, the delay at every code within 0.12 ps, the
+    # settling within 1 ps, the duty within 0.005 ps, 8 % fewer time points and some 18 % less CPU
+    # (docs/model.md)
+    lines += [".ic v(xdqs.xd4.s3)=0 v(xdqs.xd2.s3)=0",
               f".options gminsteps=0 minbreak={MAX_STEP:.3g}",
-              f".tran {MAX_STEP / 2:.3g} {T_END:.5e} 0 {MAX_STEP:.3g}", ".control", "run", "set wr_singlescale", "set wr_vecnames",
-              "wrdata strobe.waves.txt " + " ".join(probes), ".endc", ".end"]
+              f".tran {MAX_STEP / 2:.3g} {T_END - start:.5e} 0 {MAX_STEP:.3g}", ".control", "run", "set wr_singlescale",
+              "set wr_vecnames", "wrdata strobe.waves.txt " + " ".join(probes), ".endc", ".end"]
     return "\n".join(lines) + "\n", probes
+
+
+RECEIVER_PROBES = ("v(sck)", "v(sckb)", "v(rx)", "v(prp)", "v(prn)")
 
 
 def crossings(t, y, level):
@@ -383,11 +478,23 @@ def judged(per, n=MEASURE_PERIODS, tol=SETTLED):
 
 
 def measure(ctx, waves, slicer_instant, dac_lsb, dac_tau, rx_tau):
-    t = waves["time"]
+    """The strobe path's figures from waves() (see the module's text): the receiver run's
+    waveforms (waves["receiver"]) give the bench source's crossings, the receiver's settling and
+    the received strobe's slope; the path's run (the rest of waves, in the strobe run's time)
+    the phases, the duty, the delays and the DACs. A path whose receiver has not restarted (no
+    path run: waves["start"] None) or whose slicer clocks are not settled raises NoRestart."""
     vdd = ctx.vdd
-    src, _ = crossings(t, waves["v(sck)"] - waves["v(sckb)"], 0.0)
+    rec = waves["receiver"]
+    ta = rec["time"]
+    src, _ = crossings(ta, rec["v(sck)"] - rec["v(sckb)"], 0.0)
     src = src[src > T_RESTART]
     late0 = (T_SWITCH - MEASURE_PERIODS * PERIOD, T_SWITCH)
+    start = waves.get("start")
+    if start is None:
+        # not restarted: figures() measures the restart in the long run (NoRestart)
+        raise NoRestart(f"strobe: the receiver's output does not toggle in the code-0 window: the strobe path has not "
+                        f"restarted {1e9 * (T_SWITCH - T_RESTART):.1f} ns after idle exit")
+    t = waves["time"]
     falls = {}
     for name in ("cke_b", "cko_b"):
         f, rising = crossings(t, waves[f"v({name})"], vdd / 2)
@@ -413,7 +520,7 @@ def measure(ctx, waves, slicer_instant, dac_lsb, dac_tau, rx_tau):
     delay = np.array([sum(d1[i] - d0[i] for i, bit in enumerate(STAGE_BITS) if (c >> bit) & 1) for c in codes])
     steps = np.diff(delay)
     # settling after the restart: the receiver's output phase of each edge, and the DACs
-    rx_t, rx_rising = crossings(t, waves[f"v({NODES[0]})"], vdd / 2)
+    rx_t, rx_rising = crossings(ta, rec["v(rx)"], vdd / 2)
     keep = rx_t > T_RESTART
     rx_t, rx_rising = rx_t[keep], rx_rising[keep]
     tol_t = 0.5 * float(np.mean(steps))
@@ -453,27 +560,52 @@ def measure(ctx, waves, slicer_instant, dac_lsb, dac_tau, rx_tau):
             # decay, so the run shows no settling (the DAC's bound from its pole, model.refdac,
             # covers it) and the shift is the one that the run reaches
             when, v_inf = at[-1], float(v_eval[-1])
-        settle[f"dac{s}"] = when - T_RESTART
+        settle[f"dac{s}"] = when - start           # from the start of the path's run, where its clocks start
         shifts.append(v_inf - v_idle)
     # the received strobe's differential slope at its crossings (code-0 window): the random
     # jitter that the receiver's input noise makes is that noise over this slope
-    diff = waves["v(prp)"] - waves["v(prn)"]
-    xs, _ = crossings(t, diff, 0.0)
+    diff = rec["v(prp)"] - rec["v(prn)"]
+    xs, _ = crossings(ta, diff, 0.0)
     xs = xs[(xs > late0[0]) & (xs < late0[1])]
     if not len(xs):
         raise SpiceError("strobe: the received strobe does not cross in the code-0 window")
-    slope = float(np.mean([abs(np.interp(x + 1e-12, t, diff) - np.interp(x - 1e-12, t, diff)) / 2e-12 for x in xs]))
+    slope = float(np.mean([abs(np.interp(x + 1e-12, ta, diff) - np.interp(x - 1e-12, ta, diff)) / 2e-12 for x in xs]))
     return {"even_phase": even, "odd_phase": odd, "duty": duty, "drift": drift, "delay": delay, "steps": steps, "slope": slope,
             "stage0": d0, "stage1": d1, "settle": settle, "tol_t": tol_t, "dac_shift": shifts}
 
 
+def restarted(t, rx, vdd, start=T_SWITCH - PATH_PERIODS * PERIOD, stop=T_SWITCH):
+    """Whether the receiver's output toggles through [start, stop): at least two crossings in
+    every period of it (a path that has not restarted is told here, before the path's run)."""
+    x, _ = crossings(np.asarray(t), np.asarray(rx), vdd / 2)
+    n = int(round((stop - start) / PERIOD))
+    return all(np.count_nonzero((x >= start + k * PERIOD) & (x < start + (k + 1) * PERIOD)) >= 2 for k in range(n))
+
+
 def waves(ctx, dac_codes):
-    """The strobe run (deck(): it needs only the DACs' codes): its waveforms, for figures() with
-    the slicer's instant, the DAC's LSB and pole and rx_coupling()'s pole (model.stage runs the
-    three beside each other)."""
-    text, probes = deck(ctx, dac_codes)
+    """The strobe run (it needs only the DACs' codes), for figures() with the slicer's instant,
+    the DAC's LSB and pole and rx_coupling()'s pole (model.stage runs the three beside each
+    other). Two transients: the receiver run from idle to T_END (restart_deck: the bench source,
+    strobe_tx, the pair and strobe_rx with the line's first stage, strobe_receiver.waves.txt),
+    then, where its output toggles in the last PATH_PERIODS before the switch (restarted()), the
+    path after the receiver driven by that output from path_start() (deck()). Returns the path
+    run's waveforms in the strobe run's time with the receiver's output as v(xdqs.rx) and the
+    pads' and the bench source's waveforms on its time points, "receiver": the receiver run's
+    waveforms, "start": the path run's start (None where it did not run)."""
+    ctx.run(restart_deck(ctx, T_END - T_RESTART, "strobe_receiver", RECEIVER_PROBES, T_SWITCH), "strobe_receiver")
+    rec = ctx.waves("strobe_receiver", list(RECEIVER_PROBES))
+    if not restarted(rec["time"], rec["v(rx)"], ctx.vdd):
+        return {"receiver": rec, "start": None}
+    start = path_start(rec["time"], rec["v(rx)"], ctx.vdd)
+    text, probes = deck(ctx, dac_codes, rec["time"], rec["v(rx)"], start)
     ctx.run(text, "strobe")
-    return ctx.waves("strobe", probes)
+    w = ctx.waves("strobe", probes)
+    w["time"] = w["time"] + start
+    w[f"v({NODES[0]})"] = w.pop("v(rx)")
+    for name in ("v(sck)", "v(sckb)", "v(prp)", "v(prn)"):
+        w[name] = np.interp(w["time"], rec["time"], rec[name])
+    w["receiver"], w["start"] = rec, start
+    return w
 
 
 def figures(ctx, run_waves, slicer_instant, dac_lsb, dac_tau, rx_tau):

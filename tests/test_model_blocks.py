@@ -300,19 +300,44 @@ def test_pads_receiving_pad_carries_the_idle_driver_and_each_pad_stands_alone():
     assert root("ptx") != root("prx")
 
 
-def _stopped_strobe_waves():
-    """A strobe run whose bench source runs from T_RESTART but whose slicer clocks never move."""
+def _stopped_strobe_waves(path=False):
+    """A strobe run whose bench source runs from T_RESTART but whose receiver output never moves
+    (path=False: the path after it not run, as waves() gives it), or whose receiver toggles but
+    whose slicer clocks never move (path=True: the path's run from 1.9 ns)."""
     t = np.arange(0.0, strobe.T_END, 1e-12)
     src = np.where((t > strobe.T_RESTART) & ((t - strobe.T_RESTART) % strobe.PERIOD < strobe.PERIOD / 2), 0.7, 0.0)
-    return {"time": t, "v(sck)": src, "v(sckb)": 0.7 - src, "v(cke_b)": np.full_like(t, 0.7),
-            "v(cko_b)": np.full_like(t, 0.7)}
+    rec = {"time": t, "v(sck)": src, "v(sckb)": 0.7 - src, "v(rx)": src if path else np.zeros_like(t),
+           "v(prp)": src, "v(prn)": 0.7 - src}
+    if not path:
+        return {"receiver": rec, "start": None}
+    tp = t[t >= 1.9e-9]
+    return {"receiver": rec, "start": 1.9e-9, "time": tp, "v(cke_b)": np.full_like(tp, 0.7), "v(cko_b)": np.full_like(tp, 0.7)}
 
 
 def test_a_strobe_that_does_not_restart_in_the_strobe_run_raises_no_restart():
     ctx = type("Ctx", (), {"vdd": 0.7})()
-    with pytest.raises(strobe.NoRestart) as stopped:
-        strobe.measure(ctx, _stopped_strobe_waves(), 10e-12, 4e-3, 1e-9, 0.3e-9)
-    assert stopped.value.settle is None and "has not restarted" in str(stopped.value)
+    for path in (False, True):
+        with pytest.raises(strobe.NoRestart) as stopped:
+            strobe.measure(ctx, _stopped_strobe_waves(path), 10e-12, 4e-3, 1e-9, 0.3e-9)
+        assert stopped.value.settle is None and "has not restarted" in str(stopped.value)
+
+
+def test_the_receiver_run_tells_a_stopped_receiver_before_the_path_runs():
+    """restarted(): two crossings in every period of the last PATH_PERIODS before the switch; a
+    receiver that stops one period early, or never moves, has not restarted."""
+    rec = _stopped_strobe_waves(True)["receiver"]
+    t, rx = rec["time"], rec["v(rx)"]
+    assert strobe.restarted(t, rx, 0.7)
+    assert not strobe.restarted(t, np.zeros_like(t), 0.7)
+    early = np.where(t < strobe.T_SWITCH - strobe.PERIOD, rx, rx[np.searchsorted(t, strobe.T_SWITCH - strobe.PERIOD)])
+    assert not strobe.restarted(t, early, 0.7)
+    # where the path's run starts: between the two crossings about PATH_PERIODS before the switch
+    start = strobe.path_start(t, rx, 0.7)
+    nominal = strobe.T_SWITCH - strobe.PATH_PERIODS * strobe.PERIOD
+    assert abs(start - nominal) <= strobe.PERIOD / 4 + 1e-12
+    assert abs(np.interp(start, t, rx) - 0.35) > 0.3        # rx at a rail there
+    with pytest.raises(SpiceError):
+        strobe.path_start(t, np.zeros_like(t), 0.7)
 
 
 def _restart_record(n_periods, settles=True, stop=False):

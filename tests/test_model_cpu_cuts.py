@@ -1,0 +1,164 @@
+"""Tests of the model stage's shorter block runs (docs/model.md, "CPU of the model stage"): the
+strobe run split into the receiver run and the path's run (model/strobe.py), the slicer noise's
+injection instants up to the observation (model/noise.py), the jitter runs' end after their last
+observed crossing, and the clock-to-q run's length (model/driver.py)."""
+import re
+
+import numpy as np
+import pytest
+
+from icdqlink.spice import SpiceError
+from model import driver, noise, strobe
+
+VDD = 0.7
+
+
+# ------------------------------------------------------------------ the strobe run in two parts
+
+def test_the_path_level_is_dqs_rx_less_its_receiver(tmp_path):
+    text = strobe.line_level()
+    lines = text.splitlines()
+    assert lines[0].split()[:3] == [".subckt", "dqs_rx_line", "rx"]
+    assert lines[-1] == ".ends dqs_rx_line"
+    models = [l.split()[-1] for l in lines[1:-1] if l[0] in "Xx"]
+    assert sorted(models) == ["ck8buf", "clkdiv2", "clkdiv2", "delay_line"]
+    assert "strobe_rx" not in text and "rx_b" not in text and "pad_p" not in text
+    assert "Cw1 rx vss" in text                      # the receiver output's wire stays
+    # a dqs_rx without its receiver, or with the pads not first, is refused
+    bad = tmp_path / "dqs_rx.sp"
+    bad.write_text(".subckt dqs_rx pad_p pad_n a vdd vss\nXdl pad_p a vdd vss delay_line\n.ends dqs_rx\n")
+    with pytest.raises(SpiceError):
+        strobe.line_level(bad)
+    bad.write_text(".subckt dqs_rx a pad_p pad_n vdd vss\nXrx pad_p pad_n r rb vdd vss strobe_rx\n.ends dqs_rx\n")
+    with pytest.raises(SpiceError):
+        strobe.line_level(bad)
+    with pytest.raises(SpiceError):
+        strobe.line_level(tmp_path / "missing.sp")
+
+
+def test_the_pwl_copy_starts_at_zero_and_keeps_the_points():
+    t = np.array([0.0, 1e-12, 2e-12, 3e-12, 4e-12])
+    v = np.array([0.0, 0.1, 0.2, 0.3, 0.4])
+    text = strobe._pwl(t, v, 1.5e-12, 3.5e-12)
+    assert text.startswith("pwl(") and text.endswith(")")
+    pts = [float(x) for x in text[4:-1].replace("\n+", " ").split()]
+    pairs = list(zip(pts[::2], pts[1::2]))
+    assert pairs[0] == pytest.approx((0.0, 0.15))
+    assert pairs[-1] == pytest.approx((2e-12, 0.35))
+    assert pairs[1] == pytest.approx((0.5e-12, 0.2))       # the point at 2 ps, moved by -1.5 ps
+    assert len(pairs) == 4
+
+
+class _Ctx:
+    """A context that records each deck and answers with synthetic waveforms."""
+
+    def __init__(self, rx_moves=True):
+        self.vdd, self.vddq, self.decks, self.rx_moves = VDD, 0.5, {}, rx_moves
+
+    def includes(self, *levels):
+        return [".include header", ".include cells"] + [f".include {x}" for x in levels]
+
+    def run(self, deck, name):
+        self.decks[name] = deck
+        return ""
+
+    def waves(self, name, columns):
+        if name == "strobe_receiver":
+            t = np.arange(0.0, strobe.T_END + 1e-12, 1e-12)
+            src = np.where((t > strobe.T_RESTART) & ((t - strobe.T_RESTART) % strobe.PERIOD < strobe.PERIOD / 2), VDD, 0.0)
+            rx = np.roll(src, 30) if self.rx_moves else np.zeros_like(t)
+            return {"time": t, "v(sck)": src, "v(sckb)": VDD - src, "v(rx)": rx, "v(prp)": 0.1 + 0.1 * t / t[-1],
+                    "v(prn)": np.full_like(t, 0.2)}
+        stop = float(re.search(r"^\.tran \S+ (\S+)", self.decks[name], re.M).group(1))
+        t = np.arange(0.0, stop + 1e-13, 1e-12)
+        return {"time": t, **{c: np.full_like(t, 0.3) for c in columns}}
+
+
+def test_the_strobe_run_is_the_receiver_run_then_the_path_from_its_start():
+    ctx = _Ctx()
+    w = strobe.waves(ctx, [14, 15])
+    a, b = ctx.decks["strobe_receiver"], ctx.decks["strobe"]
+    # the receiver run: from idle to T_END, its first line stage's select switched at T_SWITCH
+    assert re.search(r"^\.tran \S+ (\S+)", a, re.M).group(1) == f"{strobe.T_END:.5e}"
+    assert "xd1 rx n1 sel vdd 0 delay_cell4" in a and f"pwl(0 0 {strobe.T_SWITCH:.5e} 0" in a
+    # the path's run: from path_start, in its own time; the code's switch at T_SWITCH less it
+    start = w["start"]
+    nominal = strobe.T_SWITCH - strobe.PATH_PERIODS * strobe.PERIOD
+    assert abs(start - nominal) <= strobe.PERIOD / 2
+    assert re.search(r"^\.tran \S+ (\S+)", b, re.M).group(1) == f"{strobe.T_END - start:.5e}"
+    assert f"vcode0 scode0 0 pwl(0 0 {strobe.T_SWITCH - start:.5e} 0" in b
+    assert "strobe_rx" not in b.replace("dqs_rx_line", "") and "xdqs rx code5" in b
+    # both DACs at their codes (14 = 001110, 15 = 001111)
+    assert "r_d0_0 d0_0 0 1k" in b and "r_d1_0 d1_0 vdd 1k" in b
+    # the waveforms: the path's in the strobe run's time, the receiver's output as the line's
+    # input, the pads from the receiver run on the path's time points
+    assert w["time"][0] == pytest.approx(start)
+    assert np.all(w["v(xdqs.rx)"] == 0.3)
+    rec = w["receiver"]
+    assert np.allclose(w["v(prp)"], np.interp(w["time"], rec["time"], rec["v(prp)"]))
+    assert "v(rx)" not in w
+
+
+def test_a_receiver_that_does_not_toggle_stops_before_the_path_run():
+    ctx = _Ctx(rx_moves=False)
+    w = strobe.waves(ctx, [14, 15])
+    assert w["start"] is None and "strobe" not in ctx.decks and "time" not in w
+    with pytest.raises(strobe.NoRestart):
+        strobe.measure(ctx, w, 4e-12, 4e-3, 1e-9, 0.3e-9)
+    # and the jitter has nothing to weigh: an error, not a figure
+    with pytest.raises(SpiceError):
+        noise.strobe_jitter(ctx, w, strobe.T_SWITCH, strobe.T_END)
+
+
+# ------------------------------------------------------------------ the slicer noise's instants
+
+def test_the_injection_instants_end_past_the_observation():
+    t_ck = 175e-12
+    instants, widths, cut = noise.injection_instants(t_ck, t_ck + 20.8e-12)
+    rel = (instants - t_ck) * 1e12
+    assert cut
+    assert rel[0] == pytest.approx(-10.5) and widths[0] == pytest.approx(3e-12)
+    assert rel[-1] == pytest.approx(21.0)             # the first grid instant past 20.8 + 4 - 1.5 ps
+    assert np.all(np.diff(rel) > 0)
+    # the instants and widths are those of the whole grid up to there
+    full, full_w = noise.slicer_instants(t_ck, t_ck + noise.SL_GRID[-1][1])
+    assert np.allclose(instants, full[:len(instants)]) and np.allclose(widths, full_w[:len(widths)])
+    # an observation past the last instant refuses the cut grid; before it, or the whole grid, passes
+    with pytest.raises(SpiceError):
+        noise.covered(instants, t_ck + 21.5e-12, cut)
+    noise.covered(instants, t_ck + 20.7e-12, cut)
+    late, _, whole = noise.injection_instants(t_ck, t_ck + 40e-12)
+    assert not whole and np.allclose(late, full)
+    noise.covered(late, t_ck + 40e-12, whole)
+
+
+# ------------------------------------------------------------------ the jitter runs' end
+
+def test_the_jitter_deck_runs_to_the_stop_given():
+    duts = {"d": {"lines": lambda tag: [f"r{tag} a{tag} 0 1k"], "observe": ["lo"], "input": "i", "inject": [],
+                  "length": 150e-12}}
+    ctx = type("C", (), {"includes": lambda self, *a: []})()
+    text, _ = noise.jitter_deck(ctx, duts, {}, [], "x")
+    assert re.search(r"^\.tran \S+ (\S+)", text, re.M).group(1) == f"{155e-12:.4e}"
+    text, _ = noise.jitter_deck(ctx, duts, {}, [], "x", stop=120e-12)
+    assert re.search(r"^\.tran \S+ (\S+)", text, re.M).group(1) == f"{120e-12:.4e}"
+
+
+# ------------------------------------------------------------------ the clock-to-q run
+
+def test_the_clock_to_q_run_holds_the_edges_it_reads():
+    """The run ends CKQ_SPAN after the clocks start; the figures are read from the first rising
+    and falling differential crossings after CKQ_LATE, and the mux's output follows each by up
+    to some 34 ps (ss): the falling one must lie more than 40 ps before the run's end."""
+    ctx = type("C", (), {"includes": lambda self, *a: [], "vdd": VDD})()
+    deck = driver.ckq_deck(ctx)
+    stop = float(re.search(r"^\.tran (\S+) (\S+) uic", deck, re.M).group(2))
+    step = float(re.search(r"^\.tran (\S+) ", deck, re.M).group(1))
+    assert stop == pytest.approx(driver.T_START + driver.CKQ_SPAN) and step == pytest.approx(driver.CKQ_STEP)
+    # the differential crossings: rising at T_START + EDGE / 2 + k period, falling half a period later
+    period = 125e-12
+    late = driver.T_START + driver.CKQ_LATE
+    rising = [driver.T_START + driver.EDGE / 2 + k * period for k in range(8)]
+    falling = [r + period / 2 for r in rising]
+    first_fall = min(f for f in falling if f > late)
+    assert stop - first_fall > 40e-12
