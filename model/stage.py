@@ -221,9 +221,10 @@ def _zq_codes(done):
 
 def _strobe_jitter(c, d):
     """The strobe path's jitter (model.noise) on the strobe run's waveforms; where that fails (a
-    path that has not restarted within its run has no crossings to weigh) the error is returned,
-    not raised: strobe.figures() then measures the restart in the long run (NoRestart), and run()
-    raises any other path's error when it reads the jitter."""
+    path whose slicer clocks have not settled within its run has no crossings to weigh) the error
+    is returned, not raised: strobe.figures() then measures the restart in the long run
+    (NoRestart), and run() raises any other path's error when it reads the jitter. (A receiver
+    that has not restarted stops the strobe job itself: blocks().)"""
     try:
         return noise.strobe_jitter(c, d["strobe"], strobe.T_SWITCH, strobe.T_END)
     except SpiceError as error:
@@ -277,7 +278,20 @@ def blocks(ctx, folder, workers=None):
     "slicer": offsets, instant and aperture, "sigma_pad": the pad's noise, "slicer_noise": the
     slicers' own noise at each threshold (model.noise), "strobe": the strobe run's
     figures}."""
-    done = schedule.run(block_jobs(folder, ctx.vddq), ctx, WORKERS if workers is None else workers)
+    try:
+        done = schedule.run(block_jobs(folder, ctx.vddq), ctx, WORKERS if workers is None else workers)
+    except strobe.NoRestart as stopped:
+        if stopped.settle is not None:
+            raise
+        # the strobe path has not restarted (told from its receiver's run, model.strobe.waves):
+        # the schedule has stopped the other runs, none of whose figures the bench prints then;
+        # the receiver's settling from the long restart run (model.strobe.long_restart)
+        sub = ctx.sub("strobe")
+        try:
+            strobe.long_restart(sub, stopped)
+        finally:
+            for name, seconds in sub.cpu.items():
+                ctx.cpu[name] = ctx.cpu.get(name, 0.0) + seconds
     order = {name: k for k, name in enumerate(CPU_ORDER)}
     ordered = dict(sorted(ctx.cpu.items(), key=lambda kv: order.get(kv[0], len(order))))
     ctx.cpu.clear()

@@ -582,6 +582,31 @@ def restarted(t, rx, vdd, start=T_SWITCH - PATH_PERIODS * PERIOD, stop=T_SWITCH)
     return all(np.count_nonzero((x >= start + k * PERIOD) & (x < start + (k + 1) * PERIOD)) >= 2 for k in range(n))
 
 
+# A receiver whose edges still move by more than this between the two pairs of periods before
+# the switch has not restarted: the slicers' clocks follow its edges through static stages, so
+# judged() (SETTLED, half of it) would refuse them; the path's run is then not made
+RECEIVER_DRIFT = 2 * SETTLED
+
+
+def receiver_drift(t, sck, sckb, rx, vdd, n=MEASURE_PERIODS, stop=T_SWITCH):
+    """How far the receiver's output edges move at the end of the code-0 window: for its rising
+    and its falling edges apart, the mean phase (against the bench source's crossings, modulo a
+    period) over the last n periods before stop less that over the n periods before them; the
+    larger magnitude (s). Fewer than 2 n edges of a kind there: infinite (not restarted)."""
+    src, _ = crossings(np.asarray(t), np.asarray(sck) - np.asarray(sckb), 0.0)
+    src = src[src > T_RESTART]
+    x, rising = crossings(np.asarray(t), np.asarray(rx), vdd / 2)
+    worst = 0.0
+    for sel in (rising, ~rising):
+        e = x[sel & (x >= stop - 2 * n * PERIOD) & (x < stop)]
+        if len(e) < 2 * n or not len(src) or e[0] < src[0]:
+            return float("inf")
+        ph = phase(e[-2 * n:], src, PERIOD)
+        wrap = lambda d: (d + PERIOD / 2) % PERIOD - PERIOD / 2
+        worst = max(worst, abs(wrap(circular_mean(ph[n:], PERIOD) - circular_mean(ph[:n], PERIOD))))
+    return worst
+
+
 def waves(ctx, dac_codes):
     """The strobe run (it needs only the DACs' codes), for figures() with the slicer's instant,
     the DAC's LSB and pole and rx_coupling()'s pole (model.stage runs the three beside each
@@ -591,11 +616,22 @@ def waves(ctx, dac_codes):
     path after the receiver driven by that output from path_start() (deck()). Returns the path
     run's waveforms in the strobe run's time with the receiver's output as v(xdqs.rx) and the
     pads' and the bench source's waveforms on its time points, "receiver": the receiver run's
-    waveforms, "start": the path run's start (None where it did not run)."""
+    waveforms, "start": the path run's start. A receiver that does not toggle there, or whose
+    edges still move by more than RECEIVER_DRIFT (receiver_drift()), raises NoRestart (its
+    settle None) without the path's run."""
     ctx.run(restart_deck(ctx, T_END - T_RESTART, "strobe_receiver", RECEIVER_PROBES, T_SWITCH), "strobe_receiver")
     rec = ctx.waves("strobe_receiver", list(RECEIVER_PROBES))
+    # a path that has not restarted is told from the receiver alone: NoRestart (its settle None)
+    # here, and the caller (model.stage) stops the other block runs and measures the restart in
+    # the long run (long_restart)
     if not restarted(rec["time"], rec["v(rx)"], ctx.vdd):
-        return {"receiver": rec, "start": None}
+        raise NoRestart(f"strobe: the receiver's output does not toggle in the code-0 window: the strobe path has not "
+                        f"restarted {1e9 * (T_SWITCH - T_RESTART):.1f} ns after idle exit")
+    drift = receiver_drift(rec["time"], rec["v(sck)"], rec["v(sckb)"], rec["v(rx)"], ctx.vdd)
+    if drift > RECEIVER_DRIFT:
+        raise NoRestart(f"strobe: the receiver's edges still move by {1e12 * drift:.2f} ps from one pair of periods to "
+                        f"the next at the end of the code-0 window: the strobe path has not restarted "
+                        f"{1e9 * (T_SWITCH - T_RESTART):.1f} ns after idle exit")
     start = path_start(rec["time"], rec["v(rx)"], ctx.vdd)
     text, probes = deck(ctx, dac_codes, rec["time"], rec["v(rx)"], start)
     ctx.run(text, "strobe")
@@ -608,6 +644,18 @@ def waves(ctx, dac_codes):
     return w
 
 
+def long_restart(ctx, stopped):
+    """The long restart run (restart_deck over RESTART_SPAN) for a path that has not restarted
+    within the strobe run (`stopped`, a NoRestart): raises NoRestart with the receiver's
+    settling there (restart_settling)."""
+    ctx.run(restart_deck(ctx), "strobe_restart")
+    w = ctx.waves("strobe_restart", ["v(sck)", "v(sckb)", "v(rx)"])
+    settle, settled = restart_settling(w["time"], w["v(sck)"], w["v(sckb)"], w["v(rx)"], ctx.vdd)
+    raise NoRestart(f"{stopped}; in the long restart run the receiver "
+                    + (f"settled {1e9 * settle:.3f} ns after the restart" if settled else
+                       f"had not settled {1e9 * RESTART_SPAN:.0f} ns after the restart"), settle, settled)
+
+
 def figures(ctx, run_waves, slicer_instant, dac_lsb, dac_tau, rx_tau):
     """measure() on the strobe run's waveforms, with the receiver's coupling pole rx_tau
     (rx_coupling()) in the result."""
@@ -615,11 +663,6 @@ def figures(ctx, run_waves, slicer_instant, dac_lsb, dac_tau, rx_tau):
         out = measure(ctx, run_waves, slicer_instant, dac_lsb, dac_tau, rx_tau)
     except NoRestart as stopped:
         # the path has not restarted within the strobe run: its restart from the long run
-        ctx.run(restart_deck(ctx), "strobe_restart")
-        w = ctx.waves("strobe_restart", ["v(sck)", "v(sckb)", "v(rx)"])
-        settle, settled = restart_settling(w["time"], w["v(sck)"], w["v(sckb)"], w["v(rx)"], ctx.vdd)
-        raise NoRestart(f"{stopped}; in the long restart run the receiver "
-                        + (f"settled {1e9 * settle:.3f} ns after the restart" if settled else
-                           f"had not settled {1e9 * RESTART_SPAN:.0f} ns after the restart"), settle, settled)
+        long_restart(ctx, stopped)
     out["rx_tau"] = rx_tau
     return out

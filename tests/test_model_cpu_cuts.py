@@ -101,13 +101,41 @@ def test_the_strobe_run_is_the_receiver_run_then_the_path_from_its_start():
 
 def test_a_receiver_that_does_not_toggle_stops_before_the_path_run():
     ctx = _Ctx(rx_moves=False)
-    w = strobe.waves(ctx, [14, 15])
-    assert w["start"] is None and "strobe" not in ctx.decks and "time" not in w
+    with pytest.raises(strobe.NoRestart) as stopped:
+        strobe.waves(ctx, [14, 15])
+    assert stopped.value.settle is None and "does not toggle" in str(stopped.value)
+    assert "strobe" not in ctx.decks
+    # waveforms without the path's run: measure() and the jitter refuse them
+    w = {"receiver": ctx.waves("strobe_receiver", []), "start": None}
     with pytest.raises(strobe.NoRestart):
         strobe.measure(ctx, w, 4e-12, 4e-3, 1e-9, 0.3e-9)
-    # and the jitter has nothing to weigh: an error, not a figure
     with pytest.raises(SpiceError):
         noise.strobe_jitter(ctx, w, strobe.T_SWITCH, strobe.T_END)
+
+
+def _receiver(lag):
+    """A bench source from T_RESTART and a receiver output whose edges lag its crossings by
+    lag(t) (both edges)."""
+    t = np.arange(0.0, strobe.T_END, 0.25e-12)
+    half = strobe.PERIOD / 2
+    src = np.where((t > strobe.T_RESTART) & ((t - strobe.T_RESTART) % strobe.PERIOD < half), VDD, 0.0)
+    shifted = t - lag(t)
+    rx = np.where((shifted > strobe.T_RESTART) & ((shifted - strobe.T_RESTART) % strobe.PERIOD < half), VDD, 0.0)
+    return t, src, VDD - src, rx
+
+
+def test_the_receiver_drift_is_the_move_of_its_edges_between_pairs_of_periods():
+    # still: no drift; a lag growing by 0.4 ps a period: 0.8 ps between the pairs (two periods
+    # apart), either sign
+    t, sck, sckb, rx = _receiver(lambda t: 30e-12 + 0 * t)
+    assert strobe.receiver_drift(t, sck, sckb, rx, VDD) == pytest.approx(0.0, abs=0.05e-12)
+    for sign in (1, -1):
+        t, sck, sckb, rx = _receiver(lambda t: 30e-12 + sign * 0.4e-12 * (t - 2e-9) / strobe.PERIOD)
+        assert strobe.receiver_drift(t, sck, sckb, rx, VDD) == pytest.approx(0.8e-12, abs=0.1e-12)
+    # 0.6 ps a period: past RECEIVER_DRIFT; a receiver that stops toggling: infinite
+    t, sck, sckb, rx = _receiver(lambda t: 30e-12 + 0.6e-12 * (t - 2e-9) / strobe.PERIOD)
+    assert strobe.receiver_drift(t, sck, sckb, rx, VDD) > strobe.RECEIVER_DRIFT
+    assert strobe.receiver_drift(t, sck, sckb, np.zeros_like(t), VDD) == float("inf")
 
 
 # ------------------------------------------------------------------ the slicer noise's instants
@@ -162,3 +190,38 @@ def test_the_clock_to_q_run_holds_the_edges_it_reads():
     falling = [r + period / 2 for r in rising]
     first_fall = min(f for f in falling if f > late)
     assert stop - first_fall > 40e-12
+
+
+def test_a_receiver_that_has_not_restarted_stops_the_blocks_and_takes_the_long_run(tmp_path, monkeypatch):
+    """model.stage.blocks(): a NoRestart from the strobe job (no settle: told from the receiver)
+    ends the schedule; the long restart run then gives the settling, and its CPU is recorded. A
+    NoRestart that carries its settling already passes unchanged."""
+    from model import decks, schedule, stage
+    (tmp_path / "h.spice").write_text("* header\n")
+    (tmp_path / "n.spice").write_text("* cells\n")
+    ctx = decks.Context(tmp_path / "blocks", tmp_path / "h.spice", tmp_path / "n.spice", "tt", VDD, 0.5)
+    ran = []
+
+    def early(jobs, c, workers):
+        c.cpu["strobe_receiver"] = 7.0
+        raise strobe.NoRestart("strobe: the receiver's output does not toggle")
+
+    def long_run(sub, stopped):
+        ran.append(sub.folder)
+        sub.cpu["strobe_restart"] = 30.0
+        raise strobe.NoRestart(f"{stopped}; long", 70e-9, False)
+
+    monkeypatch.setattr(schedule, "run", early)
+    monkeypatch.setattr(strobe, "long_restart", long_run)
+    with pytest.raises(strobe.NoRestart) as stopped:
+        stage.blocks(ctx, tmp_path)
+    assert stopped.value.settle == 70e-9 and not stopped.value.settled and "long" in str(stopped.value)
+    assert ran == [ctx.folder / "strobe"] and ctx.cpu == {"strobe_receiver": 7.0, "strobe_restart": 30.0}
+
+    def late(jobs, c, workers):
+        raise strobe.NoRestart("measured already", 80e-9, True)
+
+    monkeypatch.setattr(schedule, "run", late)
+    with pytest.raises(strobe.NoRestart) as stopped:
+        stage.blocks(ctx, tmp_path)
+    assert stopped.value.settle == 80e-9 and len(ran) == 1
