@@ -283,8 +283,8 @@ BIAS_NODES = ("tail", "x1", "x2", "an", "ap")     # the balance copy's nodes rec
 SL_GRID = ((-12e-12, -9e-12, 3e-12), (-9e-12, 13.5e-12, 2.5e-12), (13.5e-12, 31.5e-12, 3e-12))
 # the injection run holds the instants up to SL_MARGIN past the observation that the timing
 # run's references give (at tt, 20.79 ps after the fall against the injection run's 20.70 ps);
-# the last instant must lie past the injection run's own observation (slicer_noise() checks),
-# so every instant that counts is in, as with the whole grid
+# the last instant's span must end past the injection run's own observation (covered()), so
+# every instant that counts is in, as with the whole grid
 SL_MARGIN = 4e-12
 SL_STEP = 0.5e-12              # the transient's largest step (halved: sigma moved by 0.3 % at tt, docs/model.md)
 
@@ -292,7 +292,15 @@ SL_STEP = 0.5e-12              # the transient's largest step (halved: sigma mov
 SL_FIRST = -20e-3              # the input against the threshold through the evaluation before the measured one (a clear 0)
 
 
-def _slicer_copy(tag, clock, thr, vin):
+def _slicer_copy(tag, clock, thr, vin, settled=False):
+    """One slicer copy (tag) on a clock net; settled: its input already at vin and its output
+    latch's state given by the caller (a run from a snapshot, slicer_deck)."""
+    if settled:
+        return [f"vip{tag} sip{tag} 0 {vin:.7f}", f"rip{tag} sip{tag} ip{tag} 25",
+                f"vin{tag} sin{tag} 0 {thr:.7f}", f"rin{tag} sin{tag} in{tag} 25",
+                f"cwip{tag} ip{tag} 0 {{cwire*cscale}}", f"cwin{tag} in{tag} 0 {{cwire*cscale}}",
+                f"xs{tag} ip{tag} in{tag} {clock} {SL_TRIM} q{tag} qb{tag} vdd 0 {SLICER}",
+                f"cwq{tag} q{tag} 0 {{cwire*cscale}}", f"cwqb{tag} qb{tag} 0 {{cwire*cscale}}"]
     if SL_EVAL:
         # a clear 0 first, so that every copy's output latch holds the same state; the input
         # moves to its level in the reset before the measured evaluation
@@ -314,7 +322,72 @@ SL_COMB = np.arange(-24e-3, 24.1e-3, 8e-3)   # the timing run's input levels abo
 SL_LINEAR = 0.05               # the observation: the first instant at which a reference's |ap - an| reaches this x vdd
 
 
-def slicer_deck(ctx, thr, vin, instants, widths, stop, name, comb=()):
+# The injection copies are the balance copy until their first pulse, 12 ps before the measured
+# evaluation's clock fall: the injection run starts from a snapshot of the balance copy and the
+# references at SL_SNAP, in the reset before that evaluation, 20 ps before the bench clock's edge
+# (every source is flat there, and the input has settled since its step 20 ps before), taken
+# from a run of those three copies alone from rest (slicer_prefix)
+SL_SNAP = SL_EDGE - 5e-12 + SL_EVAL * 125e-12 - 20e-12
+# nets that a source drives (not given an initial condition): the supplies, the bench clocks,
+# the copies' source nodes and the clock copy
+_DRIVEN = re.compile(r"^(vdd|vddq|s8|s8b|ckc|sip\w+|sin\w+)$")
+
+
+def copy_nodes(tag, names):
+    """The nodes of slicer copy `tag` among the node names of a run: its instance's inner nodes
+    (xsTAG.*) and its own nets (ipTAG, inTAG, qTAG, qbTAG), each as (the name, the name with the
+    tag taken out: a copy-free key)."""
+    own = {f"ip{tag}": "ip*", f"in{tag}": "in*", f"q{tag}": "q*", f"qb{tag}": "qb*"}
+    out = []
+    for n in names:
+        if n.startswith(f"xs{tag}."):
+            out.append((n, "xs*." + n[len(f"xs{tag}."):]))
+        elif n in own:
+            out.append((n, own[n]))
+    return out
+
+
+def snapshot_ic(snap, copies):
+    """The .ic lines that start a run from a snapshot {node: volts} of the prefix run:
+    copies {tag: the prefix copy whose state it takes}; the shared nets as they were; nodes
+    inside devices (their names hold '#') and nets that a source drives are left to the
+    operating point."""
+    lines, seen = [], set()
+    for tag, src in copies.items():
+        mine = dict((key, n) for n, key in copy_nodes(src, snap))
+        if not mine:
+            raise SpiceError(f"slicer noise: the snapshot holds no node of copy {src}")
+        for key, n in mine.items():
+            target = key.replace("*", tag, 1)
+            lines.append(f".ic v({target})={snap[n]:.7g}")
+            seen.add(n)
+    for src in set(copies.values()):
+        seen |= {n for n, _ in copy_nodes(src, snap)}
+    for n, v in snap.items():
+        if n in seen or "#" in n or _DRIVEN.match(n) or any(n.startswith(f"xs{t}.") for t in copies):
+            continue
+        lines.append(f".ic v({n})={v:.7g}")
+    return lines
+
+
+def read_snapshot(path):
+    """The node voltages at the last point of an ngspice ASCII raw file: {node: volts}."""
+    from pathlib import Path
+    try:
+        text = Path(path).read_text().split("\n")
+        n = int(next(l for l in text if l.startswith("No. Variables:")).split(":")[1])
+        start = text.index("Variables:") + 1
+        names = [text[start + k].split("\t")[2] for k in range(n)]
+        values = [float(l.split()[-1]) for l in text[text.index("Values:") + 1:] if l.strip()]
+    except (OSError, StopIteration, ValueError, IndexError):
+        raise SpiceError(f"slicer noise: the snapshot {path} is missing or garbled")
+    if len(values) < n or len(values) % n:
+        raise SpiceError(f"slicer noise: the snapshot {path} is cut short")
+    last = values[-n:]
+    return {nm[2:-1]: v for nm, v in zip(names, last) if nm.startswith("v(") and nm.endswith(")")}
+
+
+def slicer_deck(ctx, thr, vin, instants, widths, stop, name, comb=(), snap=None, prefix=False):
     """One evaluation of the slicer from its reset state (the operating point with the clock in
     reset): the balance copy (inp at vin, its trip point, inn at the threshold), two references
     at vin +- SL_DELTA / 2, a copy at vin + c for each c of comb, and, for each node of
@@ -324,33 +397,52 @@ def slicer_deck(ctx, thr, vin, instants, widths, stop, name, comb=()):
     copy of that cke_b (a bench measurement's device, so that the buffer's load stays the receive
     half's)."""
     vdd = ctx.vdd
+    # from a snapshot {node: volts} at SL_SNAP (slicer_prefix): the deck's time is t - SL_SNAP
+    t0 = SL_SNAP if snap is not None else 0.0
+    edge = ((SL_EDGE - 5e-12) - t0) % 125e-12
     lines = [f"* slicer noise: charge-injection ISF (model/noise.py, {name})", *ctx.includes(),
              "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}",
-             f"vck8 s8 0 pulse(0 {vdd} {SL_EDGE - 5e-12:.4e} 10p 10p 52.5p 125p)",
-             f"vck8b s8b 0 pulse({vdd} 0 {SL_EDGE - 5e-12:.4e} 10p 10p 52.5p 125p)", "r_ck2 ck2 0 1k",
+             f"vck8 s8 0 pulse(0 {vdd} {edge:.4e} 10p 10p 52.5p 125p)",
+             f"vck8b s8b 0 pulse({vdd} 0 {edge:.4e} 10p 10p 52.5p 125p)", "r_ck2 ck2 0 1k",
              "rck8 s8 ck8 50", "rck8b s8b ck8b 50",
              "xck ck8 ck8b ck2 cke cko ckd ckr ckt ck2i vdd 0 rx_ckbuf"]
     for net in ("ck8", "ck8b", "cke", "cko", "ckd", "ckr", "ckt", "ck2i"):
         lines.append(f"cw_{net} {net} 0 {{cwire*cscale}}")
     lines += ["ecopy ckc 0 cke 0 1"]
-    lines += _slicer_copy("bal", "cke", thr, vin)
-    lines += _slicer_copy("p", "cke", thr, vin + SL_DELTA / 2)
-    lines += _slicer_copy("m", "ckc", thr, vin - SL_DELTA / 2)
+    settled = snap is not None
+    lines += _slicer_copy("bal", "cke", thr, vin, settled)
+    lines += _slicer_copy("p", "cke", thr, vin + SL_DELTA / 2, settled)
+    lines += _slicer_copy("m", "ckc", thr, vin - SL_DELTA / 2, settled)
     tags = []
     for k, c in enumerate(comb):
-        lines += _slicer_copy(f"c{k}", "ckc", thr, vin + c)
+        lines += _slicer_copy(f"c{k}", "ckc", thr, vin + c, settled)
     for node in SLICER_NODES:
         for j, t in enumerate(instants):
             tag = f"{node}{j}"
-            lines += _slicer_copy(tag, "ckc", thr, vin)
-            lines.append(pulse(f"q{tag}", "0", f"xs{tag}.{node}", t, widths[j], SL_Q / widths[j]))
+            lines += _slicer_copy(tag, "ckc", thr, vin, settled)
+            lines.append(pulse(f"q{tag}", "0", f"xs{tag}.{node}", t - t0, widths[j], SL_Q / widths[j]))
             tags.append(tag)
+    if settled:
+        lines += snapshot_ic(snap, {"bal": "bal", "p": "p", "m": "m", **{t: "bal" for t in tags}})
     probes = ["v(cke)"] + [f"v(xs{t}.ap) v(xs{t}.an)" for t in ["bal", "p", "m"] + [f"c{k}" for k in range(len(comb))] + tags]
     probes += [f"v(xsbal.{n})" for n in BIAS_NODES] + ["v(ipbal)", "v(inbal)"]
-    lines += [f".options minbreak={SL_STEP / 4:.3g}", f".tran {SL_STEP / 2:.3g} {stop:.4e} 0 {SL_STEP:.3g}" + (" uic" if SL_UIC else ""),
-              ".control", "run", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {name}.waves.txt " + " ".join(probes), ".endc", ".end"]
+    # from rest (uic) where an evaluation before the measured one sets the state; from a
+    # snapshot, the operating point with every node held at it (.ic), so that the nodes inside
+    # the devices take their values from it
+    uic = " uic" if SL_UIC and not settled else ""
+    out = (["set filetype=ascii", f"write {name}.raw"] if prefix else
+           ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}.waves.txt " + " ".join(probes)])
+    lines += [f".options minbreak={SL_STEP / 4:.3g}", f".tran {SL_STEP / 2:.3g} {stop - t0:.4e} 0 {SL_STEP:.3g}" + uic,
+              ".control", "run", *out, ".endc", ".end"]
     return "\n".join(lines) + "\n", tags
+
+
+def slicer_prefix(ctx, thr, vin):
+    """The balance copy and the references alone from rest to SL_SNAP (slicer_deck, its run
+    written whole as slicer_isf_pre.raw): their node voltages there {node: volts}."""
+    text, _ = slicer_deck(ctx, thr, vin, [], [], SL_SNAP, "slicer_isf_pre", prefix=True)
+    ctx.run(text, "slicer_isf_pre")
+    return read_snapshot(ctx.folder / "slicer_isf_pre.raw")
 
 
 def trip_point(levels, d_late, d_lin):
@@ -433,13 +525,15 @@ def injection_instants(t_ck, t_obs_estimate):
     return instants, widths, bool(instants[-1] + widths[-1] / 2 < end - 1e-15)
 
 
-def covered(instants, t_obs, cut):
-    """Refuses a grid cut short (injection_instants) whose last instant lies before the
-    injection run's own observation: an instant before the observation would be missing, and
-    its noise with it. Every instant before the observation is then in, as on the whole grid."""
-    if cut and instants[-1] < t_obs:
-        raise SpiceError(f"slicer noise: the observation at {1e12 * t_obs:.2f} ps lies past the last instant injected "
-                         f"({1e12 * instants[-1]:.2f} ps): instants that count are missing")
+def covered(instants, widths, t_obs, cut):
+    """Refuses a grid cut short (injection_instants) whose last instant's span ends before the
+    injection run's own observation: the grid's next instant, which lies past that end, might
+    come before the observation, and its noise would be missing. Every instant before the
+    observation is then in, as on the whole grid."""
+    end = instants[-1] + widths[-1] / 2
+    if cut and end < t_obs:
+        raise SpiceError(f"slicer noise: the observation at {1e12 * t_obs:.2f} ps lies past the last instant's span "
+                         f"({1e12 * end:.2f} ps): instants that count are missing")
 
 
 def slicer_figures(t, w, tags, instants, vdd):
@@ -482,14 +576,18 @@ def slicer_noise(ctx, netlist_text, thr):
     # run's own is found in that run, and checked against the last instant below)
     instants, widths, cut = injection_instants(t_ck0, t_obs0)
     last = instants[-1] + widths[-1] / 2
-    text, tags = slicer_deck(ctx, thr, vin, instants, widths, last + 5e-12, "slicer_isf")
+    if instants[0] - widths[0] / 2 <= SL_SNAP:
+        raise SpiceError("slicer noise: the first injection comes before the snapshot it starts from")
+    snap = slicer_prefix(ctx, thr, vin)
+    text, tags = slicer_deck(ctx, thr, vin, instants, widths, last + 5e-12, "slicer_isf", snap=snap)
     ctx.run(text, "slicer_isf")
     names = ["v(cke)"] + [f"v(xs{t}.{n})" for t in ["bal", "p", "m"] + tags for n in ("ap", "an")]
     names += [f"v(xsbal.{n})" for n in BIAS_NODES] + ["v(ipbal)", "v(inbal)"]
     w = ctx.waves("slicer_isf", names)
+    w["time"] = w["time"] + SL_SNAP
     t = w["time"]
     gain, isf, t_ck, t_obs = slicer_figures(t, w, tags, instants, ctx.vdd)
-    covered(instants, t_obs, cut)
+    covered(instants, widths, t_obs, cut)
     # noise after the observation does not reach it
     keep = instants < t_obs
     instants, widths = instants[keep], widths[keep]
@@ -548,6 +646,7 @@ def slicer_noises(ctx, thresholds):
 # is the sum of the stages' variances (equation (1) each), stage by stage at the delay code.
 JT_Q = 10e-18                  # each pulse's charge (C): some 5 mV on a node of 2 fF
 JT_STEP = 0.75e-12             # the transient's largest step (and the pulses' lattice)
+JT_SIGMA = 0.0                 # experiment: a Gaussian pulse of this sigma instead of the triangle
 # the injection runs end this long after the reference copies' last observed crossing (they ran
 # to the copies' whole input, 60 ps past its last crossing: 45 ps beyond the line's and clock
 # buffers' last observed crossing, 59 ps beyond the receiver's, at tt); an injection moves a
@@ -735,6 +834,9 @@ def lattice_pulse(name, plus, minus, at, charge):
     """A current pulse of the given charge whose corners lie on the lattice of JT_STEP: a
     triangle of one step each way about on_lattice(at) (its charge is its height x 1 step)."""
     c = on_lattice(at)
+    if JT_SIGMA:
+        return (f"b{name} {plus} {minus} i={charge / (JT_SIGMA * 2.5066282746):.5e}"
+                f"*exp(-0.5*((time-{c:.5e})/{JT_SIGMA:.4e})^2)")
     amp = charge / JT_STEP
     pts = [(c - JT_STEP, 0.0), (c, amp), (c + JT_STEP, 0.0)]
     return f"i{name} {plus} {minus} pwl(0 0 " + " ".join(f"{a:.5e} {b:.4e}" for a, b in pts) + ")"

@@ -89,10 +89,12 @@ MAX_STEP = 1e-12              # the transient's largest step (halved: the settli
 # lies in its last five periods before the switch (the duty and phases, judged()), 400 to 275 ps
 # before it (the code-0 delays) and after it (the code-63 delays); the static stages and the
 # dividers take their state from their first edges, and the reference DACs' kickback is fitted
-# with their own pole over the evaluations of these periods (0.95 ns: the fit needs the pole
-# under twice that span, 1.0 ns at tt, 1.45 ns at ss). Eight periods, 1.0 ns of the 2.8 ns
-# from the restart to the switch, which the whole path ran before (docs/model.md)
-PATH_PERIODS = 8
+# with their own pole over the evaluations of these periods after the first (the fit needs the
+# pole under twice their span: 1.0 ns at tt, 1.45 ns at ss; with eight periods the odd DAC had
+# six evaluations at ss, 0.625 ns, and its shift fell back to the unsettled one). Twelve
+# periods, 1.5 ns of the 2.8 ns from the restart to the switch, which the whole path ran before
+# (docs/model.md)
+PATH_PERIODS = 12
 # The receiver run (restart_deck over the strobe run's span) must show the receiver's output
 # toggling in those periods, at least two edges a period, or the path has not restarted
 # (NoRestart, without running the path)
@@ -250,14 +252,23 @@ def _pwl(t, v, start, stop):
 
 def path_start(t, rx, vdd):
     """Where the path's run starts: PATH_PERIODS periods before the code's switch, moved back to
-    the middle between the receiver output's two crossings about it (its operating point then
-    has rx at a rail). Fails where rx does not cross there."""
+    the middle of the latest half period before it in which the receiver's output rests at the
+    rail it held at idle (the operating point then has rx, and the whole line, as at idle: the
+    switched loads' floating nodes, which the select bits leave to their operating point until
+    the code's switch, start from the same side as in a run from idle). Fails where rx does not
+    toggle there."""
+    t, rx = np.asarray(t), np.asarray(rx)
     nominal = T_SWITCH - PATH_PERIODS * PERIOD
-    x, _ = crossings(t, np.asarray(rx), vdd / 2)
-    before, after = x[x <= nominal], x[x > nominal]
-    if not len(before) or not len(after) or after[0] - before[-1] > PERIOD:
-        raise SpiceError("strobe: the receiver's output does not toggle where the path's run starts")
-    return 0.5 * (before[-1] + after[0])
+    x, _ = crossings(t, rx, vdd / 2)
+    idle_high = rx[0] > vdd / 2
+    before = x[x <= nominal]
+    for a, b in zip(before[::-1][1:], before[::-1]):
+        if b - a > PERIOD:
+            break
+        mid = 0.5 * (a + b)
+        if (np.interp(mid, t, rx) > vdd / 2) == idle_high:
+            return mid
+    raise SpiceError("strobe: the receiver's output does not toggle where the path's run starts")
 
 
 def deck(ctx, dac_codes, rx_t, rx_v, start):
@@ -548,7 +559,9 @@ def measure(ctx, waves, slicer_instant, dac_lsb, dac_tau, rx_tau):
     for s, clock in ((0, "cke_b"), (1, "cko_b")):
         falls, rising = crossings(t, waves[f"v({clock})"], vdd / 2)
         at = falls[~rising]
-        at = at[at < T_SWITCH] + slicer_instant
+        # the first period of the path's run is left out: its first evaluation comes from the
+        # run's operating point, not from one evaluation after another
+        at = at[(at < T_SWITCH) & (at >= start + PERIOD)] + slicer_instant
         if len(at) < 4:
             raise SpiceError(f"strobe: slicer {s}'s clock falls fewer than four times before the code switch")
         v_eval = np.interp(at, t, waves[f"v(vr{s})"])
@@ -575,11 +588,16 @@ def measure(ctx, waves, slicer_instant, dac_lsb, dac_tau, rx_tau):
 
 
 def restarted(t, rx, vdd, start=T_SWITCH - PATH_PERIODS * PERIOD, stop=T_SWITCH):
-    """Whether the receiver's output toggles through [start, stop): at least two crossings in
-    every period of it (a path that has not restarted is told here, before the path's run)."""
+    """Whether the receiver's output toggles through [start, stop): no gap between its
+    crossings there (nor from start to the first, nor from the last to stop) as long as three
+    quarters of a period, where a toggling output crosses every half period (a path that has
+    not restarted is told here, before the path's run)."""
     x, _ = crossings(np.asarray(t), np.asarray(rx), vdd / 2)
-    n = int(round((stop - start) / PERIOD))
-    return all(np.count_nonzero((x >= start + k * PERIOD) & (x < start + (k + 1) * PERIOD)) >= 2 for k in range(n))
+    x = x[(x >= start) & (x < stop)]
+    if not len(x):
+        return False
+    gaps = np.diff(np.concatenate([[start], x, [stop]]))
+    return bool(np.max(gaps) < 0.75 * PERIOD)
 
 
 # A receiver whose edges still move by more than this between the two pairs of periods before

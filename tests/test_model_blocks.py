@@ -323,19 +323,31 @@ def test_a_strobe_that_does_not_restart_in_the_strobe_run_raises_no_restart():
 
 
 def test_the_receiver_run_tells_a_stopped_receiver_before_the_path_runs():
-    """restarted(): two crossings in every period of the last PATH_PERIODS before the switch; a
-    receiver that stops one period early, or never moves, has not restarted."""
+    """restarted(): no gap of three quarters of a period between crossings in the last
+    PATH_PERIODS before the switch; a receiver that stops one period early, skips one edge, or
+    never moves, has not restarted."""
     rec = _stopped_strobe_waves(True)["receiver"]
     t, rx = rec["time"], rec["v(rx)"]
     assert strobe.restarted(t, rx, 0.7)
     assert not strobe.restarted(t, np.zeros_like(t), 0.7)
     early = np.where(t < strobe.T_SWITCH - strobe.PERIOD, rx, rx[np.searchsorted(t, strobe.T_SWITCH - strobe.PERIOD)])
     assert not strobe.restarted(t, early, 0.7)
-    # where the path's run starts: between the two crossings about PATH_PERIODS before the switch
-    start = strobe.path_start(t, rx, 0.7)
+    # one edge missing (a period's output held) in the middle of the window
+    mid = strobe.T_SWITCH - 5 * strobe.PERIOD
+    skip = np.where((t > mid) & (t < mid + strobe.PERIOD), rx[np.searchsorted(t, mid)], rx)
+    assert not strobe.restarted(t, skip, 0.7)
+    # a toggling output whose edges sit right on the periods' boundaries still passes
+    shifted = np.interp(t - (strobe.T_SWITCH - strobe.PATH_PERIODS * strobe.PERIOD) % (strobe.PERIOD / 2), t, rx)
+    assert strobe.restarted(t, shifted, 0.7)
+    # where the path's run starts: in the middle of the latest half period before PATH_PERIODS
+    # before the switch in which rx rests at its idle rail (low here; high for the inverse)
     nominal = strobe.T_SWITCH - strobe.PATH_PERIODS * strobe.PERIOD
-    assert abs(start - nominal) <= strobe.PERIOD / 4 + 1e-12
-    assert abs(np.interp(start, t, rx) - 0.35) > 0.3        # rx at a rail there
+    for wave, rail in ((rx, 0.0), (0.7 - rx, 0.7)):
+        start = strobe.path_start(t, wave, 0.7)
+        assert nominal - strobe.PERIOD <= start <= nominal
+        assert np.interp(start, t, wave) == pytest.approx(rail)
+        x, _ = strobe.crossings(t, wave, 0.35)
+        assert np.min(np.abs(x - start)) == pytest.approx(strobe.PERIOD / 4, abs=2e-12)
     with pytest.raises(SpiceError):
         strobe.path_start(t, np.zeros_like(t), 0.7)
 

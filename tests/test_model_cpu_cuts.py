@@ -66,7 +66,7 @@ class _Ctx:
         if name == "strobe_receiver":
             t = np.arange(0.0, strobe.T_END + 1e-12, 1e-12)
             src = np.where((t > strobe.T_RESTART) & ((t - strobe.T_RESTART) % strobe.PERIOD < strobe.PERIOD / 2), VDD, 0.0)
-            rx = np.roll(src, 30) if self.rx_moves else np.zeros_like(t)
+            rx = np.concatenate([np.zeros(30), src[:-30]]) if self.rx_moves else np.zeros_like(t)
             return {"time": t, "v(sck)": src, "v(sckb)": VDD - src, "v(rx)": rx, "v(prp)": 0.1 + 0.1 * t / t[-1],
                     "v(prn)": np.full_like(t, 0.2)}
         stop = float(re.search(r"^\.tran \S+ (\S+)", self.decks[name], re.M).group(1))
@@ -84,7 +84,7 @@ def test_the_strobe_run_is_the_receiver_run_then_the_path_from_its_start():
     # the path's run: from path_start, in its own time; the code's switch at T_SWITCH less it
     start = w["start"]
     nominal = strobe.T_SWITCH - strobe.PATH_PERIODS * strobe.PERIOD
-    assert abs(start - nominal) <= strobe.PERIOD / 2
+    assert nominal - strobe.PERIOD <= start <= nominal
     assert re.search(r"^\.tran \S+ (\S+)", b, re.M).group(1) == f"{strobe.T_END - start:.5e}"
     assert f"vcode0 scode0 0 pwl(0 0 {strobe.T_SWITCH - start:.5e} 0" in b
     assert "strobe_rx" not in b.replace("dqs_rx_line", "") and "xdqs rx code5" in b
@@ -151,13 +151,15 @@ def test_the_injection_instants_end_past_the_observation():
     # the instants and widths are those of the whole grid up to there
     full, full_w = noise.slicer_instants(t_ck, t_ck + noise.SL_GRID[-1][1])
     assert np.allclose(instants, full[:len(instants)]) and np.allclose(widths, full_w[:len(widths)])
-    # an observation past the last instant refuses the cut grid; before it, or the whole grid, passes
+    # an observation past the last instant's span (21 + 1.5 ps) refuses the cut grid; before it,
+    # or the whole grid, passes
     with pytest.raises(SpiceError):
-        noise.covered(instants, t_ck + 21.5e-12, cut)
-    noise.covered(instants, t_ck + 20.7e-12, cut)
-    late, _, whole = noise.injection_instants(t_ck, t_ck + 40e-12)
+        noise.covered(instants, widths, t_ck + 22.6e-12, cut)
+    noise.covered(instants, widths, t_ck + 22.4e-12, cut)
+    noise.covered(instants, widths, t_ck + 20.7e-12, cut)
+    late, late_w, whole = noise.injection_instants(t_ck, t_ck + 40e-12)
     assert not whole and np.allclose(late, full)
-    noise.covered(late, t_ck + 40e-12, whole)
+    noise.covered(late, late_w, t_ck + 40e-12, whole)
 
 
 # ------------------------------------------------------------------ the jitter runs' end
@@ -225,3 +227,85 @@ def test_a_receiver_that_has_not_restarted_stops_the_blocks_and_takes_the_long_r
     with pytest.raises(strobe.NoRestart) as stopped:
         stage.blocks(ctx, tmp_path)
     assert stopped.value.settle == 80e-9 and len(ran) == 1
+
+
+# ------------------------------------------------------------------ the slicer noise's snapshot
+
+RAW = """Title: snapshot test
+Date: today
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(xsbal.x1)\tvoltage
+\t2\tv(ipbal)\tvoltage
+\t3\tv(n.xsbal.nm1_0#di)\tvoltage
+\t4\ti(vvdd)\tcurrent
+Values:
+ 0\t0.000000e+00
+\t0.1
+\t0.2
+\t0.3
+\t-1e-3
+ 1\t1.450000e-10
+\t0.65
+\t0.0531
+\t0.66
+\t-2e-3
+"""
+
+
+def test_the_snapshot_is_the_last_point_of_the_raw_file(tmp_path):
+    path = tmp_path / "s.raw"
+    path.write_text(RAW)
+    snap = noise.read_snapshot(path)
+    assert snap == {"xsbal.x1": 0.65, "ipbal": 0.0531, "n.xsbal.nm1_0#di": 0.66}
+    path.write_text(RAW.replace(" 1\t1.450000e-10\n\t0.65\n", " 1\t1.450000e-10\n"))
+    with pytest.raises(SpiceError):
+        noise.read_snapshot(path)                     # cut short
+    path.write_text(RAW.replace("No. Variables: 5", "No. Variables: x"))
+    with pytest.raises(SpiceError):
+        noise.read_snapshot(path)
+    with pytest.raises(SpiceError):
+        noise.read_snapshot(tmp_path / "missing.raw")
+
+
+def test_the_snapshot_starts_every_copy_from_its_prefix_copy():
+    snap = {"xsbal.x1": 0.65, "xsbal.an": 0.7, "ipbal": 0.0531, "qbal": 0.0, "qbbal": 0.7, "sipbal": 0.0531,
+            "xsp.x1": 0.64, "ipp": 0.0536, "xsm.x1": 0.66, "ipm": 0.0526, "cke": 0.69, "ckc": 0.69, "vdd": 0.7,
+            "s8": 0.0, "xck.n1": 0.3, "n.xsbal.nm1_0#di": 0.66}
+    lines = noise.snapshot_ic(snap, {"bal": "bal", "p": "p", "m": "m", "x13": "bal", "an2": "bal"})
+    ic = dict(l[len(".ic v("):].split(")=") for l in lines)
+    ic = {k: float(v) for k, v in ic.items()}
+    assert ic["xsx13.x1"] == ic["xsan2.x1"] == ic["xsbal.x1"] == 0.65
+    assert ic["ipx13"] == 0.0531 and ic["qban2"] == 0.7 and ic["xsp.x1"] == 0.64 and ic["xsm.x1"] == 0.66
+    assert ic["cke"] == 0.69 and ic["xck.n1"] == 0.3
+    # nets that sources drive, and the devices' own inner nodes, are left to the operating point
+    assert not {"ckc", "vdd", "s8", "sipbal", "n.xsbal.nm1_0#di"} & set(ic)
+    with pytest.raises(SpiceError):
+        noise.snapshot_ic(snap, {"c0": "c0"})          # no such copy in the snapshot
+
+
+def test_the_injection_run_from_the_snapshot_is_the_same_deck_moved_in_time():
+    ctx = type("C", (), {"includes": lambda self, *a: [], "vdd": VDD})()
+    t_ck = 175e-12
+    instants, widths, _ = noise.injection_instants(t_ck, t_ck + 20.8e-12)
+    snap = {"xsbal.x1": 0.65, "xsp.x1": 0.64, "xsm.x1": 0.66, "cke": 0.69}
+    full, tags = noise.slicer_deck(ctx, 0.053, 0.053, instants, widths, 210e-12, "x")
+    moved, tags2 = noise.slicer_deck(ctx, 0.053, 0.053, instants, widths, 210e-12, "x", snap=snap)
+    assert tags == tags2
+    t0 = noise.SL_SNAP
+    # the clock's edge and every pulse t0 earlier; the run t0 shorter, from the operating point
+    edge = lambda d: float(re.search(r"^vck8 s8 0 pulse\(0 \S+ (\S+) ", d, re.M).group(1))
+    assert edge(moved) == pytest.approx(edge(full) - t0 + 125e-12 * np.ceil((t0 - edge(full)) / 125e-12))
+    assert 0 < edge(moved) < 125e-12
+    first = lambda d: float(re.search(r"^iqx10 0 \S+ pwl\(0 0 (\S+) ", d, re.M).group(1))
+    assert first(moved) == pytest.approx(first(full) - t0)
+    stop = lambda d: float(re.search(r"^\.tran \S+ (\S+)", d, re.M).group(1))
+    assert stop(moved) == pytest.approx(210e-12 - t0, rel=1e-3)
+    assert " uic" in full and " uic" not in moved
+    assert ".ic v(xsx10.x1)=0.65" in moved and ".ic v(qx10)=0" in full and ".ic v(qx10)=0" not in moved
+    # the snapshot lies in the reset before the measured evaluation, before the first pulse
+    assert noise.SL_SNAP < instants[0] - widths[0] / 2
