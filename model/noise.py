@@ -646,7 +646,6 @@ def slicer_noises(ctx, thresholds):
 # is the sum of the stages' variances (equation (1) each), stage by stage at the delay code.
 JT_Q = 10e-18                  # each pulse's charge (C): some 5 mV on a node of 2 fF
 JT_STEP = 0.75e-12             # the transient's largest step (and the pulses' lattice)
-JT_SIGMA = 0.0                 # experiment: a Gaussian pulse of this sigma instead of the triangle
 # the injection runs end this long after the reference copies' last observed crossing (they ran
 # to the copies' whole input, 60 ps past its last crossing: 45 ps beyond the line's and clock
 # buffers' last observed crossing, 59 ps beyond the receiver's, at tt); an injection moves a
@@ -834,9 +833,6 @@ def lattice_pulse(name, plus, minus, at, charge):
     """A current pulse of the given charge whose corners lie on the lattice of JT_STEP: a
     triangle of one step each way about on_lattice(at) (its charge is its height x 1 step)."""
     c = on_lattice(at)
-    if JT_SIGMA:
-        return (f"b{name} {plus} {minus} i={charge / (JT_SIGMA * 2.5066282746):.5e}"
-                f"*exp(-0.5*((time-{c:.5e})/{JT_SIGMA:.4e})^2)")
     amp = charge / JT_STEP
     pts = [(c - JT_STEP, 0.0), (c, amp), (c + JT_STEP, 0.0)]
     return f"i{name} {plus} {minus} pwl(0 0 " + " ".join(f"{a:.5e} {b:.4e}" for a, b in pts) + ")"

@@ -28,7 +28,9 @@ transistor run of the whole lane.
    of overdrive, as a mismatch draw gives, is measured on a successive-approximation input of its
    own, +-216 mV to 0.15 mV; the slicers' own trims at the middle code, 8), each slicer's sampling
    instant and aperture, and the pad's noise (model/slicer.py), the slicers' own noise and the
-   strobe path's jitter (model/noise.py), the strobe path from idle (model/strobe.py).
+   strobe path's jitter (model/noise.py), the strobe path from idle (model/strobe.py: the
+   receiver's own run from idle, then the path after the receiver over the last twelve periods
+   before the code's switch and the code-63 window, driven by that run's output).
 4. The lane's responses (model/responses.py) and peak-distortion analysis (model/pda.py) at
    every FFE code; the code whose worst eye opens most (the largest height x width of the worse
    eye, then the greater height: model/stage.py choose_ffe); at it, each slicer's extreme levels at its
@@ -183,9 +185,13 @@ noise (sqrt(2) sigma_pad over the received strobe's differential slope) and the 
 receiver's two coupling capacitors over that slope. Both are estimates and are printed as
 noise_mv_rms (the eye whose margin is printed) and rj_ps_rms.
 
-**Strobe path** (model/strobe.py): one transient from idle (the operating point with the strobe
-stopped), the bench source restarting at 100 ps, through strobe_tx, the pads, strobe_pair, dqs_rx
-and rx_ckbuf with its four slicers (two on their own DACs). The sampling phase of each slicer is
+**Strobe path** (model/strobe.py): from idle (the operating point with the strobe stopped), the
+bench source restarting at 100 ps, through strobe_tx, the pads, strobe_pair, dqs_rx and rx_ckbuf
+with its four slicers (two on their own DACs), in two transients: the receiver run (the source,
+strobe_tx, the pads, the pair and strobe_rx loaded by the line's first stage, from idle to the
+end) and the path after the receiver (the line, ck8buf, the dividers, rx_ckbuf, the slicers and
+DACs) from twelve periods before the code's switch to the end, its input a copy of the receiver
+run's output (only the receiver has memory; "CPU of the model stage", below). The sampling phase of each slicer is
 its clock's fall plus the slicer's sampling instant, modulo the UI against the source's crossings;
 the delay at every code is D(code) = D(0) + sum_i [d_i(sel_i) - d_i(0)] over the line's 18 stages,
 each stage's delay measured between its own nodes at codes 0 and 63 (the stages are nearly
@@ -213,7 +219,8 @@ single-time-constant circuits), taken with V the DAC's full scale V(63) - V(0) a
 LSB, so t = tau ln(126) = 4.84 tau whatever disturbs the output at the exit (the idle state
 holds the code; the output cannot depart by more than its range). The strobe run also gives the
 DACs' settling from the kickback that starts with the strobe, fitted with the same pole
-(settle_dac_run_ps, a figure that is no longer the one added; where the pole is slower than the
+(settle_dac_run_ps, counted from the start of the path's run, where its slicers' clocks start,
+and before this version from the restart; a figure that is no longer the one added; where the pole is slower than the
 run, the run shows no settling and the bound stands alone); the kickback's ripple at the
 evaluating instant moves the threshold against the DAC's DC level, which the view's slicer
 offsets carry. The driver's slowest edge, settled within 2 mV. They settle together after the
