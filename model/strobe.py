@@ -17,11 +17,13 @@ line's first stage as its load, that stage's select switched with the code) give
 receiver's output rx from idle to T_END, and the path after the receiver (deck(): dqs_rx less
 its receiver, rx_ckbuf, the slicers and DACs) runs only over the last PATH_PERIODS before the
 switch and the code-63 window after it, its input rx a copy of the receiver run's. The whole
-path in one transient from idle (the version before) cost about twice as much; against it, at
-tt, the phases moved by 0.02 and 0.08 ps, the duty by 0.06 ps, the delay at any code by at most
-0.25 ps (the code-63 stages' first edges after the switch, whose switched loads' floating
-nodes start from a shorter history), the receiver's settling not at all (docs/model.md, "CPU of
-the model stage", at every corner).
+path in one transient from idle (the version before) cost about twice as much; against it, on
+the same cells at tt and ss (design runs of both, docs/model.md, "CPU of the model stage"), the
+phases and the duty moved by 0.006 ps or less, the delay at any code by 0.018 ps or less, the
+receiver's settling not at all, the DACs' kickback shift by 0.1 mV or less (3 % of an LSB).
+The path's run starts with the receiver's output at its idle rail (path_start): started at the
+other rail, the code-63 stages' delays moved by up to 0.13 ps (their switched loads' floating
+nodes start from their operating point, which that rail sets).
 
 Figures:
  - Sampling phase: each slicer samples at its clock's 50 % fall plus the slicer's own sampling
