@@ -516,6 +516,147 @@ start-up file; figures from the model's own code on their outputs):
   version before, stage by stage), so at most some 10 % of that run at tt, nothing at ss, whose
   slower line sets the length, for a length that depends on the corner; not done.
 
+### CPU of the model stage (this version)
+
+The stage runs about fifteen times in one CI run (the model bench at three corners, in each of
+the six lane runs, and in the model bench's fault reruns), so its ngspice CPU was cut, each cut
+held against the run it replaced. What each block run is now, and why its length and count are
+what they are:
+
+| run | what it simulates | length, step, copies | why |
+|---|---|---|---|
+| strobe_receiver | bench source, strobe_tx, pads, strobe_pair, strobe_rx loaded by the line's first stage (its select switched with the code), from idle | 0 to 3.55 ns, 1 ps | only the receiver has memory; it gives the receiver's settling (judged as before, model/strobe.py settling()), the received strobe's slope and the pads' and receiver's waveforms for the jitter runs |
+| strobe | the path after the receiver (dqs_rx less strobe_rx: the line, ck8buf, both dividers; rx_ckbuf, four slicers, two DACs), its input a copy of the receiver run's output | from the half period at the idle rail some twelve periods before the code switch (about 1.25 to 1.4 ns) to 3.55 ns, 1 ps | the static stages take their state from their first edges; the duty and phases are still judged on the last four periods (judged(), 0.5 ps); twelve periods give the DACs' pole fit at least ten evaluations (with eight, the odd DAC had six at ss and its shift fell back to the unsettled one, 0.94 mV off); starting at the idle rail keeps the switched loads' floating nodes as a run from idle has them (started at the other rail, the code-63 stages' delays moved by up to 0.13 ps each and the delay at a code by up to 0.27 ps at tt) |
+| slicer | offset copies (16, each on its DAC) and aperture copies (40) | 347.5 ps, largest step 1 ps (was 0.5 ps) | against 0.5 ps: every decision the same, instants within 0.06 ps, apertures within 0.034 ps at tt, ss and ff |
+| slicer_isf0_k | the slicer noise's timing run (comb of 7 levels and the references) | as before | it now also gives the observation instant that the injection run will have (20.79 against 20.70 ps after the fall at tt) |
+| slicer_isf_pre_k | the balance copy and the two references alone, from rest to 20 ps before the bench clock's edge of the measured evaluation | 145 ps, 0.5 ps, 3 copies | the injection copies are the balance copy until their first pulse; their state there is taken from this run (every node of the copy, .ic; the devices' own inner nodes from the operating point); against the copies run from rest, sigma moved by -0.004 % (tt), -0.16 and -0.37 % (ss, the two thresholds), 0.00 % (ff) |
+| slicer_isf_k | the injection copies from that snapshot | 145 ps to 4 ps past the observation (was to 31.5 ps after the fall), 0.5 ps; instants from 12 ps before the fall (was 15) up to the first past the observation (was every instant to 31.5 ps, those past the observation discarded) | the instant at 13.5 ps before the fall held 0.00 % (tt) and 0.03 % (ss) of sigma^2; an instant past the observation counts nothing; the run refuses a grid cut short before its own observation (covered()) |
+| jitter_line_isf, jitter_rx_isf | as before | end 15 ps after the reference copies' last observed crossing (was 60 ps past the input's last crossing, 45 to 59 ps beyond it) | a crossing's shift is read at the crossing |
+| driver_ckq | as before | to 400 ps after the clocks start (was 500), largest step 0.5 ps (was 0.25) | the figures are read from the first edges after 200 ps; 46 ps past the last one at ss; 0.5 ps against 0.25 ps: clock-to-q 0.013 ps, edge time 0.5 % at tt |
+| driver_edges | as before | the first symbol held 40 ps before its own two UI (was 100 ps) | a held level costs steps and reads nothing |
+| strobe_restart (the long restart run) | as before, only where the path has not restarted | 66 ns | a receiver that does not toggle, or whose edges still move by more than 1 ps (twice judged()'s 0.5 ps) between the pairs of periods before the switch, is told from the receiver's run: the strobe job raises NoRestart, the schedule ends the other runs, and the long run follows at once (model/stage.py blocks()) |
+
+Tried and left (design runs on the tt cells of the runs below unless said, 2026-12-20; figures
+from the model's own code on their outputs):
+- The slicer noise's step at 1 ps (0.5 ps now): sigma 5.46 against 5.26 mV (+3.8 %); kept at
+  0.5 ps.
+- The strobe jitter's instants every 6 ps instead of 3 ps (the dense result's every other
+  point, its own data): the per-stage figures moved by up to 8 % (delay_cell4 at select 0, 50.6
+  to 46.5 fs), the path's by 1.4 %; not taken. Its largest step at 1.5 ps (0.75 ps now): up to
+  14 % per stage (50.6 to 57.5 fs), some 20 % less CPU; not taken.
+- The injection runs take more time points than their largest step allows (the jitter's line
+  run 517 points in 120 ps at 0.75 ps, three times; the slicer noise's injection run 171 in
+  58 ps at 0.5 ps): each pulse's corners are breakpoints, and ngspice restarts after each. A
+  smooth Gaussian pulse (a B source, no breakpoints) halved the jitter runs' CPU but moved the
+  figures: sigma 0.5 ps, up to +8 % per stage (it smooths the ISF); sigma 0.3 ps, -8 % (the
+  0.75 ps step no longer integrates its charge). Not taken; the triangles on the lattice stay.
+- The ZQ comparator's step at 2 ps (1 ps now): the same offsets, 10.9 against 12.2 s (the run
+  is set by its clock's edges, not its largest step); not taken. The driver's edge run at a 2 ps
+  step: the edge shapes moved by 4.3 % of the step (1.1 % at 0.5 ps); not taken.
+- The slicer aperture's step copies from a snapshot of their references (as the noise's
+  injection copies are): the even slicers' instants the same to 0.001 ps, the odd ones' 0.24 ps
+  off (their copies diverged from the references after the evaluating edge, cause not found);
+  not taken.
+
+The model bench before and after these cuts: `signoff sim signoff/icdqlink.toml model --corner C
+--out DIR` (C = tt, ss, ff), 2026-12-20; before: a copy of main at 9ce4fe5 (07:16 to 07:43 UTC,
+`MODEL_PARALLEL=1`), after: a copy of this branch at 05f0280 (08:11 to 08:27 UTC,
+`MODEL_PARALLEL=2`), each with `make netlist` of its own cells, on a machine shared with other
+runs (a load of 6 to 10 threads on its 8), which moves every CPU figure by some 15 % and the
+jitter's line run at ss most (97 and 118 s for the same deck size). Every figure is from the
+model (block simulations of the schematic, the logic's RTL on the model's views, the model's
+arithmetic); the margins, noise and jitter are estimates. The per-slicer sampling instants and
+apertures are read from each run's slicer waveforms with model/slicer.py aperture_of.
+
+| figure (model) | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| **timing_margin_ui** (estimate) | -0.1656 | -0.1657 | -0.2672 | -0.2671 | -0.1165 | -0.1166 |
+| **noise_mv_rms** (estimate) | 5.2572 | 5.2571 | 6.2820 | 6.2718 | 5.4541 | 5.4541 |
+| **rj_ps_rms** (estimate) | 0.4876 | 0.4876 | 0.7723 | 0.7724 | 0.3478 | 0.3479 |
+| **idle_exit_word_clocks** | 19 | 19 | 22 | 22 | 18 | 18 |
+| eye on the lane's pattern, lower (mV) | 44.455 | 44.462 | 45.514 | 45.520 | 42.517 | 42.508 |
+| eye on the lane's pattern, upper (mV) | 46.019 | 46.029 | 48.292 | 48.295 | 44.484 | 44.479 |
+| its width (ps) | 33.192 | 33.189 | 31.956 | 31.958 | 33.439 | 33.441 |
+| worst eye, peak distortion (mV) | 27.206 | 27.206 | 27.366 | 27.365 | 22.208 | 22.207 |
+| its width (ps) | 22.380 | 22.380 | 22.697 | 22.696 | 20.282 | 20.282 |
+| vertical opening left at BER 1e-12 (mV) | -48.374 | -48.450 | -60.884 | -60.924 | -56.753 | -56.763 |
+| noise at the upper eye's slicers (mV rms) | 3.2045 | 3.2045 | 4.0743 | 4.0593 | 3.2336 | 3.2336 |
+| random jitter at the worst code (ps rms) | 0.5413 | 0.5413 | 0.9411 | 0.9412 | 0.3805 | 0.3803 |
+| duty (ps) | 1.597 | 1.600 | 2.917 | 2.918 | 1.059 | 1.078 |
+| delay range (ps) | 108.754 | 108.756 | 169.219 | 169.214 | 73.800 | 73.787 |
+| largest delay step (ps) | 1.899 | 1.899 | 2.922 | 2.918 | 1.335 | 1.318 |
+| least delay step (ps) | 1.131 | 1.130 | 1.708 | 1.700 | 0.467 | 0.436 |
+| strobe's settling (ps) | 1530.9 | 1530.9 | 1550.0 | 1550.0 | 1517.6 | 1517.6 |
+| DACs' settling in the strobe run (ps; after: from the path run's start) | 960 | 459 | 1009 | 348 | 1035 | 572 |
+| slicer 0's margin at the trained codes (mV) | 12.691 | 12.671 | 13.102 | 12.990 | 8.930 | 8.949 |
+| slicer 1's (mV) | 11.981 | 12.038 | 12.809 | 12.875 | 8.965 | 8.972 |
+| slicer 2's (mV) | 11.294 | 11.270 | 12.653 | 12.528 | 8.226 | 8.224 |
+| slicer 3's (mV) | 10.072 | 10.120 | 10.572 | 10.672 | 7.412 | 7.415 |
+| codes the logic found on the model | ZQ 13 12 12 11, FFE 1, refs 14 14 30 30, delay 26 | the same | ZQ 20 19 20 19, FFE 1, refs 16 16 34 34, delay 17 | the same | ZQ 9 7 8 8, FFE 1, refs 12 12 26 26, delay 18 | the same |
+| sampling instants, slicers 0 to 3 (ps after their clock's fall) | 4.022 4.023 5.103 5.102 | 4.007 4.012 5.074 5.091 | 5.429 5.430 6.923 6.937 | 5.419 5.421 6.903 6.877 | 2.698 2.694 3.476 3.475 | 2.686 2.688 3.477 3.472 |
+| apertures, slicers 0 to 3 (ps) | 3.947 3.946 5.005 5.005 | 3.955 3.956 5.008 5.014 | 5.011 5.010 6.843 6.828 | 5.009 5.025 6.840 6.823 | 2.261 2.263 3.705 3.711 | 2.277 2.297 3.727 3.736 |
+
+| ngspice CPU (s) | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| zq_vref | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
+| zq_offset | 12.2 | 12.7 | 12.5 | 14.0 | 15.8 | 16.5 |
+| zq_legs | 0.3 | 0.3 | 0.2 | 0.3 | 0.3 | 0.3 |
+| channel_ac | 10.6 | 12.4 | 12.8 | 12.1 | 14.2 | 12.4 |
+| pads | 0.1 | 0.1 | 0.1 | 0.0 | 0.0 | 0.1 |
+| ctle | 1.2 | 1.4 | 0.7 | 0.7 | 1.5 | 1.3 |
+| driver_levels | 3.8 | 4.2 | 4.3 | 4.0 | 3.6 | 4.1 |
+| driver_ckq | 17.1 | 6.1 | 15.4 | 6.8 | 19.7 | 7.8 |
+| driver_edges | 29.8 | 25.2 | 30.5 | 24.8 | 27.9 | 25.8 |
+| refdac | 1.2 | 1.4 | 1.2 | 1.4 | 1.5 | 1.8 |
+| refdac_z | 0.1 | 0.2 | 0.2 | 0.2 | 1.4 | 1.4 |
+| slicer | 82.9 | 49.7 | 81.1 | 47.6 | 93.1 | 47.4 |
+| slicer_noise | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.2 |
+| strobe_rx | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| strobe | 105.8 | 48.5 | 82.9 | 46.8 | 97.1 | 50.9 |
+| slicer_isf0_0 | 7.4 | 8.0 | 6.5 | 8.9 | 8.1 | 7.5 |
+| slicer_isf_0 | 27.6 | 9.1 | 23.9 | 12.9 | 30.5 | 5.0 |
+| slicer_devnoise_0 | 0.6 | 0.5 | 0.7 | 0.7 | 0.5 | 0.4 |
+| slicer_isf0_1 | 7.5 | 7.2 | 5.2 | 6.5 | 8.8 | 6.7 |
+| slicer_isf_1 | 32.2 | 7.9 | 22.8 | 10.8 | 29.8 | 5.6 |
+| slicer_devnoise_1 | 0.5 | 0.6 | 0.9 | 0.9 | 0.4 | 0.4 |
+| slicer_cin | 0.2 | 0.2 | 0.1 | 0.1 | 0.1 | 0.1 |
+| jitter_rx_ref | 0.2 | 0.1 | 0.2 | 0.2 | 0.2 | 0.1 |
+| jitter_rx_isf | 16.8 | 16.0 | 18.0 | 20.4 | 18.5 | 12.2 |
+| jitter_line_ref | 0.5 | 0.5 | 0.5 | 0.6 | 1.0 | 1.0 |
+| jitter_line_isf | 57.2 | 52.7 | 97.4 | 117.8 | 61.1 | 55.0 |
+| jitter_devnoise | 2.2 | 2.4 | 2.5 | 3.4 | 3.8 | 3.5 |
+| strobe_receiver | 0.0 | 10.0 | 0.0 | 7.1 | 0.0 | 9.0 |
+| slicer_isf_pre_0 | 0.0 | 1.1 | 0.0 | 1.9 | 0.0 | 1.2 |
+| slicer_isf_pre_1 | 0.0 | 1.1 | 0.0 | 1.0 | 0.0 | 1.6 |
+| **in all (model_cpu_s)** | **418.2** | **279.8** | **420.8** | **352.1** | **439.1** | **279.4** |
+| the whole bench (bench_cpu_s) | 471.9 | 339.7 | 486.4 | 419.7 | 520.0 | 336.4 |
+
+The tolerances held against, and why: timing_margin_ui within 0.001 UI (halving the budget's
+and peak distortion's time grids moved it by 0.0006 UI, "Simulation settings"); noise_mv_rms
+within 0.5 % (halving the slicer noise's step moved it by 0.3 %, its integration grid by 0.4 %);
+rj_ps_rms within 1 % (the jitter's own ISF window leaves out far more, "The strobe path's random
+jitter"); idle_exit_word_clocks and every code the logic finds (ZQ, FFE, references, delay) the
+same; each slicer's sampling instant within 0.1 ps (the strobe run's own step halving moved the
+sampling phase by 1.3 ps, a delay step is 1.1 to 2.9 ps); the eye heights within 0.1 mV (the
+model against the transistors, model_error_pct, is some 5 to 10 % of a 40 mV eye); the view's
+slicer offsets within 0.15 mV (4 % of the DAC's 3.7 to 3.9 mV LSB). Met at every corner: the
+margin moved by 0.00006 UI at most, the noise by -0.16 % (ss; the upper eye's -0.37 %; 0.003 %
+or less at tt and ff), the jitter by 0.04 % at most, the instants by 0.06 ps (ss, slicer 3) at
+most, the eyes by 0.01 mV, the offsets by 0.1 mV (ss), every code and idle-exit count the same;
+the opening left at BER 1e-12 by 0.08 mV, the duty by 0.019 ps and the largest delay step by
+0.017 ps (ff). What moved more is printed, not
+judged: the least delay step by 0.030 ps (ff), the slicers' margins by up to 0.13 mV (their
+offsets), the apertures by up to 0.034 ps (1.5 %, the slicer run's step) and the DACs' settling
+in the strobe run, now counted from the path run's start (its bound, 4.9 to 7.0 ns, is the one
+added).
+
+So the stage's ngspice CPU went from 418, 421 and 439 s (tt, ss, ff) to 280, 352 and 279 s, a
+third less, and the whole bench from 472 to 486 s to 336 to 420 s. The 120 s aimed at is not
+reached: what is left is mostly runs whose length and counts were held (the jitter's injection
+runs, 69 to 141 s; the slicers' offset and aperture run, 48 to 50 s; the strobe path's two runs,
+54 to 60 s; the driver's edges, 25 s; the ZQ comparator and the channel, 12 to 17 s each), and
+the cuts tried on them moved the figures (below).
+
 ### CPU
 
 **Side by side (this version).** The block simulations run side by side (model/schedule.py, the
@@ -605,10 +746,15 @@ threshold (VDDQ/8 and 3 VDDQ/8), through the sign-off's header and cells:
    copy fell its own way, docs/failures/model-noise-latch-state.md), the second at inp =
    threshold + c, c from -24 to +24 mV by 8 mV: the trip point, between the two levels whose
    decisions differ, linearly in their outputs while both are still small.
-2. The injection run (some 35 copies): a copy at the trip point, two references at +-0.5 mV
+2. The injection run (some 30 copies): a copy at the trip point, two references at +-0.5 mV
    about it, and a copy for each of the nodes x1 and an and each instant of the grid (every 3 ps
-   from 15 to 9 ps before the clock's 50 % fall, every 2.5 ps to 13.5 ps after it, every 3 ps to
-   31.5 ps) with 2 aC injected there as a current pulse over that instant's share of the time.
+   from 12 to 9 ps before the clock's 50 % fall, every 2.5 ps to 13.5 ps after it, every 3 ps
+   after that, up to the first instant past the observation that the timing run gives plus
+   4 ps) with 2 aC injected there as a current pulse over that instant's share of the time. It
+   starts 20 ps before the bench clock's edge of the measured evaluation, from the node
+   voltages that the trip copy and the references have there in a run of those three alone
+   from rest (every injection copy from the trip copy's: they are the same circuit until their
+   first pulse; "CPU of the model stage").
    t_obs is the first instant at which a reference's |d| reaches 5 % of vdd; the references
    must be linear there (each one's departure from the trip copy within 25 % of the other's, or
    the run fails); gain = (d_+ - d_-) / 1 mV; h_n = (d_n - d_0) / Q. x2 and ap weigh the opposite
@@ -823,6 +969,25 @@ model --corner tt` (2026-12-20): "row idle_exit, missed on the schematic: 104 wo
 most 64) at tt" (not settled within the 66 ns, the phase's decay carried on to 103.5 ns); the
 same command on the project: every figure, idle_exit 19. Only tt was run.
 
+With the strobe run in two parts ("CPU of the model stage"), both faults on patched copies of
+this branch at 05f0280 (its tree with `patch -p1 < tests/faults/NAME.patch`, `make netlist`,
+then `signoff sim signoff/icdqlink.toml model --corner tt --out DIR`, `MODEL_PARALLEL=2`,
+2026-12-20, 08:25 to 08:32 UTC; only tt was run):
+
+| fault (model, tt) | the sign-off's line | its CPU: the stage's ngspice (model_cpu_s); the whole bench (user + sys of the command) |
+|---|---|---|
+| circuit_model_refdac_decap | "row idle_exit, missed on the schematic: 4851 word clocks (at most 64) at tt" (the DACs' bound 4836 ns from tau 1.000 us; every other figure printed) | 284.6 s; 335.0 s (3:42 wall) |
+| circuit_model_strobe_rx_bias | "row idle_exit, missed on the schematic: 104 word clocks (at most 64) at tt" (the receiver's output did not toggle in the code-0 window; in the long run not settled within 66 ns, its decay carried on to 103.5 ns) | not printed (the stage stops); 157.9 s (2:29 wall) |
+
+The second is told from the receiver's own run now: the strobe job raises NoRestart after it,
+the schedule ends the block runs beside it (none of whose figures the bench prints then) and
+the long restart run follows at once; before, the whole path's strobe run, every other block
+run and the jitter's failed runs went first. The same faults on copies of main at 9ce4fe5 (the
+same commands, 08:32 to 08:43 UTC): the DAC's, 4851 word clocks, 400.1 s of ngspice, 451.5 s for
+the whole bench (4:30 wall); the receiver's, 104 word clocks, 476.7 s for the whole bench (7:56
+wall). So each fault still fails idle_exit with the same figure, and the two reruns cost 335 and
+158 s of CPU at tt instead of 452 and 477 s.
+
 ## Not done, or not met
 
 - timing_margin (a stretch row) is missed at every corner: -0.167, -0.267 and -0.117 UI at tt,
@@ -858,14 +1023,16 @@ same command on the project: every figure, idle_exit 19. Only tt was run.
   resistance from its small-signal output resistance at the middle level, FFE off (the FFE
   slices keep the impedance by design; the resistance at each code and pair is measured,
   driver_levels in the run folder, but the channel's termination takes the middle level's).
-- CPU: over the 2 CPU-minutes aimed at (above): 253 to 256 s for the whole bench at tt in this
-  version's runs on a loaded machine, 166 to 169 s of it ngspice, most of the rest the logic's
-  train run; the strobe run (52 to 72 s) and the slicers (30 s) were not made cheaper (settings
-  above). Tried and
-  left: replacing the reference DAC on each slicer-offset copy by a source behind the DAC's
-  measured output resistance and capacitance (18 s instead of 25 to 28 s at tt) moved the
-  high-threshold slicers' offsets from 0 to -1.25 mV (one overdrive step), so the DAC itself
-  stays in that run; the .ac grid and the strobe run's code switch (above).
+- CPU: the stage's ngspice CPU is 280, 352 and 279 s at tt, ss and ff ("CPU of the model
+  stage (this version)", a loaded machine), against 418 to 439 s before; the 120 s a corner
+  aimed at is not reached. Left as they are: the jitter's injection runs (69 to 141 s: their
+  grid, step and pulses were tried and moved the figures), the slicers' offset and aperture run
+  (48 to 50 s), the strobe path's two runs (54 to 60 s), the driver's edges (25 s), the ZQ
+  comparator and the channel (12 to 17 s each). Tried and left before this version: replacing
+  the reference DAC on each slicer-offset copy by a source behind the DAC's measured output
+  resistance and capacitance (18 s instead of 25 to 28 s at tt) moved the high-threshold
+  slicers' offsets from 0 to -1.25 mV (one overdrive step), so the DAC itself stays in that run;
+  the .ac grid and the strobe run's code switch (above).
 - Where the model puts the eye in time: on the first FFE design the logic trained on the
   model's views to delay codes 23, 14 and 14 (tt, ss, ff), on this driver to 27, 60 and 18
   (above); the lane's first method in release 0.1 (its own training on the transistors, FFE
