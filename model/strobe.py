@@ -17,7 +17,7 @@ line's first stage as its load, that stage's select switched with the code) give
 receiver's output rx from idle to T_END, and the path after the receiver (deck(): dqs_rx less
 its receiver, rx_ckbuf, the slicers and DACs) runs only over the last PATH_PERIODS before the
 switch and the code-63 window after it, its input rx a copy of the receiver run's. The whole
-path in one transient from idle (the version before) cost about twice as much; against it, on
+path in one transient from idle (the version before) cost 1.5 to 1.8 times as much; against it, on
 the same cells at tt and ss (design runs of both, docs/model.md, "CPU of the model stage"), the
 phases and the duty moved by 0.006 ps or less, the delay at any code by 0.018 ps or less, the
 receiver's settling not at all, the DACs' kickback shift by 0.1 mV or less (3 % of an LSB).
