@@ -274,13 +274,12 @@ SL_EVAL = 1                    # the evaluation measured (0: the first, from the
 SL_UIC = SL_EVAL > 0           # from rest (uic) where an evaluation before the measured one sets the state
 SL_DELTA = 1e-3                # the reference copies' input difference (V), as the aperture's
 SL_Q = 2e-18                   # each pulse's charge (C): about the charge that 1 mV at the input gives
+BIAS_NODES = ("tail", "x1", "x2", "an", "ap")     # the balance copy's nodes recorded for the devices' bias
 # the injection instants against the clock's 50 % fall: in the reset before it (the resets' noise
 # on an, which the release samples) every 3 ps, through the integration every 2.5 ps, after it
-# every 3 ps up to the observation; each pulse spans its instant's share of the time.
-BIAS_NODES = ("tail", "x1", "x2", "an", "ap")     # the balance copy's nodes recorded for the devices' bias
-# every 3 ps up to the observation. The reset's grid starts at 12 ps before the fall: the instant
-# at 13.5 ps before it (from -15 ps) held none of sigma^2 to four digits at tt, 0.03 % at ss
-# (docs/model.md)
+# every 3 ps up to the observation; each pulse spans its instant's share of the time. The
+# reset's grid starts at 12 ps before the fall: the instant at 13.5 ps before it (from -15 ps)
+# held none of sigma^2 to four digits at tt, 0.03 % at ss (docs/model.md)
 SL_GRID = ((-12e-12, -9e-12, 3e-12), (-9e-12, 13.5e-12, 2.5e-12), (13.5e-12, 31.5e-12, 3e-12))
 # the injection run holds the instants up to SL_MARGIN past the observation that the timing
 # run's references give (at tt, 20.79 ps after the fall against the injection run's 20.70 ps);
