@@ -553,6 +553,10 @@ from the model's own code on their outputs):
 - The ZQ comparator's step at 2 ps (1 ps now): the same offsets, 10.9 against 12.2 s (the run
   is set by its clock's edges, not its largest step); not taken. The driver's edge run at a 2 ps
   step: the edge shapes moved by 4.3 % of the step (1.1 % at 0.5 ps); not taken.
+- The long restart run (only where the path has not restarted; nearly all of the receiver
+  fault's rerun: 155 s of CPU alone at tt on that fault's cells) at a 2 ps step: 85 s, but the
+  receiver's settling moved from 103.5 to 104.9 ns (104 to 105 word clocks) against the 1 ps
+  run; not taken.
 - The slicer aperture's step copies from a snapshot of their references (as the noise's
   injection copies are): the even slicers' instants the same to 0.001 ps, the odd ones' 0.24 ps
   off (their copies diverged from the references after the evaluating edge, cause not found);
