@@ -8,7 +8,8 @@ $SIGNOFF_NETLIST), it derives every code in this run and shares nothing with oth
      (model.stage: block simulations, the model, the logic on the model's analog views: the
      training hand-off, docs/training.md), with the model's eye on the lane's own pattern at
      those codes for model_error_pct.
-  2. The lane run: the checked payload as K segments, one ngspice process each, in parallel. Each
+  2. The lane run: the checked payload as SEGMENTS segments (one under the sign-off; design runs
+     may split it, --segments K), one ngspice process each. Each
      segment's deck sends the PRBS7 stream from WARM_WORDS words before its first checked word,
      so every checked bit has its true history, and TAIL_WORDS after its last. The reference DAC
      outputs and the strobe receiver's coupled inputs start at their settled values (.ic).
@@ -36,7 +37,9 @@ Design runs outside the sign-off: set SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_D
 SIGNOFF_VDDQ and SIGNOFF_CORNER by hand; `--max-step S` sets the largest time step and
 `--codes FILE` takes the codes from the codes.txt of an earlier run (for the time-step check in
 docs/lane-timestep.md), and `--delay-step K` moves its strobe delay code by K codes (the lane
-about its trained delay, docs/training.md). `--pattern prbs15 --seed N --segment-words W` sends
+about its trained delay, docs/training.md), `--segments K --segment-words W` splits the payload
+into K segments of W checked words, LANE_PARALLEL ngspice processes at once (the same checked
+symbols where K x W = 22). `--pattern prbs15 --seed N --segment-words W` sends
 another payload (PRBS15 from seed N, the neighbours PRBS15 from their own seeds, W checked words a
 segment): the design bench lane_long of benches/design.toml (`make lane-long`), whose runs print
 no model_error_pct (the model's eye is on the PRBS7 pattern). The sign-off runs none of these
@@ -67,15 +70,15 @@ TX_ORDER = list(range(8))
 EDGE = 15e-12                 # bench clock and data edges
 T_CLOCK = 100e-12             # the bench clocks start once the supplies are up (50 ps ramp)
 WARM_WORDS = 2                # words of the stream sent before a segment's first checked word
-# The checked payload as two segments side by side: each costs its own warm-up and tail (7 of
-# 18 words), 432 bits simulated against 348 for one segment of 22 checked words, for about 0.58x
-# the wall time; the sign-off's lanes are its longest jobs, and with one segment each the last
-# of them to start set the CI's length (docs/failures/lane-cost.md). Two words of warm-up give
-# the first checked symbol 16 symbols (1 ns) of true history on the pad, past the channel's
-# round trip (0.9 ns): the reference DACs and the strobe receiver's inputs start settled (.ic),
-# and the bench prints how far they still are (ref_settle_mv, strobe_rx_settle_mv).
-SEGMENTS = 2                  # segments of the checked payload, simulated in parallel
-SEGMENT_WORDS = 11            # checked words a segment: 2 x 11 x 12 = 264 payload bits
+# The checked payload as one segment of 22 checked words: its warm-up and tail (7 words) are
+# paid once, 348 bits simulated for 264 checked, against 432 for two segments of 11 side by side.
+# Two segments took about 0.6x the wall time of one but 1.24x its CPU, and the CI's CPU limit,
+# not its wall time, is what the six lanes bind (docs/failures/lane-cost.md). Two words of
+# warm-up give the first checked symbol 16 symbols (1 ns) of true history on the pad, past the
+# channel's round trip (0.9 ns): the reference DACs and the strobe receiver's inputs start
+# settled (.ic), and the bench prints how far they still are (ref_settle_mv, strobe_rx_settle_mv).
+SEGMENTS = 1                  # segments of the checked payload (each one ngspice process)
+SEGMENT_WORDS = 22            # checked words a segment: 1 x 22 x 12 = 264 payload bits
 # Words after the last checked one, to carry it through the transmitter (0.9 ns), the channel
 # (0.45 ns) and the deserializer: in a one-segment run at tt the last checked word was the last
 # word sampled, 0.45 ns before the end (0.24 ns with doubled wire load), so four would lose it.
@@ -88,8 +91,8 @@ NEIGHBOUR_SEEDS = (0x35, 0x5A)
 # deserializer outputs): docs/failures/lane-ff-timestep.md.
 MAX_STEP = 1.25e-12
 TRIM_MID = 8              # the slicers' own trims at the middle code (strongarm's comment)
-# ngspice processes at once (one thread each) where the payload runs as several segments.
-# LANE_PARALLEL changes it for design runs.
+# ngspice processes at once (one thread each) where a design run's payload runs as several
+# segments (--segments); LANE_PARALLEL changes it.
 PARALLEL = int(os.environ.get("LANE_PARALLEL", "2"))
 # The waveform on which the eye rows and the slicers' margins are measured (the slicers' input).
 EYE_WAVE = lanefig.EYE_NODE
@@ -342,16 +345,16 @@ CODES = model_codes
 
 # ---------------------------------------------------------------- the lane
 
-def plan(pattern="prbs7", seed=0x7F, segment_words=SEGMENT_WORDS):
+def plan(pattern="prbs7", seed=0x7F, segment_words=SEGMENT_WORDS, n_segments=SEGMENTS):
     """The segments of the checked payload and the global stream that they share."""
-    segments = lanefig.plan_segments(SEGMENTS, segment_words, WARM_WORDS, TAIL_WORDS)
-    return segments, Stream(SEGMENTS * segment_words + WARM_WORDS + TAIL_WORDS, pattern, seed)
+    segments = lanefig.plan_segments(n_segments, segment_words, WARM_WORDS, TAIL_WORDS)
+    return segments, Stream(n_segments * segment_words + WARM_WORDS + TAIL_WORDS, pattern, seed)
 
 
-def run_lane(ctx, codes, tag="lane", pattern="prbs7", seed=0x7F, segment_words=SEGMENT_WORDS):
+def run_lane(ctx, codes, tag="lane", pattern="prbs7", seed=0x7F, segment_words=SEGMENT_WORDS, n_segments=SEGMENTS):
     """The checked payload in segments; returns (figures, the stitched slicer-input record as
     lane_figures gives it)."""
-    segments, stream = plan(pattern, seed, segment_words)
+    segments, stream = plan(pattern, seed, segment_words, n_segments)
     jobs = []
     for seg in segments:
         _, symbols, neighbours = stream.part(seg.offset_words, seg.words)
@@ -400,11 +403,11 @@ def lane_figures(records, segments, stream, vdd, vddq, codes=None, segment_words
     pieces = []
     for seg, data in zip(segments, records):
         lo = start0 - (UI if seg.index == 0 else 0.0)
-        hi = start0 + count * UI + (UI if seg.index == SEGMENTS - 1 else 0.0)
+        hi = start0 + count * UI + (UI if seg.index == len(segments) - 1 else 0.0)
         pieces.append((data["time"], data[EYE_WAVE], lo, hi, seg.offset_words * WORD))
     t_all, v_all = lanefig.stitch(pieces)
     g0 = segments[0].first_global_symbol
-    all_checked = stream.symbols[g0:g0 + SEGMENTS * count]
+    all_checked = stream.symbols[g0:g0 + len(segments) * count]
     start = eye.align_start(t_all, v_all, UI, start0, all_checked)
     pam = eye.measure(t_all, v_all, UI, start, all_checked)
     instants = slicers = None
@@ -511,10 +514,13 @@ def main():
     parser.add_argument("--seed", type=lambda x: int(x, 0), default=0x7F, help="design runs: the payload's seed")
     parser.add_argument("--segment-words", type=int, default=SEGMENT_WORDS,
                         help="design runs: checked words in each of the segments")
+    parser.add_argument("--segments", type=int, default=SEGMENTS,
+                        help="design runs: the checked payload as this many segments, LANE_PARALLEL at once")
     args = parser.parse_args()
-    if args.segment_words < 1:
-        raise ValueError("--segment-words must be at least 1")
-    design_pattern = (args.pattern, args.seed, args.segment_words) != ("prbs7", 0x7F, SEGMENT_WORDS)
+    if args.segment_words < 1 or args.segments < 1:
+        raise ValueError("--segment-words and --segments must be at least 1")
+    design_pattern = (args.pattern, args.seed, args.segment_words * args.segments) != \
+        ("prbs7", 0x7F, SEGMENT_WORDS * SEGMENTS)
     started = time.time()
     if args.model:
         # the model bench: the model stage's figures, as model/__main__.py prints them
@@ -532,7 +538,8 @@ def main():
     (ctx.folder / "codes.txt").write_text(codes.text())
     codes_s = time.time() - started
     figures, (t, v, start, checked, g0, instants) = run_lane(ctx, codes, pattern=args.pattern, seed=args.seed,
-                                                             segment_words=args.segment_words)
+                                                             segment_words=args.segment_words,
+                                                             n_segments=args.segments)
     np.savez(ctx.folder / "eye.npz", t=t, v=v, start=start, ui=UI, symbols=checked, corner=ctx.corner)
     figures.update({
         "zq_code_a": codes.zq["zq_a"], "zq_code_b": codes.zq["zq_b"], "zq_code_c": codes.zq["zq_c"],

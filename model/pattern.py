@@ -48,7 +48,7 @@ def waveform(t, er, ef, v, xs, amplitude, victim, neighbours, phi, dt=0.5e-12):
     return grid, y
 
 
-# The lane's checked symbols (benches/lane.py: two segments of 11 words, 88 symbols each, after
+# The lane's checked symbols (benches/lane.py: one segment of 22 words, 176 symbols, after
 # two words of warm-up): symbols 16 to 191 of the stream. The lane bench refuses to compare
 # with the model where its own checked symbols are not these.
 LANE_FIRST = 16

@@ -91,10 +91,11 @@ def outputs(t, received):
     return q
 
 
-def records(flip=None):
-    """One synthetic record for each of the bench's segments, with every wave that it reads.
+def records(flip=None, n_segments=bench.SEGMENTS, words=bench.SEGMENT_WORDS):
+    """One synthetic record for each of the bench's segments (the sign-off's one, or a design
+    run's n_segments of `words` checked words), with every wave that it reads.
     flip = (segment, sent symbol index): that checked symbol arrives one level off."""
-    segments, stream = bench.plan()
+    segments, stream = bench.plan(segment_words=words, n_segments=n_segments)
     out = []
     for seg in segments:
         _, symbols, _ = stream.part(seg.offset_words, seg.words)
@@ -153,14 +154,30 @@ def test_a_clean_record_decodes_every_checked_bit():
     assert figures["latency_symbols"] == LATENCY
 
 
-def test_one_symbol_a_level_off_in_the_second_segment_is_one_bit_and_one_symbol():
+def test_one_symbol_a_level_off_is_one_bit_and_one_symbol():
     segments, stream, _ = records()
-    _, symbols, _ = stream.part(segments[1].offset_words, segments[1].words)
+    _, symbols, _ = stream.part(segments[0].offset_words, segments[0].words)
     first = 8 * bench.WARM_WORDS
     # a checked symbol whose pair partner is not 1, so that the slip is one bit of the code
-    n = next(k for k in range(first + 10, first + 80) if symbols[k ^ 1] != 1 and symbols[k] != 1)
-    _, _, recs = records(flip=(1, n))
+    n = next(k for k in range(first + 100, first + 170) if symbols[k ^ 1] != 1 and symbols[k] != 1)
+    _, _, recs = records(flip=(0, n))
     figures, _ = bench.lane_figures(recs, segments, stream, VDD, VDDQ)
+    assert (figures["bit_errors"], figures["symbol_errors"]) == (1, 1)
+
+
+def test_a_design_run_in_two_segments_checks_the_same_bits_and_finds_a_slip_in_the_second():
+    # --segments 2 --segment-words 11: the same 264 checked bits as the sign-off's one segment
+    segments, stream, recs = records(n_segments=2, words=11)
+    figures, (_, _, _, checked, g0, _) = bench.lane_figures(recs, segments, stream, VDD, VDDQ, segment_words=11)
+    one, one_stream, one_recs = records()
+    plain, (_, _, _, one_checked, one_g0, _) = bench.lane_figures(one_recs, one, one_stream, VDD, VDDQ)
+    assert figures["bits_checked"] == plain["bits_checked"] == 264 and (g0, list(checked)) == (one_g0, list(one_checked))
+    assert (figures["bit_errors"], figures["symbol_errors"]) == (0, 0)
+    _, symbols, _ = stream.part(segments[1].offset_words, segments[1].words)
+    first = 8 * bench.WARM_WORDS
+    n = next(k for k in range(first + 10, first + 80) if symbols[k ^ 1] != 1 and symbols[k] != 1)
+    _, _, recs = records(flip=(1, n), n_segments=2, words=11)
+    figures, _ = bench.lane_figures(recs, segments, stream, VDD, VDDQ, segment_words=11)
     assert (figures["bit_errors"], figures["symbol_errors"]) == (1, 1)
 
 
@@ -236,9 +253,12 @@ def test_the_eye_is_the_smaller_of_the_two_at_the_slicer_input():
 
 def test_a_record_short_of_a_supply_or_a_segment_fails():
     segments, stream, recs = records()
-    del recs[1]["i(vddsr)"]
+    del recs[-1]["i(vddsr)"]
     with pytest.raises(SpiceError):
         bench.lane_figures(recs, segments, stream, VDD, VDDQ)
     segments, stream, recs = records()
     with pytest.raises(SpiceError):
-        bench.lane_figures(recs[:1], segments, stream, VDD, VDDQ)
+        bench.lane_figures(recs[:-1], segments, stream, VDD, VDDQ)
+    segments, stream, recs = records(n_segments=2, words=11)
+    with pytest.raises(SpiceError):
+        bench.lane_figures(recs[:1], segments, stream, VDD, VDDQ, segment_words=11)

@@ -48,12 +48,12 @@ def test_the_design_bench_runs_the_long_pattern_and_the_sign_off_does_not():
     words = shlex.split(bench["command"])
     assert words[:2] == ["python3", "benches/lane.py"]
     opts = dict(zip(words[2::2], words[3::2]))
-    assert opts == {"--pattern": "prbs15", "--seed": "0x6ADB", "--segment-words": "18"}
+    assert opts == {"--pattern": "prbs15", "--seed": "0x6ADB", "--segment-words": "36"}
     assert "rx_ctle" in bench["cell"] and "rx_ctle" in design["library"]["cells"]
     signoff = tomllib.loads((ROOT / "signoff" / "icdqlink.toml").read_text())
     lane = {b["name"]: b for b in signoff["bench"]}["lane"]
     assert lane["command"] == "python3 benches/lane.py"
-    # 2 segments x 18 words x 12 bits
+    # 1 segment x 36 words x 12 bits
     import lane as lanebench
     assert lanebench.SEGMENTS * int(opts["--segment-words"]) * 12 == 432
 

@@ -129,7 +129,7 @@ is a little pessimistic).
 lane's own symbols (PRBS7 seed 0x7F coded 3b2s from symbol 0, the neighbours' PRBS7 of seeds
 0x35 and 0x5A, launched as the lane's bench sources launch them) and measured with the lane's
 own eye code (icdqlink.lane.symbol_eye) over the lane's own checked symbols, 16 to 191
-(LANE_FIRST, LANE_COUNT: the lane's two segments of 88 after two words of warm-up; the lane
+(LANE_FIRST, LANE_COUNT: the lane's one segment of 176 after two words of warm-up; the lane
 bench refuses a model whose checked symbols are not its own). Both eyes are kept. This is what
 the lane holds against its transistor eye: model_error_pct is the worse of the two eyes'
 differences, 100 |model - lane| / lane for the lower eye and for the upper, each against the
