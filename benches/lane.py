@@ -316,12 +316,15 @@ def measure_eye(data, symbols, first, count):
 # ---------------------------------------------------------------- the codes
 
 def run_model(ctx):
-    """The model stage in this run (block simulations, the logic on the model): a model.stage.Result."""
+    """The model stage in this run (block simulations, the logic on the model): a model.stage.Result,
+    without the runs that only the model bench's budget needs (the slicers' device noise and the
+    strobe path's jitter: model.stage.BUDGET_ONLY). The lane prints none of the budget's figures,
+    and neither the codes nor the model's eye on the lane's pattern depend on those runs."""
     try:
         from model import stage
     except ImportError:
         raise spice.SpiceError("the model stage (model/stage.py) is not in the project")
-    return stage.run(ctx.folder / "model", ctx.header, ctx.netlist, ctx.corner, ctx.vdd, ctx.vddq)
+    return stage.run(ctx.folder / "model", ctx.header, ctx.netlist, ctx.corner, ctx.vdd, ctx.vddq, with_budget=False)
 
 
 def model_codes(ctx):

@@ -150,7 +150,11 @@ def pretrain(folder, corner, codes, ffe, by_ffe, t, er, ef, levels, xs, vddq, ph
     for f in by_ffe:
         h, w, name = pattern.eye(t, er, ef, levels["v"][f], xs, vddq, phi, centre=by_ffe[f][2])
         lines.append(f"| {f} | {driver.tap_weight(f):.3f} | {name} | {1e3 * h:.2f} | {1e12 * w:.2f} |")
-    lines += ["", f"noise {1e3 * sigma_eye['lower']:.3f} (lower eye) and {1e3 * sigma_eye['upper']:.3f} (upper) mV rms, random jitter {1e12 * sigma_rj:.3f} ps rms, aperture "
+    noise_text = ("noise and random jitter not run (the lane bench's model stage: the budget is the model "
+                  "bench's)" if sigma_eye is None else
+                  f"noise {1e3 * sigma_eye['lower']:.3f} (lower eye) and {1e3 * sigma_eye['upper']:.3f} (upper) mV rms, "
+                  f"random jitter {1e12 * sigma_rj:.3f} ps rms")
+    lines += ["", noise_text + ", aperture "
               f"{1e12 * sl['aperture']:.2f} ps, duty {1e12 * st['duty']:.2f} ps, delay step {1e12 * np.min(st['steps']):.2f} to "
               f"{1e12 * np.max(st['steps']):.2f} ps, range {1e12 * (st['delay'][-1] - st['delay'][0]):.1f} ps",
               "settling after idle exit (ps): " + ", ".join(f"{k} {1e12 * v:.0f}" for k, v in st["settle"].items()) +
@@ -161,7 +165,7 @@ def pretrain(folder, corner, codes, ffe, by_ffe, t, er, ef, levels, xs, vddq, ph
               f"included) so far: {_cpu_so_far():.1f}" +
               (f"; wall seconds to the end of the block simulations: {blocks_wall:.1f}" if blocks_wall is not None else ""),
               ""]
-    for f in sorted({0, ffe}):
+    for f in sorted({0, ffe}) if sigma_eye is not None else ():
         eye, r, centre = by_ffe[f]
         times = centre + np.arange(-UI, UI, 0.25e-12)
         rows, _, _ = budget.table(r, times, eye.name, 0.0, sigma_eye[eye.name], sigma_rj, st["duty"], float(np.max(st["steps"])))
@@ -231,7 +235,14 @@ def _strobe_jitter(c, d):
         return error
 
 
-def block_jobs(folder, vddq):
+# The runs that only the noise and jitter of the budget need (timing_margin_ui, noise_mv_rms,
+# rj_ps_rms: the model bench's rows): the lane bench's model stage (run(..., with_budget=False)) needs
+# the codes, the model's eye on the lane's pattern and the slicers' instants and offsets, none of
+# which these runs enter (the training's view holds the peak-distortion extremes, no noise).
+BUDGET_ONLY = ("slicer_devnoise", "strobe_jitter")
+
+
+def block_jobs(folder, vddq, with_budget=True):
     """Steps 1 to 3 as jobs, in the order in which the ready ones start (the longest chains
     first: the ZQ runs, which the codes and so the driver's runs wait for; the strobe run, the
     longest alone; then the driver's runs at the codes; the rest fill in). What each needs: the
@@ -241,8 +252,10 @@ def block_jobs(folder, vddq):
     channel, the equaliser, the slicers' noise, the strobe receiver's coupling, the DAC and the
     mux's clock-to-q need nothing. The slicers' sampling instant and
     aperture, the DAC's LSB and pole and the receiver's coupling enter the noise's and the
-    strobe run's figures only afterwards (their decks do not hold them: blocks())."""
-    return zq_jobs(folder) + [
+    strobe run's figures only afterwards (their decks do not hold them: blocks()). Without the
+    budget (the lane's model stage), the runs that only the budget's noise and jitter need
+    (BUDGET_ONLY) are left out."""
+    jobs = zq_jobs(folder) + [
         schedule.Job("refdac", lambda c, d: refdac.levels(c)),
         schedule.Job("ctle", lambda c, d: ctle.response(c)),
         schedule.Job("strobe", lambda c, d: strobe.waves(c, _at_slicer(d, vddq)[:2]), ("refdac", "ctle")),
@@ -261,6 +274,7 @@ def block_jobs(folder, vddq):
         schedule.Job("strobe_rx", lambda c, d: strobe.rx_coupling(c)),
         schedule.Job("strobe_jitter", _strobe_jitter, ("strobe",)),
     ]
+    return jobs if with_budget else [j for j in jobs if j.name not in BUDGET_ONLY]
 
 
 # The order of the runs in the CPU record (model_pretrain.md): the sequence's.
@@ -268,7 +282,7 @@ CPU_ORDER = ("zq_vref", "zq_offset", "zq_legs", "channel_ac", "pads", "ctle", "d
              "refdac", "refdac_z", "slicer", "slicer_noise", "slicer_devnoise", "strobe_rx", "strobe", "strobe_jitter")
 
 
-def blocks(ctx, folder, workers=None):
+def blocks(ctx, folder, workers=None, with_budget=True):
     """Steps 1 to 3: every block simulation at the corner and the logic's zq run, at most
     `workers` ngspice runs at once (WORKERS unless given), each in its own folder under
     ctx.folder; the CPU record of each run goes to ctx.cpu, in the sequence's order. Returns
@@ -279,7 +293,7 @@ def blocks(ctx, folder, workers=None):
     slicers' own noise at each threshold (model.noise), "strobe": the strobe run's
     figures}."""
     try:
-        done = schedule.run(block_jobs(folder, ctx.vddq), ctx, WORKERS if workers is None else workers)
+        done = schedule.run(block_jobs(folder, ctx.vddq, with_budget), ctx, WORKERS if workers is None else workers)
     except strobe.NoRestart as stopped:
         if stopped.settle is not None:
             raise
@@ -303,19 +317,24 @@ def blocks(ctx, folder, workers=None):
             "eq": done["ctle"],
             "levels": done["driver_levels"], "edges": done["driver_edges"], "dac": dac, "dac_tau": dac_tau,
             "slicer": sl, "sigma_pad": slicer.noise_sigma(done["slicer_noise"], sl["aperture"]),
-            "slicer_noise": done["slicer_devnoise"], "jitter": done["strobe_jitter"],
+            "slicer_noise": done.get("slicer_devnoise"), "jitter": done.get("strobe_jitter"),
             "strobe": strobe.figures(ctx, done["strobe"], sl["instant"], float(np.mean(np.diff(dac))), dac_tau,
                                      done["strobe_rx"])}
 
 
-def run(folder, header, netlist, corner, vdd, vddq, workers=None):
+def run(folder, header, netlist, corner, vdd, vddq, workers=None, with_budget=True):
+    """The model at the corner (steps 1 to 5 above): a Result. With with_budget=False (the lane
+    bench's model stage) the runs that only the budget's noise and jitter need are not run, and
+    timing_margin_ui, noise_mv_rms and rj_ps_rms are NaN (the model bench prints them; the lane
+    prints none of them): the codes, the model's eyes on the lane's pattern and the slicers'
+    instants and offsets are the same either way."""
     folder = Path(folder).resolve()
     ctx = decks.Context(folder / "blocks", header, netlist, corner, float(vdd), float(vddq))
     figures = {}
     started = time.monotonic()
 
     # 1 to 3: ZQ, the codes, and the block simulations at them (model.schedule: side by side)
-    b = blocks(ctx, folder, workers)
+    b = blocks(ctx, folder, workers, with_budget)
     blocks_wall = time.monotonic() - started
     zqr, codes, ntwk, loads, levels, edges = b["zq"], b["codes"], b["channel"], b["loads"], b["levels"], b["edges"]
     dac, dac_tau, sl, st = b["dac"], b["dac_tau"], b["slicer"], b["strobe"]
@@ -323,16 +342,18 @@ def run(folder, header, netlist, corner, vdd, vddq, workers=None):
     # the noise at each eye's slicers: their own devices at that threshold (model.noise) and
     # the pad's, which are independent (added in quadrature)
     sigma_pad = b["sigma_pad"]
-    sigma_eye = eye_noise(b["slicer_noise"], sigma_pad)
-    # the strobe path's own jitter (model.noise) at each delay code, with the pads' and the
-    # coupling's; before the training the worst code's, after it the trained code's
-    if isinstance(b["jitter"], Exception):
-        raise b["jitter"]
-    jitter = dict(b["jitter"])
-    ends = jitter.pop("_ends")
-    extra = noise.strobe_extra_variance(ctx, sigma_pad, st["slope"])
-    rj_at = lambda code: max(noise.path_jitter(jitter, strobe.STAGE_BITS, code, extra))
-    sigma_rj = max(rj_at(c) for c in range(64))
+    sigma_eye = sigma_rj = None
+    if with_budget:
+        sigma_eye = eye_noise(b["slicer_noise"], sigma_pad)
+        # the strobe path's own jitter (model.noise) at each delay code, with the pads' and the
+        # coupling's; before the training the worst code's, after it the trained code's
+        if isinstance(b["jitter"], Exception):
+            raise b["jitter"]
+        jitter = dict(b["jitter"])
+        ends = jitter.pop("_ends")
+        extra = noise.strobe_extra_variance(ctx, sigma_pad, st["slope"])
+        rj_at = lambda code: max(noise.path_jitter(jitter, strobe.STAGE_BITS, code, extra))
+        sigma_rj = max(rj_at(c) for c in range(64))
 
     # 4: PDA at every FFE code
     eq = b["eq"]
@@ -391,28 +412,32 @@ def run(folder, header, netlist, corner, vdd, vddq, workers=None):
     # the trained slicers: the residual of each threshold against its eye's centre there; the
     # budget of each eye with the noise of its own slicers, and the eye left narrower at BER 1e-12
     times = centre + np.arange(-UI, UI, 0.25e-12)
-    rj_even, rj_odd = noise.path_jitter(jitter, strobe.STAGE_BITS, delay, extra)
-    sigma_rj = max(rj_even, rj_odd)
-    figures.update({"rj_even_ps_rms": 1e12 * rj_even, "rj_odd_ps_rms": 1e12 * rj_odd,
-                    "rj_pads_coupling_ps_rms": 1e12 * math.sqrt(extra), "rj_worst_code_ps_rms": 1e12 * max(rj_at(c) for c in range(64)),
-                    **{f"rj_{k}_isf_ends": v for k, v in ends.items()},
-                    **{f"rj_stage_{k}_fs": 1e15 * math.sqrt(max(ev[3] for ev in evs)) for k, evs in jitter.items()},
-                    "strobe_settle_drift_ps": 1e12 * st["drift"]})
-    tables = {}
+    residuals = {}
     for name in ("lower", "upper"):
-        residual, margins = trim_residual(dac, offsets, refs, lo[delay], hi[delay], name)
-        tables[name] = budget.table(r, times, name, residual, sigma_eye[name], sigma_rj, st["duty"],
-                                    float(np.max(st["steps"])))
+        residuals[name], margins = trim_residual(dac, offsets, refs, lo[delay], hi[delay], name)
     figures.update({f"margin_slicer{s}_mv": 1e3 * m for s, m in enumerate(margins)})
-    which = budget.narrower(tables)
-    rows, left_v, left_h = tables[which]
-    sigma_n = sigma_eye[which]
-    md = "\n".join(budget.markdown(tables[n][0], f"Budget of the {n} eye at {corner} (FFE code {ffe}, model)"
-                                   + (", the narrower at BER 1e-12" if n == which else "")) for n in ("lower", "upper"))
-    (folder / "budget.md").write_text(md)
-    figures.update({"budget_eye_upper": 1 if which == "upper" else 0, "noise_lower_mv_rms": 1e3 * sigma_eye["lower"],
-                    "noise_upper_mv_rms": 1e3 * sigma_eye["upper"], "noise_pad_mv_rms": 1e3 * sigma_pad,
-                    **{f"noise_slicer_{n}_mv_rms": 1e3 * x["sigma"] for n, x in zip(("lower", "upper"), b["slicer_noise"])}})
+    rows, md, left_v, left_h, sigma_n = [], "", math.nan, math.nan, math.nan
+    if with_budget:
+        rj_even, rj_odd = noise.path_jitter(jitter, strobe.STAGE_BITS, delay, extra)
+        sigma_rj = max(rj_even, rj_odd)
+        figures.update({"rj_even_ps_rms": 1e12 * rj_even, "rj_odd_ps_rms": 1e12 * rj_odd,
+                        "rj_pads_coupling_ps_rms": 1e12 * math.sqrt(extra), "rj_worst_code_ps_rms": 1e12 * max(rj_at(c) for c in range(64)),
+                        **{f"rj_{k}_isf_ends": v for k, v in ends.items()},
+                        **{f"rj_stage_{k}_fs": 1e15 * math.sqrt(max(ev[3] for ev in evs)) for k, evs in jitter.items()}})
+        tables = {name: budget.table(r, times, name, residuals[name], sigma_eye[name], sigma_rj, st["duty"],
+                                     float(np.max(st["steps"]))) for name in ("lower", "upper")}
+        which = budget.narrower(tables)
+        rows, left_v, left_h = tables[which]
+        sigma_n = sigma_eye[which]
+        md = "\n".join(budget.markdown(tables[n][0], f"Budget of the {n} eye at {corner} (FFE code {ffe}, model)"
+                                       + (", the narrower at BER 1e-12" if n == which else "")) for n in ("lower", "upper"))
+        (folder / "budget.md").write_text(md)
+        figures.update({"budget_eye_upper": 1 if which == "upper" else 0, "noise_lower_mv_rms": 1e3 * sigma_eye["lower"],
+                        "noise_upper_mv_rms": 1e3 * sigma_eye["upper"], "noise_pad_mv_rms": 1e3 * sigma_pad,
+                        **{f"noise_slicer_{n}_mv_rms": 1e3 * x["sigma"] for n, x in zip(("lower", "upper"), b["slicer_noise"])}})
+    else:
+        sigma_rj = math.nan
+    figures["strobe_settle_drift_ps"] = 1e12 * st["drift"]
 
     figures.update({
         "eye_height_ber_mv": 1e3 * left_v, "ffe_code": ffe, "zq_code_a": codes["zq_a"], "zq_code_b": codes["zq_b"],
