@@ -85,11 +85,13 @@ SEGMENT_WORDS = 22            # checked words a segment: 1 x 22 x 12 = 264 paylo
 TAIL_WORDS = 5
 TX_LATENCY = 0.875e-9 + 30e-12  # word change to its first symbol on the pad (tx_rail's contract)
 NEIGHBOUR_SEEDS = (0x35, 0x5A)
-# One largest time step at every corner, with minbreak equal to it. 2 ps ran through at every
-# corner but moved the ff eye by 1.4 mV against 1 ps; the judged step is checked against a step
-# half as long in docs/lane-timestep.md. The ff collapse and its cause (the unloaded
+# One largest time step at every corner, with minbreak equal to it: 2.5 ps. Against 1.25 ps
+# (docs/lane-timestep.md, one segment on the same codes) it lowers the eye by 0.5 to 1.6 mV and
+# its width by up to 2.6 ps, always toward the limits (a finer step only opens the eye, and the
+# model's eye sits above the lane's), for 0.53 to 0.64 of the CPU: every judged figure keeps its
+# verdict at the finer step. The ff collapse at coarse steps and its cause (the unloaded
 # deserializer outputs): docs/failures/lane-ff-timestep.md.
-MAX_STEP = 1.25e-12
+MAX_STEP = 2.5e-12
 TRIM_MID = 8              # the slicers' own trims at the middle code (strongarm's comment)
 # ngspice processes at once (one thread each) where a design run's payload runs as several
 # segments (--segments); LANE_PARALLEL changes it.

@@ -11,6 +11,15 @@ Terminations of the channel's ports (model.channel, equation (1)):
         equaliser with the slicers behind it; model.pads measures each pad without them);
   a1tx, a2tx  the neighbours' 50 ohm bench sources (their far ends are closed inside the
         channel's own run).
+Each level's own source resistance (model.driver: Z(a, p, f) at each level's operating point; the
+responses carry one, R_drv, the middle level's): the driver's pad level into the lane's DC load
+R_L is V(a, p, f) R_L / (R_L + Z(a, p, f)), where the responses give V R_L / (R_L + R_drv); so
+the levels that the responses are driven with are V_eff = V (R_L + R_drv) / (R_L + Z) (equation
+(2), source_levels), R_L the channel's DC input resistance with its far end terminated, in
+parallel with the equaliser's DC input conductance. Where the termination is far from 50 ohm and
+the high level's source resistance from the middle one's (ff: about 40 ohm of termination, 56
+ohm at the high level against 52 at the middle), V alone put the high level about 5 mV too
+high at the slicers' input.
 The victim's transfer is H_v = H_eq V_rx / Vs and each neighbour's H_x = H_eq V_rx / Vs_x, with
 H_eq(f) = V_sin / V_pad the equaliser's transfer from the pad to the slicers' input. Their step
 responses (scikit-rf) superposed over the driver's normalised edges (model.driver: rising and
@@ -45,6 +54,36 @@ def equaliser(f, eq):
     if np.shape(eq["f"]) != np.shape(f) or np.max(np.abs(np.asarray(eq["f"]) - f)) > 1e-6 * f[-1]:
         raise SpiceError("responses: the equaliser's frequencies are not the channel's")
     return np.asarray(eq["h"], complex), np.asarray(eq["y"], complex)
+
+
+def dc_load(ntwk, loads, eq=None):
+    """R_L (ohm): the DC resistance that the driver's pad drives, the channel's input at its first
+    frequency (its far end closed as the lane closes it, the neighbours' ports by 50 ohm), with
+    the equaliser's input conductance there in parallel. From equation (1) with a plain r_drv
+    source: H00 = V_tx / Vs = Z_in / (Z_in + r_drv)."""
+    f = ntwk.f
+    _, y_eq = equaliser(f, eq)
+    z, _ = terminations(f, loads, y_eq)
+    r = loads["r_drv"]
+    h00 = channel.transfer(ntwk, [r] + z[1:], source=0, port=0)[0]
+    if not 0.0 < abs(h00) < 1.0:
+        raise SpiceError(f"responses: the channel's input at its first frequency gives H00 = {h00}")
+    z_in = (r * h00 / (1.0 - h00)).real
+    g_eq = float(np.real(np.broadcast_to(y_eq, f.shape)[0]))
+    r_l = 1.0 / (1.0 / z_in + g_eq)
+    if not r_l > 0:
+        raise SpiceError(f"responses: the driver's DC load is {r_l} ohm")
+    return r_l
+
+
+def source_levels(v, z, r_drv, r_load):
+    """Equation (2): the open-circuit levels v (3x3 over level and previous level) with their own
+    source resistances z, as the levels that drive responses built on one source resistance
+    r_drv into the DC load r_load: v (r_load + r_drv) / (r_load + z)."""
+    v, z = np.asarray(v, float), np.asarray(z, float)
+    if v.shape != z.shape or not np.all(z > 0) or not (r_drv > 0 and r_load > 0):
+        raise SpiceError("responses: the levels' source resistances are missing or not positive")
+    return v * (r_load + r_drv) / (r_load + z)
 
 
 def build(ntwk, loads, edges, aperture, eq=None, span=(-1e-9, 6e-9)):

@@ -358,6 +358,13 @@ def run(folder, header, netlist, corner, vdd, vddq, workers=None, with_budget=Tr
     # 4: PDA at every FFE code
     eq = b["eq"]
     t, er, ef, xs = responses.build(ntwk, loads, edges, sl["aperture"] / 0.6, eq)
+    # each level with its own source resistance into the lane's DC load (model.responses,
+    # equation (2)): the responses carry the middle level's
+    r_load = responses.dc_load(ntwk, loads, eq)
+    levels = dict(levels, v={f: responses.source_levels(levels["v"][f], levels["z"][f], loads["r_drv"], r_load)
+                             for f in levels["v"]})
+    figures["driver_dc_load_ohm"] = r_load
+    figures.update({f"zout_level{a}_ohm": float(levels["z"][0][a, a]) for a in range(3)})
     x_lo = x_hi = 0.0
     for k, x in enumerate(xs):
         lo, hi, phi = pda.crosstalk_extremes(t, x, UI, vddq / 2)

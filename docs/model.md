@@ -113,6 +113,32 @@ extrapolates each transfer to DC and gives its unit-step response (`Network.extr
 y(t) = sum_m s(t - t0 - m dt) (x_m - x_(m-1)). The channel bench's pulse check
 (`channel.pulse_error_pct`) goes through this same code (benches/channel.py).
 
+**Each level's own source resistance** (model/responses.py, equation (2)). The driver is a
+Thevenin source of level V(a, p, f) (open circuit, from its level into 50 ohm and its small-signal
+resistance Z(a, p, f) at that operating point, model/driver.py), and the responses are built on
+one source resistance, R_drv, the middle level's. Into the DC load R_L that the pad drives (the
+channel's input with its far end terminated as in the lane, and the equaliser's DC input
+conductance in parallel: responses.dc_load), the level on the pad is V R_L / (R_L + Z), while
+the responses give V R_L / (R_L + R_drv); so the model drives them with
+V_eff = V (R_L + R_drv) / (R_L + Z). Where the termination sits near 50 ohm and the levels'
+resistances near each other, V_eff is V within a fraction of a percent (tt, ss); at ff the
+untrimmed termination is 39.8 ohm and the high level's resistance 56.2 ohm against 51.8 at the
+middle, and without equation (2) the model's high level sat about 3 mV too high at the slicers'
+input. Measured at ff (the lane's sign-off run of main at 9ce4fe5, `signoff sim
+signoff/icdqlink.toml lane --corner ff --at cwire=1.5e-16`, 2026-12-20, its waveform at the
+slicer input against the model's waveform on the same symbols, aligned in time; model, and
+schematic for the lane):
+
+| at ff | level 0 / 1 / 2 mean at the lane's best phase (mV) | rms difference from the lane (mV) | lower / upper eye (mV) | model_error_pct |
+|---|---|---|---|---|
+| the lane (1.25 ps, delay 18) | 22.81 / 79.41 / 131.23 | | 38.96 / 37.61 | |
+| model before equation (2) | 21.39 / 77.75 / 134.16 | 3.28 | 42.52 / 44.48 | 18.3 (upper) |
+| model with equation (2) | 21.83 / 79.52 / 132.50 | 2.76 | 43.96 / 41.09 | about 12.8 (lower; delay 17 now, the lane at 18) |
+
+R_L at ff is 44.8 ohm; the levels' resistances 48.1, 51.8 and 56.2 ohm. What is left is ISI: the
+lane's levels spread more about their means than the model's (sd 4.3 / 3.8 / 3.1 mV against
+3.8 / 3.2 / 2.7 at ff), which this model does not explain.
+
 **Peak distortion** (model/pda.py; Casper et al., the sections on the method and on edge
 asymmetry): y(t) = G V_(k0-1) + sum_k (V_k - V_(k-1)) e_(d_k)(t - kT), with V_k the driver's
 open-circuit level of symbol k (its main level and its FFE tap on the symbol before), e_r and e_f
@@ -1023,10 +1049,11 @@ wall). So each fault still fails idle_exit with the same figure, and the two rer
   slicers held in reset with their references at vss in the lane, the model's with a static
   VDDQ/4 (behind the series capacitor the difference is far below the wire's share).
 - The peak-distortion patterns do not use the 3b2s code's exclusion of the pair (1, 1).
-- The driver's levels come from its legs with their gates at the rails (DC), its Thevenin
-  resistance from its small-signal output resistance at the middle level, FFE off (the FFE
-  slices keep the impedance by design; the resistance at each code and pair is measured,
-  driver_levels in the run folder, but the channel's termination takes the middle level's).
+- The driver's levels come from its legs with their gates at the rails (DC); the responses carry
+  one Thevenin resistance, the middle level's small-signal output resistance, FFE off, and each
+  level's own resistance enters through equation (2) of model/responses.py (below, "Each level's
+  own source resistance") at DC only: the edges of a level whose resistance differs from the
+  middle one's are shaped by the middle one's.
 - CPU: the stage's ngspice CPU is 280, 352 and 279 s at tt, ss and ff ("CPU of the model
   stage (this version)", a loaded machine), against 418 to 439 s before; the 120 s a corner
   aimed at is not reached. Left as they are: the jitter's injection runs (69 to 141 s: their
