@@ -7,9 +7,9 @@ Bench source -> strobe_tx -> pads (pad_esd, 200 fF each) -> the strobe's two lin
 
 The bench source is a complementary pair of 0..vdd pulses at 8 GHz with 10 ps edges, each behind
 100 ohm, into strobe_tx's own input buffers. The delay code comes from six DC-level PWL sources
-(20 ps edges) behind 1 kohm. The codes 0, 1, ..., 63 are swept in RUNS transients (split(): runs
-of successive codes, balanced by simulated time), run as ngspice processes side by side, each in
-its own folder (run0, run1, ... in $SIGNOFF_DIR). Each run steps its codes as one transient
+(20 ps edges) behind 1 kohm. The codes 0, 1, ..., 63 are swept in RUNS transients (one in the
+sign-off; split(): runs of successive codes, balanced by simulated time), run as ngspice processes
+side by side, each in its own folder (run0, run1, ... in $SIGNOFF_DIR). Each run steps its codes as one transient
 (schedule()): its first code is held from the start through a warm-up that lets the receiver's
 AC coupling settle; each later code is held for the settling time of its change (SETTLE_PERIODS,
 by the highest code bit that changes from the code before it in that run) and then
@@ -37,9 +37,11 @@ Outside the sign-off (design runs) set SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNO
 check), `--warmup-periods N` the warm-up, `--settle-periods S0,...,S5` (or one value for all) the
 settling by the highest bit that changes (the check of SETTLE_PERIODS against longer and shorter
 holds), `--default-tolerances` leaves Newton at ngspice's own tolerances (the check of
-TOLERANCES) and `--runs N` sweeps the codes in N runs (`--runs 1 --warmup-periods 28` writes,
-byte for byte, the one deck of the bench before its sweep was split); the sign-off runs none of
-them. STROBE_PARALLEL sets the ngspice processes at once (default: one a run).
+TOLERANCES), `--sparse` leaves ngspice's sparse solver in place of KLU (the check of SOLVER) and
+`--runs N` sweeps the codes in N runs (`--runs 3 --sparse` writes, byte for byte, the three decks
+of the bench before its sweep went back to one run, and `--warmup-periods 28 --sparse` the one
+deck of the bench before its sweep was first split); the sign-off runs none of them.
+STROBE_PARALLEL sets the ngspice processes at once (default: one a run).
 """
 import argparse
 import os
@@ -84,13 +86,17 @@ SETTLE_PERIODS = (2, 3, 5, 5, 5, 5)
 CODE_EDGE = 20e-12
 MAX_STEP = 1e-12        # the transient's largest step, with minbreak equal to it
 TOLERANCES = "reltol=5e-3 vntol=1e-5 abstol=1e-10"
+# The linear solver: KLU, the lane's. Against ngspice's sparse solver it took the same iterations and
+# gave the same delays (to 0.0001 ps), and factored and solved the matrix in 5.1 s against 7.1 s
+# of a 65 s design run (docs/strobe.md, Cost). `--sparse` leaves the sparse solver (design runs).
+SOLVER = "klu"
 # The sweep in RUNS transients side by side (split()). Each further run adds a warm-up in place
-# of a settling hold: the 64 codes took 343 periods in one transient (28 of warm-up); in 2, 3 or
-# 4 balanced runs they take 374, 403 or 428 periods in all (1.09, 1.17 or 1.25 times, and the
-# work follows: three runs took 1.17 times the iterations at every corner), whose longest takes
-# 187, 138 or 107 periods (0.55, 0.40 or 0.31 of the one transient's wall time on free cores;
-# docs/strobe.md, Cost).
-RUNS = 3
+# of a settling hold: in 1, 2, 3 or 4 balanced runs the 64 codes take 347, 374, 403 or 428
+# periods in all (32 of warm-up a run), whose longest takes 347, 187, 138 or 107 periods, and the
+# work follows the periods (three runs took 1.17 times the iterations of one at every corner).
+# One run: the least work, one ngspice process for the whole of its wall time (docs/strobe.md,
+# Cost). `--runs N` and STROBE_PARALLEL split it for design runs.
+RUNS = 1
 WAVES = ["v(sck)", "v(sckb)", "v(ck8)", "v(ck8_b)", "i(vdd)", "i(vddq)"]
 
 
@@ -178,7 +184,7 @@ def split(codes, runs, warmup=WARMUP_PERIODS, settle=SETTLE_PERIODS):
     return out
 
 
-def deck(header, netlist, codes, vdd, max_step=MAX_STEP, times=None, tolerances=TOLERANCES):
+def deck(header, netlist, codes, vdd, max_step=MAX_STEP, times=None, tolerances=TOLERANCES, solver=SOLVER):
     times = schedule(codes) if times is None else times
     stop = times[-1][2]
     lines = [f"* strobe bench, codes {codes[0]}..{codes[-1]} ({len(codes)} codes); written by benches/strobe.py",
@@ -222,8 +228,10 @@ def deck(header, netlist, codes, vdd, max_step=MAX_STEP, times=None, tolerances=
     # iterations and moved the steps and the duty by 0.007 ps or less, the range by 0.035 ps or
     # less and every code's delay by 0.04 ps or less (docs/strobe.md, The bench).
     lines += [".ic v(xdqs.xd4.s3)=0 v(xdqs.xd2.s3)=0 v(xdqs.xrx.cp)=0 v(xdqs.xrx.cn)={vdd}",
-              f".options minbreak={max_step:.3e}{' ' + tolerances if tolerances else ''}",
-              f".tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e}",
+              f".options minbreak={max_step:.3e}{' ' + tolerances if tolerances else ''}"]
+    if solver:
+        lines.append(f".options {solver}")
+    lines += [f".tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
               "wrdata strobe.dat v(sck) v(sckb) v(ck8) v(ck8_b) i(vdd) i(vddq)",
               ".endc", ".end"]
@@ -379,6 +387,7 @@ def main():
                     "values or one for all (design runs only)")
     ap.add_argument("--default-tolerances", action="store_true", help="ngspice's own Newton tolerances (design runs only)")
     ap.add_argument("--runs", type=int, default=RUNS, help="transients the sweep is split into (design runs only)")
+    ap.add_argument("--sparse", action="store_true", help="ngspice's sparse solver instead of KLU (design runs only)")
     args = ap.parse_args()
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -404,7 +413,8 @@ def main():
         jobs = []
         for k, part in enumerate(parts):
             times = schedule(part, args.warmup_periods, settle)
-            text = deck(header, netlist, part, vdd, args.max_step, times, "" if args.default_tolerances else TOLERANCES)
+            text = deck(header, netlist, part, vdd, args.max_step, times, "" if args.default_tolerances else TOLERANCES,
+                        "" if args.sparse else SOLVER)
             jobs.append((folder / f"run{k}", text, part, times))
         begun = time.monotonic()
         results = simulate(jobs, workers)

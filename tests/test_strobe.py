@@ -430,3 +430,61 @@ def test_a_failed_run_ends_the_others_and_fails(tmp_path):
     # folder exists depends on the machine's load (on a loaded CI machine it did not).
     names = {p.name for p in (tmp_path / "out").iterdir() if p.is_dir()}
     assert "run1" in names and names <= {"run0", "run1", "run2"}
+
+
+# ---------------------------------------------------------------- what the sign-off's run passes
+
+def test_the_sign_off_sweep_is_one_run_of_every_code():
+    """The sign-off's split: one run of the 64 codes in order, its first code (0) held through
+    the warm-up of 32 periods, every later code held by the highest bit that changes from the
+    code before it, 347 periods in all."""
+    mod = bench()
+    codes = list(range(64))
+    assert mod.RUNS == 1 and mod.WARMUP_PERIODS == 32 and tuple(mod.SETTLE_PERIODS) == (2, 3, 5, 5, 5, 5)
+    assert mod.split(codes, mod.RUNS) == [codes]
+    held = mod.run_periods(codes)
+    assert held[0] == pytest.approx(32 + 2)
+    for k in range(1, 64):
+        j = (k ^ (k - 1)).bit_length() - 1          # the highest bit that changes from k - 1 to k
+        assert held[k] == pytest.approx((2, 3, 5, 5, 5, 5)[j] + 2), k
+    assert sum(held) == pytest.approx(347)
+    times = mod.schedule(codes)
+    assert times[0][1] == pytest.approx(32 * P) and times[-1][2] == pytest.approx(347 * P)
+    # each code is measured over its last two periods, right after its own settling
+    assert all(stop - measure == pytest.approx(2 * P) for _, measure, stop in times)
+
+
+def test_the_bench_writes_one_deck_of_every_code(tmp_path):
+    """The bench's own assembly, as the sign-off runs it (no options): a stand-in ngspice that
+    fails at once leaves the decks that the bench wrote. There must be one, run0/strobe.sp: the
+    deck of codes 0 to 63 in one transient on the sign-off's schedule and supplies, with KLU, and
+    the bench must fail and print no figure. `--sparse` leaves out only the solver's line."""
+    mod = bench()
+    stub = tmp_path / "bin" / "ngspice"
+    stub.parent.mkdir()
+    stub.write_text("#!/bin/sh\necho 'Error: a stand-in failure'\nexit 1\n")
+    stub.chmod(0o755)
+    env = {k: v for k, v in os.environ.items() if k != "STROBE_PARALLEL"}
+    env.update(SIGNOFF_HEADER=str(tmp_path / "h.sp"), SIGNOFF_NETLIST=str(tmp_path / "n.sp"),
+               SIGNOFF_DIR=str(tmp_path / "out"), SIGNOFF_VDD="0.665", SIGNOFF_VDDQ="0.475",
+               PATH=f"{stub.parent}:{os.environ['PATH']}")
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "strobe.py")], env=env,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0 and "=" not in done.stdout and "stand-in failure" in done.stderr
+    decks = sorted(p.relative_to(tmp_path / "out").as_posix() for p in (tmp_path / "out").rglob("*.sp"))
+    assert decks == ["run0/strobe.sp"]
+    text = (tmp_path / "out" / "run0" / "strobe.sp").read_text()
+    codes = list(range(64))
+    assert text == mod.deck(str(tmp_path / "h.sp"), str(tmp_path / "n.sp"), codes, 0.665)
+    assert text.startswith("* strobe bench, codes 0..63 (64 codes)")
+    assert f".tran 1.000e-12 {347 * P:.6e} 0 1.000e-12\n" in text
+    assert "\n.options klu\n" in text and ".options minbreak=1.000e-12 reltol=5e-3 vntol=1e-5 abstol=1e-10\n" in text
+    # the code sources at the supply given: code5 rises once, at the change from 31 to 32
+    t32 = mod.schedule(codes)[32][0]
+    assert f"Vcode5 scode5 0 pwl(0 0.0 {t32:.6e} 0.0 {t32 + mod.CODE_EDGE:.6e} 0.665)" in text
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "strobe.py"), "--sparse"], env=env,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0 and "=" not in done.stdout
+    sparse = (tmp_path / "out" / "run0" / "strobe.sp").read_text()
+    assert sparse == text.replace(".options klu\n", "")
+    assert sparse == mod.deck(str(tmp_path / "h.sp"), str(tmp_path / "n.sp"), codes, 0.665, solver="")
