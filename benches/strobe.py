@@ -88,14 +88,16 @@ MAX_STEP = 1e-12        # the transient's largest step, with minbreak equal to i
 TOLERANCES = "reltol=5e-3 vntol=1e-5 abstol=1e-10"
 # The linear solver: KLU, the lane's. Against ngspice's sparse solver it took the same iterations and
 # gave the same delays (to 0.0001 ps), and factored and solved the matrix in 5.1 s against 7.1 s
-# of a 65 s design run (docs/strobe.md, Cost). `--sparse` leaves the sparse solver (design runs).
+# of a 65 s design run (docs/strobe.md, The bench in one run). `--sparse` leaves the sparse solver
+# (design runs).
 SOLVER = "klu"
 # The sweep in RUNS transients side by side (split()). Each further run adds a warm-up in place
 # of a settling hold: in 1, 2, 3 or 4 balanced runs the 64 codes take 347, 374, 403 or 428
 # periods in all (32 of warm-up a run), whose longest takes 347, 187, 138 or 107 periods, and the
 # work follows the periods (three runs took 1.17 times the iterations of one at every corner).
-# One run: the least work, one ngspice process for the whole of its wall time (docs/strobe.md,
-# Cost). `--runs N` and STROBE_PARALLEL split it for design runs.
+# One run: the least work (0.864 to 0.868 of the three runs' iterations at tt, ss and ff, every
+# code's delay within 0.011 ps of theirs), one ngspice process for the whole of its wall time
+# (docs/strobe.md, The bench in one run). `--runs N` and STROBE_PARALLEL split it for design runs.
 RUNS = 1
 WAVES = ["v(sck)", "v(sckb)", "v(ck8)", "v(ck8_b)", "i(vdd)", "i(vddq)"]
 

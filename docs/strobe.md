@@ -59,38 +59,37 @@ measurements are in icdqlink/strobe.py, tested by tests/test_strobe.py.
 ## The bench
 `signoff sim signoff/icdqlink.toml strobe --corner CORNER` (the bench .includes
 spice/delay_line.sp, spice/dqs_rx.sp, and the channel's spice/strobe_pair.sp and
-spice/pad_esd.sp itself). The codes 0 to 63 are swept in three transients, run as three ngspice
-processes at once (benches/strobe.py: `RUNS = 3`, `split()`; for design runs STROBE_PARALLEL
-sets the processes at once and `--runs N` the number of runs), each in its own folder (run0,
-run1 and run2 in the bench's folder): codes 0 to 19, 20 to 41 and 42 to 63, the cut whose
-longest run is shortest in simulated time (127, 138 and 138 periods). Each run steps its codes
-in one transient (`schedule()`):
-- its first code is held from the start through 32 periods (4.0 ns) of warm-up for the
-  receiver's AC coupling, then its two measured periods; the run fails when that code's delay
-  over those periods differs by more than 0.05 ps from its delay over the two periods before
-  them (each run's drift is written in strobe_delays.txt);
-- every later code is held for the settling of its change from the code before it in that run,
-  by the highest code bit that changes (from k to k + 1 the bits 0 to j change): 2 periods for
-  j = 0, 3 for j = 1, 5 for j = 2 to 5; then its two measured periods. Only the edges of the
-  measured periods count.
+spice/pad_esd.sp itself). The codes 0 to 63 are swept in one transient, one ngspice process
+(benches/strobe.py: `RUNS = 1`; for design runs `--runs N` splits the sweep into N runs of
+successive codes, `split()`, each in its own folder, run0, run1, ..., and STROBE_PARALLEL sets
+the processes at once; the sign-off's one run is in run0). The run steps its codes in turn
+(`schedule()`):
+- code 0 is held from the start through 32 periods (4.0 ns) of warm-up for the receiver's AC
+  coupling, then its two measured periods; the run fails when code 0's delay over those periods
+  differs by more than 0.05 ps from its delay over the two periods before them (the drift is
+  written in strobe_delays.txt);
+- every later code is held for the settling of its change from the code before it, by the
+  highest code bit that changes (from k to k + 1 the bits 0 to j change): 2 periods for j = 0,
+  3 for j = 1, 5 for j = 2 to 5; then its two measured periods. Only the edges of the measured
+  periods count.
 
-So the 64 codes take 403 periods (50.4 ns) in all, the longest run 138 periods (17.25 ns),
-where the bench in one transient took 343 periods (42.9 ns; 28 periods of warm-up, 347 with
-32) and the bench before that 396 (49.5 ns: 1.5 ns of warm-up, then six periods a code, the
-last two measured). Every run starts from the same rest state (the same `.ic`, the same bench
-source from time 0), and delay is taken from the source's differential crossing to ck8's rising
-crossing at vdd/2, modulo the period: the delays of the three runs, in code order, are
-unwrapped by continuity as one sweep (`merge()`), the steps from code 19 to 20 and from 41 to
-42 included. Duty error is the worst |high time - 62.5 ps| of ck8 and ck8_b over every measured
-period of every run. Power is the mean from vdd and vddq over the runs' sweep parts (each from
-the end of its warm-up to the end of its run), weighted by their lengths (strobe_tx with its
-buffers, strobe_rx, the line, ck8buf, both dividers and the receive half's load capacitors):
-as in one transient, the mean over every code's measured periods and settling holds, but for
-the holds of codes 20 and 42, whose places the warm-ups take. A run that fails (ngspice, its
-log, a measurement, its warm-up check) fails the bench, ends the runs still going and prints no
-figure. ngspice: largest step 1 ps, `minbreak` 1 ps, `reltol=5e-3 vntol=1e-5 abstol=1e-10`;
-`rusage all` writes the iterations and time points into each run's strobe.log; strobe_runs.txt
-gives each run's codes, simulated time, ngspice CPU and wall time.
+So the 64 codes take 347 periods (43.4 ns): 34 of warm-up and code 0's measured periods, then
+313 of the other codes' holds (126 measured, 187 settling). The bench before this one swept the
+codes in three runs side by side, each with its own warm-up, 403 periods in all (The sweep in
+three runs, below); the one before that in one transient with 28 periods of warm-up (343
+periods), and the first 396 (49.5 ns: 1.5 ns of warm-up, then six periods a code, the last two
+measured). Delay is taken from the source's differential crossing to ck8's rising crossing at
+vdd/2, modulo the period, and the delays of successive codes are unwrapped by continuity
+(`merge()`, which also joins the runs of a split sweep in code order). Duty error is the worst
+|high time - 62.5 ps| of ck8 and ck8_b over every measured period. Power is the mean from vdd
+and vddq over the sweep part (from the end of the warm-up to the end of the run; for a split
+sweep, the mean over the runs' sweep parts weighted by their lengths): strobe_tx with its
+buffers, strobe_rx, the line, ck8buf, both dividers and the receive half's load capacitors, over
+every code's measured periods and settling holds. A run that fails (ngspice, its log, a
+measurement, its warm-up check) fails the bench and prints no figure. ngspice: largest step
+1 ps, `minbreak` 1 ps, `reltol=5e-3 vntol=1e-5 abstol=1e-10`, the KLU solver (`.options klu`;
+`--sparse` leaves the sparse solver); `rusage all` writes the iterations and time points into
+strobe.log; strobe_runs.txt gives the run's codes, simulated time, ngspice CPU and wall time.
 
 ### What a code's hold needs
 After a code change the slicer clock's delay settles in two parts: the edges must pass the
@@ -113,15 +112,16 @@ At tt and ff the sign-off runs agree with the same long holds within 0.002 and 0
 code (steps within 0.004 ps).
 
 ### The checks of these settings
-These checks were made on the bench in one transient (28 periods of warm-up), before its sweep
-was split into runs; the split holds every code but the runs' first codes as that bench did
-(Three runs against one transient, below).
+These checks were made on the bench in one transient with 28 periods of warm-up and the sparse
+solver, before its sweep was first split into runs. The bench now is that one transient with 32
+periods of warm-up and KLU: it holds every code after code 0 as that bench did; the time step
+was checked again on it at every corner (The bench in one run, below).
 
 | check | run | figures moved (tt; ss; ff) |
 |---|---|---|
 | holds against 8 periods a code | design runs `--warmup-periods 34 --settle-periods 6` against the sign-off runs | tt: range 0.001 ps, steps 0.001 ps, duty 0.001 ps, power 0.000 mW, every code within 0.002 ps; ss: range 0.012, steps 0.001, duty 0.001, power 0.001 mW, codes within 0.012; ff: range 0.001, steps 0.002, duty 0.045 (Figures, below), power 0.001 mW, codes within 0.003 |
 | Newton tolerances against ngspice's defaults | `signoff sim` of the bench without its tolerances, whose deck `--default-tolerances` writes byte for byte, against the sign-off runs | range 0.035, 0.003, 0.022 ps; least step 0.004, 0.002, 0.0014 ps; greatest 0.004, 0.002, 0.000 ps; duty 0.005, 0.007, 0.002 ps; power 0.000, 0.000, 0.001 mW; every code within 0.033, 0.004, 0.040 ps; 15, 11 and 10 % fewer iterations with the tolerances (139,588 against 164,772 at tt) |
-| time step halved (0.5 ps, minbreak 0.5 ps) | design run `--max-step 0.5e-12` at tt | range +0.6 ps (109.7), least step +0.018 (1.497), greatest -0.011 (2.034), duty -0.027 (2.774), power 0.00 (1.858 mW): each far inside its margin to the specification (39, 0.48, 0.96 and 0.20 ps) |
+| time step halved (0.5 ps, minbreak 0.5 ps) | design run `--max-step 0.5e-12` at tt (on this bench at every corner: The bench in one run, below) | range +0.6 ps (109.7), least step +0.018 (1.497), greatest -0.011 (2.034), duty -0.027 (2.774), power 0.00 (1.858 mW): each far inside its margin to the specification (39, 0.48, 0.96 and 0.20 ps) |
 
 The time step stays 1 ps, the step of the bench's earlier figures: a step of 1.25 ps (minbreak
 1.25 ps; design runs `--codes 0,1,2,3,4,31,32,62,63` at tt, `--max-step 1.25e-12` against the
@@ -136,8 +136,10 @@ moved the least step by 0.17 ps; `.options bypass=1` changed no iteration. `.opt
 lane's solver) added to the bench's deck on the nine codes above took the same iterations and
 factored the matrix in 9.1 s against 10.9 s (of 138 s, at another time on the machine).
 
-### Three runs against one transient
-The first codes of the later runs (20 and 42) are held through a warm-up where one transient
+### The sweep in three runs (the bench before this one)
+From 2026-12-19 to 2026-12-20 the sign-off swept the codes in three runs side by side (`RUNS = 3`;
+`--runs 3 --sparse` writes its three decks byte for byte), each run its own warm-up, to cut the
+bench's wall time; this section is that bench's record. The first codes of the later runs (20 and 42) are held through a warm-up where one transient
 reached them from the code below: a different history. Each run's warm-up was set against it.
 With 28 periods (the warm-up of the bench in one transient) the sweep in three runs agreed with
 one transient within 0.002 ps at every code at tt and within 0.001 ps at ff, but at ss the
@@ -176,7 +178,129 @@ the same codes' in one transient, against the dividers started at time 0, so the
 high time at other phases of ck4 and ck2, with which it alternates by about 0.2 ps at ff
 (Figures, below).
 
-### Cost
+### The bench in one run: where its CPU goes, before and after
+The bench in three runs cost about 712 ngspice CPU-seconds at tt in a sign-off run on a loaded
+machine (strobe_runs.txt of `signoff sim signoff/icdqlink.toml strobe --corner tt`, 2026-12-20,
+main at 9ce4fe5: runs of 15.9 to 17.3 ns simulated, 225 to 246 CPU-s each, three at once). Its
+strobe.log files (`rusage all`) say where the CPU goes: ngspice's matrix load (the evaluation of
+the BSIM-CMG FinFETs at each Newton iteration) is 81 to 83 % of it, factoring and solving the
+matrix about 10 %; the time points are those of the 1 ps largest step, one a picosecond of
+simulated time with none rejected, and Newton takes 3.0 (ss) to 3.5 (ff) iterations each. So
+the CPU follows the simulated time at the 1 ps step, which the sweep spends as follows (periods
+of 125 ps):
+
+| part | three runs (the bench before) | one run (this bench) |
+|---|---|---|
+| warm-ups, 32 periods a run | 96 (24 %) | 32 (9 %) |
+| measured periods, 2 a code | 128 (32 %) | 128 (37 %) |
+| settling holds, by the highest bit changed | 179 (44 %) | 187 (54 %: the holds of codes 20 and 42 are back, 5 and 3 periods) |
+| in all | 403 (50.4 ns) | 347 (43.4 ns) |
+
+What each part can give, at equal figures:
+- The warm-up, once instead of three times: 56 periods fewer, 0.861 of the time points. Taken
+  (`RUNS = 1`). Runs that each start from a settled state would keep the three runs' wall time
+  at about the same CPU as one run, but ngspice gives no way to start one here: `snload` of a
+  snapshot written by `snsave` failed on a five-element RLC deck ("Some error in the CKT setup
+  fncts!", and the run restarted at time 0), and `.ic` sets node voltages only, not the currents
+  of the strobe pair's 368 inductors (spice/strobe_pair.sp), so a restart would send a new
+  start-up through the lines into the AC coupling that the warm-up waits for.
+- The settling holds are at their floor. Shorter holds (half a period to a period less) left
+  codes up to 0.04 ps off, code 40 0.15 ps (What a code's hold needs, above), and no order of the
+  codes settles in less: the 16 groups of codes that share bits 2 to 5 need at least 15 changes
+  of a bit from 2 up (5 periods each), and the four codes of a group at least three changes of
+  bits 0 and 1, one of them of bit 1 (2 + 3 + 2 periods), 187 periods in all, which the order
+  0, 1, ..., 63 takes.
+- The measured periods: two a code, so that each code is measured over both phases of ck4
+  (ck8's high time alternates by about 0.2 ps with it at ff, Figures, below). Kept.
+- The time step: 1 ps, kept; against half of it the steps move by up to 0.08 ps (The time
+  step, below), and a larger step moves them more (1.25 ps: up to 0.05 ps against 1 ps, The
+  checks of these settings).
+- The Newton tolerances: `reltol=1e-2` (from 5e-3) took 3.7 % fewer iterations in a design run
+  of codes 30 to 33 at tt (17,312 against 17,972) and moved their delays by up to 0.004 ps. Not
+  taken: too little for a setting that would need its own check at every corner.
+- The linear solver: KLU (`.options klu`, the lane's) took the same iterations as the sparse
+  solver and gave the same delays to 0.0001 ps in that design run (codes 30 to 33, tt), and
+  factored and solved the matrix in 5.1 s against 7.1 s of 65 s (the two run side by side).
+  Taken: in the runs below, factoring takes 0.21 ms an iteration at ss against the three runs'
+  0.28 ms, about 2 % of the CPU.
+
+So the bench's work falls to 0.86 of the three runs' (iterations), not to a third: a third
+would leave about 134 periods at the 1 ps step, fewer than the 315 (128 measured, 187 of settling)
+that the 64 codes need after the warm-up, or a step of about 2.5 ps (a 2 ps step moved the lane's strobe
+clock by about 3 ps). Nothing here makes the bench measure less: the same codes, holds, measured
+periods, step and tolerances, one warm-up.
+
+Before and after, `signoff sim signoff/icdqlink.toml strobe --corner C --out DIR` (the bench
+before from an export of main at 9ce4fe5, this bench from this branch), 2026-12-20, from the
+schematic, on the machine shared with other work (loads of 6 to 9 on its 8 threads). The bench
+before ran its three runs two at once at ss and one at a time at ff (STROBE_PARALLEL=2 and 1);
+at tt the table gives the sign-off run quoted above (three at once, main's checkout) and a run
+one at a time here. This bench runs one ngspice
+process, as the sign-off does. CPU is ngspice's (strobe_runs.txt), wall the bench's
+(strobe_runs.txt, "wall time of all"); both grow with the machine's load (a fifth or more), so
+the iterations compare the benches.
+
+| corner, bench (processes at once) | ngspice iterations (time points) | ngspice CPU (s) | wall | delay_range_ps | delay_step_min_ps | delay_step_max_ps | duty_error_ps | strobe_power_mw |
+|---|---|---|---|---|---|---|---|---|
+| tt, three runs (3; main's sign-off run) | 163,090 (50,399) | 712.3 | 6 min 37 s | 109.1 | 1.479 | 2.045 | 2.800 | 1.858 |
+| tt, three runs (1) | the same (the same delays, byte for byte) | 544.7 | 9 min 7 s | 109.1 | 1.479 | 2.045 | 2.800 | 1.858 |
+| tt, one run (1) | 141,251 (43,383) | 459.0 | 7 min 43 s | 109.1 | 1.479 | 2.045 | 2.801 | 1.858 |
+| ss, three runs (2) | 151,090 (50,399) | 570.7 | 6 min 20 s | 168.8 | 1.004 | 3.375 | 5.520 | 1.430 |
+| ss, one run (1) | 130,567 (43,383) | 444.5 | 7 min 35 s | 168.8 | 1.006 | 3.375 | 5.519 | 1.429 |
+| ff, three runs (1) | 178,522 (50,399) | 585.0 | 9 min 47 s | 74.24 | 0.9162 | 1.264 | 1.975 | 2.442 |
+| ff, one run (1) | 154,910 (43,383) | 530.2 | 9 min 2 s | 74.24 | 0.9163 | 1.264 | 1.983 | 2.441 |
+
+Every code's delay (strobe_delays.txt, to 0.001 ps) against the bench before: codes 0 to 19,
+the same transient in both but for the solver, the same at every corner; codes 20 to 63 within
+0.001 ps at tt and ff and 0.011 ps at ss (code 43, the code after the three runs' code 42 was
+held through a warm-up), every step within 0.001, 0.013 (42 to 43) and 0.002 ps. The warm-up
+drift of code 0 is -0.0004, -0.0045 and -0.0001 ps (the check allows 0.05 ps). The duty error
+at ff moves by +0.008 ps back to the one transient's (the three runs' last run measured its
+periods at other phases of ck4 and ck2, The sweep in three runs).
+
+The work is 0.866, 0.864 and 0.868 of the three runs' at tt, ss and ff (iterations; time points
+0.861), the same share at every corner. The CPU measured moved by more or less with the load
+beside each run: 0.84 at tt against the three runs one at a time here (0.64 against main's run
+of three at once on a more loaded machine), 0.78 at ss, 0.91 at ff. Over the three corners the
+bench now takes 1,434 ngspice CPU-seconds in these runs (24 minutes), where the three runs took
+1,700 here (28 minutes; 0.84) and about 2,100 (36 minutes) at main's load.
+
+Wall time: the bench is now one process for its whole run, 7.6 to 9.0 minutes here at a load
+of 6 to 9 on the 8 threads (the one transient of 2026-12-19 took 4.4 to 5.2 minutes on a
+quieter machine). The three runs at three at once, as the sign-off ran them, took 6.6 minutes
+at tt in main's run, their longest run 0.34 of the work; on free cores that is about 0.4 of this
+bench's wall time (estimated from the iterations, not measured). In the sign-off, which runs one
+job a core beside the six lanes (935 to 1,221 ngspice CPU-seconds each, README), the strobe
+bench's three corners are now three processes of about 8 to 9 minutes at this load where they
+were nine of about 3 to 6.5 minutes.
+
+The time step, checked on this bench at every corner: design runs `--max-step 0.5e-12` (minbreak
+0.5 ps; SIGNOFF_HEADER, SIGNOFF_NETLIST and the start-up file of the sign-off runs above, one
+ngspice process each, 2026-12-20, from the schematic) against those sign-off runs at 1 ps.
+Figures from strobe_delays.txt, to 0.001 ps; margin is the distance from the specification's
+limit at 1 ps:
+
+| figure | tt: 1 ps / 0.5 ps (move; margin) | ss | ff |
+|---|---|---|---|
+| delay_range_ps | 109.128 / 109.729 (+0.601; 39.1) | 168.753 / 169.229 (+0.476; 98.8) | 74.243 / 75.003 (+0.760; 4.24) |
+| delay_step_min_ps | 1.479 / 1.496 (+0.017; 0.479) | 1.006 / 1.038 (+0.032; 0.006) | 0.916 / 0.877 (-0.039; unmet by 0.084) |
+| delay_step_max_ps | 2.044 / 2.034 (-0.010; 0.956) | 3.375 / 3.354 (-0.021; unmet by 0.375) | 1.264 / 1.272 (+0.008; 1.736) |
+| duty_error_ps (stretch) | 2.801 / 2.774 (-0.027; 0.199) | 5.519 / 5.494 (-0.025; unmet) | 1.983 / 1.972 (-0.011; 1.017) |
+| strobe_power_mw | 1.858 / 1.858 | 1.429 / 1.429 | 2.441 / 2.441 |
+| every code's delay | -0.63 to -1.23 ps | -0.44 to -0.92 ps | -0.78 to -1.54 ps |
+| every step between successive codes | -0.046 to +0.040 ps | -0.021 to +0.032 ps | -0.078 (11 to 12) to +0.047 ps |
+| iterations (time points); ngspice CPU | 260,721 (86,758); 841 s | 259,604 (86,758); 827 s | 265,254 (86,758); 869 s |
+
+The range and the met rows' steps move by far less than their margins but one: at ss the least
+step moves by +0.032 ps against a margin of 0.006 ps, away from the limit (the figure at 1 ps is
+the lower one). Of the unmet figures, the least step at ff falls by 0.039 ps, to 0.877 ps at
+half the step, and the greatest at ss by 0.021 ps, to 3.354 ps. The delays move nearly together
+(by 0.6 to 1.5 ps), the steps by up to 0.08 ps, 4 to 8 % of a step at ff: more than a small
+fraction of a step, so the step stays 1 ps and is not made larger (the least and greatest steps
+in these runs come from the same codes at both steps but at ff, where the greatest is 61 to 62 at
+1 ps and 33 to 34 at 0.5 ps). Half the step would double the bench's CPU.
+
+### Cost of the three runs (the bench before this one)
 The sweep in three runs against one transient: the runs of the table above (each `signoff sim`
 under `/usr/bin/time`, on the machine shared with other runs, loads of 2.4 to 11 on the 8
 threads). These runs were held to two ngspice processes at once, so the three runs went one
@@ -232,10 +356,12 @@ limit at ff, and no solver option tried (KLU, bypass, Gear) saved more than a fe
 equal figures.
 
 ## Figures (schematic)
-The figures of the bench as it stands (three runs, 32 periods of warm-up) are those of Three
-runs against one transient, above; they differ from those of the bench in one transient that
-this section gives by at most 0.002 ps in the steps, 0.01 ps in the range, 0.008 ps in the duty
-error (ff) and 0.001 mW.
+The figures of the bench as it stands (one run, 32 periods of warm-up, KLU) are those of The
+bench in one run, above (2026-12-20): at every corner, to the digits printed, the same as
+those of the bench in one transient that this section gives (28 periods of warm-up, the sparse
+solver, 2026-12-19). The bench in three runs between them gave
+figures within 0.002 ps in the steps, 0.01 ps in the range, 0.008 ps in the duty error (ff) and
+0.001 mW of these (The sweep in three runs, above).
 
 From `signoff sim signoff/icdqlink.toml strobe --corner C` (2026-12-19, the three corners at
 once, with other runs on the machine: 10.0, 9.5 and 10.7 minutes at tt, ss and ff); 64 codes in
