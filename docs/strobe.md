@@ -199,11 +199,13 @@ of 125 ps):
 What each part can give, at equal figures:
 - The warm-up, once instead of three times: 56 periods fewer, 0.861 of the time points. Taken
   (`RUNS = 1`). Runs that each start from a settled state would keep the three runs' wall time
-  at about the same CPU as one run, but ngspice gives no way to start one here: `snload` of a
-  snapshot written by `snsave` failed on a five-element RLC deck ("Some error in the CKT setup
-  fncts!", and the run restarted at time 0), and `.ic` sets node voltages only, not the currents
-  of the strobe pair's 368 inductors (spice/strobe_pair.sp), so a restart would send a new
-  start-up through the lines into the AC coupling that the warm-up waits for.
+  at about the same CPU as one run (not less), but no simple way to start one was found:
+  `snload` of a snapshot written by `snsave` failed on a five-element RLC deck ("Some error in
+  the CKT setup fncts!", and the run restarted at time 0); `.ic` sets node voltages only, not
+  the currents of the strobe pair's 368 inductors (spice/strobe_pair.sp), so a restart from node
+  voltages alone would send a new start-up through the lines into the AC coupling that the
+  warm-up waits for. A start with `uic`, every node's voltage and every inductor's `ic` given
+  from a warm-up run, was not tried.
 - The settling holds are at their floor. Shorter holds (half a period to a period less) left
   codes up to 0.04 ps off, code 40 0.15 ps (What a code's hold needs, above), and no order of the
   codes settles in less: the 16 groups of codes that share bits 2 to 5 need at least 15 changes
@@ -301,11 +303,12 @@ in these runs come from the same codes at both steps but at ff, where the greate
 1 ps and 33 to 34 at 0.5 ps). Half the step would double the bench's CPU.
 
 ### Cost of the three runs (the bench before this one)
-The sweep in three runs against one transient: the runs of the table above (each `signoff sim`
+The sweep in three runs against one transient: the runs of the table in The sweep in three runs,
+above (each `signoff sim`
 under `/usr/bin/time`, on the machine shared with other runs, loads of 2.4 to 11 on the 8
 threads). These runs were held to two ngspice processes at once, so the three runs went one
 after another (STROBE_PARALLEL=1) beside another bench, and at tt once more two at once
-(STROBE_PARALLEL=2); the bench with its three runs at once, as the sign-off runs it, was not run
+(STROBE_PARALLEL=2); the bench with its three runs at once, as the sign-off ran it, was not run
 here.
 
 | bench, corner | ngspice iterations (time points), by run | CPU (s, user + system), by run (ngspice, strobe_runs.txt) | wall |

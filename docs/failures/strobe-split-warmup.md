@@ -21,4 +21,7 @@ comes from an earlier receiver edge, and more loaded stages may weigh a slope ch
 **Fix.** Every run's warm-up is 32 periods (4.0 ns, `WARMUP_PERIODS` in benches/strobe.py),
 for 4 periods more per run (403 periods in all instead of 391). The sign-off runs at tt, ss and
 ff then drift by 0.0055 ps or less at each run's first code, and every code's delay agrees with
-the bench in one transient within 0.011 ps (docs/strobe.md, Three runs against one transient).
+the bench in one transient within 0.011 ps (docs/strobe.md, The sweep in three runs).
+
+Later the sweep went back to one transient with this warm-up, one warm-up instead of three, for
+the same figures (docs/strobe.md, The bench in one run).
