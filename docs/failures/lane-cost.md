@@ -82,3 +82,20 @@ pattern too:
 At tt two segments cost 10 % more ngspice CPU than one for 0.58x the lane's wall time; the ss
 and ff runs' CPU and wall are those of a loaded machine. The CI's run with two segments is in the
 README.
+
+**Then: one segment at 2.5 ps.** With this release's receive half (the slicers' parallel
+devices and trims, the equaliser, 2,709 FinFETs in the deck) the two segments at 1.25 ps cost
+1,667 to 1,800 ngspice CPU-seconds a lane under the CI's load (`signoff sim
+signoff/icdqlink.toml lane --corner C`, main at 9ce4fe5, 2026-12-20: 3.9 to 4.2 s a bit
+simulated), and each lane's model stage about 400 more: six lanes alone were over the CI's 200
+CPU-minutes. A profile of the deck (`rusage all` on 1.5 ns of it at tt) gives 90 % of the CPU to
+device evaluation, 3.9 Newton iterations a time point, no step rejected: the cost follows the
+simulated time, the step and the devices. Tolerances (reltol 2e-3, abstol 1e-10) and gear
+changed the iterations by 1 % or less; taking the sending slice's parked slicers out, or their
+trims, or the equaliser, changed none (the iterations are set by the whole circuit). So the lane
+runs one segment of 22 words again (348 bits simulated against 432) at a 2.5 ps step (0.53 to
+0.64 of the CPU of 1.25 ps, the eyes 0.5 to 1.6 mV smaller, always on the safe side of their
+rows: docs/lane-timestep.md), and its model stage leaves out the runs that only the model
+bench's budget needs (model.stage BUDGET_ONLY). One segment at 2.5 ps cost 704 (ss) to 917 (ff)
+ngspice CPU-seconds on a machine with ten processes on its eight cores (2.0 to 2.6 s a bit
+simulated).
