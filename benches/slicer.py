@@ -69,12 +69,14 @@ from icdqlink import logicsim, rx, spice  # noqa: E402
 
 SEEDS = 32                     # the specification's mismatch run: seeds 1..32
 PERIOD = 125e-12
-T0 = 50e-12                    # first rising edge of the bench ck8 (its source starts 5 ps before)
+T0 = 50e-12                    # first rising 50 % crossing of the bench ck8
+CK_SHAPE = 4.0                 # the bench ck8: vdd/2 (1 + tanh(CK_SHAPE sin(2 pi t / PERIOD))), edges of about 10 ps
 PHASE = (0, 1, 0, 1)           # 0 even (ck8 rising), 1 odd (ck8 falling)
 RADIX = 1.8
-FIRST_STEP = 0.096             # the first step; the steps' sum (0.192 V) is the source's range
-LAST_STEP = 0.15e-3            # the last step of the measurement after trim
-LAST_STEP_FIRST = 1.5e-3       # the last step of the first transient (the search needs no finer)
+FIRST_STEP_FIRST = 0.048       # the first transient's first step: its steps reach 106 mV either side of the target
+LAST_STEP_FIRST = 0.9e-3       # and its last (8 decisions, a bracket of 1.4 mV: the search needs no finer)
+FIRST_STEP = 8e-3              # the first step after trim: the steps reach 17.7 mV either side of the target
+LAST_STEP = 0.15e-3            # and the last (8 decisions, a bracket of 0.24 mV at most on a clean slicer)
 SETTLE_CYCLES = 2              # cycles at the start level before the first decision
 SAMPLE = 15e-12                # the equaliser's output is read this long after the evaluating ck8 edge
 READ = 80e-12                  # q is read this long after the evaluating edge
@@ -82,23 +84,28 @@ RAMP = (82e-12, 92e-12)        # the target level's ramp, after the evaluating e
 SERVO = 4e-12                  # the pad source's servo time constant
 TOL = 0.5e-3                   # a bracket after trim wider than this is said on stderr (its far end is judged)
 OUT_STEP = 2.5e-12             # output grid (linearize)
-MAX_STEP = 2e-12
-MINBREAK = 1e-12
+MAX_STEP = 3e-12
+MINBREAK = 1.5e-12
 WORKERS = 2                    # ngspice processes at once
 TABLE_SLICERS = (0, 2)         # the nominal trim table's slicers: 0 for the low threshold, 2 for the high
 
 
-def schedule(last=LAST_STEP):
-    """The steps (V): FIRST_STEP down by RADIX to the first at or below `last`, one a cycle."""
-    steps = [FIRST_STEP]
+def schedule(first=FIRST_STEP, last=LAST_STEP):
+    """The steps (V): `first` down by RADIX to the first at or below `last`, one a cycle."""
+    steps = [first]
     while steps[-1] > last:
         steps.append(steps[-1] / RADIX)
     return steps
 
 
-def decision_cycles(last=LAST_STEP):
+def decision_cycles(first=FIRST_STEP, last=LAST_STEP):
     """The cycle index (0 = the first evaluating edge) of each step's decision."""
-    return [SETTLE_CYCLES - 1 + k for k in range(len(schedule(last)))]
+    return [SETTLE_CYCLES - 1 + k for k in range(len(schedule(first, last)))]
+
+
+def run_length(first=FIRST_STEP, last=LAST_STEP):
+    """The transient's stop time: the last odd-phase decision's read, and 10 ps."""
+    return T0 + decision_cycles(first, last)[-1] * PERIOD + PERIOD / 2 + READ + 10e-12
 
 
 class SeedCells:
@@ -200,17 +207,19 @@ class Bench:
         lines += [".endc", ".end"]
         return "\n".join(lines) + "\n"
 
-    def tran_deck(self, units, name, last):
-        """One transient: every unit's slicer on its own successive-approximation source."""
+    def tran_deck(self, units, name, first, last):
+        """One transient: every unit's slicer on its own successive-approximation source. The
+        sources are behavioural functions of time (the 8 GHz pair and the steps' rates), so that
+        they set no breakpoints: each breakpoint restarts the integration at a small step."""
         vdd = self.ctx.vdd
-        sched = schedule(last)
-        cycles = decision_cycles(last)
-        tstop = T0 + (cycles[-1] + 1) * PERIOD + PHASE[1] * PERIOD / 2 + 10e-12
+        sched = schedule(first, last)
+        cycles = decision_cycles(first, last)
+        tstop = run_length(first, last)
         lines = self._head("trip points on successive-approximation sources")
         for s in sorted({u.seed for u in units}):
             lines.append(self.seed_text[s])
-        lines += [f"vck8 s8 0 pulse(0 {vdd} {T0 - 5e-12:.4e} 10p 10p 52.5p 125p)",
-                  f"vck8b s8b 0 pulse({vdd} 0 {T0 - 5e-12:.4e} 10p 10p 52.5p 125p)", "vck2 ck2 0 0"]
+        wave = f"tanh({CK_SHAPE:g}*sin({2 * np.pi / PERIOD:.8e}*(time-{T0:.4e})))"
+        lines += [f"bck8 s8 0 v={vdd / 2:.4f}*(1+{wave})", f"bck8b s8b 0 v={vdd / 2:.4f}*(1-{wave})", "vck2 ck2 0 0"]
         # the step of each phase as a rate (V/s) during its ramps; the source integrates it
         for ph in (0, 1):
             pts = ["0 0"]
@@ -219,7 +228,7 @@ class Bench:
                 a, b = edge + RAMP[0], edge + RAMP[1]
                 rate = step / (b - a - 2e-12)
                 pts += [f"{a:.5e} 0", f"{a + 2e-12:.5e} {rate:.6e}", f"{b - 2e-12:.5e} {rate:.6e}", f"{b:.5e} 0"]
-            lines.append(f"vstep{ph} stp{ph} 0 pwl({' '.join(pts)})")
+            lines.append(f"bstep{ph} stp{ph} 0 v=pwl(time, {', '.join(p.replace(' ', ', ') for p in pts)})")
         groups = {}
         for k, u in enumerate(units):
             groups.setdefault((u.seed, u.group), []).append((k, u))
@@ -289,7 +298,7 @@ class Bench:
         self.cpu += cpu
         return text
 
-    def transients(self, units, name, last):
+    def transients(self, units, name, first, last):
         """The units' trip points, the units split over WORKERS decks run at once: each seed's
         units whole, the largest groups first, each to the deck with the fewest units so far."""
         groups = {}
@@ -300,7 +309,7 @@ class Bench:
             min(parts, key=len).extend(groups[seed])
         jobs = []
         for i, mine in enumerate(p for p in parts if p):
-            jobs.append((self.transient, (mine, f"{name}_{i}", last)))
+            jobs.append((self.transient, (mine, f"{name}_{i}", first, last)))
         got = parallel(jobs)
         by_unit = {}
         for (_, (mine, *_)), trips in zip(jobs, got):
@@ -369,14 +378,14 @@ class Bench:
         v0 = self.levels[unit.seed][unit.j]
         return v0 + (unit.ref - base) * self.ctx.vddq / 128
 
-    def transient(self, units, name, last):
-        deck, tstop = self.tran_deck(units, name, last)
+    def transient(self, units, name, first, last):
+        deck, tstop = self.tran_deck(units, name, first, last)
         self._run(deck, name)
         names = [f"v(e{k})" for k in range(len(units))] + [f"v(q{k})" for k in range(len(units))]
         data = spice.read_wrdata(self.ctx.folder / f"{name}.sar.txt", names)
         t = data["time"]
         trips = []
-        cycles = decision_cycles(last)
+        cycles = decision_cycles(first, last)
         if t[-1] < T0 + cycles[-1] * PERIOD + PERIOD / 2 + READ:
             raise spice.SpiceError(f"{name}: the run ends before the last decision")
         for k, u in enumerate(units):
@@ -425,7 +434,7 @@ def run(ctx, seeds, sigma, log=sys.stderr):
     # the nominal table: slicers 0 and 2 (the odd-phase slicers 1 and 3 are the same circuits)
     units += [Unit(0, j, t, refs0[j], bench.targets[j], bench.targets[j], g + 1)
               for g, t in enumerate(table) for j in TABLE_SLICERS]
-    trips = bench.transients(units, "slicer_sar1", LAST_STEP_FIRST)
+    trips = bench.transients(units, "slicer_sar1", FIRST_STEP_FIRST, LAST_STEP_FIRST)
     first, nominal = {}, {}
     for u, (trip, width, inside) in zip(units, trips):
         if not inside:
@@ -446,22 +455,15 @@ def run(ctx, seeds, sigma, log=sys.stderr):
     bench.operating_point({s: [codes[(s, j)][1] for j in range(4)] for s in seeds})
     units = [Unit(s, j, codes[(s, j)][0], codes[(s, j)][1], bench.targets[j], bench.targets[j])
              for s in seeds for j in range(4)]
-    trips = bench.transients(units, "slicer_sar2", LAST_STEP)
+    trips = bench.transients(units, "slicer_sar2", FIRST_STEP, LAST_STEP)
     # refine: a seed with a slicer more than REFINE off its target is searched again, its trim
     # table scaled to what the second transient measured, and measured again at the new codes
     scale, refined = refine(units, trips, first, bench, gain, shift, mid)
     if refined:
         print(f"refined (trim table scale): " + ", ".join(f"seed {s} slicer {j}: {a:.2f}" for (s, j), a in
                                                           sorted(scale.items())), file=log)
-        codes.update(bench.search(first, refs0, dac_nom, gain, shift, seeds=refined, scale=scale, tag="refine"))
-        bench.operating_point({s: [codes[(s, j)][1] for j in range(4)] for s in refined})
-        again = [Unit(s, j, codes[(s, j)][0], codes[(s, j)][1], bench.targets[j], bench.targets[j])
-                 for s in refined for j in range(4)]
-        got = dict(zip([(u.seed, u.j) for u in again], bench.transients(again, "slicer_sar3", LAST_STEP)))
-        for k, u in enumerate(units):
-            if u.seed in refined:
-                units[k] = next(v for v in again if (v.seed, v.j) == (u.seed, u.j))
-                trips[k] = got[(u.seed, u.j)]
+        new = bench.search(first, refs0, dac_nom, gain, shift, seeds=refined, scale=scale, tag="refine")
+        units, trips = remeasure(bench, units, trips, codes, new)
     results = []
     for s in seeds:
         mine = [(u, t) for u, t in zip(units, trips) if u.seed == s]
@@ -486,6 +488,31 @@ def run(ctx, seeds, sigma, log=sys.stderr):
 
 
 REFINE = 4e-3                  # a slicer this far from its target after the search is searched again
+
+
+def changed(codes, new):
+    """The slicers (seed, j) whose codes the refine search changed, in order."""
+    return sorted(k for k, c in new.items() if codes.get(k) != c)
+
+
+def remeasure(bench, units, trips, codes, new):
+    """After the refine search: codes takes the new codes, and the slicers whose codes changed
+    are measured a third time (their seeds' DAC levels from an operating point at the new
+    codes); returns the units and trips with theirs replaced (the others as measured)."""
+    moved = changed(codes, new)
+    codes.update(new)
+    if not moved:
+        return units, trips
+    seeds = sorted({s for s, _ in moved})
+    bench.operating_point({s: [codes[(s, j)][1] for j in range(4)] for s in seeds})
+    again = [Unit(s, j, codes[(s, j)][0], codes[(s, j)][1], bench.targets[j], bench.targets[j]) for s, j in moved]
+    got = dict(zip(moved, bench.transients(again, "slicer_sar3", FIRST_STEP, LAST_STEP)))
+    units, trips = list(units), list(trips)
+    for k, u in enumerate(units):
+        if (u.seed, u.j) in got:
+            units[k] = next(v for v in again if (v.seed, v.j) == (u.seed, u.j))
+            trips[k] = got[(u.seed, u.j)]
+    return units, trips
 
 
 def refine(units, trips, first, bench, gain, shift, mid):
@@ -552,8 +579,8 @@ def main():
         if signoff and (args.seeds is not None or args.max_step is not None):
             raise spice.SpiceError("--seeds and --max-step are for design runs: the sign-off always runs seeds 1..32")
         if args.max_step is not None:
-            if not 0.1e-12 <= args.max_step <= 2e-12:
-                raise spice.SpiceError("--max-step must lie in [0.1, 2] ps")
+            if not 0.1e-12 <= args.max_step <= MAX_STEP:
+                raise spice.SpiceError(f"--max-step must lie in [0.1, {1e12 * MAX_STEP:g}] ps")
             MAX_STEP, MINBREAK = args.max_step, args.max_step / 2
         n = SEEDS if signoff or args.seeds is None else args.seeds
         sigma = float(os.environ["SIGNOFF_VT_SIGMA"]) if signoff else 0.015

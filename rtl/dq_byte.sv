@@ -12,10 +12,12 @@
 // Registers (6-bit address, 16-bit data; writes with reg_we, reads registered: reg_rdata
 // follows reg_addr one word clock later):
 //   0x00 CMD     W   b0 ZQ start, b1 training start, b2 idle entry, b3 idle exit,
-//                    b4 clear error counters, b5 re-align every DQ (pulses, read 0)
+//                    b4 clear error counters, b5 re-align every DQ, b6 slicer calibration
+//                    start (the training's trims and references alone, at the present delay:
+//                    dq_train) (pulses, read 0)
 //   0x01 CFG     RW  b0 transmit PRBS7 on, b1 count errors (reset 11)
 //   0x02 STATUS  R   b0 ZQ busy, b1 ZQ done, b2 ZQ fail, b3 ZQ time-out, b4 training busy,
-//                    b5 training done, b6 training fail, b7 idle, b8 idle exit counting,
+//                    b5 training done, b6 training fail (b4..b6 also for a slicer calibration), b7 idle, b8 idle exit counting,
 //                    b9 idle exit done
 //   0x03 ZQ_CA   RW  [4:0] zq_c, [12:8] zq_a (reset 16, 16)
 //   0x04 ZQ_DB   RW  [4:0] zq_d, [12:8] zq_b (reset 16, 16)
@@ -30,7 +32,7 @@
 //   0x28+k  TRIM RW  DQ k: [3:0] slicer 0, [7:4] slicer 1, [11:8] slicer 2, [15:12] slicer 3
 //                    (each slicer's own trim; reset 8, the middle code)
 // A write to a code register while the ZQ sequencer or the training runs is ignored.
-// Commands: ZQ and training start only when neither runs and the byte is not idle; idle
+// Commands: ZQ, training and slicer calibration start only when neither runs and the byte is not idle; idle
 // entry only when neither runs; idle exit only when idle.
 // Idle: entry holds every code (nothing writes them) and stops the transmitters (low level)
 // and the checkers; exit restarts the transmitters on the held codes, restarts every word
@@ -68,7 +70,7 @@ module dq_byte (
   logic        tx_en_cfg, chk_en_cfg;
   logic        idle, exit_busy, exit_done;
   logic [15:0] exit_words;
-  logic        cmd_zq, cmd_train, cmd_enter, cmd_exit, cmd_clear, cmd_align;
+  logic        cmd_zq, cmd_train, cmd_cal, cmd_enter, cmd_exit, cmd_clear, cmd_align;
   logic [7:0]  inj_mask;
   logic [4:0]  inj_bit;
 
@@ -95,6 +97,7 @@ module dq_byte (
   wire wr_cmd = reg_we && reg_addr == 6'h00;
   assign cmd_zq    = wr_cmd && reg_wdata[0] && !busy_any && !idle;
   assign cmd_train = wr_cmd && reg_wdata[1] && !busy_any && !idle;
+  assign cmd_cal   = wr_cmd && reg_wdata[6] && !reg_wdata[1] && !busy_any && !idle;
   assign cmd_enter = wr_cmd && reg_wdata[2] && !busy_any && !idle;
   assign cmd_exit  = wr_cmd && reg_wdata[3] && idle;
   assign cmd_clear = wr_cmd && reg_wdata[4];
@@ -222,7 +225,7 @@ module dq_byte (
   logic [5:0]  meas_code;
   logic [31:0] meas_err;
   dq_train u_train (
-    .clk, .rst, .start(cmd_train), .locked, .slicer_err, .ones, .delay_cur(delay_code), .ref_cur(ref_code),
+    .clk, .rst, .start(cmd_train), .cal(cmd_cal), .locked, .slicer_err, .ones, .delay_cur(delay_code), .ref_cur(ref_code),
     .busy(tr_busy), .done(tr_done), .fail(tr_fail), .align_req(tr_align),
     .delay_we(tr_delay_we), .delay_wd(tr_delay_wd), .ref_we_all(tr_ref_we_all), .ref_wd_all(tr_ref_wd_all),
     .ref_we_each(tr_ref_we_each), .ref_wd(tr_ref_wd),

@@ -49,6 +49,13 @@
 //  5. Steps 3 and 4 again: the delay swept at the trained references, then the references
 //     swept at the trained delay (which set the final codes).
 //  6. Check: SETTLE + 2 MEAS words at the trained codes with no slicer failing, else fail.
+// Slicer calibration (cal, a command of its own, as a memory controller runs its reference
+// training apart from its strobe training): step 0, then one scan by ones-density at the present
+// delay (which it leaves as it is), references 0, 1, ..., 63 as in the fine pass of step 2 (the
+// scan ends once every slicer's count has gone under its band); each slicer's reference is set
+// to the middle of its first run of codes in band, (first + last + 1)/2, and a slicer with no
+// code in band keeps its reference and sets fail. No lock, no delay sweep, no checker: it ends
+// within 16 + 64 density measurements (at most 1,800 word clocks) whether it finds the eyes or not.
 // Codes are written through the code registers (delay_we, ref_we_all during the sweeps,
 // ref_we_each with ref_wd at the end of one), so each one read back is the one in force.
 module dq_train #(
@@ -60,6 +67,7 @@ module dq_train #(
   input  logic         clk,
   input  logic         rst,
   input  logic         start,
+  input  logic         cal,          // slicer calibration: trims and references only (see above)
   input  logic [7:0]   locked,
   input  logic [31:0]  slicer_err,   // DQ k slicer s at bit 4k + s
   input  logic [127:0] ones,         // DQ k slicer s's 1 decisions this word at 16k + 4s +: 4
@@ -91,7 +99,7 @@ module dq_train #(
   localparam int NFINE = 64;                       // of the fine pass: d0, d0 -+ 1, ..., d0 + 31, d0 - 32
 
   typedef enum logic [3:0] {T_IDLE, T_KSET, T_KMEAS, T_LSET, T_LWAIT, T_SSET, T_SMEAS, T_DSET, T_DMEAS, T_RSET, T_RMEAS,
-                            T_VER} tst_t;
+                            T_VER, T_CEND} tst_t;
   tst_t st;
   logic [7:0]  cnt;
   logic [5:0]  tries;         // the scan's delay code index, 0..NSCAN-1 (coarse), 0..NFINE-1 (fine)
@@ -111,6 +119,7 @@ module dq_train #(
   logic [31:0][5:0] lo, hi;
   logic [31:0] seen, closed;
   logic        second;        // the second delay and reference sweeps
+  logic        cal_mode;      // a slicer calibration (cal), not a training
   logic [31:0] lk;            // each slicer's DQ locked
   logic [31:0][7:0] n1;       // ones counted so far in the density measurement
   logic [31:0][7:0] n1_now;   // with this word's
@@ -170,6 +179,7 @@ module dq_train #(
       trim_we_each <= 1'b0;
       n1 <= '0;
       second <= 1'b0;
+      cal_mode <= 1'b0;
       busy <= 1'b0;
       done <= 1'b0;
       fail <= 1'b0;
@@ -193,7 +203,8 @@ module dq_train #(
       meas_end <= 1'b0;
       cnt <= cnt + 8'd1;
       case (st)
-        T_IDLE: if (start) begin
+        T_IDLE: if (start || cal) begin
+          cal_mode <= cal && !start;
           busy <= 1'b1;
           done <= 1'b0;
           fail <= 1'b0;
@@ -250,9 +261,17 @@ module dq_train #(
           if (cnt == 8'd0 && scanned) ref_we_each <= 1'b1;
           if (cnt == 8'd0 && !scanned) trim_we_each <= 1'b1;   // after the trim search: its trims
           if (cnt == 8'(SETTLE)) begin
-            align_req <= 1'b1;
             cnt <= '0;
-            st <= T_LWAIT;
+            if (cal_mode) begin               // calibration: the reference scan at this delay
+              code <= '0;
+              tries <= '0;
+              fine <= 1'b1;
+              scanned <= 1'b1;
+              st <= T_SSET;
+            end else begin
+              align_req <= 1'b1;
+              st <= T_LWAIT;
+            end
           end
         end
         T_LWAIT: begin
@@ -285,8 +304,14 @@ module dq_train #(
             ref_we_all <= 1'b1;
             ref_wd_all <= code;
             if (code == 6'd0) begin
-              delay_we <= 1'b1;
+              delay_we <= !cal_mode;
               delay_wd <= scan_delay;
+              if (cal_mode) begin           // a slicer with no code in band keeps its reference
+                for (int i = 0; i < 32; i++) begin
+                  lo[i] <= ref_cur[6*i +: 6];
+                  hi[i] <= ref_cur[6*i +: 6];
+                end
+              end
               seen <= '0;
               closed <= '0;
               below_seen <= '0;
@@ -319,7 +344,9 @@ module dq_train #(
             // has passed its eye, and the delay code's scan ends when every slicer has
             if (code == (fine ? 6'd63 : 6'd62) || (below_seen | below) == '1) begin
               code <= '0;
-              if ((seen | in_band) == '1) begin
+              if (cal_mode) begin
+                st <= T_CEND;               // calibration: its references, found or kept
+              end else if ((seen | in_band) == '1) begin
                 st <= T_LSET;               // the references below are written now
               end else if (last_try) begin
                 fail <= 1'b1;
@@ -449,6 +476,17 @@ module dq_train #(
           else acc <= acc | slicer_err | ~lk;
           if (cnt == 8'(SETTLE + 2 * MEAS)) begin
             if ((acc | slicer_err | ~lk) != '0) fail <= 1'b1;
+            busy <= 1'b0;
+            done <= 1'b1;
+            st <= T_IDLE;
+          end
+        end
+        T_CEND: begin                       // the end of a calibration
+          if (cnt == 8'd0) begin
+            ref_we_each <= 1'b1;
+            if (seen != '1) fail <= 1'b1;
+          end
+          if (cnt == 8'(SETTLE)) begin
             busy <= 1'b0;
             done <= 1'b1;
             st <= T_IDLE;

@@ -589,6 +589,12 @@ module lane_env;
     wait_status(5, 150000, took, ok);
   endtask
 
+  // slicer calibration (CMD b6): the training's trims and references at the present delay
+  task automatic run_cal(output int took, output bit ok);
+    reg_write(6'h00, 16'h0040);
+    wait_status(5, 4000, took, ok);
+  endtask
+
   // idle entry, `hold` word clocks idle, new divider phases, idle exit; exit_words from the
   // logic's counter (EXITW), ok when the exit completed within `limit` word clocks
   task automatic idle_cycle(int hold, int limit, output int exit_words, output bit ok);

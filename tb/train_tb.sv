@@ -5,9 +5,10 @@
 //                exit on new divider phases, the word clocks from the exit command to the first
 //                word without error on every DQ counted by the logic (EXITW)
 //   +mode=slicer the slicer bench's search: the references written by the host (+ref_low=N
-//                +ref_high=N, every DQ), then the training (the slicers' own trims, then the
-//                delay and the references), no ZQ and no idle; the codes of all eight DQs, and
-//                fail 0|1 (a training that ended with its failure flag leaves its codes in force)
+//                +ref_high=N, every DQ), then the slicer calibration command (CMD b6: the
+//                slicers' own trims, then the references by ones-density at the reset delay,
+//                no delay scan), no ZQ and no idle; the codes of all eight DQs, and fail 0|1 (a
+//                calibration that ended with its failure flag leaves its codes in force)
 //   +codes=PATH  the codes file to write (the training hand-off's codes format); the codes of
 //                DQ 0, the lane's DQ (in mode slicer: ref K S N and trim K S N of every DQ, and delay)
 //   +trace=PATH  (optional) each training measurement: tag, kind, code, the 32 slicers' fail flags
@@ -51,12 +52,12 @@ module train_tb;
         env.reg_write(6'h10 + 6'(2 * k), {2'd0, 6'(ref_low), 2'd0, 6'(ref_low)});
         env.reg_write(6'h11 + 6'(2 * k), {2'd0, 6'(ref_high), 2'd0, 6'(ref_high)});
       end
-      env.run_train(took, ok);
-      if (!ok) begin $display("ERROR: training not done within its bound"); $fatal(1); end
+      env.run_cal(took, ok);
+      if (!ok) begin $display("ERROR: slicer calibration not done within its bound"); $fatal(1); end
       env.reg_read(6'h02, st);
-      // a training that ends with its failure flag still leaves its codes in force: the slicer
-      // bench measures the slicers there (the codes file says fail 1)
-      $display("training: %0d word clocks, fail %0d", took, st[6]);
+      // a calibration that ends with its failure flag still leaves its codes in force: the
+      // slicer bench measures the slicers there (the codes file says fail 1)
+      $display("slicer calibration: %0d word clocks, fail %0d", took, st[6]);
       fd = $fopen(codes_path, "w");
       if (fd == 0) begin $display("ERROR: cannot write %s", codes_path); $fatal(1); end
       for (int k = 0; k < 8; k++) begin
