@@ -69,14 +69,13 @@ from icdqlink import logicsim, rx, spice  # noqa: E402
 
 SEEDS = 32                     # the specification's mismatch run: seeds 1..32
 PERIOD = 125e-12
-T0 = 50e-12                    # first rising 50 % crossing of the bench ck8
-CK_SHAPE = 4.0                 # the bench ck8: vdd/2 (1 + tanh(CK_SHAPE sin(2 pi t / PERIOD))), edges of about 10 ps
+T0 = 50e-12                    # first rising edge of the bench ck8 (its source starts 5 ps before)
 PHASE = (0, 1, 0, 1)           # 0 even (ck8 rising), 1 odd (ck8 falling)
 RADIX = 1.8
 FIRST_STEP_FIRST = 0.048       # the first transient's first step: its steps reach 106 mV either side of the target
 LAST_STEP_FIRST = 0.9e-3       # and its last (8 decisions, a bracket of 1.4 mV: the search needs no finer)
-FIRST_STEP = 8e-3              # the first step after trim: the steps reach 17.7 mV either side of the target
-LAST_STEP = 0.15e-3            # and the last (8 decisions, a bracket of 0.24 mV at most on a clean slicer)
+FIRST_STEP = 8e-3              # the first step after trim: the steps reach 17.8 mV either side of the target
+LAST_STEP = 0.09e-3            # and the last (9 decisions, a bracket of 0.13 mV on an ideal slicer)
 SETTLE_CYCLES = 2              # cycles at the start level before the first decision
 SAMPLE = 15e-12                # the equaliser's output is read this long after the evaluating ck8 edge
 READ = 80e-12                  # q is read this long after the evaluating edge
@@ -84,8 +83,8 @@ RAMP = (82e-12, 92e-12)        # the target level's ramp, after the evaluating e
 SERVO = 4e-12                  # the pad source's servo time constant
 TOL = 0.5e-3                   # a bracket after trim wider than this is said on stderr (its far end is judged)
 OUT_STEP = 2.5e-12             # output grid (linearize)
-MAX_STEP = 3e-12
-MINBREAK = 1.5e-12
+MAX_STEP = 2.5e-12             # the transients' largest step (3 ps ran, 4 ps collapsed at a clock buffer)
+MINBREAK = 1.25e-12
 WORKERS = 2                    # ngspice processes at once
 TABLE_SLICERS = (0, 2)         # the nominal trim table's slicers: 0 for the low threshold, 2 for the high
 
@@ -209,8 +208,10 @@ class Bench:
 
     def tran_deck(self, units, name, first, last):
         """One transient: every unit's slicer on its own successive-approximation source. The
-        sources are behavioural functions of time (the 8 GHz pair and the steps' rates), so that
-        they set no breakpoints: each breakpoint restarts the integration at a small step."""
+        steps' rates are behavioural functions of time, which set no breakpoints (each source
+        corner restarts the integration at a small step: a pwl source of the rates set 16 a
+        cycle); the bench pair's pulses keep theirs, which carry the clock buffers through
+        their edges (without them a buffer lightly loaded collapsed the step at 3 ps)."""
         vdd = self.ctx.vdd
         sched = schedule(first, last)
         cycles = decision_cycles(first, last)
@@ -218,8 +219,8 @@ class Bench:
         lines = self._head("trip points on successive-approximation sources")
         for s in sorted({u.seed for u in units}):
             lines.append(self.seed_text[s])
-        wave = f"tanh({CK_SHAPE:g}*sin({2 * np.pi / PERIOD:.8e}*(time-{T0:.4e})))"
-        lines += [f"bck8 s8 0 v={vdd / 2:.4f}*(1+{wave})", f"bck8b s8b 0 v={vdd / 2:.4f}*(1-{wave})", "vck2 ck2 0 0"]
+        lines += [f"vck8 s8 0 pulse(0 {vdd} {T0 - 5e-12:.4e} 10p 10p 52.5p 125p)",
+                  f"vck8b s8b 0 pulse({vdd} 0 {T0 - 5e-12:.4e} 10p 10p 52.5p 125p)", "vck2 ck2 0 0"]
         # the step of each phase as a rate (V/s) during its ramps; the source integrates it
         for ph in (0, 1):
             pts = ["0 0"]

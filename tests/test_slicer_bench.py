@@ -86,16 +86,57 @@ def test_targets_and_nominal_references():
     assert bench.nominal_refs(bench.targets(0.5), 1.0, 0.5) == [16, 16, 48, 48]
 
 
-def test_schedule_reaches_the_specification_resolution_over_its_range():
-    for last in (bench.LAST_STEP, bench.LAST_STEP_FIRST):
-        steps = bench.schedule(last)
-        assert steps[0] == bench.FIRST_STEP and steps[-1] <= last < steps[-2]
+def _ideal_sar(first, last, trip, start=0.0):
+    """The levels and decisions of the bench's schedule on an ideal slicer of this trip point."""
+    level, levels, decisions = start, [], []
+    for step in bench.schedule(first, last):
+        d = 1 if level > trip else 0
+        levels.append(level)
+        decisions.append(d)
+        level += -step if d else step
+    return levels, decisions
+
+
+def test_schedules_reach_their_resolution_over_their_range():
+    for first, last in ((bench.FIRST_STEP_FIRST, bench.LAST_STEP_FIRST), (bench.FIRST_STEP, bench.LAST_STEP)):
+        steps = bench.schedule(first, last)
+        assert steps[0] == first and steps[-1] <= last < steps[-2]
         assert all(a / b == pytest.approx(bench.RADIX) for a, b in zip(steps, steps[1:]))
-        cycles = bench.decision_cycles(last)
+        cycles = bench.decision_cycles(first, last)
         assert cycles == list(range(bench.SETTLE_CYCLES - 1, bench.SETTLE_CYCLES - 1 + len(steps)))
-    assert bench.schedule(bench.LAST_STEP)[-1] <= 0.5e-3 / 2
-    assert sum(bench.schedule()) > 0.2       # the range either side of the target
+    # eight decisions before the search, nine after
+    assert len(bench.schedule(bench.FIRST_STEP_FIRST, bench.LAST_STEP_FIRST)) == 8
+    assert len(bench.schedule()) == 9
     assert bench.TOL <= 0.5e-3
+
+
+@pytest.mark.parametrize("offset", [-0.0171, -0.0123, -0.0049, -0.0004, 0.0, 0.0011, 0.0067, 0.0119, 0.0175])
+def test_the_schedule_after_trim_finds_the_trip_to_half_a_millivolt(offset):
+    # an ideal slicer whose trip point lies `offset` from the target (the start level): the
+    # bracket is 0.5 mV or finer and holds the trip point, whichever side it lies on
+    target = 0.0625
+    levels, decisions = _ideal_sar(bench.FIRST_STEP, bench.LAST_STEP, target + offset, target)
+    trip, width, inside = bench.rx.sar_trip(levels, decisions)
+    assert inside and width <= 0.5e-3 and abs(trip - (target + offset)) <= width / 2 + 1e-12
+
+
+@pytest.mark.parametrize("offset", [-0.030, -0.0185, 0.0185, 0.200])
+def test_a_trip_beyond_the_range_after_trim_gives_a_failing_figure(offset):
+    # beyond the 17.8 mV that the steps reach, the figure is the range's edge: more than the
+    # specification's 12 mV on either side, so a trip point out of reach never passes
+    target = 0.1875
+    levels, decisions = _ideal_sar(bench.FIRST_STEP, bench.LAST_STEP, target + offset, target)
+    trip, width, inside = bench.rx.sar_trip(levels, decisions)
+    assert not inside
+    value, _ = bench.rx.residual_offset_mv([bench.rx.far_edge(trip, width, target)], [target])
+    assert 12.0 < value <= abs(offset) * 1e3
+
+
+@pytest.mark.parametrize("offset", [-0.088, -0.031, 0.0, 0.0213, 0.044, 0.100])
+def test_the_first_schedule_covers_the_untrimmed_offsets_to_a_millivolt_and_a_half(offset):
+    levels, decisions = _ideal_sar(bench.FIRST_STEP_FIRST, bench.LAST_STEP_FIRST, 0.0625 + offset, 0.0625)
+    trip, width, inside = bench.rx.sar_trip(levels, decisions)
+    assert inside and width <= 1.5e-3 and abs(trip - 0.0625 - offset) <= width / 2 + 1e-12
 
 
 def test_split_and_workers():
@@ -117,7 +158,7 @@ def test_transient_deck_assembly(tmp_path):
     b.refs_op = {3: [12, 12, 37, 37], 0: [12, 12, 37, 37]}
     units = [bench.Unit(3, j, 8, 12 if j < 2 else 37, t, t) for j, t in enumerate(bench.targets(0.5))]
     units.append(bench.Unit(0, 0, 5, 12, 0.0625, 0.0625, 1))
-    deck, tstop = b.tran_deck(units, "x", bench.LAST_STEP)
+    deck, tstop = b.tran_deck(units, "x", bench.FIRST_STEP, bench.LAST_STEP)
     lines = deck.splitlines()
     # seed 3's copies and the nominal copies, once each
     assert sum(l.startswith(".subckt strongarm_s3_") for l in lines) == 4
@@ -144,14 +185,27 @@ def test_transient_deck_assembly(tmp_path):
     assert sum(l.startswith("xck") for l in lines) == 2
     assert any(l.startswith("rck8_0 s8 ck8_0 50") for l in lines)
     assert "rx_ckbuf_s0" in deck and "rx_ckbuf_s3" in deck
-    # the steps as rates on each phase's ramps: their integral is the schedule
+    # the bench pair: pulses crossing vdd/2 at T0 (rising) with 10 ps edges, complementary;
+    # the steps' rates are functions of time (no source corner of theirs is a breakpoint)
+    assert f"vck8 s8 0 pulse(0 0.7 {bench.T0 - 5e-12:.4e} 10p 10p 52.5p 125p)" in lines
+    assert f"vck8b s8b 0 pulse(0.7 0 {bench.T0 - 5e-12:.4e} 10p 10p 52.5p 125p)" in lines
+    assert not any(l.startswith("vstep") for l in lines)
+    t0, p = bench.T0, bench.PERIOD
+    # the steps as rates on each phase's ramps: their integral is the schedule, each step on
+    # its own phase's ramp after its decision
     for ph in (0, 1):
-        pwl = next(l for l in lines if l.startswith(f"vstep{ph} "))
-        pts = [float(x) for x in re.search(r"pwl\((.*)\)", pwl).group(1).split()]
+        src = next(l for l in lines if l.startswith(f"bstep{ph} stp{ph} 0 v=pwl(time, "))
+        pts = [float(x) for x in re.search(r"pwl\(time, (.*)\)", src).group(1).split(", ")]
         t, v = np.array(pts[0::2]), np.array(pts[1::2])
         area = np.sum((v[1:] + v[:-1]) / 2 * np.diff(t))
-        assert area == pytest.approx(sum(bench.schedule(bench.LAST_STEP)), rel=1e-3)
-    assert tstop > bench.T0 + bench.decision_cycles()[-1] * bench.PERIOD + bench.READ
+        assert area == pytest.approx(sum(bench.schedule(bench.FIRST_STEP, bench.LAST_STEP)), rel=1e-3)
+        first_ramp = t[np.argmax(v > 0)]
+        edge = t0 + bench.decision_cycles()[0] * p + ph * p / 2
+        assert edge + bench.RAMP[0] <= first_ramp <= edge + bench.RAMP[0] + 2.1e-12
+    # the run ends after the last odd decision's read, and not a cycle later
+    last_read = t0 + bench.decision_cycles()[-1] * p + p / 2 + bench.READ
+    assert last_read < tstop < last_read + 20e-12
+    assert f".tran {bench.OUT_STEP:.3e} {tstop:.5e} 0 {bench.MAX_STEP:.3e} uic" in lines
 
 
 def test_dac_level_at_another_code(tmp_path):
@@ -223,3 +277,49 @@ def test_refine_scales_the_trim_table_to_the_second_measurement():
     assert bench.refine(units[:1], [(0.030 + 10 * 0.021 + dv, 0, True)], first, b, gain, shift, 8)[0][(1, 0)] == 4.0
     assert bench.refine(units[:1], [(0.030 - 0.05 + dv, 0, True)], first, b, gain, shift, 8)[0][(1, 0)] == 0.25
     assert bench.refine(units[:1], [(0.0640, 0, True)], first, b, gain, shift, 8) == ({}, [])
+
+
+def test_only_the_slicers_whose_codes_the_refine_changed_are_measured_again():
+    calls = {}
+
+    class FakeBench:
+        targets = bench.targets(0.5)
+
+        def operating_point(self, refs):
+            calls["op"] = refs
+
+        def transients(self, units, name, first, last):
+            calls["tran"] = ([(u.seed, u.j, u.trim, u.ref, u.start) for u in units], name, first, last)
+            return [(0.001 * k, 0.0002, True) for k in range(len(units))]
+
+    codes = {(s, j): (8, 12 if j < 2 else 37) for s in (1, 2, 3) for j in range(4)}
+    units = [bench.Unit(s, j, 8, codes[(s, j)][1], t, t) for s in (1, 2, 3) for j, t in enumerate(bench.targets(0.5))]
+    trips = [(0.5, 0.0001 * k, True) for k in range(len(units))]
+    # seed 3's slicer 2 and seed 1's slicer 0 change; seed 1's slicer 3 is searched again to the same codes
+    new = {(3, 2): (11, 36), (1, 0): (15, 13), (1, 3): (8, 37)}
+    assert bench.changed(codes, new) == [(1, 0), (3, 2)]
+    out_units, out_trips = bench.remeasure(FakeBench(), units, trips, codes, new)
+    # the codes take every new code; the op at the two seeds' codes as they now stand
+    assert codes[(3, 2)] == (11, 36) and codes[(1, 0)] == (15, 13) and codes[(1, 3)] == (8, 37)
+    assert calls["op"] == {1: [13, 12, 37, 37], 3: [12, 12, 36, 37]}
+    # the third transient: the two changed slicers alone, at their new codes, from their targets,
+    # on the schedule after trim
+    assert calls["tran"] == ([(1, 0, 15, 13, 0.0625), (3, 2, 11, 36, 0.1875)], "slicer_sar3",
+                             bench.FIRST_STEP, bench.LAST_STEP)
+    # their units and trip points replaced, every other one as it was
+    k10, k32 = 0, 2 * 4 + 2
+    assert out_trips[k10] == (0.0, 0.0002, True) and out_trips[k32] == (0.001, 0.0002, True)
+    assert (out_units[k32].trim, out_units[k32].ref) == (11, 36)
+    assert all(out_trips[k] == trips[k] and out_units[k] is units[k] for k in range(len(units)) if k not in (k10, k32))
+    # nothing changed: no operating point, no transient
+    calls.clear()
+    assert bench.remeasure(FakeBench(), units, trips, codes, {(2, 1): codes[(2, 1)]}) == (units, trips)
+    assert calls == {}
+
+
+def test_max_step_is_refused_above_the_bench_step(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(sys, "argv", ["slicer.py", "--max-step", "3e-12"])
+    with pytest.raises(SystemExit) as e:
+        bench.main()
+    assert e.value.code != 0 and "--max-step must lie in" in capsys.readouterr().err
