@@ -126,6 +126,26 @@ a density measurement sets a code, waits 6 word clocks, counts 16 words.
    trained delay, which set the final codes.
 6. Check: 6 + 16 words at the trained codes, no slicer failing.
 
+Slicer calibration (dq_train, CMD b6; status bits 4 to 6 as for a training). The trims and
+references alone, at the present delay, as a memory controller runs its reference training apart
+from its strobe training: step 0 as above, then one scan by ones-density at the delay in force
+(which it does not write), references 0, 1, ..., 63 as in the fine pass of step 2, ending once
+every slicer's count has gone under its band; each slicer's reference goes to the middle of its
+first run of codes in band, (first + last + 1)/2, and a slicer with no code in band keeps its
+reference and sets fail. No lock, no checker, no delay sweep: it ends within 16 + 64 density
+measurements (at most 1,800 word clocks) whether it finds the eyes or not, where a training on
+eyes that its references cannot reach runs its whole scan (fine pass included: about 56,000
+word clocks) before its failure flag. The slicer bench's search uses it (tb/train_tb.sv, mode
+slicer): on the bench's views it took 1,463 to 1,555 word clocks (the first design run with it,
+`signoff sim signoff/icdqlink.toml slicer --corner tt`, 2026-12-20), against 4,503 for the
+training it replaced there. tests/test_slicer_calibration.py runs it in Icarus on two views
+(icdqlink.rx.slicer_view): 32 slicers of both signs of offset and unequal trim steps, whose trims
+and references must equal an exact search worked out in the test, and a trim that jumps by
+100 mV below its middle code (the kind of table the slicer trim fault makes), on which it must
+end within its bound with its failure flag, the low slicers keeping the host's references. A
+calibration command written together with a training start (b1 and b6) starts the training
+alone.
+
 Idle (dq_byte). Entry (only when nothing runs) stops the transmitters (low level) and the
 checkers; nothing writes a code while idle, so every trained code is held. Exit restarts the
 transmitters on the held codes, restarts every hunt, and counts word clocks until all eight DQs
@@ -146,9 +166,9 @@ OpenROAD flow has not been run on it here.
 
 | addr | name | access | bits |
 |---|---|---|---|
-| 0x00 | CMD | W | b0 ZQ start, b1 training start, b2 idle entry, b3 idle exit, b4 clear error counters, b5 re-align (pulses) |
+| 0x00 | CMD | W | b0 ZQ start, b1 training start, b2 idle entry, b3 idle exit, b4 clear error counters, b5 re-align, b6 slicer calibration start (pulses) |
 | 0x01 | CFG | RW | b0 transmit PRBS7, b1 count errors (reset 11) |
-| 0x02 | STATUS | R | b0 ZQ busy, b1 ZQ done, b2 ZQ fail, b3 ZQ time-out, b4 training busy, b5 training done, b6 training fail, b7 idle, b8 idle exit counting, b9 idle exit done |
+| 0x02 | STATUS | R | b0 ZQ busy, b1 ZQ done, b2 ZQ fail, b3 ZQ time-out, b4 training busy, b5 training done, b6 training fail (b4 to b6 also for a slicer calibration), b7 idle, b8 idle exit counting, b9 idle exit done |
 | 0x03 | ZQ_CA | RW | [4:0] zq_c, [12:8] zq_a (reset 16, 16) |
 | 0x04 | ZQ_DB | RW | [4:0] zq_d, [12:8] zq_b (reset 16, 16) |
 | 0x05 | DELAY | RW | [5:0] strobe delay (reset 32) |
