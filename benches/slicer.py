@@ -457,9 +457,17 @@ def run(ctx, seeds, sigma, log=sys.stderr):
     units = [Unit(s, j, codes[(s, j)][0], codes[(s, j)][1], bench.targets[j], bench.targets[j])
              for s in seeds for j in range(4)]
     trips = bench.transients(units, "slicer_sar2", FIRST_STEP, LAST_STEP)
+    # a trip point beyond the second transient's range (17.8 mV either side of the target) is
+    # measured again at the same codes on the first transient's schedule (106 mV either side),
+    # for the refine alone: its figure stays the second transient's bound, or the third's
+    wide = beyond(units, trips)
+    if wide:
+        got = bench.transients(wide, "slicer_sar2w", FIRST_STEP_FIRST, LAST_STEP_FIRST)
+        wide = {(u.seed, u.j): t for u, t in zip(wide, got)}
     # refine: a seed with a slicer more than REFINE off its target is searched again, its trim
-    # table scaled to what the second transient measured, and measured again at the new codes
-    scale, refined = refine(units, trips, first, bench, gain, shift, mid)
+    # table scaled to what the second transient (or the wide one) measured, and the slicers
+    # whose codes change are measured again at the new codes
+    scale, refined = refine(units, trips, first, bench, gain, shift, mid, wide or None)
     if refined:
         print(f"refined (trim table scale): " + ", ".join(f"seed {s} slicer {j}: {a:.2f}" for (s, j), a in
                                                           sorted(scale.items())), file=log)
@@ -516,16 +524,25 @@ def remeasure(bench, units, trips, codes, new):
     return units, trips
 
 
-def refine(units, trips, first, bench, gain, shift, mid):
+def beyond(units, trips):
+    """The units whose trip point lies beyond the levels tried (sar_trip's inside False), in order."""
+    return [u for u, (_, _, inside) in zip(units, trips) if not inside]
+
+
+def refine(units, trips, first, bench, gain, shift, mid, wide=None):
     """The seeds to search again and each of their slicers' trim-table scale: for a slicer whose
     trip point after the search lies more than REFINE from its target (and inside the source's
     range), the scale that makes the nominal table meet the second measurement, (T2 - T1 -
     (V(c2) - V(c0)) / gain) / shift(t2), with T1 the first transient's trip point (middle trim,
     reference c0) and V the DAC levels of the operating points at c0 and c2; kept within 0.25 to
-    4. A slicer at the middle trim code (shift 0) keeps its scale. Returns ({(seed, j): scale},
-    sorted seeds)."""
+    4. A slicer at the middle trim code (shift 0) keeps its scale. A slicer beyond the second
+    transient's range takes its trip point from wide ({(seed, j): (trip, width, inside)}, the
+    wide transient at the same codes) where given. Returns ({(seed, j): scale}, sorted seeds)."""
     scale = {}
+    wide = wide or {}
     for u, (t2, width, inside) in zip(units, trips):
+        if not inside and (u.seed, u.j) in wide:
+            t2, width, inside = wide[(u.seed, u.j)]
         if not inside or abs(t2 - u.target) <= REFINE or abs(shift[u.j][u.trim]) < 1e-3:
             continue
         dv = (bench.levels[u.seed][u.j] - bench.levels0[u.seed][u.j]) / gain

@@ -4,6 +4,7 @@ passes on, its successive-approximation schedule, the deck of one transient (eac
 own source behind 25 ohm, its own equaliser copy and a replica, its own DAC, clock buffer and
 next stage), its refusal of --seeds under the sign-off, and the figure it prints per seed."""
 import importlib.util
+import math
 import os
 import re
 import sys
@@ -323,3 +324,26 @@ def test_max_step_is_refused_above_the_bench_step(monkeypatch, capsys):
     with pytest.raises(SystemExit) as e:
         bench.main()
     assert e.value.code != 0 and "--max-step must lie in" in capsys.readouterr().err
+
+
+def test_a_trip_beyond_the_range_after_trim_is_refined_on_the_wide_measurement():
+    shift = {j: [(c - 8) * 0.002 for c in range(16)] for j in range(4)}
+    b = types.SimpleNamespace(levels0={4: [0.047, 0.047, 0.144, 0.144]}, levels={4: [0.047, 0.047, 0.144, 0.144]})
+    units = [bench.Unit(4, 0, 15, 12, 0.0625, 0.0625), bench.Unit(4, 1, 15, 12, 0.0625, 0.0625),
+             bench.Unit(4, 2, 3, 37, 0.1875, 0.1875), bench.Unit(4, 3, 8, 37, 0.1875, 0.1875)]
+    first = {(4, 0): 0.0300, (4, 1): 0.0300, (4, 2): 0.2000, (4, 3): 0.1875}
+    # slicers 0 and 2 beyond the second transient's range (above and below), 1 and 3 inside
+    trips = [(0.0802, math.inf, False), (0.0640, 0.0002, True), (0.1697, math.inf, False),
+             (0.1880, 0.0002, True)]
+    assert bench.beyond(units, trips) == [units[0], units[2]]
+    # without the wide measurement they are not refined: their trip points are bounds only
+    assert bench.refine(units, trips, first, b, 0.77, shift, 8) == ({}, [])
+    # the wide one: slicer 0 at 0.0926 (its trim moved it 62.6 mV, 4.47 times the table's 14 mV:
+    # kept at 4), slicer 2 at 0.1602 (-39.8 mV against the table's -10 mV: 3.98)
+    wide = {(4, 0): (0.0926, 0.0014, True), (4, 2): (0.1602, 0.0014, True)}
+    scale, seeds = bench.refine(units, trips, first, b, 0.77, shift, 8, wide)
+    assert seeds == [4] and set(scale) == {(4, 0), (4, 2)}
+    assert scale[(4, 0)] == 4.0 and scale[(4, 2)] == pytest.approx(3.98, abs=1e-9)
+    # a wide measurement beyond its own range refines nothing
+    wide[(4, 2)] = (0.0813, math.inf, False)
+    assert set(bench.refine(units, trips, first, b, 0.77, shift, 8, wide)[0]) == {(4, 0)}

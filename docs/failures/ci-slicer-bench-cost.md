@@ -5,29 +5,50 @@ each with its reference DAC, next stage, clock buffer share and receive equalise
 FinFETs a slicer, on successive-approximation sources) took 24.1, 21.8 and 27.1 ngspice
 CPU-minutes at tt, ss and ff in single-bench runs (`signoff sim signoff/icdqlink.toml slicer
 --corner C`, slicer branch, 2026-12-20), about 16 minutes of wall time each with two ngspice
-processes. Its transients are two decks of about 5,500 FinFETs each over 1.1 to 1.6 ns: the
-first at the nominal codes, the second at the trimmed codes, and a third (the refine step) for
-the seeds left more than 4 mV off. The slicer's trim fault reruns the bench at every corner,
-and on the patched copy each of the logic's trainings in Icarus runs through its fine delay
-scan before it fails (about 7 minutes each). The first CI run with the bench in the sign-off
-(main at cc540af, clean clone, 8 cores) ran the sign-off's jobs with about twice as many ngspice
-processes as cores (each lane and each slicer bench runs two at once), and its figures of wall
-time and CPU are in the README's CI table.
+processes. Its transients were two decks of about 5,500 FinFETs each over 1.4 to 1.9 ns: the
+first at the nominal codes (9 decisions from 96 mV), the second at the trimmed codes (13
+decisions from 96 mV), and a third (the refine step) for every slicer of the seeds left more
+than 4 mV off. The slicer's trim fault reruns the bench at every corner, and on the patched copy
+each of the logic's trainings in Icarus ran through its fine delay scan before it failed (about
+7 minutes each). The first CI run with the bench in the sign-off (main at cc540af, clean clone,
+8 cores) ran the sign-off's jobs with about twice as many ngspice processes as cores (each lane
+and each slicer bench runs two at once), and its figures of wall time and CPU are in the
+README's CI table.
 
-**Cause.** The cost is device evaluation (BSIM-CMG): 32 x 4 slicers a deck; a try with KLU
-(`.options klu`) on the refine deck was slower than the default solver (still running after the
-default one finished in 3.5 minutes), so the solver is not the lever.
+**Cause.** The cost is device evaluation (BSIM-CMG): each slicer with its DAC, next stage and
+share of a clock buffer is about 85 FinFETs, and a cycle of 125 ps costs about 0.25 CPU-s a slicer
+(the first transient's deck of the nominal slicers, 18 slicers over 11 cycles at tt: 48.8 CPU-s
+with the sources below at a 2.5 ps step, 67.0 as the bench had it, pwl and pulse sources at 2 ps;
+single runs on this machine while other work ran on it, so a few per cent apart from run to run). KLU (`.options klu`) on the
+refine deck was slower than the default solver, so the solver is not the lever; the successive-
+approximation sources themselves cost about 5 % (the same deck with the pad held by a plain
+source: 46.5 against 48.8 CPU-s).
 
-**Fix (not done yet).** Fewer device-nanoseconds a seed: a first transient that measures each
-slicer's trip at two trim codes (so that the logic's search sees each seed's own trim step and
-the refine transient goes), shorter successive-approximation runs after the trim (the residual
-is known to within the trim's step), and, in the logic, a slicer-calibration mode that skips the
-delay scan, so that a fault copy's trainings end in seconds. Until then the CI is over its
-30-minute aim and its 200 CPU-minute limit (signoff/pending, slicer_bench_cost).
+**Fix.**
+- Fewer decision cycles. After the search each trip point lies within the trim and DAC steps of
+  its target, so the second and third transients start at the target with a first step of 8 mV
+  (the steps reach 17.8 mV either side, so that a trip point beyond them gives a figure above the
+  specification's 12 mV) and take 9 decisions (a bracket of 0.13 mV on an ideal slicer) in place
+  of 13 from 96 mV; the first transient takes 8 decisions from 48 mV (106 mV either side, a
+  bracket of 1.4 mV) in place of 9 from 96 mV. Each run stops after the last odd-phase decision
+  is read (50 ps sooner).
+- The third transient measures only the slicers whose codes the refine search changed (5 of the
+  128 at tt), not every slicer of their seeds.
+- The steps' rates are behavioural functions of time (a B source's pwl of time) in place of pwl
+  sources, whose 16 corners a cycle each restarted the integration at a small step; the largest
+  step is 2.5 ps (it was 2 ps). The bench pair's pulses keep their breakpoints: with smooth
+  clocks (tanh of a sine) at 3 ps, a clock buffer carrying two slicers collapsed the step
+  ("Timestep too small", node xck0.ckd1); with pulses, 4 ps collapsed it at the first edge on
+  the same deck (node ck8b_0) and 3 ps ran.
+- In the logic, a slicer calibration command (CMD b6, docs/logic.md) runs the trims and a
+  reference scan by ones-density at the present delay, without the lock, the delay scan or the
+  checker sweeps; the bench's search uses it. It ends within 1,800 word clocks whether it finds
+  the eyes or not (1,463 to 1,555 on the bench's tt views, against 4,503 for the training), so
+  that on the fault's copy the search ends in seconds.
 
-**Meanwhile.** In that CI run the sign-off's spec check took 61.5 minutes (OPEN, 37 of 54) and its
-faults started after it; the slicer fault's rerun at ss was still in the logic's trainings more
-than ten minutes each (on the fault copy every training runs its whole delay scan before its
-failure flag), so that run would end past 120 minutes. The fault was taken out of the sign-off's
-faults (signoff/pending, fault_slicer_trim); it stays a patch that a design run of the bench
-catches (docs/receive.md).
+**Result.** See docs/receive.md, section "The slicers over the mismatch run", for the figures
+and CPU of each corner and of the fault's rerun. The bench is still above the 5 ngspice
+CPU-minutes a corner aimed at (signoff/pending, slicer_bench_cost): two measurements of 128
+slicers of at least 9 to 10 cycles each, at about 0.25 CPU-s a slicer-cycle, are about 10 CPU-
+minutes before any refine, and the cycle's cost is set by the devices of the circuit that the
+specification's row names (the slicers with their reference DACs, clock buffers and next stages).
