@@ -2,12 +2,14 @@
 """slicer bench: the four slicers of a receive half over the mismatch run, trimmed by the logic's
 search, and their residual offset at the pad.
 
-One deck holds every slicer of every seed. For each seed (1 to 32 under the sign-off) and each
+Each transient's slicers are split over two decks run at once, each seed whole. For each seed (1 to 32 under the sign-off) and each
 of the four slicers (0 low even, 1 low odd, 2 high even, 3 high odd) the deck has its own copy of
 strongarm, of refdac6 (its reference, on inn) and of tspc_dff (its next stage on q, on the shift
 clock ckd for the even slicers and the retiming clock ckr for the odd ones, as in dq_rx), and each
 seed its own copy of rx_ckbuf (the receive clock buffers, from one bench 8 GHz pair behind 50 ohm
-with 10 ps edges; each rx_ckbuf clocks four slicers, two on each phase, as in dq_rx). Every
+with 10 ps edges; each rx_ckbuf clocks four slicers, two on each phase, as in dq_rx, in the first
+and second transients; the nominal trim table's copies two even-phase slicers, a third or wide
+transient's only the slicers it measures). Every
 FinFET line of every copy carries its own delvtrand, drawn from a normal distribution of sigma
 SIGNOFF_VT_SIGMA (the specification's vt_sigma, 15 mV) by numpy's default_rng(seed), copy by
 copy in a fixed order (SeedCells). Seed 0 is the nominal slicer (no draws).
@@ -24,32 +26,49 @@ still settles from the last step (its slow time constant, (RS || RP)(CS + CL), a
 tt and 0.21 ns at ss) is still a true statement about the trip point, so the source may step
 every cycle. After each evaluation the level ramps (20 ps) down by the step if the slicer
 decided 1 and up if it decided 0 (a behavioural integrator reading q; a q between its rails moves
-it by part of the step). Steps: FIRST_STEP, shrinking by RADIX (1.8) to LAST_STEP (0.25 mV); a
-radix below 2 lets later steps recover from a decision taken on a level that had not settled.
-The trip point is the midpoint of the narrowest bracket of levels decided 0 and 1
-(icdqlink.rx.sar_trip), which must be 0.5 mV wide or less (the specification's 0.5 mV or finer);
-one transient finds every slicer's trip point.
+it by part of the step). The steps' rates are a behavioural source's pwl of time, which sets
+no breakpoint (a pwl source's corners, 16 a cycle, each restarted the integration at a small
+step); the bench pair's pulses keep theirs, which carry the clock buffers through their edges.
+Each schedule shrinks its steps by RADIX (1.8) a decision: a radix below 2 lets later steps
+recover from a decision taken on a level that had not settled. The trip point is the midpoint
+of the narrowest bracket of levels decided 0 and 1 (icdqlink.rx.sar_trip), which must be 0.5 mV
+wide or less after trim (the specification's 0.5 mV or finer; a wider one is judged at its far
+end, said on stderr). One transient measures every slicer it holds; each ends once its last
+odd-phase decision is read.
 
 Trim, for each seed, as the specification's section "How each row is measured" (row slicer)
-says: the first transient measures every slicer at its nominal reference code (the code whose
-ideal DAC level, referred to the pad through the equaliser's DC gain, is nearest the target) and
-the middle trim code, and the nominal slicers at five trim codes (the trim's step); from these,
-the DAC levels and the equaliser's DC gain the logic's own search (rtl/, trim first, then the
-reference) finds every slicer's trim and reference codes; the second transient measures every
-slicer at those codes. A seed with a slicer still more than REFINE (4 mV) off its target is
-searched once more, by the logic on the same view with that slicer's trim table scaled to what
-the second transient measured (refine), and its four slicers are measured a third time at the
-new codes (a big draw moves the trim's step away from the nominal slicer's: at ss, seed 26's
-slicer 0, 63 mV off untrimmed, ended 14.2 mV off its target at trim 15 on the nominal table).
-residual_offset_mv = |trip - target| of the worst of the four slicers,
-printed once per seed, for any offset (a trip point outside the source's range is reported at
-the range's edge, a figure that fails the row, and said on stderr).
+says:
+1. The first transient measures every slicer at its nominal reference code (the code whose
+   ideal DAC level, referred to the pad through the equaliser's DC gain, is nearest the target)
+   and the middle trim code, and the nominal slicers at trim codes 0, 2, ..., 14 and 15 (the trim
+   table): 8 decisions from FIRST_STEP_FIRST (48 mV), which reach 106 mV either side of the
+   target, to a bracket of 1.4 mV (the search needs no finer).
+2. From these, the DAC levels and the equaliser's DC gain, the logic's own search (rtl/ in
+   Icarus: its slicer calibration command, the trims first, then the references, at the reset
+   delay; icdqlink.logicsim.run_slicer) finds every slicer's trim and reference codes.
+3. The second transient measures every slicer at those codes, starting at its target: after
+   the search each trip point lies within the trim and DAC steps of it, so 9 decisions from
+   FIRST_STEP (8 mV), which reach 17.8 mV either side, to a bracket of 0.13 mV on an ideal
+   slicer. A trip point beyond that range is reported at the range's edge (a figure above the
+   specification's 12 mV, said on stderr); such a slicer is measured again at the same codes on
+   the first schedule, for the refine alone (at ff, seed 26's slicer 0 lay beyond it).
+4. A seed with a slicer still more than REFINE (4 mV) off its target is searched once more, by
+   the logic on the same view with that slicer's trim table scaled to what the second (or the
+   wide) measurement gave (refine: a big draw moves the trim's step away from the nominal
+   slicer's, by up to 1.6 times), and the slicers whose codes change are measured a third time
+   as in 3 (their seed's clock buffer then carries only them).
+residual_offset_mv = |trip - target| of the worst of the four slicers, at each bracket's end
+farther from the target, printed once per seed for any offset.
+The cost (about 0.25 CPU-s a slicer and cycle of 125 ps at a 2.5 ps step: each slicer with its
+DAC, next stage and share of a clock buffer is about 85 FinFETs) and what cut it are in
+docs/failures/ci-slicer-bench-cost.md.
 
     python3 benches/slicer.py [--corner tt|ss|ff] [--seeds N] [--cwire C] [--max-step S]   design run
 
-Under the sign-off the seeds are always 1..32 at a largest time step of 2 ps; --seeds N (design
+Under the sign-off the seeds are always 1..32 at a largest time step of 2.5 ps; --seeds N (design
 runs only) takes seeds 1..N, and --seeds 0 the nominal slicer alone (one figure), --max-step S a
-smaller time step (for the time-step check). Without --seeds a design run takes 1..32.
+smaller time step (for the time-step check; minbreak half of it). Without --seeds a design run
+takes 1..32.
 """
 import argparse
 import os
@@ -319,8 +338,8 @@ class Bench:
         return [by_unit[id(u)] for u in units]
 
     def search(self, first, refs0, dac_nom, gain, shift, seeds=None, scale=None, tag="logic"):
-        """{(seed, j): (trim, ref)}: the logic's own search (tb/train_tb.sv in mode slicer, the
-        rtl/ of the project in Icarus), on views of eight seeds each (one seed a DQ), at most
+        """{(seed, j): (trim, ref)}: the logic's own search (tb/train_tb.sv in mode slicer: the
+        slicer calibration command of the rtl/ of the project, in Icarus), on views of eight seeds each (one seed a DQ), at most
         WORKERS runs at once. Each seed's DAC levels are the nominal DAC's, shifted by the seed's
         own level at its first code (from the first operating point), referred to the pad through
         the equaliser's DC gain; its trim table is the nominal slicers' (the first transient),
@@ -356,8 +375,8 @@ class Bench:
         out = {}
         for g, (group, codes) in enumerate(zip(groups, got)):
             if codes["fail"]:
-                print(f"slicer bench: the logic's training on view {g} (seeds {group[0]}..{group[-1]}) ended with its "
-                      "failure flag; its codes are measured as they stand", file=sys.stderr)
+                print(f"slicer bench: the logic's slicer calibration on view {g} (seeds {group[0]}..{group[-1]}) "
+                      "ended with its failure flag; its codes are measured as they stand", file=sys.stderr)
             for k, seed in enumerate(group):
                 for j in range(4):
                     out[(seed, j)] = (codes["trim"][(k, j)], codes["ref"][(k, j)])

@@ -109,8 +109,8 @@ What this part of the release changed, block by block (each with its notes and r
   devices built as parallel devices, each with its own draw, and a 4-bit capacitive trim at the
   integrating nodes; the logic searches each slicer's trim before its reference (rtl/dq_train.sv);
   the slicer bench (benches/slicer.py) runs all 32 seeds' four slicers behind their equalisers on
-  successive-approximation sources in two or three transients a corner. Untrimmed offset sigma at
-  the pad about 21 mV (49 mV before).
+  successive-approximation sources in two or three transients a corner, trimmed by the logic's
+  slicer calibration command. Untrimmed offset sigma at the pad about 18 mV (49 mV before).
 - Model (docs/model.md): the slicers' noise from their own devices (an impulse-sensitivity
   analysis with each device's .noise at its bias, model/noise.py), the strobe path's jitter from
   its own stages, the strobe's duty and phases read once the path has settled, each slicer's own

@@ -200,33 +200,50 @@ single-inverter shift clock of docs/failures/rx-deser-hold.md) were of cells tha
 no longer holds; their figures are not repeatable from it and are left out.
 
 ## The slicers over the mismatch run (row slicer_offset)
-`signoff sim signoff/icdqlink.toml slicer --corner C --out build/so/slicer_C` (the sign-off's
-command bench benches/slicer.py, schematic, the specification's wire load, 2026-12-20), 32 seeds
-at each corner, every FinFET of every slicer, DAC, next-stage flip-flop and clock buffer its own
-delvtrand of sigma vt_sigma = 15 mV (numpy's default_rng(seed)). Every slicer is driven at its
-own pad through its own copy of the receive equaliser (rx_ctle as taken from its own branch:
-900 ohm with 206 fF in series, 3 kohm shunt; DC gain 0.77), so trip points and targets (VDDQ/8,
-3 VDDQ/8) are at the pad. The trims and references are the logic's own search (rtl/, in
-Icarus) on each seed's measured trip point, DAC levels and the nominal slicer's trim table.
+`signoff sim signoff/icdqlink.toml slicer --corner C --out /work/runs/slicer/NAME` (the sign-off's
+command bench benches/slicer.py, schematic, the specification's wire load, 2026-12-20; runs
+tt_2, ss_1 and ff_2, under /work/runs/slicer), 32 seeds at each corner, every FinFET of every slicer, DAC, next-stage
+flip-flop and clock buffer its own delvtrand of sigma vt_sigma = 15 mV (numpy's
+default_rng(seed)). Every slicer is driven at its own pad through its own copy of the receive
+equaliser (rx_ctle as taken from its own branch: 900 ohm with 206 fF in series, 3 kohm shunt;
+DC gain 0.77), so trip points and targets (VDDQ/8, 3 VDDQ/8) are at the pad. The trims and
+references are the logic's own search (rtl/ in Icarus: the slicer calibration command, CMD b6,
+docs/logic.md) on each seed's measured trip point, DAC levels and the nominal slicer's trim
+table.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| residual_offset_mv, worst of 32 seeds (the row: at most 12) | 4.41 | 4.37 | 5.84 |
-| after trim, all 128 slicers: mean / sd / least / greatest (mV, trip - target) | 1.78 / 1.43 / -1.71 / 4.27 | 1.35 / 1.48 / -2.03 / 4.12 | 2.60 / 1.58 / -0.63 / 5.74 |
-| untrimmed (middle trim, nominal reference) at the pad: mean / sd / least / greatest (mV) | -0.2 / 20.8 / -82.8 / 41.9 | 0.2 / 21.3 / -83.9 / 43.2 | -1.5 / 21.8 / -88.1 / 43.6 |
-| trims used (0..15); references low / high | 2..15; 10..23 / 35..42 | 3..15; 9..23 / 35..43 | 2..15; 10..23 / 36..43 |
-| seeds searched again (refine), of 32 | 23 (32 slicers) | 13 (16 slicers) | 22 (39 slicers) |
-| nominal trim table at the pad, code 0 / 15 against 8, low and high threshold (mV) | -47.6 / +22.3, -38.2 / +15.5 | -54.9 / +22.4, -44.9 / +19.7 | -41.8 / +19.4, -32.9 / +15.4 |
-| ngspice CPU of the run (minutes), wall | 24.1, about 16 min | 21.8, about 16 min | 27.1, about 16 min |
+| residual_offset_mv, worst of 32 seeds (the row: at most 12) | 3.904 (seed 9) | 4.004 (seed 2) | 4.396 (seed 26) |
+| after trim, all 128 slicers: mean / sd / least / greatest (mV, trip - target) | 0.83 / 1.51 / -2.57 / 3.88 | 0.99 / 1.43 / -2.47 / 3.97 | 1.32 / 1.40 / -4.17 / 3.88 |
+| untrimmed (middle trim, nominal reference) at the pad: mean / sd / least / greatest (mV) | 1.6 / 18.2 / -70.7 / 39.8 | 1.8 / 18.5 / -71.2 / 41.5 | 0.6 / 18.8 / -70.9 / 38.2 |
+| trims used (0..15); references low / high | 2..15; 12..23 / 39..46 | 2..15; 12..24 / 39..47 | 2..15; 12..24 / 39..47 |
+| slicers searched again (refine), of 128 | 5 | 7 | 7 (1 of them first measured wide) |
+| brackets after trim wider than 0.5 mV (judged at their far end), of 128; widest | 1; 0.74 mV | 1; 0.68 mV | 9; 1.87 mV |
+| nominal trim table at the pad, code 0 / 15 against 8, low and high threshold (mV) | -43.4 / +19.2, -33.5 / +14.2 | -48.6 / +21.2, -38.7 / +17.0 | -34.7 / +15.3, -28.6 / +12.4 |
+| the logic's calibration on the bench's views (word clocks, 4 views and the refine's) | 1,463 to 1,555 | 1,463 to 1,578 | 1,463 to 1,578 |
+| ngspice CPU of the run (minutes); whole command, user + sys (minutes); wall | 16.0; 17.0; 9:15 | 12.4; 13.4; 7:16 | 16.1; 17.2; 9:35 |
+| before (the bench at 9ce4fe5, same command, 2026-12-20): ngspice CPU (minutes), wall | 24.1, about 16 min | 21.8, about 16 min | 27.1, about 16 min |
 
-The untrimmed offsets are input-referred at the pad: divided by the equaliser's DC gain (0.77)
-they are the slicer's own, an sd of about 16 mV at ss against 49 mV of the release-0.2 slicer
+The CPU figures are single runs on this machine while other work ran on it (load average 7 to
+9 on 8 cores during tt_2 and ss_1), so they move by tens of per cent from run to run: a deck of
+the nominal slicers (18 slicers, 11 cycles) cost 0.25 CPU-s a slicer-cycle beside one other run,
+and the whole of tt_2 came to 0.34. The wide measurement (below) ran at ff only; at tt and ss no
+trip point after trim lay beyond the second transient's range, so those runs (made at the commit
+before it) are what the bench as it stands gives. The first ff run of this method, without it
+(ff_1, the same day), missed the row: seed 26's slicer 0 (63 mV below its target untrimmed, at
+trim 15) lay beyond that range after the search, a bound of 17.83 mV, and so was not refined;
+measured wide it was refined on a trim table scaled by 2.52 and ended 4.17 mV below its target.
+
+The untrimmed offsets are input-referred at the pad: times the equaliser's DC gain (0.77)
+they are the slicer's own, an sd of about 14 mV at ss against 49 mV of the release-0.2 slicer
 alone at tt (one device for each matched transistor). The largest draws need the trim: at ss,
-seed 29's slicer 0 sat 84 mV below its target untrimmed, beyond the reference DAC's room at the
-low threshold (about 60 mV at the pad), and ended 3.0 mV from it at trim 15 and reference 25.
-Seeds with a slicer more than 4 mV off after the first search are searched again on that
-slicer's trim table scaled to the measurement (docs/failures/rx-slicer-bench-refine.md); at ss
-before that step the worst seed was 14.4 mV (seed 26).
+seed 29's slicer 0 sat 71 mV below its target untrimmed, beyond the reference DAC's room at the
+low threshold (about 60 mV at the pad), and ended 0.98 mV from it at trim 15 and reference 24.
+(The table of the first runs of this bench gave -82.8 mV as tt's least untrimmed offset; the
+bench as it stood at 9ce4fe5, rerun on seed 29 alone at tt on these cells, gives -69.9 mV for
+that slicer, against -70.7 here, so those first figures were not of the cells as they stand.)
+Slicers more than 4 mV off after the first search are searched again on their trim table scaled
+to the measurement (docs/failures/rx-slicer-bench-refine.md).
 
 In the lane the slicers run at trim code 8, the middle code: the lane's codes are the logic's on
 the model (benches/lane.py), and the model's view carries no trim table (its nominal slicer has
@@ -240,18 +257,30 @@ transient. The model's sampling aperture of the new slicer at ss is 5.01 ps (20 
 stage log), against about 2.8 ps of the release-0.2 slicer at tt (docs/model.md); benches/
 slicer_timing.py was not re-run for it.
 
-Method (benches/slicer.py's comment): one transient holds every slicer of the corner's seeds
-(split over two ngspice processes), each on its own successive-approximation source behind
-25 ohm, servoed so that the equaliser's output settles within a few ps of each step; a second,
-unloaded copy of rx_ctle on the same pad gives the settled pad level that each decision is
-about. 8 decisions (96 mV down to 1.6 mV by a radix of 1.8) before the search, 12 (to 0.15 mV)
-after it; the trip point is the midpoint of the narrowest bracket of levels decided 0 and 1
-(icdqlink.rx.sar_trip), and a bracket wider than 0.5 mV (decisions that disagree over a span,
-up to 1.4 mV at ss and 1.6 mV at ff) is judged at its end farther from the target. The first
-transient's 1.6 mV resolution is that of the trim table as well (at tt the high slicer's lowest
-bit did not show in it), which the search afterwards corrects by the measurement (refine). The logic's search is
-tb/train_tb.sv in mode slicer on a view of eight seeds (one a DQ) whose eyes are centred on the
-targets, 16 mV either side (docs/failures/rx-slicer-view-wide-eye.md).
+Method (benches/slicer.py's comment). Each slicer has its own successive-approximation source
+behind 25 ohm, servoed so that the equaliser's output settles within a few ps of each step; a
+second, unloaded copy of rx_ctle on the same pad gives the settled pad level that each decision
+is about. The trip point is the midpoint of the narrowest bracket of levels decided 0 and 1
+(icdqlink.rx.sar_trip), and a bracket wider than 0.5 mV (decisions that disagree over a span)
+is judged at its end farther from the target. Three transients, each split over two ngspice
+processes:
+1. Every slicer at its nominal reference and the middle trim code, and the nominal slicers at
+   trim codes 0, 2, ..., 14 and 15 (the trim table): 8 decisions from 48 mV by a radix of 1.8,
+   so that the steps reach 106 mV either side of the target (the largest untrimmed offset is
+   71 mV) to a bracket of 1.4 mV, which is all the search needs.
+2. After the logic's search, every slicer at its codes: 9 decisions from 8 mV, starting at the
+   target: the steps reach 17.8 mV either side (a trip point beyond them is reported at the
+   range's edge, a figure above the specification's 12 mV, and said on stderr), to a bracket of
+   0.13 mV on an ideal slicer (0.5 mV or finer for all but one of the 128 at tt and ss). A slicer
+   beyond that range is measured again at the same codes on the first schedule, for the refine
+   alone.
+3. The slicers whose codes the refine search changed, as in 2.
+Each transient ends once the last odd-phase decision is read. The steps' rates are behavioural
+functions of time (no breakpoints); the bench pair's pulses keep theirs; the largest step is
+2.5 ps. The logic's search is tb/train_tb.sv in mode slicer (the slicer calibration command) on a
+view of eight seeds (one a DQ) whose eyes are centred on the targets, 16 mV either side
+(docs/failures/rx-slicer-view-wide-eye.md). The cost, its causes and what cut it:
+docs/failures/ci-slicer-bench-cost.md.
 
 ## Hand-off margins
 The same bench prints the set-up and hold of every hand-off inside dq_rx (icdqlink.rx.
@@ -302,28 +331,26 @@ after the first rising edge of ck8 that follows ck2's, ff to ss with 0.3 fF), an
 rest of it; each output is a 3+2-fin inverter. (The gate loads are the cells' estimates.)
 
 ## Not run, or not met
-- The slicer bench costs about 25 CPU-minutes a corner (ngspice and Icarus) and about 16 minutes
-  of wall time with two processes, far above the 3 CPU-minutes aimed at: each slicer with its
-  DAC, flip-flop and share of a clock buffer is about 80 FinFETs, evaluated some 4,000 times in
-  a 1.8 ns transient. With the fault's rerun at every corner it adds about 150 CPU-minutes to CI,
-  more with the fault (below).
-- Not run for the trimmed slicer: the time-step check of the slicer bench (its transients at a
-  largest step of 2 ps; `--max-step 1e-12` is the design-run option for it), benches/
-  slicer_timing.py and benches/rx_padcap.py (their figures above are of the release-0.2 slicer);
-  its speed was checked only by the lane at ss (0 errors, above) and the model's aperture.
-- The slicer fault (tests/faults/circuit_slicer_trim_msb.patch: the top trim bit's capacitor and
-  its balancing twin on each other's node) makes the trim table jump by +46 to +64 mV below the
-  middle code; on it the logic's training finds no window (the low slicers cannot reach their
-  eyes), so its scan runs through the fine pass (about 56,000 word clocks in Icarus, some 7
-  minutes a view) before it ends with its failure flag, and the bench measures the codes it left.
-  Checked by a design run on a patched copy (`python3 benches/slicer.py --corner tt --seeds 4`,
-  2026-12-20): residual_offset_mv = 208.6, 212.3, 207.9 and 209.2 mV for seeds 1 to 4 (after the
-  refine step; some trip points beyond the source's range, so those figures are bounds; 4.7
-  ngspice CPU-minutes and two trainings of about 7 minutes each in Icarus), far above the
-  specification's 12 mV: the fault is caught by this bench. It is not among the sign-off's
-  faults yet: in the first CI run with it (main at cc540af) its rerun at ss was still in the
-  logic's trainings after more than 10 minutes each, which would take the CI past its 120
-  minutes; it returns with a shorter slicer bench (signoff/pending, fault_slicer_trim).
+- The slicer bench costs 12.4 to 16.1 ngspice CPU-minutes a corner (above; 21.8 to 27.1 before)
+  and 7 to 10 minutes of wall time with two processes, still above the 5 CPU-minutes aimed at
+  (signoff/pending, slicer_bench_cost): its two measurements of 128 slicers take 9.6 and 10.6
+  cycles of 125 ps each (8 and 9 decisions, a cycle to settle and the odd phase's half), and a
+  slicer with its DAC, flip-flop and share of a clock buffer (about 85 FinFETs) costs about 0.25
+  CPU-s a cycle at the 2.5 ps step on this machine, more when it is loaded. Its fault's rerun at
+  each corner costs about as much again (below).
+- Time step (schematic, ss, 2026-12-20): `python3 benches/slicer.py --corner ss --max-step
+  1.25e-12` (a design run: the design header, which differs from the sign-off's only by its
+  `.option seed`, and minbreak 0.625 ps; 20.3 ngspice CPU-minutes, 11:14 wall) against ss_1 at
+  2.5 ps: the worst residual went from 4.004 to 4.145 mV (seed 2 both times), 0.14 mV against a
+  margin of 8.0 mV to the specification's 12 mV. The 106 slicers that the search set to the same
+  codes in both runs moved by 0.000 mV on average and by at most 0.49 mV; on 15 seeds the search
+  chose a code or two otherwise (its inputs, the first transient's trip points, moved by a
+  fraction of its 1.4 mV bracket), which moved those seeds' figures by up to 3.5 mV, every one
+  still at most 4.15 mV. The bench's earlier 2 ps step was not checked this way.
+- Not run for the trimmed slicer: benches/slicer_timing.py and benches/rx_padcap.py (their
+  figures above are of the release-0.2 slicer); its speed was checked only by the lane at ss (0
+  errors, above) and the model's aperture.
+- FAULT_CHECK
 - Not measured by any bench: the kickback of the slicers into the pad and into their DACs, the
   DAC's settling after a code change (its time constant of 1 ns is the design's figure), the
   slicers' noise and aperture. At doubled wire load only benches/rx_pattern.py has been run
