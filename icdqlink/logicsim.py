@@ -14,9 +14,10 @@ Returns {"zq_a": n, "zq_b": n, "zq_c": n, "zq_d": n, "zq_fail": 0|1} and, in mod
 "ref": [r0, r1, r2, r3], "trim": [t0, t1, t2, t3], "delay": n, "idle_exit_words": n.
 
 run_slicer(view_path, folder, ref_low, ref_high) runs the same image in mode slicer (the
-references written by the host, then the training's trim and reference search, no ZQ) and
+references written by the host, then the slicer calibration command: the trims and the
+references at the present delay, no ZQ, no delay scan) and
 parses its codes file, ref K S N and trim K S N for the eight DQs K, delay N and fail 0|1 (the
-training's failure flag; its codes stand either way): returns {"ref": {(k, s): n},
+calibration's failure flag; its codes stand either way): returns {"ref": {(k, s): n},
 "trim": {(k, s): n}, "delay": n, "fail": 0|1}, with the same refusals. Raises SpiceError when a tool is
 missing, the compile or the run fails (a non-zero exit, an ERROR or FATAL line in its output,
 a run past its bound) or writes no codes file; ValueError when the codes file misses a record,

@@ -191,14 +191,13 @@ figure to its row; its last line is the verdict, and only SIGNOFF PASS is signed
 OPEN means that every row that failed stands in `signoff/pending`, the list of what is not met
 or not built yet, each with its reason. The project writes no check of its own for what
 `signoff` checks. Its faults: a logic slip (ZQ step B searching with the polarity of C and D)
-caught by the logic bench, and two circuit slips in blocks the model reads (the reference DAC's
+caught by the logic bench; two circuit slips in blocks the model reads (the reference DAC's
 decoupling capacitor 50p for 50f; the strobe receiver's self-bias resistors 10Meg for 10k, which
 keep the strobe from restarting within the model's strobe run) caught by the model bench's
-idle_exit_word_clocks. A slip in the slicer's trim (its top bit's capacitor and its balancing
-twin on each other's integrating node, tests/faults/circuit_slicer_trim_msb.patch) is caught by
-a design run of the slicer bench (208 to 212 mV at tt, docs/receive.md) but is not among the
-sign-off's faults: its rerun at three corners would take the CI past 120 minutes
-(signoff/pending, fault_slicer_trim).
+idle_exit_word_clocks, and a slip in the slicer's trim (its top bit's capacitor and its
+balancing twin on each other's integrating node) caught by the slicer bench's residual offset
+(18.1 mV against 12 at ss on a patched copy, docs/receive.md); the bench's search is the logic's
+slicer calibration command, which ends in seconds on the fault's copy.
 
 ## What is where
 

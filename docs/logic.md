@@ -136,9 +136,10 @@ reference and sets fail. No lock, no checker, no delay sweep: it ends within 16 
 measurements (at most 1,800 word clocks) whether it finds the eyes or not, where a training on
 eyes that its references cannot reach runs its whole scan (fine pass included: about 56,000
 word clocks) before its failure flag. The slicer bench's search uses it (tb/train_tb.sv, mode
-slicer): on the bench's views it took 1,463 to 1,555 word clocks (the first design run with it,
-`signoff sim signoff/icdqlink.toml slicer --corner tt`, 2026-12-20), against 4,503 for the
-training it replaced there. tests/test_slicer_calibration.py runs it in Icarus on two views
+slicer): on the bench's views it took 1,463 to 1,578 word clocks at tt, ss and ff, and 1,532
+to 1,670 on the slicer trim fault's patched copy at ss, where it ended with its failure flag on
+three views of four (`signoff sim signoff/icdqlink.toml slicer --corner C`, 2026-12-20), against
+4,503 at tt for the training it replaced there and some 56,000 on the fault's copy. tests/test_slicer_calibration.py runs it in Icarus on two views
 (icdqlink.rx.slicer_view): 32 slicers of both signs of offset and unequal trim steps, whose trims
 and references must equal an exact search worked out in the test, and a trim that jumps by
 100 mV below its middle code (the kind of table the slicer trim fault makes), on which it must

@@ -200,9 +200,9 @@ single-inverter shift clock of docs/failures/rx-deser-hold.md) were of cells tha
 no longer holds; their figures are not repeatable from it and are left out.
 
 ## The slicers over the mismatch run (row slicer_offset)
-`signoff sim signoff/icdqlink.toml slicer --corner C --out /work/runs/slicer/NAME` (the sign-off's
-command bench benches/slicer.py, schematic, the specification's wire load, 2026-12-20; runs
-tt_2, ss_1 and ff_2, under /work/runs/slicer), 32 seeds at each corner, every FinFET of every slicer, DAC, next-stage
+`signoff sim signoff/icdqlink.toml slicer --corner C --out DIR` (the sign-off's command bench
+benches/slicer.py, schematic, the specification's wire load, 2026-12-20; run folders tt_2, ss_1
+and ff_2, kept outside the repository), 32 seeds at each corner, every FinFET of every slicer, DAC, next-stage
 flip-flop and clock buffer its own delvtrand of sigma vt_sigma = 15 mV (numpy's
 default_rng(seed)). Every slicer is driven at its own pad through its own copy of the receive
 equaliser (rx_ctle as taken from its own branch: 900 ohm with 206 fF in series, 3 kohm shunt;
@@ -222,7 +222,7 @@ table.
 | nominal trim table at the pad, code 0 / 15 against 8, low and high threshold (mV) | -43.4 / +19.2, -33.5 / +14.2 | -48.6 / +21.2, -38.7 / +17.0 | -34.7 / +15.3, -28.6 / +12.4 |
 | the logic's calibration on the bench's views (word clocks, 4 views and the refine's) | 1,463 to 1,555 | 1,463 to 1,578 | 1,463 to 1,578 |
 | ngspice CPU of the run (minutes); whole command, user + sys (minutes); wall | 16.0; 17.0; 9:15 | 12.4; 13.4; 7:16 | 16.1; 17.2; 9:35 |
-| before (the bench at 9ce4fe5, same command, 2026-12-20): ngspice CPU (minutes), wall | 24.1, about 16 min | 21.8, about 16 min | 27.1, about 16 min |
+| before, the bench as it was (same command, 2026-12-20; docs/failures/ci-slicer-bench-cost.md): ngspice CPU (minutes), wall | 24.1, about 16 min | 21.8, about 16 min | 27.1, about 16 min |
 
 The CPU figures are single runs on this machine while other work ran on it (load average 7 to
 9 on 8 cores during tt_2 and ss_1), so they move by tens of per cent from run to run: a deck of
@@ -350,7 +350,28 @@ rest of it; each output is a 3+2-fin inverter. (The gate loads are the cells' es
 - Not run for the trimmed slicer: benches/slicer_timing.py and benches/rx_padcap.py (their
   figures above are of the release-0.2 slicer); its speed was checked only by the lane at ss (0
   errors, above) and the model's aperture.
-- FAULT_CHECK
+- The slicer fault (tests/faults/circuit_slicer_trim_msb.patch: the top trim bit's capacitor and
+  its balancing twin on each other's node) makes the trim table jump by +36 to +64 mV below the
+  middle code (the nominal table on the patched copy at ss: +46.0 at code 0 and +64.4 at code 7
+  against code 8 for the low threshold, +35.9 and +52.6 for the high). It is among the
+  sign-off's faults again ([[fault]] circuit_slicer_trim_msb, fails spec:slicer_offset). Checked
+  on a patched copy of this branch (the patch applied to a copy, `make netlist`, `signoff sim
+  signoff/icdqlink.toml slicer --corner ss`, schematic, 2026-12-20, run folder fault_ss_2): the
+  row missed, 18.112 mV against 12, 24 of the 32 seeds above 12 mV (3.06 to 18.11 mV; 17 slicers
+  beyond the second transient's range, whose figures are bounds). The logic's calibration ended
+  with its failure flag on every view but one (1,532 to 1,670 word clocks each, seconds in
+  Icarus; the training it replaced ran its whole scan, some 7 minutes a view); 14 slicers were
+  measured wide and 68 searched again. The rerun cost 16.1 ngspice CPU-minutes, 17.8 CPU-minutes
+  in all (user + sys) and 9:52 of wall time at ss. FAULT_FF
+  Before the wide measurement was added (fault_ss, the same copy at the commit before it), the
+  same corner gave 18.133 mV, 24 seeds above 12 mV, 9:32 of wall time. With the training in
+  place of the calibration (the bench before this change, `python3 benches/slicer.py --corner tt
+  --seeds 4` on a patched copy) its residuals were 208 to 212 mV: the training's scan left the
+  codes where its fine pass ended. The calibration leaves a low slicer whose trim lands on the
+  jumped half either at the bottom of its reference (codes 0 and 1, 8.1 to 16.0 mV above its
+  target: the run of codes in band that it centres the slicer on is cut short by the DAC's end)
+  or, with no code in band, at the host's reference (beyond the 17.8 mV range: a bound). The
+  fault's figure is smaller than it was, and still fails the row.
 - Not measured by any bench: the kickback of the slicers into the pad and into their DACs, the
   DAC's settling after a code change (its time constant of 1 ns is the design's figure), the
   slicers' noise and aperture. At doubled wire load only benches/rx_pattern.py has been run

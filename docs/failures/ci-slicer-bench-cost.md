@@ -46,9 +46,24 @@ source: 46.5 against 48.8 CPU-s).
   the eyes or not (1,463 to 1,555 on the bench's tt views, against 4,503 for the training), so
   that on the fault's copy the search ends in seconds.
 
-**Result.** See docs/receive.md, section "The slicers over the mismatch run", for the figures
-and CPU of each corner and of the fault's rerun. The bench is still above the 5 ngspice
-CPU-minutes a corner aimed at (signoff/pending, slicer_bench_cost): two measurements of 128
-slicers of at least 9 to 10 cycles each, at about 0.25 CPU-s a slicer-cycle, are about 10 CPU-
-minutes before any refine, and the cycle's cost is set by the devices of the circuit that the
-specification's row names (the slicers with their reference DACs, clock buffers and next stages).
+**Result.** `signoff sim signoff/icdqlink.toml slicer --corner C` (schematic, 2026-12-20, on a
+loaded machine): 16.0, 12.4 and 16.1 ngspice CPU-minutes at tt, ss and ff (17.0, 13.4 and 17.2
+for the whole command, Icarus and Python included), 9:15, 7:16 and 9:35 of wall time, against
+24.1, 21.8 and 27.1 before; the worst residuals 3.904, 4.004 and 4.396 mV (docs/receive.md,
+section "The slicers over the mismatch run"). The fault's rerun on a patched copy at ss: 16.1
+ngspice CPU-minutes, 9:52 wall, its calibrations seconds each; it is among the sign-off's faults
+again. A first ff run of the shorter schedule left one slicer beyond the after-trim range and
+unrefined (17.83 mV, the row missed): such a slicer is now measured again on the wide schedule
+before the refine.
+
+**Still open.** The bench is above the 5 ngspice CPU-minutes a corner aimed at (signoff/pending,
+slicer_bench_cost): two measurements of 128 slicers of 9.6 and 10.6 cycles each, at about 0.25
+CPU-s a slicer-cycle, are about 10 CPU-minutes before any refine, and the cycle's cost is set by
+the devices of the circuit that the specification's row names (the slicers with their reference
+DACs, clock buffers and next stages). Tried and not taken: a largest step of 3 ps with smooth
+clocks (collapsed at a lightly loaded clock buffer) and 4 or 5 ps with pulses (collapsed at the
+first clock edge, with 20 ps edges too, and with `.options xmu` 0.45 and 0.4, which ngspice
+took without a warning); gear with smooth clocks at 3 ps (collapsed, node lo); reltol 2e-3 (10 % fewer iterations, not worth a looser tolerance). Not tried: a radix of 2
+(one decision fewer in each schedule, no room to recover from a decision on an unsettled level),
+a first transient without the DACs' transistors (its trip points only feed the search), and
+starting the first decision one cycle sooner.
