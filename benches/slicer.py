@@ -102,8 +102,7 @@ RAMP = (82e-12, 92e-12)        # the target level's ramp, after the evaluating e
 SERVO = 4e-12                  # the pad source's servo time constant
 TOL = 0.5e-3                   # a bracket after trim wider than this is said on stderr (its far end is judged)
 OUT_STEP = 2.5e-12             # output grid (linearize)
-MAX_STEP = 2.5e-12             # the transients' largest step (3 ps ran, 4 ps collapsed at a clock buffer)
-MINBREAK = 1.25e-12
+MAX_STEP = 2.5e-12             # the transients' largest step, minbreak half of it (3 ps ran, 4 ps collapsed)
 WORKERS = 2                    # ngspice processes at once
 TABLE_SLICERS = (0, 2)         # the nominal trim table's slicers: 0 for the low threshold, 2 for the high
 
@@ -225,7 +224,7 @@ class Bench:
         lines += [".endc", ".end"]
         return "\n".join(lines) + "\n"
 
-    def tran_deck(self, units, name, first, last):
+    def tran_deck(self, units, name, first, last, max_step=None):
         """One transient: every unit's slicer on its own successive-approximation source. The
         steps' rates are behavioural functions of time, which set no breakpoints (each source
         corner restarts the integration at a small step: a pwl source of the rates set 16 a
@@ -280,7 +279,8 @@ class Bench:
                           f"v(e{k})={u.start * self.gain:.7f} "
                           f"v(vr{k})={self.dac_at(u):.7f}"]
         probes = " ".join(f"v(e{k}) v(q{k})" for k in range(len(units)))
-        lines += [f".options minbreak={MINBREAK:.1e}", f".tran {OUT_STEP:.3e} {tstop:.5e} 0 {MAX_STEP:.3e} uic", ".control", "run",
+        step = MAX_STEP if max_step is None else max_step
+        lines += [f".options minbreak={step / 2:.3e}", f".tran {OUT_STEP:.3e} {tstop:.5e} 0 {step:.3e} uic", ".control", "run",
                   "linearize", "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.sar.txt {probes}", ".endc", ".end"]
         return "\n".join(lines) + "\n", tstop
 
@@ -400,7 +400,18 @@ class Bench:
 
     def transient(self, units, name, first, last):
         deck, tstop = self.tran_deck(units, name, first, last)
-        self._run(deck, name)
+        try:
+            self._run(deck, name)
+        except spice.SpiceError as e:
+            # a step collapse ("Timestep too small") is run again once at half the largest step,
+            # which the bench's time-step check holds to (docs/receive.md); any other failure,
+            # or a second collapse, stands
+            if "Timestep too small" not in str(e):
+                raise
+            print(f"slicer bench: {name}: the step collapsed at {1e12 * MAX_STEP:g} ps ({str(e)[-120:]}); "
+                  f"run again at {0.5e12 * MAX_STEP:g} ps", file=sys.stderr)
+            deck, tstop = self.tran_deck(units, name, first, last, MAX_STEP / 2)
+            self._run(deck, name)
         names = [f"v(e{k})" for k in range(len(units))] + [f"v(q{k})" for k in range(len(units))]
         data = spice.read_wrdata(self.ctx.folder / f"{name}.sar.txt", names)
         t = data["time"]
@@ -611,14 +622,14 @@ def main():
     parser.add_argument("--max-step", type=float, help="design runs: the transients' largest time step (s)")
     args, _ = parser.parse_known_args()
     signoff = "SIGNOFF_HEADER" in os.environ
-    global MAX_STEP, MINBREAK
+    global MAX_STEP
     try:
         if signoff and (args.seeds is not None or args.max_step is not None):
             raise spice.SpiceError("--seeds and --max-step are for design runs: the sign-off always runs seeds 1..32")
         if args.max_step is not None:
             if not 0.1e-12 <= args.max_step <= MAX_STEP:
                 raise spice.SpiceError(f"--max-step must lie in [0.1, {1e12 * MAX_STEP:g}] ps")
-            MAX_STEP, MINBREAK = args.max_step, args.max_step / 2
+            MAX_STEP = args.max_step
         n = SEEDS if signoff or args.seeds is None else args.seeds
         sigma = float(os.environ["SIGNOFF_VT_SIGMA"]) if signoff else 0.015
         ctx = rxdeck.Context("slicer")

@@ -17,8 +17,8 @@
 //                    dq_train) (pulses, read 0)
 //   0x01 CFG     RW  b0 transmit PRBS7 on, b1 count errors (reset 11)
 //   0x02 STATUS  R   b0 ZQ busy, b1 ZQ done, b2 ZQ fail, b3 ZQ time-out, b4 training busy,
-//                    b5 training done, b6 training fail (b4..b6 also for a slicer calibration), b7 idle, b8 idle exit counting,
-//                    b9 idle exit done
+//                    b5 training done, b6 training fail (b4..b6 also for a slicer calibration),
+//                    b7 idle, b8 idle exit counting, b9 idle exit done
 //   0x03 ZQ_CA   RW  [4:0] zq_c, [12:8] zq_a (reset 16, 16)
 //   0x04 ZQ_DB   RW  [4:0] zq_d, [12:8] zq_b (reset 16, 16)
 //   0x05 DELAY   RW  [5:0] strobe delay code (reset 32)
@@ -32,8 +32,9 @@
 //   0x28+k  TRIM RW  DQ k: [3:0] slicer 0, [7:4] slicer 1, [11:8] slicer 2, [15:12] slicer 3
 //                    (each slicer's own trim; reset 8, the middle code)
 // A write to a code register while the ZQ sequencer or the training runs is ignored.
-// Commands: ZQ, training and slicer calibration start only when neither runs and the byte is not idle; idle
-// entry only when neither runs; idle exit only when idle.
+// Commands: ZQ, training and slicer calibration start only when neither the ZQ sequencer nor the
+// training runs and the byte is not idle (b1 with b6 starts the training alone); idle entry only
+// when neither runs; idle exit only when idle.
 // Idle: entry holds every code (nothing writes them) and stops the transmitters (low level)
 // and the checkers; exit restarts the transmitters on the held codes, restarts every word
 // alignment hunt, and counts word clocks until all eight DQs are locked and error-free.

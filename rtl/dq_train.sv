@@ -55,7 +55,8 @@
 // scan ends once every slicer's count has gone under its band); each slicer's reference is set
 // to the middle of its first run of codes in band, (first + last + 1)/2, and a slicer with no
 // code in band keeps its reference and sets fail. No lock, no delay sweep, no checker: it ends
-// within 16 + 64 density measurements (at most 1,800 word clocks) whether it finds the eyes or not.
+// within 16 + 64 density measurements (at most 1,860 word clocks: 23 a measurement, and 7 twice)
+// whether it finds the eyes or not.
 // Codes are written through the code registers (delay_we, ref_we_all during the sweeps,
 // ref_we_each with ref_wd at the end of one), so each one read back is the one in force.
 module dq_train #(

@@ -347,3 +347,59 @@ def test_a_trip_beyond_the_range_after_trim_is_refined_on_the_wide_measurement()
     # a wide measurement beyond its own range refines nothing
     wide[(4, 2)] = (0.0813, math.inf, False)
     assert set(bench.refine(units, trips, first, b, 0.77, shift, 8, wide)[0]) == {(4, 0)}
+
+
+def _one_unit_bench(tmp_path, runs):
+    b = bench.Bench(Ctx(tmp_path), [3], 0.015)
+    b.gain = 0.77
+    b.levels = {3: [0.047, 0.048, 0.144, 0.145]}
+    b.refs_op = {3: [12, 12, 37, 37]}
+
+    def fake_run(deck, name):
+        runs.append(re.search(r"^\.tran \S+ \S+ 0 (\S+) uic$", deck, re.M).group(1))
+        if runs.error and (len(runs) == 1 or runs.always):
+            raise bench.spice.SpiceError(runs.error)
+        t = np.arange(0.0, bench.run_length() + 1e-12, 2.5e-12)
+        # the pad held at the target and q low throughout: every decision 0
+        with open(tmp_path / f"{name}.sar.txt", "w") as f:
+            f.write("time v(e0) v(q0)\n")
+            for x in t:
+                f.write(f"{x:.6e} {0.0625 * 0.77:.6e} {0.0:.6e}\n")
+        return ""
+    b._run = fake_run
+    return b
+
+
+class Runs(list):
+    error = None
+    always = False
+
+
+def test_a_step_collapse_is_run_again_once_at_half_the_step(tmp_path, capsys):
+    runs = Runs()
+    runs.error = "slicer_sar2_0: ngspice failed (exit 1): doAnalyses: TRAN:  Timestep too small; time = 5.9e-11"
+    b = _one_unit_bench(tmp_path, runs)
+    u = bench.Unit(3, 0, 8, 12, 0.0625, 0.0625)
+    trips = b.transient([u], "x", bench.FIRST_STEP, bench.LAST_STEP)
+    assert runs == [f"{bench.MAX_STEP:.3e}", f"{bench.MAX_STEP / 2:.3e}"]
+    assert "run again at" in capsys.readouterr().err
+    # every decision 0 at the target: beyond the levels tried, the bound at the greatest level
+    assert trips[0][2] is False
+
+
+def test_any_other_failure_is_not_run_again(tmp_path):
+    runs = Runs()
+    runs.error = "slicer_sar2_0: ngspice failed (exit 1): singular matrix"
+    b = _one_unit_bench(tmp_path, runs)
+    with pytest.raises(bench.spice.SpiceError):
+        b.transient([bench.Unit(3, 0, 8, 12, 0.0625, 0.0625)], "x", bench.FIRST_STEP, bench.LAST_STEP)
+    assert runs == [f"{bench.MAX_STEP:.3e}"]
+
+
+def test_a_second_step_collapse_stands(tmp_path):
+    runs = Runs()
+    runs.error, runs.always = "x: ngspice failed (exit 1): doAnalyses: TRAN:  Timestep too small; time = 1e-10", True
+    b = _one_unit_bench(tmp_path, runs)
+    with pytest.raises(bench.spice.SpiceError):
+        b.transient([bench.Unit(3, 0, 8, 12, 0.0625, 0.0625)], "x", bench.FIRST_STEP, bench.LAST_STEP)
+    assert runs == [f"{bench.MAX_STEP:.3e}", f"{bench.MAX_STEP / 2:.3e}"]

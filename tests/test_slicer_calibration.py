@@ -86,7 +86,7 @@ def test_calibration_finds_each_slicers_trim_and_reference(folder):
     codes, took = calibrate(folder, "good", ROWS)
     assert codes["fail"] == 0
     assert codes["delay"] == 32                    # the reset delay: the calibration leaves it
-    assert took <= 16 * 22 + 64 * 22 + 40          # 16 trim and at most 64 reference measurements
+    assert took <= 16 * 23 + 64 * 23 + 20          # 16 trim and at most 64 reference measurements
     for k, row in enumerate(ROWS):
         for s, sl in enumerate(row):
             t, r, found = expected(sl["trip"], sl["trim"], CODES[s], TARGETS[s])
@@ -108,7 +108,7 @@ def test_calibration_on_a_trim_that_jumps_ends_at_once_with_its_failure_flag(fol
     rows = [dq((0.011, 0.0085, 0.002, -0.004), (1.0, 1.0, 1.0, 1.0), jump=0.100)] * 8
     codes, took = calibrate(folder, "jump", rows)
     assert codes["fail"] == 1
-    assert took <= 16 * 22 + 64 * 22 + 40
+    assert took <= 16 * 23 + 64 * 23 + 20
     for k in range(8):
         for s in range(4):
             sl = rows[k][s]

@@ -133,7 +133,7 @@ from its strobe training: step 0 as above, then one scan by ones-density at the 
 every slicer's count has gone under its band; each slicer's reference goes to the middle of its
 first run of codes in band, (first + last + 1)/2, and a slicer with no code in band keeps its
 reference and sets fail. No lock, no checker, no delay sweep: it ends within 16 + 64 density
-measurements (at most 1,800 word clocks) whether it finds the eyes or not, where a training on
+measurements (at most 1,860 word clocks, 23 a measurement) whether it finds the eyes or not, where a training on
 eyes that its references cannot reach runs its whole scan (fine pass included: about 56,000
 word clocks) before its failure flag. The slicer bench's search uses it (tb/train_tb.sv, mode
 slicer): on the bench's views it took 1,463 to 1,578 word clocks at tt, ss and ff, and 1,532

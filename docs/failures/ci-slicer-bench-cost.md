@@ -42,7 +42,7 @@ source: 46.5 against 48.8 CPU-s).
   the same deck (node ck8b_0) and 3 ps ran.
 - In the logic, a slicer calibration command (CMD b6, docs/logic.md) runs the trims and a
   reference scan by ones-density at the present delay, without the lock, the delay scan or the
-  checker sweeps; the bench's search uses it. It ends within 1,800 word clocks whether it finds
+  checker sweeps; the bench's search uses it. It ends within 1,860 word clocks whether it finds
   the eyes or not (1,463 to 1,555 on the bench's tt views, against 4,503 for the training), so
   that on the fault's copy the search ends in seconds.
 
