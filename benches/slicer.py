@@ -2,8 +2,9 @@
 """slicer bench: the four slicers of a receive half over the mismatch run, trimmed by the logic's
 search, and their residual offset at the pad.
 
-Each transient's slicers are split over two decks run at once, each seed whole. For each seed (1 to 32 under the sign-off) and each
-of the four slicers (0 low even, 1 low odd, 2 high even, 3 high odd) the deck has its own copy of
+Each transient's slicers are split over two decks run at once, each seed whole. For each seed
+(1 to 32 under the sign-off) and each of the four slicers (0 low even, 1 low odd, 2 high even,
+3 high odd) the deck has its own copy of
 strongarm, of refdac6 (its reference, on inn) and of tspc_dff (its next stage on q, on the shift
 clock ckd for the even slicers and the retiming clock ckr for the odd ones, as in dq_rx), and each
 seed its own copy of rx_ckbuf (the receive clock buffers, from one bench 8 GHz pair behind 50 ohm
@@ -34,7 +35,9 @@ recover from a decision taken on a level that had not settled. The trip point is
 of the narrowest bracket of levels decided 0 and 1 (icdqlink.rx.sar_trip), which must be 0.5 mV
 wide or less after trim (the specification's 0.5 mV or finer; a wider one is judged at its far
 end, said on stderr). One transient measures every slicer it holds; each ends once its last
-odd-phase decision is read.
+odd-phase decision is read. The largest step is MAX_STEP (2.5 ps); a transient whose step
+collapses ("Timestep too small") is run once more at half of it (the step that the bench's
+time-step check holds the figure to), and a second collapse fails the bench.
 
 Trim, for each seed, as the specification's section "How each row is measured" (row slicer)
 says:
@@ -339,10 +342,10 @@ class Bench:
 
     def search(self, first, refs0, dac_nom, gain, shift, seeds=None, scale=None, tag="logic"):
         """{(seed, j): (trim, ref)}: the logic's own search (tb/train_tb.sv in mode slicer: the
-        slicer calibration command of the rtl/ of the project, in Icarus), on views of eight seeds each (one seed a DQ), at most
-        WORKERS runs at once. Each seed's DAC levels are the nominal DAC's, shifted by the seed's
-        own level at its first code (from the first operating point), referred to the pad through
-        the equaliser's DC gain; its trim table is the nominal slicers' (the first transient),
+        slicer calibration command of the rtl/ of the project, in Icarus), on views of eight seeds
+        each (one seed a DQ), at most WORKERS runs at once. Each seed's DAC levels are the nominal
+        DAC's, shifted by the seed's own level at its first code (from the first operating
+        point), referred to the pad through the equaliser's DC gain; its trim table is the nominal slicers' (the first transient),
         times scale[(seed, j)] where given (refine)."""
         template = (ROOT / "tests" / "cases" / "analog_view_tt.txt").read_text()
         seeds = self.seeds if seeds is None else seeds

@@ -229,7 +229,8 @@ The CPU figures are single runs on this machine while other work ran on it (load
 the nominal slicers (18 slicers, 11 cycles) cost 0.25 CPU-s a slicer-cycle beside one other run,
 and the whole of tt_2 came to 0.34. The wide measurement (below) ran at ff only; at tt and ss no
 trip point after trim lay beyond the second transient's range, so those runs (made at the commit
-before it) are what the bench as it stands gives. The first ff run of this method, without it
+before it) are what the bench as it stands gives; the rerun of a collapsed transient (below) came
+after all three, in none of which a step collapsed. The first ff run of this method, without it
 (ff_1, the same day), missed the row: seed 26's slicer 0 (63 mV below its target untrimmed, at
 trim 15) lay beyond that range after the search, a bound of 17.83 mV, and so was not refined;
 measured wide it was refined on a trim table scaled by 2.52 and ended 4.17 mV below its target.
@@ -277,7 +278,11 @@ processes:
 3. The slicers whose codes the refine search changed, as in 2.
 Each transient ends once the last odd-phase decision is read. The steps' rates are behavioural
 functions of time (no breakpoints); the bench pair's pulses keep theirs; the largest step is
-2.5 ps. The logic's search is tb/train_tb.sv in mode slicer (the slicer calibration command) on a
+2.5 ps. A transient whose step collapses ("Timestep too small") is run once more at 1.25 ps (the
+step that the time-step check below holds the figure to), and a second collapse fails the
+bench: on the fault's patched copy at ff the third transient collapsed at 2.5 ps (at 59 ps, just
+after the first clock edge, on a slicer's internal node; run folder fault_ff); no run of the
+design itself did. The logic's search is tb/train_tb.sv in mode slicer (the slicer calibration command) on a
 view of eight seeds (one a DQ) whose eyes are centred on the targets, 16 mV either side
 (docs/failures/rx-slicer-view-wide-eye.md). The cost, its causes and what cut it:
 docs/failures/ci-slicer-bench-cost.md.

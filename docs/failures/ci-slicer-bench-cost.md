@@ -39,7 +39,10 @@ source: 46.5 against 48.8 CPU-s).
   step is 2.5 ps (it was 2 ps). The bench pair's pulses keep their breakpoints: with smooth
   clocks (tanh of a sine) at 3 ps, a clock buffer carrying two slicers collapsed the step
   ("Timestep too small", node xck0.ckd1); with pulses, 4 ps collapsed it at the first edge on
-  the same deck (node ck8b_0) and 3 ps ran.
+  the same deck (node ck8b_0) and 3 ps ran. At 2.5 ps the fault's patched copy at ff collapsed
+  in its third transient (node xs13.an, a slicer's internal node, 9 ps after the first clock
+  edge) and the same deck ran at 1.25 ps: a transient whose step collapses is now run once more
+  at half the step, and a second collapse fails the bench.
 - In the logic, a slicer calibration command (CMD b6, docs/logic.md) runs the trims and a
   reference scan by ones-density at the present delay, without the lock, the delay scan or the
   checker sweeps; the bench's search uses it. It ends within 1,860 word clocks whether it finds
