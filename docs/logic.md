@@ -152,7 +152,7 @@ checkers; nothing writes a code while idle, so every trained code is held. Exit 
 transmitters on the held codes, restarts every hunt, and counts word clocks until all eight DQs
 are locked and a word without error has arrived on each (register EXITW).
 
-Size. `make synth` (Yosys 0.69, read_slang, `synth -top dq_byte`): 18,970 generic cells,
+Size (before the slicer calibration command, which was not synthesised here). `make synth` (Yosys 0.69, read_slang, `synth -top dq_byte`): 18,970 generic cells,
 3,248 of them flip-flops (19,033 and 3,246 before the fine pass of the scan, which adds the
 pass flag and a sixth bit of the delay index; the per-slicer count comparisons, now written as
 continuous assignments, came out 63 cells smaller in this run; 15,841 and about 2,800 before

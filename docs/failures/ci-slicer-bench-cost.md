@@ -55,7 +55,9 @@ for the whole command, Icarus and Python included), 9:15, 7:16 and 9:35 of wall 
 24.1, 21.8 and 27.1 before; the worst residuals 3.904, 4.004 and 4.396 mV (docs/receive.md,
 section "The slicers over the mismatch run"). The fault's rerun on a patched copy at ss: 16.1
 ngspice CPU-minutes, 9:52 wall, its calibrations seconds each; it is among the sign-off's faults
-again. A first ff run of the shorter schedule left one slicer beyond the after-trim range and
+again. At ff its third transient collapsed its step at 2.5 ps; run again at 1.25 ps it gave
+17.8 mV (15.1 ngspice CPU-minutes, 9:39 wall), in a run that the sign-off refuses for the
+collapse it reports (signoff/pending, fault_slicer_trim). A first ff run of the shorter schedule left one slicer beyond the after-trim range and
 unrefined (17.83 mV, the row missed): such a slicer is now measured again on the wide schedule
 before the refine.
 
