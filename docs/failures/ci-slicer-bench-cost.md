@@ -72,3 +72,6 @@ took without a warning); gear with smooth clocks at 3 ps (collapsed, node lo); r
 (one decision fewer in each schedule, no room to recover from a decision on an unsettled level),
 a first transient without the DACs' transistors (its trip points only feed the search), and
 starting the first decision one cycle sooner.
+The deck whose step collapsed on the fault's copy at ff ran at 2 ps (71 CPU-s, against 112 at
+1.25 ps): a largest step of 2 ps would likely spare the rerun that the sign-off refuses, for
+some 15 % more CPU, but the corners were not rerun at it.
