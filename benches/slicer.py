@@ -2,12 +2,15 @@
 """slicer bench: the four slicers of a receive half over the mismatch run, trimmed by the logic's
 search, and their residual offset at the pad.
 
-One deck holds every slicer of every seed. For each seed (1 to 32 under the sign-off) and each
-of the four slicers (0 low even, 1 low odd, 2 high even, 3 high odd) the deck has its own copy of
+Each transient's slicers are split over two decks run at once, each seed whole. For each seed
+(1 to 32 under the sign-off) and each of the four slicers (0 low even, 1 low odd, 2 high even,
+3 high odd) the deck has its own copy of
 strongarm, of refdac6 (its reference, on inn) and of tspc_dff (its next stage on q, on the shift
 clock ckd for the even slicers and the retiming clock ckr for the odd ones, as in dq_rx), and each
 seed its own copy of rx_ckbuf (the receive clock buffers, from one bench 8 GHz pair behind 50 ohm
-with 10 ps edges; each rx_ckbuf clocks four slicers, two on each phase, as in dq_rx). Every
+with 10 ps edges; each rx_ckbuf clocks four slicers, two on each phase, as in dq_rx, in the first
+and second transients; the nominal trim table's copies two even-phase slicers, a third or wide
+transient's only the slicers it measures). Every
 FinFET line of every copy carries its own delvtrand, drawn from a normal distribution of sigma
 SIGNOFF_VT_SIGMA (the specification's vt_sigma, 15 mV) by numpy's default_rng(seed), copy by
 copy in a fixed order (SeedCells). Seed 0 is the nominal slicer (no draws).
@@ -24,32 +27,51 @@ still settles from the last step (its slow time constant, (RS || RP)(CS + CL), a
 tt and 0.21 ns at ss) is still a true statement about the trip point, so the source may step
 every cycle. After each evaluation the level ramps (20 ps) down by the step if the slicer
 decided 1 and up if it decided 0 (a behavioural integrator reading q; a q between its rails moves
-it by part of the step). Steps: FIRST_STEP, shrinking by RADIX (1.8) to LAST_STEP (0.25 mV); a
-radix below 2 lets later steps recover from a decision taken on a level that had not settled.
-The trip point is the midpoint of the narrowest bracket of levels decided 0 and 1
-(icdqlink.rx.sar_trip), which must be 0.5 mV wide or less (the specification's 0.5 mV or finer);
-one transient finds every slicer's trip point.
+it by part of the step). The steps' rates are a behavioural source's pwl of time, which sets
+no breakpoint (a pwl source's corners, 16 a cycle, each restarted the integration at a small
+step); the bench pair's pulses keep theirs, which carry the clock buffers through their edges.
+Each schedule shrinks its steps by RADIX (1.8) a decision: a radix below 2 lets later steps
+recover from a decision taken on a level that had not settled. The trip point is the midpoint
+of the narrowest bracket of levels decided 0 and 1 (icdqlink.rx.sar_trip), which must be 0.5 mV
+wide or less after trim (the specification's 0.5 mV or finer; a wider one is judged at its far
+end, said on stderr). One transient measures every slicer it holds; each ends once its last
+odd-phase decision is read. The largest step is MAX_STEP (2.5 ps); a transient whose step
+collapses ("Timestep too small") is run once more at half of it (the step that the bench's
+time-step check holds the figure to), and a second collapse fails the bench.
 
 Trim, for each seed, as the specification's section "How each row is measured" (row slicer)
-says: the first transient measures every slicer at its nominal reference code (the code whose
-ideal DAC level, referred to the pad through the equaliser's DC gain, is nearest the target) and
-the middle trim code, and the nominal slicers at five trim codes (the trim's step); from these,
-the DAC levels and the equaliser's DC gain the logic's own search (rtl/, trim first, then the
-reference) finds every slicer's trim and reference codes; the second transient measures every
-slicer at those codes. A seed with a slicer still more than REFINE (4 mV) off its target is
-searched once more, by the logic on the same view with that slicer's trim table scaled to what
-the second transient measured (refine), and its four slicers are measured a third time at the
-new codes (a big draw moves the trim's step away from the nominal slicer's: at ss, seed 26's
-slicer 0, 63 mV off untrimmed, ended 14.2 mV off its target at trim 15 on the nominal table).
-residual_offset_mv = |trip - target| of the worst of the four slicers,
-printed once per seed, for any offset (a trip point outside the source's range is reported at
-the range's edge, a figure that fails the row, and said on stderr).
+says:
+1. The first transient measures every slicer at its nominal reference code (the code whose
+   ideal DAC level, referred to the pad through the equaliser's DC gain, is nearest the target)
+   and the middle trim code, and the nominal slicers at trim codes 0, 2, ..., 14 and 15 (the trim
+   table): 8 decisions from FIRST_STEP_FIRST (48 mV), which reach 106 mV either side of the
+   target, to a bracket of 1.4 mV (the search needs no finer).
+2. From these, the DAC levels and the equaliser's DC gain, the logic's own search (rtl/ in
+   Icarus: its slicer calibration command, the trims first, then the references, at the reset
+   delay; icdqlink.logicsim.run_slicer) finds every slicer's trim and reference codes.
+3. The second transient measures every slicer at those codes, starting at its target: after
+   the search each trip point lies within the trim and DAC steps of it, so 9 decisions from
+   FIRST_STEP (8 mV), which reach 17.8 mV either side, to a bracket of 0.13 mV on an ideal
+   slicer. A trip point beyond that range is reported at the range's edge (a figure above the
+   specification's 12 mV, said on stderr); such a slicer is measured again at the same codes on
+   the first schedule, for the refine alone (at ff, seed 26's slicer 0 lay beyond it).
+4. A seed with a slicer still more than REFINE (4 mV) off its target is searched once more, by
+   the logic on the same view with that slicer's trim table scaled to what the second (or the
+   wide) measurement gave (refine: a big draw moves the trim's step away from the nominal
+   slicer's, by up to 1.6 times), and the slicers whose codes change are measured a third time
+   as in 3 (their seed's clock buffer then carries only them).
+residual_offset_mv = |trip - target| of the worst of the four slicers, at each bracket's end
+farther from the target, printed once per seed for any offset.
+The cost (about 0.25 CPU-s a slicer and cycle of 125 ps at a 2.5 ps step: each slicer with its
+DAC, next stage and share of a clock buffer is about 85 FinFETs) and what cut it are in
+docs/failures/ci-slicer-bench-cost.md.
 
     python3 benches/slicer.py [--corner tt|ss|ff] [--seeds N] [--cwire C] [--max-step S]   design run
 
-Under the sign-off the seeds are always 1..32 at a largest time step of 2 ps; --seeds N (design
+Under the sign-off the seeds are always 1..32 at a largest time step of 2.5 ps; --seeds N (design
 runs only) takes seeds 1..N, and --seeds 0 the nominal slicer alone (one figure), --max-step S a
-smaller time step (for the time-step check). Without --seeds a design run takes 1..32.
+smaller time step (for the time-step check; minbreak half of it). Without --seeds a design run
+takes 1..32.
 """
 import argparse
 import os
@@ -72,9 +94,10 @@ PERIOD = 125e-12
 T0 = 50e-12                    # first rising edge of the bench ck8 (its source starts 5 ps before)
 PHASE = (0, 1, 0, 1)           # 0 even (ck8 rising), 1 odd (ck8 falling)
 RADIX = 1.8
-FIRST_STEP = 0.096             # the first step; the steps' sum (0.192 V) is the source's range
-LAST_STEP = 0.15e-3            # the last step of the measurement after trim
-LAST_STEP_FIRST = 1.5e-3       # the last step of the first transient (the search needs no finer)
+FIRST_STEP_FIRST = 0.048       # the first transient's first step: its steps reach 106 mV either side of the target
+LAST_STEP_FIRST = 0.9e-3       # and its last (8 decisions, a bracket of 1.4 mV: the search needs no finer)
+FIRST_STEP = 8e-3              # the first step after trim: the steps reach 17.8 mV either side of the target
+LAST_STEP = 0.09e-3            # and the last (9 decisions, a bracket of 0.13 mV on an ideal slicer)
 SETTLE_CYCLES = 2              # cycles at the start level before the first decision
 SAMPLE = 15e-12                # the equaliser's output is read this long after the evaluating ck8 edge
 READ = 80e-12                  # q is read this long after the evaluating edge
@@ -82,23 +105,27 @@ RAMP = (82e-12, 92e-12)        # the target level's ramp, after the evaluating e
 SERVO = 4e-12                  # the pad source's servo time constant
 TOL = 0.5e-3                   # a bracket after trim wider than this is said on stderr (its far end is judged)
 OUT_STEP = 2.5e-12             # output grid (linearize)
-MAX_STEP = 2e-12
-MINBREAK = 1e-12
+MAX_STEP = 2.5e-12             # the transients' largest step, minbreak half of it (3 ps ran, 4 ps collapsed)
 WORKERS = 2                    # ngspice processes at once
 TABLE_SLICERS = (0, 2)         # the nominal trim table's slicers: 0 for the low threshold, 2 for the high
 
 
-def schedule(last=LAST_STEP):
-    """The steps (V): FIRST_STEP down by RADIX to the first at or below `last`, one a cycle."""
-    steps = [FIRST_STEP]
+def schedule(first=FIRST_STEP, last=LAST_STEP):
+    """The steps (V): `first` down by RADIX to the first at or below `last`, one a cycle."""
+    steps = [first]
     while steps[-1] > last:
         steps.append(steps[-1] / RADIX)
     return steps
 
 
-def decision_cycles(last=LAST_STEP):
+def decision_cycles(first=FIRST_STEP, last=LAST_STEP):
     """The cycle index (0 = the first evaluating edge) of each step's decision."""
-    return [SETTLE_CYCLES - 1 + k for k in range(len(schedule(last)))]
+    return [SETTLE_CYCLES - 1 + k for k in range(len(schedule(first, last)))]
+
+
+def run_length(first=FIRST_STEP, last=LAST_STEP):
+    """The transient's stop time: the last odd-phase decision's read, and 10 ps."""
+    return T0 + decision_cycles(first, last)[-1] * PERIOD + PERIOD / 2 + READ + 10e-12
 
 
 class SeedCells:
@@ -200,12 +227,16 @@ class Bench:
         lines += [".endc", ".end"]
         return "\n".join(lines) + "\n"
 
-    def tran_deck(self, units, name, last):
-        """One transient: every unit's slicer on its own successive-approximation source."""
+    def tran_deck(self, units, name, first, last, max_step=None):
+        """One transient: every unit's slicer on its own successive-approximation source. The
+        steps' rates are behavioural functions of time, which set no breakpoints (each source
+        corner restarts the integration at a small step: a pwl source of the rates set 16 a
+        cycle); the bench pair's pulses keep theirs, which carry the clock buffers through
+        their edges (without them a buffer lightly loaded collapsed the step at 3 ps)."""
         vdd = self.ctx.vdd
-        sched = schedule(last)
-        cycles = decision_cycles(last)
-        tstop = T0 + (cycles[-1] + 1) * PERIOD + PHASE[1] * PERIOD / 2 + 10e-12
+        sched = schedule(first, last)
+        cycles = decision_cycles(first, last)
+        tstop = run_length(first, last)
         lines = self._head("trip points on successive-approximation sources")
         for s in sorted({u.seed for u in units}):
             lines.append(self.seed_text[s])
@@ -219,7 +250,7 @@ class Bench:
                 a, b = edge + RAMP[0], edge + RAMP[1]
                 rate = step / (b - a - 2e-12)
                 pts += [f"{a:.5e} 0", f"{a + 2e-12:.5e} {rate:.6e}", f"{b - 2e-12:.5e} {rate:.6e}", f"{b:.5e} 0"]
-            lines.append(f"vstep{ph} stp{ph} 0 pwl({' '.join(pts)})")
+            lines.append(f"bstep{ph} stp{ph} 0 v=pwl(time, {', '.join(p.replace(' ', ', ') for p in pts)})")
         groups = {}
         for k, u in enumerate(units):
             groups.setdefault((u.seed, u.group), []).append((k, u))
@@ -251,7 +282,8 @@ class Bench:
                           f"v(e{k})={u.start * self.gain:.7f} "
                           f"v(vr{k})={self.dac_at(u):.7f}"]
         probes = " ".join(f"v(e{k}) v(q{k})" for k in range(len(units)))
-        lines += [f".options minbreak={MINBREAK:.1e}", f".tran {OUT_STEP:.3e} {tstop:.5e} 0 {MAX_STEP:.3e} uic", ".control", "run",
+        step = MAX_STEP if max_step is None else max_step
+        lines += [f".options minbreak={step / 2:.3e}", f".tran {OUT_STEP:.3e} {tstop:.5e} 0 {step:.3e} uic", ".control", "run",
                   "linearize", "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.sar.txt {probes}", ".endc", ".end"]
         return "\n".join(lines) + "\n", tstop
 
@@ -289,7 +321,7 @@ class Bench:
         self.cpu += cpu
         return text
 
-    def transients(self, units, name, last):
+    def transients(self, units, name, first, last):
         """The units' trip points, the units split over WORKERS decks run at once: each seed's
         units whole, the largest groups first, each to the deck with the fewest units so far."""
         groups = {}
@@ -300,7 +332,7 @@ class Bench:
             min(parts, key=len).extend(groups[seed])
         jobs = []
         for i, mine in enumerate(p for p in parts if p):
-            jobs.append((self.transient, (mine, f"{name}_{i}", last)))
+            jobs.append((self.transient, (mine, f"{name}_{i}", first, last)))
         got = parallel(jobs)
         by_unit = {}
         for (_, (mine, *_)), trips in zip(jobs, got):
@@ -309,11 +341,11 @@ class Bench:
         return [by_unit[id(u)] for u in units]
 
     def search(self, first, refs0, dac_nom, gain, shift, seeds=None, scale=None, tag="logic"):
-        """{(seed, j): (trim, ref)}: the logic's own search (tb/train_tb.sv in mode slicer, the
-        rtl/ of the project in Icarus), on views of eight seeds each (one seed a DQ), at most
-        WORKERS runs at once. Each seed's DAC levels are the nominal DAC's, shifted by the seed's
-        own level at its first code (from the first operating point), referred to the pad through
-        the equaliser's DC gain; its trim table is the nominal slicers' (the first transient),
+        """{(seed, j): (trim, ref)}: the logic's own search (tb/train_tb.sv in mode slicer: the
+        slicer calibration command of the rtl/ of the project, in Icarus), on views of eight seeds
+        each (one seed a DQ), at most WORKERS runs at once. Each seed's DAC levels are the nominal
+        DAC's, shifted by the seed's own level at its first code (from the first operating
+        point), referred to the pad through the equaliser's DC gain; its trim table is the nominal slicers' (the first transient),
         times scale[(seed, j)] where given (refine)."""
         template = (ROOT / "tests" / "cases" / "analog_view_tt.txt").read_text()
         seeds = self.seeds if seeds is None else seeds
@@ -346,8 +378,8 @@ class Bench:
         out = {}
         for g, (group, codes) in enumerate(zip(groups, got)):
             if codes["fail"]:
-                print(f"slicer bench: the logic's training on view {g} (seeds {group[0]}..{group[-1]}) ended with its "
-                      "failure flag; its codes are measured as they stand", file=sys.stderr)
+                print(f"slicer bench: the logic's slicer calibration on view {g} (seeds {group[0]}..{group[-1]}) "
+                      "ended with its failure flag; its codes are measured as they stand", file=sys.stderr)
             for k, seed in enumerate(group):
                 for j in range(4):
                     out[(seed, j)] = (codes["trim"][(k, j)], codes["ref"][(k, j)])
@@ -369,14 +401,25 @@ class Bench:
         v0 = self.levels[unit.seed][unit.j]
         return v0 + (unit.ref - base) * self.ctx.vddq / 128
 
-    def transient(self, units, name, last):
-        deck, tstop = self.tran_deck(units, name, last)
-        self._run(deck, name)
+    def transient(self, units, name, first, last):
+        deck, tstop = self.tran_deck(units, name, first, last)
+        try:
+            self._run(deck, name)
+        except spice.SpiceError as e:
+            # a step collapse ("Timestep too small") is run again once at half the largest step,
+            # which the bench's time-step check holds to (docs/receive.md); any other failure,
+            # or a second collapse, stands
+            if "Timestep too small" not in str(e):
+                raise
+            print(f"slicer bench: {name}: the step collapsed at {1e12 * MAX_STEP:g} ps ({str(e)[-120:]}); "
+                  f"run again at {0.5e12 * MAX_STEP:g} ps", file=sys.stderr)
+            deck, tstop = self.tran_deck(units, name, first, last, MAX_STEP / 2)
+            self._run(deck, name)
         names = [f"v(e{k})" for k in range(len(units))] + [f"v(q{k})" for k in range(len(units))]
         data = spice.read_wrdata(self.ctx.folder / f"{name}.sar.txt", names)
         t = data["time"]
         trips = []
-        cycles = decision_cycles(last)
+        cycles = decision_cycles(first, last)
         if t[-1] < T0 + cycles[-1] * PERIOD + PERIOD / 2 + READ:
             raise spice.SpiceError(f"{name}: the run ends before the last decision")
         for k, u in enumerate(units):
@@ -425,7 +468,7 @@ def run(ctx, seeds, sigma, log=sys.stderr):
     # the nominal table: slicers 0 and 2 (the odd-phase slicers 1 and 3 are the same circuits)
     units += [Unit(0, j, t, refs0[j], bench.targets[j], bench.targets[j], g + 1)
               for g, t in enumerate(table) for j in TABLE_SLICERS]
-    trips = bench.transients(units, "slicer_sar1", LAST_STEP_FIRST)
+    trips = bench.transients(units, "slicer_sar1", FIRST_STEP_FIRST, LAST_STEP_FIRST)
     first, nominal = {}, {}
     for u, (trip, width, inside) in zip(units, trips):
         if not inside:
@@ -446,22 +489,23 @@ def run(ctx, seeds, sigma, log=sys.stderr):
     bench.operating_point({s: [codes[(s, j)][1] for j in range(4)] for s in seeds})
     units = [Unit(s, j, codes[(s, j)][0], codes[(s, j)][1], bench.targets[j], bench.targets[j])
              for s in seeds for j in range(4)]
-    trips = bench.transients(units, "slicer_sar2", LAST_STEP)
+    trips = bench.transients(units, "slicer_sar2", FIRST_STEP, LAST_STEP)
+    # a trip point beyond the second transient's range (17.8 mV either side of the target) is
+    # measured again at the same codes on the first transient's schedule (106 mV either side),
+    # for the refine alone: its figure stays the second transient's bound, or the third's
+    wide = beyond(units, trips)
+    if wide:
+        got = bench.transients(wide, "slicer_sar2w", FIRST_STEP_FIRST, LAST_STEP_FIRST)
+        wide = {(u.seed, u.j): t for u, t in zip(wide, got)}
     # refine: a seed with a slicer more than REFINE off its target is searched again, its trim
-    # table scaled to what the second transient measured, and measured again at the new codes
-    scale, refined = refine(units, trips, first, bench, gain, shift, mid)
+    # table scaled to what the second transient (or the wide one) measured, and the slicers
+    # whose codes change are measured again at the new codes
+    scale, refined = refine(units, trips, first, bench, gain, shift, mid, wide or None)
     if refined:
         print(f"refined (trim table scale): " + ", ".join(f"seed {s} slicer {j}: {a:.2f}" for (s, j), a in
                                                           sorted(scale.items())), file=log)
-        codes.update(bench.search(first, refs0, dac_nom, gain, shift, seeds=refined, scale=scale, tag="refine"))
-        bench.operating_point({s: [codes[(s, j)][1] for j in range(4)] for s in refined})
-        again = [Unit(s, j, codes[(s, j)][0], codes[(s, j)][1], bench.targets[j], bench.targets[j])
-                 for s in refined for j in range(4)]
-        got = dict(zip([(u.seed, u.j) for u in again], bench.transients(again, "slicer_sar3", LAST_STEP)))
-        for k, u in enumerate(units):
-            if u.seed in refined:
-                units[k] = next(v for v in again if (v.seed, v.j) == (u.seed, u.j))
-                trips[k] = got[(u.seed, u.j)]
+        new = bench.search(first, refs0, dac_nom, gain, shift, seeds=refined, scale=scale, tag="refine")
+        units, trips = remeasure(bench, units, trips, codes, new)
     results = []
     for s in seeds:
         mine = [(u, t) for u, t in zip(units, trips) if u.seed == s]
@@ -488,16 +532,50 @@ def run(ctx, seeds, sigma, log=sys.stderr):
 REFINE = 4e-3                  # a slicer this far from its target after the search is searched again
 
 
-def refine(units, trips, first, bench, gain, shift, mid):
+def changed(codes, new):
+    """The slicers (seed, j) whose codes the refine search changed, in order."""
+    return sorted(k for k, c in new.items() if codes.get(k) != c)
+
+
+def remeasure(bench, units, trips, codes, new):
+    """After the refine search: codes takes the new codes, and the slicers whose codes changed
+    are measured a third time (their seeds' DAC levels from an operating point at the new
+    codes); returns the units and trips with theirs replaced (the others as measured)."""
+    moved = changed(codes, new)
+    codes.update(new)
+    if not moved:
+        return units, trips
+    seeds = sorted({s for s, _ in moved})
+    bench.operating_point({s: [codes[(s, j)][1] for j in range(4)] for s in seeds})
+    again = [Unit(s, j, codes[(s, j)][0], codes[(s, j)][1], bench.targets[j], bench.targets[j]) for s, j in moved]
+    got = dict(zip(moved, bench.transients(again, "slicer_sar3", FIRST_STEP, LAST_STEP)))
+    units, trips = list(units), list(trips)
+    for k, u in enumerate(units):
+        if (u.seed, u.j) in got:
+            units[k] = next(v for v in again if (v.seed, v.j) == (u.seed, u.j))
+            trips[k] = got[(u.seed, u.j)]
+    return units, trips
+
+
+def beyond(units, trips):
+    """The units whose trip point lies beyond the levels tried (sar_trip's inside False), in order."""
+    return [u for u, (_, _, inside) in zip(units, trips) if not inside]
+
+
+def refine(units, trips, first, bench, gain, shift, mid, wide=None):
     """The seeds to search again and each of their slicers' trim-table scale: for a slicer whose
     trip point after the search lies more than REFINE from its target (and inside the source's
     range), the scale that makes the nominal table meet the second measurement, (T2 - T1 -
     (V(c2) - V(c0)) / gain) / shift(t2), with T1 the first transient's trip point (middle trim,
     reference c0) and V the DAC levels of the operating points at c0 and c2; kept within 0.25 to
-    4. A slicer at the middle trim code (shift 0) keeps its scale. Returns ({(seed, j): scale},
-    sorted seeds)."""
+    4. A slicer at the middle trim code (shift 0) keeps its scale. A slicer beyond the second
+    transient's range takes its trip point from wide ({(seed, j): (trip, width, inside)}, the
+    wide transient at the same codes) where given. Returns ({(seed, j): scale}, sorted seeds)."""
     scale = {}
+    wide = wide or {}
     for u, (t2, width, inside) in zip(units, trips):
+        if not inside and (u.seed, u.j) in wide:
+            t2, width, inside = wide[(u.seed, u.j)]
         if not inside or abs(t2 - u.target) <= REFINE or abs(shift[u.j][u.trim]) < 1e-3:
             continue
         dv = (bench.levels[u.seed][u.j] - bench.levels0[u.seed][u.j]) / gain
@@ -547,14 +625,14 @@ def main():
     parser.add_argument("--max-step", type=float, help="design runs: the transients' largest time step (s)")
     args, _ = parser.parse_known_args()
     signoff = "SIGNOFF_HEADER" in os.environ
-    global MAX_STEP, MINBREAK
+    global MAX_STEP
     try:
         if signoff and (args.seeds is not None or args.max_step is not None):
             raise spice.SpiceError("--seeds and --max-step are for design runs: the sign-off always runs seeds 1..32")
         if args.max_step is not None:
-            if not 0.1e-12 <= args.max_step <= 2e-12:
-                raise spice.SpiceError("--max-step must lie in [0.1, 2] ps")
-            MAX_STEP, MINBREAK = args.max_step, args.max_step / 2
+            if not 0.1e-12 <= args.max_step <= MAX_STEP:
+                raise spice.SpiceError(f"--max-step must lie in [0.1, {1e12 * MAX_STEP:g}] ps")
+            MAX_STEP = args.max_step
         n = SEEDS if signoff or args.seeds is None else args.seeds
         sigma = float(os.environ["SIGNOFF_VT_SIGMA"]) if signoff else 0.015
         ctx = rxdeck.Context("slicer")
