@@ -64,8 +64,8 @@ schematic (xschem leaves netlisted by `make`, the SPICE levels above them, ngspi
 kit's BSIM-CMG cards); nothing is drawn, so nothing comes from a layout. Model figures come from
 the model (block simulations of the schematic at the corner, then peak-distortion analysis);
 logic figures from the RTL in Icarus. A run of the lane checks 264 payload bits (PRBS7, 176
-PAM-3 symbols) as two segments of 132 bits side by side, each after a warm-up of 16 symbols: it
-shows those bits decoded without error and proves no bit error rate.
+PAM-3 symbols) in one transient after a warm-up of 16 symbols, at a largest time step of 2.5 ps
+(docs/lane-timestep.md): it shows those bits decoded without error and proves no bit error rate.
 
 Where a figure is marked CI it is from the CI run of `bash .ci/run` on a clean clone of main at
 cc540af with the locked limits beside it and an empty HOME (8 cores); figures marked with a
@@ -146,12 +146,10 @@ folder that holds the asap7 kit: there is no default), these two commands do all
     make lane    # netlists the leaves, runs the lane at tt (LANE_CORNER=ss or ff for another), writes docs/plots/eye_tt.png
     make test    # the tests of the project's own code (pytest, 675 tests; 8.7 minutes beside the sign-off in the CI run at cc540af, mostly the logic's Icarus runs)
 
-`make lane` took about 10 minutes at one corner on a quiet machine in release 0.2 (the model
-stage about a minute, then the transistor lane, 432 bits simulated in two segments side by side
-at about 2.5 CPU seconds a bit; docs/failures/lane-cost.md); with this release's slicers and
-equaliser the model stage has more block runs (the noise, jitter and per-slicer aperture) and
-the equaliser branch's single lanes took 16 to 18 minutes with the model stage at two ngspice
-runs (docs/training.md). Other targets: `make logic` (the logic bench), `make synth` (the logic's
+`make lane` takes about 15 to 20 minutes at one corner: the model stage (its block runs, at most
+three ngspice processes, and the logic's training in Icarus, 3 to 4 minutes), then the
+transistor lane, 348 bits simulated in one ngspice process at 2.0 to 2.6 CPU seconds a bit
+(docs/failures/lane-cost.md). Other targets: `make logic` (the logic bench), `make synth` (the logic's
 synthesis check with Yosys), `make txeye CORNER=ss` (the transmitter's eye bench, a design
 bench outside the sign-off), `make design BENCH=NAME CORNER=C` (a design bench at one corner),
 `make lane-long` (the lane at ss on PRBS15, 432 bits checked, outside CI).
