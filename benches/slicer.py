@@ -35,9 +35,10 @@ recover from a decision taken on a level that had not settled. The trip point is
 of the narrowest bracket of levels decided 0 and 1 (icdqlink.rx.sar_trip), which must be 0.5 mV
 wide or less after trim (the specification's 0.5 mV or finer; a wider one is judged at its far
 end, said on stderr). One transient measures every slicer it holds; each ends once its last
-odd-phase decision is read. The largest step is MAX_STEP (2.5 ps); a transient whose step
-collapses ("Timestep too small") is run once more at half of it (the step that the bench's
-time-step check holds the figure to), and a second collapse fails the bench.
+odd-phase decision is read. The largest step is MAX_STEP (2 ps: at 2.5 ps the third transient
+collapsed its step at ff in the CI run of main at 344745e, and the sign-off takes no figure from
+a run that reports a collapse); a transient whose step collapses ("Timestep too small") is run
+once more at half of it, and a second collapse fails the bench.
 
 Trim, for each seed, as the specification's section "How each row is measured" (row slicer)
 says:
@@ -105,7 +106,7 @@ RAMP = (82e-12, 92e-12)        # the target level's ramp, after the evaluating e
 SERVO = 4e-12                  # the pad source's servo time constant
 TOL = 0.5e-3                   # a bracket after trim wider than this is said on stderr (its far end is judged)
 OUT_STEP = 2.5e-12             # output grid (linearize)
-MAX_STEP = 2.5e-12             # the transients' largest step, minbreak half of it (3 ps ran, 4 ps collapsed)
+MAX_STEP = 2e-12               # the transients' largest step, minbreak half of it (2.5 ps collapsed once at ff)
 WORKERS = 2                    # ngspice processes at once
 TABLE_SLICERS = (0, 2)         # the nominal trim table's slicers: 0 for the low threshold, 2 for the high
 

@@ -278,11 +278,16 @@ processes:
 3. The slicers whose codes the refine search changed, as in 2.
 Each transient ends once the last odd-phase decision is read. The steps' rates are behavioural
 functions of time (no breakpoints); the bench pair's pulses keep theirs; the largest step is
-2.5 ps. A transient whose step collapses ("Timestep too small") is run once more at 1.25 ps (the
-step that the time-step check below holds the figure to), and a second collapse fails the
-bench: on the fault's patched copy at ff the third transient collapsed at 2.5 ps (at 59 ps, just
-after the first clock edge, on a slicer's internal node; run folder fault_ff); no run of the
-design itself did. The logic's search is tb/train_tb.sv in mode slicer (the slicer calibration command) on a
+2 ps. A transient whose step collapses ("Timestep too small") is run once more at half the step,
+and a second collapse fails the bench; the sign-off takes no figure from a run that reports a
+collapse. The step was 2.5 ps in the runs of the table above: on the fault's patched copy at ff
+the third transient collapsed at 2.5 ps (at 59 ps, just after the first clock edge, on a
+slicer's internal node; run folder fault_ff), and in the CI run of main at 344745e (clean clone,
+2026-12-20) the design's own third transient at ff collapsed too (slicer_sar3_1, node lo), so the
+sign-off had no slicer_offset figure at ff there; the collapsed fault deck ran through at 2 ps
+(docs/failures/ci-slicer-bench-cost.md). The figures at 2 ps come from the CI run that follows
+that change (README); the time-step check below is of 2.5 ps against 1.25 ps, and 2 ps lies
+between them. The logic's search is tb/train_tb.sv in mode slicer (the slicer calibration command) on a
 view of eight seeds (one a DQ) whose eyes are centred on the targets, 16 mV either side
 (docs/failures/rx-slicer-view-wide-eye.md). The cost, its causes and what cut it:
 docs/failures/ci-slicer-bench-cost.md.
