@@ -75,3 +75,11 @@ starting the first decision one cycle sooner.
 The deck whose step collapsed on the fault's copy at ff ran at 2 ps (71 CPU-s, against 112 at
 1.25 ps): a largest step of 2 ps would likely spare the rerun that the sign-off refuses, for
 some 15 % more CPU, but the corners were not rerun at it.
+
+**Then: 2 ps.** In the CI run of main at 344745e (clean clone, 8 cores, 2026-12-20) the design's
+own third transient at ff collapsed its step at 2.5 ps (slicer_sar3_1, "trouble with node lo",
+185 ps into the run) and, run again at 1.25 ps, gave its figures (worst 3.95 mV), but the
+sign-off took no figure from a run whose output reports a collapse: slicer_offset at ff "gave no
+value", the spec check failed (ERROR, 36 of 54) and the run was stopped in its faults (three of
+four caught, the slicer's own still running). The bench's largest step is now 2 ps; its figures
+at 2 ps are those of the CI run that followed (README).
