@@ -59,46 +59,48 @@ parts in `spice/` too. Conventions: `docs/conventions.md`.
 
 ## Results
 
-Release 0.3's receive half, on main at cc540af (2026-12-20). Transistor figures come from the
+Release 0.3's receive half, on main at c20950a (2026-12-20). Transistor figures come from the
 schematic (xschem leaves netlisted by `make`, the SPICE levels above them, ngspice 45 with the
 kit's BSIM-CMG cards); nothing is drawn, so nothing comes from a layout. Model figures come from
 the model (block simulations of the schematic at the corner, then peak-distortion analysis);
 logic figures from the RTL in Icarus. A run of the lane checks 264 payload bits (PRBS7, 176
 PAM-3 symbols) in one transient after a warm-up of 16 symbols, at a largest time step of 2.5 ps
-(docs/lane-timestep.md): it shows those bits decoded without error and proves no bit error rate.
+(docs/lane-timestep.md: a finer step opens every eye, so these eyes are the smaller ones): it
+shows those bits decoded without error and proves no bit error rate.
 
 Where a figure is marked CI it is from the CI run of `bash .ci/run` on a clean clone of main at
-cc540af with the locked limits beside it and an empty HOME (8 cores); figures marked with a
+c20950a with the locked limits beside it and an empty HOME (8 cores); figures marked with a
 branch are from `signoff sim signoff/icdqlink.toml BENCH --corner C` runs made while the parts
-were built (their runs are in docs/receive.md, docs/training.md and docs/model.md).
+were built (their runs are in docs/receive.md, docs/training.md, docs/model.md and
+docs/lane-timestep.md).
 
 | figure (row) | source, run | tt | ss | ff | specification |
 |---|---|---|---|---|---|
 | lane: bit errors / bits checked (prbs_errors, prbs_bits) | schematic, CI | 0 / 264 | 0 / 264 | 0 / 264 | 0 errors in at least 254 bits |
-| lane: worst eye at the slicer input (the receive equaliser's output; eye_height, eye_width at ss) | schematic, CI | 42.4 mV x 34.4 ps | **45.5 mV x 34.4 ps** | 37.6 mV x 35.0 ps | at least 40 mV and 25 ps at ss (met); every corner a stretch row (ff 37.6 mV) |
-| lane: model against transistor eye height, eye by eye on the lane's checked symbols (model_agreement) | model and schematic, CI | 4.8 % | 5.3 % | 18.3 % | at most 20 % |
-| lane: smallest margin of any slicer to its sub-eye's edges at the trained codes, lane / model (printed, not judged) | schematic / model, CI | 14.1 ps, 17.6 mV / 14.6 ps, 20.9 mV | 14.0 ps, 20.6 mV / 12.6 ps, 21.1 mV | 15.5 ps, 13.7 mV / 16.0 ps, 18.2 mV | |
-| lane: ngspice CPU seconds per bit simulated (432 bits a run; about twice as many ngspice processes as cores in that CI run) | CI | 4.64 | 4.40 | 4.82 | (the project's benchmark) |
-| lane at ss on PRBS15 (seed 0x6ADB, 432 bits checked; `make lane-long`, outside CI) | schematic; equaliser branch | | 0 errors, 43.3 mV x 29.8 ps | | |
+| lane: worst eye at the slicer input (the receive equaliser's output; eye_height, eye_width at ss) | schematic, CI | 40.6 mV x 36.4 ps | **43.9 mV x 31.8 ps** | 37.1 mV x 33.9 ps | at least 40 mV and 25 ps at ss (met); every corner a stretch row (ff 37.1 mV) |
+| lane: model against transistor eye height, eye by eye on the lane's checked symbols (model_agreement) | model and schematic, CI | 12.3 % | 8.3 % | 17.3 % | at most 20 % (the lane's eyes at 2.5 ps are the smaller ones: at 1.25 ps ff's was about 13 %) |
+| lane: smallest margin of any slicer to its sub-eye's edges at the trained codes, lane / model (printed, not judged) | schematic / model, CI | 11.2 ps, 13.9 mV / 14.3 ps, 19.0 mV | 10.0 ps, 17.4 mV / 12.4 ps, 22.4 mV | 10.7 ps, 10.2 mV / 15.0 ps, 17.9 mV | |
+| lane: ngspice CPU seconds per bit simulated (348 bits a run, one ngspice process) | CI | 2.71 | 2.36 | 3.05 | (the project's benchmark) |
+| lane at ss on PRBS15 (seed 0x6ADB, 432 bits checked; `make lane-long`, outside CI) | schematic; equaliser branch (1.25 ps, two segments) | | 0 errors, 43.3 mV x 29.8 ps | | |
 | lane: energy per payload bit (energy) | schematic, CI | 0.159 pJ | 0.131 pJ | 0.191 pJ | at most 0.8 pJ at tt |
-| slicer: residual offset after trim, worst slicer of the worst of seeds 1..32 (slicer_offset) | schematic, CI | 4.16 mV | 4.38 mV | 4.19 mV | at most 12 mV |
-| slicer bench: ngspice CPU-minutes for its 32 seeds | CI | 29.7 | 28.3 | 27.1 | |
+| slicer: residual offset after trim, worst slicer of the worst of seeds 1..32 (slicer_offset) | schematic, CI | 3.87 mV | 4.04 mV | 3.99 mV | at most 12 mV |
 | lane: trims the logic found on the model (middle code at nominal) | logic on the model, CI | 8 8 8 8 | 8 8 8 8 | 8 8 8 8 | |
-| model: timing margin at BER 1e-12 (timing_margin, stretch) | model, CI | -0.166 UI | -0.267 UI | -0.117 UI | at least 0.1 UI (stretch, **unmet**: the slicers' own noise closes both eyes at 1e-12) |
-| model: input-referred noise, the slicers' own devices and the pad (model_noise) | model, CI | 5.26 mV | 6.28 mV | 5.45 mV | stated |
+| model: timing margin at BER 1e-12 (timing_margin, stretch) | model, CI | -0.166 UI | -0.267 UI | -0.116 UI | at least 0.1 UI (stretch, **unmet**: the slicers' own noise closes both eyes at 1e-12) |
+| model: input-referred noise, the slicers' own devices and the pad (model_noise) | model, CI | 5.26 mV | 6.27 mV | 5.45 mV | stated |
 | model: random jitter of the strobe path's own stages (model_jitter) | model, CI | 0.49 ps | 0.77 ps | 0.35 ps | stated (a lower bound, docs/model.md) |
 | model: word clocks from idle exit to error-free traffic (idle_exit) | model and logic, CI | 19 | 22 | 18 | at most 64 |
-| codes the logic found on the model: references of slicers 0..3; strobe delay; FFE | logic on the model, CI | 14 14 30 30; 26; 1 | 16 16 34 34; 17; 1 | 12 12 26 26; 18; 1 | |
+| codes the logic found on the model: references of slicers 0..3; strobe delay; FFE | logic on the model, CI | 14 14 30 31; 26; 1 | 16 16 34 34; 17; 1 | 12 12 26 26; 17; 1 | |
 | driver: output impedance high / middle / low; rlm (nominal) | schematic, CI | 50.4 / 49.7 / 49.0 ohm; 98.5 % | 49.2 / 48.6 / 48.8 ohm; 98.5 % | **56.2** / 51.8 / 48.1 ohm; 95.8 % | 45 to 55 ohm (**zout_high unmet at ff**); at least 95 % |
 | reference DAC: least / greatest step; span; bottom | schematic, CI | 3.90 / 3.97 mV; 98.5 %; 0.0 mV | 3.46 / 3.73 mV; 98.3 %; 0.0 mV | 4.09 / 4.28 mV; 98.5 %; 0.0 mV | 2 to 6 mV; 95 to 101 %; at most 4 mV |
-| strobe: delay range; least / greatest step; duty error (stretch) | schematic, CI | 109.1 ps; 1.48 / 2.05 ps; 2.80 ps | 168.8 ps; 1.00 / **3.38** ps; 5.52 ps | 74.2 ps; **0.92** / 1.26 ps; 1.98 ps | at least 70 ps; 1 to 3 ps (**unmet at ss and ff**) |
+| strobe: delay range; least / greatest step; duty error (stretch) | schematic, CI | 109.1 ps; 1.48 / 2.05 ps; 2.80 ps | 168.8 ps; 1.01 / **3.38** ps; 5.52 ps | 74.2 ps; **0.92** / 1.26 ps; 1.98 ps | at least 70 ps; 1 to 3 ps (**unmet at ss and ff**) |
 | channel: loss at 8 GHz; pulse against the IFFT of S21; far-end crosstalk | channel model, CI | 6.00 dB; 0.11 %; -27.2 dB | | | 5.5 to 6.5 dB; at most 5 %; -35 to -20 dB |
 
-With every wire load doubled (the `*_wire2` rows; schematic, CI run at cc540af): the lane decodes
-without error at every corner, 0 / 264 bits each; its eye at tt 42.5 mV x 34.5 ps (0.164 pJ a
-bit), at ff 37.0 mV x 35.2 ps, at ss 36.5 mV x 33.0 ps (**eye_height_wire2 unmet**: 40 mV at
-ss; docs/attempts/eye-ss-wire2-1.md), its slicers within 3.6 ps and 3.0 mV of their sub-eyes'
-middles there (docs/training.md).
+With every wire load doubled (the `*_wire2` rows; schematic, CI run at c20950a): the lane decodes
+without error at every corner, 0 / 264 bits each; its eye at tt 40.3 mV x 35.4 ps (0.164 pJ a
+bit), at ff 36.0 mV x 34.2 ps, at ss 35.2 mV x 31.2 ps (**eye_height_wire2 unmet**: 40 mV at
+ss; docs/attempts/eye-ss-wire2-1.md). The model's eye there sits 33 % above the lane's at ss
+(printed, not judged: model_agreement is a row of the nominal wire load), against 12 to 16 %
+at tt and ff: the model does not yet follow the doubled load at ss.
 
 What this part of the release changed, block by block (each with its notes and runs):
 - Receive equaliser (cells/rx_ctle.sch; docs/receive.md): 1.3 kohm in parallel with 145 fF in
@@ -118,6 +120,16 @@ What this part of the release changed, block by block (each with its notes and r
   eye on the lane's own checked symbols.
 - Training (docs/training.md): at ss the trained delay is the code with the largest margins to
   the slicers' sub-eyes (the lane at the trained code and +-2 codes).
+- The CI's cost (docs/failures/lane-cost.md, docs/failures/ci-slicer-bench-cost.md, docs/model.md
+  "CPU of the model stage", docs/strobe.md): the lane as one transient at 2.5 ps (its time-step
+  check in docs/lane-timestep.md) and its model stage without the budget's noise and jitter runs;
+  the model stage's block runs shortened (about 420 to 280-350 ngspice s a corner, every figure
+  and code within stated tolerances); the slicer bench on the logic's slicer calibration command
+  with fewer decisions (12 to 17 ngspice CPU-minutes a corner, from 22 to 30); the strobe bench in
+  one run. The slicer's trim fault is among the sign-off's faults again.
+- Model accuracy (docs/model.md, "Each level's own source resistance"): each driver level into
+  the lane's DC load with its own source resistance (model/responses.py, equation (2)); at ff the
+  model's high level had sat 3 mV above the lane's.
 
 ![eye at tt](docs/plots/eye_tt.png)
 ![eye at ss](docs/plots/eye_ss.png)
@@ -125,15 +137,15 @@ What this part of the release changed, block by block (each with its notes and r
 ![channel loss](docs/plots/channel_loss.png)
 
 The eye plots are at the slicer input (the equaliser's output), from the three nominal lane runs
-of the CI run at cc540af (`python3 benches/plot_eye.py RUN/eye.npz docs/plots/eye_C.png` on each
+of the CI run at c20950a (`python3 benches/plot_eye.py RUN/eye.npz docs/plots/eye_C.png` on each
 run folder's eye.npz; `make lane LANE_CORNER=C` repeats one); the channel's loss is from
 benches/plot_channel.py (`make channel`).
 
 Not met or not built yet, each with its reason: `signoff/pending`. In short: the ss eye with
 doubled wire load, the driver's high level at ff, the strobe
 line's step evenness at ss and ff, the driver's and the strobe's mismatch runs, the pad bench,
-the logic's OpenROAD flow, the layout fault, the datasheet. The CI's length and CPU are over
-their aims with the slicer bench (below, docs/failures/ci-slicer-bench-cost.md). Block notes with
+the logic's OpenROAD flow, the layout fault, the datasheet. The CI's CPU is over its 200
+CPU-minutes and its wall time over the 30 minutes aimed at (below; signoff/pending, ci_cpu). Block notes with
 their own runs: docs/channel.md, docs/tx_serializer.md, docs/driver.md, docs/receive.md,
 docs/strobe.md, docs/model.md, docs/logic.md, docs/training.md, docs/lane-timestep.md; design
 failures met on the way: docs/failures/.
@@ -144,11 +156,11 @@ On a fresh machine (the tools below on PATH, Python 3.11 or later, `PDK_ROOT` se
 folder that holds the asap7 kit: there is no default), these two commands do all the set-up:
 
     make lane    # netlists the leaves, runs the lane at tt (LANE_CORNER=ss or ff for another), writes docs/plots/eye_tt.png
-    make test    # the tests of the project's own code (pytest, 675 tests; 8.7 minutes beside the sign-off in the CI run at cc540af, mostly the logic's Icarus runs)
+    make test    # the tests of the project's own code (pytest, 725 tests; 8.5 minutes beside the sign-off in the CI run at c20950a, mostly the logic's Icarus runs)
 
 `make lane` takes about 15 to 20 minutes at one corner: the model stage (its block runs, at most
 three ngspice processes, and the logic's training in Icarus, 3 to 4 minutes), then the
-transistor lane, 348 bits simulated in one ngspice process at 2.0 to 2.6 CPU seconds a bit
+transistor lane, 348 bits simulated in one ngspice process at 2.2 to 3.1 CPU seconds a bit
 (docs/failures/lane-cost.md). Other targets: `make logic` (the logic bench), `make synth` (the logic's
 synthesis check with Yosys), `make txeye CORNER=ss` (the transmitter's eye bench, a design
 bench outside the sign-off), `make design BENCH=NAME CORNER=C` (a design bench at one corner),
@@ -173,12 +185,13 @@ the tests beside the sign-off, one sign-off job a core):
 | 454b63d | one a core, tests beside | **20.0 min** | 144.6 CPU-min | that test corrected; quiet machine; exit 0, SIGNOFF OPEN 35 of 54, faults 2 of 2 (61 s), 532 tests passed beside it; every judged figure the same as at f83cd15 |
 | 333147c | one a core, tests beside | **17.9 min** | 131.9 CPU-min | README only after 454b63d; `time HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone with nothing beside it (so the lock check N/A); exit 0, SIGNOFF OPEN 35 of 54, faults 2 of 2 (62 s), 532 tests passed; every judged figure the same |
 | cc540af | one a core, tests beside | over 80 min | over 200 CPU-min (not yet totalled) | this release's receive half: the slicer bench (three corners, two ngspice each) and four faults, the slicer's trim fault among them (taken out of the sign-off after this run: its rerun at ss was still in the logic's trainings at about 80 minutes); about twice as many ngspice processes as cores for the first hour; the sign-off's spec check took 61.5 min (OPEN, 37 of 54), the tests 8.7 min beside it (675 passed); the strobe receiver's fault crashed the model stage (fixed after the run: caught at tt, idle_exit 104); the run was stopped in its faults, so it printed no verdict or CPU total (docs/failures/ci-slicer-bench-cost.md) |
+| 344745e | one a core, tests beside | stopped at about 58 min | not totalled | this release's cost cuts (the lanes as one transient at 2.5 ps, the model stage, the slicer and strobe benches); the spec check ERROR, 36 of 54 in 2,343 s: the slicer bench's third transient at ff collapsed at 2.5 ps, and the sign-off takes no figure from a run that reports it; three of four faults caught in 801 s, the slicer's still running when the run was stopped |
+| c20950a | one a core, tests beside | **68.1 min** | **367.1 CPU-min** (over the 200 allowed) | the slicer bench at 2 ps; exit 0, SIGNOFF OPEN; spec OPEN, 37 of 54 in 2,460 s; faults 4 of 4 caught in 1,613 s (the slicer fault's reruns at three corners most of it); 725 tests passed beside it in 8.5 minutes; the doubled-load lanes started about 25 minutes in and ended about 40 minutes in (signoff/pending, ci_cpu) |
 
-The runs are in docs/failures/ci-lanes-queued-late.md. The six lanes are about 70 % of the run's
-CPU, 935 to 1,221 ngspice CPU-seconds each; what one of them costs grows with what else runs on
-the machine (about 20 % more with two design processes beside the CI at a2ca32e), so its margin
-to the 30 minutes shrinks on a machine that runs other work beside it (29.5 minutes there,
-against 20 to 22 quiet).
+The earlier runs are in docs/failures/ci-lanes-queued-late.md. In the run at c20950a the six lanes
+took 751 to 1,063 ngspice CPU-seconds each (2.2 to 3.1 s a bit simulated, one process each,
+with some ten processes on the eight cores for the sign-off's first 25 minutes); what one of them
+costs grows with what else runs on the machine.
 
 ## Sign-off
 
