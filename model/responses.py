@@ -18,7 +18,7 @@ the levels that the responses are driven with are V_eff = V (R_L + R_drv) / (R_L
 (2), source_levels), R_L the channel's DC input resistance with its far end terminated, in
 parallel with the equaliser's DC input conductance. Where the termination is far from 50 ohm and
 the high level's source resistance from the middle one's (ff: about 40 ohm of termination, 56
-ohm at the high level against 52 at the middle), V alone put the high level about 5 mV too
+ohm at the high level against 52 at the middle), V alone put the high level about 3 mV too
 high at the slicers' input.
 The victim's transfer is H_v = H_eq V_rx / Vs and each neighbour's H_x = H_eq V_rx / Vs_x, with
 H_eq(f) = V_sin / V_pad the equaliser's transfer from the pad to the slicers' input. Their step
