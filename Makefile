@@ -1,5 +1,7 @@
 # icdqlink: one Makefile drives netlists, benches, plots and tests.
 #   make netlist   every leaf schematic (cells/*.sch) to build/netlist/NAME.spice, through xschem
+#   make logicsim  the logic's Verilator images (tb/train_tb.sv and tb/logic_tb.sv over rtl/) in
+#                  build/logicsim, each named by a digest of its sources (icdqlink/logicsim.py)
 #   make lane      the whole lane at one corner (LANE_CORNER=tt, ss or ff; signoff sim), and its eye plot
 #   make txeye     the transmitter's eye at the far pad without the whole lane (CORNER=tt, ss or ff)
 #   make lane-long the lane on PRBS15 (432 bits) at LONG_CORNER (ss unless given), outside CI
@@ -16,7 +18,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/icdqlink.toml
 RUNS    := build/signoff/icdqlink.sim
 
-.PHONY: all setup netlist lane lane-long txeye test signoff channel plots clean design
+.PHONY: all setup netlist logicsim lane lane-long txeye test signoff channel plots clean design
 all: netlist
 
 # Everything the two README commands need on a fresh machine: the Python packages the project
@@ -28,6 +30,11 @@ build/.setup: requirements.txt
 	@touch $@
 
 netlist: setup $(NETLIST)
+
+# The benches build a missing image themselves (one build at a time, under a lock); building
+# both first keeps that cost out of the runs that start together.
+logicsim: setup
+	$(PYTHON) -m icdqlink.logicsim
 
 # xschem comments out the top cell's .subckt line; signoff restores it. Each netlist is made
 # alone (a few xschem runs at once at most), with undo kept in memory.
@@ -60,7 +67,7 @@ channel: netlist
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 	$(PYTHON) benches/plot_channel.py
 
-test: netlist
+test: netlist logicsim
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist
@@ -79,7 +86,7 @@ clean:
 	rm -rf build
 
 # The logic: synthesis check (Yosys, built-in read_slang; fails on an error or a latch) and its
-# cell count, and the logic bench in Icarus (the sign-off's logic bench).
+# cell count, and the logic bench (Verilator on the views, the reset test in Icarus; the sign-off's logic bench).
 .PHONY: synth logic
 synth:
 	@mkdir -p build

@@ -6,7 +6,7 @@ At the corner that the sign-off's header sets:
     the model do (the training hand-off, "The sequence in one run", steps 1 and 2, through the
     model stage's own functions): the model's block simulations of the ZQ replica (model.zq:
     each replica leg's resistance at its step's operating point at codes 0..31, the
-    comparator's offset), the zq analog view (model.view), and the logic in mode zq in Icarus
+    comparator's offset), the zq analog view (model.view), and the logic in mode zq in Verilator
     (icdqlink.logicsim); a failure flag, a code at an end of its range (0 or 31) or a garbled
     or missing codes record stops the bench with its reason (icdqlink.drvmeas.zq_codes);
  2. with those codes, FFE off (ffe = 0), three copies of the driver hold the low, middle and

@@ -1,23 +1,27 @@
 #!/usr/bin/env python3
-"""The logic bench: the logic's self-checking bench (tb/logic_tb.sv) in Icarus.
+"""The logic bench: the logic's self-checking bench (tb/logic_tb.sv), in Verilator on the views
+and in Icarus for the reset test.
 
-Compiles rtl/ (in the order of rtl/sources.f) with tb/lane_env.sv and tb/logic_tb.sv
-(iverilog -g2012) once, into $SIGNOFF_DIR (or a temporary folder when it is not set), and runs
-that image (vvp) on seven analog views of tests/cases: the three hand-written ones (slow, typical,
+The bench's two-state image (icdqlink.logicsim.compile_tb: Verilator, built once into
+build/logicsim from rtl/ in the order of rtl/sources.f with tb/lane_env.sv and tb/logic_tb.sv)
+runs on seven analog views of tests/cases: the three hand-written ones (slow, typical,
 fast: views 0 to 2), the model's three train views (the model's peak-distortion eyes at slow,
 typical and fast, copied from its runs: views 3 to 5) and the case of the slicers' own trims
 (view 6, tb/make_views.py: the typical view with offsets beyond the references' reach and a
-trim table, so that the training must set the trims before it can centre the references). The views are shared out over three vvp
-processes that run at once, each in its own subfolder (p0, p1, p2) with its own log
-(logic_tb.log) and training trace (logic_trace.txt); p0 also runs the reset from power-up and
-the register test, once. The bench closes the logic's loops around behavioural analog blocks
-read from each view, checks the logic against its own reckoning on the view, runs the reset
-test, and prints the logic rows; this script combines each figure over the processes as the
-bench forms it over the views (COMBINE), prints every `name = number` line (the rows and a few
-figures for the record, in the bench's order), and writes the traces together, in view order,
-to logic_trace.txt in the folder.
+trim table, so that the training must set the trims before it can centre the references). The
+views are shared out over three processes that run at once, each in its own subfolder (p0, p1,
+p2) with its own log (logic_tb.log) and training trace (logic_trace.txt), each with
++no_power_up (its first view's reset is its power-up). The reset from power-up and the register
+test run in Icarus (iverilog -g2012, a four-state simulator, in the subfolder reset, +reset_only):
+a two-state simulation cannot see an output that is unknown after reset, so
+reset_unknown_outputs and register_errors come from that run alone. The bench closes the
+logic's loops around behavioural analog blocks read from each view, checks the logic against
+its own reckoning on the view, runs the reset test, and prints the logic rows; this script
+combines each figure over the processes as the bench forms it over the views (COMBINE), prints
+every `name = number` line (the rows and a few figures for the record, in the bench's order),
+and writes the traces together, in view order, to logic_trace.txt in the folder.
 
-Exits non-zero with a one-line reason, printing no figure, when the compile or any process fails
+Exits non-zero with a one-line reason, printing no figure, when a build or any process fails
 (a non-zero exit, a time-out, an ERROR or FATAL line, the bench's bound of word clocks passed),
 when a process misses a figure, prints one twice, not as a number or one the bench does not
 know, when a view is missing, or when a tool is missing. No corner bears on the RTL: the
@@ -47,7 +51,8 @@ VIEWS = [ROOT / "tests" / "cases" / f"analog_view_{c}.txt" for c in ("ss", "tt",
 # which also runs the reset from power-up, the register test and view 0's own ZQ tests, has the
 # model's shortest training (tt); the trim case goes with the fast views
 GROUPS = ((0, 4), (1, 3), (2, 5, 6))
-PROCESSES = 3             # vvp processes at once
+PROCESSES = 3             # processes at once (the three on views, then the reset run)
+RESET_LABEL = "reset (Icarus)"
 TB_FILES = ("tb/lane_env.sv", "tb/logic_tb.sv")
 TIMEOUT_S = 1800          # a backstop only: the bench bounds itself by count of word clocks
 _ROW = re.compile(r"^([a-z_0-9]+) = (-?[0-9]+(?:\.[0-9]+)?)$")
@@ -60,7 +65,7 @@ _INT = re.compile(r"^-?[0-9]+$")
 COMBINE = (("views", "sum"), ("zq_open_flagged", "all"), ("zq_code_error_lsb", "max"), ("ref_search_error_lsb", "max"),
            ("strobe_training_error_steps", "max"), ("prbs_missed_errors", "sum"),
            ("prbs_false_errors", "sum"), ("register_errors", "once"), ("idle_code_changes", "sum"),
-           ("reset_unknown_outputs", "sum"), ("zq_nearest_vref_error_lsb", "max"),
+           ("reset_unknown_outputs", "once"), ("zq_nearest_vref_error_lsb", "max"),
            ("zq_timeout_flagged", "once"), ("zq_range_flagged", "once"), ("prbs_bits_checked", "sum"),
            ("prbs_injected_errors", "sum"), ("prbs_extra_errors", "sum"), ("errors_after_idle_exit", "sum"),
            ("idle_exit_words_logic", "max"), ("zq_word_clocks", "max"), ("training_word_clocks", "max"))
@@ -95,15 +100,22 @@ def combine(parts):
         unknown = [n for n in found if n not in rules]
         if unknown:
             raise ValueError(f"{label}: figure {unknown[0]} is not one the bench combines")
+        if "views" not in found:         # a run on no view (the reset run) gives once figures only
+            per_view = [n for n in found if rules[n] != "once"]
+            if per_view:
+                raise ValueError(f"{label}: {per_view[0]} from a run on no view")
+    on_views = [(label, found) for label, found in parts if "views" in found]
+    if not on_views:
+        raise ValueError("no process ran on views")
     out = {}
     for name, rule in COMBINE:
-        given = [(label, found[name]) for label, found in parts if name in found]
+        given = [(label, found[name]) for label, found in (parts if rule == "once" else on_views) if name in found]
         if rule == "once":
             if len(given) != 1:
                 where = ", ".join(label for label, _ in given) or "no process"
                 raise ValueError(f"{name} must come from one process, came from {where}")
         else:
-            missing = [label for label, found in parts if name not in found]
+            missing = [label for label, found in on_views if name not in found]
             if missing:
                 raise ValueError(f"{name} missing from {missing[0]}")
         if name in FLAGS:
@@ -137,7 +149,7 @@ def run_processes(jobs, timeout=TIMEOUT_S):
     missing), raises SpiceError with the first failed job's label and reason, in the jobs' order,
     once every job has ended."""
     with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-        futures = [pool.submit(logicsim.run_tool, args, cwd, f"vvp (logic_tb, {label})", timeout)
+        futures = [pool.submit(logicsim.run_tool, args, cwd, f"logic_tb ({label})", timeout)
                    for label, args, cwd in jobs]
         errors, texts = [], []
         for (label, _, _), future in zip(jobs, futures):
@@ -164,21 +176,26 @@ def main(folder, extra_args=()):
             raise SpiceError(f"analog view {view.name}: missing")
     if sorted(v for g in GROUPS for v in g) != list(range(len(VIEWS))):
         raise ValueError("the processes' views are not each view once")
-    image = logicsim.compile_tb(folder, tb_files=TB_FILES, image_name="logic_tb.vvp")
+    image = logicsim.compile_tb(folder, tb_files=TB_FILES, image_name="Vlogic_tb")
+    (folder / "reset").mkdir(exist_ok=True)
+    reset_image = logicsim.compile_icarus(folder / "reset", tb_files=TB_FILES, image_name="logic_tb.vvp")
     jobs = []
     for k, group in enumerate(GROUPS):
         sub = folder / f"p{k}"
         sub.mkdir(exist_ok=True)
-        args = ["vvp", "-n", str(image)] + [f"+view{v}={VIEWS[v]}" for v in group] + \
-               [f"+trace={sub / 'logic_trace.txt'}"] + ([] if k == 0 else ["+no_power_up"]) + list(extra_args)
+        args = [str(image)] + [f"+view{v}={VIEWS[v]}" for v in group] + \
+               [f"+trace={sub / 'logic_trace.txt'}", "+no_power_up"] + list(extra_args)
         jobs.append((label(k, group), args, sub))
+    jobs.append((RESET_LABEL, ["vvp", "-n", str(reset_image), "+reset_only"] + list(extra_args), folder / "reset"))
     texts = run_processes(jobs)
     parts = []
-    for (name, _, sub), group, text in zip(jobs, GROUPS, texts):
+    for (name, _, sub), text in zip(jobs, texts):
         (sub / "logic_tb.log").write_text(text)
         found = figures(text)
-        if found.get("views") != str(len(group)):
-            raise ValueError(f"{name}: views = {found.get('views', 'missing')}, {len(group)} given")
+        if name != RESET_LABEL:
+            group = GROUPS[len(parts)]
+            if found.get("views") != str(len(group)):
+                raise ValueError(f"{name}: views = {found.get('views', 'missing')}, {len(group)} given")
         parts.append((name, found))
     out = combine(parts)
     write_trace(folder, len(GROUPS))

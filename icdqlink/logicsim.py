@@ -1,8 +1,20 @@
-"""Running the logic (rtl/) on an analog view in Icarus, and reading the codes it found.
+"""Running the logic (rtl/) on an analog view, and reading the codes it found.
 
-run(view_path, folder, mode) compiles the lane's top for the logic (tb/train_tb.sv with
-tb/lane_env.sv and the sources that rtl/sources.f lists, in that order) with iverilog -g2012
-once per folder, runs it with vvp on the view in mode `zq` (the four ZQ searches) or `train`
+The logic's runs on views are two-state simulations in Verilator: built_image(top) builds a
+bench's top (tb/train_tb.sv, or tb/logic_tb.sv for the logic bench, with tb/lane_env.sv and the
+sources that rtl/sources.f lists, in that order) with `verilator --binary --timing` once into
+build/logicsim/TOP-KEY/, KEY a digest of the sources' names and contents, the flags and
+Verilator's version, so that a changed source (a planted fault's patch in a copy, say) is
+always built afresh, and an image is never taken from other sources. Builds are one at a time
+(a lock file), so benches that start together build once. `make logicsim` builds both tops.
+The same image on the same view gives the same codes and training trace as Icarus (the bench
+drives the logic's inputs 1 ps after each clock edge and samples its outputs half a cycle
+before the edge, so that no result rests on how a simulator orders events within a time
+step). Icarus stays for what needs four states: the reset test, whose unknown outputs a
+two-state simulation cannot see (compile_icarus, tests/test_logic_reset.py, the logic bench).
+
+run(view_path, folder, mode) runs the lane's top for the logic on the view in mode `zq` (the
+four ZQ searches) or `train`
 (ZQ, strobe-delay training, reference search, idle entry and exit), and parses the codes file
 it writes (the training hand-off's codes format):
 
@@ -23,8 +35,13 @@ missing, the compile or the run fails (a non-zero exit, an ERROR or FATAL line i
 a run past its bound) or writes no codes file; ValueError when the codes file misses a record,
 repeats one, holds an unknown one, or a garbled or out-of-range value.
 """
+import fcntl
+import hashlib
+import os
 import re
+import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 from icdqlink.spice import SpiceError
@@ -32,10 +49,20 @@ from icdqlink.spice import SpiceError
 ROOT = Path(__file__).resolve().parent.parent
 MODES = ("zq", "train", "slicer")
 TB_FILES = ("tb/lane_env.sv", "tb/train_tb.sv")
-IMAGE = "train_tb.vvp"
-# a bound on the run by wall time, far above its length (40 to 50 s on the model's views): the
-# run's own bound is by count of word clocks (the bench stops itself past it)
+IMAGE = "Vtrain_tb"
+# a bound on the run by wall time, far above its length (under a second in Verilator on the
+# model's views; 40 to 70 s in Icarus): the run's own bound is by count of word clocks (the
+# bench stops itself past it)
 RUN_TIMEOUT_S = 900
+# Verilator: a whole executable with its own main (--binary), the benches' delays (--timing);
+# lint warnings are not errors (the RTL is linted on its own); loops unrolled only when short
+# (at Verilator's default bounds the logic bench's loops over slicers and codes grew into 59 MB
+# of C++ and 167 s of build, against 2.4 MB and 30 s); the generated C++ compiled at -O0, which
+# still runs a training in under a second (never -march=native: gcc 12 miscompiles under it on
+# some hosts)
+VERILATOR_FLAGS = ("--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                   "--unroll-count", "4", "--unroll-stmts", "100", "-CFLAGS", "-O0")
+BUILD_TIMEOUT_S = 900
 
 _BAD_LINE = re.compile(r"^\s*(ERROR|FATAL)\b|\berror:|syntax error", re.I | re.M)
 
@@ -70,8 +97,9 @@ def run_tool(args, cwd, what, timeout):
     return text
 
 
-def compile_tb(folder, root=ROOT, tb_files=TB_FILES, image_name=IMAGE):
-    """Compile the bench (by default the lane's top) into folder/image_name unless it is there."""
+def compile_icarus(folder, root=ROOT, tb_files=TB_FILES, image_name="train_tb.vvp"):
+    """Compile the bench in Icarus (iverilog -g2012) into folder/image_name unless it is there:
+    for the four-state runs (the reset test)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / image_name
@@ -81,6 +109,74 @@ def compile_tb(folder, root=ROOT, tb_files=TB_FILES, image_name=IMAGE):
         (folder / f"{Path(image_name).stem}.compile.log").write_text(log)
         if not image.is_file():
             raise SpiceError("iverilog wrote no image")
+    return image
+
+
+def verilator_version():
+    """Verilator's own version line; SpiceError when it is not on PATH or fails."""
+    return run_tool(["verilator", "--version"], ROOT, "verilator --version", 60).strip()
+
+
+def build_key(root=ROOT, tb_files=TB_FILES, version=None):
+    """The digest that names a build: every source's path (relative to root) and contents, in
+    compile order, the flags and Verilator's version."""
+    root = Path(root)
+    digest = hashlib.sha256()
+    digest.update((version if version is not None else verilator_version()).encode() + b"\0")
+    digest.update(" ".join(VERILATOR_FLAGS).encode() + b"\0")
+    for path in sources(root, tb_files):
+        digest.update(str(Path(path).relative_to(root)).encode() + b"\0")
+        digest.update(Path(path).read_bytes() + b"\0")
+    return digest.hexdigest()[:16]
+
+
+def built_image(root=ROOT, tb_files=TB_FILES):
+    """The Verilator image of the bench whose top is the last of tb_files (its module has the
+    file's name), built into root/build/logicsim/TOP-KEY/ unless it is there: see the module's
+    description. Raises SpiceError when Verilator is missing or the build fails."""
+    root = Path(root).resolve()
+    top = Path(tb_files[-1]).stem
+    key = build_key(root, tb_files)
+    base = root / "build" / "logicsim"
+    where = base / f"{top}-{key}"
+    image = where / f"V{top}"
+    if image.is_file():
+        return image
+    base.mkdir(parents=True, exist_ok=True)
+    with open(base / ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)          # one build at a time; the others then find it
+        if image.is_file():
+            return image
+        work = base / f".{top}-{key}.{os.getpid()}"
+        shutil.rmtree(work, ignore_errors=True)
+        args = ["verilator", *VERILATOR_FLAGS, "--top-module", top, "-Mdir", str(work),
+                *[str(p) for p in sources(root, tb_files)]]
+        log = run_tool(args, root, f"verilator ({top})", BUILD_TIMEOUT_S)
+        if not (work / f"V{top}").is_file():
+            raise SpiceError(f"verilator ({top}) wrote no image")
+        (work / "build.log").write_text(log)
+        # keep the image and its log only: the objects and headers (hundreds of MB) are of no
+        # later use, and the sign-off copies the build folder into each fault's copy
+        for entry in work.iterdir():
+            if entry.name not in (f"V{top}", "build.log"):
+                shutil.rmtree(entry) if entry.is_dir() else entry.unlink()
+        shutil.rmtree(where, ignore_errors=True)
+        work.rename(where)
+    return image
+
+
+def compile_tb(folder, root=ROOT, tb_files=TB_FILES, image_name=IMAGE):
+    """The bench's Verilator image (built_image) as folder/image_name, a hard link (a copy
+    across file systems), unless that is there already."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / image_name
+    if not image.is_file():
+        built = built_image(root, tb_files)
+        try:
+            os.link(built, image)
+        except OSError:
+            shutil.copy2(built, image)
     return image
 
 
@@ -96,9 +192,9 @@ def run(view_path, folder, mode, extra=()):
     codes = folder / f"codes_{mode}.txt"
     if codes.exists():
         codes.unlink()
-    args = ["vvp", "-n", str(image), f"+view={view}", f"+mode={mode}", f"+codes={codes}",
+    args = [str(image), f"+view={view}", f"+mode={mode}", f"+codes={codes}",
             f"+trace={folder / f'trace_{mode}.txt'}", *extra]
-    log = run_tool(args, folder, f"vvp ({mode} on {view.name})", RUN_TIMEOUT_S)
+    log = run_tool(args, folder, f"{image.name} ({mode} on {view.name})", RUN_TIMEOUT_S)
     (folder / f"train_tb_{mode}.log").write_text(log)
     if not codes.is_file():
         raise SpiceError(f"the {mode} run wrote no codes file")
@@ -211,3 +307,21 @@ def parse_codes(text, mode):
         found["ref"] = [refs[s] for s in range(4)]
         found["trim"] = [trims[s] for s in range(4)]
     return found
+
+
+def main(argv):
+    """`python3 -m icdqlink.logicsim`: build the Verilator images of both tops (make logicsim)."""
+    if argv:
+        print("usage: python3 -m icdqlink.logicsim", file=sys.stderr)
+        return 2
+    try:
+        for tb in (TB_FILES, ("tb/lane_env.sv", "tb/logic_tb.sv")):
+            print(built_image(ROOT, tb).relative_to(ROOT))
+    except SpiceError as error:
+        print(f"logicsim: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -155,6 +155,12 @@ module lane_env;
     fd = $fopen(path, "r");
     if (fd == 0) view_fail(path, 0, "cannot open the file");
     line_no = 0;
+    // Each record is scanned with one more %s than it has fields, on the line with a sentinel
+    // token " ~" appended: a well-formed record converts every field and leaves extra == "~";
+    // a missing or garbled field stops the scan early (a smaller count), and anything after the
+    // last field (a stray token, or the rest of a number such as the x of "0.5x") lands in
+    // extra. Icarus and Verilator count a scan that runs out of input differently (Icarus the
+    // fields converted, Verilator -1), so no check may rest on a scan that runs out.
     while (!$feof(fd)) begin
       line = "";
       n = $fgets(line, fd);
@@ -164,96 +170,96 @@ module lane_env;
       if (n < 1) continue;                      // a blank line
       if (key.substr(0, 0) == "#") continue;    // a comment
       if (key == "corner") begin
-        n = $sscanf(line, "%s %s %s", key, a1, extra);
-        if (n != 2) view_fail(path, line_no, "corner: one name expected");
+        n = $sscanf({line, " ~"}, "%s %s %s", key, a1, extra);
+        if (n != 3 || extra != "~") view_fail(path, line_no, "corner: one name expected");
         if (n_corner++) view_fail(path, line_no, "corner repeated");
         view_corner = a1;
       end else if (key == "vddq") begin
-        n = $sscanf(line, "%s %f %s", key, x, extra);
-        if (n != 2 || x <= 0.0 || x > 2.0) view_fail(path, line_no, "vddq: one voltage in (0, 2] expected");
+        n = $sscanf({line, " ~"}, "%s %f %s", key, x, extra);
+        if (n != 3 || extra != "~" || x <= 0.0 || x > 2.0) view_fail(path, line_no, "vddq: one voltage in (0, 2] expected");
         if (n_vddq++) view_fail(path, line_no, "vddq repeated");
         vddq = x;
       end else if (key == "zq_ref_ohm") begin
-        n = $sscanf(line, "%s %f %s", key, x, extra);
-        if (n != 2 || x < 0.0) view_fail(path, line_no, "zq_ref_ohm: one resistance >= 0 expected");
+        n = $sscanf({line, " ~"}, "%s %f %s", key, x, extra);
+        if (n != 3 || extra != "~" || x < 0.0) view_fail(path, line_no, "zq_ref_ohm: one resistance >= 0 expected");
         if (n_ref++) view_fail(path, line_no, "zq_ref_ohm repeated");
         zq_ref_ohm = x;
       end else if (key == "zq_vref") begin
-        n = $sscanf(line, "%s %s %f %s", key, a1, x, extra);
+        n = $sscanf({line, " ~"}, "%s %s %f %s", key, a1, x, extra);
         st = step_index(a1);
-        if (n != 3 || st < 0) view_fail(path, line_no, "zq_vref: a step (C A D B) and a voltage expected");
+        if (n != 4 || extra != "~" || st < 0) view_fail(path, line_no, "zq_vref: a step (C A D B) and a voltage expected");
         if (vref_seen[st]) view_fail(path, line_no, "zq_vref repeated");
         vref_seen[st] = 1;
         zq_vref[st] = x;
       end else if (key == "zq_offset") begin
-        n = $sscanf(line, "%s %f %s", key, x, extra);
-        if (n != 2) view_fail(path, line_no, "zq_offset: one voltage expected");
+        n = $sscanf({line, " ~"}, "%s %f %s", key, x, extra);
+        if (n != 3 || extra != "~") view_fail(path, line_no, "zq_offset: one voltage expected");
         if (n_off++) view_fail(path, line_no, "zq_offset repeated");
         zq_offset = x;
       end else if (key == "zq_r") begin
-        n = $sscanf(line, "%s %s %s %d %f %s", key, a1, a2, code, x, extra);
+        n = $sscanf({line, " ~"}, "%s %s %s %d %f %s", key, a1, a2, code, x, extra);
         st = step_index(a1);
         lg = leg_index(a2);
-        if (n != 5 || st < 0 || lg < 0 || code < 0 || code > 31 || x <= 0.0)
+        if (n != 6 || extra != "~" || st < 0 || lg < 0 || code < 0 || code > 31 || x <= 0.0)
           view_fail(path, line_no, "zq_r: step, leg, code 0..31 and a resistance > 0 expected");
         if (!leg_in_step(st, lg)) view_fail(path, line_no, "zq_r: that leg is not on in that step");
         if (zq_r_seen[st][lg][code]) view_fail(path, line_no, "zq_r repeated");
         zq_r_seen[st][lg][code] = 1;
         zq_r[st][lg][code] = x;
       end else if (key == "dac") begin
-        n = $sscanf(line, "%s %d %f %s", key, code, x, extra);
-        if (n != 3 || code < 0 || code > 63) view_fail(path, line_no, "dac: code 0..63 and a voltage expected");
+        n = $sscanf({line, " ~"}, "%s %d %f %s", key, code, x, extra);
+        if (n != 4 || extra != "~" || code < 0 || code > 63) view_fail(path, line_no, "dac: code 0..63 and a voltage expected");
         if (dac_seen[code]) view_fail(path, line_no, "dac repeated");
         dac_seen[code] = 1;
         dac[code] = x;
       end else if (key == "slicer_offset") begin
-        n = $sscanf(line, "%s %d %f %s", key, s, x, extra);
-        if (n != 3 || s < 0 || s > 3) view_fail(path, line_no, "slicer_offset: slicer 0..3 and a voltage expected");
+        n = $sscanf({line, " ~"}, "%s %d %f %s", key, s, x, extra);
+        if (n != 4 || extra != "~" || s < 0 || s > 3) view_fail(path, line_no, "slicer_offset: slicer 0..3 and a voltage expected");
         if (off_seen[s]) view_fail(path, line_no, "slicer_offset repeated");
         off_seen[s] = 1;
         sl_off[s] = x;
       end else if (key == "slicer_trim") begin
-        n = $sscanf(line, "%s %d %d %f %s", key, s, code, x, extra);
-        if (n != 4 || s < 0 || s > 3 || code < 0 || code > 15) view_fail(path, line_no, "slicer_trim: slicer 0..3, code 0..15 and a voltage expected");
+        n = $sscanf({line, " ~"}, "%s %d %d %f %s", key, s, code, x, extra);
+        if (n != 5 || extra != "~" || s < 0 || s > 3 || code < 0 || code > 15) view_fail(path, line_no, "slicer_trim: slicer 0..3, code 0..15 and a voltage expected");
         if (trim_seen[s][code]) view_fail(path, line_no, "slicer_trim repeated");
         trim_seen[s][code] = 1;
         sl_trim[s][code] = x;
       end else if (key == "dq_offset") begin
-        n = $sscanf(line, "%s %d %d %f %s", key, k, s, x, extra);
-        if (n != 4 || k < 0 || k > 7 || s < 0 || s > 3) view_fail(path, line_no, "dq_offset: DQ 0..7, slicer 0..3 and a voltage expected");
+        n = $sscanf({line, " ~"}, "%s %d %d %f %s", key, k, s, x, extra);
+        if (n != 5 || extra != "~" || k < 0 || k > 7 || s < 0 || s > 3) view_fail(path, line_no, "dq_offset: DQ 0..7, slicer 0..3 and a voltage expected");
         if (dqo_seen[k][s]) view_fail(path, line_no, "dq_offset repeated");
         dqo_seen[k][s] = 1;
         dq_off[k][s] = x;
       end else if (key == "dq_trim") begin
-        n = $sscanf(line, "%s %d %d %d %f %s", key, k, s, code, x, extra);
-        if (n != 5 || k < 0 || k > 7 || s < 0 || s > 3 || code < 0 || code > 15)
+        n = $sscanf({line, " ~"}, "%s %d %d %d %f %s", key, k, s, code, x, extra);
+        if (n != 6 || extra != "~" || k < 0 || k > 7 || s < 0 || s > 3 || code < 0 || code > 15)
           view_fail(path, line_no, "dq_trim: DQ 0..7, slicer 0..3, code 0..15 and a voltage expected");
         if (dqt_seen[k][s][code]) view_fail(path, line_no, "dq_trim repeated");
         dqt_seen[k][s][code] = 1;
         dq_trim[k][s][code] = x;
       end else if (key == "dq_dac") begin
-        n = $sscanf(line, "%s %d %d %d %f %s", key, k, s, code, x, extra);
-        if (n != 5 || k < 0 || k > 7 || s < 0 || s > 3 || code < 0 || code > 63)
+        n = $sscanf({line, " ~"}, "%s %d %d %d %f %s", key, k, s, code, x, extra);
+        if (n != 6 || extra != "~" || k < 0 || k > 7 || s < 0 || s > 3 || code < 0 || code > 63)
           view_fail(path, line_no, "dq_dac: DQ 0..7, slicer 0..3, code 0..63 and a voltage expected");
         if (dqd_seen[k][s][code]) view_fail(path, line_no, "dq_dac repeated");
         dqd_seen[k][s][code] = 1;
         dq_dac[k][s][code] = x;
       end else if (key == "eye") begin
-        n = $sscanf(line, "%s %d %d %f %f %f %f %f %f %s", key, code, s, v[0], v[1], v[2], v[3], v[4], v[5], extra);
-        if (n != 9 || code < 0 || code > 63 || s < 0 || s > 3)
+        n = $sscanf({line, " ~"}, "%s %d %d %f %f %f %f %f %f %s", key, code, s, v[0], v[1], v[2], v[3], v[4], v[5], extra);
+        if (n != 10 || extra != "~" || code < 0 || code > 63 || s < 0 || s > 3)
           view_fail(path, line_no, "eye: code 0..63, slicer 0..3 and six voltages expected");
         if (v[0] > v[1] || v[2] > v[3] || v[4] > v[5]) view_fail(path, line_no, "eye: a level's least value above its greatest");
         if (eye_seen[code][s]) view_fail(path, line_no, "eye repeated");
         eye_seen[code][s] = 1;
         for (int i = 0; i < 6; i++) eye[code][s][i] = v[i];
       end else if (key == "ffe") begin
-        n = $sscanf(line, "%s %d %s", key, code, extra);
-        if (n != 2 || code < 0 || code > 7) view_fail(path, line_no, "ffe: one code 0..7 expected");
+        n = $sscanf({line, " ~"}, "%s %d %s", key, code, extra);
+        if (n != 3 || extra != "~" || code < 0 || code > 7) view_fail(path, line_no, "ffe: one code 0..7 expected");
         if (n_ffe++) view_fail(path, line_no, "ffe repeated");
         ffe = code;
       end else if (key == "settle_word_clocks") begin
-        n = $sscanf(line, "%s %d %s", key, code, extra);
-        if (n != 2 || code < 0) view_fail(path, line_no, "settle_word_clocks: one count >= 0 expected");
+        n = $sscanf({line, " ~"}, "%s %d %s", key, code, extra);
+        if (n != 3 || extra != "~" || code < 0) view_fail(path, line_no, "settle_word_clocks: one count >= 0 expected");
         if (n_settle++) view_fail(path, line_no, "settle_word_clocks repeated");
         settle_words = code;
       end else begin
@@ -443,27 +449,44 @@ module lane_env;
   logic [325:0] dec_codes = 'x;      // the delay, reference and trim codes the masks were made at
   int           dec_view = -1;
 
+  // The logic's outputs as the channel takes them at a rising edge of clk2: their values from
+  // before that edge, held from the falling edge half a cycle earlier (every output of the
+  // logic changes only at rising edges of clk and clk2). Read at the rising edge itself they
+  // would race with the logic's own updates at that edge: Icarus runs the channel first (the
+  // values from before the edge), Verilator after them (a 2 GHz word earlier on every DQ).
+  logic [63:0]  tx_h_s, tx_l_s;
+  logic [5:0]   delay_s;
+  logic [191:0] ref_s;
+  logic [127:0] trim_s;
+  always @(negedge clk2) begin
+    tx_h_s <= tx_h;
+    tx_l_s <= tx_l;
+    delay_s <= delay_code;
+    ref_s <= ref_code;
+    trim_s <= trim_code;
+  end
+
   always @(posedge clk2) begin : channel
     int k, s, j, i, first, w0, dcode;
     logic [7:0] h8, l8, bad, two, one, zero, r8, lo, hi;
     logic [15:0] win_two, win_one;
     logic [127:0] q_all;
     logic d [0:3];
-    dcode = delay_code;
-    if (view_train && (dec_view != view_count || {delay_code, ref_code, trim_code} !== dec_codes)) begin
+    dcode = delay_s;
+    if (view_train && (dec_view != view_count || {delay_s, ref_s, trim_s} !== dec_codes)) begin
       for (k = 0; k < 8; k++) for (j = 0; j < 6; j++) begin
         for (s = 0; s < 4; s++)
-          d[s] = (eye[dcode][s][j] + dq_off[k][s] - dq_trim[k][s][trim_code[16*k + 4*s +: 4]] > dq_dac[k][s][ref_code[24*k + 6*s +: 6]]);
+          d[s] = (eye[dcode][s][j] + dq_off[k][s] - dq_trim[k][s][trim_s[16*k + 4*s +: 4]] > dq_dac[k][s][ref_s[24*k + 6*s +: 6]]);
         dlo[k][j] = ({8{d[1]}} & 8'h55) | ({8{d[0]}} & 8'hAA);
         dhi[k][j] = ({8{d[3]}} & 8'h55) | ({8{d[2]}} & 8'hAA);
       end
-      dec_codes = {delay_code, ref_code, trim_code};
+      dec_codes = {delay_s, ref_s, trim_s};
       dec_view = view_count;
     end
     for (k = 0; k < 8; k++) begin
       // the serializer takes the rails now (values from before this edge)
-      h8 = tx_h[8*k +: 8];
-      l8 = tx_l[8*k +: 8];
+      h8 = tx_h_s[8*k +: 8];
+      l8 = tx_l_s[8*k +: 8];
       if ((^{h8, l8}) === 1'bx) begin          // an unknown or floating rail: level 0
         for (i = 0; i < 8; i++) begin
           if ((h8[i] ^ l8[i]) === 1'bx) begin
@@ -529,16 +552,16 @@ module lane_env;
   // ---------------------------------------------------------------- register access
   task automatic reg_write(input logic [5:0] a, input logic [15:0] d);
     @(posedge clk);
-    reg_addr <= a;
-    reg_wdata <= d;
-    reg_we <= 1'b1;
+    reg_addr <= #1 a;
+    reg_wdata <= #1 d;
+    reg_we <= #1 1'b1;
     @(posedge clk);
-    reg_we <= 1'b0;
+    reg_we <= #1 1'b0;
   endtask
 
   task automatic reg_read(input logic [5:0] a, output logic [15:0] d);
     @(posedge clk);
-    reg_addr <= a;
+    reg_addr <= #1 a;
     @(posedge clk);
     #1 d = reg_rdata;
   endtask
@@ -552,13 +575,13 @@ module lane_env;
   task automatic do_reset(int n, output int unknown);
     logic [508:0] bad;
     @(posedge clk);
-    rst <= 1'b1;
-    reg_we <= 1'b0;
+    rst <= #1 1'b1;
+    reg_we <= #1 1'b0;
     wait_words(n);
     #1 bad = '0;
     for (int i = 0; i < $bits(all_outputs); i++) if (all_outputs[i] === 1'bx || all_outputs[i] === 1'bz) bad[i] = 1'b1;
     @(posedge clk);
-    rst <= 1'b0;
+    rst <= #1 1'b0;
     after_reset = 1;
     wait_words(4);
     #1;

@@ -8,7 +8,10 @@
 // extreme of each level a slicer sees, the divider phases) from the seed and its number, so a
 // view's run does not depend on which views ran before it in the same run. Unless
 // +no_power_up is given, the run starts with the reset from power-up and the register test
-// (register_errors is printed only then); the figures of view 0's own ZQ tests
+// (register_errors is printed only then); +reset_only runs those two alone, with no view, and
+// prints register_errors and reset_unknown_outputs only. reset_unknown_outputs needs a
+// four-state simulator (Icarus): a two-state build (Verilator, which defines VERILATOR) cannot
+// see an unknown output and prints no such figure. The figures of view 0's own ZQ tests
 // (zq_timeout_flagged, zq_range_flagged) are printed only when view 0 is among the views.
 // +trace=PATH writes every training measurement (view's number and corner, kind, code, the 32
 // slicers' fail flags in hex, the delay code). Any failure to run (no view given, a view
@@ -64,7 +67,7 @@ module logic_tb;
   string trace_path, view_a;
   int    seed;
   int unsigned base_seed = 32'h1234_5678;
-  bit    power_up;
+  bit    power_up, reset_only;
 
   int  reset_unknown = 0, register_errors = 0, zq_open_flagged = 1, prbs_missed = 0, prbs_false = 0;
   int  prbs_extra = 0, prbs_bits = 0, prbs_injected = 0, idle_changes = 0, exit_words_max = 0;
@@ -314,7 +317,12 @@ module logic_tb;
       have[v] = $value$plusargs($sformatf("view%0d=%%s", v), view_a);
       if (have[v]) begin views[v] = view_a; nviews++; end
     end
-    if (nviews < 1) begin
+    reset_only = $test$plusargs("reset_only");
+    if (reset_only && nviews > 0) begin
+      $display("ERROR: +reset_only takes no view");
+      $fatal(1);
+    end
+    if (nviews < 1 && !reset_only) begin
       $display("ERROR: no view given (+view0= ... +view7=)");
       $fatal(1);
     end
@@ -323,6 +331,10 @@ module logic_tb;
     env.max_words = 400000;
     if ($value$plusargs("max_words=%d", seed)) env.max_words = seed;   // a smaller bound, for the bench's own test
     power_up = !$test$plusargs("no_power_up");
+    if (reset_only && !power_up) begin
+      $display("ERROR: +reset_only with +no_power_up runs nothing");
+      $fatal(1);
+    end
 
     // reset from power-up, then the registers
     if (power_up) begin
@@ -330,6 +342,16 @@ module logic_tb;
       env.do_reset(8, u);
       reset_unknown += u;
       register_test(register_errors);
+    end
+    if (reset_only) begin
+      $display("register_errors = %0d", register_errors);
+`ifdef VERILATOR
+      $display("ERROR: +reset_only needs a four-state simulator (Icarus): this build is two-state");
+      $fatal(1);
+`else
+      $display("reset_unknown_outputs = %0d", reset_unknown);
+`endif
+      $finish;
     end
 
     for (int v = 0; v < 8; v++) if (have[v]) one_view(v);
@@ -352,7 +374,9 @@ module logic_tb;
     $display("prbs_false_errors = %0d", prbs_false);
     if (power_up) $display("register_errors = %0d", register_errors);
     $display("idle_code_changes = %0d", idle_changes);
+`ifndef VERILATOR
     $display("reset_unknown_outputs = %0d", reset_unknown);
+`endif
     $display("zq_nearest_vref_error_lsb = %0d", zq_near_error);
     if (have[0]) $display("zq_timeout_flagged = %0d", zq_timeout_flagged);
     if (have[0]) $display("zq_range_flagged = %0d", zq_range_flagged);

@@ -60,10 +60,11 @@ def test_figures_good():
     assert [out[r] for r in bench.ROWS] == ["1", "2", "3.5"] + [str(k) for k in range(4, len(bench.ROWS) + 1)]
 
 
-@pytest.mark.parametrize("row", ["zq_open_flagged", "reset_unknown_outputs", "idle_code_changes"])
-def test_figures_missing_row(row):
+@pytest.mark.parametrize("row, says", [("zq_open_flagged", "missing"), ("reset_unknown_outputs", "came from no process"),
+                                       ("idle_code_changes", "missing")])
+def test_figures_missing_row(row, says):
     text = "\n".join(l for l in GOOD.splitlines() if not l.startswith(row + " "))
-    with pytest.raises(ValueError, match="missing"):
+    with pytest.raises(ValueError, match=says):
         one(text)
 
 
@@ -104,18 +105,19 @@ def both_orders(name, a, b):
 
 def test_the_rules_are_the_benchs_own():
     # how tb/logic_tb.sv forms each figure over the views: a max (if err > worst), a sum (+=),
-    # the flag cleared by any view, and view 0's or the power-up's own
+    # the flag cleared by any view, and view 0's or the power-up's own (the reset run in Icarus:
+    # register_errors and reset_unknown_outputs)
     assert dict(bench.COMBINE) == {
         "zq_open_flagged": "all", "zq_code_error_lsb": "max", "ref_search_error_lsb": "max",
         "strobe_training_error_steps": "max", "prbs_missed_errors": "sum", "prbs_false_errors": "sum",
-        "register_errors": "once", "idle_code_changes": "sum", "reset_unknown_outputs": "sum",
+        "register_errors": "once", "idle_code_changes": "sum", "reset_unknown_outputs": "once",
         "zq_nearest_vref_error_lsb": "max", "zq_timeout_flagged": "once", "zq_range_flagged": "once",
         "prbs_bits_checked": "sum", "prbs_injected_errors": "sum", "prbs_extra_errors": "sum",
         "errors_after_idle_exit": "sum", "idle_exit_words_logic": "max", "zq_word_clocks": "max",
         "training_word_clocks": "max", "views": "sum"}
     assert bench.COMBINE[0] == ("views", "sum")
     tb = (ROOT / "tb" / "logic_tb.sv").read_text()
-    order = [tb.index(f'"{name} = ') for name, _ in bench.COMBINE]
+    order = [tb.rindex(f'"{name} = ') for name, _ in bench.COMBINE]   # the final block (+reset_only prints two before it)
     assert order == sorted(order), "COMBINE is not in the order the bench prints"
     assert set(bench.ROWS) <= set(dict(bench.COMBINE))
 
@@ -130,7 +132,7 @@ def test_a_worst_is_the_largest_in_both_orders(name, low, high):
 
 
 @pytest.mark.parametrize("name", ["prbs_missed_errors", "prbs_false_errors", "idle_code_changes",
-                                  "reset_unknown_outputs", "prbs_bits_checked", "views"])
+                                  "prbs_bits_checked", "views"])
 def test_a_count_is_the_sum_in_both_orders(name):
     assert both_orders(name, "2", "5") == ("7", "7")
     three = bench.combine([("p0", part({name: "3"}, True)), ("p1", part({name: "0"})), ("p2", part({name: "64"}))])
@@ -155,12 +157,27 @@ def test_a_figure_of_one_process_is_taken_from_it(name):
         bench.combine([("p0", {k: v for k, v in part({}, True).items() if k != name}), ("p1", part({}))])
 
 
-@pytest.mark.parametrize("name", PER_VIEW)
+@pytest.mark.parametrize("name", [n for n in PER_VIEW if n != "views"])
 def test_a_figure_missing_from_one_process_fails(name):
     p2 = part({})
     del p2[name]
     with pytest.raises(ValueError, match=f"{name} missing from p2"):
         bench.combine([("p0", part({}, True)), ("p1", part({})), ("p2", p2)])
+
+
+def test_a_process_without_views_gives_once_figures_only():
+    # the reset run (no view) gives register_errors and reset_unknown_outputs; they are taken
+    # from it, and a figure of the views from it, or no process on views at all, fails
+    reset = {"register_errors": "2", "reset_unknown_outputs": "5"}
+    views = {k: v for k, v in part({}, True).items() if k not in reset}
+    out = bench.combine([("p0", views), ("p1", part({})), ("reset", reset)])
+    assert out["register_errors"] == "2" and out["reset_unknown_outputs"] == "5" and out["views"] == "0"
+    with pytest.raises(ValueError, match="reset: prbs_false_errors from a run on no view"):
+        bench.combine([("p0", views), ("reset", dict(reset, prbs_false_errors="0"))])
+    with pytest.raises(ValueError, match="no process ran on views"):
+        bench.combine([("reset", reset)])
+    with pytest.raises(ValueError, match="reset_unknown_outputs must come from one process, came from p0, reset"):
+        bench.combine([("p0", dict(views, reset_unknown_outputs="0")), ("reset", reset)])
 
 
 def test_an_unknown_or_garbled_figure_fails():
@@ -231,49 +248,70 @@ def fake_run(texts):
         out = []
         for k, (label, args, cwd) in enumerate(jobs):
             views = [int(a[5:a.index("=")]) for a in args if a.startswith("+view")]
-            assert ("+no_power_up" in args) == (k != 0), args
+            reset = label == bench.RESET_LABEL
+            assert reset == (k == len(bench.GROUPS)), (k, label)
+            assert ("+no_power_up" in args) != reset and ("+reset_only" in args) == reset, args
+            assert (args[0] == "vvp") == reset, args      # the reset run in Icarus, the views in Verilator
+            if reset:
+                out.append(texts[k])
+                continue
             (Path(cwd) / "logic_trace.txt").write_text("".join(f"{v}:x scan {i} 0 32\n" for v in views for i in (0, 1)))
             out.append(texts[k])
         return out
     return run
 
 
+RESET_ROWS = ("register_errors", "reset_unknown_outputs")
+
+
 def proc_text(k, views, **values):
-    found = part(values, k == 0)
+    found = {n: v for n, v in part(values, k == 0).items() if n not in RESET_ROWS}
     found["views"] = str(views)
     return "".join(f"{n} = {v}\n" for n, v in found.items())
 
 
+def reset_text(register_errors="0", reset_unknown_outputs="0"):
+    return f"register_errors = {register_errors}\nreset_unknown_outputs = {reset_unknown_outputs}\n"
+
+
+def stub_images(monkeypatch):
+    monkeypatch.setattr(logicsim, "compile_tb", lambda folder, **kw: Path(folder) / "Vlogic_tb")
+    monkeypatch.setattr(logicsim, "compile_icarus", lambda folder, **kw: Path(folder) / "logic_tb.vvp")
+
+
 def test_the_bench_combines_its_processes(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(logicsim, "compile_tb", lambda folder, **kw: Path(folder) / "logic_tb.vvp")
+    stub_images(monkeypatch)
     texts = [proc_text(0, 2, zq_code_error_lsb="1", prbs_bits_checked="24576"),
              proc_text(1, 2, zq_code_error_lsb="3", prbs_bits_checked="24576", zq_open_flagged="0"),
-             proc_text(2, 3, zq_code_error_lsb="2", prbs_bits_checked="24576")]
+             proc_text(2, 3, zq_code_error_lsb="2", prbs_bits_checked="24576"),
+             reset_text("0", "3")]
     monkeypatch.setattr(bench, "run_processes", fake_run(texts))
     bench.main(tmp_path)
     out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert list(out) == [name for name, _ in bench.COMBINE]
     assert out["zq_code_error_lsb"] == "3" and out["prbs_bits_checked"] == "73728"
     assert out["zq_open_flagged"] == "0" and out["views"] == "7"
+    assert out["reset_unknown_outputs"] == "3" and out["register_errors"] == "0"
     assert sorted(v for g in bench.GROUPS for v in g) == list(range(7)) and len(bench.GROUPS) <= bench.PROCESSES
     trace = (tmp_path / "logic_trace.txt").read_text().splitlines()
     assert [l.split(":")[0] for l in trace] == [str(v) for v in range(7) for _ in (0, 1)]
     assert [l.split()[2] for l in trace] == ["0", "1"] * 7
     for k in range(3):
         assert (tmp_path / f"p{k}" / "logic_tb.log").read_text() == texts[k]
+    assert (tmp_path / "reset" / "logic_tb.log").read_text() == texts[3]
 
 
 def test_the_bench_fails_on_a_process_that_ran_fewer_views(tmp_path, monkeypatch):
-    monkeypatch.setattr(logicsim, "compile_tb", lambda folder, **kw: Path(folder) / "logic_tb.vvp")
-    texts = [proc_text(0, 2), proc_text(1, 1), proc_text(2, 3)]
+    stub_images(monkeypatch)
+    texts = [proc_text(0, 2), proc_text(1, 1), proc_text(2, 3), reset_text()]
     monkeypatch.setattr(bench, "run_processes", fake_run(texts))
     with pytest.raises(ValueError, match=r"p1 \(views 1, 3\): views = 1, 2 given"):
         bench.main(tmp_path)
 
 
 def test_the_bench_fails_on_a_process_missing_a_row(tmp_path, monkeypatch):
-    monkeypatch.setattr(logicsim, "compile_tb", lambda folder, **kw: Path(folder) / "logic_tb.vvp")
-    texts = [proc_text(0, 2), proc_text(1, 2), proc_text(2, 3).replace("prbs_false_errors = 0\n", "")]
+    stub_images(monkeypatch)
+    texts = [proc_text(0, 2), proc_text(1, 2), proc_text(2, 3).replace("prbs_false_errors = 0\n", ""), reset_text()]
     monkeypatch.setattr(bench, "run_processes", fake_run(texts))
     with pytest.raises(ValueError, match=r"prbs_false_errors missing from p2 \(views 2, 5, 6\)"):
         bench.main(tmp_path)
@@ -335,8 +373,8 @@ def ref_centre(path, d, s):
 
 @pytest.fixture(scope="module")
 def run_folder(tmp_path_factory):
-    if not shutil.which("iverilog") or not shutil.which("vvp"):
-        pytest.fail("iverilog or vvp is not on PATH: the logic cannot be run")
+    if not shutil.which("verilator"):
+        pytest.fail("verilator is not on PATH: the logic cannot be run")
     return tmp_path_factory.mktemp("logic_train")
 
 

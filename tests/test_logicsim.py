@@ -1,6 +1,9 @@
 """Tests of icdqlink.logicsim: the codes-file parser (good, missing, garbled, repeated, unknown,
-out of range), and runs of the logic in Icarus on the logic bench's tt view (a ZQ run against
-an exact search worked out here on the view, an open reference, refused views)."""
+out of range), runs of the logic (its Verilator image) on the logic bench's tt view (a ZQ run
+against an exact search worked out here on the view, an open reference, refused views), the
+Verilator build (its key follows every source, flag and version; one build, made again when a
+source changes; a failed build and a missing Verilator fail), and the same calibration in
+Verilator and in Icarus (codes and trace)."""
 import shutil
 from pathlib import Path
 
@@ -122,8 +125,8 @@ def _sar_zq(path):
 
 @pytest.fixture(scope="module")
 def run_folder(tmp_path_factory):
-    if not shutil.which("iverilog") or not shutil.which("vvp"):
-        pytest.fail("iverilog or vvp is not on PATH: the logic cannot be run")
+    if not shutil.which("verilator"):
+        pytest.fail("verilator is not on PATH: the logic cannot be run")
     return tmp_path_factory.mktemp("logicsim")
 
 
@@ -181,3 +184,77 @@ def test_a_train_view_with_a_bad_train_record_raises(run_folder, tmp_path, edit)
         logicsim.run(view, run_folder, "train")
     if new is None:
         assert logicsim.run(view, run_folder, "zq")["zq_fail"] == 0
+
+
+# ---------------------------------------------------------------- the Verilator build
+def _tiny_root(root, body="initial begin $display(\"tiny = 3\"); $finish; end"):
+    """A project root with one RTL file and a two-file bench whose top is tiny_tb."""
+    (root / "rtl").mkdir(parents=True, exist_ok=True)
+    (root / "tb").mkdir(exist_ok=True)
+    (root / "rtl" / "sources.f").write_text("# the tiny logic\nrtl/tiny.sv\n")
+    (root / "rtl" / "tiny.sv").write_text("module tiny(input logic a, output logic y); assign y = ~a; endmodule\n")
+    (root / "tb" / "env.sv").write_text("module env; logic a = 1'b0; wire y; tiny dut(.a, .y); endmodule\n")
+    (root / "tb" / "tiny_tb.sv").write_text(f"module tiny_tb; env e(); {body} endmodule\n")
+    return ("tb/env.sv", "tb/tiny_tb.sv")
+
+
+def test_the_build_key_follows_every_source_flag_and_version(tmp_path):
+    tb = _tiny_root(tmp_path)
+    key = logicsim.build_key(tmp_path, tb, version="Verilator 5.046")
+    assert key == logicsim.build_key(tmp_path, tb, version="Verilator 5.046")
+    assert key != logicsim.build_key(tmp_path, tb, version="Verilator 5.047")
+    for name in ("rtl/tiny.sv", "tb/env.sv", "tb/tiny_tb.sv"):
+        path = tmp_path / name
+        text = path.read_text()
+        path.write_text(text.replace("module", "module ", 1))
+        assert logicsim.build_key(tmp_path, tb, version="Verilator 5.046") != key, name
+        path.write_text(text)
+    assert logicsim.build_key(tmp_path, tb, version="Verilator 5.046") == key
+    (tmp_path / "rtl" / "tiny.sv").unlink()
+    with pytest.raises(SpiceError, match="tiny.sv: missing"):
+        logicsim.build_key(tmp_path, tb, version="Verilator 5.046")
+
+
+def test_a_build_is_made_once_and_made_again_for_changed_sources(tmp_path):
+    if not shutil.which("verilator"):
+        pytest.fail("verilator is not on PATH: the logic cannot be built")
+    tb = _tiny_root(tmp_path)
+    image = logicsim.built_image(tmp_path, tb)
+    assert image.name == "Vtiny_tb" and image.parent.parent == tmp_path / "build" / "logicsim"
+    assert sorted(p.name for p in image.parent.iterdir()) == ["Vtiny_tb", "build.log"]
+    assert "tiny = 3" in logicsim.run_tool([str(image)], tmp_path, "tiny", 60)
+    stamp = image.stat().st_mtime_ns
+    assert logicsim.built_image(tmp_path, tb) == image and image.stat().st_mtime_ns == stamp
+    linked = logicsim.compile_tb(tmp_path / "run", tmp_path, tb, "Vtiny_tb")
+    assert linked == tmp_path / "run" / "Vtiny_tb" and linked.stat().st_ino == image.stat().st_ino
+    _tiny_root(tmp_path, "initial begin $display(\"tiny = 4\"); $finish; end")
+    again = logicsim.built_image(tmp_path, tb)
+    assert again != image and "tiny = 4" in logicsim.run_tool([str(again)], tmp_path, "tiny", 60)
+
+
+def test_a_build_that_cannot_run_fails(tmp_path, monkeypatch):
+    tb = _tiny_root(tmp_path, "initial begin nokit_no_such_task(); end")
+    if shutil.which("verilator"):
+        with pytest.raises(SpiceError, match="verilator"):
+            logicsim.built_image(tmp_path, tb)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SpiceError, match="verilator is not on PATH"):
+        logicsim.built_image(tmp_path, _tiny_root(tmp_path))
+
+
+def test_verilator_and_icarus_calibrate_the_same(tmp_path):
+    """The slicer calibration on the trim case (the channel's decisions at every trim and
+    reference code, drawn from the pseudo-random stream) gives the same codes and the same
+    trace of every measurement in Verilator (logicsim.run) and in Icarus: no result of the
+    bench rests on how a simulator orders the events of a time step."""
+    if not shutil.which("verilator") or not shutil.which("vvp"):
+        pytest.fail("verilator or vvp is not on PATH: the comparison cannot be run")
+    view = CASES / "analog_view_trim.txt"
+    got = logicsim.run_slicer(view, tmp_path / "v", 14, 40)
+    image = logicsim.compile_icarus(tmp_path / "i")
+    args = ["vvp", "-n", str(image), f"+view={view}", "+mode=slicer", f"+codes={tmp_path / 'i' / 'codes.txt'}",
+            f"+trace={tmp_path / 'i' / 'trace.txt'}", "+ref_low=14", "+ref_high=40"]
+    logicsim.run_tool(args, tmp_path / "i", "vvp", 300)
+    assert logicsim.parse_codes((tmp_path / "i" / "codes.txt").read_text(), "slicer") == got
+    assert (tmp_path / "v" / "trace_slicer.txt").read_text() == (tmp_path / "i" / "trace.txt").read_text()
+    assert len((tmp_path / "i" / "trace.txt").read_text().splitlines()) > 20

@@ -63,8 +63,8 @@ ROWS = [dq((-0.0304, 0.0121, -0.0052, 0.0233), (1.0, 1.0, 1.0, 1.0)),
 
 @pytest.fixture(scope="module")
 def folder(tmp_path_factory):
-    if not shutil.which("iverilog") or not shutil.which("vvp"):
-        pytest.fail("iverilog or vvp is not on PATH: the logic cannot be run")
+    if not shutil.which("verilator"):
+        pytest.fail("verilator is not on PATH: the logic cannot be run")
     return tmp_path_factory.mktemp("slicer_cal")
 
 

@@ -21,7 +21,7 @@ clock) holds the word paths, the PRBS7 generator and checker, the ZQ sequencer, 
 training, the per-slicer reference search, the registers and the idle state. The model
 (Python, numpy and scikit-rf) takes every parameter from block simulations made in the same
 run at the corner, does peak-distortion analysis with a voltage and timing budget, chooses the
-FFE code, and writes the analog views on which the logic, simulated in Icarus, finds the ZQ,
+FFE code, and writes the analog views on which the logic, simulated in Verilator, finds the ZQ,
 reference and strobe-delay codes. The lane then runs one slice's transmitter through its pad,
 the project's channel model and the far pad into a second slice's own terminated receiver, all
 in transistors, on those codes, with no training transient (docs/training.md).
@@ -48,7 +48,7 @@ in transistors, on those codes, with no training transient (docs/training.md).
         (64 codes) ─> ck8buf ─> ck8, ck8_b to the slicers; clkdiv2 x2 ─> ck4, ck2
 
  training (every run, every corner):
-   block simulations ──> model/ (PDA, budget, FFE choice) ──> analog view ──> rtl/ in Icarus
+   block simulations ──> model/ (PDA, budget, FFE choice) ──> analog view ──> rtl/ in Verilator
    (tb/: behavioural replica, slicers, strobe from the view) ──> ZQ, trim, reference, delay codes ──> lane
 ```
 
@@ -63,7 +63,7 @@ Release 0.3's receive half, on main at c20950a (2026-12-20). Transistor figures 
 schematic (xschem leaves netlisted by `make`, the SPICE levels above them, ngspice 45 with the
 kit's BSIM-CMG cards); nothing is drawn, so nothing comes from a layout. Model figures come from
 the model (block simulations of the schematic at the corner, then peak-distortion analysis);
-logic figures from the RTL in Icarus. A run of the lane checks 264 payload bits (PRBS7, 176
+logic figures from the RTL in Verilator (the reset test in Icarus, which sees unknown values). A run of the lane checks 264 payload bits (PRBS7, 176
 PAM-3 symbols) in one transient after a warm-up of 16 symbols, at a largest time step of 2.5 ps
 (docs/lane-timestep.md: a finer step opens every eye, so these eyes are the smaller ones): it
 shows those bits decoded without error and proves no bit error rate.
@@ -159,7 +159,7 @@ folder that holds the asap7 kit: there is no default), these two commands do all
     make test    # the tests of the project's own code (pytest, 725 tests; 8.5 minutes beside the sign-off in the CI run at c20950a, mostly the logic's Icarus runs)
 
 `make lane` takes about 15 to 20 minutes at one corner: the model stage (its block runs, at most
-three ngspice processes, and the logic's training in Icarus, 3 to 4 minutes), then the
+three ngspice processes, and the logic's training in Verilator, under a second), then the
 transistor lane, 348 bits simulated in one ngspice process at 2.2 to 3.1 CPU seconds a bit
 (docs/failures/lane-cost.md). Other targets: `make logic` (the logic bench), `make synth` (the logic's
 synthesis check with Yosys), `make txeye CORNER=ss` (the transmitter's eye bench, a design
@@ -196,7 +196,7 @@ costs grows with what else runs on the machine.
 ## Sign-off
 
 The project needs the machine's sign-off command `signoff` (with ngspice 45 and its OSDI
-BSIM-CMG, xschem, Icarus Verilog, Yosys, and the ASAP7 kit under `$PDK_ROOT`). `signoff run
+BSIM-CMG, xschem, Verilator with a C++ compiler, Icarus Verilog, Yosys, and the ASAP7 kit under `$PDK_ROOT`). `signoff run
 signoff/icdqlink.toml` runs every bench at the corners of the specification and holds each
 figure to its row; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that every row that failed stands in `signoff/pending`, the list of what is not met
@@ -217,10 +217,10 @@ slicer calibration command, which ends in seconds on the fault's copy.
 | `cells/` | leaf schematics (xschem) and symbols; `cells/finfet/` the project's FinFET symbols |
 | `spice/` | the SPICE levels above the leaves, and the bench parts (channel, strobe pair, pads) |
 | `rtl/` | the logic: one byte of eight DQ slices (SystemVerilog), `rtl/sources.f` its files |
-| `tb/` | the logic's self-checking bench and the lane's top for the logic (Icarus) |
+| `tb/` | the logic's self-checking bench and the lane's top for the logic (Verilator; the reset test in Icarus) |
 | `model/` | the model: block simulations, peak-distortion analysis, budget, analog views (Python, numpy, scikit-rf) |
 | `benches/` | the benches (plain ngspice decks and the Python that runs and measures them); `benches/design.toml` the design benches outside the sign-off |
-| `icdqlink/` | the project's measurement code and its glue to ngspice and Icarus (Python) |
+| `icdqlink/` | the project's measurement code and its glue to ngspice, Verilator and Icarus (Python) |
 | `tests/` | pytest tests; `tests/cases/` the inputs the project wrote; `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits' copy, the pending list |
 | `docs/` | conventions, block notes, the training hand-off, design failures (`docs/failures/`), the ss eye's attempts (`docs/attempts/`), plots |

@@ -46,7 +46,7 @@ stage's steps 1 and 2 (the training hand-off, section "The sequence in one run")
 stage's own jobs (model/stage.py zq_jobs and zq_logic): the model's block simulations of
 the ZQ replica (model/zq.py: the four references in one .op, each replica leg's resistance at
 its step's operating point at codes 0..31 in one .op of 256 legs, the comparator's offset in one
-transient), the zq analog view (model/view.py), and the logic in mode zq in Icarus
+transient), the zq analog view (model/view.py), and the logic in mode zq in Verilator
 (icdqlink/logicsim.py). A raised failure flag, a code at an end of its range (0 or 31) or a
 missing or garbled codes record stops the bench with its reason and no figure
 (icdqlink/drvmeas.py zq_codes; tests/test_driver_codes.py). It then measures with those codes,

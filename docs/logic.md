@@ -5,7 +5,8 @@ serializer clock: eight DQ word paths (PRBS7 generator, 3b2s coder, 16:8; 8:16, 
 decoder, PRBS7 checker), the ZQ sequencer, the strobe-delay training and per-slicer reference
 search, the idle state and the registers. Plain flip-flops with a synchronous reset, no latch
 (the synthesis check refuses one), no initial block or delay in rtl/. The figures below come
-from RTL simulation in Icarus around behavioural analog blocks, on three hand-written analog
+from RTL simulation (Icarus for the runs recorded before 2026-12-20's change of simulator, below,
+Verilator since; the reset test always in Icarus) around behavioural analog blocks, on three hand-written analog
 views and on the model's three train views (its peak-distortion eyes, written by the model's
 runs; not from transistors), and in the tests on the model's view at ss with doubled wire load
 and on a view with no window.
@@ -28,8 +29,66 @@ and on a view with no window.
 | tb/make_views.py | writes the three hand-written views tests/cases/analog_view_{tt,ss,ff}.txt, and the no-window view tests/cases/model_view_train_ss_cwire2_noeye.txt from the ss doubled-load view |
 | tests/cases/model_view_train_{ss,tt,ff}.txt | the model's train views, written by the model's runs (their heads say which) |
 | tests/cases/model_view_train_ss_cwire2.txt | the model's train view at ss with doubled wire load (windows one delay code wide; the tests train on it) |
-| icdqlink/logicsim.py | run(view_path, folder, mode) -> codes, for the model and the lane |
-| benches/logic.py | the logic bench (command bench `logic` of the sign-off): three vvp processes at once on one image, their figures combined as the bench forms them over the views |
+| icdqlink/logicsim.py | run(view_path, folder, mode) -> codes, for the model and the lane; the Verilator build (`make logicsim`) and the Icarus compile for the reset test |
+| benches/logic.py | the logic bench (command bench `logic` of the sign-off): three processes of the Verilator image at once on the views, and the reset test from power-up with the register test in Icarus; their figures combined as the bench forms them over the views |
+
+## Simulators: Verilator on the views, Icarus for the reset test
+
+The logic's runs on views (the model stage's ZQ and training, the slicer bench's calibration,
+the logic bench, the tests) are two-state simulations in Verilator 5 (`verilator --binary
+--timing`, icdqlink/logicsim.py), built once into build/logicsim from the sources (a digest of
+their contents, the flags and Verilator's version names each build, so a changed source is
+always built afresh; `make logicsim` builds both tops, about a CPU minute). The reset test stays
+in Icarus: reset_unknown_outputs counts outputs that are X or Z, which only a four-state
+simulator shows (the logic bench's reset run, +reset_only, and tests/test_logic_reset.py).
+
+Why: in Icarus a training on one of the model's views took 45 to 80 CPU-s (up to 217 s on the
+doubled-load view) and the logic bench about 13 CPU-minutes; with the model stage's trainings at
+every corner, the slicer bench's searches, the logic bench, its fault's rerun and the tests, the
+logic's Icarus runs were about 50 of the CI's CPU-minutes. In Verilator a training takes 0.1 to
+0.7 s and the logic bench 10 CPU-s (2026-12-20, this machine).
+
+Two things in the bench had to change for a second simulator, neither in rtl/:
+- The analog view's reader (tb/lane_env.sv) detected a missing field from the count that
+  $sscanf returns when the line runs out, which Icarus and Verilator give differently (Icarus
+  the fields converted, Verilator -1). Each record is now scanned with a sentinel token appended
+  (`{line, " ~"}`) and one more %s than it has fields, so that a well-formed record always
+  converts every field and leaves the sentinel in the last; the same views are refused in both
+  (tests/test_logicsim.py's refused views ran on both).
+- A race within a time step: the bench drove the logic's inputs (reset, register writes) with
+  nonblocking assignments at a clock edge from a task, and the channel model read the logic's
+  outputs at the same edge. Icarus ran the channel before the logic's updates of that edge;
+  Verilator let the logic see the task's reset release at the edge itself, so that every DQ's
+  data ran one 2 GHz word earlier, the density scans drew other pseudo-random bits, and on the
+  model's ff view the trims came out 15 and 12 for slicers 0 and 1 against Icarus's 8 and 8.
+  The tasks now drive the inputs 1 ps after the edge (`<= #1`), and the channel takes the
+  logic's outputs as they were half a 2 GHz cycle before the edge (held at the falling edge);
+  both keep what Icarus did before (the same values at the same edges), and remove the race.
+
+Comparison (the lane's top, tb/train_tb.sv; Icarus on the bench as it was before these changes,
+Icarus on the changed bench, Verilator on the changed bench; 2026-12-20):
+
+| view | mode | codes | training trace |
+|---|---|---|---|
+| tests/cases/model_view_train_tt.txt | train (ZQ, training, idle exit) | the same in all three | the same, line for line, in all three |
+| tests/cases/model_view_train_ss.txt | train (ZQ, training, idle exit) | the same in all three | the same, line for line, in all three |
+| tests/cases/model_view_train_ff.txt | train (ZQ, training, idle exit) | the same in all three | the same, line for line, in all three |
+| tests/cases/model_view_train_ss_cwire2.txt | train (ZQ, training, idle exit) | the same in all three | the same, line for line, in all three |
+| tests/cases/analog_view_tt.txt | train (ZQ, training, idle exit) | the same in all three | the same, line for line, in all three |
+| tests/cases/analog_view_ss.txt | train (ZQ, training, idle exit) | the same in all three | the same, line for line, in all three |
+| tests/cases/analog_view_ff.txt | train (ZQ, training, idle exit) | the same in all three | the same, line for line, in all three |
+| tests/cases/analog_view_trim.txt | train (ZQ, training, idle exit) | the same in all three | the same, line for line, in all three |
+| tests/cases/model_view_zq_tt.txt | zq | the same in all three | (none written in mode zq) |
+| tests/cases/analog_view_trim.txt | slicer (+ref_low=20 +ref_high=40) | the same in all three | the same, line for line, in all three |
+
+The Verilator image of these rows was built before the loops' unrolling was bounded (the
+flags of icdqlink/logicsim.py now); the image with the present flags gave the same codes and
+traces on the eight train-mode views.
+
+The logic bench (`python3 benches/logic.py`, 2026-12-20) printed, line for line, the figures of
+the sign-off's Icarus run in the CI run at c20950a (every row and every figure for the record).
+tests/test_logicsim.py runs the slicer calibration on the trim case in both simulators and
+compares codes and trace.
 
 ## Architecture
 
