@@ -1,16 +1,18 @@
 # Training: how the model, the logic and the lane hand codes to each other
 
 Every code that the lane, its model and the driver bench use comes from the logic (rtl/),
-simulated in Icarus against behavioural analog blocks whose figures come from the model
-(model/), which takes them from block simulations at the same corner in the same run. No
-result is shared between benches and nothing is cached: each run derives its own.
+simulated (in Verilator, icdqlink/logicsim.py; docs/logic.md, "Simulators") against
+behavioural analog blocks whose figures come from the model (model/), which takes them from
+block simulations at the same corner in the same run. No result is shared between benches and
+nothing is cached: each run derives its own (the one thing built once and shared is the
+logic's Verilator image, named by a digest of its sources, as the netlists are built once).
 
 ## The sequence in one run (benches/lane.py; the model bench stops after step 5)
 
 1. Block simulations for the ZQ replica (model): each replica leg's large-signal resistance
    at its operating point in each of the four steps, at every code 0..31, and the
    comparator's offset.
-2. The logic, ZQ only (Icarus, tb in mode `zq`): the four searches on that analog view give
+2. The logic, ZQ only (Verilator, tb in mode `zq`): the four searches on that analog view give
    the codes A B C D, or the failure flag.
 3. Block simulations at those codes (model): the channel's S-parameters and pulse responses,
    the driver's levels, impedance, edges and FFE tap at each FFE code, the slicers' offset,
@@ -41,8 +43,9 @@ Then the checker's sweeps (delay, references, both again) and the check, as befo
 
 Word clocks of the training on the model's views, from the lane's top in mode train
 (`icdqlink.logicsim.run(view, folder, "train")`, which the model stage and the logic's tests
-call: vvp on tb/train_tb.sv, its log's `training:` line; RTL in Icarus on the model's
-peak-distortion views, not transistors):
+call: tb/train_tb.sv, its log's `training:` line; RTL in Icarus when this table was made,
+which Verilator now repeats code for code and trace for trace, on the model's peak-distortion
+views, not transistors):
 
 | view (tests/cases/) | scan | word clocks | before the fine pass |
 |---|---|---|---|
