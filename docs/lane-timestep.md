@@ -3,11 +3,12 @@
 The lane (benches/lane.py, benches/lane.sp; schematic, transistor level in ngspice) runs with
 one largest time step at every corner, `tmax`, and `.options minbreak` equal to it (so that
 ngspice does not restart in backward Euler at a tenth of the step at each of the sources' and
-clocks' corners, about 64 a nanosecond). The step is now 2.5 ps (the last section): a judged
-figure holds against its own simulation settings when halving the step leaves its verdict as it
-is, and at this step every judged figure of the lane moves, with a finer step, only away from
-its limit. Until then the step was 1.25 ps, chosen so that halving it moved the eye by less than
-1 mV in height and 0.5 ps in width (the sections below, kept as they were run).
+clocks' corners, about 64 a nanosecond). The step is now 2.5 ps (section "2.5 ps, one segment";
+the attempts at a cheaper step are in the last section): a judged figure holds against its own
+simulation settings when halving the step leaves its verdict as it is, and at this step every
+judged figure of the lane moves, with a finer step, only away from its limit. Until then the
+step was 1.25 ps, chosen so that halving it moved the eye by less than 1 mV in height and 0.5 ps
+in width (the sections below, kept as they were run).
 
 ## How the comparison is run
 
@@ -135,3 +136,91 @@ the lane's eye toward the model's and lowers the error, so the 2.5 ps figure is 
 (at ff, on the model as it now stands, about 17 % against 13 % at 1.25 ps, docs/model.md). The
 wire2 rows (bits and errors at every corner, the eye at ss) are run at the same step; their ss
 eye is pending either way. Not run: 0.625 ps on this version; the doubled-load lanes at 1.25 ps.
+
+## Attempts at a cheaper step (none adopted; the lane keeps 2.5 ps)
+
+Why: the six lanes were about 90 of the CI's CPU-minutes (lane_sim_cpu_s 750 to 1,060 a lane in
+the CI run at c20950a), against a limit of 200 for the whole run. The aim was at least 1.3x less
+ngspice CPU at tt and at ff, every judged figure moving by less than its margin against a halved
+step or a tighter tolerance, and no bit error: the eye at ss (43.9 mV against 40, 31.8 ps against
+25), model_error_pct at ff (17.3 % against 20 %: the lane's lower eye there may lose no more than
+0.86 mV), the energy. Nothing tried met it, so benches/lane.py and benches/lane.sp are unchanged.
+
+**Runs** (2026-12-20, main at 8405dca, schematic, cwire = 0.15 fF). Codes and baselines:
+`signoff sim signoff/icdqlink.toml lane --corner C --at cwire=1.5e-16 -j 1 --out RUN` at tt and at
+ff, the two side by side (MODEL_PARALLEL=1). tt: zq 13 12 12 11, references 14 14 30 31, delay 26,
+FFE 1; ff: zq 9 7 8 8, references 12 12 26 26, delay 17, FFE 1. Then design runs of
+benches/lane.py on each run's header, cells and codes.txt (`--codes codes.txt --max-step S`, as in
+"How the comparison is run", with SIGNOFF_CWIRE=1.5e-16), through a small script kept outside the
+project that changes the codes.spice that the bench writes (the minbreak value, one added
+`.options` line, and for the short runs tstop) and adds `rusage all` after `run`, so that each log
+gives ngspice's own count of time points, rejected points and Newton iterations. Those counts do
+not depend on the machine's load; the CPU figures (user + system of the ngspice process) do: they
+were taken with other projects' runs on the machine (load average 6 to 7.5 on 8 cores) and vary
+by about 15 % in CPU per iteration between runs, so they compare only side by side.
+
+Short runs at tt (the first 3.1 ns of the deck: the start from zero, the two words of warm-up
+and the first four checked words; the bench prints no figures on so short a run). The waveform
+columns compare v(pad_b) with the 1.25 ps run over 1.1 to 3.05 ns on a 0.1 ps grid, and the
+strobe path's rck8 rises (0.35 V) with the same run's:
+
+| setting (largest step, minbreak, options) | time points | of them rejected | Newton iterations | ngspice CPU (s) | v(pad_b) against 1.25 ps: rms / max (mV) | rck8 against 1.25 ps (ps) |
+|---|---|---|---|---|---|---|
+| 1.25 ps, 1.25 ps (the reference) | 2,489 | 0 | 9,920 | 318 | | |
+| 2.5 ps, 2.5 ps (the lane now) | 1,260 | 7 | 5,974 | 169 | 1.29 / 4.54 | +6.1 later |
+| 2.5 ps, 2.5 ps, reltol=2e-3 vntol=1e-5 abstol=1e-10 | 1,250 | 0 | 5,699 | 182 | 1.26 / 4.29 | +6.2 later |
+| 3.333 ps, 3.333 ps | 1,054 | 79 | 5,236 | 160 | 2.16 / 7.24 | +11.4 later |
+| 3.333 ps, 3.333 ps, itl4=40 | 1,054 | 79 | 5,236 | 172 | | |
+| 5 ps, 2.5 ps (the truncation error sets the step) | 1,336 | 296 | 6,644 | 217 | 2.59 / 9.14 | +12.8 later |
+| 5 ps, 2.5 ps, itl4=40 | 1,336 | 296 | 6,644 | 224 | | |
+| 5 ps, 5 ps | collapsed at 1.51 ns ("Timestep too small", node ck8) | | | | | |
+| 5 ps, 5 ps, method=gear maxord=2 | collapsed at 52.8 ps (node ck8) | | | | | |
+| 5 ps, 2.5 ps, method=gear maxord=2 | collapsed at 52.8 ps (node ck8) | | | | | |
+| 2.5 ps, 2.5 ps, to 1.1 ns only | 450 | 0 | 2,050 | 70 | | |
+| 2.5 ps, 2.5 ps, newtrunc, to 1.1 ns only | 450 | 0 | 2,050 | 72 | | |
+
+Whole runs (one segment, 264 checked bits, 348 simulated). tt's 2.5 ps design run ran beside its
+3.333 ps run, ff's beside its own; the sign-off rows ran beside each other:
+
+| corner | largest step, minbreak, options | bit errors | lower / upper eye height (mV) | eye width (ps) | energy (pJ/bit) | ngspice CPU (s) | time points (rejected) | Newton iterations |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.5 ps, 2.5 ps (sign-off run) | 0 / 264 | 40.65 / 43.90 | 36.38 | 0.15863 | 976 | | |
+| tt | 2.5 ps, 2.5 ps (design run) | 0 / 264 | 40.65 / 43.90 | 36.38 | 0.15863 | 955 | 5,896 (32) | 28,390 |
+| tt | 3.333 ps, 3.333 ps | 0 / 264 | 39.10 / 41.17 | 36.36 | 0.15863 | 844 | 4,880 (331) | 24,733 |
+| tt | 2.5 ps, 2.5 ps, reltol=2e-3 vntol=1e-5 abstol=1e-10 (beside ff's 2.5 ps run) | 0 / 264 | 40.79 / 44.09 | 36.03 | 0.15860 | 906 | 5,851 (1) | 27,244 |
+| ff | 2.5 ps, 2.5 ps (sign-off run) | 0 / 264 | 37.49 / 37.13 | 33.93 | 0.19136 | 1,101 | | |
+| ff | 2.5 ps, 2.5 ps (design run) | 0 / 264 | 37.49 / 37.13 | 33.93 | 0.19136 | 1,055 | 5,889 (27) | 31,353 |
+| ff | 3.333 ps, 3.333 ps | collapsed at 0.756 ns ("Timestep too small", node da0) | | | | | 263 (23) | 5,372 |
+
+The design runs at 2.5 ps gave the sign-off runs' figures to the last digit printed (the same
+deck on the same codes). Against the 2.5 ps run at tt the tolerance run moved v(pad_b) by 0.17 mV
+rms (0.96 mV at most) and rck8 by 0.1 ps; the 3.333 ps run moved v(pad_b) by 1.34 mV rms (5.3 mV
+at most) and rck8 by 5.2 ps on average (8.2 ps at most), later.
+
+**What they show.**
+- At the default trtol (7) the truncation-error estimate itself asks for a step of about 2.5 to 3
+  ps in this deck. With the largest step at 3.333 ps it rejected 7.5 % of the points (itl4=40
+  changed no count, so none of them was a Newton failure); with 5 ps and the truncation error
+  choosing, 22 %, for 6 % more points and 1.1x the iterations of the 2.5 ps deck, and a pad
+  waveform twice as far from the 1.25 ps run. A tighter trtol or chgtol only asks for smaller steps
+  still: not run, since at the default it already gave no saving.
+- A coarser fixed step saves little: 3.333 ps cost 1.13x less CPU at tt (1.15x fewer iterations),
+  far from 1.3x; it lowered both eyes toward the limits (1.5 and 2.7 mV), and at ff it collapsed
+  before the first checked word (the corner whose step collapsed before,
+  docs/failures/lane-ff-timestep.md). At 5 ps with minbreak 5 ps the step collapsed at tt too, and
+  gear (maxord 2) collapsed at 5 ps at the end of the supply ramp, with either minbreak.
+- The cost of a point: looser tolerances (reltol 2e-3, vntol 10 uV, abstol 0.1 nA) took 4.0 % of
+  the iterations off the whole run at tt (about 1.05x of CPU, not side by side), with the eyes
+  within 0.2 mV and 0.4 ps; too little to adopt. `.options newtrunc` (a truncation estimate from a
+  predictor of the node voltages, which ngspice has only where it is built with one) changed no
+  count, and no option tried here changed Newton's start. The start from zero (uic, the supplies'
+  50 ps ramp) with the warm-up, to 1.1 ns, is 450 points and 2,050 iterations, 70 of the run's 955
+  CPU-seconds at tt: about 7 %, the most that any change to the start could save.
+- Beside these, a figure to keep in mind: the strobe path's rck8 at 2.5 ps is about 6 ps later than
+  at 1.25 ps in the first 3 ns at tt (11 ps at 3.333 ps), about a tenth of a UI. The eye rows do
+  not see it (they are measured on the slicer input's waveform at its own best phase); the bit
+  errors and the slicers' margins do.
+
+So the step stays at 2.5 ps with minbreak 2.5 ps and the default tolerances: the points per
+simulated nanosecond are set by the truncation error, and the iterations per point by the
+circuit and the Newton start of this ngspice build, in every setting tried here.

@@ -99,3 +99,12 @@ rows: docs/lane-timestep.md), and its model stage leaves out the runs that only 
 bench's budget needs (model.stage BUDGET_ONLY). One segment at 2.5 ps cost 704 (ss) to 917 (ff)
 ngspice CPU-seconds on a machine with ten processes on its eight cores (2.0 to 2.6 s a bit
 simulated).
+
+**Then: a cheaper step, tried and not taken.** A larger largest step with ngspice's truncation
+error choosing the step (5 ps), coarser fixed steps (3.333 ps, 5 ps), gear, looser tolerances
+and the start were measured on the codes of sign-off runs at tt and ff (2026-12-20, main at
+8405dca; docs/lane-timestep.md, "Attempts at a cheaper step"). The truncation estimate itself
+holds the step near 2.5 ps (at 5 ps it rejected 22 % of the points and took 1.1x the iterations
+of the 2.5 ps deck), 3.333 ps saved 1.13x at tt with both eyes 1.5 to 2.7 mV lower and collapsed
+at ff, and looser tolerances took 4 % of the iterations: no setting reached the 1.3x aimed at
+with the judged figures held, so the lane keeps 2.5 ps. What is left to cut is not in the step.
