@@ -11,8 +11,9 @@ The bench source is a complementary pair of 0..vdd pulses at 8 GHz with 10 ps ed
 sign-off; split(): runs of successive codes, balanced by simulated time), run as ngspice processes
 side by side, each in its own folder (run0, run1, ... in $SIGNOFF_DIR). Each run steps its codes as one transient
 (schedule()): its first code is held from the start through a warm-up that lets the receiver's
-AC coupling settle; each later code is held for the settling time of its change (SETTLE_PERIODS,
-by the highest code bit that changes from the code before it in that run) and then
+AC coupling settle; each later code is held for the settling time of its change (by the highest
+code bit that changes from the code before it in that run: settle_table(), SETTLE_PERIODS at ss,
+shorter tables at the faster tt and ff, SETTLE_BY_CORNER) and then
 MEASURED_PERIODS strobe periods, and only the edges of those last periods are measured. Every
 run starts from the same rest state and each delay is taken against the bench source's own
 edges, so the delays of all runs, in code order, form one sweep (merge()). Figures (stdout,
@@ -32,15 +33,20 @@ no figure; so does a first code of a run whose delay still moves at the end of t
 (warmup_drift()). strobe_delays.txt (every code's delay) and strobe_runs.txt (each run's codes,
 simulated time, ngspice CPU and wall time) are written in $SIGNOFF_DIR.
 
-Outside the sign-off (design runs) set SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR by hand;
+The deck keeps only the six vectors that the bench reads (.save).
+Outside the sign-off (design runs) set SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER,
+SIGNOFF_VDD and SIGNOFF_VDDQ by hand;
 `--codes 0,31,32` measures fewer codes, `--max-step S` sets the largest time step (the time-step
 check), `--warmup-periods N` the warm-up, `--settle-periods S0,...,S5` (or one value for all) the
 settling by the highest bit that changes (the check of SETTLE_PERIODS against longer and shorter
-holds), `--default-tolerances` leaves Newton at ngspice's own tolerances (the check of
-TOLERANCES), `--sparse` leaves ngspice's sparse solver in place of KLU (the check of SOLVER) and
-`--runs N` sweeps the codes in N runs (`--runs 3 --sparse` writes, byte for byte, the three decks
-of the bench before its sweep went back to one run, and `--warmup-periods 28 --sparse` the one
-deck of the bench before its sweep was first split); the sign-off runs none of them.
+holds; it replaces the corner's table), `--default-tolerances` leaves Newton at ngspice's own
+tolerances (the check of TOLERANCES), `--sparse` leaves ngspice's sparse solver in place of KLU
+(the check of SOLVER), `--save-all` lets ngspice keep every vector, as the decks before .save did,
+and `--runs N` sweeps the codes in N runs (with `--save-all --settle-periods 2,3,5,5,5,5`,
+`--runs 3 --sparse` writes, byte for byte, the three decks of the bench before its sweep went
+back to one run, `--warmup-periods 28 --sparse` the one deck of the bench before its sweep was
+first split, and no other option the deck of the bench before .save and the tables by corner);
+the sign-off runs none of them.
 STROBE_PARALLEL sets the ngspice processes at once (default: one a run).
 """
 import argparse
@@ -83,6 +89,13 @@ WARMUP_TOL = 0.05e-12   # the first code's delay over the two periods before its
 # shorter (1.5, 2.5, 4) left codes up to 0.04 ps off (0.15 ps at code 40) at ss (docs/strobe.md,
 # The bench).
 SETTLE_PERIODS = (2, 3, 5, 5, 5, 5)
+# The faster corners settle sooner, and take their own tables (SETTLE_BY_CORNER), each checked
+# at its corner against its sign-off run with SETTLE_PERIODS (which agreed with holds of 8
+# periods within 0.002 ps at tt and 0.003 ps at ff): in that run's waveform the edges that the
+# shorter holds would measure, counted from each code change, agree with those measured within
+# 0.006 ps at every code (docs/strobe.md, Holds by corner, with the sign-off runs on these
+# tables). A corner without its own table takes SETTLE_PERIODS, the longest, set at ss.
+SETTLE_BY_CORNER = {"tt": (1, 2, 3, 4, 4, 3), "ff": (1, 1, 2, 3, 3, 2)}
 CODE_EDGE = 20e-12
 MAX_STEP = 1e-12        # the transient's largest step, with minbreak equal to it
 TOLERANCES = "reltol=5e-3 vntol=1e-5 abstol=1e-10"
@@ -109,6 +122,12 @@ def settle_periods(before, after, table=SETTLE_PERIODS):
     if not 0 <= before <= 63 or not 0 <= after <= 63 or changed == 0:
         raise ValueError(f"strobe: no code change from {before} to {after} within 0..63")
     return table[changed.bit_length() - 1]
+
+
+def settle_table(corner):
+    """The settling table (six values, by the highest bit that changes) of the sign-off corner
+    `corner`: its own from SETTLE_BY_CORNER, else SETTLE_PERIODS."""
+    return tuple(SETTLE_BY_CORNER.get(corner, SETTLE_PERIODS))
 
 
 def schedule(codes, warmup=WARMUP_PERIODS, settle=SETTLE_PERIODS):
@@ -186,7 +205,8 @@ def split(codes, runs, warmup=WARMUP_PERIODS, settle=SETTLE_PERIODS):
     return out
 
 
-def deck(header, netlist, codes, vdd, max_step=MAX_STEP, times=None, tolerances=TOLERANCES, solver=SOLVER):
+def deck(header, netlist, codes, vdd, max_step=MAX_STEP, times=None, tolerances=TOLERANCES, solver=SOLVER,
+         save_all=False):
     times = schedule(codes) if times is None else times
     stop = times[-1][2]
     lines = [f"* strobe bench, codes {codes[0]}..{codes[-1]} ({len(codes)} codes); written by benches/strobe.py",
@@ -233,9 +253,13 @@ def deck(header, netlist, codes, vdd, max_step=MAX_STEP, times=None, tolerances=
               f".options minbreak={max_step:.3e}{' ' + tolerances if tolerances else ''}"]
     if solver:
         lines.append(f".options {solver}")
+    # only the vectors that the bench reads are kept (SAVE): the same solution at every time
+    # point, without ngspice storing all of its node voltages and branch currents at each one
+    if not save_all:
+        lines.append(".save " + " ".join(WAVES))
     lines += [f".tran {max_step:.3e} {stop:.6e} 0 {max_step:.3e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
-              "wrdata strobe.dat v(sck) v(sckb) v(ck8) v(ck8_b) i(vdd) i(vddq)",
+              "wrdata strobe.dat " + " ".join(WAVES),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -390,12 +414,15 @@ def main():
     ap.add_argument("--default-tolerances", action="store_true", help="ngspice's own Newton tolerances (design runs only)")
     ap.add_argument("--runs", type=int, default=RUNS, help="transients the sweep is split into (design runs only)")
     ap.add_argument("--sparse", action="store_true", help="ngspice's sparse solver instead of KLU (design runs only)")
+    ap.add_argument("--save-all", action="store_true", help="ngspice keeps every vector, not only the bench's six "
+                    "(design runs only)")
     args = ap.parse_args()
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
         vddq = float(os.environ["SIGNOFF_VDDQ"])
+        corner = os.environ["SIGNOFF_CORNER"]
     except (KeyError, ValueError) as e:
         sys.exit(f"strobe: the sign-off's environment is incomplete ({e})")
     try:
@@ -408,7 +435,7 @@ def main():
         sys.exit("strobe: the largest step must be in (0, 2] ps")
     try:
         workers = parallel()
-        settle = SETTLE_PERIODS if not args.settle_periods else [float(x) for x in args.settle_periods.split(",")]
+        settle = settle_table(corner) if not args.settle_periods else [float(x) for x in args.settle_periods.split(",")]
         settle = settle * 6 if len(settle) == 1 else settle
         schedule(codes, args.warmup_periods, settle)      # refuses bad settings before any run
         parts = split(codes, args.runs, args.warmup_periods, settle)
@@ -416,7 +443,7 @@ def main():
         for k, part in enumerate(parts):
             times = schedule(part, args.warmup_periods, settle)
             text = deck(header, netlist, part, vdd, args.max_step, times, "" if args.default_tolerances else TOLERANCES,
-                        "" if args.sparse else SOLVER)
+                        "" if args.sparse else SOLVER, args.save_all)
             jobs.append((folder / f"run{k}", text, part, times))
         begun = time.monotonic()
         results = simulate(jobs, workers)
@@ -432,6 +459,8 @@ def main():
         + "".join(f"{c} {d * 1e12:.3f}\n" for c, d in zip(codes, delays)))
     (folder / "strobe_runs.txt").write_text(
         f"# runs: {len(runs)}; ngspice processes at once: {workers}; wall time of all: {wall:.1f} s\n"
+        f"# corner {corner}: warm-up {args.warmup_periods} periods; settling by the highest bit changed (0 to 5): "
+        f"{', '.join(f'{x:g}' for x in settle)} periods\n"
         "# run first_code last_code simulated_ns sweep_ns ngspice_cpu_s wall_s\n"
         + "".join(f"{k} {r.codes[0]} {r.codes[-1]} {t[-1][2] * 1e9:.4f} {r.seconds * 1e9:.4f} {cpu:.1f} {w:.1f}\n"
                   for k, (r, (_, _, _, t), (_, cpu, w)) in enumerate(zip(runs, jobs, results))))

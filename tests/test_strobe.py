@@ -169,6 +169,21 @@ def test_deck_follows_the_schedule():
     assert ".options minbreak=1.000e-12\n" in plain and "reltol" not in plain
 
 
+def test_deck_keeps_only_the_vectors_the_bench_reads():
+    """The deck keeps the six vectors that measure_run() reads (.save, before the transient) and
+    writes the same six; `save_all` (design runs) leaves out only the .save line."""
+    mod = bench()
+    text = mod.deck("h.sp", "n.sp", [0, 1, 2], 0.7)
+    lines = text.splitlines()
+    saves = [line for line in lines if line.startswith(".save")]
+    assert saves == [".save v(sck) v(sckb) v(ck8) v(ck8_b) i(vdd) i(vddq)"]
+    assert lines.index(saves[0]) < next(k for k, line in enumerate(lines) if line.startswith(".tran"))
+    assert "wrdata strobe.dat v(sck) v(sckb) v(ck8) v(ck8_b) i(vdd) i(vddq)" in lines
+    assert set(mod.WAVES) == {"v(sck)", "v(sckb)", "v(ck8)", "v(ck8_b)", "i(vdd)", "i(vddq)"}
+    every = mod.deck("h.sp", "n.sp", [0, 1, 2], 0.7, save_all=True)
+    assert ".save" not in every and every == text.replace(saves[0] + "\n", "")
+
+
 def test_bench_measure_known_answer():
     mod = bench()
     delays, fig, _ = mod.measure(synthetic(mod, [10, 12, 15, 16]), [0, 1, 2, 3], 0.7, 0.5)
@@ -225,11 +240,22 @@ def test_bench_without_environment_fails():
     assert "=" not in done.stdout
 
 
+def test_bench_without_a_corner_fails(tmp_path):
+    """SIGNOFF_CORNER chooses the settling table: without it the bench must fail before any run."""
+    env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_CORNER"}
+    env.update(SIGNOFF_HEADER=str(tmp_path / "h.sp"), SIGNOFF_NETLIST=str(tmp_path / "n.sp"),
+               SIGNOFF_DIR=str(tmp_path / "out"), SIGNOFF_VDD="0.7", SIGNOFF_VDDQ="0.5")
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "strobe.py")], env=env,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0 and "=" not in done.stdout and "SIGNOFF_CORNER" in done.stderr
+    assert not (tmp_path / "out" / "run0").exists()
+
+
 def test_bench_with_a_broken_netlist_fails(tmp_path):
     (tmp_path / "header.sp").write_text("* no models\n")
     (tmp_path / "netlist.sp").write_text("* nothing\n")
     env = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.sp"), SIGNOFF_NETLIST=str(tmp_path / "netlist.sp"),
-               SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="0.7", SIGNOFF_VDDQ="0.5")
+               SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="0.7", SIGNOFF_VDDQ="0.5", SIGNOFF_CORNER="tt")
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "strobe.py"), "--codes", "0,1"], env=env,
                           capture_output=True, text=True, timeout=300)
     assert done.returncode != 0
@@ -238,7 +264,7 @@ def test_bench_with_a_broken_netlist_fails(tmp_path):
 
 def test_bench_with_garbled_design_options_fails(tmp_path):
     env = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.sp"), SIGNOFF_NETLIST=str(tmp_path / "netlist.sp"),
-               SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="0.7", SIGNOFF_VDDQ="0.5")
+               SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="0.7", SIGNOFF_VDDQ="0.5", SIGNOFF_CORNER="tt")
     for opts in (["--settle-periods", "2,3"], ["--settle-periods", "2,x,5,5,5,5"], ["--settle-periods", "0.5"],
                  ["--warmup-periods", "0"], ["--max-step", "0"], ["--codes", "0,a"]):
         done = subprocess.run([sys.executable, str(ROOT / "benches" / "strobe.py"), *opts], env=env,
@@ -417,7 +443,7 @@ def test_a_failed_run_ends_the_others_and_fails(tmp_path):
                     "exec sleep 60\n")
     stub.chmod(0o755)
     env = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "h.sp"), SIGNOFF_NETLIST=str(tmp_path / "n.sp"),
-               SIGNOFF_DIR=str(tmp_path / "out"), SIGNOFF_VDD="0.7", SIGNOFF_VDDQ="0.5",
+               SIGNOFF_DIR=str(tmp_path / "out"), SIGNOFF_VDD="0.7", SIGNOFF_VDDQ="0.5", SIGNOFF_CORNER="tt",
                PATH=f"{stub.parent}:{os.environ['PATH']}", STROBE_PARALLEL="3")
     begun = time.monotonic()
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "strobe.py"), "--codes", "0,1,2,3,4,5,6,7,8",
@@ -454,6 +480,62 @@ def test_the_sign_off_sweep_is_one_run_of_every_code():
     assert all(stop - measure == pytest.approx(2 * P) for _, measure, stop in times)
 
 
+def test_settling_tables_by_corner():
+    """ss keeps SETTLE_PERIODS; tt and ff their own shorter tables; any other corner (or none)
+    the longest, SETTLE_PERIODS. Known answers of the sweep's length (periods of 125 ps)."""
+    mod = bench()
+    assert mod.settle_table("ss") == (2, 3, 5, 5, 5, 5) == tuple(mod.SETTLE_PERIODS)
+    assert mod.settle_table("tt") == (1, 2, 3, 4, 4, 3)
+    assert mod.settle_table("ff") == (1, 1, 2, 3, 3, 2)
+    for other in ("", "nokit", "TT", "fs"):
+        assert mod.settle_table(other) == tuple(mod.SETTLE_PERIODS)
+    # 32 changes of bit 0, 16 of bit 1, 8 of bit 2, 4 of bit 3, 2 of bit 4 and 1 of bit 5
+    codes = list(range(64))
+    for corner, settle in (("ss", 187), ("tt", 115), ("ff", 84)):
+        table = mod.settle_table(corner)
+        assert sum(table[j] * 2 ** (5 - j) for j in range(6)) == settle
+        assert sum(mod.run_periods(codes, 32, table)) == pytest.approx(32 + 2 * 64 + settle), corner
+    # every table is at least one period and never longer than the ss table at any bit
+    for table in mod.SETTLE_BY_CORNER.values():
+        assert len(table) == 6 and all(1 <= a <= b for a, b in zip(table, mod.SETTLE_PERIODS))
+
+
+@pytest.mark.parametrize("corner, vdd, periods", [("tt", "0.7", 275), ("ff", "0.735", 244), ("nokit", "0.7", 347)])
+def test_the_bench_holds_each_corner_by_its_own_table(tmp_path, corner, vdd, periods):
+    """The bench's own assembly at tt and ff (and at a corner without a table): the deck of codes
+    0 to 63 on that corner's schedule, and the table written in strobe_runs.txt is not reached
+    (the stand-in ngspice fails at once)."""
+    mod = bench()
+    stub = tmp_path / "bin" / "ngspice"
+    stub.parent.mkdir()
+    stub.write_text("#!/bin/sh\necho 'Error: a stand-in failure'\nexit 1\n")
+    stub.chmod(0o755)
+    env = {k: v for k, v in os.environ.items() if k != "STROBE_PARALLEL"}
+    env.update(SIGNOFF_HEADER=str(tmp_path / "h.sp"), SIGNOFF_NETLIST=str(tmp_path / "n.sp"),
+               SIGNOFF_DIR=str(tmp_path / "out"), SIGNOFF_VDD=vdd, SIGNOFF_VDDQ="0.5", SIGNOFF_CORNER=corner,
+               PATH=f"{stub.parent}:{os.environ['PATH']}")
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "strobe.py")], env=env,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0 and "=" not in done.stdout and "stand-in failure" in done.stderr
+    text = (tmp_path / "out" / "run0" / "strobe.sp").read_text()
+    codes = list(range(64))
+    times = mod.schedule(codes, 32, mod.settle_table(corner))
+    assert text == mod.deck(str(tmp_path / "h.sp"), str(tmp_path / "n.sp"), codes, float(vdd), times=times)
+    assert times[-1][2] == pytest.approx(periods * P)
+    assert f".tran 1.000e-12 {periods * P:.6e} 0 1.000e-12\n" in text
+    # the first change (0 to 1, bit 0) comes after the warm-up and code 0's measured periods; the
+    # change from 3 to 4 (bits 0 to 2) after code 3's hold
+    table = mod.settle_table(corner)
+    assert times[1][0] == pytest.approx(34 * P)
+    assert times[4][0] == pytest.approx((34 + table[0] + 2 + table[1] + 2 + table[0] + 2) * P)
+    assert f"Vcode0 scode0 0 pwl(0 0.0 {times[1][0]:.6e} 0.0 {times[1][0] + mod.CODE_EDGE:.6e} {float(vdd)}" in text
+    # --settle-periods replaces the corner's table
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "strobe.py"), "--settle-periods", "2,3,5,5,5,5"],
+                          env=env, capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert f".tran 1.000e-12 {347 * P:.6e} 0 1.000e-12\n" in (tmp_path / "out" / "run0" / "strobe.sp").read_text()
+
+
 def test_the_bench_writes_one_deck_of_every_code(tmp_path):
     """The bench's own assembly, as the sign-off runs it (no options): a stand-in ngspice that
     fails at once leaves the decks that the bench wrote. There must be one, run0/strobe.sp: the
@@ -466,7 +548,7 @@ def test_the_bench_writes_one_deck_of_every_code(tmp_path):
     stub.chmod(0o755)
     env = {k: v for k, v in os.environ.items() if k != "STROBE_PARALLEL"}
     env.update(SIGNOFF_HEADER=str(tmp_path / "h.sp"), SIGNOFF_NETLIST=str(tmp_path / "n.sp"),
-               SIGNOFF_DIR=str(tmp_path / "out"), SIGNOFF_VDD="0.665", SIGNOFF_VDDQ="0.475",
+               SIGNOFF_DIR=str(tmp_path / "out"), SIGNOFF_VDD="0.665", SIGNOFF_VDDQ="0.475", SIGNOFF_CORNER="ss",
                PATH=f"{stub.parent}:{os.environ['PATH']}")
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "strobe.py")], env=env,
                           capture_output=True, text=True, timeout=60)
@@ -479,6 +561,7 @@ def test_the_bench_writes_one_deck_of_every_code(tmp_path):
     assert text.startswith("* strobe bench, codes 0..63 (64 codes)")
     assert f".tran 1.000e-12 {347 * P:.6e} 0 1.000e-12\n" in text
     assert "\n.options klu\n" in text and ".options minbreak=1.000e-12 reltol=5e-3 vntol=1e-5 abstol=1e-10\n" in text
+    assert "\n.save v(sck) v(sckb) v(ck8) v(ck8_b) i(vdd) i(vddq)\n.tran " in text
     # the code sources at the supply given: code5 rises once, at the change from 31 to 32
     t32 = mod.schedule(codes)[32][0]
     assert f"Vcode5 scode5 0 pwl(0 0.0 {t32:.6e} 0.0 {t32 + mod.CODE_EDGE:.6e} 0.665)" in text
@@ -488,3 +571,8 @@ def test_the_bench_writes_one_deck_of_every_code(tmp_path):
     sparse = (tmp_path / "out" / "run0" / "strobe.sp").read_text()
     assert sparse == text.replace(".options klu\n", "")
     assert sparse == mod.deck(str(tmp_path / "h.sp"), str(tmp_path / "n.sp"), codes, 0.665, solver="")
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "strobe.py"), "--save-all"], env=env,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0 and "=" not in done.stdout
+    every = (tmp_path / "out" / "run0" / "strobe.sp").read_text()
+    assert every == text.replace(".save v(sck) v(sckb) v(ck8) v(ck8_b) i(vdd) i(vddq)\n", "")
