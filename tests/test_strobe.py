@@ -105,12 +105,13 @@ def bench():
     return mod
 
 
-def synthetic(mod, delays_ps, high_ps=62.5, codes=None, warmup_drift_ps=0.0, ma=(1.0, 2.0)):
+def synthetic(mod, delays_ps, high_ps=62.5, codes=None, warmup_drift_ps=0.0, ma=(1.0, 2.0), times=None):
     """Waveforms of the bench's vectors for the codes held as the bench's schedule holds them in
-    one run, with known delays; the first code's delay may move linearly over the warm-up by
-    warmup_drift_ps per measured span (MEASURED_PERIODS periods); vdd and vddq draw ma mA."""
+    one run (or as `times` holds them), with known delays; the first code's delay may move
+    linearly over the warm-up by warmup_drift_ps per measured span (MEASURED_PERIODS periods);
+    vdd and vddq draw ma mA."""
     codes = list(range(len(delays_ps))) if codes is None else codes
-    times = mod.schedule(codes)
+    times = mod.schedule(codes) if times is None else times
     t = np.arange(0, times[-1][2] + 1e-13, 0.25e-12)
     src = square(t, 5e-12, P / 2)
     ck8 = np.zeros_like(t)
@@ -198,6 +199,24 @@ def test_bench_measure_known_answer():
     assert fig["delay_step_max_ps"] == pytest.approx(3, abs=0.05)
     _, fig, _ = mod.measure(synthetic(mod, [10, 12, 14], high_ps=59.5), [0, 1, 2], 0.7, 0.5)
     assert fig["duty_error_ps"] == pytest.approx(3.0, abs=0.1)
+
+
+def test_bench_measure_on_a_corners_own_holds():
+    """A sweep held on tt's table is measured in tt's windows: known delays back (both orders of
+    unequal steps); the same waveforms read in the windows of ss's longer holds give other delays."""
+    mod = bench()
+    codes = [0, 1, 2, 3, 4, 5]
+    tt = mod.schedule(codes, settle=mod.settle_table("tt"))
+    ss = mod.schedule(codes, settle=mod.settle_table("ss"))
+    assert tt[-1][2] < ss[-1][2]
+    for delays, least, most in (([10, 12, 15, 16, 20, 21], 1, 4), ([21, 20, 16, 15, 12, 10], -4, -1)):
+        data = synthetic(mod, delays, codes=codes, times=tt)
+        got, fig, _ = mod.measure(data, codes, 0.7, 0.5, times=tt)
+        assert np.allclose(np.array(got) * 1e12, delays, atol=0.02)
+        assert fig["delay_step_min_ps"] == pytest.approx(least, abs=0.02)
+        assert fig["delay_step_max_ps"] == pytest.approx(most, abs=0.02)
+        with pytest.raises(MeasureError):     # ss's windows run past the end of tt's sweep
+            mod.measure(data, codes, 0.7, 0.5, times=ss)
 
 
 def test_bench_measure_missing_edges_fails():
@@ -529,6 +548,11 @@ def test_the_bench_holds_each_corner_by_its_own_table(tmp_path, corner, vdd, per
     assert times[1][0] == pytest.approx(34 * P)
     assert times[4][0] == pytest.approx((34 + table[0] + 2 + table[1] + 2 + table[0] + 2) * P)
     assert f"Vcode0 scode0 0 pwl(0 0.0 {times[1][0]:.6e} 0.0 {times[1][0] + mod.CODE_EDGE:.6e} {float(vdd)}" in text
+    # every later code settles by its corner's table, then is measured over its last two periods
+    for k in range(1, 64):
+        change, measure, stop = times[k]
+        assert measure - change == pytest.approx(mod.settle_periods(k - 1, k, table) * P), k
+        assert stop - measure == pytest.approx(2 * P), k
     # --settle-periods replaces the corner's table
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "strobe.py"), "--settle-periods", "2,3,5,5,5,5"],
                           env=env, capture_output=True, text=True, timeout=60)

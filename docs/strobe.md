@@ -69,12 +69,15 @@ the processes at once; the sign-off's one run is in run0). The run steps its cod
   differs by more than 0.05 ps from its delay over the two periods before them (the drift is
   written in strobe_delays.txt);
 - every later code is held for the settling of its change from the code before it, by the
-  highest code bit that changes (from k to k + 1 the bits 0 to j change): 2 periods for j = 0,
-  3 for j = 1, 5 for j = 2 to 5; then its two measured periods. Only the edges of the measured
-  periods count.
+  highest code bit that changes (from k to k + 1 the bits 0 to j change), by the corner
+  (`settle_table()`, from SIGNOFF_CORNER): at ss 2 periods for j = 0, 3 for j = 1, 5 for j = 2
+  to 5 (`SETTLE_PERIODS`, also the table of any corner without its own); at tt 1, 2, 3, 4, 4
+  and 3 periods for j = 0 to 5, at ff 1, 1, 2, 3, 3 and 2 (`SETTLE_BY_CORNER`, Holds by corner,
+  below); then its two measured periods. Only the edges of the measured periods count.
 
-So the 64 codes take 347 periods (43.4 ns): 34 of warm-up and code 0's measured periods, then
-313 of the other codes' holds (126 measured, 187 settling). The bench before this one swept the
+So the 64 codes take 347 periods (43.4 ns) at ss: 34 of warm-up and code 0's measured periods,
+then 313 of the other codes' holds (126 measured, 187 settling); at tt 275 periods (115
+settling), at ff 244 (84 settling). The bench before this one swept the
 codes in three runs side by side, each with its own warm-up, 403 periods in all (The sweep in
 three runs, below); the one before that in one transient with 28 periods of warm-up (343
 periods), and the first 396 (49.5 ns: 1.5 ns of warm-up, then six periods a code, the last two
@@ -88,8 +91,10 @@ buffers, strobe_rx, the line, ck8buf, both dividers and the receive half's load 
 every code's measured periods and settling holds. A run that fails (ngspice, its log, a
 measurement, its warm-up check) fails the bench and prints no figure. ngspice: largest step
 1 ps, `minbreak` 1 ps, `reltol=5e-3 vntol=1e-5 abstol=1e-10`, the KLU solver (`.options klu`;
-`--sparse` leaves the sparse solver); `rusage all` writes the iterations and time points into
-strobe.log; strobe_runs.txt gives the run's codes, simulated time, ngspice CPU and wall time.
+`--sparse` leaves the sparse solver), only the six vectors that the bench reads kept (`.save`;
+`--save-all` keeps every vector, for design runs); `rusage all` writes the iterations and time
+points into strobe.log; strobe_runs.txt gives the corner, its warm-up and settling table, the
+run's codes, simulated time, ngspice CPU and wall time.
 
 ### What a code's hold needs
 After a code change the slicer clock's delay settles in two parts: the edges must pass the
@@ -99,8 +104,9 @@ the two dividers on ck8 recovers from the jump of ck8's phase over the next two 
 (The second part was seen in a design run of the bench before this change with every stage's
 output written out, which the bench does not do: at ss the stages of the line took their new
 delays at once, while the step from dl to ck8 moved by up to 0.18 ps over the first edges after
-a change.) The settling, 2, 3 and 5 periods, is the same at every corner and was chosen at ss,
-the slowest, against a design run whose every code is held 8 periods
+a change.) The settling of SETTLE_PERIODS, 2, 3 and 5 periods, was chosen at ss, the slowest
+(and was the bench's at every corner until tt and ff took their own shorter tables, Holds by
+corner, below), against a design run whose every code is held 8 periods
 (`--warmup-periods 34 --settle-periods 6`, code 0 also measured at 4.25 ns):
 - the sign-off run's delays agree with it within 0.012 ps at every code (code 0; the others
   within 0.010 ps), its steps within 0.009 ps;
@@ -108,8 +114,9 @@ the slowest, against a design run whose every code is held 8 periods
   1.5,2.5,4,4,4,4`) left codes reached by a change of bit 0, 1 and 2 up to 0.042, 0.038 and
   0.043 ps off, code 40 (bit 3) 0.153 ps, and single steps up to 0.19 ps off.
 
-At tt and ff the sign-off runs agree with the same long holds within 0.002 and 0.003 ps at every
-code (steps within 0.004 ps).
+At tt and ff the sign-off runs with SETTLE_PERIODS agree with the same long holds within 0.002
+and 0.003 ps at every code (steps within 0.004 ps); their own tables are set against those runs
+(Holds by corner, below).
 
 ### The checks of these settings
 These checks were made on the bench in one transient with 28 periods of warm-up and the sparse
