@@ -93,8 +93,10 @@ SETTLE_PERIODS = (2, 3, 5, 5, 5, 5)
 # at its corner against its sign-off run with SETTLE_PERIODS (which agreed with holds of 8
 # periods within 0.002 ps at tt and 0.003 ps at ff): in that run's waveform the edges that the
 # shorter holds would measure, counted from each code change, agree with those measured within
-# 0.006 ps at every code (docs/strobe.md, Holds by corner, with the sign-off runs on these
-# tables). A corner without its own table takes SETTLE_PERIODS, the longest, set at ss.
+# 0.006 ps at every code; the sign-off runs on these tables agree with those on SETTLE_PERIODS
+# within 0.006 ps at every code and 0.007 ps at every step, in 0.79 (tt) and 0.70 (ff) of the
+# iterations (docs/strobe.md, Holds by corner). A corner without its own table takes
+# SETTLE_PERIODS, the longest, set at ss.
 SETTLE_BY_CORNER = {"tt": (1, 2, 3, 4, 4, 3), "ff": (1, 1, 2, 3, 3, 2)}
 CODE_EDGE = 20e-12
 MAX_STEP = 1e-12        # the transient's largest step, with minbreak equal to it

@@ -126,7 +126,8 @@ What this part of the release changed, block by block (each with its notes and r
   the model stage's block runs shortened (about 420 to 280-350 ngspice s a corner, every figure
   and code within stated tolerances); the slicer bench on the logic's slicer calibration command
   with fewer decisions (12 to 17 ngspice CPU-minutes a corner, from 22 to 30); the strobe bench in
-  one run. The slicer's trim fault is among the sign-off's faults again.
+  one run, with shorter settling holds at tt and ff (0.79 and 0.70 of its iterations; ss as it
+  was) and only the vectors it reads kept. The slicer's trim fault is among the sign-off's faults again.
 - Model accuracy (docs/model.md, "Each level's own source resistance"): each driver level into
   the lane's DC load with its own source resistance (model/responses.py, equation (2)); at ff the
   model's high level had sat 3 mV above the lane's.

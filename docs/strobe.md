@@ -309,6 +309,163 @@ fraction of a step, so the step stays 1 ps and is not made larger (the least and
 in these runs come from the same codes at both steps but at ff, where the greatest is 61 to 62 at
 1 ps and 33 to 34 at 0.5 ps). Half the step would double the bench's CPU.
 
+### Holds by corner, and where the bench's CPU goes (2026-12-20)
+The bench in one run costs 444 to 530 ngspice CPU-seconds a corner in the runs above and 521 to
+579 in the sign-off of a CI run (strobe_runs.txt of the CI run at 344745e: tt 557.5, ss 521.1,
+ff 579.0 s). The aim was a third of it at the same figures. What was measured, in order:
+
+**The profile.** strobe.log (`rusage all`) of the sign-off run at tt (`signoff sim
+signoff/icdqlink.toml strobe --corner tt --out /work/runs/strobe2/after_tt`, this bench with
+`.save` and the holds of ss, below): 43,383 time points, every one accepted, the step at its
+1 ps cap but for a few points at the sources' corners; 141,251 Newton iterations (3.26 a point);
+of the transient's time by ngspice's own timers, the device load (the BSIM-CMG FinFETs, at every
+iteration) 85.0 %, factoring 6.4 %, solving 1.9 %, the truncation estimate 3.3 %, the rest
+(storing the vectors among it) 3.3 % (6.3 to 6.7 % in the runs before `.save`). So the CPU is the time points (the simulated time
+at 1 ps) times 3.0 (ss) to 3.6 (ff) iterations a point times one evaluation of every FinFET an
+iteration.
+
+**The levers** (design runs of codes 28 to 35 at tt, 32 periods of warm-up, the holds of ss,
+8.375 ns, on the header and netlist of the tt sign-off run of The bench in one run, above,
+unless said otherwise; 2026-12-20; the CPU
+of these runs moved with the machine's load of about 7 on 8 threads, so the iterations compare
+them):
+
+| lever | run | work | delays | taken |
+|---|---|---|---|---|
+| a step set by the truncation error under a 4 ps cap | `.tran 1p STOP 0 4p` with ngspice's trtol and chgtol, chgtol 1e-16 or 1e-17, trtol 1 with chgtol 1e-18 | 0.50 to 3.16 times the iterations (mean step 2.97 to 0.41 ps) | 2.7 to 16 ps off but with the tightest, which came within 0.09 ps of the 0.5 ps step at 3.2 times the iterations | no (docs/failures/strobe-lte-step.md) |
+| Newton tolerances `reltol=1e-2 vntol=1e-4` (from 5e-3 and 1e-5) | the eight codes | 0.945 of the iterations | within 0.006 ps, steps within 0.006 ps | no: 5 % for a setting that would need its own check at every corner |
+| `.options bypass=1` | the eight codes | the same iterations | the same to 0.0001 ps | no: no change |
+| `.save` of the six vectors that the bench reads | the eight codes; then the sign-off runs at tt and ss | the same iterations and time points | every code's delay the same (to the 0.001 ps of strobe_delays.txt) at tt and ss, every figure the same | yes: the rest of the transient's time 3.0 to 3.3 % from 6.3 to 6.7 %; ngspice's size 28 MB from 651 MB |
+| a shorter warm-up | code 0's delay over periods w and w + 1 against 32 and 33, in the waveforms of the sign-off runs of The bench in one run, above (SETTLE_PERIODS at every corner) | 28 periods: 4 fewer (1.2 to 1.6 %) | 28: +0.0008 ps at tt, +0.0006 ps at ff; 24: +0.0007 and +0.0047 ps; at ss 28 periods drift by 0.015 ps (docs/failures/strobe-bench-warmup.md) | no: 32 at every corner |
+| one measured period a code | the two measured edges of every code, in the same waveforms | 63 periods fewer (18 %) | single edges alternate with ck4's phase by up to 0.094 ps at tt, 0.107 ps at ff, 0.032 ps at ss, so one edge moves a code's delay by up to about 0.05 ps; ck8's high time alternates by about 0.2 ps at ff (Figures, below) | no: two |
+| shorter settling holds | the edges after every code change, in the same waveforms (below) | 72 fewer periods at tt, 103 at ff, 1 at ss | below | yes at tt and ff |
+
+**The settling holds by corner.** After a change the first edges at ck8 are those still in the
+line when the code changed, then a tail of a period or two (What a code's hold needs, above).
+Counted from each change in the waveforms of the sign-off runs of The bench in one run, above
+(`signoff sim` at each corner, 2026-12-20, SETTLE_PERIODS at every corner), the worst
+|delay of one ck8 edge - the mean of its code's two measured edges| over the codes reached by a change of each highest bit, edge by edge (edge 1 is
+the first rising edge of ck8 after the change; a settled edge is off by half the ck4 alternation,
+about 0.047 ps at tt, 0.052 ps at ff and 0.005 to 0.016 ps at ss):
+
+| highest bit changed | tt: edges 2, 3, 4, 5, 6 | ss | ff |
+|---|---|---|---|
+| 0 | 0.048, 0.047 | 0.383, 0.011 | 0.055, 0.052, 0.052 |
+| 1 | 0.083, 0.053, 0.047, 0.047 | 0.523, 0.057, 0.013, 0.013 | 0.060, 0.052, 0.052, 0.052 |
+| 2 | 7.302, 0.229, 0.048, 0.047, 0.047 | 11.568, 2.192, 0.304, 0.022, 0.011 | 0.233, 0.053, 0.053, 0.051, 0.053 |
+| 3 | 5.816, 0.075, 0.096, 0.046, 0.047 | 11.484, 19.138, 2.688, 0.305, 0.016 | 4.708, 0.088, 0.052, 0.051, 0.051 |
+| 4 | 6.773, 7.041, 0.137, 0.047, 0.046 | 12.339, 9.947, 0.055, 0.020, 0.009 | 3.016, 0.056, 0.051, 0.049, 0.050 |
+| 5 | 0.899, 0.025, 0.046, 0.046, 0.046 | 4.552, 2.609, 0.042, 0.006, 0.000 | 0.532, 0.053, 0.052, 0.047, 0.052 |
+
+ss is the slowest, and SETTLE_PERIODS (2, 3, 5, 5, 5, 5) is at its floor there: a hold of s
+periods measures edges s + 1 and s + 2. tt and ff settle one to three periods sooner. Each
+corner's table was chosen on the same waveforms: for every code, the mean delay of the two
+edges that a shorter hold would measure (counted from the change, so at the same phase of the
+source), against the two that the sign-off run measured (a script outside the project, over
+the runs' waveforms; the sign-off runs on the tables, below, are the bench's own measurement; the
+tables give the greatest |difference| over the 64 codes, over the 63 steps, and
+the figures' moves):
+
+| corner: table (bits 0 to 5) | settling periods | every code's delay | every step | figures |
+|---|---|---|---|---|
+| tt: 1, 2, 3, 4, 4, 3 (taken) | 115 | 0.005 ps (code 42) | 0.006 ps | range -0.0005, least step -0.0002, greatest +0.0001, duty -0.002 ps |
+| tt: 1, 1, 3, 4, 4, 3 | 99 | 0.023 ps (code 42) | 0.024 ps | |
+| tt: 1, 2, 3, 4, 3, 3 | 113 | 0.092 ps (code 48) | 0.092 ps | |
+| tt: 1, 2, 3, 4, 4, 2 | 114 | 0.011 ps (code 32) | 0.011 ps | least step +0.011 ps |
+| ff: 1, 1, 2, 3, 3, 2 (taken) | 84 | 0.005 ps (code 42) | 0.006 ps | range +0.0005, least step -0.0007, greatest -0.0012, duty +0.003 ps |
+| ff: 1, 2, 2, 3, 3, 2 | 100 | 0.003 ps | 0.005 ps | duty -0.044 ps |
+| ff: 1, 2, 3, 4, 4, 3 | 115 | 0.003 ps | 0.004 ps | duty -0.011 ps |
+| ss: 2, 3, 5, 5, 5, 4 | 186 | 0.003 ps (code 32) | 0.003 ps | least step +0.003 ps; one period, not taken |
+| ss: 2, 3, 4, 5, 5, 5 | 179 | 0.015 ps (code 60) | 0.015 ps | |
+| ss: 2, 3, 5, 5, 4, 4 | 184 | 0.014 ps (code 48) | 0.014 ps | |
+| ss: 2, 3, 5, 4, 4, 4 | 180 | 0.152 ps (code 40) | 0.152 ps | |
+| ss: tt's table | 115 | 0.208 ps (code 37) | 0.228 ps | |
+
+(The duty error is the worst over the measured periods, and ck8's high time moves with the
+phases of ck4 and ck2 by about 0.2 ps at ff: a table that measures other periods moves it, here
+by up to -0.044 ps at ff, as the holds of 8 periods moved it by 0.045 ps, The checks of these
+settings. The table taken at ff moves it by +0.003 ps.)
+
+The bench takes its table from SIGNOFF_CORNER (`settle_table()`, `SETTLE_BY_CORNER`); ss, and
+any corner without a table of its own, keeps SETTLE_PERIODS. The sign-off runs on these tables
+(below) agree with these estimates within 0.002 ps (tt) and 0.004 ps (ff) at every code; the sweep takes 275 periods at tt and 244 at ff, 0.79 and
+0.70 of the 347 that ss keeps.
+
+**Before and after.** `signoff sim signoff/icdqlink.toml strobe --corner C --out
+/work/runs/strobe2/NAME`, one ngspice process, 2026-12-20 (13:41 to 14:14 UTC),
+from the schematic, on the machine shared with other work (loads of 5 to 8 on its 8 threads):
+`after_tt`, the bench with `.save` before the tables by corner (its deck is the one that
+`--settle-periods 2,3,5,5,5,5` writes at tt now); `after_ss`, `sched_tt` and `sched_ff`, the
+bench as it stands (`.save`; SETTLE_PERIODS at ss, the tables by corner at tt and ff). Before:
+the sign-off runs of The bench in one run, above (the same delays, byte for byte, as the sign-off of the CI run at 344745e, whose ngspice CPU is also given). CPU is
+ngspice's (strobe_runs.txt) and moves by a fifth or more with the machine's load (3.6 to 4.0 ms
+of CPU an iteration in these runs, 3.2 to 3.4 ms in the runs before, 3.7 to 4.0 ms in the CI
+run); the iterations compare the benches.
+
+| corner, bench | iterations (time points) | ngspice CPU (s) | wall | delay_range_ps | delay_step_min_ps | delay_step_max_ps | duty_error_ps | strobe_power_mw |
+|---|---|---|---|---|---|---|---|---|
+| tt, before | 141,251 (43,383) | 459.0 (CI: 557.5) | 7 min 43 s | 109.1 | 1.479 | 2.045 | 2.801 | 1.858 |
+| tt, `.save` | the same | 505.6 | 8 min 30 s | 109.1 | 1.479 | 2.045 | 2.801 | 1.858 |
+| tt, `.save` and tt's table | 111,878 (34,383): 0.792 | 448.7 | 7 min 32 s | 109.1 | 1.478 | 2.044 | 2.800 | 1.857 |
+| ss, before | 130,567 (43,383) | 444.5 (CI: 521.1) | 7 min 35 s | 168.8 | 1.006 | 3.375 | 5.519 | 1.429 |
+| ss, `.save` (the bench as it stands) | the same | 468.6 | 7 min 52 s | 168.8 | 1.006 | 3.375 | 5.519 | 1.429 |
+| ff, before | 154,910 (43,383) | 530.2 (CI: 579.0) | 9 min 2 s | 74.24 | 0.9163 | 1.264 | 1.983 | 2.441 |
+| ff, `.save` and ff's table | 108,904 (30,508): 0.703 | 419.8 | 7 min 1 s | 74.24 | 0.9161 | 1.265 | 1.986 | 2.441 |
+
+Every code's delay (strobe_delays.txt, to 0.001 ps) against the bench before: at ss the same at
+every code (and with `.save` alone at tt); at tt within 0.006 ps (code 42; -0.003 to +0.006 ps),
+every step within 0.006 ps; at ff within 0.006 ps (code 42; -0.006 to +0.004 ps), every step
+within 0.007 ps (38 to 39). The tolerance held to: 0.01 ps for every code and every step. The
+least and greatest steps come from the same codes as before (tt 31 to 32 and 51 to 52, ss 31 to
+32 and 35 to 36, ff 51 to 52 and 61 to 62) and move by 0.002 ps or less; the duty error by
+-0.001 ps at tt and +0.003 ps at ff; the warm-up drift of code 0 is unchanged (-0.0004, -0.0045,
+-0.0001 ps). ngspice's size is 27 to 28 MB in every run with `.save`, 651 MB before (the
+bench's resident size under `/usr/bin/time`, 104 MB).
+
+The work of the three corners is 351,349 iterations against 426,728, 0.82; by corner 0.79 (tt),
+1.00 (ss) and 0.70 (ff), and `.save` takes about 3 % more off the CPU of each.
+
+**What a third would take (not done).** At the bench's figures its simulated time is near its
+floor: 347 periods at ss (the settling of SETTLE_PERIODS at its floor there, two measured
+periods a code, 32 of warm-up), 275 at tt and 244 at ff. A third of the bench before, about 116
+periods at the 1 ps step, is fewer than the 128 measured periods alone. The step stays fixed at
+1 ps (a step of 1.25 ps moved the steps between codes by up to 0.05 ps, The checks of these
+settings; one set by the truncation error gave wrong delays or cost more,
+docs/failures/strobe-lte-step.md). ngspice's Newton takes two iterations a point at least,
+against 3.0 to 3.6 now, so tolerances could give at most 1.5 to 1.8 times fewer, and move the delays
+(`reltol=1e-2 vntol=1e-4`: 5.5 % fewer). What is left is the cost of an iteration: ngspice
+evaluates each of the bench's FinFETs at every iteration (85 % of the transient's time),
+whether or not its nodes move (`bypass=1` changed nothing). So the bench takes 0.82 of the work
+of the bench before over the three corners (ss 1.00), not a third: at the CPU an iteration of
+the runs before (The bench in one run, above), less the 3 % of `.save`, about 353 ngspice
+CPU-seconds at tt, 431 at ss and 361 at ff, about 1,145 in all against 1,434 (estimated from the
+iterations, not measured), where the aim was about 200 a corner.
+
+**The time step, checked on the holds by corner.** Design runs `--max-step 0.5e-12` (minbreak
+0.5 ps) at tt and ff on SIGNOFF_HEADER, SIGNOFF_NETLIST and the start-up file of the sign-off
+runs `sched_tt` and `sched_ff` (SIGNOFF_CORNER tt and ff, so on their tables; one ngspice
+process each, 2026-12-20, from the schematic; /work/runs/strobe2/half_tt and half_ff) against
+those runs at 1 ps. At ss the bench's deck solves as it did (the same delays, byte for byte, at
+every code), so the check at ss of The bench in one run, above, is that of this bench. Figures
+from strobe_delays.txt, to 0.001 ps; margin is the distance from the specification's limit at
+1 ps:
+
+| figure | tt: 1 ps / 0.5 ps (move; margin) | ff |
+|---|---|---|
+| delay_range_ps | 109.128 / 109.729 (+0.601; 39.1) | 74.242 / 75.003 (+0.761; 4.24) |
+| delay_step_min_ps | 1.477 / 1.496 (+0.019; 0.477) | 0.916 / 0.875 (-0.041; unmet by 0.084) |
+| delay_step_max_ps | 2.044 / 2.034 (-0.010; 0.956) | 1.265 / 1.274 (+0.009, now from 33 to 34; 1.735) |
+| duty_error_ps (stretch) | 2.800 / 2.774 (-0.026; 0.200) | 1.986 / 1.973 (-0.013; 1.014) |
+| strobe_power_mw | 1.857 / 1.857 | 2.441 / 2.440 |
+| every code's delay | -1.23 to -0.63 ps | -1.54 to -0.78 ps |
+| every step between successive codes | -0.047 to +0.038 ps | -0.078 (11 to 12) to +0.047 ps |
+| iterations (time points); ngspice CPU | 206,479 (68,758); 756 s | 186,355 (61,008); 728 s |
+
+Each figure moves by less than its margin, and as it moved on the bench before (its half-step
+runs, The bench in one run, above): every code's delay and every step at 0.5 ps within 0.004 ps
+of those of the bench before at 0.5 ps. The least step at ff, unmet, falls to 0.875 ps at half
+the step (0.877 ps on the bench before).
+
 ### Cost of the three runs (the bench before this one)
 The sweep in three runs against one transient: the runs of the table in The sweep in three runs,
 above (each `signoff sim`
@@ -366,7 +523,11 @@ limit at ff, and no solver option tried (KLU, bypass, Gear) saved more than a fe
 equal figures.
 
 ## Figures (schematic)
-The figures of the bench as it stands (one run, 32 periods of warm-up, KLU) are those of The
+The figures of the bench as it stands (`.save`, the settling holds by corner) are those of Holds
+by corner, above (2026-12-20): at ss the same as the bench in one run's; at tt and ff within
+0.003 ps (steps, duty) and 0.001 ps (range) of them, to the digits printed 109.1, 1.478, 2.044,
+2.800 ps and 1.857 mW at tt and 74.24, 0.9161, 1.265, 1.986 ps and 2.441 mW at ff.
+The figures of the bench in one run (32 periods of warm-up, KLU) are those of The
 bench in one run, above (2026-12-20): at every corner, to the digits printed, the same as
 those of the bench in one transient that this section gives (28 periods of warm-up, the sparse
 solver, 2026-12-19). The bench in three runs between them gave
