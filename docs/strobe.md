@@ -333,7 +333,7 @@ them):
 | lever | run | work | delays | taken |
 |---|---|---|---|---|
 | a step set by the truncation error under a 4 ps cap | `.tran 1p STOP 0 4p` with ngspice's trtol and chgtol, chgtol 1e-16 or 1e-17, trtol 1 with chgtol 1e-18 | 0.50 to 3.16 times the iterations (mean step 2.97 to 0.41 ps) | 2.7 to 16 ps off but with the tightest, which came within 0.09 ps of the 0.5 ps step at 3.2 times the iterations | no (docs/failures/strobe-lte-step.md) |
-| Newton tolerances `reltol=1e-2 vntol=1e-4` (from 5e-3 and 1e-5) | the eight codes | 0.945 of the iterations | within 0.006 ps, steps within 0.006 ps | no: 5 % for a setting that would need its own check at every corner |
+| Newton tolerances `reltol=1e-2 vntol=1e-4` (from 5e-3 and 1e-5) | the eight codes; then `signoff sim` at ff with ff's holds (`--out /work/runs/strobe2/tol_ff`, against `sched_ff`, below) | 0.945 of the iterations; at ff 0.907 | within 0.006 ps, steps within 0.006 ps; at ff every code within 0.095 ps (code 16), every step within 0.056 ps, the greatest step +0.017 ps, the range +0.086 ps | no: the delays move by more than the 0.01 ps held to |
 | `.options bypass=1` | the eight codes | the same iterations | the same to 0.0001 ps | no: no change |
 | `.save` of the six vectors that the bench reads | the eight codes; then the sign-off runs at tt and ss | the same iterations and time points | every code's delay the same (to the 0.001 ps of strobe_delays.txt) at tt and ss, every figure the same | yes: the rest of the transient's time 3.0 to 3.3 % from 6.3 to 6.7 %; ngspice's size 28 MB from 651 MB |
 | a shorter warm-up | code 0's delay over periods w and w + 1 against 32 and 33, in the waveforms of the sign-off runs of The bench in one run, above (SETTLE_PERIODS at every corner) | 28 periods: 4 fewer (1.2 to 1.6 %) | 28: +0.0008 ps at tt, +0.0006 ps at ff; 24: +0.0007 and +0.0047 ps; at ss 28 periods drift by 0.015 ps (docs/failures/strobe-bench-warmup.md) | no: 32 at every corner |
@@ -396,7 +396,9 @@ any corner without a table of its own, keeps SETTLE_PERIODS. The sign-off runs o
 from the schematic, on the machine shared with other work (loads of 5 to 8 on its 8 threads):
 `after_tt`, the bench with `.save` before the tables by corner (its deck is the one that
 `--settle-periods 2,3,5,5,5,5` writes at tt now); `after_ss`, `sched_tt` and `sched_ff`, the
-bench as it stands (`.save`; SETTLE_PERIODS at ss, the tables by corner at tt and ff). Before:
+bench as it stands (`.save`; SETTLE_PERIODS at ss, the tables by corner at tt and ff; the decks
+of all four are those that the bench as committed with this page writes, checked byte for
+byte, `after_tt` with `--settle-periods 2,3,5,5,5,5`). Before:
 the sign-off runs of The bench in one run, above (the same delays, byte for byte, as the sign-off of the CI run at 344745e, whose ngspice CPU is also given). CPU is
 ngspice's (strobe_runs.txt) and moves by a fifth or more with the machine's load (3.6 to 4.0 ms
 of CPU an iteration in these runs, 3.2 to 3.4 ms in the runs before, 3.7 to 4.0 ms in the CI
@@ -433,7 +435,7 @@ periods at the 1 ps step, is fewer than the 128 measured periods alone. The step
 settings; one set by the truncation error gave wrong delays or cost more,
 docs/failures/strobe-lte-step.md). ngspice's Newton takes two iterations a point at least,
 against 3.0 to 3.6 now, so tolerances could give at most 1.5 to 1.8 times fewer, and move the delays
-(`reltol=1e-2 vntol=1e-4`: 5.5 % fewer). What is left is the cost of an iteration: ngspice
+(`reltol=1e-2 vntol=1e-4`: 9.3 % fewer at ff, and delays up to 0.095 ps off). What is left is the cost of an iteration: ngspice
 evaluates each of the bench's FinFETs at every iteration (85 % of the transient's time),
 whether or not its nodes move (`bypass=1` changed nothing). So the bench takes 0.82 of the work
 of the bench before over the three corners (ss 1.00), not a third: at the CPU an iteration of
