@@ -30,8 +30,9 @@ edges, so the delays of all runs, in code order, form one sweep (merge()). Figur
                      settling hold but those that the later runs' warm-ups replace
 A failed simulation or measurement in any run exits non-zero with a one-line reason and prints
 no figure; so does a first code of a run whose delay still moves at the end of the warm-up
-(warmup_drift()). strobe_delays.txt (every code's delay) and strobe_runs.txt (each run's codes,
-simulated time, ngspice CPU and wall time) are written in $SIGNOFF_DIR.
+(warmup_drift()). strobe_delays.txt (every code's delay) and strobe_runs.txt (the corner, its
+warm-up and settling table, each run's codes, simulated time, ngspice CPU and wall time) are
+written in $SIGNOFF_DIR.
 
 The deck keeps only the six vectors that the bench reads (.save).
 Outside the sign-off (design runs) set SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER,
@@ -107,7 +108,7 @@ TOLERANCES = "reltol=5e-3 vntol=1e-5 abstol=1e-10"
 # (design runs).
 SOLVER = "klu"
 # The sweep in RUNS transients side by side (split()). Each further run adds a warm-up in place
-# of a settling hold: in 1, 2, 3 or 4 balanced runs the 64 codes take 347, 374, 403 or 428
+# of a settling hold: in 1, 2, 3 or 4 balanced runs the 64 codes take (at ss) 347, 374, 403 or 428
 # periods in all (32 of warm-up a run), whose longest takes 347, 187, 138 or 107 periods, and the
 # work follows the periods (three runs took 1.17 times the iterations of one at every corner).
 # One run: the least work (0.864 to 0.868 of the three runs' iterations at tt, ss and ff, every
