@@ -213,7 +213,8 @@ What each part can give, at equal figures:
   voltages alone would send a new start-up through the lines into the AC coupling that the
   warm-up waits for. A start with `uic`, every node's voltage and every inductor's `ic` given
   from a warm-up run, was not tried.
-- The settling holds are at their floor. Shorter holds (half a period to a period less) left
+- The settling holds are at their floor at ss (tt and ff later took their own shorter tables:
+  Holds by corner, below). Shorter holds (half a period to a period less) left
   codes up to 0.04 ps off, code 40 0.15 ps (What a code's hold needs, above), and no order of the
   codes settles in less: the 16 groups of codes that share bits 2 to 5 need at least 15 changes
   of a bit from 2 up (5 periods each), and the four codes of a group at least three changes of
