@@ -287,6 +287,13 @@ SL_GRID = ((-12e-12, -9e-12, 3e-12), (-9e-12, 13.5e-12, 2.5e-12), (13.5e-12, 31.
 # every instant that counts is in, as with the whole grid
 SL_MARGIN = 4e-12
 SL_STEP = 0.5e-12              # the transient's largest step (halved: sigma moved by 0.3 % at tt, docs/model.md)
+# the timing run's (slicer_timing): it gives only the trip point, about which the injection run's
+# references stand 0.5 mV apart, and the observation instant that the injection grid must
+# reach (SL_MARGIN past it); at 1 ps (0.5 ps before) sigma moved by EXP (docs/model.md)
+SL_TIMING_STEP = 0.5e-12
+# the prefix run's (slicer_prefix), whose last point (in the reset before the measured
+# evaluation, every source flat) starts the injection copies
+SL_PREFIX_STEP = 1e-12
 
 
 SL_FIRST = -20e-3              # the input against the threshold through the evaluation before the measured one (a clear 0)
@@ -370,8 +377,9 @@ def snapshot_ic(snap, copies):
     return lines
 
 
-def read_snapshot(path):
-    """The node voltages at the last point of an ngspice ASCII raw file: {node: volts}."""
+def read_snapshot(path, point=-1):
+    """The node voltages at one point of an ngspice ASCII raw file (the last unless told; 0: the
+    first, a transient's operating point): {node: volts}."""
     from pathlib import Path
     try:
         text = Path(path).read_text().split("\n")
@@ -383,11 +391,15 @@ def read_snapshot(path):
         raise SpiceError(f"slicer noise: the snapshot {path} is missing or garbled")
     if len(values) < n or len(values) % n:
         raise SpiceError(f"slicer noise: the snapshot {path} is cut short")
-    last = values[-n:]
-    return {nm[2:-1]: v for nm, v in zip(names, last) if nm.startswith("v(") and nm.endswith(")")}
+    count = len(values) // n
+    k = point % count if -count <= point < count else None
+    if k is None:
+        raise SpiceError(f"slicer noise: the snapshot {path} has no point {point}")
+    at = values[k * n:(k + 1) * n]
+    return {nm[2:-1]: v for nm, v in zip(names, at) if nm.startswith("v(") and nm.endswith(")")}
 
 
-def slicer_deck(ctx, thr, vin, instants, widths, stop, name, comb=(), snap=None, prefix=False):
+def slicer_deck(ctx, thr, vin, instants, widths, stop, name, comb=(), snap=None, prefix=False, step=SL_STEP):
     """One evaluation of the slicer from its reset state (the operating point with the clock in
     reset): the balance copy (inp at vin, its trip point, inn at the threshold), two references
     at vin +- SL_DELTA / 2, a copy at vin + c for each c of comb, and, for each node of
@@ -432,7 +444,7 @@ def slicer_deck(ctx, thr, vin, instants, widths, stop, name, comb=(), snap=None,
     uic = " uic" if SL_UIC and not settled else ""
     out = (["set filetype=ascii", f"write {name}.raw"] if prefix else
            ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}.waves.txt " + " ".join(probes)])
-    lines += [f".options minbreak={SL_STEP / 4:.3g}", f".tran {SL_STEP / 2:.3g} {stop - t0:.4e} 0 {SL_STEP:.3g}" + uic,
+    lines += [f".options minbreak={step / 4:.3g}", f".tran {step / 2:.3g} {stop - t0:.4e} 0 {step:.3g}" + uic,
               ".control", "run", *out, ".endc", ".end"]
     return "\n".join(lines) + "\n", tags
 
@@ -440,7 +452,7 @@ def slicer_deck(ctx, thr, vin, instants, widths, stop, name, comb=(), snap=None,
 def slicer_prefix(ctx, thr, vin):
     """The balance copy and the references alone from rest to SL_SNAP (slicer_deck, its run
     written whole as slicer_isf_pre.raw): their node voltages there {node: volts}."""
-    text, _ = slicer_deck(ctx, thr, vin, [], [], SL_SNAP, "slicer_isf_pre", prefix=True)
+    text, _ = slicer_deck(ctx, thr, vin, [], [], SL_SNAP, "slicer_isf_pre", prefix=True, step=SL_PREFIX_STEP)
     ctx.run(text, "slicer_isf_pre")
     return read_snapshot(ctx.folder / "slicer_isf_pre.raw")
 
@@ -484,7 +496,8 @@ def slicer_timing(ctx, thr):
     decision changes, from the comb; the observation instant of its references about the
     threshold, where the injection run's about the trip point will lie)."""
     comb = thr + SL_COMB
-    text, _ = slicer_deck(ctx, thr, thr, [], [], SL_EDGE + SL_EVAL * 125e-12 + 70e-12, "slicer_isf0", comb=SL_COMB)
+    text, _ = slicer_deck(ctx, thr, thr, [], [], SL_EDGE + SL_EVAL * 125e-12 + 70e-12, "slicer_isf0", comb=SL_COMB,
+                          step=SL_TIMING_STEP)
     ctx.run(text, "slicer_isf0")
     names = ["v(cke)"] + [f"v(xs{k}.{n})" for k in [f"c{j}" for j in range(len(comb))] + ["p", "m"] for n in ("ap", "an")]
     w = ctx.waves("slicer_isf0", names)
@@ -838,10 +851,46 @@ def lattice_pulse(name, plus, minus, at, charge):
     return f"i{name} {plus} {minus} pwl(0 0 " + " ".join(f"{a:.5e} {b:.4e}" for a, b in pts) + ")"
 
 
-def jitter_deck(ctx, duts, cells, plan, name, stop=None):
+def _retag(node, tag, new):
+    """A node of copy `tag` (a net ending with the tag, or a node inside an instance whose name
+    ends with it) with the tag replaced, or None where the node is not the copy's."""
+    if node.endswith(tag):
+        return node[:-len(tag)] + new
+    head, dot, rest = node.partition(tag + ".")
+    return f"{head}{new}.{rest}" if dot else None
+
+
+def copy_nodesets(op, plan, duts, held=()):
+    """The .nodeset lines that start the injection run's operating point from the reference
+    run's (op {node: volts}, its first point): at t = 0 every injection copy is its DUT's
+    reference copy (its pulses at zero), so each copy's nodes take the reference copy's values;
+    nodes inside devices (names with '#') and the nodes in `held` (given an .ic) are left out.
+    A DUT whose reference copy is not in op fails."""
+    targets = {d: [f"{d}r"] for d in duts}
+    for m, (dname, *_rest) in enumerate(plan):
+        targets[dname].append(f"{dname}i{m}")
+    lines = []
+    for dname, tags in targets.items():
+        ref = f"{dname}r"
+        mine = [(n, v) for n, v in op.items() if "#" not in n and _retag(n, ref, ref) is not None]
+        if not mine:
+            raise SpiceError(f"strobe jitter: the reference run's operating point holds no node of {dname}")
+        for tag in tags:
+            for n, v in mine:
+                target = _retag(n, ref, tag)
+                if target not in held:
+                    lines.append(f".nodeset v({target})={v:.7g}")
+    return lines
+
+
+def jitter_deck(ctx, duts, cells, plan, name, stop=None, op=None):
     """Every DUT's reference copy (tag NAMEr) and, for each entry of plan [(dut, site, k, [instants])],
     a copy with JT_Q injected at that site at each instant (pulses of width 1.5 ps), run to
-    `stop` (where not given, 5 ps past the longest copy's input)."""
+    `stop` (where not given, 5 ps past the longest copy's input). op: the reference run's
+    operating point {node: volts}, which every copy's nodes are set to (copy_nodesets): found
+    afresh, that operating point took dynamic gmin stepping and, at ss, source stepping after
+    it, 13, 67 and 31 s of the line run at tt, ss and ff; the reference run's whole
+    waveforms are written then (NAME.raw: its first point is its operating point)."""
     lines = [f"* strobe path jitter: charge-injection ISF (model/noise.py, {name})", *ctx.includes(),
              "vvdd vdd 0 {vdd}"]
     probes = []
@@ -867,9 +916,14 @@ def jitter_deck(ctx, duts, cells, plan, name, stop=None):
             lines.append(lattice_pulse(f"j{tag}_{j}", "0", _site(site, tag), at, JT_Q))
     if stop is None:
         stop = max(d["length"] for d in duts.values()) + 5e-12
+    if op is not None:
+        held = {x for l in lines if l.startswith(".ic ") for x in re.findall(r"v\(([^)]+)\)", l)}
+        lines += copy_nodesets(op, plan, duts, held)
     lines += [f".options minbreak={JT_STEP / 4:.3g}", f".tran {JT_STEP / 2:.3g} {stop:.4e} 0 {JT_STEP:.3g}",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {name}.waves.txt " + " ".join(dict.fromkeys(probes)), ".endc", ".end"]
+              f"wrdata {name}.waves.txt " + " ".join(dict.fromkeys(probes))]
+    lines += ["set filetype=ascii", f"write {name}.raw"] if not plan else []
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", list(dict.fromkeys(probes))
 
 
@@ -921,8 +975,9 @@ def _group_isf(ctx, duts, cells, name):
     # crossing's shift is read at the crossing, and nothing after it reaches it
     last = max(float(np.max(_events(t0, w0[f"v({o}{dname}r)"], vdd)[0], initial=0.0))
                for dname, dut in duts.items() for o in dut["observe"])
+    op = read_snapshot(ctx.folder / f"{name}_ref.raw", 0)
     deck1, probes1 = jitter_deck(ctx, duts, cells, plan, f"{name}_isf",
-                                 min(last + JT_TAIL, max(d["length"] for d in duts.values()) + 5e-12))
+                                 min(last + JT_TAIL, max(d["length"] for d in duts.values()) + 5e-12), op)
     ctx.run(deck1, f"{name}_isf")
     w = ctx.waves(f"{name}_isf", probes1)
     t = w["time"]

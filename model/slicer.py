@@ -55,17 +55,37 @@ DELTA = 1e-3
 # the first decision's low, and at 0.59 to 0.66 V by 80 ps; a read at 60 ps could take a decision
 # still on its way for the one before
 T_READ = 100e-12
-STEP = 1e-12                             # the offset and aperture run's largest step (deck())
+STEP = 1e-12                             # the offset and aperture runs' largest step (deck(), aperture_deck())
+# The aperture copies run apart from the offset copies, from a snapshot (aperture_deck): every
+# copy of slicer s has its reference am{s}'s input (thr - DELTA / 2) until its step, and so is
+# am{s} up to AP_SNAP; ap{s} (at thr + DELTA / 2) takes am{s}'s state too. The first decision
+# reaches the measured one (an ap1 deciding 1 first moved its second evaluation's output by
+# 0.4 mV and slicer 1's instant by 0.25 ps at tt), and in the run of every copy from rest each
+# one of them decided 0 first at tt, ss and ff, ap{s} too; run alone from rest, ap1 decided 1
+# at tt, so each slicer's references and step copies all start from am{s}, which decides 0.
+# A run of the four am{s} alone from rest (aperture_prefix_deck) gives their node voltages at
+# AP_SNAP, 15 ps before the bench clock's second rise (its first fall ended at 117.5 ps: every
+# source flat, the even slicers in reset, the odd ones holding their first decision, every
+# clock buffer an inverter at a rail); every aperture copy and clock buffer starts there
+# (.ic; the devices' inner nodes from the operating point). The aperture run ends AP_AFTER
+# past the odd phase's edge: aperture_of() reads up to AP_READ past a clock's fall, some 6 ps
+# after its edge
+AP_SNAP = T0 + PERIOD - 15e-12
+AP_AFTER = 80e-12
+AP_READ = 60e-12                         # aperture_of(): the window after the clock's fall
 
 
 def thresholds(vddq):
     return [vddq / 8, vddq / 8, 3 * vddq / 8, 3 * vddq / 8]
 
 
-def _clocks(ctx, n_buffers):
+def _clocks(ctx, n_buffers, t0=0.0):
+    """The bench clock pair (its first rise at T0 - 5 ps; in a deck whose time is t - t0, the
+    same edges moved by t0) and n_buffers rx_ckbuf, each behind its own 50 ohm."""
     vdd = ctx.vdd
-    lines = [f"vck8 s8 0 pulse(0 {vdd} {T0 - 5e-12:.4e} 10p 10p 52.5p 125p)",
-             f"vck8b s8b 0 pulse({vdd} 0 {T0 - 5e-12:.4e} 10p 10p 52.5p 125p)", decks.static("ck2", 0)]
+    first = (T0 - 5e-12 - t0) % PERIOD
+    lines = [f"vck8 s8 0 pulse(0 {vdd} {first:.4e} 10p 10p 52.5p 125p)",
+             f"vck8b s8b 0 pulse({vdd} 0 {first:.4e} 10p 10p 52.5p 125p)", decks.static("ck2", 0)]
     for b in range(n_buffers):
         lines += [f"rck8_{b} s8 ck8_{b} 50", f"rck8b_{b} s8b ck8b_{b} 50",
                   f"xck{b} ck8_{b} ck8b_{b} ck2 cke{b} cko{b} ckd{b} ckr{b} ckt{b} ck2i{b} vdd 0 rx_ckbuf"]
@@ -87,27 +107,62 @@ def aperture_tags(s=None):
     return [t for k in which for t in [f"a{k}_{j}" for j in range(len(TAUS))] + [f"ap{k}", f"am{k}"]]
 
 
-def aperture_copies(ctx):
+def aperture_copies(ctx, prefix=False, t0=0.0):
     """The aperture copies of every slicer, each set on its own phase's clock and about its own
     threshold (VDDQ/8 for the low slicers, 3 VDDQ/8 for the high ones, inn on a static source
     there behind 25 ohm): the sampling instant depends on the input pair's operating point,
-    which the threshold sets, and on the clock output that drives it. Returns (lines, slots)."""
+    which the threshold sets, and on the clock output that drives it. prefix: each slicer's
+    reference am{s} alone (aperture_prefix_deck); t0: the deck's time is t - t0 (a run from the
+    snapshot at t0). Returns (lines, slots)."""
     lines, slots = [], []
     for s in range(4):
         thr = thresholds(ctx.vddq)[s]
         ref = f"vthr{s}"
         edge = aperture_edge(s)
-        for tag, v in ((f"ap{s}", thr + DELTA / 2), (f"am{s}", thr - DELTA / 2)):
+        for tag, v in ((f"ap{s}", thr + DELTA / 2), (f"am{s}", thr - DELTA / 2))[1 if prefix else 0:]:
             lines += [f"vi{tag} si{tag} 0 {v:.7f}", f"ri{tag} si{tag} i{tag} 25"]
             slots.append((tag, PHASE[s], ref))
-        for j, tau in enumerate(TAUS):
+        for j, tau in enumerate(() if prefix else TAUS):
             tag = f"a{s}_{j}"
-            t1 = edge + tau
+            t1 = edge + tau - t0
             lines += [f"vi{tag} si{tag} 0 pwl(0 {thr - DELTA / 2:.7f} {t1 - 0.5e-12:.5e} {thr - DELTA / 2:.7f} "
                       f"{t1 + 0.5e-12:.5e} {thr + DELTA / 2:.7f})", f"ri{tag} si{tag} i{tag} 25"]
             slots.append((tag, PHASE[s], ref))
         lines += [f"v{ref} s{ref} 0 {thr:.7f}", f"r{ref} s{ref} {ref} 25", f"cw{ref} {ref} 0 {{cwire*cscale}}"]
     return lines, slots
+
+
+def aperture_source(tag):
+    """The prefix copy whose state an aperture copy of slicer s takes at AP_SNAP: am{s}, for its
+    step copies a{s}_j and both references (AP_SNAP's text)."""
+    for head in ("ap", "am", "a"):
+        if tag.startswith(head):
+            s = tag[len(head):].partition("_")[0]
+            if s in ("0", "1", "2", "3") and (head != "a" or "_" in tag):
+                return f"am{s}"
+    raise SpiceError(f"slicer aperture: {tag} is not an aperture copy")
+
+
+def _attach(ctx, lines, slots, t0=0.0):
+    """The slicers of the slots [(tag, phase, its inn net)] on their clocks: two on each clock
+    output, even slots on cke, odd on cko of the same buffer, in the list's order (a buffer
+    carries the even slots 2b, 2b + 1 and the odd slots 2b, 2b + 1), and the buffers
+    (_clocks). Returns {tag: its buffer}."""
+    even = [x for x in slots if x[1] == 0]
+    odd = [x for x in slots if x[1] == 1]
+    if len(even) % 2 or len(odd) % 2:
+        raise SpiceError("slicer deck: every clock output must carry two slicers")
+    n_buf = max((len(even) + 1) // 2, (len(odd) + 1) // 2)
+    lines += _clocks(ctx, n_buf, t0)
+    where = {}
+    for group, clock in ((even, "cke"), (odd, "cko")):
+        for k, (tag, phase, ref) in enumerate(group):
+            b = k // 2
+            where[tag] = b
+            lines += [f"cwi{tag} i{tag} 0 {{cwire*cscale}}",
+                      f"xs{tag} i{tag} {ref} {clock}{b} vdd 0 0 0 q{tag} qb{tag} vdd 0 strongarm",
+                      f"cwq{tag} q{tag} 0 {{cwire*cscale}}", f"cwqb{tag} qb{tag} 0 {{cwire*cscale}}"]
+    return where
 
 
 def instants(sl):
@@ -116,9 +171,9 @@ def instants(sl):
 
 
 def deck(ctx, dac, codes):
-    """The offset and aperture copies in one transient."""
-    lines = ["* slicer offset and aperture (model/slicer.py)", *ctx.includes(), "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}"]
-    slots = []                                    # (tag, phase): two on each clock output of a buffer
+    """The offset copies in one transient (the aperture copies run apart: aperture_deck)."""
+    lines = ["* slicer offsets (model/slicer.py)", *ctx.includes(), "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}"]
+    slots = []                                    # (tag, phase, inn): two on each clock output of a buffer
     tags = []
     for s in range(4):
         for j, od in enumerate(OVERDRIVES_MV):
@@ -132,25 +187,9 @@ def deck(ctx, dac, codes):
             lines.append(f".ic v(r{tag})={dac[codes[s]]:.7f}")
             slots.append((tag, PHASE[s], f"r{tag}"))
             tags.append(tag)
-    ap_lines, ap_slots = aperture_copies(ctx)
-    lines += ap_lines
-    slots += ap_slots
-    # two slicers on each clock output: even slots on cke, odd on cko of the same buffer
-    even = [x for x in slots if x[1] == 0]
-    odd = [x for x in slots if x[1] == 1]
-    if len(even) % 2 or len(odd) % 2:
-        raise SpiceError("slicer deck: every clock output must carry two slicers")
-    n_buf = max((len(even) + 1) // 2, (len(odd) + 1) // 2)
-    lines += _clocks(ctx, n_buf)
-    for group, clock in ((even, "cke"), (odd, "cko")):
-        for k, (tag, phase, ref) in enumerate(group):
-            b = k // 2
-            lines += [f"cwi{tag} i{tag} 0 {{cwire*cscale}}",
-                      f"xs{tag} i{tag} {ref} {clock}{b} vdd 0 0 0 q{tag} qb{tag} vdd 0 strongarm",
-                      f"cwq{tag} q{tag} 0 {{cwire*cscale}}", f"cwqb{tag} qb{tag} 0 {{cwire*cscale}}"]
+    _attach(ctx, lines, slots)
     stop = T0 + PERIOD + PERIOD / 2 + T_READ + 10e-12
     probes = [f"v(q{t})" for t in tags] + ["v(cke0)", "v(cko0)"]
-    probes += [f"v(xs{t}.ap) v(xs{t}.an)" for t in aperture_tags()]
     # from rest (the TSPC flip-flops have no operating point), the DAC outputs at their settled
     # levels, as the slicer bench starts; the first decision is not used
     # breakpoints closer than the largest step merged (minbreak): at tt the offsets stayed, the
@@ -162,6 +201,98 @@ def deck(ctx, dac, codes):
               "set wr_singlescale", "set wr_vecnames",
               "wrdata slicer.waves.txt " + " ".join(probes), ".endc", ".end"]
     return "\n".join(lines) + "\n", tags
+
+
+def aperture_prefix_deck(ctx):
+    """Each slicer's reference am{s} alone, from rest (uic) to AP_SNAP, on clocks as the aperture
+    run's (two slicers on each output), written whole (slicer_ap_pre.raw: aperture_deck's
+    snapshot). Returns (the deck, {tag: its buffer})."""
+    lines = ["* slicer aperture: the references from rest to the snapshot (model/slicer.py)", *ctx.includes(),
+             "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}"]
+    ap_lines, slots = aperture_copies(ctx, prefix=True)
+    lines += ap_lines
+    where = _attach(ctx, lines, slots)
+    lines += [f".options minbreak={STEP:.3g}", f".tran {STEP / 2:.3g} {AP_SNAP:.4e} 0 {STEP:.3g} uic", ".control", "run",
+              "set filetype=ascii", "write slicer_ap_pre.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n", where
+
+
+_AP_BUFFER_NETS = ("ck8_", "ck8b_", "cke", "cko", "ckd", "ckr", "ckt", "ck2i")
+
+
+def snapshot_lines(snap, copies, buffers):
+    """The .ic lines that start the aperture run from the prefix run's snapshot {node: volts}:
+    copies {tag: the prefix copy whose state it takes} (its instance's nodes xs{tag}.*, its
+    input i{tag} and outputs q{tag}, qb{tag}), buffers {b: the prefix buffer whose state it
+    takes} (xck{b}.* and its nets), the shared nets (the references vthr{s}, ck2) as they
+    were; nodes inside devices (names with '#') are left to the operating point. A source copy
+    or buffer missing from the snapshot fails."""
+    out = []
+    for tag, src in copies.items():
+        mine = [(n, n[len(f"xs{src}."):]) for n in snap if n.startswith(f"xs{src}.") and "#" not in n]
+        if not mine or any(f"{x}{src}" not in snap for x in ("i", "q", "qb")):
+            raise SpiceError(f"slicer aperture: the snapshot holds no copy {src}")
+        out += [f".ic v(xs{tag}.{rest})={snap[n]:.7g}" for n, rest in mine]
+        out += [f".ic v({x}{tag})={snap[x + src]:.7g}" for x in ("i", "q", "qb")]
+    for b, src in buffers.items():
+        mine = [(n, n[len(f"xck{src}."):]) for n in snap if n.startswith(f"xck{src}.") and "#" not in n]
+        if not mine or any(f"{x}{src}" not in snap for x in _AP_BUFFER_NETS):
+            raise SpiceError(f"slicer aperture: the snapshot holds no clock buffer {src}")
+        out += [f".ic v(xck{b}.{rest})={snap[n]:.7g}" for n, rest in mine]
+        out += [f".ic v({x}{b})={snap[x + str(src)]:.7g}" for x in _AP_BUFFER_NETS]
+    for n in [f"vthr{s}" for s in range(4)] + ["ck2"]:
+        if n not in snap:
+            raise SpiceError(f"slicer aperture: the snapshot holds no net {n}")
+        out.append(f".ic v({n})={snap[n]:.7g}")
+    return out
+
+
+def aperture_deck(ctx, snap, prefix_where):
+    """Every slicer's aperture copies (aperture_copies) and their clock buffers from AP_SNAP
+    (the deck's time t - AP_SNAP), each copy and buffer started from its source's state in the
+    snapshot (snapshot_lines; aperture_source), to AP_AFTER past the odd phase's edge."""
+    lines = ["* slicer aperture from the references' snapshot (model/slicer.py)", *ctx.includes(),
+             "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}"]
+    ap_lines, slots = aperture_copies(ctx, t0=AP_SNAP)
+    lines += ap_lines
+    where = _attach(ctx, lines, slots, AP_SNAP)
+    copies = {tag: aperture_source(tag) for tag, _, _ in slots}
+    buffers = {}
+    for tag, b in where.items():
+        src = prefix_where[copies[tag]]
+        if buffers.setdefault(b, src) != src:
+            raise SpiceError(f"slicer aperture: clock buffer {b} carries copies of two prefix buffers")
+    lines += snapshot_lines(snap, copies, buffers)
+    stop = max(aperture_edge(s) for s in range(4)) + AP_AFTER
+    probes = list(dict.fromkeys(own_clocks(where).values())) + [f"v(xs{t}.ap) v(xs{t}.an)" for t in aperture_tags()]
+    lines += [f".options minbreak={STEP:.3g}", f".tran {STEP / 2:.3g} {stop - AP_SNAP:.4e} 0 {STEP:.3g}", ".control", "run",
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata slicer_ap.waves.txt " + " ".join(probes), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def own_clocks(where):
+    """Each slicer's own clock in the aperture run: the output of the buffer that carries its
+    references (where: {tag: buffer}, _attach), cke for the even slicers, cko for the odd:
+    {s: its probe}. The buffers that carry its step copies carry the same slicers."""
+    return {s: f"v({'cko' if PHASE[s] else 'cke'}{where[f'am{s}']})" for s in range(4)}
+
+
+def aperture_waves(ctx):
+    """The aperture run (aperture_prefix_deck, then aperture_deck from its snapshot): its
+    waveforms in the slicer run's time (t + AP_SNAP), and {s: the probe of slicer s's own
+    clock} (own_clocks)."""
+    from model.noise import read_snapshot
+    text, where = aperture_prefix_deck(ctx)
+    ctx.run(text, "slicer_ap_pre")
+    snap = read_snapshot(ctx.folder / "slicer_ap_pre.raw")
+    ctx.run(aperture_deck(ctx, snap, where), "slicer_ap")
+    _, slots = aperture_copies(ctx)
+    clocks = own_clocks(_attach(ctx, [], slots))
+    names = list(dict.fromkeys(clocks.values())) + [f"v(xs{t}.{n})" for t in aperture_tags() for n in ("ap", "an")]
+    w = ctx.waves("slicer_ap", names)
+    w["time"] = w["time"] + AP_SNAP
+    return w, clocks
 
 
 def decision(q, vdd):
@@ -297,10 +428,11 @@ def aperture_from(taus, d, d_plus, d_minus):
 
 
 def measure(ctx, dac, codes):
+    """The offsets (deck(); beyond the overdrives, offset_sar()) and each slicer's sampling
+    instant and aperture (aperture_waves(), aperture_of())."""
     deck_text, tags = deck(ctx, dac, codes)
     ctx.run(deck_text, "slicer")
     names = [f"v(q{t})" for t in tags] + ["v(cke0)", "v(cko0)"]
-    names += [f"v(xs{t}.{n})" for t in aperture_tags() for n in ("ap", "an")]
     w = ctx.waves("slicer", names)
     t = w["time"]
     offsets = []
@@ -316,16 +448,18 @@ def measure(ctx, dac, codes):
     if far:
         for s, o in zip(far, offset_sar(ctx, dac, codes, far)):
             offsets[s] = o
-    found = [aperture_of(w, s, ctx.vdd) for s in range(4)]
+    wa, clocks = aperture_waves(ctx)
+    found = [aperture_of(wa, s, ctx.vdd, clocks[s]) for s in range(4)]
     return {"offset": offsets, "instant": found[0][0], "aperture": found[0][1],
             "instants": [f[0] for f in found], "apertures": [f[1] for f in found]}
 
 
-def aperture_of(w, s, vdd):
+def aperture_of(w, s, vdd, clock=None):
     """(sampling instant after the fall of its clock, 20-80 % aperture) of slicer s from its
-    aperture copies in the run's waveforms w."""
+    aperture copies in the run's waveforms w; its clock the probe given (own_clocks), or
+    buffer 0's output of its phase."""
     t = w["time"]
-    clock = "v(cko0)" if PHASE[s] else "v(cke0)"
+    clock = clock or ("v(cko0)" if PHASE[s] else "v(cke0)")
     t_ck = fall_time(t, w[clock], vdd / 2, aperture_edge(s) - 30e-12)
     diff = lambda tag: w[f"v(xs{tag}.ap)"] - w[f"v(xs{tag}.an)"]
     spread = diff(f"ap{s}") - diff(f"am{s}")
@@ -333,7 +467,10 @@ def aperture_of(w, s, vdd):
     # references reaches half its greatest value (still linear: the outputs regenerate together
     # from there and the spread later shrinks as both saturate). The reset's release kicks both
     # outputs for a few ps, so only the spread in its own sign counts.
-    window = (t > t_ck) & (t < t_ck + 60e-12)
+    if t[-1] < t_ck + AP_READ:
+        raise SpiceError(f"slicer aperture: the run ends {1e12 * (t[-1] - t_ck):.1f} ps after slicer {s}'s clock falls, "
+                         f"before the {1e12 * AP_READ:.0f} ps read")
+    window = (t > t_ck) & (t < t_ck + AP_READ)
     peak = np.max(np.where(window, spread, -np.inf))
     if not peak > 0:
         raise SpiceError("slicer aperture: the reference copies never separate")
