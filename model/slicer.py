@@ -6,7 +6,7 @@ two slicers on each output of each rx_ckbuf. The slicers' outputs carry their wi
 decision is read at q, behind the SR latch, whose load does not reach the comparator (the
 flip-flop that follows in dq_rx is left out to keep the run short).
 
-Offset (one transient, the model's view record slicer_offset): for each slicer s, copies with
+Offset (one transient of the offset copies alone, the model's view record slicer_offset): for each slicer s, copies with
 inn on its own refdac6 at the code nearest its threshold (VDDQ/8 for 0 and 1, 3 VDDQ/8 for 2 and
 3; the DAC's settled level from model.refdac) and inp at that level plus an overdrive, from a
 source behind 25 ohm (the terminated pad's Thevenin resistance); the run starts from rest with
@@ -21,12 +21,15 @@ middle code, 8, throughout.
 Aperture (M. Jeeradit et al., "Characterizing sampling aperture of clocked comparators", 2008
 Symposium on VLSI Circuits, the section on the impulse sensitivity function: the comparator as a linear time-varying system whose
 output at the start of regeneration is the input weighted by its impulse sensitivity function
-w(t)): copies of slicer 0 whose input steps by +delta at tau_j from -delta / 2 to +delta / 2,
-and two references at a constant +-delta / 2. While the latch is still linear, at t_obs (where
-the references' spread first reaches half its peak),
+w(t)): for each slicer, copies whose input steps by +delta at tau_j from -delta / 2 to
++delta / 2 about its threshold, and two references at a constant +-delta / 2. While the latch
+is still linear, at t_obs (where the references' spread first reaches half its peak),
     d_j = ap - an = g delta (F(tau_j) - 1/2) + d_0,  F(tau) = integral of w after tau / integral of w,
 so F(tau_j) = (d_j - d_-) / (d_+ - d_-). The sampling instant is where F = 1/2 and the aperture
-the 20 to 80 % span of 1 - F, both against the 50 % fall of the slicer's ck_b.
+the 20 to 80 % span of 1 - F, both against the 50 % fall of the slicer's own ck_b. The aperture
+copies run apart from the offset copies, in a transient of their own from a snapshot of each
+slicer's low reference taken in a run of those four alone from rest (aperture_waves; AP_SNAP's
+text says why every copy takes that state).
 
 Noise (.noise, without KLU): the pad's voltage noise with slicer 0 on it, weighted by the
 sampler's window of width T (the aperture taken as an integrate window,

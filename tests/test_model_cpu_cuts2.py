@@ -201,3 +201,8 @@ def test_the_prefix_run_takes_its_own_step_and_the_other_runs_theirs():
     inj, _ = noise.slicer_deck(ctx, 0.053, 0.053, [180e-12], [2e-12], 210e-12, "i")
     assert step(pre) == pytest.approx(1e-12) and step(inj) == pytest.approx(0.5e-12)
     assert noise.SL_TIMING_STEP == pytest.approx(0.5e-12)
+
+
+
+def test_the_jitter_runs_end_six_steps_after_the_last_observed_crossing():
+    assert noise.JT_TAIL == pytest.approx(6 * noise.JT_STEP) and noise.JT_TAIL > 2 * noise.JT_STEP

@@ -553,11 +553,13 @@ what they are:
 |---|---|---|---|
 | strobe_receiver | bench source, strobe_tx, pads, strobe_pair, strobe_rx loaded by the line's first stage (its select switched with the code), from idle | 0 to 3.55 ns, 1 ps | only the receiver has memory; it gives the receiver's settling (judged as before, model/strobe.py settling()), the received strobe's slope and the pads' and receiver's waveforms for the jitter runs |
 | strobe | the path after the receiver (dqs_rx less strobe_rx: the line, ck8buf, both dividers; rx_ckbuf, four slicers, two DACs), its input a copy of the receiver run's output | from the half period at the idle rail some twelve periods before the code switch (about 1.25 to 1.4 ns) to 3.55 ns, 1 ps | the static stages take their state from their first edges; the duty and phases are still judged on the last four periods (judged(), 0.5 ps); twelve periods give the DACs' pole fit at least ten evaluations (with eight, the odd DAC had six at ss and its shift fell back to the unsettled one, 0.94 mV off); starting at the idle rail keeps the switched loads' floating nodes as a run from idle has them (started at the other rail, the code-63 stages' delays moved by up to 0.13 ps each and the delay at a code by up to 0.27 ps at tt) |
-| slicer | offset copies (16, each on its DAC) and aperture copies (40) | 347.5 ps, largest step 1 ps (was 0.5 ps) | against 0.5 ps: every decision the same, instants within 0.06 ps, apertures within 0.034 ps at tt, ss and ff |
+| slicer | offset copies (16, each on its DAC, on their own four clock buffers) | 347.5 ps, largest step 1 ps (was 0.5 ps) | against 0.5 ps: every decision the same, instants within 0.06 ps, apertures within 0.034 ps at tt, ss and ff (the aperture copies were in this run then) |
+| slicer_ap_pre | each slicer's low reference am{s} alone (4 copies, one clock buffer) | from rest to 160 ps (AP_SNAP), 1 ps | the aperture copies' state at 160 ps: every one of them is am{s} until its step ("CPU of the model stage, second pass") |
+| slicer_ap | the aperture copies (40) and their ten clock buffers, from that snapshot | 160 to 317.5 ps (80 ps past the odd phase's edge), 1 ps | aperture_of reads up to 60 ps past each slicer's own clock fall, and refuses a run that ends before it |
 | slicer_isf0_k | the slicer noise's timing run (comb of 7 levels and the references) | as before | it now also gives the observation instant that the injection run will have (20.79 against 20.70 ps after the fall at tt) |
-| slicer_isf_pre_k | the balance copy and the two references alone, from rest to 20 ps before the bench clock's edge of the measured evaluation | 145 ps, 0.5 ps, 3 copies | the injection copies are the balance copy until their first pulse; their state there is taken from this run (every node of the copy, .ic; the devices' own inner nodes from the operating point); against the copies run from rest, sigma moved by -0.004 % (tt), -0.16 and -0.37 % (ss, the two thresholds), 0.00 % (ff) |
+| slicer_isf_pre_k | the balance copy and the two references alone, from rest to 20 ps before the bench clock's edge of the measured evaluation | 145 ps, 1 ps (0.5 ps before: sigma moved by 0.0005 % at tt and 0.001 % at ss, both thresholds), 3 copies | the injection copies are the balance copy until their first pulse; their state there is taken from this run (every node of the copy, .ic; the devices' own inner nodes from the operating point); against the copies run from rest, sigma moved by -0.004 % (tt), -0.16 and -0.37 % (ss, the two thresholds), 0.00 % (ff) |
 | slicer_isf_k | the injection copies from that snapshot | 145 ps to 4 ps past the observation (was to 31.5 ps after the fall), 0.5 ps; instants from 12 ps before the fall (was 15) up to the first past the observation (was every instant to 31.5 ps, those past the observation discarded) | the instant at 13.5 ps before the fall held 0.00 % (tt) and 0.03 % (ss) of sigma^2; an instant past the observation counts nothing; the run refuses a grid cut short before its own observation (covered()) |
-| jitter_line_isf, jitter_rx_isf | as before | end 15 ps after the reference copies' last observed crossing (was 60 ps past the input's last crossing, 45 to 59 ps beyond it) | a crossing's shift is read at the crossing |
+| jitter_line_isf, jitter_rx_isf | as before, every copy's operating point started from the reference run's (.nodeset) | end six steps (4.5 ps) after the reference copies' last observed crossing (was 60 ps past the input's last crossing, 45 to 59 ps beyond it, then 15 ps) | a crossing's shift is read at the crossing |
 | driver_ckq | as before | to 400 ps after the clocks start (was 500), largest step 0.5 ps (was 0.25) | the figures are read from the first edges after 200 ps; 46 ps past the last one at ss; 0.5 ps against 0.25 ps: clock-to-q 0.013 ps, edge time 0.5 % at tt |
 | driver_edges | as before | the first symbol held 40 ps before its own two UI (was 100 ps) | a held level costs steps and reads nothing |
 | strobe_restart (the long restart run) | as before, only where the path has not restarted | 66 ns | a receiver that does not toggle, or whose edges still move by more than 1 ps (twice judged()'s 0.5 ps) between the pairs of periods before the switch, is told from the receiver's run: the strobe job raises NoRestart, the schedule ends the other runs, and the long run follows at once (model/stage.py blocks()) |
