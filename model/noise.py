@@ -661,11 +661,11 @@ JT_Q = 10e-18                  # each pulse's charge (C): some 5 mV on a node of
 JT_STEP = 0.75e-12             # the transient's largest step (and the pulses' lattice)
 # the injection runs end this long after the reference copies' last observed crossing (they ran
 # to the copies' whole input, 60 ps past its last crossing: 45 ps beyond the line's and clock
-# buffers' last observed crossing, 59 ps beyond the receiver's, at tt; then 15 ps past it); an
-# injection moves a crossing by femtoseconds, and a crossing is read from the two time points
-# about it, so six steps past the last one hold every copy's crossings and every figure as the
-# longer run gave them (a transient's points before its end do not depend on where it ends)
-JT_TAIL = 6 * JT_STEP
+# buffers' last observed crossing, 59 ps beyond the receiver's, at tt); an injection moves a
+# crossing by femtoseconds, far less than this margin. (Six steps, 4.5 ps, put the run's end
+# among the last pulses' corners: a corner within minbreak of it was merged with it, and at ff
+# the receiver's run stepped past its end and stopped, "timestep too small", docs/model.md)
+JT_TAIL = 15e-12
 # the instants about each node's crossing, 3 ps (4 steps) apart: a design run at ss with 1.5 ps
 # from -9 to +9 ps (the receiver -15 to +9) left at either end 12 % of a DUT's largest ISF at
 # select 0, 62 % at select 1, 77 % in the clock buffers and all of it in the receiver (whose

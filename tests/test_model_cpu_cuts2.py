@@ -203,6 +203,3 @@ def test_the_prefix_run_takes_its_own_step_and_the_other_runs_theirs():
     assert noise.SL_TIMING_STEP == pytest.approx(0.5e-12)
 
 
-
-def test_the_jitter_runs_end_six_steps_after_the_last_observed_crossing():
-    assert noise.JT_TAIL == pytest.approx(6 * noise.JT_STEP) and noise.JT_TAIL > 2 * noise.JT_STEP
