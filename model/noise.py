@@ -287,12 +287,14 @@ SL_GRID = ((-12e-12, -9e-12, 3e-12), (-9e-12, 13.5e-12, 2.5e-12), (13.5e-12, 31.
 # every instant that counts is in, as with the whole grid
 SL_MARGIN = 4e-12
 SL_STEP = 0.5e-12              # the transient's largest step (halved: sigma moved by 0.3 % at tt, docs/model.md)
-# the timing run's (slicer_timing): it gives only the trip point, about which the injection run's
-# references stand 0.5 mV apart, and the observation instant that the injection grid must
-# reach (SL_MARGIN past it); at 1 ps (0.5 ps before) sigma moved by EXP (docs/model.md)
-SL_TIMING_STEP = 0.5e-12
+# the timing run's (slicer_timing): it gives the trip point, at which the injection run's balance
+# copy stands, and the observation instant that the injection grid must reach; at 1 ps the trip
+# point moved and sigma with it, by -0.05 % at tt but -0.62 % at ss (the lower threshold), so it
+# stays at SL_STEP (docs/model.md)
+SL_TIMING_STEP = SL_STEP
 # the prefix run's (slicer_prefix), whose last point (in the reset before the measured
-# evaluation, every source flat) starts the injection copies
+# evaluation, every source flat) starts the injection copies: at 1 ps (0.5 ps before) sigma moved
+# by 0.0012 % or less at tt and ss, both thresholds (docs/model.md)
 SL_PREFIX_STEP = 1e-12
 
 
@@ -890,8 +892,8 @@ def jitter_deck(ctx, duts, cells, plan, name, stop=None, op=None):
     a copy with JT_Q injected at that site at each instant (pulses of width 1.5 ps), run to
     `stop` (where not given, 5 ps past the longest copy's input). op: the reference run's
     operating point {node: volts}, which every copy's nodes are set to (copy_nodesets): found
-    afresh, that operating point took dynamic gmin stepping and, at ss, source stepping after
-    it, 13, 67 and 31 s of the line run at tt, ss and ff; the reference run's whole
+    afresh, the line run's operating point took dynamic gmin stepping and, at ss, true gmin and
+    source stepping after it, 13, 67 and 31 s of that run at tt, ss and ff; the reference run's whole
     waveforms are written then (NAME.raw: its first point is its operating point)."""
     lines = [f"* strobe path jitter: charge-injection ISF (model/noise.py, {name})", *ctx.includes(),
              "vvdd vdd 0 {vdd}"]

@@ -557,7 +557,7 @@ what they are:
 | slicer_ap_pre | each slicer's low reference am{s} alone (4 copies, one clock buffer) | from rest to 160 ps (AP_SNAP), 1 ps | the aperture copies' state at 160 ps: every one of them is am{s} until its step ("CPU of the model stage, second pass") |
 | slicer_ap | the aperture copies (40) and their ten clock buffers, from that snapshot | 160 to 317.5 ps (80 ps past the odd phase's edge), 1 ps | aperture_of reads up to 60 ps past each slicer's own clock fall, and refuses a run that ends before it |
 | slicer_isf0_k | the slicer noise's timing run (comb of 7 levels and the references) | as before | it now also gives the observation instant that the injection run will have (20.79 against 20.70 ps after the fall at tt) |
-| slicer_isf_pre_k | the balance copy and the two references alone, from rest to 20 ps before the bench clock's edge of the measured evaluation | 145 ps, 1 ps (0.5 ps before: sigma moved by 0.0005 % at tt and 0.001 % at ss, both thresholds), 3 copies | the injection copies are the balance copy until their first pulse; their state there is taken from this run (every node of the copy, .ic; the devices' own inner nodes from the operating point); against the copies run from rest, sigma moved by -0.004 % (tt), -0.16 and -0.37 % (ss, the two thresholds), 0.00 % (ff) |
+| slicer_isf_pre_k | the balance copy and the two references alone, from rest to 20 ps before the bench clock's edge of the measured evaluation | 145 ps, 1 ps (0.5 ps before: sigma moved by 0.0012 % or less at tt and ss, both thresholds), 3 copies | the injection copies are the balance copy until their first pulse; their state there is taken from this run (every node of the copy, .ic; the devices' own inner nodes from the operating point); against the copies run from rest, sigma moved by -0.004 % (tt), -0.16 and -0.37 % (ss, the two thresholds), 0.00 % (ff) |
 | slicer_isf_k | the injection copies from that snapshot | 145 ps to 4 ps past the observation (was to 31.5 ps after the fall), 0.5 ps; instants from 12 ps before the fall (was 15) up to the first past the observation (was every instant to 31.5 ps, those past the observation discarded) | the instant at 13.5 ps before the fall held 0.00 % (tt) and 0.03 % (ss) of sigma^2; an instant past the observation counts nothing; the run refuses a grid cut short before its own observation (covered()) |
 | jitter_line_isf, jitter_rx_isf | as before, every copy's operating point started from the reference run's (.nodeset) | end six steps (4.5 ps) after the reference copies' last observed crossing (was 60 ps past the input's last crossing, 45 to 59 ps beyond it, then 15 ps) | a crossing's shift is read at the crossing |
 | driver_ckq | as before | to 400 ps after the clocks start (was 500), largest step 0.5 ps (was 0.25) | the figures are read from the first edges after 200 ps; 46 ps past the last one at ss; 0.5 ps against 0.25 ps: clock-to-q 0.013 ps, edge time 0.5 % at tt |
@@ -688,6 +688,209 @@ reached: what is left is mostly runs whose length and counts were held (the jitt
 runs, 69 to 141 s; the slicers' offset and aperture run, 48 to 50 s; the strobe path's two runs,
 54 to 60 s; the driver's edges, 25 s; the ZQ comparator and the channel, 12 to 17 s each), and
 the cuts tried on them moved the figures (below).
+
+### CPU of the model stage, second pass
+
+**Where the CPU went** (the profile, before this pass). `signoff sim signoff/icdqlink.toml model
+--corner C --out DIR` on a copy of main at 8405dca (a git worktree of it, `make netlist`), each
+corner beside the same command on this branch at be1ff66, both with `MODEL_PARALLEL=1` (one
+ngspice each), 2026-12-20, 13:58 to 14:19 UTC, on a machine that other work kept at a load of 6
+to 8 threads of its 8; each run's ngspice CPU from its exit record (model_pretrain.md). The
+twelve largest runs of the stage, before:
+
+| corner | largest first (ngspice CPU s) | model_cpu_s | bench_cpu_s |
+|---|---|---|---|
+| tt | jitter_line_isf 62.8, strobe 56.2, slicer 53.8, driver_edges 24.2, jitter_rx_isf 20.9, zq_offset 15.8, channel_ac 13.9, strobe_receiver 10.8, slicer_isf_1 10.1, slicer_isf0_1 9.9, slicer_isf_0 9.7, slicer_isf0_0 9.1 | 320.0 | 386.4 |
+| ss | jitter_line_isf 119.9, slicer 52.4, strobe 47.2, driver_edges 28.7, jitter_rx_isf 22.1, zq_offset 17.8, slicer_isf_1 15.5, channel_ac 13.9, slicer_isf_0 11.7, strobe_receiver 11.3, driver_ckq 9.9, slicer_isf0_0 8.9 | 385.2 | 469.0 |
+| ff | jitter_line_isf 80.1, strobe 58.7, slicer 54.9, driver_edges 24.7, zq_offset 18.1, jitter_rx_isf 16.2, channel_ac 15.7, strobe_receiver 10.4, driver_ckq 8.1, slicer_isf0_1 7.5, slicer_isf0_0 6.9, slicer_isf_1 6.6 | 332.3 | 400.5 |
+
+The rest of bench_cpu_s (66 to 84 s) is the logic in Icarus and the model's Python: the
+training run alone (vvp on the tt run's view_train.txt, run by hand) took 45.5 s of CPU for its
+5,481 word clocks (480 of ZQ, 4,925 of training, the idle exit), the zq run 2.5 s. The lane's
+model stage (with_budget=False) runs neither jitter_* nor slicer_isf*/slicer_devnoise: its
+ngspice is the rest, some 190 to 200 s a corner on this load, with the same training.
+
+**What changed.**
+
+- The strobe jitter's injection runs start their operating point from their reference run's
+  (model/noise.py, copy_nodesets): at t = 0 every injection copy is its DUT's reference copy (its
+  pulses at zero), so each copy's nodes get the reference run's operating point as .nodeset
+  (the reference run now writes its whole waveforms, NAME.raw, whose first point is that
+  operating point). Found afresh, the line group's operating point took dynamic gmin stepping
+  at tt and ff and, at ss, dynamic gmin stepping, then true gmin stepping, both failed, then
+  source stepping: a 2 ps transient of the same deck cost 13.3, 66.6 and 30.9 s at tt, ss and
+  ff (design runs of the base runs' decks, `ngspice -b`); with the .nodeset lines the same short
+  run costs 4.0 s at tt. The operating point is the same one, and every stage's jitter figure
+  (rj_stage_*) is the same to the six digits printed at tt, ss and ff (the table below).
+- The slicers' aperture copies run apart from the offset copies (model/slicer.py,
+  aperture_waves). The offset copies (16, each on its DAC) run as before, from rest to 347.5 ps,
+  on the same four clock buffers they had. The aperture copies (40) start from a snapshot at
+  160 ps (AP_SNAP: the bench clock flat since its first fall, the even slicers in reset, the odd
+  ones holding their first decision) of a run of each slicer's low reference am{s} alone from
+  rest (4 copies), and end 80 ps past the odd phase's edge (317.5 ps; aperture_of now refuses a
+  run that ends before the 60 ps it reads after a clock's fall). Every copy of slicer s, both
+  references included, takes am{s}'s state: a copy's first decision reaches its second
+  evaluation (a first try that gave ap1 its own state, in which it had decided 1 at tt, moved
+  its output at the second evaluation by 0.4 mV and slicer 1's instant by 0.25 ps), and in the
+  run of every copy from rest each of them had decided 0 first at tt, ss and ff. Each slicer's
+  instant is read against its own clock (the buffer of its references, own_clocks) instead of
+  buffer 0's, which carried offset copies before (0.008 ps apart at ss). Against an aperture run
+  of the same copies from rest without the snapshot, at ss: every instant and aperture within
+  0.004 ps; and that run at 0.5 ps against 1 ps within 0.03 ps.
+- The slicer noise's prefix run (slicer_isf_pre_k, 145 ps from rest, its last point the
+  injection copies' state) at a 1 ps step instead of 0.5 ps: sigma moved by 0.0012 % or less at
+  tt and ss at both thresholds (design runs), 0.001 % in the bench runs below.
+
+**The figures, before and after** (the same runs; every figure the bench prints was compared,
+93 a corner; model figures, estimates where the budget's noise and jitter enter):
+
+| figure (model) | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| timing_margin_ui | -0.165686 | -0.165686 | -0.267127 | -0.267127 | -0.115998 | -0.115998 |
+| noise_mv_rms | 5.25706 | 5.25709 | 6.2718 | 6.27186 | 5.45411 | 5.45416 |
+| rj_ps_rms | 0.487613 | 0.487612 | 0.772373 | 0.772373 | 0.345234 | 0.345234 |
+| idle_exit_word_clocks | 19 | 19 | 22 | 22 | 18 | 18 |
+| eye_height_mv | 45.632 | 45.632 | 46.5286 | 46.5286 | 41.0947 | 41.0947 |
+| eye_width_ps | 33.5248 | 33.5248 | 32.1902 | 32.1902 | 34.0878 | 34.0878 |
+| eye_upper | 0 | 0 | 0 | 0 | 1 | 1 |
+| pda_eye_height_mv | 27.3197 | 27.3197 | 27.6105 | 27.6105 | 19.7284 | 19.7284 |
+| pda_eye_width_ps | 23.6361 | 23.6361 | 22.6022 | 22.6022 | 19.4821 | 19.4821 |
+| eye_lower_height_mv | 45.632 | 45.632 | 46.5286 | 46.5286 | 43.9553 | 43.9553 |
+| eye_upper_height_mv | 46.1256 | 46.1256 | 48.4305 | 48.4305 | 41.0947 | 41.0947 |
+| eye_height_ber_mv | -46.7916 | -46.7937 | -60.2722 | -60.2728 | -54.8044 | -54.8093 |
+| noise_slicer_lower_mv_rms | 5.25553 | 5.25556 | 6.27028 | 6.27033 | 5.45262 | 5.45267 |
+| noise_slicer_upper_mv_rms | 3.20201 | 3.20203 | 4.05697 | 4.05699 | 3.23109 | 3.2311 |
+| noise_pad_mv_rms | 0.12668 | 0.126666 | 0.138445 | 0.138446 | 0.127484 | 0.127474 |
+| rj_even_ps_rms | 0.487613 | 0.487612 | 0.772373 | 0.772373 | 0.331427 | 0.331427 |
+| rj_odd_ps_rms | 0.44253 | 0.442529 | 0.748007 | 0.748007 | 0.345234 | 0.345234 |
+| rj_worst_code_ps_rms | 0.541345 | 0.541344 | 0.941194 | 0.941194 | 0.380334 | 0.380333 |
+| rj_stage_delay_cell4_0_fs | 50.5864 | 50.5864 | 81.7944 | 81.7944 | 35.7194 | 35.7194 |
+| rj_stage_delay_cell4_1_fs | 90.1534 | 90.1534 | 170.445 | 170.445 | 57.764 | 57.764 |
+| rj_stage_strobe_rx_fs | 351.597 | 351.597 | 581.768 | 581.768 | 258.505 | 258.505 |
+| rj_stage_clock_fs | 84.7354 | 84.7354 | 142.739 | 142.739 | 60.7093 | 60.7093 |
+| slicer_instant_ps | 4.00716 | 4.0048 | 5.41881 | 5.41884 | 2.68636 | 2.68354 |
+| slicer_aperture_ps | 3.95496 | 3.95877 | 5.0086 | 5.00817 | 2.27713 | 2.27968 |
+| margin_slicer0_mv | 14.0703 | 14.0699 | 13.9037 | 13.9037 | 11.2812 | 11.2802 |
+| margin_slicer1_mv | 12.2347 | 12.2337 | 12.5297 | 12.5293 | 9.63248 | 9.6304 |
+| margin_slicer2_mv | 11.7778 | 11.7694 | 13.542 | 13.536 | 7.32805 | 7.32377 |
+| margin_slicer3_mv | 8.05806 | 8.05161 | 11.807 | 11.7976 | 6.55431 | 6.54786 |
+| duty_error_ps | 1.60047 | 1.60047 | 2.91753 | 2.91753 | 1.07762 | 1.07762 |
+| delay_range_ps | 108.756 | 108.756 | 169.214 | 169.214 | 73.7875 | 73.7875 |
+| delay_step_max_ps | 1.89906 | 1.89906 | 2.91837 | 2.91837 | 1.31829 | 1.31829 |
+| delay_step_min_ps | 1.13043 | 1.13043 | 1.69992 | 1.69992 | 0.436363 | 0.436363 |
+| settle_strobe_ps | 1530.88 | 1530.88 | 1549.99 | 1549.99 | 1517.56 | 1517.56 |
+| settle_dac_ps | 4870.23 | 4870.23 | 7018.11 | 7018.11 | 3122.58 | 3122.58 |
+| settle_dac_run_ps | 458.924 | 458.912 | 347.532 | 347.532 | 571.528 | 571.57 |
+| settle_driver_ps | 45.501 | 45.501 | 69.427 | 69.427 | 36.085 | 36.085 |
+| settle_word_clocks | 5 | 5 | 8 | 8 | 4 | 4 |
+| idle_exit_logic_words | 14 | 14 | 14 | 14 | 14 | 14 |
+| codes | ZQ 13 12 12 11, FFE 1, refs 14 14 30 31, delay 26 | the same | ZQ 20 19 20 19, FFE 1, refs 16 16 34 34, delay 17 | the same | ZQ 9 7 8 8, FFE 1, refs 12 12 26 26, delay 17 | the same |
+
+The tolerances are those of the first pass (above): timing_margin_ui within 0.001 UI,
+noise_mv_rms within 0.5 %, rj_ps_rms within 1 %, the codes and idle_exit_word_clocks the same,
+each slicer's instant within 0.1 ps, the eyes within 0.1 mV, the view's offsets within 0.15 mV;
+against the rows' margins (idle_exit 19 to 22 word clocks against 64; timing_margin missed by
+0.22 to 0.37 UI; noise and jitter with no limit) each is far smaller. Met at every corner: timing_margin_ui,
+idle_exit_word_clocks, every eye (on the lane's pattern and by peak distortion), the duty, the
+delays, the strobe's settling and every stage's jitter (rj_stage_*) the same to the digits
+printed; rj_ps_rms by 0.0002 % at most (the pads' share, through the aperture); noise_mv_rms by
++0.001 %; slicer 0's instant (the one the bench prints) by 0.003 ps at most and its aperture by
+0.004 ps; the other slicers' instants and apertures, from the design runs of the same decks
+(above), by up to 0.024 and 0.016 ps (ss, slicer 2, now read against its own clock); the view's
+offsets the same (every offset copy's decision the same); every code the same. What moved most is printed, not judged: the trained slicers'
+margins by up to 0.0094 mV (their sampling instants), the opening left at BER 1e-12 by up to
+0.005 mV, the DACs' settling in the strobe run by up to 0.04 ps.
+
+**CPU, before and after** (ngspice CPU of each run, the same runs):
+
+| ngspice CPU (s) | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| jitter_line_isf | 62.8 | 53.5 | 119.9 | 47.4 | 80.1 | 40.5 |
+| strobe | 56.2 | 55.5 | 47.2 | 49.3 | 58.7 | 60.3 |
+| slicer | 53.8 | 20.0 | 52.4 | 15.5 | 54.9 | 20.7 |
+| driver_edges | 24.2 | 25.8 | 28.7 | 28.4 | 24.7 | 31.9 |
+| jitter_rx_isf | 20.9 | 22.6 | 22.1 | 21.1 | 16.2 | 18.1 |
+| zq_offset | 15.8 | 16.1 | 17.8 | 17.0 | 18.1 | 16.7 |
+| channel_ac | 13.9 | 15.1 | 13.9 | 14.7 | 15.7 | 14.4 |
+| strobe_receiver | 10.8 | 9.2 | 11.3 | 10.4 | 10.4 | 11.3 |
+| slicer_isf_1 | 10.1 | 9.6 | 15.5 | 11.6 | 6.6 | 5.3 |
+| slicer_isf_0 | 9.7 | 9.2 | 11.7 | 11.7 | 6.0 | 7.1 |
+| slicer_isf0_1 | 9.9 | 8.5 | 8.0 | 8.6 | 7.5 | 8.4 |
+| slicer_isf0_0 | 9.1 | 9.7 | 8.9 | 9.4 | 6.9 | 9.3 |
+| driver_ckq | 5.6 | 8.1 | 9.9 | 7.8 | 8.1 | 7.6 |
+| driver_levels | 3.8 | 3.2 | 4.5 | 4.2 | 4.8 | 4.3 |
+| jitter_devnoise | 3.3 | 3.7 | 3.9 | 4.2 | 3.6 | 3.7 |
+| slicer_isf_pre_0 | 1.8 | 1.1 | 2.0 | 0.9 | 1.3 | 0.8 |
+| slicer_isf_pre_1 | 2.0 | 1.0 | 1.5 | 0.9 | 1.3 | 1.2 |
+| refdac | 1.4 | 1.5 | 1.9 | 1.9 | 1.5 | 1.7 |
+| ctle | 1.4 | 1.1 | 1.1 | 1.1 | 1.4 | 1.7 |
+| jitter_line_ref | 0.8 | 0.9 | 0.9 | 0.7 | 1.0 | 1.6 |
+| refdac_z | 0.3 | 0.2 | 0.1 | 0.4 | 1.4 | 1.7 |
+| slicer_devnoise_0 | 0.7 | 0.6 | 0.5 | 0.5 | 0.6 | 0.5 |
+| slicer_devnoise_1 | 0.6 | 0.6 | 0.6 | 1.0 | 0.4 | 0.6 |
+| zq_legs | 0.3 | 0.3 | 0.3 | 0.3 | 0.4 | 0.4 |
+| slicer_cin | 0.3 | 0.2 | 0.1 | 0.1 | 0.2 | 0.2 |
+| slicer_noise | 0.2 | 0.2 | 0.2 | 0.2 | 0.1 | 0.1 |
+| jitter_rx_ref | 0.2 | 0.2 | 0.1 | 0.2 | 0.2 | 0.2 |
+| zq_vref | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
+| pads | 0.0 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
+| slicer_ap_pre | 0.0 | 1.2 | 0.0 | 1.1 | 0.0 | 1.2 |
+| strobe_rx | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.1 |
+| slicer_ap | 0.0 | 17.2 | 0.0 | 16.3 | 0.0 | 17.1 |
+| model_cpu_s | 320.0 | 296.5 | 385.2 | 286.9 | 332.3 | 288.6 |
+| bench_cpu_s | 386.4 | 359.2 | 469.0 | 365.5 | 400.5 | 356.8 |
+| model_blocks_wall_s | 325.0 | 301.4 | 401.6 | 303.9 | 337.0 | 290.9 |
+
+(ff after: `signoff sim signoff/icdqlink.toml model --corner ff --out /work/runs/model2/after3_ff`
+on this branch at 566f5be, the same model code as be1ff66, 14:27 to 14:33 UTC, beside a fault
+run rather than beside its before; the before at ff is the pair run's.) The ngspice runs that
+this pass did not change moved by up to 30 % between runs of the same deck (driver_edges 24.7
+and 31.9 s at ff), which is the machine's load: the cuts are the runs that changed, the
+line's jitter run (-9, -73 and -40 s at tt, ss and ff: its operating point) and the slicers'
+runs (53.8, 52.4 and 54.9 s to 38.4, 32.9 and 39.0 s in their three runs).
+
+**Tried and left in this pass** (design runs on the base runs' decks and cells, 2026-12-20):
+
+- The strobe path's run at a 2 ps step (1 ps now): the even and odd phases moved by 4.5 ps
+  and the delay range by 2.6 ps at tt, for 25 % less CPU of that run.
+- The driver's edge run with its step left to the truncation-error control under a larger cap
+  (it is quiet between its edges): 4 ps with trtol 1, 4 ps with trtol 0.1 and 2 ps with trtol
+  0.2 took 280, 307 and 501 time points instead of 960, and moved the transitions' delays by up
+  to 0.84, 0.43 and 0.16 ps and the normalised edge shapes by up to 11, 7 and 4 % (against 1.1 %
+  for the 1 ps step's own halving): not taken.
+- The jitter runs' inputs without their level stretches (the points of each PWL copy that lie
+  within 1 uV of their neighbours dropped): the line run kept its 516 time points (the pulses'
+  lattice sets them), so nothing was saved.
+- The jitter's injection runs started from a snapshot of their reference run just before their
+  first pulse (the receiver's run spends its first 40 of 166 ps before it): 485 and 629 time
+  points instead of 516 and 697 at tt, but every stage's figure moved by 1.0 to 1.4 % (0.3 % or
+  less at ss): not taken.
+- The jitter runs ending six steps (4.5 ps) after the last observed crossing instead of 15 ps:
+  the same figures at tt and ss, 4 to 5 % fewer points, but at ff the end fell within minbreak
+  of a pulse's corner, was merged with it, and the receiver's run stepped past its end and
+  stopped ("timestep too small" at 153.5 ps): back at 15 ps.
+- The slicer noise's timing run (the trip point and the observation instant) at 1 ps: sigma
+  moved by -0.05 % at tt but -0.62 % at ss (the lower threshold: the trip point moved), over the
+  0.5 % held: not taken.
+- The logic's runs in Verilator instead of Icarus: its build of the lane's top took 97 s of CPU
+  (more than the runs it would replace, once a stage) and its run stopped in the bench's own view
+  reader (an assertion in lane_env.sv's view_fail), which was not looked into. Not taken. In Icarus the logic itself is most of the
+  training's CPU: the byte's RTL alone, clocked with nothing to do, costs 4.4 ms a word clock,
+  and the training run 8.3 ms; without the receive words that the bench's channel model writes
+  (the logic's checkers then idle) 4.8 ms, so the logic's response to them is 2.1 ms of it and
+  the bench's own arithmetic little (its pseudo-random draws written once a word instead of once
+  a symbol changed nothing). The logic's simulation is not this model's to change.
+
+**Not reached.** The aims were about 180 s of bench_cpu_s a corner and about half of the lane's
+stage. This pass cut the model bench's bench_cpu_s from 386, 469 and 401 s to 359,
+366 and 357 s at tt, ss and ff (7, 22 and 11 %; model_cpu_s from 320, 385 and 332 s to 297, 287
+and 289 s), on this machine's load, so the bench stays about twice the 180 s aimed at; the lane's stage, which runs neither the jitter
+nor the slicer-noise runs, gains only the slicers' split (15 to 20 s a corner; its wall time is
+set by the strobe chain, 60 to 72 s, and the training after it) and stays at about 90 % of what
+it was. What is left is runs whose lengths, steps and copies were held (the strobe path's two
+runs, 60 to 72 s; the jitter's injection runs, 59 to 76 s; the driver's edge run, 26 to 32 s;
+the ZQ comparator, 16 to 17 s; the channel's .ac, 14 to 15 s) and the logic's training in Icarus
+(about 46 s a stage), whose tries above moved the figures or cost more.
 
 ### CPU
 
@@ -1056,7 +1259,10 @@ wall). So each fault still fails idle_exit with the same figure, and the two rer
   level's own resistance enters through equation (2) of model/responses.py (below, "Each level's
   own source resistance") at DC only: the edges of a level whose resistance differs from the
   middle one's are shaped by the middle one's.
-- CPU: the stage's ngspice CPU is 280, 352 and 279 s at tt, ss and ff ("CPU of the model
+- CPU: after a second pass ("CPU of the model stage, second pass") the model bench takes 359,
+  366 and 357 s of bench_cpu_s at tt, ss and ff (386, 469 and 401 s before it, side by side on a
+  loaded machine), about twice the 180 s a corner aimed at, and the lane's model stage about 90 %
+  of what it took. Before that pass: the stage's ngspice CPU was 280, 352 and 279 s at tt, ss and ff ("CPU of the model
   stage (this version)", a loaded machine), against 418 to 439 s before; the 120 s a corner
   aimed at is not reached. Left as they are: the jitter's injection runs (69 to 141 s: their
   grid, step and pulses were tried and moved the figures), the slicers' offset and aperture run
