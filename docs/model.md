@@ -704,9 +704,12 @@ twelve largest runs of the stage, before:
 | ss | jitter_line_isf 119.9, slicer 52.4, strobe 47.2, driver_edges 28.7, jitter_rx_isf 22.1, zq_offset 17.8, slicer_isf_1 15.5, channel_ac 13.9, slicer_isf_0 11.7, strobe_receiver 11.3, driver_ckq 9.9, slicer_isf0_0 8.9 | 385.2 | 469.0 |
 | ff | jitter_line_isf 80.1, strobe 58.7, slicer 54.9, driver_edges 24.7, zq_offset 18.1, jitter_rx_isf 16.2, channel_ac 15.7, strobe_receiver 10.4, driver_ckq 8.1, slicer_isf0_1 7.5, slicer_isf0_0 6.9, slicer_isf_1 6.6 | 332.3 | 400.5 |
 
-The rest of bench_cpu_s (66 to 84 s) is the logic in Icarus and the model's Python: the
-training run alone (vvp on the tt run's view_train.txt, run by hand) took 45.5 s of CPU for its
-5,481 word clocks (480 of ZQ, 4,925 of training, the idle exit), the zq run 2.5 s. The lane's
+The rest of bench_cpu_s (66 to 84 s) is the logic in Icarus and the model's Python: up to the
+training, the Python and the logic's zq run 10 to 12 s (model_pretrain.md's record of the
+process and its runs so far, less the ngspice); from there, the training with the budget and
+the figures after it, 55, 73 and 58 s at tt, ss and ff (4,925, 6,604 and 6,466 word clocks of
+training). The training run alone at tt (vvp on that run's view_train.txt, by hand) took 45.5 s
+of CPU for its 5,481 word clocks (480 of ZQ, the training, the idle exit), the zq run 2.5 s. The lane's
 model stage (with_budget=False) runs neither jitter_* nor slicer_isf*/slicer_devnoise: its
 ngspice is the rest, some 190 to 200 s a corner on this load, with the same training.
 
@@ -848,6 +851,19 @@ this pass did not change moved by up to 30 % between runs of the same deck (driv
 and 31.9 s at ff), which is the machine's load: the cuts are the runs that changed, the
 line's jitter run (-9, -73 and -40 s at tt, ss and ff: its operating point) and the slicers'
 runs (53.8, 52.4 and 54.9 s to 38.4, 32.9 and 39.0 s in their three runs).
+
+**The two faults, on this version.** Each patch applied to a copy of this branch at 566f5be (a
+git worktree, `git apply tests/faults/NAME.patch`, `make netlist`), then `signoff sim
+signoff/icdqlink.toml model --corner C --out DIR` with `MODEL_PARALLEL=1`, 2026-12-20, 14:27 to
+14:46 UTC, two at a time:
+
+| fault | tt | ss | ff |
+|---|---|---|---|
+| circuit_model_refdac_decap (the DAC's pole 1.0, 1.44 and 0.64 us) | idle_exit missed: 4851 word clocks; bench_cpu_s 349.7 | 6988; 339.9 | 3110; 320.8 |
+| circuit_model_strobe_rx_bias (the path not restarted in the strobe run; the long restart run not settled within 66 ns) | 104 word clocks (its decay carried on past the run); 199.8 s of CPU for the command | 67 (not settled by the run's end: its span plus a period); 208.6 s | 91; 238.8 s |
+
+Both caught at every corner (idle_exit_word_clocks above 64); the first prints every other
+figure, the second only idle_exit (as before).
 
 **Tried and left in this pass** (design runs on the base runs' decks and cells, 2026-12-20):
 
