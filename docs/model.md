@@ -737,9 +737,12 @@ ngspice is the rest, some 190 to 200 s a corner on this load, with the same trai
   its output at the second evaluation by 0.4 mV and slicer 1's instant by 0.25 ps), and in the
   run of every copy from rest each of them had decided 0 first at tt, ss and ff. Each slicer's
   instant is read against its own clock (the buffer of its references, own_clocks) instead of
-  buffer 0's, which carried offset copies before (0.008 ps apart at ss). Against an aperture run
-  of the same copies from rest without the snapshot, at ss: every instant and aperture within
-  0.004 ps; and that run at 0.5 ps against 1 ps within 0.03 ps.
+  buffer 0's, which carried offset copies before. At ss (design runs of these decks on the ss
+  run's cells): an aperture run of the same 40 copies from rest, without the snapshot, gives the
+  one-run version's instants and apertures to 0.0001 ps; the snapshot run moves them by up to
+  0.014 ps (slicer 2) and 0.016 ps (its aperture) read against the same clock, and reading
+  slicers 2 and 3 against their own clock by another 0.01 ps; the run from rest at 0.5 ps
+  against 1 ps moves them by up to 0.06 ps (the step's own share, as the first pass found).
 - The slicer noise's prefix run (slicer_isf_pre_k, 145 ps from rest, its last point the
   injection copies' state) at a 1 ps step instead of 0.5 ps: sigma moved by 0.0012 % or less at
   tt and ss at both thresholds (design runs), 0.001 % in the bench runs below.
