@@ -747,7 +747,8 @@ ngspice is the rest, some 190 to 200 s a corner on this load, with the same trai
   injection copies' state) at a 1 ps step instead of 0.5 ps: sigma moved by 0.0012 % or less at
   tt and ss at both thresholds (design runs), 0.001 % in the bench runs below.
 
-**The figures, before and after** (the same runs; every figure the bench prints was compared,
+**The figures, before and after** (the same runs, ff after from the run named under the CPU
+table; every figure the bench prints was compared,
 93 a corner; model figures, estimates where the budget's noise and jitter enter):
 
 | figure (model) | tt before | tt after | ss before | ss after | ff before | ff after |
@@ -847,7 +848,7 @@ margins by up to 0.0094 mV (their sampling instants), the opening left at BER 1e
 | bench_cpu_s | 386.4 | 359.2 | 469.0 | 365.5 | 400.5 | 356.8 |
 | model_blocks_wall_s | 325.0 | 301.4 | 401.6 | 303.9 | 337.0 | 290.9 |
 
-(ff after: `signoff sim signoff/icdqlink.toml model --corner ff --out /work/runs/model2/after3_ff`
+(ff after: `signoff sim signoff/icdqlink.toml model --corner ff --out DIR`
 on this branch at 566f5be, the same model code as be1ff66, 14:27 to 14:33 UTC, beside a fault
 run rather than beside its before; the before at ff is the pair run's.) The ngspice runs that
 this pass did not change moved by up to 30 % between runs of the same deck (driver_edges 24.7
