@@ -4,7 +4,7 @@ the jobs it needs.
 
 run(jobs, ctx, workers) starts each job once every job it needs has ended, at most `workers`
 ngspice jobs at a time (one ngspice process each, one thread each: the sign-off's start-up file
-sets num_threads=1); a job that starts no ngspice (spice=False: the logic's run in Icarus) does
+sets num_threads=1); a job that starts no ngspice (spice=False: the logic's run in Verilator) does
 not take a place. Among the jobs that are ready, the one listed first starts first: the list's
 order is the schedule's priority. Each job runs the decks it would run alone, on the same
 inputs, so the results are those of one job after the other (workers = 1 runs them so, in the

@@ -48,7 +48,7 @@ folder), each started as soon as what its deck holds is there. What waits for wh
 |---|---|---|
 | zq_vref (the references) | nothing | |
 | zq_offset, zq_legs | the references | |
-| the logic in mode zq (Icarus, not counted among the three) | all three ZQ runs | |
+| the logic in mode zq (Verilator, then Icarus; not counted among the three) | all three ZQ runs | |
 | driver_levels, pads | the codes | |
 | driver_edges | the codes, driver_ckq's input edge | |
 | refdac (the levels) | nothing | |
@@ -895,7 +895,10 @@ figure, the second only idle_exit (as before).
   0.5 % held: not taken.
 - The logic's runs in Verilator instead of Icarus: its build of the lane's top took 97 s of CPU
   (more than the runs it would replace, once a stage) and its run stopped in the bench's own view
-  reader (an assertion in lane_env.sv's view_fail), which was not looked into. Not taken. In Icarus the logic itself is most of the
+  reader (an assertion in lane_env.sv's view_fail), which was not looked into. Not taken in
+  this pass; done since (docs/logic.md, "Simulators": the reader's counts made alike in both
+  simulators, the build once a run for every bench, about 30 CPU-s for this top, and a
+  training then takes under a second). In Icarus the logic itself is most of the
   training's CPU: the byte's RTL alone, clocked with nothing to do, costs 4.4 ms a word clock,
   and the training run 8.3 ms; without the receive words that the bench's channel model writes
   (the logic's checkers then idle) 4.8 ms, so the logic's response to them is 2.1 ms of it and
@@ -911,7 +914,8 @@ set by the strobe chain, 60 to 72 s, and the training after it) and stays at abo
 it was. What is left is runs whose lengths, steps and copies were held (the strobe path's two
 runs, 60 to 72 s; the jitter's injection runs, 59 to 76 s; the driver's edge run, 26 to 32 s;
 the ZQ comparator, 16 to 17 s; the channel's .ac, 14 to 15 s) and the logic's training in Icarus
-(about 46 s a stage), whose tries above moved the figures or cost more.
+(about 46 s a stage), whose tries above moved the figures or cost more. The training has since
+moved to Verilator (under a second a stage, the same codes; docs/logic.md, "Simulators").
 
 ### CPU
 
