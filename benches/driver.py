@@ -16,12 +16,16 @@ At the corner that the sign-off's header sets:
     level's own operating point; at 1 GHz, Im(Y)/w of the driver at the middle level (net of the pull-ups'
     inductive source-follower part, so it may be negative) and of a fourth copy with every
     code at 0 (the receiving slice's driver, held off), which is its capacitance on the pad;
- 3. a transient of 64 random PAM-3 symbols at 16 GBd (seeded; h, l and the previous-symbol
-    rails h1, l1 from pulse sources with 12 ps edges behind 100 ohm) gives the mean power from
-    vdd and vddq after the first 8 symbols (time step 2 ps).
+ 3. with --power (a design run; the sign-off runs the bench without it), a transient of 64
+    random PAM-3 symbols at 16 GBd (seeded; h, l and the previous-symbol rails h1, l1 from
+    pulse sources with 12 ps edges behind 100 ohm) gives the mean power from vdd and vddq after
+    the first 8 symbols (time step 2 ps). No row of the specification judges the driver's power
+    alone (the lane's energy_pj_per_bit counts every supply of both slices), and the transient
+    was 75 to 89 of the bench's 100 to 115 CPU-s a run (CI run at c20950a, six runs a CI).
 Prints zout_high_ohm, zout_mid_ohm, zout_low_ohm, rlm_pct, the codes (zq_code_a ...), the
-levels (level0_mv ...), driver_cap_off_ff, driver_cap_mid_ff and the power (driver_power_mw, driver_power_vdd_mw,
-driver_power_vddq_mw). All figures are from the schematic (no layout), in ngspice.
+levels (level0_mv ...), driver_cap_off_ff, driver_cap_mid_ff and, with --power, the power
+(driver_power_mw, driver_power_vdd_mw, driver_power_vddq_mw). All figures are from the
+schematic (no layout), in ngspice.
 Exits non-zero with a one-line reason, printing no figure, when anything fails. The CPU seconds
 of each part (ZQ on the model, the logic, the .ac, the power transient) go to stderr.
 The runs go side by side (model.schedule, at most model.stage.WORKERS ngspice runs at once, each
@@ -29,6 +33,7 @@ in its own folder under $SIGNOFF_DIR): the ZQ comparator's and the legs' runs af
 references, the logic after them, then the static deck and the power transient together; each
 runs the deck it would run alone, so the figures are those of one run after the other.
 """
+import argparse
 import os
 import resource
 import sys
@@ -181,38 +186,43 @@ def model_codes(work, header, netlist, corner, vdd, vddq):
     return done["codes"][1], dict(ctx.cpu)
 
 
-def bench_jobs(work, header, netlist, vdd, vddq):
+def bench_jobs(work, header, netlist, vdd, vddq, power=False):
     """Every run of the bench as jobs (model.schedule): the ZQ codes, then at them the static
-    deck (levels, output resistance and capacitance) and the power transient, which need
-    nothing of each other. Each runs in its own folder under work: the static deck's job gives
-    its measures, the power's its waveform record."""
+    deck (levels, output resistance and capacitance) and, with power, the power transient,
+    which need nothing of each other. Each runs in its own folder under work: the static deck's
+    job gives its measures, the power's its waveform record."""
     def static(ctx, done):
         return decks.measures(ctx.run(static_deck(header, netlist, done["codes"][1]), "driver_static"))
 
-    def power(ctx, done):
+    def power_run(ctx, done):
         wave_file = ctx.folder / "driver_power.txt"
         if wave_file.exists():
             wave_file.unlink()
         ctx.run(power_deck(header, netlist, done["codes"][1], wave_file.name), "driver_power")
         return read_wrdata(wave_file, ["i(vvdd)", "i(vvddq)", "v(pad)"])
 
-    return zq_jobs(work) + [schedule.Job("driver_power", power, ("codes",)),
-                            schedule.Job("driver_static", static, ("codes",))]
+    jobs = [schedule.Job("driver_power", power_run, ("codes",))] if power else []
+    return zq_jobs(work) + jobs + [schedule.Job("driver_static", static, ("codes",))]
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="driver bench (see the module's description)")
+    parser.add_argument("--power", action="store_true", help="also the power transient (a design run)")
+    args = parser.parse_args(argv)
     header, netlist, work = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), Path(env("SIGNOFF_DIR"))
     corner = env("SIGNOFF_CORNER")
     vdd = float(env("SIGNOFF_VDD"))
     vddq = float(env("SIGNOFF_VDDQ"))
     start = children_cpu()
     ctx = decks.Context(work, header, netlist, corner, vdd, vddq)
-    done = schedule.run(bench_jobs(work, header, netlist, vdd, vddq), ctx, stage.WORKERS)
-    codes, m, w = done["codes"][1], done["driver_static"], done["driver_power"]
+    done = schedule.run(bench_jobs(work, header, netlist, vdd, vddq, args.power), ctx, stage.WORKERS)
+    codes, m = done["codes"][1], done["driver_static"]
     zq_cpu = {k: v for k, v in ctx.cpu.items() if k.startswith("zq_")}
     cpu = {"zq_model": sum(zq_cpu.values()),
            "zq_logic": children_cpu() - start - sum(ctx.cpu.values()),   # the logic's compile and run
-           "static": ctx.cpu["driver_static"], "power": ctx.cpu["driver_power"]}
+           "static": ctx.cpu["driver_static"]}
+    if args.power:
+        cpu["power"] = ctx.cpu["driver_power"]
     print(f"driver: ZQ codes from the logic on the model at {corner}: " + " ".join(f"{k} {v}" for k, v in codes.items()),
           file=sys.stderr)
     print("driver: CPU seconds: " + ", ".join(f"{k} {v:.1f}" for k, v in cpu.items()) +
@@ -228,13 +238,16 @@ def main():
     zout = [drvmeas.output_resistance(complex(m[f"re{k}_0"], m[f"im{k}_0"]), 1.0, R_LOAD, C_PAD, AC_FREQS[0]) for k in range(3)]
     cap_mid = drvmeas.output_capacitance(complex(m["re1_1"], m["im1_1"]), 1.0, R_LOAD, C_PAD, AC_FREQS[1])
     cap_off = drvmeas.output_capacitance(complex(m["re3_1"], m["im3_1"]), 1.0, R_LOAD, C_PAD, AC_FREQS[1])
-    t0, t1 = WARM * UI, SYMBOLS * UI
-    p_vdd = energy.mean_power(w["time"], vdd, w["i(vvdd)"], t0, t1)
-    p_vddq = energy.mean_power(w["time"], vddq, w["i(vvddq)"], t0, t1)
     figures = {"zout_high_ohm": zout[2], "zout_mid_ohm": zout[1], "zout_low_ohm": zout[0], "rlm_pct": rlm,
                "zq_code_a": codes["zq_a"], "zq_code_b": codes["zq_b"], "zq_code_c": codes["zq_c"], "zq_code_d": codes["zq_d"],
-               "level0_mv": 1e3 * v0, "level1_mv": 1e3 * v1, "level2_mv": 1e3 * v2, "driver_cap_off_ff": 1e15 * cap_off, "driver_cap_mid_ff": 1e15 * cap_mid,
-               "driver_power_mw": 1e3 * (p_vdd + p_vddq), "driver_power_vdd_mw": 1e3 * p_vdd, "driver_power_vddq_mw": 1e3 * p_vddq}
+               "level0_mv": 1e3 * v0, "level1_mv": 1e3 * v1, "level2_mv": 1e3 * v2, "driver_cap_off_ff": 1e15 * cap_off, "driver_cap_mid_ff": 1e15 * cap_mid}
+    if args.power:
+        w = done["driver_power"]
+        t0, t1 = WARM * UI, SYMBOLS * UI
+        p_vdd = energy.mean_power(w["time"], vdd, w["i(vvdd)"], t0, t1)
+        p_vddq = energy.mean_power(w["time"], vddq, w["i(vvddq)"], t0, t1)
+        figures.update({"driver_power_mw": 1e3 * (p_vdd + p_vddq), "driver_power_vdd_mw": 1e3 * p_vdd,
+                        "driver_power_vddq_mw": 1e3 * p_vddq})
     for k, v in figures.items():
         if not np.isfinite(v):
             raise SpiceError(f"{k} is not finite")

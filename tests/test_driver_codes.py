@@ -1,6 +1,7 @@
 """Tests of the driver bench's ZQ codes: the check of the logic's codes record
 (icdqlink.drvmeas.zq_codes) and the bench's glue from the model's zq view through the logic's
-codes file (benches/driver.py model_codes), with the ngspice and Icarus runs stood in for."""
+codes file (benches/driver.py model_codes), with the ngspice and logic runs stood in for; the bench's jobs with and without its power
+transient."""
 import importlib.util
 from pathlib import Path
 
@@ -150,3 +151,14 @@ def test_ac_points_off_their_frequency_or_missing_stop():
     for m in ({"f_0": 1e6, "f_1": 1e8}, {"f_0": 1e7, "f_1": 1e9}, {"f_0": 1e9, "f_1": 1e6}, {"f_0": 1e6}, {}):
         with pytest.raises(logicsim.SpiceError):
             bench.check_ac_points(m)
+
+
+def test_the_sign_off_runs_no_power_transient_and_a_design_run_asks_for_it(tmp_path):
+    bench = load_bench()
+    names = [job.name for job in bench.bench_jobs(tmp_path, "h.spice", "n.spice", 0.7, 0.5)]
+    assert "driver_static" in names and "driver_power" not in names
+    assert names[:len(bench.zq_jobs(tmp_path))] == [job.name for job in bench.zq_jobs(tmp_path)]
+    with_power = [job.name for job in bench.bench_jobs(tmp_path, "h.spice", "n.spice", 0.7, 0.5, power=True)]
+    assert sorted(with_power) == sorted(names + ["driver_power"])
+    with pytest.raises(SystemExit):
+        bench.main(["--nokit-option"])
