@@ -98,7 +98,7 @@ RADIX = 1.8
 FIRST_STEP_FIRST = 0.048       # the first transient's first step: its steps reach 106 mV either side of the target
 LAST_STEP_FIRST = 0.9e-3       # and its last (8 decisions, a bracket of 1.4 mV: the search needs no finer)
 FIRST_STEP = 8e-3              # the first step after trim: the steps reach 17.8 mV either side of the target
-LAST_STEP = 0.09e-3            # and the last (9 decisions, a bracket of 0.13 mV on an ideal slicer)
+LAST_STEP = 0.2e-3             # and the last (8 decisions, a bracket of 0.24 mV on an ideal slicer)
 SETTLE_CYCLES = 2              # cycles at the start level before the first decision
 SAMPLE = 15e-12                # the equaliser's output is read this long after the evaluating ck8 edge
 READ = 80e-12                  # q is read this long after the evaluating edge
@@ -108,6 +108,7 @@ TOL = 0.5e-3                   # a bracket after trim wider than this is said on
 OUT_STEP = 2.5e-12             # output grid (linearize)
 MAX_STEP = 2e-12               # the transients' largest step, minbreak half of it (2.5 ps collapsed once at ff)
 WORKERS = 2                    # ngspice processes at once
+DECK_SLICERS = 4               # the most slicers in one deck (one seed's four)
 TABLE_SLICERS = (0, 2)         # the nominal trim table's slicers: 0 for the low threshold, 2 for the high
 
 
@@ -203,7 +204,7 @@ class Bench:
     # ---------------------------------------------------------------- decks
     def _head(self, title):
         return [f"* slicer bench: {title}", self.ctx.header, self.ctx.netlist_text,
-                f"vdd vdd 0 {self.ctx.vdd}", f"vddq vddq 0 {self.ctx.vddq}", "rhi hi vdd 1k", "rlo lo 0 1k"]
+                f"vdd vdd 0 {self.ctx.vdd}", f"vddq vddq 0 {self.ctx.vddq}", f"vhi hi 0 {self.ctx.vdd}", "vlo lo 0 0"]
 
     def _bits(self, code, width):
         return ["hi" if b else "lo" for b in rx.code_bits(code, width)] if width else []
@@ -320,20 +321,14 @@ class Bench:
     def _run(self, deck, name):
         text, cpu = spice.run_counted(deck, self.ctx.folder, name)
         self.cpu += cpu
+        print(f"slicer bench: {name}: {cpu:.1f} CPU-s of ngspice", file=sys.stderr)
         return text
 
     def transients(self, units, name, first, last):
-        """The units' trip points, the units split over WORKERS decks run at once: each seed's
-        units whole, the largest groups first, each to the deck with the fewest units so far."""
-        groups = {}
-        for u in units:
-            groups.setdefault(u.seed, []).append(u)
-        parts = [[] for _ in range(WORKERS)]
-        for seed in sorted(groups, key=lambda k: (-len(groups[k]), k)):
-            min(parts, key=len).extend(groups[seed])
-        jobs = []
-        for i, mine in enumerate(p for p in parts if p):
-            jobs.append((self.transient, (mine, f"{name}_{i}", first, last)))
+        """The units' trip points, the units split over decks of at most DECK_SLICERS slicers
+        (deck_parts), WORKERS of them run at once."""
+        parts = deck_parts(units, DECK_SLICERS, WORKERS)
+        jobs = [(self.transient, (mine, f"{name}_{i}", first, last)) for i, mine in enumerate(parts)]
         got = parallel(jobs)
         by_unit = {}
         for (_, (mine, *_)), trips in zip(jobs, got):
@@ -431,6 +426,30 @@ class Bench:
             decisions = [rx.decision(q, self.ctx.vdd) for q in qs]
             trips.append(rx.sar_trip(levels, decisions))
         return trips
+
+
+def deck_parts(units, most, workers):
+    """The units in decks: the units that share a clock buffer (one seed's group) stay in one
+    deck; as many decks as `most` slicers a deck and `workers` need (at least `workers`, unless
+    there are fewer groups), the largest groups first, each to the deck with the fewest units so
+    far; each deck's units in their given order. A deck costs more a slicer the larger it is
+    (docs/failures/ci-slicer-bench-cost.md), so small decks run WORKERS at a time."""
+    if most < 1 or workers < 1:
+        raise ValueError("deck_parts: most and workers must be at least 1")
+    groups = {}
+    for k, u in enumerate(units):
+        groups.setdefault((u.seed, u.group), []).append(k)
+    if any(len(g) > most for g in groups.values()):
+        raise ValueError(f"deck_parts: a clock buffer's group holds more than {most} slicers")
+    n = min(len(groups), max(workers, -(-len(units) // most)))
+    parts = [[] for _ in range(n)]
+    for key in sorted(groups, key=lambda g: (-len(groups[g]), g)):
+        mine = min((p for p in parts if len(p) + len(groups[key]) <= most), key=len, default=None)
+        if mine is None:
+            parts.append([])
+            mine = parts[-1]
+        mine.extend(groups[key])
+    return [[units[k] for k in sorted(p)] for p in parts if p]
 
 
 def split(items, parts):

@@ -105,9 +105,9 @@ def test_schedules_reach_their_resolution_over_their_range():
         assert all(a / b == pytest.approx(bench.RADIX) for a, b in zip(steps, steps[1:]))
         cycles = bench.decision_cycles(first, last)
         assert cycles == list(range(bench.SETTLE_CYCLES - 1, bench.SETTLE_CYCLES - 1 + len(steps)))
-    # eight decisions before the search, nine after
+    # eight decisions before the search, eight after
     assert len(bench.schedule(bench.FIRST_STEP_FIRST, bench.LAST_STEP_FIRST)) == 8
-    assert len(bench.schedule()) == 9
+    assert len(bench.schedule()) == 8
     assert bench.TOL <= 0.5e-3
 
 
