@@ -2,7 +2,13 @@
 """slicer bench: the four slicers of a receive half over the mismatch run, trimmed by the logic's
 search, and their residual offset at the pad.
 
-Each transient's slicers are split over two decks run at once, each seed whole. For each seed
+Each transient's slicers are split into decks of at most DECK_SLICERS (4: one seed's four
+slicers, or two of the nominal trim table's clock buffers), two decks run at once (deck_parts):
+run side by side, a deck of 64 slicers cost 1.4 times as much a slicer as decks of 8 (more
+iterations and a larger matrix), and a deck's figures do not depend on which slicers share it
+(the trim and reference bits are held by ideal sources hi and lo, so no slicer's kickback
+reaches another's bits; through the shared 1 kohm tie-offs of before, up to 1.3 mV on an
+untrimmed trip point). For each seed
 (1 to 32 under the sign-off) and each of the four slicers (0 low even, 1 low odd, 2 high even,
 3 high odd) the deck has its own copy of
 strongarm, of refdac6 (its reference, on inn) and of tspc_dff (its next stage on q, on the shift
@@ -38,7 +44,12 @@ end, said on stderr). One transient measures every slicer it holds; each ends on
 odd-phase decision is read. The largest step is MAX_STEP (2 ps: at 2.5 ps the third transient
 collapsed its step at ff in the CI run of main at 344745e, and the sign-off takes no figure from
 a run that reports a collapse); a transient whose step collapses ("Timestep too small") is run
-once more at half of it, and a second collapse fails the bench.
+once more at half of it, and a second collapse fails the bench. Every step is that largest step
+but at the pulses' corners: ngspice's truncation-error control does not shorten it here (its
+charge floor chgtol, 1e-14 C, is far above a FinFET's charges), and where chgtol is lowered so
+that it does, it takes more time points than the 2 ps grid (1,731 against 738 on a deck of 8
+slicers at chgtol 1e-17, at 2.5 times the CPU); fixed steps of 6 ps or more collapsed, and 4 ps
+moved trip points by up to 2.3 mV from 2 ps (docs/failures/ci-slicer-bench-cost.md).
 
 Trim, for each seed, as the specification's section "How each row is measured" (row slicer)
 says:
@@ -51,8 +62,8 @@ says:
    Icarus: its slicer calibration command, the trims first, then the references, at the reset
    delay; icdqlink.logicsim.run_slicer) finds every slicer's trim and reference codes.
 3. The second transient measures every slicer at those codes, starting at its target: after
-   the search each trip point lies within the trim and DAC steps of it, so 9 decisions from
-   FIRST_STEP (8 mV), which reach 17.8 mV either side, to a bracket of 0.13 mV on an ideal
+   the search each trip point lies within the trim and DAC steps of it, so 8 decisions from
+   FIRST_STEP (8 mV), which reach 17.8 mV either side, to a bracket of 0.24 mV on an ideal
    slicer. A trip point beyond that range is reported at the range's edge (a figure above the
    specification's 12 mV, said on stderr); such a slicer is measured again at the same codes on
    the first schedule, for the refine alone (at ff, seed 26's slicer 0 lay beyond it).
@@ -69,7 +80,7 @@ docs/failures/ci-slicer-bench-cost.md.
 
     python3 benches/slicer.py [--corner tt|ss|ff] [--seeds N] [--cwire C] [--max-step S]   design run
 
-Under the sign-off the seeds are always 1..32 at a largest time step of 2.5 ps; --seeds N (design
+Under the sign-off the seeds are always 1..32 at a largest time step of 2 ps; --seeds N (design
 runs only) takes seeds 1..N, and --seeds 0 the nominal slicer alone (one figure), --max-step S a
 smaller time step (for the time-step check; minbreak half of it). Without --seeds a design run
 takes 1..32.
@@ -171,6 +182,30 @@ class SeedCells:
         return "\n".join(out) + "\n"
 
 
+def dac_switch_nodes(netlist_text):
+    """The bits k of refdac6 whose switch nodes cbK (the input inverter's output) and sK (the
+    leg's driver output) are nets of its body; an operating point's starting guess
+    (dac_nodeset) names only these."""
+    m = re.search(r"^\.subckt\s+refdac6\s.*?^\.ends", netlist_text, re.M | re.S | re.I)
+    if not m:
+        raise spice.SpiceError("the netlist has no .subckt refdac6")
+    body = m.group(0)
+    return [k for k in range(6) if re.search(rf"\scb{k}\s", body) and re.search(rf"\ss{k}\s", body)]
+
+
+def dac_nodeset(inst, code, vdd, vddq, nodes):
+    """A .nodeset line for DAC instance `inst` at `code`: each bit k of `nodes` (code bit k set:
+    cbK at 0 and sK at vddq; clear: cbK at vdd, sK at 0). A starting guess for the operating
+    point alone (its solution is the same from any start that converges): with none, the direct
+    Newton start met a singular matrix and ngspice fell back to gmin stepping."""
+    bits = rx.code_bits(code, 6)[::-1]          # bits[k] is code bit k (code0 = the LSB)
+    parts = []
+    for k in nodes:
+        on = bits[k]
+        parts += [f"v({inst}.cb{k})={0.0 if on else vdd:g}", f"v({inst}.s{k})={vddq if on else 0.0:g}"]
+    return [".nodeset " + " ".join(parts)] if parts else []
+
+
 def trim_width(netlist_text):
     """The number of trim bits of strongarm: its ports trimK..trim0 (0 if it has none)."""
     m = re.search(r"^\.subckt\s+strongarm\s+(.*)$", netlist_text, re.M | re.I)
@@ -198,6 +233,7 @@ class Bench:
         self.cells = SeedCells(ctx.netlist_text, self.seeds, sigma)
         self.seed_text = {s: self.cells.text(s) for s in sorted(set(self.seeds) | {0})}
         self.trim_bits = trim_width(ctx.netlist_text)
+        self.dac_nodes = dac_switch_nodes(ctx.netlist_text)
         self.targets = targets(ctx.vddq)
         self.cpu = 0.0
 
@@ -224,6 +260,7 @@ class Bench:
                 dac = SeedCells.name("refdac6", s, j)
                 lines += [f"xd{s}_{j} {' '.join(self._bits(refs[s][j], 6))} vr{s}_{j} vdd vddq 0 {dac}",
                           f"cwvr{s}_{j} vr{s}_{j} 0 {{cwire*cscale}}"]
+                lines += dac_nodeset(f"xd{s}_{j}", refs[s][j], self.ctx.vdd, self.ctx.vddq, self.dac_nodes)
         lines += [".control", "op"]
         lines += [f"print v(vr{s}_{j})" for s in sorted(refs) for j in range(4)]
         lines += [".endc", ".end"]
@@ -311,6 +348,7 @@ class Bench:
         lines = self._head("the nominal DAC at every code")
         for c in range(64):
             lines.append(f"xn{c} {' '.join(self._bits(c, 6))} n{c} vdd vddq 0 refdac6")
+            lines += dac_nodeset(f"xn{c}", c, self.ctx.vdd, self.ctx.vddq, self.dac_nodes)
         lines += [".control", "op"] + [f"print v(n{c})" for c in range(64)] + [".endc", ".end"]
         log = self._run("\n".join(lines) + "\n", "slicer_dac")
         found = {int(c): float(v) for c, v in re.findall(r"^v\(n(\d+)\)\s*=\s*(\S+)\s*$", log, re.M)}

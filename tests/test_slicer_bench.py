@@ -403,3 +403,60 @@ def test_a_second_step_collapse_stands(tmp_path):
     with pytest.raises(bench.spice.SpiceError):
         b.transient([bench.Unit(3, 0, 8, 12, 0.0625, 0.0625)], "x", bench.FIRST_STEP, bench.LAST_STEP)
     assert runs == [f"{bench.MAX_STEP:.3e}", f"{bench.MAX_STEP / 2:.3e}"]
+
+
+def test_deck_parts_keep_each_clock_buffer_whole_and_fill_decks_to_the_most():
+    # seeds 1..3 (four slicers each, one clock buffer) and the nominal table: seed 0, two a buffer
+    units = [bench.Unit(s, j, 8, 12, 0.0625, 0.0625) for s in (1, 2, 3) for j in range(4)]
+    units += [bench.Unit(0, 0, t, 12, 0.0625, 0.0625, g + 1) for g, t in enumerate((0, 2, 4))]
+    parts = bench.deck_parts(units, 4, 2)
+    # every unit once, in its given order within its deck
+    assert sorted(id(u) for p in parts for u in p) == sorted(id(u) for u in units)
+    assert all([units.index(u) for u in p] == sorted(units.index(u) for u in p) for p in parts)
+    # at most four a deck, each seed's four in one deck, no buffer's group split
+    assert all(len(p) <= 4 for p in parts)
+    for key in {(u.seed, u.group) for u in units}:
+        assert sum(any((u.seed, u.group) == key for u in p) for p in parts) == 1
+    # 15 units, four a deck: four decks (three seeds, and the three table slicers in one)
+    assert len(parts) == 4 and sorted(len(p) for p in parts) == [3, 4, 4, 4]
+    # a larger limit packs more a deck, but never fewer decks than workers
+    assert len(bench.deck_parts(units, 8, 2)) == 2
+    assert len(bench.deck_parts(units, 64, 2)) == 2
+    assert len(bench.deck_parts(units[:4], 64, 2)) == 1          # one group: one deck
+    # a group larger than a deck, or a limit below one, fails
+    with pytest.raises(ValueError):
+        bench.deck_parts(units, 3, 2)
+    with pytest.raises(ValueError):
+        bench.deck_parts(units, 0, 2)
+
+
+def test_dac_nodeset_names_each_switch_at_its_code():
+    assert bench.dac_switch_nodes(NETLIST.replace("NMA a code0", "NMA cb0 code0").replace(
+        "RT out vss 80k", "RT out vss 80k\nNMB s0 cb0 vss vss nmos_lvt nfin=2 l=21n")) == [0]
+    assert bench.dac_switch_nodes(NETLIST) == []
+    with pytest.raises(bench.spice.SpiceError):
+        bench.dac_switch_nodes(NETLIST.replace("refdac6", "refdac7"))
+    # code 5 = 000101: bits 0 and 2 set (their inverters low, their legs at vddq), the others clear
+    line, = bench.dac_nodeset("xd1_0", 5, 0.7, 0.5, range(6))
+    got = dict(re.findall(r"v\(xd1_0\.(\w+)\)=(\S+)", line))
+    assert got == {"cb0": "0", "s0": "0.5", "cb1": "0.7", "s1": "0", "cb2": "0", "s2": "0.5",
+                   "cb3": "0.7", "s3": "0", "cb4": "0.7", "s4": "0", "cb5": "0.7", "s5": "0"}
+    # the most significant bit alone (code 32), and no nodes: no line
+    got = dict(re.findall(r"v\(x\.(\w+)\)=(\S+)", bench.dac_nodeset("x", 32, 0.7, 0.5, [0, 5])[0]))
+    assert got == {"cb0": "0.7", "s0": "0", "cb5": "0", "s5": "0.5"}
+    assert bench.dac_nodeset("x", 32, 0.7, 0.5, []) == []
+    with pytest.raises(ValueError):
+        bench.dac_nodeset("x", 64, 0.7, 0.5, [0])
+
+
+def test_the_code_bits_are_held_by_ideal_sources(tmp_path):
+    b = bench.Bench(Ctx(tmp_path), [3], 0.015)
+    b.gain = 0.77
+    b.levels = {3: [0.047, 0.048, 0.144, 0.145]}
+    b.refs_op = {3: [12, 12, 37, 37]}
+    deck, _ = b.tran_deck([bench.Unit(3, 0, 8, 12, 0.0625, 0.0625)], "x", bench.FIRST_STEP, bench.LAST_STEP)
+    lines = deck.splitlines()
+    assert "vhi hi 0 0.7" in lines and "vlo lo 0 0" in lines
+    assert not any(re.match(r"r\w* (hi|lo) ", l) for l in lines)
+    op = b.op_deck({3: [12, 13, 37, 38]}).splitlines()
+    assert "vhi hi 0 0.7" in op and "vlo lo 0 0" in op
