@@ -8,10 +8,8 @@ run side by side, a deck of 64 slicers cost 1.4 times as much a slicer as decks 
 iterations and a larger matrix), and a deck's figures do not depend on which slicers share it
 (the trim and reference bits are held by ideal sources hi and lo, so no slicer's kickback
 reaches another's bits; through the shared 1 kohm tie-offs of before, up to 1.3 mV on an
-untrimmed trip point). For each seed
-(1 to 32 under the sign-off) and each of the four slicers (0 low even, 1 low odd, 2 high even,
-3 high odd) the deck has its own copy of
-strongarm, of refdac6 (its reference, on inn) and of tspc_dff (its next stage on q, on the shift
+untrimmed trip point). For each seed (1 to 32 under the sign-off) and each of the four slicers
+(0 low even, 1 low odd, 2 high even, 3 high odd) the deck has its own copy of strongarm, of refdac6 (its reference, on inn) and of tspc_dff (its next stage on q, on the shift
 clock ckd for the even slicers and the retiming clock ckr for the odd ones, as in dq_rx), and each
 seed its own copy of rx_ckbuf (the receive clock buffers, from one bench 8 GHz pair behind 50 ohm
 with 10 ps edges; each rx_ckbuf clocks four slicers, two on each phase, as in dq_rx, in the first
@@ -74,9 +72,10 @@ says:
    as in 3 (their seed's clock buffer then carries only them).
 residual_offset_mv = |trip - target| of the worst of the four slicers, at each bracket's end
 farther from the target, printed once per seed for any offset.
-The cost (about 0.25 CPU-s a slicer and cycle of 125 ps at a 2.5 ps step: each slicer with its
-DAC, next stage and share of a clock buffer is about 85 FinFETs) and what cut it are in
-docs/failures/ci-slicer-bench-cost.md.
+The cost (about 0.27 CPU-s a slicer and cycle of 125 ps at the 2 ps step in decks of four, on
+this machine with other work on it, against 0.34 in the two decks of about 70 of before, the same
+day: each slicer with its DAC, next stage and share of a clock buffer is about 85 FinFETs) and
+what cut it are in docs/failures/ci-slicer-bench-cost.md.
 
     python3 benches/slicer.py [--corner tt|ss|ff] [--seeds N] [--cwire C] [--max-step S]   design run
 

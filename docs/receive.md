@@ -201,48 +201,58 @@ no longer holds; their figures are not repeatable from it and are left out.
 
 ## The slicers over the mismatch run (row slicer_offset)
 `signoff sim signoff/icdqlink.toml slicer --corner C --out DIR` (the sign-off's command bench
-benches/slicer.py, schematic, the specification's wire load, 2026-12-20; run folders tt_2, ss_1
-and ff_2, kept outside the repository), 32 seeds at each corner, every FinFET of every slicer, DAC, next-stage
-flip-flop and clock buffer its own delvtrand of sigma vt_sigma = 15 mV (numpy's
-default_rng(seed)). Every slicer is driven at its own pad through its own copy of the receive
-equaliser (rx_ctle as taken from its own branch: 900 ohm with 206 fF in series, 3 kohm shunt;
-DC gain 0.77), so trip points and targets (VDDQ/8, 3 VDDQ/8) are at the pad. The trims and
-references are the logic's own search (rtl/ in Icarus: the slicer calibration command, CMD b6,
-docs/logic.md) on each seed's measured trip point, DAC levels and the nominal slicer's trim
-table.
+benches/slicer.py, schematic, the specification's wire load, 2026-12-20; run folders new_tt,
+new_ss and new_ff, kept outside the repository), 32 seeds at each corner, every FinFET of every
+slicer, DAC, next-stage flip-flop and clock buffer its own delvtrand of sigma vt_sigma = 15 mV
+(numpy's default_rng(seed)). Every slicer is driven at its own pad through its own copy of the
+receive equaliser (rx_ctle: 1.3 kohm in parallel with 145 fF from the pad to the slicer's input,
+7.4 kohm shunt; DC gain 0.851), so trip points and targets (VDDQ/8, 3 VDDQ/8) are at the pad.
+The trims and references are the logic's own search (rtl/ in Icarus: the slicer calibration
+command, CMD b6, docs/logic.md) on each seed's measured trip point, DAC levels and the nominal
+slicer's trim table.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| residual_offset_mv, worst of 32 seeds (the row: at most 12) | 3.904 (seed 9) | 4.004 (seed 2) | 4.396 (seed 26) |
-| after trim, all 128 slicers: mean / sd / least / greatest (mV, trip - target) | 0.83 / 1.51 / -2.57 / 3.88 | 0.99 / 1.43 / -2.47 / 3.97 | 1.32 / 1.40 / -4.17 / 3.88 |
-| untrimmed (middle trim, nominal reference) at the pad: mean / sd / least / greatest (mV) | 1.6 / 18.2 / -70.7 / 39.8 | 1.8 / 18.5 / -71.2 / 41.5 | 0.6 / 18.8 / -70.9 / 38.2 |
-| trims used (0..15); references low / high | 2..15; 12..23 / 39..46 | 2..15; 12..24 / 39..47 | 2..15; 12..24 / 39..47 |
-| slicers searched again (refine), of 128 | 5 | 7 | 7 (1 of them first measured wide) |
-| brackets after trim wider than 0.5 mV (judged at their far end), of 128; widest | 1; 0.74 mV | 1; 0.68 mV | 9; 1.87 mV |
-| nominal trim table at the pad, code 0 / 15 against 8, low and high threshold (mV) | -43.4 / +19.2, -33.5 / +14.2 | -48.6 / +21.2, -38.7 / +17.0 | -34.7 / +15.3, -28.6 / +12.4 |
-| the logic's calibration on the bench's views (word clocks, 4 views and the refine's) | 1,463 to 1,555 | 1,463 to 1,578 | 1,463 to 1,578 |
-| ngspice CPU of the run (minutes); whole command, user + sys (minutes); wall | 16.0; 17.0; 9:15 | 12.4; 13.4; 7:16 | 16.1; 17.2; 9:35 |
-| before, the bench as it was (same command, 2026-12-20; docs/failures/ci-slicer-bench-cost.md): ngspice CPU (minutes), wall | 24.1, about 16 min | 21.8, about 16 min | 27.1, about 16 min |
+| residual_offset_mv, worst of 32 seeds (the row: at most 12) | 4.011 (seed 13) | 4.038 (seed 14) | 3.928 (seed 2) |
+| after trim, all 128 slicers: mean / sd / least / greatest (mV, trip - target) | 0.62 / 1.64 / -3.20 / 3.92 | 1.31 / 1.42 / -3.16 / 3.94 | 1.27 / 1.46 / -2.70 / 3.83 |
+| untrimmed (middle trim, nominal reference) at the pad: mean / sd / least / greatest (mV) | 2.1 / 18.0 / -69.6 / 40.3 | 2.0 / 18.5 / -70.8 / 41.6 | 1.3 / 18.9 / -72.5 / 42.7 |
+| trims used (0..15); references low / high | 2..15; 12..23 / 39..46 | 2..15; 12..24 / 39..47 | 2..15; 11..24 / 39..46 |
+| slicers searched again (refine), of 128 | 8 | 17 | 16 |
+| brackets after trim wider than 0.5 mV (judged at their far end), of 128; widest | 0 | 4; 0.79 mV | 8; 1.47 mV |
+| nominal trim table at the pad, code 0 / 15 against 8, low and high threshold (mV) | -44.0 / +19.5, -33.0 / +15.0 | -49.4 / +20.5, -39.0 / +16.5 | -37.3 / +16.5, -28.7 / +12.4 |
+| the logic's calibration on the bench's views (word clocks, 4 views and the refine's) | 1,463 to 1,555 | 1,463 to 1,578 | 1,440 to 1,555 |
+| ngspice CPU of the run (minutes); whole command, user + sys (minutes); wall | 13.4; 14.6; 8:27 | 12.3; 13.8; 7:16 | 11.9; 13.4; 7:00 |
+| before: the bench at main 8405dca, the same command (base_tt, run just after new_tt): worst; ngspice CPU; wall | 3.866 (seed 23); 17.5; 10:06 | | |
+| before: the CI run of main at c20950a (README): worst; ngspice CPU as the bench printed it | 3.87; 19.0 | 4.04; 18.4 | 3.99; 19.4 |
+| the same bench at half the largest step (1 ps; design run, below): worst | 4.080 (seed 19) | 4.076 (seed 19) | 4.193 (seed 26) |
 
-The CPU figures are single runs on this machine while other work ran on it (load average 7 to
-9 on 8 cores during tt_2 and ss_1), so they move by tens of per cent from run to run: a deck of
-the nominal slicers (18 slicers, 11 cycles) cost 0.25 CPU-s a slicer-cycle beside one other run,
-and the whole of tt_2 came to 0.34. The wide measurement (below) ran at ff only; at tt and ss no
-trip point after trim lay beyond the second transient's range, so those runs (made at the commit
-before it) are what the bench as it stands gives; the rerun of a collapsed transient (below) came
-after all three, in none of which a step collapsed. The first ff run of this method, without it
-(ff_1, the same day), missed the row: seed 26's slicer 0 (63 mV below its target untrimmed, at
-trim 15) lay beyond that range after the search, a bound of 17.83 mV, and so was not refined;
-measured wide it was refined on a trim table scaled by 2.52 and ended 4.17 mV below its target.
+new_tt ran at commit 2ccbd60, before the DAC operating points' starting guess (their two large
+decks took 70 of its CPU-s; 13 to 15 at ss and ff with it, the same levels within 1e-8 V); new_ss
+and new_ff at 164d475, the bench as it stands. The CPU figures are single runs on this machine
+while other work ran on it (load average 5 to 7 on 8 cores), so they move by tens of per cent
+from run to run; base_tt and new_tt ran one after the other, and the sign-off's transients cost
+0.34 and 0.27 CPU-s a slicer and cycle there. In none of these runs did a step collapse.
 
-The untrimmed offsets are input-referred at the pad: times the equaliser's DC gain (0.77)
-they are the slicer's own, an sd of about 14 mV at ss against 49 mV of the release-0.2 slicer
+Seed by seed at tt, new_tt against base_tt (the method's changes: decks of one seed, the code
+bits from ideal sources, 8 decisions after trim): the worst went from 3.866 to 4.011 mV, each
+seed's figure moved by +0.14 mV on average and by at most 1.23 mV (seed 19, 3.022 to 1.794 mV);
+the untrimmed trip points moved by +0.55 mV on average and by at most 2.40 mV, which the search
+followed with other codes for 34 of the 128 slicers; the 94 slicers at the same codes moved by
++0.49 mV on average and by at most 1.43 mV after trim. Most of it is the shared tie-offs of
+before: their kickback, summed over the 73 slicers of a deck, moved the trip points by that
+much (with ideal sources a trip point no longer depends on the slicers that share its deck:
+docs/failures/ci-slicer-bench-cost.md). The eight decisions after trim leave a bracket of
+0.24 mV on an ideal slicer, and no bracket at tt wider than 0.39 mV.
+
+The untrimmed offsets are input-referred at the pad: times the equaliser's DC gain (0.851)
+they are the slicer's own, an sd of about 16 mV at ss against 49 mV of the release-0.2 slicer
 alone at tt (one device for each matched transistor). The largest draws need the trim: at ss,
-seed 29's slicer 0 sat 71 mV below its target untrimmed, beyond the reference DAC's room at the
-low threshold (about 60 mV at the pad), and ended 0.98 mV from it at trim 15 and reference 24.
+seed 29's slicer 0 sat 70.8 mV below its target untrimmed, beyond the reference DAC's room at the
+low threshold (about 60 mV at the pad), and ended 0.74 mV from it at trim 15 and reference 24.
 (The table of the first runs of this bench gave -82.8 mV as tt's least untrimmed offset; the
 bench as it stood at 9ce4fe5, rerun on seed 29 alone at tt on these cells, gives -69.9 mV for
-that slicer, against -70.7 here, so those first figures were not of the cells as they stand.)
+that slicer, against -70.7 in the run tt_2 of the bench with its shared tie-offs and -69.6 in
+new_tt, so those first figures were not of the cells as they stand.)
 Slicers more than 4 mV off after the first search are searched again on their trim table scaled
 to the measurement (docs/failures/rx-slicer-bench-refine.md).
 
@@ -263,31 +273,32 @@ behind 25 ohm, servoed so that the equaliser's output settles within a few ps of
 second, unloaded copy of rx_ctle on the same pad gives the settled pad level that each decision
 is about. The trip point is the midpoint of the narrowest bracket of levels decided 0 and 1
 (icdqlink.rx.sar_trip), and a bracket wider than 0.5 mV (decisions that disagree over a span)
-is judged at its end farther from the target. Three transients, each split over two ngspice
-processes:
+is judged at its end farther from the target. Three transients, each split into decks of one
+seed's four slicers (the nominal table's slicers two clock buffers a deck), two ngspice processes
+at a time; every slicer's trim and reference bits are held by ideal sources:
 1. Every slicer at its nominal reference and the middle trim code, and the nominal slicers at
    trim codes 0, 2, ..., 14 and 15 (the trim table): 8 decisions from 48 mV by a radix of 1.8,
    so that the steps reach 106 mV either side of the target (the largest untrimmed offset is
-   71 mV) to a bracket of 1.4 mV, which is all the search needs.
-2. After the logic's search, every slicer at its codes: 9 decisions from 8 mV, starting at the
+   73 mV) to a bracket of 1.4 mV, which is all the search needs.
+2. After the logic's search, every slicer at its codes: 8 decisions from 8 mV, starting at the
    target: the steps reach 17.8 mV either side (a trip point beyond them is reported at the
    range's edge, a figure above the specification's 12 mV, and said on stderr), to a bracket of
-   0.13 mV on an ideal slicer (0.5 mV or finer for all but one of the 128 at tt and ss). A slicer
-   beyond that range is measured again at the same codes on the first schedule, for the refine
-   alone.
+   0.24 mV on an ideal slicer (0.5 mV or finer for all 128 at tt, all but 4 at ss and 8 at ff).
+   A slicer beyond that range is measured again at the same codes on the first schedule, for
+   the refine alone.
 3. The slicers whose codes the refine search changed, as in 2.
 Each transient ends once the last odd-phase decision is read. The steps' rates are behavioural
 functions of time (no breakpoints); the bench pair's pulses keep theirs; the largest step is
-2 ps. A transient whose step collapses ("Timestep too small") is run once more at half the step,
-and a second collapse fails the bench; the sign-off takes no figure from a run that reports a
-collapse. The step was 2.5 ps in the runs of the table above: on the fault's patched copy at ff
-the third transient collapsed at 2.5 ps (at 59 ps, just after the first clock edge, on a
-slicer's internal node; run folder fault_ff), and in the CI run of main at 344745e (clean clone,
-2026-12-20) the design's own third transient at ff collapsed too (slicer_sar3_1, node lo), so the
-sign-off had no slicer_offset figure at ff there; the collapsed fault deck ran through at 2 ps
-(docs/failures/ci-slicer-bench-cost.md). The figures at 2 ps come from the CI run that follows
-that change (README); the time-step check below is of 2.5 ps against 1.25 ps, and 2 ps lies
-between them. The logic's search is tb/train_tb.sv in mode slicer (the slicer calibration command) on a
+2 ps, and every step is that step but at the pulses' corners (ngspice's truncation-error control
+does not shorten it: docs/failures/ci-slicer-bench-cost.md, where larger and adaptive steps were
+measured). A transient whose step collapses ("Timestep too small") is run once more at half the
+step, and a second collapse fails the bench; the sign-off takes no figure from a run that
+reports a collapse. On the fault's patched copy at ff the third transient once collapsed at
+2.5 ps (at 59 ps, just after the first clock edge, on a slicer's internal node; run folder
+fault_ff of the runs before), and in the CI run of main at 344745e (clean clone, 2026-12-20) the
+design's own third transient at ff collapsed too (slicer_sar3_1, node lo, the shared tie-off of
+the code bits of before), so the sign-off had no slicer_offset figure at ff there; hence 2 ps.
+The logic's search is tb/train_tb.sv in mode slicer (the slicer calibration command) on a
 view of eight seeds (one a DQ) whose eyes are centred on the targets, 16 mV either side
 (docs/failures/rx-slicer-view-wide-eye.md). The cost, its causes and what cut it:
 docs/failures/ci-slicer-bench-cost.md.
@@ -341,32 +352,55 @@ after the first rising edge of ck8 that follows ck2's, ff to ss with 0.3 fF), an
 rest of it; each output is a 3+2-fin inverter. (The gate loads are the cells' estimates.)
 
 ## Not run, or not met
-- The slicer bench costs 12.4 to 16.1 ngspice CPU-minutes a corner (above; 21.8 to 27.1 before)
-  and 7 to 10 minutes of wall time with two processes, still above the 5 CPU-minutes aimed at
-  (signoff/pending, slicer_bench_cost): its two measurements of 128 slicers take 9.6 and 10.6
-  cycles of 125 ps each (8 and 9 decisions, a cycle to settle and the odd phase's half), and a
-  slicer with its DAC, flip-flop and share of a clock buffer (about 85 FinFETs) costs about 0.25
-  CPU-s a cycle at the 2.5 ps step on this machine, more when it is loaded. Its fault's rerun at
-  each corner costs about as much again (below).
-- Time step (schematic, ss, 2026-12-20): `python3 benches/slicer.py --corner ss --max-step
-  1.25e-12` (a design run: the design header, which differs from the sign-off's only by its
-  `.option seed`, and minbreak 0.625 ps; 20.3 ngspice CPU-minutes, 11:14 wall) against ss_1 at
-  2.5 ps: the worst residual went from 4.004 to 4.145 mV (seed 2 both times), 0.14 mV against a
-  margin of 8.0 mV to the specification's 12 mV. The 106 slicers that the search set to the same
-  codes in both runs moved by 0.000 mV on average and by at most 0.49 mV; on 15 seeds the search
-  chose a code or two otherwise (its inputs, the first transient's trip points, moved by a
-  fraction of its 1.4 mV bracket), which moved those seeds' figures by up to 3.5 mV, every one
-  still at most 4.15 mV. The bench's earlier 2 ps step was not checked this way.
+- The slicer bench costs 11.9 to 13.4 ngspice CPU-minutes a corner (above; 17.5 at tt for the
+  bench at 8405dca run just after it, and 18.4 to 19.4 in the CI run of main at c20950a) and 7 to
+  8.5 minutes of wall time with two processes, still above the 5 CPU-minutes aimed at
+  (signoff/pending, slicer_bench_cost): its two measurements of 128 slicers take 9.6 cycles of
+  125 ps each (8 decisions, a cycle to settle and the odd phase's half; the first also holds the
+  18 slicers of the nominal table), and a slicer with its DAC, flip-flop and share of a clock
+  buffer (about 85 FinFETs) costs about 0.26 CPU-s a cycle at the 2 ps step on this machine, in
+  decks of four, with other work on it. Its fault's rerun at each corner costs about as much
+  again (below).
+- Time step (schematic, 2026-12-20): `python3 benches/slicer.py --corner C --max-step 1e-12` (a
+  design run of the bench as it stands, 164d475: the design header, which differs from the
+  sign-off's only by its `.option seed`, and minbreak 0.5 ps; run folders half_tt, half_ss and
+  half_ff) against new_tt, new_ss and new_ff at 2 ps. The worst residual went from 4.011 to
+  4.080 mV at tt (seed 13, then seed 19), from 4.038 to 4.076 mV at ss (seed 14, then seed 19) and from 3.928 to 4.193 mV at ff (seed 2, then seed 26),
+  against margins of about 8 mV to the specification's 12 mV. At tt the 104 slicers that the
+  search set to the same codes in both runs moved by -0.007 mV on average and by at most 1.62 mV
+  (seed 19's slicer 1; 5 of them by more than 0.5 mV, all odd-phase slicers); the untrimmed trip
+  points by -0.05 mV on average and by at most 1.50 mV (about one bracket of the first
+  transient, 1.4 mV), after which the search set 24 slicers to other codes, moving those seeds'
+  figures by up to 2.29 mV, every one still at most 4.08 mV. At ss the 125 slicers at the same codes moved by +0.008 mV on average and by at most
+  0.42 mV; the search set the other 3 otherwise, moving those seeds' figures by up to 2.20 mV.
+  At ff the 113 slicers at the same codes moved by -0.05 mV on average but 29 of them by more
+  than 0.5 mV and one by 2.35 mV (seed 9's slicer 1): there the trip points of many slicers land
+  about 1.6 mV apart from one step to the other (1.43 or 3.04 mV above the target, for example),
+  the decisions about them less settled than at tt and ss (8 and 9 brackets wider than 0.5 mV);
+  each seed's figure moved by up to 2.00 mV, every one still at most 4.19 mV. The half-step runs
+  cost 22.2, 20.5 and 20.0 ngspice CPU-minutes at tt, ss and ff (12:07, 11:07 and 11:10 wall). The earlier check, 2.5 ps against 1.25 ps at ss on
+  the bench with its shared tie-offs (ss_1 against a design run, 2026-12-20), had moved the worst
+  from 4.004 to 4.145 mV and the slicers at the same codes by at most 0.49 mV.
 - Not run for the trimmed slicer: benches/slicer_timing.py and benches/rx_padcap.py (their
   figures above are of the release-0.2 slicer); its speed was checked only by the lane at ss (0
   errors, above) and the model's aperture.
 - The slicer fault (tests/faults/circuit_slicer_trim_msb.patch: the top trim bit's capacitor and
   its balancing twin on each other's node) makes the trim table jump by +36 to +64 mV below the
-  middle code (the nominal table on the patched copy at ss: +46.0 at code 0 and +64.4 at code 7
-  against code 8 for the low threshold, +35.9 and +52.6 for the high). It is among the
-  sign-off's faults again ([[fault]] circuit_slicer_trim_msb, fails spec:slicer_offset). Checked
-  on a patched copy of this branch (the patch applied to a copy, `make netlist`, `signoff sim
-  signoff/icdqlink.toml slicer --corner ss`, schematic, 2026-12-20, run folder fault_ss_2): the
+  middle code (the nominal table on the patched copy at ss, fault_ss below: +44.8 at code 0 and
+  +62.8 at code 7 against code 8 for the low threshold, +35.7 and +51.7 for the high). It is among the
+  sign-off's faults again ([[fault]] circuit_slicer_trim_msb, fails spec:slicer_offset). On the
+  bench as it stands (decks of one seed, ideal tie-offs, 8 decisions after trim; the patch applied
+  to a copy of 164d475, `make netlist`, `signoff sim signoff/icdqlink.toml slicer --corner ss`,
+  schematic, 2026-12-20, run folder fault_ss of the runs of this change): the row missed,
+  17.703 mV against 12, 25 of the 32 seeds above 12 mV (3.21 to 17.70 mV; 18 slicers beyond the
+  second transient's range), 76 slicers searched again, the logic's calibration with its failure
+  flag on 7 of its 8 runs; 16.2 ngspice CPU-minutes, 18.4 in all (user + sys), 9:39 of wall time.
+  At ff (run folder fault_ff of the same runs, the same copy): the row missed, 17.432 mV against 12, 6 seeds above 12 mV
+  (1.52 to 17.43 mV; 3 slicers beyond the second transient's range), 56 slicers searched again,
+  the failure flag on 2 of the 8 calibrations; no step collapsed (13.3 ngspice CPU-minutes, 15.4
+  in all, 8:00 wall). Not run at tt. Earlier checks, with the bench before (two decks a
+  transient, the shared tie-offs, 9 decisions after trim, 2.5 ps; a patched copy, `signoff sim signoff/icdqlink.toml slicer
+  --corner ss`, schematic, 2026-12-20, run folder fault_ss_2 of those runs): the
   row missed, 18.112 mV against 12, 24 of the 32 seeds above 12 mV (3.06 to 18.11 mV; 17 slicers
   beyond the second transient's range, whose figures are bounds). The logic's calibration ended
   with its failure flag on every view but one (1,532 to 1,670 word clocks each, seconds in
@@ -376,7 +410,7 @@ rest of it; each output is a 3+2-fin inverter. (The gate loads are the cells' es
   transient collapsed its step at 2.5 ps (59 ps, node ck8b_0; fault_ff, before the rerun, had
   stopped there), ran again at 1.25 ps and printed 32 figures, 1.43 to 17.77 mV, 9 seeds above
   12 mV (15.1 ngspice CPU-minutes, 16.9 in all, 9:39 wall); the sign-off refuses a run whose
-  output reports a step collapse, so there the row reads "not measured" (signoff/pending,
+  output reports a step collapse, so there the row read "not measured" (then signoff/pending,
   fault_slicer_trim): the fault's row fails at ff, but not by its figure. Not run at tt.
   Before the wide measurement was added (fault_ss, the same copy at the commit before it), the
   same corner gave 18.133 mV, 24 seeds above 12 mV, 9:32 of wall time. With the training in
@@ -387,7 +421,9 @@ rest of it; each output is a 3+2-fin inverter. (The gate loads are the cells' es
   target: the run of codes in band that it centres the slicer on is cut short by the DAC's end)
   or, with no code in band, at the host's reference (beyond the 17.8 mV range: a bound). The
   fault's figure is smaller than it was, and still fails the row.
-- Not measured by any bench: the kickback of the slicers into the pad and into their DACs, the
+- Not measured by any bench: the kickback of the slicers into the pad and into their DACs (the
+  slicer bench's trip points still depend on how many cycles a slicer has run: a first decision
+  one cycle sooner moved them by up to 1.2 mV, docs/failures/ci-slicer-bench-cost.md), the
   DAC's settling after a code change (its time constant of 1 ns is the design's figure), the
   slicers' noise and aperture. At doubled wire load only benches/rx_pattern.py has been run
   (above); the slicer, slicer_timing and rx_padcap figures are at the corners' own wire load.

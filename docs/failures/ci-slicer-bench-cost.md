@@ -83,3 +83,86 @@ sign-off took no figure from a run whose output reports a collapse: slicer_offse
 value", the spec check failed (ERROR, 36 of 54) and the run was stopped in its faults (three of
 four caught, the slicer's own still running). The bench's largest step is now 2 ps; its figures
 at 2 ps are those of the CI run that followed (README).
+
+**Then: a profile, and one seed a deck.** In the CI run of main at c20950a (clean clone, 8 cores)
+the bench printed 19.0, 18.4 and 19.4 ngspice CPU-minutes at tt, ss and ff, and its fault reruns
+it at all three corners: about 115 of that run's 367 CPU-minutes. A profile (ngspice's
+`rusage all` on copies of the bench's decks: an 8-slicer deck of a 4-seed design run at tt, and a
+64-slicer deck of the sign-off run tt_2; schematic, 2026-12-20):
+- Every step is the largest step. The 8-slicer deck of the second transient (1.33 ns) took 738
+  time points at 2 ps (664 full steps and those after the pulses' corners), none rejected, 3.9 to
+  4.3 Newton iterations each; 91 % of its CPU is device evaluation (load), 5 % factor and solve.
+  ngspice's truncation-error control does not act on it: its charge floor chgtol (1e-14 C) lies
+  far above the FinFETs' charges, so trtol 1 gave the same 454 time points at 4 ps as trtol 7. An
+  inverter chain of the kit's FinFETs with a 50 ps limit doubled its step straight through its
+  edges and rang by 30 mV (trapezoidal); with chgtol 1e-18 it took steps below 1 ps on the edges
+  and 50 ps between them. On the bench's deck, with a 10 ps limit: chgtol 1e-17 took 1,731 time
+  points (2.5 times the CPU of the 2 ps grid), its trip points within 0.21 mV of a 0.5 ps run,
+  where the 2 ps grid's lay within 0.55 mV; chgtol 1e-18 took 3,136; chgtol 1e-16 or 1e-15, and
+  1e-17 with trtol 30, collapsed ("Timestep too small", Newton failing down to 1e-23 s, on nodes
+  hi, ck8_0 and cke0), and so did gear with chgtol 1e-16 (node ck8b_0); gear with 1e-17 and trtol
+  30 ran, with 1,143 time points at about twice the CPU of the 2 ps grid. Fixed steps: 6, 8 and
+  10 ps collapsed within the first 13 ps of the uic start (6 ps from an operating point too, at
+  the first clock edge); 4 ps ran the 64-slicer deck for 0.78 times the CPU of 2 ps but moved
+  its trip points by up to 2.28 mV (0.66 on average); gear at 2 and 3 ps lay further from the 0.5 ps run than trapezoidal
+  at 2 ps (up to 1.25 mV), and collapsed at 4 ps. The step stays a fixed 2 ps.
+- The deck's size. Side by side on this machine, the 64-slicer deck cost 3.85 CPU-s a slicer
+  over its run and eleven runs of the 8-slicer deck 2.69 (8 % more Newton iterations in the large
+  deck, 18 % more load time a slicer and iteration, and factor and solve 17 % of its time against
+  5 %). The bench now runs decks of one seed's four slicers (two of the nominal table's clock
+  buffers a deck), two at a time (benches/slicer.py, deck_parts).
+- The shared tie-offs. The trim and reference bits of every slicer of a deck were held through one
+  1 kohm resistor to vdd and one to ground, so each slicer's kickback through its switches' gates
+  reached every other slicer's bits. Splitting 8 seeds at tt into decks of 8 in place of 16 and
+  26 moved an untrimmed trip point by 1.3 mV and changed a search result (seed 8: 2.595 to
+  3.005 mV); with ideal sources for hi and lo the two splits gave the same 32 figures, and the
+  cost of a deck did not change (2,985 against 3,003 iterations). Over the 32 seeds at tt the
+  tie-offs of the 73-slicer decks had moved the untrimmed trip points by 0.55 mV on average (up to
+  2.40 mV, below). The collapse of the CI run at 344745e named node lo; that node is gone.
+- The operating points (each seed's four DACs, all seeds in one deck, and the nominal DAC at its
+  64 codes) met a singular matrix at Newton's start and fell back to gmin stepping: 33 and 37
+  CPU-s for the two of all seeds at tt. A .nodeset of every DAC switch at its logic level
+  (dac_nodeset) gives the same levels (within 1e-8 V) without it: 0.33 against 2.42 CPU-s for
+  the refine's deck, 1.24 against 7.64 for the nominal DAC.
+- Cycles. The measurements after trim take 8 decisions from 8 mV in place of 9 (a bracket of
+  0.24 mV on an ideal slicer, 0.13 before). Tried and not taken: the first decision one cycle
+  sooner (SETTLE_CYCLES 1). On 4 seeds at tt it moved untrimmed trip points by up to 1.2 mV and
+  trimmed ones by up to 0.55 mV: a trip point still depends on how many cycles its slicer has
+  run, likely its DAC's output (50 fF, about 1 ns) still taking up the slicer's kickback from the
+  settled level that the deck's .ic gives it (not measured further).
+
+**Result** (`signoff sim signoff/icdqlink.toml slicer --corner C --out /work/runs/slicer2/...`,
+schematic, 2026-12-20, this machine with other work on it, load average 5 to 7 on 8 cores; the
+bench before is main at 8405dca, run folder base_tt, run just after new_tt):
+
+| corner | bench | ngspice CPU-minutes | whole command, user + sys (minutes) | wall | worst residual (mV) |
+|---|---|---|---|---|---|
+| tt | before (8405dca) | 17.5 | 18.6 | 10:06 | 3.866 (seed 23) |
+| tt | decks of one seed, ideal tie-offs, 8 decisions (2ccbd60, new_tt) | 13.4 | 14.6 | 8:27 | 4.011 (seed 13) |
+| ss | the bench as it stands (164d475, new_ss) | 12.3 | 13.8 | 7:16 | 4.038 (seed 14) |
+| ff | the bench as it stands (164d475, new_ff) | 11.9 | 13.4 | 7:00 | 3.928 (seed 2) |
+| ss, ff | before, the CI run of main at c20950a (README) | 18.4, 19.4 | | | 4.04, 3.99 |
+| tt, ss, ff | the bench as it stands at half the largest step, 1 ps (design runs `python3 benches/slicer.py --corner C --max-step 1e-12`, half_tt, half_ss, half_ff) | 22.2, 20.5, 20.0 | 23.4, 21.9, 21.5 | 12:07, 11:07, 11:10 | 4.080, 4.076, 4.193 |
+| ss | the fault's patched copy of 164d475 (fault_ss) | 16.2 | 18.4 | 9:39 | 17.703: the row missed, as it must |
+| ff | the same copy (fault_ff) | 13.3 | 15.4 | 8:00 | 17.432: missed, as it must (no collapse; at 2.5 ps it had collapsed) |
+
+Halving the step moved the worst figure by 0.07, 0.04 and 0.27 mV at tt, ss and ff, against
+margins of about 8 mV; seed by seed and slicer by slicer in docs/receive.md (section "Not run, or
+not met"). No step collapsed in any of these runs.
+
+new_tt's CPU holds the two slow operating points (70 CPU-s; 13.6 and 14.8 for all three at ss and
+ff with the .nodeset): the bench as it stands would be about 12.4 at tt. The two transients of
+128 slicers are now 0.27 CPU-s a slicer and cycle against 0.34 before (base_tt, the same hour).
+Seed by seed at tt (docs/receive.md): the worst moved from 3.866 to 4.011 mV, each seed by at
+most 1.23 mV; the untrimmed trip points by +0.55 mV on average, the shared tie-offs' share.
+
+**Still open.** The bench is still above the 5 ngspice CPU-minutes a corner aimed at (11.9 to
+13.4 on this machine, signoff/pending, slicer_bench_cost), and the fault's three reruns cost as
+much again (16.2 at ss on the patched copy, more slicers searched again). Of a run, the first
+transient (146 slicers, 9.6 cycles) is about half, the second (128 slicers, 9.6 cycles) most of
+the rest; each cycle is about 69 time points (2 ps, and those after the pulses' corners) at about 4 Newton iterations, each evaluating
+some 85 FinFETs a slicer. Not done, each about a tenth of a run: the first decision one cycle
+sooner (it moved trip points by up to 1.2 mV on 4 seeds, above; a DAC output's .ic at its
+level under the slicer's kickback might make it sound, not tried), 7 decisions after trim (a
+bracket of 0.42 mV on an ideal slicer, little room under 0.5 mV), 7 decisions before the search
+at a radix of 2 (no room to recover from a decision on an unsettled level).
