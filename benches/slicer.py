@@ -6,8 +6,9 @@ Each transient's slicers are split into decks of at most DECK_SLICERS (4: one se
 slicers, or two of the nominal trim table's clock buffers), two decks run at once (deck_parts):
 run side by side, a deck of 64 slicers cost 1.4 times as much a slicer as decks of 8 (more
 iterations and a larger matrix), and a deck's figures do not depend on which slicers share it
-(the trim and reference bits are held by ideal sources hi and lo, so no slicer's kickback
-reaches another's bits; through the shared 1 kohm tie-offs of before, up to 1.3 mV on an
+(each trim and reference bit is its own net behind its own 1 kohm from an ideal rail, hi or lo,
+as the lane's code bits are, so no slicer's kickback reaches another's bits; through the one
+1 kohm tie-off to each rail that every slicer of a deck shared before, up to 1.3 mV on an
 untrimmed trip point). For each seed (1 to 32 under the sign-off) and each of the four slicers
 (0 low even, 1 low odd, 2 high even, 3 high odd) the deck has its own copy of strongarm, of refdac6 (its reference, on inn) and of tspc_dff (its next stage on q, on the shift
 clock ckd for the even slicers and the retiming clock ckr for the odd ones, as in dq_rx), and each
@@ -116,6 +117,7 @@ RAMP = (82e-12, 92e-12)        # the target level's ramp, after the evaluating e
 SERVO = 4e-12                  # the pad source's servo time constant
 TOL = 0.5e-3                   # a bracket after trim wider than this is said on stderr (its far end is judged)
 OUT_STEP = 2.5e-12             # output grid (linearize)
+BIT_R = 1e3                    # each code bit's source resistance (the lane's code bits have the same)
 MAX_STEP = 2e-12               # the transients' largest step, minbreak half of it (2.5 ps collapsed once at ff)
 WORKERS = 2                    # ngspice processes at once
 DECK_SLICERS = 4               # the most slicers in one deck (one seed's four)
@@ -238,14 +240,29 @@ class Bench:
 
     # ---------------------------------------------------------------- decks
     def _head(self, title):
+        self._ties = []
         return [f"* slicer bench: {title}", self.ctx.header, self.ctx.netlist_text,
                 f"vdd vdd 0 {self.ctx.vdd}", f"vddq vddq 0 {self.ctx.vddq}", f"vhi hi 0 {self.ctx.vdd}", "vlo lo 0 0"]
 
-    def _bits(self, code, width):
-        return ["hi" if b else "lo" for b in rx.code_bits(code, width)] if width else []
+    def _bits(self, code, width, owner):
+        """The nets of one instance's code bits (owner names the instance): each bit its own net,
+        behind its own BIT_R from the rail of its value (hi or lo), as the lane's code bits are,
+        so that a slicer's kickback reaches only its own bits and no other slicer's. The
+        resistors go into the deck with ties()."""
+        nets = []
+        for i, b in enumerate(rx.code_bits(code, width) if width else []):
+            net = f"cb_{owner}_{i}"
+            self._ties.append(f"rcb_{owner}_{i} {net} {'hi' if b else 'lo'} {BIT_R:g}")
+            nets.append(net)
+        return nets
+
+    def ties(self):
+        """The code bits' resistors of the deck being written (see _bits), once each."""
+        out, self._ties = self._ties, []
+        return out
 
     def _slicer(self, name, inp, inn, ck, trim, q, qb, cell):
-        return " ".join([name, inp, inn, ck] + self._bits(trim, self.trim_bits) + [q, qb, "vdd", "0", cell])
+        return " ".join([name, inp, inn, ck] + self._bits(trim, self.trim_bits, name) + [q, qb, "vdd", "0", cell])
 
     def op_deck(self, refs):
         """Every seed's four DACs at refs[seed][j]. The slicers are left out: a slicer loads its
@@ -257,10 +274,10 @@ class Bench:
             lines.append(self.seed_text[s])
             for j in range(4):
                 dac = SeedCells.name("refdac6", s, j)
-                lines += [f"xd{s}_{j} {' '.join(self._bits(refs[s][j], 6))} vr{s}_{j} vdd vddq 0 {dac}",
+                lines += [f"xd{s}_{j} {' '.join(self._bits(refs[s][j], 6, f'xd{s}_{j}'))} vr{s}_{j} vdd vddq 0 {dac}",
                           f"cwvr{s}_{j} vr{s}_{j} 0 {{cwire*cscale}}"]
                 lines += dac_nodeset(f"xd{s}_{j}", refs[s][j], self.ctx.vdd, self.ctx.vddq, self.dac_nodes)
-        lines += [".control", "op"]
+        lines += self.ties() + [".control", "op"]
         lines += [f"print v(vr{s}_{j})" for s in sorted(refs) for j in range(4)]
         lines += [".endc", ".end"]
         return "\n".join(lines) + "\n"
@@ -304,7 +321,7 @@ class Bench:
                 sa = SeedCells.name("strongarm", s, u.j)
                 dac = SeedCells.name("refdac6", s, u.j)
                 ff = SeedCells.name("tspc_dff", s, u.j)
-                lines += [f"xd{k} {' '.join(self._bits(u.ref, 6))} vr{k} vdd vddq 0 {dac}",
+                lines += [f"xd{k} {' '.join(self._bits(u.ref, 6, f'xd{k}'))} vr{k} vdd vddq 0 {dac}",
                           f"cwvr{k} vr{k} 0 {{cwire*cscale}}",
                           f"csar{k} l{k} 0 1",
                           f"bsar{k} 0 l{k} i=-v(stp{ph})*tanh((v(q{k})-{vdd / 2:.4f})*40)",
@@ -321,6 +338,7 @@ class Bench:
                           f"v(vr{k})={self.dac_at(u):.7f}"]
         probes = " ".join(f"v(e{k}) v(q{k})" for k in range(len(units)))
         step = MAX_STEP if max_step is None else max_step
+        lines += self.ties()
         lines += [f".options minbreak={step / 2:.3e}", f".tran {OUT_STEP:.3e} {tstop:.5e} 0 {step:.3e} uic", ".control", "run",
                   "linearize", "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.sar.txt {probes}", ".endc", ".end"]
         return "\n".join(lines) + "\n", tstop
@@ -330,8 +348,8 @@ class Bench:
         """The equaliser's DC gain, sin / pad, from an operating point with a slicer on sin."""
         lines = self._head("the equaliser's DC gain")
         lines += [f"vg sg 0 {self.targets[0]:.6f}", "rg sg gpad 25", "xg gpad gsin 0 rx_ctle",
-                  self._slicer("xgs", "gsin", "gsin", "hi", 0, "gq", "gqb", "strongarm"),
-                  ".control", "op", "print v(gpad) v(gsin)", ".endc", ".end"]
+                  self._slicer("xgs", "gsin", "gsin", "hi", 0, "gq", "gqb", "strongarm")]
+        lines += self.ties() + [".control", "op", "print v(gpad) v(gsin)", ".endc", ".end"]
         log = self._run("\n".join(lines) + "\n", "slicer_gain")
         found = dict(re.findall(r"^v\((\w+)\)\s*=\s*(\S+)\s*$", log, re.M))
         try:
@@ -346,9 +364,9 @@ class Bench:
         """The nominal refdac6's 64 settled levels (no mismatch; no slicer, see op_deck)."""
         lines = self._head("the nominal DAC at every code")
         for c in range(64):
-            lines.append(f"xn{c} {' '.join(self._bits(c, 6))} n{c} vdd vddq 0 refdac6")
+            lines.append(f"xn{c} {' '.join(self._bits(c, 6, f'xn{c}'))} n{c} vdd vddq 0 refdac6")
             lines += dac_nodeset(f"xn{c}", c, self.ctx.vdd, self.ctx.vddq, self.dac_nodes)
-        lines += [".control", "op"] + [f"print v(n{c})" for c in range(64)] + [".endc", ".end"]
+        lines += self.ties() + [".control", "op"] + [f"print v(n{c})" for c in range(64)] + [".endc", ".end"]
         log = self._run("\n".join(lines) + "\n", "slicer_dac")
         found = {int(c): float(v) for c, v in re.findall(r"^v\(n(\d+)\)\s*=\s*(\S+)\s*$", log, re.M)}
         if sorted(found) != list(range(64)):

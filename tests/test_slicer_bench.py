@@ -14,6 +14,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from icdqlink import rx
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 spec = importlib.util.spec_from_file_location("slicer_bench", ROOT / "benches" / "slicer.py")
@@ -172,12 +174,13 @@ def test_transient_deck_assembly(tmp_path):
         assert f"xe{k} pad{k} in{k} 0 rx_ctle" in lines and f"xr{k} pad{k} e{k} 0 rx_ctle" in lines
         dac = next(l for l in lines if l.startswith(f"xd{k} "))
         assert dac.endswith(f"refdac6_s{s}_{j}")
-        bits = "".join("1" if w == "hi" else "0" for w in dac.split()[1:7])
+        rail = {t[1]: t[2] for t in (l.split() for l in lines if l.startswith("rcb_"))}   # each bit's own resistor's rail
+        bits = "".join("1" if rail[w] == "hi" else "0" for w in dac.split()[1:7])
         assert int(bits, 2) == u.ref
         sl = next(l for l in lines if l.startswith(f"xs{k} ")).split()
         assert sl[1:3] == [f"in{k}", f"vr{k}"] and sl[-1] == f"strongarm_s{s}_{j}"
         assert sl[3].startswith("cko" if j % 2 else "cke")
-        assert int("".join("1" if w == "hi" else "0" for w in sl[4:8]), 2) == u.trim
+        assert int("".join("1" if rail[w] == "hi" else "0" for w in sl[4:8]), 2) == u.trim
         ff = next(l for l in lines if l.startswith(f"xf{k} ")).split()
         assert ff[2].startswith("ckr" if j % 2 else "ckd") and ff[-1] == f"tspc_dff_s{s}_{j}"
         ic = next(l for l in lines if l.startswith(".ic") and f"v(l{k})=" in l)
@@ -449,14 +452,28 @@ def test_dac_nodeset_names_each_switch_at_its_code():
         bench.dac_nodeset("x", 64, 0.7, 0.5, [0])
 
 
-def test_the_code_bits_are_held_by_ideal_sources(tmp_path):
+def test_each_code_bit_has_its_own_source_resistance(tmp_path):
     b = bench.Bench(Ctx(tmp_path), [3], 0.015)
     b.gain = 0.77
     b.levels = {3: [0.047, 0.048, 0.144, 0.145]}
     b.refs_op = {3: [12, 12, 37, 37]}
-    deck, _ = b.tran_deck([bench.Unit(3, 0, 8, 12, 0.0625, 0.0625)], "x", bench.FIRST_STEP, bench.LAST_STEP)
+    deck, _ = b.tran_deck([bench.Unit(3, 0, 8, 12, 0.0625, 0.0625), bench.Unit(3, 1, 5, 13, 0.0625, 0.0625)],
+                          "x", bench.FIRST_STEP, bench.LAST_STEP)
     lines = deck.splitlines()
     assert "vhi hi 0 0.7" in lines and "vlo lo 0 0" in lines
-    assert not any(re.match(r"r\w* (hi|lo) ", l) for l in lines)
+    ties = [l.split() for l in lines if l.startswith("rcb_")]
+    # two slicers: 4 trim bits and 6 reference bits each, every bit its own net and resistor
+    assert len(ties) == 2 * (b.trim_bits + 6) == len({t[1] for t in ties})
+    assert all(t[2] in ("hi", "lo") and float(t[3]) == bench.BIT_R == 1e3 for t in ties)
+    nets = {t[1]: t[2] for t in ties}
+    for line in lines:
+        if line.startswith(("xd0 ", "xd1 ")):
+            bits = line.split()[1:7]                       # the DAC's six code bits, MSB first
+            code = 12 if line.startswith("xd0 ") else 13
+            assert [nets[n] for n in bits] == ["hi" if c else "lo" for c in rx.code_bits(code, 6)]
+    # no instance's pin sits on a rail itself: every bit goes through its resistor
+    inst = [l.split() for l in lines if l.startswith(("xd", "xs"))]
+    assert inst and not any(tok in ("hi", "lo") for l in inst for tok in l[1:-1] if not tok.startswith("ck"))
     op = b.op_deck({3: [12, 13, 37, 38]}).splitlines()
-    assert "vhi hi 0 0.7" in op and "vlo lo 0 0" in op
+    assert "vhi hi 0 0.7" in op and sum(1 for l in op if l.startswith("rcb_")) == 4 * 6
+    assert b.ties() == []                                  # each deck's resistors once
