@@ -240,8 +240,15 @@ the untrimmed trip points moved by +0.55 mV on average and by at most 2.40 mV, w
 followed with other codes for 34 of the 128 slicers; the 94 slicers at the same codes moved by
 +0.49 mV on average and by at most 1.43 mV after trim. Most of it is the shared tie-offs of
 before: their kickback, summed over the 73 slicers of a deck, moved the trip points by that
-much (with ideal sources a trip point no longer depends on the slicers that share its deck:
-docs/failures/ci-slicer-bench-cost.md). The eight decisions after trim leave a bracket of
+much (with the bits on their own sources a trip point no longer depends on the slicers that
+share its deck: docs/failures/ci-slicer-bench-cost.md).
+
+Each bit's own 1 kohm (benches/slicer.py, BIT_R; the runs above held the bits on ideal sources):
+`signoff sim signoff/icdqlink.toml slicer --corner C --out /work/runs/int/slicer_C`, 2026-12-20,
+schematic, gave the same worst figures, 4.011 / 4.038 / 3.928 mV at tt / ss / ff; seed by seed
+1, 5 and 9 of the 32 figures moved (by up to 0.21, 2.99 and 3.49 mV: other codes from the
+search where a trip point sat near a code's edge), at 11.9, 12.3 and 12.3 ngspice CPU-minutes.
+The half-step check above was run on the ideal-source bench, not again on this one. The eight decisions after trim leave a bracket of
 0.24 mV on an ideal slicer, and no bracket at tt wider than 0.39 mV.
 
 The untrimmed offsets are input-referred at the pad: times the equaliser's DC gain (0.851)
@@ -275,7 +282,8 @@ is about. The trip point is the midpoint of the narrowest bracket of levels deci
 (icdqlink.rx.sar_trip), and a bracket wider than 0.5 mV (decisions that disagree over a span)
 is judged at its end farther from the target. Three transients, each split into decks of one
 seed's four slicers (the nominal table's slicers two clock buffers a deck), two ngspice processes
-at a time; every slicer's trim and reference bits are held by ideal sources:
+at a time; every slicer's trim and reference bits are each its own net behind its own 1 kohm
+from an ideal rail (hi or lo), as the lane's code bits are:
 1. Every slicer at its nominal reference and the middle trim code, and the nominal slicers at
    trim codes 0, 2, ..., 14 and 15 (the trim table): 8 decisions from 48 mV by a radix of 1.8,
    so that the steps reach 106 mV either side of the target (the largest untrimmed offset is

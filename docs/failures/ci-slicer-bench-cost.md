@@ -118,7 +118,10 @@ it at all three corners: about 115 of that run's 367 CPU-minutes. A profile (ngs
   3.005 mV); with ideal sources for hi and lo the two splits gave the same 32 figures, and the
   cost of a deck did not change (2,985 against 3,003 iterations). Over the 32 seeds at tt the
   tie-offs of the 73-slicer decks had moved the untrimmed trip points by 0.55 mV on average (up to
-  2.40 mV, below). The collapse of the CI run at 344745e named node lo; that node is gone.
+  2.40 mV, below). The collapse of the CI run at 344745e named node lo. The bits now each have
+  their own net behind their own 1 kohm from the rail of their value (the lane's code bits have
+  the same), so that the IP's inputs see a real source impedance and no slicer's kickback reaches
+  another's bits: the worst figures at tt, ss and ff equal the ideal sources' (docs/receive.md).
 - The operating points (each seed's four DACs, all seeds in one deck, and the nominal DAC at its
   64 codes) met a singular matrix at Newton's start and fell back to gmin stepping: 33 and 37
   CPU-s for the two of all seeds at tt. A .nodeset of every DAC switch at its logic level
