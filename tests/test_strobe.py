@@ -519,20 +519,27 @@ def test_settling_tables_by_corner():
         assert len(table) == 6 and all(1 <= a <= b for a, b in zip(table, mod.SETTLE_PERIODS))
 
 
-@pytest.mark.parametrize("corner, vdd, periods", [("tt", "0.7", 275), ("ff", "0.735", 244), ("nokit", "0.7", 347)])
-def test_the_bench_holds_each_corner_by_its_own_table(tmp_path, corner, vdd, periods):
-    """The bench's own assembly at tt and ff (and at a corner without a table): the deck of codes
-    0 to 63 on that corner's schedule, and the table written in strobe_runs.txt is not reached
-    (the stand-in ngspice fails at once)."""
-    mod = bench()
+def failing_ngspice_env(tmp_path, corner, vdd, vddq):
+    """The sign-off's environment for a run of the bench at `corner`, with a stand-in ngspice on
+    PATH that fails at once (so the decks that the bench wrote are left, and no figure)."""
     stub = tmp_path / "bin" / "ngspice"
     stub.parent.mkdir()
     stub.write_text("#!/bin/sh\necho 'Error: a stand-in failure'\nexit 1\n")
     stub.chmod(0o755)
     env = {k: v for k, v in os.environ.items() if k != "STROBE_PARALLEL"}
     env.update(SIGNOFF_HEADER=str(tmp_path / "h.sp"), SIGNOFF_NETLIST=str(tmp_path / "n.sp"),
-               SIGNOFF_DIR=str(tmp_path / "out"), SIGNOFF_VDD=vdd, SIGNOFF_VDDQ="0.5", SIGNOFF_CORNER=corner,
+               SIGNOFF_DIR=str(tmp_path / "out"), SIGNOFF_VDD=vdd, SIGNOFF_VDDQ=vddq, SIGNOFF_CORNER=corner,
                PATH=f"{stub.parent}:{os.environ['PATH']}")
+    return env
+
+
+@pytest.mark.parametrize("corner, vdd, periods", [("tt", "0.7", 275), ("ff", "0.735", 244), ("nokit", "0.7", 347)])
+def test_the_bench_holds_each_corner_by_its_own_table(tmp_path, corner, vdd, periods):
+    """The bench's own assembly at tt and ff (and at a corner without a table): the deck of codes
+    0 to 63 on that corner's schedule, and the table written in strobe_runs.txt is not reached
+    (the stand-in ngspice fails at once)."""
+    mod = bench()
+    env = failing_ngspice_env(tmp_path, corner, vdd, "0.5")
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "strobe.py")], env=env,
                           capture_output=True, text=True, timeout=60)
     assert done.returncode != 0 and "=" not in done.stdout and "stand-in failure" in done.stderr
@@ -566,14 +573,7 @@ def test_the_bench_writes_one_deck_of_every_code(tmp_path):
     deck of codes 0 to 63 in one transient on the sign-off's schedule and supplies, with KLU, and
     the bench must fail and print no figure. `--sparse` leaves out only the solver's line."""
     mod = bench()
-    stub = tmp_path / "bin" / "ngspice"
-    stub.parent.mkdir()
-    stub.write_text("#!/bin/sh\necho 'Error: a stand-in failure'\nexit 1\n")
-    stub.chmod(0o755)
-    env = {k: v for k, v in os.environ.items() if k != "STROBE_PARALLEL"}
-    env.update(SIGNOFF_HEADER=str(tmp_path / "h.sp"), SIGNOFF_NETLIST=str(tmp_path / "n.sp"),
-               SIGNOFF_DIR=str(tmp_path / "out"), SIGNOFF_VDD="0.665", SIGNOFF_VDDQ="0.475", SIGNOFF_CORNER="ss",
-               PATH=f"{stub.parent}:{os.environ['PATH']}")
+    env = failing_ngspice_env(tmp_path, "ss", "0.665", "0.475")
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "strobe.py")], env=env,
                           capture_output=True, text=True, timeout=60)
     assert done.returncode != 0 and "=" not in done.stdout and "stand-in failure" in done.stderr
