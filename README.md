@@ -59,7 +59,7 @@ parts in `spice/` too. Conventions: `docs/conventions.md`.
 
 ## Results
 
-Release 0.3's receive half, on main at c20950a (2026-12-20). Transistor figures come from the
+Release 0.3's receive half, on main at aaca3fd (2026-12-20). Transistor figures come from the
 schematic (xschem leaves netlisted by `make`, the SPICE levels above them, ngspice 45 with the
 kit's BSIM-CMG cards); nothing is drawn, so nothing comes from a layout. Model figures come from
 the model (block simulations of the schematic at the corner, then peak-distortion analysis);
@@ -69,7 +69,8 @@ PAM-3 symbols) in one transient after a warm-up of 16 symbols, at a largest time
 shows those bits decoded without error and proves no bit error rate.
 
 Where a figure is marked CI it is from the CI run of `bash .ci/run` on a clean clone of main at
-c20950a with the locked limits beside it and an empty HOME (8 cores); figures marked with a
+aaca3fd with the locked limits beside it and an empty HOME (8 cores; every judged figure the
+same as in the run at c20950a but the strobe's least step at ff, 0.9161 against 0.9163 ps); figures marked with a
 branch are from `signoff sim signoff/icdqlink.toml BENCH --corner C` runs made while the parts
 were built (their runs are in docs/receive.md, docs/training.md, docs/model.md and
 docs/lane-timestep.md).
@@ -80,10 +81,10 @@ docs/lane-timestep.md).
 | lane: worst eye at the slicer input (the receive equaliser's output; eye_height, eye_width at ss) | schematic, CI | 40.6 mV x 36.4 ps | **43.9 mV x 31.8 ps** | 37.1 mV x 33.9 ps | at least 40 mV and 25 ps at ss (met); every corner a stretch row (ff 37.1 mV) |
 | lane: model against transistor eye height, eye by eye on the lane's checked symbols (model_agreement) | model and schematic, CI | 12.3 % | 8.3 % | 17.3 % | at most 20 % (the lane's eyes at 2.5 ps are the smaller ones: at 1.25 ps ff's was about 13 %) |
 | lane: smallest margin of any slicer to its sub-eye's edges at the trained codes, lane / model (printed, not judged) | schematic / model, CI | 11.2 ps, 13.9 mV / 14.3 ps, 19.0 mV | 10.0 ps, 17.4 mV / 12.4 ps, 22.4 mV | 10.7 ps, 10.2 mV / 15.0 ps, 17.9 mV | |
-| lane: ngspice CPU seconds per bit simulated (348 bits a run, one ngspice process) | CI | 2.71 | 2.36 | 3.05 | (the project's benchmark) |
+| lane: ngspice CPU seconds per bit simulated (348 bits a run, one ngspice process) | CI | 2.69 | 2.36 | 3.04 | (the project's benchmark) |
 | lane at ss on PRBS15 (seed 0x6ADB, 432 bits checked; `make lane-long`, outside CI) | schematic; equaliser branch (1.25 ps, two segments) | | 0 errors, 43.3 mV x 29.8 ps | | |
 | lane: energy per payload bit (energy) | schematic, CI | 0.159 pJ | 0.131 pJ | 0.191 pJ | at most 0.8 pJ at tt |
-| slicer: residual offset after trim, worst slicer of the worst of seeds 1..32 (slicer_offset) | schematic, CI | 3.87 mV | 4.04 mV | 3.99 mV | at most 12 mV |
+| slicer: residual offset after trim, worst slicer of the worst of seeds 1..32 (slicer_offset) | schematic, CI | 4.01 mV | 4.04 mV | 3.93 mV | at most 12 mV |
 | lane: trims the logic found on the model (middle code at nominal) | logic on the model, CI | 8 8 8 8 | 8 8 8 8 | 8 8 8 8 | |
 | model: timing margin at BER 1e-12 (timing_margin, stretch) | model, CI | -0.166 UI | -0.267 UI | -0.116 UI | at least 0.1 UI (stretch, **unmet**: the slicers' own noise closes both eyes at 1e-12) |
 | model: input-referred noise, the slicers' own devices and the pad (model_noise) | model, CI | 5.26 mV | 6.27 mV | 5.45 mV | stated |
@@ -92,10 +93,10 @@ docs/lane-timestep.md).
 | codes the logic found on the model: references of slicers 0..3; strobe delay; FFE | logic on the model, CI | 14 14 30 31; 26; 1 | 16 16 34 34; 17; 1 | 12 12 26 26; 17; 1 | |
 | driver: output impedance high / middle / low; rlm (nominal) | schematic, CI | 50.4 / 49.7 / 49.0 ohm; 98.5 % | 49.2 / 48.6 / 48.8 ohm; 98.5 % | **56.2** / 51.8 / 48.1 ohm; 95.8 % | 45 to 55 ohm (**zout_high unmet at ff**); at least 95 % |
 | reference DAC: least / greatest step; span; bottom | schematic, CI | 3.90 / 3.97 mV; 98.5 %; 0.0 mV | 3.46 / 3.73 mV; 98.3 %; 0.0 mV | 4.09 / 4.28 mV; 98.5 %; 0.0 mV | 2 to 6 mV; 95 to 101 %; at most 4 mV |
-| strobe: delay range; least / greatest step; duty error (stretch) | schematic, CI | 109.1 ps; 1.48 / 2.05 ps; 2.80 ps | 168.8 ps; 1.01 / **3.38** ps; 5.52 ps | 74.2 ps; **0.92** / 1.26 ps; 1.98 ps | at least 70 ps; 1 to 3 ps (**unmet at ss and ff**) |
+| strobe: delay range; least / greatest step; duty error (stretch) | schematic, CI | 109.1 ps; 1.48 / 2.04 ps; 2.80 ps | 168.8 ps; 1.01 / **3.38** ps; 5.52 ps | 74.2 ps; **0.92** / 1.26 ps; 1.99 ps | at least 70 ps; 1 to 3 ps (**unmet at ss and ff**) |
 | channel: loss at 8 GHz; pulse against the IFFT of S21; far-end crosstalk | channel model, CI | 6.00 dB; 0.11 %; -27.2 dB | | | 5.5 to 6.5 dB; at most 5 %; -35 to -20 dB |
 
-With every wire load doubled (the `*_wire2` rows; schematic, CI run at c20950a): the lane decodes
+With every wire load doubled (the `*_wire2` rows; schematic, CI run at aaca3fd): the lane decodes
 without error at every corner, 0 / 264 bits each; its eye at tt 40.3 mV x 35.4 ps (0.164 pJ a
 bit), at ff 36.0 mV x 34.2 ps, at ss 35.2 mV x 31.2 ps (**eye_height_wire2 unmet**: 40 mV at
 ss; docs/attempts/eye-ss-wire2-1.md). The model's eye there sits 33 % above the lane's at ss
@@ -120,8 +121,12 @@ What this part of the release changed, block by block (each with its notes and r
   eye on the lane's own checked symbols.
 - Training (docs/training.md): at ss the trained delay is the code with the largest margins to
   the slicers' sub-eyes (the lane at the trained code and +-2 codes).
-- The CI's cost (docs/failures/lane-cost.md, docs/failures/ci-slicer-bench-cost.md, docs/model.md
-  "CPU of the model stage", docs/strobe.md): the lane as one transient at 2.5 ps (its time-step
+- The CI's cost (docs/failures/ci-cpu.md, which has where the CPU goes; docs/failures/lane-cost.md,
+  docs/failures/ci-slicer-bench-cost.md, docs/model.md "CPU of the model stage", docs/strobe.md,
+  docs/logic.md "Simulators"): the logic's runs on views in Verilator (the same codes and
+  training traces as Icarus; the reset test stays in Icarus, which sees unknown values), the
+  driver's power transient a design option, the slicer bench in decks of one seed with each code
+  bit on its own 1 kohm; the lane as one transient at 2.5 ps (its time-step
   check in docs/lane-timestep.md) and its model stage without the budget's noise and jitter runs;
   the model stage's block runs shortened (about 420 to 280-350 ngspice s a corner, every figure
   and code within stated tolerances); the slicer bench on the logic's slicer calibration command
@@ -146,7 +151,8 @@ Not met or not built yet, each with its reason: `signoff/pending`. In short: the
 doubled wire load, the driver's high level at ff, the strobe
 line's step evenness at ss and ff, the driver's and the strobe's mismatch runs, the pad bench,
 the logic's OpenROAD flow, the layout fault, the datasheet. The CI's CPU is over its 200
-CPU-minutes and its wall time over the 30 minutes aimed at (below; signoff/pending, ci_cpu). Block notes with
+CPU-minutes (264 at aaca3fd) and its wall time over the 30 minutes aimed at (48.9; below;
+signoff/pending, ci_cpu; docs/failures/ci-cpu.md). Block notes with
 their own runs: docs/channel.md, docs/tx_serializer.md, docs/driver.md, docs/receive.md,
 docs/strobe.md, docs/model.md, docs/logic.md, docs/training.md, docs/lane-timestep.md; design
 failures met on the way: docs/failures/.
@@ -157,7 +163,7 @@ On a fresh machine (the tools below on PATH, Python 3.11 or later, `PDK_ROOT` se
 folder that holds the asap7 kit: there is no default), these two commands do all the set-up:
 
     make lane    # netlists the leaves, runs the lane at tt (LANE_CORNER=ss or ff for another), writes docs/plots/eye_tt.png
-    make test    # the tests of the project's own code (pytest, 725 tests; 8.5 minutes beside the sign-off in the CI run at c20950a, mostly the logic's Icarus runs)
+    make test    # the tests of the project's own code (pytest, 750 tests; 3.7 minutes beside the sign-off in the CI run at aaca3fd)
 
 `make lane` takes about 15 to 20 minutes at one corner: the model stage (its block runs, at most
 three ngspice processes, and the logic's training in Verilator, under a second), then the
@@ -188,11 +194,13 @@ the tests beside the sign-off, one sign-off job a core):
 | cc540af | one a core, tests beside | over 80 min | over 200 CPU-min (not yet totalled) | this release's receive half: the slicer bench (three corners, two ngspice each) and four faults, the slicer's trim fault among them (taken out of the sign-off after this run: its rerun at ss was still in the logic's trainings at about 80 minutes); about twice as many ngspice processes as cores for the first hour; the sign-off's spec check took 61.5 min (OPEN, 37 of 54), the tests 8.7 min beside it (675 passed); the strobe receiver's fault crashed the model stage (fixed after the run: caught at tt, idle_exit 104); the run was stopped in its faults, so it printed no verdict or CPU total (docs/failures/ci-slicer-bench-cost.md) |
 | 344745e | one a core, tests beside | stopped at about 58 min | not totalled | this release's cost cuts (the lanes as one transient at 2.5 ps, the model stage, the slicer and strobe benches); the spec check ERROR, 36 of 54 in 2,343 s: the slicer bench's third transient at ff collapsed at 2.5 ps, and the sign-off takes no figure from a run that reports it; three of four faults caught in 801 s, the slicer's still running when the run was stopped |
 | c20950a | one a core, tests beside | **68.1 min** | **367.1 CPU-min** (over the 200 allowed) | the slicer bench at 2 ps; exit 0, SIGNOFF OPEN; spec OPEN, 37 of 54 in 2,460 s; faults 4 of 4 caught in 1,613 s (the slicer fault's reruns at three corners most of it); 725 tests passed beside it in 8.5 minutes; the doubled-load lanes started about 25 minutes in and ended about 40 minutes in (signoff/pending, ci_cpu) |
+| aaca3fd | one a core, tests beside | **48.9 min** | **264.0 CPU-min** (over the 200 allowed) | the logic in Verilator, the model stage's second pass, the slicer bench in decks of one seed, the strobe bench's holds by corner, no driver power transient; exit 0, SIGNOFF OPEN; spec OPEN, 37 of 54 in 1,954 s; faults 4 of 4 caught in 902 s; 750 tests passed beside it in 3.7 minutes; the doubled-load lanes started 12 to 16 minutes in and ended 29 to 33 minutes in (docs/failures/ci-cpu.md; signoff/pending, ci_cpu) |
 
-The earlier runs are in docs/failures/ci-lanes-queued-late.md. In the run at c20950a the six lanes
-took 751 to 1,063 ngspice CPU-seconds each (2.2 to 3.1 s a bit simulated, one process each,
-with some ten processes on the eight cores for the sign-off's first 25 minutes); what one of them
-costs grows with what else runs on the machine.
+The earlier runs are in docs/failures/ci-lanes-queued-late.md. In the run at aaca3fd the six lanes
+took 783 to 1,058 ngspice CPU-seconds each (2.25 to 3.04 s a bit simulated, one process each):
+about 110 of its 264 CPU-minutes with their model stages, the slicer bench and its fault's reruns
+about 75, the model bench and its two faults' reruns about 47, the strobe bench about 23.5
+(docs/failures/ci-cpu.md).
 
 ## Sign-off
 
