@@ -244,7 +244,7 @@ much (with the bits on their own sources a trip point no longer depends on the s
 share its deck: docs/failures/ci-slicer-bench-cost.md).
 
 Each bit's own 1 kohm (benches/slicer.py, BIT_R; the runs above held the bits on ideal sources):
-`signoff sim signoff/icdqlink.toml slicer --corner C --out /work/runs/int/slicer_C`, 2026-12-20,
+`signoff sim signoff/icdqlink.toml slicer --corner C --out build/signoff/slicer_C`, 2026-12-20,
 schematic, gave the same worst figures, 4.011 / 4.038 / 3.928 mV at tt / ss / ff; seed by seed
 1, 5 and 9 of the 32 figures moved (by up to 0.21, 2.99 and 3.49 mV: other codes from the
 search where a trip point sat near a code's edge), at 11.9, 12.3 and 12.3 ngspice CPU-minutes.

@@ -316,7 +316,7 @@ The bench in one run costs 444 to 530 ngspice CPU-seconds a corner in the runs a
 ff 579.0 s). The aim was a third of it at the same figures. What was measured, in order:
 
 **The profile.** strobe.log (`rusage all`) of the sign-off run at tt (`signoff sim
-signoff/icdqlink.toml strobe --corner tt --out /work/runs/strobe2/after_tt`, this bench with
+signoff/icdqlink.toml strobe --corner tt --out build/signoff/after_tt`, this bench with
 `.save` and the holds of ss, below): 43,383 time points, every one accepted, the step at its
 1 ps cap but for a few points at the sources' corners; 141,251 Newton iterations (3.26 a point);
 of the transient's time by ngspice's own timers, the device load (the BSIM-CMG FinFETs, at every
@@ -334,7 +334,7 @@ them):
 | lever | run | work | delays | taken |
 |---|---|---|---|---|
 | a step set by the truncation error under a 4 ps cap | `.tran 1p STOP 0 4p` with ngspice's trtol and chgtol, chgtol 1e-16 or 1e-17, trtol 1 with chgtol 1e-18 | 0.50 to 3.16 times the iterations (mean step 2.97 to 0.41 ps) | 2.7 to 16 ps off but with the tightest, which came within 0.09 ps of the 0.5 ps step at 3.2 times the iterations | no (docs/failures/strobe-lte-step.md) |
-| Newton tolerances `reltol=1e-2 vntol=1e-4` (from 5e-3 and 1e-5) | the eight codes; then `signoff sim` at ff with ff's holds (`--out /work/runs/strobe2/tol_ff`, against `sched_ff`, below) | 0.945 of the iterations; at ff 0.907 | within 0.006 ps, steps within 0.006 ps; at ff every code within 0.095 ps (code 16), every step within 0.056 ps, the greatest step +0.017 ps, the range +0.086 ps | no: the delays move by more than the 0.01 ps held to |
+| Newton tolerances `reltol=1e-2 vntol=1e-4` (from 5e-3 and 1e-5) | the eight codes; then `signoff sim` at ff with ff's holds (`--out build/signoff/tol_ff`, against `sched_ff`, below) | 0.945 of the iterations; at ff 0.907 | within 0.006 ps, steps within 0.006 ps; at ff every code within 0.095 ps (code 16), every step within 0.056 ps, the greatest step +0.017 ps, the range +0.086 ps | no: the delays move by more than the 0.01 ps held to |
 | `.options bypass=1` | the eight codes | the same iterations | the same to 0.0001 ps | no: no change |
 | `.save` of the six vectors that the bench reads | the eight codes; then the sign-off runs at tt and ss | the same iterations and time points | every code's delay the same (to the 0.001 ps of strobe_delays.txt) at tt and ss, every figure the same | yes: the rest of the transient's time 3.0 to 3.3 % from 6.3 to 6.7 %; ngspice's size 28 MB from 651 MB |
 | a shorter warm-up | code 0's delay over periods w and w + 1 against 32 and 33, in the waveforms of the sign-off runs of The bench in one run, above (SETTLE_PERIODS at every corner) | 28 periods: 4 fewer (1.2 to 1.6 %) | 28: +0.0008 ps at tt, +0.0006 ps at ff; 24: +0.0007 and +0.0047 ps; at ss 28 periods drift by 0.015 ps (docs/failures/strobe-bench-warmup.md) | no: 32 at every corner |
@@ -393,7 +393,7 @@ any corner without a table of its own, keeps SETTLE_PERIODS. The sign-off runs o
 0.70 of the 347 that ss keeps.
 
 **Before and after.** `signoff sim signoff/icdqlink.toml strobe --corner C --out
-/work/runs/strobe2/NAME`, one ngspice process, 2026-12-20 (13:41 to 14:14 UTC),
+build/signoff/NAME`, one ngspice process, 2026-12-20 (13:41 to 14:14 UTC),
 from the schematic, on the machine shared with other work (loads of 5 to 8 on its 8 threads):
 `after_tt`, the bench with `.save` before the tables by corner (its deck is the one that
 `--settle-periods 2,3,5,5,5,5` writes at tt now); `after_ss`, `sched_tt` and `sched_ff`, the
@@ -447,7 +447,7 @@ iterations, not measured), where the aim was about 200 a corner.
 **The time step, checked on the holds by corner.** Design runs `--max-step 0.5e-12` (minbreak
 0.5 ps) at tt and ff on SIGNOFF_HEADER, SIGNOFF_NETLIST and the start-up file of the sign-off
 runs `sched_tt` and `sched_ff` (SIGNOFF_CORNER tt and ff, so on their tables; one ngspice
-process each, 2026-12-20, from the schematic; /work/runs/strobe2/half_tt and half_ff) against
+process each, 2026-12-20, from the schematic; build/signoff/half_tt and half_ff) against
 those runs at 1 ps. At ss the bench's deck solves as it did (the same delays, byte for byte, at
 every code), so the check at ss of The bench in one run, above, is that of this bench. Figures
 from strobe_delays.txt, to 0.001 ps; margin is the distance from the specification's limit at

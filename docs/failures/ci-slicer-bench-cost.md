@@ -134,7 +134,7 @@ it at all three corners: about 115 of that run's 367 CPU-minutes. A profile (ngs
   run, likely its DAC's output (50 fF, about 1 ns) still taking up the slicer's kickback from the
   settled level that the deck's .ic gives it (not measured further).
 
-**Result** (`signoff sim signoff/icdqlink.toml slicer --corner C --out /work/runs/slicer2/...`,
+**Result** (`signoff sim signoff/icdqlink.toml slicer --corner C --out build/signoff/...`,
 schematic, 2026-12-20, this machine with other work on it, load average 5 to 7 on 8 cores; the
 bench before is main at 8405dca, run folder base_tt, run just after new_tt):
 
