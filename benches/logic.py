@@ -48,12 +48,12 @@ VIEWS = [ROOT / "tests" / "cases" / f"analog_view_{c}.txt" for c in ("ss", "tt",
         [ROOT / "tests" / "cases" / f"model_view_train_{c}.txt" for c in ("ss", "tt", "ff")] + \
         [ROOT / "tests" / "cases" / "analog_view_trim.txt"]
 # the views of each process, by number: each a hand-written view beside one of the model's; p0,
-# which also runs the reset from power-up, the register test and view 0's own ZQ tests, has the
-# model's shortest training (tt); the trim case goes with the fast views
+# which also runs view 0's own ZQ tests, has the model's shortest training (tt); the trim case
+# goes with the fast views (the reset from power-up and the register test are the Icarus run's)
 GROUPS = ((0, 4), (1, 3), (2, 5, 6))
 PROCESSES = 3             # processes at once (the three on views, then the reset run)
 RESET_LABEL = "reset (Icarus)"
-TB_FILES = ("tb/lane_env.sv", "tb/logic_tb.sv")
+TB_FILES = logicsim.LOGIC_TB_FILES   # the logic bench's top, with the channel and slicer models
 TIMEOUT_S = 1800          # a backstop only: the bench bounds itself by count of word clocks
 _ROW = re.compile(r"^([a-z_0-9]+) = (-?[0-9]+(?:\.[0-9]+)?)$")
 _INT = re.compile(r"^-?[0-9]+$")

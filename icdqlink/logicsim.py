@@ -49,6 +49,7 @@ from icdqlink.spice import SpiceError
 ROOT = Path(__file__).resolve().parent.parent
 MODES = ("zq", "train", "slicer")
 TB_FILES = ("tb/lane_env.sv", "tb/train_tb.sv")
+LOGIC_TB_FILES = ("tb/lane_env.sv", "tb/logic_tb.sv")     # the logic bench's top (benches/logic.py)
 IMAGE = "Vtrain_tb"
 # a bound on the run by wall time, far above its length (under a second in Verilator on the
 # model's views; 40 to 70 s in Icarus): the run's own bound is by count of word clocks (the
@@ -166,17 +167,20 @@ def built_image(root=ROOT, tb_files=TB_FILES):
 
 
 def compile_tb(folder, root=ROOT, tb_files=TB_FILES, image_name=IMAGE):
-    """The bench's Verilator image (built_image) as folder/image_name, a hard link (a copy
-    across file systems), unless that is there already."""
+    """The bench's Verilator image (built_image, of the sources as they are now) as
+    folder/image_name, a hard link (a copy across file systems); an image left there from other
+    sources is replaced."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / image_name
-    if not image.is_file():
-        built = built_image(root, tb_files)
-        try:
-            os.link(built, image)
-        except OSError:
-            shutil.copy2(built, image)
+    built = built_image(root, tb_files)
+    if image.is_file() and (os.path.samefile(image, built) or image.read_bytes() == built.read_bytes()):
+        return image
+    image.unlink(missing_ok=True)
+    try:
+        os.link(built, image)
+    except OSError:
+        shutil.copy2(built, image)
     return image
 
 
@@ -315,7 +319,7 @@ def main(argv):
         print("usage: python3 -m icdqlink.logicsim", file=sys.stderr)
         return 2
     try:
-        for tb in (TB_FILES, ("tb/lane_env.sv", "tb/logic_tb.sv")):
+        for tb in (TB_FILES, LOGIC_TB_FILES):
             print(built_image(ROOT, tb).relative_to(ROOT))
     except SpiceError as error:
         print(f"logicsim: {error}", file=sys.stderr)

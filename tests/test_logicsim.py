@@ -230,6 +230,10 @@ def test_a_build_is_made_once_and_made_again_for_changed_sources(tmp_path):
     _tiny_root(tmp_path, "initial begin $display(\"tiny = 4\"); $finish; end")
     again = logicsim.built_image(tmp_path, tb)
     assert again != image and "tiny = 4" in logicsim.run_tool([str(again)], tmp_path, "tiny", 60)
+    # the run folder's image of the old sources is replaced by the new build, not reused
+    relinked = logicsim.compile_tb(tmp_path / "run", tmp_path, tb, "Vtiny_tb")
+    assert relinked.stat().st_ino == again.stat().st_ino
+    assert "tiny = 4" in logicsim.run_tool([str(relinked)], tmp_path, "tiny", 60)
 
 
 def test_a_build_that_cannot_run_fails(tmp_path, monkeypatch):

@@ -295,12 +295,14 @@ model (the view's settle_word_clocks, which the logic does not use).
 ## The logic bench
 
 `python3 benches/logic.py` (the sign-off's bench `logic`; `make logic` runs
-`signoff sim signoff/icdqlink.toml logic --corner tt`) compiles rtl/ with tb/lane_env.sv and
-tb/logic_tb.sv in Icarus (iverilog -g2012) once, and runs that image on the seven views (0 to 2
+`signoff sim signoff/icdqlink.toml logic --corner tt`) takes the Verilator image of rtl/ with
+tb/lane_env.sv and tb/logic_tb.sv (built once, "Simulators" above; in Icarus, iverilog -g2012,
+until 2026-12-20, and the runs recorded below before that date are Icarus's), and runs it on the seven views (0 to 2
 the hand-written ss, tt, ff; 3 to 5 the model's ss, tt, ff; 6 the trim case,
 tests/cases/analog_view_trim.txt from tb/make_views.py: the hand-written tt view with offsets
 of +75, -70, +60 and -65 mV, two of them beyond what the references alone can reach, and a trim
-table of every slicer) as three vvp processes at once (view 6 in p2),
+table of every slicer) as three processes at once (view 6 in p2; the reset from power-up and
+the register test in a fourth, in Icarus, +reset_only),
 each in its own subfolder of the run folder (p0, p1, p2) with its own log (logic_tb.log) and
 training trace (logic_trace.txt: view number and corner, kind (delay, ref, scan), code, the 32
 slicers' fail flags, the delay code):
