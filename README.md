@@ -195,6 +195,7 @@ the tests beside the sign-off, one sign-off job a core):
 | 344745e | one a core, tests beside | stopped at about 58 min | not totalled | this release's cost cuts (the lanes as one transient at 2.5 ps, the model stage, the slicer and strobe benches); the spec check ERROR, 36 of 54 in 2,343 s: the slicer bench's third transient at ff collapsed at 2.5 ps, and the sign-off takes no figure from a run that reports it; three of four faults caught in 801 s, the slicer's still running when the run was stopped |
 | c20950a | one a core, tests beside | **68.1 min** | **367.1 CPU-min** (over the 200 allowed) | the slicer bench at 2 ps; exit 0, SIGNOFF OPEN; spec OPEN, 37 of 54 in 2,460 s; faults 4 of 4 caught in 1,613 s (the slicer fault's reruns at three corners most of it); 725 tests passed beside it in 8.5 minutes; the doubled-load lanes started about 25 minutes in and ended about 40 minutes in (signoff/pending, ci_cpu) |
 | aaca3fd | one a core, tests beside | **48.9 min** | **264.0 CPU-min** (over the 200 allowed) | the logic in Verilator, the model stage's second pass, the slicer bench in decks of one seed, the strobe bench's holds by corner, no driver power transient; exit 0, SIGNOFF OPEN; spec OPEN, 37 of 54 in 1,954 s; faults 4 of 4 caught in 902 s; 750 tests passed beside it in 3.7 minutes; the doubled-load lanes started 12 to 16 minutes in and ended 29 to 33 minutes in (docs/failures/ci-cpu.md; signoff/pending, ci_cpu) |
+| 8c471ff | one a core, tests beside | **53.0 min** | **274.5 CPU-min** (over the 200 allowed) | aaca3fd and a test helper, a run folder's logic image replaced when its sources change, docs; exit 0, SIGNOFF OPEN; spec OPEN, 37 of 54 in 2,134 s; faults 4 of 4 caught in 962 s; 750 tests passed beside it in 4.1 minutes; every judged figure the same as at aaca3fd; the lanes' transients took 853 to 1,097 ngspice CPU-s (783 to 1,058 at aaca3fd): the same work, a different load on the machine |
 
 The earlier runs are in docs/failures/ci-lanes-queued-late.md. In the run at aaca3fd the six lanes
 took 783 to 1,058 ngspice CPU-seconds each (2.25 to 3.04 s a bit simulated, one process each):

@@ -7,9 +7,11 @@ cores, ../shared beside it read-only:
 |---|---|---|---|---|
 | c20950a | 68.1 min | 367.1 CPU-min | 2,460 s; 1,613 s | 725 passed, 8.5 min |
 | aaca3fd | 48.9 min | 264.0 CPU-min | 1,954 s; 902 s | 750 passed, 3.7 min |
+| 8c471ff | 53.0 min | 274.5 CPU-min | 2,134 s; 962 s | 750 passed, 4.1 min |
 
 Both exit 0 with SIGNOFF OPEN (37 of 54 rows, every failing row pending) and the four faults
-caught; every judged figure of aaca3fd equals c20950a's to the printed digits except strobe_step_min
+caught (8c471ff changes no bench's work: its lanes took 853 to 1,097 ngspice CPU-s against 783 to
+1,058, the machine's load from run to run); every judged figure of aaca3fd and 8c471ff equals c20950a's to the printed digits except strobe_step_min
 at ff (0.9161 against 0.9163 ps, the bench on ff's own settling holds). Both are over the 200
 CPU-minutes that CI may use (a later machine may have two cores: 264 CPU-minutes there would be
 over two hours) and the 30 minutes it aims at.
