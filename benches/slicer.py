@@ -40,7 +40,7 @@ recover from a decision taken on a level that had not settled. The trip point is
 of the narrowest bracket of levels decided 0 and 1 (icdqlink.rx.sar_trip), which must be 0.5 mV
 wide or less after trim (the specification's 0.5 mV or finer; a wider one is judged at its far
 end, said on stderr). One transient measures every slicer it holds; each ends once its last
-odd-phase decision is read. The largest step is MAX_STEP (2 ps: at 2.5 ps the third transient
+decision is read (the odd phase's where it holds an odd-phase slicer). The largest step is MAX_STEP (2 ps: at 2.5 ps the third transient
 collapsed its step at ff in the CI run of main at 344745e, and the sign-off takes no figure from
 a run that reports a collapse); a transient whose step collapses ("Timestep too small") is run
 once more at half of it, and a second collapse fails the bench. Every step is that largest step
@@ -137,9 +137,15 @@ def decision_cycles(first=FIRST_STEP, last=LAST_STEP):
     return [SETTLE_CYCLES - 1 + k for k in range(len(schedule(first, last)))]
 
 
-def run_length(first=FIRST_STEP, last=LAST_STEP):
-    """The transient's stop time: the last odd-phase decision's read, and 10 ps."""
-    return T0 + decision_cycles(first, last)[-1] * PERIOD + PERIOD / 2 + READ + 10e-12
+def last_read(first=FIRST_STEP, last=LAST_STEP, odd=True):
+    """The time at which the last decision is read: the odd phase's, half a cycle after the even
+    phase's, where the transient holds an odd-phase slicer (odd), else the even phase's."""
+    return T0 + decision_cycles(first, last)[-1] * PERIOD + (PERIOD / 2 if odd else 0.0) + READ
+
+
+def run_length(first=FIRST_STEP, last=LAST_STEP, odd=True):
+    """The transient's stop time: the last decision's read (last_read), and 10 ps."""
+    return last_read(first, last, odd) + 10e-12
 
 
 class SeedCells:
@@ -236,6 +242,7 @@ class Bench:
         self.trim_bits = trim_width(ctx.netlist_text)
         self.dac_nodes = dac_switch_nodes(ctx.netlist_text)
         self.targets = targets(ctx.vddq)
+        self.kick = {}              # {slicer j: V}: its DAC's drop under its kickback (kickback)
         self.cpu = 0.0
 
     # ---------------------------------------------------------------- decks
@@ -282,7 +289,7 @@ class Bench:
         lines += [".endc", ".end"]
         return "\n".join(lines) + "\n"
 
-    def tran_deck(self, units, name, first, last, max_step=None):
+    def tran_deck(self, units, name, first, last, max_step=None, tstop=None):
         """One transient: every unit's slicer on its own successive-approximation source. The
         steps' rates are behavioural functions of time, which set no breakpoints (each source
         corner restarts the integration at a small step: a pwl source of the rates set 16 a
@@ -291,7 +298,7 @@ class Bench:
         vdd = self.ctx.vdd
         sched = schedule(first, last)
         cycles = decision_cycles(first, last)
-        tstop = run_length(first, last)
+        tstop = run_length(first, last, any(PHASE[u.j] for u in units)) if tstop is None else tstop
         lines = self._head("trip points on successive-approximation sources")
         for s in sorted({u.seed for u in units}):
             lines.append(self.seed_text[s])
@@ -335,8 +342,8 @@ class Bench:
                           f"xf{k} q{k} {shift} f{k} vdd 0 {ff}", f"cwf{k} f{k} 0 {{cwire*cscale}}",
                           f".ic v(l{k})={u.start:.7f} v(ps{k})={u.start:.7f} v(pad{k})={u.start:.7f} v(in{k})={u.start * self.gain:.7f} "
                           f"v(e{k})={u.start * self.gain:.7f} "
-                          f"v(vr{k})={self.dac_at(u):.7f}"]
-        probes = " ".join(f"v(e{k}) v(q{k})" for k in range(len(units)))
+                          f"v(vr{k})={self.dac_at(u) - self.kick.get(u.j, 0.0):.7f}"]
+        probes = " ".join(f"v(e{k}) v(q{k}) v(vr{k})" for k in range(len(units)))
         step = MAX_STEP if max_step is None else max_step
         lines += self.ties()
         lines += [f".options minbreak={step / 2:.3e}", f".tran {OUT_STEP:.3e} {tstop:.5e} 0 {step:.3e} uic", ".control", "run",
@@ -445,6 +452,35 @@ class Bench:
             raise spice.SpiceError(f"the operating point's log has no {e.args[0]}")
         self.refs_op = refs
 
+    def kickback(self, refs, positions=(0, 1, 2, 3), name="slicer_kick"):
+        """The drop of each slicer position's DAC output below its operating point under its
+        slicer's kickback, in the steady state, just before the slicer's evaluating edge:
+        self.kick = {j: V}, which every later transient takes off its DACs' starting levels (.ic),
+        so that a DAC (its 20 kohm and 50 fF settle in about 1 ns) starts where it stands while
+        its slicer runs, not at its operating point, from which it drifted through a whole run
+        (by 3.1 mV at the slicer, 3.6 mV at the pad, over ten cycles at ff in the nominal deck)
+        and the decisions of a run's start and end disagreed about its trip point. From one short
+        transient of the nominal slicers (seed 0) at refs[j], one on each position j, on one
+        clock buffer, their inputs held at their targets: at the second evaluating edge of each
+        one's phase, 1 ps before it, the DAC output's steady level (icdqlink.rx.steady_level:
+        its level less its mean over the period centred there less its operating point)."""
+        mid = 2 ** self.trim_bits // 2
+        units = [Unit(0, j, mid, refs[j], self.targets[j], self.targets[j], 1) for j in positions]
+        self.kick = {}
+        tstop = T0 + 2 * PERIOD + 10e-12
+        deck, _ = self.tran_deck(units, name, FIRST_STEP, FIRST_STEP, tstop=tstop)
+        self._run(deck, name)
+        data = spice.read_wrdata(self.ctx.folder / f"{name}.sar.txt", [f"v(vr{k})" for k in range(len(units))])
+        kick = {}
+        for k, u in enumerate(units):
+            at = T0 + PERIOD + PHASE[u.j] * PERIOD / 2 - 1e-12
+            v_op = self.dac_at(u)
+            kick[u.j] = v_op - rx.steady_level(data["time"], data[f"v(vr{k})"], at, PERIOD, v_op)
+        self.kick = kick
+        print("slicer bench: each DAC's drop under its slicer's kickback (mV): " +
+              " ".join(f"slicer {j}: {1e3 * v:.2f}" for j, v in sorted(kick.items())), file=sys.stderr)
+        return kick
+
     def dac_at(self, unit):
         """The settled DAC level of a unit: from the operating point where it was taken at that
         code, else the nominal R-2R level shifted by the seed's measured level at its first code."""
@@ -471,7 +507,7 @@ class Bench:
         t = data["time"]
         trips = []
         cycles = decision_cycles(first, last)
-        if t[-1] < T0 + cycles[-1] * PERIOD + PERIOD / 2 + READ:
+        if t[-1] < last_read(first, last, any(PHASE[u.j] for u in units)):
             raise spice.SpiceError(f"{name}: the run ends before the last decision")
         for k, u in enumerate(units):
             edge0 = T0 + PHASE[u.j] * PERIOD / 2

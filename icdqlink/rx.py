@@ -286,6 +286,66 @@ def far_edge(trip, width, target):
     return float(trip + width / 2 if trip >= target else trip - width / 2)
 
 
+
+def steady_level(time, v, at, period, v_mean):
+    """The level that a slowly settling node would have at instant `at` in its periodic steady
+    state: v(at) less the node's slow departure from that state, (its mean over the period
+    centred on `at`) - v_mean, where v_mean is its mean in the steady state. For a reference
+    DAC's output under its slicer's kickback v_mean is the DAC's operating point (no DC current
+    flows into the slicer's gate, so over a period its output averages its operating point); a
+    departure that is linear over the period cancels, one that curves leaves an error of about
+    (period / its time constant)^2 / 24 of it. A waveform that is garbled, not increasing in
+    time, or does not cover the period, or a period or v_mean that is not a positive or finite
+    number, raises ValueError."""
+    t = _finite(time, "time")
+    y = _finite(v, "node voltage")
+    if len(t) != len(y) or len(t) < 2 or np.any(np.diff(t) <= 0):
+        raise ValueError("waveform: time and voltage differ in length or time does not increase")
+    for name, x in (("at", at), ("period", period), ("v_mean", v_mean)):
+        if not isinstance(x, (int, float, np.floating)) or not math.isfinite(x):
+            raise ValueError(f"{name} {x!r} is not a finite number")
+    if not period > 0:
+        raise ValueError(f"period {period!r} is not positive")
+    a, b = at - period / 2, at + period / 2
+    if a < t[0] or b > t[-1]:
+        raise ValueError(f"the period around {at:g} s is not inside the waveform ({t[0]:g} to {t[-1]:g} s)")
+    inside = (t > a) & (t < b)
+    tt = np.concatenate(([a], t[inside], [b]))
+    yy = np.interp(tt, t, y)
+    mean = float(np.sum((yy[1:] + yy[:-1]) / 2 * np.diff(tt)) / period)
+    return float(np.interp(at, t, y)) - (mean - v_mean)
+
+
+def trim_step_min_mv(trips_v, widths_v=None, tol=0.5e-3):
+    """The least step of a slicer's own trim in the direction that it moves (the specification's
+    bench slicer_trim, step_min_mv): from the trip points T(0)..T(n-1) at the pad (V, in code
+    order), the least of (T(k+1) - T(k)) x sign(T(n-1) - T(0)) over k, in mV, negative where the
+    trim is not monotonic (and 0 for a trim that does not move). Returns (value in mV, k), k the
+    code below the least step (the first on a tie).
+
+    widths_v, where given, holds each trip point's bracket (sar_trip's width): a bracket of tol
+    or less is the trip point as found (at its midpoint); a wider one (decisions that disagree
+    over a span) enters each of its steps at its end nearer the neighbouring code, so that the
+    figure is the least step the brackets allow, a bound from below. Fewer than two codes, a
+    trip point or width that is not finite (an infinite width: a trip point beyond the levels
+    tried), a negative width or unequal lengths raise ValueError."""
+    t = _finite(trips_v, "trip points")
+    if len(t) < 2:
+        raise ValueError(f"a trim table needs at least two codes, not {len(t)}")
+    if widths_v is None:
+        w = np.zeros(len(t))
+    else:
+        w = _finite(widths_v, "bracket widths")
+        if len(w) != len(t) or np.any(w < 0):
+            raise ValueError("bracket widths: not one non-negative width a trip point")
+    if not (isinstance(tol, (int, float)) and math.isfinite(tol) and tol >= 0):
+        raise ValueError(f"tol {tol!r} is not a non-negative number")
+    wide = np.where(w > tol, w, 0.0)
+    direction = float(np.sign(t[-1] - t[0]))
+    steps = [1e3 * (direction * (t[k + 1] - t[k]) - (wide[k] + wide[k + 1]) / 2) for k in range(len(t) - 1)]
+    return worst.lowest(steps)
+
+
 EYE_HALF_V = 16e-3        # the slicer bench view's eyes: half their height at the pad
 
 
