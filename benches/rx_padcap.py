@@ -72,22 +72,21 @@ def res_ohm(log):
     return -1.0 / float(m.group(1)) - 1.0
 
 
+def measure():
+    ctx = rxdeck.Context("rx_padcap")
+    out = {}
+    for term_on in (False, True):
+        logs = [ctx.run(deck(ctx, hi, term_on), f"padcap_{int(term_on)}{int(hi)}") for hi in (False, True)]
+        out[term_on] = max(cap_ff(log) for log in logs)
+        if term_on:
+            resistance = res_ohm(logs[0])
+    term_only = cap_ff(ctx.run(deck(ctx, False, False, slicers=False), "padcap_term"))
+    return [("pad_cap_off_ff", out[False], ".3f"), ("pad_cap_on_ff", out[True], ".3f"),
+            ("slicers_cap_ff", out[False] - term_only, ".3f"), ("term_res_ohm", resistance, ".2f")]
+
+
 def main():
-    try:
-        ctx = rxdeck.Context("rx_padcap")
-        out = {}
-        for term_on in (False, True):
-            logs = [ctx.run(deck(ctx, hi, term_on), f"padcap_{int(term_on)}{int(hi)}") for hi in (False, True)]
-            out[term_on] = max(cap_ff(log) for log in logs)
-            if term_on:
-                resistance = res_ohm(logs[0])
-        term_only = cap_ff(ctx.run(deck(ctx, False, False, slicers=False), "padcap_term"))
-    except (spice.SpiceError, ValueError, OSError) as e:
-        rxdeck.fail(str(e))
-    print(f"pad_cap_off_ff = {out[False]:.3f}")
-    print(f"pad_cap_on_ff = {out[True]:.3f}")
-    print(f"slicers_cap_ff = {out[False] - term_only:.3f}")
-    print(f"term_res_ohm = {resistance:.2f}")
+    rxdeck.report(measure)
 
 
 if __name__ == "__main__":

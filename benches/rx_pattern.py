@@ -9,12 +9,12 @@ Symbols: 96 of a fixed-seed random PAM-3 pattern (numpy seed 7), 62.5 ps each, c
 sampling instants. Clocks from bench sources behind 50 ohm with 10 ps edges: ck8 and ck8_b at
 8 GHz, ck4 and ck2 rising --ck2-delay ps (default 40; in the lanes the strobe path gives 35 to 87) after
 ck8's rising edge. DAC codes nearest VDDQ/8 and 3 VDDQ/8 at the slicers' input (16 and 48 times
-the receive equaliser's DC gain, read from its netlist: rxdeck.ctle_dc_gain; no trim), each bit
-through 1 kohm. The run starts from rest (uic) with the DAC outputs set to their nominal level.
-Words are read midway between two rises of dq_rx's word clock (ck2i, a probe inside it: the
-outputs change one clock-to-q after each rise). Checks the decoded words against the pattern
-at the best latency and prints
-symbols_checked, symbol_errors, latency_symbols, power_vdd_uw, power_vddq_uw.
+the receive equaliser's DC gain, read from its netlist: rxdeck.ctle_dc_gain), each bit through
+1 kohm; every slicer's own trim at its middle code (untrimmed), each bit through 1 kohm. The
+run starts from rest (uic) with the DAC outputs set to their nominal level. Words are read
+midway between two rises of dq_rx's word clock (ck2i, a probe inside it: the outputs change one
+clock-to-q after each rise). Checks the decoded words against the pattern at the best latency
+and prints symbols_checked, symbol_errors, latency_symbols, power_vdd_uw, power_vddq_uw.
 
 Hand-offs (icdqlink.rx.handoff_margins: vdd/2 crossings of data and clock from the end of the
 warm-up on, the least set-up and hold over every sampling edge, before the flip-flop's own
@@ -82,6 +82,14 @@ def deck(ctx, symbols, ck2_delay, tstop, max_step=0.5e-12):
         refs += nets
     terms = [f"term{k}" for k in range(5, -1, -1)]
     lines += [f"r{t} {t} vdd 1k" for t in terms]
+    # every slicer's own trim at its middle code (untrimmed), each bit through 1 kohm
+    width = rxdeck.trim_width(ctx.cells())
+    trims = []
+    for j in range(4):
+        for i, b in enumerate(rx.code_bits(2 ** width // 2, width) if width else []):
+            net = f"trim{j}_{width - 1 - i}"
+            lines.append(f"r{net} {net} {'vdd' if b else '0'} 1k")
+            trims.append(net)
     # symbol k occupies [T0 + 10p - UI/2 + k UI, ...): the even phase samples near T0 + 10p
     pwl, t = [f"0 0"], T0 + 10e-12 - UI / 2 - 6e-12
     for k, level in enumerate(symbols):
@@ -91,8 +99,7 @@ def deck(ctx, symbols, ck2_delay, tstop, max_step=0.5e-12):
     lines.append(f"vpad sp 0 pwl({' '.join(pwl)})")
     lines += ["rpad sp pad 50", "xesd pad 0 pad_esd"]
     qs = [f"q{k}" for k in range(15, -1, -1)]
-    lines.append("xrx pad ck8 ck8_b ck4 ck2 " + " ".join(refs) + " " + " ".join(terms) + " " +
-                 " ".join(qs) + " vdd vddq 0 dq_rx")
+    lines.append("xrx pad ck8 ck8_b ck4 ck2 " + " ".join(refs + terms + trims + qs) + " vdd vddq 0 dq_rx")
     lines += [f"cw_{q} {q} 0 {{cwire*cscale}}" for q in qs]
     for j, code in enumerate(codes):
         lines.append(f".ic v(xrx.vr{j})={code * vq / 128:.5f}")
@@ -111,59 +118,57 @@ def main():
     parser.add_argument("--ck2-delay", type=float, default=40.0)
     parser.add_argument("--max-step", type=float, default=0.5e-12, help="the largest time step (s; default 0.5e-12)")
     args = parser.parse_args()
-    try:
-        if not (np.isfinite(args.max_step) and 0 < args.max_step <= 1e-12):
-            raise spice.SpiceError("--max-step must lie in (0, 1e-12] s")
-        ctx = rxdeck.Context("rx_pattern")
-        if not ctx.signoff:        # one folder for each design run's settings, so that runs can go side by side
-            if args.ck2_delay != 40.0:
-                ctx.folder = ctx.folder.with_name(f"{ctx.folder.name}_ck2_{args.ck2_delay:g}")
-            if args.max_step != 0.5e-12:
-                ctx.folder = ctx.folder.with_name(f"{ctx.folder.name}_step_{args.max_step:g}")
-        print(f"rx_pattern: corner {ctx.corner}, cwire {ctx.cwire:g} F, ck2 delay {args.ck2_delay:g} ps, "
-              f"max step {args.max_step:g} s", file=sys.stderr)
-        symbols = list(np.random.default_rng(7).integers(0, 3, NSYM))
-        tstop = T0 + (NSYM + 10) * UI
-        if not ctx.signoff:
-            spice.design_spiceinit(ctx.folder)
-        ctx.run(deck(ctx, symbols, args.ck2_delay * 1e-12, tstop, args.max_step), "rx_pattern")
-        data = spice.read_wrdata(ctx.folder / "rx_pattern.txt", [f"v(q{k})" for k in range(16)] + ["i(vdd)", "i(vddq)"] +
-                                 [f"v({n})" for n in PROBES])
-        received = []
-        # each word read midway between two rises of the word clock ck2i (the outputs change one
-        # clock-to-q after a rise): at a fixed phase of the retimed word clock, whatever ck2's delay
-        for rise in crossings(data["time"], data["v(xrx.ck2i)"], ctx.vdd / 2, rising=True):
-            ts = rise + 250e-12
-            if T0 + 1.2e-9 < ts < tstop:   # warm-up: pipeline and dividers
-                bits = [rx.decisions(data["time"], data[f"v(q{k})"], [ts], ctx.vdd)[0] for k in range(16)]
-                received += rx.word_symbols(bits)
-        if len(received) < 64:
-            raise spice.SpiceError(f"{len(received)} symbols received: fewer than the 64 compared")
-        received = received[:64]          # eight words: latencies up to NSYM - 64 fit
-        # received[i] against symbols[lag + i], every received symbol at every lag
-        lag, errors = align(received, symbols, range(NSYM - 64 + 1))
-        compared = len(received)
-        t0, t1 = T0 + 1e-9, data["time"][-1]
-        if abs(t1 - tstop) > 1e-12:
-            raise spice.SpiceError(f"the transient ended at {t1:.4e} s, not at {tstop:.4e} s")
-        p_vdd = energy.mean_power(data["time"], ctx.vdd, data["i(vdd)"], t0, t1)
-        p_vddq = energy.mean_power(data["time"], ctx.vddq, data["i(vddq)"], t0, t1)
-        margins = {}
-        for name, pairs in HANDOFFS:
-            found = [rx.handoff_margins(data["time"], data[f"v({dn})"], data[f"v({cn})"], ctx.vdd, T0 + 1e-9)
-                     for dn, cn in pairs]
-            margins[f"{name}_setup_ps"] = 1e12 * min(f[0] for f in found)
-            margins[f"{name}_hold_ps"] = 1e12 * min(f[1] for f in found)
-    except (spice.SpiceError, ValueError, OSError) as e:
-        rxdeck.fail(str(e))
-    print(f"symbols_checked = {compared}")
-    print(f"symbol_errors = {errors}")
-    print(f"latency_symbols = {lag}")
-    print(f"power_vdd_uw = {1e6 * p_vdd:.1f}")
-    print(f"power_vddq_uw = {1e6 * p_vddq:.1f}")
-    for key, value in margins.items():
-        print(f"{key} = {value:.1f}")
-    print(f"handoff_min_ps = {min(margins.values()):.1f}")
+    rxdeck.report(lambda: measure(args))
+
+
+def measure(args):
+    """The run and its figures, [(name, value, format)] (see the module's description)."""
+    if not (np.isfinite(args.max_step) and 0 < args.max_step <= 1e-12):
+        raise spice.SpiceError("--max-step must lie in (0, 1e-12] s")
+    ctx = rxdeck.Context("rx_pattern")
+    if not ctx.signoff:        # one folder for each design run's settings, so that runs can go side by side
+        if args.ck2_delay != 40.0:
+            ctx.folder = ctx.folder.with_name(f"{ctx.folder.name}_ck2_{args.ck2_delay:g}")
+        if args.max_step != 0.5e-12:
+            ctx.folder = ctx.folder.with_name(f"{ctx.folder.name}_step_{args.max_step:g}")
+    print(f"rx_pattern: corner {ctx.corner}, cwire {ctx.cwire:g} F, ck2 delay {args.ck2_delay:g} ps, "
+          f"max step {args.max_step:g} s", file=sys.stderr)
+    symbols = list(np.random.default_rng(7).integers(0, 3, NSYM))
+    tstop = T0 + (NSYM + 10) * UI
+    if not ctx.signoff:
+        spice.design_spiceinit(ctx.folder)
+    ctx.run(deck(ctx, symbols, args.ck2_delay * 1e-12, tstop, args.max_step), "rx_pattern")
+    data = spice.read_wrdata(ctx.folder / "rx_pattern.txt", [f"v(q{k})" for k in range(16)] + ["i(vdd)", "i(vddq)"] +
+                             [f"v({n})" for n in PROBES])
+    received = []
+    # each word read midway between two rises of the word clock ck2i (the outputs change one
+    # clock-to-q after a rise): at a fixed phase of the retimed word clock, whatever ck2's delay
+    for rise in crossings(data["time"], data["v(xrx.ck2i)"], ctx.vdd / 2, rising=True):
+        ts = rise + 250e-12
+        if T0 + 1.2e-9 < ts < tstop:   # warm-up: pipeline and dividers
+            bits = [rx.decisions(data["time"], data[f"v(q{k})"], [ts], ctx.vdd)[0] for k in range(16)]
+            received += rx.word_symbols(bits)
+    if len(received) < 64:
+        raise spice.SpiceError(f"{len(received)} symbols received: fewer than the 64 compared")
+    received = received[:64]          # eight words: latencies up to NSYM - 64 fit
+    # received[i] against symbols[lag + i], every received symbol at every lag
+    lag, errors = align(received, symbols, range(NSYM - 64 + 1))
+    compared = len(received)
+    t0, t1 = T0 + 1e-9, data["time"][-1]
+    if abs(t1 - tstop) > 1e-12:
+        raise spice.SpiceError(f"the transient ended at {t1:.4e} s, not at {tstop:.4e} s")
+    p_vdd = energy.mean_power(data["time"], ctx.vdd, data["i(vdd)"], t0, t1)
+    p_vddq = energy.mean_power(data["time"], ctx.vddq, data["i(vddq)"], t0, t1)
+    margins = {}
+    for name, pairs in HANDOFFS:
+        found = [rx.handoff_margins(data["time"], data[f"v({dn})"], data[f"v({cn})"], ctx.vdd, T0 + 1e-9)
+                 for dn, cn in pairs]
+        margins[f"{name}_setup_ps"] = 1e12 * min(f[0] for f in found)
+        margins[f"{name}_hold_ps"] = 1e12 * min(f[1] for f in found)
+    figures = [("symbols_checked", compared, "d"), ("symbol_errors", errors, "d"), ("latency_symbols", lag, "d"),
+               ("power_vdd_uw", 1e6 * p_vdd, ".1f"), ("power_vddq_uw", 1e6 * p_vddq, ".1f")]
+    figures += [(key, value, ".1f") for key, value in margins.items()]
+    return figures + [("handoff_min_ps", min(margins.values()), ".1f")]
 
 
 if __name__ == "__main__":

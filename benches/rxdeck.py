@@ -136,6 +136,19 @@ def nominal_codes(gain, lsb_codes=(16, 16, 48, 48)):
     return tuple(int(round(c * gain)) for c in lsb_codes)
 
 
+def trim_width(netlist_text):
+    """The number of trim bits of strongarm: its ports trimK..trim0 (0 if it has none), from its
+    .subckt line and any continuation lines (+) after it."""
+    m = re.search(r"^\.subckt\s+strongarm\s+(.*(?:\n\+.*)*)", netlist_text, re.M | re.I)
+    if not m:
+        raise spice.SpiceError("the netlist has no .subckt strongarm")
+    ports = [p for p in m.group(1).split() if p != "+" and "=" not in p]
+    bits = sorted(int(p[4:]) for p in ports if re.fullmatch(r"trim\d+", p))
+    if bits != list(range(len(bits))):
+        raise spice.SpiceError(f"strongarm's trim ports are not trimK..trim0: {ports}")
+    return len(bits)
+
+
 def code_inputs(prefix, code):
     """A 6-bit code as static inputs: each bit a 1 kohm resistor to vdd or vss, as the logic's
     output would hold it. Returns (lines, nets), the nets {prefix}_5 .. {prefix}_0, MSB first."""
@@ -151,3 +164,15 @@ def fail(message):
     """A bench that can't measure prints no figure and exits non-zero with one line."""
     print(f"error: {message}", file=sys.stderr)
     sys.exit(1)
+
+
+def report(measure):
+    """A bench's last step: measure() returns its figures, [(name, value, format)], and each is
+    printed as `name = value` (the sign-off's form) in that order; a SpiceError, ValueError or
+    OSError on the way prints no figure at all and exits non-zero (fail)."""
+    try:
+        figures = list(measure())
+    except (spice.SpiceError, ValueError, OSError) as e:
+        fail(str(e))
+    for name, value, form in figures:
+        print(f"{name} = {value:{form}}")

@@ -50,27 +50,39 @@ that it does, it takes more time points than the 2 ps grid (1,731 against 738 on
 slicers at chgtol 1e-17, at 2.5 times the CPU); fixed steps of 6 ps or more collapsed, and 4 ps
 moved trip points by up to 2.3 mV from 2 ps (docs/failures/ci-slicer-bench-cost.md).
 
+Before the transients, a short one of the nominal slicers gives each slicer position's DAC
+output in its steady state under its slicer's kickback (Bench.kickback), and every transient
+starts its DACs there: from their operating points they drifted by up to 3.6 mV at the pad over
+a run (ff), so that a run's early and late decisions disagreed; so the first decision comes at
+the first evaluating edge (SETTLE_CYCLES 1).
+
 Trim, for each seed, as the specification's section "How each row is measured" (row slicer)
 says:
 1. The first transient measures every slicer at its nominal reference code (the code whose
    ideal DAC level, referred to the pad through the equaliser's DC gain, is nearest the target)
    and the middle trim code, and the nominal slicers at trim codes 0, 2, ..., 14 and 15 (the trim
-   table): 8 decisions from FIRST_STEP_FIRST (48 mV), which reach 106 mV either side of the
-   target, to a bracket of 1.4 mV (the search needs no finer).
+   table): 6 decisions from FIRST_STEP_FIRST (16 mV), which reach 35 mV either side of the
+   target, to a bracket of 1.5 mV (the search needs no finer); a trip point beyond them is
+   measured again on 8 decisions from WIDE_STEP_FIRST (48 mV, 106 mV either side, 1.4 mV).
 2. From these, the DAC levels and the equaliser's DC gain, the logic's own search (rtl/ in
    Icarus: its slicer calibration command, the trims first, then the references, at the reset
-   delay; icdqlink.logicsim.run_slicer) finds every slicer's trim and reference codes.
-3. The second transient measures every slicer at those codes, starting at its target: after
-   the search each trip point lies within the trim and DAC steps of it, so 8 decisions from
-   FIRST_STEP (8 mV), which reach 17.8 mV either side, to a bracket of 0.24 mV on an ideal
-   slicer. A trip point beyond that range is reported at the range's edge (a figure above the
-   specification's 12 mV, said on stderr); such a slicer is measured again at the same codes on
-   the first schedule, for the refine alone (at ff, seed 26's slicer 0 lay beyond it).
-4. A seed with a slicer still more than REFINE (4 mV) off its target is searched once more, by
-   the logic on the same view with that slicer's trim table scaled to what the second (or the
-   wide) measurement gave (refine: a big draw moves the trim's step away from the nominal
-   slicer's, by up to 1.6 times), and the slicers whose codes change are measured a third time
-   as in 3 (their seed's clock buffer then carries only them).
+   delay; icdqlink.logicsim.run_slicer) finds every slicer's trim and reference codes on a view
+   (View) of each slicer's first trip point, the nominal DAC's steps and the nominal trim table.
+3. The second transient measures every slicer at those codes, starting at the trip point that
+   the search's view gives there (View.trip: within 1.7 mV of the one measured for all but a
+   few of the 128 slicers at tt and ss, up to 10.7 mV for a big draw), so 6 decisions from
+   FIRST_STEP (3 mV), which reach 6.5 mV either side, to a bracket of 0.29 mV on an ideal slicer;
+   a trip point beyond them is measured again at the same codes on 10 decisions from WIDE_STEP
+   (32 mV, 72 mV either side, 0.29 mV), which gives its figure (beyond that too, the range's
+   edge: a figure above the specification's 12 mV, said on stderr).
+4. The search closes on each slicer's own trip point (close): where the view gives a trip point
+   at a slicer's codes more than CLOSE_TOL (0.5 mV) from the one measured there (the error that
+   the nominal trim table, the first measurement and the nominal DAC's steps make at those
+   codes, printed with its spread), the view is made to meet it (the table's scale for that
+   slicer, or its anchor at the middle code: View.meet), its seed is searched again by the
+   logic, and the slicers whose codes change are measured again as in 3 (their seed's clock
+   buffer then carries only them); CLOSE_ROUNDS (2) rounds at the most, what is left unclosed
+   said on stderr.
 residual_offset_mv = |trip - target| of the worst of the four slicers, at each bracket's end
 farther from the target, printed once per seed for any offset.
 The cost (about 0.27 CPU-s a slicer and cycle of 125 ps at the 2 ps step in decks of four, on
@@ -106,11 +118,13 @@ PERIOD = 125e-12
 T0 = 50e-12                    # first rising edge of the bench ck8 (its source starts 5 ps before)
 PHASE = (0, 1, 0, 1)           # 0 even (ck8 rising), 1 odd (ck8 falling)
 RADIX = 1.8
-FIRST_STEP_FIRST = 0.048       # the first transient's first step: its steps reach 106 mV either side of the target
-LAST_STEP_FIRST = 0.9e-3       # and its last (8 decisions, a bracket of 1.4 mV: the search needs no finer)
-FIRST_STEP = 8e-3              # the first step after trim: the steps reach 17.8 mV either side of the target
-LAST_STEP = 0.2e-3             # and the last (8 decisions, a bracket of 0.24 mV on an ideal slicer)
-SETTLE_CYCLES = 2              # cycles at the start level before the first decision
+FIRST_STEP_FIRST = 16e-3       # the first transient's first step: its steps reach 35 mV either side of the target
+LAST_STEP_FIRST = 0.9e-3       # and its last (6 decisions, a bracket of 1.5 mV: the search needs no finer)
+WIDE_STEP_FIRST = 48e-3        # beyond that, again from 48 mV: 8 decisions reach 106 mV either side (1.4 mV)
+FIRST_STEP = 3e-3              # the first step after trim: the steps reach 6.5 mV either side of the view's trip point
+LAST_STEP = 0.2e-3             # and the last (6 decisions, a bracket of 0.29 mV on an ideal slicer)
+WIDE_STEP = 32e-3              # beyond that, again from 32 mV: 10 decisions reach 72 mV either side (0.29 mV)
+SETTLE_CYCLES = 1              # cycles at the start level before the first decision (the DACs start where they stand: kickback)
 SAMPLE = 15e-12                # the equaliser's output is read this long after the evaluating ck8 edge
 READ = 80e-12                  # q is read this long after the evaluating edge
 RAMP = (82e-12, 92e-12)        # the target level's ramp, after the evaluating edge
@@ -213,16 +227,7 @@ def dac_nodeset(inst, code, vdd, vddq, nodes):
     return [".nodeset " + " ".join(parts)] if parts else []
 
 
-def trim_width(netlist_text):
-    """The number of trim bits of strongarm: its ports trimK..trim0 (0 if it has none)."""
-    m = re.search(r"^\.subckt\s+strongarm\s+(.*)$", netlist_text, re.M | re.I)
-    if not m:
-        raise spice.SpiceError("the netlist has no .subckt strongarm")
-    ports = m.group(1).split()
-    bits = sorted(int(p[4:]) for p in ports if re.fullmatch(r"trim\d+", p))
-    if bits != list(range(len(bits))):
-        raise spice.SpiceError(f"strongarm's trim ports are not trimK..trim0: {ports}")
-    return len(bits)
+trim_width = rxdeck.trim_width     # the number of trim bits of strongarm (its ports trimK..trim0)
 
 
 class Unit:
@@ -398,13 +403,26 @@ class Bench:
                 by_unit[id(u)] = t
         return [by_unit[id(u)] for u in units]
 
+    def measure(self, units, name, first, last, wide):
+        """The units' trip points on the schedule (first, last); those beyond its reach measured
+        again on the wide one (wide, last), in a transient of their own (name + "w"), which
+        gives their figures. A trip point beyond both stays a bound (sar_trip's inside False)."""
+        trips = self.transients(units, name, first, last)
+        out = beyond(units, trips)
+        if out:
+            print(f"slicer bench: {name}: {len(out)} trip points beyond {1e3 * sum(schedule(first, last)):.0f} mV "
+                  "of their start; measured again on the wide schedule", file=sys.stderr)
+            again = dict(zip(map(id, out), self.transients(out, name + "w", wide, last)))
+            trips = [again.get(id(u), t) for u, t in zip(units, trips)]
+        return trips
+
     def search(self, first, refs0, dac_nom, gain, shift, seeds=None, scale=None, tag="logic"):
         """{(seed, j): (trim, ref)}: the logic's own search (tb/train_tb.sv in mode slicer: the
         slicer calibration command of the rtl/ of the project, in Icarus), on views of eight seeds
         each (one seed a DQ), at most WORKERS runs at once. Each seed's DAC levels are the nominal
         DAC's, shifted by the seed's own level at its first code (from the first operating
         point), referred to the pad through the equaliser's DC gain; its trim table is the nominal slicers' (the first transient),
-        times scale[(seed, j)] where given (refine)."""
+        times scale[(seed, j)] where given (the closing: View)."""
         template = (ROOT / "tests" / "cases" / "analog_view_tt.txt").read_text()
         seeds = self.seeds if seeds is None else seeds
         scale = scale or {}
@@ -575,11 +593,12 @@ def run(ctx, seeds, sigma, log=sys.stderr):
     # nominal slicers (no mismatch) at each code of TRIM_TABLE, for the trim's step
     table = trim_table_codes(bench.trim_bits)
     bench.operating_point({s: refs0 for s in sorted(set(seeds) | {0})})
+    bench.kickback(refs0)
     units = [Unit(s, j, mid, refs0[j], bench.targets[j], bench.targets[j]) for s in seeds for j in range(4)]
     # the nominal table: slicers 0 and 2 (the odd-phase slicers 1 and 3 are the same circuits)
     units += [Unit(0, j, t, refs0[j], bench.targets[j], bench.targets[j], g + 1)
               for g, t in enumerate(table) for j in TABLE_SLICERS]
-    trips = bench.transients(units, "slicer_sar1", FIRST_STEP_FIRST, LAST_STEP_FIRST)
+    trips = bench.measure(units, "slicer_sar1", FIRST_STEP_FIRST, LAST_STEP_FIRST, WIDE_STEP_FIRST)
     first, nominal = {}, {}
     for u, (trip, width, inside) in zip(units, trips):
         if not inside:
@@ -593,30 +612,17 @@ def run(ctx, seeds, sigma, log=sys.stderr):
     print("nominal trim table (trip - trip at the middle code, mV): " +
           "; ".join(f"slicer {j}: " + " ".join(f"{1e3 * shift[j][t]:.1f}" for t in range(n_trim)) for j in range(4)),
           file=log)
-    # the search: the logic's, on each seed's measured levels
+    # the search: the logic's, on each seed's measured levels and the nominal trim table
     bench.levels0 = {s: list(v) for s, v in bench.levels.items()}
-    codes = bench.search(first, refs0, dac_nom, gain, shift)
+    view = View(first, shift, dac_nom, refs0, gain)
+    codes = bench.search(view.first, refs0, dac_nom, gain, shift, scale=view.scale)
     # second transient: every slicer at its codes
     bench.operating_point({s: [codes[(s, j)][1] for j in range(4)] for s in seeds})
-    units = [Unit(s, j, codes[(s, j)][0], codes[(s, j)][1], bench.targets[j], bench.targets[j])
+    units = [Unit(s, j, *codes[(s, j)], view.trip((s, j), *codes[(s, j)]), bench.targets[j])
              for s in seeds for j in range(4)]
-    trips = bench.transients(units, "slicer_sar2", FIRST_STEP, LAST_STEP)
-    # a trip point beyond the second transient's range (17.8 mV either side of the target) is
-    # measured again at the same codes on the first transient's schedule (106 mV either side),
-    # for the refine alone: its figure stays the second transient's bound, or the third's
-    wide = beyond(units, trips)
-    if wide:
-        got = bench.transients(wide, "slicer_sar2w", FIRST_STEP_FIRST, LAST_STEP_FIRST)
-        wide = {(u.seed, u.j): t for u, t in zip(wide, got)}
-    # refine: a seed with a slicer more than REFINE off its target is searched again, its trim
-    # table scaled to what the second transient (or the wide one) measured, and the slicers
-    # whose codes change are measured again at the new codes
-    scale, refined = refine(units, trips, first, bench, gain, shift, mid, wide or None)
-    if refined:
-        print(f"refined (trim table scale): " + ", ".join(f"seed {s} slicer {j}: {a:.2f}" for (s, j), a in
-                                                          sorted(scale.items())), file=log)
-        new = bench.search(first, refs0, dac_nom, gain, shift, seeds=refined, scale=scale, tag="refine")
-        units, trips = remeasure(bench, units, trips, codes, new)
+    trips = bench.measure(units, "slicer_sar2", FIRST_STEP, LAST_STEP, WIDE_STEP)
+    # the search closed on each slicer's own trip point at the codes it chose
+    units, trips = close(bench, units, trips, codes, view, refs0, dac_nom, gain, shift, log)
     results = []
     for s in seeds:
         mine = [(u, t) for u, t in zip(units, trips) if u.seed == s]
@@ -640,26 +646,108 @@ def run(ctx, seeds, sigma, log=sys.stderr):
     return results
 
 
-REFINE = 4e-3                  # a slicer this far from its target after the search is searched again
+CLOSE_TOL = 0.5e-3             # a view this far from a slicer's measured trip point at its codes is closed on it
+CLOSE_ROUNDS = 2               # searches again at the most (each one measures only the slicers it moved)
+
+
+class View:
+    """What the logic's search sees of each slicer (seed, j) (Bench.search, icdqlink.rx.
+    slicer_view): its trip point `first[(seed, j)]` at the middle trim code and its reference code
+    refs0[j], the nominal DAC's steps (dac_nom, referred to the pad through the gain) and the
+    nominal trim table shift[j] times `scale[(seed, j)]` (1 unless set). trip(...) is the trip
+    point that the view gives at a pair of codes."""
+
+    def __init__(self, first, shift, dac_nom, refs0, gain):
+        self.first, self.scale = dict(first), {}
+        self.shift, self.dac_nom, self.refs0, self.gain = shift, list(dac_nom), list(refs0), gain
+
+    def trip(self, key, trim, ref):
+        j = key[1]
+        return (self.first[key] + (self.dac_nom[ref] - self.dac_nom[self.refs0[j]]) / self.gain +
+                self.scale.get(key, 1.0) * self.shift[j][trim])
+
+    def errors(self, units, trips):
+        """{(seed, j): measured trip point - the view's at the unit's codes} for every unit
+        measured inside its source's range."""
+        return {(u.seed, u.j): t - self.trip((u.seed, u.j), u.trim, u.ref)
+                for u, (t, _, inside) in zip(units, trips) if inside}
+
+    def meet(self, unit, measured):
+        """The view made to give `measured` at the unit's codes: the table's scale where the unit's
+        trim moves the table by 1 mV or more (within 0.25 to 4, the anchor taking the rest), else
+        its anchor (the trip point at the middle code)."""
+        key, j = (unit.seed, unit.j), unit.j
+        base = self.first[key] + (self.dac_nom[unit.ref] - self.dac_nom[self.refs0[j]]) / self.gain
+        step = self.shift[j][unit.trim]
+        if abs(step) >= 1e-3:
+            self.scale[key] = float(min(4.0, max(0.25, (measured - base) / step)))
+        self.first[key] += measured - self.trip(key, unit.trim, unit.ref)
+
+
+def error_summary(errors):
+    """'n slicers: mean, sd, least, greatest (mV)' of {(seed, j): V}."""
+    e = 1e3 * np.array(list(errors.values()) or [np.nan])
+    return (f"{len(errors)} slicers, mean {np.mean(e):+.2f} sd {np.std(e):.2f} least {np.min(e):+.2f} "
+            f"greatest {np.max(e):+.2f} mV")
+
+
+def close(bench, units, trips, codes, view, refs0, dac_nom, gain, shift, log=sys.stderr):
+    """The search closed on each slicer's own trip point at the codes it chose. The second
+    transient gives each slicer's trip point at its codes; where the view that the search ran on
+    gives one more than CLOSE_TOL from it (the error that the nominal table, the first
+    measurement and the nominal DAC's steps make there), the view is made to meet it
+    (View.meet), that slicer's seed is searched again, and the slicers whose codes change are
+    measured at their new codes (and their views checked again, CLOSE_ROUNDS rounds at the
+    most). Returns the units and trip points as they then stand; what is left unclosed is said
+    on stderr."""
+    for r in range(1, CLOSE_ROUNDS + 1):
+        errors = view.errors(units, trips)
+        print(f"slicer bench: the view's error at the codes searched{' (the nominal table)' if r == 1 else ''}, "
+              f"round {r}: {error_summary(errors)}", file=log)
+        off = {k: e for k, e in errors.items() if abs(e) > CLOSE_TOL}
+        if not off:
+            return units, trips
+        for u, (t, _, inside) in zip(units, trips):
+            if (u.seed, u.j) in off:
+                view.meet(u, t)
+        seeds = sorted({s for s, _ in off})
+        new = bench.search(view.first, refs0, dac_nom, gain, shift, seeds=seeds, scale=view.scale, tag=f"close{r}")
+        moved = changed(codes, new)
+        print(f"slicer bench: closing round {r}: {len(off)} slicers' views met their trip points, {len(seeds)} seeds "
+              f"searched again, {len(moved)} slicers at other codes: " +
+              ", ".join(f"seed {s} slicer {j}" for s, j in moved), file=log)
+        units, trips = remeasure(bench, units, trips, codes, new, f"slicer_sar{r + 2}", view.trip)
+        if not moved:
+            return units, trips
+    errors = view.errors(units, trips)
+    left = {k: e for k, e in errors.items() if abs(e) > CLOSE_TOL}
+    print(f"slicer bench: after {CLOSE_ROUNDS} rounds, the view's error at the codes: {error_summary(errors)}; "
+          f"left above {1e3 * CLOSE_TOL:.1f} mV: " +
+          (", ".join(f"seed {s} slicer {j} {1e3 * e:+.2f} mV" for (s, j), e in sorted(left.items())) or "none"),
+          file=log)
+    return units, trips
 
 
 def changed(codes, new):
-    """The slicers (seed, j) whose codes the refine search changed, in order."""
+    """The slicers (seed, j) whose codes a search again changed, in order."""
     return sorted(k for k, c in new.items() if codes.get(k) != c)
 
 
-def remeasure(bench, units, trips, codes, new):
-    """After the refine search: codes takes the new codes, and the slicers whose codes changed
-    are measured a third time (their seeds' DAC levels from an operating point at the new
-    codes); returns the units and trips with theirs replaced (the others as measured)."""
+def remeasure(bench, units, trips, codes, new, name="slicer_sar3", start=None):
+    """After a search again: codes takes the new codes, and the slicers whose codes changed are
+    measured again (their seeds' DAC levels from an operating point at the new codes), as the
+    second transient measures, each from start((seed, j), trim, ref) (the view's trip point
+    there; its target where not given); returns the units and trips with theirs replaced (the
+    others as measured)."""
     moved = changed(codes, new)
     codes.update(new)
     if not moved:
         return units, trips
     seeds = sorted({s for s, _ in moved})
     bench.operating_point({s: [codes[(s, j)][1] for j in range(4)] for s in seeds})
-    again = [Unit(s, j, codes[(s, j)][0], codes[(s, j)][1], bench.targets[j], bench.targets[j]) for s, j in moved]
-    got = dict(zip(moved, bench.transients(again, "slicer_sar3", FIRST_STEP, LAST_STEP)))
+    again = [Unit(s, j, *codes[(s, j)], start((s, j), *codes[(s, j)]) if start else bench.targets[j], bench.targets[j])
+             for s, j in moved]
+    got = dict(zip(moved, bench.measure(again, name, FIRST_STEP, LAST_STEP, WIDE_STEP)))
     units, trips = list(units), list(trips)
     for k, u in enumerate(units):
         if (u.seed, u.j) in got:
@@ -671,28 +759,6 @@ def remeasure(bench, units, trips, codes, new):
 def beyond(units, trips):
     """The units whose trip point lies beyond the levels tried (sar_trip's inside False), in order."""
     return [u for u, (_, _, inside) in zip(units, trips) if not inside]
-
-
-def refine(units, trips, first, bench, gain, shift, mid, wide=None):
-    """The seeds to search again and each of their slicers' trim-table scale: for a slicer whose
-    trip point after the search lies more than REFINE from its target (and inside the source's
-    range), the scale that makes the nominal table meet the second measurement, (T2 - T1 -
-    (V(c2) - V(c0)) / gain) / shift(t2), with T1 the first transient's trip point (middle trim,
-    reference c0) and V the DAC levels of the operating points at c0 and c2; kept within 0.25 to
-    4. A slicer at the middle trim code (shift 0) keeps its scale. A slicer beyond the second
-    transient's range takes its trip point from wide ({(seed, j): (trip, width, inside)}, the
-    wide transient at the same codes) where given. Returns ({(seed, j): scale}, sorted seeds)."""
-    scale = {}
-    wide = wide or {}
-    for u, (t2, width, inside) in zip(units, trips):
-        if not inside and (u.seed, u.j) in wide:
-            t2, width, inside = wide[(u.seed, u.j)]
-        if not inside or abs(t2 - u.target) <= REFINE or abs(shift[u.j][u.trim]) < 1e-3:
-            continue
-        dv = (bench.levels[u.seed][u.j] - bench.levels0[u.seed][u.j]) / gain
-        a = (t2 - first[(u.seed, u.j)] - dv) / shift[u.j][u.trim]
-        scale[(u.seed, u.j)] = float(min(4.0, max(0.25, a)))
-    return scale, sorted({s for s, _ in scale})
 
 
 def trim_shift(trips, n, mid):

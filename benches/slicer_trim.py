@@ -65,19 +65,13 @@ def units(trim_bits, refs, targets_v):
 
 
 def measure(bench, mine):
-    """The trip points (trip, width, inside) of the units: on the schedule, then those beyond
-    its range again on the wide one; a trip point beyond both fails."""
-    trips = bench.transients(mine, "trim_sar", FIRST_STEP, LAST_STEP)
-    wide = slicer.beyond(mine, trips)
-    if wide:
-        print(f"slicer_trim: {len(wide)} trip points beyond {1e3 * reach(FIRST_STEP, LAST_STEP):.0f} mV of "
-              "the target; measured again on the wide schedule", file=sys.stderr)
-        again = dict(zip(map(id, wide), bench.transients(wide, "trim_sar_wide", WIDE_FIRST, LAST_STEP)))
-        trips = [again.get(id(u), t) for u, t in zip(mine, trips)]
-        out = slicer.beyond(mine, trips)
-        if out:
-            raise spice.SpiceError("trip points beyond the wide schedule's range too: " +
-                                   ", ".join(f"slicer {u.j} trim {u.trim}" for u in out))
+    """The trip points (trip, width, inside) of the units: on the schedule, those beyond its reach
+    again on the wide one (Bench.measure); a trip point beyond both fails."""
+    trips = bench.measure(mine, "trim_sar", FIRST_STEP, LAST_STEP, WIDE_FIRST)
+    out = slicer.beyond(mine, trips)
+    if out:
+        raise spice.SpiceError("trip points beyond the wide schedule's reach too: " +
+                               ", ".join(f"slicer {u.j} trim {u.trim}" for u in out))
     return trips
 
 
@@ -130,18 +124,18 @@ def main():
     parser.add_argument("--cwire", type=float)
     parser.add_argument("--max-step", type=float, help="design runs: the transients' largest time step (s)")
     args, _ = parser.parse_known_args()
-    try:
-        if args.max_step is not None:
-            if "SIGNOFF_HEADER" in os.environ:
-                raise spice.SpiceError("--max-step is for design runs: the sign-off runs the slicer bench's step")
-            if not 0.1e-12 <= args.max_step <= slicer.MAX_STEP:
-                raise spice.SpiceError(f"--max-step must lie in [0.1, {1e12 * slicer.MAX_STEP:g}] ps")
-            slicer.MAX_STEP = args.max_step
-        ctx = rxdeck.Context("slicer_trim")
-        value = run(ctx)
-    except (spice.SpiceError, ValueError, OSError) as e:
-        rxdeck.fail(str(e))
-    print(f"step_min_mv = {value:.3f}")
+    rxdeck.report(lambda: [("step_min_mv", figure(args), ".3f")])
+
+
+def figure(args):
+    """The bench's figure, its design options checked first."""
+    if args.max_step is not None:
+        if "SIGNOFF_HEADER" in os.environ:
+            raise spice.SpiceError("--max-step is for design runs: the sign-off runs the slicer bench's step")
+        if not 0.1e-12 <= args.max_step <= slicer.MAX_STEP:
+            raise spice.SpiceError(f"--max-step must lie in [0.1, {1e12 * slicer.MAX_STEP:g}] ps")
+        slicer.MAX_STEP = args.max_step
+    return run(rxdeck.Context("slicer_trim"))
 
 
 if __name__ == "__main__":

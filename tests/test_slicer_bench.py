@@ -100,46 +100,61 @@ def _ideal_sar(first, last, trip, start=0.0):
     return levels, decisions
 
 
+SCHEDULES = ((bench.FIRST_STEP_FIRST, bench.LAST_STEP_FIRST), (bench.WIDE_STEP_FIRST, bench.LAST_STEP_FIRST),
+             (bench.FIRST_STEP, bench.LAST_STEP), (bench.WIDE_STEP, bench.LAST_STEP))
+
+
 def test_schedules_reach_their_resolution_over_their_range():
-    for first, last in ((bench.FIRST_STEP_FIRST, bench.LAST_STEP_FIRST), (bench.FIRST_STEP, bench.LAST_STEP)):
+    for first, last in SCHEDULES:
         steps = bench.schedule(first, last)
         assert steps[0] == first and steps[-1] <= last < steps[-2]
         assert all(a / b == pytest.approx(bench.RADIX) for a, b in zip(steps, steps[1:]))
         cycles = bench.decision_cycles(first, last)
         assert cycles == list(range(bench.SETTLE_CYCLES - 1, bench.SETTLE_CYCLES - 1 + len(steps)))
-    # eight decisions before the search, eight after
-    assert len(bench.schedule(bench.FIRST_STEP_FIRST, bench.LAST_STEP_FIRST)) == 8
-    assert len(bench.schedule()) == 8
+    # six decisions before the search (eight on its wide schedule), six after (ten wide)
+    assert [len(bench.schedule(f, l)) for f, l in SCHEDULES] == [6, 8, 6, 10]
     assert bench.TOL <= 0.5e-3
 
 
-@pytest.mark.parametrize("offset", [-0.0171, -0.0123, -0.0049, -0.0004, 0.0, 0.0011, 0.0067, 0.0119, 0.0175])
+@pytest.mark.parametrize("offset", [-0.0063, -0.0049, -0.0017, -0.0004, 0.0, 0.0011, 0.0038, 0.0051, 0.0063])
 def test_the_schedule_after_trim_finds_the_trip_to_half_a_millivolt(offset):
     # an ideal slicer whose trip point lies `offset` from the target (the start level): the
     # bracket is 0.5 mV or finer and holds the trip point, whichever side it lies on
     target = 0.0625
     levels, decisions = _ideal_sar(bench.FIRST_STEP, bench.LAST_STEP, target + offset, target)
     trip, width, inside = bench.rx.sar_trip(levels, decisions)
-    assert inside and width <= 0.5e-3 and abs(trip - (target + offset)) <= width / 2 + 1e-12
+    assert inside and width <= 0.3e-3 and abs(trip - (target + offset)) <= width / 2 + 1e-12
 
 
-@pytest.mark.parametrize("offset", [-0.030, -0.0185, 0.0185, 0.200])
-def test_a_trip_beyond_the_range_after_trim_gives_a_failing_figure(offset):
-    # beyond the 17.8 mV that the steps reach, the figure is the range's edge: more than the
-    # specification's 12 mV on either side, so a trip point out of reach never passes
+@pytest.mark.parametrize("offset", [-0.0695, -0.030, -0.0068, 0.0068, 0.0183, 0.0520, 0.0701])
+def test_beyond_the_schedule_after_trim_the_wide_one_finds_it_to_half_a_millivolt(offset):
     target = 0.1875
     levels, decisions = _ideal_sar(bench.FIRST_STEP, bench.LAST_STEP, target + offset, target)
+    assert not bench.rx.sar_trip(levels, decisions)[2]
+    levels, decisions = _ideal_sar(bench.WIDE_STEP, bench.LAST_STEP, target + offset, target)
+    trip, width, inside = bench.rx.sar_trip(levels, decisions)
+    assert inside and width <= 0.3e-3 and abs(trip - (target + offset)) <= width / 2 + 1e-12
+
+
+@pytest.mark.parametrize("offset", [-0.200, -0.0725, 0.0725, 0.100])
+def test_a_trip_beyond_the_wide_schedule_gives_a_failing_figure(offset):
+    # beyond the 72 mV that the wide steps reach, the figure is the range's edge: more than the
+    # specification's 12 mV on either side, so a trip point out of reach never passes
+    target = 0.1875
+    levels, decisions = _ideal_sar(bench.WIDE_STEP, bench.LAST_STEP, target + offset, target)
     trip, width, inside = bench.rx.sar_trip(levels, decisions)
     assert not inside
     value, _ = bench.rx.residual_offset_mv([bench.rx.far_edge(trip, width, target)], [target])
     assert 12.0 < value <= abs(offset) * 1e3
 
 
-@pytest.mark.parametrize("offset", [-0.088, -0.031, 0.0, 0.0213, 0.044, 0.100])
-def test_the_first_schedule_covers_the_untrimmed_offsets_to_a_millivolt_and_a_half(offset):
-    levels, decisions = _ideal_sar(bench.FIRST_STEP_FIRST, bench.LAST_STEP_FIRST, 0.0625 + offset, 0.0625)
-    trip, width, inside = bench.rx.sar_trip(levels, decisions)
-    assert inside and width <= 1.5e-3 and abs(trip - 0.0625 - offset) <= width / 2 + 1e-12
+@pytest.mark.parametrize("first, offsets", [(bench.FIRST_STEP_FIRST, [-0.034, -0.021, 0.0, 0.0113, 0.0335]),
+                                            (bench.WIDE_STEP_FIRST, [-0.100, -0.040, 0.0, 0.036, 0.104])])
+def test_the_first_schedules_cover_the_untrimmed_offsets_to_a_millivolt_and_a_half(first, offsets):
+    for offset in offsets:
+        levels, decisions = _ideal_sar(first, bench.LAST_STEP_FIRST, 0.0625 + offset, 0.0625)
+        trip, width, inside = bench.rx.sar_trip(levels, decisions)
+        assert inside and width <= 1.55e-3 and abs(trip - 0.0625 - offset) <= width / 2 + 1e-12
 
 
 def test_split_and_workers():
@@ -260,96 +275,12 @@ def test_trim_table_from_the_even_codes():
         bench.trim_shift(trips, 16, 8)
 
 
-def test_refine_scales_the_trim_table_to_the_second_measurement():
-    shift = {j: [(c - 8) * 0.003 for c in range(16)] for j in range(4)}
-    b = types.SimpleNamespace(levels0={1: [0.047, 0.047, 0.144, 0.144]}, levels={1: [0.0509, 0.047, 0.144, 0.144]})
-    gain = 0.78
-    units = [bench.Unit(1, 0, 15, 13, 0.0625, 0.0625), bench.Unit(1, 1, 8, 12, 0.0625, 0.0625),
-             bench.Unit(1, 2, 4, 37, 0.1875, 0.1875), bench.Unit(1, 3, 12, 37, 0.1875, 0.1875)]
-    first = {(1, 0): 0.030, (1, 1): 0.060, (1, 2): 0.2000, (1, 3): 0.180}
-    # slicer 0: trim 15 (table +21 mV), DAC +3.9 mV at the pad's gain: predicted 0.030 + 0.021 + 0.005,
-    # measured 0.0710: its trim moved it 1.71 times the table
-    dv = 0.0039 / gain
-    t0 = 0.030 + 1.71 * 0.021 + dv
-    trips = [(t0, 0.0002, True), (0.0700, 0.0002, True), (0.1900, 0.0002, True), (0.2000, 0.0002, False)]
-    scale, seeds = bench.refine(units, trips, first, b, gain, shift, 8)
-    assert seeds == [1]
-    assert scale[(1, 0)] == pytest.approx(1.71, abs=1e-6)
-    # slicer 1 at the middle code (no table to scale), slicer 2 within REFINE, slicer 3 beyond the range
-    assert set(scale) == {(1, 0)}
-    # the scale stays within 0.25 to 4, both ways
-    assert bench.refine(units[:1], [(0.030 + 10 * 0.021 + dv, 0, True)], first, b, gain, shift, 8)[0][(1, 0)] == 4.0
-    assert bench.refine(units[:1], [(0.030 - 0.05 + dv, 0, True)], first, b, gain, shift, 8)[0][(1, 0)] == 0.25
-    assert bench.refine(units[:1], [(0.0640, 0, True)], first, b, gain, shift, 8) == ({}, [])
-
-
-def test_only_the_slicers_whose_codes_the_refine_changed_are_measured_again():
-    calls = {}
-
-    class FakeBench:
-        targets = bench.targets(0.5)
-
-        def operating_point(self, refs):
-            calls["op"] = refs
-
-        def transients(self, units, name, first, last):
-            calls["tran"] = ([(u.seed, u.j, u.trim, u.ref, u.start) for u in units], name, first, last)
-            return [(0.001 * k, 0.0002, True) for k in range(len(units))]
-
-    codes = {(s, j): (8, 12 if j < 2 else 37) for s in (1, 2, 3) for j in range(4)}
-    units = [bench.Unit(s, j, 8, codes[(s, j)][1], t, t) for s in (1, 2, 3) for j, t in enumerate(bench.targets(0.5))]
-    trips = [(0.5, 0.0001 * k, True) for k in range(len(units))]
-    # seed 3's slicer 2 and seed 1's slicer 0 change; seed 1's slicer 3 is searched again to the same codes
-    new = {(3, 2): (11, 36), (1, 0): (15, 13), (1, 3): (8, 37)}
-    assert bench.changed(codes, new) == [(1, 0), (3, 2)]
-    out_units, out_trips = bench.remeasure(FakeBench(), units, trips, codes, new)
-    # the codes take every new code; the op at the two seeds' codes as they now stand
-    assert codes[(3, 2)] == (11, 36) and codes[(1, 0)] == (15, 13) and codes[(1, 3)] == (8, 37)
-    assert calls["op"] == {1: [13, 12, 37, 37], 3: [12, 12, 36, 37]}
-    # the third transient: the two changed slicers alone, at their new codes, from their targets,
-    # on the schedule after trim
-    assert calls["tran"] == ([(1, 0, 15, 13, 0.0625), (3, 2, 11, 36, 0.1875)], "slicer_sar3",
-                             bench.FIRST_STEP, bench.LAST_STEP)
-    # their units and trip points replaced, every other one as it was
-    k10, k32 = 0, 2 * 4 + 2
-    assert out_trips[k10] == (0.0, 0.0002, True) and out_trips[k32] == (0.001, 0.0002, True)
-    assert (out_units[k32].trim, out_units[k32].ref) == (11, 36)
-    assert all(out_trips[k] == trips[k] and out_units[k] is units[k] for k in range(len(units)) if k not in (k10, k32))
-    # nothing changed: no operating point, no transient
-    calls.clear()
-    assert bench.remeasure(FakeBench(), units, trips, codes, {(2, 1): codes[(2, 1)]}) == (units, trips)
-    assert calls == {}
-
-
 def test_max_step_is_refused_above_the_bench_step(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.setattr(sys, "argv", ["slicer.py", "--max-step", "3e-12"])
     with pytest.raises(SystemExit) as e:
         bench.main()
     assert e.value.code != 0 and "--max-step must lie in" in capsys.readouterr().err
-
-
-def test_a_trip_beyond_the_range_after_trim_is_refined_on_the_wide_measurement():
-    shift = {j: [(c - 8) * 0.002 for c in range(16)] for j in range(4)}
-    b = types.SimpleNamespace(levels0={4: [0.047, 0.047, 0.144, 0.144]}, levels={4: [0.047, 0.047, 0.144, 0.144]})
-    units = [bench.Unit(4, 0, 15, 12, 0.0625, 0.0625), bench.Unit(4, 1, 15, 12, 0.0625, 0.0625),
-             bench.Unit(4, 2, 3, 37, 0.1875, 0.1875), bench.Unit(4, 3, 8, 37, 0.1875, 0.1875)]
-    first = {(4, 0): 0.0300, (4, 1): 0.0300, (4, 2): 0.2000, (4, 3): 0.1875}
-    # slicers 0 and 2 beyond the second transient's range (above and below), 1 and 3 inside
-    trips = [(0.0802, math.inf, False), (0.0640, 0.0002, True), (0.1697, math.inf, False),
-             (0.1880, 0.0002, True)]
-    assert bench.beyond(units, trips) == [units[0], units[2]]
-    # without the wide measurement they are not refined: their trip points are bounds only
-    assert bench.refine(units, trips, first, b, 0.77, shift, 8) == ({}, [])
-    # the wide one: slicer 0 at 0.0926 (its trim moved it 62.6 mV, 4.47 times the table's 14 mV:
-    # kept at 4), slicer 2 at 0.1602 (-39.8 mV against the table's -10 mV: 3.98)
-    wide = {(4, 0): (0.0926, 0.0014, True), (4, 2): (0.1602, 0.0014, True)}
-    scale, seeds = bench.refine(units, trips, first, b, 0.77, shift, 8, wide)
-    assert seeds == [4] and set(scale) == {(4, 0), (4, 2)}
-    assert scale[(4, 0)] == 4.0 and scale[(4, 2)] == pytest.approx(3.98, abs=1e-9)
-    # a wide measurement beyond its own range refines nothing
-    wide[(4, 2)] = (0.0813, math.inf, False)
-    assert set(bench.refine(units, trips, first, b, 0.77, shift, 8, wide)[0]) == {(4, 0)}
 
 
 def _one_unit_bench(tmp_path, runs):
@@ -477,3 +408,214 @@ def test_each_code_bit_has_its_own_source_resistance(tmp_path):
     op = b.op_deck({3: [12, 13, 37, 38]}).splitlines()
     assert "vhi hi 0 0.7" in op and sum(1 for l in op if l.startswith("rcb_")) == 4 * 6
     assert b.ties() == []                                  # each deck's resistors once
+
+
+# ---------------------------------------------------------------- the wide schedule and the closing
+class Measures:
+    """transients(units, name, first, last): an ideal slicer of trip point own(u) for each unit,
+    on the schedule from its start (sar_trip's answer, beyond the reach a bound); measure as the
+    bench's Bench.measure."""
+
+    def __init__(self, own):
+        self.own, self.calls = own, []
+
+    def transients(self, units, name, first, last):
+        self.calls.append((name, first, [(u.seed, u.j) for u in units]))
+        out = []
+        for u in units:
+            levels, decisions = _ideal_sar(first, last, self.own(u), u.start)
+            out.append(rx.sar_trip(levels, decisions))
+        return out
+
+    measure = bench.Bench.measure
+
+
+def test_a_trip_beyond_the_schedule_is_measured_again_wide_and_gives_its_figure():
+    units = [bench.Unit(1, j, 8, 12, 0.0625, 0.0625) for j in range(4)]
+    own = {0: 0.0625 + 0.0031, 1: 0.0625 - 0.0120, 2: 0.0625 + 0.0450, 3: 0.0625 + 0.200}
+    m = Measures(lambda u: own[u.j])
+    trips = m.measure(units, "slicer_sar2", bench.FIRST_STEP, bench.LAST_STEP, bench.WIDE_STEP)
+    assert [c[:2] for c in m.calls] == [("slicer_sar2", bench.FIRST_STEP), ("slicer_sar2w", bench.WIDE_STEP)]
+    assert m.calls[1][2] == [(1, 1), (1, 2), (1, 3)]           # only those beyond 6.5 mV
+    for j in (0, 1, 2):
+        t, width, inside = trips[j]
+        assert inside and width <= 0.3e-3 and abs(t - own[j]) <= width / 2 + 1e-12
+    assert trips[3][2] is False                                 # beyond the wide one too: a bound
+    # none beyond: one transient
+    m = Measures(lambda u: 0.0625)
+    m.measure(units, "x", bench.FIRST_STEP, bench.LAST_STEP, bench.WIDE_STEP)
+    assert [c[0] for c in m.calls] == ["x"]
+
+
+def _view():
+    shift = {j: [0.002 * (c - 8) for c in range(16)] for j in range(4)}
+    dac = [c * 0.5 / 128 for c in range(64)]
+    first = {(1, j): 0.0625 + 0.01 * j for j in range(4)}
+    return bench.View(first, shift, dac, [14, 14, 41, 41], 0.85)
+
+
+def test_the_view_gives_a_trip_point_at_any_pair_of_codes():
+    v = _view()
+    # the anchor at (8, 14), the DAC's steps over the gain, the table times its scale
+    assert v.trip((1, 0), 8, 14) == pytest.approx(0.0625)
+    assert v.trip((1, 0), 8, 16) == pytest.approx(0.0625 + 2 * 0.5 / 128 / 0.85)
+    assert v.trip((1, 2), 11, 41) == pytest.approx(0.0825 + 0.006)
+    v.scale[(1, 2)] = 2.0
+    assert v.trip((1, 2), 11, 40) == pytest.approx(0.0825 + 0.012 - 0.5 / 128 / 0.85)
+    units = [bench.Unit(1, 0, 8, 14, 0, 0), bench.Unit(1, 2, 11, 40, 0, 0), bench.Unit(1, 3, 8, 41, 0, 0)]
+    errors = v.errors(units, [(0.0630, 2e-4, True), (v.trip((1, 2), 11, 40) - 0.001, 2e-4, True), (0.5, 1, False)])
+    assert errors[(1, 0)] == pytest.approx(0.0005) and errors[(1, 2)] == pytest.approx(-0.001)
+    assert (1, 3) not in errors                                 # beyond its range: no error to close on
+
+
+def test_the_view_meets_a_measured_trip_point_by_its_scale_or_its_anchor():
+    v = _view()
+    # trim 13 moves the table +10 mV; measured 15 mV above the anchor: scale 1.5, anchor kept
+    u = bench.Unit(1, 0, 13, 14, 0, 0)
+    v.meet(u, 0.0625 + 0.015)
+    assert v.scale[(1, 0)] == pytest.approx(1.5) and v.first[(1, 0)] == pytest.approx(0.0625)
+    assert v.trip((1, 0), 13, 14) == pytest.approx(0.0775)
+    # a scale beyond 4 or below 0.25 is held there, the anchor taking the rest: still exact there
+    u = bench.Unit(1, 1, 12, 15, 0, 0)
+    want = v.trip((1, 1), 12, 15) + 0.050
+    v.meet(u, want)
+    assert v.scale[(1, 1)] == 4.0 and v.trip((1, 1), 12, 15) == pytest.approx(want)
+    u = bench.Unit(1, 2, 4, 41, 0, 0)
+    want = v.trip((1, 2), 4, 41) + 0.0079
+    v.meet(u, want)
+    assert v.scale[(1, 2)] == 0.25 and v.trip((1, 2), 4, 41) == pytest.approx(want)
+    # at the middle code the table moves nothing: the anchor alone
+    u = bench.Unit(1, 3, 8, 43, 0, 0)
+    v.meet(u, 0.0950)
+    assert (1, 3) not in v.scale and v.trip((1, 3), 8, 43) == pytest.approx(0.0950)
+
+
+class Logic:
+    """A search on the view: each slicer's trim code whose view trip point at refs0 lies nearest
+    the target, then the reference whose view trip point at that trim lies nearest it."""
+
+    def __init__(self, view, targets):
+        self.view, self.targets, self.calls = view, targets, []
+
+    def search(self, first, refs0, dac_nom, gain, shift, seeds=None, scale=None, tag="logic"):
+        assert first is self.view.first and scale is self.view.scale
+        self.calls.append((tag, list(seeds)))
+        out = {}
+        for s in seeds:
+            for j in range(4):
+                t = min(range(16), key=lambda c: abs(self.view.trip((s, j), c, refs0[j]) - self.targets[j]))
+                r = min(range(64), key=lambda c: abs(self.view.trip((s, j), t, c) - self.targets[j]))
+                out[(s, j)] = (t, r)
+        return out
+
+
+class ClosingBench(Measures):
+    def __init__(self, own, view):
+        super().__init__(own)
+        self.targets = bench.targets(0.5)
+        self.logic = Logic(view, self.targets)
+        self.ops = []
+
+    def search(self, *a, **k):
+        return self.logic.search(*a, **k)
+
+    def operating_point(self, refs):
+        self.ops.append(refs)
+
+
+def _closing(own_scale, own_offset=0.0):
+    v = _view()
+    targets = bench.targets(0.5)
+    # each slicer's own trim table: the nominal one times own_scale[j], its own trip offset
+    first0 = dict(v.first)
+    own = lambda u: (first0[(u.seed, u.j)] + own_offset + (v.dac_nom[u.ref] - v.dac_nom[v.refs0[u.j]]) / v.gain +
+                     own_scale[u.j] * v.shift[u.j][u.trim])
+    b = ClosingBench(own, v)
+    codes = b.logic.search(v.first, v.refs0, v.dac_nom, v.gain, v.shift, seeds=[1], scale=v.scale)
+    units = [bench.Unit(1, j, *codes[(1, j)], targets[j], targets[j]) for j in range(4)]
+    trips = b.measure(units, "slicer_sar2", bench.FIRST_STEP, bench.LAST_STEP, bench.WIDE_STEP)
+    b.calls.clear()
+    b.logic.calls.clear()
+    units, trips = bench.close(b, units, trips, codes, v, v.refs0, v.dac_nom, v.gain, v.shift,
+                               log=types.SimpleNamespace(write=lambda x: None, flush=lambda: None))
+    return b, v, own, codes, units, trips, first0
+
+
+def test_the_search_closes_on_each_slicers_own_trip_point():
+    own_scale = [1.0, 1.6, 0.7, 1.0]
+    b, v, own, codes, units, trips, first0 = _closing(own_scale)
+    # the search on each slicer's own table, for comparison
+    truth = _view()
+    for j in range(4):
+        truth.scale[(1, j)] = own_scale[j]
+    want = Logic(truth, b.targets).search(truth.first, truth.refs0, truth.dac_nom, truth.gain, truth.shift, seeds=[1],
+                                          scale=truth.scale)
+    # the view meets every slicer's measured trip point at the codes that stand
+    for u, (t, w, inside) in zip(units, trips):
+        assert inside and abs(t - v.trip((u.seed, u.j), u.trim, u.ref)) <= bench.CLOSE_TOL
+        assert (u.trim, u.ref) == codes[(u.seed, u.j)]
+        assert abs(t - own(u)) <= w / 2 + 1e-12
+    # the residual that the closed search leaves is the one the search on the own table leaves
+    for j in range(4):
+        got = abs(own(bench.Unit(1, j, *codes[(1, j)], 0, 0)) - b.targets[j])
+        best = abs(own(bench.Unit(1, j, *want[(1, j)], 0, 0)) - b.targets[j])
+        assert got <= best + bench.CLOSE_TOL
+    # slicers 1 and 2 (scaled 1.6 and 0.7) were searched again; their moved codes measured again
+    assert b.logic.calls and b.logic.calls[0] == ("close1", [1])
+    assert all(name.startswith("slicer_sar3") or name.startswith("slicer_sar4") for name, _, _ in b.calls)
+    moved = {k for _, _, ks in b.calls for k in ks}
+    assert moved and moved <= {(1, 1), (1, 2)}
+
+
+def test_a_view_that_meets_every_trip_point_is_not_searched_again():
+    b, v, own, codes, units, trips, first0 = _closing([1.0, 1.0, 1.0, 1.0])
+    assert b.logic.calls == [] and b.calls == [] and b.ops == []
+    # an offset the first measurement missed by 2 mV (one side of every slicer) is closed on
+    b, v, own, codes, units, trips, _ = _closing([1.0, 1.0, 1.0, 1.0], own_offset=0.002)
+    assert b.logic.calls[0] == ("close1", [1])
+    for u, (t, _, _) in zip(units, trips):
+        assert abs(t - v.trip((u.seed, u.j), u.trim, u.ref)) <= bench.CLOSE_TOL
+        assert abs(t - b.targets[u.j]) <= 0.5 * 0.5 / 128 / v.gain + bench.CLOSE_TOL
+
+
+def test_only_the_slicers_whose_codes_changed_are_measured_again():
+    calls = {}
+
+    class FakeBench:
+        targets = bench.targets(0.5)
+
+        def operating_point(self, refs):
+            calls["op"] = refs
+
+        def transients(self, units, name, first, last):
+            calls.setdefault("tran", []).append(([(u.seed, u.j, u.trim, u.ref, u.start) for u in units], name, first, last))
+            return [(0.001 * k, 0.0002, True) for k in range(len(units))]
+
+        measure = bench.Bench.measure
+
+    codes = {(s, j): (8, 12 if j < 2 else 37) for s in (1, 2, 3) for j in range(4)}
+    units = [bench.Unit(s, j, 8, codes[(s, j)][1], t, t) for s in (1, 2, 3) for j, t in enumerate(bench.targets(0.5))]
+    trips = [(0.5, 0.0001 * k, True) for k in range(len(units))]
+    # seed 3's slicer 2 and seed 1's slicer 0 change; seed 1's slicer 3 is searched again to the same codes
+    new = {(3, 2): (11, 36), (1, 0): (15, 13), (1, 3): (8, 37)}
+    assert bench.changed(codes, new) == [(1, 0), (3, 2)]
+    out_units, out_trips = bench.remeasure(FakeBench(), units, trips, codes, new, "slicer_sar3")
+    # the codes take every new code; the op at the two seeds' codes as they now stand
+    assert codes[(3, 2)] == (11, 36) and codes[(1, 0)] == (15, 13) and codes[(1, 3)] == (8, 37)
+    assert calls["op"] == {1: [13, 12, 37, 37], 3: [12, 12, 36, 37]}
+    # the two changed slicers alone, at their new codes, from their targets, on the schedule after trim
+    assert calls["tran"] == [([(1, 0, 15, 13, 0.0625), (3, 2, 11, 36, 0.1875)], "slicer_sar3",
+                              bench.FIRST_STEP, bench.LAST_STEP)]
+    # their units and trip points replaced, every other one as it was
+    k10, k32 = 0, 2 * 4 + 2
+    assert out_trips[k10] == (0.0, 0.0002, True) and out_trips[k32] == (0.001, 0.0002, True)
+    assert (out_units[k32].trim, out_units[k32].ref) == (11, 36)
+    assert all(out_trips[k] == trips[k] and out_units[k] is units[k] for k in range(len(units)) if k not in (k10, k32))
+    # nothing changed: no operating point, no transient
+    calls.clear()
+    assert bench.remeasure(FakeBench(), units, trips, codes, {(2, 1): codes[(2, 1)]}) == (units, trips)
+    assert calls == {}
+    # from the view's trip point at the new codes where one is given
+    start = {((2, 3), 9, 38): 0.1902}
+    bench.remeasure(FakeBench(), units, trips, codes, {(2, 3): (9, 38)}, "slicer_sar4", lambda k, t, r: start[(k, t, r)])
+    assert calls["tran"] == [([(2, 3, 9, 38, 0.1902)], "slicer_sar4", bench.FIRST_STEP, bench.LAST_STEP)]

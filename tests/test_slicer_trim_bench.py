@@ -100,7 +100,8 @@ def test_the_deck_holds_the_corner_supplies_the_codes_and_no_draw(tmp_path):
 
 class FakeBench:
     """transients(units, name, first, last): each unit's trip point from table[(j, trim)] (V),
-    beyond the schedule's reach from its start given as sar_trip does."""
+    beyond the schedule's reach from its start given as sar_trip does; measure as the slicer
+    bench's Bench.measure."""
 
     def __init__(self, table, widths=None):
         self.table, self.widths, self.calls = table, widths or {}, []
@@ -117,6 +118,8 @@ class FakeBench:
                 out.append((t, self.widths.get((u.j, u.trim), 0.2e-3), True))
         return out
 
+    measure = slicer.Bench.measure
+
 
 def _table(shift_mv, targets, bits=4, high=None):
     """{(j, code): trip (V)}: the low threshold's shift_mv(code) above its target, the high
@@ -132,7 +135,7 @@ def test_a_trip_beyond_the_range_is_measured_again_wide_and_beyond_both_fails():
     fake = FakeBench(table)
     units = trim.units(4, [14, 14, 41, 41], targets)
     trips = trim.measure(fake, units)
-    assert [c[0] for c in fake.calls] == ["trim_sar", "trim_sar_wide"]
+    assert [c[0] for c in fake.calls] == ["trim_sar", "trim_sarw"]
     assert fake.calls[0][1:3] == (trim.FIRST_STEP, trim.LAST_STEP)
     assert fake.calls[1][1:] == (trim.WIDE_FIRST, trim.LAST_STEP, [(0, 0)])
     assert all(inside for _, _, inside in trips)
@@ -293,3 +296,19 @@ def test_kickback_sets_each_dac_where_it_stands_under_its_slicer(tmp_path):
     # the DACs of every later transient start that much below their operating points
     later, _ = b.tran_deck([slicer.Unit(0, 2, 5, 41, 0.1875, 0.1875, 1)], "y", trim.FIRST_STEP, trim.LAST_STEP)
     assert f"v(vr0)={b.levels[0][2] - kick[2]:.7f}" in later
+
+
+# ---------------------------------------------------------------- the receive benches' report
+def test_report_prints_every_figure_in_order_and_a_failure_prints_none(capsys):
+    trim.rxdeck.report(lambda: [("a_mv", 1.23456, ".3f"), ("n", 7, "d"), ("b_ps", -0.04, ".1f")])
+    assert capsys.readouterr().out.splitlines() == ["a_mv = 1.235", "n = 7", "b_ps = -0.0"]
+
+    def broken():
+        yield ("a_mv", 1.0, ".3f")
+        raise ValueError("garbled waveform")
+    for failing in (broken, lambda: (_ for _ in ()).throw(trim.spice.SpiceError("no log")),
+                    lambda: (_ for _ in ()).throw(OSError("disk"))):
+        with pytest.raises(SystemExit) as e:
+            trim.rxdeck.report(failing)
+        out = capsys.readouterr()
+        assert e.value.code != 0 and out.out == "" and out.err.startswith("error: ")

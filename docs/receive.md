@@ -418,8 +418,9 @@ rest of it; each output is a 3+2-fin inverter. (The gate loads are the cells' es
   transient collapsed its step at 2.5 ps (59 ps, node ck8b_0; fault_ff, before the rerun, had
   stopped there), ran again at 1.25 ps and printed 32 figures, 1.43 to 17.77 mV, 9 seeds above
   12 mV (15.1 ngspice CPU-minutes, 16.9 in all, 9:39 wall); the sign-off refuses a run whose
-  output reports a step collapse, so there the row read "not measured" (then signoff/pending,
-  fault_slicer_trim): the fault's row fails at ff, but not by its figure. Not run at tt.
+  output reports a step collapse, so there the row read "not measured" (then the pending row
+  fault_slicer_trim, removed once the CI run of main at c20950a caught the fault at every
+  corner): the fault's row fails at ff, but not by its figure. Not run at tt.
   Before the wide measurement was added (fault_ss, the same copy at the commit before it), the
   same corner gave 18.133 mV, 24 seeds above 12 mV, 9:32 of wall time. With the training in
   place of the calibration (the bench before this change, `python3 benches/slicer.py --corner tt

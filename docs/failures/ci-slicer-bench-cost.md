@@ -57,7 +57,8 @@ section "The slicers over the mismatch run"). The fault's rerun on a patched cop
 ngspice CPU-minutes, 9:52 wall, its calibrations seconds each; it is among the sign-off's faults
 again. At ff its third transient collapsed its step at 2.5 ps; run again at 1.25 ps it gave
 17.8 mV (15.1 ngspice CPU-minutes, 9:39 wall), in a run that the sign-off refuses for the
-collapse it reports (signoff/pending, fault_slicer_trim). A first ff run of the shorter schedule left one slicer beyond the after-trim range and
+collapse it reports (then the pending row fault_slicer_trim, removed once the CI run of main at
+c20950a, at 2 ps, caught the fault at every corner). A first ff run of the shorter schedule left one slicer beyond the after-trim range and
 unrefined (17.83 mV, the row missed): such a slicer is now measured again on the wide schedule
 before the refine.
 
