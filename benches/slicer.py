@@ -65,7 +65,7 @@ says:
    target, to a bracket of 1.5 mV (the search needs no finer); a trip point beyond them is
    measured again on 8 decisions from WIDE_STEP_FIRST (48 mV, 106 mV either side, 1.4 mV).
 2. From these, the DAC levels and the equaliser's DC gain, the logic's own search (rtl/ in
-   Icarus: its slicer calibration command, the trims first, then the references, at the reset
+   Verilator: its slicer calibration command, the trims first, then the references, at the reset
    delay; icdqlink.logicsim.run_slicer) finds every slicer's trim and reference codes on a view
    (View) of each slicer's first trip point, the nominal DAC's steps and the nominal trim table.
 3. The second transient measures every slicer at those codes, starting at the trip point that
@@ -151,15 +151,16 @@ def decision_cycles(first=FIRST_STEP, last=LAST_STEP):
     return [SETTLE_CYCLES - 1 + k for k in range(len(schedule(first, last)))]
 
 
-def last_read(first=FIRST_STEP, last=LAST_STEP, odd=True):
+def last_read(first=FIRST_STEP, last=LAST_STEP, odd=True, t0=T0):
     """The time at which the last decision is read: the odd phase's, half a cycle after the even
-    phase's, where the transient holds an odd-phase slicer (odd), else the even phase's."""
-    return T0 + decision_cycles(first, last)[-1] * PERIOD + (PERIOD / 2 if odd else 0.0) + READ
+    phase's, where the transient holds an odd-phase slicer (odd), else the even phase's; t0 is the
+    bench clock's first rising edge."""
+    return t0 + decision_cycles(first, last)[-1] * PERIOD + (PERIOD / 2 if odd else 0.0) + READ
 
 
-def run_length(first=FIRST_STEP, last=LAST_STEP, odd=True):
+def run_length(first=FIRST_STEP, last=LAST_STEP, odd=True, t0=T0):
     """The transient's stop time: the last decision's read (last_read), and 10 ps."""
-    return last_read(first, last, odd) + 10e-12
+    return last_read(first, last, odd, t0) + 10e-12
 
 
 class SeedCells:
@@ -248,6 +249,7 @@ class Bench:
         self.dac_nodes = dac_switch_nodes(ctx.netlist_text)
         self.targets = targets(ctx.vddq)
         self.kick = {}              # {slicer j: V}: its DAC's drop under its kickback (kickback)
+        self.t0 = T0                # the bench clock's first rising edge
         self.cpu = 0.0
 
     # ---------------------------------------------------------------- decks
@@ -303,17 +305,17 @@ class Bench:
         vdd = self.ctx.vdd
         sched = schedule(first, last)
         cycles = decision_cycles(first, last)
-        tstop = run_length(first, last, any(PHASE[u.j] for u in units)) if tstop is None else tstop
+        tstop = run_length(first, last, any(PHASE[u.j] for u in units), self.t0) if tstop is None else tstop
         lines = self._head("trip points on successive-approximation sources")
         for s in sorted({u.seed for u in units}):
             lines.append(self.seed_text[s])
-        lines += [f"vck8 s8 0 pulse(0 {vdd} {T0 - 5e-12:.4e} 10p 10p 52.5p 125p)",
-                  f"vck8b s8b 0 pulse({vdd} 0 {T0 - 5e-12:.4e} 10p 10p 52.5p 125p)", "vck2 ck2 0 0"]
+        lines += [f"vck8 s8 0 pulse(0 {vdd} {self.t0 - 5e-12:.4e} 10p 10p 52.5p 125p)",
+                  f"vck8b s8b 0 pulse({vdd} 0 {self.t0 - 5e-12:.4e} 10p 10p 52.5p 125p)", "vck2 ck2 0 0"]
         # the step of each phase as a rate (V/s) during its ramps; the source integrates it
         for ph in (0, 1):
             pts = ["0 0"]
             for step, n in zip(sched, cycles):
-                edge = T0 + n * PERIOD + ph * PERIOD / 2
+                edge = self.t0 + n * PERIOD + ph * PERIOD / 2
                 a, b = edge + RAMP[0], edge + RAMP[1]
                 rate = step / (b - a - 2e-12)
                 pts += [f"{a:.5e} 0", f"{a + 2e-12:.5e} {rate:.6e}", f"{b - 2e-12:.5e} {rate:.6e}", f"{b:.5e} 0"]
@@ -418,7 +420,7 @@ class Bench:
 
     def search(self, first, refs0, dac_nom, gain, shift, seeds=None, scale=None, tag="logic"):
         """{(seed, j): (trim, ref)}: the logic's own search (tb/train_tb.sv in mode slicer: the
-        slicer calibration command of the rtl/ of the project, in Icarus), on views of eight seeds
+        slicer calibration command of the rtl/ of the project, in Verilator: icdqlink.logicsim), on views of eight seeds
         each (one seed a DQ), at most WORKERS runs at once. Each seed's DAC levels are the nominal
         DAC's, shifted by the seed's own level at its first code (from the first operating
         point), referred to the pad through the equaliser's DC gain; its trim table is the nominal slicers' (the first transient),
@@ -485,13 +487,13 @@ class Bench:
         mid = 2 ** self.trim_bits // 2
         units = [Unit(0, j, mid, refs[j], self.targets[j], self.targets[j], 1) for j in positions]
         self.kick = {}
-        tstop = T0 + 2 * PERIOD + 10e-12
+        tstop = self.t0 + 2 * PERIOD + 10e-12
         deck, _ = self.tran_deck(units, name, FIRST_STEP, FIRST_STEP, tstop=tstop)
         self._run(deck, name)
         data = spice.read_wrdata(self.ctx.folder / f"{name}.sar.txt", [f"v(vr{k})" for k in range(len(units))])
         kick = {}
         for k, u in enumerate(units):
-            at = T0 + PERIOD + PHASE[u.j] * PERIOD / 2 - 1e-12
+            at = self.t0 + PERIOD + PHASE[u.j] * PERIOD / 2 - 1e-12
             v_op = self.dac_at(u)
             kick[u.j] = v_op - rx.steady_level(data["time"], data[f"v(vr{k})"], at, PERIOD, v_op)
         self.kick = kick
@@ -525,10 +527,10 @@ class Bench:
         t = data["time"]
         trips = []
         cycles = decision_cycles(first, last)
-        if t[-1] < last_read(first, last, any(PHASE[u.j] for u in units)):
+        if t[-1] < last_read(first, last, any(PHASE[u.j] for u in units), self.t0):
             raise spice.SpiceError(f"{name}: the run ends before the last decision")
         for k, u in enumerate(units):
-            edge0 = T0 + PHASE[u.j] * PERIOD / 2
+            edge0 = self.t0 + PHASE[u.j] * PERIOD / 2
             # the pad level that, settled, gives the equaliser's output at the sampling instant
             levels = [float(np.interp(edge0 + n * PERIOD + SAMPLE, t, data[f"v(e{k})"])) / self.gain for n in cycles]
             qs = [float(np.interp(edge0 + n * PERIOD + READ, t, data[f"v(q{k})"])) for n in cycles]

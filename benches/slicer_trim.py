@@ -17,11 +17,15 @@ is measured at both thresholds, on dq_rx's slicer 0 (low) and slicer 2 (high), b
 phase, the pair of one code on one clock buffer as dq_rx's even slicers share theirs; decks of
 two codes (four slicers), two at once.
 
-Schedule: from the target, DECISIONS steps from FIRST_STEP (32 mV) down by the slicer bench's
-radix (1.8), which reach 72 mV either side of the target, to a bracket of 0.29 mV on an ideal
-slicer (the specification's 0.5 mV or finer). A trip point beyond that range is measured again
-on the wide schedule, WIDE_FIRST (48 mV, 108 mV either side) to 0.24 mV; one beyond that too
-fails the bench (no figure).
+Schedule: the DACs start where they stand under their slicers' kickback (slicer.Bench.kickback,
+from a short transient of the nominal slicers), the first decision at the first evaluating edge,
+which comes at T0 (100 ps: at the slicer bench's 50 ps, the clock buffers not yet settled from
+the run's start at rest, that first decision stood about 1 mV off the later ones for some codes,
+the step's own size at this trim); from the target, 10 decisions from FIRST_STEP (32 mV) down by the slicer bench's radix (1.8),
+which reach 72 mV either side of the target, to a bracket of 0.29 mV on an ideal slicer (the
+specification's 0.5 mV or finer). A trip point beyond that range is measured again on the wide
+schedule, WIDE_FIRST (48 mV, 108 mV either side) to 0.24 mV; one beyond that too fails the bench
+(no figure).
 
 step_min_mv = the least of (T(k+1) - T(k)) x sign(T(last) - T(0)) over k (icdqlink.rx.
 trim_step_min_mv), the lesser of the two thresholds' figures: negative where the trim is not
@@ -51,6 +55,7 @@ FIRST_STEP = 32e-3        # the first step: the steps reach 72 mV either side of
 LAST_STEP = 0.2e-3        # and the last (10 decisions, a bracket of 0.29 mV on an ideal slicer)
 WIDE_FIRST = 48e-3        # a trip point beyond that range: again from 48 mV (108 mV either side)
 TOL = 0.5e-3              # the specification's resolution of a trip point
+T0 = 100e-12              # the bench clock's first rising edge (the slicer bench's 50 ps, and 50 more)
 THRESHOLDS = (("low", 0), ("high", 2))    # (name, dq_rx's slicer): both on the even phase
 
 
@@ -96,6 +101,7 @@ def tables(mine, trips, trim_bits):
 def run(ctx, log=sys.stderr):
     """The bench: returns step_min_mv (the lesser threshold's)."""
     bench = slicer.Bench(ctx, [0], 0.0)
+    bench.t0 = T0
     gain = bench.gain_op()
     refs = slicer.nominal_refs(bench.targets, gain, ctx.vddq)
     bench.operating_point({0: refs})

@@ -74,6 +74,7 @@ def test_the_deck_holds_the_corner_supplies_the_codes_and_no_draw(tmp_path):
     refs = slicer.nominal_refs(b.targets, b.gain, 0.475)
     b.levels, b.refs_op = {0: [r * 0.475 / 128 for r in refs]}, {0: refs}
     b.kick = {0: 2e-3, 2: 1e-3}
+    b.t0 = trim.T0
     units = trim.units(b.trim_bits, refs, b.targets)
     deck, tstop = b.tran_deck(units[:4], "x", trim.FIRST_STEP, trim.LAST_STEP)
     lines = deck.splitlines()
@@ -92,10 +93,14 @@ def test_the_deck_holds_the_corner_supplies_the_codes_and_no_draw(tmp_path):
         assert f"v(vr{k})={b.dac_at(u) - b.kick[u.j]:.7f}" in ic
     # two codes a deck, each code's pair on its own clock buffer
     assert sum(l.startswith("xck") for l in lines) == 2
+    # the bench pair's first rising edge at this bench's T0 (100 ps), not the slicer bench's 50
+    assert f"vck8 s8 0 pulse(0 0.665 {trim.T0 - 5e-12:.4e} 10p 10p 52.5p 125p)" in lines
+    assert trim.T0 == pytest.approx(slicer.T0 + 50e-12)
     # even-phase slicers alone: the run ends after the even phase's last read, not the odd one's
-    last = slicer.last_read(trim.FIRST_STEP, trim.LAST_STEP, odd=False)
+    last = slicer.last_read(trim.FIRST_STEP, trim.LAST_STEP, odd=False, t0=trim.T0)
     assert last < tstop < last + 20e-12
-    assert tstop < slicer.last_read(trim.FIRST_STEP, trim.LAST_STEP, odd=True)
+    assert tstop < slicer.last_read(trim.FIRST_STEP, trim.LAST_STEP, odd=True, t0=trim.T0)
+    assert last == pytest.approx(slicer.last_read(trim.FIRST_STEP, trim.LAST_STEP, odd=False) + 50e-12)
 
 
 class FakeBench:
@@ -177,6 +182,7 @@ def _fake_run(monkeypatch, tmp_path, shift_mv, bits=4, widths=None, vddq=0.5, ga
 
         def kickback(self, refs, positions=(0, 1, 2, 3), name="slicer_kick"):
             seen["kick"] = (refs, list(positions))
+            seen["t0"] = self.t0
 
         def transients(self, units, name, first, last):
             seen.setdefault("units", []).extend(units)
@@ -197,7 +203,7 @@ def test_the_run_passes_the_held_references_and_prints_the_lesser_threshold(monk
     assert _fake_run(monkeypatch, tmp_path, uneven, high=lambda k: 2.0 * k)[0] == pytest.approx(0.7)
     assert seen["bench"] == ([0], 0.0)
     refs = slicer.nominal_refs(slicer.targets(0.5), 0.851, 0.5)
-    assert seen["op"] == {0: refs} and seen["kick"] == (refs, [0, 2])
+    assert seen["op"] == {0: refs} and seen["kick"] == (refs, [0, 2]) and seen["t0"] == trim.T0
     assert all(u.ref == refs[u.j] for u in seen["units"])
     assert "low threshold" in log and "least step 2.000 mV" in log
     assert "high threshold" in log and "least step 0.700 mV, from code 5 to 6" in log

@@ -85,6 +85,7 @@ docs/lane-timestep.md).
 | lane at ss on PRBS15 (seed 0x6ADB, 432 bits checked; `make lane-long`, outside CI) | schematic; equaliser branch (1.25 ps, two segments) | | 0 errors, 43.3 mV x 29.8 ps | | |
 | lane: energy per payload bit (energy) | schematic, CI | 0.159 pJ | 0.131 pJ | 0.191 pJ | at most 0.8 pJ at tt |
 | slicer: residual offset after trim, worst slicer of the worst of seeds 1..32 (slicer_offset) | schematic, CI | 4.01 mV | 4.04 mV | 3.93 mV | at most 12 mV |
+| slicer: the nominal slicer's own trim, least step between successive codes at the pad, the lesser threshold (slicer_trim_step_min) | schematic, p-trim (signoff sim) | 0.836 mV | 0.872 mV | 0.755 mV | at least 0.5 mV |
 | lane: trims the logic found on the model (middle code at nominal) | logic on the model, CI | 8 8 8 8 | 8 8 8 8 | 8 8 8 8 | |
 | model: timing margin at BER 1e-12 (timing_margin, stretch) | model, CI | -0.166 UI | -0.267 UI | -0.116 UI | at least 0.1 UI (stretch, **unmet**: the slicers' own noise closes both eyes at 1e-12) |
 | model: input-referred noise, the slicers' own devices and the pad (model_noise) | model, CI | 5.26 mV | 6.27 mV | 5.45 mV | stated |
@@ -113,7 +114,11 @@ What this part of the release changed, block by block (each with its notes and r
   integrating nodes; the logic searches each slicer's trim before its reference (rtl/dq_train.sv);
   the slicer bench (benches/slicer.py) runs all 32 seeds' four slicers behind their equalisers on
   successive-approximation sources in two or three transients a corner, trimmed by the logic's
-  slicer calibration command. Untrimmed offset sigma at the pad about 18 mV (49 mV before).
+  slicer calibration command. Untrimmed offset sigma at the pad about 18 mV (49 mV before). The
+  slicer_trim bench (benches/slicer_trim.py, on the slicer bench's decks) measures the nominal
+  slicer's trip point at the pad at every code of its own trim, both thresholds, the reference
+  held: the trim is monotonic at every corner, least step 0.76 to 0.87 mV (docs/receive.md,
+  "The slicer's own trim").
 - Model (docs/model.md): the slicers' noise from their own devices (an impulse-sensitivity
   analysis with each device's .noise at its bias, model/noise.py), the strobe path's jitter from
   its own stages, the strobe's duty and phases read once the path has settled, each slicer's own
@@ -216,9 +221,10 @@ caught by the logic bench; two circuit slips in blocks the model reads (the refe
 decoupling capacitor 50p for 50f; the strobe receiver's self-bias resistors 10Meg for 10k, which
 keep the strobe from restarting within the model's strobe run) caught by the model bench's
 idle_exit_word_clocks, and a slip in the slicer's trim (its top bit's capacitor and its
-balancing twin on each other's integrating node) caught by the slicer bench's residual offset
-(18.1 mV against 12 at ss on a patched copy, docs/receive.md); the bench's search is the logic's
-slicer calibration command, which ends in seconds on the fault's copy.
+balancing twin on each other's integrating node) caught by the slicer_trim bench's least step
+(-7.5, -9.1 and -6.9 mV at tt, ss and ff against at least 0.5 mV on a patched copy, the trim no
+longer monotonic; docs/receive.md), 1.1 to 1.5 ngspice CPU-minutes a corner in place of the
+32-seed slicer bench's 12 to 16.
 
 ## What is where
 

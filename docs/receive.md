@@ -24,7 +24,9 @@ tools/mksym.py (they say so). Each SPICE file's comment block gives its topology
 dq_rx.sp gives the order in time of every output bit.
 
 Benches: `benches/refdac.py` (a sign-off command bench, rows refdac_*), `benches/slicer.py`
-(a sign-off command bench, row slicer_offset, over the mismatch run; next section),
+(a sign-off command bench, row slicer_offset, over the mismatch run; its section below),
+`benches/slicer_trim.py` (a sign-off command bench on the slicer bench's decks, row
+slicer_trim_step_min; section "The slicer's own trim"),
 `benches/slicer_timing.py`, `benches/rx_pattern.py` (the whole dq_rx with a PAM-3 pattern, and
 the set-up and hold of every hand-off inside it) and `benches/rx_padcap.py` (capacitance at the
 pad) as design checks; shared set-up in `benches/rxdeck.py` (design runs take `--corner` and
@@ -200,16 +202,80 @@ single-inverter shift clock of docs/failures/rx-deser-hold.md) were of cells tha
 no longer holds; their figures are not repeatable from it and are left out.
 
 ## The slicers over the mismatch run (row slicer_offset)
+`python3 benches/slicer.py --corner C` (a design run of the sign-off's command bench
+benches/slicer.py: the design header, which differs from the sign-off's only by its `.option
+seed`; one ngspice process at a time, run beside the bench before it, below; schematic, the
+specification's wire load, 2026-12-21, branch p-trim at 923fadf; run folders exp_fin_tt,
+exp_fin_ss and exp_fin_ff, kept outside the repository), 32 seeds at each corner, every FinFET
+of every slicer, DAC, next-stage flip-flop and clock buffer its own delvtrand of sigma vt_sigma =
+15 mV (numpy's default_rng(seed)). Every slicer is driven at its own pad through its own copy of
+the receive equaliser (rx_ctle: 1.3 kohm in parallel with 145 fF from the pad to the slicer's
+input, 7.4 kohm shunt; DC gain 0.851), so trip points and targets (VDDQ/8, 3 VDDQ/8) are at the
+pad. The trims and references are the logic's own search (rtl/ in Verilator: the slicer
+calibration command, CMD b6, docs/logic.md) on a view of each seed's measured trip point, DAC
+levels and the nominal slicer's trim table, closed on each slicer's own trip point at the codes
+it chose (below, "The search closed on each slicer's own trip point").
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| residual_offset_mv, worst of 32 seeds (the row: at most 12) | 2.692 (seed 25) | 3.553 (seed 6) | 3.429 (seed 3) |
+| after trim, all 128 slicers: mean / sd / least / greatest (mV, trip - target) | 0.14 / 1.30 / -2.52 / 2.58 | 0.87 / 1.31 / -1.44 / 3.41 | 0.62 / 1.30 / -1.52 / 3.29 |
+| untrimmed (middle trim, nominal reference) at the pad: mean / sd / least / greatest (mV) | 1.1 / 18.1 / -72.3 / 40.2 | 0.9 / 18.6 / -74.2 / 41.6 | 0.4 / 19.0 / -78.8 / 41.4 |
+| trims used (0..15); references low / high | 2..15; 12..24 / 39..46 | 2..15; 12..24 / 39..47 | 2..15; 12..25 / 39..46 |
+| each DAC's drop under its slicer's kickback, low / high threshold (mV, the DACs' starting level) | 2.36 / 1.86 | 1.74 / 1.39 | 3.60 / 2.79 |
+| trip points beyond the first schedule's 35 mV, measured again wide; beyond the 6.5 mV after trim, again wide | 9; 2 | 10; 2 | 12; 2 |
+| the view's error at the codes searched, the nominal table (trip - the view's, mV): mean / sd / least / greatest | +0.41 / 1.59 / -1.89 / +9.61 | +0.63 / 1.57 / -1.11 / +9.70 | +0.20 / 1.88 / -2.06 / +12.24 |
+| closing, round 1: views met (error over 0.5 mV); seeds searched again; slicers at other codes, measured again | 65; 30; 23 | 77; 32; 36 | 70; 32; 31 |
+| closing, round 2: the same | 12; 10; 5 | 16; 13; 11 | 19; 16; 8 |
+| after the closing, the view's error: mean / sd / least / greatest (mV); slicers left above 0.5 mV | -0.05 / 0.17 / -1.23 / +0.25; 1 | -0.00 / 0.18 / -0.81 / +0.76; 5 | -0.17 / 0.23 / -1.00 / +0.42; 4 |
+| brackets after trim wider than 0.5 mV (judged at their far end), of 128; widest | 0; 0.39 mV | 0; 0.41 mV | 0; 0.39 mV |
+| the logic's calibration on the bench's views (word clocks; its failure flag) | 1,440 to 1,555; never | 1,463 to 1,578; never | 1,463 to 1,555; never |
+| ngspice CPU of the run (minutes); whole command, user + sys (minutes); wall, one process | 9.99; 10.1; 10:18 | 10.04; 10.15; 10:15 | 12.37; 12.5; 15:10 |
+| before: the bench at main a44f524, the same design run beside it: worst; ngspice CPU; whole command; wall | 4.011 (seed 13); 12.06; 12.1; 12:22 | 4.038 (seed 14); 12.02; 12.1; 12:20 | 3.928 (seed 2); 14.90; 15.0; 17:45 |
+| the bench at half its largest step (1 ps; below): worst | 2.912 (seed 25) | 3.714 (seed 28) | 3.401 (seed 4) |
+
+Both runs of each corner were one ngspice process each, side by side, so that the machine's load
+(load average 6 to 7 on the 8 cores) bore on both alike: the bench costs 0.83 to 0.84 times the
+CPU of the bench before it. Where it went (tt, ngspice CPU-s, after / before): the first
+transient 245 + 26 wide / 357 (6 decisions in place of 8, and the first at the first edge: 6.6
+cycles of 125 ps in place of 9.6), the second 248 + 5 wide / 325 (6 decisions from the view's trip
+point in place of 8 from the target), the closing's transients 53 / the refine's 20, the DACs'
+operating points 18 / 19, the kickback run 3. The worst figure fell from 4.0 to 2.7 mV at tt and
+3.6 at ss and from 3.9 to 3.4 at ff: the search now picks its references on each slicer's own
+trip point. Through the sign-off (`signoff sim signoff/icdqlink.toml slicer --corner tt`, the
+same day and branch, two processes) the bench printed the same 32 figures as its design run at
+tt (worst 2.692 mV), in 10.7 ngspice CPU-minutes, 10.9 for the whole command and 5:49 of wall.
+
+### The search closed on each slicer's own trip point
+The logic searches each seed's trims and references on a view: the trip point measured at the
+middle trim code and the nominal reference, the nominal DAC's steps and the nominal slicer's
+trim table (odd codes taken from the even code below and the lowest bit's step). A seed's own
+trim table differs from the nominal one (a big draw unbalances the latch and scales the trim's
+steps), so the codes that the view leads the logic to are not those it would find on the seed's
+own slicer. The cheapest sound closing, which the bench now does (benches/slicer.py, View and
+close): the second transient measures each slicer at the codes chosen, and there the view's
+trip point is compared with the one measured. That difference is the error that the nominal
+table (with the first measurement's 1.5 mV bracket and the nominal DAC's steps) makes at the
+codes that count: at tt its mean is +0.41 mV, its sd 1.59 mV, from -1.89 to +9.61 mV (a big
+draw), at ss +0.63 / 1.57 / -1.11 to +9.70 mV, at ff +0.20 / 1.88 / -2.06 to +12.24 mV. Where it exceeds 0.5 mV the view is
+made to meet the measurement (the slicer's trim table scaled so that it gives the measured trip
+point at its code, or, at the middle code, its anchor moved), the seed is searched again by the
+logic, and only the slicers whose codes change are measured again, at most twice. After the
+closing the view meets the measured trip point within 0.5 mV for all but 1 (tt), 5 (ss) and
+4 (ff) of the 128 slicers (those within 1.23 mV), so the codes stand where the logic would put
+them on each slicer's own trip point at those codes; the trim table at the codes the search
+did not pick stays the scaled nominal one (the trim scan decides only which codes lie in its
+band, and the reference scan, which sets the residual, runs at the chosen trim). Measuring each
+seed's own table outright would take 16 measurements of each of the 128 slicers (2,048 in place
+of 128, about 13 times the first transient). The closing's transients cost 53 (tt) to 95 (ss)
+ngspice CPU-s, against 20 to 49 for the refine it replaces (which searched again only the
+slicers more than 4 mV off: docs/failures/rx-slicer-bench-refine.md).
+
+### The runs before this change (2026-12-20)
 `signoff sim signoff/icdqlink.toml slicer --corner C --out DIR` (the sign-off's command bench
-benches/slicer.py, schematic, the specification's wire load, 2026-12-20; run folders new_tt,
-new_ss and new_ff, kept outside the repository), 32 seeds at each corner, every FinFET of every
-slicer, DAC, next-stage flip-flop and clock buffer its own delvtrand of sigma vt_sigma = 15 mV
-(numpy's default_rng(seed)). Every slicer is driven at its own pad through its own copy of the
-receive equaliser (rx_ctle: 1.3 kohm in parallel with 145 fF from the pad to the slicer's input,
-7.4 kohm shunt; DC gain 0.851), so trip points and targets (VDDQ/8, 3 VDDQ/8) are at the pad.
-The trims and references are the logic's own search (rtl/ in Icarus: the slicer calibration
-command, CMD b6, docs/logic.md) on each seed's measured trip point, DAC levels and the nominal
-slicer's trim table.
+benches/slicer.py as it stood at 164d475 and 2ccbd60, schematic; run folders new_tt, new_ss and
+new_ff, kept outside the repository): the bench with the DACs started at their operating
+points, 8 decisions from 48 mV before the search and 8 from 8 mV after it, and the refine.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -260,8 +326,9 @@ low threshold (about 60 mV at the pad), and ended 0.74 mV from it at trim 15 and
 bench as it stood at 9ce4fe5, rerun on seed 29 alone at tt on these cells, gives -69.9 mV for
 that slicer, against -70.7 in the run tt_2 of the bench with its shared tie-offs and -69.6 in
 new_tt, so those first figures were not of the cells as they stand.)
-Slicers more than 4 mV off after the first search are searched again on their trim table scaled
-to the measurement (docs/failures/rx-slicer-bench-refine.md).
+Slicers more than 4 mV off after the first search were searched again on their trim table
+scaled to the measurement (docs/failures/rx-slicer-bench-refine.md); the closing (above) now does
+that for every slicer whose view is more than 0.5 mV off at its codes.
 
 In the lane the slicers run at trim code 8, the middle code: the lane's codes are the logic's on
 the model (benches/lane.py), and the model's view carries no trim table (its nominal slicer has
@@ -280,22 +347,25 @@ behind 25 ohm, servoed so that the equaliser's output settles within a few ps of
 second, unloaded copy of rx_ctle on the same pad gives the settled pad level that each decision
 is about. The trip point is the midpoint of the narrowest bracket of levels decided 0 and 1
 (icdqlink.rx.sar_trip), and a bracket wider than 0.5 mV (decisions that disagree over a span)
-is judged at its end farther from the target. Three transients, each split into decks of one
+is judged at its end farther from the target. The transients are split into decks of one
 seed's four slicers (the nominal table's slicers two clock buffers a deck), two ngspice processes
 at a time; every slicer's trim and reference bits are each its own net behind its own 1 kohm
-from an ideal rail (hi or lo), as the lane's code bits are:
+from an ideal rail (hi or lo), as the lane's code bits are. A short transient of the nominal
+slicers first gives each slicer position's DAC output under its slicer's kickback (the section
+"The slicer's own trim" has how), and every transient starts its DACs there, so the first
+decision comes at the first evaluating edge. Then:
 1. Every slicer at its nominal reference and the middle trim code, and the nominal slicers at
-   trim codes 0, 2, ..., 14 and 15 (the trim table): 8 decisions from 48 mV by a radix of 1.8,
-   so that the steps reach 106 mV either side of the target (the largest untrimmed offset is
-   73 mV) to a bracket of 1.4 mV, which is all the search needs.
-2. After the logic's search, every slicer at its codes: 8 decisions from 8 mV, starting at the
-   target: the steps reach 17.8 mV either side (a trip point beyond them is reported at the
-   range's edge, a figure above the specification's 12 mV, and said on stderr), to a bracket of
-   0.24 mV on an ideal slicer (0.5 mV or finer for all 128 at tt, all but 4 at ss and 8 at ff).
-   A slicer beyond that range is measured again at the same codes on the first schedule, for
-   the refine alone.
-3. The slicers whose codes the refine search changed, as in 2.
-Each transient ends once the last odd-phase decision is read. The steps' rates are behavioural
+   trim codes 0, 2, ..., 14 and 15 (the trim table): 6 decisions from 16 mV by a radix of 1.8,
+   which reach 35 mV either side of the target, to a bracket of 1.5 mV, which is all the search
+   needs; a trip point beyond them again on 8 decisions from 48 mV (106 mV either side, 1.4 mV;
+   the largest untrimmed offset is 74 mV).
+2. After the logic's search, every slicer at its codes: 6 decisions from 3 mV, starting at the
+   trip point that the search's view gives there: the steps reach 6.5 mV either side, to a
+   bracket of 0.29 mV on an ideal slicer; a trip point beyond them again at the same codes on
+   10 decisions from 32 mV (72 mV either side, 0.29 mV), which gives its figure (beyond that,
+   the range's edge: a figure above the specification's 12 mV, said on stderr).
+3. The closing: the slicers whose codes the search again changed, as in 2, twice at the most.
+Each transient ends once its last decision is read. The steps' rates are behavioural
 functions of time (no breakpoints); the bench pair's pulses keep theirs; the largest step is
 2 ps, and every step is that step but at the pulses' corners (ngspice's truncation-error control
 does not shorten it: docs/failures/ci-slicer-bench-cost.md, where larger and adaptive steps were
@@ -310,6 +380,83 @@ The logic's search is tb/train_tb.sv in mode slicer (the slicer calibration comm
 view of eight seeds (one a DQ) whose eyes are centred on the targets, 16 mV either side
 (docs/failures/rx-slicer-view-wide-eye.md). The cost, its causes and what cut it:
 docs/failures/ci-slicer-bench-cost.md.
+
+## The slicer's own trim (row slicer_trim_step_min)
+`signoff sim signoff/icdqlink.toml slicer_trim --corner C` (the sign-off's command bench
+benches/slicer_trim.py, schematic, the specification's wire load, 2026-12-21, branch p-trim; the
+cells as they stand: the strongarm with its 4-bit capacitive trim). The nominal slicer (no
+mismatch draw) on the slicer bench's own decks: its reference DAC, its share of a clock buffer,
+its next-stage flip-flop and its copy of the receive equaliser, each slicer on its own
+successive-approximation source at its own pad, the DACs started where they stand under their
+slicers' kickback (below). For every trim code (the trim bits read from strongarm's ports, so
+any width) the trip point T(k) at the pad, the reference held at its nominal code (14 for the
+low threshold, 41 for the high one: the codes nearest VDDQ/8 and 3 VDDQ/8 through the
+equaliser's DC gain), at both thresholds (dq_rx's slicers 0 and 2, the even phase): 10
+decisions from 32 mV (72 mV either side of the target, a bracket of 0.29 mV on an ideal slicer),
+a trip point beyond that again from 48 mV, the first decision at the first evaluating edge, 100
+ps into the run. step_min_mv is the least of (T(k+1) - T(k)) x sign(T(15) - T(0)) over k, the
+lesser of the two thresholds' (icdqlink.rx.trim_step_min_mv); a bracket wider than 0.5 mV enters
+its two steps at its end nearer each neighbour (a bound from below).
+
+T(k) less the target, mV, codes 0 to 15:
+
+| corner, threshold | T(k) - target (mV) | least step (mV), where |
+|---|---|---|
+| tt, low | -42.12 -40.23 -36.48 -34.65 -24.70 -22.91 -19.52 -17.94 +0.69 +2.20 +5.29 +6.83 +14.37 +15.88 +18.65 +19.97 | 1.327, 14 to 15 |
+| tt, high | -32.81 -31.24 -28.31 -26.93 -19.42 -17.83 -15.20 -14.02 +0.09 +1.52 +3.86 +4.81 +10.90 +11.74 +13.99 +15.17 | **0.836**, 12 to 13 |
+| ss, low | -47.30 -45.46 -41.21 -39.22 -27.67 -26.16 -22.04 -20.24 +1.03 +2.77 +5.91 +7.27 +15.93 +17.51 +20.51 +22.02 | **0.872**, 10 to 11 (the bracket of code 11 is 0.98 mV wide) |
+| ss, high | -38.92 -37.12 -33.66 -32.27 -23.12 -21.61 -18.60 -17.02 -0.09 +1.00 +3.83 +5.12 +11.71 +13.09 +15.41 +16.65 | 1.085, 8 to 9 (code 13's bracket 0.53 mV) |
+| ff, low | -38.25 -36.75 -32.90 -31.28 -22.69 -21.19 -17.92 -16.33 -0.27 +1.16 +4.16 +5.29 +12.15 +13.39 +16.08 +17.18 | 1.098, 14 to 15 |
+| ff, high | -28.77 -27.18 -24.54 -23.33 -16.93 -15.69 -13.22 -11.98 -0.09 +1.08 +3.14 +4.20 +9.13 +10.20 +12.34 +13.10 | **0.755**, 14 to 15 |
+
+step_min_mv = 0.836 (tt), 0.872 (ss), 0.755 (ff): the row (at least 0.5 mV) is met at every
+corner. The trim as drawn is monotonic at both thresholds at every corner: every step rises. It
+is uneven: the top bit's step (code 7 to 8) is 11.9 to 21.3 mV, the lowest bit's 0.76 to 2.0 mV,
+and the steps that carry into the third bit (3 to 4, 11 to 12) 4.9 to 11.6 mV; from code 0 to 15
+it spans 41.9 to 69.3 mV at the pad (the steps by the brackets' midpoints). The bits' weights do
+not add (at tt, low threshold: from code 0, bit 3 alone 42.8 mV, bits 0 to 2 together 24.2 mV;
+from code 8, bits 0 to 2 together 19.3 mV), so the top bit's step is its weight less the three
+lower bits', still positive. The slicer bench's table of before (its first transient, 1.4 mV
+brackets, odd codes taken from the even code below plus the lowest bit's step: -44.0 / +19.5 mV
+at codes 0 / 15 against code 8 at tt, low threshold) reads the same span; its odd codes were not
+measured. Each run cost 1.32, 1.10 and 1.31 ngspice CPU-minutes at tt, ss and ff (36 to 46 s of
+wall with two processes, load average about 6 on the 8 cores).
+
+Time step: `python3 benches/slicer_trim.py --corner C --max-step 1e-12` (design runs, the same
+day and branch; minbreak 0.5 ps): step_min_mv 0.918 (tt), 0.872 (ss), 0.754 (ff), against 0.836,
+0.872 and 0.755 at 2 ps, margins of 0.25 mV or more to the row's 0.5 mV; the trip points moved
+by at most 0.87 mV (ff, low threshold, code 1), 82 of the 96 by under 0.3 mV; 2.61, 2.55 and 2.96
+ngspice CPU-minutes.
+
+The DACs start where they stand under their slicers' kickback (this bench and the slicer
+bench): a short transient of the nominal slicers (about 2.5 cycles) gives each slicer position's
+DAC output, just before its evaluating edge, in its periodic steady state
+(icdqlink.rx.steady_level: over a period the output averages its operating point, since no DC
+current flows into the slicer's gate; the level less its mean over the period less that
+operating point), 2.36 / 1.86 mV below the operating point at tt (low / high threshold), 1.74 /
+1.39 at ss, 3.60 / 2.79 at ff, and every later transient starts its DACs there. Started at the
+operating point, the DAC output at ff fell 3.1 mV over ten cycles (3.6 mV at the pad; its 20
+kohm and 50 fF settle in about 1 ns), the early decisions of a run disagreed with the late ones
+about the trip point, and 3 of the 32 brackets at ff were 0.76 to 1.09 mV wide (`python3
+benches/slicer_trim.py --corner ff`, a design run of the bench before the change, branch
+p-trim); from where it stands it moved 0.25 mV over the same ten cycles, no bracket at ff was
+wider than 0.5 mV, and the trip points of one deck lay 0.5 to 1.2 mV lower. The bench's first
+decision comes 100 ps into the run, 50 ps later than the slicer bench's: at 50 ps, the clock
+buffers not yet settled from the run's start at rest, the first decision at tt stood about
+1 mV off the later ones for code 8 (a 0.96 mV bracket), the size of this trim's least step; at
+100 ps that bracket closed and code 8's trip point read as it did with a cycle to settle. The
+slicer bench keeps 50 ps: there the later start moved the trip points at the same codes by
+0.43 mV or less (4 seeds at tt, design runs), and none of its brackets was wider than 0.41 mV.
+
+The slicer's trim fault (tests/faults/circuit_slicer_trim_msb.patch: the top bit's capacitor
+and its balancing twin on each other's integrating node) on a patched copy of this branch
+(`make netlist`, then the same command, 2026-12-21): T(0) to T(7) sit 27 to 65 mV above the
+target and T(8) to T(15) where they were, so the trim's direction (code 15 against 0) is falling
+and every other step counts against it: step_min_mv = -7.543 (tt), -9.147 (ss), -6.859 (ff),
+each the step from code 11 to 12 at the low threshold; the row is missed at every corner, as it
+must be (1.11, 1.28 and 1.46 ngspice CPU-minutes). The fault is on this bench now (the
+sign-off's [[fault]] circuit_slicer_trim_msb fails spec:slicer_trim_step_min), not on the
+slicer bench's 32 seeds.
 
 ## Hand-off margins
 The same bench prints the set-up and hold of every hand-off inside dq_rx (icdqlink.rx.
@@ -360,17 +507,32 @@ after the first rising edge of ck8 that follows ck2's, ff to ss with 0.3 fF), an
 rest of it; each output is a 3+2-fin inverter. (The gate loads are the cells' estimates.)
 
 ## Not run, or not met
-- The slicer bench costs 11.9 to 13.4 ngspice CPU-minutes a corner (above; 17.5 at tt for the
-  bench at 8405dca run just after it, and 18.4 to 19.4 in the CI run of main at c20950a) and 7 to
-  8.5 minutes of wall time with two processes, still above the 5 CPU-minutes aimed at
-  (signoff/pending, slicer_bench_cost): its two measurements of 128 slicers take 9.6 cycles of
-  125 ps each (8 decisions, a cycle to settle and the odd phase's half; the first also holds the
-  18 slicers of the nominal table), and a slicer with its DAC, flip-flop and share of a clock
-  buffer (about 85 FinFETs) costs about 0.26 CPU-s a cycle at the 2 ps step on this machine, in
-  decks of four, with other work on it. Its fault's rerun at each corner costs about as much
-  again (below).
-- Time step (schematic, 2026-12-20): `python3 benches/slicer.py --corner C --max-step 1e-12` (a
-  design run of the bench as it stands, 164d475: the design header, which differs from the
+- The slicer bench costs 10.0 to 12.4 ngspice CPU-minutes a corner (above, one process at a time
+  under a load average of 6 to 7; 12.0 to 14.9 for the bench before it, beside it), still above
+  the 5 CPU-minutes aimed at (signoff/pending, slicer_bench_cost): its two measurements of 128
+  slicers take 6.6 cycles of 125 ps each (6 decisions, the first edge 50 ps in, the odd phase's
+  half and the last read; the first also holds the 18 slicers of the nominal table), the
+  closing a few dozen slicers more, and a slicer with its DAC, flip-flop and share of a clock
+  buffer (about 85 FinFETs) costs 0.25 to 0.33 CPU-s a cycle at the 2 ps step on this machine, in
+  decks of four (docs/failures/ci-slicer-bench-cost.md). The slicer's trim fault no longer reruns
+  it (the fault is on slicer_trim).
+- Time step of the bench as it stands (schematic, 2026-12-21, branch p-trim):
+  `python3 benches/slicer.py --corner C --max-step 1e-12` (design runs of the bench at 923fadf:
+  minbreak 0.5 ps; two processes; run folders exp_half_C) against the runs at 2 ps above. The
+  worst residual went from 2.692 to 2.912 mV at tt (seed 25 both), from 3.553 to 3.714 mV at ss
+  (seed 6, then seed 28) and from 3.429 to 3.401 mV at ff (seed 3, then seed 4), against margins
+  of 8.3 mV or more to the specification's 12 mV. The slicers that the search set to the same
+  codes in both runs (110 of 128 at tt, 122 at ss, 88 at ff) moved by -0.06, +0.03 and -0.06 mV
+  on average and by at most 1.97 mV (tt, seed 19's slicer 1, as in the check of before), 0.83 mV
+  (ss) and 1.65 mV (ff); 11, 4 and 24 of them by more than 0.5 mV. The untrimmed trip points
+  moved by 0.03 to 0.08 mV on average and by at most 1.50, 1.50 and 2.90 mV (the first
+  transient's bracket is 1.5 mV), after which the search (closed as at 2 ps) set 18, 6 and 40
+  slicers to other codes; each seed's figure moved by at most 0.90, 1.66 and 2.18 mV. No step
+  collapsed in any of these runs. The half-step runs cost 20.4, 17.7 and 18.9 ngspice
+  CPU-minutes at tt, ss and ff.
+  Earlier checks, of the bench before:
+  `python3 benches/slicer.py --corner C --max-step 1e-12` (2026-12-20, a design run of the bench
+  at 164d475: the design header, which differs from the
   sign-off's only by its `.option seed`, and minbreak 0.5 ps; run folders half_tt, half_ss and
   half_ff) against new_tt, new_ss and new_ff at 2 ps. The worst residual went from 4.011 to
   4.080 mV at tt (seed 13, then seed 19), from 4.038 to 4.076 mV at ss (seed 14, then seed 19) and from 3.928 to 4.193 mV at ff (seed 2, then seed 26),
@@ -389,15 +551,22 @@ rest of it; each output is a 3+2-fin inverter. (The gate loads are the cells' es
   cost 22.2, 20.5 and 20.0 ngspice CPU-minutes at tt, ss and ff (12:07, 11:07 and 11:10 wall). The earlier check, 2.5 ps against 1.25 ps at ss on
   the bench with its shared tie-offs (ss_1 against a design run, 2026-12-20), had moved the worst
   from 4.004 to 4.145 mV and the slicers at the same codes by at most 0.49 mV.
-- Not run for the trimmed slicer: benches/slicer_timing.py and benches/rx_padcap.py (their
-  figures above are of the release-0.2 slicer); its speed was checked only by the lane at ss (0
-  errors, above) and the model's aperture.
+- Not run for the trimmed slicer: benches/slicer_timing.py (its figures above are of the
+  release-0.2 slicer); its speed was checked only by the lane at ss (0 errors, above) and the
+  model's aperture. benches/rx_padcap.py, rerun at tt on the trimmed slicer (`python3
+  benches/rx_padcap.py --corner tt`, 2026-12-21, branch p-trim, after its figures were given one
+  printing helper with rx_pattern's), printed 9.743 / 2.016 fF (termination off / on), 1.397 fF
+  for the slicers and 49.89 ohm, the figures of the table above to their printed digits; it
+  still builds the slicers on the pad without the equaliser (below).
 - The slicer fault (tests/faults/circuit_slicer_trim_msb.patch: the top trim bit's capacitor and
-  its balancing twin on each other's node) makes the trim table jump by +36 to +64 mV below the
-  middle code (the nominal table on the patched copy at ss, fault_ss below: +44.8 at code 0 and
-  +62.8 at code 7 against code 8 for the low threshold, +35.7 and +51.7 for the high). It is among the
-  sign-off's faults again ([[fault]] circuit_slicer_trim_msb, fails spec:slicer_offset). On the
-  bench as it stands (decks of one seed, ideal tie-offs, 8 decisions after trim; the patch applied
+  its balancing twin on each other's node) is now caught by the slicer_trim bench at every corner
+  (section "The slicer's own trim"; [[fault]] circuit_slicer_trim_msb fails
+  spec:slicer_trim_step_min). What follows is its record on the slicer bench, which it reran
+  before; the 32-seed bench was not run on the patched copy again. It makes the trim table jump
+  by +36 to +64 mV below the middle code (the nominal table on the patched copy at ss, fault_ss
+  below: +44.8 at code 0 and +62.8 at code 7 against code 8 for the low threshold, +35.7 and
+  +51.7 for the high). It was among the sign-off's faults on the slicer bench ([[fault]]
+  circuit_slicer_trim_msb, then failing spec:slicer_offset). On the bench as it stood (decks of one seed, ideal tie-offs, 8 decisions after trim; the patch applied
   to a copy of 164d475, `make netlist`, `signoff sim signoff/icdqlink.toml slicer --corner ss`,
   schematic, 2026-12-20, run folder fault_ss of the runs of this change): the row missed,
   17.703 mV against 12, 25 of the 32 seeds above 12 mV (3.21 to 17.70 mV; 18 slicers beyond the

@@ -170,3 +170,62 @@ sooner (it moved trip points by up to 1.2 mV on 4 seeds, above; a DAC output's .
 level under the slicer's kickback might make it sound, not tried), 7 decisions after trim (a
 bracket of 0.42 mV on an ideal slicer, little room under 0.5 mV), 7 decisions before the search
 at a radix of 2 (no room to recover from a decision on an unsettled level).
+
+**Then: the DACs where they stand, shorter schedules, and the search closed (2026-12-21).** What
+the note above left untried, measured on the bench and made sound first (benches/slicer.py;
+docs/receive.md, sections "The slicers over the mismatch run" and "The slicer's own trim"):
+- The DACs started where they stand under their slicers' kickback. Each trip point depended on
+  how many cycles its slicer had run because the DAC output (20 kohm and 50 fF, about 1 ns) was
+  started at its operating point and drifted from there under the kickback: 3.1 mV at the slicer
+  (3.6 mV at the pad) over ten cycles at ff, on the nominal slicer, so a run's early and late
+  decisions disagreed about its trip point. A short transient of the nominal slicers (2.5
+  cycles, about 3 CPU-s) now gives each slicer position's steady level just before its
+  evaluating edge (the level less its mean over a period less the operating point: no DC
+  current flows into the slicer's gate), and every transient starts its DACs there: the drift
+  over the same ten cycles fell to 0.25 mV. With that, the first decision comes at the first
+  evaluating edge (one cycle sooner in every transient): on 4 seeds at tt the trip points at the
+  same codes moved by 0.4 mV or less (design runs, branch p-trim).
+- Shorter schedules, each with a wide one for what lies beyond it: before the search 6
+  decisions from 16 mV (35 mV either side, 1.5 mV), beyond them again from 48 mV; after it 6
+  decisions from 3 mV starting at the trip point that the search's view gives at the codes
+  chosen (6.5 mV either side, 0.29 mV on an ideal slicer), beyond them again from 32 mV (72 mV,
+  0.29 mV), which then gives the figure. At tt 9 of the first transient's 146 slicers and 2 of
+  the second's 128 lay beyond (12 and 2 at ff).
+- The search closed on each slicer's own trip point (in place of the refine, which searched
+  again only slicers more than 4 mV off): where the view is more than 0.5 mV off a slicer's
+  measured trip point at its codes, the view meets it, the seed is searched again and the
+  slicers that move are measured again, twice at the most: 23 + 5 slicers measured again at tt,
+  36 + 11 at ss, 31 + 8 at ff, 53 to 95 ngspice CPU-s (the refine's 20 to 49).
+
+Measured beside the bench before, one ngspice process each at the same time (`python3
+benches/slicer.py --corner C`, design runs of 32 seeds, the bench at main a44f524 in a copy and
+this branch's; schematic; load average 6 to 7 on the 8 cores):
+
+| corner | ngspice CPU-minutes, before / after | whole command, user + sys (minutes) | wall, one process | worst residual (mV), before / after |
+|---|---|---|---|---|
+| tt | 12.06 / 9.99 (0.83) | 12.1 / 10.1 | 12:22 / 10:18 | 4.011 / 2.692 |
+| ss | 12.02 / 10.04 (0.84) | 12.1 / 10.15 | 12:20 / 10:15 | 4.038 / 3.553 |
+| ff | 14.90 / 12.37 (0.83) | 15.0 / 12.5 | 17:45 / 15:10 | 3.928 / 3.429 |
+
+The time-step check on the bench as it stands (the same design runs at a largest step of 1 ps,
+2026-12-21): the worst figure 2.912, 3.714 and 3.401 mV at tt, ss and ff (2.692, 3.553 and 3.429
+at 2 ps), each seed's figure within 2.2 mV, no step collapsed (docs/receive.md, "Not run, or not
+met"). At tt, ngspice CPU-s after / before: the first transient 245 + 26 (its wide one) / 357, the
+second 248 + 5 / 325, the closing's 53 / the refine's 20, the operating points 18 / 19. Every
+figure stays within the row (at most 12 mV; the worst is now 2.7 to 3.6 mV). The slicer's trim
+fault no longer reruns this bench: it is on the slicer_trim bench, so its three reruns (about
+38 CPU-minutes of this bench in the CI run at aaca3fd) become three of slicer_trim's (1.1 to 1.5
+ngspice CPU-minutes each on the patched copy), and slicer_trim itself adds three runs of 1.1 to
+1.3 (docs/receive.md, "The slicer's own trim").
+
+**Still open.** The bench is still above the 5 ngspice CPU-minutes a corner aimed at (10.0 to
+12.4 on this machine under load, signoff/pending, slicer_bench_cost). Its cost is two
+measurements of 128 slicers, 6.6 cycles of 125 ps each (six decisions, the first edge 50 ps in,
+the odd phase's half cycle and the last decision's read: 1.6 cycles of each run are that
+overhead), at 0.25 to 0.33 CPU-s a slicer and cycle at the 2 ps step (85 FinFETs: the slicer 45,
+its DAC 24, its next stage 11, its share of a clock buffer 5.5), and the closing's few dozen.
+Not done: fewer decisions (six already reach 0.29 mV from the view's trip point; five would
+leave brackets of about 0.5 mV), a first transient without the DACs' transistors (an ideal
+source would stand in the IP's DAC), a larger step (2.5 ps collapsed in the CI once; 4 ps moved
+trip points by up to 2.3 mV), the nominal table's odd codes left out (the table's error at the
+chosen codes is what the closing already corrects, so it would move cost into the closing).

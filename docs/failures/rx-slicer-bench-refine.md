@@ -16,3 +16,9 @@ by the logic on the same view, with that slicer's trim table scaled so that it m
 measurement (benches/slicer.py refine), and its four slicers are measured a third time at the
 new codes. At ss the rerun gave 1.1 to 4.4 mV (worst seed 4.37 mV); 13 seeds (16 slicers) were searched
 again, with scales 0.88 to 1.52.
+
+**Since:** the refine is folded into the bench's closing (benches/slicer.py, close): every slicer
+whose view is more than 0.5 mV off its measured trip point at the codes chosen, not only those
+more than 4 mV off their target, gets a view that meets the measurement and its seed is searched
+again, twice at the most (docs/receive.md, "The search closed on each slicer's own trip point";
+worst seed 2.7, 3.6 and 3.4 mV at tt, ss and ff in design runs of 2026-12-21).
