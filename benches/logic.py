@@ -4,11 +4,13 @@ and in Icarus for the reset test.
 
 The bench's two-state image (icdqlink.logicsim.compile_tb: Verilator, built once into
 build/logicsim from rtl/ in the order of rtl/sources.f with tb/lane_env.sv and tb/logic_tb.sv)
-runs on seven analog views of tests/cases: the three hand-written ones (slow, typical,
+runs on eight analog views of tests/cases: the three hand-written ones (slow, typical,
 fast: views 0 to 2), the model's three train views (the model's peak-distortion eyes at slow,
-typical and fast, copied from its runs: views 3 to 5) and the case of the slicers' own trims
+typical and fast, copied from its runs: views 3 to 5), the case of the slicers' own trims
 (view 6, tb/make_views.py: the typical view with offsets beyond the references' reach and a
-trim table, so that the training must set the trims before it can centre the references). The
+trim table, so that the training must set the trims before it can centre the references) and
+the same case with its eyes away from the reset delay (view 7: every eye 20 delay codes
+earlier, closed at the reset delay, where the trims are first searched). The
 views are shared out over three processes that run at once, each in its own subfolder (p0, p1,
 p2) with its own log (logic_tb.log) and training trace (logic_trace.txt), each with
 +no_power_up (its first view's reset is its power-up). The reset from power-up and the register
@@ -46,11 +48,12 @@ ROWS = ("zq_open_flagged", "zq_code_error_lsb", "ref_search_error_lsb", "strobe_
 # the hand-written views, then the model's train views (peak-distortion eyes), slow, typical, fast
 VIEWS = [ROOT / "tests" / "cases" / f"analog_view_{c}.txt" for c in ("ss", "tt", "ff")] + \
         [ROOT / "tests" / "cases" / f"model_view_train_{c}.txt" for c in ("ss", "tt", "ff")] + \
-        [ROOT / "tests" / "cases" / "analog_view_trim.txt"]
+        [ROOT / "tests" / "cases" / "analog_view_trim.txt", ROOT / "tests" / "cases" / "analog_view_trim_early.txt"]
 # the views of each process, by number: each a hand-written view beside one of the model's; p0,
 # which also runs view 0's own ZQ tests, has the model's shortest training (tt); the trim case
-# goes with the fast views (the reset from power-up and the register test are the Icarus run's)
-GROUPS = ((0, 4), (1, 3), (2, 5, 6))
+# goes with the fast views, the trim case away from the reset delay with the slow ones (the reset
+# from power-up and the register test are the Icarus run's)
+GROUPS = ((0, 4), (1, 3, 7), (2, 5, 6))
 PROCESSES = 3             # processes at once (the three on views, then the reset run)
 RESET_LABEL = "reset (Icarus)"
 TB_FILES = logicsim.LOGIC_TB_FILES   # the logic bench's top, with the channel and slicer models

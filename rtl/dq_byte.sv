@@ -6,7 +6,7 @@
 // Per DQ k: tx_h/tx_l[8k +: 8] to the serializer's rails h and l (bit 0 leaves first), at
 // 2 GHz; rx_q[16k +: 16], the deserializer's 2 GHz word q15..q0.
 // Codes: ref_code[24k + 6s +: 6] for DQ k slicer s (0 low even, 1 low odd, 2 high even,
-// 3 high odd), trim_code[16k + 4s +: 4] (the same slicer's own trim), delay_code (the strobe delay line of the byte), zq_a..zq_d (the driver legs of
+// 3 high odd), trim_code[TRIM_W (4k + s) +: TRIM_W] (the same slicer's own trim, TRIM_W bits: dqlink_pkg), delay_code (the strobe delay line of the byte), zq_a..zq_d (the driver legs of
 // every DQ and the replica).
 //
 // Registers (6-bit address, 16-bit data; writes with reg_we, reads registered: reg_rdata
@@ -30,7 +30,8 @@
 //   0x11+2k REFB RW  DQ k: [5:0] slicer 2, [13:8] slicer 3 (reset 40, 40)
 //   0x20+k  ERR  R   DQ k's error counter (bit errors and invalid symbols, saturating)
 //   0x28+k  TRIM RW  DQ k: [3:0] slicer 0, [7:4] slicer 1, [11:8] slicer 2, [15:12] slicer 3
-//                    (each slicer's own trim; reset 8, the middle code)
+//                    (each slicer's own trim, TRIM_W = 4 bits; reset 8, the middle code TRIM_MID;
+//                    the register holds 4 TRIM_W bits, so TRIM_W may be at most 4)
 // A write to a code register while the ZQ sequencer or the training runs is ignored.
 // Commands: ZQ, training and slicer calibration start only when neither the ZQ sequencer nor the
 // training runs and the byte is not idle (b1 with b6 starts the training alone); idle entry only
@@ -38,7 +39,7 @@
 // Idle: entry holds every code (nothing writes them) and stops the transmitters (low level)
 // and the checkers; exit restarts the transmitters on the held codes, restarts every word
 // alignment hunt, and counts word clocks until all eight DQs are locked and error-free.
-module dq_byte (
+module dq_byte import dqlink_pkg::*; (
   input  logic         clk,
   input  logic         clk2,
   input  logic         rst,
@@ -50,7 +51,7 @@ module dq_byte (
   output logic [63:0]  tx_l,
   input  logic [127:0] rx_q,
   output logic [191:0] ref_code,
-  output logic [127:0] trim_code,
+  output logic [32*TRIM_W-1:0] trim_code,
   output logic [5:0]   delay_code,
   output logic [4:0]   zq_a,
   output logic [4:0]   zq_b,
@@ -83,8 +84,8 @@ module dq_byte (
   logic [5:0]  tr_delay_wd, tr_ref_wd_all;
   logic [191:0] tr_ref_wd;
   logic        tr_trim_we_all, tr_trim_we_each;
-  logic [3:0]  tr_trim_wd_all;
-  logic [127:0] tr_trim_wd;
+  logic [TRIM_W-1:0]   tr_trim_wd_all;
+  logic [32*TRIM_W-1:0] tr_trim_wd;
   logic [7:0]  locked, word_ok;
   logic [31:0] slicer_err;
   logic [127:0] ones;               // DQ k slicer s's 1 decisions this word at [16k + 4s +: 4]
@@ -113,8 +114,8 @@ module dq_byte (
       zq_c <= 5'd16;
       zq_d <= 5'd16;
       delay_code <= 6'd32;
-      for (int k = 0; k < 8; k++) ref_code[24*k +: 24] <= {6'd40, 6'd40, 6'd14, 6'd14};
-      trim_code <= {32{4'd8}};
+      for (int k = 0; k < 8; k++) ref_code[24*k +: 24] <= {REF_HOME_HIGH, REF_HOME_HIGH, REF_HOME_LOW, REF_HOME_LOW};
+      for (int i = 0; i < 32; i++) trim_code[TRIM_W*i +: TRIM_W] <= TRIM_W'(TRIM_MID);
       inj_mask <= '0;
       inj_bit <= '0;
     end else begin
@@ -142,7 +143,7 @@ module dq_byte (
       if (host_code_we && reg_addr == 6'h05) delay_code <= reg_wdata[5:0];
       if (tr_ref_we_all) for (int i = 0; i < 32; i++) ref_code[6*i +: 6] <= tr_ref_wd_all;
       if (tr_ref_we_each) ref_code <= tr_ref_wd;
-      if (tr_trim_we_all) for (int i = 0; i < 32; i++) trim_code[4*i +: 4] <= tr_trim_wd_all;
+      if (tr_trim_we_all) for (int i = 0; i < 32; i++) trim_code[TRIM_W*i +: TRIM_W] <= tr_trim_wd_all;
       if (tr_trim_we_each) trim_code <= tr_trim_wd;
       for (int k = 0; k < 8; k++) begin
         if (host_code_we && reg_addr == 6'(16 + 2 * k)) begin
@@ -153,7 +154,7 @@ module dq_byte (
           ref_code[24*k + 12 +: 6] <= reg_wdata[5:0];
           ref_code[24*k + 18 +: 6] <= reg_wdata[13:8];
         end
-        if (host_code_we && reg_addr == 6'(40 + k)) trim_code[16*k +: 16] <= reg_wdata;
+        if (host_code_we && reg_addr == 6'(40 + k)) trim_code[4*TRIM_W*k +: 4*TRIM_W] <= reg_wdata[4*TRIM_W-1:0];
       end
     end
   end
@@ -205,7 +206,7 @@ module dq_byte (
             if (reg_addr == 6'(16 + 2 * k)) reg_rdata <= {2'd0, ref_code[24*k + 6 +: 6], 2'd0, ref_code[24*k +: 6]};
             if (reg_addr == 6'(17 + 2 * k)) reg_rdata <= {2'd0, ref_code[24*k + 18 +: 6], 2'd0, ref_code[24*k + 12 +: 6]};
             if (reg_addr == 6'(32 + k)) reg_rdata <= err_count[k];
-            if (reg_addr == 6'(40 + k)) reg_rdata <= trim_code[16*k +: 16];
+            if (reg_addr == 6'(40 + k)) reg_rdata <= 16'(trim_code[4*TRIM_W*k +: 4*TRIM_W]);
           end
         end
       endcase

@@ -59,7 +59,7 @@
 // whether it finds the eyes or not.
 // Codes are written through the code registers (delay_we, ref_we_all during the sweeps,
 // ref_we_each with ref_wd at the end of one), so each one read back is the one in force.
-module dq_train #(
+module dq_train import dqlink_pkg::*; #(
   parameter int SETTLE = 6,
   parameter int MEAS = 8,
   parameter int LOCK_W = 20,
@@ -85,9 +85,9 @@ module dq_train #(
   output logic         ref_we_each,
   output logic [191:0] ref_wd,
   output logic         trim_we_all,
-  output logic [3:0]   trim_wd_all,
+  output logic [TRIM_W-1:0]    trim_wd_all,
   output logic         trim_we_each,
-  output logic [127:0] trim_wd,      // DQ k slicer s at bits 16k + 4s +: 4
+  output logic [32*TRIM_W-1:0] trim_wd,    // DQ k slicer s at bits TRIM_W (4k + s) +: TRIM_W
   // one pulse at the end of each measurement, for the bench's trace
   output logic         meas_end,
   output logic [1:0]   meas_kind,    // 0 delay, 1 reference, 2 density scan or trim (a code failed: not in band)
@@ -99,8 +99,8 @@ module dq_train #(
   localparam int NSCAN = 23;                       // delay codes of the coarse pass: d0, d0 -+ 3, ..., d0 -+ 33
   localparam int NFINE = 64;                       // of the fine pass: d0, d0 -+ 1, ..., d0 + 31, d0 - 32
 
-  typedef enum logic [3:0] {T_IDLE, T_KSET, T_KMEAS, T_LSET, T_LWAIT, T_SSET, T_SMEAS, T_DSET, T_DMEAS, T_RSET, T_RMEAS,
-                            T_VER, T_CEND} tst_t;
+  typedef enum logic [3:0] {T_IDLE, T_KSET, T_KMEAS, T_KEND, T_LSET, T_LWAIT, T_SSET, T_SMEAS, T_DSET, T_DMEAS,
+                            T_RSET, T_RMEAS, T_VER, T_CEND} tst_t;
   tst_t st;
   logic [7:0]  cnt;
   logic [5:0]  tries;         // the scan's delay code index, 0..NSCAN-1 (coarse), 0..NFINE-1 (fine)
@@ -119,16 +119,22 @@ module dq_train #(
   logic [6:0]  run_len, best_len;
   logic [31:0][5:0] lo, hi;
   logic [31:0] seen, closed;
-  logic        second;        // the second delay and reference sweeps
+  logic [1:0]  round;         // the sweeps after the scan: 0 the first delay and reference sweeps, 1 the trims
+                              // again and their reference sweep, 2 the second delay and reference sweeps
   logic        cal_mode;      // a slicer calibration (cal), not a training
+  logic        home;          // the trims again: the references at their home codes (REF_HOME_LOW, REF_HOME_HIGH)
   logic [31:0] lk;            // each slicer's DQ locked
   logic [31:0][7:0] n1;       // ones counted so far in the density measurement
   logic [31:0][7:0] n1_now;   // with this word's
   logic [31:0] in_band, below; // below: the count under the band (the code above the eye)
   logic [31:0] below_seen;    // below at this or an earlier code of the present delay
-  logic [31:0][3:0] tlo, thi; // the trim search's first code at or under the band's top, last at or over its bottom
+  logic [31:0][TRIM_W-1:0] tlo, thi;  // the trim search's first code at or under the band's top, last at or over its bottom
+  logic [31:0][TRIM_W:0] tsum;        // tlo + thi + 1
   logic [31:0] tlo_seen;
   logic [31:0] over_top, under_bottom;   // this code's count: above the band's top, below its bottom
+  logic        sweep_end;     // the last word of a measurement of a sweep over all its codes (trim, delay, reference)
+  logic [5:0]  last_code;     // that sweep's last code
+  tst_t        set_st, end_st; // the state of the sweep's next code, and the state after its last
 
   always @* begin
     m = 6'((7'(tries) + 7'd1) >> 1);                              // 0, 1, 1, 2, 2, ..., 32
@@ -137,20 +143,35 @@ module dq_train #(
     last_try = fine && tries == 6'(NFINE - 1);
     fine_nx = fine || tries == 6'(NSCAN - 1);
     tries_nx = (!fine && tries == 6'(NSCAN - 1)) ? 6'd0 : tries + 6'd1;
+    sweep_end = (st == T_KMEAS && cnt == 8'(DWORDS - 1)) || ((st == T_DMEAS || st == T_RMEAS) && cnt == 8'(MEAS));
+    last_code = (st == T_KMEAS) ? 6'(TRIM_LAST) : 6'd63;
+    case (st)
+      T_KMEAS: begin set_st = T_KSET; end_st = T_KEND; end
+      T_DMEAS: begin set_st = T_DSET; end_st = T_RSET; end
+      // T_RMEAS: after the first reference sweep the trims again, after theirs the delay again
+      default: begin
+        set_st = T_RSET;
+        if (round == 2'd0) end_st = T_KSET;
+        else if (round == 2'd1) end_st = T_DSET;
+        else end_st = T_VER;
+      end
+    endcase
   end
 
   // per slicer, as continuous assignments (in simulation each is worked out only when its own
   // inputs change)
   for (genvar i = 0; i < 32; i++) begin : g_slicer
     localparam int BAND = (i % 4 < 2) ? LOW_ONES : HIGH_ONES;   // slicers 0, 1 low, 2, 3 high
+    localparam logic [5:0] BAND_HOME = (i % 4 < 2) ? REF_HOME_LOW : REF_HOME_HIGH;
     assign lk[i] = locked[i / 4];
     assign n1_now[i] = (cnt == 8'd0 ? 8'd0 : n1[i]) + {4'd0, ones[4*i +: 4]};
     assign in_band[i] = (n1_now[i] >= 8'(BAND - TOL)) && (n1_now[i] <= 8'(BAND + 1 + TOL));
     assign below[i] = n1_now[i] < 8'(BAND - TOL);
-    assign ref_wd[6*i +: 6] = 6'((7'(lo[i]) + 7'(hi[i]) + 7'd1) >> 1);
+    assign ref_wd[6*i +: 6] = home ? BAND_HOME : 6'((7'(lo[i]) + 7'(hi[i]) + 7'd1) >> 1);
     assign over_top[i] = n1_now[i] > 8'(BAND + 1 + TOL);
     assign under_bottom[i] = n1_now[i] < 8'(BAND - TOL);
-    assign trim_wd[4*i +: 4] = 4'((5'(tlo[i]) + 5'(thi[i]) + 5'd1) >> 1);
+    assign tsum[i] = {1'b0, tlo[i]} + {1'b0, thi[i]} + 1'b1;
+    assign trim_wd[TRIM_W*i +: TRIM_W] = tsum[i][TRIM_W:1];
   end
 
   always_ff @(posedge clk) begin
@@ -179,7 +200,8 @@ module dq_train #(
       trim_wd_all <= '0;
       trim_we_each <= 1'b0;
       n1 <= '0;
-      second <= 1'b0;
+      round <= '0;
+      home <= 1'b0;
       cal_mode <= 1'b0;
       busy <= 1'b0;
       done <= 1'b0;
@@ -210,7 +232,7 @@ module dq_train #(
           done <= 1'b0;
           fail <= 1'b0;
           d0 <= delay_cur;
-          second <= 1'b0;
+          round <= '0;
           scanned <= 1'b0;
           tries <= '0;
           fine <= 1'b0;
@@ -218,13 +240,14 @@ module dq_train #(
           code <= '0;
           st <= T_KSET;
         end
-        // ---- the slicers' own trims (step 0): every trim at `code`, the count of ones
+        // ---- the slicers' own trims (steps 0 and 4b): every trim at `code`, the count of ones
         T_KSET: begin
           if (cnt == 8'd0) begin
+            ref_we_each <= home && code == 6'd0;   // the trims again: the references at home first
             trim_we_all <= 1'b1;
-            trim_wd_all <= code[3:0];
+            trim_wd_all <= code[TRIM_W-1:0];
             if (code == 6'd0) begin
-              tlo <= {32{4'd15}};
+              tlo <= '1;                    // TRIM_LAST for every slicer
               thi <= '0;
               tlo_seen <= '0;
             end
@@ -236,35 +259,29 @@ module dq_train #(
         end
         T_KMEAS: begin
           n1 <= n1_now;
-          if (cnt == 8'(DWORDS - 1)) begin
+          if (sweep_end) begin
             meas_end <= 1'b1;
             meas_kind <= 2'd2;
             meas_code <= code;
             meas_err <= over_top | under_bottom;
             for (int i = 0; i < 32; i++) begin
               if (!over_top[i] && !tlo_seen[i]) begin
-                tlo[i] <= code[3:0];
+                tlo[i] <= code[TRIM_W-1:0];
                 tlo_seen[i] <= 1'b1;
               end
-              if (!under_bottom[i]) thi[i] <= code[3:0];
-            end
-            cnt <= '0;
-            if (code == 6'd15) begin
-              code <= '0;
-              st <= T_LSET;
-            end else begin
-              code <= code + 6'd1;
-              st <= T_KSET;
+              if (!under_bottom[i]) thi[i] <= code[TRIM_W-1:0];
             end
           end
         end
-        T_LSET: begin                       // after a scan: its references; then restart the hunt
-          if (cnt == 8'd0 && scanned) ref_we_each <= 1'b1;
-          if (cnt == 8'd0 && !scanned) trim_we_each <= 1'b1;   // after the trim search: its trims
+        T_KEND: begin                       // after a trim search: its trims
+          if (cnt == 8'd0) trim_we_each <= 1'b1;
           if (cnt == 8'(SETTLE)) begin
             cnt <= '0;
-            if (cal_mode) begin               // calibration: the reference scan at this delay
-              code <= '0;
+            code <= '0;
+            home <= 1'b0;
+            if (round != 2'd0) begin          // the trims again (step 4b): the references again
+              st <= T_RSET;
+            end else if (cal_mode) begin      // calibration: the reference scan at this delay
               tries <= '0;
               fine <= 1'b1;
               scanned <= 1'b1;
@@ -273,6 +290,14 @@ module dq_train #(
               align_req <= 1'b1;
               st <= T_LWAIT;
             end
+          end
+        end
+        T_LSET: begin                       // after a scan: its references; then restart the hunt
+          if (cnt == 8'd0) ref_we_each <= 1'b1;
+          if (cnt == 8'(SETTLE)) begin
+            cnt <= '0;
+            align_req <= 1'b1;
+            st <= T_LWAIT;
           end
         end
         T_LWAIT: begin
@@ -379,7 +404,7 @@ module dq_train #(
         end
         T_DMEAS: begin
           acc <= acc | slicer_err | ~lk;
-          if (cnt == 8'(MEAS)) begin
+          if (sweep_end) begin
             logic ok;
             ok = ((acc | slicer_err | ~lk) == '0);
             meas_end <= 1'b1;
@@ -396,26 +421,20 @@ module dq_train #(
             end else begin
               run_len <= '0;
             end
-            cnt <= '0;
-            if (code == 6'd63) begin
-              code <= '0;
-              st <= T_RSET;
-            end else begin
-              code <= code + 6'd1;
-              st <= T_DSET;
-            end
           end
         end
         T_RSET: begin
-          if (cnt == 8'd0 && code == 6'd0) begin    // end of the delay sweep: its centre
-            if (best_len == '0) begin
-              fail <= 1'b1;
-              busy <= 1'b0;
-              done <= 1'b1;
-              st <= T_IDLE;
-            end else begin
-              delay_we <= 1'b1;
-              delay_wd <= best_start + 6'(best_len >> 1);
+          if (cnt == 8'd0 && code == 6'd0) begin    // after a delay sweep (not after the trims again): its centre
+            if (round != 2'd1) begin
+              if (best_len == '0) begin
+                fail <= 1'b1;
+                busy <= 1'b0;
+                done <= 1'b1;
+                st <= T_IDLE;
+              end else begin
+                delay_we <= 1'b1;
+                delay_wd <= best_start + 6'(best_len >> 1);
+              end
             end
             for (int i = 0; i < 32; i++) begin
               lo[i] <= ref_cur[6*i +: 6];
@@ -436,7 +455,7 @@ module dq_train #(
         end
         T_RMEAS: begin
           acc <= acc | slicer_err | ~lk;
-          if (cnt == 8'(MEAS)) begin
+          if (sweep_end) begin
             logic [31:0] e;
             e = acc | slicer_err | ~lk;
             meas_end <= 1'b1;
@@ -452,22 +471,15 @@ module dq_train #(
                 closed[i] <= 1'b1;
               end
             end
-            cnt <= '0;
             if (code == 6'd63) begin
-              // the trained references; after the first sweep the delay is swept again
+              // the sweep's references; then the next round (end_st)
               ref_we_each <= 1'b1;
-              second <= 1'b1;
-              code <= '0;
+              if (round != 2'd2) round <= round + 2'd1;
+              home <= round == 2'd0;
               run_len <= '0;
               best_len <= '0;
               run_start <= '0;
               best_start <= '0;
-              if (second) st <= T_VER;
-              else st <= T_DSET;
-            end else begin
-              code <= code + 6'd1;
-              cnt <= 8'd1;              // skip the delay-centre step at the next codes
-              st <= T_RSET;
             end
           end
         end
@@ -495,6 +507,13 @@ module dq_train #(
         end
         default: st <= T_IDLE;
       endcase
+      // every sweep over all its codes (trims, delay, references): the next code, or the sweep's end
+      if (sweep_end) begin
+        cnt <= (st == T_RMEAS && code != last_code) ? 8'd1 : 8'd0;   // a reference sweep's next code skips the delay-centre step
+        code <= (code == last_code) ? 6'd0 : code + 6'd1;
+        if (code == last_code) st <= end_st;
+        else st <= set_st;
+      end
     end
   end
 endmodule

@@ -17,6 +17,17 @@
 // high-threshold bit (s == 2). A receiver pair (high, low) = (1, 0) is a bubble: no valid level.
 package dqlink_pkg;
 
+  // The width of each slicer's own trim code: the slicer's trim inputs (cells/strongarm.sym,
+  // trim3..trim0; tests/test_logic_trim_width.py holds the two equal). Its middle code, the
+  // reset value, is TRIM_MID; a trim search steps 0..TRIM_LAST.
+  localparam int TRIM_W = 4;
+  localparam int TRIM_MID = 1 << (TRIM_W - 1);
+  localparam int TRIM_LAST = (1 << TRIM_W) - 1;
+  // The reference codes at reset (dq_byte), the home codes at which the training searches the
+  // trims again (dq_train): the DAC codes nearest VDDQ/8 and 3 VDDQ/8 at the pad through the
+  // receive equaliser's DC gain (about 4 mV a code at 0.85 V/V).
+  localparam logic [5:0] REF_HOME_LOW = 6'd14, REF_HOME_HIGH = 6'd40;
+
   // 24 bits of PRBS7 from `state`, and the state after them: {state_after[6:0], bits[23:0]}
   function automatic logic [30:0] prbs7_24(input logic [6:0] state);
     logic [6:0] st;

@@ -30,6 +30,7 @@
 // change only just after rising edges of clk (non-blocking), as the logic's reset requires.
 `timescale 1ps/1ps
 module lane_env;
+  import dqlink_pkg::*;                 // TRIM_W, TRIM_MID, TRIM_LAST
   // ---------------------------------------------------------------- clocks and the logic
   logic clk = 1'b0, clk2 = 1'b0, rst = 1'b1;
   initial forever begin
@@ -54,7 +55,7 @@ module lane_env;
   wire  [63:0]  tx_h, tx_l;
   logic [127:0] rx_q = '0;
   wire  [191:0] ref_code;
-  wire  [127:0] trim_code;
+  wire  [32*TRIM_W-1:0] trim_code;     // TRIM_W, TRIM_MID, TRIM_LAST: dqlink_pkg
   wire  [5:0]   delay_code;
   wire  [4:0]   zq_a, zq_b, zq_c, zq_d;
   wire  [1:0]   zq_vref_sel;
@@ -68,7 +69,8 @@ module lane_env;
     .zq_pu_a2, .zq_pu_b, .zq_pd_c2, .zq_pd_d, .zq_ck, .zq_out, .status);
 
   // every output bit of the logic, for the reset test
-  wire [508:0] all_outputs = {reg_rdata, tx_h, tx_l, ref_code, trim_code, delay_code, zq_a, zq_b, zq_c, zq_d,
+  localparam int NOUT = 381 + 32 * TRIM_W;
+  wire [NOUT-1:0] all_outputs = {reg_rdata, tx_h, tx_l, ref_code, trim_code, delay_code, zq_a, zq_b, zq_c, zq_d,
                               zq_vref_sel, zq_cal_en, zq_pu_a, zq_pu_a2, zq_pu_b, zq_pd_c2, zq_pd_d,
                               zq_ck, status};
 
@@ -87,9 +89,9 @@ module lane_env;
   bit    zq_r_seen [0:3][0:3][0:31];
   real   dac [0:63];
   real   sl_off [0:3];
-  real   sl_trim [0:3][0:15];           // the trip point's rise at each trim code against code 8
+  real   sl_trim [0:3][0:TRIM_LAST];    // the trip point's rise at each trim code against the middle code
   real   dq_off [0:7][0:3];             // per DQ (the slicer bench's views); else sl_off, sl_trim, dac
-  real   dq_trim [0:7][0:3][0:15];
+  real   dq_trim [0:7][0:3][0:TRIM_LAST];
   real   dq_dac [0:7][0:3][0:63];
   real   eye [0:63][0:3][0:5];          // code, slicer, v0min v0max v1min v1max v2min v2max
   int    ffe, settle_words;
@@ -134,9 +136,9 @@ module lane_env;
     string line, key, a1, a2, extra;
     real x, v[0:5];
     int n_corner, n_vddq, n_ref, n_off, n_ffe, n_settle, k;
-    bit trim_seen [0:3][0:15];
+    bit trim_seen [0:3][0:TRIM_LAST];
     bit dqo_seen [0:7][0:3];
-    bit dqt_seen [0:7][0:3][0:15];
+    bit dqt_seen [0:7][0:3][0:TRIM_LAST];
     bit dqd_seen [0:7][0:3][0:63];
     bit vref_seen [0:3];
     bit dac_seen [0:63];
@@ -146,10 +148,10 @@ module lane_env;
     for (int i = 0; i < 4; i++) begin vref_seen[i] = 0; off_seen[i] = 0; end
     for (int i = 0; i < 64; i++) begin dac_seen[i] = 0; for (int j = 0; j < 4; j++) eye_seen[i][j] = 0; end
     for (int i = 0; i < 4; i++) for (int j = 0; j < 4; j++) for (int c = 0; c < 32; c++) zq_r_seen[i][j][c] = 0;
-    for (int i = 0; i < 4; i++) for (int c = 0; c < 16; c++) trim_seen[i][c] = 0;
+    for (int i = 0; i < 4; i++) for (int c = 0; c <= TRIM_LAST; c++) trim_seen[i][c] = 0;
     for (int q = 0; q < 8; q++) for (int i = 0; i < 4; i++) begin
       dqo_seen[q][i] = 0;
-      for (int c = 0; c < 16; c++) dqt_seen[q][i][c] = 0;
+      for (int c = 0; c <= TRIM_LAST; c++) dqt_seen[q][i][c] = 0;
       for (int c = 0; c < 64; c++) dqd_seen[q][i][c] = 0;
     end
     fd = $fopen(path, "r");
@@ -220,7 +222,8 @@ module lane_env;
         sl_off[s] = x;
       end else if (key == "slicer_trim") begin
         n = $sscanf({line, " ~"}, "%s %d %d %f %s", key, s, code, x, extra);
-        if (n != 5 || extra != "~" || s < 0 || s > 3 || code < 0 || code > 15) view_fail(path, line_no, "slicer_trim: slicer 0..3, code 0..15 and a voltage expected");
+        if (n != 5 || extra != "~" || s < 0 || s > 3 || code < 0 || code > TRIM_LAST)
+          view_fail(path, line_no, $sformatf("slicer_trim: slicer 0..3, code 0..%0d and a voltage expected", TRIM_LAST));
         if (trim_seen[s][code]) view_fail(path, line_no, "slicer_trim repeated");
         trim_seen[s][code] = 1;
         sl_trim[s][code] = x;
@@ -232,8 +235,8 @@ module lane_env;
         dq_off[k][s] = x;
       end else if (key == "dq_trim") begin
         n = $sscanf({line, " ~"}, "%s %d %d %d %f %s", key, k, s, code, x, extra);
-        if (n != 6 || extra != "~" || k < 0 || k > 7 || s < 0 || s > 3 || code < 0 || code > 15)
-          view_fail(path, line_no, "dq_trim: DQ 0..7, slicer 0..3, code 0..15 and a voltage expected");
+        if (n != 6 || extra != "~" || k < 0 || k > 7 || s < 0 || s > 3 || code < 0 || code > TRIM_LAST)
+          view_fail(path, line_no, $sformatf("dq_trim: DQ 0..7, slicer 0..3, code 0..%0d and a voltage expected", TRIM_LAST));
         if (dqt_seen[k][s][code]) view_fail(path, line_no, "dq_trim repeated");
         dqt_seen[k][s][code] = 1;
         dq_trim[k][s][code] = x;
@@ -286,21 +289,21 @@ module lane_env;
     // the trim table: the view's, all of it or none; else the default step
     for (int i = 0; i < 4; i++) begin
       n = 0;
-      for (int c = 0; c < 16; c++) n += trim_seen[i][c];
-      if (n != 0 && n != 16) view_fail(path, 0, "slicer_trim: a slicer with some of its 16 codes, not all");
-      for (int c = 0; c < 16; c++) if (n == 0) sl_trim[i][c] = 0.0;
+      for (int c = 0; c <= TRIM_LAST; c++) n += trim_seen[i][c];
+      if (n != 0 && n != TRIM_LAST + 1) view_fail(path, 0, "slicer_trim: a slicer with some of its trim codes, not all");
+      for (int c = 0; c <= TRIM_LAST; c++) if (n == 0) sl_trim[i][c] = 0.0;
     end
     // per-DQ slicers: a DQ's slicer has all three records, complete, or none
     for (int q = 0; q < 8; q++) for (int i = 0; i < 4; i++) begin
       int nt, nd;
       nt = 0; nd = 0;
-      for (int c = 0; c < 16; c++) nt += dqt_seen[q][i][c];
+      for (int c = 0; c <= TRIM_LAST; c++) nt += dqt_seen[q][i][c];
       for (int c = 0; c < 64; c++) nd += dqd_seen[q][i][c];
       if (dqo_seen[q][i] || nt || nd) begin
-        if (!dqo_seen[q][i] || nt != 16 || nd != 64) view_fail(path, 0, "dq_offset, dq_trim and dq_dac: a DQ's slicer with some, not all");
+        if (!dqo_seen[q][i] || nt != TRIM_LAST + 1 || nd != 64) view_fail(path, 0, "dq_offset, dq_trim and dq_dac: a DQ's slicer with some, not all");
       end else begin
         dq_off[q][i] = sl_off[i];
-        for (int c = 0; c < 16; c++) dq_trim[q][i][c] = sl_trim[i][c];
+        for (int c = 0; c <= TRIM_LAST; c++) dq_trim[q][i][c] = sl_trim[i][c];
         for (int c = 0; c < 64; c++) dq_dac[q][i][c] = dac[c];
       end
     end
@@ -446,7 +449,7 @@ module lane_env;
   // or the view changes, so the decisions are those of the comparison made symbol by symbol.
   logic [7:0]   dlo [0:7][0:5];
   logic [7:0]   dhi [0:7][0:5];
-  logic [325:0] dec_codes = 'x;      // the delay, reference and trim codes the masks were made at
+  logic [197+32*TRIM_W:0] dec_codes = 'x;      // the delay, reference and trim codes the masks were made at
   int           dec_view = -1;
 
   // The logic's outputs as the channel takes them at a rising edge of clk2: their values from
@@ -457,7 +460,7 @@ module lane_env;
   logic [63:0]  tx_h_s, tx_l_s;
   logic [5:0]   delay_s;
   logic [191:0] ref_s;
-  logic [127:0] trim_s;
+  logic [32*TRIM_W-1:0] trim_s;
   always @(negedge clk2) begin
     tx_h_s <= tx_h;
     tx_l_s <= tx_l;
@@ -476,7 +479,7 @@ module lane_env;
     if (view_train && (dec_view != view_count || {delay_s, ref_s, trim_s} !== dec_codes)) begin
       for (k = 0; k < 8; k++) for (j = 0; j < 6; j++) begin
         for (s = 0; s < 4; s++)
-          d[s] = (eye[dcode][s][j] + dq_off[k][s] - dq_trim[k][s][trim_s[16*k + 4*s +: 4]] > dq_dac[k][s][ref_s[24*k + 6*s +: 6]]);
+          d[s] = (eye[dcode][s][j] + dq_off[k][s] - dq_trim[k][s][trim_s[TRIM_W*(4*k + s) +: TRIM_W]] > dq_dac[k][s][ref_s[24*k + 6*s +: 6]]);
         dlo[k][j] = ({8{d[1]}} & 8'h55) | ({8{d[0]}} & 8'hAA);
         dhi[k][j] = ({8{d[3]}} & 8'h55) | ({8{d[2]}} & 8'hAA);
       end
@@ -573,7 +576,7 @@ module lane_env;
   // Reset for `n` word clocks; returns the output bits that are X or Z at the end of reset or
   // four word clocks after its release.
   task automatic do_reset(int n, output int unknown);
-    logic [508:0] bad;
+    logic [NOUT-1:0] bad;
     @(posedge clk);
     rst <= #1 1'b1;
     reg_we <= #1 1'b0;

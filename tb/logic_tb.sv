@@ -59,6 +59,7 @@
 //    differs counts one (and 69 if the exit does not complete within 1000 word clocks).
 `timescale 1ps/1ps
 module logic_tb;
+  import dqlink_pkg::*;                 // TRIM_W, TRIM_MID, TRIM_LAST
   lane_env env();
 
   string views [0:7];
@@ -96,7 +97,7 @@ module logic_tb;
     addr[2] = 6'h04; mask[2] = 16'h1F1F;
     addr[3] = 6'h05; mask[3] = 16'h003F;
     for (int i = 0; i < 16; i++) begin addr[4 + i] = 6'h10 + 6'(i); mask[4 + i] = 16'h3F3F; end
-    for (int i = 0; i < 8; i++) begin addr[20 + i] = 6'h28 + 6'(i); mask[20 + i] = 16'hFFFF; end
+    for (int i = 0; i < 8; i++) begin addr[20 + i] = 6'h28 + 6'(i); mask[20 + i] = 16'((1 << (4 * TRIM_W)) - 1); end
     errors = 0;
     for (int p = 0; p < 2; p++) begin
       for (int i = 0; i < 28; i++) env.reg_write(addr[i], pats[p] & mask[i]);
@@ -109,7 +110,7 @@ module logic_tb;
       end
     end
     env.reg_write(6'h01, 16'h0003);
-    for (int i = 0; i < 8; i++) env.reg_write(6'h28 + 6'(i), 16'h8888);   // the trims back at their reset code
+    for (int i = 0; i < 8; i++) env.reg_write(6'h28 + 6'(i), 16'({4{TRIM_W'(TRIM_MID)}}));   // the trims back at their reset code
   endtask
 
   // ---------------------------------------------------------------- the behavioural eyes
@@ -124,14 +125,14 @@ module logic_tb;
     return env.eye[d][s][2 * lv + 1] <= th;
   endfunction
 
-  function automatic real strobe_centre(logic [191:0] refs, logic [127:0] trims);
+  function automatic real strobe_centre(logic [191:0] refs, logic [32*TRIM_W-1:0] trims);
     int run, best, best_start, start;
     bit open;
     run = 0; best = 0; best_start = 0; start = 0;
     for (int d = 0; d < 64; d++) begin
       open = 1;
       for (int k = 0; k < 8; k++) for (int s = 0; s < 4; s++) for (int lv = 0; lv < 3; lv++)
-        if (!decides_right(d, k, s, lv, refs[24*k + 6*s +: 6], trims[16*k + 4*s +: 4])) open = 0;
+        if (!decides_right(d, k, s, lv, refs[24*k + 6*s +: 6], trims[TRIM_W*(4*k + s) +: TRIM_W])) open = 0;
       if (open) begin
         if (run == 0) start = d;
         run++;
@@ -164,7 +165,7 @@ module logic_tb;
     logic [5:0] dly;
     real c, err;
     int inj [0:7];
-    logic [383:0] codes_before, codes_after;
+    logic [217+32*TRIM_W:0] codes_before, codes_after;
 
     // The view's own pseudo-random stream (the seed itself for view 0), started 1 ps after a
     // rising edge of the word clock once the channel has sent 16 of its 2 GHz words (more than
@@ -257,11 +258,11 @@ module logic_tb;
       if (err > strobe_error) strobe_error = err;
       $display("%s: training %0d word clocks; delay %0d, behavioural centre %0.1f", env.view_corner, took, dly, c);
       for (int k = 0; k < 8; k++) for (int s = 0; s < 4; s++) begin
-        c = ref_centre(dly, k, s, env.trim_code[16*k + 4*s +: 4]);
+        c = ref_centre(dly, k, s, env.trim_code[TRIM_W*(4*k + s) +: TRIM_W]);
         err = absr(refs1[24*k + 6*s +: 6] - c);
         if (err > ref_error) ref_error = err;
         if (k == 0) $display("%s: slicer %0d trim %0d reference %0d, centre %0.2f", env.view_corner, s,
-                             env.trim_code[4*s +: 4], refs1[6*s +: 6], c);
+                             env.trim_code[TRIM_W*s +: TRIM_W], refs1[6*s +: 6], c);
       end
     end
 
@@ -302,7 +303,7 @@ module logic_tb;
       for (int i = 0; i < 4; i++) if (codes_before[198 + 5*i +: 5] !== codes_after[198 + 5*i +: 5]) idle_changes++;
       if (codes_before[192 +: 6] !== codes_after[192 +: 6]) idle_changes++;
       for (int i = 0; i < 32; i++) if (codes_before[6*i +: 6] !== codes_after[6*i +: 6]) idle_changes++;
-      for (int i = 0; i < 32; i++) if (codes_before[218 + 4*i +: 4] !== codes_after[218 + 4*i +: 4]) idle_changes++;
+      for (int i = 0; i < 32; i++) if (codes_before[218 + TRIM_W*i +: TRIM_W] !== codes_after[218 + TRIM_W*i +: TRIM_W]) idle_changes++;
       if (words > exit_words_max) exit_words_max = words;
       $display("%s: idle exit: %0d word clocks to the first error-free word", env.view_corner, words);
     end

@@ -30,7 +30,11 @@ eye centres the DAC could only meet below code 0 or at its top code; slicers 0 a
 rise at each trim code over the middle code), typed here after the shape of the strongarm's
 nominal table at tt in the slicer bench (monotonic, uneven steps, -48.5 to +21.6 mV). The
 training must move slicer 1's trim down and slicer 2's up before it can centre their references.
-Run: python3 tb/make_views.py (writes the five files; they are committed with this script).
+It also writes tests/cases/analog_view_trim_early.txt, the same case with every eye EARLY (20) delay
+codes earlier (eye centres at delay codes 11 and 13, against 31 and 33: the byte's window about
+delay 13), closed at the reset delay (32), where the trims are first searched: the training
+must find the same trims and references there as on the trim case itself.
+Run: python3 tb/make_views.py (writes the six files; they are committed with this script).
 """
 import math
 from pathlib import Path
@@ -71,8 +75,10 @@ def eye_record(code, slicer, means, heights, centres, width):
     return (m0 - a_low / 4, m0 + a_low, m1 - a_low, m1 + a_high, m2 - a_high, m2 + a_high / 4)
 
 
-def view(corner):
+def view(corner, early=0):
+    """The hand-written view of `corner`, its eyes `early` delay codes earlier."""
     vddq, scale, zq_off, offsets, means, heights, centres, width, settle, ffe = CORNERS[corner]
+    centres = tuple(c - early for c in centres)
     lines = [f"# Hand-written analog view for the logic bench, corner {corner}: physically plausible figures",
              "# typed in tb/make_views.py (which wrote this file), not from the model.",
              f"corner {corner}", f"vddq {vddq:.4f}", "zq_ref_ohm 300", f"zq_offset {zq_off:.6g}"]
@@ -111,15 +117,20 @@ def noeye_view(text):
 
 
 TRIM_VIEW = ROOT / "tests" / "cases" / "analog_view_trim.txt"
+TRIM_EARLY_VIEW = ROOT / "tests" / "cases" / "analog_view_trim_early.txt"
+EARLY = 20                     # delay codes: the trim case's eyes centred at 11 and 13 instead of 31 and 33
 TRIM_OFFSETS = (0.075, -0.070, 0.060, -0.065)
 TRIM_TABLE_MV = (-48.5, -46.6, -41.8, -40.1, -28.8, -26.9, -22.7, -21.2, 0.0, 2.0, 5.1, 6.7, 15.3, 17.3, 20.3, 21.6)
 
 
-def trim_view(text):
-    """The tt view `text` with TRIM_OFFSETS and the trim table TRIM_TABLE_MV for every slicer."""
+def trim_view(text, early=0):
+    """The tt view `text` with TRIM_OFFSETS and the trim table TRIM_TABLE_MV for every slicer
+    (`early`: the delay codes by which its eyes were moved, for the head)."""
     lines = ["# The case of the slicers' own trims, written by tb/make_views.py from the hand-written tt view:",
-             "# offsets beyond the references' reach for slicers 1 and 2, and a trim table for every slicer.",
-             "#"]
+             "# offsets beyond the references' reach for slicers 1 and 2, and a trim table for every slicer."]
+    if early:
+        lines.append(f"# Every eye {early} delay codes earlier than the trim case's (closed at the reset delay, 32).")
+    lines.append("#")
     for line in text.splitlines():
         words = line.split()
         if words and words[0] == "#":
@@ -140,6 +151,8 @@ def main():
     print(f"wrote {NOEYE.relative_to(ROOT)}")
     TRIM_VIEW.write_text(trim_view((ROOT / "tests" / "cases" / "analog_view_tt.txt").read_text()))
     print(f"wrote {TRIM_VIEW.relative_to(ROOT)}")
+    TRIM_EARLY_VIEW.write_text(trim_view(view("tt", EARLY), EARLY))
+    print(f"wrote {TRIM_EARLY_VIEW.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":

@@ -17,6 +17,7 @@
 // exit not done) prints a line starting with ERROR and ends the run with $fatal, writing no codes.
 `timescale 1ps/1ps
 module train_tb;
+  import dqlink_pkg::*;
   lane_env env();
 
   string view_path, mode, codes_path, trace_path;
@@ -68,7 +69,7 @@ module train_tb;
         $fdisplay(fd, "ref %0d 1 %0d", k, ra[13:8]);
         $fdisplay(fd, "ref %0d 2 %0d", k, rb[5:0]);
         $fdisplay(fd, "ref %0d 3 %0d", k, rb[13:8]);
-        for (int s = 0; s < 4; s++) $fdisplay(fd, "trim %0d %0d %0d", k, s, tr[4*s +: 4]);
+        for (int s = 0; s < 4; s++) $fdisplay(fd, "trim %0d %0d %0d", k, s, tr[TRIM_W*s +: TRIM_W]);
       end
       env.reg_read(6'h05, dl);
       $fdisplay(fd, "delay %0d", dl[5:0]);
@@ -118,7 +119,7 @@ module train_tb;
       $fdisplay(fd, "ref 2 %0d", rb[5:0]);
       $fdisplay(fd, "ref 3 %0d", rb[13:8]);
       env.reg_read(6'h28, tr);
-      for (int s = 0; s < 4; s++) $fdisplay(fd, "trim %0d %0d", s, tr[4*s +: 4]);
+      for (int s = 0; s < 4; s++) $fdisplay(fd, "trim %0d %0d", s, tr[TRIM_W*s +: TRIM_W]);
       $fdisplay(fd, "delay %0d", dl[5:0]);
       $fdisplay(fd, "idle_exit_words %0d", exit_words);
     end

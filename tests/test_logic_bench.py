@@ -282,7 +282,7 @@ def stub_images(monkeypatch):
 def test_the_bench_combines_its_processes(tmp_path, monkeypatch, capsys):
     stub_images(monkeypatch)
     texts = [proc_text(0, 2, zq_code_error_lsb="1", prbs_bits_checked="24576"),
-             proc_text(1, 2, zq_code_error_lsb="3", prbs_bits_checked="24576", zq_open_flagged="0"),
+             proc_text(1, 3, zq_code_error_lsb="3", prbs_bits_checked="24576", zq_open_flagged="0"),
              proc_text(2, 3, zq_code_error_lsb="2", prbs_bits_checked="24576"),
              reset_text("0", "3")]
     monkeypatch.setattr(bench, "run_processes", fake_run(texts))
@@ -290,12 +290,12 @@ def test_the_bench_combines_its_processes(tmp_path, monkeypatch, capsys):
     out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert list(out) == [name for name, _ in bench.COMBINE]
     assert out["zq_code_error_lsb"] == "3" and out["prbs_bits_checked"] == "73728"
-    assert out["zq_open_flagged"] == "0" and out["views"] == "7"
+    assert out["zq_open_flagged"] == "0" and out["views"] == "8"
     assert out["reset_unknown_outputs"] == "3" and out["register_errors"] == "0"
-    assert sorted(v for g in bench.GROUPS for v in g) == list(range(7)) and len(bench.GROUPS) <= bench.PROCESSES
+    assert sorted(v for g in bench.GROUPS for v in g) == list(range(8)) and len(bench.GROUPS) <= bench.PROCESSES
     trace = (tmp_path / "logic_trace.txt").read_text().splitlines()
-    assert [l.split(":")[0] for l in trace] == [str(v) for v in range(7) for _ in (0, 1)]
-    assert [l.split()[2] for l in trace] == ["0", "1"] * 7
+    assert [l.split(":")[0] for l in trace] == [str(v) for v in range(8) for _ in (0, 1)]
+    assert [l.split()[2] for l in trace] == ["0", "1"] * 8
     for k in range(3):
         assert (tmp_path / f"p{k}" / "logic_tb.log").read_text() == texts[k]
     assert (tmp_path / "reset" / "logic_tb.log").read_text() == texts[3]
@@ -303,15 +303,15 @@ def test_the_bench_combines_its_processes(tmp_path, monkeypatch, capsys):
 
 def test_the_bench_fails_on_a_process_that_ran_fewer_views(tmp_path, monkeypatch):
     stub_images(monkeypatch)
-    texts = [proc_text(0, 2), proc_text(1, 1), proc_text(2, 3), reset_text()]
+    texts = [proc_text(0, 2), proc_text(1, 2), proc_text(2, 3), reset_text()]
     monkeypatch.setattr(bench, "run_processes", fake_run(texts))
-    with pytest.raises(ValueError, match=r"p1 \(views 1, 3\): views = 1, 2 given"):
+    with pytest.raises(ValueError, match=r"p1 \(views 1, 3, 7\): views = 2, 3 given"):
         bench.main(tmp_path)
 
 
 def test_the_bench_fails_on_a_process_missing_a_row(tmp_path, monkeypatch):
     stub_images(monkeypatch)
-    texts = [proc_text(0, 2), proc_text(1, 2), proc_text(2, 3).replace("prbs_false_errors = 0\n", ""), reset_text()]
+    texts = [proc_text(0, 2), proc_text(1, 3), proc_text(2, 3).replace("prbs_false_errors = 0\n", ""), reset_text()]
     monkeypatch.setattr(bench, "run_processes", fake_run(texts))
     with pytest.raises(ValueError, match=r"prbs_false_errors missing from p2 \(views 2, 5, 6\)"):
         bench.main(tmp_path)
@@ -417,7 +417,7 @@ class TrainRun:
 
 # the fixture's runs, the longest first (the doubled-load view's training is about 24,000 word
 # clocks, the others' 4,000 to 8,000)
-TRAIN_VIEWS = ("ss_cwire2", "model_ff", "model_ss", "model_tt", "offsets", "trim", "low", "tt", "noeye")
+TRAIN_VIEWS = ("ss_cwire2", "trim_early", "model_ff", "model_ss", "model_tt", "offsets", "trim", "low", "tt", "noeye")
 
 
 @pytest.fixture(scope="module")
@@ -427,7 +427,8 @@ def train_runs(run_folder):
     image = logicsim.compile_tb(run_folder)
     views = {"tt": CASES / "analog_view_tt.txt", "offsets": offsets_view(run_folder), "low": low_view(run_folder),
              "ss_cwire2": CASES / "model_view_train_ss_cwire2.txt",
-             "noeye": CASES / "model_view_train_ss_cwire2_noeye.txt", "trim": CASES / "analog_view_trim.txt"}
+             "noeye": CASES / "model_view_train_ss_cwire2_noeye.txt", "trim": CASES / "analog_view_trim.txt",
+             "trim_early": CASES / "analog_view_trim_early.txt"}
     views.update({f"model_{c}": CASES / f"model_view_train_{c}.txt" for c in ("tt", "ss", "ff")})
 
     def run(name):
@@ -491,9 +492,56 @@ def test_training_sets_the_slicers_own_trims_before_the_references(train_runs):
         mid = ((v[1] + v[2]) if s < 2 else (v[3] + v[4])) / 2 + off[s] - trim[(s, codes["trim"][s])]
         c = next(c + (mid - dac[c]) / (dac[c + 1] - dac[c]) for c in range(63) if dac[c] <= mid < dac[c + 1])
         assert abs(codes["ref"][s] - c) <= 1, (s, codes, c)
-    # the trims are the training's: the trace starts with the sixteen trim codes, before any reference
+    # the trims are the training's: the trace starts with the sixteen trim codes, before any
+    # reference, and holds them again after the first reference sweep, at the trained delay
     kinds = [line.split()[1:3] for line in (run.folder / "trace_train.txt").read_text().splitlines()]
     assert kinds[:16] == [["scan", str(c)] for c in range(16)]
+    first, again = trim_searches(run.folder)
+    assert first[0] == D0 and again[0] == codes["delay"], (first, again, codes)
+
+
+def trace(folder):
+    """The measurements of a train run's trace: [(kind, code, delay code in force)]."""
+    out = []
+    for line in (Path(folder) / "trace_train.txt").read_text().splitlines():
+        w = line.split()
+        out.append((w[1], int(w[2]), int(w[4])))
+    return out
+
+
+def trim_searches(folder):
+    """The training's two trim searches in its trace, each (delay code, [codes]): the first sixteen
+    measurements, and the sixteen that follow the first reference sweep (codes 0..63 of kind ref);
+    each must be codes 0..15 at one delay code."""
+    lines = trace(folder)
+    end = next(k for k, (kind, code, _) in enumerate(lines) if kind == "ref" and code == 63) + 1
+    found = []
+    for part in (lines[:16], lines[end:end + 16]):
+        assert [(kind, code) for kind, code, _ in part] == [("scan", c) for c in range(16)], part
+        assert len({d for _, _, d in part}) == 1, part
+        found.append((part[0][2], [c for _, c, _ in part]))
+    return found
+
+
+def test_the_trims_do_not_depend_on_the_delay_at_the_start(train_runs):
+    # the trim case with every eye 20 delay codes earlier (tests/cases/analog_view_trim_early.txt):
+    # closed at the reset delay, where the trims are first searched. Searched again at the trained
+    # delay with the references at their home codes, the trims and then the references come out
+    # as on the trim case itself, each reference within a code of its eye's centre
+    early, plain = train_runs["trim_early"], train_runs["trim"]
+    codes, same = early.codes(), plain.codes()
+    assert codes["trim"] == same["trim"] and codes["ref"] == same["ref"], (codes, same)
+    assert abs(codes["delay"] - (same["delay"] - 20)) <= 1, (codes, same)
+    first, again = trim_searches(early.folder)
+    assert first[0] == D0 and again[0] == codes["delay"], (first, again)
+    dac, off, eye = _view(early.view)
+    trim = _trims(early.view)
+    assert not any(_right(eye, dac, off, D0, s, c) for s in range(4) for c in range(64))   # closed at d0
+    for s in range(4):
+        v = eye[(codes["delay"], s)]
+        mid = ((v[1] + v[2]) if s < 2 else (v[3] + v[4])) / 2 + off[s] - trim[(s, codes["trim"][s])]
+        c = next(c + (mid - dac[c]) / (dac[c + 1] - dac[c]) for c in range(63) if dac[c] <= mid < dac[c + 1])
+        assert abs(codes["ref"][s] - c) <= 1, (s, codes, c)
 
 
 def test_training_finds_an_eye_with_levels_lower_than_the_reset_references(train_runs):
@@ -619,8 +667,10 @@ def test_training_finds_the_one_code_window_of_the_ss_wire2_view(train_runs):
     for s in range(4):
         assert _right(eye, dac, off, codes["delay"], s, codes["ref"][s]), (s, codes)
     # the slicers' own trim search comes first, at the start delay (its measurements are traced
-    # as the scan's are), then the delay scan
-    trim, *runs = scans(train_runs["ss_cwire2"].folder)
+    # as the scan's are), then the delay scan, and after the first sweeps the trim search again,
+    # at the trained delay
+    trim, *runs, again = scans(train_runs["ss_cwire2"].folder)
+    assert again == (codes["delay"], list(range(16))), again
     assert trim[0] == D0, trim
     delays = [d for d, _ in runs]
     assert delays[:23] == coarse_codes(), delays
