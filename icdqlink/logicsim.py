@@ -19,18 +19,21 @@ four ZQ searches) or `train`
 it writes (the training hand-off's codes format):
 
     zq_a N  zq_b N  zq_c N  zq_d N  (0..31)   zq_fail 0|1
-    train mode also: ref S N (S 0..3, N 0..63)  trim S N (N 0..15)  delay N (0..63)
-                     idle_exit_words N (>= 0)
+    train mode also: ref K S N (DQ K 0..7, slicer S 0..3, N 0..63)  trim K S N (N 0..TRIM_LAST)
+                     delay N (0..63)  idle_exit_words N (>= 0)
 
 Returns {"zq_a": n, "zq_b": n, "zq_c": n, "zq_d": n, "zq_fail": 0|1} and, in mode train, also
-"ref": [r0, r1, r2, r3], "trim": [t0, t1, t2, t3], "delay": n, "idle_exit_words": n.
+"ref": [r0, r1, r2, r3] and "trim": [t0, t1, t2, t3] (DQ 0's, the lane's DQ), "dq_ref" and
+"dq_trim" ({(k, s): n}, every DQ's), "delay": n, "idle_exit_words": n.
 
 run_slicer(view_path, folder, ref_low, ref_high) runs the same image in mode slicer (the
 references written by the host, then the slicer calibration command: the trims and the
 references at the present delay, no ZQ, no delay scan) and
 parses its codes file, ref K S N and trim K S N for the eight DQs K, delay N and fail 0|1 (the
 calibration's failure flag; its codes stand either way): returns {"ref": {(k, s): n},
-"trim": {(k, s): n}, "delay": n, "fail": 0|1}, with the same refusals. Raises SpiceError when a tool is
+"trim": {(k, s): n}, "delay": n, "fail": 0|1}, with the same refusals. One parser reads every
+mode's codes (parse_codes). The trim's width, TRIM_W, is the logic's (trim_width: rtl/dqlink_pkg.sv).
+Raises SpiceError when a tool is
 missing, the compile or the run fails (a non-zero exit, an ERROR or FATAL line in its output,
 a run past its bound) or writes no codes file; ValueError when the codes file misses a record,
 repeats one, holds an unknown one, or a garbled or out-of-range value.
@@ -208,6 +211,26 @@ def run(view_path, folder, mode, extra=()):
 _INT = re.compile(r"^[0-9]+$")
 
 
+def trim_width(root=ROOT):
+    """The width of each slicer's own trim code in the logic: TRIM_W of rtl/dqlink_pkg.sv (the
+    slicer's trim inputs, cells/strongarm.sym; tests/test_logic_trim_width.py holds the two
+    equal). SpiceError when the package is missing or does not give it."""
+    pkg = Path(root) / "rtl" / "dqlink_pkg.sv"
+    if not pkg.is_file():
+        raise SpiceError(f"{pkg}: missing")
+    found = re.findall(r"^\s*localparam\s+int\s+TRIM_W\s*=\s*([0-9]+)\s*;", pkg.read_text(), re.M)
+    if len(found) != 1 or not 1 <= int(found[0]) <= 4:
+        raise SpiceError(f"{pkg}: no single TRIM_W of 1 to 4 bits")
+    return int(found[0])
+
+
+TRIM_W = trim_width()
+TRIM_LAST = (1 << TRIM_W) - 1     # a trim code's range, 0..TRIM_LAST
+TRIM_MID = 1 << (TRIM_W - 1)      # its middle code, the logic's reset value
+DQS, SLICERS = 8, 4
+_TOP = {"ref": 63, "trim": TRIM_LAST}
+
+
 def run_slicer(view_path, folder, ref_low, ref_high):
     """The logic's trim and reference search on a slicer bench view: see the module's description."""
     for code in (ref_low, ref_high):
@@ -216,79 +239,40 @@ def run_slicer(view_path, folder, ref_low, ref_high):
     return run(view_path, folder, "slicer", (f"+ref_low={ref_low}", f"+ref_high={ref_high}"))
 
 
-def parse_slicer_codes(text):
-    """The codes of a mode-slicer run: {"ref": {(k, s): n}, "trim": {(k, s): n}, "delay": n, "fail": f}."""
-    found = {"ref": {}, "trim": {}}
-    delay = fail = None
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if words[0] in ("ref", "trim"):
-            if len(words) != 4 or not all(_INT.match(w) for w in words[1:]):
-                raise ValueError(f"codes line {number}: '{words[0]} K S N' expected, got {line.strip()!r}")
-            k, s, n = (int(w) for w in words[1:])
-            top = 63 if words[0] == "ref" else 15
-            if k > 7 or s > 3 or n > top:
-                raise ValueError(f"codes line {number}: DQ 0..7, slicer 0..3 and code 0..{top} expected, got {line.strip()!r}")
-            if (k, s) in found[words[0]]:
-                raise ValueError(f"codes line {number}: {words[0]} {k} {s} repeated")
-            found[words[0]][(k, s)] = n
-        elif words[0] == "delay":
-            if len(words) != 2 or not _INT.match(words[1]) or int(words[1]) > 63 or delay is not None:
-                raise ValueError(f"codes line {number}: one 'delay N' (0..63) expected, got {line.strip()!r}")
-            delay = int(words[1])
-        elif words[0] == "fail":
-            if len(words) != 2 or words[1] not in ("0", "1") or fail is not None:
-                raise ValueError(f"codes line {number}: one 'fail 0|1' expected, got {line.strip()!r}")
-            fail = int(words[1])
-        else:
-            raise ValueError(f"codes line {number}: unknown record {words[0]!r}")
-    need = [(k, s) for k in range(8) for s in range(4)]
-    missing = [f"{kind} {k} {s}" for kind in ("ref", "trim") for k, s in need if (k, s) not in found[kind]]
-    missing += [name for name, v in (("delay", delay), ("fail", fail)) if v is None]
-    if missing:
-        raise ValueError(f"codes file: missing {', '.join(missing[:3])}{' ...' if len(missing) > 3 else ''}")
-    found["delay"], found["fail"] = delay, fail
-    return found
+def _slicer_code(words, line, number):
+    """One `ref K S N` or `trim K S N` record: ((k, s), n); ValueError when it is garbled or out of
+    range (DQ 0..7, slicer 0..3, a reference 0..63 or a trim 0..TRIM_LAST)."""
+    kind = words[0]
+    if len(words) != 4 or not all(_INT.match(w) for w in words[1:]):
+        raise ValueError(f"codes line {number}: '{kind} K S N' expected, got {line.strip()!r}")
+    k, s, n = (int(w) for w in words[1:])
+    if k >= DQS or s >= SLICERS or n > _TOP[kind]:
+        raise ValueError(f"codes line {number}: DQ 0..{DQS - 1}, slicer 0..{SLICERS - 1} and {kind} "
+                         f"0..{_TOP[kind]} expected, got {line.strip()!r}")
+    return (k, s), n
 
 
 def parse_codes(text, mode):
-    """The codes of one run from the text of its codes file (see the module's description)."""
+    """The codes of one run from the text of its codes file (see the module's description): one
+    parser for every mode, the slicers' `ref K S N` and `trim K S N` records (every DQ K, every
+    slicer S) in modes train and slicer, and the scalar records of the mode."""
     if mode not in MODES:
         raise ValueError(f"mode must be one of {MODES}, not {mode!r}")
-    if mode == "slicer":
-        return parse_slicer_codes(text)
-    ranges = {"zq_a": 31, "zq_b": 31, "zq_c": 31, "zq_d": 31, "zq_fail": 1}
-    if mode == "train":
-        ranges.update({"delay": 63, "idle_exit_words": None})
+    zq = {"zq_a": 31, "zq_b": 31, "zq_c": 31, "zq_d": 31, "zq_fail": 1}
+    ranges = {"zq": zq, "train": {**zq, "delay": 63, "idle_exit_words": None},
+              "slicer": {"delay": 63, "fail": 1}}[mode]
     found = {}
-    refs = {}
-    trims = {}
+    codes = {"ref": {}, "trim": {}}
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words:
             continue
         key = words[0]
-        if key == "trim" and mode == "train":
-            if len(words) != 3 or not _INT.match(words[1]) or not _INT.match(words[2]):
-                raise ValueError(f"codes line {number}: 'trim S N' expected, got {line.strip()!r}")
-            s, n = int(words[1]), int(words[2])
-            if s > 3 or n > 15:
-                raise ValueError(f"codes line {number}: slicer 0..3 and trim 0..15 expected, got {line.strip()!r}")
-            if s in trims:
-                raise ValueError(f"codes line {number}: trim {s} repeated")
-            trims[s] = n
-            continue
-        if key == "ref" and mode == "train":
-            if len(words) != 3 or not _INT.match(words[1]) or not _INT.match(words[2]):
-                raise ValueError(f"codes line {number}: 'ref S N' expected, got {line.strip()!r}")
-            s, n = int(words[1]), int(words[2])
-            if s > 3 or n > 63:
-                raise ValueError(f"codes line {number}: slicer 0..3 and code 0..63 expected, got {line.strip()!r}")
-            if s in refs:
-                raise ValueError(f"codes line {number}: ref {s} repeated")
-            refs[s] = n
+        if key in codes and mode != "zq":
+            where, n = _slicer_code(words, line, number)
+            if where in codes[key]:
+                raise ValueError(f"codes line {number}: {key} {where[0]} {where[1]} repeated")
+            codes[key][where] = n
             continue
         if key not in ranges:
             raise ValueError(f"codes line {number}: unknown record {key!r}")
@@ -302,14 +286,18 @@ def parse_codes(text, mode):
             raise ValueError(f"codes line {number}: {key} repeated")
         found[key] = n
     missing = [k for k in ranges if k not in found]
-    if mode == "train":
-        missing += [f"ref {s}" for s in range(4) if s not in refs]
-        missing += [f"trim {s}" for s in range(4) if s not in trims]
+    if mode != "zq":
+        missing += [f"{kind} {k} {s}" for kind in codes for k in range(DQS) for s in range(SLICERS)
+                    if (k, s) not in codes[kind]]
     if missing:
-        raise ValueError(f"codes file: missing {', '.join(missing)}")
+        raise ValueError(f"codes file: missing {', '.join(missing[:3])}{' ...' if len(missing) > 3 else ''}")
+    if mode == "slicer":
+        return {"ref": codes["ref"], "trim": codes["trim"], "delay": found["delay"], "fail": found["fail"]}
     if mode == "train":
-        found["ref"] = [refs[s] for s in range(4)]
-        found["trim"] = [trims[s] for s in range(4)]
+        # DQ 0's four slicers (the lane's DQ), and every DQ's
+        found["ref"] = [codes["ref"][(0, s)] for s in range(SLICERS)]
+        found["trim"] = [codes["trim"][(0, s)] for s in range(SLICERS)]
+        found["dq_ref"], found["dq_trim"] = codes["ref"], codes["trim"]
     return found
 
 

@@ -1,7 +1,8 @@
 // dq_train: strobe-delay training and the per-slicer reference search of the byte.
 //
 //  0. The slicers' own trims, before any reference: every one of the 32 slicers' trim codes
-//     steps 0..15 together at the present delay and references, each slicer judged alone by
+//     steps 0..TRIM_LAST (0..15: dqlink_pkg's TRIM_W = 4 bits) together at the present delay
+//     and references, each slicer judged alone by
 //     the ones-density count of step 2 (no lock needed). The trim raises a slicer's trip point
 //     as its code rises, so the count falls: below its eye the count lies above the band, in
 //     its eye within it, above its eye below it. Each slicer's trim is set to the middle of
@@ -10,7 +11,10 @@
 //     of codes where there is one, the code where its count crosses the band where the eye is
 //     closed at this delay, 15 where every code leaves the trip point below the eye (a trim
 //     beyond its range: the reference takes the rest) and 0 where every code leaves it above.
-//     The steps below then search the delay and the references at these trims.
+//     The steps below then search the delay and the references at these trims. This first
+//     search serves only to bring every eye within its reference's reach: at a delay where the
+//     eyes are closed (the delay in force, d0, need not lie in them) its trims are those of the
+//     closed eye's crossing, so the trims are searched again at the trained delay (step 4b).
 // Each checker measurement sets a code, waits SETTLE word clocks (the code reaches the analog
 // block and the words sampled before it leave the receive pipeline), then watches MEAS words:
 // a slicer fails the code when any of its decisions differs from the level the locked PRBS7
@@ -46,8 +50,13 @@
 //     alone by the checker; each slicer's code is set to the middle of its first run of
 //     passing codes, (first + last + 1)/2; a slicer with no passing code keeps its code and
 //     sets fail.
-//  5. Steps 3 and 4 again: the delay swept at the trained references, then the references
-//     swept at the trained delay (which set the final codes).
+// 4b. The trims again, at the delay of step 3: every reference back at its home code (the reset
+//     code, REF_HOME_LOW or REF_HOME_HIGH: VDDQ/8 and 3 VDDQ/8 at the pad), then the search of
+//     step 0, whose eyes are open now; then step 4 again at these trims. The trims so found do
+//     not depend on the delay at which the training started (the logic bench's view 7, the trim
+//     case with its eyes away from the reset delay, gives the trims and references of view 6).
+//  5. Steps 3 and 4 again: the delay swept at the trained trims and references, then the
+//     references swept at the trained delay (which set the final codes).
 //  6. Check: SETTLE + 2 MEAS words at the trained codes with no slicer failing, else fail.
 // Slicer calibration (cal, a command of its own, as a memory controller runs its reference
 // training apart from its strobe training): step 0, then one scan by ones-density at the present
@@ -135,6 +144,9 @@ module dq_train import dqlink_pkg::*; #(
   logic        sweep_end;     // the last word of a measurement of a sweep over all its codes (trim, delay, reference)
   logic [5:0]  last_code;     // that sweep's last code
   tst_t        set_st, end_st; // the state of the sweep's next code, and the state after its last
+  logic        run_start_now; // a scan's or a reference sweep's start: every run from the code in force
+  logic        run_step;      // the end of one of their measurements
+  logic [31:0] pass;          // each slicer passes that code: in band (scan), no checker fail (reference sweep)
 
   always @* begin
     m = 6'((7'(tries) + 7'd1) >> 1);                              // 0, 1, 1, 2, 2, ..., 32
@@ -145,6 +157,9 @@ module dq_train import dqlink_pkg::*; #(
     tries_nx = (!fine && tries == 6'(NSCAN - 1)) ? 6'd0 : tries + 6'd1;
     sweep_end = (st == T_KMEAS && cnt == 8'(DWORDS - 1)) || ((st == T_DMEAS || st == T_RMEAS) && cnt == 8'(MEAS));
     last_code = (st == T_KMEAS) ? 6'(TRIM_LAST) : 6'd63;
+    run_start_now = cnt == 8'd0 && code == 6'd0 && (st == T_SSET || st == T_RSET);
+    run_step = (st == T_SMEAS && cnt == 8'(DWORDS - 1)) || (st == T_RMEAS && sweep_end);
+    pass = (st == T_SMEAS) ? in_band : ~(acc | slicer_err | ~lk);
     case (st)
       T_KMEAS: begin set_st = T_KSET; end_st = T_KEND; end
       T_DMEAS: begin set_st = T_DSET; end_st = T_RSET; end
@@ -158,8 +173,8 @@ module dq_train import dqlink_pkg::*; #(
     endcase
   end
 
-  // per slicer, as continuous assignments (in simulation each is worked out only when its own
-  // inputs change)
+  // per slicer: continuous assignments (in simulation each is worked out only when its own inputs
+  // change), and the run of passing codes of the scan and of the reference sweeps
   for (genvar i = 0; i < 32; i++) begin : g_slicer
     localparam int BAND = (i % 4 < 2) ? LOW_ONES : HIGH_ONES;   // slicers 0, 1 low, 2, 3 high
     localparam logic [5:0] BAND_HOME = (i % 4 < 2) ? REF_HOME_LOW : REF_HOME_HIGH;
@@ -172,6 +187,28 @@ module dq_train import dqlink_pkg::*; #(
     assign under_bottom[i] = n1_now[i] < 8'(BAND - TOL);
     assign tsum[i] = {1'b0, tlo[i]} + {1'b0, thi[i]} + 1'b1;
     assign trim_wd[TRIM_W*i +: TRIM_W] = tsum[i][TRIM_W:1];
+    // the scan's and the reference sweep's run of passing codes: from the code in force (a slicer
+    // that passes none keeps it), the first passing code (lo) and the last of the first run (hi)
+    always_ff @(posedge clk) begin
+      if (rst || run_start_now) begin
+        seen[i] <= 1'b0;
+        closed[i] <= 1'b0;
+      end else if (run_step && pass[i]) begin
+        seen[i] <= 1'b1;
+      end else if (run_step && seen[i]) begin
+        closed[i] <= 1'b1;
+      end
+      if (rst) begin
+        lo[i] <= '0;
+        hi[i] <= '0;
+      end else if (run_start_now) begin
+        lo[i] <= ref_cur[6*i +: 6];
+        hi[i] <= ref_cur[6*i +: 6];
+      end else if (run_step && pass[i]) begin
+        if (!seen[i]) lo[i] <= code;
+        if (!closed[i]) hi[i] <= code;
+      end
+    end
   end
 
   always_ff @(posedge clk) begin
@@ -188,10 +225,6 @@ module dq_train import dqlink_pkg::*; #(
       best_start <= '0;
       run_len <= '0;
       best_len <= '0;
-      lo <= '0;
-      hi <= '0;
-      seen <= '0;
-      closed <= '0;
       below_seen <= '0;
       tlo <= '0;
       thi <= '0;
@@ -332,14 +365,6 @@ module dq_train import dqlink_pkg::*; #(
             if (code == 6'd0) begin
               delay_we <= !cal_mode;
               delay_wd <= scan_delay;
-              if (cal_mode) begin           // a slicer with no code in band keeps its reference
-                for (int i = 0; i < 32; i++) begin
-                  lo[i] <= ref_cur[6*i +: 6];
-                  hi[i] <= ref_cur[6*i +: 6];
-                end
-              end
-              seen <= '0;
-              closed <= '0;
               below_seen <= '0;
             end
           end
@@ -355,15 +380,6 @@ module dq_train import dqlink_pkg::*; #(
             meas_kind <= 2'd2;
             meas_code <= code;
             meas_err <= ~in_band;
-            for (int i = 0; i < 32; i++) begin
-              if (in_band[i]) begin
-                if (!seen[i]) lo[i] <= code;
-                if (!closed[i]) hi[i] <= code;
-                seen[i] <= 1'b1;
-              end else if (seen[i]) begin
-                closed[i] <= 1'b1;
-              end
-            end
             below_seen <= below_seen | below;
             cnt <= '0;
             // the count falls as the code rises: a slicer whose count has gone under its band
@@ -436,12 +452,6 @@ module dq_train import dqlink_pkg::*; #(
                 delay_wd <= best_start + 6'(best_len >> 1);
               end
             end
-            for (int i = 0; i < 32; i++) begin
-              lo[i] <= ref_cur[6*i +: 6];
-              hi[i] <= ref_cur[6*i +: 6];
-            end
-            seen <= '0;
-            closed <= '0;
           end
           if (cnt == 8'd1) begin
             ref_we_all <= 1'b1;
@@ -462,15 +472,6 @@ module dq_train import dqlink_pkg::*; #(
             meas_kind <= 2'd1;
             meas_code <= code;
             meas_err <= e;
-            for (int i = 0; i < 32; i++) begin
-              if (!e[i]) begin
-                if (!seen[i]) lo[i] <= code;
-                if (!closed[i]) hi[i] <= code;
-                seen[i] <= 1'b1;
-              end else if (seen[i]) begin
-                closed[i] <= 1'b1;
-              end
-            end
             if (code == 6'd63) begin
               // the sweep's references; then the next round (end_st)
               ref_we_each <= 1'b1;

@@ -9,8 +9,9 @@
 //                slicers' own trims, then the references by ones-density at the reset delay,
 //                no delay scan), no ZQ and no idle; the codes of all eight DQs, and fail 0|1 (a
 //                calibration that ended with its failure flag leaves its codes in force)
-//   +codes=PATH  the codes file to write (the training hand-off's codes format); the codes of
-//                DQ 0, the lane's DQ (in mode slicer: ref K S N and trim K S N of every DQ, and delay)
+//   +codes=PATH  the codes file to write (the training hand-off's codes format): the ZQ codes, and
+//                in modes train and slicer ref K S N and trim K S N of every DQ K (DQ 0 is the
+//                lane's), and delay
 //   +trace=PATH  (optional) each training measurement: tag, kind, code, the 32 slicers' fail flags
 //   +seed=N      (optional) the models' pseudo-random seed
 // A failure (a view refused, ZQ or training not done within its bound, training failed, idle
@@ -24,6 +25,20 @@ module train_tb;
   int fd, unknown, took, seed, exit_words, ref_low, ref_high;
   bit ok;
   logic [15:0] ca, db, dl, ra, rb, st, tr;
+
+  // every DQ's references and trims, read back from the registers: ref K S N and trim K S N
+  task automatic write_slicer_codes(int fd);
+    for (int k = 0; k < 8; k++) begin
+      env.reg_read(6'h10 + 6'(2 * k), ra);
+      env.reg_read(6'h11 + 6'(2 * k), rb);
+      env.reg_read(6'h28 + 6'(k), tr);
+      $fdisplay(fd, "ref %0d 0 %0d", k, ra[5:0]);
+      $fdisplay(fd, "ref %0d 1 %0d", k, ra[13:8]);
+      $fdisplay(fd, "ref %0d 2 %0d", k, rb[5:0]);
+      $fdisplay(fd, "ref %0d 3 %0d", k, rb[13:8]);
+      for (int s = 0; s < 4; s++) $fdisplay(fd, "trim %0d %0d %0d", k, s, tr[TRIM_W*s +: TRIM_W]);
+    end
+  endtask
 
   initial begin
     if (!$value$plusargs("view=%s", view_path)) begin $display("ERROR: +view=PATH missing"); $fatal(1); end
@@ -61,16 +76,7 @@ module train_tb;
       $display("slicer calibration: %0d word clocks, fail %0d", took, st[6]);
       fd = $fopen(codes_path, "w");
       if (fd == 0) begin $display("ERROR: cannot write %s", codes_path); $fatal(1); end
-      for (int k = 0; k < 8; k++) begin
-        env.reg_read(6'h10 + 6'(2 * k), ra);
-        env.reg_read(6'h11 + 6'(2 * k), rb);
-        env.reg_read(6'h28 + 6'(k), tr);
-        $fdisplay(fd, "ref %0d 0 %0d", k, ra[5:0]);
-        $fdisplay(fd, "ref %0d 1 %0d", k, ra[13:8]);
-        $fdisplay(fd, "ref %0d 2 %0d", k, rb[5:0]);
-        $fdisplay(fd, "ref %0d 3 %0d", k, rb[13:8]);
-        for (int s = 0; s < 4; s++) $fdisplay(fd, "trim %0d %0d %0d", k, s, tr[TRIM_W*s +: TRIM_W]);
-      end
+      write_slicer_codes(fd);
       env.reg_read(6'h05, dl);
       $fdisplay(fd, "delay %0d", dl[5:0]);
       $fdisplay(fd, "fail %0d", st[6]);
@@ -101,8 +107,6 @@ module train_tb;
       env.idle_cycle(20, 1000, exit_words, ok);
       if (!ok) begin $display("ERROR: idle exit not done within 1000 word clocks"); $fatal(1); end
       env.reg_read(6'h05, dl);
-      env.reg_read(6'h10, ra);
-      env.reg_read(6'h11, rb);
       env.reg_read(6'h02, st);
     end
 
@@ -114,12 +118,7 @@ module train_tb;
     $fdisplay(fd, "zq_d %0d", db[4:0]);
     $fdisplay(fd, "zq_fail %0d", st[2]);
     if (mode == "train") begin
-      $fdisplay(fd, "ref 0 %0d", ra[5:0]);
-      $fdisplay(fd, "ref 1 %0d", ra[13:8]);
-      $fdisplay(fd, "ref 2 %0d", rb[5:0]);
-      $fdisplay(fd, "ref 3 %0d", rb[13:8]);
-      env.reg_read(6'h28, tr);
-      for (int s = 0; s < 4; s++) $fdisplay(fd, "trim %0d %0d", s, tr[TRIM_W*s +: TRIM_W]);
+      write_slicer_codes(fd);
       $fdisplay(fd, "delay %0d", dl[5:0]);
       $fdisplay(fd, "idle_exit_words %0d", exit_words);
     end

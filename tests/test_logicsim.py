@@ -14,8 +14,11 @@ from icdqlink.spice import SpiceError
 
 CASES = Path(__file__).resolve().parent / "cases"
 ZQ_TEXT = "zq_a 13\nzq_b 6\nzq_c 16\nzq_d 17\nzq_fail 0\n"
-TRAIN_TEXT = ZQ_TEXT + "ref 0 16\nref 1 15\nref 2 38\nref 3 39\ntrim 0 8\ntrim 1 3\ntrim 2 15\ntrim 3 0\n" \
-    "delay 32\nidle_exit_words 14\n"
+# DQ 0 (the lane's DQ): references 16 15 38 39, trims 8 3 15 0; DQ k's references and trims others
+DQ0_REF, DQ0_TRIM = (16, 15, 38, 39), (8, 3, 15, 0)
+TRAIN_TEXT = ZQ_TEXT + "".join(f"ref {k} {s} {DQ0_REF[s] if k == 0 else 10 + k + 20 * (s // 2)}\n"
+                               f"trim {k} {s} {DQ0_TRIM[s] if k == 0 else (5 * k + s) % 16}\n"
+                               for k in range(8) for s in range(4)) + "delay 32\nidle_exit_words 14\n"
 SLICER_TEXT = "".join(f"ref {k} {s} {10 + k + 20 * (s // 2)}\ntrim {k} {s} {(3 * k + s) % 16}\n"
                       for k in range(8) for s in range(4)) + "delay 31\nfail 0\n"
 
@@ -30,9 +33,13 @@ def test_parse_train_good_in_any_order():
     assert codes["ref"] == [16, 15, 38, 39]
     assert codes["trim"] == [8, 3, 15, 0]
     assert (codes["delay"], codes["idle_exit_words"], codes["zq_d"]) == (32, 14, 17)
+    # every DQ's, from the same one parser as mode slicer's
+    assert codes["dq_ref"][(0, 2)] == 38 and codes["dq_ref"][(7, 3)] == 37 and codes["dq_trim"][(5, 1)] == 10
+    assert len(codes["dq_ref"]) == len(codes["dq_trim"]) == 32
 
 
-@pytest.mark.parametrize("drop", ["zq_a", "zq_fail", "ref 2", "trim 3", "delay", "idle_exit_words"])
+@pytest.mark.parametrize("drop", ["zq_a", "zq_fail", "ref 0 2", "trim 0 3", "ref 7 1", "trim 4 0", "delay",
+                                  "idle_exit_words"])
 def test_parse_missing_record(drop):
     text = "\n".join(l for l in TRAIN_TEXT.splitlines() if not l.startswith(drop + " "))
     with pytest.raises(ValueError, match="missing"):
@@ -44,16 +51,18 @@ def test_parse_zq_mode_refuses_train_records():
         logicsim.parse_codes(TRAIN_TEXT, "zq")
 
 
-@pytest.mark.parametrize("line", ["zq_a 13\n", "ref 1 20\n", "delay 5\n"])
+@pytest.mark.parametrize("line", ["zq_a 13\n", "ref 0 1 20\n", "trim 3 2 1\n", "delay 5\n"])
 def test_parse_repeated_record(line):
     with pytest.raises(ValueError, match="repeated"):
         logicsim.parse_codes(TRAIN_TEXT + line, "train")
 
 
 @pytest.mark.parametrize("bad, good", [("zq_a x3", "zq_a 13"), ("zq_b 6.0", "zq_b 6"), ("zq_c -1", "zq_c 16"),
-                                       ("ref 0 16 1", "ref 0 16"), ("delay", "delay 32"), ("zq_d 32", "zq_d 17"),
-                                       ("ref 4 16", "ref 0 16"), ("ref 1 64", "ref 1 15"), ("zq_fail 2", "zq_fail 0"),
-                                       ("delay 64", "delay 32"), ("trim 0 16", "trim 0 8"), ("trim 4 1", "trim 3 0")])
+                                       ("ref 0 0 16 1", "ref 0 0 16"), ("delay", "delay 32"), ("zq_d 32", "zq_d 17"),
+                                       ("ref 0 4 16", "ref 0 0 16"), ("ref 0 1 64", "ref 0 1 15"),
+                                       ("zq_fail 2", "zq_fail 0"), ("delay 64", "delay 32"),
+                                       ("trim 0 0 16", "trim 0 0 8"), ("trim 0 4 1", "trim 0 3 0"),
+                                       ("ref 0 16", "ref 0 0 16"), ("trim 8 0 8", "trim 0 0 8")])
 def test_parse_garbled_or_out_of_range(bad, good):
     with pytest.raises(ValueError):
         logicsim.parse_codes(TRAIN_TEXT.replace(good, bad), "train")
