@@ -3,11 +3,13 @@
 
 Run by the sign-off as a command bench (in $SIGNOFF_DIR, with $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST), it derives every code in this run and shares nothing with other benches:
-  1. The codes (CODES = model_codes): zq_a..zq_d, the reference code of each slicer 0..3, the
-     strobe-delay code and the FFE code, that the logic finds on the model at this corner
-     (model.stage: block simulations, the model, the logic on the model's analog views: the
-     training hand-off, docs/training.md), with the model's eye on the lane's own pattern at
-     those codes for model_error_pct.
+  1. The codes (CODES = model_codes): zq_a..zq_d, the reference code and the trim code of each
+     slicer 0..3, the strobe-delay code and the FFE code, that the logic finds on the model at
+     this corner (model.stage: block simulations, the model, the logic on the model's analog
+     views, whose train view carries the nominal slicers' trim table: the training hand-off,
+     docs/training.md), with the model's eye on the lane's own pattern at those codes for
+     model_error_pct, and the neighbours' alignment that the model finds worst for the victim
+     (each neighbour's shift from the bench's own launch, model.stage.neighbour_alignment).
   2. The lane run: the checked payload as SEGMENTS segments (one under the sign-off; design runs
      may split it, --segments K), one ngspice process each. Each
      segment's deck sends the PRBS7 stream from WARM_WORDS words before its first checked word,
@@ -60,7 +62,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from icdqlink import eye, lane, lanefig, margins, pam3, prbs, rx, spice  # noqa: E402
+from icdqlink import eye, lane, lanefig, logicsim, margins, pam3, prbs, rx, spice  # noqa: E402
 from icdqlink.lane import UI, WORD  # noqa: E402
 
 # The serializer's contract (spice/tx_rail.sp): bench clocks ck2, ck4, ck8 rise together; the
@@ -92,7 +94,7 @@ NEIGHBOUR_SEEDS = (0x35, 0x5A)
 # verdict at the finer step. The ff collapse at coarse steps and its cause (the unloaded
 # deserializer outputs): docs/failures/lane-ff-timestep.md.
 MAX_STEP = 2.5e-12
-TRIM_MID = 8              # the slicers' own trims at the middle code (strongarm's comment)
+TRIM_MID = logicsim.TRIM_MID   # the slicers' own trims at the middle code (the logic's TRIM_W bits)
 # ngspice processes at once (one thread each) where a design run's payload runs as several
 # segments (--segments); LANE_PARALLEL changes it.
 PARALLEL = int(os.environ.get("LANE_PARALLEL", "2"))
@@ -141,9 +143,13 @@ class Codes:
     instants: list = field(default_factory=list)
     offsets: list = field(default_factory=list)
     model: object = None                        # the model stage's Result where the model ran here
-    # the slicers' own trims (0..15): the middle code, 8, for the model's codes (the model's view
-    # carries no trim table, its nominal slicer having no offset to trim; see model_codes)
+    # the slicers' own trims (0..TRIM_LAST): those that the logic found on the model's view, which
+    # carries the nominal slicers' trim table (model_codes); the offsets above are at these codes
     trims: list = field(default_factory=lambda: [TRIM_MID] * 4)
+    # each neighbour's launch shifted from the bench's own (s): the alignment that the model finds
+    # worst for the victim (model.stage.neighbour_alignment); 0 in a codes file that has none
+    # (an earlier run's, whose neighbours ran at the bench's own launch)
+    neighbour_shifts: list = field(default_factory=lambda: [0.0, 0.0])
 
     def text(self):
         return "".join(f"{k} {v}\n" for k, v in (*self.zq.items(), *(("ref%d" % s, r) for s, r in enumerate(self.refs)),
@@ -151,13 +157,14 @@ class Codes:
                                                  ("delay", self.delay), ("ffe", self.ffe))) + \
             "".join(f"dac {k} {v:.6e}\n" for k, v in enumerate(self.dac)) + \
             "".join(f"instant {s} {v:.6e}\n" for s, v in enumerate(self.instants)) + \
-            "".join(f"offset {s} {v:.6e}\n" for s, v in enumerate(self.offsets))
+            "".join(f"offset {s} {v:.6e}\n" for s, v in enumerate(self.offsets)) + \
+            "".join(f"neighbour_shift {k} {v:.6e}\n" for k, v in enumerate(self.neighbour_shifts))
 
     @staticmethod
     def read(path):
         need = ["zq_a", "zq_b", "zq_c", "zq_d", "ref0", "ref1", "ref2", "ref3", "trim0", "trim1", "trim2", "trim3",
                 "delay", "ffe"]
-        values, tables = {}, {"dac": {}, "instant": {}, "offset": {}}
+        values, tables = {}, {"dac": {}, "instant": {}, "offset": {}, "neighbour_shift": {}}
         for number, line in enumerate(Path(path).read_text().splitlines(), 1):
             words = line.split()
             if not words:
@@ -171,7 +178,9 @@ class Codes:
                     raise ValueError
             except ValueError:
                 raise spice.SpiceError(f"{path}:{number}: garbled line: {line.strip()}")
-        sizes = {"dac": 64, "instant": 4, "offset": 4}
+        if not tables["neighbour_shift"]:
+            tables["neighbour_shift"] = {0: 0.0, 1: 0.0}     # an earlier run's: the bench's own launch
+        sizes = {"dac": 64, "instant": 4, "offset": 4, "neighbour_shift": 2}
         missing = [k for k in need if k not in values] + \
             [k for k, n in sizes.items() if sorted(tables[k]) != list(range(n))]
         if missing:
@@ -180,7 +189,7 @@ class Codes:
             tables[k] = [tables[k][i] for i in range(n)]
         return Codes({k: values[k] for k in need[:4]}, [values[f"ref{s}"] for s in range(4)], values["delay"],
                      values["ffe"], f"read from {Path(path).name}", tables["dac"], tables["instant"], tables["offset"],
-                     trims=[values[f"trim{s}"] for s in range(4)])
+                     trims=[values[f"trim{s}"] for s in range(4)], neighbour_shifts=tables["neighbour_shift"])
 
     def shifted(self, steps):
         """The same codes with the strobe delay moved by `steps` codes (design runs, --delay-step)."""
@@ -188,7 +197,8 @@ class Codes:
         if not 0 <= delay <= 63:
             raise spice.SpiceError(f"delay code {self.delay} moved by {steps} leaves 0..63")
         return Codes(dict(self.zq), list(self.refs), delay, self.ffe, f"{self.source}, delay moved by {steps:+d}",
-                     list(self.dac), list(self.instants), list(self.offsets), trims=list(self.trims))
+                     list(self.dac), list(self.instants), list(self.offsets), trims=list(self.trims),
+                     neighbour_shifts=list(self.neighbour_shifts))
 
 
 class Context:
@@ -246,9 +256,12 @@ def write_deck(ctx, folder, codes, symbols, neighbours, words, t_save):
             lines.append(f"v{name}{k} {name}{k}_s 0 pwl({lane.pwl(change, values, EDGE)})")
             lines.append(f"r{name}{k} {name}{k}_s {name}{k} 200")
     launch = T_CLOCK + TX_LATENCY + np.arange(8 * words) * UI
-    for other, node in zip(neighbours, ("n1_s", "n2_s")):
+    if len(codes.neighbour_shifts) != len(neighbours):
+        raise spice.SpiceError(f"{len(codes.neighbour_shifts)} neighbour shifts for {len(neighbours)} neighbours")
+    for other, node, shift in zip(neighbours, ("n1_s", "n2_s"), codes.neighbour_shifts):
         volts = [s * vddq / 2 for s in other]       # 0, VDDQ/2, VDDQ open circuit: 0 to VDDQ/2 into 50 ohm
-        lines.append(f"v{node} {node} 0 pwl({lane.pwl(launch, volts, EDGE)})")
+        # each neighbour at the alignment the model finds worst for the victim (its shift)
+        lines.append(f"v{node} {node} 0 pwl({lane.pwl(launch + shift, volts, EDGE)})")
     (folder / "stimulus.spice").write_text("\n".join(lines) + "\n")
     t_stop = T_CLOCK + words * WORD
     (folder / "codes.spice").write_text(
@@ -266,7 +279,7 @@ def write_deck(ctx, folder, codes, symbols, neighbours, words, t_save):
         for k, b in enumerate(bits_of(code, 6)):
             nets[f"r{s}{k}"] = b
     for s, code in enumerate(codes.trims):
-        for k, b in enumerate(bits_of(code, 4)):
+        for k, b in enumerate(bits_of(code, logicsim.TRIM_W)):
             nets[f"k{s}{k}"] = b
     for k in range(6):
         nets[f"t{k}"] = 1                             # slice B's termination: every segment on
@@ -333,16 +346,18 @@ def model_codes(ctx):
     """The codes that the logic finds on the model at this corner (the training hand-off), and
     the model's eye on the lane's own pattern at those codes. The reference DAC's settled
     outputs (for the lane's start values) are those the model measured, read back from its
-    train view. The slicers' trims are the middle code, 8: the model's view carries no trim table
-    (the model's nominal slicer has no offset to trim, and a trim of no effect in the logic's
-    behavioural slicer), so the trim codes that the logic reports on the model carry nothing."""
+    train view. The slicers' trims are those that the logic found on the model's train view,
+    which carries the nominal slicers' trim table at this corner (model.slicer.trim_table), as
+    every other code; each slicer's offset is the model's at its trim code. The neighbours run at
+    the alignment that the model finds worst for the victim (model.stage.neighbour_alignment)."""
     from model import view
     result = run_model(ctx)
     c = result.codes
     dac = view.read(ctx.folder / "model" / "view_train.txt", "train")["dac"]
     return Codes({k: int(c[k]) for k in ("zq_a", "zq_b", "zq_c", "zq_d")}, [int(r) for r in c["ref"]],
                  int(c["delay"]), int(c["ffe"]), "model", [float(v) for v in dac], list(result.slicer_instant),
-                 list(result.slicer_offset), result)
+                 list(result.slicer_offset), result, trims=[int(x) for x in c["trim"]],
+                 neighbour_shifts=[float(x) for x in c["neighbour_shift"]])
 
 
 CODES = model_codes
@@ -551,6 +566,7 @@ def main():
         "zq_code_d": codes.zq["zq_d"], "ref_code_0": codes.refs[0], "ref_code_1": codes.refs[1],
         "ref_code_2": codes.refs[2], "ref_code_3": codes.refs[3], "strobe_delay_code": codes.delay,
         **{f"trim_code_{s}": t for s, t in enumerate(codes.trims)},
+        **{f"neighbour{k + 1}_shift_ps": 1e12 * v for k, v in enumerate(codes.neighbour_shifts)},
         "ffe_code": codes.ffe, "max_step_ps": ctx.max_step * 1e12,
         "codes_wall_s": codes_s, "lane_wall_s": time.time() - started,
     })

@@ -14,7 +14,7 @@ with the victim's PRBS7 (x^7 + x^6 + 1, seed 0x7F) coded three bits to two symbo
 codes them (icdqlink.pam3), V_k = V(a_k, a_(k-1)) the driver's levels with its FFE tap, and the
 neighbours' PAM-3 PRBS7 of seeds 0x35 and 0x5A, each symbol A = VDDQ/2 through its unit pulse,
 launched `phi` after the victim's symbols (the lane's bench sources lead or lag the driver by
-that much).
+that much; phi one value for both neighbours, or one for each).
 """
 from dataclasses import dataclass
 
@@ -32,7 +32,10 @@ def symbols(count, seed):
 
 def waveform(t, er, ef, v, xs, amplitude, victim, neighbours, phi, dt=0.5e-12):
     """y on a grid of step dt from 0 to (len(victim) + 24) UI (the channel's delay beyond the
-    last symbol), symbol k launched at k UI."""
+    last symbol), symbol k launched at k UI, neighbour n's symbol k at k UI + phi (or phi[n])."""
+    phis = list(phi) if np.ndim(phi) else [phi] * len(neighbours)
+    if len(phis) != len(neighbours) or len(xs) != len(neighbours):
+        raise ValueError(f"{len(neighbours)} neighbours with {len(xs)} pulse responses and {len(phis)} phases")
     grid = np.arange(0.0, (len(victim) + 24) * UI, dt)
     g = 0.5 * (er[-1] + ef[-1])
     levels = [v[victim[0], victim[0]]] + [v[victim[k], victim[k - 1]] for k in range(1, len(victim))]
@@ -41,10 +44,10 @@ def waveform(t, er, ef, v, xs, amplitude, victim, neighbours, phi, dt=0.5e-12):
         dv = levels[k] - levels[k - 1]
         if dv:
             y += dv * np.interp(grid - k * UI, t, er if dv > 0 else ef, left=0.0)
-    for x, syms in zip(xs, neighbours):
+    for x, syms, ph in zip(xs, neighbours, phis):
         for k, s in enumerate(syms):
             if s:
-                y += s * amplitude * np.interp(grid - k * UI - phi, t, x, left=0.0, right=0.0)
+                y += s * amplitude * np.interp(grid - k * UI - ph, t, x, left=0.0, right=0.0)
     return grid, y
 
 

@@ -18,6 +18,16 @@ successive-approximation input (offset_sar: steps from 96 mV shrinking by 1.8 a 
 0.15 mV, a range of +-216 mV), so that any offset is taken. The slicers' own trims are at the
 middle code, 8, throughout.
 
+Trim table (trim_table, the model's view record slicer_trim): the trip point of the nominal
+slicer at every code of its own trim, each slicer at its own threshold, referred to its input as
+the offsets are, and the table the rise of each code's trip point over the middle code's, both
+measured in one transient (trip_points: every copy on its own reference DAC at the code nearest
+its threshold and its own successive-approximation input behind 25 ohm, TRIM_SAR_STEPS; two
+copies on each clock output, as in dq_rx). The trim's width is the slicer's own (trim_width:
+its trim ports in the netlist). The even slicers (0 low, 2 high) are measured; each odd slicer
+(1, 3), the same circuit at the same threshold on the other clock phase, takes the table of the
+even one at its threshold (its own offset at the middle code is its own, from the offset run).
+
 Aperture (M. Jeeradit et al., "Characterizing sampling aperture of clocked comparators", 2008
 Symposium on VLSI Circuits, the section on the impulse sensitivity function: the comparator as a linear time-varying system whose
 output at the start of regeneration is the input weighted by its impulse sensitivity function
@@ -36,6 +46,9 @@ sampler's window of width T (the aperture taken as an integrate window,
 |H(f)|^2 = sinc^2(f T)): the pad's part. The slicer's own devices' noise is model.noise's
 (a charge-injection ISF of the clocked slicer); the model adds the two in quadrature.
 """
+import re
+from pathlib import Path
+
 import numpy as np
 
 from icdqlink import rx
@@ -146,11 +159,12 @@ def aperture_source(tag):
     raise SpiceError(f"slicer aperture: {tag} is not an aperture copy")
 
 
-def _attach(ctx, lines, slots, t0=0.0):
+def _attach(ctx, lines, slots, t0=0.0, trims=None):
     """The slicers of the slots [(tag, phase, its inn net)] on their clocks: two on each clock
     output, even slots on cke, odd on cko of the same buffer, in the list's order (a buffer
     carries the even slots 2b, 2b + 1 and the odd slots 2b, 2b + 1), and the buffers
-    (_clocks). Returns {tag: its buffer}."""
+    (_clocks); each slicer's own trim at the middle code, or where trims {tag: its trim nets}
+    gives one, there. Returns {tag: its buffer}."""
     even = [x for x in slots if x[1] == 0]
     odd = [x for x in slots if x[1] == 1]
     if len(even) % 2 or len(odd) % 2:
@@ -163,7 +177,7 @@ def _attach(ctx, lines, slots, t0=0.0):
             b = k // 2
             where[tag] = b
             lines += [f"cwi{tag} i{tag} 0 {{cwire*cscale}}",
-                      f"xs{tag} i{tag} {ref} {clock}{b} vdd 0 0 0 q{tag} qb{tag} vdd 0 strongarm",
+                      f"xs{tag} i{tag} {ref} {clock}{b} {(trims or {}).get(tag, 'vdd 0 0 0')} q{tag} qb{tag} vdd 0 strongarm",
                       f"cwq{tag} q{tag} 0 {{cwire*cscale}}", f"cwqb{tag} qb{tag} 0 {{cwire*cscale}}"]
     return where
 
@@ -405,6 +419,137 @@ def offset_sar(ctx, dac, codes, slicers):
                              f"or its bracket is {1e3 * width:.2f} mV wide")
         out.append(dac[codes[s]] - trip)
     return out
+
+
+# The trim table's successive-approximation input: from 48 mV shrinking by SAR_RADIX (1.8) a
+# decision to 0.44 mV (9 decisions), which reach 108 mV either side of the reference (the nominal
+# slicer's trim reaches -37 to +16 mV at its input at tt); a trip point beyond that fails the run.
+# The radix below 2 lets a later decision recover from one taken against the levels around it (a
+# trial with halving steps, 8 decisions from 32 mV, left slicer 0 at code 8 with a bracket of
+# 1.25 mV at tt). The largest time step TRIM_STEP (2 ps, as the slicer bench's; its time-step
+# check is in docs/model.md, "The trim table").
+TRIM_SAR_FIRST, TRIM_SAR_LAST = 0.048, 0.5e-3
+TRIM_STEP = 2e-12
+# the last levels tried lie about twice the last step apart (0.78 mV): a bracket wider than 1.5 mV
+# (a decision taken against the levels around it, not recovered) fails the run; a trip point is
+# the bracket's middle, within half its width
+TRIM_BRACKET_MAX = 1.5e-3
+TRIM_SLICERS = (0, 2)                     # measured; slicers 1 and 3 take the table of 0 and 2
+
+
+def trim_sar_steps():
+    steps = [TRIM_SAR_FIRST]
+    while steps[-1] > TRIM_SAR_LAST:
+        steps.append(steps[-1] / SAR_RADIX)
+    return steps
+
+
+def trim_width(ctx):
+    """The slicer's own trim ports in the netlist (trimN, most significant first): (width, their
+    names). SpiceError when the slicer is missing or its trim ports are not trim(W-1) .. trim0."""
+    from model.noise import SLICER, subckt
+    ports, _, _ = subckt(Path(ctx.netlist).read_text(), SLICER)
+    trims = [q for q in ports if re.fullmatch(r"trim[0-9]+", q.lower())]
+    if not trims or [q.lower() for q in trims] != [f"trim{b}" for b in reversed(range(len(trims)))]:
+        raise SpiceError(f"slicer: {SLICER}'s trim ports {trims} are not trimN .. trim0")
+    return len(trims), trims
+
+
+def trim_nets(code, width):
+    """The nets that set a slicer's trim to `code`, most significant bit first (vdd or 0)."""
+    return " ".join("vdd" if bit else "0" for bit in decks.code_bits(code, width))
+
+
+def trip_sar_deck(ctx, dac, copies, steps, max_step, width, name="slicer_trim"):
+    """Copies [(tag, slicer s, reference code, trim code)], each on its own refdac6 at its code and
+    its own successive-approximation input: a bench level (an integrator node) behind 25 ohm
+    that moves after each evaluation, in a 10 ps ramp, down by the step after a 1 and up after a
+    0 (steps), from the DAC's level; two copies on each clock output (_attach), on their own
+    slicer's phase; its waveforms to NAME.waves.txt. Returns the deck."""
+    vdd = ctx.vdd
+    lines = ["* slicer trip points on successive-approximation inputs (model/slicer.py)", *ctx.includes(),
+             "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}"]
+    for ph in (0, 1):
+        pts = ["0 0"]
+        for n, step in enumerate(steps, 1):
+            edge = T0 + n * PERIOD + ph * PERIOD / 2
+            a, b = edge + SAR_RAMP[0], edge + SAR_RAMP[1]
+            rate = step / (b - a - 2e-12)
+            pts += [f"{a:.5e} 0", f"{a + 2e-12:.5e} {rate:.6e}", f"{b - 2e-12:.5e} {rate:.6e}", f"{b:.5e} 0"]
+        lines.append(f"vstep{ph} stp{ph} 0 pwl({' '.join(pts)})")
+    slots, trims = [], {}
+    for tag, s, ref, trim in copies:
+        pins = []
+        for b, bit in zip(range(5, -1, -1), decks.code_bits(ref, 6)):
+            lines.append(decks.static(f"c{tag}_{b}", bit))
+            pins.append(f"c{tag}_{b}")
+        lines += [f"xd{tag} {' '.join(pins)} r{tag} vdd vddq 0 refdac6", f"cwr{tag} r{tag} 0 {{cwire*cscale}}",
+                  f"csar{tag} l{tag} 0 1", f"bsar{tag} 0 l{tag} i=-v(stp{PHASE[s]})*tanh((v(q{tag})-{vdd / 2:.4f})*40)",
+                  f"ri{tag} l{tag} i{tag} 25",
+                  f".ic v(r{tag})={dac[ref]:.7f} v(l{tag})={dac[ref]:.7f} v(i{tag})={dac[ref]:.7f}"]
+        slots.append((tag, PHASE[s], f"r{tag}"))
+        trims[tag] = trim_nets(trim, width)
+    _attach(ctx, lines, slots, trims=trims)
+    stop = T0 + (len(steps) + 1) * PERIOD + PERIOD / 2 + 10e-12
+    probes = " ".join(f"v(l{tag}) v(q{tag})" for tag, *_ in copies)
+    lines += [f".options minbreak={max_step / 2:.3g}", f".tran {max_step / 4:.3g} {stop:.4e} 0 {max_step:.3g} uic",
+              ".control", "run", "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.waves.txt {probes}",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def trip_points(ctx, dac, copies, steps, max_step, width, name="slicer_trim"):
+    """The trip points (V, at each copy's input) of the copies of trip_sar_deck: each the midpoint
+    of the narrowest bracket of levels decided 0 and 1 (icdqlink.rx.sar_trip, read at the
+    evaluating edges), {tag: trip}. A trip point beyond the input's range, or a bracket wider
+    than TRIM_BRACKET_MAX, raises SpiceError."""
+    ctx.run(trip_sar_deck(ctx, dac, copies, steps, max_step, width, name), name)
+    tags = [tag for tag, *_ in copies]
+    w = ctx.waves(name, [f"v(l{tag})" for tag in tags] + [f"v(q{tag})" for tag in tags])
+    return trips_from(w, copies, len(steps), ctx.vdd, TRIM_BRACKET_MAX)
+
+
+def trips_from(w, copies, n_steps, vdd, widest):
+    """trip_points' reading of the waveforms w (time, v(lTAG), v(qTAG)): {tag: trip (V)}."""
+    t = w["time"]
+    out = {}
+    for tag, s, _, _ in copies:
+        edges = [T0 + n * PERIOD + PHASE[s] * PERIOD / 2 for n in range(1, n_steps + 1)]
+        levels = [float(np.interp(e, t, w[f"v(l{tag})"])) for e in edges]
+        bits = [decision(float(np.interp(e + SAR_READ, t, w[f"v(q{tag})"])), vdd) for e in edges]
+        try:
+            trip, width, inside = rx.sar_trip(levels, bits)
+        except ValueError as e:
+            raise SpiceError(f"slicer trip point {tag}: {e}")
+        if not inside or width > widest:
+            raise SpiceError(f"slicer trip point {tag}: beyond the successive-approximation input's range "
+                             f"or its bracket {1e3 * width:.2f} mV wide")
+        out[tag] = trip
+    return out
+
+
+def trim_copies(codes, width):
+    """The trim table's copies: each slicer of TRIM_SLICERS at its reference code and every trim
+    code, [(tag, s, reference code, trim code)]."""
+    return [(f"k{s}_{k}", s, codes[s], k) for s in TRIM_SLICERS for k in range(1 << width)]
+
+
+def table_from(trips, width):
+    """The trim table from the trip points {tag: V} of trim_copies: for slicers 0..3, the rise of
+    the trip point at each code over the middle code's, [[V] * 2^width] * 4 (slicers 1 and 3 take
+    0's and 2's)."""
+    mid = 1 << (width - 1)
+    rows = {s: [trips[f"k{s}_{k}"] - trips[f"k{s}_{mid}"] for k in range(1 << width)] for s in TRIM_SLICERS}
+    return [list(rows[s - s % 2]) for s in range(4)]
+
+
+def trim_table(ctx, dac, codes):
+    """The nominal slicers' trim table at the corner (the module's description): for slicers
+    0..3, the rise of the trip point at each trim code over the middle code (V, at the slicer's
+    input); codes: each slicer's reference code (the nearest to its threshold)."""
+    width, _ = trim_width(ctx)
+    copies = trim_copies(codes, width)
+    return table_from(trip_points(ctx, dac, copies, trim_sar_steps(), TRIM_STEP, width), width)
 
 
 def fall_time(t, y, level, after):

@@ -9,8 +9,16 @@
  4. peak-distortion analysis (model.pda) at every FFE code; the FFE code that opens the worst
     eye most; at that code, each slicer's levels at its sampling instant at every delay code ->
     the train view;
- 5. the logic in mode train -> references, delay code, idle exit count; the model's eye,
-    margins and budget (model.budget) at the trained codes.
+ 5. the logic in mode train -> trims, references, delay code, idle exit count; the model's eye,
+    margins and budget (model.budget) at the trained codes, the budget's slicer offset the
+    residual after the logic's trim over slicers whose offsets span the trim's reach
+    (model.residual).
+
+The train view carries the nominal slicers' own trim table at the corner (model.slicer.trim_table),
+so that the logic's trim search acts on it, and the lane runs on the trims it finds. The lane's
+neighbours run at the alignment that peak-distortion analysis finds worst for the victim
+(neighbour_alignment): each neighbour's phase over one UI at which its crosstalk spreads most
+(model.pda.crosstalk_extremes), put on the worst eye's best instant.
 
 run(folder, header, netlist, corner, vdd, vddq) -> Result. Every figure comes from simulations
 of this run at this corner; nothing is kept from another run.
@@ -33,7 +41,8 @@ import numpy as np
 
 from icdqlink import logicsim
 from icdqlink.spice import SpiceError
-from model import budget, channel_ac, ctle, decks, driver, noise, pads, pattern, pda, refdac, responses, schedule, slicer, strobe, view, zq
+from model import (budget, channel_ac, ctle, decks, driver, noise, pads, pattern, pda, refdac, residual, responses,
+                   schedule, slicer, strobe, view, zq)
 
 UI = 62.5e-12
 WORD = 1e-9
@@ -50,7 +59,8 @@ NEIGHBOUR_AFTER_WORD = 905e-12 + 7.5e-12 - 875e-12
 
 @dataclass
 class Result:
-    codes: dict                    # zq_a..zq_d, ref [4], delay, ffe: what the lane runs on
+    codes: dict                    # zq_a..zq_d, ref [4], trim [4], delay, ffe, neighbour_shift [2] (s): what the
+                                   # lane runs on
     eye_height_mv: float           # the worst eye on the lane's own pattern (model.pattern), the
     eye_width_ps: float            # figure to hold against the lane's transistor eye
     eye: str                       # "lower" or "upper"
@@ -72,7 +82,8 @@ class Result:
     sample_times: list = None      # slicers 0..3 at the trained delay: after the launch of the symbol sampled (s)
     thresholds: list = None        # slicers 0..3: dac[ref] - offset, referred to the input (V)
     slicer_instant: list = None    # slicers 0..3: the sampling instant after the clock's fall (s)
-    slicer_offset: list = None     # slicers 0..3: the slicer's own offset from its block run (V)
+    slicer_offset: list = None     # slicers 0..3: the slicer's own offset at its trained trim code (V): its
+                                   # block run's offset at the middle code less its trim table's rise there
 
 
 def _zq_view(ctx, folder, zqr):
@@ -129,6 +140,37 @@ def eye_noise(slicer_noise, sigma_pad):
     return {eye: math.hypot(r["sigma"], sigma_pad) for eye, r in zip(("lower", "upper"), slicer_noise)}
 
 
+def eye_budget(r, times, name, offset_residual, sigma_n, sigma_rj, st):
+    """The budget of eye `name` (model.budget.table) with the strobe run's duty and the greatest of
+    its delay steps: the trained instant lies within half of the largest step of the one aimed
+    at, each side."""
+    return budget.table(r, times, name, offset_residual, sigma_n, sigma_rj, st["duty"], float(np.max(st["steps"])))
+
+
+def neighbour_alignment(worst_phases, t0, sample_time, default_phase):
+    """Each neighbour's launch relative to the victim's (s) that puts the phase at which its
+    crosstalk spreads most (worst_phases: model.pda.crosstalk_extremes' phase of each, on its
+    pulse response's grid starting at t0) on the victim's sampling instant sample_time (after
+    the victim's launch): the crosstalk of neighbour symbol k launched at phase + k UI reaches
+    sample_time at x(sample_time - phase - k UI), its worst samples where sample_time - phase is
+    t0 + worst_phase modulo the UI. Returns ([phase of each], [its shift from default_phase, the
+    lane's own launch of the neighbours, within half a UI either way])."""
+    phases, shifts = [], []
+    for phi in worst_phases:
+        phase = (sample_time - t0 - phi) % UI
+        shift = (phase - default_phase + UI / 2) % UI - UI / 2
+        phases.append(default_phase + shift)
+        shifts.append(shift)
+    return phases, shifts
+
+
+def trim_rise(table, trims):
+    """Each slicer's trim rise at its code: table[s][trims[s]] (V)."""
+    if len(table) != 4 or len(trims) != 4:
+        raise SpiceError("a trim table and a trim code for each of the four slicers")
+    return [float(table[s][int(trims[s])]) for s in range(4)]
+
+
 def _cpu_so_far():
     import resource
     own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -168,7 +210,7 @@ def pretrain(folder, corner, codes, ffe, by_ffe, t, er, ef, levels, xs, vddq, ph
     for f in sorted({0, ffe}) if sigma_eye is not None else ():
         eye, r, centre = by_ffe[f]
         times = centre + np.arange(-UI, UI, 0.25e-12)
-        rows, _, _ = budget.table(r, times, eye.name, 0.0, sigma_eye[eye.name], sigma_rj, st["duty"], float(np.max(st["steps"])))
+        rows, _, _ = eye_budget(r, times, eye.name, 0.0, sigma_eye[eye.name], sigma_rj, st)
         lines.append(budget.markdown(rows, f"Budget of the {eye.name} eye at {corner}, FFE code {f}, before the trim "
                                            "(its row at zero), model"))
     (Path(folder) / "model_pretrain.md").write_text("\n".join(lines) + "\n")
@@ -264,6 +306,7 @@ def block_jobs(folder, vddq, with_budget=True):
         schedule.Job("pads", lambda c, d: pads.loads(c, _zq_codes(d)), ("codes",)),
         schedule.Job("driver_ckq", lambda c, d: driver.clock_to_q(c)),
         schedule.Job("slicer", lambda c, d: slicer.measure(c, d["refdac"], _at_slicer(d, vddq)), ("refdac", "ctle")),
+        schedule.Job("slicer_trim", lambda c, d: slicer.trim_table(c, d["refdac"], _at_slicer(d, vddq)), ("refdac", "ctle")),
         schedule.Job("channel_ac", lambda c, d: channel_ac.network(c)),
         schedule.Job("refdac_z", lambda c, d: refdac.output_pole(c, _at_slicer(d, vddq)[0]), ("refdac", "ctle")),
         schedule.Job("slicer_noise", lambda c, d: slicer.noise_spectrum(c)),
@@ -279,7 +322,8 @@ def block_jobs(folder, vddq, with_budget=True):
 
 # The order of the runs in the CPU record (model_pretrain.md): the sequence's.
 CPU_ORDER = ("zq_vref", "zq_offset", "zq_legs", "channel_ac", "pads", "ctle", "driver_levels", "driver_ckq", "driver_edges",
-             "refdac", "refdac_z", "slicer", "slicer_noise", "slicer_devnoise", "strobe_rx", "strobe", "strobe_jitter")
+             "refdac", "refdac_z", "slicer", "slicer_trim", "slicer_noise", "slicer_devnoise", "strobe_rx", "strobe",
+             "strobe_jitter")
 
 
 def blocks(ctx, folder, workers=None, with_budget=True):
@@ -289,7 +333,8 @@ def blocks(ctx, folder, workers=None, with_budget=True):
     {"zq": the zq view's records, "codes": A B C D, "channel": its Network, "loads": the pads,
     "eq": the receive equaliser's record (model.ctle),
     "levels", "edges": the driver's, "dac": the DAC's levels, "dac_tau": its output pole,
-    "slicer": offsets, instant and aperture, "sigma_pad": the pad's noise, "slicer_noise": the
+    "slicer": offsets, instant and aperture, "trim": the slicers' trim table (model.slicer.trim_table),
+    "sigma_pad": the pad's noise, "slicer_noise": the
     slicers' own noise at each threshold (model.noise), "strobe": the strobe run's
     figures}."""
     try:
@@ -316,7 +361,7 @@ def blocks(ctx, folder, workers=None, with_budget=True):
     return {"zq": done["codes"][0], "codes": _zq_codes(done), "channel": done["channel_ac"], "loads": done["pads"],
             "eq": done["ctle"],
             "levels": done["driver_levels"], "edges": done["driver_edges"], "dac": dac, "dac_tau": dac_tau,
-            "slicer": sl, "sigma_pad": slicer.noise_sigma(done["slicer_noise"], sl["aperture"]),
+            "slicer": sl, "trim": done["slicer_trim"], "sigma_pad": slicer.noise_sigma(done["slicer_noise"], sl["aperture"]),
             "slicer_noise": done.get("slicer_devnoise"), "jitter": done.get("strobe_jitter"),
             "strobe": strobe.figures(ctx, done["strobe"], sl["instant"], float(np.mean(np.diff(dac))), dac_tau,
                                      done["strobe_rx"])}
@@ -366,9 +411,11 @@ def run(folder, header, netlist, corner, vdd, vddq, workers=None, with_budget=Tr
     figures["driver_dc_load_ohm"] = r_load
     figures.update({f"zout_level{a}_ohm": float(levels["z"][0][a, a]) for a in range(3)})
     x_lo = x_hi = 0.0
+    worst_phases = []
     for k, x in enumerate(xs):
         lo, hi, phi = pda.crosstalk_extremes(t, x, UI, vddq / 2)
         x_lo, x_hi = x_lo + lo, x_hi + hi
+        worst_phases.append(phi)
         figures[f"xtalk{k + 1}_mv"] = 1e3 * (hi - lo)
     by_ffe = {}
     for f in driver.FFE_CODES:
@@ -391,38 +438,59 @@ def run(folder, header, netlist, corner, vdd, vddq, workers=None, with_budget=Tr
     eye_rec = {(c, s): tuple(v for level in range(3) for v in (lo[c, s, level], hi[c, s, level]))
                for c in range(64) for s in range(4)}
     offsets = [sl["offset"][s] - st["dac_shift"][s % 2] for s in range(4)]
+    table = b["trim"]
     # the DACs: the bound of their output pole over their full scale (model.refdac, equation (1))
     dac_bound = refdac.settling(dac_tau, float(dac[-1] - dac[0]), 0.5 * lsb)
     settle = max(st["settle"].values()) if st["settle"] else 0.0
     settle = max(settle, edges["settle"], dac_bound)
     settle_words = int(math.ceil(settle / WORD))
     data = {"corner": corner, "vddq": vddq, "zq_ref_ohm": ZQ_REF_OHM, **zqr, "dac": list(dac), "slicer_offset": offsets,
+            "slicer_trim": {(s, c): v for s in range(4) for c, v in enumerate(table[s])},
             "eye": eye_rec, "ffe": ffe, "settle_word_clocks": settle_words}
     train_view = view.write(folder / "view_train.txt", data, "train")
+    # the lane's neighbours at their worst alignment for the victim: each one's worst phase on
+    # the worst eye's best instant, a shift from the lane's own launch of them
     launch_phi = NEIGHBOUR_AFTER_WORD - launch
+    phis, shifts = neighbour_alignment(worst_phases, float(t[0]), worst.time, launch_phi)
 
     # 5: the logic's training on the train view, started now; the figures before the training
     # (model_pretrain.md) are written while it runs (they do not depend on it), and are written
     # whether or not it then succeeds
     with ThreadPoolExecutor(max_workers=1) as pool:
         training = pool.submit(logicsim.run, train_view, folder / "logic", "train")
-        pretrain(folder, corner, codes, ffe, by_ffe, t, er, ef, levels, xs, vddq, launch_phi, sigma_eye, sigma_rj, st, sl,
+        pretrain(folder, corner, codes, ffe, by_ffe, t, er, ef, levels, xs, vddq, phis, sigma_eye, sigma_rj, st, sl,
                  edges, settle_words, ctx.cpu, dac_tau, dac_bound, blocks_wall)
         trained = training.result()
     for k in ("zq_a", "zq_b", "zq_c", "zq_d"):
         if trained[k] != codes[k]:
             raise SpiceError(f"the train run found ZQ code {k} = {trained[k]}, the zq run {codes[k]}")
-    refs, delay = list(trained["ref"]), int(trained["delay"])
-    codes.update(ref=refs, delay=delay, ffe=ffe)
+    refs, delay, trims = list(trained["ref"]), int(trained["delay"]), list(trained["trim"])
+    codes.update(ref=refs, delay=delay, ffe=ffe, trim=trims, neighbour_shift=shifts)
     idle = int(trained["idle_exit_words"]) + settle_words
+    # each slicer's offset at its trained trim code: it decides 1 when vin + offset - trim > dac
+    rise = trim_rise(table, trims)
+    at_trim = [offsets[s] - rise[s] for s in range(4)]
 
     # the trained slicers: the residual of each threshold against its eye's centre there; the
     # budget of each eye with the noise of its own slicers, and the eye left narrower at BER 1e-12
     times = centre + np.arange(-UI, UI, 0.25e-12)
     residuals = {}
     for name in ("lower", "upper"):
-        residuals[name], margins = trim_residual(dac, offsets, refs, lo[delay], hi[delay], name)
+        residuals[name], margins = trim_residual(dac, at_trim, refs, lo[delay], hi[delay], name)
     figures.update({f"margin_slicer{s}_mv": 1e3 * m for s, m in enumerate(margins)})
+    figures.update({f"trim_code_{s}": trims[s] for s in range(4)})
+    figures.update({f"trim_rise_{s}_mv": 1e3 * rise[s] for s in range(4)})
+    figures.update({f"trim_reach_{lh}_{s}_mv": 1e3 * f(table[s]) for s in (0, 2) for lh, f in (("low", min), ("high", max))})
+    if with_budget:
+        # the budget's slicer offset: the residual after the logic's trim over slicers whose
+        # offsets span the trim's reach, and the nominal view's (model.residual)
+        figures.update({f"trim_residual_nominal_{n}_mv": 1e3 * residuals[n] for n in residuals})
+        found, sweep_delays = residual.sweep(data, offsets, table, lo, hi, folder / "sweep")
+        for name, swept in residual.worst(found).items():
+            residuals[name] = max((residuals[name], swept), key=abs)
+            figures[f"trim_residual_sweep_{name}_mv"] = 1e3 * swept
+        figures.update({"trim_sweep_slicers": len(found), "trim_sweep_delay_min": min(sweep_delays),
+                        "trim_sweep_delay_max": max(sweep_delays)})
     rows, md, left_v, left_h, sigma_n = [], "", math.nan, math.nan, math.nan
     if with_budget:
         rj_even, rj_odd = noise.path_jitter(jitter, strobe.STAGE_BITS, delay, extra)
@@ -431,14 +499,15 @@ def run(folder, header, netlist, corner, vdd, vddq, workers=None, with_budget=Tr
                         "rj_pads_coupling_ps_rms": 1e12 * math.sqrt(extra), "rj_worst_code_ps_rms": 1e12 * max(rj_at(c) for c in range(64)),
                         **{f"rj_{k}_isf_ends": v for k, v in ends.items()},
                         **{f"rj_stage_{k}_fs": 1e15 * math.sqrt(max(ev[3] for ev in evs)) for k, evs in jitter.items()}})
-        tables = {name: budget.table(r, times, name, residuals[name], sigma_eye[name], sigma_rj, st["duty"],
-                                     float(np.max(st["steps"]))) for name in ("lower", "upper")}
+        tables = {name: eye_budget(r, times, name, residuals[name], sigma_eye[name], sigma_rj, st)
+                  for name in ("lower", "upper")}
         which = budget.narrower(tables)
         rows, left_v, left_h = tables[which]
         sigma_n = sigma_eye[which]
         md = "\n".join(budget.markdown(tables[n][0], f"Budget of the {n} eye at {corner} (FFE code {ffe}, model)"
                                        + (", the narrower at BER 1e-12" if n == which else "")) for n in ("lower", "upper"))
         (folder / "budget.md").write_text(md)
+        figures.update({f"trim_residual_{n}_mv": 1e3 * residuals[n] for n in residuals})
         figures.update({"budget_eye_upper": 1 if which == "upper" else 0, "noise_lower_mv_rms": 1e3 * sigma_eye["lower"],
                         "noise_upper_mv_rms": 1e3 * sigma_eye["upper"], "noise_pad_mv_rms": 1e3 * sigma_pad,
                         **{f"noise_slicer_{n}_mv_rms": 1e3 * x["sigma"] for n, x in zip(("lower", "upper"), b["slicer_noise"])}})
@@ -467,11 +536,12 @@ def run(folder, header, netlist, corner, vdd, vddq, workers=None, with_budget=Tr
         **{f"zq_offset_{k}_mv": 1e3 * v for k, v in zqr["zq_offset_steps"].items()},
         "model_cpu_s": sum(ctx.cpu.values()), "model_blocks_wall_s": blocks_wall,
     })
-    phi = launch_phi
-    wave = pattern.lane_wave(t, er, ef, levels["v"][ffe], xs, vddq, phi, centre)
+    wave = pattern.lane_wave(t, er, ef, levels["v"][ffe], xs, vddq, phis, centre)
     pam = pattern.eyes(wave)
     p_h, p_w, p_name = 1e-3 * pam.eye_height_mv, 1e-12 * pam.eye_width_ps, "upper" if pam.worst is pam.upper else "lower"
-    figures["neighbour_phase_ps"] = 1e12 * phi
+    figures["neighbour_phase_ps"] = 1e12 * launch_phi
+    figures.update({f"neighbour{k + 1}_shift_ps": 1e12 * s for k, s in enumerate(shifts)})
+    figures.update({f"neighbour{k + 1}_worst_phase_ps": 1e12 * p for k, p in enumerate(worst_phases)})
     figures.update({"eye_lower_height_mv": pam.lower.height_mv, "eye_upper_height_mv": pam.upper.height_mv})
     return Result(codes=codes, eye_height_mv=1e3 * p_h, eye_width_ps=1e12 * p_w, eye=p_name,
                   pda_eye_height_mv=1e3 * worst.height, pda_eye_width_ps=1e12 * worst.width, pda_eye=worst.name,
@@ -479,5 +549,6 @@ def run(folder, header, netlist, corner, vdd, vddq, workers=None, with_budget=Tr
                   idle_exit_word_clocks=idle, budget=rows, budget_md=md, figures=figures,
                   eye_lower_mv=pam.lower.height_mv, eye_upper_mv=pam.upper.height_mv, lane_wave=wave,
                   sample_times=[float(x) for x in ts[delay]],
-                  thresholds=[float(dac[refs[s]] - offsets[s]) for s in range(4)],
-                  slicer_instant=[float(x) for x in slicer.instants(sl)], slicer_offset=[float(x) for x in sl["offset"]])
+                  thresholds=[float(dac[refs[s]] - at_trim[s]) for s in range(4)],
+                  slicer_instant=[float(x) for x in slicer.instants(sl)],
+                  slicer_offset=[float(sl["offset"][s] - rise[s]) for s in range(4)])

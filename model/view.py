@@ -4,13 +4,20 @@ each other", section "The analog view").
 
 One record a line, KEY then fields separated by blanks, numbers in SI units; `#` starts a
 comment. The `zq`-mode view holds corner, vddq, zq_ref_ohm, zq_vref, zq_offset and zq_r; the
-`train`-mode view every record. A reader refuses a missing record, a repeated one or an unknown
-key; so does the writer, before it writes anything.
+`train`-mode view every record, the slicers' trim table (slicer_trim) over every code of the
+logic's trim (icdqlink.logicsim.TRIM_LAST). A reader refuses a missing record, a repeated one or
+an unknown key; so does the writer, before it writes anything. The reader takes a train view with
+no slicer_trim at all (one that an earlier model wrote; the logic's bench takes it as a trim of no
+effect), but refuses a table that lacks a code of a slicer. The writer also writes, where
+data has them, the per-DQ slicers of the document's optional records (data["dq"]: {k: {"offset":
+[4 V], "trim": [4 x [V at each trim code]], "dac": [64 V]}}: dq_offset, dq_trim, dq_dac), which
+replace slicer_offset, slicer_trim and dac for that DQ's slicers in the logic's bench.
 """
 from pathlib import Path
 
 import numpy as np
 
+from icdqlink.logicsim import TRIM_LAST
 from icdqlink.spice import SpiceError
 
 STEPS = ("C", "A", "D", "B")
@@ -20,7 +27,8 @@ DAC_CODES = 64
 DELAY_CODES = 64
 SLICERS = 4
 ZQ_KEYS = ("corner", "vddq", "zq_ref_ohm", "zq_vref", "zq_offset", "zq_r")
-TRAIN_KEYS = ZQ_KEYS + ("dac", "slicer_offset", "eye", "ffe", "settle_word_clocks")
+TRAIN_KEYS = ZQ_KEYS + ("dac", "slicer_offset", "slicer_trim", "eye", "ffe", "settle_word_clocks")
+TRIM_CODES = TRIM_LAST + 1
 
 
 def _num(x):
@@ -32,8 +40,9 @@ def _num(x):
 
 def records(data, mode):
     """The view's lines from data = {corner, vddq, zq_ref_ohm, zq_vref {step: V}, zq_offset,
-    zq_r {(step, leg, code): ohm}, and for `train`: dac [64 V], slicer_offset [4 V],
-    eye {(code, slicer): (v0min, v0max, v1min, v1max, v2min, v2max)}, ffe, settle_word_clocks}."""
+    zq_r {(step, leg, code): ohm}, and for `train`: dac [64 V], slicer_offset [4 V], slicer_trim
+    {(slicer, trim code): V, every code of every slicer}, eye {(code, slicer): (v0min, v0max,
+    v1min, v1max, v2min, v2max)}, ffe, settle_word_clocks; optionally dq (the module's text)}."""
     if mode not in ("zq", "train"):
         raise SpiceError(f"view: unknown mode {mode!r}")
     keys = ZQ_KEYS if mode == "zq" else TRAIN_KEYS
@@ -57,6 +66,18 @@ def records(data, mode):
             raise SpiceError("view: dac needs 64 codes and slicer_offset 4 slicers")
         lines += [f"dac {k} {_num(v)}" for k, v in enumerate(data["dac"])]
         lines += [f"slicer_offset {s} {_num(v)}" for s, v in enumerate(data["slicer_offset"])]
+        trim = data["slicer_trim"]
+        if sorted(trim) != [(s, c) for s in range(SLICERS) for c in range(TRIM_CODES)]:
+            raise SpiceError(f"view: slicer_trim needs codes 0..{TRIM_LAST} of each of the {SLICERS} slicers")
+        lines += [f"slicer_trim {s} {c} {_num(trim[(s, c)])}" for s in range(SLICERS) for c in range(TRIM_CODES)]
+        for k, dq in sorted(data.get("dq", {}).items()):
+            if not 0 <= k <= 7 or len(dq["offset"]) != SLICERS or len(dq["dac"]) != DAC_CODES or \
+                    [len(row) for row in dq["trim"]] != [TRIM_CODES] * SLICERS:
+                raise SpiceError(f"view: DQ {k}'s slicers need 4 offsets, 4 trim tables of {TRIM_CODES} and 64 DAC levels")
+            for s in range(SLICERS):
+                lines.append(f"dq_offset {k} {s} {_num(dq['offset'][s])}")
+                lines += [f"dq_trim {k} {s} {c} {_num(v)}" for c, v in enumerate(dq["trim"][s])]
+                lines += [f"dq_dac {k} {s} {c} {_num(v)}" for c, v in enumerate(dq["dac"])]
         for code in range(DELAY_CODES):
             for s in range(SLICERS):
                 vals = data["eye"][(code, s)]
@@ -86,7 +107,7 @@ def read(path, mode):
     if not path.is_file():
         raise SpiceError(f"{path}: view missing")
     keys = ZQ_KEYS if mode == "zq" else TRAIN_KEYS
-    data = {"zq_vref": {}, "zq_r": {}, "dac": {}, "slicer_offset": {}, "eye": {}}
+    data = {"zq_vref": {}, "zq_r": {}, "dac": {}, "slicer_offset": {}, "slicer_trim": {}, "eye": {}}
     seen = set()
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
@@ -110,11 +131,16 @@ def read(path, mode):
                 ident, value = (key, fields[0], fields[1], int(fields[2])), float(fields[3])
             elif key in ("dac", "slicer_offset"):
                 ident, value = (key, int(fields[0])), float(fields[1])
+            elif key == "slicer_trim":
+                ident, value = (key, int(fields[0]), int(fields[1])), float(fields[2])
+                if not (0 <= ident[1] < SLICERS and 0 <= ident[2] < TRIM_CODES):
+                    raise ValueError
             else:
                 ident, value = (key, int(fields[0]), int(fields[1])), tuple(float(x) for x in fields[2:])
                 if len(value) != 6:
                     raise ValueError
-            expected = {"corner": 1, "zq_vref": 2, "zq_r": 4, "dac": 2, "slicer_offset": 2, "eye": 8}.get(key, 1)
+            expected = {"corner": 1, "zq_vref": 2, "zq_r": 4, "dac": 2, "slicer_offset": 2, "slicer_trim": 3,
+                        "eye": 8}.get(key, 1)
             if len(fields) != expected:
                 raise ValueError
         except (ValueError, IndexError):
@@ -126,7 +152,7 @@ def read(path, mode):
             data[key] = value
         elif key == "zq_vref":
             data[key][ident[1]] = value
-        elif key == "zq_r":
+        elif key in ("zq_r", "slicer_trim"):
             data[key][ident[1:]] = value
         elif key == "eye":
             data[key][ident[1:]] = value
@@ -137,7 +163,10 @@ def read(path, mode):
     if mode == "train":
         need |= {("dac", k) for k in range(DAC_CODES)} | {("slicer_offset", s) for s in range(SLICERS)}
         need |= {("eye", c, s) for c in range(DELAY_CODES) for s in range(SLICERS)}
-    need |= {k for k in keys if k not in ("zq_vref", "zq_r", "dac", "slicer_offset", "eye")}
+        # the trim table whole or not at all (a view of an earlier model has none: no trim)
+        if any(isinstance(x, tuple) and x[0] == "slicer_trim" for x in seen):
+            need |= {("slicer_trim", s, c) for s in range(SLICERS) for c in range(TRIM_CODES)}
+    need |= {k for k in keys if k not in ("zq_vref", "zq_r", "dac", "slicer_offset", "slicer_trim", "eye")}
     absent = need - seen
     if absent:
         raise SpiceError(f"{path}: records missing: {sorted(map(str, absent))[:4]}")

@@ -21,6 +21,7 @@ def zq_data():
 def train_data():
     d = zq_data()
     d.update(dac=[k * 0.5 / 128 for k in range(64)], slicer_offset=[1e-3, -1e-3, 2e-3, 0.0],
+             slicer_trim={(s, c): 2e-3 * (c - 8) for s in range(4) for c in range(view.TRIM_CODES)},
              eye={(c, s): (0.0, 0.01, 0.1, 0.12, 0.2, 0.21) for c in range(64) for s in range(4)},
              ffe=3, settle_word_clocks=2)
     return d

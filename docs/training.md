@@ -76,6 +76,7 @@ refuses a missing record, a repeated one or an unknown key.
 | `zq_r` | step leg code ohms | one replica leg of group `leg` (a b c d), at `code` (0..31), at its operating point in `step`: R = V across / I. Steps and legs: C: c; A: a c; D: c d; B: a b c (32 lines each) |
 | `dac` | code volts | the reference DAC's settled output at code 0..63, loaded by its slicer |
 | `slicer_offset` | slicer volts | slicer 0..3 (0 low threshold even phase, 1 low odd, 2 high even, 3 high odd): it decides 1 when vin + offset > vref |
+| `slicer_trim` | slicer code volts | the rise of slicer 0..3's trip point at its own trim code (0..15: the logic's TRIM_W = 4 bits, the slicer's trim3..trim0) over the middle code 8, every code of every slicer: it decides 1 when vin + offset - trim > vref (the model's: the nominal slicers' trim table at the corner, model/slicer.py trim_table; slicers 1 and 3 take the table of 0 and 2) |
 | `eye` | code slicer v0min v0max v1min v1max v2min v2max | at strobe-delay code 0..63, the least and greatest slicer-input voltage of each level (0, 1, 2) at that slicer's sampling instant, over every pattern (peak distortion) |
 | `ffe` | code | the FFE code the model chose (the logic does not search it) |
 | `settle_word_clocks` | count | the settling of the strobe path, reference DACs and driver after idle exit, in word clocks, rounded up |
@@ -83,12 +84,14 @@ refuses a missing record, a repeated one or an unknown key.
 The `zq`-mode view needs `corner vddq zq_ref_ohm zq_vref zq_offset zq_r`; the `train`-mode view
 needs every record.
 
-Records that the model does not write, which the bench in tb/ also reads (optional):
+Records that the model's train view does not carry, which the bench in tb/ also reads (optional;
+the bench in tb/ also takes a view without slicer_trim, as the hand-written ones are, its trims
+then of no effect):
 
 | record | fields | meaning |
 |---|---|---|
-| slicer_trim | slicer code volts | all 16 codes of a slicer or none: the rise of slicer 0..3's trip point at its own trim code 0..15 over the middle code 8 (it decides 1 when vin + offset - trim > vref); none: 0 at every code (the model's views: its nominal slicer has no offset to trim) |
-| dq_offset, dq_trim, dq_dac | dq slicer volts; dq slicer code volts; dq slicer code volts | the slicer bench's views (one seed a DQ): DQ 0..7's slicer's own offset, trim table (16 codes) and DAC levels (64 codes), all three complete or none; they replace slicer_offset, slicer_trim and dac for that slicer |
+| slicer_trim (in a hand-written view) | slicer code volts | all 16 codes of a slicer or none; none: 0 at every code |
+| dq_offset, dq_trim, dq_dac | dq slicer volts; dq slicer code volts; dq slicer code volts | the slicer bench's views (one seed a DQ) and the model's residual sweep (model/residual.py: each DQ's slicers with offsets of their own): DQ 0..7's slicer's own offset, trim table (16 codes) and DAC levels (64 codes), all three complete or none; they replace slicer_offset, slicer_trim and dac for that slicer |
 
 The replica as the bench's behavioural model sees it (spice/zq_cal.sp), with R_ref the
 reference from zq to vddq, r(step, leg) one leg's resistance at the trial code of the leg
