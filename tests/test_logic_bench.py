@@ -333,9 +333,21 @@ def _view(path):
     return [dac[c] for c in range(64)], [off[s] for s in range(4)], eye
 
 
-def _right(eye, dac, off, d, s, code):
-    """Slicer s at delay code d decides both extremes of every level right (1 when vin + off > dac)."""
-    th = dac[code] - off[s]
+def _rise(path, s, trim):
+    """The view's trim table at slicer s's code `trim` (V; 0 where the view has none or no code is given)."""
+    if trim is None:
+        return 0.0
+    for line in Path(path).read_text().splitlines():
+        w = line.split()
+        if len(w) == 4 and w[0] == "slicer_trim" and (int(w[1]), int(w[2])) == (s, trim):
+            return float(w[3])
+    return 0.0
+
+
+def _right(eye, dac, off, d, s, code, rise=0.0):
+    """Slicer s at delay code d decides both extremes of every level right (1 when vin + off - rise > dac:
+    rise, its trim table at its trim code)."""
+    th = dac[code] - off[s] + rise
     v = eye[(d, s)]
     for lv in range(3):
         want = lv >= 1 if s < 2 else lv == 2
@@ -346,9 +358,10 @@ def _right(eye, dac, off, d, s, code):
     return True
 
 
-def strobe_centre(path, refs):
+def strobe_centre(path, refs, trims=(None,) * 4):
     dac, off, eye = _view(path)
-    ok = [all(_right(eye, dac, off, d, s, refs[s]) for s in range(4)) for d in range(64)]
+    rise = [_rise(path, s, trims[s]) for s in range(4)]
+    ok = [all(_right(eye, dac, off, d, s, refs[s], rise[s]) for s in range(4)) for d in range(64)]
     best, start = (0, 0), None
     for d in range(65):
         if d < 64 and ok[d]:
@@ -361,10 +374,10 @@ def strobe_centre(path, refs):
     return first + (length - 1) / 2
 
 
-def ref_centre(path, d, s):
+def ref_centre(path, d, s, trim=None):
     dac, off, eye = _view(path)
     v = eye[(d, s)]
-    mid = ((v[1] + v[2]) if s < 2 else (v[3] + v[4])) / 2 + off[s]
+    mid = ((v[1] + v[2]) if s < 2 else (v[3] + v[4])) / 2 + off[s] - _rise(path, s, trim)
     for c in range(63):
         if dac[c] <= mid < dac[c + 1]:
             return c + (mid - dac[c]) / (dac[c + 1] - dac[c])
@@ -446,9 +459,9 @@ def train_runs(run_folder):
 def _check_training(view, codes):
     # the last delay sweep runs at the trained references (DQ 0's here; the logic's window is
     # that of all eight DQs, whose references may differ by a code)
-    assert abs(codes["delay"] - strobe_centre(view, codes["ref"])) <= 1, codes
+    assert abs(codes["delay"] - strobe_centre(view, codes["ref"], codes["trim"])) <= 1, codes
     for s in range(4):
-        assert abs(codes["ref"][s] - ref_centre(view, codes["delay"], s)) <= 1, (s, codes)
+        assert abs(codes["ref"][s] - ref_centre(view, codes["delay"], s, codes["trim"][s])) <= 1, (s, codes)
     assert 0 < codes["idle_exit_words"] < 64
     return codes
 
@@ -556,12 +569,6 @@ def test_training_finds_an_eye_with_levels_lower_than_the_reset_references(train
         assert _right(eye, dac, off, codes["delay"], s, codes["ref"][s]), (s, codes)
 
 
-# the windows of the model's train views (every slicer passing), from the model's notes:
-# low references, high references, delay codes
-MODEL_WINDOWS = {"tt": ((17, 19), (33, 35), (20, 26)), "ss": ((19, 20), (37, 38), (13, 15)),
-                 "ff": ((14, 16), (29, 30), (7, 20))}
-
-
 def test_density_band_of_prbs7_through_the_code():
     # the training's scan by ones-density: over 128 symbols of one slicer (every other symbol),
     # a low slicer inside its eye counts the symbols >= 1 and a high one the symbols = 2;
@@ -582,20 +589,24 @@ def test_density_band_of_prbs7_through_the_code():
     assert re.search(r"DWORDS = 16;", rtl)
 
 
+def _window(view, d, s, trim):
+    """The reference codes at which slicer s decides every level right at delay d at its trim code."""
+    dac, off, eye = _view(view)
+    rise = _rise(view, s, trim)
+    return [c for c in range(64) if _right(eye, dac, off, d, s, c, rise)]
+
+
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_training_on_the_models_view(train_runs, corner):
-    # the model's peak-distortion eyes: windows of 2 to 3 reference codes and 3 to 14 delay
-    # codes, the low and high references independent, none open at the reset references
+    # the model's peak-distortion eyes, with the nominal slicers' trim table at the corner: the
+    # delay within a code of the centre of the window at the trained references and trims, each
+    # reference within a code of its eye's centre at its trim and inside its window of passing codes
     view = CASES / f"model_view_train_{corner}.txt"
-    dac, off, eye = _view(view)
-    assert not any(all(_right(eye, dac, off, d, s, RESET_REFS[s]) for s in range(4)) for d in range(64))
+    assert len(_trims(view)) == 4 * 16                    # the model's view carries its trim table
     codes = _check_training(view, train_runs[f"model_{corner}"].codes())
-    (lo0, lo1), (hi0, hi1), (d0, d1) = MODEL_WINDOWS[corner]
-    assert d0 <= codes["delay"] <= d1, codes
     for s in range(4):
-        first, last = (lo0, lo1) if s < 2 else (hi0, hi1)
-        assert first <= codes["ref"][s] <= last, (s, codes)
-        assert _right(eye, dac, off, codes["delay"], s, codes["ref"][s]), (s, codes)
+        win = _window(view, codes["delay"], s, codes["trim"][s])
+        assert win and win[0] <= codes["ref"][s] <= win[-1], (s, codes, win)
 
 
 def test_the_bench_fails_past_its_bound_of_word_clocks(run_folder, tmp_path):
