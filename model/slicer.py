@@ -352,11 +352,44 @@ SAR_RAMP = (82e-12, 92e-12)               # each step's ramp after the evaluatin
 SAR_READ = 80e-12                         # q read after the evaluating edge
 
 
-def sar_steps():
-    steps = [SAR_FIRST]
-    while steps[-1] > SAR_LAST:
+def sar_steps(first=SAR_FIRST, last=SAR_LAST):
+    """A successive-approximation input's steps: from `first`, shrinking by SAR_RADIX a decision,
+    to the first at or below `last`."""
+    steps = [first]
+    while steps[-1] > last:
         steps.append(steps[-1] / SAR_RADIX)
     return steps
+
+
+def sar_sources(steps):
+    """The successive-approximation inputs' step sources, one for each clock phase: after each
+    evaluating edge a 10 ps ramp (SAR_RAMP) of the step's size, as a rate the integrators take."""
+    lines = []
+    for ph in (0, 1):
+        pts = ["0 0"]
+        for n, step in enumerate(steps, 1):
+            edge = T0 + n * PERIOD + ph * PERIOD / 2
+            a, b = edge + SAR_RAMP[0], edge + SAR_RAMP[1]
+            rate = step / (b - a - 2e-12)
+            pts += [f"{a:.5e} 0", f"{a + 2e-12:.5e} {rate:.6e}", f"{b - 2e-12:.5e} {rate:.6e}", f"{b:.5e} 0"]
+        lines.append(f"vstep{ph} stp{ph} 0 pwl({' '.join(pts)})")
+    return lines
+
+
+def sar_copy(tag, s, ref, dac, vdd):
+    """One copy's reference DAC at code `ref` (r{tag}, its wire) and its successive-approximation
+    input (l{tag}: an integrator of its phase's step source, down after a 1 at q{tag}, up after a
+    0; behind 25 ohm to i{tag}), both started at the DAC's level."""
+    pins = []
+    lines = []
+    for b, bit in zip(range(5, -1, -1), decks.code_bits(ref, 6)):
+        lines.append(decks.static(f"c{tag}_{b}", bit))
+        pins.append(f"c{tag}_{b}")
+    lines += [f"xd{tag} {' '.join(pins)} r{tag} vdd vddq 0 refdac6", f"cwr{tag} r{tag} 0 {{cwire*cscale}}",
+              f"csar{tag} l{tag} 0 1", f"bsar{tag} 0 l{tag} i=-v(stp{PHASE[s]})*tanh((v(q{tag})-{vdd / 2:.4f})*40)",
+              f"ri{tag} l{tag} i{tag} 25",
+              f".ic v(r{tag})={dac[ref]:.7f} v(l{tag})={dac[ref]:.7f} v(i{tag})={dac[ref]:.7f}"]
+    return lines
 
 
 def offset_sar_deck(ctx, dac, codes, slicers):
@@ -367,28 +400,15 @@ def offset_sar_deck(ctx, dac, codes, slicers):
     steps = sar_steps()
     lines = ["* slicer offsets on successive-approximation inputs (model/slicer.py)", *ctx.includes(),
              "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}"]
-    for ph in (0, 1):
-        pts = ["0 0"]
-        for n, step in enumerate(steps, 1):
-            edge = T0 + n * PERIOD + ph * PERIOD / 2
-            a, b = edge + SAR_RAMP[0], edge + SAR_RAMP[1]
-            rate = step / (b - a - 2e-12)
-            pts += [f"{a:.5e} 0", f"{a + 2e-12:.5e} {rate:.6e}", f"{b - 2e-12:.5e} {rate:.6e}", f"{b:.5e} 0"]
-        lines.append(f"vstep{ph} stp{ph} 0 pwl({' '.join(pts)})")
+    lines += sar_sources(steps)
     lines += _clocks(ctx, 1)
     for s in slicers:
         tag = f"f{s}"
         clock = "cko0" if PHASE[s] else "cke0"
-        pins = []
-        for b, bit in zip(range(5, -1, -1), decks.code_bits(codes[s], 6)):
-            lines.append(decks.static(f"c{tag}_{b}", bit))
-            pins.append(f"c{tag}_{b}")
-        lines += [f"xd{tag} {' '.join(pins)} r{tag} vdd vddq 0 refdac6", f"cwr{tag} r{tag} 0 {{cwire*cscale}}",
-                  f"csar{tag} l{tag} 0 1", f"bsar{tag} 0 l{tag} i=-v(stp{PHASE[s]})*tanh((v(q{tag})-{vdd / 2:.4f})*40)",
-                  f"ri{tag} l{tag} i{tag} 25", f"cwi{tag} i{tag} 0 {{cwire*cscale}}",
+        lines += sar_copy(tag, s, codes[s], dac, vdd)
+        lines += [f"cwi{tag} i{tag} 0 {{cwire*cscale}}",
                   f"xs{tag} i{tag} r{tag} {clock} vdd 0 0 0 q{tag} qb{tag} vdd 0 strongarm",
-                  f"cwq{tag} q{tag} 0 {{cwire*cscale}}", f"cwqb{tag} qb{tag} 0 {{cwire*cscale}}",
-                  f".ic v(r{tag})={dac[codes[s]]:.7f} v(l{tag})={dac[codes[s]]:.7f} v(i{tag})={dac[codes[s]]:.7f}"]
+                  f"cwq{tag} q{tag} 0 {{cwire*cscale}}", f"cwqb{tag} qb{tag} 0 {{cwire*cscale}}"]
     stop = T0 + (len(steps) + 1) * PERIOD + PERIOD / 2 + 10e-12
     probes = " ".join(f"v(lf{s}) v(qf{s})" for s in slicers)
     lines += [".options minbreak=0.5p", f".tran 0.25p {stop:.4e} 0 1p uic", ".control", "run", "set wr_singlescale",
@@ -438,10 +458,7 @@ TRIM_SLICERS = (0, 2)                     # measured; slicers 1 and 3 take the t
 
 
 def trim_sar_steps():
-    steps = [TRIM_SAR_FIRST]
-    while steps[-1] > TRIM_SAR_LAST:
-        steps.append(steps[-1] / SAR_RADIX)
-    return steps
+    return sar_steps(TRIM_SAR_FIRST, TRIM_SAR_LAST)
 
 
 def trim_width(ctx):
@@ -469,24 +486,10 @@ def trip_sar_deck(ctx, dac, copies, steps, max_step, width, name="slicer_trim"):
     vdd = ctx.vdd
     lines = ["* slicer trip points on successive-approximation inputs (model/slicer.py)", *ctx.includes(),
              "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}"]
-    for ph in (0, 1):
-        pts = ["0 0"]
-        for n, step in enumerate(steps, 1):
-            edge = T0 + n * PERIOD + ph * PERIOD / 2
-            a, b = edge + SAR_RAMP[0], edge + SAR_RAMP[1]
-            rate = step / (b - a - 2e-12)
-            pts += [f"{a:.5e} 0", f"{a + 2e-12:.5e} {rate:.6e}", f"{b - 2e-12:.5e} {rate:.6e}", f"{b:.5e} 0"]
-        lines.append(f"vstep{ph} stp{ph} 0 pwl({' '.join(pts)})")
+    lines += sar_sources(steps)
     slots, trims = [], {}
     for tag, s, ref, trim in copies:
-        pins = []
-        for b, bit in zip(range(5, -1, -1), decks.code_bits(ref, 6)):
-            lines.append(decks.static(f"c{tag}_{b}", bit))
-            pins.append(f"c{tag}_{b}")
-        lines += [f"xd{tag} {' '.join(pins)} r{tag} vdd vddq 0 refdac6", f"cwr{tag} r{tag} 0 {{cwire*cscale}}",
-                  f"csar{tag} l{tag} 0 1", f"bsar{tag} 0 l{tag} i=-v(stp{PHASE[s]})*tanh((v(q{tag})-{vdd / 2:.4f})*40)",
-                  f"ri{tag} l{tag} i{tag} 25",
-                  f".ic v(r{tag})={dac[ref]:.7f} v(l{tag})={dac[ref]:.7f} v(i{tag})={dac[ref]:.7f}"]
+        lines += sar_copy(tag, s, ref, dac, vdd)
         slots.append((tag, PHASE[s], f"r{tag}"))
         trims[tag] = trim_nets(trim, width)
     _attach(ctx, lines, slots, trims=trims)

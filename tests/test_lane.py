@@ -1,5 +1,8 @@
 """Tests of the lane's own measurement pieces (icdqlink.lane): known answers, both orders where a
 best or worst is picked, and inputs that must fail."""
+import re
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -214,6 +217,18 @@ def test_bench_codes_file_round_trip_and_refuses_a_missing_record(tmp_path):
     path.write_text(codes.text() + "instant 1\n")
     with pytest.raises(SpiceError):
         bench.Codes.read(path)                       # a garbled line
+    # the neighbours' shifts (the model's worst alignment): none unless given, carried through the
+    # file and a delay step; an earlier run's file without them is the bench's own launch
+    assert codes.neighbour_shifts == [0.0, 0.0]
+    codes.neighbour_shifts = [-7.5e-12, 12.25e-12]
+    path.write_text(codes.text())
+    assert bench.Codes.read(path).neighbour_shifts == pytest.approx([-7.5e-12, 12.25e-12])
+    assert codes.shifted(1).neighbour_shifts == codes.neighbour_shifts and codes.shifted(1).trims == codes.trims
+    path.write_text("".join(l + "\n" for l in codes.text().splitlines() if not l.startswith("neighbour_shift")))
+    assert bench.Codes.read(path).neighbour_shifts == [0.0, 0.0]
+    path.write_text("".join(l + "\n" for l in codes.text().splitlines() if not l.startswith("neighbour_shift 1")))
+    with pytest.raises(SpiceError):
+        bench.Codes.read(path)                       # one neighbour's shift alone
 
 
 def test_bench_delay_step_moves_only_the_delay_code():
@@ -311,3 +326,51 @@ def test_bench_model_comparison_refuses_other_symbols_and_a_closed_eye():
     with pytest.raises(SpiceError):
         bench.model_comparison(res, {"eye_lower_height_mv": 0.0, "eye_upper_height_mv": 40.0}, start, 4, inst,
                                checked)
+
+
+# ---------------------------------------------------------------- the trims and the neighbours' shifts
+def _trimmed_codes(bench):
+    codes = _codes(bench)
+    codes.trims, codes.neighbour_shifts = [4, 8, 15, 1], [-7.5e-12, 12.25e-12]
+    return codes
+
+
+def test_the_lanes_deck_sets_the_trims_and_shifts_each_neighbour(tmp_path):
+    bench = _bench()
+    codes = _trimmed_codes(bench)
+    ctx = SimpleNamespace(shared={}, vdd=0.7, vddq=0.5, max_step=2.5e-12)
+    _, symbols, neighbours = bench.Stream(4).part(0, 4)
+    def pwls(folder):
+        stim = (folder / "stimulus.spice").read_text()
+        out = {}
+        for node in ("n1_s", "n2_s"):
+            pwl = re.search(rf"^v{node} {node} 0 pwl\((.*)\)$", stim, re.M).group(1).split()
+            out[node] = (np.array([float(x) for x in pwl[0::2]]), [float(x) for x in pwl[1::2]])
+        return out
+    bench.write_deck(ctx, tmp_path / "own", bench.Codes(**{**codes.__dict__, "neighbour_shifts": [0.0, 0.0]}),
+                     symbols, neighbours, 4, 0.0)
+    bench.write_deck(ctx, tmp_path, codes, symbols, neighbours, 4, 0.0)
+    own, moved = pwls(tmp_path / "own"), pwls(tmp_path)
+    # the same symbols at the bench's own times, each neighbour moved by its own shift (the first
+    # point is the source's start at 0; the deck's times are written to 0.1 ps)
+    for node, shift in (("n1_s", -7.5e-12), ("n2_s", 12.25e-12)):
+        assert moved[node][1] == own[node][1] and len(own[node][0]) > 20
+        assert moved[node][0][1:] - own[node][0][1:] == pytest.approx(np.full(len(own[node][0]) - 1, shift), abs=0.06e-12)
+    bits = dict(re.findall(r"^vc_(k\d\d) \S+ 0 (\S+)$", (tmp_path / "codebits.spice").read_text(), re.M))
+    for s, code in enumerate(codes.trims):
+        assert [round(float(bits[f"k{s}{b}"]) / 0.7) for b in range(4)] == [(code >> b) & 1 for b in range(4)]
+    codes.neighbour_shifts = [0.0]
+    with pytest.raises(SpiceError):
+        bench.write_deck(ctx, tmp_path / "x", codes, symbols, neighbours, 4, 0.0)
+
+
+def test_the_lane_takes_the_trims_and_shifts_the_model_found(monkeypatch, tmp_path):
+    bench = _bench()
+    result = SimpleNamespace(codes={"zq_a": 1, "zq_b": 2, "zq_c": 3, "zq_d": 4, "ref": [10, 11, 30, 31], "delay": 17,
+                                    "ffe": 1, "trim": [3, 9, 14, 0], "neighbour_shift": [1e-12, -2e-12]},
+                             slicer_instant=[4e-12] * 4, slicer_offset=[1e-3, 0.0, -1e-3, 0.0])
+    monkeypatch.setattr(bench, "run_model", lambda ctx: result)
+    monkeypatch.setattr("model.view.read", lambda path, mode: {"dac": [0.004 * k for k in range(64)]})
+    codes = bench.model_codes(SimpleNamespace(folder=tmp_path))
+    assert codes.trims == [3, 9, 14, 0] and codes.neighbour_shifts == [1e-12, -2e-12]
+    assert codes.offsets == [1e-3, 0.0, -1e-3, 0.0] and codes.refs == [10, 11, 30, 31]

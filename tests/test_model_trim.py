@@ -6,7 +6,6 @@ the neighbours' worst alignment, each slicer's trim rise), the view's trim recor
 waveform with a phase for each neighbour, and the lane bench's codes and deck (the trims and the
 neighbours' shifts)."""
 import re
-import sys
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -342,74 +341,3 @@ def test_the_sweep_trains_each_view_and_fails_with_its_training(tmp_path):
         raise SpiceError("training failed (no error-free window or no lock)")
     with pytest.raises(SpiceError, match="view_sweep0.txt"):
         residual.sweep(d, d["slicer_offset"], table, lo, hi, tmp_path / "f", run=failing)
-
-
-# ---------------------------------------------------------------- the lane bench's codes and deck
-def _bench():
-    sys.path.insert(0, str(ROOT / "benches"))
-    import lane as bench
-    return bench
-
-
-def _codes(bench):
-    return bench.Codes({"zq_a": 13, "zq_b": 12, "zq_c": 12, "zq_d": 11}, [19, 20, 36, 37], 26, 1, "model",
-                       [k * 0.5 / 128 for k in range(64)], [3.8e-12, 4.1e-12, 4.6e-12, 4.9e-12],
-                       [0.5e-3, -0.5e-3, 0.0, 1e-3], trims=[4, 8, 15, 1], neighbour_shifts=[-7.5e-12, 12.25e-12])
-
-
-def test_the_lanes_codes_carry_the_trims_and_the_neighbours_shifts(tmp_path):
-    bench = _bench()
-    codes = _codes(bench)
-    path = tmp_path / "codes.txt"
-    path.write_text(codes.text())
-    back = bench.Codes.read(path)
-    assert back.trims == [4, 8, 15, 1]
-    assert back.neighbour_shifts == pytest.approx([-7.5e-12, 12.25e-12])
-    assert codes.shifted(1).neighbour_shifts == codes.neighbour_shifts and codes.shifted(1).trims == codes.trims
-    # an earlier run's codes file has no shift: its neighbours ran at the bench's own launch
-    path.write_text("".join(l + "\n" for l in codes.text().splitlines() if not l.startswith("neighbour_shift")))
-    assert bench.Codes.read(path).neighbour_shifts == [0.0, 0.0]
-    path.write_text("".join(l + "\n" for l in codes.text().splitlines() if not l.startswith("neighbour_shift 1")))
-    with pytest.raises(SpiceError):
-        bench.Codes.read(path)                                   # one neighbour's shift alone
-
-
-def test_the_lanes_deck_sets_the_trims_and_shifts_each_neighbour(tmp_path):
-    bench = _bench()
-    codes = _codes(bench)
-    ctx = SimpleNamespace(shared={}, vdd=0.7, vddq=0.5, max_step=2.5e-12)
-    _, symbols, neighbours = bench.Stream(4).part(0, 4)
-    def pwls(folder):
-        stim = (folder / "stimulus.spice").read_text()
-        out = {}
-        for node in ("n1_s", "n2_s"):
-            pwl = re.search(rf"^v{node} {node} 0 pwl\((.*)\)$", stim, re.M).group(1).split()
-            out[node] = (np.array([float(x) for x in pwl[0::2]]), [float(x) for x in pwl[1::2]])
-        return out
-    bench.write_deck(ctx, tmp_path / "own", bench.Codes(**{**codes.__dict__, "neighbour_shifts": [0.0, 0.0]}),
-                     symbols, neighbours, 4, 0.0)
-    bench.write_deck(ctx, tmp_path, codes, symbols, neighbours, 4, 0.0)
-    own, moved = pwls(tmp_path / "own"), pwls(tmp_path)
-    # the same symbols at the bench's own times, each neighbour moved by its own shift (the first
-    # point is the source's start at 0; the deck's times are written to 0.1 ps)
-    for node, shift in (("n1_s", -7.5e-12), ("n2_s", 12.25e-12)):
-        assert moved[node][1] == own[node][1] and len(own[node][0]) > 20
-        assert moved[node][0][1:] - own[node][0][1:] == pytest.approx(np.full(len(own[node][0]) - 1, shift), abs=0.06e-12)
-    bits = dict(re.findall(r"^vc_(k\d\d) \S+ 0 (\S+)$", (tmp_path / "codebits.spice").read_text(), re.M))
-    for s, code in enumerate(codes.trims):
-        assert [round(float(bits[f"k{s}{b}"]) / 0.7) for b in range(4)] == [(code >> b) & 1 for b in range(4)]
-    codes.neighbour_shifts = [0.0]
-    with pytest.raises(SpiceError):
-        bench.write_deck(ctx, tmp_path / "x", codes, symbols, neighbours, 4, 0.0)
-
-
-def test_the_lane_takes_the_trims_and_shifts_the_model_found(monkeypatch, tmp_path):
-    bench = _bench()
-    result = SimpleNamespace(codes={"zq_a": 1, "zq_b": 2, "zq_c": 3, "zq_d": 4, "ref": [10, 11, 30, 31], "delay": 17,
-                                    "ffe": 1, "trim": [3, 9, 14, 0], "neighbour_shift": [1e-12, -2e-12]},
-                             slicer_instant=[4e-12] * 4, slicer_offset=[1e-3, 0.0, -1e-3, 0.0])
-    monkeypatch.setattr(bench, "run_model", lambda ctx: result)
-    monkeypatch.setattr("model.view.read", lambda path, mode: {"dac": [0.004 * k for k in range(64)]})
-    codes = bench.model_codes(SimpleNamespace(folder=tmp_path))
-    assert codes.trims == [3, 9, 14, 0] and codes.neighbour_shifts == [1e-12, -2e-12]
-    assert codes.offsets == [1e-3, 0.0, -1e-3, 0.0] and codes.refs == [10, 11, 30, 31]

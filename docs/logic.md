@@ -135,16 +135,22 @@ code register, which drives the replica and the driver.
 
 Training (dq_train). A checker measurement sets a code, waits 6 word clocks, watches 9 words;
 a density measurement sets a code, waits 6 word clocks, counts 16 words.
-0. The slicers' own trims, before any reference (strongarm's capacitive trim, 4 bits a slicer,
-   register TRIM): every slicer's trim steps 0..15 together at the present delay and
+0. The slicers' own trims, before any reference (strongarm's capacitive trim, 4 bits a slicer:
+   TRIM_W of rtl/dqlink_pkg.sv, which tests/test_logic_trim_width.py holds equal to the slicer's
+   trim inputs; register TRIM): every slicer's trim steps 0..15 together at the present delay and
    references, each slicer judged alone by the ones-density count of step 2. The trim raises a
    slicer's trip point as its code rises, so its count falls: above its band below the eye,
    within it in the eye, under it above. Each slicer's trim goes to (lo + hi + 1)/2, lo the first
    code whose count is not above the band, hi the last whose count is not under it: the middle
    of its eye's run of codes; where the eye is closed at this delay, the code where the count
    crosses the band; 15 where every code leaves the trip point below the eye, 0 where every code
-   leaves it above (the references then take the rest). 16 density measurements, 352 word
-   clocks. Steps 1 to 6 then run at these trims.
+   leaves it above (the references then take the rest). 16 density measurements of 23 word
+   clocks. Steps 1 to 4 then run at these trims. This search only brings each eye within its
+   reference's reach: the delay in force (d0, the reset code 32 or the last trained one) need
+   not lie in the eyes, and where they are closed at d0 its trims are those of a closed eye's
+   count crossing the band, on which the references then train (the logic bench's view 7, the
+   trim case with its eyes 20 codes earlier, was trained before step 4b to references up to
+   4.7 codes from their eyes' centres, with nothing flagged).
 1. Lock at the present codes: all eight checkers hunt; if all lock within 20 words, go to
    step 3 (a host that preset good codes, or a training repeated, skips the scan).
 2. Scan by ones-density (no lock needed). Each receive path counts each slicer's 1 decisions
@@ -181,8 +187,18 @@ a density measurement sets a code, waits 6 word clocks, counts 16 words.
 4. References: all 32 slicers' codes step 0..63 together, each slicer judged alone by the
    checker; each goes to the middle of its first passing run, (first + last + 1)/2; a slicer
    with none keeps its code and sets fail.
-5. Steps 3 and 4 again: the delay at the trained references, then the references at the
-   trained delay, which set the final codes.
+4b. The trims again, at the delay of step 3: every reference back at its home code (its reset
+   code, 14 for the low slicers and 40 for the high ones: the DAC codes nearest VDDQ/8 and
+   3 VDDQ/8 at the pad through the receive equaliser's DC gain, REF_HOME_LOW and REF_HOME_HIGH
+   of the package), then the search of step 0, now on open eyes, then step 4 again at these
+   trims (16 density measurements and a reference sweep, about 1,400 word clocks). Each trim so
+   found centres its slicer's eye, at the trained delay, on its home code, whatever the delay at
+   which the training started: on the logic bench's view 7 the training finds the trims and
+   references of view 6 (tests/test_logic_bench.py). Where an eye's centre lies far from its home
+   code the trim goes to the end of its reach and the reference takes the rest: on the model's
+   views the upper eye's centre lies some 7 to 9 codes below 40 (docs/training.md).
+5. Steps 3 and 4 again: the delay at the trained trims and references, then the references at
+   the trained delay, which set the final codes.
 6. Check: 6 + 16 words at the trained codes, no slicer failing.
 
 Slicer calibration (dq_train, CMD b6; status bits 4 to 6 as for a training). The trims and
@@ -211,7 +227,13 @@ checkers; nothing writes a code while idle, so every trained code is held. Exit 
 transmitters on the held codes, restarts every hunt, and counts word clocks until all eight DQs
 are locked and a word without error has arrived on each (register EXITW).
 
-Size (before the slicer calibration command, which was not synthesised here). `make synth` (Yosys 0.69, read_slang, `synth -top dq_byte`): 18,970 generic cells,
+Size: `make synth` (Yosys 0.69, read_slang, `synth -top dq_byte`) gives 21,088 generic cells at
+6a8424e (2026-12-21) against 20,982 at a44f524, before step 4b: the second trim search and its
+reference sweep (a round counter, the home codes, the trim end state) about 40 cells, the runs
+of passing codes written once for the scan and the reference sweeps (one block per slicer) about
+70 more (written as one block over all 32 slicers in the main process the same logic took
+1,040 more, Yosys finding no per-slicer enable through it). Before the slicer calibration
+command (which was not synthesised then): 18,970 generic cells,
 3,248 of them flip-flops (19,033 and 3,246 before the fine pass of the scan, which adds the
 pass flag and a sixth bit of the delay index; the per-slicer count comparisons, now written as
 continuous assignments, came out 63 cells smaller in this run; 15,841 and about 2,800 before
@@ -244,17 +266,23 @@ Every trained code is readable and can be overridden by a write while neither th
 nor the training runs (a write while one runs is ignored); training starts from the codes in
 force, so a host may preset its start.
 
-## The sequence and its time, in word clocks (the logic bench's runs on the six views, `signoff sim signoff/icdqlink.toml logic --corner tt`)
+## The sequence and its time, in word clocks (the logic bench's runs on its eight views at 6a8424e, "The logic bench" below)
 
 | part | word clocks |
 |---|---|
 | ZQ, four steps of five decisions of 24 | 480 |
 | ZQ with the reference open: fail at the end of step C | 120 |
-| training on the hand-written views (they lock at the reset codes): lock, 64 delay codes of 16, 64 reference codes of 15, both again, check | 4135 |
-| training on the model's tt view: lock tried, scan at delay codes 32, 29, 35, 26, lock, the four sweeps, check | 5845 |
-| training on the model's ss view: scan at 32, 29, 35, 26, 38 | 6397 |
-| training on the model's ff view: scan at 32, 29, 35, 26, 38, 23, 41, 20, 44, 17 | 7800 |
+| training on the typed-in views (they lock at the reset codes): the trims at d0 (16 density measurements of 23), lock, 64 delay codes of 16, 64 reference codes of 15, the trims again, the references again, the delay and the references again, check | 5903 |
+| training on the trim case (view 6): the same, a scan at d0 | 6601 |
+| training on the trim case away from the reset delay (view 7): scan at 32, 29, 35, 26, 38, 23, 41, 20, 44, 17, the trims again at 13 | 11200 |
+| training on the model's tt view: lock tried, scan at delay codes 32, 29, 26, lock, the sweeps, check | 6900 |
+| training on the model's ss view: scan at 32, 29, 35, 26, 38 | 8441 |
+| training on the model's ff view: scan at 32, 29, 35, 26, 38, 23 | 8302 |
 | idle exit to the first word without error on all eight DQs (logic only) | 14 |
+
+(Before the trims were searched a second time the typed-in views trained in 4,135 word clocks
+before the first trim search and 4,503 after it, the model's views of that time in 5,845 to
+7,800.)
 
 A coarse pass's scan at one delay code takes up to 32 reference codes of 23 word clocks (736), a
 fine pass's up to 64 (1,472); each ends when every slicer's count has gone under its band (13
@@ -297,15 +325,40 @@ model (the view's settle_word_clocks, which the logic does not use).
 `python3 benches/logic.py` (the sign-off's bench `logic`; `make logic` runs
 `signoff sim signoff/icdqlink.toml logic --corner tt`) takes the Verilator image of rtl/ with
 tb/lane_env.sv and tb/logic_tb.sv (built once, "Simulators" above; in Icarus, iverilog -g2012,
-until 2026-12-20, and the runs recorded below before that date are Icarus's), and runs it on the seven views (0 to 2
-the hand-written ss, tt, ff; 3 to 5 the model's ss, tt, ff; 6 the trim case,
-tests/cases/analog_view_trim.txt from tb/make_views.py: the hand-written tt view with offsets
+until 2026-12-20, and the runs recorded below before that date are Icarus's), and runs it on the eight views (0 to 2
+the typed-in ss, tt, ff; 3 to 5 the model's ss, tt, ff, each with the nominal slicers' trim
+table at its corner; 6 the trim case,
+tests/cases/analog_view_trim.txt from tb/make_views.py: the typed-in tt view with offsets
 of +75, -70, +60 and -65 mV, two of them beyond what the references alone can reach, and a trim
-table of every slicer) as three processes at once (view 6 in p2; the reset from power-up and
-the register test in a fourth, in Icarus, +reset_only),
+table of every slicer; 7 the same case with every eye 20 delay codes earlier,
+tests/cases/analog_view_trim_early.txt, so that the eyes are closed at the reset delay where
+the trims are first searched) as three processes at once (view 6 in p2, view 7 in p1; the
+reset from power-up and the register test in a fourth, in Icarus, +reset_only),
 each in its own subfolder of the run folder (p0, p1, p2) with its own log (logic_tb.log) and
 training trace (logic_trace.txt: view number and corner, kind (delay, ref, scan), code, the 32
 slicers' fail flags, the delay code):
+
+With the trims searched again at the trained delay (step 4b) and the eighth view, and the
+model's views 3 to 5 of 6a8424e (the logic at 6a8424e, 2026-12-21), benches/logic.py's own code
+(its main) run with one process at a time (its PROCESSES set to 1 from outside, this branch's
+limit of processes on the shared machine; the figures do not depend on it): views 8,
+zq_open_flagged 1, zq_code_error_lsb 1, ref_search_error_lsb 0.558, strobe_training_error_steps
+0.500, prbs_missed_errors 0, prbs_false_errors 0, register_errors 0, idle_code_changes 0,
+reset_unknown_outputs 0, every row met; training_word_clocks 11,200 (view 7, the worst);
+13.8 CPU-s of its processes. DQ 0's trims and references (view: trims; references; delay):
+view 6 15 1 15 0; 29 9 49 35; 33 (centres 28.57 9.03 48.77 34.75), view 7 the same trims and
+references at delay 13 (behavioural centre 12.5), the model's tt 11 11 1 0; 13 13 37 38; 26,
+ss 12 12 4 4; 13 13 40 40; 17, ff 8 9 0 0; 12 12 32 32; 17, the typed-in views 8 8 8 8.
+
+Before step 4b, the logic bench's Verilator image of a44f524 run from a shell on one view
+(+view6=, +no_power_up, 2026-12-20) printed ref_search_error_lsb 4.655 with nothing flagged on
+the view that tb/make_views.py now writes as view 7 (its eyes centred at 11 and 13; the training
+to delay 13), the case the specification's row judges (slicer 1 of DQ 0 at trim 6 and reference
+5 against its centre 3.03: its run of passing codes cut off at code 0), and 0.433 on view 6
+itself; on copies with the eyes centred at 12 and 13 instead it printed 4.655 too. The image of
+this version run the same way prints 0.433 on view 6, on view 7 and on copies with the eyes
+centred at 3, 7, 12, 13, 20, 26, 40, 45, 50 and 56 (trims 15 1 15 0 on every one; training
+6,555 to 14,305 word clocks).
 
 With the trim step and the seventh view (the logic as it stands, 2026-12-20), benches/logic.py's
 own code run with one vvp process at a time (its PROCESSES set to 1 from outside, the helper's

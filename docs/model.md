@@ -26,7 +26,9 @@ transistor run of the whole lane.
    retime2s: docs/failures/model-ckq-clock-load.md), the reference DAC at every code and its
    output pole (model/refdac.py), the slicers' offsets (an offset beyond the offset copies' +-2 mV
    of overdrive, as a mismatch draw gives, is measured on a successive-approximation input of its
-   own, +-216 mV to 0.15 mV; the slicers' own trims at the middle code, 8), each slicer's sampling
+   own, +-216 mV to 0.15 mV; the slicers' own trims at the middle code, 8), the nominal slicers'
+   trim table (their trip point at every code of their own trim, model/slicer.py trim_table:
+   "The slicers' trims" below), each slicer's sampling
    instant and aperture, and the pad's noise (model/slicer.py), the slicers' own noise and the
    strobe path's jitter (model/noise.py), the strobe path from idle (model/strobe.py: the
    receiver's own run from idle, then the path after the receiver over the last twelve periods
@@ -36,9 +38,11 @@ transistor run of the whole lane.
    eye, then the greater height: model/stage.py choose_ffe); at it, each slicer's extreme levels at its
    sampling instant at every delay code: the train view. The figures the model has at this point
    go to `model_pretrain.md` in the run folder, whatever happens next.
-5. The logic in mode `train`: references, delay code, its idle-exit count. Then the model at the
-   trained codes: the eyes, the budget (model/budget.py, also `budget.md` in the run folder),
-   timing_margin_ui, idle_exit_word_clocks = the logic's count + the settling, rounded up.
+5. The logic in mode `train`: trims, references, delay code, its idle-exit count. Then the model
+   at the trained codes: the eyes, the budget (model/budget.py, also `budget.md` in the run
+   folder; its slicer offset the residual after the logic's trim over 128 slicers whose offsets
+   span the trim's reach, model/residual.py), timing_margin_ui, idle_exit_word_clocks = the
+   logic's count + the settling, rounded up; and the neighbours' alignment for the lane (below).
 
 Steps 1 to 3 run side by side (model/schedule.py; model/stage.py block_jobs): at most three
 ngspice runs at once, one thread each, each in its own folder (`blocks/NAME/` in the run
@@ -53,7 +57,7 @@ folder), each started as soon as what its deck holds is there. What waits for wh
 | driver_edges | the codes, driver_ckq's input edge | |
 | refdac (the levels) | nothing | |
 | ctle (the receive equaliser) | nothing | |
-| refdac_z, slicer, strobe | the DAC codes nearest the thresholds at the slicers' input (refdac, and ctle's DC gain) | the strobe run's figures: the slicers' sampling instant, the DAC's LSB and pole, the receiver's coupling pole (strobe_rx) |
+| refdac_z, slicer, slicer_trim, strobe | the DAC codes nearest the thresholds at the slicers' input (refdac, and ctle's DC gain) | the strobe run's figures: the slicers' sampling instant, the DAC's LSB and pole, the receiver's coupling pole (strobe_rx) |
 | slicer_noise (the pad's .noise) | nothing | its sigma: the slicers' aperture |
 | slicer_devnoise (the slicers' own noise at both thresholds at their input, model/noise.py) | ctle's DC gain | |
 | strobe_jitter (the strobe path's own jitter, model/noise.py) | the strobe run's waveforms (each stage's input) | the delay code (after the training) |
@@ -1248,10 +1252,138 @@ the whole bench (4:30 wall); the receiver's, 104 word clocks, 476.7 s for the wh
 wall). So each fault still fails idle_exit with the same figure, and the two reruns cost 335 and
 158 s of CPU at tt instead of 452 and 477 s.
 
+## The slicers' trims, the residual after trim and the neighbours' alignment
+
+### The trim table (model/slicer.py, trim_table)
+
+The train view carries the nominal slicers' own trim table at the corner (the record
+slicer_trim: the rise of each slicer's trip point at every code of its trim over the middle
+code's, at the slicer's input), so that the logic's trim search acts on the slicer that the lane
+runs, and the lane takes the trims it finds as it takes every other code. One transient of 32
+copies: slicer 0 (low threshold) and slicer 2 (high) at each of the 16 trim codes, each on its
+own refdac6 at the code nearest its threshold and its own successive-approximation input behind
+25 ohm (9 decisions from 48 mV, shrinking by 1.8, to 0.44 mV: 108 mV either side of the
+reference, a last bracket of about 0.8 mV), two copies on each clock output of rx_ckbuf as in
+dq_rx, at a largest step of 2 ps; the trip point is the middle of the narrowest bracket of
+levels decided 0 and 1 (icdqlink.rx.sar_trip), and a trip point outside the input's reach or a
+bracket wider than 1.5 mV fails the run. The odd slicers (1, 3), the same circuit at the same
+threshold on the other clock phase, take the table of the even one; their own offset at the
+middle code is their own (the offset run). The trim's width is the slicer's (its trim ports in
+the netlist, model/slicer.py trim_width), and the logic's (TRIM_W) must equal it
+(tests/test_logic_trim_width.py). The bench slicer_trim measures the same trip points at the
+pad through the receive equaliser on the slicer bench's decks; the model's run is its own
+(benches share no results): model/slicer.py trip_points takes any list of copies (slicer,
+reference code, trim code) and returns their trip points, so that the two can share one function
+later (the pad's input path added to it); that is not done here.
+
+The model's tables (`MODEL_PARALLEL=1 signoff sim signoff/icdqlink.toml model --corner C` on
+branch p-train after 225e33d, 2026-12-21; schematic, at the slicer's input; the pad's is these
+over the equaliser's DC gain, about 0.85):
+
+| corner | slicer 0 (low): code 0 .. 15, mV over code 8 | slicer 2 (high) | run's ngspice CPU |
+|---|---|---|---|
+| tt | -37.0 -35.5 -31.8 -30.5 -21.6 -21.0 -17.5 -16.1 0 0.4 3.1 4.6 10.8 12.4 14.4 15.8 | -28.5 ... 0 ... 12.4 | 118.3 s |
+| ss | -41.7 ... 0 ... 17.1 | -33.1 ... 0 ... 14.0 | 78.3 s |
+| ff | -33.7 ... 0 ... 13.6 | -24.8 ... 0 ... 10.1 | 105.3 s |
+
+(the tables whole are the slicer_trim records of tests/cases/model_view_train_C.txt, copied from
+these runs). As the slicer bench found at the pad, the table is lopsided (the steps above code 8
+are 0.4 to 6 mV, below it 1.5 to 17 mV) and its reach is -37 to +16 mV at tt. Time step: the tt
+table at 1 ps (the same deck, a design run with the tt header of a signoff run, 191 CPU-s)
+against 2 ps moved no code's rise by more than 0.92 mV (slicer 0's code 0: -36.06 against
+-36.98 mV; slicer 2's at most 0.73 mV), a quarter of the DAC's 3.9 mV step, which takes the rest
+after the trim. A trial with halving steps (8 decisions from 32 mV) left slicer 0 at code 8 with
+a bracket of 1.25 mV (a decision taken against the levels around it that halving cannot
+recover), so the radix stays 1.8.
+
+The trims the logic found on these views, with the references and the delay (the same in the
+model stage's own training and in the logic bench's, views 3 to 5):
+
+| corner | trims 0 1 2 3 | references | delay | trim rise of each (mV) |
+|---|---|---|---|---|
+| tt | 11 11 1 0 | 13 13 37 38 | 26 | 4.6 4.6 -26.7 -28.5 |
+| ss | 12 12 4 4 | 13 13 40 40 | 17 | 12.0 12.0 -19.9 -19.9 |
+| ff | 8 9 0 0 | 12 12 32 32 | 17 | 0 0.5 -24.8 -24.8 |
+
+The training searches the trims again at the trained delay with every reference at its home
+code (14 low, 40 high: the DAC codes nearest VDDQ/8 and 3 VDDQ/8 at the pad; docs/logic.md,
+step 4b), so each trim centres its slicer's eye on its home code. The model's upper eye sits
+lower than 3 VDDQ/8 (its centre at the middle trim near code 30 at tt, 35 at ss, 26 at ff), so
+the high slicers' trims go to or near the low end of their reach, the references taking the rest;
+the low slicers' land at 8 to 12, where the table's small steps above code 8 put the middle of the
+codes that keep code 14 inside the eye. The lane's slicers then run at these codes; the model's
+offset, aperture and noise runs are at the middle code.
+
+### The residual after trim in the budget (model/residual.py)
+
+The budget's row "slicer offset after trim" took the nominal slicer's trained threshold against
+its eye's centre; the specification's residual is the mismatch run's, after the logic's trim
+(the slicer bench's residual_offset_mv over 32 seeds). Benches share no results and write no
+cache, so the model derives its own, at its corner, from its own runs: after trim a slicer's
+residual does not depend on its offset as such, only on where the offset leaves its eye's centre
+among the trim's and the DAC's codes, so the model trains the logic on views whose slicers carry
+offsets spread over the trim's whole reach. Four views of eight DQs (128 slicers, as the
+mismatch run's 32 seeds of four): slicer s of every DQ the nominal offset plus one of 32 steps
+evenly spread over its own trim table's reach (min to max rise), the two slicers of an eye
+interleaved (64 points of the reach an eye, about 0.8 mV apart), every other record the model's
+train view (the per-DQ records dq_offset, dq_trim, dq_dac of the training hand-off); each view is
+one train-mode run of the logic (Verilator, 1 to 2 s), and a slicer's residual is its threshold
+(dac[reference] - offset + trim rise at its trim code) less its eye's centre at the delay its run
+trained. The budget takes, for each eye, the residual of greatest magnitude over its slicers and
+the nominal view's. It bounds the mismatch run's residual for every slicer whose offset the trim
+can reach (the slicer bench checks each seed's); a seed's own trim table (a big draw moves the
+trim's steps by up to 1.6 times) is not in it: the table is the nominal slicer's.
+
+| corner | nominal view, lower / upper (mV) | the 128 slicers, lower / upper (mV) | budget's row, lower / upper (mV, ps) | timing_margin_ui (before: README's CI run at 8c471ff) |
+|---|---|---|---|---|
+| tt | 0.57 / 1.93 | 3.37 / 3.15 | 6.75 mV 1.49 ps / 6.30 mV 4.14 ps | -0.1657 (-0.166) |
+| ss | 0.71 / 2.05 | 2.96 / 2.52 | 5.91 mV -0.59 ps / 5.04 mV 2.93 ps | -0.2671 (-0.267) |
+| ff | -0.73 / 0.55 | 3.85 / 3.79 | 7.71 mV 3.09 ps / 7.58 mV 4.76 ps | -0.1160 (-0.116) |
+
+The residual is within the DAC's step (3.5 to 4.3 mV) at every corner, as the logic's rule (the
+middle of the run of passing codes, a tie taken upwards) leaves it; it moves timing_margin_ui by
+less than 0.001 UI, the slicers' noise closing the eyes (noise_mv_rms 5.26, 6.27, 5.45 mV). The
+sweep's trainings took 6,785 to 9,177 word clocks and trained to the nominal view's delay or one
+code from it (26 to 27, 17, 16 at tt, ss, ff).
+
+### The lane's neighbours at their worst alignment (model/stage.py, neighbour_alignment)
+
+Peak-distortion analysis takes each neighbour at the phase over one UI at which its crosstalk
+spreads the victim most (model/pda.py crosstalk_extremes; Casper et al., the section on the
+method); the lane's bench sources used to launch the neighbours at the bench's own time,
+whatever phase that gave. The stage now puts each neighbour's worst phase on the victim's
+sampling instant, the worst eye's best instant (model/pda.py eyes), as a shift of the
+neighbour's launch from the bench's own, within half a UI either way; the lane's deck moves each
+neighbour's source by its shift (benches/lane.py, codes.txt's neighbour_shift records) and the
+model's own waveform on the lane's pattern (model/pattern.py) takes the same phases. Only the
+phase within a UI is set: which of the neighbours' PRBS symbols meet the victim's stays the
+bench's (peak distortion takes every pattern).
+
+| corner | bench's own lead of the neighbours (ps) | worst phase on the pulse's grid (ps) | shift of each neighbour (ps) | model's eye on the lane's pattern, lower / upper (mV) |
+|---|---|---|---|---|
+| tt | -22.70 | 30.50 | -2.05 | 45.68 / 45.96 |
+| ss | -44.42 | 31.00 | +23.16 | 42.91 / 45.75 |
+| ff | -11.64 | 29.50 | -15.11 | 41.81 / 38.78 |
+
+Both neighbours have the same coupling in the channel model, so they take the same phase. The
+lane at ss on these codes: "The lane at ss on the logic's trims" in docs/training.md.
+
+### CPU
+
+The trim table's run took 118.3, 78.3 and 105.3 ngspice CPU-s at tt, ss and ff (runs one after
+another, MODEL_PARALLEL=1, on a machine with other work on it): the model bench's ngspice total
+437, 375 and 370 s (bench_cpu_s 464, 401, 398 s), against 280 to 350 s before it. The residual's
+four trainings add 7 to 8 s of Verilator a corner. The lane's model stage runs the trim table too
+(its codes need the trims), not the residual (a figure of the budget only).
+
 ## Not done, or not met
 
+- The trim table is the nominal slicer's at the slicer's input, its odd slicers taking the even
+  ones' table; the model's offset, aperture and noise runs keep the slicers at the middle trim
+  code while the lane runs them at the trained codes (0 to 12); the residual after trim is over
+  offsets spread on the nominal table, not over the mismatch run's own draws and tables (above).
 - timing_margin (a stretch row) is missed at every corner: -0.167, -0.267 and -0.117 UI at tt,
-  ss and ff against 0.1 UI, the slicer's own noise closing both eyes at BER 1e-12 ("Noise,
+  ss and ff against 0.1 UI (-0.1657, -0.2671 and -0.1160 UI with the residual after trim, above), the slicer's own noise closing both eyes at BER 1e-12 ("Noise,
   jitter and the strobe's duty from the circuit"); with the pad's noise alone it was 0.146,
   0.080 and 0.193 UI (0.040 UI at ss in the version of the table above).
 - At ss with the wire load doubled the bench stops at the logic's training (no error-free

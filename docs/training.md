@@ -16,15 +16,21 @@ logic's Verilator image, named by a digest of its sources, as the netlists are b
    the codes A B C D, or the failure flag.
 3. Block simulations at those codes (model): the channel's S-parameters and pulse responses,
    the driver's levels, impedance, edges and FFE tap at each FFE code, the slicers' offset,
-   aperture and noise, the reference DAC at every code, the strobe path's delay at every
-   delay code and its duty, and the settling after idle exit.
+   aperture and noise, the nominal slicers' trim table (their trip point at every code of their
+   own trim), the reference DAC at every code, the strobe path's delay at every delay code and
+   its duty, and the settling after idle exit.
 4. The model: peak-distortion analysis at every FFE code; the FFE code that opens the worst
    eye most; at that code, the extreme levels that each slicer sees at its sampling instant
-   at every delay code.
-5. The logic, whole (tb in mode `train`): strobe-delay training and the per-slicer reference
-   search on that view, then idle entry and exit with the word clocks counted. The model then
-   gives its eye, margins and budget at the trained codes, and idle_exit_word_clocks.
-6. (lane only) The corner's whole transistor deck on those codes, and model_error_pct.
+   at every delay code; the view carries the trim table too. The neighbours' alignment that
+   peak distortion finds worst for the victim: each neighbour's worst phase put on the worst
+   eye's best instant (docs/model.md, "The lane's neighbours at their worst alignment").
+5. The logic, whole (tb in mode `train`): the slicers' own trims, strobe-delay training, the
+   per-slicer reference search and the trims again at the trained delay on that view, then idle
+   entry and exit with the word clocks counted. The model then gives its eye, margins and budget
+   at the trained codes (the budget's slicer offset from the same training on views whose 128
+   slicers carry offsets over the trim's reach, docs/model.md), and idle_exit_word_clocks.
+6. (lane only) The corner's whole transistor deck on those codes (the trims among them) with
+   the neighbours at the model's worst alignment, and model_error_pct.
 
 ## The training's search and its time (step 5)
 
@@ -39,7 +45,11 @@ delay code every slicer has a reference inside its eye. The scan has two passes:
 - fine, only when the coarse pass found none: every delay code, nearest d0 first (d0, d0 - 1,
   d0 + 1, ..., d0 - 32), at every reference 0..63, so that every pair of codes is tried; after
   the 64th, the failure flag.
-Then the checker's sweeps (delay, references, both again) and the check, as before.
+Then the checker's sweeps: the delay, the references, the slicers' trims again at that delay
+with every reference at its home code, the references at those trims, then the delay and the
+references again; and the check. The trims found first, at d0, only bring each eye within its
+reference's reach: d0 need not lie in the eyes, and the trims that the training leaves are the
+second search's, which do not depend on d0 (docs/logic.md, "Architecture", Training, step 4b).
 
 Word clocks of the training on the model's views, from the lane's top in mode train
 (`icdqlink.logicsim.run(view, folder, "train")`, which the model stage and the logic's tests
@@ -47,13 +57,17 @@ call: tb/train_tb.sv, its log's `training:` line; RTL in Icarus when this table 
 which Verilator now repeats code for code and trace for trace, on the model's peak-distortion
 views, not transistors):
 
-| view (tests/cases/) | scan | word clocks | before the fine pass |
-|---|---|---|---|
-| model_view_train_tt.txt | coarse, found at delay 26 | 5,842 | 5,842 |
-| model_view_train_ss.txt | coarse, found at 38 | 6,417 | 6,417 |
-| model_view_train_ff.txt | coarse, found at 17 | 7,846 | 7,846 |
-| model_view_train_ss_cwire2.txt (ss, wire load doubled) | coarse: none; fine: found at 37 (11th code) | 24,429 (delay 16, references 24 23 37 38) | failed |
-| model_view_train_ss_cwire2_noeye.txt (the same, every eye voltage 0 V) | none of 23 + 64 | 4,030, failed | failed |
+| view (tests/cases/) | scan | word clocks | before the second trim search | before the fine pass |
+|---|---|---|---|---|
+| model_view_train_tt.txt (this version's run, with its trim table) | coarse, found at delay 26 (3rd code); trims again at 26 | 6,900 | (an earlier view: 5,842) | |
+| model_view_train_ss.txt (the same) | coarse, found at 38 (5th); delay 17; trims again at 17 | 8,441 | (6,417) | |
+| model_view_train_ff.txt (the same) | coarse, found at 23 (6th); delay 17; trims again at 17 | 8,303 | (7,846) | |
+| model_view_train_ss_cwire2.txt (ss, wire load doubled; an earlier model's view, no trim table) | coarse: none; fine: found at 37 (11th code); trims again at 16 | 26,105 (delay 16, references 24 23 37 38) | 24,429 | failed |
+| model_view_train_ss_cwire2_noeye.txt (the same, every eye voltage 0 V) | none of 23 + 64 | 4,398, failed | 4,398, failed (the same on the logic at a44f524; the 4,030 of before was the training's before the first trim search, 16 measurements of 23 word clocks) | failed |
+
+(Verilator, the lane's top, `python3` on icdqlink.logicsim.run at 6a8424e, 2026-12-21; the
+earlier column from the table's version before the second trim search, on the views of that
+time.)
 
 On the doubled-load view every slicer has a reference inside its eye only at delay codes 16,
 37 and 58, one code each, none of them a coarse code; at 37 and 58 two slicers pass at one
@@ -115,11 +129,13 @@ An open reference (R_ref infinite) or a search ending at code 0 or 31 raises the
 ## The logic's codes (written by the bench in tb/, read by icdqlink/logicsim.py)
 
 One record a line: `zq_a N`, `zq_b N`, `zq_c N`, `zq_d N`, `zq_fail 0|1`, and in mode `train`
-also `ref S N` and `trim S N` for slicers 0..3, `delay N`, `idle_exit_words N` (word clocks from the idle-exit
-command to the first error-free word, counted in the simulation). In mode `slicer` (the slicer
-bench's search: the host writes the references, then the training runs, with no ZQ) the file
-holds `ref K S N` and `trim K S N` for every DQ K 0..7 and slicer S, `delay N` and `fail 0|1`
-(the training's failure flag; the codes it leaves stand either way).
+also `ref K S N` and `trim K S N` for every DQ K 0..7 and slicer S 0..3 (DQ 0 is the lane's; the
+model's residual sweep reads every DQ's), `delay N`, `idle_exit_words N` (word clocks from the
+idle-exit command to the first error-free word, counted in the simulation). In mode `slicer` (the
+slicer bench's search: the host writes the references, then the calibration runs, with no ZQ)
+the file holds the same `ref K S N` and `trim K S N`, `delay N` and `fail 0|1` (the
+calibration's failure flag; the codes it leaves stand either way). One parser reads every mode's
+(icdqlink/logicsim.py parse_codes); a trim code runs 0..15 (the logic's TRIM_W, 4 bits).
 
 ## Training centred on the transistor eye
 
