@@ -51,7 +51,7 @@ from pathlib import Path
 
 import numpy as np
 
-from icdqlink import rx
+from icdqlink import logicsim, rx
 from icdqlink.spice import SpiceError
 from model import decks
 
@@ -177,7 +177,7 @@ def _attach(ctx, lines, slots, t0=0.0, trims=None):
             b = k // 2
             where[tag] = b
             lines += [f"cwi{tag} i{tag} 0 {{cwire*cscale}}",
-                      f"xs{tag} i{tag} {ref} {clock}{b} {(trims or {}).get(tag, 'vdd 0 0 0')} q{tag} qb{tag} vdd 0 strongarm",
+                      f"xs{tag} i{tag} {ref} {clock}{b} {(trims or {}).get(tag, MID_TRIM)} q{tag} qb{tag} vdd 0 strongarm",
                       f"cwq{tag} q{tag} 0 {{cwire*cscale}}", f"cwqb{tag} qb{tag} 0 {{cwire*cscale}}"]
     return where
 
@@ -407,7 +407,7 @@ def offset_sar_deck(ctx, dac, codes, slicers):
         clock = "cko0" if PHASE[s] else "cke0"
         lines += sar_copy(tag, s, codes[s], dac, vdd)
         lines += [f"cwi{tag} i{tag} 0 {{cwire*cscale}}",
-                  f"xs{tag} i{tag} r{tag} {clock} vdd 0 0 0 q{tag} qb{tag} vdd 0 strongarm",
+                  f"xs{tag} i{tag} r{tag} {clock} {MID_TRIM} q{tag} qb{tag} vdd 0 strongarm",
                   f"cwq{tag} q{tag} 0 {{cwire*cscale}}", f"cwqb{tag} qb{tag} 0 {{cwire*cscale}}"]
     stop = T0 + (len(steps) + 1) * PERIOD + PERIOD / 2 + 10e-12
     probes = " ".join(f"v(lf{s}) v(qf{s})" for s in slicers)
@@ -475,6 +475,11 @@ def trim_width(ctx):
 def trim_nets(code, width):
     """The nets that set a slicer's trim to `code`, most significant bit first (vdd or 0)."""
     return " ".join("vdd" if bit else "0" for bit in decks.code_bits(code, width))
+
+
+# the slicers' own trim at the middle code, the logic's reset value (TRIM_MID of its TRIM_W bits,
+# which tests/test_logic_trim_width.py holds equal to the slicer's trim ports): vdd 0 0 0
+MID_TRIM = trim_nets(logicsim.TRIM_MID, logicsim.TRIM_W)
 
 
 def trip_sar_deck(ctx, dac, copies, steps, max_step, width, name="slicer_trim"):

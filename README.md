@@ -82,6 +82,7 @@ docs/lane-timestep.md).
 | lane: model against transistor eye height, eye by eye on the lane's checked symbols (model_agreement) | model and schematic, CI | 12.3 % | 8.3 % | 17.3 % | at most 20 % (the lane's eyes at 2.5 ps are the smaller ones: at 1.25 ps ff's was about 13 %) |
 | lane: smallest margin of any slicer to its sub-eye's edges at the trained codes, lane / model (printed, not judged) | schematic / model, CI | 11.2 ps, 13.9 mV / 14.3 ps, 19.0 mV | 10.0 ps, 17.4 mV / 12.4 ps, 22.4 mV | 10.7 ps, 10.2 mV / 15.0 ps, 17.9 mV | |
 | lane: ngspice CPU seconds per bit simulated (348 bits a run, one ngspice process) | CI | 2.69 | 2.36 | 3.04 | (the project's benchmark) |
+| lane at ss on the logic's trims (12 12 4 4) with its neighbours at the model's worst alignment (bits; worst eye; model_error_pct) | schematic, `signoff sim signoff/icdqlink.toml lane --corner ss --at cwire=1.5e-16` on branch p-train at 225e33d (2026-12-21; docs/training.md) | | 0 / 264; 41.15 mV x 33.97 ps; 10.8 % | | |
 | lane at ss on PRBS15 (seed 0x6ADB, 432 bits checked; `make lane-long`, outside CI) | schematic; equaliser branch (1.25 ps, two segments) | | 0 errors, 43.3 mV x 29.8 ps | | |
 | lane: energy per payload bit (energy) | schematic, CI | 0.159 pJ | 0.131 pJ | 0.191 pJ | at most 0.8 pJ at tt |
 | slicer: residual offset after trim, worst slicer of the worst of seeds 1..32 (slicer_offset) | schematic, CI | 4.01 mV | 4.04 mV | 3.93 mV | at most 12 mV |

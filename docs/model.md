@@ -1277,8 +1277,9 @@ reference code, trim code) and returns their trip points, so that the two can sh
 later (the pad's input path added to it); that is not done here.
 
 The model's tables (`MODEL_PARALLEL=1 signoff sim signoff/icdqlink.toml model --corner C` on
-branch p-train after 225e33d, 2026-12-21; schematic, at the slicer's input; the pad's is these
-over the equaliser's DC gain, about 0.85):
+branch p-train at 225e33d, 2026-12-21, one ngspice process at a time; at tt its code but for the
+trip points' bracket check, then 0.87 mV, which no copy reached; schematic, at the slicer's
+input; the pad's is these over the equaliser's DC gain, about 0.85):
 
 | corner | slicer 0 (low): code 0 .. 15, mV over code 8 | slicer 2 (high) | run's ngspice CPU |
 |---|---|---|---|

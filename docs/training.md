@@ -250,6 +250,24 @@ at each eye's own best time, moves by less than 0.04 mV with the delay (the dela
 the slicers' clocks, not the pad's waveform). The runs took 790 to 950 s of wall time
 and 1,510 to 1,770 ngspice CPU seconds each, two segments side by side.
 
+### The lane at ss on the logic's trims, its neighbours at their worst alignment
+
+`MODEL_PARALLEL=1 signoff sim signoff/icdqlink.toml lane --corner ss --at cwire=1.5e-16` on
+branch p-train at 225e33d (2026-12-21; schematic, one ngspice process at a time): the model stage's codes ZQ 20 19 20 19,
+trims 12 12 4 4 (the logic's, on the model's view with its trim table: "The slicers' trims" in
+docs/model.md), references 13 13 40 40, delay 17, FFE 1; both neighbours 23.16 ps later than the
+bench's own launch (their worst alignment for the victim). 0 errors in 264 bits (348 simulated,
+815 ngspice CPU-s, 2.34 a bit; 18:29 of wall time with the model stage); eye 41.15 mV x
+33.97 ps (lower; upper 41.28 mV x 33.49 ps); energy 0.131 pJ a bit; model_error_pct 10.82 %
+(upper: model 45.75 against 41.28 mV; lower 4.29 %: 42.91 against 41.15). The slicers' margins
+(icdqlink.margins): 9.48 ps and 13.62 mV (slicer 3 for both); the slicers sample 2.61, 3.74,
+2.58 and 5.90 ps after their sub-eyes' middles and their thresholds sit 1.66, 1.58, 2.00 and
+4.81 mV above them (the model, on its own waveform: 2.72 and 2.44 ps before for slicers 0 and 2,
+0.45 and 0.37 ps after for 1 and 3; thresholds within 2.6 mV). Against the CI run at aaca3fd
+(trims 8 8 8 8 set by the bench, references 16 16 34 34, delay 17, the neighbours at the bench's
+own launch: 43.9 mV x 31.8 ps, margins 10.0 ps and 17.4 mV, model_error_pct 8.3 %) the worst eye
+is 2.8 mV smaller and still meets the specification's 40 mV at ss.
+
 ### The lane at ss with the wire load doubled
 
 `signoff sim signoff/icdqlink.toml lane --corner ss --at cwire=3e-16 -j 1` at ff97fa0 (the
