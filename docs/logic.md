@@ -345,7 +345,9 @@ limit of processes on the shared machine; the figures do not depend on it): view
 zq_open_flagged 1, zq_code_error_lsb 1, ref_search_error_lsb 0.558, strobe_training_error_steps
 0.500, prbs_missed_errors 0, prbs_false_errors 0, register_errors 0, idle_code_changes 0,
 reset_unknown_outputs 0, every row met; training_word_clocks 11,200 (view 7, the worst);
-13.8 CPU-s of its processes. DQ 0's trims and references (view: trims; references; delay):
+13.8 CPU-s of its processes. `signoff sim signoff/icdqlink.toml logic --corner tt` on fb456f1
+(its three processes at once) printed the same figures, every row met (12.8 s of wall time,
+19.1 CPU-s with the sign-off's own). DQ 0's trims and references (view: trims; references; delay):
 view 6 15 1 15 0; 29 9 49 35; 33 (centres 28.57 9.03 48.77 34.75), view 7 the same trims and
 references at delay 13 (behavioural centre 12.5), the model's tt 11 11 1 0; 13 13 37 38; 26,
 ss 12 12 4 4; 13 13 40 40; 17, ff 8 9 0 0; 12 12 32 32; 17, the typed-in views 8 8 8 8.

@@ -1367,7 +1367,11 @@ bench's (peak distortion takes every pattern).
 | ff | -11.64 | 29.50 | -15.11 | 41.81 / 38.78 |
 
 Both neighbours have the same coupling in the channel model, so they take the same phase. The
-lane at ss on these codes: "The lane at ss on the logic's trims" in docs/training.md.
+lane at ss on these codes ("The lane at ss on the logic's trims" in docs/training.md): its worst
+eye 41.15 mV with the neighbours shifted, 43.90 mV on the same codes with them at the bench's own
+launch (schematic, 264 bits each): the alignment that the model finds worst costs the lane 2.75 mV
+(3.42 mV on the upper eye), and the model's eye on the lane's pattern sits 4.3 % and 10.8 % above
+the lane's (model_error_pct 10.8 %, against 8.3 % in the CI run at aaca3fd).
 
 ### CPU
 

@@ -268,6 +268,15 @@ bench's own launch (their worst alignment for the victim). 0 errors in 264 bits 
 own launch: 43.9 mV x 31.8 ps, margins 10.0 ps and 17.4 mV, model_error_pct 8.3 %) the worst eye
 is 2.8 mV smaller and still meets the specification's 40 mV at ss.
 
+The same lane on the same codes with both neighbours at the bench's own launch (a design run,
+`python3 benches/lane.py --codes FILE` with that run's codes.txt less its neighbour_shift records,
+its header and cells and its start-up file, the sign-off's variables set in the command's
+environment; 2026-12-21, 944 ngspice CPU-s on a loaded machine): 0 errors in 264 bits, eye
+43.90 mV x 31.77 ps (lower; upper 44.70 mV x 32.85 ps), margins 8.93 ps and 15.61 mV (slicer 3).
+So the neighbours' worst alignment costs the lane's eyes 2.75 mV (lower) and 3.42 mV (upper),
+and the trims 12 12 4 4 against the bench's 8 8 8 8 leave the eye where it was (43.90 against
+the CI run's 43.9 mV).
+
 ### The lane at ss with the wire load doubled
 
 `signoff sim signoff/icdqlink.toml lane --corner ss --at cwire=3e-16 -j 1` at ff97fa0 (the
