@@ -16,15 +16,21 @@ logic's Verilator image, named by a digest of its sources, as the netlists are b
    the codes A B C D, or the failure flag.
 3. Block simulations at those codes (model): the channel's S-parameters and pulse responses,
    the driver's levels, impedance, edges and FFE tap at each FFE code, the slicers' offset,
-   aperture and noise, the reference DAC at every code, the strobe path's delay at every
-   delay code and its duty, and the settling after idle exit.
+   aperture and noise, the nominal slicers' trim table (their trip point at every code of their
+   own trim), the reference DAC at every code, the strobe path's delay at every delay code and
+   its duty, and the settling after idle exit.
 4. The model: peak-distortion analysis at every FFE code; the FFE code that opens the worst
    eye most; at that code, the extreme levels that each slicer sees at its sampling instant
-   at every delay code.
-5. The logic, whole (tb in mode `train`): strobe-delay training and the per-slicer reference
-   search on that view, then idle entry and exit with the word clocks counted. The model then
-   gives its eye, margins and budget at the trained codes, and idle_exit_word_clocks.
-6. (lane only) The corner's whole transistor deck on those codes, and model_error_pct.
+   at every delay code; the view carries the trim table too. The neighbours' alignment that
+   peak distortion finds worst for the victim: each neighbour's worst phase put on the worst
+   eye's best instant (docs/model.md, "The lane's neighbours at their worst alignment").
+5. The logic, whole (tb in mode `train`): the slicers' own trims, strobe-delay training, the
+   per-slicer reference search and the trims again at the trained delay on that view, then idle
+   entry and exit with the word clocks counted. The model then gives its eye, margins and budget
+   at the trained codes (the budget's slicer offset from the same training on views whose 128
+   slicers carry offsets over the trim's reach, docs/model.md), and idle_exit_word_clocks.
+6. (lane only) The corner's whole transistor deck on those codes (the trims among them) with
+   the neighbours at the model's worst alignment, and model_error_pct.
 
 ## The training's search and its time (step 5)
 
@@ -39,7 +45,11 @@ delay code every slicer has a reference inside its eye. The scan has two passes:
 - fine, only when the coarse pass found none: every delay code, nearest d0 first (d0, d0 - 1,
   d0 + 1, ..., d0 - 32), at every reference 0..63, so that every pair of codes is tried; after
   the 64th, the failure flag.
-Then the checker's sweeps (delay, references, both again) and the check, as before.
+Then the checker's sweeps: the delay, the references, the slicers' trims again at that delay
+with every reference at its home code, the references at those trims, then the delay and the
+references again; and the check. The trims found first, at d0, only bring each eye within its
+reference's reach: d0 need not lie in the eyes, and the trims that the training leaves are the
+second search's, which do not depend on d0 (docs/logic.md, "Architecture", Training, step 4b).
 
 Word clocks of the training on the model's views, from the lane's top in mode train
 (`icdqlink.logicsim.run(view, folder, "train")`, which the model stage and the logic's tests
@@ -47,13 +57,17 @@ call: tb/train_tb.sv, its log's `training:` line; RTL in Icarus when this table 
 which Verilator now repeats code for code and trace for trace, on the model's peak-distortion
 views, not transistors):
 
-| view (tests/cases/) | scan | word clocks | before the fine pass |
-|---|---|---|---|
-| model_view_train_tt.txt | coarse, found at delay 26 | 5,842 | 5,842 |
-| model_view_train_ss.txt | coarse, found at 38 | 6,417 | 6,417 |
-| model_view_train_ff.txt | coarse, found at 17 | 7,846 | 7,846 |
-| model_view_train_ss_cwire2.txt (ss, wire load doubled) | coarse: none; fine: found at 37 (11th code) | 24,429 (delay 16, references 24 23 37 38) | failed |
-| model_view_train_ss_cwire2_noeye.txt (the same, every eye voltage 0 V) | none of 23 + 64 | 4,030, failed | failed |
+| view (tests/cases/) | scan | word clocks | before the second trim search | before the fine pass |
+|---|---|---|---|---|
+| model_view_train_tt.txt (this version's run, with its trim table) | coarse, found at delay 26 (3rd code); trims again at 26 | 6,900 | (an earlier view: 5,842) | |
+| model_view_train_ss.txt (the same) | coarse, found at 38 (5th); delay 17; trims again at 17 | 8,441 | (6,417) | |
+| model_view_train_ff.txt (the same) | coarse, found at 23 (6th); delay 17; trims again at 17 | 8,303 | (7,846) | |
+| model_view_train_ss_cwire2.txt (ss, wire load doubled; an earlier model's view, no trim table) | coarse: none; fine: found at 37 (11th code); trims again at 16 | 26,105 (delay 16, references 24 23 37 38) | 24,429 | failed |
+| model_view_train_ss_cwire2_noeye.txt (the same, every eye voltage 0 V) | none of 23 + 64 | 4,398, failed | 4,398, failed (the same on the logic at a44f524; the 4,030 of before was the training's before the first trim search, 16 measurements of 23 word clocks) | failed |
+
+(Verilator, the lane's top, `python3` on icdqlink.logicsim.run at 6a8424e, 2026-12-21; the
+earlier column from the table's version before the second trim search, on the views of that
+time.)
 
 On the doubled-load view every slicer has a reference inside its eye only at delay codes 16,
 37 and 58, one code each, none of them a coarse code; at 37 and 58 two slicers pass at one
@@ -76,6 +90,7 @@ refuses a missing record, a repeated one or an unknown key.
 | `zq_r` | step leg code ohms | one replica leg of group `leg` (a b c d), at `code` (0..31), at its operating point in `step`: R = V across / I. Steps and legs: C: c; A: a c; D: c d; B: a b c (32 lines each) |
 | `dac` | code volts | the reference DAC's settled output at code 0..63, loaded by its slicer |
 | `slicer_offset` | slicer volts | slicer 0..3 (0 low threshold even phase, 1 low odd, 2 high even, 3 high odd): it decides 1 when vin + offset > vref |
+| `slicer_trim` | slicer code volts | the rise of slicer 0..3's trip point at its own trim code (0..15: the logic's TRIM_W = 4 bits, the slicer's trim3..trim0) over the middle code 8, every code of every slicer: it decides 1 when vin + offset - trim > vref (the model's: the nominal slicers' trim table at the corner, model/slicer.py trim_table; slicers 1 and 3 take the table of 0 and 2) |
 | `eye` | code slicer v0min v0max v1min v1max v2min v2max | at strobe-delay code 0..63, the least and greatest slicer-input voltage of each level (0, 1, 2) at that slicer's sampling instant, over every pattern (peak distortion) |
 | `ffe` | code | the FFE code the model chose (the logic does not search it) |
 | `settle_word_clocks` | count | the settling of the strobe path, reference DACs and driver after idle exit, in word clocks, rounded up |
@@ -83,12 +98,14 @@ refuses a missing record, a repeated one or an unknown key.
 The `zq`-mode view needs `corner vddq zq_ref_ohm zq_vref zq_offset zq_r`; the `train`-mode view
 needs every record.
 
-Records that the model does not write, which the bench in tb/ also reads (optional):
+Records that the model's train view does not carry, which the bench in tb/ also reads (optional;
+the bench in tb/ also takes a view without slicer_trim, as the hand-written ones are, its trims
+then of no effect):
 
 | record | fields | meaning |
 |---|---|---|
-| slicer_trim | slicer code volts | all 16 codes of a slicer or none: the rise of slicer 0..3's trip point at its own trim code 0..15 over the middle code 8 (it decides 1 when vin + offset - trim > vref); none: 0 at every code (the model's views: its nominal slicer has no offset to trim) |
-| dq_offset, dq_trim, dq_dac | dq slicer volts; dq slicer code volts; dq slicer code volts | the slicer bench's views (one seed a DQ): DQ 0..7's slicer's own offset, trim table (16 codes) and DAC levels (64 codes), all three complete or none; they replace slicer_offset, slicer_trim and dac for that slicer |
+| slicer_trim (in a hand-written view) | slicer code volts | all 16 codes of a slicer or none; none: 0 at every code |
+| dq_offset, dq_trim, dq_dac | dq slicer volts; dq slicer code volts; dq slicer code volts | the slicer bench's views (one seed a DQ) and the model's residual sweep (model/residual.py: each DQ's slicers with offsets of their own): DQ 0..7's slicer's own offset, trim table (16 codes) and DAC levels (64 codes), all three complete or none; they replace slicer_offset, slicer_trim and dac for that slicer |
 
 The replica as the bench's behavioural model sees it (spice/zq_cal.sp), with R_ref the
 reference from zq to vddq, r(step, leg) one leg's resistance at the trial code of the leg
@@ -112,11 +129,13 @@ An open reference (R_ref infinite) or a search ending at code 0 or 31 raises the
 ## The logic's codes (written by the bench in tb/, read by icdqlink/logicsim.py)
 
 One record a line: `zq_a N`, `zq_b N`, `zq_c N`, `zq_d N`, `zq_fail 0|1`, and in mode `train`
-also `ref S N` and `trim S N` for slicers 0..3, `delay N`, `idle_exit_words N` (word clocks from the idle-exit
-command to the first error-free word, counted in the simulation). In mode `slicer` (the slicer
-bench's search: the host writes the references, then the training runs, with no ZQ) the file
-holds `ref K S N` and `trim K S N` for every DQ K 0..7 and slicer S, `delay N` and `fail 0|1`
-(the training's failure flag; the codes it leaves stand either way).
+also `ref K S N` and `trim K S N` for every DQ K 0..7 and slicer S 0..3 (DQ 0 is the lane's; the
+model's residual sweep reads every DQ's), `delay N`, `idle_exit_words N` (word clocks from the
+idle-exit command to the first error-free word, counted in the simulation). In mode `slicer` (the
+slicer bench's search: the host writes the references, then the calibration runs, with no ZQ)
+the file holds the same `ref K S N` and `trim K S N`, `delay N` and `fail 0|1` (the
+calibration's failure flag; the codes it leaves stand either way). One parser reads every mode's
+(icdqlink/logicsim.py parse_codes); a trim code runs 0..15 (the logic's TRIM_W, 4 bits).
 
 ## Training centred on the transistor eye
 
@@ -230,6 +249,33 @@ references (a design run, `--delay-step 2`) gave 12.37 ps and 14.73 mV. The eye 
 at each eye's own best time, moves by less than 0.04 mV with the delay (the delay code moves
 the slicers' clocks, not the pad's waveform). The runs took 790 to 950 s of wall time
 and 1,510 to 1,770 ngspice CPU seconds each, two segments side by side.
+
+### The lane at ss on the logic's trims, its neighbours at their worst alignment
+
+`MODEL_PARALLEL=1 signoff sim signoff/icdqlink.toml lane --corner ss --at cwire=1.5e-16` on
+branch p-train at 225e33d (2026-12-21; schematic, one ngspice process at a time): the model stage's codes ZQ 20 19 20 19,
+trims 12 12 4 4 (the logic's, on the model's view with its trim table: "The slicers' trims" in
+docs/model.md), references 13 13 40 40, delay 17, FFE 1; both neighbours 23.16 ps later than the
+bench's own launch (their worst alignment for the victim). 0 errors in 264 bits (348 simulated,
+815 ngspice CPU-s, 2.34 a bit; 18:29 of wall time with the model stage); eye 41.15 mV x
+33.97 ps (lower; upper 41.28 mV x 33.49 ps); energy 0.131 pJ a bit; model_error_pct 10.82 %
+(upper: model 45.75 against 41.28 mV; lower 4.29 %: 42.91 against 41.15). The slicers' margins
+(icdqlink.margins): 9.48 ps and 13.62 mV (slicer 3 for both); the slicers sample 2.61, 3.74,
+2.58 and 5.90 ps after their sub-eyes' middles and their thresholds sit 1.66, 1.58, 2.00 and
+4.81 mV above them (the model, on its own waveform: 2.72 and 2.44 ps before for slicers 0 and 2,
+0.45 and 0.37 ps after for 1 and 3; thresholds within 2.6 mV). Against the CI run at aaca3fd
+(trims 8 8 8 8 set by the bench, references 16 16 34 34, delay 17, the neighbours at the bench's
+own launch: 43.9 mV x 31.8 ps, margins 10.0 ps and 17.4 mV, model_error_pct 8.3 %) the worst eye
+is 2.8 mV smaller and still meets the specification's 40 mV at ss.
+
+The same lane on the same codes with both neighbours at the bench's own launch (a design run,
+`python3 benches/lane.py --codes FILE` with that run's codes.txt less its neighbour_shift records,
+its header and cells and its start-up file, the sign-off's variables set in the command's
+environment; 2026-12-21, 944 ngspice CPU-s on a loaded machine): 0 errors in 264 bits, eye
+43.90 mV x 31.77 ps (lower; upper 44.70 mV x 32.85 ps), margins 8.93 ps and 15.61 mV (slicer 3).
+So the neighbours' worst alignment costs the lane's eyes 2.75 mV (lower) and 3.42 mV (upper),
+and the trims 12 12 4 4 against the bench's 8 8 8 8 leave the eye where it was (43.90 against
+the CI run's 43.9 mV).
 
 ### The lane at ss with the wire load doubled
 
