@@ -3,7 +3,8 @@ answers: the subcircuit's devices read from a netlist, the values of its resisto
 on a known ISF and density, the decisions' probit fit (a known sigma recovered from seeded
 synthetic decisions, apart from twice it, the sign, garbled counts), the trip point between two
 levels, the slicer's gain and ISF from synthetic waveforms, the mirror nodes, the densities read
-from a log, and the eye's noise as the stage assembles it."""
+from a log, the eye's noise as the stage assembles it, and the strobe jitter's two terms that the
+ISF runs leave out (the pads' and the coupled inputs', each with a known answer)."""
 import math
 
 import numpy as np
@@ -298,3 +299,59 @@ def test_path_jitter_takes_the_unit_stages_as_delay_cell4_where_they_were_not_me
     del ev["delay_cell_0"], ev["delay_cell_1"]
     even, _ = noise.path_jitter(ev, BITS, 17)
     assert even == pytest.approx(expected(17, True, cell=(1.0, 2.0, 3.0, 4.0)))
+
+
+class FileContext:
+    """The two files that strobe_extra_variance reads from its context: the header and the cells."""
+
+    def __init__(self, folder, header, netlist):
+        self.header, self.netlist = folder / "header.spice", folder / "cells.spice"
+        self.header.write_text(header)
+        self.netlist.write_text(netlist)
+
+
+RX_CELLS = ".subckt strobe_rx in_p in_n out out_b vdd vss\nR1 in_p vss {50*rscale}\nC1 in_p ap {30f*cscale} m=1\n.ends\n"
+
+
+# The variances are some 1e-26 s^2: every comparison below is relative (abs=0), since pytest's
+# default absolute tolerance of 1e-12 would pass any of them.
+def extra_context(tmp_path, temp=105.0, cscale=1.2, cells=RX_CELLS):
+    return FileContext(tmp_path, f".temp {temp:g}\n.param cscale={cscale:g}\n.param rscale=1.0\n", cells)
+
+
+def test_strobe_extra_variance_pads_term_is_two_pads_over_the_slope_squared(tmp_path):
+    # the pads' term alone: the variance with the pads' noise less that without, 2 sigma_pad^2 / slope^2
+    ctx, slope = extra_context(tmp_path), 8e9                    # 8 mV a ps
+    for sigma_pad in (1e-3, 3e-3):
+        pads = noise.strobe_extra_variance(ctx, sigma_pad, slope) - noise.strobe_extra_variance(ctx, 0.0, slope)
+        assert pads == pytest.approx(2 * sigma_pad ** 2 / slope ** 2, rel=1e-9, abs=0)
+    # 2 mV on each pad at 8 mV/ps: 2 x (0.25 ps)^2 = 0.125 ps^2
+    pads = noise.strobe_extra_variance(ctx, 2e-3, slope) - noise.strobe_extra_variance(ctx, 0.0, slope)
+    assert pads == pytest.approx(0.125e-24, rel=1e-9, abs=0)
+
+
+def test_strobe_extra_variance_coupling_term_is_two_kt_over_c(tmp_path):
+    # the coupled inputs' term alone (no pad noise): 2 kT / C over the slope squared, C = 30 fF x cscale
+    slope = 5e9
+    hot = noise.strobe_extra_variance(extra_context(tmp_path, temp=105.0, cscale=1.2), 0.0, slope)
+    assert hot == pytest.approx(2 * 1.380649e-23 * 378.15 / 36e-15 / slope ** 2, rel=1e-9, abs=0)
+    # kT/C: 0.381 mV rms on each input at 105 C and 36 fF; two inputs, 0.539 mV over 5 mV/ps
+    assert 1e12 * math.sqrt(hot) == pytest.approx(0.1077, abs=2e-4)
+    cold = noise.strobe_extra_variance(extra_context(tmp_path, temp=0.0, cscale=0.8), 0.0, slope)
+    assert cold == pytest.approx(2 * 1.380649e-23 * 273.15 / 24e-15 / slope ** 2, rel=1e-9, abs=0)
+    # both terms add: neither stands in for the other
+    both = noise.strobe_extra_variance(extra_context(tmp_path, temp=105.0, cscale=1.2), 2e-3, slope)
+    assert both == pytest.approx(hot + 2 * (2e-3) ** 2 / slope ** 2, rel=1e-9, abs=0)
+    # a slope twice as steep: a quarter of the variance
+    assert noise.strobe_extra_variance(extra_context(tmp_path), 2e-3, 2 * slope) == pytest.approx(both / 4, rel=1e-9, abs=0)
+
+
+def test_strobe_extra_variance_refuses_a_flat_slope_or_missing_inputs(tmp_path):
+    with pytest.raises(SpiceError):
+        noise.strobe_extra_variance(extra_context(tmp_path), 1e-3, 0.0)
+    with pytest.raises(SpiceError):
+        noise.strobe_extra_variance(extra_context(tmp_path), 1e-3, -5e9)
+    with pytest.raises(SpiceError):
+        noise.strobe_extra_variance(FileContext(tmp_path, ".param cscale=1\n", RX_CELLS), 1e-3, 5e9)
+    with pytest.raises(SpiceError):
+        noise.strobe_extra_variance(extra_context(tmp_path, cells=RX_CELLS.replace("in_p ap", "in_x ap")), 1e-3, 5e9)
