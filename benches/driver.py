@@ -34,7 +34,6 @@ references, the logic after them, then the static deck and the power transient t
 runs the deck it would run alone, so the figures are those of one run after the other.
 """
 import argparse
-import os
 import resource
 import sys
 from pathlib import Path
@@ -45,7 +44,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from icdqlink import drvmeas, energy  # noqa: E402
-from icdqlink.spice import SpiceError, read_wrdata  # noqa: E402
+from icdqlink.spice import SpiceError, read_wrdata, signoff_env as env  # noqa: E402
 from model import decks, schedule, stage  # noqa: E402
 
 UI = 62.5e-12
@@ -59,13 +58,6 @@ WARM = 8
 AC_FREQS = (1e6, 1e9)      # the output resistance at low frequency, the pad capacitance at 1 GHz
 AC_INDEX = (0, 3)          # their points in `ac dec 1 1e6 1e9`
 T_STEP = 2e-12             # the power transient's step (1 ps moved the power by 0.03 % at tt, 0.06 % at ff)
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SpiceError(f"{name} is not set (run this bench through the sign-off)")
-    return value
 
 
 def pad_load(pad):

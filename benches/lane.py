@@ -34,7 +34,7 @@ margins at the same codes (model_comparison);
 `--model`, the model stage alone and its rows (bench `model`, as model/__main__.py prints
 them).
 Design runs outside the sign-off: set SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD,
-SIGNOFF_VDDQ and SIGNOFF_CORNER by hand; `--max-step S` sets the largest time step and
+SIGNOFF_VDDQ and SIGNOFF_CORNER in the command's environment (docs/lane-timestep.md gives one); `--max-step S` sets the largest time step and
 `--codes FILE` takes the codes from the codes.txt of an earlier run (for the time-step check in
 docs/lane-timestep.md), and `--delay-step K` moves its strobe delay code by K codes (the lane
 about its trained delay, docs/training.md), `--segments K --segment-words W` splits the payload
@@ -62,6 +62,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from icdqlink import eye, lane, lanefig, margins, pam3, prbs, rx, spice  # noqa: E402
 from icdqlink.lane import UI, WORD  # noqa: E402
+from icdqlink.spice import signoff_env as env  # noqa: E402
 
 # The serializer's contract (spice/tx_rail.sp): bench clocks ck2, ck4, ck8 rise together; the
 # word d7..d0 changes at the rising edge of ck2 and is sampled at its falling edge; d0 leaves
@@ -114,13 +115,6 @@ WAVES = list(dict.fromkeys(["v(pad_a)", "v(pad_b)", EYE_WAVE, "v(rck8)", "v(rck2
 def fail(reason):
     print(f"lane: {reason}", file=sys.stderr)
     sys.exit(1)
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise spice.SpiceError(f"{name} is not set (the sign-off runs this bench)")
-    return value
 
 
 def bits_of(code, width):

@@ -29,7 +29,6 @@ The pads' waveforms and the symbols go to txeye.npz in the run folder, for
 tools/eye_isi.py (where the eye goes: the symbol-response fit).
 """
 import argparse
-import os
 import sys
 import time
 from pathlib import Path
@@ -41,6 +40,7 @@ sys.path.insert(0, str(ROOT))
 
 from icdqlink import lane, pam3, prbs, spice, zq  # noqa: E402
 from icdqlink.lane import UI, WORD  # noqa: E402
+from icdqlink.spice import signoff_env as env  # noqa: E402
 
 # The serializer's contract (spice/tx_rail.sp) and the lane's stimulus (benches/lane.py): bench
 # clocks ck2, ck4, ck8 rise together from T_CLOCK; the word changes at the rising edge of ck2;
@@ -62,13 +62,6 @@ RX_CLOCK_DELAY = 20e-12
 FFE_CODE = 1                   # the design's FFE code (one FFE slice a rail type on the tap, a = 1/9; docs/driver.md)
 MAX_STEP = {"ff": 1e-12}
 MAX_STEP_DEFAULT = 2e-12
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise spice.SpiceError(f"{name} is not set (the sign-off runs this bench)")
-    return value
 
 
 def bits_of(code, width):

@@ -175,6 +175,16 @@ def corner(name, limits=LIMITS):
     return table[name]
 
 
+def signoff_env(name):
+    """The value of the sign-off's variable `name` (SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_CORNER,
+    ...), which a command bench is given; raises SpiceError where it is unset or empty (a design
+    run outside the sign-off sets them in its environment)."""
+    value = os.environ.get(name)
+    if not value:
+        raise SpiceError(f"{name} is not set (the sign-off runs this bench)")
+    return value
+
+
 def pdk_file(*parts):
     """A file of the kit, under $PDK_ROOT: raises SpiceError when PDK_ROOT is not set (there is
     no default) or the file is not there."""

@@ -177,3 +177,14 @@ def test_log_with_a_failed_measure_is_refused():
 def test_run_with_a_failed_measure_raises(folder):
     with pytest.raises(SpiceError, match="vat"):
         run(MEAS_FAILED, folder, "measfailed")
+
+
+def test_signoff_env_gives_a_set_variable_and_refuses_an_unset_or_empty_one(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    assert spice.signoff_env("SIGNOFF_CORNER") == "ss"
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    with pytest.raises(SpiceError, match="SIGNOFF_CORNER is not set"):
+        spice.signoff_env("SIGNOFF_CORNER")
+    monkeypatch.setenv("SIGNOFF_CORNER", "")
+    with pytest.raises(SpiceError, match="SIGNOFF_CORNER is not set"):
+        spice.signoff_env("SIGNOFF_CORNER")
