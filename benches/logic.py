@@ -4,7 +4,7 @@ and in Icarus for the reset test.
 
 The bench's two-state image (icdqlink.logicsim.compile_tb: Verilator, built once into
 build/logicsim from rtl/ in the order of rtl/sources.f with tb/lane_env.sv and tb/logic_tb.sv)
-runs on seven analog views of tests/cases: the three hand-written ones (slow, typical,
+runs on seven analog views of tests/cases: the three typed-in ones (figures typed into tb/make_views.py, which writes them: slow, typical,
 fast: views 0 to 2), the model's three train views (the model's peak-distortion eyes at slow,
 typical and fast, copied from its runs: views 3 to 5) and the case of the slicers' own trims
 (view 6, tb/make_views.py: the typical view with offsets beyond the references' reach and a
@@ -43,11 +43,11 @@ from icdqlink.spice import SpiceError  # noqa: E402
 ROWS = ("zq_open_flagged", "zq_code_error_lsb", "ref_search_error_lsb", "strobe_training_error_steps",
         "prbs_missed_errors", "prbs_false_errors", "register_errors", "idle_code_changes",
         "reset_unknown_outputs")
-# the hand-written views, then the model's train views (peak-distortion eyes), slow, typical, fast
+# the typed-in views (tb/make_views.py), then the model's train views (peak-distortion eyes), slow, typical, fast
 VIEWS = [ROOT / "tests" / "cases" / f"analog_view_{c}.txt" for c in ("ss", "tt", "ff")] + \
         [ROOT / "tests" / "cases" / f"model_view_train_{c}.txt" for c in ("ss", "tt", "ff")] + \
         [ROOT / "tests" / "cases" / "analog_view_trim.txt"]
-# the views of each process, by number: each a hand-written view beside one of the model's; p0,
+# the views of each process, by number: each a typed-in view beside one of the model's; p0,
 # which also runs view 0's own ZQ tests, has the model's shortest training (tt); the trim case
 # goes with the fast views (the reset from power-up and the register test are the Icarus run's)
 GROUPS = ((0, 4), (1, 3), (2, 5, 6))

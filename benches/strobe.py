@@ -36,7 +36,7 @@ written in $SIGNOFF_DIR.
 
 The deck keeps only the six vectors that the bench reads (.save).
 Outside the sign-off (design runs) set SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER,
-SIGNOFF_VDD and SIGNOFF_VDDQ by hand;
+SIGNOFF_VDD and SIGNOFF_VDDQ in the command's environment (as docs/lane-timestep.md does for the lane);
 `--codes 0,31,32` measures fewer codes, `--max-step S` sets the largest time step (the time-step
 check), `--warmup-periods N` the warm-up, `--settle-periods S0,...,S5` (or one value for all) the
 settling by the highest bit that changes (the check of SETTLE_PERIODS against longer and shorter

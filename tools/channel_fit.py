@@ -1,5 +1,6 @@
-"""Fit of the channel ladder's loss branches (prints the coefficients that spice/channel.sp and
-spice/strobe_pair.sp carry by hand in their section subcircuits).
+"""Fit of the channel ladder's loss branches: prints the coefficients that spice/channel.sp and
+spice/strobe_pair.sp carry in their section subcircuits, where they were typed in, to three
+decimals, from this script's output (neither file is written by it).
 
 Skin effect: the series resistance of one section is to follow R(f) = rs * sqrt(f / 1 GHz).
 The section's series arm is a resistor r0 and three parallel R-L branches in series; branch k

@@ -6,8 +6,8 @@ decoder, PRBS7 checker), the ZQ sequencer, the strobe-delay training and per-sli
 search, the idle state and the registers. Plain flip-flops with a synchronous reset, no latch
 (the synthesis check refuses one), no initial block or delay in rtl/. The figures below come
 from RTL simulation (Icarus for the runs recorded before 2026-12-20's change of simulator, below,
-Verilator since; the reset test always in Icarus) around behavioural analog blocks, on three hand-written analog
-views and on the model's three train views (its peak-distortion eyes, written by the model's
+Verilator since; the reset test always in Icarus) around behavioural analog blocks, on three typed-in analog
+views (figures typed into tb/make_views.py, which writes them) and on the model's three train views (its peak-distortion eyes, written by the model's
 runs; not from transistors), and in the tests on the model's view at ss with doubled wire load
 and on a view with no window.
 
@@ -26,7 +26,7 @@ and on a view with no window.
 | tb/lane_env.sv | the logic with behavioural replica, channel and slicers read from an analog view; register and sequence tasks |
 | tb/logic_tb.sv | the self-checking bench: reset test, registers, ZQ, training, PRBS, idle, on the views it is given (the bench's seven, over three processes) |
 | tb/train_tb.sv | the lane's top: modes `zq` and `train` on one view, writes the codes file |
-| tb/make_views.py | writes the three hand-written views tests/cases/analog_view_{tt,ss,ff}.txt, and the no-window view tests/cases/model_view_train_ss_cwire2_noeye.txt from the ss doubled-load view |
+| tb/make_views.py | writes the three typed-in views (from the figures typed into it) tests/cases/analog_view_{tt,ss,ff}.txt, and the no-window view tests/cases/model_view_train_ss_cwire2_noeye.txt from the ss doubled-load view |
 | tests/cases/model_view_train_{ss,tt,ff}.txt | the model's train views, written by the model's runs (their heads say which) |
 | tests/cases/model_view_train_ss_cwire2.txt | the model's train view at ss with doubled wire load (windows one delay code wide; the tests train on it) |
 | icdqlink/logicsim.py | run(view_path, folder, mode) -> codes, for the model and the lane; the Verilator build (`make logicsim`) and the Icarus compile for the reset test |
@@ -250,7 +250,7 @@ force, so a host may preset its start.
 |---|---|
 | ZQ, four steps of five decisions of 24 | 480 |
 | ZQ with the reference open: fail at the end of step C | 120 |
-| training on the hand-written views (they lock at the reset codes): lock, 64 delay codes of 16, 64 reference codes of 15, both again, check | 4135 |
+| training on the typed-in views (they lock at the reset codes): lock, 64 delay codes of 16, 64 reference codes of 15, both again, check | 4135 |
 | training on the model's tt view: lock tried, scan at delay codes 32, 29, 35, 26, lock, the four sweeps, check | 5845 |
 | training on the model's ss view: scan at 32, 29, 35, 26, 38 | 6397 |
 | training on the model's ff view: scan at 32, 29, 35, 26, 38, 23, 41, 20, 44, 17 | 7800 |
@@ -298,8 +298,8 @@ model (the view's settle_word_clocks, which the logic does not use).
 `signoff sim signoff/icdqlink.toml logic --corner tt`) takes the Verilator image of rtl/ with
 tb/lane_env.sv and tb/logic_tb.sv (built once, "Simulators" above; in Icarus, iverilog -g2012,
 until 2026-12-20, and the runs recorded below before that date are Icarus's), and runs it on the seven views (0 to 2
-the hand-written ss, tt, ff; 3 to 5 the model's ss, tt, ff; 6 the trim case,
-tests/cases/analog_view_trim.txt from tb/make_views.py: the hand-written tt view with offsets
+the typed-in ss, tt, ff; 3 to 5 the model's ss, tt, ff; 6 the trim case,
+tests/cases/analog_view_trim.txt from tb/make_views.py: the typed-in tt view with offsets
 of +75, -70, +60 and -65 mV, two of them beyond what the references alone can reach, and a trim
 table of every slicer) as three processes at once (view 6 in p2; the reset from power-up and
 the register test in a fourth, in Icarus, +reset_only),
@@ -317,9 +317,9 @@ The table below is of the run before the trim step.
 
 | process | views | also | wall time (the run below: the image written to the trace closed) |
 |---|---|---|---|
-| p0 | 0 (hand-written ss), 4 (model's tt) | the reset from power-up and the register test; view 0's ZQ tests with an alternating comparator and a 30 ohm reference | 128.6 s |
-| p1 | 1 (hand-written tt), 3 (model's ss) | | 131.4 s |
-| p2 | 2 (hand-written ff), 5 (model's ff) | | 141.5 s |
+| p0 | 0 (typed-in ss), 4 (model's tt) | the reset from power-up and the register test; view 0's ZQ tests with an alternating comparator and a 30 ohm reference | 128.6 s |
+| p1 | 1 (typed-in tt), 3 (model's ss) | | 131.4 s |
+| p2 | 2 (typed-in ff), 5 (model's ff) | | 141.5 s |
 
 Each process prints the figures over its own views; the script combines them as tb/logic_tb.sv
 forms them over the views: the worst (zq_code_error_lsb, ref_search_error_lsb,
@@ -391,7 +391,7 @@ seconds before and 48, 51 and 50 after (three runs of each, a before and an afte
 shared machine). Most of what is left is the logic itself: the receive paths' decoders and
 checkers, the transmit paths' generators, the training's counts.
 
-The three hand-written views (tests/cases/analog_view_{ss,tt,ff}.txt) are written by
+The three typed-in views (tests/cases/analog_view_{ss,tt,ff}.txt) are written by
 tb/make_views.py from typed figures: legs about 300 ohm at mid-code falling with code, the
 four-point references, a DAC of 0.6 mV to VDDQ/2 in 64 steps, eyes 31 to 60 mV high and 12 to
 14 codes (about 25 ps) wide. The model's train views (tests/cases/model_view_train_{ss,tt,ff}.txt,
@@ -450,7 +450,7 @@ pseudo-random seed (which extreme of each level a slicer sees, and the divider p
 measurement lengths are the logic's. Seeds 7 and 99 (vvp with +seed=7, +seed=99, on the same
 six views, on the one-process bench before each view had its own stream; not run again on this
 version) printed the same nine rows, with the training taking 4135 word clocks on every
-hand-written view and 5822 to 5845 (tt), 6397 to 6443 (ss) and 7754 (ff) on the model's. The
+typed-in view and 5822 to 5845 (tt), 6397 to 6443 (ss) and 7754 (ff) on the model's. The
 delay and reference figures are the rounding of a centre that falls between codes, inside
 their 1-step limits by 0.5 and 0.32 of a step.
 

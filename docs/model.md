@@ -708,7 +708,7 @@ The rest of bench_cpu_s (66 to 84 s) is the logic in Icarus and the model's Pyth
 training, the Python and the logic's zq run 10 to 12 s (model_pretrain.md's record of the
 process and its runs so far, less the ngspice); from there, the training with the budget and
 the figures after it, 55, 73 and 58 s at tt, ss and ff (4,925, 6,604 and 6,466 word clocks of
-training). The training run alone (vvp on a run's view_train.txt, by hand, the same codes) took 45.5 s
+training). The training run alone (vvp started from a shell on a run's view_train.txt, outside the bench, the same codes) took 45.5 s
 of CPU at tt for its 5,481 word clocks (480 of ZQ, the training, the idle exit), and 65.5 and
 62.8 s at ss and ff for 7,160 and 7,022 (two at once, 14:53 UTC); the zq run 2.5 s. The lane's
 model stage (with_budget=False) runs neither jitter_* nor slicer_isf*/slicer_devnoise: its

@@ -26,4 +26,4 @@ at the final delay. On the three model views the training now ends with the code
 middle of those windows (tt: references 18 18 34 34, delay 23; ss: 19 20 38 38, delay 14; ff:
 15 15 30 30, delay 14), in 5,842, 6,417 and 7,846 word clocks (lane's top in mode train,
 `icdqlink.logicsim.run(view, folder, "train")`); the logic bench runs its rows on these
-three views as well as on the hand-written ones.
+three views as well as on the typed-in ones (tb/make_views.py).

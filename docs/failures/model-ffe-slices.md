@@ -7,7 +7,8 @@ taps, with the FFE code as the binary segment code of those legs. So it judged c
 driver does not have (a tap strength rising with the code's value, a changing impedance) and
 had chosen codes 7, 7 and 4 at tt, ss and ff.
 
-Cause: model/driver.py and model/pads.py wrote the legs by hand and were not changed with the
+Cause: model/driver.py and model/pads.py each wrote the legs in a deck text of their own, a copy of
+the first design's legs rather than an instance of spice/driver.sp, and neither was changed with the
 driver.
 
 Fix: both decks now write each group as the driver does, two full legs (driver_leg) and three
