@@ -184,7 +184,7 @@ def test_refdac_settling_of_a_single_pole_over_its_full_scale():
     # 1 ns, a 0.25 V full scale to within 1.953 mV (half of 3.906 mV): ln(128) tau = 4.852 ns
     assert refdac.settling(1e-9, 0.25, 0.25 / 128) == pytest.approx(4.852e-9, rel=1e-3)
     assert refdac.settling(2e-9, 0.25, 0.25 / 128) == pytest.approx(9.704e-9, rel=1e-3)
-    assert refdac.settling(1e-6, 0.25, 0.25 / 128) > 64e-9      # the decoupling slip's thousandfold pole
+    assert refdac.settling(1e-6, 0.25, 0.25 / 128) > 64e-9      # a microsecond pole (a decoupling capacitor 1000x too large)
     assert refdac.settling(1e-9, 1e-3, 2e-3) == 0.0               # a departure within the tolerance
     for bad in ((0.0, 0.25, 1e-3), (-1e-9, 0.25, 1e-3), (1e-9, float("nan"), 1e-3), (1e-9, 0.25, 0.0),
                 (float("inf"), 0.25, 1e-3)):

@@ -1,9 +1,8 @@
-"""The circuit faults that move a model row (tests/faults/circuit_model_refdac_decap.patch and
-circuit_model_strobe_rx_bias.patch): the first lines of each say that it is a deliberate test bug,
-and each applies with patch -p1 to a copy of the project's cell, changing only the values it
-names: the reference DAC's decoupling capacitor, the strobe receiver's two self-bias resistors.
-(What they do to the model bench is shown in docs/model.md; the sign-off's fault entries rerun
-the bench with them.)"""
+"""The circuit fault that moves a model row (tests/faults/circuit_model_strobe_rx_bias.patch): its
+first lines say that it is a deliberate test bug, and it applies with patch -p1 to a copy of the
+project's cell, changing only the values it names: the strobe receiver's two self-bias resistors.
+(What it does to the model bench is shown in docs/model.md; the sign-off's fault entry reruns the
+bench with it.)"""
 import shutil
 import subprocess
 from pathlib import Path
@@ -13,8 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
 # patch, cell, {name: (value before, value after)}
-CASES = [("circuit_model_refdac_decap.patch", "refdac6", {"CD": ("50f*cscale", "50p*cscale")}),
-         ("circuit_model_strobe_rx_bias.patch", "strobe_rx", {"R3": ("10k*rscale", "10Meg*rscale"),
+CASES = [("circuit_model_strobe_rx_bias.patch", "strobe_rx", {"R3": ("10k*rscale", "10Meg*rscale"),
                                                               "R4": ("10k*rscale", "10Meg*rscale")})]
 
 

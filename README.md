@@ -175,29 +175,18 @@ bench outside the sign-off), `make design BENCH=NAME CORNER=C` (a design bench a
 
 `bash .ci/run` is what CI runs: set-up, netlists, then the tests beside `signoff run
 signoff/icdqlink.toml` whole (CI waits for both); it prints `signoff/pending` and the CPU time it
-used. Measured on clean clones on 8 cores (the last six rows are this configuration: the
-lane's payload in two segments side by side, the strobe bench's sweep in three runs side by side,
-the tests beside the sign-off, one sign-off job a core):
+used. Measured on clean clones on 8 cores, the last three runs (all three in one configuration:
+each lane's payload as one transient of one segment at a 2.5 ps step, the strobe bench's sweep
+in one run, the tests beside the sign-off, one sign-off job a core; the runs before them, in
+other configurations, are in docs/failures/ci-lanes-queued-late.md):
 
 | run (main at) | sign-off jobs | wall | CPU (user + sys) | note |
 |---|---|---|---|---|
-| b578e5e | one a core, tests first | 39.7 min | 178 CPU-min | release 0.2's first |
-| 102fff9 | one a core, tests first | 35.8 min | 157 CPU-min | |
-| 89f5a26 | one a core, tests first | 60.9 min | 245.5 CPU-min | other work on the machine beside it; the doubled-load lanes started 5 to 18 minutes late, behind the strobe and logic benches in the sign-off's queue |
-| 38baeb3 | twice the cores, tests beside | 43.8 min | 266.1 CPU-min (**over the 200 allowed**) | every lane started within 4.2 minutes, but some forty processes ran at once at first and the lanes took 36 to 41 minutes |
-| db12a39 | one a core, tests beside | 41.4 min | not on record | the landing run of that version (lanes of one segment) |
-| 003e30f | one a core, tests beside | **22.0 min** | 154.9 CPU-min | quiet machine; the sign-off's benches 20.6 min, its faults 81 s, the tests 3.6 min beside them; the last lane (ff, doubled load) started at 8.1 min and ended at 20.7 |
-| a2ca32e | one a core, tests beside | 29.5 min | 183.0 CPU-min | the redesigned serializer (64 more devices in the lane); a design run of two ngspice processes beside it for most of the run: every process of the CI took longer, the lanes 17 to 24 minutes |
-| f83cd15 | one a core, tests beside | 21.2 min | 153.5 CPU-min | the receiver's retiming change too; quiet machine; the sign-off's benches 20.0 min, its faults 66 s; exit 1: one test of the strobe bench failed (it assumed that all three runs start before one fails; corrected since) |
-| 454b63d | one a core, tests beside | **20.0 min** | 144.6 CPU-min | that test corrected; quiet machine; exit 0, SIGNOFF OPEN 35 of 54, faults 2 of 2 (61 s), 532 tests passed beside it; every judged figure the same as at f83cd15 |
-| 333147c | one a core, tests beside | **17.9 min** | 131.9 CPU-min | README only after 454b63d; `time HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone with nothing beside it (so the lock check N/A); exit 0, SIGNOFF OPEN 35 of 54, faults 2 of 2 (62 s), 532 tests passed; every judged figure the same |
-| cc540af | one a core, tests beside | over 80 min | over 200 CPU-min (not yet totalled) | this release's receive half: the slicer bench (three corners, two ngspice each) and four faults, the slicer's trim fault among them (taken out of the sign-off after this run: its rerun at ss was still in the logic's trainings at about 80 minutes); about twice as many ngspice processes as cores for the first hour; the sign-off's spec check took 61.5 min (OPEN, 37 of 54), the tests 8.7 min beside it (675 passed); the strobe receiver's fault crashed the model stage (fixed after the run: caught at tt, idle_exit 104); the run was stopped in its faults, so it printed no verdict or CPU total (docs/failures/ci-slicer-bench-cost.md) |
-| 344745e | one a core, tests beside | stopped at about 58 min | not totalled | this release's cost cuts (the lanes as one transient at 2.5 ps, the model stage, the slicer and strobe benches); the spec check ERROR, 36 of 54 in 2,343 s: the slicer bench's third transient at ff collapsed at 2.5 ps, and the sign-off takes no figure from a run that reports it; three of four faults caught in 801 s, the slicer's still running when the run was stopped |
 | c20950a | one a core, tests beside | **68.1 min** | **367.1 CPU-min** (over the 200 allowed) | the slicer bench at 2 ps; exit 0, SIGNOFF OPEN; spec OPEN, 37 of 54 in 2,460 s; faults 4 of 4 caught in 1,613 s (the slicer fault's reruns at three corners most of it); 725 tests passed beside it in 8.5 minutes; the doubled-load lanes started about 25 minutes in and ended about 40 minutes in (signoff/pending, ci_cpu) |
 | aaca3fd | one a core, tests beside | **48.9 min** | **264.0 CPU-min** (over the 200 allowed) | the logic in Verilator, the model stage's second pass, the slicer bench in decks of one seed, the strobe bench's holds by corner, no driver power transient; exit 0, SIGNOFF OPEN; spec OPEN, 37 of 54 in 1,954 s; faults 4 of 4 caught in 902 s; 750 tests passed beside it in 3.7 minutes; the doubled-load lanes started 12 to 16 minutes in and ended 29 to 33 minutes in (docs/failures/ci-cpu.md; signoff/pending, ci_cpu) |
 | 8c471ff | one a core, tests beside | **53.0 min** | **274.5 CPU-min** (over the 200 allowed) | aaca3fd and a test helper, a run folder's logic image replaced when its sources change, docs; exit 0, SIGNOFF OPEN; spec OPEN, 37 of 54 in 2,134 s; faults 4 of 4 caught in 962 s; 750 tests passed beside it in 4.1 minutes; every judged figure the same as at aaca3fd; the lanes' transients took 853 to 1,097 ngspice CPU-s (783 to 1,058 at aaca3fd): the same work, a different load on the machine |
 
-The earlier runs are in docs/failures/ci-lanes-queued-late.md. In the run at aaca3fd the six lanes
+In the run at aaca3fd the six lanes
 took 783 to 1,058 ngspice CPU-seconds each (2.25 to 3.04 s a bit simulated, one process each):
 about 110 of its 264 CPU-minutes with their model stages, the slicer bench and its fault's reruns
 about 75, the model bench and its two faults' reruns about 47, the strobe bench about 23.5
@@ -212,13 +201,17 @@ figure to its row; its last line is the verdict, and only SIGNOFF PASS is signed
 OPEN means that every row that failed stands in `signoff/pending`, the list of what is not met
 or not built yet, each with its reason. The project writes no check of its own for what
 `signoff` checks. Its faults: a logic slip (ZQ step B searching with the polarity of C and D)
-caught by the logic bench; two circuit slips in blocks the model reads (the reference DAC's
-decoupling capacitor 50p for 50f; the strobe receiver's self-bias resistors 10Meg for 10k, which
-keep the strobe from restarting within the model's strobe run) caught by the model bench's
-idle_exit_word_clocks, and a slip in the slicer's trim (its top bit's capacitor and its
-balancing twin on each other's integrating node) caught by the slicer bench's residual offset
-(18.1 mV against 12 at ss on a patched copy, docs/receive.md); the bench's search is the logic's
-slicer calibration command, which ends in seconds on the fault's copy.
+caught by the logic bench; a circuit slip in a block the model reads (the strobe receiver's
+self-bias resistors 10Meg for 10k, which keep the strobe from restarting within the model's
+strobe run) caught by the model bench's idle_exit_word_clocks (104, 67 and 91 word clocks against
+64 at tt, ss and ff); and a slip in the slicer's trim (its top bit's capacitor and its balancing
+twin on each other's integrating node) caught by the slicer bench's residual offset (17.7 mV
+against 12 at ss and 17.4 at ff on patched copies of the bench as it stands; not run at tt;
+docs/receive.md); the bench's search is the logic's slicer calibration command, which ends in
+seconds on the fault's copy. The fourth, in the logic's flow, comes with the flow. A second slip
+on the model's rows (the reference DAC's decoupling capacitor 50p for 50f) was taken out of the
+sign-off: the specification has four faults, and its reruns cost 1.4 times the receiver's
+(docs/model.md, "The circuit fault that moves a model row").
 
 ## What is where
 

@@ -1189,6 +1189,32 @@ What the figures say (model estimates):
 
 ## The circuit fault that moves a model row
 
+**One fault now: the strobe receiver's.** The specification has four faults in all, two of them
+in circuits (one moving a row of the model), one in the logic and one in the logic's flow. The
+model's rows had two (the reference DAC's decoupling capacitor, circuit_model_refdac_decap, and the
+strobe receiver's self-bias resistors, circuit_model_strobe_rx_bias, both on idle_exit), so one
+was taken out of the sign-off with its patch and its test case: the reference DAC's. Each
+fault's rerun is the model bench on a patched copy at tt, ss and ff (the row's corners). Their
+cost, measured on patched copies of this project at 65d5fd5 (`git archive`, `patch -p1 <
+tests/faults/NAME.patch`, `make netlist`, `make logicsim`, then `MODEL_PARALLEL=1 signoff sim
+signoff/icdqlink.toml model --corner C -j 1` under `/usr/bin/time`; the two faults side by side at
+each corner, 2026-12-20, 23:35 to 23:58 UTC, with other work on the machine, a load of 4 to 5 on
+its 8 threads), user + sys of the command (the logic's Verilator image was built beforehand, as
+the runs on the project share it):
+
+| fault | tt | ss | ff | three corners |
+|---|---|---|---|---|
+| circuit_model_refdac_decap (taken out) | idle_exit 4851 word clocks; 340.5 CPU-s, 5:47 | 6988; 320.2 CPU-s, 5:22 | 3110; 333.2 CPU-s, 6:01 | 993.9 CPU-s (16.6 CPU-minutes) |
+| circuit_model_strobe_rx_bias (kept) | 104; 237.7 CPU-s, 4:00 | 67; 218.3 CPU-s, 3:41 | 91; 244.7 CPU-s, 4:27 | 700.7 CPU-s (11.7 CPU-minutes) |
+
+Both are caught at every corner. The receiver's is kept: its rerun costs 0.70 of the DAC's (it
+ends after the receiver's runs and its long restart run, where the DAC's runs every block and the
+training), and the DAC's patch edits refdac6's decoupling capacitor, which a redesign of the
+slicer's reference decoupling would move. What it leaves: the receiver's fault misses idle_exit
+at ss by 3 word clocks (67 against 64, the long run's span plus a period, a bound: the receiver
+had not settled within the run), where the DAC's missed by thousands. The two sections below
+keep the DAC fault's record.
+
 (Shown on the first FFE design, before the driver's decks were put on the FFE slices; not run
 again on this version.)
 

@@ -53,3 +53,24 @@ the three lanes with doubled wire load started at 4.0, 4.8 and 8.1 minutes and e
 19.4 and 20.7. The second shows how much the run depends on what else the machine does: two
 more processes beside it, and every job of the run took longer (the lanes 17 to 24 minutes,
 935 to 1,006 ngspice CPU-seconds each in the first run against 1,054 to 1,221 in the second).
+
+## The CI runs before the last three (moved from the README)
+
+Measured on clean clones on 8 cores with `bash .ci/run`, each in the configuration of its
+time (its note says what it ran; the sign-off jobs column, how many at once and where the
+tests ran). The README keeps the last three runs.
+
+| run (main at) | sign-off jobs | wall | CPU (user + sys) | note |
+|---|---|---|---|---|
+| b578e5e | one a core, tests first | 39.7 min | 178 CPU-min | release 0.2's first |
+| 102fff9 | one a core, tests first | 35.8 min | 157 CPU-min | |
+| 89f5a26 | one a core, tests first | 60.9 min | 245.5 CPU-min | other work on the machine beside it; the doubled-load lanes started 5 to 18 minutes late, behind the strobe and logic benches in the sign-off's queue |
+| 38baeb3 | twice the cores, tests beside | 43.8 min | 266.1 CPU-min (**over the 200 allowed**) | every lane started within 4.2 minutes, but some forty processes ran at once at first and the lanes took 36 to 41 minutes |
+| db12a39 | one a core, tests beside | 41.4 min | not on record | the landing run of that version (lanes of one segment) |
+| 003e30f | one a core, tests beside | **22.0 min** | 154.9 CPU-min | quiet machine; the sign-off's benches 20.6 min, its faults 81 s, the tests 3.6 min beside them; the last lane (ff, doubled load) started at 8.1 min and ended at 20.7 |
+| a2ca32e | one a core, tests beside | 29.5 min | 183.0 CPU-min | the redesigned serializer (64 more devices in the lane); a design run of two ngspice processes beside it for most of the run: every process of the CI took longer, the lanes 17 to 24 minutes |
+| f83cd15 | one a core, tests beside | 21.2 min | 153.5 CPU-min | the receiver's retiming change too; quiet machine; the sign-off's benches 20.0 min, its faults 66 s; exit 1: one test of the strobe bench failed (it assumed that all three runs start before one fails; corrected since) |
+| 454b63d | one a core, tests beside | **20.0 min** | 144.6 CPU-min | that test corrected; quiet machine; exit 0, SIGNOFF OPEN 35 of 54, faults 2 of 2 (61 s), 532 tests passed beside it; every judged figure the same as at f83cd15 |
+| 333147c | one a core, tests beside | **17.9 min** | 131.9 CPU-min | README only after 454b63d; `time HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone with nothing beside it (so the lock check N/A); exit 0, SIGNOFF OPEN 35 of 54, faults 2 of 2 (62 s), 532 tests passed; every judged figure the same |
+| cc540af | one a core, tests beside | over 80 min | over 200 CPU-min (not yet totalled) | this release's receive half: the slicer bench (three corners, two ngspice each) and four faults, the slicer's trim fault among them (taken out of the sign-off after this run: its rerun at ss was still in the logic's trainings at about 80 minutes); about twice as many ngspice processes as cores for the first hour; the sign-off's spec check took 61.5 min (OPEN, 37 of 54), the tests 8.7 min beside it (675 passed); the strobe receiver's fault crashed the model stage (fixed after the run: caught at tt, idle_exit 104); the run was stopped in its faults, so it printed no verdict or CPU total (docs/failures/ci-slicer-bench-cost.md) |
+| 344745e | one a core, tests beside | stopped at about 58 min | not totalled | this release's cost cuts (the lanes as one transient at 2.5 ps, the model stage, the slicer and strobe benches); the spec check ERROR, 36 of 54 in 2,343 s: the slicer bench's third transient at ff collapsed at 2.5 ps, and the sign-off takes no figure from a run that reports it; three of four faults caught in 801 s, the slicer's still running when the run was stopped |

@@ -47,3 +47,7 @@ settle_strobe_ps = 103539: not settled within the 66 ns, the decay carried on to
 long run took 2 min 35 s of wall time beside one other ngspice run. On the project itself: the
 bench ends with every figure, idle_exit_word_clocks = 19 (the logic's 14 and 5 of settling), as
 before. Only tt was run; the sign-off's fault entry reruns the row at tt, ss and ff.
+
+Since: the DAC's fault is taken out of the sign-off with its patch and test (the specification
+has four faults, one of them in a circuit that moves a model row), and the receiver's stays; the
+reruns' cost and the choice are in docs/model.md, "The circuit fault that moves a model row".
