@@ -11,8 +11,10 @@ $SIGNOFF_NETLIST), it derives every code in this run and shares nothing with oth
   2. The lane run: the checked payload as SEGMENTS segments (one under the sign-off; design runs
      may split it, --segments K), one ngspice process each. Each
      segment's deck sends the PRBS7 stream from WARM_WORDS words before its first checked word,
-     so every checked bit has its true history, and TAIL_WORDS after its last. The reference DAC
-     outputs and the strobe receiver's coupled inputs start at their settled values (.ic).
+     so every checked bit has its true history, and TAIL_WORDS after its last, the transient
+     stopping STOP_EARLY short of their end (tail_slack_ps: what the last checked word left).
+     The reference DAC outputs and the strobe receiver's coupled inputs start at their settled
+     values (.ic).
   3. The figures (lane_figures, with icdqlink.lanefig; no ngspice, so tests/test_lane_bench.py
      runs it on synthetic records): the receiving slice's 2 GHz deserializer outputs sampled
      midway between rises of its word clock ck2i (the clock its word flip-flops load on),
@@ -84,6 +86,13 @@ SEGMENT_WORDS = 22            # checked words a segment: 1 x 22 x 12 = 264 paylo
 # (0.45 ns) and the deserializer: in a one-segment run at tt the last checked word was the last
 # word sampled, 0.45 ns before the end (0.24 ns with doubled wire load), so four would lose it.
 TAIL_WORDS = 5
+# The transient stops STOP_EARLY before the end of the last word sent: no checked bit or figure
+# reads that stretch. In the sign-off's lanes at every corner and both wire loads (signoff sim
+# lane, 2026-12-20/21, docs/failures/ci-cpu.md) the word holding the last checked symbol was
+# sampled 333 (tt), 366 (ss), 410 (ff) ps before the end at 0.15 fF and 594 to 696 ps at 0.3 fF
+# (the bench prints it, tail_slack_ps), and every figure on the record cut 300 ps short was the
+# same; 0.2 ns leaves 133 ps at the least, and saves 0.2 of the 14.6 ns simulated (1.4 %).
+STOP_EARLY = 0.2e-9
 TX_LATENCY = 0.875e-9 + 30e-12  # word change to its first symbol on the pad (tx_rail's contract)
 NEIGHBOUR_SEEDS = (0x35, 0x5A)
 # One largest time step at every corner, with minbreak equal to it: 2.5 ps. Against 1.25 ps
@@ -244,7 +253,7 @@ def write_deck(ctx, folder, codes, symbols, neighbours, words, t_save):
         volts = [s * vddq / 2 for s in other]       # 0, VDDQ/2, VDDQ open circuit: 0 to VDDQ/2 into 50 ohm
         lines.append(f"v{node} {node} 0 pwl({lane.pwl(launch, volts, EDGE)})")
     (folder / "stimulus.spice").write_text("\n".join(lines) + "\n")
-    t_stop = T_CLOCK + words * WORD
+    t_stop = T_CLOCK + words * WORD - STOP_EARLY
     (folder / "codes.spice").write_text(
         "* this run's codes, times and step, written by benches/lane.py\n"
         f".param tedge={EDGE:.4e} t8={T_CLOCK:.4e} t4={T_CLOCK:.4e} t2={T_CLOCK:.4e} tst={T_CLOCK:.4e}\n"
@@ -395,6 +404,10 @@ def lane_figures(records, segments, stream, vdd, vddq, codes=None, segment_words
         c = lanefig.count_errors(symbols, bits, received, bad, first, count, latency)
         bit_errors, symbol_errors, checked = bit_errors + c.bit_errors, symbol_errors + c.symbol_errors, \
             checked + c.bits_checked
+    # how much of each record follows the sampling of the word that holds the last checked symbol
+    # (the tail that no checked bit needed; the least over the segments)
+    tail = min(lanefig.tail_slack(data["time"], data[CLOCK_WAVE], vdd, first + count - 1 + latency)
+               for data in records)
 
     # the eye: timing from the first segment; every segment's checked window starts at the same
     # local time; the windows, shifted to the global time, join end to end
@@ -433,7 +446,7 @@ def lane_figures(records, segments, stream, vdd, vddq, codes=None, segment_words
         "eye_lower_width_ps": pam.lower.width_ps, "eye_upper_width_ps": pam.upper.width_ps,
         "energy_pj_per_bit": lanefig.energy_pj_per_bit(joules, seconds, bits_e),
         "ref_settle_mv": 1e3 * settle["ref"], "strobe_rx_settle_mv": 1e3 * settle["strobe"],
-        "latency_symbols": latency,
+        "latency_symbols": latency, "tail_slack_ps": 1e12 * tail,
     }
     if slicers is not None:
         figures.update(margins.figures(slicers))

@@ -81,6 +81,24 @@ def sample_words(t, q, clock, vdd):
     return bits, unresolved
 
 
+def tail_slack(t, clock, vdd, symbol):
+    """The record's end less the sampling instant of the word that holds received symbol `symbol`
+    (symbols counted from the record's first word, 8 a word, as sample_words and decode_words give
+    them): how much of the record after that word's sampling no word needs. Raises SpiceError
+    where that word is not sampled within the record."""
+    t = np.asarray(t, dtype=float)
+    if symbol < 0 or int(symbol) != symbol:
+        raise ValueError(f"symbol {symbol!r} is not a symbol index")
+    if not (np.isfinite(vdd) and vdd > 0):
+        raise ValueError("vdd must be a positive number")
+    when = crossings(t, clock, vdd / 2, rising=True) + WORD / 2
+    when = when[when <= t[-1]]
+    word = int(symbol) // 8
+    if word >= len(when):
+        raise SpiceError(f"symbol {symbol} is in word {word}, and the record samples {len(when)} words")
+    return float(t[-1] - when[word])
+
+
 def decode_words(bits, unresolved, low_q=LOW_Q, high_q=HIGH_Q):
     """Symbols in time order from the words, and for each symbol whether it is unreadable (an
     unresolved bit, or a bubble: low bit 0 with high bit 1). Returns (symbols, bad)."""

@@ -4,7 +4,8 @@ decoded with the table that the bench passes, the errors summed over the segment
 the energy with the supplies, rails and window that the bench passes to icdqlink.lanefig. Each
 record is built from the answer it must give, so that a slip at the bench's call is seen: a
 strobe supply dropped from the energy, the window halved, the rails exchanged, the words sampled
-on the strobe path's ck2 instead of the receiver's ck2i, the receiver's tables exchanged."""
+on the strobe path's ck2 instead of the receiver's ck2i, the receiver's tables exchanged; and
+the deck's stop, short of the last word sent and after the last checked word's sampling."""
 import re
 import sys
 from pathlib import Path
@@ -262,3 +263,22 @@ def test_a_record_short_of_a_supply_or_a_segment_fails():
     segments, stream, recs = records(n_segments=2, words=11)
     with pytest.raises(SpiceError):
         bench.lane_figures(recs[:1], segments, stream, VDD, VDDQ, segment_words=11)
+
+
+def test_the_transient_stops_short_of_the_last_word_sent_and_after_the_last_checked_word(tmp_path):
+    from types import SimpleNamespace
+    ctx = SimpleNamespace(vdd=VDD, vddq=VDDQ, max_step=bench.MAX_STEP,
+                          shared={"header.spice": "", "cells.spice": "", "levels.spice": ""})
+    codes = bench.Codes({"zq_a": 13, "zq_b": 12, "zq_c": 12, "zq_d": 11}, [14, 14, 30, 31], 26, 1, "test",
+                        dac=[k * 0.25 / 63 for k in range(64)])
+    segments, stream = bench.plan()
+    seg = segments[0]
+    _, symbols, neighbours = stream.part(seg.offset_words, seg.words)
+    bench.write_deck(ctx, tmp_path, codes, symbols, neighbours, seg.words, 0.0)
+    m = re.search(r"tstop=([0-9.e+-]+)", (tmp_path / "codes.spice").read_text())
+    tstop = float(m.group(1))
+    assert tstop == pytest.approx(bench.T_CLOCK + seg.words * WORD - bench.STOP_EARLY, abs=1e-15)
+    assert tstop == pytest.approx(14.4e-9, abs=1e-15)              # 29 words from 0.1 ns, less 0.2 ns
+    # the latest sampling of the word holding the last checked symbol in the sign-off's lanes
+    # (tt, 0.15 fF: 14.267 ns; the bench prints tail_slack_ps) with at least 100 ps to spare
+    assert tstop - 14.267e-9 >= 100e-12

@@ -68,6 +68,26 @@ def test_sampled_words_decode_to_the_symbols_sent():
     assert list(got) == list(symbols) and not bad.any()
 
 
+def test_tail_slack_is_the_end_less_the_sampling_of_the_word_holding_the_symbol():
+    words = np.zeros((6, 16), dtype=int)
+    t, clock, _ = record_for(words)           # rises at 0.3 + 0.5 n ns; the record ends at 3.099 ns
+    end = t[-1]
+    # symbol 39 is in word 4 (sampled at 0.3 + 2.0 + 0.25 = 2.55 ns), 40 in word 5 (3.05 ns)
+    assert lanefig.tail_slack(t, clock, VDD, 39) == pytest.approx(end - 2.55e-9, abs=2e-12)
+    assert lanefig.tail_slack(t, clock, VDD, 32) == pytest.approx(end - 2.55e-9, abs=2e-12)
+    assert lanefig.tail_slack(t, clock, VDD, 40) == pytest.approx(end - 3.05e-9, abs=2e-12)
+    assert lanefig.tail_slack(t, clock, VDD, 0) == pytest.approx(end - 0.55e-9, abs=2e-12)
+    # the words it counts are those that sample_words samples
+    bits, _ = lanefig.sample_words(t, [np.zeros_like(t)] * 16, clock, VDD)
+    assert len(bits) == 6
+    with pytest.raises(SpiceError):
+        lanefig.tail_slack(t, clock, VDD, 48)                          # word 6 is not in the record
+    with pytest.raises(ValueError):
+        lanefig.tail_slack(t, clock, VDD, -1)
+    with pytest.raises(SpiceError):
+        lanefig.tail_slack(t, np.zeros_like(t), VDD, 0)                # no clock
+
+
 def test_swapped_receiver_tables_do_not_decode():
     symbols = pam3.encode(prbs.prbs7(48))
     words = words_for(symbols)
