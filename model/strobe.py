@@ -108,6 +108,14 @@ NODES = ["xdqs.rx"] + [f"xdqs.xdl.n{k}" for k in range(1, 18)] + ["xdqs.dl"]
 NOMINAL_STEP = 2e-12
 # the long restart run: 66 word clocks (1 ns) from the restart, past the specification's 64
 RESTART_SPAN = 66e-9
+# its largest step (and minbreak): 2 ps, twice the strobe run's. The long run is made only where
+# the path has not restarted within the strobe run (the receiver fault's copies), and there the
+# figure it gives moves by less than its margin over the specification's 64 word clocks when the
+# step is halved: at 1 ps, on the fault's copies, 104, 67 and 91 word clocks at tt, ss and ff
+# (settle 103.5, 66.1 and 90.7 ns), at 2 ps 105, 67 and 93 (104.9, 66.1 and 92.4 ns; ss not
+# settled within the run at either step), for about 0.65 of the CPU of the fault's rerun
+# (docs/model.md, "The circuit fault that moves a model row").
+RESTART_STEP = 2e-12
 
 
 class NoRestart(SpiceError):
@@ -121,7 +129,8 @@ class NoRestart(SpiceError):
         self.settle, self.settled = settle, settled
 
 
-def restart_deck(ctx, span=RESTART_SPAN, name="strobe_restart", probes=("v(sck)", "v(sckb)", "v(rx)"), switch=None):
+def restart_deck(ctx, span=RESTART_SPAN, name="strobe_restart", probes=("v(sck)", "v(sckb)", "v(rx)"), switch=None,
+                 step=MAX_STEP):
     """The strobe path's part with memory from idle, for `span` after the restart: the strobe
     run's bench source, strobe_tx, pads, strobe_pair and pads into strobe_rx, whose output rx
     drives the delay line's first stage (a delay_cell4, its load off: code 0) as in dqs_rx. The
@@ -129,7 +138,8 @@ def restart_deck(ctx, span=RESTART_SPAN, name="strobe_restart", probes=("v(sck)"
     not change (its second and third inverters restore the edge); its select, which moves its
     first inverter's output and so that load a little, is its code bit (STAGE_BITS[0]): 0, or
     where `switch` is given, 1 from then on as the delay code's switch sets it in the strobe run.
-    Written to NAME.waves.txt: the probes given."""
+    `step` is the largest time step and minbreak (MAX_STEP, the strobe run's; the long run
+    RESTART_STEP). Written to NAME.waves.txt: the probes given."""
     vdd = ctx.vdd
     half = PERIOD / 2 - EDGE
     lines = ["* the strobe receiver's restart from idle, long run (model/strobe.py)",
@@ -147,8 +157,8 @@ def restart_deck(ctx, span=RESTART_SPAN, name="strobe_restart", probes=("v(sck)"
                   f"vsel ssel 0 pwl(0 0 {switch:.5e} 0 {switch + CODE_EDGE:.5e} {{vdd}})"]
     for net in ("ck", "ck_b", "ptp", "ptn", "prp", "prn", "rx", "rx_b", "n1"):
         lines.append(f"cw_{net} {net} 0 {{cwire*cscale}}")
-    lines += [".ic v(xrx.cp)=0 v(xrx.cn)={vdd}", f".options gminsteps=0 minbreak={MAX_STEP:.3g}",
-              f".tran {MAX_STEP / 2:.3g} {T_RESTART + span:.5e} 0 {MAX_STEP:.3g}", ".control", "run",
+    lines += [".ic v(xrx.cp)=0 v(xrx.cn)={vdd}", f".options gminsteps=0 minbreak={step:.3g}",
+              f".tran {step / 2:.3g} {T_RESTART + span:.5e} 0 {step:.3g}", ".control", "run",
               "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.waves.txt " + " ".join(probes),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -668,7 +678,7 @@ def long_restart(ctx, stopped):
     """The long restart run (restart_deck over RESTART_SPAN) for a path that has not restarted
     within the strobe run (`stopped`, a NoRestart): raises NoRestart with the receiver's
     settling there (restart_settling)."""
-    ctx.run(restart_deck(ctx), "strobe_restart")
+    ctx.run(restart_deck(ctx, step=RESTART_STEP), "strobe_restart")
     w = ctx.waves("strobe_restart", ["v(sck)", "v(sckb)", "v(rx)"])
     settle, settled = restart_settling(w["time"], w["v(sck)"], w["v(sckb)"], w["v(rx)"], ctx.vdd)
     raise NoRestart(f"{stopped}; in the long restart run the receiver "

@@ -1,7 +1,8 @@
 """Tests of the model stage's shorter block runs (docs/model.md, "CPU of the model stage"): the
 strobe run split into the receiver run and the path's run (model/strobe.py), the slicer noise's
 injection instants up to the observation (model/noise.py), the jitter runs' end after their last
-observed crossing, and the clock-to-q run's length (model/driver.py)."""
+observed crossing, the clock-to-q run's length (model/driver.py), and the long restart run's step
+(2 ps, the receiver run's 1 ps)."""
 import re
 
 import numpy as np
@@ -309,3 +310,28 @@ def test_the_injection_run_from_the_snapshot_is_the_same_deck_moved_in_time():
     assert ".ic v(xsx10.x1)=0.65" in moved and ".ic v(qx10)=0" in full and ".ic v(qx10)=0" not in moved
     # the snapshot lies in the reset before the measured evaluation, before the first pulse
     assert noise.SL_SNAP < instants[0] - widths[0] / 2
+
+
+# ------------------------------------------------------------------ the long restart run's step
+
+def test_the_long_restart_run_steps_at_restart_step_and_the_receiver_run_at_the_strobe_runs(tmp_path, monkeypatch):
+    from model import decks
+    (tmp_path / "h.spice").write_text("* header\n")
+    (tmp_path / "n.spice").write_text("* cells\n")
+    ctx = decks.Context(tmp_path / "blocks", tmp_path / "h.spice", tmp_path / "n.spice", "tt", VDD, 0.5)
+    decks_run = {}
+    monkeypatch.setattr(ctx, "run", lambda text, name: decks_run.__setitem__(name, text))
+    monkeypatch.setattr(ctx, "waves", lambda name, cols: {"time": np.zeros(3), **{c: np.zeros(3) for c in cols}})
+    monkeypatch.setattr(strobe, "restart_settling", lambda *a, **k: (67e-9, False))
+    with pytest.raises(strobe.NoRestart) as stopped:
+        strobe.long_restart(ctx, strobe.NoRestart("the receiver's output does not toggle"))
+    assert stopped.value.settle == 67e-9
+    tran = lambda text: re.search(r"^\.tran (\S+) (\S+) 0 (\S+)$", text, re.M).groups()
+    minbreak = lambda text: float(re.search(r"minbreak=(\S+)", text).group(1))
+    first, stop, largest = tran(decks_run["strobe_restart"])
+    assert float(largest) == strobe.RESTART_STEP == 2e-12 and minbreak(decks_run["strobe_restart"]) == 2e-12
+    assert float(first) == 1e-12 and float(stop) == pytest.approx(strobe.T_RESTART + 66e-9)
+    # the strobe run's receiver run (the same deck over the strobe run's span) keeps its 1 ps
+    text = strobe.restart_deck(ctx, strobe.T_END - strobe.T_RESTART, "strobe_receiver", ("v(rx)",), strobe.T_SWITCH)
+    first, stop, largest = tran(text)
+    assert float(largest) == strobe.MAX_STEP == 1e-12 and minbreak(text) == 1e-12 and float(first) == 0.5e-12

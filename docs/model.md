@@ -584,7 +584,8 @@ from the model's own code on their outputs):
 - The long restart run (only where the path has not restarted; nearly all of the receiver
   fault's rerun: 155 s of CPU alone at tt on that fault's cells) at a 2 ps step: 85 s, but the
   receiver's settling moved from 103.5 to 104.9 ns (104 to 105 word clocks) against the 1 ps
-  run; not taken.
+  run; not taken then. Taken since, once that fault was the model rows' only one (its step,
+  RESTART_STEP, checked at every corner: "The circuit fault that moves a model row").
 - The slicer aperture's step copies from a snapshot of their references (as the noise's
   injection copies are): the even slicers' instants the same to 0.001 ps, the odd ones' 0.24 ps
   off (their copies diverged from the references after the evaluating edge, cause not found);
