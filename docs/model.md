@@ -1216,6 +1216,25 @@ at ss by 3 word clocks (67 against 64, the long run's span plus a period, a boun
 had not settled within the run), where the DAC's missed by thousands. The two sections below
 keep the DAC fault's record.
 
+**The long restart run at 2 ps.** Most of the receiver fault's rerun is its long restart run
+(66 ns of the source, strobe_tx, the strobe pair and strobe_rx at the strobe run's 1 ps step),
+which only a path that has not restarted runs: on the project itself it is never made. Its step
+is now RESTART_STEP, 2 ps (model/strobe.py; the receiver run within the strobe run keeps 1 ps, its
+deck the same byte for byte). On the fault's copies (the same commands as above, the copy with
+the 2 ps step a `git archive` of this project with that one change, 2026-12-21, 00:58 to 01:06
+UTC for the three corners, then tt again beside the 1 ps copy, 01:32 to 01:37 UTC):
+
+| long run's step | tt | ss | ff |
+|---|---|---|---|
+| 1 ps (the table above) | 104 word clocks (settle 103.54 ns); 237.7 CPU-s | 67 (66.13 ns: not settled within the run, its span plus a period); 218.3 | 91 (90.74 ns); 244.7 |
+| 2 ps | 105 (104.86 ns); 151.1 CPU-s | 67 (66.13 ns, not settled); 142.6 | 93 (92.36 ns); 174.7 |
+| side by side at tt, 1 ps / 2 ps | 104 / 105; 238.3 / 155.8 CPU-s (0.65x), 4:24 / 2:57 wall | | |
+
+Halving the step from 2 ps moves the figure by 1, 0 and 2 word clocks, against its distance from
+the specification's 64 of 41, 3 and 29: the fault is caught at every corner at either step, and
+its three reruns take about 468 CPU-s instead of 701 (the runs of the two tables were not all side
+by side; the pair at tt was).
+
 (Shown on the first FFE design, before the driver's decks were put on the FFE slices; not run
 again on this version.)
 
