@@ -133,6 +133,10 @@ What this part of the release changed, block by block (each with its notes and r
   with fewer decisions (12 to 17 ngspice CPU-minutes a corner, from 22 to 30); the strobe bench in
   one run, with shorter settling holds at tt and ff (0.79 and 0.70 of its iterations; ss as it
   was) and only the vectors it reads kept. The slicer's trim fault is among the sign-off's faults again.
+  Then: the reference DAC's fault taken out (four faults in all, as the specification has them),
+  the receiver fault's long restart run at 2 ps, the lane's transient stopped 0.2 ns short of
+  the last word sent; the strobe pair with its loss lumped was tried and left (0.97x of the
+  strobe bench's CPU, its least step at ss past its limit).
 - Model accuracy (docs/model.md, "Each level's own source resistance"): each driver level into
   the lane's DC load with its own source resistance (model/responses.py, equation (2)); at ff the
   model's high level had sat 3 mV above the lane's.
@@ -163,11 +167,11 @@ On a fresh machine (the tools below on PATH, Python 3.11 or later, `PDK_ROOT` se
 folder that holds the asap7 kit: there is no default), these two commands do all the set-up:
 
     make lane    # netlists the leaves, runs the lane at tt (LANE_CORNER=ss or ff for another), writes docs/plots/eye_tt.png
-    make test    # the tests of the project's own code (pytest, 750 tests; 3.7 minutes beside the sign-off in the CI run at aaca3fd)
+    make test    # the tests of the project's own code (pytest, 755 tests; 3.7 minutes beside the sign-off in the CI run at aaca3fd, 750 tests then)
 
 `make lane` takes about 15 to 20 minutes at one corner: the model stage (its block runs, at most
 three ngspice processes, and the logic's training in Verilator, under a second), then the
-transistor lane, 348 bits simulated in one ngspice process at 2.2 to 3.1 CPU seconds a bit
+transistor lane, 348 bits sent (the transient stops 0.2 ns short of the last) in one ngspice process at 2.2 to 3.1 CPU seconds a bit
 (docs/failures/lane-cost.md). Other targets: `make logic` (the logic bench), `make synth` (the logic's
 synthesis check with Yosys), `make txeye CORNER=ss` (the transmitter's eye bench, a design
 bench outside the sign-off), `make design BENCH=NAME CORNER=C` (a design bench at one corner),
@@ -190,7 +194,10 @@ In the run at aaca3fd the six lanes
 took 783 to 1,058 ngspice CPU-seconds each (2.25 to 3.04 s a bit simulated, one process each):
 about 110 of its 264 CPU-minutes with their model stages, the slicer bench and its fault's reruns
 about 75, the model bench and its two faults' reruns about 47, the strobe bench about 23.5
-(docs/failures/ci-cpu.md).
+(docs/failures/ci-cpu.md). Since then (not yet a CI run; each bench's own runs summed,
+docs/failures/ci-cpu.md): the reference DAC's fault out of the sign-off (-16.6 CPU-minutes), the
+receiver fault's long restart run at 2 ps (-3.9) and the lane's transient 0.2 ns shorter (-2.5)
+take the estimate to about 238 CPU-minutes, of which the six lanes about 111.
 
 ## Sign-off
 

@@ -67,3 +67,102 @@ first transient in fewer cycles or at a coarser step (half of each run is that t
 only feeds the logic's search; the judged measurement is the second), and the lane's own cost
 per time point (every FinFET is evaluated at every point, the idle ones too). Pending: ci_cpu,
 slicer_bench_cost.
+
+## Each bench's CPU by corner, and what the next cuts took (2026-12-20 and 21)
+
+**The runs.** Each bench alone through the sign-off's simulation, `signoff sim
+signoff/icdqlink.toml BENCH --corner C -j 1` (the lanes `-j 2`: both wire loads at once), with
+`MODEL_PARALLEL=1` (the model stage one ngspice at a time), under `/usr/bin/time`, on this machine
+with other work on it (a load of 4 to 8 on its 8 threads, which moves a run's CPU by up to some
+16 %), from the schematic. The project at f4a7d05 (every deck as at main's a44f524) for the lanes
+(2026-12-20 23:59 to 2026-12-21 00:58); at 5d96e06 for the model, strobe (tt, ff), channel,
+reference DAC and driver benches (01:33 to 01:57); the strobe bench at ss on an export of a44f524
+(23:23). CPU is user + sys of the command (everything it started), in CPU-seconds:
+
+| bench (runs a CI) | tt | ss | ff | a CI, CPU-minutes | of it |
+|---|---|---|---|---|---|
+| lane, both wire loads (6) | 2,386.2 | 2,084.1 | 2,348.0 | 113.6 | the transients (lane_sim_cpu_s) 1,018.5, 841.7, 1,045.2 s at 0.15 fF and 932.6, 820.8, 947.1 s at 0.3 fF (93.4 CPU-minutes); each lane's model stage to its training 166.9 to 217.7 s (19.8); 21:07, 17:45 and 20:40 of wall for the pair |
+| model (3) | 299.3 | 313.0 | 285.4 | 15.0 | every row as before (idle_exit 19, 22, 18 word clocks) |
+| strobe (3) | 462.1 | 390.6 | 446.8 | 21.7 | ngspice 458.4, 387.2, 443.4 s; every figure as in docs/strobe.md |
+| driver, both wire loads (3 commands, 6 runs) | 39.4 | 51.7 | 46.5 | 2.3 | |
+| reference DAC (3) | 23.1 | 26.6 | 33.7 | 1.4 | |
+| channel (1) | 36.3 | | | 0.6 | |
+| the receiver fault's reruns of the model bench (3) | 151.1 | 142.6 | 174.7 | 7.8 | with the long restart run at 2 ps (below); 237.7, 218.3 and 244.7 s at 1 ps |
+| the reference DAC fault's reruns (taken out, below) | 340.5 | 320.2 | 333.2 | (16.6) | |
+| slicer (3) and its fault's reruns (3) | not run here | | | about 75 | the CI run at aaca3fd (12.0 to 12.8 ngspice CPU-minutes a run); the whole command 14.6, 13.8 and 13.4 CPU-minutes, the fault's 18.4 at ss and 15.4 at ff, on 2026-12-20 (docs/receive.md) |
+| logic bench and its fault (1 + 1) | not run here | | | about 0.4 | 10 CPU-s each in Verilator (docs/logic.md) |
+| the tests, the netlists, the logic's two Verilator images | | | | about 3 | `python3 -m pytest -q tests`: 755 passed, 113.6 CPU-s (1:39 wall) alone; `make logicsim` 61.5 CPU-s; `make netlist` 4.2 s |
+
+**The estimate of the whole CI's CPU**, from these figures: the sum of the rows, with the lanes'
+transients at 0.973 of their CPU (the shorter tail, below), is about 238 CPU-minutes (lanes 111.1,
+slicer and its fault 75, strobe 21.7, model 15.0, the receiver fault's reruns 7.8, the rest about
+7.5). The same sum for main as it stands (the reference DAC's fault in, the long restart run at
+1 ps, the full tail) is about 261, against the 264.0 and 274.5 that `.ci/run` measured at aaca3fd
+and 8c471ff: so the sum of the benches' own runs stands for the CI's CPU to within some 5 %, the
+machine's load. It is an estimate: no CI run was made on this branch. The sign-off's own work
+(its spec check, the copies and builds of the fault runs) is in none of these rows but the fault
+copies' `make netlist`.
+
+**What each cut took** (each against a run beside it, the same machine at the same time):
+- The reference DAC's decoupling fault taken out of the sign-off (the specification has four
+  faults, two in circuits, one of them moving a model row: the strobe receiver's stays):
+  -993.9 CPU-s, 16.6 CPU-minutes, at three corners; its runs and the choice are in docs/model.md,
+  "The circuit fault that moves a model row".
+- The long restart run, which only the receiver fault's copies run, at 2 ps (model/strobe.py,
+  RESTART_STEP): its reruns from 700.7 to 468.4 CPU-s at three corners (-3.9 CPU-minutes; at tt
+  side by side 238.3 against 155.8 CPU-s); idle_exit 105, 67 and 93 word clocks against 104, 67
+  and 91 at 1 ps, the fault caught at every corner (docs/model.md, the same section).
+- The lane's transient stopped 0.2 ns short of the last word sent (benches/lane.py, STOP_EARLY;
+  14.4 ns instead of 14.6): the word holding the last checked symbol was sampled 333 (tt),
+  366 (ss) and 410 (ff) ps before the end at 0.15 fF and 696, 656 and 594 ps at 0.3 fF in the
+  six lanes above (latencies 26, 27, 27 and 24, 24, 22 symbols), and on every one of their
+  records cut 300 ps short every figure the lane prints was the same; the bench now prints the
+  slack it leaves (tail_slack_ps, 133 ps at tt with 0.15 fF). At tt, 0.15 fF, design runs of
+  benches/lane.py on that lane's codes (`--codes`, its header, cells and start-up file, as in
+  docs/lane-timestep.md), the bench as it was beside the bench with the earlier stop: every
+  figure the same to the digits printed (0 / 264, 40.6461 mV, 36.3755 ps, 0.15863 pJ/bit, the
+  margins, the settling), ngspice 1,092.45 against 1,062.55 CPU-s (0.973x; 20:55 and 20:24 of
+  wall): about -2.5 CPU-minutes over the six lanes. The energy window and the eye are measured
+  over the checked symbols, which end some 0.9 ns before the stop.
+- The strobe pair with its loss lumped (tried, not taken). A version of spice/strobe_pair.sp
+  whose every part keeps the DQ channel's sections, impedances, delays and coupling and its
+  total rs and tand, with the loss branches in a third of the trace's sections (sections 2, 5
+  and 8 of each nine with three sections' rs and tand), in half of each package's (2 and 4 of
+  4, two sections' each) and in the via's second, the other sections L and C alone: 330 nodes
+  and 194 inductors against 736 and 368. Its AC (a design deck outside the project: line p
+  driven from 50 ohm, every other end 50 ohm; and the pair driven differentially; 2,000 points
+  to 20 GHz) against the pair as it is and the DQ channel's victim: loss at 8 GHz 6.027 dB
+  against 5.982 dB (the pair) and 6.002 dB (the victim); within 0.045 dB of the pair up to 8 GHz
+  and 0.16 dB up to 12 GHz, but 0.76 dB less loss at 16 GHz (the lossy sections, 30 ps apart,
+  reflect near 16.7 GHz: S11 -8.5 dB there against -11.6 dB); phase delay 0.033 ps longer at
+  8 GHz. The strobe bench at ss, the lumped pair beside the pair as it is (`signoff sim
+  signoff/icdqlink.toml strobe --corner ss -j 1`, 2026-12-20 23:23 to 23:30 UTC, a load of about
+  3.8): ngspice 375.7 against 387.2 CPU-s (0.97x: the pair is a share of the matrix's factor and
+  solve, 26.5 against 31.7 s, not of the device load, 327.96 against 328.82 s); every delay 0.160
+  to 0.194 ps later, the steps within 0.012 ps, and delay_step_min_ps 0.9940 against 1.0060 ps:
+  the row, met by 0.006 ps, would then be missed; duty_error_ps 5.646 against 5.519 ps. Not taken:
+  3 % of the bench's CPU, it moves a met row past its limit, and the lumped pair is no longer
+  the DQ channel's line above 12 GHz. ff was not run. (A trial elsewhere had given 0.78x of the
+  bench's CPU; beside its baseline here it gave 0.97x.)
+
+**What stands in the way of 150 CPU-minutes** (for what stands today; Part 2's 200 must also hold
+the driver's mismatch run, the pad bench and the logic's flow with its fault): after these cuts
+about 238; with the slicer fault moved to a short bench of its own and the slicer bench made
+cheaper (about 35 and 20 CPU-minutes expected from that work, not measured here) about 183. The
+six transistor lanes are 111 of it: 2,709 FinFETs each, 820 to 1,045 ngspice CPU-s a transient
+at 2.5 ps over 14.6 ns (14.4 ns now) (4.8 Newton iterations a time point, the device evaluation about 90 % of
+the CPU), and 167 to 218 CPU-s of model stage each. Measured on the deck, not done: the sending
+slice's four parked slicers are 180 of the lane's FinFETs (6.6 %, about 7 CPU-minutes over the
+six lanes at the 0.037 % a FinFET that the lane's CPU follows), where the specification asks
+for their inputs; a stand-in of their input devices alone is a cell of its own that would have
+to follow the slicer, which is being redesigned (and which adds devices to the receiving
+slice). The channel's four-port AC in each model stage (14 to 16 CPU-s) could drop its fourth
+copy by reciprocity and the neighbours' symmetry (about 4 s a stage, 0.6 CPU-minutes a CI): not
+done. Pending: ci_cpu.
+
+**The wall time.** Not measured on this branch (no CI run). The last runs took 48.9 and 53.0
+minutes against the 30 aimed at: a lane is one ngspice process of 14 to 18 minutes after its
+model stage of 3 to 4, and the doubled-load lanes start behind the other jobs; the fault phase
+after the benches (902 and 962 s) is set by the slicer fault's reruns. With three faults in the
+sign-off now (the flow's is to come) each fault's reruns get a third of the cores instead of a
+quarter, and the receiver fault's three reruns take about 3 minutes of wall each at 2 ps.

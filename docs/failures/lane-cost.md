@@ -108,3 +108,10 @@ holds the step near 2.5 ps (at 5 ps it rejected 22 % of the points and took 1.1x
 of the 2.5 ps deck), 3.333 ps saved 1.13x at tt with both eyes 1.5 to 2.7 mV lower and collapsed
 at ff, and looser tolerances took 4 % of the iterations: no setting reached the 1.3x aimed at
 with the judged figures held, so the lane keeps 2.5 ps. What is left to cut is not in the step.
+
+**Then: the tail 0.2 ns shorter.** The tail keeps its five words of stream, and the transient
+stops 0.2 ns before their end (benches/lane.py, STOP_EARLY): in the six sign-off lanes of
+2026-12-20/21 the word holding the last checked symbol was sampled 333 to 696 ps before the end
+(the least at tt with 0.15 fF), and the bench now prints what its stop leaves (tail_slack_ps).
+Beside the bench as it was, at tt on the same codes: every figure the same, 0.973 of the ngspice
+CPU (docs/failures/ci-cpu.md). Four words would still lose the last checked word.
