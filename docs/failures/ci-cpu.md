@@ -142,13 +142,13 @@ copies' `make netlist`.
   to 0.194 ps later, the steps within 0.012 ps, and delay_step_min_ps 0.9940 against 1.0060 ps:
   the row, met by 0.006 ps, would then be missed; duty_error_ps 5.646 against 5.519 ps. Not taken:
   3 % of the bench's CPU, it moves a met row past its limit, and the lumped pair is no longer
-  the DQ channel's line above 12 GHz. ff was not run. (A trial elsewhere had given 0.78x of the
-  bench's CPU; beside its baseline here it gave 0.97x.)
+  the DQ channel's line above 12 GHz. ff was not run. (An earlier trial, not on record in the project,
+  had given 0.78x of the bench's CPU; beside its baseline here it gave 0.97x.)
 
 **What stands in the way of 150 CPU-minutes** (for what stands today; Part 2's 200 must also hold
 the driver's mismatch run, the pad bench and the logic's flow with its fault): after these cuts
 about 238; with the slicer fault moved to a short bench of its own and the slicer bench made
-cheaper (about 35 and 20 CPU-minutes expected from that work, not measured here) about 183. The
+cheaper (about 35 and 20 CPU-minutes, estimates not measured here) about 183. The
 six transistor lanes are 111 of it: 2,709 FinFETs each, 820 to 1,045 ngspice CPU-s a transient
 at 2.5 ps over 14.6 ns (14.4 ns now) (4.8 Newton iterations a time point, the device evaluation about 90 % of
 the CPU), and 167 to 218 CPU-s of model stage each. Measured on the deck, not done: the sending
