@@ -352,7 +352,7 @@ bench on main at f2b4f8b at ss (`signoff sim ... model --corner ss` on a copy, 2
 0.080 UI, references 21 20 38 38, pads -18.3 and 12.5 fF), the pads moved the ISI by 0.3 mV, and
 the references trained one code apart (20 20 39 39) moved the slicer offset's horizontal row from
 -0.87 to 3.25 ps, which is most of the margin's fall. The CPU is of one bench at a time with
-other helpers' runs on the machine.
+other runs on the machine.
 
 ### The eye at every FFE code (model_pretrain.md of the same runs)
 
