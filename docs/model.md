@@ -356,7 +356,7 @@ bench on main at f2b4f8b at ss (`signoff sim ... model --corner ss` on a copy, 2
 0.080 UI, references 21 20 38 38, pads -18.3 and 12.5 fF), the pads moved the ISI by 0.3 mV, and
 the references trained one code apart (20 20 39 39) moved the slicer offset's horizontal row from
 -0.87 to 3.25 ps, which is most of the margin's fall. The CPU is of one bench at a time with
-other helpers' runs on the machine.
+other runs on the machine.
 
 ### The eye at every FFE code (model_pretrain.md of the same runs)
 
@@ -588,7 +588,8 @@ from the model's own code on their outputs):
 - The long restart run (only where the path has not restarted; nearly all of the receiver
   fault's rerun: 155 s of CPU alone at tt on that fault's cells) at a 2 ps step: 85 s, but the
   receiver's settling moved from 103.5 to 104.9 ns (104 to 105 word clocks) against the 1 ps
-  run; not taken.
+  run; not taken then. Taken since, once that fault was the model rows' only one (its step,
+  RESTART_STEP, checked at every corner: "The circuit fault that moves a model row").
 - The slicer aperture's step copies from a snapshot of their references (as the noise's
   injection copies are): the even slicers' instants the same to 0.001 ps, the odd ones' 0.24 ps
   off (their copies diverged from the references after the evaluating edge, cause not found);
@@ -712,7 +713,7 @@ The rest of bench_cpu_s (66 to 84 s) is the logic in Icarus and the model's Pyth
 training, the Python and the logic's zq run 10 to 12 s (model_pretrain.md's record of the
 process and its runs so far, less the ngspice); from there, the training with the budget and
 the figures after it, 55, 73 and 58 s at tt, ss and ff (4,925, 6,604 and 6,466 word clocks of
-training). The training run alone (vvp on a run's view_train.txt, by hand, the same codes) took 45.5 s
+training). The training run alone (vvp started from a shell on a run's view_train.txt, outside the bench, the same codes) took 45.5 s
 of CPU at tt for its 5,481 word clocks (480 of ZQ, the training, the idle exit), and 65.5 and
 62.8 s at ss and ff for 7,160 and 7,022 (two at once, 14:53 UTC); the zq run 2.5 s. The lane's
 model stage (with_budget=False) runs neither jitter_* nor slicer_isf*/slicer_devnoise: its
@@ -1192,6 +1193,51 @@ What the figures say (model estimates):
   machine) and gave no figure.
 
 ## The circuit fault that moves a model row
+
+**One fault now: the strobe receiver's.** The specification has four faults in all, two of them
+in circuits (one moving a row of the model), one in the logic and one in the logic's flow. The
+model's rows had two (the reference DAC's decoupling capacitor, circuit_model_refdac_decap, and the
+strobe receiver's self-bias resistors, circuit_model_strobe_rx_bias, both on idle_exit), so one
+was taken out of the sign-off with its patch and its test case: the reference DAC's. Each
+fault's rerun is the model bench on a patched copy at tt, ss and ff (the row's corners). Their
+cost, measured on patched copies of this project at 65d5fd5 (`git archive`, `patch -p1 <
+tests/faults/NAME.patch`, `make netlist`, `make logicsim`, then `MODEL_PARALLEL=1 signoff sim
+signoff/icdqlink.toml model --corner C -j 1` under `/usr/bin/time`; the two faults side by side at
+each corner, 2026-12-20, 23:35 to 23:58 UTC, with other work on the machine, a load of 4 to 5 on
+its 8 threads), user + sys of the command (the logic's Verilator image was built beforehand, as
+the runs on the project share it):
+
+| fault | tt | ss | ff | three corners |
+|---|---|---|---|---|
+| circuit_model_refdac_decap (taken out) | idle_exit 4851 word clocks; 340.5 CPU-s, 5:47 | 6988; 320.2 CPU-s, 5:22 | 3110; 333.2 CPU-s, 6:01 | 993.9 CPU-s (16.6 CPU-minutes) |
+| circuit_model_strobe_rx_bias (kept) | 104; 237.7 CPU-s, 4:00 | 67; 218.3 CPU-s, 3:41 | 91; 244.7 CPU-s, 4:27 | 700.7 CPU-s (11.7 CPU-minutes) |
+
+Both are caught at every corner. The receiver's is kept: its rerun costs 0.70 of the DAC's (it
+ends after the receiver's runs and its long restart run, where the DAC's runs every block and the
+training), and the DAC's patch edits refdac6's decoupling capacitor, which a redesign of the
+slicer's reference decoupling would move. What it leaves: the receiver's fault misses idle_exit
+at ss by 3 word clocks (67 against 64, the long run's span plus a period, a bound: the receiver
+had not settled within the run), where the DAC's missed by thousands. The two sections below
+keep the DAC fault's record.
+
+**The long restart run at 2 ps.** Most of the receiver fault's rerun is its long restart run
+(66 ns of the source, strobe_tx, the strobe pair and strobe_rx at the strobe run's 1 ps step),
+which only a path that has not restarted runs: on the project itself it is never made. Its step
+is now RESTART_STEP, 2 ps (model/strobe.py; the receiver run within the strobe run keeps 1 ps, its
+deck the same byte for byte). On the fault's copies (the same commands as above, the copy with
+the 2 ps step a `git archive` of this project with that one change, 2026-12-21, 00:58 to 01:06
+UTC for the three corners, then tt again beside the 1 ps copy, 01:32 to 01:37 UTC):
+
+| long run's step | tt | ss | ff |
+|---|---|---|---|
+| 1 ps (the table above) | 104 word clocks (settle 103.54 ns); 237.7 CPU-s | 67 (66.13 ns: not settled within the run, its span plus a period); 218.3 | 91 (90.74 ns); 244.7 |
+| 2 ps | 105 (104.86 ns); 151.1 CPU-s | 67 (66.13 ns, not settled); 142.6 | 93 (92.36 ns); 174.7 |
+| side by side at tt, 1 ps / 2 ps | 104 / 105; 238.3 / 155.8 CPU-s (0.65x), 4:24 / 2:57 wall | | |
+
+Halving the step from 2 ps moves the figure by 1, 0 and 2 word clocks, against its distance from
+the specification's 64 of 41, 3 and 29: the fault is caught at every corner at either step, and
+its three reruns take about 468 CPU-s instead of 701 (the runs of the two tables were not all side
+by side; the pair at tt was).
 
 (Shown on the first FFE design, before the driver's decks were put on the FFE slices; not run
 again on this version.)
