@@ -1,8 +1,8 @@
 // logic_tb: the logic's self-checking bench. It closes the logic's loops around the behavioural
 // analog blocks of lane_env, on the analog views given as +view0= ... +view7= (any of them, in
-// the order of their numbers; the logic bench gives seven, the hand-written slow, typical and fast
-// views as 0 to 2, the model's train views at slow, typical and fast as 3 to 5 and the trim case
-// as 6, shared out over three runs of this image), and prints the logic rows of the specification over the views
+// the order of their numbers; the logic bench gives eight, the typed-in slow, typical and fast
+// views as 0 to 2, the model's train views at slow, typical and fast as 3 to 5, the trim case
+// as 6 and the trim case with its eyes away from the reset delay as 7, shared out over three runs of this image), and prints the logic rows of the specification over the views
 // it ran as `name = number`, with a few more figures for the record (+max_words=N lowers the
 // run's bound of 400,000 word clocks). Each view starts its own pseudo-random stream (which
 // extreme of each level a slicer sees, the divider phases) from the seed and its number, so a

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the logic bench's three hand-written analog views, tests/cases/analog_view_{tt,ss,ff}.txt.
+"""Write the logic bench's three typed-in analog views, tests/cases/analog_view_{tt,ss,ff}.txt.
 
 These views are not from the model: they are physically plausible figures typed here, so that
 the logic's bench can close its loops before the model writes views of its own. The format is
@@ -76,10 +76,10 @@ def eye_record(code, slicer, means, heights, centres, width):
 
 
 def view(corner, early=0):
-    """The hand-written view of `corner`, its eyes `early` delay codes earlier."""
+    """The typed-in view of `corner`, its eyes `early` delay codes earlier."""
     vddq, scale, zq_off, offsets, means, heights, centres, width, settle, ffe = CORNERS[corner]
     centres = tuple(c - early for c in centres)
-    lines = [f"# Hand-written analog view for the logic bench, corner {corner}: physically plausible figures",
+    lines = [f"# Typed-in analog view for the logic bench (figures typed into tb/make_views.py, which writes it), corner {corner}: physically plausible figures",
              "# typed in tb/make_views.py (which wrote this file), not from the model.",
              f"corner {corner}", f"vddq {vddq:.4f}", "zq_ref_ohm 300", f"zq_offset {zq_off:.6g}"]
     lines += [f"zq_vref {step} {VREF[step] * vddq:.6f}" for step in "CADB"]
@@ -126,7 +126,7 @@ TRIM_TABLE_MV = (-48.5, -46.6, -41.8, -40.1, -28.8, -26.9, -22.7, -21.2, 0.0, 2.
 def trim_view(text, early=0):
     """The tt view `text` with TRIM_OFFSETS and the trim table TRIM_TABLE_MV for every slicer
     (`early`: the delay codes by which its eyes were moved, for the head)."""
-    lines = ["# The case of the slicers' own trims, written by tb/make_views.py from the hand-written tt view:",
+    lines = ["# The case of the slicers' own trims, written by tb/make_views.py from the typed-in tt view:",
              "# offsets beyond the references' reach for slicers 1 and 2, and a trim table for every slicer."]
     if early:
         lines.append(f"# Every eye {early} delay codes earlier than the trim case's (closed at the reset delay, 32).")

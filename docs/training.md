@@ -99,12 +99,12 @@ The `zq`-mode view needs `corner vddq zq_ref_ohm zq_vref zq_offset zq_r`; the `t
 needs every record.
 
 Records that the model's train view does not carry, which the bench in tb/ also reads (optional;
-the bench in tb/ also takes a view without slicer_trim, as the hand-written ones are, its trims
+the bench in tb/ also takes a view without slicer_trim, as the typed-in ones (tb/make_views.py) are, its trims
 then of no effect):
 
 | record | fields | meaning |
 |---|---|---|
-| slicer_trim (in a hand-written view) | slicer code volts | all 16 codes of a slicer or none; none: 0 at every code |
+| slicer_trim (in a typed-in view) | slicer code volts | all 16 codes of a slicer or none; none: 0 at every code |
 | dq_offset, dq_trim, dq_dac | dq slicer volts; dq slicer code volts; dq slicer code volts | the slicer bench's views (one seed a DQ) and the model's residual sweep (model/residual.py: each DQ's slicers with offsets of their own): DQ 0..7's slicer's own offset, trim table (16 codes) and DAC levels (64 codes), all three complete or none; they replace slicer_offset, slicer_trim and dac for that slicer |
 
 The replica as the bench's behavioural model sees it (spice/zq_cal.sp), with R_ref the
