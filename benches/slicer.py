@@ -443,7 +443,7 @@ class Bench:
             folder = self.ctx.folder / f"{tag}_{g}"
             folder.mkdir(parents=True, exist_ok=True)
             view = folder / "slicer_view.txt"
-            view.write_text(rx.slicer_view(template, self.ctx.corner, self.ctx.vddq, rows))
+            view.write_text(rx.slicer_view(template, self.ctx.corner, self.ctx.vddq, rows, 2 ** self.trim_bits))
             jobs.append((logicsim.run_slicer, (view, folder, refs0[0], refs0[2])))
         if groups:
             first_image = self.ctx.folder / "logic_0" / logicsim.IMAGE
@@ -586,6 +586,9 @@ def parallel(jobs):
 def run(ctx, seeds, sigma, log=sys.stderr):
     """The bench on these seeds (0: the nominal deck): returns the figure of each seed, in order."""
     bench = Bench(ctx, seeds, sigma)
+    if bench.trim_bits != logicsim.TRIM_W:
+        raise spice.SpiceError(f"strongarm's trim has {bench.trim_bits} bits, the logic's TRIM_W {logicsim.TRIM_W}: "
+                               "the logic cannot search it")
     gain = bench.gain_op()
     refs0 = nominal_refs(bench.targets, gain, ctx.vddq)
     dac_nom = bench.nominal_dac()

@@ -349,7 +349,7 @@ def trim_step_min_mv(trips_v, widths_v=None, tol=0.5e-3):
 EYE_HALF_V = 16e-3        # the slicer bench view's eyes: half their height at the pad
 
 
-def slicer_view(template_text, corner, vddq, slicers):
+def slicer_view(template_text, corner, vddq, slicers, trim_codes=16):
     """The analog view (the training hand-off's format) on which the logic searches the slicer
     bench's trims and references: one seed a DQ.
 
@@ -357,8 +357,8 @@ def slicer_view(template_text, corner, vddq, slicers):
     vddq, dac, slicer_offset, slicer_trim and eye records are replaced). slicers: for each DQ
     (one to eight; the DQs beyond them repeat the last), four dicts with "dac" (the DAC's 64
     levels referred to the pad, V), "trip" (the trip point measured at the pad at code "code"
-    and the middle trim code) and "trim" (16 values: the trip point's rise at each trim code over
-    the middle code, V). The behavioural slicer decides 1 when vin + offset - trim > dac, so the
+    and the middle trim code) and "trim" (trim_codes values, one for each code of the slicer's
+    own trim, 16 for 4 bits: the trip point's rise at each trim code over the middle code, V). The behavioural slicer decides 1 when vin + offset - trim > dac, so the
     offset is dac[code] - trip. The eyes at every delay code are centred on the targets at the
     pad, VDDQ/8 and 3 VDDQ/8, EYE_HALF_V either side (levels 0 from 0 V to VDDQ/8 - EYE_HALF_V,
     1 from VDDQ/8 + EYE_HALF_V to 3 VDDQ/8 - EYE_HALF_V, 2 from 3 VDDQ/8 + EYE_HALF_V to
@@ -371,6 +371,8 @@ def slicer_view(template_text, corner, vddq, slicers):
         raise ValueError(f"corner {corner!r} is not a name")
     if not 1 <= len(slicers) <= 8:
         raise ValueError(f"{len(slicers)} DQs of slicers, one to eight expected")
+    if not isinstance(trim_codes, int) or trim_codes < 2 or trim_codes & (trim_codes - 1):
+        raise ValueError(f"trim_codes {trim_codes!r} is not a power of two of at least 2")
     keep = []
     for line in template_text.splitlines():
         words = line.split()
@@ -394,8 +396,9 @@ def slicer_view(template_text, corner, vddq, slicers):
                 code, trip = int(sl["code"]), float(sl["trip"])
             except (KeyError, TypeError) as e:
                 raise ValueError(f"DQ {k} slicer {s}: {e}")
-            if len(dac) != 64 or len(trim) != 16 or not 0 <= code <= 63 or not math.isfinite(trip):
-                raise ValueError(f"DQ {k} slicer {s}: 64 DAC levels, 16 trim values, a code 0..63 and a finite trip expected")
+            if len(dac) != 64 or len(trim) != trim_codes or not 0 <= code <= 63 or not math.isfinite(trip):
+                raise ValueError(f"DQ {k} slicer {s}: 64 DAC levels, {trim_codes} trim values, a code 0..63 and a "
+                                 "finite trip expected")
             out.append(f"dq_offset {k} {s} {dac[code] - trip:.7f}")
             out += [f"dq_trim {k} {s} {c} {v:.7f}" for c, v in enumerate(trim)]
             out += [f"dq_dac {k} {s} {c} {v:.7f}" for c, v in enumerate(dac)]

@@ -133,3 +133,19 @@ def test_steady_level_refuses_a_period_outside_the_waveform_or_garbled_input():
     for period, mean in ((0.0, 0.05), (-P, 0.05), (P, float("nan"))):
         with pytest.raises(ValueError):
             rx.steady_level(t, v, 0.5e-9, period, mean)
+
+
+# ---------------------------------------------------------------- slicer_view at any trim width
+def test_the_slicer_view_takes_the_trims_width():
+    from pathlib import Path
+    template = (Path(__file__).resolve().parent / "cases" / "analog_view_tt.txt").read_text()
+    dac = [k * 0.5 / 128 / 0.85 for k in range(64)]
+    row = [{"dac": dac, "code": 14, "trip": 0.0625, "trim": [0.001 * (c - 4) for c in range(8)]} for _ in range(4)]
+    text = rx.slicer_view(template, "tt", 0.5, [row], trim_codes=8)
+    recs = [l.split() for l in text.splitlines() if l.startswith("dq_trim 0 2 ")]
+    assert [int(r[3]) for r in recs] == list(range(8)) and float(recs[0][4]) == pytest.approx(-0.004)
+    with pytest.raises(ValueError):
+        rx.slicer_view(template, "tt", 0.5, [row])                 # 8 values where 16 are asked
+    for bad in (0, 1, 12, 16.0):
+        with pytest.raises(ValueError):
+            rx.slicer_view(template, "tt", 0.5, [row], trim_codes=bad)

@@ -619,3 +619,20 @@ def test_only_the_slicers_whose_codes_changed_are_measured_again():
     start = {((2, 3), 9, 38): 0.1902}
     bench.remeasure(FakeBench(), units, trips, codes, {(2, 3): (9, 38)}, "slicer_sar4", lambda k, t, r: start[(k, t, r)])
     assert calls["tran"] == [([(2, 3, 9, 38, 0.1902)], "slicer_sar4", bench.FIRST_STEP, bench.LAST_STEP)]
+
+
+def test_a_trim_wider_or_narrower_than_the_logics_fails_before_any_run(monkeypatch, tmp_path):
+    ran = []
+
+    class Fake(bench.Bench):
+        def __init__(self, ctx, seeds, sigma):
+            self.trim_bits = 3
+
+        def gain_op(self):
+            ran.append("gain")
+
+    monkeypatch.setattr(bench, "Bench", Fake)
+    monkeypatch.setattr(bench.logicsim, "TRIM_W", 4)
+    with pytest.raises(bench.spice.SpiceError, match="3 bits, the logic's TRIM_W 4"):
+        bench.run(Ctx(tmp_path), [1], 0.015)
+    assert ran == []
