@@ -244,7 +244,9 @@ operating points 18 / 19, the kickback run 3. The worst figure fell from 4.0 to 
 3.6 at ss and from 3.9 to 3.4 at ff: the search now picks its references on each slicer's own
 trip point. Through the sign-off (`signoff sim signoff/icdqlink.toml slicer --corner tt`, the
 same day and branch, two processes) the bench printed the same 32 figures as its design run at
-tt (worst 2.692 mV), in 10.7 ngspice CPU-minutes, 10.9 for the whole command and 5:49 of wall.
+tt (worst 2.692 mV), in 10.7 ngspice CPU-minutes, 10.9 for the whole command and 5:49 of wall;
+again after main's logic of the same day was merged in (its trim search changed), the same 32
+figures, 9.9 ngspice CPU-minutes, 5:21 of wall.
 
 ### The search closed on each slicer's own trip point
 The logic searches each seed's trims and references on a view: the trip point measured at the
@@ -555,7 +557,7 @@ rest of it; each output is a 3+2-fin inverter. (The gate loads are the cells' es
   release-0.2 slicer); its speed was checked only by the lane at ss (0 errors, above) and the
   model's aperture. benches/rx_padcap.py, rerun at tt on the trimmed slicer (`python3
   benches/rx_padcap.py --corner tt`, 2026-12-21, branch p-trim, after its figures were given one
-  printing helper with rx_pattern's), printed 9.743 / 2.016 fF (termination off / on), 1.397 fF
+  printing function with rx_pattern's), printed 9.743 / 2.016 fF (termination off / on), 1.397 fF
   for the slicers and 49.89 ohm, the figures of the table above to their printed digits; it
   still builds the slicers on the pad without the equaliser (below).
 - The slicer fault (tests/faults/circuit_slicer_trim_msb.patch: the top trim bit's capacitor and
@@ -616,7 +618,12 @@ rest of it; each output is a 3+2-fin inverter. (The gate loads are the cells' es
   not changed or rerun.
 - benches/rx_pattern.py now takes its codes through the equaliser's DC gain (12 12 37 37 for
   a = 0.769, 14 14 41 41 for 0.851); its figures above are of the receive half before the
-  equaliser and were not rerun.
+  equaliser. It had stopped running once dq_rx took its slicers' trim bits (ngspice: too few
+  parameters for dq_rx); it now gives each slicer's trim its middle code, each bit through
+  1 kohm. Rerun at tt (`python3 benches/rx_pattern.py --corner tt`, ck2 at 40 ps, 2026-12-21,
+  branch p-trim, schematic): 64 symbols checked, 0 errors, latency 9 symbols, 215.3 uW from vdd
+  and 19.1 uW from vddq, least hand-off margin 34.5 ps (ck2 into its retiming flip-flop, hold),
+  the slicers' hand-offs 41.3 ps or more; not rerun at ss, ff or doubled load.
 - The pad's return loss and pad_cap_ff rows belong to the pad bench (transmitting and
   receiving slice together), which this block did not write.
 - The termination is 61 ohm at ss and 40 ohm at ff with all six segments on; its trim is by
