@@ -13,7 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
 # patch, cell, {name: (value before, value after)}
-CASES = [("circuit_model_refdac_decap.patch", "refdac6", {"CD": ("50f*cscale", "50p*cscale")}),
+CASES = [("circuit_model_refdac_decap.patch", "refdac6", {"CD": ("200f*cscale", "200p*cscale")}),
          ("circuit_model_strobe_rx_bias.patch", "strobe_rx", {"R3": ("10k*rscale", "10Meg*rscale"),
                                                               "R4": ("10k*rscale", "10Meg*rscale")})]
 
