@@ -82,6 +82,9 @@ def deck(ctx, symbols, ck2_delay, tstop, max_step=0.5e-12):
         refs += nets
     terms = [f"term{k}" for k in range(5, -1, -1)]
     lines += [f"r{t} {t} vdd 1k" for t in terms]
+    # each slicer's own trim at the middle code, 8 (trimS_3 high), each bit behind its own 1 kohm
+    trims = [f"trim{j}_{b}" for j in range(4) for b in range(3, -1, -1)]
+    lines += [f"r{t} {t} {'vdd' if t.endswith('_3') else '0'} 1k" for t in trims]
     # symbol k occupies [T0 + 10p - UI/2 + k UI, ...): the even phase samples near T0 + 10p
     pwl, t = [f"0 0"], T0 + 10e-12 - UI / 2 - 6e-12
     for k, level in enumerate(symbols):
@@ -91,7 +94,7 @@ def deck(ctx, symbols, ck2_delay, tstop, max_step=0.5e-12):
     lines.append(f"vpad sp 0 pwl({' '.join(pwl)})")
     lines += ["rpad sp pad 50", "xesd pad 0 pad_esd"]
     qs = [f"q{k}" for k in range(15, -1, -1)]
-    lines.append("xrx pad ck8 ck8_b ck4 ck2 " + " ".join(refs) + " " + " ".join(terms) + " " +
+    lines.append("xrx pad ck8 ck8_b ck4 ck2 " + " ".join(refs) + " " + " ".join(terms) + " " + " ".join(trims) + " " +
                  " ".join(qs) + " vdd vddq 0 dq_rx")
     lines += [f"cw_{q} {q} 0 {{cwire*cscale}}" for q in qs]
     for j, code in enumerate(codes):
