@@ -1056,6 +1056,7 @@ model bench run with the slicer replaced, `ngspice -b`, the sign-off's header at
 | tt, on an earlier version of the cell (32 fins a side): injecting at all six nodes and the tail (x1, x2, la, lb, ap, an, tail), no mirror | 0.935 against 0.936 with the mirror (0.1 %); 100 to 114 ngspice CPU-s a threshold against 43 to 49 |
 | ss: the tail injected as well | 1.500 (the tail's ISF at its peak 0.3 % of x1's) |
 | ss: the reset's grid from 30 ps before the clock's fall instead of 12 | 1.505 (+0.3 %) |
+| ss: every run's largest step halved (0.25 ps) | 1.502 (+0.1 %; the 2 mV aimed at lies 0.5 mV away) |
 
 Where it comes from (the parts of sigma^2 by group, each group's share of sigma^2, low
 threshold; design runs as above, 2026-12-21):

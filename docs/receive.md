@@ -473,8 +473,7 @@ The double-tail slicer (section "The double-tail slicer"):
   before; the pad bench is not built); the slicer trim fault on the slicer bench (its trim table
   on the patched copy only, above); the lane at tt and ff and with doubled wire load (the lane at
   ss only); the slicer's noise by the second method (current sources at the devices, decisions
-  fitted); the model's noise analysis at half its step (0.25 ps; on the StrongARM it moved sigma
-  by 0.3 %); the noise and decision time at trim codes other than the middle one (a trimmed
+  fitted; the model's analysis at half its step moved it by 0.1 % at ss, docs/model.md); the noise and decision time at trim codes other than the middle one (a trimmed
   slicer's leaks slow the node they drain).
 - The equaliser was not retuned: with the new slicers behind it its response moved by 0.03 dB
   at 8 GHz (1.307 against 1.340 dB above DC at tt, 1.331 against 1.36 at ss) and its DC gain not
