@@ -482,6 +482,12 @@ The double-tail slicer (section "The double-tail slicer"):
   44.98 against 45.63 mV: the eye there is read at the slicers' sampling instant, which moved).
 - The slicer bench costs 12.8 to 17.2 ngspice CPU-minutes a corner (above; 11.9 to 13.4 for the
   StrongARM), against the 5 aimed at (signoff/pending, slicer_bench_cost).
+- The benches that measure trip points on the DACs (the slicer bench, the model's offset run,
+  rx_pattern) start from rest with each DAC output at its settled level and do not wait five of
+  its time constants (20 ns at tt) before they read: under the slicer's kickback the reference
+  at the sampling instant then sits up to 1.2 mV (ff), 0.8 (tt) and 0.5 (ss) above its settled
+  value four cycles after the start, and 0.8, 0.6 and 0.4 mV twelve cycles after it (the kickback
+  runs above), a bias of their trip points of that size.
 - In the lane the four slicers share the equaliser's output, and the odd slicers' resets kick it
   while the even ones sample (-1.6 mV at tt, -4.2 at ff, section "The double-tail slicer"); the slicer bench and the model's offset run
   give each slicer its own input, so that shift is in neither.
