@@ -349,7 +349,14 @@ def offset_from_decisions(overdrive_mv, bits):
 
 SAR_FIRST, SAR_RADIX, SAR_LAST = 0.096, 1.8, 0.15e-3
 SAR_RAMP = (82e-12, 92e-12)               # each step's ramp after the evaluating edge
-SAR_READ = 80e-12                         # q read after the evaluating edge
+# q is read this long after the evaluating edge, as the offset run's T_READ: the SR latch holds the
+# decision until the same phase's next evaluation (125 ps). At 80 ps the double-tail slicer's
+# high-threshold copies of the trim table at ss had 14 of 288 decisions still between 0.2 and
+# 0.8 vdd (brackets up to 7.1 mV wide, and the run failed); at 100 ps every one was resolved, and
+# at tt and ff every decision was the same as at 80 ps (docs/model.md, "The trim table"). The
+# integrator's step (SAR_RAMP) follows q as it stands then: a decision still on its way takes a
+# part of a step, and the levels are read from the waveform, so the bracket holds either way.
+SAR_READ = 100e-12
 
 
 def sar_steps(first=SAR_FIRST, last=SAR_LAST):

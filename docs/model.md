@@ -1386,7 +1386,11 @@ own refdac6 at the code nearest its threshold and its own successive-approximati
 reference, a last bracket of about 0.8 mV), two copies on each clock output of rx_ckbuf as in
 dq_rx, at a largest step of 2 ps; the trip point is the middle of the narrowest bracket of
 levels decided 0 and 1 (icdqlink.rx.sar_trip), and a trip point outside the input's reach or a
-bracket wider than 1.5 mV fails the run. The odd slicers (1, 3), the same circuit at the same
+bracket wider than 1.5 mV fails the run. Each decision is read 100 ps after its evaluating edge
+(SAR_READ; the SR latch holds it until the phase's next evaluation at 125 ps): at 80 ps the
+double-tail slicer's high-threshold copies at ss left 14 of 288 decisions between 0.2 and 0.8 vdd
+and the run failed (a design run on 2026-12-21); at tt and ff the decisions were the same at 80
+and at 100 ps. The odd slicers (1, 3), the same circuit at the same
 threshold on the other clock phase, take the table of the even one; their own offset at the
 middle code is their own (the offset run). The trim's width is the slicer's (its trim ports in
 the netlist, model/slicer.py trim_width), and the logic's (TRIM_W) must equal it
