@@ -348,15 +348,20 @@ def offset_from_decisions(overdrive_mv, bits):
 
 
 SAR_FIRST, SAR_RADIX, SAR_LAST = 0.096, 1.8, 0.15e-3
-SAR_RAMP = (82e-12, 92e-12)               # each step's ramp after the evaluating edge
 # q is read this long after the evaluating edge, as the offset run's T_READ: the SR latch holds the
 # decision until the same phase's next evaluation (125 ps). At 80 ps the double-tail slicer's
 # high-threshold copies of the trim table at ss had 14 of 288 decisions still between 0.2 and
 # 0.8 vdd (brackets up to 7.1 mV wide, and the run failed); at 100 ps every one was resolved, and
-# at tt and ff every decision was the same as at 80 ps (docs/model.md, "The trim table"). The
-# integrator's step (SAR_RAMP) follows q as it stands then: a decision still on its way takes a
-# part of a step, and the levels are read from the waveform, so the bracket holds either way.
+# at tt and ff every decision was the same as at 80 ps (docs/model.md, "The trim table").
 SAR_READ = 100e-12
+# Each step's 10 ps ramp comes after the read (SAR_READ), so that the integrator steps the way of
+# the decision that is read. With the ramp at 82 to 92 ps, a decision near balance that came
+# later (at ss with 0.3 fF of wire the double-tail took about 90 ps at some 4 mV of overdrive)
+# stepped the input the wrong way, the search no longer closed in, and the narrowest bracket of
+# the trim table was 5.48 mV wide (the lane's model stage failed there, docs/model.md, "The trim
+# table"). The ramp ends 14 ps before the phase's next evaluating edge; the input behind 25 ohm
+# settles within a fraction of a picosecond.
+SAR_RAMP = (SAR_READ + 1e-12, SAR_READ + 11e-12)
 
 
 def sar_steps(first=SAR_FIRST, last=SAR_LAST):
