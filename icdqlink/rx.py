@@ -271,6 +271,34 @@ def sar_trip(levels_v, decisions):
 
 
 
+def sar_trip_read(time, level, q, edges, sample, read, vdd, scale=1.0):
+    """sar_trip() of a successive-approximation run read from its waveforms: at each evaluating
+    edge e (s, in order) the input level is level(e + sample) / scale and the decision q read at
+    e + read (decision()). time, level and q are one run's samples; scale refers the level to
+    the point whose trip is wanted (the pad, through an equaliser's gain; 1 at the slicer's own
+    input). Returns sar_trip's (trip, width, inside). No edge, unequal or too short waveforms,
+    time not increasing, a read outside the run, a scale that is not a positive number or a
+    garbled sample raise ValueError."""
+    t = _finite(time, "time")
+    lv = _finite(level, "level")
+    y = _finite(q, "q")
+    if len(t) != len(lv) or len(t) != len(y) or len(t) < 2 or np.any(np.diff(t) <= 0):
+        raise ValueError("sar_trip_read: time, level and q differ in length or time does not increase")
+    if not (isinstance(scale, (int, float, np.floating)) and math.isfinite(scale) and scale > 0):
+        raise ValueError(f"sar_trip_read: scale {scale!r} is not a positive number")
+    edges = [float(e) for e in edges]
+    if not edges:
+        raise ValueError("sar_trip_read: no evaluating edge")
+    for e in edges:
+        for at in (e + sample, e + read):
+            if not t[0] <= at <= t[-1]:
+                raise ValueError(f"sar_trip_read: a read at {at:g} s lies outside the run ({t[0]:g} to {t[-1]:g} s)")
+    levels = [float(np.interp(e + sample, t, lv)) / scale for e in edges]
+    bits = [decision(float(np.interp(e + read, t, y)), vdd) for e in edges]
+    return sar_trip(levels, bits)
+
+
+
 def far_edge(trip, width, target):
     """The end of a trip point's bracket (trip -+ width/2) farther from the target: the residual
     |far_edge - target| bounds |trip point - target| from above whatever the bracket's width. A

@@ -21,9 +21,10 @@ middle code, 8, throughout.
 Trim table (trim_table, the model's view record slicer_trim): the trip point of the nominal
 slicer at every code of its own trim, each slicer at its own threshold, referred to its input as
 the offsets are, and the table the rise of each code's trip point over the middle code's, both
-measured in one transient (trip_points: every copy on its own reference DAC at the code nearest
-its threshold and its own successive-approximation input behind 25 ohm, TRIM_SAR_STEPS; two
-copies on each clock output, as in dq_rx). The trim's width is the slicer's own (trim_width:
+measured in transients of TRIM_DECK copies each (trip_points: every copy on its own reference DAC
+at the code nearest its threshold and its own successive-approximation input behind 25 ohm,
+TRIM_SAR_STEPS; two copies on each clock output, as in dq_rx), each run ending SAR_TAIL after its
+last decision is read. The trim's width is the slicer's own (trim_width:
 its trim ports in the netlist). The even slicers (0 low, 2 high) are measured; each odd slicer
 (1, 3), the same circuit at the same threshold on the other clock phase, takes the table of the
 even one at its threshold (its own offset at the middle code is its own, from the offset run).
@@ -37,9 +38,9 @@ is still linear, at t_obs (where the references' spread first reaches half its p
     d_j = ap - an = g delta (F(tau_j) - 1/2) + d_0,  F(tau) = integral of w after tau / integral of w,
 so F(tau_j) = (d_j - d_-) / (d_+ - d_-). The sampling instant is where F = 1/2 and the aperture
 the 20 to 80 % span of 1 - F, both against the 50 % fall of the slicer's own ck_b. The aperture
-copies run apart from the offset copies, in a transient of their own from a snapshot of each
-slicer's low reference taken in a run of those four alone from rest (aperture_waves; AP_SNAP's
-text says why every copy takes that state).
+copies run apart from the offset copies, in a transient for each clock phase from a snapshot of
+each slicer's low reference taken in a run of those four alone from rest, 15 ps before that
+phase's edge (aperture_waves, AP_PHASES; AP_SNAP's text says why every copy takes that state).
 
 Noise (.noise, without KLU): the pad's voltage noise with slicer 0 on it, weighted by the
 sampler's window of width T (the aperture taken as an integrate window,
@@ -88,6 +89,15 @@ STEP = 1e-12                             # the offset and aperture runs' largest
 # after its edge
 AP_SNAP = T0 + PERIOD - 15e-12
 AP_AFTER = 80e-12
+# The aperture copies run in two decks, one for each phase ((its slicers, its snapshot's
+# instant, its name)): the even slicers' from AP_SNAP to AP_AFTER past their edge, the odd
+# ones' from their own snapshot, half a period later (15 ps before their edge, ck8 high: every
+# source flat, the odd slicers in reset, the even ones holding their decision), to AP_AFTER past
+# theirs. In one deck the even copies ran on to the odd phase's end and the odd ones from the
+# even phase's snapshot: 62.5 ps more for each (docs/model.md, "CPU of the model stage, third
+# pass"). Each deck's buffers carry its own phase's copies, two on each output, the other
+# output unloaded.
+AP_PHASES = (((0, 2), AP_SNAP, "slicer_ap_even"), ((1, 3), AP_SNAP + PERIOD / 2, "slicer_ap_odd"))
 AP_READ = 60e-12                         # aperture_of(): the window after the clock's fall
 
 
@@ -96,12 +106,24 @@ def thresholds(vddq):
 
 
 def _clocks(ctx, n_buffers, t0=0.0):
-    """The bench clock pair (its first rise at T0 - 5 ps; in a deck whose time is t - t0, the
-    same edges moved by t0) and n_buffers rx_ckbuf, each behind its own 50 ohm."""
+    """The bench clock pair (its first rise at T0 - 5 ps, 10 ps ramps, 52.5 ps plateaus; in a
+    deck whose time is t - t0, the same edges moved by t0) and n_buffers rx_ckbuf, each behind
+    its own 50 ohm. A deck may start (t0) on either plateau of ck8, not on a ramp."""
     vdd = ctx.vdd
-    first = (T0 - 5e-12 - t0) % PERIOD
-    lines = [f"vck8 s8 0 pulse(0 {vdd} {first:.4e} 10p 10p 52.5p 125p)",
-             f"vck8b s8b 0 pulse({vdd} 0 {first:.4e} 10p 10p 52.5p 125p)", decks.static("ck2", 0)]
+    phase = (t0 - (T0 - 5e-12)) % PERIOD          # where in its period ck8 stands at t0
+    if phase < 1e-16 or phase > 72.5e-12 - 1e-16:
+        # ck8 low: its next rise `first` after the deck's start
+        first = (T0 - 5e-12 - t0) % PERIOD
+        lines = [f"vck8 s8 0 pulse(0 {vdd} {first:.4e} 10p 10p 52.5p 125p)",
+                 f"vck8b s8b 0 pulse({vdd} 0 {first:.4e} 10p 10p 52.5p 125p)"]
+    elif 10e-12 - 1e-16 < phase < 62.5e-12 + 1e-16:
+        # ck8 high: its next fall after the deck's start, the same pair from its other plateau
+        fall = 62.5e-12 - phase
+        lines = [f"vck8 s8 0 pulse({vdd} 0 {fall:.4e} 10p 10p 52.5p 125p)",
+                 f"vck8b s8b 0 pulse(0 {vdd} {fall:.4e} 10p 10p 52.5p 125p)"]
+    else:
+        raise SpiceError(f"slicer deck: a start at {1e12 * t0:.1f} ps lies on a clock ramp")
+    lines.append(decks.static("ck2", 0))
     for b in range(n_buffers):
         lines += [f"rck8_{b} s8 ck8_{b} 50", f"rck8b_{b} s8b ck8b_{b} 50",
                   f"xck{b} ck8_{b} ck8b_{b} ck2 cke{b} cko{b} ckd{b} ckr{b} ckt{b} ck2i{b} vdd 0 rx_ckbuf"]
@@ -123,15 +145,15 @@ def aperture_tags(s=None):
     return [t for k in which for t in [f"a{k}_{j}" for j in range(len(TAUS))] + [f"ap{k}", f"am{k}"]]
 
 
-def aperture_copies(ctx, prefix=False, t0=0.0):
-    """The aperture copies of every slicer, each set on its own phase's clock and about its own
-    threshold (VDDQ/8 for the low slicers, 3 VDDQ/8 for the high ones, inn on a static source
-    there behind 25 ohm): the sampling instant depends on the input pair's operating point,
-    which the threshold sets, and on the clock output that drives it. prefix: each slicer's
-    reference am{s} alone (aperture_prefix_deck); t0: the deck's time is t - t0 (a run from the
-    snapshot at t0). Returns (lines, slots)."""
+def aperture_copies(ctx, prefix=False, t0=0.0, slicers=range(4)):
+    """The aperture copies of the slicers given (every slicer's unless told), each set on its
+    own phase's clock and about its own threshold (VDDQ/8 for the low slicers, 3 VDDQ/8 for the
+    high ones, inn on a static source there behind 25 ohm): the sampling instant depends on the
+    input pair's operating point, which the threshold sets, and on the clock output that drives
+    it. prefix: each slicer's reference am{s} alone (aperture_prefix_deck); t0: the deck's time
+    is t - t0 (a run from the snapshot at t0). Returns (lines, slots)."""
     lines, slots = [], []
-    for s in range(4):
+    for s in slicers:
         thr = thresholds(ctx.vddq)[s]
         ref = f"vthr{s}"
         edge = aperture_edge(s)
@@ -220,30 +242,30 @@ def deck(ctx, dac, codes):
     return "\n".join(lines) + "\n", tags
 
 
-def aperture_prefix_deck(ctx):
-    """Each slicer's reference am{s} alone, from rest (uic) to AP_SNAP, on clocks as the aperture
-    run's (two slicers on each output), written whole (slicer_ap_pre.raw: aperture_deck's
-    snapshot). Returns (the deck, {tag: its buffer})."""
+def aperture_prefix_deck(ctx, stop=AP_SNAP, name="slicer_ap_pre"):
+    """Each slicer's reference am{s} alone, from rest (uic) to `stop` (a snapshot's instant,
+    AP_PHASES), on clocks as the aperture run's (two slicers on each output), written whole
+    (NAME.raw: aperture_deck's snapshot). Returns (the deck, {tag: its buffer})."""
     lines = ["* slicer aperture: the references from rest to the snapshot (model/slicer.py)", *ctx.includes(),
              "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}"]
     ap_lines, slots = aperture_copies(ctx, prefix=True)
     lines += ap_lines
     where = _attach(ctx, lines, slots)
-    lines += [f".options minbreak={STEP:.3g}", f".tran {STEP / 2:.3g} {AP_SNAP:.4e} 0 {STEP:.3g} uic", ".control", "run",
-              "set filetype=ascii", "write slicer_ap_pre.raw", ".endc", ".end"]
+    lines += [f".options minbreak={STEP:.3g}", f".tran {STEP / 2:.3g} {stop:.4e} 0 {STEP:.3g} uic", ".control", "run",
+              "set filetype=ascii", f"write {name}.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n", where
 
 
 _AP_BUFFER_NETS = ("ck8_", "ck8b_", "cke", "cko", "ckd", "ckr", "ckt", "ck2i")
 
 
-def snapshot_lines(snap, copies, buffers):
+def snapshot_lines(snap, copies, buffers, slicers=range(4)):
     """The .ic lines that start the aperture run from the prefix run's snapshot {node: volts}:
     copies {tag: the prefix copy whose state it takes} (its instance's nodes xs{tag}.*, its
     input i{tag} and outputs q{tag}, qb{tag}), buffers {b: the prefix buffer whose state it
-    takes} (xck{b}.* and its nets), the shared nets (the references vthr{s}, ck2) as they
-    were; nodes inside devices (names with '#') are left to the operating point. A source copy
-    or buffer missing from the snapshot fails."""
+    takes} (xck{b}.* and its nets), the shared nets (the references vthr{s} of the slicers
+    given, ck2) as they were; nodes inside devices (names with '#') are left to the operating
+    point. A source copy or buffer missing from the snapshot fails."""
     out = []
     for tag, src in copies.items():
         mine = [(n, n[len(f"xs{src}."):]) for n in snap if n.startswith(f"xs{src}.") and "#" not in n]
@@ -257,59 +279,66 @@ def snapshot_lines(snap, copies, buffers):
             raise SpiceError(f"slicer aperture: the snapshot holds no clock buffer {src}")
         out += [f".ic v(xck{b}.{rest})={snap[n]:.7g}" for n, rest in mine]
         out += [f".ic v({x}{b})={snap[x + str(src)]:.7g}" for x in _AP_BUFFER_NETS]
-    for n in [f"vthr{s}" for s in range(4)] + ["ck2"]:
+    for n in [f"vthr{s}" for s in slicers] + ["ck2"]:
         if n not in snap:
             raise SpiceError(f"slicer aperture: the snapshot holds no net {n}")
         out.append(f".ic v({n})={snap[n]:.7g}")
     return out
 
 
-def aperture_deck(ctx, snap, prefix_where):
-    """Every slicer's aperture copies (aperture_copies) and their clock buffers from AP_SNAP
-    (the deck's time t - AP_SNAP), each copy and buffer started from its source's state in the
-    snapshot (snapshot_lines; aperture_source), to AP_AFTER past the odd phase's edge."""
+def aperture_deck(ctx, snap, prefix_where, slicers=range(4), t0=AP_SNAP, name="slicer_ap"):
+    """The aperture copies of the slicers given (aperture_copies) and their clock buffers from
+    the snapshot at t0 (the deck's time t - t0), each copy and buffer started from its source's
+    state there (snapshot_lines; aperture_source), to AP_AFTER past the latest of their edges;
+    its waveforms to NAME.waves.txt."""
     lines = ["* slicer aperture from the references' snapshot (model/slicer.py)", *ctx.includes(),
              "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}"]
-    ap_lines, slots = aperture_copies(ctx, t0=AP_SNAP)
+    ap_lines, slots = aperture_copies(ctx, t0=t0, slicers=slicers)
     lines += ap_lines
-    where = _attach(ctx, lines, slots, AP_SNAP)
+    where = _attach(ctx, lines, slots, t0)
     copies = {tag: aperture_source(tag) for tag, _, _ in slots}
     buffers = {}
     for tag, b in where.items():
         src = prefix_where[copies[tag]]
         if buffers.setdefault(b, src) != src:
             raise SpiceError(f"slicer aperture: clock buffer {b} carries copies of two prefix buffers")
-    lines += snapshot_lines(snap, copies, buffers)
-    stop = max(aperture_edge(s) for s in range(4)) + AP_AFTER
-    probes = list(dict.fromkeys(own_clocks(where).values())) + [f"v(xs{t}.ap) v(xs{t}.an)" for t in aperture_tags()]
-    lines += [f".options minbreak={STEP:.3g}", f".tran {STEP / 2:.3g} {stop - AP_SNAP:.4e} 0 {STEP:.3g}", ".control", "run",
+    lines += snapshot_lines(snap, copies, buffers, slicers)
+    stop = max(aperture_edge(s) for s in slicers) + AP_AFTER
+    probes = list(dict.fromkeys(own_clocks(where, slicers).values()))
+    probes += [f"v(xs{t}.ap) v(xs{t}.an)" for s in slicers for t in aperture_tags(s)]
+    lines += [f".options minbreak={STEP:.3g}", f".tran {STEP / 2:.3g} {stop - t0:.4e} 0 {STEP:.3g}", ".control", "run",
               "set wr_singlescale", "set wr_vecnames",
-              "wrdata slicer_ap.waves.txt " + " ".join(probes), ".endc", ".end"]
+              f"wrdata {name}.waves.txt " + " ".join(probes), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def own_clocks(where):
+def own_clocks(where, slicers=range(4)):
     """Each slicer's own clock in the aperture run: the output of the buffer that carries its
     references (where: {tag: buffer}, _attach), cke for the even slicers, cko for the odd:
     {s: its probe}. The buffers that carry its step copies carry the same slicers."""
-    return {s: f"v({'cko' if PHASE[s] else 'cke'}{where[f'am{s}']})" for s in range(4)}
+    return {s: f"v({'cko' if PHASE[s] else 'cke'}{where[f'am{s}']})" for s in slicers}
 
 
 def aperture_waves(ctx):
-    """The aperture run (aperture_prefix_deck, then aperture_deck from its snapshot): its
-    waveforms in the slicer run's time (t + AP_SNAP), and {s: the probe of slicer s's own
-    clock} (own_clocks)."""
+    """The aperture runs, one for each phase (AP_PHASES: aperture_prefix_deck to the phase's
+    snapshot, then aperture_deck from it): {s: slicer s's run's waveforms in the slicer run's
+    time (t + its snapshot's instant)}, and {s: the probe of slicer s's own clock} (own_clocks)."""
     from model.noise import read_snapshot
-    text, where = aperture_prefix_deck(ctx)
-    ctx.run(text, "slicer_ap_pre")
-    snap = read_snapshot(ctx.folder / "slicer_ap_pre.raw")
-    ctx.run(aperture_deck(ctx, snap, where), "slicer_ap")
-    _, slots = aperture_copies(ctx)
-    clocks = own_clocks(_attach(ctx, [], slots))
-    names = list(dict.fromkeys(clocks.values())) + [f"v(xs{t}.{n})" for t in aperture_tags() for n in ("ap", "an")]
-    w = ctx.waves("slicer_ap", names)
-    w["time"] = w["time"] + AP_SNAP
-    return w, clocks
+    waves, clocks = {}, {}
+    for slicers, t0, name in AP_PHASES:
+        text, where = aperture_prefix_deck(ctx, t0, f"{name}_pre")
+        ctx.run(text, f"{name}_pre")
+        snap = read_snapshot(ctx.folder / f"{name}_pre.raw")
+        ctx.run(aperture_deck(ctx, snap, where, slicers, t0, name), name)
+        _, slots = aperture_copies(ctx, slicers=slicers)
+        mine = own_clocks(_attach(ctx, [], slots), slicers)
+        names = list(dict.fromkeys(mine.values()))
+        names += [f"v(xs{t}.{n})" for s in slicers for t in aperture_tags(s) for n in ("ap", "an")]
+        w = ctx.waves(name, names)
+        w["time"] = w["time"] + t0
+        for s in slicers:
+            waves[s], clocks[s] = w, mine[s]
+    return waves, clocks
 
 
 def decision(q, vdd):
@@ -357,6 +386,18 @@ SAR_RAMP = (82e-12, 92e-12)               # each step's ramp after the evaluatin
 # integrator's step (SAR_RAMP) follows q as it stands then: a decision still on its way takes a
 # part of a step, and the levels are read from the waveform, so the bracket holds either way.
 SAR_READ = 100e-12
+# a trip-point run ends this long after the read of its last decision (sar_stop)
+SAR_TAIL = 10e-12
+
+
+def sar_stop(slicers, n_steps):
+    """The end of a successive-approximation run of the slicers given (their numbers, PHASE): SAR_TAIL
+    after the read of the last decision of the latest phase among them, SAR_READ after its
+    evaluating edge (the n_steps-th after the first)."""
+    if not len(slicers):
+        raise SpiceError("slicer trip points: no copies")
+    late = max(PHASE[s] for s in slicers)
+    return T0 + n_steps * PERIOD + late * PERIOD / 2 + SAR_READ + SAR_TAIL
 
 
 def sar_steps(first=SAR_FIRST, last=SAR_LAST):
@@ -435,10 +476,8 @@ def offset_sar(ctx, dac, codes, slicers):
     out = []
     for s in slicers:
         edges = [T0 + n * PERIOD + PHASE[s] * PERIOD / 2 for n in range(1, len(sar_steps()) + 1)]
-        levels = [float(np.interp(e, t, w[f"v(lf{s})"])) for e in edges]
-        bits = [decision(float(np.interp(e + SAR_READ, t, w[f"v(qf{s})"])), ctx.vdd) for e in edges]
         try:
-            trip, width, inside = rx.sar_trip(levels, bits)
+            trip, width, inside = rx.sar_trip_read(t, w[f"v(lf{s})"], w[f"v(qf{s})"], edges, 0.0, SAR_READ, ctx.vdd)
         except ValueError as e:
             raise SpiceError(f"slicer {s}: {e}")
         if not inside or width > 1e-3:
@@ -462,6 +501,14 @@ TRIM_STEP = 2e-12
 # the bracket's middle, within half its width
 TRIM_BRACKET_MAX = 1.5e-3
 TRIM_SLICERS = (0, 2)                     # measured; slicers 1 and 3 take the table of 0 and 2
+# copies a deck (trim_parts): a deck costs more a copy the more copies it holds (more Newton
+# iterations at each time point, the worst copy's, and a larger matrix): at tt the 32 copies in
+# one deck took 119.9 CPU-s, in decks of 16, 8 and 4 116.7, 103.6 and 97.6 s, side by side
+# (docs/model.md, "CPU of the model stage, third pass"). A trip point is a bracket's middle, so
+# a decision near it can go either way with the deck's numerics: the rises moved by up to 0.7 mV
+# between these splits (the bracket is 0.78 mV, and a step of 1 ps in place of 2 ps moved them
+# by up to 0.92 mV), and the trims that the logic found stayed the same at tt and ss
+TRIM_DECK = 4
 
 
 def trim_sar_steps():
@@ -505,7 +552,7 @@ def trip_sar_deck(ctx, dac, copies, steps, max_step, width, name="slicer_trim"):
         slots.append((tag, PHASE[s], f"r{tag}"))
         trims[tag] = trim_nets(trim, width)
     _attach(ctx, lines, slots, trims=trims)
-    stop = T0 + (len(steps) + 1) * PERIOD + PERIOD / 2 + 10e-12
+    stop = sar_stop([s for _, s, *_ in copies], len(steps))
     probes = " ".join(f"v(l{tag}) v(q{tag})" for tag, *_ in copies)
     lines += [f".options minbreak={max_step / 2:.3g}", f".tran {max_step / 4:.3g} {stop:.4e} 0 {max_step:.3g} uic",
               ".control", "run", "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.waves.txt {probes}",
@@ -518,22 +565,40 @@ def trip_points(ctx, dac, copies, steps, max_step, width, name="slicer_trim"):
     of the narrowest bracket of levels decided 0 and 1 (icdqlink.rx.sar_trip, read at the
     evaluating edges), {tag: trip}. A trip point beyond the input's range, or a bracket wider
     than TRIM_BRACKET_MAX, raises SpiceError."""
-    ctx.run(trip_sar_deck(ctx, dac, copies, steps, max_step, width, name), name)
-    tags = [tag for tag, *_ in copies]
-    w = ctx.waves(name, [f"v(l{tag})" for tag in tags] + [f"v(q{tag})" for tag in tags])
-    return trips_from(w, copies, len(steps), ctx.vdd, TRIM_BRACKET_MAX)
+    out = {}
+    for deck_name, part in trim_parts(copies, name):
+        ctx.run(trip_sar_deck(ctx, dac, part, steps, max_step, width, deck_name), deck_name)
+        tags = [tag for tag, *_ in part]
+        w = ctx.waves(deck_name, [f"v(l{tag})" for tag in tags] + [f"v(q{tag})" for tag in tags])
+        out.update(trips_from(w, part, len(steps), ctx.vdd, TRIM_BRACKET_MAX))
+    return out
+
+
+def trim_parts(copies, name, most=None):
+    """The copies in decks of at most `most` (TRIM_DECK) copies each, in their order, each deck's
+    copies of one phase in pairs (two on a clock output): [(deck name, copies)]; one deck keeps
+    the name, more are NAME_0, NAME_1, ..."""
+    most = int(TRIM_DECK if most is None else most)
+    if most < 2 or most % 2:
+        raise SpiceError(f"slicer trip points: {most} copies a deck (an even number, at least 2)")
+    parts = [list(copies[k:k + most]) for k in range(0, len(copies), most)]
+    for part in parts:
+        for ph in (0, 1):
+            if sum(1 for _, s, *_ in part if PHASE[s] == ph) % 2:
+                raise SpiceError("slicer trip points: a deck whose copies of one phase are not in pairs")
+    return [(name, parts[0])] if len(parts) == 1 else [(f"{name}_{k}", p) for k, p in enumerate(parts)]
 
 
 def trips_from(w, copies, n_steps, vdd, widest):
     """trip_points' reading of the waveforms w (time, v(lTAG), v(qTAG)): {tag: trip (V)}."""
     t = w["time"]
     out = {}
+    if not t[-1] >= sar_stop([s for _, s, *_ in copies], n_steps) - SAR_TAIL:
+        raise SpiceError(f"slicer trip points: the run ends at {1e12 * t[-1]:.1f} ps, before its last decision is read")
     for tag, s, _, _ in copies:
         edges = [T0 + n * PERIOD + PHASE[s] * PERIOD / 2 for n in range(1, n_steps + 1)]
-        levels = [float(np.interp(e, t, w[f"v(l{tag})"])) for e in edges]
-        bits = [decision(float(np.interp(e + SAR_READ, t, w[f"v(q{tag})"])), vdd) for e in edges]
         try:
-            trip, width, inside = rx.sar_trip(levels, bits)
+            trip, width, inside = rx.sar_trip_read(t, w[f"v(l{tag})"], w[f"v(q{tag})"], edges, 0.0, SAR_READ, vdd)
         except ValueError as e:
             raise SpiceError(f"slicer trip point {tag}: {e}")
         if not inside or width > widest:
@@ -612,7 +677,7 @@ def measure(ctx, dac, codes):
         for s, o in zip(far, offset_sar(ctx, dac, codes, far)):
             offsets[s] = o
     wa, clocks = aperture_waves(ctx)
-    found = [aperture_of(wa, s, ctx.vdd, clocks[s]) for s in range(4)]
+    found = [aperture_of(wa[s], s, ctx.vdd, clocks[s]) for s in range(4)]
     return {"offset": offsets, "instant": found[0][0], "aperture": found[0][1],
             "instants": [f[0] for f in found], "apertures": [f[1] for f in found]}
 

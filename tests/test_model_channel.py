@@ -128,3 +128,56 @@ def test_garbled_inputs_fail(bad):
         f = F ** 1.01
     with pytest.raises(SpiceError):
         mch.step_response(f, h)
+
+
+# ---------------------------------------------------------------- the .ac deck's fourth column
+def _symmetric_voltages(n_f=5, seed=3):
+    """Port voltages of a reciprocal four-port whose ports 2 and 3 are mirror images (V_kj = V_jk,
+    V_20 = V_30, V_21 = V_31, V_22 = V_33), all entries unequal otherwise."""
+    rng = np.random.default_rng(seed)
+    v = np.zeros((n_f, 4, 4), complex)
+    for f in range(n_f):
+        a = rng.normal(size=(4, 4)) + 1j * rng.normal(size=(4, 4))
+        a = a + a.T
+        a[3, 0], a[3, 1], a[3, 3] = a[2, 0], a[2, 1], a[2, 2]
+        a[0, 3], a[1, 3] = a[3, 0], a[3, 1]
+        v[f] = a
+    return v
+
+
+def test_the_fourth_column_by_reciprocity_and_symmetry():
+    from model import channel_ac
+    v = _symmetric_voltages()
+    assert np.array_equal(channel_ac.fill(v[:, :, :3]), v)
+    # each entry of the fourth column comes from its own mirror: changing one moves that one only
+    w = v[:, :, :3].copy()
+    w[:, 3, 1] += 0.25
+    got = channel_ac.fill(w)
+    assert np.allclose(got[:, 1, 3] - v[:, 1, 3], 0.25) and np.allclose(got[:, 0, 3], v[:, 0, 3])
+    w = v[:, :, :3].copy()
+    w[:, 2, 2] -= 0.5j
+    got = channel_ac.fill(w)
+    assert np.allclose(got[:, 3, 3] - v[:, 3, 3], -0.5j) and np.allclose(got[:, 2, 3], v[:, 2, 3])
+
+
+@pytest.mark.parametrize("shape", [(5, 4, 4), (5, 4, 2), (5, 3, 3), (4, 3)])
+def test_the_fourth_column_refuses_other_shapes(shape):
+    from model import channel_ac
+    with pytest.raises(SpiceError):
+        channel_ac.fill(np.zeros(shape, complex))
+
+
+def test_the_ac_deck_drives_three_ports_and_closes_every_other(tmp_path):
+    from types import SimpleNamespace
+    from model import channel_ac
+    ctx = SimpleNamespace(includes=lambda *levels: [f".include {tmp_path / 'channel.sp'}"])
+    text, cols = channel_ac.deck(ctx)
+    sources = [l for l in text.splitlines() if l.startswith("vs")]
+    assert sources == ["vs0 s0 0 dc 0 ac 1", "vs1 s1 0 dc 0 ac 1", "vs2 s2 0 dc 0 ac 1"]
+    assert "rs0 s0 c0_tx 50" in text and "rs1 s1 c1_rx 50" in text and "rs2 s2 c2_a1tx 50" in text
+    for j, driven in enumerate(("tx", "rx", "a1tx")):
+        closed = [p for p in channel_ac.PORTS + channel_ac.CLOSED if p != driven]
+        for p in closed:
+            assert f"r{j}_{p} c{j}_{p} 0 50" in text
+        assert f"r{j}_{driven} " not in text
+    assert len(cols) == 2 * 4 * 3 and "re33" not in cols and "re32" in cols

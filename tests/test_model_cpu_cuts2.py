@@ -206,3 +206,87 @@ def test_the_prefix_run_takes_its_own_step_and_the_other_runs_theirs():
     assert noise.SL_TIMING_STEP == pytest.approx(0.5e-12)
 
 
+
+
+# ------------------------------------------------------------------ the aperture runs by phase
+# (docs/model.md, "CPU of the model stage, third pass")
+
+def _pulse(text, name):
+    m = re.search(rf"^{name} \S+ 0 pulse\((\S+) (\S+) (\S+) 10p 10p 52.5p 125p\)$", text, re.M)
+    return float(m.group(1)), float(m.group(2)), float(m.group(3))
+
+
+def _ck8(v1, v2, td, t):
+    """The pulse source's value at deck time t (10 ps ramps, 52.5 ps plateau, 125 ps period)."""
+    x = (t - td) % 125e-12 if t >= td else None
+    if x is None:
+        return v1
+    if x < 10e-12:
+        return v1 + (v2 - v1) * x / 10e-12
+    if x < 62.5e-12:
+        return v2
+    if x < 72.5e-12:
+        return v2 + (v1 - v2) * (x - 62.5e-12) / 10e-12
+    return v1
+
+
+@pytest.mark.parametrize("t0", [0.0, slicer.AP_SNAP, slicer.AP_SNAP + slicer.PERIOD / 2, 105e-12, 0.5e-9 + 20e-12])
+def test_the_bench_clocks_keep_their_edges_from_either_plateau(t0):
+    text = "\n".join(slicer._clocks(_ctx(), 1, t0))
+    ck, ckb = _pulse(text, "vck8"), _pulse(text, "vck8b")
+    rise = slicer.T0 - 5e-12                 # the first rise of ck8 starts here (real time)
+    for t in np.arange(0.0, 300e-12, 2.5e-12):
+        real = t + t0
+        x = (real - rise) % slicer.PERIOD if real >= rise else None
+        want = 0.0 if x is None else _ck8(0.0, VDD, 0.0, x)
+        assert _ck8(*ck, t) == pytest.approx(want, abs=1e-9), (t0, t)
+        assert _ck8(*ckb, t) == pytest.approx(VDD - want, abs=1e-9), (t0, t)
+    # the snapshots' instants are on the plateaus: low at the even one, high at the odd one
+    assert ck[0] == 0.0 if t0 in (0.0, slicer.AP_SNAP) else True
+    if t0 == slicer.AP_SNAP + slicer.PERIOD / 2:
+        assert ck[0] == VDD and ck[2] == pytest.approx(10e-12)
+
+
+@pytest.mark.parametrize("t0", [slicer.T0 - 5e-12 + 5e-12, slicer.T0 - 5e-12 + 66e-12])
+def test_the_bench_clocks_refuse_a_start_on_a_ramp(t0):
+    with pytest.raises(SpiceError, match="ramp"):
+        slicer._clocks(_ctx(), 1, t0)
+
+
+def test_each_phases_aperture_deck_holds_its_own_slicers_from_its_own_snapshot():
+    ctx = _ctx()
+    (even, t_even, n_even), (odd, t_odd, n_odd) = slicer.AP_PHASES
+    assert even == (0, 2) and odd == (1, 3) and t_even == slicer.AP_SNAP
+    assert t_odd == pytest.approx(slicer.AP_SNAP + slicer.PERIOD / 2)
+    # each snapshot 15 ps before its phase's evaluating edge
+    assert slicer.aperture_edge(1) - t_odd == pytest.approx(slicer.aperture_edge(0) - t_even) == pytest.approx(15e-12)
+    text0, where = slicer.aperture_prefix_deck(ctx, t_odd, f"{n_odd}_pre")
+    assert re.search(r"^\.tran \S+ (\S+) 0 \S+ uic$", text0, re.M).group(1) == f"{t_odd:.4e}"
+    assert f"write {n_odd}_pre.raw" in text0
+    snap = _snap(text0)
+    snap.pop("vthr0")                                   # an even slicer's net: the odd deck does not need it
+    text = slicer.aperture_deck(ctx, snap, where, odd, t_odd, n_odd)
+    tags = re.findall(r"^xs(\S+) i\S+ vthr(\d) (cke|cko)", text, re.M)
+    assert {t[1] for t in tags} == {"1", "3"} and {t[2] for t in tags} == {"cko"}
+    assert len(tags) == 2 * (len(slicer.TAUS) + 2)
+    assert len(re.findall(r"^xck\d+ ", text, re.M)) == len(tags) // 2
+    # its steps and its end in its own time; every copy from am1 or am3
+    t1 = slicer.aperture_edge(3) + slicer.TAUS[2] - t_odd
+    assert f"via3_2 sia3_2 0 pwl(0 0.1870000 {t1 - 0.5e-12:.5e}" in text
+    stop = float(re.search(r"^\.tran \S+ (\S+) 0 \S+$", text, re.M).group(1))
+    assert stop + t_odd == pytest.approx(slicer.aperture_edge(1) + slicer.AP_AFTER, rel=1e-4)
+    ic = dict(re.findall(r"^\.ic v\(([^)]+)\)=(\S+)$", text, re.M))
+    assert float(ic["xsa3_4.an"]) == pytest.approx(3.2) and float(ic["xsap1.x1"]) == pytest.approx(0.1)
+    assert "vthr0" not in ic and "vthr2" not in ic and float(ic["vthr3"]) == pytest.approx(3.0625)
+    assert f"wrdata {n_odd}.waves.txt v(cko0) v(cko{(len(slicer.TAUS) + 3) // 2}) " in text
+    # the even deck ends AP_AFTER past the even edge, 62.5 ps before the odd one
+    snap = _snap(text0)
+    text_e = slicer.aperture_deck(ctx, snap, where, even, t_even, n_even)
+    stop_e = float(re.search(r"^\.tran \S+ (\S+) 0 \S+$", text_e, re.M).group(1))
+    assert stop_e + t_even == pytest.approx(slicer.aperture_edge(0) + slicer.AP_AFTER, rel=1e-4)
+    assert not re.search(r"^xsa[13]_", text_e, re.M)
+    # a snapshot without a net of the deck's own slicers fails
+    bad = _snap(text0)
+    bad.pop("vthr1")
+    with pytest.raises(SpiceError):
+        slicer.aperture_deck(ctx, bad, where, odd, t_odd, n_odd)

@@ -341,3 +341,49 @@ def test_the_sweep_trains_each_view_and_fails_with_its_training(tmp_path):
         raise SpiceError("training failed (no error-free window or no lock)")
     with pytest.raises(SpiceError, match="view_sweep0.txt"):
         residual.sweep(d, d["slicer_offset"], table, lo, hi, tmp_path / "f", run=failing)
+
+
+def test_the_trim_runs_end_after_their_last_read():
+    steps = slicer.trim_sar_steps()
+    n = len(steps)
+    even = slicer.T0 + n * slicer.PERIOD + slicer.SAR_READ + slicer.SAR_TAIL
+    assert slicer.sar_stop([0, 2], n) == pytest.approx(even)
+    # an odd slicer among them: its read, half a period later, sets the end
+    assert slicer.sar_stop([0, 3], n) == pytest.approx(even + slicer.PERIOD / 2)
+    assert slicer.sar_stop([1], n) == pytest.approx(even + slicer.PERIOD / 2)
+    with pytest.raises(SpiceError):
+        slicer.sar_stop([], n)
+    dac = [0.004 * k for k in range(64)]
+    text = slicer.trip_sar_deck(SimpleNamespace(vdd=0.7, includes=lambda *a: []), dac,
+                                slicer.trim_copies([14, 15, 41, 40], 4)[:4], steps, 2e-12, 4)
+    assert re.search(rf"^\.tran 5e-13 {even:.4e} 0 2e-12 uic$", text, re.M)
+
+
+def test_the_trip_points_refuse_a_run_that_ends_before_its_last_read():
+    steps = slicer.trim_sar_steps()
+    copies = [("k0_3", 0, 14, 3), ("k2_12", 2, 41, 12)]
+    w = _sar_waves(copies, {"k0_3": 0.0351, "k2_12": 0.1732}, steps, start={"k0_3": 0.056, "k2_12": 0.164})
+    last_read = slicer.T0 + len(steps) * slicer.PERIOD + slicer.SAR_READ
+    short = w["time"] <= last_read - 1e-12
+    with pytest.raises(SpiceError, match="before its last decision"):
+        slicer.trips_from({k: v[short] for k, v in w.items()}, copies, len(steps), 0.7, slicer.TRIM_BRACKET_MAX)
+    kept = w["time"] <= last_read + 1e-12
+    assert set(slicer.trips_from({k: v[kept] for k, v in w.items()}, copies, len(steps), 0.7,
+                                 slicer.TRIM_BRACKET_MAX)) == {"k0_3", "k2_12"}
+
+
+def test_the_trim_copies_in_decks_of_pairs():
+    copies = slicer.trim_copies([14, 15, 41, 40], 4)
+    one = slicer.trim_parts(copies, "slicer_trim", 32)
+    assert one == [("slicer_trim", copies)]
+    parts = slicer.trim_parts(copies, "slicer_trim", 8)
+    assert [n for n, _ in parts] == ["slicer_trim_0", "slicer_trim_1", "slicer_trim_2", "slicer_trim_3"]
+    assert [c for _, p in parts for c in p] == copies
+    assert all(len(p) == 8 for _, p in parts)
+    assert [len(p) for _, p in slicer.trim_parts(copies, "x", 12)] == [12, 12, 8]
+    for bad in (0, 1, 7):
+        with pytest.raises(SpiceError):
+            slicer.trim_parts(copies, "x", bad)
+    # a deck with an odd slicer's copy alone on its phase is refused (two on each clock output)
+    with pytest.raises(SpiceError, match="pairs"):
+        slicer.trim_parts([("a", 0, 14, 0), ("b", 1, 14, 0)], "x", 2)

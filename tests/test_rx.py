@@ -367,6 +367,61 @@ def test_sar_trip_rejects_missing_or_garbled_records(levels, decisions):
         rx.sar_trip(levels, decisions)
 
 
+
+def sar_waves(trip, edges, sample, read, scale=1.0, vdd=0.7, dt=1e-12, **kw):
+    """The waveforms of sar_record's run: the level (scaled by `scale`, as an equaliser's gain
+    puts it at the slicer) held from each edge's sample time until the next edge, q at its
+    decision from `read` after the edge until the next one."""
+    levels, decisions = sar_record(trip, **kw)
+    assert len(levels) == len(edges)
+    t = np.arange(0.0, edges[-1] + 2 * read, dt)
+    lv = np.full_like(t, scale * levels[0])
+    q = np.full_like(t, 0.5 * vdd)
+    for k, e in enumerate(edges):
+        lv[t >= e + sample - 5e-12] = scale * levels[k]
+        q[t >= e + read - 10e-12] = vdd * decisions[k]
+    return t, lv, q
+
+
+def test_sar_trip_read_known_answers_at_the_slicer_and_at_the_pad():
+    n = len(sar_record(0.0611)[0])
+    edges = [50e-12 + k * 125e-12 for k in range(1, n + 1)]
+    for trip in (0.0611, 0.0742):
+        t, lv, q = sar_waves(trip, edges, 0.0, 100e-12)
+        got, width, inside = rx.sar_trip_read(t, lv, q, edges, 0.0, 100e-12, 0.7)
+        assert inside and width <= 0.5e-3 and got == pytest.approx(trip, abs=0.25e-3)
+        assert (got, width, inside) == rx.sar_trip(*sar_record(trip))
+    # the level at the slicer through a gain of 0.85, referred back to the pad; read at its sample time
+    t, lv, q = sar_waves(0.0742, edges, 20e-12, 90e-12, scale=0.85)
+    got, _, _ = rx.sar_trip_read(t, lv, q, edges, 20e-12, 90e-12, 0.7, scale=0.85)
+    assert got == pytest.approx(0.0742, abs=0.25e-3)
+    # a factor of 2 in the scale halves the trip; q read before it settles (the read swapped with
+    # the sample) takes each decision for the level after it, and no bracket holds the trip
+    assert rx.sar_trip_read(t, lv, q, edges, 20e-12, 90e-12, 0.7, scale=1.7)[0] == pytest.approx(0.0371, abs=0.2e-3)
+    got, width, _ = rx.sar_trip_read(t, lv, q, edges, 90e-12, 20e-12, 0.7, scale=0.85)
+    assert abs(got - 0.0742) > 1e-3 or width > 1e-3
+
+
+def test_sar_trip_read_refuses_missing_or_garbled_runs():
+    n = len(sar_record(0.0611)[0])
+    edges = [50e-12 + k * 125e-12 for k in range(1, n + 1)]
+    t, lv, q = sar_waves(0.0611, edges, 0.0, 100e-12)
+    ok = (t, lv, q, edges, 0.0, 100e-12, 0.7)
+    rx.sar_trip_read(*ok)
+    short = t < edges[-1] + 50e-12                            # ends before the last read
+    bad_q = q.copy()
+    bad_q[400] = np.nan
+    for args in [(t[short], lv[short], q[short], edges, 0.0, 100e-12, 0.7),
+                 (t, lv[:-1], q, edges, 0.0, 100e-12, 0.7), (t, lv, bad_q, edges, 0.0, 100e-12, 0.7),
+                 (t[::-1], lv, q, edges, 0.0, 100e-12, 0.7), (t, lv, q, [], 0.0, 100e-12, 0.7),
+                 (t, lv, q, edges, 0.0, 100e-12, 0.0)]:
+        with pytest.raises(ValueError):
+            rx.sar_trip_read(*args)
+    for scale in (0.0, -1.0, float("nan"), "1"):
+        with pytest.raises(ValueError):
+            rx.sar_trip_read(*ok, scale=scale)
+
+
 # ---------------------------------------------------------------- slicer_view
 TEMPLATE = "corner tt\nvddq 0.5\nzq_ref_ohm 300\nzq_r C c 0 900\nffe 2\nsettle_word_clocks 6\neye 0 0 0 0 0 0 0 0\ndac 0 0.0\n"
 
