@@ -290,3 +290,41 @@ def test_each_phases_aperture_deck_holds_its_own_slicers_from_its_own_snapshot()
     bad.pop("vthr1")
     with pytest.raises(SpiceError):
         slicer.aperture_deck(ctx, bad, where, odd, t_odd, n_odd)
+
+
+def test_the_aperture_runs_one_deck_a_phase_and_give_each_slicer_its_own(monkeypatch, tmp_path):
+    ran = []
+    stops = {}
+
+    class Ctx:
+        vdd, vddq, folder = VDD, 0.5, tmp_path
+
+        def includes(self, *levels):
+            return [".include h", ".include c"]
+
+        def run(self, deck, name):
+            ran.append(name)
+            stops[name] = float(re.search(r"^\.tran \S+ (\S+) 0 ", deck, re.M).group(1))
+
+        def waves(self, name, columns):
+            w = {c: np.zeros(5) for c in columns}
+            w["time"] = np.linspace(0.0, stops[name], 5)
+            w["_name"] = name
+            return w
+
+    text0, _ = slicer.aperture_prefix_deck(_ctx())
+    monkeypatch.setattr(noise, "read_snapshot", lambda path: _snap(text0))
+    waves, clocks = slicer.aperture_waves(Ctx())
+    assert ran == ["slicer_ap_even_pre", "slicer_ap_even", "slicer_ap_odd_pre", "slicer_ap_odd"]
+    assert stops["slicer_ap_even_pre"] == pytest.approx(slicer.AP_SNAP, rel=1e-4)
+    assert stops["slicer_ap_odd_pre"] == pytest.approx(slicer.AP_SNAP + slicer.PERIOD / 2, rel=1e-4)
+    for s in range(4):
+        name = "slicer_ap_odd" if slicer.PHASE[s] else "slicer_ap_even"
+        t0 = slicer.AP_PHASES[slicer.PHASE[s]][1]
+        assert waves[s]["_name"] == name
+        # in the slicer run's time: from its own snapshot to AP_AFTER past its own edge
+        assert waves[s]["time"][0] == pytest.approx(t0)
+        assert waves[s]["time"][-1] == pytest.approx(slicer.aperture_edge(s) + slicer.AP_AFTER, rel=1e-4)
+        assert f"v(xsa{s}_0.ap)" in waves[s] and f"v(xsam{s}.an)" in waves[s]
+        assert clocks[s].startswith("v(cko" if slicer.PHASE[s] else "v(cke")
+    assert "v(xsa1_0.ap)" not in waves[0] and "v(xsa0_0.ap)" not in waves[1]

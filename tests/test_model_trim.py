@@ -387,3 +387,32 @@ def test_the_trim_copies_in_decks_of_pairs():
     # a deck with an odd slicer's copy alone on its phase is refused (two on each clock output)
     with pytest.raises(SpiceError, match="pairs"):
         slicer.trim_parts([("a", 0, 14, 0), ("b", 1, 14, 0)], "x", 2)
+
+
+def test_the_trip_points_run_every_deck_of_four_and_take_every_copys_trip(monkeypatch):
+    steps = slicer.trim_sar_steps()
+    copies = slicer.trim_copies([14, 15, 41, 40], 4)
+    trips = {tag: 0.050 + 0.001 * k + (0.1 if s == 2 else 0.0) for k, (tag, s, _, _) in enumerate(copies)}
+    start = {tag: trips[tag] + 0.004 for tag in trips}
+    ran = []
+
+    class Ctx:
+        vdd = 0.7
+
+        def includes(self, *levels):
+            return []
+
+        def run(self, deck, name):
+            ran.append((name, re.findall(r"^xs(\S+) ", deck, re.M)))
+
+        def waves(self, name, columns):
+            mine = [c for c in copies if c[0] in dict(ran)[name]]
+            return _sar_waves(mine, trips, steps, start=start)
+
+    monkeypatch.setattr(slicer, "TRIM_DECK", 4)
+    got = slicer.trip_points(Ctx(), [0.004 * k for k in range(64)], copies, steps, 2e-12, 4)
+    assert [n for n, _ in ran] == [f"slicer_trim_{k}" for k in range(8)]
+    assert [t for _, tags in ran for t in tags] == [c[0] for c in copies]
+    assert set(got) == set(trips)
+    for tag in trips:
+        assert got[tag] == pytest.approx(trips[tag], abs=steps[-1])

@@ -562,7 +562,7 @@ what they are:
 | strobe | the path after the receiver (dqs_rx less strobe_rx: the line, ck8buf, both dividers; rx_ckbuf, four slicers, two DACs), its input a copy of the receiver run's output | from the half period at the idle rail some twelve periods before the code switch (about 1.25 to 1.4 ns) to 3.55 ns, 1 ps | the static stages take their state from their first edges; the duty and phases are still judged on the last four periods (judged(), 0.5 ps); twelve periods give the DACs' pole fit at least ten evaluations (with eight, the odd DAC had six at ss and its shift fell back to the unsettled one, 0.94 mV off); starting at the idle rail keeps the switched loads' floating nodes as a run from idle has them (started at the other rail, the code-63 stages' delays moved by up to 0.13 ps each and the delay at a code by up to 0.27 ps at tt) |
 | slicer | offset copies (16, each on its DAC, on their own four clock buffers) | 347.5 ps, largest step 1 ps (was 0.5 ps) | against 0.5 ps: every decision the same, instants within 0.06 ps, apertures within 0.034 ps at tt, ss and ff (the aperture copies were in this run then) |
 | slicer_ap_pre | each slicer's low reference am{s} alone (4 copies, one clock buffer) | from rest to 160 ps (AP_SNAP), 1 ps | the aperture copies' state at 160 ps: every one of them is am{s} until its step ("CPU of the model stage, second pass") |
-| slicer_ap | the aperture copies (40) and their ten clock buffers, from that snapshot | 160 to 317.5 ps (80 ps past the odd phase's edge), 1 ps | aperture_of reads up to 60 ps past each slicer's own clock fall, and refuses a run that ends before it |
+| slicer_ap | the aperture copies (40) and their ten clock buffers, from that snapshot (since "CPU of the model stage, third pass": a run for each phase, each from its own snapshot) | 160 to 317.5 ps (80 ps past the odd phase's edge), 1 ps | aperture_of reads up to 60 ps past each slicer's own clock fall, and refuses a run that ends before it |
 | slicer_isf0_k | the slicer noise's timing run (comb of 7 levels and the references) | as before | it now also gives the observation instant that the injection run will have (20.79 against 20.70 ps after the fall at tt) |
 | slicer_isf_pre_k | the balance copy and the two references alone, from rest to 20 ps before the bench clock's edge of the measured evaluation | 145 ps, 1 ps (0.5 ps before: sigma moved by 0.0012 % or less at tt and ss, both thresholds), 3 copies | the injection copies are the balance copy until their first pulse; their state there is taken from this run (every node of the copy, .ic; the devices' own inner nodes from the operating point); against the copies run from rest, sigma moved by -0.004 % (tt), -0.16 and -0.37 % (ss, the two thresholds), 0.00 % (ff) |
 | slicer_isf_k | the injection copies from that snapshot | 145 ps to 4 ps past the observation (was to 31.5 ps after the fall), 0.5 ps; instants from 12 ps before the fall (was 15) up to the first past the observation (was every instant to 31.5 ps, those past the observation discarded) | the instant at 13.5 ps before the fall held 0.00 % (tt) and 0.03 % (ss) of sigma^2; an instant past the observation counts nothing; the run refuses a grid cut short before its own observation (covered()) |
@@ -924,6 +924,168 @@ runs, 60 to 72 s; the jitter's injection runs, 59 to 76 s; the driver's edge run
 the ZQ comparator, 16 to 17 s; the channel's .ac, 14 to 15 s) and the logic's training in Icarus
 (about 46 s a stage), whose tries above moved the figures or cost more. The training has since
 moved to Verilator (under a second a stage, the same codes; docs/logic.md, "Simulators").
+
+### CPU of the model stage, third pass
+
+The stage runs some twelve times a CI (the model bench at three corners, in each of the six
+lanes' runs, and in the strobe receiver fault's three reruns, which stop at the strobe run and
+go on to the long restart run). On the double-tail slicer and the trim table its largest run was
+the trim table's. What was run: `MODEL_PARALLEL=1 signoff sim signoff/icdqlink.toml model
+--corner C --out build/h2/base_C` under `/usr/bin/time -v` on branch p-cost at 9a25a21 (main as
+it stood), tt and ss at once, 2026-12-21 05:11 to 05:21 UTC; then the same command on p-cost at
+7649e61 (build/h2/a2_C), 05:41 to 05:51 UTC; other work kept the machine at a load of 4 to 7 of
+its 8 threads. ff was not run. Every figure is from the model (block simulations of the
+schematic, the logic's RTL on the model's views); the margins are estimates with the noise and
+jitter printed beside them.
+
+**The cuts.**
+- The trim table (model/slicer.py, trim_table) in transients of four copies (TRIM_DECK: two
+  buffers, one slicer at four trim codes) in place of one of 32, each ending 10 ps after the read
+  of its last decision (SAR_TAIL; the run ended 87.5 ps later: half a period for odd copies, which
+  the table does not have, and what was left when the read moved from 80 to 100 ps). A deck costs more a copy the
+  more copies it holds (the Newton iterations of a time point are the worst copy's, and the matrix
+  grows): design runs of the tt deck with the run's header and cells, two at a time, took 119.9
+  CPU-s as one deck (with the earlier end), 116.7 in two decks of 16, 103.6 in four of 8, 97.6 in
+  eight of 4 and 105.7 in sixteen of 2.
+- The aperture copies (aperture_waves) in two transients, one for each clock phase (AP_PHASES),
+  each from a snapshot of the four low references 15 ps before its own phase's edge, in place of
+  one transient of all 72 copies from the even phase's snapshot: the even copies no longer run on
+  through the odd phase's window, the odd ones no longer from the even phase's snapshot (95 ps
+  each in place of 157.5). The bench clocks of a deck that starts with ck8 high are the same pulses
+  from their other plateau (_clocks); each deck's buffers carry its own phase's copies, two on each
+  output, the other output unloaded (18 buffers a deck, 18 in the one deck before).
+- The channel's .ac (model/channel_ac.py) in three copies in place of four: the fourth column by
+  reciprocity and the neighbours' symmetry. On the four-copy run of the base run at tt, the column
+  so filled differs from the one run by at most 1e-12 V (the printed digits of the data); a design
+  run of the three-copy deck with the base run's header and cells gave S-parameters within 2e-11
+  of the four-copy run's.
+- The trip points of a successive-approximation run are read from its waveforms by one function
+  (icdqlink.rx.sar_trip_read), which the trim table and the offset run's far slicers use; on the
+  base run's waveforms it gave the same 32 trip points as the code it replaced, to the 0.1 uV
+  compared.
+
+**CPU of the decks that changed, side by side.** The decks of the base run and of the after run
+at the same corner, copied out of their run folders and run with `ngspice -b` under
+`/usr/bin/time`, the base run's set and the after run's set at once (one ngspice each; at ss the
+base set's last two decks ran after the other set had ended), 2026-12-21 05:52 to 05:56 UTC (tt)
+and 05:56 to 06:00 (ss), user + system CPU-s:
+
+| decks | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|
+| the trim table (1 deck; 8 decks) | 140.5 | 109.8 | 126.2 | 104.0 |
+| the aperture (prefix and run; two of each) | 52.7 | 33.5 | 48.5 | 31.1 |
+| the channel's .ac | 14.7 | 10.9 | 14.9 | 9.5 |
+| in all | 207.9 | 154.1 | 189.6 | 144.6 |
+
+**Every run's CPU** (ngspice CPU-s from each run's own exit record, model_pretrain.md; "lane":
+whether the lanes' model stage runs it too; the runs that did not change show the machine's
+load, up to 20 % between runs of the same deck):
+
+| run | lane | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|---|
+| slicer_trim (after: slicer_trim_0 .. _7) | yes | 128.2 | 109.8 | 118.9 | 108.4 |
+| strobe | yes | 69.4 | 66.7 | 67.5 | 65.3 |
+| jitter_line_isf | no | 56.3 | 55.6 | 57.3 | 60.0 |
+| slicer_ap_pre, slicer_ap (after: slicer_ap_even_pre, _even, _odd_pre, _odd) | yes | 50.8 | 34.5 | 45.0 | 32.8 |
+| driver_edges | yes | 32.2 | 31.9 | 33.6 | 32.2 |
+| slicer | yes | 24.7 | 25.9 | 22.9 | 23.2 |
+| zq_offset | yes | 18.8 | 18.8 | 17.5 | 18.1 |
+| slicer_isf_0 | no | 17.2 | 18.8 | 28.6 | 34.9 |
+| jitter_rx_isf | no | 17.0 | 23.6 | 18.7 | 21.7 |
+| slicer_isf_1 | no | 16.7 | 20.7 | 35.8 | 38.1 |
+| channel_ac | yes | 13.7 | 10.7 | 15.1 | 10.8 |
+| slicer_isf0_0 | no | 11.6 | 12.0 | 9.8 | 12.8 |
+| strobe_receiver | yes | 11.4 | 12.7 | 12.5 | 11.7 |
+| slicer_isf0_1 | no | 10.8 | 12.3 | 11.3 | 11.1 |
+| driver_ckq | yes | 9.2 | 8.9 | 9.3 | 9.2 |
+| driver_levels | yes | 4.7 | 4.4 | 5.0 | 4.2 |
+| jitter_devnoise | no | 3.7 | 4.0 | 3.6 | 3.9 |
+| ctle | yes | 1.9 | 2.3 | 1.9 | 1.9 |
+| refdac | yes | 1.6 | 1.5 | 1.8 | 2.2 |
+| slicer_isf_obs_0 | no | 1.6 | 1.8 | 1.8 | 1.8 |
+| slicer_isf_obs_1 | no | 1.6 | 1.7 | 1.4 | 1.7 |
+| slicer_devnoise_0 | no | 1.4 | 1.3 | 2.2 | 2.0 |
+| slicer_isf_pre_1 | no | 1.4 | 1.4 | 1.0 | 1.4 |
+| slicer_isf_pre_0 | no | 1.3 | 1.4 | 1.0 | 1.5 |
+| slicer_devnoise_1 | no | 1.1 | 1.5 | 2.3 | 2.8 |
+| jitter_line_ref | no | 0.8 | 0.8 | 0.8 | 0.8 |
+| zq_legs | yes | 0.4 | 0.3 | 0.4 | 0.4 |
+| refdac_z | yes | 0.3 | 0.3 | 0.2 | 0.3 |
+| slicer_noise | yes | 0.3 | 0.5 | 0.3 | 0.3 |
+| slicer_cin | no | 0.3 | 0.4 | 0.2 | 0.5 |
+| jitter_rx_ref | no | 0.2 | 0.2 | 0.3 | 0.3 |
+| zq_vref | yes | 0.1 | 0.1 | 0.1 | 0.1 |
+| pads | yes | 0.1 | 0.1 | 0.1 | 0.1 |
+| strobe_rx | yes | 0.0 | 0.0 | 0.0 | 0.0 |
+| **in all** (the rows' sum; model_cpu_s to 0.2 s) |  | 510.8 | 486.9 | 528.2 | 516.5 |
+| of it the runs of the lanes' stage |  | 367.8 | 329.4 | 352.1 | 321.2 |
+
+**The figures, before and after.** Of the 118 figures that the bench prints, these moved (the
+rest, CPU and wall figures apart, are the same to every digit printed; among them
+noise_mv_rms 1.20257 and 1.50439 mV rms, rj_ps_rms 0.487212 and 0.773381 ps rms,
+idle_exit_word_clocks 34 and 42, eye_height_mv 44.9211 and 40.7653, pda_eye_height_mv, every
+code the logic found (ZQ, FFE, references, trims, delay 23 and 14), slicer 0's instant and
+aperture (8.73777 and 7.99837 ps at tt, 12.6021 and 12.1169 at ss), the DACs' and the strobe's
+settling):
+
+| figure (model) | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|
+| **timing_margin_ui** (estimate; at least 0.1) | -0.042817 | -0.039601 | -0.19783 | -0.194146 |
+| eye_height_ber_mv | 5.2932 | 5.4684 | 2.3548 | 2.5069 |
+| trim_rise_0_mv (slicer 0 at its trained code) | 8.4228 | 7.7526 | 9.5863 | 9.6672 |
+| trim_rise_2_mv | -39.5553 | -39.3746 | -22.2416 | -21.9897 |
+| trim_reach_low_0_mv, trim_reach_high_0_mv | -72.80, 46.08 | -72.90, 46.48 | -88.26, 54.84 | -88.07, 55.72 |
+| trim_reach_low_2_mv, trim_reach_high_2_mv | -71.78, 50.38 | -72.16, 50.08 | -85.69, 60.02 | -85.32, 61.17 |
+| trim_residual_lower_mv, trim_residual_upper_mv | 3.237, 3.039 | 3.150, 3.195 | 2.402, 2.704 | 2.326, 2.493 |
+| trim_residual_nominal_lower_mv, _upper_mv | -0.300, 2.660 | -0.550, 2.841 | 1.473, -1.319 | 1.558, 1.341 |
+| trim_sweep_delay_min | 23 | 22 | 14 | 14 |
+| margin_slicer0..3_mv | 14.19 12.76 8.20 7.87 | 13.76 12.75 8.02 7.99 | 11.64 12.09 11.29 9.01 | 11.72 11.98 11.54 8.68 |
+
+What moved them:
+- The trim table's decks. A trip point is the middle of its last bracket (0.78 mV wide), and a
+  decision taken within a fraction of a millivolt of it goes either way with the deck's numerics:
+  the rises moved by up to 0.67 mV at tt and 1.15 mV at ss (the top code's; its own time step
+  halved had moved them by up to 0.92 mV, "The trim table"). The small decks agree among
+  themselves (the design runs above, at tt): decks of 2 and of 4 gave the same rises to 0.05 mV,
+  decks of 8 too but at slicer 0's codes 4 to 7 (up to 0.45 mV); the one deck of 32 stood apart,
+  and the two of 16 gave slicer 0's table as the deck of 32 did and slicer 2's as the decks of
+  4 did. The trims that the logic found stayed the same at both corners, so
+  the thresholds, and with them the residual after trim in the budget and timing_margin_ui, moved
+  by the rises at those codes: timing_margin_ui by +0.0032 UI at tt and +0.0037 UI at ss, against
+  the 0.14 and 0.29 UI by which the row is missed (2.3 and 1.3 % of it; the earlier passes held
+  it to 0.001 UI, which this cut does not meet). At ss the nominal view's upper residual (the one
+  of greater magnitude of slicers 2 and 3) passed from slicer 3's -1.319 mV to slicer 2's
+  +1.341 mV.
+- The aperture runs by phase. The even slicers' instants and apertures stayed the same to 0.001
+  ps; the odd slicers' instants moved later, by 0.018 and 0.065 ps (slicers 1 and 3) at tt and
+  0.031 and 0.088 ps at ss, their apertures by 0.019 ps at most (design runs of the two decks
+  with the base runs' headers and cells, model/slicer.py aperture_of on their waveforms), within
+  the 0.1 ps held for an instant. Each odd slicer's instant now equals its even partner's to
+  0.001 ps at tt and ss; in the one deck its references held their input from the even phase's
+  snapshot, 77.5 ps before their own edge, against 15 ps now, as the even ones' always did. The
+  slicers' margins moved by up to 0.34 mV (slicer 3 at ss) with them and with the trims' rises.
+
+**The whole bench.** bench_cpu_s 538.0 to 515.0 s at tt and 557.9 to 544.7 s at ss (model_cpu_s
+510.8 to 487.3 and 528.4 to 516.2; `/usr/bin/time`: 541.3 to 518.5 and 561.2 to 548.1 CPU-s), on
+loads that differed (the runs that did not change took up to 20 % more in the after runs); the
+side-by-side figures above are the cut: 53.8 CPU-s a stage at tt and 45.0 at ss, all of it in
+the lanes' stages too (they run all three decks); over the model bench's three runs and the six
+lanes' stages of a CI about 7.5 CPU-minutes (ff taken as tt; the receiver fault's reruns, not
+run here, end the stage's other runs once the strobe run finds no restart, and gain little). What stays largest: the trim table (110 s), the strobe path's run (65 to 70 s),
+the jitter's line run (56 to 60 s, the model bench's alone), the aperture (33 s), the driver's
+edges (32 s), the offset run (23 to 26 s).
+
+**Tried and not taken here.** Fewer decisions for the trim table: the double-tail slicer's trip
+points lie -72.5 to +50.7 mV from the input's start level at tt and -87.7 to +60.6 mV at ss (the
+base runs), so 8 decisions from 26.7 mV (59.6 mV either side) would not reach them; the 9 from
+48 mV (108 mV) stay. Decks of 2 copies (above): more CPU than decks of 4.
+
+**Not run here.** ff; the lanes (their stage runs the same decks, and at 0.15 fF its codes are the
+model bench's); the receiver fault's reruns; the time-step halving of the new decks (their steps
+are those of the decks they replace: 2 ps for the trim table, 1 ps for the aperture).
+Fewer aperture steps: at ss the high slicers' window spans the steps from 0 to 45 ps (F 0.997 at
+the first, 0.001 at the last), so none can go.
+
 
 ### CPU
 
@@ -1379,13 +1541,15 @@ wall). So each fault still fails idle_exit with the same figure, and the two rer
 The train view carries the nominal slicers' own trim table at the corner (the record
 slicer_trim: the rise of each slicer's trip point at every code of its trim over the middle
 code's, at the slicer's input), so that the logic's trim search acts on the slicer that the lane
-runs, and the lane takes the trims it finds as it takes every other code. One transient of 32
-copies: slicer 0 (low threshold) and slicer 2 (high) at each of the 16 trim codes, each on its
+runs, and the lane takes the trims it finds as it takes every other code. 32 copies, in
+transients of four (TRIM_DECK; one transient of 32 before "CPU of the model stage, third pass"):
+slicer 0 (low threshold) and slicer 2 (high) at each of the 16 trim codes, each on its
 own refdac6 at the code nearest its threshold and its own successive-approximation input behind
 25 ohm (9 decisions from 48 mV, shrinking by 1.8, to 0.44 mV: 108 mV either side of the
 reference, a last bracket of about 0.8 mV), two copies on each clock output of rx_ckbuf as in
-dq_rx, at a largest step of 2 ps; the trip point is the middle of the narrowest bracket of
-levels decided 0 and 1 (icdqlink.rx.sar_trip), and a trip point outside the input's reach or a
+dq_rx, at a largest step of 2 ps, each transient ending 10 ps after its last decision is read;
+the trip point is the middle of the narrowest bracket of
+levels decided 0 and 1 (icdqlink.rx.sar_trip, read from the waveforms by icdqlink.rx.sar_trip_read), and a trip point outside the input's reach or a
 bracket wider than 1.5 mV fails the run. Each decision is read 100 ps after its evaluating edge
 (SAR_READ; the SR latch holds it until the phase's next evaluation at 125 ps): at 80 ps the
 double-tail slicer's high-threshold copies at ss left 14 of 288 decisions between 0.2 and 0.8 vdd
@@ -1504,6 +1668,10 @@ another, MODEL_PARALLEL=1, on a machine with other work on it): the model bench'
 437, 375 and 370 s (bench_cpu_s 464, 401, 398 s), against 280 to 350 s before it. The residual's
 four trainings add 7 to 8 s of Verilator a corner. The lane's model stage runs the trim table too
 (its codes need the trims), not the residual (a figure of the budget only).
+On the double-tail slicer the run took 128.2 and 118.9 ngspice CPU-s at tt and ss (main at
+9a25a21, 2026-12-21), the largest run of the stage; its decks of four and the earlier end took it
+from 140.5 to 109.8 s at tt and from 126.2 to 104.0 s at ss, run side by side ("CPU of the model
+stage, third pass").
 
 ## Not done, or not met
 

@@ -158,7 +158,8 @@ for their inputs; a stand-in of their input devices alone is a cell of its own t
 to follow the slicer, which is being redesigned (and which adds devices to the receiving
 slice). The channel's four-port AC in each model stage (14 to 16 CPU-s) could drop its fourth
 copy by reciprocity and the neighbours' symmetry (about 4 s a stage, 0.6 CPU-minutes a CI): not
-done. Pending: ci_cpu.
+done then (done since: "The model stage on the double-tail slicer, and its third pass", below).
+Pending: ci_cpu.
 
 **The wall time.** Not measured on this branch (no CI run). The last runs took 48.9 and 53.0
 minutes against the 30 aimed at: a lane is one ngspice process of 14 to 18 minutes after its
@@ -166,3 +167,91 @@ model stage of 3 to 4, and the doubled-load lanes start behind the other jobs; t
 after the benches (902 and 962 s) is set by the slicer fault's reruns. With three faults in the
 sign-off now (the flow's is to come) each fault's reruns get a third of the cores instead of a
 quarter, and the receiver fault's three reruns take about 3 minutes of wall each at 2 ps.
+
+## The model stage on the double-tail slicer, and its third pass (2026-12-21)
+
+**What was seen.** With the double-tail slicer and the trim table, the model bench took 541.3 and
+561.2 CPU-s at tt and ss (`MODEL_PARALLEL=1 signoff sim signoff/icdqlink.toml model --corner C
+--out build/h2/base_C` under `/usr/bin/time -v`, branch p-cost at 9a25a21, main as it stood,
+2026-12-21 05:11 to 05:21 UTC, tt and ss at once, a load of 4 to 7 of the 8 threads; ff not
+run), against 299.3 and 313.0 in the table above; bench_cpu_s 538.0 and 557.9, ngspice 510.8 and
+528.4 s. The lanes' model stage runs the same decks but the noise and jitter runs (BUDGET_ONLY):
+367.8 and 352.1 ngspice CPU-s of these runs at tt and ss, against 167 to 218 s for a lane's
+whole stage in the table above. Each run's CPU (model_pretrain.md of the same runs; the model
+bench's runs, of which "lane" marks those that the lanes' stage runs too; schematic):
+
+| run | lane | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|---|
+| slicer_trim (after: slicer_trim_0 .. _7) | yes | 128.2 | 109.8 | 118.9 | 108.4 |
+| strobe | yes | 69.4 | 66.7 | 67.5 | 65.3 |
+| jitter_line_isf | no | 56.3 | 55.6 | 57.3 | 60.0 |
+| slicer_ap_pre, slicer_ap (after: slicer_ap_even_pre, _even, _odd_pre, _odd) | yes | 50.8 | 34.5 | 45.0 | 32.8 |
+| driver_edges | yes | 32.2 | 31.9 | 33.6 | 32.2 |
+| slicer | yes | 24.7 | 25.9 | 22.9 | 23.2 |
+| zq_offset | yes | 18.8 | 18.8 | 17.5 | 18.1 |
+| slicer_isf_0 | no | 17.2 | 18.8 | 28.6 | 34.9 |
+| jitter_rx_isf | no | 17.0 | 23.6 | 18.7 | 21.7 |
+| slicer_isf_1 | no | 16.7 | 20.7 | 35.8 | 38.1 |
+| channel_ac | yes | 13.7 | 10.7 | 15.1 | 10.8 |
+| slicer_isf0_0 | no | 11.6 | 12.0 | 9.8 | 12.8 |
+| strobe_receiver | yes | 11.4 | 12.7 | 12.5 | 11.7 |
+| slicer_isf0_1 | no | 10.8 | 12.3 | 11.3 | 11.1 |
+| driver_ckq | yes | 9.2 | 8.9 | 9.3 | 9.2 |
+| driver_levels | yes | 4.7 | 4.4 | 5.0 | 4.2 |
+| jitter_devnoise | no | 3.7 | 4.0 | 3.6 | 3.9 |
+| ctle | yes | 1.9 | 2.3 | 1.9 | 1.9 |
+| refdac | yes | 1.6 | 1.5 | 1.8 | 2.2 |
+| slicer_isf_obs_0 | no | 1.6 | 1.8 | 1.8 | 1.8 |
+| slicer_isf_obs_1 | no | 1.6 | 1.7 | 1.4 | 1.7 |
+| slicer_devnoise_0 | no | 1.4 | 1.3 | 2.2 | 2.0 |
+| slicer_isf_pre_1 | no | 1.4 | 1.4 | 1.0 | 1.4 |
+| slicer_isf_pre_0 | no | 1.3 | 1.4 | 1.0 | 1.5 |
+| slicer_devnoise_1 | no | 1.1 | 1.5 | 2.3 | 2.8 |
+| jitter_line_ref | no | 0.8 | 0.8 | 0.8 | 0.8 |
+| zq_legs | yes | 0.4 | 0.3 | 0.4 | 0.4 |
+| refdac_z | yes | 0.3 | 0.3 | 0.2 | 0.3 |
+| slicer_noise | yes | 0.3 | 0.5 | 0.3 | 0.3 |
+| slicer_cin | no | 0.3 | 0.4 | 0.2 | 0.5 |
+| jitter_rx_ref | no | 0.2 | 0.2 | 0.3 | 0.3 |
+| zq_vref | yes | 0.1 | 0.1 | 0.1 | 0.1 |
+| pads | yes | 0.1 | 0.1 | 0.1 | 0.1 |
+| strobe_rx | yes | 0.0 | 0.0 | 0.0 | 0.0 |
+| **in all** (the rows' sum; model_cpu_s to 0.2 s) |  | 510.8 | 486.9 | 528.2 | 516.5 |
+| of it the runs of the lanes' stage |  | 367.8 | 329.4 | 352.1 | 321.2 |
+
+**Cause.** The trim table is new since the table above (32 copies of the slicer with their DACs
+over ten periods, 119 to 128 s, the stage's largest run), and the double-tail slicer made the
+aperture run dearer (72 copies of a slicer of 55 FinFETs, 45 to 51 s, against 14 s on the
+StrongARM) and the slicer noise's runs too (the model bench's only).
+
+**Fix** (docs/model.md, "CPU of the model stage, third pass"): the trim table in decks of four
+copies, each ending 10 ps after its last read; the aperture copies in one deck for each clock
+phase, each from its own snapshot; the channel's .ac in three copies (reciprocity and the
+neighbours' symmetry). The decks that changed, before and after, re-run side by side on the same
+machine at the same time (`ngspice -b` on the decks of the base runs and of the same command on
+p-cost at 7649e61, one set beside the other, 2026-12-21 05:52 to 06:01 UTC), CPU-s:
+
+| decks | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|
+| the trim table | 140.5 | 109.8 | 126.2 | 104.0 |
+| the aperture | 52.7 | 33.5 | 48.5 | 31.1 |
+| the channel's .ac | 14.7 | 10.9 | 14.9 | 9.5 |
+| in all | 207.9 | 154.1 | 189.6 | 144.6 |
+
+All three are in the lanes' stages as well as the model bench's. Every code the logic found, the
+idle exit, noise_mv_rms and rj_ps_rms stayed the same at tt and ss; timing_margin_ui moved by
++0.0032 and +0.0037 UI (the trim table's rises, within its bracket; the row is missed by 0.14 and
+0.29 UI), the odd slicers' sampling instants by up to 0.088 ps (docs/model.md, the same section).
+
+**The estimate of the whole CI's CPU**, from these runs and the table above, not from a CI run:
+the model bench at three corners about 27 CPU-minutes (541 and 561 CPU-s at tt and ss, ff taken
+as tt; 15.0 in the table above), the lanes' six model stages about 38 (the lane's runs of the
+model bench's record, 352 to 368 s, and about 20 s besides: the model bench's bench_cpu_s less
+its model_cpu_s, 27 and 30 s, less its residual's trainings, 7 to 8 s; 19.8 above), every other row
+as in the table above (the lanes' transients, the slicer bench and its fault's reruns on the
+StrongARM: not rerun on the double-tail slicer here): about 268 CPU-minutes for main at 9a25a21.
+The cut, 53.8 CPU-s a stage at tt and 45.0 at ss, counts in the model bench's three runs and
+the six lanes' stages, ff taken as tt and the lanes at 0.3 fF as at 0.15 fF (the receiver fault's
+reruns, not run here, end the stage's other runs once the strobe run finds no restart, some
+15 s in, before most of these decks would end): about 7.5 CPU-minutes, to about 260. It is an estimate: no lane, no ff run and no CI
+run was made on this branch. Pending: ci_cpu (still over the 200 CPU-minutes).
