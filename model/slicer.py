@@ -84,9 +84,9 @@ STEP = 1e-12                             # the offset and aperture runs' largest
 # AP_SNAP, 15 ps before the bench clock's second rise (its first fall ended at 117.5 ps: every
 # source flat, the even slicers in reset, the odd ones holding their first decision, every
 # clock buffer an inverter at a rail); every aperture copy and clock buffer starts there
-# (.ic; the devices' inner nodes from the operating point). The aperture run ends AP_AFTER
-# past the odd phase's edge: aperture_of() reads up to AP_READ past a clock's fall, some 6 ps
-# after its edge
+# (.ic; the devices' inner nodes from the operating point); the odd phase's copies start from a
+# snapshot of their own (AP_PHASES). Each aperture run ends AP_AFTER past its own phase's edge:
+# aperture_of() reads up to AP_READ past a clock's fall, some 6 to 7 ps after its edge
 AP_SNAP = T0 + PERIOD - 15e-12
 AP_AFTER = 80e-12
 # The aperture copies run in two decks, one for each phase ((its slicers, its snapshot's

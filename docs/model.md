@@ -934,7 +934,7 @@ the trim table's. What was run: `MODEL_PARALLEL=1 signoff sim signoff/icdqlink.t
 --corner C --out build/h2/base_C` under `/usr/bin/time -v` on branch p-cost at 9a25a21 (main as
 it stood), tt and ss at once, 2026-12-21 05:11 to 05:21 UTC; then the same command on p-cost at
 7649e61 (build/h2/a2_C), 05:41 to 05:51 UTC; other work kept the machine at a load of 4 to 7 of
-its 8 threads. ff was not run. Every figure is from the model (block simulations of the
+its 8 threads. ff was run later (below). Every figure is from the model (block simulations of the
 schematic, the logic's RTL on the model's views); the margins are estimates with the noise and
 jitter printed beside them.
 
@@ -1070,7 +1070,7 @@ What moved them:
 loads that differed (the runs that did not change took up to 20 % more in the after runs); the
 side-by-side figures above are the cut: 53.8 CPU-s a stage at tt and 45.0 at ss, all of it in
 the lanes' stages too (they run all three decks); over the model bench's three runs and the six
-lanes' stages of a CI about 7.5 CPU-minutes (ff taken as tt; the receiver fault's reruns, not
+lanes' stages of a CI about 7.5 CPU-minutes (ff as below; the receiver fault's reruns, not
 run here, end the stage's other runs once the strobe run finds no restart, and gain little). What stays largest: the trim table (110 s), the strobe path's run (65 to 70 s),
 the jitter's line run (56 to 60 s, the model bench's alone), the aperture (33 s), the driver's
 edges (32 s), the offset run (23 to 26 s).
@@ -1080,7 +1080,24 @@ points lie -72.5 to +50.7 mV from the input's start level at tt and -87.7 to +60
 base runs), so 8 decisions from 26.7 mV (59.6 mV either side) would not reach them; the 9 from
 48 mV (108 mV) stay. Decks of 2 copies (above): more CPU than decks of 4.
 
-**Not run here.** ff; the lanes (their stage runs the same decks, and at 0.15 fF its codes are the
+**At ff**, the two at once: `MODEL_PARALLEL=1 signoff sim signoff/icdqlink.toml model --corner
+ff --out DIR` on an export of 9a25a21 (`git archive`, with this worktree's netlists and logic
+images) beside the same command on p-cost at 6b8b42f (the code of 7649e61), 2026-12-21 06:02 to
+06:11 UTC. Every code the logic found the same (ZQ 9 7 8 8, FFE 1, references 15 15 40 40, trims
+7 7 1 1, delay 13), and timing_margin_ui (-0.114879), noise_mv_rms (0.981536), rj_ps_rms
+(0.341573), idle_exit_word_clocks (27) and eye_height_mv (38.5205) the same to every digit;
+slicer 0's instant 6.05475 to 6.05505 ps and its aperture 5.38291 to 5.38295 ps; the odd slicers'
+instants by +0.002 and -0.004 ps and their apertures by +0.009 and -0.029 ps; the trims' rises by
+0.12 mV at most, the slicers' margins with them (by 0.12 mV at most), eye_height_ber_mv -0.758 to
+-0.779, trim_sweep_delay_max 12 to 13. The trim table took 125.7 and 95.0 CPU-s, the aperture
+46.3 and 29.4, the channel's .ac 13.6 and 8.6; model_cpu_s 464.4 and 423.0 s, bench_cpu_s 492.8
+and 450.4 s, the command 495.8 and 453.5 CPU-s (`/usr/bin/time`), side by side; the lanes'
+stage's runs of it 352.6 and 302.2 s.
+
+The aperture instants above are the after runs' own (model/slicer.py aperture_of on their
+waveforms), the same to 0.0001 ps as the design runs of the two decks.
+
+**Not run here.** The lanes (their stage runs the same decks, and at 0.15 fF its codes are the
 model bench's); the receiver fault's reruns; the time-step halving of the new decks (their steps
 are those of the decks they replace: 2 ps for the trim table, 1 ps for the aperture).
 Fewer aperture steps: at ss the high slicers' window spans the steps from 0 to 45 ps (F 0.997 at

@@ -173,8 +173,8 @@ quarter, and the receiver fault's three reruns take about 3 minutes of wall each
 **What was seen.** With the double-tail slicer and the trim table, the model bench took 541.3 and
 561.2 CPU-s at tt and ss (`MODEL_PARALLEL=1 signoff sim signoff/icdqlink.toml model --corner C
 --out build/h2/base_C` under `/usr/bin/time -v`, branch p-cost at 9a25a21, main as it stood,
-2026-12-21 05:11 to 05:21 UTC, tt and ss at once, a load of 4 to 7 of the 8 threads; ff not
-run), against 299.3 and 313.0 in the table above; bench_cpu_s 538.0 and 557.9, ngspice 510.8 and
+2026-12-21 05:11 to 05:21 UTC, tt and ss at once, a load of 4 to 7 of the 8 threads; ff later,
+below), against 299.3 and 313.0 in the table above; bench_cpu_s 538.0 and 557.9, ngspice 510.8 and
 528.4 s. The lanes' model stage runs the same decks but the noise and jitter runs (BUDGET_ONLY):
 367.8 and 352.1 ngspice CPU-s of these runs at tt and ss, against 167 to 218 s for a lane's
 whole stage in the table above. Each run's CPU (model_pretrain.md of the same runs; the model
@@ -239,19 +239,23 @@ p-cost at 7649e61, one set beside the other, 2026-12-21 05:52 to 06:01 UTC), CPU
 | in all | 207.9 | 154.1 | 189.6 | 144.6 |
 
 All three are in the lanes' stages as well as the model bench's. Every code the logic found, the
-idle exit, noise_mv_rms and rj_ps_rms stayed the same at tt and ss; timing_margin_ui moved by
-+0.0032 and +0.0037 UI (the trim table's rises, within its bracket; the row is missed by 0.14 and
-0.29 UI), the odd slicers' sampling instants by up to 0.088 ps (docs/model.md, the same section).
+idle exit, noise_mv_rms and rj_ps_rms stayed the same at tt, ss and ff; timing_margin_ui moved by
++0.0032 and +0.0037 UI at tt and ss (the trim table's rises, within its bracket; the row is missed
+by 0.14 and 0.29 UI) and not at ff, the odd slicers' sampling instants by up to 0.088 ps
+(docs/model.md, the same section).
 
 **The estimate of the whole CI's CPU**, from these runs and the table above, not from a CI run:
-the model bench at three corners about 27 CPU-minutes (541 and 561 CPU-s at tt and ss, ff taken
-as tt; 15.0 in the table above), the lanes' six model stages about 38 (the lane's runs of the
-model bench's record, 352 to 368 s, and about 20 s besides: the model bench's bench_cpu_s less
+the model bench at three corners about 27 CPU-minutes (541, 561 and 496 CPU-s at tt, ss and ff;
+15.0 in the table above), the lanes' six model stages about 38 (the lane's runs of the
+model bench's records, 352 to 368 s, and about 20 s besides: the model bench's bench_cpu_s less
 its model_cpu_s, 27 and 30 s, less its residual's trainings, 7 to 8 s; 19.8 above), every other row
 as in the table above (the lanes' transients, the slicer bench and its fault's reruns on the
 StrongARM: not rerun on the double-tail slicer here): about 268 CPU-minutes for main at 9a25a21.
-The cut, 53.8 CPU-s a stage at tt and 45.0 at ss, counts in the model bench's three runs and
-the six lanes' stages, ff taken as tt and the lanes at 0.3 fF as at 0.15 fF (the receiver fault's
-reruns, not run here, end the stage's other runs once the strobe run finds no restart, some
-15 s in, before most of these decks would end): about 7.5 CPU-minutes, to about 260. It is an estimate: no lane, no ff run and no CI
-run was made on this branch. Pending: ci_cpu (still over the 200 CPU-minutes).
+The cut, 53.8 CPU-s a stage at tt, 45.0 at ss and 52.6 at ff (the three decks of the ff runs),
+counts in the model bench's three runs and the six lanes' stages, the lanes at 0.3 fF taken as
+at 0.15 fF (the receiver fault's reruns, not run here, end the stage's other runs once the strobe
+run finds no restart, some 15 s in, before most of these decks would end): about 7.5
+CPU-minutes, to about 260. At ff the model bench took 495.8 and 453.5 CPU-s before and after,
+run side by side (docs/model.md, the same section), the lanes' share of its runs 352.6 and
+302.2 s. It is an estimate: no lane and no CI run was made on this branch. Pending: ci_cpu
+(still over the 200 CPU-minutes).
