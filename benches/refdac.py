@@ -3,7 +3,7 @@
 
 Deck: 64 copies of refdac6, copy k held at code k (each code bit through 1 kohm to vdd or
 vss, as the logic's static outputs would hold it); each output drives the inn input of a
-strongarm slicer (its real load: the gates of its 16-fin input device and its wire), the slicer
+strongarm slicer (its real load: the gate of the 8-fin input device and its wire), the slicer
 held in its reset phase (ck_b high through 1 kohm) and its inp at VDDQ/8 from a 25 ohm source,
 as on the terminated pad. Every DAC output net carries its wire load. The settled levels come
 from the operating point (.op), which is the DAC's state a few ns after a code change.

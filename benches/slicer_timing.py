@@ -4,11 +4,9 @@
 
 Deck: rx_ckbuf driven by the 8 GHz pair from bench sources behind 50 ohm with 10 ps edges; two
 strongarm slicers on the even and odd phases (cke_b, cko_b), inn held at the threshold by a
-source behind 25 ohm (so that the slicer's kickback meets the same source impedance on both
-inputs, and a 1 mV overdrive is not taken up by the kickback of one input alone), inp from a
-source behind 25 ohm (the terminated pad's Thevenin resistance) that sits an overdrive above
-inn, flips (10 ps edge) to the same amount below it after three cycles and back after two
-more; each slicer's q loads a tspc_dff on its dq_rx clock. Decision
+source, inp from a source behind 25 ohm (the terminated pad's Thevenin resistance) that sits an
+overdrive above inn, flips (10 ps edge) to the same amount below it after three cycles and back
+after two more; each slicer's q loads a tspc_dff on its dq_rx clock. Decision
 time = q's vdd/2 crossing after the flip minus the vdd/2 crossing of the slicer's ck_b falling
 edge that evaluates the flipped input, for both directions (q falling after the first flip,
 rising after the flip back). Runs both thresholds (VDDQ/8, 3 VDDQ/8) and overdrives of 1 mV
@@ -56,10 +54,10 @@ def main():
                          f"vck8b s8b 0 pulse({vdd} 0 {T0 - 5e-12} 10p 10p 52.5p 125p)", "rck8b s8b ck8_b 50",
                          "vck2 s2 0 0", "rck2 s2 ck2 50",
                          "xck ck8 ck8_b ck2 cke_b cko_b ckd ckr ckt ck2i vdd 0 rx_ckbuf",
-                         f"vref sr 0 {vth}", "rref sr inn 25", f"vin si 0 pwl({pwl})", "rin si inp 25",
+                         f"vref inn 0 {vth}", f"vin si 0 pwl({pwl})", "rin si inp 25",
                          "xse inp inn cke_b vdd 0 0 0 qe qeb vdd 0 strongarm", "xso inp inn cko_b vdd 0 0 0 qo qob vdd 0 strongarm",
                          "xfe qe ckd fe vdd 0 tspc_dff", "xfo qo ckr fo vdd 0 tspc_dff"]
-                for net in ("ck8", "ck8_b", "ck2", "cke_b", "cko_b", "ckd", "ckr", "ckt", "ck2i", "inp", "inn",
+                for net in ("ck8", "ck8_b", "ck2", "cke_b", "cko_b", "ckd", "ckr", "ckt", "ck2i", "inp",
                             "qe", "qeb", "qo", "qob", "fe", "fo"):
                     lines.append(f"cw_{net} {net} 0 {{cwire*cscale}}")
                 lines += [f".tran 0.5p {tstop:.4e} 0 0.5p uic", ".control", "set wr_singlescale",

@@ -14,13 +14,13 @@ Sizes: R = 40 kohm keeps the static current from vddq near 10 uA. The vddq switc
 pull-up and pull-down resistance (pmos_lvt 8 fins at vgs = -0.5 V, nmos_lvt 4 fins at 0.7 V, each
 near 1.4 kohm, 1.8% of 2R) so that every leg is the same 2R + 1.4 kohm in either state and the
 binary weights hold: the leg resistors are 78.6 kohm, so that resistor and switch make 2R = 80 kohm
-(uncompensated, the MSB step fell to 2.7 mV: see docs/failures/rx-dac-switch-resistance.md). The output resistance is 20 kohm; with 200 fF the time
-constant is 4 ns (a code change settles to 1/10 LSB within about 20 ns): the double-tail slicer's pre-amplifier kicks its inn by about 0.6 fC
-each half cycle, a ripple of 12 mV peak to peak on 50 fF and 3.4 on 200 fF, and a bench started from rest sees the reference drift by half of
-it while the average settles (docs/failures/rx-dac-kickback-drift.md). The vdd inverters are 2 fins each: they only drive the switches' gates.
+(uncompensated, the MSB step fell to 2.7 mV: see docs/failures/rx-dac-switch-resistance.md). The output resistance is 20 kohm; with 50 fF the time
+constant is 1 ns, so a code change settles to 1/10 LSB within about 5 ns, and a 0.1 fC kickback
+moves out by about 2 mV for a moment. The vdd inverters are 2 fins each: they only drive the
+switches' gates.
 Devices: for bit k, MPka/MNka the vdd inverter (2 fins each), MPkb/MNkb the vddq inverter (pmos 8,
 nmos 4 fins), RLk its 2R leg (78.6 kohm); RS0..RS4 the ladder's series R (40 kohm) from n0 to
-out, RT the 2R terminator at n0, RSH the shunt R at out, CD the 200 fF decoupling capacitor. Every
+out, RT the 2R terminator at n0, RSH the shunt R at out, CD the 50 fF decoupling capacitor. Every
 resistor is written (R*rscale) and the capacitor (C*cscale); all devices lvt, l = 21 nm.
 Wire loads: CW1, CW2, ... put (cwire*cscale) to vss on each internal net (cb0..cb5, s0..s5, n0..n4); the ports are
 loaded where the cell is used.
@@ -195,7 +195,7 @@ C {lab_pin.sym} 450 630 0 0 {name=l120 lab=out}
 C {res.sym} 600 600 0 0 {name=RSH value="\{40k*rscale\}" m=1}
 C {lab_pin.sym} 600 570 0 0 {name=l121 lab=out}
 C {lab_pin.sym} 600 630 0 0 {name=l122 lab=vss}
-C {capa.sym} 750 600 0 0 {name=CD value="\{200f*cscale\}" m=1}
+C {capa.sym} 750 600 0 0 {name=CD value="\{50f*cscale\}" m=1}
 C {lab_pin.sym} 750 570 0 0 {name=l123 lab=out}
 C {lab_pin.sym} 750 630 0 0 {name=l124 lab=vss}
 C {capa.sym} 900 600 0 0 {name=CW1 value="\{cwire*cscale\}" m=1}

@@ -36,8 +36,8 @@ from icdqlink.spice import SpiceError
 
 K_B = 1.380649e-23
 NOISE_HZ = 2e10           # the frequency at which each device's density is read (thermal, above the flicker corner)
-_DEVICE = re.compile(r"^\s*(n\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\w+)\s+(.*)$", re.I)
-_RES = re.compile(r"^\s*(r\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$", re.I)
+_DEVICE = re.compile(r"^\s*(n\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\w+)\s+(.*)$", re.I)
+_RES = re.compile(r"^\s*(r\w+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$", re.I)
 
 
 def subckt(netlist_text, name):
@@ -260,45 +260,31 @@ SLICER = "strongarm"
 # its own trim (trim3..trim0, MSB first) at the middle code, 8, as the model's codes set it
 SL_TRIM = "vdd 0 0 0"
 SL_TRIM_NETS = ["vdd", "0", "0", "0"]
-# The cell's nodes as the analysis weighs them (cells/strongarm.sch, at the middle trim code, 8, which
-# SL_TRIM sets): the pre-amplifier's integrating nodes x1, x2, the latch's split tails la, lb and its
-# outputs ap, an. Charge is injected at SLICER_NODES; their mirror images (MIRROR) weigh the
-# opposite (the cell is mirror-symmetric at the middle code and the copies sit at balance: a design
-# run injecting at all six and the tail gave the same sigma within 0.1 %, docs/model.md). The other
-# nodes weigh nothing, each group for its reason:
-# - COMMON, the pre-amplifier's tail: common to both sides, it moves x1 and x2 alike (that run: its
-#   ISF 0.3 % of x1's at its peak, and sigma the same to four digits without it);
-# - DOWNSTREAM, the output inverters' outputs s, r and the SR latch's q, q_b: they come after the
-#   observed outputs and reach ap and an only through the inverters' gate overlap;
-# - TRIM_NODES, the trim's inverted bits (static) and the nodes behind its switches, every one of
-#   them off at the middle code (the switches on x1 and x2 are counted through their drains).
-# Every device of the cell has its drain and source among these nodes and the supplies, or the
-# slicer noise fails (node_isf); each is counted once in the sum (slicer_parts, counted_once).
-SLICER_NODES = ("x1", "la", "ap")
-MIRROR = {"x2": "x1", "lb": "la", "an": "ap"}
-COMMON = ("tail",)
-DOWNSTREAM = ("s", "r", "q", "q_b")
-TRIM_NODES = ("tn0", "tn1", "tn2", "tn3", "ka0", "ka1", "ka2", "kam", "kbs", "kb0", "kb1", "kb2")
-SUPPLIES = ("vdd", "vss", "0", "gnd")
+# the nodes at which charge is injected: one side of the integrating (x1) and regenerating (an)
+# nodes; the input pair, the latch, the tail and the resets all have their drain or source on
+# these or on their mirror images (x2, ap), which weigh the opposite (MIRROR: the cell is
+# mirror-symmetric and the copies sit at balance; a design run injecting at all five nodes gave
+# the mirror within 2 %, docs/model.md); the tail (its node common to both sides) weighs
+# nothing at balance (that run: 0.04 mV of 3.7); the output buffers and the SR latch decide
+# after these nodes have resolved
+SLICER_NODES = ("x1", "an")
+MIRROR = {"x2": "x1", "ap": "an"}
 SL_EDGE = 45e-12               # the bench clock's first rising edge: cke_b falls a buffer's delay later
 SL_EVAL = 1                    # the evaluation measured (0: the first, from the operating point; 1: the next)
 SL_UIC = SL_EVAL > 0           # from rest (uic) where an evaluation before the measured one sets the state
 SL_DELTA = 1e-3                # the reference copies' input difference (V), as the aperture's
 SL_Q = 2e-18                   # each pulse's charge (C): about the charge that 1 mV at the input gives
-BIAS_NODES = SLICER_NODES + tuple(MIRROR)          # the balance copy's nodes recorded for the devices' bias
+BIAS_NODES = ("tail", "x1", "x2", "an", "ap")     # the balance copy's nodes recorded for the devices' bias
 # the injection instants against the clock's 50 % fall: in the reset before it (the resets' noise
-# on x1 and x2, which the release samples) every 3 ps, through the integration every 2.5 ps, after
-# it every 3 ps up to the observation; each pulse spans its instant's share of the time. The
-# reset's grid starts at 12 ps before the fall: from 30 ps before it, sigma moved by 0.3 % at ss
-# (docs/model.md). The grid runs to 61.5 ps after the fall, past the latest observation (ss, the
-# high threshold, about 40 ps); the injection run holds only the instants up to the observation
-# (injection_instants)
-SL_GRID = ((-12e-12, -9e-12, 3e-12), (-9e-12, 13.5e-12, 2.5e-12), (13.5e-12, 61.5e-12, 3e-12))
-# the injection run holds the instants up to SL_MARGIN past the observation that the observation
-# run gives (the balance copy and its references alone from the snapshot, slicer_observation: the
-# same copies and states as the injection run's); the last instant's span must end past the
-# injection run's own observation (covered()), so every instant that counts is in, as with the
-# whole grid
+# on an, which the release samples) every 3 ps, through the integration every 2.5 ps, after it
+# every 3 ps up to the observation; each pulse spans its instant's share of the time. The
+# reset's grid starts at 12 ps before the fall: the instant at 13.5 ps before it (from -15 ps)
+# held none of sigma^2 to four digits at tt, 0.03 % at ss (docs/model.md)
+SL_GRID = ((-12e-12, -9e-12, 3e-12), (-9e-12, 13.5e-12, 2.5e-12), (13.5e-12, 31.5e-12, 3e-12))
+# the injection run holds the instants up to SL_MARGIN past the observation that the timing
+# run's references give (at tt, 20.79 ps after the fall against the injection run's 20.70 ps);
+# the last instant's span must end past the injection run's own observation (covered()), so
+# every instant that counts is in, as with the whole grid
 SL_MARGIN = 4e-12
 SL_STEP = 0.5e-12              # the transient's largest step (halved: sigma moved by 0.3 % at tt, docs/model.md)
 # the timing run's (slicer_timing): it gives the trip point, at which the injection run's balance
@@ -415,13 +401,11 @@ def read_snapshot(path, point=-1):
     return {nm[2:-1]: v for nm, v in zip(names, at) if nm.startswith("v(") and nm.endswith(")")}
 
 
-def slicer_deck(ctx, thr, vin, instants, widths, stop, name, comb=(), snap=None, prefix=False, step=SL_STEP,
-                record=BIAS_NODES):
+def slicer_deck(ctx, thr, vin, instants, widths, stop, name, comb=(), snap=None, prefix=False, step=SL_STEP):
     """One evaluation of the slicer from its reset state (the operating point with the clock in
     reset): the balance copy (inp at vin, its trip point, inn at the threshold), two references
     at vin +- SL_DELTA / 2, a copy at vin + c for each c of comb, and, for each node of
-    SLICER_NODES and each instant, a copy at balance with SL_Q injected there; record: the
-    balance copy's inner nodes written out (its devices' bias). The clock:
+    SLICER_NODES and each instant, a copy at balance with SL_Q injected there. The clock:
     rx_ckbuf from a bench pair behind 50 ohm with 10 ps edges, its cke_b carrying the balance
     copy and one reference (two slicers, as in the receive half); every other copy's clock is a
     copy of that cke_b (a bench measurement's device, so that the buffer's load stays the receive
@@ -455,7 +439,7 @@ def slicer_deck(ctx, thr, vin, instants, widths, stop, name, comb=(), snap=None,
     if settled:
         lines += snapshot_ic(snap, {"bal": "bal", "p": "p", "m": "m", **{t: "bal" for t in tags}})
     probes = ["v(cke)"] + [f"v(xs{t}.ap) v(xs{t}.an)" for t in ["bal", "p", "m"] + [f"c{k}" for k in range(len(comb))] + tags]
-    probes += [f"v(xsbal.{n})" for n in record] + ["v(ipbal)", "v(inbal)"]
+    probes += [f"v(xsbal.{n})" for n in BIAS_NODES] + ["v(ipbal)", "v(inbal)"]
     # from rest (uic) where an evaluation before the measured one sets the state; from a
     # snapshot, the operating point with every node held at it (.ic), so that the nodes inside
     # the devices take their values from it
@@ -465,17 +449,6 @@ def slicer_deck(ctx, thr, vin, instants, widths, stop, name, comb=(), snap=None,
     lines += [f".options minbreak={step / 4:.3g}", f".tran {step / 2:.3g} {stop - t0:.4e} 0 {step:.3g}" + uic,
               ".control", "run", *out, ".endc", ".end"]
     return "\n".join(lines) + "\n", tags
-
-
-def slicer_observation(ctx, thr, vin, snap, stop):
-    """The balance copy and its references alone from the snapshot (slicer_deck, no injection):
-    their observation instant, where the injection run's will lie (slicer_figures)."""
-    text, _ = slicer_deck(ctx, thr, vin, [], [], stop, "slicer_isf_obs", snap=snap)
-    ctx.run(text, "slicer_isf_obs")
-    names = ["v(cke)"] + [f"v(xs{t}.{n})" for t in ("bal", "p", "m") for n in ("ap", "an")]
-    w = ctx.waves("slicer_isf_obs", names)
-    w["time"] = w["time"] + SL_SNAP
-    return slicer_figures(w["time"], w, [], np.zeros(0), ctx.vdd)[3]
 
 
 def slicer_prefix(ctx, thr, vin):
@@ -523,9 +496,7 @@ def _fall(t, y, level, after):
 def slicer_timing(ctx, thr):
     """A first run without injection: (the clock's fall, the trip point: the input at which its
     decision changes, from the comb; the observation instant of its references about the
-    threshold). The injection grid is not cut at that observation: for a slicer whose trip point
-    lies a few mV from its threshold the references about the trip point observe later
-    (slicer_observation gives theirs)."""
+    threshold, where the injection run's about the trip point will lie)."""
     comb = thr + SL_COMB
     text, _ = slicer_deck(ctx, thr, thr, [], [], SL_EDGE + SL_EVAL * 125e-12 + 70e-12, "slicer_isf0", comb=SL_COMB,
                           step=SL_TIMING_STEP)
@@ -600,95 +571,33 @@ def slicer_figures(t, w, tags, instants, vdd):
 
 def node_isf(node, isf):
     """The ISF of a node: measured (SLICER_NODES), the opposite of its mirror's (MIRROR), or
-    nothing (a supply, the tail, a node of DOWNSTREAM or of TRIM_NODES). Any other node is not the
-    cell's as the analysis knows it, and fails."""
+    nothing (a supply, an input held by its source, the tail at balance)."""
     zero = np.zeros_like(next(iter(isf.values())))
     node = node.lower()
     if node in isf:
         return isf[node]
     if node in MIRROR:
         return -isf[MIRROR[node]]
-    if node in SUPPLIES or node in COMMON or node in DOWNSTREAM or node in TRIM_NODES:
-        return zero
-    raise SpiceError(f"slicer noise: node {node} is not a node of the cell as the analysis knows it")
-
-
-def device_isf(dev, isf):
-    """The ISF that device dev's channel noise (a current from its drain to its source) sees:
-    h_d - h_s (node_isf)."""
-    return node_isf(dev["d"], isf) - node_isf(dev["s"], isf)
-
-
-def slicer_parts(devices, isf, density, widths, gain):
-    """Each device's part of sigma^2 (V^2 at the input): equation (1) over gain^2, for every device
-    of the cell, each once: {name: part}. density(k) gives device k's densities at the instants
-    (it is asked only of the devices whose ISF is not zero everywhere: a device on the supplies
-    and DOWNSTREAM nodes alone weighs nothing, and its part is 0). Refuses two devices of one
-    name."""
-    names = [d["name"].lower() for d in devices]
-    if len(set(names)) != len(names):
-        raise SpiceError("slicer noise: two devices of the same name")
-    parts = {}
-    for k, dev in enumerate(devices):
-        h = device_isf(dev, isf)
-        parts[names[k]] = 0.0 if not np.any(h) else variance(h[None, :], np.asarray(density(k), float)[None, :], widths) / gain ** 2
-    return parts
-
-
-def counted_once(parts, devices):
-    """Refuses parts that do not hold every device of the cell exactly once."""
-    names = sorted(d["name"].lower() for d in devices)
-    if sorted(parts) != names:
-        missing = sorted(set(names) - set(parts))
-        extra = sorted(set(parts) - set(names))
-        raise SpiceError(f"slicer noise: the sum does not hold every device once (missing {missing}, not the cell's {extra})")
-
-
-def slicer_sigma(netlist_text, isf, density, widths, gain):
-    """The slicer's input-referred sigma (V rms) and its parts (slicer_parts) over every device of
-    the cell as the netlist holds it, read here afresh, each once (counted_once): density
-    {device name, lower case: its densities at the instants} for every device whose ISF is not
-    zero; a device missing from it fails. Returns (sigma, parts)."""
-    _, devices, _ = subckt(netlist_text, SLICER)
-
-    def density_of(k):
-        name = devices[k]["name"].lower()
-        if name not in density:
-            raise SpiceError(f"slicer noise: no density for device {name}")
-        return density[name]
-
-    parts = slicer_parts(devices, isf, density_of, widths, gain)
-    counted_once(parts, devices)
-    return float(np.sqrt(sum(parts.values()))), parts
+    return zero
 
 
 def slicer_noise(ctx, netlist_text, thr):
     """The slicer's input-referred noise from its own devices (V rms) and its parts: a timing
-    run (the trip point), the balance copy and its references from rest to the snapshot and
-    from it through the evaluation (the observation that bounds the grid), then the injection run
-    (slicer_deck) and the devices' densities at the balance copy's bias at every instant
-    (device_noise), combined by equation (1) over the gain for a DC input, every device of the
-    cell once (slicer_sigma)."""
+    run, then the injection run (slicer_deck) and the devices' densities at the balance copy's
+    bias at every instant (device_noise), combined by equation (1) over the gain for a DC input."""
     ports, devices, _ = subckt(netlist_text, SLICER)
-    if len(ports) != 11:
-        raise SpiceError(f"slicer noise: {SLICER} has ports {ports}, not inp inn ck_b trim3..trim0 q q_b vdd vss")
-    t_ck0, vin, _ = slicer_timing(ctx, thr)
-    snap = slicer_prefix(ctx, thr, vin)
-    # the injection instants run to SL_MARGIN past the observation of the balance copy's own
-    # references (the injection run's own is found in that run, and checked against the last
-    # instant below)
-    t_obs0 = slicer_observation(ctx, thr, vin, snap, t_ck0 + 80e-12)
+    t_ck0, vin, t_obs0 = slicer_timing(ctx, thr)
+    # the injection instants run to SL_MARGIN past the timing run's observation (the injection
+    # run's own is found in that run, and checked against the last instant below)
     instants, widths, cut = injection_instants(t_ck0, t_obs0)
     last = instants[-1] + widths[-1] / 2
     if instants[0] - widths[0] / 2 <= SL_SNAP:
         raise SpiceError("slicer noise: the first injection comes before the snapshot it starts from")
-    # every inner node of the cell is recorded on the balance copy: the devices' bias
-    low_ports = {p.lower() for p in ports}
-    record = sorted({dev[x].lower() for dev in devices for x in "dgsb"} - low_ports - set(SUPPLIES))
-    text, tags = slicer_deck(ctx, thr, vin, instants, widths, last + 5e-12, "slicer_isf", snap=snap, record=record)
+    snap = slicer_prefix(ctx, thr, vin)
+    text, tags = slicer_deck(ctx, thr, vin, instants, widths, last + 5e-12, "slicer_isf", snap=snap)
     ctx.run(text, "slicer_isf")
     names = ["v(cke)"] + [f"v(xs{t}.{n})" for t in ["bal", "p", "m"] + tags for n in ("ap", "an")]
-    names += [f"v(xsbal.{n})" for n in record] + ["v(ipbal)", "v(inbal)"]
+    names += [f"v(xsbal.{n})" for n in BIAS_NODES] + ["v(ipbal)", "v(inbal)"]
     w = ctx.waves("slicer_isf", names)
     w["time"] = w["time"] + SL_SNAP
     t = w["time"]
@@ -699,8 +608,10 @@ def slicer_noise(ctx, netlist_text, thr):
     instants, widths = instants[keep], widths[keep]
     isf = {n: h[keep] for n, h in isf.items()}
     # the balance copy's terminal voltages at each instant: ports by the copy's nets
+    if len(ports) != 11:
+        raise SpiceError(f"slicer noise: {SLICER} has ports {ports}, not inp inn ck_b trim3..trim0 q q_b vdd vss")
     outer = dict(zip([p.lower() for p in ports], ["ipbal", "inbal", "cke", *SL_TRIM_NETS, "qbal", "qbbal", "vdd", "0"]))
-    wave = {n: np.interp(instants, t, w[f"v(xsbal.{n})"]) for n in record}
+    wave = {n: np.interp(instants, t, w[f"v(xsbal.{n})"]) for n in BIAS_NODES}
     wave["ipbal"], wave["inbal"] = np.interp(instants, t, w["v(ipbal)"]), np.interp(instants, t, w["v(inbal)"])
     wave["cke"] = np.interp(instants, t, w["v(cke)"])
     wave["vdd"], wave["0"] = np.full(len(instants), ctx.vdd), np.zeros(len(instants))
@@ -711,17 +622,18 @@ def slicer_noise(ctx, netlist_text, thr):
             raise SpiceError(f"slicer noise: node {node} of a noisy device is not recorded")
         return wave[key]
 
-    noisy = [k for k, dev in enumerate(devices) if np.any(device_isf(dev, isf))]
+    weighed = lambda node: node.lower() in SLICER_NODES or node.lower() in MIRROR
+    noisy = [d for d in devices if weighed(d["d"]) or weighed(d["s"])]
     points = []
-    for k in noisy:
-        dev = devices[k]
+    for dev in noisy:
         vd, vg, vs, vb = (volts(dev[x]) for x in ("d", "g", "s", "b"))
         points.append([(dev["model"], dev["nfin"], vd[j], vg[j], vs[j], vb[j]) for j in range(len(instants))])
     dens = device_noise(ctx, points, "slicer_devnoise")
-    sigma, parts = slicer_sigma(netlist_text, isf, {devices[k]["name"].lower(): dens[i] for i, k in enumerate(noisy)},
-                                widths, gain)
+    h = np.array([node_isf(dev["d"], isf) - node_isf(dev["s"], isf) for dev in noisy])
+    parts = {dev["name"].lower(): variance(h[i:i + 1], dens[i:i + 1], widths) / gain ** 2 for i, dev in enumerate(noisy)}
+    sigma = float(np.sqrt(sum(parts.values())))
     return {"sigma": sigma, "parts": parts, "gain": gain, "t_ck": t_ck, "t_obs": t_obs, "trip": vin - thr, "instants": instants,
-            "widths": widths, "isf": isf, "density": dens, "devices": [devices[k]["name"] for k in noisy]}
+            "widths": widths, "isf": isf, "density": dens, "devices": [d["name"] for d in noisy]}
 
 
 def slicer_noises(ctx, thresholds):

@@ -60,11 +60,11 @@ PERIOD = 125e-12
 T0 = 50e-12                              # first rising edge of the bench ck8 (even slicers evaluate)
 OVERDRIVES_MV = (-2.0, -0.5, 0.5, 2.0)
 PHASE = (0, 1, 0, 1)                     # slicer 0 low even, 1 low odd, 2 high even, 3 high odd
-# step times against the bench clock's edge (8). The double-tail slicer's pre-amplifier integrates
-# its input from the clock's fall until its latch takes over, some 15 ps later at tt and 25 ps at
-# ss (cells/strongarm.sch), so its window lies later and is wider than a StrongARM's: the steps run
-# every 3 ps from 0 to 45 ps (aperture_from() refuses a window that is not inside them)
-TAUS = np.arange(0.0, 46e-12, 3e-12)
+# step times against the bench clock's edge (8). Slicer 0's window's 20 to 80 % lies between 0 and
+# 12 ps of these at tt, ss and ff (copies at -6 and -3 ps found it flat, within 0.3 %, and were
+# dropped); the high slicers' window at ss with the wire load doubled still had 24 % of its weight
+# after 15 ps, so the steps go on to 21 ps
+TAUS = np.arange(0.0, 22e-12, 3e-12)
 DELTA = 1e-3
 # the decision is read at q this long after the evaluating edge, before the same phase's next
 # edge (125 ps): the SR latch holds it through the reset. At ss with the wire load doubled a

@@ -71,7 +71,7 @@ def test_each_slicers_instant_from_its_own_copies_and_clock():
 
 
 def test_an_instant_outside_the_steps_or_copies_that_never_part_fail():
-    w = _waves([(50e-12, 56e-12)] * 4)           # the window after every step (the last at 45 ps): F never falls
+    w = _waves([(20e-12, 26e-12)] * 4)           # the window after every step: F never falls
     with pytest.raises(SpiceError):
         slicer.aperture_of(w, 0, VDD)
     w = _waves([(2e-12, 8e-12)] * 4)

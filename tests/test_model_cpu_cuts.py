@@ -158,10 +158,9 @@ def test_the_injection_instants_end_past_the_observation():
         noise.covered(instants, widths, t_ck + 22.6e-12, cut)
     noise.covered(instants, widths, t_ck + 22.4e-12, cut)
     noise.covered(instants, widths, t_ck + 20.7e-12, cut)
-    # an observation within SL_MARGIN of the grid's end (61.5 ps) takes the whole grid
-    late, late_w, whole = noise.injection_instants(t_ck, t_ck + 60e-12)
+    late, late_w, whole = noise.injection_instants(t_ck, t_ck + 40e-12)
     assert not whole and np.allclose(late, full)
-    noise.covered(late, late_w, t_ck + 60e-12, whole)
+    noise.covered(late, late_w, t_ck + 40e-12, whole)
 
 
 # ------------------------------------------------------------------ the jitter runs' end

@@ -78,10 +78,7 @@ def test_the_aperture_run_starts_every_copy_and_buffer_from_its_source_in_the_sn
     assert " uic" not in text
     # each slicer's own clock is probed: the buffer of its references
     clocks = slicer.own_clocks(slicer._attach(ctx, [], slicer.aperture_copies(ctx)[1]))
-    # slicer 2's (and 3's) references follow slicer 0's (1's) copies on the same phase: its am is
-    # that phase's slot len(TAUS) + 3, two slots a buffer
-    b = (len(slicer.TAUS) + 3) // 2
-    assert clocks == {0: "v(cke0)", 1: "v(cko0)", 2: f"v(cke{b})", 3: f"v(cko{b})"}
+    assert clocks == {0: "v(cke0)", 1: "v(cko0)", 2: "v(cke5)", 3: "v(cko5)"}
     assert f"wrdata slicer_ap.waves.txt {clocks[0]} {clocks[1]} {clocks[2]} {clocks[3]} " in text
 
 

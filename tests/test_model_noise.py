@@ -6,16 +6,12 @@ levels, the slicer's gain and ISF from synthetic waveforms, the mirror nodes, th
 from a log, the eye's noise as the stage assembles it, and the strobe jitter's two terms that the
 ISF runs leave out (the pads' and the coupled inputs', each with a known answer)."""
 import math
-import re
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from icdqlink.spice import SpiceError
 from model import noise, stage
-
-ROOT = Path(__file__).resolve().parent.parent
 
 NETLIST = """* a test netlist
 .subckt other a b
@@ -141,7 +137,7 @@ def test_trip_point_between_two_levels_in_both_directions():
 T_CK = noise.SL_EDGE + noise.SL_EVAL * 125e-12 + 5e-12
 
 
-def synthetic_slicer(gain, isf_x1, isf_la, isf_ap=None, up=None, down=None):
+def synthetic_slicer(gain, isf_x1, isf_an, up=None, down=None):
     """Waveforms of the injection run: the clock falls at T_CK (the measured evaluation's), every
     output grows as exp((t - T_CK) / 2 ps) from its own departure, so the references' and each
     injected copy's outputs at any instant are their departures times the common growth."""
@@ -152,8 +148,7 @@ def synthetic_slicer(gain, isf_x1, isf_la, isf_ap=None, up=None, down=None):
     down = gain * noise.SL_DELTA / 2 if down is None else down
     dep = {"bal": 0.0, "p": up, "m": -down}
     tags = []
-    isf_ap = isf_la if isf_ap is None else isf_ap
-    for node, isf in (("x1", isf_x1), ("la", isf_la), ("ap", isf_ap)):
+    for node, isf in (("x1", isf_x1), ("an", isf_an)):
         for j, h in enumerate(isf):
             dep[f"{node}{j}"] = h * noise.SL_Q
             tags.append(f"{node}{j}")
@@ -164,16 +159,15 @@ def synthetic_slicer(gain, isf_x1, isf_la, isf_ap=None, up=None, down=None):
 
 
 def test_slicer_gain_and_isf_from_known_departures():
-    isf_x1, isf_la, isf_ap = [-1e15, -3e15, -2e15], [-5e15, -4e15, -1e15], [2e15, 6e15, 3e15]
-    t, w, tags = synthetic_slicer(50.0, isf_x1, isf_la, isf_ap)
+    isf_x1, isf_an = [-1e15, -3e15, -2e15], [-5e15, -4e15, -1e15]
+    t, w, tags = synthetic_slicer(50.0, isf_x1, isf_an)
     gain, isf, t_ck, t_obs = noise.slicer_figures(t, w, tags, [0, 1, 2], 0.7)
     assert t_ck == pytest.approx(T_CK, abs=0.1e-12) and t_obs > t_ck
     # every output is observed at t_obs, after the same growth
     growth = math.exp((t_obs - T_CK) / 2e-12)
     assert gain == pytest.approx(50.0 * growth, rel=0.01)
     assert isf["x1"] == pytest.approx(np.array(isf_x1) * growth, rel=0.01)
-    assert isf["la"] == pytest.approx(np.array(isf_la) * growth, rel=0.01)
-    assert isf["ap"] == pytest.approx(np.array(isf_ap) * growth, rel=0.01)
+    assert isf["an"] == pytest.approx(np.array(isf_an) * growth, rel=0.01)
 
 
 def test_slicer_refuses_references_that_are_not_linear():
@@ -183,100 +177,11 @@ def test_slicer_refuses_references_that_are_not_linear():
 
 
 def test_mirror_nodes_weigh_the_opposite_and_supplies_nothing():
-    isf = {"x1": np.array([1.0, 2.0]), "la": np.array([5.0, 6.0]), "ap": np.array([3.0, 4.0])}
+    isf = {"x1": np.array([1.0, 2.0]), "an": np.array([3.0, 4.0])}
     assert noise.node_isf("x2", isf) == pytest.approx([-1.0, -2.0])
-    assert noise.node_isf("AN", isf) == pytest.approx([-3.0, -4.0])
-    assert noise.node_isf("lb", isf) == pytest.approx([-5.0, -6.0])
-    assert noise.node_isf("ap", isf) == pytest.approx([3.0, 4.0])
-    for quiet in ("vdd", "vss", "tail", "s", "r", "q", "q_b", "tn3", "ka0", "kam", "kbs", "kb2"):
-        assert noise.node_isf(quiet, isf) == pytest.approx([0.0, 0.0])
-    with pytest.raises(SpiceError):
-        noise.node_isf("x3", isf)                  # a node the analysis does not know fails
-
-
-# ---------------------------------------------------------------- every device of the slicer once
-
-def slicer_netlist():
-    """The slicer's netlist as make writes it (build/netlist/strongarm.spice), its .subckt lines
-    restored as the sign-off restores them."""
-    net = ROOT / "build" / "netlist" / "strongarm.spice"
-    if not net.is_file():
-        pytest.fail("build/netlist/strongarm.spice is missing (make netlist)")
-    return re.sub(r"^\*\*\.(subckt|ends)", r".\1", net.read_text(), flags=re.M)
-
-
-def own_reading(text):
-    """The slicer's FinFETs read here, independently of model/noise.py: (name, drain, source)."""
-    body = re.search(r"^\.subckt strongarm .*?^\.ends", text, re.M | re.S).group(0)
-    return [(w[0].lower(), w[1].lower(), w[3].lower()) for w in (l.split() for l in body.splitlines())
-            if w and w[0][0] in "nN" and len(w) >= 6]
-
-
-def known_isf(n):
-    """A distinct ISF for each injected node over n instants, and the mirror's as its opposite."""
-    base = {"x1": 1e15, "la": 3e15, "ap": 7e15}
-    h = {node: v * (1.0 + 0.1 * np.arange(n)) for node, v in base.items()}
-    full = dict(h, x2=-h["x1"], lb=-h["la"], an=-h["ap"])
-    return h, full
-
-
-def test_every_device_of_the_slicer_is_counted_once_with_its_own_part():
-    text = slicer_netlist()
-    devices = own_reading(text)
-    assert len(devices) >= 40 and len({d[0] for d in devices}) == len(devices)
-    n, widths, gain = 4, np.full(4, 2.5e-12), 30.0
-    isf, full = known_isf(n)
-    weigh = lambda node: full.get(node, np.zeros(n))
-    # each device its own density, unequal, so that every part differs
-    density = {name: (k + 1) * 1e-24 * np.ones(n) for k, (name, d, s) in enumerate(devices)}
-    sigma, parts = noise.slicer_sigma(text, isf, density, widths, gain)
-    assert sorted(parts) == sorted(d[0] for d in devices)
-    expected = {}
-    for name, d, s in devices:
-        h = weigh(d) - weigh(s)
-        expected[name] = float(np.sum(h ** 2 * density[name] / 2 * widths)) / gain ** 2
-    assert parts == pytest.approx(expected, rel=1e-9)
-    assert sigma == pytest.approx(math.sqrt(sum(expected.values())), rel=1e-9)
-    # the input pair, the latch and the resets weigh; the output stage and the tail do not
-    assert all(parts[name] > 0 for name, d, s in devices if d in ("x1", "x2", "la", "lb", "ap", "an"))
-    assert all(parts[name] == 0 for name, d, s in devices if {d, s} <= {"s", "r", "q", "q_b", "vdd", "vss"})
-    assert any(name.startswith("nm1[") for name, d, s in devices)   # the pair as parallel instances
-
-
-def test_a_device_dropped_from_the_slicer_sum_fails():
-    text = slicer_netlist()
-    devices = own_reading(text)
-    n = 3
-    isf, _ = known_isf(n)
-    density = {name: 1e-24 * np.ones(n) for name, d, s in devices}
-    _, parts = noise.slicer_sigma(text, isf, density, np.full(n, 2.5e-12), 30.0)
-    _, cell, _ = noise.subckt(text, "strongarm")
-    dropped = dict(parts)
-    dropped.pop(devices[5][0])
-    with pytest.raises(SpiceError):
-        noise.counted_once(dropped, cell)
-    with pytest.raises(SpiceError):
-        noise.counted_once(dict(parts, nmx=0.0), cell)            # a part that is no device of the cell
-    # a density missing for a device that weighs fails rather than counting it as nothing
-    weighing = next(name for name, d, s in devices if d == "x1")
-    with pytest.raises(SpiceError):
-        noise.slicer_sigma(text, isf, {k: v for k, v in density.items() if k != weighing}, np.full(n, 2.5e-12), 30.0)
-    # a netlist in which one device is left out gives a sum without it: the parts name the cell's
-    # devices, not a fixed list
-    short = "\n".join(l for l in text.splitlines() if not l.startswith(devices[5][0].upper()) and
-                      not l.lower().startswith(devices[5][0] + " "))
-    _, parts_short = noise.slicer_sigma(short, isf, density, np.full(n, 2.5e-12), 30.0)
-    assert devices[5][0] not in parts_short and len(parts_short) == len(parts) - 1
-
-
-def test_two_devices_of_one_name_fail():
-    text = slicer_netlist()
-    line = next(l for l in text.splitlines() if l.startswith("NMR1 "))
-    doubled = text.replace(line, line + "\n" + line)
-    isf, _ = known_isf(2)
-    density = {name: 1e-24 * np.ones(2) for name, d, s in own_reading(text)}
-    with pytest.raises(SpiceError):
-        noise.slicer_sigma(doubled, isf, density, np.full(2, 2.5e-12), 30.0)
+    assert noise.node_isf("AP", isf) == pytest.approx([-3.0, -4.0])
+    assert noise.node_isf("vdd", isf) == pytest.approx([0.0, 0.0])
+    assert noise.node_isf("tail", isf) == pytest.approx([0.0, 0.0])
 
 
 class LogContext:

@@ -8,9 +8,8 @@ series with a resistor of about 300 ohm), whose impedance is held at each of the
 by a four-point ZQ calibration against one off-die 300 ohm reference, and whose 2-tap FFE is
 made of the driver's own slices, so that every level keeps its calibrated impedance at every
 FFE code. The receiver (segmented 50 ohm termination, a passive RC equaliser ahead of the
-slicers, a 6-bit reference DAC per slicer, four half-rate PMOS-input slicers in a double-tail
-form (an integrating pre-amplifier whose outputs switch a latch on) with a 4-bit resistive trim
-of their own, TSPC 1:4 deserializers) and the forwarded 8 GHz strobe path
+slicers, a 6-bit reference DAC per slicer, four half-rate PMOS-input StrongARM slicers with a
+4-bit capacitive trim of their own, TSPC 1:4 deserializers) and the forwarded 8 GHz strobe path
 (differential driver, receiver, switched-load delay line, dividers) stay plain.
 
 This is release 0.2 and the receive half of release 0.3: the logic and the model, the lane at
@@ -86,12 +85,12 @@ docs/lane-timestep.md).
 | lane at ss on the logic's trims (12 12 4 4) with its neighbours at the model's worst alignment (bits; worst eye; model_error_pct) | schematic, `signoff sim signoff/icdqlink.toml lane --corner ss --at cwire=1.5e-16` on branch p-train at 225e33d (2026-12-21; docs/training.md) | | 0 / 264; 41.15 mV x 33.97 ps; 10.8 % | | |
 | lane at ss on PRBS15 (seed 0x6ADB, 432 bits checked; `make lane-long`, outside CI) | schematic; equaliser branch (1.25 ps, two segments) | | 0 errors, 43.3 mV x 29.8 ps | | |
 | lane: energy per payload bit (energy) | schematic, CI | 0.159 pJ | 0.131 pJ | 0.191 pJ | at most 0.8 pJ at tt |
-| slicer: residual offset after trim, worst slicer of the worst of seeds 1..32 (slicer_offset) | schematic, branch p-slicer (the double-tail slicer, docs/receive.md) | 3.80 mV | 3.97 mV | 5.36 mV | at most 12 mV (CI at aaca3fd, the StrongARM: 4.01, 4.04, 3.93 mV) |
-| slicer: the nominal slicer's own trim, least step between successive codes at the pad, the lesser threshold (slicer_trim_step_min) | schematic, branch p-trim (signoff sim; the StrongARM slicer: to be rerun on the double-tail slicer) | 0.836 mV | 0.872 mV | 0.755 mV | at least 0.5 mV |
+| slicer: residual offset after trim, worst slicer of the worst of seeds 1..32 (slicer_offset) | schematic, CI | 4.01 mV | 4.04 mV | 3.93 mV | at most 12 mV |
+| slicer: the nominal slicer's own trim, least step between successive codes at the pad, the lesser threshold (slicer_trim_step_min) | schematic, p-trim (signoff sim) | 0.836 mV | 0.872 mV | 0.755 mV | at least 0.5 mV |
 | lane: the slicers' own trims that the logic found on the model, slicers 0..3 (the model's view carrying the nominal slicers' trim table at the corner; the lane runs on them) | logic on the model, `signoff sim signoff/icdqlink.toml model --corner C` on branch p-train (2026-12-21; docs/model.md, "The slicers' trims") | 11 11 1 0 | 12 12 4 4 | 8 9 0 0 | |
 | codes the logic found on the model with those trims: references of slicers 0..3; strobe delay; FFE | logic on the model, the same runs | 13 13 37 38; 26; 1 | 13 13 40 40; 17; 1 | 12 12 32 32; 17; 1 | |
-| model: timing margin at BER 1e-12 (timing_margin, stretch) | model, branch p-slicer | 0.002 UI | -0.268 UI | -0.115 UI | at least 0.1 UI (stretch, **unmet**: ISI, crosstalk and the strobe's jitter; CI at aaca3fd, the StrongARM, whose noise closed both eyes: -0.166, -0.267, -0.116 UI) |
-| model: input-referred noise, the slicers' own devices and the pad (model_noise) | model, branch p-slicer | 1.20 mV | 1.50 mV | 1.18 mV | stated (CI at aaca3fd, the StrongARM: 5.26, 6.27, 5.45 mV) |
+| model: timing margin at BER 1e-12 (timing_margin, stretch) | model, CI | -0.166 UI | -0.267 UI | -0.116 UI | at least 0.1 UI (stretch, **unmet**: the slicers' own noise closes both eyes at 1e-12) |
+| model: input-referred noise, the slicers' own devices and the pad (model_noise) | model, CI | 5.26 mV | 6.27 mV | 5.45 mV | stated |
 | model: random jitter of the strobe path's own stages (model_jitter) | model, CI | 0.49 ps | 0.77 ps | 0.35 ps | stated (a lower bound, docs/model.md) |
 | model: word clocks from idle exit to error-free traffic (idle_exit) | model and logic, CI | 19 | 22 | 18 | at most 64 |
 | codes the logic found on the model before its view carried the trim table (trims of no effect): references of slicers 0..3; strobe delay; FFE | logic on the model, CI | 14 14 30 31; 26; 1 | 16 16 34 34; 17; 1 | 12 12 26 26; 17; 1 | |
@@ -112,10 +111,8 @@ What this part of the release changed, block by block (each with its notes and r
   series from the pad to the slicers' input, 7.4 kohm shunt: DC gain 0.851, zero 0.84 GHz at
   tt; chosen on the model's block responses at the three corners; in the model (model/ctle.py).
   It took the ss eye from 37.3 to 44.9 mV.
-- Slicer (cells/strongarm.sch, written as an xschem schematic with no generator, its parallel devices as vectored instances;
-  docs/receive.md): a double-tail slicer (an integrating pre-amplifier whose outputs switch an
-  NMOS-input latch on; noise 1.20 to 1.50 mV in the model, from 5.26 to 6.27) with a 4-bit
-  resistive trim; the StrongARM before it had its matched devices built as parallel devices, each with its own draw, and a 4-bit capacitive trim at the
+- Slicer (cells/strongarm.sch, generated by tools/mkstrongarm.py; docs/receive.md): the matched
+  devices built as parallel devices, each with its own draw, and a 4-bit capacitive trim at the
   integrating nodes; the logic searches each slicer's trim before its reference, and again at the
   trained delay with the references at their home codes (rtl/dq_train.sv, docs/logic.md step 4b);
   the slicer bench (benches/slicer.py) runs all 32 seeds' four slicers behind their equalisers on

@@ -201,12 +201,9 @@ sigma^2 = sum over devices k, instants j of (h_d - h_s)^2 S_k / 2 dt / gain^2. I
 both thresholds (the input pair's bias, and so the noise, differs) and added in quadrature to
 the pad's: sigma_pad^2 = integral of S_pad(f) sinc^2(f T) df, S_pad the pad's voltage noise
 density from .noise (the 25 ohm of line and termination and the pad's 200 fF; no KLU), T the
-aperture. The budget of each eye takes its own slicers' noise. Every device of the slicer's
-netlist is in the sum once; those on nodes that weigh nothing (the output stage behind ap and
-an, which decides after those nodes have resolved, the pre-amplifier's tail, common to both
-sides, and the trim's devices behind its switches, off at the middle code) with a part of 0.
-Not in it: the reference DAC's resistors, the trim's resistors (behind switches that are off at
-the middle code) and the slicers' flicker noise (the densities are read at 20 GHz).
+aperture. The budget of each eye takes its own slicers' noise. Not in it: the reference DAC's
+resistors, the slicers' flicker noise (the densities are read at 20 GHz) and the output
+buffers and SR latch behind an and ap (they decide after those nodes have resolved).
 **Random jitter** (model/noise.py): the strobe path's own devices by the same analysis, each
 kind of stage a device under test driven by a copy of its own input waveform from the strobe
 run and loaded by the next stage's first two inverters; the ISF is the shift of the crossing
@@ -1184,101 +1181,64 @@ Method (a linear periodically time-varying analysis; Kim et al., above): the sli
 for small disturbances about its large-signal trajectory up to the start of its regeneration's
 saturation, so its differential output d = ap - an at an observation instant t_obs is
 d = d_0 + gain x v_in + sum over nodes n of the integral of h_n(tau) i_n(tau) dtau, h_n the ISF
-of node n (volts at t_obs per coulomb delivered to n at tau). Four runs at each threshold
-(VDDQ/8 and 3 VDDQ/8 at the slicer's input: the pad's thresholds times the equaliser's DC gain),
-through the sign-off's header and cells, the slicer's own trim at the middle code, 8:
+of node n (volts at t_obs per coulomb delivered to n at tau). Two runs of one deck each, at each
+threshold (VDDQ/8 and 3 VDDQ/8), through the sign-off's header and cells:
 
 1. A timing run (7 copies): the slicer clocked by rx_ckbuf from a bench pair behind 50 ohm, its
    inputs behind 25 ohm, the first evaluation a clear 0 (so that every copy's output latch holds
-   the same state, docs/failures/model-noise-latch-state.md), the second at inp =
+   the same state: at the operating point the NAND pair sits at its metastable point and each
+   copy fell its own way, docs/failures/model-noise-latch-state.md), the second at inp =
    threshold + c, c from -24 to +24 mV by 8 mV: the trip point, between the two levels whose
    decisions differ, linearly in their outputs while both are still small.
-2. A run of the copy at the trip point and its two references (+-0.5 mV about it) alone from
-   rest to a snapshot 20 ps before the measured evaluation's clock edge, then the same three
-   from the snapshot through the evaluation: their observation instant (the first at which a
-   reference's |d| reaches 5 % of vdd). The injection grid runs to 4 ps past it. (The timing
-   run's references, about the threshold rather than the trip point, gave an observation up to
-   8 ps too early for a slicer whose trip point lay a few mV from its threshold, and the check
-   in 3 refused the grid.)
-3. The injection run (some 40 to 50 copies): the trip copy, its references and a copy for each
-   of the nodes x1, la and ap and each instant of the grid (every 3 ps from 12 to 9 ps before the
-   clock's 50 % fall, every 2.5 ps to 13.5 ps after it, every 3 ps after that to 61.5 ps, the
-   instants past the observation left out) with 2 aC injected there as a current pulse over that
-   instant's share of the time, every copy started from the snapshot. The references must be
-   linear at the observation (each one's departure from the trip copy within 25 % of the
-   other's, or the run fails); gain = (d_+ - d_-) / 1 mV; h_n = (d_n - d_0) / Q; the last
-   instant's span must reach past the observation, or the run fails. x2, lb and an weigh the
-   opposite of x1, la and ap (the cell is mirror-symmetric at the middle code and the copies sit
-   at balance); the pre-amplifier's tail, the nodes after ap and an (the output inverters' s
-   and r, the SR latch's q and q_b) and the trim's own nodes (its inverted bits and the nodes
-   behind its switches, which are all off at the middle code) weigh nothing; any other node
-   fails the run (noise.node_isf).
-4. Every device of the cell, as the netlist holds it, is counted once (noise.slicer_sigma reads
-   the cell's devices afresh and refuses a sum that does not hold each of them exactly once;
-   tests/test_model_noise.py plants a dropped device): each device whose ISF is not zero is
-   given its density at each instant, a .noise of that device alone (one device of each model
-   and fin count, its four sources altered to each instant's bias in turn, the drain through a
-   noiseless 1 ohm) at the trip copy's terminal voltages at that instant, read at 20 GHz
-   (thermal; the flicker noise is left out); a device on nodes that weigh nothing (the tail
-   device, the output stage, the trim's inverters and its switches below x1 and x2) has a part
-   of 0.
-5. sigma^2 = sum over devices k and instants j of (h_d - h_s)^2 S_k / 2 w_j / gain^2 (white
+2. The injection run (some 30 copies): a copy at the trip point, two references at +-0.5 mV
+   about it, and a copy for each of the nodes x1 and an and each instant of the grid (every 3 ps
+   from 12 to 9 ps before the clock's 50 % fall, every 2.5 ps to 13.5 ps after it, every 3 ps
+   after that, up to the first instant past the observation that the timing run gives plus
+   4 ps) with 2 aC injected there as a current pulse over that instant's share of the time. It
+   starts 20 ps before the bench clock's edge of the measured evaluation, from the node
+   voltages that the trip copy and the references have there in a run of those three alone
+   from rest (every injection copy from the trip copy's: they are the same circuit until their
+   first pulse; "CPU of the model stage").
+   t_obs is the first instant at which a reference's |d| reaches 5 % of vdd; the references
+   must be linear there (each one's departure from the trip copy within 25 % of the other's, or
+   the run fails); gain = (d_+ - d_-) / 1 mV; h_n = (d_n - d_0) / Q. x2 and ap weigh the opposite
+   of x1 and an (the cell is mirror-symmetric and the copies sit at balance), the tail nothing.
+3. Each device with its drain or source on these nodes (the input pair, both latch pairs, the
+   tail and the four resets) is given its density at each instant: a .noise of that device alone
+   (one device of each model and fin count, its four sources altered to each instant's bias in
+   turn, the drain through a noiseless 1 ohm) at the trip copy's terminal voltages at that
+   instant, read at 20 GHz (thermal; the flicker noise is left out).
+4. sigma^2 = sum over devices k and instants j of (h_d - h_s)^2 S_k / 2 w_j / gain^2 (white
    noise of one-sided density S has the autocorrelation (S / 2) delta).
 
-The slicer as it stands is a double-tail (cells/strongarm.sch): an integrating PMOS
-pre-amplifier (x1, x2), then an NMOS-input latch switched on by x1 and x2 themselves (split
-tails la, lb; outputs ap, an). Its window is later and wider than a StrongARM's: the slicer's
-aperture copies (model/slicer.py) step every 3 ps from 0 to 45 ps (from 0 to 21 ps before).
-
-Checks made on it, design runs of these decks (the model's own functions on the cells of a
-model bench run with the slicer replaced, `ngspice -b`, the sign-off's header at the corner,
-2026-12-21), the low threshold unless said:
+Checks made on it, design runs of these decks at tt (`ngspice -b` on the sign-off's tt header
+and cells, 2026-12-20), the low threshold unless said:
 
 | check | sigma (mV rms) |
 |---|---|
-| the model's method as above, tt / ss | 1.197 / 1.500 (the model bench's noise_slicer_lower_mv_rms at tt, ss, ff: 1.197, 1.500, 1.178) |
-| tt, on an earlier version of the cell (32 fins a side): injecting at all six nodes and the tail (x1, x2, la, lb, ap, an, tail), no mirror | 0.935 against 0.936 with the mirror (0.1 %); 100 to 114 ngspice CPU-s a threshold against 43 to 49 |
-| ss: the tail injected as well | 1.500 (the tail's ISF at its peak 0.3 % of x1's) |
-| ss: the reset's grid from 30 ps before the clock's fall instead of 12 | 1.505 (+0.3 %) |
-| ss: every run's largest step halved (0.25 ps) | 1.502 (+0.1 %; the 2 mV aimed at lies 0.5 mV away) |
+| this grid and step (0.5 ps), the second evaluation | 7.38 (high threshold 4.05) |
+| the integration's instants every 2 ps instead of 2.5 ps | 7.35 |
+| the first evaluation from the operating point (latch state set by .ic) instead of the second | 7.47 (high 4.06) |
+| against it, the largest step halved (0.25 ps), first evaluation | 7.40 against 7.42 |
+| a first run injecting at all five nodes (tail, x1, x2, an, ap), before the latch's state was set (its gain and sigma not usable, docs/failures/model-noise-latch-state.md) | the mirrors within 2 % (x1 -255 against x2 +260, an -300 against ap +305, in 1e15 V/C at their peaks); the tail 0.04 mV of 3.7 |
 
-Where it comes from (the parts of sigma^2 by group, each group's share of sigma^2, low
-threshold; design runs as above, 2026-12-21):
-
-| group | tt | ss |
-|---|---|---|
-| the input pair M1, M2 (16 instances) | 0.93 mV (61 %) | 1.12 mV (55 %) |
-| the latch's input devices MN1, MN2 (gates on x1, x2) | 0.47 mV (15 %) | 0.65 mV (18 %) |
-| the resets of x1, x2 (MR1, MR2) | 0.42 mV (13 %) | 0.54 mV (13 %) |
-| the latch outputs' resets MP5, MP6 | 0.32 mV (7 %) | 0.44 mV (9 %) |
-| the latch's cross-coupled NMOS MN5, MN6 | 0.23 mV (4 %) | 0.30 mV (4 %) |
-| the latch's cross-coupled PMOS MP3, MP4 | 0.08 mV (0 %) | 0.14 mV (1 %) |
-| the trim's switches on x1 and x2 (off) | 0.006 mV | 0.024 mV |
-| the tail, the output stage | 0 | 0 |
-| in all | 1.197 mV | 1.500 mV |
-
-The pre-amplifier's gain ahead of the latch is about 3 (its integrating nodes reach the
-latch's threshold, some 0.3 V, with a difference of 3 times the input's), against 2.2 V/V for
-the StrongARM: the input pair's own noise now dominates, and the reset noise that dominated the
-StrongARM is held on 2 fF and divided by that gain.
-
-Earlier slicers (figures of cells that the project no longer holds, kept as their record): the
-first slicer whose noise this analysis took (one device for each matched transistor, no trim;
-release 0.2's cells) gave 7.38 mV at the low threshold and 4.05 at the high one at tt, its
-resets on an and ap 3.6 mV each, the PMOS latch pair 2.5 mV each, the input pair 2.4 mV each
-(design runs of 2026-12-20: this grid and step, the integration's instants every 2 ps 7.35,
-the first evaluation from the operating point 7.47, the largest step halved 7.40 against
-7.42). The StrongARM that followed it (matched devices as parallel instances, a capacitive trim)
-gave 5.26 mV at tt (the CI run at aaca3fd; 6.27 at ss, 5.45 at ff), and by the second method
-(a current source across each device sized from its own .noise along the noiseless
-trajectory, 960 decisions, the probability of a one fitted) 5.03 mV (95 % 4.50 to 5.67): its
-reset devices 3.0 to 3.8 mV, its latch pairs with the trim switches 2.35 to 2.40, its input
-pair and tail 2.07 (the 7.38 mV breakdown above is not of that slicer).
+Where it comes from (tt, low threshold, a design run of the first evaluation with the
+integration's instants every 1.5 ps; the parts of sigma^2, each device's share as rms): the
+resets on an and ap (NMR1, NMR2) 3.6 mV each, the PMOS latch pair 2.5 mV each, the input pair
+2.4 mV each, the NMOS latch pair 1.1 mV each, the resets on x1 and x2 0.8 mV each. The resets'
+share is their channel noise on an and ap sampled when the reset releases (the nodes' kT/C),
+referred to the input through the little gain that the input has to an and ap before the latch
+regenerates (a reading of the ISF, not a separate measurement). At the high threshold the
+input pair has less overdrive, integrates longer and refers every part through more gain:
+4.05 mV.
 
 The decisions' own statistics (noise.probit_sigma: a maximum-likelihood fit of P(1) = Phi((x -
 mu) / sigma) to counts of ones at swept inputs) are product code with its tests (a known sigma
 recovered from seeded synthetic decisions, apart from twice it, the wrong sign and garbled
-counts refused); the second method above was not run on the double-tail slicer.
+counts refused), but a transient with noise sources at the devices was not run as a check of
+the figure above: a first trial of 16 slicer copies over 10 periods with seeded trrandom
+sources at 7 devices each took 190 s of CPU for 160 decisions (41 s without the sources), about
+20 CPU-minutes for the 1,000 decisions that a 5 % sigma needs. Not done.
 
 ### The strobe path's random jitter (model/noise.py, strobe_jitter)
 
@@ -1348,40 +1308,6 @@ phase 0.9 ps early and the odd 1.1 ps late against the settled ones
 (docs/failures/model-strobe-duty-unsettled.md). The code-0 window now runs to 2.9 ns (some 30 %
 more of that run), and the stage fails where the last two periods' means differ from the two
 before by more than 0.5 ps (strobe_settle_drift_ps is printed).
-
-### The model bench with the double-tail slicer
-
-`MODEL_PARALLEL=3 signoff sim signoff/icdqlink.toml model --corner C --out DIR` (C = tt, ss, ff),
-2026-12-21, this branch with cells/strongarm.sch the double-tail slicer and the reference DAC's
-decoupling capacitor at 200 fF (docs/receive.md), against the same command at tt on the branch's
-start (the StrongARM; its ss and ff figures from the CI run at aaca3fd). Every figure is from the
-model; the margins are estimates with the noise and jitter printed beside them.
-
-| figure (model) | tt before | tt | ss before (CI) | ss | ff before (CI) | ff |
-|---|---|---|---|---|---|---|
-| **noise_mv_rms** (the narrower eye's; here the lower eye at every corner) | 5.257 | **1.203** | 6.27 | **1.504** | 5.45 | **1.184** |
-| of it the slicers' own, lower / upper eye (mV rms) | 5.256 / 3.202 | 1.197 / 0.991 | | 1.500 / 1.230 | | 1.178 / 0.975 |
-| the pad's (mV rms) | 0.127 | 0.113 | | 0.116 | | 0.116 |
-| **rj_ps_rms** (at the trained delay code) | 0.488 | 0.487 | 0.77 | 0.906 | 0.35 | 0.342 |
-| trained strobe delay code | | 23 | 17 | 60 | 17 | 13 |
-| **timing_margin_ui** (stretch: at least 0.1) | -0.166 | **0.002** | -0.267 | **-0.268** | -0.116 | **-0.115** |
-| **idle_exit_word_clocks** (at most 64) | 19 | 34 | 22 | 42 | 18 | 27 |
-| of it the DACs' settling bound (ps) | 4,870 | 19,390 | 7,019 | 27,960 | 3,122 | 12,425 |
-| slicer aperture 20-80 %; sampling instant after its clock (ps) | | 8.00; 8.74 | | 12.12; 12.60 | | 5.38; 6.05 |
-| model_cpu_s; bench_cpu_s | 241; 284 | 387; 405 | | 359; 378 | | 327; 343 |
-
-The slicers' own noise fell by 4.4 times at tt; at Q(1e-12) = 7.03 each side it closes 17 to
-21 mV of the lower eye, against 74 before. timing_margin is still short of its 0.1 UI: at tt the
-lower eye keeps 10.96 mV and 0.07 ps at 1e-12 (budget.md: ISI 28.6 ps, crosstalk 9.6, noise 12.3,
-random jitter 6.9, duty 1.6, the delay step 1.9 of the 62.4 ps), and at ss the training chose
-delay code 60, one period after code 14 (the line's 169 ps span more than a period), where the
-path's jitter is 0.906 ps against 0.773 at code 14 (a run at 50 fF that trained code 14 gave
--0.154 UI, the slicers' noise 1.50 / 1.24 mV and rj 0.773 ps). idle_exit rose with the DAC's
-time constant (4 ns at tt with 200 fF, from 1 ns), which the settling bound takes 4.84 times
-(model/refdac.py). The slicer noise runs took 74 ngspice CPU-s at tt (30 s before: some 45
-copies of a cell of 55 FinFETs, against some 30 of 49) and the aperture runs 48 s (14 s: 16
-steps a slicer, from 8); the whole bench's CPU rose from 284 to 405 s at tt (the strobe run and
-the jitter runs carry the slicers' clock load too, and the machine's load differed).
 
 ### The model bench before and after
 
