@@ -573,11 +573,28 @@ def trip_points(ctx, dac, copies, steps, max_step, width, name="slicer_trim"):
     than TRIM_BRACKET_MAX, raises SpiceError."""
     out = {}
     for deck_name, part in trim_parts(copies, name):
-        ctx.run(trip_sar_deck(ctx, dac, part, steps, max_step, width, deck_name), deck_name)
+        run_collapsing_once(ctx, lambda step: trip_sar_deck(ctx, dac, part, steps, step, width, deck_name),
+                            deck_name, max_step)
         tags = [tag for tag, *_ in part]
         w = ctx.waves(deck_name, [f"v(l{tag})" for tag in tags] + [f"v(q{tag})" for tag in tags])
         out.update(trips_from(w, part, len(steps), ctx.vdd, TRIM_BRACKET_MAX))
     return out
+
+
+def run_collapsing_once(ctx, deck_at, name, max_step):
+    """Run the deck deck_at(max_step) as `name`; where its step collapses ("Timestep too small"),
+    run deck_at(max_step / 2) once more, as the slicer bench does, and let a second collapse or
+    any other error stand. Returns the largest step of the run that ended. (In a design run at ff
+    the trim table's first deck collapsed at 77 ps from rest, on a copy's q, at 2 ps, and ran at
+    1 ps: docs/model.md, "The trim table".)"""
+    try:
+        ctx.run(deck_at(max_step), name)
+        return max_step
+    except SpiceError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+    ctx.run(deck_at(max_step / 2), name)
+    return max_step / 2
 
 
 def trim_parts(copies, name, most=None):

@@ -416,3 +416,40 @@ def test_the_trip_points_run_every_deck_of_four_and_take_every_copys_trip(monkey
     assert set(got) == set(trips)
     for tag in trips:
         assert got[tag] == pytest.approx(trips[tag], abs=steps[-1])
+
+
+class _CollapsingCtx:
+    """A run that collapses (as ngspice's 'Timestep too small') while the deck's largest step is
+    above `fine`, and records each deck's step."""
+
+    def __init__(self, fine, message="doAnalyses: TRAN:  Timestep too small; time = 7.656e-11"):
+        self.fine, self.message, self.steps = fine, message, []
+
+    def run(self, deck, name):
+        step = float(deck)
+        self.steps.append(step)
+        if step > self.fine:
+            raise slicer.SpiceError(f"{name}: ngspice failed (exit 1): {self.message}")
+
+
+def test_a_trim_deck_whose_step_collapses_runs_once_more_at_half_the_step():
+    ctx = _CollapsingCtx(fine=1.5e-12)
+    assert slicer.run_collapsing_once(ctx, lambda step: f"{step:.6e}", "slicer_trim_0", 2e-12) == 1e-12
+    assert ctx.steps == [2e-12, 1e-12]
+
+
+def test_a_trim_deck_that_runs_is_not_run_again():
+    ctx = _CollapsingCtx(fine=3e-12)
+    assert slicer.run_collapsing_once(ctx, lambda step: f"{step:.6e}", "slicer_trim_0", 2e-12) == 2e-12
+    assert ctx.steps == [2e-12]
+
+
+def test_a_second_collapse_or_another_error_fails_the_trim_deck():
+    ctx = _CollapsingCtx(fine=0.5e-12)
+    with pytest.raises(slicer.SpiceError, match="Timestep too small"):
+        slicer.run_collapsing_once(ctx, lambda step: f"{step:.6e}", "slicer_trim_0", 2e-12)
+    assert ctx.steps == [2e-12, 1e-12]
+    other = _CollapsingCtx(fine=0.5e-12, message="singular matrix")
+    with pytest.raises(slicer.SpiceError, match="singular matrix"):
+        slicer.run_collapsing_once(other, lambda step: f"{step:.6e}", "slicer_trim_0", 2e-12)
+    assert other.steps == [2e-12]
