@@ -28,6 +28,7 @@ or sqrt(var) is the edge's time jitter itself (the strobe path).
 """
 import ast
 import operator
+import math
 import re
 
 import numpy as np
@@ -581,6 +582,30 @@ def node_isf(node, isf):
     return zero
 
 
+def noisy_devices(devices):
+    """The devices whose drain or source is a node with an ISF (SLICER_NODES or a MIRROR of one):
+    those whose noise reaches the decision; the others' ISF is zero (node_isf)."""
+    weighed = lambda node: node.lower() in SLICER_NODES or node.lower() in MIRROR
+    return [d for d in devices if weighed(d["d"]) or weighed(d["s"])]
+
+
+def slicer_sigma(netlist_text, parts):
+    """The slicer's input-referred sigma (V rms) from parts {device name, lower case: its share of
+    sigma^2}: the cell's devices read afresh from the netlist, every noisy one (noisy_devices)
+    counted once. A part missing, a part for a device the cell does not hold or whose noise does not
+    reach the decision, or a share that is negative or not finite fails."""
+    _, devices, _ = subckt(netlist_text, SLICER)
+    names = sorted(d["name"].lower() for d in noisy_devices(devices))
+    if sorted(parts) != names:
+        missing = sorted(set(names) - set(parts))
+        extra = sorted(set(parts) - set(names))
+        raise SpiceError(f"slicer noise: the sum does not hold every noisy device once (missing {missing}, not the cell's {extra})")
+    shares = [float(parts[n]) for n in names]
+    if not all(math.isfinite(v) and v >= 0 for v in shares):
+        raise SpiceError(f"slicer noise: a device's share is negative or not finite: {shares}")
+    return float(np.sqrt(sum(shares)))
+
+
 def slicer_noise(ctx, netlist_text, thr):
     """The slicer's input-referred noise from its own devices (V rms) and its parts: a timing
     run, then the injection run (slicer_deck) and the devices' densities at the balance copy's
@@ -622,8 +647,7 @@ def slicer_noise(ctx, netlist_text, thr):
             raise SpiceError(f"slicer noise: node {node} of a noisy device is not recorded")
         return wave[key]
 
-    weighed = lambda node: node.lower() in SLICER_NODES or node.lower() in MIRROR
-    noisy = [d for d in devices if weighed(d["d"]) or weighed(d["s"])]
+    noisy = noisy_devices(devices)
     points = []
     for dev in noisy:
         vd, vg, vs, vb = (volts(dev[x]) for x in ("d", "g", "s", "b"))
@@ -631,7 +655,7 @@ def slicer_noise(ctx, netlist_text, thr):
     dens = device_noise(ctx, points, "slicer_devnoise")
     h = np.array([node_isf(dev["d"], isf) - node_isf(dev["s"], isf) for dev in noisy])
     parts = {dev["name"].lower(): variance(h[i:i + 1], dens[i:i + 1], widths) / gain ** 2 for i, dev in enumerate(noisy)}
-    sigma = float(np.sqrt(sum(parts.values())))
+    sigma = slicer_sigma(netlist_text, parts)
     return {"sigma": sigma, "parts": parts, "gain": gain, "t_ck": t_ck, "t_obs": t_obs, "trip": vin - thr, "instants": instants,
             "widths": widths, "isf": isf, "density": dens, "devices": [d["name"] for d in noisy]}
 

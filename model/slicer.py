@@ -379,7 +379,7 @@ def offset_from_decisions(overdrive_mv, bits):
 SAR_FIRST, SAR_RADIX, SAR_LAST = 0.096, 1.8, 0.15e-3
 # q is read this long after the evaluating edge, as the offset run's T_READ: the SR latch holds the
 # decision until the same phase's next evaluation (125 ps). At 80 ps the double-tail slicer's
-# high-threshold copies of the trim table at ss had 14 of 288 decisions still between 0.2 and
+# (tried and not kept: docs/attempts/slicer-noise-1.md) high-threshold copies of the trim table at ss had 14 of 288 decisions still between 0.2 and
 # 0.8 vdd (brackets up to 7.1 mV wide, and the run failed); at 100 ps every one was resolved, and
 # at tt and ff every decision was the same as at 80 ps (docs/model.md, "The trim table").
 SAR_READ = 100e-12

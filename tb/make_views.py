@@ -27,10 +27,8 @@ It also writes tests/cases/analog_view_trim.txt, the case of the slicers' own tr
 with offsets beyond what the references alone can reach (slicer 1 -70 mV and slicer 2 +60 mV, whose
 eye centres the DAC could only meet below code 0 or at its top code; slicers 0 and 3 +75 and
 -65 mV, within the DAC's reach) and a trim table of every slicer (slicer_trim: the trip point's
-rise at each trim code over the middle code), typed here after the shape of the nominal table
-at tt in the slicer bench of the StrongARM slicer that the double-tail replaced (monotonic, uneven
-steps, -48.5 to +21.6 mV; the double-tail's own table is monotonic with even steps, docs/receive.md,
-"The slicer's own trim"). The
+rise at each trim code over the middle code), typed here after the shape of the strongarm's
+nominal table at tt in the slicer bench (monotonic, uneven steps, -48.5 to +21.6 mV). The
 training must move slicer 1's trim down and slicer 2's up before it can centre their references.
 It also writes tests/cases/analog_view_trim_early.txt, the same case with every eye EARLY (20) delay
 codes earlier (eye centres at delay codes 11 and 13, against 31 and 33: the byte's window about

@@ -355,3 +355,40 @@ def test_strobe_extra_variance_refuses_a_flat_slope_or_missing_inputs(tmp_path):
         noise.strobe_extra_variance(FileContext(tmp_path, ".param cscale=1\n", RX_CELLS), 1e-3, 5e9)
     with pytest.raises(SpiceError):
         noise.strobe_extra_variance(extra_context(tmp_path, cells=RX_CELLS.replace("in_p ap", "in_x ap")), 1e-3, 5e9)
+
+
+# ------------------------------------------------------------------ every noisy device counted once
+
+SUM_NETLIST = """* a cell for the sum
+.subckt strongarm inp inn ck_b trim3 trim2 trim1 trim0 q q_b vdd vss
+NM1 x1 inp tail vdd pmos_lvt nfin=8 l=21n
+NM2 x2 inn tail vdd pmos_lvt nfin=8 l=21n
+NMP3 ap an vdd vdd pmos_lvt nfin=4 l=21n
+NMT tail ck_b vdd vdd pmos_lvt nfin=12 l=21n
+.ends
+"""
+
+
+def test_the_slicers_sigma_is_the_root_of_every_noisy_devices_share():
+    # NM1 (x1), NM2 (x2, x1's mirror) and NMP3 (ap, an's mirror) reach the decision; NMT does not
+    parts = {"nm1": 1e-6, "nm2": 3e-6, "nmp3": 5e-6}
+    assert noise.slicer_sigma(SUM_NETLIST, parts) == pytest.approx(3e-3, rel=1e-12)
+    assert [d["name"] for d in noise.noisy_devices(noise.subckt(SUM_NETLIST, "strongarm")[1])] == ["NM1", "NM2", "NMP3"]
+
+
+def test_the_slicers_sigma_refuses_a_device_dropped_or_foreign():
+    with pytest.raises(SpiceError, match="missing \\['nm2'\\]"):
+        noise.slicer_sigma(SUM_NETLIST, {"nm1": 1e-6, "nmp3": 5e-6})
+    with pytest.raises(SpiceError, match="not the cell's \\['nmt'\\]"):
+        noise.slicer_sigma(SUM_NETLIST, {"nm1": 1e-6, "nm2": 3e-6, "nmp3": 5e-6, "nmt": 1e-6})
+    with pytest.raises(SpiceError):
+        noise.slicer_sigma(SUM_NETLIST, {"nm1": 1e-6, "nm2": -3e-6, "nmp3": 5e-6})
+    with pytest.raises(SpiceError):
+        noise.slicer_sigma(SUM_NETLIST, {"nm1": float("nan"), "nm2": 3e-6, "nmp3": 5e-6})
+
+
+def test_the_slicer_noise_sums_through_the_once_each_check():
+    # the stage's sum goes through slicer_sigma, whatever the parts it is handed
+    import inspect
+    src = inspect.getsource(noise.slicer_noise)
+    assert "slicer_sigma(netlist_text, parts)" in src and "sum(parts.values())" not in src

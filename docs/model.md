@@ -1495,12 +1495,12 @@ the trip point is the middle of the narrowest bracket of
 levels decided 0 and 1 (icdqlink.rx.sar_trip, read from the waveforms by icdqlink.rx.sar_trip_read), and a trip point outside the input's reach or a
 bracket wider than 1.5 mV fails the run. Each decision is read 100 ps after its evaluating edge
 (SAR_READ; the SR latch holds it until the phase's next evaluation at 125 ps): at 80 ps the
-double-tail slicer's high-threshold copies at ss left 14 of 288 decisions between 0.2 and 0.8 vdd
+double-tail slicer's (tried and not kept, docs/attempts/slicer-noise-1.md) high-threshold copies at ss left 14 of 288 decisions between 0.2 and 0.8 vdd
 and the run failed (a design run on 2026-12-21); at tt and ff the decisions were the same at 80
 and at 100 ps. A deck whose step collapses ("Timestep too small") runs once more at half its
 largest step, as the slicer bench's transients do, and a second collapse fails the run
 (model/slicer.py, run_collapsing_once): in a design run of the lane at ff (branch p-slicer,
-2026-12-21, the slicer's latch at 10 fins) the table's first deck collapsed at 77 ps from rest on
+2026-12-21, on the double-tail slicer of docs/attempts/slicer-noise-1.md, attempt 2) the table's first deck collapsed at 77 ps from rest on
 a copy's q at 2 ps and ran through at 1 ps. The odd slicers (1, 3), the same circuit at the same
 threshold on the other clock phase, take the table of the even one; their own offset at the
 middle code is their own (the offset run). The trim's width is the slicer's (its trim ports in

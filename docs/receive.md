@@ -509,6 +509,9 @@ after the first rising edge of ck8 that follows ck2's, ff to ss with 0.3 fF), an
 rest of it; each output is a 3+2-fin inverter. (The gate loads are the cells' estimates.)
 
 ## Not run, or not met
+- The slicer's own noise (5.26, 6.27 and 5.45 mV in the model at tt, ss and ff) closes the eyes
+  at BER 1e-12; a double-tail slicer that brought it to 1.20 to 1.50 mV did not carry the lane's
+  data at ss and was not kept (docs/attempts/slicer-noise-1.md, three attempts).
 - The slicer bench costs 10.0 to 12.4 ngspice CPU-minutes a corner (above, one process at a time
   under a load average of 6 to 7; 12.0 to 14.9 for the bench before it, beside it), still above
   the 5 CPU-minutes aimed at (signoff/pending, slicer_bench_cost): its two measurements of 128

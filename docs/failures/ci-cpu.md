@@ -170,6 +170,10 @@ quarter, and the receiver fault's three reruns take about 3 minutes of wall each
 
 ## The model stage on the double-tail slicer, and its third pass (2026-12-21)
 
+The double-tail slicer was not kept (docs/attempts/slicer-noise-1.md): the StrongARM is back.
+The cuts below stand on either slicer; the CPU of the sign-off as it stands is the CI run's
+(README, "CI").
+
 **What was seen.** With the double-tail slicer and the trim table, the model bench took 541.3 and
 561.2 CPU-s at tt and ss (`MODEL_PARALLEL=1 signoff sim signoff/icdqlink.toml model --corner C
 --out build/h2/base_C` under `/usr/bin/time -v`, branch p-cost at 9a25a21, main as it stood,
