@@ -1212,7 +1212,9 @@ threshold (VDDQ/8 and 3 VDDQ/8), through the sign-off's header and cells:
    noise of one-sided density S has the autocorrelation (S / 2) delta).
 
 Checks made on it, design runs of these decks at tt (`ngspice -b` on the sign-off's tt header
-and cells, 2026-12-20), the low threshold unless said:
+and cells, 2026-12-20), the low threshold unless said; the slicer then was release 0.2's StrongARM
+(one device for each matched transistor, no trim), not the one the cells hold now (5.26 mV at tt
+in the CI run at aaca3fd):
 
 | check | sigma (mV rms) |
 |---|---|
@@ -1310,6 +1312,7 @@ more of that run), and the stage fails where the last two periods' means differ 
 before by more than 0.5 ps (strobe_settle_drift_ps is printed).
 
 ### The model bench before and after
+(On release 0.2's StrongARM slicer: its noise figures below, 7.38 mV at tt, are that slicer's.)
 
 `signoff sim signoff/icdqlink.toml model --corner C --out DIR` (C = tt, ss, ff), before: a copy
 of this branch at its start (build/before, `MODEL_PARALLEL=1`), after: this branch at commit

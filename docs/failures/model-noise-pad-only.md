@@ -13,7 +13,9 @@ stages in it.
 
 Fix: both from the circuit's own devices by a linear periodically time-varying analysis
 (model/noise.py; docs/model.md, "Noise, jitter and the strobe's duty from the circuit"). The
-slicer's own noise is 7.38 mV rms at the low threshold and 4.05 mV at the high one at tt (design
-runs and the model bench), most of it the resets' noise on an and ap sampled at their release;
-with it, both eyes close at BER 1e-12 at every corner (docs/failures/slicer-noise-closes-ber-eye.md).
+slicer of that time (release 0.2's StrongARM, one device for each matched transistor) had 7.38
+mV rms of its own at the low threshold and 4.05 mV at the high one at tt (design runs and the
+model bench), most of it the resets' noise on an and ap sampled at their release; with it, both
+eyes closed at BER 1e-12 at every corner (docs/failures/slicer-noise-closes-ber-eye.md, which
+has the StrongARM that followed it, 5.26 mV at tt).
 Tests: tests/test_model_noise.py.
