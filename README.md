@@ -59,7 +59,7 @@ parts in `spice/` too. Conventions: `docs/conventions.md`.
 
 ## Results
 
-Release 0.3's receive half, on main at aaca3fd (2026-12-20). Transistor figures come from the
+Release 0.3's receive half, on main at 0f966ed (2026-12-21). Transistor figures come from the
 schematic (xschem leaves netlisted by `make`, the SPICE levels above them, ngspice 45 with the
 kit's BSIM-CMG cards); nothing is drawn, so nothing comes from a layout. Model figures come from
 the model (block simulations of the schematic at the corner, then peak-distortion analysis);
@@ -69,41 +69,41 @@ PAM-3 symbols) in one transient after a warm-up of 16 symbols, at a largest time
 shows those bits decoded without error and proves no bit error rate.
 
 Where a figure is marked CI it is from the CI run of `bash .ci/run` on a clean clone of main at
-aaca3fd with the locked limits beside it and an empty HOME (8 cores; every judged figure the
-same as in the run at c20950a but the strobe's least step at ff, 0.9161 against 0.9163 ps); figures marked with a
-branch are from `signoff sim signoff/icdqlink.toml BENCH --corner C` runs made while the parts
-were built (their runs are in docs/receive.md, docs/training.md, docs/model.md and
-docs/lane-timestep.md).
+0f966ed with nothing beside it and an empty HOME (8 cores, 2026-12-21: exit 0, SIGNOFF OPEN,
+spec 38 of 55 with every failing row pending, faults 3 of 3); figures marked with a branch are
+from `signoff sim signoff/icdqlink.toml BENCH --corner C` runs made while the parts were built
+(their runs are in docs/receive.md, docs/training.md, docs/model.md and docs/lane-timestep.md).
+The lane runs on every code that the logic found on the model (ZQ, references, strobe delay,
+FFE and the slicers' own trims), its neighbours at the alignment that the model finds worst for
+the victim (docs/training.md).
 
 | figure (row) | source, run | tt | ss | ff | specification |
 |---|---|---|---|---|---|
 | lane: bit errors / bits checked (prbs_errors, prbs_bits) | schematic, CI | 0 / 264 | 0 / 264 | 0 / 264 | 0 errors in at least 254 bits |
-| lane: worst eye at the slicer input (the receive equaliser's output; eye_height, eye_width at ss) | schematic, CI | 40.6 mV x 36.4 ps | **43.9 mV x 31.8 ps** | 37.1 mV x 33.9 ps | at least 40 mV and 25 ps at ss (met); every corner a stretch row (ff 37.1 mV) |
-| lane: model against transistor eye height, eye by eye on the lane's checked symbols (model_agreement) | model and schematic, CI | 12.3 % | 8.3 % | 17.3 % | at most 20 % (the lane's eyes at 2.5 ps are the smaller ones: at 1.25 ps ff's was about 13 %) |
-| lane: smallest margin of any slicer to its sub-eye's edges at the trained codes, lane / model (printed, not judged) | schematic / model, CI | 11.2 ps, 13.9 mV / 14.3 ps, 19.0 mV | 10.0 ps, 17.4 mV / 12.4 ps, 22.4 mV | 10.7 ps, 10.2 mV / 15.0 ps, 17.9 mV | |
-| lane: ngspice CPU seconds per bit simulated (348 bits a run, one ngspice process) | CI | 2.69 | 2.36 | 3.04 | (the project's benchmark) |
-| lane at ss on the logic's trims (12 12 4 4) with its neighbours at the model's worst alignment (bits; worst eye; model_error_pct) | schematic, `signoff sim signoff/icdqlink.toml lane --corner ss --at cwire=1.5e-16` on branch p-train at 225e33d (2026-12-21; docs/training.md) | | 0 / 264; 41.15 mV x 33.97 ps; 10.8 % | | |
+| lane: worst eye at the slicer input (the receive equaliser's output; eye_height, eye_width at ss) | schematic, CI | 40.9 mV x 36.3 ps | **41.1 mV x 34.0 ps** | 36.4 mV x 34.4 ps | at least 40 mV and 25 ps at ss (met); every corner a stretch row (ff 36.4 mV) |
+| lane: model against transistor eye height, eye by eye on the lane's checked symbols (model_agreement) | model and schematic, CI | 11.8 % | 10.8 % | 9.1 % | at most 20 % |
+| lane: smallest margin of any slicer to its sub-eye's edges at the trained codes, lane / model (printed, not judged) | schematic / model, CI | 11.5 ps, 14.6 mV / 14.6 ps, 19.9 mV | 9.3 ps, 13.3 mV / 13.3 ps, 20.0 mV | 10.7 ps, 12.4 mV / 13.2 ps, 17.2 mV | |
+| lane: ngspice CPU seconds per bit simulated (348 bits a run, one ngspice process) | CI | 2.90 | 2.46 | 3.18 | (the project's benchmark) |
+| lane: the slicers' own trims that the logic found on the model, slicers 0..3 (the model's view carries the nominal slicers' trim table at the corner) | logic on the model, CI (the lanes' model stages) | 11 11 1 0 | 12 12 4 4 | 8 9 0 0 | |
+| lane: the other codes the logic found on the model: references of slicers 0..3; strobe delay; FFE | logic on the model, CI | 13 13 37 38; 26; 1 | 13 13 40 40; 17; 1 | 12 12 32 32; 17; 1 | |
 | lane at ss on PRBS15 (seed 0x6ADB, 432 bits checked; `make lane-long`, outside CI) | schematic; equaliser branch (1.25 ps, two segments) | | 0 errors, 43.3 mV x 29.8 ps | | |
 | lane: energy per payload bit (energy) | schematic, CI | 0.159 pJ | 0.131 pJ | 0.191 pJ | at most 0.8 pJ at tt |
-| slicer: residual offset after trim, worst slicer of the worst of seeds 1..32 (slicer_offset) | schematic, CI | 4.01 mV | 4.04 mV | 3.93 mV | at most 12 mV |
-| slicer: the nominal slicer's own trim, least step between successive codes at the pad, the lesser threshold (slicer_trim_step_min) | schematic, p-trim (signoff sim) | 0.836 mV | 0.872 mV | 0.755 mV | at least 0.5 mV |
-| lane: the slicers' own trims that the logic found on the model, slicers 0..3 (the model's view carrying the nominal slicers' trim table at the corner; the lane runs on them) | logic on the model, `signoff sim signoff/icdqlink.toml model --corner C` on branch p-train (2026-12-21; docs/model.md, "The slicers' trims") | 11 11 1 0 | 12 12 4 4 | 8 9 0 0 | |
-| codes the logic found on the model with those trims: references of slicers 0..3; strobe delay; FFE | logic on the model, the same runs | 13 13 37 38; 26; 1 | 13 13 40 40; 17; 1 | 12 12 32 32; 17; 1 | |
-| model: timing margin at BER 1e-12 (timing_margin, stretch) | model, CI | -0.166 UI | -0.267 UI | -0.116 UI | at least 0.1 UI (stretch, **unmet**: the slicers' own noise closes both eyes at 1e-12) |
-| model: input-referred noise, the slicers' own devices and the pad (model_noise) | model, CI | 5.26 mV | 6.27 mV | 5.45 mV | stated |
+| slicer: residual offset after trim, worst slicer of the worst of seeds 1..32 (slicer_offset) | schematic, CI | 2.69 mV | 3.55 mV | 3.43 mV | at most 12 mV |
+| slicer: the nominal slicer's own trim, least step between successive codes at the pad, the lesser threshold (slicer_trim_step_min) | schematic, CI | 0.836 mV | 0.872 mV | 0.755 mV | at least 0.5 mV |
+| model: timing margin at BER 1e-12 (timing_margin, stretch) | model, CI | -0.166 UI | -0.267 UI | -0.116 UI | at least 0.1 UI (stretch, **unmet**: the slicers' own noise closes both eyes at 1e-12; signoff/pending, slicer_noise) |
+| model: input-referred noise, the slicers' own devices and the pad (model_noise) | model, CI | 5.26 mV | 6.27 mV | 5.45 mV | stated (2 mV aimed at: three attempts on a double-tail slicer, not kept, docs/attempts/slicer-noise-1.md) |
 | model: random jitter of the strobe path's own stages (model_jitter) | model, CI | 0.49 ps | 0.77 ps | 0.35 ps | stated (a lower bound, docs/model.md) |
 | model: word clocks from idle exit to error-free traffic (idle_exit) | model and logic, CI | 19 | 22 | 18 | at most 64 |
-| codes the logic found on the model before its view carried the trim table (trims of no effect): references of slicers 0..3; strobe delay; FFE | logic on the model, CI | 14 14 30 31; 26; 1 | 16 16 34 34; 17; 1 | 12 12 26 26; 17; 1 | |
 | driver: output impedance high / middle / low; rlm (nominal) | schematic, CI | 50.4 / 49.7 / 49.0 ohm; 98.5 % | 49.2 / 48.6 / 48.8 ohm; 98.5 % | **56.2** / 51.8 / 48.1 ohm; 95.8 % | 45 to 55 ohm (**zout_high unmet at ff**); at least 95 % |
 | reference DAC: least / greatest step; span; bottom | schematic, CI | 3.90 / 3.97 mV; 98.5 %; 0.0 mV | 3.46 / 3.73 mV; 98.3 %; 0.0 mV | 4.09 / 4.28 mV; 98.5 %; 0.0 mV | 2 to 6 mV; 95 to 101 %; at most 4 mV |
 | strobe: delay range; least / greatest step; duty error (stretch) | schematic, CI | 109.1 ps; 1.48 / 2.04 ps; 2.80 ps | 168.8 ps; 1.01 / **3.38** ps; 5.52 ps | 74.2 ps; **0.92** / 1.26 ps; 1.99 ps | at least 70 ps; 1 to 3 ps (**unmet at ss and ff**) |
 | channel: loss at 8 GHz; pulse against the IFFT of S21; far-end crosstalk | channel model, CI | 6.00 dB; 0.11 %; -27.2 dB | | | 5.5 to 6.5 dB; at most 5 %; -35 to -20 dB |
 
-With every wire load doubled (the `*_wire2` rows; schematic, CI run at aaca3fd): the lane decodes
-without error at every corner, 0 / 264 bits each; its eye at tt 40.3 mV x 35.4 ps (0.164 pJ a
-bit), at ff 36.0 mV x 34.2 ps, at ss 35.2 mV x 31.2 ps (**eye_height_wire2 unmet**: 40 mV at
-ss; docs/attempts/eye-ss-wire2-1.md). The model's eye there sits 33 % above the lane's at ss
-(printed, not judged: model_agreement is a row of the nominal wire load), against 12 to 16 %
+With every wire load doubled (the `*_wire2` rows; schematic, CI run at 0f966ed): the lane decodes
+without error at every corner, 0 / 264 bits each; its eye at tt 40.1 mV x 35.1 ps (0.165 pJ a
+bit), at ff 35.4 mV x 34.8 ps, at ss 35.4 mV x 30.3 ps (**eye_height_wire2 unmet**: 40 mV at
+ss; docs/attempts/eye-ss-wire2-1.md). The model's eye there sits 28.6 % above the lane's at ss
+(printed, not judged: model_agreement is a row of the nominal wire load), against 9.7 to 12.9 %
 at tt and ff: the model does not yet follow the doubled load at ss.
 
 What this part of the release changed, block by block (each with its notes and runs):
@@ -121,7 +121,11 @@ What this part of the release changed, block by block (each with its notes and r
   slicer_trim bench (benches/slicer_trim.py, on the slicer bench's decks) measures the nominal
   slicer's trip point at the pad at every code of its own trim, both thresholds, the reference
   held: the trim is monotonic at every corner, least step 0.76 to 0.87 mV (docs/receive.md,
-  "The slicer's own trim").
+  "The slicer's own trim"). Its own noise (5.26 to 6.27 mV in the model) closes the eyes at BER
+  1e-12: a double-tail slicer drawn in its place brought it to 1.20 to 1.50 mV with slicer_offset
+  and the trim's rows met, but the lane at ss decoded 7 bit errors in 264 (its decisions near
+  balance take most of the half cycle at ss); three attempts, not kept
+  (docs/attempts/slicer-noise-1.md; signoff/pending, slicer_noise).
 - Model (docs/model.md): the slicers' noise from their own devices (an impulse-sensitivity
   analysis with each device's .noise at its bias, model/noise.py), the strobe path's jitter from
   its own stages, the strobe's duty and phases read once the path has settled, each slicer's own
@@ -162,8 +166,9 @@ benches/plot_channel.py (`make channel`).
 Not met or not built yet, each with its reason: `signoff/pending`. In short: the ss eye with
 doubled wire load, the driver's high level at ff, the strobe
 line's step evenness at ss and ff, the driver's and the strobe's mismatch runs, the pad bench,
-the logic's OpenROAD flow, the layout fault, the datasheet. The CI's CPU is over its 200
-CPU-minutes (264 at aaca3fd) and its wall time over the 30 minutes aimed at (48.9; below;
+the logic's OpenROAD flow, the layout fault, the datasheet, the slicer's own noise (three attempts
+on a double-tail slicer, not kept), idle retention on the lane, the logic closed at its clocks. The CI's CPU is over its 200
+CPU-minutes (224.2 at 0f966ed) and its wall time over the 30 minutes aimed at (42.9; below;
 signoff/pending, ci_cpu; docs/failures/ci-cpu.md). Block notes with
 their own runs: docs/channel.md, docs/tx_serializer.md, docs/driver.md, docs/receive.md,
 docs/strobe.md, docs/model.md, docs/logic.md, docs/training.md, docs/lane-timestep.md; design
@@ -175,7 +180,7 @@ On a fresh machine (the tools below on PATH, Python 3.11 or later, `PDK_ROOT` se
 folder that holds the asap7 kit: there is no default), these two commands do all the set-up:
 
     make lane    # netlists the leaves, runs the lane at tt (LANE_CORNER=ss or ff for another), writes docs/plots/eye_tt.png
-    make test    # the tests of the project's own code (pytest, 755 tests; 3.7 minutes beside the sign-off in the CI run at aaca3fd, 750 tests then)
+    make test    # the tests of the project's own code (pytest, 856 tests; 4.2 minutes beside the sign-off in the CI run at 0f966ed)
 
 `make lane` takes about 15 to 20 minutes at one corner: the model stage (its block runs, at most
 three ngspice processes, and the logic's training in Verilator, under a second), then the
@@ -194,18 +199,17 @@ other configurations, are in docs/failures/ci-lanes-queued-late.md):
 
 | run (main at) | sign-off jobs | wall | CPU (user + sys) | note |
 |---|---|---|---|---|
-| c20950a | one a core, tests beside | **68.1 min** | **367.1 CPU-min** (over the 200 allowed) | the slicer bench at 2 ps; exit 0, SIGNOFF OPEN; spec OPEN, 37 of 54 in 2,460 s; faults 4 of 4 caught in 1,613 s (the slicer fault's reruns at three corners most of it); 725 tests passed beside it in 8.5 minutes; the doubled-load lanes started about 25 minutes in and ended about 40 minutes in (signoff/pending, ci_cpu) |
 | aaca3fd | one a core, tests beside | **48.9 min** | **264.0 CPU-min** (over the 200 allowed) | the logic in Verilator, the model stage's second pass, the slicer bench in decks of one seed, the strobe bench's holds by corner, no driver power transient; exit 0, SIGNOFF OPEN; spec OPEN, 37 of 54 in 1,954 s; faults 4 of 4 caught in 902 s; 750 tests passed beside it in 3.7 minutes; the doubled-load lanes started 12 to 16 minutes in and ended 29 to 33 minutes in (docs/failures/ci-cpu.md; signoff/pending, ci_cpu) |
 | 8c471ff | one a core, tests beside | **53.0 min** | **274.5 CPU-min** (over the 200 allowed) | aaca3fd and a test helper, a run folder's logic image replaced when its sources change, docs; exit 0, SIGNOFF OPEN; spec OPEN, 37 of 54 in 2,134 s; faults 4 of 4 caught in 962 s; 750 tests passed beside it in 4.1 minutes; every judged figure the same as at aaca3fd; the lanes' transients took 853 to 1,097 ngspice CPU-s (783 to 1,058 at aaca3fd): the same work, a different load on the machine |
+| 0f966ed | one a core, tests beside | **42.9 min** | **224.2 CPU-min** (over the 200 allowed) | the slicer bench's search closed on each slicer's own trip point, slicer_trim with the trim fault on it (three faults in all), the logic's trims on the lanes, the model stage's third pass, the lane's shorter tail, no reference DAC fault; exit 0, SIGNOFF OPEN; spec OPEN, 38 of 55 in 2,225 s; faults 3 of 3 caught in 271 s; 856 tests passed beside it in 4.2 minutes; nothing beside the clone (docs/failures/ci-cpu.md; signoff/pending, ci_cpu) |
 
-In the run at aaca3fd the six lanes
-took 783 to 1,058 ngspice CPU-seconds each (2.25 to 3.04 s a bit simulated, one process each):
-about 110 of its 264 CPU-minutes with their model stages, the slicer bench and its fault's reruns
-about 75, the model bench and its two faults' reruns about 47, the strobe bench about 23.5
-(docs/failures/ci-cpu.md). Since then (not yet a CI run; each bench's own runs summed,
-docs/failures/ci-cpu.md): the reference DAC's fault out of the sign-off (-16.6 CPU-minutes), the
-receiver fault's long restart run at 2 ps (-3.9) and the lane's transient 0.2 ns shorter (-2.5)
-take the estimate to about 238 CPU-minutes, of which the six lanes about 111.
+In the run at 0f966ed the six lanes' transients took 850 to 1,108 ngspice CPU-seconds each (2.44
+to 3.18 s a bit simulated, one process each): 96.1 of its 224.2 CPU-minutes; the slicer bench
+10.0 to 10.9 ngspice CPU-minutes a corner (31.3), the model bench 355 to 377 CPU-s a corner
+(18.7), slicer_trim about 1.6 ngspice CPU-minutes a corner (4.9, and about as much for its
+fault's three reruns). The lanes' model stages, the strobe bench, the receiver fault's reruns
+and the rest print no CPU of their own in this run: together the remaining 68 or so, against
+about 30, 22, 8 and 9 in each bench's own runs (docs/failures/ci-cpu.md).
 
 ## Sign-off
 

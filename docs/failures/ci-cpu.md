@@ -8,6 +8,7 @@ cores, ../shared beside it read-only:
 | c20950a | 68.1 min | 367.1 CPU-min | 2,460 s; 1,613 s | 725 passed, 8.5 min |
 | aaca3fd | 48.9 min | 264.0 CPU-min | 1,954 s; 902 s | 750 passed, 3.7 min |
 | 8c471ff | 53.0 min | 274.5 CPU-min | 2,134 s; 962 s | 750 passed, 4.1 min |
+| 0f966ed | 42.9 min | 224.2 CPU-min | 2,225 s; 271 s | 856 passed, 4.2 min |
 
 Both exit 0 with SIGNOFF OPEN (37 of 54 rows, every failing row pending) and the four faults
 caught (8c471ff changes no bench's work: its lanes took 853 to 1,097 ngspice CPU-s against 783 to
@@ -263,3 +264,22 @@ CPU-minutes, to about 260. At ff the model bench took 495.8 and 453.5 CPU-s befo
 run side by side (docs/model.md, the same section), the lanes' share of its runs 352.6 and
 302.2 s. It is an estimate: no lane and no CI run was made on this branch. Pending: ci_cpu
 (still over the 200 CPU-minutes).
+
+## The CI run at 0f966ed (2026-12-21)
+
+`time HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of main at 0f966ed with nothing
+beside it, 8 cores, no other work on the machine but the run: exit 0, SIGNOFF OPEN (spec 38 of
+55, every failing row pending; faults 3 of 3 caught in 271 s), 856 tests passed beside the
+sign-off in 4.2 minutes; 224.2 CPU-minutes (13,371 s user, 83 s system) and 42.9 minutes of wall.
+The parts that print their own CPU: the six lanes' transients 1,008.1, 855.2 and 1,108.2 ngspice
+CPU-s at tt, ss and ff with 0.15 fF and 952.2, 850.0 and 992.4 with 0.3 fF (96.1 CPU-minutes);
+the slicer bench 10.0, 10.4 and 10.9 ngspice CPU-minutes at tt, ss and ff (31.3); the model bench
+370.6, 377.2 and 355.0 bench CPU-s (18.7); slicer_trim about 1.6 ngspice CPU-minutes a corner.
+The rest (the lanes' model stages, the strobe bench, the three faults' reruns, the drivers, the
+reference DAC, the channel, the logic, the tests and the builds) is some 73 CPU-minutes, against
+about 30 + 22 + 13 + 9 from each bench's own runs above (the faults' 13: slicer_trim's three
+reruns about 5, the receiver fault's three about 8, the logic fault's under 1). Against 150: the lanes with their model
+stages are over 120 by themselves; the slicer bench at 5 CPU-minutes a corner would save some 16;
+nothing measured here brings the lanes down without moving a figure (this note, above). Pending:
+ci_cpu.
+
