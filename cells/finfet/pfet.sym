@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=pmos
-format="N@name @pinlist @model nfin=@nfin l=@l"
-template="name=M1 model=pmos_lvt nfin=2 l=21n"
+format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"
+template="name=M1 model=pmos_lvt nfin=2 l=21n spiceprefix=N"
 }
 V {}
 S {}
