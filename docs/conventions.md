@@ -10,8 +10,10 @@ How the sources are written, so that every block fits the next. The specificatio
   signoff restores it). Leaves connect their devices by net labels (`lab_pin.sym`) placed on
   the pins; ports are `ipin.sym`, `opin.sym`, `iopin.sym`.
 - FinFETs use the project's symbols `finfet/nfet.sym` and `finfet/pfet.sym`
-  (pins d g s b; `N@name @pinlist @model nfin=@nfin l=@l`; models nmos_lvt, nmos_rvt,
-  nmos_slvt, pmos_*; l = 21n). Resistors `res.sym` with `value="\{300*rscale\}"`, capacitors
+  (pins d g s b; `@spiceprefix@name @pinlist @model nfin=@nfin l=@l` with `spiceprefix=N` in
+  the template, so that every element of a vectored instance such as `M1[7:0]`, which draws
+  parallel devices each with its own mismatch draw, is written `NM1[7]` .. `NM1[0]`; models
+  nmos_lvt, nmos_rvt, nmos_slvt, pmos_*; l = 21n). Resistors `res.sym` with `value="\{300*rscale\}"`, capacitors
   `capa.sym` with `value="\{C*cscale\}"`.
 - The levels above the leaves are hand-written SPICE subcircuits in `spice/NAME.sp`; each
   starts with a comment block giving its topology and the reasons for its sizes.
