@@ -37,7 +37,7 @@ from icdqlink.spice import SpiceError
 
 K_B = 1.380649e-23
 NOISE_HZ = 2e10           # the frequency at which each device's density is read (thermal, above the flicker corner)
-_DEVICE = re.compile(r"^\s*(n\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\w+)\s+(.*)$", re.I)
+_DEVICE = re.compile(r"^\s*(n\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\w+)\s+(.*)$", re.I)
 _RES = re.compile(r"^\s*(r\w+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$", re.I)
 
 

@@ -75,6 +75,7 @@ well inside the half cycle at ss and 0.3 fF (a latch on a clock phase of its own
 sense amplifier with 18ps setup+hold time", ISSCC 2007; or a faster pre-amplifier with a trim balanced for it), and
 the model's offset run should take the decisions in the order the lane makes them.
 
-**Not kept.** The StrongARM slicer is back (cells/strongarm.sch, as before the attempt); its
+**Not kept.** The StrongARM slicer is back (cells/strongarm.sch, its devices as before the attempt, its
+parallel devices now vectored instances and its generator gone); its
 noise, 5.26, 6.27 and 5.45 mV, stands (signoff/pending, slicer_noise). The best figure of the
 three, 1.50 mV at ss, belongs to a slicer that did not carry the lane's data at ss.
