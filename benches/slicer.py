@@ -531,11 +531,11 @@ class Bench:
             raise spice.SpiceError(f"{name}: the run ends before the last decision")
         for k, u in enumerate(units):
             edge0 = self.t0 + PHASE[u.j] * PERIOD / 2
-            # the pad level that, settled, gives the equaliser's output at the sampling instant
-            levels = [float(np.interp(edge0 + n * PERIOD + SAMPLE, t, data[f"v(e{k})"])) / self.gain for n in cycles]
-            qs = [float(np.interp(edge0 + n * PERIOD + READ, t, data[f"v(q{k})"])) for n in cycles]
-            decisions = [rx.decision(q, self.ctx.vdd) for q in qs]
-            trips.append(rx.sar_trip(levels, decisions))
+            # the pad level that, settled, gives the equaliser's output at the sampling instant (the
+            # level at the sampling instant over the equaliser's gain), the decision read at READ:
+            # the same reading as the model's trip points (icdqlink.rx.sar_trip_read)
+            trips.append(rx.sar_trip_read(t, data[f"v(e{k})"], data[f"v(q{k})"], [edge0 + n * PERIOD for n in cycles],
+                                          SAMPLE, READ, self.ctx.vdd, self.gain))
         return trips
 
 

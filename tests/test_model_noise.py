@@ -392,3 +392,15 @@ def test_the_slicer_noise_sums_through_the_once_each_check():
     import inspect
     src = inspect.getsource(noise.slicer_noise)
     assert "slicer_sigma(netlist_text, parts)" in src and "sum(parts.values())" not in src
+
+
+def test_subckt_reads_a_vectored_instances_devices_by_their_whole_names():
+    text = """.subckt strongarm inp inn ck_b trim3 trim2 trim1 trim0 q q_b vdd vss
+NM1[1] x1 inp tail vdd pmos_lvt nfin=2 l=21n
+NM1[0] x1 inp tail vdd pmos_lvt nfin=2 l=21n
+.ends
+"""
+    _, devices, _ = noise.subckt(text, "strongarm")
+    assert [d["name"] for d in devices] == ["NM1[1]", "NM1[0]"]
+    assert devices[0]["d"] == "x1" and devices[0]["model"] == "pmos_lvt" and devices[0]["nfin"] == 2.0
+    assert noise.slicer_sigma(text, {"nm1[1]": 4e-6, "nm1[0]": 5e-6}) == pytest.approx(3e-3)
