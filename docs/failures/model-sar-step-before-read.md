@@ -13,8 +13,9 @@ decision that came between the two steered the search one way and counted the ot
 
 **Fix.** The step's ramp follows the read (SAR_RAMP = SAR_READ + 1 to 11 ps, ending 14 ps before
 the phase's next evaluation). With the StrongARM, whose decisions come well before either instant,
-every figure and code of the model bench is the same as before (the CI run of main at 0f966ed
-against the one at aaca3fd: noise 5.2571 mV, timing_margin -0.1657 UI at tt, the same codes).
+the model bench's rows are as before to the digits the README prints (the CI run of main at
+0f966ed against the one at aaca3fd: noise 5.26, 6.27 and 5.45 mV, timing_margin -0.166, -0.267 and
+-0.116 UI, idle_exit 19, 22 and 18 word clocks at tt, ss and ff).
 
 **Met with it.** At ff the trim table's first deck of that slicer collapsed ("Timestep too small",
 77 ps from rest) at its 2 ps step and ran at 1 ps; the model now runs such a deck once more at half
