@@ -33,9 +33,9 @@ at tt, ss and ff (-89 to +44 mV over the three corners), about 16 mV at the slic
 (through the receive equaliser's DC gain of 0.77), against 49 mV for the release-0.2 slicer with
 one instance a matched device (tt, no equaliser). The trim and the reference DAC together bring
 every one of them within 2.69 mV (tt), 3.55 mV (ss) and 3.43 mV (ff) of its target (slicer_offset
-in the CI run of main at 0f966ed, before the parallel devices were drawn as vectored instances;
-each seed's draws fall to the devices in the netlist's order, which that change reordered, so the
-seeds' figures moved with it: README, the CI run that follows).
+in the CI runs of main at 0f966ed and d52083c, before and after the parallel devices were drawn
+as vectored instances: the draws fall to parallel devices of one instance in another order, the
+same circuit, and every seed's figure is the same).
 Trim: trim3..trim0 (binary, MSB first) switch capacitors onto x2, bit k a capacitor of 2^k x
 0.04 fF through an NMOS switch to vss (MS0..MS3, 1, 1, 2 and 4 fins; CT0..CT3); x1 carries the
 same bank (MD0..MD3, CD0..CD3) with only its top bit's switch on, so the two sides match at the

@@ -68,9 +68,10 @@ PAM-3 symbols) in one transient after a warm-up of 16 symbols, at a largest time
 (docs/lane-timestep.md: a finer step opens every eye, so these eyes are the smaller ones): it
 shows those bits decoded without error and proves no bit error rate.
 
-Where a figure is marked CI it is from the CI run of `bash .ci/run` on a clean clone of main at
-0f966ed with nothing beside it and an empty HOME (8 cores, 2026-12-21: exit 0, SIGNOFF OPEN,
-spec 38 of 55 with every failing row pending, faults 3 of 3); figures marked with a branch are
+Where a figure is marked CI it is from the CI runs of `bash .ci/run` on clean clones of main at
+0f966ed and d52083c with nothing beside them and an empty HOME (8 cores, 2026-12-21: exit 0,
+SIGNOFF OPEN, spec 38 of 55 with every failing row pending, faults 3 of 3; every judged figure the
+same in both, d52083c with the slicer's parallel devices drawn as vectored instances); figures marked with a branch are
 from `signoff sim signoff/icdqlink.toml BENCH --corner C` runs made while the parts were built
 (their runs are in docs/receive.md, docs/training.md, docs/model.md and docs/lane-timestep.md).
 The lane runs on every code that the logic found on the model (ZQ, references, strobe delay,
@@ -168,7 +169,7 @@ doubled wire load, the driver's high level at ff, the strobe
 line's step evenness at ss and ff, the driver's and the strobe's mismatch runs, the pad bench,
 the logic's OpenROAD flow, the layout fault, the datasheet, the slicer's own noise (three attempts
 on a double-tail slicer, not kept), idle retention on the lane, the logic closed at its clocks. The CI's CPU is over its 200
-CPU-minutes (224.2 at 0f966ed) and its wall time over the 30 minutes aimed at (42.9; below;
+CPU-minutes (219.6 at d52083c) and its wall time over the 30 minutes aimed at (40.0; below;
 signoff/pending, ci_cpu; docs/failures/ci-cpu.md). Block notes with
 their own runs: docs/channel.md, docs/tx_serializer.md, docs/driver.md, docs/receive.md,
 docs/strobe.md, docs/model.md, docs/logic.md, docs/training.md, docs/lane-timestep.md; design
@@ -180,7 +181,7 @@ On a fresh machine (the tools below on PATH, Python 3.11 or later, `PDK_ROOT` se
 folder that holds the asap7 kit: there is no default), these two commands do all the set-up:
 
     make lane    # netlists the leaves, runs the lane at tt (LANE_CORNER=ss or ff for another), writes docs/plots/eye_tt.png
-    make test    # the tests of the project's own code (pytest, 856 tests; 4.2 minutes beside the sign-off in the CI run at 0f966ed)
+    make test    # the tests of the project's own code (pytest, 857 tests; 5.0 minutes beside the sign-off in the CI run at d52083c)
 
 `make lane` takes about 15 to 20 minutes at one corner: the model stage (its block runs, at most
 three ngspice processes, and the logic's training in Verilator, under a second), then the
@@ -199,17 +200,18 @@ other configurations, are in docs/failures/ci-lanes-queued-late.md):
 
 | run (main at) | sign-off jobs | wall | CPU (user + sys) | note |
 |---|---|---|---|---|
-| aaca3fd | one a core, tests beside | **48.9 min** | **264.0 CPU-min** (over the 200 allowed) | the logic in Verilator, the model stage's second pass, the slicer bench in decks of one seed, the strobe bench's holds by corner, no driver power transient; exit 0, SIGNOFF OPEN; spec OPEN, 37 of 54 in 1,954 s; faults 4 of 4 caught in 902 s; 750 tests passed beside it in 3.7 minutes; the doubled-load lanes started 12 to 16 minutes in and ended 29 to 33 minutes in (docs/failures/ci-cpu.md; signoff/pending, ci_cpu) |
 | 8c471ff | one a core, tests beside | **53.0 min** | **274.5 CPU-min** (over the 200 allowed) | aaca3fd and a test helper, a run folder's logic image replaced when its sources change, docs; exit 0, SIGNOFF OPEN; spec OPEN, 37 of 54 in 2,134 s; faults 4 of 4 caught in 962 s; 750 tests passed beside it in 4.1 minutes; every judged figure the same as at aaca3fd; the lanes' transients took 853 to 1,097 ngspice CPU-s (783 to 1,058 at aaca3fd): the same work, a different load on the machine |
 | 0f966ed | one a core, tests beside | **42.9 min** | **224.2 CPU-min** (over the 200 allowed) | the slicer bench's search closed on each slicer's own trip point, slicer_trim with the trim fault on it (three faults in all), the logic's trims on the lanes, the model stage's third pass, the lane's shorter tail, no reference DAC fault; exit 0, SIGNOFF OPEN; spec OPEN, 38 of 55 in 2,225 s; faults 3 of 3 caught in 271 s; 856 tests passed beside it in 4.2 minutes; nothing beside the clone (docs/failures/ci-cpu.md; signoff/pending, ci_cpu) |
+| d52083c | one a core, tests beside | **40.0 min** | **219.6 CPU-min** (over the 200 allowed) | 0f966ed with the slicer's parallel devices as vectored instances, the slicer bench reading its trip points with the model's function, docs; exit 0, SIGNOFF OPEN; spec OPEN, 38 of 55 in 2,135 s; faults 3 of 3 caught in 182 s; 857 tests passed beside it in 5.0 minutes; every judged figure the same as at 0f966ed; nothing beside the clone |
 
-In the run at 0f966ed the six lanes' transients took 850 to 1,108 ngspice CPU-seconds each (2.44
-to 3.18 s a bit simulated, one process each): 96.1 of its 224.2 CPU-minutes; the slicer bench
-10.0 to 10.9 ngspice CPU-minutes a corner (31.3), the model bench 355 to 377 CPU-s a corner
-(18.7), slicer_trim about 1.6 ngspice CPU-minutes a corner (4.9, and about as much for its
+In the run at d52083c the six lanes' transients took 733 to 1,074 ngspice CPU-seconds each (2.1
+to 3.1 s a bit simulated, one process each): 88.1 of its 219.6 CPU-minutes; the slicer bench
+11.1 to 11.7 ngspice CPU-minutes a corner (34.4), the model bench 415 to 435 CPU-s a corner
+(21.2), slicer_trim 1.6 to 1.8 ngspice CPU-minutes a corner (5.2, and about as much for its
 fault's three reruns). The lanes' model stages, the strobe bench, the receiver fault's reruns
-and the rest print no CPU of their own in this run: together the remaining 68 or so, against
-about 30, 22, 8 and 9 in each bench's own runs (docs/failures/ci-cpu.md).
+and the rest print no CPU of their own: together the remaining 65 or so, against about 30, 22,
+8 and 9 in each bench's own runs (docs/failures/ci-cpu.md). At 0f966ed, the same work: 224.2
+CPU-minutes, the lanes' transients 96.1 (the machine's load moves a run's CPU by some 10 %).
 
 ## Sign-off
 

@@ -9,6 +9,7 @@ cores, ../shared beside it read-only:
 | aaca3fd | 48.9 min | 264.0 CPU-min | 1,954 s; 902 s | 750 passed, 3.7 min |
 | 8c471ff | 53.0 min | 274.5 CPU-min | 2,134 s; 962 s | 750 passed, 4.1 min |
 | 0f966ed | 42.9 min | 224.2 CPU-min | 2,225 s; 271 s | 856 passed, 4.2 min |
+| d52083c | 40.0 min | 219.6 CPU-min | 2,135 s; 182 s | 857 passed, 5.0 min |
 
 Both exit 0 with SIGNOFF OPEN (37 of 54 rows, every failing row pending) and the four faults
 caught (8c471ff changes no bench's work: its lanes took 853 to 1,097 ngspice CPU-s against 783 to
@@ -282,4 +283,12 @@ reruns about 5, the receiver fault's three about 8, the logic fault's under 1). 
 stages are over 120 by themselves; the slicer bench at 5 CPU-minutes a corner would save some 16;
 nothing measured here brings the lanes down without moving a figure (this note, above). Pending:
 ci_cpu.
+
+The run at d52083c (the same work with the slicer's parallel devices as vectored instances; every
+judged figure the same as at 0f966ed): 219.6 CPU-minutes, 40.0 minutes of wall; the lanes'
+transients 941.6, 838.9 and 1,073.9 ngspice CPU-s at tt, ss and ff with 0.15 fF and 817.8, 733.4
+and 883.2 with 0.3 fF (88.1 CPU-minutes), the slicer bench 11.1, 11.7 and 11.6 (34.4), the model
+bench 422.3, 435.1 and 415.3 bench CPU-s (21.2), slicer_trim 1.6 to 1.8 a corner. The two runs'
+differences (the lanes 8 % less, the slicer and model benches 10 to 17 % more) are the machine's
+load from run to run, not the work.
 
