@@ -298,7 +298,7 @@ def op_nets(sl):
         for leg in ("a1", "a2", "b1", "b2", "c1", "c2", "d1", "d2"):
             out.update({f"g_{leg}_{b}": f"x{n}.xtx.xdrv.x{leg}.g{b}" for b in range(5)})
         for group in "abcd":
-            out.update({f"g_{group}{k}_{b}": f"x{n}.xtx.xdrv.g{group}{k}_{b}" for k in range(3) for b in range(5)})
+            out.update({f"g3_{group}{k}_{b}": f"x{n}.xtx.xdrv.g{group}{k}_{b}" for k in range(3) for b in range(5)})
     return out
 
 
@@ -341,7 +341,7 @@ def check_op(sl, name, op, vdd, vddq):
         if not vddq / 8 < op["pad"] < 3 * vddq / 8:
             problems.append(f"pad {op['pad']:.4f} V, not at the middle level")
     else:
-        on = [k for k, v in op.items() if k.startswith("g_") and not v < low]
+        on = [k for k, v in op.items() if k.startswith(("g_", "g3_")) and not v < low]
         if on:
             problems.append(f"driver leg gates not off: {', '.join(on[:4])}")
         want = level * vddq / 4          # the port's level over 50 ohm into about 50 ohm
