@@ -80,6 +80,7 @@ check), --max-step S the transient's largest step, --optran-step S the operating
 """
 import argparse
 import math
+import re
 import resource
 import sys
 from pathlib import Path
@@ -287,18 +288,80 @@ def stages(sl):
     return out
 
 
+def subckt_instances(path, name):
+    """The instance lines of .subckt `name` in a SPICE file: [(instance, [nets...], subckt)],
+    continuation lines joined, names lowercased (as ngspice names them); the subckt's ports too."""
+    text = Path(path).read_text()
+    lines, body, ports = [], None, None
+    for raw in text.splitlines():
+        line = "" if raw.lstrip().startswith("*") else raw.rstrip()
+        if not line.strip():
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == ".subckt" and words[1] == name:
+            body, ports = [], words[2:]
+        elif words[0] == ".ends" and body is not None:
+            return body, ports
+        elif body is not None and words[0].startswith("x"):
+            body.append((words[0], words[1:-1], words[-1]))
+    raise SpiceError(f"{path}: no .subckt {name}")
+
+
+def driver_gates():
+    """Every leg segment's gate net of the driver, as names under the driver's instance: each
+    driver_leg and driver_leg3 (ports top bot g4 g3 g2 g1 g0 vss) placed in spice/driver.sp,
+    directly or inside leg_drv (spice/leg_drv.sp). Read from the files, so that the check holds
+    whatever the driver's legs are."""
+    legs = ("driver_leg", "driver_leg3")
+    inner, _ = subckt_instances(ROOT / "spice" / "leg_drv.sp", "leg_drv")
+    inner_gates = [net for _, nets, cell in inner if cell in legs for net in nets[2:7]]
+    body, ports = subckt_instances(ROOT / "spice" / "driver.sp", "driver")
+    gates = []
+    for inst, nets, cell in body:
+        if cell in legs:
+            gates += nets[2:7]
+        elif cell == "leg_drv":
+            gates += [f"{inst}.{net}" for net in inner_gates]
+    if not gates or any(g in ports for g in gates):
+        raise SpiceError("spice/driver.sp: no leg gate nets found, or a gate on a port")
+    return gates
+
+
+def driver_selects():
+    """The driver's FFE data selects (ffe_sel: ports a b s y, y = a with s low, b with s high):
+    [(a, b, FFE code bit of s, y)], nets as names under the driver's instance."""
+    body, ports = subckt_instances(ROOT / "spice" / "driver.sp", "driver")
+    out = []
+    for inst, nets, cell in body:
+        if cell == "ffe_sel":
+            a, b, sel, y = nets[:4]
+            m = re.fullmatch(r"ffe(\d)", sel)
+            if not m or sel not in ports or any(n in ports for n in (a, b, y)):
+                raise SpiceError(f"spice/driver.sp: {inst}: select {sel} is not an FFE code port, or a rail is a port")
+            out.append((a, b, int(m.group(1)), y))
+    if not out:
+        raise SpiceError("spice/driver.sp: no FFE select (ffe_sel)")
+    return out
+
+
 def op_nets(sl):
-    """{name: node} of the operating-point values each stage echoes and checks."""
+    """{name: node} of the operating-point values each stage writes and checks: the pad, the
+    receive half's slicer clocks, and for the transmitting slice its rails and every FFE select's
+    inputs and output, for the receiving slice every leg segment's gate."""
     n = sl.name
     out = {"pad": sl.pad, "cke_b": f"x{n}.xrx.cke_b", "cko_b": f"x{n}.xrx.cko_b"}
+    drv = f"x{n}.xtx.xdrv"
     if sl.role == "tx":
         out.update({r: f"x{n}.xtx.{r}" for r in ("h", "l", "h1", "l1")})
-        out.update({f"da{k}": f"x{n}.xtx.xdrv.da{k}" for k in range(3)})
+        for a, b, _, y in driver_selects():
+            out.update({f"sel_{net}": f"{drv}.{net}" for net in (a, b, y)})
     else:
-        for leg in ("a1", "a2", "b1", "b2", "c1", "c2", "d1", "d2"):
-            out.update({f"g_{leg}_{b}": f"x{n}.xtx.xdrv.x{leg}.g{b}" for b in range(5)})
-        for group in "abcd":
-            out.update({f"g3_{group}{k}_{b}": f"x{n}.xtx.xdrv.g{group}{k}_{b}" for k in range(3) for b in range(5)})
+        out.update({f"gate_{g}": f"{drv}.{g}" for g in driver_gates()})
     return out
 
 
@@ -334,14 +397,16 @@ def check_op(sl, name, op, vdd, vddq):
         for rail, want in (("h", 1), ("h1", 1), ("l", 0), ("l1", 0)):
             if not (op[rail] > high if want else op[rail] < low):
                 problems.append(f"rail {rail} {op[rail]:.3f} V")
-        for k in range(3):      # ffe_sel: slice k follows the present symbol (h) unless its bit takes the tap (not h1)
-            want = 0 if ffe >> k & 1 else 1
-            if not (op[f"da{k}"] > high if want else op[f"da{k}"] < low):
-                problems.append(f"FFE select da{k} {op[f'da{k}']:.3f} V")
+        for a, b, bit, y in driver_selects():     # ffe_sel: y = a with its bit low, b with it high
+            want = op[f"sel_{b if ffe >> bit & 1 else a}"]
+            if not abs(op[f"sel_{y}"] - want) < low:
+                problems.append(f"FFE select {y} {op[f'sel_{y}']:.3f} V, not its {'tap' if ffe >> bit & 1 else 'main'} rail")
+            if not (op[f"sel_{a}"] > high and op[f"sel_{b}"] < low or op[f"sel_{a}"] < low and op[f"sel_{b}"] > high):
+                problems.append(f"FFE select {y}: rails {a}, {b} not complementary at a middle after a middle")
         if not vddq / 8 < op["pad"] < 3 * vddq / 8:
             problems.append(f"pad {op['pad']:.4f} V, not at the middle level")
     else:
-        on = [k for k, v in op.items() if k.startswith(("g_", "g3_")) and not v < low]
+        on = [k[5:] for k, v in op.items() if k.startswith("gate_") and not v < low]
         if on:
             problems.append(f"driver leg gates not off: {', '.join(on[:4])}")
         want = level * vddq / 4          # the port's level over 50 ohm into about 50 ohm

@@ -164,20 +164,41 @@ def test_the_grid_holds_the_capacitance_point_and_the_band():
 
 
 def good_tx_op(ffe=1, state="even"):
+    """A transmitting stage's operating point as it should be: the rails at the middle level after
+    a middle level (hA, lC high; hD, lB low; the taps' complements h1c, l1t low, h1t, l1c high),
+    each FFE select's output on its main rail or, with its code bit, on its tap rail."""
     op = {"pad": 0.112, "h": 0.7, "h1": 0.7, "l": 0.0, "l1": 0.0}
-    op.update({f"da{k}": 0.0 if ffe >> k & 1 else 0.7 for k in range(3)})
+    rails = {"ha": 0.7, "hd": 0.0, "lb": 0.0, "lc": 0.7, "h1c": 0.0, "h1t": 0.7, "l1c": 0.7, "l1t": 0.0}
+    op.update({f"sel_{k}": v for k, v in rails.items()})
+    for a, b, bit, y in pad.driver_selects():
+        op[f"sel_{y}"] = rails[b] if ffe >> bit & 1 else rails[a]
     ck8, ck8_b = pad.SLICER_STATES[state]
     op.update({"cke_b": 0.7 * (1 - ck8), "cko_b": 0.7 * (1 - ck8_b)})
+    assert set(op) == set(pad.op_nets(tx()))
     return op
+
+
+def test_the_driver_structure_read_from_its_files():
+    gates = pad.driver_gates()
+    # 8 full legs (leg_drv, the gates inside it) and 12 third-legs (driver_leg3), five segments each
+    assert len(gates) == 100 and len(set(gates)) == 100
+    assert "xa1.g4" in gates and "xd2.g0" in gates and "ga0_4" in gates and "gc2_0" in gates
+    sel = pad.driver_selects()
+    assert len(sel) == 12 and sorted({bit for _, _, bit, _ in sel}) == [0, 1, 2]
+    assert ("ha", "h1c", 0, "da0") in sel and ("lc", "l1t", 2, "dc2") in sel
 
 
 def test_the_operating_point_checks_pass_the_meant_state_and_catch_others():
     sl = tx()
     pad.check_op(sl, "f1_even", good_tx_op(1, "even"), VDD, VDDQ)
     pad.check_op(sl, "f7_evaluate", good_tx_op(7, "evaluate"), VDD, VDDQ)
-    for change in ({"l": 0.7}, {"h1": 0.0}, {"da0": 0.7}, {"da1": 0.0}, {"pad": 0.24}, {"cke_b": 0.7}):
+    pad.check_op(sl, "f0_reset", good_tx_op(0, "reset"), VDD, VDDQ)
+    for change in ({"l": 0.7}, {"h1": 0.0}, {"sel_da0": 0.7}, {"sel_dd1": 0.7}, {"sel_h1c": 0.7}, {"pad": 0.24},
+                   {"cke_b": 0.7}):
         with pytest.raises(pad.SpiceError):
             pad.check_op(sl, "f1_even", {**good_tx_op(1, "even"), **change}, VDD, VDDQ)
+    with pytest.raises(pad.SpiceError, match="FFE select"):
+        pad.check_op(sl, "f3_even", good_tx_op(1, "even"), VDD, VDDQ)     # code 1's selects, not code 3's
     with pytest.raises(pad.SpiceError):
         pad.check_op(sl, "f1_reset", good_tx_op(1, "even"), VDD, VDDQ)   # the slicers in another state
     r = rx()
@@ -188,12 +209,11 @@ def test_the_operating_point_checks_pass_the_meant_state_and_catch_others():
     with pytest.raises(pad.SpiceError, match="not near"):
         pad.check_op(r, "l2_even", op, VDD, VDDQ)                      # the pad not at the level meant
     with pytest.raises(pad.SpiceError, match="leg gates"):
-        pad.check_op(r, "l1_even", {**op, "g_a1_4": 0.7}, VDD, VDDQ)
+        pad.check_op(r, "l1_even", {**op, "gate_xa1.g4": 0.7}, VDD, VDDQ)
     with pytest.raises(pad.SpiceError, match="leg gates"):
-        pad.check_op(r, "l1_even", {**op, "g3_d2_0": 0.5}, VDD, VDDQ)
-    # every leg segment's gate of the receiving slice's driver is among the nets checked: 8 full
-    # legs and 12 third-legs of five segments
-    assert sum(1 for k in nets if k.startswith(("g_", "g3_"))) == 100
+        pad.check_op(r, "l1_even", {**op, "gate_gd2_0": 0.5}, VDD, VDDQ)
+    # every leg segment's gate of the receiving slice's driver is among the nets written
+    assert sum(1 for k in nets if k.startswith("gate_")) == 100
     assert len(set(nets.values())) == len(nets)
 
 
