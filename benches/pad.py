@@ -46,22 +46,26 @@ So each slice's state is made by a transient from rest, as in operation, and fro
     state, supplies not ramped) settles the few nets that the stage's inputs change (the
     static FFE selects and predrivers, the slicers' clocks, the pad's level) while every charge-
     held node keeps its charge; the .ac (AC_POINTS from F_LO to F_HI, linear: 100 MHz steps, 1 GHz
-    one of them) runs at that point. Each stage's operating point is echoed and checked: the
-    transmitting driver's rails at the middle level and the FFE selects as the code sets them,
-    the pad at its level, the receiving slice's leg gates all off, the slicers' clocks in the
+    one of them) runs at that point. Each stage's .ac and operating point are written (wrdata)
+    and the operating point checked: the transmitting driver's rails at the middle level and
+    every FFE select's output on the rail that the code chooses (the selects read from
+    spice/driver.sp), the pad at its level, every leg segment's gate of the receiving slice off
+    (the legs read from spice/driver.sp and spice/leg_drv.sp), the slicers' clocks in the
     stage's state.
 
 The slicers' state. In operation the receiving slice's strobe clocks run: at any instant two
 slicers evaluate and two are in reset (the even slicers evaluate while ck8 is high, the odd ones
-while it is low: dq_rx, rx_ckbuf). Held, the clocks give that state either way round (SLICER_STATES
-"even", "odd": the real ones) and, with ck8 and ck8_b at the same level, all four in reset or all
-four evaluating (never met in operation, but the bounds of the slicers' input capacitance:
-the StrongARM's input devices see their integrating nodes pulled to vss in reset and at the
-supply once decided). Every figure is the worst over all four states, whichever gives it; the
-bench prints each state's worst beside it, so the state that gives the larger capacitance is on
-the record. The slicers sit behind the receive equaliser, whose series branch keeps their share
-of the pad small. Both slices' receive halves take each state (the transmitting slice's slicers
-are idle but clocked by the same strobe path).
+while it is low: dq_rx, rx_ckbuf). Held, the clocks give that state ("even": ck8 high, ck8_b
+low, the real one) and, with ck8 and ck8_b at the same level, all four slicers in reset
+("reset") or all four evaluating ("evaluate"): never met in operation, but the bounds of the
+slicers' share of the pad, whose input devices sit at another operating point in each. Every
+figure is the worst over the three states, whichever gives it, and the bench prints each state's
+worst beside it, so the state that gives the larger capacitance is on the record (it is
+"evaluate" at every corner and both wire loads in the runs of docs/pad.md). The fourth held
+state, ck8 low and ck8_b high, is the mirror of "even" (the odd slicers evaluating): in a run
+with all four at tt it gave the same return loss within 0.001 dB and capacitances within
+0.03 fF, and it is left out (a quarter of the stages). Both slices' receive halves take each
+state (the transmitting slice's slicers are idle but clocked by the same strobe path).
 
 Figures (each over its pad's stages; the frequencies of the grid from F_LO to F_HI):
   return_loss_tx_db  the least -20 log10 |Gamma| against 50 ohm over the band and over the

@@ -34,8 +34,8 @@ the logic finds on the model at the corner (model.stage.zq_jobs, as the driver b
   high ("odd"), is the mirror of "even": in the first tt run below (four states) it gave the same
   return loss within 0.001 dB and capacitances within 0.03 fF of "even", and it was dropped to
   save a quarter of the .ac stages. **The state that gives the larger capacitance is
-  "evaluate"** at every corner and both loads, on both pads: 0.6 to 0.7 fF above "even" and
-  1.1 to 1.3 fF above "reset" (tables below).
+  "evaluate"** at every corner and both loads, on both pads: 0.47 to 0.79 fF above "even" and
+  0.93 to 1.64 fF above "reset" (tables below).
 - **An operating point of the clocked blocks.** The slice's TSPC and C2MOS stages have no DC
   operating point (docs/failures/rx-tspc-operating-point.md, tx-operating-point.md), so a plain
   .ac cannot run (a first deck's operating point failed: docs/failures/pad-operating-point.md).
@@ -61,11 +61,84 @@ the bench's assembly is tested in tests/test_pad_bench.py.
 
 ## Figures (schematic)
 
-RESULTS_TABLE
+From `signoff sim signoff/icdqlink.toml pad --corner C --at cwire=W -j 2 --out /tmp/h21c_pad_C[_wire2]`
+(C = tt, ss, ff; W = 1.5e-16 and 3e-16, the rows and their `*_wire2` rows), 2026-12-21, branch
+p21-pad at 9d13096 (MODEL_PARALLEL=2), one run after the other on a machine shared with other work.
+Schematic, ngspice. The ZQ codes are those that the logic found on the model in each run. The
+bench CPU is the bench's own children (ngspice and the logic) as it prints it (bench_cpu_s),
+and in brackets the user and system time of the whole `signoff sim` command.
+
+| corner | wire | return_loss_tx_db | return_loss_rx_db | pad_cap_ff (tx / rx) | termination_ohm | rx_pad_ohm, tx_pad_ohm | ZQ codes A B C D | bench CPU s (signoff sim user+sys) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.15 fF | 11.48 | 11.60 | 21.62 (21.62 / 18.69) | 49.90 | 49.61, 49.39 | 13 12 12 11 | 189 (191) |
+| ss | 0.15 fF | 11.85 | 10.33 | 17.93 (13.26 / 17.93) | 61.45 | 61.07, 48.33 | 20 19 20 19 | 209 (211) |
+| ff | 0.15 fF | 11.16 | 11.65 | 23.35 (23.35 / 19.75) | 39.86 | 39.63, 51.38 | 9 7 8 8 | 178 (181) |
+| tt | 0.3 fF | 11.39 | 11.54 | 23.84 (23.84 / 20.49) | 49.90 | 49.61, 49.39 | 13 12 12 11 | 190 (193) |
+| ss | 0.3 fF | 11.74 | 10.26 | 20.11 (15.95 / 20.11) | 61.45 | 61.07, 48.33 | 20 19 20 19 | 182 (184) |
+| ff | 0.3 fF | 11.01 | 11.61 | 25.17 (25.17 / 21.18) | 39.86 | 39.63, 51.38 | 9 7 8 7 | 176 (178) |
+
+Every row is met at every corner and both wire loads: return loss at least 8 dB (least margin
+2.26 dB: receiving at ss with 0.3 fF, where the termination is 61.5 ohm), capacitance at most
+65 fF (least margin 39.8 fF: transmitting at ff with 0.3 fF). The least return loss sits at 8 GHz,
+the top of the band, in every stage: the pad's 200 fF dominate it. termination_ohm is the
+termination cell alone (all six segments on, the pad at VDDQ/4 through the 50 ohm port) at
+100 MHz; rx_pad_ohm and tx_pad_ohm are the whole pads at 100 MHz at the middle level (the
+receiving pad with the equaliser's DC path and the idle legs beside the termination; the
+transmitting pad with FFE code 0, the driver with its idle termination and equaliser).
+
+Each state's, FFE code's and level's worst (the bench prints them; "even" is the operating
+state of the slicers, "reset" and "evaluate" its bounds):
+
+| corner | wire | state: return loss tx / rx (dB), cap tx / rx (fF) even | reset | evaluate | FFE 0 / 1 / 3 / 7: return loss tx (dB) | level 0 / 1 / 2: return loss rx (dB) |
+|---|---|---|---|---|---|---|
+| tt | 0.15 fF | 11.50 / 11.63, 20.99 / 18.11 | 11.53 / 11.65, 20.31 / 17.54 | 11.48 / 11.60, 21.62 / 18.69 | 11.535 / 11.517 / 11.497 / 11.477 | 11.659 / 11.633 / 11.604 |
+| ss | 0.15 fF | 11.87 / 10.35, 12.74 / 17.45 | 11.89 / 10.37, 12.18 / 16.99 | 11.85 / 10.33, 13.26 / 17.93 | 11.871 / 11.864 / 11.857 / 11.850 | 10.566 / 10.424 / 10.332 |
+| ff | 0.15 fF | 11.19 / 11.68, 22.56 / 19.00 | 11.23 / 11.71, 21.71 / 18.27 | 11.16 / 11.65, 23.35 / 19.75 | 11.346 / 11.286 / 11.223 / 11.158 | 11.651 / 11.658 / 11.669 |
+| tt | 0.3 fF | 11.42 / 11.56, 23.21 / 19.92 | 11.45 / 11.59, 22.54 / 19.35 | 11.39 / 11.54, 23.84 / 20.49 | 11.453 / 11.435 / 11.415 / 11.395 | 11.592 / 11.567 / 11.537 |
+| ss | 0.3 fF | 11.76 / 10.28, 15.43 / 19.64 | 11.78 / 10.30, 14.88 / 19.18 | 11.74 / 10.26, 15.95 / 20.11 | 11.762 / 11.755 / 11.748 / 11.741 | 10.495 / 10.353 / 10.263 |
+| ff | 0.3 fF | 11.05 / 11.64, 24.38 / 20.44 | 11.08 / 11.67, 23.54 / 19.71 | 11.01 / 11.61, 25.17 / 21.18 | 11.280 / 11.196 / 11.107 / 11.011 | 11.608 / 11.615 / 11.625 |
+
+The worst stage of every figure is the slicers evaluating: return_loss_tx at FFE code 7 (every
+FFE slice on the tap: its B and D third-legs on in place of A and C), return_loss_rx at the high
+received level (level 2) at tt and ss and at the low one (level 0) at ff, pad_cap on the
+transmitting pad at tt and ff and on the receiving pad at ss. The FFE code moves the
+transmitting return loss by 0.02 (ss) to 0.19 dB (ff), the received level the receiving one by
+up to 0.23 dB (ss), the slicers' state either by at most 0.07 dB and the capacitance by at most
+1.6 fF.
+
+Against what the blocks give alone (design and sign-off runs of 2026-12-21 on this branch): the
+driver bench (`signoff sim signoff/icdqlink.toml driver --corner tt` and `--corner ff`, cwire
+1.5e-16) gave driver_cap_mid_ff 9.71 and driver_cap_off_ff 14.23 fF at tt (9.60 and 14.71 at
+ff), ZQ codes 13 12 12 11 at tt and 9 7 8 8 at ff, the same codes as this bench's runs; the
+receive half's design bench `python3 benches/rx_padcap.py --corner tt` gave 9.74 fF with the
+termination off and 2.02 fF on, of which the four slicers on the pad 1.40 fF, and 49.89 ohm.
+The transmitting pad at tt (21.0 fF in the operating state) is about the driver at the middle
+level (9.7), the idle termination off with its slicers taken out (8.3), the equaliser with the
+slicers behind it and the pad's wire; the receiving pad (18.1 fF) about the idle driver (14.2),
+the termination on (about 0.6), the equaliser and the wire. The sums are estimates from
+figures measured apart, not a run.
 
 ## Checks of the figures against the bench's own settings
 
-CHECKS
+- **A finer frequency grid.** The same bench at ss (the least margin), 317 points in place of 80
+  (25 MHz steps, 1 GHz still a grid point), as a design run on the sign-off run's header and
+  cells (`env MODEL_PARALLEL=1 SIGNOFF_DIR=/tmp/h21c_pad_ss_fine SIGNOFF_HEADER=$R/header.spice
+  SIGNOFF_NETLIST=$R/cells.spice SIGNOFF_VDD=0.665 SIGNOFF_VDDQ=0.475 SIGNOFF_CORNER=ss
+  SPICE_USERINIT_DIR=/tmp/h21c_pad_ss/spice python3 benches/pad.py --points 317`, R the ss run's
+  folder, 2026-12-21, the bench as at 881301d): return_loss_tx_db 11.8497, return_loss_rx_db
+  10.3325, pad_cap_ff 17.9307, every figure the same to the six digits printed as on the
+  100 MHz grid (the least return loss stays at 8 GHz, and nothing dips between the points).
+- **A halved time step.** The same design run with `--max-step 1.25e-12 --optran-step 1e-12`
+  (the state's transient at 1.25 ps in place of 2.5 ps, each stage's operating point at 1 ps in
+  place of 2 ps): the same three figures to the six digits printed (201.8 against 301.9 CPU
+  seconds for the run). An operating point taken 200 ps after the stage's change in place of
+  100 ps moved no stage's .ac response at tt by more than 3.5e-6 of the 1 V source (a design run
+  on the bench's tt deck).
+- **The slicers' fourth state.** In the first tt run (with "odd" as a fourth state,
+  `signoff sim ... pad --corner tt --at cwire=1.5e-16 -j 2 --out /tmp/h21c_pad_tt`, the bench at
+  1d78c49), "odd" gave the transmitting return loss 11.5037 dB against 11.5038 for "even" and
+  capacitances 20.96 / 18.12 fF against 20.99 / 18.11; every judged figure of that run was within
+  0.0003 dB and 0.01 fF of the three-state run above.
 
 ## The termination: not trimmed
 
@@ -73,4 +146,19 @@ TRIM
 
 ## Runs
 
-RUNS
+All on 2026-12-21, branch p21-pad, schematic, ngspice 45; the worktree's own `make netlist` and
+`python3 -m icdqlink.logicsim` first.
+
+| run | what | commit | CPU |
+|---|---|---|---|
+| `signoff sim signoff/icdqlink.toml pad --corner tt --at cwire=1.5e-16 -j 2 --out /tmp/h21c_pad_tt` (then ss, ff; and `--at cwire=3e-16 --out /tmp/h21c_pad_C_wire2`), MODEL_PARALLEL=2 | the figures above | 9d13096 | 176 to 209 s a run (bench_cpu_s) |
+| the same at tt, four slicer states, T_RX 1.5 ns, operating points of 200 ps | the fourth state's check | 1d78c49 | 248 s |
+| design runs at ss with `--points 317`, and with `--max-step 1.25e-12 --optran-step 1e-12` | the finer grid, the halved step | 881301d | 202 s, 302 s |
+| `signoff sim signoff/icdqlink.toml driver --corner tt` and `--corner ff` (cwire 1.5e-16, -j 1) | the driver's own capacitance and codes | the driver bench as on f5e0432 (this branch changes none of its files) | |
+| `python3 benches/rx_padcap.py --corner tt` | the receive half's capacitance and termination alone | as on f5e0432 | |
+
+The bench's CPU at every corner and both loads, 176 to 209 s (the ZQ codes' runs and the logic
+about 12 to 15 s, slice A's start about 44 s, slice B's about 20 s, the twelve stages of slice A
+52 to 74 s and the nine of slice B 43 to 52 s: each stage about 4 to 6 s, set by its operating
+point's transient, not by the .ac: four stages with 2 points in place of 80 took the same 15.6 s). Six such runs
+in the sign-off's run are about 19 CPU-minutes.
