@@ -250,21 +250,12 @@ def t_stop(role):
     return T_CLOCK + CLOCK_WORDS * PERIOD["ck2"] + HOLD if role == "tx" else T_RX
 
 
-def includes(header, netlist):
-    lines = [f".include {header}", f".include {netlist}"]
-    for name in LEVELS:
-        path = ROOT / "spice" / f"{name}.sp"
-        if not path.is_file():
-            raise SpiceError(f"{path}: missing")
-        lines.append(f".include {path}")
-    return lines
-
-
-def start_deck(header, netlist, sl, max_step=MAX_STEP):
+def start_deck(includes, sl, max_step=MAX_STEP):
     """The transient from rest that makes the slice's state (see the module's text, step 1); its
-    last points go to state.raw (ASCII)."""
+    last points go to state.raw (ASCII). includes: the header's, the cells' and the LEVELS'
+    .include lines (model.decks.Context.includes)."""
     stop = t_stop(sl.role)
-    lines = [f"* pad bench: slice {sl.name}'s state from rest (written by benches/pad.py)", *includes(header, netlist),
+    lines = [f"* pad bench: slice {sl.name}'s state from rest (written by benches/pad.py)", *includes,
              *sl.lines(transient=True), ".options klu", ".control", "set filetype=ascii",
              f"tran {max_step:.4e} {stop:.6e} {stop - 4 * max_step:.6e} {max_step:.4e} uic", "write state.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -369,9 +360,9 @@ def op_nets(sl):
     return out
 
 
-def ac_deck(header, netlist, sl, state, points=AC_POINTS, optran_step=OPTRAN_STEP):
+def ac_deck(includes, sl, state, points=AC_POINTS, optran_step=OPTRAN_STEP):
     """Every stage of the slice in one ngspice run (see the module's text, step 2)."""
-    lines = [f"* pad bench: slice {sl.name}'s .ac at each stage (written by benches/pad.py)", *includes(header, netlist),
+    lines = [f"* pad bench: slice {sl.name}'s .ac at each stage (written by benches/pad.py)", *includes,
              *sl.lines(transient=False), *ic_lines(state), ".options klu", ".control", "set keepopinfo",
              "set wr_singlescale", "set wr_vecnames"]
     nets = op_nets(sl)
@@ -433,11 +424,10 @@ def stage_figures(freqs, v_pad):
     return rl, f_rl, cap, 1.0 / g
 
 
-def term_deck(header, netlist, vdd, vddq):
+def term_deck(includes, vddq):
     """The termination alone at TERM_CODE, the pad at the middle level through the port."""
     bits = decks.code_bits(TERM_CODE, 6)
-    lines = ["* pad bench: the termination alone (written by benches/pad.py)", f".include {header}", f".include {netlist}",
-             "vvdd vdd 0 {vdd}"]
+    lines = ["* pad bench: the termination alone (written by benches/pad.py)", *includes, "vvdd vdd 0 {vdd}"]
     for bit, b in zip(range(5, -1, -1), bits):
         lines.append(decks.static(f"t{bit}", b))
     lines += ["xterm pad t5 t4 t3 t2 t1 t0 0 termination", f"vport sp 0 dc {vddq / 2:.6g} ac 1", f"rport sp pad {Z0:g}",
@@ -455,10 +445,11 @@ def termination_ohm(m):
 
 # ---------------------------------------------------------------- the run
 
-def bench_jobs(work, header, netlist, vdd, vddq, points=AC_POINTS, max_step=MAX_STEP, optran_step=OPTRAN_STEP):
+def bench_jobs(work, vdd, vddq, points=AC_POINTS, max_step=MAX_STEP, optran_step=OPTRAN_STEP):
     """The bench's runs as jobs (model.schedule): the ZQ codes (model.stage.zq_jobs), slice B's
     start and stages (which need no code), slice A's start and stages at the codes, the
-    termination alone. Each job runs in its own folder under work."""
+    termination alone. Each job runs in its own folder under work, its decks including the
+    header, cells and levels of its context (model.decks.Context.includes)."""
     rx = Slice("b", "rx", vdd=vdd, vddq=vddq)
 
     def tx_slice(done):
@@ -470,7 +461,7 @@ def bench_jobs(work, header, netlist, vdd, vddq, points=AC_POINTS, max_step=MAX_
             raw = ctx.folder / "state.raw"
             if raw.exists():
                 raw.unlink()
-            ctx.run(start_deck(header, netlist, target, max_step), f"start_{target.name}")
+            ctx.run(start_deck(ctx.includes(*LEVELS), target, max_step), f"start_{target.name}")
             if not raw.is_file():
                 raise SpiceError(f"slice {target.name}: the start run wrote no state")
             try:
@@ -488,7 +479,7 @@ def bench_jobs(work, header, netlist, vdd, vddq, points=AC_POINTS, max_step=MAX_
                     stale = ctx.folder / f"{kind}_{name}.txt"
                     if stale.exists():
                         stale.unlink()
-            ctx.run(ac_deck(header, netlist, target, done[start_job], points, optran_step), f"ac_{target.name}")
+            ctx.run(ac_deck(ctx.includes(*LEVELS), target, done[start_job], points, optran_step), f"ac_{target.name}")
             nets = op_nets(target)
             out = {}
             for name in names:
@@ -508,7 +499,7 @@ def bench_jobs(work, header, netlist, vdd, vddq, points=AC_POINTS, max_step=MAX_
         return work_
 
     def term(ctx, done):
-        m = decks.need(decks.measures(ctx.run(term_deck(header, netlist, vdd, vddq), "termination")), ["re", "im"],
+        m = decks.need(decks.measures(ctx.run(term_deck(ctx.includes(), vddq), "termination")), ["re", "im"],
                        "termination")
         return termination_ohm(m)
 
@@ -565,7 +556,7 @@ def main(argv=None):
     corner, vdd, vddq = env("SIGNOFF_CORNER"), float(env("SIGNOFF_VDD")), float(env("SIGNOFF_VDDQ"))
     start = children_cpu()
     ctx = decks.Context(work, header, netlist, corner, vdd, vddq)
-    done = schedule.run(bench_jobs(work, header, netlist, vdd, vddq, args.points, args.max_step, args.optran_step), ctx,
+    done = schedule.run(bench_jobs(work, vdd, vddq, args.points, args.max_step, args.optran_step), ctx,
                         stage.WORKERS)
     codes = done["codes"][1]
     out, where = figures(done["ac_a"], done["ac_b"], codes, done["termination"])

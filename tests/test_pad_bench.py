@@ -13,6 +13,9 @@ from icdqlink import drvmeas, padmeas
 ROOT = Path(__file__).resolve().parent.parent
 ZQ = {"zq_a": 13, "zq_b": 12, "zq_c": 12, "zq_d": 11}
 VDD, VDDQ = 0.7, 0.5
+INCLUDES = [".include HEADER", ".include NETLIST"] + [f".include {ROOT}/spice/{name}.sp" for name in
+                                                      ("leg_drv", "driver", "ser8to2", "tx_rail", "dq_tx", "tspc_deser4",
+                                                       "dq_rx", "dq_slice", "pad_esd")]
 
 
 def load_bench():
@@ -93,7 +96,7 @@ def test_stages_are_every_pairing():
 
 
 def test_the_start_deck_runs_slice_as_clocks_and_holds_slice_bs():
-    deck = pad.start_deck("HEADER", "NETLIST", tx())
+    deck = pad.start_deck(INCLUDES, tx())
     assert ".include HEADER" in deck and ".include NETLIST" in deck
     for name in pad.LEVELS:
         assert f"spice/{name}.sp" in deck
@@ -115,7 +118,7 @@ def test_the_start_deck_runs_slice_as_clocks_and_holds_slice_bs():
         assert rises == pad.CLOCK_WORDS * 500e-12 / period + (1 if port.endswith("_b") else 0)
         assert f"r_a_{port} s_a_{port} a_{port} 50" in deck
     # slice B's clocks are held from the start
-    deck_b = pad.start_deck("HEADER", "NETLIST", rx())
+    deck_b = pad.start_deck(INCLUDES, rx())
     assert "pwl(0 0 5.0000e-11 0.7)" in next(l for l in deck_b.splitlines() if l.startswith("v_b_ck8_b "))
     assert next(l for l in deck_b.splitlines() if l.startswith("v_b_ck8 ")).endswith("dc 0")
     assert re.search(rf"^tran \S+ {pad.T_RX:.6e} ", deck_b, re.M)
@@ -126,7 +129,7 @@ def test_the_start_deck_runs_slice_as_clocks_and_holds_slice_bs():
 
 def test_the_ac_deck_starts_each_stage_from_the_kept_state():
     state = {"v(pad_a)": 0.112, "v(xa.xtx.h)": 0.7, "v(n.xa.xrx.m1#di)": 0.3, "time": 1e-9}
-    deck = pad.ac_deck("HEADER", "NETLIST", tx(), state)
+    deck = pad.ac_deck(INCLUDES, tx(), state)
     assert "+ v(pad_a)=1.120000000e-01" in deck and "+ v(xa.xtx.h)=7.000000000e-01" in deck
     assert "#di" not in deck and "time=" not in deck
     assert "uic" not in deck and not re.search(r"^tran ", deck, re.M)     # every source at its DC value
@@ -147,7 +150,7 @@ def test_the_ac_deck_starts_each_stage_from_the_kept_state():
         ck8, ck8_b = pad.SLICER_STATES[state_name]
         assert f"alter v_a_rck8 dc = {VDD * ck8:g}" in tail and f"alter v_a_rck8_b dc = {VDD * ck8_b:g}" in tail
         assert "alter vp_a dc = 0" in tail
-    deck_b = pad.ac_deck("HEADER", "NETLIST", rx(), {"v(pad_b)": 0.12})
+    deck_b = pad.ac_deck(INCLUDES, rx(), {"v(pad_b)": 0.12})
     for name, before in zip(pad.stages(rx()), deck_b.split("optran")[:-1]):
         level = pad.stages(rx())[name][2]
         assert f"alter vp_b dc = {level * VDDQ / 2:g}" in before[before.rfind("alter vp_b"):]
@@ -264,7 +267,7 @@ def test_the_jobs_take_the_logics_zq_codes_checked(monkeypatch, tmp_path):
         seen["folder"], seen["check"] = folder, check
         return [pad.schedule.Job("codes", lambda c, d: None, (), spice=False)]
     monkeypatch.setattr(pad.stage, "zq_jobs", fake_zq_jobs)
-    jobs = {j.name: j for j in pad.bench_jobs(tmp_path, "H", "N", VDD, VDDQ)}
+    jobs = {j.name: j for j in pad.bench_jobs(tmp_path, VDD, VDDQ)}
     assert seen["check"] is drvmeas.zq_codes and seen["folder"] == tmp_path / "zq"
     assert set(jobs) == {"codes", "start_a", "start_b", "ac_a", "ac_b", "termination"}
     assert "codes" in jobs["start_a"].needs and set(jobs["ac_a"].needs) == {"codes", "start_a"}
@@ -273,7 +276,7 @@ def test_the_jobs_take_the_logics_zq_codes_checked(monkeypatch, tmp_path):
 
 
 def test_the_termination_deck_and_its_resistance():
-    deck = pad.term_deck("H", "N", VDD, VDDQ)
+    deck = pad.term_deck(INCLUDES, VDDQ)
     assert "xterm pad t5 t4 t3 t2 t1 t0 0 termination" in deck
     assert all(f"r_t{b} t{b} vdd 1k" in deck for b in range(6))
     assert f"vport sp 0 dc {VDDQ / 2:g} ac 1" in deck and "rport sp pad 50" in deck
@@ -282,3 +285,34 @@ def test_the_termination_deck_and_its_resistance():
     assert pad.termination_ohm({"re": v, "im": 0.0}) == pytest.approx(49.9)
     with pytest.raises(pad.SpiceError):
         pad.termination_ohm({"re": -0.1, "im": 0.0})
+
+
+def test_the_jobs_decks_include_the_header_cells_and_levels(monkeypatch, tmp_path):
+    """The start job of slice B and the termination job, run on a context whose ngspice run is
+    stood in for: their decks hold the run's header, cells and the SPICE levels by path, and the
+    start job reads the state that its run writes."""
+    from model import decks
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    ctx = decks.Context(tmp_path / "run", header, netlist, "tt", VDD, VDDQ)
+    seen = {}
+
+    def fake_run(self, deck, name):
+        seen[name] = deck
+        if name.startswith("start_"):
+            (self.folder / "state.raw").write_text(
+                "Title: t\nFlags: real\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\ttime\ttime\n"
+                "\t1\tv(pad_b)\tvoltage\nValues:\n 0\t1e-9\n\t0.124\n")
+            return ""
+        return "MEAS re 0.4995\nMEAS im -0.0001\n"
+    monkeypatch.setattr(decks.Context, "run", fake_run)
+    jobs = {j.name: j for j in pad.bench_jobs(tmp_path, VDD, VDDQ)}
+    state = jobs["start_b"].work(ctx, {})
+    assert state == {"v(pad_b)": 0.124}
+    assert pad.termination_ohm({"re": 0.4995, "im": -0.0001}) == jobs["termination"].work(ctx, {})
+    for name in ("start_b", "termination"):
+        assert f".include {header.resolve()}" in seen[name] and f".include {netlist.resolve()}" in seen[name]
+    for level in pad.LEVELS:
+        assert f".include {ROOT / 'spice' / (level + '.sp')}" in seen["start_b"]
+    assert "xb b_dh7" in seen["start_b"] and "dq_slice" in seen["start_b"]
