@@ -142,7 +142,32 @@ figures measured apart, not a run.
 
 ## The termination: not trimmed
 
-TRIM
+The termination is not trimmed: no row needs it, and the one eye that it would move is not
+brought to its limit by it.
+
+- **The return loss.** termination_ohm is 49.90 ohm at tt, 61.45 ohm at ss and 39.86 ohm at ff
+  (the same at both wire loads), and every return loss row is met with at least 2.26 dB to spare
+  (the receiving pad at ss). The least return loss sits at 8 GHz, where the pad's 200 fF and the
+  slice's 18 to 25 fF dominate: with five segments at ff (about 47.8 ohm, 6/5 of 39.86) the
+  receiving pad's return loss at 8 GHz would be about 11.6 dB, as with six (an estimate from a
+  resistor in parallel with the measured capacitance, not a run).
+- **What a trim can reach.** The termination is trimmed by its count of segments (six: about
+  50 ohm at tt; five: 60; four: 75), so a code can only raise its resistance. At ss, where it is
+  23 % high, every segment is on already: no code lowers it, and the binding eye rows (ss) cannot
+  be helped by any trim. At tt six segments are nearest 50 ohm. Only at ff does a code (five
+  segments) come nearer 50 ohm.
+- **The eye at ff.** The lane at ff (`signoff sim signoff/icdqlink.toml lane --corner ff
+  --at cwire=1.5e-16 -j 2 --out /tmp/h21c_lane_ff`, 2026-12-21, branch p21-pad, schematic):
+  0 errors in 264 bits, worst eye 36.35 mV x 34.43 ps (the upper eye; lower 38.34 mV), as on
+  main (36.35 mV), 1,069 CPU seconds. The same lane on its codes (`--codes` of that run) with
+  the receiving slice's termination at five segments (a design run of a copy of the lane bench
+  whose only change set the termination's lowest bit to 0; the copy is not kept in the project,
+  so the run is not repeatable from it): 0 errors in 264 bits, worst eye 39.66 mV x 34.44 ps
+  (the upper eye; lower 42.43 mV), 941 CPU seconds; the smallest slicer margin fell from
+  12.4 mV to 3.6 mV, since the references were trained on the model with six segments (a trim
+  would be trained with it). The ff eye is a stretch row (eye_height_every_corner, 40 mV), and
+  five segments leave it 0.34 mV short; no binding row is at ff. So no trim and no termination
+  register were added.
 
 ## Runs
 
@@ -156,6 +181,8 @@ All on 2026-12-21, branch p21-pad, schematic, ngspice 45; the worktree's own `ma
 | design runs at ss with `--points 317`, and with `--max-step 1.25e-12 --optran-step 1e-12` | the finer grid, the halved step | 881301d | 202 s, 302 s |
 | `signoff sim signoff/icdqlink.toml driver --corner tt` and `--corner ff` (cwire 1.5e-16, -j 1) | the driver's own capacitance and codes | the driver bench as on f5e0432 (this branch changes none of its files) | |
 | `python3 benches/rx_padcap.py --corner tt` | the receive half's capacitance and termination alone | as on f5e0432 | |
+| `signoff sim signoff/icdqlink.toml pad --corner tt --at cwire=1.5e-16 -j 1 --out /tmp/h21c_pad_tt_final`, MODEL_PARALLEL=1 | the bench after its decks took their includes from model.decks: 11.477 / 11.6035 dB, 21.6207 fF, as at 9d13096 | 4a76187 | 195 s |
+| `signoff sim signoff/icdqlink.toml lane --corner ff --at cwire=1.5e-16 -j 2 --out /tmp/h21c_lane_ff`, and its five-segment copy on its codes | the eye at ff with six and five segments (section above) | the lane bench as on f5e0432 | 1,069 s, 941 s (ngspice 875 s, 941 s) |
 
 The bench's CPU at every corner and both loads, 176 to 209 s (the ZQ codes' runs and the logic
 about 12 to 15 s, slice A's start about 44 s, slice B's about 20 s, the twelve stages of slice A
