@@ -107,9 +107,11 @@ up to 0.23 dB (ss), the slicers' state either by at most 0.07 dB and the capacit
 1.6 fF.
 
 Against what the blocks give alone (design and sign-off runs of 2026-12-21 on this branch): the
-driver bench (`signoff sim signoff/icdqlink.toml driver --corner tt` and `--corner ff`, cwire
-1.5e-16) gave driver_cap_mid_ff 9.71 and driver_cap_off_ff 14.23 fF at tt (9.60 and 14.71 at
-ff), ZQ codes 13 12 12 11 at tt and 9 7 8 8 at ff, the same codes as this bench's runs; the
+driver bench (`signoff sim signoff/icdqlink.toml driver --corner C`, cwire 1.5e-16) gave
+driver_cap_mid_ff 9.71 and driver_cap_off_ff 14.23 fF at tt, 2.17 and 13.69 at ss, 9.60 and
+14.71 at ff, with ZQ codes 13 12 12 11, 20 19 20 19 and 9 7 8 8, the same codes as this bench's
+runs (the driver at the middle level, net of its pull-up legs' inductive source-follower part,
+is what makes the transmitting pad at ss 8.4 fF smaller than at tt); the
 receive half's design bench `python3 benches/rx_padcap.py --corner tt` gave 9.74 fF with the
 termination off and 2.02 fF on, of which the four slicers on the pad 1.40 fF, and 49.89 ohm.
 The transmitting pad at tt (21.0 fF in the operating state) is about the driver at the middle
@@ -179,7 +181,7 @@ All on 2026-12-21, branch p21-pad, schematic, ngspice 45; the worktree's own `ma
 | `signoff sim signoff/icdqlink.toml pad --corner tt --at cwire=1.5e-16 -j 2 --out /tmp/h21c_pad_tt` (then ss, ff; and `--at cwire=3e-16 --out /tmp/h21c_pad_C_wire2`), MODEL_PARALLEL=2 | the figures above | 9d13096 | 176 to 209 s a run (bench_cpu_s) |
 | the same at tt, four slicer states, T_RX 1.5 ns, operating points of 200 ps | the fourth state's check | 1d78c49 | 248 s |
 | design runs at ss with `--points 317`, and with `--max-step 1.25e-12 --optran-step 1e-12` | the finer grid, the halved step | 881301d | 202 s, 302 s |
-| `signoff sim signoff/icdqlink.toml driver --corner tt` and `--corner ff` (cwire 1.5e-16, -j 1) | the driver's own capacitance and codes | the driver bench as on f5e0432 (this branch changes none of its files) | |
+| `signoff sim signoff/icdqlink.toml driver --corner tt`, `ss` and `ff` (cwire 1.5e-16) | the driver's own capacitance and codes | the driver bench as on f5e0432 (this branch changes none of its files) | |
 | `python3 benches/rx_padcap.py --corner tt` | the receive half's capacitance and termination alone | as on f5e0432 | |
 | `signoff sim signoff/icdqlink.toml pad --corner tt --at cwire=1.5e-16 -j 1 --out /tmp/h21c_pad_tt_final`, MODEL_PARALLEL=1 | the bench after its decks took their includes from model.decks: 11.477 / 11.6035 dB, 21.6207 fF, as at 9d13096 | 4a76187 | 195 s |
 | `signoff sim signoff/icdqlink.toml lane --corner ff --at cwire=1.5e-16 -j 2 --out /tmp/h21c_lane_ff`, and its five-segment copy on its codes | the eye at ff with six and five segments (section above) | the lane bench as on f5e0432 | 1,069 s, 941 s (ngspice 875 s, 941 s) |
