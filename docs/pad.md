@@ -155,9 +155,9 @@ brought to its limit by it.
   resistor in parallel with the measured capacitance, not a run).
 - **What a trim can reach.** The termination is trimmed by its count of segments (six: about
   50 ohm at tt; five: 60; four: 75), so a code can only raise its resistance. At ss, where it is
-  23 % high, every segment is on already: no code lowers it, and the binding eye rows (ss) cannot
-  be helped by any trim. At tt six segments are nearest 50 ohm. Only at ff does a code (five
-  segments) come nearer 50 ohm.
+  23 % high, every segment is on already: no code brings it nearer 50 ohm (a higher one, five
+  segments, is tried on the lane at ss below). At tt six segments are nearest 50 ohm. Only at ff
+  does a code (five segments) come nearer 50 ohm.
 - **The eye at ff.** The lane at ff (`signoff sim signoff/icdqlink.toml lane --corner ff
   --at cwire=1.5e-16 -j 2 --out /tmp/h21c_lane_ff`, 2026-12-21, branch p21-pad, schematic):
   0 errors in 264 bits, worst eye 36.35 mV x 34.43 ps (the upper eye; lower 38.34 mV), as on
@@ -168,8 +168,17 @@ brought to its limit by it.
   (the upper eye; lower 42.43 mV), 941 CPU seconds; the smallest slicer margin fell from
   12.4 mV to 3.6 mV, since the references were trained on the model with six segments (a trim
   would be trained with it). The ff eye is a stretch row (eye_height_every_corner, 40 mV), and
-  five segments leave it 0.34 mV short; no binding row is at ff. So no trim and no termination
-  register were added.
+  five segments leave it 0.34 mV short; no binding row is at ff.
+- **The eye at ss with doubled wire load** (eye_height_wire2, unmet). The lane (`signoff sim
+  signoff/icdqlink.toml lane --corner ss --at cwire=3e-16 -j 2 --out /tmp/h21c_lane_ss_wire2`,
+  2026-12-21, branch p21-pad, the lane bench as on f5e0432, schematic): 0 errors in 264 bits,
+  worst eye 35.41 mV x 30.27 ps (the lower eye; upper 37.14 mV), model_error_pct 28.6, 911 CPU
+  seconds. The same copy of the lane bench on that run's codes, five segments (about 74 ohm at
+  ss, further from 50 ohm): 0 errors in 264 bits, 37.02 mV x 29.46 ps (lower eye; upper
+  37.60 mV), 750 CPU seconds: 1.6 mV higher and 0.8 ps narrower, still short of 40 mV.
+
+So no trim and no termination register were added: no row is met by one, and the return loss
+rows need none.
 
 ## Runs
 
@@ -185,6 +194,7 @@ All on 2026-12-21, branch p21-pad, schematic, ngspice 45; the worktree's own `ma
 | `python3 benches/rx_padcap.py --corner tt` | the receive half's capacitance and termination alone | as on f5e0432 | |
 | `signoff sim signoff/icdqlink.toml pad --corner tt --at cwire=1.5e-16 -j 1 --out /tmp/h21c_pad_tt_final`, MODEL_PARALLEL=1 | the bench after its decks took their includes from model.decks: 11.477 / 11.6035 dB, 21.6207 fF, as at 9d13096 | 4a76187 | 195 s |
 | `signoff sim signoff/icdqlink.toml lane --corner ff --at cwire=1.5e-16 -j 2 --out /tmp/h21c_lane_ff`, and its five-segment copy on its codes | the eye at ff with six and five segments (section above) | the lane bench as on f5e0432 | 1,069 s, 941 s (ngspice 875 s, 941 s) |
+| `signoff sim signoff/icdqlink.toml lane --corner ss --at cwire=3e-16 -j 2 --out /tmp/h21c_lane_ss_wire2`, and its five-segment copy on its codes | the eye at ss with 0.3 fF, six and five segments | the lane bench as on f5e0432 | 911 s, 750 s (ngspice 683 s, 749 s) |
 
 The bench's CPU at every corner and both loads, 176 to 209 s (the ZQ codes' runs and the logic
 about 12 to 15 s, slice A's start about 44 s, slice B's about 20 s, the twelve stages of slice A
