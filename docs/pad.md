@@ -61,7 +61,7 @@ the bench's assembly is tested in tests/test_pad_bench.py.
 
 ## Figures (schematic)
 
-From `signoff sim signoff/icdqlink.toml pad --corner C --at cwire=W -j 2 --out /tmp/h21c_pad_C[_wire2]`
+From `signoff sim signoff/icdqlink.toml pad --corner C --at cwire=W -j 2 --out DIR`
 (C = tt, ss, ff; W = 1.5e-16 and 3e-16, the rows and their `*_wire2` rows), 2026-12-21, branch
 p21-pad at 9d13096 (MODEL_PARALLEL=2), one run after the other on a machine shared with other work.
 Schematic, ngspice. The ZQ codes are those that the logic found on the model in each run. The
@@ -124,10 +124,10 @@ figures measured apart, not a run.
 
 - **A finer frequency grid.** The same bench at ss (the least margin), 317 points in place of 80
   (25 MHz steps, 1 GHz still a grid point), as a design run on the sign-off run's header and
-  cells (`env MODEL_PARALLEL=1 SIGNOFF_DIR=/tmp/h21c_pad_ss_fine SIGNOFF_HEADER=$R/header.spice
+  cells (`env MODEL_PARALLEL=1 SIGNOFF_DIR=DIR SIGNOFF_HEADER=$R/header.spice
   SIGNOFF_NETLIST=$R/cells.spice SIGNOFF_VDD=0.665 SIGNOFF_VDDQ=0.475 SIGNOFF_CORNER=ss
-  SPICE_USERINIT_DIR=/tmp/h21c_pad_ss/spice python3 benches/pad.py --points 317`, R the ss run's
-  folder, 2026-12-21, the bench as at 881301d): return_loss_tx_db 11.8497, return_loss_rx_db
+  SPICE_USERINIT_DIR=$OUT/spice python3 benches/pad.py --points 317`, OUT the ss run's
+  --out folder and R its run folder under it, 2026-12-21, the bench as at 881301d): return_loss_tx_db 11.8497, return_loss_rx_db
   10.3325, pad_cap_ff 17.9307, every figure the same to the six digits printed as on the
   100 MHz grid (the least return loss stays at 8 GHz, and nothing dips between the points).
 - **A halved time step.** The same design run with `--max-step 1.25e-12 --optran-step 1e-12`
@@ -137,7 +137,7 @@ figures measured apart, not a run.
   100 ps moved no stage's .ac response at tt by more than 3.5e-6 of the 1 V source (a design run
   on the bench's tt deck).
 - **The slicers' fourth state.** In the first tt run (with "odd" as a fourth state,
-  `signoff sim ... pad --corner tt --at cwire=1.5e-16 -j 2 --out /tmp/h21c_pad_tt`, the bench at
+  `signoff sim ... pad --corner tt --at cwire=1.5e-16 -j 2 --out DIR`, the bench at
   1d78c49), "odd" gave the transmitting return loss 11.5037 dB against 11.5038 for "even" and
   capacitances 20.96 / 18.12 fF against 20.99 / 18.11; every judged figure of that run was within
   0.0003 dB and 0.01 fF of the three-state run above.
@@ -159,7 +159,7 @@ brought to its limit by it.
   segments, is tried on the lane at ss below). At tt six segments are nearest 50 ohm. Only at ff
   does a code (five segments) come nearer 50 ohm.
 - **The eye at ff.** The lane at ff (`signoff sim signoff/icdqlink.toml lane --corner ff
-  --at cwire=1.5e-16 -j 2 --out /tmp/h21c_lane_ff`, 2026-12-21, branch p21-pad, schematic):
+  --at cwire=1.5e-16 -j 2 --out DIR`, 2026-12-21, branch p21-pad, schematic):
   0 errors in 264 bits, worst eye 36.35 mV x 34.43 ps (the upper eye; lower 38.34 mV), as on
   main (36.35 mV), 1,069 CPU seconds. The same lane on its codes (`--codes` of that run) with
   the receiving slice's termination at five segments (a design run of a copy of the lane bench
@@ -170,7 +170,7 @@ brought to its limit by it.
   would be trained with it). The ff eye is a stretch row (eye_height_every_corner, 40 mV), and
   five segments leave it 0.34 mV short; no binding row is at ff.
 - **The eye at ss with doubled wire load** (eye_height_wire2, unmet). The lane (`signoff sim
-  signoff/icdqlink.toml lane --corner ss --at cwire=3e-16 -j 2 --out /tmp/h21c_lane_ss_wire2`,
+  signoff/icdqlink.toml lane --corner ss --at cwire=3e-16 -j 2 --out DIR`,
   2026-12-21, branch p21-pad, the lane bench as on f5e0432, schematic): 0 errors in 264 bits,
   worst eye 35.41 mV x 30.27 ps (the lower eye; upper 37.14 mV), model_error_pct 28.6, 911 CPU
   seconds. The same copy of the lane bench on that run's codes, five segments (about 74 ohm at
@@ -187,14 +187,14 @@ All on 2026-12-21, branch p21-pad, schematic, ngspice 45; the worktree's own `ma
 
 | run | what | commit | CPU |
 |---|---|---|---|
-| `signoff sim signoff/icdqlink.toml pad --corner tt --at cwire=1.5e-16 -j 2 --out /tmp/h21c_pad_tt` (then ss, ff; and `--at cwire=3e-16 --out /tmp/h21c_pad_C_wire2`), MODEL_PARALLEL=2 | the figures above | 9d13096 | 176 to 209 s a run (bench_cpu_s) |
+| `signoff sim signoff/icdqlink.toml pad --corner tt --at cwire=1.5e-16 -j 2 --out DIR` (then ss, ff; and `--at cwire=3e-16`), each with a folder of its own, MODEL_PARALLEL=2 | the figures above | 9d13096 | 176 to 209 s a run (bench_cpu_s) |
 | the same at tt, four slicer states, T_RX 1.5 ns, operating points of 200 ps | the fourth state's check | 1d78c49 | 248 s |
 | design runs at ss with `--points 317`, and with `--max-step 1.25e-12 --optran-step 1e-12` | the finer grid, the halved step | 881301d | 202 s, 302 s |
 | `signoff sim signoff/icdqlink.toml driver --corner tt`, `ss` and `ff` (cwire 1.5e-16) | the driver's own capacitance and codes | the driver bench as on f5e0432 (this branch changes none of its files) | |
 | `python3 benches/rx_padcap.py --corner tt` | the receive half's capacitance and termination alone | as on f5e0432 | |
-| `signoff sim signoff/icdqlink.toml pad --corner tt --at cwire=1.5e-16 -j 1 --out /tmp/h21c_pad_tt_final`, MODEL_PARALLEL=1 | the bench after its decks took their includes from model.decks: 11.477 / 11.6035 dB, 21.6207 fF, as at 9d13096 | 4a76187 | 195 s |
-| `signoff sim signoff/icdqlink.toml lane --corner ff --at cwire=1.5e-16 -j 2 --out /tmp/h21c_lane_ff`, and its five-segment copy on its codes | the eye at ff with six and five segments (section above) | the lane bench as on f5e0432 | 1,069 s, 941 s (ngspice 875 s, 941 s) |
-| `signoff sim signoff/icdqlink.toml lane --corner ss --at cwire=3e-16 -j 2 --out /tmp/h21c_lane_ss_wire2`, and its five-segment copy on its codes | the eye at ss with 0.3 fF, six and five segments | the lane bench as on f5e0432 | 911 s, 750 s (ngspice 683 s, 749 s) |
+| `signoff sim signoff/icdqlink.toml pad --corner tt --at cwire=1.5e-16 -j 1 --out DIR`, MODEL_PARALLEL=1 | the bench after its decks took their includes from model.decks: 11.477 / 11.6035 dB, 21.6207 fF, as at 9d13096 | 4a76187 | 195 s |
+| `signoff sim signoff/icdqlink.toml lane --corner ff --at cwire=1.5e-16 -j 2 --out DIR`, and its five-segment copy on its codes | the eye at ff with six and five segments (section above) | the lane bench as on f5e0432 | 1,069 s, 941 s (ngspice 875 s, 941 s) |
+| `signoff sim signoff/icdqlink.toml lane --corner ss --at cwire=3e-16 -j 2 --out DIR`, and its five-segment copy on its codes | the eye at ss with 0.3 fF, six and five segments | the lane bench as on f5e0432 | 911 s, 750 s (ngspice 683 s, 749 s) |
 
 The bench's CPU at every corner and both loads, 176 to 209 s (the ZQ codes' runs and the logic
 about 12 to 15 s, slice A's start about 44 s, slice B's about 20 s, the twelve stages of slice A
