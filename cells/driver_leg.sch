@@ -15,9 +15,15 @@ A pull-up segment at the high level measures about 8.5 kohm per fin at tt (25 C)
 12.5 kohm per fin at ss (105 C, 0.43 V of gate drive); a pull-down about 5.2 kohm per fin at
 tt and 4.3 kohm at ff. The range is set by the two ends: at ss (R1 x1.2) the pull-up must
 reach its target with the slowest devices, at ff (R1 x0.8) the pull-down must not overshoot
-with the fastest. With 3 fins an LSB (93 fins at code 31) the calibrated codes came out
-18 to 20 at ss, 11 to 12 at tt and 7 to 9 at ff (driver bench, schematic, nominal; see the
-driver's documentation). A first cut had 4 fins an LSB: codes 14-16 at ss, 8-10 at tt and
+with the fastest. With 3 fins an LSB (93 fins at code 31) the driver bench's codes (schematic,
+nominal) are 19 to 20 at ss, 11 to 13 at tt and 7 to 9 at ff; codes 0 to 6 and 21 to 31 serve no
+corner. Why not finer: the legs' needs span about 2.7 times from ff to ss (as a continuous leg,
+23 fins for D at ff to 63 for A at ss), so a binary code that keeps ss under about 28 of 31 allows
+an LSB at most about 1.33 times finer (2.25 fin-equivalents), which below 3 fins needs stacked
+devices, since the third-leg's LSB is one fin; a segment on at every code is not possible, as
+code 0 must turn the leg off (the receiving slice holds its driver off by its codes). The high
+level's error at ff comes mostly from the ZQ search's rounding and the replica's step B (the
+driver's failure note for the high level at ff). A first cut had 4 fins an LSB: codes 14-16 at ss, 8-10 at tt and
 5-7 at ff, coarser at ff and low at tt. slvt is used for its smaller spread between
 0.45 V and 0.7 V of drive than lvt. A code of 0 turns the leg fully off. An off segment adds
 about 0.011 fF per fin of source capacitance at bot (1 fF a pull-up leg on the pad).

@@ -130,10 +130,21 @@ digits; not done, and not checked at the other corners.
 
 The specification's rows: each zout 45 to 55 ohm, rlm at least 95 % (stretch 97 %), judged
 here nominally only (the mismatch run is not written). At ff, zout_high is 56.2 ohm, over the
-specification's 55 ohm, and rlm 95.8 % is under the stretch; the cause, as far as the runs show,
-is in docs/failures/driver-zout-high-ff.md (the codes at ff sit at the bottom of their range,
-where one LSB of B is about a tenth of a leg, and step B calibrates one B leg against one A
-leg). Not fixed in this release; signoff/pending lists the driver's rows.
+specification's 55 ohm, and rlm 95.8 % is under the stretch. The cause, measured apart in
+docs/failures/driver-zout-high-ff.md (the same bench runs again on 2026-12-21, and design runs
+of tools/zq_chain.py on them): the search ends at the last code on the weak side, and at ff,
+where an LSB in v(zq) is about 1.8 times tt's, the references' half-LSB moves (sized at tt) no
+longer centre it (B lost 0.90 of an LSB there, A 0.45); step B passes C's error into the A-B
+pair about 1.64 times; and step B's C legs, at about VDDQ/2 instead of the VDDQ/4 at which step C
+set them, are 2.0 to 5.3 % more resistive there (ss to ff, in the model's zq view), which
+sets B weakest at ff. With continuous codes the present references give zout_high 49.1 / 47.9 /
+51.7 ohm at tt / ss / ff; with an ideal pull-down in step B its corner spread falls from 3.7 to
+1.2 ohm. A finer LSB alone removes neither: the legs' needs span 2.7 times from ff to ss, which
+leaves the 5-bit code an LSB at most about 1.33 times finer than 3 fins. Over 16 seeds of
+delvtrand on the replica's and the driver's legs (the comparator's own mismatch not drawn),
+zout_high spreads 49.1 to 53.5 ohm at tt, 47.8 to 51.6 at ss and 50.9 to 56.2 at ff, nearly all
+of it B's code (step B rests on one A and one B leg of the replica). Not fixed in this release;
+signoff/pending lists the driver's rows.
 
 Three earlier designs were run at the three corners and left: 4 fins an LSB with one A leg in
 step A (coarse, low codes), 3 fins an LSB with one A leg (an error of C doubled into A), and
@@ -223,7 +234,10 @@ stronger predriver pmos and the FFE slices' pre-drivers).
 
 ## Not run yet
 - The mismatch run (32 seeds, delvtrand per FinFET, recalibrated each seed): not written; the
-  figures above are nominal only.
+  figures above are nominal only. A design check on legs only (`python3 tools/zq_chain.py
+  mismatch RUN --seeds 1-16`, RUN a driver bench run's folder; every replica and driver leg
+  drawn, the four steps searched again on the drawn replica, the comparator's own mismatch not
+  drawn) is in docs/failures/driver-zout-high-ff.md.
 - The rows with doubled wire load (cwire = 0.3 fF): run nominally with the rows above only.
 - The FFE at tt and ff over the mismatch run: not run (nominal txeye runs only, section FFE).
 - The skew between the true and complement outputs of drv_inbuf was not measured by itself; the

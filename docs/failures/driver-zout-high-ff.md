@@ -1,33 +1,106 @@
 # driver: high level at 56.2 ohm at ff after calibration
 
-**Seen.** `signoff sim signoff/icdqlink.toml driver --corner ff` (schematic, nominal: no
-mismatch run) calibrated the codes A B C D to 9 7 8 8 of 31 and measured zout_high 56.2 ohm,
-over the specification's 55 ohm; zout_mid 51.8 ohm, zout_low 48.1 ohm and rlm 95.8 % are
-within their rows (rlm under the 97 % stretch). The same command at tt (codes 13 12 12 11) gave
-50.4 / 49.7 / 49.0 ohm and at ss (codes 20 20 20 19) 48.6 / 48.6 / 48.7 ohm. The same run with
-doubled wire load (cwire = 0.3 fF) gave the same zout_high at ff, 56.2 ohm.
+Every figure here is from the schematic (xschem leaves, the SPICE levels above them, ngspice 45
+with the kit's BSIM-CMG cards); nothing is drawn, so nothing comes from a layout. The runs are
+listed at the end (R1 to R4).
 
-**Cause, as far as the runs show.** At ff the codes sit at the bottom of their range, where one
-LSB is a large share of a leg, and zout_high is the only level that uses group B.
-- Step B calibrates one B leg against one A leg (with the 300 ohm and three C legs): it sets the
-  pair's conductance, so it takes B's own rounding and whatever A's step left.
-- In the ff run's replica (v(zq) and v(xcal.vref) before the clock edge, in the bench's
-  waveform files zq/zq_B_07.txt and zq/zq_B_08.txt of the run's folder), B at code 7 put zq
-  at 238.06 mV and code 8 at 242.12 mV, against a reference of 242.74 mV: one code moved zq by
-  4.06 mV, and code 8 was still 0.62 mV on the weak side, so the search kept 7.
-  Step B's balance point, 0.4608 VDDQ in the zq_cal level (241.9 mV at ff), lay 0.2 mV from
-  code 8 and 3.9 mV from code 7; the reference's half-LSB move is sized at tt, and at ff it
-  pushed the decision past the nearer code, 8.
-- A step of 4.06 mV on zq is 3.2 % of the pull-up conductance in step B (from
-  V/(VDDQ - V) at the two codes). With the leg conductances of the design targets (the zq_cal
-  level: A 354 ohm, an A leg with a B leg 191 ohm), that is about 11 % of one B leg, and about
-  5 % of the high level's conductance: this estimate is from the design targets and the two
-  replica voltages, not from a run that moved B alone.
-- The ff run's middle level is 3.6 % high as well (51.8 ohm) with no B in it, so the ratio of
-  small-signal to DC resistance at ff, which the targets take from tt within 1 to 3 %, adds to
-  the high level's error; how the 6.2 ohm splits between the two was not measured.
+**Seen.** The driver bench (R1; nominal, no mismatch draw) calibrated and measured:
 
-**Fix.** Not made in this release: the next release. Directions, none tried yet: a finer step
-at the bottom of the range at ff (more codes for the same range), and a step B whose result
-does not rest on one leg's rounding. The driver's rows at ff stand in signoff/pending with
-this figure.
+| corner | codes A B C D | zout_high | zout_mid | zout_low | rlm |
+|---|---|---|---|---|---|
+| tt (both wire loads) | 13 12 12 11 | 50.43 ohm | 49.67 ohm | 49.03 ohm | 98.53 % |
+| ss (both wire loads) | 20 19 20 19 | 49.23 ohm | 48.56 ohm | 48.81 ohm | 98.51 % |
+| ff | 9 7 8 8 | **56.15 ohm** | 51.77 ohm | 48.08 ohm | 95.82 % |
+| ff, cwire 0.3 fF | 9 7 8 7 | **56.15 ohm** | 51.77 ohm | 50.01 ohm | 95.82 % |
+
+zout_high at ff is over the specification's 55 ohm at both wire loads; rlm at ff is under the
+97 % stretch. (An earlier version of this note gave ss codes 20 20 20 19 and ss figures of 48.6 /
+48.6 / 48.7 ohm: those came from the transistor calibration script that the bench no longer
+uses; the bench's codes at ss are 20 19 20 19, as above.)
+
+**Cause.** Three things, measured apart (R2 to R4).
+
+1. *The search's rounding at ff.* The ZQ search ends at the last code on the weak side of its
+   threshold (vref less the comparator's offset). Where each threshold falls between two codes,
+   from the zq view of the ff run (v(zq) from the view's leg resistances, as the logic's
+   behavioural replica computes it, each step at the codes the earlier steps found): C at 8.32,
+   A at 9.45, D at 8.02, B at 7.90. B lost 0.90 of an LSB and A 0.45. At tt the same reading
+   gives C 12.29, A 13.56, D 11.69, B 12.37, and at ss 20.65, 20.46, 19.79, 19.72. The references'
+   half-LSB moves (zq_ref) are sized at tt; an LSB in v(zq) is about 1.8 times tt's at ff (C
+   6.8 mV against 3.6 mV), so at ff the moves no longer centre the result. At the ff codes one LSB
+   is a large share: the same drivers measured at neighbouring codes (R2) give zout_high 53.34 ohm
+   at 9 8 8 8 (rlm 98.66 %), and 10 7 9 8 gives 53.67 / 47.88 / 46.47 ohm (one code more in A and
+   C moves zout_mid by 3.9 ohm).
+2. *Step B amplifies C's error.* Step B balances one A and one B leg and the 300 ohm reference
+   (pulling up) against three C legs, so the pair's conductance takes C's relative error times
+   (1/300 + G_pair) / G_pair, about 1.64; step A passes C's error into A times about 1.39. A C leg
+   weak by a share x of an LSB at ff (one LSB of C there is 7.3 % of the leg: 296.5 ohm at code 8, 276.3 at 9, in the view) therefore raises
+   zout_high by about 1.64 x 7 % x x; the low level, 3 C and 3 D calibrated together, keeps none
+   of it.
+3. *Step B's C legs sit at VDDQ/2.* In step B the C legs carry about VDDQ/2, not the VDDQ/4 at
+   which step C set them, and a C leg's DC resistance rises with its voltage: in the model's own
+   zq view, a C leg at the calibrated code is 3.7 % (tt, code 12), 2.0 % (ss, code 20) and 5.3 %
+   (ff, code 8) more resistive at step B's point than at step C's (zq_r B c k against zq_r C c k).
+   The transistor's share of the leg is largest at ff (the resistors are 0.8 times nominal), so
+   the effect is largest there, and B is set weakest there. With continuous codes (R3: each leg
+   a resistor and one device of a real number of fins, each step's fins where v(zq) + offset =
+   vref) the present references give zout_high 49.08 / 47.92 / 51.65 ohm and zout_mid 48.35 /
+   47.63 / 49.50 ohm at tt / ss / ff (rlm 96.9 / 98.2 / 95.7 %); with step B's C legs replaced
+   by an ideal resistor equal to their resistance at step C's point, zout_high becomes 46.71 /
+   46.80 / 47.86 ohm: the corner spread of the high level falls from 3.7 to 1.15 ohm, so step B's
+   C legs make most of it (the references would then be moved to centre it).
+
+A finer LSB alone does not remove these. The legs need from 23.2 fins-worth (D at ff) to 63.1 (A
+at ss) (R3), a ratio of 2.7, which the 5-bit binary code must span with margin; with the ss
+codes kept under about 28 of 31, the LSB can shrink from 3 fins to about 2.25 fin-equivalents
+(1.33 times finer; below 3 fins the third-legs need stacked devices to stay an exact third), and
+the references' half-LSB moves must then be sized again. The search's rounding and step B's gain
+on C remain.
+
+**Over the mismatch run (a design check, R4).** With a 15 mV delvtrand on every FinFET of every
+replica leg and every driver leg, seeds 1 to 16, each seed searched again on its drawn replica
+(the comparator's own mismatch not drawn):
+
+| corner | zout_high, calibrated per seed | at the nominal codes | rlm per seed | rlm at the nominal codes | B codes found |
+|---|---|---|---|---|---|
+| tt | 49.11 to 53.52 ohm | 50.26 to 50.53 ohm | 94.93 to 99.92 % | 97.72 to 99.19 % | 10 to 13 |
+| ss | 47.78 to 51.64 ohm | 49.07 to 49.31 ohm | 95.86 to 99.95 % | 97.90 to 99.04 % | 16 to 21 |
+| ff | 50.91 to 56.23 ohm | 56.01 to 56.23 ohm | 94.73 to 99.11 % | 94.73 to 96.59 % | 7 to 9 |
+
+zout_mid and zout_low moved by 0.7 ohm or less from their nominal figures, apart from zout_low
+at ff, where D's marginal decision (its threshold at 8.02) moved it by up to 2.0 ohm. The driver's own mismatch at fixed codes moves the output
+resistances by 0.3 ohm or less but rlm by up to 1.1 points (ff). The spread of zout_high comes
+from B's code, which moves by up to 3 codes: step B rests on one A leg and one B leg of the
+replica, each carrying its segments' whole draws (a leg at code 12 is two devices, 15 mV each,
+about 11 mV of threshold for the leg).
+
+**Fix.** Not made: the row rests on the replica's structure (spice/zq_cal.sp), its references and
+its search more than on the leg. Each of these was estimated on the runs above:
+- step B on more A and B legs (the pair's mismatch averaged, and C's gain below 1.64), with
+  pull-downs whose resistance at VDDQ/2 is known (R3: an ideal pull-down in step B leaves 1.15
+  ohm of corner spread);
+- the references moved to centre the corners once the comparator's offset is settled (the
+  present references are shifted by half an LSB at tt and partly offset by the comparator's
+  0.5 to 1 mV), or a search that ends at the nearest code;
+- on the leg's side, parallel instances for its segments (each with its own draw, for the
+  smaller sigma of the larger device): the same check with every segment drawn as 3-fin
+  devices gave zout_high 50.38 to 51.97 ohm at tt and 48.58 to 49.27 ohm at ss over 16 seeds
+  (B codes 12 to 13 and 19 to 20), at the cost of 26 more FinFETs a leg (about 1,040 more in
+  the lane's two drivers, whose CPU follows its FinFET count); with the two largest segments as
+  12-fin devices (4 more a leg), 49.11 to 50.51 ohm at tt and 48.50 to 49.99 ohm at ss. These
+  draws are not the same seeds' draws as the table above (the devices differ), so they compare
+  as spreads only.
+The driver's rows at ff stand in signoff/pending with the figure above.
+
+**Runs** (2026-12-21; the design of the project's commit f5e0432):
+- R1: `signoff sim signoff/icdqlink.toml driver --corner C --out DIR` for C = tt, ss, ff (each
+  runs both wire loads); the zq view of each run is DIR/spec/driver/C/zq/view_zq.txt.
+- R2: `python3 tools/zq_chain.py mismatch RUN --seeds 0 --codes A,B,C,D`, RUN =
+  DIR/spec/driver/C: the driver's legs alone at fixed codes (gates at their rails; seed 0 draws
+  nothing and gives the bench's figures at its codes: 56.155 / 51.768 / 48.081 ohm and 95.822 %
+  at ff).
+- R3: `python3 tools/zq_chain.py continuous RUN` and the same with `--ideal-step-b-pulldown`.
+- R4: `python3 tools/zq_chain.py mismatch RUN --seeds 1-16 --codes A,B,C,D` (the corner's
+  nominal codes); the parallel-instance variants ran the same command on copies of RUN whose
+  cells.spice had driver_leg and driver_leg3 rewritten with split segments (not held by the
+  project).
