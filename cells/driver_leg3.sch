@@ -13,7 +13,9 @@ Sizes: R1 = 450 ohm is three times driver_leg's 150 ohm and each segment has a t
 fins (driver_leg: 48, 24, 12, 6, 3), so at any code and any voltage across it the leg carries
 a third of a full leg's current: three of them in parallel are one full leg, and the ZQ code
 that the replica (full legs) finds sets them to three times the full leg's resistance at
-every level's operating point. The segment current per fin and the gate drive are those of
+every level's operating point. M4 and M3 are drawn as parallel devices as in driver_leg
+(M4[3:0] and M3[1:0], 4 fins each), so that the third-leg's devices are the full leg's divided
+by three one for one. The segment current per fin and the gate drive are those of
 the full leg, so its small-signal to large-signal ratio is the full leg's as well. One fin is
 the smallest device, which is why the full leg's LSB of 3 fins allows thirds and nothing finer.
 Wire load: node m carries cwire (the ports are loaded above).} -200 -560 0 0 0.3 0.3 {}
@@ -28,12 +30,12 @@ C {iopin.sym} -300 80 0 0 {name=p8 lab=vss}
 C {res.sym} -100 -200 0 0 {name=R1 value="\{450*rscale\}" m=1}
 C {lab_pin.sym} -100 -230 0 0 {name=l1 lab=top}
 C {lab_pin.sym} -100 -170 0 0 {name=l2 lab=m}
-C {finfet/nfet.sym} 0 0 0 0 {name=M4 model=nmos_slvt nfin=16 l=21n}
+C {finfet/nfet.sym} 0 0 0 0 {name=M4[3:0] model=nmos_slvt nfin=4 l=21n}
 C {lab_pin.sym} 0 -30 0 0 {name=l3 lab=m}
 C {lab_pin.sym} -20 0 0 0 {name=l4 lab=g4}
 C {lab_pin.sym} 0 30 0 0 {name=l5 lab=bot}
 C {lab_pin.sym} 20 0 0 0 {name=l6 lab=vss}
-C {finfet/nfet.sym} 100 0 0 0 {name=M3 model=nmos_slvt nfin=8 l=21n}
+C {finfet/nfet.sym} 100 0 0 0 {name=M3[1:0] model=nmos_slvt nfin=4 l=21n}
 C {lab_pin.sym} 100 -30 0 0 {name=l7 lab=m}
 C {lab_pin.sym} 80 0 0 0 {name=l8 lab=g3}
 C {lab_pin.sym} 100 30 0 0 {name=l9 lab=bot}
