@@ -7,17 +7,32 @@ E {}
 T {zq_ref: the on-die references of the ZQ calibration and their selector.
 Topology: a resistor string from vddq to vss, 28 kohm in five resistors, with four taps
 (fractions of VDDQ; each a ratio of on-die resistors, so the same at every corner):
-  tD = 0.14136 (R1 3958 ohm to vss)       step D, VDDQ/7 less 1.05 %
-  tA = 0.22984 (R2 2477 ohm, tD -> tA)    step A, 0.2273 VDDQ plus 1.1 %
-  tC = 0.24563 (R3 442 ohm, tA -> tC)     step C, VDDQ/4 less 1.75 %
-  tB = 0.46237 (R4 6069 ohm, tC -> tB)    step B, 0.4608 VDDQ plus 0.34 %
-  (R5 15054 ohm, tB -> vddq)
+  tD = 0.14419 (R1 4037.3 ohm to vss)     step D, VDDQ/7 plus 0.93 %
+  tA = 0.23168 (R2 2449.7 ohm, tD -> tA)  step A, 0.2273 VDDQ plus 1.93 %
+  tC = 0.24563 (R3 390.6 ohm, tA -> tC)   step C, VDDQ/4 less 1.75 %
+  tB = 0.46931 (R4 6263 ohm, tC -> tB)    step B, 0.4608 VDDQ plus 1.85 %
+  (R5 14859.3 ohm, tB -> vddq)
 The base values (VDDQ/4, 0.2273, VDDQ/7, 0.4608) are where each step's replica balances
 at the calibration targets worked out in the zq_cal level (a small-signal 50 ohm at each level
-with equal level steps). The small shifts move each search's result from the last code that is
-too weak to the nearest code: half an LSB of the replica node's step at tt (with 3-fin LSBs
-about C 3.5 %, A 2.2 %, D 2 %, B 0.7 % of the tap per LSB at tt; an LSB is smaller at ss
-and larger at ff, so the result is within about half an LSB of the nearest code there).
+with equal level steps). The search ends at the last code that is too weak. C's shift moves
+that to the nearest code: half an LSB of the replica node's step at tt (with 3-fin LSBs about
+C 3.5 % of the tap per LSB at tt; an LSB is smaller at ss and larger at ff). The other three
+are moved further, to centre each level's output resistance over the three corners on the
+driver bench (schematic, nominal; 2026-12-21), with the comparator's offset as the model
+measures it (0.5 to 1 mV at these taps):
+  B: step B's three C legs sit at about VDDQ/2, where a C leg is 2.0 to 5.3 % more resistive
+  than at step C's VDDQ/4 (ss to ff, the model's zq view), so at the base value B comes out weak
+  at every corner and weakest at ff. With B at plus 0.34 % zout_high was 49.2 / 50.4 / 56.2 ohm
+  at ss / tt / ff (codes B 19 / 12 / 7); at plus 1.85 % it is 47.4 / 47.9 / 53.3 ohm (B 22 / 14
+  / 8) and rlm 99.2 / 98.6 / 98.7 %. One B code moves zout_high by about 0.7 / 1.3 / 2.8 ohm,
+  so the corners' spread (about 3.7 ohm with continuous codes) and ff's coarse step leave it
+  there; the replica's step B sets the rest.
+  D: plus 0.93 % (from less 1.05 %) took zout_low from 48.8 / 49.0 / 48.1 ohm to 49.9 / 50.2 /
+  50.0 ohm (D 17 / 10 / 7), the same at both wire loads at ff (D 7; it was 8 or 7).
+  A: plus 1.93 % (from 1.1 %) centres zout_mid over the corners with continuous codes (the
+  design analysis tools/zq_chain.py); it moved no code at the three corners.
+These moves are sized on the present comparator and its offset: a change of either moves the
+results by up to an LSB, and the moves are to be sized again then.
 A transmission-gate tree selects vref: vref_sel0 picks tA (1) or tC (0) onto node a and tB (1)
 or tD (0) onto node b (M5-M12); vref_sel1 picks b (1) or a (0) onto vref (M13-M16); the
 inverters M1-M4 make the complements. Code 00 = tC, 01 = tA, 10 = tD, 11 = tB.
@@ -118,19 +133,19 @@ C {lab_pin.sym} 500 120 0 0 {name=l61 lab=a}
 C {lab_pin.sym} 480 150 0 0 {name=l62 lab=vref_sel1}
 C {lab_pin.sym} 500 180 0 0 {name=l63 lab=vref}
 C {lab_pin.sym} 520 150 0 0 {name=l64 lab=vdd}
-C {res.sym} 0 400 0 0 {name=R1 value="\{3958*rscale\}" m=1}
+C {res.sym} 0 400 0 0 {name=R1 value="\{4037.3*rscale\}" m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l65 lab=tD}
 C {lab_pin.sym} 0 430 0 0 {name=l66 lab=vss}
-C {res.sym} 100 400 0 0 {name=R2 value="\{2477*rscale\}" m=1}
+C {res.sym} 100 400 0 0 {name=R2 value="\{2449.7*rscale\}" m=1}
 C {lab_pin.sym} 100 370 0 0 {name=l67 lab=tA}
 C {lab_pin.sym} 100 430 0 0 {name=l68 lab=tD}
-C {res.sym} 200 400 0 0 {name=R3 value="\{442*rscale\}" m=1}
+C {res.sym} 200 400 0 0 {name=R3 value="\{390.6*rscale\}" m=1}
 C {lab_pin.sym} 200 370 0 0 {name=l69 lab=tC}
 C {lab_pin.sym} 200 430 0 0 {name=l70 lab=tA}
-C {res.sym} 300 400 0 0 {name=R4 value="\{6069*rscale\}" m=1}
+C {res.sym} 300 400 0 0 {name=R4 value="\{6263*rscale\}" m=1}
 C {lab_pin.sym} 300 370 0 0 {name=l71 lab=tB}
 C {lab_pin.sym} 300 430 0 0 {name=l72 lab=tC}
-C {res.sym} 400 400 0 0 {name=R5 value="\{15054*rscale\}" m=1}
+C {res.sym} 400 400 0 0 {name=R5 value="\{14859.3*rscale\}" m=1}
 C {lab_pin.sym} 400 370 0 0 {name=l73 lab=vddq}
 C {lab_pin.sym} 400 430 0 0 {name=l74 lab=tB}
 C {capa.sym} 0 550 0 0 {name=C1 value="\{1e-12*cscale\}"}
