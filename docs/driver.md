@@ -36,7 +36,9 @@ pull-down legs against the 300 ohm, zq near VDDQ/7); B with A against 300 ohm an
 0.88 of their DC resistance (their source is the pad; from DC sweeps of one leg at each corner,
 design runs that the project does not hold, so not repeatable from it), so the references are placed where every
 level's small-signal resistance is 50 ohm with equal level steps (see docs/failures/driver-pullup-rho.md);
-each is moved half an LSB so that the search ends at the nearest code.
+C's is moved half an LSB so that the search ends at the nearest code, and B's, D's and A's
+further, to centre each level's output resistance over the three corners (zq_ref's text;
+docs/failures/driver-zout-high-ff.md).
 
 ## Runs
 The driver bench, `python3 benches/driver.py`, is a command bench of the sign-off (bench
@@ -66,7 +68,22 @@ signoff/icdqlink.toml runs it (benches/lane.py imports it but calls nothing of i
 bench benches/txeye.py (benches/design.toml, `make txeye`) still calibrates with it. Its tests
 (tests/test_zq.py) check the search logic that the model and the logic mirror.
 
-Every row below is from `signoff sim -j 1 signoff/icdqlink.toml driver --corner C` (2026-12-19,
+This version: the ZQ references B, D and A centred over the corners (zq_ref's text) and the
+legs' two largest segments drawn as parallel devices (driver_leg's text), from `signoff sim
+signoff/icdqlink.toml driver --corner C --out DIR` (2026-12-21, one corner a run, both wire
+loads; nominal, no mismatch). Every figure is the same at both wire loads apart from
+driver_cap_off (the power transient was not run):
+
+| corner | zout_high | zout_mid | zout_low | rlm | codes a b c d | levels (mV) | driver_cap_off (0.15 / 0.3 fF) |
+|---|---|---|---|---|---|---|---|
+| tt | 47.93 ohm | 49.67 ohm | 50.20 ohm | 98.61 % | 13 14 12 10 | 0.0 / 110.0 / 223.1 | 14.23 / 15.88 fF |
+| ss | 47.42 ohm | 48.56 ohm | 49.90 ohm | 99.16 % | 20 22 20 17 | 0.1 / 105.7 / 213.2 | 13.69 / 15.66 fF |
+| ff | 53.34 ohm | 51.77 ohm | 50.01 ohm | 98.66 % | 9 8 8 7 | 0.0 / 113.7 / 224.4 | 14.71 / 16.03 fF |
+
+The split segments change no figure in the table (the same fins between the same nets: the same
+bench on a copy of this version with each segment as one device, 2026-12-21, gave every figure
+above to the digits printed). Before this version (the references at their half-LSB moves, the rows
+below): every row from `signoff sim -j 1 signoff/icdqlink.toml driver --corner C` (2026-12-19,
 one corner a run), which runs the bench at the specification's wire load and again with it
 doubled (cwire = 0.3 fF, the `*_wire2` rows); nominal, no mismatch; the design with the FFE slices.
 
@@ -129,22 +146,36 @@ the power the same to its six printed digits at tt but the waveform not the same
 digits; not done, and not checked at the other corners.
 
 The specification's rows: each zout 45 to 55 ohm, rlm at least 95 % (stretch 97 %), judged
-here nominally only (the mismatch run is not written). At ff, zout_high is 56.2 ohm, over the
-specification's 55 ohm, and rlm 95.8 % is under the stretch. The cause, measured apart in
-docs/failures/driver-zout-high-ff.md (the same bench runs again on 2026-12-21, and design runs
-of tools/zq_chain.py on them): the search ends at the last code on the weak side, and at ff,
-where an LSB in v(zq) is about 1.8 times tt's, the references' half-LSB moves (sized at tt) no
-longer centre it (B lost 0.90 of an LSB there, A 0.45); step B passes C's error into the A-B
-pair about 1.64 times; and step B's C legs, at about VDDQ/2 instead of the VDDQ/4 at which step C
-set them, are 2.0 to 5.3 % more resistive there (ss to ff, in the model's zq view), which
-sets B weakest at ff. With continuous codes the present references give zout_high 49.1 / 47.9 /
-51.7 ohm at tt / ss / ff; with an ideal pull-down in step B its corner spread falls from 3.7 to
-1.2 ohm. A finer LSB alone removes neither: the legs' needs span 2.7 times from ff to ss, which
-leaves the 5-bit code an LSB at most about 1.33 times finer than 3 fins. Over 16 seeds of
-delvtrand on the replica's and the driver's legs (the comparator's own mismatch not drawn),
-zout_high spreads 49.1 to 53.5 ohm at tt, 47.8 to 51.6 at ss and 50.9 to 56.2 at ff, nearly all
-of it B's code (step B rests on one A and one B leg of the replica). Not fixed in this release;
-signoff/pending lists the driver's rows.
+here nominally only (the mismatch run is not written). Before this version zout_high at ff was
+56.2 ohm, over the specification's 55 ohm, and rlm 95.8 % under the stretch. The cause, measured
+apart in docs/failures/driver-zout-high-ff.md (the bench runs of 2026-12-21 and design runs of
+tools/zq_chain.py on them): the search ends at the last code on the weak side, and at ff, where
+an LSB in v(zq) is about 1.8 times tt's, the references' half-LSB moves (sized at tt) no longer
+centre it (B lost 0.90 of an LSB there, A 0.45); step B passes C's error into the A-B pair about
+1.64 times; and step B's C legs, at about VDDQ/2 instead of the VDDQ/4 at which step C set them,
+are 2.0 to 5.3 % more resistive there (ss to ff, in the model's zq view), which sets B weakest at
+ff. With continuous codes the earlier references gave zout_high 49.1 / 47.9 / 51.7 ohm at tt / ss
+/ ff; with an ideal pull-down in step B its corner spread falls from 3.7 to 1.2 ohm. A finer LSB
+alone removes neither: the legs' needs span 2.7 times from ff to ss, which leaves the 5-bit code
+an LSB at most about 1.33 times finer than 3 fins.
+
+This version moves the references B, D and A to centre the corners (table above: zout_high 47.4
+to 53.3 ohm, rlm at least 98.6 % at every corner and both wire loads) and draws the legs' two
+largest segments as parallel devices, which narrows how far B's code moves over the mismatch
+run. Over 16 seeds of delvtrand on the replica's and the driver's legs (a design check, the
+comparator's own mismatch not drawn; docs/failures/driver-zout-high-ff.md) zout_high stayed
+within 47.8 to 49.1 ohm at tt, 46.8 to 47.9 at ss and 50.9 to 53.4 at ff
+(B's code within one or two codes; with the references moved but the segments whole it reached
+56.2 ohm at ff in 2 seeds of 16), and rlm at least 98.1 %. What stays open rests on the replica's step B (one A and one B leg against
+three C legs at VDDQ/2), the comparator's offset and the search's rounding; signoff/pending
+lists the driver's rows.
+
+The lane with this version (`signoff sim -j 1 signoff/icdqlink.toml lane --corner C --at
+cwire=1.5e-16`, 2026-12-21, schematic, the codes that the logic found on the model, ZQ as the
+table above): ff 0 errors in 264 bits, worst eye 38.0 mV x 37.0 ps (lower eye; upper 39.2 mV),
+0.192 pJ a bit; ss 0 errors in 264 bits, 40.2 mV x 32.9 ps (lower; upper 44.4 mV), 0.132 pJ a
+bit. Before this version the CI runs at 0f966ed and d52083c gave ff 36.4 mV x 34.4 ps and ss
+41.1 mV x 34.0 ps: the ss eye is 0.95 mV smaller, 0.2 mV over the specification's 40 mV.
 
 Three earlier designs were run at the three corners and left: 4 fins an LSB with one A leg in
 step A (coarse, low codes), 3 fins an LSB with one A leg (an error of C doubled into A), and

@@ -74,23 +74,42 @@ from B's code, which moves by up to 3 codes: step B rests on one A leg and one B
 replica, each carrying its segments' whole draws (a leg at code 12 is two devices, 15 mV each,
 about 11 mV of threshold for the leg).
 
-**Fix.** Not made: the row rests on the replica's structure (spice/zq_cal.sp), its references and
-its search more than on the leg. Each of these was estimated on the runs above:
-- step B on more A and B legs (the pair's mismatch averaged, and C's gain below 1.64), with
-  pull-downs whose resistance at VDDQ/2 is known (R3: an ideal pull-down in step B leaves 1.15
-  ohm of corner spread);
-- the references moved to centre the corners once the comparator's offset is settled (the
-  present references are shifted by half an LSB at tt and partly offset by the comparator's
-  0.5 to 1 mV), or a search that ends at the nearest code;
-- on the leg's side, parallel instances for its segments (each with its own draw, for the
-  smaller sigma of the larger device): the same check with every segment drawn as 3-fin
-  devices gave zout_high 50.38 to 51.97 ohm at tt and 48.58 to 49.27 ohm at ss over 16 seeds
-  (B codes 12 to 13 and 19 to 20), at the cost of 26 more FinFETs a leg (about 1,040 more in
-  the lane's two drivers, whose CPU follows its FinFET count); with the two largest segments as
-  12-fin devices (4 more a leg), 49.11 to 50.51 ohm at tt and 48.50 to 49.99 ohm at ss. These
-  draws are not the same seeds' draws as the table above (the devices differ), so they compare
-  as spreads only.
-The driver's rows at ff stand in signoff/pending with the figure above.
+**Fix, in part.** Two changes, each within the driver's leg and its references; what stays
+open rests on the replica's structure (spice/zq_cal.sp), its comparator and its search.
+- The references B, D and A moved to centre each level over the corners (zq_ref's text: B at
+  plus 1.85 % of its base value instead of 0.34 %, D plus 0.93 % instead of less 1.05 %, A plus
+  1.93 % instead of 1.1 %; C as it was). R5: zout_high 47.93 / 47.42 / 53.34 ohm at tt / ss / ff,
+  zout_mid 49.67 / 48.56 / 51.77, zout_low 50.20 / 49.90 / 50.01, rlm 98.61 / 99.16 / 98.66 %,
+  codes 13 14 12 10 / 20 22 20 17 / 9 8 8 7, the same at both wire loads. The high level at ff is
+  3.3 ohm above 50 and ss's 2.6 below: the corners' spread from step B (item 3) and ff's coarse
+  B step (2.8 ohm a code) leave no better centre for one set of taps. With these references alone
+  the same 16-seed check (R4 on R5's runs) still reached 56.23 ohm at ff (B at 7 in 2 seeds of 16).
+- The legs' two largest segments drawn as parallel devices (driver_leg's text: M4 as four 12-fin
+  devices, M3 as two; the third-leg likewise), each with its own draw, for the smaller sigma of
+  the larger device: the leg's threshold sigma at code 12 falls from 11.2 to 8.7 mV, at code 20
+  from 12.4 to 6.7 mV, at code 8 from 15 to 10.6 mV; no nominal figure moves. With both changes
+  the 16-seed check (R6) gave:
+
+| corner | zout_high, calibrated per seed | zout_mid | zout_low | rlm | B codes found |
+|---|---|---|---|---|---|
+| tt | 47.84 to 49.13 ohm | 49.59 to 49.76 ohm | 50.13 to 50.25 ohm | 98.14 to 99.92 % | 13 to 14 |
+| ss | 46.77 to 47.90 ohm | 47.89 to 48.62 ohm | 49.78 to 50.00 ohm | 98.11 to 99.90 % | 21 to 23 |
+| ff | 50.90 to 53.43 ohm | 51.68 to 51.98 ohm | 49.93 to 50.08 ohm | 98.22 to 99.22 % | 8 to 9 |
+
+  (the comparator's own mismatch not drawn; 16 seeds, not the specification's 32). Cost: 4 more
+  FinFETs a leg, 160 more in the lane's two drivers (2,709 before), whose CPU follows its FinFET
+  count. Splitting every segment into 3-fin devices (26 more a leg) narrowed the spread further
+  in the same check on the earlier references (zout_high 50.38 to 51.97 ohm at tt, 48.58 to 49.27
+  ohm at ss over 16 seeds, against 49.11 to 53.52 and 47.78 to 51.64 unsplit); not taken, for its
+  cost in the lane.
+
+What would close the rest, none tried here: step B on more A and B legs of the replica (the
+pair's mismatch averaged, C's gain below 1.64) with pull-downs whose resistance at VDDQ/2 is
+known (R3: an ideal pull-down in step B leaves 1.15 ohm of corner spread); a search that ends at
+the nearest code, or references sized again once the comparator's offset (0.5 to 1 mV in the
+model now) is settled: these references are sized on the present comparator, and a change of
+its offset moves results by up to an LSB. A finer LSB (2.25 fin-equivalents with stacked LSBs)
+would take about a quarter off each rounding step and needs the references sized again with it.
 
 **Runs** (2026-12-21; the design of the project's commit f5e0432):
 - R1: `signoff sim signoff/icdqlink.toml driver --corner C --out DIR` for C = tt, ss, ff (each
@@ -101,6 +120,15 @@ The driver's rows at ff stand in signoff/pending with the figure above.
   at ff).
 - R3: `python3 tools/zq_chain.py continuous RUN` and the same with `--ideal-step-b-pulldown`.
 - R4: `python3 tools/zq_chain.py mismatch RUN --seeds 1-16 --codes A,B,C,D` (the corner's
-  nominal codes); the parallel-instance variants ran the same command on copies of RUN whose
-  cells.spice had driver_leg and driver_leg3 rewritten with split segments (not held by the
-  project).
+  nominal codes); the parallel-instance variants under "Over the mismatch run" ran the same
+  command on copies of RUN whose cells.spice had driver_leg and driver_leg3 rewritten with split
+  segments (not held by the project).
+- R5: R1 on the references of this fix (a copy of the project with the new zq_ref and the legs
+  unsplit; the same figures as R6's bench runs to every digit printed).
+- R6: R1 and R4 on the project with both changes (R4 with the new nominal codes 13,14,12,10 /
+  20,22,20,17 / 9,8,8,7).
+- The lane with both changes: `signoff sim -j 1 signoff/icdqlink.toml lane --corner C --at
+  cwire=1.5e-16` at ff and ss: 0 errors in 264 bits at both; worst eye 38.0 mV x 37.0 ps at ff
+  and 40.2 mV x 32.9 ps at ss (36.4 mV x 34.4 ps and 41.1 mV x 34.0 ps before, CI runs at
+  0f966ed and d52083c). A copy with D's tap at its earlier value (the rest as here) gave 40.5 mV
+  x 33.0 ps at ss: D's move costs 0.3 mV of the ss eye, B's the rest.
