@@ -2,7 +2,7 @@
 
 Every figure here is from the schematic (xschem leaves, the SPICE levels above them, ngspice 45
 with the kit's BSIM-CMG cards); nothing is drawn, so nothing comes from a layout. The runs are
-listed at the end (R1 to R4).
+listed at the end (R1 to R6).
 
 **Seen.** The driver bench (R1; nominal, no mismatch draw) calibrated and measured:
 
@@ -34,9 +34,9 @@ uses; the bench's codes at ss are 20 19 20 19, as above.)
 2. *Step B amplifies C's error.* Step B balances one A and one B leg and the 300 ohm reference
    (pulling up) against three C legs, so the pair's conductance takes C's relative error times
    (1/300 + G_pair) / G_pair, about 1.64; step A passes C's error into A times about 1.39. A C leg
-   weak by a share x of an LSB at ff (one LSB of C there is 7.3 % of the leg: 296.5 ohm at code 8, 276.3 at 9, in the view) therefore raises
-   zout_high by about 1.64 x 7 % x x; the low level, 3 C and 3 D calibrated together, keeps none
-   of it.
+   weak by a share x of an LSB at ff (one LSB of C there is 7.3 % of the leg: 296.5 ohm at code
+   8, 276.3 at 9, in the view) therefore raises zout_high by about 1.64 x 7.3 % x x; the low
+   level, 3 C and 3 D calibrated together, keeps none of it.
 3. *Step B's C legs sit at VDDQ/2.* In step B the C legs carry about VDDQ/2, not the VDDQ/4 at
    which step C set them, and a C leg's DC resistance rises with its voltage: in the model's own
    zq view, a C leg at the calibrated code is 3.7 % (tt, code 12), 2.0 % (ss, code 20) and 5.3 %
@@ -68,8 +68,9 @@ replica leg and every driver leg, seeds 1 to 16, each seed searched again on its
 | ff | 50.91 to 56.23 ohm | 56.01 to 56.23 ohm | 94.73 to 99.11 % | 94.73 to 96.59 % | 7 to 9 |
 
 zout_mid and zout_low moved by 0.7 ohm or less from their nominal figures, apart from zout_low
-at ff, where D's marginal decision (its threshold at 8.02) moved it by up to 2.0 ohm. The driver's own mismatch at fixed codes moves the output
-resistances by 0.3 ohm or less but rlm by up to 1.1 points (ff). The spread of zout_high comes
+at ff, where D's marginal decision (its threshold at 8.02) moved it by up to 2.0 ohm. The
+driver's own mismatch at fixed codes moves the output resistances by 0.3 ohm or less but rlm by
+up to 1.1 points (ff). The spread of zout_high comes
 from B's code, which moves by up to 3 codes: step B rests on one A leg and one B leg of the
 replica, each carrying its segments' whole draws (a leg at code 12 is two devices, 15 mV each,
 about 11 mV of threshold for the leg).
@@ -120,15 +121,16 @@ would take about a quarter off each rounding step and needs the references sized
   at ff).
 - R3: `python3 tools/zq_chain.py continuous RUN` and the same with `--ideal-step-b-pulldown`.
 - R4: `python3 tools/zq_chain.py mismatch RUN --seeds 1-16 --codes A,B,C,D` (the corner's
-  nominal codes); the parallel-instance variants under "Over the mismatch run" ran the same
+  nominal codes); the parallel-instance variants under "Fix, in part" ran the same
   command on copies of RUN whose cells.spice had driver_leg and driver_leg3 rewritten with split
   segments (not held by the project).
 - R5: R1 on the references of this fix (a copy of the project with the new zq_ref and the legs
-  unsplit; the same figures as R6's bench runs to every digit printed).
+  unsplit; every figure of R6's bench runs within 0.01 %).
 - R6: R1 and R4 on the project with both changes (R4 with the new nominal codes 13,14,12,10 /
   20,22,20,17 / 9,8,8,7).
 - The lane with both changes: `signoff sim -j 1 signoff/icdqlink.toml lane --corner C --at
   cwire=1.5e-16` at ff and ss: 0 errors in 264 bits at both; worst eye 38.0 mV x 37.0 ps at ff
   and 40.2 mV x 32.9 ps at ss (36.4 mV x 34.4 ps and 41.1 mV x 34.0 ps before, CI runs at
   0f966ed and d52083c). A copy with D's tap at its earlier value (the rest as here) gave 40.5 mV
-  x 33.0 ps at ss: D's move costs 0.3 mV of the ss eye, B's the rest.
+  x 33.0 ps at ss: D's move costs 0.3 mV of the ss eye, and the rest is B's by elimination (A's
+move changed no code, and the split segments leave the driver bench's figures as they were).
