@@ -172,10 +172,13 @@ lists the driver's rows.
 
 The lane with this version (`signoff sim -j 1 signoff/icdqlink.toml lane --corner C --at
 cwire=1.5e-16`, 2026-12-21, schematic, the codes that the logic found on the model, ZQ as the
-table above): ff 0 errors in 264 bits, worst eye 38.0 mV x 37.0 ps (lower eye; upper 39.2 mV),
-0.192 pJ a bit; ss 0 errors in 264 bits, 40.2 mV x 32.9 ps (lower; upper 44.4 mV), 0.132 pJ a
-bit. Before this version the CI runs at 0f966ed and d52083c gave ff 36.4 mV x 34.4 ps and ss
-41.1 mV x 34.0 ps: the ss eye is 0.95 mV smaller, 0.2 mV over the specification's 40 mV.
+table above): tt 0 errors in 264 bits, worst eye 40.7 mV x 35.2 ps (lower eye; upper 47.3 mV),
+0.160 pJ a bit, model_error_pct 10.6 %; ff 0 errors in 264 bits, 38.0 mV x 37.0 ps (lower;
+upper 39.2 mV), 0.192 pJ a bit, 8.6 %; ss 0 errors in 264 bits, 40.2 mV x 32.9 ps (lower; upper
+44.4 mV), 0.132 pJ a bit, 9.3 %. Before this version the CI runs at 0f966ed and d52083c gave tt
+40.9 mV x 36.3 ps and 0.159 pJ, ff 36.4 mV x 34.4 ps, ss 41.1 mV x 34.0 ps: the ss eye is 0.95 mV
+smaller, 0.2 mV over the specification's 40 mV (a copy with D's tap as before gave 40.5 mV at
+ss, docs/failures/driver-zout-high-ff.md). The lanes with doubled wire load were not run.
 
 Three earlier designs were run at the three corners and left: 4 fins an LSB with one A leg in
 step A (coarse, low codes), 3 fins an LSB with one A leg (an error of C doubled into A), and
