@@ -24,7 +24,11 @@ $SIGNOFF_NETLIST), it derives every code in this run and shares nothing with oth
      bubble and unused pair counted; the latency aligned once (on the first segment) and used for all; the
      eye at the slicer input (slice B's receive equaliser output, lanefig.EYE_NODE) on the
      waveform stitched from the segments' checked windows; the energy of every supply of both slices and of the whole strobe path over
-     the checked windows, over 24 Gb/s; each slicer's margin to its own sub-eye's edges
+     the checked windows, over 24 Gb/s, and its split by block and supply (printed, not judged:
+     energy_GROUP_RAIL_pj_per_bit, energy_part_PART_pj_per_bit, the termination's and the
+     equaliser's dissipation as part of the driver's vddq share, the remainder, which fails the
+     bench beyond lanefig.SPLIT_TOLERANCE; the deck's dq_tx, dq_rx and dqs_rx written out one
+     level down so that each block's supply pin is sensed, split_deck); each slicer's margin to its own sub-eye's edges
      (icdqlink.margins, printed, not judged: slicer_margin_ps, slicer_margin_mv and each slicer's
      early_ps and high_mv), its instants its clock's falls plus its sampling instant and its
      threshold its reference there less its offset, both from the model's slicer run.
@@ -120,7 +124,10 @@ CLOCK_WAVE = "v(xb.ck2i)"
 WAVES = list(dict.fromkeys(["v(pad_a)", "v(pad_b)", EYE_WAVE, "v(rck8)", "v(rck2)", CLOCK_WAVE, "v(xb.cke_b)",
                             "v(xb.cko_b)"])) + list(lanefig.Q_NAMES) + \
         [f"v(xb.vr{s})" for s in range(4)] + ["v(xsr.xrx.ap)", "v(xsr.xrx.an)"] + \
-        [f"i({src})" for src, _ in lanefig.SUPPLIES]
+        [f"i({src})" for src, _ in lanefig.SUPPLIES] + list(lanefig.sense_names())
+# The energy split's senses (lanefig.PARTS, PAD_PARTS): the instances of benches/lane.sp that
+# write_deck writes out one level down, and the level that defines each (spice/NAME.sp).
+SENSES = lanefig.lane_senses()
 
 
 def fail(reason):
@@ -300,7 +307,19 @@ def write_deck(ctx, folder, codes, symbols, neighbours, words, t_save):
     ic += [f"v(xsr.xrx.ap)={vdd / 2:.4e}", f"v(xsr.xrx.an)={vdd / 2:.4e}"]
     (folder / "start.spice").write_text("* start values of the slow nodes, written by benches/lane.py\n"
                                         f".ic {' '.join(ic)}\n")
-    return (ROOT / "benches" / "lane.sp").read_text()
+    return split_deck((ROOT / "benches" / "lane.sp").read_text())
+
+
+def split_deck(deck):
+    """The lane's deck with slice A's dq_tx (xa), slice B's dq_rx (xb) and the strobe path's
+    dqs_rx (xsr) written out one level down, each block group's supply pin (and the pad pins of
+    the termination, the equaliser and the driver) behind its 0 V sense source (SENSES,
+    icdqlink.lane.expand_deck): ngspice 45's .probe reaches only a top-level instance's pins.
+    The circuit is the same; the nodes keep the names that ngspice gives them inside the
+    instances (v(xb.sin), v(xsr.xrx.ap))."""
+    # one block a file: the level NAME is defined in spice/NAME.sp
+    texts = {path.stem: path.read_text() for path in sorted((ROOT / "spice").glob("*.sp"))}
+    return lane.expand_deck(deck, texts, SENSES)
 
 
 def simulate(jobs):
@@ -446,9 +465,13 @@ def lane_figures(records, segments, stream, vdd, vddq, codes=None, segment_words
     # against their mean over the checked window (a start that has not settled shows here)
     joules = seconds = bits_e = 0.0
     settle = {"ref": 0.0, "strobe": 0.0}
+    split = [{}, {}, {}]                 # the split's joules: sources, parts, pad parts
     for data in records:
         t0, t1, nbits = lanefig.checked_window(start, count)     # the same local window in each
         joules += lanefig.supply_energy(data, vdd, vddq, t0, t1)
+        for total, more in zip(split, lanefig.split_energy(data, vdd, vddq, t0, t1)):
+            for name, value in more.items():
+                total[name] = total.get(name, 0.0) + value
         seconds += t1 - t0
         bits_e += nbits
         for kind, names in (("ref", [f"v(xb.vr{s})" for s in range(4)]), ("strobe", ["v(xsr.xrx.ap)", "v(xsr.xrx.an)"])):
@@ -463,6 +486,8 @@ def lane_figures(records, segments, stream, vdd, vddq, codes=None, segment_words
         "ref_settle_mv": 1e3 * settle["ref"], "strobe_rx_settle_mv": 1e3 * settle["strobe"],
         "latency_symbols": latency, "tail_slack_ps": 1e12 * tail,
     }
+    # the split by block and supply (printed, not judged); it fails where its parts do not add up
+    figures.update(lanefig.split_figures(*split, joules, seconds, bits_e))
     if slicers is not None:
         figures.update(margins.figures(slicers))
     return figures, (t_all, v_all, start, all_checked, g0, instants)

@@ -13,6 +13,18 @@ icdqlink lane: one slice's transmitter through pads and channel into a second sl
 * (strobe_tx) through its own pair of lines and pads into slice B's strobe receiver (dqs_rx).
 * Supplies: each slice, the strobe transmitter and the strobe receiver have their own vdd and
 * vddq sources, so that lane.py can add every supply's power.
+*
+* The energy split (icdqlink.lanefig: PARTS, PAD_PARTS; printed, judged by no row): behind each
+* supply source, every group of blocks that draws from it is fed through a 0 V sense source
+* vs_PART from the supply's net to the group's net s_PART, so that the parts of each source add up
+* to it. A 0 V source changes no node voltage. The instances xa (dq_tx), xb (dq_rx) and xsr
+* (dqs_rx) below are written out one level down by benches/lane.py (split_deck: each level's own
+* body, read from spice/NAME.sp at run time, its nodes and blocks named as ngspice names them
+* inside the instance), so that each of their blocks' supply pins can be sensed: ngspice 45's
+* .probe reaches only the pins of a top-level instance. The parts that this deck senses itself:
+* slice A's idle slicers (vs_a_slicers), slice B's idle pull-up legs (vs_b_legs_q), the strobe
+* transmitter (vs_st_tx, vs_st_tx_q), and at slice A's pad its idle termination and equaliser
+* (vs_a_termination, vs_a_equaliser: pad parts, whose power is what they dissipate).
 .include header.spice
 .include cells.spice
 .include levels.spice
@@ -61,13 +73,16 @@ xa da7 da6 da5 da4 da3 da2 da1 da0 la7 la6 la5 la4 la3 la2 la1 la0
 + ck2 ck2_b ck4 ck4_b ck8 ck8_b
 + za4 za3 za2 za1 za0 zb4 zb3 zb2 zb1 zb0 zc4 zc3 zc2 zc1 zc0 zd4 zd3 zd2 zd1 zd0 fe2 fe1 fe0
 + pad_a vdd_a vddq_a 0 dq_tx
-xat pad_a lo lo lo lo lo lo 0 termination
-xae pad_a sin_a 0 rx_ctle
+vs_a_termination pad_a s_a_termination 0
+vs_a_equaliser pad_a s_a_equaliser 0
+xat s_a_termination lo lo lo lo lo lo 0 termination
+xae s_a_equaliser sin_a 0 rx_ctle
 cwsa sin_a 0 {cwire*cscale}
-xas0 sin_a lo hi hi lo lo lo ia0 ia0b vdd_a 0 strongarm
-xas1 sin_a lo hi hi lo lo lo ia1 ia1b vdd_a 0 strongarm
-xas2 sin_a lo hi hi lo lo lo ia2 ia2b vdd_a 0 strongarm
-xas3 sin_a lo hi hi lo lo lo ia3 ia3b vdd_a 0 strongarm
+vs_a_slicers vdd_a s_a_slicers 0
+xas0 sin_a lo hi hi lo lo lo ia0 ia0b s_a_slicers 0 strongarm
+xas1 sin_a lo hi hi lo lo lo ia1 ia1b s_a_slicers 0 strongarm
+xas2 sin_a lo hi hi lo lo lo ia2 ia2b s_a_slicers 0 strongarm
+xas3 sin_a lo hi hi lo lo lo ia3 ia3b s_a_slicers 0 strongarm
 cwpa pad_a 0 {cwire*cscale}
 xpa pad_a 0 pad_esd
 
@@ -86,16 +101,17 @@ xb pad_b rck8 rck8_b rck4 rck2
 + k03 k02 k01 k00 k13 k12 k11 k10 k23 k22 k21 k20 k33 k32 k31 k30
 + qb15 qb14 qb13 qb12 qb11 qb10 qb9 qb8 qb7 qb6 qb5 qb4 qb3 qb2 qb1 qb0
 + vdd_b vddq_b 0 dq_rx
-xbu1 vddq_b pad_b 0 0 0 0 0 0 driver_leg
-xbu2 vddq_b pad_b 0 0 0 0 0 0 driver_leg
-xbu3 vddq_b pad_b 0 0 0 0 0 0 driver_leg
-xbu4 vddq_b pad_b 0 0 0 0 0 0 driver_leg
-xbu5 vddq_b pad_b 0 0 0 0 0 0 driver_leg3
-xbu6 vddq_b pad_b 0 0 0 0 0 0 driver_leg3
-xbu7 vddq_b pad_b 0 0 0 0 0 0 driver_leg3
-xbu8 vddq_b pad_b 0 0 0 0 0 0 driver_leg3
-xbu9 vddq_b pad_b 0 0 0 0 0 0 driver_leg3
-xbu10 vddq_b pad_b 0 0 0 0 0 0 driver_leg3
+vs_b_legs_q vddq_b s_b_legs_q 0
+xbu1 s_b_legs_q pad_b 0 0 0 0 0 0 driver_leg
+xbu2 s_b_legs_q pad_b 0 0 0 0 0 0 driver_leg
+xbu3 s_b_legs_q pad_b 0 0 0 0 0 0 driver_leg
+xbu4 s_b_legs_q pad_b 0 0 0 0 0 0 driver_leg
+xbu5 s_b_legs_q pad_b 0 0 0 0 0 0 driver_leg3
+xbu6 s_b_legs_q pad_b 0 0 0 0 0 0 driver_leg3
+xbu7 s_b_legs_q pad_b 0 0 0 0 0 0 driver_leg3
+xbu8 s_b_legs_q pad_b 0 0 0 0 0 0 driver_leg3
+xbu9 s_b_legs_q pad_b 0 0 0 0 0 0 driver_leg3
+xbu10 s_b_legs_q pad_b 0 0 0 0 0 0 driver_leg3
 xbd1 pad_b 0 0 0 0 0 0 0 driver_leg
 xbd2 pad_b 0 0 0 0 0 0 0 driver_leg
 xbd3 pad_b 0 0 0 0 0 0 0 driver_leg
@@ -138,7 +154,9 @@ rn1t n1_rx 0 50
 rn2t n2_rx 0 50
 
 * ---- the strobe: transmitter on slice A's side, its own pair of lines, receiver on slice B's
-xst stk stk_b spad_p spad_n vdd_st vddq_st 0 strobe_tx
+vs_st_tx vdd_st s_st_tx 0
+vs_st_tx_q vddq_st s_st_tx_q 0
+xst stk stk_b spad_p spad_n s_st_tx s_st_tx_q 0 strobe_tx
 xsp1 spad_p 0 pad_esd
 xsp2 spad_n 0 pad_esd
 xsl spad_p spad_n srx_p srx_n 0 strobe_pair
@@ -160,6 +178,10 @@ cw4 rck2 0 {cwire*cscale}
 + v(qb7) v(qb6) v(qb5) v(qb4) v(qb3) v(qb2) v(qb1) v(qb0)
 + v(xb.vr0) v(xb.vr1) v(xb.vr2) v(xb.vr3) v(xsr.xrx.ap) v(xsr.xrx.an)
 + i(vdda) i(vddqa) i(vddb) i(vddqb) i(vddst) i(vddqst) i(vddsr)
++ i(vs_a_clkbuf) i(vs_a_serializer) i(vs_a_driver) i(vs_a_slicers) i(vs_a_driver_q) i(vs_b_dac)
++ i(vs_b_slicers) i(vs_b_deser) i(vs_b_ckbuf) i(vs_b_dac_q) i(vs_b_legs_q) i(vs_st_tx)
++ i(vs_st_tx_q) i(vs_st_rx) i(vs_st_delay) i(vs_st_ck8buf) i(vs_st_div) i(vs_a_driver_pad)
++ i(vs_a_termination) i(vs_a_equaliser) i(vs_b_termination) i(vs_b_equaliser)
 .tran 1p {tstop} {tsave} {tmax} uic
 .control
 set num_threads=1
@@ -171,5 +193,9 @@ wrdata lane_waves.txt v(pad_a) v(pad_b) v(xb.sin) v(rck8) v(rck8_b) v(rck2) v(xb
 + v(qb7) v(qb6) v(qb5) v(qb4) v(qb3) v(qb2) v(qb1) v(qb0)
 + v(xb.vr0) v(xb.vr1) v(xb.vr2) v(xb.vr3) v(xsr.xrx.ap) v(xsr.xrx.an)
 + i(vdda) i(vddqa) i(vddb) i(vddqb) i(vddst) i(vddqst) i(vddsr)
++ i(vs_a_clkbuf) i(vs_a_serializer) i(vs_a_driver) i(vs_a_slicers) i(vs_a_driver_q) i(vs_b_dac)
++ i(vs_b_slicers) i(vs_b_deser) i(vs_b_ckbuf) i(vs_b_dac_q) i(vs_b_legs_q) i(vs_st_tx)
++ i(vs_st_tx_q) i(vs_st_rx) i(vs_st_delay) i(vs_st_ck8buf) i(vs_st_div) i(vs_a_driver_pad)
++ i(vs_a_termination) i(vs_a_equaliser) i(vs_b_termination) i(vs_b_equaliser)
 .endc
 .end

@@ -179,3 +179,159 @@ def choose_ffe(trial_codes, trial_taps, codes=range(8), pre=1):
         if best is None or opening > best[1] + 1e-12:
             best = (int(code), opening)
     return best
+
+
+# ---------------------------------------------------------------- a level of the deck written out one level down
+
+def _cards(text):
+    """The cards of a SPICE text: '+' continuation lines joined to their card, comment and blank
+    lines dropped, inline comments (' ;' or '$ ') cut. Returns [(first line number, card)]."""
+    cards = []
+    for number, line in enumerate(text.splitlines(), 1):
+        for mark in (" ;", " $ "):
+            if mark in line:
+                line = line[:line.index(mark)]
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not cards:
+                raise SpiceError(f"line {number}: a continuation line with no card before it")
+            cards[-1] = (cards[-1][0], cards[-1][1] + " " + stripped[1:].strip())
+        else:
+            cards.append((number, stripped))
+    return cards
+
+
+def subckt(text, name):
+    """(ports, body cards) of `.subckt NAME` in a SPICE text, names in lower case (ngspice's are
+    case-blind). Raises SpiceError where it is missing, defined twice, unterminated, has
+    parameters or holds a nested definition."""
+    name = name.lower()
+    found, body, inside = None, [], False
+    for number, card in _cards(text):
+        words = card.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if inside:
+                raise SpiceError(f"line {number}: a .subckt inside .subckt {name}")
+            if len(words) > 1 and words[1].lower() == name:
+                if found is not None:
+                    raise SpiceError(f"line {number}: .subckt {name} is defined twice")
+                if any("=" in w for w in words[2:]) or any(w.lower() == "params:" for w in words[2:]):
+                    raise SpiceError(f"line {number}: .subckt {name} has parameters")
+                found, inside = [w.lower() for w in words[2:]], True
+        elif head == ".ends" and inside:
+            inside = False
+        elif inside:
+            body.append(card)
+    if found is None:
+        raise SpiceError(f"no .subckt {name}")
+    if inside:
+        raise SpiceError(f".subckt {name} has no .ends")
+    return found, body
+
+
+def expand(card, text, senses, complete=("vdd", "vddq")):
+    """An instance card of the lane's deck written out one level down, so that its blocks' pins
+    can be sensed from the deck (ngspice 45's .probe reaches only a top-level instance's pins).
+
+    card: an X card (name, nodes, subcircuit; no parameters); text: the SPICE text that defines
+    its subcircuit. Each card of the subcircuit's body becomes a top-level card named as ngspice
+    names it inside the instance: an X card `xb2` of instance `xa` becomes `xa.xb2`, a C or R
+    card `cw1` becomes `c.xa.cw1`; each node is the instance's outer node where it is a port,
+    `0` where it is ground, and else `xa.NODE` (so that v(xa.NODE) reads the same node as
+    before). The subcircuit's body may hold X, C and R cards only, none with parameters.
+
+    senses: {port: {child: part}}. On each port named, each child listed has that port's node
+    replaced by the part's sensed net `s_PART`, and one 0 V source `vs_PART` runs from the
+    port's outer node to that net: i(vs_PART) is the current that the port delivers into the
+    part's blocks. On a port in `complete`, every body card that touches the port must be
+    listed (a supply left partly unsensed is refused); a listed child that is not in the body or
+    does not touch the port is refused, as is a part fed from two outer nodes.
+    Returns the new cards (a comment first, then the sense sources, then the body)."""
+    words = card.split()
+    if len(words) < 3 or not words[0].lower().startswith("x") or any("=" in w for w in words):
+        raise SpiceError(f"not a plain instance card: {card[:60]}")
+    inst, nodes, name = words[0].lower(), [w.lower() for w in words[1:-1]], words[-1].lower()
+    ports, body = subckt(text, name)
+    if len(ports) != len(nodes):
+        raise SpiceError(f"{inst}: {len(nodes)} nodes for the {len(ports)} ports of {name}")
+    outer = dict(zip(ports, nodes))
+    unknown = [p for p in senses if p not in outer]
+    if unknown:
+        raise SpiceError(f"{inst}: {name} has no port {', '.join(unknown)}")
+    part_node = {}                       # part -> the outer node that feeds it
+    seen = {p: set() for p in senses}    # children met on each sensed port
+    out = []
+    for body_card in body:
+        bw = body_card.split()
+        kind = bw[0][0].lower()
+        if kind == "x":
+            child, cnodes, tail = bw[0].lower(), [w.lower() for w in bw[1:-1]], [bw[-1].lower()]
+            if any("=" in w for w in bw[1:]):
+                raise SpiceError(f"{inst}: {bw[0]} has parameters")
+            new_name = f"{inst}.{child}"
+        elif kind in "cr":
+            if len(bw) != 4:
+                raise SpiceError(f"{inst}: {bw[0]} is not NAME NODE NODE VALUE")
+            child, cnodes, tail = bw[0].lower(), [w.lower() for w in bw[1:3]], [bw[3]]
+            new_name = f"{kind}.{inst}.{child}"
+        else:
+            raise SpiceError(f"{inst}: {bw[0]}: only X, C and R cards are written out")
+        mapped = []
+        for node in cnodes:
+            if node in senses:
+                seen[node].add(child)
+                part = senses[node].get(child)
+                if part is None and node in complete:
+                    raise SpiceError(f"{inst}: {child} draws from {node} and is in no part")
+                if part is not None:
+                    if part_node.setdefault(part, outer[node]) != outer[node]:
+                        raise SpiceError(f"part {part} is fed from {part_node[part]} and {outer[node]}")
+                    mapped.append(f"s_{part}")
+                    continue
+            mapped.append(outer[node] if node in outer else node if node in ("0", "gnd") else f"{inst}.{node}")
+        out.append(" ".join([new_name] + mapped + tail))
+    for port, children in senses.items():
+        missing = sorted(c for c, part in children.items() if part is not None and c not in seen[port])
+        if missing:
+            raise SpiceError(f"{inst}: {', '.join(missing)} not in {name}, or not on its port {port}")
+    sources = [f"vs_{part} {node} s_{part} 0" for part, node in part_node.items()]
+    return [f"* {inst} ({name}) written out one level down, its blocks' pins sensed by benches/lane.py"] + \
+        sources + out
+
+
+def expand_deck(deck, texts, senses):
+    """The deck with each instance card named in senses ({instance: {port: {child: part}}})
+    replaced by expand(card, texts[its subcircuit], senses[instance]); every other line as it was.
+    Raises SpiceError where a named instance is missing or met twice, or a sense source's name
+    is used twice."""
+    lines, out, done = deck.splitlines(), [], set()
+    k = 0
+    while k < len(lines):
+        line = lines[k]
+        words = line.split()
+        k += 1
+        if not words or words[0].lower() not in senses:
+            out.append(line)
+            continue
+        inst = words[0].lower()
+        card = line
+        while k < len(lines) and lines[k].lstrip().startswith("+"):
+            card += " " + lines[k].lstrip()[1:]
+            k += 1
+        if inst in done:
+            raise SpiceError(f"instance {inst} appears twice in the deck")
+        done.add(inst)
+        name = card.split()[-1].lower()
+        if name not in texts:
+            raise SpiceError(f"{inst}: no text defines {name}")
+        out += expand(card, texts[name], senses[inst])
+    missing = sorted(set(senses) - done)
+    if missing:
+        raise SpiceError(f"no instance {', '.join(missing)} in the deck")
+    names = [ln.split()[0].lower() for ln in out if ln.strip() and ln.split()[0].lower().startswith("vs_")]
+    if len(names) != len(set(names)):
+        raise SpiceError("a sense source's name is used twice")
+    return "\n".join(out) + "\n"

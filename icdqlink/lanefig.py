@@ -29,6 +29,16 @@ over its checked window, over their summed duration, divided by the payload bit 
 
 Energy: P = sum over SUPPLIES of the mean power each delivers over the window (icdqlink.energy),
 E = P / BIT_RATE (24 Gb/s: three bits in two symbols at 16 GBd).
+
+The energy split (for the record; no row judges it): each PART is a group of blocks fed through
+its own 0 V sense source from one supply source, E_part = V_rail x mean of i(vs_PART) over the
+same window, over BIT_RATE; a group's share at a rail is the sum of its parts there. The parts of
+each source are every consumer of its net, so they add up to it, and all the parts add up to E:
+the remainder E - sum of the parts is printed, and the figures fail where it, or any one source
+less its parts, exceeds SPLIT_TOLERANCE x E. Blocks without a supply of their own (the
+termination, the receive equaliser) are PAD_PARTS: the power that they dissipate, V(pad) x the
+current into their pad pin, which comes through the pad from the sending driver's vddq (and the
+neighbours' coupling), so it is part of the driver's vddq share and never added to the parts.
 """
 from dataclasses import dataclass
 
@@ -55,6 +65,67 @@ SUPPLIES = (("vdda", "vdd"), ("vddqa", "vddq"), ("vddb", "vdd"), ("vddqb", "vddq
             ("vddst", "vdd"), ("vddqst", "vddq"), ("vddsr", "vdd"))
 # The deck's other voltage sources: the bench clocks (each behind 50 ohm into the IP's buffers).
 BENCH_CLOCKS = ("vck8", "vck8b", "vck4", "vck4b", "vck2", "vck2b", "vstk", "vstkb")
+
+
+# The energy split (printed for the record, judged by no row): each part is a group of blocks that
+# one 0 V sense source vs_PART feeds, from one supply source of SUPPLIES at one rail; i(vs_PART)
+# is the current that flows from the supply into the part. `where` is (instance, port, children)
+# for a part that benches/lane.py senses by writing that instance of the deck out one level
+# down (icdqlink.lane.expand), or () for one that benches/lane.sp senses itself. The parts of one
+# source are every consumer of its net, so that they add up to it.
+@dataclass(frozen=True)
+class Part:
+    name: str
+    source: str          # the supply source that feeds it (SUPPLIES), or a pad's wave for a pad part
+    rail: str            # vdd or vddq (a pad part: "pad")
+    group: str
+    where: tuple = ()
+
+
+PARTS = (
+    # slice A, vdd: the transmit half's blocks (dq_tx) and the idle receive half's four slicers
+    Part("a_clkbuf", "vdda", "vdd", "clocks", ("xa", "vdd", ("xb2", "xb2b", "xb4", "xb4b", "xb8", "xb8b"))),
+    Part("a_serializer", "vdda", "vdd", "serializer", ("xa", "vdd", ("xrh", "xrl"))),
+    Part("a_driver", "vdda", "vdd", "driver", ("xa", "vdd", ("xdrv",))),
+    Part("a_slicers", "vdda", "vdd", "receiver"),
+    # slice A, vddq: the driver's legs (pull-up legs and their FFE third-legs)
+    Part("a_driver_q", "vddqa", "vddq", "driver", ("xa", "vddq", ("xdrv",))),
+    # slice B, vdd: the receive half's blocks (dq_rx)
+    Part("b_dac", "vddb", "vdd", "receiver", ("xb", "vdd", ("xdac0", "xdac1", "xdac2", "xdac3"))),
+    Part("b_slicers", "vddb", "vdd", "receiver", ("xb", "vdd", ("xsa0", "xsa1", "xsa2", "xsa3"))),
+    Part("b_deser", "vddb", "vdd", "receiver", ("xb", "vdd", ("xrt1", "xrt3", "xds0", "xds1", "xds2", "xds3"))),
+    Part("b_ckbuf", "vddb", "vdd", "clocks", ("xb", "vdd", ("xck", "xrk"))),
+    # slice B, vddq: the reference DACs' ladders and the idle transmit half's pull-up legs (off)
+    Part("b_dac_q", "vddqb", "vddq", "receiver", ("xb", "vddq", ("xdac0", "xdac1", "xdac2", "xdac3"))),
+    Part("b_legs_q", "vddqb", "vddq", "driver"),
+    # the strobe path: its transmitter, and dqs_rx's receiver, delay line, clock buffer, dividers
+    Part("st_tx", "vddst", "vdd", "strobe"),
+    Part("st_tx_q", "vddqst", "vddq", "strobe"),
+    Part("st_rx", "vddsr", "vdd", "strobe", ("xsr", "vdd", ("xrx",))),
+    Part("st_delay", "vddsr", "vdd", "strobe", ("xsr", "vdd", ("xdl",))),
+    Part("st_ck8buf", "vddsr", "vdd", "strobe", ("xsr", "vdd", ("xbuf",))),
+    Part("st_div", "vddsr", "vdd", "strobe", ("xsr", "vdd", ("xd4", "xd2"))),
+)
+# Pad parts: the power that a block without a supply of its own dissipates, from its pad pin
+# (sense source from the pad to the block): P = mean of v(pad) x i(vs_PART). The termination and
+# the receive equaliser draw no supply: what they dissipate comes through the pad, from the
+# sending driver's vddq (and what the neighbours couple in), so it is part of the driver's vddq
+# share, never added to it. a_driver_pad is the power that the sending driver delivers into its
+# pad (the sign the other way: sense source from the pad into the driver's pad pin), also part of
+# that share.
+PAD_PARTS = (
+    Part("a_driver_pad", "v(pad_a)", "pad", "driver_pad", ("xa", "pad", ("xdrv",))),
+    Part("a_termination", "v(pad_a)", "pad", "termination"),
+    Part("a_equaliser", "v(pad_a)", "pad", "equaliser"),
+    Part("b_termination", "v(pad_b)", "pad", "termination", ("xb", "pad", ("xterm",))),
+    Part("b_equaliser", "v(pad_b)", "pad", "equaliser", ("xb", "pad", ("xctle",))),
+)
+DELIVERED = ("a_driver_pad",)         # pad parts whose sense current flows into the block that drives
+GROUPS = ("driver", "serializer", "receiver", "strobe", "clocks")
+# The parts of a source must add up to it: |source - sum of its parts| at most this share of the
+# whole energy per bit (ngspice's KCL at the source's net is exact to its solver's rounding, and
+# wrdata writes nine digits; a part left out or counted at the wrong rail is far above it).
+SPLIT_TOLERANCE = 1e-3
 
 
 # ---------------------------------------------------------------- words and decoding
@@ -172,6 +243,111 @@ def supply_energy(data, vdd, vddq, t0, t1, supplies=SUPPLIES):
             raise SpiceError(f"the record has no current of supply {source}")
         total += energy.mean_power(data["time"], rails[rail], data[key], t0, t1) * (t1 - t0)
     return total
+
+
+def sense_names(parts=PARTS, pad_parts=PAD_PARTS):
+    """The waves of the split: i(vs_PART) of every part."""
+    return tuple(f"i(vs_{p.name})" for p in (*parts, *pad_parts))
+
+
+def lane_senses(parts=PARTS, pad_parts=PAD_PARTS):
+    """{instance: {port: {child: part}}}: what benches/lane.py writes out one level down, for
+    icdqlink.lane.expand_deck."""
+    out = {}
+    for p in (*parts, *pad_parts):
+        if p.where:
+            inst, port, children = p.where
+            for child in children:
+                slot = out.setdefault(inst, {}).setdefault(port, {})
+                if child in slot:
+                    raise ValueError(f"{inst}.{child} on {port} is in parts {slot[child]} and {p.name}")
+                slot[child] = p.name
+    return out
+
+
+def split_energy(data, vdd, vddq, t0, t1, parts=PARTS, pad_parts=PAD_PARTS, supplies=SUPPLIES):
+    """Energy in J over [t0, t1] of each supply source ({source: J}, delivered), of each part
+    ({part: J}, drawn: the rail's voltage times i(vs_PART), which flows into the part) and of each
+    pad part ({part: J}: v(pad) times i(vs_PART), dissipated in the block, or for DELIVERED parts
+    delivered by it). Raises SpiceError on a missing current or pad wave, ValueError on a part
+    whose source or rail is not the deck's."""
+    rails = {"vdd": vdd, "vddq": vddq}
+    source_rail = dict(supplies)
+    t = data["time"]
+
+    def current(name):
+        key = f"i({name})"
+        if key not in data:
+            raise SpiceError(f"the record has no current {key}")
+        return np.asarray(data[key], dtype=float)
+
+    sources = {s: energy.mean_power(t, rails[r], current(s), t0, t1) * (t1 - t0) for s, r in supplies}
+    drawn = {}
+    for p in parts:
+        if p.source not in source_rail or p.rail not in rails:
+            raise ValueError(f"part {p.name}: source {p.source} or rail {p.rail} is not the deck's")
+        if source_rail[p.source] != p.rail:
+            raise ValueError(f"part {p.name}: its source {p.source} gives {source_rail[p.source]}, not {p.rail}")
+        # mean_power takes ngspice's sign of a source that delivers; the sense current flows the other way
+        drawn[p.name] = energy.mean_power(t, rails[p.rail], -current(f"vs_{p.name}"), t0, t1) * (t1 - t0)
+    pads = {}
+    for p in pad_parts:
+        if p.source not in data:
+            raise SpiceError(f"the record has no wave {p.source} for pad part {p.name}")
+        sign = -1.0 if p.name in DELIVERED else 1.0
+        pads[p.name] = sign * energy.mean_power(t, data[p.source], -current(f"vs_{p.name}"), t0, t1) * (t1 - t0)
+    return sources, drawn, pads
+
+
+def split_figures(sources, drawn, pads, total_j, total_time_s, bits, parts=PARTS, tolerance=SPLIT_TOLERANCE):
+    """The split's figures in pJ per payload bit, from split_energy's joules summed over the
+    checked windows: energy_GROUP_RAIL_pj_per_bit for each group and rail that draws,
+    energy_RAIL_pj_per_bit for each rail, energy_part_PART_pj_per_bit for every part and pad
+    part, energy_termination_pj_per_bit and energy_equaliser_pj_per_bit (pad parts: of the
+    driver's vddq, not added), energy_driver_pad_pj_per_bit, and
+    energy_split_remainder_pj_per_bit: energy_pj_per_bit (total_j, the joules that it is made
+    of, over the same windows) less the sum of the parts. Raises SpiceError where the
+    remainder, or the parts of any one source less that source, exceed tolerance x
+    energy_pj_per_bit (a part missing, doubled, at the wrong rail or under the wrong source; a
+    supply missing from energy_pj_per_bit), or where a part has no energy given."""
+    pj = lambda joules: energy_pj_per_bit(joules, total_time_s, bits) if joules >= 0 else \
+        -energy_pj_per_bit(-joules, total_time_s, bits)
+    names = [p.name for p in parts]
+    if sorted(drawn) != sorted(names):
+        raise SpiceError(f"the split has parts {sorted(drawn)}, not {sorted(names)}")
+    if sorted(pads) != sorted(p.name for p in PAD_PARTS):
+        raise SpiceError(f"the split has pad parts {sorted(pads)}, not {sorted(p.name for p in PAD_PARTS)}")
+    total = pj(total_j)
+    remainder = total - pj(sum(drawn.values()))
+    if abs(remainder) > tolerance * abs(total):
+        raise SpiceError(f"the parts add up to {total - remainder:.5g} pJ/bit, energy_pj_per_bit is {total:.5g} "
+                         f"(remainder {remainder:.3g}, tolerance {tolerance * abs(total):.3g})")
+    for source, joules in sources.items():
+        mine = sum(drawn[p.name] for p in parts if p.source == source)
+        rest = pj(joules) - pj(mine)
+        if abs(rest) > tolerance * abs(total):
+            raise SpiceError(f"the parts of {source} add up to {pj(mine):.5g} pJ/bit, the source gives "
+                             f"{pj(joules):.5g} (remainder {rest:.3g}, tolerance {tolerance * abs(total):.3g})")
+    unfed = sorted({p.source for p in parts} - set(sources))
+    if unfed:
+        raise SpiceError(f"parts of sources that the record does not hold: {', '.join(unfed)}")
+    out = {}
+    for group in GROUPS:
+        for rail in ("vdd", "vddq"):
+            mine = [p for p in parts if p.group == group and p.rail == rail]
+            if mine:
+                out[f"energy_{group}_{rail}_pj_per_bit"] = pj(sum(drawn[p.name] for p in mine))
+    for rail in ("vdd", "vddq"):
+        out[f"energy_{rail}_pj_per_bit"] = pj(sum(drawn[p.name] for p in parts if p.rail == rail))
+    for p in parts:
+        out[f"energy_part_{p.name}_pj_per_bit"] = pj(drawn[p.name])
+    for name, joules in pads.items():
+        out[f"energy_part_{name}_pj_per_bit"] = pj(joules)
+    out["energy_termination_pj_per_bit"] = pj(sum(j for n, j in pads.items() if n.endswith("_termination")))
+    out["energy_equaliser_pj_per_bit"] = pj(sum(j for n, j in pads.items() if n.endswith("_equaliser")))
+    out["energy_driver_pad_pj_per_bit"] = pj(sum(j for n, j in pads.items() if n in DELIVERED))
+    out["energy_split_remainder_pj_per_bit"] = remainder
+    return out
 
 
 def energy_pj_per_bit(total_energy_j, total_time_s, bits):

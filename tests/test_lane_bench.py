@@ -38,6 +38,16 @@ T_CK2 = T_CK2I + Q_DELAY + Q_EDGE / 2 - WORD / 2
 # or place has another mean); the three of the strobe path draw more than half of the power,
 # and the vdd sources far more than the vddq ones (so that exchanged rails are seen)
 CURRENT_MA = {"vdda": 1.0, "vddqa": 0.5, "vddb": 2.0, "vddqb": 0.25, "vddst": 3.0, "vddqst": 0.25, "vddsr": 2.5}
+# the energy split: each part's share of its source's current, unequal within each source (so that
+# a part moved to another group or counted twice is seen), the shares of one source adding to 1
+_SOURCE_PARTS = {}
+for _part in lanefig.PARTS:
+    _SOURCE_PARTS.setdefault(_part.source, []).append(_part.name)
+PART_SHARES = {name: (k + 1) / (len(names) * (len(names) + 1) / 2)
+               for names in _SOURCE_PARTS.values() for k, name in enumerate(names)}
+# the pad parts' constant currents (mA; v(pad_a) is 0 in these records, v(pad_b) the eye's wave x 1.5)
+PAD_MA = {"a_driver_pad": -3.0, "a_termination": 0.01, "a_equaliser": 0.02, "b_termination": 2.0,
+          "b_equaliser": 0.1}
 
 
 def deck_supply_rails():
@@ -118,6 +128,12 @@ def records(flip=None, n_segments=bench.SEGMENTS, words=bench.SEGMENT_WORDS):
             data[name] = q
         for name, ma in CURRENT_MA.items():
             data[f"i({name})"] = -1e-3 * ma * t / 1e-9       # ngspice's sign: a source that delivers
+        # each source's current shared among its parts (PART_SHARES), each sense current flowing
+        # from the supply into its part, so that the parts add up to their source
+        for part in lanefig.PARTS:
+            data[f"i(vs_{part.name})"] = 1e-3 * CURRENT_MA[part.source] * PART_SHARES[part.name] * t / 1e-9
+        for part in lanefig.PAD_PARTS:
+            data[f"i(vs_{part.name})"] = np.full_like(t, 1e-3 * PAD_MA[part.name])
         out.append(data)
     return segments, stream, out
 
@@ -225,18 +241,62 @@ def test_the_energy_sees_a_supply_dropped_the_window_halved_or_the_rails_exchang
     # the rails exchanged at the bench's call
     figures, _ = bench.lane_figures(recs, segments, stream, VDDQ, VDD)
     assert figures["energy_pj_per_bit"] < 0.9 * expect
-    # the strobe's supplies dropped from the list the bench passes
+    # the strobe's supplies dropped from the list the bench passes to energy_pj_per_bit: the
+    # split's parts, which still hold the strobe path, no longer add up to it, and the bench fails
     monkeypatch.setattr(lanefig, "SUPPLIES", tuple(s for s in lanefig.SUPPLIES if s[0] not in ("vddst", "vddqst", "vddsr")))
     original = lanefig.supply_energy
     monkeypatch.setattr(lanefig, "supply_energy", lambda d, a, b, t0, t1: original(d, a, b, t0, t1, lanefig.SUPPLIES))
-    figures, _ = bench.lane_figures(recs, segments, stream, VDD, VDDQ)
-    assert figures["energy_pj_per_bit"] < 0.75 * expect
+    with pytest.raises(SpiceError, match="parts add up"):
+        bench.lane_figures(recs, segments, stream, VDD, VDDQ)
     monkeypatch.undo()
     # the window halved
     original_window = lanefig.checked_window
     monkeypatch.setattr(lanefig, "checked_window", lambda start, count: original_window(start, count // 2))
     figures, _ = bench.lane_figures(recs, segments, stream, VDD, VDDQ)
     assert figures["energy_pj_per_bit"] < 0.85 * expect
+
+
+def test_the_split_counts_each_part_at_its_rail_over_the_checked_window():
+    segments, stream, recs = records()
+    figures, _ = bench.lane_figures(recs, segments, stream, VDD, VDDQ)
+    rails = {"vdd": VDD, "vddq": VDDQ}
+    first, count = 8 * bench.WARM_WORDS, 8 * bench.SEGMENT_WORDS
+    t0 = T_SYMBOL0 + (first - 0.5) * UI
+    mean_t = (t0 + count * UI / 2) / 1e-9                    # the currents' mean factor over the window
+    groups = {}
+    for part in lanefig.PARTS:
+        want = 1e12 * rails[part.rail] * 1e-3 * CURRENT_MA[part.source] * PART_SHARES[part.name] * mean_t / 24e9
+        assert figures[f"energy_part_{part.name}_pj_per_bit"] == pytest.approx(want, rel=2e-3), part.name
+        key = f"energy_{part.group}_{part.rail}_pj_per_bit"
+        groups[key] = groups.get(key, 0.0) + want
+    for key, want in groups.items():
+        assert figures[key] == pytest.approx(want, rel=2e-3), key
+    assert sum(figures[key] for key in groups) == pytest.approx(figures["energy_pj_per_bit"], rel=1e-9)
+    assert figures["energy_vdd_pj_per_bit"] + figures["energy_vddq_pj_per_bit"] == \
+        pytest.approx(figures["energy_pj_per_bit"], rel=1e-9)
+    assert abs(figures["energy_split_remainder_pj_per_bit"]) < 1e-9 * figures["energy_pj_per_bit"]
+    # the termination: v(pad_b) (1.5 x the slicer-input wave) times its current, over the window;
+    # slice A's pad is at 0 V in these records, so its pad parts dissipate nothing
+    t = recs[0]["time"]
+    inside = (t >= t0) & (t <= t0 + count * UI)
+    v_pad = float(np.mean(recs[0]["v(pad_b)"][inside]))
+    want = 1e12 * v_pad * 1e-3 * PAD_MA["b_termination"] / 24e9
+    assert figures["energy_termination_pj_per_bit"] == pytest.approx(want, rel=5e-3)
+    assert figures["energy_driver_pad_pj_per_bit"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_the_split_fails_on_a_missing_sense_current_or_a_part_left_out(monkeypatch):
+    segments, stream, recs = records()
+    del recs[0]["i(vs_b_deser)"]
+    with pytest.raises(SpiceError, match="vs_b_deser"):
+        bench.lane_figures(recs, segments, stream, VDD, VDDQ)
+    segments, stream, recs = records()
+    monkeypatch.setattr(lanefig, "PARTS", tuple(p for p in lanefig.PARTS if p.name != "st_delay"))
+    original_e, original_f = lanefig.split_energy, lanefig.split_figures
+    monkeypatch.setattr(lanefig, "split_energy", lambda d, a, b, t0, t1: original_e(d, a, b, t0, t1, lanefig.PARTS))
+    monkeypatch.setattr(lanefig, "split_figures", lambda *args: original_f(*args, parts=lanefig.PARTS))
+    with pytest.raises(SpiceError, match="parts add up"):
+        bench.lane_figures(recs, segments, stream, VDD, VDDQ)
 
 
 def test_the_eye_is_the_smaller_of_the_two_at_the_slicer_input():
