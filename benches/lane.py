@@ -414,8 +414,9 @@ def lane_figures(records, segments, stream, vdd, vddq, codes=None, segment_words
     without ngspice: the words sampled on the receiving slice's word clock (CLOCK_WAVE) and
     decoded with the receiver's table, the latency aligned once, the errors over every segment,
     the eye on the stitched slicer-input waveform (EYE_WAVE), the energy of every supply
-    (lanefig.SUPPLIES at vdd and vddq) over each segment's checked window, the slow nodes'
-    settling, and, where the codes carry the slicers' instants and offsets (the model's codes
+    (lanefig.SUPPLIES at vdd and vddq) over each segment's checked window and its split by
+    block and supply over the same windows (lanefig.split_energy, split_figures: it raises where
+    the parts do not add up to energy_pj_per_bit), the slow nodes' settling, and, where the codes carry the slicers' instants and offsets (the model's codes
     do), each slicer's margins to its sub-eye's edges. Returns (figures, (stitched waveform's t
     and v, the first checked symbol's UI start, the checked symbols, the first's global index,
     each slicer's instants or None))."""

@@ -25,6 +25,8 @@ Each measurement has one helper, which every bench and module calls:
 | `eye.py` | `measure(t, v, ui, t_start, symbols)`: both PAM-3 eyes, the worst, best phases, mean levels; `align_start` for a rough arrival time (a phase within one UI, not a latency) | lane: eye_height_mv, eye_width_ps |
 | `errors.py` | `align` (above) | lane: the latency that bit_errors is counted at |
 | `energy.py` | `mean_power` (above), `energy_pj_per_bit(P, 24e9)` | lane: energy_pj_per_bit |
+| `lanefig.py`, the energy split | each block group's energy at its rail from its 0 V sense source (`PARTS`, `PAD_PARTS`, `split_energy`, `split_figures`: the parts of each supply add up to it, the termination and the equaliser as what they dissipate, part of the driver's vddq share), the remainder against energy_pj_per_bit failing beyond 0.1 % (docs/energy.md) | lane: energy_pj_per_bit's split, printed, not judged |
+| `lane.py`, the deck written out | `subckt`, `expand`, `expand_deck`: an instance card replaced by its subcircuit's own body, nodes and blocks named as ngspice names them inside the instance, each block's supply pin behind its part's sense source (ngspice 45's `.probe` reaches only top-level instances) | lane: the split |
 | `waveform.py` | `crossings` (above) | every edge time |
 | `worst.py` | `lowest`, `highest` (worst at the min or at the max, with its key or seed), `largest_step`, `smallest_step`, `worst_eye` | every worst-of figure |
 | `lane.py` | the lane's stimulus (`pwl`, `word_streams`), sampling and aligning the 2 GHz words (`sample`, `align_symbols`), `find_symbol_timing` and `symbol_eye` (the eye over the checked symbols), and the first methods for the codes (`reference_codes`, `delay_code`) | lane: every figure |
