@@ -22,9 +22,11 @@ icdqlink lane: one slice's transmitter through pads and channel into a second sl
 * body, read from spice/NAME.sp at run time, its nodes and blocks named as ngspice names them
 * inside the instance), so that each of their blocks' supply pins can be sensed: ngspice 45's
 * .probe reaches only the pins of a top-level instance. The parts that this deck senses itself:
-* slice A's idle slicers (vs_a_slicers), slice B's idle pull-up legs (vs_b_legs_q), the strobe
-* transmitter (vs_st_tx, vs_st_tx_q), and at slice A's pad its idle termination and equaliser
-* (vs_a_termination, vs_a_equaliser: pad parts, whose power is what they dissipate).
+* slice A's idle slicers (vs_a_slicers), slice B's idle pull-up legs (vs_b_legs_q), and at slice
+* A's pad its idle termination and equaliser (vs_a_termination, vs_a_equaliser: pad parts, whose
+* power is what they dissipate). A supply whose net feeds one block alone (vddqa: slice A's
+* driver legs; vddst, vddqst: the strobe transmitter) is that part, measured at its source: a
+* sense source in series with a supply source alone cost the lane 3.5 % more Newton iterations.
 .include header.spice
 .include cells.spice
 .include levels.spice
@@ -154,9 +156,7 @@ rn1t n1_rx 0 50
 rn2t n2_rx 0 50
 
 * ---- the strobe: transmitter on slice A's side, its own pair of lines, receiver on slice B's
-vs_st_tx vdd_st s_st_tx 0
-vs_st_tx_q vddq_st s_st_tx_q 0
-xst stk stk_b spad_p spad_n s_st_tx s_st_tx_q 0 strobe_tx
+xst stk stk_b spad_p spad_n vdd_st vddq_st 0 strobe_tx
 xsp1 spad_p 0 pad_esd
 xsp2 spad_n 0 pad_esd
 xsl spad_p spad_n srx_p srx_n 0 strobe_pair
@@ -178,10 +178,10 @@ cw4 rck2 0 {cwire*cscale}
 + v(qb7) v(qb6) v(qb5) v(qb4) v(qb3) v(qb2) v(qb1) v(qb0)
 + v(xb.vr0) v(xb.vr1) v(xb.vr2) v(xb.vr3) v(xsr.xrx.ap) v(xsr.xrx.an)
 + i(vdda) i(vddqa) i(vddb) i(vddqb) i(vddst) i(vddqst) i(vddsr)
-+ i(vs_a_clkbuf) i(vs_a_serializer) i(vs_a_driver) i(vs_a_slicers) i(vs_a_driver_q) i(vs_b_dac)
-+ i(vs_b_slicers) i(vs_b_deser) i(vs_b_ckbuf) i(vs_b_dac_q) i(vs_b_legs_q) i(vs_st_tx)
-+ i(vs_st_tx_q) i(vs_st_rx) i(vs_st_delay) i(vs_st_ck8buf) i(vs_st_div) i(vs_a_driver_pad)
-+ i(vs_a_termination) i(vs_a_equaliser) i(vs_b_termination) i(vs_b_equaliser)
++ i(vs_a_clkbuf) i(vs_a_serializer) i(vs_a_driver) i(vs_a_slicers) i(vs_b_dac) i(vs_b_slicers)
++ i(vs_b_deser) i(vs_b_ckbuf) i(vs_b_dac_q) i(vs_b_legs_q) i(vs_st_rx) i(vs_st_delay)
++ i(vs_st_ck8buf) i(vs_st_div) i(vs_a_driver_pad) i(vs_a_termination) i(vs_a_equaliser) i(vs_b_termination)
++ i(vs_b_equaliser)
 .tran 1p {tstop} {tsave} {tmax} uic
 .control
 set num_threads=1
@@ -193,9 +193,9 @@ wrdata lane_waves.txt v(pad_a) v(pad_b) v(xb.sin) v(rck8) v(rck8_b) v(rck2) v(xb
 + v(qb7) v(qb6) v(qb5) v(qb4) v(qb3) v(qb2) v(qb1) v(qb0)
 + v(xb.vr0) v(xb.vr1) v(xb.vr2) v(xb.vr3) v(xsr.xrx.ap) v(xsr.xrx.an)
 + i(vdda) i(vddqa) i(vddb) i(vddqb) i(vddst) i(vddqst) i(vddsr)
-+ i(vs_a_clkbuf) i(vs_a_serializer) i(vs_a_driver) i(vs_a_slicers) i(vs_a_driver_q) i(vs_b_dac)
-+ i(vs_b_slicers) i(vs_b_deser) i(vs_b_ckbuf) i(vs_b_dac_q) i(vs_b_legs_q) i(vs_st_tx)
-+ i(vs_st_tx_q) i(vs_st_rx) i(vs_st_delay) i(vs_st_ck8buf) i(vs_st_div) i(vs_a_driver_pad)
-+ i(vs_a_termination) i(vs_a_equaliser) i(vs_b_termination) i(vs_b_equaliser)
++ i(vs_a_clkbuf) i(vs_a_serializer) i(vs_a_driver) i(vs_a_slicers) i(vs_b_dac) i(vs_b_slicers)
++ i(vs_b_deser) i(vs_b_ckbuf) i(vs_b_dac_q) i(vs_b_legs_q) i(vs_st_rx) i(vs_st_delay)
++ i(vs_st_ck8buf) i(vs_st_div) i(vs_a_driver_pad) i(vs_a_termination) i(vs_a_equaliser) i(vs_b_termination)
++ i(vs_b_equaliser)
 .endc
 .end

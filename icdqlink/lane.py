@@ -243,12 +243,14 @@ def expand(card, text, senses, complete=("vdd", "vddq")):
     `0` where it is ground, and else `xa.NODE` (so that v(xa.NODE) reads the same node as
     before). The subcircuit's body may hold X, C and R cards only, none with parameters.
 
-    senses: {port: {child: part}}. On each port named, each child listed has that port's node
-    replaced by the part's sensed net `s_PART`, and one 0 V source `vs_PART` runs from the
-    port's outer node to that net: i(vs_PART) is the current that the port delivers into the
-    part's blocks. On a port in `complete`, every body card that touches the port must be
-    listed (a supply left partly unsensed is refused); a listed child that is not in the body or
-    does not touch the port is refused, as is a part fed from two outer nodes.
+    senses: {port: {child: part or None}}. On each port named, each child listed with a part has
+    that port's node replaced by the part's sensed net `s_PART`, and one 0 V source `vs_PART`
+    runs from the port's outer node to that net: i(vs_PART) is the current that the port
+    delivers into the part's blocks. A child listed with None stays on the outer node (a port
+    whose blocks are one part, measured at its own supply source). On a port in `complete`,
+    every body card that touches the port must be listed, and its children are either all
+    sensed or all None (a supply left partly unsensed is refused); a listed child that is not
+    in the body or does not touch the port is refused, as is a part fed from two outer nodes.
     Returns the new cards (a comment first, then the sense sources, then the body)."""
     words = card.split()
     if len(words) < 3 or not words[0].lower().startswith("x") or any("=" in w for w in words):
@@ -283,9 +285,9 @@ def expand(card, text, senses, complete=("vdd", "vddq")):
         for node in cnodes:
             if node in senses:
                 seen[node].add(child)
-                part = senses[node].get(child)
-                if part is None and node in complete:
+                if child not in senses[node] and node in complete:
                     raise SpiceError(f"{inst}: {child} draws from {node} and is in no part")
+                part = senses[node].get(child)
                 if part is not None:
                     if part_node.setdefault(part, outer[node]) != outer[node]:
                         raise SpiceError(f"part {part} is fed from {part_node[part]} and {outer[node]}")
@@ -294,9 +296,11 @@ def expand(card, text, senses, complete=("vdd", "vddq")):
             mapped.append(outer[node] if node in outer else node if node in ("0", "gnd") else f"{inst}.{node}")
         out.append(" ".join([new_name] + mapped + tail))
     for port, children in senses.items():
-        missing = sorted(c for c, part in children.items() if part is not None and c not in seen[port])
+        missing = sorted(c for c in children if c not in seen[port])
         if missing:
             raise SpiceError(f"{inst}: {', '.join(missing)} not in {name}, or not on its port {port}")
+        if port in complete and len({part is None for part in children.values()}) > 1:
+            raise SpiceError(f"{inst}: port {port} has blocks sensed and blocks left on it unsensed")
     sources = [f"vs_{part} {node} s_{part} 0" for part, node in part_node.items()]
     return [f"* {inst} ({name}) written out one level down, its blocks' pins sensed by benches/lane.py"] + \
         sources + out

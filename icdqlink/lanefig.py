@@ -72,7 +72,10 @@ BENCH_CLOCKS = ("vck8", "vck8b", "vck4", "vck4b", "vck2", "vck2b", "vstk", "vstk
 # is the current that flows from the supply into the part. `where` is (instance, port, children)
 # for a part that benches/lane.py senses by writing that instance of the deck out one level
 # down (icdqlink.lane.expand), or () for one that benches/lane.sp senses itself. The parts of one
-# source are every consumer of its net, so that they add up to it.
+# source are every consumer of its net, so that they add up to it. A part that is the whole of
+# its source (sensed=False: the only blocks on that supply's net) is measured at the source
+# itself: a sense source in series with a supply source alone cost the lane 3.5 % more Newton
+# iterations (docs/energy.md, Cost), where 19 sense sources elsewhere cost 0.2 %.
 @dataclass(frozen=True)
 class Part:
     name: str
@@ -80,6 +83,7 @@ class Part:
     rail: str            # vdd or vddq (a pad part: "pad")
     group: str
     where: tuple = ()
+    sensed: bool = True  # False: the whole of its source, measured at the source
 
 
 PARTS = (
@@ -88,8 +92,8 @@ PARTS = (
     Part("a_serializer", "vdda", "vdd", "serializer", ("xa", "vdd", ("xrh", "xrl"))),
     Part("a_driver", "vdda", "vdd", "driver", ("xa", "vdd", ("xdrv",))),
     Part("a_slicers", "vdda", "vdd", "receiver"),
-    # slice A, vddq: the driver's legs (pull-up legs and their FFE third-legs)
-    Part("a_driver_q", "vddqa", "vddq", "driver", ("xa", "vddq", ("xdrv",))),
+    # slice A, vddq: the driver's legs (pull-up legs and their FFE third-legs), the only blocks on it
+    Part("a_driver_q", "vddqa", "vddq", "driver", ("xa", "vddq", ("xdrv",)), sensed=False),
     # slice B, vdd: the receive half's blocks (dq_rx)
     Part("b_dac", "vddb", "vdd", "receiver", ("xb", "vdd", ("xdac0", "xdac1", "xdac2", "xdac3"))),
     Part("b_slicers", "vddb", "vdd", "receiver", ("xb", "vdd", ("xsa0", "xsa1", "xsa2", "xsa3"))),
@@ -98,9 +102,10 @@ PARTS = (
     # slice B, vddq: the reference DACs' ladders and the idle transmit half's pull-up legs (off)
     Part("b_dac_q", "vddqb", "vddq", "receiver", ("xb", "vddq", ("xdac0", "xdac1", "xdac2", "xdac3"))),
     Part("b_legs_q", "vddqb", "vddq", "driver"),
-    # the strobe path: its transmitter, and dqs_rx's receiver, delay line, clock buffer, dividers
-    Part("st_tx", "vddst", "vdd", "strobe"),
-    Part("st_tx_q", "vddqst", "vddq", "strobe"),
+    # the strobe path: its transmitter (the only block on its two sources), and dqs_rx's receiver,
+    # delay line, clock buffer, dividers
+    Part("st_tx", "vddst", "vdd", "strobe", sensed=False),
+    Part("st_tx_q", "vddqst", "vddq", "strobe", sensed=False),
     Part("st_rx", "vddsr", "vdd", "strobe", ("xsr", "vdd", ("xrx",))),
     Part("st_delay", "vddsr", "vdd", "strobe", ("xsr", "vdd", ("xdl",))),
     Part("st_ck8buf", "vddsr", "vdd", "strobe", ("xsr", "vdd", ("xbuf",))),
@@ -247,7 +252,7 @@ def supply_energy(data, vdd, vddq, t0, t1, supplies=SUPPLIES):
 
 def sense_names(parts=PARTS, pad_parts=PAD_PARTS):
     """The waves of the split: i(vs_PART) of every part."""
-    return tuple(f"i(vs_{p.name})" for p in (*parts, *pad_parts))
+    return tuple(f"i(vs_{p.name})" for p in (*parts, *pad_parts) if p.sensed)
 
 
 def lane_senses(parts=PARTS, pad_parts=PAD_PARTS):
@@ -261,7 +266,7 @@ def lane_senses(parts=PARTS, pad_parts=PAD_PARTS):
                 slot = out.setdefault(inst, {}).setdefault(port, {})
                 if child in slot:
                     raise ValueError(f"{inst}.{child} on {port} is in parts {slot[child]} and {p.name}")
-                slot[child] = p.name
+                slot[child] = p.name if p.sensed else None
     return out
 
 
@@ -288,6 +293,11 @@ def split_energy(data, vdd, vddq, t0, t1, parts=PARTS, pad_parts=PAD_PARTS, supp
             raise ValueError(f"part {p.name}: source {p.source} or rail {p.rail} is not the deck's")
         if source_rail[p.source] != p.rail:
             raise ValueError(f"part {p.name}: its source {p.source} gives {source_rail[p.source]}, not {p.rail}")
+        if not p.sensed:
+            if [q.name for q in parts if q.source == p.source] != [p.name]:
+                raise ValueError(f"part {p.name} is the whole of {p.source}, which feeds other parts")
+            drawn[p.name] = sources[p.source]
+            continue
         # mean_power takes ngspice's sign of a source that delivers; the sense current flows the other way
         drawn[p.name] = energy.mean_power(t, rails[p.rail], -current(f"vs_{p.name}"), t0, t1) * (t1 - t0)
     pads = {}

@@ -27,14 +27,15 @@ def grid(seed=3):
 
 
 def known_record(t):
-    """Every part draws a constant current of its own (mA = 1 + its index / 10, unequal), each
-    source delivers the sum of its parts' (ngspice's sign: negative), the pads sit at known
-    voltages and the pad parts carry known currents."""
+    """Every part draws a constant current of its own (mA = 1 + its index / 10, unequal), on its
+    sense source where it has one, each source delivers the sum of its parts' (ngspice's sign:
+    negative), the pads sit at known voltages and the pad parts carry known currents."""
     data = {"time": t}
     per_source = {}
     for k, part in enumerate(lanefig.PARTS):
         ma = 1.0 + k / 10
-        data[f"i(vs_{part.name})"] = np.full_like(t, 1e-3 * ma)
+        if part.sensed:
+            data[f"i(vs_{part.name})"] = np.full_like(t, 1e-3 * ma)
         per_source[part.source] = per_source.get(part.source, 0.0) + ma
     for source, _ in lanefig.SUPPLIES:
         data[f"i({source})"] = np.full_like(t, -1e-3 * per_source[source])
@@ -108,14 +109,19 @@ def test_the_rails_exchanged_at_the_call_miss_the_known_answer():
 
 def test_a_part_at_the_wrong_rail_or_under_another_source_is_refused():
     data = known_record(grid())
-    swapped = tuple(lanefig.Part(p.name, p.source, "vddq" if p.name == "b_dac" else p.rail, p.group, p.where)
+    swapped = tuple(lanefig.Part(p.name, p.source, "vddq" if p.name == "b_dac" else p.rail, p.group, p.where, p.sensed)
                     for p in lanefig.PARTS)
     with pytest.raises(ValueError, match="b_dac"):
         split(data, parts=swapped)
-    # a vddq part moved under a vddq source that does not feed it: its own source is left short
-    moved = tuple(lanefig.Part(p.name, "vddqa" if p.name == "b_dac_q" else p.source, p.rail, p.group, p.where)
+    # a part measured as the whole of a source that feeds another part too
+    whole = tuple(lanefig.Part(p.name, p.source, p.rail, p.group, p.where, p.sensed and p.name != "b_dac_q")
                   for p in lanefig.PARTS)
-    with pytest.raises(SpiceError, match="vddqa|vddqb"):
+    with pytest.raises(ValueError, match="whole of vddqb"):
+        split(data, parts=whole)
+    # two vdd parts exchanged between the vdd sources that feed them: each source is left off
+    moved = tuple(lanefig.Part(p.name, "vdda" if p.name == "b_dac" else "vddb" if p.name == "a_slicers" else p.source,
+                               p.rail, p.group, p.where, p.sensed) for p in lanefig.PARTS)
+    with pytest.raises(SpiceError, match="vdda|vddb"):
         split(data, parts=moved)
 
 
@@ -197,6 +203,11 @@ def test_a_supply_left_partly_unsensed_or_a_wrong_child_is_refused():
         lane.expand("xm a b vdd_a vddq_a 0 mid", MID, {"vcc": {"x1": "p1"}})
     with pytest.raises(SpiceError, match="fed from"):
         lane.expand("xm a b vdd_a vddq_a 0 mid", MID, {"vdd": {"x1": "p1", "x2": "p1"}, "vddq": {"x3": "p1"}})
+    with pytest.raises(SpiceError, match="sensed and blocks left"):
+        lane.expand("xm a b vdd_a vddq_a 0 mid", MID, {"vdd": {"x1": "p1", "x2": None}})
+    # a port whose blocks are all left on it (a part measured at its own source) is allowed
+    cards = lane.expand("xm a b vdd_a vddq_a 0 mid", MID, {"vddq": {"x3": None}})
+    assert "xm.x3 b vddq_a 0 leg" in cards and not any(c.startswith("vs_") for c in cards)
     with pytest.raises(SpiceError, match="nodes for the 5 ports"):
         lane.expand("xm a b vdd_a 0 mid", MID, {})
     with pytest.raises(SpiceError, match="only X, C and R"):
@@ -230,19 +241,23 @@ def test_every_part_has_one_sense_from_its_own_supply_and_nothing_else_draws_fro
                   if c.split()[0].lower() in dict(lanefig.SUPPLIES)}
     assert set(supply_net) == set(dict(lanefig.SUPPLIES))
     senses = {c.split()[0].lower(): c.split()[1:4] for c in cards if c.lower().startswith("vs_")}
-    for part in lanefig.PARTS:
-        assert senses[f"vs_{part.name}"] == [supply_net[part.source], f"s_{part.name}", "0"], part.name
-    for part in lanefig.PAD_PARTS:
-        assert senses[f"vs_{part.name}"] == [part.source[2:-1], f"s_{part.name}", "0"], part.name
-    assert len(senses) == len(lanefig.PARTS) + len(lanefig.PAD_PARTS)
-    # a supply's net meets only its own source and its parts' senses: every block that draws from
-    # it is in a part
+    for part in (*lanefig.PARTS, *lanefig.PAD_PARTS):
+        if not part.sensed:
+            assert f"vs_{part.name}" not in senses
+            continue
+        net = supply_net[part.source] if part.rail != "pad" else part.source[2:-1]
+        assert senses[f"vs_{part.name}"] == [net, f"s_{part.name}", "0"], part.name
+        # and its sensed net feeds some block
+        assert sum(f"s_{part.name}" in c.split()[1:] for c in cards) >= 2, part.name
+    assert len(senses) == len(lanefig.sense_names()) == 19
+    # a supply's net meets only its own source and its parts' senses, or, where one part is the
+    # whole of the source, that part's blocks alone: every block that draws from it is in a part
+    whole_users = {"vddqa": ["xa.xdrv"], "vddst": ["xst"], "vddqst": ["xst"]}
+    assert sorted(whole_users) == sorted(p.source for p in lanefig.PARTS if not p.sensed)
     for source, net in supply_net.items():
         users = [c.split()[0].lower() for c in cards if net in c.split()[1:] and not c.startswith(".")]
-        assert sorted(users) == sorted([source] + [f"vs_{p.name}" for p in lanefig.PARTS if p.source == source]), net
-    # every sensed net is used by some block
-    for part in (*lanefig.PARTS, *lanefig.PAD_PARTS):
-        assert sum(f"s_{part.name}" in c.split()[1:] for c in cards) >= 2, part.name
+        want = whole_users.get(source, [f"vs_{p.name}" for p in lanefig.PARTS if p.source == source])
+        assert sorted(users) == sorted([source] + want), net
 
 
 def test_the_levels_written_out_are_their_own_bodies_with_the_instances_nodes():
@@ -279,4 +294,4 @@ def test_the_bench_records_every_sense_current():
         written = set(re.findall(r"[vi]\([\w.]+\)", names))
         assert set(lanefig.sense_names()) <= written
     assert set(lanefig.sense_names()) <= set(bench.WAVES)
-    assert len(lanefig.sense_names()) == 22
+    assert len(lanefig.sense_names()) == 19

@@ -131,7 +131,8 @@ def records(flip=None, n_segments=bench.SEGMENTS, words=bench.SEGMENT_WORDS):
         # each source's current shared among its parts (PART_SHARES), each sense current flowing
         # from the supply into its part, so that the parts add up to their source
         for part in lanefig.PARTS:
-            data[f"i(vs_{part.name})"] = 1e-3 * CURRENT_MA[part.source] * PART_SHARES[part.name] * t / 1e-9
+            if part.sensed:
+                data[f"i(vs_{part.name})"] = 1e-3 * CURRENT_MA[part.source] * PART_SHARES[part.name] * t / 1e-9
         for part in lanefig.PAD_PARTS:
             data[f"i(vs_{part.name})"] = np.full_like(t, 1e-3 * PAD_MA[part.name])
         out.append(data)

@@ -1,0 +1,101 @@
+# The lane's energy per bit, split by block and supply
+
+The lane bench (benches/lane.py, benches/lane.sp; schematic, transistor level in ngspice) prints
+`energy_pj_per_bit`, the row `energy` of the specification (Part 2, row lane): the mean power
+that every supply of both slices and of the whole strobe path delivers over the checked window,
+divided by 24 Gb/s. Beside it, for the record and for the datasheet, it prints that energy split
+by block and by supply. No row reads these names: they are printed, not judged. They fail the
+bench only where they do not add up (below).
+
+## The names printed
+
+Every figure is in pJ per payload bit, over the same checked window and the same 24 Gb/s as
+`energy_pj_per_bit`.
+
+| name | what it holds |
+|---|---|
+| `energy_driver_vdd_pj_per_bit` | the sending driver at vdd: its input buffers, FFE selectors and pre-drivers (spice/driver.sp, part `a_driver`) |
+| `energy_driver_vddq_pj_per_bit` | the sending driver's legs at vddq (`a_driver_q`), and the receiving slice's idle pull-up legs, off (`b_legs_q`, leakage) |
+| `energy_serializer_vdd_pj_per_bit` | the transmit half's two tx_rail (8:4, 4:2, retiming, half-rate 2:1; `a_serializer`) |
+| `energy_receiver_vdd_pj_per_bit` | the receiving slice's reference DACs (`b_dac`), four slicers (`b_slicers`), retiming flip-flops and four 1:4 (`b_deser`), and the sending slice's idle slicers, held in reset (`a_slicers`) |
+| `energy_receiver_vddq_pj_per_bit` | the reference DACs' ladders (`b_dac_q`) |
+| `energy_strobe_vdd_pj_per_bit` | the strobe transmitter (`st_tx`), and dqs_rx's receiver (`st_rx`), delay line (`st_delay`), clock buffer ck8buf (`st_ck8buf`) and two dividers (`st_div`) |
+| `energy_strobe_vddq_pj_per_bit` | the strobe transmitter's output stage (`st_tx_q`) |
+| `energy_clocks_vdd_pj_per_bit` | the transmit half's six clock buffers, through which every bench clock enters (`a_clkbuf`), and the receive half's rx_ckbuf with its ck2 retiming flip-flop (`b_ckbuf`) |
+| `energy_vdd_pj_per_bit`, `energy_vddq_pj_per_bit` | every part at that rail |
+| `energy_part_PART_pj_per_bit` | each part above, one sense source each |
+| `energy_termination_pj_per_bit` | what the two terminations dissipate (`b_termination`, on; `a_termination`, off): **part of** `energy_driver_vddq_pj_per_bit`, not in addition to it |
+| `energy_equaliser_pj_per_bit` | what the two passive receive equalisers dissipate (`b_equaliser`, `a_equaliser`): part of the driver's vddq share as well |
+| `energy_driver_pad_pj_per_bit` | the power that the sending driver delivers into its pad (`a_driver_pad`): part of its vddq share (the rest is dissipated in its own legs) |
+| `energy_split_remainder_pj_per_bit` | `energy_pj_per_bit` less the sum of every part |
+
+The groups at each rail add up to `energy_pj_per_bit`; so do `energy_vdd_pj_per_bit` and
+`energy_vddq_pj_per_bit`. The three pad figures are never added to them.
+
+## How it is measured
+
+- Each part is a group of blocks fed through one 0 V sense source `vs_PART`, from its supply's
+  net to the part's own net `s_PART`: its energy is the rail's voltage times the mean of
+  `i(vs_PART)` over the checked window, over 24 Gb/s (icdqlink.lanefig: `PARTS`,
+  `split_energy`, `split_figures`; the mean by icdqlink.energy.mean_power, as for
+  `energy_pj_per_bit`). The parts of one supply source are every block that draws from its net.
+- The bench's seven supply sources are as they were (slice A's vdd and vddq, slice B's vdd and
+  vddq, the strobe transmitter's vdd and vddq, the strobe receiver's vdd), and
+  `energy_pj_per_bit` is measured from them alone, as before.
+- Blocks inside the product levels: ngspice 45's `.probe` reaches the pins of a top-level
+  instance only (on this machine, `.probe i(xm.x1,vdd)` on an instance inside a subcircuit gave
+  "Could not find the instance line for xm.x1" and saved nothing). So benches/lane.py writes the
+  deck's three product levels out one level down (`split_deck`, icdqlink.lane.expand): the
+  instance card `xa ... dq_tx` is replaced by the body of `.subckt dq_tx`, read from
+  spice/dq_tx.sp at run time, its blocks and nodes named as ngspice names them inside the
+  instance (`xa.xrh`, `xa.c2`; for slice B `xb.sin`, `xb.vr0`; for the strobe path
+  `xsr.xrx`, whose inner node stays `xsr.xrx.ap`), and each block's supply pin on its part's
+  sensed net. Likewise `xb ... dq_rx` and `xsr ... dqs_rx`. No product file changes; a block
+  added to one of those levels that draws from a supply and is in no part stops the bench.
+  Blocks that the deck itself instantiates (slice A's idle slicers, slice B's idle pull-up legs,
+  the strobe transmitter, slice A's idle termination and equaliser) have their sense sources in
+  benches/lane.sp.
+- Blocks with no supply of their own (the termination, the passive receive equaliser) are pad
+  parts: the power they dissipate is v(pad) times the current into their pad pin, through a
+  sense source from the pad. It comes through the pad from the sending driver's vddq (with what
+  the neighbours' bench sources couple in), so it is part of the driver's vddq share.
+  `energy_driver_pad_pj_per_bit` is v(pad_a) times the current out of the driver's pad pin.
+- The sum check: the bench fails (exit non-zero, no figure printed) where the remainder, or any
+  one supply source less the sum of its parts, exceeds 0.1 % of `energy_pj_per_bit`
+  (`SPLIT_TOLERANCE`). ngspice's current law at a source's net is exact to its solver's
+  rounding and wrdata writes nine digits: the remainders seen were below 1e-13 pJ/bit (below). A
+  part left out, counted twice, put under another source or at the other rail is far above it
+  (tests/test_energy_split.py).
+- A 0 V source changes no node voltage. On the same codes, header and cells, a short lane (four
+  checked words, 132 bits simulated) with the split against the same lane without it (benches at
+  f5e0432): the same 2,175 time points, every figure the same to six digits (eye 46.7918 mV x
+  36.8933 ps, 0.162308 pJ/bit, 0 errors in 48 bits); v(pad_b) within 0.84 uV, v(xb.sin) within
+  0.91 uV, the clocks within 0.27 mV (Newton's tolerance), every supply current within 0.35 uA.
+
+## Figures
+
+Schematic (transistor level, ngspice 45), no layout; each from `signoff sim` of the lane on
+branch p21-energy (the split) on 2026-12-21; the codes are the ones that the logic found on the
+model in the same run; 264 payload bits checked in one transient.
+
+RESULTS
+
+## Cost
+
+COST
+
+## Tests
+
+tests/test_energy_split.py: each part's known energy from a known current at its rail (tight
+enough that a factor of 2 or the other rail is seen), the rails exchanged at the call missing
+the known answer, a part at the wrong rail or under another source refused, a part left out, a
+part named twice, or a current read twice over failing the sum, a missing or garbled current or
+pad wave failing, a garbled or short waveform file failing; the deck written out one level down
+(names and nodes as ngspice gives them, a supply left partly unsensed refused, a wrong child,
+port or card refused); and the bench's assembly on benches/lane.sp itself: each part sensed once
+from its own supply's net, nothing else on a supply's net, the written-out levels equal to their
+own bodies, the nodes that the bench reads keeping their names, and every sense current saved
+and written. tests/test_lane_bench.py: the split through the bench's own figure assembly, each
+part at its rail over the checked window, the termination's v(pad) x i, and the bench failing
+on a missing sense current, a part left out of the table, or a supply dropped from
+`energy_pj_per_bit`.
