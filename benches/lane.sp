@@ -26,7 +26,7 @@ icdqlink lane: one slice's transmitter through pads and channel into a second sl
 * A's pad its idle termination and equaliser (vs_a_termination, vs_a_equaliser: pad parts, whose
 * power is what they dissipate). A supply whose net feeds one block alone (vddqa: slice A's
 * driver legs; vddst, vddqst: the strobe transmitter) is that part, measured at its source: a
-* sense source in series with a supply source alone cost the lane 3.5 % more Newton iterations.
+* sense source in series with a supply source alone cost the lane 3.4 % more Newton iterations.
 .include header.spice
 .include cells.spice
 .include levels.spice

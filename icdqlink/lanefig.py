@@ -74,7 +74,7 @@ BENCH_CLOCKS = ("vck8", "vck8b", "vck4", "vck4b", "vck2", "vck2b", "vstk", "vstk
 # down (icdqlink.lane.expand), or () for one that benches/lane.sp senses itself. The parts of one
 # source are every consumer of its net, so that they add up to it. A part that is the whole of
 # its source (sensed=False: the only blocks on that supply's net) is measured at the source
-# itself: a sense source in series with a supply source alone cost the lane 3.5 % more Newton
+# itself: a sense source in series with a supply source alone cost the lane 3.4 % more Newton
 # iterations (docs/energy.md, Cost), where 19 sense sources elsewhere cost 0.2 %.
 @dataclass(frozen=True)
 class Part:

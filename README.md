@@ -172,7 +172,8 @@ on a double-tail slicer, not kept), idle retention on the lane, the logic closed
 CPU-minutes (219.6 at d52083c) and its wall time over the 30 minutes aimed at (40.0; below;
 signoff/pending, ci_cpu; docs/failures/ci-cpu.md). Block notes with
 their own runs: docs/channel.md, docs/tx_serializer.md, docs/driver.md, docs/receive.md,
-docs/strobe.md, docs/model.md, docs/logic.md, docs/training.md, docs/lane-timestep.md; design
+docs/strobe.md, docs/model.md, docs/logic.md, docs/training.md, docs/lane-timestep.md, and the
+lane's energy split by block and supply (printed, not judged) in docs/energy.md; design
 failures met on the way: docs/failures/.
 
 ## Two commands

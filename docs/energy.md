@@ -82,7 +82,30 @@ RESULTS
 
 ## Cost
 
-COST
+The lane is the CI's largest cost, so the split was measured for its CPU beside the bench
+without it. The machine's load moves ngspice's CPU seconds by more than the 2 % aimed at (the
+same deck took 120 to 162 s below), so the deterministic measures come first: ngspice's own
+counts (`rusage all`) on the lane's deck at tt, the same codes, header and cells, stopped at
+2.5 ns (1,021 time points; decks of 2026-12-21 in /tmp, not kept):
+
+| deck | sense sources | Newton iterations | circuit equations | analysis CPU (s) |
+|---|---|---|---|---|
+| the bench before the split (f5e0432) | 0 | 4,821 | 9,932 | 133.8 |
+| the levels written out one level down, no sense source | 0 | 4,821 | 9,932 | 120.2 |
+| the split as the bench runs it | 19 | 4,832 (+0.23 %) | 9,970 | 162.5 |
+| the same without four pad senses (the driver's, both equalisers', slice A's termination) | 15 | 4,830 (+0.19 %) | 9,962 | 131.4 |
+| with three more, each in series with a supply source that feeds one block alone (vddqa, vddst, vddqst) | 22 | 4,998 (+3.7 %) | 9,976 | 141.8 |
+
+Writing the levels out changes nothing that ngspice computes (the same iterations and time
+points). The 0 V sources in series with a supply source alone cost 3.4 % more iterations (their
+branch currents join the convergence test, on a node held by two sources), so those three parts
+are measured at their source instead. With the 19 the bench keeps, 0.23 % more iterations
+and 0.4 % more equations (the matrix solve is 1.4 % of the analysis): about 0.3 % more CPU,
+within the 2 % allowed.
+
+Whole lanes, one after the other on the same machine (its load moved between them):
+
+COSTRUNS
 
 ## Tests
 
