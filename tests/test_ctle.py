@@ -72,7 +72,9 @@ def test_dq_rx_puts_every_slicer_behind_the_equaliser():
 def test_the_lane_sending_slice_has_its_equaliser_with_its_slicers_behind_it():
     words = _lines(ROOT / "benches" / "lane.sp")
     eq = [w for w in words if w[-1] == "rx_ctle"]
-    assert [w[1] for w in eq] == ["pad_a"]
+    # its pad pin on pad_a, or on the net that a 0 V sense source of the energy split feeds from pad_a
+    sensed = {w[2]: w[1] for w in words if w[0].startswith("vs_") and w[3:] == ["0"]}
+    assert [sensed.get(w[1], w[1]) for w in eq] == ["pad_a"]
     out = eq[0][2]
     slicers = [w for w in words if w[-1] == "strongarm"]
     assert len(slicers) == 4 and all(w[1] == out for w in slicers)

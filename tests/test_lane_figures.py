@@ -201,7 +201,11 @@ def test_the_supply_list_is_the_decks_supplies():
     sources = deck_sources()
     assert sources, "no voltage source parsed from the deck"
     supplies = dict(lanefig.SUPPLIES)
-    assert set(sources) == set(supplies) | set(lanefig.BENCH_CLOCKS)
+    # the energy split's 0 V sense sources (vs_PART) are no supplies: each is 0 V and is a part's
+    senses = {name for name in sources if name.startswith("vs_")}
+    assert senses and all(sources[name][2] == "0" for name in senses)
+    assert {f"i({name})" for name in senses} <= set(lanefig.sense_names())
+    assert set(sources) - senses == set(supplies) | set(lanefig.BENCH_CLOCKS)
     assert not set(supplies) & set(lanefig.BENCH_CLOCKS)
     for name, rail in supplies.items():
         plus, minus, value = sources[name]
@@ -214,7 +218,8 @@ def test_the_supply_list_is_the_decks_supplies():
 def deck_supplies():
     """The deck's supply sources (its voltage sources that are not pulse clocks) and their rails."""
     return {name: re.search(r"\{(vddq?)\}", value).group(1)
-            for name, (_, _, value) in deck_sources().items() if not value.lower().startswith("pulse")}
+            for name, (_, _, value) in deck_sources().items()
+            if not value.lower().startswith("pulse") and not name.startswith("vs_")}
 
 
 def synthetic_supplies(t, t0, t1):

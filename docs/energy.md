@@ -78,7 +78,77 @@ Schematic (transistor level, ngspice 45), no layout; each from `signoff sim` of 
 branch p21-energy (the split) on 2026-12-21; the codes are the ones that the logic found on the
 model in the same run; 264 payload bits checked in one transient.
 
-RESULTS
+The runs (each `signoff sim signoff/icdqlink.toml lane --corner C --at cwire=W -j 1`, one
+core, at commit aa9146c or 4d27e69 of branch p21-energy, which differ in comments only):
+
+| run | corner, wire load | commit | bit errors | worst eye | energy_pj_per_bit | ngspice CPU (s) |
+|---|---|---|---|---|---|---|
+| `--corner tt --at cwire=1.5e-16 --out /tmp/h21d_lane_tt2` | tt, 0.15 fF | aa9146c | 0 / 264 | 40.85 mV x 36.28 ps | 0.158752 | 867.6 |
+| `--corner ff --at cwire=1.5e-16 --out /tmp/h21d_lane_ff` | ff, 0.15 fF | 4d27e69 | 0 / 264 | 36.35 mV x 34.43 ps | 0.191058 | 990.8 |
+| `--corner ss --at cwire=3e-16 --out /tmp/h21d_lane_ss_w2` | ss, 0.3 fF | aa9146c | 0 / 264 | 35.41 mV x 30.27 ps | 0.140580 | 681.6 |
+
+Every judged figure of these runs is the one of the lane without the split. At tt, the lane
+before the split (`signoff sim signoff/icdqlink.toml lane --corner tt --at cwire=1.5e-16 -j 1
+--out /tmp/h21d_base_tt` on a copy of f5e0432, the same day) gave 0 / 264, 40.8545 mV x 36.2761
+ps, 0.158752 pJ/bit and model_error_pct 11.8173 %; the split's run 0 / 264, 40.8546 mV x 36.2761
+ps, 0.158752 pJ/bit, 11.8173 %. At ff, and at ss with 0.3 fF, the figures are those that the
+README gives for the CI runs at 0f966ed and d52083c (0 / 264, 36.4 mV x 34.4 ps and 0.191 pJ/bit
+at ff; 0 / 264, 35.4 mV x 30.3 ps at ss with 0.3 fF).
+
+| figure (pJ/bit) | tt, 0.15 fF | ff, 0.15 fF | ss, 0.3 fF |
+|---|---|---|---|
+| energy_pj_per_bit (judged, row energy) | 0.1588 | 0.1911 | 0.1406 |
+| driver, vdd | 0.0084 | 0.0083 | 0.0099 |
+| driver, vddq | 0.0577 | 0.0632 | 0.0521 |
+| serializer, vdd | 0.0048 | 0.0054 | 0.0062 |
+| receiver, vdd | 0.0060 | 0.0067 | 0.0080 |
+| receiver, vddq | 0.0008 | 0.0006 | 0.0005 |
+| strobe, vdd | 0.0206 | 0.0238 | 0.0200 |
+| strobe, vddq | 0.0527 | 0.0733 | 0.0371 |
+| clocks, vdd | 0.0076 | 0.0096 | 0.0068 |
+| all at vdd | 0.0475 | 0.0539 | 0.0509 |
+| all at vddq | 0.1113 | 0.1372 | 0.0897 |
+| of the driver's vddq: the terminations dissipate | 0.0113 | 0.0112 | 0.0101 |
+| of the driver's vddq: the equalisers dissipate | 0.0002 | 0.0002 | 0.0001 |
+| of the driver's vddq: delivered into its pad | 0.0155 | 0.0157 | 0.0134 |
+| remainder | -5.9e-15 | -1.2e-14 | 1.4e-15 |
+
+| part (pJ/bit) | tt, 0.15 fF | ff, 0.15 fF | ss, 0.3 fF |
+|---|---|---|---|
+| a_clkbuf | 0.0043 | 0.0055 | 0.0038 |
+| a_serializer | 0.0048 | 0.0054 | 0.0062 |
+| a_driver | 0.0084 | 0.0083 | 0.0099 |
+| a_slicers | 4.6e-07 | 2.2e-07 | 6.3e-06 |
+| a_driver_q | 0.0577 | 0.0632 | 0.0521 |
+| b_dac | 2.1e-07 | 9.6e-08 | 2.9e-06 |
+| b_slicers | 0.0027 | 0.0031 | 0.0033 |
+| b_deser | 0.0033 | 0.0036 | 0.0047 |
+| b_ckbuf | 0.0033 | 0.0042 | 0.0031 |
+| b_dac_q | 0.0008 | 0.0006 | 0.0005 |
+| b_legs_q | 9.4e-07 | 6.8e-07 | 7.3e-06 |
+| st_tx | 0.0051 | 0.0065 | 0.0044 |
+| st_tx_q | 0.0527 | 0.0733 | 0.0371 |
+| st_rx | 0.0022 | 0.0031 | 0.0020 |
+| st_delay | 0.0115 | 0.0118 | 0.0115 |
+| st_ck8buf | 0.0014 | 0.0018 | 0.0014 |
+| st_div | 0.0005 | 0.0005 | 0.0006 |
+| a_driver_pad | 0.0155 | 0.0157 | 0.0134 |
+| a_termination | 1.5e-05 | 1.6e-05 | 1.3e-05 |
+| a_equaliser | 9.8e-05 | 0.0001 | 8.0e-05 |
+| b_termination | 0.0113 | 0.0112 | 0.0100 |
+| b_equaliser | 6.6e-05 | 6.5e-05 | 6.0e-05 |
+
+Read: at tt the strobe path takes 0.073 of the 0.159 pJ/bit (46 %), most of it the strobe
+transmitter's vddq (0.053, as much as the DQ driver's legs, 0.058); the driver's vddq share holds
+the 0.011 that the receiving termination dissipates and 0.016 delivered into the pad in all, the
+rest in its own legs (the middle level is a divider of pull-up and pull-down legs, through which
+current flows whatever the pad does). The idle halves (slice A's slicers in reset, slice B's
+legs off) and the reference DACs' switches at vdd draw microwatts or less.
+
+Not run: the split at ss with 0.15 fF, and at tt and ff with 0.3 fF (the sign-off runs the lane
+at every corner at both loads; those four lanes were not run here). The split is not judged, so
+no halving of the time step was run for it; `energy_pj_per_bit` itself moved by 0.1 % or less
+at ss and ff from 2.5 ps to 1.25 ps (docs/lane-timestep.md, on an earlier deck).
 
 ## Cost
 
@@ -105,7 +175,16 @@ within the 2 % allowed.
 
 Whole lanes, one after the other on the same machine (its load moved between them):
 
-COSTRUNS
+| runs | before the split (f5e0432) | with the split | split / before |
+|---|---|---|---|
+| the short lane (4 checked words, 2,190 time points), `rusage all`, back to back at 12:00 to 12:12 | 10,504 iterations, 9,932 equations, 315.2 s | 10,526 iterations (+0.21 %), 9,970 equations, 311.9 s | 0.99 in CPU |
+| the short lane through benches/lane.py (design runs on the tt codes, 132 bits simulated), in the order before, split with 22 senses, split, before | 268.6 s, 304.4 s | 261.9 s, 341.4 s (22 senses) | 0.98 and 1.12 |
+| the whole lane at tt (`signoff sim`, 348 bits simulated) | 727.3 s (10:10) | 744.0 s (10:48, 22 senses), 867.6 s (11:38, the split as kept) | 1.02, 1.19 |
+
+The whole lanes' CPU moved by 19 % between two runs of one deck an hour apart (other benches
+were running on the machine): they show no cost of the split that the load does not hide. The
+iteration counts, which the load does not move, put it at 0.2 % (plus 0.4 % of the equations in
+a solve that is 1.4 % of the analysis), and the back-to-back short lanes gave 0.99.
 
 ## Tests
 

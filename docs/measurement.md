@@ -59,6 +59,8 @@ Each measurement has one helper, which every bench and module calls:
   the BSIM-CMG OSDI library are taken from under it, and a missing one fails with its reason.
 
 ## What was run
+`python3 -m pytest -q tests` on 2026-12-21 (branch p21-energy, with the lane's energy split and
+its tests, tests/test_energy_split.py): 875 passed in 117 s.
 `make test` (`python3 -m pytest -q tests`) on 2026-12-20: 537 passed in 209 s, every test of the package,
 of the model and of the benches' measurement code. Each known answer is derived from the test
 signal's own definition, not from the code under test: the PRBS7 bits step by step from the
