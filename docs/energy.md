@@ -53,8 +53,12 @@ The groups at each rail add up to `energy_pj_per_bit`; so do `energy_vdd_pj_per_
   sensed net. Likewise `xb ... dq_rx` and `xsr ... dqs_rx`. No product file changes; a block
   added to one of those levels that draws from a supply and is in no part stops the bench.
   Blocks that the deck itself instantiates (slice A's idle slicers, slice B's idle pull-up legs,
-  the strobe transmitter, slice A's idle termination and equaliser) have their sense sources in
-  benches/lane.sp.
+  slice A's idle termination and equaliser) have their sense sources in benches/lane.sp.
+- A supply that feeds one block alone is that part, measured at its own supply source, with no
+  sense source: vddqa (slice A's driver legs; dq_tx's vddq reaches its driver only, which the
+  written-out level checks), vddst and vddqst (the strobe transmitter). A sense source in series
+  with such a supply cost 3.4 % more Newton iterations (Cost, below). Of the 22 parts and pad
+  parts, 19 have a sense source.
 - Blocks with no supply of their own (the termination, the passive receive equaliser) are pad
   parts: the power they dissipate is v(pad) times the current into their pad pin, through a
   sense source from the pad. It comes through the pad from the sending driver's vddq (with what
@@ -66,9 +70,11 @@ The groups at each rail add up to `energy_pj_per_bit`; so do `energy_vdd_pj_per_
   rounding and wrdata writes nine digits: the remainders seen were below 1e-13 pJ/bit (below). A
   part left out, counted twice, put under another source or at the other rail is far above it
   (tests/test_energy_split.py).
-- A 0 V source changes no node voltage. On the same codes, header and cells, a short lane (four
-  checked words, 132 bits simulated) with the split against the same lane without it (benches at
-  f5e0432): the same 2,175 time points, every figure the same to six digits (eye 46.7918 mV x
+- A 0 V source changes no node voltage. On the same codes, header and cells (those of the tt
+  run before the split, below), a short lane (four checked words, 132 bits simulated;
+  benches/lane.py `--codes codes.txt --segment-words 4`) with the split (as first written, with
+  22 sense sources) against the same lane without it (benches at f5e0432): the same 2,175 time
+  points, every figure the same to six digits (eye 46.7918 mV x
   36.8933 ps, 0.162308 pJ/bit, 0 errors in 48 bits); v(pad_b) within 0.84 uV, v(xb.sin) within
   0.91 uV, the clocks within 0.27 mV (Newton's tolerance), every supply current within 0.35 uA.
 
