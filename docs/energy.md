@@ -85,17 +85,18 @@ branch p21-energy (the split) on 2026-12-21; the codes are the ones that the log
 model in the same run; 264 payload bits checked in one transient.
 
 The runs (each `signoff sim signoff/icdqlink.toml lane --corner C --at cwire=W -j 1`, one
-core, at commit aa9146c or 4d27e69 of branch p21-energy, which differ in comments only):
+core, at commit aa9146c or 4d27e69 of branch p21-energy, which differ in comments only; the run
+folders, in /tmp, were not kept):
 
 | run | corner, wire load | commit | bit errors | worst eye | energy_pj_per_bit | ngspice CPU (s) |
 |---|---|---|---|---|---|---|
-| `--corner tt --at cwire=1.5e-16 --out /tmp/h21d_lane_tt2` | tt, 0.15 fF | aa9146c | 0 / 264 | 40.85 mV x 36.28 ps | 0.158752 | 867.6 |
-| `--corner ff --at cwire=1.5e-16 --out /tmp/h21d_lane_ff` | ff, 0.15 fF | 4d27e69 | 0 / 264 | 36.35 mV x 34.43 ps | 0.191058 | 990.8 |
-| `--corner ss --at cwire=3e-16 --out /tmp/h21d_lane_ss_w2` | ss, 0.3 fF | aa9146c | 0 / 264 | 35.41 mV x 30.27 ps | 0.140580 | 681.6 |
+| `--corner tt --at cwire=1.5e-16` | tt, 0.15 fF | aa9146c | 0 / 264 | 40.85 mV x 36.28 ps | 0.158752 | 867.6 |
+| `--corner ff --at cwire=1.5e-16` | ff, 0.15 fF | 4d27e69 | 0 / 264 | 36.35 mV x 34.43 ps | 0.191058 | 990.8 |
+| `--corner ss --at cwire=3e-16` | ss, 0.3 fF | aa9146c | 0 / 264 | 35.41 mV x 30.27 ps | 0.140580 | 681.6 |
 
 Every judged figure of these runs is the one of the lane without the split. At tt, the lane
-before the split (`signoff sim signoff/icdqlink.toml lane --corner tt --at cwire=1.5e-16 -j 1
---out /tmp/h21d_base_tt` on a copy of f5e0432, the same day) gave 0 / 264, 40.8545 mV x 36.2761
+before the split (`signoff sim signoff/icdqlink.toml lane --corner tt --at cwire=1.5e-16 -j 1`
+on a copy of f5e0432, the same day) gave 0 / 264, 40.8545 mV x 36.2761
 ps, 0.158752 pJ/bit and model_error_pct 11.8173 %; the split's run 0 / 264, 40.8546 mV x 36.2761
 ps, 0.158752 pJ/bit, 11.8173 %. At ff, and at ss with 0.3 fF, the figures are those that the
 README gives for the CI runs at 0f966ed and d52083c (0 / 264, 36.4 mV x 34.4 ps and 0.191 pJ/bit
