@@ -85,12 +85,13 @@ branch p21-energy (the split) on 2026-12-21; the codes are the ones that the log
 model in the same run; 264 payload bits checked in one transient.
 
 The runs (each `signoff sim signoff/icdqlink.toml lane --corner C --at cwire=W -j 1`, one
-core, at commit aa9146c or 4d27e69 of branch p21-energy, which differ in comments only; the run
+core, at commit aa9146c, 4d27e69 or df2f15b of branch p21-energy, which differ in comments and docs only; the run
 folders, in /tmp, were not kept):
 
 | run | corner, wire load | commit | bit errors | worst eye | energy_pj_per_bit | ngspice CPU (s) |
 |---|---|---|---|---|---|---|
 | `--corner tt --at cwire=1.5e-16` | tt, 0.15 fF | aa9146c | 0 / 264 | 40.85 mV x 36.28 ps | 0.158752 | 867.6 |
+| `--corner ss --at cwire=1.5e-16` | ss, 0.15 fF | df2f15b | 0 / 264 | 41.15 mV x 33.97 ps | 0.130890 | 816.3 |
 | `--corner ff --at cwire=1.5e-16` | ff, 0.15 fF | 4d27e69 | 0 / 264 | 36.35 mV x 34.43 ps | 0.191058 | 990.8 |
 | `--corner ss --at cwire=3e-16` | ss, 0.3 fF | aa9146c | 0 / 264 | 35.41 mV x 30.27 ps | 0.140580 | 681.6 |
 
@@ -98,52 +99,53 @@ Every judged figure of these runs is the one of the lane without the split. At t
 before the split (`signoff sim signoff/icdqlink.toml lane --corner tt --at cwire=1.5e-16 -j 1`
 on a copy of f5e0432, the same day) gave 0 / 264, 40.8545 mV x 36.2761
 ps, 0.158752 pJ/bit and model_error_pct 11.8173 %; the split's run 0 / 264, 40.8546 mV x 36.2761
-ps, 0.158752 pJ/bit, 11.8173 %. At ff, and at ss with 0.3 fF, the figures are those that the
+ps, 0.158752 pJ/bit, 11.8173 %. At ss and ff, and at ss with 0.3 fF, the figures are those that the
 README gives for the CI runs at 0f966ed and d52083c (0 / 264, 36.4 mV x 34.4 ps and 0.191 pJ/bit
-at ff; 0 / 264, 35.4 mV x 30.3 ps at ss with 0.3 fF).
+at ff; 0 / 264, 41.1 mV x 34.0 ps and 0.131 pJ/bit at ss; 0 / 264, 35.4 mV x 30.3 ps at ss with
+0.3 fF).
 
-| figure (pJ/bit) | tt, 0.15 fF | ff, 0.15 fF | ss, 0.3 fF |
-|---|---|---|---|
-| energy_pj_per_bit (judged, row energy) | 0.1588 | 0.1911 | 0.1406 |
-| driver, vdd | 0.0084 | 0.0083 | 0.0099 |
-| driver, vddq | 0.0577 | 0.0632 | 0.0521 |
-| serializer, vdd | 0.0048 | 0.0054 | 0.0062 |
-| receiver, vdd | 0.0060 | 0.0067 | 0.0080 |
-| receiver, vddq | 0.0008 | 0.0006 | 0.0005 |
-| strobe, vdd | 0.0206 | 0.0238 | 0.0200 |
-| strobe, vddq | 0.0527 | 0.0733 | 0.0371 |
-| clocks, vdd | 0.0076 | 0.0096 | 0.0068 |
-| all at vdd | 0.0475 | 0.0539 | 0.0509 |
-| all at vddq | 0.1113 | 0.1372 | 0.0897 |
-| of the driver's vddq: the terminations dissipate | 0.0113 | 0.0112 | 0.0101 |
-| of the driver's vddq: the equalisers dissipate | 0.0002 | 0.0002 | 0.0001 |
-| of the driver's vddq: delivered into its pad | 0.0155 | 0.0157 | 0.0134 |
-| remainder | -5.9e-15 | -1.2e-14 | 1.4e-15 |
+| figure (pJ/bit) | tt, 0.15 fF | ss, 0.15 fF | ff, 0.15 fF | ss, 0.3 fF |
+|---|---|---|---|---|
+| energy_pj_per_bit (judged, row energy) | 0.1588 | 0.1309 | 0.1911 | 0.1406 |
+| driver, vdd | 0.0084 | 0.0082 | 0.0083 | 0.0099 |
+| driver, vddq | 0.0577 | 0.0515 | 0.0632 | 0.0521 |
+| serializer, vdd | 0.0048 | 0.0044 | 0.0054 | 0.0062 |
+| receiver, vdd | 0.0060 | 0.0058 | 0.0067 | 0.0080 |
+| receiver, vddq | 0.0008 | 0.0005 | 0.0006 | 0.0005 |
+| strobe, vdd | 0.0206 | 0.0171 | 0.0238 | 0.0200 |
+| strobe, vddq | 0.0527 | 0.0370 | 0.0733 | 0.0371 |
+| clocks, vdd | 0.0076 | 0.0063 | 0.0096 | 0.0068 |
+| all at vdd | 0.0475 | 0.0418 | 0.0539 | 0.0509 |
+| all at vddq | 0.1113 | 0.0891 | 0.1372 | 0.0897 |
+| of the driver's vddq: the terminations dissipate | 0.0113 | 0.0100 | 0.0112 | 0.0101 |
+| of the driver's vddq: the equalisers dissipate | 0.0002 | 0.0001 | 0.0002 | 0.0001 |
+| of the driver's vddq: delivered into its pad | 0.0155 | 0.0135 | 0.0157 | 0.0134 |
+| remainder | -5.9e-15 | 1.0e-14 | -1.2e-14 | 1.4e-15 |
 
-| part (pJ/bit) | tt, 0.15 fF | ff, 0.15 fF | ss, 0.3 fF |
-|---|---|---|---|
-| a_clkbuf | 0.0043 | 0.0055 | 0.0038 |
-| a_serializer | 0.0048 | 0.0054 | 0.0062 |
-| a_driver | 0.0084 | 0.0083 | 0.0099 |
-| a_slicers | 4.6e-07 | 2.2e-07 | 6.3e-06 |
-| a_driver_q | 0.0577 | 0.0632 | 0.0521 |
-| b_dac | 2.1e-07 | 9.6e-08 | 2.9e-06 |
-| b_slicers | 0.0027 | 0.0031 | 0.0033 |
-| b_deser | 0.0033 | 0.0036 | 0.0047 |
-| b_ckbuf | 0.0033 | 0.0042 | 0.0031 |
-| b_dac_q | 0.0008 | 0.0006 | 0.0005 |
-| b_legs_q | 9.4e-07 | 6.8e-07 | 7.3e-06 |
-| st_tx | 0.0051 | 0.0065 | 0.0044 |
-| st_tx_q | 0.0527 | 0.0733 | 0.0371 |
-| st_rx | 0.0022 | 0.0031 | 0.0020 |
-| st_delay | 0.0115 | 0.0118 | 0.0115 |
-| st_ck8buf | 0.0014 | 0.0018 | 0.0014 |
-| st_div | 0.0005 | 0.0005 | 0.0006 |
-| a_driver_pad | 0.0155 | 0.0157 | 0.0134 |
-| a_termination | 1.5e-05 | 1.6e-05 | 1.3e-05 |
-| a_equaliser | 9.8e-05 | 0.0001 | 8.0e-05 |
-| b_termination | 0.0113 | 0.0112 | 0.0100 |
-| b_equaliser | 6.6e-05 | 6.5e-05 | 6.0e-05 |
+| part (pJ/bit) | tt, 0.15 fF | ss, 0.15 fF | ff, 0.15 fF | ss, 0.3 fF |
+|---|---|---|---|---|
+| a_clkbuf | 0.0043 | 0.0036 | 0.0055 | 0.0038 |
+| a_serializer | 0.0048 | 0.0044 | 0.0054 | 0.0062 |
+| a_driver | 0.0084 | 0.0082 | 0.0083 | 0.0099 |
+| a_slicers | 4.6e-07 | 6.2e-06 | 2.2e-07 | 6.3e-06 |
+| a_driver_q | 0.0577 | 0.0515 | 0.0632 | 0.0521 |
+| b_dac | 2.1e-07 | 2.6e-06 | 9.6e-08 | 2.9e-06 |
+| b_slicers | 0.0027 | 0.0026 | 0.0031 | 0.0033 |
+| b_deser | 0.0033 | 0.0032 | 0.0036 | 0.0047 |
+| b_ckbuf | 0.0033 | 0.0027 | 0.0042 | 0.0031 |
+| b_dac_q | 0.0008 | 0.0005 | 0.0006 | 0.0005 |
+| b_legs_q | 9.4e-07 | 7.4e-06 | 6.8e-07 | 7.3e-06 |
+| st_tx | 0.0051 | 0.0042 | 0.0065 | 0.0044 |
+| st_tx_q | 0.0527 | 0.0370 | 0.0733 | 0.0371 |
+| st_rx | 0.0022 | 0.0019 | 0.0031 | 0.0020 |
+| st_delay | 0.0115 | 0.0093 | 0.0118 | 0.0115 |
+| st_ck8buf | 0.0014 | 0.0012 | 0.0018 | 0.0014 |
+| st_div | 0.0005 | 0.0004 | 0.0005 | 0.0006 |
+| a_driver_pad | 0.0155 | 0.0135 | 0.0157 | 0.0134 |
+| a_termination | 1.5e-05 | 1.4e-05 | 1.6e-05 | 1.3e-05 |
+| a_equaliser | 9.8e-05 | 8.1e-05 | 0.0001 | 8.0e-05 |
+| b_termination | 0.0113 | 0.0100 | 0.0112 | 0.0100 |
+| b_equaliser | 6.6e-05 | 6.0e-05 | 6.5e-05 | 6.0e-05 |
 
 Read: at tt the strobe path takes 0.073 of the 0.159 pJ/bit (46 %), most of it the strobe
 transmitter's vddq (0.053, as much as the DQ driver's legs, 0.058); the driver's vddq share holds
@@ -152,8 +154,8 @@ rest in its own legs (the middle level is a divider of pull-up and pull-down leg
 current flows whatever the pad does). The idle halves (slice A's slicers in reset, slice B's
 legs off) and the reference DACs' switches at vdd draw microwatts or less.
 
-Not run: the split at ss with 0.15 fF, and at tt and ff with 0.3 fF (the sign-off runs the lane
-at every corner at both loads; those four lanes were not run here). The split is not judged, so
+Not run: the split at tt and ff with 0.3 fF (the sign-off runs the lane at every corner at both
+loads; those two lanes were not run here). The split is not judged, so
 no halving of the time step was run for it; `energy_pj_per_bit` itself moved by 0.1 % or less
 at ss and ff from 2.5 ps to 1.25 ps (docs/lane-timestep.md, on an earlier deck).
 
