@@ -27,8 +27,11 @@
 *   4  B with A at the high level: cal_en, pu_a, pu_b; vref_sel 11. 300 ohm, A and B pull up,
 *      three C legs (100 ohm) pull down; zq sits near VDDQ/2, so A and B have about VDDQ/2
 *      across them and their sources near VDDQ/2, the high level's point. The C legs here sit
-*      at VDDQ/2 instead of VDDQ/4; a pull-down leg, driven with the full vdd, moves about 1 %
-*      between the two (driver_leg's sweep), which this step passes to B. zq high: A, B too strong.
+*      at VDDQ/2 instead of VDDQ/4; a C leg there is 3.7 % (tt), 2.0 % (ss) and 5.3 % (ff)
+*      more resistive than at step C's point (the model's zq view at each corner: each leg's
+*      resistance at its step's operating point), which this step passes to B, with the gain of
+*      about 1.6 that an error of C has in the A-B pair (docs/failures/driver-zout-high-ff.md).
+*      zq high: A, B too strong.
 * With one reference and legs that only pull one way, a step can only measure a leg against
 * the reference or against legs already calibrated: hence C first (only 300 ohm above it),
 * then A against C, then D against C, then B against A and C.
@@ -46,8 +49,9 @@
 * in DC resistance: C 299, A 354, C with D 150 the pair, A with B 191 the pair (tt; the same
 * within 1 to 3 % at ss and ff), and the high level at 220 mV instead of 250 mV. The replica
 * balances for these targets at zq = 0.2494, 0.2273, 0.1429 and 0.4608 of VDDQ for steps C, A,
-* D and B; the references in zq_ref are these, each moved by half an LSB so that the search
-* ends at the nearest code.
+* D and B; in zq_ref, C's reference is this moved by half an LSB so that the search ends at the
+* nearest code, and A's, D's and B's are moved further, so that each level's output resistance
+* is centred over the three corners (cells/zq_ref.sch gives the moves and their reasons).
 * Sizes: the replica legs are the driver's; the currents are the driver's own per leg (1.25 mA
 * in A at the middle point, 0.83 mA per leg at the high point; 5 mA into the twelve C legs
 * in step A). The reference string draws
