@@ -81,31 +81,34 @@ the victim (docs/training.md).
 | figure (row) | source, run | tt | ss | ff | specification |
 |---|---|---|---|---|---|
 | lane: bit errors / bits checked (prbs_errors, prbs_bits) | schematic, CI | 0 / 264 | 0 / 264 | 0 / 264 | 0 errors in at least 254 bits |
-| lane: worst eye at the slicer input (the receive equaliser's output; eye_height, eye_width at ss) | schematic, CI | 40.9 mV x 36.3 ps | **41.1 mV x 34.0 ps** | 36.4 mV x 34.4 ps | at least 40 mV and 25 ps at ss (met); every corner a stretch row (ff 36.4 mV) |
-| lane: model against transistor eye height, eye by eye on the lane's checked symbols (model_agreement) | model and schematic, CI | 11.8 % | 10.8 % | 9.1 % | at most 20 % |
+| lane: worst eye at the slicer input (the receive equaliser's output; eye_height, eye_width at ss) | schematic, CI | 40.7 mV x 35.2 ps | **40.2 mV x 32.9 ps** | 38.3 mV x 36.7 ps | at least 40 mV and 25 ps at ss (met); every corner a stretch row (ff 38.3 mV) |
+| lane: model against transistor eye height, eye by eye on the lane's checked symbols (model_agreement) | model and schematic, CI | 10.6 % | 9.3 % | 7.9 % | at most 20 % |
 | lane: smallest margin of any slicer to its sub-eye's edges at the trained codes, lane / model (printed, not judged) | schematic / model, CI | 11.5 ps, 14.6 mV / 14.6 ps, 19.9 mV | 9.3 ps, 13.3 mV / 13.3 ps, 20.0 mV | 10.7 ps, 12.4 mV / 13.2 ps, 17.2 mV | |
 | lane: ngspice CPU seconds per bit simulated (348 bits a run, one ngspice process) | CI | 2.90 | 2.46 | 3.18 | (the project's benchmark) |
 | lane: the slicers' own trims that the logic found on the model, slicers 0..3 (the model's view carries the nominal slicers' trim table at the corner) | logic on the model, CI (the lanes' model stages) | 11 11 1 0 | 12 12 4 4 | 8 9 0 0 | |
 | lane: the other codes the logic found on the model: references of slicers 0..3; strobe delay; FFE | logic on the model, CI | 13 13 37 38; 26; 1 | 13 13 40 40; 17; 1 | 12 12 32 32; 17; 1 | |
 | lane at ss on PRBS15 (seed 0x6ADB, 432 bits checked; `make lane-long`, outside CI) | schematic; equaliser branch (1.25 ps, two segments) | | 0 errors, 43.3 mV x 29.8 ps | | |
-| lane: energy per payload bit (energy) | schematic, CI | 0.159 pJ | 0.131 pJ | 0.191 pJ | at most 0.8 pJ at tt |
+| lane: energy per payload bit (energy; its split by block and supply, printed, in docs/energy.md) | schematic, CI | 0.160 pJ | 0.132 pJ | 0.192 pJ | at most 0.8 pJ at tt |
 | slicer: residual offset after trim, worst slicer of the worst of seeds 1..32 (slicer_offset) | schematic, CI | 2.69 mV | 3.55 mV | 3.43 mV | at most 12 mV |
 | slicer: the nominal slicer's own trim, least step between successive codes at the pad, the lesser threshold (slicer_trim_step_min) | schematic, CI | 0.836 mV | 0.872 mV | 0.755 mV | at least 0.5 mV |
 | model: timing margin at BER 1e-12 (timing_margin, stretch) | model, CI | -0.166 UI | -0.267 UI | -0.116 UI | at least 0.1 UI (stretch, **unmet**: the slicers' own noise closes both eyes at 1e-12; signoff/pending, slicer_noise) |
 | model: input-referred noise, the slicers' own devices and the pad (model_noise) | model, CI | 5.26 mV | 6.27 mV | 5.45 mV | stated (2 mV aimed at: three attempts on a double-tail slicer, not kept, docs/attempts/slicer-noise-1.md) |
 | model: random jitter of the strobe path's own stages (model_jitter) | model, CI | 0.49 ps | 0.77 ps | 0.35 ps | stated (a lower bound, docs/model.md) |
 | model: word clocks from idle exit to error-free traffic (idle_exit) | model and logic, CI | 19 | 22 | 18 | at most 64 |
-| driver: output impedance high / middle / low; rlm (nominal) | schematic, CI | 50.4 / 49.7 / 49.0 ohm; 98.5 % | 49.2 / 48.6 / 48.8 ohm; 98.5 % | **56.2** / 51.8 / 48.1 ohm; 95.8 % | 45 to 55 ohm (**zout_high unmet at ff**); at least 95 % |
+| driver: output impedance high / middle / low; rlm (nominal: the mismatch run is not in the sign-off, signoff/pending driver_mismatch) | schematic, CI | 47.9 / 49.7 / 50.2 ohm; 98.6 % | 47.4 / 48.6 / 49.9 ohm; 99.2 % | 53.3 / 51.8 / 50.0 ohm; 98.7 % | 45 to 55 ohm; at least 95 % (97 % stretch) |
+| pad: return loss transmitting the middle level / receiving; capacitance at the pad besides the 200 fF (pad_cap; the termination's value) | schematic, CI | 11.50 / 11.60 dB; 21.9 fF (49.9 ohm) | 11.83 / 10.33 dB; 17.9 fF (61.5 ohm) | 11.21 / 11.65 dB; 22.3 fF (39.9 ohm) | at least 8 dB; at most 65 fF (docs/pad.md) |
 | reference DAC: least / greatest step; span; bottom | schematic, CI | 3.90 / 3.97 mV; 98.5 %; 0.0 mV | 3.46 / 3.73 mV; 98.3 %; 0.0 mV | 4.09 / 4.28 mV; 98.5 %; 0.0 mV | 2 to 6 mV; 95 to 101 %; at most 4 mV |
 | strobe: delay range; least / greatest step; duty error (stretch) | schematic, CI | 109.1 ps; 1.48 / 2.04 ps; 2.80 ps | 168.8 ps; 1.01 / **3.38** ps; 5.52 ps | 74.2 ps; **0.92** / 1.26 ps; 1.99 ps | at least 70 ps; 1 to 3 ps (**unmet at ss and ff**) |
 | channel: loss at 8 GHz; pulse against the IFFT of S21; far-end crosstalk | channel model, CI | 6.00 dB; 0.11 %; -27.2 dB | | | 5.5 to 6.5 dB; at most 5 %; -35 to -20 dB |
 
-With every wire load doubled (the `*_wire2` rows; schematic, CI run at 0f966ed): the lane decodes
-without error at every corner, 0 / 264 bits each; its eye at tt 40.1 mV x 35.1 ps (0.165 pJ a
-bit), at ff 35.4 mV x 34.8 ps, at ss 35.4 mV x 30.3 ps (**eye_height_wire2 unmet**: 40 mV at
-ss; docs/attempts/eye-ss-wire2-1.md). The model's eye there sits 28.6 % above the lane's at ss
-(printed, not judged: model_agreement is a row of the nominal wire load), against 9.7 to 12.9 %
-at tt and ff: the model does not yet follow the doubled load at ss.
+With every wire load doubled (the `*_wire2` rows; schematic, CI run at 9f51004): the lane decodes
+without error at tt and ss, 0 / 264 bits each; its eye at tt 39.6 mV x 34.2 ps (0.166 pJ a
+bit), at ss 34.2 mV x 29.2 ps (**eye_height_wire2 unmet**: 40 mV at ss;
+docs/attempts/eye-ss-wire2-1.md); the pad's return loss and capacitance 11.41 / 11.54 dB and
+24.1 fF at tt, 11.73 / 10.26 dB and 20.1 fF at ss, 11.14 / 11.61 dB and 24.1 fF at ff; the
+driver's figures are those of the nominal load. The model's eye there sits 31.8 % above the
+lane's at ss (printed, not judged: model_agreement is a row of the nominal wire load), against
+13.2 % at tt: the model does not yet follow the doubled load at ss.
 
 What this part of the release changed, block by block (each with its notes and runs):
 - Receive equaliser (cells/rx_ctle.sch; docs/receive.md): 1.3 kohm in parallel with 145 fF in
@@ -165,9 +168,10 @@ run folder's eye.npz; `make lane LANE_CORNER=C` repeats one); the channel's loss
 benches/plot_channel.py (`make channel`).
 
 Not met or not built yet, each with its reason: `signoff/pending`. In short: the ss eye with
-doubled wire load, the driver's high level at ff, the strobe
-line's step evenness at ss and ff, the driver's and the strobe's mismatch runs, the pad bench,
-the logic's OpenROAD flow, the layout fault, the datasheet, the slicer's own noise (three attempts
+doubled wire load, the strobe line's step evenness at ss and ff, the driver's mismatch run in
+the sign-off and the ZQ comparator's offset cancellation (two attempts: docs/attempts/driver-mismatch-1.md
+and -2.md; the second meets every driver row at tt and ss over the 32 seeds and misses at ff),
+the strobe's mismatch run, the logic's OpenROAD flow, the layout fault, the datasheet, the slicer's own noise (three attempts
 on a double-tail slicer, not kept), idle retention on the lane, the logic closed at its clocks. The CI's CPU is over its 200
 CPU-minutes (219.6 at d52083c) and its wall time over the 30 minutes aimed at (40.0; below;
 signoff/pending, ci_cpu; docs/failures/ci-cpu.md). Block notes with
@@ -182,7 +186,7 @@ On a fresh machine (the tools below on PATH, Python 3.11 or later, `PDK_ROOT` se
 folder that holds the asap7 kit: there is no default), these two commands do all the set-up:
 
     make lane    # netlists the leaves, runs the lane at tt (LANE_CORNER=ss or ff for another), writes docs/plots/eye_tt.png
-    make test    # the tests of the project's own code (pytest, 857 tests; 5.0 minutes beside the sign-off in the CI run at d52083c)
+    make test    # the tests of the project's own code (pytest, 934 tests at 9f51004)
 
 `make lane` takes about 15 to 20 minutes at one corner: the model stage (its block runs, at most
 three ngspice processes, and the logic's training in Verilator, under a second), then the
