@@ -102,13 +102,13 @@ the victim (docs/training.md).
 | channel: loss at 8 GHz; pulse against the IFFT of S21; far-end crosstalk | channel model, CI | 6.00 dB; 0.11 %; -27.2 dB | | | 5.5 to 6.5 dB; at most 5 %; -35 to -20 dB |
 
 With every wire load doubled (the `*_wire2` rows; schematic, CI run at 9f51004): the lane decodes
-without error at tt and ss, 0 / 264 bits each; its eye at tt 39.6 mV x 34.2 ps (0.166 pJ a
-bit), at ss 34.2 mV x 29.2 ps (**eye_height_wire2 unmet**: 40 mV at ss;
+without error at every corner, 0 / 264 bits each; its eye at tt 39.6 mV x 34.2 ps (0.166 pJ a
+bit), at ff 37.4 mV x 36.9 ps, at ss 34.2 mV x 29.2 ps (**eye_height_wire2 unmet**: 40 mV at ss;
 docs/attempts/eye-ss-wire2-1.md); the pad's return loss and capacitance 11.41 / 11.54 dB and
 24.1 fF at tt, 11.73 / 10.26 dB and 20.1 fF at ss, 11.14 / 11.61 dB and 24.1 fF at ff; the
 driver's figures are those of the nominal load. The model's eye there sits 31.8 % above the
 lane's at ss (printed, not judged: model_agreement is a row of the nominal wire load), against
-13.2 % at tt: the model does not yet follow the doubled load at ss.
+13.2 % at tt and 10.2 % at ff: the model does not yet follow the doubled load at ss.
 
 What this part of the release changed, block by block (each with its notes and runs):
 - Receive equaliser (cells/rx_ctle.sch; docs/receive.md): 1.3 kohm in parallel with 145 fF in
