@@ -208,6 +208,7 @@ other configurations, are in docs/failures/ci-lanes-queued-late.md):
 | 8c471ff | one a core, tests beside | **53.0 min** | **274.5 CPU-min** (over the 200 allowed) | aaca3fd and a test helper, a run folder's logic image replaced when its sources change, docs; exit 0, SIGNOFF OPEN; spec OPEN, 37 of 54 in 2,134 s; faults 4 of 4 caught in 962 s; 750 tests passed beside it in 4.1 minutes; every judged figure the same as at aaca3fd; the lanes' transients took 853 to 1,097 ngspice CPU-s (783 to 1,058 at aaca3fd): the same work, a different load on the machine |
 | 0f966ed | one a core, tests beside | **42.9 min** | **224.2 CPU-min** (over the 200 allowed) | the slicer bench's search closed on each slicer's own trip point, slicer_trim with the trim fault on it (three faults in all), the logic's trims on the lanes, the model stage's third pass, the lane's shorter tail, no reference DAC fault; exit 0, SIGNOFF OPEN; spec OPEN, 38 of 55 in 2,225 s; faults 3 of 3 caught in 271 s; 856 tests passed beside it in 4.2 minutes; nothing beside the clone (docs/failures/ci-cpu.md; signoff/pending, ci_cpu) |
 | d52083c | one a core, tests beside | **40.0 min** | **219.6 CPU-min** (over the 200 allowed) | 0f966ed with the slicer's parallel devices as vectored instances, the slicer bench reading its trip points with the model's function, docs; exit 0, SIGNOFF OPEN; spec OPEN, 38 of 55 in 2,135 s; faults 3 of 3 caught in 182 s; 857 tests passed beside it in 5.0 minutes; every judged figure the same as at 0f966ed; nothing beside the clone |
+| 9f51004 | one a core, tests beside | **76.6 min** | **293.3 CPU-min** (over the 200 allowed) | the pad bench, the driver's ZQ references centred and its legs' split segments, the lane's energy split; SIGNOFF OPEN; spec OPEN, 46 of 55 in 4,295 s; faults 3 of 3 caught in 209 s; 934 tests passed beside it in 8.6 minutes; its first 40 minutes beside one design run of four processes; nothing beside the clone; its exit status was not captured |
 
 In the run at d52083c the six lanes' transients took 733 to 1,074 ngspice CPU-seconds each (2.1
 to 3.1 s a bit simulated, one process each): 88.1 of its 219.6 CPU-minutes; the slicer bench
