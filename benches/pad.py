@@ -92,7 +92,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from icdqlink import drvmeas, logicsim, padmeas  # noqa: E402
+from icdqlink import drvmeas, lane, logicsim, padmeas  # noqa: E402
 from icdqlink.spice import SpiceError, signoff_env as env  # noqa: E402
 from model import decks, schedule, stage  # noqa: E402
 
@@ -285,26 +285,15 @@ def stages(sl):
 
 def subckt_instances(path, name):
     """The instance lines of .subckt `name` in a SPICE file: [(instance, [nets...], subckt)],
-    continuation lines joined, names lowercased (as ngspice names them); the subckt's ports too."""
-    text = Path(path).read_text()
-    lines, body, ports = [], None, None
-    for raw in text.splitlines():
-        line = "" if raw.lstrip().startswith("*") else raw.rstrip()
-        if not line.strip():
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    for line in lines:
-        words = line.lower().split()
-        if words[0] == ".subckt" and words[1] == name:
-            body, ports = [], words[2:]
-        elif words[0] == ".ends" and body is not None:
-            return body, ports
-        elif body is not None and words[0].startswith("x"):
-            body.append((words[0], words[1:-1], words[-1]))
-    raise SpiceError(f"{path}: no .subckt {name}")
+    continuation lines joined, names lowercased (as ngspice names them); the subckt's ports too.
+    The file is read by the lane's own reader of a subcircuit (icdqlink.lane.subckt), which
+    raises SpiceError where the subcircuit is missing or malformed."""
+    try:
+        ports, cards = lane.subckt(Path(path).read_text(), name)
+    except SpiceError as error:
+        raise SpiceError(f"{path}: {error}") from None
+    body = [(w[0], w[1:-1], w[-1]) for w in (card.lower().split() for card in cards) if w[0].startswith("x")]
+    return body, ports
 
 
 def driver_gates():
