@@ -1,41 +1,61 @@
 #!/usr/bin/env python3
-"""Driver bench (a command bench of the sign-off): ZQ calibration, levels, output resistance.
+"""Driver bench (a command bench of the sign-off) over the mismatch run: each seed's ZQ
+calibration by the logic, then that seed's driver's levels and output resistance at its codes.
 
-At the corner that the sign-off's header sets:
- 1. takes the four ZQ codes that the logic finds on the model at this corner, as the lane and
-    the model do (the training hand-off, "The sequence in one run", steps 1 and 2, through the
-    model stage's own functions): the model's block simulations of the ZQ replica (model.zq:
-    each replica leg's resistance at its step's operating point at codes 0..31, the
-    comparator's offset), the zq analog view (model.view), and the logic in mode zq in Verilator
-    (icdqlink.logicsim); a failure flag, a code at an end of its range (0 or 31) or a garbled
-    or missing codes record stops the bench with its reason (icdqlink.drvmeas.zq_codes);
- 2. with those codes, FFE off (ffe = 0), three copies of the driver hold the low, middle and
-    high levels, each pad loaded with 50 ohm to ground, the 200 fF of pad and ESD and its wire;
-    one .ac run (1 MHz and 1 GHz) with 1 A into each pad gives, at its one operating point, the
-    settled levels V0 < V1 < V2 and the driver's small-signal output resistance at 1 MHz at each
-    level's own operating point; at 1 GHz, Im(Y)/w of the driver at the middle level (net of the pull-ups'
-    inductive source-follower part, so it may be negative) and of a fourth copy with every
-    code at 0 (the receiving slice's driver, held off), which is its capacitance on the pad;
- 3. with --power (a design run; the sign-off runs the bench without it), a transient of 64
-    random PAM-3 symbols at 16 GBd (seeded; h, l and the previous-symbol rails h1, l1 from
-    pulse sources with 12 ps edges behind 100 ohm) gives the mean power from vdd and vddq after
-    the first 8 symbols (time step 2 ps). No row of the specification judges the driver's power
-    alone (the lane's energy_pj_per_bit counts every supply of both slices), and the transient
-    was 75 to 89 of the bench's 100 to 115 CPU-s a run (CI run at c20950a, six runs a CI).
-Prints zout_high_ohm, zout_mid_ohm, zout_low_ohm, rlm_pct, the codes (zq_code_a ...), the
-levels (level0_mv ...), driver_cap_off_ff, driver_cap_mid_ff and, with --power, the power
-(driver_power_mw, driver_power_vdd_mw, driver_power_vddq_mw). All figures are from the
-schematic (no layout), in ngspice.
-Exits non-zero with a one-line reason, printing no figure, when anything fails. The CPU seconds
-of each part (ZQ on the model, the logic, the .ac, the power transient) go to stderr.
-The runs go side by side (model.schedule, at most model.stage.WORKERS ngspice runs at once, each
-in its own folder under $SIGNOFF_DIR): the ZQ comparator's and the legs' runs after the
-references, the logic after them, then the static deck and the power transient together; each
-runs the deck it would run alone, so the figures are those of one run after the other.
+At the corner that the sign-off's header sets, for every seed of the specification's mismatch
+run (1 to 32; the section "Conditions"):
+ 0. Draws. The replica (spice/zq_cal.sp: its 19 legs, zq_ref, zq_cmp) and the driver
+    (spice/driver.sp) are copied so that every instance below them has a subcircuit of its own
+    (icdqlink.seeded.unique), and every FinFET line of the copies gets its own delvtrand, drawn
+    from a normal distribution of sigma SIGNOFF_VT_SIGMA (the specification's vt_sigma, 15 mV)
+    by numpy's default_rng(seed), the replica's lines first, then the driver's, in the order of
+    the lines (icdqlink.seeded.draw). The driver's three copies at the three levels are
+    instances of one copy: one physical driver, the same draws. All seeds' copies go into one
+    file that every deck includes.
+ 1. References: one .op of every seed's zq_ref copy at the four selects (what its comparator sees).
+ 2. Legs: one .op of every seed's replica legs at every code 0..31 at each step's operating
+    point (the pin at the seed's reference of the step, as model.zq does for the nominal
+    replica): each group of legs that a step turns on (three C legs in step C; three A legs and
+    twelve C legs in step A; ...: read from the zq_cal level's instances and the steps' enables,
+    icdqlink.zq.STEPS), every leg its own copy of driver_leg with its own draws, its gates held
+    where its predrivers hold them in DC (a segment on at vdd, off at 0: a CMOS stage that
+    carries no DC current sits at its rail, whatever its draws), in parallel between the step's
+    pin and the rail; the view's zq_r is the group's n / sum of conductances (the logic's
+    behavioural replica takes n legs of that resistance).
+ 3. Comparator: a transient of every seed's comparator copy at each step, straight and swapped
+    (8 a seed: the comparator's offset does not simply change sign with swap, docs/driver.md),
+    each on its own successive-approximation input with its own copy of the seed's zq_ref
+    (model.zq.sar_deck; split into COMPARATOR_DECKS decks run side by side); a trip point beyond
+    the schedule's reach is measured again on the wide schedule (WIDE_FIRST) in a transient of
+    its own; beyond that too the bench fails.
+ 4. The zq view of each seed (model.view) and the logic in mode zq on it in Verilator
+    (icdqlink.logicsim), WORKERS at once: each seed's codes and failure flag.
+ 5. At each seed's codes, FFE off (ffe = 0), three instances of the seed's driver copy hold the
+    low, middle and high levels, each pad loaded with 50 ohm to ground, the 200 fF of pad and
+    ESD and its wire; one .ac (1 MHz, its frequency read back) with 1 A into each pad gives, at
+    its own operating point (kept, keepopinfo), the settled levels V0 < V1 < V2 and the small-
+    signal output resistance at each level. KLU; split into DRIVER_DECKS decks.
+Prints, once per seed, zout_high_ohm, zout_mid_ohm, zout_low_ohm and rlm_pct (the sign-off
+judges the worst seed), and for the record the seed's codes (zq_code_a ... zq_code_d), its
+failure flag (zq_fail) and levels (level0_mv ...); at the end zq_fail_seeds, the number of seeds
+whose calibration ended in the failure flag (a search at code 0 or 31, or the time-out). Such a
+seed is not dropped: its figures are measured and printed at the codes the logic left it with
+(the sequencer still runs every step: a search cut off by the range biases its step's mean, and
+the later steps calibrate against it), and it is named on stderr. All figures are from the schematic (no layout), in ngspice. Exits
+non-zero with a one-line reason, printing no figure, when any run fails or a measure is missing
+or garbled. The CPU seconds of each part go to stderr.
+
+    python3 benches/driver.py              under the sign-off (seeds 1..32, always)
+    python3 benches/driver.py --corner tt [--seeds N] [--cwire C] [--comparator-step S]
+                                           a design run (build/work/rx/driver_CORNER...)
 """
 import argparse
+import os
+import re
 import resource
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -43,118 +63,23 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from icdqlink import drvmeas, energy  # noqa: E402
-from icdqlink.spice import SpiceError, read_wrdata, signoff_env as env  # noqa: E402
-from model import decks, schedule, stage  # noqa: E402
+from icdqlink import drvmeas, logicsim, seeded, spice  # noqa: E402
+from icdqlink import zq as zqsteps  # noqa: E402
+from icdqlink.spice import SpiceError  # noqa: E402
+from model import decks, view, zq  # noqa: E402
 
-UI = 62.5e-12
-EDGE = 12e-12
+SEEDS = 32                 # the specification's mismatch run: seeds 1..32
 R_SRC = 100
 R_LOAD = 50.0
 C_PAD = 200e-15
-SEED = 7
-SYMBOLS = 64
-WARM = 8
-AC_FREQS = (1e6, 1e9)      # the output resistance at low frequency, the pad capacitance at 1 GHz
-AC_INDEX = (0, 3)          # their points in `ac dec 1 1e6 1e9`
-T_STEP = 2e-12             # the power transient's step (1 ps moved the power by 0.03 % at tt, 0.06 % at ff)
-
-
-def pad_load(pad):
-    """50 ohm to ground, the 200 fF of pad and ESD (spice/pad_esd.sp), and the pad net's wire
-    load (the pad joins blocks at the slice; here the bench stands for it)."""
-    return [f"Rload_{pad} {pad} 0 {R_LOAD:g}", f"Xesd_{pad} {pad} 0 pad_esd", f"Cw_{pad} {pad} 0 {{cwire*cscale}}"]
-
-
-def includes(header, netlist):
-    lines = [f".include {header}", f".include {netlist}", f".include {ROOT}/spice/leg_drv.sp",
-             f".include {ROOT}/spice/driver.sp", f".include {ROOT}/spice/pad_esd.sp"]
-    return lines
-
-
-def code_sources(codes):
-    lines = []
-    for leg in "abcd":
-        for bit in reversed(range(5)):
-            level = "{vdd}" if codes[f"zq_{leg}"] >> bit & 1 else "0"
-            lines += [f"v_zq_{leg}{bit} s_zq_{leg}{bit} 0 {level}", f"r_zq_{leg}{bit} s_zq_{leg}{bit} zq_{leg}{bit} 1k"]
-    for bit in range(3):
-        lines += [f"v_ffe{bit} s_ffe{bit} 0 0", f"r_ffe{bit} s_ffe{bit} ffe{bit} 1k"]
-    return lines
-
-
-CODE_PORTS = " ".join(f"zq_{leg}{b}" for leg in "abcd" for b in reversed(range(5))) + " ffe2 ffe1 ffe0"
-
-
-def static_deck(header, netlist, codes):
-    lines = ["* driver bench: levels and output resistance (written by benches/driver.py)", *includes(header, netlist),
-             "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}", *code_sources(codes)]
-    for level, (h, l) in enumerate(((0, 0), (1, 0), (1, 1))):
-        for name, bit in (("h", h), ("l", l), ("h1", 0), ("l1", 0)):
-            lines += [f"v_{name}{level} s_{name}{level} 0 {'{vdd}' if bit else '0'}", f"r_{name}{level} s_{name}{level} {name}{level} {R_SRC}"]
-        lines.append(f"X{level} h{level} l{level} h1{level} l1{level} {CODE_PORTS} pad{level} vdd vddq 0 driver")
-        lines += pad_load(f"pad{level}")
-        lines.append(f"Iac{level} 0 pad{level} dc 0 ac 1")
-    # a fourth copy with every code at 0: the receiving slice's driver, held off
-    lines += ["v_off s_off 0 0", "r_off s_off off 1k"]
-    for name in ("h", "l", "h1", "l1"):
-        lines += [f"r_{name}3 off {name}3 {R_SRC}"]
-    lines.append("X3 h3 l3 h13 l13 " + " ".join("off" for _ in CODE_PORTS.split()) + " pad3 vdd vddq 0 driver")
-    lines += pad_load("pad3")
-    lines.append("Iac3 0 pad3 dc 0 ac 1")
-    # one .ac for both frequencies: 1 MHz and 1 GHz are its points 0 and 3 (a decade a point);
-    # each point's frequency is read back and checked. The levels are the .ac's own operating
-    # point, kept as the plot op1 (keepopinfo) instead of an .op before it that the .ac would
-    # solve again; KLU for the four drivers (the same 21 values to the digits printed as the
-    # sparse solver's .op and .ac at tt, ss and ff, in a sixth of the CPU)
-    lines += [".options klu", ".control", "set keepopinfo", f"ac dec 1 {AC_FREQS[0]:g} {AC_FREQS[1]:g}"]
-    for j, index in enumerate(AC_INDEX):
-        lines += [f"let f_{j} = real(frequency[{index}])", f'echo "MEAS f_{j} $&f_{j}"']
-        for k in range(4):
-            lines += [f"let re{k}_{j} = real(v(pad{k})[{index}])", f"let im{k}_{j} = imag(v(pad{k})[{index}])",
-                      f'echo "MEAS re{k}_{j} $&re{k}_{j}"', f'echo "MEAS im{k}_{j} $&im{k}_{j}"']
-    lines += ["setplot op1"] + [f'echo "MEAS v{k} $&v(pad{k})"' for k in range(3)]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def check_ac_points(m):
-    """The .ac points that the static deck reads (measures f_0, f_1) must sit at AC_FREQS."""
-    for j, freq in enumerate(AC_FREQS):
-        f = m.get(f"f_{j}")
-        if f is None or not abs(f - freq) <= 1e-6 * freq:
-            raise SpiceError(f"driver_static: .ac point {AC_INDEX[j]} is at {f} Hz, not {freq:g}")
-
-
-def pattern(seed=SEED, n=SYMBOLS):
-    """Random PAM-3 symbols (0, 1, 2) as the thermometer rails h, l, seeded."""
-    sym = np.random.default_rng(seed).integers(0, 3, n)
-    return sym, (sym >= 1).astype(int), (sym >= 2).astype(int)
-
-
-def pwl(bits, delay=0.0):
-    """A PWL source of 0/vdd bits at 16 GBd with EDGE rise and fall, shifted by `delay`."""
-    pts = [(0.0, bits[0])]
-    for k in range(1, len(bits)):
-        if bits[k] != bits[k - 1]:
-            t = k * UI + delay
-            pts += [(t, bits[k - 1]), (t + EDGE, bits[k])]
-    return "pwl(" + " ".join(f"{t:.4e} {'{vdd}' if b else '0'}" for t, b in pts) + ")"
-
-
-def power_deck(header, netlist, codes, out_file):
-    sym, h, l = pattern()
-    h1 = np.concatenate(([0], h[:-1]))
-    l1 = np.concatenate(([0], l[:-1]))
-    lines = ["* driver bench: power on random PAM-3 at 16 GBd (written by benches/driver.py)", *includes(header, netlist),
-             "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}", *code_sources(codes)]
-    for name, bits in (("h", h), ("l", l), ("h1", h1), ("l1", l1)):
-        lines += [f"v_{name} s_{name} 0 {pwl(bits)}", f"r_{name} s_{name} {name} {R_SRC}"]
-    lines.append(f"X1 h l h1 l1 {CODE_PORTS} pad vdd vddq 0 driver")
-    lines += pad_load("pad")
-    lines += [f".tran {T_STEP:.4e} {SYMBOLS * UI:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              f"wrdata {out_file} i(vvdd) i(vvddq) v(pad)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+AC_FREQ = 1e6              # the output resistance at low frequency
+ZQ_REF_OHM = 300.0
+LEVELS = ((0, 0), (1, 0), (1, 1))     # (h, l): low, middle, high
+WORKERS = 3                # ngspice (or logic) processes at once
+COMPARATOR_DECKS = 3       # the comparator transient in this many decks, side by side
+DRIVER_DECKS = 3           # the drivers' .ac likewise
+WIDE_FIRST = 48e-3         # the wide schedule's first step (reach 95 mV either side)
+LEVELS_FILES = ("leg_drv", "driver", "zq_cal", "pad_esd")
 
 
 def children_cpu():
@@ -163,93 +88,402 @@ def children_cpu():
     return r.ru_utime + r.ru_stime
 
 
-def zq_jobs(work):
-    """The ZQ codes that the logic finds on the model at this corner, as jobs (the model stage's
-    steps 1 and 2, model.stage.zq_jobs; the zq view and the logic's run in work/zq), the codes
-    checked by icdqlink.drvmeas.zq_codes."""
-    return stage.zq_jobs(Path(work) / "zq", check=drvmeas.zq_codes)
+# ---------------------------------------------------------------- the replica's structure
+def replica_groups(defs):
+    """{(step, leg): [replica instance names]} from the zq_cal level: its leg_drv instances (top,
+    bottom, enable, five code bits of one leg), each on in the steps whose enables
+    (icdqlink.zq.STEPS) hold its enable; a pull-up leg has top vddq, a pull-down leg bottom
+    vss. Refuses a leg whose code bits mix legs, and a group whose size differs from what the
+    logic's behavioural replica takes (tb/lane_env.sv legs_on: C 3 c; A 3 a, 12 c; D 3 c, 3 d;
+    B 1 a, 1 b, 3 c) or a leg that model.view does not list in that step."""
+    ports, body = defs["zq_cal"]
+    groups = {}
+    for line in body:
+        words = line.split()
+        if not words[0].lower().startswith("x") or words[-1].lower() != "leg_drv":
+            continue
+        name, (top, bot, en, *bits) = words[0].lower(), words[1:-3]
+        legs = {re.fullmatch(r"zq_([abcd])[0-4]", b).group(1) if re.fullmatch(r"zq_([abcd])[0-4]", b) else None
+                for b in bits}
+        if len(legs) != 1 or None in legs or len(bits) != 5:
+            raise SpiceError(f"zq_cal: {name}'s code bits {bits} are not the five bits of one leg")
+        leg = legs.pop()
+        pull_up = top.lower() == "vddq"
+        if pull_up != (leg in zq.PULL_UP):
+            raise SpiceError(f"zq_cal: {name} (leg {leg}) pulls the wrong way")
+        for step, _, enables, _, _ in zqsteps.STEPS:
+            if en in enables:
+                groups.setdefault((step, leg), []).append(name)
+    expect = {("C", "c"): 3, ("A", "a"): 3, ("A", "c"): 12, ("D", "c"): 3, ("D", "d"): 3,
+              ("B", "a"): 1, ("B", "b"): 1, ("B", "c"): 3}
+    got = {k: len(v) for k, v in groups.items()}
+    if got != expect:
+        raise SpiceError(f"zq_cal: the legs on in each step {got} are not the logic's replica {expect}")
+    for (step, leg) in groups:
+        if leg not in view.LEGS_OF_STEP[step]:
+            raise SpiceError(f"zq_cal: leg {leg} is on in step {step}, which the view does not hold")
+    return groups
 
 
-def model_codes(work, header, netlist, corner, vdd, vddq):
-    """The ZQ codes alone (zq_jobs(), each ngspice run in its own folder under work), and the
-    CPU seconds of the model's ngspice runs by name."""
-    ctx = decks.Context(Path(work), header, netlist, corner, vdd, vddq)
-    done = schedule.run(zq_jobs(work), ctx, stage.WORKERS)
-    return done["codes"][1], dict(ctx.cpu)
+# ---------------------------------------------------------------- the seeds' copies
+class Seeds:
+    """Every seed's copies of the replica and the driver, with their draws (see the module's
+    description, step 0): text (all seeds' copies), and for seed s: legs[s][instance] (the
+    replica leg's driver_leg copy), cmp[s], ref[s] (its zq_cmp and zq_ref copies), driver[s]
+    (its driver copy), draws[s] (its draws in order: the replica's, then the driver's)."""
+
+    def __init__(self, defs, seeds, sigma):
+        self.seeds, self.sigma = list(seeds), sigma
+        self.legs, self.cmp, self.ref, self.driver, self.draws, self.count = {}, {}, {}, {}, {}, {}
+        parts = []
+        for s in self.seeds:
+            rng = np.random.default_rng(s)
+            rep_text, rep = seeded.unique(defs, "zq_cal", f"s{s}")
+            drv_text, drv = seeded.unique(defs, "driver", f"s{s}")
+            rep_text, d1 = seeded.draw(rep_text, rng, sigma)
+            drv_text, d2 = seeded.draw(drv_text, rng, sigma)
+            parts += [rep_text, drv_text]
+            self.draws[s] = d1 + d2
+            self.count[s] = (len(d1), len(d2))
+            self.legs[s] = {path[0]: name for path, name in rep.items()
+                            if len(path) == 2 and name.startswith("driver_leg_")}
+            self.cmp[s] = next(n for p, n in rep.items() if len(p) == 1 and n.startswith("zq_cmp_"))
+            self.ref[s] = next(n for p, n in rep.items() if len(p) == 1 and n.startswith("zq_ref_"))
+            self.driver[s] = drv[()]
+        self.text = "\n".join(parts)
 
 
-def bench_jobs(work, header, netlist, vdd, vddq, power=False):
-    """Every run of the bench as jobs (model.schedule): the ZQ codes, then at them the static
-    deck (levels, output resistance and capacitance) and, with power, the power transient,
-    which need nothing of each other. Each runs in its own folder under work: the static deck's
-    job gives its measures, the power's its waveform record."""
-    def static(ctx, done):
-        return decks.measures(ctx.run(static_deck(header, netlist, done["codes"][1]), "driver_static"))
+# ---------------------------------------------------------------- decks
+def refs_deck(includes, seeds):
+    lines = ["* driver bench: every seed's ZQ references at each select (benches/driver.py)", *includes,
+             "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}"]
+    rail = {0: "0", 1: "vdd"}
+    for s in seeds.seeds:
+        for step, (s1, s0) in zq.SELECT.items():
+            lines += [f"xref{s}{step} {rail[s1]} {rail[s0]} vref{s}{step} vdd vddq 0 {seeds.ref[s]}",
+                      f"cw{s}{step} vref{s}{step} 0 {{cwire*cscale}}"]
+    lines += [".options klu", ".control", "op"]
+    lines += [f'echo "MEAS vref{s}{step} $&v(vref{s}{step})"' for s in seeds.seeds for step in zq.STEPS]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
-    def power_run(ctx, done):
-        wave_file = ctx.folder / "driver_power.txt"
-        if wave_file.exists():
-            wave_file.unlink()
-        ctx.run(power_deck(header, netlist, done["codes"][1], wave_file.name), "driver_power")
-        return read_wrdata(wave_file, ["i(vvdd)", "i(vvddq)", "v(pad)"])
 
-    jobs = [schedule.Job("driver_power", power_run, ("codes",))] if power else []
-    return zq_jobs(work) + jobs + [schedule.Job("driver_static", static, ("codes",))]
+def legs_deck(includes, seeds, groups, vref):
+    """Every seed's replica legs at each step's pin (its own reference), codes 0..31 (see the
+    module's description, step 2). Returns (deck, tags): tags {(s, step, leg, code): tag}."""
+    lines = ["* driver bench: every seed's replica legs at each step's operating point (benches/driver.py)",
+             *includes, "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}"]
+    rail = {0: "0", 1: "vdd"}
+    tags = {}
+    for s in seeds.seeds:
+        for step in zq.STEPS:
+            lines.append(f"vz{s}{step} z{s}{step} 0 {vref[s][step]:.9g}")
+            for leg in view.LEGS_OF_STEP[step]:
+                for code in range(view.CODES):
+                    tag = f"{s}{step}{leg}{code}"
+                    gates = " ".join(rail[b] for b in decks.code_bits(code, 5))
+                    if leg in zq.PULL_UP:           # vddq -> (0 V sense) -> legs -> pin
+                        lines.append(f"vi{tag} vddq t{tag} 0")
+                        ends = f"t{tag} z{s}{step}"
+                    else:                           # pin -> (0 V sense) -> legs -> vss
+                        lines.append(f"vi{tag} z{s}{step} t{tag} 0")
+                        ends = f"t{tag} 0"
+                    for inst in groups[(step, leg)]:
+                        lines.append(f"x{tag}_{inst} {ends} {gates} 0 {seeds.legs[s][inst]}")
+                    tags[(s, step, leg, code)] = tag
+    lines += [".options klu", ".control", "op"] + [f'echo "MEAS i{t} $&i(vi{t})"' for t in tags.values()]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", tags
+
+
+def leg_resistances(m, tags, groups, vref, vddq):
+    """{s: {(step, leg, code): ohm}}: each group's n / sum of conductances, from the sense
+    currents m[i{tag}] (positive: out of the rail or the pin into the legs)."""
+    out = {}
+    for (s, step, leg, code), tag in tags.items():
+        i = m.get(f"i{tag}")
+        if i is None:
+            raise SpiceError(f"driver_legs: measure i{tag} missing")
+        across = vddq - vref[s][step] if leg in zq.PULL_UP else vref[s][step]
+        if not (i > 0 and across > 0):
+            raise SpiceError(f"seed {s}: leg group {leg} in step {step} at code {code} draws {i} A")
+        out.setdefault(s, {})[(step, leg, code)] = len(groups[(step, leg)]) * across / i
+    return out
+
+
+def comparator_units(seeds, vref, wide=()):
+    """The comparator units of every seed: at each step, straight and swapped, each from the
+    seed's reference at that step."""
+    return [zq.Unit(f"s{s}{step}{sw}", step, sw, vref[s][step], cmp=seeds.cmp[s], ref=seeds.ref[s])
+            for s in seeds.seeds for step in zq.STEPS for sw in zq.STATES]
+
+
+def split(items, parts):
+    """items in `parts` runs of nearly equal length, in order (none empty)."""
+    k, r = divmod(len(items), parts)
+    out, a = [], 0
+    for i in range(parts):
+        b = a + k + (1 if i < r else 0)
+        if b > a:
+            out.append(items[a:b])
+        a = b
+    return out
+
+
+def driver_deck(includes, seeds, codes):
+    """Every given seed's driver at the three levels at its codes, FFE off: one .ac at AC_FREQ
+    with 1 A into each pad, and its operating point's levels (see the module's description)."""
+    lines = ["* driver bench: every seed's driver at its codes, the three levels (benches/driver.py)",
+             *includes, "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}", "vlo lo 0 0"]
+    for s in codes:
+        ports = []
+        for leg in "abcd":
+            for bit in reversed(range(5)):
+                net = f"c{s}_{leg}{bit}"
+                lines.append(f"r{net} {net} {'vdd' if codes[s][f'zq_{leg}'] >> bit & 1 else 'lo'} 1k")
+                ports.append(net)
+        ports += ["lo", "lo", "lo"]          # ffe2 ffe1 ffe0: FFE off
+        for k, (h, l) in enumerate(LEVELS):
+            tag = f"{s}_{k}"
+            for name, bit in (("h", h), ("l", l), ("h1", 0), ("l1", 0)):
+                lines.append(f"r_{name}{tag} {'vdd' if bit else 'lo'} {name}{tag} {R_SRC}")
+            lines.append(f"xd{tag} h{tag} l{tag} h1{tag} l1{tag} {' '.join(ports)} pad{tag} vdd vddq 0 {seeds.driver[s]}")
+            lines += [f"rload{tag} pad{tag} 0 {R_LOAD:g}", f"xesd{tag} pad{tag} 0 pad_esd", f"cwpad{tag} pad{tag} 0 {{cwire*cscale}}",
+                      f"iac{tag} 0 pad{tag} dc 0 ac 1"]
+    tags = [f"{s}_{k}" for s in codes for k in range(len(LEVELS))]
+    lines += [".options klu", ".control", "set keepopinfo", f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}",
+              'let f_0 = real(frequency)', 'echo "MEAS f_0 $&f_0"']
+    for t in tags:
+        lines += [f"let re{t} = real(v(pad{t}))", f"let im{t} = imag(v(pad{t}))",
+                  f'echo "MEAS re{t} $&re{t}"', f'echo "MEAS im{t} $&im{t}"']
+    lines += ["setplot op1"] + [f'echo "MEAS v{t} $&v(pad{t})"' for t in tags] + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def driver_figures(m, s):
+    """Seed s's figures from the drivers' measures: zout at each level (1 MHz), rlm, levels."""
+    if not (m.get("f_0") is not None and abs(m["f_0"] - AC_FREQ) <= 1e-6 * AC_FREQ):
+        raise SpiceError(f"driver_ac: the .ac point is at {m.get('f_0')} Hz, not {AC_FREQ:g}")
+    need = [f"{p}{s}_{k}" for p in ("re", "im", "v") for k in range(len(LEVELS))]
+    missing = [k for k in need if k not in m]
+    if missing:
+        raise SpiceError(f"driver_ac: measures missing: {missing[:4]}")
+    v = [m[f"v{s}_{k}"] for k in range(len(LEVELS))]
+    z = [drvmeas.output_resistance(complex(m[f"re{s}_{k}"], m[f"im{s}_{k}"]), 1.0, R_LOAD, C_PAD, AC_FREQ)
+         for k in range(len(LEVELS))]
+    return {"zout_high_ohm": z[2], "zout_mid_ohm": z[1], "zout_low_ohm": z[0], "rlm_pct": drvmeas.rlm_pct(*v),
+            "level0_mv": 1e3 * v[0], "level1_mv": 1e3 * v[1], "level2_mv": 1e3 * v[2]}
+
+
+# ---------------------------------------------------------------- the run
+class Bench:
+    def __init__(self, folder, header, netlist_text, corner, vdd, vddq, seeds, sigma, comparator_step=zq.MAX_STEP,
+                 log=sys.stderr):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.corner, self.vdd, self.vddq, self.log = corner, vdd, vddq, log
+        self.cmp_step = comparator_step
+        levels = "\n".join((ROOT / "spice" / f"{n}.sp").read_text() for n in LEVELS_FILES)
+        self.defs = seeded.parse(netlist_text + "\n" + levels)
+        self.groups = replica_groups(self.defs)
+        self.seeds = Seeds(self.defs, seeds, sigma)
+        (self.folder / "cells.sp").write_text(netlist_text)
+        (self.folder / "seeded.sp").write_text(self.seeds.text)
+        self.includes = [header, f".include {self.folder / 'cells.sp'}", f".include {ROOT / 'spice' / 'pad_esd.sp'}",
+                         f".include {self.folder / 'seeded.sp'}"]
+        self.cpu = {}
+
+    def run(self, deck, name):
+        text, cpu = spice.run_counted(deck, self.folder, name)
+        self.cpu[name] = cpu
+        return text
+
+    def references(self):
+        m = decks.measures(self.run(refs_deck(self.includes, self.seeds), "driver_refs"))
+        vref = {}
+        for s in self.seeds.seeds:
+            for step in zq.STEPS:
+                v = m.get(f"vref{s}{step}")
+                if v is None or not 0 < v < self.vddq:
+                    raise SpiceError(f"seed {s}: reference {step} is {v}")
+                vref.setdefault(s, {})[step] = v
+        return vref
+
+    def legs(self, vref):
+        deck, tags = legs_deck(self.includes, self.seeds, self.groups, vref)
+        m = decks.measures(self.run(deck, "driver_legs"))
+        return leg_resistances(m, tags, self.groups, vref, self.vddq)
+
+    def comparator(self, units, name, first=zq.FIRST_STEP):
+        path = self.folder / f"{name}.sar.txt"
+        if path.exists():
+            path.unlink()
+        self.run(zq.sar_deck(self.includes, units, self.vdd, name, first=first, max_step=self.cmp_step), name)
+        return zq.sar_read(path, units, self.vdd, first=first)
+
+    def offsets(self, vref, pool):
+        units = comparator_units(self.seeds, vref)
+        parts = split(units, COMPARATOR_DECKS)
+        trips = {}
+        for got in pool.map(lambda a: self.comparator(*a), [(p, f"driver_cmp{i}") for i, p in enumerate(parts)]):
+            trips.update(got)
+        out = [u for u in units if not trips[u.tag][2]]
+        if out:
+            print(f"driver: {len(out)} comparator trip points beyond the schedule's reach "
+                  f"({1e3 * sum(zq.sar_steps()):.1f} mV): measured again on the wide schedule", file=self.log)
+            trips.update(self.comparator(out, "driver_cmpw", first=WIDE_FIRST))
+        vr = {u.tag: vref[int(u.tag[1:-2])][u.step] for u in units}
+        off = zq.offsets_from_trips(trips, vr)
+        widths = [trips[u.tag][1] for u in units]
+        print(f"driver: comparator brackets {1e3 * min(widths):.2f} to {1e3 * max(widths):.2f} mV", file=self.log)
+        res = {}
+        for u in units:
+            s = int(u.tag[1:-2])
+            res.setdefault(s, {})[(u.step, u.swap)] = off[u.tag]
+        return res
+
+    def logic(self, vref, legs, offsets, pool):
+        def one(s):
+            folder = self.folder / f"zq_s{s}"
+            folder.mkdir(exist_ok=True)
+            data = {"corner": self.corner, "vddq": self.vddq, "zq_ref_ohm": ZQ_REF_OHM,
+                    **zq.records(vref[s], offsets[s], legs[s])}
+            path = view.write(folder / "view_zq.txt", data, "zq")
+            return drvmeas.zq_record(logicsim.run(path, folder / "logic", "zq"))
+        logicsim.compile_tb(self.folder / "zq_image")
+        return dict(zip(self.seeds.seeds, pool.map(one, self.seeds.seeds)))
+
+    def drivers(self, codes, pool):
+        parts = split(list(self.seeds.seeds), DRIVER_DECKS)
+        m = {}
+        jobs = [(driver_deck(self.includes, self.seeds, {s: codes[s] for s in p}), f"driver_ac{i}")
+                for i, p in enumerate(parts)]
+        for i, got in enumerate(pool.map(lambda a: decks.measures(self.run(*a)), jobs)):
+            f = got.pop("f_0", None)
+            m.update(got)
+            m[f"f_0_{i}"] = f
+        for i in range(len(jobs)):
+            if m[f"f_0_{i}"] is None or not abs(m[f"f_0_{i}"] - AC_FREQ) <= 1e-6 * AC_FREQ:
+                raise SpiceError(f"driver_ac{i}: the .ac point is at {m[f'f_0_{i}']} Hz, not {AC_FREQ:g}")
+        m["f_0"] = AC_FREQ
+        return {s: driver_figures(m, s) for s in self.seeds.seeds}
+
+    def measure(self):
+        t0 = children_cpu()
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            vref = self.references()
+            legs_future = pool.submit(self.legs, vref)
+            # the comparator decks take the other places (and the legs' once it ends)
+            with ThreadPoolExecutor(max_workers=WORKERS - 1) as inner:
+                offsets = self.offsets(vref, inner)
+            legs = legs_future.result()
+            spice_cpu = sum(self.cpu.values())
+            t1 = children_cpu()
+            codes = self.logic(vref, legs, offsets, pool)
+            logic_cpu = children_cpu() - t1
+            figures = self.drivers({s: c for s, (c, _) in codes.items()}, pool)
+        cpu = {"references": self.cpu["driver_refs"], "legs": self.cpu["driver_legs"],
+               "comparator": sum(v for k, v in self.cpu.items() if k.startswith("driver_cmp")),
+               "logic": logic_cpu, "drivers": sum(v for k, v in self.cpu.items() if k.startswith("driver_ac"))}
+        print("driver: CPU seconds: " + ", ".join(f"{k} {v:.1f}" for k, v in cpu.items()) +
+              f"; in all {sum(cpu.values()):.1f} (all children {children_cpu() - t0:.1f})", file=self.log)
+        return vref, legs, offsets, codes, figures
+
+
+def report(bench, vref, offsets, codes, figures, log=sys.stderr):
+    """The figures to print, per seed in order, then zq_fail_seeds: [(name, value, format)];
+    stderr gets each seed's codes, offsets and the failed seeds."""
+    out = []
+    failed = [s for s in bench.seeds.seeds if codes[s][1]]
+    for s in bench.seeds.seeds:
+        c, fail = codes[s]
+        f = figures[s]
+        print(f"driver seed {s}: codes a {c['zq_a']} b {c['zq_b']} c {c['zq_c']} d {c['zq_d']}"
+              f"{' FAIL' if fail else ''}; comparator offsets (mV, straight/swapped) " +
+              " ".join(f"{st} {1e3 * offsets[s][(st, 0)]:+.2f}/{1e3 * offsets[s][(st, 1)]:+.2f}" for st in zq.STEPS) +
+              f"; zout {f['zout_high_ohm']:.2f} {f['zout_mid_ohm']:.2f} {f['zout_low_ohm']:.2f} ohm, rlm {f['rlm_pct']:.2f} %",
+              file=log)
+        for k in ("zout_high_ohm", "zout_mid_ohm", "zout_low_ohm", "rlm_pct"):
+            out.append((k, f[k], ".6g"))
+        out += [(f"zq_code_{leg}", c[f"zq_{leg}"], "d") for leg in "abcd"]
+        out += [("zq_fail", fail, "d")] + [(k, f[k], ".6g") for k in ("level0_mv", "level1_mv", "level2_mv")]
+    if failed:
+        print(f"driver: {len(failed)} seeds' calibrations ended in the failure flag, measured at the codes they were "
+              f"left with: {', '.join(map(str, failed))}", file=log)
+    out.append(("zq_fail_seeds", len(failed), "d"))
+    for name, value, _ in out:
+        if not np.isfinite(value):
+            raise SpiceError(f"{name} is not finite")
+    return out
+
+
+class Context:
+    """The corner, header, cells and folder. Under the sign-off: $SIGNOFF_HEADER, the cells of
+    $SIGNOFF_NETLIST, $SIGNOFF_DIR and SIGNOFF_CORNER, _VDD, _VDDQ. For a design run: the
+    design header of the corner (icdqlink.spice.design_header, with --cwire), every cell of
+    build/netlist with its .subckt lines restored, and build/work/rx/driver_CORNER[...]."""
+
+    def __init__(self, args):
+        if "SIGNOFF_HEADER" in os.environ:
+            if args.cwire is not None:
+                raise SpiceError("--cwire is for design runs: under the sign-off the row's corner sets cwire")
+            self.corner = spice.signoff_env("SIGNOFF_CORNER")
+            self.vdd, self.vddq = float(spice.signoff_env("SIGNOFF_VDD")), float(spice.signoff_env("SIGNOFF_VDDQ"))
+            self.header = f".include {spice.signoff_env('SIGNOFF_HEADER')}"
+            self.netlist_text = Path(spice.signoff_env("SIGNOFF_NETLIST")).read_text()
+            self.folder = Path(spice.signoff_env("SIGNOFF_DIR"))
+        else:
+            self.corner = args.corner
+            table = spice.corner(self.corner)
+            self.vdd, self.vddq = table["vdd"], table["vddq"]
+            params = {} if args.cwire is None else {"cwire": args.cwire}
+            self.header = spice.design_header(self.corner, params=params).strip()
+            parts = []
+            cells = sorted((ROOT / "build" / "netlist").glob("*.spice"))
+            if not cells:
+                raise SpiceError("build/netlist holds no cell (make netlist)")
+            for path in cells:
+                text = re.sub(r"^\*\*\.(subckt|ends)", r".\1", path.read_text(), flags=re.M)
+                parts.append(re.sub(r"^\.end\s*$", "", text, flags=re.M))
+            self.netlist_text = "\n".join(parts)
+            tag = ("" if args.cwire is None else f"_cwire_{args.cwire:g}") + \
+                ("" if args.comparator_step is None else f"_step{args.comparator_step:g}") + \
+                ("" if args.seeds is None else f"_seeds{args.seeds}")
+            self.folder = ROOT / "build" / "work" / "rx" / f"driver_{self.corner}{tag}"
+            spice.design_spiceinit(self.folder)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="driver bench (see the module's description)")
-    parser.add_argument("--power", action="store_true", help="also the power transient (a design run)")
-    args = parser.parse_args(argv)
-    header, netlist, work = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), Path(env("SIGNOFF_DIR"))
-    corner = env("SIGNOFF_CORNER")
-    vdd = float(env("SIGNOFF_VDD"))
-    vddq = float(env("SIGNOFF_VDDQ"))
-    start = children_cpu()
-    ctx = decks.Context(work, header, netlist, corner, vdd, vddq)
-    done = schedule.run(bench_jobs(work, header, netlist, vdd, vddq, args.power), ctx, stage.WORKERS)
-    codes, m = done["codes"][1], done["driver_static"]
-    zq_cpu = {k: v for k, v in ctx.cpu.items() if k.startswith("zq_")}
-    cpu = {"zq_model": sum(zq_cpu.values()),
-           "zq_logic": children_cpu() - start - sum(ctx.cpu.values()),   # the logic's compile and run
-           "static": ctx.cpu["driver_static"]}
-    if args.power:
-        cpu["power"] = ctx.cpu["driver_power"]
-    print(f"driver: ZQ codes from the logic on the model at {corner}: " + " ".join(f"{k} {v}" for k, v in codes.items()),
-          file=sys.stderr)
-    print("driver: CPU seconds: " + ", ".join(f"{k} {v:.1f}" for k, v in cpu.items()) +
-          f" ({', '.join(f'{k} {v:.1f}' for k, v in zq_cpu.items())}); in all {sum(cpu.values()):.1f}", file=sys.stderr)
-    need = [f"v{k}" for k in range(3)] + [f"{p}{k}_{j}" for p in ("re", "im") for k in range(4) for j in (0, 1)]
-    need += [f"f_{j}" for j in (0, 1)]
-    missing = [k for k in need if k not in m]
-    if missing:
-        raise SpiceError(f"driver_static: measures missing: {missing}")
-    check_ac_points(m)
-    v0, v1, v2 = m["v0"], m["v1"], m["v2"]
-    rlm = drvmeas.rlm_pct(v0, v1, v2)
-    zout = [drvmeas.output_resistance(complex(m[f"re{k}_0"], m[f"im{k}_0"]), 1.0, R_LOAD, C_PAD, AC_FREQS[0]) for k in range(3)]
-    cap_mid = drvmeas.output_capacitance(complex(m["re1_1"], m["im1_1"]), 1.0, R_LOAD, C_PAD, AC_FREQS[1])
-    cap_off = drvmeas.output_capacitance(complex(m["re3_1"], m["im3_1"]), 1.0, R_LOAD, C_PAD, AC_FREQS[1])
-    figures = {"zout_high_ohm": zout[2], "zout_mid_ohm": zout[1], "zout_low_ohm": zout[0], "rlm_pct": rlm,
-               "zq_code_a": codes["zq_a"], "zq_code_b": codes["zq_b"], "zq_code_c": codes["zq_c"], "zq_code_d": codes["zq_d"],
-               "level0_mv": 1e3 * v0, "level1_mv": 1e3 * v1, "level2_mv": 1e3 * v2, "driver_cap_off_ff": 1e15 * cap_off, "driver_cap_mid_ff": 1e15 * cap_mid}
-    if args.power:
-        w = done["driver_power"]
-        t0, t1 = WARM * UI, SYMBOLS * UI
-        p_vdd = energy.mean_power(w["time"], vdd, w["i(vvdd)"], t0, t1)
-        p_vddq = energy.mean_power(w["time"], vddq, w["i(vvddq)"], t0, t1)
-        figures.update({"driver_power_mw": 1e3 * (p_vdd + p_vddq), "driver_power_vdd_mw": 1e3 * p_vdd,
-                        "driver_power_vddq_mw": 1e3 * p_vddq})
-    for k, v in figures.items():
-        if not np.isfinite(v):
-            raise SpiceError(f"{k} is not finite")
-    for k, v in figures.items():
-        print(f"{k} = {v:.6g}")
+    parser = argparse.ArgumentParser(description="driver bench over the mismatch run (see the module's description)")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--seeds", type=int, help="design runs: seeds 1..N")
+    parser.add_argument("--cwire", type=float)
+    parser.add_argument("--comparator-step", type=float, help="design runs: the comparator transient's largest step (s)")
+    args, _ = parser.parse_known_args(argv)
+    signoff = "SIGNOFF_HEADER" in os.environ
+    if signoff and (args.seeds is not None or args.comparator_step is not None):
+        raise SpiceError("--seeds and --comparator-step are for design runs: the sign-off always runs seeds 1..32")
+    step = zq.MAX_STEP if args.comparator_step is None else args.comparator_step
+    if not 0.1e-12 <= step <= zq.MAX_STEP:
+        raise SpiceError(f"--comparator-step must lie in [0.1, {1e12 * zq.MAX_STEP:g}] ps")
+    ctx = Context(args)
+    sigma = float(spice.signoff_env("SIGNOFF_VT_SIGMA")) if signoff else 0.015
+    header = ctx.header
+    n = SEEDS if signoff or args.seeds is None else args.seeds
+    if not 1 <= n <= SEEDS:
+        raise SpiceError(f"--seeds must lie in 1..{SEEDS}")
+    bench = Bench(ctx.folder, header, ctx.netlist_text, ctx.corner, ctx.vdd, ctx.vddq, range(1, n + 1), sigma, step)
+    print(f"driver: {n} seeds at {ctx.corner}, sigma {1e3 * sigma:g} mV, vdd {ctx.vdd} V, vddq {ctx.vddq} V; "
+          f"FinFETs drawn a seed: replica {bench.seeds.count[1][0]}, driver {bench.seeds.count[1][1]}", file=sys.stderr)
+    vref, legs, offsets, codes, figures = bench.measure()
+    return report(bench, vref, offsets, codes, figures)
 
 
 if __name__ == "__main__":
     try:
-        main()
+        figures = main()
     except (SpiceError, ValueError, OSError) as error:
         print(f"driver bench failed: {error}".splitlines()[0], file=sys.stderr)
         sys.exit(1)
+    for name, value, form in figures:
+        print(f"{name} = {value:{form}}")

@@ -1,6 +1,6 @@
 """Measurements of the driver bench: level mismatch ratio, output resistance and pad capacitance
 (the supplies' mean power is icdqlink.energy.mean_power). Each takes plain numbers or arrays and raises ValueError on an input that is
-missing, not finite or out of order (a check that can't run fails). zq_codes checks the logic's
+missing, not finite or out of order (a check that can't run fails). zq_record checks the logic's
 ZQ codes record that the bench runs on."""
 import math
 
@@ -51,11 +51,12 @@ ZQ_LEGS = ("zq_a", "zq_b", "zq_c", "zq_d")
 ZQ_TOP = 31
 
 
-def zq_codes(found):
-    """The four ZQ codes that the driver bench runs on, from the codes record of the logic's zq run
-    (icdqlink.logicsim.run: zq_a .. zq_d, zq_fail). Raises ValueError with the reason when a record
-    is missing or is not an integer in range, when the failure flag is raised, or when a code sits
-    at an end of its range (0 or 31: the target may lie outside it). Returns {zq_a: n, ... zq_d: n}."""
+def zq_record(found):
+    """The four ZQ codes and the failure flag of the logic's zq run on one seed of the mismatch
+    run (icdqlink.logicsim.run's codes record): ({zq_a: n, ... zq_d: n}, fail 0 or 1). A raised
+    failure flag and a code at 0 or 31 are returned, not refused (the driver bench measures such a
+    seed at the codes it was left with and counts it); a record that is not a mapping, misses a
+    key, holds a value that is not an integer, or one out of range raises ValueError."""
     if not isinstance(found, dict):
         raise ValueError(f"ZQ codes record is not a mapping: {found!r}")
     missing = [k for k in (*ZQ_LEGS, "zq_fail") if k not in found]
@@ -67,13 +68,8 @@ def zq_codes(found):
             raise ValueError(f"ZQ codes record: {k} is not an integer: {v!r}")
     if found["zq_fail"] not in (0, 1):
         raise ValueError(f"ZQ codes record: zq_fail {found['zq_fail']} is not 0 or 1")
-    if found["zq_fail"]:
-        raise ValueError("the logic's ZQ calibration raised its failure flag")
     codes = {k: int(found[k]) for k in ZQ_LEGS}
     out = [k for k, v in codes.items() if not 0 <= v <= ZQ_TOP]
     if out:
         raise ValueError(f"ZQ code out of range 0..{ZQ_TOP}: {', '.join(f'{k} {codes[k]}' for k in out)}")
-    ends = [k for k, v in codes.items() if v in (0, ZQ_TOP)]
-    if ends:
-        raise ValueError(f"ZQ search ended at an end of the code range: {', '.join(f'{k} {codes[k]}' for k in ends)}")
-    return codes
+    return codes, int(found["zq_fail"])

@@ -532,8 +532,8 @@ def run(folder, header, netlist, corner, vdd, vddq, workers=None, with_budget=Tr
         "ctle_pad_cap_ff": 1e15 * ctle.pad_capacitance(eq), "ctle_dc_gain": eq["gain"],
         "ctle_gain_8ghz_db": ctle.gain_db(eq, 8e9) - 20 * np.log10(eq["gain"]), "level0_mv": 1e3 * levels["load"][0][0, 1],
         "level1_mv": 1e3 * levels["load"][0][1, 1], "level2_mv": 1e3 * levels["load"][0][2, 1],
-        "ffe_tap_mv": 1e3 * levels["tap"][ffe], "zq_offset_mv": 1e3 * zqr["zq_offset"],
-        **{f"zq_offset_{k}_mv": 1e3 * v for k, v in zqr["zq_offset_steps"].items()},
+        "ffe_tap_mv": 1e3 * levels["tap"][ffe],
+        **{f"zq_offset_{k}{w}_mv": 1e3 * v for (k, w), v in zqr["zq_offset"].items()},
         "model_cpu_s": sum(ctx.cpu.values()), "model_blocks_wall_s": blocks_wall,
     })
     wave = pattern.lane_wave(t, er, ef, levels["v"][ffe], xs, vddq, phis, centre)

@@ -3,7 +3,8 @@ training hand-off (the document "Training: how the model, the logic and the lane
 each other", section "The analog view").
 
 One record a line, KEY then fields separated by blanks, numbers in SI units; `#` starts a
-comment. The `zq`-mode view holds corner, vddq, zq_ref_ohm, zq_vref, zq_offset and zq_r; the
+comment. The `zq`-mode view holds corner, vddq, zq_ref_ohm, zq_vref, zq_offset (STEP SWAP V: the
+ZQ comparator's offset at each step, straight and swapped) and zq_r; the
 `train`-mode view every record, the slicers' trim table (slicer_trim) over every code of the
 logic's trim (icdqlink.logicsim.TRIM_LAST). A reader refuses a missing record, a repeated one or
 an unknown key; so does the writer, before it writes anything. The reader takes a train view with
@@ -23,6 +24,7 @@ from icdqlink.spice import SpiceError
 STEPS = ("C", "A", "D", "B")
 LEGS_OF_STEP = {"C": ("c",), "A": ("a", "c"), "D": ("c", "d"), "B": ("a", "b", "c")}
 CODES = 32
+SWAPS = (0, 1)          # the ZQ comparator's swap pin: 0 straight, 1 swapped
 DAC_CODES = 64
 DELAY_CODES = 64
 SLICERS = 4
@@ -39,8 +41,9 @@ def _num(x):
 
 
 def records(data, mode):
-    """The view's lines from data = {corner, vddq, zq_ref_ohm, zq_vref {step: V}, zq_offset,
-    zq_r {(step, leg, code): ohm}, and for `train`: dac [64 V], slicer_offset [4 V], slicer_trim
+    """The view's lines from data = {corner, vddq, zq_ref_ohm, zq_vref {step: V}, zq_offset
+    {(step, swap): V, every step in both states of the comparator's swap pin}, zq_r {(step, leg,
+    code): ohm}, and for `train`: dac [64 V], slicer_offset [4 V], slicer_trim
     {(slicer, trim code): V, every code of every slicer}, eye {(code, slicer): (v0min, v0max,
     v1min, v1max, v2min, v2max)}, ffe, settle_word_clocks; optionally dq (the module's text)}."""
     if mode not in ("zq", "train"):
@@ -53,7 +56,9 @@ def records(data, mode):
              f"corner {data['corner']}", f"vddq {_num(data['vddq'])}", f"zq_ref_ohm {_num(data['zq_ref_ohm'])}"]
     for step in STEPS:
         lines.append(f"zq_vref {step} {_num(data['zq_vref'][step])}")
-    lines.append(f"zq_offset {_num(data['zq_offset'])}")
+    for step in STEPS:
+        for swap in SWAPS:
+            lines.append(f"zq_offset {step} {swap} {_num(data['zq_offset'][(step, swap)])}")
     for step in STEPS:
         for leg in LEGS_OF_STEP[step]:
             for code in range(CODES):
@@ -107,7 +112,7 @@ def read(path, mode):
     if not path.is_file():
         raise SpiceError(f"{path}: view missing")
     keys = ZQ_KEYS if mode == "zq" else TRAIN_KEYS
-    data = {"zq_vref": {}, "zq_r": {}, "dac": {}, "slicer_offset": {}, "slicer_trim": {}, "eye": {}}
+    data = {"zq_vref": {}, "zq_offset": {}, "zq_r": {}, "dac": {}, "slicer_offset": {}, "slicer_trim": {}, "eye": {}}
     seen = set()
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
@@ -119,13 +124,17 @@ def read(path, mode):
         try:
             if key == "corner":
                 ident, value = key, fields[0]
-            elif key in ("vddq", "zq_ref_ohm", "zq_offset"):
+            elif key in ("vddq", "zq_ref_ohm"):
                 ident, value = key, float(fields[0])
             elif key in ("ffe", "settle_word_clocks"):
                 ident, value = key, int(fields[0])
             elif key == "zq_vref":
                 ident, value = (key, fields[0]), float(fields[1])
                 if fields[0] not in STEPS:
+                    raise ValueError
+            elif key == "zq_offset":
+                ident, value = (key, fields[0], int(fields[1])), float(fields[2])
+                if fields[0] not in STEPS or ident[2] not in SWAPS:
                     raise ValueError
             elif key == "zq_r":
                 ident, value = (key, fields[0], fields[1], int(fields[2])), float(fields[3])
@@ -139,7 +148,7 @@ def read(path, mode):
                 ident, value = (key, int(fields[0]), int(fields[1])), tuple(float(x) for x in fields[2:])
                 if len(value) != 6:
                     raise ValueError
-            expected = {"corner": 1, "zq_vref": 2, "zq_r": 4, "dac": 2, "slicer_offset": 2, "slicer_trim": 3,
+            expected = {"corner": 1, "zq_vref": 2, "zq_offset": 3, "zq_r": 4, "dac": 2, "slicer_offset": 2, "slicer_trim": 3,
                         "eye": 8}.get(key, 1)
             if len(fields) != expected:
                 raise ValueError
@@ -152,13 +161,13 @@ def read(path, mode):
             data[key] = value
         elif key == "zq_vref":
             data[key][ident[1]] = value
-        elif key in ("zq_r", "slicer_trim"):
+        elif key in ("zq_r", "slicer_trim", "zq_offset"):
             data[key][ident[1:]] = value
         elif key == "eye":
             data[key][ident[1:]] = value
         else:
             data[key][ident[1]] = value
-    need = {("zq_vref", s) for s in STEPS}
+    need = {("zq_vref", s) for s in STEPS} | {("zq_offset", s, w) for s in STEPS for w in SWAPS}
     need |= {("zq_r", s, leg, c) for s in STEPS for leg in LEGS_OF_STEP[s] for c in range(CODES)}
     if mode == "train":
         need |= {("dac", k) for k in range(DAC_CODES)} | {("slicer_offset", s) for s in range(SLICERS)}
@@ -166,7 +175,7 @@ def read(path, mode):
         # the trim table whole or not at all (a view of an earlier model has none: no trim)
         if any(isinstance(x, tuple) and x[0] == "slicer_trim" for x in seen):
             need |= {("slicer_trim", s, c) for s in range(SLICERS) for c in range(TRIM_CODES)}
-    need |= {k for k in keys if k not in ("zq_vref", "zq_r", "dac", "slicer_offset", "slicer_trim", "eye")}
+    need |= {k for k in keys if k not in ("zq_vref", "zq_offset", "zq_r", "dac", "slicer_offset", "slicer_trim", "eye")}
     absent = need - seen
     if absent:
         raise SpiceError(f"{path}: records missing: {sorted(map(str, absent))[:4]}")

@@ -14,18 +14,17 @@ and its large-signal resistance at code k is R = V across / I, from an operating
 leg (the driver_leg cell, segment gates as its predrivers hold them) at every code 0..31 (DC
 runs only; 256 legs in one .op).
 The references come from an .op of the zq_ref cell at each select (what the comparator sees).
-The comparator's input offset: copies of zq_cmp, each with inn on its own zq_ref at a step's
-select and inp a few millivolts away, from a source behind the replica's Thevenin resistance,
-make two decisions in one short transient (clock from rest with the comparator in reset; the
-first decision clears whatever state the operating point left in the latch, the second is
-read; at ff a first decision was found to keep the operating point's state); the offset is
-where the decisions change sign, interpolated between the last copy that says low
-and the first that says high: it decides high when v(zq) + offset > vref. The worst step's
-offset (largest magnitude) is the view's.
+The comparator's input offset at each step, with its swap pin low (straight) and high
+(swapped): eight copies of zq_cmp, each on its own successive-approximation input in one short
+transient (sar_deck, below); it decides high when v(zq) + offset > vref. The view holds all
+eight (the ZQ sequencer searches each step in both states and keeps the mean code).
+The driver bench's mismatch run uses the same decks on every seed's own copies of the cells
+(benches/driver.py).
 """
 import numpy as np
 
-from icdqlink.spice import SpiceError
+from icdqlink import rx
+from icdqlink.spice import SpiceError, read_wrdata
 from model import decks
 from model.view import CODES, LEGS_OF_STEP, STEPS
 
@@ -34,14 +33,6 @@ PULL_UP = ("a", "b")
 # the replica's Thevenin resistance at the pin in each step near balance (300 ohm against the
 # legs on): C 300 || 100, A 300 || 100 || 25, D 300 || 50, B 300 || 100 || 100 (ohms)
 R_PIN = {"C": 75.0, "A": 18.75, "D": 42.9, "B": 42.9}
-# overdrives v(zq) - vref of the copies: the decisions changed between -4 and 0 mV at every step at
-# tt, ss and ff (offsets +0.5 to +3 mV); a copy at +4 mV, always high, was dropped (the offsets
-# stay the same; the least that can be told is now -1.5 mV instead of -3 mV)
-OFFSETS_MV = (-4.0, -2.0, -1.0, 0.0, 1.0, 2.0)
-T_EDGE = 50e-12            # first rising edge of the comparator's clock; the second 200 ps later
-T_READ = 370e-12           # the second decision is read (the first only clears the op's state),
-                           # after its clock's fall at 350 to 360 ps: every copy's output is at its
-                           # rail within 45 uV there at tt, ss and ff, and says what it says at 450 ps
 
 
 def vref_deck(ctx):
@@ -107,62 +98,150 @@ def leg_resistances(ctx, vref):
     return out
 
 
-def offset_deck(ctx, vref):
-    lines = ["* ZQ comparator offset: one decision per copy (model/zq.py)", *ctx.includes(),
+# ---------------------------------------------------------------- the comparator's offset
+# Each copy of zq_cmp decides on its own successive-approximation input: a bench level (the
+# voltage of a bench integrator node) behind the replica's Thevenin resistance at the pin
+# (R_PIN) on inp, its own zq_ref at the step's select on inn, its swap pin static, its clock
+# from the bench source through its own 100 ohm; its selects and swap tied to the rails. One
+# decision a PERIOD: ck high HIGH (evaluation), then low (reset, out held by the latch). out is
+# read READ after each rising edge; the level then ramps (RAMP) down by the step if out is high
+# (zq above vref) and up if low, the steps halving (RADIX) a decision from FIRST_STEP to
+# LAST_STEP, and one decision more after the last step. The ramp is a behavioural integrator's;
+# the levels decided are read back from the run, not assumed, and the bracket is the nearest
+# pair decided low and high (between LAST_STEP and twice it).
+# The first rising edge (T0) only clears whatever state the operating point left in the latch
+# (at ff a first decision was found to keep it); the decisions from the next edge on are read.
+# The trip point is the midpoint of the narrowest bracket of levels decided low and high
+# (icdqlink.rx.sar_trip_read); the offset is vref less the trip point, so that the comparator
+# decides high when v(zq) + offset > vref, in either state of swap (out means zq above vref in
+# both). Every copy's vref is its own zq_ref's operating point at the step's select. The
+# settings' checks (a halved time step, a longer reset, the zq_ref against an ideal vref):
+# docs/driver.md.
+STATES = (0, 1)            # the swap pin: 0 straight, 1 swapped
+PERIOD = 140e-12           # a decision every 140 ps (the sequencer's: one a word clock pair or slower)
+HIGH = 100e-12             # ck high (evaluation) 100 ps, low (reset) 40 ps: the comparator's
+                           # offset is the same within 0.1 mV with a reset of 100 or 500 ps
+                           # (its tail is reset too); 60 ps of evaluation did not settle at ss
+T0 = 50e-12
+READ = 120e-12             # after ck's fall at 100 ps: out held
+RAMP = (122e-12, 137e-12)
+RADIX = 2.0
+FIRST_STEP = 16e-3         # reach 16 + 8 + ... + 0.5 = 31.5 mV either side of the start
+LAST_STEP = 0.5e-3         # 6 steps, 7 decisions: a bracket of 0.5 mV
+MAX_STEP = 2e-12           # the transient's largest step (its half-step and period checks: docs/driver.md)
+OUT_STEP = 2.5e-12         # the output grid (linearize)
+
+
+def sar_steps(first=FIRST_STEP, last=LAST_STEP):
+    """The steps (V): `first` down by RADIX to the first at or below `last`, one a decision."""
+    steps = [first]
+    while steps[-1] > last:
+        steps.append(steps[-1] / RADIX)
+    return steps
+
+
+def sar_edges(first=FIRST_STEP, last=LAST_STEP, t0=T0):
+    """The rising edges of ck whose decisions are read, one a PERIOD after the first (T0): one
+    more than the steps, so that the level after the last step is decided too."""
+    return [t0 + (k + 1) * PERIOD for k in range(len(sar_steps(first, last)) + 1)]
+
+
+def sar_stop(first=FIRST_STEP, last=LAST_STEP):
+    """The transient's stop time: the last decision's read, and 10 ps."""
+    return sar_edges(first, last)[-1] + READ + 10e-12
+
+
+class Unit:
+    """One comparator of an offset transient: tag (its nets' suffix), step (C A D B), swap (0
+    or 1), the subcircuits of its comparator and its reference (a seed's copies, or the cells),
+    and the level its input starts at (V)."""
+
+    def __init__(self, tag, step, swap, start, cmp="zq_cmp", ref="zq_ref"):
+        if step not in SELECT or swap not in STATES:
+            raise ValueError(f"comparator unit {tag}: step {step!r} or swap {swap!r} unknown")
+        self.tag, self.step, self.swap, self.start, self.cmp, self.ref = tag, step, swap, float(start), cmp, ref
+
+
+def sar_deck(includes, units, vdd, name, first=FIRST_STEP, last=LAST_STEP, max_step=MAX_STEP):
+    """One transient of every unit's comparator on its own successive-approximation input (see
+    above). includes: the deck's include lines (header, cells, any seeded copies). Writes the
+    levels and outputs to NAME.sar.txt. Returns the deck's text."""
+    tags = [u.tag for u in units]
+    if len(set(tags)) != len(tags) or not units:
+        raise ValueError("comparator units: none, or a tag given twice")
+    steps = sar_steps(first, last)
+    edges = sar_edges(first, last)
+    lines = ["* ZQ comparator offsets on successive-approximation inputs (model/zq.py)", *includes,
              "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}",
-             f"vck sck 0 pulse(0 {{vdd}} {T_EDGE:.3e} 10p 10p 90p 200p)", "rck sck ck 100", "cwck ck 0 {cwire*cscale}"]
-    names = []
-    for step, (s1, s0) in SELECT.items():
-        for j, mv in enumerate(OFFSETS_MV):
-            tag = f"{step}{j}"
-            lines += [decks.static(f"s1{tag}", s1), decks.static(f"s0{tag}", s0),
-                      f"xref{tag} s1{tag} s0{tag} vr{tag} vdd vddq 0 zq_ref", f"cwr{tag} vr{tag} 0 {{cwire*cscale}}",
-                      f"vin{tag} si{tag} 0 {vref[step] + mv * 1e-3:.9g}", f"rin{tag} si{tag} in{tag} {R_PIN[step]:g}",
-                      f"cwi{tag} in{tag} 0 {{cwire*cscale}}",
-                      f"xc{tag} in{tag} vr{tag} ck o{tag} vdd 0 zq_cmp", f"cwo{tag} o{tag} 0 {{cwire*cscale}}"]
-            names.append(tag)
-    # source stepping for the operating point (the same point as gmin stepping's within 50 uV)
-    lines += [".options gminsteps=0", f".tran 1p {T_READ + 20e-12:.3e}", ".control", "run"]
-    for n in names:
-        lines += [f"meas tran o{n} find v(o{n}) at={T_READ:.4e}", f'echo "MEAS o{n} $&o{n}"']
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n", names
+             f"vck sck 0 pulse(0 {{vdd}} {T0 - 5e-12:.4e} 10p 10p {HIGH - 10e-12:.4e} {PERIOD:.4e})"]
+    pts = ["0, 0"]
+    for step, e in zip(steps, edges):
+        a, b = e + RAMP[0], e + RAMP[1]
+        rate = step / (b - a - 2e-12)
+        pts += [f"{a:.5e}, 0", f"{a + 2e-12:.5e}, {rate:.6e}", f"{b - 2e-12:.5e}, {rate:.6e}", f"{b:.5e}, 0"]
+    lines.append(f"bstp stp 0 v=pwl(time, {', '.join(pts)})")
+    for u in units:
+        s1, s0 = SELECT[u.step]
+        k = u.tag
+        rail = {0: "0", 1: "vdd"}
+        # the selects and swap tied to the rails: static inputs (a 1 kohm tie-off with its wire
+        # load made a node stiff enough to collapse the step at a 20 ps limit)
+        lines += [f"xr{k} {rail[s1]} {rail[s0]} vr{k} vdd vddq 0 {u.ref}", f"cwr{k} vr{k} 0 {{cwire*cscale}}",
+                  f"csar{k} l{k} 0 1", f"bsar{k} 0 l{k} i=-v(stp)*tanh((v(o{k})-{vdd / 2:.4f})*40)",
+                  f"esrc{k} si{k} 0 l{k} 0 1", f"rin{k} si{k} in{k} {R_PIN[u.step]:g}",
+                  f"cwi{k} in{k} 0 {{cwire*cscale}}", f"rck{k} sck ck{k} 100", f"cwck{k} ck{k} 0 {{cwire*cscale}}",
+                  f"xc{k} in{k} vr{k} ck{k} {rail[u.swap]} o{k} vdd 0 {u.cmp}", f"cwo{k} o{k} 0 {{cwire*cscale}}",
+                  f".ic v(l{k})={u.start:.7f}"]
+    probes = " ".join(f"v(l{u.tag}) v(o{u.tag})" for u in units)
+    lines += [".options gminsteps=0",
+              f".tran {OUT_STEP:.3e} {sar_stop(first, last):.5e} 0 {max_step:.3e}", ".control", "run", "linearize",
+              "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.sar.txt {probes}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sar_read(path, units, vdd, first=FIRST_STEP, last=LAST_STEP):
+    """Each unit's (trip, width, inside) (icdqlink.rx.sar_trip_read) from the transient's record
+    (NAME.sar.txt): {tag: (V, V, bool)}. A missing vector or a read outside the run raises."""
+    names = [n for u in units for n in (f"v(l{u.tag})", f"v(o{u.tag})")]
+    wave = read_wrdata(path, names)
+    edges = sar_edges(first, last)
+    return {u.tag: rx.sar_trip_read(wave["time"], wave[f"v(l{u.tag})"], wave[f"v(o{u.tag})"], edges, 0.0, READ, vdd)
+            for u in units}
+
+
+def offsets_from_trips(trips, vref):
+    """{tag: vref[tag] - trip}: the offset, with which the comparator decides high when
+    v(zq) + offset > vref. A trip point beyond the levels tried (inside False) raises: the
+    offset lies outside the input's reach."""
+    out = {}
+    for tag, (trip, width, inside) in trips.items():
+        if not inside:
+            raise SpiceError(f"zq comparator {tag}: its trip point lies beyond the levels tried "
+                             f"({1e3 * (trip - vref[tag]):+.1f} mV from vref at the edge)")
+        out[tag] = vref[tag] - trip
+    return out
 
 
 def comparator_offset(ctx, vref):
-    """The comparator's offset at each step's reference: {step: volts}."""
-    deck, names = offset_deck(ctx, vref)
-    m = decks.need(decks.measures(ctx.run(deck, "zq_offset")), [f"o{n}" for n in names], "zq_offset")
-    return {step: offset_from_decisions(OFFSETS_MV, [m[f"o{step}{j}"] for j in range(len(OFFSETS_MV))], ctx.vdd)
-            for step in STEPS}
+    """The nominal comparator's offset at each step's reference, straight and swapped:
+    {(step, swap): volts} (one transient of eight copies)."""
+    units = [Unit(f"{step}{sw}", step, sw, vref[step]) for step in STEPS for sw in STATES]
+    name = "zq_offset"
+    wave = ctx.folder / f"{name}.sar.txt"
+    if wave.exists():
+        wave.unlink()
+    ctx.run(sar_deck(ctx.includes(), units, ctx.vdd, name), name)
+    trips = sar_read(wave, units, ctx.vdd)
+    off = offsets_from_trips(trips, {u.tag: vref[u.step] for u in units})
+    return {(u.step, u.swap): off[u.tag] for u in units}
 
 
-def offset_from_decisions(overdrive_mv, outputs, vdd):
-    """The input offset (volts) from decisions at increasing overdrives v(zq) - vref: the copies
-    must say low, then high (one copy in between may be undecided); the offset is minus the
-    midpoint of the last low and the first high overdrive. Raises SpiceError when the decisions
-    are not monotonic or do not change within the overdrives tried."""
-    decided = []
-    for od, out in zip(overdrive_mv, outputs):
-        if out > 0.8 * vdd:
-            decided.append((od, 1))
-        elif out < 0.2 * vdd:
-            decided.append((od, 0))
-    bits = [b for _, b in decided]
-    if not bits or bits != sorted(bits):
-        raise SpiceError(f"zq comparator: decisions {bits} are not low then high")
-    if bits[0] == 1 or bits[-1] == 0:
-        raise SpiceError("zq comparator: the offset lies outside the overdrives tried")
-    last_low = max(od for od, b in decided if b == 0)
-    first_high = min(od for od, b in decided if b == 1)
-    return -0.5e-3 * (last_low + first_high)
-
-
-def records(vref, per_step, legs):
+def records(vref, offsets, legs):
     """The zq view's records from the three runs (references(), then comparator_offset() and
-    leg_resistances() at those references, model.stage.zq_jobs): zq_vref {step: V}, zq_r {(step, leg, code): ohm},
-    zq_offset V (the view holds one offset for every step: the mean of the four steps' offsets,
-    which differ with the pin's source resistance and the reference's level), and the offsets
-    per step apart."""
-    return {"zq_vref": vref, "zq_r": legs, "zq_offset": float(np.mean(list(per_step.values()))),
-            "zq_offset_steps": per_step}
+    leg_resistances() at those references, model.stage.zq_jobs): zq_vref {step: V}, zq_r
+    {(step, leg, code): ohm}, zq_offset {(step, swap): V} (the comparator's offset at each step
+    in each state of its swap pin)."""
+    need = {(s, sw) for s in STEPS for sw in STATES}
+    if set(offsets) != need:
+        raise SpiceError(f"zq offsets: {sorted(offsets)} given, every step in both states needed")
+    return {"zq_vref": dict(vref), "zq_r": dict(legs), "zq_offset": {k: float(v) for k, v in offsets.items()}}

@@ -65,6 +65,7 @@ module dq_byte import dqlink_pkg::*; (
   output logic         zq_pd_c2,
   output logic         zq_pd_d,
   output logic         zq_ck,
+  output logic         zq_swap,
   input  logic         zq_out,
   output logic [9:0]   status
 );
@@ -220,7 +221,7 @@ module dq_byte import dqlink_pkg::*; (
     .clk, .rst, .start(cmd_zq), .cmp_out(zq_out),
     .busy(zq_busy), .done(zq_done), .fail(zq_fail), .timeout(zq_timeout),
     .vref_sel(zq_vref_sel), .cal_en(zq_cal_en), .pu_a(zq_pu_a), .pu_a2(zq_pu_a2), .pu_b(zq_pu_b),
-    .pd_c2(zq_pd_c2), .pd_d(zq_pd_d), .cmp_ck(zq_ck), .we(zq_we), .wd(zq_wd));
+    .pd_c2(zq_pd_c2), .pd_d(zq_pd_d), .cmp_ck(zq_ck), .swap(zq_swap), .we(zq_we), .wd(zq_wd));
 
   logic        meas_end;
   logic [1:0]  meas_kind;

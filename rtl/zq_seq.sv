@@ -1,5 +1,6 @@
 // zq_seq: the ZQ sequencer of the byte: four 5-bit binary searches on the replica, in the
-// order of the four-point calibration (the replica's description): C, A, D, B.
+// order of the four-point calibration (the replica's description): C, A, D, B, each made twice,
+// with the comparator straight and then swapped, so that its offset cancels.
 //
 //   step  leg  enables                      vref_sel  comparator high (zq > vref) means
 //   C     c    cal_en                       00        C too weak: keep the bit
@@ -10,17 +11,31 @@
 // Each search is successive approximation, MSB first, ending at the largest code at which the
 // leg is still too weak; it writes its trial code into the code register of its leg (we/wd),
 // which drives both the replica and the driver, and the later steps use the earlier results.
-// One decision: the code settles for SETTLE word clocks, then the comparator is clocked twice
-// (ck high CK_W clocks, low CK_W clocks, each); its output, held while ck is low, is read
-// through two flip-flops at the end of each low phase, and the two reads must agree, else the
-// pair is taken again. Time-out: a step that has not ended within TIMEOUT word clocks ends the
-// sequence with fail and timeout set. A search that ends at code 0 or 31 (the target outside
-// the range: an open reference pulls zq to ground, so step C ends at 0) ends the sequence with
-// fail set. done and fail hold until the next start; the enables are off outside a search.
+// Offset cancellation: each step searches first with swap low (the comparator straight) and
+// then with swap high (its inputs crossed and its output inverted, so that out still means zq
+// above vref, and its offset is minus what it was); the step's code is the mean of the two
+// results, a half rounded down: (first + second) >> 1. With the searches ending at floor(x + d)
+// and floor(x - d) (x the fractional code at which the replica balances, d the offset in LSB),
+// an even sum gives floor(x), the exact search's code, whatever d; an odd sum lies half-way, and
+// floor(x) is then the lower code when frac(x) >= 1/2 and the upper one when it is less, which
+// the two codes cannot tell apart: either rounding misses by one LSB in one of the two cases.
+// Rounded down, the mean is the sum's upper five bits (no carry-in).
+// One decision: the code settles for SETTLE word clocks (also after swap changes), then the
+// comparator is clocked twice (ck high CK_W clocks, low CK_W clocks, each); its output, held
+// while ck is low, is read through two flip-flops at the end of each low phase, and the two
+// reads must agree, else the pair is taken again. Time-out: a step (both searches) that has
+// not ended within TIMEOUT word clocks ends the sequence with fail and timeout set (two searches
+// of five decisions take 240 word clocks without a retaken pair). A search that ends at code 0
+// or 31 (the target outside the range, or the comparator's offset pushing one of the two
+// searches past an end: an open reference pulls zq to ground, so step C ends at 0) sets fail at
+// the end of the sequence, which still runs every step: the step's code is the mean as ever
+// (biased where a search was cut off by the range), and the later steps calibrate their legs
+// against it, so that a search cut off in step D leaves A, B and C calibrated. done and fail
+// hold until the next start; the enables and swap are off outside a search.
 module zq_seq #(
   parameter int SETTLE = 16,
   parameter int CK_W = 2,
-  parameter int TIMEOUT = 255
+  parameter int TIMEOUT = 511
 ) (
   input  logic       clk,
   input  logic       rst,
@@ -38,6 +53,7 @@ module zq_seq #(
   output logic       pd_c2,
   output logic       pd_d,
   output logic       cmp_ck,
+  output logic       swap,      // the comparator's inputs crossed and its output inverted
   output logic [3:0] we,        // one-hot: a b c d = bits 0 1 2 3
   output logic [4:0] wd
 );
@@ -47,7 +63,10 @@ module zq_seq #(
   logic [2:0] bitn;
   logic [4:0] code;
   logic [7:0] cnt;         // phase counter
-  logic [7:0] tcnt;        // word clocks in this step
+  logic [8:0] tcnt;        // word clocks in this step
+  logic       half;        // 0 the straight search, 1 the swapped one
+  logic [4:0] first;       // the straight search's code
+  logic       hit;         // a search of this sequence ended at code 0 or 31
   logic       s1;
   logic       o1, o2;      // comparator output through two flip-flops
   logic       keep, last_bit;
@@ -63,7 +82,15 @@ module zq_seq #(
     end
   end
 
-  // C and D: zq high means too weak (keep); A and B: zq low means too weak
+  // the step's code: the mean of its two searches, a half rounded down
+  function automatic logic [4:0] mean(input logic [4:0] x, input logic [4:0] y);
+    logic [5:0] sum;
+    sum = {1'b0, x} + {1'b0, y};
+    return sum[5:1];
+  endfunction
+
+  // C and D: zq high means too weak (keep); A and B: zq low means too weak (out means zq above
+  // vref in both states of swap)
   assign keep = (step == 2'd0 || step == 2'd2) ? o2 : ~o2;
   assign last_bit = (bitn == 3'd0);
 
@@ -75,6 +102,9 @@ module zq_seq #(
       code <= '0;
       cnt <= '0;
       tcnt <= '0;
+      half <= 1'b0;
+      first <= '0;
+      hit <= 1'b0;
       s1 <= 1'b0;
       busy <= 1'b0;
       done <= 1'b0;
@@ -90,12 +120,14 @@ module zq_seq #(
         code <= 5'b10000;
         cnt <= '0;
         tcnt <= '0;
+        half <= 1'b0;
+        hit <= 1'b0;
         busy <= 1'b1;
         done <= 1'b0;
         fail <= 1'b0;
         timeout <= 1'b0;
       end
-    end else if (tcnt == 8'(TIMEOUT)) begin
+    end else if (tcnt == 9'(TIMEOUT)) begin
       st <= Z_IDLE;
       ckr <= 1'b0;
       busy <= 1'b0;
@@ -103,7 +135,7 @@ module zq_seq #(
       fail <= 1'b1;
       timeout <= 1'b1;
     end else begin
-      tcnt <= tcnt + 8'd1;
+      tcnt <= tcnt + 9'd1;
       cnt <= cnt + 8'd1;
       case (st)
         Z_SETTLE: if (cnt == 8'(SETTLE - 1)) begin st <= Z_HI1; cnt <= '0; ckr <= 1'b1; end
@@ -124,20 +156,24 @@ module zq_seq #(
               code <= c;
               bitn <= bitn - 3'd1;
               st <= Z_SETTLE;
-            end else if (c == 5'd0 || c == 5'd31) begin
-              code <= c;
-              st <= Z_IDLE;
-              busy <= 1'b0;
-              done <= 1'b1;
-              fail <= 1'b1;
+            end else if (!half) begin
+              if (c == 5'd0 || c == 5'd31) hit <= 1'b1;
+              first <= c;                             // the swapped search next
+              half <= 1'b1;
+              code <= 5'b10000;
+              bitn <= 3'd4;
+              st <= Z_SETTLE;
             end else if (step == 2'd3) begin
-              code <= c;
+              code <= mean(first, c);
               st <= Z_IDLE;
               busy <= 1'b0;
               done <= 1'b1;
+              fail <= hit || c == 5'd0 || c == 5'd31;
             end else begin
+              if (c == 5'd0 || c == 5'd31) hit <= 1'b1;
               code <= 5'b10000;
               step <= step + 2'd1;
+              half <= 1'b0;
               bitn <= 3'd4;
               tcnt <= '0;
               st <= Z_SETTLE;
@@ -149,13 +185,15 @@ module zq_seq #(
     end
   end
 
-  // the last code of a step is written in the cycle it is decided (see wd below)
+  // the last code of a search is written in the cycle it is decided (see wd below): the
+  // straight search's own code, then at the end of the swapped one the step's mean
   logic [4:0] c_now;
   always @* begin
     c_now = code;
     if (st == Z_LO2 && cnt == 8'(CK_W - 1) && keep == s1) begin
       if (!keep) c_now[bitn] = 1'b0;
       if (!last_bit) c_now[bitn - 3'd1] = 1'b1;
+      else if (half) c_now = mean(first, c_now);
     end
   end
   assign wd = c_now;
@@ -172,6 +210,7 @@ module zq_seq #(
   end
 
   assign cmp_ck = ckr;
+  assign swap = busy && half;
   assign vref_sel = busy ? step : 2'b00;
   assign cal_en = busy;
   assign pd_c2 = busy && step == 2'd1;

@@ -52,11 +52,18 @@
 * in A at the middle point, 0.83 mA per leg at the high point; 5 mA into the twelve C legs
 * in step A). The reference string draws
 * 18 uA. The enables and codes are static; only ck moves.
-* Wire load: vref joins zq_ref to zq_cmp and carries cwire; zq, the enables and the codes are
-* ports and are loaded above.
+* Offset: the comparator's pin swap crosses its inputs and inverts its output's sense (out = 1
+* when zq > vref either way, its offset turned into minus itself); the ZQ sequencer runs each
+* step's search once straight and once swapped and keeps the mean code, so that the offset
+* cancels to within the rounding (the zq_cmp cell and the sequencer, rtl/zq_seq.sv). The raw
+* offset must still leave each search inside the code range: at the slow corner the replica's
+* node moves only about 5 mV from the nominal code D to code 31 (0.58 mV an LSB there at tt's
+* codes of the other legs), 11 to 13 mV for A, B and C; at the fast corner 18 to 55 mV.
+* Wire load: vref joins zq_ref to zq_cmp and carries cwire; zq, the enables, swap and the codes
+* are ports and are loaded above.
 .subckt zq_cal zq vref_sel1 vref_sel0 cal_en pu_a pu_a2 pu_b pd_c2 pd_d
 + zq_a4 zq_a3 zq_a2 zq_a1 zq_a0 zq_b4 zq_b3 zq_b2 zq_b1 zq_b0
-+ zq_c4 zq_c3 zq_c2 zq_c1 zq_c0 zq_d4 zq_d3 zq_d2 zq_d1 zq_d0 ck out vdd vddq vss
++ zq_c4 zq_c3 zq_c2 zq_c1 zq_c0 zq_d4 zq_d3 zq_d2 zq_d1 zq_d0 ck swap out vdd vddq vss
 XC11 zq vss cal_en zq_c4 zq_c3 zq_c2 zq_c1 zq_c0 vdd vss leg_drv
 XC12 zq vss cal_en zq_c4 zq_c3 zq_c2 zq_c1 zq_c0 vdd vss leg_drv
 XC13 zq vss cal_en zq_c4 zq_c3 zq_c2 zq_c1 zq_c0 vdd vss leg_drv
@@ -77,6 +84,6 @@ XA2 vddq zq pu_a2 zq_a4 zq_a3 zq_a2 zq_a1 zq_a0 vdd vss leg_drv
 XA3 vddq zq pu_a2 zq_a4 zq_a3 zq_a2 zq_a1 zq_a0 vdd vss leg_drv
 XB vddq zq pu_b zq_b4 zq_b3 zq_b2 zq_b1 zq_b0 vdd vss leg_drv
 Xref vref_sel1 vref_sel0 vref vdd vddq vss zq_ref
-Xcmp zq vref ck out vdd vss zq_cmp
+Xcmp zq vref ck swap out vdd vss zq_cmp
 Cwvref vref vss {cwire*cscale}
 .ends zq_cal

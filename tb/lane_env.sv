@@ -7,8 +7,10 @@
 //    pd_c2, 3 D with pd_d, 1 A with pu_a, 2 more with pu_a2, 1 B with pu_b), each with the
 //    view's resistance at its code at the step's operating point (zq_r), the off-die reference
 //    (zq_ref_ohm; 0 or force_open: open) from zq to vddq; v(zq) = vddq Gup / (Gup + Gdn). The
-//    comparator decides at each rising edge of zq_ck: out = v(zq) + zq_offset > zq_vref of the
-//    step that vref_sel selects, held until the next rising edge.
+//    comparator decides at each rising edge of zq_ck: out = v(zq) + zq_offset[step][swap] >
+//    zq_vref of the step that vref_sel selects, held until the next rising edge; its offset is
+//    the view's for that step and for the state of zq_swap (0 straight, 1 swapped: the cell
+//    crosses its inputs and inverts its output, so out means zq above vref in both states).
 //  - Channel: per DQ, the symbols that the serializer sends (h + l of each rail pair) arrive
 //    lat[k] symbols later; lat[k] = 37 + 3k + 2 divphase[k], where divphase (0..3) stands for
 //    the ck8 cycle in which the receive dividers started (drawn from the seed at reset and at
@@ -59,20 +61,20 @@ module lane_env;
   wire  [5:0]   delay_code;
   wire  [4:0]   zq_a, zq_b, zq_c, zq_d;
   wire  [1:0]   zq_vref_sel;
-  wire          zq_cal_en, zq_pu_a, zq_pu_a2, zq_pu_b, zq_pd_c2, zq_pd_d, zq_ck;
+  wire          zq_cal_en, zq_pu_a, zq_pu_a2, zq_pu_b, zq_pd_c2, zq_pd_d, zq_ck, zq_swap;
   logic         zq_out = 1'b0;
   wire  [9:0]   status;
 
   dq_byte dut (
     .clk, .clk2, .rst, .reg_addr, .reg_wdata, .reg_we, .reg_rdata, .tx_h, .tx_l, .rx_q,
     .ref_code, .trim_code, .delay_code, .zq_a, .zq_b, .zq_c, .zq_d, .zq_vref_sel, .zq_cal_en, .zq_pu_a,
-    .zq_pu_a2, .zq_pu_b, .zq_pd_c2, .zq_pd_d, .zq_ck, .zq_out, .status);
+    .zq_pu_a2, .zq_pu_b, .zq_pd_c2, .zq_pd_d, .zq_ck, .zq_swap, .zq_out, .status);
 
   // every output bit of the logic, for the reset test
-  localparam int NOUT = 381 + 32 * TRIM_W;
+  localparam int NOUT = 382 + 32 * TRIM_W;
   wire [NOUT-1:0] all_outputs = {reg_rdata, tx_h, tx_l, ref_code, trim_code, delay_code, zq_a, zq_b, zq_c, zq_d,
                               zq_vref_sel, zq_cal_en, zq_pu_a, zq_pu_a2, zq_pu_b, zq_pd_c2, zq_pd_d,
-                              zq_ck, status};
+                              zq_ck, zq_swap, status};
 
   function automatic int unknown_outputs();
     int n = 0;
@@ -83,7 +85,8 @@ module lane_env;
 
   // ---------------------------------------------------------------- the analog view
   string view_corner;
-  real   vddq, zq_ref_ohm, zq_offset;
+  real   vddq, zq_ref_ohm;
+  real   zq_offset [0:3][0:1];          // by step (= vref_sel) and swap
   real   zq_vref [0:3];                 // by step: 0 C, 1 A, 2 D, 3 B (= vref_sel)
   real   zq_r [0:3][0:3][0:31];         // step, leg (0 a, 1 b, 2 c, 3 d), code
   bit    zq_r_seen [0:3][0:3][0:31];
@@ -135,17 +138,18 @@ module lane_env;
     int fd, n, line_no, code, s, st, lg;
     string line, key, a1, a2, extra;
     real x, v[0:5];
-    int n_corner, n_vddq, n_ref, n_off, n_ffe, n_settle, k;
+    int n_corner, n_vddq, n_ref, n_ffe, n_settle, k;
     bit trim_seen [0:3][0:TRIM_LAST];
     bit dqo_seen [0:7][0:3];
     bit dqt_seen [0:7][0:3][0:TRIM_LAST];
     bit dqd_seen [0:7][0:3][0:63];
     bit vref_seen [0:3];
+    bit zoff_seen [0:3][0:1];
     bit dac_seen [0:63];
     bit off_seen [0:3];
     bit eye_seen [0:63][0:3];
-    n_corner = 0; n_vddq = 0; n_ref = 0; n_off = 0; n_ffe = 0; n_settle = 0;
-    for (int i = 0; i < 4; i++) begin vref_seen[i] = 0; off_seen[i] = 0; end
+    n_corner = 0; n_vddq = 0; n_ref = 0; n_ffe = 0; n_settle = 0;
+    for (int i = 0; i < 4; i++) begin vref_seen[i] = 0; off_seen[i] = 0; zoff_seen[i][0] = 0; zoff_seen[i][1] = 0; end
     for (int i = 0; i < 64; i++) begin dac_seen[i] = 0; for (int j = 0; j < 4; j++) eye_seen[i][j] = 0; end
     for (int i = 0; i < 4; i++) for (int j = 0; j < 4; j++) for (int c = 0; c < 32; c++) zq_r_seen[i][j][c] = 0;
     for (int i = 0; i < 4; i++) for (int c = 0; c <= TRIM_LAST; c++) trim_seen[i][c] = 0;
@@ -194,10 +198,13 @@ module lane_env;
         vref_seen[st] = 1;
         zq_vref[st] = x;
       end else if (key == "zq_offset") begin
-        n = $sscanf({line, " ~"}, "%s %f %s", key, x, extra);
-        if (n != 3 || extra != "~") view_fail(path, line_no, "zq_offset: one voltage expected");
-        if (n_off++) view_fail(path, line_no, "zq_offset repeated");
-        zq_offset = x;
+        n = $sscanf({line, " ~"}, "%s %s %d %f %s", key, a1, s, x, extra);
+        st = step_index(a1);
+        if (n != 5 || extra != "~" || st < 0 || s < 0 || s > 1)
+          view_fail(path, line_no, "zq_offset: a step (C A D B), a swap state (0 or 1) and a voltage expected");
+        if (zoff_seen[st][s]) view_fail(path, line_no, "zq_offset repeated");
+        zoff_seen[st][s] = 1;
+        zq_offset[st][s] = x;
       end else if (key == "zq_r") begin
         n = $sscanf({line, " ~"}, "%s %s %s %d %f %s", key, a1, a2, code, x, extra);
         st = step_index(a1);
@@ -274,7 +281,7 @@ module lane_env;
     if (!n_corner) view_fail(path, 0, "corner missing");
     if (!n_vddq) view_fail(path, 0, "vddq missing");
     if (!n_ref) view_fail(path, 0, "zq_ref_ohm missing");
-    if (!n_off) view_fail(path, 0, "zq_offset missing");
+    for (int i = 0; i < 4; i++) if (!zoff_seen[i][0] || !zoff_seen[i][1]) view_fail(path, 0, "a zq_offset step or state missing");
     for (int i = 0; i < 4; i++) if (!vref_seen[i]) view_fail(path, 0, "a zq_vref step missing");
     for (int i = 0; i < 4; i++) for (int j = 0; j < 4; j++) for (int c = 0; c < 32; c++)
       if (leg_in_step(i, j) && !zq_r_seen[i][j][c]) view_fail(path, 0, "a zq_r record missing");
@@ -362,7 +369,7 @@ module lane_env;
     end else begin
       v = replica_v(st, zq_a, zq_b, zq_c, zq_d, (zq_pu_a ? 1 : 0) + (zq_pu_a2 ? 2 : 0), zq_pu_b ? 1 : 0,
                     (zq_cal_en ? 3 : 0) + (zq_pd_c2 ? 9 : 0), zq_pd_d ? 3 : 0);
-      zq_out <= cmp_toggle ? !zq_out : (v + zq_offset > zq_vref[st]);
+      zq_out <= cmp_toggle ? !zq_out : (v + zq_offset[st][zq_swap ? 1 : 0] > zq_vref[st]);
     end
   end
 
@@ -605,9 +612,10 @@ module lane_env;
   endtask
 
   // ZQ: start the sequencer and wait for done. took: word clocks from the command to done.
+  // The bound: four steps of the sequencer's time-out (511 word clocks each) and a margin.
   task automatic run_zq(output int took, output bit ok);
     reg_write(6'h00, 16'h0001);
-    wait_status(1, 4 * 256 + 64, took, ok);
+    wait_status(1, 4 * 512 + 64, took, ok);
   endtask
 
   task automatic run_train(output int took, output bit ok);

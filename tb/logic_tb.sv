@@ -34,7 +34,7 @@
 //    wording), which differ from the exact search's by construction (the half LSB, passed on
 //    from step to step).
 //  - zq_open_flagged: 1 when, on every view with the reference forced open, the sequence ended
-//    with its failure flag within its own time-out (4 steps x 255 word clocks).
+//    with its failure flag within its own time-out (4 steps x 511 word clocks).
 //    Also printed (view 0 only): zq_timeout_flagged, 1 when a comparator whose decisions
 //    alternate ends the first step by its time-out with fail and time-out set; and
 //    zq_range_flagged, 1 when a 30 ohm reference (out of the codes' range) ends step C at
@@ -217,7 +217,7 @@ module logic_tb;
     env.run_zq(took, ok);
     env.reg_read(6'h02, st);
     env.force_open = 0;
-    if (!(ok && st[2] && took <= 4 * 255 + 8)) zq_open_flagged = 0;
+    if (!(ok && st[2] && took <= 4 * 511 + 8)) zq_open_flagged = 0;
     $display("%s: ZQ with the reference open: done %0d, fail %0d, time-out %0d, %0d word clocks",
              env.view_corner, ok, st[2], st[3], took);
     if (v == 0) begin
@@ -227,7 +227,7 @@ module logic_tb;
       env.run_zq(took, ok);
       env.reg_read(6'h02, st);
       env.cmp_toggle = 0;
-      zq_timeout_flagged = ok && st[2] && st[3] && took <= 255 + 8;
+      zq_timeout_flagged = ok && st[2] && st[3] && took <= 511 + 8;
       $display("%s: ZQ with an alternating comparator: done %0d, fail %0d, time-out %0d, %0d word clocks",
                env.view_corner, ok, st[2], st[3], took);
       // a 30 ohm reference: step C cannot balance within the code range and ends at 31

@@ -10,7 +10,12 @@ the analog view of the training hand-off (docs/training.md). Figures, per corner
     operating point of the step (a pull-up leg at the middle level 6 % above, 3 % at the high
     level; a pull-down leg near 0 V 1 % below, at VDDQ/2 1 % above);
   - references: the four fractions of VDDQ of the four-point calibration (0.24563, 0.22984,
-    0.14136, 0.46237); a comparator offset below a millivolt;
+    0.14136, 0.46237);
+  - the ZQ comparator's offset at each step, straight and swapped (ZQ_OFFSETS): at ss and ff below
+    a millivolt; at tt a large one, 4.4 to 8.1 mV straight and about as much the other way swapped
+    (a common part of 0.25 to 0.3 mV that does not change sign), typed after the shape of the
+    mismatch run's draws: a straight search alone would end 2 to 4 LSB from the ideal code (no
+    search at an end of the range), the sequencer's mean of its two searches within one LSB;
   - reference DAC: 0.6 mV at code 0 to VDDQ/2 less 1 mV at code 63, 64 steps, a 0.5 mV bow;
   - slicers: offsets of 1 to 3 mV; eyes 31 to 60 mV high at their best delay code and 12 to 14
     codes (about 25 ps at 2 ps a code) wide, the odd phase one or two codes later, the high
@@ -42,10 +47,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 CORNERS = {
-    #      vddq   R scale  zq offset  slicer offsets (V)                 level means (V)          eye heights   centres (even, odd)  width  settle ffe
-    "tt": (0.500, 1.00, 0.8e-3, (2.1e-3, -1.4e-3, -2.6e-3, 1.2e-3), (0.012, 0.108, 0.200), (0.052, 0.044), (31.0, 33.0), 13.0, 6, 2),
-    "ss": (0.475, 1.15, -0.9e-3, (-2.8e-3, 1.9e-3, 3.1e-3, -0.9e-3), (0.010, 0.101, 0.190), (0.036, 0.031), (27.0, 29.0), 12.0, 8, 3),
-    "ff": (0.525, 0.87, 0.5e-3, (1.3e-3, 2.4e-3, -1.7e-3, -2.2e-3), (0.014, 0.115, 0.213), (0.060, 0.052), (35.0, 36.0), 14.0, 5, 2),
+    #      vddq   R scale  slicer offsets (V)                 level means (V)          eye heights   centres (even, odd)  width  settle ffe
+    "tt": (0.500, 1.00, (2.1e-3, -1.4e-3, -2.6e-3, 1.2e-3), (0.012, 0.108, 0.200), (0.052, 0.044), (31.0, 33.0), 13.0, 6, 2),
+    "ss": (0.475, 1.15, (-2.8e-3, 1.9e-3, 3.1e-3, -0.9e-3), (0.010, 0.101, 0.190), (0.036, 0.031), (27.0, 29.0), 12.0, 8, 3),
+    "ff": (0.525, 0.87, (1.3e-3, 2.4e-3, -1.7e-3, -2.2e-3), (0.014, 0.115, 0.213), (0.060, 0.052), (35.0, 36.0), 14.0, 5, 2),
+}
+# the ZQ comparator's offset (V) at each step, (straight, swapped)
+ZQ_OFFSETS = {
+    "tt": {"C": (8.1e-3, -7.5e-3), "A": (7.6e-3, -7.0e-3), "D": (5.2e-3, -4.6e-3), "B": (4.4e-3, -3.9e-3)},
+    "ss": {"C": (-0.9e-3, -0.7e-3), "A": (-0.8e-3, -0.9e-3), "D": (-0.6e-3, -0.8e-3), "B": (-1.0e-3, -0.9e-3)},
+    "ff": {"C": (0.5e-3, 0.6e-3), "A": (0.4e-3, 0.5e-3), "D": (0.6e-3, 0.4e-3), "B": (0.5e-3, 0.3e-3)},
 }
 VREF = {"C": 0.24563, "A": 0.22984, "D": 0.14136, "B": 0.46237}
 # the step's operating point against a leg's resistance at the middle point
@@ -77,12 +88,13 @@ def eye_record(code, slicer, means, heights, centres, width):
 
 def view(corner, early=0):
     """The typed-in view of `corner`, its eyes `early` delay codes earlier."""
-    vddq, scale, zq_off, offsets, means, heights, centres, width, settle, ffe = CORNERS[corner]
+    vddq, scale, offsets, means, heights, centres, width, settle, ffe = CORNERS[corner]
     centres = tuple(c - early for c in centres)
     lines = [f"# Typed-in analog view for the logic bench (figures typed into tb/make_views.py, which writes it), corner {corner}: physically plausible figures",
              "# typed in tb/make_views.py (which wrote this file), not from the model.",
-             f"corner {corner}", f"vddq {vddq:.4f}", "zq_ref_ohm 300", f"zq_offset {zq_off:.6g}"]
+             f"corner {corner}", f"vddq {vddq:.4f}", "zq_ref_ohm 300"]
     lines += [f"zq_vref {step} {VREF[step] * vddq:.6f}" for step in "CADB"]
+    lines += [f"zq_offset {step} {w} {ZQ_OFFSETS[corner][step][w]:.6g}" for step in "CADB" for w in (0, 1)]
     for (step, leg), point in POINT.items():
         lines += [f"zq_r {step} {leg} {code} {leg_ohm(code, scale, point):.3f}" for code in range(32)]
     lines += [f"dac {code} {dac_volts(code, vddq):.6f}" for code in range(64)]

@@ -1,14 +1,14 @@
-"""Tests of the driver bench's ZQ codes: the check of the logic's codes record
-(icdqlink.drvmeas.zq_codes) and the bench's glue from the model's zq view through the logic's
-codes file (benches/driver.py model_codes), with the ngspice and logic runs stood in for; the bench's jobs with and without its power
-transient."""
+"""Tests of the driver bench's ZQ codes: the check of the logic's codes record for one seed
+(icdqlink.drvmeas.zq_record: a failure flag and codes at the ends of the range are returned, a
+missing or garbled record fails) and the bench's glue from a seed's records through its zq view
+and the logic's codes file (benches/driver.py Bench.logic), with the logic's run stood in for."""
 import importlib.util
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from icdqlink import drvmeas, logicsim
-from model import zq
 from model.view import CODES, LEGS_OF_STEP, STEPS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,23 +22,16 @@ def load_bench():
     return module
 
 
-def test_good_record_gives_the_four_codes_unchanged():
-    assert drvmeas.zq_codes(dict(GOOD)) == {"zq_a": 13, "zq_b": 12, "zq_c": 12, "zq_d": 11}
+def test_good_record_gives_the_four_codes_unchanged_and_no_failure():
+    assert drvmeas.zq_record(dict(GOOD)) == ({"zq_a": 13, "zq_b": 12, "zq_c": 12, "zq_d": 11}, 0)
     # each code lands on its own leg (a swap of two legs would be caught)
-    got = drvmeas.zq_codes({"zq_a": 1, "zq_b": 2, "zq_c": 3, "zq_d": 30, "zq_fail": 0})
+    got, _ = drvmeas.zq_record({"zq_a": 1, "zq_b": 2, "zq_c": 3, "zq_d": 30, "zq_fail": 0})
     assert [got[k] for k in ("zq_a", "zq_b", "zq_c", "zq_d")] == [1, 2, 3, 30]
 
 
-def test_failure_flag_stops():
-    with pytest.raises(ValueError, match="failure flag"):
-        drvmeas.zq_codes({**GOOD, "zq_fail": 1})
-
-
-@pytest.mark.parametrize("leg", ["zq_a", "zq_b", "zq_c", "zq_d"])
-@pytest.mark.parametrize("end", [0, 31])
-def test_code_at_an_end_of_its_range_stops(leg, end):
-    with pytest.raises(ValueError, match="end of the code range"):
-        drvmeas.zq_codes({**GOOD, leg: end})
+def test_a_failed_seed_is_returned_with_its_codes_not_dropped():
+    assert drvmeas.zq_record({**GOOD, "zq_c": 0, "zq_fail": 1}) == ({"zq_a": 13, "zq_b": 12, "zq_c": 0, "zq_d": 11}, 1)
+    assert drvmeas.zq_record({**GOOD, "zq_d": 31, "zq_fail": 1})[0]["zq_d"] == 31
 
 
 @pytest.mark.parametrize("key", ["zq_a", "zq_b", "zq_c", "zq_d", "zq_fail"])
@@ -46,7 +39,7 @@ def test_missing_record_stops(key):
     found = dict(GOOD)
     del found[key]
     with pytest.raises(ValueError, match="misses"):
-        drvmeas.zq_codes(found)
+        drvmeas.zq_record(found)
 
 
 @pytest.mark.parametrize("key, value", [("zq_b", "12"), ("zq_b", 12.0), ("zq_b", None), ("zq_b", True), ("zq_b", 32),
@@ -54,62 +47,71 @@ def test_missing_record_stops(key):
                                         ("zq_fail", False), ("zq_fail", 2), ("zq_fail", -1)])
 def test_garbled_or_out_of_range_value_stops(key, value):
     with pytest.raises(ValueError):
-        drvmeas.zq_codes({**GOOD, key: value})
+        drvmeas.zq_record({**GOOD, key: value})
 
 
 def test_a_record_that_is_not_a_mapping_stops():
     for record in (None, [13, 12, 12, 11, 0], "zq_a 13"):
         with pytest.raises(ValueError):
-            drvmeas.zq_codes(record)
+            drvmeas.zq_record(record)
 
 
-def fake_zq_records():
+class FakeBench:
+    """What Bench.logic reads of its bench: the corner, supplies, seeds and folder."""
+
+    def __init__(self, bench, folder, seeds):
+        self.folder, self.corner, self.vdd, self.vddq = Path(folder), "tt", 0.7, 0.5
+        self.seeds = type("S", (), {"seeds": list(seeds)})()
+        self.logic = bench.Bench.logic.__get__(self)
+
+
+def seed_records(seed):
     vref = {"C": 0.123, "A": 0.115, "D": 0.071, "B": 0.231}
-    r = {(s, leg, c): 2000.0 / (c + 2) for s in STEPS for leg in LEGS_OF_STEP[s] for c in range(CODES)}
-    return {"zq_vref": vref, "zq_r": r, "zq_offset": 1e-3, "zq_offset_steps": {s: 1e-3 for s in STEPS}}
+    r = {(s, leg, c): (2000.0 + seed) / (c + 2) for s in STEPS for leg in LEGS_OF_STEP[s] for c in range(CODES)}
+    off = {(s, w): (1e-3 * seed) * (1 if w == 0 else -1) for s in STEPS for w in (0, 1)}
+    return vref, r, off
 
 
-def bench_with_codes_file(monkeypatch, tmp_path, text):
-    """The bench's model_codes with the model's ngspice runs and the Icarus run stood in for: the
-    logic's run writes `text` as its codes file. Returns (the call's result or the exception,
-    the view file it wrote)."""
+def run_logic(monkeypatch, tmp_path, texts):
+    """Bench.logic on seeds 1 and 2 with the logic's run stood in for: seed k's run writes
+    texts[k] as its codes file. Returns (the result or the exception, {seed: its view's text})."""
     bench = load_bench()
-    records = fake_zq_records()
-    monkeypatch.setattr(zq, "references", lambda ctx: records["zq_vref"])
-    monkeypatch.setattr(zq, "comparator_offset", lambda ctx, vref: records["zq_offset_steps"])
-    monkeypatch.setattr(zq, "leg_resistances", lambda ctx, vref: records["zq_r"])
-    def fake_compile(folder):
-        Path(folder).mkdir(parents=True, exist_ok=True)
-        return Path(folder) / "image.vvp"
-
-    monkeypatch.setattr(logicsim, "compile_tb", fake_compile)
+    monkeypatch.setattr(logicsim, "compile_tb", lambda folder: Path(folder).mkdir(parents=True, exist_ok=True) or
+                        Path(folder) / "image")
 
     def fake_tool(args, cwd, what, timeout):
+        view = next(a for a in args if a.startswith("+view=")).split("=", 1)[1]
         codes = next(a for a in args if a.startswith("+codes=")).split("=", 1)[1]
-        if text is not None:
-            Path(codes).write_text(text)
+        seed = int(Path(view).parent.name[len("zq_s"):])
+        if texts[seed] is not None:
+            Path(codes).write_text(texts[seed])
         return "logic ran\n"
 
     monkeypatch.setattr(logicsim, "run_tool", fake_tool)
-    header, netlist = tmp_path / "header.sp", tmp_path / "cells.sp"
-    header.write_text("* header\n")
-    netlist.write_text("* cells\n")
-    work = tmp_path / "run"
+    fake = FakeBench(bench, tmp_path, (1, 2))
+    vref, legs, offsets = {}, {}, {}
+    for s in (1, 2):
+        vref[s], legs[s], offsets[s] = seed_records(s)
     try:
-        result = bench.model_codes(work, header, netlist, "tt", 0.7, 0.5)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            result = fake.logic(vref, legs, offsets, pool)
     except (ValueError, logicsim.SpiceError) as error:
         result = error
-    return result, work / "zq" / "view_zq.txt"
+    views = {s: (tmp_path / f"zq_s{s}" / "view_zq.txt").read_text() for s in (1, 2)
+             if (tmp_path / f"zq_s{s}" / "view_zq.txt").is_file()}
+    return result, views
 
 
-def test_bench_takes_the_codes_of_the_logics_record(monkeypatch, tmp_path):
-    result, view_file = bench_with_codes_file(monkeypatch, tmp_path, "zq_a 14\nzq_b 9\nzq_c 12\nzq_d 7\nzq_fail 0\n")
-    codes, cpu = result
-    assert codes == {"zq_a": 14, "zq_b": 9, "zq_c": 12, "zq_d": 7}
-    assert cpu == {}
-    # the view that the logic ran on holds the model's records
-    text = view_file.read_text()
-    assert "zq_ref_ohm 300" in text and "zq_vref B 0.231" in text and "zq_offset 0.001" in text
+def test_each_seed_runs_the_logic_on_its_own_view(monkeypatch, tmp_path):
+    result, views = run_logic(monkeypatch, tmp_path, {1: "zq_a 14\nzq_b 9\nzq_c 12\nzq_d 7\nzq_fail 0\n",
+                                                     2: "zq_a 15\nzq_b 31\nzq_c 12\nzq_d 8\nzq_fail 1\n"})
+    assert result == {1: ({"zq_a": 14, "zq_b": 9, "zq_c": 12, "zq_d": 7}, 0),
+                      2: ({"zq_a": 15, "zq_b": 31, "zq_c": 12, "zq_d": 8}, 1)}
+    # each view holds its own seed's records: the offsets in both states, the legs
+    assert "zq_offset C 0 0.001\n" in views[1] and "zq_offset C 1 -0.001\n" in views[1]
+    assert "zq_offset D 0 0.002\n" in views[2] and "zq_offset D 1 -0.002\n" in views[2]
+    assert "zq_r C c 0 1000.5\n" in views[1] and "zq_r C c 0 1001\n" in views[2]
+    assert "zq_ref_ohm 300" in views[1] and "zq_vref B 0.231" in views[2]
 
 
 @pytest.mark.parametrize("text", [
@@ -121,44 +123,8 @@ def test_bench_takes_the_codes_of_the_logics_record(monkeypatch, tmp_path):
     "zq_a 14\nzq_b 9\nzq_c 12\nzq_d 7 8\nzq_fail 0\n",          # garbled line
     "zq_a 14\nzq_b 9\nzq_c 12\nzq_d 40\nzq_fail 0\n",           # out of range
     "zq_a 14\nzq_a 15\nzq_b 9\nzq_c 12\nzq_d 7\nzq_fail 0\n",   # repeated
-    "zq_a 14\nzq_b 9\nzq_c 12\nzq_d 7\nzq_fail 1\n",            # the failure flag
-    "zq_a 14\nzq_b 9\nzq_c 31\nzq_d 7\nzq_fail 0\n",            # a code at the top of its range
-    "zq_a 14\nzq_b 0\nzq_c 12\nzq_d 7\nzq_fail 0\n",            # a code at the bottom
 ])
-def test_bench_stops_on_a_missing_garbled_or_failed_record(monkeypatch, tmp_path, text):
-    result, _ = bench_with_codes_file(monkeypatch, tmp_path, text)
+def test_bench_stops_on_a_missing_or_garbled_record(monkeypatch, tmp_path, text):
+    result, _ = run_logic(monkeypatch, tmp_path, {1: "zq_a 14\nzq_b 9\nzq_c 12\nzq_d 7\nzq_fail 0\n", 2: text})
     assert isinstance(result, (ValueError, logicsim.SpiceError)), result
     assert str(result)
-
-
-def test_static_deck_reads_both_frequencies_and_the_levels_from_one_ac_run():
-    bench = load_bench()
-    deck = bench.static_deck("header.sp", "cells.sp", {"zq_a": 13, "zq_b": 12, "zq_c": 12, "zq_d": 11})
-    lines = deck.splitlines()
-    analyses = [line for line in lines if line.split()[:1] in (["ac"], ["op"], [".ac"], [".op"])]
-    assert analyses == ["ac dec 1 1e+06 1e+09"]
-    assert "let f_0 = real(frequency[0])" in deck and "let f_1 = real(frequency[3])" in deck
-    assert "let re3_1 = real(v(pad3)[3])" in deck and "let im0_0 = imag(v(pad0)[0])" in deck
-    # the levels from the .ac's own operating point, kept and read after the .ac's figures
-    keep, ac, op1 = lines.index("set keepopinfo"), lines.index(analyses[0]), lines.index("setplot op1")
-    level = lines.index('echo "MEAS v0 $&v(pad0)"')
-    assert keep < ac < op1 < level and lines.index('echo "MEAS im3_1 $&im3_1"') < op1
-
-
-def test_ac_points_off_their_frequency_or_missing_stop():
-    bench = load_bench()
-    bench.check_ac_points({"f_0": 1e6, "f_1": 1e9 * (1 + 1e-12)})
-    for m in ({"f_0": 1e6, "f_1": 1e8}, {"f_0": 1e7, "f_1": 1e9}, {"f_0": 1e9, "f_1": 1e6}, {"f_0": 1e6}, {}):
-        with pytest.raises(logicsim.SpiceError):
-            bench.check_ac_points(m)
-
-
-def test_the_sign_off_runs_no_power_transient_and_a_design_run_asks_for_it(tmp_path):
-    bench = load_bench()
-    names = [job.name for job in bench.bench_jobs(tmp_path, "h.spice", "n.spice", 0.7, 0.5)]
-    assert "driver_static" in names and "driver_power" not in names
-    assert names[:len(bench.zq_jobs(tmp_path))] == [job.name for job in bench.zq_jobs(tmp_path)]
-    with_power = [job.name for job in bench.bench_jobs(tmp_path, "h.spice", "n.spice", 0.7, 0.5, power=True)]
-    assert sorted(with_power) == sorted(names + ["driver_power"])
-    with pytest.raises(SystemExit):
-        bench.main(["--nokit-option"])

@@ -106,29 +106,35 @@ def _view_records(path):
     return recs
 
 
-def _sar_zq(path):
-    """The codes of an exact search on the view, worked out here: successive approximation, MSB
-    first, on the replica table of the training hand-off, the comparator high when
-    v(zq) + offset > vref; C and D keep a bit when high, A and B when low."""
+def _sar_zq(path, straight_only=False):
+    """The codes that the sequencer must find on the view, worked out here: each step two
+    searches, successive approximation, MSB first, on the replica table of the training hand-off,
+    the comparator high when v(zq) + offset > vref with the step's offset straight and then
+    swapped (C and D keep a bit when high, A and B when low), and the step's code their mean
+    rounded down."""
     recs = _view_records(path)
     vddq = float(recs["vddq"][0][0])
     rref = float(recs["zq_ref_ohm"][0][0])
-    offset = float(recs["zq_offset"][0][0])
+    offsets = {(s, int(w)): float(v) for s, w, v in recs["zq_offset"]}
     vref = {s: float(v) for s, v in recs["zq_vref"]}
     r = {(s, l, int(c)): float(o) for s, l, c, o in recs["zq_r"]}
     legs = {"C": {"c": 3}, "A": {"a": 3, "c": 12}, "D": {"c": 3, "d": 3}, "B": {"a": 1, "b": 1, "c": 3}}
     codes = {}
     for step, leg, keep_high in (("C", "c", True), ("A", "a", False), ("D", "d", True), ("B", "b", False)):
-        def high(k):
+        def high(k, offset):
             c = dict(codes, **{leg: k})
             gup = 1 / rref + sum(n / r[(step, l, c[l])] for l, n in legs[step].items() if l in "ab")
             gdn = sum(n / r[(step, l, c[l])] for l, n in legs[step].items() if l in "cd")
             return vddq * gup / (gup + gdn) + offset > vref[step]
-        code = 0
-        for bit in (16, 8, 4, 2, 1):
-            if high(code | bit) == keep_high:
-                code |= bit
-        codes[leg] = code
+        found = []
+        for swap in (0, 1):
+            code = 0
+            for bit in (16, 8, 4, 2, 1):
+                if high(code | bit, offsets[(step, swap)]) == keep_high:
+                    code |= bit
+            found.append(code)
+        assert all(0 < c < 31 for c in found), f"step {step}: a search at an end of the range on the test's view"
+        codes[leg] = found[0] if straight_only else (found[0] + found[1]) // 2
     return codes
 
 
@@ -147,6 +153,10 @@ def test_zq_run_finds_the_codes_of_the_view(run_folder):
     assert {leg: codes[f"zq_{leg}"] for leg in "abcd"} == expected
     # the codes differ between legs: a swapped leg or step would show here
     assert len(set(expected.values())) >= 3
+    # the view's comparator offsets are large: straight searches alone (no offset cancellation)
+    # would end elsewhere, by more than one LSB
+    straight = _sar_zq(view, straight_only=True)
+    assert max(abs(straight[k] - expected[k]) for k in "abcd") > 1
 
 
 def test_zq_run_with_the_reference_open_fails(run_folder, tmp_path):
@@ -157,9 +167,13 @@ def test_zq_run_with_the_reference_open_fails(run_folder, tmp_path):
     assert codes["zq_fail"] == 1 and codes["zq_c"] == 0
 
 
-@pytest.mark.parametrize("edit", [("zq_offset 0.0008\n", ""), ("zq_offset 0.0008\n", "zq_offset 0.0008\nzq_offset 0.0008\n"),
-                                  ("zq_offset 0.0008\n", "zq_offset 0.0008\nzq_gain 2\n"),
-                                  ("zq_offset 0.0008\n", "zq_offset 0.8m\n")])
+@pytest.mark.parametrize("edit", [("zq_offset C 1 -0.0075\n", ""),
+                                  ("zq_offset C 1 -0.0075\n", "zq_offset C 1 -0.0075\nzq_offset C 1 -0.0075\n"),
+                                  ("zq_offset C 1 -0.0075\n", "zq_offset C 1 -0.0075\nzq_gain 2\n"),
+                                  ("zq_offset C 1 -0.0075\n", "zq_offset C 1 -7.5m\n"),
+                                  ("zq_offset C 1 -0.0075\n", "zq_offset C 2 -0.0075\n"),
+                                  ("zq_offset C 1 -0.0075\n", "zq_offset C -0.0075\n"),
+                                  ("zq_offset C 1 -0.0075\n", "zq_offset E 1 -0.0075\n")])
 def test_a_view_refused_by_the_bench_raises(run_folder, tmp_path, edit):
     text = (CASES / "analog_view_tt.txt").read_text()
     assert edit[0] in text

@@ -2,6 +2,8 @@
 offset (ZQ comparator and slicers), the slicer's aperture from a known sensitivity window, the
 windowed noise integral, settling along a known decay, the driver's edge shapes, the sampling
 instants per delay code, and garbled inputs, which must fail."""
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -9,24 +11,84 @@ from icdqlink.spice import SpiceError
 from model import decks, driver, slicer, stage, strobe, zq
 
 
-@pytest.mark.parametrize("first_high, expect_mv", [(2, -0.5), (0, 1.5)])
-def test_zq_offset_from_decisions(first_high, expect_mv):
-    od = (-4.0, -2.0, -1.0, 0.0, 1.0, 2.0, 4.0)
-    outs = [0.7 if x >= od[first_high + 2] else 0.0 for x in od]
-    # the first high at overdrive od[k]: the offset is minus the midpoint of the last low and it
-    k = first_high + 2
-    assert zq.offset_from_decisions(od, outs, 0.7) == pytest.approx(-0.5e-3 * (od[k - 1] + od[k]))
-    assert zq.offset_from_decisions(od, outs, 0.7) == pytest.approx(expect_mv * 1e-3)
+def sar_wave(path, units, trips, vdd=0.7):
+    """A record of zq.sar_deck's run written here: each unit's level follows the schedule from
+    its start, deciding high (out at vdd) when the level lies above its trip point."""
+    edges = zq.sar_edges()
+    steps = zq.sar_steps()
+    t = np.arange(0.0, zq.sar_stop() + 1e-12, 1e-12)
+    cols = {"time": t}
+    for u, trip in zip(units, trips):
+        level = np.full_like(t, u.start)
+        out = np.zeros_like(t)
+        x = u.start
+        for k, e in enumerate(edges):
+            high = x > trip
+            out[t >= e] = vdd if high else 0.0
+            if k < len(steps):
+                x = x - steps[k] if high else x + steps[k]
+                level[t >= e + zq.RAMP[1]] = x
+        cols[f"v(l{u.tag})"], cols[f"v(o{u.tag})"] = level, out
+    names = list(cols)
+    rows = np.column_stack([cols[n] for n in names])
+    Path(path).write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in r) for r in rows) + "\n")
 
 
-def test_zq_offset_refuses_unordered_or_unresolved_decisions():
-    od = (-2.0, -1.0, 0.0, 1.0, 2.0)
+def test_zq_offset_read_from_a_successive_approximation_run_in_both_orders(tmp_path):
+    units = [zq.Unit("a", "C", 0, 0.12), zq.Unit("b", "D", 1, 0.07)]
+    # the comparator decides high when v + offset > vref: a trip point of vref - offset
+    for offsets in ((+7.3e-3, -2.1e-3), (-2.1e-3, +7.3e-3)):
+        trips = [u.start - o for u, o in zip(units, offsets)]
+        sar_wave(tmp_path / "w.txt", units, trips)
+        got = zq.sar_read(tmp_path / "w.txt", units, 0.7)
+        off = zq.offsets_from_trips(got, {"a": 0.12, "b": 0.07})
+        for u, o in zip(units, offsets):
+            trip, width, inside = got[u.tag]
+            assert inside and zq.LAST_STEP <= width <= 2 * zq.LAST_STEP + 1e-9
+            assert off[u.tag] == pytest.approx(o, abs=zq.LAST_STEP)       # within the bracket
+    assert abs(off["a"] - 7.3e-3) > 5e-3 and off["b"] > 5e-3               # the units' own, not swapped
+
+
+def test_zq_offset_beyond_the_reach_or_a_garbled_record_fails(tmp_path):
+    units = [zq.Unit("a", "C", 0, 0.12)]
+    sar_wave(tmp_path / "w.txt", units, [0.12 - 0.040])            # 40 mV: beyond the 31.5 mV reach
+    got = zq.sar_read(tmp_path / "w.txt", units, 0.7)
+    assert not got["a"][2]
     with pytest.raises(SpiceError):
-        zq.offset_from_decisions(od, [0, 0.7, 0, 0.7, 0.7], 0.7)
+        zq.offsets_from_trips(got, {"a": 0.12})
     with pytest.raises(SpiceError):
-        zq.offset_from_decisions(od, [0.7] * 5, 0.7)
-    with pytest.raises(SpiceError):
-        zq.offset_from_decisions(od, [0.0] * 5, 0.7)
+        zq.sar_read(tmp_path / "w.txt", [zq.Unit("b", "C", 0, 0.12)], 0.7)   # no such vector
+    text = (tmp_path / "w.txt").read_text().splitlines()
+    (tmp_path / "short.txt").write_text("\n".join(text[:300]) + "\n")        # stops before the decisions
+    with pytest.raises(ValueError):
+        zq.sar_read(tmp_path / "short.txt", units, 0.7)
+    with pytest.raises(ValueError):
+        zq.Unit("c", "E", 0, 0.1)
+    with pytest.raises(ValueError):
+        zq.Unit("c", "C", 2, 0.1)
+
+
+def test_zq_schedule_halves_to_its_last_step_and_decides_after_it():
+    steps = zq.sar_steps()
+    assert steps[0] == zq.FIRST_STEP and steps[-1] <= zq.LAST_STEP < steps[-2]
+    assert all(b == pytest.approx(a / zq.RADIX) for a, b in zip(steps, steps[1:]))
+    edges = zq.sar_edges()
+    assert len(edges) == len(steps) + 1 and edges[0] == pytest.approx(zq.T0 + zq.PERIOD)
+    assert zq.sar_stop() > edges[-1] + zq.READ
+
+
+def test_zq_deck_gives_every_unit_its_own_cells_and_reference(tmp_path):
+    units = [zq.Unit("s1C0", "C", 0, 0.12, cmp="zq_cmp_s1", ref="zq_ref_s1"),
+             zq.Unit("s1C1", "C", 1, 0.12, cmp="zq_cmp_s1", ref="zq_ref_s1"),
+             zq.Unit("s2B1", "B", 1, 0.23, cmp="zq_cmp_s2", ref="zq_ref_s2")]
+    deck = zq.sar_deck(["* header"], units, 0.7, "t")
+    assert "xcs1C0 ins1C0 vrs1C0 cks1C0 0 os1C0 vdd 0 zq_cmp_s1" in deck
+    assert "xcs1C1 ins1C1 vrs1C1 cks1C1 vdd os1C1 vdd 0 zq_cmp_s1" in deck      # swapped: swap high
+    assert "xrs2B1 vdd vdd vrs2B1 vdd vddq 0 zq_ref_s2" in deck and "xrs1C0 0 0 vrs1C0 vdd vddq 0 zq_ref_s1" in deck
+    assert f"rins2B1 sis2B1 ins2B1 {zq.R_PIN['B']:g}" in deck and ".ic v(ls2B1)=0.2300000" in deck
+    assert f" 0 {zq.MAX_STEP:.3e}" in deck
+    with pytest.raises(ValueError):
+        zq.sar_deck(["* header"], units + [units[0]], 0.7, "t")
 
 
 def test_slicer_offset_from_decisions_in_both_directions():

@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 def zq_data():
     return {"corner": "tt", "vddq": 0.5, "zq_ref_ohm": 300.0,
-            "zq_vref": {"C": 0.1228, "A": 0.1149, "D": 0.0707, "B": 0.2312}, "zq_offset": 1.5e-3,
+            "zq_vref": {"C": 0.1228, "A": 0.1149, "D": 0.0707, "B": 0.2312},
+            "zq_offset": {(s, w): (1.5e-3 if w == 0 else -1.2e-3) + 1e-4 * k for k, s in enumerate(view.STEPS) for w in (0, 1)},
             "zq_r": {(s, leg, c): 2000.0 / (1 + c) for s in view.STEPS for leg in view.LEGS_OF_STEP[s] for c in range(32)}}
 
 
@@ -45,7 +46,7 @@ def test_the_writer_writes_every_documented_record_with_its_fields(tmp_path):
         assert all(len(l) - 1 == len(fields) for l in mine), (key, fields, mine[0])
     counts = {k: sum(1 for l in lines if l[0] == k) for k in docs}
     assert counts["zq_r"] == 32 * 8 and counts["eye"] == 64 * 4 and counts["dac"] == 64
-    assert counts["zq_vref"] == 4 and counts["slicer_offset"] == 4
+    assert counts["zq_vref"] == 4 and counts["slicer_offset"] == 4 and counts["zq_offset"] == 8
 
 
 def test_the_zq_view_holds_only_its_records(tmp_path):
@@ -55,6 +56,9 @@ def test_the_zq_view_holds_only_its_records(tmp_path):
     back = view.read(path, "zq")
     assert back["zq_r"][("B", "b", 7)] == pytest.approx(250.0)
     assert back["zq_vref"]["D"] == pytest.approx(0.0707)
+    # each step's offset in each state lands where it belongs (a swap of steps or states shows)
+    assert back["zq_offset"][("C", 0)] == pytest.approx(1.5e-3) and back["zq_offset"][("C", 1)] == pytest.approx(-1.2e-3)
+    assert back["zq_offset"][("B", 1)] == pytest.approx(-1.2e-3 + 3e-4) and len(back["zq_offset"]) == 8
     with pytest.raises(SpiceError):
         view.read(path, "train")                      # the train records are missing
 
@@ -67,7 +71,8 @@ def test_round_trip_of_a_train_view(tmp_path):
     assert back["ffe"] == 3 and back["settle_word_clocks"] == 2
 
 
-@pytest.mark.parametrize("change", ["missing", "repeated", "unknown", "garbled", "short"])
+@pytest.mark.parametrize("change", ["missing", "repeated", "unknown", "garbled", "short", "offset_state",
+                                    "offset_missing", "offset_old"])
 def test_the_reader_refuses_a_broken_view(tmp_path, change):
     path = view.write(tmp_path / "t.txt", train_data(), "train")
     lines = path.read_text().splitlines()
@@ -79,8 +84,14 @@ def test_the_reader_refuses_a_broken_view(tmp_path, change):
         lines.append("gain 3")
     elif change == "garbled":
         lines = [l.replace("slicer_offset 1 ", "slicer_offset 1 x") if l.startswith("slicer_offset 1 ") else l for l in lines]
-    else:
+    elif change == "short":
         lines = [("eye 0 0 0.0 0.01 0.1" if l.startswith("eye 0 0 ") else l) for l in lines]
+    elif change == "offset_state":
+        lines = [l.replace("zq_offset A 1 ", "zq_offset A 2 ") for l in lines]
+    elif change == "offset_missing":
+        lines = [l for l in lines if not l.startswith("zq_offset D 0 ")]
+    else:                                   # the one offset of the view's earlier format
+        lines = [l for l in lines if not l.startswith("zq_offset ")] + ["zq_offset 0.0015"]
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(SpiceError):
         view.read(path, "train")
@@ -96,7 +107,7 @@ def test_the_writer_refuses_incomplete_or_bad_data(tmp_path):
     with pytest.raises(SpiceError):
         view.write(tmp_path / "b.txt", d, "train")
     d = zq_data()
-    d["zq_offset"] = float("nan")
+    d["zq_offset"][("D", 1)] = float("nan")
     with pytest.raises(SpiceError):
         view.write(tmp_path / "c.txt", d, "zq")
     d = zq_data()

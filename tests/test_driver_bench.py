@@ -1,0 +1,263 @@
+"""Tests of the driver bench's assembly over the mismatch run (benches/driver.py): which seeds,
+sigma and supplies it passes on under the sign-off; the per-instance copies and their draws
+(every replica leg its own, the driver's three level copies one and the same); the replica's
+leg groups read from the zq_cal level; the legs' and the drivers' decks; the figures from their
+measures with known answers, and a missing or garbled measure, which must fail. The cells are
+the project's own netlist (make netlist)."""
+import importlib.util
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from icdqlink import drvmeas, seeded
+from icdqlink.spice import SpiceError
+from model import zq
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("driver_bench", ROOT / "benches" / "driver.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def netlist_text():
+    parts = []
+    cells = sorted((ROOT / "build" / "netlist").glob("*.spice"))
+    if not cells:
+        pytest.fail("build/netlist holds no cell: make netlist first")
+    for path in cells:
+        text = re.sub(r"^\*\*\.(subckt|ends)", r".\1", path.read_text(), flags=re.M)
+        parts.append(re.sub(r"^\.end\s*$", "", text, flags=re.M))
+    return "\n".join(parts)
+
+
+@pytest.fixture(scope="module")
+def bench():
+    return load_bench()
+
+
+@pytest.fixture(scope="module")
+def defs(bench):
+    levels = "\n".join((ROOT / "spice" / f"{n}.sp").read_text() for n in bench.LEVELS_FILES)
+    return seeded.parse(netlist_text() + "\n" + levels)
+
+
+@pytest.fixture(scope="module")
+def seeds(bench, defs):
+    return bench.Seeds(defs, (1, 2), 0.015)
+
+
+def draws_of(text, name):
+    """The delvtrand values of the FinFET lines of subcircuit `name` in text."""
+    m = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends", text, re.M | re.S)
+    assert m, name
+    return [float(x) for x in re.findall(r"delvtrand=(\S+)", m.group(0))]
+
+
+def test_every_replica_leg_is_its_own_copy_with_its_own_draws(seeds):
+    legs = seeds.legs[1]
+    assert len(legs) == 19 and len(set(legs.values())) == 19
+    draws = {inst: draws_of(seeds.text, name) for inst, name in legs.items()}
+    assert all(len(d) == 5 for d in draws.values())               # the five segments of driver_leg
+    assert draws["xc11"] != draws["xc12"] and draws["xa"] != draws["xb"]
+    # the comparator and the reference are copies of their own too, every FinFET drawn
+    assert len(draws_of(seeds.text, seeds.cmp[1])) == 56 and len(draws_of(seeds.text, seeds.ref[1])) == 16
+    # another seed draws other values
+    assert draws_of(seeds.text, seeds.legs[2]["xc11"]) != draws["xc11"]
+
+
+def test_the_draws_follow_sigma_and_the_seed(bench, defs, seeds):
+    d = np.array(seeds.draws[1])
+    assert len(d) == sum(seeds.count[1]) and seeds.count[1][1] == 812
+    assert 0.012 < np.std(d) < 0.018 and abs(np.mean(d)) < 0.002
+    again = bench.Seeds(defs, (1,), 0.015)
+    assert again.draws[1] == seeds.draws[1]                         # a fixed generator
+    half = bench.Seeds(defs, (1,), 0.0075)
+    assert np.allclose(np.array(half.draws[1]) * 2, d, atol=2e-6)  # sigma scales every draw
+
+
+def test_the_three_level_copies_of_a_seed_are_one_driver(bench, seeds):
+    codes = {1: {"zq_a": 13, "zq_b": 12, "zq_c": 11, "zq_d": 10}, 2: {"zq_a": 1, "zq_b": 2, "zq_c": 3, "zq_d": 30}}
+    deck = bench.driver_deck(["* header"], seeds, codes)
+    inst = re.findall(r"^xd(\d+)_(\d) .* (\S+)$", deck, re.M)
+    assert sorted((int(s), int(k)) for s, k, _ in inst) == [(s, k) for s in (1, 2) for k in range(3)]
+    for s, k, sub in inst:
+        assert sub == seeds.driver[int(s)]                          # the same subcircuit at every level
+    assert seeds.driver[1] != seeds.driver[2]
+    # the levels' rails: (h, l) = (0, 0), (1, 0), (1, 1); FFE off; the codes' bits, MSB first
+    assert "r_h1_0 lo h1_0 100" in deck and "r_h1_1 vdd h1_1 100" in deck and "r_l1_2 vdd l1_2 100" in deck
+    assert "r_l1_1 lo l1_1 100" in deck and "r_h11_2 lo h11_2 100" in deck
+    assert "rc1_a3 c1_a3 vdd 1k" in deck and "rc1_a4 c1_a4 lo 1k" in deck     # 13 = 01101
+    assert "rc2_d0 c2_d0 lo 1k" in deck and "rc2_d4 c2_d4 vdd 1k" in deck     # 30 = 11110
+    ports = re.search(r"^xd1_0 (.*)$", deck, re.M).group(1).split()
+    assert ports[4:9] == [f"c1_a{b}" for b in (4, 3, 2, 1, 0)] and ports[24:27] == ["lo", "lo", "lo"]
+    assert "rload1_2 pad1_2 0 50" in deck and "xesd1_2 pad1_2 0 pad_esd" in deck
+    assert "ac lin 1 1e+06 1e+06" in deck and ".options klu" in deck
+
+
+def test_the_replica_groups_come_from_the_zq_cal_level(bench, defs):
+    groups = bench.replica_groups(defs)
+    assert groups[("C", "c")] == ["xc11", "xc12", "xc13"]
+    assert groups[("A", "a")] == ["xa", "xa2", "xa3"] and len(groups[("A", "c")]) == 12
+    assert groups[("D", "d")] == ["xd1", "xd2", "xd3"] and groups[("B", "a")] == ["xa"] and groups[("B", "b")] == ["xb"]
+
+
+def test_a_replica_other_than_the_logics_fails(bench, defs):
+    ports, body = defs["zq_cal"]
+    one_less = [line for line in body if not line.lower().startswith("xc29 ")]
+    with pytest.raises(SpiceError, match="legs on in each step"):
+        bench.replica_groups({**defs, "zq_cal": (ports, one_less)})
+    mixed = [line.replace("zq_c0", "zq_d0") if line.lower().startswith("xc11 ") else line for line in body]
+    with pytest.raises(SpiceError, match="five bits of one leg"):
+        bench.replica_groups({**defs, "zq_cal": (ports, mixed)})
+
+
+def test_the_legs_deck_puts_each_group_at_its_seeds_pin(bench, defs, seeds):
+    groups = bench.replica_groups(defs)
+    vref = {s: {"C": 0.12 + s * 1e-3, "A": 0.11, "D": 0.07, "B": 0.23} for s in (1, 2)}
+    deck, tags = bench.legs_deck(["* header"], seeds, groups, vref)
+    assert len(tags) == 2 * 8 * 32
+    assert "vz2C z2C 0 0.122" in deck
+    # step A's C group at code 5 (00101): twelve legs from the sense node to vss, gates MSB first
+    t = tags[(1, "A", "c", 5)]
+    lines = [line for line in deck.splitlines() if line.startswith(f"x{t}_")]
+    assert len(lines) == 12 and f"vi{t} z1A t{t} 0" in deck
+    assert all(line.split()[1:9] == [f"t{t}", "0", "0", "0", "vdd", "0", "vdd", "0"] for line in lines)
+    assert {line.split()[-1] for line in lines} == {seeds.legs[1][i] for i in groups[("A", "c")]}
+    # a pull-up group from vddq to the pin
+    t = tags[(2, "B", "b", 31)]
+    assert f"vi{t} vddq t{t} 0" in deck and f"x{t}_xb t{t} z2B vdd vdd vdd vdd vdd 0 {seeds.legs[2]['xb']}" in deck
+
+
+def test_leg_resistances_known_answer_and_garbage(bench):
+    groups = {("C", "c"): ["x1", "x2", "x3"], ("A", "a"): ["y"]}
+    vref = {1: {"C": 0.125, "A": 0.115}}
+    tags = {(1, "C", "c", 4): "t1", (1, "A", "a", 4): "t2"}
+    m = {"it1": 3 * 0.125 / 300.0, "it2": (0.5 - 0.115) / 350.0}
+    r = bench.leg_resistances(m, tags, groups, vref, 0.5)
+    assert r[1][("C", "c", 4)] == pytest.approx(300.0) and r[1][("A", "a", 4)] == pytest.approx(350.0)
+    for bad in ({"it1": m["it1"]}, {**m, "it2": 0.0}, {**m, "it1": -1e-3}):
+        with pytest.raises(SpiceError):
+            bench.leg_resistances(bad, tags, groups, vref, 0.5)
+
+
+def driver_measures(s, z, v, freq=1e6):
+    """The drivers' measures for seed s: the pad's response to 1 A at each level of a driver of
+    resistance z[k] beside 50 ohm and 200 fF, and the levels v[k]."""
+    m = {"f_0": freq}
+    for k in range(3):
+        y = 1 / z[k] + 1 / 50.0 + 2j * math.pi * freq * 200e-15
+        m[f"re{s}_{k}"], m[f"im{s}_{k}"] = (1 / y).real, (1 / y).imag
+        m[f"v{s}_{k}"] = v[k]
+    return m
+
+
+def test_driver_figures_known_answer_in_both_orders(bench):
+    f = bench.driver_figures(driver_measures(3, (48.0, 50.0, 53.0), (0.0, 0.110, 0.216)), 3)
+    assert (f["zout_low_ohm"], f["zout_mid_ohm"], f["zout_high_ohm"]) == pytest.approx((48.0, 50.0, 53.0), rel=1e-6)
+    assert f["rlm_pct"] == pytest.approx(100 * 0.106 / 0.108)
+    g = bench.driver_figures(driver_measures(3, (53.0, 50.0, 48.0), (0.0, 0.106, 0.216)), 3)
+    assert (g["zout_low_ohm"], g["zout_high_ohm"]) == pytest.approx((53.0, 48.0), rel=1e-6)
+    assert g["rlm_pct"] == pytest.approx(100 * 0.106 / 0.108) and g["level1_mv"] == pytest.approx(106.0)
+
+
+def test_driver_figures_refuse_missing_garbled_or_misplaced_measures(bench):
+    good = driver_measures(1, (48.0, 50.0, 53.0), (0.0, 0.110, 0.216))
+    for bad in ({k: v for k, v in good.items() if k != "im1_2"}, {**good, "f_0": 1e9}, {**good, "v1_1": 0.3},
+                {k: v for k, v in good.items() if k != "f_0"}):
+        with pytest.raises((SpiceError, ValueError)):
+            bench.driver_figures(bad, 1)
+
+
+def test_each_seed_has_its_comparator_at_every_step_in_both_states(bench, seeds):
+    vref = {s: {"C": 0.12, "A": 0.11, "D": 0.07, "B": 0.23} for s in (1, 2)}
+    units = bench.comparator_units(seeds, vref)
+    assert len(units) == 16 and len({u.tag for u in units}) == 16
+    assert {(u.step, u.swap) for u in units if u.cmp == seeds.cmp[2]} == {(s, w) for s in "CADB" for w in (0, 1)}
+    assert all(u.ref == seeds.ref[int(u.tag[1:-2])] for u in units)
+    assert [u.start for u in units if u.tag.startswith("s1D")] == [0.07, 0.07]
+
+
+def test_the_sign_off_passes_seeds_1_to_32_its_sigma_and_supplies(bench, monkeypatch, tmp_path):
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    cells.write_text(netlist_text())
+    env = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(cells), "SIGNOFF_DIR": str(tmp_path / "run"),
+           "SIGNOFF_CORNER": "ss", "SIGNOFF_VDD": "0.665", "SIGNOFF_VDDQ": "0.475", "SIGNOFF_VT_SIGMA": "0.015"}
+    for k, v in env.items():
+        monkeypatch.setenv(k, v)
+    seen = {}
+
+    def fake_init(self, folder, header_line, netlist, corner, vdd, vddq, seed_list, sigma, step, log=None):
+        seen.update(folder=folder, header=header_line, corner=corner, vdd=vdd, vddq=vddq, seeds=list(seed_list),
+                    sigma=sigma, step=step)
+        raise SpiceError("stop here")
+
+    monkeypatch.setattr(bench.Bench, "__init__", fake_init)
+    with pytest.raises(SpiceError, match="stop here"):
+        bench.main([])
+    assert seen["seeds"] == list(range(1, 33)) and seen["sigma"] == 0.015 and seen["corner"] == "ss"
+    assert seen["vdd"] == 0.665 and seen["vddq"] == 0.475 and seen["step"] == zq.MAX_STEP
+    assert seen["header"] == f".include {header}" and Path(seen["folder"]) == tmp_path / "run"
+    for args in (["--seeds", "4"], ["--comparator-step", "1e-12"], ["--cwire", "3e-16"]):
+        with pytest.raises(SpiceError, match="design runs|sign-off"):
+            bench.main(args)
+    monkeypatch.setenv("SIGNOFF_VT_SIGMA", "")
+    with pytest.raises(SpiceError):
+        bench.main([])
+
+
+def test_the_report_prints_every_seed_and_counts_the_failed_ones(bench):
+    class B:
+        seeds = type("S", (), {"seeds": [1, 2]})()
+    codes = {1: ({"zq_a": 13, "zq_b": 12, "zq_c": 12, "zq_d": 11}, 0), 2: ({"zq_a": 13, "zq_b": 12, "zq_c": 12, "zq_d": 31}, 1)}
+    fig = {"zout_high_ohm": 50.0, "zout_mid_ohm": 49.0, "zout_low_ohm": 48.0, "rlm_pct": 98.0,
+           "level0_mv": 0.0, "level1_mv": 110.0, "level2_mv": 216.0}
+    off = {s: {(st, w): 1e-3 for st in "CADB" for w in (0, 1)} for s in (1, 2)}
+    log = []
+    out = bench.report(B(), None, off, codes, {1: fig, 2: {**fig, "zout_low_ohm": 60.0}},
+                       log=type("L", (), {"write": lambda self, t: log.append(t), "flush": lambda self: None})())
+    names = [n for n, _, _ in out]
+    assert names.count("zout_low_ohm") == 2 and names[-1] == "zq_fail_seeds" and out[-1][1] == 1
+    assert [v for n, v, _ in out if n == "zout_low_ohm"] == [48.0, 60.0]     # the failed seed still measured
+    assert [v for n, v, _ in out if n == "zq_code_d"] == [11, 31]
+    assert any("ended in the failure flag" in t and "2" in t for t in log)
+    with pytest.raises(SpiceError):
+        bench.report(B(), None, off, codes, {1: fig, 2: {**fig, "rlm_pct": float("nan")}},
+                     log=type("L", (), {"write": lambda self, t: None, "flush": lambda self: None})())
+
+
+def test_seeded_copies_of_a_small_hierarchy():
+    text = """.subckt leaf a b
+NM1 a b 0 0 nmos_lvt nfin=1 l=21n
+NM2 b a 0 0 pmos_lvt nfin=1 l=21n
+R1 a b 1k
+.ends
+.subckt mid a b
+X1 a b leaf
+X2 b a leaf
+.ends
+.subckt top a b
+Xm a b mid
++ 
+.ends
+"""
+    defs = seeded.parse(text)
+    out, names = seeded.unique(defs, "top", "s7")
+    assert names[()] == "top_s7" and names[("xm", "x1")] == "leaf_s7_xm_x1" and names[("xm", "x2")] == "leaf_s7_xm_x2"
+    assert out.count(".subckt leaf_") == 2 and "Xm a b mid_s7_xm" in out
+    drawn, d = seeded.draw(out, np.random.default_rng(7), 0.015)
+    assert len(d) == 4 and len(set(d)) == 4 and drawn.count("delvtrand=") == 4
+    assert d == list(np.random.default_rng(7).normal(0, 0.015, 4))
+    with pytest.raises(ValueError):
+        seeded.draw(drawn, np.random.default_rng(7), 0.015)           # a line drawn twice
+    with pytest.raises(ValueError):
+        seeded.unique(seeded.parse(".subckt top a\nX1 a nothere\n.ends\n"), "top", "s1")
+    with pytest.raises(ValueError):
+        seeded.unique(seeded.parse(".subckt top a\nX1 a top\n.ends\n"), "top", "s1")

@@ -86,7 +86,7 @@ refuses a missing record, a repeated one or an unknown key.
 | `vddq` | volts | the corner's VDDQ |
 | `zq_ref_ohm` | ohms | the off-die reference: 300, or `0` for open (no reference) |
 | `zq_vref` | step volts | the reference that the comparator compares v(zq) against in step C, A, D, B |
-| `zq_offset` | volts | the comparator's input offset: it decides high when v(zq) + offset > vref |
+| `zq_offset` | step swap volts | the comparator's input offset in step C, A, D, B with its swap pin low (0, straight) or high (1, swapped: its inputs crossed and its output inverted, so that it still reads zq above vref): it decides high when v(zq) + offset > vref (8 lines) |
 | `zq_r` | step leg code ohms | one replica leg of group `leg` (a b c d), at `code` (0..31), at its operating point in `step`: R = V across / I. Steps and legs: C: c; A: a c; D: c d; B: a b c (32 lines each) |
 | `dac` | code volts | the reference DAC's settled output at code 0..63, loaded by its slicer |
 | `slicer_offset` | slicer volts | slicer 0..3 (0 low threshold even phase, 1 low odd, 2 high even, 3 high odd): it decides 1 when vin + offset > vref |
