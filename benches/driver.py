@@ -10,8 +10,8 @@ run (1 to 32; the section "Conditions"):
     from a normal distribution of sigma SIGNOFF_VT_SIGMA (the specification's vt_sigma, 15 mV)
     by numpy's default_rng(seed), the replica's lines first, then the driver's, in the order of
     the lines (icdqlink.seeded.draw). The driver's three copies at the three levels are
-    instances of one copy: one physical driver, the same draws. All seeds' copies go into one
-    file that every deck includes.
+    instances of one copy: one physical driver, the same draws. Each deck includes the copies of
+    the seeds and parts it instances (seedS_legs.sp, seedS_cmp.sp, seedS_driver.sp).
  1. References: one .op of every seed's zq_ref copy at the four selects (what its comparator sees).
  2. Legs: one .op of every seed's replica legs at every code 0..31 at each step's operating
     point (the pin at the seed's reference of the step, as model.zq does for the nominal
@@ -25,7 +25,7 @@ run (1 to 32; the section "Conditions"):
  3. Comparator: a transient of every seed's comparator copy at each step, straight and swapped
     (8 a seed: the comparator's offset does not simply change sign with swap, docs/driver.md),
     each on its own successive-approximation input with its own copy of the seed's zq_ref
-    (model.zq.sar_deck; split into COMPARATOR_DECKS decks run side by side); a trip point beyond
+    (model.zq.sar_deck; one deck a seed, WORKERS at once); a trip point beyond
     the schedule's reach is measured again on the wide schedule (WIDE_FIRST) in a transient of
     its own; beyond that too the bench fails.
  4. The zq view of each seed (model.view) and the logic in mode zq on it in Verilator
@@ -54,7 +54,7 @@ import os
 import re
 import resource
 import sys
-import time
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -76,8 +76,12 @@ AC_FREQ = 1e6              # the output resistance at low frequency
 ZQ_REF_OHM = 300.0
 LEVELS = ((0, 0), (1, 0), (1, 1))     # (h, l): low, middle, high
 WORKERS = 3                # ngspice (or logic) processes at once
-COMPARATOR_DECKS = 3       # the comparator transient in this many decks, side by side
-DRIVER_DECKS = 3           # the drivers' .ac likewise
+# the comparator transient in decks of one seed's eight comparators, WORKERS at once: a deck
+# of 86 cost about 1.4 times as much a comparator as decks of one seed (more time points: the
+# step follows every comparator's regeneration), as the slicer bench found for its decks
+# the drivers' .ac in decks of one seed's three copies, WORKERS at once: a deck of ten seeds'
+# 30 drivers failed Newton's direct start and took source stepping (1 CPU-s a driver, against
+# 0.3 in a deck of three)
 WIDE_FIRST = 48e-3         # the wide schedule's first step (reach 95 mV either side)
 LEVELS_FILES = ("leg_drv", "driver", "zq_cal", "pad_esd")
 
@@ -128,21 +132,22 @@ def replica_groups(defs):
 # ---------------------------------------------------------------- the seeds' copies
 class Seeds:
     """Every seed's copies of the replica and the driver, with their draws (see the module's
-    description, step 0): text (all seeds' copies), and for seed s: legs[s][instance] (the
-    replica leg's driver_leg copy), cmp[s], ref[s] (its zq_cmp and zq_ref copies), driver[s]
-    (its driver copy), draws[s] (its draws in order: the replica's, then the driver's)."""
+    description, step 0). For seed s: legs[s][instance] (the replica leg's driver_leg copy),
+    cmp[s], ref[s] (its zq_cmp and zq_ref copies), driver[s] (its driver copy), draws[s] (its
+    draws in order: the replica's, then the driver's), count[s] (how many of each); and the
+    copies' text in parts, so that each deck includes only what it instances (a deck that read
+    every seed's copies spent some 8 s parsing them): part(s, "legs" | "cmp" | "driver")."""
 
     def __init__(self, defs, seeds, sigma):
         self.seeds, self.sigma = list(seeds), sigma
         self.legs, self.cmp, self.ref, self.driver, self.draws, self.count = {}, {}, {}, {}, {}, {}
-        parts = []
+        self.parts = {}
         for s in self.seeds:
             rng = np.random.default_rng(s)
             rep_text, rep = seeded.unique(defs, "zq_cal", f"s{s}")
             drv_text, drv = seeded.unique(defs, "driver", f"s{s}")
             rep_text, d1 = seeded.draw(rep_text, rng, sigma)
             drv_text, d2 = seeded.draw(drv_text, rng, sigma)
-            parts += [rep_text, drv_text]
             self.draws[s] = d1 + d2
             self.count[s] = (len(d1), len(d2))
             self.legs[s] = {path[0]: name for path, name in rep.items()
@@ -150,7 +155,19 @@ class Seeds:
             self.cmp[s] = next(n for p, n in rep.items() if len(p) == 1 and n.startswith("zq_cmp_"))
             self.ref[s] = next(n for p, n in rep.items() if len(p) == 1 and n.startswith("zq_ref_"))
             self.driver[s] = drv[()]
-        self.text = "\n".join(parts)
+            blocks = _blocks(rep_text)
+            self.parts[(s, "legs")] = "\n".join(blocks[n] for n in self.legs[s].values())
+            self.parts[(s, "cmp")] = "\n".join(blocks[n] for n in (self.cmp[s], self.ref[s]))
+            self.parts[(s, "driver")] = drv_text
+        self.text = "\n".join(self.parts[(s, k)] for s in self.seeds for k in ("legs", "cmp", "driver"))
+
+    def part(self, s, kind):
+        return self.parts[(s, kind)]
+
+
+def _blocks(text):
+    """{name: its .subckt ... .ends block} of a copies' text."""
+    return {m.group(1): m.group(0) for m in re.finditer(r"^\.subckt (\S+) .*?^\.ends \1$", text, re.M | re.S)}
 
 
 # ---------------------------------------------------------------- decks
@@ -191,9 +208,30 @@ def legs_deck(includes, seeds, groups, vref):
                     for inst in groups[(step, leg)]:
                         lines.append(f"x{tag}_{inst} {ends} {gates} 0 {seeds.legs[s][inst]}")
                     tags[(s, step, leg, code)] = tag
-    lines += [".options klu", ".control", "op"] + [f'echo "MEAS i{t} $&i(vi{t})"' for t in tags.values()]
-    lines += [".endc", ".end"]
+    # every vector printed at once (8,192 echo lines, each looking its vector up among some
+    # 60,000, took minutes); the sense currents are read back by branch name (sense_currents)
+    lines += [".options klu", ".control", "op", "print all", ".endc", ".end"]
     return "\n".join(lines) + "\n", tags
+
+
+def sense_currents(log, tags):
+    """{i{tag}: A} from the legs' run's `print all`: the branch current of each sense source
+    vi{tag} (ngspice prints its name in lower case). A value that is not a number, or one
+    given twice, raises SpiceError; one missing is left out (leg_resistances refuses it)."""
+    want = {f"vi{t}".lower(): f"i{t}" for t in tags.values()}
+    out = {}
+    for name, value in re.findall(r"^(vi\S+)#branch\s*=\s*(\S+)\s*$", log, re.M):
+        key = want.get(name.lower())
+        if key is None:
+            continue
+        try:
+            x = float(value)
+        except ValueError:
+            raise SpiceError(f"driver_legs: {name} is not a number: {value}")
+        if key in out or not np.isfinite(x):
+            raise SpiceError(f"driver_legs: {name} given twice or not finite")
+        out[key] = x
+    return out
 
 
 def leg_resistances(m, tags, groups, vref, vddq):
@@ -218,18 +256,6 @@ def comparator_units(seeds, vref, wide=()):
             for s in seeds.seeds for step in zq.STEPS for sw in zq.STATES]
 
 
-def split(items, parts):
-    """items in `parts` runs of nearly equal length, in order (none empty)."""
-    k, r = divmod(len(items), parts)
-    out, a = [], 0
-    for i in range(parts):
-        b = a + k + (1 if i < r else 0)
-        if b > a:
-            out.append(items[a:b])
-        a = b
-    return out
-
-
 def driver_deck(includes, seeds, codes):
     """Every given seed's driver at the three levels at its codes, FFE off: one .ac at AC_FREQ
     with 1 A into each pad, and its operating point's levels (see the module's description)."""
@@ -246,12 +272,14 @@ def driver_deck(includes, seeds, codes):
         for k, (h, l) in enumerate(LEVELS):
             tag = f"{s}_{k}"
             for name, bit in (("h", h), ("l", l), ("h1", 0), ("l1", 0)):
-                lines.append(f"r_{name}{tag} {'vdd' if bit else 'lo'} {name}{tag} {R_SRC}")
-            lines.append(f"xd{tag} h{tag} l{tag} h1{tag} l1{tag} {' '.join(ports)} pad{tag} vdd vddq 0 {seeds.driver[s]}")
+                lines.append(f"r_{name}_{tag} {'vdd' if bit else 'lo'} {name}_{tag} {R_SRC}")
+            lines.append(f"xd{tag} h_{tag} l_{tag} h1_{tag} l1_{tag} {' '.join(ports)} pad{tag} vdd vddq 0 {seeds.driver[s]}")
             lines += [f"rload{tag} pad{tag} 0 {R_LOAD:g}", f"xesd{tag} pad{tag} 0 pad_esd", f"cwpad{tag} pad{tag} 0 {{cwire*cscale}}",
                       f"iac{tag} 0 pad{tag} dc 0 ac 1"]
     tags = [f"{s}_{k}" for s in codes for k in range(len(LEVELS))]
-    lines += [".options klu", ".control", "set keepopinfo", f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}",
+    # KLU; no gmin stepping: Newton from its own start converges (the nominal deck's levels the
+    # same within 1 uV, at a third of the CPU)
+    lines += [".options klu gminsteps=0", ".control", "set keepopinfo", f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}",
               'let f_0 = real(frequency)', 'echo "MEAS f_0 $&f_0"']
     for t in tags:
         lines += [f"let re{t} = real(v(pad{t}))", f"let im{t} = imag(v(pad{t}))",
@@ -288,10 +316,25 @@ class Bench:
         self.groups = replica_groups(self.defs)
         self.seeds = Seeds(self.defs, seeds, sigma)
         (self.folder / "cells.sp").write_text(netlist_text)
-        (self.folder / "seeded.sp").write_text(self.seeds.text)
-        self.includes = [header, f".include {self.folder / 'cells.sp'}", f".include {ROOT / 'spice' / 'pad_esd.sp'}",
-                         f".include {self.folder / 'seeded.sp'}"]
+        self.base = [header, f".include {self.folder / 'cells.sp'}", f".include {ROOT / 'spice' / 'pad_esd.sp'}"]
         self.cpu = {}
+        self.lock = threading.Lock()
+        for stale in self.folder.glob("seed*_*.sp"):
+            stale.unlink()
+
+    def includes(self, seeds, kinds):
+        """The deck's include lines: the header, the cells, the pad, and the copies of `kinds`
+        of `seeds` (one file a seed and kind, written here)."""
+        lines = list(self.base)
+        for s in seeds:
+            for kind in kinds:
+                path = self.folder / f"seed{s}_{kind}.sp"
+                text = self.seeds.part(s, kind) + "\n"
+                with self.lock:          # decks side by side: each file written once, whole
+                    if not (path.is_file() and path.read_text() == text):
+                        path.write_text(text)
+                lines.append(f".include {path}")
+        return lines
 
     def run(self, deck, name):
         text, cpu = spice.run_counted(deck, self.folder, name)
@@ -299,7 +342,7 @@ class Bench:
         return text
 
     def references(self):
-        m = decks.measures(self.run(refs_deck(self.includes, self.seeds), "driver_refs"))
+        m = decks.measures(self.run(refs_deck(self.includes(self.seeds.seeds, ("cmp",)), self.seeds), "driver_refs"))
         vref = {}
         for s in self.seeds.seeds:
             for step in zq.STEPS:
@@ -310,20 +353,23 @@ class Bench:
         return vref
 
     def legs(self, vref):
-        deck, tags = legs_deck(self.includes, self.seeds, self.groups, vref)
-        m = decks.measures(self.run(deck, "driver_legs"))
+        deck, tags = legs_deck(self.includes(self.seeds.seeds, ("legs",)), self.seeds, self.groups, vref)
+        m = sense_currents(self.run(deck, "driver_legs"), tags)
         return leg_resistances(m, tags, self.groups, vref, self.vddq)
 
     def comparator(self, units, name, first=zq.FIRST_STEP):
         path = self.folder / f"{name}.sar.txt"
         if path.exists():
             path.unlink()
-        self.run(zq.sar_deck(self.includes, units, self.vdd, name, first=first, max_step=self.cmp_step), name)
+        seeds = sorted({int(u.tag[1:-2]) for u in units})
+        self.run(zq.sar_deck(self.includes(seeds, ("cmp",)), units, self.vdd, name, first=first, max_step=self.cmp_step),
+                 name)
+        print(f"driver: {name}: {len(units)} comparators, {self.cpu[name]:.1f} CPU-s", file=self.log)
         return zq.sar_read(path, units, self.vdd, first=first)
 
     def offsets(self, vref, pool):
         units = comparator_units(self.seeds, vref)
-        parts = split(units, COMPARATOR_DECKS)
+        parts = [[u for u in units if int(u.tag[1:-2]) == s] for s in self.seeds.seeds]
         trips = {}
         for got in pool.map(lambda a: self.comparator(*a), [(p, f"driver_cmp{i}") for i, p in enumerate(parts)]):
             trips.update(got)
@@ -354,9 +400,9 @@ class Bench:
         return dict(zip(self.seeds.seeds, pool.map(one, self.seeds.seeds)))
 
     def drivers(self, codes, pool):
-        parts = split(list(self.seeds.seeds), DRIVER_DECKS)
+        parts = [[s] for s in self.seeds.seeds]
         m = {}
-        jobs = [(driver_deck(self.includes, self.seeds, {s: codes[s] for s in p}), f"driver_ac{i}")
+        jobs = [(driver_deck(self.includes(p, ("driver",)), self.seeds, {s: codes[s] for s in p}), f"driver_ac{i}")
                 for i, p in enumerate(parts)]
         for i, got in enumerate(pool.map(lambda a: decks.measures(self.run(*a)), jobs)):
             f = got.pop("f_0", None)
@@ -372,10 +418,8 @@ class Bench:
         t0 = children_cpu()
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             vref = self.references()
-            legs_future = pool.submit(self.legs, vref)
-            # the comparator decks take the other places (and the legs' once it ends)
-            with ThreadPoolExecutor(max_workers=WORKERS - 1) as inner:
-                offsets = self.offsets(vref, inner)
+            legs_future = pool.submit(self.legs, vref)       # beside the comparator decks
+            offsets = self.offsets(vref, pool)
             legs = legs_future.result()
             spice_cpu = sum(self.cpu.values())
             t1 = children_cpu()

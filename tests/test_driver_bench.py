@@ -85,20 +85,29 @@ def test_the_draws_follow_sigma_and_the_seed(bench, defs, seeds):
 def test_the_three_level_copies_of_a_seed_are_one_driver(bench, seeds):
     codes = {1: {"zq_a": 13, "zq_b": 12, "zq_c": 11, "zq_d": 10}, 2: {"zq_a": 1, "zq_b": 2, "zq_c": 3, "zq_d": 30}}
     deck = bench.driver_deck(["* header"], seeds, codes)
+    many = type("S", (), {"driver": {s: f"drv{s}" for s in range(1, 33)}})()
+    big = bench.driver_deck(["* header"], many, {s: codes[1] for s in range(1, 33)})
+    names = [line.split()[0].lower() for line in big.splitlines() if line and line[0] in "rxvic"]
+    assert len(names) == len(set(names))
+    nodes = [n for line in big.splitlines() if line.startswith("r_") for n in line.split()[2:3]]
+    assert len(nodes) == len(set(nodes))
     inst = re.findall(r"^xd(\d+)_(\d) .* (\S+)$", deck, re.M)
     assert sorted((int(s), int(k)) for s, k, _ in inst) == [(s, k) for s in (1, 2) for k in range(3)]
     for s, k, sub in inst:
         assert sub == seeds.driver[int(s)]                          # the same subcircuit at every level
     assert seeds.driver[1] != seeds.driver[2]
     # the levels' rails: (h, l) = (0, 0), (1, 0), (1, 1); FFE off; the codes' bits, MSB first
-    assert "r_h1_0 lo h1_0 100" in deck and "r_h1_1 vdd h1_1 100" in deck and "r_l1_2 vdd l1_2 100" in deck
-    assert "r_l1_1 lo l1_1 100" in deck and "r_h11_2 lo h11_2 100" in deck
+    assert "r_h_1_0 lo h_1_0 100" in deck and "r_h_1_1 vdd h_1_1 100" in deck and "r_l_1_2 vdd l_1_2 100" in deck
+    assert "r_l_1_1 lo l_1_1 100" in deck and "r_h1_1_2 lo h1_1_2 100" in deck
+    # every device and node name once (seed 1's h1 and seed 11's h must not meet)
+    names = [line.split()[0].lower() for line in deck.splitlines() if line and line[0] in "rxvic"]
+    assert len(names) == len(set(names))
     assert "rc1_a3 c1_a3 vdd 1k" in deck and "rc1_a4 c1_a4 lo 1k" in deck     # 13 = 01101
     assert "rc2_d0 c2_d0 lo 1k" in deck and "rc2_d4 c2_d4 vdd 1k" in deck     # 30 = 11110
     ports = re.search(r"^xd1_0 (.*)$", deck, re.M).group(1).split()
     assert ports[4:9] == [f"c1_a{b}" for b in (4, 3, 2, 1, 0)] and ports[24:27] == ["lo", "lo", "lo"]
     assert "rload1_2 pad1_2 0 50" in deck and "xesd1_2 pad1_2 0 pad_esd" in deck
-    assert "ac lin 1 1e+06 1e+06" in deck and ".options klu" in deck
+    assert "ac lin 1 1e+06 1e+06" in deck and ".options klu gminsteps=0" in deck
 
 
 def test_the_replica_groups_come_from_the_zq_cal_level(bench, defs):
@@ -261,3 +270,13 @@ Xm a b mid
         seeded.unique(seeded.parse(".subckt top a\nX1 a nothere\n.ends\n"), "top", "s1")
     with pytest.raises(ValueError):
         seeded.unique(seeded.parse(".subckt top a\nX1 a top\n.ends\n"), "top", "s1")
+
+
+def test_the_legs_sense_currents_are_read_by_name_and_garbage_fails(bench):
+    tags = {(1, "C", "c", 0): "1Cc0", (2, "B", "b", 31): "2Bb31"}
+    log = "n.x1.nm0#di = 1.0e-01\nvi1cc0#branch = 3.097581e-07\nvz1c#branch = -1e-3\nvi2bb31#branch = 2.5e-03\n"
+    assert bench.sense_currents(log, tags) == {"i1Cc0": pytest.approx(3.097581e-07), "i2Bb31": pytest.approx(2.5e-3)}
+    assert "i2Bb31" not in bench.sense_currents(log.replace("vi2bb31", "vi2bb3"), tags)   # missing: left out
+    for bad in (log.replace("2.5e-03", "2.5e-0x"), log + "vi1cc0#branch = 1e-07\n", log.replace("2.5e-03", "nan")):
+        with pytest.raises(SpiceError):
+            bench.sense_currents(bad, tags)
