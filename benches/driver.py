@@ -79,9 +79,8 @@ WORKERS = 3                # ngspice (or logic) processes at once
 # the comparator transient in decks of one seed's eight comparators, WORKERS at once: a deck
 # of 86 cost about 1.4 times as much a comparator as decks of one seed (more time points: the
 # step follows every comparator's regeneration), as the slicer bench found for its decks
-# the drivers' .ac in decks of one seed's three copies, WORKERS at once: a deck of ten seeds'
-# 30 drivers failed Newton's direct start and took source stepping (1 CPU-s a driver, against
-# 0.3 in a deck of three)
+# the drivers' .ac in decks of one seed's three copies, WORKERS at once (a deck of ten seeds' 30
+# drivers cost 1 CPU-s a driver)
 WIDE_FIRST = 48e-3         # the wide schedule's first step (reach 95 mV either side)
 LEVELS_FILES = ("leg_drv", "driver", "zq_cal", "pad_esd")
 
@@ -256,7 +255,13 @@ def comparator_units(seeds, vref, wide=()):
             for s in seeds.seeds for step in zq.STEPS for sw in zq.STATES]
 
 
-def driver_deck(includes, seeds, codes):
+# the levels' starting guesses for the operating point, as fractions of VDDQ (the targets of the
+# zq_cal level: the middle at 0.22, the high level at 0.44): with them the .op of one seed's
+# three drivers at ss took 5.4 CPU-s against 11.9 without (the same levels to the digits printed)
+START = (0.0, 0.22, 0.44)
+
+
+def driver_deck(includes, seeds, codes, vddq):
     """Every given seed's driver at the three levels at its codes, FFE off: one .ac at AC_FREQ
     with 1 A into each pad, and its operating point's levels (see the module's description)."""
     lines = ["* driver bench: every seed's driver at its codes, the three levels (benches/driver.py)",
@@ -277,9 +282,10 @@ def driver_deck(includes, seeds, codes):
             lines += [f"rload{tag} pad{tag} 0 {R_LOAD:g}", f"xesd{tag} pad{tag} 0 pad_esd", f"cwpad{tag} pad{tag} 0 {{cwire*cscale}}",
                       f"iac{tag} 0 pad{tag} dc 0 ac 1"]
     tags = [f"{s}_{k}" for s in codes for k in range(len(LEVELS))]
-    # KLU; no gmin stepping: Newton from its own start converges (the nominal deck's levels the
-    # same within 1 uV, at a third of the CPU)
-    lines += [".options klu gminsteps=0", ".control", "set keepopinfo", f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}",
+    lines.append(".nodeset " + " ".join(f"v(pad{s}_{k})={START[k] * vddq:.4f}" for s in codes for k in range(len(LEVELS))))
+    # KLU, and ngspice's own stepping where Newton's direct start fails (without gmin stepping a
+    # deck at ss fell through source stepping into a transient operating point that did not end)
+    lines += [".options klu", ".control", "set keepopinfo", f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}",
               'let f_0 = real(frequency)', 'echo "MEAS f_0 $&f_0"']
     for t in tags:
         lines += [f"let re{t} = real(v(pad{t}))", f"let im{t} = imag(v(pad{t}))",
@@ -402,7 +408,7 @@ class Bench:
     def drivers(self, codes, pool):
         parts = [[s] for s in self.seeds.seeds]
         m = {}
-        jobs = [(driver_deck(self.includes(p, ("driver",)), self.seeds, {s: codes[s] for s in p}), f"driver_ac{i}")
+        jobs = [(driver_deck(self.includes(p, ("driver",)), self.seeds, {s: codes[s] for s in p}, self.vddq), f"driver_ac{i}")
                 for i, p in enumerate(parts)]
         for i, got in enumerate(pool.map(lambda a: decks.measures(self.run(*a)), jobs)):
             f = got.pop("f_0", None)

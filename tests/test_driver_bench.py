@@ -84,9 +84,9 @@ def test_the_draws_follow_sigma_and_the_seed(bench, defs, seeds):
 
 def test_the_three_level_copies_of_a_seed_are_one_driver(bench, seeds):
     codes = {1: {"zq_a": 13, "zq_b": 12, "zq_c": 11, "zq_d": 10}, 2: {"zq_a": 1, "zq_b": 2, "zq_c": 3, "zq_d": 30}}
-    deck = bench.driver_deck(["* header"], seeds, codes)
+    deck = bench.driver_deck(["* header"], seeds, codes, 0.5)
     many = type("S", (), {"driver": {s: f"drv{s}" for s in range(1, 33)}})()
-    big = bench.driver_deck(["* header"], many, {s: codes[1] for s in range(1, 33)})
+    big = bench.driver_deck(["* header"], many, {s: codes[1] for s in range(1, 33)}, 0.5)
     names = [line.split()[0].lower() for line in big.splitlines() if line and line[0] in "rxvic"]
     assert len(names) == len(set(names))
     nodes = [n for line in big.splitlines() if line.startswith("r_") for n in line.split()[2:3]]
@@ -107,7 +107,8 @@ def test_the_three_level_copies_of_a_seed_are_one_driver(bench, seeds):
     ports = re.search(r"^xd1_0 (.*)$", deck, re.M).group(1).split()
     assert ports[4:9] == [f"c1_a{b}" for b in (4, 3, 2, 1, 0)] and ports[24:27] == ["lo", "lo", "lo"]
     assert "rload1_2 pad1_2 0 50" in deck and "xesd1_2 pad1_2 0 pad_esd" in deck
-    assert "ac lin 1 1e+06 1e+06" in deck and ".options klu gminsteps=0" in deck
+    assert ".nodeset v(pad1_0)=0.0000 v(pad1_1)=0.1100 v(pad1_2)=0.2200 v(pad2_0)=0.0000" in deck
+    assert "ac lin 1 1e+06 1e+06" in deck and ".options klu" in deck and "gminsteps=0" not in deck
 
 
 def test_the_replica_groups_come_from_the_zq_cal_level(bench, defs):

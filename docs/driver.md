@@ -4,8 +4,9 @@ The N-over-N PAM-3 driver of one DQ slice, its replica calibration and the drive
 Every figure here is from the schematic (xschem leaves and the hand-written SPICE levels
 above them) in ngspice 45 with the ASAP7 BSIM-CMG cards; nothing is drawn, so nothing comes from
 a layout. The driver bench's ZQ codes come from the logic run on the model at the corner (section
-Runs); the figures measured at those codes are the schematic's. The figures are nominal (no
-mismatch run yet).
+Runs); the figures measured at those codes are the schematic's. The driver bench runs the
+specification's mismatch run (section "The mismatch run"); the older nominal tables further down
+are kept as the record of the design runs that made them.
 
 ## Blocks and ports
 | block | kind | ports (in order) |
@@ -16,11 +17,11 @@ mismatch run yet).
 | driver_leg3 | leaf | top bot g4 g3 g2 g1 g0 vss |
 | predriver_s | leaf | d en g vdd vss |
 | ffe_sel | leaf | a b s y vdd vss |
-| zq_cmp | leaf | inp inn ck out vdd vss |
+| zq_cmp | leaf | inp inn ck swap out vdd vss |
 | zq_ref | leaf | vref_sel1 vref_sel0 vref vdd vddq vss |
 | leg_drv | SPICE (spice/leg_drv.sp) | top bot d c4 c3 c2 c1 c0 vdd vss |
 | driver | SPICE (spice/driver.sp) | h l h1 l1 zq_a4..zq_a0 zq_b4..zq_b0 zq_c4..zq_c0 zq_d4..zq_d0 ffe2 ffe1 ffe0 pad vdd vddq vss |
-| zq_cal | SPICE (spice/zq_cal.sp) | zq vref_sel1 vref_sel0 cal_en pu_a pu_a2 pu_b pd_c2 pd_d zq_a4..zq_a0 zq_b4..zq_b0 zq_c4..zq_c0 zq_d4..zq_d0 ck out vdd vddq vss |
+| zq_cal | SPICE (spice/zq_cal.sp) | zq vref_sel1 vref_sel0 cal_en pu_a pu_a2 pu_b pd_c2 pd_d zq_a4..zq_a0 zq_b4..zq_b0 zq_c4..zq_c0 zq_d4..zq_d0 ck swap out vdd vddq vss |
 
 zq_cal takes one-hot step enables (cal_en, pu_a, pu_a2, pu_b, pd_c2, pd_d) in place of a
 2-bit step select: the ZQ sequencer sets them per step (icdqlink/zq.py lists them). The off-die
@@ -38,27 +39,104 @@ design runs that the project does not hold, so not repeatable from it), so the r
 level's small-signal resistance is 50 ohm with equal level steps (see docs/failures/driver-pullup-rho.md);
 each is moved half an LSB so that the search ends at the nearest code.
 
-## Runs
+## The ZQ comparator's offset and its cancellation
+The comparator (cells/zq_cmp.sch, its text has the topology and sizes) is a PMOS-input StrongARM
+with a NOR latch. Its pin swap crosses its inputs (NMOS pass devices, 8 fins, ahead of the input
+pair) and inverts its output's sense, so that out means zq above vref either way and the core's
+own offset turns into minus itself at the pins. The ZQ sequencer (rtl/zq_seq.sv) searches each
+step twice, swap low and then swap high, and keeps the mean of the two codes, a half rounded
+down: with the searches ending at floor(x + d) and floor(x - d) (x the fractional code of balance,
+d the offset in LSB) an even sum is floor(x) exactly whatever d, an odd one is one LSB off in one
+of its two cases, which two codes cannot tell apart (the sequencer's text). A search that ends at
+code 0 or 31 sets the failure flag at the end of the sequence, which still runs every step. The
+time-out is per step (both searches), 511 word clocks; the sequence takes 960 word clocks with
+no retaken pair. The logic bench's typed-in typical view carries a comparator offset of 4.4 to
+8.1 mV (about as much the other way swapped): straight searches alone would end 2 to 5 LSB from
+the exact search, the sequencer ends within 1 (zq_code_error_lsb 1; rounded up, the same case
+gives 2 at B, the propagated LSB of C and A, checked by hand on the view, not a design run).
+
+Matching as drawn: the input pair as eight 2-fin instances a side, the cross-coupled PMOS and
+NMOS as two 1-fin instances a side, every other device one instance; a tail reset (M42) and NMOS
+input switches, two changes that the mismatch run's first trials called for:
+- A floating tail in reset made the offset depend on how long the reset lasted and kept the two
+  states from cancelling (docs/failures/zq-comparator-floating-tail.md).
+- Transmission-gate input switches (2-fin NMOS and PMOS) carried the comparator's kickback
+  through resistances that their own draws made unequal: seed 4 at tt with only the switches'
+  draws read +1.7 mV straight and +6.4 mV swapped (docs/failures/zq-comparator-switch-mismatch.md).
+
+The offset is measured (model/zq.py sar_deck) by successive approximation: each comparator on
+its own input, a bench level behind the replica's Thevenin resistance at the pin in that step,
+inn on its own zq_ref at the step's select; one decision every 140 ps (100 ps evaluation, 40 ps
+reset), steps of 16 mV halving to 0.5 mV, seven decisions after one that clears the operating
+point's latch state, a largest time step of 2 ps. The settings and their checks (design runs of
+the bench's decks, 2026-12-21, branch p21-zq; offsets of the comparator as drawn unless said):
+- Time step: at 4 ps the offsets of seeds 1 and 7 at tt moved by up to 4.6 mV from 2 ps (a
+  floating-tail variant; ngspice's truncation-error control did not shorten the step); at 1 ps
+  they moved by up to 0.55 mV from 2 ps, and by 0.2 mV at ss on seed 7 (the same variant). The
+  check on the comparator as drawn and on the judged figures: section "The mismatch run".
+- Reset and evaluation: with the tail reset, seed 7 at ss read the same offsets within 0.1 mV
+  with 40, 100 or 500 ps of reset; 60 ps of evaluation did not settle at ss (a bracket of 12.6
+  mV at step B), so 100 ps.
+- The reference: with an ideal source in place of each comparator's zq_ref copy, seed 7 at ss
+  read the same eight offsets to 0.01 mV (floating-tail variant); the bench keeps the copies.
+- The nominal comparator's offset is the same in both states (tt: C 2.35, A 0.34, D 1.66, B
+  0.34 mV in both, from the successive-approximation deck of the nominal cell): what does not
+  change sign with swap is the pins' different source impedances and the reference's kick.
+
+Over the mismatch run the offsets are large (section "The mismatch run"): 17 mV sigma or so at
+tt, up to 57 mV, and the two states' sum, what cancellation leaves twice over, up to 15 mV. The
+raw offset is not small enough for the replica's range: at the slow corner the node moves only
+about 5 mV from the nominal code D to code 31 (11 to 13 mV for A, B and C; at tt 12 mV for D,
+25 to 31 for the others), so that one of a step's two searches meets the end of the range for
+most seeds (docs/failures/driver-zq-offset-range.md). No sizing within the bench's cost gets
+there (the input pair alone would need some 50 instances a side for 3 mV); an offset trim of the
+comparator ahead of the searches is what is left to do.
+
+## The mismatch run
 The driver bench, `python3 benches/driver.py`, is a command bench of the sign-off (bench
-`driver` in signoff/icdqlink.toml). It runs on the codes that the logic finds on the model at
-its corner, as the lane and the model do (the specification, Part 2, Conditions): the model
-stage's steps 1 and 2 (the training hand-off, section "The sequence in one run"), through the
-stage's own jobs (model/stage.py zq_jobs and zq_logic): the model's block simulations of
-the ZQ replica (model/zq.py: the four references in one .op, each replica leg's resistance at
-its step's operating point at codes 0..31 in one .op of 256 legs, the comparator's offset in one
-transient), the zq analog view (model/view.py), and the logic in mode zq in Verilator
-(icdqlink/logicsim.py). A raised failure flag, a code at an end of its range (0 or 31) or a
-missing or garbled codes record stops the bench with its reason and no figure
-(icdqlink/drvmeas.py zq_codes; tests/test_driver_codes.py). It then measures with those codes,
-FFE off: one .ac at 1 MHz and 1 GHz (points 0 and 3 of `ac dec 1`, their frequencies read back
-and checked) whose own operating point, kept (`set keepopinfo`), gives the levels, solved with
-KLU; and the power transient at a 2 ps step. The runs go side by side (model/schedule.py, at most
-three ngspice runs, each in its own folder under the run folder): the comparator's offset and
-the legs after the references, the logic after them, then the static deck and the power
-transient together. The ZQ runs and the power transient are the decks that the bench ran one
-after the other; the static deck's 21 values are the same to every digit printed as those of the
-.op and .ac before this version (its decks at tt, ss and ff, each at both wire loads, run alone),
-so every figure is the same (CPU, below).
+`driver` in signoff/icdqlink.toml); its module text has every step. At the corner, for each seed
+1 to 32 (the specification, Part 2, "Conditions", the mismatch run): the replica (spice/zq_cal.sp:
+its 19 legs, zq_ref, zq_cmp; 737 FinFETs) and the driver (spice/driver.sp; 812) are copied so that
+every instance has a subcircuit of its own (icdqlink/seeded.py), and every FinFET line gets its
+own delvtrand, sigma SIGNOFF_VT_SIGMA (the specification's vt_sigma, 15 mV), from numpy's
+default_rng(seed), the replica's lines first; the driver's three copies at the three levels are
+instances of one copy. Then, each seed calibrated as the logic does it: its references by one
+.op of every seed's zq_ref; its replica legs at every code at each step's operating point by one
+.op of every seed's 29 leg groups (each leg its own copy and draws; the view's zq_r is a group's
+n / sum of conductances); its comparator's offset at each step, straight and swapped, by a
+successive-approximation transient of its eight comparators (one deck a seed; those beyond the
+31.5 mV reach again on a 48 mV schedule); its zq view and the logic in mode zq in Verilator; then
+at its codes, FFE off, one .ac (1 MHz) of its driver at the three levels, with the levels from
+the .ac's own operating point. The bench prints zout_high_ohm, zout_mid_ohm, zout_low_ohm and
+rlm_pct once per seed, the codes, failure flag and levels for the record, and zq_fail_seeds; a
+seed whose calibration ends in the failure flag is measured at the codes it was left with,
+counted and named on stderr, never dropped. Decks run three at a time.
+
+Figures (schematic; `signoff sim -j 1 signoff/icdqlink.toml driver --corner C --out
+/tmp/h21b_C`, 2026-12-21, branch p21-zq at the commit that adds this text; each run both wire
+loads; the worst seed of 32 for each figure, and the seeds whose calibration ended in the
+failure flag):
+
+RUNS_TABLE
+
+The design run before it (`python3 benches/driver.py --corner tt`, the same decks, tt, 0.15 fF):
+21 of 32 seeds flagged; the seeds not flagged alone: zout_high 45.8 to 52.0, zout_mid 46.4 to
+49.8, zout_low 43.7 to 48.2 ohm, rlm 95.9 to 99.3 %; codes a 13..20, b 11..24, c 12..19, d 12..18
+over all seeds (nominal 13 12 12 11). CPU (ngspice and the logic, user + system, this machine
+with other work on it): references 2.4 s, legs 22.7 s, comparators 486.2 s (32 decks of 8, about
+12 s each, and the wide deck of 21, 44 s), the logic 9.4 s, drivers 83.7 s (32 decks of three
+drivers); 604 s in all, against the 3 CPU-minutes aimed at: the comparators' transient is 80 %
+of it (0.2 CPU-s a comparator and decision at the 2 ps step; docs/failures/driver-bench-cost.md).
+
+CHECKS
+
+## The nominal bench before the mismatch run
+Before the mismatch run the bench calibrated on the model's nominal codes (model/stage.py
+zq_jobs: the model's block simulations of the nominal replica, its zq view and the logic in mode
+zq), then measured at those codes, FFE off, one .ac at 1 MHz and 1 GHz whose own operating point
+gave the levels, and with --power a power transient. That bench and its power transient are no
+longer in the project (its last version is at the commit before this text's); the rows below
+are its record.
 
 The transistor calibration script (icdqlink/zq.py, 20 comparator decisions on the zq_cal
 replica, one transient each) is no longer used by the sign-off: after this change nothing in
@@ -222,9 +300,13 @@ specification's 55 ohm as before. The power is 5 to 6 % above the first design's
 stronger predriver pmos and the FFE slices' pre-drivers).
 
 ## Not run yet
-- The mismatch run (32 seeds, delvtrand per FinFET, recalibrated each seed): not written; the
-  figures above are nominal only.
-- The rows with doubled wire load (cwire = 0.3 fF): run nominally with the rows above only.
+- The comparator's offset trim ahead of the searches, which the mismatch run calls for
+  (docs/failures/driver-zq-offset-range.md): not designed.
+- The driver's power and its capacitance on the pad (driver_cap_off_ff, driver_cap_mid_ff) are
+  no longer measured by the driver bench: the figures in the tables above are from the nominal
+  bench that made them.
+- The transistor calibration script (icdqlink/zq.py) makes straight searches only; the design
+  bench txeye calibrates with it.
 - The FFE at tt and ff over the mismatch run: not run (nominal txeye runs only, section FFE).
 - The skew between the true and complement outputs of drv_inbuf was not measured by itself; the
   pad waveform of the power run at tt settles to within 0.1 mV of each level at mid-UI.

@@ -122,16 +122,20 @@ to a 16-bit saturating counter, and each slicer's bits are compared with the lev
 (one fail flag per slicer and word, even and odd phase apart), which the training uses even
 while its codes are wrong.
 
-ZQ sequencer (zq_seq). Steps C, A, D, B, each a 5-bit successive approximation, MSB first,
+ZQ sequencer (zq_seq). Steps C, A, D, B, each two 5-bit successive approximations, MSB first,
 ending at the largest code at which the leg is still too weak, with the enables, reference
 select and polarity of the four-point calibration (C: cal_en, vref_sel 00, zq high = too weak;
 A: cal_en pd_c2 pu_a pu_a2, 01, zq high = too strong; D: cal_en pd_d, 10, too weak; B: cal_en
-pu_a pu_b, 11, too strong). A decision: 16 word clocks for the code to settle, then two
+pu_a pu_b, 11, too strong): the first with the comparator straight (zq_swap low), the second
+swapped (zq_swap high: its inputs crossed and its output inverted, its offset turned into minus
+itself), the step's code their mean, a half rounded down (docs/driver.md, "The ZQ comparator's
+offset and its cancellation"). A decision: 16 word clocks for the code to settle, then two
 comparator clocks (2 high, 2 low each), the output read through two flip-flops at the end of
 each low phase; the two reads must agree, else the pair is repeated. Each step has a time-out of
-255 word clocks (fail and time-out set); a search that ends at code 0 or 31 sets fail (an open
-reference pulls zq to ground and step C ends at 0). The trial code is written into the leg's
-code register, which drives the replica and the driver.
+511 word clocks (fail and time-out set); a search that ends at code 0 or 31 sets fail at the
+end of the sequence, which still runs every step (an open reference pulls zq to ground and step
+C ends at 0). The trial code is written into the leg's code register, which drives the replica
+and the driver.
 
 Training (dq_train). A checker measurement sets a code, waits 6 word clocks, watches 9 words;
 a density measurement sets a code, waits 6 word clocks, counts 16 words.
@@ -270,8 +274,8 @@ force, so a host may preset its start.
 
 | part | word clocks |
 |---|---|
-| ZQ, four steps of five decisions of 24 | 480 |
-| ZQ with the reference open: fail at the end of step C | 120 |
+| ZQ, four steps of two searches of five decisions of 24 (since the offset cancellation; 480 before) | 960 |
+| ZQ with the reference open: every step run, fail at the end (since the offset cancellation; 120 before) | 960 |
 | training on the typed-in views (they lock at the reset codes): the trims at d0 (16 density measurements of 23), lock, 64 delay codes of 16, 64 reference codes of 15, the trims again, the references again, the delay and the references again, check | 5903 |
 | training on the trim case (view 6): the same, a scan at d0 | 6601 |
 | training on the trim case away from the reset delay (view 7): scan at 32, 29, 35, 26, 38, 23, 41, 20, 44, 17, the trims again at 13 | 11200 |

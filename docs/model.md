@@ -13,8 +13,9 @@ transistor run of the whole lane.
 1. ZQ replica (model/zq.py): each replica leg's large-signal resistance V/I at its step's
    balance point (zq at that step's reference) at every code 0..31 (one .op of 256 driver_leg
    cells, gates held where the predrivers hold them in DC), the four references (.op of zq_ref),
-   the comparator's offset (copies at -4..+2 mV of overdrive, the second decision of one
-   transient). The zq view (model/view.py).
+   the comparator's offset at each step, straight and swapped (eight copies, each on its own
+   successive-approximation input in one transient; until the offset cancellation, copies at
+   -4..+2 mV of overdrive, the second decision of one transient). The zq view (model/view.py).
 2. The logic in mode `zq` (icdqlink/logicsim.py, from the logic's branch): the codes A B C D.
 3. At those codes: the channel's S-parameters (model/channel_ac.py, four .ac copies, 25 MHz to
    80 GHz), what each pad carries (model/pads.py), the receive equaliser's transfer and input

@@ -11,9 +11,9 @@ logic's Verilator image, named by a digest of its sources, as the netlists are b
 
 1. Block simulations for the ZQ replica (model): each replica leg's large-signal resistance
    at its operating point in each of the four steps, at every code 0..31, and the
-   comparator's offset.
-2. The logic, ZQ only (Verilator, tb in mode `zq`): the four searches on that analog view give
-   the codes A B C D, or the failure flag.
+   comparator's offset at each step, straight and swapped.
+2. The logic, ZQ only (Verilator, tb in mode `zq`): the four steps' searches on that analog
+   view (each straight and swapped, the mean kept) give the codes A B C D and the failure flag.
 3. Block simulations at those codes (model): the channel's S-parameters and pulse responses,
    the driver's levels, impedance, edges and FFE tap at each FFE code, the slicers' offset,
    aperture and noise, the nominal slicers' trim table (their trip point at every code of their
@@ -119,7 +119,9 @@ under search and at the found code of the others, and v(zq) = vddq R_dn / (R_up 
 | B | 1 A, 1 B, 3 C | R_ref ∥ r(B,a) ∥ r(B,b) | r(B,c)/3 | B too strong: lower the code |
 
 Each search is successive approximation, MSB first, ending at the largest code at which the leg
-is still too weak (icdqlink/zq.py does the same on the transistor replica). The ideal code of a
+is still too weak (icdqlink/zq.py does the same on the transistor replica, straight searches
+only); the sequencer makes each step's search with the comparator straight and then swapped,
+each with that state's offset, and keeps the mean of the two codes, a half rounded down. The ideal code of a
 step is the code nearest balance: each vref sits half an LSB past its balance point (the zq_cal
 level), so it is the largest code at which the leg is still too weak against vref with a
 comparator of no offset, the earlier legs at their ideal codes; the logic bench computes it from
