@@ -200,13 +200,36 @@ def sar_deck(includes, units, vdd, name, first=FIRST_STEP, last=LAST_STEP, max_s
 
 
 def sar_read(path, units, vdd, first=FIRST_STEP, last=LAST_STEP):
-    """Each unit's (trip, width, inside) (icdqlink.rx.sar_trip_read) from the transient's record
-    (NAME.sar.txt): {tag: (V, V, bool)}. A missing vector or a read outside the run raises."""
+    """Each unit's (trip, width, inside) (icdqlink.rx.sar_trip) from the transient's record
+    (NAME.sar.txt): {tag: (V, V, bool)}. The level decided is read at each evaluating edge and
+    the decision READ after it (out above 80 % of vdd high, below 20 % low). An output between
+    the two is a decision not taken within the evaluation: its level lies at the trip point
+    within the comparator's resolution, so it counts as a level decided both low and high (at
+    ss with doubled wire load one comparator's first decision, at its reference, was so). A
+    missing vector, a garbled record or a read outside the run raises."""
     names = [n for u in units for n in (f"v(l{u.tag})", f"v(o{u.tag})")]
     wave = read_wrdata(path, names)
+    t = wave["time"]
     edges = sar_edges(first, last)
-    return {u.tag: rx.sar_trip_read(wave["time"], wave[f"v(l{u.tag})"], wave[f"v(o{u.tag})"], edges, 0.0, READ, vdd)
-            for u in units}
+    if len(t) < 2 or not (t[0] <= edges[0] and edges[-1] + READ <= t[-1]):
+        raise SpiceError(f"{path}: the record does not cover the decisions")
+    out = {}
+    for u in units:
+        levels, bits = [], []
+        for e in edges:
+            level = float(np.interp(e, t, wave[f"v(l{u.tag})"]))
+            q = float(np.interp(e + READ, t, wave[f"v(o{u.tag})"]))
+            if not (np.isfinite(level) and np.isfinite(q)):
+                raise SpiceError(f"{path}: {u.tag}: a sample that is not a number")
+            if q > 0.8 * vdd:
+                levels.append(level), bits.append(1)
+            elif q < 0.2 * vdd:
+                levels.append(level), bits.append(0)
+            else:
+                levels += [level, level]
+                bits += [0, 1]
+        out[u.tag] = rx.sar_trip(levels, bits)
+    return out
 
 
 def offsets_from_trips(trips, vref):

@@ -49,6 +49,23 @@ def test_zq_offset_read_from_a_successive_approximation_run_in_both_orders(tmp_p
     assert abs(off["a"] - 7.3e-3) > 5e-3 and off["b"] > 5e-3               # the units' own, not swapped
 
 
+def test_zq_decision_not_taken_counts_as_the_trip_point(tmp_path):
+    # the first decision, at the start level, left out between the rails: every later one high
+    units = [zq.Unit("m", "D", 1, 0.0671)]
+    sar_wave(tmp_path / "w.txt", units, [0.0671 - 1e-6])
+    text = (tmp_path / "w.txt").read_text().splitlines()
+    names = text[0].split()
+    col = names.index("v(om)")
+    rows = [list(map(float, r.split())) for r in text[1:]]
+    first, second = zq.sar_edges()[0] + zq.READ, zq.sar_edges()[1]
+    for r in rows:
+        if first - 5e-12 <= r[0] < second:
+            r[col] = 0.33                        # half-way: not taken
+    (tmp_path / "m.txt").write_text(text[0] + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in r) for r in rows) + "\n")
+    trip, width, inside = zq.sar_read(tmp_path / "m.txt", units, 0.7)["m"]
+    assert inside and trip == pytest.approx(0.0671, abs=zq.LAST_STEP) and width <= 2 * zq.LAST_STEP
+
+
 def test_zq_offset_beyond_the_reach_or_a_garbled_record_fails(tmp_path):
     units = [zq.Unit("a", "C", 0, 0.12)]
     sar_wave(tmp_path / "w.txt", units, [0.12 - 0.040])            # 40 mV: beyond the 31.5 mV reach
@@ -60,7 +77,7 @@ def test_zq_offset_beyond_the_reach_or_a_garbled_record_fails(tmp_path):
         zq.sar_read(tmp_path / "w.txt", [zq.Unit("b", "C", 0, 0.12)], 0.7)   # no such vector
     text = (tmp_path / "w.txt").read_text().splitlines()
     (tmp_path / "short.txt").write_text("\n".join(text[:300]) + "\n")        # stops before the decisions
-    with pytest.raises(ValueError):
+    with pytest.raises((ValueError, SpiceError)):
         zq.sar_read(tmp_path / "short.txt", units, 0.7)
     with pytest.raises(ValueError):
         zq.Unit("c", "E", 0, 0.1)
