@@ -112,12 +112,33 @@ rlm_pct once per seed, the codes, failure flag and levels for the record, and zq
 seed whose calibration ends in the failure flag is measured at the codes it was left with,
 counted and named on stderr, never dropped. Decks run three at a time.
 
-Figures (schematic; `signoff sim -j 1 signoff/icdqlink.toml driver --corner C --out
-/tmp/h21b_C`, 2026-12-21, branch p21-zq at the commit that adds this text; each run both wire
-loads; the worst seed of 32 for each figure, and the seeds whose calibration ended in the
-failure flag):
+Figures (schematic; `signoff sim -j 1 signoff/icdqlink.toml driver --corner C`, 2026-12-21,
+branch p21-zq, each run both wire loads: tt at a69abdb, ss and ff at b8d816c; ss with doubled wire
+load again with `--at cwire=3e-16` at the commit after it, which reads a decision not taken as a
+level at the trip point: at b8d816c that run stopped on one comparator whose first decision, at
+its reference, was left between the rails; read again with that reader, the other five runs'
+256 offsets each are the same to the printed digits; the worst seed of 32 for each figure, and
+the seeds whose calibration ended in the failure flag):
 
-RUNS_TABLE
+| corner, wire load | zout_high (worst, range) | zout_mid | zout_low | rlm (least) | seeds flagged (a search at 0 or 31; by step C A D B) | codes a b c d (range over seeds) | comparator offsets straight (range, sd) / two states' sum (range) | CPU (ngspice and the logic) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 0.15 fF | **37.47** (37.47 to 52.03) | **39.27** (39.27 to 49.79) | **41.31** (41.31 to 48.20) | **93.63 %** | 21 of 32 (5 7 21 5) | 13..20, 11..24, 12..19, 12..18 | -34.8 to +57.3 mV, 17.5 mV / -1.4 to +19.0 mV | 602 s (comparators 480) |
+| tt, 0.3 fF | **37.47** (37.47 to 52.03) | **39.27** (39.27 to 49.82) | **41.31** (41.31 to 48.20) | **93.63 %** | 22 of 32 (5 6 22 5) | 13..20, 11..24, 12..19, 11..18 | -33.3 to +52.7 mV, 16.8 mV / -0.6 to +16.0 mV | 548 s |
+| ss, 0.15 fF | 45.24 (45.24 to 52.35) | 45.40 (45.40 to 50.06) | 46.61 (46.61 to 51.20) | 95.99 % | 30 of 32 (21 21 30 22) | 18..23, 17..23, 20..23, 15..22 | -39.6 to +60.9 mV, 18.9 mV / -1.4 to +19.7 mV | 700 s |
+| ss, 0.3 fF | 45.24 (45.24 to 51.50) | 45.54 (45.54 to 50.06) | 47.40 (47.40 to 51.20) | 95.91 % | 27 of 32 (21 21 26 21) | 18..23, 18..23, 19..23, 15..21 | -38.8 to +59.4 mV, 18.7 mV / -3.7 to +17.7 mV | 739 s |
+| ff, 0.15 fF | **32.79** (32.79 to **59.59**) | **34.47** (34.47 to 54.14) | **34.99** (34.99 to 48.31) | **87.91 %** | 16 of 32 (0 2 16 1) | 8..18, 6..18, 8..15, 8..17 | -39.3 to +69.4 mV, 18.3 mV / 0.0 to +28.1 mV | 717 s |
+| ff, 0.3 fF | **32.79** (32.79 to **59.58**) | **35.04** (35.04 to 54.39) | **35.52** (35.52 to 48.31) | **91.91 %** | 14 of 32 (0 1 14 1) | 8..18, 6..18, 8..14, 8..17 | -37.8 to +55.8 mV, 17.8 mV / 0.0 to +17.5 mV | 715 s |
+
+Bold: outside the specification's rows (each zout 45 to 55 ohm, rlm at least 95 %; the stretch
+rlm of 97 % is missed at every corner). The seeds not flagged alone: tt 45.8 to 52.0, 46.4 to
+49.8, 43.7 to 48.2 ohm, rlm from 95.9 %; ff 47.0 to 59.6, 46.3 to 54.1, 38.8 to 48.3 ohm, rlm from
+92.6 % (the two states' sums up to 28 mV there, an LSB being largest at ff); ss 46.9 to 50.0,
+48.0 to 48.6, 47.8 ohm, rlm from 97.2 % (two seeds). At ss every row holds although 30 seeds
+are flagged: an LSB is smallest at ss, so a step's mean biased by a search cut off at the range
+moves the impedance least. The per-seed codes and offsets are on each run's stderr
+(command.log); the codes were checked against an exact reckoning of the sequencer's two searches
+and mean on each seed's view (a script of the design run, not kept: every seed of the six runs
+the same). Wall time 7.9 to 9.6 minutes a corner for both loads (three processes at once).
 
 The design run before it (`python3 benches/driver.py --corner tt`, the same decks, tt, 0.15 fF):
 21 of 32 seeds flagged; the seeds not flagged alone: zout_high 45.8 to 52.0, zout_mid 46.4 to
@@ -128,7 +149,23 @@ with other work on it): references 2.4 s, legs 22.7 s, comparators 486.2 s (32 d
 drivers); 604 s in all, against the 3 CPU-minutes aimed at: the comparators' transient is 80 %
 of it (0.2 CPU-s a comparator and decision at the 2 ps step; docs/failures/driver-bench-cost.md).
 
-CHECKS
+The settings the judged figures rest on, and their checks (2026-12-21, branch p21-zq):
+- The comparator transient's largest step, 2 ps: the bench's design run on seeds 1 to 8 at tt
+  with it halved (`python3 benches/driver.py --corner tt --seeds 8 --comparator-step 1e-12`)
+  against the sign-off's tt run. Of the 64 offsets, 20 moved by more than 1 mV, up to 3.9 mV
+  (mean 0.74 mV; the large ones shrink, those under 20 mV moved by up to 2.1 mV); the codes moved
+  by one or two LSB on 4 of the 8 seeds, and the figures by up to 1.9 ohm (zout_high), 2.0 ohm
+  (zout_mid), 0.6 ohm (zout_low) and 2.5 points (rlm). That is more than a figure near its row
+  can take: **the check is not met**. Every seed that moved was flagged and out of its rows by
+  several ohms at both steps (seeds 2, 5, 7 and 8), so the tt verdicts stand, but the figures
+  are not proven against their step; a 1 ps step would double the comparators' CPU (about 1,000
+  s a corner and load) and was not run at the other corners or on all seeds.
+- The comparator's clock (140 ps, 100 ps of evaluation) and its reference copies: the design
+  runs in section "The ZQ comparator's offset and its cancellation" (seed 7 at ss).
+- The output resistance at 1 MHz: seed 6's deck of the tt run at 100 kHz, 1 MHz and 10 MHz gave
+  the same three resistances to 0.1 milliohm (48.1956, 49.7884, 51.953 ohm).
+- The drivers' operating point: with the levels' starting guesses and ngspice's own stepping; at
+  tt a deck solved without gmin stepping gave the same levels within 1 uV.
 
 ## The nominal bench before the mismatch run
 Before the mismatch run the bench calibrated on the model's nominal codes (model/stage.py
