@@ -35,9 +35,13 @@ Matching: the specification's 15 mV is drawn for every device whatever its fins,
 devices are drawn as parallel instances (vectored names M4[7:0]: eight devices of 2 fins a side,
 each with its own draw): an instance carries an eighth of its side's current, so the input pair
 stands for a pair of about 15 mV x sqrt(2/8) = 7.5 mV sigma; the cross-coupled PMOS and NMOS as
-two 1-fin devices a side (M6[1:0] .. M9[1:0]: 10.6 mV a pair). The raw offset must stay small
-enough that neither search of a step reaches code 0 or 31 (the replica's range in millivolts at
-each step: the zq_cal level).
+two 1-fin devices a side (M6[1:0] .. M9[1:0]: 10.6 mV a pair of devices). What results over the
+specification's mismatch run (32 seeds, the driver bench, 2026-12-21): an offset of about 17 to
+19 mV sigma at every corner (-40 to +69 mV), the latch's draws weighing more than the input
+pair's (seed 4 at tt: 12.4 mV with the latch's draws alone, 4.4 mV with the pair's). That is not
+small enough: the replica's range leaves 5 to 30 mV between the nominal code and code 31, so one
+of a step's two searches often meets the end of the range (docs/failures/driver-zq-offset-range.md);
+an offset trim ahead of the searches is still to be drawn.
 Sizes: PMOS inputs because the inputs sit at 70 to 250 mV (VDDQ/7, VDDQ/4, VDDQ/2), leaving
 0.45 to 0.63 V of source-gate drive under a tail near vdd. Input pair 16 fins a side (lvt) in
 eight instances; tail nfin 6; latch PMOS and NMOS 2 fins a side in two instances; resets nfin 2;
