@@ -82,6 +82,12 @@ the bench's decks, 2026-12-21, branch p21-zq; offsets of the comparator as drawn
 - The nominal comparator's offset is the same in both states (tt: C 2.35, A 0.34, D 1.66, B
   0.34 mV in both, from the successive-approximation deck of the nominal cell): what does not
   change sign with swap is the pins' different source impedances and the reference's kick.
+- The model (nominal replica) with this comparator, `signoff sim -j 1 signoff/icdqlink.toml model
+  --corner tt` (2026-12-21, p21-zq at d91f48d and the cell's text after it): offsets C 2.32, A
+  0.30, D 1.72, B 0.30 mV in both states, ZQ codes 13 12 12 12 (D one above the 11 that the
+  model found before, when its deck of six fixed overdrives read one offset of 0.75 mV),
+  timing_margin_ui -0.166, noise 5.26 mV, idle_exit 19 word clocks. The model was not run at ss
+  or ff, nor the lane.
 
 Over the mismatch run the offsets are large (section "The mismatch run"): 17 mV sigma or so at
 tt, up to 57 mV, and the two states' sum, what cancellation leaves twice over, up to 15 mV. The
