@@ -21,6 +21,12 @@ side for much more, and a sigma near 1.5 to 3 mV would be needed. The residual t
 change sign grows with the offset (the two states see the inputs at common modes an offset
 apart).
 
+A trial with the latch pairs doubled (M6 to M9 as four 1-fin devices a side, 64 FinFETs; the
+successive-approximation deck on the comparator and zq_ref copies of seeds 1 to 8 at tt, their
+draws in the cells' own order, 2026-12-21): straight offsets 10.6 to 11.1 mV rms against 14.8
+mV for the comparator as drawn on seeds 1 to 4 of the same deck, the largest 18.4 against 31.4 mV.
+A quarter less, at an eighth more simulation: not kept.
+
 **Not fixed.** Parallel instances alone would need some 50 input devices a side and as many in
 the latch, at a simulation cost the bench cannot carry (0.2 CPU-s a comparator and decision).
 The fix left to do is an offset trim of the comparator ahead of the searches (its inputs tied
