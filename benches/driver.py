@@ -81,7 +81,7 @@ WORKERS = 3                # ngspice (or logic) processes at once
 # step follows every comparator's regeneration), as the slicer bench found for its decks
 # the drivers' .ac in decks of one seed's three copies, WORKERS at once (a deck of ten seeds' 30
 # drivers cost 1 CPU-s a driver)
-WIDE_FIRST = 48e-3         # the wide schedule's first step (reach 95 mV either side)
+CMP_DECKS = 3              # the seeds' comparator servo decks, side by side (WORKERS at once)
 LEVELS_FILES = ("leg_drv", "driver", "zq_cal", "pad_esd")
 
 
@@ -132,14 +132,14 @@ def replica_groups(defs):
 class Seeds:
     """Every seed's copies of the replica and the driver, with their draws (see the module's
     description, step 0). For seed s: legs[s][instance] (the replica leg's driver_leg copy),
-    cmp[s], ref[s] (its zq_cmp and zq_ref copies), driver[s] (its driver copy), draws[s] (its
+    pre[s], cmp[s], ref[s] (its zq_pre, zq_cmp and zq_ref copies), driver[s] (its driver copy), draws[s] (its
     draws in order: the replica's, then the driver's), count[s] (how many of each); and the
     copies' text in parts, so that each deck includes only what it instances (a deck that read
     every seed's copies spent some 8 s parsing them): part(s, "legs" | "cmp" | "driver")."""
 
     def __init__(self, defs, seeds, sigma):
         self.seeds, self.sigma = list(seeds), sigma
-        self.legs, self.cmp, self.ref, self.driver, self.draws, self.count = {}, {}, {}, {}, {}, {}
+        self.legs, self.pre, self.cmp, self.ref, self.driver, self.draws, self.count = {}, {}, {}, {}, {}, {}, {}
         self.parts = {}
         for s in self.seeds:
             rng = np.random.default_rng(s)
@@ -151,12 +151,13 @@ class Seeds:
             self.count[s] = (len(d1), len(d2))
             self.legs[s] = {path[0]: name for path, name in rep.items()
                             if len(path) == 2 and name.startswith("driver_leg_")}
+            self.pre[s] = next(n for p, n in rep.items() if len(p) == 1 and n.startswith("zq_pre_"))
             self.cmp[s] = next(n for p, n in rep.items() if len(p) == 1 and n.startswith("zq_cmp_"))
             self.ref[s] = next(n for p, n in rep.items() if len(p) == 1 and n.startswith("zq_ref_"))
             self.driver[s] = drv[()]
             blocks = _blocks(rep_text)
             self.parts[(s, "legs")] = "\n".join(blocks[n] for n in self.legs[s].values())
-            self.parts[(s, "cmp")] = "\n".join(blocks[n] for n in (self.cmp[s], self.ref[s]))
+            self.parts[(s, "cmp")] = "\n".join(blocks[n] for n in (self.pre[s], self.cmp[s], self.ref[s]))
             self.parts[(s, "driver")] = drv_text
         self.text = "\n".join(self.parts[(s, k)] for s in self.seeds for k in ("legs", "cmp", "driver"))
 
@@ -251,7 +252,7 @@ def leg_resistances(m, tags, groups, vref, vddq):
 def comparator_units(seeds, vref, wide=()):
     """The comparator units of every seed: at each step, straight and swapped, each from the
     seed's reference at that step."""
-    return [zq.Unit(f"s{s}{step}{sw}", step, sw, vref[s][step], cmp=seeds.cmp[s], ref=seeds.ref[s])
+    return [zq.Unit(f"s{s}{step}{sw}", step, sw, vref[s][step], pre=seeds.pre[s], cmp=seeds.cmp[s], ref=seeds.ref[s])
             for s in seeds.seeds for step in zq.STEPS for sw in zq.STATES]
 
 
@@ -311,12 +312,10 @@ def driver_figures(m, s):
 
 # ---------------------------------------------------------------- the run
 class Bench:
-    def __init__(self, folder, header, netlist_text, corner, vdd, vddq, seeds, sigma, comparator_step=zq.MAX_STEP,
-                 log=sys.stderr):
+    def __init__(self, folder, header, netlist_text, corner, vdd, vddq, seeds, sigma, log=sys.stderr):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.corner, self.vdd, self.vddq, self.log = corner, vdd, vddq, log
-        self.cmp_step = comparator_step
         levels = "\n".join((ROOT / "spice" / f"{n}.sp").read_text() for n in LEVELS_FILES)
         self.defs = seeded.parse(netlist_text + "\n" + levels)
         self.groups = replica_groups(self.defs)
@@ -363,35 +362,33 @@ class Bench:
         m = sense_currents(self.run(deck, "driver_legs"), tags)
         return leg_resistances(m, tags, self.groups, vref, self.vddq)
 
-    def comparator(self, units, name, first=zq.FIRST_STEP):
-        path = self.folder / f"{name}.sar.txt"
-        if path.exists():
-            path.unlink()
-        seeds = sorted({int(u.tag[1:-2]) for u in units})
-        self.run(zq.sar_deck(self.includes(seeds, ("cmp",)), units, self.vdd, name, first=first, max_step=self.cmp_step),
-                 name)
-        print(f"driver: {name}: {len(units)} comparators, {self.cpu[name]:.1f} CPU-s", file=self.log)
-        return zq.sar_read(path, units, self.vdd, first=first)
-
     def offsets(self, vref, pool):
+        """Every seed's comparator offsets by DC servo runs (model.zq.dc_deck; inn at the seed's
+        own reference of the step): first the nominal pre-amplifier's eight copies (the cell's
+        own, no draw; inn at the seeds' mean reference), whose operating points are then the
+        starting guess (.nodeset) of every seed's copies of the same step and state; the seeds
+        in CMP_DECKS decks side by side. {seed: {(step, swap): V}}."""
+        nominal = {st: float(np.mean([vref[s][st] for s in self.seeds.seeds])) for st in zq.STEPS}
+        units0 = [zq.Unit(f"{st}{sw}", st, sw, nominal[st]) for st in zq.STEPS for sw in zq.STATES]
+        m0 = decks.measures(self.run(zq.dc_deck(self.base, units0, nodes=True), "driver_cmp_nominal"))
+        _, ns = zq.dc_read(m0, units0, nodes=True)
+        nodeset = {(u.step, u.swap): ns[u.tag] for u in units0}
         units = comparator_units(self.seeds, vref)
-        parts = [[u for u in units if int(u.tag[1:-2]) == s] for s in self.seeds.seeds]
-        trips = {}
-        for got in pool.map(lambda a: self.comparator(*a), [(p, f"driver_cmp{i}") for i, p in enumerate(parts)]):
-            trips.update(got)
-        out = [u for u in units if not trips[u.tag][2]]
-        if out:
-            print(f"driver: {len(out)} comparator trip points beyond the schedule's reach "
-                  f"({1e3 * sum(zq.sar_steps()):.1f} mV): measured again on the wide schedule", file=self.log)
-            trips.update(self.comparator(out, "driver_cmpw", first=WIDE_FIRST))
-        vr = {u.tag: vref[int(u.tag[1:-2])][u.step] for u in units}
-        off = zq.offsets_from_trips(trips, vr)
-        widths = [trips[u.tag][1] for u in units]
-        print(f"driver: comparator brackets {1e3 * min(widths):.2f} to {1e3 * max(widths):.2f} mV", file=self.log)
+        chunks = [list(self.seeds.seeds)[i::CMP_DECKS] for i in range(CMP_DECKS)]
+        jobs = [([u for u in units if int(u.tag[1:-2]) in part], f"driver_cmp{i}") for i, part in enumerate(chunks) if part]
+
+        def one(job):
+            part, name = job
+            seeds = sorted({int(u.tag[1:-2]) for u in part})
+            m = decks.measures(self.run(zq.dc_deck(self.includes(seeds, ("cmp",)), part, nodeset), name))
+            print(f"driver: {name}: {len(part)} comparators, {self.cpu[name]:.1f} CPU-s", file=self.log)
+            return zq.dc_read(m, part)
+        off = {}
+        for got in pool.map(one, jobs):
+            off.update(got)
         res = {}
         for u in units:
-            s = int(u.tag[1:-2])
-            res.setdefault(s, {})[(u.step, u.swap)] = off[u.tag]
+            res.setdefault(int(u.tag[1:-2]), {})[(u.step, u.swap)] = off[u.tag]
         return res
 
     def logic(self, vref, legs, offsets, pool):
@@ -497,7 +494,6 @@ class Context:
                 parts.append(re.sub(r"^\.end\s*$", "", text, flags=re.M))
             self.netlist_text = "\n".join(parts)
             tag = ("" if args.cwire is None else f"_cwire_{args.cwire:g}") + \
-                ("" if args.comparator_step is None else f"_step{args.comparator_step:g}") + \
                 ("" if args.seeds is None else f"_seeds{args.seeds}")
             self.folder = ROOT / "build" / "work" / "rx" / f"driver_{self.corner}{tag}"
             spice.design_spiceinit(self.folder)
@@ -508,21 +504,17 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--seeds", type=int, help="design runs: seeds 1..N")
     parser.add_argument("--cwire", type=float)
-    parser.add_argument("--comparator-step", type=float, help="design runs: the comparator transient's largest step (s)")
     args, _ = parser.parse_known_args(argv)
     signoff = "SIGNOFF_HEADER" in os.environ
-    if signoff and (args.seeds is not None or args.comparator_step is not None):
-        raise SpiceError("--seeds and --comparator-step are for design runs: the sign-off always runs seeds 1..32")
-    step = zq.MAX_STEP if args.comparator_step is None else args.comparator_step
-    if not 0.1e-12 <= step <= zq.MAX_STEP:
-        raise SpiceError(f"--comparator-step must lie in [0.1, {1e12 * zq.MAX_STEP:g}] ps")
+    if signoff and args.seeds is not None:
+        raise SpiceError("--seeds is for design runs: the sign-off always runs seeds 1..32")
     ctx = Context(args)
     sigma = float(spice.signoff_env("SIGNOFF_VT_SIGMA")) if signoff else 0.015
     header = ctx.header
     n = SEEDS if signoff or args.seeds is None else args.seeds
     if not 1 <= n <= SEEDS:
         raise SpiceError(f"--seeds must lie in 1..{SEEDS}")
-    bench = Bench(ctx.folder, header, ctx.netlist_text, ctx.corner, ctx.vdd, ctx.vddq, range(1, n + 1), sigma, step)
+    bench = Bench(ctx.folder, header, ctx.netlist_text, ctx.corner, ctx.vdd, ctx.vddq, range(1, n + 1), sigma)
     print(f"driver: {n} seeds at {ctx.corner}, sigma {1e3 * sigma:g} mV, vdd {ctx.vdd} V, vddq {ctx.vddq} V; "
           f"FinFETs drawn a seed: replica {bench.seeds.count[1][0]}, driver {bench.seeds.count[1][1]}", file=sys.stderr)
     vref, legs, offsets, codes, figures = bench.measure()

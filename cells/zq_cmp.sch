@@ -54,9 +54,8 @@ C {ipin.sym} -400 -260 0 0 {name=p2 lab=inn}
 C {ipin.sym} -400 -220 0 0 {name=p3 lab=ck}
 C {ipin.sym} -400 -180 0 0 {name=p7 lab=swap}
 C {opin.sym} -400 -140 0 0 {name=p4 lab=out}
-C {ipin.sym} -400 -100 0 0 {name=p8 lab=en}
-C {iopin.sym} -400 -60 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -400 -20 0 0 {name=p6 lab=vss}
+C {iopin.sym} -400 -100 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -400 -60 0 0 {name=p6 lab=vss}
 C {finfet/pfet.sym} 0 0 0 0 {name=M1 model=pmos_lvt nfin=2 l=21n}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=ckb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ck}
@@ -74,12 +73,12 @@ C {lab_pin.sym} 200 30 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 220 0 0 0 {name=l12 lab=vdd}
 C {finfet/pfet.sym} 300 0 0 0 {name=M4[7:0] model=pmos_lvt nfin=2 l=21n}
 C {lab_pin.sym} 300 -30 0 0 {name=l13 lab=x1}
-C {lab_pin.sym} 280 0 0 0 {name=l14 lab=a4p}
+C {lab_pin.sym} 280 0 0 0 {name=l14 lab=gp}
 C {lab_pin.sym} 300 30 0 0 {name=l15 lab=tail}
 C {lab_pin.sym} 320 0 0 0 {name=l16 lab=vdd}
 C {finfet/pfet.sym} 400 0 0 0 {name=M5[7:0] model=pmos_lvt nfin=2 l=21n}
 C {lab_pin.sym} 400 -30 0 0 {name=l17 lab=x2}
-C {lab_pin.sym} 380 0 0 0 {name=l18 lab=a4n}
+C {lab_pin.sym} 380 0 0 0 {name=l18 lab=gn}
 C {lab_pin.sym} 400 30 0 0 {name=l19 lab=tail}
 C {lab_pin.sym} 420 0 0 0 {name=l20 lab=vdd}
 C {finfet/pfet.sym} 500 0 0 0 {name=M6[1:0] model=pmos_lvt nfin=1 l=21n}
@@ -295,147 +294,3 @@ C {lab_pin.sym} 400 880 0 0 {name=l194 lab=vss}
 C {capa.sym} 500 850 0 0 {name=C16 value="\{cwire*cscale\}"}
 C {lab_pin.sym} 500 820 0 0 {name=l195 lab=y}
 C {lab_pin.sym} 500 880 0 0 {name=l196 lab=vss}
-C {finfet/pfet.sym} 0 1000 0 0 {name=M64 model=pmos_lvt nfin=2 l=21n}
-C {lab_pin.sym} 0 970 0 0 {name=l201 lab=pb}
-C {lab_pin.sym} -20 1000 0 0 {name=l202 lab=pb}
-C {lab_pin.sym} 0 1030 0 0 {name=l203 lab=vdd}
-C {lab_pin.sym} 20 1000 0 0 {name=l204 lab=vdd}
-C {res.sym} 100 1000 0 0 {name=R9 value="\{40000*rscale\}" m=1}
-C {lab_pin.sym} 100 970 0 0 {name=l205 lab=pb}
-C {lab_pin.sym} 100 1030 0 0 {name=l206 lab=nb}
-C {finfet/nfet.sym} 200 1000 0 0 {name=M65 model=nmos_lvt nfin=2 l=21n}
-C {lab_pin.sym} 200 970 0 0 {name=l207 lab=nb}
-C {lab_pin.sym} 180 1000 0 0 {name=l208 lab=en}
-C {lab_pin.sym} 200 1030 0 0 {name=l209 lab=vss}
-C {lab_pin.sym} 220 1000 0 0 {name=l210 lab=vss}
-C {finfet/pfet.sym} 300 1000 0 0 {name=M66 model=pmos_lvt nfin=1 l=21n}
-C {lab_pin.sym} 300 970 0 0 {name=l211 lab=pb}
-C {lab_pin.sym} 280 1000 0 0 {name=l212 lab=en}
-C {lab_pin.sym} 300 1030 0 0 {name=l213 lab=vdd}
-C {lab_pin.sym} 320 1000 0 0 {name=l214 lab=vdd}
-C {finfet/pfet.sym} 400 1000 0 0 {name=M60 model=pmos_lvt nfin=8 l=21n}
-C {lab_pin.sym} 400 970 0 0 {name=l215 lab=t1}
-C {lab_pin.sym} 380 1000 0 0 {name=l216 lab=pb}
-C {lab_pin.sym} 400 1030 0 0 {name=l217 lab=vdd}
-C {lab_pin.sym} 420 1000 0 0 {name=l218 lab=vdd}
-C {finfet/pfet.sym} 500 1000 0 0 {name=M61 model=pmos_lvt nfin=8 l=21n}
-C {lab_pin.sym} 500 970 0 0 {name=l219 lab=t2}
-C {lab_pin.sym} 480 1000 0 0 {name=l220 lab=pb}
-C {lab_pin.sym} 500 1030 0 0 {name=l221 lab=vdd}
-C {lab_pin.sym} 520 1000 0 0 {name=l222 lab=vdd}
-C {finfet/pfet.sym} 600 1000 0 0 {name=M62 model=pmos_lvt nfin=8 l=21n}
-C {lab_pin.sym} 600 970 0 0 {name=l223 lab=t3}
-C {lab_pin.sym} 580 1000 0 0 {name=l224 lab=pb}
-C {lab_pin.sym} 600 1030 0 0 {name=l225 lab=vdd}
-C {lab_pin.sym} 620 1000 0 0 {name=l226 lab=vdd}
-C {finfet/pfet.sym} 700 1000 0 0 {name=M63 model=pmos_lvt nfin=8 l=21n}
-C {lab_pin.sym} 700 970 0 0 {name=l227 lab=t4}
-C {lab_pin.sym} 680 1000 0 0 {name=l228 lab=pb}
-C {lab_pin.sym} 700 1030 0 0 {name=l229 lab=vdd}
-C {lab_pin.sym} 720 1000 0 0 {name=l230 lab=vdd}
-C {finfet/pfet.sym} 0 1150 0 0 {name=M50[255:0] model=pmos_rvt nfin=1 l=21n}
-C {lab_pin.sym} 0 1120 0 0 {name=l231 lab=a1n}
-C {lab_pin.sym} -20 1150 0 0 {name=l232 lab=gp}
-C {lab_pin.sym} 0 1180 0 0 {name=l233 lab=t1}
-C {lab_pin.sym} 20 1150 0 0 {name=l234 lab=vdd}
-C {finfet/pfet.sym} 100 1150 0 0 {name=M51[255:0] model=pmos_rvt nfin=1 l=21n}
-C {lab_pin.sym} 100 1120 0 0 {name=l235 lab=a1p}
-C {lab_pin.sym} 80 1150 0 0 {name=l236 lab=gn}
-C {lab_pin.sym} 100 1180 0 0 {name=l237 lab=t1}
-C {lab_pin.sym} 120 1150 0 0 {name=l238 lab=vdd}
-C {finfet/pfet.sym} 200 1150 0 0 {name=M52[31:0] model=pmos_lvt nfin=1 l=21n}
-C {lab_pin.sym} 200 1120 0 0 {name=l239 lab=a2n}
-C {lab_pin.sym} 180 1150 0 0 {name=l240 lab=a1p}
-C {lab_pin.sym} 200 1180 0 0 {name=l241 lab=t2}
-C {lab_pin.sym} 220 1150 0 0 {name=l242 lab=vdd}
-C {finfet/pfet.sym} 300 1150 0 0 {name=M53[31:0] model=pmos_lvt nfin=1 l=21n}
-C {lab_pin.sym} 300 1120 0 0 {name=l243 lab=a2p}
-C {lab_pin.sym} 280 1150 0 0 {name=l244 lab=a1n}
-C {lab_pin.sym} 300 1180 0 0 {name=l245 lab=t2}
-C {lab_pin.sym} 320 1150 0 0 {name=l246 lab=vdd}
-C {finfet/pfet.sym} 400 1150 0 0 {name=M54[15:0] model=pmos_lvt nfin=1 l=21n}
-C {lab_pin.sym} 400 1120 0 0 {name=l247 lab=a3n}
-C {lab_pin.sym} 380 1150 0 0 {name=l248 lab=a2p}
-C {lab_pin.sym} 400 1180 0 0 {name=l249 lab=t3}
-C {lab_pin.sym} 420 1150 0 0 {name=l250 lab=vdd}
-C {finfet/pfet.sym} 500 1150 0 0 {name=M55[15:0] model=pmos_lvt nfin=1 l=21n}
-C {lab_pin.sym} 500 1120 0 0 {name=l251 lab=a3p}
-C {lab_pin.sym} 480 1150 0 0 {name=l252 lab=a2n}
-C {lab_pin.sym} 500 1180 0 0 {name=l253 lab=t3}
-C {lab_pin.sym} 520 1150 0 0 {name=l254 lab=vdd}
-C {finfet/pfet.sym} 600 1150 0 0 {name=M56[7:0] model=pmos_lvt nfin=1 l=21n}
-C {lab_pin.sym} 600 1120 0 0 {name=l255 lab=a4n}
-C {lab_pin.sym} 580 1150 0 0 {name=l256 lab=a3p}
-C {lab_pin.sym} 600 1180 0 0 {name=l257 lab=t4}
-C {lab_pin.sym} 620 1150 0 0 {name=l258 lab=vdd}
-C {finfet/pfet.sym} 700 1150 0 0 {name=M57[7:0] model=pmos_lvt nfin=1 l=21n}
-C {lab_pin.sym} 700 1120 0 0 {name=l259 lab=a4p}
-C {lab_pin.sym} 680 1150 0 0 {name=l260 lab=a3n}
-C {lab_pin.sym} 700 1180 0 0 {name=l261 lab=t4}
-C {lab_pin.sym} 720 1150 0 0 {name=l262 lab=vdd}
-C {res.sym} 0 1300 0 0 {name=R1 value="\{10000*rscale\}" m=1}
-C {lab_pin.sym} 0 1270 0 0 {name=l263 lab=a1p}
-C {lab_pin.sym} 0 1330 0 0 {name=l264 lab=vss}
-C {res.sym} 100 1300 0 0 {name=R2 value="\{10000*rscale\}" m=1}
-C {lab_pin.sym} 100 1270 0 0 {name=l265 lab=a1n}
-C {lab_pin.sym} 100 1330 0 0 {name=l266 lab=vss}
-C {res.sym} 200 1300 0 0 {name=R3 value="\{10000*rscale\}" m=1}
-C {lab_pin.sym} 200 1270 0 0 {name=l267 lab=a2p}
-C {lab_pin.sym} 200 1330 0 0 {name=l268 lab=vss}
-C {res.sym} 300 1300 0 0 {name=R4 value="\{10000*rscale\}" m=1}
-C {lab_pin.sym} 300 1270 0 0 {name=l269 lab=a2n}
-C {lab_pin.sym} 300 1330 0 0 {name=l270 lab=vss}
-C {res.sym} 400 1300 0 0 {name=R5 value="\{10000*rscale\}" m=1}
-C {lab_pin.sym} 400 1270 0 0 {name=l271 lab=a3p}
-C {lab_pin.sym} 400 1330 0 0 {name=l272 lab=vss}
-C {res.sym} 500 1300 0 0 {name=R6 value="\{10000*rscale\}" m=1}
-C {lab_pin.sym} 500 1270 0 0 {name=l273 lab=a3n}
-C {lab_pin.sym} 500 1330 0 0 {name=l274 lab=vss}
-C {res.sym} 600 1300 0 0 {name=R7 value="\{10000*rscale\}" m=1}
-C {lab_pin.sym} 600 1270 0 0 {name=l275 lab=a4p}
-C {lab_pin.sym} 600 1330 0 0 {name=l276 lab=vss}
-C {res.sym} 700 1300 0 0 {name=R8 value="\{10000*rscale\}" m=1}
-C {lab_pin.sym} 700 1270 0 0 {name=l277 lab=a4n}
-C {lab_pin.sym} 700 1330 0 0 {name=l278 lab=vss}
-C {capa.sym} 0 1450 0 0 {name=C17 value="\{cwire*cscale\}"}
-C {lab_pin.sym} 0 1420 0 0 {name=l279 lab=pb}
-C {lab_pin.sym} 0 1480 0 0 {name=l280 lab=vss}
-C {capa.sym} 100 1450 0 0 {name=C18 value="\{cwire*cscale\}"}
-C {lab_pin.sym} 100 1420 0 0 {name=l281 lab=nb}
-C {lab_pin.sym} 100 1480 0 0 {name=l282 lab=vss}
-C {capa.sym} 200 1450 0 0 {name=C19 value="\{cwire*cscale\}"}
-C {lab_pin.sym} 200 1420 0 0 {name=l283 lab=t1}
-C {lab_pin.sym} 200 1480 0 0 {name=l284 lab=vss}
-C {capa.sym} 300 1450 0 0 {name=C20 value="\{cwire*cscale\}"}
-C {lab_pin.sym} 300 1420 0 0 {name=l285 lab=t2}
-C {lab_pin.sym} 300 1480 0 0 {name=l286 lab=vss}
-C {capa.sym} 400 1450 0 0 {name=C21 value="\{cwire*cscale\}"}
-C {lab_pin.sym} 400 1420 0 0 {name=l287 lab=t3}
-C {lab_pin.sym} 400 1480 0 0 {name=l288 lab=vss}
-C {capa.sym} 500 1450 0 0 {name=C22 value="\{cwire*cscale\}"}
-C {lab_pin.sym} 500 1420 0 0 {name=l289 lab=t4}
-C {lab_pin.sym} 500 1480 0 0 {name=l290 lab=vss}
-C {capa.sym} 600 1450 0 0 {name=C23 value="\{cwire*cscale\}"}
-C {lab_pin.sym} 600 1420 0 0 {name=l291 lab=a1p}
-C {lab_pin.sym} 600 1480 0 0 {name=l292 lab=vss}
-C {capa.sym} 700 1450 0 0 {name=C24 value="\{cwire*cscale\}"}
-C {lab_pin.sym} 700 1420 0 0 {name=l293 lab=a1n}
-C {lab_pin.sym} 700 1480 0 0 {name=l294 lab=vss}
-C {capa.sym} 0 1600 0 0 {name=C25 value="\{cwire*cscale\}"}
-C {lab_pin.sym} 0 1570 0 0 {name=l295 lab=a2p}
-C {lab_pin.sym} 0 1630 0 0 {name=l296 lab=vss}
-C {capa.sym} 100 1600 0 0 {name=C26 value="\{cwire*cscale\}"}
-C {lab_pin.sym} 100 1570 0 0 {name=l297 lab=a2n}
-C {lab_pin.sym} 100 1630 0 0 {name=l298 lab=vss}
-C {capa.sym} 200 1600 0 0 {name=C27 value="\{cwire*cscale\}"}
-C {lab_pin.sym} 200 1570 0 0 {name=l299 lab=a3p}
-C {lab_pin.sym} 200 1630 0 0 {name=l300 lab=vss}
-C {capa.sym} 300 1600 0 0 {name=C28 value="\{cwire*cscale\}"}
-C {lab_pin.sym} 300 1570 0 0 {name=l301 lab=a3n}
-C {lab_pin.sym} 300 1630 0 0 {name=l302 lab=vss}
-C {capa.sym} 400 1600 0 0 {name=C29 value="\{cwire*cscale\}"}
-C {lab_pin.sym} 400 1570 0 0 {name=l303 lab=a4p}
-C {lab_pin.sym} 400 1630 0 0 {name=l304 lab=vss}
-C {capa.sym} 500 1600 0 0 {name=C30 value="\{cwire*cscale\}"}
-C {lab_pin.sym} 500 1570 0 0 {name=l305 lab=a4n}
-C {lab_pin.sym} 500 1630 0 0 {name=l306 lab=vss}

@@ -156,10 +156,11 @@ class Unit:
     or 1), the subcircuits of its comparator and its reference (a seed's copies, or the cells),
     and the level its input starts at (V)."""
 
-    def __init__(self, tag, step, swap, start, cmp="zq_cmp", ref="zq_ref"):
+    def __init__(self, tag, step, swap, start, cmp="zq_cmp", ref="zq_ref", pre="zq_pre"):
         if step not in SELECT or swap not in STATES:
             raise ValueError(f"comparator unit {tag}: step {step!r} or swap {swap!r} unknown")
         self.tag, self.step, self.swap, self.start, self.cmp, self.ref = tag, step, swap, float(start), cmp, ref
+        self.pre = pre
 
 
 def sar_deck(includes, units, vdd, name, first=FIRST_STEP, last=LAST_STEP, max_step=MAX_STEP):
@@ -190,7 +191,9 @@ def sar_deck(includes, units, vdd, name, first=FIRST_STEP, last=LAST_STEP, max_s
                   f"csar{k} l{k} 0 1", f"bsar{k} 0 l{k} i=-v(stp)*tanh((v(o{k})-{vdd / 2:.4f})*40)",
                   f"esrc{k} si{k} 0 l{k} 0 1", f"rin{k} si{k} in{k} {R_PIN[u.step]:g}",
                   f"cwi{k} in{k} 0 {{cwire*cscale}}", f"rck{k} sck ck{k} 100", f"cwck{k} ck{k} 0 {{cwire*cscale}}",
-                  f"xc{k} in{k} vr{k} ck{k} {rail[u.swap]} o{k} vdd 0 {u.cmp}", f"cwo{k} o{k} 0 {{cwire*cscale}}",
+                  f"xp{k} in{k} vr{k} {rail[u.swap]} vdd cp{k} cn{k} vdd 0 {u.pre}",
+                  f"cwp{k} cp{k} 0 {{cwire*cscale}}", f"cwn{k} cn{k} 0 {{cwire*cscale}}",
+                  f"xc{k} cp{k} cn{k} ck{k} {rail[u.swap]} o{k} vdd 0 {u.cmp}", f"cwo{k} o{k} 0 {{cwire*cscale}}",
                   f".ic v(l{k})={u.start:.7f}"]
     probes = " ".join(f"v(l{u.tag}) v(o{u.tag})" for u in units)
     lines += [".options gminsteps=0",
@@ -245,18 +248,111 @@ def offsets_from_trips(trips, vref):
     return out
 
 
-def comparator_offset(ctx, vref):
+# ---------------------------------------------------------------- the offset by a DC servo
+# The comparator's offset is static (zq_pre: a continuous-time pre-amplifier of four resistor-
+# loaded stages ahead of the clocked sampler zq_cmp, its text), so a DC run measures it: each
+# copy of zq_pre has its pin driven by a behavioural servo that closes the loop from its outputs
+# op - on, the last continuous-time node ahead of the sampler, back to its input,
+#     v(si) = v(vr) + SERVO_GAIN * (v(on) - v(op))
+# (op - on follows inp - inn in either state of swap) behind the replica's Thevenin resistance at
+# the pin (R_PIN), inn on an ideal source at the step's reference (below), swap static, en high; its
+# outputs carry their wire (the sampler's gates draw no DC current). With the chain's gain A
+# (about 600 at tt, from the pin to op - on) the loop gain is SERVO_GAIN x A and the offset read,
+# v(vr) - v(pin), is the chain's own times GA / (1 + GA): 1.6e-4 of it left (0.3 uV at 2 mV).
+# The reader refuses a copy whose servo did not close: op - on beyond SERVO_RESIDUAL (the
+# stages' linear range), or a pin further than SERVO_REACH from vref.
+# The sampler's own offset is not seen by a DC run: referred to the pin it is divided by A
+# (the transient check, docs/driver.md).
+# inn sits on an ideal source at the unit's reference (its start: the seed's zq_ref at the step,
+# from the references' run), not on a zq_ref copy: with the copies (their transmission gates, off
+# with no voltage across them) Newton failed and dynamic gmin stepping took 800 to 950 iterations
+# of a seed's deck (60 to 210 CPU-s at tt), against 6 with the sources (4 CPU-s). What inn draws
+# (the pair's gate current through the switches) would move a zq_ref by at most that current
+# times the string's whole resistance (REF_R_MAX); the reader refuses a unit where that exceeds
+# REF_ERROR_MAX.
+SERVO_GAIN = 10.0
+REF_R_MAX = 28e3           # ohm: zq_ref's string, vddq / 18 uA, bounds its output resistance
+REF_ERROR_MAX = 10e-6      # V
+SERVO_RESIDUAL = 0.02      # V at a4p - a4n: a closed loop leaves |offset| / SERVO_GAIN, under 1 mV here
+SERVO_REACH = 0.05         # V: an offset beyond it is not the servo's balance
+DC_NODES = ("pb", "nb", "t1", "t2", "t3", "t4", "a1p", "a1n", "a2p", "a2n", "a3p", "a3n", "a4p", "a4n",
+            "gp", "gn", "swb")
+
+
+def dc_deck(includes, units, nodeset=None, nodes=False):
+    """One operating point of every unit's comparator on its own servo (see above). nodeset:
+    {(step, swap): {node: V}} of the comparator's internal nodes and 'pin' (a nominal run's,
+    dc_read's second answer), given as .nodeset to every unit of that step and state, or None.
+    Each unit echoes MEAS off<tag> (v(vr) - v(pin), the offset), vr<tag> (its vref), res<tag> and ren<tag> (a4p and
+    a4n), and with nodes its internal nodes (n<tag>_<node>)."""
+    tags = [u.tag for u in units]
+    if len(set(tags)) != len(tags) or not units:
+        raise ValueError("comparator units: none, or a tag given twice")
+    lines = ["* ZQ comparator offsets by a DC servo (model/zq.py)", *includes, "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}"]
+    for u in units:
+        s1, s0 = SELECT[u.step]
+        k = u.tag
+        rail = {0: "0", 1: "vdd"}
+        if not 0 < u.start < 1:
+            raise ValueError(f"comparator unit {k}: its reference {u.start!r} V is not a level")
+        lines += [f"vxr{k} vr{k} 0 {u.start:.9g}",
+                  f"bsv{k} si{k} 0 v=v(vr{k})+{SERVO_GAIN:g}*(v(cn{k})-v(cp{k}))",
+                  f"rin{k} si{k} in{k} {R_PIN[u.step]:g}",
+                  f"xc{k} in{k} vr{k} {rail[u.swap]} vdd cp{k} cn{k} vdd 0 {u.pre}",
+                  f"cwp{k} cp{k} 0 {{cwire*cscale}}", f"cwn{k} cn{k} 0 {{cwire*cscale}}"]
+        if nodeset is not None:
+            ns = nodeset[(u.step, u.swap)]
+            lines.append(".nodeset " + " ".join(f"v(xc{k}.{n})={ns[n]:.6g}" for n in DC_NODES) +
+                         f" v(in{k})={ns['pin']:.6g} v(si{k})={ns['pin']:.6g} v(vr{k})={ns['vr']:.6g}"
+                         f" v(cp{k})={ns['a4p']:.6g} v(cn{k})={ns['a4n']:.6g}")
+    lines += [".control", "set num_threads=1", "op"]
+    for u in units:
+        k = u.tag
+        lines += [f"let d{k} = v(vr{k}) - v(in{k})", f'echo "MEAS off{k} $&d{k}"', f'echo "MEAS vr{k} $&v(vr{k})"',
+                  f'echo "MEAS ir{k} $&i(vxr{k})"',
+                  f'echo "MEAS res{k} $&v(cp{k})"', f'echo "MEAS ren{k} $&v(cn{k})"']
+        if nodes:
+            lines += [f'echo "MEAS n{k}_{n} $&v(xc{k}.{n})"' for n in DC_NODES]
+    lines += ["rusage totiter", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def dc_read(m, units, nodes=False):
+    """From dc_deck's measures m ({name: V}, model.decks.measures): {tag: offset V} (v(vr) -
+    v(pin), with which the comparator decides high when v(zq) + offset > vref), and with nodes
+    {tag: {node: V, 'pin': V, 'vr': V}} as well. A missing measure, a servo not closed (a4p -
+    a4n beyond SERVO_RESIDUAL) or a pin beyond SERVO_REACH raises."""
+    out, ns = {}, {}
+    for u in units:
+        k = u.tag
+        keys = [f"off{k}", f"vr{k}", f"res{k}", f"ren{k}", f"ir{k}"] + ([f"n{k}_{n}" for n in DC_NODES] if nodes else [])
+        decks.need(m, keys, f"zq comparator {k}")
+        off, vr, residual = m[f"off{k}"], m[f"vr{k}"], m[f"res{k}"] - m[f"ren{k}"]
+        pin = vr - off
+        if not abs(residual) <= SERVO_RESIDUAL:
+            raise SpiceError(f"zq comparator {k}: the servo did not close (a4p - a4n {1e3 * residual:+.1f} mV)")
+        if not abs(m[f"ir{k}"]) * REF_R_MAX <= REF_ERROR_MAX:
+            raise SpiceError(f"zq comparator {k}: its inn draws {m[f'ir{k}']:.3g} A, which the reference would move "
+                             f"by more than {1e6 * REF_ERROR_MAX:g} uV")
+        if not (0 < vr and abs(off) <= SERVO_REACH):
+            raise SpiceError(f"zq comparator {k}: its pin sits {1e3 * (pin - vr):+.1f} mV from vref, beyond the servo's reach")
+        out[k] = off
+        if nodes:
+            ns[k] = {n: m[f"n{k}_{n}"] for n in DC_NODES} | {"pin": pin, "vr": vr}
+    return (out, ns) if nodes else out
+
+
+def comparator_offset(ctx, vref, nodes=False):
     """The nominal comparator's offset at each step's reference, straight and swapped:
-    {(step, swap): volts} (one transient of eight copies)."""
+    {(step, swap): volts} (one DC run of eight copies on their servos, inn at each step's
+    reference vref {step: V}, the references' run). With nodes, also the copies'
+    operating points {(step, swap): {node: V}}, which the driver bench gives its seeds' copies
+    as a starting guess."""
     units = [Unit(f"{step}{sw}", step, sw, vref[step]) for step in STEPS for sw in STATES]
-    name = "zq_offset"
-    wave = ctx.folder / f"{name}.sar.txt"
-    if wave.exists():
-        wave.unlink()
-    ctx.run(sar_deck(ctx.includes(), units, ctx.vdd, name), name)
-    trips = sar_read(wave, units, ctx.vdd)
-    off = offsets_from_trips(trips, {u.tag: vref[u.step] for u in units})
-    return {(u.step, u.swap): off[u.tag] for u in units}
+    m = decks.measures(ctx.run(dc_deck(ctx.includes(), units, nodes=True), "zq_offset"))
+    off, ns = dc_read(m, units, nodes=True)
+    res = {(u.step, u.swap): off[u.tag] for u in units}
+    return (res, {(u.step, u.swap): ns[u.tag] for u in units}) if nodes else res
 
 
 def records(vref, offsets, legs):

@@ -84,6 +84,9 @@ XA2 vddq zq pu_a2 zq_a4 zq_a3 zq_a2 zq_a1 zq_a0 vdd vss leg_drv
 XA3 vddq zq pu_a2 zq_a4 zq_a3 zq_a2 zq_a1 zq_a0 vdd vss leg_drv
 XB vddq zq pu_b zq_b4 zq_b3 zq_b2 zq_b1 zq_b0 vdd vss leg_drv
 Xref vref_sel1 vref_sel0 vref vdd vddq vss zq_ref
-Xcmp zq vref ck swap cal_en out vdd vss zq_cmp
+Xpre zq vref swap cal_en cp cn vdd vss zq_pre
+Xcmp cp cn ck swap out vdd vss zq_cmp
+Cwcp cp vss {cwire*cscale}
+Cwcn cn vss {cwire*cscale}
 Cwvref vref vss {cwire*cscale}
 .ends zq_cal

@@ -67,7 +67,7 @@ def test_every_replica_leg_is_its_own_copy_with_its_own_draws(seeds):
     assert all(len(d) == 5 for d in draws.values())               # the five segments of driver_leg
     assert draws["xc11"] != draws["xc12"] and draws["xa"] != draws["xb"]
     # the comparator and the reference are copies of their own too, every FinFET drawn
-    assert len(draws_of(seeds.text, seeds.cmp[1])) == 56 and len(draws_of(seeds.text, seeds.ref[1])) == 16
+    assert len(draws_of(seeds.text, seeds.cmp[1])) == 56 and len(draws_of(seeds.text, seeds.pre[1])) == 641 and len(draws_of(seeds.text, seeds.ref[1])) == 16
     # another seed draws other values
     assert draws_of(seeds.text, seeds.legs[2]["xc11"]) != draws["xc11"]
 
@@ -204,18 +204,18 @@ def test_the_sign_off_passes_seeds_1_to_32_its_sigma_and_supplies(bench, monkeyp
         monkeypatch.setenv(k, v)
     seen = {}
 
-    def fake_init(self, folder, header_line, netlist, corner, vdd, vddq, seed_list, sigma, step, log=None):
+    def fake_init(self, folder, header_line, netlist, corner, vdd, vddq, seed_list, sigma, log=None):
         seen.update(folder=folder, header=header_line, corner=corner, vdd=vdd, vddq=vddq, seeds=list(seed_list),
-                    sigma=sigma, step=step)
+                    sigma=sigma)
         raise SpiceError("stop here")
 
     monkeypatch.setattr(bench.Bench, "__init__", fake_init)
     with pytest.raises(SpiceError, match="stop here"):
         bench.main([])
     assert seen["seeds"] == list(range(1, 33)) and seen["sigma"] == 0.015 and seen["corner"] == "ss"
-    assert seen["vdd"] == 0.665 and seen["vddq"] == 0.475 and seen["step"] == zq.MAX_STEP
+    assert seen["vdd"] == 0.665 and seen["vddq"] == 0.475
     assert seen["header"] == f".include {header}" and Path(seen["folder"]) == tmp_path / "run"
-    for args in (["--seeds", "4"], ["--comparator-step", "1e-12"], ["--cwire", "3e-16"]):
+    for args in (["--seeds", "4"], ["--cwire", "3e-16"]):
         with pytest.raises(SpiceError, match="design runs|sign-off"):
             bench.main(args)
     monkeypatch.setenv("SIGNOFF_VT_SIGMA", "")

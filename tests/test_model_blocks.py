@@ -2,12 +2,13 @@
 offset (ZQ comparator and slicers), the slicer's aperture from a known sensitivity window, the
 windowed noise integral, settling along a known decay, the driver's edge shapes, the sampling
 instants per delay code, and garbled inputs, which must fail."""
+import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from icdqlink.spice import SpiceError
+from icdqlink.spice import SpiceError, run
 from model import decks, driver, slicer, stage, strobe, zq
 
 
@@ -95,12 +96,13 @@ def test_zq_schedule_halves_to_its_last_step_and_decides_after_it():
 
 
 def test_zq_deck_gives_every_unit_its_own_cells_and_reference(tmp_path):
-    units = [zq.Unit("s1C0", "C", 0, 0.12, cmp="zq_cmp_s1", ref="zq_ref_s1"),
-             zq.Unit("s1C1", "C", 1, 0.12, cmp="zq_cmp_s1", ref="zq_ref_s1"),
-             zq.Unit("s2B1", "B", 1, 0.23, cmp="zq_cmp_s2", ref="zq_ref_s2")]
+    units = [zq.Unit("s1C0", "C", 0, 0.12, cmp="zq_cmp_s1", ref="zq_ref_s1", pre="zq_pre_s1"),
+             zq.Unit("s1C1", "C", 1, 0.12, cmp="zq_cmp_s1", ref="zq_ref_s1", pre="zq_pre_s1"),
+             zq.Unit("s2B1", "B", 1, 0.23, cmp="zq_cmp_s2", ref="zq_ref_s2", pre="zq_pre_s2")]
     deck = zq.sar_deck(["* header"], units, 0.7, "t")
-    assert "xcs1C0 ins1C0 vrs1C0 cks1C0 0 os1C0 vdd 0 zq_cmp_s1" in deck
-    assert "xcs1C1 ins1C1 vrs1C1 cks1C1 vdd os1C1 vdd 0 zq_cmp_s1" in deck      # swapped: swap high
+    assert "xps1C0 ins1C0 vrs1C0 0 vdd cps1C0 cns1C0 vdd 0 zq_pre_s1" in deck
+    assert "xcs1C0 cps1C0 cns1C0 cks1C0 0 os1C0 vdd 0 zq_cmp_s1" in deck
+    assert "xcs1C1 cps1C1 cns1C1 cks1C1 vdd os1C1 vdd 0 zq_cmp_s1" in deck      # swapped: swap high
     assert "xrs2B1 vdd vdd vrs2B1 vdd vddq 0 zq_ref_s2" in deck and "xrs1C0 0 0 vrs1C0 vdd vddq 0 zq_ref_s1" in deck
     assert f"rins2B1 sis2B1 ins2B1 {zq.R_PIN['B']:g}" in deck and ".ic v(ls2B1)=0.2300000" in deck
     assert f" 0 {zq.MAX_STEP:.3e}" in deck
@@ -488,3 +490,86 @@ def test_restart_settling_of_a_slow_decay_is_carried_on_past_the_run():
     settle2, _ = strobe.restart_settling(t, sck, sckb, rx, 0.7, span=150 * period)
     assert settle2 == pytest.approx(599 * period, rel=0.05)
 
+
+
+# ---------------------------------------------------------------- the ZQ comparator's DC servo
+def _dc_measures(units, offsets, residual=1e-4):
+    """dc_deck's measures for units at offsets (V): each pin at vref - offset."""
+    m = {}
+    for u, off in zip(units, offsets):
+        vr = {"C": 0.125, "A": 0.114, "D": 0.071, "B": 0.230}[u.step]
+        m.update({f"off{u.tag}": off, f"vr{u.tag}": vr, f"res{u.tag}": 0.15 + residual, f"ren{u.tag}": 0.15,
+                  f"ir{u.tag}": -1e-11})
+    return m
+
+
+def test_zq_dc_offsets_read_in_both_orders():
+    units = [zq.Unit("a", "C", 0, 0.0), zq.Unit("b", "D", 1, 0.0)]
+    for offsets in ((+2.7e-3, -0.9e-3), (-0.9e-3, +2.7e-3)):
+        got = zq.dc_read(_dc_measures(units, offsets), units)
+        assert got["a"] == pytest.approx(offsets[0], abs=1e-9) and got["b"] == pytest.approx(offsets[1], abs=1e-9)
+
+
+def test_zq_dc_read_refuses_an_open_servo_a_far_pin_or_a_missing_measure():
+    units = [zq.Unit("a", "C", 0, 0.0)]
+    with pytest.raises(SpiceError, match="did not close"):
+        zq.dc_read(_dc_measures(units, [1e-3], residual=0.3), units)
+    with pytest.raises(SpiceError, match="reach"):
+        zq.dc_read(_dc_measures(units, [0.08]), units)
+    m = _dc_measures(units, [1e-3])
+    with pytest.raises(SpiceError, match="draws"):
+        zq.dc_read(m | {"ira": 1e-9}, units)                # 1 nA x 28 kohm: 28 uV
+    del m["vra"]
+    with pytest.raises(SpiceError, match="missing"):
+        zq.dc_read(m, units)
+    with pytest.raises(SpiceError):
+        decks.measures("MEAS vra 0.12\nMEAS offa nan\n")
+    with pytest.raises(SpiceError, match="missing"):
+        zq.dc_read(m | {"vra": 0.125}, units, nodes=True)          # no operating point echoed
+
+
+def test_zq_dc_deck_servo_sign_clock_enable_and_starting_guess():
+    units = [zq.Unit("s1C0", "C", 0, 0.1247, cmp="zq_cmp_s1", ref="zq_ref_s1", pre="zq_pre_s1"),
+             zq.Unit("s1C1", "C", 1, 0.1247, cmp="zq_cmp_s1", ref="zq_ref_s1", pre="zq_pre_s1")]
+    deck = zq.dc_deck(["* header"], units)
+    assert f"bsvs1C0 sis1C0 0 v=v(vrs1C0)+{zq.SERVO_GAIN:g}*(v(cns1C0)-v(cps1C0))" in deck
+    # the pre-amplifier alone (no clocked device), swap as the state, en high
+    assert "xcs1C0 ins1C0 vrs1C0 0 vdd cps1C0 cns1C0 vdd 0 zq_pre_s1" in deck
+    assert "xcs1C1 ins1C1 vrs1C1 vdd vdd cps1C1 cns1C1 vdd 0 zq_pre_s1" in deck and "zq_cmp" not in deck
+    assert "vxrs1C0 vrs1C0 0 0.1247" in deck and "zq_ref" not in deck
+    assert f"rins1C0 sis1C0 ins1C0 {zq.R_PIN['C']:g}" in deck and ".nodeset" not in deck and "MEAS ns1C0_a4p" not in deck
+    assert 'echo "MEAS ns1C0_a4p $&v(xcs1C0.a4p)"' in zq.dc_deck(["* header"], units, nodes=True)
+    ns = {n: 0.1 for n in zq.DC_NODES} | {"pin": 0.125, "vr": 0.125}
+    deck = zq.dc_deck(["* header"], units, {("C", 0): ns, ("C", 1): ns | {"gp": 0.2}})
+    assert deck.count(".nodeset") == 2 and "v(xcs1C1.gp)=0.2" in deck and "MEAS ns1C0_a4p" not in deck
+    with pytest.raises(ValueError):
+        zq.dc_deck(["* header"], units + [units[0]])
+    with pytest.raises(ValueError):
+        zq.dc_deck(["* header"], [zq.Unit("z", "C", 0, 0.0)])          # no reference given
+
+
+# a stand-in pre-amplifier with a known offset: op - on = GAIN x (inp - inn + OFFSET) straight and
+# GAIN x (inp - inn - OFFSET) swapped (its core's offset crossed by swap), so that the offset at the
+# pins is +OFFSET straight and -OFFSET swapped; the reference 0.125 V
+STAND_IN = """.param cwire=1e-16 cscale=1 vdd=0.7 vddq=0.5
+.subckt fake_pre inp inn swap en op on vdd vss
+bs s 0 v=v(swap) > 0.35 ? -1 : 1
+ep op 0 vol='0.15 + 0.5 * {g} * (v(inp) - v(inn) + v(s) * {off})'
+en on 0 vol='0.15 - 0.5 * {g} * (v(inp) - v(inn) + v(s) * {off})'
+.ends
+"""
+
+
+@pytest.mark.parametrize("gain, off", [(600.0, 2.5e-3), (600.0, -4.0e-3), (1.0, 2.5e-3)])
+def test_zq_dc_servo_on_ngspice_known_offset_and_the_error_it_leaves(tmp_path, gain, off):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    units = [zq.Unit(f"k{sw}", "C", sw, 0.125, pre="fake_pre") for sw in zq.STATES]
+    (tmp_path / "cells.sp").write_text(STAND_IN.replace("{g}", f"{gain:g}").replace("{off}", f"{off:g}"))
+    deck = zq.dc_deck([f".include {tmp_path / 'cells.sp'}"], units).replace("set num_threads=1", "")
+    m = decks.measures(run(deck, tmp_path, "servo"))
+    got = zq.dc_read(m, units)
+    left = 1.0 / (1.0 + zq.SERVO_GAIN * gain)          # the loop leaves offset / (1 + G A)
+    assert got["k0"] == pytest.approx(off * (1 - left), rel=1e-4)
+    assert got["k1"] == pytest.approx(-off * (1 - left), rel=1e-4)
+    assert m["vrk0"] == pytest.approx(0.125, rel=1e-6)
