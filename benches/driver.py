@@ -81,7 +81,9 @@ WORKERS = 3                # ngspice (or logic) processes at once
 # step follows every comparator's regeneration), as the slicer bench found for its decks
 # the drivers' .ac in decks of one seed's three copies, WORKERS at once (a deck of ten seeds' 30
 # drivers cost 1 CPU-s a driver)
-CMP_DECKS = 3              # the seeds' comparator servo decks, side by side (WORKERS at once)
+# the seeds' comparator servo runs: one deck a seed (its eight units), WORKERS at once: in decks of
+# 4 or 11 seeds one unit that Newton did not take from the starting guess sent the whole deck into
+# gmin stepping (more than 4 minutes a deck)
 LEVELS_FILES = ("leg_drv", "driver", "zq_cal", "pad_esd")
 
 
@@ -367,14 +369,14 @@ class Bench:
         own reference of the step): first the nominal pre-amplifier's eight copies (the cell's
         own, no draw; inn at the seeds' mean reference), whose operating points are then the
         starting guess (.nodeset) of every seed's copies of the same step and state; the seeds
-        in CMP_DECKS decks side by side. {seed: {(step, swap): V}}."""
+        one deck a seed, WORKERS at once. {seed: {(step, swap): V}}."""
         nominal = {st: float(np.mean([vref[s][st] for s in self.seeds.seeds])) for st in zq.STEPS}
         units0 = [zq.Unit(f"{st}{sw}", st, sw, nominal[st]) for st in zq.STEPS for sw in zq.STATES]
         m0 = decks.measures(self.run(zq.dc_deck(self.base, units0, nodes=True), "driver_cmp_nominal"))
         _, ns = zq.dc_read(m0, units0, nodes=True)
         nodeset = {(u.step, u.swap): ns[u.tag] for u in units0}
         units = comparator_units(self.seeds, vref)
-        chunks = [list(self.seeds.seeds)[i::CMP_DECKS] for i in range(CMP_DECKS)]
+        chunks = [[s] for s in self.seeds.seeds]
         jobs = [([u for u in units if int(u.tag[1:-2]) in part], f"driver_cmp{i}") for i, part in enumerate(chunks) if part]
 
         def one(job):

@@ -263,6 +263,13 @@ def offsets_from_trips(trips, vref):
 # stages' linear range), or a pin further than SERVO_REACH from vref.
 # The sampler's own offset is not seen by a DC run: referred to the pin it is divided by A
 # (the transient check, docs/driver.md).
+# The operating point is reached in two points of a DC sweep of a blend source (0, then 1): at
+# blend 0 the servo closes from the second stage's outputs a2p - a2n instead (times STAGE2_GAIN,
+# the sign of the swap state: the output cross switches follow stage 4), whose linear range
+# covers every seed's offset, so that Newton converges from the nominal's operating point; at
+# blend 1, from that solution, the servo closes from op - on as above, which is what is read.
+# Started from the nominal's point straight at blend 1, a seed whose offset put stages 3 and 4
+# out of their linear range did not converge, and gmin stepping cost 8 minutes a deck of 11 seeds.
 # inn sits on an ideal source at the unit's reference (its start: the seed's zq_ref at the step,
 # from the references' run), not on a zq_ref copy: with the copies (their transmission gates, off
 # with no voltage across them) Newton failed and dynamic gmin stepping took 800 to 950 iterations
@@ -271,6 +278,7 @@ def offsets_from_trips(trips, vref):
 # times the string's whole resistance (REF_R_MAX); the reader refuses a unit where that exceeds
 # REF_ERROR_MAX.
 SERVO_GAIN = 10.0
+STAGE2_GAIN = 25.0         # about the first two stages' gain: the first point's loop gain, as the second's
 REF_R_MAX = 28e3           # ohm: zq_ref's string, vddq / 18 uA, bounds its output resistance
 REF_ERROR_MAX = 10e-6      # V
 SERVO_RESIDUAL = 0.02      # V at a4p - a4n: a closed loop leaves |offset| / SERVO_GAIN, under 1 mV here
@@ -288,15 +296,17 @@ def dc_deck(includes, units, nodeset=None, nodes=False):
     tags = [u.tag for u in units]
     if len(set(tags)) != len(tags) or not units:
         raise ValueError("comparator units: none, or a tag given twice")
-    lines = ["* ZQ comparator offsets by a DC servo (model/zq.py)", *includes, "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}"]
+    lines = ["* ZQ comparator offsets by a DC servo (model/zq.py)", *includes, "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}",
+             "vblend blend 0 0"]
     for u in units:
-        s1, s0 = SELECT[u.step]
         k = u.tag
         rail = {0: "0", 1: "vdd"}
+        sign = 1 if u.swap == 0 else -1
         if not 0 < u.start < 1:
             raise ValueError(f"comparator unit {k}: its reference {u.start!r} V is not a level")
         lines += [f"vxr{k} vr{k} 0 {u.start:.9g}",
-                  f"bsv{k} si{k} 0 v=v(vr{k})+{SERVO_GAIN:g}*(v(cn{k})-v(cp{k}))",
+                  f"bsv{k} si{k} 0 v=v(vr{k})+{SERVO_GAIN:g}*((1-v(blend))*{STAGE2_GAIN:g}*({sign})*"
+                  f"(v(xc{k}.a2n)-v(xc{k}.a2p))+v(blend)*(v(cn{k})-v(cp{k})))",
                   f"rin{k} si{k} in{k} {R_PIN[u.step]:g}",
                   f"xc{k} in{k} vr{k} {rail[u.swap]} vdd cp{k} cn{k} vdd 0 {u.pre}",
                   f"cwp{k} cp{k} 0 {{cwire*cscale}}", f"cwn{k} cn{k} 0 {{cwire*cscale}}"]
@@ -305,14 +315,17 @@ def dc_deck(includes, units, nodeset=None, nodes=False):
             lines.append(".nodeset " + " ".join(f"v(xc{k}.{n})={ns[n]:.6g}" for n in DC_NODES) +
                          f" v(in{k})={ns['pin']:.6g} v(si{k})={ns['pin']:.6g} v(vr{k})={ns['vr']:.6g}"
                          f" v(cp{k})={ns['a4p']:.6g} v(cn{k})={ns['a4n']:.6g}")
-    lines += [".control", "set num_threads=1", "op"]
+    lines += [".control", "set num_threads=1", "dc vblend 0 1 1"]
     for u in units:
         k = u.tag
-        lines += [f"let d{k} = v(vr{k}) - v(in{k})", f'echo "MEAS off{k} $&d{k}"', f'echo "MEAS vr{k} $&v(vr{k})"',
-                  f'echo "MEAS ir{k} $&i(vxr{k})"',
-                  f'echo "MEAS res{k} $&v(cp{k})"', f'echo "MEAS ren{k} $&v(cn{k})"']
+        # each at the sweep's last point (blend 1); the nodes at its first, the start that the
+        # seeds' copies begin from
+        for key, expr in ((f"off{k}", f"v(vr{k}) - v(in{k})"), (f"vr{k}", f"v(vr{k})"), (f"ir{k}", f"i(vxr{k})"),
+                          (f"res{k}", f"v(cp{k})"), (f"ren{k}", f"v(cn{k})")):
+            lines += [f"let w_{key} = {expr}", f"let m_{key} = w_{key}[1]", f'echo "MEAS {key} $&m_{key}"']
         if nodes:
-            lines += [f'echo "MEAS n{k}_{n} $&v(xc{k}.{n})"' for n in DC_NODES]
+            for n in DC_NODES:
+                lines += [f"let w_n{k}_{n} = v(xc{k}.{n})", f"let m_n{k}_{n} = w_n{k}_{n}[0]", f'echo "MEAS n{k}_{n} $&m_n{k}_{n}"']
     lines += ["rusage totiter", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

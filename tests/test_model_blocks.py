@@ -532,13 +532,16 @@ def test_zq_dc_deck_servo_sign_clock_enable_and_starting_guess():
     units = [zq.Unit("s1C0", "C", 0, 0.1247, cmp="zq_cmp_s1", ref="zq_ref_s1", pre="zq_pre_s1"),
              zq.Unit("s1C1", "C", 1, 0.1247, cmp="zq_cmp_s1", ref="zq_ref_s1", pre="zq_pre_s1")]
     deck = zq.dc_deck(["* header"], units)
-    assert f"bsvs1C0 sis1C0 0 v=v(vrs1C0)+{zq.SERVO_GAIN:g}*(v(cns1C0)-v(cps1C0))" in deck
+    g, g2 = f"{zq.SERVO_GAIN:g}", f"{zq.STAGE2_GAIN:g}"
+    assert f"bsvs1C0 sis1C0 0 v=v(vrs1C0)+{g}*((1-v(blend))*{g2}*(1)*(v(xcs1C0.a2n)-v(xcs1C0.a2p))+v(blend)*(v(cns1C0)-v(cps1C0)))" in deck
+    assert f"bsvs1C1 sis1C1 0 v=v(vrs1C1)+{g}*((1-v(blend))*{g2}*(-1)*(v(xcs1C1.a2n)-v(xcs1C1.a2p))" in deck
+    assert "dc vblend 0 1 1" in deck and 'let m_offs1C0 = w_offs1C0[1]' in deck
     # the pre-amplifier alone (no clocked device), swap as the state, en high
     assert "xcs1C0 ins1C0 vrs1C0 0 vdd cps1C0 cns1C0 vdd 0 zq_pre_s1" in deck
     assert "xcs1C1 ins1C1 vrs1C1 vdd vdd cps1C1 cns1C1 vdd 0 zq_pre_s1" in deck and "zq_cmp" not in deck
     assert "vxrs1C0 vrs1C0 0 0.1247" in deck and "zq_ref" not in deck
     assert f"rins1C0 sis1C0 ins1C0 {zq.R_PIN['C']:g}" in deck and ".nodeset" not in deck and "MEAS ns1C0_a4p" not in deck
-    assert 'echo "MEAS ns1C0_a4p $&v(xcs1C0.a4p)"' in zq.dc_deck(["* header"], units, nodes=True)
+    assert 'let m_ns1C0_a4p = w_ns1C0_a4p[0]' in zq.dc_deck(["* header"], units, nodes=True)
     ns = {n: 0.1 for n in zq.DC_NODES} | {"pin": 0.125, "vr": 0.125}
     deck = zq.dc_deck(["* header"], units, {("C", 0): ns, ("C", 1): ns | {"gp": 0.2}})
     assert deck.count(".nodeset") == 2 and "v(xcs1C1.gp)=0.2" in deck and "MEAS ns1C0_a4p" not in deck
@@ -550,12 +553,15 @@ def test_zq_dc_deck_servo_sign_clock_enable_and_starting_guess():
 
 # a stand-in pre-amplifier with a known offset: op - on = GAIN x (inp - inn + OFFSET) straight and
 # GAIN x (inp - inn - OFFSET) swapped (its core's offset crossed by swap), so that the offset at the
-# pins is +OFFSET straight and -OFFSET swapped; the reference 0.125 V
+# pins is +OFFSET straight and -OFFSET swapped, and its second stage's a2p - a2n = 25 x (gp - gn +
+# OFFSET) ahead of the output switches (the sign of the swap state); the reference 0.125 V
 STAND_IN = """.param cwire=1e-16 cscale=1 vdd=0.7 vddq=0.5
 .subckt fake_pre inp inn swap en op on vdd vss
 bs s 0 v=v(swap) > 0.35 ? -1 : 1
 ep op 0 vol='0.15 + 0.5 * {g} * (v(inp) - v(inn) + v(s) * {off})'
 en on 0 vol='0.15 - 0.5 * {g} * (v(inp) - v(inn) + v(s) * {off})'
+e2p a2p 0 vol='0.15 + 0.5 * 25 * v(s) * (v(inp) - v(inn) + v(s) * {off})'
+e2n a2n 0 vol='0.15 - 0.5 * 25 * v(s) * (v(inp) - v(inn) + v(s) * {off})'
 .ends
 """
 
