@@ -64,7 +64,7 @@ def test_every_replica_leg_is_its_own_copy_with_its_own_draws(seeds):
     legs = seeds.legs[1]
     assert len(legs) == 19 and len(set(legs.values())) == 19
     draws = {inst: draws_of(seeds.text, name) for inst, name in legs.items()}
-    assert all(len(d) == 5 for d in draws.values())               # the five segments of driver_leg
+    assert all(len(d) == 9 for d in draws.values())               # driver_leg: five segments, two in parallel devices
     assert draws["xc11"] != draws["xc12"] and draws["xa"] != draws["xb"]
     # the comparator and the reference are copies of their own too, every FinFET drawn
     assert len(draws_of(seeds.text, seeds.cmp[1])) == 56 and len(draws_of(seeds.text, seeds.pre[1])) == 641 and len(draws_of(seeds.text, seeds.ref[1])) == 16
@@ -74,7 +74,7 @@ def test_every_replica_leg_is_its_own_copy_with_its_own_draws(seeds):
 
 def test_the_draws_follow_sigma_and_the_seed(bench, defs, seeds):
     d = np.array(seeds.draws[1])
-    assert len(d) == sum(seeds.count[1]) and seeds.count[1][1] == 812
+    assert len(d) == sum(seeds.count[1]) and seeds.count[1][1] == 892
     assert 0.012 < np.std(d) < 0.018 and abs(np.mean(d)) < 0.002
     again = bench.Seeds(defs, (1,), 0.015)
     assert again.draws[1] == seeds.draws[1]                         # a fixed generator
