@@ -4,8 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {zq_cmp: the ZQ comparator, a clocked PMOS-input StrongARM with a NOR set-reset latch, its inputs
-and its output sense swapped by the pin swap so that the ZQ sequencer can cancel its offset.
+T {zq_cmp: the ZQ comparator's clocked sampler, a PMOS-input StrongARM with a NOR set-reset latch,
+behind the continuous-time pre-amplifier zq_pre (the zq_cal level joins them; zq_pre's text gives
+the gain, about 600, that divides this cell's offset at the pins), its inputs and its output sense
+swapped by the pin swap so that the ZQ sequencer can cancel what offset is left.
 out = 1 when inp > inn at the last rising edge of ck (held while ck is low), for either swap.
 Topology: ck -> INV (M1/M2) -> ckb, the comparator's own clock buffer. swap -> INV (M26/M27)
 -> swb. Input cross switches, NMOS pass devices: swap = 0, gp = inp (M28), gn = inn (M32);

@@ -1,5 +1,5 @@
 * zq_cal: four-point ZQ calibration of the driver, replica legs, references and comparator
-* (a level above the leaves driver_leg, predriver, zq_ref, zq_cmp; includes spice/leg_drv.sp,
+* (a level above the leaves driver_leg, predriver, zq_ref, zq_pre, zq_cmp; includes spice/leg_drv.sp,
 * which the deck must .include first). The search itself runs outside (the ZQ sequencer; on
 * transistors, the project's calibration script): it sets the step enables, the reference
 * select and the codes, clocks the comparator and reads out.
@@ -56,15 +56,18 @@
 * in A at the middle point, 0.83 mA per leg at the high point; 5 mA into the twelve C legs
 * in step A). The reference string draws
 * 18 uA. The enables and codes are static; only ck moves.
-* Offset: the comparator's pin swap crosses its inputs and inverts its output's sense (out = 1
-* when zq > vref either way, its offset turned into minus itself); the ZQ sequencer runs each
-* step's search once straight and once swapped and keeps the mean code, so that the offset
-* cancels to within the rounding (the zq_cmp cell and the sequencer, rtl/zq_seq.sv). The raw
-* offset must still leave each search inside the code range: at the slow corner the replica's
-* node moves only about 5 mV from the nominal code D to code 31 (0.58 mV an LSB there at tt's
-* codes of the other legs), 11 to 13 mV for A, B and C; at the fast corner 18 to 55 mV.
-* Wire load: vref joins zq_ref to zq_cmp and carries cwire; zq, the enables, swap and the codes
-* are ports and are loaded above.
+* Comparator: zq_pre, a continuous-time pre-amplifier (four resistor-loaded PMOS stages, about
+* 600 V/V), then zq_cmp, the clocked StrongARM that samples its outputs cp, cn at ck. The pin
+* swap crosses zq_pre's inputs and outputs and zq_cmp's inputs, and inverts zq_cmp's output's
+* sense, so that out = 1 when zq > vref either way and both cells' offsets turn into minus
+* themselves; the ZQ sequencer runs each step's search once straight and once swapped and keeps
+* the mean code (rtl/zq_seq.sv). zq_pre's enable is cal_en: outside calibration it draws no
+* static current. The raw offset must leave each search inside the code range: at the slow
+* corner the replica's node moves only about 5 mV from the nominal code D to code 31 (11 to 13
+* mV for A, B and C); zq_pre's offset is about 1.6 mV sigma by design (its text; over the
+* mismatch run: docs/driver.md), zq_cmp's some 17 mV divided by zq_pre's gain.
+* Wire load: vref joins zq_ref to zq_pre, cp and cn join zq_pre to zq_cmp, and carry cwire; zq,
+* the enables, swap and the codes are ports and are loaded above.
 .subckt zq_cal zq vref_sel1 vref_sel0 cal_en pu_a pu_a2 pu_b pd_c2 pd_d
 + zq_a4 zq_a3 zq_a2 zq_a1 zq_a0 zq_b4 zq_b3 zq_b2 zq_b1 zq_b0
 + zq_c4 zq_c3 zq_c2 zq_c1 zq_c0 zq_d4 zq_d3 zq_d2 zq_d1 zq_d0 ck swap out vdd vddq vss

@@ -25,3 +25,8 @@ quarter of its CPU; an ideal source read the same offsets to 0.01 mV on one seed
 variant), a last step of 1 mV (one decision fewer, an eighth), the swapped state from the
 straight one (half, at the cost of the residual that does not change sign). An offset trim ahead
 of the searches (docs/failures/driver-zq-offset-range.md) would also shrink the first schedule.
+
+**Changed** (branch p21-zq2, 2026-12-21): the comparators' transient is gone; their offsets come
+from DC runs of the pre-amplifier on a servo (docs/failures/zq-comparator-dc-servo-newton.md):
+4 to 7 CPU-s a seed's eight units, about 40 CPU-s for the nominal's operating point. The bench's
+cost with it, per part: docs/driver.md, section "The mismatch run".

@@ -32,3 +32,9 @@ the latch, at a simulation cost the bench cannot carry (0.2 CPU-s a comparator a
 The fix left to do is an offset trim of the comparator ahead of the searches (its inputs tied
 together, a trim searched by the sequencer, then the two searches of each step on the trimmed
 comparator), or a replica whose code range leaves room for the offset at every corner.
+
+**Fixed** (branch p21-zq2, 2026-12-21): the comparator is now a continuous-time pre-amplifier
+(cells/zq_pre.sch: four resistor-loaded PMOS stages, about 600 V/V, the first stage's pair drawn
+as 256 1-fin instances a side) ahead of the StrongARM, which only samples its outputs. Its
+offset is static and some ten times smaller (about 1.6 mV sigma by design); the swap and the
+mean stay. Its figures over the mismatch run: docs/driver.md, section "The mismatch run".
