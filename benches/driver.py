@@ -4,7 +4,7 @@ calibration by the logic, then that seed's driver's levels and output resistance
 
 At the corner that the sign-off's header sets, for every seed of the specification's mismatch
 run (1 to 32; the section "Conditions"):
- 0. Draws. The replica (spice/zq_cal.sp: its 19 legs, zq_ref, zq_cmp) and the driver
+ 0. Draws. The replica (spice/zq_cal.sp: its 19 legs, zq_ref, zq_pre, zq_cmp) and the driver
     (spice/driver.sp) are copied so that every instance below them has a subcircuit of its own
     (icdqlink.seeded.unique), and every FinFET line of the copies gets its own delvtrand, drawn
     from a normal distribution of sigma SIGNOFF_VT_SIGMA (the specification's vt_sigma, 15 mV)
@@ -22,12 +22,12 @@ run (1 to 32; the section "Conditions"):
     carries no DC current sits at its rail, whatever its draws), in parallel between the step's
     pin and the rail; the view's zq_r is the group's n / sum of conductances (the logic's
     behavioural replica takes n legs of that resistance).
- 3. Comparator: a transient of every seed's comparator copy at each step, straight and swapped
-    (8 a seed: the comparator's offset does not simply change sign with swap, docs/driver.md),
-    each on its own successive-approximation input with its own copy of the seed's zq_ref
-    (model.zq.sar_deck; one deck a seed, WORKERS at once); a trip point beyond
-    the schedule's reach is measured again on the wide schedule (WIDE_FIRST) in a transient of
-    its own; beyond that too the bench fails.
+ 3. Comparator: the offset of every seed's pre-amplifier copy (zq_pre) at each step, straight and
+    swapped (8 a seed), by a DC servo from its outputs back to its pin, inn on an ideal source at
+    the seed's own reference of the step (model.zq.dc_deck and dc_read); first the nominal cell's
+    eight units, whose operating points start every seed's units of the same step and state; one
+    deck a seed, WORKERS at once. The sampler behind it (zq_cmp) is not in these decks: its
+    offset, divided by the pre-amplifier's gain, is the design run's transient check (docs/driver.md).
  4. The zq view of each seed (model.view) and the logic in mode zq on it in Verilator
     (icdqlink.logicsim), WORKERS at once: each seed's codes and failure flag.
  5. At each seed's codes, FFE off (ffe = 0), three instances of the seed's driver copy hold the
@@ -46,7 +46,7 @@ non-zero with a one-line reason, printing no figure, when any run fails or a mea
 or garbled. The CPU seconds of each part go to stderr.
 
     python3 benches/driver.py              under the sign-off (seeds 1..32, always)
-    python3 benches/driver.py --corner tt [--seeds N] [--cwire C] [--comparator-step S]
+    python3 benches/driver.py --corner tt [--seeds N] [--cwire C]
                                            a design run (build/work/rx/driver_CORNER...)
 """
 import argparse

@@ -17,6 +17,7 @@ are kept as the record of the design runs that made them.
 | driver_leg3 | leaf | top bot g4 g3 g2 g1 g0 vss |
 | predriver_s | leaf | d en g vdd vss |
 | ffe_sel | leaf | a b s y vdd vss |
+| zq_pre | leaf | inp inn swap en op on vdd vss |
 | zq_cmp | leaf | inp inn ck swap out vdd vss |
 | zq_ref | leaf | vref_sel1 vref_sel0 vref vdd vddq vss |
 | leg_drv | SPICE (spice/leg_drv.sp) | top bot d c4 c3 c2 c1 c0 vdd vss |
@@ -41,7 +42,42 @@ C's is moved half an LSB so that the search ends at the nearest code, and B's, D
 further, to centre each level's output resistance over the three corners (zq_ref's text;
 docs/failures/driver-zout-high-ff.md).
 
-## The ZQ comparator's offset and its cancellation
+## The ZQ comparator: a pre-amplifier ahead of the sampler
+The comparator is two leaves joined in spice/zq_cal.sp: zq_pre (cells/zq_pre.sch), a continuous-
+time pre-amplifier of four resistor-loaded PMOS differential stages (about 5 V/V each, some 600
+from the pins to its outputs), its input pair drawn as 256 1-fin instances a side, the later
+stages' as 32, 16 and 8; then zq_cmp, the StrongARM of the first design, which now only samples
+zq_pre's outputs at ck. The pin swap crosses zq_pre's inputs and its outputs and zq_cmp's inputs
+and output sense, so that out = 1 means zq above vref in both states and both cells' offsets turn
+into minus themselves: the sequencer's swap and mean (rtl/zq_seq.sv) stay as they were. zq_pre's
+enable is cal_en: it draws no static current outside calibration (its bias is cut and every tail
+turned off). Its text gives the topology, the sizes and the sigma they stand for: by design
+about 1.6 mV at the pins (the first pair 1.33 mV, the later stages divided by the gain ahead of
+them), and zq_cmp's 17 mV or so divided by some 600.
+
+Why this size: the room that a search has is the node's millivolts from the reference to codes 0
+and 31 with the other legs at the seed's codes. From the tt run below (each seed's own view, the
+design run's arithmetic on the zq views of `signoff sim ... driver --corner tt`, 2026-12-21,
+p21-zq2; not a script of the project): least room over the 32 seeds C 30.2 mV, A 31.0, D 12.4,
+B 20.4 mV at tt (the first design's note gave about 5 mV at D at ss). A step's two searches both
+stay in range while |offset| is below the least room; with 32 seeds the largest |offset| is
+about 2.5 sigma, so at step D at ss a sigma of 2 mV or less was aimed at, with the room at ss
+taken from the first design's figure (ss and ff rooms of this version: section "The mismatch run").
+
+The offset is static, so the bench and the model measure it by DC (model/zq.py dc_deck and
+dc_read): each unit (one step, one swap state) is a copy of zq_pre with its pin driven by a
+behavioural servo v(si) = v(vref) + 10 x (v(on) - v(op)) behind the replica's Thevenin resistance
+at the pin, inn on an ideal source at the seed's own zq_ref level (the references' .op), swap
+static. Loop gain 10 x about 600: the offset read is the chain's own times GA/(1+GA), 1.6e-4 of it
+left (0.5 uV at 3 mV); a stand-in with a known offset checks this in tests/test_model_blocks.py
+at gains 600 and 1 (where the loop leaves 1/11). The reader refuses a unit whose servo did not
+close (op - on beyond 20 mV), whose pin lies 50 mV or more from vref, or whose inn draws a
+current that would move a zq_ref by 10 uV or more. Why not the whole comparator and the zq_ref
+copies in the deck, and why two sweep points and one deck a seed: docs/failures/zq-comparator-dc-servo-newton.md.
+No judged figure rests on a transient's time step any more: the offsets are operating points.
+The sampler's share, which a DC run cannot see, is the transient check below.
+
+### The first design (the StrongARM alone), its record
 The comparator (cells/zq_cmp.sch, its text has the topology and sizes) is a PMOS-input StrongARM
 with a NOR latch. Its pin swap crosses its inputs (NMOS pass devices, 8 fins, ahead of the input
 pair) and inverts its output's sense, so that out means zq above vref either way and the core's
