@@ -76,9 +76,6 @@ AC_FREQ = 1e6              # the output resistance at low frequency
 ZQ_REF_OHM = 300.0
 LEVELS = ((0, 0), (1, 0), (1, 1))     # (h, l): low, middle, high
 WORKERS = 3                # ngspice (or logic) processes at once
-# the comparator transient in decks of one seed's eight comparators, WORKERS at once: a deck
-# of 86 cost about 1.4 times as much a comparator as decks of one seed (more time points: the
-# step follows every comparator's regeneration), as the slicer bench found for its decks
 # the drivers' .ac in decks of one seed's three copies, WORKERS at once (a deck of ten seeds' 30
 # drivers cost 1 CPU-s a driver)
 # the seeds' comparator servo runs: one deck a seed (its eight units), WORKERS at once: in decks of
