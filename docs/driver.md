@@ -140,22 +140,67 @@ comparator ahead of the searches is what is left to do.
 The driver bench, `python3 benches/driver.py`, is a command bench of the sign-off (bench
 `driver` in signoff/icdqlink.toml); its module text has every step. At the corner, for each seed
 1 to 32 (the specification, Part 2, "Conditions", the mismatch run): the replica (spice/zq_cal.sp:
-its 19 legs, zq_ref, zq_cmp; 737 FinFETs) and the driver (spice/driver.sp; 812) are copied so that
+its 19 legs, zq_ref, zq_pre, zq_cmp; 1,454 FinFETs) and the driver (spice/driver.sp; 892) are copied so that
 every instance has a subcircuit of its own (icdqlink/seeded.py), and every FinFET line gets its
 own delvtrand, sigma SIGNOFF_VT_SIGMA (the specification's vt_sigma, 15 mV), from numpy's
 default_rng(seed), the replica's lines first; the driver's three copies at the three levels are
 instances of one copy. Then, each seed calibrated as the logic does it: its references by one
 .op of every seed's zq_ref; its replica legs at every code at each step's operating point by one
 .op of every seed's 29 leg groups (each leg its own copy and draws; the view's zq_r is a group's
-n / sum of conductances); its comparator's offset at each step, straight and swapped, by a
-successive-approximation transient of its eight comparators (one deck a seed; those beyond the
-31.5 mV reach again on a 48 mV schedule); its zq view and the logic in mode zq in Verilator; then
+n / sum of conductances); its comparator's offset at each step, straight and swapped, by the DC servo on its pre-
+amplifier copy (section "The ZQ comparator"; the nominal cell's eight units first, their
+operating points the seeds' start; one deck a seed); its zq view and the logic in mode zq in Verilator; then
 at its codes, FFE off, one .ac (1 MHz) of its driver at the three levels, with the levels from
 the .ac's own operating point. The bench prints zout_high_ohm, zout_mid_ohm, zout_low_ohm and
 rlm_pct once per seed, the codes, failure flag and levels for the record, and zq_fail_seeds; a
 seed whose calibration ends in the failure flag is measured at the codes it was left with,
 counted and named on stderr, never dropped. Decks run three at a time.
 
+### This version: the pre-amplified comparator
+Figures (schematic; `signoff sim -j 1 signoff/icdqlink.toml driver --corner C --out DIR`,
+2026-12-21, branch p21-zq2 after the merge of i21 (the legs' parallel segments and the moved
+references), commit 27a7f25 and its text-only successors; each run both wire loads; the worst
+seed of 32 for each figure; offsets the straight state's, over 4 steps x 32 seeds; the room is
+the least over seeds and steps of the node's millivolts from the reference to the nearer end of
+the code range, step D being the least everywhere):
+
+| corner, wire load | zout_high (range) | zout_mid | zout_low | rlm (least) | seeds flagged | codes a b c d | offset straight (range, sd) / two states' sum | least room (step D) | CPU: refs, legs, comparators, logic, drivers = all |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 0.15 fF | 47.96 to 53.50 | 48.42 to 52.41 | 49.98 to 51.63 | 96.36 % | 0 of 32 | 12..14, 11..14, 11..12, 9..11 | -2.60 to +3.36 mV, 1.58 mV / within +-0.01 mV | 12.4 mV | 2.3, 45.3, 191.5, 9.9, 182.2 = 431 s |
+| tt, 0.3 fF | the same figures to every printed digit | | | | 0 | the same | the same | | 470 s (comparators 231) |
+| ff, 0.15 fF | **50.88 to 62.92** | **51.61 to 59.87** | 49.91 to 52.46 | **92.91 %** | 0 of 32 | 7..9, 6..9, 7..8, 6..8 | -2.66 to +3.26 mV, 1.56 mV / within +-0.01 mV | 19.4 mV | 2.0, 43.9, 204.1, 11.0, 235.4 = 496 s |
+| ff, 0.3 fF | the same figures to every printed digit | | | | 0 | the same | the same | | 462 s |
+SS_ROWS
+Bold: outside the specification's rows (45 to 55 ohm, rlm at least 95 %). At tt every row is met
+at both loads (the stretch rlm of 97 % missed by one seed, 96.36 %); at ff zout_high and zout_mid
+miss on 19 seeds of 32 and rlm on 6, at both loads. No search ran off the code range at any
+corner (no seed flagged). The doubled wire load moves nothing: every judged figure now comes from
+operating points and a 1 MHz .ac, where 0.15 fF more on a node does not show. The straight and
+swapped offsets are each other's negatives to 0.01 mV (at DC the switches carry only gate
+current), so that the mean cancels the offset to the rounding.
+
+Why ff misses (the design run's reckoning, a script not kept: each seed's four searches and
+means redone on its own zq view with its offsets, which gives the bench's codes on every seed at
+tt and ff, and again with no offset): with an ideal comparator every ff seed would end at c 8,
+a 9, b 8 to 10, d 7; with the offsets the two searches of step C end one code apart on 19 seeds
+(floor(x + d) and floor(x - d), d of 1.5 to 3 mV against an LSB of some 1.6 mV at the node there),
+the mean rounds down to c 7, and steps A and B, calibrated against the C legs, follow it down (a
+8, b 6 or 7): zout_high 59 to 63 ohm. The seeds whose C searches agree end at c 8 and give 50.9
+to 53.4 ohm. So at ff the residual is the mean's rounding, one LSB of C where the codes sit at
+7 to 9 and an LSB is an eighth of a leg; the offset is now well inside the range but not inside
+half an LSB. What would close it: an offset well under half an LSB at every step (about 0.3 mV
+sigma: some 40 times the first stage's instances, or an offset trim), or a replica whose codes at
+ff sit higher in the range (finer steps; the legs and references are not this version's files).
+
+The bench's cost is over the 3 CPU-minutes a corner and load that it may take: 431 to 470 s at tt.
+What is left, by part: the drivers' .ac (182 s, 32 decks of three drivers; 892 FinFETs a driver
+since the legs' segments are drawn in parallel), the comparators (about 40 s for the nominal's
+operating point, which takes dynamic gmin stepping, and 4 to 7 s a seed), the legs (45 s).
+
+The sampler's share (zq_cmp behind zq_pre, which no DC run sees) and the pre-amplifier's
+settling: TRANSIENT_CHECK
+
+### The first design's figures (the StrongARM alone, branch p21-zq)
 Figures (schematic; `signoff sim -j 1 signoff/icdqlink.toml driver --corner C`, 2026-12-21,
 branch p21-zq, each run both wire loads: tt at a69abdb, ss and ff at b8d816c; ss with doubled wire
 load again with `--at cwire=3e-16` at the commit after it, which reads a decision not taken as a
