@@ -469,6 +469,13 @@ specification's 55 ohm as before. The power is 5 to 6 % above the first design's
 stronger predriver pmos and the FFE slices' pre-drivers).
 
 ## Not run yet
+- The model bench (`signoff sim signoff/icdqlink.toml model --corner tt`) with the pre-amplified
+  comparator: not run (stopped to keep within the cores). The model's ZQ offset run alone, its
+  own functions (model.zq.references and comparator_offset) on the cells at tt in a design run
+  of 2026-12-21 (p21-zq2, a script not kept): offsets 0.0000 mV at every step and state (the
+  nominal cell is symmetric), 37 CPU-s against 11 to 16 s for the transient it replaces: every
+  lane's and model bench's model stage pays about 25 CPU-s more.
+- The driver bench's cost within its 3 CPU-minutes: not reached (431 to 496 s a corner and load).
 - The driver's power and its capacitance on the pad (driver_cap_off_ff, driver_cap_mid_ff) are
   no longer measured by the driver bench: the figures in the tables above are from the nominal
   bench that made them.
