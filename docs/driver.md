@@ -170,11 +170,13 @@ the code range, step D being the least everywhere):
 | tt, 0.3 fF | the same figures to every printed digit | | | | 0 | the same | the same | | 470 s (comparators 231) |
 | ff, 0.15 fF | **50.88 to 62.92** | **51.61 to 59.87** | 49.91 to 52.46 | **92.91 %** | 0 of 32 | 7..9, 6..9, 7..8, 6..8 | -2.66 to +3.26 mV, 1.56 mV / within +-0.01 mV | 19.4 mV | 2.0, 43.9, 204.1, 11.0, 235.4 = 496 s |
 | ff, 0.3 fF | the same figures to every printed digit | | | | 0 | the same | the same | | 462 s |
+| ss, 0.3 fF | 46.29 to 48.63 | 47.88 to 49.84 | 49.34 to 50.55 | 97.74 % | 0 of 32 | 19..21, 20..23, 19..20, 16..18 | -3.38 to +4.09 mV, 1.73 mV / -0.04 to +0.14 mV | 5.2 mV (step B; D 5.7) | 2.6, 47.8, 237.0, 10.2, 204.7 = 502 s |
 SS_ROWS
 Bold: outside the specification's rows (45 to 55 ohm, rlm at least 95 %). At tt every row is met
 at both loads (the stretch rlm of 97 % missed by one seed, 96.36 %); at ff zout_high and zout_mid
-miss on 19 seeds of 32 and rlm on 6, at both loads. No search ran off the code range at any
-corner (no seed flagged). The doubled wire load moves nothing: every judged figure now comes from
+miss on 19 seeds of 32 and rlm on 6, at both loads; at ss every row is met. No search ran off
+the code range at any corner (no seed flagged); the margin is thinnest at ss, where the least
+room is 5.2 mV (step B) against offsets up to 4.09 mV. The doubled wire load moves nothing: every judged figure now comes from
 operating points and a 1 MHz .ac, where 0.15 fF more on a node does not show. The straight and
 swapped offsets are each other's negatives to 0.01 mV (at DC the switches carry only gate
 current), so that the mean cancels the offset to the rounding.
@@ -198,7 +200,15 @@ since the legs' segments are drawn in parallel), the comparators (about 40 s for
 operating point, which takes dynamic gmin stepping, and 4 to 7 s a seed), the legs (45 s).
 
 The sampler's share (zq_cmp behind zq_pre, which no DC run sees) and the pre-amplifier's
-settling: TRANSIENT_CHECK
+settling after a code change: **not shown**. The design run (the nominal zq_pre and zq_cmp on
+model.zq.sar_deck's successive-approximation input, 4 mV halving to 62.5 uV, beside the DC servo,
+tt, 2026-12-21) did not start: its transient operating point failed at a zq_ref select node
+("timestep too small") with the zq_ref copies, and with ideal references it was still in source
+stepping when the runs had to stop. What is argued, not measured: zq_cmp's offset, about 17 mV
+sigma in the first design's run, divided by zq_pre's gain of about 600, is some 0.03 mV sigma
+(0.1 mV at the worst of 32), against an LSB of about 0.4 mV at step D at ss; each stage's node
+is 10 kohm on a few fF, some 30 ps, against the sequencer's 16 word clocks after each code or
+swap change.
 
 ### The first design's figures (the StrongARM alone, branch p21-zq)
 Figures (schematic; `signoff sim -j 1 signoff/icdqlink.toml driver --corner C`, 2026-12-21,
