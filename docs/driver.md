@@ -171,7 +171,7 @@ the code range, step D being the least everywhere):
 | ff, 0.15 fF | **50.88 to 62.92** | **51.61 to 59.87** | 49.91 to 52.46 | **92.91 %** | 0 of 32 | 7..9, 6..9, 7..8, 6..8 | -2.66 to +3.26 mV, 1.56 mV / within +-0.01 mV | 19.4 mV | 2.0, 43.9, 204.1, 11.0, 235.4 = 496 s |
 | ff, 0.3 fF | the same figures to every printed digit | | | | 0 | the same | the same | | 462 s |
 | ss, 0.3 fF | 46.29 to 48.63 | 47.88 to 49.84 | 49.34 to 50.55 | 97.74 % | 0 of 32 | 19..21, 20..23, 19..20, 16..18 | -3.38 to +4.09 mV, 1.73 mV / -0.04 to +0.14 mV | 5.2 mV (step B; D 5.7) | 2.6, 47.8, 237.0, 10.2, 204.7 = 502 s |
-SS_ROWS
+| ss, 0.15 fF | the same figures as with 0.3 fF to every printed digit | | | 97.74 % (the stretch met) | 0 | the same | the same | | 2.3, 47.0, 227.1, 10.2, 202.9 = 490 s |
 Bold: outside the specification's rows (45 to 55 ohm, rlm at least 95 %). At tt every row is met
 at both loads (the stretch rlm of 97 % missed by one seed, 96.36 %); at ff zout_high and zout_mid
 miss on 19 seeds of 32 and rlm on 6, at both loads; at ss every row is met. No search ran off
