@@ -22,14 +22,21 @@ run (1 to 32; the section "Conditions"):
     carries no DC current sits at its rail, whatever its draws), in parallel between the step's
     pin and the rail; the view's zq_r is the group's n / sum of conductances (the logic's
     behavioural replica takes n legs of that resistance).
- 3. Comparator: the offset of every seed's pre-amplifier copy (zq_pre) at each step, straight and
-    swapped (8 a seed), by a DC servo from its outputs back to its pin, inn on an ideal source at
-    the seed's own reference of the step (model.zq.dc_deck and dc_read); first the nominal cell's
-    eight units, whose operating points start every seed's units of the same step and state; one
-    deck a seed, WORKERS at once. The sampler behind it (zq_cmp) is not in these decks: its
-    offset, divided by the pre-amplifier's gain, is the design run's transient check (docs/driver.md).
- 4. The zq view of each seed (model.view) and the logic in mode zq on it in Verilator
-    (icdqlink.logicsim), WORKERS at once: each seed's codes and failure flag.
+ 3. Comparator: first the nominal pre-amplifier (the cell, no draw) at each step, inn at the
+    seeds' mean reference: its offset at trim 0 and at TABLE_CODES a side, by the DC servo
+    (model.zq.dc_deck and dc_read), which give the trim table (model.zq.trim_table: the form
+    n / (c0 + c1 n) a side and step) and, at trim 0, the operating points that start every seed's
+    units; then the offset of every seed's pre-amplifier copy (zq_pre) at each step with its trim
+    at 0 (4 units a seed), inn on an ideal source at the seed's own reference of the step; one
+    deck a seed, WORKERS at once. Every seed takes the nominal trim table: the trim's resistors
+    are ideal and carry no draw; what the seeds' own draws change in it is the design run's
+    --check-trim. The sampler behind it (zq_cmp) is not in these decks: its offset, divided by
+    the pre-amplifier's gain, is the design run's transient check (docs/driver.md).
+ 4. The zq view of each seed (model.view: its offsets, the nominal trim table) and the logic in
+    mode zq on it in Verilator (icdqlink.logicsim), WORKERS at once: each seed's codes and
+    failure flag. The trim code that the sequencer's search reaches at each step is not in the
+    logic's codes record: the bench replays that search (model.zq.trim_code) on the seed's view
+    records for the record and for --check-trim.
  5. At each seed's codes, FFE off (ffe = 0), three instances of the seed's driver copy hold the
     low, middle and high levels, each pad loaded with 50 ohm to ground, the 200 fF of pad and
     ESD and its wire; one .ac (1 MHz, its frequency read back) with 1 A into each pad gives, at
@@ -37,7 +44,8 @@ run (1 to 32; the section "Conditions"):
     signal output resistance at each level. KLU; split into DRIVER_DECKS decks.
 Prints, once per seed, zout_high_ohm, zout_mid_ohm, zout_low_ohm and rlm_pct (the sign-off
 judges the worst seed), and for the record the seed's codes (zq_code_a ... zq_code_d), its
-failure flag (zq_fail) and levels (level0_mv ...); at the end zq_fail_seeds, the number of seeds
+failure flag (zq_fail), levels (level0_mv ...) and the trim codes of the replayed search
+(zq_trim_c, zq_trim_a, zq_trim_d, zq_trim_b); at the end zq_fail_seeds, the number of seeds
 whose calibration ended in the failure flag (a search at code 0 or 31, or the time-out). Such a
 seed is not dropped: its figures are measured and printed at the codes the logic left it with
 (the sequencer still runs every step: a search cut off by the range biases its step's mean, and
@@ -46,8 +54,12 @@ non-zero with a one-line reason, printing no figure, when any run fails or a mea
 or garbled. The CPU seconds of each part go to stderr.
 
     python3 benches/driver.py              under the sign-off (seeds 1..32, always)
-    python3 benches/driver.py --corner tt [--seeds N] [--cwire C]
+    python3 benches/driver.py --corner tt [--seeds N] [--cwire C] [--check-trim] [--check-table]
                                            a design run (build/work/rx/driver_CORNER...)
+    --check-trim: each seed's servo again at the trim code of each step, its measured residual
+    against the table's (offset - zq_trim); --check-table: the nominal cell at every trim code
+    of every step against the table. Both print to stderr and as figures (trim_check_*,
+    table_check_*); neither under the sign-off.
 """
 import argparse
 import os
@@ -78,9 +90,10 @@ LEVELS = ((0, 0), (1, 0), (1, 1))     # (h, l): low, middle, high
 WORKERS = 3                # ngspice (or logic) processes at once
 # the drivers' .ac in decks of one seed's three copies, WORKERS at once (a deck of ten seeds' 30
 # drivers cost 1 CPU-s a driver)
-# the seeds' comparator servo runs: one deck a seed (its eight units), WORKERS at once: in decks of
+# the seeds' comparator servo runs: one deck a seed (its four units), WORKERS at once: in decks of
 # 4 or 11 seeds one unit that Newton did not take from the starting guess sent the whole deck into
 # gmin stepping (more than 4 minutes a deck)
+TABLE_CHECK_DECK = 43      # --check-table: units a deck (127 codes a step, 508 units in 12 decks)
 LEVELS_FILES = ("leg_drv", "driver", "zq_cal", "pad_esd")
 
 
@@ -248,11 +261,47 @@ def leg_resistances(m, tags, groups, vref, vddq):
     return out
 
 
-def comparator_units(seeds, vref, wide=()):
-    """The comparator units of every seed: at each step, straight and swapped, each from the
-    seed's reference at that step."""
-    return [zq.Unit(f"s{s}{step}{sw}", step, sw, vref[s][step], pre=seeds.pre[s], cmp=seeds.cmp[s], ref=seeds.ref[s])
-            for s in seeds.seeds for step in zq.STEPS for sw in zq.STATES]
+def comparator_units(seeds, vref, trims=None):
+    """The comparator units of every seed (tag s<seed><step>): one at each step, from the
+    seed's reference at that step, its pre-amplifier copy's trim at 0, or at trims[s][step]
+    where trims is given (--check-trim)."""
+    return [zq.Unit(f"s{s}{step}", step, vref[s][step], 0 if trims is None else trims[s][step],
+                    pre=seeds.pre[s], cmp=seeds.cmp[s], ref=seeds.ref[s])
+            for s in seeds.seeds for step in zq.STEPS]
+
+
+def unit_seed(tag):
+    """The seed of a comparator unit's tag s<seed><step>."""
+    m = re.fullmatch(r"s(\d+)([CADB])", tag)
+    if not m:
+        raise ValueError(f"comparator unit tag {tag!r} is not s<seed><step>")
+    return int(m.group(1))
+
+
+def nominal_refs(vref, seeds):
+    """The nominal comparator's inn at each step: the seeds' mean reference."""
+    return {st: float(np.mean([vref[s][st] for s in seeds])) for st in zq.STEPS}
+
+
+def trim_codes(offsets, table):
+    """{seed: ({step: t}, [steps whose magnitude ended at 63])}: the sequencer's trim search
+    replayed (model.zq.trim_code) on each seed's offsets {seed: {step: V}} and the table."""
+    out = {}
+    for s, off in offsets.items():
+        got = {st: zq.trim_code(off[st], table, st) for st in zq.STEPS}
+        out[s] = ({st: t for st, (t, _) in got.items()}, [st for st, (_, end) in got.items() if end])
+    return out
+
+
+def trim_check_figures(predicted, measured):
+    """From {(seed, step): V} of the table's residual (offset - zq_trim at the code) and the
+    servo's measured one: (the worst |measured - predicted| with its (seed, step), the largest
+    |measured| with its (seed, step)). Every key in both, or ValueError."""
+    if set(predicted) != set(measured) or not predicted:
+        raise ValueError("trim check: the predicted and measured residuals do not cover the same units")
+    diff = max(predicted, key=lambda k: (abs(measured[k] - predicted[k]), k))
+    big = max(measured, key=lambda k: (abs(measured[k]), k))
+    return (abs(measured[diff] - predicted[diff]), diff), (abs(measured[big]), big)
 
 
 # the levels' starting guesses for the operating point, as fractions of VDDQ (the targets of the
@@ -361,24 +410,37 @@ class Bench:
         m = sense_currents(self.run(deck, "driver_legs"), tags)
         return leg_resistances(m, tags, self.groups, vref, self.vddq)
 
-    def offsets(self, vref, pool):
-        """Every seed's comparator offsets by DC servo runs (model.zq.dc_deck; inn at the seed's
-        own reference of the step): first the nominal pre-amplifier's eight copies (the cell's
-        own, no draw; inn at the seeds' mean reference), whose operating points are then the
-        starting guess (.nodeset) of every seed's copies of the same step and state; the seeds
-        one deck a seed, WORKERS at once. {seed: {(step, swap): V}}."""
-        nominal = {st: float(np.mean([vref[s][st] for s in self.seeds.seeds])) for st in zq.STEPS}
-        units0 = [zq.Unit(f"{st}{sw}", st, sw, nominal[st]) for st in zq.STEPS for sw in zq.STATES]
+    def nominal(self, vref):
+        """The nominal pre-amplifier (the cell's own, no draw; inn at the seeds' mean reference):
+        model.zq.table_units in one deck: (its comparator record as model.zq.comparator gives
+        it, with the trim table every seed uses, and the t = 0 units' operating points {step:
+        {node: V}}, every seed's starting guess)."""
+        units0 = zq.table_units(nominal_refs(vref, self.seeds.seeds))
         m0 = decks.measures(self.run(zq.dc_deck(self.base, units0, nodes=True), "driver_cmp_nominal"))
-        _, ns = zq.dc_read(m0, units0, nodes=True)
-        nodeset = {(u.step, u.swap): ns[u.tag] for u in units0}
-        units = comparator_units(self.seeds, vref)
+        off, ns = zq.dc_read(m0, units0, nodes=True)
+        measured = {(u.step, u.trim): off[u.tag] for u in units0}
+        table, fits = zq.trim_table(measured)
+        rec = {"offset": {st: measured[(st, 0)] for st in zq.STEPS}, "trim": table, "fits": fits, "measured": measured}
+        for st in zq.STEPS:
+            (p0, p1), (n0, n1) = fits[st]["p"], fits[st]["n"]
+            print(f"driver: nominal comparator {st}: offset {1e3 * measured[(st, 0)]:+.3f} mV; trim at +1 / +63 "
+                  f"{1e3 * table[(st, 1)]:.4f} / {1e3 * table[(st, 63)]:.3f} mV, at -1 / -63 {1e3 * table[(st, -1)]:.4f} / "
+                  f"{1e3 * table[(st, -63)]:.3f} mV (fit tp c0 {p0:.4g} c1 {p1:.4g}, tn c0 {n0:.4g} c1 {n1:.4g}); "
+                  "the fit's error at its codes " +
+                  " ".join(f"{t:+d}: {1e6 * ((measured[(st, 0)] - measured[(st, t)]) - table[(st, t)]):+.1f} uV"
+                           for t in (*zq.TABLE_CODES, *(-n for n in zq.TABLE_CODES))), file=self.log)
+        return rec, {st: ns[f"{st}0"] for st in zq.STEPS}
+
+    def servo(self, units, nodeset, pool, prefix):
+        """Every seed's units (comparator_units) by DC servo runs, one deck a seed (deck names
+        PREFIX<i>), WORKERS at once, each unit from the nominal's operating point of its step:
+        {seed: {step: V}}."""
         chunks = [[s] for s in self.seeds.seeds]
-        jobs = [([u for u in units if int(u.tag[1:-2]) in part], f"driver_cmp{i}") for i, part in enumerate(chunks) if part]
+        jobs = [([u for u in units if unit_seed(u.tag) in part], f"{prefix}{i}") for i, part in enumerate(chunks) if part]
 
         def one(job):
             part, name = job
-            seeds = sorted({int(u.tag[1:-2]) for u in part})
+            seeds = sorted({unit_seed(u.tag) for u in part})
             m = decks.measures(self.run(zq.dc_deck(self.includes(seeds, ("cmp",)), part, nodeset), name))
             print(f"driver: {name}: {len(part)} comparators, {self.cpu[name]:.1f} CPU-s", file=self.log)
             return zq.dc_read(m, part)
@@ -387,15 +449,48 @@ class Bench:
             off.update(got)
         res = {}
         for u in units:
-            res.setdefault(int(u.tag[1:-2]), {})[(u.step, u.swap)] = off[u.tag]
+            res.setdefault(unit_seed(u.tag), {})[u.step] = off[u.tag]
         return res
 
-    def logic(self, vref, legs, offsets, pool):
+    def offsets(self, vref, pool):
+        """The nominal first (nominal()), then every seed's comparator offset at each step with
+        its trim at 0 (model.zq.dc_deck; inn at the seed's own reference of the step):
+        ({seed: {step: V}}, the nominal's record, its operating points)."""
+        rec, nodeset = self.nominal(vref)
+        return self.servo(comparator_units(self.seeds, vref), nodeset, pool, "driver_cmp"), rec, nodeset
+
+    def check_trim(self, vref, offsets, trims, table, nodeset, pool):
+        """--check-trim: each seed's servo again at the trim code of each step; {(seed, step):
+        (the table's residual offset - zq_trim(t), the measured one)}."""
+        measured = self.servo(comparator_units(self.seeds, vref, trims), nodeset, pool, "driver_chk")
+        return {(s, st): (offsets[s][st] - table[(st, trims[s][st])], measured[s][st])
+                for s in self.seeds.seeds for st in zq.STEPS}
+
+    def check_table(self, vref, rec, nodeset, pool):
+        """--check-table: the nominal cell at every trim code of every step (inn as nominal());
+        {(step, t): (the table's shift, the measured shift offset(0) - offset(t))}."""
+        refs = nominal_refs(vref, self.seeds.seeds)
+        units = [zq.Unit(f"{st}{'p' if t > 0 else 'n'}{abs(t)}", st, refs[st], t)
+                 for st in zq.STEPS for t in zq.TRIM_CODES if t != 0]
+        parts = [units[i:i + TABLE_CHECK_DECK] for i in range(0, len(units), TABLE_CHECK_DECK)]
+
+        def one(job):
+            i, part = job
+            name = f"driver_tab{i}"
+            m = decks.measures(self.run(zq.dc_deck(self.base, part, nodeset), name))
+            return zq.dc_read(m, part)
+        off = {}
+        for got in pool.map(one, list(enumerate(parts))):
+            off.update(got)
+        o0 = rec["measured"]
+        return {(u.step, u.trim): (rec["trim"][(u.step, u.trim)], o0[(u.step, 0)] - off[u.tag]) for u in units}
+
+    def logic(self, vref, legs, offsets, table, pool):
         def one(s):
             folder = self.folder / f"zq_s{s}"
             folder.mkdir(exist_ok=True)
             data = {"corner": self.corner, "vddq": self.vddq, "zq_ref_ohm": ZQ_REF_OHM,
-                    **zq.records(vref[s], offsets[s], legs[s])}
+                    **zq.records(vref[s], {"offset": offsets[s], "trim": table}, legs[s])}
             path = view.write(folder / "view_zq.txt", data, "zq")
             return drvmeas.zq_record(logicsim.run(path, folder / "logic", "zq"))
         logicsim.compile_tb(self.folder / "zq_image")
@@ -416,47 +511,96 @@ class Bench:
         m["f_0"] = AC_FREQ
         return {s: driver_figures(m, s) for s in self.seeds.seeds}
 
-    def measure(self):
+    def measure(self, check_trim=False, check_table=False):
         t0 = children_cpu()
+        checks = {}
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             vref = self.references()
             legs_future = pool.submit(self.legs, vref)       # beside the comparator decks
-            offsets = self.offsets(vref, pool)
+            offsets, rec, nodeset = self.offsets(vref, pool)
             legs = legs_future.result()
-            spice_cpu = sum(self.cpu.values())
             t1 = children_cpu()
-            codes = self.logic(vref, legs, offsets, pool)
+            codes = self.logic(vref, legs, offsets, rec["trim"], pool)
             logic_cpu = children_cpu() - t1
+            trims = trim_codes(offsets, rec["trim"])
             figures = self.drivers({s: c for s, (c, _) in codes.items()}, pool)
+            if check_trim:
+                checks["trim"] = self.check_trim(vref, offsets, {s: t for s, (t, _) in trims.items()}, rec["trim"],
+                                                 nodeset, pool)
+            if check_table:
+                checks["table"] = self.check_table(vref, rec, nodeset, pool)
         cpu = {"references": self.cpu["driver_refs"], "legs": self.cpu["driver_legs"],
-               "comparator": sum(v for k, v in self.cpu.items() if k.startswith("driver_cmp")),
+               "comparator nominal": self.cpu["driver_cmp_nominal"],
+               "comparator seeds": sum(v for k, v in self.cpu.items() if re.fullmatch(r"driver_cmp\d+", k)),
                "logic": logic_cpu, "drivers": sum(v for k, v in self.cpu.items() if k.startswith("driver_ac"))}
+        bench_cpu = sum(cpu.values())
+        extra = {"check-trim": sum(v for k, v in self.cpu.items() if k.startswith("driver_chk")),
+                 "check-table": sum(v for k, v in self.cpu.items() if k.startswith("driver_tab"))}
         print("driver: CPU seconds: " + ", ".join(f"{k} {v:.1f}" for k, v in cpu.items()) +
-              f"; in all {sum(cpu.values()):.1f} (all children {children_cpu() - t0:.1f})", file=self.log)
-        return vref, legs, offsets, codes, figures
+              f"; the bench in all {bench_cpu:.1f}" +
+              "".join(f"; {k} {v:.1f}" for k, v in extra.items() if v) +
+              f" (all children {children_cpu() - t0:.1f})", file=self.log)
+        return vref, legs, offsets, rec, trims, codes, figures, checks
 
 
-def report(bench, vref, offsets, codes, figures, log=sys.stderr):
-    """The figures to print, per seed in order, then zq_fail_seeds: [(name, value, format)];
-    stderr gets each seed's codes, offsets and the failed seeds."""
+def report(bench, offsets, table, trims, codes, figures, checks=None, log=sys.stderr):
+    """The figures to print, per seed in order, then zq_fail_seeds (and the checks' figures where
+    run): [(name, value, format)]; stderr gets each seed's codes, offsets, trim codes and the
+    table's residuals, the failed seeds and a summary over the seeds."""
     out = []
     failed = [s for s in bench.seeds.seeds if codes[s][1]]
+    residual = {(s, st): offsets[s][st] - table[(st, trims[s][0][st])] for s in bench.seeds.seeds for st in zq.STEPS}
     for s in bench.seeds.seeds:
         c, fail = codes[s]
         f = figures[s]
+        t, ends = trims[s]
         print(f"driver seed {s}: codes a {c['zq_a']} b {c['zq_b']} c {c['zq_c']} d {c['zq_d']}"
-              f"{' FAIL' if fail else ''}; comparator offsets (mV, straight/swapped) " +
-              " ".join(f"{st} {1e3 * offsets[s][(st, 0)]:+.2f}/{1e3 * offsets[s][(st, 1)]:+.2f}" for st in zq.STEPS) +
+              f"{' FAIL' if fail else ''}; comparator offset at trim 0 / trim code / residual by the table (mV) " +
+              " ".join(f"{st} {1e3 * offsets[s][st]:+.3f}/{t[st]:+d}/{1e3 * residual[(s, st)]:+.3f}" for st in zq.STEPS) +
+              (f" (trim at the end of its range: {' '.join(ends)})" if ends else "") +
               f"; zout {f['zout_high_ohm']:.2f} {f['zout_mid_ohm']:.2f} {f['zout_low_ohm']:.2f} ohm, rlm {f['rlm_pct']:.2f} %",
               file=log)
         for k in ("zout_high_ohm", "zout_mid_ohm", "zout_low_ohm", "rlm_pct"):
             out.append((k, f[k], ".6g"))
         out += [(f"zq_code_{leg}", c[f"zq_{leg}"], "d") for leg in "abcd"]
         out += [("zq_fail", fail, "d")] + [(k, f[k], ".6g") for k in ("level0_mv", "level1_mv", "level2_mv")]
+        out += [(f"zq_trim_{st.lower()}", t[st], "d") for st in zq.STEPS]
     if failed:
         print(f"driver: {len(failed)} seeds' calibrations ended in the failure flag, measured at the codes they were "
               f"left with: {', '.join(map(str, failed))}", file=log)
     out.append(("zq_fail_seeds", len(failed), "d"))
+    seeds = bench.seeds.seeds
+    off = np.array([offsets[s][st] for s in seeds for st in zq.STEPS])
+    res = np.array(list(residual.values()))
+    z = {k: [figures[s][k] for s in seeds] for k in ("zout_high_ohm", "zout_mid_ohm", "zout_low_ohm", "rlm_pct")}
+    print(f"driver: over {len(seeds)} seeds: zout_high {min(z['zout_high_ohm']):.2f} to {max(z['zout_high_ohm']):.2f}, "
+          f"zout_mid {min(z['zout_mid_ohm']):.2f} to {max(z['zout_mid_ohm']):.2f}, zout_low {min(z['zout_low_ohm']):.2f} to "
+          f"{max(z['zout_low_ohm']):.2f} ohm; rlm least {min(z['rlm_pct']):.2f} % ({sum(r < 97 for r in z['rlm_pct'])} "
+          f"seeds under 97 %); offsets at trim 0 {1e3 * off.min():+.2f} to {1e3 * off.max():+.2f} mV (sd "
+          f"{1e3 * off.std(ddof=1) if len(off) > 1 else 0.0:.2f}); residuals by the table {1e3 * res.min():+.3f} to "
+          f"{1e3 * res.max():+.3f} mV; codes " +
+          " ".join(f"{leg} {min(codes[s][0][f'zq_{leg}'] for s in seeds)}..{max(codes[s][0][f'zq_{leg}'] for s in seeds)}"
+                   for leg in "abcd") + "; trim codes " +
+          " ".join(f"{st} {min(trims[s][0][st] for s in seeds):+d}..{max(trims[s][0][st] for s in seeds):+d}"
+                   for st in zq.STEPS), file=log)
+    checks = checks or {}
+    if "trim" in checks:
+        pred = {k: v[0] for k, v in checks["trim"].items()}
+        meas = {k: v[1] for k, v in checks["trim"].items()}
+        (diff, kd), (big, kb) = trim_check_figures(pred, meas)
+        print(f"driver: --check-trim: the measured residual at each seed's trim code against the table's: worst "
+              f"difference {1e3 * diff:.3f} mV (seed {kd[0]} step {kd[1]}); largest measured residual {1e3 * big:.3f} mV "
+              f"(seed {kb[0]} step {kb[1]})", file=log)
+        out += [("trim_check_worst_diff_mv", 1e3 * diff, ".6g"), ("trim_check_worst_residual_mv", 1e3 * big, ".6g")]
+    if "table" in checks:
+        for st in zq.STEPS:
+            errs = {t: m - p for (s2, t), (p, m) in checks["table"].items() if s2 == st}
+            t = max(errs, key=lambda k: (abs(errs[k]), k))
+            lsb = max(abs(checks["table"][(st, 1)][1]), abs(checks["table"][(st, -1)][1]))
+            print(f"driver: --check-table: step {st}: the table's worst error {1e6 * abs(errs[t]):.1f} uV at code {t:+d}; "
+                  f"measured shift at +1 {1e6 * checks['table'][(st, 1)][1]:.1f} uV, at -1 {1e6 * checks['table'][(st, -1)][1]:.1f} uV, "
+                  f"at +63 {1e3 * checks['table'][(st, 63)][1]:.3f} mV, at -63 {1e3 * checks['table'][(st, -63)][1]:.3f} mV", file=log)
+            out += [(f"table_check_worst_{st.lower()}_uv", 1e6 * abs(errs[t]), ".6g"), (f"table_check_lsb_{st.lower()}_uv", 1e6 * lsb, ".6g")]
     for name, value, _ in out:
         if not np.isfinite(value):
             raise SpiceError(f"{name} is not finite")
@@ -503,10 +647,14 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--seeds", type=int, help="design runs: seeds 1..N")
     parser.add_argument("--cwire", type=float)
+    parser.add_argument("--check-trim", action="store_true", help="design runs: each seed's residual at its trim codes")
+    parser.add_argument("--check-table", action="store_true", help="design runs: the nominal cell at every trim code")
     args, _ = parser.parse_known_args(argv)
     signoff = "SIGNOFF_HEADER" in os.environ
     if signoff and args.seeds is not None:
         raise SpiceError("--seeds is for design runs: the sign-off always runs seeds 1..32")
+    if signoff and (args.check_trim or args.check_table):
+        raise SpiceError("--check-trim and --check-table are for design runs, not the sign-off")
     ctx = Context(args)
     sigma = float(spice.signoff_env("SIGNOFF_VT_SIGMA")) if signoff else 0.015
     header = ctx.header
@@ -516,8 +664,8 @@ def main(argv=None):
     bench = Bench(ctx.folder, header, ctx.netlist_text, ctx.corner, ctx.vdd, ctx.vddq, range(1, n + 1), sigma)
     print(f"driver: {n} seeds at {ctx.corner}, sigma {1e3 * sigma:g} mV, vdd {ctx.vdd} V, vddq {ctx.vddq} V; "
           f"FinFETs drawn a seed: replica {bench.seeds.count[1][0]}, driver {bench.seeds.count[1][1]}", file=sys.stderr)
-    vref, legs, offsets, codes, figures = bench.measure()
-    return report(bench, vref, offsets, codes, figures)
+    vref, legs, offsets, rec, trims, codes, figures, checks = bench.measure(args.check_trim, args.check_table)
+    return report(bench, offsets, rec["trim"], trims, codes, figures, checks)
 
 
 if __name__ == "__main__":

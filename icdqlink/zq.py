@@ -18,9 +18,10 @@ bounded by that count.
 (the references and why they sit where they do: the zq_ref cell and the zq_cal level).
 
 The off-die 300 ohm reference (a precision part, no rscale) runs from the pin zq to vddq.
-This script makes the straight searches only (the comparator's swap pin held at 0): the ZQ
-sequencer's second, swapped search of each step and its mean code, which cancel the comparator's
-offset, are the logic's (rtl/zq_seq.sv); the sign-off's benches take their codes from the logic.
+This script makes the code searches only, with the comparator's input short low and its offset
+trim held at 0 (tp and tn all low): the ZQ sequencer's trim search ahead of each step, which
+cancels the comparator's offset, is the logic's (rtl/zq_seq.sv); the sign-off's benches take
+their codes from the logic.
 """
 from pathlib import Path
 
@@ -87,10 +88,14 @@ def read_decision(path, vdd, times=T_READ):
     return bits[0]
 
 
-def decision_deck(header, netlist, codes, enables, vref_sel, out_file, step=T_STEP, swap=0):
+TRIM_PINS = tuple(f"{side}{b}" for side in ("tp", "tn") for b in range(5, -1, -1))
+
+
+def decision_deck(header, netlist, codes, enables, vref_sel, out_file, step=T_STEP):
     """A transient deck of the replica with static codes and enables, each from a source
-    at 0 or vdd behind 1 kohm, the 300 ohm reference from zq to vddq, and the clock. swap: the
-    comparator's swap pin (0 straight, 1 swapped; out means zq above vref either way)."""
+    at 0 or vdd behind 1 kohm, the 300 ohm reference from zq to vddq, and the clock. The
+    comparator's short and its trim (tp5..tp0, tn5..tn0) are held at 0: out means zq above vref
+    with the comparator's own offset untrimmed."""
     lines = ["* ZQ calibration decision (written by icdqlink.zq)", f".include {header}"]
     lines += [f".include {p}" for p in netlist]
     lines += ["vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}",
@@ -108,10 +113,12 @@ def decision_deck(header, netlist, codes, enables, vref_sel, out_file, step=T_ST
     for leg in "abcd":
         for bit in reversed(range(BITS)):
             static(f"zq_{leg}{bit}", codes[leg] >> bit & 1)
-    static("swap", swap)
+    static("short", 0)
+    for pin in TRIM_PINS:
+        static(pin, 0)
     lines += [f"vck s_ck 0 {CLOCK}", "rck s_ck ck 100"]
     ports = ["zq", "vref_sel1", "vref_sel0", *ENABLES] + [f"zq_{leg}{b}" for leg in "abcd" for b in reversed(range(BITS))]
-    lines.append("Xcal " + " ".join(ports) + " ck swap out vdd vddq 0 zq_cal")
+    lines.append("Xcal " + " ".join(ports) + " ck short " + " ".join(TRIM_PINS) + " out vdd vddq 0 zq_cal")
     lines += [f".tran {step} {T_STOP}", ".control", "set wr_singlescale", "set wr_vecnames",
               "run", f"wrdata {out_file} v(out) v(zq) v(xcal.vref)", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -231,7 +231,7 @@ def choose_ffe(worst_eyes):
 
 def zq_jobs(folder, check=None):
     """Steps 1 and 2 as jobs (model.schedule): the references first, then the comparator's offset
-    and the legs at them, then the logic in mode zq on the zq view (in folder). The job "codes"
+    and its trim table (model.zq.comparator: one DC deck) and the legs at them, then the logic in mode zq on the zq view (in folder). The job "codes"
     gives (the zq view's records, the codes {zq_a .. zq_d}): check(the logic's codes record)
     where given (it raises on a record it refuses), else the record's codes, failing where the
     logic's ZQ calibration raised its failure flag."""
@@ -245,7 +245,7 @@ def zq_jobs(folder, check=None):
         return zqr, {k: found[k] for k in ("zq_a", "zq_b", "zq_c", "zq_d")}
     return [
         schedule.Job("zq_vref", lambda c, d: zq.references(c)),
-        schedule.Job("zq_offset", lambda c, d: zq.comparator_offset(c, d["zq_vref"]), ("zq_vref",)),
+        schedule.Job("zq_offset", lambda c, d: zq.comparator(c, d["zq_vref"]), ("zq_vref",)),
         schedule.Job("zq_legs", lambda c, d: zq.leg_resistances(c, d["zq_vref"]), ("zq_vref",)),
         schedule.Job("codes", codes, ("zq_vref", "zq_offset", "zq_legs"), spice=False),
     ]
@@ -533,7 +533,8 @@ def run(folder, header, netlist, corner, vdd, vddq, workers=None, with_budget=Tr
         "ctle_gain_8ghz_db": ctle.gain_db(eq, 8e9) - 20 * np.log10(eq["gain"]), "level0_mv": 1e3 * levels["load"][0][0, 1],
         "level1_mv": 1e3 * levels["load"][0][1, 1], "level2_mv": 1e3 * levels["load"][0][2, 1],
         "ffe_tap_mv": 1e3 * levels["tap"][ffe],
-        **{f"zq_offset_{k}{w}_mv": 1e3 * v for (k, w), v in zqr["zq_offset"].items()},
+        **{f"zq_offset_{k}_mv": 1e3 * v for k, v in zqr["zq_offset"].items()},
+        **{f"zq_trim_full_{k}_mv": 1e3 * zqr["zq_trim"][(k, zq.TRIM_MAX)] for k in zq.STEPS},
         "model_cpu_s": sum(ctx.cpu.values()), "model_blocks_wall_s": blocks_wall,
     })
     wave = pattern.lane_wave(t, er, ef, levels["v"][ffe], xs, vddq, phis, centre)

@@ -3,8 +3,10 @@ training hand-off (the document "Training: how the model, the logic and the lane
 each other", section "The analog view").
 
 One record a line, KEY then fields separated by blanks, numbers in SI units; `#` starts a
-comment. The `zq`-mode view holds corner, vddq, zq_ref_ohm, zq_vref, zq_offset (STEP SWAP V: the
-ZQ comparator's offset at each step, straight and swapped) and zq_r; the
+comment. The `zq`-mode view holds corner, vddq, zq_ref_ohm, zq_vref, zq_offset (STEP V: the ZQ
+comparator's input-referred offset at each step with its offset trim at 0), zq_trim (STEP T V: the
+trim's input-referred shift at each signed trim code T, -63..63, zero at T = 0, increasing with T;
+the comparator decides high when v(zq) + zq_offset - zq_trim > vref) and zq_r; the
 `train`-mode view every record, the slicers' trim table (slicer_trim) over every code of the
 logic's trim (icdqlink.logicsim.TRIM_LAST). A reader refuses a missing record, a repeated one or
 an unknown key; so does the writer, before it writes anything. The reader takes a train view with
@@ -24,11 +26,12 @@ from icdqlink.spice import SpiceError
 STEPS = ("C", "A", "D", "B")
 LEGS_OF_STEP = {"C": ("c",), "A": ("a", "c"), "D": ("c", "d"), "B": ("a", "b", "c")}
 CODES = 32
-SWAPS = (0, 1)          # the ZQ comparator's swap pin: 0 straight, 1 swapped
+ZQ_TRIM_MAX = 63        # the ZQ comparator's offset trim: signed codes -63..63
+ZQ_TRIMS = tuple(range(-ZQ_TRIM_MAX, ZQ_TRIM_MAX + 1))
 DAC_CODES = 64
 DELAY_CODES = 64
 SLICERS = 4
-ZQ_KEYS = ("corner", "vddq", "zq_ref_ohm", "zq_vref", "zq_offset", "zq_r")
+ZQ_KEYS = ("corner", "vddq", "zq_ref_ohm", "zq_vref", "zq_offset", "zq_trim", "zq_r")
 TRAIN_KEYS = ZQ_KEYS + ("dac", "slicer_offset", "slicer_trim", "eye", "ffe", "settle_word_clocks")
 TRIM_CODES = TRIM_LAST + 1
 
@@ -42,8 +45,8 @@ def _num(x):
 
 def records(data, mode):
     """The view's lines from data = {corner, vddq, zq_ref_ohm, zq_vref {step: V}, zq_offset
-    {(step, swap): V, every step in both states of the comparator's swap pin}, zq_r {(step, leg,
-    code): ohm}, and for `train`: dac [64 V], slicer_offset [4 V], slicer_trim
+    {step: V}, zq_trim {(step, t): V, every t in -63..63 of every step, 0 at t = 0}, zq_r
+    {(step, leg, code): ohm}, and for `train`: dac [64 V], slicer_offset [4 V], slicer_trim
     {(slicer, trim code): V, every code of every slicer}, eye {(code, slicer): (v0min, v0max,
     v1min, v1max, v2min, v2max)}, ffe, settle_word_clocks; optionally dq (the module's text)}."""
     if mode not in ("zq", "train"):
@@ -57,8 +60,16 @@ def records(data, mode):
     for step in STEPS:
         lines.append(f"zq_vref {step} {_num(data['zq_vref'][step])}")
     for step in STEPS:
-        for swap in SWAPS:
-            lines.append(f"zq_offset {step} {swap} {_num(data['zq_offset'][(step, swap)])}")
+        lines.append(f"zq_offset {step} {_num(data['zq_offset'][step])}")
+    trim = data["zq_trim"]
+    if set(trim) != {(s, t) for s in STEPS for t in ZQ_TRIMS}:
+        raise SpiceError(f"view: zq_trim needs codes -{ZQ_TRIM_MAX}..{ZQ_TRIM_MAX} of every step")
+    for step in STEPS:
+        if trim[(step, 0)] != 0:
+            raise SpiceError(f"view: zq_trim {step} 0 is {trim[(step, 0)]}, not 0")
+        if not all(trim[(step, t)] < trim[(step, t + 1)] for t in ZQ_TRIMS[:-1]):
+            raise SpiceError(f"view: zq_trim {step} does not increase with the code")
+        lines += [f"zq_trim {step} {t} {_num(trim[(step, t)])}" for t in ZQ_TRIMS]
     for step in STEPS:
         for leg in LEGS_OF_STEP[step]:
             for code in range(CODES):
@@ -112,7 +123,7 @@ def read(path, mode):
     if not path.is_file():
         raise SpiceError(f"{path}: view missing")
     keys = ZQ_KEYS if mode == "zq" else TRAIN_KEYS
-    data = {"zq_vref": {}, "zq_offset": {}, "zq_r": {}, "dac": {}, "slicer_offset": {}, "slicer_trim": {}, "eye": {}}
+    data = {"zq_vref": {}, "zq_offset": {}, "zq_trim": {}, "zq_r": {}, "dac": {}, "slicer_offset": {}, "slicer_trim": {}, "eye": {}}
     seen = set()
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
@@ -133,8 +144,12 @@ def read(path, mode):
                 if fields[0] not in STEPS:
                     raise ValueError
             elif key == "zq_offset":
+                ident, value = (key, fields[0]), float(fields[1])
+                if fields[0] not in STEPS:
+                    raise ValueError
+            elif key == "zq_trim":
                 ident, value = (key, fields[0], int(fields[1])), float(fields[2])
-                if fields[0] not in STEPS or ident[2] not in SWAPS:
+                if fields[0] not in STEPS or ident[2] not in ZQ_TRIMS or (ident[2] == 0 and value != 0):
                     raise ValueError
             elif key == "zq_r":
                 ident, value = (key, fields[0], fields[1], int(fields[2])), float(fields[3])
@@ -148,7 +163,7 @@ def read(path, mode):
                 ident, value = (key, int(fields[0]), int(fields[1])), tuple(float(x) for x in fields[2:])
                 if len(value) != 6:
                     raise ValueError
-            expected = {"corner": 1, "zq_vref": 2, "zq_offset": 3, "zq_r": 4, "dac": 2, "slicer_offset": 2, "slicer_trim": 3,
+            expected = {"corner": 1, "zq_vref": 2, "zq_offset": 2, "zq_trim": 3, "zq_r": 4, "dac": 2, "slicer_offset": 2, "slicer_trim": 3,
                         "eye": 8}.get(key, 1)
             if len(fields) != expected:
                 raise ValueError
@@ -159,15 +174,16 @@ def read(path, mode):
         seen.add(ident)
         if isinstance(ident, str):
             data[key] = value
-        elif key == "zq_vref":
+        elif key in ("zq_vref", "zq_offset"):
             data[key][ident[1]] = value
-        elif key in ("zq_r", "slicer_trim", "zq_offset"):
+        elif key in ("zq_r", "slicer_trim", "zq_trim"):
             data[key][ident[1:]] = value
         elif key == "eye":
             data[key][ident[1:]] = value
         else:
             data[key][ident[1]] = value
-    need = {("zq_vref", s) for s in STEPS} | {("zq_offset", s, w) for s in STEPS for w in SWAPS}
+    need = {("zq_vref", s) for s in STEPS} | {("zq_offset", s) for s in STEPS}
+    need |= {("zq_trim", s, t) for s in STEPS for t in ZQ_TRIMS}
     need |= {("zq_r", s, leg, c) for s in STEPS for leg in LEGS_OF_STEP[s] for c in range(CODES)}
     if mode == "train":
         need |= {("dac", k) for k in range(DAC_CODES)} | {("slicer_offset", s) for s in range(SLICERS)}
@@ -175,7 +191,7 @@ def read(path, mode):
         # the trim table whole or not at all (a view of an earlier model has none: no trim)
         if any(isinstance(x, tuple) and x[0] == "slicer_trim" for x in seen):
             need |= {("slicer_trim", s, c) for s in range(SLICERS) for c in range(TRIM_CODES)}
-    need |= {k for k in keys if k not in ("zq_vref", "zq_offset", "zq_r", "dac", "slicer_offset", "slicer_trim", "eye")}
+    need |= {k for k in keys if k not in ("zq_vref", "zq_offset", "zq_trim", "zq_r", "dac", "slicer_offset", "slicer_trim", "eye")}
     absent = need - seen
     if absent:
         raise SpiceError(f"{path}: records missing: {sorted(map(str, absent))[:4]}")

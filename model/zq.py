@@ -1,4 +1,5 @@
-"""Block simulations of the ZQ replica for the analog view (records zq_vref, zq_r, zq_offset).
+"""Block simulations of the ZQ replica for the analog view (records zq_vref, zq_r, zq_offset,
+zq_trim).
 
 The replica, its steps and references are described in the zq_cal level (spice/zq_cal.sp). At
 the balance point of a step the pin zq sits at that step's reference, so each leg is taken at
@@ -14,11 +15,12 @@ and its large-signal resistance at code k is R = V across / I, from an operating
 leg (the driver_leg cell, segment gates as its predrivers hold them) at every code 0..31 (DC
 runs only; 256 legs in one .op).
 The references come from an .op of the zq_ref cell at each select (what the comparator sees).
-The comparator's input offset at each step, with its swap pin low (straight) and high
-(swapped): eight copies of zq_cmp, each on its own successive-approximation input in one short
-transient (sar_deck, below); it decides high when v(zq) + offset > vref. The view holds all
-eight (the ZQ sequencer searches each step in both states and keeps the mean code).
-The driver bench's mismatch run uses the same decks on every seed's own copies of the cells
+The comparator (zq_pre, a continuous-time pre-amplifier, ahead of the sampler zq_cmp) decides
+high when v(zq) + zq_offset(step) - zq_trim(step, t) > vref(step), t the signed offset-trim code
+(-63..63; t > 0 is the trim's tp side, t < 0 its tn side). Both come from DC servo runs of the
+nominal pre-amplifier (below): zq_offset at t = 0 at each step, and zq_trim from the same servo at
+a few trim codes a side, through the trim's curve (trim_table). The driver bench's mismatch run
+uses the same decks on every seed's own copies of the cells, with the nominal trim table
 (benches/driver.py).
 """
 import numpy as np
@@ -98,11 +100,37 @@ def leg_resistances(ctx, vref):
     return out
 
 
+# ---------------------------------------------------------------- the comparator's ports
+# zq_pre: inp inn short tp5..tp0 tn5..tn0 en op on vdd vss. short = 1 puts both stage-1 gates on
+# inn (the trim search's zero input); tp and tn are the trim's two sides, at most one non-zero:
+# the signed trim code t is +tp or -tn (-63..63). zq_cmp: inp inn ck out vdd vss, out = 1 when
+# inp > inn.
+TRIM_BITS = 6
+TRIM_MAX = (1 << TRIM_BITS) - 1        # 63
+TRIM_CODES = tuple(range(-TRIM_MAX, TRIM_MAX + 1))
+RAIL = {0: "0", 1: "vdd"}
+
+
+def trim_pins(t):
+    """The rails of zq_pre's tp5..tp0 and tn5..tn0 for the signed trim code t (-63..63): t > 0
+    on tp, t < 0 on tn, MSB first."""
+    if not (isinstance(t, (int, np.integer)) and -TRIM_MAX <= t <= TRIM_MAX):
+        raise ValueError(f"trim code {t!r} is not an integer in -{TRIM_MAX}..{TRIM_MAX}")
+    tp, tn = max(int(t), 0), max(-int(t), 0)
+    return [RAIL[tp >> b & 1] for b in reversed(range(TRIM_BITS))] + [RAIL[tn >> b & 1] for b in reversed(range(TRIM_BITS))]
+
+
+def pre_line(name, inp, inn, short, trim, en, op, on, sub):
+    """A zq_pre instance line: short and en 0 or 1 (static rails), trim the signed code."""
+    return " ".join([name, inp, inn, RAIL[short], *trim_pins(trim), RAIL[en], op, on, "vdd", "0", sub])
+
+
 # ---------------------------------------------------------------- the comparator's offset
 # Each copy of zq_cmp decides on its own successive-approximation input: a bench level (the
 # voltage of a bench integrator node) behind the replica's Thevenin resistance at the pin
-# (R_PIN) on inp, its own zq_ref at the step's select on inn, its swap pin static, its clock
-# from the bench source through its own 100 ohm; its selects and swap tied to the rails. One
+# (R_PIN) on inp, its own zq_ref at the step's select on inn, its pre-amplifier's short low and
+# its trim at the unit's code, its clock from the bench source through its own 100 ohm; its
+# selects tied to the rails. One
 # decision a PERIOD: ck high HIGH (evaluation), then low (reset, out held by the latch). out is
 # read READ after each rising edge; the level then ramps (RAMP) down by the step if out is high
 # (zq above vref) and up if low, the steps halving (RADIX) a decision from FIRST_STEP to
@@ -113,22 +141,18 @@ def leg_resistances(ctx, vref):
 # (at ff a first decision was found to keep it); the decisions from the next edge on are read.
 # The trip point is the midpoint of the narrowest bracket of levels decided low and high
 # (icdqlink.rx.sar_trip_read); the offset is vref less the trip point, so that the comparator
-# decides high when v(zq) + offset > vref, in either state of swap (out means zq above vref in
-# both). Every copy's vref is its own zq_ref's operating point at the step's select. The
-# settings' checks (a halved time step, a longer reset, the zq_ref against an ideal vref):
-# docs/driver.md.
-STATES = (0, 1)            # the swap pin: 0 straight, 1 swapped
+# decides high when v(zq) + offset > vref. Every copy's vref is its own zq_ref's operating point
+# at the step's select. This transient is the sampler's check (the DC servo below does not see
+# zq_cmp); no figure of the view comes from it.
 PERIOD = 140e-12           # a decision every 140 ps (the sequencer's: one a word clock pair or slower)
-HIGH = 100e-12             # ck high (evaluation) 100 ps, low (reset) 40 ps: the comparator's
-                           # offset is the same within 0.1 mV with a reset of 100 or 500 ps
-                           # (its tail is reset too); 60 ps of evaluation did not settle at ss
+HIGH = 100e-12             # ck high (evaluation) 100 ps, low (reset) 40 ps
 T0 = 50e-12
 READ = 120e-12             # after ck's fall at 100 ps: out held
 RAMP = (122e-12, 137e-12)
 RADIX = 2.0
 FIRST_STEP = 16e-3         # reach 16 + 8 + ... + 0.5 = 31.5 mV either side of the start
 LAST_STEP = 0.5e-3         # 6 steps, 7 decisions: a bracket of 0.5 mV
-MAX_STEP = 2e-12           # the transient's largest step (its half-step and period checks: docs/driver.md)
+MAX_STEP = 2e-12           # the transient's largest step
 OUT_STEP = 2.5e-12         # the output grid (linearize)
 
 
@@ -152,15 +176,16 @@ def sar_stop(first=FIRST_STEP, last=LAST_STEP):
 
 
 class Unit:
-    """One comparator of an offset transient: tag (its nets' suffix), step (C A D B), swap (0
-    or 1), the subcircuits of its comparator and its reference (a seed's copies, or the cells),
-    and the level its input starts at (V)."""
+    """One comparator of an offset run: tag (its nets' suffix), step (C A D B), the level its
+    input starts at (V; the DC servo's inn), its trim code t (-63..63, 0 for the offset), and the
+    subcircuits of its pre-amplifier, sampler and reference (a seed's copies, or the cells)."""
 
-    def __init__(self, tag, step, swap, start, cmp="zq_cmp", ref="zq_ref", pre="zq_pre"):
-        if step not in SELECT or swap not in STATES:
-            raise ValueError(f"comparator unit {tag}: step {step!r} or swap {swap!r} unknown")
-        self.tag, self.step, self.swap, self.start, self.cmp, self.ref = tag, step, swap, float(start), cmp, ref
-        self.pre = pre
+    def __init__(self, tag, step, start, trim=0, cmp="zq_cmp", ref="zq_ref", pre="zq_pre"):
+        if step not in SELECT:
+            raise ValueError(f"comparator unit {tag}: step {step!r} unknown")
+        trim_pins(trim)
+        self.tag, self.step, self.start, self.trim = tag, step, float(start), int(trim)
+        self.cmp, self.ref, self.pre = cmp, ref, pre
 
 
 def sar_deck(includes, units, vdd, name, first=FIRST_STEP, last=LAST_STEP, max_step=MAX_STEP):
@@ -184,16 +209,15 @@ def sar_deck(includes, units, vdd, name, first=FIRST_STEP, last=LAST_STEP, max_s
     for u in units:
         s1, s0 = SELECT[u.step]
         k = u.tag
-        rail = {0: "0", 1: "vdd"}
-        # the selects and swap tied to the rails: static inputs (a 1 kohm tie-off with its wire
-        # load made a node stiff enough to collapse the step at a 20 ps limit)
-        lines += [f"xr{k} {rail[s1]} {rail[s0]} vr{k} vdd vddq 0 {u.ref}", f"cwr{k} vr{k} 0 {{cwire*cscale}}",
+        # the selects, short, trim and enable tied to the rails: static inputs (a 1 kohm tie-off
+        # with its wire load made a node stiff enough to collapse the step at a 20 ps limit)
+        lines += [f"xr{k} {RAIL[s1]} {RAIL[s0]} vr{k} vdd vddq 0 {u.ref}", f"cwr{k} vr{k} 0 {{cwire*cscale}}",
                   f"csar{k} l{k} 0 1", f"bsar{k} 0 l{k} i=-v(stp)*tanh((v(o{k})-{vdd / 2:.4f})*40)",
                   f"esrc{k} si{k} 0 l{k} 0 1", f"rin{k} si{k} in{k} {R_PIN[u.step]:g}",
                   f"cwi{k} in{k} 0 {{cwire*cscale}}", f"rck{k} sck ck{k} 100", f"cwck{k} ck{k} 0 {{cwire*cscale}}",
-                  f"xp{k} in{k} vr{k} {rail[u.swap]} vdd cp{k} cn{k} vdd 0 {u.pre}",
+                  pre_line(f"xp{k}", f"in{k}", f"vr{k}", 0, u.trim, 1, f"cp{k}", f"cn{k}", u.pre),
                   f"cwp{k} cp{k} 0 {{cwire*cscale}}", f"cwn{k} cn{k} 0 {{cwire*cscale}}",
-                  f"xc{k} cp{k} cn{k} ck{k} {rail[u.swap]} o{k} vdd 0 {u.cmp}", f"cwo{k} o{k} 0 {{cwire*cscale}}",
+                  f"xc{k} cp{k} cn{k} ck{k} o{k} vdd 0 {u.cmp}", f"cwo{k} o{k} 0 {{cwire*cscale}}",
                   f".ic v(l{k})={u.start:.7f}"]
     probes = " ".join(f"v(l{u.tag}) v(o{u.tag})" for u in units)
     lines += [".options gminsteps=0",
@@ -207,8 +231,7 @@ def sar_read(path, units, vdd, first=FIRST_STEP, last=LAST_STEP):
     (NAME.sar.txt): {tag: (V, V, bool)}. The level decided is read at each evaluating edge and
     the decision READ after it (out above 80 % of vdd high, below 20 % low). An output between
     the two is a decision not taken within the evaluation: its level lies at the trip point
-    within the comparator's resolution, so it counts as a level decided both low and high (at
-    ss with doubled wire load one comparator's first decision, at its reference, was so). A
+    within the comparator's resolution, so it counts as a level decided both low and high. A
     missing vector, a garbled record or a read outside the run raises."""
     names = [n for u in units for n in (f"v(l{u.tag})", f"v(o{u.tag})")]
     wave = read_wrdata(path, names)
@@ -254,45 +277,42 @@ def offsets_from_trips(trips, vref):
 # copy of zq_pre has its pin driven by a behavioural servo that closes the loop from its outputs
 # op - on, the last continuous-time node ahead of the sampler, back to its input,
 #     v(si) = v(vr) + SERVO_GAIN * (v(on) - v(op))
-# (op - on follows inp - inn in either state of swap) behind the replica's Thevenin resistance at
-# the pin (R_PIN), inn on an ideal source at the step's reference (below), swap static, en high; its
-# outputs carry their wire (the sampler's gates draw no DC current). With the chain's gain A
-# (about 600 at tt, from the pin to op - on) the loop gain is SERVO_GAIN x A and the offset read,
-# v(vr) - v(pin), is the chain's own times GA / (1 + GA): 1.6e-4 of it left (0.3 uV at 2 mV).
+# (op - on follows inp - inn) behind the replica's Thevenin resistance at the pin (R_PIN), inn on
+# an ideal source at the step's reference (below), short low, en high, the trim at the unit's
+# code (static rails); its outputs carry their wire (the sampler's gates draw no DC current).
+# With the chain's gain A (about 600 at tt, from the pin to op - on) the loop gain is
+# SERVO_GAIN x A and the offset read, v(vr) - v(pin), is the chain's own (its trim's shift
+# included) times GA / (1 + GA): 1.6e-4 of it left.
 # The reader refuses a copy whose servo did not close: op - on beyond SERVO_RESIDUAL (the
 # stages' linear range), or a pin further than SERVO_REACH from vref.
-# The sampler's own offset is not seen by a DC run: referred to the pin it is divided by A
-# (the transient check, docs/driver.md).
+# The sampler's own offset is not seen by a DC run: referred to the pin it is divided by A.
 # The operating point is reached in two points of a DC sweep of a blend source (0, then 1): at
-# blend 0 the servo closes from the second stage's outputs a2p - a2n instead (times STAGE2_GAIN,
-# the sign of the swap state: the output cross switches follow stage 4), whose linear range
-# covers every seed's offset, so that Newton converges from the nominal's operating point; at
-# blend 1, from that solution, the servo closes from op - on as above, which is what is read.
-# Started from the nominal's point straight at blend 1, a seed whose offset put stages 3 and 4
-# out of their linear range did not converge, and gmin stepping cost 8 minutes a deck of 11 seeds.
+# blend 0 the servo closes from the second stage's outputs a2p - a2n instead (times STAGE2_GAIN),
+# whose linear range covers every seed's offset, so that Newton converges from the nominal's
+# operating point; at blend 1, from that solution, the servo closes from op - on as above, which
+# is what is read (docs/failures/zq-comparator-dc-servo-newton.md).
 # inn sits on an ideal source at the unit's reference (its start: the seed's zq_ref at the step,
-# from the references' run), not on a zq_ref copy: with the copies (their transmission gates, off
-# with no voltage across them) Newton failed and dynamic gmin stepping took 800 to 950 iterations
-# of a seed's deck (60 to 210 CPU-s at tt), against 6 with the sources (4 CPU-s). What inn draws
-# (the pair's gate current through the switches) would move a zq_ref by at most that current
-# times the string's whole resistance (REF_R_MAX); the reader refuses a unit where that exceeds
+# from the references' run), not on a zq_ref copy (the same note). What inn draws (the pair's
+# gate current through the switches) would move a zq_ref by at most that current times the
+# string's whole resistance (REF_R_MAX); the reader refuses a unit where that exceeds
 # REF_ERROR_MAX.
 SERVO_GAIN = 10.0
 STAGE2_GAIN = 25.0         # about the first two stages' gain: the first point's loop gain, as the second's
 REF_R_MAX = 28e3           # ohm: zq_ref's string, vddq / 18 uA, bounds its output resistance
 REF_ERROR_MAX = 10e-6      # V
-SERVO_RESIDUAL = 0.02      # V at a4p - a4n: a closed loop leaves |offset| / SERVO_GAIN, under 1 mV here
+SERVO_RESIDUAL = 0.02      # V at a4p - a4n: a closed loop leaves |offset| / SERVO_GAIN, under 2 mV here
 SERVO_REACH = 0.05         # V: an offset beyond it is not the servo's balance
 DC_NODES = ("pb", "nb", "t1", "t2", "t3", "t4", "a1p", "a1n", "a2p", "a2n", "a3p", "a3n", "a4p", "a4n",
-            "gp", "gn", "swb")
+            "gp", "gn")
 
 
 def dc_deck(includes, units, nodeset=None, nodes=False):
     """One operating point of every unit's comparator on its own servo (see above). nodeset:
-    {(step, swap): {node: V}} of the comparator's internal nodes and 'pin' (a nominal run's,
-    dc_read's second answer), given as .nodeset to every unit of that step and state, or None.
-    Each unit echoes MEAS off<tag> (v(vr) - v(pin), the offset), vr<tag> (its vref), res<tag> and ren<tag> (a4p and
-    a4n), and with nodes its internal nodes (n<tag>_<node>)."""
+    {step: {node: V}} of the pre-amplifier's internal nodes and 'pin', 'vr' (a nominal run's,
+    dc_read's second answer), given as .nodeset to every unit of that step, or None.
+    Each unit echoes MEAS off<tag> (v(vr) - v(pin), the offset at its trim code), vr<tag> (its
+    vref), ir<tag> (what inn draws), res<tag> and ren<tag> (op and on), and with nodes its
+    internal nodes (n<tag>_<node>)."""
     tags = [u.tag for u in units]
     if len(set(tags)) != len(tags) or not units:
         raise ValueError("comparator units: none, or a tag given twice")
@@ -300,18 +320,16 @@ def dc_deck(includes, units, nodeset=None, nodes=False):
              "vblend blend 0 0"]
     for u in units:
         k = u.tag
-        rail = {0: "0", 1: "vdd"}
-        sign = 1 if u.swap == 0 else -1
         if not 0 < u.start < 1:
             raise ValueError(f"comparator unit {k}: its reference {u.start!r} V is not a level")
         lines += [f"vxr{k} vr{k} 0 {u.start:.9g}",
-                  f"bsv{k} si{k} 0 v=v(vr{k})+{SERVO_GAIN:g}*((1-v(blend))*{STAGE2_GAIN:g}*({sign})*"
+                  f"bsv{k} si{k} 0 v=v(vr{k})+{SERVO_GAIN:g}*((1-v(blend))*{STAGE2_GAIN:g}*"
                   f"(v(xc{k}.a2n)-v(xc{k}.a2p))+v(blend)*(v(cn{k})-v(cp{k})))",
                   f"rin{k} si{k} in{k} {R_PIN[u.step]:g}",
-                  f"xc{k} in{k} vr{k} {rail[u.swap]} vdd cp{k} cn{k} vdd 0 {u.pre}",
+                  pre_line(f"xc{k}", f"in{k}", f"vr{k}", 0, u.trim, 1, f"cp{k}", f"cn{k}", u.pre),
                   f"cwp{k} cp{k} 0 {{cwire*cscale}}", f"cwn{k} cn{k} 0 {{cwire*cscale}}"]
         if nodeset is not None:
-            ns = nodeset[(u.step, u.swap)]
+            ns = nodeset[u.step]
             lines.append(".nodeset " + " ".join(f"v(xc{k}.{n})={ns[n]:.6g}" for n in DC_NODES) +
                          f" v(in{k})={ns['pin']:.6g} v(si{k})={ns['pin']:.6g} v(vr{k})={ns['vr']:.6g}"
                          f" v(cp{k})={ns['a4p']:.6g} v(cn{k})={ns['a4n']:.6g}")
@@ -332,9 +350,9 @@ def dc_deck(includes, units, nodeset=None, nodes=False):
 
 def dc_read(m, units, nodes=False):
     """From dc_deck's measures m ({name: V}, model.decks.measures): {tag: offset V} (v(vr) -
-    v(pin), with which the comparator decides high when v(zq) + offset > vref), and with nodes
-    {tag: {node: V, 'pin': V, 'vr': V}} as well. A missing measure, a servo not closed (a4p -
-    a4n beyond SERVO_RESIDUAL) or a pin beyond SERVO_REACH raises."""
+    v(pin) at the unit's trim code, with which the comparator decides high when v(zq) + offset >
+    vref), and with nodes {tag: {node: V, 'pin': V, 'vr': V}} as well. A missing measure, a servo
+    not closed (op - on beyond SERVO_RESIDUAL) or a pin beyond SERVO_REACH raises."""
     out, ns = {}, {}
     for u in units:
         k = u.tag
@@ -343,7 +361,7 @@ def dc_read(m, units, nodes=False):
         off, vr, residual = m[f"off{k}"], m[f"vr{k}"], m[f"res{k}"] - m[f"ren{k}"]
         pin = vr - off
         if not abs(residual) <= SERVO_RESIDUAL:
-            raise SpiceError(f"zq comparator {k}: the servo did not close (a4p - a4n {1e3 * residual:+.1f} mV)")
+            raise SpiceError(f"zq comparator {k}: the servo did not close (op - on {1e3 * residual:+.1f} mV)")
         if not abs(m[f"ir{k}"]) * REF_R_MAX <= REF_ERROR_MAX:
             raise SpiceError(f"zq comparator {k}: its inn draws {m[f'ir{k}']:.3g} A, which the reference would move "
                              f"by more than {1e6 * REF_ERROR_MAX:g} uV")
@@ -355,25 +373,136 @@ def dc_read(m, units, nodes=False):
     return (out, ns) if nodes else out
 
 
-def comparator_offset(ctx, vref, nodes=False):
-    """The nominal comparator's offset at each step's reference, straight and swapped:
-    {(step, swap): volts} (one DC run of eight copies on their servos, inn at each step's
-    reference vref {step: V}, the references' run). With nodes, also the copies'
-    operating points {(step, swap): {node: V}}, which the driver bench gives its seeds' copies
-    as a starting guess."""
-    units = [Unit(f"{step}{sw}", step, sw, vref[step]) for step in STEPS for sw in STATES]
-    m = decks.measures(ctx.run(dc_deck(ctx.includes(), units, nodes=True), "zq_offset"))
-    off, ns = dc_read(m, units, nodes=True)
-    res = {(u.step, u.swap): off[u.tag] for u in units}
-    return (res, {(u.step, u.swap): ns[u.tag] for u in units}) if nodes else res
+# ---------------------------------------------------------------- the trim table
+# The trim adds conductance from one of stage 1's 10 kohm load nodes to vss: binary-weighted ideal
+# resistors, each behind an NMOS switch whose fins follow its conductance (zq_pre's text), so
+# that code n adds n times one unit's conductance, x = n g R relative to the load. The side's
+# output falls by its half-current times R x / (1 + x), so the input-referred shift at |t| = n is
+#     s(n) = n / (c0 + c1 n)            (c0 = 1 / (slope at 0), c1 = 1 / (the shift as n -> inf))
+# one (c0, c1) a step and side, fitted to DC servo units of the nominal cell at TABLE_CODES a side
+# (least squares on n / s against n, weighted by s^2 / n so that each point counts by its error
+# in s). c1 = 0 is a straight line; the ideal resistors' x / (1 + x) makes c1 > 0; c0 > 0 and
+# c0 + c1 n > 0 over the range are required (no pole). The measured shift at a code is
+#     shift(step, t) = offset(step, 0) - offset(step, t)        (zq_trim, increasing with t)
+# so that out = 1 when v(zq) + zq_offset - zq_trim(t) > vref, as the view's records state. The
+# table is the nominal cell's and every seed of the driver bench uses it (the trim's resistors
+# are ideal and carry no draw; what the seeds' own stage-1 draws change in it is the bench's
+# --check-trim, its error against every code the bench's --check-table: docs/driver.md).
+TABLE_CODES = (8, 24, 63)
 
 
-def records(vref, offsets, legs):
-    """The zq view's records from the three runs (references(), then comparator_offset() and
+def table_units(vref, pre="zq_pre"):
+    """The nominal pre-amplifier's units for the offset and the table: at each step (inn at
+    vref[step]) t = 0 (tag STEP0) and t = +n, -n (STEPpN, STEPnN) for n in TABLE_CODES."""
+    units = []
+    for st in STEPS:
+        units.append(Unit(f"{st}0", st, vref[st], 0, pre=pre))
+        for n in TABLE_CODES:
+            units += [Unit(f"{st}p{n}", st, vref[st], n, pre=pre), Unit(f"{st}n{n}", st, vref[st], -n, pre=pre)]
+    return units
+
+
+def trim_fit(shifts):
+    """(c0, c1) of s(n) = n / (c0 + c1 n) from one side's measured shifts {n: s (V), n > 0}:
+    see above. Raises when a shift is not positive, does not grow with n, or the fit has a pole
+    in 1..63 (the trim runs the wrong way, or not in the form)."""
+    ns = sorted(shifts)
+    if len(ns) < 2 or ns[0] < 1 or ns[-1] > TRIM_MAX:
+        raise SpiceError(f"zq trim: codes {ns} do not fit two parameters within 1..{TRIM_MAX}")
+    s = np.array([shifts[n] for n in ns], dtype=float)
+    n = np.array(ns, dtype=float)
+    if not (np.all(np.isfinite(s)) and np.all(s > 0) and np.all(np.diff(s) > 0)):
+        raise SpiceError(f"zq trim: shifts {list(1e3 * s)} mV at codes {ns} are not positive and growing with the code")
+    w = s * s / n
+    a = np.stack([np.ones_like(n), n], axis=1) * w[:, None]
+    c0, c1 = np.linalg.lstsq(a, (n / s) * w, rcond=None)[0]
+    if not (c0 > 0 and c0 + c1 * TRIM_MAX > 0):
+        raise SpiceError(f"zq trim: the fit n / ({c0:.4g} + {c1:.4g} n) has a pole within the trim's range")
+    return float(c0), float(c1)
+
+
+def trim_curve(fit, t):
+    """The trim's input-referred shift (V) at signed code t from {'p': (c0, c1), 'n': (c0, c1)}."""
+    if t == 0:
+        return 0.0
+    c0, c1 = fit["p" if t > 0 else "n"]
+    n = abs(t)
+    return float(np.sign(t) * n / (c0 + c1 * n))
+
+
+def trim_table(measured, codes=TABLE_CODES):
+    """From the nominal's measured offsets {(step, t): V} (t = 0 and +-codes; table_units):
+    (the table {(step, t): V} for every t in -63..63, zero at 0, the fits {step: {'p': (c0, c1),
+    'n': (c0, c1)}}). Raises on a code missing or a side that fit refuses."""
+    need = {(st, t) for st in STEPS for t in (0, *codes, *(-n for n in codes))}
+    missing = need - set(measured)
+    if missing:
+        raise SpiceError(f"zq trim: offsets missing at {sorted(missing)[:4]}")
+    table, fits = {}, {}
+    for st in STEPS:
+        o0 = measured[(st, 0)]
+        fits[st] = {"p": trim_fit({n: o0 - measured[(st, n)] for n in codes}),
+                    "n": trim_fit({n: measured[(st, -n)] - o0 for n in codes})}
+        for t in TRIM_CODES:
+            table[(st, t)] = trim_curve(fits[st], t)
+    return table, fits
+
+
+def comparator(ctx, vref, nodes=False, pre="zq_pre"):
+    """The nominal comparator's offset at each step and its trim table: {"offset": {step: V},
+    "trim": {(step, t): V}, "fits": trim_table's fits, "measured": {(step, t): V}}, from one DC
+    run of table_units on their servos (inn at each step's reference vref {step: V}, the
+    references' run). With nodes, also the t = 0 units' operating points {step: {node: V}},
+    which the driver bench gives its seeds' copies as a starting guess. pre: the pre-amplifier's
+    subcircuit."""
+    units = table_units(vref, pre)
+    m = decks.measures(ctx.run(dc_deck(ctx.includes(), units, nodes=nodes), "zq_offset"))
+    got = dc_read(m, units, nodes=nodes)
+    off, ns = got if nodes else (got, None)
+    measured = {(u.step, u.trim): off[u.tag] for u in units}
+    table, fits = trim_table(measured)
+    res = {"offset": {st: measured[(st, 0)] for st in STEPS}, "trim": table, "fits": fits, "measured": measured}
+    return (res, {st: ns[f"{st}0"] for st in STEPS}) if nodes else res
+
+
+# ---------------------------------------------------------------- the sequencer's trim search
+def trim_search(decide):
+    """The ZQ sequencer's offset-trim search (rtl/zq_seq.sv, as the interface states it): with the
+    input shorted, decide(t) is the comparator's decision (True for out = 1) at signed trim code
+    t. The first decision at t = 0 picks the side (out = 1: tp, t > 0; else tn, t < 0); then six
+    bits of the magnitude, MSB first, each kept while the decision still has the first one's
+    sign. Returns (t, at_end): the signed code, and whether the magnitude ended at 63 (the
+    sequencer's failure: the offset beyond the trim's reach)."""
+    first = decide(0)
+    if first not in (True, False):
+        raise SpiceError(f"trim decision at code 0 is not a yes or a no: {first!r}")
+    side = 1 if first else -1
+    mag = 0
+    for bit in reversed(range(TRIM_BITS)):
+        trial = mag | (1 << bit)
+        verdict = decide(side * trial)
+        if verdict not in (True, False):
+            raise SpiceError(f"trim decision at code {side * trial} is not a yes or a no: {verdict!r}")
+        if verdict == first:
+            mag = trial
+    return side * mag, mag == TRIM_MAX
+
+
+def trim_code(offset, table, step):
+    """The code that trim_search reaches on a view's behavioural comparator (out = 1 when
+    offset - zq_trim(step, t) > 0 with the input shorted) for the step's offset and table."""
+    return trim_search(lambda t: offset - table[(step, t)] > 0)
+
+
+def records(vref, comparator, legs):
+    """The zq view's records from the three runs (references(), then comparator() and
     leg_resistances() at those references, model.stage.zq_jobs): zq_vref {step: V}, zq_r
-    {(step, leg, code): ohm}, zq_offset {(step, swap): V} (the comparator's offset at each step
-    in each state of its swap pin)."""
-    need = {(s, sw) for s in STEPS for sw in STATES}
-    if set(offsets) != need:
-        raise SpiceError(f"zq offsets: {sorted(offsets)} given, every step in both states needed")
-    return {"zq_vref": dict(vref), "zq_r": dict(legs), "zq_offset": {k: float(v) for k, v in offsets.items()}}
+    {(step, leg, code): ohm}, zq_offset {step: V} (the comparator's offset at each step, trim
+    at 0) and zq_trim {(step, t): V} for t in -63..63 (comparator's "offset" and "trim")."""
+    offsets, table = comparator["offset"], comparator["trim"]
+    if set(offsets) != set(STEPS):
+        raise SpiceError(f"zq offsets: {sorted(offsets)} given, every step needed")
+    if set(table) != {(st, t) for st in STEPS for t in TRIM_CODES}:
+        raise SpiceError("zq trim: the table needs every code -63..63 at every step")
+    return {"zq_vref": dict(vref), "zq_r": dict(legs), "zq_offset": {k: float(v) for k, v in offsets.items()},
+            "zq_trim": {k: float(v) for k, v in table.items()}}

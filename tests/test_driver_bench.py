@@ -185,13 +185,142 @@ def test_driver_figures_refuse_missing_garbled_or_misplaced_measures(bench):
             bench.driver_figures(bad, 1)
 
 
-def test_each_seed_has_its_comparator_at_every_step_in_both_states(bench, seeds):
+def test_each_seed_has_its_comparator_at_every_step_with_its_trim(bench, seeds):
     vref = {s: {"C": 0.12, "A": 0.11, "D": 0.07, "B": 0.23} for s in (1, 2)}
     units = bench.comparator_units(seeds, vref)
-    assert len(units) == 16 and len({u.tag for u in units}) == 16
-    assert {(u.step, u.swap) for u in units if u.cmp == seeds.cmp[2]} == {(s, w) for s in "CADB" for w in (0, 1)}
-    assert all(u.ref == seeds.ref[int(u.tag[1:-2])] for u in units)
-    assert [u.start for u in units if u.tag.startswith("s1D")] == [0.07, 0.07]
+    assert len(units) == 8 and len({u.tag for u in units}) == 8
+    assert {u.step for u in units if u.pre == seeds.pre[2]} == set("CADB") and all(u.trim == 0 for u in units)
+    assert all(u.ref == seeds.ref[bench.unit_seed(u.tag)] and u.pre == seeds.pre[bench.unit_seed(u.tag)] for u in units)
+    assert [u.start for u in units if u.tag == "s1D"] == [0.07]
+    trims = {1: {"C": 5, "A": -3, "D": 0, "B": 63}, 2: {"C": -63, "A": 1, "D": 2, "B": -1}}
+    again = {u.tag: u.trim for u in bench.comparator_units(seeds, vref, trims)}
+    assert again == {"s1C": 5, "s1A": -3, "s1D": 0, "s1B": 63, "s2C": -63, "s2A": 1, "s2D": 2, "s2B": -1}
+    assert bench.unit_seed("s17B") == 17
+    for bad in ("s1C0", "17B", "s1E"):
+        with pytest.raises(ValueError):
+            bench.unit_seed(bad)
+
+
+LINEAR = {(st, t): 1.7e-4 * t for st in zq.STEPS for t in range(-63, 64)}
+
+
+def test_the_trim_codes_are_the_searchs_on_each_seeds_offsets(bench):
+    offsets = {1: {"C": 2.0e-3, "A": -2.0e-3, "D": 0.0, "B": 11.0e-3}, 2: {"C": -0.5e-3, "A": 5e-3, "D": 1e-4, "B": -1e-3}}
+    got = bench.trim_codes(offsets, LINEAR)
+    assert got[1] == ({"C": 11, "A": -11, "D": 0, "B": 63}, ["B"])       # 11 mV is beyond 63 x 0.17 mV
+    assert got[2] == ({"C": -2, "A": 29, "D": 0, "B": -5}, [])
+
+
+def test_trim_check_figures_pick_the_worst_in_both_orders(bench):
+    pred = {(1, "C"): 0.1e-3, (2, "C"): 0.05e-3}
+    for meas in ({(1, "C"): 0.12e-3, (2, "C"): -0.3e-3}, {(1, "C"): -0.3e-3, (2, "C"): 0.07e-3}):
+        (diff, kd), (big, kb) = bench.trim_check_figures(pred, meas)
+        worst = max(pred, key=lambda k: abs(meas[k] - pred[k]))
+        assert kd == worst and diff == pytest.approx(abs(meas[worst] - pred[worst]))
+        assert big == pytest.approx(0.3e-3) and meas[kb] == pytest.approx(-0.3e-3)
+    with pytest.raises(ValueError):
+        bench.trim_check_figures(pred, {(1, "C"): 0.0})
+    with pytest.raises(ValueError):
+        bench.trim_check_figures({}, {})
+
+
+def _bare_bench(bench, tmp_path, seeds, vddq=0.5):
+    """A Bench without its netlist: the attributes that offsets(), logic() and check_trim() use."""
+    b = bench.Bench.__new__(bench.Bench)
+    b.folder, b.corner, b.vdd, b.vddq, b.log = tmp_path, "tt", 0.7, vddq, open(tmp_path / "log.txt", "w")
+    b.seeds, b.base, b.cpu = seeds, ["* base"], {}
+    import threading
+    b.lock = threading.Lock()
+    return b
+
+
+def _servo_log(deck, shift=lambda tag, t: 0.0, offset=1e-3):
+    """A DC run's echoes for every unit of deck: the pin at vref - (offset - the trim's shift)."""
+    out = []
+    for line in deck.splitlines():
+        m = re.match(r"^xc(\S+) \S+ \S+ 0 ((?:\S+ ){12})vdd ", line)
+        if not m:
+            continue
+        tag, pins = m.group(1), m.group(2).split()
+        tp = int("".join("1" if x == "vdd" else "0" for x in pins[:6]), 2)
+        tn = int("".join("1" if x == "vdd" else "0" for x in pins[6:]), 2)
+        t = tp - tn
+        vr = float(re.search(rf"^vxr{re.escape(tag)} \S+ 0 (\S+)$", deck, re.M).group(1))
+        off = offset - shift(tag, t)
+        out += [f"MEAS off{tag} {off:.9g}", f"MEAS vr{tag} {vr:.9g}", f"MEAS ir{tag} 0", f"MEAS res{tag} 0.15",
+                f"MEAS ren{tag} 0.15"]
+        if re.search(rf"MEAS n{re.escape(tag)}_pb", deck):
+            out += [f"MEAS n{tag}_{n} 0.1" for n in zq.DC_NODES]
+    return "\n".join(out) + "\n"
+
+
+def test_the_bench_runs_the_nominal_table_then_each_seed_at_trim_0(bench, seeds, tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+    b = _bare_bench(bench, tmp_path, seeds)
+    vref = {1: {"C": 0.12, "A": 0.11, "D": 0.07, "B": 0.23}, 2: {"C": 0.124, "A": 0.114, "D": 0.071, "B": 0.233}}
+    decks_run = {}
+
+    def fake_run(deck, name):
+        decks_run[name] = deck
+        b.cpu[name] = 1.0
+        seed_of = {"driver_cmp_nominal": None, "driver_cmp0": 1, "driver_cmp1": 2}[name]
+        return _servo_log(deck, shift=lambda tag, t: 1.7e-4 * t, offset={None: 0.2e-3, 1: 2.0e-3, 2: -1.0e-3}[seed_of])
+    b.run = fake_run
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        offsets, rec, nodeset = b.offsets(vref, pool)
+    nominal = decks_run["driver_cmp_nominal"]
+    # the nominal cell (no seed's copy), inn at the seeds' mean reference, t = 0 and +-TABLE_CODES a step
+    assert "zq_pre_" not in nominal and " zq_pre" in nominal and nominal.startswith("* ZQ") and "* base" in nominal
+    assert "vxrC0 vrC0 0 0.122" in nominal and "vxrB0 vrB0 0 0.2315" in nominal
+    assert len(re.findall(r"^xc\S+ ", nominal, re.M)) == 4 * (1 + 2 * len(zq.TABLE_CODES))
+    # every seed: its own copy, its own references, four units at trim 0, the nominal's start
+    seed2 = decks_run["driver_cmp1"]
+    assert seeds.pre[2] in seed2 and seeds.pre[1] not in seed2 and "vxrs2D vrs2D 0 0.071" in seed2
+    assert len(re.findall(r"^xcs2[CADB] \S+ \S+ 0 (0 ){12}vdd ", seed2, re.M)) == 4 and seed2.count(".nodeset") == 4
+    assert offsets == {1: pytest.approx({st: 2.0e-3 for st in zq.STEPS}), 2: pytest.approx({st: -1.0e-3 for st in zq.STEPS})}
+    assert rec["trim"][("C", 10)] == pytest.approx(1.7e-3) and rec["trim"][("D", -63)] == pytest.approx(-63 * 1.7e-4)
+    assert rec["offset"]["A"] == pytest.approx(0.2e-3) and set(nodeset) == set(zq.STEPS)
+
+    # the logic's views: each seed's own offsets and the nominal table
+    seen = {}
+
+    def fake_logic(path, folder, mode):
+        seen[Path(path).parent.name] = view_read(path)
+        return {"zq_a": 13, "zq_b": 12, "zq_c": 12, "zq_d": 11, "zq_fail": 0}
+    from icdqlink import logicsim
+    from model import view as mview
+
+    def view_read(path):
+        return mview.read(path, "zq")
+    legs = {s: {(st, leg, c): 2000.0 / (1 + c) for st in zq.STEPS for leg in mview.LEGS_OF_STEP[st] for c in range(32)}
+            for s in (1, 2)}
+    old = (logicsim.run, logicsim.compile_tb)
+    logicsim.run, logicsim.compile_tb = fake_logic, lambda folder: None
+    try:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            codes = b.logic(vref, legs, offsets, rec["trim"], pool)
+    finally:
+        logicsim.run, logicsim.compile_tb = old
+    assert codes[1] == ({"zq_a": 13, "zq_b": 12, "zq_c": 12, "zq_d": 11}, 0)
+    assert seen["zq_s2"]["zq_offset"]["C"] == pytest.approx(-1.0e-3) and seen["zq_s1"]["zq_offset"]["B"] == pytest.approx(2.0e-3)
+    assert seen["zq_s2"]["zq_trim"] == pytest.approx(rec["trim"]) and seen["zq_s1"]["zq_vref"]["D"] == pytest.approx(0.07)
+    assert seen["zq_s1"]["vddq"] == 0.5 and seen["zq_s1"]["corner"] == "tt"
+
+    # --check-trim: each seed again at its own trim codes, against the table's residual
+    trims = {1: {"C": 11, "A": 11, "D": 11, "B": 11}, 2: {"C": -5, "A": -5, "D": -6, "B": -5}}
+    decks_run.clear()
+
+    def fake_check(deck, name):
+        decks_run[name] = deck
+        b.cpu[name] = 1.0
+        off = {"driver_chk0": 2.0e-3, "driver_chk1": -1.0e-3}[name]
+        return _servo_log(deck, shift=lambda tag, t: 1.8e-4 * t, offset=off)
+    b.run = fake_check
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        got = b.check_trim(vref, offsets, trims, rec["trim"], nodeset, pool)
+    assert re.search(r"^xcs2D \S+ \S+ 0 (0 ){6}0 0 0 vdd vdd 0 vdd ", decks_run["driver_chk1"], re.M)    # -6 on tn
+    assert got[(1, "C")] == (pytest.approx(2.0e-3 - 11 * 1.7e-4), pytest.approx(2.0e-3 - 11 * 1.8e-4))
+    assert got[(2, "D")] == (pytest.approx(-1.0e-3 + 6 * 1.7e-4), pytest.approx(-1.0e-3 + 6 * 1.8e-4))
 
 
 def test_the_sign_off_passes_seeds_1_to_32_its_sigma_and_supplies(bench, monkeypatch, tmp_path):
@@ -229,17 +358,21 @@ def test_the_report_prints_every_seed_and_counts_the_failed_ones(bench):
     codes = {1: ({"zq_a": 13, "zq_b": 12, "zq_c": 12, "zq_d": 11}, 0), 2: ({"zq_a": 13, "zq_b": 12, "zq_c": 12, "zq_d": 31}, 1)}
     fig = {"zout_high_ohm": 50.0, "zout_mid_ohm": 49.0, "zout_low_ohm": 48.0, "rlm_pct": 98.0,
            "level0_mv": 0.0, "level1_mv": 110.0, "level2_mv": 216.0}
-    off = {s: {(st, w): 1e-3 for st in "CADB" for w in (0, 1)} for s in (1, 2)}
+    off = {s: {st: 1e-3 * s for st in "CADB"} for s in (1, 2)}
+    trims = bench.trim_codes(off, LINEAR)
     log = []
-    out = bench.report(B(), None, off, codes, {1: fig, 2: {**fig, "zout_low_ohm": 60.0}},
+    out = bench.report(B(), off, LINEAR, trims, codes, {1: fig, 2: {**fig, "zout_low_ohm": 60.0}},
                        log=type("L", (), {"write": lambda self, t: log.append(t), "flush": lambda self: None})())
     names = [n for n, _, _ in out]
     assert names.count("zout_low_ohm") == 2 and names[-1] == "zq_fail_seeds" and out[-1][1] == 1
     assert [v for n, v, _ in out if n == "zout_low_ohm"] == [48.0, 60.0]     # the failed seed still measured
     assert [v for n, v, _ in out if n == "zq_code_d"] == [11, 31]
     assert any("ended in the failure flag" in t and "2" in t for t in log)
+    assert [v for n, v, _ in out if n == "zq_trim_c"] == [5, 11] and names.count("zq_trim_b") == 2   # 1 and 2 mV / 0.17 mV
+    assert any("residual by the table (mV) C +1.000/+5/+0.150" in t for t in log)
+    assert any("offsets at trim 0 +1.00 to +2.00 mV" in t and "trim codes C +5..+11" in t for t in log)
     with pytest.raises(SpiceError):
-        bench.report(B(), None, off, codes, {1: fig, 2: {**fig, "rlm_pct": float("nan")}},
+        bench.report(B(), off, LINEAR, trims, codes, {1: fig, 2: {**fig, "rlm_pct": float("nan")}},
                      log=type("L", (), {"write": lambda self, t: None, "flush": lambda self: None})())
 
 

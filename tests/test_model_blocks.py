@@ -36,7 +36,7 @@ def sar_wave(path, units, trips, vdd=0.7):
 
 
 def test_zq_offset_read_from_a_successive_approximation_run_in_both_orders(tmp_path):
-    units = [zq.Unit("a", "C", 0, 0.12), zq.Unit("b", "D", 1, 0.07)]
+    units = [zq.Unit("a", "C", 0.12), zq.Unit("b", "D", 0.07, -5)]
     # the comparator decides high when v + offset > vref: a trip point of vref - offset
     for offsets in ((+7.3e-3, -2.1e-3), (-2.1e-3, +7.3e-3)):
         trips = [u.start - o for u, o in zip(units, offsets)]
@@ -52,7 +52,7 @@ def test_zq_offset_read_from_a_successive_approximation_run_in_both_orders(tmp_p
 
 def test_zq_decision_not_taken_counts_as_the_trip_point(tmp_path):
     # the first decision, at the start level, left out between the rails: every later one high
-    units = [zq.Unit("m", "D", 1, 0.0671)]
+    units = [zq.Unit("m", "D", 0.0671)]
     sar_wave(tmp_path / "w.txt", units, [0.0671 - 1e-6])
     text = (tmp_path / "w.txt").read_text().splitlines()
     names = text[0].split()
@@ -68,22 +68,23 @@ def test_zq_decision_not_taken_counts_as_the_trip_point(tmp_path):
 
 
 def test_zq_offset_beyond_the_reach_or_a_garbled_record_fails(tmp_path):
-    units = [zq.Unit("a", "C", 0, 0.12)]
+    units = [zq.Unit("a", "C", 0.12)]
     sar_wave(tmp_path / "w.txt", units, [0.12 - 0.040])            # 40 mV: beyond the 31.5 mV reach
     got = zq.sar_read(tmp_path / "w.txt", units, 0.7)
     assert not got["a"][2]
     with pytest.raises(SpiceError):
         zq.offsets_from_trips(got, {"a": 0.12})
     with pytest.raises(SpiceError):
-        zq.sar_read(tmp_path / "w.txt", [zq.Unit("b", "C", 0, 0.12)], 0.7)   # no such vector
+        zq.sar_read(tmp_path / "w.txt", [zq.Unit("b", "C", 0.12)], 0.7)   # no such vector
     text = (tmp_path / "w.txt").read_text().splitlines()
     (tmp_path / "short.txt").write_text("\n".join(text[:300]) + "\n")        # stops before the decisions
     with pytest.raises((ValueError, SpiceError)):
         zq.sar_read(tmp_path / "short.txt", units, 0.7)
     with pytest.raises(ValueError):
-        zq.Unit("c", "E", 0, 0.1)
-    with pytest.raises(ValueError):
-        zq.Unit("c", "C", 2, 0.1)
+        zq.Unit("c", "E", 0.1)
+    for bad in (64, -64, 2.5):
+        with pytest.raises(ValueError):
+            zq.Unit("c", "C", 0.1, bad)                 # a trim code outside -63..63
 
 
 def test_zq_schedule_halves_to_its_last_step_and_decides_after_it():
@@ -96,13 +97,16 @@ def test_zq_schedule_halves_to_its_last_step_and_decides_after_it():
 
 
 def test_zq_deck_gives_every_unit_its_own_cells_and_reference(tmp_path):
-    units = [zq.Unit("s1C0", "C", 0, 0.12, cmp="zq_cmp_s1", ref="zq_ref_s1", pre="zq_pre_s1"),
-             zq.Unit("s1C1", "C", 1, 0.12, cmp="zq_cmp_s1", ref="zq_ref_s1", pre="zq_pre_s1"),
-             zq.Unit("s2B1", "B", 1, 0.23, cmp="zq_cmp_s2", ref="zq_ref_s2", pre="zq_pre_s2")]
+    units = [zq.Unit("s1C0", "C", 0.12, cmp="zq_cmp_s1", ref="zq_ref_s1", pre="zq_pre_s1"),
+             zq.Unit("s1C1", "C", 0.12, 37, cmp="zq_cmp_s1", ref="zq_ref_s1", pre="zq_pre_s1"),
+             zq.Unit("s2B1", "B", 0.23, -6, cmp="zq_cmp_s2", ref="zq_ref_s2", pre="zq_pre_s2")]
     deck = zq.sar_deck(["* header"], units, 0.7, "t")
-    assert "xps1C0 ins1C0 vrs1C0 0 vdd cps1C0 cns1C0 vdd 0 zq_pre_s1" in deck
-    assert "xcs1C0 cps1C0 cns1C0 cks1C0 0 os1C0 vdd 0 zq_cmp_s1" in deck
-    assert "xcs1C1 cps1C1 cns1C1 cks1C1 vdd os1C1 vdd 0 zq_cmp_s1" in deck      # swapped: swap high
+    # zq_pre: inp inn short tp5..tp0 tn5..tn0 en op on vdd vss; short low, en high
+    zeros = " ".join(["0"] * 6)
+    assert f"xps1C0 ins1C0 vrs1C0 0 {zeros} {zeros} vdd cps1C0 cns1C0 vdd 0 zq_pre_s1" in deck
+    assert f"xps1C1 ins1C1 vrs1C1 0 vdd 0 0 vdd 0 vdd {zeros} vdd cps1C1 cns1C1 vdd 0 zq_pre_s1" in deck   # +37 = 100101 on tp
+    assert f"xps2B1 ins2B1 vrs2B1 0 {zeros} 0 0 0 vdd vdd 0 vdd cps2B1 cns2B1 vdd 0 zq_pre_s2" in deck      # -6 = 000110 on tn
+    assert "xcs1C0 cps1C0 cns1C0 cks1C0 os1C0 vdd 0 zq_cmp_s1" in deck and "swap" not in deck
     assert "xrs2B1 vdd vdd vrs2B1 vdd vddq 0 zq_ref_s2" in deck and "xrs1C0 0 0 vrs1C0 vdd vddq 0 zq_ref_s1" in deck
     assert f"rins2B1 sis2B1 ins2B1 {zq.R_PIN['B']:g}" in deck and ".ic v(ls2B1)=0.2300000" in deck
     assert f" 0 {zq.MAX_STEP:.3e}" in deck
@@ -504,14 +508,14 @@ def _dc_measures(units, offsets, residual=1e-4):
 
 
 def test_zq_dc_offsets_read_in_both_orders():
-    units = [zq.Unit("a", "C", 0, 0.0), zq.Unit("b", "D", 1, 0.0)]
+    units = [zq.Unit("a", "C", 0.1), zq.Unit("b", "D", 0.1, 12)]
     for offsets in ((+2.7e-3, -0.9e-3), (-0.9e-3, +2.7e-3)):
         got = zq.dc_read(_dc_measures(units, offsets), units)
         assert got["a"] == pytest.approx(offsets[0], abs=1e-9) and got["b"] == pytest.approx(offsets[1], abs=1e-9)
 
 
 def test_zq_dc_read_refuses_an_open_servo_a_far_pin_or_a_missing_measure():
-    units = [zq.Unit("a", "C", 0, 0.0)]
+    units = [zq.Unit("a", "C", 0.1)]
     with pytest.raises(SpiceError, match="did not close"):
         zq.dc_read(_dc_measures(units, [1e-3], residual=0.3), units)
     with pytest.raises(SpiceError, match="reach"):
@@ -528,54 +532,112 @@ def test_zq_dc_read_refuses_an_open_servo_a_far_pin_or_a_missing_measure():
         zq.dc_read(m | {"vra": 0.125}, units, nodes=True)          # no operating point echoed
 
 
-def test_zq_dc_deck_servo_sign_clock_enable_and_starting_guess():
-    units = [zq.Unit("s1C0", "C", 0, 0.1247, cmp="zq_cmp_s1", ref="zq_ref_s1", pre="zq_pre_s1"),
-             zq.Unit("s1C1", "C", 1, 0.1247, cmp="zq_cmp_s1", ref="zq_ref_s1", pre="zq_pre_s1")]
+def test_zq_dc_deck_servo_sign_short_trim_enable_and_starting_guess():
+    units = [zq.Unit("s1C", "C", 0.1247, cmp="zq_cmp_s1", ref="zq_ref_s1", pre="zq_pre_s1"),
+             zq.Unit("s1D", "D", 0.0712, 41, cmp="zq_cmp_s1", ref="zq_ref_s1", pre="zq_pre_s1"),
+             zq.Unit("s1B", "B", 0.2301, -1, cmp="zq_cmp_s1", ref="zq_ref_s1", pre="zq_pre_s1")]
     deck = zq.dc_deck(["* header"], units)
     g, g2 = f"{zq.SERVO_GAIN:g}", f"{zq.STAGE2_GAIN:g}"
-    assert f"bsvs1C0 sis1C0 0 v=v(vrs1C0)+{g}*((1-v(blend))*{g2}*(1)*(v(xcs1C0.a2n)-v(xcs1C0.a2p))+v(blend)*(v(cns1C0)-v(cps1C0)))" in deck
-    assert f"bsvs1C1 sis1C1 0 v=v(vrs1C1)+{g}*((1-v(blend))*{g2}*(-1)*(v(xcs1C1.a2n)-v(xcs1C1.a2p))" in deck
-    assert "dc vblend 0 1 1" in deck and 'let m_offs1C0 = w_offs1C0[1]' in deck
-    # the pre-amplifier alone (no clocked device), swap as the state, en high
-    assert "xcs1C0 ins1C0 vrs1C0 0 vdd cps1C0 cns1C0 vdd 0 zq_pre_s1" in deck
-    assert "xcs1C1 ins1C1 vrs1C1 vdd vdd cps1C1 cns1C1 vdd 0 zq_pre_s1" in deck and "zq_cmp" not in deck
-    assert "vxrs1C0 vrs1C0 0 0.1247" in deck and "zq_ref" not in deck
-    assert f"rins1C0 sis1C0 ins1C0 {zq.R_PIN['C']:g}" in deck and ".nodeset" not in deck and "MEAS ns1C0_a4p" not in deck
-    assert 'let m_ns1C0_a4p = w_ns1C0_a4p[0]' in zq.dc_deck(["* header"], units, nodes=True)
+    assert f"bsvs1C sis1C 0 v=v(vrs1C)+{g}*((1-v(blend))*{g2}*(v(xcs1C.a2n)-v(xcs1C.a2p))+v(blend)*(v(cns1C)-v(cps1C)))" in deck
+    assert "dc vblend 0 1 1" in deck and 'let m_offs1C = w_offs1C[1]' in deck
+    # the pre-amplifier alone (no clocked device), short low, the unit's trim, en high
+    zeros = " ".join(["0"] * 6)
+    assert f"xcs1C ins1C vrs1C 0 {zeros} {zeros} vdd cps1C cns1C vdd 0 zq_pre_s1" in deck
+    assert f"xcs1D ins1D vrs1D 0 vdd 0 vdd 0 0 vdd {zeros} vdd cps1D cns1D vdd 0 zq_pre_s1" in deck     # +41 = 101001
+    assert f"xcs1B ins1B vrs1B 0 {zeros} 0 0 0 0 0 vdd vdd cps1B cns1B vdd 0 zq_pre_s1" in deck        # -1 on tn0
+    assert "zq_cmp" not in deck and "zq_ref" not in deck and "vxrs1C vrs1C 0 0.1247" in deck
+    assert f"rins1C sis1C ins1C {zq.R_PIN['C']:g}" in deck and ".nodeset" not in deck and "MEAS ns1C_a4p" not in deck
+    assert 'let m_ns1C_a4p = w_ns1C_a4p[0]' in zq.dc_deck(["* header"], units, nodes=True)
     ns = {n: 0.1 for n in zq.DC_NODES} | {"pin": 0.125, "vr": 0.125}
-    deck = zq.dc_deck(["* header"], units, {("C", 0): ns, ("C", 1): ns | {"gp": 0.2}})
-    assert deck.count(".nodeset") == 2 and "v(xcs1C1.gp)=0.2" in deck and "MEAS ns1C0_a4p" not in deck
+    deck = zq.dc_deck(["* header"], units, {"C": ns, "D": ns | {"gp": 0.2}, "B": ns})
+    assert deck.count(".nodeset") == 3 and "v(xcs1D.gp)=0.2" in deck and "v(xcs1C.gp)=0.1 " in deck
     with pytest.raises(ValueError):
         zq.dc_deck(["* header"], units + [units[0]])
     with pytest.raises(ValueError):
-        zq.dc_deck(["* header"], [zq.Unit("z", "C", 0, 0.0)])          # no reference given
+        zq.dc_deck(["* header"], [zq.Unit("z", "C", 0.0)])          # no reference given
 
 
-# a stand-in pre-amplifier with a known offset: op - on = GAIN x (inp - inn + OFFSET) straight and
-# GAIN x (inp - inn - OFFSET) swapped (its core's offset crossed by swap), so that the offset at the
-# pins is +OFFSET straight and -OFFSET swapped, and its second stage's a2p - a2n = 25 x (gp - gn +
-# OFFSET) ahead of the output switches (the sign of the swap state); the reference 0.125 V
+def test_zq_trim_pins_are_signed_and_msb_first():
+    assert zq.trim_pins(0) == ["0"] * 12
+    assert zq.trim_pins(1) == ["0"] * 5 + ["vdd"] + ["0"] * 6
+    assert zq.trim_pins(-32) == ["0"] * 6 + ["vdd"] + ["0"] * 5
+    assert zq.trim_pins(63) == ["vdd"] * 6 + ["0"] * 6 and zq.trim_pins(-63) == ["0"] * 6 + ["vdd"] * 6
+    for bad in (64, -64, 1.0, "3"):
+        with pytest.raises(ValueError):
+            zq.trim_pins(bad)
+
+
+# a stand-in pre-amplifier with a known offset and a known trim: op - on = GAIN x (inp - inn +
+# OFFSET - s(t)), s(t) = sign(t) n / (c0 + c1 n) with n = |t| from the tp (t > 0) or tn (t < 0)
+# pins (the trim's form, its two sides' coefficients apart), and its second stage's a2p - a2n =
+# 25 x the same, as the servo's first point reads it; the reference 0.125 V
 STAND_IN = """.param cwire=1e-16 cscale=1 vdd=0.7 vddq=0.5
-.subckt fake_pre inp inn swap en op on vdd vss
-bs s 0 v=v(swap) > 0.35 ? -1 : 1
-ep op 0 vol='0.15 + 0.5 * {g} * (v(inp) - v(inn) + v(s) * {off})'
-en on 0 vol='0.15 - 0.5 * {g} * (v(inp) - v(inn) + v(s) * {off})'
-e2p a2p 0 vol='0.15 + 0.5 * 25 * v(s) * (v(inp) - v(inn) + v(s) * {off})'
-e2n a2n 0 vol='0.15 - 0.5 * 25 * v(s) * (v(inp) - v(inn) + v(s) * {off})'
+.subckt fake_pre inp inn short tp5 tp4 tp3 tp2 tp1 tp0 tn5 tn4 tn3 tn2 tn1 tn0 en op on vdd vss
+bp p 0 v=32*(v(tp5)>0.35)+16*(v(tp4)>0.35)+8*(v(tp3)>0.35)+4*(v(tp2)>0.35)+2*(v(tp1)>0.35)+(v(tp0)>0.35)
+bn n 0 v=32*(v(tn5)>0.35)+16*(v(tn4)>0.35)+8*(v(tn3)>0.35)+4*(v(tn2)>0.35)+2*(v(tn1)>0.35)+(v(tn0)>0.35)
+bs s 0 v=v(p)/({p0}+{p1}*v(p))-v(n)/({n0}+{n1}*v(n))
+ep op 0 vol='0.15 + 0.5 * {g} * (v(inp) - v(inn) + {off} - v(s))'
+en on 0 vol='0.15 - 0.5 * {g} * (v(inp) - v(inn) + {off} - v(s))'
+e2p a2p 0 vol='0.15 + 0.5 * 25 * (v(inp) - v(inn) + {off} - v(s))'
+e2n a2n 0 vol='0.15 - 0.5 * 25 * (v(inp) - v(inn) + {off} - v(s))'
 .ends
 """
+# about the cell's: 0.17 mV a code at 0, 11 mV at 63 (c0 = 1 / 0.17 mV, c1 from s(63) = 11 mV)
+FIT_P = (1 / 1.7e-4, (63 / 11e-3 - 1 / 1.7e-4) / 63)
+FIT_N = (1 / 1.5e-4, (63 / 9e-3 - 1 / 1.5e-4) / 63)
+
+
+def _stand_in(tmp_path, gain=600.0, off=2.5e-3, fit_p=FIT_P, fit_n=FIT_N):
+    text = STAND_IN
+    for k, v in {"{g}": gain, "{off}": off, "{p0}": fit_p[0], "{p1}": fit_p[1], "{n0}": fit_n[0], "{n1}": fit_n[1]}.items():
+        text = text.replace(k, f"{v:.10g}")
+    (tmp_path / "cells.sp").write_text(text)
+
+    class Ctx:
+        def includes(self):
+            return [f".include {tmp_path / 'cells.sp'}"]
+
+        def run(self, deck, name):
+            return run(deck.replace("set num_threads=1", ""), tmp_path, name)
+    return Ctx()
 
 
 @pytest.mark.parametrize("gain, off", [(600.0, 2.5e-3), (600.0, -4.0e-3), (1.0, 2.5e-3)])
 def test_zq_dc_servo_on_ngspice_known_offset_and_the_error_it_leaves(tmp_path, gain, off):
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is not on PATH")
-    units = [zq.Unit(f"k{sw}", "C", sw, 0.125, pre="fake_pre") for sw in zq.STATES]
-    (tmp_path / "cells.sp").write_text(STAND_IN.replace("{g}", f"{gain:g}").replace("{off}", f"{off:g}"))
-    deck = zq.dc_deck([f".include {tmp_path / 'cells.sp'}"], units).replace("set num_threads=1", "")
-    m = decks.measures(run(deck, tmp_path, "servo"))
+    ctx = _stand_in(tmp_path, gain, off)
+    units = [zq.Unit("k0", "C", 0.125, pre="fake_pre"), zq.Unit("k1", "C", 0.125, 20, pre="fake_pre")]
+    m = decks.measures(ctx.run(zq.dc_deck(ctx.includes(), units), "servo"))
     got = zq.dc_read(m, units)
     left = 1.0 / (1.0 + zq.SERVO_GAIN * gain)          # the loop leaves offset / (1 + G A)
     assert got["k0"] == pytest.approx(off * (1 - left), rel=1e-4)
-    assert got["k1"] == pytest.approx(-off * (1 - left), rel=1e-4)
+    s20 = 20 / (FIT_P[0] + FIT_P[1] * 20)
+    assert got["k1"] == pytest.approx((off - s20) * (1 - left), rel=1e-4, abs=1e-9)
     assert m["vrk0"] == pytest.approx(0.125, rel=1e-6)
+
+
+def test_zq_comparator_on_ngspice_gives_the_known_offset_and_trim_table(tmp_path):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    vref = {"C": 0.125, "A": 0.115, "D": 0.071, "B": 0.231}
+    got = zq.comparator(_stand_in(tmp_path, 600.0, -3.1e-3), vref, pre="fake_pre")
+    left = 1.0 / (1.0 + zq.SERVO_GAIN * 600.0)
+    for st in zq.STEPS:
+        assert got["offset"][st] == pytest.approx(-3.1e-3 * (1 - left), rel=1e-4)
+        assert got["trim"][(st, 0)] == 0.0
+        for t in (1, 5, 17, 40, 63):
+            # the table's sign (t > 0 raises the shift) and slope, each side its own
+            assert got["trim"][(st, t)] == pytest.approx(t / (FIT_P[0] + FIT_P[1] * t) * (1 - left), rel=1e-3)
+            assert got["trim"][(st, -t)] == pytest.approx(-t / (FIT_N[0] + FIT_N[1] * t) * (1 - left), rel=1e-3)
+    assert set(got["trim"]) == {(st, t) for st in zq.STEPS for t in range(-63, 64)}
+    assert zq.records(vref, got, {})["zq_trim"][("D", -63)] == pytest.approx(-9e-3, rel=1e-3)
+
+
+def test_zq_comparator_refuses_a_trim_that_runs_the_wrong_way(tmp_path):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    neg = (-FIT_P[0], -FIT_P[1])                          # tp lowers the shift: the sides crossed
+    with pytest.raises(SpiceError, match="positive"):
+        zq.comparator(_stand_in(tmp_path, 600.0, 1e-3, fit_p=neg), {"C": 0.125, "A": 0.115, "D": 0.071, "B": 0.231},
+                      pre="fake_pre")

@@ -15,7 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 def zq_data():
     return {"corner": "tt", "vddq": 0.5, "zq_ref_ohm": 300.0,
             "zq_vref": {"C": 0.1228, "A": 0.1149, "D": 0.0707, "B": 0.2312},
-            "zq_offset": {(s, w): (1.5e-3 if w == 0 else -1.2e-3) + 1e-4 * k for k, s in enumerate(view.STEPS) for w in (0, 1)},
+            "zq_offset": {s: 1.5e-3 + 1e-4 * k for k, s in enumerate(view.STEPS)},
+            "zq_trim": {(s, t): (1.7e-4 + 1e-6 * k) * t for k, s in enumerate(view.STEPS) for t in range(-63, 64)},
             "zq_r": {(s, leg, c): 2000.0 / (1 + c) for s in view.STEPS for leg in view.LEGS_OF_STEP[s] for c in range(32)}}
 
 
@@ -46,7 +47,8 @@ def test_the_writer_writes_every_documented_record_with_its_fields(tmp_path):
         assert all(len(l) - 1 == len(fields) for l in mine), (key, fields, mine[0])
     counts = {k: sum(1 for l in lines if l[0] == k) for k in docs}
     assert counts["zq_r"] == 32 * 8 and counts["eye"] == 64 * 4 and counts["dac"] == 64
-    assert counts["zq_vref"] == 4 and counts["slicer_offset"] == 4 and counts["zq_offset"] == 8
+    assert counts["zq_vref"] == 4 and counts["slicer_offset"] == 4 and counts["zq_offset"] == 4
+    assert counts["zq_trim"] == 4 * 127
 
 
 def test_the_zq_view_holds_only_its_records(tmp_path):
@@ -56,9 +58,11 @@ def test_the_zq_view_holds_only_its_records(tmp_path):
     back = view.read(path, "zq")
     assert back["zq_r"][("B", "b", 7)] == pytest.approx(250.0)
     assert back["zq_vref"]["D"] == pytest.approx(0.0707)
-    # each step's offset in each state lands where it belongs (a swap of steps or states shows)
-    assert back["zq_offset"][("C", 0)] == pytest.approx(1.5e-3) and back["zq_offset"][("C", 1)] == pytest.approx(-1.2e-3)
-    assert back["zq_offset"][("B", 1)] == pytest.approx(-1.2e-3 + 3e-4) and len(back["zq_offset"]) == 8
+    # each step's offset and each trim code land where they belong (a swap of steps or of a code's sign shows)
+    assert back["zq_offset"]["C"] == pytest.approx(1.5e-3) and back["zq_offset"]["B"] == pytest.approx(1.8e-3)
+    assert len(back["zq_offset"]) == 4 and len(back["zq_trim"]) == 4 * 127
+    assert back["zq_trim"][("A", 5)] == pytest.approx(5 * 1.71e-4) and back["zq_trim"][("A", -5)] == pytest.approx(-5 * 1.71e-4)
+    assert back["zq_trim"][("B", 63)] == pytest.approx(63 * 1.73e-4) and back["zq_trim"][("C", 0)] == 0.0
     with pytest.raises(SpiceError):
         view.read(path, "train")                      # the train records are missing
 
@@ -72,7 +76,8 @@ def test_round_trip_of_a_train_view(tmp_path):
 
 
 @pytest.mark.parametrize("change", ["missing", "repeated", "unknown", "garbled", "short", "offset_state",
-                                    "offset_missing", "offset_old"])
+                                    "offset_missing", "offset_old", "trim_missing", "trim_repeated", "trim_code",
+                                    "trim_range", "trim_zero", "trim_value", "trim_step"])
 def test_the_reader_refuses_a_broken_view(tmp_path, change):
     path = view.write(tmp_path / "t.txt", train_data(), "train")
     lines = path.read_text().splitlines()
@@ -86,12 +91,26 @@ def test_the_reader_refuses_a_broken_view(tmp_path, change):
         lines = [l.replace("slicer_offset 1 ", "slicer_offset 1 x") if l.startswith("slicer_offset 1 ") else l for l in lines]
     elif change == "short":
         lines = [("eye 0 0 0.0 0.01 0.1" if l.startswith("eye 0 0 ") else l) for l in lines]
-    elif change == "offset_state":
-        lines = [l.replace("zq_offset A 1 ", "zq_offset A 2 ") for l in lines]
+    elif change == "offset_state":          # the swap states of the view's earlier format
+        lines = [l.replace("zq_offset A ", "zq_offset A 0 ") for l in lines]
     elif change == "offset_missing":
-        lines = [l for l in lines if not l.startswith("zq_offset D 0 ")]
-    else:                                   # the one offset of the view's earlier format
+        lines = [l for l in lines if not l.startswith("zq_offset D ")]
+    elif change == "offset_old":            # the one offset of the view's first format
         lines = [l for l in lines if not l.startswith("zq_offset ")] + ["zq_offset 0.0015"]
+    elif change == "trim_missing":
+        lines = [l for l in lines if not l.startswith("zq_trim B -17 ")]
+    elif change == "trim_repeated":
+        lines.append(next(l for l in lines if l.startswith("zq_trim C 4 ")))
+    elif change == "trim_code":
+        lines = [l.replace("zq_trim A 3 ", "zq_trim A 3.0 ") for l in lines]
+    elif change == "trim_range":
+        lines.append("zq_trim A 64 0.011")
+    elif change == "trim_zero":
+        lines = [("zq_trim D 0 1e-06" if l.startswith("zq_trim D 0 ") else l) for l in lines]
+    elif change == "trim_value":
+        lines = [(l.split()[0] + " C -2 -0.3m" if l.startswith("zq_trim C -2 ") else l) for l in lines]
+    else:                                   # a step that is none of C A D B
+        lines = [l.replace("zq_trim D 9 ", "zq_trim E 9 ") for l in lines]
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(SpiceError):
         view.read(path, "train")
@@ -107,9 +126,21 @@ def test_the_writer_refuses_incomplete_or_bad_data(tmp_path):
     with pytest.raises(SpiceError):
         view.write(tmp_path / "b.txt", d, "train")
     d = zq_data()
-    d["zq_offset"][("D", 1)] = float("nan")
+    d["zq_offset"]["D"] = float("nan")
     with pytest.raises(SpiceError):
         view.write(tmp_path / "c.txt", d, "zq")
+    for edit in ("missing", "zero", "falls", "nan"):
+        d = zq_data()
+        if edit == "missing":
+            del d["zq_trim"][("A", -63)]
+        elif edit == "zero":
+            d["zq_trim"][("A", 0)] = 1e-6
+        elif edit == "falls":                 # a table that does not increase with the code
+            d["zq_trim"][("B", 10)], d["zq_trim"][("B", 11)] = d["zq_trim"][("B", 11)], d["zq_trim"][("B", 10)]
+        else:
+            d["zq_trim"][("C", 7)] = float("nan")
+        with pytest.raises(SpiceError):
+            view.write(tmp_path / f"t_{edit}.txt", d, "zq")
     d = zq_data()
     del d["zq_vref"]
     with pytest.raises(SpiceError):
