@@ -57,20 +57,31 @@
 * in step A). The reference string draws
 * 18 uA. The enables and codes are static; only ck moves.
 * Comparator: zq_pre, a continuous-time pre-amplifier (four resistor-loaded PMOS stages, about
-* 600 V/V), then zq_cmp, the clocked StrongARM that samples its outputs cp, cn at ck. The pin
-* swap crosses zq_pre's inputs and outputs and zq_cmp's inputs, and inverts zq_cmp's output's
-* sense, so that out = 1 when zq > vref either way and both cells' offsets turn into minus
-* themselves; the ZQ sequencer runs each step's search once straight and once swapped and keeps
-* the mean code (rtl/zq_seq.sv). zq_pre's enable is cal_en: outside calibration it draws no
-* static current. The raw offset must leave each search inside the code range: at the slow
-* corner the replica's node moves only about 5 mV from the nominal code D to code 31 (11 to 13
-* mV for A, B and C); zq_pre's offset is about 1.6 mV sigma by design (its text; over the
-* mismatch run: docs/driver.md), zq_cmp's some 17 mV divided by zq_pre's gain.
+* 600 V/V) with an offset trim on its first stage's outputs, then zq_cmp, the clocked StrongARM
+* that samples its outputs cp, cn at ck; out = 1 when v(zq) + offset - trim(t) > vref, with t
+* the signed trim code (+tp5..tp0, or -tn5..tn0; the logic drives at most one side non-zero) and
+* trim(t) rising with t, zero at t = 0 (zq_pre's text has the convention and the measured table).
+* The ZQ sequencer (rtl/zq_seq.sv) runs each step in three parts, the enables and the reference
+* select of the step on throughout:
+*   a  the trim search: short = 1 (zq_pre's two inputs both on vref, zq cut off, so the
+*      comparator sees zero input and decides the sign of its own offset), the trim at 0, one
+*      decision, whose sign picks the side (out = 1: the offset is positive, tp; else tn); then
+*      a 6-bit successive-approximation search of the magnitude on that side, keeping a bit
+*      while the decision keeps the first decision's sign. It ends at the largest magnitude that
+*      leaves the residual of the offset's own sign, under one trim LSB (about 0.16 to 0.27 mV
+*      at the pins, against some 0.4 to 1.6 mV of node voltage an LSB of the leg codes);
+*   b  short = 0, the trim held: the step's 5-bit code search, once;
+*   c  the trims back to 0 before the next step.
+* A trim magnitude that ends at 63 (the offset beyond the trim's reach, about 10 to 14 mV at the
+* pins) sets the sequencer's failure flag. zq_pre's enable is cal_en: outside calibration it
+* draws no static current. The offset that the trim must reach: zq_pre's own, about 2.8 mV sigma
+* by design (its text), and zq_cmp's some 17 mV divided by zq_pre's gain.
 * Wire load: vref joins zq_ref to zq_pre, cp and cn join zq_pre to zq_cmp, and carry cwire; zq,
-* the enables, swap and the codes are ports and are loaded above.
+* the enables, short, the trim and the codes are ports and are loaded above.
 .subckt zq_cal zq vref_sel1 vref_sel0 cal_en pu_a pu_a2 pu_b pd_c2 pd_d
 + zq_a4 zq_a3 zq_a2 zq_a1 zq_a0 zq_b4 zq_b3 zq_b2 zq_b1 zq_b0
-+ zq_c4 zq_c3 zq_c2 zq_c1 zq_c0 zq_d4 zq_d3 zq_d2 zq_d1 zq_d0 ck swap out vdd vddq vss
++ zq_c4 zq_c3 zq_c2 zq_c1 zq_c0 zq_d4 zq_d3 zq_d2 zq_d1 zq_d0 ck short
++ tp5 tp4 tp3 tp2 tp1 tp0 tn5 tn4 tn3 tn2 tn1 tn0 out vdd vddq vss
 XC11 zq vss cal_en zq_c4 zq_c3 zq_c2 zq_c1 zq_c0 vdd vss leg_drv
 XC12 zq vss cal_en zq_c4 zq_c3 zq_c2 zq_c1 zq_c0 vdd vss leg_drv
 XC13 zq vss cal_en zq_c4 zq_c3 zq_c2 zq_c1 zq_c0 vdd vss leg_drv
@@ -91,8 +102,8 @@ XA2 vddq zq pu_a2 zq_a4 zq_a3 zq_a2 zq_a1 zq_a0 vdd vss leg_drv
 XA3 vddq zq pu_a2 zq_a4 zq_a3 zq_a2 zq_a1 zq_a0 vdd vss leg_drv
 XB vddq zq pu_b zq_b4 zq_b3 zq_b2 zq_b1 zq_b0 vdd vss leg_drv
 Xref vref_sel1 vref_sel0 vref vdd vddq vss zq_ref
-Xpre zq vref swap cal_en cp cn vdd vss zq_pre
-Xcmp cp cn ck swap out vdd vss zq_cmp
+Xpre zq vref short tp5 tp4 tp3 tp2 tp1 tp0 tn5 tn4 tn3 tn2 tn1 tn0 cal_en cp cn vdd vss zq_pre
+Xcmp cp cn ck out vdd vss zq_cmp
 Cwcp cp vss {cwire*cscale}
 Cwcn cn vss {cwire*cscale}
 Cwvref vref vss {cwire*cscale}
