@@ -415,8 +415,9 @@ class Bench:
         model.zq.table_units in one deck: (its comparator record as model.zq.comparator gives
         it, with the trim table every seed uses, and the t = 0 units' operating points {step:
         {node: V}}, every seed's starting guess)."""
-        units0 = zq.table_units(nominal_refs(vref, self.seeds.seeds))
-        m0 = decks.measures(self.run(zq.dc_deck(self.base, units0, nodes=True), "driver_cmp_nominal"))
+        refs = nominal_refs(vref, self.seeds.seeds)
+        units0 = zq.table_units(refs)
+        m0 = decks.measures(self.run(zq.dc_deck(self.base, units0, zq.guess(refs), nodes=True), "driver_cmp_nominal"))
         off, ns = zq.dc_read(m0, units0, nodes=True)
         measured = {(u.step, u.trim): off[u.tag] for u in units0}
         table, fits = zq.trim_table(measured)

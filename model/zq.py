@@ -300,16 +300,30 @@ SERVO_GAIN = 10.0
 STAGE2_GAIN = 25.0         # about the first two stages' gain: the first point's loop gain, as the second's
 REF_R_MAX = 28e3           # ohm: zq_ref's string, vddq / 18 uA, bounds its output resistance
 REF_ERROR_MAX = 10e-6      # V
-SERVO_RESIDUAL = 0.02      # V at a4p - a4n: a closed loop leaves |offset| / SERVO_GAIN, under 2 mV here
+SERVO_RESIDUAL = 0.02      # V at op - on: a closed loop leaves |offset| / SERVO_GAIN, under 2 mV here
 SERVO_REACH = 0.05         # V: an offset beyond it is not the servo's balance
-DC_NODES = ("pb", "nb", "t1", "t2", "t3", "t4", "a1p", "a1n", "a2p", "a2n", "a3p", "a3n", "a4p", "a4n",
-            "gp", "gn")
+DC_NODES = ("pb", "nb", "t1", "t2", "t3", "t4", "a1p", "a1n", "a2p", "a2n", "a3p", "a3n", "gp", "gn")
+OUT_NODES = ("cp", "cn")   # the outputs op, on (stage 4's drains) as the deck's nets cp<tag>, cn<tag>
+
+
+def guess(vref):
+    """A starting guess for the nominal cell's units at each step {step: {node: V}} (dc_deck's
+    nodeset): the cell's operating point at tt, rounded (stage 1's tail 0.27 V above its gates,
+    which sit at the step's reference; the later tails 0.40, 0.43, 0.46 V; every load node
+    0.155 V; the bias 0.35 V). From it Newton converged directly in 12 to 14 iterations (tt, the
+    model's deck of table_units); from no guess the direct start failed and dynamic gmin stepping
+    took 91 (KLU) to 355 iterations."""
+    return {st: {"pb": 0.35, "nb": 0.022, "t1": v + 0.27, "t2": 0.40, "t3": 0.43, "t4": 0.46, "a1p": 0.155,
+                 "a1n": 0.155, "a2p": 0.155, "a2n": 0.155, "a3p": 0.155, "a3n": 0.155, "gp": v, "gn": v,
+                 "cp": 0.153, "cn": 0.153, "pin": v, "vr": v} for st, v in vref.items()}
 
 
 def dc_deck(includes, units, nodeset=None, nodes=False):
     """One operating point of every unit's comparator on its own servo (see above). nodeset:
     {step: {node: V}} of the pre-amplifier's internal nodes and 'pin', 'vr' (a nominal run's,
-    dc_read's second answer), given as .nodeset to every unit of that step, or None.
+    dc_read's second answer), given as .nodeset to every unit of that step, or None (vr, which
+    its source holds, is not given: a .nodeset on a node that an ideal source holds left KLU a
+    singular matrix, "out of memory").
     Each unit echoes MEAS off<tag> (v(vr) - v(pin), the offset at its trim code), vr<tag> (its
     vref), ir<tag> (what inn draws), res<tag> and ren<tag> (op and on), and with nodes its
     internal nodes (n<tag>_<node>)."""
@@ -331,9 +345,20 @@ def dc_deck(includes, units, nodeset=None, nodes=False):
         if nodeset is not None:
             ns = nodeset[u.step]
             lines.append(".nodeset " + " ".join(f"v(xc{k}.{n})={ns[n]:.6g}" for n in DC_NODES) +
-                         f" v(in{k})={ns['pin']:.6g} v(si{k})={ns['pin']:.6g} v(vr{k})={ns['vr']:.6g}"
-                         f" v(cp{k})={ns['a4p']:.6g} v(cn{k})={ns['a4n']:.6g}")
-    lines += [".control", "set num_threads=1", "dc vblend 0 1 1"]
+                         f" v(in{k})={ns['pin']:.6g} v(si{k})={ns['pin']:.6g}"
+                         f" v(cp{k})={ns['cp']:.6g} v(cn{k})={ns['cn']:.6g}")
+    # KLU: the sparse default solver spent 2.5 s an iteration on the model's 28 units, KLU 0.3 s.
+    # Only the vectors read are saved: each `let` looks its vector up among every one saved, which
+    # with every node of 28 units took seconds.
+    saved = []
+    for u in units:
+        k = u.tag
+        saved += [f"v(vr{k})", f"v(in{k})", f"i(vxr{k})", f"v(cp{k})", f"v(cn{k})"]
+        if nodes:
+            saved += [f"v(xc{k}.{n})" for n in DC_NODES]
+    for i in range(0, len(saved), 8):
+        lines.append(".save " + " ".join(saved[i:i + 8]))
+    lines += [".options klu", ".control", "set num_threads=1", "dc vblend 0 1 1"]
     for u in units:
         k = u.tag
         # each at the sweep's last point (blend 1); the nodes at its first, the start that the
@@ -342,8 +367,9 @@ def dc_deck(includes, units, nodeset=None, nodes=False):
                           (f"res{k}", f"v(cp{k})"), (f"ren{k}", f"v(cn{k})")):
             lines += [f"let w_{key} = {expr}", f"let m_{key} = w_{key}[1]", f'echo "MEAS {key} $&m_{key}"']
         if nodes:
-            for n in DC_NODES:
-                lines += [f"let w_n{k}_{n} = v(xc{k}.{n})", f"let m_n{k}_{n} = w_n{k}_{n}[0]", f'echo "MEAS n{k}_{n} $&m_n{k}_{n}"']
+            for n in DC_NODES + OUT_NODES:
+                net = f"{n}{k}" if n in OUT_NODES else f"xc{k}.{n}"
+                lines += [f"let w_n{k}_{n} = v({net})", f"let m_n{k}_{n} = w_n{k}_{n}[0]", f'echo "MEAS n{k}_{n} $&m_n{k}_{n}"']
     lines += ["rusage totiter", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -356,7 +382,7 @@ def dc_read(m, units, nodes=False):
     out, ns = {}, {}
     for u in units:
         k = u.tag
-        keys = [f"off{k}", f"vr{k}", f"res{k}", f"ren{k}", f"ir{k}"] + ([f"n{k}_{n}" for n in DC_NODES] if nodes else [])
+        keys = [f"off{k}", f"vr{k}", f"res{k}", f"ren{k}", f"ir{k}"] + ([f"n{k}_{n}" for n in DC_NODES + OUT_NODES] if nodes else [])
         decks.need(m, keys, f"zq comparator {k}")
         off, vr, residual = m[f"off{k}"], m[f"vr{k}"], m[f"res{k}"] - m[f"ren{k}"]
         pin = vr - off
@@ -369,7 +395,7 @@ def dc_read(m, units, nodes=False):
             raise SpiceError(f"zq comparator {k}: its pin sits {1e3 * (pin - vr):+.1f} mV from vref, beyond the servo's reach")
         out[k] = off
         if nodes:
-            ns[k] = {n: m[f"n{k}_{n}"] for n in DC_NODES} | {"pin": pin, "vr": vr}
+            ns[k] = {n: m[f"n{k}_{n}"] for n in DC_NODES + OUT_NODES} | {"pin": pin, "vr": vr}
     return (out, ns) if nodes else out
 
 
@@ -456,7 +482,7 @@ def comparator(ctx, vref, nodes=False, pre="zq_pre"):
     which the driver bench gives its seeds' copies as a starting guess. pre: the pre-amplifier's
     subcircuit."""
     units = table_units(vref, pre)
-    m = decks.measures(ctx.run(dc_deck(ctx.includes(), units, nodes=nodes), "zq_offset"))
+    m = decks.measures(ctx.run(dc_deck(ctx.includes(), units, guess(vref), nodes=nodes), "zq_offset"))
     got = dc_read(m, units, nodes=nodes)
     off, ns = got if nodes else (got, None)
     measured = {(u.step, u.trim): off[u.tag] for u in units}

@@ -67,7 +67,7 @@ def test_every_replica_leg_is_its_own_copy_with_its_own_draws(seeds):
     assert all(len(d) == 9 for d in draws.values())               # driver_leg: five segments, two in parallel devices
     assert draws["xc11"] != draws["xc12"] and draws["xa"] != draws["xb"]
     # the comparator and the reference are copies of their own too, every FinFET drawn
-    assert len(draws_of(seeds.text, seeds.cmp[1])) == 56 and len(draws_of(seeds.text, seeds.pre[1])) == 641 and len(draws_of(seeds.text, seeds.ref[1])) == 16
+    assert len(draws_of(seeds.text, seeds.cmp[1])) == 46 and len(draws_of(seeds.text, seeds.pre[1])) == 264 and len(draws_of(seeds.text, seeds.ref[1])) == 16
     # another seed draws other values
     assert draws_of(seeds.text, seeds.legs[2]["xc11"]) != draws["xc11"]
 
@@ -250,7 +250,7 @@ def _servo_log(deck, shift=lambda tag, t: 0.0, offset=1e-3):
         out += [f"MEAS off{tag} {off:.9g}", f"MEAS vr{tag} {vr:.9g}", f"MEAS ir{tag} 0", f"MEAS res{tag} 0.15",
                 f"MEAS ren{tag} 0.15"]
         if re.search(rf"MEAS n{re.escape(tag)}_pb", deck):
-            out += [f"MEAS n{tag}_{n} 0.1" for n in zq.DC_NODES]
+            out += [f"MEAS n{tag}_{n} 0.1" for n in zq.DC_NODES + zq.OUT_NODES]
     return "\n".join(out) + "\n"
 
 

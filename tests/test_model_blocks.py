@@ -546,9 +546,11 @@ def test_zq_dc_deck_servo_sign_short_trim_enable_and_starting_guess():
     assert f"xcs1D ins1D vrs1D 0 vdd 0 vdd 0 0 vdd {zeros} vdd cps1D cns1D vdd 0 zq_pre_s1" in deck     # +41 = 101001
     assert f"xcs1B ins1B vrs1B 0 {zeros} 0 0 0 0 0 vdd vdd cps1B cns1B vdd 0 zq_pre_s1" in deck        # -1 on tn0
     assert "zq_cmp" not in deck and "zq_ref" not in deck and "vxrs1C vrs1C 0 0.1247" in deck
-    assert f"rins1C sis1C ins1C {zq.R_PIN['C']:g}" in deck and ".nodeset" not in deck and "MEAS ns1C_a4p" not in deck
-    assert 'let m_ns1C_a4p = w_ns1C_a4p[0]' in zq.dc_deck(["* header"], units, nodes=True)
-    ns = {n: 0.1 for n in zq.DC_NODES} | {"pin": 0.125, "vr": 0.125}
+    assert f"rins1C sis1C ins1C {zq.R_PIN['C']:g}" in deck and ".nodeset" not in deck and "MEAS ns1C_a3p" not in deck
+    with_nodes = zq.dc_deck(["* header"], units, nodes=True)
+    assert 'let w_ns1C_a3p = v(xcs1C.a3p)' in with_nodes and 'let m_ns1C_a3p = w_ns1C_a3p[0]' in with_nodes
+    assert 'let w_ns1C_cp = v(cps1C)' in with_nodes                 # the outputs are the cell's ports
+    ns = {n: 0.1 for n in zq.DC_NODES + zq.OUT_NODES} | {"pin": 0.125, "vr": 0.125}
     deck = zq.dc_deck(["* header"], units, {"C": ns, "D": ns | {"gp": 0.2}, "B": ns})
     assert deck.count(".nodeset") == 3 and "v(xcs1D.gp)=0.2" in deck and "v(xcs1C.gp)=0.1 " in deck
     with pytest.raises(ValueError):
@@ -576,10 +578,28 @@ STAND_IN = """.param cwire=1e-16 cscale=1 vdd=0.7 vddq=0.5
 bp p 0 v=32*(v(tp5)>0.35)+16*(v(tp4)>0.35)+8*(v(tp3)>0.35)+4*(v(tp2)>0.35)+2*(v(tp1)>0.35)+(v(tp0)>0.35)
 bn n 0 v=32*(v(tn5)>0.35)+16*(v(tn4)>0.35)+8*(v(tn3)>0.35)+4*(v(tn2)>0.35)+2*(v(tn1)>0.35)+(v(tn0)>0.35)
 bs s 0 v=v(p)/({p0}+{p1}*v(p))-v(n)/({n0}+{n1}*v(n))
-ep op 0 vol='0.15 + 0.5 * {g} * (v(inp) - v(inn) + {off} - v(s))'
-en on 0 vol='0.15 - 0.5 * {g} * (v(inp) - v(inn) + {off} - v(s))'
-e2p a2p 0 vol='0.15 + 0.5 * 25 * (v(inp) - v(inn) + {off} - v(s))'
-e2n a2n 0 vol='0.15 - 0.5 * 25 * (v(inp) - v(inn) + {off} - v(s))'
+ep xop 0 vol='0.15 + 0.5 * {g} * (v(inp) - v(inn) + {off} - v(s))'
+en xon 0 vol='0.15 - 0.5 * {g} * (v(inp) - v(inn) + {off} - v(s))'
+e2p xa2p 0 vol='0.15 + 0.5 * 25 * (v(inp) - v(inn) + {off} - v(s))'
+e2n xa2n 0 vol='0.15 - 0.5 * 25 * (v(inp) - v(inn) + {off} - v(s))'
+* each output through 10 kohm, as the cell's loads
+rop xop op 10k
+ron xon on 10k
+ra2p xa2p a2p 10k
+ra2n xa2n a2n 10k
+* the cell's other internal nodes, which the model's starting guess names
+rpb pb 0 1k
+rnb nb 0 1k
+rt1 t1 0 1k
+rt2 t2 0 1k
+rt3 t3 0 1k
+rt4 t4 0 1k
+ra1p a1p 0 1k
+ra1n a1n 0 1k
+ra3p a3p 0 1k
+ra3n a3n 0 1k
+rgp gp 0 1k
+rgn gn 0 1k
 .ends
 """
 # about the cell's: 0.17 mV a code at 0, 11 mV at 63 (c0 = 1 / 0.17 mV, c1 from s(63) = 11 mV)
