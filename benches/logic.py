@@ -69,10 +69,11 @@ COMBINE = (("views", "sum"), ("zq_open_flagged", "all"), ("zq_code_error_lsb", "
            ("strobe_training_error_steps", "max"), ("prbs_missed_errors", "sum"),
            ("prbs_false_errors", "sum"), ("register_errors", "once"), ("idle_code_changes", "sum"),
            ("reset_unknown_outputs", "once"), ("zq_nearest_vref_error_lsb", "max"),
-           ("zq_timeout_flagged", "once"), ("zq_range_flagged", "once"), ("prbs_bits_checked", "sum"),
+           ("zq_timeout_flagged", "once"), ("zq_range_flagged", "once"), ("zq_trim_code_error_lsb", "once"),
+           ("zq_trim_range_flagged", "once"), ("prbs_bits_checked", "sum"),
            ("prbs_injected_errors", "sum"), ("prbs_extra_errors", "sum"), ("errors_after_idle_exit", "sum"),
            ("idle_exit_words_logic", "max"), ("zq_word_clocks", "max"), ("training_word_clocks", "max"))
-FLAGS = ("zq_open_flagged", "zq_timeout_flagged", "zq_range_flagged")
+FLAGS = ("zq_open_flagged", "zq_timeout_flagged", "zq_range_flagged", "zq_trim_range_flagged")
 
 
 def fail(reason):

@@ -19,10 +19,12 @@ four ZQ searches) or `train`
 it writes (the training hand-off's codes format):
 
     zq_a N  zq_b N  zq_c N  zq_d N  (0..31)   zq_fail 0|1
+    zq_trim_a T  zq_trim_b T  zq_trim_c T  zq_trim_d T  (-63..63: each step's signed trim code of
+                 the comparator, +tp or -tn, as its code search used it)
     train mode also: ref K S N (DQ K 0..7, slicer S 0..3, N 0..63)  trim K S N (N 0..TRIM_LAST)
                      delay N (0..63)  idle_exit_words N (>= 0)
 
-Returns {"zq_a": n, "zq_b": n, "zq_c": n, "zq_d": n, "zq_fail": 0|1} and, in mode train, also
+Returns {"zq_a": n, "zq_b": n, "zq_c": n, "zq_d": n, "zq_fail": 0|1, "zq_trim_a": t, ...} and, in mode train, also
 "ref": [r0, r1, r2, r3] and "trim": [t0, t1, t2, t3] (DQ 0's, the lane's DQ), "dq_ref" and
 "dq_trim" ({(k, s): n}, every DQ's), "delay": n, "idle_exit_words": n.
 
@@ -209,6 +211,8 @@ def run(view_path, folder, mode, extra=()):
 
 
 _INT = re.compile(r"^[0-9]+$")
+_SIGNED = re.compile(r"^-?[0-9]+$")
+ZQ_TRIMS = ("zq_trim_a", "zq_trim_b", "zq_trim_c", "zq_trim_d")   # signed records, -63..63
 
 
 def trim_width(root=ROOT):
@@ -258,7 +262,8 @@ def parse_codes(text, mode):
     slicer S) in modes train and slicer, and the scalar records of the mode."""
     if mode not in MODES:
         raise ValueError(f"mode must be one of {MODES}, not {mode!r}")
-    zq = {"zq_a": 31, "zq_b": 31, "zq_c": 31, "zq_d": 31, "zq_fail": 1}
+    zq = {"zq_a": 31, "zq_b": 31, "zq_c": 31, "zq_d": 31, "zq_fail": 1,
+          **{key: 63 for key in ZQ_TRIMS}}
     ranges = {"zq": zq, "train": {**zq, "delay": 63, "idle_exit_words": None},
               "slicer": {"delay": 63, "fail": 1}}[mode]
     found = {}
@@ -276,12 +281,13 @@ def parse_codes(text, mode):
             continue
         if key not in ranges:
             raise ValueError(f"codes line {number}: unknown record {key!r}")
-        if len(words) != 2 or not _INT.match(words[1]):
+        signed = key in ZQ_TRIMS
+        if len(words) != 2 or not (_SIGNED if signed else _INT).match(words[1]):
             raise ValueError(f"codes line {number}: '{key} N' expected, got {line.strip()!r}")
         n = int(words[1])
         top = ranges[key]
-        if top is not None and n > top:
-            raise ValueError(f"codes line {number}: {key} {n} out of range 0..{top}")
+        if top is not None and (n > top or n < -top):
+            raise ValueError(f"codes line {number}: {key} {n} out of range {-top if signed else 0}..{top}")
         if key in found:
             raise ValueError(f"codes line {number}: {key} repeated")
         found[key] = n

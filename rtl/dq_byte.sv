@@ -7,7 +7,8 @@
 // 2 GHz; rx_q[16k +: 16], the deserializer's 2 GHz word q15..q0.
 // Codes: ref_code[24k + 6s +: 6] for DQ k slicer s (0 low even, 1 low odd, 2 high even,
 // 3 high odd), trim_code[TRIM_W (4k + s) +: TRIM_W] (the same slicer's own trim, TRIM_W bits: dqlink_pkg), delay_code (the strobe delay line of the byte), zq_a..zq_d (the driver legs of
-// every DQ and the replica).
+// every DQ and the replica); zq_short, zq_trim_p, zq_trim_n to the replica's comparator (its inputs
+// shorted for the offset trim's search, and the trim's magnitude on either side: zq_seq).
 //
 // Registers (6-bit address, 16-bit data; writes with reg_we, reads registered: reg_rdata
 // follows reg_addr one word clock later):
@@ -65,7 +66,9 @@ module dq_byte import dqlink_pkg::*; (
   output logic         zq_pd_c2,
   output logic         zq_pd_d,
   output logic         zq_ck,
-  output logic         zq_swap,
+  output logic         zq_short,
+  output logic [5:0]   zq_trim_p,
+  output logic [5:0]   zq_trim_n,
   input  logic         zq_out,
   output logic [9:0]   status
 );
@@ -221,7 +224,8 @@ module dq_byte import dqlink_pkg::*; (
     .clk, .rst, .start(cmd_zq), .cmp_out(zq_out),
     .busy(zq_busy), .done(zq_done), .fail(zq_fail), .timeout(zq_timeout),
     .vref_sel(zq_vref_sel), .cal_en(zq_cal_en), .pu_a(zq_pu_a), .pu_a2(zq_pu_a2), .pu_b(zq_pu_b),
-    .pd_c2(zq_pd_c2), .pd_d(zq_pd_d), .cmp_ck(zq_ck), .swap(zq_swap), .we(zq_we), .wd(zq_wd));
+    .pd_c2(zq_pd_c2), .pd_d(zq_pd_d), .cmp_ck(zq_ck), .short(zq_short),
+    .trim_p(zq_trim_p), .trim_n(zq_trim_n), .we(zq_we), .wd(zq_wd));
 
   logic        meas_end;
   logic [1:0]  meas_kind;

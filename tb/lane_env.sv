@@ -7,10 +7,13 @@
 //    pd_c2, 3 D with pd_d, 1 A with pu_a, 2 more with pu_a2, 1 B with pu_b), each with the
 //    view's resistance at its code at the step's operating point (zq_r), the off-die reference
 //    (zq_ref_ohm; 0 or force_open: open) from zq to vddq; v(zq) = vddq Gup / (Gup + Gdn). The
-//    comparator decides at each rising edge of zq_ck: out = v(zq) + zq_offset[step][swap] >
-//    zq_vref of the step that vref_sel selects, held until the next rising edge; its offset is
-//    the view's for that step and for the state of zq_swap (0 straight, 1 swapped: the cell
-//    crosses its inputs and inverts its output, so out means zq above vref in both states).
+//    comparator decides at each rising edge of zq_ck: out = vin + zq_offset[step] -
+//    zq_trim[step][t] > zq_vref of the step that vref_sel selects, held until the next rising
+//    edge; vin is v(zq), or with zq_short high the step's zq_vref itself (the pre-amplifier's
+//    inputs both on vref: the decision is the sign of offset - trim); t is the signed trim code,
+//    +zq_trim_p or -zq_trim_n (both non-zero at once counts as a model error). The offset
+//    (zq_offset STEP V, at t = 0) and the trim's input-referred shift at every code (zq_trim STEP
+//    T V, T -63..63, zero at 0 and rising with T) are the view's.
 //  - Channel: per DQ, the symbols that the serializer sends (h + l of each rail pair) arrive
 //    lat[k] symbols later; lat[k] = 37 + 3k + 2 divphase[k], where divphase (0..3) stands for
 //    the ck8 cycle in which the receive dividers started (drawn from the seed at reset and at
@@ -61,20 +64,22 @@ module lane_env;
   wire  [5:0]   delay_code;
   wire  [4:0]   zq_a, zq_b, zq_c, zq_d;
   wire  [1:0]   zq_vref_sel;
-  wire          zq_cal_en, zq_pu_a, zq_pu_a2, zq_pu_b, zq_pd_c2, zq_pd_d, zq_ck, zq_swap;
+  wire          zq_cal_en, zq_pu_a, zq_pu_a2, zq_pu_b, zq_pd_c2, zq_pd_d, zq_ck, zq_short;
+  wire  [5:0]   zq_trim_p, zq_trim_n;
   logic         zq_out = 1'b0;
   wire  [9:0]   status;
 
   dq_byte dut (
     .clk, .clk2, .rst, .reg_addr, .reg_wdata, .reg_we, .reg_rdata, .tx_h, .tx_l, .rx_q,
     .ref_code, .trim_code, .delay_code, .zq_a, .zq_b, .zq_c, .zq_d, .zq_vref_sel, .zq_cal_en, .zq_pu_a,
-    .zq_pu_a2, .zq_pu_b, .zq_pd_c2, .zq_pd_d, .zq_ck, .zq_swap, .zq_out, .status);
+    .zq_pu_a2, .zq_pu_b, .zq_pd_c2, .zq_pd_d, .zq_ck, .zq_short, .zq_trim_p,
+    .zq_trim_n, .zq_out, .status);
 
   // every output bit of the logic, for the reset test
-  localparam int NOUT = 382 + 32 * TRIM_W;
+  localparam int NOUT = 394 + 32 * TRIM_W;
   wire [NOUT-1:0] all_outputs = {reg_rdata, tx_h, tx_l, ref_code, trim_code, delay_code, zq_a, zq_b, zq_c, zq_d,
                               zq_vref_sel, zq_cal_en, zq_pu_a, zq_pu_a2, zq_pu_b, zq_pd_c2, zq_pd_d,
-                              zq_ck, zq_swap, status};
+                              zq_ck, zq_short, zq_trim_p, zq_trim_n, status};
 
   function automatic int unknown_outputs();
     int n = 0;
@@ -86,7 +91,8 @@ module lane_env;
   // ---------------------------------------------------------------- the analog view
   string view_corner;
   real   vddq, zq_ref_ohm;
-  real   zq_offset [0:3][0:1];          // by step (= vref_sel) and swap
+  real   zq_offset [0:3];               // by step (= vref_sel): the offset at trim code 0
+  real   zq_trim [0:3][-63:63];         // by step and signed trim code: the trim's input-referred shift
   real   zq_vref [0:3];                 // by step: 0 C, 1 A, 2 D, 3 B (= vref_sel)
   real   zq_r [0:3][0:3][0:31];         // step, leg (0 a, 1 b, 2 c, 3 d), code
   bit    zq_r_seen [0:3][0:3][0:31];
@@ -128,6 +134,23 @@ module lane_env;
     endcase
   endfunction
 
+  // a signed decimal integer, all of the word (an optional '-', then one to three digits), or
+  // NOT_INT when the word is anything else
+  localparam int NOT_INT = 1 << 30;
+  function automatic int signed_int(string w);
+    int k, v;
+    bit neg;
+    v = 0;
+    neg = w.len() > 0 && w.substr(0, 0) == "-";
+    k = neg ? 1 : 0;
+    if (w.len() <= k || w.len() > k + 3) return NOT_INT;
+    for (int i = k; i < w.len(); i++) begin
+      if (w[i] < "0" || w[i] > "9") return NOT_INT;
+      v = 10 * v + (w[i] - "0");
+    end
+    return neg ? -v : v;
+  endfunction
+
   task automatic view_fail(string path, int line_no, string why);
     $display("ERROR: analog view %s line %0d: %s", path, line_no, why);
     $fatal(1);
@@ -144,12 +167,13 @@ module lane_env;
     bit dqt_seen [0:7][0:3][0:TRIM_LAST];
     bit dqd_seen [0:7][0:3][0:63];
     bit vref_seen [0:3];
-    bit zoff_seen [0:3][0:1];
+    bit zoff_seen [0:3];
+    bit ztrim_seen [0:3][-63:63];
     bit dac_seen [0:63];
     bit off_seen [0:3];
     bit eye_seen [0:63][0:3];
     n_corner = 0; n_vddq = 0; n_ref = 0; n_ffe = 0; n_settle = 0;
-    for (int i = 0; i < 4; i++) begin vref_seen[i] = 0; off_seen[i] = 0; zoff_seen[i][0] = 0; zoff_seen[i][1] = 0; end
+    for (int i = 0; i < 4; i++) begin vref_seen[i] = 0; off_seen[i] = 0; zoff_seen[i] = 0; for (int t = -63; t <= 63; t++) ztrim_seen[i][t] = 0; end
     for (int i = 0; i < 64; i++) begin dac_seen[i] = 0; for (int j = 0; j < 4; j++) eye_seen[i][j] = 0; end
     for (int i = 0; i < 4; i++) for (int j = 0; j < 4; j++) for (int c = 0; c < 32; c++) zq_r_seen[i][j][c] = 0;
     for (int i = 0; i < 4; i++) for (int c = 0; c <= TRIM_LAST; c++) trim_seen[i][c] = 0;
@@ -198,13 +222,24 @@ module lane_env;
         vref_seen[st] = 1;
         zq_vref[st] = x;
       end else if (key == "zq_offset") begin
-        n = $sscanf({line, " ~"}, "%s %s %d %f %s", key, a1, s, x, extra);
+        n = $sscanf({line, " ~"}, "%s %s %f %s", key, a1, x, extra);
         st = step_index(a1);
-        if (n != 5 || extra != "~" || st < 0 || s < 0 || s > 1)
-          view_fail(path, line_no, "zq_offset: a step (C A D B), a swap state (0 or 1) and a voltage expected");
-        if (zoff_seen[st][s]) view_fail(path, line_no, "zq_offset repeated");
-        zoff_seen[st][s] = 1;
-        zq_offset[st][s] = x;
+        if (n != 4 || extra != "~" || st < 0)
+          view_fail(path, line_no, "zq_offset: a step (C A D B) and a voltage expected");
+        if (zoff_seen[st]) view_fail(path, line_no, "zq_offset repeated");
+        zoff_seen[st] = 1;
+        zq_offset[st] = x;
+      end else if (key == "zq_trim") begin
+        // the code read as a word and checked digit by digit: Verilator's %d takes "17x" as 17
+        n = $sscanf({line, " ~"}, "%s %s %s %f %s", key, a1, a2, x, extra);
+        st = step_index(a1);
+        code = signed_int(a2);
+        if (n != 5 || extra != "~" || st < 0 || code < -63 || code > 63)
+          view_fail(path, line_no, "zq_trim: a step (C A D B), a trim code -63..63 and a voltage expected");
+        if (ztrim_seen[st][code]) view_fail(path, line_no, "zq_trim repeated");
+        if (code == 0 && x != 0.0) view_fail(path, line_no, "zq_trim: the shift at code 0 is not 0");
+        ztrim_seen[st][code] = 1;
+        zq_trim[st][code] = x;
       end else if (key == "zq_r") begin
         n = $sscanf({line, " ~"}, "%s %s %s %d %f %s", key, a1, a2, code, x, extra);
         st = step_index(a1);
@@ -281,7 +316,10 @@ module lane_env;
     if (!n_corner) view_fail(path, 0, "corner missing");
     if (!n_vddq) view_fail(path, 0, "vddq missing");
     if (!n_ref) view_fail(path, 0, "zq_ref_ohm missing");
-    for (int i = 0; i < 4; i++) if (!zoff_seen[i][0] || !zoff_seen[i][1]) view_fail(path, 0, "a zq_offset step or state missing");
+    for (int i = 0; i < 4; i++) if (!zoff_seen[i]) view_fail(path, 0, "a zq_offset step missing");
+    for (int i = 0; i < 4; i++) for (int t = -63; t <= 63; t++) if (!ztrim_seen[i][t]) view_fail(path, 0, "a zq_trim record missing");
+    for (int i = 0; i < 4; i++) for (int t = -63; t < 63; t++)
+      if (!(zq_trim[i][t + 1] > zq_trim[i][t])) view_fail(path, 0, "zq_trim: a step's shift not rising with the code");
     for (int i = 0; i < 4; i++) if (!vref_seen[i]) view_fail(path, 0, "a zq_vref step missing");
     for (int i = 0; i < 4; i++) for (int j = 0; j < 4; j++) for (int c = 0; c < 32; c++)
       if (leg_in_step(i, j) && !zq_r_seen[i][j][c]) view_fail(path, 0, "a zq_r record missing");
@@ -322,6 +360,9 @@ module lane_env;
   bit force_open = 0;       // the bench's case: reference open whatever the view says
   real force_ref = 0.0;     // the bench's case: a reference of this many ohms (0: the view's)
   bit cmp_toggle = 0;       // the bench's case: a comparator whose decision alternates
+  bit force_offset = 0;     // the bench's case: every step's offset forced_offset, whatever the view says
+  real forced_offset = 0.0;
+  int zq_trim_used [0:3];   // the signed trim code in force at each step's last decision with short low
   int zq_model_errors = 0;  // comparator clocked with enables or a reference select of no step
 
   // v(zq) for step `st` with codes ca..cd; st < 0: from the present enables
@@ -360,16 +401,22 @@ module lane_env;
   endfunction
 
   always @(posedge zq_ck) begin : comparator
-    int st;
+    int st, t;
     real v;
     st = present_step();
     if (st < 0 || zq_vref_sel !== 2'(st)) begin
       zq_model_errors++;
       zq_out <= 1'b0;
     end else begin
-      v = replica_v(st, zq_a, zq_b, zq_c, zq_d, (zq_pu_a ? 1 : 0) + (zq_pu_a2 ? 2 : 0), zq_pu_b ? 1 : 0,
-                    (zq_cal_en ? 3 : 0) + (zq_pd_c2 ? 9 : 0), zq_pd_d ? 3 : 0);
-      zq_out <= cmp_toggle ? !zq_out : (v + zq_offset[st][zq_swap ? 1 : 0] > zq_vref[st]);
+      if (zq_trim_p != 6'd0 && zq_trim_n != 6'd0) zq_model_errors++;
+      t = (zq_trim_p != 6'd0) ? int'(zq_trim_p) : -int'(zq_trim_n);
+      if (zq_short) v = zq_vref[st];
+      else begin
+        v = replica_v(st, zq_a, zq_b, zq_c, zq_d, (zq_pu_a ? 1 : 0) + (zq_pu_a2 ? 2 : 0), zq_pu_b ? 1 : 0,
+                      (zq_cal_en ? 3 : 0) + (zq_pd_c2 ? 9 : 0), zq_pd_d ? 3 : 0);
+        zq_trim_used[st] = t;
+      end
+      zq_out <= cmp_toggle ? !zq_out : (v + (force_offset ? forced_offset : zq_offset[st]) - zq_trim[st][t] > zq_vref[st]);
     end
   end
 
@@ -613,7 +660,9 @@ module lane_env;
 
   // ZQ: start the sequencer and wait for done. took: word clocks from the command to done.
   // The bound: four steps of the sequencer's time-out (511 word clocks each) and a margin.
+  // zq_trim_used: each step's trim code as the code search used it (0 where none ran).
   task automatic run_zq(output int took, output bit ok);
+    for (int i = 0; i < 4; i++) zq_trim_used[i] = 0;
     reg_write(6'h00, 16'h0001);
     wait_status(1, 4 * 512 + 64, took, ok);
   endtask

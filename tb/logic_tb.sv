@@ -12,7 +12,8 @@
 // prints register_errors and reset_unknown_outputs only. reset_unknown_outputs needs a
 // four-state simulator (Icarus): a two-state build (Verilator, which defines VERILATOR) cannot
 // see an unknown output and prints no such figure. The figures of view 0's own ZQ tests
-// (zq_timeout_flagged, zq_range_flagged) are printed only when view 0 is among the views.
+// (zq_timeout_flagged, zq_range_flagged, zq_trim_code_error_lsb, zq_trim_range_flagged) are
+// printed only when view 0 is among the views.
 // +trace=PATH writes every training measurement (view's number and corner, kind, code, the 32
 // slicers' fail flags in hex, the delay code). Any failure to run (no view given, a view
 // refused, a sequence not done within its bound, the run's bound of word clocks) prints ERROR
@@ -38,7 +39,12 @@
 //    Also printed (view 0 only): zq_timeout_flagged, 1 when a comparator whose decisions
 //    alternate ends the first step by its time-out with fail and time-out set; and
 //    zq_range_flagged, 1 when a 30 ohm reference (out of the codes' range) ends step C at
-//    code 31 with fail set and no time-out.
+//    code 31 with fail set and no time-out; zq_trim_code_error_lsb, the same worst |found -
+//    ideal| as zq_code_error_lsb (the ideal codes those of an offset-free comparator) with
+//    every step's offset forced to +6, -6 and exactly 0 mV in turn, within the comparator
+//    trim's reach, so that the trim search must cancel it; and zq_trim_range_flagged, 1 when
+//    an offset of +30 and of -30 mV at every step, beyond the trim's reach, ends the sequence
+//    with fail set and no time-out.
 //  - strobe_training_error_steps: |trained delay - centre| of the longest run of delay codes at
 //    which every slicer, at the references in force during the last delay sweep (recorded at
 //    its first measurement: the trained references), decides both extremes of every level
@@ -72,7 +78,7 @@ module logic_tb;
 
   int  reset_unknown = 0, register_errors = 0, zq_open_flagged = 1, prbs_missed = 0, prbs_false = 0;
   int  prbs_extra = 0, prbs_bits = 0, prbs_injected = 0, idle_changes = 0, exit_words_max = 0;
-  int  zq_timeout_flagged = 0, zq_range_flagged = 0;
+  int  zq_timeout_flagged = 0, zq_range_flagged = 0, zq_trim_error = 0, zq_trim_range_flagged = 0;
   int  zq_error = 0, zq_near_error = 0, after_exit_errors = 0, zq_words_max = 0, train_words_max = 0;
   real strobe_error = 0.0, ref_error = 0.0;
 
@@ -239,6 +245,41 @@ module logic_tb;
       zq_range_flagged = ok && st[2] && !st[3] && ca[4:0] == 5'd31;
       $display("%s: ZQ with a 30 ohm reference: done %0d, fail %0d, time-out %0d, code c %0d",
                env.view_corner, ok, st[2], st[3], ca[4:0]);
+      // the offset trim: every step's offset forced to a known value within the trim's reach
+      // (both signs, and exactly zero): the codes must be the offset-free search's
+      zq_trim_error = 0;
+      for (int i = 0; i < 3; i++) begin
+        env.force_offset = 1;
+        env.forced_offset = (i == 0) ? 6e-3 : (i == 1) ? -6e-3 : 0.0;
+        env.run_zq(took, ok);
+        env.reg_read(6'h02, st);
+        env.reg_read(6'h03, ca);
+        env.reg_read(6'h04, db);
+        env.force_offset = 0;
+        if (!ok || st[2]) e = 31;
+        else begin
+          e = absi(ca[12:8] - ia);
+          if (absi(db[12:8] - ib) > e) e = absi(db[12:8] - ib);
+          if (absi(ca[4:0] - ic) > e) e = absi(ca[4:0] - ic);
+          if (absi(db[4:0] - id) > e) e = absi(db[4:0] - id);
+        end
+        if (e > zq_trim_error) zq_trim_error = e;
+        $display("%s: ZQ with every offset %0.1f mV: done %0d, fail %0d, a %0d b %0d c %0d d %0d, trims c %0d a %0d d %0d b %0d",
+                 env.view_corner, 1e3 * env.forced_offset, ok, st[2], ca[12:8], db[12:8], ca[4:0], db[4:0],
+                 env.zq_trim_used[0], env.zq_trim_used[1], env.zq_trim_used[2], env.zq_trim_used[3]);
+      end
+      // an offset beyond the trim's reach, of either sign: fail, no time-out
+      zq_trim_range_flagged = 1;
+      for (int i = 0; i < 2; i++) begin
+        env.force_offset = 1;
+        env.forced_offset = (i == 0) ? 30e-3 : -30e-3;
+        env.run_zq(took, ok);
+        env.reg_read(6'h02, st);
+        env.force_offset = 0;
+        if (!(ok && st[2] && !st[3])) zq_trim_range_flagged = 0;
+        $display("%s: ZQ with every offset %0.1f mV: done %0d, fail %0d, time-out %0d",
+                 env.view_corner, 1e3 * env.forced_offset, ok, st[2], st[3]);
+      end
     end
     env.run_zq(took, ok);                       // leave the good codes in force
 
@@ -381,6 +422,8 @@ module logic_tb;
     $display("zq_nearest_vref_error_lsb = %0d", zq_near_error);
     if (have[0]) $display("zq_timeout_flagged = %0d", zq_timeout_flagged);
     if (have[0]) $display("zq_range_flagged = %0d", zq_range_flagged);
+    if (have[0]) $display("zq_trim_code_error_lsb = %0d", zq_trim_error);
+    if (have[0]) $display("zq_trim_range_flagged = %0d", zq_trim_range_flagged);
     $display("prbs_bits_checked = %0d", prbs_bits);
     $display("prbs_injected_errors = %0d", prbs_injected);
     $display("prbs_extra_errors = %0d", prbs_extra);

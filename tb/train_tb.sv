@@ -117,6 +117,11 @@ module train_tb;
     $fdisplay(fd, "zq_c %0d", ca[4:0]);
     $fdisplay(fd, "zq_d %0d", db[4:0]);
     $fdisplay(fd, "zq_fail %0d", st[2]);
+    // each step's signed trim code (+tp, -tn) as its code search used it
+    $fdisplay(fd, "zq_trim_a %0d", env.zq_trim_used[1]);
+    $fdisplay(fd, "zq_trim_b %0d", env.zq_trim_used[3]);
+    $fdisplay(fd, "zq_trim_c %0d", env.zq_trim_used[0]);
+    $fdisplay(fd, "zq_trim_d %0d", env.zq_trim_used[2]);
     if (mode == "train") begin
       write_slicer_codes(fd);
       $fdisplay(fd, "delay %0d", dl[5:0]);

@@ -13,7 +13,7 @@ from icdqlink import logicsim
 from icdqlink.spice import SpiceError
 
 CASES = Path(__file__).resolve().parent / "cases"
-ZQ_TEXT = "zq_a 13\nzq_b 6\nzq_c 16\nzq_d 17\nzq_fail 0\n"
+ZQ_TEXT = "zq_a 13\nzq_b 6\nzq_c 16\nzq_d 17\nzq_fail 0\nzq_trim_a -40\nzq_trim_b 7\nzq_trim_c 43\nzq_trim_d 0\n"
 # DQ 0 (the lane's DQ): references 16 15 38 39, trims 8 3 15 0; DQ k's references and trims others
 DQ0_REF, DQ0_TRIM = (16, 15, 38, 39), (8, 3, 15, 0)
 TRAIN_TEXT = ZQ_TEXT + "".join(f"ref {k} {s} {DQ0_REF[s] if k == 0 else 10 + k + 20 * (s // 2)}\n"
@@ -24,7 +24,8 @@ SLICER_TEXT = "".join(f"ref {k} {s} {10 + k + 20 * (s // 2)}\ntrim {k} {s} {(3 *
 
 
 def test_parse_zq_good():
-    assert logicsim.parse_codes(ZQ_TEXT, "zq") == {"zq_a": 13, "zq_b": 6, "zq_c": 16, "zq_d": 17, "zq_fail": 0}
+    assert logicsim.parse_codes(ZQ_TEXT, "zq") == {"zq_a": 13, "zq_b": 6, "zq_c": 16, "zq_d": 17, "zq_fail": 0,
+                                                   "zq_trim_a": -40, "zq_trim_b": 7, "zq_trim_c": 43, "zq_trim_d": 0}
 
 
 def test_parse_train_good_in_any_order():
@@ -38,7 +39,7 @@ def test_parse_train_good_in_any_order():
     assert len(codes["dq_ref"]) == len(codes["dq_trim"]) == 32
 
 
-@pytest.mark.parametrize("drop", ["zq_a", "zq_fail", "ref 0 2", "trim 0 3", "ref 7 1", "trim 4 0", "delay",
+@pytest.mark.parametrize("drop", ["zq_a", "zq_fail", "zq_trim_a", "zq_trim_d", "ref 0 2", "trim 0 3", "ref 7 1", "trim 4 0", "delay",
                                   "idle_exit_words"])
 def test_parse_missing_record(drop):
     text = "\n".join(l for l in TRAIN_TEXT.splitlines() if not l.startswith(drop + " "))
@@ -51,7 +52,7 @@ def test_parse_zq_mode_refuses_train_records():
         logicsim.parse_codes(TRAIN_TEXT, "zq")
 
 
-@pytest.mark.parametrize("line", ["zq_a 13\n", "ref 0 1 20\n", "trim 3 2 1\n", "delay 5\n"])
+@pytest.mark.parametrize("line", ["zq_a 13\n", "zq_trim_c -2\n", "ref 0 1 20\n", "trim 3 2 1\n", "delay 5\n"])
 def test_parse_repeated_record(line):
     with pytest.raises(ValueError, match="repeated"):
         logicsim.parse_codes(TRAIN_TEXT + line, "train")
@@ -62,7 +63,10 @@ def test_parse_repeated_record(line):
                                        ("ref 0 4 16", "ref 0 0 16"), ("ref 0 1 64", "ref 0 1 15"),
                                        ("zq_fail 2", "zq_fail 0"), ("delay 64", "delay 32"),
                                        ("trim 0 0 16", "trim 0 0 8"), ("trim 0 4 1", "trim 0 3 0"),
-                                       ("ref 0 16", "ref 0 0 16"), ("trim 8 0 8", "trim 0 0 8")])
+                                       ("ref 0 16", "ref 0 0 16"), ("trim 8 0 8", "trim 0 0 8"),
+                                       ("zq_trim_a -64", "zq_trim_a -40"), ("zq_trim_c 64", "zq_trim_c 43"),
+                                       ("zq_trim_b +7", "zq_trim_b 7"), ("zq_trim_b 7.0", "zq_trim_b 7"),
+                                       ("zq_trim_d --1", "zq_trim_d 0"), ("zq_trim_d", "zq_trim_d 0")])
 def test_parse_garbled_or_out_of_range(bad, good):
     with pytest.raises(ValueError):
         logicsim.parse_codes(TRAIN_TEXT.replace(good, bad), "train")
@@ -106,36 +110,68 @@ def _view_records(path):
     return recs
 
 
-def _sar_zq(path, straight_only=False):
-    """The codes that the sequencer must find on the view, worked out here: each step two
-    searches, successive approximation, MSB first, on the replica table of the training hand-off,
-    the comparator high when v(zq) + offset > vref with the step's offset straight and then
-    swapped (C and D keep a bit when high, A and B when low), and the step's code their mean
-    rounded down."""
+def _trim_search(offset, trim):
+    """The signed trim code that the sequencer's trim search must end at for `offset` (V) and the
+    trim table `trim` ({code: V}, -63..63): the comparator, its inputs shorted, high when
+    offset - trim(t) > 0; the side from the decision at t = 0 (high: t > 0), then the magnitude
+    by successive approximation, MSB first, keeping a bit while the decision keeps the first
+    decision's sign."""
+    side = 1 if offset - trim[0] > 0 else -1
+    m = 0
+    for bit in (32, 16, 8, 4, 2, 1):
+        if (offset - trim[side * (m | bit)] > 0) == (side > 0):
+            m |= bit
+    return side * m
+
+
+def _sar_zq(path, offsets=None, trimmed=True):
+    """The codes that the sequencer must find on the view, worked out here: each step the trim
+    search (_trim_search on the view's zq_trim table), then one search, successive
+    approximation, MSB first, on the replica table of the training hand-off, the comparator
+    high when v(zq) + offset - trim(t) > vref (C and D keep a bit when high, A and B when low).
+    offsets: {step: V} in place of the view's; trimmed False: the searches with the trim at 0
+    (what the offset alone would give). Returns ({leg: code}, {step: trim code})."""
     recs = _view_records(path)
     vddq = float(recs["vddq"][0][0])
     rref = float(recs["zq_ref_ohm"][0][0])
-    offsets = {(s, int(w)): float(v) for s, w, v in recs["zq_offset"]}
+    if offsets is None:
+        offsets = {s: float(v) for s, v in recs["zq_offset"]}
+    trims = {}
+    for s, t, v in recs["zq_trim"]:
+        trims.setdefault(s, {})[int(t)] = float(v)
     vref = {s: float(v) for s, v in recs["zq_vref"]}
     r = {(s, l, int(c)): float(o) for s, l, c, o in recs["zq_r"]}
     legs = {"C": {"c": 3}, "A": {"a": 3, "c": 12}, "D": {"c": 3, "d": 3}, "B": {"a": 1, "b": 1, "c": 3}}
-    codes = {}
+    codes, found_trims = {}, {}
     for step, leg, keep_high in (("C", "c", True), ("A", "a", False), ("D", "d", True), ("B", "b", False)):
-        def high(k, offset):
+        t = _trim_search(offsets[step], trims[step]) if trimmed else 0
+        found_trims[step] = t
+        residual = offsets[step] - trims[step][t]
+
+        def high(k):
             c = dict(codes, **{leg: k})
             gup = 1 / rref + sum(n / r[(step, l, c[l])] for l, n in legs[step].items() if l in "ab")
             gdn = sum(n / r[(step, l, c[l])] for l, n in legs[step].items() if l in "cd")
-            return vddq * gup / (gup + gdn) + offset > vref[step]
-        found = []
-        for swap in (0, 1):
-            code = 0
-            for bit in (16, 8, 4, 2, 1):
-                if high(code | bit, offsets[(step, swap)]) == keep_high:
-                    code |= bit
-            found.append(code)
-        assert all(0 < c < 31 for c in found), f"step {step}: a search at an end of the range on the test's view"
-        codes[leg] = found[0] if straight_only else (found[0] + found[1]) // 2
-    return codes
+            return vddq * gup / (gup + gdn) + residual > vref[step]
+        code = 0
+        for bit in (16, 8, 4, 2, 1):
+            if high(code | bit) == keep_high:
+                code |= bit
+        assert 0 < code < 31, f"step {step}: the search at an end of the range on the test's view"
+        codes[leg] = code
+    return codes, found_trims
+
+
+def test_the_tests_trim_search_on_a_known_table():
+    """The reference search here on a linear table of 0.2 mV a code: +1.05 mV ends at +5, -1.05
+    at -5 (the residual of the offset's own sign, under one code), exactly 0 at 0 (low: the tn
+    side, magnitude 0), an offset on a code's shift one below it, and past the end at 63."""
+    table = {t: 0.2e-3 * t for t in range(-63, 64)}
+    assert _trim_search(1.05e-3, table) == 5
+    assert _trim_search(-1.05e-3, table) == -5
+    assert _trim_search(0.0, table) == 0
+    assert _trim_search(0.2e-3 * 7, table) == 6
+    assert _trim_search(13e-3, table) == 63 and _trim_search(-13e-3, table) == -63
 
 
 @pytest.fixture(scope="module")
@@ -145,18 +181,71 @@ def run_folder(tmp_path_factory):
     return tmp_path_factory.mktemp("logicsim")
 
 
+def _zq_offsets_view(tmp_path, offsets, name="offsets.txt"):
+    """The tt view with every step's zq_offset set to offsets[step]."""
+    text = (CASES / "analog_view_tt.txt").read_text()
+    for step, v in offsets.items():
+        line = next(l for l in text.splitlines() if l.startswith(f"zq_offset {step} "))
+        text = text.replace(line + "\n", f"zq_offset {step} {v:.6g}\n")
+    view = tmp_path / name
+    view.write_text(text)
+    return view
+
+
+def _found(codes):
+    return ({leg: codes[f"zq_{leg}"] for leg in "abcd"},
+            {step: codes[f"zq_trim_{step.lower()}"] for step in "CADB"})
+
+
 def test_zq_run_finds_the_codes_of_the_view(run_folder):
     view = CASES / "analog_view_tt.txt"
     codes = logicsim.run(view, run_folder, "zq")
-    expected = _sar_zq(view)
+    expected, trims = _sar_zq(view)
     assert codes["zq_fail"] == 0
-    assert {leg: codes[f"zq_{leg}"] for leg in "abcd"} == expected
+    assert _found(codes) == (expected, trims)
     # the codes differ between legs: a swapped leg or step would show here
     assert len(set(expected.values())) >= 3
-    # the view's comparator offsets are large: straight searches alone (no offset cancellation)
-    # would end elsewhere, by more than one LSB
-    straight = _sar_zq(view, straight_only=True)
-    assert max(abs(straight[k] - expected[k]) for k in "abcd") > 1
+    # the view's offsets have both signs, and so have the trims (+tp for a positive offset)
+    assert trims["C"] > 0 and trims["A"] < 0 and trims["D"] > 0 and trims["B"] < 0
+    # the view's comparator offsets are large: searches without the trim would end elsewhere,
+    # by more than one LSB; with it, at the offset-free codes
+    untrimmed, _ = _sar_zq(view, trimmed=False)
+    assert max(abs(untrimmed[k] - expected[k]) for k in "abcd") > 1
+    free, _ = _sar_zq(view, offsets={s: 0.0 for s in "CADB"}, trimmed=False)
+    assert expected == free
+
+
+@pytest.mark.parametrize("offsets", [{"C": 6e-3, "A": 6e-3, "D": 6e-3, "B": 6e-3},
+                                     {"C": -6e-3, "A": -6e-3, "D": -6e-3, "B": -6e-3},
+                                     {"C": 0.0, "A": 0.0, "D": 0.0, "B": 0.0},
+                                     {"C": 10.9e-3, "A": -10.9e-3, "D": 0.15e-3, "B": -0.15e-3}])
+def test_zq_run_trims_offsets_of_both_signs_and_zero(run_folder, tmp_path, offsets):
+    """Known offsets within the trim's reach (tt: 11.09 mV at code 63; the last case near both
+    ends of the range and within one trim code of zero): the trims the reference search gives,
+    and the codes of an offset-free comparator."""
+    view = _zq_offsets_view(tmp_path, offsets)
+    codes = logicsim.run(view, run_folder, "zq")
+    expected, trims = _sar_zq(view)
+    assert codes["zq_fail"] == 0
+    assert _found(codes) == (expected, trims)
+    free, _ = _sar_zq(view, offsets={s: 0.0 for s in "CADB"}, trimmed=False)
+    assert expected == free
+    if all(v == 0.0 for v in offsets.values()):
+        assert set(trims.values()) == {0}
+    for step, v in offsets.items():
+        assert trims[step] * v >= 0 and abs(trims[step]) < 63     # on the offset's side (or 0)
+
+
+@pytest.mark.parametrize("offset", [11.3e-3, -11.3e-3])
+def test_zq_run_flags_an_offset_beyond_the_trims_reach(run_folder, tmp_path, offset):
+    """11.3 mV is past the tt table's 11.09 mV at code 63: the trim ends at 63 on the offset's
+    side, fail is set at the end of the sequence, which still runs every step."""
+    view = _zq_offsets_view(tmp_path, {"C": 0.0, "A": 0.0, "D": offset, "B": 0.0})
+    codes = logicsim.run(view, run_folder, "zq")
+    _, trims = _found(codes)
+    assert codes["zq_fail"] == 1
+    assert trims["D"] == (63 if offset > 0 else -63)
+    assert trims["C"] == trims["A"] == trims["B"] == 0
 
 
 def test_zq_run_with_the_reference_open_fails(run_folder, tmp_path):
@@ -167,18 +256,34 @@ def test_zq_run_with_the_reference_open_fails(run_folder, tmp_path):
     assert codes["zq_fail"] == 1 and codes["zq_c"] == 0
 
 
-@pytest.mark.parametrize("edit", [("zq_offset C 1 -0.0075\n", ""),
-                                  ("zq_offset C 1 -0.0075\n", "zq_offset C 1 -0.0075\nzq_offset C 1 -0.0075\n"),
-                                  ("zq_offset C 1 -0.0075\n", "zq_offset C 1 -0.0075\nzq_gain 2\n"),
-                                  ("zq_offset C 1 -0.0075\n", "zq_offset C 1 -7.5m\n"),
-                                  ("zq_offset C 1 -0.0075\n", "zq_offset C 2 -0.0075\n"),
-                                  ("zq_offset C 1 -0.0075\n", "zq_offset C -0.0075\n"),
-                                  ("zq_offset C 1 -0.0075\n", "zq_offset E 1 -0.0075\n")])
+@pytest.mark.parametrize("edit", [("zq_offset A -0.0076\n", ""),
+                                  ("zq_offset A -0.0076\n", "zq_offset A -0.0076\nzq_offset A -0.0076\n"),
+                                  ("zq_offset A -0.0076\n", "zq_offset A -0.0076\nzq_gain 2\n"),
+                                  ("zq_offset A -0.0076\n", "zq_offset A -7.6m\n"),
+                                  ("zq_offset A -0.0076\n", "zq_offset A 0 -0.0076\n"),
+                                  ("zq_offset A -0.0076\n", "zq_offset A\n"),
+                                  ("zq_offset A -0.0076\n", "zq_offset E -0.0076\n"),
+                                  ("zq_trim B 17 ", None),
+                                  ("zq_trim B 17 ", "zq_trim B 17 0.001\nzq_trim B 17 "),
+                                  ("zq_trim B 17 ", "zq_trim B 64 "),
+                                  ("zq_trim B 17 ", "zq_trim B 17x "),
+                                  ("zq_trim B 17 ", "zq_trim E 17 "),
+                                  ("zq_trim B 0 0\n", "zq_trim B 0 0.0001\n"),
+                                  ("zq_trim B 17 ", "zq_trim B 17 1 "),
+                                  ("zq_trim B 17 0.00338988\n", "zq_trim B 17 0.001\n")])
 def test_a_view_refused_by_the_bench_raises(run_folder, tmp_path, edit):
+    """A zq_offset or zq_trim record missing, repeated, garbled, out of range; an unknown record;
+    a trim table not zero at code 0 or not rising (B 17 set to 0.001 V, below B 16)."""
     text = (CASES / "analog_view_tt.txt").read_text()
-    assert edit[0] in text
+    old, new = edit
+    assert text.count(old) == 1
+    if new is None:
+        lines = [l for l in text.splitlines(keepends=True) if not l.startswith(old)]
+        text = "".join(lines)
+    else:
+        text = text.replace(old, new)
     view = tmp_path / "bad.txt"
-    view.write_text(text.replace(edit[0], edit[1]))
+    view.write_text(text)
     with pytest.raises(SpiceError):
         logicsim.run(view, run_folder, "zq")
 
