@@ -34,9 +34,9 @@ run (1 to 32; the section "Conditions"):
     the pre-amplifier's gain, is the design run's transient check (docs/driver.md).
  4. The zq view of each seed (model.view: its offsets, the nominal trim table) and the logic in
     mode zq on it in Verilator (icdqlink.logicsim), WORKERS at once: each seed's codes and
-    failure flag. The trim code that the sequencer's search reaches at each step is not in the
-    logic's codes record: the bench replays that search (model.zq.trim_code) on the seed's view
-    records for the record and for --check-trim.
+    failure flag, and the trim code that its search ended at in each step (zq_trim_a ..
+    zq_trim_d of the codes record), which --check-trim measures at; the bench also replays that
+    search (model.zq.trim_code) on each seed's view records and reports where the two differ.
  5. At each seed's codes, FFE off (ffe = 0), three instances of the seed's driver copy hold the
     low, middle and high levels, each pad loaded with 50 ohm to ground, the 200 fF of pad and
     ESD and its wire; one .ac (1 MHz, its frequency read back) with 1 A into each pad gives, at
@@ -44,8 +44,8 @@ run (1 to 32; the section "Conditions"):
     signal output resistance at each level. KLU; split into DRIVER_DECKS decks.
 Prints, once per seed, zout_high_ohm, zout_mid_ohm, zout_low_ohm and rlm_pct (the sign-off
 judges the worst seed), and for the record the seed's codes (zq_code_a ... zq_code_d), its
-failure flag (zq_fail), levels (level0_mv ...) and the trim codes of the replayed search
-(zq_trim_c, zq_trim_a, zq_trim_d, zq_trim_b); at the end zq_fail_seeds, the number of seeds
+failure flag (zq_fail), levels (level0_mv ...) and the logic's trim codes (zq_trim_c,
+zq_trim_a, zq_trim_d, zq_trim_b); at the end zq_fail_seeds, the number of seeds
 whose calibration ended in the failure flag (a search at code 0 or 31, or the time-out). Such a
 seed is not dropped: its figures are measured and printed at the codes the logic left it with
 (the sequencer still runs every step: a search cut off by the range biases its step's mean, and
@@ -293,6 +293,19 @@ def trim_codes(offsets, table):
     return out
 
 
+def logic_trims(found):
+    """{step: t} from the logic's codes record (icdqlink.logicsim.run: zq_trim_a .. zq_trim_d,
+    each step's signed trim code, step C's zq_trim_c and so on). A record missing, not an
+    integer or outside -63..63 raises."""
+    out = {}
+    for st in zq.STEPS:
+        t = found.get(f"zq_trim_{st.lower()}")
+        if not (isinstance(t, int) and -zq.TRIM_MAX <= t <= zq.TRIM_MAX):
+            raise SpiceError(f"the logic's codes record: zq_trim_{st.lower()} is {t!r}, not a trim code")
+        out[st] = t
+    return out
+
+
 def trim_check_figures(predicted, measured):
     """From {(seed, step): V} of the table's residual (offset - zq_trim at the code) and the
     servo's measured one: (the worst |measured - predicted| with its (seed, step), the largest
@@ -493,9 +506,11 @@ class Bench:
             data = {"corner": self.corner, "vddq": self.vddq, "zq_ref_ohm": ZQ_REF_OHM,
                     **zq.records(vref[s], {"offset": offsets[s], "trim": table}, legs[s])}
             path = view.write(folder / "view_zq.txt", data, "zq")
-            return drvmeas.zq_record(logicsim.run(path, folder / "logic", "zq"))
+            found = logicsim.run(path, folder / "logic", "zq")
+            return drvmeas.zq_record(found), logic_trims(found)
         logicsim.compile_tb(self.folder / "zq_image")
-        return dict(zip(self.seeds.seeds, pool.map(one, self.seeds.seeds)))
+        got = dict(zip(self.seeds.seeds, pool.map(one, self.seeds.seeds)))
+        return {s: c for s, (c, _) in got.items()}, {s: t for s, (_, t) in got.items()}
 
     def drivers(self, codes, pool):
         parts = [[s] for s in self.seeds.seeds]
@@ -521,9 +536,13 @@ class Bench:
             offsets, rec, nodeset = self.offsets(vref, pool)
             legs = legs_future.result()
             t1 = children_cpu()
-            codes = self.logic(vref, legs, offsets, rec["trim"], pool)
+            codes, found = self.logic(vref, legs, offsets, rec["trim"], pool)
             logic_cpu = children_cpu() - t1
             trims = trim_codes(offsets, rec["trim"])
+            differ = [(s, st) for s in self.seeds.seeds for st in zq.STEPS if found[s][st] != trims[s][0][st]]
+            print(f"driver: the logic's trim codes and the search replayed on the views differ at {len(differ)} of "
+                  f"{4 * len(self.seeds.seeds)} steps" + (f": {differ[:6]}" if differ else ""), file=self.log)
+            trims = {s: (found[s], trims[s][1]) for s in self.seeds.seeds}
             figures = self.drivers({s: c for s, (c, _) in codes.items()}, pool)
             if check_trim:
                 checks["trim"] = self.check_trim(vref, offsets, {s: t for s, (t, _) in trims.items()}, rec["trim"],

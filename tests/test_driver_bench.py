@@ -211,6 +211,15 @@ def test_the_trim_codes_are_the_searchs_on_each_seeds_offsets(bench):
     assert got[2] == ({"C": -2, "A": 29, "D": 0, "B": -5}, [])
 
 
+def test_the_logics_trim_records_are_read_per_step_and_garbage_fails(bench):
+    rec = {"zq_a": 1, "zq_trim_a": -4, "zq_trim_b": 63, "zq_trim_c": 0, "zq_trim_d": 7}
+    assert bench.logic_trims(rec) == {"A": -4, "B": 63, "C": 0, "D": 7}
+    for bad in ({k: v for k, v in rec.items() if k != "zq_trim_d"}, {**rec, "zq_trim_c": 64}, {**rec, "zq_trim_a": "4"},
+                {**rec, "zq_trim_b": -64}):
+        with pytest.raises(SpiceError):
+            bench.logic_trims(bad)
+
+
 def test_trim_check_figures_pick_the_worst_in_both_orders(bench):
     pred = {(1, "C"): 0.1e-3, (2, "C"): 0.05e-3}
     for meas in ({(1, "C"): 0.12e-3, (2, "C"): -0.3e-3}, {(1, "C"): -0.3e-3, (2, "C"): 0.07e-3}):
@@ -286,7 +295,9 @@ def test_the_bench_runs_the_nominal_table_then_each_seed_at_trim_0(bench, seeds,
 
     def fake_logic(path, folder, mode):
         seen[Path(path).parent.name] = view_read(path)
-        return {"zq_a": 13, "zq_b": 12, "zq_c": 12, "zq_d": 11, "zq_fail": 0}
+        s = int(Path(path).parent.name[4:])
+        return {"zq_a": 13, "zq_b": 12, "zq_c": 12, "zq_d": 11, "zq_fail": 0, "zq_trim_a": -s, "zq_trim_b": 63,
+                "zq_trim_c": 11 * s, "zq_trim_d": 0}
     from icdqlink import logicsim
     from model import view as mview
 
@@ -298,10 +309,12 @@ def test_the_bench_runs_the_nominal_table_then_each_seed_at_trim_0(bench, seeds,
     logicsim.run, logicsim.compile_tb = fake_logic, lambda folder: None
     try:
         with ThreadPoolExecutor(max_workers=2) as pool:
-            codes = b.logic(vref, legs, offsets, rec["trim"], pool)
+            codes, found = b.logic(vref, legs, offsets, rec["trim"], pool)
     finally:
         logicsim.run, logicsim.compile_tb = old
     assert codes[1] == ({"zq_a": 13, "zq_b": 12, "zq_c": 12, "zq_d": 11}, 0)
+    # each step's trim from its own record (a swap of steps would show)
+    assert found == {1: {"C": 11, "A": -1, "D": 0, "B": 63}, 2: {"C": 22, "A": -2, "D": 0, "B": 63}}
     assert seen["zq_s2"]["zq_offset"]["C"] == pytest.approx(-1.0e-3) and seen["zq_s1"]["zq_offset"]["B"] == pytest.approx(2.0e-3)
     assert seen["zq_s2"]["zq_trim"] == pytest.approx(rec["trim"]) and seen["zq_s1"]["zq_vref"]["D"] == pytest.approx(0.07)
     assert seen["zq_s1"]["vddq"] == 0.5 and seen["zq_s1"]["corner"] == "tt"
