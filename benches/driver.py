@@ -94,6 +94,7 @@ WORKERS = 3                # ngspice (or logic) processes at once
 # 4 or 11 seeds one unit that Newton did not take from the starting guess sent the whole deck into
 # gmin stepping (more than 4 minutes a deck)
 TABLE_CHECK_DECK = 43      # --check-table: units a deck (127 codes a step, 508 units in 12 decks)
+RETRY_SIGN = re.compile(r"timestep too small|operating point could not be simulated", re.I)
 LEVELS_FILES = ("leg_drv", "driver", "zq_cal", "pad_esd")
 
 
@@ -455,7 +456,19 @@ class Bench:
         def one(job):
             part, name = job
             seeds = sorted({unit_seed(u.tag) for u in part})
-            m = decks.measures(self.run(zq.dc_deck(self.includes(seeds, ("cmp",)), part, nodeset), name))
+            includes = self.includes(seeds, ("cmp",))
+            try:
+                m = decks.measures(self.run(zq.dc_deck(includes, part, nodeset), name))
+            except SpiceError as error:
+                # an operating point that no stepping reached from the nominal's point (seed 21's
+                # units at their trim codes at ff) is tried once more from no guess, which Newton
+                # reached through gmin stepping; any other failure, or a second one, stands
+                if not RETRY_SIGN.search(str(error)):
+                    raise
+                print(f"driver: {name}: no operating point from the nominal's ({str(error).splitlines()[0][:80]}); "
+                      "again from no starting guess", file=self.log)
+                name = f"{name}_retry"
+                m = decks.measures(self.run(zq.dc_deck(includes, part), name))
             print(f"driver: {name}: {len(part)} comparators, {self.cpu[name]:.1f} CPU-s", file=self.log)
             return zq.dc_read(m, part)
         off = {}
@@ -551,7 +564,7 @@ class Bench:
                 checks["table"] = self.check_table(vref, rec, nodeset, pool)
         cpu = {"references": self.cpu["driver_refs"], "legs": self.cpu["driver_legs"],
                "comparator nominal": self.cpu["driver_cmp_nominal"],
-               "comparator seeds": sum(v for k, v in self.cpu.items() if re.fullmatch(r"driver_cmp\d+", k)),
+               "comparator seeds": sum(v for k, v in self.cpu.items() if re.fullmatch(r"driver_cmp\d+(_retry)?", k)),
                "logic": logic_cpu, "drivers": sum(v for k, v in self.cpu.items() if k.startswith("driver_ac"))}
         bench_cpu = sum(cpu.values())
         extra = {"check-trim": sum(v for k, v in self.cpu.items() if k.startswith("driver_chk")),

@@ -427,3 +427,37 @@ def test_the_legs_sense_currents_are_read_by_name_and_garbage_fails(bench):
     for bad in (log.replace("2.5e-03", "2.5e-0x"), log + "vi1cc0#branch = 1e-07\n", log.replace("2.5e-03", "nan")):
         with pytest.raises(SpiceError):
             bench.sense_currents(bad, tags)
+
+
+def test_a_seed_deck_without_an_operating_point_is_tried_once_from_no_guess(bench, seeds, tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+    b = _bare_bench(bench, tmp_path, seeds)
+    vref = {s: {"C": 0.12, "A": 0.11, "D": 0.07, "B": 0.23} for s in (1, 2)}
+    nodeset = {st: {n: 0.1 for n in zq.DC_NODES + zq.OUT_NODES} | {"pin": 0.1, "vr": 0.1} for st in zq.STEPS}
+    names = []
+
+    def flaky(deck, name):
+        names.append(name)
+        if name == "driver_cmp1" and ".nodeset" in deck:
+            raise SpiceError("driver_cmp1: ngspice failed (exit 1): Error: Transient op failed, timestep too small")
+        b.cpu[name] = 1.0
+        return _servo_log(deck, offset=2e-3)
+    b.run = flaky
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        got = b.servo(bench.comparator_units(seeds, vref), nodeset, pool, "driver_cmp")
+    assert sorted(names) == ["driver_cmp0", "driver_cmp1", "driver_cmp1_retry"]
+    assert got[2] == pytest.approx({st: 2e-3 for st in zq.STEPS})
+
+    def broken(deck, name):
+        raise SpiceError(f"{name}: ngspice failed (exit 1): Error: unknown subckt")
+    b.run = broken
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        with pytest.raises(SpiceError, match="unknown subckt"):
+            b.servo(bench.comparator_units(seeds, vref), nodeset, pool, "driver_cmp")
+
+    def always(deck, name):
+        raise SpiceError(f"{name}: ngspice failed (exit 1): Error: Transient op failed, timestep too small")
+    b.run = always
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        with pytest.raises(SpiceError, match="timestep too small"):
+            b.servo(bench.comparator_units(seeds, vref), nodeset, pool, "driver_cmp")
