@@ -1,7 +1,8 @@
 """Tests of the driver bench's ZQ codes: the check of the logic's codes record for one seed
 (icdqlink.drvmeas.zq_record: a failure flag and codes at the ends of the range are returned, a
 missing or garbled record fails) and the bench's glue from a seed's records through its zq view
-and the logic's codes file (benches/driver.py Bench.logic), with the logic's run stood in for."""
+and the logic's codes file (benches/driver.py Bench.logic: the codes and each step's trim code),
+with the logic's run stood in for."""
 import importlib.util
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -65,10 +66,14 @@ class FakeBench:
         self.logic = bench.Bench.logic.__get__(self)
 
 
+TABLE = {(s, t): 1.7e-4 * t for s in STEPS for t in range(-63, 64)}
+TRIMS = "zq_trim_a -3\nzq_trim_b 5\nzq_trim_c 6\nzq_trim_d -63\n"
+
+
 def seed_records(seed):
     vref = {"C": 0.123, "A": 0.115, "D": 0.071, "B": 0.231}
     r = {(s, leg, c): (2000.0 + seed) / (c + 2) for s in STEPS for leg in LEGS_OF_STEP[s] for c in range(CODES)}
-    off = {(s, w): (1e-3 * seed) * (1 if w == 0 else -1) for s in STEPS for w in (0, 1)}
+    off = {s: 1e-3 * seed * (1 if s in "CA" else -1) for s in STEPS}
     return vref, r, off
 
 
@@ -94,7 +99,7 @@ def run_logic(monkeypatch, tmp_path, texts):
         vref[s], legs[s], offsets[s] = seed_records(s)
     try:
         with ThreadPoolExecutor(max_workers=2) as pool:
-            result = fake.logic(vref, legs, offsets, pool)
+            result = fake.logic(vref, legs, offsets, TABLE, pool)
     except (ValueError, logicsim.SpiceError) as error:
         result = error
     views = {s: (tmp_path / f"zq_s{s}" / "view_zq.txt").read_text() for s in (1, 2)
@@ -103,13 +108,16 @@ def run_logic(monkeypatch, tmp_path, texts):
 
 
 def test_each_seed_runs_the_logic_on_its_own_view(monkeypatch, tmp_path):
-    result, views = run_logic(monkeypatch, tmp_path, {1: "zq_a 14\nzq_b 9\nzq_c 12\nzq_d 7\nzq_fail 0\n",
-                                                     2: "zq_a 15\nzq_b 31\nzq_c 12\nzq_d 8\nzq_fail 1\n"})
-    assert result == {1: ({"zq_a": 14, "zq_b": 9, "zq_c": 12, "zq_d": 7}, 0),
-                      2: ({"zq_a": 15, "zq_b": 31, "zq_c": 12, "zq_d": 8}, 1)}
-    # each view holds its own seed's records: the offsets in both states, the legs
-    assert "zq_offset C 0 0.001\n" in views[1] and "zq_offset C 1 -0.001\n" in views[1]
-    assert "zq_offset D 0 0.002\n" in views[2] and "zq_offset D 1 -0.002\n" in views[2]
+    result, views = run_logic(monkeypatch, tmp_path, {1: "zq_a 14\nzq_b 9\nzq_c 12\nzq_d 7\nzq_fail 0\n" + TRIMS,
+                                                     2: "zq_a 15\nzq_b 31\nzq_c 12\nzq_d 8\nzq_fail 1\n" + TRIMS})
+    codes, trims = result
+    assert codes == {1: ({"zq_a": 14, "zq_b": 9, "zq_c": 12, "zq_d": 7}, 0),
+                     2: ({"zq_a": 15, "zq_b": 31, "zq_c": 12, "zq_d": 8}, 1)}
+    assert trims[2] == {"A": -3, "B": 5, "C": 6, "D": -63}
+    # each view holds its own seed's records: the offsets, the nominal table, the legs
+    assert "zq_offset C 0.001\n" in views[1] and "zq_offset D -0.001\n" in views[1]
+    assert "zq_offset A 0.002\n" in views[2] and "zq_offset B -0.002\n" in views[2]
+    assert "zq_trim D -10 -0.0017\n" in views[1] and "zq_trim D -10 -0.0017\n" in views[2]
     assert "zq_r C c 0 1000.5\n" in views[1] and "zq_r C c 0 1001\n" in views[2]
     assert "zq_ref_ohm 300" in views[1] and "zq_vref B 0.231" in views[2]
 
@@ -123,8 +131,13 @@ def test_each_seed_runs_the_logic_on_its_own_view(monkeypatch, tmp_path):
     "zq_a 14\nzq_b 9\nzq_c 12\nzq_d 7 8\nzq_fail 0\n",          # garbled line
     "zq_a 14\nzq_b 9\nzq_c 12\nzq_d 40\nzq_fail 0\n",           # out of range
     "zq_a 14\nzq_a 15\nzq_b 9\nzq_c 12\nzq_d 7\nzq_fail 0\n",   # repeated
+    "zq_a 14\nzq_b 9\nzq_c 12\nzq_d 7\nzq_fail 0\nzq_trim_a -3\nzq_trim_b 5\nzq_trim_c 6\n",   # a trim missing
+    "zq_a 14\nzq_b 9\nzq_c 12\nzq_d 7\nzq_fail 0\n" + TRIMS.replace("-63", "-64"),            # a trim out of range
+    "zq_a 14\nzq_b 9\nzq_c 12\nzq_d 7\nzq_fail 0\n" + TRIMS.replace("-3", "-3.0"),            # a trim not an integer
 ])
 def test_bench_stops_on_a_missing_or_garbled_record(monkeypatch, tmp_path, text):
-    result, _ = run_logic(monkeypatch, tmp_path, {1: "zq_a 14\nzq_b 9\nzq_c 12\nzq_d 7\nzq_fail 0\n", 2: text})
+    if text and "zq_trim" not in text:
+        text += TRIMS                       # the codes' own faults, with every trim record present
+    result, _ = run_logic(monkeypatch, tmp_path, {1: "zq_a 14\nzq_b 9\nzq_c 12\nzq_d 7\nzq_fail 0\n" + TRIMS, 2: text})
     assert isinstance(result, (ValueError, logicsim.SpiceError)), result
     assert str(result)

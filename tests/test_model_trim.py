@@ -106,7 +106,8 @@ def test_trim_rise_takes_each_slicers_own_code():
 def _train_data():
     d = {"corner": "tt", "vddq": 0.5, "zq_ref_ohm": 300.0,
          "zq_vref": {"C": 0.1228, "A": 0.1149, "D": 0.0707, "B": 0.2312},
-            "zq_offset": {(s, w): (1.5e-3 if w == 0 else -1.2e-3) + 1e-4 * k for k, s in enumerate(view.STEPS) for w in (0, 1)},
+         "zq_offset": {s: 1.5e-3 + 1e-4 * k for k, s in enumerate(view.STEPS)},
+         "zq_trim": {(s, t): 1.7e-4 * t for s in view.STEPS for t in view.ZQ_TRIMS},
          "zq_r": {(s, leg, c): 2000.0 / (1 + c) for s in view.STEPS for leg in view.LEGS_OF_STEP[s] for c in range(32)}}
     d.update(dac=[k * 0.5 / 128 for k in range(64)], slicer_offset=[1e-3, -1e-3, 2e-3, 0.0],
              slicer_trim={(s, c): 2e-3 * (c - 8) + 1e-4 * s for s in range(4) for c in range(view.TRIM_CODES)},

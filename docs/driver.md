@@ -17,12 +17,12 @@ are kept as the record of the design runs that made them.
 | driver_leg3 | leaf | top bot g4 g3 g2 g1 g0 vss |
 | predriver_s | leaf | d en g vdd vss |
 | ffe_sel | leaf | a b s y vdd vss |
-| zq_pre | leaf | inp inn swap en op on vdd vss |
-| zq_cmp | leaf | inp inn ck swap out vdd vss |
+| zq_pre | leaf | inp inn short tp5..tp0 tn5..tn0 en op on vdd vss |
+| zq_cmp | leaf | inp inn ck out vdd vss |
 | zq_ref | leaf | vref_sel1 vref_sel0 vref vdd vddq vss |
 | leg_drv | SPICE (spice/leg_drv.sp) | top bot d c4 c3 c2 c1 c0 vdd vss |
 | driver | SPICE (spice/driver.sp) | h l h1 l1 zq_a4..zq_a0 zq_b4..zq_b0 zq_c4..zq_c0 zq_d4..zq_d0 ffe2 ffe1 ffe0 pad vdd vddq vss |
-| zq_cal | SPICE (spice/zq_cal.sp) | zq vref_sel1 vref_sel0 cal_en pu_a pu_a2 pu_b pd_c2 pd_d zq_a4..zq_a0 zq_b4..zq_b0 zq_c4..zq_c0 zq_d4..zq_d0 ck swap out vdd vddq vss |
+| zq_cal | SPICE (spice/zq_cal.sp) | zq vref_sel1 vref_sel0 cal_en pu_a pu_a2 pu_b pd_c2 pd_d zq_a4..zq_a0 zq_b4..zq_b0 zq_c4..zq_c0 zq_d4..zq_d0 ck short tp5..tp0 tn5..tn0 out vdd vddq vss |
 
 zq_cal takes one-hot step enables (cal_en, pu_a, pu_a2, pu_b, pd_c2, pd_d) in place of a
 2-bit step select: the ZQ sequencer sets them per step (icdqlink/zq.py lists them). The off-die
@@ -42,42 +42,75 @@ C's is moved half an LSB so that the search ends at the nearest code, and B's, D
 further, to centre each level's output resistance over the three corners (zq_ref's text;
 docs/failures/driver-zout-high-ff.md).
 
-## The ZQ comparator: a pre-amplifier ahead of the sampler
+## The ZQ comparator: a pre-amplifier with an offset trim ahead of the sampler
 The comparator is two leaves joined in spice/zq_cal.sp: zq_pre (cells/zq_pre.sch), a continuous-
 time pre-amplifier of four resistor-loaded PMOS differential stages (about 5 V/V each, some 600
-from the pins to its outputs), its input pair drawn as 256 1-fin instances a side, the later
-stages' as 32, 16 and 8; then zq_cmp, the StrongARM of the first design, which now only samples
-zq_pre's outputs at ck. The pin swap crosses zq_pre's inputs and its outputs and zq_cmp's inputs
-and output sense, so that out = 1 means zq above vref in both states and both cells' offsets turn
-into minus themselves: the sequencer's swap and mean (rtl/zq_seq.sv) stay as they were. zq_pre's
-enable is cal_en: it draws no static current outside calibration (its bias is cut and every tail
-turned off). Its text gives the topology, the sizes and the sigma they stand for: by design
-about 1.6 mV at the pins (the first pair 1.33 mV, the later stages divided by the gain ahead of
-them), and zq_cmp's 17 mV or so divided by some 600.
+from the pins to its outputs), its input pair drawn as 64 1-fin instances a side (2.65 mV sigma
+by design, about 2.8 mV at the pins with the later stages), with an offset trim on stage 1's
+load nodes; then zq_cmp, the StrongARM of the first design, which only samples zq_pre's outputs at
+ck (out = 1 when zq is above vref). zq_pre's enable is cal_en: it draws no static current outside
+calibration. Its pins short (both stage-1 gates on vref: zero input) and tp5..tp0, tn5..tn0 (the
+trim's two sides, binary-weighted ideal resistors from a1p or a1n to vss, each behind an NMOS
+switch whose fins follow its conductance) take the ZQ sequencer's trim: signed code t = +tp or
+-tn, -63..63. The cell's text gives the topology and sizes. The comparator decides
 
-Why this size: the room that a search has is the node's millivolts from the reference to codes 0
-and 31 with the other legs at the seed's codes. From the tt run below (each seed's own view, the
-design run's arithmetic on the zq views of `signoff sim ... driver --corner tt`, 2026-12-21,
-p21-zq2; not a script of the project): least room over the 32 seeds C 30.2 mV, A 31.0, D 12.4,
-B 20.4 mV at tt (the first design's note gave about 5 mV at D at ss). A step's two searches both
-stay in range while |offset| is below the least room; with 32 seeds the largest |offset| is
-about 2.5 sigma, so at step D at ss a sigma of 2 mV or less was aimed at, with the room at ss
-taken from the first design's figure (ss and ff rooms of this version: section "The mismatch run").
+    out = 1  when  v(zq) + zq_offset(step) - zq_trim(step, t) > vref(step)
 
-The offset is static, so the bench and the model measure it by DC (model/zq.py dc_deck and
-dc_read): each unit (one step, one swap state) is a copy of zq_pre with its pin driven by a
-behavioural servo v(si) = v(vref) + 10 x (v(on) - v(op)) behind the replica's Thevenin resistance
-at the pin, inn on an ideal source at the seed's own zq_ref level (the references' .op), swap
-static. Loop gain 10 x about 600: the offset read is the chain's own times GA/(1+GA), 1.6e-4 of it
-left (0.5 uV at 3 mV); a stand-in with a known offset checks this in tests/test_model_blocks.py
-at gains 600 and 1 (where the loop leaves 1/11). The reader refuses a unit whose servo did not
-close (op - on beyond 20 mV), whose pin lies 50 mV or more from vref, or whose inn draws a
-current that would move a zq_ref by 10 uV or more. Why not the whole comparator and the zq_ref
-copies in the deck, and why two sweep points and one deck a seed: docs/failures/zq-comparator-dc-servo-newton.md.
-No judged figure rests on a transient's time step any more: the offsets are operating points.
-The sampler's share, which a DC run cannot see, is the transient check below.
+with zq_trim(step, 0) = 0, rising with t. Ahead of each step's code search the sequencer
+(rtl/zq_seq.sv) sets short and the trim at 0, takes one decision (its sign picks the side),
+searches the trim's magnitude on that side by six bits of successive approximation, keeping a
+bit while the decision keeps the first one's sign (so it ends at the largest magnitude that
+leaves the residual of the offset's own sign, under one trim step), then releases short and
+searches the code once with the trim held. It flags a failure when the trim ends at 63 (the
+offset beyond the trim's reach), as it does for a code search that ends at 0 or 31. This
+replaces the first two designs' swap and mean, whose mean, rounded down, cost one code of step C
+at ff where the codes sit at 7 to 9 (section "The mismatch run", the second design's record).
+
+The offset and the trim are static, so the bench and the model measure them by DC (model/zq.py
+dc_deck and dc_read): each unit (one step, one trim code) is a copy of zq_pre with its pin driven
+by a behavioural servo v(si) = v(vref) + 10 x (v(on) - v(op)) behind the replica's Thevenin
+resistance at the pin, inn on an ideal source at the step's zq_ref level (the references' .op),
+short low, the trim static at the unit's code. Loop gain 10 x about 600: the offset read (at the
+unit's trim code, v(vref) - v(pin)) is the chain's own times GA/(1+GA), 1.6e-4 of it left; a
+stand-in with a known offset and a known trim curve checks the servo in tests/test_model_blocks.py
+at gains 600 and 1 (where the loop leaves 1/11) and the table it gives (its sign and slope on each
+side, and a trim that runs the wrong way refused). The reader refuses a unit whose servo did not
+close (op - on beyond 20 mV), whose pin lies 50 mV or more from vref, or whose inn draws a current
+that would move a zq_ref by 10 uV or more. Why not the whole comparator and the zq_ref copies in
+the deck, and why two sweep points and one deck a seed: docs/failures/zq-comparator-dc-servo-newton.md.
+The decks run on KLU and save only the vectors they read; the nominal cell's deck starts from a
+rounded tt operating point (model.zq.guess). On the model's deck of 28 units at tt (design runs of
+model.zq.comparator alone on the cells of this version, 2026-12-21, branch p21-zq3b, not kept):
+with neither, dynamic gmin stepping, 355 iterations and 197 CPU-s; KLU alone 91 iterations, 11 CPU-s;
+KLU, the saved vectors and the guess 14 iterations, 4.3 to 6.4 CPU-s (the machine's load), the same
+offsets and table to 0.1 uV. A .nodeset on a node that an ideal source holds (the unit's vref)
+left KLU a singular matrix ("out of memory", the analysis aborted): the guess leaves vref out.
+
+The trim table (model.zq.trim_table): the trim adds n times one unit's conductance to a 10 kohm
+load node (x = n g R), which moves the side by its half-current times R x / (1 + x), so each step
+and side follows
+
+    zq_trim(n) = n / (c0 + c1 n)        (n = |t|; c1 = 0 a straight line, c1 > 0 the x/(1+x) bend)
+
+fitted to DC servo units of the nominal cell at n = 8, 24 and 63 a side (least squares on n/s
+against n, weighted by s^2/n so that each point counts by its error in s), with the shift
+measured as zq_offset(step, 0) - offset(step, t); a side whose shifts are not positive and rising
+with n, or a fit with a pole in the range, is refused, and so is a table that does not rise with
+t (the view's writer). The model's ZQ block is one deck of 28 units (4 steps x 7 codes). Every
+seed of the driver bench uses the nominal table: the trim's resistors are ideal and carry no
+draw, but stage 1's own draws move its gm and so the trim's slope; the bench's design option
+--check-trim measures each seed's residual at the logic's trim code against the table's, and
+--check-table the nominal cell at every code against the table (section "The mismatch run").
+
+The ZQ block's CPU in the model stage (every lane and the model bench pay it): before this
+version, at tt on the cells of 965f043, model.zq.comparator_offset (8 units, swap states) 34.6
+CPU-s; with this version, model.zq.comparator (28 units: offsets and table) 4.3 to 6.4 CPU-s (the
+design runs above, not kept). The references and the legs are unchanged.
+
+The sampler's share, which a DC run cannot see, is the transient check below (not shown).
 
 ### The first design (the StrongARM alone), its record
+(The swap pin it describes is gone from the cells since attempt 3; the record stands as run.)
 The comparator (cells/zq_cmp.sch, its text has the topology and sizes) is a PMOS-input StrongARM
 with a NOR latch. Its pin swap crosses its inputs (NMOS pass devices, 8 fins, ahead of the input
 pair) and inverts its output's sense, so that out means zq above vref either way and the core's
@@ -140,23 +173,62 @@ comparator ahead of the searches is what is left to do.
 The driver bench, `python3 benches/driver.py`, is a command bench of the sign-off (bench
 `driver` in signoff/icdqlink.toml); its module text has every step. At the corner, for each seed
 1 to 32 (the specification, Part 2, "Conditions", the mismatch run): the replica (spice/zq_cal.sp:
-its 19 legs, zq_ref, zq_pre, zq_cmp; 1,454 FinFETs) and the driver (spice/driver.sp; 892) are copied so that
+its 19 legs, zq_ref, zq_pre, zq_cmp; 1,067 FinFETs) and the driver (spice/driver.sp; 892) are copied so that
 every instance has a subcircuit of its own (icdqlink/seeded.py), and every FinFET line gets its
 own delvtrand, sigma SIGNOFF_VT_SIGMA (the specification's vt_sigma, 15 mV), from numpy's
 default_rng(seed), the replica's lines first; the driver's three copies at the three levels are
 instances of one copy. Then, each seed calibrated as the logic does it: its references by one
 .op of every seed's zq_ref; its replica legs at every code at each step's operating point by one
 .op of every seed's 29 leg groups (each leg its own copy and draws; the view's zq_r is a group's
-n / sum of conductances); its comparator's offset at each step, straight and swapped, by the DC servo on its pre-
-amplifier copy (section "The ZQ comparator"; the nominal cell's eight units first, their
-operating points the seeds' start; one deck a seed); its zq view and the logic in mode zq in Verilator; then
-at its codes, FFE off, one .ac (1 MHz) of its driver at the three levels, with the levels from
-the .ac's own operating point. The bench prints zout_high_ohm, zout_mid_ohm, zout_low_ohm and
-rlm_pct once per seed, the codes, failure flag and levels for the record, and zq_fail_seeds; a
-seed whose calibration ends in the failure flag is measured at the codes it was left with,
-counted and named on stderr, never dropped. Decks run three at a time.
+n / sum of conductances); its comparator's offset at each step with the trim at 0 by the DC servo
+on its pre-amplifier copy (section "The ZQ comparator"; first the nominal cell's 28 units, which
+give the trim table that every seed uses and, at trim 0, the operating points that start the
+seeds' units; one deck a seed); its zq view (its own offsets and references and legs, the nominal
+trim table) and the logic in mode zq in Verilator, which searches each step's trim and then its
+code; then at its codes, FFE off, one .ac (1 MHz) of its driver at the three levels, with the
+levels from the .ac's own operating point. The bench prints zout_high_ohm, zout_mid_ohm,
+zout_low_ohm and rlm_pct once per seed, the codes, failure flag, levels and the logic's trim codes
+(zq_trim_c ...) for the record, and zq_fail_seeds; a seed whose calibration ends in the failure
+flag is measured at the codes it was left with, counted and named on stderr, never dropped. On
+stderr: each seed's offsets, trim codes and residuals by the table, and a summary over the seeds
+(ranges, the least rlm and how many seeds fall under 97 %, the CPU of each part). Decks run three
+at a time. Two design options, refused under the sign-off: --check-trim runs each seed's four
+units again at the logic's trim codes and prints the measured residual against the table's;
+--check-table runs the nominal cell at every trim code of every step against the table.
 
-### This version: the pre-amplified comparator
+### This version (attempt 3): the offset trim
+Figures (schematic; `signoff sim signoff/icdqlink.toml driver --corner C -j 1 --out DIR`,
+2026-12-21, branch p21-zq3b at 701a901; each run both wire loads, the figures the same at both to
+every printed digit; the worst seed of 32 for each figure; the offsets each seed's at trim 0 over
+the four steps; the residual offset - zq_trim at the logic's trim code, by the table; CPU seconds
+of the bench's own parts from its report on stderr):
+
+| corner, wire load | zout_high (range) | zout_mid | zout_low | rlm (least) | seeds flagged | codes a b c d | offset at trim 0 (range, sd) | trim codes | residual by the table | CPU: refs, legs, comparator nominal, seeds, logic, drivers = all |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 0.15 fF | 46.80 to 52.01 | 48.36 to 52.34 | 50.06 to 51.36 | 95.36 % (5 seeds under 97 %) | 0 of 32 | 12..14, 11..14, 11..12, 10..11 | -5.47 to +8.15 mV, 3.27 mV | -28..+44 | -0.198 to +0.188 mV | 2.7, 35.9, 8.1, 72.5, 11.8, 205.8 = 337 s |
+| tt, 0.3 fF | the same figures | | | | 0 | the same | the same | | | 2.3, 45.4, 9.0, 82.2, 10.8, 178.1 = 328 s |
+| ss, 0.15 fF | 46.23 to 47.96 | 47.84 to 48.56 | 49.81 to 50.56 | 97.85 % | 0 of 32 | 20..21, 20..23, 20, 16..17 | -5.50 to +8.51 mV, 3.44 to 3.52 mV | -22..+36 | -0.236 to +0.244 mV | 2.2, 41.2, 8.0, 69.7, 10.9, 180.3 = 312 s |
+| ss, 0.3 fF | the same figures | | | | 0 | the same | the same | | | 2.1, 40.2, 7.2, 63.4, 10.9, 180.0 = 304 s |
+| ff, 0.15 fF | 50.79 to 53.41 | 51.55 to 51.98 | 49.94 to 52.43 | 97.68 % | 0 of 32 | 9, 8..9, 8, 6..7 | -5.47 to +8.06 mV, 3.23 mV | -30..+47 | -0.187 to +0.174 mV | 2.0, 40.1, 34.4, 78.3, 10.3, 153.3 = 319 s |
+| ff, 0.3 fF | the same figures | | | | 0 | the same | the same | | | 1.4, 30.9, 28.7, 77.7, 10.7, 162.2 = 312 s |
+
+Every zout and rlm row is met at every corner and both wire loads; the stretch rlm of 97 % is met
+at ss and ff and missed at tt by 5 seeds. These figures are at the codes that the logic finds on
+views that carry the nominal trim table: each seed's own trim is the table's times 0.92 to 1.22
+(--check-trim, the worst residual against the table's 1.13 / 1.54 / 1.26 mV at tt / ss / ff, seed
+14), and with each seed's own strength in its view one seed at ff (22) lands on codes (a 10 b 8
+c 8 d 7) that give rlm 94.73 %, under the row; the table itself holds the nominal cell within 6.4
+uV at every code (--check-table at tt and ff). No seed was flagged; the largest trim magnitude, 47 (ff),
+leaves 16 codes of the trim's 63. The logic's trim codes equal the search replayed on each seed's
+view (model.zq.trim_code) at all 128 steps of every run. The seeds' offsets, about 3.2 to 3.5 mV
+sigma, are above the cell's 2.8 mV by one-device reckoning; a seed's four steps agree within
+about 0.3 mV. The seeds are drawn afresh against attempt 2 (the replica has fewer FinFETs, and the
+draws follow the order of the lines). Why tt misses the stretch, the trim's error and the bench's
+cost: docs/attempts/driver-mismatch-3.md. The wall time was 4:09 to 4:39 a corner for both loads
+(three decks at once; user CPU 623 to 670 s with the sign-off's own).
+
+### Attempt 2: the pre-amplified comparator with swap and mean, its record
+
 Figures (schematic; `signoff sim -j 1 signoff/icdqlink.toml driver --corner C --out DIR`,
 2026-12-21, branch p21-zq2 after the merge of i21 (the legs' parallel segments and the moved
 references), commit 27a7f25 and its text-only successors; each run both wire loads; the worst
@@ -479,18 +551,20 @@ specification's 55 ohm as before. The power is 5 to 6 % above the first design's
 stronger predriver pmos and the FFE slices' pre-drivers).
 
 ## Not run yet
-- The model bench (`signoff sim signoff/icdqlink.toml model --corner tt`) with the pre-amplified
-  comparator: not run (stopped to keep within the cores). The model's ZQ offset run alone, its
-  own functions (model.zq.references and comparator_offset) on the cells at tt in a design run
-  of 2026-12-21 (p21-zq2, a script not kept): offsets 0.0000 mV at every step and state (the
-  nominal cell is symmetric), 37 CPU-s against 11 to 16 s for the transient it replaces: every
-  lane's and model bench's model stage pays about 25 CPU-s more.
-- The driver bench's cost within its 3 CPU-minutes: not reached (431 to 496 s a corner and load).
+- The model bench with this version, `signoff sim signoff/icdqlink.toml model --corner tt -j 1`
+  (2026-12-21, p21-zq3b at 701a901, schematic blocks and the model): it runs, ZQ codes a 14, b 13,
+  c 12, d 10, the nominal comparator's offsets under 4 nV at every step, the trim at +63 11.09 /
+  11.10 / 11.16 / 10.94 mV (C A D B); its ZQ comparator block (model.zq.comparator, 28 units) 4.6
+  CPU-s; timing_margin_ui -0.166 (missed, as before), noise 5.26 mV rms, idle_exit 19 word clocks,
+  the model's eye 47.2 mV x 36.3 ps; model_cpu_s 307. Not run at ss or ff; the lanes not run.
+- The driver bench's cost within its 3 CPU-minutes: not reached (304 to 337 s a corner and load,
+  the drivers' .ac 153 to 206 s of it; docs/attempts/driver-mismatch-3.md).
 - The driver's power and its capacitance on the pad (driver_cap_off_ff, driver_cap_mid_ff) are
   no longer measured by the driver bench: the figures in the tables above are from the nominal
   bench that made them.
-- The transistor calibration script (icdqlink/zq.py) makes straight searches only; the design
-  bench txeye calibrates with it.
+- The transistor calibration script (icdqlink/zq.py) makes the code searches only, with the
+  comparator's short low and its trim at 0 (no trim search); the design bench txeye calibrates
+  with it.
 - A design check on legs only (`python3 tools/zq_chain.py
   mismatch RUN --seeds 1-16`, RUN a driver bench run's folder; every replica and driver leg
   drawn, the four steps searched again on the drawn replica, the comparator's own mismatch not
