@@ -53,10 +53,12 @@ def test_figures_good():
     assert list(found) == [name for name, _ in bench.COMBINE]
     assert found["register_errors"] == "7" and found["views"] == "0"
     text = GOOD.replace("zq_open_flagged = 1", "zq_open_flagged = 1").replace("zq_timeout_flagged = 11", "zq_timeout_flagged = 0") \
-               .replace("zq_range_flagged = 12", "zq_range_flagged = 1").replace("ref_search_error_lsb = 3", "ref_search_error_lsb = 3.5")
+               .replace("zq_range_flagged = 12", "zq_range_flagged = 1").replace("ref_search_error_lsb = 3", "ref_search_error_lsb = 3.5") \
+               .replace("zq_trim_range_flagged = 14", "zq_trim_range_flagged = 0")
     out = one(text)
     assert list(out) == [name for name, _ in bench.COMBINE]
     assert out["views"] == "0" and out["zq_timeout_flagged"] == "0" and out["zq_range_flagged"] == "1"
+    assert out["zq_trim_code_error_lsb"] == "13" and out["zq_trim_range_flagged"] == "0"
     assert [out[r] for r in bench.ROWS] == ["1", "2", "3.5"] + [str(k) for k in range(4, len(bench.ROWS) + 1)]
 
 
@@ -112,7 +114,7 @@ def test_the_rules_are_the_benchs_own():
         "strobe_training_error_steps": "max", "prbs_missed_errors": "sum", "prbs_false_errors": "sum",
         "register_errors": "once", "idle_code_changes": "sum", "reset_unknown_outputs": "once",
         "zq_nearest_vref_error_lsb": "max", "zq_timeout_flagged": "once", "zq_range_flagged": "once",
-        "prbs_bits_checked": "sum", "prbs_injected_errors": "sum", "prbs_extra_errors": "sum",
+        "zq_trim_code_error_lsb": "once", "zq_trim_range_flagged": "once", "prbs_bits_checked": "sum", "prbs_injected_errors": "sum", "prbs_extra_errors": "sum",
         "errors_after_idle_exit": "sum", "idle_exit_words_logic": "max", "zq_word_clocks": "max",
         "training_word_clocks": "max", "views": "sum"}
     assert bench.COMBINE[0] == ("views", "sum")
