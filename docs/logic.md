@@ -122,20 +122,28 @@ to a 16-bit saturating counter, and each slicer's bits are compared with the lev
 (one fail flag per slicer and word, even and odd phase apart), which the training uses even
 while its codes are wrong.
 
-ZQ sequencer (zq_seq). Steps C, A, D, B, each two 5-bit successive approximations, MSB first,
-ending at the largest code at which the leg is still too weak, with the enables, reference
-select and polarity of the four-point calibration (C: cal_en, vref_sel 00, zq high = too weak;
-A: cal_en pd_c2 pu_a pu_a2, 01, zq high = too strong; D: cal_en pd_d, 10, too weak; B: cal_en
-pu_a pu_b, 11, too strong): the first with the comparator straight (zq_swap low), the second
-swapped (zq_swap high: its inputs crossed and its output inverted, its offset turned into minus
-itself), the step's code their mean, a half rounded down (docs/driver.md, "The ZQ comparator's
-offset and its cancellation"). A decision: 16 word clocks for the code to settle, then two
-comparator clocks (2 high, 2 low each), the output read through two flip-flops at the end of
-each low phase; the two reads must agree, else the pair is repeated. Each step has a time-out of
-511 word clocks (fail and time-out set); a search that ends at code 0 or 31 sets fail at the
-end of the sequence, which still runs every step (an open reference pulls zq to ground and step
-C ends at 0). The trial code is written into the leg's code register, which drives the replica
-and the driver.
+ZQ sequencer (zq_seq). Steps C, A, D, B, with the enables, reference select and polarity of the
+four-point calibration (C: cal_en, vref_sel 00, zq high = too weak; A: cal_en pd_c2 pu_a pu_a2,
+01, zq high = too strong; D: cal_en pd_d, 10, too weak; B: cal_en pu_a pu_b, 11, too strong),
+each in three phases. First the comparator's offset trim: zq_short high (the pre-amplifier's
+inputs both on vref, zq cut off: zero input), the trim at 0, one decision, whose sign picks the
+side (high: a positive offset, zq_trim_p; low: zq_trim_n); then a 6-bit successive approximation
+of the magnitude on that side, keeping a bit while the decision keeps the first one's sign, so
+that it ends at the largest magnitude whose residual still has the offset's sign, under one
+trim step (the trim's shift rises with its signed code and is monotonic: cells/zq_pre.sch).
+Then zq_short low, the trim held, one 5-bit successive approximation of the code, MSB first,
+ending at the largest code at which the leg is still too weak. The trim goes back to 0 at the
+end of each step and outside a search; at most one of zq_trim_p and zq_trim_n is non-zero. A
+decision: 16 word clocks for the code, trim or short to settle, then two comparator clocks (2
+high, 2 low each), the output read through two flip-flops at the end of each low phase; the two
+reads must agree, else the pair is repeated. A step makes 12 decisions (1 + 6 + 5), 288 word
+clocks; each step has a time-out of 511 word clocks (fail and time-out set). A code search that
+ends at code 0 or 31, or a trim magnitude at 63 (the offset beyond the trim's reach), sets fail
+at the end of the sequence, which still runs every step (an open reference pulls zq to ground
+and step C ends at 0). The trial code is written into the leg's code register, which drives the
+replica and the driver. (Until attempt 3 of the driver's mismatch run each step searched twice,
+the comparator straight and then with its inputs crossed and its output inverted, and kept the
+two codes' mean rounded down: docs/attempts/driver-mismatch-2.md.)
 
 Training (dq_train). A checker measurement sets a code, waits 6 word clocks, watches 9 words;
 a density measurement sets a code, waits 6 word clocks, counts 16 words.
@@ -274,8 +282,8 @@ force, so a host may preset its start.
 
 | part | word clocks |
 |---|---|
-| ZQ, four steps of two searches of five decisions of 24 (since the offset cancellation; 480 before) | 960 |
-| ZQ with the reference open: every step run, fail at the end (since the offset cancellation; 120 before) | 960 |
+| ZQ, four steps of twelve decisions of 24 (the trim's side, its six bits, the code's five; this row and the next from the logic bench at 454b6dc, below; 960 with the two searches of each step before the trim, 480 before those) | 1152 |
+| ZQ with the reference open: every step run, fail at the end | 1152 |
 | training on the typed-in views (they lock at the reset codes): the trims at d0 (16 density measurements of 23), lock, 64 delay codes of 16, 64 reference codes of 15, the trims again, the references again, the delay and the references again, check | 5903 |
 | training on the trim case (view 6): the same, a scan at d0 | 6601 |
 | training on the trim case away from the reset delay (view 7): scan at 32, 29, 35, 26, 38, 23, 41, 20, 44, 17, the trims again at 13 | 11200 |
@@ -342,6 +350,24 @@ each in its own subfolder of the run folder (p0, p1, p2) with its own log (logic
 training trace (logic_trace.txt: view number and corner, kind (delay, ref, scan), code, the 32
 slicers' fail flags, the delay code):
 
+With the comparator's offset trim in the ZQ sequencer (the logic at 831066d, the views and
+bench of 454b6dc, 2026-12-21, branch p21-zq3a): `signoff sim signoff/icdqlink.toml logic
+--corner tt` (its three processes at once, on two cores) printed views 8, zq_open_flagged 1,
+zq_code_error_lsb 1, ref_search_error_lsb 0.558, strobe_training_error_steps 0.5,
+prbs_missed_errors 0, prbs_false_errors 0, register_errors 0, idle_code_changes 0,
+reset_unknown_outputs 0, every row met; zq_nearest_vref_error_lsb 2, zq_timeout_flagged 1,
+zq_range_flagged 1, zq_trim_code_error_lsb 1, zq_trim_range_flagged 1, zq_word_clocks 1,152,
+training_word_clocks 11,178. The one-LSB misses are on the slow views, where an LSB of the
+replica's node is smallest: the typed-in ss view (b 11 against the offset-free search's 10, its
+offsets -0.6 to -1.0 mV; with every offset forced to -6 mV, a 18 against 17) and the model's ss
+view (b 19 against 20, d 19 against 18, its offset 0.5 mV). The trim leaves a residual of the
+offset's own sign under one trim step, 0.26 mV in the typed ss table, and the references sit
+half a node LSB past balance, which at ss is about that much; on the typed-in tt and ff views
+and the model's tt and ff views every code is the offset-free search's, and with every offset
+forced to +6 or 0 mV on the ss view too. The planted step-B polarity slip
+(tests/faults/logic_zq_b_polarity.patch) applied to a copy of 454b6dc and the same command:
+zq_code_error_lsb 31, row zq_search missed.
+
 With the trims searched again at the trained delay (step 4b) and the eighth view, and the
 model's views 3 to 5 of 6a8424e (the logic at 6a8424e, 2026-12-21), benches/logic.py's own code
 (its main) run with one process at a time (its PROCESSES set to 1 from outside, this branch's
@@ -387,8 +413,8 @@ training_word_clocks: the largest, printed as the process printed it), a count (
 prbs_false_errors, idle_code_changes, reset_unknown_outputs, prbs_bits_checked,
 prbs_injected_errors, prbs_extra_errors, errors_after_idle_exit, views: the sum), the flag
 zq_open_flagged (1 only when every process printed 1, that is every view flagged), and the
-figures of one run only (register_errors, zq_timeout_flagged, zq_range_flagged: exactly one
-process must print each). It prints them in the bench's order and writes the three traces
+figures of one run only (register_errors, zq_timeout_flagged, zq_range_flagged,
+zq_trim_code_error_lsb, zq_trim_range_flagged: exactly one process must print each). It prints them in the bench's order and writes the three traces
 together, in view order, to logic_trace.txt in the run folder. The reset test runs once: the
 reset from power-up and the register test in p0, and the reset before each view in its process
 (in p1 and p2 the first view's reset is the one from power-up), summed.

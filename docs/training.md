@@ -13,7 +13,8 @@ logic's Verilator image, named by a digest of its sources, as the netlists are b
    at its operating point in each of the four steps, at every code 0..31, and the
    comparator's offset at each step, straight and swapped.
 2. The logic, ZQ only (Verilator, tb in mode `zq`): the four steps' searches on that analog
-   view (each straight and swapped, the mean kept) give the codes A B C D and the failure flag.
+   view (each the comparator's trim search, then the code search with the trim held) give the
+   codes A B C D, each step's trim code and the failure flag.
 3. Block simulations at those codes (model): the channel's S-parameters and pulse responses,
    the driver's levels, impedance, edges and FFE tap at each FFE code, the slicers' offset,
    aperture and noise, the nominal slicers' trim table (their trip point at every code of their
@@ -86,7 +87,8 @@ refuses a missing record, a repeated one or an unknown key.
 | `vddq` | volts | the corner's VDDQ |
 | `zq_ref_ohm` | ohms | the off-die reference: 300, or `0` for open (no reference) |
 | `zq_vref` | step volts | the reference that the comparator compares v(zq) against in step C, A, D, B |
-| `zq_offset` | step swap volts | the comparator's input offset in step C, A, D, B with its swap pin low (0, straight) or high (1, swapped: its inputs crossed and its output inverted, so that it still reads zq above vref): it decides high when v(zq) + offset > vref (8 lines) |
+| `zq_offset` | step volts | the comparator's input offset in step C, A, D, B at trim code 0: it decides high when v(zq) + offset - trim(t) > vref (4 lines) |
+| `zq_trim` | step code volts | the comparator trim's input-referred shift trim(t) in step C, A, D, B at every signed trim code t, -63..63 (t > 0: zq_trim_p = t; t < 0: zq_trim_n = -t), zero at 0 and rising with t (127 lines a step) |
 | `zq_r` | step leg code ohms | one replica leg of group `leg` (a b c d), at `code` (0..31), at its operating point in `step`: R = V across / I. Steps and legs: C: c; A: a c; D: c d; B: a b c (32 lines each) |
 | `dac` | code volts | the reference DAC's settled output at code 0..63, loaded by its slicer |
 | `slicer_offset` | slicer volts | slicer 0..3 (0 low threshold even phase, 1 low odd, 2 high even, 3 high odd): it decides 1 when vin + offset > vref |
@@ -95,7 +97,7 @@ refuses a missing record, a repeated one or an unknown key.
 | `ffe` | code | the FFE code the model chose (the logic does not search it) |
 | `settle_word_clocks` | count | the settling of the strobe path, reference DACs and driver after idle exit, in word clocks, rounded up |
 
-The `zq`-mode view needs `corner vddq zq_ref_ohm zq_vref zq_offset zq_r`; the `train`-mode view
+The `zq`-mode view needs `corner vddq zq_ref_ohm zq_vref zq_offset zq_trim zq_r`; the `train`-mode view
 needs every record.
 
 Records that the model's train view does not carry, which the bench in tb/ also reads (optional;
@@ -119,9 +121,11 @@ under search and at the found code of the others, and v(zq) = vddq R_dn / (R_up 
 | B | 1 A, 1 B, 3 C | R_ref ∥ r(B,a) ∥ r(B,b) | r(B,c)/3 | B too strong: lower the code |
 
 Each search is successive approximation, MSB first, ending at the largest code at which the leg
-is still too weak (icdqlink/zq.py does the same on the transistor replica, straight searches
-only); the sequencer makes each step's search with the comparator straight and then swapped,
-each with that state's offset, and keeps the mean of the two codes, a half rounded down. The ideal code of a
+is still too weak (icdqlink/zq.py does the same on the transistor replica); ahead of each step's
+search the sequencer searches the comparator's offset trim with its inputs shorted (the side by
+one decision, the magnitude by six), and holds it through the step's code search, which then
+sees the offset less the trim, a residual of the offset's sign under one trim step
+(docs/logic.md, "ZQ sequencer"). The ideal code of a
 step is the code nearest balance: each vref sits half an LSB past its balance point (the zq_cal
 level), so it is the largest code at which the leg is still too weak against vref with a
 comparator of no offset, the earlier legs at their ideal codes; the logic bench computes it from
