@@ -17,12 +17,12 @@ are kept as the record of the design runs that made them.
 | driver_leg3 | leaf | top bot g4 g3 g2 g1 g0 vss |
 | predriver_s | leaf | d en g vdd vss |
 | ffe_sel | leaf | a b s y vdd vss |
-| zq_pre | leaf | inp inn swap en op on vdd vss |
-| zq_cmp | leaf | inp inn ck swap out vdd vss |
+| zq_pre | leaf | inp inn short tp5 tp4 tp3 tp2 tp1 tp0 tn5 tn4 tn3 tn2 tn1 tn0 en op on vdd vss |
+| zq_cmp | leaf | inp inn ck out vdd vss |
 | zq_ref | leaf | vref_sel1 vref_sel0 vref vdd vddq vss |
 | leg_drv | SPICE (spice/leg_drv.sp) | top bot d c4 c3 c2 c1 c0 vdd vss |
 | driver | SPICE (spice/driver.sp) | h l h1 l1 zq_a4..zq_a0 zq_b4..zq_b0 zq_c4..zq_c0 zq_d4..zq_d0 ffe2 ffe1 ffe0 pad vdd vddq vss |
-| zq_cal | SPICE (spice/zq_cal.sp) | zq vref_sel1 vref_sel0 cal_en pu_a pu_a2 pu_b pd_c2 pd_d zq_a4..zq_a0 zq_b4..zq_b0 zq_c4..zq_c0 zq_d4..zq_d0 ck swap out vdd vddq vss |
+| zq_cal | SPICE (spice/zq_cal.sp) | zq vref_sel1 vref_sel0 cal_en pu_a pu_a2 pu_b pd_c2 pd_d zq_a4..zq_a0 zq_b4..zq_b0 zq_c4..zq_c0 zq_d4..zq_d0 ck short tp5..tp0 tn5..tn0 out vdd vddq vss |
 
 zq_cal takes one-hot step enables (cal_en, pu_a, pu_a2, pu_b, pd_c2, pd_d) in place of a
 2-bit step select: the ZQ sequencer sets them per step (icdqlink/zq.py lists them). The off-die
@@ -42,20 +42,30 @@ C's is moved half an LSB so that the search ends at the nearest code, and B's, D
 further, to centre each level's output resistance over the three corners (zq_ref's text;
 docs/failures/driver-zout-high-ff.md).
 
-## The ZQ comparator: a pre-amplifier ahead of the sampler
+## The ZQ comparator: a pre-amplifier ahead of the sampler, with an offset trim
 The comparator is two leaves joined in spice/zq_cal.sp: zq_pre (cells/zq_pre.sch), a continuous-
 time pre-amplifier of four resistor-loaded PMOS differential stages (about 5 V/V each, some 600
-from the pins to its outputs), its input pair drawn as 256 1-fin instances a side, the later
-stages' as 32, 16 and 8; then zq_cmp, the StrongARM of the first design, which now only samples
-zq_pre's outputs at ck. The pin swap crosses zq_pre's inputs and its outputs and zq_cmp's inputs
-and output sense, so that out = 1 means zq above vref in both states and both cells' offsets turn
-into minus themselves: the sequencer's swap and mean (rtl/zq_seq.sv) stay as they were. zq_pre's
-enable is cal_en: it draws no static current outside calibration (its bias is cut and every tail
-turned off). Its text gives the topology, the sizes and the sigma they stand for: by design
-about 1.6 mV at the pins (the first pair 1.33 mV, the later stages divided by the gain ahead of
-them), and zq_cmp's 17 mV or so divided by some 600.
+from the pins to its outputs), its input pair drawn as 64 1-fin instances a side, the later
+stages' as 32, 16 and 8, with the offset trim on its first stage's outputs; then zq_cmp, the
+StrongARM of the first design, which only samples zq_pre's outputs at ck (out = 1 when cp > cn).
+The pin short puts both of zq_pre's first-stage gates on vref (zero input), so that the
+comparator decides the sign of its own offset; the trim pins tp5..tp0 and tn5..tn0 switch binary
+ideal resistors (50 kohm to 1.6 Mohm) from a1p or a1n to vss, which shifts the trip point by
+trim(t), rising with the signed code t (+tp, -tn): out = 1 when v(zq) + offset - trim(t) > vref.
+The ZQ sequencer (rtl/zq_seq.sv; docs/logic.md, "ZQ sequencer") searches the trim with short
+high before each step's code search and holds it through that search. The nominal cell's trim
+(benches/zq_trim.py, DC servo on the nominal zq_pre, 2026-12-21): +-11.0 to +-11.2 mV at code 63
+at tt, +-13.6 to +-14.0 at ss, +-10.2 to +-10.5 at ff, the step between successive codes 0.17
+to 0.21 mV at tt, 0.21 to 0.27 at ss, 0.16 to 0.20 at ff, monotonic (zq_pre's text has the
+table). By design the pre-amplifier's offset is about 2.8 mV sigma (the first pair 2.65 mV), so
+code 63 is about 4 sigma at tt and ff. zq_pre's enable is cal_en: it draws no static current
+outside calibration. (Attempt 2 had zq_pre's first pair as 256 instances a side and a pin swap
+that crossed both cells' inputs and outputs, with the sequencer's two searches and mean:
+docs/attempts/driver-mismatch-2.md.) What the mismatch run gives on these cells: not run in this
+version yet.
 
-Why this size: the room that a search has is the node's millivolts from the reference to codes 0
+Why attempt 2's first pair was 256 a side (with the trim the offset need only lie within the trim's
+reach, and the pair is 64 a side): the room that a search has is the node's millivolts from the reference to codes 0
 and 31 with the other legs at the seed's codes. From the tt run below (each seed's own view, the
 design run's arithmetic on the zq views of `signoff sim ... driver --corner tt`, 2026-12-21,
 p21-zq2; not a script of the project): least room over the 32 seeds C 30.2 mV, A 31.0, D 12.4,
