@@ -48,7 +48,8 @@ within 0.02 mV at -t, negative, at tt and ff, within 0.07 mV at ss): tt step C 0
 0.256, 7.47, 13.57); ff step C 0.195, 5.71, 10.37 mV (D 0.197, 5.74, 10.44; B 0.192, 5.63, 10.24).
 Least and greatest step between successive codes over -4..4 and 31..33 (the carry into the top
 bit): tt 0.171 to 0.210 mV, ss 0.212 to 0.265, ff 0.161 to 0.197, monotonic at every step. The
-nominal cell's offset at t = 0: 0.000 mV at every step and corner (within 1 uV).
+nominal cell's offset at t = 0: 0.000 mV at every step and corner (within 1 uV). With reltol 1e-5,
+vntol 1e-8 (against ngspice's 1e-3 and 1e-6) the tt step C table moved by 3 uV or less.
 Sizes: stage-1 pair rvt, the rest lvt: the inputs sit at 70 to 250 mV; with lvt at the slow corner
 the first pair's tail sat only 32 mV above its drains at step D (a triode pair); rvt raises it.
 With 64 fins a side the pair needs more gate drive: its tail node t1 sits at 0.35 (D) to 0.50 V

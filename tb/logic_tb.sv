@@ -90,6 +90,16 @@ module logic_tb;
     return x < 0.0 ? -x : x;
   endfunction
 
+  // the worst |found - ideal| of the four ZQ codes read from registers ZQ_CA (ca) and ZQ_DB (db)
+  function automatic int code_error(logic [15:0] ca, logic [15:0] db, int ia, int ib, int ic, int id);
+    int e;
+    e = absi(ca[12:8] - ia);
+    if (absi(db[12:8] - ib) > e) e = absi(db[12:8] - ib);
+    if (absi(ca[4:0] - ic) > e) e = absi(ca[4:0] - ic);
+    if (absi(db[4:0] - id) > e) e = absi(db[4:0] - id);
+    return e;
+  endfunction
+
   // ---------------------------------------------------------------- registers
   task automatic register_test(output int errors);
     logic [5:0]  addr [0:27];
@@ -198,10 +208,7 @@ module logic_tb;
       e = 31;
       $display("%s: ZQ failed on a good view (done %0d, fail %0d)", env.view_corner, ok, st[2]);
     end else begin
-      e = absi(ca[12:8] - ia);
-      if (absi(db[12:8] - ib) > e) e = absi(db[12:8] - ib);
-      if (absi(ca[4:0] - ic) > e) e = absi(ca[4:0] - ic);
-      if (absi(db[4:0] - id) > e) e = absi(db[4:0] - id);
+      e = code_error(ca, db, ia, ib, ic, id);
     end
     if (e > zq_error) zq_error = e;
     if (took > zq_words_max) zq_words_max = took;
@@ -210,10 +217,7 @@ module logic_tb;
     // the same against the codes nearest vref itself (the training hand-off's wording)
     env.ideal_codes(1, na, nb, nc, nd);
     if (ok && !st[2]) begin
-      e = absi(ca[12:8] - na);
-      if (absi(db[12:8] - nb) > e) e = absi(db[12:8] - nb);
-      if (absi(ca[4:0] - nc) > e) e = absi(ca[4:0] - nc);
-      if (absi(db[4:0] - nd) > e) e = absi(db[4:0] - nd);
+      e = code_error(ca, db, na, nb, nc, nd);
       if (e > zq_near_error) zq_near_error = e;
     end
     $display("%s: codes nearest vref: a %0d b %0d c %0d d %0d", env.view_corner, na, nb, nc, nd);
@@ -258,10 +262,7 @@ module logic_tb;
         env.force_offset = 0;
         if (!ok || st[2]) e = 31;
         else begin
-          e = absi(ca[12:8] - ia);
-          if (absi(db[12:8] - ib) > e) e = absi(db[12:8] - ib);
-          if (absi(ca[4:0] - ic) > e) e = absi(ca[4:0] - ic);
-          if (absi(db[4:0] - id) > e) e = absi(db[4:0] - id);
+          e = code_error(ca, db, ia, ib, ic, id);
         end
         if (e > zq_trim_error) zq_trim_error = e;
         $display("%s: ZQ with every offset %0.1f mV: done %0d, fail %0d, a %0d b %0d c %0d d %0d, trims c %0d a %0d d %0d b %0d",
