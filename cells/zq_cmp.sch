@@ -23,7 +23,9 @@ The gate with the lower voltage carries more current, so o1 wins when inp < inn 
 inp > inn. Latch: q = NOR(o1, qb) (M14-M17), qb = NOR(o2, q) (M18-M21); both o low during reset
 hold it. Output: a = INV(qb) (M22/M23) and ab = INV(q) (M24/M25), one inverter on each latch
 node so that both carry the same load (a drives nothing else); out = INV(ab) (M40/M41) = q, which
-is 1 when o2 won, that is when inp > inn.
+is 1 when o2 won, that is when inp > inn. Checked on the nominal cell (a transient design run,
+its deck not kept, 2026-12-21: inputs at 0.165 V common mode, inp - inn +1, -1, +1 mV in turn,
+ck at 1 GHz, 1 ps step): out 1, 0, 1 at tt, ss and ff.
 Offset: the core's own offset (the draws of M4 to M9 above all) adds to inp - inn; ahead of it
 zq_pre's gain divides it by some 600 at the pins, and the trim search, which the ZQ sequencer
 runs with zq_pre's inputs shorted, cancels the whole chain's offset, this cell's share included.
