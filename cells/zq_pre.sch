@@ -50,6 +50,10 @@ Least and greatest step between successive codes over -4..4 and 31..33 (the carr
 bit): tt 0.171 to 0.210 mV, ss 0.212 to 0.265, ff 0.161 to 0.197, monotonic at every step. The
 nominal cell's offset at t = 0: 0.000 mV at every step and corner (within 1 uV). With reltol 1e-5,
 vntol 1e-8 (against ngspice's 1e-3 and 1e-6) the tt step C table moved by 3 uV or less.
+The short state with the sampler behind (a transient design run, its deck not kept, 2026-12-21:
+the nominal zq_pre and zq_cmp, short high, inp at 0 V, inn at step C's reference, ck at 1 GHz,
+2 ps step): at t = +1 every decision 0, at t = -1 every decision 1, at tt, ss and ff, so the
+chain resolves one trim step (0.16 to 0.27 mV) with zq cut off.
 Sizes: stage-1 pair rvt, the rest lvt: the inputs sit at 70 to 250 mV; with lvt at the slow corner
 the first pair's tail sat only 32 mV above its drains at step D (a triode pair); rvt raises it.
 With 64 fins a side the pair needs more gate drive: its tail node t1 sits at 0.35 (D) to 0.50 V
