@@ -214,7 +214,7 @@ of the bench's own parts from its report on stderr):
 
 Every zout and rlm row is met at every corner and both wire loads; the stretch rlm of 97 % is met
 at ss and ff and missed at tt by 5 seeds. These figures are at the codes that the logic finds on
-views that carry the nominal trim table: each seed's own trim is the table's times 0.92 to 1.22
+views that carry the nominal trim table: each seed's own trim is the table's times 0.92 to 1.23
 (--check-trim, the worst residual against the table's 1.13 / 1.54 / 1.26 mV at tt / ss / ff, seed
 14), and with each seed's own strength in its view one seed at ff (22) lands on codes (a 10 b 8
 c 8 d 7) that give rlm 94.73 %, under the row; the table itself holds the nominal cell within 6.4

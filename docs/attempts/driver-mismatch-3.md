@@ -44,8 +44,8 @@ Every zout and rlm row is met at every corner and both wire loads over the 32 se
 ohm, rlm at least 95 %); the stretch rlm of 97 % is met at ss and ff and missed at tt by 5 seeds
 (least 95.36 %). These are the figures at the codes that the logic finds on each seed's view,
 which carries the nominal trim table; with a seed's own trim strength one seed at ff (22) lands
-on codes that give rlm 94.73 % (section "The trim's error"). No seed ended with the failure flag; the largest trim magnitude, 47 of 63 (at ff), leaves 16
-codes of room. At ff, where attempt 2 missed zout_high (62.9 ohm), zout_mid and rlm, the
+on codes that give rlm 94.73 % (section "The trim's error"). No seed ended with the failure flag;
+the largest trim magnitude, 47 of 63 (at ff), leaves 16 codes of room. At ff, where attempt 2 missed zout_high (62.9 ohm), zout_mid and rlm, the
 codes now sit at c 8, a 9, b 8 to 9 on every seed, as attempt 2's reckoning with no offset gave.
 
 The seeds are not attempt 2's seeds with the offset taken out: each seed's draws are taken in the
@@ -63,24 +63,25 @@ from the nominal's). Their 32 seeds' figures equal the sign-off runs' to every p
 - The table against the nominal cell at every code (--check-table: 508 units a corner): worst
   error 5.9 to 6.4 uV at tt (at code +44 or -45), 5.5 to 5.8 uV at ff (+44 to +46), against a
   trim step of 205.7 to 210.3 uV at tt and 192.2 to 196.6 uV at ff (ss was not run: 1,986 CPU-s
-  at ff, where the table's decks took dynamic gmin stepping). The form n / (c0 + c1 n) holds the nominal cell to 3 % of a
-  step; the fit's error at its own codes is 0.2 to 2.5 uV.
+  at ff, where the table's decks took dynamic gmin stepping). The form n / (c0 + c1 n) holds the
+  nominal cell to 3 % of a step; the fit's error at its own codes is 0.2 to 2.5 uV.
 - Each seed's own trim against the nominal table (--check-trim: each seed's four units again at
   the logic's trim codes): the worst difference between the measured residual and the table's
   is 1.13 mV at tt, 1.26 mV at ff and 1.54 mV at ss, all at seed 14, step D (its trim 30; its
   trim 1.11 to 1.23 times the table's over its four steps and three corners, the most at step D,
   whose inputs sit lowest: its stage 1's own draws; not analysed further). Over the 128 steps of
-  a corner the seed's trim is the table's times 0.92 to 1.22 (sd 5.0 % at tt, 4.8 % at ss, 5.5 %
+  a corner the seed's trim is the table's times 0.92 to 1.23 (sd 5.0 % at tt, 4.8 % at ss, 5.5 %
   at ff); the measured residual exceeds 0.5 mV at 4 of 128 steps at tt and ff and 3 at ss.
-  The trim's resistors carry no draw; what moves the trim's input-referred strength is stage 1's
-  gain, which the seeds' draws move.
+  The trim's resistors carry no draw; the seeds' draws change how much input a given conductance
+  on a1p or a1n stands for (stage 1's gain and operating point), which was not analysed device by
+  device.
 
 What that does to the figures: the bench's codes rest on each view's residual, under one table
 step; a seed's own search on its own cell would end under one of its own steps instead (up to
 0.26 mV at tt for seed 14). With each seed's view's table scaled, side by side, by its own
 strength at its trim code (design-run arithmetic on the --check-trim runs, not kept: the logic
-in mode zq on each seed's view so edited), the codes of 8 of the 32 seeds change at tt (one code
-of C or D, A and B following: seeds 4, 6, 11, 16, 19, 20, 27, 30). At those codes, and at the
+in mode zq on each seed's view so edited), the codes of 8 of the 32 seeds change at tt (by one or two codes
+in one or more steps: seeds 4, 6, 11, 16, 19, 20, 27, 30). At those codes, and at the
 codes with no offset of seeds 15 and 17 (next section), the bench's own driver stage
 (Bench.drivers, a design run of 2026-12-21) gave zout 46.85 to 52.34 ohm and rlm 96.13 % or more:
 within every row. At ss (8 seeds change with their own trim, 15 with no offset) the drivers at
@@ -126,19 +127,22 @@ CPU-s); without the internal nodes in the starting guess, or without the outputs
 
 ## Not done
 
-- The transient check of the sampler behind zq_pre and of zq_pre's settling after a trim or short
-  change: not run (its argument, the sampler's 17 mV divided by 600 and some 30 ps a stage, is an
-  estimate).
+- The sampler's share over the mismatch run (each seed's zq_cmp behind its zq_pre, which no DC
+  run sees) and zq_pre's settling after a trim or short change: not run here (the argument, the
+  sampler's 17 mV divided by some 600 and about 30 ps a stage, is an estimate). zq_pre's text
+  records a transient design run of the nominal pair with short high resolving one trim step
+  either way at tt, ss and ff.
 - The lanes and the pad bench were not run on these cells.
 
 ## What comes next
 
 - Each seed's own trim strength in its view: one more unit a step and seed (the seed's cell at
   the code that the nominal table predicts for its offset) and the nominal table scaled by the
-  ratio there, side by side; 4 units a seed more, about 2 to 3 CPU-s a seed. Then the bench's
-  codes follow the seed's own comparator to about 1 % of its trim, and seed 22 at ff shows
+  ratio there, side by side; 4 units a seed more, about 2 to 3 CPU-s a seed. Seed 14's trim at
+  step D at tt was 1.24 times the table's at code 1 and 1.19 at code 40 (a design run of that
+  seed's cell at 13 codes), so a ratio taken near the code holds to about 1 % there; seed 22 at ff shows
   whether rlm holds.
 - The codes' edges: at every corner a change of the residual within one trim step (0.2 to 0.26
-  mV) moves a quarter to a half of the seeds by one code somewhere; a finer trim step, or a code search that ends at the nearest code rather than
-  the last weak one, narrows that.
+  mV) moves a fifth to a half of the seeds by a code somewhere (6 to 15 of 32); a finer trim
+  step, or a code search that ends at the nearest code rather than the last weak one, narrows that.
 - The bench's cost (the drivers' .ac first), and the transient check of the sampler.
