@@ -12,7 +12,8 @@
 // prints register_errors and reset_unknown_outputs only. reset_unknown_outputs needs a
 // four-state simulator (Icarus): a two-state build (Verilator, which defines VERILATOR) cannot
 // see an unknown output and prints no such figure. The figures of view 0's own ZQ tests
-// (zq_timeout_flagged, zq_range_flagged) are printed only when view 0 is among the views.
+// (zq_timeout_flagged, zq_range_flagged, zq_trim_code_error_lsb, zq_trim_range_flagged) are
+// printed only when view 0 is among the views.
 // +trace=PATH writes every training measurement (view's number and corner, kind, code, the 32
 // slicers' fail flags in hex, the delay code). Any failure to run (no view given, a view
 // refused, a sequence not done within its bound, the run's bound of word clocks) prints ERROR
@@ -34,11 +35,16 @@
 //    wording), which differ from the exact search's by construction (the half LSB, passed on
 //    from step to step).
 //  - zq_open_flagged: 1 when, on every view with the reference forced open, the sequence ended
-//    with its failure flag within its own time-out (4 steps x 255 word clocks).
+//    with its failure flag within its own time-out (4 steps x 511 word clocks).
 //    Also printed (view 0 only): zq_timeout_flagged, 1 when a comparator whose decisions
 //    alternate ends the first step by its time-out with fail and time-out set; and
 //    zq_range_flagged, 1 when a 30 ohm reference (out of the codes' range) ends step C at
-//    code 31 with fail set and no time-out.
+//    code 31 with fail set and no time-out; zq_trim_code_error_lsb, the same worst |found -
+//    ideal| as zq_code_error_lsb (the ideal codes those of an offset-free comparator) with
+//    every step's offset forced to +6, -6 and exactly 0 mV in turn, within the comparator
+//    trim's reach, so that the trim search must cancel it; and zq_trim_range_flagged, 1 when
+//    an offset of +30 and of -30 mV at every step, beyond the trim's reach, ends the sequence
+//    with fail set and no time-out.
 //  - strobe_training_error_steps: |trained delay - centre| of the longest run of delay codes at
 //    which every slicer, at the references in force during the last delay sweep (recorded at
 //    its first measurement: the trained references), decides both extremes of every level
@@ -72,7 +78,7 @@ module logic_tb;
 
   int  reset_unknown = 0, register_errors = 0, zq_open_flagged = 1, prbs_missed = 0, prbs_false = 0;
   int  prbs_extra = 0, prbs_bits = 0, prbs_injected = 0, idle_changes = 0, exit_words_max = 0;
-  int  zq_timeout_flagged = 0, zq_range_flagged = 0;
+  int  zq_timeout_flagged = 0, zq_range_flagged = 0, zq_trim_error = 0, zq_trim_range_flagged = 0;
   int  zq_error = 0, zq_near_error = 0, after_exit_errors = 0, zq_words_max = 0, train_words_max = 0;
   real strobe_error = 0.0, ref_error = 0.0;
 
@@ -82,6 +88,16 @@ module logic_tb;
 
   function automatic real absr(real x);
     return x < 0.0 ? -x : x;
+  endfunction
+
+  // the worst |found - ideal| of the four ZQ codes read from registers ZQ_CA (ca) and ZQ_DB (db)
+  function automatic int code_error(logic [15:0] ca, logic [15:0] db, int ia, int ib, int ic, int id);
+    int e;
+    e = absi(ca[12:8] - ia);
+    if (absi(db[12:8] - ib) > e) e = absi(db[12:8] - ib);
+    if (absi(ca[4:0] - ic) > e) e = absi(ca[4:0] - ic);
+    if (absi(db[4:0] - id) > e) e = absi(db[4:0] - id);
+    return e;
   endfunction
 
   // ---------------------------------------------------------------- registers
@@ -192,10 +208,7 @@ module logic_tb;
       e = 31;
       $display("%s: ZQ failed on a good view (done %0d, fail %0d)", env.view_corner, ok, st[2]);
     end else begin
-      e = absi(ca[12:8] - ia);
-      if (absi(db[12:8] - ib) > e) e = absi(db[12:8] - ib);
-      if (absi(ca[4:0] - ic) > e) e = absi(ca[4:0] - ic);
-      if (absi(db[4:0] - id) > e) e = absi(db[4:0] - id);
+      e = code_error(ca, db, ia, ib, ic, id);
     end
     if (e > zq_error) zq_error = e;
     if (took > zq_words_max) zq_words_max = took;
@@ -204,10 +217,7 @@ module logic_tb;
     // the same against the codes nearest vref itself (the training hand-off's wording)
     env.ideal_codes(1, na, nb, nc, nd);
     if (ok && !st[2]) begin
-      e = absi(ca[12:8] - na);
-      if (absi(db[12:8] - nb) > e) e = absi(db[12:8] - nb);
-      if (absi(ca[4:0] - nc) > e) e = absi(ca[4:0] - nc);
-      if (absi(db[4:0] - nd) > e) e = absi(db[4:0] - nd);
+      e = code_error(ca, db, na, nb, nc, nd);
       if (e > zq_near_error) zq_near_error = e;
     end
     $display("%s: codes nearest vref: a %0d b %0d c %0d d %0d", env.view_corner, na, nb, nc, nd);
@@ -217,7 +227,7 @@ module logic_tb;
     env.run_zq(took, ok);
     env.reg_read(6'h02, st);
     env.force_open = 0;
-    if (!(ok && st[2] && took <= 4 * 255 + 8)) zq_open_flagged = 0;
+    if (!(ok && st[2] && took <= 4 * 511 + 8)) zq_open_flagged = 0;
     $display("%s: ZQ with the reference open: done %0d, fail %0d, time-out %0d, %0d word clocks",
              env.view_corner, ok, st[2], st[3], took);
     if (v == 0) begin
@@ -227,7 +237,7 @@ module logic_tb;
       env.run_zq(took, ok);
       env.reg_read(6'h02, st);
       env.cmp_toggle = 0;
-      zq_timeout_flagged = ok && st[2] && st[3] && took <= 255 + 8;
+      zq_timeout_flagged = ok && st[2] && st[3] && took <= 511 + 8;
       $display("%s: ZQ with an alternating comparator: done %0d, fail %0d, time-out %0d, %0d word clocks",
                env.view_corner, ok, st[2], st[3], took);
       // a 30 ohm reference: step C cannot balance within the code range and ends at 31
@@ -239,6 +249,38 @@ module logic_tb;
       zq_range_flagged = ok && st[2] && !st[3] && ca[4:0] == 5'd31;
       $display("%s: ZQ with a 30 ohm reference: done %0d, fail %0d, time-out %0d, code c %0d",
                env.view_corner, ok, st[2], st[3], ca[4:0]);
+      // the offset trim: every step's offset forced to a known value within the trim's reach
+      // (both signs, and exactly zero): the codes must be the offset-free search's
+      zq_trim_error = 0;
+      for (int i = 0; i < 3; i++) begin
+        env.force_offset = 1;
+        env.forced_offset = (i == 0) ? 6e-3 : (i == 1) ? -6e-3 : 0.0;
+        env.run_zq(took, ok);
+        env.reg_read(6'h02, st);
+        env.reg_read(6'h03, ca);
+        env.reg_read(6'h04, db);
+        env.force_offset = 0;
+        if (!ok || st[2]) e = 31;
+        else begin
+          e = code_error(ca, db, ia, ib, ic, id);
+        end
+        if (e > zq_trim_error) zq_trim_error = e;
+        $display("%s: ZQ with every offset %0.1f mV: done %0d, fail %0d, a %0d b %0d c %0d d %0d, trims c %0d a %0d d %0d b %0d",
+                 env.view_corner, 1e3 * env.forced_offset, ok, st[2], ca[12:8], db[12:8], ca[4:0], db[4:0],
+                 env.zq_trim_used[0], env.zq_trim_used[1], env.zq_trim_used[2], env.zq_trim_used[3]);
+      end
+      // an offset beyond the trim's reach, of either sign: fail, no time-out
+      zq_trim_range_flagged = 1;
+      for (int i = 0; i < 2; i++) begin
+        env.force_offset = 1;
+        env.forced_offset = (i == 0) ? 30e-3 : -30e-3;
+        env.run_zq(took, ok);
+        env.reg_read(6'h02, st);
+        env.force_offset = 0;
+        if (!(ok && st[2] && !st[3])) zq_trim_range_flagged = 0;
+        $display("%s: ZQ with every offset %0.1f mV: done %0d, fail %0d, time-out %0d",
+                 env.view_corner, 1e3 * env.forced_offset, ok, st[2], st[3]);
+      end
     end
     env.run_zq(took, ok);                       // leave the good codes in force
 
@@ -381,6 +423,8 @@ module logic_tb;
     $display("zq_nearest_vref_error_lsb = %0d", zq_near_error);
     if (have[0]) $display("zq_timeout_flagged = %0d", zq_timeout_flagged);
     if (have[0]) $display("zq_range_flagged = %0d", zq_range_flagged);
+    if (have[0]) $display("zq_trim_code_error_lsb = %0d", zq_trim_error);
+    if (have[0]) $display("zq_trim_range_flagged = %0d", zq_trim_range_flagged);
     $display("prbs_bits_checked = %0d", prbs_bits);
     $display("prbs_injected_errors = %0d", prbs_injected);
     $display("prbs_extra_errors = %0d", prbs_extra);

@@ -2,31 +2,116 @@
 offset (ZQ comparator and slicers), the slicer's aperture from a known sensitivity window, the
 windowed noise integral, settling along a known decay, the driver's edge shapes, the sampling
 instants per delay code, and garbled inputs, which must fail."""
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from icdqlink.spice import SpiceError
+from icdqlink.spice import SpiceError, run
 from model import decks, driver, slicer, stage, strobe, zq
 
 
-@pytest.mark.parametrize("first_high, expect_mv", [(2, -0.5), (0, 1.5)])
-def test_zq_offset_from_decisions(first_high, expect_mv):
-    od = (-4.0, -2.0, -1.0, 0.0, 1.0, 2.0, 4.0)
-    outs = [0.7 if x >= od[first_high + 2] else 0.0 for x in od]
-    # the first high at overdrive od[k]: the offset is minus the midpoint of the last low and it
-    k = first_high + 2
-    assert zq.offset_from_decisions(od, outs, 0.7) == pytest.approx(-0.5e-3 * (od[k - 1] + od[k]))
-    assert zq.offset_from_decisions(od, outs, 0.7) == pytest.approx(expect_mv * 1e-3)
+def sar_wave(path, units, trips, vdd=0.7):
+    """A record of zq.sar_deck's run written here: each unit's level follows the schedule from
+    its start, deciding high (out at vdd) when the level lies above its trip point."""
+    edges = zq.sar_edges()
+    steps = zq.sar_steps()
+    t = np.arange(0.0, zq.sar_stop() + 1e-12, 1e-12)
+    cols = {"time": t}
+    for u, trip in zip(units, trips):
+        level = np.full_like(t, u.start)
+        out = np.zeros_like(t)
+        x = u.start
+        for k, e in enumerate(edges):
+            high = x > trip
+            out[t >= e] = vdd if high else 0.0
+            if k < len(steps):
+                x = x - steps[k] if high else x + steps[k]
+                level[t >= e + zq.RAMP[1]] = x
+        cols[f"v(l{u.tag})"], cols[f"v(o{u.tag})"] = level, out
+    names = list(cols)
+    rows = np.column_stack([cols[n] for n in names])
+    Path(path).write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in r) for r in rows) + "\n")
 
 
-def test_zq_offset_refuses_unordered_or_unresolved_decisions():
-    od = (-2.0, -1.0, 0.0, 1.0, 2.0)
+def test_zq_offset_read_from_a_successive_approximation_run_in_both_orders(tmp_path):
+    units = [zq.Unit("a", "C", 0.12), zq.Unit("b", "D", 0.07, -5)]
+    # the comparator decides high when v + offset > vref: a trip point of vref - offset
+    for offsets in ((+7.3e-3, -2.1e-3), (-2.1e-3, +7.3e-3)):
+        trips = [u.start - o for u, o in zip(units, offsets)]
+        sar_wave(tmp_path / "w.txt", units, trips)
+        got = zq.sar_read(tmp_path / "w.txt", units, 0.7)
+        off = zq.offsets_from_trips(got, {"a": 0.12, "b": 0.07})
+        for u, o in zip(units, offsets):
+            trip, width, inside = got[u.tag]
+            assert inside and zq.LAST_STEP <= width <= 2 * zq.LAST_STEP + 1e-9
+            assert off[u.tag] == pytest.approx(o, abs=zq.LAST_STEP)       # within the bracket
+    assert abs(off["a"] - 7.3e-3) > 5e-3 and off["b"] > 5e-3               # the units' own, not swapped
+
+
+def test_zq_decision_not_taken_counts_as_the_trip_point(tmp_path):
+    # the first decision, at the start level, left out between the rails: every later one high
+    units = [zq.Unit("m", "D", 0.0671)]
+    sar_wave(tmp_path / "w.txt", units, [0.0671 - 1e-6])
+    text = (tmp_path / "w.txt").read_text().splitlines()
+    names = text[0].split()
+    col = names.index("v(om)")
+    rows = [list(map(float, r.split())) for r in text[1:]]
+    first, second = zq.sar_edges()[0] + zq.READ, zq.sar_edges()[1]
+    for r in rows:
+        if first - 5e-12 <= r[0] < second:
+            r[col] = 0.33                        # half-way: not taken
+    (tmp_path / "m.txt").write_text(text[0] + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in r) for r in rows) + "\n")
+    trip, width, inside = zq.sar_read(tmp_path / "m.txt", units, 0.7)["m"]
+    assert inside and trip == pytest.approx(0.0671, abs=zq.LAST_STEP) and width <= 2 * zq.LAST_STEP
+
+
+def test_zq_offset_beyond_the_reach_or_a_garbled_record_fails(tmp_path):
+    units = [zq.Unit("a", "C", 0.12)]
+    sar_wave(tmp_path / "w.txt", units, [0.12 - 0.040])            # 40 mV: beyond the 31.5 mV reach
+    got = zq.sar_read(tmp_path / "w.txt", units, 0.7)
+    assert not got["a"][2]
     with pytest.raises(SpiceError):
-        zq.offset_from_decisions(od, [0, 0.7, 0, 0.7, 0.7], 0.7)
+        zq.offsets_from_trips(got, {"a": 0.12})
     with pytest.raises(SpiceError):
-        zq.offset_from_decisions(od, [0.7] * 5, 0.7)
-    with pytest.raises(SpiceError):
-        zq.offset_from_decisions(od, [0.0] * 5, 0.7)
+        zq.sar_read(tmp_path / "w.txt", [zq.Unit("b", "C", 0.12)], 0.7)   # no such vector
+    text = (tmp_path / "w.txt").read_text().splitlines()
+    (tmp_path / "short.txt").write_text("\n".join(text[:300]) + "\n")        # stops before the decisions
+    with pytest.raises((ValueError, SpiceError)):
+        zq.sar_read(tmp_path / "short.txt", units, 0.7)
+    with pytest.raises(ValueError):
+        zq.Unit("c", "E", 0.1)
+    for bad in (64, -64, 2.5):
+        with pytest.raises(ValueError):
+            zq.Unit("c", "C", 0.1, bad)                 # a trim code outside -63..63
+
+
+def test_zq_schedule_halves_to_its_last_step_and_decides_after_it():
+    steps = zq.sar_steps()
+    assert steps[0] == zq.FIRST_STEP and steps[-1] <= zq.LAST_STEP < steps[-2]
+    assert all(b == pytest.approx(a / zq.RADIX) for a, b in zip(steps, steps[1:]))
+    edges = zq.sar_edges()
+    assert len(edges) == len(steps) + 1 and edges[0] == pytest.approx(zq.T0 + zq.PERIOD)
+    assert zq.sar_stop() > edges[-1] + zq.READ
+
+
+def test_zq_deck_gives_every_unit_its_own_cells_and_reference(tmp_path):
+    units = [zq.Unit("s1C0", "C", 0.12, cmp="zq_cmp_s1", ref="zq_ref_s1", pre="zq_pre_s1"),
+             zq.Unit("s1C1", "C", 0.12, 37, cmp="zq_cmp_s1", ref="zq_ref_s1", pre="zq_pre_s1"),
+             zq.Unit("s2B1", "B", 0.23, -6, cmp="zq_cmp_s2", ref="zq_ref_s2", pre="zq_pre_s2")]
+    deck = zq.sar_deck(["* header"], units, 0.7, "t")
+    # zq_pre: inp inn short tp5..tp0 tn5..tn0 en op on vdd vss; short low, en high
+    zeros = " ".join(["0"] * 6)
+    assert f"xps1C0 ins1C0 vrs1C0 0 {zeros} {zeros} vdd cps1C0 cns1C0 vdd 0 zq_pre_s1" in deck
+    assert f"xps1C1 ins1C1 vrs1C1 0 vdd 0 0 vdd 0 vdd {zeros} vdd cps1C1 cns1C1 vdd 0 zq_pre_s1" in deck   # +37 = 100101 on tp
+    assert f"xps2B1 ins2B1 vrs2B1 0 {zeros} 0 0 0 vdd vdd 0 vdd cps2B1 cns2B1 vdd 0 zq_pre_s2" in deck      # -6 = 000110 on tn
+    assert "xcs1C0 cps1C0 cns1C0 cks1C0 os1C0 vdd 0 zq_cmp_s1" in deck and "swap" not in deck
+    assert "xrs2B1 vdd vdd vrs2B1 vdd vddq 0 zq_ref_s2" in deck and "xrs1C0 0 0 vrs1C0 vdd vddq 0 zq_ref_s1" in deck
+    assert f"rins2B1 sis2B1 ins2B1 {zq.R_PIN['B']:g}" in deck and ".ic v(ls2B1)=0.2300000" in deck
+    assert f" 0 {zq.MAX_STEP:.3e}" in deck
+    with pytest.raises(ValueError):
+        zq.sar_deck(["* header"], units + [units[0]], 0.7, "t")
 
 
 def test_slicer_offset_from_decisions_in_both_directions():
@@ -409,3 +494,170 @@ def test_restart_settling_of_a_slow_decay_is_carried_on_past_the_run():
     settle2, _ = strobe.restart_settling(t, sck, sckb, rx, 0.7, span=150 * period)
     assert settle2 == pytest.approx(599 * period, rel=0.05)
 
+
+
+# ---------------------------------------------------------------- the ZQ comparator's DC servo
+def _dc_measures(units, offsets, residual=1e-4):
+    """dc_deck's measures for units at offsets (V): each pin at vref - offset."""
+    m = {}
+    for u, off in zip(units, offsets):
+        vr = {"C": 0.125, "A": 0.114, "D": 0.071, "B": 0.230}[u.step]
+        m.update({f"off{u.tag}": off, f"vr{u.tag}": vr, f"res{u.tag}": 0.15 + residual, f"ren{u.tag}": 0.15,
+                  f"ir{u.tag}": -1e-11})
+    return m
+
+
+def test_zq_dc_offsets_read_in_both_orders():
+    units = [zq.Unit("a", "C", 0.1), zq.Unit("b", "D", 0.1, 12)]
+    for offsets in ((+2.7e-3, -0.9e-3), (-0.9e-3, +2.7e-3)):
+        got = zq.dc_read(_dc_measures(units, offsets), units)
+        assert got["a"] == pytest.approx(offsets[0], abs=1e-9) and got["b"] == pytest.approx(offsets[1], abs=1e-9)
+
+
+def test_zq_dc_read_refuses_an_open_servo_a_far_pin_or_a_missing_measure():
+    units = [zq.Unit("a", "C", 0.1)]
+    with pytest.raises(SpiceError, match="did not close"):
+        zq.dc_read(_dc_measures(units, [1e-3], residual=0.3), units)
+    with pytest.raises(SpiceError, match="reach"):
+        zq.dc_read(_dc_measures(units, [0.08]), units)
+    m = _dc_measures(units, [1e-3])
+    with pytest.raises(SpiceError, match="draws"):
+        zq.dc_read(m | {"ira": 1e-9}, units)                # 1 nA x 28 kohm: 28 uV
+    del m["vra"]
+    with pytest.raises(SpiceError, match="missing"):
+        zq.dc_read(m, units)
+    with pytest.raises(SpiceError):
+        decks.measures("MEAS vra 0.12\nMEAS offa nan\n")
+    with pytest.raises(SpiceError, match="missing"):
+        zq.dc_read(m | {"vra": 0.125}, units, nodes=True)          # no operating point echoed
+
+
+def test_zq_dc_deck_servo_sign_short_trim_enable_and_starting_guess():
+    units = [zq.Unit("s1C", "C", 0.1247, cmp="zq_cmp_s1", ref="zq_ref_s1", pre="zq_pre_s1"),
+             zq.Unit("s1D", "D", 0.0712, 41, cmp="zq_cmp_s1", ref="zq_ref_s1", pre="zq_pre_s1"),
+             zq.Unit("s1B", "B", 0.2301, -1, cmp="zq_cmp_s1", ref="zq_ref_s1", pre="zq_pre_s1")]
+    deck = zq.dc_deck(["* header"], units)
+    g, g2 = f"{zq.SERVO_GAIN:g}", f"{zq.STAGE2_GAIN:g}"
+    assert f"bsvs1C sis1C 0 v=v(vrs1C)+{g}*((1-v(blend))*{g2}*(v(xcs1C.a2n)-v(xcs1C.a2p))+v(blend)*(v(cns1C)-v(cps1C)))" in deck
+    assert "dc vblend 0 1 1" in deck and 'let m_offs1C = w_offs1C[1]' in deck
+    # the pre-amplifier alone (no clocked device), short low, the unit's trim, en high
+    zeros = " ".join(["0"] * 6)
+    assert f"xcs1C ins1C vrs1C 0 {zeros} {zeros} vdd cps1C cns1C vdd 0 zq_pre_s1" in deck
+    assert f"xcs1D ins1D vrs1D 0 vdd 0 vdd 0 0 vdd {zeros} vdd cps1D cns1D vdd 0 zq_pre_s1" in deck     # +41 = 101001
+    assert f"xcs1B ins1B vrs1B 0 {zeros} 0 0 0 0 0 vdd vdd cps1B cns1B vdd 0 zq_pre_s1" in deck        # -1 on tn0
+    assert "zq_cmp" not in deck and "zq_ref" not in deck and "vxrs1C vrs1C 0 0.1247" in deck
+    assert f"rins1C sis1C ins1C {zq.R_PIN['C']:g}" in deck and ".nodeset" not in deck and "MEAS ns1C_a3p" not in deck
+    with_nodes = zq.dc_deck(["* header"], units, nodes=True)
+    assert 'let w_ns1C_a3p = v(xcs1C.a3p)' in with_nodes and 'let m_ns1C_a3p = w_ns1C_a3p[0]' in with_nodes
+    assert 'let w_ns1C_cp = v(cps1C)' in with_nodes                 # the outputs are the cell's ports
+    ns = {n: 0.1 for n in zq.DC_NODES + zq.OUT_NODES} | {"pin": 0.125, "vr": 0.125}
+    deck = zq.dc_deck(["* header"], units, {"C": ns, "D": ns | {"gp": 0.2}, "B": ns})
+    assert deck.count(".nodeset") == 3 and "v(xcs1D.gp)=0.2" in deck and "v(xcs1C.gp)=0.1 " in deck
+    with pytest.raises(ValueError):
+        zq.dc_deck(["* header"], units + [units[0]])
+    with pytest.raises(ValueError):
+        zq.dc_deck(["* header"], [zq.Unit("z", "C", 0.0)])          # no reference given
+
+
+def test_zq_trim_pins_are_signed_and_msb_first():
+    assert zq.trim_pins(0) == ["0"] * 12
+    assert zq.trim_pins(1) == ["0"] * 5 + ["vdd"] + ["0"] * 6
+    assert zq.trim_pins(-32) == ["0"] * 6 + ["vdd"] + ["0"] * 5
+    assert zq.trim_pins(63) == ["vdd"] * 6 + ["0"] * 6 and zq.trim_pins(-63) == ["0"] * 6 + ["vdd"] * 6
+    for bad in (64, -64, 1.0, "3"):
+        with pytest.raises(ValueError):
+            zq.trim_pins(bad)
+
+
+# a stand-in pre-amplifier with a known offset and a known trim: op - on = GAIN x (inp - inn +
+# OFFSET - s(t)), s(t) = sign(t) n / (c0 + c1 n) with n = |t| from the tp (t > 0) or tn (t < 0)
+# pins (the trim's form, its two sides' coefficients apart), and its second stage's a2p - a2n =
+# 25 x the same, as the servo's first point reads it; the reference 0.125 V
+STAND_IN = """.param cwire=1e-16 cscale=1 vdd=0.7 vddq=0.5
+.subckt fake_pre inp inn short tp5 tp4 tp3 tp2 tp1 tp0 tn5 tn4 tn3 tn2 tn1 tn0 en op on vdd vss
+bp p 0 v=32*(v(tp5)>0.35)+16*(v(tp4)>0.35)+8*(v(tp3)>0.35)+4*(v(tp2)>0.35)+2*(v(tp1)>0.35)+(v(tp0)>0.35)
+bn n 0 v=32*(v(tn5)>0.35)+16*(v(tn4)>0.35)+8*(v(tn3)>0.35)+4*(v(tn2)>0.35)+2*(v(tn1)>0.35)+(v(tn0)>0.35)
+bs s 0 v=v(p)/({p0}+{p1}*v(p))-v(n)/({n0}+{n1}*v(n))
+ep xop 0 vol='0.15 + 0.5 * {g} * (v(inp) - v(inn) + {off} - v(s))'
+en xon 0 vol='0.15 - 0.5 * {g} * (v(inp) - v(inn) + {off} - v(s))'
+e2p xa2p 0 vol='0.15 + 0.5 * 25 * (v(inp) - v(inn) + {off} - v(s))'
+e2n xa2n 0 vol='0.15 - 0.5 * 25 * (v(inp) - v(inn) + {off} - v(s))'
+* each output through 10 kohm, as the cell's loads
+rop xop op 10k
+ron xon on 10k
+ra2p xa2p a2p 10k
+ra2n xa2n a2n 10k
+* the cell's other internal nodes, which the model's starting guess names
+rpb pb 0 1k
+rnb nb 0 1k
+rt1 t1 0 1k
+rt2 t2 0 1k
+rt3 t3 0 1k
+rt4 t4 0 1k
+ra1p a1p 0 1k
+ra1n a1n 0 1k
+ra3p a3p 0 1k
+ra3n a3n 0 1k
+rgp gp 0 1k
+rgn gn 0 1k
+.ends
+"""
+# about the cell's: 0.17 mV a code at 0, 11 mV at 63 (c0 = 1 / 0.17 mV, c1 from s(63) = 11 mV)
+FIT_P = (1 / 1.7e-4, (63 / 11e-3 - 1 / 1.7e-4) / 63)
+FIT_N = (1 / 1.5e-4, (63 / 9e-3 - 1 / 1.5e-4) / 63)
+
+
+def _stand_in(tmp_path, gain=600.0, off=2.5e-3, fit_p=FIT_P, fit_n=FIT_N):
+    text = STAND_IN
+    for k, v in {"{g}": gain, "{off}": off, "{p0}": fit_p[0], "{p1}": fit_p[1], "{n0}": fit_n[0], "{n1}": fit_n[1]}.items():
+        text = text.replace(k, f"{v:.10g}")
+    (tmp_path / "cells.sp").write_text(text)
+
+    class Ctx:
+        def includes(self):
+            return [f".include {tmp_path / 'cells.sp'}"]
+
+        def run(self, deck, name):
+            return run(deck.replace("set num_threads=1", ""), tmp_path, name)
+    return Ctx()
+
+
+@pytest.mark.parametrize("gain, off", [(600.0, 2.5e-3), (600.0, -4.0e-3), (1.0, 2.5e-3)])
+def test_zq_dc_servo_on_ngspice_known_offset_and_the_error_it_leaves(tmp_path, gain, off):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    ctx = _stand_in(tmp_path, gain, off)
+    units = [zq.Unit("k0", "C", 0.125, pre="fake_pre"), zq.Unit("k1", "C", 0.125, 20, pre="fake_pre")]
+    m = decks.measures(ctx.run(zq.dc_deck(ctx.includes(), units), "servo"))
+    got = zq.dc_read(m, units)
+    left = 1.0 / (1.0 + zq.SERVO_GAIN * gain)          # the loop leaves offset / (1 + G A)
+    assert got["k0"] == pytest.approx(off * (1 - left), rel=1e-4)
+    s20 = 20 / (FIT_P[0] + FIT_P[1] * 20)
+    assert got["k1"] == pytest.approx((off - s20) * (1 - left), rel=1e-4, abs=1e-9)
+    assert m["vrk0"] == pytest.approx(0.125, rel=1e-6)
+
+
+def test_zq_comparator_on_ngspice_gives_the_known_offset_and_trim_table(tmp_path):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    vref = {"C": 0.125, "A": 0.115, "D": 0.071, "B": 0.231}
+    got = zq.comparator(_stand_in(tmp_path, 600.0, -3.1e-3), vref, pre="fake_pre")
+    left = 1.0 / (1.0 + zq.SERVO_GAIN * 600.0)
+    for st in zq.STEPS:
+        assert got["offset"][st] == pytest.approx(-3.1e-3 * (1 - left), rel=1e-4)
+        assert got["trim"][(st, 0)] == 0.0
+        for t in (1, 5, 17, 40, 63):
+            # the table's sign (t > 0 raises the shift) and slope, each side its own
+            assert got["trim"][(st, t)] == pytest.approx(t / (FIT_P[0] + FIT_P[1] * t) * (1 - left), rel=1e-3)
+            assert got["trim"][(st, -t)] == pytest.approx(-t / (FIT_N[0] + FIT_N[1] * t) * (1 - left), rel=1e-3)
+    assert set(got["trim"]) == {(st, t) for st in zq.STEPS for t in range(-63, 64)}
+    assert zq.records(vref, got, {})["zq_trim"][("D", -63)] == pytest.approx(-9e-3, rel=1e-3)
+
+
+def test_zq_comparator_refuses_a_trim_that_runs_the_wrong_way(tmp_path):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    neg = (-FIT_P[0], -FIT_P[1])                          # tp lowers the shift: the sides crossed
+    with pytest.raises(SpiceError, match="positive"):
+        zq.comparator(_stand_in(tmp_path, 600.0, 1e-3, fit_p=neg), {"C": 0.125, "A": 0.115, "D": 0.071, "B": 0.231},
+                      pre="fake_pre")

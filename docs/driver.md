@@ -4,8 +4,9 @@ The N-over-N PAM-3 driver of one DQ slice, its replica calibration and the drive
 Every figure here is from the schematic (xschem leaves and the hand-written SPICE levels
 above them) in ngspice 45 with the ASAP7 BSIM-CMG cards; nothing is drawn, so nothing comes from
 a layout. The driver bench's ZQ codes come from the logic run on the model at the corner (section
-Runs); the figures measured at those codes are the schematic's. The figures are nominal (no
-mismatch run yet).
+Runs); the figures measured at those codes are the schematic's. The driver bench runs the
+specification's mismatch run (section "The mismatch run"); the older nominal tables further down
+are kept as the record of the design runs that made them.
 
 ## Blocks and ports
 | block | kind | ports (in order) |
@@ -16,11 +17,12 @@ mismatch run yet).
 | driver_leg3 | leaf | top bot g4 g3 g2 g1 g0 vss |
 | predriver_s | leaf | d en g vdd vss |
 | ffe_sel | leaf | a b s y vdd vss |
+| zq_pre | leaf | inp inn short tp5..tp0 tn5..tn0 en op on vdd vss |
 | zq_cmp | leaf | inp inn ck out vdd vss |
 | zq_ref | leaf | vref_sel1 vref_sel0 vref vdd vddq vss |
 | leg_drv | SPICE (spice/leg_drv.sp) | top bot d c4 c3 c2 c1 c0 vdd vss |
 | driver | SPICE (spice/driver.sp) | h l h1 l1 zq_a4..zq_a0 zq_b4..zq_b0 zq_c4..zq_c0 zq_d4..zq_d0 ffe2 ffe1 ffe0 pad vdd vddq vss |
-| zq_cal | SPICE (spice/zq_cal.sp) | zq vref_sel1 vref_sel0 cal_en pu_a pu_a2 pu_b pd_c2 pd_d zq_a4..zq_a0 zq_b4..zq_b0 zq_c4..zq_c0 zq_d4..zq_d0 ck out vdd vddq vss |
+| zq_cal | SPICE (spice/zq_cal.sp) | zq vref_sel1 vref_sel0 cal_en pu_a pu_a2 pu_b pd_c2 pd_d zq_a4..zq_a0 zq_b4..zq_b0 zq_c4..zq_c0 zq_d4..zq_d0 ck short tp5..tp0 tn5..tn0 out vdd vddq vss |
 
 zq_cal takes one-hot step enables (cal_en, pu_a, pu_a2, pu_b, pd_c2, pd_d) in place of a
 2-bit step select: the ZQ sequencer sets them per step (icdqlink/zq.py lists them). The off-die
@@ -40,27 +42,309 @@ C's is moved half an LSB so that the search ends at the nearest code, and B's, D
 further, to centre each level's output resistance over the three corners (zq_ref's text;
 docs/failures/driver-zout-high-ff.md).
 
-## Runs
+## The ZQ comparator: a pre-amplifier with an offset trim ahead of the sampler
+The comparator is two leaves joined in spice/zq_cal.sp: zq_pre (cells/zq_pre.sch), a continuous-
+time pre-amplifier of four resistor-loaded PMOS differential stages (about 5 V/V each, some 600
+from the pins to its outputs), its input pair drawn as 64 1-fin instances a side (2.65 mV sigma
+by design, about 2.8 mV at the pins with the later stages), with an offset trim on stage 1's
+load nodes; then zq_cmp, the StrongARM of the first design, which only samples zq_pre's outputs at
+ck (out = 1 when zq is above vref). zq_pre's enable is cal_en: it draws no static current outside
+calibration. Its pins short (both stage-1 gates on vref: zero input) and tp5..tp0, tn5..tn0 (the
+trim's two sides, binary-weighted ideal resistors from a1p or a1n to vss, each behind an NMOS
+switch whose fins follow its conductance) take the ZQ sequencer's trim: signed code t = +tp or
+-tn, -63..63. The cell's text gives the topology and sizes. The comparator decides
+
+    out = 1  when  v(zq) + zq_offset(step) - zq_trim(step, t) > vref(step)
+
+with zq_trim(step, 0) = 0, rising with t. Ahead of each step's code search the sequencer
+(rtl/zq_seq.sv) sets short and the trim at 0, takes one decision (its sign picks the side),
+searches the trim's magnitude on that side by six bits of successive approximation, keeping a
+bit while the decision keeps the first one's sign (so it ends at the largest magnitude that
+leaves the residual of the offset's own sign, under one trim step), then releases short and
+searches the code once with the trim held. It flags a failure when the trim ends at 63 (the
+offset beyond the trim's reach), as it does for a code search that ends at 0 or 31. This
+replaces the first two designs' swap and mean, whose mean, rounded down, cost one code of step C
+at ff where the codes sit at 7 to 9 (section "The mismatch run", the second design's record).
+
+The offset and the trim are static, so the bench and the model measure them by DC (model/zq.py
+dc_deck and dc_read): each unit (one step, one trim code) is a copy of zq_pre with its pin driven
+by a behavioural servo v(si) = v(vref) + 10 x (v(on) - v(op)) behind the replica's Thevenin
+resistance at the pin, inn on an ideal source at the step's zq_ref level (the references' .op),
+short low, the trim static at the unit's code. Loop gain 10 x about 600: the offset read (at the
+unit's trim code, v(vref) - v(pin)) is the chain's own times GA/(1+GA), 1.6e-4 of it left; a
+stand-in with a known offset and a known trim curve checks the servo in tests/test_model_blocks.py
+at gains 600 and 1 (where the loop leaves 1/11) and the table it gives (its sign and slope on each
+side, and a trim that runs the wrong way refused). The reader refuses a unit whose servo did not
+close (op - on beyond 20 mV), whose pin lies 50 mV or more from vref, or whose inn draws a current
+that would move a zq_ref by 10 uV or more. Why not the whole comparator and the zq_ref copies in
+the deck, and why two sweep points and one deck a seed: docs/failures/zq-comparator-dc-servo-newton.md.
+The decks run on KLU and save only the vectors they read; the nominal cell's deck starts from a
+rounded tt operating point (model.zq.guess). On the model's deck of 28 units at tt (design runs of
+model.zq.comparator alone on the cells of this version, 2026-12-21, branch p21-zq3b, not kept):
+with neither, dynamic gmin stepping, 355 iterations and 197 CPU-s; KLU alone 91 iterations, 11 CPU-s;
+KLU, the saved vectors and the guess 14 iterations, 4.3 to 6.4 CPU-s (the machine's load), the same
+offsets and table to 0.1 uV. A .nodeset on a node that an ideal source holds (the unit's vref)
+left KLU a singular matrix ("out of memory", the analysis aborted): the guess leaves vref out.
+
+The trim table (model.zq.trim_table): the trim adds n times one unit's conductance to a 10 kohm
+load node (x = n g R), which moves the side by its half-current times R x / (1 + x), so each step
+and side follows
+
+    zq_trim(n) = n / (c0 + c1 n)        (n = |t|; c1 = 0 a straight line, c1 > 0 the x/(1+x) bend)
+
+fitted to DC servo units of the nominal cell at n = 8, 24 and 63 a side (least squares on n/s
+against n, weighted by s^2/n so that each point counts by its error in s), with the shift
+measured as zq_offset(step, 0) - offset(step, t); a side whose shifts are not positive and rising
+with n, or a fit with a pole in the range, is refused, and so is a table that does not rise with
+t (the view's writer). The model's ZQ block is one deck of 28 units (4 steps x 7 codes). Every
+seed of the driver bench uses the nominal table: the trim's resistors are ideal and carry no
+draw, but stage 1's own draws move its gm and so the trim's slope; the bench's design option
+--check-trim measures each seed's residual at the logic's trim code against the table's, and
+--check-table the nominal cell at every code against the table (section "The mismatch run").
+
+The ZQ block's CPU in the model stage (every lane and the model bench pay it): before this
+version, at tt on the cells of 965f043, model.zq.comparator_offset (8 units, swap states) 34.6
+CPU-s; with this version, model.zq.comparator (28 units: offsets and table) 4.3 to 6.4 CPU-s (the
+design runs above, not kept). The references and the legs are unchanged.
+
+The sampler's share, which a DC run cannot see, is the transient check below (not shown).
+
+### The first design (the StrongARM alone), its record
+(The swap pin it describes is gone from the cells since attempt 3; the record stands as run.)
+The comparator (cells/zq_cmp.sch, its text has the topology and sizes) is a PMOS-input StrongARM
+with a NOR latch. Its pin swap crosses its inputs (NMOS pass devices, 8 fins, ahead of the input
+pair) and inverts its output's sense, so that out means zq above vref either way and the core's
+own offset turns into minus itself at the pins. The ZQ sequencer (rtl/zq_seq.sv) searches each
+step twice, swap low and then swap high, and keeps the mean of the two codes, a half rounded
+down: with the searches ending at floor(x + d) and floor(x - d) (x the fractional code of balance,
+d the offset in LSB) an even sum is floor(x) exactly whatever d, an odd one is one LSB off in one
+of its two cases, which two codes cannot tell apart (the sequencer's text). A search that ends at
+code 0 or 31 sets the failure flag at the end of the sequence, which still runs every step. The
+time-out is per step (both searches), 511 word clocks; the sequence takes 960 word clocks with
+no retaken pair. The logic bench's typed-in typical view carries a comparator offset of 4.4 to
+8.1 mV (about as much the other way swapped): straight searches alone would end 2 to 5 LSB from
+the exact search, the sequencer ends within 1 (zq_code_error_lsb 1; rounded up, the same case
+gives 2 at B, the propagated LSB of C and A, checked by hand on the view, not a design run).
+
+Matching as drawn: the input pair as eight 2-fin instances a side, the cross-coupled PMOS and
+NMOS as two 1-fin instances a side, every other device one instance; a tail reset (M42) and NMOS
+input switches, two changes that the mismatch run's first trials called for:
+- A floating tail in reset made the offset depend on how long the reset lasted and kept the two
+  states from cancelling (docs/failures/zq-comparator-floating-tail.md).
+- Transmission-gate input switches (2-fin NMOS and PMOS) carried the comparator's kickback
+  through resistances that their own draws made unequal: seed 4 at tt with only the switches'
+  draws read +1.7 mV straight and +6.4 mV swapped (docs/failures/zq-comparator-switch-mismatch.md).
+
+The offset is measured (model/zq.py sar_deck) by successive approximation: each comparator on
+its own input, a bench level behind the replica's Thevenin resistance at the pin in that step,
+inn on its own zq_ref at the step's select; one decision every 140 ps (100 ps evaluation, 40 ps
+reset), steps of 16 mV halving to 0.5 mV, seven decisions after one that clears the operating
+point's latch state, a largest time step of 2 ps. The settings and their checks (design runs of
+the bench's decks, 2026-12-21, branch p21-zq; offsets of the comparator as drawn unless said):
+- Time step: at 4 ps the offsets of seeds 1 and 7 at tt moved by up to 4.6 mV from 2 ps (a
+  floating-tail variant; ngspice's truncation-error control did not shorten the step); at 1 ps
+  they moved by up to 0.55 mV from 2 ps, and by 0.2 mV at ss on seed 7 (the same variant). The
+  check on the comparator as drawn and on the judged figures: section "The mismatch run".
+- Reset and evaluation: with the tail reset, seed 7 at ss read the same offsets within 0.1 mV
+  with 40, 100 or 500 ps of reset; 60 ps of evaluation did not settle at ss (a bracket of 12.6
+  mV at step B), so 100 ps.
+- The reference: with an ideal source in place of each comparator's zq_ref copy, seed 7 at ss
+  read the same eight offsets to 0.01 mV (floating-tail variant); the bench keeps the copies.
+- The nominal comparator's offset is the same in both states (tt: C 2.35, A 0.34, D 1.66, B
+  0.34 mV in both, from the successive-approximation deck of the nominal cell): what does not
+  change sign with swap is the pins' different source impedances and the reference's kick.
+- The model (nominal replica) with this comparator, `signoff sim -j 1 signoff/icdqlink.toml model
+  --corner tt` (2026-12-21, p21-zq at d91f48d and the cell's text after it): offsets C 2.32, A
+  0.30, D 1.72, B 0.30 mV in both states, ZQ codes 13 12 12 12 (D one above the 11 that the
+  model found before, when its deck of six fixed overdrives read one offset of 0.75 mV),
+  timing_margin_ui -0.166, noise 5.26 mV, idle_exit 19 word clocks. The model was not run at ss
+  or ff, nor the lane.
+
+Over the mismatch run the offsets are large (section "The mismatch run"): 17 mV sigma or so at
+tt, up to 57 mV, and the two states' sum, what cancellation leaves twice over, up to 15 mV. The
+raw offset is not small enough for the replica's range: at the slow corner the node moves only
+about 5 mV from the nominal code D to code 31 (11 to 13 mV for A, B and C; at tt 12 mV for D,
+25 to 31 for the others), so that one of a step's two searches meets the end of the range for
+most seeds (docs/failures/driver-zq-offset-range.md). No sizing within the bench's cost gets
+there (the input pair alone would need some 50 instances a side for 3 mV); an offset trim of the
+comparator ahead of the searches is what is left to do.
+
+## The mismatch run
 The driver bench, `python3 benches/driver.py`, is a command bench of the sign-off (bench
-`driver` in signoff/icdqlink.toml). It runs on the codes that the logic finds on the model at
-its corner, as the lane and the model do (the specification, Part 2, Conditions): the model
-stage's steps 1 and 2 (the training hand-off, section "The sequence in one run"), through the
-stage's own jobs (model/stage.py zq_jobs and zq_logic): the model's block simulations of
-the ZQ replica (model/zq.py: the four references in one .op, each replica leg's resistance at
-its step's operating point at codes 0..31 in one .op of 256 legs, the comparator's offset in one
-transient), the zq analog view (model/view.py), and the logic in mode zq in Verilator
-(icdqlink/logicsim.py). A raised failure flag, a code at an end of its range (0 or 31) or a
-missing or garbled codes record stops the bench with its reason and no figure
-(icdqlink/drvmeas.py zq_codes; tests/test_driver_codes.py). It then measures with those codes,
-FFE off: one .ac at 1 MHz and 1 GHz (points 0 and 3 of `ac dec 1`, their frequencies read back
-and checked) whose own operating point, kept (`set keepopinfo`), gives the levels, solved with
-KLU; and the power transient at a 2 ps step. The runs go side by side (model/schedule.py, at most
-three ngspice runs, each in its own folder under the run folder): the comparator's offset and
-the legs after the references, the logic after them, then the static deck and the power
-transient together. The ZQ runs and the power transient are the decks that the bench ran one
-after the other; the static deck's 21 values are the same to every digit printed as those of the
-.op and .ac before this version (its decks at tt, ss and ff, each at both wire loads, run alone),
-so every figure is the same (CPU, below).
+`driver` in signoff/icdqlink.toml); its module text has every step. At the corner, for each seed
+1 to 32 (the specification, Part 2, "Conditions", the mismatch run): the replica (spice/zq_cal.sp:
+its 19 legs, zq_ref, zq_pre, zq_cmp; 1,067 FinFETs) and the driver (spice/driver.sp; 892) are copied so that
+every instance has a subcircuit of its own (icdqlink/seeded.py), and every FinFET line gets its
+own delvtrand, sigma SIGNOFF_VT_SIGMA (the specification's vt_sigma, 15 mV), from numpy's
+default_rng(seed), the replica's lines first; the driver's three copies at the three levels are
+instances of one copy. Then, each seed calibrated as the logic does it: its references by one
+.op of every seed's zq_ref; its replica legs at every code at each step's operating point by one
+.op of every seed's 29 leg groups (each leg its own copy and draws; the view's zq_r is a group's
+n / sum of conductances); its comparator's offset at each step with the trim at 0 by the DC servo
+on its pre-amplifier copy (section "The ZQ comparator"; first the nominal cell's 28 units, which
+give the trim table that every seed uses and, at trim 0, the operating points that start the
+seeds' units; one deck a seed); its zq view (its own offsets and references and legs, the nominal
+trim table) and the logic in mode zq in Verilator, which searches each step's trim and then its
+code; then at its codes, FFE off, one .ac (1 MHz) of its driver at the three levels, with the
+levels from the .ac's own operating point. The bench prints zout_high_ohm, zout_mid_ohm,
+zout_low_ohm and rlm_pct once per seed, the codes, failure flag, levels and the logic's trim codes
+(zq_trim_c ...) for the record, and zq_fail_seeds; a seed whose calibration ends in the failure
+flag is measured at the codes it was left with, counted and named on stderr, never dropped. On
+stderr: each seed's offsets, trim codes and residuals by the table, and a summary over the seeds
+(ranges, the least rlm and how many seeds fall under 97 %, the CPU of each part). Decks run three
+at a time. Two design options, refused under the sign-off: --check-trim runs each seed's four
+units again at the logic's trim codes and prints the measured residual against the table's;
+--check-table runs the nominal cell at every trim code of every step against the table.
+
+### This version (attempt 3): the offset trim
+Figures (schematic; `signoff sim signoff/icdqlink.toml driver --corner C -j 1 --out DIR`,
+2026-12-21, branch p21-zq3b at 701a901; each run both wire loads, the figures the same at both to
+every printed digit; the worst seed of 32 for each figure; the offsets each seed's at trim 0 over
+the four steps; the residual offset - zq_trim at the logic's trim code, by the table; CPU seconds
+of the bench's own parts from its report on stderr):
+
+| corner, wire load | zout_high (range) | zout_mid | zout_low | rlm (least) | seeds flagged | codes a b c d | offset at trim 0 (range, sd) | trim codes | residual by the table | CPU: refs, legs, comparator nominal, seeds, logic, drivers = all |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 0.15 fF | 46.80 to 52.01 | 48.36 to 52.34 | 50.06 to 51.36 | 95.36 % (5 seeds under 97 %) | 0 of 32 | 12..14, 11..14, 11..12, 10..11 | -5.47 to +8.15 mV, 3.27 mV | -28..+44 | -0.198 to +0.188 mV | 2.7, 35.9, 8.1, 72.5, 11.8, 205.8 = 337 s |
+| tt, 0.3 fF | the same figures | | | | 0 | the same | the same | | | 2.3, 45.4, 9.0, 82.2, 10.8, 178.1 = 328 s |
+| ss, 0.15 fF | 46.23 to 47.96 | 47.84 to 48.56 | 49.81 to 50.56 | 97.85 % | 0 of 32 | 20..21, 20..23, 20, 16..17 | -5.50 to +8.51 mV, 3.44 to 3.52 mV | -22..+36 | -0.236 to +0.244 mV | 2.2, 41.2, 8.0, 69.7, 10.9, 180.3 = 312 s |
+| ss, 0.3 fF | the same figures | | | | 0 | the same | the same | | | 2.1, 40.2, 7.2, 63.4, 10.9, 180.0 = 304 s |
+| ff, 0.15 fF | 50.79 to 53.41 | 51.55 to 51.98 | 49.94 to 52.43 | 97.68 % | 0 of 32 | 9, 8..9, 8, 6..7 | -5.47 to +8.06 mV, 3.23 mV | -30..+47 | -0.187 to +0.174 mV | 2.0, 40.1, 34.4, 78.3, 10.3, 153.3 = 319 s |
+| ff, 0.3 fF | the same figures | | | | 0 | the same | the same | | | 1.4, 30.9, 28.7, 77.7, 10.7, 162.2 = 312 s |
+
+Every zout and rlm row is met at every corner and both wire loads; the stretch rlm of 97 % is met
+at ss and ff and missed at tt by 5 seeds. These figures are at the codes that the logic finds on
+views that carry the nominal trim table: each seed's own trim is the table's times 0.92 to 1.23
+(--check-trim, the worst residual against the table's 1.13 / 1.54 / 1.26 mV at tt / ss / ff, seed
+14), and with each seed's own strength in its view one seed at ff (22) lands on codes (a 10 b 8
+c 8 d 7) that give rlm 94.73 %, under the row; the table itself holds the nominal cell within 6.4
+uV at every code (--check-table at tt and ff). No seed was flagged; the largest trim magnitude, 47 (ff),
+leaves 16 codes of the trim's 63. The logic's trim codes equal the search replayed on each seed's
+view (model.zq.trim_code) at all 128 steps of every run. The seeds' offsets, about 3.2 to 3.5 mV
+sigma, are above the cell's 2.8 mV by one-device reckoning; a seed's four steps agree within
+about 0.3 mV. The seeds are drawn afresh against attempt 2 (the replica has fewer FinFETs, and the
+draws follow the order of the lines). Why tt misses the stretch, the trim's error and the bench's
+cost: docs/attempts/driver-mismatch-3.md. The wall time was 4:09 to 4:39 a corner for both loads
+(three decks at once; user CPU 623 to 670 s with the sign-off's own).
+
+### Attempt 2: the pre-amplified comparator with swap and mean, its record
+
+Figures (schematic; `signoff sim -j 1 signoff/icdqlink.toml driver --corner C --out DIR`,
+2026-12-21, branch p21-zq2 after the merge of i21 (the legs' parallel segments and the moved
+references), commit 27a7f25 and its text-only successors; each run both wire loads; the worst
+seed of 32 for each figure; offsets the straight state's, over 4 steps x 32 seeds; the room is
+the least over seeds and steps of the node's millivolts from the reference to the nearer end of
+the code range, step D being the least everywhere):
+
+| corner, wire load | zout_high (range) | zout_mid | zout_low | rlm (least) | seeds flagged | codes a b c d | offset straight (range, sd) / two states' sum | least room (step D) | CPU: refs, legs, comparators, logic, drivers = all |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 0.15 fF | 47.96 to 53.50 | 48.42 to 52.41 | 49.98 to 51.63 | 96.36 % | 0 of 32 | 12..14, 11..14, 11..12, 9..11 | -2.60 to +3.36 mV, 1.58 mV / within +-0.01 mV | 12.4 mV | 2.3, 45.3, 191.5, 9.9, 182.2 = 431 s |
+| tt, 0.3 fF | the same figures to every printed digit | | | | 0 | the same | the same | | 470 s (comparators 231) |
+| ff, 0.15 fF | **50.88 to 62.92** | **51.61 to 59.87** | 49.91 to 52.46 | **92.91 %** | 0 of 32 | 7..9, 6..9, 7..8, 6..8 | -2.66 to +3.26 mV, 1.56 mV / within +-0.01 mV | 19.4 mV | 2.0, 43.9, 204.1, 11.0, 235.4 = 496 s |
+| ff, 0.3 fF | the same figures to every printed digit | | | | 0 | the same | the same | | 462 s |
+| ss, 0.3 fF | 46.29 to 48.63 | 47.88 to 49.84 | 49.34 to 50.55 | 97.74 % | 0 of 32 | 19..21, 20..23, 19..20, 16..18 | -3.38 to +4.09 mV, 1.73 mV / -0.04 to +0.14 mV | 5.2 mV (step B; D 5.7) | 2.6, 47.8, 237.0, 10.2, 204.7 = 502 s |
+| ss, 0.15 fF | the same figures as with 0.3 fF to every printed digit | | | 97.74 % (the stretch met) | 0 | the same | the same | | 2.3, 47.0, 227.1, 10.2, 202.9 = 490 s |
+Bold: outside the specification's rows (45 to 55 ohm, rlm at least 95 %). At tt every row is met
+at both loads (the stretch rlm of 97 % missed by one seed, 96.36 %); at ff zout_high and zout_mid
+miss on 19 seeds of 32 and rlm on 6, at both loads; at ss every row is met. No search ran off
+the code range at any corner (no seed flagged); the margin is thinnest at ss, where the least
+room is 5.2 mV (step B) against offsets up to 4.09 mV. The doubled wire load moves nothing: every judged figure now comes from
+operating points and a 1 MHz .ac, where 0.15 fF more on a node does not show. The straight and
+swapped offsets are each other's negatives to 0.01 mV (at DC the switches carry only gate
+current), so that the mean cancels the offset to the rounding.
+
+Why ff misses (the design run's reckoning, a script not kept: each seed's four searches and
+means redone on its own zq view with its offsets, which gives the bench's codes on every seed at
+tt and ff, and again with no offset): with an ideal comparator every ff seed would end at c 8,
+a 9, b 8 to 10, d 7; with the offsets the two searches of step C end one code apart on 19 seeds
+(floor(x + d) and floor(x - d), d of 1.5 to 3 mV against an LSB of some 1.6 mV at the node there),
+the mean rounds down to c 7, and steps A and B, calibrated against the C legs, follow it down (a
+8, b 6 or 7): zout_high 59 to 63 ohm. The seeds whose C searches agree end at c 8 and give 50.9
+to 53.4 ohm. So at ff the residual is the mean's rounding, one LSB of C where the codes sit at
+7 to 9 and an LSB is an eighth of a leg; the offset is now well inside the range but not inside
+half an LSB. What would close it: an offset well under half an LSB at every step (about 0.3 mV
+sigma: some 40 times the first stage's instances, or an offset trim), or a replica whose codes at
+ff sit higher in the range (finer steps; the legs and references are not this version's files).
+
+The bench's cost is over the 3 CPU-minutes a corner and load that it may take: 431 to 470 s at tt.
+What is left, by part: the drivers' .ac (182 s, 32 decks of three drivers; 892 FinFETs a driver
+since the legs' segments are drawn in parallel), the comparators (about 40 s for the nominal's
+operating point, which takes dynamic gmin stepping, and 4 to 7 s a seed), the legs (45 s).
+
+The sampler's share (zq_cmp behind zq_pre, which no DC run sees) and the pre-amplifier's
+settling after a code change: **not shown**. The design run (the nominal zq_pre and zq_cmp on
+model.zq.sar_deck's successive-approximation input, 4 mV halving to 62.5 uV, beside the DC servo,
+tt, 2026-12-21) did not start: its transient operating point failed at a zq_ref select node
+("timestep too small") with the zq_ref copies, and with ideal references it was still in source
+stepping when the runs had to stop. What is argued, not measured: zq_cmp's offset, about 17 mV
+sigma in the first design's run, divided by zq_pre's gain of about 600, is some 0.03 mV sigma
+(0.1 mV at the worst of 32), against an LSB of about 0.4 mV at step D at ss; each stage's node
+is 10 kohm on a few fF, some 30 ps, against the sequencer's 16 word clocks after each code or
+swap change.
+
+### The first design's figures (the StrongARM alone, branch p21-zq)
+Figures (schematic; `signoff sim -j 1 signoff/icdqlink.toml driver --corner C`, 2026-12-21,
+branch p21-zq, each run both wire loads: tt at a69abdb, ss and ff at b8d816c; ss with doubled wire
+load again with `--at cwire=3e-16` at the commit after it, which reads a decision not taken as a
+level at the trip point: at b8d816c that run stopped on one comparator whose first decision, at
+its reference, was left between the rails; read again with that reader, the other five runs'
+256 offsets each are the same to the printed digits; the worst seed of 32 for each figure, and
+the seeds whose calibration ended in the failure flag):
+
+| corner, wire load | zout_high (worst, range) | zout_mid | zout_low | rlm (least) | seeds flagged (a search at 0 or 31; by step C A D B) | codes a b c d (range over seeds) | comparator offsets straight (range, sd) / two states' sum (range) | CPU (ngspice and the logic) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 0.15 fF | **37.47** (37.47 to 52.03) | **39.27** (39.27 to 49.79) | **41.31** (41.31 to 48.20) | **93.63 %** | 21 of 32 (5 7 21 5) | 13..20, 11..24, 12..19, 12..18 | -34.8 to +57.3 mV, 17.5 mV / -1.4 to +19.0 mV | 602 s (comparators 480) |
+| tt, 0.3 fF | **37.47** (37.47 to 52.03) | **39.27** (39.27 to 49.82) | **41.31** (41.31 to 48.20) | **93.63 %** | 22 of 32 (5 6 22 5) | 13..20, 11..24, 12..19, 11..18 | -33.3 to +52.7 mV, 16.8 mV / -0.6 to +16.0 mV | 548 s |
+| ss, 0.15 fF | 45.24 (45.24 to 52.35) | 45.40 (45.40 to 50.06) | 46.61 (46.61 to 51.20) | 95.99 % | 30 of 32 (21 21 30 22) | 18..23, 17..23, 20..23, 15..22 | -39.6 to +60.9 mV, 18.9 mV / -1.4 to +19.7 mV | 700 s |
+| ss, 0.3 fF | 45.24 (45.24 to 51.50) | 45.54 (45.54 to 50.06) | 47.40 (47.40 to 51.20) | 95.91 % | 27 of 32 (21 21 26 21) | 18..23, 18..23, 19..23, 15..21 | -38.8 to +59.4 mV, 18.7 mV / -3.7 to +17.7 mV | 739 s |
+| ff, 0.15 fF | **32.79** (32.79 to **59.59**) | **34.47** (34.47 to 54.14) | **34.99** (34.99 to 48.31) | **87.91 %** | 16 of 32 (0 2 16 1) | 8..18, 6..18, 8..15, 8..17 | -39.3 to +69.4 mV, 18.3 mV / 0.0 to +28.1 mV | 717 s |
+| ff, 0.3 fF | **32.79** (32.79 to **59.58**) | **35.04** (35.04 to 54.39) | **35.52** (35.52 to 48.31) | **91.91 %** | 14 of 32 (0 1 14 1) | 8..18, 6..18, 8..14, 8..17 | -37.8 to +55.8 mV, 17.8 mV / 0.0 to +17.5 mV | 715 s |
+
+Bold: outside the specification's rows (each zout 45 to 55 ohm, rlm at least 95 %; the stretch
+rlm of 97 % is missed at every corner). The seeds not flagged alone: tt 45.8 to 52.0, 46.4 to
+49.8, 43.7 to 48.2 ohm, rlm from 95.9 %; ff 47.0 to 59.6, 46.3 to 54.1, 38.8 to 48.3 ohm, rlm from
+92.6 % (the two states' sums up to 28 mV there, an LSB being largest at ff); ss 46.9 to 50.0,
+48.0 to 48.6, 47.8 ohm, rlm from 97.2 % (two seeds). At ss every row holds although 30 seeds
+are flagged: an LSB is smallest at ss, so a step's mean biased by a search cut off at the range
+moves the impedance least. The per-seed codes and offsets are on each run's stderr
+(command.log); the codes were checked against an exact reckoning of the sequencer's two searches
+and mean on each seed's view (a script of the design run, not kept: every seed of the six runs
+the same). Wall time 7.9 to 9.6 minutes a corner for both loads (three processes at once).
+
+The design run before it (`python3 benches/driver.py --corner tt`, the same decks, tt, 0.15 fF):
+21 of 32 seeds flagged; the seeds not flagged alone: zout_high 45.8 to 52.0, zout_mid 46.4 to
+49.8, zout_low 43.7 to 48.2 ohm, rlm 95.9 to 99.3 %; codes a 13..20, b 11..24, c 12..19, d 12..18
+over all seeds (nominal 13 12 12 11). CPU (ngspice and the logic, user + system, this machine
+with other work on it): references 2.4 s, legs 22.7 s, comparators 486.2 s (32 decks of 8, about
+12 s each, and the wide deck of 21, 44 s), the logic 9.4 s, drivers 83.7 s (32 decks of three
+drivers); 604 s in all, against the 3 CPU-minutes aimed at: the comparators' transient is 80 %
+of it (0.2 CPU-s a comparator and decision at the 2 ps step; docs/failures/driver-bench-cost.md).
+
+The settings the judged figures rest on, and their checks (2026-12-21, branch p21-zq):
+- The comparator transient's largest step, 2 ps: the bench's design run on seeds 1 to 8 at tt
+  with it halved (`python3 benches/driver.py --corner tt --seeds 8 --comparator-step 1e-12`)
+  against the sign-off's tt run. Of the 64 offsets, 20 moved by more than 1 mV, up to 3.9 mV
+  (mean 0.74 mV; the large ones shrink, those under 20 mV moved by up to 2.1 mV); the codes moved
+  by one or two LSB on 4 of the 8 seeds, and the figures by up to 1.9 ohm (zout_high), 2.0 ohm
+  (zout_mid), 0.6 ohm (zout_low) and 2.5 points (rlm). That is more than a figure near its row
+  can take: **the check is not met**. Every seed that moved was flagged and out of its rows by
+  several ohms at both steps (seeds 2, 5, 7 and 8), so the tt verdicts stand, but the figures
+  are not proven against their step; a 1 ps step would double the comparators' CPU (about 1,000
+  s a corner and load) and was not run at the other corners or on all seeds.
+- The comparator's clock (140 ps, 100 ps of evaluation) and its reference copies: the design
+  runs in section "The ZQ comparator's offset and its cancellation" (seed 7 at ss).
+- The output resistance at 1 MHz: seed 6's deck of the tt run at 100 kHz, 1 MHz and 10 MHz gave
+  the same three resistances to 0.1 milliohm (48.1956, 49.7884, 51.953 ohm).
+- The drivers' operating point: with the levels' starting guesses and ngspice's own stepping; at
+  tt a deck solved without gmin stepping gave the same levels within 1 uV.
+
+## The nominal bench before the mismatch run
+Before the mismatch run the bench calibrated on the model's nominal codes (model/stage.py
+zq_jobs: the model's block simulations of the nominal replica, its zq view and the logic in mode
+zq), then measured at those codes, FFE off, one .ac at 1 MHz and 1 GHz whose own operating point
+gave the levels, and with --power a power transient. That bench and its power transient are no
+longer in the project (its last version is at the commit before this text's); the rows below
+are its record.
 
 The transistor calibration script (icdqlink/zq.py, 20 comparator decisions on the zq_cal
 replica, one transient each) is no longer used by the sign-off: after this change nothing in
@@ -267,8 +551,21 @@ specification's 55 ohm as before. The power is 5 to 6 % above the first design's
 stronger predriver pmos and the FFE slices' pre-drivers).
 
 ## Not run yet
-- The mismatch run (32 seeds, delvtrand per FinFET, recalibrated each seed): not written; the
-  figures above are nominal only. A design check on legs only (`python3 tools/zq_chain.py
+- The model bench with this version, `signoff sim signoff/icdqlink.toml model --corner tt -j 1`
+  (2026-12-21, p21-zq3b at 701a901, schematic blocks and the model): it runs, ZQ codes a 14, b 13,
+  c 12, d 10, the nominal comparator's offsets under 4 nV at every step, the trim at +63 11.09 /
+  11.10 / 11.16 / 10.94 mV (C A D B); its ZQ comparator block (model.zq.comparator, 28 units) 4.6
+  CPU-s; timing_margin_ui -0.166 (missed, as before), noise 5.26 mV rms, idle_exit 19 word clocks,
+  the model's eye 47.2 mV x 36.3 ps; model_cpu_s 307. Not run at ss or ff; the lanes not run.
+- The driver bench's cost within its 3 CPU-minutes: not reached (304 to 337 s a corner and load,
+  the drivers' .ac 153 to 206 s of it; docs/attempts/driver-mismatch-3.md).
+- The driver's power and its capacitance on the pad (driver_cap_off_ff, driver_cap_mid_ff) are
+  no longer measured by the driver bench: the figures in the tables above are from the nominal
+  bench that made them.
+- The transistor calibration script (icdqlink/zq.py) makes the code searches only, with the
+  comparator's short low and its trim at 0 (no trim search); the design bench txeye calibrates
+  with it.
+- A design check on legs only (`python3 tools/zq_chain.py
   mismatch RUN --seeds 1-16`, RUN a driver bench run's folder; every replica and driver leg
   drawn, the four steps searched again on the drawn replica, the comparator's own mismatch not
   drawn) is in docs/failures/driver-zout-high-ff.md.
