@@ -34,7 +34,12 @@ run (1 to 32; the section "Conditions"):
     low, middle and high levels, each pad loaded with 50 ohm to ground, the 200 fF of pad and
     ESD and its wire; one .ac (1 MHz, its frequency read back) with 1 A into each pad gives, at
     its own operating point (kept, keepopinfo), the settled levels V0 < V1 < V2 and the small-
-    signal output resistance at each level. KLU; split into DRIVER_DECKS decks.
+    signal output resistance at each level. KLU. First one nominal deck: the cell's own driver
+    (no draws) at the three levels at each covering code set (every group's every code among the
+    seeds in one of them), which prints its operating points; then one deck a seed and level,
+    every node of the driver given as .nodeset the nominal's value at the code of the node's
+    group (Bench.drivers), so that Newton starts directly where the pads' guesses alone sent
+    every deck into gmin stepping (docs/failures/driver-bench-cost.md).
 Prints, once per seed, zout_high_ohm, zout_mid_ohm, zout_low_ohm and rlm_pct (the sign-off
 judges the worst seed), and for the record the seed's codes (zq_code_a ... zq_code_d), its
 failure flag (zq_fail) and levels (level0_mv ...); at the end zq_fail_seeds, the number of seeds
@@ -76,8 +81,11 @@ AC_FREQ = 1e6              # the output resistance at low frequency
 ZQ_REF_OHM = 300.0
 LEVELS = ((0, 0), (1, 0), (1, 1))     # (h, l): low, middle, high
 WORKERS = 3                # ngspice (or logic) processes at once
-# the drivers' .ac in decks of one seed's three copies, WORKERS at once (a deck of ten seeds' 30
-# drivers cost 1 CPU-s a driver)
+# the drivers' .ac in decks of one seed's copy at one level, WORKERS at once, each started from the
+# nominal deck's operating point (Bench.drivers). ngspice clears each node set's matrix row by a
+# look-up at every node of the circuit (cktload.c, ZeroNoncurRow) in each iteration that holds the
+# node sets, so the cost grows as the square of a deck's size: a deck of one seed's three levels
+# (1,095 nodes set) cost 1.7 to 2.1 CPU-s in 8 or 9 iterations, a deck of one level 0.37 s
 # the seeds' comparator servo runs: one deck a seed (its eight units), WORKERS at once: in decks of
 # 4 or 11 seeds one unit that Newton did not take from the starting guess sent the whole deck into
 # gmin stepping (more than 4 minutes a deck)
@@ -257,13 +265,22 @@ def comparator_units(seeds, vref, wide=()):
 
 # the levels' starting guesses for the operating point, as fractions of VDDQ (the targets of the
 # zq_cal level: the middle at 0.22, the high level at 0.44): with them the .op of one seed's
-# three drivers at ss took 5.4 CPU-s against 11.9 without (the same levels to the digits printed)
+# three drivers at ss took 5.4 CPU-s against 11.9 without (the same levels to the digits printed).
+# They start the nominal deck (driver_deck without a nodeset); the seeds' decks start from it.
 START = (0.0, 0.22, 0.44)
+NODESET_LINE = 20          # entries a .nodeset line
 
 
-def driver_deck(includes, seeds, codes, vddq):
-    """Every given seed's driver at the three levels at its codes, FFE off: one .ac at AC_FREQ
-    with 1 A into each pad, and its operating point's levels (see the module's description)."""
+def driver_deck(includes, seeds, codes, vddq, levels=None, nodeset=None, nodes=False):
+    """Every given seed's driver at its codes, FFE off: one .ac at AC_FREQ with 1 A into each pad,
+    and its operating point's levels (see the module's description). levels: which of LEVELS (their
+    indices; all three unless given). nodeset: None, the pads' starting guesses START; or
+    {(s, k): {node: V}} for every seed and level of the deck, the node being a path inside the
+    driver ('xa1.m', 'ga0_4') or 'pad', each given to ngspice as .nodeset (driver_nodeset). nodes:
+    the deck also prints every vector of its operating point (nominal_nodes reads them)."""
+    levels = tuple(range(len(LEVELS))) if levels is None else tuple(levels)
+    if not levels or len(set(levels)) != len(levels) or not set(levels) <= set(range(len(LEVELS))):
+        raise ValueError(f"driver deck: levels {levels} are not a choice of {tuple(range(len(LEVELS)))}")
     lines = ["* driver bench: every seed's driver at its codes, the three levels (benches/driver.py)",
              *includes, "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}", "vlo lo 0 0"]
     for s in codes:
@@ -274,15 +291,26 @@ def driver_deck(includes, seeds, codes, vddq):
                 lines.append(f"r{net} {net} {'vdd' if codes[s][f'zq_{leg}'] >> bit & 1 else 'lo'} 1k")
                 ports.append(net)
         ports += ["lo", "lo", "lo"]          # ffe2 ffe1 ffe0: FFE off
-        for k, (h, l) in enumerate(LEVELS):
+        for k in levels:
+            h, l = LEVELS[k]
             tag = f"{s}_{k}"
             for name, bit in (("h", h), ("l", l), ("h1", 0), ("l1", 0)):
                 lines.append(f"r_{name}_{tag} {'vdd' if bit else 'lo'} {name}_{tag} {R_SRC}")
             lines.append(f"xd{tag} h_{tag} l_{tag} h1_{tag} l1_{tag} {' '.join(ports)} pad{tag} vdd vddq 0 {seeds.driver[s]}")
             lines += [f"rload{tag} pad{tag} 0 {R_LOAD:g}", f"xesd{tag} pad{tag} 0 pad_esd", f"cwpad{tag} pad{tag} 0 {{cwire*cscale}}",
                       f"iac{tag} 0 pad{tag} dc 0 ac 1"]
-    tags = [f"{s}_{k}" for s in codes for k in range(len(LEVELS))]
-    lines.append(".nodeset " + " ".join(f"v(pad{s}_{k})={START[k] * vddq:.4f}" for s in codes for k in range(len(LEVELS))))
+    tags = [f"{s}_{k}" for s in codes for k in levels]
+    if nodeset is None:
+        lines.append(".nodeset " + " ".join(f"v(pad{s}_{k})={START[k] * vddq:.4f}" for s in codes for k in levels))
+    else:
+        for s in codes:
+            for k in levels:
+                got = nodeset.get((s, k))
+                if not got or "pad" not in got:
+                    raise ValueError(f"driver deck: no starting point for seed {s} at level {k}")
+                entries = [f"v({'pad' + s_k if n == 'pad' else 'xd' + s_k + '.' + n})={v:.6g}"
+                           for s_k in (f"{s}_{k}",) for n, v in got.items()]
+                lines += [".nodeset " + " ".join(entries[i:i + NODESET_LINE]) for i in range(0, len(entries), NODESET_LINE)]
     # KLU, and ngspice's own stepping where Newton's direct start fails (without gmin stepping a
     # deck at ss fell through source stepping into a transient operating point that did not end)
     lines += [".options klu", ".control", "set keepopinfo", f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}",
@@ -290,8 +318,136 @@ def driver_deck(includes, seeds, codes, vddq):
     for t in tags:
         lines += [f"let re{t} = real(v(pad{t}))", f"let im{t} = imag(v(pad{t}))",
                   f'echo "MEAS re{t} $&re{t}"', f'echo "MEAS im{t} $&im{t}"']
-    lines += ["setplot op1"] + [f'echo "MEAS v{t} $&v(pad{t})"' for t in tags] + [".endc", ".end"]
+    lines += ["setplot op1"] + [f'echo "MEAS v{t} $&v(pad{t})"' for t in tags]
+    if nodes:
+        lines.append("print all")
+    lines += ["rusage totiter", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def driver_groups(defs):
+    """{instance or net of the driver level (lower case): the code group 'a' .. 'd' that it
+    belongs to, or None when it serves more than one or none}. Read from the driver's own
+    connections: a code net zq_Xn is group X; an instance is in the one group of the nets it
+    touches, a net in the one group of the instances on it, repeated until nothing changes; a
+    port other than a code (pad, rails, inputs) belongs to no group, and what would join two
+    groups (an input buffer with its rails to A and D) belongs to none. The driver's nodes
+    under a group's instances depend on that group's code and not on another's (what the
+    nominal deck's operating points are chosen by, driver_nodeset)."""
+    ports, body = defs["driver"]
+    nets = {}
+    for line in body:
+        words = line.split()
+        if words[0][0] in "xX":
+            nets[words[0].lower()] = [w.lower() for w in words[1:-1] if "=" not in w]
+    port = {p.lower() for p in ports}
+    code = {}
+    for p in port:
+        m = re.fullmatch(r"zq_([abcd])[0-4]", p)
+        if m:
+            code[p] = m.group(1)
+    if sorted(code) != sorted(f"zq_{leg}{b}" for leg in "abcd" for b in range(5)):
+        raise SpiceError(f"driver: its code ports {sorted(code)} are not zq_a4 .. zq_d0")
+    SHARED = "*"
+    net_g = {p: code.get(p, SHARED) for p in port}
+    inst_g = {}
+
+    def one(found):
+        found = {g for g in found if g is not None}
+        if not found:
+            return None
+        return found.pop() if len(found) == 1 and SHARED not in found else SHARED
+
+    changed = True
+    while changed:
+        changed = False
+        for inst, ns in nets.items():
+            g = one(net_g.get(n) if net_g.get(n) != SHARED else None for n in ns)
+            if g is not None and inst_g.get(inst) != g and inst_g.get(inst) != SHARED:
+                inst_g[inst] = g if inst_g.get(inst) is None else SHARED
+                changed = True
+        on = {}
+        for inst, ns in nets.items():
+            for n in ns:
+                on.setdefault(n, set()).add(inst_g.get(inst))
+        for n, found in on.items():
+            if n in port:
+                continue
+            g = one(found - {SHARED})
+            if g is not None and net_g.get(n) != g and net_g.get(n) != SHARED:
+                net_g[n] = g if net_g.get(n) is None else SHARED
+                changed = True
+    out = {**{n: g for n, g in net_g.items()}, **inst_g}
+    return {n: (None if g in (SHARED, None) else g) for n, g in out.items()}
+
+
+def covering_codes(codes):
+    """The nominal deck's code sets: [{'zq_a': n, ...}], as many as the most codes that one group
+    takes over the seeds, so that each group's every code among the seeds is in one of them
+    (set j holds each group's j-th code in rising order, or its last)."""
+    if not codes:
+        raise ValueError("covering codes: no seed")
+    sets = {leg: sorted({c[f"zq_{leg}"] for c in codes.values()}) for leg in "abcd"}
+    n = max(len(v) for v in sets.values())
+    return [{f"zq_{leg}": v[min(j, len(v) - 1)] for leg, v in sets.items()} for j in range(n)]
+
+
+def nominal_nodes(log, count, levels=None):
+    """{(j, k): {node: V}} from the nominal deck's `print all` (driver_deck with nodes, the
+    nominal driver of code set j at level k as 'seed' j): every node under xd{j}_{k} (its path
+    inside the driver) and its pad ('pad'); the devices' internal nodes (a name with '#') and
+    the branch currents are left out. A value that is not a finite number, one given twice, a
+    set and level with no pad or no node, or one whose nodes are not those of set 0 at that
+    level raises SpiceError."""
+    levels = tuple(range(len(LEVELS))) if levels is None else tuple(levels)
+    out = {(j, k): {} for j in range(count) for k in levels}
+    for name, value in re.findall(r"^(\S+) = (\S+)\s*$", log, re.M):
+        if "#" in name:
+            continue
+        m = re.fullmatch(r"(?:xd(\d+)_(\d+)\.(\S+)|pad(\d+)_(\d+))", name.lower())
+        if not m:
+            continue
+        j, k, node = (int(m.group(1)), int(m.group(2)), m.group(3)) if m.group(1) else (int(m.group(4)), int(m.group(5)), "pad")
+        if (j, k) not in out:
+            continue
+        try:
+            v = float(value)
+        except ValueError:
+            raise SpiceError(f"driver nominal: {name} is not a number: {value}")
+        if not np.isfinite(v) or node in out[(j, k)]:
+            raise SpiceError(f"driver nominal: {name} given twice or not finite")
+        out[(j, k)][node] = v
+    for key, got in out.items():
+        if "pad" not in got or len(got) < 2:
+            raise SpiceError(f"driver nominal: code set {key[0]} at level {key[1]} printed no operating point")
+        if set(got) != set(out[(0, key[1])]):
+            raise SpiceError(f"driver nominal: code set {key[0]} at level {key[1]} printed other nodes than set 0")
+    return out
+
+
+def driver_nodeset(nominal, cover, code, groups, level):
+    """One seed's starting point at one level: {node: V}, each node of the driver at the nominal
+    deck's operating point (nominal_nodes) of the code set whose code of the node's group is
+    the seed's own (code {'zq_a': n, ...}); a node of no group (the pad, the input buffers) from
+    the code set that agrees with the seed in the most groups (the first of equals)."""
+    def agree(j):
+        return sum(cover[j][k] == code[k] for k in code)
+    best = max(range(len(cover)), key=lambda j: (agree(j), -j))
+    pick = {}
+    for leg in "abcd":
+        js = [j for j in range(len(cover)) if cover[j][f"zq_{leg}"] == code[f"zq_{leg}"]]
+        if not js:
+            raise ValueError(f"driver nodeset: no nominal code set holds code {code[f'zq_{leg}']} of group {leg}")
+        pick[leg] = js[0]
+    out = {}
+    for node in sorted({n for j in range(len(cover)) for n in nominal[(j, level)]}):
+        g = None if node == "pad" else groups.get(node.split(".")[0])
+        j = best if g is None else pick[g]
+        got = nominal[(j, level)].get(node)
+        if got is None:
+            raise SpiceError(f"driver nominal: node {node} missing at code set {j}, level {level}")
+        out[node] = got
+    return out
 
 
 def driver_figures(m, s):
@@ -402,17 +558,35 @@ class Bench:
         return dict(zip(self.seeds.seeds, pool.map(one, self.seeds.seeds)))
 
     def drivers(self, codes, pool):
-        parts = [[s] for s in self.seeds.seeds]
+        """Every seed's figures at its codes: first one nominal deck (the cell's own driver, no
+        draws) at the covering code sets (covering_codes) and the three levels, whose operating
+        points it prints; then one deck a seed and level, each node started from the nominal's
+        point of its group's code (driver_nodeset), WORKERS at once."""
+        cover = covering_codes(codes)
+        nominal_seeds = type("Nominal", (), {"driver": {j: "driver" for j in range(len(cover))}})()
+        nominal_includes = [*self.base, *(f".include {ROOT / 'spice' / f'{n}.sp'}" for n in ("leg_drv", "driver"))]
+        log = self.run(driver_deck(nominal_includes, nominal_seeds, dict(enumerate(cover)), self.vddq, nodes=True),
+                       "driver_ac_nominal")
+        nominal = nominal_nodes(log, len(cover))
+        groups = driver_groups(self.defs)
+        jobs = []
+        for s in self.seeds.seeds:
+            for k in range(len(LEVELS)):
+                ns = {(s, k): driver_nodeset(nominal, cover, codes[s], groups, k)}
+                jobs.append((driver_deck(self.includes([s], ("driver",)), self.seeds, {s: codes[s]}, self.vddq,
+                                         levels=(k,), nodeset=ns), f"driver_ac{s}_{k}"))
+        logs = list(pool.map(lambda a: self.run(*a), jobs))
+        stepped = [name for (_, name), text in zip(jobs, logs) if re.search(r"(gmin|source) stepping", text, re.I)]
+        print(f"driver: the nominal deck ({len(cover)} code sets, {len(LEVELS)} levels) {self.cpu['driver_ac_nominal']:.1f} CPU-s; "
+              f"{len(jobs)} seed decks, {len(stepped)} of them took ngspice's stepping"
+              f"{': ' + ', '.join(stepped) if stepped else ''}", file=self.log)
         m = {}
-        jobs = [(driver_deck(self.includes(p, ("driver",)), self.seeds, {s: codes[s] for s in p}, self.vddq), f"driver_ac{i}")
-                for i, p in enumerate(parts)]
-        for i, got in enumerate(pool.map(lambda a: decks.measures(self.run(*a)), jobs)):
+        for (_, name), text in zip(jobs, logs):
+            got = decks.measures(text)
             f = got.pop("f_0", None)
+            if f is None or not abs(f - AC_FREQ) <= 1e-6 * AC_FREQ:
+                raise SpiceError(f"{name}: the .ac point is at {f} Hz, not {AC_FREQ:g}")
             m.update(got)
-            m[f"f_0_{i}"] = f
-        for i in range(len(jobs)):
-            if m[f"f_0_{i}"] is None or not abs(m[f"f_0_{i}"] - AC_FREQ) <= 1e-6 * AC_FREQ:
-                raise SpiceError(f"driver_ac{i}: the .ac point is at {m[f'f_0_{i}']} Hz, not {AC_FREQ:g}")
         m["f_0"] = AC_FREQ
         return {s: driver_figures(m, s) for s in self.seeds.seeds}
 
