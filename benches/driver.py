@@ -308,8 +308,8 @@ def driver_deck(includes, seeds, codes, vddq, levels=None, nodeset=None, nodes=F
                 got = nodeset.get((s, k))
                 if not got or "pad" not in got:
                     raise ValueError(f"driver deck: no starting point for seed {s} at level {k}")
-                entries = [f"v({'pad' + s_k if n == 'pad' else 'xd' + s_k + '.' + n})={v:.6g}"
-                           for s_k in (f"{s}_{k}",) for n, v in got.items()]
+                tag = f"{s}_{k}"
+                entries = [f"v({f'pad{tag}' if n == 'pad' else f'xd{tag}.{n}'})={v:.6g}" for n, v in got.items()]
                 lines += [".nodeset " + " ".join(entries[i:i + NODESET_LINE]) for i in range(0, len(entries), NODESET_LINE)]
     # KLU, and ngspice's own stepping where Newton's direct start fails (without gmin stepping a
     # deck at ss fell through source stepping into a transient operating point that did not end)
@@ -331,9 +331,9 @@ def driver_groups(defs):
     connections: a code net zq_Xn is group X; an instance is in the one group of the nets it
     touches, a net in the one group of the instances on it, repeated until nothing changes; a
     port other than a code (pad, rails, inputs) belongs to no group, and what would join two
-    groups (an input buffer with its rails to A and D) belongs to none. The driver's nodes
-    under a group's instances depend on that group's code and not on another's (what the
-    nominal deck's operating points are chosen by, driver_nodeset)."""
+    groups (an input buffer with its rails to A and D) belongs to none. The nodes under a
+    group's instances follow that group's code, and the other groups' only through the pad
+    (what the nominal deck's operating points are chosen by, driver_nodeset)."""
     ports, body = defs["driver"]
     nets = {}
     for line in body:

@@ -3,9 +3,9 @@ covering code sets, the group of each node of the driver level, each seed's star
 from the nominal's operating points, the .nodeset lines, the seeds and levels of each deck, and
 a missing or garbled value, which must fail. The cells are the project's own netlist (make
 netlist)."""
-import importlib.util
 import math
 import re
+import sys
 from pathlib import Path
 
 import pytest
@@ -14,35 +14,8 @@ from icdqlink import seeded
 from icdqlink.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
-
-
-def load_bench():
-    spec = importlib.util.spec_from_file_location("driver_bench_decks", ROOT / "benches" / "driver.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-def netlist_text():
-    parts = []
-    cells = sorted((ROOT / "build" / "netlist").glob("*.spice"))
-    if not cells:
-        pytest.fail("build/netlist holds no cell: make netlist first")
-    for path in cells:
-        text = re.sub(r"^\*\*\.(subckt|ends)", r".\1", path.read_text(), flags=re.M)
-        parts.append(re.sub(r"^\.end\s*$", "", text, flags=re.M))
-    return "\n".join(parts)
-
-
-@pytest.fixture(scope="module")
-def bench():
-    return load_bench()
-
-
-@pytest.fixture(scope="module")
-def defs(bench):
-    levels = "\n".join((ROOT / "spice" / f"{n}.sp").read_text() for n in bench.LEVELS_FILES)
-    return seeded.parse(netlist_text() + "\n" + levels)
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from test_driver_bench import bench, defs, load_bench, netlist_text  # noqa: E402,F401  (the bench and its cells)
 
 
 def drivers(names):

@@ -199,6 +199,13 @@ What is left, by part: the drivers' .ac (182 s, 32 decks of three drivers; 892 F
 since the legs' segments are drawn in parallel), the comparators (about 40 s for the nominal's
 operating point, which takes dynamic gmin stepping, and 4 to 7 s a seed), the legs (45 s).
 
+The drivers' .ac since (design runs `python3 benches/driver.py --corner C`, 0.15 fF, branch
+p21-cost at 034513f, 2026-12-21, schematic): one nominal deck (the cell's own driver at the
+covering code sets and the three levels) whose operating point starts every seed's deck, one
+deck a seed and level; 47.6 / 49.4 / 39.6 CPU-s at tt / ss / ff against 182.1 / 204.3 / 198.1
+before, every printed figure of every seed the same to its digits, the whole bench 286 / 346 /
+293 CPU-s (docs/failures/driver-bench-cost.md, section "The drivers' .ac and the legs' .op").
+
 The sampler's share (zq_cmp behind zq_pre, which no DC run sees) and the pre-amplifier's
 settling after a code change: **not shown**. The design run (the nominal zq_pre and zq_cmp on
 model.zq.sar_deck's successive-approximation input, 4 mV halving to 62.5 uV, beside the DC servo,
