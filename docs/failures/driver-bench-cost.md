@@ -99,6 +99,15 @@ to every printed digit (`diff` of the two runs' files). The figures come from op
 and a 1 MHz .ac: no time step is involved, and the nodeset moves only the starting point of
 Newton's iterations.
 
+The sign-off's own runs of the bench after the change (`signoff sim signoff/icdqlink.toml driver
+--corner C -j 1 --out DIR`, both wire loads, 2026-12-21, at f9588c4, whose decks are the same
+text as 034513f's; the ss run at 0.15 fF at 034513f): every printed figure of every seed at
+0.15 fF and at 0.3 fF is the same as the design runs' before the change (which were at 0.15
+fF; the two loads gave the same figures before too, docs/driver.md), no seed deck stepped, and
+the bench's CPU a corner and load (its own report): tt 261.1 and 262.5 s (drivers 44.3 and
+42.4), ss 332.0 and 342.3 (47.8 and 47.9), ff 293.0 and 271.3 (40.1 and 35.2); every row met
+or missed as before (at ff zout_high and zout_mid are still over 55 ohm and rlm under 95 %).
+
 Tried and not taken (design runs on decks of the tt run, 2026-12-21):
 - The nominal's code sets reached by continuation, one .dc sweep of a source that moves the
   code bits (B sources, pwl of the swept node) from one set to the next at 1 or 4 points a
@@ -127,6 +136,6 @@ binary file instead of `print all`: 36.5 s, no less; one deck a seed: 1.5 CPU-s 
 pay for the two or three iterations it might save. Six iterations from no guess leave little
 for a starting point to save; what is left is reading the deck, device setup and evaluation.
 
-**Left.** The bench stays over the 3 CPU-minutes a corner and load (286 to 346 CPU-s in the
-runs above): the comparators' servo runs (189 to 238 s) are now about two thirds of it, the
-legs (38 to 46 s) and the drivers (40 to 49 s, of which the nominal deck 13 to 19 s) the rest.
+**Left.** The bench stays over the 3 CPU-minutes a corner and load (261 to 346 CPU-s in the
+runs above): the comparators' servo runs (172 to 241 s) are now about two thirds of it, the
+legs (34 to 46 s) and the drivers (35 to 49 s, of which the nominal deck 13 to 19 s) the rest.
