@@ -18,7 +18,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/icdqlink.toml
 RUNS    := build/signoff/icdqlink.sim
 
-.PHONY: all setup netlist logicsim lane lane-long txeye test signoff channel plots clean design
+.PHONY: all setup netlist logicsim lane lane-long txeye test signoff channel plots clean design driver-mismatch
 all: netlist
 
 # Everything the two README commands need on a fresh machine: the Python packages the project
@@ -62,6 +62,11 @@ lane-long: netlist
 CORNER ?= tt
 txeye: netlist
 	$(SIGNOFF) sim benches/design.toml txeye --corner $(CORNER)
+
+# The driver over the specification's mismatch run (32 seeds, both wire loads) at one corner
+# (CORNER=tt, ss or ff), outside the sign-off (benches/design.toml, driver_mismatch).
+driver-mismatch: netlist logicsim
+	$(SIGNOFF) sim benches/design.toml driver_mismatch --corner $(CORNER)
 
 channel: netlist
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt

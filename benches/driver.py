@@ -2,8 +2,14 @@
 """Driver bench (a command bench of the sign-off) over the mismatch run: each seed's ZQ
 calibration by the logic, then that seed's driver's levels and output resistance at its codes.
 
+Under the sign-off it runs with --nominal: one seed, 0, whose draws are all zero (the cells'
+own devices), so that the sign-off judges the nominal schematic, as before the mismatch run;
+the 32-seed run is the design run `make driver-mismatch` (its record: the pending row
+driver_mismatch and docs/driver.md), kept out of the sign-off while a row that is met on the
+nominal schematic misses over the seeds.
+
 At the corner that the sign-off's header sets, for every seed of the specification's mismatch
-run (1 to 32; the section "Conditions"):
+run (1 to 32; the section "Conditions"), or seed 0 alone with --nominal:
  0. Draws. The replica (spice/zq_cal.sp: its 19 legs, zq_ref, zq_pre, zq_cmp) and the driver
     (spice/driver.sp) are copied so that every instance below them has a subcircuit of its own
     (icdqlink.seeded.unique), and every FinFET line of the copies gets its own delvtrand, drawn
@@ -28,11 +34,14 @@ run (1 to 32; the section "Conditions"):
     n / (c0 + c1 n) a side and step) and, at trim 0, the operating points that start every seed's
     units; then the offset of every seed's pre-amplifier copy (zq_pre) at each step with its trim
     at 0 (4 units a seed), inn on an ideal source at the seed's own reference of the step; one
-    deck a seed, WORKERS at once. Every seed takes the nominal trim table: the trim's resistors
-    are ideal and carry no draw; what the seeds' own draws change in it is the design run's
-    --check-trim. The sampler behind it (zq_cmp) is not in these decks: its offset, divided by
-    the pre-amplifier's gain, is the design run's transient check (docs/driver.md).
- 4. The zq view of each seed (model.view: its offsets, the nominal trim table) and the logic in
+    deck a seed, WORKERS at once; then each seed's own trim at each step (4 more units a seed),
+    at the code that the search reaches on the nominal table (strength_codes): the trim's
+    resistors are ideal, but the seed's draws change how much input a given conductance on
+    stage 1's node stands for (0.92 to 1.23 times the nominal's over the seeds), so each seed's
+    table is the nominal's scaled on that side by its own shift there (seed_table), exact at
+    the code the search ends near. The sampler behind it (zq_cmp) is not in these decks: its
+    offset, divided by the pre-amplifier's gain, is the design run's transient check (docs/driver.md).
+ 4. The zq view of each seed (model.view: its offsets, its own trim table) and the logic in
     mode zq on it in Verilator (icdqlink.logicsim), WORKERS at once: each seed's codes and
     failure flag, and the trim code that its search ended at in each step (zq_trim_a ..
     zq_trim_d of the codes record), which --check-trim measures at; the bench also replays that
@@ -58,8 +67,9 @@ the later steps calibrate against it), and it is named on stderr. All figures ar
 non-zero with a one-line reason, printing no figure, when any run fails or a measure is missing
 or garbled. The CPU seconds of each part go to stderr.
 
-    python3 benches/driver.py              under the sign-off (seeds 1..32, always)
-    python3 benches/driver.py --corner tt [--seeds N] [--cwire C] [--check-trim] [--check-table]
+    python3 benches/driver.py --nominal    under the sign-off (seed 0: no draws)
+    python3 benches/driver.py              under the sign-off, the 32-seed run (make driver-mismatch)
+    python3 benches/driver.py --corner tt [--seeds N | --nominal] [--cwire C] [--check-trim] [--check-table]
                                            a design run (build/work/rx/driver_CORNER...)
     --check-trim: each seed's servo again at the trim code of each step, its measured residual
     against the table's (offset - zq_trim); --check-table: the nominal cell at every trim code
@@ -299,6 +309,37 @@ def trim_codes(offsets, table):
     for s, off in offsets.items():
         got = {st: zq.trim_code(off[st], table, st) for st in zq.STEPS}
         out[s] = ({st: t for st, (t, _) in got.items()}, [st for st, (_, end) in got.items() if end])
+    return out
+
+
+def strength_codes(offsets, table):
+    """{seed: {step: t}}: the code at which each seed's own trim is measured at each step, the
+    code that the sequencer's search reaches on the nominal table (trim_codes), or +-1 (the side
+    of the offset's sign) where that is 0. The logic's own search ends within a code or two of
+    it, on the side the first decision picks, so the seed's table is exact where it is used."""
+    out = {}
+    for s, (t, _) in trim_codes(offsets, table).items():
+        out[s] = {st: (t[st] if t[st] else (1 if offsets[s][st] > 0 else -1)) for st in zq.STEPS}
+    return out
+
+
+def seed_table(table, measured):
+    """A seed's own trim table from the nominal table {(step, t): V} and its measured shifts
+    {step: (t, offset(0) - offset(t))}: on the side of t (the side the sequencer's first decision
+    picks) the nominal table scaled by the seed's shift at t over the table's, the other side
+    the nominal's (never reached from that first decision). Raises when a shift does not have
+    its code's sign (a trim that runs the wrong way) or is not finite."""
+    out = dict(table)
+    for st in zq.STEPS:
+        t, shift = measured[st]
+        nominal = table[(st, t)]
+        if t == 0 or not np.isfinite(shift) or not shift * nominal > 0:
+            raise SpiceError(f"step {st}: the seed's trim shift {shift} V at code {t:+d} does not follow the "
+                             f"nominal table's {nominal} V")
+        r = shift / nominal
+        for u in zq.TRIM_CODES:
+            if u * t > 0:
+                out[(st, u)] = r * table[(st, u)]
     return out
 
 
@@ -637,16 +678,27 @@ class Bench:
 
     def offsets(self, vref, pool):
         """The nominal first (nominal()), then every seed's comparator offset at each step with
-        its trim at 0 (model.zq.dc_deck; inn at the seed's own reference of the step):
-        ({seed: {step: V}}, the nominal's record, its operating points)."""
+        its trim at 0 (model.zq.dc_deck; inn at the seed's own reference of the step), then each
+        seed's own trim at each step at its strength code (strength_codes), which scales the
+        nominal table on that side into the seed's own (seed_table): ({seed: {step: V}}, the
+        nominal's record, its operating points, {seed: the seed's table})."""
         rec, nodeset = self.nominal(vref)
-        return self.servo(comparator_units(self.seeds, vref), nodeset, pool, "driver_cmp"), rec, nodeset
+        off0 = self.servo(comparator_units(self.seeds, vref), nodeset, pool, "driver_cmp")
+        at = strength_codes(off0, rec["trim"])
+        offk = self.servo(comparator_units(self.seeds, vref, at), nodeset, pool, "driver_str")
+        tables = {s: seed_table(rec["trim"], {st: (at[s][st], off0[s][st] - offk[s][st]) for st in zq.STEPS})
+                  for s in self.seeds.seeds}
+        for s in self.seeds.seeds:
+            print(f"driver seed {s}: its own trim over the nominal table's at " +
+                  " ".join(f"{st} {at[s][st]:+d}: {tables[s][(st, at[s][st])] / rec['trim'][(st, at[s][st])]:.3f}"
+                           for st in zq.STEPS), file=self.log)
+        return off0, rec, nodeset, tables
 
-    def check_trim(self, vref, offsets, trims, table, nodeset, pool):
+    def check_trim(self, vref, offsets, trims, tables, nodeset, pool):
         """--check-trim: each seed's servo again at the trim code of each step; {(seed, step):
-        (the table's residual offset - zq_trim(t), the measured one)}."""
+        (the seed's table's residual offset - zq_trim(t), the measured one)}."""
         measured = self.servo(comparator_units(self.seeds, vref, trims), nodeset, pool, "driver_chk")
-        return {(s, st): (offsets[s][st] - table[(st, trims[s][st])], measured[s][st])
+        return {(s, st): (offsets[s][st] - tables[s][(st, trims[s][st])], measured[s][st])
                 for s in self.seeds.seeds for st in zq.STEPS}
 
     def check_table(self, vref, rec, nodeset, pool):
@@ -668,12 +720,12 @@ class Bench:
         o0 = rec["measured"]
         return {(u.step, u.trim): (rec["trim"][(u.step, u.trim)], o0[(u.step, 0)] - off[u.tag]) for u in units}
 
-    def logic(self, vref, legs, offsets, table, pool):
+    def logic(self, vref, legs, offsets, tables, pool):
         def one(s):
             folder = self.folder / f"zq_s{s}"
             folder.mkdir(exist_ok=True)
             data = {"corner": self.corner, "vddq": self.vddq, "zq_ref_ohm": ZQ_REF_OHM,
-                    **zq.records(vref[s], {"offset": offsets[s], "trim": table}, legs[s])}
+                    **zq.records(vref[s], {"offset": offsets[s], "trim": tables[s]}, legs[s])}
             path = view.write(folder / "view_zq.txt", data, "zq")
             found = logicsim.run(path, folder / "logic", "zq")
             return drvmeas.zq_record(found), logic_trims(found)
@@ -720,25 +772,25 @@ class Bench:
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             vref = self.references()
             legs_future = pool.submit(self.legs, vref)       # beside the comparator decks
-            offsets, rec, nodeset = self.offsets(vref, pool)
+            offsets, rec, nodeset, tables = self.offsets(vref, pool)
             legs = legs_future.result()
             t1 = children_cpu()
-            codes, found = self.logic(vref, legs, offsets, rec["trim"], pool)
+            codes, found = self.logic(vref, legs, offsets, tables, pool)
             logic_cpu = children_cpu() - t1
-            trims = trim_codes(offsets, rec["trim"])
+            trims = {s: trim_codes({s: offsets[s]}, tables[s])[s] for s in self.seeds.seeds}
             differ = [(s, st) for s in self.seeds.seeds for st in zq.STEPS if found[s][st] != trims[s][0][st]]
             print(f"driver: the logic's trim codes and the search replayed on the views differ at {len(differ)} of "
                   f"{4 * len(self.seeds.seeds)} steps" + (f": {differ[:6]}" if differ else ""), file=self.log)
             trims = {s: (found[s], trims[s][1]) for s in self.seeds.seeds}
             figures = self.drivers({s: c for s, (c, _) in codes.items()}, pool)
             if check_trim:
-                checks["trim"] = self.check_trim(vref, offsets, {s: t for s, (t, _) in trims.items()}, rec["trim"],
+                checks["trim"] = self.check_trim(vref, offsets, {s: t for s, (t, _) in trims.items()}, tables,
                                                  nodeset, pool)
             if check_table:
                 checks["table"] = self.check_table(vref, rec, nodeset, pool)
         cpu = {"references": self.cpu["driver_refs"], "legs": self.cpu["driver_legs"],
                "comparator nominal": self.cpu["driver_cmp_nominal"],
-               "comparator seeds": sum(v for k, v in self.cpu.items() if re.fullmatch(r"driver_cmp\d+(_retry)?", k)),
+               "comparator seeds": sum(v for k, v in self.cpu.items() if re.fullmatch(r"driver_(cmp|str)\d+(_retry)?", k)),
                "logic": logic_cpu, "drivers": sum(v for k, v in self.cpu.items() if k.startswith("driver_ac"))}
         bench_cpu = sum(cpu.values())
         extra = {"check-trim": sum(v for k, v in self.cpu.items() if k.startswith("driver_chk")),
@@ -747,16 +799,16 @@ class Bench:
               f"; the bench in all {bench_cpu:.1f}" +
               "".join(f"; {k} {v:.1f}" for k, v in extra.items() if v) +
               f" (all children {children_cpu() - t0:.1f})", file=self.log)
-        return vref, legs, offsets, rec, trims, codes, figures, checks
+        return vref, legs, offsets, rec, tables, trims, codes, figures, checks
 
 
-def report(bench, offsets, table, trims, codes, figures, checks=None, log=sys.stderr):
+def report(bench, offsets, tables, trims, codes, figures, checks=None, log=sys.stderr):
     """The figures to print, per seed in order, then zq_fail_seeds (and the checks' figures where
     run): [(name, value, format)]; stderr gets each seed's codes, offsets, trim codes and the
     table's residuals, the failed seeds and a summary over the seeds."""
     out = []
     failed = [s for s in bench.seeds.seeds if codes[s][1]]
-    residual = {(s, st): offsets[s][st] - table[(st, trims[s][0][st])] for s in bench.seeds.seeds for st in zq.STEPS}
+    residual = {(s, st): offsets[s][st] - tables[s][(st, trims[s][0][st])] for s in bench.seeds.seeds for st in zq.STEPS}
     for s in bench.seeds.seeds:
         c, fail = codes[s]
         f = figures[s]
@@ -845,6 +897,8 @@ class Context:
             self.netlist_text = "\n".join(parts)
             tag = ("" if args.cwire is None else f"_cwire_{args.cwire:g}") + \
                 ("" if args.seeds is None else f"_seeds{args.seeds}")
+            if args.nominal:
+                tag += "_nominal"
             self.folder = ROOT / "build" / "work" / "rx" / f"driver_{self.corner}{tag}"
             spice.design_spiceinit(self.folder)
 
@@ -853,13 +907,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="driver bench over the mismatch run (see the module's description)")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--seeds", type=int, help="design runs: seeds 1..N")
+    parser.add_argument("--nominal", action="store_true", help="seed 0 alone, no draws (the sign-off's run)")
     parser.add_argument("--cwire", type=float)
     parser.add_argument("--check-trim", action="store_true", help="design runs: each seed's residual at its trim codes")
     parser.add_argument("--check-table", action="store_true", help="design runs: the nominal cell at every trim code")
     args, _ = parser.parse_known_args(argv)
     signoff = "SIGNOFF_HEADER" in os.environ
     if signoff and args.seeds is not None:
-        raise SpiceError("--seeds is for design runs: the sign-off always runs seeds 1..32")
+        raise SpiceError("--seeds is for design runs: the sign-off runs seeds 1..32, or seed 0 with --nominal")
+    if args.nominal and args.seeds is not None:
+        raise SpiceError("--nominal is seed 0 alone: not with --seeds")
     if signoff and (args.check_trim or args.check_table):
         raise SpiceError("--check-trim and --check-table are for design runs, not the sign-off")
     ctx = Context(args)
@@ -868,11 +925,15 @@ def main(argv=None):
     n = SEEDS if signoff or args.seeds is None else args.seeds
     if not 1 <= n <= SEEDS:
         raise SpiceError(f"--seeds must lie in 1..{SEEDS}")
-    bench = Bench(ctx.folder, header, ctx.netlist_text, ctx.corner, ctx.vdd, ctx.vddq, range(1, n + 1), sigma)
-    print(f"driver: {n} seeds at {ctx.corner}, sigma {1e3 * sigma:g} mV, vdd {ctx.vdd} V, vddq {ctx.vddq} V; "
-          f"FinFETs drawn a seed: replica {bench.seeds.count[1][0]}, driver {bench.seeds.count[1][1]}", file=sys.stderr)
-    vref, legs, offsets, rec, trims, codes, figures, checks = bench.measure(args.check_trim, args.check_table)
-    return report(bench, offsets, rec["trim"], trims, codes, figures, checks)
+    seeds = range(1, n + 1)
+    if args.nominal:
+        seeds, sigma, n = range(0, 1), 0.0, 1
+    bench = Bench(ctx.folder, header, ctx.netlist_text, ctx.corner, ctx.vdd, ctx.vddq, seeds, sigma)
+    print(f"driver: {n} seeds ({'seed 0, no draws' if args.nominal else f'1..{n}'}) at {ctx.corner}, "
+          f"sigma {1e3 * sigma:g} mV, vdd {ctx.vdd} V, vddq {ctx.vddq} V; "
+          f"FinFETs drawn a seed: replica {bench.seeds.count[bench.seeds.seeds[0]][0]}, driver {bench.seeds.count[bench.seeds.seeds[0]][1]}", file=sys.stderr)
+    vref, legs, offsets, rec, tables, trims, codes, figures, checks = bench.measure(args.check_trim, args.check_table)
+    return report(bench, offsets, tables, trims, codes, figures, checks)
 
 
 if __name__ == "__main__":

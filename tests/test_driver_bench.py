@@ -263,6 +263,27 @@ def _servo_log(deck, shift=lambda tag, t: 0.0, offset=1e-3):
     return "\n".join(out) + "\n"
 
 
+def test_a_seeds_own_table_scales_the_side_its_first_decision_picks(bench):
+    # a seed whose trim is 1.2 times the nominal's on tp, measured at +10; the tn side stays nominal
+    got = bench.seed_table(LINEAR, {"C": (10, 1.2 * 10 * 1.7e-4), "A": (-4, -0.8 * 4 * 1.7e-4),
+                                    "D": (1, 1.7e-4), "B": (-63, -63 * 1.7e-4)})
+    assert got[("C", 20)] == pytest.approx(1.2 * 20 * 1.7e-4) and got[("C", -20)] == pytest.approx(-20 * 1.7e-4)
+    assert got[("A", -30)] == pytest.approx(-0.8 * 30 * 1.7e-4) and got[("A", 30)] == pytest.approx(30 * 1.7e-4)
+    assert got[("D", 5)] == pytest.approx(5 * 1.7e-4) and got[("C", 0)] == 0.0
+    assert LINEAR[("C", 20)] == pytest.approx(20 * 1.7e-4)          # the nominal table itself untouched
+    # a shift of the wrong sign (a trim that runs the wrong way), none, or not a number fails
+    for bad in ((10, -1.7e-3), (10, 0.0), (10, float("nan")), (0, 1e-4)):
+        with pytest.raises(SpiceError):
+            bench.seed_table(LINEAR, {"C": bad, "A": (1, 1.7e-4), "D": (1, 1.7e-4), "B": (1, 1.7e-4)})
+
+
+def test_the_strength_codes_are_the_searchs_on_the_nominal_table_or_one_step(bench):
+    offsets = {1: {"C": 2.0e-3, "A": -2.0e-3, "D": 1e-5, "B": -1e-5}, 2: {"C": -0.5e-3, "A": 5e-3, "D": 0.0, "B": 20e-3}}
+    got = bench.strength_codes(offsets, LINEAR)
+    assert got[1] == {"C": 11, "A": -11, "D": 1, "B": -1}
+    assert got[2] == {"C": -2, "A": 29, "D": -1, "B": 63}
+
+
 def test_the_bench_runs_the_nominal_table_then_each_seed_at_trim_0(bench, seeds, tmp_path):
     from concurrent.futures import ThreadPoolExecutor
     b = _bare_bench(bench, tmp_path, seeds)
@@ -272,11 +293,13 @@ def test_the_bench_runs_the_nominal_table_then_each_seed_at_trim_0(bench, seeds,
     def fake_run(deck, name):
         decks_run[name] = deck
         b.cpu[name] = 1.0
-        seed_of = {"driver_cmp_nominal": None, "driver_cmp0": 1, "driver_cmp1": 2}[name]
-        return _servo_log(deck, shift=lambda tag, t: 1.7e-4 * t, offset={None: 0.2e-3, 1: 2.0e-3, 2: -1.0e-3}[seed_of])
+        seed_of = {"driver_cmp_nominal": None, "driver_cmp0": 1, "driver_cmp1": 2, "driver_str0": 1, "driver_str1": 2}[name]
+        strength = {None: 1.0, 1: 1.0, 2: 1.2}[seed_of]      # seed 2's own trim 1.2 times the nominal's
+        return _servo_log(deck, shift=lambda tag, t: strength * 1.7e-4 * t,
+                          offset={None: 0.2e-3, 1: 2.0e-3, 2: -1.0e-3}[seed_of])
     b.run = fake_run
     with ThreadPoolExecutor(max_workers=2) as pool:
-        offsets, rec, nodeset = b.offsets(vref, pool)
+        offsets, rec, nodeset, tables = b.offsets(vref, pool)
     nominal = decks_run["driver_cmp_nominal"]
     # the nominal cell (no seed's copy), inn at the seeds' mean reference, t = 0 and +-TABLE_CODES a step
     assert "zq_pre_" not in nominal and " zq_pre" in nominal and nominal.startswith("* ZQ") and "* base" in nominal
@@ -289,6 +312,13 @@ def test_the_bench_runs_the_nominal_table_then_each_seed_at_trim_0(bench, seeds,
     assert offsets == {1: pytest.approx({st: 2.0e-3 for st in zq.STEPS}), 2: pytest.approx({st: -1.0e-3 for st in zq.STEPS})}
     assert rec["trim"][("C", 10)] == pytest.approx(1.7e-3) and rec["trim"][("D", -63)] == pytest.approx(-63 * 1.7e-4)
     assert rec["offset"]["A"] == pytest.approx(0.2e-3) and set(nodeset) == set(zq.STEPS)
+    # each seed's own trim: at the code the search reaches on the nominal table (2 mV / 0.17 mV:
+    # +11 for seed 1; -1 mV: -5 for seed 2), the seed's table scaled on that side
+    str2 = decks_run["driver_str1"]
+    assert seeds.pre[2] in str2 and re.search(r"^xcs2C \S+ \S+ 0 (0 ){6}0 0 0 vdd 0 vdd ", str2, re.M)    # -5 on tn
+    assert re.search(r"^xcs1C \S+ \S+ 0 0 0 vdd 0 vdd vdd (0 ){6}", decks_run["driver_str0"], re.M)      # +11 on tp
+    assert tables[1][("C", 30)] == pytest.approx(30 * 1.7e-4) and tables[2][("C", -30)] == pytest.approx(-1.2 * 30 * 1.7e-4)
+    assert tables[2][("C", 30)] == pytest.approx(30 * 1.7e-4)          # the side not picked stays nominal
 
     # the logic's views: each seed's own offsets and the nominal table
     seen = {}
@@ -309,14 +339,15 @@ def test_the_bench_runs_the_nominal_table_then_each_seed_at_trim_0(bench, seeds,
     logicsim.run, logicsim.compile_tb = fake_logic, lambda folder: None
     try:
         with ThreadPoolExecutor(max_workers=2) as pool:
-            codes, found = b.logic(vref, legs, offsets, rec["trim"], pool)
+            codes, found = b.logic(vref, legs, offsets, tables, pool)
     finally:
         logicsim.run, logicsim.compile_tb = old
     assert codes[1] == ({"zq_a": 13, "zq_b": 12, "zq_c": 12, "zq_d": 11}, 0)
     # each step's trim from its own record (a swap of steps would show)
     assert found == {1: {"C": 11, "A": -1, "D": 0, "B": 63}, 2: {"C": 22, "A": -2, "D": 0, "B": 63}}
     assert seen["zq_s2"]["zq_offset"]["C"] == pytest.approx(-1.0e-3) and seen["zq_s1"]["zq_offset"]["B"] == pytest.approx(2.0e-3)
-    assert seen["zq_s2"]["zq_trim"] == pytest.approx(rec["trim"]) and seen["zq_s1"]["zq_vref"]["D"] == pytest.approx(0.07)
+    assert seen["zq_s2"]["zq_trim"] == pytest.approx(tables[2]) and seen["zq_s1"]["zq_trim"] == pytest.approx(rec["trim"])
+    assert seen["zq_s2"]["zq_trim"][("B", -10)] == pytest.approx(-1.2 * 10 * 1.7e-4) and seen["zq_s1"]["zq_vref"]["D"] == pytest.approx(0.07)
     assert seen["zq_s1"]["vddq"] == 0.5 and seen["zq_s1"]["corner"] == "tt"
 
     # --check-trim: each seed again at its own trim codes, against the table's residual
@@ -330,10 +361,10 @@ def test_the_bench_runs_the_nominal_table_then_each_seed_at_trim_0(bench, seeds,
         return _servo_log(deck, shift=lambda tag, t: 1.8e-4 * t, offset=off)
     b.run = fake_check
     with ThreadPoolExecutor(max_workers=2) as pool:
-        got = b.check_trim(vref, offsets, trims, rec["trim"], nodeset, pool)
+        got = b.check_trim(vref, offsets, trims, {1: rec["trim"], 2: tables[2]}, nodeset, pool)
     assert re.search(r"^xcs2D \S+ \S+ 0 (0 ){6}0 0 0 vdd vdd 0 vdd ", decks_run["driver_chk1"], re.M)    # -6 on tn
     assert got[(1, "C")] == (pytest.approx(2.0e-3 - 11 * 1.7e-4), pytest.approx(2.0e-3 - 11 * 1.8e-4))
-    assert got[(2, "D")] == (pytest.approx(-1.0e-3 + 6 * 1.7e-4), pytest.approx(-1.0e-3 + 6 * 1.8e-4))
+    assert got[(2, "D")] == (pytest.approx(-1.0e-3 + 1.2 * 6 * 1.7e-4), pytest.approx(-1.0e-3 + 6 * 1.8e-4))
 
 
 def test_the_sign_off_passes_seeds_1_to_32_its_sigma_and_supplies(bench, monkeypatch, tmp_path):
@@ -356,6 +387,14 @@ def test_the_sign_off_passes_seeds_1_to_32_its_sigma_and_supplies(bench, monkeyp
         bench.main([])
     assert seen["seeds"] == list(range(1, 33)) and seen["sigma"] == 0.015 and seen["corner"] == "ss"
     assert seen["vdd"] == 0.665 and seen["vddq"] == 0.475
+    seen.clear()
+    with pytest.raises(SpiceError, match="stop here"):
+        bench.main(["--nominal"])            # the sign-off's own run: seed 0, no draws
+    assert seen["seeds"] == [0] and seen["sigma"] == 0.0 and seen["corner"] == "ss" and seen["vddq"] == 0.475
+    with pytest.raises(SpiceError, match="--nominal"):
+        monkeypatch.delenv("SIGNOFF_HEADER")
+        bench.main(["--nominal", "--seeds", "3"])
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     assert seen["header"] == f".include {header}" and Path(seen["folder"]) == tmp_path / "run"
     for args in (["--seeds", "4"], ["--cwire", "3e-16"]):
         with pytest.raises(SpiceError, match="design runs|sign-off"):
@@ -374,7 +413,7 @@ def test_the_report_prints_every_seed_and_counts_the_failed_ones(bench):
     off = {s: {st: 1e-3 * s for st in "CADB"} for s in (1, 2)}
     trims = bench.trim_codes(off, LINEAR)
     log = []
-    out = bench.report(B(), off, LINEAR, trims, codes, {1: fig, 2: {**fig, "zout_low_ohm": 60.0}},
+    out = bench.report(B(), off, {1: LINEAR, 2: LINEAR}, trims, codes, {1: fig, 2: {**fig, "zout_low_ohm": 60.0}},
                        log=type("L", (), {"write": lambda self, t: log.append(t), "flush": lambda self: None})())
     names = [n for n, _, _ in out]
     assert names.count("zout_low_ohm") == 2 and names[-1] == "zq_fail_seeds" and out[-1][1] == 1
@@ -385,7 +424,7 @@ def test_the_report_prints_every_seed_and_counts_the_failed_ones(bench):
     assert any("residual by the table (mV) C +1.000/+5/+0.150" in t for t in log)
     assert any("offsets at trim 0 +1.00 to +2.00 mV" in t and "trim codes C +5..+11" in t for t in log)
     with pytest.raises(SpiceError):
-        bench.report(B(), off, LINEAR, trims, codes, {1: fig, 2: {**fig, "rlm_pct": float("nan")}},
+        bench.report(B(), off, {1: LINEAR, 2: LINEAR}, trims, codes, {1: fig, 2: {**fig, "rlm_pct": float("nan")}},
                      log=type("L", (), {"write": lambda self, t: None, "flush": lambda self: None})())
 
 

@@ -99,7 +99,7 @@ def run_logic(monkeypatch, tmp_path, texts):
         vref[s], legs[s], offsets[s] = seed_records(s)
     try:
         with ThreadPoolExecutor(max_workers=2) as pool:
-            result = fake.logic(vref, legs, offsets, TABLE, pool)
+            result = fake.logic(vref, legs, offsets, {1: TABLE, 2: TABLE}, pool)
     except (ValueError, logicsim.SpiceError) as error:
         result = error
     views = {s: (tmp_path / f"zq_s{s}" / "view_zq.txt").read_text() for s in (1, 2)
