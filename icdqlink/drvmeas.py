@@ -54,25 +54,12 @@ ZQ_TOP = 31
 def zq_codes(found):
     """The four ZQ codes that the driver bench runs on, from the codes record of the logic's zq run
     (icdqlink.logicsim.run: zq_a .. zq_d, zq_fail). Raises ValueError with the reason when a record
-    is missing or is not an integer in range, when the failure flag is raised, or when a code sits
-    at an end of its range (0 or 31: the target may lie outside it). Returns {zq_a: n, ... zq_d: n}."""
-    if not isinstance(found, dict):
-        raise ValueError(f"ZQ codes record is not a mapping: {found!r}")
-    missing = [k for k in (*ZQ_LEGS, "zq_fail") if k not in found]
-    if missing:
-        raise ValueError(f"ZQ codes record misses {', '.join(missing)}")
-    for k in (*ZQ_LEGS, "zq_fail"):
-        v = found[k]
-        if isinstance(v, bool) or not isinstance(v, (int, np.integer)):
-            raise ValueError(f"ZQ codes record: {k} is not an integer: {v!r}")
-    if found["zq_fail"] not in (0, 1):
-        raise ValueError(f"ZQ codes record: zq_fail {found['zq_fail']} is not 0 or 1")
-    if found["zq_fail"]:
+    is missing or is not an integer in range (zq_record), when the failure flag is raised, or when
+    a code sits at an end of its range (0 or 31: the target may lie outside it). Returns {zq_a: n,
+    ... zq_d: n}."""
+    codes, fail = zq_record(found)
+    if fail:
         raise ValueError("the logic's ZQ calibration raised its failure flag")
-    codes = {k: int(found[k]) for k in ZQ_LEGS}
-    out = [k for k, v in codes.items() if not 0 <= v <= ZQ_TOP]
-    if out:
-        raise ValueError(f"ZQ code out of range 0..{ZQ_TOP}: {', '.join(f'{k} {codes[k]}' for k in out)}")
     ends = [k for k, v in codes.items() if v in (0, ZQ_TOP)]
     if ends:
         raise ValueError(f"ZQ search ended at an end of the code range: {', '.join(f'{k} {codes[k]}' for k in ends)}")

@@ -1,12 +1,17 @@
 # The driver over the mismatch run, attempt 3: an offset trim of the ZQ comparator searched ahead of each step
 
-The work stands on branch p21-zq3b (attempt 2's branch p21-zq2 at 965f043, with the cells and
-the logic of this attempt merged in from p21-zq3a). Figures from the schematic, ngspice,
-`signoff sim signoff/icdqlink.toml driver --corner C -j 1 --out DIR` at 701a901, 2026-12-21,
-each run both wire loads (the same figures at both, to every printed digit: every judged figure
-comes from operating points and a 1 MHz .ac). The design checks (--check-trim, --check-table)
-are design runs of the bench, `python3 benches/driver.py --corner C --check-trim [--check-table]`
-on the same code (section "The trim's error").
+The cells, the logic, the model's ZQ block and the bench of this attempt are on main: the
+ZQ comparator's offset trim is the design. The 32-seed run is not in the sign-off (it misses rlm
+at ff on one seed; the sign-off runs the same bench on the nominal schematic, `--nominal`); it
+is the design bench `make driver-mismatch CORNER=C`. Figures from the schematic, ngspice, on
+2026-12-21: the bench's verdict, each seed on its own trim table, by design runs of the bench at
+d14c704 (section "What it gave", first table); the figures on the nominal table, by
+`signoff sim signoff/icdqlink.toml driver --corner C -j 1 --out DIR` at 701a901 of the branch
+p21-zq3b, where the work was built (attempt 2's branch with the cells and logic of this attempt
+merged in), each run both wire loads (the same figures at both, to every printed digit: every
+judged figure comes from operating points and a 1 MHz .ac). The design checks (--check-trim,
+--check-table) are design runs of the bench, `python3 benches/driver.py --corner C --check-trim
+[--check-table]` at 701a901 and dabefd4 (section "The trim's error").
 
 ## What changed from attempt 2
 
@@ -31,8 +36,37 @@ on the same code (section "The trim's error").
 
 Offsets: each seed's at trim 0, over the 32 seeds of each step (the four steps' offsets of a
 seed agree within about 0.3 mV: stage 1 sets them). Residual: offset - zq_trim at the logic's
-trim code, from the table. Trim codes: the logic's (they equal the search replayed on the views
-at all 128 steps of every run).
+trim code. Trim codes: the logic's (they equal the search replayed on the views at all 128
+steps of every run).
+
+**Each seed on its own trim table** (the bench as it stands on main): `python3 benches/driver.py
+--corner C` (design runs, 32 seeds, the specification's wire load 0.15 fF; every judged figure
+comes from operating points and a 1 MHz .ac, where the doubled wire load moved no printed digit
+in the runs of the next table), 2026-12-21, at d14c704. Each seed's table is the nominal's
+scaled, on the side that its first decision picks, by the seed's own shift at the code the
+search reaches on the nominal table (4 more servo units a seed, section "The trim's error"):
+
+| corner | zout_high | zout_mid | zout_low | rlm, least | seeds under 97 % | flagged | codes a / b / c / d | offset at trim 0, range (sd) | trim codes | residual by the seed's table | bench CPU (comparators) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 46.80 to 52.01 ohm | 48.36 to 52.34 | 50.09 to 51.50 | 95.36 % | 6 | 0 | 12-14 / 11-14 / 11-12 / 9-11 | -5.47 to +8.15 mV (3.23) | -27 to +43 | -0.199 to +0.208 mV | 228 s (131) |
+| ss | 45.83 to 47.96 | 47.84 to 48.56 | 49.81 to 50.56 | 97.85 % | 0 | 0 | 20-21 / 20-24 / 20 / 16-17 | -5.50 to +8.51 mV (3.42) | -22 to +36 | -0.246 to +0.266 mV | 192 s (89) |
+| ff | 48.89 to 53.41 | 49.67 to 51.98 | 49.94 to 52.43 | **94.73 %** | 2 | 0 | 9-10 / 8-10 / 8 / 6-7 | -5.47 to +8.06 mV (3.19) | -29 to +45 | -0.187 to +0.189 mV | 234 s (152) |
+
+Every zout row is met at every corner over the 32 seeds, and rlm at tt and ss; **rlm misses at ff
+on one seed of 32: seed 22, 94.73 % against 95 %** (codes a 10 b 8 c 8 d 7, its own trim 0.97
+times the table's; the next least 96.43 %). On the nominal table the same seed ended at a 9 b 9 c 8
+d 6 with rlm 98.58 % (zout 50.96 / 51.73 / 52.30 ohm): its steps A and D balance within a
+residual's width of a code's edge, and its own trim, 3 % weaker than the table's, leaves a
+residual of -0.10 mV at step A instead of -0.01 mV. One more code of A and one less of B (step B
+calibrates the pair against C, so B follows A the other way) keep the high level's impedance
+(51.10 against 50.96 ohm) but move the middle level up (zout_mid 49.67 against 51.73 ohm), and at
+ff, where the codes sit at 8 to 10, that step (with D one code up) costs rlm 3.9 points. The stretch rlm of 97 % is missed at tt (6 seeds) and ff (2). The largest trim magnitude,
+45 of 63, leaves 18 codes of the trim's range; no seed was flagged.
+
+**On the nominal table** (the bench before each seed's own table; every seed's view carried the
+nominal cell's table): `signoff sim signoff/icdqlink.toml driver --corner C -j 1 --out DIR` at
+701a901 of the branch (the 32-seed bench in the sign-off's place then), each run both wire loads,
+the same figures at both to every printed digit:
 
 | corner | zout_high | zout_mid | zout_low | rlm, least | seeds under 97 % | flagged | codes a / b / c / d | offset at trim 0, range (sd of a step) | trim codes | residual by the table | bench CPU a load (comparators) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -40,19 +74,20 @@ at all 128 steps of every run).
 | ss | 46.23 to 47.96 | 47.84 to 48.56 | 49.81 to 50.56 | 97.85 % | 0 | 0 | 20-21 / 20-23 / 20 / 16-17 | -5.50 to +8.51 mV (3.44 to 3.52) | -22 to +36 | -0.236 to +0.244 mV | 312 s (78); 304 s (71) |
 | ff | 50.79 to 53.41 | 51.55 to 51.98 | 49.94 to 52.43 | 97.68 % | 0 | 0 | 9 / 8-9 / 8 / 6-7 | -5.47 to +8.06 mV (3.23) | -30 to +47 | -0.187 to +0.174 mV | 319 s (113); 312 s (106) |
 
-Every zout and rlm row is met at every corner and both wire loads over the 32 seeds (45 to 55
-ohm, rlm at least 95 %); the stretch rlm of 97 % is met at ss and ff and missed at tt by 5 seeds
-(least 95.36 %). These are the figures at the codes that the logic finds on each seed's view,
-which carries the nominal trim table; with a seed's own trim strength one seed at ff (22) lands
-on codes that give rlm 94.73 % (section "The trim's error"). No seed ended with the failure flag;
-the largest trim magnitude, 47 of 63 (at ff), leaves 16 codes of room. At ff, where attempt 2 missed zout_high (62.9 ohm), zout_mid and rlm, the
-codes now sit at c 8, a 9, b 8 to 9 on every seed, as attempt 2's reckoning with no offset gave.
+There every row was met, but those views did not carry each seed's own trim, and the codes of 7
+to 8 seeds a corner differ between the two (next section); the first table is the bench's
+verdict. At ff, where attempt 2 missed zout_high (62.9 ohm), zout_mid and rlm, the codes sit at
+c 8, a 9 or 10, b 8 to 10 on every seed.
 
 The seeds are not attempt 2's seeds with the offset taken out: each seed's draws are taken in the
 order of the FinFET lines, the replica's first, and the replica now has 1,067 FinFETs against
 1,454, so every seed's legs and driver are drawn afresh.
 
 ## The trim's error
+
+These checks ran on the bench of the nominal table; what they found is why the bench now gives
+each seed its own table (the first table above: the seed's shift at the code that the search
+reaches on the nominal table, 4 servo units a seed, the table scaled by it on that side).
 
 Design runs of the bench on the same code, one wire load (0.15 fF), 2026-12-21:
 `python3 benches/driver.py --corner tt --check-trim --check-table` and `--corner ss --check-trim`
@@ -132,17 +167,21 @@ CPU-s); without the internal nodes in the starting guess, or without the outputs
   sampler's 17 mV divided by some 600 and about 30 ps a stage, is an estimate). zq_pre's text
   records a transient design run of the nominal pair with short high resolving one trim step
   either way at tt, ss and ff.
-- The lanes and the pad bench were not run on these cells.
+- The lanes and the pad bench on these cells: the lanes on the codes the logic finds on the
+  model (its nominal comparator, offset 0, trim 0), not over the seeds; their figures are the
+  CI run's (README).
 
 ## What comes next
 
-- Each seed's own trim strength in its view: one more unit a step and seed (the seed's cell at
-  the code that the nominal table predicts for its offset) and the nominal table scaled by the
-  ratio there, side by side; 4 units a seed more, about 2 to 3 CPU-s a seed. Seed 14's trim at
-  step D at tt was 1.24 times the table's at code 1 and 1.19 at code 40 (a design run of that
-  seed's cell at 13 codes), so a ratio taken near the code holds to about 1 % there; seed 22 at ff shows
-  whether rlm holds.
-- The codes' edges: at every corner a change of the residual within one trim step (0.2 to 0.26
-  mV) moves a fifth to a half of the seeds by a code somewhere (6 to 15 of 32); a finer trim
-  step, or a code search that ends at the nearest code rather than the last weak one, narrows that.
-- The bench's cost (the drivers' .ac first), and the transient check of the sampler.
+- rlm at ff: one code of A (with B the other way) at the ff codes moved rlm by 3.9 points on
+  seed 22, so a seed
+  whose step A balances near a code's edge can miss whatever the comparator's residual. What
+  would close it is the resolution at the ff codes: a finer LSB where the ff codes sit (codes 0
+  to 6 and 25 to 31 serve no corner), or a code search that ends at the nearest code rather
+  than the last weak one (the trim is a calibrated fine source of 0.2 mV steps that could
+  measure where between two codes the node balances), with the references' moves sized again.
+- The codes' edges at every corner: a change of the residual within one trim step moves 7 or 8
+  seeds of 32 by a code somewhere; the nearest-code search above narrows that too.
+- The bench's cost: 192 to 234 CPU-s a corner and load against the 180 aimed at (the seeds'
+  comparator units, now eight a seed, are 89 to 152 s of it); the transient check of the
+  sampler over the seeds.
