@@ -12,11 +12,14 @@ slicers, a 6-bit reference DAC per slicer, four half-rate PMOS-input StrongARM s
 4-bit capacitive trim of their own, TSPC 1:4 deserializers) and the forwarded 8 GHz strobe path
 (differential driver, receiver, switched-load delay line, dividers) stay plain.
 
-This is release 0.2 and the receive half of release 0.3: the logic and the model, the lane at
-every corner trained by the logic on the model, and the receive side over the mismatch run (the
-passive receive equaliser, the slicers trimmed by the logic over 32 seeds at every corner, the
-model's noise and jitter from the circuit's own devices, the training centred on the transistor
-eye). The logic (SystemVerilog, one byte of eight DQ slices on a 1 GHz word
+This is release 0.2 and of release 0.3 the receive half and the driver's part: the logic and
+the model, the lane at every corner trained by the logic on the model, the receive side over
+the mismatch run (the passive receive equaliser, the slicers trimmed by the logic over 32 seeds
+at every corner, the model's noise and jitter from the circuit's own devices, the training
+centred on the transistor eye), the ZQ comparator's offset trim (a pre-amplifier whose offset
+the ZQ sequencer trims before each step's search), the driver over the mismatch run (a design
+bench: rlm misses at ff on one seed of 32), the pad's return loss and capacitance on the whole
+slice, and the lane's energy split by block and supply. The logic (SystemVerilog, one byte of eight DQ slices on a 1 GHz word
 clock) holds the word paths, the PRBS7 generator and checker, the ZQ sequencer, the strobe-delay
 training, the per-slicer reference search, the registers and the idle state. The model
 (Python, numpy and scikit-rf) takes every parameter from block simulations made in the same
@@ -35,7 +38,7 @@ in transistors, on those codes, with no training transient (docs/training.md).
     retime2; mux2_hr 2:1 @8 GHz, and a swapped copy            │ FFE code  │
     one UI later for the FFE slices)                       zq_cal ── 300 ohm│ channel: controller
  bench clocks ─> clkbuf (the IP's own buffers)             (replica legs,   │ package, board trace
-                                                            zq_cmp)         │ with a 40 ohm via,
+                                                            zq_pre, zq_cmp) │ with a 40 ohm via,
  driver: per group (A, B pull-up; C, D pull-down) two full legs and three    │ DRAM package; two
  third-legs (driver_leg3), each third-leg on the present symbol or, by its   │ coupled neighbours
  FFE code bit (ffe_sel), on the complement of the previous one               v
@@ -68,10 +71,9 @@ PAM-3 symbols) in one transient after a warm-up of 16 symbols, at a largest time
 (docs/lane-timestep.md: a finer step opens every eye, so these eyes are the smaller ones): it
 shows those bits decoded without error and proves no bit error rate.
 
-Where a figure is marked CI it is from the CI runs of `bash .ci/run` on clean clones of main at
-0f966ed and d52083c with nothing beside them and an empty HOME (8 cores, 2026-12-21: exit 0,
-SIGNOFF OPEN, spec 38 of 55 with every failing row pending, faults 3 of 3; every judged figure the
-same in both, d52083c with the slicer's parallel devices drawn as vectored instances); figures marked with a branch are
+Where a figure is marked CI it is from the CI run of `bash .ci/run` on a clean clone of main at
+60c5184 with nothing beside it and an empty HOME (8 cores, 2026-12-21: exit 0, SIGNOFF OPEN, spec
+46 of 55 with every failing row pending, faults 3 of 3); figures marked with a branch are
 from `signoff sim signoff/icdqlink.toml BENCH --corner C` runs made while the parts were built
 (their runs are in docs/receive.md, docs/training.md, docs/model.md and docs/lane-timestep.md).
 The lane runs on every code that the logic found on the model (ZQ, references, strobe delay,
@@ -81,34 +83,35 @@ the victim (docs/training.md).
 | figure (row) | source, run | tt | ss | ff | specification |
 |---|---|---|---|---|---|
 | lane: bit errors / bits checked (prbs_errors, prbs_bits) | schematic, CI | 0 / 264 | 0 / 264 | 0 / 264 | 0 errors in at least 254 bits |
-| lane: worst eye at the slicer input (the receive equaliser's output; eye_height, eye_width at ss) | schematic, CI | 40.7 mV x 35.2 ps | **40.2 mV x 32.9 ps** | 38.3 mV x 36.7 ps | at least 40 mV and 25 ps at ss (met); every corner a stretch row (ff 38.3 mV) |
-| lane: model against transistor eye height, eye by eye on the lane's checked symbols (model_agreement) | model and schematic, CI | 10.6 % | 9.3 % | 7.9 % | at most 20 % |
-| lane: smallest margin of any slicer to its sub-eye's edges at the trained codes, lane / model (printed, not judged) | schematic / model, CI | 11.5 ps, 14.6 mV / 14.6 ps, 19.9 mV | 9.3 ps, 13.3 mV / 13.3 ps, 20.0 mV | 10.7 ps, 12.4 mV / 13.2 ps, 17.2 mV | |
-| lane: ngspice CPU seconds per bit simulated (348 bits a run, one ngspice process) | CI | 2.90 | 2.46 | 3.18 | (the project's benchmark) |
-| lane: the slicers' own trims that the logic found on the model, slicers 0..3 (the model's view carries the nominal slicers' trim table at the corner) | logic on the model, CI (the lanes' model stages) | 11 11 1 0 | 12 12 4 4 | 8 9 0 0 | |
-| lane: the other codes the logic found on the model: references of slicers 0..3; strobe delay; FFE | logic on the model, CI | 13 13 37 38; 26; 1 | 13 13 40 40; 17; 1 | 12 12 32 32; 17; 1 | |
+| lane: worst eye at the slicer input (the receive equaliser's output; eye_height, eye_width at ss) | schematic, CI | 42.9 mV x 36.5 ps | **40.7 mV x 33.7 ps** | 37.8 mV x 36.1 ps | at least 40 mV and 25 ps at ss (met); every corner a stretch row (ff 37.8 mV) |
+| lane: model against transistor eye height, eye by eye on the lane's checked symbols (model_agreement) | model and schematic, CI | 12.0 % | 10.1 % | 7.8 % | at most 20 % |
+| lane: smallest margin of any slicer to its sub-eye's edges at the trained codes, lane / model (printed, not judged) | schematic / model, CI | 11.9 ps, 15.3 mV / 14.6 ps, 20.7 mV | 7.1 ps, 11.8 mV / 14.1 ps, 18.8 mV | 12.7 ps, 13.1 mV / 14.2 ps, 18.7 mV | |
+| lane: ngspice CPU seconds per bit simulated (348 bits a run, one ngspice process) | CI | 3.15 | 2.77 | 7.13 | (the project's benchmark) |
+| lane: the slicers' own trims that the logic found on the model, slicers 0..3 (the model's view carries the nominal slicers' trim table at the corner) | logic on the model, CI (the lanes' model stages) | 12 12 2 2 | 12 12 4 5 | 9 9 0 0 | |
+| lane: the other codes the logic found on the model: ZQ a b c d; references of slicers 0..3; strobe delay; FFE | logic on the model, CI | 14 13 12 10; 12 12 38 38; 26; 1 | 21 22 20 16; 14 14 41 41; 18; 1 | 9 9 8 7; 13 13 33 33; 17; 1 | |
 | lane at ss on PRBS15 (seed 0x6ADB, 432 bits checked; `make lane-long`, outside CI) | schematic; equaliser branch (1.25 ps, two segments) | | 0 errors, 43.3 mV x 29.8 ps | | |
-| lane: energy per payload bit (energy; its split by block and supply, printed, in docs/energy.md) | schematic, CI | 0.160 pJ | 0.132 pJ | 0.192 pJ | at most 0.8 pJ at tt |
+| lane: energy per payload bit (energy; its split by block and supply, printed, in docs/energy.md) | schematic, CI | 0.161 pJ | 0.132 pJ | 0.195 pJ | at most 0.8 pJ at tt |
 | slicer: residual offset after trim, worst slicer of the worst of seeds 1..32 (slicer_offset) | schematic, CI | 2.69 mV | 3.55 mV | 3.43 mV | at most 12 mV |
 | slicer: the nominal slicer's own trim, least step between successive codes at the pad, the lesser threshold (slicer_trim_step_min) | schematic, CI | 0.836 mV | 0.872 mV | 0.755 mV | at least 0.5 mV |
-| model: timing margin at BER 1e-12 (timing_margin, stretch) | model, CI | -0.166 UI | -0.267 UI | -0.116 UI | at least 0.1 UI (stretch, **unmet**: the slicers' own noise closes both eyes at 1e-12; signoff/pending, slicer_noise) |
+| model: timing margin at BER 1e-12 (timing_margin, stretch) | model, CI | -0.166 UI | -0.270 UI | -0.116 UI | at least 0.1 UI (stretch, **unmet**: the slicers' own noise closes both eyes at 1e-12; signoff/pending, slicer_noise) |
 | model: input-referred noise, the slicers' own devices and the pad (model_noise) | model, CI | 5.26 mV | 6.27 mV | 5.45 mV | stated (2 mV aimed at: three attempts on a double-tail slicer, not kept, docs/attempts/slicer-noise-1.md) |
-| model: random jitter of the strobe path's own stages (model_jitter) | model, CI | 0.49 ps | 0.77 ps | 0.35 ps | stated (a lower bound, docs/model.md) |
+| model: random jitter of the strobe path's own stages (model_jitter) | model, CI | 0.49 ps | 0.79 ps | 0.35 ps | stated (a lower bound, docs/model.md) |
 | model: word clocks from idle exit to error-free traffic (idle_exit) | model and logic, CI | 19 | 22 | 18 | at most 64 |
-| driver: output impedance high / middle / low; rlm (nominal: the mismatch run is not in the sign-off, signoff/pending driver_mismatch) | schematic, CI | 47.9 / 49.7 / 50.2 ohm; 98.6 % | 47.4 / 48.6 / 49.9 ohm; 99.2 % | 53.3 / 51.8 / 50.0 ohm; 98.7 % | 45 to 55 ohm; at least 95 % (97 % stretch) |
-| pad: return loss transmitting the middle level / receiving; capacitance at the pad besides the 200 fF (pad_cap; the termination's value) | schematic, CI | 11.50 / 11.60 dB; 21.9 fF (49.9 ohm) | 11.83 / 10.33 dB; 17.9 fF (61.5 ohm) | 11.21 / 11.65 dB; 22.3 fF (39.9 ohm) | at least 8 dB; at most 65 fF (docs/pad.md) |
+| driver: output impedance high / middle / low; rlm (nominal, `--nominal`: the 32-seed run is the design bench `make driver-mismatch`, outside the sign-off, signoff/pending driver_mismatch) | schematic, CI | 47.9 / 48.5 / 50.2 ohm; 97.4 % | 46.8 / 48.0 / 50.5 ohm; 99.4 % | 51.0 / 51.8 / 50.0 ohm; 98.9 % | 45 to 55 ohm; at least 95 % (97 % stretch) |
+| driver over the 32 seeds (each seed calibrated by the logic on its own view; the worst seed): zout high / middle / low ranges; least rlm | schematic, design runs at d14c704 (0.15 fF) | 46.8-52.0 / 48.4-52.3 / 50.1-51.5 ohm; 95.4 % | 45.8-48.0 / 47.8-48.6 / 49.8-50.6 ohm; 97.9 % | 48.9-53.4 / 49.7-52.0 / 49.9-52.4 ohm; **94.7 %** (one seed) | the same rows (docs/attempts/driver-mismatch-3.md) |
+| pad: return loss transmitting the middle level / receiving; capacitance at the pad besides the 200 fF (pad_cap; the termination's value) | schematic, CI | 11.52 / 11.60 dB; 22.2 fF (49.9 ohm) | 11.82 / 10.33 dB; 17.9 fF (61.5 ohm) | 11.28 / 11.65 dB; 22.3 fF (39.9 ohm) | at least 8 dB; at most 65 fF (docs/pad.md) |
 | reference DAC: least / greatest step; span; bottom | schematic, CI | 3.90 / 3.97 mV; 98.5 %; 0.0 mV | 3.46 / 3.73 mV; 98.3 %; 0.0 mV | 4.09 / 4.28 mV; 98.5 %; 0.0 mV | 2 to 6 mV; 95 to 101 %; at most 4 mV |
 | strobe: delay range; least / greatest step; duty error (stretch) | schematic, CI | 109.1 ps; 1.48 / 2.04 ps; 2.80 ps | 168.8 ps; 1.01 / **3.38** ps; 5.52 ps | 74.2 ps; **0.92** / 1.26 ps; 1.99 ps | at least 70 ps; 1 to 3 ps (**unmet at ss and ff**) |
 | channel: loss at 8 GHz; pulse against the IFFT of S21; far-end crosstalk | channel model, CI | 6.00 dB; 0.11 %; -27.2 dB | | | 5.5 to 6.5 dB; at most 5 %; -35 to -20 dB |
 
-With every wire load doubled (the `*_wire2` rows; schematic, CI run at 9f51004): the lane decodes
-without error at every corner, 0 / 264 bits each; its eye at tt 39.6 mV x 34.2 ps (0.166 pJ a
-bit), at ff 37.4 mV x 36.9 ps, at ss 34.2 mV x 29.2 ps (**eye_height_wire2 unmet**: 40 mV at ss;
-docs/attempts/eye-ss-wire2-1.md); the pad's return loss and capacitance 11.41 / 11.54 dB and
-24.1 fF at tt, 11.73 / 10.26 dB and 20.1 fF at ss, 11.14 / 11.61 dB and 24.1 fF at ff; the
-driver's figures are those of the nominal load. The model's eye there sits 31.8 % above the
+With every wire load doubled (the `*_wire2` rows; schematic, CI run at 60c5184): the lane decodes
+without error at every corner, 0 / 264 bits each; its eye at tt 42.2 mV x 35.1 ps (0.166 pJ a
+bit), at ff 36.9 mV x 36.0 ps, at ss 34.9 mV x 29.3 ps (**eye_height_wire2 unmet**: 40 mV at ss;
+docs/attempts/eye-ss-wire2-1.md); the pad's return loss and capacitance 11.44 / 11.54 dB and
+24.4 fF at tt, 11.71 / 10.26 dB and 20.1 fF at ss, 11.21 / 11.61 dB and 24.1 fF at ff; the
+driver's figures are those of the nominal load. The model's eye there sits 32.8 % above the
 lane's at ss (printed, not judged: model_agreement is a row of the nominal wire load), against
-13.2 % at tt and 10.2 % at ff: the model does not yet follow the doubled load at ss.
+12.6 % at tt and 10.5 % at ff: the model does not yet follow the doubled load at ss.
 
 What this part of the release changed, block by block (each with its notes and runs):
 - Receive equaliser (cells/rx_ctle.sch; docs/receive.md): 1.3 kohm in parallel with 145 fF in
@@ -169,11 +172,12 @@ benches/plot_channel.py (`make channel`).
 
 Not met or not built yet, each with its reason: `signoff/pending`. In short: the ss eye with
 doubled wire load, the strobe line's step evenness at ss and ff, the driver's mismatch run in
-the sign-off and the ZQ comparator's offset cancellation (two attempts: docs/attempts/driver-mismatch-1.md
-and -2.md; the second meets every driver row at tt and ss over the 32 seeds and misses at ff),
+the sign-off (three attempts: docs/attempts/driver-mismatch-1.md to -3.md; the third, the ZQ
+comparator's offset trim, which is the design, meets every zout row at every corner and rlm at
+tt and ss over the 32 seeds, and misses rlm at ff on one seed of 32, 94.73 % against 95 %),
 the strobe's mismatch run, the logic's OpenROAD flow, the layout fault, the datasheet, the slicer's own noise (three attempts
 on a double-tail slicer, not kept), idle retention on the lane, the logic closed at its clocks. The CI's CPU is over its 200
-CPU-minutes (219.6 at d52083c) and its wall time over the 30 minutes aimed at (40.0; below;
+CPU-minutes (317.0 at 60c5184) and its wall time over the 30 minutes aimed at (67.8; below;
 signoff/pending, ci_cpu; docs/failures/ci-cpu.md). Block notes with
 their own runs: docs/channel.md, docs/tx_serializer.md, docs/driver.md, docs/receive.md,
 docs/strobe.md, docs/model.md, docs/logic.md, docs/training.md, docs/lane-timestep.md, and the
@@ -209,6 +213,7 @@ other configurations, are in docs/failures/ci-lanes-queued-late.md):
 | 0f966ed | one a core, tests beside | **42.9 min** | **224.2 CPU-min** (over the 200 allowed) | the slicer bench's search closed on each slicer's own trip point, slicer_trim with the trim fault on it (three faults in all), the logic's trims on the lanes, the model stage's third pass, the lane's shorter tail, no reference DAC fault; exit 0, SIGNOFF OPEN; spec OPEN, 38 of 55 in 2,225 s; faults 3 of 3 caught in 271 s; 856 tests passed beside it in 4.2 minutes; nothing beside the clone (docs/failures/ci-cpu.md; signoff/pending, ci_cpu) |
 | d52083c | one a core, tests beside | **40.0 min** | **219.6 CPU-min** (over the 200 allowed) | 0f966ed with the slicer's parallel devices as vectored instances, the slicer bench reading its trip points with the model's function, docs; exit 0, SIGNOFF OPEN; spec OPEN, 38 of 55 in 2,135 s; faults 3 of 3 caught in 182 s; 857 tests passed beside it in 5.0 minutes; every judged figure the same as at 0f966ed; nothing beside the clone |
 | 9f51004 | one a core, tests beside | **76.6 min** | **293.3 CPU-min** (over the 200 allowed) | the pad bench, the driver's ZQ references centred and its legs' split segments, the lane's energy split; SIGNOFF OPEN; spec OPEN, 46 of 55 in 4,295 s; faults 3 of 3 caught in 209 s; 934 tests passed beside it in 8.6 minutes; its first 40 minutes beside one design run of four processes; nothing beside the clone; its exit status was not captured |
+| 60c5184 | one a core, tests beside | **67.8 min** | **317.0 CPU-min** (over the 200 allowed) | the ZQ comparator's offset trim (its pre-amplifier, the sequencer's trim search, the model's ZQ block), the driver bench on the nominal schematic (`--nominal`) with its 32-seed run a design bench, the drivers' decks from a nominal operating point; exit 0, SIGNOFF OPEN; spec OPEN, 46 of 55 in 3,738 s; faults 3 of 3 caught in 253 s; 1,055 tests passed beside it in 5.2 minutes; the six lanes' transients 965 to 2,480 ngspice CPU-s each (the two at ff 2,136 and 2,480); nothing beside the clone |
 
 In the run at d52083c the six lanes' transients took 733 to 1,074 ngspice CPU-seconds each (2.1
 to 3.1 s a bit simulated, one process each): 88.1 of its 219.6 CPU-minutes; the slicer bench

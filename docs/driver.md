@@ -234,9 +234,10 @@ each seed on its own trim table; the worst seed of 32; CPU seconds from the benc
 Every zout row is met at every corner, rlm at tt and ss; rlm misses at ff on seed 22 (codes a 10
 b 8 c 8 d 7), whose step A balances within the residual of a code's edge: one code of A more and
 one of B less at the ff codes cost it 3.9 points of rlm (docs/attempts/driver-mismatch-3.md).
-The doubled wire load was not run with each seed's own table; in the runs on the nominal table
-(the next paragraph) it moved no printed digit, every judged figure coming from operating points
-and a 1 MHz .ac. The bench's cost, 192 to 234 CPU-s a corner and load, is over the 3 CPU-minutes
+With every wire load doubled (`python3 benches/driver.py --corner C --cwire 3e-16`, the same
+commit and day) every printed figure of every seed is the same as at 0.15 fF (the two runs'
+outputs compared whole): every judged figure comes from operating points and a 1 MHz .ac. Those
+runs took 257, 220 and 304 CPU-s at tt, ss and ff (the machine shared by three of them at once). The bench's cost, 192 to 234 CPU-s a corner and load, is over the 3 CPU-minutes
 aimed at; the seeds' comparator units (eight a seed) are the largest part.
 
 Before each seed had its own table, every seed's view carried the nominal cell's table

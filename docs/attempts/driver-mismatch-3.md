@@ -40,9 +40,10 @@ trim code. Trim codes: the logic's (they equal the search replayed on the views 
 steps of every run).
 
 **Each seed on its own trim table** (the bench as it stands on main): `python3 benches/driver.py
---corner C` (design runs, 32 seeds, the specification's wire load 0.15 fF; every judged figure
-comes from operating points and a 1 MHz .ac, where the doubled wire load moved no printed digit
-in the runs of the next table), 2026-12-21, at d14c704. Each seed's table is the nominal's
+--corner C` (design runs, 32 seeds, the specification's wire load 0.15 fF), and again with
+`--cwire 3e-16` (every wire load doubled), whose outputs are the same as at 0.15 fF to every
+printed digit (every judged figure comes from operating points and a 1 MHz .ac), 2026-12-21, at
+d14c704. Each seed's table is the nominal's
 scaled, on the side that its first decision picks, by the seed's own shift at the code the
 search reaches on the nominal table (4 more servo units a seed, section "The trim's error"):
 
