@@ -1,23 +1,22 @@
 #!/usr/bin/env python3
 """zq_trim: a design run of the nominal ZQ pre-amplifier's offset trim (cells/zq_pre.sch), by DC.
 
-For each step (C A D B) and each trim code t of CODES, one copy of zq_pre with its pin inp
-driven by a behavioural servo from its outputs back to its input,
-    v(si) = v(vr) + SERVO_GAIN * ((1 - blend) * STAGE2_GAIN * (v(a2n) - v(a2p)) + blend * (v(on) - v(op)))
-behind the replica's Thevenin resistance at the pin in that step (R_PIN), inn on an ideal
-source at the step's reference (the four-point calibration's fractions of VDDQ), short low, en
-high, the trim pins static at the code (t > 0: tp = t, t < 0: tn = -t). One operating point at
-blend 0 (the loop closed from the second stage, whose range covers every code), then one at
-blend 1 (from op - on, the point that is read). The loop gain is SERVO_GAIN times the chain's
-(about 600), so the pin balances at vref - offset + trim(t) to 1.6e-4 of the offset.
-Printed per step: the offset at t = 0 (vref - pin: out = 1 when v(zq) + offset > vref), the
-trim's input-referred shift trim(t) = pin(t) - pin(0) at each code, the least and greatest
-step between successive codes of CODES_STEP, and stage 1's operating point (the tail node t1,
-the outputs a1p, a1n at t = 0, and the tail's source-drain voltage, vdd - t1).
+For each step (C A D B) and each trim code t of CODES, one copy of zq_pre on the model's DC
+servo (model.zq.dc_deck and dc_read: its pin inp driven from its outputs back through the
+replica's Thevenin resistance at the pin, inn on an ideal source, short low, en high, the trim
+pins static at the code), inn at the step's reference as the four-point calibration's fraction
+of VDDQ (VREF_FRACTION, spice/zq_cal.sp's targets), one deck a unit from the model's rounded
+starting guess (model.zq.guess). Printed per step: the offset at t = 0 (out = 1 when v(zq) +
+offset > vref), the trim's input-referred shift trim(t) = offset(0) - offset(t) at each code,
+the least and greatest step between successive codes of CODES_STEP, and stage 1's operating
+point (the tail node t1, the outputs a1p, a1n at t = 0, and the tail's source-drain voltage,
+vdd - t1).
 
     python3 benches/zq_trim.py --corner tt       (folder build/work/zq_trim_CORNER; make netlist first)
 
-A design run only: it prints no row of the specification and the sign-off does not run it.
+A design run only: it prints no row of the specification and the sign-off does not run it (the
+model's ZQ block measures the table at TABLE_CODES for the views; this run shows every code of
+CODES against it).
 """
 import argparse
 import re
@@ -29,88 +28,39 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from icdqlink import spice  # noqa: E402
+from model import decks, zq  # noqa: E402
 
-STEPS = ("C", "A", "D", "B")
+STEPS = zq.STEPS
 VREF_FRACTION = {"C": 0.2494, "A": 0.2273, "D": 0.1429, "B": 0.4608}   # of VDDQ: spice/zq_cal.sp
-R_PIN = {"C": 75.0, "A": 18.75, "D": 42.9, "B": 42.9}                    # the replica's Thevenin ohms at zq
 CODES = (-63, -32, -16, -8, -4, -2, -1, 0, 1, 2, 4, 8, 16, 32, 63)
 CODES_STEP = tuple(range(-4, 5)) + (31, 32, 33)   # steps read between successive codes (the carry at 31..32)
-SERVO_GAIN = 10.0
-STAGE2_GAIN = 25.0
-SERVO_RESIDUAL = 0.02      # V at op - on: a closed loop
-BITS = 6
-
-
-def trim_pins(t):
-    """The twelve trim pins' levels for signed code t: (tp5..tp0, tn5..tn0) as 'vdd' or '0'."""
-    if not -63 <= t <= 63 or int(t) != t:
-        raise ValueError(f"trim code {t!r} outside -63..63")
-    p, n = (t, 0) if t >= 0 else (0, -t)
-    bits = [p >> k & 1 for k in reversed(range(BITS))] + [n >> k & 1 for k in reversed(range(BITS))]
-    return ["vdd" if b else "0" for b in bits]
 
 
 def tag(step, t):
     return f"{step}{'m' if t < 0 else 'p'}{abs(t)}"
 
 
-def deck(header, cells, vddq, units):
-    """One deck of the units [(step, t)]."""
-    lines = ["* zq_pre trim by DC servo (benches/zq_trim.py)", header, cells, "vvdd vdd 0 {vdd}",
-             f"vvddq vddq 0 {vddq:.6g}", "vblend blend 0 0"]
-    for step, t in units:
-        vref = VREF_FRACTION[step] * vddq
-        k = tag(step, t)
-        lines += [f"vxr{k} vr{k} 0 {vref:.9g}",
-                  f"bsv{k} si{k} 0 v=v(vr{k})+{SERVO_GAIN:g}*((1-v(blend))*{STAGE2_GAIN:g}*"
-                  f"(v(xc{k}.a2n)-v(xc{k}.a2p))+v(blend)*(v(cn{k})-v(cp{k})))",
-                  f"rin{k} si{k} in{k} {R_PIN[step]:g}",
-                  f"xc{k} in{k} vr{k} 0 {' '.join(trim_pins(t))} vdd cp{k} cn{k} vdd 0 zq_pre",
-                  f"cwp{k} cp{k} 0 {{cwire*cscale}}", f"cwn{k} cn{k} 0 {{cwire*cscale}}"]
-    lines += [".control", "set num_threads=1", "dc vblend 0 1 1"]
-    for step, t in units:
-        k = tag(step, t)
-        for key, expr, point in ((f"pin{k}", f"v(in{k})", 1), (f"vr{k}", f"v(vr{k})", 1),
-                                 (f"res{k}", f"v(cp{k}) - v(cn{k})", 1), (f"t1{k}", f"v(xc{k}.t1)", 1),
-                                 (f"a1p{k}", f"v(xc{k}.a1p)", 1), (f"a1n{k}", f"v(xc{k}.a1n)", 1)):
-            lines += [f"let w_{key} = {expr}", f"let m_{key} = w_{key}[{point}]", f'echo "MEAS {key} $&m_{key}"']
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+def units(vddq, codes):
+    """The model's servo units (model.zq.Unit) of every step at every code, inn at the step's
+    reference fraction of vddq."""
+    return [zq.Unit(tag(step, t), step, VREF_FRACTION[step] * vddq, t) for step in STEPS for t in codes]
 
 
-def measures(log):
-    """`MEAS name value` lines of the log: {name: float}; a value that is not a finite number fails."""
-    out = {}
-    for key, value in re.findall(r"^MEAS (\S+) (\S+)\s*$", log, re.M):
-        try:
-            x = float(value)
-        except ValueError:
-            raise spice.SpiceError(f"measure {key} is not a number: {value}")
-        if not abs(x) < 1e30:
-            raise spice.SpiceError(f"measure {key} is not finite: {value}")
-        out[key] = x
-    return out
-
-
-def trim_table(m, codes):
-    """From the measures m: {step: {"offset": V, "trim": {t: V}, "t1", "a1p", "a1n": V at t = 0}}.
-    A missing measure, a code list without 0, or a servo not closed raises SpiceError."""
+def trim_table(offsets, nodes, codes):
+    """From model.zq.dc_read's offsets {tag: V} and nodes {tag: {node: V}}: {step: {"offset": V,
+    "trim": {t: V}, "t1", "a1p", "a1n": V at t = 0}}. A code list without 0 or a unit missing
+    raises."""
     if 0 not in codes:
         raise ValueError("the codes must hold 0 (the trim's origin)")
     out = {}
     for step in STEPS:
-        pins = {}
-        for t in codes:
-            k = tag(step, t)
-            missing = [x for x in (f"pin{k}", f"vr{k}", f"res{k}", f"t1{k}", f"a1p{k}", f"a1n{k}") if x not in m]
-            if missing:
-                raise spice.SpiceError(f"step {step} code {t}: measures missing: {missing}")
-            if not abs(m[f"res{k}"]) <= SERVO_RESIDUAL:
-                raise spice.SpiceError(f"step {step} code {t}: the servo did not close (op - on {1e3 * m[f'res{k}']:+.1f} mV)")
-            pins[t] = m[f"pin{k}"]
-        k0 = tag(step, 0)
-        out[step] = {"offset": m[f"vr{k0}"] - pins[0], "trim": {t: pins[t] - pins[0] for t in codes},
-                     "t1": m[f"t1{k0}"], "a1p": m[f"a1p{k0}"], "a1n": m[f"a1n{k0}"]}
+        missing = [tag(step, t) for t in codes if tag(step, t) not in offsets]
+        if missing or tag(step, 0) not in nodes:
+            raise spice.SpiceError(f"step {step}: units missing: {missing or [tag(step, 0)]}")
+        o0 = offsets[tag(step, 0)]
+        n0 = nodes[tag(step, 0)]
+        out[step] = {"offset": o0, "trim": {t: o0 - offsets[tag(step, t)] for t in codes},
+                     "t1": n0["t1"], "a1p": n0["a1p"], "a1n": n0["a1n"]}
     return out
 
 
@@ -136,19 +86,22 @@ def main():
     cells = re.sub(r"^\*\*\.(subckt|ends)", r".\1", path.read_text(), flags=re.M)
     cells = re.sub(r"^\.end\s*$", "", cells, flags=re.M)
     codes = sorted(set(CODES) | set(CODES_STEP))
-    header = spice.design_header(args.corner)
-    units = [(step, t) for step in STEPS for t in codes]
+    cells_file = folder / "zq_pre.sp"
+    cells_file.write_text(cells)
+    includes = [spice.design_header(args.corner).strip(), f".include {cells_file}"]
 
     def one(unit):
         # one deck a unit: a deck of many copies on their servos took dynamic gmin stepping for
         # all of them together and did not end within ten minutes; one copy solves in 0.4 s
-        return measures(spice.run(deck(header, cells, table["vddq"], [unit]), folder, tag(*unit)))
+        deck = zq.dc_deck(includes, [unit], zq.guess({unit.step: unit.start}), nodes=True)
+        return zq.dc_read(decks.measures(spice.run(deck, folder, unit.tag)), [unit], nodes=True)
 
-    m = {}
+    offsets, nodes = {}, {}
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        for found in pool.map(one, units):
-            m.update(found)
-    result = trim_table(m, codes)
+        for off, ns in pool.map(one, units(table["vddq"], codes)):
+            offsets.update(off)
+            nodes.update(ns)
+    result = trim_table(offsets, nodes, codes)
     for step in STEPS:
         r = result[step]
         lo, hi = steps({t: v for t, v in r["trim"].items() if t in CODES_STEP})

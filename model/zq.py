@@ -411,9 +411,10 @@ def dc_read(m, units, nodes=False):
 # c0 + c1 n > 0 over the range are required (no pole). The measured shift at a code is
 #     shift(step, t) = offset(step, 0) - offset(step, t)        (zq_trim, increasing with t)
 # so that out = 1 when v(zq) + zq_offset - zq_trim(t) > vref, as the view's records state. The
-# table is the nominal cell's and every seed of the driver bench uses it (the trim's resistors
-# are ideal and carry no draw; what the seeds' own stage-1 draws change in it is the bench's
-# --check-trim, its error against every code the bench's --check-table: docs/driver.md).
+# table is the nominal cell's; the driver bench's 32-seed run scales it into each seed's own
+# (the trim's resistors are ideal and carry no draw, but a seed's stage-1 draws move how much
+# input a conductance on its node stands for: benches/driver.py's seed_table; its error against
+# every code, the bench's --check-table: docs/driver.md).
 TABLE_CODES = (8, 24, 63)
 
 
