@@ -28,7 +28,7 @@ import numpy as np
 from icdqlink import rx
 from icdqlink.spice import SpiceError, read_wrdata
 from model import decks
-from model.view import CODES, LEGS_OF_STEP, STEPS
+from model.view import CODES, LEGS_OF_STEP, STEPS, ZQ_TRIM_MAX, ZQ_TRIMS
 
 SELECT = {"C": (0, 0), "A": (0, 1), "D": (1, 0), "B": (1, 1)}
 PULL_UP = ("a", "b")
@@ -105,9 +105,9 @@ def leg_resistances(ctx, vref):
 # inn (the trim search's zero input); tp and tn are the trim's two sides, at most one non-zero:
 # the signed trim code t is +tp or -tn (-63..63). zq_cmp: inp inn ck out vdd vss, out = 1 when
 # inp > inn.
-TRIM_BITS = 6
-TRIM_MAX = (1 << TRIM_BITS) - 1        # 63
-TRIM_CODES = tuple(range(-TRIM_MAX, TRIM_MAX + 1))
+TRIM_MAX = ZQ_TRIM_MAX                # 63: the view's signed trim codes -63..63
+TRIM_BITS = TRIM_MAX.bit_length()      # 6 a side
+TRIM_CODES = ZQ_TRIMS
 RAIL = {0: "0", 1: "vdd"}
 
 
