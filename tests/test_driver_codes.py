@@ -3,24 +3,16 @@
 missing or garbled record fails) and the bench's glue from a seed's records through its zq view
 and the logic's codes file (benches/driver.py Bench.logic: the codes and each step's trim code),
 with the logic's run stood in for."""
-import importlib.util
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from icdqlink import drvmeas, logicsim
+from test_driver_bench import load_bench
 from model.view import CODES, LEGS_OF_STEP, STEPS
 
-ROOT = Path(__file__).resolve().parent.parent
 GOOD = {"zq_a": 13, "zq_b": 12, "zq_c": 12, "zq_d": 11, "zq_fail": 0}
-
-
-def load_bench():
-    spec = importlib.util.spec_from_file_location("driver_bench", ROOT / "benches" / "driver.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def test_good_record_gives_the_four_codes_unchanged_and_no_failure():
