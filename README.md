@@ -177,7 +177,7 @@ comparator's offset trim, which is the design, meets every zout row at every cor
 tt and ss over the 32 seeds, and misses rlm at ff on one seed of 32, 94.73 % against 95 %),
 the strobe's mismatch run, the logic's OpenROAD flow, the layout fault, the datasheet, the slicer's own noise (three attempts
 on a double-tail slicer, not kept), idle retention on the lane, the logic closed at its clocks. The CI's CPU is over its 200
-CPU-minutes (317.0 at 60c5184) and its wall time over the 30 minutes aimed at (67.8; below;
+CPU-minutes (272.9 at 5b8cc34, 317.0 at 60c5184) and its wall time over the 30 minutes aimed at (58.8 and 67.8; below;
 signoff/pending, ci_cpu; docs/failures/ci-cpu.md). Block notes with
 their own runs: docs/channel.md, docs/tx_serializer.md, docs/driver.md, docs/receive.md,
 docs/strobe.md, docs/model.md, docs/logic.md, docs/training.md, docs/lane-timestep.md, and the
@@ -214,6 +214,7 @@ other configurations, are in docs/failures/ci-lanes-queued-late.md):
 | d52083c | one a core, tests beside | **40.0 min** | **219.6 CPU-min** (over the 200 allowed) | 0f966ed with the slicer's parallel devices as vectored instances, the slicer bench reading its trip points with the model's function, docs; exit 0, SIGNOFF OPEN; spec OPEN, 38 of 55 in 2,135 s; faults 3 of 3 caught in 182 s; 857 tests passed beside it in 5.0 minutes; every judged figure the same as at 0f966ed; nothing beside the clone |
 | 9f51004 | one a core, tests beside | **76.6 min** | **293.3 CPU-min** (over the 200 allowed) | the pad bench, the driver's ZQ references centred and its legs' split segments, the lane's energy split; SIGNOFF OPEN; spec OPEN, 46 of 55 in 4,295 s; faults 3 of 3 caught in 209 s; 934 tests passed beside it in 8.6 minutes; its first 40 minutes beside one design run of four processes; nothing beside the clone; its exit status was not captured |
 | 60c5184 | one a core, tests beside | **67.8 min** | **317.0 CPU-min** (over the 200 allowed) | the ZQ comparator's offset trim (its pre-amplifier, the sequencer's trim search, the model's ZQ block), the driver bench on the nominal schematic (`--nominal`) with its 32-seed run a design bench, the drivers' decks from a nominal operating point; exit 0, SIGNOFF OPEN; spec OPEN, 46 of 55 in 3,738 s; faults 3 of 3 caught in 253 s; 1,055 tests passed beside it in 5.2 minutes; the six lanes' transients 965 to 2,480 ngspice CPU-s each (the two at ff 2,136 and 2,480); nothing beside the clone |
+| 5b8cc34 | one a core, tests beside | **58.8 min** | **272.9 CPU-min** (over the 200 allowed) | 60c5184 with the trim's design run on the model's servo, the trim's code range from the view's, stray logs removed, docs; exit 0, SIGNOFF OPEN; spec OPEN, 46 of 55 in 3,263 s; faults 3 of 3 caught in 185 s; 1,049 tests passed beside it in 4.9 minutes; every driver and lane figure the same as at 60c5184; the lanes' transients 800 to 2,058 ngspice CPU-s each (the same decks: the spread is the machine's); nothing beside the clone |
 
 In the run at d52083c the six lanes' transients took 733 to 1,074 ngspice CPU-seconds each (2.1
 to 3.1 s a bit simulated, one process each): 88.1 of its 219.6 CPU-minutes; the slicer bench
