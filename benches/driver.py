@@ -69,8 +69,11 @@ or garbled. The CPU seconds of each part go to stderr.
 
     python3 benches/driver.py --nominal    under the sign-off (seed 0: no draws)
     python3 benches/driver.py              under the sign-off, the 32-seed run (make driver-mismatch)
-    python3 benches/driver.py --corner tt [--seeds N | --nominal] [--cwire C] [--check-trim] [--check-table]
-                                           a design run (build/work/rx/driver_CORNER...)
+    python3 benches/driver.py --corner tt [--seeds N | --nominal] [--cwire C] [--vdd V] [--vddq V] [--temp T]
+                              [--check-trim] [--check-table]
+                                           a design run (build/work/rx/driver_CORNER...); --vdd, --vddq
+                                           and --temp in place of the corner's, as a row's `at` sets
+                                           them under the sign-off
     --check-trim: each seed's servo again at the trim code of each step, its measured residual
     against the table's (offset - zq_trim); --check-table: the nominal cell at every trim code
     of every step against the table. Both print to stderr and as figures (trim_check_*,
@@ -866,27 +869,45 @@ def report(bench, offsets, tables, trims, codes, figures, checks=None, log=sys.s
     return out
 
 
+def condition_name(corner, vdd, vddq, temp):
+    """The name of the bench's condition, which its zq views carry as their corner: the corner's
+    own name where vdd, vddq and the temperature are the corner's (the specification's table),
+    else the corner's name with the three, as tt_vdd0.665_vddq0.525_temp25 (a row's `at`, or a
+    design run's --vdd, --vddq, --temp)."""
+    own = spice.corner(corner)
+    if all(abs(x - own[k]) <= 1e-9 for k, x in (("vdd", vdd), ("vddq", vddq), ("temp", temp))):
+        return corner
+    return f"{corner}_vdd{vdd:g}_vddq{vddq:g}_temp{temp:g}"
+
+
 class Context:
     """The corner, header, cells and folder. Under the sign-off: $SIGNOFF_HEADER, the cells of
-    $SIGNOFF_NETLIST, $SIGNOFF_DIR and SIGNOFF_CORNER, _VDD, _VDDQ. For a design run: the
-    design header of the corner (icdqlink.spice.design_header, with --cwire), every cell of
-    build/netlist with its .subckt lines restored, and build/work/rx/driver_CORNER[...]."""
+    $SIGNOFF_NETLIST, $SIGNOFF_DIR and SIGNOFF_CORNER, _VDD, _VDDQ (a row's `at` sets vdd, vddq
+    and the temperature there). For a design run: the design header of the corner
+    (icdqlink.spice.design_header, with --cwire, --vdd, --vddq and --temp in place of the
+    corner's), every cell of build/netlist with its .subckt lines restored, and
+    build/work/rx/driver_CORNER[...]."""
 
     def __init__(self, args):
+        conditions = {"vdd": args.vdd, "vddq": args.vddq, "temp": args.temp}
         if "SIGNOFF_HEADER" in os.environ:
-            if args.cwire is not None:
-                raise SpiceError("--cwire is for design runs: under the sign-off the row's corner sets cwire")
+            if args.cwire is not None or any(v is not None for v in conditions.values()):
+                raise SpiceError("--cwire, --vdd, --vddq and --temp are for design runs: under the sign-off the "
+                                 "row's corner and `at` set them")
             self.corner = spice.signoff_env("SIGNOFF_CORNER")
             self.vdd, self.vddq = float(spice.signoff_env("SIGNOFF_VDD")), float(spice.signoff_env("SIGNOFF_VDDQ"))
+            self.temp = float(spice.signoff_env("SIGNOFF_TEMP"))
             self.header = f".include {spice.signoff_env('SIGNOFF_HEADER')}"
             self.netlist_text = Path(spice.signoff_env("SIGNOFF_NETLIST")).read_text()
             self.folder = Path(spice.signoff_env("SIGNOFF_DIR"))
         else:
             self.corner = args.corner
             table = spice.corner(self.corner)
-            self.vdd, self.vddq = table["vdd"], table["vddq"]
-            params = {} if args.cwire is None else {"cwire": args.cwire}
-            self.header = spice.design_header(self.corner, params=params).strip()
+            self.vdd = table["vdd"] if args.vdd is None else args.vdd
+            self.vddq = table["vddq"] if args.vddq is None else args.vddq
+            self.temp = table["temp"] if args.temp is None else args.temp
+            params = {k: v for k, v in (("cwire", args.cwire), ("vddq", args.vddq)) if v is not None}
+            self.header = spice.design_header(self.corner, params=params, vdd=args.vdd, temp=args.temp).strip()
             parts = []
             cells = sorted((ROOT / "build" / "netlist").glob("*.spice"))
             if not cells:
@@ -896,6 +917,7 @@ class Context:
                 parts.append(re.sub(r"^\.end\s*$", "", text, flags=re.M))
             self.netlist_text = "\n".join(parts)
             tag = ("" if args.cwire is None else f"_cwire_{args.cwire:g}") + \
+                "".join(f"_{k}_{v:g}" for k, v in conditions.items() if v is not None) + \
                 ("" if args.seeds is None else f"_seeds{args.seeds}")
             if args.nominal:
                 tag += "_nominal"
@@ -909,6 +931,9 @@ def main(argv=None):
     parser.add_argument("--seeds", type=int, help="design runs: seeds 1..N")
     parser.add_argument("--nominal", action="store_true", help="seed 0 alone, no draws (the sign-off's run)")
     parser.add_argument("--cwire", type=float)
+    parser.add_argument("--vdd", type=float, help="design runs: the core supply in place of the corner's")
+    parser.add_argument("--vddq", type=float, help="design runs: VDDQ in place of the corner's")
+    parser.add_argument("--temp", type=float, help="design runs: the temperature in place of the corner's")
     parser.add_argument("--check-trim", action="store_true", help="design runs: each seed's residual at its trim codes")
     parser.add_argument("--check-table", action="store_true", help="design runs: the nominal cell at every trim code")
     args, _ = parser.parse_known_args(argv)
@@ -928,9 +953,10 @@ def main(argv=None):
     seeds = range(1, n + 1)
     if args.nominal:
         seeds, sigma, n = range(0, 1), 0.0, 1
-    bench = Bench(ctx.folder, header, ctx.netlist_text, ctx.corner, ctx.vdd, ctx.vddq, seeds, sigma)
+    bench = Bench(ctx.folder, header, ctx.netlist_text, condition_name(ctx.corner, ctx.vdd, ctx.vddq, ctx.temp), ctx.vdd,
+                  ctx.vddq, seeds, sigma)
     print(f"driver: {n} seeds ({'seed 0, no draws' if args.nominal else f'1..{n}'}) at {ctx.corner}, "
-          f"sigma {1e3 * sigma:g} mV, vdd {ctx.vdd} V, vddq {ctx.vddq} V; "
+          f"sigma {1e3 * sigma:g} mV, vdd {ctx.vdd} V, vddq {ctx.vddq} V, {ctx.temp:g} C; "
           f"FinFETs drawn a seed: replica {bench.seeds.count[bench.seeds.seeds[0]][0]}, driver {bench.seeds.count[bench.seeds.seeds[0]][1]}", file=sys.stderr)
     vref, legs, offsets, rec, tables, trims, codes, figures, checks = bench.measure(args.check_trim, args.check_table)
     return report(bench, offsets, tables, trims, codes, figures, checks)

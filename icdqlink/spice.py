@@ -205,16 +205,21 @@ def design_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
 
 
-def design_header(name="tt", limits=LIMITS, params=None):
+def design_header(name="tt", limits=LIMITS, params=None, vdd=None, temp=None):
     """Model and parameter lines for a design run outside the sign-off at a corner of the table
     (see corners): the kit's model card of the corner's process, .temp, vdd and every corner
     parameter, as the sign-off's header sets them. params: {name: value} replacing corner
-    parameters for the run (as a row's `at` does under the sign-off, for example cwire); a name
-    that is not a corner parameter, or a value that is not a finite number, raises SpiceError."""
+    parameters for the run (as a row's `at` does under the sign-off, for example cwire or vddq); a
+    name that is not a corner parameter, or a value that is not a finite number, raises
+    SpiceError. vdd, temp: the core supply and the temperature in place of the corner's (as a
+    row's `at` sets them), each a finite number or None."""
     c = dict(corner(name, limits))
-    for key, value in (params or {}).items():
+    given = dict(params or {})
+    for key in given:
         if key in ("process", "vdd", "temp") or key not in c:
             raise SpiceError(f"design_header: {key} is not a parameter of corner {name}")
+    given.update({k: v for k, v in (("vdd", vdd), ("temp", temp)) if v is not None})
+    for key, value in given.items():
         try:
             value = float(value)
         except (TypeError, ValueError):

@@ -372,7 +372,8 @@ def test_the_sign_off_passes_seeds_1_to_32_its_sigma_and_supplies(bench, monkeyp
     header.write_text("* header\n")
     cells.write_text(netlist_text())
     env = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(cells), "SIGNOFF_DIR": str(tmp_path / "run"),
-           "SIGNOFF_CORNER": "ss", "SIGNOFF_VDD": "0.665", "SIGNOFF_VDDQ": "0.475", "SIGNOFF_VT_SIGMA": "0.015"}
+           "SIGNOFF_CORNER": "ss", "SIGNOFF_VDD": "0.665", "SIGNOFF_VDDQ": "0.475", "SIGNOFF_TEMP": "105",
+           "SIGNOFF_VT_SIGMA": "0.015"}
     for k, v in env.items():
         monkeypatch.setenv(k, v)
     seen = {}
@@ -387,6 +388,11 @@ def test_the_sign_off_passes_seeds_1_to_32_its_sigma_and_supplies(bench, monkeyp
         bench.main([])
     assert seen["seeds"] == list(range(1, 33)) and seen["sigma"] == 0.015 and seen["corner"] == "ss"
     assert seen["vdd"] == 0.665 and seen["vddq"] == 0.475
+    monkeypatch.setenv("SIGNOFF_VDDQ", "0.525")                  # a row's `at`: the views name the condition
+    with pytest.raises(SpiceError, match="stop here"):
+        bench.main(["--nominal"])
+    assert seen["corner"] == "ss_vdd0.665_vddq0.525_temp105" and seen["vddq"] == 0.525
+    monkeypatch.setenv("SIGNOFF_VDDQ", "0.475")
     seen.clear()
     with pytest.raises(SpiceError, match="stop here"):
         bench.main(["--nominal"])            # the sign-off's own run: seed 0, no draws
@@ -396,12 +402,52 @@ def test_the_sign_off_passes_seeds_1_to_32_its_sigma_and_supplies(bench, monkeyp
         bench.main(["--nominal", "--seeds", "3"])
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     assert seen["header"] == f".include {header}" and Path(seen["folder"]) == tmp_path / "run"
-    for args in (["--seeds", "4"], ["--cwire", "3e-16"]):
+    for args in (["--seeds", "4"], ["--cwire", "3e-16"], ["--vdd", "0.7"], ["--vddq", "0.5"], ["--temp", "0"]):
         with pytest.raises(SpiceError, match="design runs|sign-off"):
             bench.main(args)
     monkeypatch.setenv("SIGNOFF_VT_SIGMA", "")
     with pytest.raises(SpiceError):
         bench.main([])
+
+
+def test_a_design_run_takes_its_supplies_and_temperature_in_place_of_the_corners(bench, monkeypatch, tmp_path):
+    for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VDDQ"):
+        monkeypatch.delenv(k, raising=False)
+    kit = tmp_path / "kit" / "asap7" / "models"
+    (kit / "ngspice").mkdir(parents=True)
+    (kit / "osdi").mkdir()
+    for name in ("7nm_TT.pm", "7nm_SS.pm", "7nm_FF.pm"):
+        (kit / "ngspice" / name).write_text("* models\n")
+    (kit / "osdi" / "bsimcmg.osdi").write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    seen = {}
+
+    def fake_init(self, folder, header_line, netlist, corner, vdd, vddq, seed_list, sigma, log=None):
+        seen.update(folder=Path(folder), header=header_line, corner=corner, vdd=vdd, vddq=vddq, seeds=list(seed_list))
+        raise SpiceError("stop here")
+
+    monkeypatch.setattr(bench.Bench, "__init__", fake_init)
+    with pytest.raises(SpiceError, match="stop here"):
+        bench.main(["--nominal", "--corner", "tt", "--vdd", "0.665", "--vddq", "0.525", "--temp", "0"])
+    assert seen["corner"] == "tt_vdd0.665_vddq0.525_temp0"          # the name its zq views carry
+    assert seen["vdd"] == 0.665 and seen["vddq"] == 0.525 and seen["seeds"] == [0]
+    h = seen["header"]
+    assert ".temp 0\n" in h and ".param vdd=0.665\n" in h and "vddq=0.525" in h and "rscale=1 " in h
+    assert "7nm_TT.pm" in h and "vddq=0.5 " not in h
+    assert seen["folder"].name == "driver_tt_vdd_0.665_vddq_0.525_temp_0_nominal"
+    seen.clear()
+    with pytest.raises(SpiceError, match="stop here"):
+        bench.main(["--nominal", "--corner", "ss", "--vddq", "0.525"])        # one alone; the rest the corner's
+    assert seen["vdd"] == 0.665 and seen["vddq"] == 0.525 and seen["corner"] == "ss_vdd0.665_vddq0.525_temp105"
+    assert ".temp 105\n" in seen["header"] and ".param vdd=0.665\n" in seen["header"] and "rscale=1.2" in seen["header"]
+    assert seen["folder"].name == "driver_ss_vddq_0.525_nominal"
+    seen.clear()
+    with pytest.raises(SpiceError, match="stop here"):
+        bench.main(["--nominal", "--corner", "ff", "--vdd", "0.735", "--temp", "0"])   # the corner's own values
+    assert seen["corner"] == "ff"
+    for bad in (["--vdd", "nan"], ["--temp", "inf"]):
+        with pytest.raises(SpiceError, match="not finite"):
+            bench.main(["--nominal", *bad])
 
 
 def test_the_report_prints_every_seed_and_counts_the_failed_ones(bench):

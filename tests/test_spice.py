@@ -132,9 +132,23 @@ def test_design_header_parameter_override(tmp_path, monkeypatch):
     assert "cwire=3e-16" in header and "cwire=1.5e-16" not in header
     assert "rscale=1.2" in header and ".param vdd=0.665\n" in header     # the rest as the corner's
     assert "cwire=1.5e-16" in spice.design_header("ss")                  # the table itself unchanged
-    for bad in ({"cwire_x": 1e-16}, {"vdd": 0.6}, {"cwire": "wide"}, {"cwire": float("nan")}):
+    for bad in ({"cwire_x": 1e-16}, {"vdd": 0.6}, {"temp": 0}, {"cwire": "wide"}, {"cwire": float("nan")}):
         with pytest.raises(SpiceError):
             spice.design_header("ss", params=bad)
+
+
+def test_design_header_supply_and_temperature_in_place_of_the_corners(tmp_path, monkeypatch):
+    fake_kit(tmp_path / "kit")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    header = spice.design_header("tt", params={"vddq": 0.525}, vdd=0.665, temp=105)
+    assert ".temp 105\n" in header and ".param vdd=0.665\n" in header and "vddq=0.525" in header
+    assert ".param vdd=0.7\n" not in header and ".temp 25\n" not in header and "vddq=0.5 " not in header
+    assert "7nm_TT.pm" in header and "rscale=1 " in header                # the corner's process and passives
+    header = spice.design_header("ff", temp=105)
+    assert ".temp 105\n" in header and ".param vdd=0.735\n" in header and "vddq=0.525" in header
+    for bad in ({"vdd": "low"}, {"vdd": float("inf")}, {"temp": float("nan")}):
+        with pytest.raises(SpiceError):
+            spice.design_header("tt", **bad)
 
 
 def test_missing_pdk_root_or_kit_file_fails_with_a_reason(tmp_path, monkeypatch):
