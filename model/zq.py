@@ -14,7 +14,9 @@ that operating point:
 and its large-signal resistance at code k is R = V across / I, from an operating point of the
 leg (the driver_leg cell, segment gates as its predrivers hold them) at every code 0..31 (DC
 runs only; 256 legs in one .op).
-The references come from an .op of the zq_ref cell at each select (what the comparator sees).
+The references come from an .op of the zq_ref cell at each select (what the comparator sees): C's
+and D's fixed fractions of VDDQ, A's and B's fractions that move with VDD/VDDQ (the cell's text),
+at the supplies of the run's header (the model runs at the three corners, where VDD = 1.4 VDDQ).
 The comparator (zq_pre, a continuous-time pre-amplifier, ahead of the sampler zq_cmp) decides
 high when v(zq) + zq_offset(step) - zq_trim(step, t) > vref(step), t the signed offset-trim code
 (-63..63; t > 0 is the trim's tp side, t < 0 its tn side). Both come from DC servo runs of the
@@ -298,7 +300,7 @@ def offsets_from_trips(trips, vref):
 # REF_ERROR_MAX.
 SERVO_GAIN = 10.0
 STAGE2_GAIN = 25.0         # about the first two stages' gain: the first point's loop gain, as the second's
-REF_R_MAX = 28e3           # ohm: zq_ref's string, vddq / 18 uA, bounds its output resistance
+REF_R_MAX = 28e3           # ohm: bounds the output resistance of every zq_ref tap (3.5 to 7.0 kohm; the C-D string is 28 kohm whole)
 REF_ERROR_MAX = 10e-6      # V
 SERVO_RESIDUAL = 0.02      # V at op - on: a closed loop leaves |offset| / SERVO_GAIN, under 2 mV here
 SERVO_REACH = 0.05         # V: an offset beyond it is not the servo's balance

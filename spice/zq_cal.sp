@@ -52,10 +52,16 @@
 * D and B; in zq_ref, C's reference is this moved by half an LSB so that the search ends at the
 * nearest code, and A's, D's and B's are moved further, so that each level's output resistance
 * is centred over the three corners (cells/zq_ref.sch gives the moves and their reasons).
+* The ratios above hold where VDD = 1.4 VDDQ, as at the three corners. A pull-up leg's rho follows
+* its gate drive, vdd less the pad, which no step senses against VDDQ; so zq_ref's A and B taps
+* move with VDD/VDDQ (their fractions above where VDD = 1.4 VDDQ), setting A and B weaker where
+* VDD is low against VDDQ: the high level keeps its small-signal 50 ohm and the middle level half
+* the high level's swing over both supplies' ranges (cells/zq_ref.sch gives the slopes and their
+* reasons). C and D (pull-down legs, source at vss, gate at the whole vdd) keep fixed fractions.
 * Sizes: the replica legs are the driver's; the currents are the driver's own per leg (1.25 mA
 * in A at the middle point, 0.83 mA per leg at the high point; 5 mA into the twelve C legs
-* in step A). The reference string draws
-* 18 uA. The enables and codes are static; only ck moves.
+* in step A). The references draw 18 uA from vddq in the C-D string and 10 to 13 uA from vdd
+* and 6 to 10 uA from vddq at each of A and B. The enables and codes are static; only ck moves.
 * Comparator: zq_pre, a continuous-time pre-amplifier (four resistor-loaded PMOS stages, about
 * 600 V/V) with an offset trim on its first stage's outputs, then zq_cmp, the clocked StrongARM
 * that samples its outputs cp, cn at ck; out = 1 when v(zq) + offset - trim(t) > vref, with t

@@ -48,8 +48,7 @@ def test_the_bench_ran_at_the_cases_supplies_and_temperature(run):
     assert all(1 <= f[f"zq_code_{g}"] <= 30 for g in "abcd")       # every search inside its range
 
 
-@pytest.mark.parametrize("name", [pytest.param("zout_high_ohm", marks=pytest.mark.xfail(
-    strict=True, reason="a listed miss (signoff/pending, zout_high_supply_range): 41.2 ohm here")), "zout_mid_ohm", "zout_low_ohm"])
+@pytest.mark.parametrize("name", ["zout_high_ohm", "zout_mid_ohm", "zout_low_ohm"])
 def test_each_levels_output_impedance_holds_with_the_supplies_apart(run, name):
     f = figures(run[1].stdout)
     assert ZOUT[0] <= f[name] <= ZOUT[1], f"{name} = {f[name]:.2f} ohm, outside {ZOUT[0]:g} to {ZOUT[1]:g}"

@@ -98,6 +98,7 @@ the victim (docs/training.md).
 | model: random jitter of the strobe path's own stages (model_jitter) | model, CI | 0.49 ps | 0.79 ps | 0.35 ps | stated (a lower bound, docs/model.md) |
 | model: word clocks from idle exit to error-free traffic (idle_exit) | model and logic, CI | 19 | 22 | 18 | at most 64 |
 | driver: output impedance high / middle / low; rlm (nominal, `--nominal`: the 32-seed run is the design bench `make driver-mismatch`, outside the sign-off, signoff/pending driver_mismatch) | schematic, CI | 47.9 / 48.5 / 50.2 ohm; 97.4 % | 46.8 / 48.0 / 50.5 ohm; 99.4 % | 51.0 / 51.8 / 50.0 ohm; 98.9 % | 45 to 55 ohm; at least 95 % (97 % stretch) |
+| driver with the supplies apart: every combination of VDD 0.665 / 0.735 V, VDDQ 0.475 / 0.525 V and 0 / 105 C (zout_high_supply_range, zout_mid_supply_range, zout_low_supply_range, rlm_supply_range; nominal, each calibrated by the logic there): zout high / middle / low ranges; least rlm | schematic, `signoff sim ... driver` runs of 2026-12-22 (docs/driver.md, "The supplies apart") | 45.9-50.8 / 48.3-51.5 / 49.6-51.4 ohm; 96.8 % | 45.4-49.8 / 47.3-50.2 / 50.0-50.6 ohm; 97.5 % | 47.6-53.3 / 49.3-51.8 / 49.4-51.0 ohm; 95.9 % | 45 to 55 ohm; at least 95 % |
 | driver over the 32 seeds (each seed calibrated by the logic on its own view; the worst seed): zout high / middle / low ranges; least rlm | schematic, design runs at d14c704 (0.15 fF) | 46.8-52.0 / 48.4-52.3 / 50.1-51.5 ohm; 95.4 % | 45.8-48.0 / 47.8-48.6 / 49.8-50.6 ohm; 97.9 % | 48.9-53.4 / 49.7-52.0 / 49.9-52.4 ohm; **94.7 %** (one seed) | the same rows (docs/attempts/driver-mismatch-3.md) |
 | pad: return loss transmitting the middle level / receiving; capacitance at the pad besides the 200 fF (pad_cap; the termination's value) | schematic, CI | 11.52 / 11.60 dB; 22.2 fF (49.9 ohm) | 11.82 / 10.33 dB; 17.9 fF (61.5 ohm) | 11.28 / 11.65 dB; 22.3 fF (39.9 ohm) | at least 8 dB; at most 65 fF (docs/pad.md) |
 | reference DAC: least / greatest step; span; bottom | schematic, CI | 3.90 / 3.97 mV; 98.5 %; 0.0 mV | 3.46 / 3.73 mV; 98.3 %; 0.0 mV | 4.09 / 4.28 mV; 98.5 %; 0.0 mV | 2 to 6 mV; 95 to 101 %; at most 4 mV |

@@ -37,10 +37,79 @@ pull-down legs against the 300 ohm, zq near VDDQ/7); B with A against 300 ohm an
 (zq near VDDQ/2, the high level's point). The pull-up legs' small-signal resistance is 0.76 to
 0.88 of their DC resistance (their source is the pad; from DC sweeps of one leg at each corner,
 design runs that the project does not hold, so not repeatable from it), so the references are placed where every
-level's small-signal resistance is 50 ohm with equal level steps (see docs/failures/driver-pullup-rho.md);
+level's small-signal resistance is 50 ohm with equal level steps (see docs/failures/driver-pullup-rho.md),
+A's and B's moving with VDD/VDDQ (section "The supplies apart");
 C's is moved half an LSB so that the search ends at the nearest code, and B's, D's and A's
 further, to centre each level's output resistance over the three corners (zq_ref's text;
 docs/failures/driver-zout-high-ff.md).
+
+## The supplies apart
+The specification lets the core supply (0.7 V) and VDDQ (0.5 V) each move 5 % either way on its
+own, from 0 to 105 C; its three corners tie them (VDD = 1.4 VDDQ at each). The locked rows
+zout_high_supply_range, zout_mid_supply_range, zout_low_supply_range and rlm_supply_range hold
+the driver's figures at every combination of VDD 0.665 / 0.735 V, VDDQ 0.475 / 0.525 V and 0 /
+105 C, at typical, slow and fast: the sign-off runs the driver bench (`--nominal`) at each, and
+each run calibrates itself there (its references, legs and comparator by its own .op and DC
+runs, the logic in Verilator for its codes; its zq view names the condition, as
+tt_vdd0.665_vddq0.525_temp0). A pull-up leg's small-signal resistance follows its gate drive,
+vdd less the pad, against VDDQ, which a resistor-ratio calibration does not see; so zq_ref's
+A and B taps move with VDD/VDDQ (bA = 0.105, bB = 0.1625 of VDDQ per unit of VDD/VDDQ), and are
+the fixed fractions of before where VDD = 1.4 VDDQ: the three corners' codes and figures are
+those of the tables below (cells/zq_ref.sch has the network and the slopes' reasons; the fault
+that it mends: docs/failures/driver-zout-high-supplies-apart.md). A design run at one condition:
+`python3 benches/driver.py --nominal --corner tt --vdd 0.665 --vddq 0.525 --temp 0`.
+
+Schematic, nominal (`signoff sim signoff/icdqlink.toml driver --corner tt,ss,ff -j 3`, 2026-12-22,
+the commit after 91b653f; VDD / VDDQ; each corner's own run in its first row):
+
+| condition | codes a b c d | zout_high / zout_mid / zout_low; rlm |
+|---|---|---|
+| tt, 25 C, 0.700 / 0.500 (the corner) | 14 13 12 10 | 47.93 / 48.46 / 50.20; 97.41 % |
+| tt, 0 C, 0.665 / 0.475 | 13 12 11 10 | 49.23 / 50.00 / 51.04; 96.84 % |
+| tt, 0 C, 0.665 / 0.525 | 13 13 12 9 | 45.86 / 48.28 / 51.27; 98.56 % |
+| tt, 0 C, 0.735 / 0.475 | 14 13 11 9 | 47.72 / 48.89 / 51.37; 97.12 % |
+| tt, 0 C, 0.735 / 0.525 | 12 12 11 9 | 50.76 / 51.54 / 51.37; 99.32 % |
+| tt, 105 C, 0.665 / 0.475 | 15 14 13 11 | 49.18 / 48.89 / 50.67; 97.39 % |
+| tt, 105 C, 0.665 / 0.525 | 13 14 13 12 | 50.18 / 50.88 / 49.58; 97.94 % |
+| tt, 105 C, 0.735 / 0.475 | 15 14 12 11 | 49.07 / 49.61 / 50.59; 97.28 % |
+| tt, 105 C, 0.735 / 0.525 | 14 14 13 10 | 49.81 / 49.68 / 50.77; 99.63 % |
+| ss, 105 C, 0.665 / 0.475 (the corner) | 21 22 20 16 | 46.84 / 47.96 / 50.52; 99.41 % |
+| ss, 0 C, 0.665 / 0.475 | 18 20 17 15 | 45.84 / 48.71 / 50.25; 99.72 % |
+| ss, 0 C, 0.665 / 0.525 | 16 19 17 15 | **45.36** / 49.70 / 50.25; 97.47 % |
+| ss, 0 C, 0.735 / 0.475 | 20 20 16 14 | 46.16 / 48.21 / 50.63; 97.87 % |
+| ss, 0 C, 0.735 / 0.525 | 17 16 16 14 | 49.82 / 50.21 / 50.63; 98.60 % |
+| ss, 105 C, 0.665 / 0.525 | 18 20 20 16 | 48.12 / 49.45 / 50.51; 98.00 % |
+| ss, 105 C, 0.735 / 0.475 | 23 24 19 16 | 45.58 / 47.31 / 50.03; 98.51 % |
+| ss, 105 C, 0.735 / 0.525 | 19 19 19 16 | 49.66 / 49.48 / 50.02; 99.92 % |
+| ff, 0 C, 0.735 / 0.525 (the corner) | 9 9 8 7 | 50.96 / 51.77 / 50.01; 98.89 % |
+| ff, 0 C, 0.665 / 0.475 | 10 9 8 7 | 48.90 / 49.48 / 51.03; 95.93 % |
+| ff, 0 C, 0.665 / 0.525 | 9 9 8 7 | 49.26 / 51.08 / 51.03; 99.51 % |
+| ff, 0 C, 0.735 / 0.475 | 10 10 8 7 | 47.60 / 49.60 / 50.01; 99.22 % |
+| ff, 105 C, 0.665 / 0.475 | 10 10 9 8 | 52.23 / 51.51 / 50.51; 99.54 % |
+| ff, 105 C, 0.665 / 0.525 | 10 9 9 8 | **53.31** / 51.21 / 50.49; 97.59 % |
+| ff, 105 C, 0.735 / 0.475 | 11 11 9 8 | 48.22 / 49.32 / 49.40; 99.26 % |
+| ff, 105 C, 0.735 / 0.525 | 10 10 9 8 | 51.57 / 51.22 / 49.38; 99.00 % |
+
+(ohm; the corners' runs with doubled wire load give the same figures.) Every row holds at all
+24 combinations: zout_high 45.36 to 53.31 ohm, zout_mid 47.31 to 51.77, zout_low 49.38 to 51.37,
+rlm at least 95.93 % (under the stretch's 97 % at ff, 0 C, 0.665 / 0.475 V, 95.93 %, and at tt,
+0 C, 0.665 / 0.475 V, 96.84 %, both where VDD = 1.4 VDDQ, which the taps' slopes do not touch;
+the stretch row itself is judged at the corners). The margins are thin at the slow corner's high level, 0.36 ohm at 0 C, 0.665 / 0.525 V
+and 0.58 ohm at 105 C, 0.735 / 0.475 V: one slope serves both ends of VDD/VDDQ while the ratio's
+effect is steeper where VDD is low against VDDQ, and the slow corner's high level sits at 45.8 to
+46.8 ohm even where VDD = 1.4 VDDQ; a B code there is about 0.7 ohm.
+The settings: every figure is an operating point and a 1 MHz .ac. With reltol 1e-5, abstol
+1e-14 and vntol 1e-8 in the header, ss at 105 C, 0.735 / 0.475 V and ff at 105 C, 0.665 / 0.525 V
+gave the same codes and figures to every printed digit (the bench with the comparator taken as
+offset-free, 2026-12-22); at ss, 0 C, 0.665 / 0.525 V ngspice reached no operating point of the
+drivers' decks with reltol below its default 1e-3, and the bench's three drivers' decks rerun
+with vntol 1e-7 gave the same levels and resistances to every printed digit.
+**Not run:** the 32-seed mismatch run at these conditions (the design bench `make
+driver-mismatch` runs the corners only), the FFE's codes other than 0 (the rows measure the
+levels with the FFE off), and conditions between the ends of the ranges.
+The cost: the 24 runs took 9 to 128 CPU-s each (776 CPU-s in all, the bench's own report); at 0 C the nominal
+comparator's DC servo, started from a rounded typical operating point (model.zq.guess), takes
+ngspice's gmin stepping (65 to 104 CPU-s of a run).
 
 ## The ZQ comparator: a pre-amplifier with an offset trim ahead of the sampler
 The comparator is two leaves joined in spice/zq_cal.sp: zq_pre (cells/zq_pre.sch), a continuous-
