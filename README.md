@@ -78,7 +78,12 @@ from `signoff sim signoff/icdqlink.toml BENCH --corner C` runs made while the pa
 (their runs are in docs/receive.md, docs/training.md, docs/model.md and docs/lane-timestep.md).
 The lane runs on every code that the logic found on the model (ZQ, references, strobe delay,
 FFE and the slicers' own trims), its neighbours at the alignment that the model finds worst for
-the victim (docs/training.md).
+the eye's height (the eye is narrower at others: 31.77 ps against 33.97 ps at ss with the
+neighbours at the bench's own launch, docs/training.md, "The lane at ss on the logic's trims").
+The lane's strobe path carries this one receive half, where a byte's carries eight; with the
+other seven on it the strobe reaches the slicers later and the ss codes in the table below give
+bit errors (a lane run with the other seven halves' clock load on the strobe, outside the
+project's benches and not repeated here): the codes are this lane's, and a byte trains its own.
 
 | figure (row) | source, run | tt | ss | ff | specification |
 |---|---|---|---|---|---|
@@ -90,7 +95,7 @@ the victim (docs/training.md).
 | lane: the slicers' own trims that the logic found on the model, slicers 0..3 (the model's view carries the nominal slicers' trim table at the corner) | logic on the model, CI (the lanes' model stages) | 12 12 2 2 | 12 12 4 5 | 9 9 0 0 | |
 | lane: the other codes the logic found on the model: ZQ a b c d; references of slicers 0..3; strobe delay; FFE | logic on the model, CI | 14 13 12 10; 12 12 38 38; 26; 1 | 21 22 20 16; 14 14 41 41; 18; 1 | 9 9 8 7; 13 13 33 33; 17; 1 | |
 | lane at ss on PRBS15 (seed 0x6ADB, 432 bits checked; `make lane-long`, outside CI) | schematic; equaliser branch (1.25 ps, two segments) | | 0 errors, 43.3 mV x 29.8 ps | | |
-| lane: energy per payload bit (energy; its split by block and supply, printed, in docs/energy.md) | schematic, CI | 0.161 pJ | 0.132 pJ | 0.195 pJ | at most 0.8 pJ at tt |
+| lane: energy per payload bit (energy; its split by block and supply, printed, in docs/energy.md), of the sending slice's transmit half and the receiving slice's receive half (the idle halves' own blocks, which also draw power, are not in the lane) and of the strobe path carrying one receive half | schematic, CI | 0.161 pJ | 0.132 pJ | 0.195 pJ | at most 0.8 pJ at tt |
 | slicer: residual offset after trim, worst slicer of the worst of seeds 1..32 (slicer_offset) | schematic, CI | 2.69 mV | 3.55 mV | 3.43 mV | at most 12 mV |
 | slicer: the nominal slicer's own trim, least step between successive codes at the pad, the lesser threshold (slicer_trim_step_min) | schematic, CI | 0.836 mV | 0.872 mV | 0.755 mV | at least 0.5 mV |
 | model: timing margin at BER 1e-12 (timing_margin, stretch) | model, CI | -0.166 UI | -0.270 UI | -0.116 UI | at least 0.1 UI (stretch, **unmet**: the slicers' own noise closes both eyes at 1e-12; signoff/pending, slicer_noise) |

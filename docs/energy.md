@@ -2,8 +2,10 @@
 
 The lane bench (benches/lane.py, benches/lane.sp; schematic, transistor level in ngspice) prints
 `energy_pj_per_bit`, the row `energy` of the specification (Part 2, row lane): the mean power
-that every supply of both slices and of the whole strobe path delivers over the checked window,
-divided by 24 Gb/s. Beside it, for the record and for the datasheet, it prints that energy split
+that every supply delivers over the checked window, divided by 24 Gb/s, to the sending slice's
+transmit half and the receiving slice's receive half (the idle halves' own blocks, which also
+draw power, are not in the lane: of each idle half only what touches its pad is there) and to
+the strobe path carrying one receive half (a byte's carries eight). Beside it, for the record and for the datasheet, it prints that energy split
 by block and by supply. No row reads these names: they are printed, not judged. They fail the
 bench only where they do not add up (below).
 

@@ -23,7 +23,7 @@ logic's Verilator image, named by a digest of its sources, as the netlists are b
 4. The model: peak-distortion analysis at every FFE code; the FFE code that opens the worst
    eye most; at that code, the extreme levels that each slicer sees at its sampling instant
    at every delay code; the view carries the trim table too. The neighbours' alignment that
-   peak distortion finds worst for the victim: each neighbour's worst phase put on the worst
+   peak distortion finds worst for the victim's eye height: each neighbour's worst phase put on the worst
    eye's best instant (docs/model.md, "The lane's neighbours at their worst alignment").
 5. The logic, whole (tb in mode `train`): the slicers' own trims, strobe-delay training, the
    per-slicer reference search and the trims again at the trained delay on that view, then idle
@@ -31,7 +31,11 @@ logic's Verilator image, named by a digest of its sources, as the netlists are b
    at the trained codes (the budget's slicer offset from the same training on views whose 128
    slicers carry offsets over the trim's reach, docs/model.md), and idle_exit_word_clocks.
 6. (lane only) The corner's whole transistor deck on those codes (the trims among them) with
-   the neighbours at the model's worst alignment, and model_error_pct.
+   the neighbours at the model's worst alignment, and model_error_pct. The lane's strobe path
+   carries this one receive half, where a byte's carries eight; with the other seven on it the
+   strobe reaches the slicers later and the ss codes of the lane give bit errors (a lane run
+   with the other seven halves' clock load on the strobe, outside the project's benches and not
+   repeated here): the codes are this lane's, and a byte trains its own.
 
 ## The training's search and its time (step 5)
 
