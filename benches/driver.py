@@ -8,8 +8,12 @@ the 32-seed run is the design run `make driver-mismatch` (its record: the pendin
 driver_mismatch and docs/driver.md), kept out of the sign-off while a row that is met on the
 nominal schematic misses over the seeds.
 
-At the corner that the sign-off's header sets, for every seed of the specification's mismatch
-run (1 to 32; the section "Conditions"), or seed 0 alone with --nominal:
+The sign-off runs it at each corner and at each combination of the supplies and temperature that
+a row's `at` gives (the *_supply_range rows: VDD and VDDQ each at either end of its range, apart
+from the other, at both temperature ends); every run calibrates itself at its own condition, and
+its zq views name it (condition_name). At the corner and condition that the sign-off's header
+sets, for every seed of the specification's mismatch run (1 to 32; the section "Conditions"), or
+seed 0 alone with --nominal:
  0. Draws. The replica (spice/zq_cal.sp: its 19 legs, zq_ref, zq_pre, zq_cmp) and the driver
     (spice/driver.sp) are copied so that every instance below them has a subcircuit of its own
     (icdqlink.seeded.unique), and every FinFET line of the copies gets its own delvtrand, drawn
