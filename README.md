@@ -72,8 +72,9 @@ PAM-3 symbols) in one transient after a warm-up of 16 symbols, at a largest time
 shows those bits decoded without error and proves no bit error rate.
 
 Where a figure is marked CI it is from the CI run of `bash .ci/run` on a clean clone of main at
-60c5184 with nothing beside it and an empty HOME (8 cores, 2026-12-21: exit 0, SIGNOFF OPEN, spec
-46 of 55 with every failing row pending, faults 3 of 3); figures marked with a branch are
+8387d3b with a copy of the shared folder beside it and an empty HOME (8 cores, 2026-12-22: exit 0,
+SIGNOFF OPEN, spec 50 of 59 with every failing row pending, faults 3 of 3; every lane, pad and
+corner figure the same as in the CI run at 60c5184, to the digits printed here); figures marked with a branch are
 from `signoff sim signoff/icdqlink.toml BENCH --corner C` runs made while the parts were built
 (their runs are in docs/receive.md, docs/training.md, docs/model.md and docs/lane-timestep.md).
 The lane runs on every code that the logic found on the model (ZQ, references, strobe delay,
@@ -103,14 +104,14 @@ project's benches and not repeated here): the codes are this lane's, and a byte 
 | model: random jitter of the strobe path's own stages (model_jitter) | model, CI | 0.49 ps | 0.79 ps | 0.35 ps | stated (a lower bound, docs/model.md) |
 | model: word clocks from idle exit to error-free traffic (idle_exit) | model and logic, CI | 19 | 22 | 18 | at most 64 |
 | driver: output impedance high / middle / low; rlm (nominal, `--nominal`: the 32-seed run is the design bench `make driver-mismatch`, outside the sign-off, signoff/pending driver_mismatch) | schematic, CI | 47.9 / 48.5 / 50.2 ohm; 97.4 % | 46.8 / 48.0 / 50.5 ohm; 99.4 % | 51.0 / 51.8 / 50.0 ohm; 98.9 % | 45 to 55 ohm; at least 95 % (97 % stretch) |
-| driver with the supplies apart: every combination of VDD 0.665 / 0.735 V, VDDQ 0.475 / 0.525 V and 0 / 105 C (zout_high_supply_range, zout_mid_supply_range, zout_low_supply_range, rlm_supply_range; nominal, each calibrated by the logic there): zout high / middle / low ranges; least rlm | schematic, `signoff sim ... driver` runs of 2026-12-22 (docs/driver.md, "The supplies apart") | 45.9-50.8 / 48.3-51.5 / 49.6-51.4 ohm; 96.8 % | 45.4-49.8 / 47.3-50.2 / 50.0-50.6 ohm; 97.5 % | 47.6-53.3 / 49.3-51.8 / 49.4-51.0 ohm; 95.9 % | 45 to 55 ohm; at least 95 % |
+| driver with the supplies apart: every combination of VDD 0.665 / 0.735 V, VDDQ 0.475 / 0.525 V and 0 / 105 C (zout_high_supply_range, zout_mid_supply_range, zout_low_supply_range, rlm_supply_range; nominal, each calibrated by the logic there): zout high / middle / low ranges; least rlm | schematic, CI (docs/driver.md, "The supplies apart") | 45.9-50.8 / 48.3-51.5 / 49.6-51.4 ohm; 96.8 % | 45.4-49.8 / 47.3-50.2 / 50.0-50.6 ohm; 97.5 % | 47.6-53.3 / 49.3-51.8 / 49.4-51.0 ohm; 95.9 % | 45 to 55 ohm; at least 95 % |
 | driver over the 32 seeds (each seed calibrated by the logic on its own view; the worst seed): zout high / middle / low ranges; least rlm | schematic, design runs at d14c704 (0.15 fF) | 46.8-52.0 / 48.4-52.3 / 50.1-51.5 ohm; 95.4 % | 45.8-48.0 / 47.8-48.6 / 49.8-50.6 ohm; 97.9 % | 48.9-53.4 / 49.7-52.0 / 49.9-52.4 ohm; **94.7 %** (one seed) | the same rows (docs/attempts/driver-mismatch-3.md) |
 | pad: return loss transmitting the middle level / receiving; capacitance at the pad besides the 200 fF (pad_cap; the termination's value) | schematic, CI | 11.52 / 11.60 dB; 22.2 fF (49.9 ohm) | 11.82 / 10.33 dB; 17.9 fF (61.5 ohm) | 11.28 / 11.65 dB; 22.3 fF (39.9 ohm) | at least 8 dB; at most 65 fF (docs/pad.md) |
 | reference DAC: least / greatest step; span; bottom | schematic, CI | 3.90 / 3.97 mV; 98.5 %; 0.0 mV | 3.46 / 3.73 mV; 98.3 %; 0.0 mV | 4.09 / 4.28 mV; 98.5 %; 0.0 mV | 2 to 6 mV; 95 to 101 %; at most 4 mV |
 | strobe: delay range; least / greatest step; duty error (stretch) | schematic, CI | 109.1 ps; 1.48 / 2.04 ps; 2.80 ps | 168.8 ps; 1.01 / **3.38** ps; 5.52 ps | 74.2 ps; **0.92** / 1.26 ps; 1.99 ps | at least 70 ps; 1 to 3 ps (**unmet at ss and ff**) |
 | channel: loss at 8 GHz; pulse against the IFFT of S21; far-end crosstalk | channel model, CI | 6.00 dB; 0.11 %; -27.2 dB | | | 5.5 to 6.5 dB; at most 5 %; -35 to -20 dB |
 
-With every wire load doubled (the `*_wire2` rows; schematic, CI run at 60c5184): the lane decodes
+With every wire load doubled (the `*_wire2` rows; schematic, CI run at 8387d3b): the lane decodes
 without error at every corner, 0 / 264 bits each; its eye at tt 42.2 mV x 35.1 ps (0.166 pJ a
 bit), at ff 36.9 mV x 36.0 ps, at ss 34.9 mV x 29.3 ps (**eye_height_wire2 unmet**: 40 mV at ss;
 docs/attempts/eye-ss-wire2-1.md); the pad's return loss and capacitance 11.44 / 11.54 dB and
@@ -183,7 +184,7 @@ comparator's offset trim, which is the design, meets every zout row at every cor
 tt and ss over the 32 seeds, and misses rlm at ff on one seed of 32, 94.73 % against 95 %),
 the strobe's mismatch run, the logic's OpenROAD flow, the layout fault, the datasheet, the slicer's own noise (three attempts
 on a double-tail slicer, not kept), idle retention on the lane, the logic closed at its clocks. The CI's CPU is over its 200
-CPU-minutes (272.9 at 5b8cc34, 317.0 at 60c5184) and its wall time over the 30 minutes aimed at (58.8 and 67.8; below;
+CPU-minutes (253.8 at 8387d3b, 272.9 at 5b8cc34, 317.0 at 60c5184) and its wall time over the 30 minutes aimed at (55.4, 58.8 and 67.8; below;
 signoff/pending, ci_cpu; docs/failures/ci-cpu.md). Block notes with
 their own runs: docs/channel.md, docs/tx_serializer.md, docs/driver.md, docs/receive.md,
 docs/strobe.md, docs/model.md, docs/logic.md, docs/training.md, docs/lane-timestep.md, and the
@@ -196,7 +197,7 @@ On a fresh machine (the tools below on PATH, Python 3.11 or later, `PDK_ROOT` se
 folder that holds the asap7 kit: there is no default), these two commands do all the set-up:
 
     make lane    # netlists the leaves, runs the lane at tt (LANE_CORNER=ss or ff for another), writes docs/plots/eye_tt.png
-    make test    # the tests of the project's own code (pytest, 934 tests at 9f51004)
+    make test    # the tests of the project's own code (pytest, 1,056 tests at 8387d3b)
 
 `make lane` takes about 15 to 20 minutes at one corner: the model stage (its block runs, at most
 three ngspice processes, and the logic's training in Verilator, under a second), then the
@@ -221,6 +222,7 @@ other configurations, are in docs/failures/ci-lanes-queued-late.md):
 | 9f51004 | one a core, tests beside | **76.6 min** | **293.3 CPU-min** (over the 200 allowed) | the pad bench, the driver's ZQ references centred and its legs' split segments, the lane's energy split; SIGNOFF OPEN; spec OPEN, 46 of 55 in 4,295 s; faults 3 of 3 caught in 209 s; 934 tests passed beside it in 8.6 minutes; its first 40 minutes beside one design run of four processes; nothing beside the clone; its exit status was not captured |
 | 60c5184 | one a core, tests beside | **67.8 min** | **317.0 CPU-min** (over the 200 allowed) | the ZQ comparator's offset trim (its pre-amplifier, the sequencer's trim search, the model's ZQ block), the driver bench on the nominal schematic (`--nominal`) with its 32-seed run a design bench, the drivers' decks from a nominal operating point; exit 0, SIGNOFF OPEN; spec OPEN, 46 of 55 in 3,738 s; faults 3 of 3 caught in 253 s; 1,055 tests passed beside it in 5.2 minutes; the six lanes' transients 965 to 2,480 ngspice CPU-s each (the two at ff 2,136 and 2,480); nothing beside the clone |
 | 5b8cc34 | one a core, tests beside | **58.8 min** | **272.9 CPU-min** (over the 200 allowed) | 60c5184 with the trim's design run on the model's servo, the trim's code range from the view's, stray logs removed, docs; exit 0, SIGNOFF OPEN; spec OPEN, 46 of 55 in 3,263 s; faults 3 of 3 caught in 185 s; 1,049 tests passed beside it in 4.9 minutes; every driver and lane figure the same as at 60c5184; the lanes' transients 800 to 2,058 ngspice CPU-s each (the same decks: the spread is the machine's); nothing beside the clone |
+| 8387d3b | one a core, tests beside | **55.4 min** | **253.8 CPU-min** (over the 200 allowed) | 5b8cc34 with the driver's rows at every combination of the supplies' ends and both temperature ends (24 more runs of the driver bench: the driver's 30 runs 1,028 bench CPU-s, about 14 CPU-minutes more than its six before) and zq_ref's A and B taps moving with VDD/VDDQ; exit 0, SIGNOFF OPEN; spec OPEN, 50 of 59 in 3,070 s; faults 3 of 3 caught in 183 s; 1,056 tests passed beside it in 4.2 minutes; every lane, pad and corner figure the same as at 60c5184; the lanes' transients 711 to 2,005 ngspice CPU-s each; a copy of the shared folder beside the clone |
 
 In the run at d52083c the six lanes' transients took 733 to 1,074 ngspice CPU-seconds each (2.1
 to 3.1 s a bit simulated, one process each): 88.1 of its 219.6 CPU-minutes; the slicer bench
