@@ -15,6 +15,7 @@ import pytest
 from icdqlink import drvmeas, seeded
 from icdqlink.spice import SpiceError
 from model import zq
+from test_spice import fake_kit  # noqa: E402  (a kit's folders with empty model files)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -413,12 +414,7 @@ def test_the_sign_off_passes_seeds_1_to_32_its_sigma_and_supplies(bench, monkeyp
 def test_a_design_run_takes_its_supplies_and_temperature_in_place_of_the_corners(bench, monkeypatch, tmp_path):
     for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VDDQ"):
         monkeypatch.delenv(k, raising=False)
-    kit = tmp_path / "kit" / "asap7" / "models"
-    (kit / "ngspice").mkdir(parents=True)
-    (kit / "osdi").mkdir()
-    for name in ("7nm_TT.pm", "7nm_SS.pm", "7nm_FF.pm"):
-        (kit / "ngspice" / name).write_text("* models\n")
-    (kit / "osdi" / "bsimcmg.osdi").write_text("")
+    fake_kit(tmp_path / "kit")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
     seen = {}
 
